@@ -3,13 +3,14 @@
 * corner's vdd parameter, as a signoff run prepends them.
 * Stimulus: sampler k is clocked on phase k (k x 0.5 ns into each 2 ns cycle, ph0 rising at 2 ns + 2n).
 * Its outp/outn are modelled by an ideal PWL into a kit inverter (N 0.84 / P 1.68, the size of a sampler
-* output stage): one of s/r rises ts after the phase edge (ts = 0.2 ns: the 150..300 ps sampler decision) and
+* output stage): one of s/r rises ts after the phase edge (ts = 0.23 ns, within the 150..300 ps of a sampler decision) and
 * both return low 0.8 ns later (the sampler's reset), the real shape of the sampler outputs. Each s/r node also
 * carries 3 fF for the next sampler's DFE input and its wire (estimate). srlatch k then drives d[k] with its
-* own output inverter, so d[k] changes at ~0.3..0.35 ns after phase k and holds 2 ns.
+* own drivers, so d[k] changes ~0.35 ns after phase k (tt) and holds 2 ns. Sweep ts to move d.
 * The bit stream is PRBS7 (x^7 + x^6 + 1, seed 0x7F): bit i goes to lane i mod 4 in cycle floor(i/4).
 * ph0/ph180 come from ideal 500 MHz pulses (60 ps edges) through kit inverters N 2 / P 4 (a clock-buffer
-* output stage), each with 10 fF of route from the clock buffer (estimate). word[7:0] and wclk each drive a
+* output stage, on their own supply so that their current, the cost of clocking demux12, is printed), each with
+* 10 fF of route from the clock buffer (estimate). word[7:0] and wclk each drive a
 * logic input (kit inverter N 0.65 / P 1.0, estimate of the logic's gate).
 * Check: every wclk rising edge from the 3rd on, the word is read 2 ns later; the alignment (which 2 ns cycle
 * is word[3:0]) is searched over 8 offsets and the offset with the fewest wrong bits is kept, since the
@@ -20,13 +21,14 @@
 vsup vdd 0 {vdd}
 vdmx vddm 0 {vdd}
 vlat vddl 0 {vdd}
+vckd vddc 0 {vdd}
 * clocks
 vc0 c0i 0 pulse({vdd} 0 {2n-tckd} 60p 60p 940p 2n)
 vc180 c180i 0 pulse(0 {vdd} {2n-tckd} 60p 60p 940p 2n)
 xck0n ph0 c0i 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
-xck0p ph0 c0i vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+xck0p ph0 c0i vddc vddc sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 xck1n ph180 c180i 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
-xck1p ph180 c180i vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+xck1p ph180 c180i vddc vddc sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 cwph0 ph0 0 10f
 cwph180 ph180 0 10f
 
@@ -176,11 +178,13 @@ xwclkln wclk_l wclk 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 as=
 xwclklp wclk_l wclk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.0 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 .control
 tran 10p 104n
-linearize v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) v(wclk) v(d0) v(d1) v(d2) v(d3) v(ph0) v(ph180) v(vdd) i(vdmx) i(vlat)
+linearize v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) v(wclk) v(d0) v(d1) v(d2) v(d3) v(ph0) v(ph180) v(vdd) i(vdmx) i(vlat) i(vckd)
 let vh = 0.5 * v(vdd)[0]
 * demux current over whole 4 ns periods in the steady part (10 ns .. 10 ns + 80 ns)
 meas tran idmx avg i(vdmx) from=10n to=90n
 meas tran ilat avg i(vlat) from=10n to=90n
+meas tran ickd avg i(vckd) from=10n to=90n
+let ickd_ua = -1e6 * ickd
 let idmx_ua = -1e6 * idmx
 let ilat_ua = -1e6 * ilat
 let pdmx_uw = idmx_ua * v(vdd)[0]
@@ -262,7 +266,7 @@ end
 echo "wrong_bits = $&best"
 echo "bits_checked = $&bestn"
 echo "word_offset_cycles = $&bestoff"
-* the bench clock: ph0 must rise at the frame's 2 ns + 2n (the pulses lead by tckd, the inverter's delay)
+* the bench clock: ph0 must rise at the frame's 2 ns + 2n (the pulses start tckd early, the inverter's delay)
 meas tran tph0 when v(ph0)=$&vh rise=5
 let ck_err_ps = 1e12 * (tph0 - 2.0n - 8n)
 echo "clock_frame_error_ps = $&ck_err_ps"
@@ -358,5 +362,6 @@ echo "latency_phase3_to_wclk_ns = $&lat_clk3"
 echo "i_demux_ua = $&idmx_ua"
 echo "p_demux_uw = $&pdmx_uw"
 echo "i_srlatch4_ua = $&ilat_ua"
+echo "i_clock_drivers_ua = $&ickd_ua"
 .endc
 .end

@@ -50,7 +50,7 @@ UI = 500e-12
 PRBS_SEED = 0x5A          # fixed seed of the PRBS7 generator
 T_START = 4e-9            # first data bit launched at the DRAM driver; DQS runs from t = 0
 T_RSTB = 2e-9             # the divider's reset released (before the first DQS edge that it divides matters)
-T_SETTLE = 30e-9          # words presented before this are the preamble and are not counted
+T_SETTLE = 20e-9          # words presented before this are the preamble and are not counted
 MIN_BITS = 254
 T_EDGE = 60e-12           # 0-100 % edge of the stimulus at the pre-driver input
 T0 = 100e-12              # bit k of every stimulus occupies [T0 + k UI, T0 + (k+1) UI)
@@ -295,7 +295,7 @@ xo3 dqs_c en 0 odt
 xo4 pul en 0 odt
 Ven en 0 {{vdd}}
 .control
-tran 2p {t_end:.4e} 0 5p
+tran 2p {t_end:.4e} 0 10p
 set wr_singlescale
 set wr_vecnames
 wrdata link.txt v(dq) v(dqs_t) v(dqs_c) v(pul)
@@ -424,7 +424,7 @@ def run_lane(r, codes, n_counted=MIN_BITS):
 xrx {RX_PORTS} igmara_rx
 {LOGIC_LOAD}
 .control
-tran 2p {t_end:.4e} 0 5p
+tran 2p {t_end:.4e} 0 10p
 set wr_singlescale
 set wr_vecnames
 wrdata lane.txt v(dq) v(xrx.vref) v(xrx.ck0) v(wclk) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) i(vvdd) i(vvddq)

@@ -23,7 +23,9 @@ Sizes (L = 0.15 everywhere, nfet_01v8/pfet_01v8, standard Vt: the latch is ~70 p
   drivers (ratio > 2 in the fight at the start of a transition), enough to hold a static node.
  Load on each of s and r: the inverter (1.26 um) plus one NMOS driver (0.84) and one stack PMOS (0.42): ~3.5 fF, a light
   load on the sampler output that also drives the next sampler's DFE.
-Cw_q = 6 fF: the route from the sampler/latch row to demux12, about 60 um of metal 2 at 0.1 fF/um (estimate).} -400 -1400 0 0 0.3 0.3 {}
+Cw_q = 6 fF: the route from the sampler/latch row to demux12, about 60 um of metal 2 at 0.1 fF/um (estimate).
+Figures (driven by a sampler-sized inverter, loaded by Cw_q and 3 fF of flip-flop input): s to q 44 ps, r to q 50 ps
+ at tt; 59 / 63 ps at ss; 34 / 42 ps at ff. In benches/demux12.sp the four latches draw 26.9 uA at tt.} -400 -1400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=q}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=vss}
