@@ -14,6 +14,12 @@
 *   Cw_ph*   div4ph phase to its clkbuf: ~30 um = 5 fF each
 *   (clkbuf outputs, sampler outputs and the demux's own nets carry their wire estimates inside their cells.)
 *
+* Dummy clock loads: demux12 hangs on ck0 and ck180 only, so ck90 and ck270 get an equal gate load: kit MOS
+* gates with source, drain and body on their rail (Xdn*/Xdp*, nfet and pfet 6 x 1.68 um, L 0.15). Sized on
+* benches/div4ph.sp at tt with these devices in place of its 22 fF dummy: largest phase-spacing error at the
+* clkbuf outputs 6.0 ps with no dummy, 2.2 ps with 4 x 1.68 um (demux12's own 6.72 um of clock gates),
+* 0.3 ps with 6 x 1.68 um, 1.7 ps with 8 x 1.68 um (the transmission gates' junctions add to their gates).
+*
 * Ports: supplies, the three pads, the codes that the logic drives (static levels), and the word to the logic.
 .subckt igmara_rx vdd vddq vss dq dqs_t dqs_c odt_en rstb cal
 + vr5 vr4 vr3 vr2 vr1 vr0 dl5 dl4 dl3 dl2 dl1 dl0 df2 df1 df0
@@ -45,6 +51,11 @@ xl2 vdd vss o2p o2n q2 qb2 srlatch
 xl3 vdd vss o3p o3n q3 qb3 srlatch
 * retime and 1:2 demux to the 8-bit word
 xdmx vdd vss q3 q2 q1 q0 ck0 ck180 w7 w6 w5 w4 w3 w2 w1 w0 wclk demux12
+* dummy clock loads on ck90 and ck270, matching demux12's clock inputs on ck0 and ck180
+Xdn90 vss ck90 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 m=6 ad=0 as=0 pd=0 ps=0
+Xdp90 vdd ck90 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 m=6 ad=0 as=0 pd=0 ps=0
+Xdn270 vss ck270 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 m=6 ad=0 as=0 pd=0 ps=0
+Xdp270 vdd ck270 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 m=6 ad=0 as=0 pd=0 ps=0
 * estimated wire loads
 Cw_dq dq vss 25f
 Cw_vref vref vss 25f
