@@ -1,0 +1,106 @@
+# Strobe receiver (dqs_rx), delay line (dly_line) and the strobe_delay bench: design notes
+
+Working notes: what was tried, what failed and why, and what each figure came from. Figures are from
+schematic (transistor) simulations in ngspice with the kit models of the corner named.
+
+## Stimulus facts found on the way
+- The DQS pads, driven by fixture/dq_link.sp into 60 ohm, do not swing 0..0.35 V at 1 GHz: the 6 dB channel
+  leaves about 0.067..0.297 V at tt, 0.053..0.242 V at ss (vddq 0.57 V), 0.078..0.352 V at ff (each line;
+  20-80 % rise about 190 ps). The common mode is about 0.18 V.
+- Baseline wander: started from a DC point with one line high and the other low, the differential duty cycle
+  at the pads is 45.7 % in the first cycle, 47.4 % at cycle 5 and still 49.1 % at cycle 26 (tt): the channel's
+  low skin-loss corners (down to 5.6 MHz) give it a tail of tens of ns. Fix used in the tests and the bench:
+  hold both drivers' din at vdd/2 for the DC point (both lines at the same level, near their settled mean),
+  then toggle. With that the pad duty cycle is 49.8 % from the 2nd cycle on (tt, ss, ff).
+- Static preamble: after 3 ns of DQS_t low, the first high pulse is shortened by the channel's ISI (about 310 ps
+  at the dqs_rx output instead of 500 ps). At ss and codes of 30 and more the delay line shrinks it further and
+  loses it (the first dly_line edge came 1 ns late); a counting measurement then pairs the wrong edges.
+- div4ph lock-up: a 300 ps first clock pulse at its input (ss, code 30; its clk-to-ph0 delay there is about
+  560 ps) leaves it with ph0 rising once and ph90 never rising, for good (checked on the div4ph netlist of
+  23:10 UTC). The bench therefore holds rstb low until 5 ns, after the start-up pulses, and uses a toggling
+  start (no static preamble).
+- ngspice-45 aborted (malloc(): invalid next size) after 11..23 codes of the code loop when the clock PWL had
+  two points at the same time (0.5 ns); with increasing time points the loop ran through.
+
+## dqs_rx
+Topology: PMOS pair (inputs at 0.18 V common mode), nfet diode loads, nfet mirrors to a single-ended
+current-mirror output stage (pull-down from the inp side's diode, pull-up from the inn side's diode through a
+pfet mirror), then two inverters. Bias: pfet diode + res_xhigh_po_0p35 to vss, mirrored 8x into the tail.
+
+First try (tail 4 x 38 uA, pair W 6, mirrors 2x, inverters n1/p2, n2/p4): delay 320..440 ps, duty cycle at the
+output 51.4 % tt, 51.0 % ss, 53.0 % ff with 49.8 % at the pads (falling edge slower: the second inverter was
+too weak against the output load; the pair does not switch fully with the small slow input).
+Second (tail 8x, pair W 10, diodes W 3, mirrors 3x, pfet mirror W 12/12, inverters n2/p4 then n4/p8):
+49.8 % tt, 47.8 % ss, 50.6 % ff (rx + an inverter load), delay ~290 ps tt. A stronger pfet mirror ratio
+(W 8 diode / 10 output) made it worse (54/57/53 %), a wider first-inverter pfet too (48.2/45.8/49.3 %).
+
+Final (mirror-image second output o1b, cross-coupled inverters on o2/o2b, dummy inverter on o2b): duty cycle
+50.3 % tt, 49.3 % ss, 50.7 % ff (inverter load), 50.4 / 49.4 / 50.8 % loaded by dly_line; delay 337..343 ps tt,
+429..433 ps ss, 242..252 ps ff; current 0.84 mA tt clocked (twice the single-output version: the second branch
+and the cross-coupled pair). Bias: 12.5 uA in RB at tt, tail 81 uA.
+
+## dly_line
+16 loaded inverter stages (n 1 / p 2) between an input inverter and an output inverter (18 inverters,
+non-inverting). Bit k switches 2^(k+1) equal units (nfet switch W 0.42 + MIM cap) spread over the stages so that
+each bit has as many units on odd as on even stages (a rising and a falling input edge meet the same load).
+First try with 1.3 x 1.3 um MIM units: step about 19 ps tt, 15 ps ff, and at ss code 63 the edges were too
+slow to pass the 1 GHz clock (measurement failed). With 1.0 x 1.0 um units (about 2.9 fF): code 0 to 63 in
+678..1571 ps tt, 536..1199 ps ff (range 663 ps), 893..2062 ps ss (steps 16..20 ps), duty cycle through the
+line 49.8..51.0 % tt, 48.0..49.8 % ss.
+
+A 32-stage version (same unit, half the units a stage) was more even in edge rate but less even in weight:
+31 -> 32 step 8.3 ps against 12.2 ps for 0 -> 1 at tt (the bits spread unevenly over the stages), so 16 stages
+were kept. A transmission-gate switch (nfet + pfet, full-swing unit) with the same unit cap doubled the weight
+and failed at ss (codes of 62 and 63 lost the clock); it would need units half the size.
+First-edge history: with the nfet-only switch the unit cap charges above vdd - Vt by subthreshold conduction
+while the line is static; the first edge after 3 ns static is later than a settled one by 26 ps at code 0 and
+150 ps at code 63 (tt). Continuous strobes are not affected; the bench measures settled edges.
+
+## strobe_delay bench
+Measurement by hops (pad -> dqs_rx out -> dly_line nodes d4, d8, d12 -> dly_line out -> ph0 at the pin), each
+hop shorter than 1 ns, instead of counting edges from the reset release, because the delay line alone is
+longer than one strobe period at the higher codes and the first pulses are not reliable (above).
+Sampler load: the bench's cell list has sampler, and signoff refuses a deck that does not instantiate every
+listed cell; cells/sampler.sch appeared during this work, so the bench uses four real samplers as in the top
+level. Four of them made a code about four times slower to simulate (about 16 s instead of 4 s at ss on a
+loaded machine). The real sampler's clock-pin charge is small (clk pin 1.8 fF, clkb pin 11.6 fF, tt), so the
+bench keeps samplers 0 and 2 real (ck0 and ck180 carry exactly their top-level sampler loads) and puts 13.4 fF
+(one clk + one clkb pin) on ck90 and ck270: the ss delay at codes 30..32 was the same as with four samplers
+(2541.72 / 2541.71 ps at code 30).
+Time step: 20 ps steps (tran 20p) made the adjacent-code steps noisy by 2..4 ps (tt: 8.4 .. 17.5 ps against
+9.7 .. 15.9 ps with 10 ps steps), because the clock-pin edge is fast against a 20 ps step; the bench uses 10 ps.
+
+Duty cycle through the line (dqs_rx in front, pads 49.8 %), code 0 / 63: tt 50.7 / 51.9 %, ss 49.4 / 46.1 %,
+ff 51.4 / 51.9 %. The ss figure at code 63 is 3.3 % below dqs_rx's 49.4 %: the nfet-only switch loads a rising
+node (its cap cut off as the node nears vdd - Vt, weaker near the 50 % point at ss) differently from a falling
+one, and the odd/even pairing leaves a remainder because the first loaded stage is driven by the fast edge of
+the input inverter and all the others by slow edges. Not fixed in this cut. Candidate fixes: a
+transmission-gate unit (needs a unit of about half the cap, i.e. a smaller MIM than 1 x 1 um or a MOS cap, and
+the code complements; tried with the same 1 x 1 um unit: twice the step, clock lost at ss code 62/63), or an
+unloaded stage pair in front of the loaded ones so that every loaded stage sees a slow input edge.
+
+## Figures of benches/strobe_delay.sp
+Final deck (reset each code, 11.2 ns transients, two real samplers), run as dev decks with the signoff corner
+headers (ngspice-45, the netlists of dqs_rx, dly_line, div4ph, clkbuf and sampler in build/xschem at 00:22 UTC):
+| corner | step_ps | least_step_ps | range_ps | dly0_ps | dly63_ps | duty_pct | run time |
+|---|---|---|---|---|---|---|---|
+| tt | 15.93 | 9.74 | 897.8 | 1536.2 | 2433.9 | 50.07 | 14 min 0 s |
+| ss | 21.48 | 12.13 | 1180.5 | 2000.6 | 3181.0 | 49.94 | 12 min 24 s |
+| ff | 11.88 | 8.56 | 664.8 | 1195.6 | 1860.5 | 49.74 | 14 min 34 s |
+Run times with three runs at once on a machine at a load average of 6..8; a single ss run took about 10 min.
+`signoff sim signoff/igmara.toml strobe_delay --corner ff` (the deck one step earlier: 10 ns transients, no
+final check, same circuit) passed delay_step 11.76 ps, delay_range 662.7 ps, delay_monotonic 7.98 ps, 10 min 33 s.
+Supply currents at tt (average over 2 ns, code 0): dqs_rx 0.84 mA, dly_line 0.30 mA (0.74 mA at code 63),
+div4ph 0.33 mA, the four clkbufs 0.48 mA.
+
+- A 10 ns transient was too short at tt, codes 62 and 63: there edge 4 made a ph180 edge, and the ph0 edge
+  from edge 5 came after 10 ns (10.04 ns). The failed measure was not caught by the deck itself (a garbage
+  least_step_ps of -2404 ps was printed; signoff would void such a run on the ngspice error). Fixed: 11.2 ns a
+  code (12 ns at code 0, for the duty cycle), and every code's delay must be measured (it starts at -1) or the
+  deck quits with an error before printing a figure.
+- ngspice aborted twice more with heap corruption (malloc(): invalid next size; corrupted size vs. prev_size)
+  in the code loop, at different codes (tt code 29 once, with "destroy all" after each code; ss and ff ran
+  through in the same set); once more (segmentation fault, tt code 33) with the plots kept. The loop now does
+  a reset before each code's alter and tran (the circuit is rebuilt each code: the results are the same to
+  the last digit, tt codes 28..33), and ran through at tt, ss and ff since. The process grows by about 11 MB
+  a code (about 1.2 GB at the end).
