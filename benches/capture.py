@@ -203,3 +203,35 @@ def nearest(values, target):
 def wrap_to(value, period, centre):
     """value moved by whole periods to lie within half a period of centre."""
     return value - period * math.floor((value - centre) / period + 0.5)
+
+
+def unwrap_monotonic(values, period):
+    """Delays measured modulo period (each in [0, period)) at increasing codes of a monotonic delay line, unwrapped:
+    each value is moved up by whole periods to the smallest value not below the one before. Valid only where each
+    true step between the codes measured is shorter than one period."""
+    out = []
+    for v in values:
+        if not math.isfinite(v) or v < 0 or v >= period:
+            raise CaptureError(f"unwrap: {v!r} is not a delay within [0, {period!r})")
+        if out:
+            v += period * math.ceil((out[-1] - v) / period)
+        out.append(v)
+    return out
+
+
+def code_for_phase(codes, delays, target, period):
+    """The integer code whose delay, interpolated linearly between the measured (codes, delays), lies nearest the
+    target modulo period; a tie takes the code nearest the middle of the range, then the lower code. Returns
+    (code, interpolated delay)."""
+    if len(codes) < 2 or len(codes) != len(delays) or list(codes) != sorted(codes):
+        raise CaptureError("code_for_phase: needs two or more measured codes in increasing order")
+    lo, hi = codes[0], codes[-1]
+    mid = 0.5 * (lo + hi)
+    best = None
+    for c in range(lo, hi + 1):
+        d = float(np.interp(c, codes, delays))
+        err = abs(wrap_to(d - target, period, 0.0))
+        key = (round(err * 1e15), abs(c - mid), c)
+        if best is None or key < best[0]:
+            best = (key, c, d)
+    return best[1], best[2]

@@ -17,8 +17,9 @@ Steps, each an ngspice run at this corner:
       phase, against the sampler's tap per code (benches/sampler_dfe.sp run at this corner); the nearest code;
     - sampler trims: the offset search of benches/sampler_offset.sp at this corner (the lane's samplers have no
       mismatch, so one search serves all four);
-    - strobe delay: the strobe path's delay from the DQS pad to the ph0 sampler clock pin at codes 0 and 63 and then
-      at the interpolated code (the receiver itself, DQ idle), the code whose delay lands on the timing centre.
+    - strobe delay: the strobe path's delay from the DQS pad to the ph0 sampler clock pin at codes 0, 21, 42 and 63
+      and then at the interpolated code (the receiver itself, DQ idle), the code whose delay lands on the timing
+      centre modulo one UI.
  2. the lane: every block of spice/igmara_rx.sp as the transistor cells, a settling preamble, then at least 254
     counted PRBS7 bits; the word alignment is found once from the pattern; every captured bit is compared.
 Prints bit_errors, bits_counted, latency_ns, energy_pj_per_bit, and the codes it used.
@@ -49,7 +50,8 @@ import stimulus  # noqa: E402
 UI = 500e-12
 PRBS_SEED = 0x5A          # fixed seed of the PRBS7 generator
 T_START = 4e-9            # first data bit launched at the DRAM driver; DQS runs from t = 0
-T_RSTB = 2e-9             # the divider's reset released (before the first DQS edge that it divides matters)
+T_RSTB = 6e-9             # the divider's reset released after the first DQS pulses (the channel shortens them
+                          # from a static start, and a runt pulse can leave div4ph's ring in a wrong state)
 T_SETTLE = 20e-9          # words presented before this are the preamble and are not counted
 MIN_BITS = 254
 T_EDGE = 60e-12           # 0-100 % edge of the stimulus at the pre-driver input
@@ -338,13 +340,19 @@ wrdata link.txt v(dq) v(dqs_t) v(dqs_c) v(pul)
     return best[0], best[1], curs
 
 
+DELAY_CODES = (0, 21, 42, 63)   # codes at which the strobe delay is measured: steps under one DQS period at ss
+
+
 def search_delay(r, codes, centre):
     """Strobe path delay from the DQS pad crossing to the ph0 clock at sampler 0's pin, on the receiver itself
-    (DQ idle), at codes 0 and 63 and then at the interpolated code; returns the code whose delay modulo one UI
-    lands nearest centre, with the delays measured."""
+    (DQ idle). Each run reads the delay modulo one DQS period (the latest DQS rising pad crossing before a ph0
+    edge); the line is monotonic and each step between DELAY_CODES is under one period, so the readings are
+    unwrapped. The code whose interpolated delay lands, modulo one UI (any sampler may take any bit), on the timing
+    centre is then measured; if it misses by more than 10 ps, the code moved by the local slope is measured too, and
+    the better of the two taken. Returns the code and every delay measured."""
     def delay_at(code):
         c = dict(codes, dly=code)
-        src, _ = stimuli(r.vdd2, 16e-9, data=[0] * 40)
+        src, _ = stimuli(r.vdd2, 20e-9, data=[0] * 40)
         body = f"""{supplies(r)}
 .param vdd2={r.vdd2}
 {src}
@@ -353,7 +361,7 @@ def search_delay(r, codes, centre):
 xrx {RX_PORTS} igmara_rx
 {LOGIC_LOAD}
 .control
-tran 2p 14n 0 5p
+tran 2p 18n 0 5p
 set wr_singlescale
 set wr_vecnames
 wrdata dly.txt v(dqs_t) v(dqs_c) v(xrx.ck0)
@@ -364,28 +372,26 @@ wrdata dly.txt v(dqs_t) v(dqs_c) v(xrx.ck0)
         diff = v["v(dqs_t)"] - v["v(dqs_c)"]
         pad = cap.crossings(t, diff, 0.0, True)
         ck = cap.crossings(t, v["v(xrx.ck0)"], r.vdd / 2, True)
-        ck = ck[ck > 8e-9]
+        ck = ck[ck > T_RSTB + 6e-9]
         if ck.size == 0 or pad.size == 0:
             raise LaneError(f"delay search: no ph0 clock edge at code {code}")
-        # the latest DQS rising pad crossing before the clock edge that it made, within 3 ns
         tc = ck[0]
-        before = pad[(pad < tc) & (pad > tc - 3e-9)]
+        before = pad[(pad < tc) & (pad >= tc - 2 * UI)]
         if before.size == 0:
-            raise LaneError(f"delay search: no DQS pad crossing within 3 ns before ph0 at code {code}")
-        # every DQS edge (both directions) is 1 UI apart, and any of them may launch ph0: the delay modulo 1 UI
+            raise LaneError(f"delay search: no DQS rising pad crossing within one period before ph0 at code {code}")
         return tc - before[-1]
 
-    d0 = delay_at(0)
-    d63 = delay_at(63)
-    meas = {0: d0, 63: d63}
-    # the code whose delay, modulo one UI, equals the centre: unwrap the target above d0
-    target = centre + UI * math.ceil((d0 - centre) / UI)
-    if target > d63:
-        target -= UI  # below d0 after all: take the nearest end
-    frac = (target - d0) / (d63 - d0) if d63 > d0 else 0.0
-    code = int(min(63, max(0, round(63 * frac))))
+    meas = {c: delay_at(c) for c in DELAY_CODES}
+    unwrapped = cap.unwrap_monotonic([meas[c] for c in DELAY_CODES], 2 * UI)
+    code, _ = cap.code_for_phase(list(DELAY_CODES), unwrapped, centre, UI)
+    slope = (unwrapped[-1] - unwrapped[0]) / (DELAY_CODES[-1] - DELAY_CODES[0])
     if code not in meas:
         meas[code] = delay_at(code)
+    err = cap.wrap_to(meas[code] - centre, UI, 0.0)
+    if abs(err) > 10e-12 and slope > 0:
+        other = int(min(63, max(0, code - round(err / slope))))
+        if other not in meas:
+            meas[other] = delay_at(other)
     errs = {c: abs(cap.wrap_to(meas[c] - centre, UI, 0.0)) for c in meas}
     best = min(errs, key=lambda c: (errs[c], c))
     return best, meas

@@ -134,3 +134,30 @@ def test_nearest_and_wrap():
     assert cap.wrap_to(-0.1e-9, 0.5e-9, 0.25e-9) == pytest.approx(0.4e-9)
     with pytest.raises(cap.CaptureError):
         cap.nearest([], 1.0)
+
+
+def test_unwrap_monotonic():
+    p = 1e-9
+    # a line of 1.5 .. 2.4 ns read modulo 1 ns at four codes
+    assert cap.unwrap_monotonic([0.5e-9, 0.8e-9, 0.1e-9, 0.4e-9], p) == pytest.approx([0.5e-9, 0.8e-9, 1.1e-9, 1.4e-9])
+    # no wrap: unchanged
+    assert cap.unwrap_monotonic([0.1e-9, 0.2e-9], p) == pytest.approx([0.1e-9, 0.2e-9])
+    for bad in ([0.1e-9, 1.2e-9], [-0.1e-9], [float("nan")]):
+        with pytest.raises(cap.CaptureError):
+            cap.unwrap_monotonic(bad, p)
+
+
+def test_code_for_phase():
+    ui = 0.5e-9
+    codes, delays = [0, 21, 42, 63], [1.0e-9, 1.21e-9, 1.42e-9, 1.63e-9]   # 10 ps a code
+    # target 1.3 ns: code 30 (1.30 ns); modulo one UI 0.8 ns is the same phase
+    assert cap.code_for_phase(codes, delays, 1.3e-9, ui)[0] == 30
+    assert cap.code_for_phase(codes, delays, 0.8e-9, ui)[0] == 30
+    # target 1.05 ns: code 5 (1.05 ns) and code 55 (1.55 ns) are both on phase; the one nearer mid-range wins
+    c, d = cap.code_for_phase(codes, delays, 1.05e-9, ui)
+    assert c == 55 and d == pytest.approx(1.55e-9)
+    # the same on a line whose delays are given in the other order of codes fails (codes must increase)
+    with pytest.raises(cap.CaptureError):
+        cap.code_for_phase([63, 42, 21, 0], delays[::-1], 1.3e-9, ui)
+    with pytest.raises(cap.CaptureError):
+        cap.code_for_phase([0], [1e-9], 1e-9, ui)

@@ -1,8 +1,8 @@
 # ODT, Vref ladder, SR latch and demux: design notes
 
 Cells: `odt`, `vref_ladder`, `srlatch`, `demux12` (xschem leaf cells in cells/). Benches: benches/odt.sp
-(signoff bench `odt`), benches/vref_ladder.sp and benches/demux12.sp (plain ngspice decks that have no
-[[bench]] block yet; they were run with the kit header that a signoff run prepends, the same model files,
+(signoff bench `odt`), benches/vref_ladder.sp and benches/demux12.sp (since then signoff benches
+`vref_ladder` and `demux12`, with no rows of their own; the figures below were made before that, with the kit header that a signoff run prepends, the same model files,
 .temp and vdd/vddq parameters, and the cells' xschem netlists). All figures below are from the
 schematics (transistors, estimated wire loads), not from an extracted layout.
 
@@ -75,8 +75,8 @@ specification's pad crossing adds the ~0.25 ns from the bit's pad crossing to it
 
 ## Not done / open
 
-- No signoff [[bench]] blocks exist for vref_ladder and demux12; their figures come from scratch runs of
-  the committed decks with the signoff header (see above). The decks print `name = number` lines and
+- The figures of vref_ladder and demux12 above come from scratch runs of the committed decks with the
+  signoff header (see above); `signoff sim` at tt gave the same figures (2026-12-18). The decks print `name = number` lines and
   exit non-zero when the wclk period is wrong or no alignment could be checked.
 - The samplers' kickback on vref was not simulated (the sampler cell was not there); the bench loads vref
   with 24 fF (four sampler inputs and cal switches, estimate). With 1.8 pF a few fC of kick is 1..2 mV.
