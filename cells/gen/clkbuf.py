@@ -36,13 +36,11 @@ Figures (benches/div4ph.sp, driven by div4ph with 5 fF of wire, ph0 buffer with 
 def build():
     c = xsch.Cell("clkbuf", [("vdd", "inout"), ("vss", "inout"), ("in", "in"), ("out", "out")],
                   COMMENT, "cells/gen/clkbuf.py")
-    c.mos("MI1n", "nfet_01v8", "n1", "in", "vss", "vss", S["i1_n"], nf=S["i1_nf"])
-    c.mos("MI1p", "pfet_01v8", "n1", "in", "vdd", "vdd", S["i1_p"], nf=S["i1_nf"])
-    c.mos("MI2n", "nfet_01v8", "out", "n1", "vss", "vss", S["i2_n"], nf=S["i2_nf"])
-    c.mos("MI2p", "pfet_01v8", "out", "n1", "vdd", "vdd", S["i2_p"], nf=S["i2_nf"])
+    c.inv("MI1", "in", "n1", S["i1_n"], S["i1_p"], nf=S["i1_nf"])
+    c.inv("MI2", "n1", "out", S["i2_n"], S["i2_p"], nf=S["i2_nf"])
     c.wire_cap("Cw_out", "out", "vss", S["cw"])
     return c
 
 
 if __name__ == "__main__":
-    build().write()
+    xsch.main(build)

@@ -80,10 +80,6 @@ Figures (benches/div4ph.sp: 1 GHz clk, 50 % high at the pin at tt; a clkbuf on e
  315 uA ss, 342 uA ff."""
 
 
-def inv(c, name, a, y, wn, wp, vdd="vdd", vss="vss", l=0.15):
-    c.mos(name + "n", "nfet_01v8", y, a, vss, vss, wn, l=l)
-    c.mos(name + "p", "pfet_01v8", y, a, vdd, vdd, wp, l=l)
-
 
 def flop(c, p, d, q, ck, ckb, m_rst, s_rst):
     """Static transmission-gate master-slave flip-flop, positive edge on ck.
@@ -94,7 +90,7 @@ def flop(c, p, d, q, ck, ckb, m_rst, s_rst):
     # master: TG1 d -> m while ck low
     c.mos(p + "_T1n", "nfet_01v8", m, ckb, d, "vss", S["tg1"])
     c.mos(p + "_T1p", "pfet_01v8", m, ck, d, "vdd", S["tg1"])
-    inv(c, p + "_I1", m, mb, S["i1_n"], S["i1_p"])
+    c.inv(p + "_I1", m, mb, S["i1_n"], S["i1_p"])
     # keeper FB1: mb -> m while ck high
     c.mos(p + "_F1p1", "pfet_01v8", p + "_k1", mb, "vdd", "vdd", S["fb"])
     c.mos(p + "_F1p2", "pfet_01v8", m, ckb, p + "_k1", "vdd", S["fb"])
@@ -103,7 +99,7 @@ def flop(c, p, d, q, ck, ckb, m_rst, s_rst):
     # slave: TG2 mb -> s while ck high
     c.mos(p + "_T2n", "nfet_01v8", s, ck, mb, "vss", S["tg2"])
     c.mos(p + "_T2p", "pfet_01v8", s, ckb, mb, "vdd", S["tg2_p"])
-    inv(c, p + "_I2", s, q, S["i2_n"], S["i2_p"])
+    c.inv(p + "_I2", s, q, S["i2_n"], S["i2_p"])
     # keeper FB2: q -> s while ck low
     c.mos(p + "_F2p1", "pfet_01v8", p + "_k3", q, "vdd", "vdd", S["fb"])
     c.mos(p + "_F2p2", "pfet_01v8", s, ck, p + "_k3", "vdd", S["fb"])
@@ -121,11 +117,11 @@ def build():
                    ("ph0", "out"), ("ph90", "out"), ("ph180", "out"), ("ph270", "out")],
                   COMMENT, "cells/gen/div4ph.py")
     # reset: rst = INV(rstb); enable latch x: cleared at once by rst, set only while clk is low and rst is low
-    inv(c, "MIR", "rstb", "rst", 0.42, 0.84)
+    c.inv("MIR", "rstb", "rst", 0.42, 0.84)
     c.mos("MPE1", "pfet_01v8", "x1", "clk", "vdd", "vdd", 1.26)
     c.mos("MPE2", "pfet_01v8", "en", "rst", "x1", "vdd", 1.26)
     c.mos("MNE1", "nfet_01v8", "en", "rst", "vss", "vss", 0.42)
-    inv(c, "MIE", "en", "enb", 0.42, 0.84)
+    c.inv("MIE", "en", "enb", 0.42, 0.84)
     c.mos("MKEn", "nfet_01v8", "en", "enb", "vss", "vss", 0.42, l=1.0)
     c.mos("MKEp", "pfet_01v8", "en", "enb", "vdd", "vdd", 0.42, l=0.5)
     # clock gate and complementary clock pair
@@ -133,15 +129,15 @@ def build():
     c.mos("MG2n", "nfet_01v8", "ny", "en", "vss", "vss", S["nand_n"])
     c.mos("MG1p", "pfet_01v8", "y", "clk", "vdd", "vdd", S["nand_p"])
     c.mos("MG2p", "pfet_01v8", "y", "en", "vdd", "vdd", S["nand_p"])
-    inv(c, "MIA", "y", "ca", S["a_n"], S["a_p"])
-    inv(c, "MIB", "ca", "cb2", S["b_n"], S["b_p"])
-    inv(c, "MIC", "cb2", "ck", S["c_n"], S["c_p"])
-    inv(c, "MID", "y", "cd", S["d_n"], S["d_p"])
+    c.inv("MIA", "y", "ca", S["a_n"], S["a_p"])
+    c.inv("MIB", "ca", "cb2", S["b_n"], S["b_p"])
+    c.inv("MIC", "cb2", "ck", S["c_n"], S["c_p"])
+    c.inv("MID", "y", "cd", S["d_n"], S["d_p"])
     c.mos("MTGn", "nfet_01v8", "ce", "vdd", "cd", "vss", S["tg_n"])
     c.mos("MTGp", "pfet_01v8", "ce", "vss", "cd", "vdd", S["tg_p"])
-    inv(c, "MIE2", "ce", "ckb", S["e_n"], S["e_p"])
-    inv(c, "MIX1", "ck", "ckb", S["ix_n"], S["ix_p"])
-    inv(c, "MIX2", "ckb", "ck", S["ix_n"], S["ix_p"])
+    c.inv("MIE2", "ce", "ckb", S["e_n"], S["e_p"])
+    c.inv("MIX1", "ck", "ckb", S["ix_n"], S["ix_p"])
+    c.inv("MIX2", "ckb", "ck", S["ix_n"], S["ix_p"])
     # four flip-flops in a ring: A0 -> B0 -> A1 -> B1 -> A0 (A on ck rising, B on ck falling)
     flop(c, "XA0", "q3", "q0", "ck", "ckb", None, "p")   # q0 = 0 in reset (s forced high)
     flop(c, "XB0", "q0", "q1", "ckb", "ck", "n", None)   # q1 = 0 in reset (m forced low)
@@ -149,10 +145,10 @@ def build():
     flop(c, "XB1", "q2", "q3", "ckb", "ck", "p", None)   # q3 = 1 in reset (m forced high)
     # matched output buffers
     for k, ph in enumerate(("ph0", "ph90", "ph180", "ph270")):
-        inv(c, f"MO{k}a", f"q{k}", f"o{k}", S["o1_n"], S["o1_p"])
-        inv(c, f"MO{k}b", f"o{k}", ph, S["o2_n"], S["o2_p"])
+        c.inv(f"MO{k}a", f"q{k}", f"o{k}", S["o1_n"], S["o1_p"])
+        c.inv(f"MO{k}b", f"o{k}", ph, S["o2_n"], S["o2_p"])
     return c
 
 
 if __name__ == "__main__":
-    build().write()
+    xsch.main(build)

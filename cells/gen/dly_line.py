@@ -106,9 +106,4 @@ def build(s=S, comment=COMMENT):
 
 
 if __name__ == "__main__":
-    # usage: dly_line.py [FOLDER [key=value ...]]; the overrides are for trying sizes outside the repository
-    sizes = dict(S)
-    for a in sys.argv[2:]:
-        k, v = a.split("=")
-        sizes[k] = float(v)
-    build(sizes).write(sys.argv[1] if len(sys.argv) > 1 else None)
+    xsch.main(build, S)   # dly_line.py [FOLDER [key=value ...]]

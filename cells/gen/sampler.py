@@ -90,10 +90,6 @@ Figures (schematic, signoff sim of benches/sampler_*.sp; tt / ss / ff):
 """
 
 
-def inv(c, name, a, y, wn, wp):
-    c.mos(name + "n", "nfet_01v8", y, a, "vss", "vss", wn)
-    c.mos(name + "p", "pfet_01v8", y, a, "vdd", "vdd", wp)
-
 
 def nor2(c, name, a, b, y, wn, wp):
     c.mos(name + "na", "nfet_01v8", y, a, "vss", "vss", wn)
@@ -106,7 +102,7 @@ def build(s=S, comment=COMMENT):
     c = xsch.Cell("sampler", PORTS, comment, "cells/gen/sampler.py")
     n, p = "nfet_01v8", "pfet_01v8"
     # input switches: din <- dq (cal low) or vref (cal high); dinr <- vref through an always-on copy
-    inv(c, "MIC", "cal", "calb", s["wlg"], 2 * s["wlg"])
+    c.inv("MIC", "cal", "calb", s["wlg"], 2 * s["wlg"])
     c.mos("MS1", n, "din", "calb", "dq", "vss", s["wsw"])
     c.mos("MS2", n, "din", "cal", "vref", "vss", s["wsw"])
     c.mos("MS3", n, "dinr", "vdd", "vref", "vss", s["wsw"])
@@ -118,7 +114,7 @@ def build(s=S, comment=COMMENT):
     c.mos("MR2", n, "din_", "clkb", "vss", "vss", s["wr"])
     # DFE: per code bit a current limiter from the tail into td (binary 1/2/5 units)
     for k in range(3):
-        inv(c, f"MID{k}", f"dfe{k}", f"dfeb{k}", s["wlg"], 2 * s["wlg"])
+        c.inv(f"MID{k}", f"dfe{k}", f"dfeb{k}", s["wlg"], 2 * s["wlg"])
         c.mos(f"MDL{k}", p, "td", f"dfeb{k}", "tail", "vdd", s["wdl"], s["ldl"], mult=int(s[f"md{k}"]))
     # always-on base current (code 0 tap above the steering pair's own load)
     c.mos("MDL9", p, "td", "vss", "tail", "vdd", s["wdl"], s["ldb"])
@@ -127,14 +123,14 @@ def build(s=S, comment=COMMENT):
     c.mos("MDB", p, "din_", "dfep", "td", "vdd", s["wds"], mult=int(s["mds"]))
     # trim: nfet varactors on dip / din_; a control net low turns its varactor on. Every control net is
     # driven by an inverter (from NOR2(trimb_k, sign) for the dq side, NOR2(trimb_k, signb) for vref's)
-    inv(c, "MIS", "trim4", "trim4b", s["wlg"], 2 * s["wlg"])
+    c.inv("MIS", "trim4", "trim4b", s["wlg"], 2 * s["wlg"])
     for k, m in ((0, 1), (1, 2), (2, 4), (3, 8)):
-        inv(c, f"MIT{k}", f"trim{k}", f"trimb{k}", s["wlg"], 2 * s["wlg"])
+        c.inv(f"MIT{k}", f"trim{k}", f"trimb{k}", s["wlg"], 2 * s["wlg"])
         nor2(c, f"MGP{k}", f"trimb{k}", "trim4", f"ep{k}", s["wlg"], 2 * s["wlg"])
         nor2(c, f"MGN{k}", f"trimb{k}", "trim4b", f"en{k}", s["wlg"], 2 * s["wlg"])
         md = m if s["mhd"] else 1
-        inv(c, f"MHP{k}", f"ep{k}", f"cp{k}", s["wlg"] * md, 2 * s["wlg"] * md)
-        inv(c, f"MHN{k}", f"en{k}", f"cn{k}", s["wlg"] * md, 2 * s["wlg"] * md)
+        c.inv(f"MHP{k}", f"ep{k}", f"cp{k}", s["wlg"] * md, 2 * s["wlg"] * md)
+        c.inv(f"MHN{k}", f"en{k}", f"cn{k}", s["wlg"] * md, 2 * s["wlg"] * md)
         c.mos(f"MCP{k}", n, f"cp{k}", "dip", f"cp{k}", "vss", s["wc"], s["lc"], mult=m)
         c.mos(f"MCN{k}", n, f"cn{k}", "din_", f"cn{k}", "vss", s["wc"], s["lc"], mult=m)
     # stage 2: Di-driven nfets under a cross-coupled latch, X precharged high while clk is low
@@ -148,12 +144,12 @@ def build(s=S, comment=COMMENT):
     c.mos("MPC1", p, "xp", "clk", "vdd", "vdd", s["wpc"])
     c.mos("MPC2", p, "xn", "clk", "vdd", "vdd", s["wpc"])
     # outputs: low while X is precharged; outp rises when xn falls (dq above the threshold)
-    inv(c, "MOP", "xn", "outp", s["won"], s["wop"])
-    inv(c, "MON", "xp", "outn", s["won"], s["wop"])
+    c.inv("MOP", "xn", "outp", s["won"], s["wop"])
+    c.inv("MON", "xp", "outn", s["won"], s["wop"])
     c.wire_cap("CWP", "outp", "vss", f"{s['cw'] * 1e15:g}f")
     c.wire_cap("CWN", "outn", "vss", f"{s['cw'] * 1e15:g}f")
     return c
 
 
 if __name__ == "__main__":
-    build().write(sys.argv[1] if len(sys.argv) > 1 else None)
+    xsch.main(build, S)   # sampler.py [FOLDER [key=value ...]]

@@ -8,6 +8,7 @@ first text line.
 
 Devices (terminal order as in the kit symbols):
     mos(name, model, d, g, s, b, w, l=0.15, nf=1, mult=1)   model: nfet_01v8, pfet_01v8, nfet_01v8_lvt
+    inv(name, a, y, wn, wp, ...)                             a CMOS inverter (devices name+'n', name+'p')
     mim(name, top, bottom, w, l, mult=1)                     sky130_fd_pr cap_mim_m3_1 (top plate c0)
     wire_cap(name, a, b, value)                              an estimated wire load (devices capa.sym)
     res(name, model, a, b, l, mult=1)                        a kit poly resistor symbol (e.g. res_high_po_0p35)
@@ -63,6 +64,12 @@ class Cell:
             f"mult={mult} {MOS_GEOM} model={model} spiceprefix=X}}")
         self.items += self._labels(x, y, PINS[kind], [d, g, s, b])
 
+    def inv(self, name, a, y, wn, wp, vdd="vdd", vss="vss", l=0.15, nf=1, nmodel="nfet_01v8",
+            pmodel="pfet_01v8"):
+        """A CMOS inverter a -> y: devices name+'n' and name+'p'."""
+        self.mos(name + "n", nmodel, y, a, vss, vss, wn, l=l, nf=nf)
+        self.mos(name + "p", pmodel, y, a, vdd, vdd, wp, l=l, nf=nf)
+
     def mim(self, name, top, bottom, w, l, mult=1):
         x, y = self._place()
         self.items.append(
@@ -112,3 +119,21 @@ class Cell:
         for ext, text in ((".sch", self.sch_text()), (".sym", self.sym_text())):
             with open(os.path.join(folder, self.name + ext), "w") as f:
                 f.write(text)
+
+
+def main(build, defaults=None, argv=None):
+    """A generator's command line: GENERATOR.py [FOLDER [key=value ...]] writes the cell into FOLDER (default
+    cells/); key=value overrides a size of `defaults`, for trying sizes outside the repository."""
+    import sys
+    argv = sys.argv[1:] if argv is None else argv
+    folder = argv[0] if argv else None
+    if defaults is None:
+        if argv[1:]:
+            raise SystemExit("this generator takes no size overrides")
+        build().write(folder)
+        return
+    sizes = dict(defaults)
+    for a in argv[1:]:
+        k, v = a.split("=")
+        sizes[k] = float(v)
+    build(sizes).write(folder)

@@ -19,3 +19,20 @@ sampler.md, strobe.md (dqs_rx, dly_line, div4ph, clkbuf) and odt_vref_demux.md (
 - **ngspice vectors lost between analyses.** The Vref search kept the pad levels in `let` vectors and printed them
   after a second operating point, when the first plot's vectors were no longer current. Fix: print each figure
   right after its analysis, and unroll the 64-code ladder sweep into one alter-op-print group a code.
+
+## Receiver top and lane integration
+
+- **Unequal clock-buffer loads.** demux12 hangs on ck0 and ck180 only, so with the first top level the four
+  clkbufs drove unequal loads and the phase spacings at the sampler pins were off by 6.0 ps at tt and 13.2 ps at ff
+  (benches/div4ph.sp). Fix: dummy MOS gate loads on ck90 and ck270 in spice/igmara_rx.sp, 6 x 1.68 um nfet and pfet
+  (0.3 ps at tt on the same bench).
+- **Strobe delay read modulo a period.** The lane's first delay search measured codes 0 and 63 and interpolated;
+  with the transistor strobe path the delay is 1.5 to 2.4 ns at tt (2.0 to 3.2 ns at ss), longer than a strobe
+  period, and a delay read as "the latest DQS crossing before the ph0 edge" wraps: code 63 read shorter than code
+  0. Fix: four codes (0, 21, 42, 63; each step under one period at ss) unwrapped as a monotonic line
+  (capture.unwrap_monotonic), then the code on the timing centre modulo one UI (capture.code_for_phase).
+- **Runt strobe pulse after a static start.** From a static start the channel shortens the first strobe pulses
+  (about 300 ps at the divider's input at ss), and one of them left div4ph's ring with ph0 rising once and ph90
+  never (found on the strobe_delay bench with rstb released at 1 ns; docs/notes/strobe.md). Fix for this cut: the
+  lane and the bench release rstb after the first pulses (6 ns and 5 ns). The ring itself does not correct a wrong
+  state; a self-correcting divider is open.
