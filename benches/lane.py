@@ -20,6 +20,7 @@ Steps, each an ngspice run at this corner:
     - strobe delay: the strobe path's delay from the DQS pad to the ph0 sampler clock pin at codes 0, 21, 42 and 63
       and then at the interpolated code (the receiver itself, DQ idle), the code whose delay lands on the timing
       centre modulo one UI.
+    The searches run up to four ngspice runs at once (each single-threaded, in its own folder).
  2. the lane: every block of spice/igmara_rx.sp as the transistor cells, a settling preamble, then at least 254
     counted PRBS7 bits; the word alignment is found once from the pattern; every captured bit is compared.
 Prints bit_errors, bits_counted, latency_ns, energy_pj_per_bit, and the codes it used.
@@ -37,6 +38,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -381,7 +383,8 @@ wrdata dly.txt v(dqs_t) v(dqs_c) v(xrx.ck0)
             raise LaneError(f"delay search: no DQS rising pad crossing within one period before ph0 at code {code}")
         return tc - before[-1]
 
-    meas = {c: delay_at(c) for c in DELAY_CODES}
+    with ThreadPoolExecutor(max_workers=len(DELAY_CODES)) as ex:   # one ngspice run a code, each in its folder
+        meas = dict(zip(DELAY_CODES, ex.map(delay_at, DELAY_CODES)))
     unwrapped = cap.unwrap_monotonic([meas[c] for c in DELAY_CODES], 2 * UI)
     code, _ = cap.code_for_phase(list(DELAY_CODES), unwrapped, centre, UI)
     slope = (unwrapped[-1] - unwrapped[0]) / (DELAY_CODES[-1] - DELAY_CODES[0])
@@ -405,8 +408,9 @@ def search_trim(r):
     return int(round(f["trim_code"])), f
 
 
-def search_dfe(r, h1_mv):
-    """DFE code from the budget: the code whose tap (benches/sampler_dfe.sp at this corner) is nearest h1."""
+def dfe_taps(r):
+    """The sampler's input-referred DFE tap at each of the 8 codes (benches/sampler_dfe.sp at this corner), mV.
+    The budget (docs/dfe-budget.md) takes the code whose tap is nearest h1."""
     f = r.run_bench_deck("dfe", "benches/sampler_dfe.sp", minutes=20)
     taps = []
     for c in range(8):
@@ -414,7 +418,7 @@ def search_dfe(r, h1_mv):
         if k not in f:
             raise LaneError(f"DFE search: benches/sampler_dfe.sp printed no {k}")
         taps.append(f[k])
-    return cap.nearest(taps, h1_mv), taps
+    return taps
 
 
 # ---------------------------------------------------------------------------------------------- the lane
@@ -492,16 +496,21 @@ def main(argv=None):
     else:
         vr, vr_v, vh, vl = search_vref(r)
         print(f"search: pad high {vh * 1e3:.1f} mV, low {vl * 1e3:.1f} mV; vref code {vr} = {vr_v * 1e3:.1f} mV")
-        phase, opening, curs = link_eye(r, vr_v)
-        print(f"search: widest opening {opening * 1e3:.1f} mV at {phase * 1e12:.0f} ps after the DQS pad crossing; "
-              f"cursors (mV) h-1 {curs[-1] * 1e3:.1f} h0 {curs[0] * 1e3:.1f} h1 {curs[1] * 1e3:.1f} "
-              f"h2 {curs[2] * 1e3:.1f}")
         if "sampler" in standins:
+            phase, opening, curs = link_eye(r, vr_v)
             dfe, taps = min(7, max(0, round(curs[1] * 1e3 / 12))), [12 * c for c in range(8)]
             tr = 0
         else:
-            dfe, taps = search_dfe(r, curs[1] * 1e3)
-            tr, _ = search_trim(r)
+            # three independent ngspice runs at once, each in its own folder
+            with ThreadPoolExecutor(max_workers=3) as ex:
+                f_eye, f_taps, f_trim = ex.submit(link_eye, r, vr_v), ex.submit(dfe_taps, r), ex.submit(search_trim, r)
+                phase, opening, curs = f_eye.result()
+                taps = f_taps.result()
+                tr, _ = f_trim.result()
+            dfe = cap.nearest(taps, curs[1] * 1e3)
+        print(f"search: widest opening {opening * 1e3:.1f} mV at {phase * 1e12:.0f} ps after the DQS pad crossing; "
+              f"cursors (mV) h-1 {curs[-1] * 1e3:.1f} h0 {curs[0] * 1e3:.1f} h1 {curs[1] * 1e3:.1f} "
+              f"h2 {curs[2] * 1e3:.1f}")
         print(f"search: DFE code {dfe} (tap {taps[dfe]:.1f} mV for h1 {curs[1] * 1e3:.1f} mV); trim code {tr}")
         codes = dict(vref=vr, dly=0, dfe=dfe, trim=[tr] * 4)
         dl, meas = search_delay(r, codes, phase)

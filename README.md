@@ -22,6 +22,18 @@ demux hand the logic an 8-bit word at 250 MHz.
 
 Sampler k takes phase k as its clock and phase k+2 as its complement; its decision feeds sampler k+1's DFE input.
 
+## Status
+
+First cut: every block of the data and strobe paths is schematic transistors on the SKY130 kit (xschem leaf cells
+in cells/, the receiver top in spice/igmara_rx.sp), and the lane carries PRBS7 at 2 Gb/s from the DRAM driver
+model through the channel and pads into them at each corner, comparing every captured bit with those sent. Not
+built yet: the SystemVerilog logic, the peak-distortion model, the drawn sampler and the OpenROAD flow; the lane's
+codes come from short searches on transistor benches at its corner, not yet from the logic trained on the model.
+signoff/pending lists everything that is not met or not built, and CI prints it. docs/datasheet.md has the block
+figures; docs/design-notes.md the failures met and their fixes, with each block's record in docs/notes/.
+
+![Channel loss](docs/plots/channel_loss.png)
+
 ## Results
 
 RESULTS_TABLE
