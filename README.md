@@ -36,7 +36,50 @@ figures; docs/design-notes.md the failures met and their fixes, with each block'
 
 ## Results
 
-RESULTS_TABLE
+Run: `bash .ci/run` on a clean clone with an empty HOME at commit 9056564, 2026-12-19 (01:22 to 01:50 UTC, 8
+cores), which ran `signoff run signoff/igmara.toml` whole; the table is its spec/table.md as written. Verdict:
+SIGNOFF OPEN (everything that failed is on signoff/pending); only SIGNOFF PASS is signed off. Every transistor figure
+is from the schematic ("met on the schematic": xschem netlists with kit devices and estimated wire loads; nothing is
+drawn or extracted yet); channel and driver rows are bench models (fixture/); no figure is from the model, which is
+not built ("not measured"). Where a row holds at every corner, "Worst" is its worst corner and "Least"/"Greatest" span
+the corners (for the offset row, its 20 fixed-seed mismatch samples at tt, where signoff runs them). The lane's few hundred bits with no
+error prove no low error rate.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Channel trace insertion loss at 1 GHz, -20 log10 \|S21\| between 50 ohm ports, pads excluded (channel model) | at least 5.9, at most 6.1 | 6.0001 | dB | tt | 6.0001 | 6.0001 | met |
+| DRAM LVSTL driver pull-up impedance, 40 ohm nominal (bench model, transistors) | at least 36, at most 44 | 39.84 | ohm | tt | 39.84 | 39.84 | met |
+| DRAM LVSTL driver pull-down impedance, 40 ohm nominal (bench model, transistors) | at least 36, at most 44 | 39.895 | ohm | tt | 39.895 | 39.895 | met |
+| Receiver ODT to ground, 60 ohm nominal, kit resistors and enable switch (transistors) | at least 54, at most 66 | 59.94 | ohm | tt | 59.94 | 59.94 | met on the schematic |
+| PRBS7 bit errors at 2 Gb/s with trained codes, typical corner (transistors) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| PRBS7 bits compared with those sent, typical corner (transistors) | at least 254 | 280 | bits | tt | 280 | 280 | met on the schematic |
+| PRBS7 bit errors at 2 Gb/s with trained codes, every corner (transistors) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| PRBS7 bits compared with those sent, every corner (transistors) | at least 254 | 280 | bits | tt | 280 | 288 | met on the schematic |
+| Pad crossing of a word's last bit to the valid 8-bit word (transistors) | at most 6 | 3.3408 | ns | ss | 3.3408 | 3.3408 | met on the schematic |
+| Receiver, Vref and the whole strobe path, clock buffers included (transistors) | at most 12 | 2.542 | pJ/bit | tt | 2.542 | 2.542 | met on the schematic |
+| Model against transistors on the eye or the sampling margin | at most 20 |  | % |  |  |  | not measured |
+| Worst-case eye height at the sampler input after DFE (model) | at least 60 |  | mV |  |  |  | not measured |
+| Worst-case eye width at the sampler input after DFE (model) | at least 0.4 |  | UI |  |  |  | not measured |
+| Timing margin at a 1e-12 error rate, an estimate with the model's stated noise and jitter (model) | no limit |  | UI |  |  |  | not measured (stretch) |
+| Voltage margin at a 1e-12 error rate, an estimate with the model's stated noise and jitter (model) | no limit |  | mV |  |  |  | not measured (stretch) |
+| Residual input offset after trim, magnitude, every fixed-seed mismatch sample (transistors) | at most 12 | 2.915 | mV | tt sample 5 | 0.16113 | 2.915 | met on the schematic |
+| 20 mV input decided and its DFE tap settled at the next sampler (extracted sampler, transistors) | at most 450 | 350.72 | ps | ss | 350.72 | 350.72 | met on the schematic |
+| Input-referred DFE tap range over its 8 codes (transistors) | at least 80 | 104.3 | mV | ss | 104.3 | 140.19 | met on the schematic |
+| Smallest DFE tap step between adjacent codes; positive means monotonic (transistors) | at least 1 | 12.305 | mV | ss | 12.305 | 16.553 | met on the schematic |
+| Largest strobe delay step between adjacent codes (transistors) | at most 31 | 21.505 | ps | ss | 21.505 | 21.505 | met on the schematic |
+| Strobe delay range over all codes (transistors) | at least 500 | 662.72 | ps | ff | 662.72 | 662.72 | met on the schematic |
+| Smallest strobe delay step between adjacent codes; positive means monotonic (transistors) | at least 1 | 7.979 | ps | ff | 7.979 | 12.207 | met on the schematic |
+| Failed cases of the self-checking logic bench closed around the model (logic) | at most 0 |  | cases |  |  |  | not measured |
+| Cases run by the logic bench, one of them a calibration that can't succeed (logic) | at least 2 |  | cases |  |  |  | not measured |
+| Outputs unknown after reset in the Icarus reset test (logic) | at most 0 |  | outputs |  |  |  | not measured |
+| Clock period that the flow times the logic at, 125 MHz (logic, routed) | at most 8 |  | ns |  |  |  | not measured |
+| On-chip variation derate, early and late, in the flow's timing (logic, routed) | at least 5 |  | % |  |  |  | not measured |
+| Worst setup slack, slow corner, 5 % derate (logic, routed) | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack, slow corner, 5 % derate (logic, routed) | at least 0 |  | ns |  |  |  | not measured |
+| Worst setup slack, fast corner, 5 % derate (logic, routed) | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack, fast corner, 5 % derate (logic, routed) | at least 0 |  | ns |  |  |  | not measured |
+| Detailed-route DRC markers of the routed logic (logic, routed) | at most 0 |  | markers |  |  |  | not measured |
+| Antenna violations of the routed logic (logic, routed) | at most 0 |  | nets |  |  |  | not measured |
 
 ## Commands
 

@@ -63,13 +63,35 @@ block (docs/notes/ holds each block's full record, with what was and was not run
 | div4ph + clkbuf | largest phase-spacing error, ps (the divider's own, less the clock's duty) | 0.75 (0.33) | 2.11 (1.63) | 8.89 (1.36) | div4ph |
 | clkbuf | edge at the sampler pin 20-80 %, rise / fall, ps | 39.3 / 33.2 | 47.9 / 41.4 | 33.2 / 27.0 | div4ph |
 
-The strobe-path and div4ph figures above are from plain ngspice runs of the committed decks behind the signoff
-corner headers (docs/notes/strobe.md and docs/notes/div4ph_clkbuf.md), except where the sign-off table below
-gives them.
+The strobe-path, dqs_rx and div4ph figures above are from plain ngspice runs of the committed decks behind the
+signoff corner headers (docs/notes/strobe.md and docs/notes/div4ph_clkbuf.md). The CI run that the README's table
+names gave, on benches/strobe_delay.sp: largest step 21.5 ps at ss, range 662.7 ps and smallest step 7.98 ps at ff
+(the rows' corners).
 
 ## Sign-off rows
 
-RESULTS_TABLE
+The README's table of results holds every row of the specification with its figure, from the CI run that it
+names (`signoff run signoff/igmara.toml`, schematic).
+
+## The lane
+
+`signoff sim signoff/igmara.toml lane --corner tt,ss,ff` (2026-12-19, schematic, every block transistors): PRBS7
+(seed 0x5A) at 2 Gb/s from the DRAM driver model through the channel and pads; the codes from the lane's searches
+at each corner; the captured words compared bit by bit with those sent.
+
+| corner | bits counted | bit errors | latency, ns | energy, pJ/bit | vref code (mV) | DFE code (tap / h1, mV) | trim | delay code |
+|---|---|---|---|---|---|---|---|---|
+| tt | 280 | 0 | 3.24 | 2.54 | 32 (172.0) | 2 (43.1 / 35.2) | 17 | 60 |
+| ss | 288 | 0 | 3.34 | 2.12 | 31 (159.6) | 2 (31.1 / 37.1) | 17 | 22 |
+| ff | 288 | 0 | 3.17 | 2.82 | 34 (189.0) | 1 (24.9 / 32.8) | 17 | 19 |
+
+A few hundred bits with no error prove no low error rate: they show the lane closes at each corner on these codes.
+The sampling phase is the one of the widest vertical opening at the pad (370 ps after the DQS pad crossing at tt),
+late in the eye: at tt the sampler clock edge sits about 130 ps before the next data crossing and 370 ps after the
+one before (docs/plots/eye_tt.png), so the timing margin on the late side is the smaller one. Centring by the
+logic's joint Vref and delay search is not built yet.
+
+![Eye at the sampler input, tt](plots/eye_tt.png)
 
 ## Power (typical corner)
 

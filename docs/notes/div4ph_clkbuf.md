@@ -2,7 +2,7 @@
 
 Cells: `div4ph` (generator cells/gen/div4ph.py) and `clkbuf` (cells/gen/clkbuf.py), xschem leaf cells written by
 their generators (`python3 cells/gen/div4ph.py`, then `make build/xschem/div4ph.spice`; the same for clkbuf).
-Bench: benches/div4ph.sp (since then signoff bench `div4ph`, with no row of its own). The figures below were made with the kit header that a
+Bench: benches/div4ph.sp (since then signoff bench `div4ph`, with no row of its own: `signoff sim` runs it, `signoff run` does not). The figures below were made with the kit header that a
 signoff run prepends (the same model files, .temp and vdd parameter; compared line by line with the header of a
 `signoff sim` run at tt and ff), followed by the xschem netlists of div4ph, clkbuf and demux12, one ngspice run a
 corner (about 60 s each). All figures are from the schematics (transistors, estimated wire loads), not from a layout.

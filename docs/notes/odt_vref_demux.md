@@ -2,7 +2,7 @@
 
 Cells: `odt`, `vref_ladder`, `srlatch`, `demux12` (xschem leaf cells in cells/). Benches: benches/odt.sp
 (signoff bench `odt`), benches/vref_ladder.sp and benches/demux12.sp (since then signoff benches
-`vref_ladder` and `demux12`, with no rows of their own; the figures below were made before that, with the kit header that a signoff run prepends, the same model files,
+`vref_ladder` and `demux12`, with no rows of their own, which `signoff sim` runs and `signoff run` does not; the figures below were made before that, with the kit header that a signoff run prepends, the same model files,
 .temp and vdd/vddq parameters, and the cells' xschem netlists). All figures below are from the
 schematics (transistors, estimated wire loads), not from an extracted layout.
 
