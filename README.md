@@ -43,7 +43,8 @@ is from the schematic ("met on the schematic": xschem netlists with kit devices 
 drawn or extracted yet); channel and driver rows are bench models (fixture/); no figure is from the model, which is
 not built ("not measured"). Where a row holds at every corner, "Worst" is its worst corner and "Least"/"Greatest" span
 the corners (for the offset row, its 20 fixed-seed mismatch samples at tt, where signoff runs them). The lane's few hundred bits with no
-error prove no low error rate.
+error prove no low error rate. A second clean-clone CI run at commit 49c5710, beside a copy of the locked files
+(lock compared: PASS), gave the same table to the last digit and the same verdict (about 40 minutes).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
