@@ -205,18 +205,23 @@ def wrap_to(value, period, centre):
     return value - period * math.floor((value - centre) / period + 0.5)
 
 
-def unwrap_monotonic(values, period):
-    """Delays measured modulo period (each in [0, period)) at increasing codes of a monotonic delay line, unwrapped:
-    each value is moved up by whole periods to the smallest value not below the one before. Valid only where each
-    true step between the codes measured is shorter than one period."""
-    out = []
-    for v in values:
-        if not math.isfinite(v) or v < 0 or v >= period:
-            raise CaptureError(f"unwrap: {v!r} is not a delay within [0, {period!r})")
-        if out:
-            v += period * math.ceil((out[-1] - v) / period)
-        out.append(v)
-    return out
+def trace_edge(t, hops, t_start):
+    """One edge followed through a chain of stages. hops is a list of (v, level, rising): the stage's waveform, its
+    threshold and the direction in which the edge crosses it there. Each hop's time is the first crossing in its
+    direction after the previous hop's time (t_start for the first hop), so the chain is followed without counting
+    edges, provided that each hop is shorter than the period of the signal. Returns the hop times; fails where a
+    stage never crosses after the previous one."""
+    times = []
+    after = t_start
+    for k, (v, level, rising) in enumerate(hops):
+        x = crossings(t, v, level, rising)
+        x = x[x > after]
+        if x.size == 0:
+            raise CaptureError(f"trace_edge: hop {k} has no {'rising' if rising else 'falling'} crossing of "
+                               f"{level!r} after {after!r} s")
+        after = float(x[0])
+        times.append(after)
+    return times
 
 
 def code_for_phase(codes, delays, target, period):

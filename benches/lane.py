@@ -17,10 +17,10 @@ Steps, each an ngspice run at this corner:
       phase, against the sampler's tap per code (benches/sampler_dfe.sp run at this corner); the nearest code;
     - sampler trims: the offset search of benches/sampler_offset.sp at this corner (the lane's samplers have no
       mismatch, so one search serves all four);
-    - strobe delay: the strobe path's delay from the DQS pad to the ph0 sampler clock pin at codes 0, 21, 42 and 63
-      and then at the interpolated code (the receiver itself, DQ idle), the code whose delay lands on the timing
-      centre modulo one UI.
-    The searches run up to four ngspice runs at once (each single-threaded, in its own folder).
+    - strobe delay: the strobe path's delay from the DQS pad to a clock pin of samplers 0 and 2 on the receiver
+      itself (DQ idle), at codes 0, 21, 42 and 63 stepped in one transient, then at the interpolated code and its
+      two neighbours in a second one; the code whose delay lands nearest the timing centre modulo one UI.
+    The eye, DFE and trim searches run as three ngspice runs at once (each single-threaded, in its own folder).
  2. the lane: every block of spice/igmara_rx.sp as the transistor cells, a settling preamble, then at least 254
     counted PRBS7 bits; the word alignment is found once from the pattern; every captured bit is compared.
 Prints bit_errors, bits_counted, latency_ns, energy_pj_per_bit, and the codes it used.
@@ -200,9 +200,10 @@ def supplies(r):
     ])
 
 
-def code_sources(codes, cal=0, rstb_time=T_RSTB):
+def code_sources(codes, cal=0, rstb_time=T_RSTB, dly_steps=None):
     """Static code levels from the logic (through 1 kohm, as from a register's output), and rstb released with an
-    edge at rstb_time."""
+    edge at rstb_time. dly_steps, if given, is a list of (time, code) in increasing time, the first at 0: the delay
+    code then steps to each code at its time (50 ps edges on the bits), as the training steps it."""
     v = []
 
     def lvl(name, node, b):
@@ -210,8 +211,19 @@ def code_sources(codes, cal=0, rstb_time=T_RSTB):
 
     for k, b in zip(range(5, -1, -1), bits_of(codes["vref"], 6)):
         lvl(f"vr{k}", f"vr{k}", b)
-    for k, b in zip(range(5, -1, -1), bits_of(codes["dly"], 6)):
-        lvl(f"dl{k}", f"dl{k}", b)
+    if dly_steps is None:
+        for k, b in zip(range(5, -1, -1), bits_of(codes["dly"], 6)):
+            lvl(f"dl{k}", f"dl{k}", b)
+    else:
+        if not dly_steps or dly_steps[0][0] != 0 or any(b[0] <= a[0] for a, b in zip(dly_steps, dly_steps[1:])):
+            raise LaneError("code_sources: delay steps must start at 0 and increase in time")
+        for k in range(6):
+            pts = [f"0 {'{vdd}' if (dly_steps[0][1] >> k) & 1 else 0}"]
+            for (_, prev), (tc, code) in zip(dly_steps, dly_steps[1:]):
+                a, b = (prev >> k) & 1, (code >> k) & 1
+                if a != b:
+                    pts.append(f"{tc:.4e} {'{vdd}' if a else 0} {tc + 50e-12:.4e} {'{vdd}' if b else 0}")
+            v.append(f"Vdl{k} dl{k}_s 0 PWL({' '.join(pts)})\nRdl{k} dl{k}_s dl{k} 1k")
     for k, b in zip(range(2, -1, -1), bits_of(codes["dfe"], 3)):
         lvl(f"df{k}", f"df{k}", b)
     for s, name in enumerate("abcd"):
@@ -342,59 +354,102 @@ wrdata link.txt v(dq) v(dqs_t) v(dqs_c) v(pul)
     return best[0], best[1], curs
 
 
-DELAY_CODES = (0, 21, 42, 63)   # codes at which the strobe delay is measured: steps under one DQS period at ss
+DELAY_CODES = (0, 21, 42, 63)   # codes at which the strobe delay is measured first
+DLY_WINDOW = 4e-9               # each code of a delay run holds for 4 ns: the edge measured (about 0.6 ns after the
+                                # change) leaves the delay line within 2.5 ns at every corner (ss, code 63)
+DLY_FIRST = T_RSTB + 7e-9       # the second code of a delay run starts 7 ns after the divider's release
 
 
-def search_delay(r, codes, centre):
-    """Strobe path delay from the DQS pad crossing to the ph0 clock at sampler 0's pin, on the receiver itself
-    (DQ idle). Each run reads the delay modulo one DQS period (the latest DQS rising pad crossing before a ph0
-    edge); the line is monotonic and each step between DELAY_CODES is under one period, so the readings are
-    unwrapped. The code whose interpolated delay lands, modulo one UI (any sampler may take any bit), on the timing
-    centre is then measured; if it misses by more than 10 ps, the code moved by the local slope is measured too, and
-    the better of the two taken. Returns the code and every delay measured."""
-    def delay_at(code):
-        c = dict(codes, dly=code)
-        src, _ = stimuli(r.vdd2, 20e-9, data=[0] * 40)
-        body = f"""{supplies(r)}
+def delay_run(r, codes, dly_codes, name):
+    """Strobe path delay from the DQS pad crossing to a clock pin of samplers 0 and 2 (ck0 or ck180), on the
+    receiver itself (DQ idle), at each of dly_codes, stepped in one transient as benches/strobe_delay.sp steps them:
+    the first code from the start, each next one DLY_WINDOW after the one before, from DLY_FIRST on. In each window
+    one DQS rising pad crossing (about 0.6 ns after the change; for the first code the first one 3 ns after the
+    divider's release) is followed through dqs_rx, the delay line's taps d4, d8 and d12 and its output
+    (capture.trace_edge) to the first ck0 or ck180 rising edge after it. Fails unless the strobe edge before the
+    measured one reached the line 0.2 ns or more after the change, the measured edge left the line 0.1 ns or more
+    before the next change, the clock edge came within 0.8 ns of it, and the same pin rose in every window.
+    Returns {code: delay in s}."""
+    steps = [(0.0, dly_codes[0])] + [(DLY_FIRST + k * DLY_WINDOW, c) for k, c in enumerate(dly_codes[1:])]
+    changes = [tc for tc, _ in steps[1:]]
+    t_end = (changes[-1] if changes else DLY_FIRST - DLY_WINDOW) + DLY_WINDOW
+    src, _ = stimuli(r.vdd2, t_end, data=[0] * (int(math.ceil(t_end / UI)) + 2))
+    body = f"""{supplies(r)}
 .param vdd2={r.vdd2}
 {src}
 {links()}
-{code_sources(c)}
+{code_sources(dict(codes), dly_steps=steps)}
 xrx {RX_PORTS} igmara_rx
 {LOGIC_LOAD}
 .control
-tran 2p 18n 0 5p
+tran 2p {t_end:.4e} 0 10p
 set wr_singlescale
 set wr_vecnames
-wrdata dly.txt v(dqs_t) v(dqs_c) v(xrx.ck0)
+wrdata dly.txt {" ".join(DLY_VECTORS)}
 .endc
 """
-        d, _ = r.run(f"delay_{code}", body, minutes=15)
-        t, v = cap.read_wrdata(os.path.join(d, "dly.txt"), ["v(dqs_t)", "v(dqs_c)", "v(xrx.ck0)"])
-        diff = v["v(dqs_t)"] - v["v(dqs_c)"]
-        pad = cap.crossings(t, diff, 0.0, True)
-        ck = cap.crossings(t, v["v(xrx.ck0)"], r.vdd / 2, True)
-        ck = ck[ck > T_RSTB + 6e-9]
-        if ck.size == 0 or pad.size == 0:
-            raise LaneError(f"delay search: no ph0 clock edge at code {code}")
-        tc = ck[0]
-        before = pad[(pad < tc) & (pad >= tc - 2 * UI)]
-        if before.size == 0:
-            raise LaneError(f"delay search: no DQS rising pad crossing within one period before ph0 at code {code}")
-        return tc - before[-1]
+    d, _ = r.run(name, body, minutes=15)
+    t, v = cap.read_wrdata(os.path.join(d, "dly.txt"), DLY_VECTORS)
+    vth = r.vdd / 2
+    pad = v["v(dqs_t)"] - v["v(dqs_c)"]
+    out, pin = {}, None
+    for k, (tc, code) in enumerate(steps):
+        t_from = T_RSTB + 3e-9 if k == 0 else tc + 0.3e-9
+        ups = cap.crossings(t, pad, 0.0, True)
+        ups = ups[ups > t_from]
+        if ups.size == 0:
+            raise LaneError(f"delay run: no DQS rising pad crossing after {t_from * 1e9:.2f} ns")
+        tp = float(ups[0])
+        if k > 0:
+            fin = cap.crossings(t, v["v(xrx.dqs_ck)"], vth, False)
+            fin = fin[fin > tp - 0.8e-9]
+            if fin.size == 0 or fin[0] - tc < 0.2e-9:
+                raise LaneError(f"delay run: code {code}: the strobe edge before the one measured reached the line "
+                                "before the code settled")
+        trx, _, _, _, tck = cap.trace_edge(t, [(v["v(xrx.dqs_ck)"], vth, True), (v["v(xrx.xdly.d4)"], vth, False),
+                                               (v["v(xrx.xdly.d8)"], vth, False),
+                                               (v["v(xrx.xdly.d12)"], vth, False),
+                                               (v["v(xrx.ck_dly)"], vth, True)], tp)
+        if k + 1 < len(steps) and steps[k + 1][0] - tck < 0.1e-9:
+            raise LaneError(f"delay run: code {code}: the measured edge left the line after the next code change")
+        edges = {}
+        for p in ("ck0", "ck180"):
+            x = cap.crossings(t, v[f"v(xrx.{p})"], vth, True)
+            x = x[x > tck]
+            if x.size:
+                edges[p] = float(x[0])
+        if not edges:
+            raise LaneError(f"delay run: code {code}: no clock-pin edge after the strobe edge")
+        this = min(edges, key=edges.get)
+        if edges[this] - tck > 0.8e-9:
+            raise LaneError(f"delay run: code {code}: no clock-pin edge within 0.8 ns of the strobe edge")
+        if pin is None:
+            pin = this
+        elif this != pin:
+            raise LaneError(f"delay run: code {code}: the edge rose on {this}, on {pin} before: a strobe edge was "
+                            "lost or added")
+        out[code] = edges[this] - tp
+    return out
 
-    with ThreadPoolExecutor(max_workers=len(DELAY_CODES)) as ex:   # one ngspice run a code, each in its folder
-        meas = dict(zip(DELAY_CODES, ex.map(delay_at, DELAY_CODES)))
-    unwrapped = cap.unwrap_monotonic([meas[c] for c in DELAY_CODES], 2 * UI)
-    code, _ = cap.code_for_phase(list(DELAY_CODES), unwrapped, centre, UI)
-    slope = (unwrapped[-1] - unwrapped[0]) / (DELAY_CODES[-1] - DELAY_CODES[0])
-    if code not in meas:
-        meas[code] = delay_at(code)
-    err = cap.wrap_to(meas[code] - centre, UI, 0.0)
-    if abs(err) > 10e-12 and slope > 0:
-        other = int(min(63, max(0, code - round(err / slope))))
-        if other not in meas:
-            meas[other] = delay_at(other)
+
+DLY_VECTORS = ["v(dqs_t)", "v(dqs_c)", "v(xrx.dqs_ck)", "v(xrx.xdly.d4)", "v(xrx.xdly.d8)", "v(xrx.xdly.d12)",
+               "v(xrx.ck_dly)", "v(xrx.ck0)", "v(xrx.ck180)"]
+
+
+def search_delay(r, codes, centre):
+    """The delay code for the timing centre. One delay run at DELAY_CODES; the delays must rise with the code. The
+    code whose interpolated delay lands, modulo one UI (any sampler may take any bit), on the timing centre and its
+    two neighbours are then measured in a second run, and the measured code nearest the centre is taken (the
+    neighbours cover an interpolation that is off by up to a code). Returns the code and every delay measured."""
+    meas = delay_run(r, codes, list(DELAY_CODES), "delay_a")
+    first = [meas[c] for c in DELAY_CODES]
+    if any(b <= a for a, b in zip(first, first[1:])):
+        raise LaneError("delay search: the strobe delay does not rise with the code: "
+                        + ", ".join(f"{c}: {meas[c] * 1e12:.0f} ps" for c in DELAY_CODES))
+    code, _ = cap.code_for_phase(list(DELAY_CODES), first, centre, UI)
+    second = [c for c in (code - 1, code, code + 1) if 0 <= c <= 63]
+    for c, dl in delay_run(r, codes, second, "delay_b").items():
+        meas[c] = dl
     errs = {c: abs(cap.wrap_to(meas[c] - centre, UI, 0.0)) for c in meas}
     best = min(errs, key=lambda c: (errs[c], c))
     return best, meas

@@ -136,15 +136,38 @@ def test_nearest_and_wrap():
         cap.nearest([], 1.0)
 
 
-def test_unwrap_monotonic():
-    p = 1e-9
-    # a line of 1.5 .. 2.4 ns read modulo 1 ns at four codes
-    assert cap.unwrap_monotonic([0.5e-9, 0.8e-9, 0.1e-9, 0.4e-9], p) == pytest.approx([0.5e-9, 0.8e-9, 1.1e-9, 1.4e-9])
-    # no wrap: unchanged
-    assert cap.unwrap_monotonic([0.1e-9, 0.2e-9], p) == pytest.approx([0.1e-9, 0.2e-9])
-    for bad in ([0.1e-9, 1.2e-9], [-0.1e-9], [float("nan")]):
-        with pytest.raises(cap.CaptureError):
-            cap.unwrap_monotonic(bad, p)
+def _square(t, delay, period=1e-9, edge=40e-12, invert=False):
+    """A 0..VDD square wave of the given period, rising at delay + k period (falling if inverted)."""
+    ph = np.mod(t - delay, period)
+    up = np.clip(ph / edge, 0, 1) * (ph < period / 2) + np.clip(1 - (ph - period / 2) / edge, 0, 1) * (ph >= period / 2)
+    v = VDD * up
+    return VDD - v if invert else v
+
+
+def test_trace_edge_known_chain():
+    t = np.linspace(0, 6e-9, 60001)
+    # a rising edge at 1.0 ns, then an inverting stage 0.3 ns later and a non-inverting one 0.9 ns after that
+    a = _square(t, 1.0e-9)
+    b = _square(t, 1.3e-9, invert=True)
+    c = _square(t, 2.2e-9)
+    hops = [(a, VDD / 2, True), (b, VDD / 2, False), (c, VDD / 2, True)]
+    times = cap.trace_edge(t, hops, 0.9e-9)
+    assert times == pytest.approx([1.02e-9, 1.32e-9, 2.22e-9], abs=1e-13)
+    # from a later start the next edge, one period on
+    assert cap.trace_edge(t, hops, 1.1e-9) == pytest.approx([2.02e-9, 2.32e-9, 3.22e-9], abs=1e-13)
+    # a hop given the wrong direction lands on the other edge, half a period off
+    wrong = cap.trace_edge(t, [(a, VDD / 2, True), (b, VDD / 2, True)], 0.9e-9)
+    assert wrong[1] == pytest.approx(1.82e-9, abs=1e-13)
+
+
+def test_trace_edge_missing_crossing_fails():
+    t = np.linspace(0, 3e-9, 3001)
+    a = _square(t, 1.0e-9)
+    flat = np.zeros_like(t)
+    with pytest.raises(cap.CaptureError):
+        cap.trace_edge(t, [(a, VDD / 2, True), (flat, VDD / 2, True)], 0.5e-9)
+    with pytest.raises(cap.CaptureError):
+        cap.trace_edge(t, [(a, VDD / 2, True)], 2.95e-9)
 
 
 def test_code_for_phase():

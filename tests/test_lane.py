@@ -66,3 +66,30 @@ def test_code_bits_msb_first():
     assert lane.bits_of(5, 3) == [1, 0, 1]
     assert lane.ladder_step(5, 1.8).splitlines()[:3] == ["alter vc0 dc = 1.8", "alter vc1 dc = 0",
                                                         "alter vc2 dc = 1.8"]
+
+
+def _pwl_of(text, name):
+    line = next(ln for ln in text.splitlines() if ln.startswith(name + " "))
+    nums = line[line.index("PWL(") + 4:line.rindex(")")].split()
+    return [(float(nums[k]), nums[k + 1]) for k in range(0, len(nums), 2)]
+
+
+def test_stepped_delay_code_bits():
+    codes = dict(vref=32, dly=0, dfe=2, trim=[17] * 4)
+    text = lane.code_sources(codes, dly_steps=[(0.0, 0), (13e-9, 21), (17e-9, 42)])
+    # 0 -> 21 (0b010101) -> 42 (0b101010): bit 0 rises at 13 ns and falls at 17 ns, bit 1 only rises at 17 ns
+    assert _pwl_of(text, "Vdl0") == [(0.0, "0"), (13e-9, "0"), (13.05e-9, "{vdd}"), (17e-9, "{vdd}"),
+                                     (17.05e-9, "0")]
+    assert _pwl_of(text, "Vdl1") == [(0.0, "0"), (17e-9, "0"), (17.05e-9, "{vdd}")]
+    assert _pwl_of(text, "Vdl5") == [(0.0, "0"), (17e-9, "0"), (17.05e-9, "{vdd}")]
+    assert _pwl_of(text, "Vdl4") == [(0.0, "0"), (13e-9, "0"), (13.05e-9, "{vdd}"), (17e-9, "{vdd}"),
+                                     (17.05e-9, "0")]
+    # the static form is unchanged: code 42 as levels
+    static = lane.code_sources(dict(codes, dly=42))
+    assert "Vdl5 dl5_s 0 {vdd}" in static and "Vdl0 dl0_s 0 0" in static
+
+
+@pytest.mark.parametrize("steps", [[], [(1e-9, 3)], [(0.0, 1), (5e-9, 2), (5e-9, 3)], [(0.0, 1), (4e-9, 2), (3e-9, 3)]])
+def test_stepped_delay_code_bad_steps_fail(steps):
+    with pytest.raises(lane.LaneError):
+        lane.code_sources(dict(vref=0, dly=0, dfe=0, trim=[0] * 4), dly_steps=steps)

@@ -29,8 +29,11 @@ sampler.md, strobe.md (dqs_rx, dly_line, div4ph, clkbuf) and odt_vref_demux.md (
 - **Strobe delay read modulo a period.** The lane's first delay search measured codes 0 and 63 and interpolated;
   with the transistor strobe path the delay is 1.5 to 2.4 ns at tt (2.0 to 3.2 ns at ss), longer than a strobe
   period, and a delay read as "the latest DQS crossing before the ph0 edge" wraps: code 63 read shorter than code
-  0. Fix: four codes (0, 21, 42, 63; each step under one period at ss) unwrapped as a monotonic line
-  (capture.unwrap_monotonic), then the code on the timing centre modulo one UI (capture.code_for_phase).
+  0. First fix: four codes (0, 21, 42, 63; each step under one period at ss), each in its own 18 ns run, unwrapped
+  as a monotonic line, then the code on the timing centre modulo one UI (capture.code_for_phase). Those runs of
+  the full receiver cost the lane about 10 minutes a corner. Now: the four codes stepped in one transient (4 ns a
+  code, as benches/strobe_delay.sp), each delay read whole by following one strobe edge through the chain
+  (capture.trace_edge), then the interpolated code and its two neighbours in a second stepped run.
 - **Runt strobe pulse after a static start.** From a static start the channel shortens the first strobe pulses
   (about 300 ps at the divider's input at ss), and one of them left div4ph's ring with ph0 rising once and ph90
   never (found on the strobe_delay bench with rstb released at 1 ns; docs/notes/strobe.md). Fix for this cut: the

@@ -79,8 +79,8 @@ transmission-gate unit (needs a unit of about half the cap, i.e. a smaller MIM t
 the code complements; tried with the same 1 x 1 um unit: twice the step, clock lost at ss code 62/63), or an
 unloaded stage pair in front of the loaded ones so that every loaded stage sees a slow input edge.
 
-## Figures of benches/strobe_delay.sp
-Final deck (reset each code, 11.2 ns transients, two real samplers), run as dev decks with the signoff corner
+## Figures of benches/strobe_delay.sp, first deck (one transient a code)
+That deck (reset each code, 11.2 ns transients, two real samplers), run as dev decks with the signoff corner
 headers (ngspice-45, the netlists of dqs_rx, dly_line, div4ph, clkbuf and sampler in build/xschem at 00:22 UTC):
 | corner | step_ps | least_step_ps | range_ps | dly0_ps | dly63_ps | duty_pct | run time |
 |---|---|---|---|---|---|---|---|
@@ -104,3 +104,42 @@ div4ph 0.33 mA, the four clkbufs 0.48 mA.
   a reset before each code's alter and tran (the circuit is rebuilt each code: the results are the same to
   the last digit, tt codes 28..33), and ran through at tt, ss and ff since. The process grows by about 11 MB
   a code (about 1.2 GB at the end).
+
+## strobe_delay bench, stepped codes (one transient)
+**Time-out in CI.** The first deck ran one 11.2 ns transient a code, 64 in all (717 ns of simulated time, each
+code starting again from the operating point with the channel's and the divider's start-up). It took 10 to 14
+minutes a corner here, and on the CI machine (2 cores, the three lanes running beside it) it had not finished
+after its 25 minutes at tt, ss or ff: delay_step, delay_range and delay_monotonic gave no value. Fix: one
+transient of 265 ns in which the code steps 0, 1, ..., 63 while the strobe runs, as the training steps it; the
+same chain, loads and hop-by-hop measurement. Code 0 holds to 11 ns (measured on the first settled edge after
+the divider's release, with the duty cycle and the code-0 currents); code k holds 4 ns from 7 + 4k ns. The edge
+measured is the first DQS rising pad crossing 0.3 ns or more after the change (about 0.6 ns after it). Why 4 ns:
+the edge must leave the delay line before the next change (at ss, code 63: about 0.6 + 0.43 + 2.08 = 3.1 ns after
+the change), and a window of two divider periods keeps the same clock pin rising from the measured edge at every
+code (with 3 ns windows the pin would alternate between ck0 and ck180). The deck fails unless the strobe edge
+before the measured one reached the line 0.2 ns or more after the change (the new loads were on the line before
+that falling edge passed, so the measured rising edge meets them with a static code's history: the nfet switch
+passes the low level fully), the measured edge left the line 0.1 ns or more before the next change, a clock-pin
+edge (ck0 or ck180, both sampler clock pins with the same loads) follows within 0.8 ns, and the same pin rises at
+every code. The [spice] option klu (ngspice's KLU solver) is set for every simulation of the project: on the
+lane's full receiver it gave the same edge times to the last printed digit as the default solver, in 50 s
+against 71 s for a 16 ns transient (two runs at once here).
+
+First try: a 263 ns transient; at tt, code 63's ck0 edge (the pin that did not rise from the measured edge)
+came after the end, its measure failed and kept the value of code 62 (ngspice keeps a vector when its measure
+fails), and the deck stopped on the pin check. Fix: 265 ns, so both pins' next edges are inside the run at ss.
+
+Figures (`signoff sim signoff/igmara.toml strobe_delay --corner C`, schematic, ngspice-45, KLU), against the
+first deck above:
+| corner | step_ps | least_step_ps | range_ps | dly0_ps | dly63_ps | duty_pct | first deck: step / least / range | run time |
+|---|---|---|---|---|---|---|---|---|
+| tt | 16.2 | 10.0 | 897.5 | 1535.9 | 2433.4 | 50.22 | 15.93 / 9.74 / 897.8 | 3 min 18 s |
+| ss | 21.4 | 12.2 | 1179.6 | 2003.4 | 3183.0 | 50.11 | 21.48 / 12.13 / 1180.5 | 3 min 5 s |
+| ff | 11.9 | 7.92 | 662.7 | 1196.2 | 1858.9 | 49.99 | 11.88 / 8.56 / 664.8 | 2 min 55 s |
+Run times with up to six ngspice runs at once on this 8-core machine. The clock pin that rises from the measured
+edge is ck180 at all three corners (set by the divider's release). The two decks agree within 0.7 ps on the
+largest step and 3 ps on the range and end delays; the stepped deck reads each code on one edge 0.6 ns after its
+change where the first deck read a settled edge about 5 ns after its start. Code by code at tt, the first deck
+(run again beside the stepped one, both with KLU and the same netlists and header) and the stepped deck differ by
+0.53 ps at most, 0.23 ps on average (stepped shorter); their largest steps 15.86 and 16.20 ps, smallest 9.96 and
+10.00 ps. So a code read 0.6 ns after its change is the settled code's delay.
