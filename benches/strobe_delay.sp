@@ -1,5 +1,5 @@
 * strobe_delay bench: DQS pads -> dqs_rx -> dly_line -> div4ph -> clkbuf, the delay to a sampler clock pin per code
-* Needs cells dqs_rx, dly_line, div4ph, clkbuf and sampler (the netlists xschem writes), after the kit models, .temp and the
+* Needs cells dqs_rx, dly_line, div4ph and clkbuf (the netlists xschem writes), after the kit models, .temp and the
 * corner's vdd and vddq parameters, as a signoff run prepends them.
 *
 * Stimulus: the DQS pads are driven the way the lane drives them: two fixture links (fixture/dq_link.sp: DRAM
@@ -20,14 +20,14 @@
 * Chain and loads (as spice/igmara_rx.sp): dqs_rx -> dly_line (code bits from the logic's drivers, 1 kohm each)
 * -> 5 fF route (Cw_ckdly) -> div4ph (rstb: low for the first 5 ns, then a 50 ps rise through 1 kohm) -> 5 fF
 * route on each phase (Cw_p*) -> one clkbuf a phase. Each clkbuf output carries two sampler clock pins (clk of one
-* sampler, clkb of another, spice/igmara_rx.sp). Samplers 0 and 2 are the real cell (sampler 0: clk = ck0,
-* clkb = ck180; sampler 2: clk = ck180, clkb = ck0), so ph0 and ph180, the phases measured, carry their real
-* sampler loads; ck90 and ck270 carry 13.4 fF each in place of samplers 1 and 3, the clock-pin charge of the
-* real sampler (clk pin 1.8 fF + clkb pin 11.6 fF, measured at tt: charge over one edge / vdd). The samplers'
-* data inputs are static (dq 0.30 V, vref 0.175 V through 1 kohm, cal low, DFE and trim codes 0); each drives
-* the other's DFE inputs, and each output carries 5 fF for its srlatch input and route (an estimate; srlatch is
-* not in the cell list). ck0 and ck180 also carry demux12's ph0/ph180 input: 35 fF (32 gates of W 0.42 / L 0.15
-* at about 0.8 fF, and demux12's own 10 fF route), a stated estimate (demux12 is not in the cell list). Each
+* sampler, clkb of another, spice/igmara_rx.sp): 13.4 fF here on each phase, the clock-pin charge of the real
+* sampler (clk pin 1.8 fF + clkb pin 11.6 fF, measured at tt: charge over one edge / vdd). An earlier form of this
+* deck carried samplers 0 and 2 as the real cell on ck0 and ck180; with these capacitors in their place the delay
+* at every code moved by 0.30 ps at most at tt (0.17 ps on average, shorter), the largest step by 0.1 ps, the
+* smallest by 0.01 ps, the range by 0.04 ps, and a run took about half the time (docs/notes/strobe.md). The clock-pin load sits after
+* the delay line and is the same at every code, so the rows (steps and range) do not depend on it; the lane carries
+* the real samplers. ck0 and ck180 also carry demux12's ph0/ph180 input: 35 fF (32 gates of W 0.42 / L 0.15 at
+* about 0.8 fF, and demux12's own 10 fF route), a stated estimate (demux12 is not in the cell list). Each
 * block of the strobe path has its own vdd source, so that its current is printed.
 *
 * Codes: one transient steps the delay code through 0..63 while the strobe runs, as the training does. Code 0
@@ -95,20 +95,10 @@ xcb0 vddc 0 p0 ck0 clkbuf
 xcb1 vddc 0 p90 ck90 clkbuf
 xcb2 vddc 0 p180 ck180 clkbuf
 xcb3 vddc 0 p270 ck270 clkbuf
-* loads: samplers 0 and 2 (real), 13.4 fF for samplers 1 and 3 on ck90 and ck270, demux12's clock input on ck0
-* and ck180 (35 fF)
-vsmp vdds 0 {vdd}
-vdq dqi 0 0.30
-rdq dqi dq 1k
-vvr vri 0 0.175
-rvr vri vref 1k
-xs0 vdds 0 dq vref 0 ck0 ck180 o2p o2n 0 0 0 0 0 0 0 0 o0p o0n sampler
-xs2 vdds 0 dq vref 0 ck180 ck0 o0p o0n 0 0 0 0 0 0 0 0 o2p o2n sampler
-cl_o0p o0p 0 5f
-cl_o0n o0n 0 5f
-cl_o2p o2p 0 5f
-cl_o2n o2n 0 5f
+* loads: 13.4 fF a phase for its two sampler clock pins (see above), demux12's clock input on ck0 and ck180 (35 fF)
+cs_ck0 ck0 0 13.4f
 cs_ck90 ck90 0 13.4f
+cs_ck180 ck180 0 13.4f
 cs_ck270 ck270 0 13.4f
 cd_ck0 ck0 0 35f
 cd_ck180 ck180 0 35f

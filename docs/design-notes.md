@@ -39,3 +39,16 @@ sampler.md, strobe.md (dqs_rx, dly_line, div4ph, clkbuf) and odt_vref_demux.md (
   never (found on the strobe_delay bench with rstb released at 1 ns; docs/notes/strobe.md). Fix for this cut: the
   lane and the bench release rstb after the first pulses (6 ns and 5 ns). The ring itself does not correct a wrong
   state; a self-correcting divider is open.
+
+## CI
+
+- **strobe_delay timed out on the CI machine.** The CI machine has 2 cores; there the first strobe_delay deck (64
+  transients of 11.2 ns, one a code, each from its own operating point) had not finished after its 25 minutes at
+  tt, ss or ff, so delay_step, delay_range and delay_monotonic gave no value and CI failed (3253 s in all). On
+  this 8-core machine the same deck took 10 to 14 minutes a corner, and the lane about 30 (five full-receiver
+  delay runs of 18 ns before its 164 ns run). Fixes: strobe_delay steps the code through 0..63 in one 265 ns
+  transient, 4 ns a code (same figures within 0.53 ps a code at tt; docs/notes/strobe.md), about 3 minutes a
+  corner, and about 1.5 with the sampler clock loads as their measured pin charge (the steps and range within
+  0.1 ps at tt); the lane's delay search steps its codes in two full-receiver transients (25 and 21 ns); and every
+  simulation uses ngspice's KLU solver (about 30 % faster, same answers). The lane now takes about 12 minutes a
+  corner. The CI check is run with `taskset -c 0,1` (signoff takes its job count from the cores it may use).

@@ -143,3 +143,12 @@ change where the first deck read a settled edge about 5 ns after its start. Code
 (run again beside the stepped one, both with KLU and the same netlists and header) and the stepped deck differ by
 0.53 ps at most, 0.23 ps on average (stepped shorter); their largest steps 15.86 and 16.20 ps, smallest 9.96 and
 10.00 ps. So a code read 0.6 ns after its change is the settled code's delay.
+
+**Sampler loads as their pin charge.** The real samplers 0 and 2 took about 45 % of a strobe_delay run (a 12 ns
+transient at code 63: 10.4 s with them, 5.7 s with capacitors). In their place the deck now puts 13.4 fF on ck0 and
+ck180 as on ck90 and ck270 (one clk pin 1.8 fF + one clkb pin 11.6 fF, measured at tt). At tt
+(`signoff sim signoff/igmara.toml strobe_delay --corner tt`, against the stepped deck with the real samplers): every
+code within 0.30 ps (0.17 ps shorter on average), largest step 16.10 against 16.20 ps, smallest 9.99 against 10.00
+ps, range 897.50 against 897.54 ps, duty cycle 50.27 against 50.22 %; 1 min 34 s a run. The clock-pin load is after
+the delay line and the same at every code, so it cancels in the steps and the range; ss and ff were not compared
+on this point. The lane carries the real samplers. The bench's cell list no longer holds sampler.
