@@ -36,15 +36,16 @@ figures; docs/design-notes.md the failures met and their fixes, with each block'
 
 ## Results
 
-Run: `bash .ci/run` on a clean clone with an empty HOME at commit 9056564, 2026-12-19 (01:22 to 01:50 UTC, 8
-cores), which ran `signoff run signoff/igmara.toml` whole; the table is its spec/table.md as written. Verdict:
-SIGNOFF OPEN (everything that failed is on signoff/pending); only SIGNOFF PASS is signed off. Every transistor figure
-is from the schematic ("met on the schematic": xschem netlists with kit devices and estimated wire loads; nothing is
-drawn or extracted yet); channel and driver rows are bench models (fixture/); no figure is from the model, which is
-not built ("not measured"). Where a row holds at every corner, "Worst" is its worst corner and "Least"/"Greatest" span
-the corners (for the offset row, its 20 fixed-seed mismatch samples at tt, where signoff runs them). The lane's few hundred bits with no
-error prove no low error rate. A second clean-clone CI run at commit 49c5710, beside a copy of the locked files
-(lock compared: PASS), gave the same table to the last digit and the same verdict (about 40 minutes).
+Run: `bash .ci/run` on a clean clone with an empty HOME at commit 92f1167, 2026-12-19 (05:00 to 05:29 UTC, 29
+minutes), held to two cores with `taskset -c 0,1` as on the CI machine (signoff takes its job count from the cores
+that it may use), beside a copy of the locked files (lock compared: PASS); it ran `signoff run
+signoff/igmara.toml` whole, and the table is its spec/table.md as written. Verdict: SIGNOFF OPEN (everything that
+failed is on signoff/pending); only SIGNOFF PASS is signed off. Every transistor figure is from the schematic ("met
+on the schematic": xschem netlists with kit devices and estimated wire loads; nothing is drawn or extracted yet);
+channel and driver rows are bench models (fixture/); no figure is from the model, which is not built ("not
+measured"). Where a row holds at every corner, "Worst" is its worst corner and "Least"/"Greatest" span the corners
+(for the offset row, its 20 fixed-seed mismatch samples at tt, where signoff runs them). The lane's few hundred bits
+with no error prove no low error rate.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -56,8 +57,8 @@ error prove no low error rate. A second clean-clone CI run at commit 49c5710, be
 | PRBS7 bits compared with those sent, typical corner (transistors) | at least 254 | 280 | bits | tt | 280 | 280 | met on the schematic |
 | PRBS7 bit errors at 2 Gb/s with trained codes, every corner (transistors) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | PRBS7 bits compared with those sent, every corner (transistors) | at least 254 | 280 | bits | tt | 280 | 288 | met on the schematic |
-| Pad crossing of a word's last bit to the valid 8-bit word (transistors) | at most 6 | 3.3408 | ns | ss | 3.3408 | 3.3408 | met on the schematic |
-| Receiver, Vref and the whole strobe path, clock buffers included (transistors) | at most 12 | 2.542 | pJ/bit | tt | 2.542 | 2.542 | met on the schematic |
+| Pad crossing of a word's last bit to the valid 8-bit word (transistors) | at most 6 | 3.3399 | ns | ss | 3.3399 | 3.3399 | met on the schematic |
+| Receiver, Vref and the whole strobe path, clock buffers included (transistors) | at most 12 | 2.3328 | pJ/bit | tt | 2.3328 | 2.3328 | met on the schematic |
 | Model against transistors on the eye or the sampling margin | at most 20 |  | % |  |  |  | not measured |
 | Worst-case eye height at the sampler input after DFE (model) | at least 60 |  | mV |  |  |  | not measured |
 | Worst-case eye width at the sampler input after DFE (model) | at least 0.4 |  | UI |  |  |  | not measured |
@@ -67,9 +68,9 @@ error prove no low error rate. A second clean-clone CI run at commit 49c5710, be
 | 20 mV input decided and its DFE tap settled at the next sampler (extracted sampler, transistors) | at most 450 | 350.72 | ps | ss | 350.72 | 350.72 | met on the schematic |
 | Input-referred DFE tap range over its 8 codes (transistors) | at least 80 | 104.3 | mV | ss | 104.3 | 140.19 | met on the schematic |
 | Smallest DFE tap step between adjacent codes; positive means monotonic (transistors) | at least 1 | 12.305 | mV | ss | 12.305 | 16.553 | met on the schematic |
-| Largest strobe delay step between adjacent codes (transistors) | at most 31 | 21.505 | ps | ss | 21.505 | 21.505 | met on the schematic |
-| Strobe delay range over all codes (transistors) | at least 500 | 662.72 | ps | ff | 662.72 | 662.72 | met on the schematic |
-| Smallest strobe delay step between adjacent codes; positive means monotonic (transistors) | at least 1 | 7.979 | ps | ff | 7.979 | 12.207 | met on the schematic |
+| Largest strobe delay step between adjacent codes (transistors) | at most 31 | 21.4 | ps | ss | 21.4 | 21.4 | met on the schematic |
+| Strobe delay range over all codes (transistors) | at least 500 | 662.74 | ps | ff | 662.74 | 662.74 | met on the schematic |
+| Smallest strobe delay step between adjacent codes; positive means monotonic (transistors) | at least 1 | 7.9 | ps | ff | 7.9 | 12.2 | met on the schematic |
 | Failed cases of the self-checking logic bench closed around the model (logic) | at most 0 |  | cases |  |  |  | not measured |
 | Cases run by the logic bench, one of them a calibration that can't succeed (logic) | at least 2 |  | cases |  |  |  | not measured |
 | Outputs unknown after reset in the Icarus reset test (logic) | at most 0 |  | outputs |  |  |  | not measured |

@@ -58,15 +58,16 @@ block (docs/notes/ holds each block's full record, with what was and was not run
 | srlatch | s to q / r to q, ps | 44 / 50 | 59 / 63 | 34 / 42 | demux12 |
 | demux12 | PRBS7 bits wrong / checked | 0 / 184 | 0 / 184 | 0 / 184 | demux12 |
 | dqs_rx | delay rise / fall, ps; duty cycle out (pads 49.8 %) | 337 / 343; 50.4 % | 433 / 429; 49.4 % | 242 / 252; 50.8 % | strobe notes |
-| strobe path | delay pad to sampler clock, code 0 / 63, ps | 1536 / 2434 | 2001 / 3181 | 1196 / 1861 | strobe_delay |
-| strobe path | largest / smallest step, ps | 15.9 / 9.7 | 21.5 / 12.1 | 11.9 / 8.6 | strobe_delay |
+| strobe path | delay pad to sampler clock, code 0 / 63, ps | 1536 / 2433 | 2003 / 3183 | 1196 / 1859 | strobe_delay |
+| strobe path | largest / smallest step, ps | 16.1 / 10.0 | 21.4 / 12.2 | 11.9 / 7.9 | strobe_delay |
 | div4ph + clkbuf | largest phase-spacing error, ps (the divider's own, less the clock's duty) | 0.75 (0.33) | 2.11 (1.63) | 8.89 (1.36) | div4ph |
 | clkbuf | edge at the sampler pin 20-80 %, rise / fall, ps | 39.3 / 33.2 | 47.9 / 41.4 | 33.2 / 27.0 | div4ph |
 
-The strobe-path, dqs_rx and div4ph figures above are from plain ngspice runs of the committed decks behind the
-signoff corner headers (docs/notes/strobe.md and docs/notes/div4ph_clkbuf.md). The CI run that the README's table
-names gave, on benches/strobe_delay.sp: largest step 21.5 ps at ss, range 662.7 ps and smallest step 7.98 ps at ff
-(the rows' corners).
+The strobe-path rows above are from the CI run that the README's table names (benches/strobe_delay.sp: the code
+stepped 0..63 in one transient, the sampler clock pins loaded by their measured pin charge); the dqs_rx and div4ph
+figures are from plain ngspice runs of the committed decks behind the signoff corner headers
+(docs/notes/strobe.md and docs/notes/div4ph_clkbuf.md). Duty cycle of the measured clock pin at code 0: 50.27 % tt,
+50.16 % ss, 50.03 % ff.
 
 ## Sign-off rows
 
@@ -75,20 +76,24 @@ names (`signoff run signoff/igmara.toml`, schematic).
 
 ## The lane
 
-`signoff sim signoff/igmara.toml lane --corner tt,ss,ff` (2026-12-19, schematic, every block transistors): PRBS7
+The CI run that the README's table names (commit 92f1167, 2026-12-19, schematic, every block transistors): PRBS7
 (seed 0x5A) at 2 Gb/s from the DRAM driver model through the channel and pads; the codes from the lane's searches
 at each corner; the captured words compared bit by bit with those sent.
 
-| corner | bits counted | bit errors | latency, ns | energy, pJ/bit | vref code (mV) | DFE code (tap / h1, mV) | trim | delay code |
+| corner | bits counted | bit errors | latency, ns | energy, pJ/bit | vref code (mV) | DFE code (tap / h1, mV) | trim | delay code (delay, ps) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 280 | 0 | 3.24 | 2.54 | 32 (172.0) | 2 (43.1 / 35.2) | 17 | 60 |
-| ss | 288 | 0 | 3.34 | 2.12 | 31 (159.6) | 2 (31.1 / 37.1) | 17 | 22 |
-| ff | 288 | 0 | 3.17 | 2.82 | 34 (189.0) | 1 (24.9 / 32.8) | 17 | 19 |
+| tt | 280 | 0 | 3.24 | 2.33 | 32 (172.0) | 2 (43.1 / 35.2) | 17 | 26 (1874) |
+| ss | 280 | 0 | 3.34 | 2.28 | 31 (159.6) | 2 (31.1 / 37.1) | 17 | 48 (2858) |
+| ff | 288 | 0 | 3.16 | 2.81 | 34 (189.0) | 1 (24.9 / 32.8) | 17 | 18 (1365) |
+
+The delay is the strobe path's, DQS pad crossing to the sampler clock pin, on the receiver itself; the code is the
+one whose delay lands, modulo one UI, on the timing centre (370 ps after the DQS pad crossing at tt and ff, 360 ps
+at ss). The energy per bit follows the delay code (the switched loads that the line charges).
 
 A few hundred bits with no error prove no low error rate: they show the lane closes at each corner on these codes.
 The sampling phase is the one of the widest vertical opening at the pad (370 ps after the DQS pad crossing at tt),
 late in the eye: at tt the sampler clock edge sits about 130 ps before the next data crossing and 370 ps after the
-one before (docs/plots/eye_tt.png), so the timing margin on the late side is the smaller one. Centring by the
+one before (docs/plots/eye_tt.png, from the tt lane of the same CI run), so the timing margin on the late side is the smaller one. Centring by the
 logic's joint Vref and delay search is not built yet.
 
 ![Eye at the sampler input, tt](plots/eye_tt.png)
@@ -101,7 +106,7 @@ logic's joint Vref and delay search is not built yet.
 | dqs_rx | 0.84 mA | strobe notes, clocked |
 | dly_line | 0.30 mA (code 0) .. 0.74 mA (code 63) | strobe notes |
 | div4ph | 0.33 mA | div4ph bench |
-| four clkbufs | 0.48 .. 0.63 mA | strobe notes (real sampler loads) / div4ph bench (25 fF stand-in pins) |
+| four clkbufs | 0.39 .. 0.63 mA | strobe_delay in the CI run (13.4 fF of pin charge a phase, 35 fF of demux12 on two) / div4ph bench (25 fF stand-in pins) |
 | demux12 and four srlatch | 0.10 mA and 0.03 mA | demux12 bench |
 | vref_ladder | 15.6 uA from VDDQ | vref_ladder bench |
 
@@ -114,7 +119,8 @@ The codes of this cut come from short searches on transistor benches at each cor
 (benches/lane.py): the Vref code nearest the mid level of the pad's DC high and low, the timing centre from a short
 PRBS7 run of the link alone, the DFE code from the budget (docs/dfe-budget.md: the tap nearest the link's first
 post-cursor h1), one trim code from the sampler's offset search without mismatch, and the delay code whose
-strobe delay lands on the timing centre modulo one UI. The logic that trains them on the model is not built yet.
+strobe delay lands on the timing centre modulo one UI (codes 0, 21, 42 and 63 stepped in one transient of the whole
+receiver, then the interpolated code and its two neighbours in a second). The logic that trains them on the model is not built yet.
 
 ## Known limitations of this cut
 
