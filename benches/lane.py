@@ -360,25 +360,28 @@ DLY_WINDOW = 4e-9               # each code of a delay run holds for 4 ns: the e
 DLY_FIRST = T_RSTB + 7e-9       # the second code of a delay run starts 7 ns after the divider's release
 
 
+DLY_VECTORS = ["v(dqs_t)", "v(dqs_c)", "v(xrx.dqs_ck)", "v(xrx.xdly.d4)", "v(xrx.xdly.d8)", "v(xrx.xdly.d12)",
+               "v(xrx.ck_dly)", "v(xrx.ck0)", "v(xrx.ck180)"]
+
+
+def delay_steps(dly_codes):
+    """(time, code) of a delay run: the first code from the start, each next one DLY_WINDOW after the one before,
+    from DLY_FIRST on."""
+    return [(0.0, dly_codes[0])] + [(DLY_FIRST + k * DLY_WINDOW, c) for k, c in enumerate(dly_codes[1:])]
+
+
 def delay_run(r, codes, dly_codes, name):
     """Strobe path delay from the DQS pad crossing to a clock pin of samplers 0 and 2 (ck0 or ck180), on the
-    receiver itself (DQ idle), at each of dly_codes, stepped in one transient as benches/strobe_delay.sp steps them:
-    the first code from the start, each next one DLY_WINDOW after the one before, from DLY_FIRST on. In each window
-    one DQS rising pad crossing (about 0.6 ns after the change; for the first code the first one 3 ns after the
-    divider's release) is followed through dqs_rx, the delay line's taps d4, d8 and d12 and its output
-    (capture.trace_edge) to the first ck0 or ck180 rising edge after it. Fails unless the strobe edge before the
-    measured one reached the line 0.2 ns or more after the change, the measured edge left the line 0.1 ns or more
-    before the next change, the clock edge came within 0.8 ns of it, and the same pin rose in every window.
-    Returns {code: delay in s}."""
-    steps = [(0.0, dly_codes[0])] + [(DLY_FIRST + k * DLY_WINDOW, c) for k, c in enumerate(dly_codes[1:])]
-    changes = [tc for tc, _ in steps[1:]]
-    t_end = (changes[-1] if changes else DLY_FIRST - DLY_WINDOW) + DLY_WINDOW
+    receiver itself (DQ idle), at each of dly_codes, stepped in one transient as benches/strobe_delay.sp steps them
+    (delay_steps); read_delays reads it. Returns {code: delay in s}."""
+    steps = delay_steps(dly_codes)
+    t_end = steps[-1][0] + DLY_WINDOW if len(steps) > 1 else DLY_FIRST
     src, _ = stimuli(r.vdd2, t_end, data=[0] * (int(math.ceil(t_end / UI)) + 2))
     body = f"""{supplies(r)}
 .param vdd2={r.vdd2}
 {src}
 {links()}
-{code_sources(dict(codes), dly_steps=steps)}
+{code_sources(codes, dly_steps=steps)}
 xrx {RX_PORTS} igmara_rx
 {LOGIC_LOAD}
 .control
@@ -390,34 +393,38 @@ wrdata dly.txt {" ".join(DLY_VECTORS)}
 """
     d, _ = r.run(name, body, minutes=15)
     t, v = cap.read_wrdata(os.path.join(d, "dly.txt"), DLY_VECTORS)
-    vth = r.vdd / 2
-    pad = v["v(dqs_t)"] - v["v(dqs_c)"]
+    return read_delays(t, v, steps, r.vdd / 2)
+
+
+def read_delays(t, v, steps, vth):
+    """The delay at each code of a delay run, from its waveforms (v: DLY_VECTORS). In each window one DQS rising pad
+    crossing (the first 0.3 ns or more after the change, about 0.6 ns after it; for the first code the first 3 ns
+    after the divider's release) is followed through dqs_rx, the delay line's taps d4, d8 and d12 and its output
+    (capture.trace_edge) to the first ck0 or ck180 rising edge after it. Fails unless the strobe edge before the
+    measured one reached the line 0.2 ns or more after the change, the measured edge left the line 0.1 ns or more
+    before the next change, the clock edge came within 0.8 ns of it, and the same pin rose in every window.
+    Returns {code: delay in s}."""
+    ups = cap.crossings(t, v["v(dqs_t)"] - v["v(dqs_c)"], 0.0, True)
+    falls_in = cap.crossings(t, v["v(xrx.dqs_ck)"], vth, False)
+    pins = {p: cap.crossings(t, v[f"v(xrx.{p})"], vth, True) for p in ("ck0", "ck180")}
+    hops = [(v["v(xrx.dqs_ck)"], vth, True), (v["v(xrx.xdly.d4)"], vth, False), (v["v(xrx.xdly.d8)"], vth, False),
+            (v["v(xrx.xdly.d12)"], vth, False), (v["v(xrx.ck_dly)"], vth, True)]
     out, pin = {}, None
     for k, (tc, code) in enumerate(steps):
         t_from = T_RSTB + 3e-9 if k == 0 else tc + 0.3e-9
-        ups = cap.crossings(t, pad, 0.0, True)
-        ups = ups[ups > t_from]
-        if ups.size == 0:
+        after = ups[ups > t_from]
+        if after.size == 0:
             raise LaneError(f"delay run: no DQS rising pad crossing after {t_from * 1e9:.2f} ns")
-        tp = float(ups[0])
+        tp = float(after[0])
         if k > 0:
-            fin = cap.crossings(t, v["v(xrx.dqs_ck)"], vth, False)
-            fin = fin[fin > tp - 0.8e-9]
+            fin = falls_in[falls_in > tp - 0.8e-9]
             if fin.size == 0 or fin[0] - tc < 0.2e-9:
                 raise LaneError(f"delay run: code {code}: the strobe edge before the one measured reached the line "
                                 "before the code settled")
-        trx, _, _, _, tck = cap.trace_edge(t, [(v["v(xrx.dqs_ck)"], vth, True), (v["v(xrx.xdly.d4)"], vth, False),
-                                               (v["v(xrx.xdly.d8)"], vth, False),
-                                               (v["v(xrx.xdly.d12)"], vth, False),
-                                               (v["v(xrx.ck_dly)"], vth, True)], tp)
+        tck = cap.trace_edge(t, hops, tp)[-1]
         if k + 1 < len(steps) and steps[k + 1][0] - tck < 0.1e-9:
             raise LaneError(f"delay run: code {code}: the measured edge left the line after the next code change")
-        edges = {}
-        for p in ("ck0", "ck180"):
-            x = cap.crossings(t, v[f"v(xrx.{p})"], vth, True)
-            x = x[x > tck]
-            if x.size:
-                edges[p] = float(x[0])
+        edges = {p: float(x[x > tck][0]) for p, x in pins.items() if np.any(x > tck)}
         if not edges:
             raise LaneError(f"delay run: code {code}: no clock-pin edge after the strobe edge")
         this = min(edges, key=edges.get)
@@ -430,10 +437,6 @@ wrdata dly.txt {" ".join(DLY_VECTORS)}
                             "lost or added")
         out[code] = edges[this] - tp
     return out
-
-
-DLY_VECTORS = ["v(dqs_t)", "v(dqs_c)", "v(xrx.dqs_ck)", "v(xrx.xdly.d4)", "v(xrx.xdly.d8)", "v(xrx.xdly.d12)",
-               "v(xrx.ck_dly)", "v(xrx.ck0)", "v(xrx.ck180)"]
 
 
 def search_delay(r, codes, centre):

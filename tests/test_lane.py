@@ -4,6 +4,7 @@ import os
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 import lane
@@ -93,3 +94,101 @@ def test_stepped_delay_code_bits():
 def test_stepped_delay_code_bad_steps_fail(steps):
     with pytest.raises(lane.LaneError):
         lane.code_sources(dict(vref=0, dly=0, dfe=0, trim=[0] * 4), dly_steps=steps)
+
+
+# ---- read_delays: a synthetic strobe path with known delays -------------------------------------------------------
+
+NS = 1e-9
+VDD = 1.8
+DRX = 0.34 * NS      # pad to dqs_rx output
+CLK = 0.20 * NS      # dly_line output to the clock pin
+
+
+def _wave(t, edges, v0, v1, ramp=40e-12):
+    """A two-level waveform from alternating (time, rising) edges, each a linear ramp centred on its time."""
+    edges = sorted(edges)
+    assert all(a[1] != b[1] for a, b in zip(edges, edges[1:])), "edges must alternate"
+    v = np.full_like(t, v1 if edges and not edges[0][1] else v0)
+    for te, rising in edges:
+        frac = np.clip((t - te) / ramp + 0.5, 0, 1)
+        lo, hi = (v0, v1) if rising else (v1, v0)
+        v = np.where(t >= te - ramp / 2, lo + (hi - lo) * frac, v)
+    return v
+
+
+def _delay_waves(steps, ddl, t_end=26 * NS, swap_after=None, ck0_first=False):
+    """Waveforms of a delay run: DQS pad rising crossings at n + 0.6 ns, falling at n + 0.1 ns; each edge takes the
+    code active when it enters (ddl(code) through the line); ck_dly rising edges alternate between ck180 and ck0
+    (ck0 first if ck0_first), the roles swapped from swap_after on."""
+    t = np.arange(0, t_end, 1e-12)
+    pad = [(n * NS + 0.6 * NS, True) for n in range(int(t_end / NS))] + \
+          [(n * NS + 0.1 * NS, False) for n in range(int(t_end / NS))]
+
+    def code_at(te):
+        return [c for tc, c in steps if tc <= te][-1]
+
+    def through(frac, invert):
+        return [(te + DRX + frac * ddl(code_at(te)), rising != invert) for te, rising in pad]
+
+    v = {"v(dqs_t)": _wave(t, pad, 0.1, 0.3), "v(dqs_c)": _wave(t, [(te, not r) for te, r in pad], 0.1, 0.3)}
+    v["v(xrx.dqs_ck)"] = _wave(t, through(0, False), 0, VDD)
+    v["v(xrx.xdly.d4)"] = _wave(t, through(0.25, True), 0, VDD)
+    v["v(xrx.xdly.d8)"] = _wave(t, through(0.5, True), 0, VDD)   # the taps invert, as in dly_line
+    v["v(xrx.xdly.d12)"] = _wave(t, through(0.75, True), 0, VDD)
+    out = sorted(through(1.0, False))
+    v["v(xrx.ck_dly)"] = _wave(t, out, 0, VDD)
+    rises = [te for te, r in out if r]
+    ck = {"ck0": [], "ck180": []}
+    for k, te in enumerate(rises):
+        first = (k % 2 == 0) != ck0_first
+        if swap_after is not None and te > swap_after:
+            first = not first
+        p = "ck180" if first else "ck0"
+        ck[p] += [(te + CLK, True), (te + CLK + 1 * NS, False)]
+    for p in ck:
+        v[f"v(xrx.{p})"] = _wave(t, ck[p], 0, VDD)
+    return t, v
+
+
+def _ddl(code):
+    return 0.7 * NS + 0.015 * NS * code
+
+
+@pytest.mark.parametrize("ck0_first", [False, True])
+def test_read_delays_known_chain(ck0_first):
+    steps = lane.delay_steps([0, 21, 42, 63])
+    assert steps == [(0.0, 0), (13 * NS, 21), (17 * NS, 42), (21 * NS, 63)]
+    t, v = _delay_waves(steps, _ddl, ck0_first=ck0_first)
+    got = lane.read_delays(t, v, steps, VDD / 2)
+    assert sorted(got) == [0, 21, 42, 63]
+    for c in got:
+        assert got[c] == pytest.approx(DRX + _ddl(c) + CLK, abs=1e-13)
+
+
+def test_read_delays_pin_change_fails():
+    steps = lane.delay_steps([0, 21, 42, 63])
+    t, v = _delay_waves(steps, _ddl, swap_after=16 * NS)
+    with pytest.raises(lane.LaneError, match="lost or added"):
+        lane.read_delays(t, v, steps, VDD / 2)
+
+
+def test_read_delays_edge_still_in_line_at_next_change_fails():
+    steps = lane.delay_steps([0, 21, 42])
+    t, v = _delay_waves(steps, lambda c: 0.7 * NS + 0.15 * NS * c)   # 3.85 ns at code 21: past the next change
+    with pytest.raises(lane.LaneError, match="after the next code change"):
+        lane.read_delays(t, v, steps, VDD / 2)
+
+
+def test_read_delays_change_too_close_to_the_edge_before_fails():
+    steps = [(0.0, 0), (13.25 * NS, 21)]   # the falling edge before 13.6 ns reaches the line at 13.44 ns
+    t, v = _delay_waves(steps, _ddl)
+    with pytest.raises(lane.LaneError, match="before the code settled"):
+        lane.read_delays(t, v, steps, VDD / 2)
+
+
+def test_read_delays_flat_line_output_fails():
+    steps = lane.delay_steps([0, 21])
+    t, v = _delay_waves(steps, _ddl)
+    v["v(xrx.ck_dly)"] = np.zeros_like(t)
+    with pytest.raises(lane.cap.CaptureError):
+        lane.read_delays(t, v, steps, VDD / 2)
