@@ -36,7 +36,7 @@ figures; docs/design-notes.md the failures met and their fixes, with each block'
 
 ## Results
 
-Run: `bash .ci/run` on a clean clone with an empty HOME at commit 92f1167, 2026-12-19 (05:00 to 05:29 UTC, 29
+Run: `bash .ci/run` on a clean clone with an empty HOME at commit a05f0d0, 2026-12-19 (05:36 to 06:04 UTC, 28
 minutes), held to two cores with `taskset -c 0,1` as on the CI machine (signoff takes its job count from the cores
 that it may use), beside a copy of the locked files (lock compared: PASS); it ran `signoff run
 signoff/igmara.toml` whole, and the table is its spec/table.md as written. Verdict: SIGNOFF OPEN (everything that
@@ -45,7 +45,8 @@ on the schematic": xschem netlists with kit devices and estimated wire loads; no
 channel and driver rows are bench models (fixture/); no figure is from the model, which is not built ("not
 measured"). Where a row holds at every corner, "Worst" is its worst corner and "Least"/"Greatest" span the corners
 (for the offset row, its 20 fixed-seed mismatch samples at tt, where signoff runs them). The lane's few hundred bits
-with no error prove no low error rate.
+with no error prove no low error rate. The run before it, at commit 92f1167 (the same circuits and benches; the
+lane's delay reading not yet split out for its tests), gave the same table to the last digit in 29 minutes.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

@@ -76,7 +76,7 @@ names (`signoff run signoff/igmara.toml`, schematic).
 
 ## The lane
 
-The CI run that the README's table names (commit 92f1167, 2026-12-19, schematic, every block transistors): PRBS7
+The CI run that the README's table names (commit a05f0d0, 2026-12-19, schematic, every block transistors): PRBS7
 (seed 0x5A) at 2 Gb/s from the DRAM driver model through the channel and pads; the codes from the lane's searches
 at each corner; the captured words compared bit by bit with those sent.
 
