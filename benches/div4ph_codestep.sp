@@ -11,11 +11,13 @@
 * Run 1 (icrun = 0, 60 ns): toggling start (the pads start from their settled mean), rstb held low until 5 ns, code 63.
 *   The code then changes while the strobe runs: 63 -> 0 at 15.0 ns, 0 -> 63 at 30.25 ns, 63 -> 31 at 45.5 ns (all
 *   bits at once; the three instants sit at different points of the strobe period).
-* Runs 2..17 (icrun = 1, 11 ns each): rstb high from the start (no reset), the enable latch set, code 63, and the
+* Runs 2..17 (icrun = 1, 14 ns each): rstb high from the start (no reset), the enable latch set, code 0, and the
 *   divider started (.ic) from each of the 16 states of its four holding nodes with clk low: A0's and A1's slaves
 *   (q0, q2) and B0's and B1's masters (q1, q3). 14 of them are illegal (only 0011 and 1100 are ring states with clk
 *   low). The strobe has a static start here (DQS_t low, DQS_c high until 1 ns, then toggling): the channel shortens
-*   its first pulses, so the divider also meets the runt pulses of a static start.
+*   its first pulses, so the divider also meets the runt pulses of a static start. (With code 63 at ss no strobe
+*   edge had reached the divider 11 ns after such a start: dqs_rx's output reached full swing only after about
+*   6 ns, and the long line swallowed the shorter pulses; code 0 passes them.)
 *
 * Measurement (at the four clock pins ck0..ck270, 50 % of vdd, on a 5 ps grid): the rising edges of the four pins are
 *   taken in time order. An edge is in order when it is the next phase after the previous edge (ck0 -> ck90 ->
@@ -25,12 +27,18 @@
 *   edge less than 600 ps before its end (the phases still run), or the bench fails.
 *   For a code change the window starts 3 ns before the change (in steady state) and ends 14.5 ns after it; the
 *   recovery is the time from the code change to that first edge (0 if the order never broke), in strobe cycles
-*   (1 ns), rounded up. It includes the divider's and clkbuf's own delay to the pins (0.4..0.7 ns).
-*   For a start from a state the time counts from the first rising edge at div4ph's clk pin.
-* Prints: recover_63_0_cycles, recover_0_63_cycles, recover_63_31_cycles (and the same in ns), recover_cycles_max
-*   over the three code changes; ic_recover_cycles_sBBBB for each start state (BBBB = q0 q1 q2 q3), and
-*   ic_recover_cycles_max over the 14 illegal ones. Fails (quit 1) if the phases are not back in order at the end of
-*   any window, or if the strobe never reaches the divider.
+*   (1 ns), rounded up. It includes the divider's and clkbuf's own delay to the pins (0.4..0.7 ns), and a change
+*   of the delay alone (edges in the line sped up or held back, so that a spacing leaves 400..600 ps) counts as out
+*   of order. order_breaks_* counts the edges after the change that came out of turn (a phase skipped or
+*   repeated: the ring itself disturbed); 0 means that only the spacings moved.
+*   For a start from a state the time counts from the first rising edge of the divider's own clock ck (the first
+*   clock edge that the ring sees, full swing or none: clk's first runt pulses of the static start may make none);
+*   ic_recover_pin_cycles_* counts it from the first rising 50 % crossing at div4ph's clk pin instead.
+* Prints: recover_63_0_cycles, recover_0_63_cycles, recover_63_31_cycles (the same in ns, and order_breaks_*),
+*   recover_cycles_max over the three code changes; ic_recover_cycles_sBBBB and ic_recover_pin_cycles_sBBBB for
+*   each start state (BBBB = q0 q1 q2 q3), and ic_recover_cycles_max and ic_recover_pin_cycles_max over the 14
+*   illegal ones. Fails (quit 1) if the phases are not back in order at the end of any window, or if the strobe
+*   never reaches the divider.
 .param icrun=0 b0=0 b1=0 b2=1 b3=1
 vsup vdd 0 {vdd}
 vq vddq 0 {vddq}
@@ -75,12 +83,13 @@ cd_ck180 ck180 0 35f
 vrst rstbi 0 pwl(0 {vdd*icrun} 5n {vdd*icrun} 5.05n {vdd})
 rrst rstbi rstb 1k
 * code bits: 63 until 15 ns, 0 until 30.25 ns, 63 until 45.5 ns, then 31 (bit 5 low)
-vc5 dl5i 0 pwl(0 {vdd} 45.5n {vdd} 45.55n 0)
-vc4 dl4i 0 pwl(0 {vdd} 15n {vdd} 15.05n 0 30.25n 0 30.3n {vdd})
-vc3 dl3i 0 pwl(0 {vdd} 15n {vdd} 15.05n 0 30.25n 0 30.3n {vdd})
-vc2 dl2i 0 pwl(0 {vdd} 15n {vdd} 15.05n 0 30.25n 0 30.3n {vdd})
-vc1 dl1i 0 pwl(0 {vdd} 15n {vdd} 15.05n 0 30.25n 0 30.3n {vdd})
-vc0 dl0i 0 pwl(0 {vdd} 15n {vdd} 15.05n 0 30.25n 0 30.3n {vdd})
+* (icrun = 1: code 0 for the whole of the shorter run)
+vc5 dl5i 0 pwl(0 {vdd*(1-icrun)} 45.5n {vdd*(1-icrun)} 45.55n 0)
+vc4 dl4i 0 pwl(0 {vdd*(1-icrun)} 15n {vdd*(1-icrun)} 15.05n 0 30.25n 0 30.3n {vdd})
+vc3 dl3i 0 pwl(0 {vdd*(1-icrun)} 15n {vdd*(1-icrun)} 15.05n 0 30.25n 0 30.3n {vdd})
+vc2 dl2i 0 pwl(0 {vdd*(1-icrun)} 15n {vdd*(1-icrun)} 15.05n 0 30.25n 0 30.3n {vdd})
+vc1 dl1i 0 pwl(0 {vdd*(1-icrun)} 15n {vdd*(1-icrun)} 15.05n 0 30.25n 0 30.3n {vdd})
+vc0 dl0i 0 pwl(0 {vdd*(1-icrun)} 15n {vdd*(1-icrun)} 15.05n 0 30.25n 0 30.3n {vdd})
 rc5 dl5i dl5 1k
 rc4 dl4i dl4 1k
 rc3 dl3i dl3 1k
@@ -92,16 +101,17 @@ rc0 dl0i dl0 1k
 + v(xdiv.en)={vdd*icrun}
 .control
 set noaskquit
-save v(vdd) v(ck_dly) v(ck0) v(ck90) v(ck180) v(ck270)
+save v(vdd) v(ck_dly) v(xdiv.ck) v(ck0) v(ck90) v(ck180) v(ck270)
 * the loop's own state is kept in shell variables: vectors belong to a plot, and each run makes new plots
 set bad = 0
 set rcmax = -1
 set icmax = -1
+set icpmax = -1
 set job = 0
 while $job lt 19
   if $job = 0
     tran 5p 60n 0 10p
-    linearize v(vdd) v(ck_dly) v(ck0) v(ck90) v(ck180) v(ck270)
+    linearize v(vdd) v(ck_dly) v(xdiv.ck) v(ck0) v(ck90) v(ck180) v(ck270)
   end
   if $job ge 3
     destroy all
@@ -129,8 +139,8 @@ while $job lt 19
     alterparam b2 = $&b2
     alterparam b3 = $&b3
     reset
-    tran 5p 11n 0 10p
-    linearize v(vdd) v(ck_dly) v(ck0) v(ck90) v(ck180) v(ck270)
+    tran 5p 14n 0 10p
+    linearize v(vdd) v(ck_dly) v(xdiv.ck) v(ck0) v(ck90) v(ck180) v(ck270)
   end
   let job = $job
   let vh = 0.5 * v(vdd)[0]
@@ -140,10 +150,12 @@ while $job lt 19
   let w2 = v(ck180)
   let w3 = v(ck270)
   let wc = v(ck_dly)
+  let wk = v(xdiv.ck)
   let n = length(tt)
   let tend = tt[n - 1]
 * the window and its reference time
   let tev = -1
+  let tevp = -1
   if job = 0
     let tev = 15n
   end
@@ -165,12 +177,18 @@ while $job lt 19
   let tlast = -1
   let trun = -1
   let ngood = 0
+  let nob = 0
   let i = 1
   while i lt n
     if (tt[i] gt ta) and (tt[i] le tb)
       if (job ge 3) and (tev lt 0)
+        if (wk[i] gt vh) and (wk[i - 1] le vh)
+          let tev = tt[i - 1] + (vh - wk[i - 1]) * (tt[i] - tt[i - 1]) / (wk[i] - wk[i - 1])
+        end
+      end
+      if (job ge 3) and (tevp lt 0)
         if (wc[i] gt vh) and (wc[i - 1] le vh)
-          let tev = tt[i - 1] + (vh - wc[i - 1]) * (tt[i] - tt[i - 1]) / (wc[i] - wc[i - 1])
+          let tevp = tt[i - 1] + (vh - wc[i - 1]) * (tt[i] - tt[i - 1]) / (wc[i] - wc[i - 1])
         end
       end
       let k = -1
@@ -201,6 +219,9 @@ while $job lt 19
           if (k = nxt) and (sp ge 0.4n) and (sp le 0.6n)
             let good = 1
           end
+          if (k ne nxt) and (te gt tev)
+            let nob = nob + 1
+          end
         end
         if good = 1
           let ngood = ngood + 1
@@ -213,6 +234,9 @@ while $job lt 19
       end
     end
     let i = i + 1
+  end
+  if (job ge 3) and (tevp lt 0)
+    let tev = -1
   end
   if (tev lt 0) or (trun lt 0) or (ngood lt 8) or (tb - tlast gt 0.6n)
     echo "div4ph_codestep bench: job $&job: the phases are not in order at the end of the window (in-order edges $&ngood, last edge $&tlast s, window end $&tb s, reference $&tev s)"
@@ -229,14 +253,17 @@ while $job lt 19
     if job = 0
       echo "recover_63_0_ns = $&rns"
       echo "recover_63_0_cycles = $&rc"
+      echo "order_breaks_63_0 = $&nob"
     end
     if job = 1
       echo "recover_0_63_ns = $&rns"
       echo "recover_0_63_cycles = $&rc"
+      echo "order_breaks_0_63 = $&nob"
     end
     if job = 2
       echo "recover_63_31_ns = $&rns"
       echo "recover_63_31_cycles = $&rc"
+      echo "order_breaks_63_31 = $&nob"
     end
     if job lt 3
       if rc gt $rcmax
@@ -244,12 +271,21 @@ while $job lt 19
       end
     else
       echo "ic_recover_cycles_s$&b0$&b1$&b2$&b3 = $&rc"
+      let rnp = 1e9 * (trun - tevp)
+      let rcp = 0
+      while rcp lt rnp
+        let rcp = rcp + 1
+      end
+      echo "ic_recover_pin_cycles_s$&b0$&b1$&b2$&b3 = $&rcp"
       let legal = 0
       if (b0 = b1) and (b2 = b3) and (b0 ne b2)
         let legal = 1
       end
       if (legal = 0) and (rc gt $icmax)
         set icmax = $&rc
+      end
+      if (legal = 0) and (rcp gt $icpmax)
+        set icpmax = $&rcp
       end
     end
   end
@@ -262,5 +298,6 @@ if $bad ne 0
 end
 echo "recover_cycles_max = $rcmax"
 echo "ic_recover_cycles_max = $icmax"
+echo "ic_recover_pin_cycles_max = $icpmax"
 .endc
 .end

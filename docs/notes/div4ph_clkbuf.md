@@ -1,22 +1,215 @@
 # div4ph and clkbuf: design notes
 
-Cells: `div4ph` (generator cells/gen/div4ph.py) and `clkbuf` (cells/gen/clkbuf.py), xschem leaf cells written by
-their generators (`python3 cells/gen/div4ph.py`, then `make build/xschem/div4ph.spice`; the same for clkbuf).
-Bench: benches/div4ph.sp (since then signoff bench `div4ph`, with no row of its own: `signoff sim` runs it, `signoff run` does not). The figures below were made with the kit header that a
-signoff run prepends (the same model files, .temp and vdd parameter; compared line by line with the header of a
-`signoff sim` run at tt and ff), followed by the xschem netlists of div4ph, clkbuf and demux12, one ngspice run a
-corner (about 60 s each). All figures are from the schematics (transistors, estimated wire loads), not from a layout.
+Cells: `div4ph` and `clkbuf`, drawn by hand in xschem (cells/div4ph.sch with its sub-cells div4ph_ff, div4ph_obuf,
+div4ph_nand and div4ph_nor; cells/clkbuf.sch). Until commit b346f67 both were written by generators (cells/gen, since
+removed); the hand-drawn netlists were compared device by device with the generated ones (see "Redrawing" below).
+Benches: benches/div4ph.sp (signoff bench `div4ph`) and benches/div4ph_codestep.sp (signoff bench
+`div4ph_codestep`), both with no row of their own: `signoff sim` runs them, `signoff run` does not. All figures are
+from the schematics (transistors, estimated wire loads), not from a layout.
 
 ## What the cells are
 
-- div4ph: four identical static transmission-gate master-slave flip-flops in a ring A0 -> B0 -> A1 -> B1 -> A0,
-  A on ck rising, B on ck falling: a 2-stage Johnson counter built dual-rail, so that ph180/ph270 are not made by an
-  inverter from ph0/ph90 and all four phases come through the same circuit with the same loads. A local clock path
-  (NAND gate with the enable, then separate 3-stage ck and ckb drivers, cross-coupled) and an enable latch that
-  opens the clock gate only while clk is low after rstb rises. Reset state: ph0 = 0, ph90 = 0, ph180 = 1, ph270 = 1.
-- clkbuf: two inverters (N 4 / P 8, then N 12 / P 27) with a 22.5 fF wire load on out.
+- div4ph: four identical static transmission-gate master-slave flip-flops (div4ph_ff) in two rails, A0 -> B0 (q0, q1)
+  and A1 -> B1 (q2, q3), A on ck rising, B on ck falling: a 2-stage Johnson counter built dual-rail, so that
+  ph180/ph270 are not made by an inverter from ph0/ph90 and all four phases come through the same circuit with the
+  same loads. A local clock path (NAND gate with the enable, then separate 3-stage ck and ckb drivers,
+  cross-coupled) and an enable latch that opens the clock gate only while clk is low after rstb rises. Reset state:
+  ph0 = 0, ph90 = 0, ph180 = 1, ph270 = 1.
+- Self-correction (this version): each flip-flop's data is its ring predecessor corrected by the other rail,
+  A0.d = NAND(mc_B1, m_B0), A1.d = NOR(mc_B0, m_B1), B0.d = NAND(mc_A0, m_A1), B1.d = NOR(mc_A1, m_A0), where m is a
+  flip-flop's master node and mc = INV(m) (a small inverter inside div4ph_ff). While the two rails disagree (the
+  legal ring) each d equals its predecessor exactly; when they agree (0000, 1111 or any pattern with q1 = q3 or
+  q0 = q2) the NAND gives 1 and the NOR 0, so the next pair takes opposite values. On the logic (a throwaway script,
+  all 16 states of the four holding nodes and 20000 random sequences of partial updates, each flip-flop of a pair
+  updating or not, as a runt clock pulse can leave it) every state is in the legal ring after at most two clock
+  edges (one period). The reasons for the form and for reading m and mc (not q, not mb) are in the cell's comment
+  and under "Failures" below.
+- clkbuf: two inverters (N 4 / P 8, then N 12 / P 27) with a 22.5 fF wire load on out (unchanged).
 
-## Figures (benches/div4ph.sp)
+## Wire loads inside div4ph (new)
+
+Estimates at 0.15 fF/um, the cell taken as one row of four flip-flops with the gates of a rail pair between the
+pair's flip-flops.
+
+| capacitor | net | route | value |
+|---|---|---|---|
+| Cw_ck, Cw_ckb | ck, ckb | clock spines from the drivers along the four flip-flops, ~40 um | 6 fF each |
+| Cw_y | y | clock NAND to the ck and ckb driver chains, ~10 um | 1.5 fF |
+| Cw_q0..Cw_q3 | q0..q3 | flip-flop output to its output buffer, ~10 um | 1.5 fF each |
+| Cw_mA0.., Cw_mcA0.. (8) | masters' m and mc | to the correction gate beside the flip-flop, ~5 um | 0.75 fF each |
+| Cw_da0, Cw_da1, Cw_db0, Cw_db1 | correction-gate outputs | across the row to the flip-flop fed, ~15 um | 2.25 fF each |
+| Cw_rst, Cw_rstb | rst, rstb | reset lines to the reset devices and the enable latch, ~40 um (static in use) | 6 fF each |
+
+The ck/ckb loads moved the clock path's duty-cycle balance: with the correction, these wire loads and the old NAND
+pull-up, the divider's own error (ph90 - ph0 less the clk high time) was +1.8 ps at tt and +3.6 ps at ss (previous
+divider, same bench: +0.1 / +1.8 ps), and adding only the ck, ckb and y loads to a correction prototype raised its
+spacing error from 1.3 to 3.4 ps at tt (failure 10 below). The clock NAND's pull-up (MG1p/MG2p) went from 1.95 to
+2.05 um to bring it back.
+
+## Figures (benches/div4ph.sp), this version
+
+`signoff sim signoff/igmara.toml div4ph --corner C` at commit c62d511 (schematic), against the same bench on the
+previous divider (commit b346f67, run the same day with the same bench; the first version's table further down was
+made with an earlier form of the bench clock). At the clkbuf outputs (the sampler pins) unless said otherwise.
+
+| figure | tt | ss | ff | previous tt / ss / ff |
+|---|---|---|---|---|
+| clk high time at the div4ph pin, ps | 500.42 | 500.43 | 499.79 | same bench clock |
+| spacings ph0->90->180->270->0, ps | 499.60 / 500.11 / 499.78 / 500.38 | 501.11 / 498.01 / 500.30 / 500.42 | 499.42 / 500.41 / 499.69 / 500.38 | |
+| largest spacing error from 500 ps, ps | 0.40 | 1.99 | 0.58 | 0.77 / 2.35 / 0.35 |
+| ph0->ph90 less clk high time, ps | -0.82 | +0.79 | -0.29 | +0.12 / +1.76 / +0.46 |
+| ph90->ph180 less clk low time, ps | +0.53 | -1.67 | +0.12 | -0.18 / -1.84 / -0.50 |
+| phase duty cycles, % | 50.13..50.21 | 49.84..49.97 | 50.03..50.16 | 50.29..50.38 / 50.18..50.27 / 50.05..50.19 |
+| clk rising edge -> ph0 at the sampler pin, ps | 514.85 | 668.66 | 411.42 | 516.47 / 670.47 / 412.81 |
+| clk rising edge -> ph0 at div4ph's output, ps | 412.06 | 539.58 | 327.72 | 413.66 / 541.32 / 329.09 |
+| clkbuf delay rising / falling, ps | 102.79 / 105.80 | 129.08 / 131.90 | 83.70 / 85.96 | 102.81 / 105.95, 129.15 / 132.18, 83.72 / 86.05 |
+| 20-80 % edge at the sampler pin, rising / falling, ps | 39.88 / 33.90 | 47.75 / 42.94 | 33.98 / 28.90 | 39.87 / 33.89, 47.79 / 42.92, 33.96 / 28.89 |
+| div4ph supply current, uA | 408.5 | 393.3 | 431.4 | 325.7 / 314.9 / 342.6 |
+| run time (load average 11..13 on the 8 cores) | 2 min | 5 min 50 s | 3 min 53 s | |
+
+The phases' spacings, edges and delays stay where they were (the clk-to-phase delay is 1.4..1.8 ps shorter: the q
+nodes no longer drive the next flip-flop's input). The divider draws 25 % more (0.73 mW at tt against 0.59 mW): the
+ck/ckb wire loads (about 22 uA at 1 GHz) and the correction gates, mc inverters and their routes. A scratch variant of
+the bench at 1.2 GHz (ss, prototype netlist equal to this one but for mb instead of mc wire loads) divided correctly
+(spacings 413..419 ps of 416.7).
+
+## Self-correction and code changes (benches/div4ph_codestep.sp)
+
+`signoff sim signoff/igmara.toml div4ph_codestep --corner C --out DIR` with the deck as committed together with this section (schematic: the cells of
+c62d511 with the real dqs_rx, dly_line and clkbuf cells, the pads driven by the fixture links). What the deck does and
+how it counts is in its header; in short: the rising edges of the four sampler clock pins in time order, each in order
+when it is the next phase 400..600 ps after the previous one; the recovery is the time until the first edge of the run
+of in-order edges that lasts to the end of the window, in strobe cycles (1 ns) rounded up. A code change counts from
+the change of the code bits; a start from a state (.ic, no reset, code 0, static strobe start) counts from the first
+rising edge of the divider's own clock ck (`ic_recover_cycles_*`) or from the first crossing at its clk pin
+(`ic_recover_pin_cycles_*`). Both include the divider's and clkbuf's delay to the pins (0.4..0.7 ns).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| recover_63_0_cycles (ns) | 2 (1.59) | 4 (3.71) | 2 (1.15) |
+| recover_0_63_cycles (ns) | 3 (2.28) | 4 (3.06) | 2 (1.68) |
+| recover_63_31_cycles (ns) | 2 (1.56) | 3 (2.69) | 2 (1.13) |
+| order_breaks after 63->0 / 0->63 / 63->31 | 0 / 0 / 0 | 0 / 0 / 1 | 0 / 0 / 0 |
+| recover_cycles_max | 3 | 4 | 2 |
+| ic_recover_cycles_* (16 states), max over the 14 illegal | 2 for every state; max 2 | 2 for every state; max 2 | 1 or 2; max 2 |
+| ic_recover_pin_cycles_*, max over the 14 illegal | 2 for every state; max 2 | 2 or 3; max 3 | 1 or 2; max 2 |
+| run time (load average about 10 on the 8 cores) | 6 min 42 s | 7 min 18 s | 7 min 53 s |
+
+Every start state, the 14 illegal ones included, was in the legal ring with correct spacings within two cycles of the
+first clock edge that the ring saw, at all three corners, and the legal starts (0011, 1100) took as long: the figure
+is the measurement's floor (two edges plus the delay to the pins), not the ring's correction. Counted from the first
+crossing at the clk pin, ss needs up to three cycles: the first pulses after the static start are runts that the
+NAND and the clock drivers do not pass as full edges. After a code change the phases were back in order and at their
+spacing within 4 cycles at ss (2 at ff); the time is mostly the change of the delay itself (up to 1.18 ns at ss), which
+compresses or stretches the edges that are in the line at the change. At ss the change 63 -> 31 made one phase come
+out of turn (order_breaks 1: a runt at the divider's clk), and the ring was back in order 2.7 ns after the change,
+without rstb. Recovery after any code change within 4 strobe cycles (at the sampler pins) is the figure to state.
+
+Negative check: the same deck with the previous divider (the plain ring, netlist of b346f67, its node names in the
+.ic line) started from 0000 and 1111 at tt (a scratch copy of the tt run, ngspice -b, 53 s): no phase edge at all in
+14 ns, and the deck failed ("the phases did not come back in order in every window", quit 1).
+
+## The strobe path's rows with this divider (benches/strobe_delay.sp)
+
+`signoff sim signoff/igmara.toml strobe_delay --corner C --out DIR` at c62d511 (schematic; the delay line and receiver
+as on this branch), against docs/notes/strobe.md's stepped deck with the sampler pin charge (previous divider):
+
+| corner | step_ps (row: at most 31) | least_step_ps (row: at least 1) | range_ps (row: at least 500) | dly0_ps | dly63_ps | duty_pct | i_div4ph_ua | run time |
+|---|---|---|---|---|---|---|---|---|
+| ss | 21.4 | 12.29 | 1179.28 | 2000.92 | 3180.2 | 49.87 | 313.7 | 5 min 13 s |
+| ff | 12.1 | 7.74 | 663.43 | 1194.37 | 1857.8 | 50.03 | 435.0 | 8 min 14 s |
+| previous ss / ff | 21.4 / 11.9 | 12.2 / 7.92 | 1179.6 / 662.7 | 2003.4 / 1196.2 | 3183.0 / 1858.9 | | | |
+
+All three rows met at ss and ff (signoff's verdict lines: "met on the schematic"). The whole delay is 1.9..2.5 ps
+shorter (the divider's clk-to-phase delay); the steps and the range are unchanged within 0.3 ps and 0.8 ps.
+(strobe_delay's i_div4ph_ua is averaged over 2 ns at code 0, started on a ck180 edge; the div4ph bench's over 10 ns.)
+
+## Redrawing (commit c62d511)
+
+div4ph and clkbuf were redrawn by hand in xschem (wires for local connections, labels for the ring's cross
+connections and the supplies of stacked devices, the repeated flip-flop and output buffer as sub-cells). A throwaway
+check flattened the old (generated) and the new netlists and compared them device by device (model, W, L, nf, nets
+up to the renaming of internal nets): clkbuf identical; div4ph: all 125 old devices present with the same model and
+size except MG1p/MG2p (1.95 -> 2.05 um), the only connection changes the four TG1 inputs (q3, q0, q1, q2 -> da0, db0,
+da1, db1); added the four correction gates (16 devices), the four mc inverters (8) and 21 wire-load capacitors. Each
+schematic was rendered (xschem --svg, rsvg-convert) and looked at. The renderer leaves out a text whose box lies
+outside the drawing's extent: the supply pins sit above each comment block so that it is drawn.
+
+## Failures and fixes of the first version (in order)
+
+1. Reset state wrong for the two flip-flops forced high (ph0 and ph270 came out inverted): the 0.42 um reset PMOS
+   lost against the flip-flop keeper's two stacked 0.42 um NMOS. Fix: reset PMOS (and the matching dummies) 1.26 um.
+2. Nothing toggled after the release: the enable latch's keeper NMOS (0.42/0.5) held `en` at 0.45 V against the
+   two stacked 0.84 um PMOS that set it. Fix: keeper NMOS L = 1.0, set PMOS 1.26 um.
+3. ph90 - ph0 was 613 ps (not 500) with ckb made from the clock NAND through one transmission gate: the NAND
+   drove the whole ckb line through the gate; clk -> output was 358 ps. Fix: separate buffered 3-stage paths
+   for ck and ckb (ckb's with an always-on transmission gate standing for one stage).
+4. Still 521 / 479 ps. Finding: with flip-flops that are symmetric under ck <-> ckb, the ck/ckb skew hardly
+   matters; the spacing error is half the sum, over ck and ckb, of (delay after a clk falling edge - delay after a
+   rising edge), i.e. the clock path's duty-cycle distortion. The NAND's single pull-up PMOS made the slow edge:
+   nand_p 1.0 -> +9 ps, 1.2 -> -3 ps, 1.6 -> -20 ps; 1.15 um gives -0.3 ps at tt. It also means that the clk
+   duty cycle that the delay line delivers goes 1:1 into ph90 - ph0 (the bench prints the clk high time).
+   With the 1.0 um NAND balanced at tt the own error was -3.4 ps at ss and +1.6 ps at ff; a 2.0 um NAND (nand_p
+   2.3: -7.4 / -7.2 / -7.2 ps at tt / ss / ff, so much less corner-dependent) rebalanced with nand_p 1.95 gives
+   -0.3 / +1.6 / -1.4 ps, and 17 ps less delay; the clk pin goes from 4.2 to 6.6 fF.
+5. Phase duty cycle 51.3..51.8 %: the flip-flop's TG2 passes the falling s edge faster than the rising one. Fix:
+   TG2 PMOS 1.28 (N 0.64) and an output driver with N/P 1.4/2.0, later 1.8/2.8: 50.0..50.2 % at tt.
+6. clkbuf with N 1.8 / P 3.6 + N 8 / P 16 gave 60 ps rising edges at tt; N 2.4 / P 4.8 + N 12 / P 24 gave 46 ps
+   but 129 / 131 ps of delay (its first stage at a fan-out of 6). Fix: first stage N 4 / P 8 (15 fF input), final
+   N 12 / P 27 (P/N 2.25 equalises rising and falling delay: 103.5 / 103.1 ps), div4ph's driver N 1.8 / P 2.8.
+
+## Failures and fixes of this version (in order)
+
+7. Correction gates on the q outputs (A0.d = NAND(o3, q1) with o = the output buffer's first inverter, and so on):
+   spacing error 7.8 ps at tt (ph270 late). Cause, found with the gates kept as loads only (data from the old
+   connections, still 6.6 ps): a NOR input's output switches at the q rising edge, a NAND input's at the falling
+   edge, so the Miller charge delayed q0 and q3 rising and not q1 and q2. The slave nodes (s) instead of o gave 5.1 ps.
+   Fix: the gates read the master nodes, which settle half a period before their slave opens.
+8. Reading m and mb of the masters, with minimum gates (all 0.42): 48.8 ps at tt. The mb node is kicked towards its
+   old value when TG2 opens onto the slave's old charge; the weak NOR read the kick and glitched its output (da1 fell
+   and rose again 120 ps later), while A1's master was transparent, so that master settled 200 ps late. With wider
+   gates (NAND N 0.84 / P 0.84, NOR N 0.42 / P 1.26): 3.2 ps at tt, 10.3 ps at ss (the NOR-fed masters still late).
+9. Equal drive (NAND N 1.68 / P 0.42, NOR N 0.42 / P 1.68: 0.84 um effective each way with both inputs switching
+   together, 2.1 um of gate on each input): still 3.5 ps at tt, 5.0 ps at ss, with a data-dependent part (ph0->ph90
+   differed from ph180->ph270 by 2.5 ps). Fix: the complement is taken from a separate inverter on m (mc), never from
+   mb: 2.45 ps at tt, the data-dependent part gone at tt (0.06 ps), what remained alternated (clock-path duty).
+10. That alternating part came from the new ck/ckb wire loads (6 fF each: with only those two added the error was
+   3.35 ps at tt). Fix: the clock NAND's pull-up 1.95 -> 2.05 um: 0.42 / 1.9 / 0.6 ps at tt / ss / ff on the
+   prototype, 0.40 / 1.99 / 0.58 ps on the drawn cell.
+11. The first div4ph_codestep deck kept its loop counter in a vector; a vector belongs to the plot that is current
+   when it is made, so after each new transient the counter would have been read from an old plot. Fixed before
+   the first run: the loop state is kept in shell variables (set), and the .ic runs begin with destroy all.
+12. The first div4ph_codestep runs started the .ic runs at code 63: at ss no strobe edge had reached the divider 11 ns
+   after the static start (dqs_rx's output reached full swing only after about 6 ns of toggling, and the long line
+   swallowed the shorter pulses), and every .ic window failed for want of a clock. Fix: the .ic runs use code 0 and
+   last 14 ns; the code-change run keeps code 63 at its start.
+13. At ss the first count of a start from a state (from the first clk-pin crossing) gave 3 cycles for legal starts as
+   for illegal ones: the static start's runt pulses. The deck now counts from the first edge of the ring's own
+   clock ck and prints the clk-pin count beside it.
+
+## How the figures were made
+
+- benches/div4ph.sp: `signoff sim signoff/igmara.toml div4ph --corner C --out DIR` (C = tt, ss, ff), at c62d511.
+- benches/div4ph_codestep.sp: `signoff sim signoff/igmara.toml div4ph_codestep --corner C --out DIR`.
+- benches/strobe_delay.sp: `signoff sim signoff/igmara.toml strobe_delay --corner C --out DIR` (C = ss, ff).
+- The prototype variants (gate placement, sizes, wire loads) were the div4ph bench deck of a signoff run with the
+  div4ph subcircuit replaced in its cells file, run with ngspice -b in a scratch folder (not committed).
+- The first version's figures below: the kit header of that corner (as a signoff run writes it), then the netlists,
+  then benches/div4ph.sp, in `ngspice -b` with num_threads=1 (about 60 s a corner).
+
+## Open points
+
+- The divider's own spacing error (ph90 - ph0 less the clk high time) is +0.8 / -1.7 ps at ss: the NAND pull-up
+  balance moves with the corner.
+- clk -> phase delay varies by 257 ps between ff and ss (411 .. 669 ps at the sampler pin): part of the strobe path's
+  range budget.
+- The recovery after a code change is counted at the sampler pins and includes the change of the delay itself; the
+  lane's own recovery (the samplers and demux12 behind the phases) is not simulated here.
+- rstb is still needed once, to start the phases in a known order relative to the first strobe edge; a wrong ring
+  state no longer needs it.
+- The ph90/ph270 dummy load is a top-level item.
+
+## First version (plain ring, no wire loads inside div4ph): figures of benches/div4ph.sp
 
 At the clkbuf outputs (the sampler pins) unless said otherwise; clk is 1 GHz, 50 % high at the pin at tt.
 
@@ -57,7 +250,7 @@ Further checks (variants of the bench deck run in a scratch folder, not part of 
   and correct spacings afterwards (the enable takes about 0.19 ns at tt to set). The bench releases rstb while
   clk is high (the first rising edge is 0.6 ns later).
 
-## Loads assumed
+### Loads assumed (first version)
 
 - Each clkbuf output: two sampler clock pins (clk of sampler k, clkb of sampler k+2), 25 fF each (estimate until the
   sampler exists; bench capacitors), plus Cw_out = 22.5 fF inside clkbuf (150 um of metal at 0.15 fF/um).
@@ -71,41 +264,3 @@ Further checks (variants of the bench deck run in a scratch folder, not part of 
   (4.4 ps), 486.8 / 513.2 ps at ff (13.2 ps, with the bench clock's 7.5 ps).
 - div4ph clk: driven in the bench by a kit inverter N 2 / P 4 with 5 fF of wire.
 
-## Failures and fixes (in order)
-
-1. Reset state wrong for the two flip-flops forced high (ph0 and ph270 came out inverted): the 0.42 um reset PMOS
-   lost against the flip-flop keeper's two stacked 0.42 um NMOS. Fix: reset PMOS (and the matching dummies) 1.26 um.
-2. Nothing toggled after the release: the enable latch's keeper NMOS (0.42/0.5) held `en` at 0.45 V against the
-   two stacked 0.84 um PMOS that set it. Fix: keeper NMOS L = 1.0, set PMOS 1.26 um.
-3. ph90 - ph0 was 613 ps (not 500) with ckb made from the clock NAND through one transmission gate: the NAND
-   drove the whole ckb line through the gate; clk -> output was 358 ps. Fix: separate buffered 3-stage paths
-   for ck and ckb (ckb's with an always-on transmission gate standing for one stage).
-4. Still 521 / 479 ps. Finding: with flip-flops that are symmetric under ck <-> ckb, the ck/ckb skew hardly
-   matters; the spacing error is half the sum, over ck and ckb, of (delay after a clk falling edge - delay after a
-   rising edge), i.e. the clock path's duty-cycle distortion. The NAND's single pull-up PMOS made the slow edge:
-   nand_p 1.0 -> +9 ps, 1.2 -> -3 ps, 1.6 -> -20 ps; 1.15 um gives -0.3 ps at tt. It also means that the clk
-   duty cycle that the delay line delivers goes 1:1 into ph90 - ph0 (the bench prints the clk high time).
-   With the 1.0 um NAND balanced at tt the own error was -3.4 ps at ss and +1.6 ps at ff; a 2.0 um NAND (nand_p
-   2.3: -7.4 / -7.2 / -7.2 ps at tt / ss / ff, so much less corner-dependent) rebalanced with nand_p 1.95 gives
-   -0.3 / +1.6 / -1.4 ps, and 17 ps less delay; the clk pin goes from 4.2 to 6.6 fF.
-5. Phase duty cycle 51.3..51.8 %: the flip-flop's TG2 passes the falling s edge faster than the rising one. Fix:
-   TG2 PMOS 1.28 (N 0.64) and an output driver with N/P 1.4/2.0, later 1.8/2.8: 50.0..50.2 % at tt.
-6. clkbuf with N 1.8 / P 3.6 + N 8 / P 16 gave 60 ps rising edges at tt; N 2.4 / P 4.8 + N 12 / P 24 gave 46 ps
-   but 129 / 131 ps of delay (its first stage at a fan-out of 6). Fix: first stage N 4 / P 8 (15 fF input), final
-   N 12 / P 27 (P/N 2.25 equalises rising and falling delay: 103.5 / 103.1 ps), div4ph's driver N 1.8 / P 2.8.
-
-## How the figures were made
-
-Each corner: the kit header of that corner (as a signoff run writes it), then build/xschem/div4ph.spice,
-clkbuf.spice and demux12.spice, then benches/div4ph.sp, in `ngspice -b` with num_threads=1 (about 60 s a corner).
-The bench fails (quit 1) when rstb is never released (checked: no release, exit code 1). The maximum-clock,
-release-timing, no-dummy and input-capacitance runs are scratch variants of the same deck, not committed.
-
-## Open points
-
-- Own spacing error +1.6 ps at ss and -1.4 ps at ff: the NAND pull-up balance moves a little with the corner.
-- The ring is not self-correcting (a 4-bit shift ring keeps any pattern): rstb must be pulsed at start-up, and a
-  lost pattern (e.g. a clock of 1.45 GHz or more at ss) stays lost until the next reset.
-- clk -> phase delay varies by 256 ps between ff and ss (414 .. 670 ps at the sampler pin): the strobe delay
-  training absorbs it, but it is part of the strobe path's range budget.
-- The ph90/ph270 dummy load (22 fF) is a top-level item; the sampler pin load (25 fF) is an estimate.
