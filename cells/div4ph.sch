@@ -42,7 +42,7 @@ Clock path: y = NAND(clk, en) (MG1n/MG2n 2.0 stacked, clk on the device at the o
  cross-couple ck and ckb. ck and ckb each drive 16 gates of the flip-flops plus Cw_ck/Cw_ckb. The phase spacing error
  is set by the clock path's duty-cycle distortion (ph90 - ph0 - clk high time); the NAND's pull-up is the knob: 1.95 nulled
  it before the ck/ckb wire loads were added, which moved it by +2 ps at tt and ss; 2.05 brings it back.
-Sizes (L = 0.15, nfet_01v8/pfet_01v8 standard Vt everywhere: the ring divides 1.2 GHz at ss, lvt is not needed):
+Sizes (L = 0.15, nfet_01v8/pfet_01v8 standard Vt everywhere: the ring divides 1.2 GHz at ss with its spacings, lvt is not needed):
  flip-flop sizes in div4ph_ff; correction gates div4ph_nand (N 1.68 series / P 0.42 parallel) and div4ph_nor (N 0.42
  parallel / P 1.68 series): 0.84 um effective each way with both inputs switching together, 2.1 um of gate on each
  input, so the NAND- and the NOR-fed flip-flops get equal data edges and each master sees an equal load (with N 0.84 /

@@ -70,8 +70,13 @@ made with an earlier form of the bench clock). At the clkbuf outputs (the sample
 The phases' spacings, edges and delays stay where they were (the clk-to-phase delay is 1.4..1.8 ps shorter: the q
 nodes no longer drive the next flip-flop's input). The divider draws 25 % more (0.73 mW at tt against 0.59 mW): the
 ck/ckb wire loads (about 22 uA at 1 GHz) and the correction gates, mc inverters and their routes. A scratch variant of
-the bench at 1.2 GHz (ss, prototype netlist equal to this one but for mb instead of mc wire loads) divided correctly
-(spacings 413..419 ps of 416.7).
+the bench at 1.2 GHz (clock period 833.3 ps, pulse width 369 ps; the signoff run folder of the ss run above with only
+the clock changed, ngspice -b, 3 min 26 s) divided correctly: spacings 419.43 / 413.70 / 416.41 / 416.89 ps of
+416.7, phase period 1666.43 ps. At 1.35 GHz (740.7 ps, width 322 ps, the same folder, the release check of the
+bench made a message only, because the release then falls less than 0.3 ns before a clk edge) it still divides
+(phase period 1481.58 ps) but the spacings are 375.82 / 372.35 / 374.53 / 358.88 ps of 370.4 (11.5 ps off): the
+master-to-master loop (gate, TG1, master) no longer settles in the shorter half period. Frequency margin at ss: 20 %
+with the spacings within 3 ps of a quarter period, 35 % for division alone (the previous divider: 35 %).
 
 ## Self-correction and code changes (benches/div4ph_codestep.sp)
 
@@ -208,6 +213,9 @@ outside the drawing's extent: the supply pins sit above each comment block so th
 - rstb is still needed once, to start the phases in a known order relative to the first strobe edge; a wrong ring
   state no longer needs it.
 - The ph90/ph270 dummy load is a top-level item.
+- div4ph_codestep takes 6 min 42 s to 7 min 53 s a corner here (load average about 10): most of it is the 16 .ic
+  transients with the channel fixture in front (224 ns), not the edge counting. Fewer start states (the 14 illegal
+  ones, or one of each class) or shorter .ic windows would shorten it; not done.
 
 ## First version (plain ring, no wire loads inside div4ph): figures of benches/div4ph.sp
 
