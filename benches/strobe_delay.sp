@@ -52,14 +52,17 @@
 *          loads with the same history as with a static code (docs/notes/strobe.md);
 *   each tpj is followed through the chain one hop at a time, each hop the first crossing of the right sense
 *          after the previous one: dqs_rx output, dly_line inner nodes d4, d8, d12 (inverting taps), dly_line
-*          output (50 % of vdd). Every hop is shorter than half the 1 ns strobe period at every code and corner
-*          (at most about 0.45 ns at ss, code 63), so the edge that a strobe edge makes is found without
+*          output (50 % of vdd). Every hop is shorter than the 1 ns strobe period at every code and corner
+*          (at most about 0.55 ns at ss, code 63), so the edge that a strobe edge makes is found without
 *          counting edges through the whole line, which is longer than a period at the higher codes. The bench
 *          fails unless the dly_line output edge of tp3 comes at least 0.1 ns before the next code change (all
 *          four edges left the line at one code);
-*   tqj  = the first rising edge at any of the four clock pins ck0, ck90, ck180, ck270 (50 % of vdd) after the
-*          dly_line output edge of tpj; it must come within 0.8 ns of it. A rising dly_line edge makes ck0 or
-*          ck180 rise, a falling one ck90 or ck270. Which pin the first (rising) edge makes is set by the
+*   tqj  = the clock-pin edge that the dly_line output edge of tpj makes (50 % of vdd): a rising dly_line edge
+*          makes ck0 or ck180 rise, a falling one ck90 or ck270, so tqj is the first rising edge of the two pins
+*          of its pair after the dly_line edge; it must come within 0.8 ns of it. (Not the first edge of any of
+*          the four: div4ph and clkbuf take longer than a UI at tt and ss, about 520 and 670 ps, so the pin that
+*          the strobe edge before made rises after the dly_line edge.) Which pin the first (rising) edge makes is
+*          set by the
 *          divider's reset release and the code's window (see Codes); the bench fails unless it is the same pin
 *          at every even code, the pin two after it at every odd code, and the four edges make the four pins in
 *          their order (no strobe edge lost or added);
@@ -214,24 +217,27 @@ while code lt 64
       meas tran tcc when v(xdly.d12)=$&vhl rise=1 from=$&tb
       meas tran tck when v(ck_dly)=$&vhl fall=1 from=$&tcc
     end
-* the clock-pin edge that it made: the first rising edge of any of the four pins
-    meas tran tq0 when v(ck0)=$&vhl rise=1 from=$&tck
-    meas tran tq90 when v(ck90)=$&vhl rise=1 from=$&tck
-    meas tran tq180 when v(ck180)=$&vhl rise=1 from=$&tck
-    meas tran tq270 when v(ck270)=$&vhl rise=1 from=$&tck
-    let this = 0
-    let tph = tq0
-    if tq90 lt tph
+* the clock-pin edge that it made: the first rising edge after it of ck0 or ck180 (a rising dly_line edge) or of
+* ck90 or ck270 (a falling one); the pins that the strobe edge before it made rise up to about 0.2 ns after it
+* (div4ph and clkbuf take longer than a UI at tt and ss), the other pin of the pair 1 ns after that
+    if j = 0 | j = 2
+      meas tran tqa when v(ck0)=$&vhl rise=1 from=$&tck
+      meas tran tqb when v(ck180)=$&vhl rise=1 from=$&tck
+      let this = 0
+      let tph = tqa
+      if tqb lt tph
+        let this = 2
+        let tph = tqb
+      end
+    else
+      meas tran tqa when v(ck90)=$&vhl rise=1 from=$&tck
+      meas tran tqb when v(ck270)=$&vhl rise=1 from=$&tck
       let this = 1
-      let tph = tq90
-    end
-    if tq180 lt tph
-      let this = 2
-      let tph = tq180
-    end
-    if tq270 lt tph
-      let this = 3
-      let tph = tq270
+      let tph = tqa
+      if tqb lt tph
+        let this = 3
+        let tph = tqb
+      end
     end
     if tph - tck gt 0.8n
       echo "strobe_delay bench: code $&code: no clock-pin edge within 0.8 ns of strobe edge $&j"
