@@ -34,17 +34,16 @@
 * block of the strobe path has its own vdd source, so that its current is printed.
 *
 * Codes: one transient steps the delay code through 0..63 while the strobe runs, as the training does. Code 0
-* holds from the start to 11 ns (measured from c(0) = 6 ns); code k (1..63) holds from c(k) = 6 + 5 k ns for 5 ns
-* (c(1) = 11 ns, c(63) = 321 ns). Each code bit is a PULSE source (0..vdd, 50 ps edges, through 1 kohm, the
-* logic's driver): bit b rises at c(2^b) and toggles every 2^b windows. A window of 5 ns holds the four strobe
-* edges measured at a code until the last of them has left the delay line (at ss, code 63, about 4.5 ns after the
-* change). It is 2.5 divider periods, so the pin that the first measured edge makes alternates between two pins
-* one divider half-period apart (ck0 and ck180, or ck90 and ck270) from one code to the next; the bench checks
-* exactly that. (6 ns windows, which keep the same pin, made the run 20 % longer.)
+* holds from the start to 11 ns (measured from c(0) = 5 ns); code k (1..63) holds from c(k) = 5 + 6 k ns for 6 ns
+* (c(1) = 11 ns, c(63) = 383 ns). Each code bit is a PULSE source (0..vdd, 50 ps edges, through 1 kohm, the
+* logic's driver): bit b rises at c(2^b) and toggles every 2^b windows. A window of 6 ns holds the four strobe
+* edges measured at a code until the last of them has left the delay line (at ss, code 63, about 5.3 ns after the
+* change), and it is three divider periods, so the divider's phases keep the same order from one window to the
+* next. (A form with 5 ns windows was too short for the 32-inverter delay line at ss.)
 *
 * Measurement, for each code (a .control loop over the one transient, 10 ps steps at most):
 *   tp0  = the DQS rising pad crossing measured first (v(dqs_t) - v(dqs_c) = 0, rising): the first after
-*          c(k) + 0.3 ns (about 0.6 ns after the code change; for code 0 about 6.6 ns, 1.6 ns after the
+*          c(k) + 0.3 ns (about 0.6 ns after the code change; for code 0 about 5.6 ns, 0.6 ns after the
 *          divider's release). tp1, tp2, tp3 = the three pad crossings after it (falling,
 *          rising, falling). The bench fails unless the strobe edge before tp0 (the falling one 0.5 ns earlier)
 *          reached the dly_line input at least 0.2 ns after the code change: the code bits have settled, and the
@@ -53,7 +52,7 @@
 *   each tpj is followed through the chain one hop at a time, each hop the first crossing of the right sense
 *          after the previous one: dqs_rx output, dly_line inner nodes d4, d8, d12 (inverting taps), dly_line
 *          output (50 % of vdd). Every hop is shorter than the 1 ns strobe period at every code and corner
-*          (at most about 0.55 ns at ss, code 63), so the edge that a strobe edge makes is found without
+*          (at most about 0.7 ns at ss, code 63), so the edge that a strobe edge makes is found without
 *          counting edges through the whole line, which is longer than a period at the higher codes. The bench
 *          fails unless the dly_line output edge of tp3 comes at least 0.1 ns before the next code change (all
 *          four edges left the line at one code);
@@ -63,9 +62,8 @@
 *          the four: div4ph and clkbuf take longer than a UI at tt and ss, about 520 and 670 ps, so the pin that
 *          the strobe edge before made rises after the dly_line edge.) Which pin the first (rising) edge makes is
 *          set by the
-*          divider's reset release and the code's window (see Codes); the bench fails unless it is the same pin
-*          at every even code, the pin two after it at every odd code, and the four edges make the four pins in
-*          their order (no strobe edge lost or added);
+*          divider's reset release; the bench fails unless it is the same pin at every code and the four edges
+*          make the four pins in their order (no strobe edge lost or added);
 *   delay of pin k at the code = tqj - tpj for the j whose edge made pin k: the whole strobe path from the pad
 *          crossing that launched the edge, so a delay longer than the 1 ns strobe period is counted right;
 *   spacings: pin k to pin k + 1 (ck0 -> ck90 -> ck180 -> ck270 -> ck0) at the pins, tq(j+1) - tqj for j = 0..2,
@@ -132,13 +130,13 @@ xdp270 vdd ck270 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 m=6 ad=0 as=
 * divider reset: low for the first 5 ns, then released (50 ps edge) through 1 kohm
 vrst rstbi 0 pwl(0 0 5n 0 5.05n {vdd})
 rrst rstbi rstb 1k
-* code bits: bit b high in windows k with floor(k / 2^b) odd; window k (k >= 1) starts at 6 + 5 k ns
-vc0 dl0i 0 pulse(0 {vdd} 11n 50p 50p {5n - 50p} 10n)
-vc1 dl1i 0 pulse(0 {vdd} 16n 50p 50p {10n - 50p} 20n)
-vc2 dl2i 0 pulse(0 {vdd} 26n 50p 50p {20n - 50p} 40n)
-vc3 dl3i 0 pulse(0 {vdd} 46n 50p 50p {40n - 50p} 80n)
-vc4 dl4i 0 pulse(0 {vdd} 86n 50p 50p {80n - 50p} 160n)
-vc5 dl5i 0 pulse(0 {vdd} 166n 50p 50p {160n - 50p} 320n)
+* code bits: bit b high in windows k with floor(k / 2^b) odd; window k (k >= 1) starts at 5 + 6 k ns
+vc0 dl0i 0 pulse(0 {vdd} 11n 50p 50p {6n - 50p} 12n)
+vc1 dl1i 0 pulse(0 {vdd} 17n 50p 50p {12n - 50p} 24n)
+vc2 dl2i 0 pulse(0 {vdd} 29n 50p 50p {24n - 50p} 48n)
+vc3 dl3i 0 pulse(0 {vdd} 53n 50p 50p {48n - 50p} 96n)
+vc4 dl4i 0 pulse(0 {vdd} 101n 50p 50p {96n - 50p} 192n)
+vc5 dl5i 0 pulse(0 {vdd} 197n 50p 50p {192n - 50p} 384n)
 rc5 dl5i dl5 1k
 rc4 dl4i dl4 1k
 rc3 dl3i dl3 1k
@@ -149,9 +147,9 @@ rc0 dl0i dl0 1k
 set noaskquit
 save v(vdd) v(dqs_t) v(dqs_c) v(dqs_ck) v(xdly.d4) v(xdly.d8) v(xdly.d12) v(ck_dly) v(ck0) v(ck90) v(ck180)
 + v(ck270) i(vrx) i(vdl) i(vdv) i(vcb)
-* 328.5 ns: code 63's last measured edges reach the pins by about 326 ns at ss, and every pin rises once more
-* after the last measured dly_line edge, so that no pin's measure fails
-tran 10p 328.5n 0 10p
+* 391 ns: code 63's last measured edges reach the pins by about 389 ns at ss, and the pins of both pairs rise
+* once more after the last measured dly_line edge, so that no pin's measure fails
+tran 10p 391n 0 10p
 let vhl = 0.5 * v(vdd)[0]
 let vd = v(dqs_t) - v(dqs_c)
 * dly[4 code + k]: delay of pin k at the code (ps); sp[4 code + k]: spacing pin k -> pin k + 1 (ps)
@@ -180,7 +178,7 @@ let idv_ua = 0
 let icb_ua = 0
 let code = 0
 while code lt 64
-  let tc = 6n + 5n * code
+  let tc = 5n + 6n * code
   let tfrom = tc + 0.3n
   meas tran tp0 when vd=0 rise=1 from=$&tfrom
 * the strobe edge before tp0, at the dly_line input, came after the code change
@@ -251,23 +249,19 @@ while code lt 64
     let j = j + 1
   end
   if code lt 63
-    let tnext = 6n + 5n * (code + 1)
+    let tnext = 5n + 6n * (code + 1)
     if tnext - tkv[3] lt 0.1n
       echo "strobe_delay bench: code $&code: the last measured edge left the delay line after the next code change"
       let bad = 1
     end
   end
-* the pins in their order; the first is pin p at even codes and pin p + 2 at odd codes
+* the pins in their order, the first the same at every code
   if pin lt 0
     let pin = pinv[0]
   end
-  let par = code - 2 * floor(code / 2)
   let j = 0
   while j lt 4
-    let want = pin + 2 * par + j
-    if want gt 3
-      let want = want - 4
-    end
+    let want = pin + j
     if want gt 3
       let want = want - 4
     end

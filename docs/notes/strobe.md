@@ -1,7 +1,10 @@
 # Strobe receiver (dqs_rx), delay line (dly_line) and the strobe_delay bench: design notes
 
 Working notes: what was tried, what failed and why, and what each figure came from. Figures are from
-schematic (transistor) simulations in ngspice with the kit models of the corner named.
+schematic (transistor) simulations in ngspice with the kit models of the corner named. The sections are in the
+order the work was done; the present design and bench are those of the last sections ("Four clock pins ..." on).
+The dqs_rx and dly_line sections just below describe the first designs (dly_line's nfet-only switched loads have
+since been replaced).
 
 ## Stimulus facts found on the way
 - The DQS pads, driven by fixture/dq_link.sp into 60 ohm, do not swing 0..0.35 V at 1 GHz: the 6 dB channel
@@ -152,3 +155,111 @@ code within 0.30 ps (0.17 ps shorter on average), largest step 16.10 against 16.
 ps, range 897.50 against 897.54 ps, duty cycle 50.27 against 50.22 %; 1 min 34 s a run. The clock-pin load is after
 the delay line and the same at every code, so it cancels in the steps and the range; ss and ff were not compared
 on this point. The lane carries the real samplers. The bench's cell list no longer holds sampler.
+
+## Four clock pins in strobe_delay (phase_error_ps, dly_c{code}_p{k}_ps)
+The bench now follows, at each code, four consecutive pad crossings (rising, falling, rising, falling, from the
+first rising one 0.3 ns or more after the change) through the chain to the sampler clock pin that each makes: a
+rising dly_line edge makes ck0 or ck180 rise, a falling one ck90 or ck270. It prints every pin's delay at every code
+(`dly_c{code}_p{k}_ps`, k = 0 ck0 .. 3 ck270, from the pad crossing that launched the edge, whole), the spacings pin
+to pin (ck270 -> ck0 as tq0 + 2 ns - tq3, the divider period with the code static) and `phase_error_ps`, their worst
+departure from 500 ps over the codes. step_ps and least_step_ps are taken over all four pins, range_ps is the
+smallest of the four. It keeps the old checks (the code settled before the measured edges, the edges left the line
+before the next change, a pin edge within 0.8 ns, the same pin first at every code) and adds one: the four edges make
+the four pins in their order. All four pins carry the same kit gates that the top level uses on ck90/ck270 as
+demux12's stand-in (the old deck put a 35 fF estimate on ck0/ck180 only).
+
+Failures met on the way:
+- **Wrong pin at tt and ss.** The first four-pin form took the first rising edge of any pin after the dly_line
+  edge. div4ph and clkbuf take longer than a UI at tt and ss (about 520 and 670 ps), so that was the pin made by the
+  strobe edge before: every delay came out one UI short, consistently, until ss code 56 where the order check
+  stopped the run. Fix: each edge is followed to the first rising edge of its own pair (ck0/ck180 or ck90/ck270),
+  whose edges are 1 ns apart.
+- **Window too short.** Four edges need about 1.5 ns more of the window than one: with 4 ns windows the last edge
+  at ss, code 63 left the line after the next change. 5 ns windows (2.5 divider periods, the first pin alternating
+  between ck0 and ck180) were enough for the 16-inverter line, but not for the 32-inverter line (its last edge left
+  it about 5.3 ns after the change at ss, code 42 and up). The bench uses 6 ns windows (three divider periods, the
+  same first pin at every code): a 391 ns transient.
+
+On the cells of b346f67 (nfet-only switched loads; benches/strobe_delay.sp of 4a95ea1, `signoff sim
+signoff/igmara.toml strobe_delay --corner ff`): step 11.9 ps, least step 8.26 ps, range 662.66 ps (the one-pin
+deck: 11.9 / 7.92 / 662.7), phase_error_ps 23.4 at code 61 (spacings 523 / 477 ps at code 63); at ss (the form
+with 6 ns windows, the first-edge pin search that is wrong there, so only the spacings count): spacings 470.6 /
+529.6 / 471.9 / 528 ps at code 63, phase error 29.6 ps.
+
+## dly_line: the duty-cycle repair
+Cause, as measured: with nfet-only switches a unit's cap follows a falling node fully but a rising node only to
+about vdd - Vt, and more weakly near the 50 % point at ss; the odd/even pairing of the units does not cancel that
+at high codes. The pins' spacings follow the line's duty cycle (ph0 -> ph90 is the high time of the line's output).
+
+Development runs (ngspice-45 with the signoff corner headers, the delay line as hand-written SPICE netlists in a
+scratch folder, the committed dqs_rx, div4ph and clkbuf; a static code, 15 ns, the edges around 9..12 ns; "line"
+is the duty cycle at dly_line's output, the spacings ck0 -> ck90 -> ck180 -> ck270 -> ck0 at the pins):
+| variant | corner | code 0 line / spacings | code 63 line / spacings |
+|---|---|---|---|
+| nfet switches, 2^(k+1) units of 1.0 um (b346f67) | ss | 49.8 % / 496 504 | 47.7 % / 472 528 |
+| same | ff | 51.5 % / 515 485 | 52.2 % / 519 481 |
+| TG units (n 0.42 / p 0.42), 2^k units of 1.0 um, bits 0..3 on d1.. | ss | 49.8 % | 38.6 %: clock lost |
+| TG, bits spread (bit 0 on d2, 1 on d3-d4, 2 on d5-d8, 3 on d9-d16, 4 and 5 on all) | ss | 49.8 % / 497 503 | 49.5 % / 490 509 |
+| same | ff | 51.6 % / 516 484 | 51.3 % / 512 488 |
+| same with TG pfet 0.84 | ss | 49.8 % | 43.2 % / 436 563 |
+| spread TG + wire loads, stage p 2.0, output p 3.5 | ss | 49.3 % / 490 510 | 47.7 % / 473 526 |
+| spread TG + wire loads, stage p 2.25 / 2.5 / 3.0, output p 4 | ss | 49.6..49.7 % | 50.5 / 51.4 / 52.0 % |
+| spread TG + wire loads, MIM 1.1 um, stage p 2.2, output p 3.5 | ss | 49.2 % / 489 511 | 49.5 % / 491 507 |
+| same | ff | 51.2 % / 510 490 | 50.9 % / 507 493 |
+| same | tt | 50.6 % / 502 498 | 50.8 % / 502 497 |
+The last 16-inverter form looked good at codes 0, 32 and 63, but the full bench (dev run) showed the ss duty
+cycle moving with the code by up to 2 %: static code 60 gave 47.8 % (spacings 474 / 525 ps), code 59 50.0 %, 61
+49.8 %, and one-code steps of 9 to 29 ps (59 -> 60 -> 61). **Cause:** with up to four units a node, the loaded
+nodes' edges took about 280 ps (10-90 %, rising) of the 500 ps half period at ss, and the duty cycle then depends on
+which nodes carry the extra units. **Fix:** 32 loaded inverters (16 pairs, dly_line_stage) with one bit-5 unit on
+every node and the other bits spread so that no node has more than two units at code 63, MIM 1.2 x 1.2 um (the
+range at ff stays near 590 ps). The pair nodes keep the names d0..d16 (d4, d8, d12 are the quarter taps that the
+bench and the lane script follow, with the same polarity as before); the mid nodes are e1..e16. Static runs of this
+form at ss: line 49.3 % at code 0, 49.4 % at 60, 48.9 % at 63.
+The stage pfet (p 2.2) and the output inverter (p 3.5) were set on these runs: p 2.2 balances a loaded node's rising
+and falling edges at ss (with p 2.0 the ss duty cycle fell with the code, with p 2.5 it rose); p 3.5 at the output
+moves the line's duty cycle down by about 0.5 % at every corner, which centres the path (dqs_rx is at 51.1 % at ff
+and 49.8 % at ss, and that spread is dqs_rx's own).
+
+## Estimated wire loads added
+dqs_rx (0.15 fF/um; the receiver about 40 x 25 um): Cw_tail 0.75 fF (5 um), Cw_na and Cw_nbb 2.25 fF (15 um,
+diode node to the two mirror gates across the cell), Cw_nc and Cw_ncb 1.2 fF (8 um), Cw_o1, Cw_o1b, Cw_o2, Cw_o2b
+1.5 fF (10 um), Cw_o3b and Cw_out 0.75 fF (5 um), Cw_nb 1.5 fF (10 um). dly_line: Cw_mid and Cw_out in each pair
+(1.5 fF, 10 um a node), Cw_d0 0.75 fF (5 um), the code lines and their complements along the inverters that they
+reach at about 6.3 um an inverter (bit 5 200 um, 30 fF; bit 4 15 fF; bit 3 7.5 fF; bit 2 3.75 fF; bit 1 1.9 fF;
+bit 0 1 fF). With these loads dqs_rx's output duty cycle moved from 49.77 to 49.75 % at ss and from 51.08 to 51.13 %
+at ff (dev runs). The route from dqs_rx's out to dly_line's in is the level above's and has no estimate in
+spice/igmara_rx.sp (the bench mirrors the top level).
+
+## Redrawn by hand
+dqs_rx: mirror-image halves mirrored about the input pair (inp, MP1, MN3 and the o1 branch on the left; inn, MP2,
+MN4 and the o1b branch on the right, each device of the right half flipped), bias on the far left, stage 3 left to
+right, the wire loads in one row at the right with labels. dly_line: the input inverter, XS[16:1]
+(dly_line_stage, a vector instance with comma-list labels d15..d0 / e16..e1 / d16..d1), the output inverter; below
+it the code complements (MNB[5:0]/MPB[5:0]) and the units of bits 0..4 as vector instances of dly_line_unit
+(XU4[15:0] .. XU0), the code-line routes at the right. Device lists compared with a throwaway flattening check
+(model, W, L, multiplier, nets; internal cap nodes as wildcards) against the netlists of b346f67: dqs_rx the same 27
+devices plus the 12 wire capacitors; dly_line: MN0/MP0 and MNO unchanged, everything else is the repair (32 loaded
+inverters in place of 16, the transmission-gate units, the code complements, MPO 3.5, the wire capacitors).
+
+## Figures of this revision (schematic)
+`signoff sim signoff/igmara.toml strobe_delay --corner C` (ngspice-45, KLU; benches/strobe_delay.sp with 6 ns
+windows, the cells as committed with these notes; ss and ff run two at once, tt with one other strobe_delay-free
+run beside it, on this 8-core machine at a load average of 10 to 14 from the other work on it):
+| corner | step_ps | least_step_ps | range_ps | phase_error_ps (code) | spacings at code 63, ps | duty dqs_rx / dly_line out, code 0 and 63 | run time |
+|---|---|---|---|---|---|---|---|
+| ss | 22.6 | 11.44 | 1082.4 | 9.97 (1) | 493.0 507.0 492.9 507.1 | 49.61 / 49.16 %, 49.89 / 49.37 % | 16 min 9 s |
+| ff | 11.9 | 5.99 | 590.2 | 14.4 (24) | 510.1 489.9 510.1 489.9 | 51.03 / 51.17 %, 51.21 / 51.01 % | 16 min 37 s |
+Against the cells of b346f67 (same bench form, see above): phase error 29.6 ps at ss (spacings 470.6 / 529.6 ps at
+code 63) and 23.4 ps at ff. The worst spacings now come from dqs_rx's duty cycle, which moves from 49.6 % at ss to
+51.2 % at ff with the pads at 49.8..50.0 %; the line adds -0.5..+0.4 % over the codes. Delays pad to clock pin,
+code 0 / 63: ss 2806 / 3889 ps, ff 1708 / 2301 ps (the 32-inverter line is about 0.8 ns longer at ss than the
+16-inverter one). Supply currents (average over 2 ns, clocked): dly_line 0.58 mA at code 0 and 1.18 mA at code 63 at
+ss, 0.61 / 1.08 mA at ff (the 16-inverter nfet-switch line: 0.30 / 0.74 mA at tt); dqs_rx 0.80 mA ss, 1.22 mA ff.
+
+Run time: on this loaded machine a 15 ns piece of the strobe path took 22 s of CPU with the old delay line and 31 s
+with this one (same 1763 time points), and a 45 ns piece 93 s: the transient costs about 2 s of CPU a simulated ns
+here, 1.4 times the old line's, and the bench simulates 391 ns against 265 ns for the one-pin deck. So a run costs
+about 2.1 times the one-pin deck's (which took about 1.5 min a corner on this machine when it was less loaded), that
+is about 3 minutes a corner unloaded: over the 2 minutes aimed at. Where the time goes: the 32 inverters and 63
+transmission-gate units (206 transistors against 130), and the 6 ns windows that four edges and the longer line need.
