@@ -56,8 +56,8 @@ N 800 -400 1100 -400 {lab=vdd}
 N 1100 -400 1400 -400 {lab=vdd}
 N 1400 -400 1700 -400 {lab=vdd}
 N 1700 -400 2000 -400 {lab=vdd}
-N 2000 -400 2300 -400 {lab=vdd}
-N 2300 -400 3640 -400 {lab=vdd}
+N 2000 -400 2400 -400 {lab=vdd}
+N 2400 -400 3840 -400 {lab=vdd}
 N -880 400 -800 400 {lab=vss}
 N -800 400 -560 400 {lab=vss}
 N -560 400 -400 400 {lab=vss}
@@ -70,8 +70,8 @@ N 800 400 1100 400 {lab=vss}
 N 1100 400 1400 400 {lab=vss}
 N 1400 400 1700 400 {lab=vss}
 N 1700 400 2000 400 {lab=vss}
-N 2000 400 2300 400 {lab=vss}
-N 2300 400 2500 400 {lab=vss}
+N 2000 400 2400 400 {lab=vss}
+N 2400 400 2700 400 {lab=vss}
 C {iopin.sym} -880 -400 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -880 400 0 1 {name=p2 lab=vss}
 T {bias} -900 -480 0 0 0.3 0.3 {}
@@ -259,25 +259,23 @@ C {sky130_fd_pr/pfet_01v8.sym} 1980 -200 0 0 {name=MP10 L=0.15 W=8 nf=1 mult=1 a
 C {sky130_fd_pr/nfet_01v8.sym} 1980 100 0 0 {name=MN10 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2000 -200 0 1 {name=l44 lab=vdd}
 C {lab_pin.sym} 2000 100 0 1 {name=l45 lab=vss}
-N 2300 -400 2300 -230 {lab=vdd}
-N 2300 130 2300 400 {lab=vss}
-N 2240 -200 2260 -200 {lab=o2b}
-N 2240 -200 2240 0 {lab=o2b}
-N 2240 0 2240 100 {lab=o2b}
-N 2240 100 2260 100 {lab=o2b}
-N 2200 0 2240 0 {lab=o2b}
-N 2300 -170 2300 0 {lab=o3b}
-N 2300 0 2300 70 {lab=o3b}
-N 2300 0 2360 0 {lab=o3b}
-C {lab_pin.sym} 2200 0 0 0 {name=l46 lab=o2b}
-C {lab_pin.sym} 2360 0 0 1 {name=l47 lab=o3b}
-C {sky130_fd_pr/pfet_01v8.sym} 2280 -200 0 0 {name=MP10B L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2280 100 0 0 {name=MN10B L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2300 -200 0 1 {name=l48 lab=vdd}
-C {lab_pin.sym} 2300 100 0 1 {name=l49 lab=vss}
-T {estimated wire loads (see the comment)} 2480 160 0 0 0.3 0.3 {}
-N 2500 400 2600 400 {lab=vss}
-N 2600 400 2700 400 {lab=vss}
+N 2400 -400 2400 -230 {lab=vdd}
+N 2400 130 2400 400 {lab=vss}
+N 2340 -200 2360 -200 {lab=o2b}
+N 2340 -200 2340 0 {lab=o2b}
+N 2340 0 2340 100 {lab=o2b}
+N 2340 100 2360 100 {lab=o2b}
+N 2300 0 2340 0 {lab=o2b}
+N 2400 -170 2400 0 {lab=o3b}
+N 2400 0 2400 70 {lab=o3b}
+N 2400 0 2460 0 {lab=o3b}
+C {lab_pin.sym} 2300 0 0 0 {name=l46 lab=o2b}
+C {lab_pin.sym} 2460 0 0 1 {name=l47 lab=o3b}
+C {sky130_fd_pr/pfet_01v8.sym} 2380 -200 0 0 {name=MP10B L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2380 100 0 0 {name=MN10B L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2400 -200 0 1 {name=l48 lab=vdd}
+C {lab_pin.sym} 2400 100 0 1 {name=l49 lab=vss}
+T {estimated wire loads (see the comment)} 2680 160 0 0 0.3 0.3 {}
 N 2700 400 2800 400 {lab=vss}
 N 2800 400 2900 400 {lab=vss}
 N 2900 400 3000 400 {lab=vss}
@@ -287,40 +285,42 @@ N 3200 400 3300 400 {lab=vss}
 N 3300 400 3400 400 {lab=vss}
 N 3400 400 3500 400 {lab=vss}
 N 3500 400 3600 400 {lab=vss}
-N 3600 400 3640 400 {lab=vss}
-N 2500 330 2500 400 {lab=vss}
-C {capa.sym} 2500 300 0 0 {name=Cw_tail value=0.75f m=1}
-C {lab_pin.sym} 2500 270 0 0 {name=l50 lab=tail}
-N 2600 330 2600 400 {lab=vss}
-C {capa.sym} 2600 300 0 0 {name=Cw_na value=2.25f m=1}
-C {lab_pin.sym} 2600 270 0 0 {name=l51 lab=na}
+N 3600 400 3700 400 {lab=vss}
+N 3700 400 3800 400 {lab=vss}
+N 3800 400 3840 400 {lab=vss}
 N 2700 330 2700 400 {lab=vss}
-C {capa.sym} 2700 300 0 0 {name=Cw_nbb value=2.25f m=1}
-C {lab_pin.sym} 2700 270 0 0 {name=l52 lab=nbb}
+C {capa.sym} 2700 300 0 0 {name=Cw_tail value=0.75f m=1}
+C {lab_pin.sym} 2700 270 0 0 {name=l50 lab=tail}
 N 2800 330 2800 400 {lab=vss}
-C {capa.sym} 2800 300 0 0 {name=Cw_nc value=1.2f m=1}
-C {lab_pin.sym} 2800 270 0 0 {name=l53 lab=nc}
+C {capa.sym} 2800 300 0 0 {name=Cw_na value=2.25f m=1}
+C {lab_pin.sym} 2800 270 0 0 {name=l51 lab=na}
 N 2900 330 2900 400 {lab=vss}
-C {capa.sym} 2900 300 0 0 {name=Cw_ncb value=1.2f m=1}
-C {lab_pin.sym} 2900 270 0 0 {name=l54 lab=ncb}
+C {capa.sym} 2900 300 0 0 {name=Cw_nbb value=2.25f m=1}
+C {lab_pin.sym} 2900 270 0 0 {name=l52 lab=nbb}
 N 3000 330 3000 400 {lab=vss}
-C {capa.sym} 3000 300 0 0 {name=Cw_o1 value=1.5f m=1}
-C {lab_pin.sym} 3000 270 0 0 {name=l55 lab=o1}
+C {capa.sym} 3000 300 0 0 {name=Cw_nc value=1.2f m=1}
+C {lab_pin.sym} 3000 270 0 0 {name=l53 lab=nc}
 N 3100 330 3100 400 {lab=vss}
-C {capa.sym} 3100 300 0 0 {name=Cw_o1b value=1.5f m=1}
-C {lab_pin.sym} 3100 270 0 0 {name=l56 lab=o1b}
+C {capa.sym} 3100 300 0 0 {name=Cw_ncb value=1.2f m=1}
+C {lab_pin.sym} 3100 270 0 0 {name=l54 lab=ncb}
 N 3200 330 3200 400 {lab=vss}
-C {capa.sym} 3200 300 0 0 {name=Cw_o2 value=1.5f m=1}
-C {lab_pin.sym} 3200 270 0 0 {name=l57 lab=o2}
+C {capa.sym} 3200 300 0 0 {name=Cw_o1 value=1.5f m=1}
+C {lab_pin.sym} 3200 270 0 0 {name=l55 lab=o1}
 N 3300 330 3300 400 {lab=vss}
-C {capa.sym} 3300 300 0 0 {name=Cw_o2b value=1.5f m=1}
-C {lab_pin.sym} 3300 270 0 0 {name=l58 lab=o2b}
+C {capa.sym} 3300 300 0 0 {name=Cw_o1b value=1.5f m=1}
+C {lab_pin.sym} 3300 270 0 0 {name=l56 lab=o1b}
 N 3400 330 3400 400 {lab=vss}
-C {capa.sym} 3400 300 0 0 {name=Cw_o3b value=0.75f m=1}
-C {lab_pin.sym} 3400 270 0 0 {name=l59 lab=o3b}
+C {capa.sym} 3400 300 0 0 {name=Cw_o2 value=1.5f m=1}
+C {lab_pin.sym} 3400 270 0 0 {name=l57 lab=o2}
 N 3500 330 3500 400 {lab=vss}
-C {capa.sym} 3500 300 0 0 {name=Cw_out value=0.75f m=1}
-C {lab_pin.sym} 3500 270 0 0 {name=l60 lab=out}
+C {capa.sym} 3500 300 0 0 {name=Cw_o2b value=1.5f m=1}
+C {lab_pin.sym} 3500 270 0 0 {name=l58 lab=o2b}
 N 3600 330 3600 400 {lab=vss}
-C {capa.sym} 3600 300 0 0 {name=Cw_nb value=1.5f m=1}
-C {lab_pin.sym} 3600 270 0 0 {name=l61 lab=nb}
+C {capa.sym} 3600 300 0 0 {name=Cw_o3b value=0.75f m=1}
+C {lab_pin.sym} 3600 270 0 0 {name=l59 lab=o3b}
+N 3700 330 3700 400 {lab=vss}
+C {capa.sym} 3700 300 0 0 {name=Cw_out value=0.75f m=1}
+C {lab_pin.sym} 3700 270 0 0 {name=l60 lab=out}
+N 3800 330 3800 400 {lab=vss}
+C {capa.sym} 3800 300 0 0 {name=Cw_nb value=1.5f m=1}
+C {lab_pin.sym} 3800 270 0 0 {name=l61 lab=nb}
