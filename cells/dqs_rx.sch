@@ -18,8 +18,9 @@ o1b branch on the right; stage 3 on the right)
  Stage 2, two mirror-image current-mirror outputs:
   o1:  pulled down by MN5 (mirror of na), pulled up by MP8 (pfet mirror MP7 of MN6, mirror of nbb): inp > inn -> o1 high.
   o1b: pulled down by MN5B (mirror of nbb), pulled up by MP8B (MP7B of MN6B, mirror of na): the complement.
-  Each output has a fast direction (one nfet mirror) and a slow one (nfet then pfet mirror). o1 is slow when it rises,
-  o1b when it falls, i.e. on the same input edge the two are slow in opposite senses.
+  Each output falls fast (one nfet mirror) and rises slowly (nfet then pfet mirror), so each alone is high for less
+  than half the period (46 % at ss); on a given input edge one output rises and the other falls, so one of the two
+  is slow and the other fast.
  Stage 3: inverters MN9/MP9 (o1 -> o2) and MN9B/MP9B (o1b -> o2b), and cross-coupled inverters MNX1/MPX1, MNX2/MPX2 that
   hold o2 and o2b complementary, so that each edge of o2 lands at the mean of the two paths: rising and falling
   input edges then see the same delay (the duty cycle is kept). MN10/MP10 drive out from o2; MN10B/MP10B is an

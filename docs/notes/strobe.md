@@ -244,18 +244,22 @@ inverters in place of 16, the transmission-gate units, the code complements, MPO
 
 ## Figures of this revision (schematic)
 `signoff sim signoff/igmara.toml strobe_delay --corner C` (ngspice-45, KLU; benches/strobe_delay.sp with 6 ns
-windows, the cells as committed with these notes; ss and ff run two at once, tt with one other strobe_delay-free
-run beside it, on this 8-core machine at a load average of 10 to 14 from the other work on it):
+windows; the cells of commit 0231471, whose later commits change the drawing and comments only; ss and ff run two
+at once, tt alone, on this 8-core machine at a load average of 9 to 14 from the other work on it):
 | corner | step_ps | least_step_ps | range_ps | phase_error_ps (code) | spacings at code 63, ps | duty dqs_rx / dly_line out, code 0 and 63 | run time |
 |---|---|---|---|---|---|---|---|
+| tt | 16.5 | 9.22 | 819.3 | 7.6 (22) | 505.1 494.9 505.1 494.9 | 50.66 / 50.52 %, 50.87 / 50.68 % | 11 min 38 s |
 | ss | 22.6 | 11.44 | 1082.4 | 9.97 (1) | 493.0 507.0 492.9 507.1 | 49.61 / 49.16 %, 49.89 / 49.37 % | 16 min 9 s |
 | ff | 11.9 | 5.99 | 590.2 | 14.4 (24) | 510.1 489.9 510.1 489.9 | 51.03 / 51.17 %, 51.21 / 51.01 % | 16 min 37 s |
 Against the cells of b346f67 (same bench form, see above): phase error 29.6 ps at ss (spacings 470.6 / 529.6 ps at
 code 63) and 23.4 ps at ff. The worst spacings now come from dqs_rx's duty cycle, which moves from 49.6 % at ss to
 51.2 % at ff with the pads at 49.8..50.0 %; the line adds -0.5..+0.4 % over the codes. Delays pad to clock pin,
-code 0 / 63: ss 2806 / 3889 ps, ff 1708 / 2301 ps (the 32-inverter line is about 0.8 ns longer at ss than the
-16-inverter one). Supply currents (average over 2 ns, clocked): dly_line 0.58 mA at code 0 and 1.18 mA at code 63 at
-ss, 0.61 / 1.08 mA at ff (the 16-inverter nfet-switch line: 0.30 / 0.74 mA at tt); dqs_rx 0.80 mA ss, 1.22 mA ff.
+code 0 / 63: tt 2165 / 2984 ps, ss 2806 / 3889 ps, ff 1708 / 2301 ps (the 32-inverter line is about 0.6 ns longer
+at tt and 0.8 ns at ss than the 16-inverter one: 1536 / 2433 ps at tt before). Supply currents (average over 2 ns,
+clocked): dly_line 0.59 mA at code 0 and 1.13 mA at code 63 at tt (the 16-inverter nfet-switch line: 0.30 / 0.74
+mA), 0.58 / 1.18 mA ss, 0.61 / 1.08 mA ff; dqs_rx 0.85 mA tt (0.84 before the wire loads), 0.80 mA ss, 1.22 mA ff.
+At 2 Gb/s the line's extra 0.3..0.4 mA from 1.8 V is about 0.3 pJ/bit (the lane's 2.33 pJ/bit at tt was measured
+with the old line).
 
 Run time: on this loaded machine a 15 ns piece of the strobe path took 22 s of CPU with the old delay line and 31 s
 with this one (same 1763 time points), and a 45 ns piece 93 s: the transient costs about 2 s of CPU a simulated ns
