@@ -261,9 +261,18 @@ mA), 0.58 / 1.18 mA ss, 0.61 / 1.08 mA ff; dqs_rx 0.85 mA tt (0.84 before the wi
 At 2 Gb/s the line's extra 0.3..0.4 mA from 1.8 V is about 0.3 pJ/bit (the lane's 2.33 pJ/bit at tt was measured
 with the old line).
 
-Run time: on this loaded machine a 15 ns piece of the strobe path took 22 s of CPU with the old delay line and 31 s
-with this one (same 1763 time points), and a 45 ns piece 93 s: the transient costs about 2 s of CPU a simulated ns
-here, 1.4 times the old line's, and the bench simulates 391 ns against 265 ns for the one-pin deck. So a run costs
-about 2.1 times the one-pin deck's (which took about 1.5 min a corner on this machine when it was less loaded), that
-is about 3 minutes a corner unloaded: over the 2 minutes aimed at. Where the time goes: the 32 inverters and 63
-transmission-gate units (206 transistors against 130), and the 6 ns windows that four edges and the longer line need.
+Run time: the one-pin deck of b346f67 on the cells of b346f67, run again here at tt as a plain ngspice deck with
+the signoff tt header (10:37 UTC, beside one other run), took 441 s (354 s of CPU) and gave its old figures (step
+16.1, least 9.99, range 897.5 ps); this bench at tt took 698 s (685 s of CPU). So a run now costs about 1.9 times
+the one-pin deck's, which took 1 min 34 s a corner on this machine when it was less loaded: about 3 minutes a
+corner, over the 2 minutes aimed at. Where the time goes: a 15 ns piece of the strobe path (ff) took 22 s of CPU with
+the old delay line and 31 s with this one (the same 1763 time points), 1.4 times, from the 32 inverters and 63
+transmission-gate units (206 transistors against 130); and the transient is 391 ns against 265 ns, from the 6 ns
+windows that four edges and the longer line need.
+
+With the self-correcting divider of the div4ph branch (c62d511, merged here at 40088da; the delay line and dqs_rx
+of 0231471): `signoff sim signoff/igmara.toml strobe_delay --corner ss`: step 22.4 ps, least step 11.57 ps, range
+1082.6 ps, phase_error_ps 12.07 at code 1 (9.97 with the earlier divider), spacings at code 0 490.9 / 508.1 /
+490.3 / 510.7 ps (491.2 / 508.5 / 491.8 / 508.5 before: the ck180 -> ck270 -> ck0 pair moved by about 2 ps),
+duty dqs_rx / dly_line 49.61 / 49.15 % at code 0, the same as before; div4ph 0.35 mA (0.28 before). 13 min 27 s
+(718 s of CPU), beside one other run.
