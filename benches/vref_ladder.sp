@@ -15,24 +15,25 @@
 * Part 1 (op at each code 0..63, clocks static): vref_c{code}_mv for every code; the lowest and highest (also as % of
 * VDDQ); the largest and smallest step between adjacent codes (positive smallest step = monotonic); the largest
 * deviation from the tap ratio (6 + code) / 115 of VDDQ (ratio_err_max_mv); the ladder's current from vddq.
-* Part 2 (tran, samplers clocking throughout): code 28 from 0 to 150 ns: the kickback on vref over 100..150 ns, peak to
-* peak (kick_pp_mv) and the mean shift from the static value at code 28 (kick_shift_mv); then code 63 at 150 ns
-* (settle_up_ns, 28 -> 63), 0 at 450 ns (settle_down_ns, the full scale 63 -> 0), 31 at 750 ns, 32 at 900 ns
-* (settle_mid_ns: the group change of the tree, every bit moves), end at 1050 ns. Settling: the last instant vref is
-* more than 1 mV from its final value, the mean over the last 20 ns (ten clock cycles) of its window; the clock ripple
-* rides on it, so a ripple above 2 mV peak to peak would show as slow settling (the window's length).
+* Part 2 (tran, samplers clocking throughout): code 31 from 0 to 150 ns: the kickback on vref over 100..150 ns, peak to
+* peak (kick_pp_mv) and the mean shift from the static value at code 31 (kick_shift_mv), next to the lane's common mode;
+* then code 32 at 150 ns (settle_mid_ns: the group change of the tree, every bit moves), 0 at 300 ns (settle_down_ns,
+* 32 -> 0), 63 at 600 ns (settle_up_ns, the full scale 0 -> 63, the slowest: the top tap has the string's highest
+* Thevenin resistance), end at 900 ns. Settling: the last instant vref is more than 1 mV from its final value, the mean
+* over the last 20 ns (ten clock cycles) of its window; the clock ripple rides on it, so a ripple above 2 mV peak to
+* peak would show as slow settling (the window's length).
 .param hi={0.6*vddq}
 vsup vdd 0 {vdd}
 vq vddq 0 {vddq}
 xdut vdd vddq 0 c5 c4 c3 c2 c1 c0 vref vref_ladder
 cw_vref vref 0 25f
 * code bits (vcbK is the inverse of bit K)
-vcb0 cb0 0 dc 0 pwl(0 {vdd} 150n {vdd} 150.1n 0 450n 0 450.1n {vdd} 750n {vdd} 750.1n 0 900n 0 900.1n {vdd})
-vcb1 cb1 0 dc 0 pwl(0 {vdd} 150n {vdd} 150.1n 0 450n 0 450.1n {vdd} 750n {vdd} 750.1n 0 900n 0 900.1n {vdd})
-vcb2 cb2 0 dc 0 pwl(0 0 450n 0 450.1n {vdd} 750n {vdd} 750.1n 0 900n 0 900.1n {vdd})
-vcb3 cb3 0 dc 0 pwl(0 0 450n 0 450.1n {vdd} 750n {vdd} 750.1n 0 900n 0 900.1n {vdd})
-vcb4 cb4 0 dc 0 pwl(0 0 450n 0 450.1n {vdd} 750n {vdd} 750.1n 0 900n 0 900.1n {vdd})
-vcb5 cb5 0 dc 0 pwl(0 {vdd} 150n {vdd} 150.1n 0 450n 0 450.1n {vdd} 900n {vdd} 900.1n 0)
+vcb0 cb0 0 dc 0 pwl(0 0 150n 0 150.1n {vdd} 600n {vdd} 600.1n 0)
+vcb1 cb1 0 dc 0 pwl(0 0 150n 0 150.1n {vdd} 600n {vdd} 600.1n 0)
+vcb2 cb2 0 dc 0 pwl(0 0 150n 0 150.1n {vdd} 600n {vdd} 600.1n 0)
+vcb3 cb3 0 dc 0 pwl(0 0 150n 0 150.1n {vdd} 600n {vdd} 600.1n 0)
+vcb4 cb4 0 dc 0 pwl(0 0 150n 0 150.1n {vdd} 600n {vdd} 600.1n 0)
+vcb5 cb5 0 dc 0 pwl(0 {vdd} 150n {vdd} 150.1n 0 300n 0 300.1n {vdd} 600n {vdd} 600.1n 0)
 xi0n c0 cb0 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
 xi0p c0 cb0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0
 xi1n c1 cb1 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
@@ -111,7 +112,7 @@ set cc = 0
 set vprev = 0
 set vmin = 0
 set vmax = 0
-set v28 = 0
+set v31 = 0
 set smax = -1
 set smin = 1
 set emax = 0
@@ -163,9 +164,11 @@ repeat 64
     end
   end
   if c = 28
-    set v28 = "$&vr"
     let iqv = -i(vq)
     set iq = "$&iqv"
+  end
+  if c = 31
+    set v31 = "$&vr"
   end
   if c = 63
     set vmax = "$&vr"
@@ -193,44 +196,44 @@ echo "step_min_mv = $&step_min_mv"
 echo "ratio_err_max_mv = $&ratio_err_max_mv"
 echo "i_vddq_ua = $&i_vddq_ua"
 option reltol=1e-3
-tran 50p 1050n
-* kickback at code 28 while the samplers clock (100..150 ns, 25 clock cycles, after the start from the static point)
+tran 50p 900n
+* kickback at code 31 while the samplers clock (100..150 ns, 25 clock cycles, after the start from the static point)
 meas tran vkmax max v(vref) from=100n to=150n
 meas tran vkmin min v(vref) from=100n to=150n
 meas tran vkavg avg v(vref) from=100n to=150n
 let kick_pp_mv = 1e3 * (vkmax - vkmin)
-let kick_shift_mv = 1e3 * (vkavg - $v28)
+let kick_shift_mv = 1e3 * (vkavg - $v31)
 echo "kick_pp_mv = $&kick_pp_mv"
 echo "kick_shift_mv = $&kick_shift_mv"
-* up: 28 -> 63 at 150 ns
-meas tran vf1 avg v(vref) from=430n to=450n
-let lo1 = vf1 - 1m
-meas tran ts1 when v(vref)=$&lo1 cross=last from=150n to=450n
-let settle_up_ns = 1e9 * (ts1 - 150n)
-* down: 63 -> 0 at 450 ns
-meas tran vf2 avg v(vref) from=730n to=750n
-let hi2 = vf2 + 1m
-meas tran ts2 when v(vref)=$&hi2 cross=last from=450n to=750n
-let settle_down_ns = 1e9 * (ts2 - 450n)
-* 31 -> 32 at 900 ns (code 31 from 750 ns): settled when within 1 mV on both sides
-meas tran vf3 avg v(vref) from=880n to=900n
-meas tran vf4 avg v(vref) from=1030n to=1050n
-meas tran vmx4 max v(vref) from=900n to=1050n
-meas tran vmn4 min v(vref) from=900n to=1050n
+* 31 -> 32 at 150 ns: settled when within 1 mV on both sides
+meas tran vf3 avg v(vref) from=130n to=150n
+meas tran vf4 avg v(vref) from=280n to=300n
+meas tran vmx4 max v(vref) from=150n to=300n
+meas tran vmn4 min v(vref) from=150n to=300n
 let lo4 = vf4 - 1m
 let hi4 = vf4 + 1m
-meas tran ts4 when v(vref)=$&lo4 cross=last from=900n to=1050n
+meas tran ts4 when v(vref)=$&lo4 cross=last from=150n to=300n
 let tlast = ts4
 if vmx4 gt hi4
-  meas tran ts5 when v(vref)=$&hi4 cross=last from=900n to=1050n
+  meas tran ts5 when v(vref)=$&hi4 cross=last from=150n to=300n
   if ts5 gt tlast
     let tlast = ts5
   end
 end
-let settle_mid_ns = 1e9 * (tlast - 900n)
+let settle_mid_ns = 1e9 * (tlast - 150n)
 let step_31_32_mv = 1e3 * (vf4 - vf3)
 let over_mv = 1e3 * (vmx4 - vf4)
 let under_mv = 1e3 * (vf3 - vmn4)
+* down: 32 -> 0 at 300 ns
+meas tran vf2 avg v(vref) from=580n to=600n
+let hi2 = vf2 + 1m
+meas tran ts2 when v(vref)=$&hi2 cross=last from=300n to=600n
+let settle_down_ns = 1e9 * (ts2 - 300n)
+* up: 0 -> 63 at 600 ns (full scale)
+meas tran vf1 avg v(vref) from=880n to=900n
+let lo1 = vf1 - 1m
+meas tran ts1 when v(vref)=$&lo1 cross=last from=600n to=900n
+let settle_up_ns = 1e9 * (ts1 - 600n)
 echo "settle_up_ns = $&settle_up_ns"
 echo "settle_down_ns = $&settle_down_ns"
 echo "settle_mid_ns = $&settle_mid_ns"
