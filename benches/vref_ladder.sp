@@ -18,8 +18,9 @@
 * Part 2 (tran, samplers clocking throughout): code 31 from 0 to 150 ns: the kickback on vref over 100..150 ns, peak to
 * peak (kick_pp_mv) and the mean shift from the static value at code 31 (kick_shift_mv), next to the lane's common mode;
 * then code 32 at 150 ns (settle_mid_ns: the group change of the tree, every bit moves), 0 at 300 ns (settle_down_ns,
-* 32 -> 0), 63 at 600 ns (settle_up_ns, the full scale 0 -> 63, the slowest: the top tap has the string's highest
-* Thevenin resistance), end at 900 ns. Settling: the last instant vref is more than 1 mV from its final value, the mean
+* 32 -> 0), 63 at 600 ns (settle_up_ns, the full scale 0 -> 63, the slowest: the largest step, onto the top tap whose
+* Thevenin resistance is near the string's highest), end at 1100 ns. Each window's final value must lie within 2 mV of
+* the static value of its code (the kick's mean shift is a few tenths of a mV), or the bench fails: a window too short. Settling: the last instant vref is more than 1 mV from its final value, the mean
 * over the last 20 ns (ten clock cycles) of its window; the clock ripple rides on it, so a ripple above 2 mV peak to
 * peak would show as slow settling (the window's length).
 .param hi={0.6*vddq}
@@ -113,6 +114,7 @@ set vprev = 0
 set vmin = 0
 set vmax = 0
 set v31 = 0
+set v32 = 0
 set smax = -1
 set smin = 1
 set emax = 0
@@ -170,6 +172,9 @@ repeat 64
   if c = 31
     set v31 = "$&vr"
   end
+  if c = 32
+    set v32 = "$&vr"
+  end
   if c = 63
     set vmax = "$&vr"
   end
@@ -196,7 +201,7 @@ echo "step_min_mv = $&step_min_mv"
 echo "ratio_err_max_mv = $&ratio_err_max_mv"
 echo "i_vddq_ua = $&i_vddq_ua"
 option reltol=1e-3
-tran 50p 900n
+tran 50p 1100n
 * kickback at code 31 while the samplers clock (100..150 ns, 25 clock cycles, after the start from the static point)
 meas tran vkmax max v(vref) from=100n to=150n
 meas tran vkmin min v(vref) from=100n to=150n
@@ -230,10 +235,31 @@ let hi2 = vf2 + 1m
 meas tran ts2 when v(vref)=$&hi2 cross=last from=300n to=600n
 let settle_down_ns = 1e9 * (ts2 - 300n)
 * up: 0 -> 63 at 600 ns (full scale)
-meas tran vf1 avg v(vref) from=880n to=900n
+meas tran vf1 avg v(vref) from=1080n to=1100n
 let lo1 = vf1 - 1m
-meas tran ts1 when v(vref)=$&lo1 cross=last from=600n to=900n
+meas tran ts1 when v(vref)=$&lo1 cross=last from=600n to=1100n
 let settle_up_ns = 1e9 * (ts1 - 600n)
+* a window too short leaves its final value short of the static one: then the settling is not measured, the bench fails
+let dv1 = abs(vf1 - $vmax)
+let dv2 = abs(vf2 - $vmin)
+let dv3 = abs(vf3 - $v31)
+let dv4 = abs(vf4 - $v32)
+if dv1 gt 2m
+  echo "vref_ladder bench: 0 -> 63 not settled in its window"
+  quit 1
+end
+if dv2 gt 2m
+  echo "vref_ladder bench: 32 -> 0 not settled in its window"
+  quit 1
+end
+if dv3 gt 2m
+  echo "vref_ladder bench: code 31 not settled before the 31 -> 32 step"
+  quit 1
+end
+if dv4 gt 2m
+  echo "vref_ladder bench: 31 -> 32 not settled in its window"
+  quit 1
+end
 echo "settle_up_ns = $&settle_up_ns"
 echo "settle_down_ns = $&settle_down_ns"
 echo "settle_mid_ns = $&settle_mid_ns"
