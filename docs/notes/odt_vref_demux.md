@@ -40,15 +40,15 @@ vref at tt in mV (`signoff sim ... vref_ladder --corner tt` at da7d040, op with 
 |---|---|---|---|
 | odt `r_ohm` (row 54..66 ohm at tt) | 59.94 | 70.90 * | 50.45 * |
 | odt pad capacitance at 1 GHz, fF | 13.47 | 16.3 * | 10.7 * |
-| vref code 0 / code 63, mV | 31.304 / 359.993 | 29.739 / 341.999 | FF_RANGE |
-| vref range, % of VDDQ | 5.217..59.999 | 5.217..60.000 | 105.76 (199.9)CT |
-| vref largest / smallest step, mV | 5.219 / 5.209 | 4.973 / 4.940 | FF_STEP |
-| largest deviation from VDDQ x (6 + code) / 115, mV | 0.0074 | 0.018 | FF_ERR |
-| ladder current from vddq, uA | 40.34 | 33.16 | FF_I |
-| kickback on vref, samplers clocking, peak to peak, mV | 1.12 (code 28) | 0.95 (code 31) | FF_KPP |
-| mean shift of vref while clocking, mV | -0.11 (code 28) | -0.26 (code 31) | FF_KSH |
-| vref settling to 1 mV: up / down, ns | 235 (28->63) / 139 (63->0) | not settled in 300 ns (0->63, see failure 10) / 170 (32->0) | FF_UPDN |
-| vref settling to 1 mV: 31->32, ns (step, mV) | not valid (see failure 9) | 84 (4.710) | FF_MID |
+| vref code 0 / code 63, mV | 31.304 / 359.993 | 29.739 / 341.999 | 32.870 / 378.000 |
+| vref range, % of VDDQ | 5.217..59.999 | 5.217..60.000 | 5.217..60.000 |
+| vref largest / smallest step, mV | 5.219 / 5.209 | 4.973 / 4.940 | 5.479 / 5.478 |
+| largest deviation from VDDQ x (6 + code) / 115, mV | 0.0074 | 0.018 | 0.0001 |
+| ladder current from vddq, uA | 40.34 | 33.16 | 49.33 |
+| kickback on vref, samplers clocking, peak to peak, mV | 1.12 (code 28) | 0.95 (code 31) | run not finished |
+| mean shift of vref while clocking, mV | -0.11 (code 28) | -0.26 (code 31) | run not finished |
+| vref settling to 1 mV: up / down, ns | 235 (28->63) / 139 (63->0) | not settled in 300 ns (0->63, see failure 10) / 170 (32->0) | run not finished |
+| vref settling to 1 mV: 31->32, ns (step, mV) | not valid (see failure 9) | 84 (4.710) | run not finished |
 | srlatch s->q / r->q, ps | 44 / 50 ** | 59 / 63 ** | 34 / 42 ** |
 | demux12 wrong bits / bits checked (PRBS7) | 0 / 184 | 0 / 184 | 0 / 184 |
 | demux12 stage-A setup / hold, least of 4 lanes, ns | 0.650 / 0.847 | 0.635 / 0.861 | 0.658 / 0.839 |
