@@ -45,10 +45,10 @@ vref at tt in mV (`signoff sim ... vref_ladder --corner tt` at da7d040, op with 
 | vref largest / smallest step, mV | 5.219 / 5.209 | 4.973 / 4.940 | 5.479 / 5.478 |
 | largest deviation from VDDQ x (6 + code) / 115, mV | 0.0074 | 0.018 | 0.0001 |
 | ladder current from vddq, uA | 40.34 | 33.16 | 49.33 |
-| kickback on vref, samplers clocking, peak to peak, mV | 1.12 (code 28) | 0.95 (code 31) | run not finished |
-| mean shift of vref while clocking, mV | -0.11 (code 28) | -0.26 (code 31) | run not finished |
-| vref settling to 1 mV: up / down, ns | 235 (28->63) / 139 (63->0) | not settled in 300 ns (0->63, see failure 10) / 170 (32->0) | run not finished |
-| vref settling to 1 mV: 31->32, ns (step, mV) | not valid (see failure 9) | 84 (4.710) | run not finished |
+| kickback on vref, samplers clocking, peak to peak, mV | 1.12 (code 28) | 0.95 (code 31) | 1.35 (code 31) |
+| mean shift of vref while clocking, mV | -0.11 (code 28) | -0.26 (code 31) | -0.05 (code 31) |
+| vref settling to 1 mV: up / down, ns | 235 (28->63) / 139 (63->0) | not settled in 300 ns (0->63, see failure 10) / 170 (32->0) | 210 (0->63) / 103 (32->0) |
+| vref settling to 1 mV: 31->32, ns (step, mV) | not valid (see failure 9) | 84 (4.710) | 67 (5.457) |
 | srlatch s->q / r->q, ps | 44 / 50 ** | 59 / 63 ** | 34 / 42 ** |
 | demux12 wrong bits / bits checked (PRBS7) | 0 / 184 | 0 / 184 | 0 / 184 |
 | demux12 stage-A setup / hold, least of 4 lanes, ns | 0.650 / 0.847 | 0.635 / 0.861 | 0.658 / 0.839 |
