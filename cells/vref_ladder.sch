@@ -37,8 +37,9 @@ Sizes (L = 0.15, standard Vt everywhere: the code is static, nothing here needs 
  Decoders: see vref_ladder_dec3 (minimum static CMOS, 70 devices each).
 Decoupling: C1[3:0], four cap_mim_m3_1 of 30 x 30 um in parallel = 7.2 pF (2 fF/um2, 3600 um2) on vref, bottom plates (c1)
  on vss (four instances, not one with a multiplier). It holds vref against the samplers' kickback and sets the settling
- after a code change: about (3.7 + 2) kohm x 7.2 pF = 41 ns at mid-string; a single step settles to 1 mV in well under
- 0.1 us, a full-scale step in ~0.25 us, against the training logic's pace (a code is held for many 8 ns logic cycles).
+ after a code change: about (3.7 + 2) kohm x 7.2 pF = 41 ns at mid-string at tt; a single step settles to 1 mV in well
+ under 0.1 us, a full-scale step in ~0.25 us (bench: 210 ns at ff; at ss the time constant is about 64 ns, the hot, slow
+ tap switches having a few kohm each, so ~0.37 us), against the training logic's pace (many 8 ns logic cycles a code).
 Wire load: Cw_vref = 20 fF: the vref route from the ladder along the four samplers, ~200 um of metal 2 at 0.1 fF/um
  (estimate); the samplers' own inputs are the bench's load.
 Figures (benches/vref_ladder.sp, four samplers clocking on vref): in the cell's notes (ODT, Vref ladder, SR latch and demux:
