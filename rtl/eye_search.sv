@@ -1,0 +1,200 @@
+// eye_search: joint Vref and strobe-delay search that writes the margin map, then the centre.
+//
+// Raster: for each delay code d = 0..63, vref code v = 0..63 upward. Each code change is followed by a settling
+// wait before anything is counted: settle_d clk cycles after a new delay code (which also brings vref back from 63
+// to 0: the ladder's largest step), settle_v after a vref step of one code. Both waits include the word path's own
+// latency (about 5 clk cycles from the sampler to this block). A point then resynchronises the PRBS7 checker, which
+// must lock within ACQ_MAX words, and passes when the next pt_words words (16 bits each) are compared with no
+// wrong bit and no loss of lock; the first error fails the point at once.
+// Map: per delay column the longest run of consecutive passing vref codes (the lowest on a tie), whether the
+// column has any pass, and whether it has more than one run (written to the register block at the column's end).
+// Centre (the Igmara interface's centre rule): d* is the middle, rounded down, of the longest run of consecutive
+// delay codes whose column has a pass (the first on a tie); v* is the middle, rounded down, of column d*'s longest
+// passing vref run (the lowest on a tie). No passing column at all: noeye, and the codes are left at v = 63,
+// d = 63. abort returns to idle at once.
+module eye_search (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       start,
+    input  logic       abort,
+    input  logic [7:0] settle_v,
+    input  logic [7:0] settle_d,
+    input  logic [7:0] pt_words,
+    input  logic       vin,
+    input  logic       locked,
+    input  logic       err_valid,
+    input  logic [4:0] err_word,
+    output logic [5:0] vref,
+    output logic [5:0] dly,
+    output logic       resync,
+    output logic       done,
+    output logic       noeye,
+    // map column write
+    output logic       map_we,
+    output logic [5:0] map_col,
+    output logic [5:0] map_lo,
+    output logic [5:0] map_hi,
+    output logic       map_ok,
+    output logic       map_multi,
+    // map column read (for the centre)
+    output logic [5:0] map_rd_col,
+    input  logic [5:0] map_rd_lo,
+    input  logic [5:0] map_rd_hi
+);
+    localparam logic [7:0] ACQ_MAX = 8'd8;
+    localparam logic [2:0] S_IDLE = 3'd0, S_SETTLE = 3'd1, S_RSYNC = 3'd2, S_ACQ = 3'd3, S_COUNT = 3'd4,
+                           S_NEXT = 3'd5, S_COLEND = 3'd6, S_CENTRE = 3'd7;
+
+    logic [2:0] state;
+    logic [7:0] cnt;          // settle cycles left, or words seen at this point
+    logic       pt_pass;
+    // runs in the current column
+    logic       in_run;
+    logic [5:0] run_lo;
+    logic [6:0] run_len;
+    logic [5:0] best_lo, best_hi;
+    logic [6:0] best_len;
+    logic [1:0] nruns;        // runs seen in this column, saturating at 2
+    // runs of passing columns
+    logic       c_in_run;
+    logic [5:0] c_run_lo;
+    logic [6:0] c_run_len;
+    logic [5:0] c_best_lo;
+    logic [6:0] c_best_len;
+
+    wire [6:0] run_len_next   = in_run ? run_len + 7'd1 : 7'd1;
+    wire [5:0] run_lo_next    = in_run ? run_lo : vref;
+    wire       col_pass       = (best_len != 7'd0);
+    wire [6:0] c_run_len_next = c_in_run ? c_run_len + 7'd1 : 7'd1;
+    wire [5:0] c_run_lo_next  = c_in_run ? c_run_lo : dly;
+    // middles, rounded down: a + (len - 1) / 2 of a run of len from a; (lo + hi) / 2 = lo + (hi - lo) / 2
+    wire [5:0] d_star         = c_best_lo + 6'((c_best_len - 7'd1) >> 1);
+    wire [5:0] v_star         = map_rd_lo + ((map_rd_hi - map_rd_lo) >> 1);
+
+    assign resync     = (state == S_RSYNC);
+    assign map_we     = (state == S_COLEND);
+    assign map_col    = dly;
+    assign map_lo     = best_lo;
+    assign map_hi     = best_hi;
+    assign map_ok     = col_pass;
+    assign map_multi  = nruns[1];
+    assign map_rd_col = d_star;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            state      <= S_IDLE;
+            cnt        <= 8'd0;
+            pt_pass    <= 1'b0;
+            vref       <= 6'd0;
+            dly        <= 6'd0;
+            done       <= 1'b0;
+            noeye      <= 1'b0;
+            in_run     <= 1'b0;
+            run_lo     <= 6'd0;
+            run_len    <= 7'd0;
+            best_lo    <= 6'd0;
+            best_hi    <= 6'd0;
+            best_len   <= 7'd0;
+            nruns      <= 2'd0;
+            c_in_run   <= 1'b0;
+            c_run_lo   <= 6'd0;
+            c_run_len  <= 7'd0;
+            c_best_lo  <= 6'd0;
+            c_best_len <= 7'd0;
+        end else begin
+            done <= 1'b0;
+            if (abort) state <= S_IDLE;
+            else case (state)
+                S_IDLE: if (start) begin
+                    vref       <= 6'd0;
+                    dly        <= 6'd0;
+                    noeye      <= 1'b0;
+                    in_run     <= 1'b0;
+                    best_len   <= 7'd0;
+                    nruns      <= 2'd0;
+                    c_in_run   <= 1'b0;
+                    c_best_len <= 7'd0;
+                    cnt        <= settle_d;
+                    state      <= S_SETTLE;
+                end
+                S_SETTLE:
+                    if (cnt != 8'd0) cnt <= cnt - 8'd1;
+                    else state <= S_RSYNC;
+                S_RSYNC: begin
+                    cnt   <= 8'd0;
+                    state <= S_ACQ;
+                end
+                S_ACQ:
+                    if (locked) begin
+                        cnt   <= 8'd0;
+                        state <= S_COUNT;
+                    end else if (vin) begin
+                        if (cnt == ACQ_MAX - 8'd1) begin
+                            pt_pass <= 1'b0;
+                            state   <= S_NEXT;
+                        end else cnt <= cnt + 8'd1;
+                    end
+                S_COUNT:
+                    if (!locked || (err_valid && err_word != 5'd0)) begin
+                        pt_pass <= 1'b0;
+                        state   <= S_NEXT;
+                    end else if (err_valid) begin
+                        if (cnt + 8'd1 >= pt_words) begin
+                            pt_pass <= 1'b1;
+                            state   <= S_NEXT;
+                        end else cnt <= cnt + 8'd1;
+                    end
+                S_NEXT: begin
+                    if (pt_pass) begin
+                        in_run  <= 1'b1;
+                        run_lo  <= run_lo_next;
+                        run_len <= run_len_next;
+                        if (!in_run && !nruns[1]) nruns <= nruns + 2'd1;
+                        if (run_len_next > best_len) begin
+                            best_lo  <= run_lo_next;
+                            best_hi  <= vref;
+                            best_len <= run_len_next;
+                        end
+                    end else in_run <= 1'b0;
+                    if (vref == 6'd63) state <= S_COLEND;
+                    else begin
+                        vref  <= vref + 6'd1;
+                        cnt   <= settle_v;
+                        state <= S_SETTLE;
+                    end
+                end
+                S_COLEND: begin
+                    if (col_pass) begin
+                        c_in_run  <= 1'b1;
+                        c_run_lo  <= c_run_lo_next;
+                        c_run_len <= c_run_len_next;
+                        if (c_run_len_next > c_best_len) begin
+                            c_best_lo  <= c_run_lo_next;
+                            c_best_len <= c_run_len_next;
+                        end
+                    end else c_in_run <= 1'b0;
+                    in_run   <= 1'b0;
+                    best_len <= 7'd0;
+                    nruns    <= 2'd0;
+                    if (dly == 6'd63) state <= S_CENTRE;
+                    else begin
+                        dly   <= dly + 6'd1;
+                        vref  <= 6'd0;
+                        cnt   <= settle_d;
+                        state <= S_SETTLE;
+                    end
+                end
+                S_CENTRE: begin
+                    // map_rd_col = d* here; the register block answers in the same cycle
+                    if (c_best_len == 7'd0) noeye <= 1'b1;
+                    else begin
+                        dly  <= d_star;
+                        vref <= v_star;
+                    end
+                    done  <= 1'b1;
+                    state <= S_IDLE;
+                end
+                default: state <= S_IDLE;
+            endcase
+        end
+endmodule

@@ -1,0 +1,256 @@
+// reg_block: the APB register block (no wait states) and the margin-map storage.
+//
+// Address map (byte addresses, 32-bit registers; reset values in brackets):
+//   0x000 ID       RO  0x49474D41
+//   0x004 CTRL     RW  [0] start (write 1: start training; reads 0), [7:4] step enables cal, eye, align, check
+//                      (0xF), [8] odt_en (1), [9] cal (0), [11:10] pat_sel (0), [12] PRBS resync (write 1; reads 0)
+//                      -> reset 0x000001F0
+//   0x008 STATUS   RO  [0] busy, [1] done, [2] fail, [3] timeout, [6:4] timed-out step (1 cal, 2 eye, 3 align,
+//                      4 check), [10:8] running step, [15:12] step done (cal, eye, align, check), [19:16] step
+//                      fail (same order; eye fail = no eye), [23:20] calibration fail of samplers 0..3, [24] PRBS
+//                      checker locked, [25] word FIFO overflow (sticky)                                   (0)
+//   0x00C VREF     RW  [5:0] vref_code (28: about 0.29 VDDQ, the lane's input common mode)
+//   0x010 DLY      RW  [5:0] dly_code (0)
+//   0x014 DFE      RW  [2:0] dfe_code, the DFE tap code from the budget; training never changes it (0)
+//   0x018 TRIM     RW  [4:0] trim0, [12:8] trim1, [20:16] trim2, [28:24] trim3 (16 each: s = 0) -> 0x10101010
+//   0x01C SLIP     RW  [3:0] word slip (0)
+//   0x020 ERRCNT   RO  [23:0] PRBS7 wrong bits since the last clear, saturating; a write clears it and WORDCNT (0)
+//   0x024 WORDCNT  RO  [23:0] 16-bit words compared while locked since the last clear, saturating (0)
+//   0x028 SETTLE   RW  [7:0] settle_v, [15:8] settle_d, [23:16] settle_p, clk cycles (16, 32, 64) -> 0x00402010
+//   0x02C POINT    RW  [7:0] words per map point (32), [31:16] words of the final check (1024) -> 0x04000020
+//   0x030 TMO      RW  step time-outs as 2^N clk cycles, N in 0..23: [4:0] cal (12), [9:5] eye (19),
+//                      [14:10] align (12), [19:15] check (14) -> 0x0007326C
+//   0x034 RXWORD   RO  [15:0] the latest 16-bit word from the gearbox (0)
+//   0x100 + 4 d    RO  margin map, delay code d = 0..63: [5:0] lowest and [13:8] highest vref code of the column's
+//                      longest passing run, [16] the column has a pass, [17] it has more than one run    (0)
+// Errors (pslverr in the access phase, the access has no effect): an unmapped or unaligned address; a write to a read-only
+// register (ERRCNT excepted, whose write clears); any write while training runs; a map read while training runs
+// (the centre uses the map's read port); a TMO field above 23.
+// While training runs, the sequencer's we_* copy its codes into VREF/DLY, TRIM and CTRL's cal, SLIP, and CTRL's
+// pat_sel: the code outputs always come straight from these flip-flops.
+module reg_block (
+    input  logic        clk,
+    input  logic        rst_n,
+    // APB
+    input  logic        psel,
+    input  logic        penable,
+    input  logic        pwrite,
+    input  logic [11:0] paddr,
+    input  logic [31:0] pwdata,
+    output logic [31:0] prdata,
+    output logic        pready,
+    output logic        pslverr,
+    // sequencer
+    input  logic        busy,
+    input  logic        we_trim,
+    input  logic        we_vd,
+    input  logic        we_slip,
+    input  logic        we_pat,
+    input  logic        t_cal,
+    input  logic [4:0]  t_trim0,
+    input  logic [4:0]  t_trim1,
+    input  logic [4:0]  t_trim2,
+    input  logic [4:0]  t_trim3,
+    input  logic [5:0]  t_vref,
+    input  logic [5:0]  t_dly,
+    input  logic [3:0]  t_slip,
+    input  logic [1:0]  t_pat,
+    input  logic [25:0] status,
+    input  logic [23:0] err_cnt,
+    input  logic [23:0] word_cnt,
+    input  logic [15:0] rx_word,
+    // map
+    input  logic        map_we,
+    input  logic [5:0]  map_col,
+    input  logic [5:0]  map_lo,
+    input  logic [5:0]  map_hi,
+    input  logic        map_ok,
+    input  logic        map_multi,
+    input  logic [5:0]  map_rd_col,
+    output logic [5:0]  map_rd_lo,
+    output logic [5:0]  map_rd_hi,
+    // codes and controls
+    output logic [5:0]  vref_code,
+    output logic [5:0]  dly_code,
+    output logic [2:0]  dfe_code,
+    output logic [4:0]  trim0,
+    output logic [4:0]  trim1,
+    output logic [4:0]  trim2,
+    output logic [4:0]  trim3,
+    output logic        cal,
+    output logic        odt_en,
+    output logic [3:0]  slip,
+    output logic [1:0]  pat_sel,
+    output logic        start,
+    output logic [3:0]  en,
+    output logic        prbs_resync,
+    output logic        prbs_clr,
+    output logic [7:0]  settle_v,
+    output logic [7:0]  settle_d,
+    output logic [7:0]  settle_p,
+    output logic [7:0]  pt_words,
+    output logic [15:0] chk_words,
+    output logic [4:0]  tmo_cal,
+    output logic [4:0]  tmo_eye,
+    output logic [4:0]  tmo_align,
+    output logic [4:0]  tmo_check
+);
+    localparam logic [9:0] A_ID = 10'h000, A_CTRL = 10'h001, A_STATUS = 10'h002, A_VREF = 10'h003,
+                           A_DLY = 10'h004, A_DFE = 10'h005, A_TRIM = 10'h006, A_SLIP = 10'h007,
+                           A_ERRCNT = 10'h008, A_WORDCNT = 10'h009, A_SETTLE = 10'h00A, A_POINT = 10'h00B,
+                           A_TMO = 10'h00C, A_RXWORD = 10'h00D;
+
+    // map storage: [13:8] hi, [7:2] lo, [1] ok, [0] multi
+    logic [13:0] map [0:63];
+
+    wire [9:0] widx   = paddr[11:2];
+    wire       is_map = (paddr[11:8] == 4'h1);
+    wire       access = psel && penable;
+    wire       wr     = access && pwrite;
+
+    wire tmo_ok = (pwdata[4:0] <= 5'd23) && (pwdata[9:5] <= 5'd23) && (pwdata[14:10] <= 5'd23)
+               && (pwdata[19:15] <= 5'd23);
+
+    // address decode: known, writable
+    logic known, writable;
+    always_comb begin
+        known    = 1'b1;
+        writable = 1'b0;
+        if (is_map) known = 1'b1;
+        else case (widx)
+            A_ID, A_STATUS, A_WORDCNT, A_RXWORD:                   writable = 1'b0;
+            A_CTRL, A_VREF, A_DLY, A_DFE, A_TRIM, A_SLIP, A_ERRCNT,
+            A_SETTLE, A_POINT:                                     writable = 1'b1;
+            A_TMO:                                                 writable = tmo_ok;
+            default:                                               known = 1'b0;
+        endcase
+    end
+
+    wire bad = (paddr[1:0] != 2'd0) || !known || (pwrite && (busy || !writable)) || (!pwrite && busy && is_map);
+    wire wok = wr && !bad;
+
+    assign pready  = 1'b1;
+    assign pslverr = access && bad;
+
+    // one read port on the map: the centre's column while training runs, else the APB's
+    wire [5:0]  map_idx = busy ? map_rd_col : paddr[7:2];
+    wire [13:0] map_q   = map[map_idx];
+    assign map_rd_lo = map_q[7:2];
+    assign map_rd_hi = map_q[13:8];
+
+    // read data
+    logic [31:0] rdata;
+    always_comb begin
+        rdata = 32'd0;
+        if (is_map) rdata = {14'd0, map_q[0], map_q[1], 2'd0, map_q[13:8], 2'd0, map_q[7:2]};
+        else case (widx)
+            A_ID:      rdata = 32'h49474D41;
+            A_CTRL:    rdata = {19'd0, 1'b0, pat_sel, cal, odt_en, en, 4'd0};
+            A_STATUS:  rdata = {6'd0, status};
+            A_VREF:    rdata = {26'd0, vref_code};
+            A_DLY:     rdata = {26'd0, dly_code};
+            A_DFE:     rdata = {29'd0, dfe_code};
+            A_TRIM:    rdata = {3'd0, trim3, 3'd0, trim2, 3'd0, trim1, 3'd0, trim0};
+            A_SLIP:    rdata = {28'd0, slip};
+            A_ERRCNT:  rdata = {8'd0, err_cnt};
+            A_WORDCNT: rdata = {8'd0, word_cnt};
+            A_SETTLE:  rdata = {8'd0, settle_p, settle_d, settle_v};
+            A_POINT:   rdata = {chk_words, 8'd0, pt_words};
+            A_TMO:     rdata = {12'd0, tmo_check, tmo_align, tmo_eye, tmo_cal};
+            A_RXWORD:  rdata = {16'd0, rx_word};
+            default:   rdata = 32'd0;
+        endcase
+    end
+    assign prdata = (psel && !pwrite && !bad) ? rdata : 32'd0;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            for (int d = 0; d < 64; d++) map[d] <= 14'd0;
+        end else if (map_we) begin
+            map[map_col] <= {map_hi, map_lo, map_ok, map_multi};
+        end
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            vref_code   <= 6'd28;
+            dly_code    <= 6'd0;
+            dfe_code    <= 3'd0;
+            trim0       <= 5'd16;
+            trim1       <= 5'd16;
+            trim2       <= 5'd16;
+            trim3       <= 5'd16;
+            cal         <= 1'b0;
+            odt_en      <= 1'b1;
+            slip        <= 4'd0;
+            pat_sel     <= 2'd0;
+            start       <= 1'b0;
+            en          <= 4'hF;
+            prbs_resync <= 1'b0;
+            prbs_clr    <= 1'b0;
+            settle_v    <= 8'd16;
+            settle_d    <= 8'd32;
+            settle_p    <= 8'd64;
+            pt_words    <= 8'd32;
+            chk_words   <= 16'd1024;
+            tmo_cal     <= 5'd12;
+            tmo_eye     <= 5'd19;
+            tmo_align   <= 5'd12;
+            tmo_check   <= 5'd14;
+        end else begin
+            start       <= 1'b0;
+            prbs_resync <= 1'b0;
+            prbs_clr    <= 1'b0;
+            // the sequencer's codes
+            if (we_trim) begin
+                trim0 <= t_trim0;
+                trim1 <= t_trim1;
+                trim2 <= t_trim2;
+                trim3 <= t_trim3;
+                cal   <= t_cal;
+            end
+            if (we_vd) begin
+                vref_code <= t_vref;
+                dly_code  <= t_dly;
+            end
+            if (we_slip) slip <= t_slip;
+            if (we_pat) pat_sel <= t_pat;
+            // APB writes (never while training runs)
+            if (wok) case (widx)
+                A_CTRL: begin
+                    start       <= pwdata[0];
+                    en          <= pwdata[7:4];
+                    odt_en      <= pwdata[8];
+                    cal         <= pwdata[9];
+                    pat_sel     <= pwdata[11:10];
+                    prbs_resync <= pwdata[12];
+                end
+                A_VREF: vref_code <= pwdata[5:0];
+                A_DLY:  dly_code  <= pwdata[5:0];
+                A_DFE:  dfe_code  <= pwdata[2:0];
+                A_TRIM: begin
+                    trim0 <= pwdata[4:0];
+                    trim1 <= pwdata[12:8];
+                    trim2 <= pwdata[20:16];
+                    trim3 <= pwdata[28:24];
+                end
+                A_SLIP:   slip <= pwdata[3:0];
+                A_ERRCNT: prbs_clr <= 1'b1;
+                A_SETTLE: begin
+                    settle_v <= pwdata[7:0];
+                    settle_d <= pwdata[15:8];
+                    settle_p <= pwdata[23:16];
+                end
+                A_POINT: begin
+                    pt_words  <= pwdata[7:0];
+                    chk_words <= pwdata[31:16];
+                end
+                A_TMO: begin
+                    tmo_cal   <= pwdata[4:0];
+                    tmo_eye   <= pwdata[9:5];
+                    tmo_align <= pwdata[14:10];
+                    tmo_check <= pwdata[19:15];
+                end
+                default: ;
+            endcase
+        end
+endmodule

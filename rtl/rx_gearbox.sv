@@ -1,0 +1,135 @@
+// rx_gearbox: demux12's 8-bit words at 250 MHz (wclk) to one 16-bit word at 125 MHz (clk), with a bit slip.
+//
+// Bit order: every word is in time order, least significant bit first (word[0] is the earliest bit; demux12 gives
+// word[3:0] = one 2 ns cycle of d[3:0] and word[7:4] the next, so an 8-bit word is eight bits in time order).
+// wclk domain: the word is captured on wclk's rising edge (demux12 changes it one clock-to-q after that edge), two
+// consecutive words are paired into 16 bits {second, first} and written into a 4-entry asynchronous FIFO. Which two
+// words pair up is fixed by the reset release and is arbitrary, as demux12's own nibble pairing is: the slip
+// covers both (any start of the 16-bit word, 0..15 bits).
+// Crossing: the FIFO's write and read pointers cross as Gray codes through two flip-flops each; a memory entry is
+// read only after its write pointer has crossed, so the entry has been stable for at least two clk cycles.
+// wclk is a divided copy of the forwarded strobe, so on the average it delivers exactly one 16-bit word per clk
+// cycle; a full FIFO drops the word and sets the sticky overflow flag (never seen in the bench, where the rates
+// are exact).
+// clk domain: a word is read whenever the FIFO is not empty; the slip stage keeps the previous word and presents
+// out[i] = {cur, prev}[i + slip], i.e. slip bits later than the FIFO's own boundary. A slip change acts on the next
+// word. Each domain has its reset asserted asynchronously by rst_n and released through two flip-flops of its own
+// clock.
+module rx_gearbox (
+    input  logic        wclk,
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic [7:0]  word_in,
+    input  logic [3:0]  slip,
+    output logic [15:0] data,
+    output logic        valid,
+    output logic        overflow
+);
+    // ---- resets, released synchronously in each domain ----
+    logic [1:0] wrst_sync, rrst_sync;
+    always_ff @(posedge wclk or negedge rst_n)
+        if (!rst_n) wrst_sync <= 2'b00;
+        else        wrst_sync <= {wrst_sync[0], 1'b1};
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) rrst_sync <= 2'b00;
+        else        rrst_sync <= {rrst_sync[0], 1'b1};
+    wire wrst_n = wrst_sync[1];
+    wire rrst_n = rrst_sync[1];
+
+    // ---- wclk domain: capture, pair, write ----
+    logic [7:0]  w_first;     // first word of the pair
+    logic        w_half;      // 1: w_first holds the first word, the next one completes the pair
+    logic [15:0] mem [0:3];
+    logic [2:0]  wbin, wgray; // write pointer, binary and Gray
+    logic [2:0]  rgray_w1, rgray_w2;
+    logic        w_ovf;
+    logic [2:0]  rbin, rgray_r;   // read pointer (clk domain), binary and Gray
+
+    wire [2:0] wbin_next  = wbin + 3'd1;
+    wire [2:0] wgray_next = wbin_next ^ (wbin_next >> 1);
+    // full: the next write pointer would equal the read pointer with the top two Gray bits inverted
+    wire       w_full     = (wgray == {~rgray_w2[2:1], rgray_w2[0]});
+
+    always_ff @(posedge wclk or negedge wrst_n)
+        if (!wrst_n) begin
+            rgray_w1 <= 3'd0;
+            rgray_w2 <= 3'd0;
+        end else begin
+            rgray_w1 <= rgray_r;
+            rgray_w2 <= rgray_w1;
+        end
+
+    always_ff @(posedge wclk or negedge wrst_n)
+        if (!wrst_n) begin
+            w_first <= 8'd0;
+            w_half  <= 1'b0;
+            wbin    <= 3'd0;
+            wgray   <= 3'd0;
+            w_ovf   <= 1'b0;
+        end else begin
+            w_half <= ~w_half;
+            if (!w_half) w_first <= word_in;
+            else if (w_full) w_ovf <= 1'b1;
+            else begin
+                wbin  <= wbin_next;
+                wgray <= wgray_next;
+            end
+        end
+
+    // the memory has no reset: an entry is read only after it has been written
+    always_ff @(posedge wclk)
+        if (w_half && !w_full) mem[wbin[1:0]] <= {word_in, w_first};
+
+    // ---- clk domain: read, slip ----
+    logic [2:0]  wgray_r1, wgray_r2;
+    logic        ovf_r1, ovf_r2;
+    logic [15:0] cur, prev;
+    logic        cur_v;
+
+    wire [2:0] rbin_next  = rbin + 3'd1;
+    wire [2:0] rgray_next = rbin_next ^ (rbin_next >> 1);
+    wire       r_empty    = (rgray_r == wgray_r2);
+
+    always_ff @(posedge clk or negedge rrst_n)
+        if (!rrst_n) begin
+            wgray_r1 <= 3'd0;
+            wgray_r2 <= 3'd0;
+            ovf_r1   <= 1'b0;
+            ovf_r2   <= 1'b0;
+        end else begin
+            wgray_r1 <= wgray;
+            wgray_r2 <= wgray_r1;
+            ovf_r1   <= w_ovf;
+            ovf_r2   <= ovf_r1;
+        end
+
+    always_ff @(posedge clk or negedge rrst_n)
+        if (!rrst_n) begin
+            rbin    <= 3'd0;
+            rgray_r <= 3'd0;
+            cur     <= 16'd0;
+            prev    <= 16'd0;
+            cur_v   <= 1'b0;
+        end else begin
+            cur_v <= !r_empty;
+            if (!r_empty) begin
+                rbin    <= rbin_next;
+                rgray_r <= rgray_next;
+                cur     <= mem[rbin[1:0]];
+                prev    <= cur;
+            end
+        end
+
+    wire [31:0] window = {cur, prev};
+
+    always_ff @(posedge clk or negedge rrst_n)
+        if (!rrst_n) begin
+            data  <= 16'd0;
+            valid <= 1'b0;
+        end else begin
+            valid <= cur_v;
+            if (cur_v) data <= window[{1'b0, slip} +: 16];
+        end
+
+    assign overflow = ovf_r2;
+endmodule
