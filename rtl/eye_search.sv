@@ -74,8 +74,8 @@ module eye_search (
     assign resync     = (state == S_RSYNC);
     assign map_we     = (state == S_COLEND);
     assign map_col    = dly;
-    assign map_lo     = best_lo;
-    assign map_hi     = best_hi;
+    assign map_lo     = col_pass ? best_lo : 6'd0;
+    assign map_hi     = col_pass ? best_hi : 6'd0;
     assign map_ok     = col_pass;
     assign map_multi  = nruns[1];
     assign map_rd_col = d_star;

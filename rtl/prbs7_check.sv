@@ -30,22 +30,32 @@ module prbs7_check (
 
     // received stream extended by the history, and the local generator's stream
     wire [16:0] rx_ext = {din[9:0], hist};
-    // the next 16 bits of the sequence after the history h
-    function automatic logic [15:0] generate16(input logic [6:0] h);
-        logic [22:0] g;
-        g[6:0] = h;
-        for (int i = 0; i < 16; i++) g[7 + i] = g[i + 1] ^ g[i];
-        generate16 = g[22:7];
-    endfunction
-    wire [15:0] gen     = generate16(hist);
+    // the local generator: the next 16 bits of the sequence after the history, gen[i] = b[n+i], each written out as
+    // the xor of history bits that b[t] = b[t-6] xor b[t-7] gives (one expression: it simulates fast)
+    wire [15:0] gen = {
+        hist[1] ^ hist[2] ^ hist[3] ^ hist[4],
+        hist[0] ^ hist[1] ^ hist[2] ^ hist[3],
+        hist[1] ^ hist[2] ^ hist[6],
+        hist[0] ^ hist[1] ^ hist[5],
+        hist[4] ^ hist[6],
+        hist[3] ^ hist[5],
+        hist[2] ^ hist[4],
+        hist[1] ^ hist[3],
+        hist[0] ^ hist[2],
+        hist[0] ^ hist[1] ^ hist[6],
+        hist[5] ^ hist[6],
+        hist[4] ^ hist[5],
+        hist[3] ^ hist[4],
+        hist[2] ^ hist[3],
+        hist[1] ^ hist[2],
+        hist[0] ^ hist[1]
+    };
     wire [15:0] pred_rx = rx_ext[16:1] ^ rx_ext[15:0];   // pred_rx[i] = b[i-6] xor b[i-7]
 
     wire [15:0] diff = locked ? (din ^ gen) : (din ^ pred_rx);
-    logic [4:0] nerr;
-    always_comb begin
-        nerr = 5'd0;
-        for (int i = 0; i < 16; i++) nerr = nerr + {4'd0, diff[i]};
-    end
+    // wrong bits of the word
+    wire [4:0] nerr = {4'd0, diff[0]} + {4'd0, diff[1]} + {4'd0, diff[2]} + {4'd0, diff[3]} + {4'd0, diff[4]} + {4'd0, diff[5]} + {4'd0, diff[6]} + {4'd0, diff[7]}
+                    + {4'd0, diff[8]} + {4'd0, diff[9]} + {4'd0, diff[10]} + {4'd0, diff[11]} + {4'd0, diff[12]} + {4'd0, diff[13]} + {4'd0, diff[14]} + {4'd0, diff[15]};
 
     wire        rx_tail_nz = (din[15:9] != 7'd0);
     wire [24:0] err_sum    = {1'b0, err_cnt} + {20'd0, nerr};

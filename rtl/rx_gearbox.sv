@@ -3,13 +3,14 @@
 // Bit order: every word is in time order, least significant bit first (word[0] is the earliest bit; demux12 gives
 // word[3:0] = one 2 ns cycle of d[3:0] and word[7:4] the next, so an 8-bit word is eight bits in time order).
 // wclk domain: the word is captured on wclk's rising edge (demux12 changes it one clock-to-q after that edge), two
-// consecutive words are paired into 16 bits {second, first} and written into a 4-entry asynchronous FIFO. Which two
+// consecutive words are paired into 16 bits {second, first} and written into an 8-entry asynchronous FIFO. Which two
 // words pair up is fixed by the reset release and is arbitrary, as demux12's own nibble pairing is: the slip
 // covers both (any start of the 16-bit word, 0..15 bits).
 // Crossing: the FIFO's write and read pointers cross as Gray codes through two flip-flops each; a memory entry is
 // read only after its write pointer has crossed, so the entry has been stable for at least two clk cycles.
 // wclk is a divided copy of the forwarded strobe, so on the average it delivers exactly one 16-bit word per clk
-// cycle; a full FIFO drops the word and sets the sticky overflow flag (never seen in the bench, where the rates
+// cycle; the FIFO holds the words in flight through both pointers' two-flip-flop crossings (about 3 clk
+// cycles one way and 1 the other: 4 entries overflowed at the start in the bench, 8 never do); a full FIFO drops the word and sets the sticky overflow flag (never seen in the bench, where the rates
 // are exact).
 // clk domain: a word is read whenever the FIFO is not empty; the slip stage keeps the previous word and presents
 // out[i] = {cur, prev}[i + slip], i.e. slip bits later than the FIFO's own boundary. A slip change acts on the next
@@ -39,21 +40,21 @@ module rx_gearbox (
     // ---- wclk domain: capture, pair, write ----
     logic [7:0]  w_first;     // first word of the pair
     logic        w_half;      // 1: w_first holds the first word, the next one completes the pair
-    logic [15:0] mem [0:3];
-    logic [2:0]  wbin, wgray; // write pointer, binary and Gray
-    logic [2:0]  rgray_w1, rgray_w2;
+    logic [15:0] mem [0:7];
+    logic [3:0]  wbin, wgray; // write pointer, binary and Gray
+    logic [3:0]  rgray_w1, rgray_w2;
     logic        w_ovf;
-    logic [2:0]  rbin, rgray_r;   // read pointer (clk domain), binary and Gray
+    logic [3:0]  rbin, rgray_r;   // read pointer (clk domain), binary and Gray
 
-    wire [2:0] wbin_next  = wbin + 3'd1;
-    wire [2:0] wgray_next = wbin_next ^ (wbin_next >> 1);
+    wire [3:0] wbin_next  = wbin + 4'd1;
+    wire [3:0] wgray_next = wbin_next ^ (wbin_next >> 1);
     // full: the next write pointer would equal the read pointer with the top two Gray bits inverted
-    wire       w_full     = (wgray == {~rgray_w2[2:1], rgray_w2[0]});
+    wire       w_full     = (wgray == {~rgray_w2[3:2], rgray_w2[1:0]});
 
     always_ff @(posedge wclk or negedge wrst_n)
         if (!wrst_n) begin
-            rgray_w1 <= 3'd0;
-            rgray_w2 <= 3'd0;
+            rgray_w1 <= 4'd0;
+            rgray_w2 <= 4'd0;
         end else begin
             rgray_w1 <= rgray_r;
             rgray_w2 <= rgray_w1;
@@ -63,8 +64,8 @@ module rx_gearbox (
         if (!wrst_n) begin
             w_first <= 8'd0;
             w_half  <= 1'b0;
-            wbin    <= 3'd0;
-            wgray   <= 3'd0;
+            wbin    <= 4'd0;
+            wgray   <= 4'd0;
             w_ovf   <= 1'b0;
         end else begin
             w_half <= ~w_half;
@@ -78,22 +79,22 @@ module rx_gearbox (
 
     // the memory has no reset: an entry is read only after it has been written
     always_ff @(posedge wclk)
-        if (w_half && !w_full) mem[wbin[1:0]] <= {word_in, w_first};
+        if (w_half && !w_full) mem[wbin[2:0]] <= {word_in, w_first};
 
     // ---- clk domain: read, slip ----
-    logic [2:0]  wgray_r1, wgray_r2;
+    logic [3:0]  wgray_r1, wgray_r2;
     logic        ovf_r1, ovf_r2;
     logic [15:0] cur, prev;
     logic        cur_v;
 
-    wire [2:0] rbin_next  = rbin + 3'd1;
-    wire [2:0] rgray_next = rbin_next ^ (rbin_next >> 1);
+    wire [3:0] rbin_next  = rbin + 4'd1;
+    wire [3:0] rgray_next = rbin_next ^ (rbin_next >> 1);
     wire       r_empty    = (rgray_r == wgray_r2);
 
     always_ff @(posedge clk or negedge rrst_n)
         if (!rrst_n) begin
-            wgray_r1 <= 3'd0;
-            wgray_r2 <= 3'd0;
+            wgray_r1 <= 4'd0;
+            wgray_r2 <= 4'd0;
             ovf_r1   <= 1'b0;
             ovf_r2   <= 1'b0;
         end else begin
@@ -105,8 +106,8 @@ module rx_gearbox (
 
     always_ff @(posedge clk or negedge rrst_n)
         if (!rrst_n) begin
-            rbin    <= 3'd0;
-            rgray_r <= 3'd0;
+            rbin    <= 4'd0;
+            rgray_r <= 4'd0;
             cur     <= 16'd0;
             prev    <= 16'd0;
             cur_v   <= 1'b0;
@@ -115,7 +116,7 @@ module rx_gearbox (
             if (!r_empty) begin
                 rbin    <= rbin_next;
                 rgray_r <= rgray_next;
-                cur     <= mem[rbin[1:0]];
+                cur     <= mem[rbin[2:0]];
                 prev    <= cur;
             end
         end

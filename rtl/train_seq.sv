@@ -170,7 +170,7 @@ module train_seq (
         end else begin
             cal_start <= 1'b0;
             eye_start <= 1'b0;
-            tmr       <= tmr + 24'd1;
+            if (busy) tmr <= tmr + 24'd1;
             if (tmo_hit) begin
                 timeout  <= 1'b1;
                 tmo_step <= step;

@@ -1,0 +1,156 @@
+"""The logic bench's DRAM and analog side: the bits that the DRAM sends, the samplers' decisions from the model, and
+their packing into demux12's words.
+
+Conventions (the logic's, see docs/notes/logic.md):
+- every bit sequence is in time order; an 8-bit word carries eight consecutive bits, word bit j = bit 8 w + j, so
+  word[3:0] is one 2 ns cycle of d[3:0] and word[7:4] the next;
+- the model's capture() gives dec[i] taken by sampler i % 4; bit i lands in word bit i % 8, so sampler k's
+  decisions are word bits k and k + 4 (the interface's rule);
+- the bench's stream buffer holds STREAM_BITS decisions (a whole number of PRBS7 periods, of alignment words and of
+  8-bit words) which the HDL bench plays out again and again, eight bits a wclk cycle.
+
+Patterns: pat_sel 0 (and the reserved 2, 3) PRBS7 x^7 + x^6 + 1, 1 the alignment word 0x00FF (bit 0 first), both
+started `phase` bits into their period. A silent DRAM (the no-eye case) holds DQ low.
+"""
+
+import time
+
+PRBS_PERIOD = 127
+ALIGN_WORD = 0x00FF
+STREAM_BITS = 16 * PRBS_PERIOD      # 2032: 16 PRBS7 periods, 127 alignment words, 254 8-bit words
+
+
+class BenchError(Exception):
+    """The bench cannot make its stimulus (a garbled input)."""
+
+
+def prbs7(n, seed=0x7F):
+    """n bits of PRBS7 b[t] = b[t-6] xor b[t-7]; seed: the first seven bits, bit 0 first (not all 0)."""
+    if not 0 < seed < 128:
+        raise BenchError(f"prbs7: seed {seed!r} must be a nonzero 7-bit value")
+    if n < 0:
+        raise BenchError("prbs7: negative length")
+    b = [(seed >> i) & 1 for i in range(7)]
+    while len(b) < n:
+        b.append(b[-6] ^ b[-7])
+    return b[:n]
+
+
+def align_bits():
+    """The alignment word, bit 0 (first in time) first."""
+    return [(ALIGN_WORD >> i) & 1 for i in range(16)]
+
+
+def rotate(bits, k):
+    """bits started k bits later: out[i] = bits[(i + k) % n]."""
+    n = len(bits)
+    if n == 0:
+        raise BenchError("rotate: empty sequence")
+    k %= n
+    return list(bits[k:]) + list(bits[:k])
+
+
+def pack_words(bits):
+    """Time-ordered bits to 8-bit words, word bit j = bits[8 w + j]; the length must be a multiple of 8."""
+    if len(bits) % 8:
+        raise BenchError(f"pack_words: {len(bits)} bits is not a whole number of 8-bit words")
+    out = []
+    for w in range(len(bits) // 8):
+        v = 0
+        for j in range(8):
+            b = bits[8 * w + j]
+            if b not in (0, 1):
+                raise BenchError(f"pack_words: bit {8 * w + j} is {b!r}, not 0 or 1")
+            v |= b << j
+        out.append(v)
+    return out
+
+
+def unpack_words(words):
+    """8-bit words back to time-ordered bits."""
+    out = []
+    for w in words:
+        if not 0 <= int(w) < 256:
+            raise BenchError(f"unpack_words: {w!r} is not an 8-bit word")
+        out.extend((int(w) >> j) & 1 for j in range(8))
+    return out
+
+
+def stream_int(bits):
+    """The HDL stream buffer's value: STREAM_BITS decisions, bit i at bit i of the integer, plus the first 8 again at
+    the top (so that an 8-bit read at any bit offset needs no wrap)."""
+    if len(bits) != STREAM_BITS:
+        raise BenchError(f"stream_int: {len(bits)} bits, {STREAM_BITS} expected")
+    full = list(bits) + list(bits[:8])
+    bad = [i for i, b in enumerate(full) if b not in (0, 1)]
+    if bad:
+        raise BenchError(f"stream_int: bit {bad[0]} is {full[bad[0]]!r}")
+    return int("".join("1" if b else "0" for b in reversed(full)), 2)
+
+
+def tile(bits, n):
+    """bits repeated to length n (n a multiple of the length)."""
+    if not bits or n % len(bits):
+        raise BenchError(f"tile: {n} is not a multiple of {len(bits)}")
+    return list(bits) * (n // len(bits))
+
+
+class AnalogSide:
+    """The samplers' decisions from the model for the codes that the logic drives, cached per code set.
+
+    model: a LaneModel; offsets (optional): raw offsets that replace the model's offset_v are given to the model
+    by the caller, not here. decisions(...) returns STREAM_BITS decisions in time order (sampler i % 4 takes bit i)."""
+
+    def __init__(self, model, prbs_seed=0x7F):
+        self.model = model
+        self.prbs_base = prbs7(4 * PRBS_PERIOD, prbs_seed)     # 508 bits: every sampler takes every PRBS7 bit
+        self.cache = {}
+        self.streams = {}
+        self.calls = 0
+        self.seconds = 0.0
+
+    def sent(self, pat_sel, phase, silent=False):
+        """One period of what the DRAM sends (a multiple of 4 bits, so that the samplers' turns repeat with it)."""
+        if silent:
+            return [0, 0, 0, 0]
+        if pat_sel == 1:
+            return rotate(align_bits(), phase)
+        return rotate(self.prbs_base, phase % PRBS_PERIOD)
+
+    def decisions(self, codes, pat_sel, phase, silent=False):
+        """codes: dict vref, dly, dfe, trims (4), cal."""
+        trims = tuple(int(t) for t in codes["trims"])
+        if codes["cal"]:
+            key = ("cal", trims)
+        else:
+            key = (pat_sel == 1, phase, silent, codes["vref"], codes["dly"], codes["dfe"], trims)
+        hit = self.cache.get(key)
+        if hit is not None:
+            return hit
+        bits = self.sent(pat_sel, phase, silent) if not codes["cal"] else [0, 0, 0, 0]
+        t0 = time.time()
+        dec, samp = self.model.capture(bits, codes["vref"], codes["dly"], codes["dfe"], list(trims),
+                                       cal=bool(codes["cal"]))
+        self.calls += 1
+        self.seconds += time.time() - t0
+        dec = [int(x) for x in dec]
+        if len(dec) != len(bits) or any(int(s) != i % 4 for i, s in enumerate(samp)):
+            raise BenchError("capture: decisions or sampler order not as the interface gives them")
+        out = tile(dec, STREAM_BITS)
+        self.cache[key] = out
+        return out
+
+    def stream_value(self, codes, pat_sel, phase, silent=False):
+        """The HDL stream buffer's value for these codes (cached)."""
+        dec = self.decisions(codes, pat_sel, phase, silent)
+        key = id(dec)
+        v = self.streams.get(key)
+        if v is None:
+            v = self.streams[key] = stream_int(dec)
+        return v
+
+    def reference_pass(self, codes, phase=0):
+        """True when the model decides every PRBS7 bit right at these codes: what the logic's PRBS7 check sees."""
+        dec = self.decisions(dict(codes, cal=0), 0, phase)
+        sent = tile(self.sent(0, phase), STREAM_BITS)
+        return dec == sent

@@ -1,0 +1,552 @@
+"""cocotb cases of the logic bench (run by benches/logic/run.py and train.py; not a pytest module).
+
+The bench stands for the DRAM and the analog side around igmara_logic (benches/logic/tb_igmara.sv): whenever a code
+changes, the model (LaneModel.capture on whole PRBS7 periods, cached per code set) decides the samplers' bits from
+the codes that the logic drives, and the HDL side plays them out as demux12's words at 250 MHz, garbled while the
+analog side settles. Every case records its verdict (and the reason of a failure) in the JSON-lines file named by
+IGMARA_RESULTS; a case that fails never stops the others.
+
+Environment: IGMARA_PARAMS (model parameters JSON), IGMARA_DFE (the DFE code, from the budget), IGMARA_RESULTS,
+IGMARA_MODE ("bench": every case; "train": the nominal training only, its record written to IGMARA_TRAIN_OUT).
+"""
+
+import json
+import os
+import random
+import sys
+
+import cocotb
+from cocotb.triggers import FallingEdge, First, RisingEdge, Timer
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(os.path.dirname(HERE))
+sys.path.insert(0, HERE)
+sys.path.insert(0, ROOT)
+
+import dram  # noqa: E402
+import measure  # noqa: E402
+from model.params import load_params  # noqa: E402
+from model.pd_model import LaneModel  # noqa: E402
+
+# register addresses (rtl/reg_block.sv)
+A_ID, A_CTRL, A_STATUS, A_VREF, A_DLY, A_DFE, A_TRIM, A_SLIP = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x14, 0x18, 0x1C
+A_ERRCNT, A_WORDCNT, A_SETTLE, A_POINT, A_TMO, A_RXWORD, A_MAP = 0x20, 0x24, 0x28, 0x2C, 0x30, 0x34, 0x100
+RESET_VALUES = {A_ID: 0x49474D41, A_CTRL: 0x000001F0, A_STATUS: 0, A_VREF: 28, A_DLY: 0, A_DFE: 0,
+                A_TRIM: 0x10101010, A_SLIP: 0, A_ERRCNT: 0, A_WORDCNT: 0, A_SETTLE: 0x00402010,
+                A_POINT: 0x04000020, A_TMO: 0x0007326C, A_RXWORD: 0}
+STEP_NAMES = {0: "idle", 1: "cal", 2: "eye", 3: "align", 4: "check"}
+CLK_NS = 8
+TRAIN_LIMIT_NS = 8_000_000     # bench watchdog: the eye step's own time-out is 2^19 cycles (4.2 ms)
+PRBS_PHASE = 37                # the DRAM's PRBS7 starts 37 bits into its period
+MAP_TOL = 3                    # vref codes: logic map edges against the model's worst-case margin_map
+CENTRE_TOL = 3                 # codes: trained centre against the model's centre of its margin_map
+AFTER_WORDS = 4096             # words counted by the live checker after training (65536 bits)
+
+
+def st_fields(s):
+    return {"busy": s & 1, "done": s >> 1 & 1, "fail": s >> 2 & 1, "timeout": s >> 3 & 1,
+            "tmo_step": s >> 4 & 7, "step": s >> 8 & 7, "step_done": s >> 12 & 15, "step_fail": s >> 16 & 15,
+            "cal_fail": s >> 20 & 15, "locked": s >> 24 & 1, "overflow": s >> 25 & 1}
+
+
+def record(name, reasons, info=None):
+    path = os.environ.get("IGMARA_RESULTS")
+    rec = {"case": name, "ok": not reasons, "reasons": reasons, "info": info or {}}
+    if path:
+        with open(path, "a") as f:
+            f.write(json.dumps(rec) + "\n")
+    cocotb.log.info("case %s: %s%s", name, "pass" if not reasons else "FAIL: ", "; ".join(reasons))
+
+
+class Bench:
+    def __init__(self, dut, model, seed=1):
+        self.dut = dut
+        self.model = model
+        self.side = dram.AnalogSide(model)
+        self.phase = PRBS_PHASE
+        self.align_phase = 0
+        self.silent = False
+        self.rng = random.Random(seed)
+        self.trace = []
+        self.last = None
+        self.task = None
+
+    # ---- APB ----
+    async def write(self, addr, data):
+        d = self.dut
+        await RisingEdge(d.clk)
+        d.psel.value, d.penable.value, d.pwrite.value = 1, 0, 1
+        d.paddr.value, d.pwdata.value = addr, data
+        await RisingEdge(d.clk)
+        d.penable.value = 1
+        await FallingEdge(d.clk)
+        err = int(d.pslverr.value)
+        await RisingEdge(d.clk)
+        d.psel.value, d.penable.value, d.pwrite.value = 0, 0, 0
+        return err
+
+    async def read(self, addr):
+        d = self.dut
+        await RisingEdge(d.clk)
+        d.psel.value, d.penable.value, d.pwrite.value, d.paddr.value = 1, 0, 0, addr
+        await RisingEdge(d.clk)
+        d.penable.value = 1
+        await FallingEdge(d.clk)
+        if not d.prdata.value.is_resolvable:
+            raise measure.MeasureError(f"read 0x{addr:03x}: prdata {d.prdata.value} is unknown")
+        val, err = int(d.prdata.value), int(d.pslverr.value)
+        await RisingEdge(d.clk)
+        d.psel.value, d.penable.value = 0, 0
+        return val, err
+
+    async def read_ok(self, addr):
+        v, e = await self.read(addr)
+        if e:
+            raise measure.MeasureError(f"read 0x{addr:03x} answered pslverr")
+        return v
+
+    # ---- reset and the analog side ----
+    async def reset(self):
+        d = self.dut
+        d.wclk_en.value = 1
+        d.rst_n.value = 0
+        await Timer(100, "ns")
+        await RisingEdge(d.clk)
+        d.rst_n.value = 1
+        await Timer(200, "ns")
+
+    def codes(self):
+        d = self.dut
+        return {"vref": int(d.vref_code.value), "dly": int(d.dly_code.value), "dfe": int(d.dfe_code.value),
+                "trims": [int(d.trim0.value), int(d.trim1.value), int(d.trim2.value), int(d.trim3.value)],
+                "cal": int(d.cal.value), "pat": int(d.pat_sel.value)}
+
+    def apply(self):
+        d = self.dut
+        c = self.codes()
+        if self.last is not None and c["dly"] != self.last["dly"] and self.rng.random() < 0.5:
+            d.adj_seq.value = int(d.adj_seq.value) + 1        # demux12's nibble pairing moves
+        pat = 1 if c["pat"] == 1 else 0
+        phase = self.align_phase if pat == 1 else self.phase
+        d.stream.value = self.side.stream_value(c, pat, phase, self.silent)
+        if self.last is None or (c["vref"], c["dly"]) != (self.last["vref"], self.last["dly"]) \
+                or c["pat"] != self.last["pat"] or c["cal"] != self.last["cal"]:
+            step = int(d.u_logic.u_seq.step.value)
+            self.trace.append([int(d.cycle.value), STEP_NAMES.get(step, str(step)), c["vref"], c["dly"]])
+        self.last = c
+
+    async def analog(self):
+        d = self.dut
+        sigs = [d.vref_code, d.dly_code, d.dfe_code, d.trim0, d.trim1, d.trim2, d.trim3, d.cal, d.pat_sel]
+        while True:
+            await First(*[s.value_change for s in sigs])
+            await Timer(1, "ps")
+            self.apply()
+
+    def start_analog(self):
+        self.last = None
+        self.apply()
+        self.task = cocotb.start_soon(self.analog())
+
+    def refresh(self):
+        """Rewrite the stream (after a change of the bench's own settings: phase, silence)."""
+        self.last = None
+        self.apply()
+
+    async def run_training(self, ctrl, limit_ns=TRAIN_LIMIT_NS):
+        """Start training with CTRL = ctrl (start bit added); wait for done. Returns (status fields, cycles)."""
+        d = self.dut
+        c0 = int(d.cycle.value)
+        err = await self.write(A_CTRL, ctrl | 1)
+        if err:
+            raise measure.MeasureError("CTRL write to start training answered pslverr")
+        await RisingEdge(d.clk)
+        await RisingEdge(d.clk)
+        if not int(d.u_logic.u_seq.done.value):
+            t = await First(RisingEdge(d.u_logic.u_seq.done), Timer(limit_ns, "ns"))
+            if not int(d.u_logic.u_seq.done.value):
+                return None, int(d.cycle.value) - c0
+        s = await self.read_ok(A_STATUS)
+        return st_fields(s), int(d.cycle.value) - c0
+
+    async def read_map(self):
+        words = [await self.read_ok(A_MAP + 4 * k) for k in range(64)]
+        return measure.map_from_regs(words), words
+
+    async def live_errors(self, words):
+        """Let the live checker run for `words` words; (ERRCNT, WORDCNT)."""
+        await Timer(words * CLK_NS, "ns")
+        return await self.read_ok(A_ERRCNT), await self.read_ok(A_WORDCNT)
+
+
+def trims_of(model):
+    t = model.expected_trims()
+    return [16 if x is None else int(x) for x in t], [x is None for x in t]
+
+
+def setup():
+    params = load_params(os.environ["IGMARA_PARAMS"])
+    dfe = int(os.environ["IGMARA_DFE"])
+    return params, dfe
+
+
+_models = {}
+_maps = {}
+
+
+def margin_map(model, dfe, trims):
+    key = (id(model), dfe, tuple(trims))
+    if key not in _maps:
+        _maps[key] = model.margin_map(dfe, list(trims))
+    return _maps[key]
+
+
+def lane_model(params, offsets=None):
+    key = None if offsets is None else tuple(offsets)
+    if key not in _models:
+        p = dict(params)
+        if offsets is not None:
+            p["offset_v"] = list(offsets)
+        _models[key] = LaneModel(p, race=True)
+    return _models[key]
+
+
+# ------------------------------------------------------------------------------------------------ training
+async def nominal_training(dut, params, dfe):
+    """The nominal training; returns (record for train.py, reasons)."""
+    model = lane_model(params)
+    b = Bench(dut, model)
+    await b.reset()
+    b.start_analog()
+    reasons = []
+    if await b.write(A_DFE, dfe):
+        reasons.append("DFE write answered pslverr")
+    st, cycles = await b.run_training(0x1F0)
+    if st is None:
+        return None, [f"training did not finish within {TRAIN_LIMIT_NS / 1e6:.0f} ms (hang)"], b
+    codes = b.codes()
+    slip = await b.read_ok(A_SLIP)
+    (P, cols), words = await b.read_map()
+    err_after, words_after = await b.live_errors(AFTER_WORDS)
+    out = {"vref_code": codes["vref"], "dly_code": codes["dly"], "dfe_code": codes["dfe"], "trims": codes["trims"],
+           "slip": slip, "status": st, "map": P, "trace": b.trace, "prbs_errors_after": err_after,
+           "prbs_bits_after": 16 * words_after, "cycles": cycles, "model_captures": b.side.calls,
+           "model_seconds": round(b.side.seconds, 1)}
+    if st["fail"] or st["timeout"] or not st["done"] or st["step_done"] != 15:
+        reasons.append(f"training status {st}")
+    return out, reasons, b
+
+
+def check_nominal(out, params, dfe, side):
+    """The nominal training's results against the model."""
+    reasons = []
+    model = lane_model(params)
+    exp_trims, exp_fail = trims_of(model)
+    if any(exp_fail):
+        reasons.append(f"the model's own calibration fails on samplers {exp_fail}: nominal case not nominal")
+    if out["trims"] != exp_trims:
+        reasons.append(f"trims {out['trims']} against the model's expected_trims {exp_trims} (exact)")
+    # the exact PRBS7 map that the logic should see: the bench's own decisions at every point
+    ref = [[0] * 64 for _ in range(64)]
+    for v in range(64):
+        for d in range(64):
+            ref[v][d] = int(side.reference_pass({"vref": v, "dly": d, "dfe": out["dfe_code"], "trims": out["trims"]},
+                                                PRBS_PHASE))
+    want = measure.column_entries(ref)
+    got_entries = measure.column_entries(out["map"])
+    bad_cols = [d for d in range(64) if (want[d] & 0x33F3F & ~(1 << 17)) != (got_entries[d] & ~(1 << 17))]
+    if bad_cols:
+        reasons.append(f"map columns {bad_cols[:8]} differ from the model's PRBS7 decisions (exact)")
+    # against the model's worst-case map
+    mm = margin_map(model, dfe, exp_trims)
+    W = [[int(mm[v][d]) for d in range(64)] for v in range(64)]
+    missing = measure.covers(out["map"], W)
+    if missing:
+        reasons.append(f"{len(missing)} points pass the model's margin_map but not the logic's map, e.g. {missing[:4]}")
+    cmp = measure.compare_columns(out["map"], W, MAP_TOL)
+    if cmp:
+        reasons.append(f"map against margin_map beyond {MAP_TOL} codes: {'; '.join(cmp[:4])}"
+                       + (f" (+{len(cmp) - 4} more)" if len(cmp) > 4 else ""))
+    c_rule = measure.centre(out["map"])
+    if c_rule != (out["vref_code"], out["dly_code"]):
+        reasons.append(f"centre {(out['vref_code'], out['dly_code'])} is not the centre rule on its own map {c_rule}")
+    if not mm.any():
+        reasons.append("the model's margin_map has no pass")
+    else:
+        mc = model.centre(mm)
+        if abs(mc[0] - out["vref_code"]) > CENTRE_TOL or abs(mc[1] - out["dly_code"]) > CENTRE_TOL:
+            reasons.append(f"centre {(out['vref_code'], out['dly_code'])} against the model's centre {mc} "
+                           f"(tolerance {CENTRE_TOL})")
+        out["model_centre"] = [int(mc[0]), int(mc[1])]
+    if out["prbs_errors_after"] != 0 or out["prbs_bits_after"] < 16 * (AFTER_WORDS - 64):
+        reasons.append(f"after training: {out['prbs_errors_after']} PRBS7 errors in {out['prbs_bits_after']} bits")
+    out["expected_trims"] = exp_trims
+    out["ref_map_passes"] = sum(map(sum, ref))
+    out["margin_map_passes"] = int(mm.sum())
+    out["map_passes"] = sum(map(sum, out["map"]))
+    return reasons
+
+
+@cocotb.test()
+async def case_registers(dut):
+    """Register reset values, read-back, and refused accesses."""
+    if os.environ.get("IGMARA_MODE") != "bench":
+        return
+    params, dfe = setup()
+    b = Bench(dut, lane_model(params))
+    b.silent = True            # DQ held low: the live registers (ERRCNT, WORDCNT, RXWORD, lock) stay at rest
+    await b.reset()
+    b.start_analog()
+    reasons = []
+    for a, want in RESET_VALUES.items():
+        v, e = await b.read(a)
+        if e or v != want:
+            reasons.append(f"reset value of 0x{a:03x}: 0x{v:08x} (pslverr {e}), 0x{want:08x} expected")
+    for k in range(64):
+        v, e = await b.read(A_MAP + 4 * k)
+        if e or v:
+            reasons.append(f"reset value of map column {k}: 0x{v:08x} (pslverr {e})")
+            break
+    record("register_reset", reasons)
+    reasons = []
+    rw = [(A_VREF, 0x2A, 0x3F), (A_DLY, 0x15, 0x3F), (A_DFE, 0x5, 0x7), (A_TRIM, 0x1F0A1303, 0x1F1F1F1F),
+          (A_SLIP, 0x9, 0xF), (A_SETTLE, 0x00112233, 0xFFFFFF), (A_POINT, 0x12340056, 0xFFFF00FF),
+          (A_TMO, (3 << 15) | (7 << 10) | (23 << 5) | 1, 0xFFFFF), (A_CTRL, 0x00000A50, 0x1FF0)]
+    for a, val, mask in rw:
+        e = await b.write(a, val)
+        v = await b.read_ok(a)
+        if e or v != (val & mask):
+            reasons.append(f"0x{a:03x}: wrote 0x{val:08x}, read 0x{v:08x} (pslverr {e})")
+    c = b.codes()
+    if (c["vref"], c["dly"], c["dfe"], c["trims"], c["cal"], c["pat"]) != (0x2A, 0x15, 5, [3, 0x13, 0x0A, 0x1F], 1, 2):
+        reasons.append(f"code outputs {c} do not follow the registers")
+    if int(dut.odt_en.value) != 0:
+        reasons.append("odt_en does not follow CTRL[8]")
+    for a, what in ((0x3FC, "unmapped"), (0x00D, "unaligned"), (A_ID, "read-only ID"), (A_STATUS, "read-only STATUS")):
+        if not await b.write(a, 0x1234):
+            reasons.append(f"write to {what} 0x{a:03x} not refused")
+    if not await b.write(A_TMO, 24):
+        reasons.append("TMO field 24 not refused")
+    if (await b.read(0x3FC))[1] == 0:
+        reasons.append("read of unmapped 0x3fc not refused")
+    if await b.read_ok(A_ID) != RESET_VALUES[A_ID]:
+        reasons.append("ID changed by a refused write")
+    record("register_readback", reasons)
+
+
+@cocotb.test()
+async def case_nominal(dut):
+    """Nominal training (also the train.py run)."""
+    params, dfe = setup()
+    b_out, reasons = None, []
+    try:
+        out, reasons, b = await nominal_training(dut, params, dfe)
+        if out is not None:
+            reasons += check_nominal(out, params, dfe, b.side)
+            out["failures"] = reasons
+        b_out = out
+    except Exception as e:   # a measurement that cannot be made fails the case
+        reasons.append(f"{type(e).__name__}: {e}")
+    if os.environ.get("IGMARA_MODE") == "train":
+        path = os.environ["IGMARA_TRAIN_OUT"]
+        with open(path, "w") as f:
+            json.dump({"out": b_out, "reasons": reasons}, f)
+        return
+    info = {} if b_out is None else {k: b_out[k] for k in ("vref_code", "dly_code", "trims", "slip", "cycles",
+                                                            "prbs_errors_after", "prbs_bits_after", "map_passes",
+                                                            "ref_map_passes", "margin_map_passes", "model_centre",
+                                                            "model_captures", "model_seconds") if k in b_out}
+    record("nominal_training", reasons, info)
+
+
+async def cal_case(dut, params, name, offsets, exp_fail_mask):
+    model = lane_model(params, offsets)
+    b = Bench(dut, model)
+    await b.reset()
+    b.start_analog()
+    reasons = []
+    exp_trims, exp_fail = trims_of(model)
+    mask = sum(1 << k for k in range(4) if exp_fail[k])
+    if mask != exp_fail_mask:
+        reasons.append(f"the model's calibration fails 0x{mask:x}, the case is built for 0x{exp_fail_mask:x}")
+    st, cycles = await b.run_training(0x110, limit_ns=1_000_000)     # calibration alone
+    if st is None:
+        reasons.append("calibration did not finish (hang)")
+    else:
+        c = b.codes()
+        if c["trims"] != exp_trims:
+            reasons.append(f"trims {c['trims']} against the model's {exp_trims}")
+        if st["cal_fail"] != exp_fail_mask:
+            reasons.append(f"calibration fail bits 0x{st['cal_fail']:x}, 0x{exp_fail_mask:x} expected")
+        if st["fail"] != (1 if exp_fail_mask else 0) or st["timeout"] or st["step_done"] & 1 == 0:
+            reasons.append(f"status {st}")
+        if c["cal"]:
+            reasons.append("cal left high")
+    record(name, reasons, {"trims": None if st is None else b.codes()["trims"], "expected": exp_trims,
+                           "cycles": cycles})
+
+
+@cocotb.test()
+async def case_calibration(dut):
+    """Calibration with raw offsets across the trim range (exact trims), and one that can't succeed."""
+    if os.environ.get("IGMARA_MODE") != "bench":
+        return
+    params, _ = setup()
+    ts = params["trim_shift_v"]
+    span = max(ts) - min(ts)
+    # offsets inside the trim range (fractions of its half-span), unequal and of both signs
+    await cal_case(dut, params, "calibration_offsets", [0.35 * span / 2, -0.2 * span / 2, 0.05 * span / 2,
+                                                         -0.8 * span / 2], 0)
+    # sampler 1 far below the range (never a majority of 0), sampler 2 far above (already 0 at -15)
+    await cal_case(dut, params, "calibration_cannot_succeed", [0.0, -span, span, 0.0], 0b0110)
+
+
+@cocotb.test()
+async def case_no_eye(dut):
+    """The DRAM sends nothing (DQ held low): no eye anywhere, reported as the eye step's failure."""
+    if os.environ.get("IGMARA_MODE") != "bench":
+        return
+    params, dfe = setup()
+    b = Bench(dut, lane_model(params))
+    b.silent = True
+    await b.reset()
+    b.start_analog()
+    await b.write(A_DFE, dfe)
+    reasons = []
+    st, cycles = await b.run_training(0x1F0)
+    if st is None:
+        reasons.append("training did not finish (hang)")
+    else:
+        if not (st["done"] and st["fail"] and st["step_fail"] == 0b0010 and not st["timeout"]):
+            reasons.append(f"status {st}: the eye step's failure expected")
+        (P, cols), _ = await b.read_map()
+        if sum(map(sum, P)):
+            reasons.append(f"{sum(map(sum, P))} points pass with no data sent")
+    record("no_eye", reasons, {"cycles": cycles})
+
+
+@cocotb.test()
+async def case_timeout(dut):
+    """No strobe (wclk stopped): no word ever arrives; the calibration step must time out."""
+    if os.environ.get("IGMARA_MODE") != "bench":
+        return
+    params, _ = setup()
+    b = Bench(dut, lane_model(params))
+    await b.reset()
+    b.start_analog()
+    dut.wclk_en.value = 0
+    reasons = []
+    st, cycles = await b.run_training(0x1F0, limit_ns=1_000_000)
+    if st is None:
+        reasons.append("training did not finish (hang)")
+    elif not (st["done"] and st["fail"] and st["timeout"] and st["tmo_step"] == 1):
+        reasons.append(f"status {st}: a time-out of step 1 expected")
+    elif cycles > (1 << 12) + 64:
+        reasons.append(f"time-out after {cycles} cycles, the limit is 4096")
+    dut.wclk_en.value = 1
+    record("timeout_no_wclk", reasons, {"cycles": cycles})
+
+
+async def manual_codes(b, params, dfe):
+    """Codes set by hand at the model's centre (trims from the model): the alignment and error cases."""
+    model = b.model
+    exp_trims, _ = trims_of(model)
+    mm = margin_map(model, dfe, exp_trims)
+    if not mm.any():
+        raise measure.MeasureError("the model's margin_map has no pass")
+    v, d = model.centre(mm)
+    for a, val in ((A_VREF, int(v)), (A_DLY, int(d)), (A_DFE, dfe),
+                   (A_TRIM, exp_trims[0] | exp_trims[1] << 8 | exp_trims[2] << 16 | exp_trims[3] << 24)):
+        if await b.write(a, val):
+            raise measure.MeasureError(f"write 0x{a:03x} answered pslverr")
+    return int(v), int(d), exp_trims
+
+
+@cocotb.test()
+async def case_prbs_errors(dut):
+    """Planted PRBS7 errors at the model's centre are counted exactly."""
+    if os.environ.get("IGMARA_MODE") != "bench":
+        return
+    params, dfe = setup()
+    b = Bench(dut, lane_model(params))
+    await b.reset()
+    b.start_analog()
+    reasons = []
+    try:
+        v, d, trims = await manual_codes(b, params, dfe)
+        if not b.side.reference_pass({"vref": v, "dly": d, "dfe": dfe, "trims": trims}, PRBS_PHASE):
+            raise measure.MeasureError("the model decides some PRBS7 bit wrong at its own centre")
+        await Timer(2000, "ns")
+        await b.write(A_CTRL, 0x1000 | 0x1F0)            # resync the checker
+        await Timer(1000, "ns")
+        await b.write(A_ERRCNT, 0)                       # clear
+        await Timer(1000, "ns")
+        st = st_fields(await b.read_ok(A_STATUS))
+        if not st["locked"]:
+            raise measure.MeasureError("the checker does not lock at the model's centre")
+        masks = [0x01, 0x80, 0x10, 0x24, 0xFF, 0x08, 0x42]   # 1 + 1 + 1 + 2 + 8 + 1 + 2 = 16 wrong bits
+        planted = 0
+        for m in masks:
+            dut.flip_mask.value = m
+            dut.flip_seq.value = int(dut.flip_seq.value) + 1
+            planted += bin(m).count("1")
+            await Timer(200 * CLK_NS, "ns")
+        e0 = await b.read_ok(A_ERRCNT)
+        w0 = await b.read_ok(A_WORDCNT)
+        if e0 != planted:
+            reasons.append(f"{e0} errors counted, {planted} planted")
+        if not st_fields(await b.read_ok(A_STATUS))["locked"]:
+            reasons.append("the checker lost its lock on single planted errors")
+        await b.write(A_ERRCNT, 0)
+        e1 = await b.read_ok(A_ERRCNT)
+        if e1 != 0:
+            reasons.append(f"ERRCNT {e1} after a clear")
+        info = {"planted": planted, "counted": e0, "words": w0}
+    except measure.MeasureError as e:
+        reasons.append(str(e))
+        info = {}
+    record("prbs_errors_planted", reasons, info)
+
+
+@cocotb.test()
+async def case_alignment(dut):
+    """Word alignment at every slip: the alignment word sent at 16 phases; each must be found, at 16 different
+    slips that follow the phase (slip + phase constant modulo 16), and the aligned word must read 0x00FF."""
+    if os.environ.get("IGMARA_MODE") != "bench":
+        return
+    params, dfe = setup()
+    b = Bench(dut, lane_model(params))
+    await b.reset()
+    b.start_analog()
+    try:
+        await manual_codes(b, params, dfe)
+    except measure.MeasureError as e:
+        for ph in range(16):
+            record(f"alignment_phase_{ph}", [str(e)])
+        return
+    sums = {}
+    for ph in range(16):
+        b.align_phase = ph
+        b.refresh()
+        reasons = []
+        st, cycles = await b.run_training(0x1C0, limit_ns=1_000_000)   # align and check
+        slip = word = None
+        if st is None:
+            reasons.append("alignment did not finish (hang)")
+        else:
+            slip = await b.read_ok(A_SLIP)
+            if st["fail"] or st["step_done"] != 0b1100:
+                reasons.append(f"status {st}")
+            # the aligned word: ask for the alignment word again by hand, read the gearbox's word
+            await b.write(A_CTRL, 0x1C0 | 1 << 10)
+            await Timer(1000, "ns")
+            word = await b.read_ok(A_RXWORD)
+            await b.write(A_CTRL, 0x1C0)
+            if word != dram.ALIGN_WORD:
+                reasons.append(f"aligned word 0x{word:04x}, 0x{dram.ALIGN_WORD:04x} expected")
+            sums[ph] = (slip + ph) % 16
+        record(f"alignment_phase_{ph}", reasons, {"slip": slip, "word": word, "cycles": cycles})
+    reasons = []
+    if len(set(sums.values())) != 1:
+        reasons.append(f"slip + phase mod 16 not constant: {sums}")
+    record("alignment_slip_follows_phase", reasons, {"slip_plus_phase": sorted(set(sums.values()))})

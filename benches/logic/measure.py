@@ -1,0 +1,141 @@
+"""The logic bench's measurements: the margin map as read from the register block, column runs, map and centre
+comparisons, and a reference PRBS7 error count. Pure Python; every garbled input raises MeasureError."""
+
+N = 64
+
+
+class MeasureError(Exception):
+    """A read-out or map that cannot be measured."""
+
+
+def decode_map_entry(word):
+    """One MAP register word: (ok, multi, lo, hi). Bits outside the fields, or an inconsistent entry, raise."""
+    if not isinstance(word, int) or not 0 <= word < (1 << 32):
+        raise MeasureError(f"map entry {word!r} is not a 32-bit word")
+    if word & ~0x33F3F:
+        raise MeasureError(f"map entry 0x{word:08x} has bits set outside its fields")
+    lo, hi = word & 0x3F, (word >> 8) & 0x3F
+    ok, multi = bool(word >> 16 & 1), bool(word >> 17 & 1)
+    if ok and lo > hi:
+        raise MeasureError(f"map entry 0x{word:08x}: lowest code {lo} above highest {hi}")
+    if not ok and (lo or hi or multi):
+        raise MeasureError(f"map entry 0x{word:08x}: no pass but a run is given")
+    return ok, multi, lo, hi
+
+
+def map_from_regs(words):
+    """The 64 MAP words (delay code 0..63) to a pass map P[v][d] (64 x 64 lists of 0/1, vref-major): each column's
+    stored run (its longest passing run) set to 1. Also returns the per-column (ok, multi, lo, hi)."""
+    if len(words) != N:
+        raise MeasureError(f"{len(words)} map entries, {N} expected")
+    cols = [decode_map_entry(w) for w in words]
+    P = [[0] * N for _ in range(N)]
+    for d, (ok, _, lo, hi) in enumerate(cols):
+        if ok:
+            for v in range(lo, hi + 1):
+                P[v][d] = 1
+    return P, cols
+
+
+def _check_map(P):
+    if len(P) != N or any(len(row) != N for row in P):
+        raise MeasureError("a pass map must be 64 x 64 (vref-major)")
+    for row in P:
+        for x in row:
+            if x not in (0, 1, True, False):
+                raise MeasureError(f"pass map value {x!r} is not 0/1")
+
+
+def longest_run(mask):
+    """(first, last) of the longest run of true values, the first on a tie; None when there is none."""
+    best, start = None, None
+    for i, x in enumerate(list(mask) + [0]):
+        if x and start is None:
+            start = i
+        elif not x and start is not None:
+            if best is None or (i - 1 - start) > (best[1] - best[0]):
+                best = (start, i - 1)
+            start = None
+    return best
+
+
+def runs_count(mask):
+    n, prev = 0, 0
+    for x in mask:
+        if x and not prev:
+            n += 1
+        prev = x
+    return n
+
+
+def column_entries(P):
+    """The register words that the logic should hold for a pass map (its per-column longest run and run count)."""
+    _check_map(P)
+    out = []
+    for d in range(N):
+        col = [P[v][d] for v in range(N)]
+        r = longest_run(col)
+        if r is None:
+            out.append(0)
+        else:
+            out.append(r[0] | r[1] << 8 | 1 << 16 | (1 << 17 if runs_count(col) > 1 else 0))
+    return out
+
+
+def centre(P):
+    """The centre rule on a pass map: (v, d); None when nothing passes."""
+    _check_map(P)
+    dr = longest_run([any(P[v][d] for v in range(N)) for d in range(N)])
+    if dr is None:
+        return None
+    d = (dr[0] + dr[1]) // 2
+    vr = longest_run([P[v][d] for v in range(N)])
+    return (vr[0] + vr[1]) // 2, d
+
+
+def compare_columns(got, ref, tol):
+    """Per delay column, the longest passing vref run of two maps: present in both or neither, and each edge within
+    tol codes. Returns a list of reasons (empty: they agree)."""
+    _check_map(got)
+    _check_map(ref)
+    out = []
+    for d in range(N):
+        a = longest_run([got[v][d] for v in range(N)])
+        b = longest_run([ref[v][d] for v in range(N)])
+        if (a is None) != (b is None):
+            out.append(f"column {d}: {'no pass' if a is None else f'run {a}'} against "
+                       f"{'no pass' if b is None else f'run {b}'}")
+        elif a is not None and (abs(a[0] - b[0]) > tol or abs(a[1] - b[1]) > tol):
+            out.append(f"column {d}: run {a} against {b} (tolerance {tol})")
+    return out
+
+
+def delay_run(P):
+    """(first, last) of the longest run of delay codes whose column has a pass."""
+    _check_map(P)
+    return longest_run([any(P[v][d] for v in range(N)) for d in range(N)])
+
+
+def covers(big, small):
+    """The points of `small` that `big` does not pass: [(v, d), ...]."""
+    _check_map(big)
+    _check_map(small)
+    return [(v, d) for v in range(N) for d in range(N) if small[v][d] and not big[v][d]]
+
+
+def prbs7_errors(bits):
+    """A reference PRBS7 (b[t] = b[t-6] xor b[t-7]) check of a time-ordered bit sequence: the generator is seeded
+    from the first 7 bits (which must not be all 0) and every later bit that differs from it counts once.
+    Returns (errors, bits compared)."""
+    if len(bits) < 8:
+        raise MeasureError("prbs7_errors: fewer than 8 bits")
+    if any(b not in (0, 1) for b in bits):
+        raise MeasureError("prbs7_errors: bits must be 0 or 1")
+    if not any(bits[:7]):
+        raise MeasureError("prbs7_errors: the first seven bits are all 0, not a PRBS7 state")
+    g = list(bits[:7])
+    err = 0
+    for t in range(7, len(bits)):
+        g.append(g[t - 6] ^ g[t - 7])
+        err += g[t] != bits[t]
+    return err, len(bits) - 7

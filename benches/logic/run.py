@@ -1,0 +1,145 @@
+#!/usr/bin/env python3
+"""Bench `logic`: igmara_logic's self-checking bench closed around the model, and the Icarus reset test.
+
+1. cocotb on Icarus (benches/logic/logic_cases.py on benches/logic/tb_igmara.sv): the model decides the samplers'
+   bits from the codes that the logic drives; cases: register reset values and read-back, the nominal training
+   (trims, map and centre against the model), calibration with offsets inside the trim range and one that can't
+   succeed, no eye, a time-out (no wclk), planted PRBS7 errors, alignment at each of 16 phases.
+2. the reset test: plain Icarus on benches/logic/reset_tb.sv.
+Prints each failing case with its reason, then `failures = N`, `cases = N` and `unknown_outputs = N`. Exits non-zero
+only when it cannot run (a tool or file missing, the simulation crashed, a case that never reported, no reset-test
+figure).
+
+Options: --params P.json (default model/params/tt.json), --dfe CODE (default: the budget's code on the model).
+Work files go to $SIGNOFF_DIR, else a temporary folder.
+"""
+
+import argparse
+import glob
+import json
+import os
+import re
+import subprocess
+import sys
+import tempfile
+import time
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(os.path.dirname(HERE))
+sys.path.insert(0, ROOT)
+
+CASES = (["register_reset", "register_readback", "nominal_training", "calibration_offsets",
+          "calibration_cannot_succeed", "no_eye", "timeout_no_wclk", "prbs_errors_planted"]
+         + [f"alignment_phase_{k}" for k in range(16)] + ["alignment_slip_follows_phase"])
+
+
+class BenchError(Exception):
+    pass
+
+
+def rtl_sources():
+    src = sorted(glob.glob(os.path.join(ROOT, "rtl", "*.sv")))
+    if not src:
+        raise BenchError("no rtl/*.sv")
+    return src
+
+
+def budget_dfe(params_path):
+    from model.budget import dfe_code
+    from model.params import load_params
+    return int(dfe_code(load_params(params_path)))
+
+
+def run_cocotb(workdir, params_path, dfe, mode, extra=None):
+    """Build and run the cocotb cases; returns the path of the results file."""
+    from cocotb_tools.runner import get_runner
+    results = os.path.join(workdir, f"results_{mode}.jsonl")
+    if os.path.exists(results):
+        os.remove(results)
+    runner = get_runner("icarus")
+    build = os.path.join(workdir, "sim_build")
+    runner.build(sources=rtl_sources() + [os.path.join(HERE, "tb_igmara.sv")], hdl_toplevel="tb_igmara",
+                 build_args=["-g2012"], build_dir=build, always=True)
+    env = {"IGMARA_PARAMS": os.path.abspath(params_path), "IGMARA_DFE": str(dfe), "IGMARA_RESULTS": results,
+           "IGMARA_MODE": mode,
+           "PYTHONPATH": os.pathsep.join([HERE, ROOT] + [p for p in os.environ.get("PYTHONPATH", "").split(os.pathsep)
+                                                        if p])}
+    env.update(extra or {})
+    runner.test(hdl_toplevel="tb_igmara", test_module="logic_cases", test_dir=HERE, build_dir=build,
+                extra_env=env, results_xml=os.path.join(workdir, f"results_{mode}.xml"))
+    return results
+
+
+def reset_test(workdir):
+    """The Icarus reset test; returns (unknown_outputs, log)."""
+    vvp = os.path.join(workdir, "reset_tb.vvp")
+    p = subprocess.run(["iverilog", "-g2012", "-o", vvp, os.path.join(HERE, "reset_tb.sv")] + rtl_sources(),
+                       capture_output=True, text=True)
+    if p.returncode:
+        raise BenchError(f"iverilog failed on the reset test: {p.stderr.strip()[:500]}")
+    p = subprocess.run(["vvp", "-n", vvp], capture_output=True, text=True, timeout=120)
+    m = re.findall(r"^unknown_outputs = (\d+)$", p.stdout, re.M)
+    if p.returncode or len(m) != 1:
+        raise BenchError(f"reset test gave no unknown_outputs figure (exit {p.returncode}): {p.stdout[-500:]}")
+    return int(m[0]), p.stdout
+
+
+def read_results(path):
+    if not os.path.exists(path):
+        raise BenchError("the cocotb run wrote no results (it crashed before its first case)")
+    recs = {}
+    with open(path) as f:
+        for line in f:
+            r = json.loads(line)
+            if r["case"] in recs:
+                raise BenchError(f"case {r['case']} reported twice")
+            recs[r["case"]] = r
+    return recs
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--params", default=os.path.join(ROOT, "model", "params", "tt.json"))
+    ap.add_argument("--dfe", type=int, default=None)
+    a = ap.parse_args(argv)
+    t0 = time.time()
+    workdir = os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="igmara_logic_")
+    os.makedirs(workdir, exist_ok=True)
+    try:
+        if not os.path.exists(a.params):
+            raise BenchError(f"no model parameters at {a.params}")
+        dfe = budget_dfe(a.params) if a.dfe is None else a.dfe
+        print(f"bench logic: params {os.path.relpath(a.params, ROOT)}, DFE code {dfe}"
+              f"{' (the budget on the model)' if a.dfe is None else ''}")
+        results = run_cocotb(workdir, a.params, dfe, "bench")
+        recs = read_results(results)
+        unknown, _ = reset_test(workdir)
+    except BenchError as e:
+        print(f"bench logic cannot run: {e}", file=sys.stderr)
+        return 2
+    failures = 0
+    for name in CASES:
+        r = recs.get(name)
+        if r is None:
+            print(f"case {name}: FAIL: never reported (the case crashed)")
+            failures += 1
+        elif not r["ok"]:
+            print(f"case {name}: FAIL: {'; '.join(r['reasons'])}")
+            failures += 1
+        else:
+            info = ", ".join(f"{k} {v}" for k, v in r["info"].items())
+            print(f"case {name}: pass{' (' + info + ')' if info else ''}")
+    extra = sorted(set(recs) - set(CASES))
+    for name in extra:
+        print(f"case {name}: FAIL: not a case of this bench")
+        failures += 1
+    print(f"bench_seconds = {time.time() - t0:.1f}")
+    print(f"failures = {failures}")
+    print(f"cases = {len(CASES)}")
+    print(f"unknown_outputs = {unknown}")
+    missing = [n for n in CASES if n not in recs]
+    return 2 if missing else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
