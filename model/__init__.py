@@ -1,0 +1,1 @@
+"""Igmara's peak-distortion model of the read lane (params, pd_model, budget, fit, stage)."""

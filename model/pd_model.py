@@ -1,0 +1,432 @@
+"""Peak-distortion model of Igmara's read lane, with the direct DFE's one-UI race and the sampler's latency charged.
+
+Notation (SI units; every time is measured from the DQS pad crossing at the leading boundary of the bit concerned,
+DQS being edge-aligned with DQ, one crossing a bit):
+
+    p(t)        single-bit pulse response at the samplers' dq input above low_v (params pulse_v, linear
+                interpolation, 0 outside its span); h_m(s) = p(s + m UI) is cursor m at instant s.
+    D_k(c)      strobe_delay_s[c][k]: DQS pad crossing to the 50 % rising crossing of sampler k's clock pin.
+    j(c)        the whole number of UIs between the crossing that launched a clock edge and the bit that edge
+                samples, common to the four samplers: s = mean_k D_k + aperture_s - j UI lies within half a UI of
+                the pulse's peak.
+    s_k(c)      = D_k(c) + aperture_s - j(c) UI, sampler k's sampling instant in its bit;
+    c_k(c)      = D_k(c) - j(c) UI, its clock pin's 50 % crossing in its bit.
+
+Sampler k takes bit n, sampler k-1 (mod 4) took bit n-1. The sample and the threshold of bit n are
+
+    v_n   = low_v + sum_m b_{n-m} p(s_k + m UI)
+    th_n  = vref_v[vref] + offset_v[k] + trim_shift_v[trim_k] + (d_{n-1} - 1/2) dfe_tap_v[dfe] f_n
+
+and bit n is decided 1 when v_n > th_n. d_{n-1} is the previous sampler's decision and f_n the fraction of its tap
+settled at bit n's instant. Sampler k-1 decided bit n-1 on its clock edge at c_{k-1} - UI (on bit n's time axis);
+its tap reaches 50 % at c_{k-1} - UI + t50(od_{n-1}), with od_{n-1} = |v_{n-1} - th_{n-1}| the overdrive of that
+decision, and rises with tap_rise_s (10-90 %), as a linear ramp:
+
+    f_n   = clip(1/2 + 0.8 (s_k - c_{k-1} + UI - t50(od_{n-1})) / tap_rise_s, 0, 1)
+    t50(od) = race_t50_s interpolated linearly in ln(od) within the table, its last value above it, and below the
+            table's smallest overdrive the regenerative log law t50(od_0) + tau ln(od_0 / od), tau from the table's
+            first two points (t50 grows without bound as od -> 0: a metastable decision leaves f_n = 0).
+
+f_n = 0 is the balanced state: before the deciding sampler resolves, both its outputs are low (its output
+inverters sit on X nodes precharged high, so outp = outn = 0 through its reset), both pfets of the next sampler's
+DFE steering pair are on, and the tap current splits evenly (docs/notes/sampler.md, pins: dfep = dfen = 0 moves the
+threshold 0.1 mV at code 7). The tap therefore rises from the middle (no shift) to +-tap/2 as the decision
+resolves: the model's (d - 1/2) f form. The previous decision of sampler k-1 (four bits earlier) is reset
+330 ps or less after its clock falls, two UIs before bit n's instant, and leaves no tap.
+
+The race makes the overdrive of bit n-1 a function of the pattern, so the latency is charged pattern by pattern.
+race=False is the memoryless (ideal-DFE) model: f_n = 1 always.
+
+Peak distortion (eye, margin_map, worst_patterns): for each sampler k, every pattern of the enumerated bits
+b_{n+1} .. b_{n-M-R} is evaluated, where cursors m = -1 .. M (M = N_ENUM - R - 2) are enumerated and R = RACE_DEPTH
+levels of the race are followed back: th_{n} needs f_n from od_{n-1}, th_{n-1} needs f_{n-1} from od_{n-2}, and
+bit n-R's own tap is taken as settled (f = 1). Previous decisions are taken as right (d = b). Cursors outside the
+enumerated span (the far tail and any earlier pre-cursor) are charged by peak distortion to bit n alone: their
+negative sum lowers every 1, their positive sum raises every 0 (they are left out of the earlier bits'
+overdrives). The margin of a pattern is v_n - th_n (1s must be > 0, 0s < 0).
+
+    eye height (sampler k)  = min over b_n = 1 of (v_n - th_n)  -  max over b_n = 0 of (v_n - th_n)
+                            (the worst 1 less the worst 0 after the DFE, at the given vref: vref enters through the
+                            overdrives only); the lane's height is the worst of the four samplers.
+    eye width (sampler k)   = the span, in UI, of the run of instant shifts x (all four clocks moved by x together,
+                            as a delay code moves them; vref, trims and DFE fixed) around x = 0 over which the height
+                            stays positive; 0 if the height at x = 0 is not. Edges found on a 5 ps grid over
+                            +-1 UI and refined by bisection to 0.01 ps.
+    margin_map(dfe, trims)  [64 vref][64 dly]: True when every pattern of every sampler is decided right.
+
+capture() runs the same equations bit by bit on a periodic sequence (the whole pulse memory, the race followed
+without truncation, the sequence run twice and the second pass returned).
+"""
+
+import math
+
+import numpy as np
+
+from model.params import ModelError, validate
+
+N_ENUM = 13        # enumerated bits of a pattern (2^13 patterns a sampler)
+RACE_DEPTH = 2     # levels of the race followed back from bit n (bit n-R's own tap taken as settled)
+PRE = 1            # enumerated pre-cursors
+GRID_S = 5e-12     # eye-width grid (edges refined by bisection)
+N_CODES = 64
+
+
+def trim_code(s):
+    """Section 3's 5-bit trim code of a signed trim value s in -15..+15."""
+    if not -15 <= s <= 15:
+        raise ModelError(f"trim value {s} outside -15..+15")
+    return 16 + s if s >= 0 else -s
+
+
+class LaneModel:
+    """The lane's peak-distortion model on one parameter set (see the module's docstring for the equations)."""
+
+    def __init__(self, params, race=True):
+        p = validate(params)
+        self.p = p
+        self.race = bool(race)
+        self.ui = p["ui_s"]
+        self.low = p["low_v"]
+        self.pulse_v = np.asarray(p["pulse_v"], float)
+        self.t0 = p["pulse_t0_s"]
+        self.dt = p["pulse_dt_s"]
+        self.t_end = self.t0 + self.dt * (self.pulse_v.size - 1)
+        self.vref = np.asarray(p["vref_v"], float)
+        self.taps = np.asarray(p["dfe_tap_v"], float)
+        self.trim_shift = np.asarray(p["trim_shift_v"], float)
+        self.offset = np.asarray(p["offset_v"], float)
+        self.ap = p["aperture_s"]
+        self.tr = p["tap_rise_s"]
+        self.od = np.asarray(p["race_overdrive_v"], float)
+        self.t50_tab = np.asarray(p["race_t50_s"], float)
+        self.tau = (self.t50_tab[0] - self.t50_tab[1]) / np.log(self.od[1] / self.od[0])
+        if self.tau < 0:
+            raise ModelError("race_t50_s rises with the overdrive at the table's low end: no regenerative law")
+        self._od0, self._t500, self._lod = float(self.od[0]), float(self.t50_tab[0]), np.log(self.od)
+        self.delay = np.asarray(p["strobe_delay_s"], float)
+        self.t_peak = self.t0 + self.dt * int(np.argmax(self.pulse_v))
+        self.pre = PRE
+        self.post = N_ENUM - RACE_DEPTH - 2 if self.race else N_ENUM - 2
+        self.depth = RACE_DEPTH if self.race else 0
+        self.nbits = self.pre + self.post + 1 + self.depth
+        # pattern matrix: column q is bit n - q + pre ... stored by offset q = index - pre (q = -pre .. post + R)
+        # (bit n is the index's top bit: the first half of the patterns holds the 0s, the second the 1s)
+        idx = np.arange(2 ** self.nbits)
+        B = ((idx[:, None] >> np.arange(self.nbits)[None, :]) & 1).astype(float)
+        order = [q for q in range(self.nbits - 1) if q < self.pre] + [self.nbits - 1] + \
+                [q for q in range(self.nbits - 1) if q >= self.pre]
+        self.B = np.ascontiguousarray(B[:, order])
+        self.half = 2 ** (self.nbits - 1)
+
+    # ------------------------------------------------------------------------------------------ pieces
+
+    def pulse(self, t):
+        """p(t): the pulse above low_v at times t (s, from the pulse bit's leading boundary); 0 outside its span."""
+        t = np.asarray(t, float)
+        x = (t - self.t0) / self.dt
+        out = np.interp(x, np.arange(self.pulse_v.size), self.pulse_v)
+        return np.where((t >= self.t0) & (t <= self.t_end), out, 0.0)
+
+    def t50(self, od):
+        """Deciding clock's 50 % crossing to the tap's 50 % at the next sampler, at input overdrive od (V)."""
+        od = np.asarray(od, float)
+        odc = np.maximum(od, 1e-12)
+        lo = self.t50_tab[0] + self.tau * np.log(self.od[0] / odc)
+        mid = np.interp(np.log(odc), np.log(self.od), self.t50_tab)
+        out = np.where(odc < self.od[0], lo, mid)
+        return np.where(od <= 0, np.inf, out)
+
+    def _t50_scalar(self, od):
+        if od <= 0:
+            return math.inf
+        if od < self._od0:
+            return self._t500 + self.tau * math.log(self._od0 / od)
+        return float(np.interp(math.log(od), self._lod, self.t50_tab))
+
+    def _od_settled(self, slack):
+        """An overdrive above which the tap is fully settled (f = 1) at this race slack: the tap's 50 % point
+        t50(od) is then at most slack - 0.625 tap_rise_s. t50 is linear in ln(od) between the table's points and
+        follows the log law below them, so it is checked on a grid that holds the table's points."""
+        limit = slack - 0.625 * self.tr
+        grid = np.unique(np.concatenate([np.geomspace(1e-9, self.od[-1], 600), self.od]))
+        late = self.t50(grid) > limit
+        if not late.any():
+            return 0.0
+        i = int(np.flatnonzero(late)[-1])
+        return np.inf if i + 1 >= grid.size else float(grid[i + 1])
+
+    def settled(self, x):
+        """Fraction of the tap settled x seconds after its 50 % point (linear ramp, 10-90 % in tap_rise_s)."""
+        return np.clip(0.5 + 0.8 * np.asarray(x, float) / self.tr, 0.0, 1.0)
+
+    def _code(self, name, c, n):
+        if isinstance(c, bool) or not isinstance(c, (int, np.integer)) or not 0 <= int(c) < n:
+            raise ModelError(f"{name} {c!r} outside 0..{n - 1}")
+        return int(c)
+
+    def _trims(self, trims):
+        if not isinstance(trims, (list, tuple, np.ndarray)) or len(trims) != 4:
+            raise ModelError(f"trims: four 5-bit codes expected, got {trims!r}")
+        return [self._code("trim code", t, 32) for t in trims]
+
+    def instants(self, dly_code):
+        """(s_k, c_k) for k = 0..3: sampling instants and clock crossings, each in its own bit (s)."""
+        c = self._code("delay code", dly_code, N_CODES)
+        d = self.delay[c]
+        j = np.floor((d.mean() + self.ap - (self.t_peak - self.ui / 2)) / self.ui)
+        return d + self.ap - j * self.ui, d - j * self.ui
+
+    def base(self, vref_codes, k, trims):
+        """Threshold without the DFE: vref + offset_v[k] + trim_shift_v[trim_k] (array over vref codes)."""
+        return self.vref[vref_codes] + self.offset[k] + self.trim_shift[trims[k]]
+
+    # ------------------------------------------------------------------------------------------ peak distortion
+
+    def _margins(self, k, vref_codes, dly_code, dfe_code, trims, shift=0.0, tap=None, dtype=np.float64):
+        """v_n - th_n of sampler k for every enumerated pattern, at each vref code: (margins [V][P], b_n [P],
+        tail_lo, tail_hi)."""
+        s, c = self.instants(dly_code)
+        s, c = s + shift, c + shift
+        tapv = self.taps[dfe_code] if tap is None else tap
+        ui, pre, post, R = self.ui, self.pre, self.post, self.depth
+        m = np.arange(-pre, post + 1)
+        col = lambda q: q + pre  # noqa: E731  column of bit n - q
+        vcodes = np.atleast_1d(vref_codes)
+        thr = None
+        v_r = None
+        for r in range(R, -1, -1):
+            kr = (k - r) % 4
+            h = self.pulse(s[kr] + m * ui)
+            v = (self.low + self.B[:, col(r + m[0]):col(r + m[-1]) + 1] @ h).astype(dtype)
+            prev_b = self.B[:, col(r + 1)].astype(dtype)
+            base = self.base(vcodes, kr, trims)[:, None].astype(dtype)
+            sign = (prev_b[None, :] - 0.5) * tapv
+            new_thr = base + sign
+            if self.race and r < R:
+                # f < 1 only where t50(od) > slack - 0.625 tap_rise_s, i.e. below an overdrive found once
+                slack = s[kr] - (c[(kr - 1) % 4] - ui)
+                od = np.abs(v_r[None, :] - thr)
+                late = od < self._od_settled(slack)
+                if late.any():
+                    iv, ip = np.nonzero(late)
+                    f = self.settled(slack - self.t50(od[iv, ip].astype(np.float64)))
+                    new_thr[iv, ip] = base[iv, 0] + sign[0, ip] * f
+            thr = new_thr
+            v_r = v
+        # tail cursors of bit n (outside the enumerated span, within the pulse's memory over +-1 UI of shift)
+        mm = np.arange(int(np.floor((self.t0 - s[k]) / ui)) - 1, int(np.ceil((self.t_end - s[k]) / ui)) + 2)
+        tail = mm[(mm < -pre) | (mm > post)]
+        ht = self.pulse(s[k] + tail * ui)
+        thr -= v_r[None, :]
+        np.negative(thr, out=thr)
+        return thr, self.B[:, col(0)], float(ht[ht < 0].sum()), float(ht[ht > 0].sum())
+
+    def _height(self, k, vref_code, dly_code, dfe_code, trims, shift=0.0, tap=None):
+        mg, b, tlo, thi = self._margins(k, [vref_code], dly_code, dfe_code, trims, shift, tap)
+        mg = mg[0]
+        ones, zeros = mg[b == 1] + tlo, mg[b == 0] + thi
+        return float(ones.min() - zeros.max()), float(ones.min()), float(zeros.max())
+
+    def _width(self, k, vref_code, dly_code, dfe_code, trims, tap=None):
+        h = lambda x: self._height(k, vref_code, dly_code, dfe_code, trims, x, tap)[0]  # noqa: E731
+        if h(0.0) <= 0:
+            return 0.0, 0.0, 0.0
+        edges = []
+        for sign in (-1, 1):
+            x_in, x_out = 0.0, None
+            x = GRID_S
+            while x <= self.ui + 1e-15:
+                if h(sign * x) <= 0:
+                    x_out = x
+                    break
+                x_in = x
+                x += GRID_S
+            if x_out is None:
+                raise ModelError(f"sampler {k}: the eye stays open over a whole UI of shift: no edge")
+            while x_out - x_in > 1e-14:
+                xm = 0.5 * (x_in + x_out)
+                if h(sign * xm) > 0:
+                    x_in = xm
+                else:
+                    x_out = xm
+            edges.append(sign * 0.5 * (x_in + x_out))
+        return (edges[1] - edges[0]) / self.ui, edges[0], edges[1]
+
+    def eye(self, vref_code, dly_code, dfe_code, trims, tap=None):
+        """Worst-case eye after DFE: {"height_v", "width_ui", "per_sampler": [4 dicts]} (see the docstring)."""
+        vref_code = self._code("vref code", vref_code, N_CODES)
+        dly_code = self._code("delay code", dly_code, N_CODES)
+        dfe_code = self._code("DFE code", dfe_code, len(self.taps))
+        trims = self._trims(trims)
+        s, c = self.instants(dly_code)
+        per = []
+        for k in range(4):
+            hgt, w1, w0 = self._height(k, vref_code, dly_code, dfe_code, trims, 0.0, tap)
+            wid, xl, xr = self._width(k, vref_code, dly_code, dfe_code, trims, tap)
+            per.append({"sampler": k, "height_v": hgt, "width_ui": wid, "worst_one_v": w1, "worst_zero_v": w0,
+                        "left_s": xl, "right_s": xr, "instant_s": float(s[k])})
+        return {"height_v": min(d["height_v"] for d in per), "width_ui": min(d["width_ui"] for d in per),
+                "per_sampler": per}
+
+    def margin_map(self, dfe_code, trims, tap=None):
+        """[64 vref][64 dly] bool: True where every pattern of every sampler is decided right."""
+        dfe_code = self._code("DFE code", dfe_code, len(self.taps))
+        trims = self._trims(trims)
+        out = np.ones((N_CODES, N_CODES), bool)
+        for d in range(N_CODES):
+            out[:, d] = self.column(d, dfe_code, trims, tap)
+        return out
+
+    def column(self, dly_code, dfe_code, trims, tap=None):
+        """One delay column of margin_map: [64] bool over the vref codes."""
+        dly_code = self._code("delay code", dly_code, N_CODES)
+        dfe_code = self._code("DFE code", dfe_code, len(self.taps))
+        trims = self._trims(trims)
+        out = np.ones(N_CODES, bool)
+        h = self.half
+        for k in range(4):
+            mg, b, tlo, thi = self._margins(k, np.arange(N_CODES), dly_code, dfe_code, trims, 0.0, tap,
+                                            dtype=np.float32)
+            out &= (mg[:, h:].min(axis=1) + tlo > 0) & (mg[:, :h].max(axis=1) + thi < 0)
+        return out
+
+    def expected_trims(self):
+        """The trim codes that section 3's calibration finds on the model (None for a sampler that fails)."""
+        out = []
+        for k in range(4):
+            found = None
+            for s in range(-15, 16):
+                zero = self.offset[k] + self.trim_shift[trim_code(s)] >= 0   # cal: dec = 1 when < 0
+                if zero:
+                    found = None if s == -15 else trim_code(s)
+                    break
+            out.append(found)
+        return out
+
+    @staticmethod
+    def centre(pass_map):
+        """Section 6's centre rule on a pass map P[v][d]: (vref_code, dly_code)."""
+        P = np.asarray(pass_map)
+        if P.ndim != 2 or P.size == 0:
+            raise ModelError("centre: the pass map must be a non-empty 2-D array")
+        P = P.astype(bool)
+        d_run = _longest_run(P.any(axis=0))
+        if d_run is None:
+            raise ModelError("centre: no pass anywhere in the map")
+        d = (d_run[0] + d_run[1]) // 2
+        v_run = _longest_run(P[:, d])
+        return (v_run[0] + v_run[1]) // 2, d
+
+    def worst_patterns(self, vref_code, dly_code, dfe_code, trims):
+        """Short sequences holding the patterns that set the highest and the lowest passing vref at this delay:
+        {"upper": bits, "lower": bits, "upper_at": [i..], "lower_at": [i..]}. Each sequence is the critical pattern
+        (the enumerated bits, oldest first, padded with 0s to a length of 1 mod 4) repeated four times, so that each
+        sampler takes its critical bit once whatever the word alignment; *_at are the indices of the critical bit."""
+        vref_code = self._code("vref code", vref_code, N_CODES)
+        dly_code = self._code("delay code", dly_code, N_CODES)
+        dfe_code = self._code("DFE code", dfe_code, len(self.taps))
+        trims = self._trims(trims)
+        codes = np.arange(N_CODES)
+        res = [self._margins(k, codes, dly_code, dfe_code, trims) for k in range(4)]
+        ok = self.column(dly_code, dfe_code, trims)
+        if not ok.any():
+            raise ModelError(f"worst_patterns: no vref passes at delay code {dly_code}")
+        run = _run_containing(ok, vref_code) or _longest_run(ok)
+        lo_code, hi_code = run
+        out = {}
+        for name, code, ones in (("upper", hi_code, True), ("lower", lo_code, False)):
+            best = None
+            for mg, b, tlo, thi in res:
+                sel = (b == 1) if ones else (b == 0)
+                vals = (mg[code, sel] + tlo) if ones else -(mg[code, sel] + thi)
+                i = int(np.argmin(vals))
+                if best is None or vals[i] < best[0]:
+                    best = (vals[i], np.flatnonzero(sel)[i])
+            pat = self.B[best[1]]
+            # column q + pre is bit n - q: oldest first is the reversed column order
+            seq = [int(x) for x in pat[::-1]]
+            at = self.nbits - 1 - self.pre
+            while len(seq) % 4 != 1:
+                seq = [0] + seq
+                at += 1
+            L = len(seq)
+            out[name] = seq * 4
+            out[name + "_at"] = [at + i * L for i in range(4)]
+        return out
+
+    # ------------------------------------------------------------------------------------------ bit by bit
+
+    def capture(self, bits, vref_code, dly_code, dfe_code, trims, cal=False, rng=None):
+        """Decisions on a periodic bit sequence: (dec, samp), numpy int arrays; samp[i] = i % 4."""
+        b = np.asarray(bits)
+        if b.ndim != 1 or b.size == 0 or not np.isin(b, (0, 1)).all():
+            raise ModelError("capture: bits must be a non-empty sequence of 0s and 1s")
+        b = b.astype(float)
+        vref_code = self._code("vref code", vref_code, N_CODES)
+        dly_code = self._code("delay code", dly_code, N_CODES)
+        dfe_code = self._code("DFE code", dfe_code, len(self.taps))
+        trims = self._trims(trims)
+        n = b.size
+        samp = np.arange(n) % 4
+        if cal:
+            thr = np.array([self.offset[k] + self.trim_shift[trims[k]] for k in range(4)])[samp]
+            noise = rng.normal(0.0, self.p["noise_vrms"], n) if rng is not None else np.zeros(n)
+            return (noise > thr).astype(int), samp
+        s, c = self.instants(dly_code)
+        ui = self.ui
+        m = np.arange(int(np.floor((self.t0 - s.max()) / ui)) - 1, int(np.ceil((self.t_end - s.min()) / ui)) + 2)
+        jit = rng.normal(0.0, self.p["jitter_rms_s"], n) if rng is not None else np.zeros(n)
+        inst = s[samp] + jit
+        H = self.pulse(inst[:, None] + m[None, :] * ui)                      # [n][M]
+        Bm = b[(np.arange(n)[:, None] - m[None, :]) % n]                     # b_{i-m}
+        v = self.low + (H * Bm).sum(axis=1)
+        if rng is not None:
+            v = v + rng.normal(0.0, self.p["noise_vrms"], n)
+        base = np.array([self.vref[vref_code] + self.offset[k] + self.trim_shift[trims[k]] for k in range(4)])
+        tap = float(self.taps[dfe_code])
+        # race slack of bit i: its instant less the previous sampler's clock crossing (one UI earlier)
+        slack = inst - (c[(samp - 1) % 4] + jit[(np.arange(n) - 1) % n] - ui)
+        dec = np.zeros(n, int)
+        d_prev, v_prev, th_prev = 0, None, None
+        vl, bl, sl = v.tolist(), base[samp].tolist(), slack.tolist()
+        t50 = self._t50_scalar
+        k_ramp = 0.8 / self.tr
+        for sweep in range(2):
+            for i in range(n):
+                if self.race and v_prev is not None:
+                    f = 0.5 + k_ramp * (sl[i] - t50(abs(v_prev - th_prev)))
+                    f = 0.0 if f < 0.0 else (1.0 if f > 1.0 else f)
+                else:
+                    f = 1.0
+                th = bl[i] + (d_prev - 0.5) * tap * f
+                d = 1 if vl[i] > th else 0
+                dec[i] = d
+                d_prev, v_prev, th_prev = d, vl[i], th
+        return dec, samp
+
+
+def _longest_run(mask):
+    """(first, last) of the longest run of True (the first on a tie), or None."""
+    best, start = None, None
+    mask = list(np.asarray(mask, bool)) + [False]
+    for i, x in enumerate(mask):
+        if x and start is None:
+            start = i
+        elif not x and start is not None:
+            if best is None or (i - 1 - start) > (best[1] - best[0]):
+                best = (start, i - 1)
+            start = None
+    return best
+
+
+def _run_containing(mask, i):
+    mask = np.asarray(mask, bool)
+    if not mask[i]:
+        return None
+    a = i
+    while a > 0 and mask[a - 1]:
+        a -= 1
+    z = i
+    while z + 1 < mask.size and mask[z + 1]:
+        z += 1
+    return a, z

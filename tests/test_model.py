@@ -1,0 +1,325 @@
+"""Tests of the lane model (model/params.py, model/pd_model.py, model/budget.py) on the synthetic parameter set of
+tests/cases/model_params_synthetic.json (a piecewise-linear pulse with known cursors: see its generator).
+
+Known answers at delay code 0 (instant 0.5 UI, the knots): cursors h-1 5, h0 200, h1 60, h2 20, h3 8 mV; with the
+DFE tap at h1 (code 3) the eye height is h0 - h-1 - h2 - h3 = 167 mV. Moving the instant by x UI the cursors move
+linearly to the next knots: the height falls by 355 mV a UI for x > 0 and by 385 mV a UI for x < 0, so the width is
+0.167 / 0.355 + 0.167 / 0.385 UI."""
+import copy
+import json
+import math
+import os
+
+import numpy as np
+import pytest
+
+import stimulus
+from model import budget
+from model.params import ModelError, load_params, validate
+from model.pd_model import LaneModel, trim_code
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+SYNTH = os.path.join(HERE, "cases", "model_params_synthetic.json")
+H0, H1, HM1, H2, H3 = 0.200, 0.060, 0.005, 0.020, 0.008
+HEIGHT = H0 - HM1 - H2 - H3
+WIDTH = HEIGHT / 0.355 + HEIGHT / 0.385
+TRIMS = [16, 16, 16, 16]
+
+
+@pytest.fixture()
+def p():
+    return load_params(SYNTH)
+
+
+def with_race(p, t50):
+    q = copy.deepcopy(p)
+    q["race_t50_s"] = [t50] * len(q["race_overdrive_v"])
+    return q
+
+
+# ------------------------------------------------------------------------------------------ known eye
+
+@pytest.mark.parametrize("race", [False, True])
+def test_known_cursors_give_known_eye(p, race):
+    e = LaneModel(p, race=race).eye(30, 0, 3, TRIMS)
+    assert e["height_v"] == pytest.approx(HEIGHT, abs=1e-6)
+    assert e["width_ui"] == pytest.approx(WIDTH, abs=2e-4)
+    for d in e["per_sampler"]:
+        assert d["instant_s"] == pytest.approx(250e-12, abs=1e-15)
+        assert d["left_s"] == pytest.approx(-HEIGHT / 0.385 * 500e-12, abs=0.05e-12)
+        assert d["right_s"] == pytest.approx(HEIGHT / 0.355 * 500e-12, abs=0.05e-12)
+
+
+def test_tap_off_h1_costs_the_difference(p):
+    # tap at code 2 (40 mV) leaves 20 mV of h1; code 5 (100 mV) overshoots by 40 mV
+    m = LaneModel(p, race=False)
+    assert m.eye(30, 0, 2, TRIMS)["height_v"] == pytest.approx(HEIGHT - 0.020, abs=1e-6)
+    assert m.eye(30, 0, 5, TRIMS)["height_v"] == pytest.approx(HEIGHT - 0.040, abs=1e-6)
+
+
+def test_no_tap_leaves_h1(p):
+    m = LaneModel(p, race=False)
+    assert m.eye(30, 0, 3, TRIMS, tap=0.0)["height_v"] == pytest.approx(HEIGHT - H1, abs=1e-6)
+
+
+# ------------------------------------------------------------------------------------------ the race
+
+@pytest.mark.parametrize("late, f", [(0.0, 0.5), (35e-12, 0.1), (-35e-12, 0.9), (-43.75e-12, 1.0),
+                                     (100e-12, 0.0)])
+def test_late_tap_known_loss(p, late, f):
+    # slack of the race: 1 UI + aperture = 520 ps; t50 = 520 ps + late: f = 0.5 - 0.8 late / 70 ps
+    q = with_race(p, 520e-12 + late)
+    e = LaneModel(q, race=True).eye(30, 0, 3, TRIMS)
+    assert e["height_v"] == pytest.approx(HEIGHT - H1 * (1 - f), abs=1e-6)
+    # the memoryless model does not see it
+    assert LaneModel(q, race=False).eye(30, 0, 3, TRIMS)["height_v"] == pytest.approx(HEIGHT, abs=1e-6)
+
+
+def test_late_tap_capture_agrees(p):
+    # with the tap at half its value at the instant (f = 0.5), the decision of a 0 after 1 1 sees h1 + h2 ...
+    q = with_race(p, 520e-12)
+    bits = stimulus.prbs7(0x5A, 127 * 2)
+    m = LaneModel(q, race=True)
+    # threshold at the eye's mid level: no error; the capture follows the same f
+    dec, samp = m.capture(bits, 26, 0, 3, m.expected_trims())
+    assert (dec == np.array(bits)).all()
+    assert list(samp[:6]) == [0, 1, 2, 3, 0, 1]
+
+
+def test_regenerative_law_below_table(p):
+    m = LaneModel(p, race=True)
+    tau = 50e-12 / math.log(3)
+    assert float(m.t50(0.001)) == pytest.approx(350e-12, abs=1e-15)
+    assert float(m.t50(0.0001)) == pytest.approx(350e-12 + tau * math.log(10), abs=1e-15)
+    assert float(m.t50(0.3)) == pytest.approx(200e-12, abs=1e-15)
+    assert float(m.t50(math.sqrt(0.001 * 0.003))) == pytest.approx(325e-12, abs=1e-15)
+    assert math.isinf(float(m.t50(0.0)))
+
+
+def test_small_overdrive_delays_the_tap(p):
+    # a slow sampler (t50 large at small overdrive) loses part of the tap on the patterns with a small overdrive
+    # of the previous bit: worse than the memoryless model, never better (tap <= h1)
+    q = copy.deepcopy(p)
+    q["race_t50_s"] = [700e-12, 560e-12, 450e-12, 380e-12, 330e-12]
+    for v, d in [(26, 0), (33, 60), (40, 0), (41, 2)]:
+        for code in (2, 3):
+            r = LaneModel(q, race=True).eye(v, d, code, TRIMS)
+            i = LaneModel(q, race=False).eye(v, d, code, TRIMS)
+            assert r["height_v"] <= i["height_v"] + 1e-12
+            assert r["width_ui"] <= i["width_ui"] + 1e-9
+    # near the top of the eye a previous 1 is decided with a few mV of overdrive: its tap comes late
+    r = LaneModel(q, race=True).eye(40, 0, 3, TRIMS)
+    assert r["height_v"] < HEIGHT - 0.010
+
+
+# ------------------------------------------------------------------------------------------ unequal samplers
+
+@pytest.mark.parametrize("race", [False, True])
+def test_unequal_samplers_same_worst_in_both_orders(p, race):
+    heights = []
+    for late in (1, 3):
+        q = copy.deepcopy(p)
+        for row in q["strobe_delay_s"]:
+            row[late] += 40e-12
+        e = LaneModel(q, race=race).eye(30, 0, 3, TRIMS)
+        per = [d["height_v"] for d in e["per_sampler"]]
+        assert e["height_v"] == min(per)
+        assert int(np.argmin(per)) == late
+        heights.append(e["height_v"])
+    # the late sampler samples 40 ps (0.08 UI) after the knot: 355 mV a UI lower
+    assert heights[0] == pytest.approx(HEIGHT - 0.355 * 0.08, abs=1e-6)
+    assert heights[1] == pytest.approx(heights[0], abs=1e-9)
+
+
+def test_unequal_offsets_in_both_orders(p):
+    # a raw offset of +21 mV (four vref steps of 5.24 mV) on one sampler lowers the highest passing vref by four
+    # codes, whichever sampler has it; the lowest passing vref stays
+    q = copy.deepcopy(p)
+    q["offset_v"] = [0.0] * 4
+    ref = LaneModel(q, race=True).column(0, 3, TRIMS)
+    maps = []
+    for k in (0, 2):
+        q = copy.deepcopy(p)
+        q["offset_v"] = [0.0] * 4
+        q["offset_v"][k] = 4 * 0.6 * 0.55 / 63 + 1e-4
+        maps.append(LaneModel(q, race=True).column(0, 3, TRIMS))
+    assert (maps[0] == maps[1]).all()
+    col = maps[0]
+    assert np.flatnonzero(col).min() == np.flatnonzero(ref).min()
+    assert np.flatnonzero(col).max() == np.flatnonzero(ref).max() - 4
+
+
+# ------------------------------------------------------------------------------------------ map, centre, trims
+
+def test_map_agrees_with_capture(p):
+    m = LaneModel(p, race=True)
+    mp = m.margin_map(3, m.expected_trims())
+    assert (mp[:, 0] == m.column(0, 3, m.expected_trims())).all()
+    assert (mp[:, 50] == mp[:, 0]).all()       # one UI later: the same eye
+    bits = stimulus.prbs7(0x5A, 127 * 2)
+    col = mp[:, 0]
+    passing = np.flatnonzero(col)
+    assert passing.size > 10
+    for v in (passing[0], passing[-1], (passing[0] + passing[-1]) // 2):
+        dec, _ = m.capture(bits, int(v), 0, 3, m.expected_trims())
+        assert (dec == np.array(bits)).all()
+    for v in (passing[0] - 1, passing[-1] + 1):
+        dec, _ = m.capture(bits, int(v), 0, 3, m.expected_trims())
+        assert (dec != np.array(bits)).any()
+
+
+def test_centre_rule():
+    P = np.zeros((64, 64), bool)
+    P[10:20, 5:9] = True            # delay run 5..8 (4 codes)
+    P[30:41, 20:26] = True          # delay run 20..25 (6 codes): longest; centre d = 22
+    P[50:53, 22] = True             # a second, shorter vref run in column 22
+    assert LaneModel.centre(P) == (35, 22)
+    Q = np.zeros((64, 64), bool)
+    Q[4:8, 2:5] = True              # tie of runs 2..4 and 10..12: the first wins
+    Q[40:44, 10:13] = True
+    Q[20:24, 3] = True              # tie in column 3: 4..7 and 20..23, the lowest wins
+    assert LaneModel.centre(Q) == (5, 3)
+    with pytest.raises(ModelError):
+        LaneModel.centre(np.zeros((64, 64), bool))
+
+
+def test_expected_trims(p):
+    m = LaneModel(p)
+    # offsets 3, -5, 0, 11 mV against 2 mV steps: s = -1, +3, 0, -5
+    assert m.expected_trims() == [trim_code(-1), trim_code(3), trim_code(0), trim_code(-5)] == [1, 19, 16, 5]
+    q = copy.deepcopy(p)
+    q["offset_v"] = [0.031, -0.031, 0.0295, -0.0295]   # +-30 mV of trim: the first two fail; s = -14 (code 14), +15 (31)
+    assert LaneModel(q).expected_trims() == [None, None, 14, 31]
+
+
+def test_cal_mode_decisions(p):
+    m = LaneModel(p)
+    dec, samp = m.capture([0, 1] * 8, 30, 0, 3, [1, 19, 16, 5], cal=True)
+    # offset + trim: 3-2 = 1 mV, -5+6 = 1 mV, 0, 11-10 = 1 mV: all >= 0, every decision 0
+    assert not dec.any()
+    dec, _ = m.capture([0] * 8, 30, 0, 3, [2, 18, 0, 4], cal=True)
+    # 3-4 = -1 mV (1), -5+4 = -1 mV (1), 0 - 0 = 0 (code 0, "-0": 0), 11-8 = 3 mV (0)
+    assert list(dec[:4]) == [1, 1, 0, 0]
+
+
+def test_worst_patterns(p):
+    m = LaneModel(p, race=True)
+    tr = m.expected_trims()
+    w = m.worst_patterns(26, 0, 3, tr)
+    for name, bit in (("upper", 1), ("lower", 0)):
+        seq = w[name]
+        assert 20 <= len(seq) <= 80 and len(seq) % 4 == 0
+        assert sorted({i % 4 for i in w[name + "_at"]}) == [0, 1, 2, 3]
+        assert all(seq[i] == bit for i in w[name + "_at"])
+    # the highest vref fails first on a lone 1 (only h-1 is absent): its neighbours are 0
+    i = w["upper_at"][0]
+    assert w["upper"][i - 3:i + 2] == [0, 0, 0, 1, 0]
+    # at one code above the highest passing vref the capture of "upper" errs on a critical bit
+    col = m.column(0, 3, tr)
+    hi = int(np.flatnonzero(col).max())
+    lo = int(np.flatnonzero(col).min())
+    dec, _ = m.capture(w["upper"], hi + 1, 0, 3, tr)
+    assert any(dec[i] != 1 for i in w["upper_at"])
+    dec, _ = m.capture(w["lower"], lo - 1, 0, 3, tr)
+    assert any(dec[i] != 0 for i in w["lower_at"])
+
+
+def test_capture_noise_is_seeded(p):
+    m = LaneModel(p)
+    bits = stimulus.prbs7(0x5A, 127)
+    a, _ = m.capture(bits, 41, 0, 3, TRIMS, rng=np.random.default_rng(1))
+    b, _ = m.capture(bits, 41, 0, 3, TRIMS, rng=np.random.default_rng(1))
+    assert (a == b).all()
+
+
+def test_capture_refuses_bad_input(p):
+    m = LaneModel(p)
+    for args in [([0, 2, 1], 30, 0, 3, TRIMS), ([], 30, 0, 3, TRIMS), ([0, 1], 64, 0, 3, TRIMS),
+                 ([0, 1], 30, -1, 3, TRIMS), ([0, 1], 30, 0, 8, TRIMS), ([0, 1], 30, 0, 3, [16, 16, 16]),
+                 ([0, 1], 30, 0, 3, [16, 16, 16, 32])]:
+        with pytest.raises(ModelError):
+            m.capture(*args)
+
+
+# ------------------------------------------------------------------------------------------ parameters
+
+def test_synthetic_loads(p):
+    assert p["corner"] == "synthetic" and len(p["strobe_delay_s"]) == 64
+
+
+@pytest.mark.parametrize("field", ["pulse_v", "vref_v", "dfe_tap_v", "trim_shift_v", "offset_v", "noise_vrms",
+                                   "aperture_s", "race_t50_s", "strobe_delay_s", "tap_rise_s", "sources"])
+def test_missing_field_fails(p, field):
+    q = copy.deepcopy(p)
+    del q[field]
+    with pytest.raises(ModelError):
+        validate(q)
+
+
+@pytest.mark.parametrize("field, value", [
+    ("vref_v", [0.1] * 63), ("dfe_tap_v", [0.01] * 9), ("trim_shift_v", [0.0] * 31), ("offset_v", [0.0] * 3),
+    ("race_t50_s", [3e-10] * 4), ("strobe_delay_s", [[1e-9] * 4] * 63), ("strobe_delay_s", [[1e-9] * 3] * 64),
+    ("pulse_v", [0.1] * 50),
+])
+def test_wrong_length_fails(p, field, value):
+    q = copy.deepcopy(p)
+    q[field] = value
+    with pytest.raises(ModelError):
+        validate(q)
+
+
+@pytest.mark.parametrize("field, value", [
+    ("noise_vrms", float("nan")), ("ui_s", float("inf")), ("low_v", "0.02"), ("aperture_s", None),
+    ("ui_s", -5e-10), ("tap_rise_s", 0.0), ("jitter_rms_s", -1e-12), ("race_overdrive_v", [0.01, 0.003, 0.1]),
+    ("schema", "igmara-model-params/2"), ("corner", "sf"), ("pulse_t0_s", 0.0), ("high_v", 0.0),
+    ("offset_v", [0.0, 0.0, True, 0.0]),
+])
+def test_garbled_field_fails(p, field, value):
+    q = copy.deepcopy(p)
+    q[field] = value
+    with pytest.raises(ModelError):
+        validate(q)
+
+
+def test_garbled_file_fails(tmp_path):
+    bad = tmp_path / "bad.json"
+    bad.write_text(open(SYNTH).read()[:-200])
+    with pytest.raises(ModelError):
+        load_params(str(bad))
+    with pytest.raises(ModelError):
+        load_params(str(tmp_path / "none.json"))
+    q = json.load(open(SYNTH))
+    q["sources"]["pulse_v"] = ""
+    with pytest.raises(ModelError):
+        validate(q)
+    q = json.load(open(SYNTH))
+    q["pulse_vv"] = q.pop("pulse_v")
+    with pytest.raises(ModelError):
+        validate(q)
+
+
+# ------------------------------------------------------------------------------------------ budget
+
+def test_budget_known_code(p):
+    # h1 = 60 mV at the instant 0.5 UI (codes 0 and 50: one UI apart); tap of code 3 is 60 mV
+    assert budget.h1_at(p, 0) == pytest.approx(H1, abs=1e-9)
+    assert budget.dfe_code(p, 0) == 3
+    assert budget.dfe_code(p) == 3
+    q = copy.deepcopy(p)
+    q["dfe_tap_v"] = [0.004, 0.010, 0.030, 0.050, 0.070, 0.090, 0.110, 0.130]   # 50 and 70 tie at h1 = 60: lower
+    assert budget.dfe_code(q, 0) == 3
+    q["dfe_tap_v"] = [0.004, 0.010, 0.030, 0.049, 0.069, 0.090, 0.110, 0.130]
+    assert budget.dfe_code(q, 0) == 4
+
+
+@pytest.mark.parametrize("taps", [
+    [-0.004, -0.020, -0.040, -0.060, -0.080, -0.100, -0.115, -0.130],   # swapped polarity
+    [-0.130, -0.115, -0.100, -0.080, -0.060, -0.040, -0.020, -0.004],   # wrong sign, rising
+    [0.004, 0.020, 0.040, 0.030, 0.080, 0.100, 0.115, 0.130],           # not monotonic
+    [0.004, 0.020, 0.040, 0.040, 0.080, 0.100, 0.115, 0.130],           # flat step
+])
+def test_budget_refuses_bad_taps(p, taps):
+    q = copy.deepcopy(p)
+    q["dfe_tap_v"] = taps
+    with pytest.raises(ModelError):
+        budget.dfe_code(q, 0)
