@@ -1,0 +1,203 @@
+"""The logic bench's own measurement code (benches/logic/dram.py, measure.py): known answers and garbled input."""
+
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches", "logic"))
+
+import dram  # noqa: E402
+import measure  # noqa: E402
+from dram import BenchError  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+# ---------------------------------------------------------------------------------------------- PRBS7 and words
+def test_prbs7_known_bits_and_period():
+    b = dram.prbs7(20, seed=0x7F)
+    # b[t] = b[t-6] ^ b[t-7]: seven 1s, then 0 (1^1) six times, then b[13] = b[7]^b[6] = 0^1 = 1
+    assert b[:7] == [1] * 7
+    assert b[7:13] == [0] * 6
+    assert b[13] == 1 and b[14] == b[8] ^ b[7] == 0
+    p = dram.prbs7(254)
+    assert p[:127] == p[127:]
+    assert p[:63] != p[63:126]
+    assert sum(p[:127]) == 64          # an m-sequence of period 127 has 64 ones
+    with pytest.raises(BenchError):
+        dram.prbs7(10, seed=0)
+
+
+def test_pack_words_time_order_lsb_first():
+    bits = [1, 0, 0, 0, 0, 0, 0, 0] + [0, 1, 1, 0, 0, 0, 0, 1]
+    assert dram.pack_words(bits) == [0x01, 0x86]
+    assert dram.unpack_words([0x01, 0x86]) == bits
+    assert dram.pack_words(bits[8:] + bits[:8]) == [0x86, 0x01]
+    with pytest.raises(BenchError):
+        dram.pack_words(bits[:7])
+    with pytest.raises(BenchError):
+        dram.pack_words([0, 1, 2, 0, 0, 0, 0, 0])
+    with pytest.raises(BenchError):
+        dram.unpack_words([256])
+
+
+def test_stream_int_bit_order_and_wrap():
+    bits = [0] * dram.STREAM_BITS
+    bits[0], bits[3], bits[-1] = 1, 1, 1
+    v = dram.stream_int(bits)
+    assert v & 0xFF == 0x09                                   # bits 0 and 3
+    assert (v >> (dram.STREAM_BITS - 1)) & 1 == 1
+    assert (v >> dram.STREAM_BITS) & 0xFF == 0x09            # the first 8 again at the top
+    assert v >> (dram.STREAM_BITS + 8) == 0
+    with pytest.raises(BenchError):
+        dram.stream_int(bits[:-1])
+    with pytest.raises(BenchError):
+        dram.stream_int([2] + bits[1:])
+
+
+def test_rotate_and_tile():
+    assert dram.rotate([1, 2, 3, 4], 1) == [2, 3, 4, 1]
+    assert dram.rotate([1, 2, 3, 4], -1) == [4, 1, 2, 3]
+    assert dram.tile([1, 0], 6) == [1, 0, 1, 0, 1, 0]
+    with pytest.raises(BenchError):
+        dram.tile([1, 0, 1], 8)
+    assert dram.align_bits() == [1] * 8 + [0] * 8
+
+
+class FakeModel:
+    """capture(): decisions = sent bits, except sampler 2, which inverts (a known answer)."""
+
+    def __init__(self, bad_order=False):
+        self.calls = 0
+        self.bad_order = bad_order
+
+    def capture(self, bits, vref_code, dly_code, dfe_code, trims, cal=False):
+        self.calls += 1
+        n = len(bits)
+        samp = [(i + (1 if self.bad_order else 0)) % 4 for i in range(n)]
+        if cal:
+            return [1 if trims[i % 4] >= 16 else 0 for i in range(n)], samp
+        return [b ^ (1 if i % 4 == 2 else 0) for i, b in enumerate(bits)], samp
+
+
+def test_analog_side_decisions_tiling_and_cache():
+    side = dram.AnalogSide(FakeModel())
+    codes = {"vref": 10, "dly": 5, "dfe": 0, "trims": [16] * 4, "cal": 0}
+    dec = side.decisions(codes, 0, 3)
+    sent = dram.tile(dram.rotate(dram.prbs7(508), 3), dram.STREAM_BITS)
+    assert len(dec) == dram.STREAM_BITS
+    assert [d ^ s for d, s in zip(dec, sent)][:8] == [0, 0, 1, 0, 0, 0, 1, 0]
+    assert side.decisions(codes, 0, 3) is dec and side.model.calls == 1
+    assert not side.reference_pass(codes, 3)                  # sampler 2 is wrong
+    # calibration: only the trims matter (sampler k's bits k and k + 4 of each word)
+    cal = side.decisions(dict(codes, cal=1, trims=[16, 15, 16, 15]), 0, 0)
+    w = dram.pack_words(cal[:16])
+    assert w == [0x55, 0x55]
+    # the alignment word and the silent DRAM
+    al = side.decisions(codes, 1, 0)
+    assert [a ^ (1 if i % 4 == 2 else 0) for i, a in enumerate(al[:16])] == dram.align_bits()
+    assert set(side.decisions(codes, 0, 0, silent=True)) <= {0, 1}
+
+
+def test_analog_side_rejects_a_wrong_sampler_order():
+    side = dram.AnalogSide(FakeModel(bad_order=True))
+    with pytest.raises(BenchError):
+        side.decisions({"vref": 1, "dly": 1, "dfe": 0, "trims": [16] * 4, "cal": 0}, 0, 0)
+
+
+# ---------------------------------------------------------------------------------------------- map read-out
+def entry(lo, hi, multi=False):
+    return lo | hi << 8 | 1 << 16 | (1 << 17 if multi else 0)
+
+
+def test_decode_map_entry_fields():
+    assert measure.decode_map_entry(entry(5, 0x1A)) == (True, False, 5, 0x1A)
+    assert measure.decode_map_entry(entry(7, 7, True)) == (True, True, 7, 7)
+    assert measure.decode_map_entry(0) == (False, False, 0, 0)
+    for bad in (entry(9, 8), 0x1A05, 1 << 18, entry(1, 2) | 0x40, -1, 1 << 32, "0x10000"):
+        with pytest.raises(MeasureError):
+            measure.decode_map_entry(bad)
+
+
+def test_map_from_regs_vref_major():
+    words = [0] * 64
+    words[3] = entry(10, 12)
+    P, cols = measure.map_from_regs(words)
+    assert [P[v][3] for v in range(9, 14)] == [0, 1, 1, 1, 0]
+    assert sum(map(sum, P)) == 3 and P[3][10] == 0 and P[10][3] == 1
+    assert cols[3] == (True, False, 10, 12)
+    with pytest.raises(MeasureError):
+        measure.map_from_regs(words[:63])
+
+
+def test_longest_run_first_on_tie_and_unequal_in_both_orders():
+    assert measure.longest_run([1, 1, 0, 1, 1, 1]) == (3, 5)
+    assert measure.longest_run([1, 1, 1, 0, 1, 1]) == (0, 2)
+    assert measure.longest_run([0, 1, 1, 0, 1, 1]) == (1, 2)
+    assert measure.longest_run([0, 0]) is None
+    assert measure.runs_count([1, 0, 1, 1, 0, 1]) == 3
+
+
+def rect(v0, v1, d0, d1):
+    P = [[0] * 64 for _ in range(64)]
+    for v in range(v0, v1 + 1):
+        for d in range(d0, d1 + 1):
+            P[v][d] = 1
+    return P
+
+
+def test_centre_rule_rounds_down():
+    assert measure.centre(rect(10, 20, 5, 9)) == (15, 7)
+    assert measure.centre(rect(10, 13, 5, 8)) == (11, 6)
+    P = rect(10, 13, 5, 8)
+    for v in range(30, 40):                                   # a longer second run in column 6
+        P[v][6] = 1
+    assert measure.centre(P) == (34, 6)
+    assert measure.centre([[0] * 64 for _ in range(64)]) is None
+    with pytest.raises(MeasureError):
+        measure.centre([[0] * 64 for _ in range(63)])
+
+
+def test_column_entries_known_words():
+    P = rect(10, 13, 5, 5)
+    P[20][5] = 1
+    w = measure.column_entries(P)
+    assert w[5] == entry(10, 13, multi=True)
+    assert w[4] == 0 and w[6] == 0
+
+
+def test_compare_columns_tolerance_and_presence():
+    a, b = rect(10, 20, 5, 9), rect(12, 20, 5, 9)
+    assert measure.compare_columns(a, b, 2) == []
+    assert len(measure.compare_columns(a, b, 1)) == 5
+    assert len(measure.compare_columns(b, a, 1)) == 5
+    c = rect(10, 20, 5, 10)
+    assert measure.compare_columns(c, a, 5) == ["column 10: run (10, 20) against no pass"]
+    assert measure.compare_columns(a, c, 5) == ["column 10: no pass against run (10, 20)"]
+    with pytest.raises(MeasureError):
+        measure.compare_columns(a, [[2] * 64 for _ in range(64)], 0)
+
+
+def test_covers_and_delay_run():
+    a, b = rect(10, 20, 5, 9), rect(12, 21, 5, 9)
+    assert measure.covers(a, b) == [(21, d) for d in range(5, 10)]
+    assert measure.covers(b, rect(13, 14, 6, 6)) == []
+    assert measure.delay_run(a) == (5, 9)
+
+
+# ---------------------------------------------------------------------------------------------- error counting
+def test_prbs7_errors_counts_each_wrong_bit_once():
+    bits = dram.prbs7(300, seed=0x35)
+    assert measure.prbs7_errors(bits) == (0, 293)
+    bad = list(bits)
+    for i in (20, 21, 150):
+        bad[i] ^= 1
+    assert measure.prbs7_errors(bad) == (3, 293)
+    assert measure.prbs7_errors(bits[5:])[0] == 0            # any start of the sequence
+    with pytest.raises(MeasureError):
+        measure.prbs7_errors([0] * 20)
+    with pytest.raises(MeasureError):
+        measure.prbs7_errors(bits[:7])
+    with pytest.raises(MeasureError):
+        measure.prbs7_errors(bits[:10] + [2])
