@@ -137,12 +137,13 @@ module reg_block (
     wire [13:0] map_q   = map[map_idx];
     assign map_rd_lo = map_q[7:2];
     assign map_rd_hi = map_q[13:8];
+    wire [31:0] map_word = {14'd0, map_q[0], map_q[1], 2'd0, map_q[13:8], 2'd0, map_q[7:2]};
 
     // read data
     logic [31:0] rdata;
     always_comb begin
         rdata = 32'd0;
-        if (is_map) rdata = {14'd0, map_q[0], map_q[1], 2'd0, map_q[13:8], 2'd0, map_q[7:2]};
+        if (is_map) rdata = map_word;
         else case (widx)
             A_ID:      rdata = 32'h49474D41;
             A_CTRL:    rdata = {19'd0, 1'b0, pat_sel, cal, odt_en, en, 4'd0};

@@ -145,8 +145,7 @@ module train_seq (
     endfunction
 
     logic [3:1] en_q;
-    logic [3:0] nxt;
-    always_comb nxt = next_after(step, en_q);
+    wire  [3:0] nxt = next_after(step, en_q);
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin

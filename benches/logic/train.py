@@ -51,6 +51,7 @@ def train(params_path, dfe_code, rundir):
         raise TrainError("training failed: " + "; ".join(reasons or ["no result"]))
     if out["prbs_errors_after"]:
         raise TrainError(f"{out['prbs_errors_after']} PRBS7 errors after training")
+    out["params"] = os.path.relpath(os.path.abspath(params_path), bench_run.ROOT)
     return out
 
 
