@@ -87,17 +87,17 @@ def test_analog_side_decisions_tiling_and_cache():
     dec = side.decisions(codes, 0, 3)
     sent = dram.tile(dram.rotate(dram.prbs7(508), 3), dram.STREAM_BITS)
     assert len(dec) == dram.STREAM_BITS
-    assert [d ^ s for d, s in zip(dec, sent)][:8] == [0, 0, 1, 0, 0, 0, 1, 0]
+    assert [int(d) ^ s for d, s in zip(dec, sent)][:8] == [0, 0, 1, 0, 0, 0, 1, 0]
     assert side.decisions(codes, 0, 3) is dec and side.model.calls == 1
     assert not side.reference_pass(codes, 3)                  # sampler 2 is wrong
     # calibration: only the trims matter (sampler k's bits k and k + 4 of each word)
     cal = side.decisions(dict(codes, cal=1, trims=[16, 15, 16, 15]), 0, 0)
-    w = dram.pack_words(cal[:16])
+    w = dram.pack_words([int(x) for x in cal[:16]])
     assert w == [0x55, 0x55]
     # the alignment word and the silent DRAM
     al = side.decisions(codes, 1, 0)
-    assert [a ^ (1 if i % 4 == 2 else 0) for i, a in enumerate(al[:16])] == dram.align_bits()
-    assert set(side.decisions(codes, 0, 0, silent=True)) <= {0, 1}
+    assert [int(a) ^ (1 if i % 4 == 2 else 0) for i, a in enumerate(al[:16])] == dram.align_bits()
+    assert set(side.decisions(codes, 0, 0, silent=True).tolist()) <= {0, 1}
 
 
 def test_analog_side_rejects_a_wrong_sampler_order():

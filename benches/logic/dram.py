@@ -15,6 +15,8 @@ started `phase` bits into their period. A silent DRAM (the no-eye case) holds DQ
 
 import time
 
+import numpy as np
+
 PRBS_PERIOD = 127
 ALIGN_WORD = 0x00FF
 STREAM_BITS = 16 * PRBS_PERIOD      # 2032: 16 PRBS7 periods, 127 alignment words, 254 8-bit words
@@ -79,13 +81,14 @@ def unpack_words(words):
 def stream_int(bits):
     """The HDL stream buffer's value: STREAM_BITS decisions, bit i at bit i of the integer, plus the first 8 again at
     the top (so that an 8-bit read at any bit offset needs no wrap)."""
-    if len(bits) != STREAM_BITS:
-        raise BenchError(f"stream_int: {len(bits)} bits, {STREAM_BITS} expected")
-    full = list(bits) + list(bits[:8])
-    bad = [i for i, b in enumerate(full) if b not in (0, 1)]
-    if bad:
-        raise BenchError(f"stream_int: bit {bad[0]} is {full[bad[0]]!r}")
-    return int("".join("1" if b else "0" for b in reversed(full)), 2)
+    a = np.asarray(bits)
+    if a.ndim != 1 or a.size != STREAM_BITS:
+        raise BenchError(f"stream_int: {a.size} bits, {STREAM_BITS} expected")
+    if not np.isin(a, (0, 1)).all():
+        bad = int(np.flatnonzero(~np.isin(a, (0, 1)))[0])
+        raise BenchError(f"stream_int: bit {bad} is {bits[bad]!r}")
+    full = np.concatenate([a, a[:8]]).astype(np.uint8)
+    return int.from_bytes(np.packbits(full, bitorder="little").tobytes(), "little")
 
 
 def tile(bits, n):
@@ -133,10 +136,11 @@ class AnalogSide:
                                        cal=bool(codes["cal"]))
         self.calls += 1
         self.seconds += time.time() - t0
-        dec = [int(x) for x in dec]
-        if len(dec) != len(bits) or any(int(s) != i % 4 for i, s in enumerate(samp)):
+        dec, samp = np.asarray(dec), np.asarray(samp)
+        if dec.shape != (len(bits),) or samp.shape != dec.shape or not np.array_equal(samp, np.arange(len(bits)) % 4) \
+                or not np.isin(dec, (0, 1)).all():
             raise BenchError("capture: decisions or sampler order not as the interface gives them")
-        out = tile(dec, STREAM_BITS)
+        out = np.tile(dec.astype(np.uint8), STREAM_BITS // len(bits))
         self.cache[key] = out
         return out
 
@@ -152,5 +156,5 @@ class AnalogSide:
     def reference_pass(self, codes, phase=0):
         """True when the model decides every PRBS7 bit right at these codes: what the logic's PRBS7 check sees."""
         dec = self.decisions(dict(codes, cal=0), 0, phase)
-        sent = tile(self.sent(0, phase), STREAM_BITS)
-        return dec == sent
+        sent = np.tile(np.asarray(self.sent(0, phase), np.uint8), STREAM_BITS // (4 * PRBS_PERIOD))
+        return bool(np.array_equal(dec, sent))

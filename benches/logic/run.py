@@ -133,7 +133,7 @@ def main(argv=None):
     for name in extra:
         print(f"case {name}: FAIL: not a case of this bench")
         failures += 1
-    print(f"bench_seconds = {time.time() - t0:.1f}")
+    print(f"bench run time: {time.time() - t0:.1f} s")
     print(f"failures = {failures}")
     print(f"cases = {len(CASES)}")
     print(f"unknown_outputs = {unknown}")

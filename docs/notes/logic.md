@@ -1,0 +1,138 @@
+# Logic: design notes
+
+SystemVerilog in rtl/ (one module a file): `igmara_logic` (top), `rx_gearbox`, `prbs7_check`, `reg_block`,
+`train_seq`, `offset_cal`, `eye_search`. Bench `logic` (benches/logic/run.py: cocotb on Icarus closed around the
+model, and the Icarus reset test); training on the model for the lane (benches/logic/train.py, the interface's
+section 7); pytest in tests/test_logic_rtl.py and tests/test_logic_bench.py; the planted fault
+tests/faults/logic_trim_sign.patch. Every figure below is from a simulation of the RTL (Icarus 13) or from Yosys;
+the analog side in the bench is the peak-distortion model (model/pd_model.py), never transistors. The OpenROAD
+flow (bench `flow`) is not part of this block's work here and has not been run on it.
+
+## Ports and clocks
+
+`igmara_logic`: `clk` (125 MHz, from the controller), `rst_n` (asynchronous, active low), `word[7:0]` and `wclk`
+(250 MHz) from demux12, the APB bus (`psel penable pwrite paddr[11:0] pwdata[31:0] prdata[31:0] pready pslverr`, no
+wait states: pready is 1), the codes `vref_code[5:0] dly_code[5:0] dfe_code[2:0] trim0..trim3[4:0] cal odt_en`, and
+`pat_sel[1:0]`, the pattern request to the DRAM side (below). Every code output comes straight from a flip-flop of
+the register block.
+
+Clock domains: `wclk` clocks only the gearbox's capture, pairing and the write side of its FIFO; everything else is
+on `clk`. The crossing is an 8-entry asynchronous FIFO whose pointers cross as Gray codes through two flip-flops
+each; an entry is read only after its write pointer has crossed. `rst_n` is asserted asynchronously in both
+domains and released through two flip-flops of each domain's clock. The FIFO's memory has no reset (it is read
+only after a write); every other flip-flop has one. No latch (Yosys's statistics list none; a test checks it).
+
+## Word and slip conventions
+
+- Time order is least significant bit first everywhere: `word[0]` is the earliest of the eight bits of a demux12
+  word (`word[3:0]` one 2 ns cycle of d[3:0], `word[7:4]` the next, as demux12's comment gives), and bit 0 of the
+  16-bit word is its earliest bit. Sampler k's decisions are word bits k and k + 4, i.e. bits k, k+4, k+8, k+12 of
+  the 16-bit word.
+- The gearbox pairs two consecutive 8-bit words into 16 bits {second, first}; which two pair up is set by the
+  reset release, and demux12's own nibble pairing is arbitrary after power-up, so the 16-bit boundary is arbitrary.
+  The slip stage presents `out[i] = {cur, prev}[i + slip]` (slip 0..15 bits later than the FIFO's boundary).
+- The PRBS7 checker needs no boundary (it locks at any bit offset). The slip matters for the controller's 16-bit
+  word (one burst of 16 on this DQ); the alignment step sets it on the alignment word.
+- The DRAM side is asked for its pattern by `pat_sel` (also CTRL[11:10]): 0 PRBS7 x^7 + x^6 + 1 (b[t] = b[t-6] xor
+  b[t-7]), 1 the alignment word 0x00FF sent again and again (bits 0..7, the first eight in time, are 1), 2 and 3
+  reserved (PRBS7). The controller's command layer, outside this slice, turns the request into the DRAM's commands;
+  the bench's DRAM follows `pat_sel` directly. 0x00FF has 16 distinct rotations (one run of eight 1s in 16 bits), so
+  exactly one slip matches, and its long runs are the easiest pattern on the 6 dB channel.
+- Any delay-code change may move demux12's nibble pairing (a runt strobe edge at the divider): it voids the slip.
+  The training aligns after the last delay change; the bench moves the pairing by 4 bits on half the delay changes
+  (seeded) to hold the logic to it.
+
+## Registers (rtl/reg_block.sv)
+
+Byte addresses, 32-bit registers. pslverr (and no effect) on: an unmapped or unaligned address, a write to a
+read-only register (ERRCNT excepted: its write clears), any write while training runs, a map read while training
+runs (the centre uses the map's read port), a TMO field above 23.
+
+| addr | name | access | fields | reset |
+|---|---|---|---|---|
+| 0x000 | ID | RO | 0x49474D41 | 0x49474D41 |
+| 0x004 | CTRL | RW | [0] start (write 1, reads 0); [7:4] step enables cal, eye, align, check; [8] odt_en; [9] cal; [11:10] pat_sel; [12] PRBS resync (write 1, reads 0) | 0x000001F0 |
+| 0x008 | STATUS | RO | [0] busy, [1] done, [2] fail, [3] timeout, [6:4] timed-out step (1 cal, 2 eye, 3 align, 4 check), [10:8] running step, [15:12] step done, [19:16] step fail (cal, eye = no eye, align, check), [23:20] calibration fail of samplers 0..3, [24] PRBS locked, [25] FIFO overflow (sticky) | 0 |
+| 0x00C | VREF | RW | [5:0] vref_code | 28 (about 0.29 VDDQ, the lane's input common mode) |
+| 0x010 | DLY | RW | [5:0] dly_code | 0 |
+| 0x014 | DFE | RW | [2:0] dfe_code (from the budget; training never changes it) | 0 |
+| 0x018 | TRIM | RW | [4:0] trim0, [12:8] trim1, [20:16] trim2, [28:24] trim3 | 0x10101010 (s = 0) |
+| 0x01C | SLIP | RW | [3:0] | 0 |
+| 0x020 | ERRCNT | RO, write clears | [23:0] PRBS7 wrong bits since the clear, saturating | 0 |
+| 0x024 | WORDCNT | RO | [23:0] 16-bit words compared while locked, saturating | 0 |
+| 0x028 | SETTLE | RW | [7:0] settle_v, [15:8] settle_d, [23:16] settle_p (clk cycles) | 0x00402010 (16, 32, 64) |
+| 0x02C | POINT | RW | [7:0] words a map point, [31:16] words of the final check | 0x04000020 (32, 1024) |
+| 0x030 | TMO | RW | time-outs 2^N cycles: [4:0] cal, [9:5] eye, [14:10] align, [19:15] check | 0x0007326C (12, 19, 12, 14) |
+| 0x034 | RXWORD | RO | [15:0] the latest 16-bit word from the gearbox | 0 |
+| 0x100 + 4d | MAP[d] | RO | delay code d: [5:0] lowest, [13:8] highest vref code of the column's longest passing run; [16] the column has a pass; [17] it has more than one run | 0 |
+
+The margin map is stored as one entry a delay code (64 x 14 flip-flops): the full 64 x 64 map (4096 flip-flops)
+would be most of the block. The read-out gives back each column's longest passing run (the lowest on a tie), which is
+what the centre rule uses, and flags a column with more than one run, so a hole or a second island is never read as
+a clean interval. The map is not cleared at a start: a complete eye step rewrites all 64 entries, and one cut short by
+its time-out says so in STATUS.
+
+## Training sequence (rtl/train_seq.sv)
+
+CTRL's start runs the enabled steps in this order; each has its own time-out of 2^TMO cycles from its start, which
+aborts the step and ends the training with timeout, the step's number and fail. A step waits for words only through
+the word path, so a missing wclk ends in a time-out, never a hang.
+
+1. cal (offset_cal): cal high, the four trims step together from s = -15 to +15 exactly as the interface's offset
+   calibration gives it; M = 16 decisions a sampler a step (4 words), counted after settle_v cycles; a sampler's s
+   is the first with 9 or more 0s of 16, and it stays there; a sampler with that majority at -15, or never by +15,
+   fails (trim left at s = 0, code 16). Any failure stops the training. About 630 cycles.
+2. eye (eye_search): the raster over delay codes 0..63 and, in each, vref codes 0..63 upward. settle_d cycles after
+   a new delay code (which also returns vref from 63 to 0, the ladder's largest step), settle_v after a one-code
+   vref step; both include the word path's own latency of about 5 cycles. A point resynchronises the PRBS7 checker,
+   which must lock within 8 words, then passes when the next 32 words (512 bits: every PRBS7 bit on every sampler,
+   508, at least once) are compared with no wrong bit and no lost lock; the first error fails the point at once.
+   At each column's end the longest run is written to MAP. Then the centre (the interface's section 6): d* the
+   middle, rounded down, of the longest run of delay codes whose column has a pass (the first on a tie), v* the
+   middle, rounded down, of column d*'s stored run. No passing column: no eye, the training stops. About 140 000
+   cycles (1.1 ms) on the synthetic parameters.
+3. align: pat_sel = 1; after settle_p cycles the slip steps 0..15 (4 cycles each to act), and the first slip at
+   which 4 consecutive words all read 0x00FF is kept; none fails the step. The alignment comes after the centre: the
+   checker needs no boundary, the alignment word needs a clean eye, and no delay change follows it.
+4. check: pat_sel = 0; after settle_p cycles the checker is resynchronised and ERRCNT/WORDCNT cleared; it must lock
+   within 16 words, then 1024 words (16 384 bits) are compared; any wrong bit or a lost lock fails the check. The
+   checker goes on counting afterwards (the live ERRCNT).
+
+Settling: the ladder's one-code step settles to 1 mV in 20 ns (tt) to 28 ns (ss), its 63 -> 0 return in 50 to
+70 ns and 0 -> 63 in 97 to 172 ns (design notes of the ODT, Vref ladder, SR latch and demux, section Figures); the
+divider recovers within a few 1 ns strobe cycles of a delay change. settle_v = 16 cycles is 128 ns, settle_d = 32
+cycles 256 ns: each covers its settling plus the 5-cycle word path. Time-outs by default: cal 2^12 = 4096 cycles
+(about 630 needed), eye 2^19 = 524 288 (about 230 000 at the worst, every point passing), align 2^12 (about
+1 300), check 2^14 (about 1 200). Larger settle or count registers need a larger TMO.
+
+PRBS7 checker (rtl/prbs7_check.sv): acquisition is self-synchronising (each bit predicted from the received bits;
+two consecutive words with no error and a nonzero 7-bit tail lock it; the all-0 stream, which obeys the recurrence
+too, never locks); locked, a local generator runs and every wrong bit counts once. Four consecutive words with 4 or
+more wrong bits drop the lock.
+
+## Size
+
+`yosys -p "read_slang rtl/*.sv --top igmara_logic; synth -top igmara_logic; stat"` (Yosys 0.69, generic gates,
+TMPDIR=/tmp): CELLS_LINE. No latch. The margin map's 896 flip-flops and its read multiplexer are about half of it.
+`verilator --lint-only -Wall`: no warning, no waiver.
+
+## Bench `logic` and its results
+
+RESULTS_SECTION
+
+## Design failures met (cause and fix)
+
+1. The gearbox's first FIFO had 4 entries: the register reset case read STATUS's overflow bit set after every reset.
+   Cause: the words in flight through both pointers' two-flip-flop crossings (about 3 clk cycles for the write
+   pointer into clk, 1 for the read pointer back) fill 4 entries at the 16-bit rate. Fix: 8 entries; no overflow
+   since in any case.
+2. eye_search wrote a column without a pass with the previous column's run in its lo/hi fields (only the pass bit
+   was cleared): the bench's read-out decoder refused the entry ("no pass but a run is given"). Fix: lo and hi are 0
+   when the column has no pass.
+3. The first PRBS7 checker, written with loops in always_comb (the local generator and the popcount), cost Icarus
+   about 180 us a clk cycle alone: the nominal training would have taken minutes. Fix: the generator's 16 bits
+   written out as xors of the history (one expression) and the popcount as one sum; the whole bench then ran about
+   10 us a cycle on the idle sequencer with data flowing. Same logic, fewer simulation events.
+4. The register reset case first read the live registers (WORDCNT, RXWORD) as nonzero: the checker locks by itself
+   on the PRBS7 that the bench sends after reset. Not a design fault; the case now holds DQ low while it reads the
+   reset values, so every register is read at rest.
