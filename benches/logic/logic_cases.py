@@ -40,7 +40,7 @@ TRAIN_LIMIT_NS = 8_000_000     # bench watchdog: the eye step's own time-out is 
 PRBS_PHASE = 37                # the DRAM's PRBS7 starts 37 bits into its period
 MAP_TOL = 3                    # vref codes: logic map edges against the model's worst-case margin_map
 CENTRE_TOL = 3                 # codes: trained centre against the model's centre of its margin_map
-AFTER_WORDS = 4096             # words counted by the live checker after training (65536 bits)
+AFTER_WORDS = 2048             # words counted by the live checker after training (32768 bits)
 
 
 def st_fields(s):

@@ -11,7 +11,7 @@ only when it cannot run (a tool or file missing, the simulation crashed, a case 
 figure).
 
 Options: --params P.json (default model/params/tt.json), --dfe CODE (default: the budget's code on the model).
-Work files go to $SIGNOFF_DIR, else a temporary folder.
+Work files go to $SIGNOFF_DIR, else a temporary folder: the simulator's log is cocotb_bench.log there.
 """
 
 import argparse
@@ -50,7 +50,7 @@ def budget_dfe(params_path):
     return int(dfe_code(load_params(params_path)))
 
 
-def run_cocotb(workdir, params_path, dfe, mode, extra=None):
+def run_cocotb(workdir, params_path, dfe, mode, extra=None, testcase=None):
     """Build and run the cocotb cases; returns the path of the results file."""
     from cocotb_tools.runner import get_runner
     results = os.path.join(workdir, f"results_{mode}.jsonl")
@@ -59,14 +59,20 @@ def run_cocotb(workdir, params_path, dfe, mode, extra=None):
     runner = get_runner("icarus")
     build = os.path.join(workdir, "sim_build")
     runner.build(sources=rtl_sources() + [os.path.join(HERE, "tb_igmara.sv")], hdl_toplevel="tb_igmara",
-                 build_args=["-g2012"], build_dir=build, always=True)
+                 build_args=["-g2012"], build_dir=build, always=True,
+                 log_file=os.path.join(workdir, f"build_{mode}.log"))
     env = {"IGMARA_PARAMS": os.path.abspath(params_path), "IGMARA_DFE": str(dfe), "IGMARA_RESULTS": results,
            "IGMARA_MODE": mode,
            "PYTHONPATH": os.pathsep.join([HERE, ROOT] + [p for p in os.environ.get("PYTHONPATH", "").split(os.pathsep)
                                                         if p])}
     env.update(extra or {})
-    runner.test(hdl_toplevel="tb_igmara", test_module="logic_cases", test_dir=HERE, build_dir=build,
-                extra_env=env, results_xml=os.path.join(workdir, f"results_{mode}.xml"))
+    log = os.path.join(workdir, f"cocotb_{mode}.log")
+    try:
+        runner.test(hdl_toplevel="tb_igmara", test_module="logic_cases", test_dir=HERE, build_dir=build,
+                    extra_env=env, results_xml=os.path.join(workdir, f"results_{mode}.xml"), log_file=log,
+                    testcase=testcase)
+    except Exception as e:      # the runner raises when the simulator fails
+        raise BenchError(f"the cocotb run failed ({type(e).__name__}: {e}); see {log}")
     return results
 
 

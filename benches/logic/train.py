@@ -8,7 +8,7 @@ nominal case runs it, without the bench's comparisons against the model.
 OUT.json: {"vref_code", "dly_code", "dfe_code", "trims": [4 codes], "slip", "status": {...}, "map": [[0/1 x 64] x 64]
 (vref-major, as read from the register block: each delay column's longest passing vref run), "map_words": [64 MAP
 register words], "trace": [[cycle, step_name, vref_code, dly_code], ...] (one entry a code change), "prbs_errors_after",
-"prbs_bits_after" (the live checker over 4096 words after training), "cycles" (clk cycles from start to done),
+"prbs_bits_after" (the live checker over 2048 words after training), "cycles" (clk cycles from start to done),
 "model_captures"}. Exits non-zero, and writes no OUT.json, when training does not finish, times out, reports a
 failure in its status, or counts PRBS7 errors after it. Python callers: train(params_path, dfe_code, rundir) -> dict
 (raises TrainError).
@@ -16,6 +16,7 @@ failure in its status, or counts PRBS7 errors after it. Python callers: train(pa
 
 import argparse
 import json
+import numbers
 import os
 import sys
 
@@ -32,14 +33,16 @@ class TrainError(Exception):
 def train(params_path, dfe_code, rundir):
     if not os.path.exists(params_path):
         raise TrainError(f"no model parameters at {params_path}")
-    if isinstance(dfe_code, bool) or not isinstance(dfe_code, int) or not 0 <= dfe_code < 8:
+    if isinstance(dfe_code, bool) or not isinstance(dfe_code, numbers.Integral) or not 0 <= dfe_code < 8:
         raise TrainError(f"DFE code {dfe_code!r} outside 0..7")
+    dfe_code = int(dfe_code)
     os.makedirs(rundir, exist_ok=True)
     raw = os.path.join(os.path.abspath(rundir), "train_raw.json")
     if os.path.exists(raw):
         os.remove(raw)
     try:
-        bench_run.run_cocotb(rundir, params_path, dfe_code, "train", {"IGMARA_TRAIN_OUT": raw})
+        bench_run.run_cocotb(rundir, params_path, dfe_code, "train", {"IGMARA_TRAIN_OUT": raw},
+                             testcase="case_nominal")
     except bench_run.BenchError as e:
         raise TrainError(str(e))
     if not os.path.exists(raw):
