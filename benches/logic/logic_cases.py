@@ -446,6 +446,44 @@ async def case_timeout(dut):
     record("timeout_no_wclk", reasons, {"cycles": cycles})
 
 
+@cocotb.test()
+async def case_eye_timeout(dut):
+    """The eye step cut short by its own time-out (TMO eye 2^10 cycles); accesses refused while training runs; a
+    training after the abort runs normally."""
+    if os.environ.get("IGMARA_MODE") != "bench":
+        return
+    params, dfe = setup()
+    b = Bench(dut, lane_model(params))
+    await b.reset()
+    b.start_analog()
+    reasons = []
+    await b.write(A_DFE, dfe)
+    if await b.write(A_TMO, (12 << 15) | (12 << 10) | (10 << 5) | 12):
+        reasons.append("TMO write refused")
+    await b.write(A_CTRL, 0x1E1)                         # eye, align, check
+    await Timer(100, "ns")
+    busy = st_fields(await b.read_ok(A_STATUS))["busy"]
+    if not busy:
+        reasons.append("not busy after start")
+    v_before = int(dut.vref_code.value)
+    e_w = await b.write(A_VREF, 0x3F)
+    e_m = (await b.read(A_MAP))[1]
+    e_c = await b.write(A_CTRL, 0x1F1)
+    if not (e_w and e_m and e_c):
+        reasons.append(f"accesses during training not refused (VREF write {e_w}, MAP read {e_m}, CTRL write {e_c})")
+    t = await First(RisingEdge(dut.u_logic.u_seq.done), Timer(100_000, "ns"))
+    st = st_fields(await b.read_ok(A_STATUS))
+    if not (st["done"] and st["fail"] and st["timeout"] and st["tmo_step"] == 2):
+        reasons.append(f"status {st}: a time-out of step 2 expected")
+    if int(dut.vref_code.value) == 0x3F and v_before != 0x3F:
+        reasons.append("the refused VREF write took effect")
+    await b.write(A_TMO, RESET_VALUES[A_TMO])
+    st2, _ = await b.run_training(0x110, limit_ns=1_000_000)     # calibration alone, after the abort
+    if st2 is None or st2["fail"] or st2["timeout"] or st2["step_done"] != 1:
+        reasons.append(f"calibration after the abort: status {st2}")
+    record("timeout_eye_step", reasons, {"cycles_limit": 1 << 10})
+
+
 async def manual_codes(b, params, dfe):
     """Codes set by hand at the model's centre (trims from the model): the alignment and error cases."""
     model = b.model

@@ -4,7 +4,8 @@
 1. cocotb on Icarus (benches/logic/logic_cases.py on benches/logic/tb_igmara.sv): the model decides the samplers'
    bits from the codes that the logic drives; cases: register reset values and read-back, the nominal training
    (trims, map and centre against the model), calibration with offsets inside the trim range and one that can't
-   succeed, no eye, a time-out (no wclk), planted PRBS7 errors, alignment at each of 16 phases.
+   succeed, no eye, a time-out (no wclk), the eye step's time-out with accesses refused while training runs, planted
+   PRBS7 errors, alignment at each of 16 phases.
 2. the reset test: plain Icarus on benches/logic/reset_tb.sv.
 Prints each failing case with its reason, then `failures = N`, `cases = N` and `unknown_outputs = N`. Exits non-zero
 only when it cannot run (a tool or file missing, the simulation crashed, a case that never reported, no reset-test
@@ -29,7 +30,8 @@ ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, ROOT)
 
 CASES = (["register_reset", "register_readback", "nominal_training", "calibration_offsets",
-          "calibration_cannot_succeed", "no_eye", "timeout_no_wclk", "prbs_errors_planted"]
+          "calibration_cannot_succeed", "no_eye", "timeout_no_wclk", "timeout_eye_step",
+          "prbs_errors_planted"]
          + [f"alignment_phase_{k}" for k in range(16)] + ["alignment_slip_follows_phase"])
 
 
