@@ -100,8 +100,10 @@ module reg_block (
                            A_ERRCNT = 10'h008, A_WORDCNT = 10'h009, A_SETTLE = 10'h00A, A_POINT = 10'h00B,
                            A_TMO = 10'h00C, A_RXWORD = 10'h00D;
 
-    // map storage: [13:8] hi, [7:2] lo, [1] ok, [0] multi
+    // map storage: [13:8] hi, [7:2] lo, [1] ok, [0] multi, in flip-flops without reset (enable only); map_vld[d]
+    // (with reset) says that column d has been written since the reset, and an unwritten column reads 0
     logic [13:0] map [0:63];
+    logic [63:0] map_vld;
 
     wire [9:0] widx   = paddr[11:2];
     wire       is_map = (paddr[11:8] == 4'h1);
@@ -134,7 +136,7 @@ module reg_block (
 
     // one read port on the map: the centre's column while training runs, else the APB's
     wire [5:0]  map_idx = busy ? map_rd_col : paddr[7:2];
-    wire [13:0] map_q   = map[map_idx];
+    wire [13:0] map_q   = map_vld[map_idx] ? map[map_idx] : 14'd0;
     assign map_rd_lo = map_q[7:2];
     assign map_rd_hi = map_q[13:8];
     wire [31:0] map_word = {14'd0, map_q[0], map_q[1], 2'd0, map_q[13:8], 2'd0, map_q[7:2]};
@@ -164,12 +166,11 @@ module reg_block (
     end
     assign prdata = (psel && !pwrite && !bad) ? rdata : 32'd0;
 
+    always_ff @(posedge clk)
+        if (map_we) map[map_col] <= {map_hi, map_lo, map_ok, map_multi};
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) begin
-            for (int d = 0; d < 64; d++) map[d] <= 14'd0;
-        end else if (map_we) begin
-            map[map_col] <= {map_hi, map_lo, map_ok, map_multi};
-        end
+        if (!rst_n) map_vld <= 64'd0;
+        else if (map_we) map_vld[map_col] <= 1'b1;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin

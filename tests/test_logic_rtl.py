@@ -69,3 +69,25 @@ def test_reset_test_in_icarus(tmp_path):
     m = re.findall(r"^unknown_outputs = (\d+)$", p.stdout, re.M)
     assert m == ["0"], p.stdout
     assert "outputs_checked = 13" in p.stdout
+
+
+def test_yosys_maps_to_sky130hd():
+    """The same synthesis mapped onto the kit's sky130_fd_sc_hd cells (typical library): the count that the
+    OpenROAD flow starts from."""
+    need("yosys")
+    lib = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                       "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
+    assert os.path.exists(lib), f"no {lib}: the check cannot run"
+    script = (f"read_slang {' '.join(RTL)} --top igmara_logic; synth -top igmara_logic; dfflibmap -liberty {lib}; "
+              f"abc -D 8000 -liberty {lib}; opt_clean; stat -liberty {lib}")
+    p = subprocess.run(["yosys", "-p", script], capture_output=True, text=True, env=dict(os.environ, TMPDIR="/tmp"),
+                       timeout=900)
+    assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
+    stat = p.stdout[p.stdout.rindex("Printing statistics"):]
+    m = re.search(r"^\s+(\d+)\s+\S+\s+cells$", stat, re.M)
+    a = re.search(r"Chip area for module '\\igmara_logic': ([\d.]+)", stat)
+    assert m and a, "no cell count or area in Yosys's statistics"
+    cells, area = int(m.group(1)), float(a.group(1))
+    print(f"yosys sky130hd cells = {cells}, area = {area:.0f} um2")
+    assert not re.search(r"\$_\w+", stat), "generic cells left unmapped"
+    assert 1000 < cells < 6000
