@@ -113,12 +113,55 @@ more wrong bits drop the lock.
 ## Size
 
 `yosys -p "read_slang rtl/*.sv --top igmara_logic; synth -top igmara_logic; stat"` (Yosys 0.69, generic gates,
-TMPDIR=/tmp): CELLS_LINE. No latch. The margin map's 896 flip-flops and its read multiplexer are about half of it.
+TMPDIR=/tmp): 5601 generic cells, 1612 flip-flops. Mapped onto the kit's sky130_fd_sc_hd cells (the same script
+with `dfflibmap` and `abc -D 8000` on sky130_fd_sc_hd__tt_025C_1v80.lib, `stat -liberty`): 4843 cells, 69 116 um2
+before placement (1024 edfxtp, 555 dfrtp, 33 dfstp). No latch. The margin map (64 x 14 enable flip-flops without
+reset, their written-since-reset bits and the read multiplexer) is about half of it; with reset flip-flops and
+their enable multiplexers it was 6429 cells. Both counts are printed by tests/test_logic_rtl.py.
 `verilator --lint-only -Wall`: no warning, no waiver.
 
 ## Bench `logic` and its results
 
-RESULTS_SECTION
+Command: `.venv/bin/python benches/logic/run.py` (signoff bench `logic`, no corners; default parameters
+model/params/tt.json, DFE code by model/budget.py's `dfe_code` on them). It builds rtl/*.sv with
+benches/logic/tb_igmara.sv in Icarus (`-g2012`) through cocotb_tools.runner, runs benches/logic/logic_cases.py, then
+the reset test (benches/logic/reset_tb.sv, plain Icarus), and prints each case, `failures`, `cases` and
+`unknown_outputs`. It exits non-zero only when it cannot run (a tool or file missing, a crash, a case that never
+reported).
+
+How the bench closes the loop: it stands for the DRAM and the analog side. Whenever a code output changes (vref,
+delay, DFE, trims, cal, pat_sel), the model's `LaneModel.capture` decides the samplers' bits on one period of what
+the DRAM sends (4 PRBS7 periods, 508 bits, so that every sampler takes every PRBS7 bit; 16 bits of the alignment
+word; 4 zeros when DQ is held low; cached per code set), and the HDL side plays them out as demux12's 8-bit words
+at 250 MHz (wclk at an arbitrary 1.3 ns phase to clk), bit j of a word = bit 8w + j, so sampler k's decisions are word
+bits k and k + 4. The bench's own analog settling: decisions garbled (xor a pseudo-random byte) for 12 wclk cycles
+(48 ns) after a vref, trim, cal or DFE change, 20 (80 ns) after a delay change, 16 after a pattern change; and on
+half the delay changes (seeded) demux12's nibble pairing moves by 4 bits. The PRBS7 starts 37 bits into its period.
+
+Cases (26) and what each holds the logic to:
+
+| case | what | pass when |
+|---|---|---|
+| register_reset | every register and all 64 map entries after reset, DQ held low | the documented reset values |
+| register_readback | each RW register written and read; refused accesses | read-back = written (masked); code outputs follow; pslverr on unmapped, unaligned, read-only, TMO field 24 |
+| nominal_training | the whole training (cal, eye, centre, align, check) with the budget's DFE code | status done, no fail; trims = the model's expected_trims exactly; every MAP entry = the one computed from the bench's own model decisions at every point (exact); every point that the model's worst-case margin_map passes also passes in the logic's map, and each column's run edges within 3 vref codes of margin_map's; centre = the centre rule on its own map, and within 3 codes of the model's centre of margin_map; 0 PRBS7 errors in the 2048 words after |
+| calibration_offsets | calibration alone with raw offsets +0.35, -0.2, +0.05, -0.8 of the trim range's half-span | trims = expected_trims of the model with those offsets; no fail bit |
+| calibration_cannot_succeed | sampler 1's offset a whole trim span below, sampler 2's above | fail bits 0b0110, their trims at s = 0 (code 16), the others found; status fail, no time-out, no hang |
+| no_eye | DQ held low (the DRAM sends nothing), whole training | status fail with the eye step's failure (no eye), no time-out; no point passes |
+| timeout_no_wclk | wclk stopped | calibration times out at 2^12 cycles, tmo_step 1, no hang |
+| timeout_eye_step | eye step with TMO 2^10 | time-out of step 2; VREF write, MAP read and CTRL write refused while busy and without effect; a calibration afterwards runs normally |
+| prbs_errors_planted | at the model's centre, 16 wrong bits planted in 7 words (1, 1, 1, 2, 8, 1, 2) | ERRCNT = 16 exactly; still locked; 0 after a clear |
+| alignment_phase_0..15 | alignment and check alone at the model's centre, the alignment word started 0..15 bits into its period | align and check done, no fail; the gearbox's word reads 0x00FF with the found slip |
+| alignment_slip_follows_phase | the 16 slips together | (slip + phase) mod 16 is the same for all 16: every slip 0..15 is found once |
+
+RUN_RESULTS
+
+## For the OpenROAD flow
+
+Two clocks: clk (8 ns) and wclk (4 ns), asynchronous to each other (`set_clock_groups -asynchronous`): the only paths
+between them are rx_gearbox's Gray pointers into their two-flip-flop synchronisers, its overflow flag into its
+synchroniser, and its FIFO memory (written on wclk) into `cur` (read on clk, only after the write pointer has
+crossed). rst_n is asynchronous, released in each domain by its own synchroniser. No latch, no vendor primitive.
 
 ## Design failures met (cause and fix)
 
