@@ -129,8 +129,7 @@ class Bench:
         pat = 1 if c["pat"] == 1 else 0
         phase = self.align_phase if pat == 1 else self.phase
         d.stream.value = self.side.stream_value(c, pat, phase, self.silent)
-        if self.last is None or (c["vref"], c["dly"]) != (self.last["vref"], self.last["dly"]) \
-                or c["pat"] != self.last["pat"] or c["cal"] != self.last["cal"]:
+        if self.last is None or c != self.last:
             step = int(d.u_logic.u_seq.step.value)
             self.trace.append([int(d.cycle.value), STEP_NAMES.get(step, str(step)), c["vref"], c["dly"]])
         self.last = c

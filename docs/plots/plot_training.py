@@ -57,8 +57,12 @@ def main(path, out=os.path.join(HERE, "training_tt.png"), note=""):
     cyc = [e[0] - c0 for e in tr]
     vref = [e[2] for e in tr]
     dly = [e[3] for e in tr]
-    fig, ax = plt.subplots(2, 1, figsize=(10, 6), sharex=True)
-    for a in ax:
+    fig = plt.figure(figsize=(10, 8))
+    gs = fig.add_gridspec(3, 1, height_ratios=[1, 1, 0.9])
+    ax = [fig.add_subplot(gs[0])]
+    ax.append(fig.add_subplot(gs[1], sharex=ax[0]))
+    zoom = fig.add_subplot(gs[2])
+    for a in ax + [zoom]:
         for name, s, e in steps(tr):
             if name in STEP_COLOURS:
                 a.axvspan(s - c0, e - c0 + 1, color=STEP_COLOURS[name], lw=0)
@@ -73,6 +77,15 @@ def main(path, out=os.path.join(HERE, "training_tt.png"), note=""):
     ax[1].set_ylim(-2, 65)
     ax[1].set_xlabel("clk cycle (125 MHz) from the first code change")
     ax[1].legend(loc="upper left", fontsize=8)
+    # zoom: calibration and the first two delay columns
+    z_end = next((c for c, e in zip(cyc, tr) if e[3] >= 2), cyc[-1])
+    zoom.step(cyc, vref, where="post", lw=0.8, color="#1f4e79", label="vref code")
+    zoom.step(cyc, dly, where="post", lw=0.8, color="#196f3d", label="delay code")
+    zoom.set_xlim(0, z_end)
+    zoom.set_ylim(-2, 65)
+    zoom.set_xlabel("clk cycle (zoom: calibration and the first two delay columns; one vref step a map point)")
+    zoom.set_ylabel("code")
+    zoom.legend(loc="upper right", fontsize=8)
     spans = "; ".join(f"{n} {s - c0}..{e - c0}" for n, s, e in steps(tr) if n != "idle")
     ax[0].set_title(f"steps (clk cycles of their code changes): {spans}", fontsize=8)
     st = rec["status"]
