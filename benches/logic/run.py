@@ -60,8 +60,10 @@ def run_cocotb(workdir, params_path, dfe, mode, extra=None, testcase=None):
         os.remove(results)
     runner = get_runner("icarus")
     build = os.path.join(workdir, "sim_build")
+    # IGMARA_WCLK_PHASE (ps, development only): another phase of wclk to clk than the bench's 1300 ps
+    params = {"WCLK_PHASE": int(os.environ["IGMARA_WCLK_PHASE"])} if os.environ.get("IGMARA_WCLK_PHASE") else {}
     runner.build(sources=rtl_sources() + [os.path.join(HERE, "tb_igmara.sv")], hdl_toplevel="tb_igmara",
-                 build_args=["-g2012"], build_dir=build, always=True,
+                 build_args=["-g2012"], build_dir=build, always=True, parameters=params,
                  log_file=os.path.join(workdir, f"build_{mode}.log"))
     env = {"IGMARA_PARAMS": os.path.abspath(params_path), "IGMARA_DFE": str(dfe), "IGMARA_RESULTS": results,
            "IGMARA_MODE": mode,
