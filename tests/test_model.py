@@ -131,6 +131,25 @@ def test_unequal_samplers_same_worst_in_both_orders(p, race):
     assert heights[1] == pytest.approx(heights[0], abs=1e-9)
 
 
+@pytest.mark.parametrize("late", [1, 3])
+def test_unequal_delays_move_the_race(p, late):
+    # t50 = 520 ps: f = 0.5 at the nominal slack (1 UI + 20 ps aperture). Sampler `late` clocks 20 ps late: its own
+    # slack grows by 20 ps (f = 0.5 + 0.8 x 20 / 70), the next sampler's shrinks by 20 ps (f = 0.5 - 0.8 x 20 / 70)
+    q = with_race(p, 520e-12)
+    for row in q["strobe_delay_s"]:
+        row[late] += 20e-12
+    e = LaneModel(q, race=True).eye(30, 0, 3, TRIMS)
+    per = [d["height_v"] for d in e["per_sampler"]]
+    f_own, f_next = 0.5 + 0.8 * 20 / 70, 0.5 - 0.8 * 20 / 70
+    xi = 0.04    # the late sampler's instant, in UI after the knot
+    own = (H0 - 0.14 * xi) - (HM1 + 0.195 * xi + H2 - 0.012 * xi + H3 - 0.008 * xi) - abs(H1 - 0.04 * xi - H1 * f_own)
+    assert per[late] == pytest.approx(own, abs=1e-6)
+    assert per[(late + 1) % 4] == pytest.approx(HEIGHT - H1 * (1 - f_next), abs=1e-6)
+    assert e["height_v"] == pytest.approx(HEIGHT - H1 * (1 - f_next), abs=1e-6)
+    others = [per[k] for k in range(4) if k not in (late, (late + 1) % 4)]
+    assert others == pytest.approx([HEIGHT - H1 * 0.5] * 2, abs=1e-6)
+
+
 def test_unequal_offsets_in_both_orders(p):
     # a raw offset of +21 mV (four vref steps of 5.24 mV) on one sampler lowers the highest passing vref by four
     # codes, whichever sampler has it; the lowest passing vref stays

@@ -1,0 +1,110 @@
+* model_trim: the sampler's input-referred threshold at each of the 32 trim codes (the model's trim_shift_v)
+* Needs cell sampler (its xschem netlist), after the kit models, .temp and the corner's vdd/vddq parameters, as a
+* signoff run or the model's fit (model/fit.py through the lane's Runner) prepends them.
+* Stimulus as benches/sampler_offset.sp: clk/clkb are 500 MHz pulses (50 ps edges) through kit inverter pairs (N 1/P 2
+* then N 2/P 4, a clock-buffer output stage), 180 degrees apart. vref is the lane's input common mode, 175 mV at tt
+* (0.2917 x vddq), through 3 kohm with 1.8 pF (the ladder's output resistance and MIM decap); dq comes from a 24 ohm
+* Thevenin source (40 ohm driver || 60 ohm ODT) with 400 fF of pad capacitance. cal is low; the DFE inputs are
+* dfep = dfen = 0 (both steering halves on: the balanced state of the model, as while the previous sampler resets),
+* DFE code 3. Each output carries 3.5 fF (one srlatch input) and 5 fF (the next sampler's DFE steering gates); the
+* cell holds its own 5 fF of wire. No mismatch: the threshold at trim s = 0 is the cell's systematic offset, and
+* the model's offset_v is 0 for the lane's samplers.
+* Method: for each code 0..31 (code = 16 x trim4 + magnitude, interfaces section 3), a bisection on the dc level of
+* dq (10 steps over vref +- 45 mV, 0.09 mV resolution). Each step is an operating point and a 3.3 ns transient of
+* two clock cycles; the decision of the second (outp at 3.2 ns, 0.7 ns into its clk-high half) tells whether dq is
+* above the threshold. The threshold is the mid-point of the last bracket, less vref.
+* Prints trim_c{code}_mv = threshold for code 0..31 (input-referred: positive means dq must exceed vref by that
+* much for a 1). A threshold at an end of the window cannot be measured: the deck then prints no figure.
+.param vcm={0.175*vddq/0.6}
+.csparam vh={vdd/2}
+.csparam vcm={0.175*vddq/0.6}
+vsup vdd 0 {vdd}
+vc0 c0i 0 pulse(0 {vdd} 0.5n 50p 50p 950p 2n)
+vc1 c1i 0 pulse({vdd} 0 0.5n 50p 50p 950p 2n)
+xn1 m0 c0i 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+xp1 m0 c0i vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+xn2 clk m0 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+xp2 clk m0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+xn3 m1 c1i 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+xp3 m1 c1i vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+xn4 clkb m1 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+xp4 clkb m1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+* reference and data
+vvr vr0 0 {vcm}
+rvr vr0 vref 3k
+cvr vref 0 1.8p
+vdq dq0 0 dc {vcm}
+rdq dq0 dq 24
+cdq dq 0 400f
+vd1 d1 0 dc {vdd}
+vd0 d0 0 dc {vdd}
+vt4 t4 0 dc 0
+vt3 t3 0 dc 0
+vt2 t2 0 dc 0
+vt1 t1 0 dc 0
+vt0 t0 0 dc 0
+xdut vdd 0 dq vref 0 clk clkb 0 0 0 d1 d0 t4 t3 t2 t1 t0 outp outn sampler
+cl1 outp 0 3.5f
+cl2 outn 0 3.5f
+cl3 outp 0 5f
+cl4 outn 0 5f
+.control
+let th = vector(32)
+let bad = 0
+let vhi = 2 * vh
+let code = 0
+while code < 32
+  let b4 = floor(code / 16)
+  let b3 = floor(code / 8) - 2 * b4
+  let b2 = floor(code / 4) - 4 * b4 - 2 * b3
+  let b1 = floor(code / 2) - 8 * b4 - 4 * b3 - 2 * b2
+  let b0 = code - 16 * b4 - 8 * b3 - 4 * b2 - 2 * b1
+  let v4 = b4 * vhi
+  let v3 = b3 * vhi
+  let v2 = b2 * vhi
+  let v1 = b1 * vhi
+  let v0 = b0 * vhi
+  alter vt4 dc = $&v4
+  alter vt3 dc = $&v3
+  alter vt2 dc = $&v2
+  alter vt1 dc = $&v1
+  alter vt0 dc = $&v0
+  let lo = vcm - 0.045
+  let hi = vcm + 0.045
+  let it = 0
+  while it < 10
+    let x = (lo + hi) / 2
+    alter vdq dc = $&x
+    tran 5p 3.3n
+    meas tran vo find v(outp) at=3.2n
+    if vo > vh
+      let hi = x
+    else
+      let lo = x
+    end
+    destroy tran1
+    let it = it + 1
+  end
+  if lo < vcm - 0.0449
+    let bad = 1
+  end
+  if hi > vcm + 0.0449
+    let bad = 1
+  end
+  let th[code] = 1000 * ((lo + hi) / 2 - vcm)
+  let tc = th[code]
+  echo "code $&code: threshold $&tc mV"
+  let code = code + 1
+end
+if bad = 1
+  echo "model_trim: a threshold left the +-45 mV window, no figure"
+else
+  let code = 0
+  while code < 32
+    let tc = th[code]
+    echo "trim_c$&code""_mv = $&tc"
+    let code = code + 1
+  end
+end
+.endc
+.end

@@ -1,0 +1,325 @@
+"""Fit of the lane model's parameters (interfaces section 4) from block simulations at one corner.
+
+fit(runner, temp_c, corner) runs these decks through the lane's Runner (benches/lane.py: it includes
+$SIGNOFF_HEADER, $SIGNOFF_NETLIST, fixture/dq_link.sp and spice/igmara_rx.sp ahead of each deck), at most WORKERS of
+them at once (threads, each ngspice run single-threaded in its own folder), and reads their figures:
+
+    field                         deck (analysis)                       what is read
+    low_v, high_v                 benches/model_levels.sp (op)          pad_low_mv, pad_high_mv: the link into the odt
+                                                                        cell, driver held low / high
+    pulse_t0_s, pulse_dt_s,       benches/model_pulse.sp (tran)         the receiver (spice/igmara_rx.sp) fed by the
+    pulse_v                                                             links, a lone 1: dq at the samplers' input
+                                                                        less dq 6 ns earlier (pulse_from_wave)
+    vref_v                        benches/vref_ladder.sp (op)           vref_c{code}_mv, code 0..63
+    dfe_tap_v                     benches/sampler_dfe.sp (tran)         tap{code}_mv, code 0..7
+    trim_shift_v                  benches/model_trim.sp (tran)          trim_c{code}_mv, code 0..31
+    offset_v                      (none)                                0: the lane's samplers have no mismatch (the
+                                                                        cell's systematic offset is in trim_shift_v)
+    aperture_s                    benches/model_aperture.sp (tran)      aperture_ps
+    noise_vrms                    benches/model_aperture.sp (tran)      noise_gain, noise_cint_ff: an estimate,
+                                                                        sqrt(4 kT / C) / gain (noise_estimate)
+    jitter_rms_s                  (none)                                JITTER_RMS_S, a stated assumption
+    race_overdrive_v, race_t50_s, benches/model_race.sp (tran)          race_od{mV}_ps, tap_rise_ps
+    tap_rise_s
+    strobe_delay_s                benches/strobe_delay.sp (tran)        dly_c{code}_p{k}_ps, code 0..63, k 0..3
+
+A failed simulation (the Runner raises), a missing or non-finite figure, or a figure outside its plausible range
+raises FitError; nothing is defaulted.
+
+Development path (dev=True; the signed model bench never takes it): until benches/strobe_delay.sp prints
+dly_c{code}_p{k}_ps and benches/vref_ladder.sp prints vref_c{code}_mv, their older output lines are read instead:
+"code N: delay D ps (...), ckP" (one clock pin a code; the four pins are then taken as equal, with no phase error)
+and "code N vref_mv V". Parameters from that path say so in their sources.
+"""
+
+import math
+import os
+import re
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from model.params import ModelError, SCHEMA, validate
+
+UI = 500e-12
+WORKERS = 3
+K_BOLTZMANN = 1.380649e-23
+JITTER_RMS_S = 5e-12
+JITTER_SOURCE = ("assumption, not simulated: 5 ps rms random jitter at the sampling instant (1 % of the UI), for the "
+                 "DRAM's DQS and the strobe path's supply noise together")
+RACE_OD_MV = (5, 10, 20, 50, 100, 150)
+PULSE_BIT_T = 16.1e-9      # leading boundary of the lone 1 in benches/model_pulse.sp
+PULSE_BACK = 6e-9          # the baseline: dq three clock periods earlier
+PULSE_DT = 5e-12
+PULSE_SPAN = (-1, 9)       # UI before / after the crossing
+
+
+class FitError(ModelError):
+    """A deck that failed or printed no usable figure."""
+
+
+# ------------------------------------------------------------------------------------------ readers
+
+def need(figs, name, lo=None, hi=None, deck=""):
+    """A figure by name, finite and within [lo, hi] when given; FitError otherwise."""
+    if name not in figs:
+        raise FitError(f"{deck or 'deck'} printed no {name}")
+    v = figs[name]
+    if not isinstance(v, float) or not math.isfinite(v):
+        raise FitError(f"{deck or 'deck'}: {name} = {v!r} is not a finite number")
+    if (lo is not None and v < lo) or (hi is not None and v > hi):
+        raise FitError(f"{deck or 'deck'}: {name} = {v} outside its plausible range {lo} .. {hi}")
+    return v
+
+
+def read_wrdata(path, names):
+    """ngspice wrdata with wr_singlescale and wr_vecnames: a header of names, then rows of numbers. Returns
+    (t, {name: array}); FitError on a missing file, a missing column, a short or garbled row, or time that does
+    not increase."""
+    try:
+        with open(path) as f:
+            lines = [ln for ln in f.read().splitlines() if ln.strip()]
+    except OSError as e:
+        raise FitError(f"cannot read {path}: {e}") from e
+    if len(lines) < 3:
+        raise FitError(f"{path}: no data")
+    head = lines[0].split()
+    for n in names:
+        if n not in head:
+            raise FitError(f"{path}: no column {n} (has {', '.join(head)})")
+    rows = []
+    for i, ln in enumerate(lines[1:], 2):
+        parts = ln.split()
+        if len(parts) != len(head):
+            raise FitError(f"{path}: line {i} has {len(parts)} values, {len(head)} expected")
+        try:
+            rows.append([float(x) for x in parts])
+        except ValueError as e:
+            raise FitError(f"{path}: line {i} is garbled: {ln[:60]!r}") from e
+    a = np.array(rows)
+    if not np.all(np.isfinite(a)):
+        raise FitError(f"{path}: non-finite values")
+    t = a[:, 0]
+    if np.any(np.diff(t) <= 0):
+        raise FitError(f"{path}: time does not increase")
+    return t, {n: a[:, head.index(n)] for n in names}
+
+
+def crossings(t, v, level, rising):
+    """Times where v crosses level (linear interpolation), rising or falling."""
+    s = v - level
+    idx = np.flatnonzero((s[:-1] < 0) & (s[1:] >= 0)) if rising else np.flatnonzero((s[:-1] > 0) & (s[1:] <= 0))
+    return t[idx] - s[idx] * (t[idx + 1] - t[idx]) / (s[idx + 1] - s[idx])
+
+
+def pulse_from_wave(t, dq, dqst, dqsc, ck0, vdd, bit_t=PULSE_BIT_T, back=PULSE_BACK, dt=PULSE_DT, ui=UI):
+    """The pulse of benches/model_pulse.sp: (pulse_t0_s, pulse_dt_s, pulse_v, t_cross). The DQS pad crossing at the
+    lone 1's leading boundary is the rising crossing of dqs_t - dqs_c nearest (within UI/2) the pulse's half-rise at
+    the pad; the pulse is sampled every dt from 1 UI before to 9 UI after it, as dq(t) - dq(t - back)."""
+    def at(x):
+        return np.interp(x, t, dq)
+    lo, hi = bit_t - 2 * ui, bit_t + 10 * ui
+    if t[0] > lo - back or t[-1] < hi:
+        raise FitError("pulse run: the waveform does not cover the pulse and its baseline")
+    sel = (t >= lo) & (t <= hi)
+    p = dq[sel] - at(t[sel] - back)
+    peak = float(p.max())
+    if peak < 0.02:
+        raise FitError(f"pulse run: the pulse's peak is {peak * 1e3:.1f} mV at the pad: no pulse")
+    half = crossings(t[sel], p, peak / 2, True)
+    if half.size == 0:
+        raise FitError("pulse run: the pulse never crosses its half height")
+    x = crossings(t, dqst - dqsc, 0.0, True)
+    x = x[np.abs(x - half[0]) < ui / 2]
+    if x.size != 1:
+        raise FitError(f"pulse run: {x.size} rising DQS pad crossings within half a UI of the pulse's rise")
+    tx = float(x[0])
+    if not 0 < tx - bit_t < 4e-9:
+        raise FitError(f"pulse run: DQS crossing {(tx - bit_t) * 1e12:.0f} ps after the bit's launch")
+    n = int(round((PULSE_SPAN[1] - PULSE_SPAN[0]) * ui / dt)) + 1
+    grid = tx + PULSE_SPAN[0] * ui + dt * np.arange(n)
+    if grid[-1] > t[-1] or grid[0] - back < t[0]:
+        raise FitError("pulse run: the waveform ends before the pulse's memory")
+    # the samplers' clocks must run over the baseline and the pulse
+    ck = crossings(t, ck0, vdd / 2, True)
+    ck = ck[(ck > grid[0] - back) & (ck < grid[-1])]
+    if ck.size < int((grid[-1] - grid[0] + back) / 2e-9) - 1 or np.any(np.diff(ck) > 2.2e-9):
+        raise FitError("pulse run: sampler 0's clock does not run over the pulse and its baseline")
+    pv = at(grid) - at(grid - back)
+    tail = float(np.abs(pv[-int(ui / dt):]).max())
+    if tail > 0.1 * peak:
+        raise FitError(f"pulse run: {tail * 1e3:.1f} mV left 8 UI after the bit: the pulse outlasts its window")
+    return PULSE_SPAN[0] * ui, dt, [float(v) for v in pv], tx
+
+
+def noise_estimate(gain, cint_ff, temp_c):
+    """Input-referred rms noise of a sampler, an estimate: each integrating node carries kT/C of reset noise and
+    about as much again from the integration, the two nodes are independent, and the integrating gain refers their
+    difference to the input: sqrt(2 x 2 kT / C) / |gain|."""
+    if not (math.isfinite(gain) and abs(gain) > 0.1):
+        raise FitError(f"noise estimate: integrating gain {gain} is not usable")
+    if not (math.isfinite(cint_ff) and 1.0 < cint_ff < 500.0):
+        raise FitError(f"noise estimate: integrating-node capacitance {cint_ff} fF is not plausible")
+    if not (math.isfinite(temp_c) and -60 < temp_c < 200):
+        raise FitError(f"noise estimate: temperature {temp_c} C is not plausible")
+    kt = K_BOLTZMANN * (temp_c + 273.15)
+    return math.sqrt(4 * kt / (cint_ff * 1e-15)) / abs(gain)
+
+
+def parse_strobe(figs):
+    """[64][4] strobe delays (s) from dly_c{code}_p{k}_ps; FitError when any is missing or implausible."""
+    out = []
+    for c in range(64):
+        out.append([need(figs, f"dly_c{c}_p{k}_ps", 100.0, 10000.0, "benches/strobe_delay.sp") * 1e-12
+                    for k in range(4)])
+    check_strobe(out)
+    return out
+
+
+def parse_strobe_legacy(log):
+    """Development path: "code N: delay D ps (...), ckP" lines of today's benches/strobe_delay.sp; the four pins
+    taken as equal. [64][4] in s."""
+    got = {}
+    for ln in log.splitlines():
+        m = re.match(r"\s*code (\d+): delay ([-+0-9.eE]+) ps \(.*\), ck(\d+)\s*$", ln)
+        if m:
+            got[int(m.group(1))] = float(m.group(2))
+    if sorted(got) != list(range(64)):
+        raise FitError(f"benches/strobe_delay.sp: {len(got)} of 64 codes' delays in its log")
+    out = [[got[c] * 1e-12] * 4 for c in range(64)]
+    check_strobe(out)
+    return out
+
+
+def check_strobe(out):
+    a = np.array(out)
+    if not np.all(np.isfinite(a)) or np.any(a <= 0):
+        raise FitError("strobe delays: non-positive or non-finite")
+    if np.any(np.abs(a - a.mean(axis=1, keepdims=True)) > UI / 4):
+        raise FitError("strobe delays: the four pins differ by more than a quarter UI (a pin's edge counted from "
+                       "another crossing?)")
+
+
+def parse_vref(figs):
+    out = [need(figs, f"vref_c{c}_mv", 0.0, 1000.0, "benches/vref_ladder.sp") * 1e-3 for c in range(64)]
+    check_vref(out)
+    return out
+
+
+def parse_vref_legacy(log):
+    """Development path: "code N vref_mv V" lines of today's benches/vref_ladder.sp."""
+    got = {}
+    for ln in log.splitlines():
+        m = re.match(r"\s*code (\d+) vref_mv ([-+0-9.eE]+)\s*$", ln)
+        if m:
+            got[int(m.group(1))] = float(m.group(2))
+    if sorted(got) != list(range(64)):
+        raise FitError(f"benches/vref_ladder.sp: {len(got)} of 64 codes' vref in its log")
+    out = [got[c] * 1e-3 for c in range(64)]
+    check_vref(out)
+    return out
+
+
+def check_vref(out):
+    if not np.all(np.isfinite(out)):
+        raise FitError("vref: non-finite")
+
+
+def parse_taps(figs):
+    return [need(figs, f"tap{c}_mv", -500.0, 500.0, "benches/sampler_dfe.sp") * 1e-3 for c in range(8)]
+
+
+def parse_trim(figs):
+    out = [need(figs, f"trim_c{c}_mv", -45.0, 45.0, "benches/model_trim.sp") * 1e-3 for c in range(32)]
+    return out
+
+
+def parse_race(figs):
+    t50 = [need(figs, f"race_od{m}_ps", 20.0, 2000.0, "benches/model_race.sp") * 1e-12 for m in RACE_OD_MV]
+    rise = need(figs, "tap_rise_ps", 5.0, 1000.0, "benches/model_race.sp") * 1e-12
+    return [m * 1e-3 for m in RACE_OD_MV], t50, rise
+
+
+def parse_aperture(figs, temp_c):
+    ap = need(figs, "aperture_ps", -300.0, 300.0, "benches/model_aperture.sp") * 1e-12
+    gain = need(figs, "noise_gain", deck="benches/model_aperture.sp")
+    cint = need(figs, "noise_cint_ff", deck="benches/model_aperture.sp")
+    return ap, noise_estimate(gain, cint, temp_c), gain, cint
+
+
+def parse_levels(figs):
+    hi = need(figs, "pad_high_mv", 50.0, 1000.0, "benches/model_levels.sp") * 1e-3
+    lo = need(figs, "pad_low_mv", -100.0, 200.0, "benches/model_levels.sp") * 1e-3
+    if hi <= lo:
+        raise FitError("model_levels: the high level is not above the low level")
+    return lo, hi
+
+
+# ------------------------------------------------------------------------------------------ the fit
+
+def _log_of(runner, name):
+    with open(os.path.join(runner.folder, name, "run.log")) as f:
+        return f.read()
+
+
+def fit(runner, temp_c, corner, dev=False, workers=WORKERS):
+    """Every parameter of interfaces section 4 at this corner (see the module's docstring); returns the validated
+    parameter dict. temp_c: the corner's temperature (the noise estimate's kT)."""
+    if corner not in ("tt", "ss", "ff"):
+        raise FitError(f"fit: corner {corner!r}")
+    jobs = {
+        "dfe": ("model_fit_dfe", "benches/sampler_dfe.sp", 30),
+        "strobe": ("model_fit_strobe", "benches/strobe_delay.sp", 30),
+        "trim": ("model_fit_trim", "benches/model_trim.sp", 30),
+        "pulse": ("model_fit_pulse", "benches/model_pulse.sp", 30),
+        "race": ("model_fit_race", "benches/model_race.sp", 20),
+        "aperture": ("model_fit_aperture", "benches/model_aperture.sp", 20),
+        "vref": ("model_fit_vref", "benches/vref_ladder.sp", 20),
+        "levels": ("model_fit_levels", "benches/model_levels.sp", 10),
+    }
+    with ThreadPoolExecutor(max_workers=workers) as ex:
+        fut = {k: ex.submit(runner.run_bench_deck, n, d, m) for k, (n, d, m) in jobs.items()}
+        figs = {k: f.result() for k, f in fut.items()}
+    src = {}
+    p = {"schema": SCHEMA, "corner": corner, "ui_s": UI}
+    src["ui_s"] = "specification: 2 Gb/s"
+    p["low_v"], p["high_v"] = parse_levels(figs["levels"])
+    src["low_v"] = src["high_v"] = "benches/model_levels.sp (op): pad_low_mv, pad_high_mv"
+    t, w = read_wrdata(os.path.join(runner.folder, jobs["pulse"][0], "pulse.txt"),
+                       ["v(dq)", "v(dqs_t)", "v(dqs_c)", "v(xrx.ck0)"])
+    p["pulse_t0_s"], p["pulse_dt_s"], p["pulse_v"], _ = pulse_from_wave(
+        t, w["v(dq)"], w["v(dqs_t)"], w["v(dqs_c)"], w["v(xrx.ck0)"], runner.vdd)
+    src["pulse_t0_s"] = src["pulse_dt_s"] = src["pulse_v"] = (
+        "benches/model_pulse.sp (tran, the receiver spice/igmara_rx.sp behind the links): dq less dq 6 ns earlier, "
+        "from the DQS pad crossing at the bit's leading boundary")
+    if dev and not any(k.startswith("vref_c") for k in figs["vref"]):
+        p["vref_v"] = parse_vref_legacy(_log_of(runner, jobs["vref"][0]))
+        src["vref_v"] = "DEVELOPMENT PATH: benches/vref_ladder.sp (op) 'code N vref_mv' lines"
+    else:
+        p["vref_v"] = parse_vref(figs["vref"])
+        src["vref_v"] = "benches/vref_ladder.sp (op): vref_c{code}_mv"
+    p["dfe_tap_v"] = parse_taps(figs["dfe"])
+    src["dfe_tap_v"] = "benches/sampler_dfe.sp (tran bisections): tap{code}_mv"
+    p["trim_shift_v"] = parse_trim(figs["trim"])
+    src["trim_shift_v"] = "benches/model_trim.sp (tran bisections): trim_c{code}_mv"
+    p["offset_v"] = [0.0] * 4
+    src["offset_v"] = "0: the lane's four samplers are the same cell without mismatch (systematic offset in trim_shift_v)"
+    p["aperture_s"], p["noise_vrms"], gain, cint = parse_aperture(figs["aperture"], temp_c)
+    src["aperture_s"] = "benches/model_aperture.sp (tran bisection of a data step against the clock): aperture_ps"
+    src["noise_vrms"] = (f"estimate, sqrt(4 kT / C) / gain at {temp_c} C from benches/model_aperture.sp: integrating "
+                         f"gain {gain:.3f}, integrating-node capacitance {cint:.2f} fF (model/fit.py noise_estimate)")
+    p["jitter_rms_s"] = JITTER_RMS_S
+    src["jitter_rms_s"] = JITTER_SOURCE
+    p["race_overdrive_v"], p["race_t50_s"], p["tap_rise_s"] = parse_race(figs["race"])
+    src["race_overdrive_v"] = src["race_t50_s"] = src["tap_rise_s"] = (
+        "benches/model_race.sp (tran, two samplers on real phases): race_od{mV}_ps, tap_rise_ps")
+    if dev and not any(k.startswith("dly_c") for k in figs["strobe"]):
+        p["strobe_delay_s"] = parse_strobe_legacy(_log_of(runner, jobs["strobe"][0]))
+        src["strobe_delay_s"] = ("DEVELOPMENT PATH: benches/strobe_delay.sp 'code N: delay' lines, one pin a code, "
+                                 "the four pins taken as equal")
+    else:
+        p["strobe_delay_s"] = parse_strobe(figs["strobe"])
+        src["strobe_delay_s"] = "benches/strobe_delay.sp (tran, code stepped 0..63): dly_c{code}_p{k}_ps"
+    p["sources"] = src
+    p["figures"] = {"noise_gain": gain, "noise_cint_ff": cint, "temp_c": temp_c}
+    return validate(p)

@@ -1,0 +1,336 @@
+"""Tests of the model's fit (model/fit.py) and stage (model/stage.py) on known deck outputs: every parser on a known
+excerpt and on garbled or missing ones, the pulse reader on a synthetic waveform with a known pulse and a periodic
+kickback, the noise estimate's arithmetic, the whole fit on a stand-in runner that returns known figures, and the
+stage's figures (1e-12 margins, predicted edges) on the synthetic parameter set."""
+import copy
+import math
+import os
+
+import numpy as np
+import pytest
+
+from model import fit as F
+from model import stage as S
+from model.params import ModelError, load_params
+from model.pd_model import LaneModel
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+CASES = os.path.join(HERE, "cases")
+UI = 500e-12
+
+
+def figs_of(name):
+    import lane
+    with open(os.path.join(CASES, name)) as f:
+        return lane.figures(f.read())
+
+
+def log_of(name):
+    with open(os.path.join(CASES, name)) as f:
+        return f.read()
+
+
+# ------------------------------------------------------------------------------------------ strobe and vref
+
+def test_strobe_parser_known():
+    d = F.parse_strobe(figs_of("model_strobe_log.txt"))
+    assert len(d) == 64 and all(len(r) == 4 for r in d)
+    assert d[0][0] == pytest.approx(1200e-12, abs=1e-16)
+    assert d[63][3] == pytest.approx((1200 + 15 * 63 + 6) * 1e-12, abs=1e-16)
+    assert d[10][1] - d[10][0] == pytest.approx(2e-12, abs=1e-16)
+
+
+def test_strobe_parser_missing_or_garbled():
+    f = figs_of("model_strobe_log.txt")
+    g = dict(f)
+    del g["dly_c17_p2_ps"]
+    with pytest.raises(F.FitError):
+        F.parse_strobe(g)
+    g = dict(f)
+    g["dly_c3_p1_ps"] = float("nan")
+    with pytest.raises(F.FitError):
+        F.parse_strobe(g)
+    g = dict(f)
+    g["dly_c3_p1_ps"] = 1245.0 + 300.0       # one pin a crossing off: more than a quarter UI from the others
+    with pytest.raises(F.FitError):
+        F.parse_strobe(g)
+    # the legacy lines alone do not satisfy the signed parser
+    with pytest.raises(F.FitError):
+        F.parse_strobe(figs_of("model_strobe_legacy_log.txt"))
+
+
+def test_strobe_legacy_parser():
+    d = F.parse_strobe_legacy(log_of("model_strobe_legacy_log.txt"))
+    assert d[5] == pytest.approx([1570e-12] * 4, abs=1e-16)
+    bad = "\n".join(ln for ln in log_of("model_strobe_legacy_log.txt").splitlines() if not ln.startswith("code 40:"))
+    with pytest.raises(F.FitError):
+        F.parse_strobe_legacy(bad)
+    with pytest.raises(F.FitError):
+        F.parse_strobe_legacy(log_of("model_strobe_legacy_log.txt").replace("code 7: delay 1598.000", "code 7: delay x"))
+
+
+def test_vref_parsers():
+    a = F.parse_vref(figs_of("model_vref_log.txt"))
+    b = F.parse_vref_legacy(log_of("model_vref_log.txt"))
+    assert a[28] == pytest.approx(0.6 * (0.05 + 0.55 * 28 / 63), abs=1e-7)
+    assert a == pytest.approx(b, abs=1e-9)
+    g = figs_of("model_vref_log.txt")
+    del g["vref_c63_mv"]
+    with pytest.raises(F.FitError):
+        F.parse_vref(g)
+    with pytest.raises(F.FitError):
+        F.parse_vref_legacy("code 0 vref_mv 30\ncode 1 vref_mv 35\n")
+
+
+# ------------------------------------------------------------------------------------------ block decks
+
+def test_taps_trim_race_levels():
+    f = {f"tap{c}_mv": 4.4 + 18 * c for c in range(8)}
+    assert F.parse_taps(f)[7] == pytest.approx((4.4 + 126) * 1e-3, abs=1e-9)
+    del f["tap3_mv"]
+    with pytest.raises(F.FitError):
+        F.parse_taps(f)
+    f = {f"trim_c{c}_mv": (-2.0 * c if c < 16 else 2.0 * (c - 16)) for c in range(32)}
+    t = F.parse_trim(f)
+    assert t[5] == pytest.approx(-0.010, abs=1e-9) and t[31] == pytest.approx(0.030, abs=1e-9)
+    f["trim_c9_mv"] = 45.5
+    with pytest.raises(F.FitError):
+        F.parse_trim(f)
+    f = {"race_od5_ps": 258.6, "race_od10_ps": 246.2, "race_od20_ps": 231.9, "race_od50_ps": 221.0,
+         "race_od100_ps": 217.6, "race_od150_ps": 215.4, "tap_rise_ps": 72.6}
+    od, t50, rise = F.parse_race(f)
+    assert od == pytest.approx([0.005, 0.010, 0.020, 0.050, 0.100, 0.150], abs=1e-12)
+    assert t50[0] == pytest.approx(258.6e-12, abs=1e-16) and rise == pytest.approx(72.6e-12, abs=1e-16)
+    g = dict(f)
+    g["race_od20_ps"] = 1.0          # a meas that kept a stale small value
+    with pytest.raises(F.FitError):
+        F.parse_race(g)
+    g = dict(f)
+    del g["tap_rise_ps"]
+    with pytest.raises(F.FitError):
+        F.parse_race(g)
+    assert F.parse_levels({"pad_high_mv": 346.3, "pad_low_mv": 0.0}) == pytest.approx((0.0, 0.3463), abs=1e-9)
+    with pytest.raises(F.FitError):
+        F.parse_levels({"pad_high_mv": 346.3})
+    with pytest.raises(F.FitError):
+        F.parse_levels({"pad_high_mv": 0.0, "pad_low_mv": 10.0})
+
+
+def test_noise_estimate_known():
+    s = F.noise_estimate(-3.3311, 19.1039, 25.0)
+    kt = 1.380649e-23 * 298.15
+    assert s == pytest.approx(math.sqrt(4 * kt / 19.1039e-15) / 3.3311, rel=1e-9, abs=1e-9)
+    assert 2.5e-4 < s < 3.0e-4
+    # hotter and smaller capacitance: more noise; twice the gain: half
+    assert F.noise_estimate(3.3311, 19.1039, 95.0) > s
+    assert F.noise_estimate(6.6622, 19.1039, 25.0) == pytest.approx(s / 2, rel=1e-9, abs=1e-9)
+    for g, c, t in [(0.0, 19.0, 25.0), (3.3, 0.0, 25.0), (3.3, float("nan"), 25.0), (3.3, 19.0, 500.0)]:
+        with pytest.raises(F.FitError):
+            F.noise_estimate(g, c, t)
+    ap, sv, gain, cint = F.parse_aperture({"aperture_ps": 83.17, "noise_gain": -3.3311, "noise_cint_ff": 19.1039},
+                                          25.0)
+    assert ap == pytest.approx(83.17e-12, abs=1e-16) and sv == pytest.approx(s, rel=1e-12, abs=1e-12)
+    with pytest.raises(F.FitError):
+        F.parse_aperture({"noise_gain": -3.3, "noise_cint_ff": 19.0}, 25.0)
+
+
+# ------------------------------------------------------------------------------------------ wrdata and the pulse
+
+def test_read_wrdata():
+    t, w = F.read_wrdata(os.path.join(CASES, "model_wrdata_ok.txt"), ["v(dq)", "v(dqs_c)"])
+    assert t[-1] == pytest.approx(3e-11, abs=1e-18) and w["v(dq)"][2] == pytest.approx(1.4e-3, abs=1e-12)
+    for name in ("model_wrdata_garbled.txt", "model_wrdata_short.txt", "none.txt"):
+        with pytest.raises(F.FitError):
+            F.read_wrdata(os.path.join(CASES, name), ["v(dq)"])
+    with pytest.raises(F.FitError):
+        F.read_wrdata(os.path.join(CASES, "model_wrdata_ok.txt"), ["v(xx)"])
+
+
+def synthetic_wave(delay=300e-12, kick=0.003, clocks=True, amp=0.2):
+    """A pulse run as benches/model_pulse.sp makes it: DQS crossings at 0.1 ns + k UI + delay, a triangular pulse
+    (0 at the crossing, amp at +0.6 UI, 0 at +3 UI) on dq from bit 32's crossing on, a 2 ns periodic kickback."""
+    t = np.arange(0, 21.5e-9, 2e-12)
+    tb = 0.1e-9 + delay
+    ph = np.mod(t - tb, 2 * UI)
+    dqst = np.where(ph < UI, 0.3, 0.0)
+    # linear 60 ps edges centred on the crossings
+    for k in range(int(21.5e-9 / UI) + 2):
+        c = tb + k * UI
+        m = np.abs(t - c) < 30e-12
+        up = (k % 2 == 0)
+        dqst[m] = 0.15 + (0.15 if up else -0.15) * (t[m] - c) / 30e-12
+    dqsc = 0.3 - dqst
+    tx = 16.1e-9 + delay
+    x = (t - tx) / UI
+    pulse = np.where((x > 0) & (x <= 0.6), amp * x / 0.6, 0.0) + np.where((x > 0.6) & (x < 3), amp * (3 - x) / 2.4, 0)
+    dq = 0.001 + kick * np.sin(2 * np.pi * t / 2e-9) + pulse
+    ck = np.where(np.mod(t - 1e-9, 2e-9) < 1e-9, 1.8, 0.0) if clocks else np.zeros_like(t)
+    return t, dq, dqst, dqsc, ck, tx
+
+
+def test_pulse_from_wave_known():
+    t, dq, a, b, ck, tx = synthetic_wave()
+    t0, dt, pv, tcross = F.pulse_from_wave(t, dq, a, b, ck, 1.8)
+    assert tcross == pytest.approx(tx, abs=0.2e-12)
+    assert t0 == pytest.approx(-UI, abs=1e-18) and dt == pytest.approx(5e-12, abs=1e-18)
+    assert len(pv) == 1001
+    pv = np.array(pv)
+    i = lambda ui: int(round((ui + 1) * UI / dt))  # noqa: E731
+    assert pv[i(0.6)] == pytest.approx(0.2, abs=1e-3)            # the kickback is taken out
+    assert pv[i(1.5)] == pytest.approx(0.2 * 1.5 / 2.4, abs=1e-3)
+    assert abs(pv[i(-0.5)]) < 1e-3 and abs(pv[i(5.0)]) < 1e-3
+
+
+def test_pulse_from_wave_refuses():
+    t, dq, a, b, ck, tx = synthetic_wave(clocks=False)
+    with pytest.raises(F.FitError):
+        F.pulse_from_wave(t, dq, a, b, ck, 1.8)              # the samplers' clocks did not run
+    t, dq, a, b, ck, tx = synthetic_wave(amp=0.005)
+    with pytest.raises(F.FitError):
+        F.pulse_from_wave(t, dq, a, b, ck, 1.8)              # no pulse
+    t, dq, a, b, ck, tx = synthetic_wave()
+    with pytest.raises(F.FitError):
+        F.pulse_from_wave(t[t < 18e-9], dq[t < 18e-9], a[t < 18e-9], b[t < 18e-9], ck[t < 18e-9], 1.8)
+    with pytest.raises(F.FitError):
+        F.pulse_from_wave(t, dq, b, a, ck, 1.8)              # DQS swapped: the crossing at the bit falls
+
+
+# ------------------------------------------------------------------------------------------ the whole fit
+
+class FakeRunner:
+    """Stands in for the lane's Runner: known figures per deck, and the pulse run's wrdata file."""
+
+    def __init__(self, folder, figs, fail=None):
+        self.folder, self.figs, self.fail, self.vdd = str(folder), figs, fail, 1.8
+        self.ran = []
+
+    def run_bench_deck(self, name, deck, minutes=30):
+        self.ran.append(deck)
+        if deck == self.fail:
+            raise RuntimeError(f"ngspice run {name} failed")
+        d = os.path.join(self.folder, name)
+        os.makedirs(d, exist_ok=True)
+        if deck == "benches/model_pulse.sp":
+            t, dq, a, b, ck, _ = synthetic_wave()
+            with open(os.path.join(d, "pulse.txt"), "w") as f:
+                f.write(" time v(dq) v(dqs_t) v(dqs_c) v(xrx.ck0)\n")
+                for row in zip(t, dq, a, b, ck):
+                    f.write(" ".join(f"{x:.9e}" for x in row) + "\n")
+        log = self.figs.get(deck, {})
+        with open(os.path.join(d, "run.log"), "w") as f:
+            f.write(log if isinstance(log, str) else "")
+        if isinstance(log, str):
+            import lane
+            return lane.figures(log)
+        return dict(log)
+
+
+def known_figs():
+    return {
+        "benches/sampler_dfe.sp": {f"tap{c}_mv": 4.4 + 18 * c for c in range(8)},
+        "benches/strobe_delay.sp": log_of("model_strobe_log.txt"),
+        "benches/model_trim.sp": {f"trim_c{c}_mv": (-2.0 * c if c < 16 else 2.0 * (c - 16)) for c in range(32)},
+        "benches/model_pulse.sp": {},
+        "benches/model_race.sp": {"race_od5_ps": 258.6, "race_od10_ps": 246.2, "race_od20_ps": 231.9,
+                                  "race_od50_ps": 221.0, "race_od100_ps": 217.6, "race_od150_ps": 215.4,
+                                  "tap_rise_ps": 72.6},
+        "benches/model_aperture.sp": {"aperture_ps": 83.17, "noise_gain": -3.3311, "noise_cint_ff": 19.1039},
+        "benches/vref_ladder.sp": log_of("model_vref_log.txt"),
+        "benches/model_levels.sp": {"pad_high_mv": 346.3, "pad_low_mv": 0.0},
+    }
+
+
+def test_fit_on_known_figures(tmp_path):
+    r = FakeRunner(tmp_path, known_figs())
+    p = F.fit(r, 25.0, "tt")
+    assert sorted(r.ran) == sorted(known_figs())
+    assert p["corner"] == "tt" and p["dfe_tap_v"][1] == pytest.approx(0.0224, abs=1e-9)
+    assert p["strobe_delay_s"][2][1] == pytest.approx(1232e-12, abs=1e-16)
+    assert p["aperture_s"] == pytest.approx(83.17e-12, abs=1e-16)
+    assert p["high_v"] == pytest.approx(0.3463, abs=1e-9) and p["offset_v"] == [0.0] * 4
+    assert max(p["pulse_v"]) == pytest.approx(0.2, abs=2e-3)
+    assert "DEVELOPMENT" not in " ".join(p["sources"].values())
+    LaneModel(p)      # a usable parameter set
+
+
+def test_fit_development_path_only_when_asked(tmp_path):
+    figs = known_figs()
+    figs["benches/strobe_delay.sp"] = log_of("model_strobe_legacy_log.txt")
+    figs["benches/vref_ladder.sp"] = "\n".join(ln for ln in log_of("model_vref_log.txt").splitlines()
+                                               if not ln.startswith("vref_c"))
+    with pytest.raises(F.FitError):
+        F.fit(FakeRunner(tmp_path / "a", figs), 25.0, "tt")
+    p = F.fit(FakeRunner(tmp_path / "b", figs), 25.0, "tt", dev=True)
+    assert "DEVELOPMENT PATH" in p["sources"]["strobe_delay_s"] and "DEVELOPMENT PATH" in p["sources"]["vref_v"]
+    assert p["strobe_delay_s"][1] == pytest.approx([1514e-12] * 4, abs=1e-16)
+
+
+@pytest.mark.parametrize("deck", ["benches/sampler_dfe.sp", "benches/model_pulse.sp", "benches/model_trim.sp"])
+def test_fit_failed_run_raises(tmp_path, deck):
+    with pytest.raises(RuntimeError):
+        F.fit(FakeRunner(tmp_path, known_figs(), fail=deck), 25.0, "tt")
+
+
+@pytest.mark.parametrize("deck, name", [("benches/model_race.sp", "race_od50_ps"),
+                                        ("benches/model_aperture.sp", "noise_cint_ff"),
+                                        ("benches/model_levels.sp", "pad_low_mv"),
+                                        ("benches/sampler_dfe.sp", "tap7_mv")])
+def test_fit_missing_figure_raises(tmp_path, deck, name):
+    figs = known_figs()
+    figs[deck] = {k: v for k, v in figs[deck].items() if k != name}
+    with pytest.raises(F.FitError):
+        F.fit(FakeRunner(tmp_path, figs), 25.0, "tt")
+
+
+# ------------------------------------------------------------------------------------------ stage figures
+
+SYNTH = os.path.join(CASES, "model_params_synthetic.json")
+
+
+def test_timing_margin_known():
+    e = {"left_s": -100e-12, "right_s": 150e-12, "width_ui": 0.5}
+    m = S.timing_margin_ui(e, 5e-12, UI)
+    # 1e-12 where one tail alone is 1e-12: Q^-1(1e-12) = 7.034 sigma from each edge
+    assert m == pytest.approx((250e-12 - 2 * 7.0345 * 5e-12) / UI, abs=2e-4)
+    assert S.timing_margin_ui(e, 0.0, UI) == 0.5
+    assert S.timing_margin_ui(e, 30e-12, UI) == 0.0         # 14 sigma wider than the eye
+    x, ber = S.bathtub(e, 5e-12, UI)
+    assert ber.min() < 1e-12 and ber[0] == pytest.approx(1.0, abs=1e-9)
+
+
+def test_stage_figures_on_synthetic():
+    p = load_params(SYNTH)
+    codes = S.model_centre_codes(p, 3)
+    assert codes["trim"] == [1, 19, 16, 5]
+    out = S.stage_figures(p, codes)
+    f = out["figures"]
+    e = LaneModel(p).eye(codes["vref"], codes["dly"], 3, codes["trim"])
+    assert f["eye_height_mv"] == pytest.approx(e["height_v"] * 1e3, abs=1e-9)
+    assert f["margin_mv_1e12"] == pytest.approx(f["eye_height_mv"] - 2 * 7.03 * 1.0, abs=1e-9)   # 1 mV rms
+    assert f["margin_ui_1e12"] == pytest.approx(f["eye_width_ui"] - 2 * 7.0345 * 5e-12 / UI, abs=2e-3)
+    assert f["eye_height_ideal_mv"] >= f["eye_height_mv"] - 1e-9
+    pe = out["predicted_edges"]
+    col = np.array(out["map"])[:, codes["dly"]]
+    assert col[pe["low_code"]] and col[pe["high_code"]]
+    assert not col[pe["low_code"] - 1] and not col[pe["high_code"] + 1]
+    assert pe["margin_mv"] == pytest.approx((p["vref_v"][pe["high_code"]] - p["vref_v"][pe["low_code"]]) * 1e3,
+                                            abs=1e-9)
+    assert all(isinstance(v, float) for v in f.values())
+
+
+def test_passing_edges():
+    col = [False] * 64
+    for i in list(range(5, 9)) + list(range(20, 31)):
+        col[i] = True
+    v = [0.01 * i for i in range(64)]
+    assert S.passing_edges(col, v, 7)[:2] == (5, 8)
+    assert S.passing_edges(col, v, 40)[:2] == (20, 30)      # vref outside: the longest run
+    with pytest.raises(ModelError):
+        S.passing_edges([False] * 64, v, 3)
+
+
+def test_stage_needs_signoff_environment(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    with pytest.raises(ModelError):
+        S.run_stage(FakeRunner(tmp_path, known_figs()), str(tmp_path / "stage"))
