@@ -14,7 +14,11 @@ CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 CELLS      := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS   := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all venv netlist test bench lane signoff clean plots
+# The Python packages of the benches, the model, the logic bench and the tests, at fixed versions (.ci/run
+# installs the same).
+PY_PKGS    := numpy==2.4.6 scipy==1.17.1 matplotlib==3.11.2 pytest==9.2.0 cocotb==2.1.0
+
+.PHONY: all venv netlist test bench model lane signoff clean plots print-py-pkgs
 
 all: netlist
 
@@ -28,11 +32,11 @@ build/xschem/%.spice: cells/%.sch cells/%.sym
 	  -o build/xschem --netlist_filename $*.spice $< >build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
 
-# The Python environment of the benches, the model and the tests (numpy, scipy, matplotlib, pytest).
+# The Python environment of the benches, the model, the logic bench and the tests (PY_PKGS).
 venv: $(VENV)/bin/python
 $(VENV)/bin/python:
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install -q --disable-pip-version-check numpy scipy matplotlib pytest
+	$(VENV)/bin/pip install -q --disable-pip-version-check $(PY_PKGS)
 
 test: venv netlist
 	$(PY) -m pytest -q tests
@@ -41,12 +45,24 @@ test: venv netlist
 bench: venv netlist
 	signoff sim signoff/igmara.toml $(BENCH) --corner $(CORNER)
 
-# The transistor lane at one corner: make lane CORNER=tt
+# The model stage at one corner (fit, DFE code, training on the model): make model CORNER=tt
+model: venv netlist
+	signoff sim signoff/igmara.toml model --corner $(CORNER)
+
+# The model stage, then the transistor lane on its codes, at one corner: make lane CORNER=tt
 lane: venv netlist
 	signoff sim signoff/igmara.toml lane --corner $(CORNER)
+
+# The eye at the sampler input from the tt lane's waveform (after make lane CORNER=tt)
+plots: venv
+	$(PY) docs/plots/plot_eye.py
 
 signoff: venv netlist
 	@for c in $(CONFIGS); do signoff run $$c || exit 1; done
 
 clean:
 	rm -rf build
+
+# The pinned Python packages, for .ci/run
+print-py-pkgs:
+	@echo $(PY_PKGS)

@@ -100,10 +100,12 @@ def serialise(words):
     return np.asarray(words, int).reshape(-1)
 
 
-def align(captured, sent, window, max_mismatch):
+def align(captured, sent, window, max_mismatch, period=127):
     """The offset d (0 <= d <= len(sent) - len(captured)) at which captured[j] best matches sent[d + j] over the
     first `window` captured bits. Fails (the capture never locks) if even the best offset has more than
-    max_mismatch mismatches in the window, or if two offsets that are not a pattern period apart tie."""
+    max_mismatch mismatches in the window, or if two best offsets tie that are not a whole number of pattern
+    periods apart (the window can't tell them apart; offsets a period apart are the same alignment). Returns the
+    smallest best offset and its mismatch count."""
     captured = np.asarray(captured, int)
     sent = np.asarray(sent, int)
     if window > captured.size:
@@ -116,6 +118,11 @@ def align(captured, sent, window, max_mismatch):
     best = int(np.argmin(miss))
     if miss[best] > max_mismatch:
         raise CaptureError(f"the capture never locks: best alignment has {miss[best]} of {window} bits wrong")
+    ties = np.nonzero(miss == miss[best])[0]
+    odd = [int(x) for x in ties if (int(x) - best) % period != 0]
+    if odd:
+        raise CaptureError(f"the alignment is ambiguous: offsets {best} and {odd[0]} match the {window}-bit window "
+                           f"equally ({miss[best]} bits wrong)")
     return best, int(miss[best])
 
 
@@ -151,21 +158,44 @@ def pad_delay(t, vpad, level, launch_times, sent):
     return float(np.median(delays))
 
 
-def latency(edges, d, ui, launch_times, delay, first_word):
-    """Worst latency over the counted words: the wclk edge that presents word w, less the pad crossing that starts
-    the word's last bit (sent bit d + 8w + 7)."""
+def word_valid_times(t, edges, bits, vth, hold):
+    """The instant each word is valid at demux12's outputs: the later of the wclk edge that presents it and the
+    last 50 % crossing (vth) of any of its eight bits in the window (edge - hold, edge + hold], the bits' change
+    into that word (sample_words takes the word at edge + hold). A bit that does not change has no crossing there.
+    Fails on a window that reaches outside the waveform."""
+    if len(bits) != 8:
+        raise CaptureError(f"{len(bits)} word bits, 8 expected")
+    edges = np.asarray(edges, float)
+    if edges.size == 0:
+        raise CaptureError("no word to time")
+    if edges[0] - hold < t[0] or edges[-1] + hold > t[-1]:
+        raise CaptureError("a word's settling window lies outside the waveform")
+    cross = np.sort(np.concatenate([np.concatenate([crossings(t, b, vth, True), crossings(t, b, vth, False)])
+                                    for b in bits]))
+    out = []
+    for e in edges:
+        inside = cross[(cross > e - hold) & (cross <= e + hold)]
+        out.append(max(float(e), float(inside[-1])) if inside.size else float(e))
+    return np.array(out)
+
+
+def latency(valid, d, ui, launch_times, delay, first_word=0):
+    """Worst latency over the words: the instant word w is valid (word_valid_times), less the pad crossing that
+    starts the word's last bit (sent bit d + 8w + 7: its launch plus the pad delay). Returns (worst, index of the
+    word that sets it)."""
     lat = []
-    for w in range(first_word, len(edges)):
+    for w in range(first_word, len(valid)):
         n_last = d + 8 * w + 7
         if n_last >= len(launch_times):
             break
-        lat.append(edges[w] - (launch_times[n_last] + delay))
+        lat.append(valid[w] - (launch_times[n_last] + delay))
     if not lat:
         raise CaptureError("no word to time")
-    worst = max(lat)
+    k = int(np.argmax(lat))
+    worst = lat[k]
     if not (0 < worst < 100 * ui):
         raise CaptureError(f"a latency of {worst * 1e9:.3f} ns is not physical")
-    return worst
+    return worst, first_word + k
 
 
 def energy_per_bit(t, supplies, t_from, t_to, ui):
@@ -184,6 +214,15 @@ def energy_per_bit(t, supplies, t_from, t_to, ui):
     return total / bits
 
 
+def energy_window(edges):
+    """The energy window of the counted words: from the wclk edge that presents the first to the one that
+    presents the last (a whole number of 4 ns word periods). Fails with fewer than two words."""
+    edges = np.asarray(edges, float)
+    if edges.size < 2:
+        raise CaptureError("fewer than two counted words: no energy window")
+    return float(edges[0]), float(edges[-1])
+
+
 def first_counted_word(edges, t_settle):
     """Index of the first word presented after the settling time."""
     later = np.nonzero(edges >= t_settle)[0]
@@ -192,51 +231,110 @@ def first_counted_word(edges, t_settle):
     return int(later[0])
 
 
-def nearest(values, target):
-    """Index of the value nearest the target (the first on a tie)."""
-    values = list(values)
-    if not values:
-        raise CaptureError("nothing to choose from")
-    return min(range(len(values)), key=lambda k: (abs(values[k] - target), k))
+def count_errors_span(captured, sent, d, lo, hi):
+    """Errors over the sent bits lo..hi-1 (captured bit j stands for sent bit d + j). Fails unless the capture
+    covers every one of them. Returns (errors, bits counted)."""
+    captured = np.asarray(captured, int)
+    sent = np.asarray(sent, int)
+    if not (0 <= lo < hi <= sent.size):
+        raise CaptureError(f"bits {lo}..{hi - 1} are not all sent")
+    j0, j1 = lo - d, hi - d
+    if j0 < 0 or j1 > captured.size:
+        raise CaptureError(f"the capture (sent bits {d}..{d + captured.size - 1}) does not cover bits {lo}..{hi - 1}")
+    return int(np.count_nonzero(captured[j0:j1] != sent[lo:hi])), hi - lo
 
 
-def wrap_to(value, period, centre):
-    """value moved by whole periods to lie within half a period of centre."""
-    return value - period * math.floor((value - centre) / period + 0.5)
+def sampling_instants(t, clocks, vth, aperture, t_from, t_to):
+    """Each sampler's effective sampling instants: its clock pin's 50 % rising crossings (vth) in [t_from, t_to],
+    plus the aperture (signed). clocks: the four clock-pin waveforms, sampler 0 first."""
+    out = []
+    for k, ck in enumerate(clocks):
+        x = crossings(t, ck, vth, True)
+        x = x[(x >= t_from) & (x <= t_to)] + aperture
+        if x.size < 2:
+            raise CaptureError(f"sampler {k}: fewer than two clock edges in the window")
+        out.append(x)
+    return out
 
 
-def trace_edge(t, hops, t_start):
-    """One edge followed through a chain of stages. hops is a list of (v, level, rising): the stage's waveform, its
-    threshold and the direction in which the edge crosses it there. Each hop's time is the first crossing in its
-    direction after the previous hop's time (t_start for the first hop), so the chain is followed without counting
-    edges, provided that each hop is shorter than the period of the signal. Returns the hop times; fails where a
-    stage never crosses after the previous one."""
-    times = []
-    after = t_start
-    for k, (v, level, rising) in enumerate(hops):
-        x = crossings(t, v, level, rising)
-        x = x[x > after]
-        if x.size == 0:
-            raise CaptureError(f"trace_edge: hop {k} has no {'rising' if rising else 'falling'} crossing of "
-                               f"{level!r} after {after!r} s")
-        after = float(x[0])
-        times.append(after)
-    return times
+def sample_offset(t, dq, level, instants, ui):
+    """Each sampler's sampling instant less the centre of the eye at its input, and the worst of them.
+
+    For every instant ts of a sampler, the data crossings of `level` around it are the last one in (ts - ui, ts]
+    and the first one in (ts, ts + ui); L is the mean of ts less the first, T the mean of the second less ts. The
+    centre lies midway between the crossings, so the instant sits (L - T) / 2 after it (positive: late). Returns
+    (worst, per sampler), the worst being the one of largest magnitude, with its sign. Fails where a sampler has
+    no crossing on one side."""
+    cross = np.sort(np.concatenate([crossings(t, dq, level, True), crossings(t, dq, level, False)]))
+    per = []
+    for k, ts in enumerate(instants):
+        lead, trail = [], []
+        for x in ts:
+            b = cross[(cross > x - ui) & (cross <= x)]
+            a = cross[(cross > x) & (cross < x + ui)]
+            if b.size:
+                lead.append(x - b[-1])
+            if a.size:
+                trail.append(a[0] - x)
+        if not lead or not trail:
+            raise CaptureError(f"sampler {k}: no data crossing on one side of its sampling instants")
+        per.append(0.5 * (float(np.mean(lead)) - float(np.mean(trail))))
+    worst = max(per, key=abs)
+    return worst, per
 
 
-def code_for_phase(codes, delays, target, period):
-    """The integer code whose delay, interpolated linearly between the measured (codes, delays), lies nearest the
-    target modulo period; a tie takes the code nearest the middle of the range, then the lower code. Returns
-    (code, interpolated delay)."""
-    if len(codes) < 2 or len(codes) != len(delays) or list(codes) != sorted(codes):
-        raise CaptureError("code_for_phase: needs two or more measured codes in increasing order")
-    lo, hi = codes[0], codes[-1]
-    mid = 0.5 * (lo + hi)
-    best = None
-    for c in range(lo, hi + 1):
-        d = float(np.interp(c, codes, delays))
-        err = abs(wrap_to(d - target, period, 0.0))
-        key = (round(err * 1e15), abs(c - mid), c)
-        if best is None or key < best[0]:
-            best = (key, c, d)
-    return best[1], best[2]
+def bit_at(instants, t_first, delay, ui):
+    """Index of the sent bit that occupies the pad at each instant: bit n is on the pad over
+    [t_first + delay + n ui, t_first + delay + (n + 1) ui), t_first being the launch of bit 0."""
+    return np.floor((np.asarray(instants, float) - t_first - delay) / ui).astype(int)
+
+
+def eye_opening(t, dq, instants, labels, prev):
+    """Vertical opening of the samples of dq at the instants: the lowest sample of a 1 less the highest of a 0,
+    over all of them (raw) and apart for each value of the bit before (the eye that a 1-tap DFE sees, the worse
+    of the two). labels: the bit at each instant, prev: the bit before it. Returns (raw, dfe)."""
+    v = value_at(t, dq, instants)
+    labels = np.asarray(labels, int)
+    prev = np.asarray(prev, int)
+
+    def gap(sel):
+        ones, zeros = v[sel & (labels == 1)], v[sel & (labels == 0)]
+        if ones.size == 0 or zeros.size == 0:
+            raise CaptureError("eye: no 1 or no 0 among the samples")
+        return float(ones.min() - zeros.max())
+
+    allsel = np.ones(v.size, bool)
+    return gap(allsel), min(gap(prev == 0), gap(prev == 1))
+
+
+def eye_at_sampler(t, dq, instants, sent, t_first, delay, ui, step=2e-12):
+    """The eye at the sampler input from the dq waveform: for each sampler, the vertical opening at its instants
+    (eye_opening, the sent bits as labels) and the width, the span of shifts of all its instants (in steps of
+    `step`, up to a UI either way) around no shift over which the opening stays positive, as a fraction of a UI
+    (the eye split by the bit before can be wider than a UI). Returns a
+    list of dicts (height_raw_v, height_dfe_v, width_raw_ui, width_dfe_ui), sampler 0 first."""
+    sent = np.asarray(sent, int)
+    out = []
+    for ts in instants:
+        n = bit_at(ts, t_first, delay, ui)
+        ok = (n >= 1) & (n < sent.size)
+        ts, n = ts[ok], n[ok]
+        lab, prev = sent[n], sent[n - 1]
+        h_raw, h_dfe = eye_opening(t, dq, ts, lab, prev)
+        shifts = np.arange(-int(ui / step), int(ui / step) + 1) * step
+        op = np.array([eye_opening(t, dq, ts + s, lab, prev) for s in shifts])
+        widths = []
+        for col in (0, 1):
+            zero = len(shifts) // 2
+            if op[zero, col] <= 0:
+                widths.append(0.0)
+                continue
+            a = zero
+            while a > 0 and op[a - 1, col] > 0:
+                a -= 1
+            b = zero
+            while b < len(shifts) - 1 and op[b + 1, col] > 0:
+                b += 1
+            widths.append((shifts[b] - shifts[a]) / ui)
+        out.append(dict(height_raw_v=h_raw, height_dfe_v=h_dfe, width_raw_ui=widths[0], width_dfe_ui=widths[1]))
+    return out

@@ -1,43 +1,48 @@
 #!/usr/bin/env python3
-"""Bench `lane`: PRBS7 at 2 Gb/s from the DRAM driver through channel and pads into the Igmara receiver, on
-transistors, at one corner; the captured words are compared bit by bit with those sent.
+"""Benches `model` and `lane`: the Igmara model stage at one corner, and the transistor lane on its codes.
 
-Run by signoff as a command bench (every leaf cell in its `cell` list): it reads $SIGNOFF_HEADER (the corner's
-models and parameters) and $SIGNOFF_NETLIST (the cells' netlists), works in $SIGNOFF_DIR, and includes the levels
-above the cells (spice/igmara_rx.sp) and the bench models (fixture/) in its own decks.
+    .venv/bin/python benches/lane.py model     bench model: the model stage, its figures
+    .venv/bin/python benches/lane.py lane      bench lane: the same, then the transistor lane on the stage's codes
 
-Steps, each an ngspice run at this corner:
- 1. codes, by short searches on transistor benches at this same corner (first cut: the logic's training on the
-    model replaces them later):
-    - Vref: the DQ pad's high and low levels (the link into the odt cell, DC), then the vref_ladder code nearest
-      their mid level (DC sweep of all 64 codes);
-    - timing centre: a short PRBS7 run of the link alone into the odt cell; the phase of the widest vertical
-      opening at the pad, measured from the pad crossing of DQS;
-    - DFE code, from the written budget (docs/dfe-budget.md): the pulse response's first post-cursor h1 at that
-      phase, against the sampler's tap per code (benches/sampler_dfe.sp run at this corner); the nearest code;
-    - sampler trims: the offset search of benches/sampler_offset.sp at this corner (the lane's samplers have no
-      mismatch, so one search serves all four);
-    - strobe delay: the strobe path's delay from the DQS pad to a clock pin of samplers 0 and 2 on the receiver
-      itself (DQ idle), at codes 0, 21, 42 and 63 stepped in one transient, then at the interpolated code and its
-      two neighbours in a second one; the code whose delay lands nearest the timing centre modulo one UI.
-    The eye, DFE and trim searches run as three ngspice runs at once (each single-threaded, in its own folder).
- 2. the lane: every block of spice/igmara_rx.sp as the transistor cells, a settling preamble, then at least 254
-    counted PRBS7 bits; the word alignment is found once from the pattern; every captured bit is compared.
-Prints bit_errors, bits_counted, latency_ns, energy_pj_per_bit, and the codes it used.
+Run by signoff as command benches (every leaf cell in their `cell` list): the script reads $SIGNOFF_HEADER (the
+corner's models and parameters), $SIGNOFF_NETLIST (the cells' netlists), $SIGNOFF_VDD and $SIGNOFF_VDDQ (no
+default: a missing one fails), works in $SIGNOFF_DIR, and includes the levels above the cells (spice/igmara_rx.sp)
+and the bench models (fixture/) in its own decks.
 
-A failed simulation, a missing or garbled waveform file, or a capture that never locks exits non-zero with a
-message on stderr and prints no figure.
+Flow:
+ 1. The model stage (model/stage.py run_stage, one call): fits the model's parameters at this corner from block
+    simulations run through the Runner below, chooses the DFE code by the budget, trains the logic on the model and
+    returns the codes (vref, delay, DFE, the four trims), its figures, the model's predicted margin edges at the
+    trained delay and the bit patterns that set them. Both benches print its figures.
+ 2. (lane) The PRBS run: every block of spice/igmara_rx.sp as the transistor cells, PRBS7 at 2 Gb/s from the DRAM
+    driver model through channel and pads, the stage's codes, a settling preamble (T_SETTLE), then at least
+    MIN_BITS counted bits. The word alignment is found once from the pattern; every captured bit is compared.
+    Figures: bit_errors, bits_counted, latency_ns (pad crossing of a word's last bit to the word valid at demux12's
+    outputs), energy_pj_per_bit, sample_offset_ps (sampling instant less the eye centre at the sampler input,
+    worst of the four samplers), and the eye at the sampler input (lane_eye_*).
+ 3. (lane) The margin search: short runs at vref codes near the model's predicted edges, on the model's worst-case
+    patterns (each repeated so that all four samplers take it), to find the lowest and highest passing vref codes
+    on transistors at the trained delay (a code passes with no error in its counted bits). At most MARGIN_BOUND runs
+    a corner, at most MAX_JOBS at once. Figures: margin_tr_mv, model_error_pct, model_error_ideal_pct (the
+    memoryless model), and each tested code as margin_{low|high}_c{code}_pass (1 or 0) with its vref.
 
-Development only: --standin CELL,... replaces cells by the behavioural models of benches/standin/; the signed lane
-(no arguments, under signoff) never does.
+A failed simulation, a missing or garbled waveform file, a capture that never locks, or a figure that can't be
+measured exits non-zero with a message on stderr; no figure that can't be measured is printed.
+
+Development only (refused when $SIGNOFF_DIR is set): --standin CELL,... (behavioural models of benches/standin/),
+--codes (codes instead of the model stage, with --edges, --margin-mv and --aperture-ps for what the stage would
+give), --header, --netlist, --dir, --jobs, --settings old and --compare-settings (the check of the run-time
+settings, docs/notes/lane.md).
 """
 
 import argparse
+import json
 import math
 import os
 import re
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -45,21 +50,32 @@ import numpy as np
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
+sys.path.insert(0, ROOT)
 
 import capture as cap  # noqa: E402
 import stimulus  # noqa: E402
 
 UI = 500e-12
-PRBS_SEED = 0x5A          # fixed seed of the PRBS7 generator
-T_START = 4e-9            # first data bit launched at the DRAM driver; DQS runs from t = 0
-T_RSTB = 6e-9             # the divider's reset released after the first DQS pulses (the channel shortens them
-                          # from a static start, and a runt pulse can leave div4ph's ring in a wrong state)
-T_SETTLE = 20e-9          # words presented before this are the preamble and are not counted
+WORD_PERIOD = 8 * UI       # demux12 presents one 8-bit word each 4 ns (250 MHz)
+HOLD = 2e-9                # the logic takes a word half a word period after the wclk edge that presents it
+PRBS_SEED = 0x5A           # fixed seed of the PRBS7 generator
+PRBS_PERIOD = 127
+T_START = 4e-9             # first data bit launched at the DRAM driver; DQS runs from t = 0
+T_RSTB = 6e-9              # the divider's reset released after the first DQS pulses (the channel shortens them
+                           # from a static start, and a runt pulse can leave div4ph's ring in a wrong state)
+T_SETTLE = 20e-9           # words presented before this are the preamble and are not counted
 MIN_BITS = 254
-T_EDGE = 60e-12           # 0-100 % edge of the stimulus at the pre-driver input
-T0 = 100e-12              # bit k of every stimulus occupies [T0 + k UI, T0 + (k+1) UI)
-R_SRC = 50.0              # source impedance of every stimulus
+ALIGN_WINDOW = 64          # bits of the capture that fix the word alignment
+ALIGN_MISMATCH = 8         # most mismatches in that window for a lock
+T_EDGE = 60e-12            # 0-100 % edge of the stimulus at the pre-driver input
+T0 = 100e-12               # bit k of every stimulus occupies [T0 + k UI, T0 + (k+1) UI)
+R_SRC = 50.0               # source impedance of every stimulus
+MARGIN_BOUND = 10          # most margin runs a corner (both edges together)
+MAX_JOBS = 4               # most ngspice runs at once (each single-threaded, in its own folder)
+MARGIN_TAIL = 16           # PRBS bits after a margin run's patterns, so that the last pattern word is presented
 CELLS = ["odt", "vref_ladder", "sampler", "srlatch", "demux12", "dqs_rx", "dly_line", "div4ph", "clkbuf"]
+DEV_FLAGS = ("standin", "codes", "edges", "margin_mv", "aperture_ps", "header", "netlist", "dir", "jobs",
+             "settings", "compare_settings")
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -67,6 +83,20 @@ set numdgt=10
 set ngbehavior=hsa
 setcs sourcepath = ( $sourcepath '{root}' )
 """
+
+# Run-time settings of the lane's transients. OLD is what the lane ran with before (every vector kept); NEW is what
+# it runs with, chosen on the settings check (--compare-settings, docs/notes/lane.md): the same codes at tt gave the
+# same captured bits and the same eye, latency and energy within the tolerances recorded there.
+SETTINGS = {
+    "old": dict(step=2e-12, maxstep=10e-12, options="", save=False),
+    "new": dict(step=5e-12, maxstep=20e-12, options=".options reltol=2e-3 vntol=1e-5 abstol=1e-10 chgtol=1e-14",
+                save=True),
+}
+LANE_SETTINGS = "new"
+
+LANE_VECTORS = ["v(dq)", "v(xrx.vref)", "v(xrx.ck0)", "v(xrx.ck90)", "v(xrx.ck180)", "v(xrx.ck270)", "v(wclk)"] + \
+               [f"v(w{k})" for k in range(8)] + ["i(vvdd)", "i(vvddq)"]
+SAVE_VECTORS = [v if not v.startswith("i(") else v[2:-1] + "#branch" for v in LANE_VECTORS]
 
 
 class LaneError(Exception):
@@ -76,7 +106,8 @@ class LaneError(Exception):
 # ---------------------------------------------------------------------------------------------- ngspice runs
 
 class Runner:
-    """Writes and runs ngspice decks in their own folders under the lane's run folder."""
+    """Writes and runs ngspice decks in their own folders under the lane's run folder. `cpu` holds the CPU seconds
+    (user and system) of each run by name."""
 
     def __init__(self, folder, header, netlist, standins, vdd, vddq, vdd2):
         self.folder = folder
@@ -84,6 +115,7 @@ class Runner:
         self.netlist = netlist
         self.standins = standins
         self.vdd, self.vddq, self.vdd2 = vdd, vddq, vdd2
+        self.cpu = {}
         os.makedirs(folder, exist_ok=True)
 
     def includes(self):
@@ -103,14 +135,22 @@ class Runner:
         deck = os.path.join(d, "run.sp")
         with open(deck, "w") as f:
             f.write(f"* igmara lane: {name}\n{self.includes()}\n{body}\n.end\n")
-        try:
-            p = subprocess.run(["ngspice", "-b", "run.sp"], cwd=d, capture_output=True, text=True,
-                               timeout=minutes * 60)
-        except subprocess.TimeoutExpired as e:
-            raise LaneError(f"ngspice run {name} did not finish in {minutes} minutes") from e
-        log = p.stdout + p.stderr
-        with open(os.path.join(d, "run.log"), "w") as f:
-            f.write(log)
+        logpath = os.path.join(d, "run.log")
+        with open(logpath, "w") as out:
+            p = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=d, stdout=out, stderr=subprocess.STDOUT)
+            killed = []
+            timer = threading.Timer(minutes * 60, lambda: (killed.append(1), p.kill()))
+            timer.start()
+            try:
+                _, status, ru = os.wait4(p.pid, 0)
+            finally:
+                timer.cancel()
+            p.returncode = os.waitstatus_to_exitcode(status)
+        self.cpu[name] = ru.ru_utime + ru.ru_stime
+        with open(logpath) as f:
+            log = f.read()
+        if killed:
+            raise LaneError(f"ngspice run {name} did not finish in {minutes} minutes")
         bad = [ln for ln in log.splitlines()
                if re.match(r"\s*(error|Error|ERROR)\b", ln) or "fatal" in ln.lower()
                or "simulation(s) aborted" in ln or "doAnalyses" in ln or "Timestep too small" in ln]
@@ -141,7 +181,7 @@ def figures(log):
 
 
 def bits_of(code, n):
-    """Code bits MSB first, as voltages."""
+    """Code bits MSB first."""
     return [(code >> k) & 1 for k in range(n - 1, -1, -1)]
 
 
@@ -162,24 +202,23 @@ def pwl_source(name, node, points):
     return f"{name} {node}_s 0 PWL(\n+ " + "\n+ ".join(lines) + f" )\nR{name[1:]} {node}_s {node} {R_SRC}"
 
 
-def data_bits(t_end):
-    n = int(math.ceil((t_end - T_START) / UI)) + 2
+def n_idle():
+    return int(round(T_START / UI))
+
+
+def prbs_bits(n):
     return stimulus.prbs7(PRBS_SEED, n)
 
 
-def stimuli(vdd2, t_end, data=None):
-    """PWL sources: DQ data (PRBS7, idle low before T_START), DQS_t/DQS_c (a 1 GHz clock from t = 0, an edge at
-    every bit boundary of the data: edge-aligned), all at the pre-drivers' inputs through R_SRC."""
-    if data is None:
-        data = data_bits(t_end)
-    n_idle = int(round(T_START / UI))
-    dq = [0] * n_idle + list(data)
-    n_all = len(dq)
-    clk = [1 - (k % 2) for k in range(n_all)]
-    src = []
-    src.append(pwl_source("Vdin", "din_dq", stimulus.pwl(dq, UI, T_EDGE, 0.0, vdd2, T0)))
-    src.append(pwl_source("Vdqst", "din_dqst", stimulus.pwl(clk, UI, T_EDGE, 0.0, vdd2, T0)))
-    src.append(pwl_source("Vdqsc", "din_dqsc", stimulus.pwl([1 - c for c in clk], UI, T_EDGE, 0.0, vdd2, T0)))
+def stimuli(vdd2, data):
+    """PWL sources: DQ data (idle low before T_START, then `data`), DQS_t/DQS_c (a 1 GHz clock from t = 0, an edge
+    at every bit boundary of the data: edge-aligned), all at the pre-drivers' inputs through R_SRC. Returns the
+    sources and the whole sent sequence (idle bits first: sent bit n launches at T0 + n UI)."""
+    dq = [0] * n_idle() + list(data)
+    clk = [1 - (k % 2) for k in range(len(dq))]
+    src = [pwl_source("Vdin", "din_dq", stimulus.pwl(dq, UI, T_EDGE, 0.0, vdd2, T0)),
+           pwl_source("Vdqst", "din_dqst", stimulus.pwl(clk, UI, T_EDGE, 0.0, vdd2, T0)),
+           pwl_source("Vdqsc", "din_dqsc", stimulus.pwl([1 - c for c in clk], UI, T_EDGE, 0.0, vdd2, T0))]
     return "\n".join(src), dq
 
 
@@ -200,10 +239,24 @@ def supplies(r):
     ])
 
 
-def code_sources(codes, cal=0, rstb_time=T_RSTB, dly_steps=None):
-    """Static code levels from the logic (through 1 kohm, as from a register's output), and rstb released with an
-    edge at rstb_time. dly_steps, if given, is a list of (time, code) in increasing time, the first at 0: the delay
-    code then steps to each code at its time (50 ps edges on the bits), as the training steps it."""
+def check_codes(codes):
+    """The codes that the receiver takes: vref and dly 0..63, dfe 0..7, four 5-bit trims. Fails on anything else."""
+    try:
+        ok = (0 <= codes["vref"] <= 63 and 0 <= codes["dly"] <= 63 and 0 <= codes["dfe"] <= 7
+              and len(codes["trim"]) == 4 and all(0 <= t <= 31 for t in codes["trim"])
+              and all(isinstance(x, int) and not isinstance(x, bool)
+                      for x in [codes["vref"], codes["dly"], codes["dfe"]] + list(codes["trim"])))
+    except (KeyError, TypeError) as e:
+        raise LaneError(f"codes {codes!r}: {e}") from e
+    if not ok:
+        raise LaneError(f"codes out of range or not integers: {codes!r}")
+    return codes
+
+
+def code_sources(codes, cal=0, rstb_time=T_RSTB):
+    """Static code levels from the logic (through 1 kohm, as from a register's output): every code, the four trims
+    each its own, and rstb released with an edge at rstb_time."""
+    check_codes(codes)
     v = []
 
     def lvl(name, node, b):
@@ -211,24 +264,12 @@ def code_sources(codes, cal=0, rstb_time=T_RSTB, dly_steps=None):
 
     for k, b in zip(range(5, -1, -1), bits_of(codes["vref"], 6)):
         lvl(f"vr{k}", f"vr{k}", b)
-    if dly_steps is None:
-        for k, b in zip(range(5, -1, -1), bits_of(codes["dly"], 6)):
-            lvl(f"dl{k}", f"dl{k}", b)
-    else:
-        if not dly_steps or dly_steps[0][0] != 0 or any(b[0] <= a[0] for a, b in zip(dly_steps, dly_steps[1:])):
-            raise LaneError("code_sources: delay steps must start at 0 and increase in time")
-        for k in range(6):
-            pts = [f"0 {'{vdd}' if (dly_steps[0][1] >> k) & 1 else 0}"]
-            for (_, prev), (tc, code) in zip(dly_steps, dly_steps[1:]):
-                a, b = (prev >> k) & 1, (code >> k) & 1
-                if a != b:
-                    pts.append(f"{tc:.4e} {'{vdd}' if a else 0} {tc + 50e-12:.4e} {'{vdd}' if b else 0}")
-            v.append(f"Vdl{k} dl{k}_s 0 PWL({' '.join(pts)})\nRdl{k} dl{k}_s dl{k} 1k")
+    for k, b in zip(range(5, -1, -1), bits_of(codes["dly"], 6)):
+        lvl(f"dl{k}", f"dl{k}", b)
     for k, b in zip(range(2, -1, -1), bits_of(codes["dfe"], 3)):
         lvl(f"df{k}", f"df{k}", b)
     for s, name in enumerate("abcd"):
-        t = codes["trim"][s]
-        for k, b in zip(range(4, -1, -1), bits_of(t, 5)):
+        for k, b in zip(range(4, -1, -1), bits_of(codes["trim"][s], 5)):
             lvl(f"t{name}{k}", f"t{name}{k}", b)
     lvl("odt", "odt_en", 1)
     lvl("cal", "cal", cal)
@@ -244,246 +285,12 @@ RX_PORTS = ("vdd vddq 0 dq dqs_t dqs_c odt_en rstb cal vr5 vr4 vr3 vr2 vr1 vr0 d
 LOGIC_LOAD = "\n".join([f"Cl_w{k} w{k} 0 5f" for k in range(8)] + ["Cl_wclk wclk 0 10f"])
 
 
-# ---------------------------------------------------------------------------------------------- code searches
-
-def ladder_step(code, vdd):
-    """ngspice control lines: set the ladder code, solve the operating point, print the tap voltage."""
-    alters = "\n".join(f"alter vc{k} dc = {vdd if (code >> k) & 1 else 0}" for k in range(6))
-    return f"{alters}\nop\nlet vr = v(vref)\necho \"vref_at = {code} $&vr\""
-
-
-def search_vref(r):
-    """DQ pad levels with the driver held high and low (DC), then the ladder code nearest their mid level."""
-    body = f"""{supplies(r)}
-Vdin din_s 0 {{vdd2}}
-Rdin din_s din 50
-xl vddq_dram vdd2 0 din pad dq_link
-xodt pad en 0 odt
-Ven en 0 {{vdd}}
-.param vdd2={r.vdd2}
-xv vdd vddq 0 c5 c4 c3 c2 c1 c0 vref vref_ladder
-""" + "\n".join(f"Vc{k} c{k} 0 0" for k in range(6)) + """
-.control
-op
-let vhigh = v(pad)
-echo "pad_high = $&vhigh"
-alter vdin dc = 0
-op
-let vlow = v(pad)
-echo "pad_low = $&vlow"
-""" + "\n".join(ladder_step(code, r.vdd) for code in range(64)) + """
-.endc
-"""
-    _, log = r.run("vref", body, minutes=10)
-    f = figures(log)
-    if "pad_high" not in f or "pad_low" not in f:
-        raise LaneError("vref search: no pad levels")
-    table = {}
-    for ln in log.splitlines():
-        m = re.match(r"\s*vref_at = ([0-9.eE+-]+) ([0-9.eE+-]+)\s*$", ln)
-        if m:
-            table[int(round(float(m.group(1))))] = float(m.group(2))
-    if sorted(table) != list(range(64)):
-        raise LaneError(f"vref search: {len(table)} of 64 ladder codes measured")
-    mid = 0.5 * (f["pad_high"] + f["pad_low"])
-    code = cap.nearest([table[c] for c in range(64)], mid)
-    return code, table[code], f["pad_high"], f["pad_low"]
-
-
-def link_eye(r, vref_v, t_end=80e-9):
-    """Short PRBS7 run of the DQ and DQS links alone into odt cells: the phase (after the DQS pad crossing, modulo
-    one UI) of the widest vertical opening at the DQ pad, and the pulse cursors there from a single-bit pulse."""
-    src, dq = stimuli(r.vdd2, t_end)
-    n_idle = int(round(T_START / UI))
-    # an isolated one-bit pulse on a separate link, late enough to settle
-    n_pulse = 20
-    pulse_bits = [0] * (n_idle + n_pulse) + [1] + [0] * 40
-    pulse = pwl_source("Vpul", "din_pul", stimulus.pwl(pulse_bits, UI, T_EDGE, 0.0, r.vdd2, T0))
-    body = f"""{supplies(r)}
-.param vdd2={r.vdd2}
-{src}
-{pulse}
-{links()}
-xl_p vddq_dram vdd2 0 din_pul pul dq_link
-xo1 dq en 0 odt
-xo2 dqs_t en 0 odt
-xo3 dqs_c en 0 odt
-xo4 pul en 0 odt
-Ven en 0 {{vdd}}
-.control
-tran 2p {t_end:.4e} 0 10p
-set wr_singlescale
-set wr_vecnames
-wrdata link.txt v(dq) v(dqs_t) v(dqs_c) v(pul)
-.endc
-"""
-    d, _ = r.run("link_eye", body, minutes=20)
-    t, v = cap.read_wrdata(os.path.join(d, "link.txt"), ["v(dq)", "v(dqs_t)", "v(dqs_c)", "v(pul)"])
-    diff = v["v(dqs_t)"] - v["v(dqs_c)"]
-    cross = np.sort(np.concatenate([cap.crossings(t, diff, 0.0, True), cap.crossings(t, diff, 0.0, False)]))
-    cross = cross[cross > 10e-9]
-    if cross.size < 10:
-        raise LaneError("link eye: DQS never crosses at the pad")
-    # DQS pad crossing phase (mod UI) and the DQ eye over phases after it
-    dqs_phase = float(np.median(np.mod(cross, UI)))
-    best = None
-    phases = np.arange(0, UI, 10e-12)
-    tt = 20e-9
-    for ph in phases:
-        ts = np.arange(tt, t_end - UI, UI) + ((dqs_phase + ph) % UI)
-        vs = cap.value_at(t, v["v(dq)"], ts)
-        # the open eye regardless of which bit: the gap between the sampled clusters around vref
-        hi = vs[vs > vref_v]
-        lo = vs[vs <= vref_v]
-        if hi.size == 0 or lo.size == 0:
-            continue
-        opening = hi.min() - lo.max()
-        if best is None or opening > best[1]:
-            best = (ph, opening)
-    if best is None:
-        raise LaneError("link eye: the DQ pad never opens around vref")
-    # cursors of the pulse at the chosen phase
-    vp = v["v(pul)"]
-    t_pulse_launch = T0 + (n_idle + n_pulse) * UI
-    base = float(np.median(cap.value_at(t, vp, np.linspace(t_pulse_launch - 5e-9, t_pulse_launch - 1e-9, 20))))
-    peak_t = t[np.argmax(vp)]
-    # the cursor instants: the pulse's sampling instant is the DQS-relative phase nearest its peak
-    ph_abs = (dqs_phase + best[0]) % UI
-    t0 = ph_abs + UI * round((peak_t - ph_abs) / UI)
-    curs = {k: float(cap.value_at(t, vp, [t0 + k * UI])[0] - base) for k in (-1, 0, 1, 2)}
-    return best[0], best[1], curs
-
-
-DELAY_CODES = (0, 21, 42, 63)   # codes at which the strobe delay is measured first
-DLY_WINDOW = 4e-9               # each code of a delay run holds for 4 ns: the edge measured (about 0.6 ns after the
-                                # change) leaves the delay line within 2.5 ns at every corner (ss, code 63)
-DLY_FIRST = T_RSTB + 7e-9       # the second code of a delay run starts 7 ns after the divider's release
-
-
-DLY_VECTORS = ["v(dqs_t)", "v(dqs_c)", "v(xrx.dqs_ck)", "v(xrx.xdly.d4)", "v(xrx.xdly.d8)", "v(xrx.xdly.d12)",
-               "v(xrx.ck_dly)", "v(xrx.ck0)", "v(xrx.ck180)"]
-
-
-def delay_steps(dly_codes):
-    """(time, code) of a delay run: the first code from the start, each next one DLY_WINDOW after the one before,
-    from DLY_FIRST on."""
-    return [(0.0, dly_codes[0])] + [(DLY_FIRST + k * DLY_WINDOW, c) for k, c in enumerate(dly_codes[1:])]
-
-
-def delay_run(r, codes, dly_codes, name):
-    """Strobe path delay from the DQS pad crossing to a clock pin of samplers 0 and 2 (ck0 or ck180), on the
-    receiver itself (DQ idle), at each of dly_codes, stepped in one transient as benches/strobe_delay.sp steps them
-    (delay_steps); read_delays reads it. Returns {code: delay in s}."""
-    steps = delay_steps(dly_codes)
-    t_end = steps[-1][0] + DLY_WINDOW if len(steps) > 1 else DLY_FIRST
-    src, _ = stimuli(r.vdd2, t_end, data=[0] * (int(math.ceil(t_end / UI)) + 2))
-    body = f"""{supplies(r)}
-.param vdd2={r.vdd2}
-{src}
-{links()}
-{code_sources(codes, dly_steps=steps)}
-xrx {RX_PORTS} igmara_rx
-{LOGIC_LOAD}
-.control
-tran 2p {t_end:.4e} 0 10p
-set wr_singlescale
-set wr_vecnames
-wrdata dly.txt {" ".join(DLY_VECTORS)}
-.endc
-"""
-    d, _ = r.run(name, body, minutes=15)
-    t, v = cap.read_wrdata(os.path.join(d, "dly.txt"), DLY_VECTORS)
-    return read_delays(t, v, steps, r.vdd / 2)
-
-
-def read_delays(t, v, steps, vth):
-    """The delay at each code of a delay run, from its waveforms (v: DLY_VECTORS). In each window one DQS rising pad
-    crossing (the first 0.3 ns or more after the change, about 0.6 ns after it; for the first code the first 3 ns
-    after the divider's release) is followed through dqs_rx, the delay line's taps d4, d8 and d12 and its output
-    (capture.trace_edge) to the first ck0 or ck180 rising edge after it. Fails unless the strobe edge before the
-    measured one reached the line 0.2 ns or more after the change, the measured edge left the line 0.1 ns or more
-    before the next change, the clock edge came within 0.8 ns of it, and the same pin rose in every window.
-    Returns {code: delay in s}."""
-    ups = cap.crossings(t, v["v(dqs_t)"] - v["v(dqs_c)"], 0.0, True)
-    falls_in = cap.crossings(t, v["v(xrx.dqs_ck)"], vth, False)
-    pins = {p: cap.crossings(t, v[f"v(xrx.{p})"], vth, True) for p in ("ck0", "ck180")}
-    hops = [(v["v(xrx.dqs_ck)"], vth, True), (v["v(xrx.xdly.d4)"], vth, False), (v["v(xrx.xdly.d8)"], vth, False),
-            (v["v(xrx.xdly.d12)"], vth, False), (v["v(xrx.ck_dly)"], vth, True)]
-    out, pin = {}, None
-    for k, (tc, code) in enumerate(steps):
-        t_from = T_RSTB + 3e-9 if k == 0 else tc + 0.3e-9
-        after = ups[ups > t_from]
-        if after.size == 0:
-            raise LaneError(f"delay run: no DQS rising pad crossing after {t_from * 1e9:.2f} ns")
-        tp = float(after[0])
-        if k > 0:
-            fin = falls_in[falls_in > tp - 0.8e-9]
-            if fin.size == 0 or fin[0] - tc < 0.2e-9:
-                raise LaneError(f"delay run: code {code}: the strobe edge before the one measured reached the line "
-                                "before the code settled")
-        tck = cap.trace_edge(t, hops, tp)[-1]
-        if k + 1 < len(steps) and steps[k + 1][0] - tck < 0.1e-9:
-            raise LaneError(f"delay run: code {code}: the measured edge left the line after the next code change")
-        edges = {p: float(x[x > tck][0]) for p, x in pins.items() if np.any(x > tck)}
-        if not edges:
-            raise LaneError(f"delay run: code {code}: no clock-pin edge after the strobe edge")
-        this = min(edges, key=edges.get)
-        if edges[this] - tck > 0.8e-9:
-            raise LaneError(f"delay run: code {code}: no clock-pin edge within 0.8 ns of the strobe edge")
-        if pin is None:
-            pin = this
-        elif this != pin:
-            raise LaneError(f"delay run: code {code}: the edge rose on {this}, on {pin} before: a strobe edge was "
-                            "lost or added")
-        out[code] = edges[this] - tp
-    return out
-
-
-def search_delay(r, codes, centre):
-    """The delay code for the timing centre. One delay run at DELAY_CODES; the delays must rise with the code. The
-    code whose interpolated delay lands, modulo one UI (any sampler may take any bit), on the timing centre and its
-    two neighbours are then measured in a second run, and the measured code nearest the centre is taken (the
-    neighbours cover an interpolation that is off by up to a code). Returns the code and every delay measured."""
-    meas = delay_run(r, codes, list(DELAY_CODES), "delay_a")
-    first = [meas[c] for c in DELAY_CODES]
-    if any(b <= a for a, b in zip(first, first[1:])):
-        raise LaneError("delay search: the strobe delay does not rise with the code: "
-                        + ", ".join(f"{c}: {meas[c] * 1e12:.0f} ps" for c in DELAY_CODES))
-    code, _ = cap.code_for_phase(list(DELAY_CODES), first, centre, UI)
-    second = [c for c in (code - 1, code, code + 1) if 0 <= c <= 63]
-    for c, dl in delay_run(r, codes, second, "delay_b").items():
-        meas[c] = dl
-    errs = {c: abs(cap.wrap_to(meas[c] - centre, UI, 0.0)) for c in meas}
-    best = min(errs, key=lambda c: (errs[c], c))
-    return best, meas
-
-
-def search_trim(r):
-    """The sampler's offset search (benches/sampler_offset.sp) at this corner: the trim code that it chose."""
-    f = r.run_bench_deck("trim", "benches/sampler_offset.sp", minutes=20)
-    if "trim_code" not in f:
-        raise LaneError("trim search: benches/sampler_offset.sp printed no trim_code")
-    return int(round(f["trim_code"])), f
-
-
-def dfe_taps(r):
-    """The sampler's input-referred DFE tap at each of the 8 codes (benches/sampler_dfe.sp at this corner), mV.
-    The budget (docs/dfe-budget.md) takes the code whose tap is nearest h1."""
-    f = r.run_bench_deck("dfe", "benches/sampler_dfe.sp", minutes=20)
-    taps = []
-    for c in range(8):
-        k = f"tap{c}_mv"
-        if k not in f:
-            raise LaneError(f"DFE search: benches/sampler_dfe.sp printed no {k}")
-        taps.append(f[k])
-    return taps
-
-
-# ---------------------------------------------------------------------------------------------- the lane
-
-def run_lane(r, codes, n_counted=MIN_BITS):
-    t_end = T_SETTLE + 4e-9 * (math.ceil(n_counted / 8) + 2) + 8e-9
-    src, dq = stimuli(r.vdd2, t_end)
+def lane_deck(r, codes, data, t_end, settings):
+    """The whole-lane deck: links, receiver, codes, the transient with the given run-time settings, and the
+    waveform file lane.txt (LANE_VECTORS). Returns (body, sent bits)."""
+    s = SETTINGS[settings]
+    src, dq = stimuli(r.vdd2, data)
+    save = f"save {' '.join(SAVE_VECTORS)}\n" if s["save"] else ""
     body = f"""{supplies(r)}
 .param vdd2={r.vdd2}
 {src}
@@ -491,101 +298,501 @@ def run_lane(r, codes, n_counted=MIN_BITS):
 {code_sources(codes)}
 xrx {RX_PORTS} igmara_rx
 {LOGIC_LOAD}
+{s["options"]}
 .control
-tran 2p {t_end:.4e} 0 10p
+{save}tran {s["step"]:.4e} {t_end:.4e} 0 {s["maxstep"]:.4e}
 set wr_singlescale
 set wr_vecnames
-wrdata lane.txt v(dq) v(xrx.vref) v(xrx.ck0) v(wclk) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) i(vvdd) i(vvddq)
+wrdata lane.txt {" ".join(LANE_VECTORS)}
+rusage all
 .endc
 """
-    d, _ = r.run("lane", body, minutes=60)
-    names = ["v(dq)", "v(xrx.vref)", "v(xrx.ck0)", "v(wclk)"] + [f"v(w{k})" for k in range(8)] + ["i(vvdd)", "i(vvddq)"]
-    t, v = cap.read_wrdata(os.path.join(d, "lane.txt"), names)
-    vth = r.vdd / 2
-    edges, words = cap.sample_words(t, v["v(wclk)"], [v[f"v(w{k})"] for k in range(8)], vth, 2e-9)
+    return body, dq
+
+
+def lane_t_end(n_counted=MIN_BITS):
+    """End of a PRBS run: words presented from T_SETTLE on, enough of them for n_counted bits and one more, and the
+    last one's sampling instant (HOLD after its edge) inside the run."""
+    return T_SETTLE + WORD_PERIOD * (math.ceil(n_counted / 8) + 1) + HOLD + 1e-9
+
+
+def prbs_data(t_end):
+    n = int(math.ceil((t_end - T_START) / UI)) + 2
+    return prbs_bits(n)
+
+
+# ---------------------------------------------------------------------------------------------- post-processing
+
+def read_lane(d):
+    return cap.read_wrdata(os.path.join(d, "lane.txt"), LANE_VECTORS)
+
+
+def captured_stream(t, v, vth):
+    """Words presented after the settling preamble, as the logic takes them: (edges, words, serial stream)."""
+    edges, words = cap.sample_words(t, v["v(wclk)"], [v[f"v(w{k})"] for k in range(8)], vth, HOLD)
     first = cap.first_counted_word(edges, T_SETTLE)
     edges, words = edges[first:], words[first:]
-    stream = cap.serialise(words)
-    sent = np.array(dq)
-    d_al, _ = cap.align(stream, sent, 64, 8)
+    return edges, words, cap.serialise(words)
+
+
+def analyse_prbs(t, v, sent, vdd, vddq, aperture):
+    """The PRBS run's figures from its waveforms (LANE_VECTORS), the sent bits (sent bit n launched at T0 + n UI)
+    and the samplers' aperture. Returns a dict: errors, counted, align, latency (s) and its word, energy (J a bit),
+    pad_delay, vref_v, sample_offset (s) and per sampler, eye (per sampler, see capture.eye_at_sampler)."""
+    vth = vdd / 2
+    sent = np.asarray(sent, int)
+    edges, words, stream = captured_stream(t, v, vth)
+    d_al, _ = cap.align(stream, sent, ALIGN_WINDOW, ALIGN_MISMATCH, PRBS_PERIOD)
     errors, counted = cap.count_errors(stream, sent, d_al, 0)
     launch = T0 + np.arange(sent.size) * UI
     vref_v = float(np.median(v["v(xrx.vref)"][t > T_SETTLE]))
     delay = cap.pad_delay(t, v["v(dq)"], vref_v, launch, sent)
-    lat = cap.latency(edges, d_al, UI, launch, delay, 0)
-    t_from = edges[0]
-    t_to = t_from + 4e-9 * (len(edges) - 1)
-    energy = cap.energy_per_bit(t, [(r.vdd, v["i(vvdd)"]), (r.vddq, v["i(vvddq)"])], t_from, t_to, UI)
-    return dict(errors=errors, counted=counted, latency=lat, energy=energy, align=d_al, pad_delay=delay, folder=d)
+    valid = cap.word_valid_times(t, edges, [v[f"v(w{k})"] for k in range(8)], vth, HOLD)
+    lat, lat_word = cap.latency(valid, d_al, UI, launch, delay, 0)
+    t_from, t_to = cap.energy_window(edges)
+    energy = cap.energy_per_bit(t, [(vdd, v["i(vvdd)"]), (vddq, v["i(vvddq)"])], t_from, t_to, UI)
+    res = dict(errors=errors, counted=counted, align=d_al, latency=lat, latency_word=lat_word, energy=energy,
+               pad_delay=delay, vref_v=vref_v, stream=stream, edges=edges)
+    if aperture is not None:
+        clocks = [v[f"v(xrx.ck{p})"] for p in (0, 90, 180, 270)]
+        inst = cap.sampling_instants(t, clocks, vth, aperture, T_SETTLE, t[-1] - UI)
+        res["sample_offset"], res["sample_offset_per"] = cap.sample_offset(t, v["v(dq)"], vref_v, inst, UI)
+        res["eye"] = cap.eye_at_sampler(t, v["v(dq)"], inst, sent, T0, delay, UI)
+    return res
 
 
-def main(argv=None):
+# ---------------------------------------------------------------------------------------------- margin search
+
+def margin_data(pattern, n_lead):
+    """A margin run's data bits: PRBS7 for the settling preamble (n_lead bits after the idle ones), then the
+    pattern four times, each copy padded in front with the pattern's first bit to a length of 1 modulo 4 so that
+    the copies start on four different samplers and every bit of the pattern is taken by each of the four, then
+    MARGIN_TAIL more PRBS7 bits. Returns (data, first, last): the pattern section is data bits first..last-1."""
+    pattern = [int(b) for b in pattern]
+    if len(pattern) < 2 or any(b not in (0, 1) for b in pattern):
+        raise LaneError(f"worst-case pattern {pattern!r}: needs two or more bits of 0 and 1")
+    pad = (1 - len(pattern)) % 4
+    copy = [pattern[0]] * pad + pattern
+    data = prbs_bits(n_lead)
+    first = len(data)
+    data += copy * 4
+    last = len(data)
+    data += prbs_bits(n_lead + MARGIN_TAIL)[n_lead:]
+    return data, first, last
+
+
+def margin_lead():
+    """PRBS bits of a margin run before its patterns: up to the bit launched at T_SETTLE."""
+    return int(math.ceil((T_SETTLE - T0) / UI)) - n_idle()
+
+
+def edge_found(side, tested):
+    """The edge code if the results show it: for side 'low', a passing code whose next lower code failed (or code
+    0 passing); for 'high', a passing code whose next higher code failed (or 63 passing). tested: {code: passed}.
+    Of several, the one nearest the passing codes' middle. None if not found yet."""
+    step = -1 if side == "low" else 1
+    found = [c for c, ok in tested.items() if ok and (tested.get(c + step) is False or not 0 <= c + step <= 63)]
+    if not found:
+        return None
+    passing = [c for c, ok in tested.items() if ok]
+    mid = 0.5 * (min(passing) + max(passing))
+    return min(found, key=lambda c: (abs(c - mid), c))
+
+
+def _spread(gap, n):
+    """n codes spread evenly over gap (all of them if it holds n or fewer)."""
+    if len(gap) <= n:
+        return list(gap)
+    idx = sorted({round((k + 1) * (len(gap) + 1) / (n + 1)) - 1 for k in range(n)})
+    return [gap[i] for i in idx]
+
+
+def next_codes(side, guess, centre, tested, n):
+    """Up to n codes to test next for one edge, none tested before. Before any result: the guess (the model's
+    predicted edge, a passing code) and the code beyond it. With a bracket (a passing code and, beyond it, a
+    failing one): codes spread over the gap between them. With passes only: codes beyond the furthest pass, 1, 2,
+    4, ... codes out. With failures only: codes one by one back from the failure nearest the centre (the trained
+    vref code), up to the centre itself."""
+    if n <= 0:
+        return []
+    step = -1 if side == "low" else 1
+    passing = sorted(c for c, ok in tested.items() if ok)
+    failing = sorted(c for c, ok in tested.items() if not ok)
+    if not tested:
+        cand = [guess, guess + step]
+    elif passing:
+        outer = passing[0] if side == "low" else passing[-1]
+        beyond = [c for c in failing if (c - outer) * step > 0]
+        if beyond:
+            stop = min(beyond, key=lambda c: abs(c - outer))
+            cand = _spread(list(range(outer + step, stop, step)), n)
+        else:
+            cand = [outer + step * (2 ** k) for k in range(7)]
+    else:
+        near = max(failing) if side == "low" else min(failing)
+        cand = [c for c in (near - step * k for k in range(1, 64)) if (c - centre) * step >= 0]
+    out = []
+    for c in cand:
+        if 0 <= c <= 63 and c not in tested and c not in out:
+            out.append(c)
+        if len(out) == n:
+            break
+    return out
+
+
+def margin_search(run_batch, guesses, centre, bound=MARGIN_BOUND, jobs=MAX_JOBS):
+    """Find the lowest and highest passing vref codes. guesses: {'low': code, 'high': code}, the model's predicted
+    edges; centre: the trained vref code. Each round asks run_batch([(side, code), ...]) (at most `jobs` runs, shared between the edges not found
+    yet) for {(side, code): passed}; at most `bound` runs in all. Returns (edges, tested, runs): edges
+    {'low': code or None, 'high': code or None} (None: not found within the bound), tested {side: {code:
+    passed}}, and the count of runs."""
+    tested = {"low": {}, "high": {}}
+    runs = 0
+    while True:
+        todo = [s for s in ("low", "high") if edge_found(s, tested[s]) is None]
+        room = min(jobs, bound - runs)
+        if not todo or room <= 0:
+            break
+        share = {s: room // len(todo) + (1 if k < room % len(todo) else 0) for k, s in enumerate(todo)}
+        batch = [(s, c) for s in todo for c in next_codes(s, guesses[s], centre, tested[s], share[s])]
+        if not batch:
+            break
+        got = run_batch(batch)
+        for key in batch:
+            if key not in got:
+                raise LaneError(f"margin search: no result for {key}")
+            tested[key[0]][key[1]] = bool(got[key])
+        runs += len(batch)
+    return {s: edge_found(s, tested[s]) for s in tested}, tested, runs
+
+
+def run_margin_batch(r, codes, patterns, align, edges_main, batch, settings, jobs):
+    """Run one margin round: one short lane run a (side, code), side by side. Each run is judged at the PRBS
+    run's word alignment (the same strobe, reset and delay code give the same divider state and word boundary;
+    its first counted wclk edge must fall within 20 ps of the PRBS run's). Returns {(side, code): passed} and
+    records each run's errors, bits and vref in r.margin_log."""
+    def one(key):
+        side, code = key
+        data, first, last = margin_data(patterns["lower" if side == "low" else "upper"], margin_lead())
+        c = dict(codes, vref=code)
+        t_end = T0 + (n_idle() + len(data)) * UI + 5e-9
+        body, sent = lane_deck(r, c, data, t_end, settings)
+        d, _ = r.run(f"margin_{side}_{code}", body, minutes=30)
+        t, v = read_lane(d)
+        edges, _, stream = captured_stream(t, v, r.vdd / 2)
+        k = np.argmin(np.abs(edges_main - edges[0]))
+        if abs(edges_main[k] - edges[0]) > 20e-12:
+            raise LaneError(f"margin run {side} {code}: its first counted wclk edge ({edges[0] * 1e9:.3f} ns) is not "
+                            "one of the PRBS run's: the word alignment can't be reused")
+        # the PRBS run's alignment counted from its own first counted word; this run's first counted word is
+        # word k of the PRBS run, so its capture stands for sent bits align + 8 k on
+        d_run = align + 8 * int(k)
+        errs, bits = cap.count_errors_span(stream, sent, d_run, n_idle() + first, n_idle() + last)
+        vref_v = float(np.median(v["v(xrx.vref)"][t > T_SETTLE]))
+        r.margin_log[key] = dict(errors=errs, bits=bits, vref_v=vref_v)
+        return key, errs == 0
+
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(batch)))) as ex:
+        return dict(ex.map(one, batch))
+
+
+def passing_run(column, code):
+    """The run of consecutive passing codes in a pass column that holds `code` (lowest, highest); the longest run
+    (lowest on a tie) if `code` fails. Fails on a column with no pass."""
+    col = [bool(x) for x in column]
+    runs, k = [], 0
+    while k < len(col):
+        if col[k]:
+            j = k
+            while j + 1 < len(col) and col[j + 1]:
+                j += 1
+            runs.append((k, j))
+            k = j + 1
+        else:
+            k += 1
+    if not runs:
+        raise LaneError("the model passes no vref code at the trained delay")
+    for a, b in runs:
+        if a <= code <= b:
+            return a, b
+    return max(runs, key=lambda ab: (ab[1] - ab[0], -ab[0]))
+
+
+def model_error_pct(model_mv, tr_mv):
+    if not (tr_mv > 0):
+        raise LaneError(f"transistor margin {tr_mv} mV: no error can be formed against it")
+    return abs(model_mv - tr_mv) / tr_mv * 100.0
+
+
+# ---------------------------------------------------------------------------------------------- the model stage
+
+def _field(obj, name):
+    return obj[name] if isinstance(obj, dict) else getattr(obj, name)
+
+
+def check_stage(st):
+    """The model stage's result as the interface gives it; fails on a missing or malformed part."""
+    try:
+        check_codes(st["codes"])
+        pe = st["predicted_edges"]
+        lo, hi, mv = int(pe["low_code"]), int(pe["high_code"]), float(pe["margin_mv"])
+        wp = st["worst_patterns"]
+        for k in ("upper", "lower"):
+            if len(wp[k]) < 2 or any(b not in (0, 1) for b in wp[k]):
+                raise LaneError(f"model stage: worst_patterns[{k!r}] is not a bit sequence")
+        if not (0 <= lo <= hi <= 63) or not math.isfinite(mv) or mv <= 0:
+            raise LaneError(f"model stage: predicted edges {pe!r} out of range")
+        if not isinstance(st["figures"], dict):
+            raise LaneError("model stage: figures is not a dict")
+    except (KeyError, TypeError, ValueError) as e:
+        raise LaneError(f"model stage: malformed result ({e!r})") from e
+    return st
+
+
+def model_stage(r, rundir):
+    """The model stage at this corner (model/stage.py run_stage, one call)."""
+    try:
+        from model.stage import run_stage
+    except ImportError as e:
+        raise LaneError(f"the model stage (model/stage.py run_stage) can't be imported: {e}") from e
+    return check_stage(run_stage(r, rundir))
+
+
+def dev_stage(a):
+    """Development only: the codes given on the command line in place of the model stage, with the predicted
+    edges (--edges) as the margin search's starting points (default: vref code -8 and +8) and, as worst-case
+    patterns, 24 bits of PRBS7 around its run of seven 1s and the lone 0 after it (the high 0 that sets the lowest
+    passing vref) and around its run of six 0s and the 1 after it (the low 1 that sets the highest)."""
+    x = [int(s) for s in a.codes.split(",")]
+    if len(x) == 4:
+        codes = dict(vref=x[0], dly=x[1], dfe=x[2], trim=[x[3]] * 4)
+    elif len(x) == 7:
+        codes = dict(vref=x[0], dly=x[1], dfe=x[2], trim=x[3:7])
+    else:
+        raise LaneError("--codes: vref,dly,dfe,trim or vref,dly,dfe,trim0,trim1,trim2,trim3")
+    check_codes(codes)
+    if a.edges:
+        lo, hi = (int(s) for s in a.edges.split(","))
+    else:
+        lo, hi = max(0, codes["vref"] - 8), min(63, codes["vref"] + 8)
+    p = prbs_bits(2 * PRBS_PERIOD)
+    s = "".join(map(str, p))
+    i1, i0 = s.index("1111111", 8), s.index("1000000", 8) + 1
+    return dict(codes=codes, figures={}, params=None,
+                predicted_edges=dict(low_code=lo, high_code=hi,
+                                     margin_mv=a.margin_mv if a.margin_mv is not None else float("nan")),
+                worst_patterns=dict(lower=p[i1 - 8:i1 + 16], upper=p[i0 - 8:i0 + 16]))
+
+
+def ideal_margin_mv(stage):
+    """The memoryless (ideal-DFE) model's vertical margin at the trained delay: the run of passing vref codes of
+    its margin map's column that holds the trained vref code, highest less lowest vref (mV)."""
+    from model.pd_model import LaneModel
+    c = stage["codes"]
+    m = LaneModel(stage["params"], race=False)
+    col = np.asarray(m.margin_map(c["dfe"], c["trim"]))[:, c["dly"]]
+    lo, hi = passing_run(col, c["vref"])
+    vref = _field(stage["params"], "vref_v")
+    return (vref[hi] - vref[lo]) * 1e3
+
+
+# ---------------------------------------------------------------------------------------------- main
+
+def parse(argv):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--standin", default="", help="development only: cells replaced by behavioural stand-ins")
+    ap.add_argument("bench", choices=["model", "lane"])
+    ap.add_argument("--standin", help="development only: cells replaced by behavioural stand-ins")
     ap.add_argument("--header", help="development only: the corner header (default $SIGNOFF_HEADER)")
     ap.add_argument("--netlist", help="development only: the cells' netlist (default $SIGNOFF_NETLIST)")
     ap.add_argument("--dir", help="development only: run folder (default $SIGNOFF_DIR)")
-    ap.add_argument("--codes", help="development only: vref,dly,dfe,trim instead of the searches")
-    a = ap.parse_args(argv)
+    ap.add_argument("--codes", help="development only: vref,dly,dfe,trim[,trim,trim,trim] instead of the stage")
+    ap.add_argument("--edges", help="development only: low,high vref codes where the margin search starts")
+    ap.add_argument("--margin-mv", type=float, help="development only: a model margin to compare with")
+    ap.add_argument("--aperture-ps", type=float, help="development only: the samplers' aperture")
+    ap.add_argument("--jobs", type=int, help="development only: most ngspice runs at once")
+    ap.add_argument("--settings", choices=sorted(SETTINGS), help="development only: run-time settings")
+    ap.add_argument("--compare-settings", action="store_true",
+                    help="development only: the PRBS run with the old and the new settings, compared")
+    return ap.parse_args(argv)
+
+
+def supply(name):
+    v = os.environ.get(name)
+    if v is None or v.strip() == "":
+        raise LaneError(f"no ${name}: the corner's supply must be given (run under signoff)")
+    try:
+        x = float(v)
+    except ValueError as e:
+        raise LaneError(f"${name} = {v!r} is not a number") from e
+    if not (x > 0 and math.isfinite(x)):
+        raise LaneError(f"${name} = {v!r} is not a supply voltage")
+    return x
+
+
+def default_jobs():
+    try:
+        n = len(os.sched_getaffinity(0))
+    except AttributeError:
+        n = os.cpu_count() or 1
+    return max(1, min(MAX_JOBS, n))
+
+
+def main(argv=None):
+    a = parse(argv)
+    used = [f for f in DEV_FLAGS if getattr(a, f) not in (None, False)]
+    if os.environ.get("SIGNOFF_DIR") and used:
+        raise LaneError("the signed lane takes its codes from the model stage and runs on transistors only: "
+                        f"no development flag under signoff (given: {', '.join('--' + f.replace('_', '-') for f in used)})")
     header = a.header or os.environ.get("SIGNOFF_HEADER")
     netlist = a.netlist or os.environ.get("SIGNOFF_NETLIST")
     folder = a.dir or os.environ.get("SIGNOFF_DIR")
-    standins = [c for c in a.standin.split(",") if c]
+    standins = [c for c in (a.standin or "").split(",") if c]
     for c in standins:
         if c not in CELLS:
             raise LaneError(f"no stand-in for {c}")
-    if standins and "SIGNOFF_DIR" in os.environ and not a.dir:
-        raise LaneError("the signed lane runs on transistors only: no stand-in")
     if not (header and netlist and folder):
         raise LaneError("no $SIGNOFF_HEADER, $SIGNOFF_NETLIST or $SIGNOFF_DIR: run under signoff")
     for p in (header, netlist):
         if not os.path.isfile(p):
             raise LaneError(f"missing {p}")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    vddq = float(os.environ.get("SIGNOFF_VDDQ", "0.6"))
+    vdd = supply("SIGNOFF_VDD")
+    vddq = supply("SIGNOFF_VDDQ")
     vdd2 = vdd  # the DRAM pre-driver supply of the bench model: see fixture/dram_drv.sp
+    jobs = a.jobs or default_jobs()
+    settings = a.settings or LANE_SETTINGS
     r = Runner(os.path.join(folder, "lane_runs"), header, strip_cells(netlist, standins, folder), standins,
                vdd, vddq, vdd2)
+    r.margin_log = {}
 
+    # 1. the model stage (or, in a development run, the codes given)
     if a.codes:
-        vr, dl, dfe, tr = (int(x) for x in a.codes.split(","))
-        codes = dict(vref=vr, dly=dl, dfe=dfe, trim=[tr] * 4)
-        print(f"note: codes given on the command line (development run): {codes}", file=sys.stderr)
+        stage = dev_stage(a)
+        print(f"note: development run: codes from the command line, not from the model stage: {stage['codes']}",
+              file=sys.stderr)
     else:
-        vr, vr_v, vh, vl = search_vref(r)
-        print(f"search: pad high {vh * 1e3:.1f} mV, low {vl * 1e3:.1f} mV; vref code {vr} = {vr_v * 1e3:.1f} mV")
-        if "sampler" in standins:
-            phase, opening, curs = link_eye(r, vr_v)
-            dfe, taps = min(7, max(0, round(curs[1] * 1e3 / 12))), [12 * c for c in range(8)]
-            tr = 0
-        else:
-            # three independent ngspice runs at once, each in its own folder
-            with ThreadPoolExecutor(max_workers=3) as ex:
-                f_eye, f_taps, f_trim = ex.submit(link_eye, r, vr_v), ex.submit(dfe_taps, r), ex.submit(search_trim, r)
-                phase, opening, curs = f_eye.result()
-                taps = f_taps.result()
-                tr, _ = f_trim.result()
-            dfe = cap.nearest(taps, curs[1] * 1e3)
-        print(f"search: widest opening {opening * 1e3:.1f} mV at {phase * 1e12:.0f} ps after the DQS pad crossing; "
-              f"cursors (mV) h-1 {curs[-1] * 1e3:.1f} h0 {curs[0] * 1e3:.1f} h1 {curs[1] * 1e3:.1f} "
-              f"h2 {curs[2] * 1e3:.1f}")
-        print(f"search: DFE code {dfe} (tap {taps[dfe]:.1f} mV for h1 {curs[1] * 1e3:.1f} mV); trim code {tr}")
-        codes = dict(vref=vr, dly=0, dfe=dfe, trim=[tr] * 4)
-        dl, meas = search_delay(r, codes, phase)
-        codes["dly"] = dl
-        print("search: strobe delay " + ", ".join(f"code {c}: {meas[c] * 1e12:.0f} ps" for c in sorted(meas))
-              + f"; chosen {dl}")
-    for k, v in codes.items():
-        print(f"code: {k} = {v}")
-    res = run_lane(r, codes)
-    print(f"note: alignment {res['align']} bits, pad delay {res['pad_delay'] * 1e12:.0f} ps, runs in {r.folder}")
+        stage = model_stage(r, os.path.join(folder, "model_stage"))
+    for k, x in stage["figures"].items():
+        print(f"{k} = {x:.6g}")
+    codes = stage["codes"]
+    for k, x in codes.items():
+        print(f"code: {k} = {x}")
     print(f"vref_code = {codes['vref']}")
     print(f"dly_code = {codes['dly']}")
     print(f"dfe_code = {codes['dfe']}")
+    for k, x in enumerate(codes["trim"]):
+        print(f"trim{k}_code = {x}")
+    if a.bench == "model":
+        return 0
+
+    aperture = None
+    if stage.get("params") is not None:
+        aperture = float(_field(stage["params"], "aperture_s"))
+    elif a.aperture_ps is not None:
+        aperture = a.aperture_ps * 1e-12
+    if a.compare_settings:
+        return compare_settings(r, codes, aperture if aperture is not None else 0.0)
+
+    # 2. the PRBS run
+    t_end = lane_t_end()
+    body, sent = lane_deck(r, codes, prbs_data(t_end), t_end, settings)
+    d, _ = r.run("lane", body, minutes=60)
+    t, v = read_lane(d)
+    res = analyse_prbs(t, v, sent, vdd, vddq, aperture)
+    sim_bits = t_end / UI
+    print(f"note: alignment {res['align']} bits, pad delay {res['pad_delay'] * 1e12:.0f} ps, vref "
+          f"{res['vref_v'] * 1e3:.1f} mV, PRBS run {r.cpu['lane']:.0f} CPU s for {sim_bits:.0f} bits "
+          f"({r.cpu['lane'] / sim_bits:.2f} CPU s a bit), runs in {r.folder}")
     print(f"bit_errors = {res['errors']}")
     print(f"bits_counted = {res['counted']}")
     print(f"latency_ns = {res['latency'] * 1e9:.4f}")
     print(f"energy_pj_per_bit = {res['energy'] * 1e12:.4f}")
+    print(f"lane_cpu_s_per_bit = {r.cpu['lane'] / sim_bits:.3f}")
+    missing = []
+    if "sample_offset" in res:
+        print(f"sample_offset_ps = {res['sample_offset'] * 1e12:.2f}")
+        for k, x in enumerate(res["sample_offset_per"]):
+            print(f"sample_offset_s{k}_ps = {x * 1e12:.2f}")
+        for k, e in enumerate(res["eye"]):
+            print(f"lane_eye_s{k}_height_mv = {e['height_dfe_v'] * 1e3:.2f}")
+            print(f"lane_eye_s{k}_width_ui = {e['width_dfe_ui']:.4f}")
+    else:
+        missing.append("sample_offset_ps (no aperture)")
+
+    # 3. the margin search near the model's predicted edges, at the PRBS run's alignment
+    pe = stage["predicted_edges"]
+
+    def batch(b):
+        return run_margin_batch(r, codes, stage["worst_patterns"], res["align"], res["edges"], b, settings, jobs)
+
+    edges, tested, runs = margin_search(batch, {"low": pe["low_code"], "high": pe["high_code"]}, codes["vref"],
+                                        MARGIN_BOUND, jobs)
+    for side in ("low", "high"):
+        for c in sorted(tested[side]):
+            m = r.margin_log[(side, c)]
+            print(f"margin_{side}_c{c}_pass = {int(tested[side][c])}")
+            print(f"margin_{side}_c{c}_vref_mv = {m['vref_v'] * 1e3:.2f}")
+            print(f"margin_{side}_c{c}_errors = {m['errors']}")
+    print(f"note: margin search {runs} runs (bound {MARGIN_BOUND}), {jobs} at once; bits a run "
+          + ", ".join(f"{s} {c}: {m['bits']}" for (s, c), m in sorted(r.margin_log.items())))
+    print(f"margin_runs = {runs}")
+    if edges["low"] is None or edges["high"] is None:
+        missing.append(f"model_error_pct (margin edges not found within {MARGIN_BOUND} runs: {edges})")
+    else:
+        tr_mv = (r.margin_log[("high", edges["high"])]["vref_v"] - r.margin_log[("low", edges["low"])]["vref_v"]) * 1e3
+        print(f"margin_low_code = {edges['low']}")
+        print(f"margin_high_code = {edges['high']}")
+        print(f"margin_tr_mv = {tr_mv:.2f}")
+        mv = pe["margin_mv"]
+        if math.isfinite(mv):
+            print(f"margin_model_mv = {mv:.2f}")
+            print(f"model_error_pct = {model_error_pct(mv, tr_mv):.2f}")
+        else:
+            missing.append("model_error_pct (development run: no model margin)")
+        if stage.get("params") is not None:
+            ideal = ideal_margin_mv(stage)
+            print(f"margin_model_ideal_mv = {ideal:.2f}")
+            print(f"model_error_ideal_pct = {model_error_pct(ideal, tr_mv):.2f}")
+        else:
+            missing.append("model_error_ideal_pct (development run: no model)")
+    if missing:
+        raise LaneError("not measured: " + "; ".join(missing))
+    return 0
+
+
+def compare_settings(r, codes, aperture):
+    """Development check of the run-time settings: the PRBS run with the old and the new settings side by side,
+    the same codes; prints each one's figures, whether the captured bits agree, and the CPU time a bit."""
+    t_end = lane_t_end()
+    data = prbs_data(t_end)
+    out = {}
+
+    def one(name):
+        body, sent = lane_deck(r, codes, data, t_end, name)
+        d, _ = r.run(f"lane_{name}", body, minutes=90)
+        t, v = read_lane(d)
+        return name, analyse_prbs(t, v, sent, r.vdd, r.vddq, aperture)
+
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        out = dict(ex.map(one, ["old", "new"]))
+    bits = t_end / UI
+    for name, res in out.items():
+        print(f"settings {name}: {json.dumps(SETTINGS[name])}")
+        print(f"{name}_cpu_s_per_bit = {r.cpu['lane_' + name] / bits:.3f}")
+        print(f"{name}_bit_errors = {res['errors']}")
+        print(f"{name}_bits_counted = {res['counted']}")
+        print(f"{name}_align = {res['align']}")
+        print(f"{name}_latency_ns = {res['latency'] * 1e9:.4f}")
+        print(f"{name}_energy_pj_per_bit = {res['energy'] * 1e12:.4f}")
+        print(f"{name}_pad_delay_ps = {res['pad_delay'] * 1e12:.2f}")
+        print(f"{name}_sample_offset_ps = {res['sample_offset'] * 1e12:.2f}")
+        for k, e in enumerate(res["eye"]):
+            print(f"{name}_eye_s{k}_height_raw_mv = {e['height_raw_v'] * 1e3:.2f}")
+            print(f"{name}_eye_s{k}_height_dfe_mv = {e['height_dfe_v'] * 1e3:.2f}")
+            print(f"{name}_eye_s{k}_width_raw_ui = {e['width_raw_ui']:.4f}")
+            print(f"{name}_eye_s{k}_width_dfe_ui = {e['width_dfe_ui']:.4f}")
+    a, b = out["old"], out["new"]
+    same = a["stream"].size == b["stream"].size and np.array_equal(a["stream"], b["stream"])
+    print(f"captured_bits_identical = {int(same)}")
     return 0
 
 

@@ -1,15 +1,17 @@
-"""Tests of the lane script's own plumbing (benches/lane.py): it fails loudly and prints no figure when it can't
-measure, and it reads figures and codes as meant."""
+"""Tests of the lane script's own plumbing and bookkeeping (benches/lane.py): it fails loudly and prints no figure
+when it can't measure, refuses its development flags under signoff, builds its decks from the codes as meant, and
+finds the margin edges within its bound."""
+import math
 import os
 import subprocess
 import sys
 
-import numpy as np
 import pytest
 
 import lane
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SUPPLIES = {"SIGNOFF_VDD": "1.8", "SIGNOFF_VDDQ": "0.6"}
 
 
 def run_lane(args, env=None):
@@ -19,42 +21,90 @@ def run_lane(args, env=None):
                           capture_output=True, text=True, env=e, timeout=120)
 
 
+def _empty(tmp_path):
+    h = tmp_path / "h.spice"
+    h.write_text("* empty\n")
+    return str(h)
+
+
 def test_no_signoff_environment_fails_without_figures():
-    p = run_lane([])
+    p = run_lane(["lane"], env=SUPPLIES)
     assert p.returncode != 0
-    assert "bit_errors" not in p.stdout and "bits_counted" not in p.stdout
+    assert "=" not in p.stdout
     assert "SIGNOFF_HEADER" in p.stderr
 
 
 def test_missing_header_fails_without_figures(tmp_path):
-    p = run_lane(["--header", str(tmp_path / "none.spice"), "--netlist", str(tmp_path / "none.spice"),
-                  "--dir", str(tmp_path)])
+    p = run_lane(["lane", "--header", str(tmp_path / "none.spice"), "--netlist", str(tmp_path / "none.spice"),
+                  "--dir", str(tmp_path)], env=SUPPLIES)
     assert p.returncode != 0
     assert "=" not in p.stdout
     assert "missing" in p.stderr
 
 
-def test_standin_refused_in_the_signed_lane(tmp_path):
-    h = tmp_path / "h.spice"
-    h.write_text("* empty\n")
-    p = run_lane(["--standin", "sampler"], env={"SIGNOFF_HEADER": str(h), "SIGNOFF_NETLIST": str(h),
-                                                 "SIGNOFF_DIR": str(tmp_path)})
+def test_unknown_bench_refused():
+    p = run_lane(["eye"], env=SUPPLIES)
+    assert p.returncode != 0 and "=" not in p.stdout
+
+
+@pytest.mark.parametrize("flags", [["--standin", "sampler"], ["--codes", "32,26,2,17"], ["--header", "H"],
+                                   ["--netlist", "H"], ["--dir", "."], ["--edges", "24,40"], ["--margin-mv", "50"],
+                                   ["--aperture-ps", "20"], ["--jobs", "1"], ["--settings", "old"],
+                                   ["--compare-settings"]])
+@pytest.mark.parametrize("bench", ["model", "lane"])
+def test_development_flags_refused_under_signoff(tmp_path, flags, bench):
+    h = _empty(tmp_path)
+    flags = [h if f == "H" else f for f in flags]
+    p = run_lane([bench] + flags, env=dict(SUPPLIES, SIGNOFF_HEADER=h, SIGNOFF_NETLIST=h, SIGNOFF_DIR=str(tmp_path)))
     assert p.returncode != 0
-    assert "transistors only" in p.stderr
+    assert "no development flag under signoff" in p.stderr
+    assert "=" not in p.stdout
+
+
+@pytest.mark.parametrize("missing", ["SIGNOFF_VDD", "SIGNOFF_VDDQ"])
+def test_missing_or_garbled_supply_fails(tmp_path, missing):
+    h = _empty(tmp_path)
+    args = ["lane", "--codes", "32,26,2,17", "--header", h, "--netlist", h, "--dir", str(tmp_path)]
+    env = {k: v for k, v in SUPPLIES.items() if k != missing}
+    p = run_lane(args, env=env)
+    assert p.returncode != 0
+    assert missing in p.stderr
+    assert "=" not in p.stdout
+    p = run_lane(args, env=dict(env, **{missing: "0.6V"}))
+    assert p.returncode != 0 and missing in p.stderr and "=" not in p.stdout
+
+
+@pytest.mark.skipif(os.path.isfile(os.path.join(ROOT, "model", "stage.py")),
+                    reason="model/stage.py is present: the signed runs cover the stage")
+def test_signed_lane_without_the_model_stage_fails(tmp_path):
+    """Under signoff the codes come from model/stage.py alone; where it can't be imported, no figure is printed."""
+    h = _empty(tmp_path)
+    p = run_lane(["lane"], env=dict(SUPPLIES, SIGNOFF_HEADER=h, SIGNOFF_NETLIST=h, SIGNOFF_DIR=str(tmp_path)))
+    assert p.returncode != 0
+    assert "model stage" in p.stderr
+    assert "=" not in p.stdout
 
 
 def test_unknown_standin_refused(tmp_path):
     with pytest.raises(lane.LaneError):
-        lane.main(["--standin", "nokit_cell", "--header", "x", "--netlist", "x", "--dir", str(tmp_path)])
+        lane.main(["lane", "--standin", "nokit_cell", "--header", "x", "--netlist", "x", "--dir", str(tmp_path)])
 
 
 def test_failed_simulation_raises(tmp_path):
-    h = tmp_path / "h.spice"
-    h.write_text("* no models\n")
-    r = lane.Runner(str(tmp_path / "runs"), str(h), str(h), [], 1.8, 0.6, 1.8)
+    h = _empty(tmp_path)
+    r = lane.Runner(str(tmp_path / "runs"), h, h, [], 1.8, 0.6, 1.8)
     r.includes = lambda: ""  # the deck alone, without the project's levels
     with pytest.raises(lane.LaneError):
         r.run("bad", "R1 a 0 1k\nxq a b no_such_subckt\n.control\nop\n.endc")
+    assert r.cpu["bad"] >= 0
+
+
+def test_simulation_time_out_raises(tmp_path):
+    h = _empty(tmp_path)
+    r = lane.Runner(str(tmp_path / "runs"), h, h, [], 1.8, 0.6, 1.8)
+    r.includes = lambda: ""
+    with pytest.raises(lane.LaneError, match="did not finish"):
+        r.run("slow", "V1 a 0 sin(0 1 1e9)\nR1 a 0 1k\n.control\ntran 1e-14 1e-3\n.endc", minutes=0.02)
 
 
 def test_figures_parse_and_ignore_other_lines():
@@ -65,130 +115,196 @@ def test_figures_parse_and_ignore_other_lines():
 def test_code_bits_msb_first():
     assert lane.bits_of(0b100110, 6) == [1, 0, 0, 1, 1, 0]
     assert lane.bits_of(5, 3) == [1, 0, 1]
-    assert lane.ladder_step(5, 1.8).splitlines()[:3] == ["alter vc0 dc = 1.8", "alter vc1 dc = 0",
-                                                        "alter vc2 dc = 1.8"]
 
 
-def _pwl_of(text, name):
+def _level(text, name):
     line = next(ln for ln in text.splitlines() if ln.startswith(name + " "))
-    nums = line[line.index("PWL(") + 4:line.rindex(")")].split()
-    return [(float(nums[k]), nums[k + 1]) for k in range(0, len(nums), 2)]
+    return 1 if line.split()[3] == "{vdd}" else 0
 
 
-def test_stepped_delay_code_bits():
-    codes = dict(vref=32, dly=0, dfe=2, trim=[17] * 4)
-    text = lane.code_sources(codes, dly_steps=[(0.0, 0), (13e-9, 21), (17e-9, 42)])
-    # 0 -> 21 (0b010101) -> 42 (0b101010): bit 0 rises at 13 ns and falls at 17 ns, bit 1 only rises at 17 ns
-    assert _pwl_of(text, "Vdl0") == [(0.0, "0"), (13e-9, "0"), (13.05e-9, "{vdd}"), (17e-9, "{vdd}"),
-                                     (17.05e-9, "0")]
-    assert _pwl_of(text, "Vdl1") == [(0.0, "0"), (17e-9, "0"), (17.05e-9, "{vdd}")]
-    assert _pwl_of(text, "Vdl5") == [(0.0, "0"), (17e-9, "0"), (17.05e-9, "{vdd}")]
-    assert _pwl_of(text, "Vdl4") == [(0.0, "0"), (13e-9, "0"), (13.05e-9, "{vdd}"), (17e-9, "{vdd}"),
-                                     (17.05e-9, "0")]
-    # the static form is unchanged: code 42 as levels
-    static = lane.code_sources(dict(codes, dly=42))
-    assert "Vdl5 dl5_s 0 {vdd}" in static and "Vdl0 dl0_s 0 0" in static
+def test_code_sources_every_code_and_each_trim():
+    codes = dict(vref=0b100101, dly=0b011010, dfe=0b110, trim=[0b00001, 0b10000, 0b01110, 0b11011])
+    text = lane.code_sources(codes)
+    assert [_level(text, f"Vvr{k}") for k in range(5, -1, -1)] == [1, 0, 0, 1, 0, 1]
+    assert [_level(text, f"Vdl{k}") for k in range(5, -1, -1)] == [0, 1, 1, 0, 1, 0]
+    assert [_level(text, f"Vdf{k}") for k in range(2, -1, -1)] == [1, 1, 0]
+    for s, name in enumerate("abcd"):
+        assert [_level(text, f"Vt{name}{k}") for k in range(4, -1, -1)] == lane.bits_of(codes["trim"][s], 5)
+    assert _level(text, "Vodt") == 1 and _level(text, "Vcal") == 0
 
 
-@pytest.mark.parametrize("steps", [[], [(1e-9, 3)], [(0.0, 1), (5e-9, 2), (5e-9, 3)], [(0.0, 1), (4e-9, 2), (3e-9, 3)]])
-def test_stepped_delay_code_bad_steps_fail(steps):
+@pytest.mark.parametrize("bad", [dict(vref=64), dict(dly=-1), dict(dfe=8), dict(trim=[1, 2, 3]),
+                                 dict(trim=[0, 0, 0, 32]), dict(vref=3.0), dict(vref=None)])
+def test_bad_codes_fail(bad):
+    codes = dict(dict(vref=32, dly=26, dfe=2, trim=[17] * 4), **bad)
     with pytest.raises(lane.LaneError):
-        lane.code_sources(dict(vref=0, dly=0, dfe=0, trim=[0] * 4), dly_steps=steps)
+        lane.code_sources(codes)
 
 
-# ---- read_delays: a synthetic strobe path with known delays -------------------------------------------------------
-
-NS = 1e-9
-VDD = 1.8
-DRX = 0.34 * NS      # pad to dqs_rx output
-CLK = 0.20 * NS      # dly_line output to the clock pin
-
-
-def _wave(t, edges, v0, v1, ramp=40e-12):
-    """A two-level waveform from alternating (time, rising) edges, each a linear ramp centred on its time."""
-    edges = sorted(edges)
-    assert all(a[1] != b[1] for a, b in zip(edges, edges[1:])), "edges must alternate"
-    v = np.full_like(t, v1 if edges and not edges[0][1] else v0)
-    for te, rising in edges:
-        frac = np.clip((t - te) / ramp + 0.5, 0, 1)
-        lo, hi = (v0, v1) if rising else (v1, v0)
-        v = np.where(t >= te - ramp / 2, lo + (hi - lo) * frac, v)
-    return v
+def test_development_codes_four_or_seven():
+    class A:
+        edges = None
+        margin_mv = None
+    A.codes = "32,26,2,17"
+    assert lane.dev_stage(A)["codes"] == dict(vref=32, dly=26, dfe=2, trim=[17] * 4)
+    A.codes = "32,26,2,17,16,18,15"
+    st = lane.dev_stage(A)
+    assert st["codes"]["trim"] == [17, 16, 18, 15]
+    assert (st["predicted_edges"]["low_code"], st["predicted_edges"]["high_code"]) == (24, 40)
+    A.codes = "32,26,2"
+    with pytest.raises(lane.LaneError):
+        lane.dev_stage(A)
 
 
-def _delay_waves(steps, ddl, t_end=26 * NS, swap_after=None, ck0_first=False):
-    """Waveforms of a delay run: DQS pad rising crossings at n + 0.6 ns, falling at n + 0.1 ns; each edge takes the
-    code active when it enters (ddl(code) through the line); ck_dly rising edges alternate between ck180 and ck0
-    (ck0 first if ck0_first), the roles swapped from swap_after on."""
-    t = np.arange(0, t_end, 1e-12)
-    pad = [(n * NS + 0.6 * NS, True) for n in range(int(t_end / NS))] + \
-          [(n * NS + 0.1 * NS, False) for n in range(int(t_end / NS))]
-
-    def code_at(te):
-        return [c for tc, c in steps if tc <= te][-1]
-
-    def through(frac, invert):
-        return [(te + DRX + frac * ddl(code_at(te)), rising != invert) for te, rising in pad]
-
-    v = {"v(dqs_t)": _wave(t, pad, 0.1, 0.3), "v(dqs_c)": _wave(t, [(te, not r) for te, r in pad], 0.1, 0.3)}
-    v["v(xrx.dqs_ck)"] = _wave(t, through(0, False), 0, VDD)
-    v["v(xrx.xdly.d4)"] = _wave(t, through(0.25, True), 0, VDD)
-    v["v(xrx.xdly.d8)"] = _wave(t, through(0.5, True), 0, VDD)   # the taps invert, as in dly_line
-    v["v(xrx.xdly.d12)"] = _wave(t, through(0.75, True), 0, VDD)
-    out = sorted(through(1.0, False))
-    v["v(xrx.ck_dly)"] = _wave(t, out, 0, VDD)
-    rises = [te for te, r in out if r]
-    ck = {"ck0": [], "ck180": []}
-    for k, te in enumerate(rises):
-        first = (k % 2 == 0) != ck0_first
-        if swap_after is not None and te > swap_after:
-            first = not first
-        p = "ck180" if first else "ck0"
-        ck[p] += [(te + CLK, True), (te + CLK + 1 * NS, False)]
-    for p in ck:
-        v[f"v(xrx.{p})"] = _wave(t, ck[p], 0, VDD)
-    return t, v
+def test_deck_settings_and_saved_vectors():
+    r = lane.Runner.__new__(lane.Runner)
+    r.vdd, r.vddq, r.vdd2 = 1.8, 0.6, 1.8
+    codes = dict(vref=32, dly=26, dfe=2, trim=[17] * 4)
+    new, sent = lane.lane_deck(r, codes, [1, 0, 1, 1], 10e-9, "new")
+    old, _ = lane.lane_deck(r, codes, [1, 0, 1, 1], 10e-9, "old")
+    assert sent == [0] * 8 + [1, 0, 1, 1]
+    s = lane.SETTINGS["new"]
+    assert f"tran {s['step']:.4e} 1.0000e-08 0 {s['maxstep']:.4e}" in new
+    assert "tran 2.0000e-12 1.0000e-08 0 1.0000e-11" in old
+    assert "save v(dq)" in new and "vvdd#branch" in new and "\nsave " not in old
+    for deck in (new, old):
+        wr = next(ln for ln in deck.splitlines() if ln.startswith("wrdata"))
+        assert wr.split()[2:] == lane.LANE_VECTORS
+    for p in ("0", "90", "180", "270"):
+        assert f"v(xrx.ck{p})" in lane.LANE_VECTORS
 
 
-def _ddl(code):
-    return 0.7 * NS + 0.015 * NS * code
+def test_prbs_run_counts_enough_bits():
+    t_end = lane.lane_t_end()
+    # words from T_SETTLE on, 4 ns apart, each read 2 ns after its edge: at least ceil(254 / 8) + 1 of them
+    n_words = math.floor((t_end - lane.HOLD - lane.T_SETTLE) / lane.WORD_PERIOD)
+    assert 8 * n_words >= lane.MIN_BITS + 8
+    assert len(lane.prbs_data(t_end)) * lane.UI >= t_end - lane.T_START
 
 
-@pytest.mark.parametrize("ck0_first", [False, True])
-def test_read_delays_known_chain(ck0_first):
-    steps = lane.delay_steps([0, 21, 42, 63])
-    assert steps == [(0.0, 0), (13 * NS, 21), (17 * NS, 42), (21 * NS, 63)]
-    t, v = _delay_waves(steps, _ddl, ck0_first=ck0_first)
-    got = lane.read_delays(t, v, steps, VDD / 2)
-    assert sorted(got) == [0, 21, 42, 63]
-    for c in got:
-        assert got[c] == pytest.approx(DRX + _ddl(c) + CLK, abs=1e-13)
+# ---- margin runs and the margin search ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("n", [5, 6, 7, 8, 21])
+def test_margin_data_puts_every_pattern_bit_on_every_sampler(n):
+    pattern = [0] + [1, 0] * ((n - 1) // 2) + [1] * ((n - 1) % 2)
+    assert len(pattern) == n
+    data, first, last = lane.margin_data(pattern, 10)
+    assert data[:10] == lane.prbs_bits(10)
+    L = (last - first) // 4
+    assert last - first == 4 * L and L % 4 == 1 and n <= L < n + 4
+    starts = [first + k * L + (L - n) for k in range(4)]
+    assert sorted(s % 4 for s in starts) == [0, 1, 2, 3]
+    for s in starts:
+        assert data[s:s + n] == pattern
+        assert data[s - (L - n):s] == [pattern[0]] * (L - n)
+    assert len(data) == last + lane.MARGIN_TAIL
+    with pytest.raises(lane.LaneError):
+        lane.margin_data([1], 10)
+    with pytest.raises(lane.LaneError):
+        lane.margin_data([1, 2, 0], 10)
 
 
-def test_read_delays_pin_change_fails():
-    steps = lane.delay_steps([0, 21, 42, 63])
-    t, v = _delay_waves(steps, _ddl, swap_after=16 * NS)
-    with pytest.raises(lane.LaneError, match="lost or added"):
-        lane.read_delays(t, v, steps, VDD / 2)
+def _fake_lane(lo, hi, log):
+    """A transistor lane that passes the vref codes lo..hi, recording each batch."""
+    def run_batch(batch):
+        log.append(list(batch))
+        return {(s, c): lo <= c <= hi for s, c in batch}
+    return run_batch
 
 
-def test_read_delays_edge_still_in_line_at_next_change_fails():
-    steps = lane.delay_steps([0, 21, 42])
-    t, v = _delay_waves(steps, lambda c: 0.7 * NS + 0.15 * NS * c)   # 3.85 ns at code 21: past the next change
-    with pytest.raises(lane.LaneError, match="after the next code change"):
-        lane.read_delays(t, v, steps, VDD / 2)
+def test_edge_found_bookkeeping():
+    assert lane.edge_found("low", {20: True, 19: False}) == 20
+    assert lane.edge_found("low", {20: True, 21: True}) is None
+    assert lane.edge_found("low", {0: True}) == 0
+    assert lane.edge_found("high", {40: True, 41: False}) == 40
+    assert lane.edge_found("high", {40: True, 39: False}) is None
+    assert lane.edge_found("high", {63: True}) == 63
+    assert lane.edge_found("low", {}) is None
 
 
-def test_read_delays_change_too_close_to_the_edge_before_fails():
-    steps = [(0.0, 0), (13.25 * NS, 21)]   # the falling edge before 13.6 ns reaches the line at 13.44 ns
-    t, v = _delay_waves(steps, _ddl)
-    with pytest.raises(lane.LaneError, match="before the code settled"):
-        lane.read_delays(t, v, steps, VDD / 2)
+@pytest.mark.parametrize("lo,hi", [(lo, hi) for lo in range(21, 28) for hi in range(37, 44)])
+def test_margin_search_finds_both_edges(lo, hi):
+    """Edges within 3 codes of the predicted ones (24 and 40), either way, are found within 10 runs."""
+    log = []
+    edges, tested, runs = lane.margin_search(_fake_lane(lo, hi, log), {"low": 24, "high": 40}, 32, bound=10, jobs=4)
+    assert edges == {"low": lo, "high": hi}
+    assert runs == sum(len(b) for b in log) <= 10
+    assert all(len(b) <= 4 for b in log)
+    flat = [k for b in log for k in b]
+    assert len(flat) == len(set(flat))          # no code run twice
+    for side in tested:
+        for c, ok in tested[side].items():
+            assert ok == (lo <= c <= hi)
+    # the first round: the predicted edges and the code beyond each
+    assert sorted(log[0]) == sorted([("low", 24), ("low", 23), ("high", 40), ("high", 41)])
 
 
-def test_read_delays_flat_line_output_fails():
-    steps = lane.delay_steps([0, 21])
-    t, v = _delay_waves(steps, _ddl)
-    v["v(xrx.ck_dly)"] = np.zeros_like(t)
-    with pytest.raises(lane.cap.CaptureError):
-        lane.read_delays(t, v, steps, VDD / 2)
+def test_margin_search_predicted_edges_failing_finds_passing_run():
+    """The model predicts edges that both fail on transistors (the margin is narrower): the search walks back
+    towards the middle until it finds passing codes, then the edges."""
+    log = []
+    edges, tested, runs = lane.margin_search(_fake_lane(27, 37, log), {"low": 24, "high": 40}, 32, bound=10, jobs=4)
+    assert edges == {"low": 27, "high": 37}
+    assert runs <= 10
+    assert any(tested["low"].values()) and any(tested["high"].values())
+
+
+@pytest.mark.parametrize("lo,hi", [(5, 60), (28, 33), (17, 46)])
+def test_margin_search_bound_reached(lo, hi):
+    """Edges far from the predicted ones: the search stops at its bound with an edge not found."""
+    log = []
+    edges, tested, runs = lane.margin_search(_fake_lane(lo, hi, log), {"low": 24, "high": 40}, 32, bound=10, jobs=4)
+    assert runs == 10 == len(tested["low"]) + len(tested["high"])
+    assert edges["low"] is None or edges["high"] is None
+    assert all(lo <= c <= hi for c in (edges["low"], edges["high"]) if c is not None)
+    log = []
+    _, _, runs = lane.margin_search(_fake_lane(5, 60, log), {"low": 30, "high": 32}, 31, bound=3, jobs=2)
+    assert runs == 3 and all(len(b) <= 2 for b in log)
+
+
+def test_margin_search_one_at_a_time():
+    log = []
+    edges, _, runs = lane.margin_search(_fake_lane(22, 41, log), {"low": 24, "high": 40}, 32, bound=10, jobs=1)
+    assert edges == {"low": 22, "high": 41} and all(len(b) == 1 for b in log) and runs <= 10
+
+
+def test_margin_search_missing_result_fails():
+    with pytest.raises(lane.LaneError):
+        lane.margin_search(lambda batch: {}, {"low": 24, "high": 40}, 32)
+
+
+def test_passing_run():
+    col = [0] * 10 + [1] * 5 + [0] + [1] * 8 + [0] * 40
+    assert lane.passing_run(col, 12) == (10, 14)
+    assert lane.passing_run(col, 20) == (16, 23)
+    assert lane.passing_run(col, 40) == (16, 23)     # the trained code fails: the longest run
+    with pytest.raises(lane.LaneError):
+        lane.passing_run([0] * 64, 30)
+
+
+def test_model_error_pct():
+    assert lane.model_error_pct(60.0, 50.0) == pytest.approx(20.0, abs=1e-9)
+    assert lane.model_error_pct(40.0, 50.0) == pytest.approx(20.0, abs=1e-9)
+    assert lane.model_error_pct(50.0, 40.0) == pytest.approx(25.0, abs=1e-9)
+    with pytest.raises(lane.LaneError):
+        lane.model_error_pct(50.0, 0.0)
+
+
+def _stage():
+    return dict(codes=dict(vref=32, dly=26, dfe=2, trim=[17, 16, 18, 17]), figures={"eye_height_mv": 70.0},
+                predicted_edges=dict(low_code=24, high_code=40, margin_mv=64.0),
+                worst_patterns=dict(upper=[0, 0, 0, 1, 0], lower=[1, 1, 1, 0, 1]), params={}, params_path="p.json",
+                map=[])
+
+
+@pytest.mark.parametrize("breakage", [
+    lambda s: s.pop("codes"), lambda s: s["codes"].update(dfe=9), lambda s: s.pop("predicted_edges"),
+    lambda s: s["predicted_edges"].update(low_code=50), lambda s: s["predicted_edges"].update(margin_mv=-1.0),
+    lambda s: s["worst_patterns"].update(upper=[0, 2, 1]), lambda s: s["worst_patterns"].pop("lower"),
+    lambda s: s.update(figures=None)])
+def test_check_stage_refuses_a_malformed_result(breakage):
+    assert lane.check_stage(_stage())["codes"]["trim"] == [17, 16, 18, 17]
+    s = _stage()
+    breakage(s)
+    with pytest.raises(lane.LaneError):
+        lane.check_stage(s)
