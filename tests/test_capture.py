@@ -350,3 +350,20 @@ def test_eye_at_sampler_known_answer():
     # the labels follow the pad delay: read with a delay off by half a UI the eye is closed
     bad = cap.eye_at_sampler(t, dq, _instants(1e-9, UI, 400, [0.0] * 4), bits, 1e-9, 0.5 * UI, UI)
     assert all(e["height_raw_v"] < 0 and e["width_raw_ui"] == 0 for e in bad)
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_eye_opening_dfe_is_the_worse_group(flip):
+    """Samples split by the bit before: in one group the 1s and 0s part by 100 mV, in the other by 20 mV (either
+    way round); all together they overlap by 20 mV. The DFE eye is the worse group's, 20 mV."""
+    v = np.array([0.30, 0.25, 0.05, 0.15, 0.33, 0.29, 0.27, 0.23])
+    labels = [1, 1, 0, 0, 1, 1, 0, 0]
+    prev = [0, 0, 0, 0, 1, 1, 1, 1]
+    if flip:
+        prev = [1 - p for p in prev]
+    t = np.arange(v.size) * 1e-9
+    raw, dfe = cap.eye_opening(t, v, t, labels, prev)
+    assert raw * 1e3 == pytest.approx(-20.0, abs=1e-6)
+    assert dfe * 1e3 == pytest.approx(20.0, abs=1e-6)
+    with pytest.raises(cap.CaptureError):
+        cap.eye_opening(t, v, t, [1] * 8, prev)
