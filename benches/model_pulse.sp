@@ -1,90 +1,99 @@
 * model_pulse: the link's single-bit pulse response at the samplers' dq input (the model's pulse_v, pulse_t0_s)
-* Needs every leaf cell of spice/igmara_rx.sp (the receiver) after the kit models, .temp and the corner's vdd/vddq
-* parameters, and the bench models fixture/dq_link.sp and the level spice/igmara_rx.sp (the model's fit includes
-* them, through the lane's Runner, as the lane's own decks do).
-* Set-up as the lane's: three fixture links (fixture/dq_link.sp: DRAM N-over-N LVSTL driver, 200 fF pads at both
-* ends, 6 dB channel), for DQ, DQS_t and DQS_c, into the receiver igmara_rx (spice/igmara_rx.sp: the odt cells, the
-* four samplers' dq inputs with their clocks running from the real strobe path, the 25 fF dq route, the strobe
-* path, latches and demux), each driver's pre-driver input a source with 60 ps edges (0 to 100 %) through 50 ohm.
-* Bit k occupies [0.1 ns + k UI, 0.1 ns + (k+1) UI); DQS is edge-aligned (an edge centred on every bit boundary,
-* DQS_t high in even bits) from t = 0; DQ is low except for bit 32 (a lone 1 from 16.1 ns). Codes, static through
-* 1 kohm (the logic's drivers): vref code 28, delay code 0, DFE code 3, trims 16 (s = 0), odt on, cal low; rstb
-* released at 6 ns (as the lane: the divider starts after the first strobe pulses). The demux's word outputs carry
-* the logic's inputs (5 fF each, 10 fF on wclk).
-* Output: wrdata pulse.txt with v(dq), v(dqs_t), v(dqs_c) and sampler 0's clock pin v(xrx.ck0). model/fit.py reads
-* it: the DQS pad crossing at bit 32's leading boundary, and the pulse as v(dq)(t) - v(dq)(t - 6 ns) (the same
-* phase of the samplers' clocks three periods earlier, DQ settled low: the clocks' periodic kickback on dq is
-* taken out) from 1 UI before to 9 UI after that crossing. No figure is printed here.
+* Needs cells odt, vref_ladder, sampler and dqs_rx after the kit models, .temp and the corner's vdd/vddq parameters,
+* and the bench model fixture/dq_link.sp (the model's fit includes them, through the lane's Runner).
+* Links: three fixture links (fixture/dq_link.sp: DRAM N-over-N LVSTL driver, 200 fF pads at both ends, 6 dB
+* channel), for DQ, DQS_t and DQS_c, each driver's pre-driver input a source with 60 ps edges (0 to 100 %) through
+* 50 ohm. Bit k occupies [0.1 ns + k UI, 0.1 ns + (k+1) UI); DQ is low except for bit 25 (a lone 1 from 12.6 ns).
+* DQS is edge-aligned (an edge centred on every bit boundary from 0.6 ns on, DQS_t high in odd bits); as in
+* benches/strobe_delay.sp, both DQS inputs sit at vdd/2 until 0.36 ns (no differential at the operating point, the
+* channel starting near its settled mean: started from one line high and one low, the channel's slow skin-loss tail
+* holds the pad duty cycle off 50 % for tens of ns).
+* Receiver input, as spice/igmara_rx.sp connects it: the DQ pad carries the odt cell (enabled), the four samplers'
+* dq inputs and the 25 fF dq route (Cw_dq); each DQS pad its odt cell, the 8 fF route (Cw_dqst, Cw_dqsc) and
+* dqs_rx (its output loaded by 5 fF, the delay line's input and its route, an estimate). The samplers take vref from
+* the vref_ladder cell at code 28 (code bits from the logic through 1 kohm; 25 fF route Cw_vref), DFE code 3 from
+* the previous sampler's outputs (sampler 3 feeds sampler 0, as in the receiver), trims 16 (s = 0), cal low. Their
+* clocks run: four 500 MHz phases 500 ps apart, each a PWL with 50 ps edges through its own kit inverter pair
+* (N 1/P 2 then N 2/P 4, a clock-buffer output stage) loaded by 10 fF more (route); sampler k takes phase k as clk
+* and phase k+2 as clkb. Each sampler output carries 3.5 fF (its srlatch input) besides the next sampler's DFE
+* gate. The strobe path past dqs_rx, the latches and the demux are left out: they do not load the dq pad (the
+* samplers' clocks here are not timed from DQS, which the pulse does not need).
+* Output: wrdata pulse.txt with v(dq), v(dqs_t), v(dqs_c) and sampler 0's clock v(ck0). model/fit.py reads it: the
+* DQS pad crossing at bit 25's leading boundary, and the pulse as v(dq)(t) - v(dq)(t - 10 ns) (the same phase of the
+* samplers' clocks five periods earlier, DQ settled low: the clocks' periodic kickback on dq is taken out), from
+* 1 UI before to 17 UI after that crossing. No figure is printed here.
 vvdd vdd 0 {vdd}
 vvddq vddq 0 {vddq}
 vvddq_dram vddq_dram 0 {vddq}
 vvdd2 vdd2 0 {vdd}
-vdin din_dq_s 0 pwl(0 0 16.07n 0 16.13n {vdd} 16.57n {vdd} 16.63n 0)
+vdin din_dq_s 0 pwl(0 0 12.57n 0 12.63n {vdd} 13.07n {vdd} 13.13n 0)
 rdin din_dq_s din_dq 50
-vdqst din_dqst_s 0 pulse({vdd} 0 0.57n 60p 60p 440p 1n)
+vdqst0 din_dqst_s dqst1 pwl(0 {vdd/2} 0.36n {vdd/2} 0.4n 0)
+vdqst1 dqst1 0 pulse(0 {vdd} 0.57n 60p 60p 440p 1n)
 rdqst din_dqst_s din_dqst 50
-vdqsc din_dqsc_s 0 pulse(0 {vdd} 0.57n 60p 60p 440p 1n)
+vdqsc0 din_dqsc_s dqsc1 pwl(0 {vdd/2} 0.36n {vdd/2} 0.4n {vdd})
+vdqsc1 dqsc1 0 pulse(0 {-vdd} 0.57n 60p 60p 440p 1n)
 rdqsc din_dqsc_s din_dqsc 50
 xl_dq vddq_dram vdd2 0 din_dq dq dq_link
 xl_t vddq_dram vdd2 0 din_dqst dqs_t dq_link
 xl_c vddq_dram vdd2 0 din_dqsc dqs_c dq_link
-* code levels from the logic (1 kohm each): vref 28 = 011100, delay 0, DFE 3 = 011, trims 10000
+* pads: termination, routes, the strobe receiver
 vhi hi 0 {vdd}
 rodt odt_en hi 1k
-rcal cal 0 1k
+xodt_dq dq odt_en 0 odt
+xodt_t dqs_t odt_en 0 odt
+xodt_c dqs_c odt_en 0 odt
+cw_dq dq 0 25f
+cw_dqst dqs_t 0 8f
+cw_dqsc dqs_c 0 8f
+xdqsrx vdd 0 dqs_t dqs_c dqs_ck dqs_rx
+cl_dqsck dqs_ck 0 5f
+* reference: vref_ladder at code 28 = 011100
 rvr5 vr5 0 1k
 rvr4 vr4 hi 1k
 rvr3 vr3 hi 1k
 rvr2 vr2 hi 1k
 rvr1 vr1 0 1k
 rvr0 vr0 0 1k
-rdl5 dl5 0 1k
-rdl4 dl4 0 1k
-rdl3 dl3 0 1k
-rdl2 dl2 0 1k
-rdl1 dl1 0 1k
-rdl0 dl0 0 1k
+xvref vdd vddq 0 vr5 vr4 vr3 vr2 vr1 vr0 vref vref_ladder
+cw_vref vref 0 25f
+* clocks
+.subckt ckdrv in out vdd
+xn1 m in 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+xp1 m in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+xn2 out m 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+xp2 out m vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+cr out 0 10f
+.ends
+v0 p0i 0 pulse(0 {vdd} 0.975n 50p 50p 950p 2n)
+v180 p180i 0 pulse({vdd} 0 0.975n 50p 50p 950p 2n)
+v90 p90i 0 pulse(0 {vdd} 1.475n 50p 50p 950p 2n)
+v270 p270i 0 pulse({vdd} 0 1.475n 50p 50p 950p 2n)
+xc0 p0i ck0 vdd ckdrv
+xc90 p90i ck90 vdd ckdrv
+xc180 p180i ck180 vdd ckdrv
+xc270 p270i ck270 vdd ckdrv
+* four samplers with the direct DFE from the previous one: DFE code 3 (011), trims 10000
 rdf2 df2 0 1k
 rdf1 df1 hi 1k
 rdf0 df0 hi 1k
-rta4 ta4 hi 1k
-rta3 ta3 0 1k
-rta2 ta2 0 1k
-rta1 ta1 0 1k
-rta0 ta0 0 1k
-rtb4 tb4 hi 1k
-rtb3 tb3 0 1k
-rtb2 tb2 0 1k
-rtb1 tb1 0 1k
-rtb0 tb0 0 1k
-rtc4 tc4 hi 1k
-rtc3 tc3 0 1k
-rtc2 tc2 0 1k
-rtc1 tc1 0 1k
-rtc0 tc0 0 1k
-rtd4 td4 hi 1k
-rtd3 td3 0 1k
-rtd2 td2 0 1k
-rtd1 td1 0 1k
-rtd0 td0 0 1k
-vrstb rstb_s 0 pwl(0 0 6n 0 6.1n {vdd})
-rrstb rstb_s rstb 1k
-xrx vdd vddq 0 dq dqs_t dqs_c odt_en rstb cal vr5 vr4 vr3 vr2 vr1 vr0 dl5 dl4 dl3 dl2 dl1 dl0
-+ df2 df1 df0 ta4 ta3 ta2 ta1 ta0 tb4 tb3 tb2 tb1 tb0 tc4 tc3 tc2 tc1 tc0 td4 td3 td2 td1 td0
-+ w7 w6 w5 w4 w3 w2 w1 w0 wclk igmara_rx
-cl_w7 w7 0 5f
-cl_w6 w6 0 5f
-cl_w5 w5 0 5f
-cl_w4 w4 0 5f
-cl_w3 w3 0 5f
-cl_w2 w2 0 5f
-cl_w1 w1 0 5f
-cl_w0 w0 0 5f
-cl_wclk wclk 0 10f
+rt4 t4 hi 1k
+xs0 vdd 0 dq vref 0 ck0 ck180 o3p o3n df2 df1 df0 t4 0 0 0 0 o0p o0n sampler
+xs1 vdd 0 dq vref 0 ck90 ck270 o0p o0n df2 df1 df0 t4 0 0 0 0 o1p o1n sampler
+xs2 vdd 0 dq vref 0 ck180 ck0 o1p o1n df2 df1 df0 t4 0 0 0 0 o2p o2n sampler
+xs3 vdd 0 dq vref 0 ck270 ck90 o2p o2n df2 df1 df0 t4 0 0 0 0 o3p o3n sampler
+cl0p o0p 0 3.5f
+cl0n o0n 0 3.5f
+cl1p o1p 0 3.5f
+cl1n o1n 0 3.5f
+cl2p o2p 0 3.5f
+cl2n o2n 0 3.5f
+cl3p o3p 0 3.5f
+cl3n o3n 0 3.5f
 .control
-tran 2p 21.5n 0 10p
+tran 2p 22n 0 10p
 set wr_singlescale
 set wr_vecnames
-wrdata pulse.txt v(dq) v(dqs_t) v(dqs_c) v(xrx.ck0)
+wrdata pulse.txt v(dq) v(dqs_t) v(dqs_c) v(ck0)
 .endc
 .end

@@ -10,11 +10,15 @@
 * cell holds its own 5 fF of wire. No mismatch: the threshold at trim s = 0 is the cell's systematic offset, and
 * the model's offset_v is 0 for the lane's samplers.
 * Method: for each code 0..31 (code = 16 x trim4 + magnitude, interfaces section 3), a bisection on the dc level of
-* dq (10 steps over vref +- 45 mV, 0.09 mV resolution). Each step is an operating point and a 3.3 ns transient of
-* two clock cycles; the decision of the second (outp at 3.2 ns, 0.7 ns into its clk-high half) tells whether dq is
-* above the threshold. The threshold is the mid-point of the last bracket, less vref.
+* dq: at codes 0 and 16 (s = 0) 10 steps over vref +- 45 mV (0.09 mV resolution); at the others 6 steps over +- 3 mV
+* about the previous code's threshold moved by the previous code's step (2.2 mV from s = 0), 0.09 mV. Each step is
+* an operating point and a 3.3 ns transient of two clock cycles, whose second decision (outp at 3.2 ns, 0.7 ns into
+* its clk-high half) tells whether dq is above the threshold; the threshold is the mid-point of the last bracket,
+* less vref. (The first cycle's decision is not used: at tt it put the thresholds 1.0 mV higher at s = 0 and
+* 2.6 mV higher at s = -15 than the second cycle's, the vref node's 5 ns time constant still settling from the
+* operating point.)
 * Prints trim_c{code}_mv = threshold for code 0..31 (input-referred: positive means dq must exceed vref by that
-* much for a 1). A threshold at an end of the window cannot be measured: the deck then prints no figure.
+* much for a 1). A threshold at an end of its window cannot be measured: the deck then prints no figure.
 .param vcm={0.175*vddq/0.6}
 .csparam vh={vdd/2}
 .csparam vcm={0.175*vddq/0.6}
@@ -69,10 +73,28 @@ while code < 32
   alter vt2 dc = $&v2
   alter vt1 dc = $&v1
   alter vt0 dc = $&v0
-  let lo = vcm - 0.045
-  let hi = vcm + 0.045
+  * window: +-45 mV and 10 steps at codes 0 and 16 (s = 0); elsewhere +-3 mV about the previous code's threshold
+  * moved by the previous step (2.2 mV at codes 1 and 17), 6 steps
+  let half = floor(code / 16)
+  if code - 16 * half = 0
+    let w = 0.045
+    let nit = 10
+    let c0 = vcm
+  else
+    let dir = 2 * half - 1
+    let stp = dir * 0.0022
+    if code - 16 * half > 1
+      let stp = th[code - 1] - th[code - 2]
+      let stp = stp / 1000
+    end
+    let c0 = vcm + th[code - 1] / 1000 + stp
+    let w = 0.003
+    let nit = 6
+  end
+  let lo = c0 - w
+  let hi = c0 + w
   let it = 0
-  while it < 10
+  while it < nit
     let x = (lo + hi) / 2
     alter vdq dc = $&x
     tran 5p 3.3n
@@ -85,10 +107,10 @@ while code < 32
     destroy tran1
     let it = it + 1
   end
-  if lo < vcm - 0.0449
+  if lo < c0 - 0.999 * w
     let bad = 1
   end
-  if hi > vcm + 0.0449
+  if hi > c0 + 0.999 * w
     let bad = 1
   end
   let th[code] = 1000 * ((lo + hi) / 2 - vcm)
@@ -97,12 +119,12 @@ while code < 32
   let code = code + 1
 end
 if bad = 1
-  echo "model_trim: a threshold left the +-45 mV window, no figure"
+  echo "model_trim: a threshold left its window, no figure"
 else
   let code = 0
   while code < 32
     let tc = th[code]
-    echo "trim_c$&code""_mv = $&tc"
+    echo "trim_c{$&code}_mv = $&tc"
     let code = code + 1
   end
 end

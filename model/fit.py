@@ -7,9 +7,9 @@ them at once (threads, each ngspice run single-threaded in its own folder), and 
     field                         deck (analysis)                       what is read
     low_v, high_v                 benches/model_levels.sp (op)          pad_low_mv, pad_high_mv: the link into the odt
                                                                         cell, driver held low / high
-    pulse_t0_s, pulse_dt_s,       benches/model_pulse.sp (tran)         the receiver (spice/igmara_rx.sp) fed by the
-    pulse_v                                                             links, a lone 1: dq at the samplers' input
-                                                                        less dq 6 ns earlier (pulse_from_wave)
+    pulse_t0_s, pulse_dt_s,       benches/model_pulse.sp (tran)         the links into the receiver's input (odt,
+    pulse_v                                                             four clocked samplers, routes), a lone 1: dq
+                                                                        less dq 10 ns earlier (pulse_from_wave)
     vref_v                        benches/vref_ladder.sp (op)           vref_c{code}_mv, code 0..63
     dfe_tap_v                     benches/sampler_dfe.sp (tran)         tap{code}_mv, code 0..7
     trim_shift_v                  benches/model_trim.sp (tran)          trim_c{code}_mv, code 0..31
@@ -48,10 +48,10 @@ JITTER_RMS_S = 5e-12
 JITTER_SOURCE = ("assumption, not simulated: 5 ps rms random jitter at the sampling instant (1 % of the UI), for the "
                  "DRAM's DQS and the strobe path's supply noise together")
 RACE_OD_MV = (5, 10, 20, 50, 100, 150)
-PULSE_BIT_T = 16.1e-9      # leading boundary of the lone 1 in benches/model_pulse.sp
-PULSE_BACK = 6e-9          # the baseline: dq three clock periods earlier
+PULSE_BIT_T = 12.6e-9      # leading boundary of the lone 1 in benches/model_pulse.sp
+PULSE_BACK = 10e-9         # the baseline: dq five clock periods earlier
 PULSE_DT = 5e-12
-PULSE_SPAN = (-1, 9)       # UI before / after the crossing
+PULSE_SPAN = (-1, 17)      # UI before / after the crossing
 
 
 class FitError(ModelError):
@@ -115,7 +115,7 @@ def crossings(t, v, level, rising):
 def pulse_from_wave(t, dq, dqst, dqsc, ck0, vdd, bit_t=PULSE_BIT_T, back=PULSE_BACK, dt=PULSE_DT, ui=UI):
     """The pulse of benches/model_pulse.sp: (pulse_t0_s, pulse_dt_s, pulse_v, t_cross). The DQS pad crossing at the
     lone 1's leading boundary is the rising crossing of dqs_t - dqs_c nearest (within UI/2) the pulse's half-rise at
-    the pad; the pulse is sampled every dt from 1 UI before to 9 UI after it, as dq(t) - dq(t - back)."""
+    the pad; the pulse is sampled every dt from 1 UI before to 17 UI after it, as dq(t) - dq(t - back)."""
     def at(x):
         return np.interp(x, t, dq)
     lo, hi = bit_t - 2 * ui, bit_t + 10 * ui
@@ -148,7 +148,7 @@ def pulse_from_wave(t, dq, dqst, dqsc, ck0, vdd, bit_t=PULSE_BIT_T, back=PULSE_B
     pv = at(grid) - at(grid - back)
     tail = float(np.abs(pv[-int(ui / dt):]).max())
     if tail > 0.1 * peak:
-        raise FitError(f"pulse run: {tail * 1e3:.1f} mV left 8 UI after the bit: the pulse outlasts its window")
+        raise FitError(f"pulse run: {tail * 1e3:.1f} mV left at the window's end: the pulse outlasts its window")
     return PULSE_SPAN[0] * ui, dt, [float(v) for v in pv], tx
 
 
@@ -286,11 +286,12 @@ def fit(runner, temp_c, corner, dev=False, workers=WORKERS):
     p["low_v"], p["high_v"] = parse_levels(figs["levels"])
     src["low_v"] = src["high_v"] = "benches/model_levels.sp (op): pad_low_mv, pad_high_mv"
     t, w = read_wrdata(os.path.join(runner.folder, jobs["pulse"][0], "pulse.txt"),
-                       ["v(dq)", "v(dqs_t)", "v(dqs_c)", "v(xrx.ck0)"])
+                       ["v(dq)", "v(dqs_t)", "v(dqs_c)", "v(ck0)"])
     p["pulse_t0_s"], p["pulse_dt_s"], p["pulse_v"], _ = pulse_from_wave(
-        t, w["v(dq)"], w["v(dqs_t)"], w["v(dqs_c)"], w["v(xrx.ck0)"], runner.vdd)
+        t, w["v(dq)"], w["v(dqs_t)"], w["v(dqs_c)"], w["v(ck0)"], runner.vdd)
     src["pulse_t0_s"] = src["pulse_dt_s"] = src["pulse_v"] = (
-        "benches/model_pulse.sp (tran, the receiver spice/igmara_rx.sp behind the links): dq less dq 6 ns earlier, "
+        "benches/model_pulse.sp (tran, the links into the receiver's input: odt, four clocked samplers, route): dq "
+        "less dq 10 ns earlier, "
         "from the DQS pad crossing at the bit's leading boundary")
     if dev and not any(k.startswith("vref_c") for k in figs["vref"]):
         p["vref_v"] = parse_vref_legacy(_log_of(runner, jobs["vref"][0]))

@@ -156,3 +156,24 @@ def dump_params(params, path):
         json.dump(p, f, indent=1)
         f.write("\n")
     return path
+
+
+def main(argv=None):
+    """python -m model.params SRC DST GENERATED_BY: validate SRC, add generated_by, write DST (make model-params)."""
+    import sys
+    a = sys.argv[1:] if argv is None else argv
+    if len(a) != 3:
+        print("usage: python -m model.params SRC DST GENERATED_BY", file=sys.stderr)
+        return 2
+    try:
+        p = load_params(a[0])
+        p["generated_by"] = a[2]
+        dump_params(p, a[1])
+    except ModelError as e:
+        print(f"model.params: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

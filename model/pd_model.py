@@ -7,8 +7,8 @@ DQS being edge-aligned with DQ, one crossing a bit):
                 interpolation, 0 outside its span); h_m(s) = p(s + m UI) is cursor m at instant s.
     D_k(c)      strobe_delay_s[c][k]: DQS pad crossing to the 50 % rising crossing of sampler k's clock pin.
     j(c)        the whole number of UIs between the crossing that launched a clock edge and the bit that edge
-                samples, common to the four samplers: s = mean_k D_k + aperture_s - j UI lies within half a UI of
-                the pulse's peak.
+                decides, common to the four samplers: the j for which the main cursor p(mean_k D_k + aperture_s -
+                j UI) is largest (the bit that dominates the sample; the first such j on a tie).
     s_k(c)      = D_k(c) + aperture_s - j(c) UI, sampler k's sampling instant in its bit;
     c_k(c)      = D_k(c) - j(c) UI, its clock pin's 50 % crossing in its bit.
 
@@ -104,7 +104,6 @@ class LaneModel:
             raise ModelError("race_t50_s rises with the overdrive at the table's low end: no regenerative law")
         self._od0, self._t500, self._lod = float(self.od[0]), float(self.t50_tab[0]), np.log(self.od)
         self.delay = np.asarray(p["strobe_delay_s"], float)
-        self.t_peak = self.t0 + self.dt * int(np.argmax(self.pulse_v))
         self.pre = PRE
         self.post = N_ENUM - RACE_DEPTH - 2 if self.race else N_ENUM - 2
         self.depth = RACE_DEPTH if self.race else 0
@@ -173,7 +172,9 @@ class LaneModel:
         """(s_k, c_k) for k = 0..3: sampling instants and clock crossings, each in its own bit (s)."""
         c = self._code("delay code", dly_code, N_CODES)
         d = self.delay[c]
-        j = np.floor((d.mean() + self.ap - (self.t_peak - self.ui / 2)) / self.ui)
+        x = d.mean() + self.ap
+        js = np.arange(np.floor((x - self.t_end) / self.ui), np.ceil((x - self.t0) / self.ui) + 1)
+        j = js[int(np.argmax(self.pulse(x - js * self.ui)))]
         return d + self.ap - j * self.ui, d - j * self.ui
 
     def base(self, vref_codes, k, trims):

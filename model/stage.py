@@ -190,8 +190,14 @@ def run_stage(runner, rundir):
     temp = os.environ.get("SIGNOFF_TEMP")
     if corner is None or temp is None:
         raise StageError("no $SIGNOFF_CORNER or $SIGNOFF_TEMP: the model stage runs under signoff")
+    return _stage(runner, rundir, corner, float(temp), dev=False)
+
+
+def _stage(runner, rundir, corner, temp_c, dev):
+    """run_stage's body; dev=True (development runs only, never run_stage) lets the fit read the older output
+    lines of benches/strobe_delay.sp and benches/vref_ladder.sp (model/fit.py)."""
     os.makedirs(rundir, exist_ok=True)
-    params = fit(runner, float(temp), corner)
+    params = fit(runner, temp_c, corner, dev=dev)
     params_path = os.path.join(rundir, f"model_params_{corner}.json")
     dump_params(params, params_path)
     dfe = budget.dfe_code(params)
@@ -204,5 +210,5 @@ def run_stage(runner, rundir):
     out.update({"params": params, "params_path": params_path, "codes": codes, "training": rec})
     with open(os.path.join(rundir, "model_stage.json"), "w") as f:
         json.dump({k: out[k] for k in ("codes", "figures", "predicted_edges", "predicted_edges_ideal",
-                                       "worst_patterns", "params_path")}, f, indent=1)
+                                       "worst_patterns", "params_path", "map")}, f, indent=1)
     return out

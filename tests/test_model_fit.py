@@ -147,20 +147,20 @@ def test_read_wrdata():
 
 
 def synthetic_wave(delay=300e-12, kick=0.003, clocks=True, amp=0.2):
-    """A pulse run as benches/model_pulse.sp makes it: DQS crossings at 0.1 ns + k UI + delay, a triangular pulse
-    (0 at the crossing, amp at +0.6 UI, 0 at +3 UI) on dq from bit 32's crossing on, a 2 ns periodic kickback."""
-    t = np.arange(0, 21.5e-9, 2e-12)
-    tb = 0.1e-9 + delay
+    """A pulse run as benches/model_pulse.sp makes it: DQS crossings at 0.6 ns + k UI + delay, a triangular pulse
+    (0 at the crossing, amp at +0.6 UI, 0 at +3 UI) on dq from bit 25's crossing on, a 2 ns periodic kickback."""
+    t = np.arange(0, 22e-9, 2e-12)
+    tb = 0.6e-9 + delay
     ph = np.mod(t - tb, 2 * UI)
     dqst = np.where(ph < UI, 0.3, 0.0)
     # linear 60 ps edges centred on the crossings
-    for k in range(int(21.5e-9 / UI) + 2):
+    for k in range(int(22e-9 / UI) + 2):
         c = tb + k * UI
         m = np.abs(t - c) < 30e-12
         up = (k % 2 == 0)
         dqst[m] = 0.15 + (0.15 if up else -0.15) * (t[m] - c) / 30e-12
     dqsc = 0.3 - dqst
-    tx = 16.1e-9 + delay
+    tx = 12.6e-9 + delay
     x = (t - tx) / UI
     pulse = np.where((x > 0) & (x <= 0.6), amp * x / 0.6, 0.0) + np.where((x > 0.6) & (x < 3), amp * (3 - x) / 2.4, 0)
     dq = 0.001 + kick * np.sin(2 * np.pi * t / 2e-9) + pulse
@@ -173,7 +173,7 @@ def test_pulse_from_wave_known():
     t0, dt, pv, tcross = F.pulse_from_wave(t, dq, a, b, ck, 1.8)
     assert tcross == pytest.approx(tx, abs=0.2e-12)
     assert t0 == pytest.approx(-UI, abs=1e-18) and dt == pytest.approx(5e-12, abs=1e-18)
-    assert len(pv) == 1001
+    assert len(pv) == 18 * 100 + 1
     pv = np.array(pv)
     i = lambda ui: int(round((ui + 1) * UI / dt))  # noqa: E731
     assert pv[i(0.6)] == pytest.approx(0.2, abs=1e-3)            # the kickback is taken out
@@ -190,7 +190,7 @@ def test_pulse_from_wave_refuses():
         F.pulse_from_wave(t, dq, a, b, ck, 1.8)              # no pulse
     t, dq, a, b, ck, tx = synthetic_wave()
     with pytest.raises(F.FitError):
-        F.pulse_from_wave(t[t < 18e-9], dq[t < 18e-9], a[t < 18e-9], b[t < 18e-9], ck[t < 18e-9], 1.8)
+        F.pulse_from_wave(t[t < 20e-9], dq[t < 20e-9], a[t < 20e-9], b[t < 20e-9], ck[t < 20e-9], 1.8)
     with pytest.raises(F.FitError):
         F.pulse_from_wave(t, dq, b, a, ck, 1.8)              # DQS swapped: the crossing at the bit falls
 
@@ -213,7 +213,7 @@ class FakeRunner:
         if deck == "benches/model_pulse.sp":
             t, dq, a, b, ck, _ = synthetic_wave()
             with open(os.path.join(d, "pulse.txt"), "w") as f:
-                f.write(" time v(dq) v(dqs_t) v(dqs_c) v(xrx.ck0)\n")
+                f.write(" time v(dq) v(dqs_t) v(dqs_c) v(ck0)\n")
                 for row in zip(t, dq, a, b, ck):
                     f.write(" ".join(f"{x:.9e}" for x in row) + "\n")
         log = self.figs.get(deck, {})
