@@ -15,15 +15,28 @@ failure in its status, or counts PRBS7 errors after it. Python callers: train(pa
 """
 
 import argparse
+import importlib.util
 import json
 import numbers
 import os
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, HERE)
 
-import run as bench_run  # noqa: E402
+
+def _load_run():
+    """benches/logic/run.py under a name of its own (callers load this file by path, as model/stage.py does)."""
+    name = "igmara_logic_bench_run"
+    if name in sys.modules:
+        return sys.modules[name]
+    spec = importlib.util.spec_from_file_location(name, os.path.join(HERE, "run.py"))
+    mod = importlib.util.module_from_spec(spec)
+    sys.modules[name] = mod
+    spec.loader.exec_module(mod)
+    return mod
+
+
+bench_run = _load_run()
 
 
 class TrainError(Exception):
