@@ -173,9 +173,10 @@ crossed). rst_n is asynchronous, released in each domain by its own synchroniser
    was cleared): the bench's read-out decoder refused the entry ("no pass but a run is given"). Fix: lo and hi are 0
    when the column has no pass.
 3. The first PRBS7 checker, written with loops in always_comb (the local generator and the popcount), cost Icarus
-   about 180 us a clk cycle alone: the nominal training would have taken minutes. Fix: the generator's 16 bits
-   written out as xors of the history (one expression) and the popcount as one sum; the whole bench then ran about
-   10 us a cycle on the idle sequencer with data flowing. Same logic, fewer simulation events.
+   about 190 us a clk cycle on its own (a micro-bench with the word changing every wclk cycle): the nominal
+   training would have taken minutes. Fix: the generator's 16 bits written out as xors of the history (one
+   expression) and the popcount as one sum: about 40 us a cycle; the whole bench design (tb_igmara with
+   igmara_logic, the eye search running) then simulates 1 ms in about 10 s. Same logic, fewer simulation events.
 4. The register reset case first read the live registers (WORDCNT, RXWORD) as nonzero: the checker locks by itself
    on the PRBS7 that the bench sends after reset. Not a design fault; the case now holds DQ low while it reads the
    reset values, so every register is read at rest.
