@@ -179,6 +179,22 @@ def test_compare_columns_tolerance_and_presence():
         measure.compare_columns(a, [[2] * 64 for _ in range(64)], 0)
 
 
+def test_compare_to_worst_case():
+    worst = rect(12, 20, 6, 9)
+    assert measure.compare_to_worst_case(rect(10, 22, 4, 10), worst, 2, 2) == []
+    r = measure.compare_to_worst_case(rect(10, 22, 4, 10), worst, 1, 2)
+    assert len(r) == 4 and all("vref run" in x for x in r)
+    r = measure.compare_to_worst_case(rect(12, 20, 3, 9), worst, 0, 2)
+    assert r == ["delay run (3, 9) against (6, 9) (tolerance 2)"]
+    r = measure.compare_to_worst_case(rect(12, 19, 6, 9), worst, 3, 3)
+    assert len(r) == 1 and r[0].startswith("4 worst-case passes fail")
+    assert measure.compare_to_worst_case([[0] * 64 for _ in range(64)], worst, 3, 3)[-1] == \
+        "delay run None against (6, 9)"
+    # in both orders: a smaller map is refused, the larger accepted
+    assert measure.compare_to_worst_case(worst, rect(12, 21, 6, 9), 3, 3) != []
+    assert measure.compare_to_worst_case(rect(12, 21, 6, 9), worst, 3, 3) == []
+
+
 def test_covers_and_delay_run():
     a, b = rect(10, 20, 5, 9), rect(12, 21, 5, 9)
     assert measure.covers(a, b) == [(21, d) for d in range(5, 10)]

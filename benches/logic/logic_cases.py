@@ -38,7 +38,10 @@ STEP_NAMES = {0: "idle", 1: "cal", 2: "eye", 3: "align", 4: "check"}
 CLK_NS = 8
 TRAIN_LIMIT_NS = 8_000_000     # bench watchdog: the eye step's own time-out is 2^19 cycles (4.2 ms)
 PRBS_PHASE = 37                # the DRAM's PRBS7 starts 37 bits into its period
-MAP_TOL = 3                    # vref codes: logic map edges against the model's worst-case margin_map
+MAP_TOL = 3                    # codes: the logic's PRBS7 map against the model's worst-case margin_map (its vref
+                               # run edges in each column, the ends of its delay run); PRBS7 holds every 7-bit
+                               # pattern but not every pattern of the pulse's longer memory, so its eye may be a
+                               # little larger than the worst case, never smaller
 CENTRE_TOL = 3                 # codes: trained centre against the model's centre of its margin_map
 AFTER_WORDS = 2048             # words counted by the live checker after training (32768 bits)
 
@@ -258,12 +261,9 @@ def check_nominal(out, params, dfe, side):
     # against the model's worst-case map
     mm = margin_map(model, dfe, exp_trims)
     W = [[int(mm[v][d]) for d in range(64)] for v in range(64)]
-    missing = measure.covers(out["map"], W)
-    if missing:
-        reasons.append(f"{len(missing)} points pass the model's margin_map but not the logic's map, e.g. {missing[:4]}")
-    cmp = measure.compare_columns(out["map"], W, MAP_TOL)
+    cmp = measure.compare_to_worst_case(out["map"], W, MAP_TOL, MAP_TOL)
     if cmp:
-        reasons.append(f"map against margin_map beyond {MAP_TOL} codes: {'; '.join(cmp[:4])}"
+        reasons.append(f"map against the model's margin_map: {'; '.join(cmp[:4])}"
                        + (f" (+{len(cmp) - 4} more)" if len(cmp) > 4 else ""))
     c_rule = measure.centre(out["map"])
     if c_rule != (out["vref_code"], out["dly_code"]):

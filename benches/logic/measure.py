@@ -110,6 +110,30 @@ def compare_columns(got, ref, tol):
     return out
 
 
+def compare_to_worst_case(got, worst, vtol, dtol):
+    """A PRBS7 map against a worst-case map of the same lane (which passes a point only when every pattern of the
+    pulse's memory is decided right, so it can be smaller, never larger): every worst-case pass must pass in `got`;
+    the longest runs of passing delay codes must agree within dtol codes at each end; in every column where both have
+    a pass, the longest vref runs' edges must agree within vtol codes. Returns a list of reasons (empty: agree)."""
+    out = []
+    miss = covers(got, worst)
+    if miss:
+        out.append(f"{len(miss)} worst-case passes fail in the map, e.g. {miss[:4]}")
+    a, b = delay_run(got), delay_run(worst)
+    if a is None or b is None:
+        if a != b:
+            out.append(f"delay run {a} against {b}")
+        return out
+    if abs(a[0] - b[0]) > dtol or abs(a[1] - b[1]) > dtol:
+        out.append(f"delay run {a} against {b} (tolerance {dtol})")
+    for d in range(N):
+        ra = longest_run([got[v][d] for v in range(N)])
+        rb = longest_run([worst[v][d] for v in range(N)])
+        if ra is not None and rb is not None and (abs(ra[0] - rb[0]) > vtol or abs(ra[1] - rb[1]) > vtol):
+            out.append(f"column {d}: vref run {ra} against {rb} (tolerance {vtol})")
+    return out
+
+
 def delay_run(P):
     """(first, last) of the longest run of delay codes whose column has a pass."""
     _check_map(P)
