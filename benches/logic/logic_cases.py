@@ -165,7 +165,7 @@ class Bench:
         await RisingEdge(d.clk)
         await RisingEdge(d.clk)
         if not int(d.u_logic.u_seq.done.value):
-            t = await First(RisingEdge(d.u_logic.u_seq.done), Timer(limit_ns, "ns"))
+            await First(RisingEdge(d.u_logic.u_seq.done), Timer(limit_ns, "ns"))
             if not int(d.u_logic.u_seq.done.value):
                 return None, int(d.cycle.value) - c0
         s = await self.read_ok(A_STATUS)
@@ -470,7 +470,7 @@ async def case_eye_timeout(dut):
     e_c = await b.write(A_CTRL, 0x1F1)
     if not (e_w and e_m and e_c):
         reasons.append(f"accesses during training not refused (VREF write {e_w}, MAP read {e_m}, CTRL write {e_c})")
-    t = await First(RisingEdge(dut.u_logic.u_seq.done), Timer(100_000, "ns"))
+    await First(RisingEdge(dut.u_logic.u_seq.done), Timer(100_000, "ns"))
     st = st_fields(await b.read_ok(A_STATUS))
     if not (st["done"] and st["fail"] and st["timeout"] and st["tmo_step"] == 2):
         reasons.append(f"status {st}: a time-out of step 2 expected")
