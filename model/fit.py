@@ -207,15 +207,17 @@ def parse_vref(figs):
 
 
 def parse_vref_legacy(log):
-    """Development path: "code N vref_mv V" lines of today's benches/vref_ladder.sp."""
-    got = {}
+    """Development path: "code N vref_mv V" lines of today's benches/vref_ladder.sp, 64 of them in code order (the
+    deck steps the codes 0..63 in order). The code number is not used: in a run at tt ngspice's notes on stderr cut
+    one line in two ("code 26 " and, further on, "vref_mv 148"), so the values are read in order."""
+    vals = []
     for ln in log.splitlines():
-        m = re.match(r"\s*code (\d+) vref_mv ([-+0-9.eE]+)\s*$", ln)
+        m = re.match(r"(?:\s*code \d+)?\s*vref_mv ([-+0-9.eE]+)\s*$", ln)
         if m:
-            got[int(m.group(1))] = float(m.group(2))
-    if sorted(got) != list(range(64)):
-        raise FitError(f"benches/vref_ladder.sp: {len(got)} of 64 codes' vref in its log")
-    out = [got[c] * 1e-3 for c in range(64)]
+            vals.append(float(m.group(1)))
+    if len(vals) != 64:
+        raise FitError(f"benches/vref_ladder.sp: {len(vals)} of 64 codes' vref in its log")
+    out = [v * 1e-3 for v in vals]
     check_vref(out)
     return out
 

@@ -1,0 +1,92 @@
+# Model: design notes
+
+The peak-distortion model of the read lane (model/pd_model.py), its parameters (model/params.py, schema
+"igmara-model-params/1"), the DFE budget on it (model/budget.py), the fit of its parameters from block simulations
+(model/fit.py, decks benches/model_*.sp) and the model stage of benches `model` and `lane` (model/stage.py). Every
+figure here is a model figure on parameters fitted from schematic simulations (transistors, estimated wire loads),
+unless it says otherwise.
+
+## Equations
+
+Times are measured from the DQS pad crossing at the leading boundary of the bit concerned (DQS is edge-aligned,
+one crossing a bit). p(t) is the single-bit pulse at the samplers' dq input above low_v; D_k(c) the strobe delay of
+code c to sampler k's clock pin (whole, interfaces section 2); j(c) the whole number of UIs between the launching
+crossing and the bit decided (common to the four samplers: the j whose main cursor p(mean D + aperture - j UI) is
+largest); s_k = D_k + aperture - j UI the sampling instant; c_k = D_k - j UI the clock crossing.
+
+Sampler k decides bit n, sampler k-1 decided bit n-1:
+
+    v_n  = low_v + sum_m b_{n-m} p(s_k + m UI)
+    th_n = vref_v[vref] + offset_v[k] + trim_shift_v[trim_k] + (d_{n-1} - 1/2) dfe_tap_v[dfe] f_n
+    f_n  = clip(1/2 + 0.8 (s_k - (c_{k-1} - UI) - t50(|v_{n-1} - th_{n-1}|)) / tap_rise_s, 0, 1)
+
+t50(od) is race_t50_s interpolated in ln(od), held at its last value above the table, and below the table's first
+overdrive the regenerative log law t50(od_0) + tau ln(od_0/od), tau from the table's first two points. f_n = 0 is
+the balanced state: the sampler's outputs are both low through its reset (the output inverters sit on X nodes that
+the clk-low pfets precharge high: cells/sampler.sch, docs/notes/sampler.md), so both pfets of the next sampler's
+steering pair are on and the tap current splits evenly (0.1 mV of threshold at code 7 with dfep = dfen = 0,
+docs/notes/sampler.md). The previous decision of sampler k-1, four bits earlier, is reset 210..335 ps after its
+clock falls, two UIs before bit n's instant: it leaves no tap. race=False (the memoryless model) sets f_n = 1.
+
+Peak distortion: every pattern of 13 enumerated bits is evaluated for each sampler: the race-aware model enumerates
+the pre-cursor, the main cursor and 9 post-cursors, and follows the race back two levels (f_n from od_{n-1},
+f_{n-1} from od_{n-2}, bit n-2's own tap settled); the memoryless model enumerates 11 post-cursors. Cursors outside
+the enumerated span, to the end of the pulse's window (17 UI), are charged to bit n by peak distortion (their
+positive sum raises every 0, their negative sum lowers every 1). Previous decisions are taken as right. Eye height =
+worst 1 less worst 0 of v_n - th_n, worst of the four samplers; eye width = the run of instant shifts (all four clocks
+moved together, as a delay code moves them) around the trained instant with a positive height, edges by bisection
+to 0.01 ps. The margin map (64 vref x 64 delay codes) passes where every pattern of every sampler is decided right.
+
+Margins at 1e-12 (stretch rows, estimates): margin_mv_1e12 = eye height - 2 x 7.03 x noise_vrms; margin_ui_1e12 =
+the span where the bathtub BER(x) = Q((x - left)/sigma_t) + Q((right - x)/sigma_t) is at most 1e-12, sigma_t =
+jitter_rms_s, worst sampler.
+
+## Parameters and where each comes from (model/fit.py)
+
+| field | deck | analysis and figure |
+|---|---|---|
+| low_v, high_v | benches/model_levels.sp | op: the link into the odt cell, driver low / high (pad_low_mv, pad_high_mv) |
+| pulse_t0_s, pulse_dt_s, pulse_v | benches/model_pulse.sp | tran: the three links into the receiver's input (odt cells, the four samplers' dq inputs with their clocks running, the 25 fF dq route, dqs_rx on the DQS pads); dq(t) - dq(t - 10 ns), 5 ps samples from 1 UI before to 17 UI after the DQS pad crossing |
+| vref_v | benches/vref_ladder.sp | op: vref_c{code}_mv |
+| dfe_tap_v | benches/sampler_dfe.sp | tran bisections: tap{code}_mv |
+| trim_shift_v | benches/model_trim.sp | tran bisections, trim_c{code}_mv (the cell's own systematic offset included) |
+| offset_v | none | 0: the lane's samplers have no mismatch |
+| aperture_s | benches/model_aperture.sp | a +-30 mV data step swept against the clock (bisection): aperture_ps |
+| noise_vrms | benches/model_aperture.sp | estimate: sqrt(4 kT / C) / gain from the integrating gain (noise_gain) and the integrating-node capacitance (noise_cint_ff, charge over voltage: an overstatement, so the noise is if anything underestimated) |
+| jitter_rms_s | none | assumption: 5 ps rms (DRAM DQS and strobe-path supply noise together), not simulated |
+| race_overdrive_v, race_t50_s, tap_rise_s | benches/model_race.sp | tran, two samplers on real phases: race_od{5,10,20,50,100,150}_ps (larger of the two signs), tap_rise_ps |
+| strobe_delay_s | benches/strobe_delay.sp | tran stepping the code: dly_c{code}_p{k}_ps |
+
+## Design failures and fixes (in order)
+
+1. Race deck with overdrives down to 1 mV: the decisions of a 0 at -1 and -2 mV went the wrong way at tt. A's
+   threshold in the two-sampler set-up sits a few mV below vref (the kickback that the two samplers leave on vref
+   through the ladder's 3 kohm depends on the previous decisions). Fix: the table starts at 5 mV and the model takes
+   the regenerative log law below it.
+2. `let` vectors made while a transient's plot was current vanished with `destroy` (ngspice): the aperture deck
+   printed nothing. Fix: vectors made before the first transient (the constant plot).
+3. Trim deck, first cut: 32 codes x 10 bisection steps of 3.3 ns: 258 CPU s at tt. A one-cycle (1.3 ns) version
+   put the thresholds 1.0 mV higher at s = 0 and 2.6 mV higher at s = -15 (vref's 5 ns time constant still settling
+   from the operating point): not used. Fix: two cycles as benches/sampler_offset.sp, full window only at s = 0,
+   +-3 mV windows about the previous code's threshold elsewhere: 148 CPU s, within 0.25 mV of the first cut.
+4. Pulse deck on the whole receiver (spice/igmara_rx.sp): 128 CPU s at tt. The receiver's input alone (odt, four
+   samplers with their clocks from kit inverter pairs, routes, dqs_rx on the DQS pads): 62 CPU s, the same pulse
+   (peak 255.4 against 255.6 mV at the same instant, h1 38.59 against 38.57 mV at tt).
+5. The pulse's memory: at tt the cursors from -1 to 8 UI summed to 323 mV against a 346 mV DC swing, so the
+   skin-effect tail past 9 UI still held 23 mV. The window was widened to 17 UI (15 mV left beyond it, not in the
+   model: the model's pulse ends there).
+6. Bit association: "the instant within half a UI of the pulse's peak" took the wrong bit when the instant sat on
+   the pulse's fast rising edge (the peak is 0.25 UI before the pulse's centre of area). Fix: the bit whose main
+   cursor is largest.
+
+## Figures
+
+(filled from the runs below)
+
+## Not done
+
+- The 2 x 7.03 sigma margins are estimates: noise from a kT/C estimate, jitter an assumption; no noise or jitter was
+  simulated (ngspice's devices are silent in transient).
+- The skin-effect tail of the pulse past 17 UI (about 15 mV in sum at tt) is not in the model.
+- The kickback of the samplers on vref (through the ladder's output resistance), which depends on the previous
+  decisions, is not in the model; the clocks' periodic kickback on dq is taken out of the pulse.
