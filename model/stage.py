@@ -212,3 +212,31 @@ def _stage(runner, rundir, corner, temp_c, dev):
         json.dump({k: out[k] for k in ("codes", "figures", "predicted_edges", "predicted_edges_ideal",
                                        "worst_patterns", "params_path", "map")}, f, indent=1)
     return out
+
+
+def main(argv=None):
+    """Development only (signoff runs run_stage through benches/lane.py): the stage on a corner's header and netlist
+    as a signoff run writes them, with the fit's development path (the older output lines of benches/strobe_delay.sp
+    and benches/vref_ladder.sp accepted, and said so in the parameters' sources).
+        .venv/bin/python -m model.stage --corner tt --temp 25 --vdd 1.8 --vddq 0.6 --header H --netlist N --dir D"""
+    import argparse
+    import sys
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    import lane
+    ap = argparse.ArgumentParser(description="development run of the model stage (fit's development path)")
+    for k in ("corner", "header", "netlist", "dir"):
+        ap.add_argument(f"--{k}", required=True)
+    for k in ("temp", "vdd", "vddq"):
+        ap.add_argument(f"--{k}", type=float, required=True)
+    a = ap.parse_args(argv)
+    r = lane.Runner(os.path.join(a.dir, "runs"), a.header, a.netlist, [], a.vdd, a.vddq, a.vdd)
+    out = _stage(r, os.path.join(a.dir, "model_stage"), a.corner, a.temp, dev=True)
+    print(f"note: development run (model/stage.py main): parameters in {out['params_path']}", file=sys.stderr)
+    print(f"codes = {json.dumps(out['codes'])}")
+    for k, x in out["figures"].items():
+        print(f"{k} = {x:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

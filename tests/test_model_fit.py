@@ -265,6 +265,29 @@ def test_fit_development_path_only_when_asked(tmp_path):
     assert p["strobe_delay_s"][1] == pytest.approx([1514e-12] * 4, abs=1e-16)
 
 
+@pytest.mark.parametrize("which", ["strobe", "vref"])
+def test_fit_each_older_output_refused_without_dev(tmp_path, which):
+    figs = known_figs()
+    if which == "strobe":
+        figs["benches/strobe_delay.sp"] = log_of("model_strobe_legacy_log.txt")
+    else:
+        figs["benches/vref_ladder.sp"] = "\n".join(ln for ln in log_of("model_vref_log.txt").splitlines()
+                                                   if not ln.startswith("vref_c"))
+    with pytest.raises(F.FitError):
+        F.fit(FakeRunner(tmp_path / "a", figs), 25.0, "tt")
+    p = F.fit(FakeRunner(tmp_path / "b", figs), 25.0, "tt", dev=True)
+    field = "strobe_delay_s" if which == "strobe" else "vref_v"
+    assert "DEVELOPMENT PATH" in p["sources"][field]
+    other = "vref_v" if which == "strobe" else "strobe_delay_s"
+    assert "DEVELOPMENT PATH" not in p["sources"][other]
+
+
+def test_vref_legacy_reads_a_split_line():
+    # ngspice's notes cut one line in two in a run at tt: the values are read in order
+    log = log_of("model_vref_log.txt").replace("code 26 vref_mv", "code 26 Note: vcb4: dc value used\nvref_mv")
+    assert F.parse_vref_legacy(log)[26] == pytest.approx(0.6 * (0.05 + 0.55 * 26 / 63), abs=1e-7)
+
+
 @pytest.mark.parametrize("deck", ["benches/sampler_dfe.sp", "benches/model_pulse.sp", "benches/model_trim.sp"])
 def test_fit_failed_run_raises(tmp_path, deck):
     with pytest.raises(RuntimeError):
@@ -295,7 +318,10 @@ def test_timing_margin_known():
     assert S.timing_margin_ui(e, 0.0, UI) == 0.5
     assert S.timing_margin_ui(e, 30e-12, UI) == 0.0         # 14 sigma wider than the eye
     x, ber = S.bathtub(e, 5e-12, UI)
-    assert ber.min() < 1e-12 and ber[0] == pytest.approx(1.0, abs=1e-9)
+    assert ber.min() < 1e-12 and ber[0] == pytest.approx(1.0, abs=1e-9) and ber[-1] == pytest.approx(1.0, abs=1e-9)
+    # 3 sigma inside either edge: Q(3) = 1.35e-3
+    for xe in (-100e-12 + 15e-12, 150e-12 - 15e-12):
+        assert float(np.interp(xe, x, ber)) == pytest.approx(1.35e-3, rel=0.05, abs=1e-5)
 
 
 def test_stage_figures_on_synthetic():
