@@ -154,7 +154,40 @@ Cases (26) and what each holds the logic to:
 | alignment_phase_0..15 | alignment and check alone at the model's centre, the alignment word started 0..15 bits into its period | align and check done, no fail; the gearbox's word reads 0x00FF with the found slip |
 | alignment_slip_follows_phase | the 16 slips together | (slip + phase) mod 16 is the same for all 16: every slip 0..15 is found once |
 
-RUN_RESULTS
+Results, `.venv/bin/python benches/logic/run.py` at commit f8293f3 (model/params/tt.json as committed there: the
+model stage's development path at tt, see its `generated_by`), DFE code 2 (the budget on those parameters), one core,
+2026-12-19: `failures = 0`, `cases = 26`, `unknown_outputs = 0` (13 outputs checked); 108 s for the whole bench
+(of which about 38 s in the model's capture, 4116 calls). The figures below are the logic's on the model; no
+transistor ran.
+
+| case | result |
+|---|---|
+| nominal_training | pass: vref 30, delay 45, DFE 2, trims 17, 17, 17, 17 (s = +1; the model's expected_trims the same), 176 704 cycles (1.41 ms); map 2251 passing points, equal entry by entry to the bench's own PRBS7 decisions (2251); the model's worst-case margin_map 2105, every one of them passing in the logic's map, within 3 codes; centre (30, 45) against the model's centre of margin_map (30, 44); 0 errors in 52 400 bits after training (the check's 1024 words and 2048 more) |
+| calibration_offsets | pass: trims 5, 19, 16, 28 = expected (624 cycles) |
+| calibration_cannot_succeed | pass: fail bits 0b0110, trims 17, 16, 16, 17 = expected (690 cycles) |
+| no_eye | pass: the eye step's failure after the full raster (112 066 cycles), no point passing |
+| timeout_no_wclk | pass: time-out of step 1 after 4103 cycles |
+| timeout_eye_step | pass |
+| prbs_errors_planted | pass: 16 planted, 16 counted (1530 words) |
+| alignment_phase_0..15 | pass: slips 4, 3, 2, 1, 0, 15, 14, ..., 5 (phase 0..15), each word read 0x00FF |
+| alignment_slip_follows_phase | pass: (slip + phase) mod 16 = 4 for all 16 |
+| register_reset, register_readback | pass |
+
+The same bench on the synthetic parameters (tests/cases/model_params_synthetic.json, DFE code 3), at commit 74e35f7:
+26 cases, 0 failures, 80 s (nominal: vref 26, delay 46, trims 1, 19, 16, 5 = expected, centre = the model's (26,
+46)). At commit 3f585e7 with wclk 10 ps after and 10 ps before the clk edges (IGMARA_WCLK_PHASE = 10 and 3990,
+development runs): 26 cases, 0 failures each.
+
+Training on the model for the lane: `.venv/bin/python benches/logic/train.py --params model/params/tt.json --dfe 2
+--out build/train_tt.json --dir build/train_tt` at commit f8293f3: vref 30, delay 45, trims 17 x 4, slip 8, 176 725
+cycles, done, no fail, 0 errors in 52 400 bits after; 70 s, most of it in the model's capture (about 9 ms a call,
+4116 calls). docs/plots/training_tt.png (docs/plots/plot_training.py) is drawn from that record.
+
+![Training on the model at tt](../plots/training_tt.png)
+
+The fault tests/faults/logic_trim_sign.patch, applied to a copy at commit f8293f3 and the bench run there on
+the same parameters: `failures = 5` of 26 (nominal_training, calibration_offsets, calibration_cannot_succeed, no_eye
+and timeout_eye_step's calibration after the abort: every sampler fails calibration at s = -15), 51 s.
 
 ## For the OpenROAD flow
 
