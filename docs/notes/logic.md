@@ -3,7 +3,7 @@
 SystemVerilog in rtl/ (one module a file): `igmara_logic` (top), `rx_gearbox`, `prbs7_check`, `reg_block`,
 `train_seq`, `offset_cal`, `eye_search`. Bench `logic` (benches/logic/run.py: cocotb on Icarus closed around the
 model, and the Icarus reset test); training on the model for the lane (benches/logic/train.py, the interface's
-section 7); pytest in tests/test_logic_rtl.py and tests/test_logic_bench.py; the planted fault
+section 7); pytest in tests/test_logic_rtl.py, tests/test_logic_bench.py and tests/test_logic_train.py; the planted fault
 tests/faults/logic_trim_sign.patch. Every figure below is from a simulation of the RTL (Icarus 13) or from Yosys;
 the analog side in the bench is the peak-distortion model (model/pd_model.py), never transistors. The OpenROAD
 flow (bench `flow`) is not part of this block's work here and has not been run on it.
@@ -20,7 +20,8 @@ Clock domains: `wclk` clocks only the gearbox's capture, pairing and the write s
 on `clk`. The crossing is an 8-entry asynchronous FIFO whose pointers cross as Gray codes through two flip-flops
 each; an entry is read only after its write pointer has crossed. `rst_n` is asserted asynchronously in both
 domains and released through two flip-flops of each domain's clock. The FIFO's memory has no reset (it is read
-only after a write); every other flip-flop has one. No latch (Yosys's statistics list none; a test checks it).
+only after a write), nor have the margin map's entries (an entry reads 0 until its written-since-reset bit, which
+has a reset, is set); every other flip-flop has one. No latch (Yosys's statistics list none; a test checks it).
 
 ## Word and slip conventions
 
@@ -66,7 +67,7 @@ runs (the centre uses the map's read port), a TMO field above 23.
 | 0x034 | RXWORD | RO | [15:0] the latest 16-bit word from the gearbox | 0 |
 | 0x100 + 4d | MAP[d] | RO | delay code d: [5:0] lowest, [13:8] highest vref code of the column's longest passing run; [16] the column has a pass; [17] it has more than one run | 0 |
 
-The margin map is stored as one entry a delay code (64 x 14 flip-flops): the full 64 x 64 map (4096 flip-flops)
+The margin map is stored as one entry a delay code (64 x 14 flip-flops and a written-since-reset bit each): the full 64 x 64 map (4096 flip-flops)
 would be most of the block. The read-out gives back each column's longest passing run (the lowest on a tie), which is
 what the centre rule uses, and flags a column with more than one run, so a hole or a second island is never read as
 a clean interval. The map is not cleared at a start: a complete eye step rewrites all 64 entries, and one cut short by
@@ -89,8 +90,8 @@ the word path, so a missing wclk ends in a time-out, never a hang.
    508, at least once) are compared with no wrong bit and no lost lock; the first error fails the point at once.
    At each column's end the longest run is written to MAP. Then the centre (the interface's section 6): d* the
    middle, rounded down, of the longest run of delay codes whose column has a pass (the first on a tie), v* the
-   middle, rounded down, of column d*'s stored run. No passing column: no eye, the training stops. About 140 000
-   cycles (1.1 ms) on the synthetic parameters.
+   middle, rounded down, of column d*'s stored run. No passing column: no eye, the training stops. About 176 700
+   cycles (1.41 ms) on model/params/tt.json, 142 200 on the synthetic parameters (the passing points take longer).
 3. align: pat_sel = 1; after settle_p cycles the slip steps 0..15 (4 cycles each to act), and the first slip at
    which 4 consecutive words all read 0x00FF is kept; none fails the step. The alignment comes after the centre: the
    checker needs no boundary, the alignment word needs a clean eye, and no delay change follows it.
