@@ -217,3 +217,25 @@ def test_prbs7_errors_counts_each_wrong_bit_once():
         measure.prbs7_errors(bits[:7])
     with pytest.raises(MeasureError):
         measure.prbs7_errors(bits[:10] + [2])
+
+
+# ---------------------------------------------------------------------------------------------- the training plot
+def test_plot_training_reads_only_a_training_record(tmp_path):
+    import importlib.util
+    import json
+    spec = importlib.util.spec_from_file_location("plot_training", os.path.join(ROOT, "docs", "plots",
+                                                                                 "plot_training.py"))
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    rec = {"trace": [[10, "cal", 28, 0], [400, "eye", 0, 0], [420, "eye", 1, 0], [900, "align", 30, 45]],
+           "vref_code": 30, "dly_code": 45, "trims": [16] * 4, "cycles": 1000, "status": {"done": 1, "fail": 0}}
+    assert mod.steps(rec["trace"]) == [["cal", 10, 10], ["eye", 400, 420], ["align", 900, 900]]
+    ok = tmp_path / "ok.json"
+    ok.write_text(json.dumps(rec))
+    mod.main(str(ok), out=str(tmp_path / "t.png"))
+    assert (tmp_path / "t.png").stat().st_size > 1000
+    for bad in ({k: v for k, v in rec.items() if k != "trace"}, dict(rec, trace=[[1, "eye", 2]]), dict(rec, trace=[])):
+        p = tmp_path / "bad.json"
+        p.write_text(json.dumps(bad))
+        with pytest.raises(mod.PlotError):
+            mod.load(str(p))
