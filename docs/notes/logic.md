@@ -179,6 +179,11 @@ The same bench on the synthetic parameters (tests/cases/model_params_synthetic.j
 46)). At commit 3f585e7 with wclk 10 ps after and 10 ps before the clk edges (IGMARA_WCLK_PHASE = 10 and 3990,
 development runs): 26 cases, 0 failures each.
 
+A development check of the bench's own settling model (a copy at commit b3827fa with that one change, not committed): with
+settle_v's reset value 4 cycles instead of 16, 4 cases fail on the synthetic parameters (the calibration's trims one
+code off: the previous step's decisions are still in the word path and the bench's garbled window), so the bench
+does hold the logic to its settling waits.
+
 Training on the model for the lane: `.venv/bin/python benches/logic/train.py --params model/params/tt.json --dfe 2
 --out build/train_tt.json --dir build/train_tt` at commit f8293f3: vref 30, delay 45, trims 17 x 4, slip 8, 176 725
 cycles, done, no fail, 0 errors in 52 400 bits after; 70 s, most of it in the model's capture (about 9 ms a call,
