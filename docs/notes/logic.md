@@ -1,0 +1,221 @@
+# Logic: design notes
+
+SystemVerilog in rtl/ (one module a file): `igmara_logic` (top), `rx_gearbox`, `prbs7_check`, `reg_block`,
+`train_seq`, `offset_cal`, `eye_search`. Bench `logic` (benches/logic/run.py: cocotb on Icarus closed around the
+model, and the Icarus reset test); training on the model for the lane (benches/logic/train.py, the interface's
+section 7); pytest in tests/test_logic_rtl.py, tests/test_logic_bench.py and tests/test_logic_train.py; the planted fault
+tests/faults/logic_trim_sign.patch. Every figure below is from a simulation of the RTL (Icarus 13) or from Yosys;
+the analog side in the bench is the peak-distortion model (model/pd_model.py), never transistors. The OpenROAD
+flow (bench `flow`) is not part of this block's work here and has not been run on it.
+
+## Ports and clocks
+
+`igmara_logic`: `clk` (125 MHz, from the controller), `rst_n` (asynchronous, active low), `word[7:0]` and `wclk`
+(250 MHz) from demux12, the APB bus (`psel penable pwrite paddr[11:0] pwdata[31:0] prdata[31:0] pready pslverr`, no
+wait states: pready is 1), the codes `vref_code[5:0] dly_code[5:0] dfe_code[2:0] trim0..trim3[4:0] cal odt_en`, and
+`pat_sel[1:0]`, the pattern request to the DRAM side (below). Every code output comes straight from a flip-flop of
+the register block.
+
+Clock domains: `wclk` clocks only the gearbox's capture, pairing and the write side of its FIFO; everything else is
+on `clk`. The crossing is an 8-entry asynchronous FIFO whose pointers cross as Gray codes through two flip-flops
+each; an entry is read only after its write pointer has crossed. `rst_n` is asserted asynchronously in both
+domains and released through two flip-flops of each domain's clock. The FIFO's memory has no reset (it is read
+only after a write), nor have the margin map's entries (an entry reads 0 until its written-since-reset bit, which
+has a reset, is set); every other flip-flop has one. No latch (Yosys's statistics list none; a test checks it).
+
+## Word and slip conventions
+
+- Time order is least significant bit first everywhere: `word[0]` is the earliest of the eight bits of a demux12
+  word (`word[3:0]` one 2 ns cycle of d[3:0], `word[7:4]` the next, as demux12's comment gives), and bit 0 of the
+  16-bit word is its earliest bit. Sampler k's decisions are word bits k and k + 4, i.e. bits k, k+4, k+8, k+12 of
+  the 16-bit word.
+- The gearbox pairs two consecutive 8-bit words into 16 bits {second, first}; which two pair up is set by the
+  reset release, and demux12's own nibble pairing is arbitrary after power-up, so the 16-bit boundary is arbitrary.
+  The slip stage presents `out[i] = {cur, prev}[i + slip]` (slip 0..15 bits later than the FIFO's boundary).
+- The PRBS7 checker needs no boundary (it locks at any bit offset). The slip matters for the controller's 16-bit
+  word (one burst of 16 on this DQ); the alignment step sets it on the alignment word.
+- The DRAM side is asked for its pattern by `pat_sel` (also CTRL[11:10]): 0 PRBS7 x^7 + x^6 + 1 (b[t] = b[t-6] xor
+  b[t-7]), 1 the alignment word 0x00FF sent again and again (bits 0..7, the first eight in time, are 1), 2 and 3
+  reserved (PRBS7). The controller's command layer, outside this slice, turns the request into the DRAM's commands;
+  the bench's DRAM follows `pat_sel` directly. 0x00FF has 16 distinct rotations (one run of eight 1s in 16 bits), so
+  exactly one slip matches, and its long runs are the easiest pattern on the 6 dB channel.
+- Any delay-code change may move demux12's nibble pairing (a runt strobe edge at the divider): it voids the slip.
+  The training aligns after the last delay change; the bench moves the pairing by 4 bits on half the delay changes
+  (seeded) to hold the logic to it.
+
+## Registers (rtl/reg_block.sv)
+
+Byte addresses, 32-bit registers. pslverr (and no effect) on: an unmapped or unaligned address, a write to a
+read-only register (ERRCNT excepted: its write clears), any write while training runs, a map read while training
+runs (the centre uses the map's read port), a TMO field above 23.
+
+| addr | name | access | fields | reset |
+|---|---|---|---|---|
+| 0x000 | ID | RO | 0x49474D41 | 0x49474D41 |
+| 0x004 | CTRL | RW | [0] start (write 1, reads 0); [7:4] step enables cal, eye, align, check; [8] odt_en; [9] cal; [11:10] pat_sel; [12] PRBS resync (write 1, reads 0) | 0x000001F0 |
+| 0x008 | STATUS | RO | [0] busy, [1] done, [2] fail, [3] timeout, [6:4] timed-out step (1 cal, 2 eye, 3 align, 4 check), [10:8] running step, [15:12] step done, [19:16] step fail (cal, eye = no eye, align, check), [23:20] calibration fail of samplers 0..3, [24] PRBS locked, [25] FIFO overflow (sticky) | 0 |
+| 0x00C | VREF | RW | [5:0] vref_code | 28 (about 0.29 VDDQ, the lane's input common mode) |
+| 0x010 | DLY | RW | [5:0] dly_code | 0 |
+| 0x014 | DFE | RW | [2:0] dfe_code (from the budget; training never changes it) | 0 |
+| 0x018 | TRIM | RW | [4:0] trim0, [12:8] trim1, [20:16] trim2, [28:24] trim3 | 0x10101010 (s = 0) |
+| 0x01C | SLIP | RW | [3:0] | 0 |
+| 0x020 | ERRCNT | RO, write clears | [23:0] PRBS7 wrong bits since the clear, saturating | 0 |
+| 0x024 | WORDCNT | RO | [23:0] 16-bit words compared while locked, saturating | 0 |
+| 0x028 | SETTLE | RW | [7:0] settle_v, [15:8] settle_d, [23:16] settle_p (clk cycles) | 0x00402010 (16, 32, 64) |
+| 0x02C | POINT | RW | [7:0] words a map point, [31:16] words of the final check | 0x04000020 (32, 1024) |
+| 0x030 | TMO | RW | time-outs 2^N cycles: [4:0] cal, [9:5] eye, [14:10] align, [19:15] check | 0x0007326C (12, 19, 12, 14) |
+| 0x034 | RXWORD | RO | [15:0] the latest 16-bit word from the gearbox | 0 |
+| 0x100 + 4d | MAP[d] | RO | delay code d: [5:0] lowest, [13:8] highest vref code of the column's longest passing run; [16] the column has a pass; [17] it has more than one run | 0 |
+
+The margin map is stored as one entry a delay code (64 x 14 flip-flops and a written-since-reset bit each): the full 64 x 64 map (4096 flip-flops)
+would be most of the block. The read-out gives back each column's longest passing run (the lowest on a tie), which is
+what the centre rule uses, and flags a column with more than one run, so a hole or a second island is never read as
+a clean interval. The map is not cleared at a start: a complete eye step rewrites all 64 entries, and one cut short by
+its time-out says so in STATUS.
+
+## Training sequence (rtl/train_seq.sv)
+
+CTRL's start runs the enabled steps in this order; each has its own time-out of 2^TMO cycles from its start, which
+aborts the step and ends the training with timeout, the step's number and fail. A step waits for words only through
+the word path, so a missing wclk ends in a time-out, never a hang.
+
+1. cal (offset_cal): cal high, the four trims step together from s = -15 to +15 exactly as the interface's offset
+   calibration gives it; M = 16 decisions a sampler a step (4 words), counted after settle_v cycles; a sampler's s
+   is the first with 9 or more 0s of 16, and it stays there; a sampler with that majority at -15, or never by +15,
+   fails (trim left at s = 0, code 16). Any failure stops the training. About 630 cycles.
+2. eye (eye_search): the raster over delay codes 0..63 and, in each, vref codes 0..63 upward. settle_d cycles after
+   a new delay code (which also returns vref from 63 to 0, the ladder's largest step), settle_v after a one-code
+   vref step; both include the word path's own latency of about 5 cycles. A point resynchronises the PRBS7 checker,
+   which must lock within 8 words, then passes when the next 32 words (512 bits: every PRBS7 bit on every sampler,
+   508, at least once) are compared with no wrong bit and no lost lock; the first error fails the point at once.
+   At each column's end the longest run is written to MAP. Then the centre (the interface's section 6): d* the
+   middle, rounded down, of the longest run of delay codes whose column has a pass (the first on a tie), v* the
+   middle, rounded down, of column d*'s stored run. No passing column: no eye, the training stops. About 176 700
+   cycles (1.41 ms) on model/params/tt.json, 142 200 on the synthetic parameters (the passing points take longer).
+3. align: pat_sel = 1; after settle_p cycles the slip steps 0..15 (4 cycles each to act), and the first slip at
+   which 4 consecutive words all read 0x00FF is kept; none fails the step. The alignment comes after the centre: the
+   checker needs no boundary, the alignment word needs a clean eye, and no delay change follows it.
+4. check: pat_sel = 0; after settle_p cycles the checker is resynchronised and ERRCNT/WORDCNT cleared; it must lock
+   within 16 words, then 1024 words (16 384 bits) are compared; any wrong bit or a lost lock fails the check. The
+   checker goes on counting afterwards (the live ERRCNT).
+
+Settling: the ladder's one-code step settles to 1 mV in 20 ns (tt) to 28 ns (ss), its 63 -> 0 return in 50 to
+70 ns and 0 -> 63 in 97 to 172 ns (design notes of the ODT, Vref ladder, SR latch and demux, section Figures); the
+divider recovers within a few 1 ns strobe cycles of a delay change. settle_v = 16 cycles is 128 ns, settle_d = 32
+cycles 256 ns: each covers its settling plus the 5-cycle word path. Time-outs by default: cal 2^12 = 4096 cycles
+(about 630 needed), eye 2^19 = 524 288 (about 230 000 at the worst, every point passing), align 2^12 (about
+1 300), check 2^14 (about 1 200). Larger settle or count registers need a larger TMO.
+
+PRBS7 checker (rtl/prbs7_check.sv): acquisition is self-synchronising (each bit predicted from the received bits;
+two consecutive words with no error and a nonzero 7-bit tail lock it; the all-0 stream, which obeys the recurrence
+too, never locks); locked, a local generator runs and every wrong bit counts once. Four consecutive words with 4 or
+more wrong bits drop the lock.
+
+## Size
+
+`yosys -p "read_slang rtl/*.sv --top igmara_logic; synth -top igmara_logic; stat"` (Yosys 0.69, generic gates,
+TMPDIR=/tmp): 5601 generic cells, 1612 flip-flops. Mapped onto the kit's sky130_fd_sc_hd cells (the same script
+with `dfflibmap` and `abc -D 8000` on sky130_fd_sc_hd__tt_025C_1v80.lib, `stat -liberty`): 4843 cells, 69 116 um2
+before placement (1024 edfxtp, 555 dfrtp, 33 dfstp). No latch. The margin map (64 x 14 enable flip-flops without
+reset, their written-since-reset bits and the read multiplexer) is about half of it; with reset flip-flops and
+their enable multiplexers it was 6429 cells. Both counts are printed by tests/test_logic_rtl.py.
+`verilator --lint-only -Wall`: no warning, no waiver.
+
+## Bench `logic` and its results
+
+Command: `.venv/bin/python benches/logic/run.py` (signoff bench `logic`, no corners; default parameters
+model/params/tt.json, DFE code by model/budget.py's `dfe_code` on them). It builds rtl/*.sv with
+benches/logic/tb_igmara.sv in Icarus (`-g2012`) through cocotb_tools.runner, runs benches/logic/logic_cases.py, then
+the reset test (benches/logic/reset_tb.sv, plain Icarus), and prints each case, `failures`, `cases` and
+`unknown_outputs`. It exits non-zero only when it cannot run (a tool or file missing, a crash, a case that never
+reported).
+
+How the bench closes the loop: it stands for the DRAM and the analog side. Whenever a code output changes (vref,
+delay, DFE, trims, cal, pat_sel), the model's `LaneModel.capture` decides the samplers' bits on one period of what
+the DRAM sends (4 PRBS7 periods, 508 bits, so that every sampler takes every PRBS7 bit; 16 bits of the alignment
+word; 4 zeros when DQ is held low; cached per code set), and the HDL side plays them out as demux12's 8-bit words
+at 250 MHz (wclk at an arbitrary 1.3 ns phase to clk), bit j of a word = bit 8w + j, so sampler k's decisions are word
+bits k and k + 4. The bench's own analog settling: decisions garbled (xor a pseudo-random byte) for 12 wclk cycles
+(48 ns) after a vref, trim, cal or DFE change, 20 (80 ns) after a delay change, 16 after a pattern change; and on
+half the delay changes (seeded) demux12's nibble pairing moves by 4 bits. The PRBS7 starts 37 bits into its period.
+
+Cases (26) and what each holds the logic to:
+
+| case | what | pass when |
+|---|---|---|
+| register_reset | every register and all 64 map entries after reset, DQ held low | the documented reset values |
+| register_readback | each RW register written and read; refused accesses | read-back = written (masked); code outputs follow; pslverr on unmapped, unaligned, read-only, TMO field 24 |
+| nominal_training | the whole training (cal, eye, centre, align, check) with the budget's DFE code | status done, no fail; trims = the model's expected_trims exactly; every MAP entry = the one computed from the bench's own model decisions at every point (exact); every point that the model's worst-case margin_map passes also passes in the logic's map (PRBS7 holds every 7-bit pattern but not every pattern of the pulse's longer memory, so its eye may be larger, never smaller), the ends of the two maps' delay runs within 3 codes and, in each column where both pass, the vref run edges within 3 codes; centre = the centre rule on its own map, and within 3 codes of the model's centre of margin_map; 0 PRBS7 errors in the 2048 words after |
+| calibration_offsets | calibration alone with raw offsets +0.35, -0.2, +0.05, -0.8 of the trim range's half-span | trims = expected_trims of the model with those offsets; no fail bit |
+| calibration_cannot_succeed | sampler 1's offset a whole trim span below, sampler 2's above | fail bits 0b0110, their trims at s = 0 (code 16), the others found; status fail, no time-out, no hang |
+| no_eye | DQ held low (the DRAM sends nothing), whole training | status fail with the eye step's failure (no eye), no time-out; no point passes |
+| timeout_no_wclk | wclk stopped | calibration times out at 2^12 cycles, tmo_step 1, no hang |
+| timeout_eye_step | eye step with TMO 2^10 | time-out of step 2; VREF write, MAP read and CTRL write refused while busy and without effect; a calibration afterwards runs normally |
+| prbs_errors_planted | at the model's centre, 16 wrong bits planted in 7 words (1, 1, 1, 2, 8, 1, 2) | ERRCNT = 16 exactly; still locked; 0 after a clear |
+| alignment_phase_0..15 | alignment and check alone at the model's centre, the alignment word started 0..15 bits into its period | align and check done, no fail; the gearbox's word reads 0x00FF with the found slip |
+| alignment_slip_follows_phase | the 16 slips together | (slip + phase) mod 16 is the same for all 16: every slip 0..15 is found once |
+
+Results, `.venv/bin/python benches/logic/run.py` at commit f8293f3 (model/params/tt.json as committed there: the
+model stage's development path at tt, see its `generated_by`), DFE code 2 (the budget on those parameters), one core,
+2026-12-19: `failures = 0`, `cases = 26`, `unknown_outputs = 0` (13 outputs checked); 108 s for the whole bench
+(of which about 38 s in the model's capture, 4116 calls). The figures below are the logic's on the model; no
+transistor ran.
+
+| case | result |
+|---|---|
+| nominal_training | pass: vref 30, delay 45, DFE 2, trims 17, 17, 17, 17 (s = +1; the model's expected_trims the same), 176 704 cycles (1.41 ms); map 2251 passing points, equal entry by entry to the bench's own PRBS7 decisions (2251); the model's worst-case margin_map 2105, every one of them passing in the logic's map, within 3 codes; centre (30, 45) against the model's centre of margin_map (30, 44); 0 errors in 52 400 bits after training (the check's 1024 words and 2048 more) |
+| calibration_offsets | pass: trims 5, 19, 16, 28 = expected (624 cycles) |
+| calibration_cannot_succeed | pass: fail bits 0b0110, trims 17, 16, 16, 17 = expected (690 cycles) |
+| no_eye | pass: the eye step's failure after the full raster (112 066 cycles), no point passing |
+| timeout_no_wclk | pass: time-out of step 1 after 4103 cycles |
+| timeout_eye_step | pass |
+| prbs_errors_planted | pass: 16 planted, 16 counted (1530 words) |
+| alignment_phase_0..15 | pass: slips 4, 3, 2, 1, 0, 15, 14, ..., 5 (phase 0..15), each word read 0x00FF |
+| alignment_slip_follows_phase | pass: (slip + phase) mod 16 = 4 for all 16 |
+| register_reset, register_readback | pass |
+
+The same bench on the synthetic parameters (tests/cases/model_params_synthetic.json, DFE code 3), at commit 74e35f7:
+26 cases, 0 failures, 80 s (nominal: vref 26, delay 46, trims 1, 19, 16, 5 = expected, centre = the model's (26,
+46)). At commit 3f585e7 with wclk 10 ps after and 10 ps before the clk edges (IGMARA_WCLK_PHASE = 10 and 3990,
+development runs): 26 cases, 0 failures each.
+
+A development check of the bench's own settling model (a copy at commit b3827fa with that one change, not committed): with
+settle_v's reset value 4 cycles instead of 16, 4 cases fail on the synthetic parameters (the calibration's trims one
+code off: the previous step's decisions are still in the word path and the bench's garbled window), so the bench
+does hold the logic to its settling waits.
+
+Training on the model for the lane: `.venv/bin/python benches/logic/train.py --params model/params/tt.json --dfe 2
+--out build/train_tt.json --dir build/train_tt` at commit f8293f3: vref 30, delay 45, trims 17 x 4, slip 8, 176 725
+cycles, done, no fail, 0 errors in 52 400 bits after; 70 s, most of it in the model's capture (about 9 ms a call,
+4116 calls). docs/plots/training_tt.png (docs/plots/plot_training.py) is drawn from that record.
+
+![Training on the model at tt](../plots/training_tt.png)
+
+The fault tests/faults/logic_trim_sign.patch, applied to a copy at commit f8293f3 and the bench run there on
+the same parameters: `failures = 5` of 26 (nominal_training, calibration_offsets, calibration_cannot_succeed, no_eye
+and timeout_eye_step's calibration after the abort: every sampler fails calibration at s = -15), 51 s.
+
+## For the OpenROAD flow
+
+Two clocks: clk (8 ns) and wclk (4 ns), asynchronous to each other (`set_clock_groups -asynchronous`): the only paths
+between them are rx_gearbox's Gray pointers into their two-flip-flop synchronisers, its overflow flag into its
+synchroniser, and its FIFO memory (written on wclk) into `cur` (read on clk, only after the write pointer has
+crossed). rst_n is asynchronous, released in each domain by its own synchroniser. No latch, no vendor primitive.
+
+## Design failures met (cause and fix)
+
+1. The gearbox's first FIFO had 4 entries: the register reset case read STATUS's overflow bit set after every reset.
+   Cause: the words in flight through both pointers' two-flip-flop crossings (about 3 clk cycles for the write
+   pointer into clk, 1 for the read pointer back) fill 4 entries at the 16-bit rate. Fix: 8 entries; no overflow
+   since in any case.
+2. eye_search wrote a column without a pass with the previous column's run in its lo/hi fields (only the pass bit
+   was cleared): the bench's read-out decoder refused the entry ("no pass but a run is given"). Fix: lo and hi are 0
+   when the column has no pass.
+3. The first PRBS7 checker, written with loops in always_comb (the local generator and the popcount), cost Icarus
+   about 190 us a clk cycle on its own (a micro-bench with the word changing every wclk cycle): the nominal
+   training would have taken minutes. Fix: the generator's 16 bits written out as xors of the history (one
+   expression) and the popcount as one sum: about 40 us a cycle; the whole bench design (tb_igmara with
+   igmara_logic, the eye search running) then simulates 1 ms in about 10 s. Same logic, fewer simulation events.
+4. The register reset case first read the live registers (WORDCNT, RXWORD) as nonzero: the checker locks by itself
+   on the PRBS7 that the bench sends after reset. Not a design fault; the case now holds DQ low while it reads the
+   reset values, so every register is read at rest.
