@@ -89,8 +89,7 @@ setcs sourcepath = ( $sourcepath '{root}' )
 # same captured bits and the same eye, latency and energy within the tolerances recorded there.
 SETTINGS = {
     "old": dict(step=2e-12, maxstep=10e-12, options="", save=False),
-    "new": dict(step=5e-12, maxstep=20e-12, options=".options reltol=2e-3 vntol=1e-5 abstol=1e-10 chgtol=1e-14",
-                save=True),
+    "new": dict(step=2e-12, maxstep=10e-12, options=".options bypass=1 vntol=1e-5 abstol=1e-10", save=True),
 }
 LANE_SETTINGS = "new"
 
@@ -363,19 +362,29 @@ def analyse_prbs(t, v, sent, vdd, vddq, aperture):
 
 # ---------------------------------------------------------------------------------------------- margin search
 
-def margin_data(pattern, n_lead):
-    """A margin run's data bits: PRBS7 for the settling preamble (n_lead bits after the idle ones), then the
-    pattern four times, each copy padded in front with the pattern's first bit to a length of 1 modulo 4 so that
-    the copies start on four different samplers and every bit of the pattern is taken by each of the four, then
-    MARGIN_TAIL more PRBS7 bits. Returns (data, first, last): the pattern section is data bits first..last-1."""
+def four_samplers(pattern):
+    """The pattern set so that each of the four samplers takes every bit of it: a sequence that already is four
+    copies of a block of length 1 modulo 4 (as the model's worst_patterns gives it) is kept; any other is padded
+    in front with its first bit to a length of 1 modulo 4 and repeated four times, so that the copies start on four
+    different samplers."""
     pattern = [int(b) for b in pattern]
     if len(pattern) < 2 or any(b not in (0, 1) for b in pattern):
         raise LaneError(f"worst-case pattern {pattern!r}: needs two or more bits of 0 and 1")
-    pad = (1 - len(pattern)) % 4
-    copy = [pattern[0]] * pad + pattern
+    n = len(pattern)
+    if n % 4 == 0 and (n // 4) % 4 == 1 and pattern == pattern[:n // 4] * 4:
+        return pattern
+    pad = (1 - n) % 4
+    return ([pattern[0]] * pad + pattern) * 4
+
+
+def margin_data(pattern, n_lead):
+    """A margin run's data bits: PRBS7 for the settling preamble (n_lead bits after the idle ones), then the
+    pattern on all four samplers (four_samplers), then MARGIN_TAIL more PRBS7 bits. Returns (data, first, last):
+    the pattern section is data bits first..last-1."""
+    section = four_samplers(pattern)
     data = prbs_bits(n_lead)
     first = len(data)
-    data += copy * 4
+    data += section
     last = len(data)
     data += prbs_bits(n_lead + MARGIN_TAIL)[n_lead:]
     return data, first, last
@@ -466,11 +475,23 @@ def margin_search(run_batch, guesses, centre, bound=MARGIN_BOUND, jobs=MAX_JOBS)
     return {s: edge_found(s, tested[s]) for s in tested}, tested, runs
 
 
-def run_margin_batch(r, codes, patterns, align, edges_main, batch, settings, jobs):
+def run_alignment(align, first_edge_prbs, first_edge_run, tol=20e-12):
+    """A margin run's word alignment from the PRBS run's: words follow the sent bits at one bit a UI, so a run whose
+    first counted wclk edge lies k UI after the PRBS run's holds sent bits from align + k on (demux12's word
+    boundary is arbitrary after power-up and may differ by half a word between runs). Fails unless the edge lies a
+    whole number of UI off, within tol."""
+    k = round((first_edge_run - first_edge_prbs) / UI)
+    if abs(first_edge_run - first_edge_prbs - k * UI) > tol:
+        raise LaneError(f"a margin run's first counted wclk edge ({first_edge_run * 1e9:.3f} ns) is not a whole "
+                        f"number of UI from the PRBS run's ({first_edge_prbs * 1e9:.3f} ns): its strobe timing "
+                        "differs, and the PRBS run's alignment can't be reused")
+    return align + k
+
+
+def run_margin_batch(r, codes, patterns, align, first_edge, batch, settings, jobs):
     """Run one margin round: one short lane run a (side, code), side by side. Each run is judged at the PRBS
-    run's word alignment (the same strobe, reset and delay code give the same divider state and word boundary;
-    its first counted wclk edge must fall within 20 ps of the PRBS run's). Returns {(side, code): passed} and
-    records each run's errors, bits and vref in r.margin_log."""
+    run's word alignment carried over by run_alignment (the same strobe, reset and delay code give the same sampling
+    phases). Returns {(side, code): passed} and records each run's errors, bits and vref in r.margin_log."""
     def one(key):
         side, code = key
         data, first, last = margin_data(patterns["lower" if side == "low" else "upper"], margin_lead())
@@ -480,13 +501,7 @@ def run_margin_batch(r, codes, patterns, align, edges_main, batch, settings, job
         d, _ = r.run(f"margin_{side}_{code}", body, minutes=30)
         t, v = read_lane(d)
         edges, _, stream = captured_stream(t, v, r.vdd / 2)
-        k = np.argmin(np.abs(edges_main - edges[0]))
-        if abs(edges_main[k] - edges[0]) > 20e-12:
-            raise LaneError(f"margin run {side} {code}: its first counted wclk edge ({edges[0] * 1e9:.3f} ns) is not "
-                            "one of the PRBS run's: the word alignment can't be reused")
-        # the PRBS run's alignment counted from its own first counted word; this run's first counted word is
-        # word k of the PRBS run, so its capture stands for sent bits align + 8 k on
-        d_run = align + 8 * int(k)
+        d_run = run_alignment(align, first_edge, edges[0])
         errs, bits = cap.count_errors_span(stream, sent, d_run, n_idle() + first, n_idle() + last)
         vref_v = float(np.median(v["v(xrx.vref)"][t > T_SETTLE]))
         r.margin_log[key] = dict(errors=errs, bits=bits, vref_v=vref_v)
@@ -722,7 +737,7 @@ def main(argv=None):
     pe = stage["predicted_edges"]
 
     def batch(b):
-        return run_margin_batch(r, codes, stage["worst_patterns"], res["align"], res["edges"], b, settings, jobs)
+        return run_margin_batch(r, codes, stage["worst_patterns"], res["align"], res["edges"][0], b, settings, jobs)
 
     edges, tested, runs = margin_search(batch, {"low": pe["low_code"], "high": pe["high_code"]}, codes["vref"],
                                         MARGIN_BOUND, jobs)
@@ -791,8 +806,16 @@ def compare_settings(r, codes, aperture):
             print(f"{name}_eye_s{k}_width_raw_ui = {e['width_raw_ui']:.4f}")
             print(f"{name}_eye_s{k}_width_dfe_ui = {e['width_dfe_ui']:.4f}")
     a, b = out["old"], out["new"]
-    same = a["stream"].size == b["stream"].size and np.array_equal(a["stream"], b["stream"])
-    print(f"captured_bits_identical = {int(same)}")
+    da = {a["align"] + j: int(x) for j, x in enumerate(a["stream"])}
+    db = {b["align"] + j: int(x) for j, x in enumerate(b["stream"])}
+    common = sorted(set(da) & set(db))
+    print(f"compared_bits = {len(common)}")
+    print(f"differing_decisions = {sum(da[n] != db[n] for n in common)}")
+    print(f"eye_height_max_diff_mv = {max(abs(x['height_dfe_v'] - y['height_dfe_v']) for x, y in zip(a['eye'], b['eye'])) * 1e3:.3f}")
+    print(f"eye_width_max_diff_ui = {max(abs(x['width_dfe_ui'] - y['width_dfe_ui']) for x, y in zip(a['eye'], b['eye'])):.4f}")
+    print(f"sample_offset_max_diff_ps = {max(abs(x - y) for x, y in zip(a['sample_offset_per'], b['sample_offset_per'])) * 1e12:.3f}")
+    print(f"latency_diff_ps = {(b['latency'] - a['latency']) * 1e12:.3f}")
+    print(f"energy_diff_pct = {(b['energy'] - a['energy']) / a['energy'] * 100:.3f}")
     return 0
 
 

@@ -198,6 +198,13 @@ def test_margin_data_puts_every_pattern_bit_on_every_sampler(n):
         assert data[s:s + n] == pattern
         assert data[s - (L - n):s] == [pattern[0]] * (L - n)
     assert len(data) == last + lane.MARGIN_TAIL
+    # a sequence that already holds four copies of a block of 1 modulo 4 is kept as it is
+    assert lane.margin_data(pattern, 10)[0][first:last] == lane.four_samplers(data[first:last])
+    block = [0, 0, 1, 0, 1]
+    kept, f2, l2 = lane.margin_data(block * 4, 10)
+    assert kept[f2:l2] == block * 4
+    # four copies of a block of another length are not: they are padded and repeated
+    assert len(lane.four_samplers([0, 1, 1, 0] * 4)) == 4 * 17
     with pytest.raises(lane.LaneError):
         lane.margin_data([1], 10)
     with pytest.raises(lane.LaneError):
@@ -308,3 +315,13 @@ def test_check_stage_refuses_a_malformed_result(breakage):
     breakage(s)
     with pytest.raises(lane.LaneError):
         lane.check_stage(s)
+
+
+def test_run_alignment_carries_the_prbs_alignment():
+    ui = lane.UI
+    assert lane.run_alignment(33, 21.9e-9, 21.9e-9 + 3e-12) == 33
+    assert lane.run_alignment(33, 21.9e-9, 19.9e-9) == 29          # the word boundary half a word earlier
+    assert lane.run_alignment(29, 19.9e-9, 21.9e-9 - 5e-12) == 33
+    assert lane.run_alignment(10, 20.0e-9, 20.0e-9 + 3 * ui) == 13
+    with pytest.raises(lane.LaneError):
+        lane.run_alignment(33, 21.9e-9, 21.9e-9 + 0.3 * ui)      # strobe timing moved: not reusable

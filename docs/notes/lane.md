@@ -1,0 +1,117 @@
+# The lane script (benches/lane.py): design notes
+
+Working notes of the script that runs the benches `model` and `lane`: its flow, the run-time settings of its
+transients and the check that chose them, the margin search, its tests, and the failures met. Every figure here is
+from the schematic (xschem netlists of the cells with kit devices and estimated wire loads, ngspice 45 with KLU),
+and names the run that made it.
+
+## Flow
+
+`.venv/bin/python benches/lane.py model|lane` (signoff's command benches `model` and `lane`, every leaf cell in
+their `cell` list). The script reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`, `$SIGNOFF_DIR`, `$SIGNOFF_VDD` and
+`$SIGNOFF_VDDQ`; a missing or garbled supply fails (there is no default), and so does a missing header or netlist.
+
+1. **Model stage**, one call: `model/stage.py`'s `run_stage(runner, rundir)` fits the model's parameters at this
+   corner from block simulations that it runs through the script's `Runner`, chooses the DFE code by the budget,
+   trains the logic on the model and returns the codes (vref, delay, DFE and the four trims, each its own), its
+   figures, the model's predicted margin edges at the trained delay and the worst-case patterns. `check_stage`
+   refuses a malformed result. Both benches print the stage's figures and the codes (`vref_code`, `dly_code`,
+   `dfe_code`, `trim0_code` .. `trim3_code`); `model` stops there.
+2. **PRBS run** (`lane`): the whole receiver (spice/igmara_rx.sp on the transistor cells) behind the three
+   fixture links, PRBS7 (seed 0x5A) at 2 Gb/s, DQS edge-aligned from t = 0, data from 4 ns, rstb released at 6 ns,
+   every code as a static level through 1 kohm. Words presented from 20 ns on (`T_SETTLE`) are counted: 155 ns in
+   all (310 bit times), at least 33 words, 264 bits. The word alignment is found once over the first 64 counted
+   bits (at most 8 wrong; a tie between offsets that are not whole PRBS7 periods apart fails), then every counted
+   bit is compared. Figures:
+   - `bit_errors`, `bits_counted`;
+   - `latency_ns`: for each counted word, the instant it is valid at demux12's outputs, the later of the wclk edge
+     that presents it and the last 50 % crossing of its eight bits in the two nanoseconds around that edge, less
+     the DQ pad crossing that starts the word's last bit (its launch plus the pad delay, the median of all pad
+     crossings of vref); the worst word;
+   - `energy_pj_per_bit`: the charge drawn from VDD and VDDQ by the receiver (its two supply sources feed nothing
+     else) from the wclk edge of the first counted word to that of the last, over the bits in that time;
+   - `sample_offset_ps`: for each sampler, its effective sampling instant (its clock pin's 50 % rising crossing
+     plus the model's `aperture_s`) less the centre of the eye at the sampler input, the middle between the mean
+     data crossing of vref before the instant (within one UI) and the mean one after it; the worst of the four
+     (largest magnitude, with its sign; positive is late). The run writes ck0, ck90, ck180 and ck270 for it;
+   - `lane_eye_sK_height_mv`, `lane_eye_sK_width_ui`: the eye at the sampler input from the dq waveform at each
+     sampler's instants, each sample labelled with the sent bit on the pad then, split by the bit before (the eye
+     that the 1-tap DFE sees; the worse of the two groups), and its width over shifts of all instants together.
+3. **Margin search** (`lane`): the vertical sampling margin at the trained delay on transistors, the lowest and
+   highest passing vref codes, near the model's predicted edges (below).
+   - `margin_tr_mv`: the vref (measured in each run, the median of the ladder's output after settling) of the
+     highest passing code less that of the lowest;
+   - `model_error_pct` = |model - transistors| / transistors x 100 with the model's margin from run_stage's
+     `predicted_edges`; `model_error_ideal_pct` the same for the memoryless (ideal-DFE) model, whose margin is the
+     run of passing codes that holds the trained vref in its margin map's column at the trained delay;
+   - every tested code as `margin_{low|high}_c{code}_pass` (1 or 0), `_vref_mv` and `_errors`, for the plots.
+
+A figure that can't be measured (no aperture, an edge not found within the bound, no model margin) is not printed;
+the script names it on stderr and exits non-zero after printing all that it did measure.
+
+Development only, refused whenever `$SIGNOFF_DIR` is set: `--codes vref,dly,dfe,trim[,trim,trim,trim]` in place of
+the model stage, with `--edges low,high` (where the margin search starts; default vref -8 and +8), `--margin-mv`
+(a model margin to compare with) and `--aperture-ps`; `--standin`, `--header`, `--netlist`, `--dir`, `--jobs`,
+`--settings old|new` and `--compare-settings` (the settings check below). With `--codes` the worst-case patterns
+are two 24-bit pieces of PRBS7 around its run of seven 1s and its run of six 0s.
+
+## Margin search
+
+A code passes when a short run at that vref code, every other code as trained, captures every bit of its counted
+section right. A run holds the PRBS7 preamble up to 20 ns, the model's worst-case pattern for that edge ("lower"
+for the lowest passing code, "upper" for the highest) set on all four samplers, and 16 more PRBS7 bits. The model's
+`worst_patterns` already are four copies of a block of 1 modulo 4 bits, which the script keeps; any other sequence
+is padded in front with its first bit to 1 modulo 4 and repeated four times, so that the copies start on four
+different samplers. A run is judged at the PRBS run's word alignment (the same strobe, reset and delay code give the
+same divider state; the run fails unless its first counted wclk edge is one of the PRBS run's, within 20 ps).
+
+Bound: at most 10 runs a corner (both edges together), at most 4 at once (fewer where fewer cores are given: the
+script takes the count of cores that it may use), each single-threaded in its own folder. Rounds:
+1. the predicted edge of each side and the code beyond it (low: 24 and 23 for a prediction of 24);
+2. on: with a passing code and a failing one beyond it, the codes between, spread; with passes only, outward 1, 2,
+   4, ... codes; with failures only, inward one code at a time up to the trained vref. A side is done when a
+   passing code has a failing neighbour outward (or is code 0 or 63). The free runs of a round are shared between
+   the sides not done.
+On synthetic lanes (tests/test_lane.py) every pair of edges within 3 codes of the prediction, either way, is found
+within the 10 runs; edges further off end the search at its bound with the figure not measured.
+
+## Run-time settings and their check
+
+See the table below (filled from the check).
+
+## Tests
+
+tests/test_capture.py and tests/test_lane.py, on synthetic waveforms with known answers:
+- alignment and counting: errors planted outside, inside and on the edges of the 64-bit alignment window, in two
+  word alignments a nibble apart; an ambiguous alignment (a stream with a 16-bit repeat) fails unless the stream's
+  period is given; PRBS7 offsets a period apart are one alignment; garbage never locks;
+- the preamble cut: errors in the words before the settling time are not counted, those in the first counted word
+  are, at three settling times;
+- wclk's edge direction: words presented on rising edges are read there, and an inverted wclk moves every edge by
+  2 ns;
+- latency with unequal words (a word that settles after its edge, one before it, the slow one first or third), and
+  the alignment moving the pad crossing;
+- the energy window (bursts before and after it not counted, one inside counted) and the energy known answer in pJ
+  (0.93 pJ a bit, to 1e-6 pJ);
+- sample_offset_ps with four unequal samplers, the worst positive or negative, in both orders; the aperture added;
+- the eye at the sampler input on NRZ with 200 ps edges and an h1 of 100 mV (heights 150 and 250 mV, widths 0.92
+  and 1.136 UI), and the DFE eye as the worse group;
+- the margin search's bookkeeping: edges found, no code run twice, the first round at the predictions, predicted
+  edges that fail on transistors (the passing run is found), the bound reached, one run at a time, a missing
+  result; the margin runs' patterns on all four samplers;
+- the plumbing: every development flag refused under signoff in both benches, a missing or garbled SIGNOFF_VDD or
+  SIGNOFF_VDDQ, the signed lane without the model stage, a failed and a timed-out ngspice run, the codes' bits in
+  the deck (each trim its own), bad codes, the deck's settings and saved vectors.
+Each of these tests was tried once on a copy of the code with a deliberate break (42 breaks, one at a time: the
+tie check removed, falling wclk edges, the preamble cut a word late or early, the energy window widened, half the
+bits, one supply lost, the valid instant at the edge or at the first bit's crossing, the worst word missed, the
+offset's sign swapped, the worst by value instead of magnitude, the aperture subtracted, the better DFE group,
+the pad delay ignored, the width halved, the span off by one, a development flag let through, a supply default,
+one trim for all, the pattern padding to 0 modulo 4, the edge direction swapped, the bound ignored, the gap not
+filled, the first round on the wrong side, a missing result taken as a pass, the error over the model's margin, the
+run holding the trained code ignored, the stage check loosened, the time-out not reported, too short a PRBS run,
+nothing saved): each made its test fail. The broken copies were not kept.
+
+## Design failures met
+
+See below.
