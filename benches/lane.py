@@ -19,7 +19,8 @@ Flow:
     MIN_BITS counted bits. The word alignment is found once from the pattern; every captured bit is compared.
     Figures: bit_errors, bits_counted, latency_ns (pad crossing of a word's last bit to the word valid at demux12's
     outputs), energy_pj_per_bit, sample_offset_ps (sampling instant less the eye centre at the sampler input,
-    worst of the four samplers), and the eye at the sampler input (lane_eye_*).
+    worst of the four samplers), and the eye at the sampler input (lane_eye_*: the height split by the bit before,
+    as the 1-tap DFE sees it, and the raw height and width).
  3. (lane) The margin search: short runs at vref codes near the model's predicted edges, on the model's worst-case
     patterns (each repeated so that all four samplers take it), to find the lowest and highest passing vref codes
     on transistors at the trained delay (a code passes with no error in its counted bits). At most MARGIN_BOUND runs
@@ -729,7 +730,8 @@ def main(argv=None):
             print(f"sample_offset_s{k}_ps = {x * 1e12:.2f}")
         for k, e in enumerate(res["eye"]):
             print(f"lane_eye_s{k}_height_mv = {e['height_dfe_v'] * 1e3:.2f}")
-            print(f"lane_eye_s{k}_width_ui = {e['width_dfe_ui']:.4f}")
+            print(f"lane_eye_s{k}_raw_height_mv = {e['height_raw_v'] * 1e3:.2f}")
+            print(f"lane_eye_s{k}_raw_width_ui = {e['width_raw_ui']:.4f}")
     else:
         missing.append("sample_offset_ps (no aperture)")
 

@@ -325,3 +325,34 @@ def test_run_alignment_carries_the_prbs_alignment():
     assert lane.run_alignment(10, 20.0e-9, 20.0e-9 + 3 * ui) == 13
     with pytest.raises(lane.LaneError):
         lane.run_alignment(33, 21.9e-9, 21.9e-9 + 0.3 * ui)      # strobe timing moved: not reusable
+
+
+def test_model_bench_is_one_call_to_the_stage(tmp_path, monkeypatch, capsys):
+    """Under signoff the bench `model` makes one call, run_stage(runner, rundir), and prints its figures and codes;
+    a malformed result fails with nothing measured printed."""
+    import types
+    h = _empty(tmp_path)
+    calls = []
+
+    def run_stage(runner, rundir):
+        calls.append((runner, rundir))
+        return _stage()
+
+    pkg = types.ModuleType("model")
+    mod = types.ModuleType("model.stage")
+    mod.run_stage = run_stage
+    pkg.stage = mod
+    monkeypatch.setitem(sys.modules, "model", pkg)
+    monkeypatch.setitem(sys.modules, "model.stage", mod)
+    for k, v in dict(SUPPLIES, SIGNOFF_HEADER=h, SIGNOFF_NETLIST=h, SIGNOFF_DIR=str(tmp_path)).items():
+        monkeypatch.setenv(k, v)
+    assert lane.main(["model"]) == 0
+    out = capsys.readouterr().out
+    assert "eye_height_mv = 70" in out and "vref_code = 32" in out and "trim1_code = 16" in out
+    assert "bit_errors" not in out
+    assert len(calls) == 1 and isinstance(calls[0][0], lane.Runner)
+    assert calls[0][1].startswith(str(tmp_path))
+    mod.run_stage = lambda runner, rundir: dict(_stage(), codes=dict(vref=70, dly=0, dfe=0, trim=[0] * 4))
+    with pytest.raises(lane.LaneError):
+        lane.main(["model"])
+    assert "eye_height_mv" not in capsys.readouterr().out

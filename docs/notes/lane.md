@@ -34,9 +34,12 @@ their `cell` list). The script reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`, `$SI
      plus the model's `aperture_s`) less the centre of the eye at the sampler input, the middle between the mean
      data crossing of vref before the instant (within one UI) and the mean one after it; the worst of the four
      (largest magnitude, with its sign; positive is late). The run writes ck0, ck90, ck180 and ck270 for it;
-   - `lane_eye_sK_height_mv`, `lane_eye_sK_width_ui`: the eye at the sampler input from the dq waveform at each
-     sampler's instants, each sample labelled with the sent bit on the pad then, split by the bit before (the eye
-     that the 1-tap DFE sees; the worse of the two groups), and its width over shifts of all instants together.
+   - `lane_eye_sK_height_mv`: the eye at the sampler input from the dq waveform at each sampler's effective
+     instants, each sample labelled with the sent bit on the pad then, split by the bit before (the eye that the
+     1-tap DFE sees; the worse of the two groups); `lane_eye_sK_raw_height_mv` and `lane_eye_sK_raw_width_ui` the
+     same without the split, the width over shifts of all the sampler's instants together (the split eye's width
+     can pass one UI, since its labels switch at the data boundary and not at the sampler's decision, so it is not
+     printed).
 3. **Margin search** (`lane`): the vertical sampling margin at the trained delay on transistors, the lowest and
    highest passing vref codes, near the model's predicted edges (below).
    - `margin_tr_mv`: the vref (measured in each run, the median of the ladder's output after settling) of the
@@ -77,7 +80,49 @@ within the 10 runs; edges further off end the search at its bound with the figur
 
 ## Run-time settings and their check
 
-See the table below (filled from the check).
+Every transient of the lane (the PRBS run and the margin runs) uses `SETTINGS["new"]` of benches/lane.py:
+
+    tran 2p TSTOP 0 10p, .options bypass=1 vntol=1e-5 abstol=1e-10, KLU (signoff's [spice] options),
+    save only the 17 vectors that the script writes (dq, vref, ck0/90/180/270, wclk, w0..w7, both supply currents)
+
+The old settings were the same steps (2 ps, at most 10 ps) with the default tolerances (reltol 1e-3, vntol 1 uV,
+abstol 1 pA, chgtol 1e-14) and every node and branch of the circuit kept in memory (no `save`).
+
+How they were chosen: the same codes (vref 32, delay 26, DFE 2, trims 17, the last CI's tt codes) at tt, PRBS7
+seed 0x5A, with each candidate for 60 ns (120 bit times, 72 counted bits) against the old settings for 155 ns,
+both read by the lane's own code (`lane_deck`, `analyse_prbs`; the old run's waveform cut at 60 ns for the
+comparison); CPU seconds are ngspice's user and system time (os.wait4), on this 8-core machine shared with other
+jobs (7 to 10 ngspice runs at once: the per-bit costs below are inflated by that load, and only comparable with
+each other). "Eye" is the DFE-split eye height at the four samplers' clock-pin instants (capture.eye_at_sampler),
+"offset" the per-sampler sample_offset (clock pin less eye centre), each the largest difference from the old run.
+
+| run | step / max step | options | saved | CPU s a bit | points (rejected) | bits differing | eye, mV | offset, ps | latency, ps |
+|---|---|---|---|---|---|---|---|---|---|
+| old (155 ns) | 2p / 10p | - | all | 2.79 | 19315 (1237) in 155 ns | - | - | - | 3383.6 (cut) |
+| A | 5p / 20p | - | 17 | 2.45 | 6479 (1345) | 0 of 72 | 8.2 | 7.4 | +7.8 |
+| B | 10p / 50p | reltol 2e-3 vntol 1e-5 abstol 1e-10 chgtol 1e-13 | 17 | 1.50 | 3508 (519) | **7 of 72** | 80 | 36 | +36 |
+| C | 5p / 25p | vntol 1e-5 abstol 1e-10 trtol 10 | 17 | 2.23 | 5998 (1368) | 0 | 16.1 | 10.5 | +10.0 |
+| D | 5p / 25p | stimuli as behavioural pwl(time) (no breakpoints) | 17 | 2.14 | 6050 (1775) | 0 | 19.8 | 10.6 | +11.5 |
+| E1 | 2p / 10p | bypass=1 | 17 | 2.27 | 7470 (435) | 0 | 0.01 | 0.03 | 0.0 |
+| E2 | 5p / 20p | bypass=1 | 17 | 2.04 | 6466 (1329) | 0 | 9.4 | 7.7 | +7.7 |
+| F | 5p / 20p | bypass=1 method=gear maxord=2 | 17 | 2.61 | 8952 (1928) | 0 | 14.4 | 11.3 | +11.5 |
+| **H (new)** | 2p / 10p | bypass=1 vntol=1e-5 abstol=1e-10 | 17 | 2.12 | 7466 (433) | 0 | 0.05 | 0.09 | +0.2 |
+
+What the check shows:
+- The figures follow the strobe path's delay, and that delay follows the time step: every setting that lets the
+  step grow past 10 ps (A, C, D, E2, F) moves the samplers' clock edges by 7 to 11 ps against the data, which moves
+  the eye height at the sampling instants by 8 to 20 mV and the latency by 8 to 12 ps. Loosening reltol (B) gives
+  bit errors. So the steps stay as they were, and the saving comes from what each time point costs: device bypass,
+  the looser absolute voltage and current tolerances, and keeping only the written vectors (E1, H).
+- H against the old settings: the same decisions, the eye within 0.05 mV, the sampling offsets within 0.09 ps, the
+  latency within 0.2 ps, the energy within 0.12 % (the old run's window differs by its word boundary); about 24 %
+  less CPU a bit in this comparison.
+- The aim of about 1 CPU second a bit is not reached: on this machine the cost is about 30 ms of CPU a time point
+  (three transistor DRAM drivers and the ~1100 kit transistors of the receiver evaluated at every Newton
+  iteration), and the strobe path needs about 125 time points a nanosecond to keep its delay.
+- The comparison is repeatable with the committed check: `benches/lane.py lane --codes ... --compare-settings`
+  (development only) runs the PRBS run with the old and the new settings side by side and prints each one's
+  figures and their differences per sent bit.
 
 ## Tests
 
@@ -100,9 +145,10 @@ tests/test_capture.py and tests/test_lane.py, on synthetic waveforms with known 
   edges that fail on transistors (the passing run is found), the bound reached, one run at a time, a missing
   result; the margin runs' patterns on all four samplers;
 - the plumbing: every development flag refused under signoff in both benches, a missing or garbled SIGNOFF_VDD or
-  SIGNOFF_VDDQ, the signed lane without the model stage, a failed and a timed-out ngspice run, the codes' bits in
+  SIGNOFF_VDDQ, the signed lane without the model stage, the model bench as one call to run_stage (its figures and
+  codes printed, a malformed result refused), a failed and a timed-out ngspice run, the codes' bits in
   the deck (each trim its own), bad codes, the deck's settings and saved vectors.
-Each of these tests was tried once on a copy of the code with a deliberate break (42 breaks, one at a time: the
+Each of these tests was tried once on a copy of the code with a deliberate break (47 breaks, one at a time: the
 tie check removed, falling wclk edges, the preamble cut a word late or early, the energy window widened, half the
 bits, one supply lost, the valid instant at the edge or at the first bit's crossing, the worst word missed, the
 offset's sign swapped, the worst by value instead of magnitude, the aperture subtracted, the better DFE group,
@@ -110,7 +156,8 @@ the pad delay ignored, the width halved, the span off by one, a development flag
 one trim for all, the pattern padding to 0 modulo 4, the edge direction swapped, the bound ignored, the gap not
 filled, the first round on the wrong side, a missing result taken as a pass, the error over the model's margin, the
 run holding the trained code ignored, the stage check loosened, the time-out not reported, too short a PRBS run,
-nothing saved): each made its test fail. The broken copies were not kept.
+nothing saved, the alignment carried over with the wrong sign or with no check, the stage's figures not printed
+or its result not checked): each made its test fail. The broken copies were not kept.
 
 ## Design failures met
 
