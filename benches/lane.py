@@ -705,6 +705,8 @@ def main(argv=None):
         aperture = float(_field(stage["params"], "aperture_s"))
     elif a.aperture_ps is not None:
         aperture = a.aperture_ps * 1e-12
+    if aperture is not None:
+        print(f"aperture_ps = {aperture * 1e12:.2f}")
     if a.compare_settings:
         return compare_settings(r, codes, aperture if aperture is not None else 0.0)
 

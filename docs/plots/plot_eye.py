@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Generates docs/plots/eye_tt.png: the eye at the sampler input (the dq pin of the four samplers) from a transistor
 lane run at its trained codes: dq folded over two UI about each sampler's own clock-pin rising edges (50 %), with
-the vref of the run, and, when the lane's printed figures are given, the margin search's vref codes marked at the
-sampling instant (pass or fail on the worst-case patterns) and the codes named in the title.
+the vref of the run, and, when the lane's printed figures are given, the effective sampling instant (the clock pin
+plus the aperture), the margin search's vref codes marked at the clock pin instant (pass or fail on the worst-case
+patterns) and the codes named in the title.
 
 This script generated the committed PNG. Regenerate it after `make lane CORNER=tt` with
     .venv/bin/python docs/plots/plot_eye.py [path/to/lane.txt [path/to/figures.log [out.png]]]
@@ -61,6 +62,9 @@ def main(wave=DEFAULT_WAVE, log=DEFAULT_LOG, out=os.path.join(HERE, "eye_tt.png"
     ax.axhline(vref * 1e3, color="tab:red", lw=1, label=f"vref {vref * 1e3:.1f} mV")
     ax.axvline(0, color="k", lw=0.8, ls="--", label="clock pin 50 % (rising)")
     f = read_figures(log)
+    if "aperture_ps" in f:
+        ax.axvline(f["aperture_ps"], color="tab:red", lw=0.8, ls=":",
+                   label=f"sampling instant (+{f['aperture_ps']:.0f} ps aperture)")
     for key, ok in f.items():
         m = re.match(r"margin_(low|high)_c(\d+)_pass$", key)
         if not m:

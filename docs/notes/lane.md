@@ -161,4 +161,38 @@ or its result not checked): each made its test fail. The broken copies were not 
 
 ## Design failures met
 
-See below.
+- **Tolerance loosened, bits lost.** reltol 2e-3 with a 50 ps step limit (candidate B above) gave 7 wrong bits of
+  72 at tt on codes that pass with the default: reltol also sets the Newton convergence of each node to about
+  3.6 mV on the 1.8 V rail, the size of the samplers' small inputs. Fix: reltol stays at its default.
+- **Strobe delay moves with the time step.** Every candidate that let the step grow past 10 ps moved the sampler
+  clock edges by 7 to 11 ps against the data (the delay line's edges integrated with fewer points), the eye height
+  at the sampling instants by 8 to 20 mV and the latency by 8 to 12 ps, with no bit changed. Fix: the 10 ps
+  step limit stays; the saving comes from device bypass, looser absolute tolerances and saving only the written
+  vectors. The cost a bit falls by 8 to 24 % (a CPU-second figure on a machine shared with other jobs), far from
+  the aim of about one CPU second a bit.
+- **No gain from the stimulus without breakpoints.** The small steps cluster at the PWL stimulus corners (each an
+  ngspice breakpoint, after which the step restarts small). Writing the same corners as a behavioural
+  `V = pwl(time, ...)` (no breakpoint) did not make the run cheaper (more rejected steps) and, with a 25 ps step
+  limit, moved the timing like the others; the independent PWL sources stay.
+- **Word boundary differs between runs.** The first settings runs counted 72 and 80 bits at alignments 33 and 29:
+  demux12's wclk divider settles into either of its two states from the operating point (its word boundary is
+  arbitrary after power-up, as the specification allows), and the wclk edge then sits 2 ns earlier or later. A
+  margin run therefore can't reuse the PRBS run's alignment by word index. Fix: the alignment is carried over by
+  the time of the first counted wclk edge, one sent bit a UI (run_alignment), and a run whose edge is not a whole
+  number of UI off fails. Settings are compared per sent bit, not per captured word.
+- **Eye width clipped at one UI.** The first eye_at_sampler scanned shifts of half a UI either way, so a centred
+  eye's width could never exceed one UI and an off-centre one read short; the known-answer test (NRZ with 200 ps
+  edges and a 100 mV h1, 0.92 UI raw) caught it. Fix: shifts of up to one UI either way.
+- **Margin search left gaps.** The first search, with failures only on a side, spread its next codes between the
+  failure and the trained vref, and then had too few runs left to close a two-code gap: edges 3 codes inside the
+  prediction were not found within 10 runs (synthetic lanes). Fix: inward one code at a time from the failure;
+  every edge pair within 3 codes of the prediction is now found.
+- **An energy test that passed anything.** The energy known answer compared joules with pytest.approx(rel=1e-6),
+  which also accepts anything within 1e-12 absolute, so any result from -0.07 to 1.93 pJ passed. Fix: compared in
+  pJ with an absolute bound.
+- **Alignment ties not checked.** align promised to fail on two best offsets that are not a pattern period apart,
+  but took the first. Fix: implemented (period 127 for PRBS7), with a test on a stream with a 16-bit repeat.
+
+## Development run at tt (schematic)
+
+See the table below.
