@@ -195,4 +195,40 @@ or its result not checked): each made its test fail. The broken copies were not 
 
 ## Development run at tt (schematic)
 
-See the table below.
+Run (2026-12-19, 09:54 to 10:54 UTC, lane.py as of commit a8da44d, the cells of the branch's base b346f67, on this
+shared 8-core machine with two ngspice runs at once):
+
+    SIGNOFF_VDD=1.8 SIGNOFF_VDDQ=0.6 .venv/bin/python benches/lane.py lane --codes 32,26,2,17 --edges 31,34 \
+        --aperture-ps 83 --jobs 2 --header HEADER --netlist CELLS --dir RUNDIR
+
+with the tt header and the cells' netlist that `signoff sim` gives a command bench of this configuration, and the
+last CI's tt codes (vref 32 on the present ladder, 171.6 mV; delay 26; DFE 2; every trim 17). Not the model stage:
+the aperture of 83 ps is the model's development measurement at tt (not landed), and the margin search started at
+vref codes 31 and 34, a guess from the eye of the old-settings run.
+
+| figure | value |
+|---|---|
+| bit_errors / bits_counted | 0 / 264 (PRBS run of 310 bit times; a few hundred bits prove no low error rate) |
+| latency_ns | 3.3870 (the word valid at demux12's outputs, worst word) |
+| energy_pj_per_bit | 2.3333 |
+| PRBS run cost | 793 CPU s for 310 bit times: 2.56 CPU s a bit (the old settings' run of the same deck, 09:14 to 09:32 on the same machine: 2.79) |
+| sample_offset_ps | +220.5 worst (samplers 0..3: +201.1, +220.5, +199.3, +208.3): the clock pin edges sit about 120 to 140 ps after the eye centre, and the aperture adds 83 |
+| eye at the sampler input, split by the bit before (at the effective instants) | 85.2, 32.4, 75.6, 20.0 mV (samplers 0..3) |
+| margin search | 10 runs (the bound), 100 counted bits each: high side code 34 (179.7 mV) passes, 35 (183.7 mV) fails with 1 wrong bit; low side codes 31 down to 24 (139.7 mV) all pass: the lowest passing code was not reached |
+| model_error_pct | not measured (no model margin in a development run, and the low edge not found within the bound): the script exited non-zero |
+
+The old and the new settings on the whole PRBS run (this run's waveform against the old settings' run, both read
+by `analyse_prbs` with no aperture): 260 common sent bits decided alike, eye heights within 0.11 mV, sampling
+offsets within 0.11 ps, latency within 0.02 ps, energy within 0.04 %, 18084 and 18078 time points written.
+
+What the run shows about the design at these codes: the delay code of the old searches (the widest opening at the
+pad) puts the samplers' effective instant about 200 ps after the eye centre at the sampler input, 40 ps before the
+next data crossing (docs/plots/eye_tt.png); the low side of the vertical margin is wider than the guess, the high
+side closes at 180 mV. Centring by the logic trained on the model replaces these codes.
+
+Not done here: the run with the model stage (model/stage.py is not on this branch), the settings check with both
+runs side by side at the same load (`--compare-settings`, committed but not run), ss and ff.
+
+Margin search, seen on this run: with two runs at once and passes only on one side, the search steps out one and
+two codes a round, so an edge 8 or more codes beyond its prediction is not reached within 10 runs. Steps that grow
+from round to round would reach further at the same bound; not done.
