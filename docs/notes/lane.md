@@ -230,5 +230,8 @@ Not done here: the run with the model stage (model/stage.py is not on this branc
 runs side by side at the same load (`--compare-settings`, committed but not run), ss and ff.
 
 Margin search, seen on this run: with two runs at once and passes only on one side, the search steps out one and
-two codes a round, so an edge 8 or more codes beyond its prediction is not reached within 10 runs. Steps that grow
-from round to round would reach further at the same bound; not done.
+two codes a round, so an edge 8 or more codes beyond its prediction is not reached within 10 runs. Outward steps
+growing with the distance already covered were tried on the synthetic lanes (every pair of edges up to 10 codes
+off either way, 2 and 4 runs at once): they found no more edge pairs within the bound (323 and 381 of 441 missed,
+against 329 and 360) and lost some within 3 codes, so they were not kept: the bound limits how far the search
+reaches, and it is meant for a model within its 20 %.
