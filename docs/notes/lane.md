@@ -116,13 +116,28 @@ What the check shows:
   the looser absolute voltage and current tolerances, and keeping only the written vectors (E1, H).
 - H against the old settings: the same decisions, the eye within 0.05 mV, the sampling offsets within 0.09 ps, the
   latency within 0.2 ps, the energy within 0.12 % (the old run's window differs by its word boundary); about 24 %
-  less CPU a bit in this comparison.
+  less CPU a bit in this comparison, 26 % in the side-by-side check below.
 - The aim of about 1 CPU second a bit is not reached: on this machine the cost is about 30 ms of CPU a time point
   (three transistor DRAM drivers and the ~1100 kit transistors of the receiver evaluated at every Newton
   iteration), and the strobe path needs about 125 time points a nanosecond to keep its delay.
-- The comparison is repeatable with the committed check: `benches/lane.py lane --codes ... --compare-settings`
-  (development only) runs the PRBS run with the old and the new settings side by side and prints each one's
-  figures and their differences per sent bit.
+- The committed check, both settings side by side at the same load on the whole PRBS run (2026-12-19, 10:55 to
+  11:12 UTC, lane.py of commit 50a55ea, no aperture):
+  `SIGNOFF_VDD=1.8 SIGNOFF_VDDQ=0.6 benches/lane.py lane --codes 32,26,2,17 --compare-settings --header ...
+  --netlist ... --dir ...` (development only):
+
+  | | old | new |
+  |---|---|---|
+  | CPU s a bit (310 bit times) | 3.158 | 2.344 (-26 %) |
+  | bit errors / bits counted | 0 / 264 | 0 / 264 |
+  | decisions differing, of the 260 sent bits both captured | | 0 |
+  | latency, ns | 3.3870 | 3.3870 (-0.016 ps) |
+  | energy, pJ a bit | 2.3342 | 2.3333 (-0.04 %) |
+  | sample offset at the clock pins, worst, ps | 139.80 | 139.77 |
+  | eye split by the bit before, samplers 0..3, mV | 234.10 213.49 223.69 204.71 | 233.98 213.43 223.65 204.66 |
+  | raw eye width, samplers 0..3, UI | 0.896 0.900 0.892 0.888 | the same |
+
+  The word alignment differs (33 and 29: the word boundary, see the failures below); the eye, offsets, latency
+  and energy are the same to within 0.12 mV, 0.12 ps, 0.02 ps and 0.04 %.
 
 ## Tests
 
@@ -168,8 +183,8 @@ or its result not checked): each made its test fail. The broken copies were not 
   clock edges by 7 to 11 ps against the data (the delay line's edges integrated with fewer points), the eye height
   at the sampling instants by 8 to 20 mV and the latency by 8 to 12 ps, with no bit changed. Fix: the 10 ps
   step limit stays; the saving comes from device bypass, looser absolute tolerances and saving only the written
-  vectors. The cost a bit falls by 8 to 24 % (a CPU-second figure on a machine shared with other jobs), far from
-  the aim of about one CPU second a bit.
+  vectors. The cost a bit falls by 26 % (3.16 to 2.34 CPU s a bit side by side on a machine shared with other
+  jobs), far from the aim of about one CPU second a bit.
 - **No gain from the stimulus without breakpoints.** The small steps cluster at the PWL stimulus corners (each an
   ngspice breakpoint, after which the step restarts small). Writing the same corners as a behavioural
   `V = pwl(time, ...)` (no breakpoint) did not make the run cheaper (more rejected steps) and, with a 25 ps step
@@ -226,8 +241,7 @@ pad) puts the samplers' effective instant about 200 ps after the eye centre at t
 next data crossing (docs/plots/eye_tt.png); the low side of the vertical margin is wider than the guess, the high
 side closes at 180 mV. Centring by the logic trained on the model replaces these codes.
 
-Not done here: the run with the model stage (model/stage.py is not on this branch), the settings check with both
-runs side by side at the same load (`--compare-settings`, committed but not run), ss and ff.
+Not done here: the run with the model stage (model/stage.py is not on this branch), ss and ff.
 
 Margin search, seen on this run: with two runs at once and passes only on one side, the search steps out one and
 two codes a round, so an edge 8 or more codes beyond its prediction is not reached within 10 runs. Outward steps
