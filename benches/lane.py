@@ -64,16 +64,27 @@ PRBS_PERIOD = 127
 T_START = 4e-9             # first data bit launched at the DRAM driver; DQS runs from t = 0
 T_RSTB = 6e-9              # the divider's reset released after the first DQS pulses (the channel shortens them
                            # from a static start, and a runt pulse can leave div4ph's ring in a wrong state)
-T_SETTLE = 20e-9           # words presented before this are the preamble and are not counted
+T_SETTLE = 20e-9           # words of the PRBS run presented before this are its preamble and are not counted
+T_DQS = 2 * UI             # strobe period (1 GHz)
+T_MARGIN_COUNT = 10e-9     # a margin run counts the words presented from here on (vref is settled at its code from
+                           # the operating point; the divider, released at T_RSTB, reaches its legal ring within two
+                           # strobe cycles)
+DIV_CYCLES = 3             # strobe cycles that the divider must have run after rstb's edge before a margin run's
+                           # first counted word is presented (checked on every run)
 MIN_BITS = 254
 ALIGN_WINDOW = 64          # bits of the capture that fix the word alignment
 ALIGN_MISMATCH = 8         # most mismatches in that window for a lock
 T_EDGE = 60e-12            # 0-100 % edge of the stimulus at the pre-driver input
 T0 = 100e-12               # bit k of every stimulus occupies [T0 + k UI, T0 + (k+1) UI)
 R_SRC = 50.0               # source impedance of every stimulus
-MARGIN_BOUND = 10          # most margin runs a corner (both edges together)
-MAX_JOBS = 4               # most ngspice runs at once (each single-threaded, in its own folder)
-MARGIN_TAIL = 16           # PRBS bits after a margin run's patterns, so that the last pattern word is presented
+MARGIN_BOUND = 8           # most margin runs a corner (both edges together)
+MAX_JOBS = 4               # most ngspice runs at once (each single-threaded, in its own folder), and the runs a round
+MARGIN_BLOCK = 17          # bits of a worst-case pattern kept: its last 17 (1 modulo 4, so the copies start on the
+                           # four samplers in turn)
+MARGIN_COPIES = 4          # copies of that block in a margin run, one for each sampler
+MARGIN_TAIL = 8            # PRBS bits after a margin run's patterns: the rest of the word that holds the last one
+MARGIN_DRAIN = 6.5e-9      # after the last data bit: its word presented (pad delay and latency, 4 ns at tt) and
+                           # taken HOLD after its edge, with 0.5 ns to spare
 CELLS = ["odt", "vref_ladder", "sampler", "srlatch", "demux12", "dqs_rx", "dly_line", "div4ph", "clkbuf"]
 DEV_FLAGS = ("standin", "codes", "edges", "margin_mv", "aperture_ps", "header", "netlist", "dir", "jobs",
              "settings", "compare_settings")
@@ -327,10 +338,11 @@ def read_lane(d):
     return cap.read_wrdata(os.path.join(d, "lane.txt"), LANE_VECTORS)
 
 
-def captured_stream(t, v, vth):
-    """Words presented after the settling preamble, as the logic takes them: (edges, words, serial stream)."""
+def captured_stream(t, v, vth, t_count=T_SETTLE):
+    """Words presented from t_count on (the settling preamble not counted), as the logic takes them: (edges, words,
+    serial stream)."""
     edges, words = cap.sample_words(t, v["v(wclk)"], [v[f"v(w{k})"] for k in range(8)], vth, HOLD)
-    first = cap.first_counted_word(edges, T_SETTLE)
+    first = cap.first_counted_word(edges, t_count)
     edges, words = edges[first:], words[first:]
     return edges, words, cap.serialise(words)
 
@@ -363,26 +375,54 @@ def analyse_prbs(t, v, sent, vdd, vddq, aperture):
 
 # ---------------------------------------------------------------------------------------------- margin search
 
-def four_samplers(pattern):
-    """The pattern set so that each of the four samplers takes every bit of it: a sequence that already is four
-    copies of a block of length 1 modulo 4 (as the model's worst_patterns gives it) is kept; any other is padded
-    in front with its first bit to a length of 1 modulo 4 and repeated four times, so that the copies start on four
-    different samplers."""
-    pattern = [int(b) for b in pattern]
-    if len(pattern) < 2 or any(b not in (0, 1) for b in pattern):
-        raise LaneError(f"worst-case pattern {pattern!r}: needs two or more bits of 0 and 1")
-    n = len(pattern)
-    if n % 4 == 0 and (n // 4) % 4 == 1 and pattern == pattern[:n // 4] * 4:
-        return pattern
-    pad = (1 - n) % 4
-    return ([pattern[0]] * pad + pattern) * 4
+def _decided(at):
+    """The decided bit's index as the model gives it (an int or a one-element list), or None."""
+    if at is None:
+        return None
+    if isinstance(at, (list, tuple)):
+        if len(at) != 1:
+            raise LaneError(f"worst-case pattern: decided bit {at!r} is not one index")
+        at = at[0]
+    if isinstance(at, bool) or int(at) != at:
+        raise LaneError(f"worst-case pattern: decided bit {at!r} is not an index")
+    return int(at)
 
 
-def margin_data(pattern, n_lead):
-    """A margin run's data bits: PRBS7 for the settling preamble (n_lead bits after the idle ones), then the
-    pattern on all four samplers (four_samplers), then MARGIN_TAIL more PRBS7 bits. Returns (data, first, last):
-    the pattern section is data bits first..last-1."""
-    section = four_samplers(pattern)
+def margin_block(pattern, at=None):
+    """The part of a worst-case pattern that a margin run holds: its last MARGIN_BLOCK (17) bits, the decided bit
+    and the bits around it that the model enumerates (13: its one pre-cursor after it, 11 before it) with the
+    nearest bits of the far tail before them. at: the decided bit's index in the pattern (the model's *_at), which
+    must lie in those 17 bits. Returns (block, index of the decided bit in the block or None). Fails on a pattern
+    shorter than 17 bits or with a bit other than 0 and 1."""
+    pattern = [int(b) if b in (0, 1) else b for b in pattern]
+    if any(b not in (0, 1) for b in pattern):
+        raise LaneError(f"worst-case pattern {pattern!r}: a bit other than 0 and 1")
+    if len(pattern) < MARGIN_BLOCK:
+        raise LaneError(f"worst-case pattern of {len(pattern)} bits: a margin run needs its last {MARGIN_BLOCK} "
+                        "(the decided bit and the pulse memory before it)")
+    at = _decided(at)
+    off = len(pattern) - MARGIN_BLOCK
+    if at is not None and not off <= at < len(pattern):
+        raise LaneError(f"worst-case pattern: the decided bit {at} is not in its last {MARGIN_BLOCK} bits")
+    return pattern[off:], (None if at is None else at - off)
+
+
+def margin_section(pattern, at=None):
+    """A margin run's worst-case section: margin_block repeated MARGIN_COPIES (4) times. The block's length is 1
+    modulo 4, so the four copies put the decided bit (and every other bit) on four different samplers. The decided
+    bit's memory within the block (its bits before the decided bit: 15 with the model's one pre-cursor after it) is
+    the model's worst; the far tail beyond that is set by the copy before (or, for the first copy, by the preamble), not
+    by the model's worst signs. Returns (section, [index of the decided bit in each copy] or None)."""
+    block, b = margin_block(pattern, at)
+    section = block * MARGIN_COPIES
+    return section, (None if b is None else [b + k * MARGIN_BLOCK for k in range(MARGIN_COPIES)])
+
+
+def margin_data(pattern, n_lead, at=None):
+    """A margin run's data bits: n_lead PRBS7 bits of preamble (after the idle ones), the worst-case section
+    (margin_section), then MARGIN_TAIL more PRBS7 bits. Returns (data, first, last): the section is data bits
+    first..last-1."""
+    section, _ = margin_section(pattern, at)
     data = prbs_bits(n_lead)
     first = len(data)
     data += section
@@ -392,8 +432,24 @@ def margin_data(pattern, n_lead):
 
 
 def margin_lead():
-    """PRBS bits of a margin run before its patterns: up to the bit launched at T_SETTLE."""
-    return int(math.ceil((T_SETTLE - T0) / UI)) - n_idle()
+    """PRBS bits of a margin run before its section: up to the bit launched at T_MARGIN_COUNT (every section bit
+    then lands in a counted word, since a word is presented after its bits)."""
+    return int(math.ceil((T_MARGIN_COUNT - T0) / UI)) - n_idle()
+
+
+def margin_t_end(n_data):
+    """End of a margin run of n_data data bits: MARGIN_DRAIN after the last one's launch slot."""
+    return T0 + (n_idle() + n_data) * UI + MARGIN_DRAIN
+
+
+def check_divider_ran(first_edge, t_rstb=T_RSTB):
+    """A margin run's first counted word must be presented after the divider has run DIV_CYCLES strobe cycles
+    from the end of rstb's 100 ps edge; fails otherwise."""
+    t_ok = t_rstb + 100e-12 + DIV_CYCLES * T_DQS
+    if not first_edge >= t_ok:
+        raise LaneError(f"a margin run's first counted word ({first_edge * 1e9:.3f} ns) comes before the divider has "
+                        f"run {DIV_CYCLES} strobe cycles after reset ({t_ok * 1e9:.3f} ns)")
+    return first_edge
 
 
 def edge_found(side, tested):
@@ -420,8 +476,9 @@ def _spread(gap, n):
 def next_codes(side, guess, centre, tested, n):
     """Up to n codes to test next for one edge, none tested before. Before any result: the guess (the model's
     predicted edge, a passing code) and the code beyond it. With a bracket (a passing code and, beyond it, a
-    failing one): codes spread over the gap between them. With passes only: codes beyond the furthest pass, 1, 2,
-    4, ... codes out. With failures only: codes one by one back from the failure nearest the centre (the trained
+    failing one): codes spread over the gap between them. With passes only: the codes beyond the furthest pass, one
+    by one outward (with the bound of 8 runs there is one round after the first, and a failure right next to a pass
+    is what it must find). With failures only: codes one by one back from the failure nearest the centre (the trained
     vref code), up to the centre itself."""
     if n <= 0:
         return []
@@ -437,7 +494,7 @@ def next_codes(side, guess, centre, tested, n):
             stop = min(beyond, key=lambda c: abs(c - outer))
             cand = _spread(list(range(outer + step, stop, step)), n)
         else:
-            cand = [outer + step * (2 ** k) for k in range(7)]
+            cand = [outer + step * k for k in range(1, 64)]
     else:
         near = max(failing) if side == "low" else min(failing)
         cand = [c for c in (near - step * k for k in range(1, 64)) if (c - centre) * step >= 0]
@@ -452,8 +509,9 @@ def next_codes(side, guess, centre, tested, n):
 
 def margin_search(run_batch, guesses, centre, bound=MARGIN_BOUND, jobs=MAX_JOBS):
     """Find the lowest and highest passing vref codes. guesses: {'low': code, 'high': code}, the model's predicted
-    edges; centre: the trained vref code. Each round asks run_batch([(side, code), ...]) (at most `jobs` runs, shared between the edges not found
-    yet) for {(side, code): passed}; at most `bound` runs in all. Returns (edges, tested, runs): edges
+    edges; centre: the trained vref code. Each round asks run_batch([(side, code), ...]) for {(side, code): passed}:
+    at most `jobs` runs a round (MAX_JOBS: the first round is the predicted edge and the code just beyond it at
+    each side), shared between the edges not bracketed yet (edge_found); at most `bound` runs in all. Returns (edges, tested, runs): edges
     {'low': code or None, 'high': code or None} (None: not found within the bound), tested {side: {code:
     passed}}, and the count of runs."""
     tested = {"low": {}, "high": {}}
@@ -489,23 +547,43 @@ def run_alignment(align, first_edge_prbs, first_edge_run, tol=20e-12):
     return align + k
 
 
+def margin_deck(r, codes, patterns, side, code, settings):
+    """One margin run's deck: the trained codes with vref at `code`, the worst-case pattern of its side ("lower"
+    for the low edge, "upper" for the high one, with the model's *_at when given). Returns (body, sent bits, t_end,
+    section's first and last sent bit, lo..hi-1)."""
+    name = "lower" if side == "low" else "upper"
+    data, first, last = margin_data(patterns[name], margin_lead(), patterns.get(name + "_at"))
+    t_end = margin_t_end(len(data))
+    body, sent = lane_deck(r, dict(codes, vref=code), data, t_end, settings)
+    return body, sent, t_end, n_idle() + first, n_idle() + last
+
+
+def judge_margin_run(t, v, vth, sent, lo, hi, align, first_edge):
+    """A margin run's result from its waveforms: the words from T_MARGIN_COUNT on (the first one presented after
+    the divider has run, check_divider_ran), read at the PRBS run's alignment carried over by run_alignment; the
+    errors over the section's sent bits lo..hi-1, every one of which must be captured. Returns (errors, bits,
+    vref_v: the ladder's median output over the counted part)."""
+    edges, _, stream = captured_stream(t, v, vth, T_MARGIN_COUNT)
+    check_divider_ran(edges[0])
+    d_run = run_alignment(align, first_edge, edges[0])
+    errs, bits = cap.count_errors_span(stream, sent, d_run, lo, hi)
+    vref_v = float(np.median(v["v(xrx.vref)"][t > T_MARGIN_COUNT]))
+    return errs, bits, vref_v
+
+
 def run_margin_batch(r, codes, patterns, align, first_edge, batch, settings, jobs):
-    """Run one margin round: one short lane run a (side, code), side by side. Each run is judged at the PRBS
-    run's word alignment carried over by run_alignment (the same strobe, reset and delay code give the same sampling
-    phases). Returns {(side, code): passed} and records each run's errors, bits and vref in r.margin_log."""
+    """Run one margin round: one short lane run a (side, code), at most `jobs` at once. Each run is judged at the
+    PRBS run's word alignment carried over by run_alignment (the same strobe, reset and delay code give the same
+    sampling phases). Returns {(side, code): passed} and records each run's errors, bits, vref and CPU seconds in
+    r.margin_log."""
     def one(key):
         side, code = key
-        data, first, last = margin_data(patterns["lower" if side == "low" else "upper"], margin_lead())
-        c = dict(codes, vref=code)
-        t_end = T0 + (n_idle() + len(data)) * UI + 5e-9
-        body, sent = lane_deck(r, c, data, t_end, settings)
-        d, _ = r.run(f"margin_{side}_{code}", body, minutes=30)
+        body, sent, _, lo, hi = margin_deck(r, codes, patterns, side, code, settings)
+        name = f"margin_{side}_{code}"
+        d, _ = r.run(name, body, minutes=30)
         t, v = read_lane(d)
-        edges, _, stream = captured_stream(t, v, r.vdd / 2)
-        d_run = run_alignment(align, first_edge, edges[0])
-        errs, bits = cap.count_errors_span(stream, sent, d_run, n_idle() + first, n_idle() + last)
-        vref_v = float(np.median(v["v(xrx.vref)"][t > T_SETTLE]))
-        r.margin_log[key] = dict(errors=errs, bits=bits, vref_v=vref_v)
+        errs, bits, vref_v = judge_margin_run(t, v, r.vdd / 2, sent, lo, hi, align, first_edge)
+        r.margin_log[key] = dict(errors=errs, bits=bits, vref_v=vref_v, cpu_s=r.cpu.get(name, float("nan")))
         return key, errs == 0
 
     with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(batch)))) as ex:
@@ -554,8 +632,9 @@ def check_stage(st):
         lo, hi, mv = int(pe["low_code"]), int(pe["high_code"]), float(pe["margin_mv"])
         wp = st["worst_patterns"]
         for k in ("upper", "lower"):
-            if len(wp[k]) < 2 or any(b not in (0, 1) for b in wp[k]):
+            if any(b not in (0, 1) for b in wp[k]):
                 raise LaneError(f"model stage: worst_patterns[{k!r}] is not a bit sequence")
+            margin_block(wp[k], wp.get(k + "_at"))
         if not (0 <= lo <= hi <= 63) or not math.isfinite(mv) or mv <= 0:
             raise LaneError(f"model stage: predicted edges {pe!r} out of range")
         if not isinstance(st["figures"], dict):
@@ -577,8 +656,9 @@ def model_stage(r, rundir):
 def dev_stage(a):
     """Development only: the codes given on the command line in place of the model stage, with the predicted
     edges (--edges) as the margin search's starting points (default: vref code -8 and +8) and, as worst-case
-    patterns, 24 bits of PRBS7 around its run of seven 1s and the lone 0 after it (the high 0 that sets the lowest
-    passing vref) and around its run of six 0s and the 1 after it (the low 1 that sets the highest)."""
+    patterns laid out as the model's (the decided bit second last, one pre-cursor after it), 17 bits of PRBS7: its
+    run of seven 1s and the lone 0 after it (the high 0 that sets the lowest passing vref), and its run of six 0s and
+    the 1 after it (the low 1 that sets the highest)."""
     x = [int(s) for s in a.codes.split(",")]
     if len(x) == 4:
         codes = dict(vref=x[0], dly=x[1], dfe=x[2], trim=[x[3]] * 4)
@@ -593,11 +673,13 @@ def dev_stage(a):
         lo, hi = max(0, codes["vref"] - 8), min(63, codes["vref"] + 8)
     p = prbs_bits(2 * PRBS_PERIOD)
     s = "".join(map(str, p))
-    i1, i0 = s.index("1111111", 8), s.index("1000000", 8) + 1
+    i1, i0 = s.index("1111111", 16), s.index("1000000", 16) + 1
+    lo0, hi1 = i1 + 7, i0 + 6          # the decided bits: the 0 after the seven 1s, the 1 after the six 0s
+    b = MARGIN_BLOCK - 2
     return dict(codes=codes, figures={}, params=None,
                 predicted_edges=dict(low_code=lo, high_code=hi,
                                      margin_mv=a.margin_mv if a.margin_mv is not None else float("nan")),
-                worst_patterns=dict(lower=p[i1 - 8:i1 + 16], upper=p[i0 - 8:i0 + 16]))
+                worst_patterns=dict(lower=p[lo0 - b:lo0 + 2], upper=p[hi1 - b:hi1 + 2], lower_at=[b], upper_at=[b]))
 
 
 def ideal_margin_mv(stage):
@@ -744,16 +826,18 @@ def main(argv=None):
         return run_margin_batch(r, codes, stage["worst_patterns"], res["align"], res["edges"][0], b, settings, jobs)
 
     edges, tested, runs = margin_search(batch, {"low": pe["low_code"], "high": pe["high_code"]}, codes["vref"],
-                                        MARGIN_BOUND, jobs)
+                                        MARGIN_BOUND, MAX_JOBS)
     for side in ("low", "high"):
         for c in sorted(tested[side]):
             m = r.margin_log[(side, c)]
             print(f"margin_{side}_c{c}_pass = {int(tested[side][c])}")
             print(f"margin_{side}_c{c}_vref_mv = {m['vref_v'] * 1e3:.2f}")
             print(f"margin_{side}_c{c}_errors = {m['errors']}")
-    print(f"note: margin search {runs} runs (bound {MARGIN_BOUND}), {jobs} at once; bits a run "
-          + ", ".join(f"{s} {c}: {m['bits']}" for (s, c), m in sorted(r.margin_log.items())))
+    print(f"note: margin search {runs} runs (bound {MARGIN_BOUND}), rounds of up to {MAX_JOBS}, {jobs} at once; "
+          "bits and CPU s a run "
+          + ", ".join(f"{s} {c}: {m['bits']}, {m['cpu_s']:.0f}" for (s, c), m in sorted(r.margin_log.items())))
     print(f"margin_runs = {runs}")
+    print(f"margin_cpu_s = {sum(m['cpu_s'] for m in r.margin_log.values()):.0f}")
     if edges["low"] is None or edges["high"] is None:
         missing.append(f"model_error_pct (margin edges not found within {MARGIN_BOUND} runs: {edges})")
     else:

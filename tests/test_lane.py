@@ -6,6 +6,7 @@ import os
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 import lane
@@ -151,6 +152,13 @@ def test_development_codes_four_or_seven():
     st = lane.dev_stage(A)
     assert st["codes"]["trim"] == [17, 16, 18, 15]
     assert (st["predicted_edges"]["low_code"], st["predicted_edges"]["high_code"]) == (24, 40)
+    wp = st["worst_patterns"]
+    # laid out as the model's: 17 bits, the decided bit second last; lower: seven 1s then the decided 0
+    assert wp["lower_at"] == wp["upper_at"] == [15] and len(wp["lower"]) == len(wp["upper"]) == 17
+    assert wp["lower"][8:16] == [1] * 7 + [0] and wp["lower"][7] == 0
+    assert wp["upper"][9:16] == [0] * 6 + [1] and wp["upper"][8] == 1
+    for k in ("lower", "upper"):
+        assert lane.margin_block(wp[k], wp[k + "_at"]) == (wp[k], 15)
     A.codes = "32,26,2"
     with pytest.raises(lane.LaneError):
         lane.dev_stage(A)
@@ -184,31 +192,104 @@ def test_prbs_run_counts_enough_bits():
 
 # ---- margin runs and the margin search ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("n", [5, 6, 7, 8, 21])
-def test_margin_data_puts_every_pattern_bit_on_every_sampler(n):
-    pattern = [0] + [1, 0] * ((n - 1) // 2) + [1] * ((n - 1) % 2)
-    assert len(pattern) == n
-    data, first, last = lane.margin_data(pattern, 10)
-    assert data[:10] == lane.prbs_bits(10)
-    L = (last - first) // 4
-    assert last - first == 4 * L and L % 4 == 1 and n <= L < n + 4
-    starts = [first + k * L + (L - n) for k in range(4)]
-    assert sorted(s % 4 for s in starts) == [0, 1, 2, 3]
-    for s in starts:
-        assert data[s:s + n] == pattern
-        assert data[s - (L - n):s] == [pattern[0]] * (L - n)
-    assert len(data) == last + lane.MARGIN_TAIL
-    # a sequence that already holds four copies of a block of 1 modulo 4 is kept as it is
-    assert lane.margin_data(pattern, 10)[0][first:last] == lane.four_samplers(data[first:last])
-    block = [0, 0, 1, 0, 1]
-    kept, f2, l2 = lane.margin_data(block * 4, 10)
-    assert kept[f2:l2] == block * 4
-    # four copies of a block of another length are not: they are padded and repeated
-    assert len(lane.four_samplers([0, 1, 1, 0] * 4)) == 4 * 17
+def _pattern(n, seed=3):
+    return [int(x) for x in np.random.default_rng(seed).integers(0, 2, n)]
+
+
+@pytest.mark.parametrize("n", [17, 24, 33])
+def test_margin_data_keeps_the_last_17_bits_on_every_sampler(n):
+    pattern = _pattern(n)
+    at = n - 2                                   # laid out as the model's: one pre-cursor after the decided bit
+    data, first, last = lane.margin_data(pattern, 12, [at])
+    assert data[:12] == lane.prbs_bits(12)
+    assert last - first == 4 * 17 == 68
+    block = pattern[-17:]
+    assert data[first:last] == block * 4
+    assert len(data) == last + lane.MARGIN_TAIL == last + 8
+    assert data[last:] == lane.prbs_bits(12 + 8)[12:]
+    section, decided = lane.margin_section(pattern, [at])
+    assert decided == [15, 32, 49, 66]
+    assert all(section[i] == pattern[at] for i in decided)
+    # the decided bit of the four copies on four different samplers, wherever the section starts
+    for start in range(4):
+        assert sorted((start + i) % 4 for i in decided) == [0, 1, 2, 3]
+    # the bits before the decided bit in each copy: the pattern's 15, then the copy before's last bits
+    for k in range(1, 4):
+        i = decided[k]
+        assert section[i - 15:i + 2] == pattern[-17:]
+        assert section[i - 17:i - 15] == pattern[-2:]
+
+
+def test_margin_block_refuses_a_short_or_garbled_pattern():
+    assert lane.margin_block([0, 1] * 9, None) == ([1] + [0, 1] * 8, None)
+    assert lane.margin_block([0] * 33, 31)[1] == 15
+    assert lane.margin_block([0] * 33, [16])[1] == 0
+    for bad in ([1] * 16, [1, 2] + [0] * 20, [0] * 10):
+        with pytest.raises(lane.LaneError):
+            lane.margin_block(bad, None)
+    for at in ([15], 15, [33], [31, 32], True):
+        with pytest.raises(lane.LaneError):
+            lane.margin_block([0] * 33, at)      # the decided bit outside the last 17, or not one index
+
+
+def test_margin_run_preamble_and_tail():
+    # the section starts with the bit launched at T_MARGIN_COUNT (10 ns), after 8 idle and 12 PRBS bits
+    assert lane.margin_lead() == 12
+    assert lane.T0 + (lane.n_idle() + lane.margin_lead()) * lane.UI >= lane.T_MARGIN_COUNT
+    assert lane.T0 + (lane.n_idle() + lane.margin_lead() - 1) * lane.UI < lane.T_MARGIN_COUNT
+    assert 10e-9 <= lane.T_MARGIN_COUNT <= 12e-9 and lane.T_SETTLE == 20e-9
+    # a run of 88 data bits ends 6.5 ns after the last one's slot: 109 bit times
+    assert lane.margin_t_end(88) == pytest.approx(lane.T0 + 96 * lane.UI + 6.5e-9, abs=1e-15)
+    assert lane.margin_t_end(88) / lane.UI == pytest.approx(109.2, abs=1e-9)
+
+
+def test_divider_must_have_run_before_the_first_counted_word():
+    # rstb released at 6 ns (100 ps edge): three strobe cycles of 1 ns later is 9.1 ns
+    assert lane.check_divider_ran(9.2e-9) == 9.2e-9
+    assert lane.check_divider_ran(10.3e-9) == 10.3e-9
+    for t in (9.0e-9, 7.0e-9, float("nan")):
+        with pytest.raises(lane.LaneError):
+            lane.check_divider_ran(t)
     with pytest.raises(lane.LaneError):
-        lane.margin_data([1], 10)
-    with pytest.raises(lane.LaneError):
-        lane.margin_data([1, 2, 0], 10)
+        lane.check_divider_ran(10.3e-9, t_rstb=8e-9)
+
+
+def _margin_waveform(sent, align_bits, first_edge, n_words, flip=()):
+    """wclk (rising every 4 ns from first_edge) and w0..w7 holding sent bits align_bits + 8 j .. + 7 from edge j
+    on, with the bits in `flip` inverted, and vref at 0.18 V."""
+    t = 25e-12 + np.arange(0, first_edge + 4e-9 * n_words + 3e-9, 50e-12)   # edges between samples
+    wclk = np.where(((t - first_edge) % 4e-9 < 2e-9) & (t >= first_edge - 1e-12), 1.8, 0.0)
+    v = {"v(wclk)": wclk, "v(xrx.vref)": np.full(t.size, 0.18)}
+    for k in range(8):
+        w = np.zeros(t.size)
+        for j in range(n_words):
+            n = align_bits + 8 * j + k
+            b = sent[n] ^ (1 if n in flip else 0)
+            w[t >= first_edge + 4e-9 * j + 100e-12] = 1.8 * b
+        v[f"v(w{k})"] = w
+    return t, v
+
+
+def test_judge_margin_run_counts_the_section_at_the_carried_alignment():
+    r = lane.Runner.__new__(lane.Runner)
+    r.vdd, r.vddq, r.vdd2 = 1.8, 0.6, 1.8
+    codes = dict(vref=32, dly=26, dfe=2, trim=[17] * 4)
+    pats = dict(upper=_pattern(33, 1), lower=_pattern(33, 2), upper_at=[31], lower_at=[31])
+    body, sent, t_end, lo, hi = lane.margin_deck(r, codes, pats, "high", 40, "new")
+    assert (lo, hi) == (20, 88) and sent[lo:hi] == pats["upper"][-17:] * 4
+    assert "Vvr5 vr5_s 0 {vdd}" in body and "Vvr3 vr3_s 0 {vdd}" in body and "Vvr4 vr4_s 0 0" in body
+    # the PRBS run's first counted word at 21.9 ns held sent bits from 33 on; this run's first edge after 10 ns is
+    # at 9.9 + 4 = 13.9 ns (2 words of 4 ns earlier: 16 bits earlier)
+    t, v = _margin_waveform(sent, 1, 5.9e-9, 11)
+    errs, bits, vref_v = lane.judge_margin_run(t, v, 0.9, sent, lo, hi, 33, 21.9e-9)
+    assert (errs, bits) == (0, 68) and vref_v == pytest.approx(0.18, abs=1e-9)
+    # errors inside the section are counted, those just outside it are not
+    t, v = _margin_waveform(sent, 1, 5.9e-9, 11, flip={lo - 1, lo, hi - 1, hi})
+    assert lane.judge_margin_run(t, v, 0.9, sent, lo, hi, 33, 21.9e-9)[:2] == (2, 68)
+    # a run too short to present the section's last word fails
+    t, v = _margin_waveform(sent, 1, 5.9e-9, 8)
+    with pytest.raises(lane.cap.CaptureError):
+        lane.judge_margin_run(t, v, 0.9, sent, lo, hi, 33, 21.9e-9)
 
 
 def _fake_lane(lo, hi, log):
@@ -229,13 +310,24 @@ def test_edge_found_bookkeeping():
     assert lane.edge_found("low", {}) is None
 
 
-@pytest.mark.parametrize("lo,hi", [(lo, hi) for lo in range(21, 28) for hi in range(37, 44)])
+_MISS = pytest.mark.xfail(strict=True, reason="bound of 8 runs: an edge 3 codes off while the other edge is off too "
+                          "leaves one round of 2 runs a side, which can't reach it")
+
+
+def _edge_case(lo, hi):
+    both_off = lo != 24 and hi != 40
+    return pytest.param(lo, hi, marks=_MISS) if both_off and (abs(lo - 24) == 3 or abs(hi - 40) == 3) else (lo, hi)
+
+
+@pytest.mark.parametrize("lo,hi", [_edge_case(lo, hi) for lo in range(21, 28) for hi in range(37, 44)]
+                         + [(20, 40), (28, 40), (24, 36), (24, 44)])
 def test_margin_search_finds_both_edges(lo, hi):
-    """Edges within 3 codes of the predicted ones (24 and 40), either way, are found within 10 runs."""
+    """Edges within 2 codes of the predicted ones (24 and 40), either way, are found within the 8 runs, and so is
+    one edge up to 4 codes off when the other is where predicted; the first round is 4 runs at once."""
     log = []
-    edges, tested, runs = lane.margin_search(_fake_lane(lo, hi, log), {"low": 24, "high": 40}, 32, bound=10, jobs=4)
+    edges, tested, runs = lane.margin_search(_fake_lane(lo, hi, log), {"low": 24, "high": 40}, 32, bound=lane.MARGIN_BOUND, jobs=lane.MAX_JOBS)
     assert edges == {"low": lo, "high": hi}
-    assert runs == sum(len(b) for b in log) <= 10
+    assert runs == sum(len(b) for b in log) <= lane.MARGIN_BOUND == 8
     assert all(len(b) <= 4 for b in log)
     flat = [k for b in log for k in b]
     assert len(flat) == len(set(flat))          # no code run twice
@@ -246,22 +338,24 @@ def test_margin_search_finds_both_edges(lo, hi):
     assert sorted(log[0]) == sorted([("low", 24), ("low", 23), ("high", 40), ("high", 41)])
 
 
-def test_margin_search_predicted_edges_failing_finds_passing_run():
+@pytest.mark.parametrize("lo,hi", [(26, 38), pytest.param(27, 37, marks=_MISS)])
+def test_margin_search_predicted_edges_failing_finds_passing_run(lo, hi):
     """The model predicts edges that both fail on transistors (the margin is narrower): the search walks back
     towards the middle until it finds passing codes, then the edges."""
     log = []
-    edges, tested, runs = lane.margin_search(_fake_lane(27, 37, log), {"low": 24, "high": 40}, 32, bound=10, jobs=4)
-    assert edges == {"low": 27, "high": 37}
-    assert runs <= 10
+    edges, tested, runs = lane.margin_search(_fake_lane(lo, hi, log), {"low": 24, "high": 40}, 32,
+                                             bound=lane.MARGIN_BOUND, jobs=lane.MAX_JOBS)
+    assert edges == {"low": lo, "high": hi}
+    assert runs <= lane.MARGIN_BOUND
     assert any(tested["low"].values()) and any(tested["high"].values())
 
 
-@pytest.mark.parametrize("lo,hi", [(5, 60), (28, 33), (17, 46)])
+@pytest.mark.parametrize("lo,hi", [(5, 60), (28, 33), (17, 46), (19, 40), (24, 45)])
 def test_margin_search_bound_reached(lo, hi):
     """Edges far from the predicted ones: the search stops at its bound with an edge not found."""
     log = []
-    edges, tested, runs = lane.margin_search(_fake_lane(lo, hi, log), {"low": 24, "high": 40}, 32, bound=10, jobs=4)
-    assert runs == 10 == len(tested["low"]) + len(tested["high"])
+    edges, tested, runs = lane.margin_search(_fake_lane(lo, hi, log), {"low": 24, "high": 40}, 32, bound=lane.MARGIN_BOUND, jobs=lane.MAX_JOBS)
+    assert runs == lane.MARGIN_BOUND == len(tested["low"]) + len(tested["high"])
     assert edges["low"] is None or edges["high"] is None
     assert all(lo <= c <= hi for c in (edges["low"], edges["high"]) if c is not None)
     log = []
@@ -271,8 +365,8 @@ def test_margin_search_bound_reached(lo, hi):
 
 def test_margin_search_one_at_a_time():
     log = []
-    edges, _, runs = lane.margin_search(_fake_lane(22, 41, log), {"low": 24, "high": 40}, 32, bound=10, jobs=1)
-    assert edges == {"low": 22, "high": 41} and all(len(b) == 1 for b in log) and runs <= 10
+    edges, _, runs = lane.margin_search(_fake_lane(22, 41, log), {"low": 24, "high": 40}, 32, bound=lane.MARGIN_BOUND, jobs=1)
+    assert edges == {"low": 22, "high": 41} and all(len(b) == 1 for b in log) and runs <= lane.MARGIN_BOUND
 
 
 def test_margin_search_missing_result_fails():
@@ -300,14 +394,15 @@ def test_model_error_pct():
 def _stage():
     return dict(codes=dict(vref=32, dly=26, dfe=2, trim=[17, 16, 18, 17]), figures={"eye_height_mv": 70.0},
                 predicted_edges=dict(low_code=24, high_code=40, margin_mv=64.0),
-                worst_patterns=dict(upper=[0, 0, 0, 1, 0], lower=[1, 1, 1, 0, 1]), params={}, params_path="p.json",
+                worst_patterns=dict(upper=[0] * 31 + [1, 0], lower=[1] * 31 + [0, 1], upper_at=[31], lower_at=[31]), params={}, params_path="p.json",
                 map=[])
 
 
 @pytest.mark.parametrize("breakage", [
     lambda s: s.pop("codes"), lambda s: s["codes"].update(dfe=9), lambda s: s.pop("predicted_edges"),
     lambda s: s["predicted_edges"].update(low_code=50), lambda s: s["predicted_edges"].update(margin_mv=-1.0),
-    lambda s: s["worst_patterns"].update(upper=[0, 2, 1]), lambda s: s["worst_patterns"].pop("lower"),
+    lambda s: s["worst_patterns"].update(upper=[0, 2] + [1] * 31), lambda s: s["worst_patterns"].pop("lower"),
+    lambda s: s["worst_patterns"].update(lower=[1] * 16), lambda s: s["worst_patterns"].update(upper_at=[10]),
     lambda s: s.update(figures=None)])
 def test_check_stage_refuses_a_malformed_result(breakage):
     assert lane.check_stage(_stage())["codes"]["trim"] == [17, 16, 18, 17]
