@@ -290,6 +290,22 @@ def test_judge_margin_run_counts_the_section_at_the_carried_alignment():
     t, v = _margin_waveform(sent, 1, 5.9e-9, 8)
     with pytest.raises(lane.cap.CaptureError):
         lane.judge_margin_run(t, v, 0.9, sent, lo, hi, 33, 21.9e-9)
+    # the low edge's run holds the "lower" pattern; a decided bit outside the last 17 bits is refused
+    _, sent_lo, _, lo2, hi2 = lane.margin_deck(r, codes, pats, "low", 20, "new")
+    assert sent_lo[lo2:hi2] == pats["lower"][-17:] * 4 and sent_lo[:lo2] == sent[:lo]
+    with pytest.raises(lane.LaneError):
+        lane.margin_deck(r, codes, dict(pats, lower_at=[12]), "low", 20, "new")
+
+
+def test_judge_margin_run_checks_the_divider(monkeypatch):
+    """Counting moved to before the divider has run three strobe cycles (9.1 ns): the run fails."""
+    sent = lane.prbs_bits(100)
+    t, v = _margin_waveform(sent, 1, 5.9e-9, 11)
+    monkeypatch.setattr(lane, "T_MARGIN_COUNT", 5.5e-9)
+    with pytest.raises(lane.LaneError):
+        lane.judge_margin_run(t, v, 0.9, sent, 20, 88, 33, 21.9e-9)
+    monkeypatch.setattr(lane, "T_MARGIN_COUNT", 9.5e-9)
+    assert lane.judge_margin_run(t, v, 0.9, sent, 20, 88, 33, 21.9e-9)[:2] == (0, 68)
 
 
 def _fake_lane(lo, hi, log):
