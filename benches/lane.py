@@ -21,11 +21,20 @@ Flow:
     outputs), energy_pj_per_bit, sample_offset_ps (sampling instant less the eye centre at the sampler input,
     worst of the four samplers), and the eye at the sampler input (lane_eye_*: the height split by the bit before,
     as the 1-tap DFE sees it, and the raw height and width).
- 3. (lane) The margin search: short runs at vref codes near the model's predicted edges, on the model's worst-case
-    patterns (each repeated so that all four samplers take it), to find the lowest and highest passing vref codes
-    on transistors at the trained delay (a code passes with no error in its counted bits). At most MARGIN_BOUND runs
-    a corner, at most MAX_JOBS at once. Figures: margin_tr_mv, model_error_pct, model_error_ideal_pct (the
-    memoryless model), and each tested code as margin_{low|high}_c{code}_pass (1 or 0) with its vref.
+ 3. (lane) The margin search: short runs at vref codes near the model's predicted edges, to find the lowest and
+    highest passing vref codes on transistors at the trained delay (a code passes with no error in its counted
+    bits). A margin run starts from the operating point with vref settled at its code; the divider, released at
+    T_RSTB, is self-correcting, and words are counted from T_MARGIN_COUNT (10 ns; the first counted word is checked
+    to come DIV_CYCLES strobe cycles after the reset). The run holds, from the bit launched then, the last 17 bits of
+    the model's worst-case pattern for its edge (the decided bit, its pre-cursor and the 15 bits before it: the
+    13 bits that the model enumerates and the nearest of the far tail that it charges by peak distortion), four
+    times (17 is 1 modulo 4: the copies put the decided bit on the four samplers), then MARGIN_TAIL (8) bits so
+    that the last word is presented. The far tail beyond those bits is then set by the copy before, not by the
+    model's worst signs; the margin row allows 20 % (about 7 vref codes at tt), far more than what that tail moves.
+    First round MAX_JOBS (4) runs, the predicted edge and the code just beyond it at each side; later rounds only
+    for an edge not bracketed; at most MARGIN_BOUND (8) runs a corner. Figures: margin_tr_mv, model_error_pct,
+    model_error_ideal_pct (the memoryless model), and each tested code as margin_{low|high}_c{code}_pass (1 or 0)
+    with its vref.
 
 A failed simulation, a missing or garbled waveform file, a capture that never locks, or a figure that can't be
 measured exits non-zero with a message on stderr; no figure that can't be measured is printed.

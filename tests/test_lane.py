@@ -467,3 +467,33 @@ def test_model_bench_is_one_call_to_the_stage(tmp_path, monkeypatch, capsys):
     with pytest.raises(lane.LaneError):
         lane.main(["model"])
     assert "eye_height_mv" not in capsys.readouterr().out
+
+
+def test_run_margin_batch_judges_each_run(monkeypatch):
+    """A round of two margin runs on a fake runner: each run's deck at its own code and pattern, judged on its
+    capture (one with an error in its section), recorded with its bits, vref and CPU seconds."""
+    pats = dict(upper=_pattern(33, 1), lower=_pattern(33, 2), upper_at=[31], lower_at=[31])
+    codes = dict(vref=32, dly=26, dfe=2, trim=[17] * 4)
+
+    class R:
+        vdd, vddq, vdd2 = 1.8, 0.6, 1.8
+        cpu, margin_log, decks = {}, {}, {}
+
+        def run(self, name, body, minutes):
+            self.decks[name] = body
+            self.cpu[name] = 200.0 + len(self.decks)
+            return name, ""
+
+    r = R()
+    sent = {}
+    for side, code in (("low", 20), ("high", 40)):
+        _, sent[f"margin_{side}_{code}"], _, _, _ = lane.margin_deck(r, codes, pats, side, code, "new")
+    waves = {"margin_low_20": _margin_waveform(sent["margin_low_20"], 1, 5.9e-9, 11),
+             "margin_high_40": _margin_waveform(sent["margin_high_40"], 5, 7.9e-9, 11, flip={50})}
+    monkeypatch.setattr(lane, "read_lane", lambda d: waves[d])
+    got = lane.run_margin_batch(r, codes, pats, 33, 21.9e-9, [("low", 20), ("high", 40)], "new", 2)
+    assert got == {("low", 20): True, ("high", 40): False}
+    assert r.margin_log[("low", 20)]["errors"] == 0 and r.margin_log[("high", 40)]["errors"] == 1
+    assert all(m["bits"] == 68 and m["cpu_s"] > 200 for m in r.margin_log.values())
+    assert "Vvr5 vr5_s 0 {vdd}" in r.decks["margin_high_40"] and "Vvr4 vr4_s 0 0" in r.decks["margin_high_40"]
+    assert "Vvr5 vr5_s 0 0" in r.decks["margin_low_20"] and "Vvr4 vr4_s 0 {vdd}" in r.decks["margin_low_20"]

@@ -56,27 +56,84 @@ Development only, refused whenever `$SIGNOFF_DIR` is set: `--codes vref,dly,dfe,
 the model stage, with `--edges low,high` (where the margin search starts; default vref -8 and +8), `--margin-mv`
 (a model margin to compare with) and `--aperture-ps`; `--standin`, `--header`, `--netlist`, `--dir`, `--jobs`,
 `--settings old|new` and `--compare-settings` (the settings check below). With `--codes` the worst-case patterns
-are two 24-bit pieces of PRBS7 around its run of seven 1s and its run of six 0s.
+are two 17-bit pieces of PRBS7 laid out as the model's (the decided bit second last): its run of seven 1s and the 0
+after it ("lower"), its run of six 0s and the 1 after it ("upper").
 
 ## Margin search
 
-A code passes when a short run at that vref code, every other code as trained, captures every bit of its counted
-section right. A run holds the PRBS7 preamble up to 20 ns, the model's worst-case pattern for that edge ("lower"
-for the lowest passing code, "upper" for the highest) set on all four samplers, and 16 more PRBS7 bits. The model's
-`worst_patterns` already are four copies of a block of 1 modulo 4 bits, which the script keeps; any other sequence
-is padded in front with its first bit to 1 modulo 4 and repeated four times, so that the copies start on four
-different samplers. A run is judged at the PRBS run's word alignment (the same strobe, reset and delay code give the
-same divider state; the run fails unless its first counted wclk edge is one of the PRBS run's, within 20 ps).
+A code passes when a short run at that vref code, every other code as trained, captures every bit of its
+worst-case section right. A margin run is made as short as the receiver allows:
 
-Bound: at most 10 runs a corner (both edges together), at most 4 at once (fewer where fewer cores are given: the
-script takes the count of cores that it may use), each single-threaded in its own folder. Rounds:
-1. the predicted edge of each side and the code beyond it (low: 24 and 23 for a prediction of 24);
-2. on: with a passing code and a failing one beyond it, the codes between, spread; with passes only, outward 1, 2,
-   4, ... codes; with failures only, inward one code at a time up to the trained vref. A side is done when a
-   passing code has a failing neighbour outward (or is code 0 or 63). The free runs of a round are shared between
-   the sides not done.
-On synthetic lanes (tests/test_lane.py) every pair of edges within 3 codes of the prediction, either way, is found
-within the 10 runs; edges further off end the search at its bound with the figure not measured.
+- **Preamble.** The run starts from the operating point with every code a static level, so vref is settled at its
+  code from t = 0; DQS runs from t = 0, data from 4 ns, rstb is released at 6 ns (`T_RSTB`), and div4ph, now
+  self-correcting, reaches its legal ring within two strobe cycles (the div4ph notes). Words are counted from
+  the first one presented at or after 10 ns (`T_MARGIN_COUNT`), and the script checks on every run that this word
+  comes at least three strobe cycles (`DIV_CYCLES`, 3 ns) after rstb's edge ends (6.1 ns), or the run fails. The
+  PRBS run keeps its 20 ns preamble (`T_SETTLE`). The vref of a margin run is the ladder's median output from
+  10 ns on.
+- **Worst-case section.** From the bit launched at 10 ns on (12 PRBS7 bits after the 8 idle ones), the last 17 bits
+  of the model's worst-case pattern for that edge ("lower" for the lowest passing code, "upper" for the highest),
+  four times (68 bits), then 8 more PRBS7 bits (`MARGIN_TAIL`), enough for the word that holds the section's last
+  bit to be presented; the run ends 6.5 ns after the last data bit's slot (`MARGIN_DRAIN`: pad delay and latency,
+  about 4 ns at tt, and the 2 ns before the logic takes the word, with 0.5 ns spare). The model's pattern is 33
+  bits, its decided bit second last (one pre-cursor after it, `*_at`); the 17 bits kept are the 13 that the model
+  enumerates (the pre-cursor, the decided bit, 11 bits before it) and the 4 nearest bits of the far tail that it
+  charges by peak distortion (the worst signs). A pattern shorter than 17 bits, or whose decided bit is not in its
+  last 17, is refused. 17 is 1 modulo 4, so the four copies put the decided bit (and every other bit) on four
+  different samplers. The bits 16 UI and more before each decided bit are then set by the copy before (for the
+  first copy, by the preamble), not by the model's worst signs. How much that can move: on the model's tt
+  parameters of its development path (model/params/tt.json on the model branch, pulse recorded to 17 UI), the
+  pulse's samples 16 UI and more after its peak add up to 0.62 mV in magnitude (1.31 mV from 15 UI on), under a
+  sixth of a 4 mV code; the margin row allows 20 % of the margin (about 7 vref codes at tt), far more than this. That
+  figure is the model's pulse at its peak instant, not a transistor run of the far tail.
+- **Alignment.** A run is judged at the PRBS run's word alignment (the same strobe, reset and delay code give the
+  same divider state; the run fails unless its first counted wclk edge lies a whole number of UI from the PRBS
+  run's first one, within 20 ps), and every section bit must be captured, or the run fails.
+
+Bound: at most 8 runs a corner (`MARGIN_BOUND`, both edges together), in rounds of at most 4 (`MAX_JOBS`), each run
+single-threaded in its own folder, as many at once as the cores that the script may use (at most 4). The rounds
+are the same whatever the core count. Rounds:
+1. at each edge the predicted edge and the code just beyond it (low: 24 and 23 for a prediction of 24): 4 runs;
+2. on, only for an edge not bracketed (a passing code with a failing neighbour outward, or code 0 or 63 passing):
+   with a passing code and a failing one beyond it, the codes between, spread; with passes only, outward one code
+   at a time; with failures only, inward one code at a time up to the trained vref. The runs of a round are shared
+   between the edges not bracketed.
+With 8 runs there is one round after the first (4 runs for one open edge, 2 each for two). On synthetic lanes
+(tests/test_lane.py) every pair of edges within 2 codes of the prediction, either way, is found, and so is one edge
+up to 4 codes off while the other is where predicted; an edge 3 codes off while the other is off too is not (20 of
+the 49 pairs within 3 codes, kept as listed misses), and edges further off end the search at its bound with the
+figure not measured (the bench fails). Outward one code at a time replaced the outward 1, 2, 4, ... steps of the
+10-run search: with one round left, only a failing code next to a passing one brackets an edge, and on the synthetic
+lanes the consecutive steps find 33 edge pairs of a grid up to 10 codes off either way within 8 runs against 29 with the doubling
+steps (one edge alone up to 4 codes off either way, against 2 codes outward and 4 inward).
+
+### Cost of a margin run (schematic, tt)
+
+One margin run at each edge, side by side (two ngspice runs at once on this shared 8-core machine, 2026-12-19
+11:16 to 11:21 UTC, lane.py of commit 4f0e23a, the tt header and the cells' netlist of the development run below,
+development codes vref 31 and 34, delay 26, DFE 2, trims 17, the development worst-case patterns of `dev_stage`),
+each run built by the script's own `margin_deck` and read by `captured_stream` and `check_divider_ran` (a
+throwaway driver script, not committed, found each run's alignment by comparison with the sent bits, as there was
+no PRBS run to carry it from):
+
+| run | simulated | CPU s | CPU s a bit time | first counted wclk edge | section bits | errors |
+|---|---|---|---|---|---|---|
+| low edge, code 31 (167.7 mV), "lower" | 54.6 ns (109.2 bit times) | 285.6 | 2.62 | 11.90 ns | 68 | 0 |
+| high edge, code 34 (179.7 mV), "upper" | 54.6 ns (109.2 bit times) | 290.8 | 2.66 | 13.90 ns | 68 | 1 |
+
+The old margin run was 83.1 ns (166 bit times: the 20 ns preamble, 132 pattern bits and 16 tail bits) and took
+471 to 623 s of ngspice analysis time on the same machine in the development run below. The new one is 109 bit
+times, about 288 CPU s at this load (about 220 to 250 s at the 2.0 to 2.3 CPU s a bit of a less loaded machine).
+A corner's margin search costs 4 runs when both edges are bracketed in the first round, about 19 CPU minutes at
+this load (15 to 17 unloaded), and at most 8 runs, about 38 CPU minutes (29 to 33 unloaded); on two cores that is
+2 and at most 4 margin runs in a row, 10 and at most 20 minutes of wall time at this load. The aim of about
+15 CPU minutes a corner is met only by the first round at an unloaded machine's cost a bit; what is left in a run
+is 8 idle bit times before the data, 12 bits of preamble, the 68-bit section, 8 tail bits and 13 bit times of
+drain.
+
+In these two runs the development "upper" pattern (six 0s and the 1 after them) gave 1 wrong bit of 68 at code 34,
+which passed the old development patterns (PRBS7 around the same runs) in the development run below: the 17-bit
+section is not the same stimulus, and the 68 bits of one run prove no error rate.
 
 ## Run-time settings and their check
 
@@ -158,7 +215,12 @@ tests/test_capture.py and tests/test_lane.py, on synthetic waveforms with known 
   and 1.136 UI), and the DFE eye as the worse group;
 - the margin search's bookkeeping: edges found, no code run twice, the first round at the predictions, predicted
   edges that fail on transistors (the passing run is found), the bound reached, one run at a time, a missing
-  result; the margin runs' patterns on all four samplers;
+  result, the first round of 4 runs, the 8-run bound; the margin runs' patterns: the last 17 bits of a pattern
+  kept four times with the decided bit on four samplers, a pattern too short or with its decided bit elsewhere
+  refused, the preamble of 12 bits to 10 ns, the tail and the run's end; the divider check (three strobe cycles
+  after rstb); a margin run judged on a synthetic capture (its section counted at the carried alignment, errors
+  just outside it not counted, a run too short to present the last word failing, the low edge's pattern); a round of
+  two margin runs on a fake runner (each deck at its code, one with an error failing, bits, vref and CPU logged);
 - the plumbing: every development flag refused under signoff in both benches, a missing or garbled SIGNOFF_VDD or
   SIGNOFF_VDDQ, the signed lane without the model stage, the model bench as one call to run_stage (its figures and
   codes printed, a malformed result refused), a failed and a timed-out ngspice run, the codes' bits in
@@ -172,7 +234,14 @@ one trim for all, the pattern padding to 0 modulo 4, the edge direction swapped,
 filled, the first round on the wrong side, a missing result taken as a pass, the error over the model's margin, the
 run holding the trained code ignored, the stage check loosened, the time-out not reported, too short a PRBS run,
 nothing saved, the alignment carried over with the wrong sign or with no check, the stage's figures not printed
-or its result not checked): each made its test fail. The broken copies were not kept.
+or its result not checked): each made its test fail. The broken copies were not kept. The shortened margin runs'
+tests were tried the same way (26 breaks: the first 17 bits kept, a block of 16, three copies, a tail of 4, the
+preamble a bit short, counting from 12.5 ns, a 5 ns drain, the divider check at one cycle, with its sign turned,
+or not called, counting from 20 ns, the upper pattern at both edges, the decided bit ignored or taken from a longer
+list or from outside the last 17 bits, a short pattern let through, the stage check without the pattern check,
+the doubling outward steps, a bound of 10, the development patterns' decided bit off by one or misplaced, the
+errors dropped, the alignment not carried; in a round on a fake runner, the vref code not set, a run with errors
+passed, its CPU seconds not logged): each made a test fail.
 
 ## Design failures met
 
@@ -201,7 +270,8 @@ or its result not checked): each made its test fail. The broken copies were not 
 - **Margin search left gaps.** The first search, with failures only on a side, spread its next codes between the
   failure and the trained vref, and then had too few runs left to close a two-code gap: edges 3 codes inside the
   prediction were not found within 10 runs (synthetic lanes). Fix: inward one code at a time from the failure;
-  every edge pair within 3 codes of the prediction is now found.
+  every edge pair within 3 codes of the prediction was then found within 10 runs (with the
+  present bound of 8, within 2 codes: see the margin search).
 - **An energy test that passed anything.** The energy known answer compared joules with pytest.approx(rel=1e-6),
   which also accepts anything within 1e-12 absolute, so any result from -0.07 to 1.93 pJ passed. Fix: compared in
   pJ with an absolute bound.
@@ -243,7 +313,8 @@ side closes at 180 mV. Centring by the logic trained on the model replaces these
 
 Not done here: the run with the model stage (model/stage.py is not on this branch), ss and ff.
 
-Margin search, seen on this run: with two runs at once and passes only on one side, the search steps out one and
+Margin search of this run (the 10-run search of lane.py as of commit a8da44d, before the margin runs were
+shortened): with two runs at once and passes only on one side, the search steps out one and
 two codes a round, so an edge 8 or more codes beyond its prediction is not reached within 10 runs. Outward steps
 growing with the distance already covered were tried on the synthetic lanes (every pair of edges up to 10 codes
 off either way, 2 and 4 runs at once): they found no more edge pairs within the bound (323 and 381 of 441 missed,
