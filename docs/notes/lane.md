@@ -131,6 +131,12 @@ this load (15 to 17 unloaded), and at most 8 runs, about 38 CPU minutes (29 to 3
 is 8 idle bit times before the data, 12 bits of preamble, the 68-bit section, 8 tail bits and 13 bit times of
 drain.
 
+The alignment carried over: the PRBS run of the development run below (same codes but vref 32, alignment 29, first
+counted wclk edge 21.910 ns), put through `run_alignment` with these runs' first counted edges (11.90 and
+13.90 ns: the word boundary differs between the two runs), gives 9 and 13, the alignments that the comparison
+found; so the 10 ns count start keeps the carry-over (checked on these two runs, not in a whole `lane` run: none was
+made with the shortened margin runs).
+
 In these two runs the development "upper" pattern (six 0s and the 1 after them) gave 1 wrong bit of 68 at code 34,
 which passed the old development patterns (PRBS7 around the same runs) in the development run below: the 17-bit
 section is not the same stimulus, and the 68 bits of one run prove no error rate.
