@@ -29,8 +29,9 @@ Flow:
     the model's worst-case pattern for its edge (the decided bit, its pre-cursor and the 15 bits before it: the
     13 bits that the model enumerates and the nearest of the far tail that it charges by peak distortion), four
     times (17 is 1 modulo 4: the copies put the decided bit on the four samplers), then MARGIN_TAIL (8) bits so
-    that the last word is presented. The far tail beyond those bits is then set by the copy before, not by the
-    model's worst signs; the margin row allows 20 % (about 7 vref codes at tt), far more than what that tail moves.
+    that the last word is presented. The far tail, the bits 16 UI and more before a decided bit, is then set by the
+    copy before (or the preamble), not by the model's worst signs; the margin row allows 20 % (about 7 vref codes at tt), far more than this (on the model's
+    tt pulse those bits weigh under 1 mV: the lane script's design notes, Margin search).
     First round MAX_JOBS (4) runs, the predicted edge and the code just beyond it at each side; later rounds only
     for an edge not bracketed; at most MARGIN_BOUND (8) runs a corner. Figures: margin_tr_mv, model_error_pct,
     model_error_ideal_pct (the memoryless model), and each tested code as margin_{low|high}_c{code}_pass (1 or 0)
