@@ -47,7 +47,8 @@ their `cell` list). The script reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`, `$SI
    - `model_error_pct` = |model - transistors| / transistors x 100 with the model's margin from run_stage's
      `predicted_edges`; `model_error_ideal_pct` the same for the memoryless (ideal-DFE) model, whose margin is the
      run of passing codes that holds the trained vref in its margin map's column at the trained delay;
-   - every tested code as `margin_{low|high}_c{code}_pass` (1 or 0), `_vref_mv` and `_errors`, for the plots.
+   - every tested code as `margin_{low|high}_c{code}_pass` (1 or 0), `_vref_mv` and `_errors`, for the plots;
+     `margin_runs` and `margin_cpu_s` (the runs made and their CPU seconds together).
 
 A figure that can't be measured (no aperture, an edge not found within the bound, no model margin) is not printed;
 the script names it on stderr and exits non-zero after printing all that it did measure.
@@ -110,7 +111,8 @@ steps (one edge alone up to 4 codes off either way, against 2 codes outward and 
 ### Cost of a margin run (schematic, tt)
 
 One margin run at each edge, side by side (two ngspice runs at once on this shared 8-core machine, 2026-12-19
-11:16 to 11:21 UTC, lane.py of commit 4f0e23a, the tt header and the cells' netlist of the development run below,
+11:16 to 11:21 UTC, the margin deck of commit dd9d52b (run from the working tree just before that commit, with the
+same deck code), the tt header and the cells' netlist of the development run below,
 development codes vref 31 and 34, delay 26, DFE 2, trims 17, the development worst-case patterns of `dev_stage`),
 each run built by the script's own `margin_deck` and read by `captured_stream` and `check_divider_ran` (a
 throwaway driver script, not committed, found each run's alignment by comparison with the sent bits, as there was
