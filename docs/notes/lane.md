@@ -1,0 +1,330 @@
+# The lane script (benches/lane.py): design notes
+
+Working notes of the script that runs the benches `model` and `lane`: its flow, the run-time settings of its
+transients and the check that chose them, the margin search, its tests, and the failures met. Every figure here is
+from the schematic (xschem netlists of the cells with kit devices and estimated wire loads, ngspice 45 with KLU),
+and names the run that made it.
+
+## Flow
+
+`.venv/bin/python benches/lane.py model|lane` (signoff's command benches `model` and `lane`, every leaf cell in
+their `cell` list). The script reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`, `$SIGNOFF_DIR`, `$SIGNOFF_VDD` and
+`$SIGNOFF_VDDQ`; a missing or garbled supply fails (there is no default), and so does a missing header or netlist.
+
+1. **Model stage**, one call: `model/stage.py`'s `run_stage(runner, rundir)` fits the model's parameters at this
+   corner from block simulations that it runs through the script's `Runner`, chooses the DFE code by the budget,
+   trains the logic on the model and returns the codes (vref, delay, DFE and the four trims, each its own), its
+   figures, the model's predicted margin edges at the trained delay and the worst-case patterns. `check_stage`
+   refuses a malformed result. Both benches print the stage's figures and the codes (`vref_code`, `dly_code`,
+   `dfe_code`, `trim0_code` .. `trim3_code`); `model` stops there.
+2. **PRBS run** (`lane`): the whole receiver (spice/igmara_rx.sp on the transistor cells) behind the three
+   fixture links, PRBS7 (seed 0x5A) at 2 Gb/s, DQS edge-aligned from t = 0, data from 4 ns, rstb released at 6 ns,
+   every code as a static level through 1 kohm. Words presented from 20 ns on (`T_SETTLE`) are counted: 155 ns in
+   all (310 bit times), at least 33 words, 264 bits. The word alignment is found once over the first 64 counted
+   bits (at most 8 wrong; a tie between offsets that are not whole PRBS7 periods apart fails), then every counted
+   bit is compared. Figures:
+   - `bit_errors`, `bits_counted`;
+   - `latency_ns`: for each counted word, the instant it is valid at demux12's outputs, the later of the wclk edge
+     that presents it and the last 50 % crossing of its eight bits in the two nanoseconds around that edge, less
+     the DQ pad crossing that starts the word's last bit (its launch plus the pad delay, the median of all pad
+     crossings of vref); the worst word;
+   - `energy_pj_per_bit`: the charge drawn from VDD and VDDQ by the receiver (its two supply sources feed nothing
+     else) from the wclk edge of the first counted word to that of the last, over the bits in that time;
+   - `sample_offset_ps`: for each sampler, its effective sampling instant (its clock pin's 50 % rising crossing
+     plus the model's `aperture_s`) less the centre of the eye at the sampler input, the middle between the mean
+     data crossing of vref before the instant (within one UI) and the mean one after it; the worst of the four
+     (largest magnitude, with its sign; positive is late). The run writes ck0, ck90, ck180 and ck270 for it;
+   - `lane_eye_sK_height_mv`: the eye at the sampler input from the dq waveform at each sampler's effective
+     instants, each sample labelled with the sent bit on the pad then, split by the bit before (the eye that the
+     1-tap DFE sees; the worse of the two groups); `lane_eye_sK_raw_height_mv` and `lane_eye_sK_raw_width_ui` the
+     same without the split, the width over shifts of all the sampler's instants together (the split eye's width
+     can pass one UI, since its labels switch at the data boundary and not at the sampler's decision, so it is not
+     printed).
+3. **Margin search** (`lane`): the vertical sampling margin at the trained delay on transistors, the lowest and
+   highest passing vref codes, near the model's predicted edges (below).
+   - `margin_tr_mv`: the vref (measured in each run, the median of the ladder's output after settling) of the
+     highest passing code less that of the lowest;
+   - `model_error_pct` = |model - transistors| / transistors x 100 with the model's margin from run_stage's
+     `predicted_edges`; `model_error_ideal_pct` the same for the memoryless (ideal-DFE) model, whose margin is the
+     run of passing codes that holds the trained vref in its margin map's column at the trained delay;
+   - every tested code as `margin_{low|high}_c{code}_pass` (1 or 0), `_vref_mv` and `_errors`, for the plots;
+     `margin_runs` and `margin_cpu_s` (the runs made and their CPU seconds together).
+
+A figure that can't be measured (no aperture, an edge not found within the bound, no model margin) is not printed;
+the script names it on stderr and exits non-zero after printing all that it did measure.
+
+Development only, refused whenever `$SIGNOFF_DIR` is set: `--codes vref,dly,dfe,trim[,trim,trim,trim]` in place of
+the model stage, with `--edges low,high` (where the margin search starts; default vref -8 and +8), `--margin-mv`
+(a model margin to compare with) and `--aperture-ps`; `--standin`, `--header`, `--netlist`, `--dir`, `--jobs`,
+`--settings old|new` and `--compare-settings` (the settings check below). With `--codes` the worst-case patterns
+are two 17-bit pieces of PRBS7 laid out as the model's (the decided bit second last): its run of seven 1s and the 0
+after it ("lower"), its run of six 0s and the 1 after it ("upper").
+
+## Margin search
+
+A code passes when a short run at that vref code, every other code as trained, captures every bit of its
+worst-case section right. A margin run is made as short as the receiver allows:
+
+- **Preamble.** The run starts from the operating point with every code a static level, so vref is settled at its
+  code from t = 0; DQS runs from t = 0, data from 4 ns, rstb is released at 6 ns (`T_RSTB`), and div4ph, now
+  self-correcting, reaches its legal ring within two strobe cycles (the div4ph notes). Words are counted from
+  the first one presented at or after 10 ns (`T_MARGIN_COUNT`), and the script checks on every run that this word
+  comes at least three strobe cycles (`DIV_CYCLES`, 3 ns) after rstb's edge ends (6.1 ns), or the run fails. The
+  PRBS run keeps its 20 ns preamble (`T_SETTLE`). The vref of a margin run is the ladder's median output from
+  10 ns on.
+- **Worst-case section.** From the bit launched at 10 ns on (12 PRBS7 bits after the 8 idle ones), the last 17 bits
+  of the model's worst-case pattern for that edge ("lower" for the lowest passing code, "upper" for the highest),
+  four times (68 bits), then 8 more PRBS7 bits (`MARGIN_TAIL`), enough for the word that holds the section's last
+  bit to be presented; the run ends 6.5 ns after the last data bit's slot (`MARGIN_DRAIN`: pad delay and latency,
+  about 4 ns at tt, and the 2 ns before the logic takes the word, with 0.5 ns spare). The model's pattern is 33
+  bits, its decided bit second last (one pre-cursor after it, `*_at`); the 17 bits kept are the 13 that the model
+  enumerates (the pre-cursor, the decided bit, 11 bits before it) and the 4 nearest bits of the far tail that it
+  charges by peak distortion (the worst signs). A pattern shorter than 17 bits, or whose decided bit is not in its
+  last 17, is refused. 17 is 1 modulo 4, so the four copies put the decided bit (and every other bit) on four
+  different samplers. The bits 16 UI and more before each decided bit are then set by the copy before (for the
+  first copy, by the preamble), not by the model's worst signs. How much that can move: on the model's tt
+  parameters of its development path (model/params/tt.json on the model branch, pulse recorded to 17 UI), the
+  pulse's samples 16 UI and more after its peak add up to 0.62 mV in magnitude (1.31 mV from 15 UI on), under a
+  sixth of a 4 mV code; the margin row allows 20 % of the margin (about 7 vref codes at tt), far more than this. That
+  figure is the model's pulse at its peak instant, not a transistor run of the far tail.
+- **Alignment.** A run is judged at the PRBS run's word alignment (the same strobe, reset and delay code give the
+  same divider state; the run fails unless its first counted wclk edge lies a whole number of UI from the PRBS
+  run's first one, within 20 ps), and every section bit must be captured, or the run fails.
+
+Bound: at most 8 runs a corner (`MARGIN_BOUND`, both edges together), in rounds of at most 4 (`MAX_JOBS`), each run
+single-threaded in its own folder, as many at once as the cores that the script may use (at most 4). The rounds
+are the same whatever the core count. Rounds:
+1. at each edge the predicted edge and the code just beyond it (low: 24 and 23 for a prediction of 24): 4 runs;
+2. on, only for an edge not bracketed (a passing code with a failing neighbour outward, or code 0 or 63 passing):
+   with a passing code and a failing one beyond it, the codes between, spread; with passes only, outward one code
+   at a time; with failures only, inward one code at a time up to the trained vref. The runs of a round are shared
+   between the edges not bracketed.
+With 8 runs there is one round after the first (4 runs for one open edge, 2 each for two). On synthetic lanes
+(tests/test_lane.py) every pair of edges within 2 codes of the prediction, either way, is found, and so is one edge
+up to 4 codes off while the other is where predicted; an edge 3 codes off while the other is off too is not (20 of
+the 49 pairs within 3 codes, kept as listed misses), and edges further off end the search at its bound with the
+figure not measured (the bench fails). Outward one code at a time replaced the outward 1, 2, 4, ... steps of the
+10-run search: with one round left, only a failing code next to a passing one brackets an edge, and on the synthetic
+lanes the consecutive steps find 33 edge pairs of a grid up to 10 codes off either way within 8 runs against 29 with the doubling
+steps (one edge alone up to 4 codes off either way, against 2 codes outward and 4 inward).
+
+### Cost of a margin run (schematic, tt)
+
+One margin run at each edge, side by side (two ngspice runs at once on this shared 8-core machine, 2026-12-19
+11:16 to 11:21 UTC, the margin deck of commit dd9d52b (run from the working tree just before that commit, with the
+same deck code), the tt header and the cells' netlist of the development run below,
+development codes vref 31 and 34, delay 26, DFE 2, trims 17, the development worst-case patterns of `dev_stage`),
+each run built by the script's own `margin_deck` and read by `captured_stream` and `check_divider_ran` (a
+throwaway driver script, not committed, found each run's alignment by comparison with the sent bits, as there was
+no PRBS run to carry it from):
+
+| run | simulated | CPU s | CPU s a bit time | first counted wclk edge | section bits | errors |
+|---|---|---|---|---|---|---|
+| low edge, code 31 (167.7 mV), "lower" | 54.6 ns (109.2 bit times) | 285.6 | 2.62 | 11.90 ns | 68 | 0 |
+| high edge, code 34 (179.7 mV), "upper" | 54.6 ns (109.2 bit times) | 290.8 | 2.66 | 13.90 ns | 68 | 1 |
+
+The old margin run was 83.1 ns (166 bit times: the 20 ns preamble, 132 pattern bits and 16 tail bits) and took
+471 to 623 s of ngspice analysis time on the same machine in the development run below. The new one is 109 bit
+times, about 288 CPU s at this load (about 220 to 250 s at the 2.0 to 2.3 CPU s a bit of a less loaded machine).
+A corner's margin search costs 4 runs when both edges are bracketed in the first round, about 19 CPU minutes at
+this load (15 to 17 unloaded), and at most 8 runs, about 38 CPU minutes (29 to 33 unloaded); on two cores that is
+2 and at most 4 margin runs in a row, 10 and at most 20 minutes of wall time at this load. The aim of about
+15 CPU minutes a corner is met only by the first round at an unloaded machine's cost a bit; what is left in a run
+is 8 idle bit times before the data, 12 bits of preamble, the 68-bit section, 8 tail bits and 13 bit times of
+drain.
+
+The alignment carried over: the PRBS run of the development run below (same codes but vref 32, alignment 29, first
+counted wclk edge 21.910 ns), put through `run_alignment` with these runs' first counted edges (11.90 and
+13.90 ns: the word boundary differs between the two runs), gives 9 and 13, the alignments that the comparison
+found; so the 10 ns count start keeps the carry-over (checked on these two runs, not in a whole `lane` run: none was
+made with the shortened margin runs).
+
+In these two runs the development "upper" pattern (six 0s and the 1 after them) gave 1 wrong bit of 68 at code 34,
+which passed the old development patterns (PRBS7 around the same runs) in the development run below: the 17-bit
+section is not the same stimulus, and the 68 bits of one run prove no error rate.
+
+## Run-time settings and their check
+
+Every transient of the lane (the PRBS run and the margin runs) uses `SETTINGS["new"]` of benches/lane.py:
+
+    tran 2p TSTOP 0 10p, .options bypass=1 vntol=1e-5 abstol=1e-10, KLU (signoff's [spice] options),
+    save only the 17 vectors that the script writes (dq, vref, ck0/90/180/270, wclk, w0..w7, both supply currents)
+
+The old settings were the same steps (2 ps, at most 10 ps) with the default tolerances (reltol 1e-3, vntol 1 uV,
+abstol 1 pA, chgtol 1e-14) and every node and branch of the circuit kept in memory (no `save`).
+
+How they were chosen: the same codes (vref 32, delay 26, DFE 2, trims 17, the last CI's tt codes) at tt, PRBS7
+seed 0x5A, with each candidate for 60 ns (120 bit times, 72 counted bits) against the old settings for 155 ns,
+both read by the lane's own code (`lane_deck`, `analyse_prbs`; the old run's waveform cut at 60 ns for the
+comparison); CPU seconds are ngspice's user and system time (os.wait4), on this 8-core machine shared with other
+jobs (7 to 10 ngspice runs at once: the per-bit costs below are inflated by that load, and only comparable with
+each other). "Eye" is the DFE-split eye height at the four samplers' clock-pin instants (capture.eye_at_sampler),
+"offset" the per-sampler sample_offset (clock pin less eye centre), each the largest difference from the old run.
+
+| run | step / max step | options | saved | CPU s a bit | points (rejected) | bits differing | eye, mV | offset, ps | latency, ps |
+|---|---|---|---|---|---|---|---|---|---|
+| old (155 ns) | 2p / 10p | - | all | 2.79 | 19315 (1237) in 155 ns | - | - | - | 3383.6 (cut) |
+| A | 5p / 20p | - | 17 | 2.45 | 6479 (1345) | 0 of 72 | 8.2 | 7.4 | +7.8 |
+| B | 10p / 50p | reltol 2e-3 vntol 1e-5 abstol 1e-10 chgtol 1e-13 | 17 | 1.50 | 3508 (519) | **7 of 72** | 80 | 36 | +36 |
+| C | 5p / 25p | vntol 1e-5 abstol 1e-10 trtol 10 | 17 | 2.23 | 5998 (1368) | 0 | 16.1 | 10.5 | +10.0 |
+| D | 5p / 25p | stimuli as behavioural pwl(time) (no breakpoints) | 17 | 2.14 | 6050 (1775) | 0 | 19.8 | 10.6 | +11.5 |
+| E1 | 2p / 10p | bypass=1 | 17 | 2.27 | 7470 (435) | 0 | 0.01 | 0.03 | 0.0 |
+| E2 | 5p / 20p | bypass=1 | 17 | 2.04 | 6466 (1329) | 0 | 9.4 | 7.7 | +7.7 |
+| F | 5p / 20p | bypass=1 method=gear maxord=2 | 17 | 2.61 | 8952 (1928) | 0 | 14.4 | 11.3 | +11.5 |
+| **H (new)** | 2p / 10p | bypass=1 vntol=1e-5 abstol=1e-10 | 17 | 2.12 | 7466 (433) | 0 | 0.05 | 0.09 | +0.2 |
+
+What the check shows:
+- The figures follow the strobe path's delay, and that delay follows the time step: every setting that lets the
+  step grow past 10 ps (A, C, D, E2, F) moves the samplers' clock edges by 7 to 11 ps against the data, which moves
+  the eye height at the sampling instants by 8 to 20 mV and the latency by 8 to 12 ps. Loosening reltol (B) gives
+  bit errors. So the steps stay as they were, and the saving comes from what each time point costs: device bypass,
+  the looser absolute voltage and current tolerances, and keeping only the written vectors (E1, H).
+- H against the old settings: the same decisions, the eye within 0.05 mV, the sampling offsets within 0.09 ps, the
+  latency within 0.2 ps, the energy within 0.12 % (the old run's window differs by its word boundary); about 24 %
+  less CPU a bit in this comparison, 26 % in the side-by-side check below.
+- The aim of about 1 CPU second a bit is not reached: on this machine the cost is about 30 ms of CPU a time point
+  (three transistor DRAM drivers and the ~1100 kit transistors of the receiver evaluated at every Newton
+  iteration), and the strobe path needs about 125 time points a nanosecond to keep its delay.
+- The committed check, both settings side by side at the same load on the whole PRBS run (2026-12-19, 10:55 to
+  11:12 UTC, lane.py of commit 50a55ea, no aperture):
+  `SIGNOFF_VDD=1.8 SIGNOFF_VDDQ=0.6 benches/lane.py lane --codes 32,26,2,17 --compare-settings --header ...
+  --netlist ... --dir ...` (development only):
+
+  | | old | new |
+  |---|---|---|
+  | CPU s a bit (310 bit times) | 3.158 | 2.344 (-26 %) |
+  | bit errors / bits counted | 0 / 264 | 0 / 264 |
+  | decisions differing, of the 260 sent bits both captured | | 0 |
+  | latency, ns | 3.3870 | 3.3870 (-0.016 ps) |
+  | energy, pJ a bit | 2.3342 | 2.3333 (-0.04 %) |
+  | sample offset at the clock pins, worst, ps | 139.80 | 139.77 |
+  | eye split by the bit before, samplers 0..3, mV | 234.10 213.49 223.69 204.71 | 233.98 213.43 223.65 204.66 |
+  | raw eye width, samplers 0..3, UI | 0.896 0.900 0.892 0.888 | the same |
+
+  The word alignment differs (33 and 29: the word boundary, see the failures below); the eye, offsets, latency
+  and energy are the same to within 0.12 mV, 0.12 ps, 0.02 ps and 0.04 %.
+
+## Tests
+
+tests/test_capture.py and tests/test_lane.py, on synthetic waveforms with known answers:
+- alignment and counting: errors planted outside, inside and on the edges of the 64-bit alignment window, in two
+  word alignments a nibble apart; an ambiguous alignment (a stream with a 16-bit repeat) fails unless the stream's
+  period is given; PRBS7 offsets a period apart are one alignment; garbage never locks;
+- the preamble cut: errors in the words before the settling time are not counted, those in the first counted word
+  are, at three settling times;
+- wclk's edge direction: words presented on rising edges are read there, and an inverted wclk moves every edge by
+  2 ns;
+- latency with unequal words (a word that settles after its edge, one before it, the slow one first or third), and
+  the alignment moving the pad crossing;
+- the energy window (bursts before and after it not counted, one inside counted) and the energy known answer in pJ
+  (0.93 pJ a bit, to 1e-6 pJ);
+- sample_offset_ps with four unequal samplers, the worst positive or negative, in both orders; the aperture added;
+- the eye at the sampler input on NRZ with 200 ps edges and an h1 of 100 mV (heights 150 and 250 mV, widths 0.92
+  and 1.136 UI), and the DFE eye as the worse group;
+- the margin search's bookkeeping: edges found, no code run twice, the first round at the predictions, predicted
+  edges that fail on transistors (the passing run is found), the bound reached, one run at a time, a missing
+  result, the first round of 4 runs, the 8-run bound; the margin runs' patterns: the last 17 bits of a pattern
+  kept four times with the decided bit on four samplers, a pattern too short or with its decided bit elsewhere
+  refused, the preamble of 12 bits to 10 ns, the tail and the run's end; the divider check (three strobe cycles
+  after rstb); a margin run judged on a synthetic capture (its section counted at the carried alignment, errors
+  just outside it not counted, a run too short to present the last word failing, the low edge's pattern); a round of
+  two margin runs on a fake runner (each deck at its code, one with an error failing, bits, vref and CPU logged);
+- the plumbing: every development flag refused under signoff in both benches, a missing or garbled SIGNOFF_VDD or
+  SIGNOFF_VDDQ, the signed lane without the model stage, the model bench as one call to run_stage (its figures and
+  codes printed, a malformed result refused), a failed and a timed-out ngspice run, the codes' bits in
+  the deck (each trim its own), bad codes, the deck's settings and saved vectors.
+Each of these tests was tried once on a copy of the code with a deliberate break (47 breaks, one at a time: the
+tie check removed, falling wclk edges, the preamble cut a word late or early, the energy window widened, half the
+bits, one supply lost, the valid instant at the edge or at the first bit's crossing, the worst word missed, the
+offset's sign swapped, the worst by value instead of magnitude, the aperture subtracted, the better DFE group,
+the pad delay ignored, the width halved, the span off by one, a development flag let through, a supply default,
+one trim for all, the pattern padding to 0 modulo 4, the edge direction swapped, the bound ignored, the gap not
+filled, the first round on the wrong side, a missing result taken as a pass, the error over the model's margin, the
+run holding the trained code ignored, the stage check loosened, the time-out not reported, too short a PRBS run,
+nothing saved, the alignment carried over with the wrong sign or with no check, the stage's figures not printed
+or its result not checked): each made its test fail. The broken copies were not kept. The shortened margin runs'
+tests were tried the same way (26 breaks: the first 17 bits kept, a block of 16, three copies, a tail of 4, the
+preamble a bit short, counting from 12.5 ns, a 5 ns drain, the divider check at one cycle, with its sign turned,
+or not called, counting from 20 ns, the upper pattern at both edges, the decided bit ignored or taken from a longer
+list or from outside the last 17 bits, a short pattern let through, the stage check without the pattern check,
+the doubling outward steps, a bound of 10, the development patterns' decided bit off by one or misplaced, the
+errors dropped, the alignment not carried; in a round on a fake runner, the vref code not set, a run with errors
+passed, its CPU seconds not logged): each made a test fail.
+
+## Design failures met
+
+- **Tolerance loosened, bits lost.** reltol 2e-3 with a 50 ps step limit (candidate B above) gave 7 wrong bits of
+  72 at tt on codes that pass with the default: reltol also sets the Newton convergence of each node to about
+  3.6 mV on the 1.8 V rail, the size of the samplers' small inputs. Fix: reltol stays at its default.
+- **Strobe delay moves with the time step.** Every candidate that let the step grow past 10 ps moved the sampler
+  clock edges by 7 to 11 ps against the data (the delay line's edges integrated with fewer points), the eye height
+  at the sampling instants by 8 to 20 mV and the latency by 8 to 12 ps, with no bit changed. Fix: the 10 ps
+  step limit stays; the saving comes from device bypass, looser absolute tolerances and saving only the written
+  vectors. The cost a bit falls by 26 % (3.16 to 2.34 CPU s a bit side by side on a machine shared with other
+  jobs), far from the aim of about one CPU second a bit.
+- **No gain from the stimulus without breakpoints.** The small steps cluster at the PWL stimulus corners (each an
+  ngspice breakpoint, after which the step restarts small). Writing the same corners as a behavioural
+  `V = pwl(time, ...)` (no breakpoint) did not make the run cheaper (more rejected steps) and, with a 25 ps step
+  limit, moved the timing like the others; the independent PWL sources stay.
+- **Word boundary differs between runs.** The first settings runs counted 72 and 80 bits at alignments 33 and 29:
+  demux12's wclk divider settles into either of its two states from the operating point (its word boundary is
+  arbitrary after power-up, as the specification allows), and the wclk edge then sits 2 ns earlier or later. A
+  margin run therefore can't reuse the PRBS run's alignment by word index. Fix: the alignment is carried over by
+  the time of the first counted wclk edge, one sent bit a UI (run_alignment), and a run whose edge is not a whole
+  number of UI off fails. Settings are compared per sent bit, not per captured word.
+- **Eye width clipped at one UI.** The first eye_at_sampler scanned shifts of half a UI either way, so a centred
+  eye's width could never exceed one UI and an off-centre one read short; the known-answer test (NRZ with 200 ps
+  edges and a 100 mV h1, 0.92 UI raw) caught it. Fix: shifts of up to one UI either way.
+- **Margin search left gaps.** The first search, with failures only on a side, spread its next codes between the
+  failure and the trained vref, and then had too few runs left to close a two-code gap: edges 3 codes inside the
+  prediction were not found within 10 runs (synthetic lanes). Fix: inward one code at a time from the failure;
+  every edge pair within 3 codes of the prediction was then found within 10 runs (with the
+  present bound of 8, within 2 codes: see the margin search).
+- **An energy test that passed anything.** The energy known answer compared joules with pytest.approx(rel=1e-6),
+  which also accepts anything within 1e-12 absolute, so any result from -0.07 to 1.93 pJ passed. Fix: compared in
+  pJ with an absolute bound.
+- **Alignment ties not checked.** align promised to fail on two best offsets that are not a pattern period apart,
+  but took the first. Fix: implemented (period 127 for PRBS7), with a test on a stream with a 16-bit repeat.
+
+## Development run at tt (schematic)
+
+Run (2026-12-19, 09:54 to 10:54 UTC, lane.py as of commit a8da44d, the cells of the branch's base b346f67, on this
+shared 8-core machine with two ngspice runs at once):
+
+    SIGNOFF_VDD=1.8 SIGNOFF_VDDQ=0.6 .venv/bin/python benches/lane.py lane --codes 32,26,2,17 --edges 31,34 \
+        --aperture-ps 83 --jobs 2 --header HEADER --netlist CELLS --dir RUNDIR
+
+with the tt header and the cells' netlist that `signoff sim` gives a command bench of this configuration, and the
+last CI's tt codes (vref 32 on the present ladder, 171.6 mV; delay 26; DFE 2; every trim 17). Not the model stage:
+the aperture of 83 ps is the model's development measurement at tt (not landed), and the margin search started at
+vref codes 31 and 34, a guess from the eye of the old-settings run.
+
+| figure | value |
+|---|---|
+| bit_errors / bits_counted | 0 / 264 (PRBS run of 310 bit times; a few hundred bits prove no low error rate) |
+| latency_ns | 3.3870 (the word valid at demux12's outputs, worst word) |
+| energy_pj_per_bit | 2.3333 |
+| PRBS run cost | 793 CPU s for 310 bit times: 2.56 CPU s a bit (the old settings' run of the same deck, 09:14 to 09:32 on the same machine: 2.79) |
+| sample_offset_ps | +220.5 worst (samplers 0..3: +201.1, +220.5, +199.3, +208.3): the clock pin edges sit about 120 to 140 ps after the eye centre, and the aperture adds 83 |
+| eye at the sampler input, split by the bit before (at the effective instants) | 85.2, 32.4, 75.6, 20.0 mV (samplers 0..3) |
+| margin search | 10 runs (the bound), 100 counted bits each: high side code 34 (179.7 mV) passes, 35 (183.7 mV) fails with 1 wrong bit; low side codes 31 down to 24 (139.7 mV) all pass: the lowest passing code was not reached |
+| model_error_pct | not measured (no model margin in a development run, and the low edge not found within the bound): the script exited non-zero |
+
+The old and the new settings on the whole PRBS run (this run's waveform against the old settings' run, both read
+by `analyse_prbs` with no aperture): 260 common sent bits decided alike, eye heights within 0.11 mV, sampling
+offsets within 0.11 ps, latency within 0.02 ps, energy within 0.04 %, 18084 and 18078 time points written.
+
+What the run shows about the design at these codes: the delay code of the old searches (the widest opening at the
+pad) puts the samplers' effective instant about 200 ps after the eye centre at the sampler input, 40 ps before the
+next data crossing (docs/plots/eye_tt.png); the low side of the vertical margin is wider than the guess, the high
+side closes at 180 mV. Centring by the logic trained on the model replaces these codes.
+
+Not done here: the run with the model stage (model/stage.py is not on this branch), ss and ff.
+
+Margin search of this run (the 10-run search of lane.py as of commit a8da44d, before the margin runs were
+shortened): with two runs at once and passes only on one side, the search steps out one and
+two codes a round, so an edge 8 or more codes beyond its prediction is not reached within 10 runs. Outward steps
+growing with the distance already covered were tried on the synthetic lanes (every pair of edges up to 10 codes
+off either way, 2 and 4 runs at once): they found no more edge pairs within the bound (323 and 381 of 441 missed,
+against 329 and 360) and lost some within 3 codes, so they were not kept: the bound limits how far the search
+reaches, and it is meant for a model within its 20 %.
