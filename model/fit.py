@@ -325,4 +325,7 @@ def fit(runner, temp_c, corner, dev=False, workers=WORKERS):
         src["strobe_delay_s"] = "benches/strobe_delay.sp (tran, code stepped 0..63): dly_c{code}_p{k}_ps"
     p["sources"] = src
     p["figures"] = {"noise_gain": gain, "noise_cint_ff": cint, "temp_c": temp_c}
+    cpu = getattr(runner, "cpu", None)
+    if isinstance(cpu, dict) and all(n in cpu for n, _, _ in jobs.values()):
+        p["figures"]["fit_cpu_s"] = float(sum(cpu[n] for n, _, _ in jobs.values()))
     return validate(p)

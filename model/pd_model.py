@@ -68,6 +68,7 @@ N_ENUM = 13        # enumerated bits of a pattern (2^13 patterns a sampler)
 RACE_DEPTH = 2     # levels of the race followed back from bit n (bit n-R's own tap taken as settled)
 PRE = 1            # enumerated pre-cursors
 GRID_S = 5e-12     # eye-width grid (edges refined by bisection)
+PATTERN_LEN = 33   # bits of a worst-case sequence: 13 enumerated + 20 of far tail (1 modulo 4)
 N_CODES = 64
 
 
@@ -320,9 +321,11 @@ class LaneModel:
 
     def worst_patterns(self, vref_code, dly_code, dfe_code, trims):
         """Short sequences holding the patterns that set the highest and the lowest passing vref at this delay:
-        {"upper": bits, "lower": bits, "upper_at": [i..], "lower_at": [i..]}. Each sequence is the critical pattern
-        (the enumerated bits, oldest first, padded with 0s to a length of 1 mod 4) repeated four times, so that each
-        sampler takes its critical bit once whatever the word alignment; *_at are the indices of the critical bit."""
+        {"upper": bits, "lower": bits, "upper_at": [i], "lower_at": [i]}. Each is the critical pattern of the worst
+        sampler (the enumerated bits, oldest first) preceded by PATTERN_LEN - 13 bits that make the pulse's far tail
+        worst too (0s before the critical 1 of "upper", 1s before the critical 0 of "lower"), so that the critical
+        bit's whole memory (17 UI) is in the sequence; PATTERN_LEN is 1 modulo 4, so that repeated copies start on
+        the four samplers in turn. *_at: the index of the critical bit."""
         vref_code = self._code("vref code", vref_code, N_CODES)
         dly_code = self._code("delay code", dly_code, N_CODES)
         dfe_code = self._code("DFE code", dfe_code, len(self.taps))
@@ -346,13 +349,9 @@ class LaneModel:
             pat = self.B[best[1]]
             # column q + pre is bit n - q: oldest first is the reversed column order
             seq = [int(x) for x in pat[::-1]]
-            at = self.nbits - 1 - self.pre
-            while len(seq) % 4 != 1:
-                seq = [0] + seq
-                at += 1
-            L = len(seq)
-            out[name] = seq * 4
-            out[name + "_at"] = [at + i * L for i in range(4)]
+            pad = PATTERN_LEN - len(seq)
+            out[name] = [0 if ones else 1] * pad + seq
+            out[name + "_at"] = [pad + self.nbits - 1 - self.pre]
         return out
 
     # ------------------------------------------------------------------------------------------ bit by bit

@@ -226,21 +226,23 @@ def test_worst_patterns(p):
     tr = m.expected_trims()
     w = m.worst_patterns(26, 0, 3, tr)
     for name, bit in (("upper", 1), ("lower", 0)):
-        seq = w[name]
-        assert 20 <= len(seq) <= 80 and len(seq) % 4 == 0
-        assert sorted({i % 4 for i in w[name + "_at"]}) == [0, 1, 2, 3]
-        assert all(seq[i] == bit for i in w[name + "_at"])
+        seq, (i,) = w[name], w[name + "_at"]
+        assert len(seq) == 33 and len(seq) % 4 == 1 and seq[i] == bit
+        assert i == len(seq) - 2            # the pre-cursor bit after it is the last
+        assert set(seq[:20]) == {1 - bit}   # the far tail made worst too
     # the highest vref fails first on a lone 1 (only h-1 is absent): its neighbours are 0
     i = w["upper_at"][0]
     assert w["upper"][i - 3:i + 2] == [0, 0, 0, 1, 0]
-    # at one code above the highest passing vref the capture of "upper" errs on a critical bit
+    # one code beyond the passing vref, the captures of four copies (as the lane sends them) err on a critical bit
     col = m.column(0, 3, tr)
     hi = int(np.flatnonzero(col).max())
     lo = int(np.flatnonzero(col).min())
-    dec, _ = m.capture(w["upper"], hi + 1, 0, 3, tr)
-    assert any(dec[i] != 1 for i in w["upper_at"])
-    dec, _ = m.capture(w["lower"], lo - 1, 0, 3, tr)
-    assert any(dec[i] != 0 for i in w["lower_at"])
+    for name, code, bit in (("upper", hi + 1, 1), ("lower", lo - 1, 0)):
+        seq, i = w[name], w[name + "_at"][0]
+        dec, _ = m.capture(seq * 4, code, 0, 3, tr)
+        assert any(dec[i + k * len(seq)] != bit for k in range(4))
+        dec, _ = m.capture(seq * 4, code + (-1 if bit else 1), 0, 3, tr)
+        assert all(dec[i + k * len(seq)] == bit for k in range(4))
 
 
 def test_capture_noise_is_seeded(p):

@@ -250,7 +250,11 @@ def test_fit_on_known_figures(tmp_path):
     assert p["high_v"] == pytest.approx(0.3463, abs=1e-9) and p["offset_v"] == [0.0] * 4
     assert max(p["pulse_v"]) == pytest.approx(0.2, abs=2e-3)
     assert "DEVELOPMENT" not in " ".join(p["sources"].values())
+    assert "fit_cpu_s" not in p["figures"]          # the stand-in runner keeps no CPU times
     LaneModel(p)      # a usable parameter set
+    r2 = FakeRunner(tmp_path / "cpu", known_figs())
+    r2.cpu = {f"model_fit_{k}": 10.0 for k in ("dfe", "strobe", "trim", "pulse", "race", "aperture", "vref", "levels")}
+    assert F.fit(r2, 25.0, "tt")["figures"]["fit_cpu_s"] == pytest.approx(80.0, abs=1e-9)
 
 
 def test_fit_development_path_only_when_asked(tmp_path):

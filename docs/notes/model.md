@@ -81,7 +81,55 @@ jitter_rms_s, worst sampler.
 
 ## Figures
 
-(filled from the runs below)
+All from the model stage's development path (model/stage.py `_stage(dev=True)`, as `python -m model.stage` runs it)
+on the header and cells netlist of a signoff run at each corner, at commit 090aa82 (the strobe bench with its
+per-pin figures merged): every deck of the fit ran at the corner; the one departure from the signed path is vref per
+code, read from benches/vref_ladder.sp's older "code N vref_mv" lines (its ladder before the range was widened: 44 mV
+at code 0, 4 mV steps), because that bench does not print vref_c{code}_mv yet. The codes are those that the logic
+trained on the model (benches/logic/train.py, merged from its branch). The signed model bench (`signoff sim
+signoff/igmara.toml model`) was not run: it stops at the missing vref_c{code}_mv figures, as it must.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| trained codes vref / dly / DFE / trims | 30 / 45 / 2 / 17 x 4 | SS_CODES | FF_CODES |
+| eye_height_mv (race-aware) | 184.6 | SS_H | FF_H |
+| eye_width_ui (race-aware) | 0.928 | SS_W | FF_W |
+| eye_height_ideal_mv, eye_width_ideal_ui (memoryless) | 184.6, 0.928 | SS_HI | FF_HI |
+| margin_mv_1e12 (estimate) | 180.7 | SS_MV | FF_MV |
+| margin_ui_1e12 (estimate) | 0.788 | SS_UI | FF_UI |
+| predicted vertical margin at the trained delay (codes, mV) | 7..52, 180 | SS_VM | FF_VM |
+| noise_vrms estimate, uV (gain, C_int) | 279 (3.33, 19.1 fF) | SS_N | FF_N |
+| aperture_ps | 83.2 | SS_AP | FF_AP |
+| race t50 at 5 / 20 / 150 mV, ps; tap rise, ps | 258.6 / 231.9 / 215.4; 72.6 | SS_R | FF_R |
+| DFE taps code 0..7, mV | 4.4, 23.6, 43.1, 64.3, 83.2, 101.1, 115.4, 130.8 | SS_T | FF_T |
+| h1 at the budget's instant, mV | 50.7 | SS_H1 | FF_H1 |
+| pulse peak, mV; DC swing, mV | 255.4; 346.3 | SS_P | FF_P |
+| stage: CPU s of its child processes (wall s, 3 ngspice runs at once) | 1048 (797) | SS_CPU | FF_CPU |
+
+Race-aware against memoryless: equal at every corner run. The direct tap settles long before the next sampler's
+instant: the next sampler's sampling instant comes 1 UI + aperture (about 580 ps at tt) after the deciding clock
+edge, and the tap reaches 50 % 216..259 ps after it for 150..5 mV of overdrive; by the regenerative law the tap would
+come late (f < 1) only for overdrives under about 1 nV, which no pattern of the eye has at the trained codes. The
+model charges the race pattern by pattern; at 2 Gb/s on this sampler it costs nothing. (tests/test_model.py shows it
+costing what it should when the tap is late: 30 mV of a 60 mV h1 at f = 0.5.)
+
+Fit cost: the aim was 3 CPU minutes a corner; the tt run took 1048 CPU s in its child processes (the fit's ngspice
+runs and the logic's training, about 70 s of Icarus), 797 s wall with three ngspice runs at once on a machine at a
+load average of 9..10. By deck at tt, from runs of each deck alone through the same Runner: benches/model_trim.sp
+148 s, benches/sampler_dfe.sp 140 s (its signoff run), benches/model_pulse.sp 62 s, benches/model_race.sp 22 s,
+benches/model_aperture.sp 16 s, benches/model_levels.sp 1 s; benches/strobe_delay.sp about 590 s by difference. The
+two benches that the fit takes from other blocks (strobe_delay, sampler_dfe) are about 70 % of it. The fit now records
+each run's CPU seconds (the Runner's cpu) as fit_cpu_s, printed by the model bench.
+
+Planted fault circuit_model_odt_legs (tests/faults/circuit_model_odt_legs.patch): the ODT's leg vector R[60:1] for
+R[6:1]. In a development run at tt (benches/model_levels.sp and benches/model_pulse.sp rerun on a netlist with the same
+sixty legs, the other decks' outputs of the tt run above, the logic trained on the model): pad high level 114.9 mV,
+DFE code 0 (h1 6.5 mV), trained vref 4 / dly 45, eye_height_mv 52.8 (limit 60), eye_width_ui 0.882. Not run under
+signoff (the model bench does not run end to end there yet).
+
+Plots (from model/params/tt.json, the development path above, and the stage's record of that run):
+docs/plots/bathtub_tt.png (docs/plots/plot_bathtub.py) and docs/plots/margin_map_tt.png
+(docs/plots/plot_margin_map.py); their vref axis is the older ladder's.
 
 ## Not done
 
