@@ -20,6 +20,12 @@ Sampler k decides bit n, sampler k-1 decided bit n-1:
     th_n = vref_v[vref] + offset_v[k] + trim_shift_v[trim_k] + (d_{n-1} - 1/2) dfe_tap_v[dfe] f_n
     f_n  = clip(1/2 + 0.8 (s_k - (c_{k-1} - UI) - t50(|v_{n-1} - th_{n-1}|)) / tap_rise_s, 0, 1)
 
+The direct DFE (the reference design's quarter-rate receiver, "A Single-Ended NRZ Transceiver in 28-nm CMOS Process
+with Power-Isolated LVSTL Driver and 3-Stage Sampler for Low-Power Memory Interfaces", Section III.A-B) feeds each
+sampler's decision straight into the next sampler's steering pair, with no latch or loop unrolling between: the
+decision must resolve and its tap settle within the UI before the next sampler's instant, and a small overdrive
+(slow regeneration) makes it late. That is the race that f_n charges.
+
 t50(od) is race_t50_s interpolated in ln(od), held at its last value above the table, and below the table's first
 overdrive the regenerative log law t50(od_0) + tau ln(od_0/od), tau from the table's first two points. f_n = 0 is
 the balanced state: the sampler's outputs are both low through its reset (the output inverters sit on X nodes that
@@ -91,20 +97,20 @@ signoff/igmara.toml model`) was not run: it stops at the missing vref_c{code}_mv
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| trained codes vref / dly / DFE / trims | 30 / 45 / 2 / 17 x 4 | SS_CODES | FF_CODES |
-| eye_height_mv (race-aware) | 184.6 | SS_H | FF_H |
-| eye_width_ui (race-aware) | 0.928 | SS_W | FF_W |
-| eye_height_ideal_mv, eye_width_ideal_ui (memoryless) | 184.6, 0.928 | SS_HI | FF_HI |
-| margin_mv_1e12 (estimate) | 180.7 | SS_MV | FF_MV |
-| margin_ui_1e12 (estimate) | 0.788 | SS_UI | FF_UI |
-| predicted vertical margin at the trained delay (codes, mV) | 7..52, 180 | SS_VM | FF_VM |
-| noise_vrms estimate, uV (gain, C_int) | 279 (3.33, 19.1 fF) | SS_N | FF_N |
-| aperture_ps | 83.2 | SS_AP | FF_AP |
-| race t50 at 5 / 20 / 150 mV, ps; tap rise, ps | 258.6 / 231.9 / 215.4; 72.6 | SS_R | FF_R |
-| DFE taps code 0..7, mV | 4.4, 23.6, 43.1, 64.3, 83.2, 101.1, 115.4, 130.8 | SS_T | FF_T |
-| h1 at the budget's instant, mV | 50.7 | SS_H1 | FF_H1 |
-| pulse peak, mV; DC swing, mV | 255.4; 346.3 | SS_P | FF_P |
-| stage: CPU s of its child processes (wall s, 3 ngspice runs at once) | 1048 (797) | SS_CPU | FF_CPU |
+| trained codes vref / dly / DFE / trims | 30 / 45 / 2 / 17 x 4 | 28 / 11 / 3 / 17 x 4 | FF_CODES |
+| eye_height_mv (race-aware) | 184.6 | 177.3 | FF_H |
+| eye_width_ui (race-aware) | 0.928 | 0.928 | FF_W |
+| eye_height_ideal_mv, eye_width_ideal_ui (memoryless) | 184.6, 0.928 | 177.3I | FF_HI |
+| margin_mv_1e12 (estimate) | 180.7 | 172.5 | FF_MV |
+| margin_ui_1e12 (estimate) | 0.788 | 0.787 | FF_UI |
+| predicted vertical margin at the trained delay (codes, mV) | 7..52, 180 | 5..51, 174.8 | FF_VM |
+| noise_vrms estimate, uV (gain, C_int) | 279 (3.33, 19.1 fF) | 345 (3.05, 18.3 fF, 95 C) | FF_N |
+| aperture_ps | 83.2 | 94.5 | FF_AP |
+| race t50 at 5 / 20 / 150 mV, ps; tap rise, ps | 258.6 / 231.9 / 215.4; 72.6 | 317.1 / 282.2 / 260.0; 87.7 | FF_R |
+| DFE taps code 0..7, mV | 4.4, 23.6, 43.1, 64.3, 83.2, 101.1, 115.4, 130.8 | 0.6, 15.4, 31.1, 49.1, 63.6, 79.1, 91.4, 104.9 | FF_T |
+| h1 at the budget's instant, mV | 50.7 | 177.31 | FF_H1 |
+| pulse peak, mV; DC swing, mV | 255.4; 346.3 | 229.3; 315.7 | FF_P |
+| stage: CPU s of its child processes (wall s, 3 ngspice runs at once) | 1048 (797) | 1272 (1334) | FF_CPU |
 
 Race-aware against memoryless: equal at every corner run. The direct tap settles long before the next sampler's
 instant: the next sampler's sampling instant comes 1 UI + aperture (about 580 ps at tt) after the deciding clock
@@ -124,14 +130,26 @@ each run's CPU seconds (the Runner's cpu) as fit_cpu_s, printed by the model ben
 Planted fault circuit_model_odt_legs (tests/faults/circuit_model_odt_legs.patch): the ODT's leg vector R[60:1] for
 R[6:1]. In a development run at tt (benches/model_levels.sp and benches/model_pulse.sp rerun on a netlist with the same
 sixty legs, the other decks' outputs of the tt run above, the logic trained on the model): pad high level 114.9 mV,
-DFE code 0 (h1 6.5 mV), trained vref 4 / dly 45, eye_height_mv 52.8 (limit 60), eye_width_ui 0.882. Not run under
-signoff (the model bench does not run end to end there yet).
+DFE code 0 (h1 6.5 mV), trained vref 4 / dly 45, eye_height_mv 52.8 (limit 60), eye_width_ui 0.882. At ss, the same
+two decks rerun and the eye taken at the model's own centre (model/stage.py model_centre_codes, not the logic's
+training): pad high 105.9 mV, eye_height_mv 54.8. Not run under signoff (the model bench does not run end to end
+there yet).
 
 Plots (from model/params/tt.json, the development path above, and the stage's record of that run):
 docs/plots/bathtub_tt.png (docs/plots/plot_bathtub.py) and docs/plots/margin_map_tt.png
 (docs/plots/plot_margin_map.py); their vref axis is the older ladder's.
 
 ## Not done
+
+- The signed model bench (`signoff sim signoff/igmara.toml model`, `make model-params`) was not run: benches/vref_ladder.sp
+  does not print vref_c{code}_mv yet, and the fit refuses its older lines outside the development path.
+  model/params/tt.json comes from the development path (its generated_by says so) and is to be regenerated by
+  `make model-params`.
+- The fault circuit_model_odt_legs was not run under signoff (for the same reason); its effect was shown on the
+  development path at tt only.
+- The fit's cost (about 17 CPU minutes a corner) is far over the 3 minutes aimed at; most of it is benches/strobe_delay.sp
+  and benches/sampler_dfe.sp, run as they are.
+- No mismatch in the model's samplers (offset_v = 0), as in the lane; the logic bench injects its own offsets.
 
 - The 2 x 7.03 sigma margins are estimates: noise from a kT/C estimate, jitter an assumption; no noise or jitter was
   simulated (ngspice's devices are silent in transient).
