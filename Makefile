@@ -68,14 +68,16 @@ print-py-pkgs:
 	@echo $(PY_PKGS)
 
 # ---- The model's typical parameters (model/params/tt.json, read by the logic bench) ----
-# The model bench's fit at tt under signoff, then the parameter file that its stage wrote in its run folder, copied
-# with its generated_by field (the command and the commit).
+# The model bench's fit at tt under signoff, then the parameter file that its stage wrote in its run folder (only when
+# the stage finished: its model_stage.json is written last), copied with its generated_by field (command and commit).
 MODEL_RUN := build/signoff/igmara.sim.model
 .PHONY: model-params
 model-params: venv netlist
 	rm -rf $(MODEL_RUN)
 	signoff sim signoff/igmara.toml model --corner tt
-	@src=$$(find $(MODEL_RUN) -name model_params_tt.json | head -1); \
-	  test -n "$$src" || { echo "model-params: the model bench wrote no model_params_tt.json"; exit 1; }; \
+	@st=$$(find $(MODEL_RUN) -name model_stage.json | head -1); \
+	  test -n "$$st" || { echo "model-params: the model stage did not finish (no model_stage.json)"; exit 1; }; \
+	  src=$$(dirname $$st)/model_params_tt.json; \
+	  test -f "$$src" || { echo "model-params: the model bench wrote no model_params_tt.json"; exit 1; }; \
 	  $(PY) -m model.params "$$src" model/params/tt.json \
 	    "make model-params: signoff sim signoff/igmara.toml model --corner tt at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . || echo ' (with uncommitted changes)')"

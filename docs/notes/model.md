@@ -88,8 +88,9 @@ jitter_rms_s, worst sampler.
 ## Figures
 
 All from the model stage's development path (model/stage.py `_stage(dev=True)`, as `python -m model.stage` runs it)
-on the header and cells netlist of a signoff run at each corner, at commit 090aa82 (the strobe bench with its
-per-pin figures merged): every deck of the fit ran at the corner; the one departure from the signed path is vref per
+on the header and cells netlist of a signoff run at each corner, tt at commit 090aa82 (the strobe bench with its
+per-pin figures merged), ss and ff at 79a3e7f (the hand-drawn odt and demux12 merged as well; the model's code the
+same): every deck of the fit ran at the corner; the one departure from the signed path is vref per
 code, read from benches/vref_ladder.sp's older "code N vref_mv" lines (its ladder before the range was widened: 44 mV
 at code 0, 4 mV steps), because that bench does not print vref_c{code}_mv yet. The codes are those that the logic
 trained on the model (benches/logic/train.py, merged from its branch). The signed model bench (`signoff sim
@@ -114,8 +115,10 @@ signoff/igmara.toml model`) was not run: it stops at the missing vref_c{code}_mv
 
 Race-aware against memoryless: equal at every corner run. The direct tap settles long before the next sampler's
 instant: the next sampler's sampling instant comes 1 UI + aperture (about 580 ps at tt) after the deciding clock
-edge, and the tap reaches 50 % 216..259 ps after it for 150..5 mV of overdrive; by the regenerative law the tap would
-come late (f < 1) only for overdrives under about 1 nV, which no pattern of the eye has at the trained codes. The
+edge, and the tap reaches 50 % 216..259 ps after it for 150..5 mV of overdrive at tt (260..317 ps at ss, where the
+instant comes 595 ps after); by the regenerative law (tau 18 ps at tt, 23 ps at ss from the table's first two
+points) the tap would come late (f < 1) only for overdrives under about 1 nV at tt and 0.3 uV at ss, which no
+pattern has at the trained codes (the smallest overdrive of a previous bit there is about half the eye). The
 model charges the race pattern by pattern; at 2 Gb/s on this sampler it costs nothing. (tests/test_model.py shows it
 costing what it should when the tap is late: 30 mV of a 60 mV h1 at f = 0.5.)
 
