@@ -98,20 +98,20 @@ signoff/igmara.toml model`) was not run: it stops at the missing vref_c{code}_mv
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| trained codes vref / dly / DFE / trims | 30 / 45 / 2 / 17 x 4 | 28 / 11 / 3 / 17 x 4 | FF_CODES |
-| eye_height_mv (race-aware) | 184.6 | 177.3 | FF_H |
-| eye_width_ui (race-aware) | 0.928 | 0.928 | FF_W |
-| eye_height_ideal_mv, eye_width_ideal_ui (memoryless) | 184.6, 0.928 | 177.3I | FF_HI |
-| margin_mv_1e12 (estimate) | 180.7 | 172.5 | FF_MV |
-| margin_ui_1e12 (estimate) | 0.788 | 0.787 | FF_UI |
-| predicted vertical margin at the trained delay (codes, mV) | 7..52, 180 | 5..51, 174.8 | FF_VM |
-| noise_vrms estimate, uV (gain, C_int) | 279 (3.33, 19.1 fF) | 345 (3.05, 18.3 fF, 95 C) | FF_N |
-| aperture_ps | 83.2 | 94.5 | FF_AP |
-| race t50 at 5 / 20 / 150 mV, ps; tap rise, ps | 258.6 / 231.9 / 215.4; 72.6 | 317.1 / 282.2 / 260.0; 87.7 | FF_R |
-| DFE taps code 0..7, mV | 4.4, 23.6, 43.1, 64.3, 83.2, 101.1, 115.4, 130.8 | 0.6, 15.4, 31.1, 49.1, 63.6, 79.1, 91.4, 104.9 | FF_T |
-| h1 at the budget's instant, mV | 50.7 | 177.31 | FF_H1 |
-| pulse peak, mV; DC swing, mV | 255.4; 346.3 | 229.3; 315.7 | FF_P |
-| stage: CPU s of its child processes (wall s, 3 ngspice runs at once) | 1048 (797) | 1272 (1334) | FF_CPU |
+| trained codes vref / dly / DFE / trims | 30 / 45 / 2 / 17 x 4 | 28 / 11 / 3 / 17 x 4 | 30 / 44 / 2 / 17 x 4 |
+| eye_height_mv (race-aware) | 184.6 | 177.3 | 189.1 |
+| eye_width_ui (race-aware) | 0.928 | 0.928 | 0.924 |
+| eye_height_ideal_mv, eye_width_ideal_ui (memoryless) | 184.6, 0.928 | 177.3, 0.928 | 189.1, 0.924 |
+| margin_mv_1e12 (estimate) | 180.7 | 172.5 | 185.3 |
+| margin_ui_1e12 (estimate) | 0.788 | 0.787 | 0.784 |
+| predicted vertical margin at the trained delay (codes, mV) | 7..52, 180 | 5..51, 174.8 | 9..53, 184.8 |
+| noise_vrms estimate, uV (gain, C_int) | 279 (3.33, 19.1 fF) | 345 (3.05, 18.3 fF, 95 C) | 276 (3.09, 20.8 fF, 0 C) |
+| aperture_ps | 83.2 | 94.5 | 68.8 |
+| race t50 at 5 / 20 / 150 mV, ps; tap rise, ps | 258.6 / 231.9 / 215.4; 72.6 | 317.1 / 282.2 / 260.0; 87.7 | 209.2 / 189.4 / 175.8; 64.9 |
+| DFE taps code 0..7, mV | 4.4, 23.6, 43.1, 64.3, 83.2, 101.1, 115.4, 130.8 | 0.6, 15.4, 31.1, 49.1, 63.6, 79.1, 91.4, 104.9 | 4.2, 24.9, 45.7, 69.3, 89.1, 109.7, 126.3, 144.4 |
+| h1 at the budget's instant, mV | 50.7 | 49.4 | 49.1 |
+| pulse peak, mV; DC swing, mV | 255.4; 346.3 | 229.3; 315.7 | 274.3; 376.6 |
+| stage: CPU s of its child processes (wall s, 3 ngspice runs at once) | 1048 (797) | 1272 (1334) | 946 (666), sampler_dfe's run not counted (reused from an interrupted attempt) |
 
 Race-aware against memoryless: equal at every corner run. The direct tap settles long before the next sampler's
 instant: the next sampler's sampling instant comes 1 UI + aperture (about 580 ps at tt) after the deciding clock
