@@ -255,6 +255,9 @@ def test_fit_on_known_figures(tmp_path):
     r2 = FakeRunner(tmp_path / "cpu", known_figs())
     r2.cpu = {f"model_fit_{k}": 10.0 for k in ("dfe", "strobe", "trim", "pulse", "race", "aperture", "vref", "levels")}
     assert F.fit(r2, 25.0, "tt")["figures"]["fit_cpu_s"] == pytest.approx(80.0, abs=1e-9)
+    r3 = FakeRunner(tmp_path / "cpu3", known_figs())
+    r3.cpu = {"model_fit_dfe": 10.0}                   # a run's time missing: no total rather than a short one
+    assert "fit_cpu_s" not in F.fit(r3, 25.0, "tt")["figures"]
 
 
 def test_fit_development_path_only_when_asked(tmp_path):
