@@ -269,14 +269,14 @@ def fit(runner, temp_c, corner, dev=False, workers=WORKERS):
     parameter dict. temp_c: the corner's temperature (the noise estimate's kT)."""
     if corner not in ("tt", "ss", "ff"):
         raise FitError(f"fit: corner {corner!r}")
-    jobs = {
-        "dfe": ("model_fit_dfe", "benches/sampler_dfe.sp", 30),
+    jobs = {      # longest first (benches/vref_ladder.sp's settling transient, then the strobe path)
+        "vref": ("model_fit_vref", "benches/vref_ladder.sp", 50),
         "strobe": ("model_fit_strobe", "benches/strobe_delay.sp", 30),
+        "dfe": ("model_fit_dfe", "benches/sampler_dfe.sp", 30),
         "trim": ("model_fit_trim", "benches/model_trim.sp", 30),
         "pulse": ("model_fit_pulse", "benches/model_pulse.sp", 30),
         "race": ("model_fit_race", "benches/model_race.sp", 20),
         "aperture": ("model_fit_aperture", "benches/model_aperture.sp", 20),
-        "vref": ("model_fit_vref", "benches/vref_ladder.sp", 20),
         "levels": ("model_fit_levels", "benches/model_levels.sp", 10),
     }
     with ThreadPoolExecutor(max_workers=workers) as ex:
