@@ -84,6 +84,10 @@ jitter_rms_s, worst sampler.
 6. Bit association: "the instant within half a UI of the pulse's peak" took the wrong bit when the instant sat on
    the pulse's fast rising edge (the peak is 0.25 UI before the pulse's centre of area). Fix: the bit whose main
    cursor is largest.
+7. benches/vref_ladder.sp, once it printed vref_c{code}_mv, also ran a 900 ns transient of
+   four clocked samplers (its settling and kickback part): over 9 CPU minutes at tt and still running when the
+   fit's 20-minute limit for it came near. The fit now starts it first and gives it 50 minutes, and the model bench
+   70; the fit needs only its DC part (vref_c{code}_mv).
 
 ## Figures
 
@@ -93,7 +97,7 @@ per-pin figures merged), ss and ff at 79a3e7f (the hand-drawn odt and demux12 me
 same): every deck of the fit ran at the corner; the one departure from the signed path is vref per
 code, read from benches/vref_ladder.sp's older "code N vref_mv" lines (its ladder before the range was widened: 44 mV
 at code 0, 4 mV steps), because that bench does not print vref_c{code}_mv yet. The codes are those that the logic
-trained on the model (benches/logic/train.py, merged from its branch). The signed model bench (`signoff sim
+trained on the model (benches/logic/train.py). The signed model bench (`signoff sim
 signoff/igmara.toml model`) was not run: it stops at the missing vref_c{code}_mv figures, as it must.
 
 | figure | tt | ss | ff |
