@@ -1,7 +1,7 @@
 """Fit of the lane model's parameters (interfaces section 4) from block simulations at one corner.
 
 fit(runner, temp_c, corner) runs these decks through the lane's Runner (benches/lane.py: it includes
-$SIGNOFF_HEADER, $SIGNOFF_NETLIST, fixture/dq_link.sp and spice/igmara_rx.sp ahead of each deck), at most WORKERS of
+$SIGNOFF_HEADER, $SIGNOFF_NETLIST, fixture/dq_link.sp and spice/igmara_rx.sp ahead of each deck), at most PARALLEL_RUNS of
 them at once (threads, each ngspice run single-threaded in its own folder), and reads their figures:
 
     field                         deck (analysis)                       what is read
@@ -42,7 +42,7 @@ import numpy as np
 from model.params import ModelError, SCHEMA, validate
 
 UI = 500e-12
-WORKERS = 3
+PARALLEL_RUNS = 3
 K_BOLTZMANN = 1.380649e-23
 JITTER_RMS_S = 5e-12
 JITTER_SOURCE = ("assumption, not simulated: 5 ps rms random jitter at the sampling instant (1 % of the UI), for the "
@@ -264,7 +264,7 @@ def _log_of(runner, name):
         return f.read()
 
 
-def fit(runner, temp_c, corner, dev=False, workers=WORKERS):
+def fit(runner, temp_c, corner, dev=False, parallel=PARALLEL_RUNS):
     """Every parameter of interfaces section 4 at this corner (see the module's docstring); returns the validated
     parameter dict. temp_c: the corner's temperature (the noise estimate's kT)."""
     if corner not in ("tt", "ss", "ff"):
@@ -279,7 +279,7 @@ def fit(runner, temp_c, corner, dev=False, workers=WORKERS):
         "aperture": ("model_fit_aperture", "benches/model_aperture.sp", 20),
         "levels": ("model_fit_levels", "benches/model_levels.sp", 10),
     }
-    with ThreadPoolExecutor(max_workers=workers) as ex:
+    with ThreadPoolExecutor(max_workers=parallel) as ex:
         fut = {k: ex.submit(runner.run_bench_deck, n, d, m) for k, (n, d, m) in jobs.items()}
         figs = {k: f.result() for k, f in fut.items()}
     src = {}
