@@ -1,7 +1,7 @@
 """Fit of the lane model's parameters (interfaces section 4) from block simulations at one corner.
 
 fit(runner, temp_c, corner) runs these decks through the lane's Runner (benches/lane.py: it includes
-$SIGNOFF_HEADER, $SIGNOFF_NETLIST, fixture/dq_link.sp and spice/igmara_rx.sp ahead of each deck), at most WORKERS of
+$SIGNOFF_HEADER, $SIGNOFF_NETLIST, fixture/dq_link.sp and spice/igmara_rx.sp ahead of each deck), at most PARALLEL_RUNS of
 them at once (threads, each ngspice run single-threaded in its own folder), and reads their figures:
 
     field                         deck (analysis)                       what is read
@@ -42,7 +42,7 @@ import numpy as np
 from model.params import ModelError, SCHEMA, validate
 
 UI = 500e-12
-WORKERS = 3
+PARALLEL_RUNS = 3
 K_BOLTZMANN = 1.380649e-23
 JITTER_RMS_S = 5e-12
 JITTER_SOURCE = ("assumption, not simulated: 5 ps rms random jitter at the sampling instant (1 % of the UI), for the "
@@ -264,22 +264,22 @@ def _log_of(runner, name):
         return f.read()
 
 
-def fit(runner, temp_c, corner, dev=False, workers=WORKERS):
+def fit(runner, temp_c, corner, dev=False, parallel=PARALLEL_RUNS):
     """Every parameter of interfaces section 4 at this corner (see the module's docstring); returns the validated
     parameter dict. temp_c: the corner's temperature (the noise estimate's kT)."""
     if corner not in ("tt", "ss", "ff"):
         raise FitError(f"fit: corner {corner!r}")
-    jobs = {
-        "dfe": ("model_fit_dfe", "benches/sampler_dfe.sp", 30),
+    jobs = {      # longest first (benches/vref_ladder.sp's settling transient, then the strobe path)
+        "vref": ("model_fit_vref", "benches/vref_ladder.sp", 50),
         "strobe": ("model_fit_strobe", "benches/strobe_delay.sp", 30),
+        "dfe": ("model_fit_dfe", "benches/sampler_dfe.sp", 30),
         "trim": ("model_fit_trim", "benches/model_trim.sp", 30),
         "pulse": ("model_fit_pulse", "benches/model_pulse.sp", 30),
         "race": ("model_fit_race", "benches/model_race.sp", 20),
         "aperture": ("model_fit_aperture", "benches/model_aperture.sp", 20),
-        "vref": ("model_fit_vref", "benches/vref_ladder.sp", 20),
         "levels": ("model_fit_levels", "benches/model_levels.sp", 10),
     }
-    with ThreadPoolExecutor(max_workers=workers) as ex:
+    with ThreadPoolExecutor(max_workers=parallel) as ex:
         fut = {k: ex.submit(runner.run_bench_deck, n, d, m) for k, (n, d, m) in jobs.items()}
         figs = {k: f.result() for k, f in fut.items()}
     src = {}
@@ -325,4 +325,7 @@ def fit(runner, temp_c, corner, dev=False, workers=WORKERS):
         src["strobe_delay_s"] = "benches/strobe_delay.sp (tran, code stepped 0..63): dly_c{code}_p{k}_ps"
     p["sources"] = src
     p["figures"] = {"noise_gain": gain, "noise_cint_ff": cint, "temp_c": temp_c}
+    cpu = getattr(runner, "cpu", None)
+    if isinstance(cpu, dict) and all(n in cpu for n, _, _ in jobs.values()):
+        p["figures"]["fit_cpu_s"] = float(sum(cpu[n] for n, _, _ in jobs.values()))
     return validate(p)

@@ -20,6 +20,12 @@ Sampler k decides bit n, sampler k-1 decided bit n-1:
     th_n = vref_v[vref] + offset_v[k] + trim_shift_v[trim_k] + (d_{n-1} - 1/2) dfe_tap_v[dfe] f_n
     f_n  = clip(1/2 + 0.8 (s_k - (c_{k-1} - UI) - t50(|v_{n-1} - th_{n-1}|)) / tap_rise_s, 0, 1)
 
+The direct DFE (the reference design's quarter-rate receiver, "A Single-Ended NRZ Transceiver in 28-nm CMOS Process
+with Power-Isolated LVSTL Driver and 3-Stage Sampler for Low-Power Memory Interfaces", Section III.A-B) feeds each
+sampler's decision straight into the next sampler's steering pair, with no latch or loop unrolling between: the
+decision must resolve and its tap settle within the UI before the next sampler's instant, and a small overdrive
+(slow regeneration) makes it late. That is the race that f_n charges.
+
 t50(od) is race_t50_s interpolated in ln(od), held at its last value above the table, and below the table's first
 overdrive the regenerative log law t50(od_0) + tau ln(od_0/od), tau from the table's first two points. f_n = 0 is
 the balanced state: the sampler's outputs are both low through its reset (the output inverters sit on X nodes that
@@ -78,12 +84,82 @@ jitter_rms_s, worst sampler.
 6. Bit association: "the instant within half a UI of the pulse's peak" took the wrong bit when the instant sat on
    the pulse's fast rising edge (the peak is 0.25 UI before the pulse's centre of area). Fix: the bit whose main
    cursor is largest.
+7. benches/vref_ladder.sp, once it printed vref_c{code}_mv, also ran a 900 ns transient of
+   four clocked samplers (its settling and kickback part): over 9 CPU minutes at tt and still running when the
+   fit's 20-minute limit for it came near. The fit now starts it first and gives it 50 minutes, and the model bench
+   70; the fit needs only its DC part (vref_c{code}_mv).
 
 ## Figures
 
-(filled from the runs below)
+All from the model stage's development path (model/stage.py `_stage(dev=True)`, as `python -m model.stage` runs it)
+on the header and cells netlist of a signoff run at each corner, tt at commit 090aa82 (the strobe bench with its
+per-pin figures merged), ss and ff at 79a3e7f (the hand-drawn odt and demux12 merged as well; the model's code the
+same): every deck of the fit ran at the corner; the one departure from the signed path is vref per
+code, read from benches/vref_ladder.sp's older "code N vref_mv" lines (its ladder before the range was widened: 44 mV
+at code 0, 4 mV steps), because that bench does not print vref_c{code}_mv yet. The codes are those that the logic
+trained on the model (benches/logic/train.py). The signed model bench did not finish (see Not done).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| trained codes vref / dly / DFE / trims | 30 / 45 / 2 / 17 x 4 | 28 / 11 / 3 / 17 x 4 | 30 / 44 / 2 / 17 x 4 |
+| eye_height_mv (race-aware) | 184.6 | 177.3 | 189.1 |
+| eye_width_ui (race-aware) | 0.928 | 0.928 | 0.924 |
+| eye_height_ideal_mv, eye_width_ideal_ui (memoryless) | 184.6, 0.928 | 177.3, 0.928 | 189.1, 0.924 |
+| margin_mv_1e12 (estimate) | 180.7 | 172.5 | 185.3 |
+| margin_ui_1e12 (estimate) | 0.788 | 0.787 | 0.784 |
+| predicted vertical margin at the trained delay (codes, mV) | 7..52, 180 | 5..51, 174.8 | 9..53, 184.8 |
+| noise_vrms estimate, uV (gain, C_int) | 279 (3.33, 19.1 fF) | 345 (3.05, 18.3 fF, 95 C) | 276 (3.09, 20.8 fF, 0 C) |
+| aperture_ps | 83.2 | 94.5 | 68.8 |
+| race t50 at 5 / 20 / 150 mV, ps; tap rise, ps | 258.6 / 231.9 / 215.4; 72.6 | 317.1 / 282.2 / 260.0; 87.7 | 209.2 / 189.4 / 175.8; 64.9 |
+| DFE taps code 0..7, mV | 4.4, 23.6, 43.1, 64.3, 83.2, 101.1, 115.4, 130.8 | 0.6, 15.4, 31.1, 49.1, 63.6, 79.1, 91.4, 104.9 | 4.2, 24.9, 45.7, 69.3, 89.1, 109.7, 126.3, 144.4 |
+| h1 at the budget's instant, mV | 50.7 | 49.4 | 49.1 |
+| pulse peak, mV; DC swing, mV | 255.4; 346.3 | 229.3; 315.7 | 274.3; 376.6 |
+| stage: CPU s of its child processes (wall s, 3 ngspice runs at once) | 1048 (797) | 1272 (1334) | 946 (666), sampler_dfe's run not counted (reused from an interrupted attempt) |
+
+Race-aware against memoryless: equal at every corner run. The direct tap settles long before the next sampler's
+instant: the next sampler's sampling instant comes 1 UI + aperture (about 580 ps at tt) after the deciding clock
+edge, and the tap reaches 50 % 216..259 ps after it for 150..5 mV of overdrive at tt (260..317 ps at ss, where the
+instant comes 595 ps after); by the regenerative law (tau 18 ps at tt, 23 ps at ss from the table's first two
+points) the tap would come late (f < 1) only for overdrives under about 1 nV at tt and 0.3 uV at ss, which no
+pattern has at the trained codes (the smallest overdrive of a previous bit there is about half the eye). The
+model charges the race pattern by pattern; at 2 Gb/s on this sampler it costs nothing. (tests/test_model.py shows it
+costing what it should when the tap is late: 30 mV of a 60 mV h1 at f = 0.5.)
+
+Fit cost: the aim was 3 CPU minutes a corner; the tt run took 1048 CPU s in its child processes (the fit's ngspice
+runs and the logic's training, about 70 s of Icarus), 797 s wall with three ngspice runs at once on a machine at a
+load average of 9..10. By deck at tt, from runs of each deck alone through the same Runner: benches/model_trim.sp
+148 s, benches/sampler_dfe.sp 140 s (its signoff run), benches/model_pulse.sp 62 s, benches/model_race.sp 22 s,
+benches/model_aperture.sp 16 s, benches/model_levels.sp 1 s; benches/strobe_delay.sp about 590 s by difference. The
+two benches that the fit takes from other blocks (strobe_delay, sampler_dfe) are about 70 % of it. The fit now records
+each run's CPU seconds (the Runner's cpu) as fit_cpu_s, printed by the model bench.
+
+Planted fault circuit_model_odt_legs (tests/faults/circuit_model_odt_legs.patch): the ODT's leg vector R[60:1] for
+R[6:1]. In a development run at tt (benches/model_levels.sp and benches/model_pulse.sp rerun on a netlist with the same
+sixty legs, the other decks' outputs of the tt run above, the logic trained on the model): pad high level 114.9 mV,
+DFE code 0 (h1 6.5 mV), trained vref 4 / dly 45, eye_height_mv 52.8 (limit 60), eye_width_ui 0.882. At ss, the same
+two decks rerun and the eye taken at the model's own centre (model/stage.py model_centre_codes, not the logic's
+training): pad high 105.9 mV, eye_height_mv 54.8. Not run under signoff (the model bench does not run end to end
+there yet).
+
+Plots (from model/params/tt.json, the development path above, and the stage's record of that run):
+docs/plots/bathtub_tt.png (docs/plots/plot_bathtub.py) and docs/plots/margin_map_tt.png
+(docs/plots/plot_margin_map.py); their vref axis is the older ladder's.
 
 ## Not done
+
+- The signed model bench did not finish: `make model-params` (signoff sim signoff/igmara.toml model --corner tt, at
+  commit 96cd1b0, with benches/vref_ladder.sp printing vref_c{code}_mv) ran every deck of the fit (25 minutes wall,
+  benches/vref_ladder.sp alone about 22 CPU minutes) and then stopped, as it must, with "benches/vref_ladder.sp
+  printed no vref_c26_mv": in its log the line reads "vref_c26_mvNote: vcb2: dc value used for op instead of
+  transient time=0 value.", an ngspice note on the operating point cutting the figure's line in two (the older
+  "code N vref_mv" lines were cut at the same code), so one figure of 64 was not readable. model/params/tt.json therefore still comes from the development path (its generated_by says so) and is
+  to be regenerated by `make model-params` once benches/vref_ladder.sp prints every vref_c{code}_mv whole.
+- The fault circuit_model_odt_legs was not run under signoff (for the same reason); its effect was shown on the
+  development path, with the logic's training at tt and at the model's own centre at ss.
+- The fit's cost (about 17 CPU minutes a corner before benches/vref_ladder.sp's settling transient, about 40 with it)
+  is far over the 3 minutes aimed at; most of it is benches/vref_ladder.sp, benches/strobe_delay.sp and
+  benches/sampler_dfe.sp, run as they are.
+- No mismatch in the model's samplers (offset_v = 0), as in the lane; the logic bench injects its own offsets.
 
 - The 2 x 7.03 sigma margins are estimates: noise from a kT/C estimate, jitter an assumption; no noise or jitter was
   simulated (ngspice's devices are silent in transient).
