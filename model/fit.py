@@ -10,7 +10,7 @@ them at once (threads, each ngspice run single-threaded in its own folder), and 
     pulse_t0_s, pulse_dt_s,       benches/model_pulse.sp (tran)         the links into the receiver's input (odt,
     pulse_v                                                             four clocked samplers, routes), a lone 1: dq
                                                                         less dq 10 ns earlier (pulse_from_wave)
-    vref_v                        benches/vref_ladder.sp (op)           vref_c{code}_mv, code 0..63
+    vref_v                        benches/model_vref.sp (op)            vref_c{code}_mv, code 0..63
     dfe_tap_v                     benches/sampler_dfe.sp (tran)         tap{code}_mv, code 0..7
     trim_shift_v                  benches/model_trim.sp (tran)          trim_c{code}_mv, code 0..31
     offset_v                      (none)                                0: the lane's samplers have no mismatch (the
@@ -201,7 +201,7 @@ def check_strobe(out):
 
 
 def parse_vref(figs):
-    out = [need(figs, f"vref_c{c}_mv", 0.0, 1000.0, "benches/vref_ladder.sp") * 1e-3 for c in range(64)]
+    out = [need(figs, f"vref_c{c}_mv", 0.0, 1000.0, "benches/model_vref.sp") * 1e-3 for c in range(64)]
     check_vref(out)
     return out
 
@@ -269,8 +269,7 @@ def fit(runner, temp_c, corner, dev=False, parallel=PARALLEL_RUNS):
     parameter dict. temp_c: the corner's temperature (the noise estimate's kT)."""
     if corner not in ("tt", "ss", "ff"):
         raise FitError(f"fit: corner {corner!r}")
-    jobs = {      # longest first (benches/vref_ladder.sp's settling transient, then the strobe path)
-        "vref": ("model_fit_vref", "benches/vref_ladder.sp", 50),
+    jobs = {      # longest first (the strobe path's stepped transient)
         "strobe": ("model_fit_strobe", "benches/strobe_delay.sp", 30),
         "dfe": ("model_fit_dfe", "benches/sampler_dfe.sp", 30),
         "trim": ("model_fit_trim", "benches/model_trim.sp", 30),
@@ -278,6 +277,7 @@ def fit(runner, temp_c, corner, dev=False, parallel=PARALLEL_RUNS):
         "race": ("model_fit_race", "benches/model_race.sp", 20),
         "aperture": ("model_fit_aperture", "benches/model_aperture.sp", 20),
         "levels": ("model_fit_levels", "benches/model_levels.sp", 10),
+        "vref": ("model_fit_vref", "benches/model_vref.sp", 10),
     }
     with ThreadPoolExecutor(max_workers=parallel) as ex:
         fut = {k: ex.submit(runner.run_bench_deck, n, d, m) for k, (n, d, m) in jobs.items()}
@@ -300,7 +300,7 @@ def fit(runner, temp_c, corner, dev=False, parallel=PARALLEL_RUNS):
         src["vref_v"] = "DEVELOPMENT PATH: benches/vref_ladder.sp (op) 'code N vref_mv' lines"
     else:
         p["vref_v"] = parse_vref(figs["vref"])
-        src["vref_v"] = "benches/vref_ladder.sp (op): vref_c{code}_mv"
+        src["vref_v"] = "benches/model_vref.sp (op at each code, the ladder alone): vref_c{code}_mv"
     p["dfe_tap_v"] = parse_taps(figs["dfe"])
     src["dfe_tap_v"] = "benches/sampler_dfe.sp (tran bisections): tap{code}_mv"
     p["trim_shift_v"] = parse_trim(figs["trim"])

@@ -235,7 +235,7 @@ def known_figs():
                                   "race_od50_ps": 221.0, "race_od100_ps": 217.6, "race_od150_ps": 215.4,
                                   "tap_rise_ps": 72.6},
         "benches/model_aperture.sp": {"aperture_ps": 83.17, "noise_gain": -3.3311, "noise_cint_ff": 19.1039},
-        "benches/vref_ladder.sp": log_of("model_vref_log.txt"),
+        "benches/model_vref.sp": log_of("model_vref_log.txt"),
         "benches/model_levels.sp": {"pad_high_mv": 346.3, "pad_low_mv": 0.0},
     }
 
@@ -263,7 +263,7 @@ def test_fit_on_known_figures(tmp_path):
 def test_fit_development_path_only_when_asked(tmp_path):
     figs = known_figs()
     figs["benches/strobe_delay.sp"] = log_of("model_strobe_legacy_log.txt")
-    figs["benches/vref_ladder.sp"] = "\n".join(ln for ln in log_of("model_vref_log.txt").splitlines()
+    figs["benches/model_vref.sp"] = "\n".join(ln for ln in log_of("model_vref_log.txt").splitlines()
                                                if not ln.startswith("vref_c"))
     with pytest.raises(F.FitError):
         F.fit(FakeRunner(tmp_path / "a", figs), 25.0, "tt")
@@ -278,7 +278,7 @@ def test_fit_each_older_output_refused_without_dev(tmp_path, which):
     if which == "strobe":
         figs["benches/strobe_delay.sp"] = log_of("model_strobe_legacy_log.txt")
     else:
-        figs["benches/vref_ladder.sp"] = "\n".join(ln for ln in log_of("model_vref_log.txt").splitlines()
+        figs["benches/model_vref.sp"] = "\n".join(ln for ln in log_of("model_vref_log.txt").splitlines()
                                                    if not ln.startswith("vref_c"))
     with pytest.raises(F.FitError):
         F.fit(FakeRunner(tmp_path / "a", figs), 25.0, "tt")
