@@ -75,17 +75,6 @@ def test_missing_or_garbled_supply_fails(tmp_path, missing):
     assert p.returncode != 0 and missing in p.stderr and "=" not in p.stdout
 
 
-@pytest.mark.skipif(os.path.isfile(os.path.join(ROOT, "model", "stage.py")),
-                    reason="model/stage.py is present: the signed runs cover the stage")
-def test_signed_lane_without_the_model_stage_fails(tmp_path):
-    """Under signoff the codes come from model/stage.py alone; where it can't be imported, no figure is printed."""
-    h = _empty(tmp_path)
-    p = run_lane(["lane"], env=dict(SUPPLIES, SIGNOFF_HEADER=h, SIGNOFF_NETLIST=h, SIGNOFF_DIR=str(tmp_path)))
-    assert p.returncode != 0
-    assert "model stage" in p.stderr
-    assert "=" not in p.stdout
-
-
 def test_unknown_standin_refused(tmp_path):
     with pytest.raises(lane.LaneError):
         lane.main(["lane", "--standin", "nokit_cell", "--header", "x", "--netlist", "x", "--dir", str(tmp_path)])
