@@ -1,178 +1,385 @@
-* sampler_offset bench: raw offset, trim search with cal set, residual offset after trim
-* Needs cell sampler (its xschem netlist), after the kit models, .temp, the corner's vdd/vddq parameters
-* and, for a mismatch sample, the seed, as a signoff run prepends them. One run is one mismatch sample.
-* Stimulus: clk/clkb are 500 MHz pulses (50 ps edges) through kit inverter pairs (N 1/P 2 then N 2/P 4,
-* a clock-buffer output stage), 180 degrees apart. vref is the lane's input common mode, 175 mV at tt
-* (0.2917 x vddq), through 3 kohm with 1.8 pF (the ladder's output resistance and MIM decap); dq comes
-* from a 24 ohm Thevenin source (40 ohm driver || 60 ohm ODT) with 400 fF of pad capacitance. cal, the
-* DFE inputs (dfep = dfen = 0: the DFE off, both steering halves on, as while the previous sampler
-* resets; code 0) and the trim bits are static levels. Each output carries 3.5 fF (one srlatch input)
-* and 5 fF (the next sampler's DFE steering gates, 0.9..1.8 fF measured, with margin); the cell holds its own
-* 5 fF of wire.
-* Threshold: a bisection on the dc level of dq (11 steps over a window about vref), each step an
-* operating point and a 3.3 ns transient of two clock cycles whose second decision (outp at 3.2 ns, 0.7 ns
-* into the clk-high half) tells whether dq is above the threshold; the threshold is the mid-point of
-* the last bracket, less vref (input-referred: positive means dq must exceed vref by that much for outp).
-* 1. raw_mv: the threshold with trim code 0 and cal low, signed, window +-60 mV.
-* 2. Trim search as the calibration logic does it: cal high (both pair inputs on vref), the signed trim
-*    value s stepped from -15 to +15 (s < 0: trim4 = 0 and magnitude -s, which adds capacitance on the dq
-*    side and lowers the threshold; s >= 0: trim4 = 1 and magnitude s), each code held for a 7.3 ns
-*    transient of four clock cycles whose last three decisions are counted (outp at 0.7 ns into each
-*    clk-high half). The code at the flip is the first code whose majority is outp low (threshold above
-*    zero). trim_code = 16*trim4 + magnitude. No flip over the 31 codes: no figure, the bench fails.
-* 3. residual_mv: with that code and cal low, the magnitude of the threshold, window +-30 mV.
-.param vcm={0.175*vddq/0.6}
-.csparam vh={vdd/2}
-.csparam vcm={0.175*vddq/0.6}
+* sampler_offset bench: the four samplers' offset calibration on the real array; raw and residual offsets
+* Needs cells sampler, vref_ladder, clkbuf and srlatch (their xschem netlists), after the kit models, .temp, the
+* corner's vdd/vddq parameters and, for a mismatch sample, the seed, as a signoff run prepends them. One run is
+* one mismatch sample: every device of every cell (samplers, ladder, clock buffers, latches) with its mismatch.
+* The samplers' array as in the receiver (the level above the leaf cells): four samplers on dq and on the
+* vref_ladder's output, sampler k clocked by phase k (clk) and phase k+2 (clkb), its outp/outn setting srlatch k
+* and feeding sampler k+1's DFE inputs (sampler 3 feeds sampler 0); DFE code 0 (.param dfecode, shared by the
+* four: the smallest tap, ~3 to 5 mV, keeps the thresholds after a 1 and after a 0 close to the offset and the
+* search windows small); each sampler has its own trim.
+* Clocks: four 500 MHz phases 500 ps apart (ph0 rises at 1 ns + 2k ns, ph90 0.5 ns later, ph180 and ph270 their
+* complements), each an ideal pulse with 50 ps edges through two kit inverters (N 1/P 2, N 2/P 4: a stand-in for
+* the divider's output stage), 5 fF of top-level wire (Cw_p*, as in the receiver) and the real clkbuf cell, whose
+* output carries its own wire estimate and the two sampler clock pins of that phase, plus the receiver's other
+* clock load: demux12's clock inputs on ck0/ck180 and the equal dummy gates on ck90/ck270 (kit nfet and pfet
+* gates, 6 x 1.68 um each, as in the receiver; demux12 itself is not in this deck).
+* Reference: the real vref_ladder at .param vcode, the lane's input common mode (the ladder code nearest 175 mV
+* at tt: code 33 of the 44..296 mV ladder), code bits static levels, plus Cw_vref (25 fF, the route to the four
+* samplers, as in the receiver). Data: dq from a 24 ohm Thevenin source (40 ohm driver || 60 ohm ODT) with 400 fF
+* of pad capacitance and Cw_dq (25 fF); one level a 500 ps unit interval, sampler k's level reached at its source
+* clock edge (50 ps edges) and held 450 ps, so that its clock pin's 50 % crossing (190..240 ps later) sits
+* near the middle of its interval. Each srlatch's q drives a kit
+* inverter (N 0.42 / P 0.84, a stand-in for demux12's input); each sampler holds its own 5 fF of output wire.
+* Offset (input-referred, signed: positive means dq must exceed vref by that much for a 1) of each sampler, cal
+* low: the mean of its threshold after a previous 1 and after a previous 0 (the previous sampler's decision,
+* forced by a dq level 150 mV above or below vref in its interval). The eight thresholds are found at once,
+* each by a bisection on that sampler's dq level in its own intervals (0.56 mV: 7 steps over vref +- 36 mV
+* untrimmed, 6 steps over +- 18 mV trimmed). Each step is one 9.75 ns transient of 17 intervals from 1 ns (20 ps print step; the step
+* itself is set by the truncation-error control): sampler 0 high, 1 after a 1, 2 low, 3 after a 0, 0 low,
+* 1 after a 0, 2 high, 3 after a 1, 0 high, 1 high, 2 after a 1, 3 low, 0 after a 0, 1 low, 2 after a 0, 3 high,
+* 0 after a 1; a decision is the sampler's outp 0.7 ns after its source clock edge.
+* 1. raw_mv: the largest magnitude of the four offsets with every trim at s = 0 (code 16).
+* 2. Trim search, as the offset calibration does it (the receivers' interface rules, offset trim): cal high
+*    (each sampler's input on vref, its DFE off inside the sampler); all four samplers' s step together from
+*    -15 up to +15; at each step every sampler still searching counts its decisions, M = 1 here (the logic
+*    uses 16; the transient has no noise, so repeated decisions at one code are the same); a sampler's s is
+*    the first s at which the majority of its decisions are 0, and it stays there while the others go on. A
+*    sampler that never reaches a majority of 0 by +15, or already has it at -15, has failed calibration; its
+*    trim is left at s = 0. Each step is one 3.25 ns transient; a decision is the sampler's outp 0.7 ns after
+*    its source clock edge (1, 1.5, 2, 2.5 ns for samplers 0..3, each its first evaluation after reset), the
+*    level that its srlatch takes and holds for the logic.
+*    trimK_code = 16 x trim4 + magnitude for sampler K; cal_failed counts the samplers that failed.
+* 3. residual_mv: the largest magnitude of the four offsets with the trims found, cal low.
+* An offset whose bracket stays at an end of the window cannot be measured: the bench then prints no figure.
+.param vcode = 33
+.param dfecode = 0
+.param cal = 0
+.param ts0 = 0
+.param ts1 = 0
+.param ts2 = 0
+.param ts3 = 0
+.param y0a1 = 0
+.param y0a0 = 0
+.param y1a1 = 0
+.param y1a0 = 0
+.param y2a1 = 0
+.param y2a0 = 0
+.param y3a1 = 0
+.param y3a0 = 0
+.param vrv = 0.175
+.csparam vh = {vdd/2}
 vsup vdd 0 {vdd}
-vc0 c0i 0 pulse(0 {vdd} 0.5n 50p 50p 950p 2n)
-vc1 c1i 0 pulse({vdd} 0 0.5n 50p 50p 950p 2n)
-xn1 m0 c0i 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-xp1 m0 c0i vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
-xn2 clk m0 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
-xp2 clk m0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
-xn3 m1 c1i 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-xp3 m1 c1i vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
-xn4 clkb m1 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
-xp4 clkb m1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
-* reference and data
-vvr vr0 0 {vcm}
-rvr vr0 vref 3k
-cvr vref 0 1.8p
-vdq dq0 0 dc {vcm}
+vq vddq 0 {vddq}
+.subckt ckdrv in out vdd
+xn1 m in 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+xp1 m in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+xn2 out m 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+xp2 out m vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+.ends
+.subckt ckload ck vdd
+xdn 0 ck 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 m=6 ad=0 as=0 pd=0 ps=0
+xdp vdd ck vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 m=6 ad=0 as=0 pd=0 ps=0
+.ends
+.subckt qload q vdd
+xn1 qo q 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+xp1 qo q vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0
+.ends
+* clock phases
+vc0 s0i 0 pulse(0 {vdd} 1n 50p 50p 950p 2n)
+vc90 s90i 0 pulse(0 {vdd} 1.5n 50p 50p 950p 2n)
+vc180 s180i 0 pulse({vdd} 0 1n 50p 50p 950p 2n)
+vc270 s270i 0 pulse({vdd} 0 1.5n 50p 50p 950p 2n)
+xd0 s0i p0 vdd ckdrv
+xd90 s90i p90 vdd ckdrv
+xd180 s180i p180 vdd ckdrv
+xd270 s270i p270 vdd ckdrv
+Cw_p0 p0 0 5f
+Cw_p90 p90 0 5f
+Cw_p180 p180 0 5f
+Cw_p270 p270 0 5f
+xcb0 vdd 0 p0 ck0 clkbuf
+xcb1 vdd 0 p90 ck90 clkbuf
+xcb2 vdd 0 p180 ck180 clkbuf
+xcb3 vdd 0 p270 ck270 clkbuf
+xl0 ck0 vdd ckload
+xl90 ck90 vdd ckload
+xl180 ck180 vdd ckload
+xl270 ck270 vdd ckload
+* reference: the ladder at code vcode
+vg5 g5 0 {vdd*(floor(vcode/32)-2*floor(vcode/64))}
+vg4 g4 0 {vdd*(floor(vcode/16)-2*floor(vcode/32))}
+vg3 g3 0 {vdd*(floor(vcode/8)-2*floor(vcode/16))}
+vg2 g2 0 {vdd*(floor(vcode/4)-2*floor(vcode/8))}
+vg1 g1 0 {vdd*(floor(vcode/2)-2*floor(vcode/4))}
+vg0 g0 0 {vdd*(vcode-2*floor(vcode/2))}
+xvref vdd vddq 0 g5 g4 g3 g2 g1 g0 vref vref_ladder
+Cw_vref vref 0 25f
+* data: 17 intervals from 0.95 ns (see the header); H = vref + 150 mV, L = vref - 150 mV
+vdq dq0 0 pwl(0 {vrv+0.15} 1.45n {vrv+0.15} 1.5n {vrv+y1a1} 1.95n {vrv+y1a1} 2n {vrv-0.15} 2.45n {vrv-0.15}
++ 2.5n {vrv+y3a0} 2.95n {vrv+y3a0} 3n {vrv-0.15} 3.45n {vrv-0.15} 3.5n {vrv+y1a0} 3.95n {vrv+y1a0}
++ 4n {vrv+0.15} 4.45n {vrv+0.15} 4.5n {vrv+y3a1} 4.95n {vrv+y3a1} 5n {vrv+0.15} 5.95n {vrv+0.15}
++ 6n {vrv+y2a1} 6.45n {vrv+y2a1} 6.5n {vrv-0.15} 6.95n {vrv-0.15} 7n {vrv+y0a0} 7.45n {vrv+y0a0}
++ 7.5n {vrv-0.15} 7.95n {vrv-0.15} 8n {vrv+y2a0} 8.45n {vrv+y2a0} 8.5n {vrv+0.15} 8.95n {vrv+0.15}
++ 9n {vrv+y0a1})
 rdq dq0 dq 24
 cdq dq 0 400f
-vcal cal 0 dc 0
-vt4 t4 0 dc 0
-vt3 t3 0 dc 0
-vt2 t2 0 dc 0
-vt1 t1 0 dc 0
-vt0 t0 0 dc 0
-xdut vdd 0 dq vref cal clk clkb 0 0 0 0 0 t4 t3 t2 t1 t0 outp outn sampler
-cl1 outp 0 3.5f
-cl2 outn 0 3.5f
-cl3 outp 0 5f
-cl4 outn 0 5f
+Cw_dq dq 0 25f
+* calibration and DFE code (static levels, shared by the four samplers)
+vcal cl 0 {vdd*cal}
+vdf2 f2 0 {vdd*(floor(dfecode/4)-2*floor(dfecode/8))}
+vdf1 f1 0 {vdd*(floor(dfecode/2)-2*floor(dfecode/4))}
+vdf0 f0 0 {vdd*(dfecode-2*floor(dfecode/2))}
+* trims: sampler k's signed value tsk as sign-magnitude (trim4 = 1 for s >= 0, magnitude |s|)
+vta4 a4 0 {vdd*(1-floor((15-ts0)/16))}
+vta3 a3 0 {vdd*(floor(abs(ts0)/8)-2*floor(abs(ts0)/16))}
+vta2 a2 0 {vdd*(floor(abs(ts0)/4)-2*floor(abs(ts0)/8))}
+vta1 a1 0 {vdd*(floor(abs(ts0)/2)-2*floor(abs(ts0)/4))}
+vta0 a0 0 {vdd*(abs(ts0)-2*floor(abs(ts0)/2))}
+vtb4 b4 0 {vdd*(1-floor((15-ts1)/16))}
+vtb3 b3 0 {vdd*(floor(abs(ts1)/8)-2*floor(abs(ts1)/16))}
+vtb2 b2 0 {vdd*(floor(abs(ts1)/4)-2*floor(abs(ts1)/8))}
+vtb1 b1 0 {vdd*(floor(abs(ts1)/2)-2*floor(abs(ts1)/4))}
+vtb0 b0 0 {vdd*(abs(ts1)-2*floor(abs(ts1)/2))}
+vtc4 c4 0 {vdd*(1-floor((15-ts2)/16))}
+vtc3 c3 0 {vdd*(floor(abs(ts2)/8)-2*floor(abs(ts2)/16))}
+vtc2 c2 0 {vdd*(floor(abs(ts2)/4)-2*floor(abs(ts2)/8))}
+vtc1 c1 0 {vdd*(floor(abs(ts2)/2)-2*floor(abs(ts2)/4))}
+vtc0 c0 0 {vdd*(abs(ts2)-2*floor(abs(ts2)/2))}
+vtd4 d4 0 {vdd*(1-floor((15-ts3)/16))}
+vtd3 d3 0 {vdd*(floor(abs(ts3)/8)-2*floor(abs(ts3)/16))}
+vtd2 d2 0 {vdd*(floor(abs(ts3)/4)-2*floor(abs(ts3)/8))}
+vtd1 d1 0 {vdd*(floor(abs(ts3)/2)-2*floor(abs(ts3)/4))}
+vtd0 d0 0 {vdd*(abs(ts3)-2*floor(abs(ts3)/2))}
+* the four samplers, their srlatches and the latches' loads
+xs0 vdd 0 dq vref cl ck0 ck180 o3p o3n f2 f1 f0 a4 a3 a2 a1 a0 o0p o0n sampler
+xs1 vdd 0 dq vref cl ck90 ck270 o0p o0n f2 f1 f0 b4 b3 b2 b1 b0 o1p o1n sampler
+xs2 vdd 0 dq vref cl ck180 ck0 o1p o1n f2 f1 f0 c4 c3 c2 c1 c0 o2p o2n sampler
+xs3 vdd 0 dq vref cl ck270 ck90 o2p o2n f2 f1 f0 d4 d3 d2 d1 d0 o3p o3n sampler
+xr0 vdd 0 o0p o0n q0 qb0 srlatch
+xr1 vdd 0 o1p o1n q1 qb1 srlatch
+xr2 vdd 0 o2p o2n q2 qb2 srlatch
+xr3 vdd 0 o3p o3n q3 qb3 srlatch
+xq0 q0 vdd qload
+xq1 q1 vdd qload
+xq2 q2 vdd qload
+xq3 q3 vdd qload
 .control
-let vhi = 2 * vh
-let code = 0
-let scode = 0
-let ones = 0
-let raw = 0
-* ---- 1. raw offset: trim code 0, cal low
-let lo = vcm - 0.06
-let hi = vcm + 0.06
-let it = 0
-while it < 11
-  let x = (lo + hi) / 2
-  alter vdq dc = $&x
-  tran 5p 3.3n
-  meas tran vo find v(outp) at=3.2n
-  if vo > vh
-    let hi = x
-  else
-    let lo = x
+op
+let vrop = v(vref)
+set vrs = "$&vrop"
+destroy all
+echo "vref at code: $vrs V"
+alterparam vrv = $vrs
+let bad = 0
+let raw = vector(4)
+let res = vector(4)
+let sv = vector(4)
+let fnd = vector(4)
+let fail = vector(4)
+let pass = 0
+while pass < 2
+  * pass 0: raw offsets (every s = 0); pass 1: residual offsets (the s found)
+  * window and steps: raw +-36 mV in 7 steps, residual +-18 mV in 6 steps (0.56 mV each)
+  let wnd = 0.036
+  let nst = 7
+  if pass = 1
+    let wnd = 0.018
+    let nst = 6
   end
-  destroy all
-  let it = it + 1
-end
-let raw = 1000 * ((lo + hi) / 2 - vcm)
-let rawok = 1
-if lo < vcm - 0.0595
-  let rawok = 0
-end
-if hi > vcm + 0.0595
-  let rawok = 0
-end
-* ---- 2. trim search with cal high
-alter vcal dc = $&vhi
-let found = 0
-let s = -15
-while s < 16
-  if found = 0
-    let sg = 0
-    let mg = 0 - s
-    if s >= 0
-      let sg = 1
-      let mg = s
-    end
-    let m3 = floor(mg / 8)
-    let m2 = floor(mg / 4) - 2 * m3
-    let m1 = floor(mg / 2) - 4 * m3 - 2 * m2
-    let m0 = mg - 8 * m3 - 4 * m2 - 2 * m1
-    let v4 = sg * vhi
-    let v3 = m3 * vhi
-    let v2 = m2 * vhi
-    let v1 = m1 * vhi
-    let v0 = m0 * vhi
-    alter vt4 dc = $&v4
-    alter vt3 dc = $&v3
-    alter vt2 dc = $&v2
-    alter vt1 dc = $&v1
-    alter vt0 dc = $&v0
-    tran 5p 7.3n
-    meas tran o1 find v(outp) at=3.2n
-    meas tran o2 find v(outp) at=5.2n
-    meas tran o3 find v(outp) at=7.2n
-    let ones = 0
-    if o1 > vh
-      let ones = ones + 1
-    end
-    if o2 > vh
-      let ones = ones + 1
-    end
-    if o3 > vh
-      let ones = ones + 1
-    end
-    if ones < 2
-      let found = 1
-      let code = 16 * sg + mg
-      let scode = s
-    end
-    destroy all
+  let lo = vector(8)
+  let hi = vector(8)
+  let j = 0
+  while j < 8
+    let lo[j] = 0 - wnd
+    let hi[j] = wnd
+    let j = j + 1
   end
-  let s = s + 1
-end
-if found = 0
-  echo "sampler_offset: no flip over the 31 trim codes (raw $&raw mV), no figure"
-else
-  if rawok = 1
-    echo "raw_mv = $&raw"
-  else
-    echo "sampler_offset: raw offset outside +-60 mV, not printed"
-  end
-  echo "trim_code = $&code"
-  echo "signed trim value at the flip: $&scode"
-* ---- 3. residual with the trim code found, cal low
-  alter vcal dc = 0
-  let lo = vcm - 0.03
-  let hi = vcm + 0.03
   let it = 0
-  while it < 11
-    let x = (lo + hi) / 2
-    alter vdq dc = $&x
-    tran 5p 3.3n
-    meas tran vo find v(outp) at=3.2n
-    if vo > vh
-      let hi = x
-    else
-      let lo = x
+  while it < nst
+    let m = (lo + hi) / 2
+    * m[2k] is sampler k after a 1, m[2k+1] after a 0
+    let q = m[0]
+    alterparam y0a1 = $&q
+    let q = m[1]
+    alterparam y0a0 = $&q
+    let q = m[2]
+    alterparam y1a1 = $&q
+    let q = m[3]
+    alterparam y1a0 = $&q
+    let q = m[4]
+    alterparam y2a1 = $&q
+    let q = m[5]
+    alterparam y2a0 = $&q
+    let q = m[6]
+    alterparam y3a1 = $&q
+    let q = m[7]
+    alterparam y3a0 = $&q
+    reset
+    tran 20p 9.75n
+    meas tran e0 find v(o0p) at=9.7n
+    meas tran e1 find v(o0p) at=7.7n
+    meas tran e2 find v(o1p) at=2.2n
+    meas tran e3 find v(o1p) at=4.2n
+    meas tran e4 find v(o2p) at=6.7n
+    meas tran e5 find v(o2p) at=8.7n
+    meas tran e6 find v(o3p) at=5.2n
+    meas tran e7 find v(o3p) at=3.2n
+    let dd = vector(8)
+    let dd[0] = e0
+    let dd[1] = e1
+    let dd[2] = e2
+    let dd[3] = e3
+    let dd[4] = e4
+    let dd[5] = e5
+    let dd[6] = e6
+    let dd[7] = e7
+    let j = 0
+    while j < 8
+      if dd[j] > vh
+        let hi[j] = m[j]
+      else
+        let lo[j] = m[j]
+      end
+      let j = j + 1
     end
     destroy all
     let it = it + 1
   end
-  let res = 1000 * ((lo + hi) / 2 - vcm)
-  let resm = abs(res)
-  if lo < vcm - 0.0295
-    echo "sampler_offset: residual outside +-30 mV, no figure"
-  else
-    if hi > vcm + 0.0295
-      echo "sampler_offset: residual outside +-30 mV, no figure"
-    else
-      echo "residual signed: $&res mV"
-      echo "residual_mv = $&resm"
+  let k = 0
+  while k < 4
+    let j1 = 2 * k
+    let j0 = 2 * k + 1
+    let edge = wnd - 0.0005
+    if lo[j1] < 0 - edge
+      let bad = 1
     end
+    if hi[j1] > edge
+      let bad = 1
+    end
+    if lo[j0] < 0 - edge
+      let bad = 1
+    end
+    if hi[j0] > edge
+      let bad = 1
+    end
+    let t1 = 500 * (lo[j1] + hi[j1])
+    let t0 = 500 * (lo[j0] + hi[j0])
+    let off = (t1 + t0) / 2
+    if pass = 0
+      let raw[k] = off
+      echo "sampler $&k untrimmed: threshold $&t1 mV after a 1, $&t0 mV after a 0, offset $&off mV"
+    else
+      let res[k] = off
+      echo "sampler $&k trimmed: threshold $&t1 mV after a 1, $&t0 mV after a 0, offset $&off mV"
+    end
+    let k = k + 1
   end
+  if pass = 0
+    * ---- trim search, cal high
+    alterparam cal = 1
+    let s = -15
+    let nf = 0
+    while s < 16
+      if nf < 4
+        let k = 0
+        while k < 4
+          if fnd[k] = 0
+            let sv[k] = s
+          end
+          let k = k + 1
+        end
+        let q = sv[0]
+        alterparam ts0 = $&q
+        let q = sv[1]
+        alterparam ts1 = $&q
+        let q = sv[2]
+        alterparam ts2 = $&q
+        let q = sv[3]
+        alterparam ts3 = $&q
+        reset
+        tran 20p 3.25n
+        meas tran e0 find v(o0p) at=1.7n
+        meas tran e1 find v(o1p) at=2.2n
+        meas tran e2 find v(o2p) at=2.7n
+        meas tran e3 find v(o3p) at=3.2n
+        let dd = vector(4)
+        let dd[0] = e0
+        let dd[1] = e1
+        let dd[2] = e2
+        let dd[3] = e3
+        let k = 0
+        while k < 4
+          if fnd[k] = 0
+            if dd[k] < vh
+              let fnd[k] = 1
+              let nf = nf + 1
+              if s = -15
+                let fail[k] = 1
+              end
+            end
+          end
+          let k = k + 1
+        end
+        destroy all
+      end
+      let s = s + 1
+    end
+    let nfail = 0
+    let k = 0
+    while k < 4
+      if fnd[k] = 0
+        let fail[k] = 1
+      end
+      if fail[k] = 1
+        let sv[k] = 0
+        let nfail = nfail + 1
+      end
+      let k = k + 1
+    end
+    let q = sv[0]
+    alterparam ts0 = $&q
+    let q = sv[1]
+    alterparam ts1 = $&q
+    let q = sv[2]
+    alterparam ts2 = $&q
+    let q = sv[3]
+    alterparam ts3 = $&q
+    alterparam cal = 0
+  end
+  let pass = pass + 1
+end
+if bad = 1
+  echo "sampler_offset: a threshold stayed at an end of its window (+-36 mV untrimmed, +-18 mV trimmed), no figure"
+else
+  let rawm = abs(raw[0])
+  let resm = abs(res[0])
+  let k = 1
+  while k < 4
+    if abs(raw[k]) > rawm
+      let rawm = abs(raw[k])
+    end
+    if abs(res[k]) > resm
+      let resm = abs(res[k])
+    end
+    let k = k + 1
+  end
+  let k = 0
+  while k < 4
+    let q = sv[k]
+    let cd = 16 + q
+    if q < 0
+      let cd = 0 - q
+    end
+    let rk = raw[k]
+    let sk = res[k]
+    echo "sampler $&k: s = $&q, raw $&rk mV, residual $&sk mV"
+    if k = 0
+      echo "trim0_code = $&cd"
+    end
+    if k = 1
+      echo "trim1_code = $&cd"
+    end
+    if k = 2
+      echo "trim2_code = $&cd"
+    end
+    if k = 3
+      echo "trim3_code = $&cd"
+    end
+    let k = k + 1
+  end
+  echo "cal_failed = $&nfail"
+  echo "raw_mv = $&rawm"
+  echo "residual_mv = $&resm"
 end
 .endc
 .end

@@ -25,83 +25,102 @@ Sizes (L = 0.15 everywhere, nfet_01v8/pfet_01v8, standard Vt: the latch is ~70 p
   load on the sampler output that also drives the next sampler's DFE.
 Cw_q = 6 fF: the route from the sampler/latch row to demux12, about 60 um of metal 2 at 0.1 fF/um (estimate).
 Figures (driven by a sampler-sized inverter, loaded by Cw_q and 3 fF of flip-flop input): s to q 44 ps, r to q 50 ps
- at tt; 59 / 63 ps at ss; 34 / 42 ps at ff. In benches/demux12.sp the four latches draw 26.9 uA at tt.} -400 -1400 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=q}
-C {lab_pin.sym} 20 30 0 1 {name=l2 lab=vss}
-C {lab_pin.sym} -20 0 0 0 {name=l3 lab=r}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 160 0 0 0 {name=MN2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 180 -30 0 1 {name=l5 lab=q}
-C {lab_pin.sym} 180 30 0 1 {name=l6 lab=vss}
-C {lab_pin.sym} 140 0 0 0 {name=l7 lab=qb}
-C {lab_pin.sym} 180 0 0 1 {name=l8 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 320 0 0 0 {name=MP1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 340 -30 0 1 {name=l9 lab=q1}
-C {lab_pin.sym} 340 30 0 1 {name=l10 lab=q}
-C {lab_pin.sym} 300 0 0 0 {name=l11 lab=qb}
-C {lab_pin.sym} 340 0 0 1 {name=l12 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 480 0 0 0 {name=MP2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 -30 0 1 {name=l13 lab=vdd}
-C {lab_pin.sym} 500 30 0 1 {name=l14 lab=q1}
-C {lab_pin.sym} 460 0 0 0 {name=l15 lab=r}
-C {lab_pin.sym} 500 0 0 1 {name=l16 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 640 0 0 0 {name=MP5 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 660 -30 0 1 {name=l17 lab=vdd}
-C {lab_pin.sym} 660 30 0 1 {name=l18 lab=q}
-C {lab_pin.sym} 620 0 0 0 {name=l19 lab=sb}
-C {lab_pin.sym} 660 0 0 1 {name=l20 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 140 0 0 {name=MN3 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 110 0 1 {name=l21 lab=qb}
-C {lab_pin.sym} 20 170 0 1 {name=l22 lab=vss}
-C {lab_pin.sym} -20 140 0 0 {name=l23 lab=s}
-C {lab_pin.sym} 20 140 0 1 {name=l24 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 160 140 0 0 {name=MN4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 180 110 0 1 {name=l25 lab=qb}
-C {lab_pin.sym} 180 170 0 1 {name=l26 lab=vss}
-C {lab_pin.sym} 140 140 0 0 {name=l27 lab=q}
-C {lab_pin.sym} 180 140 0 1 {name=l28 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 320 140 0 0 {name=MP3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 340 110 0 1 {name=l29 lab=qb1}
-C {lab_pin.sym} 340 170 0 1 {name=l30 lab=qb}
-C {lab_pin.sym} 300 140 0 0 {name=l31 lab=q}
-C {lab_pin.sym} 340 140 0 1 {name=l32 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 480 140 0 0 {name=MP4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 110 0 1 {name=l33 lab=vdd}
-C {lab_pin.sym} 500 170 0 1 {name=l34 lab=qb1}
-C {lab_pin.sym} 460 140 0 0 {name=l35 lab=s}
-C {lab_pin.sym} 500 140 0 1 {name=l36 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 640 140 0 0 {name=MP6 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 660 110 0 1 {name=l37 lab=vdd}
-C {lab_pin.sym} 660 170 0 1 {name=l38 lab=qb}
-C {lab_pin.sym} 620 140 0 0 {name=l39 lab=rb}
-C {lab_pin.sym} 660 140 0 1 {name=l40 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 280 0 0 {name=MI1n L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 250 0 1 {name=l41 lab=sb}
-C {lab_pin.sym} 20 310 0 1 {name=l42 lab=vss}
-C {lab_pin.sym} -20 280 0 0 {name=l43 lab=s}
-C {lab_pin.sym} 20 280 0 1 {name=l44 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 160 280 0 0 {name=MI1p L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 180 250 0 1 {name=l45 lab=vdd}
-C {lab_pin.sym} 180 310 0 1 {name=l46 lab=sb}
-C {lab_pin.sym} 140 280 0 0 {name=l47 lab=s}
-C {lab_pin.sym} 180 280 0 1 {name=l48 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 320 280 0 0 {name=MI2n L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 340 250 0 1 {name=l49 lab=rb}
-C {lab_pin.sym} 340 310 0 1 {name=l50 lab=vss}
-C {lab_pin.sym} 300 280 0 0 {name=l51 lab=r}
-C {lab_pin.sym} 340 280 0 1 {name=l52 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 480 280 0 0 {name=MI2p L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 250 0 1 {name=l53 lab=vdd}
-C {lab_pin.sym} 500 310 0 1 {name=l54 lab=rb}
-C {lab_pin.sym} 460 280 0 0 {name=l55 lab=r}
-C {lab_pin.sym} 500 280 0 1 {name=l56 lab=vdd}
-C {capa.sym} 640 280 0 0 {name=Cw_q m=1 value=6f footprint=1206 device="wire load"}
-C {lab_pin.sym} 640 250 0 1 {name=l57 lab=q}
-C {lab_pin.sym} 640 310 0 1 {name=l58 lab=vss}
-C {iopin.sym} -400 -400 0 0 {name=p59 lab=vdd}
-C {iopin.sym} -400 -380 0 0 {name=p60 lab=vss}
-C {ipin.sym} -400 -360 0 0 {name=p61 lab=s}
-C {ipin.sym} -400 -340 0 0 {name=p62 lab=r}
-C {opin.sym} -400 -320 0 0 {name=p63 lab=q}
-C {opin.sym} -400 -300 0 0 {name=p64 lab=qb}
+ at tt; 59 / 63 ps at ss; 34 / 42 ps at ff. In benches/demux12.sp the four latches draw 26.9 uA at tt.} -700 -1250 0 0 0.3 0.3 {}
+T {set half: q = NOR(r, qb), set driver MP5 on sb} -640 -470 0 0 0.3 0.3 {}
+T {reset half: qb = NOR(s, q), reset driver MP6 on rb (mirrored)} 100 -470 0 0 0.3 0.3 {}
+N -700 -400 700 -400 {lab=vdd}
+N -700 100 700 100 {lab=vss}
+C {iopin.sym} -700 -400 0 1 {name=p59 lab=vdd}
+C {iopin.sym} -700 100 0 1 {name=p60 lab=vss}
+C {ipin.sym} -700 -125 0 0 {name=p61 lab=s}
+C {ipin.sym} 700 -125 0 1 {name=p62 lab=r}
+C {opin.sym} -40 -140 0 0 {name=p63 lab=q}
+C {opin.sym} 40 -140 0 1 {name=p64 lab=qb}
+C {sky130_fd_pr/pfet_01v8.sym} -600 -250 0 0 {name=MI1p L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -580 -250 0 1 {name=l_mi1pb lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -600 0 0 0 {name=MI1n L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -580 0 0 1 {name=l_mi1nb lab=vss}
+N -580 -400 -580 -280 {lab=vdd}
+N -580 30 -580 100 {lab=vss}
+N -580 -220 -580 -125 {lab=sb}
+N -580 -125 -580 -30 {lab=sb}
+N -580 -125 -520 -125 {lab=sb}
+C {lab_pin.sym} -520 -125 0 1 {name=l_sb1 lab=sb}
+N -700 -125 -620 -125 {lab=s}
+N -620 -250 -620 -125 {lab=s}
+N -620 -125 -620 0 {lab=s}
+C {sky130_fd_pr/pfet_01v8.sym} -460 -250 0 0 {name=MP5 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -480 -250 0 0 {name=l_mp5g lab=sb}
+C {lab_pin.sym} -440 -250 0 1 {name=l_mp5b lab=vdd}
+N -440 -400 -440 -280 {lab=vdd}
+N -440 -220 -440 -140 {lab=q}
+C {sky130_fd_pr/pfet_01v8.sym} -320 -300 0 0 {name=MP2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -340 -300 0 0 {name=l_mp2g lab=r}
+C {lab_pin.sym} -300 -300 0 1 {name=l_mp2b lab=vdd}
+N -300 -400 -300 -330 {lab=vdd}
+N -300 -270 -300 -250 {lab=q1}
+N -300 -250 -300 -230 {lab=q1}
+C {lab_pin.sym} -300 -250 0 1 {name=l_q1 lab=q1}
+C {sky130_fd_pr/pfet_01v8.sym} -320 -200 0 0 {name=MP1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -340 -200 0 0 {name=l_mp1g lab=qb}
+C {lab_pin.sym} -300 -200 0 1 {name=l_mp1b lab=vdd}
+N -300 -170 -300 -140 {lab=q}
+N -440 -140 -300 -140 {lab=q}
+N -300 -140 -300 -80 {lab=q}
+C {sky130_fd_pr/nfet_01v8.sym} -320 -50 0 0 {name=MN1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -340 -50 0 0 {name=l_mn1g lab=r}
+C {lab_pin.sym} -300 -50 0 1 {name=l_mn1b lab=vss}
+N -300 -20 -300 100 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -160 -50 0 1 {name=MN2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -140 -50 0 1 {name=l_mn2g lab=qb}
+C {lab_pin.sym} -180 -50 0 0 {name=l_mn2b lab=vss}
+N -180 -20 -180 100 {lab=vss}
+N -300 -140 -180 -140 {lab=q}
+N -180 -140 -180 -80 {lab=q}
+N -180 -140 -100 -140 {lab=q}
+N -100 -140 -40 -140 {lab=q}
+C {capa.sym} -100 -60 0 0 {name=Cw_q m=1 value=6f footprint=1206 device="wire load"}
+N -100 -140 -100 -90 {lab=q}
+N -100 -30 -100 100 {lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -250 0 1 {name=MI2p L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 -250 0 0 {name=l_mi2pb lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 1 {name=MI2n L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 0 0 0 {name=l_mi2nb lab=vss}
+N 580 -400 580 -280 {lab=vdd}
+N 580 30 580 100 {lab=vss}
+N 580 -220 580 -125 {lab=rb}
+N 580 -125 580 -30 {lab=rb}
+N 580 -125 520 -125 {lab=rb}
+C {lab_pin.sym} 520 -125 0 0 {name=l_rb1 lab=rb}
+N 700 -125 620 -125 {lab=r}
+N 620 -250 620 -125 {lab=r}
+N 620 -125 620 0 {lab=r}
+C {sky130_fd_pr/pfet_01v8.sym} 460 -250 0 1 {name=MP6 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 480 -250 0 1 {name=l_mp6g lab=rb}
+C {lab_pin.sym} 440 -250 0 0 {name=l_mp6b lab=vdd}
+N 440 -400 440 -280 {lab=vdd}
+N 440 -220 440 -140 {lab=qb}
+C {sky130_fd_pr/pfet_01v8.sym} 320 -300 0 1 {name=MP4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 -300 0 1 {name=l_mp4g lab=s}
+C {lab_pin.sym} 300 -300 0 0 {name=l_mp4b lab=vdd}
+N 300 -400 300 -330 {lab=vdd}
+N 300 -270 300 -250 {lab=qb1}
+N 300 -250 300 -230 {lab=qb1}
+C {lab_pin.sym} 300 -250 0 0 {name=l_qb1 lab=qb1}
+C {sky130_fd_pr/pfet_01v8.sym} 320 -200 0 1 {name=MP3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 -200 0 1 {name=l_mp3g lab=q}
+C {lab_pin.sym} 300 -200 0 0 {name=l_mp3b lab=vdd}
+N 300 -170 300 -140 {lab=qb}
+N 440 -140 300 -140 {lab=qb}
+N 300 -140 300 -80 {lab=qb}
+C {sky130_fd_pr/nfet_01v8.sym} 320 -50 0 1 {name=MN3 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 -50 0 1 {name=l_mn3g lab=s}
+C {lab_pin.sym} 300 -50 0 0 {name=l_mn3b lab=vss}
+N 300 -20 300 100 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 160 -50 0 0 {name=MN4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 140 -50 0 0 {name=l_mn4g lab=q}
+C {lab_pin.sym} 180 -50 0 1 {name=l_mn4b lab=vss}
+N 180 -20 180 100 {lab=vss}
+N 300 -140 180 -140 {lab=qb}
+N 180 -140 180 -80 {lab=qb}
+N 180 -140 40 -140 {lab=qb}
