@@ -7,7 +7,7 @@
 * and feeding sampler k+1's DFE inputs (sampler 3 feeds sampler 0); DFE code 0 (.param dfecode, shared by the
 * four: the smallest tap, ~3 to 5 mV, keeps the thresholds after a 1 and after a 0 close to the offset and the
 * search windows small); each sampler has its own trim.
-* Clocks: four 500 MHz phases 500 ps apart (ph0 rises at 1 ns + 2k ns, ph90 0.5 ns later, ph180 and ph270 their
+* Clocks: four 500 MHz phases 500 ps apart (ph0 rises at 0.4 ns + 2k ns, ph90 0.5 ns later, ph180 and ph270 their
 * complements), each an ideal pulse with 50 ps edges through two kit inverters (N 1/P 2, N 2/P 4: a stand-in for
 * the divider's output stage), 5 fF of top-level wire (Cw_p*, as in the receiver) and the real clkbuf cell, whose
 * output carries its own wire estimate and the two sampler clock pins of that phase, plus the receiver's other
@@ -23,20 +23,21 @@
 * Offset (input-referred, signed: positive means dq must exceed vref by that much for a 1) of each sampler, cal
 * low: the mean of its threshold after a previous 1 and after a previous 0 (the previous sampler's decision,
 * forced by a dq level 150 mV above or below vref in its interval). The eight thresholds are found at once,
-* each by a bisection on that sampler's dq level in its own intervals (0.56 mV: 7 steps over vref +- 36 mV
-* untrimmed, 6 steps over +- 18 mV trimmed). Each step is one 9.75 ns transient of 17 intervals from 1 ns (20 ps print step; the step
-* itself is set by the truncation-error control): sampler 0 high, 1 after a 1, 2 low, 3 after a 0, 0 low,
+* each by a bisection on that sampler's dq level in its own intervals (a final bracket of 1.1 mV: 6 steps
+* over vref +- 36 mV untrimmed, 5 steps over +- 18 mV trimmed; the offset is the bracket's mid-point). Each
+* step is one 9.15 ns transient of 17 intervals from 0.4 ns (20 ps print step; the step itself is set by the
+* truncation-error control): sampler 0 high, 1 after a 1, 2 low, 3 after a 0, 0 low,
 * 1 after a 0, 2 high, 3 after a 1, 0 high, 1 high, 2 after a 1, 3 low, 0 after a 0, 1 low, 2 after a 0, 3 high,
 * 0 after a 1; a decision is the sampler's outp 0.7 ns after its source clock edge.
 * 1. raw_mv: the largest magnitude of the four offsets with every trim at s = 0 (code 16).
-* 2. Trim search, as the offset calibration does it (the receivers' interface rules, offset trim): cal high
+* 2. Trim search, as the offset calibration does it ("Interfaces between Igmara's blocks", section 3): cal high
 *    (each sampler's input on vref, its DFE off inside the sampler); all four samplers' s step together from
 *    -15 up to +15; at each step every sampler still searching counts its decisions, M = 1 here (the logic
 *    uses 16; the transient has no noise, so repeated decisions at one code are the same); a sampler's s is
 *    the first s at which the majority of its decisions are 0, and it stays there while the others go on. A
 *    sampler that never reaches a majority of 0 by +15, or already has it at -15, has failed calibration; its
-*    trim is left at s = 0. Each step is one 3.25 ns transient; a decision is the sampler's outp 0.7 ns after
-*    its source clock edge (1, 1.5, 2, 2.5 ns for samplers 0..3, each its first evaluation after reset), the
+*    trim is left at s = 0. Each step is one 2.65 ns transient; a decision is the sampler's outp 0.7 ns after
+*    its source clock edge (0.4, 0.9, 1.4, 1.9 ns for samplers 0..3, each its first evaluation after reset), the
 *    level that its srlatch takes and holds for the logic.
 *    trimK_code = 16 x trim4 + magnitude for sampler K; cal_failed counts the samplers that failed.
 * 3. residual_mv: the largest magnitude of the four offsets with the trims found, cal low.
@@ -75,10 +76,10 @@ xn1 qo q 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1
 xp1 qo q vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0
 .ends
 * clock phases
-vc0 s0i 0 pulse(0 {vdd} 1n 50p 50p 950p 2n)
-vc90 s90i 0 pulse(0 {vdd} 1.5n 50p 50p 950p 2n)
-vc180 s180i 0 pulse({vdd} 0 1n 50p 50p 950p 2n)
-vc270 s270i 0 pulse({vdd} 0 1.5n 50p 50p 950p 2n)
+vc0 s0i 0 pulse(0 {vdd} 0.4n 50p 50p 950p 2n)
+vc90 s90i 0 pulse(0 {vdd} 0.9n 50p 50p 950p 2n)
+vc180 s180i 0 pulse({vdd} 0 0.4n 50p 50p 950p 2n)
+vc270 s270i 0 pulse({vdd} 0 0.9n 50p 50p 950p 2n)
 xd0 s0i p0 vdd ckdrv
 xd90 s90i p90 vdd ckdrv
 xd180 s180i p180 vdd ckdrv
@@ -104,13 +105,13 @@ vg1 g1 0 {vdd*(floor(vcode/2)-2*floor(vcode/4))}
 vg0 g0 0 {vdd*(vcode-2*floor(vcode/2))}
 xvref vdd vddq 0 g5 g4 g3 g2 g1 g0 vref vref_ladder
 Cw_vref vref 0 25f
-* data: 17 intervals from 0.95 ns (see the header); H = vref + 150 mV, L = vref - 150 mV
-vdq dq0 0 pwl(0 {vrv+0.15} 1.45n {vrv+0.15} 1.5n {vrv+y1a1} 1.95n {vrv+y1a1} 2n {vrv-0.15} 2.45n {vrv-0.15}
-+ 2.5n {vrv+y3a0} 2.95n {vrv+y3a0} 3n {vrv-0.15} 3.45n {vrv-0.15} 3.5n {vrv+y1a0} 3.95n {vrv+y1a0}
-+ 4n {vrv+0.15} 4.45n {vrv+0.15} 4.5n {vrv+y3a1} 4.95n {vrv+y3a1} 5n {vrv+0.15} 5.95n {vrv+0.15}
-+ 6n {vrv+y2a1} 6.45n {vrv+y2a1} 6.5n {vrv-0.15} 6.95n {vrv-0.15} 7n {vrv+y0a0} 7.45n {vrv+y0a0}
-+ 7.5n {vrv-0.15} 7.95n {vrv-0.15} 8n {vrv+y2a0} 8.45n {vrv+y2a0} 8.5n {vrv+0.15} 8.95n {vrv+0.15}
-+ 9n {vrv+y0a1})
+* data: 17 intervals from 0.35 ns (see the header); H = vref + 150 mV, L = vref - 150 mV
+vdq dq0 0 pwl(0 {vrv+0.15} 0.85n {vrv+0.15} 0.9n {vrv+y1a1} 1.35n {vrv+y1a1} 1.4n {vrv-0.15} 1.85n {vrv-0.15}
++ 1.9n {vrv+y3a0} 2.35n {vrv+y3a0} 2.4n {vrv-0.15} 2.85n {vrv-0.15} 2.9n {vrv+y1a0} 3.35n {vrv+y1a0}
++ 3.4n {vrv+0.15} 3.85n {vrv+0.15} 3.9n {vrv+y3a1} 4.35n {vrv+y3a1} 4.4n {vrv+0.15} 5.35n {vrv+0.15}
++ 5.4n {vrv+y2a1} 5.85n {vrv+y2a1} 5.9n {vrv-0.15} 6.35n {vrv-0.15} 6.4n {vrv+y0a0} 6.85n {vrv+y0a0}
++ 6.9n {vrv-0.15} 7.35n {vrv-0.15} 7.4n {vrv+y2a0} 7.85n {vrv+y2a0} 7.9n {vrv+0.15} 8.35n {vrv+0.15}
++ 8.4n {vrv+y0a1})
 rdq dq0 dq 24
 cdq dq 0 400f
 Cw_dq dq 0 25f
@@ -169,12 +170,12 @@ let fail = vector(4)
 let pass = 0
 while pass < 2
   * pass 0: raw offsets (every s = 0); pass 1: residual offsets (the s found)
-  * window and steps: raw +-36 mV in 7 steps, residual +-18 mV in 6 steps (0.56 mV each)
+  * window and steps: raw +-36 mV in 6 steps, residual +-18 mV in 5 steps (a final bracket of 1.1 mV)
   let wnd = 0.036
-  let nst = 7
+  let nst = 6
   if pass = 1
     let wnd = 0.018
-    let nst = 6
+    let nst = 5
   end
   let lo = vector(8)
   let hi = vector(8)
@@ -205,15 +206,15 @@ while pass < 2
     let q = m[7]
     alterparam y3a0 = $&q
     reset
-    tran 20p 9.75n
-    meas tran e0 find v(o0p) at=9.7n
-    meas tran e1 find v(o0p) at=7.7n
-    meas tran e2 find v(o1p) at=2.2n
-    meas tran e3 find v(o1p) at=4.2n
-    meas tran e4 find v(o2p) at=6.7n
-    meas tran e5 find v(o2p) at=8.7n
-    meas tran e6 find v(o3p) at=5.2n
-    meas tran e7 find v(o3p) at=3.2n
+    tran 20p 9.15n
+    meas tran e0 find v(o0p) at=9.1n
+    meas tran e1 find v(o0p) at=7.1n
+    meas tran e2 find v(o1p) at=1.6n
+    meas tran e3 find v(o1p) at=3.6n
+    meas tran e4 find v(o2p) at=6.1n
+    meas tran e5 find v(o2p) at=8.1n
+    meas tran e6 find v(o3p) at=4.6n
+    meas tran e7 find v(o3p) at=2.6n
     let dd = vector(8)
     let dd[0] = e0
     let dd[1] = e1
@@ -287,11 +288,11 @@ while pass < 2
         let q = sv[3]
         alterparam ts3 = $&q
         reset
-        tran 20p 3.25n
-        meas tran e0 find v(o0p) at=1.7n
-        meas tran e1 find v(o1p) at=2.2n
-        meas tran e2 find v(o2p) at=2.7n
-        meas tran e3 find v(o3p) at=3.2n
+        tran 20p 2.65n
+        meas tran e0 find v(o0p) at=1.1n
+        meas tran e1 find v(o1p) at=1.6n
+        meas tran e2 find v(o2p) at=2.1n
+        meas tran e3 find v(o3p) at=2.6n
         let dd = vector(4)
         let dd[0] = e0
         let dd[1] = e1
