@@ -162,11 +162,12 @@ destroy all
 echo "vref at code: $vrs V"
 alterparam vrv = $vrs
 let bad = 0
-let raw = vector(4)
-let res = vector(4)
-let sv = vector(4)
-let fnd = vector(4)
-let fail = vector(4)
+* vector(n) is 0, 1, ..., n-1 in ngspice: the state vectors start from zeros
+let raw = vector(4) * 0
+let res = vector(4) * 0
+let sv = vector(4) * 0
+let fnd = vector(4) * 0
+let fail = vector(4) * 0
 let pass = 0
 while pass < 2
   * pass 0: raw offsets (every s = 0); pass 1: residual offsets (the s found)
