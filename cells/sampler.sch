@@ -71,7 +71,14 @@ Sizes (L = 0.15 unless given):
  Logic (cal, dfe and trim decoding): minimum N 0.42 / P 0.84, static.
  CWP/CWN 5 fF: the route from the sampler's outputs to its srlatch and to the next sampler's DFE inputs, about
   50 um of metal 2 at ~0.1 fF/um (estimate).
-Uses nfet_01v8_lvt only in stage 2 (MI1/MI2, MN1/MN2), for speed at ss.} -1700 -2200 0 0 0.3 0.3 {}
+Uses nfet_01v8_lvt only in stage 2 (MI1/MI2, MN1/MN2), for speed at ss.
+Figures (schematic, signoff sim of benches/sampler_*.sp on the samplers' array, cells of commit 83a8ad9; tt / ss / ff):
+ decide_settle (sampler_race: 20 mV beyond the thresholds in force, DFE code 2, trims at s = -15 and +15, the worse):
+  272.4 / 334.5 / 219.7 ps (the specification's limit: 450 ps at ss); the 50 % crossing of the tap 257 / 314 / 207 ps;
+  steering-gate fall 90-10 % 22 / 29 / 19 ps; sampler 0's supply 84 / 82 / 90 uA at 500 MHz.
+ DFE tap, code 0 / 7 (sampler_dfe, trims at 0): 4.7 / 119.9, 3.0 / 94.1, 3.9 / 135.4 mV; range 115.2 / 91.1 / 131.5 mV,
+  least step 13.8 / 11.6 / 15.5 mV.
+ Offset: see the sampler's design notes (sampler_offset, fixed-seed mismatch samples at tt).} -1700 -2200 0 0 0.3 0.3 {}
 T {input switches} -1320 -720 0 0 0.4 0.4 {}
 T {stage 1: tail, PMOS pair, integrating nodes dip / din_ (mirrored)} -560 -780 0 0 0.4 0.4 {}
 T {DFE: limiters, steering pair} -200 -360 0 0 0.3 0.3 {}
