@@ -1,10 +1,11 @@
 # Sampler: design notes
 
-Cell `sampler` (cells/sampler.sch/.sym, written by cells/gen/sampler.py). Benches: benches/sampler_offset.sp,
-benches/sampler_dfe.sp, benches/sampler_race.sp (signoff benches of the same names, cell `sampler`). All
-figures here are from the schematic (transistors, estimated wire loads), not from an extracted layout.
+Cells `sampler` (cells/sampler.sch/.sym) and `srlatch` (cells/srlatch.sch/.sym), both drawn by hand in xschem.
+Benches: benches/sampler_offset.sp, benches/sampler_dfe.sp, benches/sampler_race.sp (signoff benches of the same
+names, cells sampler, vref_ladder, clkbuf, srlatch). All figures here are from the schematic (transistors,
+estimated wire loads), not from an extracted layout.
 
-## Topology (first cut)
+## Topology
 
 - Input switches: nfet pass devices (the signal is 0..0.35 V, where an nfet passes and a pfet would not).
   cal low: din <- dq (MS1, gate calb); cal high: din <- vref (MS2). The pair's other gate takes vref through
@@ -13,12 +14,16 @@ figures here are from the schematic (transistors, estimated wire loads), not fro
   vss by nfets on clkb. Evaluates while clk is high (clkb low).
 - Stage 2: nfets MI1/MI2 driven by dip/din_ under a cross-coupled latch (MN1/MN2, MP1/MP2), X nodes precharged
   high by pfets on clk; output inverters (outp = not xn, outn = not xp): both outputs low in reset.
-- DFE: three binary-weighted pfet current limiters from the stage-1 tail (gates dfeb2..0, static), plus an
-  always-on base limiter, into one node td; one pfet steering pair from td (MDA to dip, gate dfen; MDB to
-  din_, gate dfep). dfep high (previous 1): current into the dq side, the threshold rises.
-- Trim: nfet varactors (gate on dip or din_, source/drain on a control net), binary 1/2/4/8 per side. A
-  control net low turns its varactor on (capacitance on that integrating node); each control net is driven by
-  an inverter from NOR2(trimb_k, sign), so that every control net has the same driver whatever the code.
+- DFE: binary-weighted pfet current limiters from the stage-1 tail (MDL[7:0], units on dfeb2 x5, dfeb1 x2,
+  dfeb0 x1, static), plus an always-on base limiter MDL9, into one node td; one pfet steering pair from td
+  (MDA to dip, gate gda; MDB to din_, gate gdb), with gda = NOR(dfep, cal), gdb = NOR(dfen, cal). dfep high
+  (previous 1): gda low, current into the dq side, the threshold rises. cal high: gda = gdb = 0, both steering
+  devices on, the current split equally: the DFE is off inside the sampler while it calibrates. dfep = dfen = 0
+  (the previous sampler in reset): both steering devices off, no DFE current (the first cut had both on).
+- Trim: nfet varactors (gate on dip or din_, source/drain on a control net), binary 1/2/4/8 per side (vector
+  instances MCP[14:0], MCN[14:0]). A control net low turns its varactor on (capacitance on that integrating
+  node); each control net is driven by an inverter from NOR2(trimb_k, sign), so that every control net has the
+  same driver whatever the code.
 
 ## Design failures and fixes (in order)
 
@@ -61,55 +66,132 @@ figures here are from the schematic (transistors, estimated wire loads), not fro
 11. DFE range at ss fell to 93 mV with fixes 9 and 10 (stiffer control nets add off-state load on the
    integrating nodes); limiter length 0.5 -> 0.47 um for margin against the specification's 80 mV limit and layout parasitics.
 
-## Figures (final cut)
+12. Calibration state: with cal high the DFE still steered (the steering gates took dfep/dfen straight from the
+   previous sampler), so every trim absorbed plus or minus half a tap, depending on the neighbour's decision
+   during the search. Tried: (a) a transmission gate (cal/calb) in series with each steering gate and an nfet
+   pull-down on cal: decide_settle at ss (trims s = -15, the present sampler_race array in scratch runs with
+   fixed input levels, 20 mV beyond the transmission-gate version's thresholds in force) 410 ps with N 0.84 / P 1.68, 399 ps with N 0.42 / P 0.84, 421 ps with N 0.42 / P 0.42,
+   against 346 ps with no gating: +50..+75 ps (the gate settles through the switch's resistance). (b) a cal
+   switch (pfet, W 2) in series between td and the steering pair, with a second, always-balanced pair from td
+   taking over in cal: no race cost (345 ps), but the tap at code 2 fell from 28.5 to 7.7 mV at ss and tap0
+   went to -4.7 mV at tt (the switch's and the second pair's capacitance on td delays the DFE current; likely
+   cause). Fix: NOR2 gates, gda = NOR(dfep, cal), gdb = NOR(dfen, cal), pull-down on the feedback W = 1: the
+   tap edge is one nfet pull-down, and the previous sampler's output drives 1.84 um of NOR gate in place of the
+   1.68 um steering gates. Cost at ss (same bench, trims -15): decide_settle 326.0 ps against 345.8 ps with no
+   gating, that is 20 ps sooner by the row's definition (the NOR output within 5 % of its swing against the
+   output inverter's slow last 5 %), while the 50 % crossing of the tap comes 32 ps later (306.1 against
+   273.7 ps). With the neighbour in reset both steering devices are now off (not both on); the neighbour's
+   decision settles 166 ps (ss) to 280 ps (ff) before this sampler's clock edge (sampler_race), so no decision
+   sees that state.
+13. With the NOR gates, tap0 at ss was -0.43 mV (tt +2.15 mV): code 0 with a negative tap (the model's budget
+   rejects any tap that is not positive). Fix: base limiter MDL9 W 0.42 -> 0.6 (L 0.5): tap0 3.0 mV at ss,
+   4.7 mV at tt.
 
-Command: `signoff sim -j 2 signoff/igmara.toml sampler_dfe sampler_race sampler_offset --corner tt,ss,ff`
-(schematic; sampler_offset ran its 20 fixed-seed mismatch samples at each corner, seeds 1..20). All four rows
-met at every corner run. Not run: the sf/fs process corners, an extracted layout (none exists yet).
+Bench failures met while rewriting the benches (not design failures): a trim source named vc0 clashed with
+the clock source vc0 (ngspice stops: device already exists); a measure named vf1 clashed with a source vf1
+(its branch current was read); two signoff runs of one bench at two corners share the default out folder
+(signoff refuses the second: each parallel run now has its own --out); the first offset deck would have
+taken about 15 minutes a sample on the loaded machine (projected from its first transients: 7-8 step
+bisections, 3.45 ns trim steps), cut to the present 6/5 steps and 2.65 ns steps; the trim search's state
+vectors were made with ngspice's vector(4), which is 0, 1, 2, 3, not zeros, so samplers 1..3 counted as found
+at s = 1..3 before the search began (the first 20-sample run, stopped during its first samples).
+
+## Benches (this form)
+
+All three benches instantiate the samplers' array as spice/igmara_rx.sp has it: four samplers on dq and on the
+real vref_ladder output (code 33, the ladder code nearest 175 mV at tt, 176 mV; one `.param vcode` line, to be
+28 once the widened ladder lands), sampler k on phase k (clk) and k+2 (clkb), outp/outn into srlatch k and
+sampler k+1's DFE inputs (3 feeds 0), Cw_dq and Cw_vref as in the receiver; phases from ideal pulses (50 ps
+edges) through a two-inverter stand-in for the divider's output stage, 5 fF of wire and the real clkbuf cells,
+with the receiver's other clock loads (demux12's clock gates, the dummies); each srlatch's q loaded by a kit
+inverter; dq from 24 ohm with 400 fF, one level a 500 ps interval (sampler k's level reached at its source clock
+edge, held 450 ps: the clock pin's 50 % crossing, 194 ps later at tt and 236 ps at ss, sits mid-interval).
+A sampler's threshold "after a 1" or "after a 0" is found with the previous sampler's interval at vref +- 150 mV.
+- sampler_dfe: tap on sampler 1 (its DFE from sampler 0), each code 0..7 shared by the four, trims 0: 9-step
+  bisections (0.43 mV), both histories in one 4.3 ns transient a step.
+- sampler_race: sampler 0 decides, the tap is the gate of sampler 1's steering pfet (gda for a 1, gdb for a 0,
+  falling); all four at DFE code 2 (.param dfecode) and the same trim; sampler 0's thresholds in force found
+  first (after a 1 and after a 0, 9-step bisections), then a 1 after a 1 at threshold + 20 mV and a 0 after a 0
+  at threshold - 20 mV (its own DFE steering against its input); trims at s = -15 and s = +15, the worse printed.
+- sampler_offset: DFE code 0; raw offsets (trims s = 0) and residual offsets (trims found) as the mean of the
+  thresholds after a 1 and after a 0 (bisections of 6 and 5 steps, a final bracket of 1.1 mV, eight thresholds
+  in one 9.15 ns transient a step); between them the trim search of "Interfaces between Igmara's blocks",
+  section 3, with cal high and M = 1 decision a sampler a step (the transient has no noise: repeated decisions
+  at one code are the same), one 2.65 ns transient a step. Prints raw_mv, residual_mv (largest magnitudes),
+  trim0_code..trim3_code, cal_failed and each sampler's signed values.
+
+## Figures (this cut)
+
+Schematic figures of the cells at commit 83a8ad9 (the redraw with the NOR-gated DFE and MDL9 W 0.6; the later
+commits change comments, decks' descriptions and the offset deck only). Commands, each from the worktree root
+(`--out` only to run two at once):
+`signoff sim signoff/igmara.toml sampler_dfe --corner tt` (and `--corner ss`, `--corner ff`), decks of 83a8ad9;
+`signoff sim signoff/igmara.toml sampler_race --corner tt` (and ss, ff), deck of 83a8ad9 with the comment
+wording of 2eb1e0b; `signoff sim signoff/igmara.toml sampler_offset --corner tt --samples 20 -j 2`, deck of
+579da00. Not run: the sf/fs corners, an extracted layout (none exists yet), sampler_offset at ss and ff.
 
 | figure | tt | ss | ff | row |
 |---|---|---|---|---|
-| sampler_race decide_settle_ps | 289.5 | 350.7 | 239.7 | dfe_race, max 450 at ss: met |
-| decide_ps (clk 50 % to out 50 %, 20 mV) | 232.3 | 282.7 | 189.7 | - |
-| tap rise 10-90 % / fall 90-10 % at B's DFE input, ps | 70.4 / 77.3 | 84.8 / 100.6 | 62.1 / 65.5 | - |
-| reset_ps (clk falling 50 % to output falling 50 %) | 257.9 | 334.0 | 207.3 | - |
-| clk rise 10-90 % at A's clk pin (bench driver), ps | 53.2 | 64.6 | 44.8 | - |
-| mean supply current of sampler A, uA | 77.0 | 75.7 | 82.2 | - |
-| sampler_dfe tap0..tap7, mV | 4.4, 23.6, 43.1, 64.3, 83.2, 101.1, 115.4, 130.8 | 0.6, 15.4, 31.1, 49.1, 63.6, 79.1, 91.4, 104.9 | 4.2, 24.9, 45.7, 69.3, 89.1, 109.7, 126.3, 144.4 | - |
-| tap_range_mv | 126.4 | 104.3 | 140.2 | dfe_range, min 80: met |
-| least_step_mv | 14.4 | 12.3 | 16.6 | dfe_monotonic, min 1: met |
-| sampler_offset raw_mv over 20 samples (signed) | -11.3..+11.2, sigma 6.0 | -11.3..+11.0, sigma 5.9 | -11.7..+11.2, sigma 6.1 | - |
-| residual_mv, largest of 20 samples | 2.92 (sample 5) | 3.82 (sample 5) | 2.30 (samples 5, 7) | offset_residual, max 12: met |
-| no mismatch (plain deck run): raw_mv / trim_code / residual_mv | 0.03 / 17 / 2.04 | -0.21 / 17 / 2.18 | -0.26 / 17 / 1.68 | - |
+| sampler_race decide_settle_ps (worse trim end) | 272.4 (s = +15) | 334.5 (s = +15) | 219.7 (s = +15) | dfe_race, max 450 at ss: met |
+| settle at s = -15 / s = +15, ps | 266.3 / 272.4 | 326.0 / 334.5 | 215.8 / 219.7 | - |
+| tap 50 % crossing, a 1 / a 0, s = +15, ps | 257.4 / 247.0 | 314.5 / 303.5 | 207.2 / 199.7 | - |
+| steering-gate fall 90-10 %, ps | 22.2 | 29.0 | 18.8 | - |
+| reset (clk falling 50 % to gdb rising 50 %), s = -15 / +15, ps | 322.9 / 309.8 | 417.4 / 401.3 | 258.7 / 247.5 | - |
+| clk rise 10-90 % at sampler 0's pin (clkbuf), ps | 45.1 | 55.0 | 38.9 | - |
+| mean supply current of sampler 0, uA | 83.8 | 82.4 | 89.6 | - |
+| thresholds in force at DFE code 2, after a 1 / after a 0, s = -15, mV | 0.9 / -50.8 | -7.9 / -54.0 | 2.3 / -50.1 | - |
+| the same, s = +15, mV | 64.2 / 3.0 | 65.9 / 11.4 | 63.1 / 1.6 | - |
+| sampler_dfe tap0..tap7, mV | 4.7, 20.6, 38.2, 58.0, 73.9, 91.5, 105.3, 119.9 | 3.0, 15.9, 28.8, 43.8, 55.4, 69.2, 81.6, 94.1 | 3.9, 23.2, 42.5, 64.9, 83.4, 102.7, 118.2, 135.4 | - |
+| tap_range_mv | 115.2 | 91.1 | 131.5 | dfe_range, min 80: met |
+| least_step_mv | 13.8 | 11.6 | 15.5 | dfe_monotonic, min 1: met |
+| sampler_offset raw offsets, four samplers x 2 samples (signed) | -12.4..+6.2, sigma 5.5 | not run | not run | - |
+| raw_mv, largest of the 2 samples | 12.38 | - | - | - |
+| residual offsets after trim (signed, every sampler) | +0.00..+5.06 | - | - | - |
+| residual_mv, largest of the 2 samples | 5.06 (sample 1) | not run | not run | offset_residual, max 12: met on the 2 samples run |
 
-raw_mv is signed: the dq level above vref at which outp starts to win (positive: dq must exceed vref).
-The no-mismatch line comes from plain ngspice runs of the same deck in a scratch folder, behind a header
-written like signoff's (the same kit model files, .temp, vdd/vddq, MC_MM_SWITCH=0) and the final netlist, since
-the signoff run above ran only the mismatch samples of that bench.
+sampler_offset, samples at tt (sample: raw_mv | residual_mv | trim codes of samplers 0..3; every calibration
+passed, cal_failed = 0): 1: 12.38 | 5.06 | 18,2,21,25; 2: 6.75 | 3.38 | 2,18,20,21. The 20-sample run (`--samples 20 -j 2`, seeds 1..20) was started on
+579da00 and had finished 2 samples when these notes were written; the rest did not finish before the
+deadline, so the row is shown met on 2 samples only, not on its 20.
 
-Samples at tt (sample: raw_mv | trim_code | residual_mv): 1: -2.37|18|1.51, 2: -2.67|18|0.66, 3: 1.55|16|1.57,
-4: 10.93|5|0.83, 5: -0.91|18|2.92, 6: 5.48|2|1.45, 7: -1.49|18|2.48, 8: 11.22|5|1.74, 9: 3.02|1|1.22,
-10: 5.54|2|1.54, 11: 4.31|2|0.16, 12: -1.67|17|0.28, 13: 5.77|2|1.36, 14: 7.71|3|1.25, 15: -0.09|17|1.89,
-16: -11.34|23|1.30, 17: 6.36|2|2.80, 18: 3.31|1|1.89, 19: 1.08|16|1.07, 20: -10.46|23|1.89.
+Observation (not a failed row): after the trim every sampler's threshold after a 0 sits near -3 mV while its
+threshold after a 1 spreads over +1.7..+13 mV (sample 1): at DFE code 0 the tap grows with the trim
+capacitance (as at code 2, see the notes below), so the midpoint of the two, the residual as this bench
+defines it, lies 0..5 mV above the point that the calibration balances (cal high, both steering devices on).
+The residuals are all positive for that reason. A calibration that balanced the two histories instead (cal with
+the DFE steered both ways) would centre them; not tried.
 
-Trim transfer at tt, no mismatch (normal-mode threshold against the signed trim value s; s < 0 is trim4 = 0):
-s = 0: 0.07, 1: 2.1, 3: 6.1, 4: 8.1, 7: 14.0, 8: 16.0, 11: 21.5, 12: 23.4, 15: 28.6 mV; s = -1: -2.0, -4: -8.1,
--7: -14.1, -8: -16.2, -12: -24.0, -15: -29.5 mV (the other codes were not run one by one). At ss s = 3, 4, 7, 8, 15: 7.0, 9.4, 16.3, 18.8, 33.8 mV; at
-ff s = 7, 8: 13.1, 15.0 mV. (Bisection decks in a scratch folder, same header as signoff's.)
+Run times (one core each, the machine shared by the other blocks' runs, load 10 to 14): sampler_dfe 11..16 min,
+sampler_race 6.5..7.7 min a corner; sampler_offset 8.6 min a sample (samples 1 and 2, run two at once; each is
+6 + 5 bisection transients of 9.15 ns and, there, 25 and 21 trim steps of 2.65 ns). The time of a sample on an
+idle core was not measured: one scratch transient of the array took 15 ms a time point early in the session and
+57 ms at load 14, so an idle core should take roughly a third of the loaded time (an estimate, not a run).
 
-Pins (scratch deck at tt, final netlist): clk 1.8 fF, clkb 11.4 fF (charge over a 0..vdd edge / vdd; clkb carries
-the 8 um stage-1 tail and the reset nfets), dfep/dfen 0.9..1.8 fF, dq 11.2 fF small-signal at 1 GHz in reset
-(21.7 fF with clk held high, the pair conducting). DFE with both dfep and dfen low at code 7: threshold moves
-0.1 mV (tt), 0.2 mV (ss) (measured with the 0.5 um limiters, before fix 11).
+Planted fault (tests/faults/sampler_dfe_polarity.patch, the steering gates swapped in the drawn sampler.sch):
+`signoff sim signoff/igmara.toml sampler_dfe --corner tt` on a copy of 83a8ad9 with the patch applied and
+`make netlist`: tap0..tap7 -5.6, -22.8, -40.0, -61.0, -80.4, -98.4, -114.3, -129.3 mV, tap_range_mv -123.75,
+"row dfe_range, missed"; the clean cell passes (115.2 mV above).
 
-Energy: ~77 uA from 1.8 V at 500 MHz is 0.28 pJ a decision (each sampler decides one bit in four), 0.28 pJ/bit for
-the four samplers (clock pins not included: they are charged by the clock buffers).
+Cost of the calibration repair (failure 12) at ss, sampler_race's input and trims s = -15: decide_settle 345.8 ps
+without gating (first cut's steering gates, scratch run), 326.0 ps with the NOR gates; the first cut measured
+350.7 ps at ss in its own bench (a single sampler on bench drivers and a 3 kohm ladder stand-in, DFE idle in the
+deciding sampler).
+
 
 ## Notes for the lane and the top level
 - clkb must be the phase 180 degrees away; stage 1 starts when clkb falls and stage 2 when clk rises, so a late
-  clkb delays the decision (clk/clkb skew was not swept). clkb loads its buffer with ~11 fF a sampler, clk with ~2 fF.
-- The outputs stay valid to the end of the clk-high half and return low 210..335 ps after clk falls.
+  clkb delays the decision (clk/clkb skew was not swept). Pin loads from the first cut (not re-measured): clkb
+  ~11 fF a sampler, clk ~2 fF.
+- dfep/dfen now drive NOR2 inputs (nfet 1 um + pfet 0.84 um each, not re-measured; the first cut's steering
+  gates were 0.9..1.8 fF). dfep = dfen = 0 now turns the DFE current off (both steering devices off); the
+  balanced state (the current split equally, no previous decision) is cal = 1. A deck that wants the sampler
+  with its DFE idle in normal mode should hold one of dfep/dfen high at DFE code 0, or use cal.
+- The outputs stay valid to the end of the clk-high half and return low after clk falls; the steering gates
+  of the next sampler rise back 250..420 ps after clk falls (sampler_race reset figures, ff to ss).
 - trim_code: 16*trim4 + magnitude; trim4 = 0 lowers the threshold (capacitance on the dq side). The search
-  takes the first code, in signed order -15..+15, at which cal-mode decisions turn to outn; the residual is
-  then between 0 and one step (~2 mV) above zero, plus the cal/normal-mode difference (< 2 mV seen).
+  takes the first code, in signed order -15..+15, at which cal-mode decisions turn to 0.
+- The DFE tap grows with the trim capacitance: at DFE code 2 and tt the tap (after a 1 less after a 0) is 38.2 mV
+  at s = 0 (sampler_dfe), 51.7 mV at s = -15 and 61.2 mV at s = +15 (sampler_race's thresholds in force).
+  A model that takes the tap from sampler_dfe alone (trims at 0) underestimates it for a sampler trimmed far
+  from 0.
 - Uses nfet_01v8_lvt only for the stage-2 nfets (MI1/MI2, MN1/MN2), for speed at ss.
