@@ -326,21 +326,21 @@ C {lab_pin.sym} -480 400 0 1 {name=l_mgap1b lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -500 520 0 0 {name=MGAn1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -520 520 0 0 {name=l_mgan1g lab=dfep}
 C {lab_pin.sym} -480 520 0 1 {name=l_mgan1b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -360 520 0 1 {name=MGAn2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -340 520 0 1 {name=l_mgan2g lab=cal}
-C {lab_pin.sym} -380 520 0 0 {name=l_mgan2b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -320 520 0 1 {name=MGAn2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -300 520 0 1 {name=l_mgan2g lab=cal}
+C {lab_pin.sym} -340 520 0 0 {name=l_mgan2b lab=vss}
 N -480 200 -480 270 {lab=vdd}
 N -480 330 -480 350 {lab=mga}
 N -480 350 -480 370 {lab=mga}
 C {lab_pin.sym} -480 350 0 1 {name=l_mga lab=mga}
 N -480 430 -480 460 {lab=gda}
 N -480 460 -480 490 {lab=gda}
-N -480 460 -380 460 {lab=gda}
-N -380 460 -380 490 {lab=gda}
-N -380 460 -300 460 {lab=gda}
-C {lab_pin.sym} -300 460 0 1 {name=l_gda1 lab=gda}
+N -480 460 -340 460 {lab=gda}
+N -340 460 -340 490 {lab=gda}
+N -340 460 -260 460 {lab=gda}
+C {lab_pin.sym} -260 460 0 1 {name=l_gda1 lab=gda}
 N -480 550 -480 600 {lab=vss}
-N -380 550 -380 600 {lab=vss}
+N -340 550 -340 600 {lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 100 300 0 1 {name=MGBp2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 300 0 1 {name=l_mgbp2g lab=cal}
 C {lab_pin.sym} 80 300 0 0 {name=l_mgbp2b lab=vdd}
@@ -350,21 +350,21 @@ C {lab_pin.sym} 80 400 0 0 {name=l_mgbp1b lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 100 520 0 1 {name=MGBn1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 520 0 1 {name=l_mgbn1g lab=dfen}
 C {lab_pin.sym} 80 520 0 0 {name=l_mgbn1b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -40 520 0 0 {name=MGBn2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -60 520 0 0 {name=l_mgbn2g lab=cal}
-C {lab_pin.sym} -20 520 0 1 {name=l_mgbn2b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -80 520 0 0 {name=MGBn2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -100 520 0 0 {name=l_mgbn2g lab=cal}
+C {lab_pin.sym} -60 520 0 1 {name=l_mgbn2b lab=vss}
 N 80 200 80 270 {lab=vdd}
 N 80 330 80 350 {lab=mgb}
 N 80 350 80 370 {lab=mgb}
 C {lab_pin.sym} 80 350 0 0 {name=l_mgb lab=mgb}
 N 80 430 80 460 {lab=gdb}
 N 80 460 80 490 {lab=gdb}
-N 80 460 -20 460 {lab=gdb}
-N -20 460 -20 490 {lab=gdb}
-N -20 460 -100 460 {lab=gdb}
-C {lab_pin.sym} -100 460 0 0 {name=l_gdb1 lab=gdb}
+N 80 460 -60 460 {lab=gdb}
+N -60 460 -60 490 {lab=gdb}
+N -60 460 -140 460 {lab=gdb}
+C {lab_pin.sym} -140 460 0 0 {name=l_gdb1 lab=gdb}
 N 80 550 80 600 {lab=vss}
-N -20 550 -20 600 {lab=vss}
+N -60 550 -60 600 {lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=MISp L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 300 0 1 {name=l_mispb lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 400 500 0 0 {name=MISn L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -400,21 +400,21 @@ C {lab_pin.sym} 1320 400 0 1 {name=l_mgppbb lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 520 0 0 {name=MGPna[3:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 520 0 0 {name=l_mgpnag lab=trimb[3:0]}
 C {lab_pin.sym} 1320 520 0 1 {name=l_mgpnab lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 520 0 1 {name=MGPnb[3:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 520 0 1 {name=l_mgpnbg lab=trim4}
-C {lab_pin.sym} 1440 520 0 0 {name=l_mgpnbb lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 520 0 1 {name=MGPnb[3:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 520 0 1 {name=l_mgpnbg lab=trim4}
+C {lab_pin.sym} 1480 520 0 0 {name=l_mgpnbb lab=vss}
 N 1320 200 1320 270 {lab=vdd}
 N 1320 330 1320 350 {lab=mgp[3:0]}
 N 1320 350 1320 370 {lab=mgp[3:0]}
 C {lab_pin.sym} 1320 350 0 1 {name=l_mgp1 lab=mgp[3:0]}
 N 1320 430 1320 460 {lab=ep[3:0]}
 N 1320 460 1320 490 {lab=ep[3:0]}
-N 1320 460 1440 460 {lab=ep[3:0]}
-N 1440 460 1440 490 {lab=ep[3:0]}
-N 1440 460 1520 460 {lab=ep[3:0]}
-C {lab_pin.sym} 1520 460 0 1 {name=l_ep1 lab=ep[3:0]}
+N 1320 460 1480 460 {lab=ep[3:0]}
+N 1480 460 1480 490 {lab=ep[3:0]}
+N 1480 460 1560 460 {lab=ep[3:0]}
+C {lab_pin.sym} 1560 460 0 1 {name=l_ep1 lab=ep[3:0]}
 N 1320 550 1320 600 {lab=vss}
-N 1440 550 1440 600 {lab=vss}
+N 1480 550 1480 600 {lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 300 0 0 {name=MGNpa[3:0] L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 300 0 0 {name=l_mgnpag lab=trimb[3:0]}
 C {lab_pin.sym} 1820 300 0 1 {name=l_mgnpab lab=vdd}
@@ -424,21 +424,21 @@ C {lab_pin.sym} 1820 400 0 1 {name=l_mgnpbb lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 520 0 0 {name=MGNna[3:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 520 0 0 {name=l_mgnnag lab=trimb[3:0]}
 C {lab_pin.sym} 1820 520 0 1 {name=l_mgnnab lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1960 520 0 1 {name=MGNnb[3:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1980 520 0 1 {name=l_mgnnbg lab=trim4b}
-C {lab_pin.sym} 1940 520 0 0 {name=l_mgnnbb lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 520 0 1 {name=MGNnb[3:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 520 0 1 {name=l_mgnnbg lab=trim4b}
+C {lab_pin.sym} 1980 520 0 0 {name=l_mgnnbb lab=vss}
 N 1820 200 1820 270 {lab=vdd}
 N 1820 330 1820 350 {lab=mgn[3:0]}
 N 1820 350 1820 370 {lab=mgn[3:0]}
 C {lab_pin.sym} 1820 350 0 1 {name=l_mgn1 lab=mgn[3:0]}
 N 1820 430 1820 460 {lab=en[3:0]}
 N 1820 460 1820 490 {lab=en[3:0]}
-N 1820 460 1940 460 {lab=en[3:0]}
-N 1940 460 1940 490 {lab=en[3:0]}
-N 1940 460 2020 460 {lab=en[3:0]}
-C {lab_pin.sym} 2020 460 0 1 {name=l_en1 lab=en[3:0]}
+N 1820 460 1980 460 {lab=en[3:0]}
+N 1980 460 1980 490 {lab=en[3:0]}
+N 1980 460 2060 460 {lab=en[3:0]}
+C {lab_pin.sym} 2060 460 0 1 {name=l_en1 lab=en[3:0]}
 N 1820 550 1820 600 {lab=vss}
-N 1940 550 1940 600 {lab=vss}
+N 1980 550 1980 600 {lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 300 0 0 {name=MHP0p L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 300 0 1 {name=l_mhp0pb lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 500 0 0 {name=MHP0n L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
