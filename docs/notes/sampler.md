@@ -144,21 +144,20 @@ wording of 2eb1e0b; `signoff sim signoff/igmara.toml sampler_offset --corner tt 
 | sampler_dfe tap0..tap7, mV | 4.7, 20.6, 38.2, 58.0, 73.9, 91.5, 105.3, 119.9 | 3.0, 15.9, 28.8, 43.8, 55.4, 69.2, 81.6, 94.1 | 3.9, 23.2, 42.5, 64.9, 83.4, 102.7, 118.2, 135.4 | - |
 | tap_range_mv | 115.2 | 91.1 | 131.5 | dfe_range, min 80: met |
 | least_step_mv | 13.8 | 11.6 | 15.5 | dfe_monotonic, min 1: met |
-| sampler_offset raw offsets, four samplers x 2 samples (signed) | -12.4..+6.2, sigma 5.5 | not run | not run | - |
-| raw_mv, largest of the 2 samples | 12.38 | - | - | - |
-| residual offsets after trim (signed, every sampler) | +0.00..+5.06 | - | - | - |
-| residual_mv, largest of the 2 samples | 5.06 (sample 1) | not run | not run | offset_residual, max 12: met on the 2 samples run |
+| sampler_offset raw offsets, four samplers x 20 samples (signed) | -21.9..+22.5, sigma 7.1 | not run | not run | - |
+| raw_mv, largest of the 20 samples | 22.50 | - | - | - |
+| residual offsets after trim (signed, every sampler) | -3.38..+5.62 | - | - | - |
+| residual_mv, largest of the 20 samples | 5.62 (sample 18) | not run | not run | offset_residual, max 12: met (20 samples) |
 
 sampler_offset, samples at tt (sample: raw_mv | residual_mv | trim codes of samplers 0..3; every calibration
-passed, cal_failed = 0): 1: 12.38 | 5.06 | 18,2,21,25; 2: 6.75 | 3.38 | 2,18,20,21. The 20-sample run (`--samples 20 -j 2`, seeds 1..20) was started on
-579da00 and had finished 2 samples when these notes were written; the rest did not finish before the
-deadline, so the row is shown met on 2 samples only, not on its 20.
+passed, cal_failed = 0): 1: 12.38 | 5.06 | 18,2,21,25; 2: 6.75 | 3.38 | 2,18,20,21; 3: 22.50 | 3.94 | 22,2,12,1; 4: 7.88 | 3.94 | 2,18,16,21; 5: 1.12 | 3.38 | 18,16,18,18; 6: 17.44 | 2.81 | 8,19,2,16; 7: 9.56 | 3.94 | 19,18,4,20; 8: 7.88 | 4.50 | 1,4,3,16; 9: 14.06 | 3.38 | 5,2,3,20; 10: 5.06 | 4.50 | 1,1,17,20; 11: 16.88 | 3.94 | 22,24,18,3; 12: 9.00 | 3.94 | 16,18,1,3; 13: 21.94 | 3.38 | 17,26,3,21; 14: 10.12 | 3.94 | 1,21,20,21; 15: 5.62 | 3.38 | 17,16,17,21; 16: 9.56 | 3.38 | 2,4,1,4; 17: 7.88 | 3.94 | 3,19,16,19; 18: 4.50 | 5.62 | 16,17,16,21; 19: 7.88 | 3.94 | 1,4,21,20; 20: 9.00 | 3.94 | 19,17,18,4. The 20-sample run (`--samples 20 -j 2`, seeds 1..20) on 579da00; every
+sample met the row.
 
 Observation (not a failed row): after the trim every sampler's threshold after a 0 sits near -3 mV while its
 threshold after a 1 spreads over +1.7..+13 mV (sample 1): at DFE code 0 the tap grows with the trim
 capacitance (as at code 2, see the notes below), so the midpoint of the two, the residual as this bench
 defines it, lies 0..5 mV above the point that the calibration balances (cal high, both steering devices on).
-The residuals are all positive for that reason. A calibration that balanced the two histories instead (cal with
+Most residuals are positive for that reason. A calibration that balanced the two histories instead (cal with
 the DFE steered both ways) would centre them; not tried.
 
 Run times (one core each, the machine shared by the other blocks' runs, load 10 to 14): sampler_dfe 11..16 min,
