@@ -161,7 +161,7 @@ Most residuals are positive for that reason. A calibration that balanced the two
 the DFE steered both ways) would centre them; not tried.
 
 Run times (one core each, the machine shared by the other blocks' runs, load 10 to 14): sampler_dfe 11..16 min,
-sampler_race 6.5..7.7 min a corner; sampler_offset 8.6 min a sample (samples 1 and 2, run two at once; each is
+sampler_race 6.5..7.7 min a corner; sampler_offset 8.6 min a sample (samples 1 and 2, run two at once; the 20 samples 64 min with -j 2; each is
 6 + 5 bisection transients of 9.15 ns and, there, 25 and 21 trim steps of 2.65 ns). The time of a sample on an
 idle core was not measured: one scratch transient of the array took 15 ms a time point early in the session and
 57 ms at load 14, so an idle core should take roughly a third of the loaded time (an estimate, not a run).
