@@ -14,7 +14,7 @@
 * clock load: demux12's clock inputs on ck0/ck180 and the equal dummy gates on ck90/ck270 (kit nfet and pfet
 * gates, 6 x 1.68 um each, as in the receiver; demux12 itself is not in this deck).
 * Reference: the real vref_ladder at .param vcode, the lane's input common mode (the ladder code nearest 175 mV
-* at tt: code 33 of the 44..296 mV ladder), code bits static levels, plus Cw_vref (25 fF, the route to the four
+* at tt: code 28, 177.4 mV, of the ladder's 31.3..360 mV), code bits static levels, plus Cw_vref (25 fF, the route to the four
 * samplers, as in the receiver). Data: dq from a 24 ohm Thevenin source (40 ohm driver || 60 ohm ODT) with 400 fF
 * of pad capacitance and Cw_dq (25 fF); one level a 500 ps unit interval, sampler k's level reached at its source
 * clock edge (50 ps edges) and held 450 ps, so that its clock pin's 50 % crossing (190..240 ps later) sits
@@ -42,7 +42,7 @@
 *    trimK_code = 16 x trim4 + magnitude for sampler K; cal_failed counts the samplers that failed.
 * 3. residual_mv: the largest magnitude of the four offsets with the trims found, cal low.
 * An offset whose bracket stays at an end of the window cannot be measured: the bench then prints no figure.
-.param vcode = 33
+.param vcode = 28
 .param dfecode = 0
 .param cal = 0
 .param ts0 = 0

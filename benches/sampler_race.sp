@@ -13,7 +13,7 @@
 * clock load: demux12's clock inputs on ck0/ck180 and the equal dummy gates on ck90/ck270 (kit nfet and pfet
 * gates, 6 x 1.68 um each, as in the receiver; demux12 itself is not in this deck).
 * Reference: the real vref_ladder at .param vcode (the ladder code nearest the lane's input common mode,
-* 175 mV at tt: code 33 of the 44..296 mV ladder), code bits static levels, plus Cw_vref (25 fF, the route to the
+* 175 mV at tt: code 28, 177.4 mV, of the ladder's 31.3..360 mV), code bits static levels, plus Cw_vref (25 fF, the route to the
 * four samplers, as in the receiver). Data: dq from a 24 ohm Thevenin source (40 ohm driver || 60 ohm ODT) with
 * 400 fF of pad capacitance and Cw_dq (25 fF); one level a 500 ps unit interval, sampler k's level reached at its
 * source clock edge (50 ps edges) and held 450 ps, so that its clock pin's 50 % crossing (190..240 ps later)
@@ -38,7 +38,7 @@
 * decide1/decide0 (the 50 % crossing of that gate), the 90-10 % fall time of gda for the 1, reset_ps (clk
 * falling 50 % to gdb's rising 50 % at sampler 0's reset), the clk rise time at sampler 0's pin, sampler 0's
 * mean supply current over one clock period, and the thresholds in force.
-.param vcode = 33
+.param vcode = 28
 .param dfecode = 2
 .param x1 = 0
 .param x0 = 0
