@@ -21,15 +21,12 @@ them at once (threads, each ngspice run single-threaded in its own folder), and 
     jitter_rms_s                  (none)                                JITTER_RMS_S, a stated assumption
     race_overdrive_v, race_t50_s, benches/model_race.sp (tran)          race_od{mV}_ps, tap_rise_ps
     tap_rise_s
-    strobe_delay_s                benches/strobe_delay.sp (tran)        dly_c{code}_p{k}_ps, code 0..63, k 0..3
+    strobe_delay_s                benches/model_strobe.sp (tran)        dly_c{code}_p{k}_ps at codes 0, 1, 2, 4, 8, 16,
+                                                                        32, 63; the others composed from the bits'
+                                                                        weights (strobe_from_bits)
 
 A failed simulation (the Runner raises), a missing or non-finite figure, or a figure outside its plausible range
 raises FitError; nothing is defaulted.
-
-Development path (dev=True; the signed model bench never takes it): until benches/strobe_delay.sp prints
-dly_c{code}_p{k}_ps and benches/vref_ladder.sp prints vref_c{code}_mv, their older output lines are read instead:
-"code N: delay D ps (...), ckP" (one clock pin a code; the four pins are then taken as equal, with no phase error)
-and "code N vref_mv V". Parameters from that path say so in their sources.
 """
 
 import math
@@ -176,17 +173,30 @@ def parse_strobe(figs):
     return out
 
 
-def parse_strobe_legacy(log):
-    """Development path: "code N: delay D ps (...), ckP" lines of today's benches/strobe_delay.sp; the four pins
-    taken as equal. [64][4] in s."""
-    got = {}
-    for ln in log.splitlines():
-        m = re.match(r"\s*code (\d+): delay ([-+0-9.eE]+) ps \(.*\), ck(\d+)\s*$", ln)
-        if m:
-            got[int(m.group(1))] = float(m.group(2))
-    if sorted(got) != list(range(64)):
-        raise FitError(f"benches/strobe_delay.sp: {len(got)} of 64 codes' delays in its log")
-    out = [[got[c] * 1e-12] * 4 for c in range(64)]
+STROBE_BIT_CODES = (0, 1, 2, 4, 8, 16, 32, 63)
+
+
+def strobe_from_bits(figs):
+    """[64][4] strobe delays (s) composed from benches/model_strobe.sp's eight codes (dly_c{code}_p{k}_ps at codes 0,
+    1, 2, 4, 8, 16, 32 and 63). Each code bit b switches its own loads onto the line, so for pin k
+
+        D_k(c) = D_k(0) + s_k sum_b bit_b(c) (D_k(2^b) - D_k(0)),   s_k = (D_k(63) - D_k(0)) / sum_b (D_k(2^b) - D_k(0))
+
+    (the bits' own weights, scaled so that code 63 is the measured one: the loads of several bits slow an edge a
+    little less than the sum of each alone). FitError when a figure is missing or implausible, or when a bit's
+    weight is not positive."""
+    d = {}
+    for c in STROBE_BIT_CODES:
+        d[c] = [need(figs, f"dly_c{c}_p{k}_ps", 100.0, 10000.0, "benches/model_strobe.sp") * 1e-12 for k in range(4)]
+    out = [[0.0] * 4 for _ in range(64)]
+    for k in range(4):
+        w = [d[1 << b][k] - d[0][k] for b in range(6)]
+        if any(x <= 0 for x in w):
+            raise FitError(f"benches/model_strobe.sp: pin {k}: a code bit's delay weight is not positive: "
+                           + ", ".join(f"{x * 1e12:.2f} ps" for x in w))
+        scale = (d[63][k] - d[0][k]) / sum(w)
+        for c in range(64):
+            out[c][k] = d[0][k] + scale * sum(w[b] for b in range(6) if (c >> b) & 1)
     check_strobe(out)
     return out
 
@@ -202,22 +212,6 @@ def check_strobe(out):
 
 def parse_vref(figs):
     out = [need(figs, f"vref_c{c}_mv", 0.0, 1000.0, "benches/model_vref.sp") * 1e-3 for c in range(64)]
-    check_vref(out)
-    return out
-
-
-def parse_vref_legacy(log):
-    """Development path: "code N vref_mv V" lines of today's benches/vref_ladder.sp, 64 of them in code order (the
-    deck steps the codes 0..63 in order). The code number is not used: in a run at tt ngspice's notes on stderr cut
-    one line in two ("code 26 " and, further on, "vref_mv 148"), so the values are read in order."""
-    vals = []
-    for ln in log.splitlines():
-        m = re.match(r"(?:\s*code \d+)?\s*vref_mv ([-+0-9.eE]+)\s*$", ln)
-        if m:
-            vals.append(float(m.group(1)))
-    if len(vals) != 64:
-        raise FitError(f"benches/vref_ladder.sp: {len(vals)} of 64 codes' vref in its log")
-    out = [v * 1e-3 for v in vals]
     check_vref(out)
     return out
 
@@ -264,13 +258,13 @@ def _log_of(runner, name):
         return f.read()
 
 
-def fit(runner, temp_c, corner, dev=False, parallel=PARALLEL_RUNS):
+def fit(runner, temp_c, corner, parallel=PARALLEL_RUNS):
     """Every parameter of interfaces section 4 at this corner (see the module's docstring); returns the validated
     parameter dict. temp_c: the corner's temperature (the noise estimate's kT)."""
     if corner not in ("tt", "ss", "ff"):
         raise FitError(f"fit: corner {corner!r}")
     jobs = {      # longest first (the strobe path's stepped transient)
-        "strobe": ("model_fit_strobe", "benches/strobe_delay.sp", 30),
+        "strobe": ("model_fit_strobe", "benches/model_strobe.sp", 20),
         "dfe": ("model_fit_dfe", "benches/sampler_dfe.sp", 30),
         "trim": ("model_fit_trim", "benches/model_trim.sp", 30),
         "pulse": ("model_fit_pulse", "benches/model_pulse.sp", 30),
@@ -295,12 +289,8 @@ def fit(runner, temp_c, corner, dev=False, parallel=PARALLEL_RUNS):
         "benches/model_pulse.sp (tran, the links into the receiver's input: odt, four clocked samplers, route): dq "
         "less dq 10 ns earlier, "
         "from the DQS pad crossing at the bit's leading boundary")
-    if dev and not any(k.startswith("vref_c") for k in figs["vref"]):
-        p["vref_v"] = parse_vref_legacy(_log_of(runner, jobs["vref"][0]))
-        src["vref_v"] = "DEVELOPMENT PATH: benches/vref_ladder.sp (op) 'code N vref_mv' lines"
-    else:
-        p["vref_v"] = parse_vref(figs["vref"])
-        src["vref_v"] = "benches/model_vref.sp (op at each code, the ladder alone): vref_c{code}_mv"
+    p["vref_v"] = parse_vref(figs["vref"])
+    src["vref_v"] = "benches/model_vref.sp (op at each code, the ladder alone): vref_c{code}_mv"
     p["dfe_tap_v"] = parse_taps(figs["dfe"])
     src["dfe_tap_v"] = "benches/sampler_dfe.sp (tran bisections): tap{code}_mv"
     p["trim_shift_v"] = parse_trim(figs["trim"])
@@ -316,13 +306,9 @@ def fit(runner, temp_c, corner, dev=False, parallel=PARALLEL_RUNS):
     p["race_overdrive_v"], p["race_t50_s"], p["tap_rise_s"] = parse_race(figs["race"])
     src["race_overdrive_v"] = src["race_t50_s"] = src["tap_rise_s"] = (
         "benches/model_race.sp (tran, two samplers on real phases): race_od{mV}_ps, tap_rise_ps")
-    if dev and not any(k.startswith("dly_c") for k in figs["strobe"]):
-        p["strobe_delay_s"] = parse_strobe_legacy(_log_of(runner, jobs["strobe"][0]))
-        src["strobe_delay_s"] = ("DEVELOPMENT PATH: benches/strobe_delay.sp 'code N: delay' lines, one pin a code, "
-                                 "the four pins taken as equal")
-    else:
-        p["strobe_delay_s"] = parse_strobe(figs["strobe"])
-        src["strobe_delay_s"] = "benches/strobe_delay.sp (tran, code stepped 0..63): dly_c{code}_p{k}_ps"
+    p["strobe_delay_s"] = strobe_from_bits(figs["strobe"])
+    src["strobe_delay_s"] = ("benches/model_strobe.sp (tran, the eight codes that weigh the code bits): "
+                             "dly_c{code}_p{k}_ps, the other codes composed (model/fit.py strobe_from_bits)")
     p["sources"] = src
     p["figures"] = {"noise_gain": gain, "noise_cint_ff": cint, "temp_c": temp_c}
     cpu = getattr(runner, "cpu", None)

@@ -190,14 +190,13 @@ def run_stage(runner, rundir):
     temp = os.environ.get("SIGNOFF_TEMP")
     if corner is None or temp is None:
         raise StageError("no $SIGNOFF_CORNER or $SIGNOFF_TEMP: the model stage runs under signoff")
-    return _stage(runner, rundir, corner, float(temp), dev=False)
+    return _stage(runner, rundir, corner, float(temp))
 
 
-def _stage(runner, rundir, corner, temp_c, dev):
-    """run_stage's body; dev=True (development runs only, never run_stage) lets the fit read the older output
-    lines of benches/strobe_delay.sp and benches/vref_ladder.sp (model/fit.py)."""
+def _stage(runner, rundir, corner, temp_c):
+    """run_stage's body, also for the development run of main()."""
     os.makedirs(rundir, exist_ok=True)
-    params = fit(runner, temp_c, corner, dev=dev)
+    params = fit(runner, temp_c, corner)
     params_path = os.path.join(rundir, f"model_params_{corner}.json")
     dump_params(params, params_path)
     dfe = budget.dfe_code(params)
@@ -218,21 +217,20 @@ def _stage(runner, rundir, corner, temp_c, dev):
 
 def main(argv=None):
     """Development only (signoff runs run_stage through benches/lane.py): the stage on a corner's header and netlist
-    as a signoff run writes them, with the fit's development path (the older output lines of benches/strobe_delay.sp
-    and benches/vref_ladder.sp accepted, and said so in the parameters' sources).
+    as a signoff run writes them.
         .venv/bin/python -m model.stage --corner tt --temp 25 --vdd 1.8 --vddq 0.6 --header H --netlist N --dir D"""
     import argparse
     import sys
     sys.path.insert(0, os.path.join(ROOT, "benches"))
     import lane
-    ap = argparse.ArgumentParser(description="development run of the model stage (fit's development path)")
+    ap = argparse.ArgumentParser(description="development run of the model stage")
     for k in ("corner", "header", "netlist", "dir"):
         ap.add_argument(f"--{k}", required=True)
     for k in ("temp", "vdd", "vddq"):
         ap.add_argument(f"--{k}", type=float, required=True)
     a = ap.parse_args(argv)
     r = lane.Runner(os.path.join(a.dir, "runs"), a.header, a.netlist, [], a.vdd, a.vddq, a.vdd)
-    out = _stage(r, os.path.join(a.dir, "model_stage"), a.corner, a.temp, dev=True)
+    out = _stage(r, os.path.join(a.dir, "model_stage"), a.corner, a.temp)
     print(f"note: development run (model/stage.py main): parameters in {out['params_path']}", file=sys.stderr)
     print(f"codes = {json.dumps(out['codes'])}")
     for k, x in out["figures"].items():

@@ -54,32 +54,51 @@ def test_strobe_parser_missing_or_garbled():
     g["dly_c3_p1_ps"] = 1245.0 + 300.0       # one pin a crossing off: more than a quarter UI from the others
     with pytest.raises(F.FitError):
         F.parse_strobe(g)
-    # the legacy lines alone do not satisfy the signed parser
-    with pytest.raises(F.FitError):
-        F.parse_strobe(figs_of("model_strobe_legacy_log.txt"))
 
 
-def test_strobe_legacy_parser():
-    d = F.parse_strobe_legacy(log_of("model_strobe_legacy_log.txt"))
-    assert d[5] == pytest.approx([1570e-12] * 4, abs=1e-16)
-    bad = "\n".join(ln for ln in log_of("model_strobe_legacy_log.txt").splitlines() if not ln.startswith("code 40:"))
+
+
+def _bits_figs(delay):
+    """dly_c{code}_p{k}_ps at model_strobe's eight codes from delay(code, k) in ps."""
+    return {f"dly_c{c}_p{k}_ps": float(delay(c, k)) for c in F.STROBE_BIT_CODES for k in range(4)}
+
+
+def test_strobe_from_bits_known_answers():
+    # additive bit weights: every code exact
+    d = F.strobe_from_bits(_bits_figs(lambda c, k: 1200 + 15 * c + 2 * k))
+    assert d[37][3] == pytest.approx((1200 + 15 * 37 + 6) * 1e-12, abs=1e-17)
+    assert d[62][0] == pytest.approx((1200 + 15 * 62) * 1e-12, abs=1e-17)
+    # bits that add a little less together: code 63 as measured, the others scaled with it
+    def sub(c, k):
+        w = [10, 21, 40, 83, 160, 330]
+        full = sum(w[b] for b in range(6) if (c >> b) & 1)
+        return 1500 + k + (full * 0.9 if c == 63 else full)
+    d = F.strobe_from_bits(_bits_figs(sub))
+    assert d[63][1] == pytest.approx(1501e-12 + 0.9 * 644e-12, abs=1e-17)
+    assert d[5][2] == pytest.approx(1502e-12 + 0.9 * 50e-12, abs=1e-17)
+    assert d[0][2] == pytest.approx(1502e-12, abs=1e-17)
+
+
+def test_strobe_from_bits_refuses_bad_input():
+    good = _bits_figs(lambda c, k: 1200 + 15 * c + 2 * k)
+    g = dict(good); del g["dly_c16_p2_ps"]
     with pytest.raises(F.FitError):
-        F.parse_strobe_legacy(bad)
+        F.strobe_from_bits(g)
+    g = dict(good); g["dly_c8_p1_ps"] = g["dly_c0_p1_ps"] - 3          # bit 3 shortens the line
     with pytest.raises(F.FitError):
-        F.parse_strobe_legacy(log_of("model_strobe_legacy_log.txt").replace("code 7: delay 1598.000", "code 7: delay x"))
+        F.strobe_from_bits(g)
+    g = dict(good); g["dly_c4_p0_ps"] = float("nan")
+    with pytest.raises(F.FitError):
+        F.strobe_from_bits(g)
 
 
 def test_vref_parsers():
     a = F.parse_vref(figs_of("model_vref_log.txt"))
-    b = F.parse_vref_legacy(log_of("model_vref_log.txt"))
     assert a[28] == pytest.approx(0.6 * (0.05 + 0.55 * 28 / 63), abs=1e-7)
-    assert a == pytest.approx(b, abs=1e-9)
     g = figs_of("model_vref_log.txt")
     del g["vref_c63_mv"]
     with pytest.raises(F.FitError):
         F.parse_vref(g)
-    with pytest.raises(F.FitError):
-        F.parse_vref_legacy("code 0 vref_mv 30\ncode 1 vref_mv 35\n")
 
 
 # ------------------------------------------------------------------------------------------ block decks
@@ -228,7 +247,7 @@ class FakeRunner:
 def known_figs():
     return {
         "benches/sampler_dfe.sp": {f"tap{c}_mv": 4.4 + 18 * c for c in range(8)},
-        "benches/strobe_delay.sp": log_of("model_strobe_log.txt"),
+        "benches/model_strobe.sp": log_of("model_strobe_log.txt"),
         "benches/model_trim.sp": {f"trim_c{c}_mv": (-2.0 * c if c < 16 else 2.0 * (c - 16)) for c in range(32)},
         "benches/model_pulse.sp": {},
         "benches/model_race.sp": {"race_od5_ps": 258.6, "race_od10_ps": 246.2, "race_od20_ps": 231.9,
@@ -249,7 +268,6 @@ def test_fit_on_known_figures(tmp_path):
     assert p["aperture_s"] == pytest.approx(83.17e-12, abs=1e-16)
     assert p["high_v"] == pytest.approx(0.3463, abs=1e-9) and p["offset_v"] == [0.0] * 4
     assert max(p["pulse_v"]) == pytest.approx(0.2, abs=2e-3)
-    assert "DEVELOPMENT" not in " ".join(p["sources"].values())
     assert "fit_cpu_s" not in p["figures"]          # the stand-in runner keeps no CPU times
     LaneModel(p)      # a usable parameter set
     r2 = FakeRunner(tmp_path / "cpu", known_figs())
@@ -260,39 +278,7 @@ def test_fit_on_known_figures(tmp_path):
     assert "fit_cpu_s" not in F.fit(r3, 25.0, "tt")["figures"]
 
 
-def test_fit_development_path_only_when_asked(tmp_path):
-    figs = known_figs()
-    figs["benches/strobe_delay.sp"] = log_of("model_strobe_legacy_log.txt")
-    figs["benches/model_vref.sp"] = "\n".join(ln for ln in log_of("model_vref_log.txt").splitlines()
-                                               if not ln.startswith("vref_c"))
-    with pytest.raises(F.FitError):
-        F.fit(FakeRunner(tmp_path / "a", figs), 25.0, "tt")
-    p = F.fit(FakeRunner(tmp_path / "b", figs), 25.0, "tt", dev=True)
-    assert "DEVELOPMENT PATH" in p["sources"]["strobe_delay_s"] and "DEVELOPMENT PATH" in p["sources"]["vref_v"]
-    assert p["strobe_delay_s"][1] == pytest.approx([1514e-12] * 4, abs=1e-16)
 
-
-@pytest.mark.parametrize("which", ["strobe", "vref"])
-def test_fit_each_older_output_refused_without_dev(tmp_path, which):
-    figs = known_figs()
-    if which == "strobe":
-        figs["benches/strobe_delay.sp"] = log_of("model_strobe_legacy_log.txt")
-    else:
-        figs["benches/model_vref.sp"] = "\n".join(ln for ln in log_of("model_vref_log.txt").splitlines()
-                                                   if not ln.startswith("vref_c"))
-    with pytest.raises(F.FitError):
-        F.fit(FakeRunner(tmp_path / "a", figs), 25.0, "tt")
-    p = F.fit(FakeRunner(tmp_path / "b", figs), 25.0, "tt", dev=True)
-    field = "strobe_delay_s" if which == "strobe" else "vref_v"
-    assert "DEVELOPMENT PATH" in p["sources"][field]
-    other = "vref_v" if which == "strobe" else "strobe_delay_s"
-    assert "DEVELOPMENT PATH" not in p["sources"][other]
-
-
-def test_vref_legacy_reads_a_split_line():
-    # ngspice's notes cut one line in two in a run at tt: the values are read in order
-    log = log_of("model_vref_log.txt").replace("code 26 vref_mv", "code 26 Note: vcb4: dc value used\nvref_mv")
-    assert F.parse_vref_legacy(log)[26] == pytest.approx(0.6 * (0.05 + 0.55 * 26 / 63), abs=1e-7)
 
 
 @pytest.mark.parametrize("deck", ["benches/sampler_dfe.sp", "benches/model_pulse.sp", "benches/model_trim.sp"])

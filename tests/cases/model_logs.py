@@ -1,6 +1,6 @@
-"""Writes the deck-log excerpts of the fit's tests (run: python3 tests/cases/model_logs.py): model_strobe_log.txt,
-model_strobe_legacy_log.txt and model_vref_log.txt, in the formats that benches/strobe_delay.sp and
-benches/vref_ladder.sp print (interfaces sections 1 and 2, and the older per-code lines), with numbers chosen here."""
+"""Writes the deck-log excerpts of the fit's tests (run: python3 tests/cases/model_logs.py): model_strobe_log.txt and
+model_vref_log.txt, in the formats that benches/strobe_delay.sp (and, at its eight codes, benches/model_strobe.sp) and
+benches/model_vref.sp print (interfaces sections 1 and 2), with numbers chosen here."""
 import os
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -20,17 +20,10 @@ def main():
         for k in range(4):
             lines.append(f"dly_c{c}_p{k}_ps = {1200 + 15 * c + 2 * k:.4f}")
     write("model_strobe_log.txt", lines)
-    lines = ["* model_strobe_legacy_log.txt (written by tests/cases/model_logs.py): the lines that benches/strobe_delay.sp",
-             "* printed before its per-pin figures (one pin a code); delay = 1500 + 14 code (ps), pin ck180"]
-    for c in range(64):
-        lines.append(f"code {c}: delay {1500 + 14 * c:.3f} ps (dqs_rx 310.2 ps, dly_line {420 + 14 * c:.2f} ps), ck180")
-    lines += ["step_ps = 14", "least_step_ps = 14", "range_ps = 882"]
-    write("model_strobe_legacy_log.txt", lines)
     lines = ["* model_vref_log.txt (written by tests/cases/model_logs.py): benches/vref_ladder.sp figures in the format",
-             "* of the interfaces (section 1) and its older 'code N vref_mv V' lines; 0.6 V x (0.05 + 0.55 code / 63)"]
+             "* of the interfaces (section 1); 0.6 V x (0.05 + 0.55 code / 63)"]
     for c in range(64):
         v = 600 * (0.05 + 0.55 * c / 63)
-        lines.append(f"code {c} vref_mv {v:.4f}")
         lines.append(f"vref_c{c}_mv = {v:.4f}")
     lines += ["vref_min_mv = 30.0", "vref_max_mv = 360.0"]
     write("model_vref_log.txt", lines)
