@@ -2,7 +2,9 @@
 
 Each entry is a failure met while building Igmara: what went wrong, its cause and its fix. The blocks' own design
 records (topology, figures, what was run) are in docs/notes/: fixture.md (channel, DRAM driver, pads, link),
-sampler.md, strobe.md (dqs_rx, dly_line, div4ph, clkbuf) and odt_vref_demux.md (odt, vref_ladder, srlatch, demux12).
+sampler.md (sampler, srlatch), strobe.md (dqs_rx, dly_line), div4ph_clkbuf.md (div4ph, clkbuf), odt_vref_demux.md
+(odt, vref_ladder, demux12), model.md (the peak-distortion model and its fit), logic.md (the SystemVerilog and its
+bench) and lane.md (the lane script).
 
 ## Lane and its stand-ins
 
@@ -37,8 +39,46 @@ sampler.md, strobe.md (dqs_rx, dly_line, div4ph, clkbuf) and odt_vref_demux.md (
 - **Runt strobe pulse after a static start.** From a static start the channel shortens the first strobe pulses
   (about 300 ps at the divider's input at ss), and one of them left div4ph's ring with ph0 rising once and ph90
   never (found on the strobe_delay bench with rstb released at 1 ns; docs/notes/strobe.md). Fix for this cut: the
-  lane and the bench release rstb after the first pulses (6 ns and 5 ns). The ring itself does not correct a wrong
-  state; a self-correcting divider is open.
+  lane and the bench release rstb after the first pulses (6 ns and 5 ns). Later fixed in the divider itself: div4ph is now
+  self-correcting (next section); the reset is still released after the first pulses.
+
+## Repairs of the first lane's review, the model and the logic
+
+Each entry is written out with its figures in the block's record (docs/notes/); here the failure and its fix.
+
+- **div4ph locked up on a delay-code change.** Runt strobe pulses from a code change while the strobe runs left the
+  dual-rail Johnson ring in 0000 or 1111, which it never left. Fix: each flip-flop's data input is its predecessor
+  corrected by the other rail (a NAND into A0/B0, a NOR into A1/B1), so any state reaches the legal ring within two
+  clock edges; the gates read each master node and a clean inverted copy of it (reading q cost 7.8 ps of spacing
+  error, reading the master's own complement 48.8 ps). benches/div4ph_codestep.sp shows the code changed 63 to 0, 0 to
+  63 and 63 to 31 while the strobe runs, and every one of the 16 start states, back in order within 4 strobe cycles
+  (div4ph_clkbuf.md).
+- **Duty error reached ph90 and ph270 unseen.** dly_line's nfet-only switched loads loaded rising and falling edges
+  differently (46.1 % duty at ss, code 63; 29.6 ps of phase error). Fix: transmission-gate switched MIM units, 32
+  inverters with at most two units a node; benches/strobe_delay.sp now measures all four clock pins and prints
+  phase_error_ps (10 ps at ss, 14.4 ps at ff, now set by dqs_rx's own duty cycle) (strobe.md).
+- **Calibration in a state the product never is in.** With cal high the DFE still steered. Fix: the steering gates
+  come from NOR2(dfep, cal) and NOR2(dfen, cal), so with cal high both halves conduct equally; a series
+  transmission gate cost 50 to 75 ps of the race and a source switch cut the tap from 28.5 to 7.7 mV; the base
+  limiter was widened (0.42 to 0.6 um) because the NOR gates made tap 0 negative at ss (sampler.md).
+- **Vref range too narrow, then kickback.** The ladder now spans 5.2 to 60 % of VDDQ in 63 steps of 0.87 %; with
+  the four real samplers clocking on it, the first widened ladder (1.8 pF, 29.6 kohm) showed 4 to 6 mV of kickback,
+  about a step. Fix: 115 units of res_high_po_5p73 (14.9 kohm) and 7.2 pF of MIM decap: about 1 mV peak to peak
+  (odt_vref_demux.md).
+- **Model fit too slow for CI.** The fit first ran benches/vref_ladder.sp (a 900 ns clocked transient, about 22 CPU
+  minutes) and benches/strobe_delay.sp (391 ns, about 11) at every corner, twice (benches model and lane). Fix:
+  benches/model_vref.sp (the ladder at DC, 12 s) and benches/model_strobe.sp (the eight codes that weigh the code
+  bits, 53 ns, about 2 minutes; the other codes composed from the bits' weights, model.md).
+- **The direct tap's race costs nothing at 2 Gb/s here.** The model charges it per pattern, and the race-aware and
+  memoryless eyes come out equal at every corner: the tap reaches 50 % 216 to 317 ps after the deciding clock edge,
+  and the next sampler takes its bit about 580 ps after it; a late tap needs an overdrive under about 1 nV at tt.
+  This is a finding, not a failure; the model's tests show it charging the race when the tap is late (model.md).
+- **Logic: FIFO too shallow, stale map entries, slow checker in Icarus.** The word FIFO overflowed at four entries
+  (now eight), a column with no pass kept the previous column's run (now written 0), and a loop-written PRBS7
+  checker cost 190 us of Icarus time a cycle (single expressions: 40 us) (logic.md).
+- **Lane tolerances.** reltol 2e-3 gave 7 wrong bits of 72, and every setting that let the step grow past 10 ps
+  moved the sampler clocks by 7 to 11 ps; the lane keeps its steps and saves with device bypass, looser absolute
+  tolerances and only the written vectors (about a quarter less CPU a bit, not the one CPU-second aimed at) (lane.md).
 
 ## CI
 
