@@ -5,19 +5,23 @@
 * then N 2/P 4, a clock-buffer output stage), 180 degrees apart. vref is the lane's input common mode, 175 mV at tt
 * (0.2917 x vddq), through 3 kohm with 1.8 pF (the ladder's output resistance and MIM decap); dq comes from a 24 ohm
 * Thevenin source (40 ohm driver || 60 ohm ODT) with 400 fF of pad capacitance. cal is low; the DFE inputs are
-* dfep = dfen = 0 (both steering halves on: the balanced state of the model, as while the previous sampler resets),
+* dfep = dfen = 0 (the DFE inputs as while the previous sampler resets; see the method),
 * DFE code 3. Each output carries 3.5 fF (one srlatch input) and 5 fF (the next sampler's DFE steering gates); the
 * cell holds its own 5 fF of wire. No mismatch: the threshold at trim s = 0 is the cell's systematic offset, and
 * the model's offset_v is 0 for the lane's samplers.
-* Method: for each code 0..31 (code = 16 x trim4 + magnitude, interfaces section 3), a bisection on the dc level of
-* dq: at codes 0 and 16 (s = 0) 10 steps over vref +- 45 mV (0.09 mV resolution); at the others 6 steps over +- 3 mV
-* about the previous code's threshold moved by the previous code's step (2.2 mV from s = 0), 0.09 mV. Each step is
-* an operating point and a 3.3 ns transient of two clock cycles, whose second decision (outp at 3.2 ns, 0.7 ns into
-* its clk-high half) tells whether dq is above the threshold; the threshold is the mid-point of the last bracket,
-* less vref. (The first cycle's decision is not used: at tt it put the thresholds 1.0 mV higher at s = 0 and
-* 2.6 mV higher at s = -15 than the second cycle's, the vref node's 5 ns time constant still settling from the
-* operating point.)
-* Prints trim_c{code}_mv = threshold for code 0..31 (input-referred: positive means dq must exceed vref by that
+* Method: the twelve codes that weigh each magnitude bit on each side of the sign (16 x trim4 + magnitude,
+* interfaces section 3): 0, 1, 2, 4, 8, 15 and 16, 17, 18, 20, 24, 31; the fit composes the other codes from them
+* (model/fit.py trim_from_bits). At each, a bisection on the dc level of dq: at codes 0 and 16 (s = 0) 10 steps over
+* vref +- 45 mV (0.09 mV resolution); at the others 7 steps over +- 3 mV (0.05 mV) about the threshold that the
+* code before it in the list predicts (the first magnitude 2.2 mV from s = 0, each next one in proportion to its
+* magnitude). Each step is an operating point and a 3.3 ns transient of two clock cycles, whose second decision
+* (outp at 3.2 ns, 0.7 ns into its clk-high half) tells whether dq is above the threshold; the threshold is the
+* mid-point of the last bracket, less vref. (The first cycle's decision is not used: at tt it put the thresholds
+* 1.0 mV higher at s = 0 and 2.6 mV higher at s = -15 than the second cycle's, the vref node's 5 ns time constant
+* still settling from the operating point.) With dfep = dfen = 0 the NOR-gated steering pair is off (no DFE current
+* on either side: the threshold carries no tap); in operation the previous sampler has always decided when a sampler
+* takes its bit, so one half conducts.
+* Prints trim_c{code}_mv = threshold for those twelve codes (input-referred: positive means dq must exceed vref by that
 * much for a 1). A threshold at an end of its window cannot be measured: the deck then prints no figure.
 .param vcm={0.175*vddq/0.6}
 .csparam vh={vdd/2}
@@ -56,8 +60,10 @@ cl4 outn 0 5f
 let th = vector(32)
 let bad = 0
 let vhi = 2 * vh
-let code = 0
-while code < 32
+compose clist values 0 1 2 4 8 15 16 17 18 20 24 31
+let idx = 0
+while idx < 12
+  let code = clist[idx]
   let b4 = floor(code / 16)
   let b3 = floor(code / 8) - 2 * b4
   let b2 = floor(code / 4) - 4 * b4 - 2 * b3
@@ -73,23 +79,28 @@ while code < 32
   alter vt2 dc = $&v2
   alter vt1 dc = $&v1
   alter vt0 dc = $&v0
-  * window: +-45 mV and 10 steps at codes 0 and 16 (s = 0); elsewhere +-3 mV about the previous code's threshold
-  * moved by the previous step (2.2 mV at codes 1 and 17), 6 steps
+  * window: +-45 mV and 10 steps at codes 0 and 16 (s = 0); elsewhere +-3 mV about the threshold that the code before
+  * it in the list predicts, 7 steps
   let half = floor(code / 16)
-  if code - 16 * half = 0
+  let mag = code - 16 * half
+  if mag = 0
     let w = 0.045
     let nit = 10
     let c0 = vcm
   else
     let dir = 2 * half - 1
-    let stp = dir * 0.0022
-    if code - 16 * half > 1
-      let stp = th[code - 1] - th[code - 2]
-      let stp = stp / 1000
+    let base = th[16 * half]
+    let pc = clist[idx - 1]
+    let pm = pc - 16 * half
+    let tp = th[pc]
+    if pm = 0
+      let pred = base + dir * 2.2
+    else
+      let pred = base + (tp - base) * mag / pm
     end
-    let c0 = vcm + th[code - 1] / 1000 + stp
+    let c0 = vcm + pred / 1000
     let w = 0.003
-    let nit = 6
+    let nit = 7
   end
   let lo = c0 - w
   let hi = c0 + w
@@ -116,16 +127,17 @@ while code < 32
   let th[code] = 1000 * ((lo + hi) / 2 - vcm)
   let tc = th[code]
   echo "code $&code: threshold $&tc mV"
-  let code = code + 1
+  let idx = idx + 1
 end
 if bad = 1
   echo "model_trim: a threshold left its window, no figure"
 else
-  let code = 0
-  while code < 32
+  let idx = 0
+  while idx < 12
+    let code = clist[idx]
     let tc = th[code]
     echo "trim_c{$&code}_mv = $&tc"
-    let code = code + 1
+    let idx = idx + 1
   end
 end
 .endc

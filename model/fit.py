@@ -12,7 +12,8 @@ them at once (threads, each ngspice run single-threaded in its own folder), and 
                                                                         less dq 10 ns earlier (pulse_from_wave)
     vref_v                        benches/model_vref.sp (op)            vref_c{code}_mv, code 0..63
     dfe_tap_v                     benches/sampler_dfe.sp (tran)         tap{code}_mv, code 0..7
-    trim_shift_v                  benches/model_trim.sp (tran)          trim_c{code}_mv, code 0..31
+    trim_shift_v                  benches/model_trim.sp (tran)          trim_c{code}_mv at twelve codes, the others
+                                                                        composed from the bits' weights (parse_trim)
     offset_v                      (none)                                0: the lane's samplers have no mismatch (the
                                                                         cell's systematic offset is in trim_shift_v)
     aperture_s                    benches/model_aperture.sp (tran)      aperture_ps
@@ -225,8 +226,30 @@ def parse_taps(figs):
     return [need(figs, f"tap{c}_mv", -500.0, 500.0, "benches/sampler_dfe.sp") * 1e-3 for c in range(8)]
 
 
+TRIM_BIT_CODES = (0, 1, 2, 4, 8, 15, 16, 17, 18, 20, 24, 31)
+
+
 def parse_trim(figs):
-    out = [need(figs, f"trim_c{c}_mv", -45.0, 45.0, "benches/model_trim.sp") * 1e-3 for c in range(32)]
+    """[32] thresholds (V) composed from benches/model_trim.sp's twelve codes (trim_c{code}_mv at 0, 1, 2, 4, 8, 15
+    and 16, 17, 18, 20, 24, 31). On each side of the sign (base code b = 0 or 16) each magnitude bit adds its own
+    varactors, so
+
+        th(b + m) = th(b) + s_b sum_j bit_j(m) (th(b + 2^j) - th(b)),   s_b = (th(b + 15) - th(b)) / sum_j (th(b + 2^j) - th(b))
+
+    (the bits' own weights, scaled so that magnitude 15 is the measured one). Against all 32 codes measured at tt the
+    composed thresholds were within 0.84 mV (0.70 mV on the negative side), under half a trim step. FitError when a
+    figure is missing or implausible, or a bit's weight has the wrong sign (the negative side lowers the threshold,
+    the positive side raises it: interfaces section 3)."""
+    th = {c: need(figs, f"trim_c{c}_mv", -45.0, 45.0, "benches/model_trim.sp") * 1e-3 for c in TRIM_BIT_CODES}
+    out = [0.0] * 32
+    for b, sign in ((0, -1.0), (16, 1.0)):
+        w = [th[b + (1 << j)] - th[b] for j in range(4)]
+        if any(sign * x <= 0 for x in w):
+            raise FitError(f"benches/model_trim.sp: a trim bit on the {'negative' if b == 0 else 'positive'} side "
+                           "moves the threshold the wrong way: " + ", ".join(f"{x * 1e3:.2f} mV" for x in w))
+        scale = (th[b + 15] - th[b]) / sum(w)
+        for m in range(16):
+            out[b + m] = th[b] + scale * sum(w[j] for j in range(4) if (m >> j) & 1)
     return out
 
 
@@ -294,7 +317,8 @@ def fit(runner, temp_c, corner, parallel=PARALLEL_RUNS):
     p["dfe_tap_v"] = parse_taps(figs["dfe"])
     src["dfe_tap_v"] = "benches/sampler_dfe.sp (tran bisections): tap{code}_mv"
     p["trim_shift_v"] = parse_trim(figs["trim"])
-    src["trim_shift_v"] = "benches/model_trim.sp (tran bisections): trim_c{code}_mv"
+    src["trim_shift_v"] = ("benches/model_trim.sp (tran bisections at twelve codes): trim_c{code}_mv, the other codes "
+                           "composed from the bits' weights (model/fit.py parse_trim)")
     p["offset_v"] = [0.0] * 4
     src["offset_v"] = "0: the lane's four samplers are the same cell without mismatch (systematic offset in trim_shift_v)"
     p["aperture_s"], p["noise_vrms"], gain, cint = parse_aperture(figs["aperture"], temp_c)

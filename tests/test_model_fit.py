@@ -112,9 +112,28 @@ def test_taps_trim_race_levels():
     f = {f"trim_c{c}_mv": (-2.0 * c if c < 16 else 2.0 * (c - 16)) for c in range(32)}
     t = F.parse_trim(f)
     assert t[5] == pytest.approx(-0.010, abs=1e-9) and t[31] == pytest.approx(0.030, abs=1e-9)
-    f["trim_c9_mv"] = 45.5
+    f["trim_c8_mv"] = 45.5
     with pytest.raises(F.FitError):
         F.parse_trim(f)
+    # only the twelve codes are read; the others are composed, with magnitude 15 as measured on each side
+    def nonadd(c):
+        m, side = c % 16, (1 if c >= 16 else -1)
+        lin = sum((2.0, 3.9, 7.7, 15.2)[j] for j in range(4) if (m >> j) & 1)
+        return 0.5 + side * (lin * 0.95 if m == 15 else lin)
+    g = {f"trim_c{c}_mv": nonadd(c) for c in F.TRIM_BIT_CODES}
+    t = F.parse_trim(g)
+    assert t[16 + 15] == pytest.approx((0.5 + 0.95 * 28.8) * 1e-3, abs=1e-9)
+    assert t[16 + 6] == pytest.approx((0.5 + 0.95 * 11.6) * 1e-3, abs=1e-9)
+    assert t[3] == pytest.approx((0.5 - 0.95 * 5.9) * 1e-3, abs=1e-9)
+    assert t[0] == pytest.approx(0.5e-3, abs=1e-9) and t[16] == pytest.approx(0.5e-3, abs=1e-9)
+    g2 = dict(g)
+    g2["trim_c4_mv"] = 1.0                       # a negative-side bit that raises the threshold
+    with pytest.raises(F.FitError):
+        F.parse_trim(g2)
+    g2 = dict(g)
+    del g2["trim_c24_mv"]
+    with pytest.raises(F.FitError):
+        F.parse_trim(g2)
     f = {"race_od5_ps": 258.6, "race_od10_ps": 246.2, "race_od20_ps": 231.9, "race_od50_ps": 221.0,
          "race_od100_ps": 217.6, "race_od150_ps": 215.4, "tap_rise_ps": 72.6}
     od, t50, rise = F.parse_race(f)
