@@ -3,7 +3,7 @@
 * them (model/fit.py strobe_from_bits). The same circuit, stimulus, loads, windows and measurement as
 * benches/strobe_delay.sp (its comment gives them), but the delay code steps through these eight codes only, one
 * 6 ns window each (c(k) = 5 + 6 k ns, the code of window k held from c(k); code 0 from the start), so the transient
-* is 53 ns in place of 391 ns. Each code bit is a PWL source (0..vdd, 50 ps edges, through 1 kohm, the logic's
+* is 55 ns in place of 391 ns (2 ns after the last window, as there). Each code bit is a PWL source (0..vdd, 50 ps edges, through 1 kohm, the logic's
 * driver). The checks of benches/strobe_delay.sp stay: the code settled before the measured edges, the four edges
 * left the line before the next change, and the same pin order at every code.
 * Prints dly_c{code}_p{k}_ps for the eight codes and k = 0..3 (as benches/strobe_delay.sp does for all 64).
@@ -68,7 +68,7 @@ rc0 dl0i dl0 1k
 set noaskquit
 save v(vdd) v(dqs_t) v(dqs_c) v(dqs_ck) v(xdly.d4) v(xdly.d8) v(xdly.d12) v(ck_dly) v(ck0) v(ck90) v(ck180)
 + v(ck270) i(vrx) i(vdl) i(vdv) i(vcb)
-tran 10p 53n 0 10p
+tran 10p 55n 0 10p
 let vhl = 0.5 * v(vdd)[0]
 let vd = v(dqs_t) - v(dqs_c)
 let dly = vector(256) * 0 - 1
