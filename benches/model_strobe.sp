@@ -1,12 +1,17 @@
-* model_strobe: the strobe path's delay to the four sampler clock pins at the eight codes that set each code bit's
-* weight (0, 1, 2, 4, 8, 16, 32 and 63), for the model's fit (strobe_delay_s), which composes every other code from
-* them (model/fit.py strobe_from_bits). The same circuit, stimulus, loads, windows and measurement as
-* benches/strobe_delay.sp (its comment gives them), but the delay code steps through these eight codes only, one
-* 6 ns window each (c(k) = 5 + 6 k ns, the code of window k held from c(k); code 0 from the start), so the transient
-* is 55 ns in place of 391 ns (2 ns after the last window, as there). Each code bit is a PWL source (0..vdd, 50 ps edges, through 1 kohm, the logic's
-* driver). The checks of benches/strobe_delay.sp stay: the code settled before the measured edges, the four edges
-* left the line before the next change, and the same pin order at every code.
-* Prints dly_c{code}_p{k}_ps for the eight codes and k = 0..3 (as benches/strobe_delay.sp does for all 64).
+* model_strobe: the strobe path's delay to the four sampler clock pins at 20 of the 64 codes, for the model's fit
+* (strobe_delay_s): codes 0 to 4, every fourth code from 8 to 60, and 63. The fit composes the others
+* (model/fit.py strobe_from_groups): each group of four codes 4g..4g+3 takes the shape of the first group (codes 0..4)
+* between its measured ends. The same circuit, stimulus, loads, windows and measurement as benches/strobe_delay.sp
+* (its comment gives them), but the delay code steps through these 20 codes only, one 6 ns window each
+* (c(k) = 5 + 6 k ns, the code of window k held from c(k); code 0 from the start), so the transient is 127 ns in
+* place of 391 ns (2 ns after the last window, as there). Each code bit is a PWL source (0..vdd, 50 ps edges,
+* through 1 kohm, the logic's driver). The checks of benches/strobe_delay.sp stay: the code settled before the
+* measured edges, the four edges left the line before the next change, and the same pin order at every code.
+* Composing the bits' weights alone does not serve: the loads of the higher bits slow the line's edges, and the
+* lower bits' loads then add more delay (at ss the steps are 11 to 19 ps below code 32 and 15 to 23 ps above it),
+* so a sum of single-bit weights was up to 141 ps short at code 63; the groups of four were within 3.0 ps of all 64
+* codes of benches/strobe_delay.sp at ss.
+* Prints dly_c{code}_p{k}_ps for the 20 codes and k = 0..3 (as benches/strobe_delay.sp does for all 64).
 vsup vdd 0 {vdd}
 vq vddq 0 {vddq}
 vrx vddr 0 {vdd}
@@ -52,12 +57,22 @@ xdn270 0 ck270 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 m=6 ad=0 as=0 pd=0
 xdp270 vdd ck270 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 m=6 ad=0 as=0 pd=0 ps=0
 vrst rstbi 0 pwl(0 0 5n 0 5.05n {vdd})
 rrst rstbi rstb 1k
-vc0 dl0i 0 pwl(0 0 11n 0 11.05n {vdd} 17n {vdd} 17.05n 0 47n 0 47.05n {vdd})
-vc1 dl1i 0 pwl(0 0 17n 0 17.05n {vdd} 23n {vdd} 23.05n 0 47n 0 47.05n {vdd})
-vc2 dl2i 0 pwl(0 0 23n 0 23.05n {vdd} 29n {vdd} 29.05n 0 47n 0 47.05n {vdd})
-vc3 dl3i 0 pwl(0 0 29n 0 29.05n {vdd} 35n {vdd} 35.05n 0 47n 0 47.05n {vdd})
-vc4 dl4i 0 pwl(0 0 35n 0 35.05n {vdd} 41n {vdd} 41.05n 0 47n 0 47.05n {vdd})
-vc5 dl5i 0 pwl(0 0 41n 0 41.05n {vdd})
+vc0 dl0i 0 pwl(0 0 11n 0 11.05n {vdd} 17n {vdd} 17.05n 0 23n 0
++ 23.05n {vdd} 29n {vdd} 29.05n 0 119n 0 119.05n {vdd})
+vc1 dl1i 0 pwl(0 0 17n 0 17.05n {vdd} 29n {vdd} 29.05n 0 119n 0
++ 119.05n {vdd})
+vc2 dl2i 0 pwl(0 0 29n 0 29.05n {vdd} 35n {vdd} 35.05n 0 41n 0
++ 41.05n {vdd} 47n {vdd} 47.05n 0 53n 0 53.05n {vdd} 59n {vdd}
++ 59.05n 0 65n 0 65.05n {vdd} 71n {vdd} 71.05n 0 77n 0
++ 77.05n {vdd} 83n {vdd} 83.05n 0 89n 0 89.05n {vdd} 95n {vdd}
++ 95.05n 0 101n 0 101.05n {vdd} 107n {vdd} 107.05n 0 113n 0
++ 113.05n {vdd})
+vc3 dl3i 0 pwl(0 0 35n 0 35.05n {vdd} 47n {vdd} 47.05n 0 59n 0
++ 59.05n {vdd} 71n {vdd} 71.05n 0 83n 0 83.05n {vdd} 95n {vdd}
++ 95.05n 0 107n 0 107.05n {vdd})
+vc4 dl4i 0 pwl(0 0 47n 0 47.05n {vdd} 71n {vdd} 71.05n 0 95n 0
++ 95.05n {vdd})
+vc5 dl5i 0 pwl(0 0 71n 0 71.05n {vdd})
 rc5 dl5i dl5 1k
 rc4 dl4i dl4 1k
 rc3 dl3i dl3 1k
@@ -68,7 +83,7 @@ rc0 dl0i dl0 1k
 set noaskquit
 save v(vdd) v(dqs_t) v(dqs_c) v(dqs_ck) v(xdly.d4) v(xdly.d8) v(xdly.d12) v(ck_dly) v(ck0) v(ck90) v(ck180)
 + v(ck270) i(vrx) i(vdl) i(vdv) i(vcb)
-tran 10p 55n 0 10p
+tran 10p 127n 0 10p
 let vhl = 0.5 * v(vdd)[0]
 let vd = v(dqs_t) - v(dqs_c)
 let dly = vector(256) * 0 - 1
@@ -94,9 +109,9 @@ let idl0_ua = 0
 let idl63_ua = 0
 let idv_ua = 0
 let icb_ua = 0
-compose clist values 0 1 2 4 8 16 32 63
+compose clist values 0 1 2 3 4 8 12 16 20 24 28 32 36 40 44 48 52 56 60 63
 let win = 0
-while win lt 8
+while win lt 20
   let code = clist[win]
   let tc = 5n + 6n * win
   let tfrom = tc + 0.3n
@@ -163,7 +178,7 @@ while win lt 8
     let pinv[j] = this
     let j = j + 1
   end
-  if win lt 7
+  if win lt 19
     let tnext = 5n + 6n * (win + 1)
     if tnext - tkv[3] lt 0.1n
       echo "strobe_delay bench: code $&code: the last measured edge left the delay line after the next code change"
@@ -253,20 +268,24 @@ if bad ne 0
   echo "strobe_delay bench: the delay could not be measured at every code"
   quit 1
 end
-let k = 0
-while k lt 256
-  let cc = floor(k / 4)
-  if (cc = 0 | cc = 1 | cc = 2 | cc = 4 | cc = 8 | cc = 16 | cc = 32 | cc = 63) & dly[k] lt 0
-    echo "model_strobe: a delay was not measured (entry $&k)"
-    let bad = 1
+let win = 0
+while win lt 20
+  let code = clist[win]
+  let k = 0
+  while k lt 4
+    if dly[4 * code + k] lt 0
+      echo "model_strobe: a delay was not measured (code $&code, pin $&k)"
+      let bad = 1
+    end
+    let k = k + 1
   end
-  let k = k + 1
+  let win = win + 1
 end
 if bad ne 0
   quit 1
 end
 let win = 0
-while win lt 8
+while win lt 20
   let code = clist[win]
   let k = 0
   while k lt 4

@@ -22,9 +22,9 @@ them at once (threads, each ngspice run single-threaded in its own folder), and 
     jitter_rms_s                  (none)                                JITTER_RMS_S, a stated assumption
     race_overdrive_v, race_t50_s, benches/model_race.sp (tran)          race_od{mV}_ps, tap_rise_ps
     tap_rise_s
-    strobe_delay_s                benches/model_strobe.sp (tran)        dly_c{code}_p{k}_ps at codes 0, 1, 2, 4, 8, 16,
-                                                                        32, 63; the others composed from the bits'
-                                                                        weights (strobe_from_bits)
+    strobe_delay_s                benches/model_strobe.sp (tran)        dly_c{code}_p{k}_ps at codes 0..4, 8, 12, ..,
+                                                                        60, 63; the others composed group by group
+                                                                        (strobe_from_groups)
 
 A failed simulation (the Runner raises), a missing or non-finite figure, or a figure outside its plausible range
 raises FitError; nothing is defaulted.
@@ -174,30 +174,35 @@ def parse_strobe(figs):
     return out
 
 
-STROBE_BIT_CODES = (0, 1, 2, 4, 8, 16, 32, 63)
+STROBE_CODES = (0, 1, 2, 3, 4) + tuple(range(8, 61, 4)) + (63,)
 
 
-def strobe_from_bits(figs):
-    """[64][4] strobe delays (s) composed from benches/model_strobe.sp's eight codes (dly_c{code}_p{k}_ps at codes 0,
-    1, 2, 4, 8, 16, 32 and 63). Each code bit b switches its own loads onto the line, so for pin k
+def strobe_from_groups(figs):
+    """[64][4] strobe delays (s) composed from benches/model_strobe.sp's 20 codes (dly_c{code}_p{k}_ps at codes 0 to
+    4, every fourth code from 8 to 60, and 63). For pin k, each group of four codes 4g..4g+3 takes the shape of the
+    first group between its measured ends:
 
-        D_k(c) = D_k(0) + s_k sum_b bit_b(c) (D_k(2^b) - D_k(0)),   s_k = (D_k(63) - D_k(0)) / sum_b (D_k(2^b) - D_k(0))
+        D_k(4g + m) = D_k(4g) + f_k(m) (D_k(4g + 4) - D_k(4g)),   f_k(m) = (D_k(m) - D_k(0)) / (D_k(4) - D_k(0))
 
-    (the bits' own weights, scaled so that code 63 is the measured one: the loads of several bits slow an edge a
-    little less than the sum of each alone). FitError when a figure is missing or implausible, or when a bit's
-    weight is not positive."""
-    d = {}
-    for c in STROBE_BIT_CODES:
-        d[c] = [need(figs, f"dly_c{c}_p{k}_ps", 100.0, 10000.0, "benches/model_strobe.sp") * 1e-12 for k in range(4)]
+    and the last group, which has no code 64, runs from D_k(60) to the measured D_k(63) with f_k(m) / f_k(3). (A sum of
+    the code bits' single weights does not serve: the higher bits' loads slow the line's edges and the lower bits'
+    loads then add more delay; see benches/model_strobe.sp.) Against all 64 codes of benches/strobe_delay.sp at ss the
+    composed delays were within 3.0 ps. FitError when a figure is missing or implausible, or when the delay does not
+    rise from one measured code to the next."""
+    d = {c: [need(figs, f"dly_c{c}_p{k}_ps", 100.0, 10000.0, "benches/model_strobe.sp") * 1e-12 for k in range(4)]
+         for c in STROBE_CODES}
+    for a, b in zip(STROBE_CODES, STROBE_CODES[1:]):
+        if any(d[b][k] <= d[a][k] for k in range(4)):
+            raise FitError(f"benches/model_strobe.sp: the delay does not rise from code {a} to code {b}")
     out = [[0.0] * 4 for _ in range(64)]
     for k in range(4):
-        w = [d[1 << b][k] - d[0][k] for b in range(6)]
-        if any(x <= 0 for x in w):
-            raise FitError(f"benches/model_strobe.sp: pin {k}: a code bit's delay weight is not positive: "
-                           + ", ".join(f"{x * 1e12:.2f} ps" for x in w))
-        scale = (d[63][k] - d[0][k]) / sum(w)
+        f = [(d[m][k] - d[0][k]) / (d[4][k] - d[0][k]) for m in range(4)]
         for c in range(64):
-            out[c][k] = d[0][k] + scale * sum(w[b] for b in range(6) if (c >> b) & 1)
+            g, m = divmod(c, 4)
+            if g < 15:
+                out[c][k] = d[4 * g][k] + f[m] * (d[4 * g + 4][k] - d[4 * g][k])
+            else:
+                out[c][k] = d[60][k] + (d[63][k] - d[60][k]) * f[m] / f[3]
     check_strobe(out)
     return out
 
@@ -330,9 +335,9 @@ def fit(runner, temp_c, corner, parallel=PARALLEL_RUNS):
     p["race_overdrive_v"], p["race_t50_s"], p["tap_rise_s"] = parse_race(figs["race"])
     src["race_overdrive_v"] = src["race_t50_s"] = src["tap_rise_s"] = (
         "benches/model_race.sp (tran, two samplers on real phases): race_od{mV}_ps, tap_rise_ps")
-    p["strobe_delay_s"] = strobe_from_bits(figs["strobe"])
-    src["strobe_delay_s"] = ("benches/model_strobe.sp (tran, the eight codes that weigh the code bits): "
-                             "dly_c{code}_p{k}_ps, the other codes composed (model/fit.py strobe_from_bits)")
+    p["strobe_delay_s"] = strobe_from_groups(figs["strobe"])
+    src["strobe_delay_s"] = ("benches/model_strobe.sp (tran, 20 of the 64 codes stepped in one transient): "
+                             "dly_c{code}_p{k}_ps, the other codes composed (model/fit.py strobe_from_groups)")
     p["sources"] = src
     p["figures"] = {"noise_gain": gain, "noise_cint_ff": cint, "temp_c": temp_c}
     cpu = getattr(runner, "cpu", None)

@@ -58,38 +58,39 @@ def test_strobe_parser_missing_or_garbled():
 
 
 
-def _bits_figs(delay):
-    """dly_c{code}_p{k}_ps at model_strobe's eight codes from delay(code, k) in ps."""
-    return {f"dly_c{c}_p{k}_ps": float(delay(c, k)) for c in F.STROBE_BIT_CODES for k in range(4)}
+def _strobe_figs(delay):
+    """dly_c{code}_p{k}_ps at model_strobe's 20 codes from delay(code, k) in ps."""
+    return {f"dly_c{c}_p{k}_ps": float(delay(c, k)) for c in F.STROBE_CODES for k in range(4)}
 
 
-def test_strobe_from_bits_known_answers():
-    # additive bit weights: every code exact
-    d = F.strobe_from_bits(_bits_figs(lambda c, k: 1200 + 15 * c + 2 * k))
+def test_strobe_from_groups_known_answers():
+    # a line linear in the code: every code exact
+    d = F.strobe_from_groups(_strobe_figs(lambda c, k: 1200 + 15 * c + 2 * k))
     assert d[37][3] == pytest.approx((1200 + 15 * 37 + 6) * 1e-12, abs=1e-17)
     assert d[62][0] == pytest.approx((1200 + 15 * 62) * 1e-12, abs=1e-17)
-    # bits that add a little less together: code 63 as measured, the others scaled with it
-    def sub(c, k):
-        w = [10, 21, 40, 83, 160, 330]
-        full = sum(w[b] for b in range(6) if (c >> b) & 1)
-        return 1500 + k + (full * 0.9 if c == 63 else full)
-    d = F.strobe_from_bits(_bits_figs(sub))
-    assert d[63][1] == pytest.approx(1501e-12 + 0.9 * 644e-12, abs=1e-17)
-    assert d[5][2] == pytest.approx(1502e-12 + 0.9 * 50e-12, abs=1e-17)
-    assert d[0][2] == pytest.approx(1502e-12, abs=1e-17)
+    # steps that repeat every four codes (15, 12, 18, 11 ps) and grow by 30 % from code 32 on: exact too
+    def steps(c, k):
+        base = [0, 15, 27, 45]
+        g, m = divmod(c, 4)
+        grow = 1.3 if c >= 32 else 1.0
+        per = 56 * (min(g, 8) + 1.3 * max(0, g - 8))
+        return 1500 + 3 * k + per + grow * base[m]
+    d = F.strobe_from_groups(_strobe_figs(steps))
+    for c in (5, 30, 33, 47, 61, 62):
+        assert d[c][1] == pytest.approx(steps(c, 1) * 1e-12, abs=1e-16), c
 
 
-def test_strobe_from_bits_refuses_bad_input():
-    good = _bits_figs(lambda c, k: 1200 + 15 * c + 2 * k)
+def test_strobe_from_groups_refuses_bad_input():
+    good = _strobe_figs(lambda c, k: 1200 + 15 * c + 2 * k)
     g = dict(good); del g["dly_c16_p2_ps"]
     with pytest.raises(F.FitError):
-        F.strobe_from_bits(g)
-    g = dict(good); g["dly_c8_p1_ps"] = g["dly_c0_p1_ps"] - 3          # bit 3 shortens the line
+        F.strobe_from_groups(g)
+    g = dict(good); g["dly_c8_p1_ps"] = g["dly_c4_p1_ps"] - 3          # the delay falls from code 4 to 8
     with pytest.raises(F.FitError):
-        F.strobe_from_bits(g)
+        F.strobe_from_groups(g)
     g = dict(good); g["dly_c4_p0_ps"] = float("nan")
     with pytest.raises(F.FitError):
-        F.strobe_from_bits(g)
+        F.strobe_from_groups(g)
 
 
 def test_vref_parsers():

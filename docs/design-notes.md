@@ -68,7 +68,7 @@ Each entry is written out with its figures in the block's record (docs/notes/); 
 - **Model fit too slow for CI.** The fit first ran benches/vref_ladder.sp (a 900 ns clocked transient, about 22 CPU
   minutes) and benches/strobe_delay.sp (391 ns, about 11) at every corner, twice (benches model and lane). Fix:
   benches/model_vref.sp (the ladder at DC, 12 s) and benches/model_strobe.sp (the eight codes that weigh the code
-  bits, 55 ns, about 2 minutes; the other codes composed from the bits' weights, model.md).
+  20 of the 64 codes in one 127 ns transient, about 4 minutes; the other codes composed group by group, model.md).
 - **The direct tap's race costs nothing at 2 Gb/s here.** The model charges it per pattern, and the race-aware and
   memoryless eyes come out equal at every corner: the tap reaches 50 % 216 to 317 ps after the deciding clock edge,
   and the next sampler takes its bit about 580 ps after it; a late tap needs an overdrive under about 1 nV at tt.
