@@ -1,11 +1,12 @@
-# Igmara read DQ slice: datasheet (first cut)
+# Igmara read DQ slice: datasheet
 
 Igmara is the read DQ slice of an LPDDR4X-style memory controller PHY on SKY130: one DQ bit at 2 Gb/s single-ended
-NRZ, captured from a DRAM's 40 ohm N-over-N LVSTL driver through a 6 dB channel, with the forwarded 1 GHz strobe.
-This is a first cut: every block is schematic transistors (kit devices, junction areas from the kit symbols,
-estimated wire loads); nothing is drawn yet, and the logic and the peak-distortion model are not built (see
-"Not built yet"). Every figure below names the run that made it and comes from the schematic unless it says
-otherwise. No figure comes from an extracted layout or from the model.
+NRZ, captured from a DRAM's 40 ohm N-over-N LVSTL driver through a 6 dB channel, with the forwarded 1 GHz strobe,
+trained by its own SystemVerilog logic. Every analog block is schematic transistors (kit devices, junction areas
+from the kit symbols, estimated wire loads); nothing is drawn or extracted yet (the drawn sampler and the flow on the
+logic are not built: "Not built yet"). Every figure below names the run that made it and says whether it comes from
+the schematic (transistors), the model (the peak-distortion model, its parameters fitted from schematic block
+simulations at the corner) or the logic (RTL in Icarus, or Yosys). No figure comes from an extracted layout.
 
 ## Operating conditions
 
@@ -18,6 +19,7 @@ otherwise. No figure comes from an extracted layout or from the model.
 | data rate, strobe | 2 Gb/s NRZ on DQ; DQS_t/DQS_c 1 GHz, edge-aligned with DQ at the DRAM |
 | termination | 60 ohm to ground (ODT), LVSTL |
 | channel (bench model) | RLGC ladder with skin and dielectric loss, 6.0 dB at 1 GHz; 200 fF pads at each end |
+| logic clock | 125 MHz (clk), 16-bit word; demux12's 250 MHz wclk where the words enter |
 
 No compliance with a standard is claimed; the channel and the DRAM driver are the project's own bench models
 (fixture/).
@@ -30,111 +32,135 @@ No compliance with a standard is claimed; the channel and the DRAM driver are th
 | dq | in | DQ pad (ODT, four samplers) |
 | dqs_t, dqs_c | in | strobe pads (ODT each, dqs_rx) |
 | odt_en | in | ODT enable (all three ODT legs) |
-| rstb | in | div4ph reset, active low; release it after the strobe has toggled for a few cycles |
-| cal | in | offset calibration: every sampler's input switched to vref |
-| vr5..vr0 | in | Vref code: vref = 44 mV + 4 mV x code at VDDQ = 0.6 V (7.33 % .. 49.33 % of VDDQ) |
+| rstb | in | div4ph reset, active low (the divider corrects any state by itself within two strobe cycles; the lane still releases it after the first strobe pulses) |
+| cal | in | offset calibration: every sampler's input switched to vref and its DFE off (the steering pair balanced) |
+| vr5..vr0 | in | Vref code: vref = VDDQ x (6 + code) / 115 (5.22 % .. 60.0 % of VDDQ; 31.3 .. 360.0 mV at 0.6 V, 5.22 mV a step) |
 | dl5..dl0 | in | strobe delay code, binary, code 0 shortest |
-| df2..df0 | in | DFE tap code (one for all four samplers), binary |
-| ta4..ta0 .. td4..td0 | in | offset trim of samplers 0..3: bit 4 the sign, bits 3..0 the magnitude |
-| w7..w0, wclk | out | 8-bit word and its 250 MHz clock; w0 is the earliest bit |
+| df2..df0 | in | DFE tap code (one for all four samplers), binary; a register value from the budget |
+| ta4..ta0 .. td4..td0 | in | offset trim of samplers 0..3: bit 4 the sign, bits 3..0 the magnitude (s = -15..+15; raising s raises the threshold) |
+| w7..w0, wclk | out | 8-bit word and its 250 MHz clock; w0 is the earliest bit; bits k and k+4 are sampler k's |
+
+## The logic (rtl/, igmara_logic)
+
+Ports: clk (125 MHz), rst_n (asynchronous, active low), word[7:0] and wclk from demux12, an APB register bus (psel,
+penable, pwrite, paddr[11:0], pwdata[31:0], prdata[31:0], pready, pslverr), the codes vref_code[5:0], dly_code[5:0],
+dfe_code[2:0], trim0..trim3[4:0], cal, odt_en, and pat_sel[1:0], the pattern request to the DRAM side (0 PRBS7, 1
+the alignment word 0x00FF; the controller's command layer, outside the slice, turns it into the DRAM's commands).
+Modules: rx_gearbox (two 8-bit words at 250 MHz to 16 bits at 125 MHz through an 8-entry asynchronous FIFO with
+Gray pointers, and a bit slip 0..15), prbs7_check (self-synchronising, 16 bits a cycle, lock and error counter),
+reg_block, train_seq, offset_cal, eye_search. The register map, reset values, time-outs and conventions are in
+docs/notes/logic.md. Size (Yosys, logic): 4843 sky130_fd_sc_hd cells, 69 116 um2 before placement, 1612 flip-flops,
+no latch; Verilator -Wall lint clean.
+
+Training sequence (train_seq, a time-out of 2^N clk cycles on every step, each reported in STATUS): offset
+calibration (cal high, the four trims swept together from s = -15 up, each sampler frozen at its first majority of
+0 in 16 decisions; a sampler that never flips is reported and left at s = 0), the eye search (every delay code,
+vref codes swept with a settling wait after each change, 32 words a point, pass = no PRBS7 error; the map keeps
+each delay column's longest passing vref run), the centre (the middle of the longest run of delay codes with a pass,
+then the middle of that column's passing run), the word alignment on the alignment word, and a final PRBS7 check.
+The DFE code is written from the budget before the training and never changed by it.
 
 ## Block figures (schematic)
 
-Runs: `signoff sim signoff/igmara.toml BENCH --corner tt,ss,ff` on 2026-12-18/19 at the commits that added each
-block (docs/notes/ holds each block's full record, with what was and was not run).
+Runs: `signoff sim signoff/igmara.toml BENCH --corner C` on 2026-12-19, on the commits named (each block's record in
+docs/notes/ holds its full table, the commands and what was and was not run). The cells are those of this version.
 
-| block | figure | tt | ss | ff | bench |
+| block | figure | tt | ss | ff | bench (commit of the cells) |
 |---|---|---|---|---|---|
-| odt | resistance at the DQ high level, ohm | 59.94 | 70.90 | 50.45 | odt |
-| vref_ladder | vref at code 0 / 63, mV | 44.0 / 296.0 | 41.8 / 281.2 | 46.2 / 310.8 | vref_ladder |
-| vref_ladder | step, mV; current from VDDQ, uA | 4.00; 15.6 | 3.80; 12.8 | 4.20; 19.0 | vref_ladder |
-| sampler | decision to DFE tap settled at the next sampler (20 mV), ps | 289.5 | 350.7 | 239.7 | sampler_race |
-| sampler | clk to decision (20 mV), ps | 232 | 283 | 190 | sampler_race |
-| sampler | DFE tap at codes 0..7, mV | 4.4 .. 130.8 | 0.6 .. 104.9 | 4.2 .. 144.4 | sampler_dfe |
-| sampler | DFE tap range / least step, mV | 126.4 / 14.4 | 104.3 / 12.3 | 140.2 / 16.6 | sampler_dfe |
-| sampler | raw offset over 20 mismatch samples, mV | -11.3 .. +11.2 | -11.3 .. +11.0 | -11.7 .. +11.2 | sampler_offset |
-| sampler | residual offset after trim, worst of 20 samples, mV | 2.92 | 3.82 | 2.30 | sampler_offset |
-| sampler | trim step, mV (+-15 steps) | about 2 | about 2.3 | about 1.9 | sampler_offset |
-| srlatch | s to q / r to q, ps | 44 / 50 | 59 / 63 | 34 / 42 | demux12 |
-| demux12 | PRBS7 bits wrong / checked | 0 / 184 | 0 / 184 | 0 / 184 | demux12 |
-| dqs_rx | delay rise / fall, ps; duty cycle out (pads 49.8 %) | 337 / 343; 50.4 % | 433 / 429; 49.4 % | 242 / 252; 50.8 % | strobe notes |
-| strobe path | delay pad to sampler clock, code 0 / 63, ps | 1536 / 2433 | 2003 / 3183 | 1196 / 1859 | strobe_delay |
-| strobe path | largest / smallest step, ps | 16.1 / 10.0 | 21.4 / 12.2 | 11.9 / 7.9 | strobe_delay |
-| div4ph + clkbuf | largest phase-spacing error, ps (the divider's own, less the clock's duty) | 0.75 (0.33) | 2.11 (1.63) | 8.89 (1.36) | div4ph |
-| clkbuf | edge at the sampler pin 20-80 %, rise / fall, ps | 39.3 / 33.2 | 47.9 / 41.4 | 33.2 / 27.0 | div4ph |
+| odt | resistance at the DQ high level, ohm | 59.94 | 70.90 | 50.45 | odt (16c4113; tt again at 41a9f0d) |
+| vref_ladder | vref at code 0 / 63, mV | 31.30 / 359.99 | 29.74 / 342.00 | 32.87 / 378.00 | vref_ladder (da7d040, 8ecc1f6, 41a9f0d) |
+| vref_ladder | largest / smallest step, mV; current from VDDQ, uA | 5.219 / 5.209; 40.3 | 4.973 / 4.940; 33.2 | 5.479 / 5.478; 49.3 | vref_ladder |
+| vref_ladder | kickback of the four clocked samplers, peak to peak / mean shift, mV | 1.12 / -0.11 | 0.95 / -0.26 | 1.35 / -0.05 | vref_ladder |
+| vref_ladder | settling to 1 mV, full scale up / 63 to 0, ns | 235 / 139 | about 370 (estimate, not measured) / 170 | 210 / 103 | vref_ladder |
+| sampler | 20 mV decided and its tap settled at the next sampler, worse trim end, ps | 272.4 | 334.5 | 219.7 | sampler_race (83a8ad9) |
+| sampler | DFE tap at codes 0 .. 7, mV | 4.7 .. 119.9 | 3.0 .. 94.1 | 3.9 .. 135.4 | sampler_dfe (83a8ad9) |
+| sampler | DFE tap range / least step, mV | 115.2 / 13.8 | 91.1 / 11.6 | 131.5 / 15.5 | sampler_dfe |
+| sampler | raw / residual offset, worst of 4 samplers x 20 mismatch samples, mV | 22.50 / 5.62 | not run | not run | sampler_offset (579da00) |
+| sampler | trim step, mV (s = -15 .. +15) | about 1.8 | - | - | model_trim (this version) |
+| srlatch | s to q / r to q, ps | 44 / 50 | 59 / 63 | 34 / 42 | demux12 (first cut; the cell is the same device for device) |
+| demux12 | PRBS7 bits wrong / checked; stage-A setup / hold, ns | 0 / 184; 0.650 / 0.847 | 0 / 184; 0.635 / 0.861 | 0 / 184; 0.658 / 0.839 | demux12 (41a9f0d) |
+| dqs_rx + dly_line | duty cycle at the line's output, code 0 | 50.52 % | 49.16 % | 51.17 % | strobe_delay (0231471) |
+| strobe path | delay pad to sampler clock pin, code 0 / 63, ps | 2165 / 2984 | 2806 / 3889 | 1708 / 2301 | strobe_delay (0231471) |
+| strobe path | largest / smallest step, ps; range, ps | 16.5 / 9.22; 819.3 | 22.6 / 11.44; 1082.4 | 11.9 / 5.99; 590.2 | strobe_delay (0231471) |
+| strobe path | worst departure of the four pins' spacings from one UI (phase_error_ps), ps | 7.6 | 9.97 (12.07 with this divider) | 14.4 | strobe_delay |
+| div4ph + clkbuf | largest phase-spacing error at the sampler pins, ps | 0.40 | 1.99 | 0.58 | div4ph (c62d511) |
+| div4ph | strobe cycles until the four phases are in order after a code change / from any start state | 3 / 2 | 4 / 2 | 2 / 2 | div4ph_codestep (e0f0b52) |
+| clkbuf | edge at the sampler pin 20-80 %, rise / fall, ps | 39.9 / 33.9 | 47.8 / 42.9 | 34.0 / 28.9 | div4ph (c62d511) |
 
-The strobe-path rows above are from the CI run that the README's table names (benches/strobe_delay.sp: the code
-stepped 0..63 in one transient, the sampler clock pins loaded by their measured pin charge); the dqs_rx and div4ph
-figures are from plain ngspice runs of the committed decks behind the signoff corner headers
-(docs/notes/strobe.md and docs/notes/div4ph_clkbuf.md). Duty cycle of the measured clock pin at code 0: 50.27 % tt,
-50.16 % ss, 50.03 % ff.
+The CI run that the README's table names gives the locked rows of these benches again on this version
+(sampler_offset with its 20 samples at tt, sampler_dfe, sampler_race at ss, strobe_delay); its figures are in the
+README's table and in "Sign-off rows".
 
 ## Sign-off rows
 
 The README's table of results holds every row of the specification with its figure, from the CI run that it
-names (`signoff run signoff/igmara.toml`, schematic).
+names (`signoff run signoff/igmara.toml`: schematic, model and logic).
+
+## The model (model/)
+
+A peak-distortion model of the lane (docs/notes/model.md gives its equations): the sample of each bit at each
+sampler's instant from the single-bit pulse at the samplers' input, against vref, the sampler's offset and trim, and
+the direct DFE tap of the previous sampler, whose fraction settled at the instant follows from the previous bit's
+overdrive through the sampler's decision time (the one-UI race and the sampler's latency, charged pattern by pattern
+over every pattern of 13 bits, the pulse's tail to 17 UI by peak distortion). The memoryless (ideal-DFE) model, the
+same with the tap always settled, is printed beside it. Its parameters come from block simulations at the corner,
+made by the model bench and the lane through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (benches/model_*.sp,
+sampler_dfe.sp): the link's pulse into the receiver's input, the DC levels, vref per code, the DFE tap per code, the
+trim shift per code (twelve codes, the others composed), the decision time against overdrive and the tap's rise,
+the aperture, a noise estimate, and the strobe delay of each pin at 20 codes (the others composed).
+
+MODEL_PLACEHOLDER
+
+The 1e-12 margins are estimates: the noise is a kT/C estimate of the integrating nodes over the stage's gain (no
+noise was simulated; ngspice's devices are silent in transient), the jitter an assumed 5 ps rms (DRAM strobe and
+the strobe path's supply noise together, not simulated).
 
 ## The lane
 
-The CI run that the README's table names (commit a05f0d0, 2026-12-19, schematic, every block transistors): PRBS7
-(seed 0x5A) at 2 Gb/s from the DRAM driver model through the channel and pads; the codes from the lane's searches
-at each corner; the captured words compared bit by bit with those sent.
+LANE_PLACEHOLDER
 
-| corner | bits counted | bit errors | latency, ns | energy, pJ/bit | vref code (mV) | DFE code (tap / h1, mV) | trim | delay code (delay, ps) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 280 | 0 | 3.24 | 2.33 | 32 (172.0) | 2 (43.1 / 35.2) | 17 | 26 (1874) |
-| ss | 280 | 0 | 3.34 | 2.28 | 31 (159.6) | 2 (31.1 / 37.1) | 17 | 48 (2858) |
-| ff | 288 | 0 | 3.16 | 2.81 | 34 (189.0) | 1 (24.9 / 32.8) | 17 | 18 (1365) |
-
-The delay is the strobe path's, DQS pad crossing to the sampler clock pin, on the receiver itself; the code is the
-one whose delay lands, modulo one UI, on the timing centre (370 ps after the DQS pad crossing at tt and ff, 360 ps
-at ss). The energy per bit follows the delay code (the switched loads that the line charges).
-
-A few hundred bits with no error prove no low error rate: they show the lane closes at each corner on these codes.
-The sampling phase is the one of the widest vertical opening at the pad (370 ps after the DQS pad crossing at tt),
-late in the eye: at tt the sampler clock edge sits about 130 ps before the next data crossing and 370 ps after the
-one before (docs/plots/eye_tt.png, from the tt lane of the same CI run), so the timing margin on the late side is the smaller one. Centring by the
-logic's joint Vref and delay search is not built yet.
-
-![Eye at the sampler input, tt](plots/eye_tt.png)
+A few hundred bits with no error prove no low error rate: they show the lane closes at each corner on the trained
+codes.
 
 ## Power (typical corner)
 
 | part | current | note |
 |---|---|---|
-| four samplers | 4 x 77 uA from VDD | benches/sampler_race.sp, sampler A |
-| dqs_rx | 0.84 mA | strobe notes, clocked |
-| dly_line | 0.30 mA (code 0) .. 0.74 mA (code 63) | strobe notes |
-| div4ph | 0.33 mA | div4ph bench |
-| four clkbufs | 0.39 .. 0.63 mA | strobe_delay in the CI run (13.4 fF of pin charge a phase, 35 fF of demux12 on two) / div4ph bench (25 fF stand-in pins) |
-| demux12 and four srlatch | 0.10 mA and 0.03 mA | demux12 bench |
-| vref_ladder | 15.6 uA from VDDQ | vref_ladder bench |
+| four samplers | 4 x 84 uA from VDD | benches/sampler_race.sp, sampler 0 (83a8ad9) |
+| dqs_rx | 0.84 mA | strobe notes, clocked (first cut; the cell is the same device for device plus wire loads) |
+| dly_line | 0.59 mA (code 0) .. 1.13 mA (code 63) | strobe_delay (0231471) |
+| div4ph | 0.41 mA | div4ph (c62d511) |
+| four clkbufs | about 0.5 mA | strobe_delay |
+| demux12 and four srlatch | 0.10 mA and 0.03 mA | demux12 bench (first cut) |
+| vref_ladder | 40.3 uA from VDDQ | vref_ladder (da7d040) |
 
-The lane's energy per bit (sign-off rows) is the charge drawn from VDD and VDDQ by the whole receiver during the
-counted bits, over the bits counted.
+The lane's energy per bit (the README's table) is the charge drawn from VDD and VDDQ by the whole receiver during the
+counted bits, over the bits counted. It does not include the ODT's dissipation (about 1 pJ/bit at tt: the DQ high
+level across 60 ohm half the time), which the DRAM's driver supplies from its own VDDQ.
 
-## Training and codes
+## Known limitations
 
-The codes of this cut come from short searches on transistor benches at each corner, run by the lane script
-(benches/lane.py): the Vref code nearest the mid level of the pad's DC high and low, the timing centre from a short
-PRBS7 run of the link alone, the DFE code from the budget (docs/dfe-budget.md: the tap nearest the link's first
-post-cursor h1), one trim code from the sampler's offset search without mismatch, and the delay code whose
-strobe delay lands on the timing centre modulo one UI (codes 0, 21, 42 and 63 stepped in one transient of the whole
-receiver, then the interpolated code and its two neighbours in a second). The logic that trains them on the model is not built yet.
-
-## Known limitations of this cut
-
-- dly_line's duty cycle falls to 46.1 % at ss at code 63 (49.4 % at code 0): ph90 and ph270, made from the strobe's
-  falling edges, then sit up to about 39 ps off their nominal UI spacing. Its nfet-only switched loads load rising and
-  falling edges differently (docs/notes/strobe.md).
-- div4ph's ring does not correct a wrong state: a runt strobe pulse after a static start can leave it in one, so
-  rstb must be released after the strobe has toggled (the lane releases it at 6 ns, after about six strobe cycles).
-- The lane's four samplers share one trim code from a mismatch-free search; per-sampler calibration comes with the
-  logic.
+- The direct tap's race costs nothing in this design at 2 Gb/s: the model charges it, and the race-aware and
+  memoryless eyes are equal at every corner (the tap is settled about 250 ps before the next sampler's instant).
+- The model does not carry the samplers' kickback on vref that depends on the previous decisions (about 1 mV peak to
+  peak on benches/vref_ladder.sp), the pulse's tail beyond 17 UI (about 15 mV in sum at tt), or mismatch between the
+  lane's four samplers (they are the same cell without mismatch). Its trim and aperture decks hold the DFE inputs low
+  (dfep = dfen = 0), which with the NOR-gated steering turns the DFE current off; in operation one half conducts.
+- phase_error_ps is 14.4 ps at ff, set by dqs_rx's own duty cycle (49.6 % at ss to 51.2 % at ff).
+- The vref ladder's full-scale settling at ss is an estimate (about 370 ns); the logic waits 32 clk cycles (256 ns)
+  after a delay change, which also returns vref from 63 to 0 (170 ns at ss), and 16 (128 ns) after a one-code step
+  (84 ns at ss).
+- The centre rule (the middle of the delay run with a pass, then the middle of that column's vref run) sits away
+  from the instant of the tallest eye when the eye is not symmetric in time (about 100 ps at tt on the model's
+  parameters of the model's development runs).
+- CI on two cores: see the README (its measured time and CPU time).
 
 ## Not built yet
 
-The SystemVerilog logic (igmara_logic, rx_gearbox, prbs7_check, reg_block, train_seq, offset_cal, eye_search), the
-peak-distortion model (and with it the eye rows, the model's agreement with transistors, and the 1e-12 margins),
-the drawn and extracted sampler, the OpenROAD flow on the logic, and the four planted faults. signoff/pending lists
-each of them.
+The drawn and extracted sampler (Magic), its kind-analog configuration and its layout fault, and the OpenROAD flow
+on the logic (its eight rows). signoff/pending lists each of them.
+
+## Plots
+
+- docs/plots/channel_loss.png: the channel's loss (docs/plots/plot_channel.py).
+- PLOTS_PLACEHOLDER

@@ -5,13 +5,19 @@ DFE code is a register value chosen from this budget, not trained.
 
 ## Rule
 
+Applied on the model at each corner (model/budget.py, run by the model stage of benches `model` and `lane` before the
+logic trains; the logic bench applies it to model/params/tt.json):
+
 1. The pulse response of one bit (the DRAM driver's 40 ohm stage, the 6 dB channel, 200 fF at each end, the odt cell
-   at the receiver) is simulated at the corner, on transistors (the lane's `link_eye` run).
-2. The sampling instant is the phase of the widest vertical opening of a PRBS7 run of the same link, measured from the
-   DQS pad crossing; the cursors h-1, h0, h1, h2 are read at that phase, one UI apart, from the pulse.
+   and the four samplers' input load at the receiver) is simulated at the corner on transistors
+   (benches/model_pulse.sp) and is the model's pulse.
+2. The sampling instant is the model's own centre without DFE: the centre rule of the logic's eye search applied to
+   the memoryless model's pass map with no tap, at the trims that calibration finds on the model. h1 is the pulse's
+   first post-cursor there (the mean over the four samplers' instants, one UI after each).
 3. The sampler's input-referred tap at each of the 8 codes comes from `benches/sampler_dfe.sp` at the same corner
    (`tap0_mv` to `tap7_mv`: the threshold shift between feedback 1 and feedback 0).
-4. The code is the one whose tap is nearest h1 (next section); a tie takes the lower code.
+4. The code is the one whose tap is nearest h1 (next section); a tie takes the lower code. The budget refuses taps
+   that are not positive (the wrong sign for a positive h1) or that do not rise with the code.
 
 ## Which half
 
@@ -23,5 +29,6 @@ the lane takes the code whose `tapK_mv` is nearest h1 in mV.
 
 ## Figures
 
-The figures of each corner are printed by the lane (`search:` lines of its log: h1 and the chosen code with its
-tap). They are schematic figures of that run; the datasheet quotes the signoff run that made them.
+The benches `model` and `lane` print the chosen code (`dfe_code`) and h1 at the budget's instant (`dfe_h1_mv`) at each
+corner; they are model figures on parameters fitted from schematic block simulations. The datasheet quotes the
+signoff run that made them.
