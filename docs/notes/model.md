@@ -53,15 +53,15 @@ jitter_rms_s, worst sampler.
 |---|---|---|
 | low_v, high_v | benches/model_levels.sp | op: the link into the odt cell, driver low / high (pad_low_mv, pad_high_mv) |
 | pulse_t0_s, pulse_dt_s, pulse_v | benches/model_pulse.sp | tran: the three links into the receiver's input (odt cells, the four samplers' dq inputs with their clocks running, the 25 fF dq route, dqs_rx on the DQS pads); dq(t) - dq(t - 10 ns), 5 ps samples from 1 UI before to 17 UI after the DQS pad crossing |
-| vref_v | benches/vref_ladder.sp | op: vref_c{code}_mv |
+| vref_v | benches/model_vref.sp | op at each code, the ladder alone (its DC output; benches/vref_ladder.sp reads the same values with the four samplers on vref, clocks static): vref_c{code}_mv |
 | dfe_tap_v | benches/sampler_dfe.sp | tran bisections: tap{code}_mv |
-| trim_shift_v | benches/model_trim.sp | tran bisections, trim_c{code}_mv (the cell's own systematic offset included) |
+| trim_shift_v | benches/model_trim.sp | tran bisections at twelve codes, trim_c{code}_mv (the cell's own systematic offset included); the others composed from the bits' weights (fit.py parse_trim, within 0.84 mV of all 32 codes at tt) |
 | offset_v | none | 0: the lane's samplers have no mismatch |
 | aperture_s | benches/model_aperture.sp | a +-30 mV data step swept against the clock (bisection): aperture_ps |
 | noise_vrms | benches/model_aperture.sp | estimate: sqrt(4 kT / C) / gain from the integrating gain (noise_gain) and the integrating-node capacitance (noise_cint_ff, charge over voltage: an overstatement, so the noise is if anything underestimated) |
 | jitter_rms_s | none | assumption: 5 ps rms (DRAM DQS and strobe-path supply noise together), not simulated |
 | race_overdrive_v, race_t50_s, tap_rise_s | benches/model_race.sp | tran, two samplers on real phases: race_od{5,10,20,50,100,150}_ps (larger of the two signs), tap_rise_ps |
-| strobe_delay_s | benches/strobe_delay.sp | tran stepping the code: dly_c{code}_p{k}_ps |
+| strobe_delay_s | benches/model_strobe.sp | tran stepping 20 of the 64 codes (0..4, every fourth code, 63): dly_c{code}_p{k}_ps; the others composed group by group (fit.py strobe_from_groups, within 3.0 ps of benches/strobe_delay.sp's 64 codes at ss) |
 
 ## Design failures and fixes (in order)
 
@@ -86,8 +86,14 @@ jitter_rms_s, worst sampler.
    cursor is largest.
 7. benches/vref_ladder.sp, once it printed vref_c{code}_mv, also ran a 900 ns transient of
    four clocked samplers (its settling and kickback part): over 9 CPU minutes at tt and still running when the
-   fit's 20-minute limit for it came near. The fit now starts it first and gives it 50 minutes, and the model bench
-   70; the fit needs only its DC part (vref_c{code}_mv).
+   fit's 20-minute limit for it came near. Fix: benches/model_vref.sp, its DC part alone (12 s at tt).
+8. The fit still cost about 17 CPU minutes a corner, twice a corner in CI (benches model and lane). benches/
+   strobe_delay.sp (391 ns, about 11 CPU minutes) gave way to benches/model_strobe.sp: first the eight codes that
+   weigh each code bit, composed as a sum of the bits' single weights, which fell up to 141 ps short at ss (the
+   higher bits' loads slow the edges, and the lower bits' loads then add more delay: steps of 11..19 ps below code 32,
+   15..23 ps above); then 20 codes (127 ns, about 4 CPU minutes) composed group by group, within 3.0 ps. model_trim
+   went from 32 codes to 12 (3.2 minutes in place of about 7). benches/sampler_dfe.sp (four samplers on the real
+   ladder since the sampler benches moved onto it, about 10 CPU minutes) is still run whole.
 
 ## Figures
 
@@ -147,7 +153,8 @@ docs/plots/bathtub_tt.png (docs/plots/plot_bathtub.py) and docs/plots/margin_map
 
 ## Not done
 
-- The signed model bench did not finish: `make model-params` (signoff sim signoff/igmara.toml model --corner tt, at
+- (Superseded: the items below were written before the fit's cheaper decks and the CI run that the README names.)
+  The signed model bench did not finish: `make model-params` (signoff sim signoff/igmara.toml model --corner tt, at
   commit 96cd1b0, with benches/vref_ladder.sp printing vref_c{code}_mv) ran every deck of the fit (25 minutes wall,
   benches/vref_ladder.sp alone about 22 CPU minutes) and then stopped, as it must, with "benches/vref_ladder.sp
   printed no vref_c26_mv": in its log the line reads "vref_c26_mvNote: vcb2: dc value used for op instead of
