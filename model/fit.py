@@ -33,11 +33,15 @@ raises FitError; nothing is defaulted.
 import math
 import os
 import re
+import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from model.params import ModelError, SCHEMA, validate
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+import capture  # noqa: E402  (benches/capture.py: the lane's waveform reader)
 
 UI = 500e-12
 PARALLEL_RUNS = 3
@@ -71,43 +75,19 @@ def need(figs, name, lo=None, hi=None, deck=""):
 
 
 def read_wrdata(path, names):
-    """ngspice wrdata with wr_singlescale and wr_vecnames: a header of names, then rows of numbers. Returns
-    (t, {name: array}); FitError on a missing file, a missing column, a short or garbled row, or time that does
-    not increase."""
+    """ngspice wrdata with wr_singlescale and wr_vecnames, read by the lane's reader (benches/capture.py
+    read_wrdata). Returns (t, {name: array}); FitError on a missing file, a missing column, a short or garbled row,
+    or time that does not increase."""
     try:
-        with open(path) as f:
-            lines = [ln for ln in f.read().splitlines() if ln.strip()]
-    except OSError as e:
-        raise FitError(f"cannot read {path}: {e}") from e
-    if len(lines) < 3:
-        raise FitError(f"{path}: no data")
-    head = lines[0].split()
-    for n in names:
-        if n not in head:
-            raise FitError(f"{path}: no column {n} (has {', '.join(head)})")
-    rows = []
-    for i, ln in enumerate(lines[1:], 2):
-        parts = ln.split()
-        if len(parts) != len(head):
-            raise FitError(f"{path}: line {i} has {len(parts)} values, {len(head)} expected")
-        try:
-            rows.append([float(x) for x in parts])
-        except ValueError as e:
-            raise FitError(f"{path}: line {i} is garbled: {ln[:60]!r}") from e
-    a = np.array(rows)
-    if not np.all(np.isfinite(a)):
-        raise FitError(f"{path}: non-finite values")
-    t = a[:, 0]
+        t, w = capture.read_wrdata(path, names)
+    except capture.CaptureError as e:
+        raise FitError(str(e)) from e
     if np.any(np.diff(t) <= 0):
         raise FitError(f"{path}: time does not increase")
-    return t, {n: a[:, head.index(n)] for n in names}
+    return t, w
 
 
-def crossings(t, v, level, rising):
-    """Times where v crosses level (linear interpolation), rising or falling."""
-    s = v - level
-    idx = np.flatnonzero((s[:-1] < 0) & (s[1:] >= 0)) if rising else np.flatnonzero((s[:-1] > 0) & (s[1:] <= 0))
-    return t[idx] - s[idx] * (t[idx + 1] - t[idx]) / (s[idx + 1] - s[idx])
+crossings = capture.crossings      # times where v crosses level, linearly interpolated (benches/capture.py)
 
 
 def pulse_from_wave(t, dq, dqst, dqsc, ck0, vdd, bit_t=PULSE_BIT_T, back=PULSE_BACK, dt=PULSE_DT, ui=UI):
