@@ -32,7 +32,6 @@ raises FitError; nothing is defaulted.
 
 import math
 import os
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
