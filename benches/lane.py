@@ -157,8 +157,11 @@ class Runner:
         with open(deck, "w") as f:
             f.write(f"* igmara lane: {name}\n{self.includes()}\n{body}\n.end\n")
         logpath = os.path.join(d, "run.log")
-        with open(logpath, "w") as out:
-            p = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=d, stdout=out, stderr=subprocess.STDOUT)
+        errpath = os.path.join(d, "run.err")
+        # stdout and stderr to files of their own: written to one file, ngspice's unbuffered notes on stderr land in
+        # the middle of its buffered stdout lines (seen: "vref_c26_mvNote: vcb2: dc value used for op ...")
+        with open(logpath, "w") as out, open(errpath, "w") as err:
+            p = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=d, stdout=out, stderr=err)
             killed = []
             timer = threading.Timer(minutes * 60, lambda: (killed.append(1), p.kill()))
             timer.start()
@@ -170,6 +173,8 @@ class Runner:
         self.cpu[name] = ru.ru_utime + ru.ru_stime
         with open(logpath) as f:
             log = f.read()
+        with open(errpath) as f:
+            log += f.read()
         if killed:
             raise LaneError(f"ngspice run {name} did not finish in {minutes} minutes")
         bad = [ln for ln in log.splitlines()

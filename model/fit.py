@@ -260,11 +260,6 @@ def parse_levels(figs):
 
 # ------------------------------------------------------------------------------------------ the fit
 
-def _log_of(runner, name):
-    with open(os.path.join(runner.folder, name, "run.log")) as f:
-        return f.read()
-
-
 def fit(runner, temp_c, corner, parallel=PARALLEL_RUNS):
     """Every parameter of interfaces section 4 at this corner (see the module's docstring); returns the validated
     parameter dict. temp_c: the corner's temperature (the noise estimate's kT)."""
