@@ -83,6 +83,12 @@ Each entry is written out with its figures in the block's record (docs/notes/); 
   moved the sampler clocks by 7 to 11 ps; the lane keeps its steps and saves with device bypass, looser absolute
   tolerances and only the written vectors (about a quarter less CPU a bit, not the one CPU-second aimed at) (lane.md).
 
+- **A figure's line cut in two by an ngspice note.** In the first CI run of the model stage, benches/model_vref.sp at
+  tt and ss printed "vref_c26_mvNote: vcb2: dc value used for op instead of transient time=0 value.": the lane's
+  Runner sent ngspice's stdout and stderr to one file, and the unbuffered note on stderr landed inside a buffered
+  stdout line, so the fit found no vref_c26_mv and stopped (as it must; ff, whose output differs in length, passed).
+  Fix: stdout and stderr to files of their own (run.log, run.err), both read and both scanned for errors.
+
 ## CI
 
 - **strobe_delay timed out on the CI machine.** The CI machine has 2 cores; there the first strobe_delay deck (64
