@@ -174,6 +174,12 @@ transistor ran.
 | alignment_slip_follows_phase | pass: (slip + phase) mod 16 = 4 for all 16 |
 | register_reset, register_readback | pass |
 
+Again on model/params/tt.json as regenerated from the model bench's fit at tt in the clean-clone CI run at commit
+80cbad6 (the widened ladder, the cheaper fit), DFE code 3 from the budget: `.venv/bin/python benches/logic/run.py`,
+2026-12-19 13:15 UTC: `failures = 0`, `cases = 26`, `unknown_outputs = 0`, 119 s. Its nominal training (the same
+CI run's model stage at tt, benches/logic/train.py): vref 25, delay 40, trims 16 x 4, slip 8, 159 664 cycles, done,
+no fail (docs/plots/training_tt.png and margin_map_tt.png are drawn from that record).
+
 The same bench on the synthetic parameters (tests/cases/model_params_synthetic.json, DFE code 3), at commit 74e35f7:
 26 cases, 0 failures, 80 s (nominal: vref 26, delay 46, trims 1, 19, 16, 5 = expected, centre = the model's (26,
 46)). At commit 3f585e7 with wclk 10 ps after and 10 ps before the clk edges (IGMARA_WCLK_PHASE = 10 and 3990,
