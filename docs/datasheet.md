@@ -109,7 +109,20 @@ sampler_dfe.sp): the link's pulse into the receiver's input, the DC levels, vref
 trim shift per code (twelve codes, the others composed), the decision time against overdrive and the tap's rise,
 the aperture, a noise estimate, and the strobe delay of each pin at 20 codes (the others composed).
 
-MODEL_PLACEHOLDER
+Model figures of the clean-clone CI run at commit 80cbad6 (2026-12-19, bench `model` at tt, ss and ff, 12:52 to 13:15 UTC; the parameters fitted at each corner from schematic block simulations, the codes those that the logic trained on the model):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| trained vref / delay / DFE code / trims 0..3 | 25 / 40 / 3 / 16, 16, 16, 16 | 24 / 23 / 4 / 17, 17, 17, 17 | 26 / 45 / 3 / 17, 17, 17, 17 |
+| eye height after DFE, race-aware, worst sampler, mV (row eye_height, at least 60) | 185.9 | 166.2 | 184.9 |
+| eye width, race-aware, UI (row eye_width, at least 0.4) | 0.933 | 0.930 | 0.930 |
+| memoryless model's eye height, mV / width, UI | 185.9 / 0.933 | 166.2 / 0.930 | 184.9 / 0.930 |
+| predicted vertical margin at the trained delay, vref codes (mV) | 8..43 (182.6) | 8..40 (158.6) | 10..42 (175.3) |
+| voltage margin at 1e-12, estimate, mV (stretch) | 182.6 | 162.2 | 181.6 |
+| timing margin at 1e-12, estimate, UI (stretch) | 0.792 | 0.790 | 0.789 |
+| noise assumed, uV rms (kT/C estimate) / jitter assumed, ps rms | 235 / 5 | 281 / 5 | 235 / 5 |
+| h1 at the budget's instant, mV | 49.2 | 50.3 | 56.6 |
+| fit's CPU time (its ngspice runs), s | 1371 | 1283 | 1393 |
 
 The 1e-12 margins are estimates: the noise is a kT/C estimate of the integrating nodes over the stage's gain (no
 noise was simulated; ngspice's devices are silent in transient), the jitter an assumed 5 ps rms (DRAM strobe and
