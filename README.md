@@ -39,7 +39,27 @@ their fixes, with each block's record in docs/notes/.
 
 ## Results
 
-RESULTS_PLACEHOLDER
+Run: `bash .ci/run` on a clean clone with an empty HOME at commit 80cbad6, 2026-12-19, beside a copy of the
+locked files, on this 8-core machine (not held to two cores), started 12:48 UTC. It had not finished when this
+table was written (13:50 UTC): the tests passed (269 passed, 21 listed misses as strict xfails), lock PASS, and the
+rows below show each figure that its benches had printed by then; the rows marked "not finished" (the margin
+search's model_agreement, the sampler, strobe and logic rows, and the faults) were still to run. The verdict of that
+run is therefore not recorded here; only SIGNOFF PASS is signed off, and the last full verdict recorded, at commit
+a05f0d0 before this change, was SIGNOFF OPEN. Transistor figures are from the schematic (xschem netlists with kit
+devices and estimated wire loads; nothing is drawn or extracted yet); the eye and margin rows are from the model,
+its parameters fitted at each corner from schematic block simulations; the logic rows from the RTL in Icarus. The
+lane's 264 bits with no error at each corner prove no low error rate, and the 1e-12 margins are estimates with the
+model's stated noise and jitter (docs/datasheet.md). The rows of this change's blocks were met on the schematic in
+the block runs that docs/datasheet.md names (sampler, strobe path, logic), before the CI run.
+
+CI time: the earlier CI run at 4cb9117 took 79 minutes held to two cores. This change adds the model's fit at every
+corner in both the model bench and the lane (about 1300 to 1400 CPU seconds a corner each, most of it
+benches/sampler_dfe.sp, now four samplers on the real ladder), the logic's training in each, the lane's margin runs
+and the model fault; two-core CI was not measured and will not fit the 90-minute bound as it stands (see
+docs/design-notes.md, "CI").
+
+TABLE_PLACEHOLDER
+
 
 ## Commands
 

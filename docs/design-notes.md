@@ -101,3 +101,11 @@ Each entry is written out with its figures in the block's record (docs/notes/); 
   0.1 ps at tt); the lane's delay search steps its codes in two full-receiver transients (25 and 21 ns); and every
   simulation uses ngspice's KLU solver (about 30 % faster, same answers). The lane now takes about 12 minutes a
   corner. The CI check is run with `taskset -c 0,1` (signoff takes its job count from the cores it may use).
+- **CI over its bound on two cores (open).** With the model's fit at every corner in benches `model` and `lane`
+  and in the model fault, the 20 offset samples of four samplers on the real ladder, and the lane's margin runs, CI
+  no longer fits 90 minutes on two cores: the clean-clone run at 80cbad6 on eight cores had taken 60 minutes when
+  its lanes were still in their margin runs. Measured costs: the fit about 1300 to 1400 CPU seconds a corner (the
+  DFE taps of benches/sampler_dfe.sp about 10 CPU minutes of it, 72 bisection transients of the four-sampler
+  array), one offset sample several CPU minutes, the lane's PRBS run about 2 CPU seconds a bit. Not yet done: a fit
+  deck for the DFE taps with windows predicted from the previous code (about a third fewer transients), the trim
+  sweep of benches/sampler_offset.sp as one transient, and fewer margin runs where the model's edges hold.
