@@ -97,6 +97,12 @@ jitter_rms_s, worst sampler.
 
 ## Figures
 
+The signed model bench at tt, ss and ff, in the clean-clone CI run at commit 80cbad6 (2026-12-19; the widened
+ladder, the NOR-gated sampler, the cheaper fit): eye height 185.9 / 166.2 / 184.9 mV, width 0.933 / 0.930 / 0.930
+UI, race-aware and memoryless alike; trained vref / delay / DFE code 25 / 40 / 3, 24 / 23 / 4, 26 / 45 / 3; the
+fit's ngspice runs 1371 / 1283 / 1393 CPU s (docs/datasheet.md, "The model", has the whole table). The table below
+is the earlier development path, kept for the record.
+
 All from the model stage's development path (model/stage.py `_stage(dev=True)`, as `python -m model.stage` runs it)
 on the header and cells netlist of a signoff run at each corner, tt at commit 090aa82 (the strobe bench with its
 per-pin figures merged), ss and ff at 79a3e7f (the hand-drawn odt and demux12 merged as well; the model's code the
