@@ -58,7 +58,41 @@ benches/sampler_dfe.sp, now four samplers on the real ladder), the logic's train
 and the model fault; two-core CI was not measured and will not fit the 90-minute bound as it stands (see
 docs/design-notes.md, "CI").
 
-TABLE_PLACEHOLDER
+| Row | Limit | Figure at each corner run | Unit | Status in this run |
+|---|---|---|---|---|
+| Channel trace insertion loss at 1 GHz, -20 log10 |S21| between 50 ohm ports, pads excluded (channel model) | at least 5.9, at most 6.1 | tt 6.0001 | dB | met |
+| DRAM LVSTL driver pull-up impedance, 40 ohm nominal (bench model, transistors) | at least 36, at most 44 | tt 39.84 | ohm | met |
+| DRAM LVSTL driver pull-down impedance, 40 ohm nominal (bench model, transistors) | at least 36, at most 44 | tt 39.895 | ohm | met |
+| Receiver ODT to ground, 60 ohm nominal, kit resistors and enable switch (transistors) | at least 54, at most 66 | tt 59.94 | ohm | met |
+| PRBS7 bit errors at 2 Gb/s with trained codes, typical corner (transistors) | at most 0 | tt 0 | bits | met |
+| PRBS7 bits compared with those sent, typical corner (transistors) | at least 254 | tt 264 | bits | met |
+| PRBS7 bit errors at 2 Gb/s with trained codes, every corner (transistors) | at most 0 | tt 0; ss 0; ff 0 | bits | met |
+| PRBS7 bits compared with those sent, every corner (transistors) | at least 254 | tt 264; ss 264; ff 264 | bits | met |
+| Pad crossing of a word's last bit to the valid 8-bit word (transistors) | at most 6 | ss 3.3012 | ns | met |
+| Receiver, Vref and the whole strobe path, clock buffers included (transistors) | at most 12 | tt 2.8387 | pJ/bit | met |
+| Model against transistors on the eye or the sampling margin | at most 20 | tt not finished; ss not finished; ff not finished | % | not finished |
+| Worst-case eye height at the sampler input after DFE (model) | at least 60 | tt 185.91; ss 166.15; ff 184.91 | mV | met |
+| Worst-case eye width at the sampler input after DFE (model) | at least 0.4 | tt 0.93252; ss 0.93031; ff 0.92971 | UI | met |
+| Timing margin at a 1e-12 error rate, an estimate with the model's stated noise and jitter (model) | no limit | tt 0.79183; ss 0.78962; ff 0.78902 | UI | stretch (printed) |
+| Voltage margin at a 1e-12 error rate, an estimate with the model's stated noise and jitter (model) | no limit | tt 182.6; ss 162.2; ff 181.6 | mV | stretch (printed) |
+| Residual input offset after trim, magnitude, every fixed-seed mismatch sample (transistors) | at most 12 | tt worst of 20 samples 5.625 | mV | met |
+| 20 mV input decided and its DFE tap settled at the next sampler (extracted sampler, transistors) | at most 450 | ss 334.9 | ps | met |
+| Input-referred DFE tap range over its 8 codes (transistors) | at least 80 | tt not finished; ss not finished; ff not finished | mV | not finished |
+| Smallest DFE tap step between adjacent codes; positive means monotonic (transistors) | at least 1 | tt not finished; ss not finished; ff not finished | mV | not finished |
+| Largest strobe delay step between adjacent codes (transistors) | at most 31 | ss not finished | ps | not finished |
+| Strobe delay range over all codes (transistors) | at least 500 | ff not finished | ps | not finished |
+| Smallest strobe delay step between adjacent codes; positive means monotonic (transistors) | at least 1 | tt not finished; ss not finished; ff not finished | ps | not finished |
+| Failed cases of the self-checking logic bench closed around the model (logic) | at most 0 | tt not finished | cases | not finished |
+| Cases run by the logic bench, one of them a calibration that can't succeed (logic) | at least 2 | tt not finished | cases | not finished |
+| Outputs unknown after reset in the Icarus reset test (logic) | at most 0 | tt not finished | outputs | not finished |
+| Clock period that the flow times the logic at, 125 MHz (logic, routed) | at most 8 | the flow is not built (pending) | ns | pending |
+| On-chip variation derate, early and late, in the flow's timing (logic, routed) | at least 5 | the flow is not built (pending) | % | pending |
+| Worst setup slack, slow corner, 5 % derate (logic, routed) | at least 0 | the flow is not built (pending) | ns | pending |
+| Worst hold slack, slow corner, 5 % derate (logic, routed) | at least 0 | the flow is not built (pending) | ns | pending |
+| Worst setup slack, fast corner, 5 % derate (logic, routed) | at least 0 | the flow is not built (pending) | ns | pending |
+| Worst hold slack, fast corner, 5 % derate (logic, routed) | at least 0 | the flow is not built (pending) | ns | pending |
+| Detailed-route DRC markers of the routed logic (logic, routed) | at most 0 | the flow is not built (pending) | markers | pending |
+| Antenna violations of the routed logic (logic, routed) | at most 0 | the flow is not built (pending) | nets | pending |
 
 
 ## Commands

@@ -130,7 +130,21 @@ the strobe path's supply noise together, not simulated).
 
 ## The lane
 
-LANE_PLACEHOLDER
+The clean-clone CI run at commit 80cbad6 (2026-12-19, bench `lane`, schematic, every block transistors; the figures as far as the run had gone at 13:45 UTC, when this was written): at each corner the model stage fitted the model and the logic trained on it; then PRBS7 (seed 0x5A) at 2 Gb/s from the DRAM driver model through the channel and pads with the trained codes (every code, the four trims and the DFE code included), the captured words compared bit by bit with those sent, and the margin runs: short runs of the model's worst-case patterns (each on all four samplers) at vref codes near the model's predicted edges, on the whole receiver.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| trained vref / delay / DFE code / trims 0..3 | 25 / 40 / 3 / 16, 16, 16, 16 | 24 / 23 / 4 / 17, 17, 17, 17 | 26 / 45 / 3 / 17, 17, 17, 17 |
+| bits counted / bit errors (PRBS7 at 2 Gb/s, transistors) | 264 / 0 | 264 / 0 | 264 / 0 |
+| latency, pad crossing of a word's last bit to the valid word, ns | 3.153 | 3.301 | 3.019 |
+| energy, receiver, Vref and strobe path, pJ/bit | 2.839 | 2.507 | 3.425 |
+| vertical margin at the trained delay on transistors, vref codes (mV) | not finished | not finished | not finished |
+| the model's, mV; model error, % (row model_agreement, at most 20) | not finished; not finished | not finished; not finished | not finished; not finished |
+| memoryless model's error, % | not finished | not finished | not finished |
+| margin runs (bound 8) | not finished | not finished | not finished |
+| sample_offset_ps: effective sampling instant less the eye centre at the sampler input, worst of four | -36.8 | -38.7 | -78.5 |
+| eye at the sampler input split by the previous bit, worst sampler, mV | 200.9 | 173.1 | 197.9 |
+| PRBS run's CPU seconds a bit | 3.16 | 2.99 | 3.24 |
 
 A few hundred bits with no error prove no low error rate: they show the lane closes at each corner on the trained
 codes.
