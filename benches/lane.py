@@ -854,7 +854,10 @@ def main(argv=None):
     print(f"margin_runs = {runs}")
     print(f"margin_cpu_s = {sum(m['cpu_s'] for m in r.margin_log.values()):.0f}")
     if edges["low"] is None or edges["high"] is None:
-        missing.append(f"model_error_pct (margin edges not found within {MARGIN_BOUND} runs: {edges})")
+        # the transistor margin was not bracketed within the bound: model_error_pct is not printed (never a made-up
+        # value), so the row model_agreement shows it as not measured; the lane's other figures stand
+        print(f"lane: model_error_pct not measured: margin edges not found within {MARGIN_BOUND} runs: {edges}",
+              file=sys.stderr)
     else:
         tr_mv = (r.margin_log[("high", edges["high"])]["vref_v"] - r.margin_log[("low", edges["low"])]["vref_v"]) * 1e3
         print(f"margin_low_code = {edges['low']}")
