@@ -52,6 +52,12 @@ lane's 264 bits with no error at each corner prove no low error rate, and the 1e
 model's stated noise and jitter (docs/datasheet.md). The rows of this change's blocks were met on the schematic in
 the block runs that docs/datasheet.md names (sampler, strobe path, logic), before the CI run.
 
+Model against transistors: in that run the transistor lane's margin search at ss found the low vref edge at code 10
+(the model's 8) but not the high one within its 8 runs (codes 38 to 41 all fail; the model passes up to 40), so
+model_agreement is not measured there and stays on signoff/pending with that figure (a first attempt); the lane now
+leaves model_error_pct unprinted in that case instead of voiding its other figures (a change made after that run
+started, tested by `make test` only). tt and ff had not printed theirs when this was written.
+
 CI time: the earlier CI run at 4cb9117 took 79 minutes held to two cores. This change adds the model's fit at every
 corner in both the model bench and the lane (about 1300 to 1400 CPU seconds a corner each, most of it
 benches/sampler_dfe.sp, now four samplers on the real ladder), the logic's training in each, the lane's margin runs
