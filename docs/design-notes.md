@@ -109,3 +109,14 @@ Each entry is written out with its figures in the block's record (docs/notes/); 
   array), one offset sample several CPU minutes, the lane's PRBS run about 2 CPU seconds a bit. Not yet done: a fit
   deck for the DFE taps with windows predicted from the previous code (about a third fewer transients), the trim
   sweep of benches/sampler_offset.sp as one transient, and fewer margin runs where the model's edges hold.
+
+## Attempts at rows not met
+
+- **model_agreement, attempt 1 (CI run at 80cbad6, 2026-12-19).** At ss the transistor lane's margin search found
+  the low vref edge at code 10 (the model's worst case passes from 8) and not the high one within its bound of 8
+  runs: codes 38 to 41 all failed on the model's worst-case patterns, where the model passes up to 40. The model is
+  optimistic there by at least 2 codes below and 3 above (about 25 mV of its 158.6 mV). Likely causes, not yet
+  checked: the decision-dependent kickback on vref (about 1 mV peak to peak on benches/vref_ladder.sp), the pulse's
+  tail beyond 17 UI (about 15 mV in sum at tt), and the trim and aperture decks' DFE inputs held low (with the
+  NOR-gated steering that turns the DFE current off, which the running lane never does). Next: those three into the
+  model, then a wider search bound.
