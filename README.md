@@ -56,7 +56,9 @@ Model against transistors: in that run the transistor lane's margin search at ss
 (the model's 8) but not the high one within its 8 runs (codes 38 to 41 all fail; the model passes up to 40), so
 model_agreement is not measured there and stays on signoff/pending with that figure (a first attempt); the lane now
 leaves model_error_pct unprinted in that case instead of voiding its other figures (a change made after that run
-started, tested by `make test` only). tt and ff had not printed theirs when this was written.
+started, tested by `make test` only). At tt all 8 margin runs failed (codes 7 to 10 and 41 to 44; the model passes 8
+to 43): there too the transistor edges lie 3 or more codes inside the model's. ff had not printed its figure when
+this was written.
 
 CI time: the earlier CI run at 4cb9117 took 79 minutes held to two cores. This change adds the model's fit at every
 corner in both the model bench and the lane (about 1300 to 1400 CPU seconds a corner each, most of it

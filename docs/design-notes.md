@@ -112,7 +112,9 @@ Each entry is written out with its figures in the block's record (docs/notes/); 
 
 ## Attempts at rows not met
 
-- **model_agreement, attempt 1 (CI run at 80cbad6, 2026-12-19).** At ss the transistor lane's margin search found
+- **model_agreement, attempt 1 (CI run at 80cbad6, 2026-12-19).** At tt the margin search's 8 runs all failed (vref
+  codes 7 to 10 and 41 to 44; the model passes 8 to 43): the transistor edges lie 3 or more codes inside the model's on
+  both sides. At ss the transistor lane's margin search found
   the low vref edge at code 10 (the model's worst case passes from 8) and not the high one within its bound of 8
   runs: codes 38 to 41 all failed on the model's worst-case patterns, where the model passes up to 40. The model is
   optimistic there by at least 2 codes below and 3 above (about 25 mV of its 158.6 mV). Likely causes, not yet
