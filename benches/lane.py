@@ -64,6 +64,7 @@ sys.path.insert(0, HERE)
 sys.path.insert(0, ROOT)
 
 import capture as cap  # noqa: E402
+import runcache  # noqa: E402
 import stimulus  # noqa: E402
 
 UI = 500e-12
@@ -88,6 +89,7 @@ T_EDGE = 60e-12            # 0-100 % edge of the stimulus at the pre-driver inpu
 T0 = 100e-12               # bit k of every stimulus occupies [T0 + k UI, T0 + (k+1) UI)
 R_SRC = 50.0               # source impedance of every stimulus
 MARGIN_BOUND = 8           # most margin runs a corner (both edges together)
+RUN_STORE = os.path.join(ROOT, "build", "simcache")   # kept fit runs (benches/runcache.py), never committed
 MAX_JOBS = 4               # most ngspice runs at once (each single-threaded, in its own folder), and the runs a round
 MARGIN_BLOCK = 17          # bits of a worst-case pattern kept: its last 17 (1 modulo 4, so the copies start on the
                            # four samplers in turn)
@@ -137,18 +139,54 @@ class Runner:
         self.standins = standins
         self.vdd, self.vddq, self.vdd2 = vdd, vddq, vdd2
         self.cpu = {}
+        self.reused = {}
         os.makedirs(folder, exist_ok=True)
 
     def includes(self):
-        lines = [f".include {self.header}", f".include {self.netlist}"]
-        if self.standins:
-            lines.append(f".include {ROOT}/benches/standin/common.sp")
-            lines += [f".include {ROOT}/benches/standin/{c}.sp" for c in self.standins]
-        lines.append(f".include {ROOT}/fixture/dq_link.sp")
-        lines.append(f".include {ROOT}/spice/igmara_rx.sp")
-        return "\n".join(lines)
+        return "\n".join(f".include {p}" for p in self.include_files())
 
-    def run(self, name, body, minutes=30):
+    def include_files(self):
+        """The files that includes() names, in its order."""
+        files = [self.header, self.netlist]
+        files += [os.path.join(ROOT, "benches", "standin", n) for n in
+                  (["common.sp"] + [f"{c}.sp" for c in self.standins] if self.standins else [])]
+        return files + [os.path.join(ROOT, "fixture", "dq_link.sp"), os.path.join(ROOT, "spice", "igmara_rx.sp")]
+
+    def run(self, name, body, minutes=30, reuse=False):
+        """Run one deck in its own folder; returns (folder, its stdout and stderr). reuse: take the files of an
+        identical run kept in RUN_STORE (benches/runcache.py) when there is one, and keep this run's otherwise; a
+        reused run counts 0 CPU seconds and is listed in self.reused."""
+        if not reuse:
+            return self._run(name, body, minutes)
+        try:
+            key = runcache.run_key(SPICEINIT.format(root=ROOT), body, self.include_files(), ROOT)
+        except runcache.CacheKeyError as e:
+            print(f"note: run {name} is not reused: {e}", file=sys.stderr)
+            return self._run(name, body, minutes)
+        store = runcache.Store(RUN_STORE)
+        lock = store.lock(key)
+        try:
+            d = os.path.join(self.folder, name)
+            rec = store.fetch(key, d)
+            if rec is not None:
+                self.cpu[name] = 0.0
+                self.reused[name] = key
+                with open(os.path.join(d, "reused.txt"), "w") as f:
+                    f.write(f"files of an identical run (key {key}, {rec.get('cpu_s', '?')} CPU s when it ran) "
+                            f"from {RUN_STORE}\n")
+                with open(os.path.join(d, "run.log")) as f:
+                    log = f.read()
+                with open(os.path.join(d, "run.err")) as f:
+                    log += f.read()
+                return d, log
+            d, log = self._run(name, body, minutes)
+            files = [n for n in os.listdir(d) if n not in (".spiceinit", "run.sp") and os.path.isfile(os.path.join(d, n))]
+            store.keep(key, d, files, {"name": name, "cpu_s": f"{self.cpu[name]:.2f}"})
+            return d, log
+        finally:
+            lock.close()
+
+    def _run(self, name, body, minutes=30):
         d = os.path.join(self.folder, name)
         os.makedirs(d, exist_ok=True)
         with open(os.path.join(d, ".spiceinit"), "w") as f:
@@ -186,11 +224,12 @@ class Runner:
 
     def run_bench_deck(self, name, deck_path, minutes=30):
         """Run one of the project's bench decks at this corner, as signoff runs it: its title dropped, the corner
-        header and the cells included ahead of it. Returns its printed figures."""
+        header and the cells included ahead of it; an identical run kept before is reused (run). Returns its
+        printed figures."""
         with open(os.path.join(ROOT, deck_path)) as f:
             lines = f.read().splitlines()
         body = "\n".join(ln for ln in lines[1:] if ln.strip().lower() != ".end")
-        _, log = self.run(name, body, minutes)
+        _, log = self.run(name, body, minutes, reuse=True)
         return figures(log)
 
 

@@ -11,11 +11,15 @@ them at once (threads, each ngspice run single-threaded in its own folder), and 
     pulse_v                                                             four clocked samplers, routes), a lone 1: dq
                                                                         less dq 10 ns earlier (pulse_from_wave)
     vref_v                        benches/model_vref.sp (op)            vref_c{code}_mv, code 0..63
-    dfe_tap_v                     benches/sampler_dfe.sp (tran)         tap{code}_mv, code 0..7
+    dfe_tap_v                     benches/model_taps.sp (tran)          tp_v28_d{code}_th1_mv less tp_v28_d{code}_th0_mv,
+                                                                        code 0..7, at the lane's common mode
     trim_shift_v                  benches/model_trim.sp (tran)          trim_c{code}_mv at twelve codes, the others
                                                                         composed from the bits' weights (parse_trim)
     offset_v                      (none)                                0: the lane's samplers have no mismatch (the
                                                                         cell's systematic offset is in trim_shift_v)
+    cm_tap_scale, cm_offset_v     benches/model_taps.sp (tran)          tp_v{code}_d4_th1_mv, tp_v{code}_d4_th0_mv at
+                                                                        nine vref codes, DFE code 4; the other codes
+                                                                        interpolated (parse_cm)
     aperture_s                    benches/model_aperture.sp (tran)      aperture_ps
     noise_vrms                    benches/model_aperture.sp (tran)      noise_gain, noise_cint_ff: an estimate,
                                                                         sqrt(4 kT / C) / gain (noise_estimate)
@@ -206,8 +210,53 @@ def check_vref(out):
         raise FitError("vref: non-finite")
 
 
+CM_CODES = (4, 8, 12, 20, 28, 36, 40, 44, 52)
+CM_REF_CODE = 28     # the vref code of the lane's common mode, where model_taps.sp measures every DFE code and
+                     # model_trim.sp the trims
+CM_DFE_CODE = 4      # the DFE code at which model_taps.sp measures against the common mode
+
+
+def _thresholds(figs, v, d):
+    """(after a 1, after a 0) of benches/model_taps.sp's pair (vref code v, DFE code d), in V; FitError when missing
+    or implausible, or when the threshold after a 1 is not above the one after a 0 (no positive tap)."""
+    t1 = need(figs, f"tp_v{v}_d{d}_th1_mv", -120.0, 120.0, "benches/model_taps.sp") * 1e-3
+    t0 = need(figs, f"tp_v{v}_d{d}_th0_mv", -120.0, 120.0, "benches/model_taps.sp") * 1e-3
+    if not t1 > t0:
+        raise FitError(f"benches/model_taps.sp: at vref code {v}, DFE code {d}, the threshold after a 1 "
+                       f"({t1 * 1e3:.2f} mV) is not above the one after a 0 ({t0 * 1e3:.2f} mV): no positive tap")
+    return t1, t0
+
+
 def parse_taps(figs):
-    return [need(figs, f"tap{c}_mv", -500.0, 500.0, "benches/sampler_dfe.sp") * 1e-3 for c in range(8)]
+    """dfe_tap_v [8]: the threshold after a 1 less the one after a 0 at each DFE code, at the lane's common mode."""
+    out = []
+    for d in range(8):
+        t1, t0 = _thresholds(figs, CM_REF_CODE, d)
+        out.append(t1 - t0)
+    return out
+
+
+def parse_cm(figs, trim_zero_v):
+    """(cm_tap_scale [64], cm_offset_v [64]) from benches/model_taps.sp's thresholds after a 1 and after a 0 at the
+    vref codes CM_CODES, DFE code CM_DFE_CODE (trims at code 16):
+
+        tap(c)          = th1(c) - th0(c)
+        cm_tap_scale[c] = tap(c) / tap(CM_REF_CODE)
+        cm_offset_v[c]  = (th1(c) + th0(c)) / 2 - trim_zero_v
+
+    trim_zero_v: trim_shift_v[16], the threshold at trim code 16 with the DFE off at the lane's common mode (what the
+    model's threshold holds already). Codes between the measured ones are interpolated linearly, codes beyond them
+    take the nearest measured value. FitError when a figure is missing or implausible, or a tap is not positive."""
+    tap, mid = [], []
+    for c in CM_CODES:
+        t1, t0 = _thresholds(figs, c, CM_DFE_CODE)
+        tap.append(t1 - t0)
+        mid.append(0.5 * (t1 + t0))
+    ref = tap[CM_CODES.index(CM_REF_CODE)]
+    codes = np.arange(64)
+    scale = np.interp(codes, CM_CODES, np.asarray(tap) / ref)
+    off = np.interp(codes, CM_CODES, np.asarray(mid) - trim_zero_v)
+    return [float(x) for x in scale], [float(x) for x in off]
 
 
 TRIM_BIT_CODES = (0, 1, 2, 4, 8, 15, 16, 17, 18, 20, 24, 31)
@@ -267,7 +316,7 @@ def fit(runner, temp_c, corner, parallel=PARALLEL_RUNS):
         raise FitError(f"fit: corner {corner!r}")
     jobs = {      # longest first (the strobe path's stepped transient)
         "strobe": ("model_fit_strobe", "benches/model_strobe.sp", 20),
-        "dfe": ("model_fit_dfe", "benches/sampler_dfe.sp", 30),
+        "taps": ("model_fit_taps", "benches/model_taps.sp", 30),
         "trim": ("model_fit_trim", "benches/model_trim.sp", 30),
         "pulse": ("model_fit_pulse", "benches/model_pulse.sp", 30),
         "race": ("model_fit_race", "benches/model_race.sp", 20),
@@ -293,11 +342,16 @@ def fit(runner, temp_c, corner, parallel=PARALLEL_RUNS):
         "from the DQS pad crossing at the bit's leading boundary")
     p["vref_v"] = parse_vref(figs["vref"])
     src["vref_v"] = "benches/model_vref.sp (op at each code, the ladder alone): vref_c{code}_mv"
-    p["dfe_tap_v"] = parse_taps(figs["dfe"])
-    src["dfe_tap_v"] = "benches/sampler_dfe.sp (tran bisections): tap{code}_mv"
+    p["dfe_tap_v"] = parse_taps(figs["taps"])
+    src["dfe_tap_v"] = ("benches/model_taps.sp (tran bisections, four samplers, each its own DFE code, at vref code "
+                        "28): tp_v28_d{code}_th1_mv less tp_v28_d{code}_th0_mv")
     p["trim_shift_v"] = parse_trim(figs["trim"])
     src["trim_shift_v"] = ("benches/model_trim.sp (tran bisections at twelve codes): trim_c{code}_mv, the other codes "
                            "composed from the bits' weights (model/fit.py parse_trim)")
+    p["cm_tap_scale"], p["cm_offset_v"] = parse_cm(figs["taps"], p["trim_shift_v"][16])
+    src["cm_tap_scale"] = src["cm_offset_v"] = (
+        "benches/model_taps.sp (tran bisections, four samplers each on its own vref, DFE code 4, at nine vref "
+        "codes): tp_v{code}_d4_th1_mv, tp_v{code}_d4_th0_mv, the other codes interpolated (model/fit.py parse_cm)")
     p["offset_v"] = [0.0] * 4
     src["offset_v"] = "0: the lane's four samplers are the same cell without mismatch (systematic offset in trim_shift_v)"
     p["aperture_s"], p["noise_vrms"], gain, cint = parse_aperture(figs["aperture"], temp_c)

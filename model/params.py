@@ -1,8 +1,8 @@
 """Parameters of Igmara's lane model: load, validate.
 
-A parameter set is one JSON object (schema "igmara-model-params/1"), SI units throughout (V, s):
+A parameter set is one JSON object (schema "igmara-model-params/2"), SI units throughout (V, s):
 
-    schema            "igmara-model-params/1"
+    schema            "igmara-model-params/2"
     corner            "tt" | "ss" | "ff" | "synthetic"
     sources           {field: "what made it (bench or deck, analysis)"}, one entry for every numeric field
     ui_s              5e-10
@@ -15,6 +15,10 @@ A parameter set is one JSON object (schema "igmara-model-params/1"), SI units th
     dfe_tap_v         [8] input-referred threshold shift, feedback 1 less feedback 0, per DFE code
     trim_shift_v      [32] input-referred threshold shift per 5-bit trim code (16 x trim4 + magnitude)
     offset_v          [4] raw threshold offsets of samplers 0..3 at trim s = 0
+    cm_tap_scale      [64] the DFE tap at each vref code (the samplers' input common mode) as a multiple of the
+                      tap at the common mode where dfe_tap_v was measured (positive)
+    cm_offset_v       [64] threshold shift at each vref code in operation (DFE on), against the threshold that
+                      trim_shift_v holds (measured with the DFE off, at the lane's common mode)
     noise_vrms        input-referred rms noise of a sampler
     jitter_rms_s      rms random jitter at the sampling instant
     aperture_s        effective sampling instant after the clock pin's 50 % rising crossing (signed)
@@ -28,20 +32,21 @@ Optional fields (kept, checked when present): generated_by (string), notes (stri
 
 load_params(path) reads and validates a file; validate(obj) checks a dict and returns a normalised copy (lists of
 floats). Anything missing, of the wrong length or shape, non-finite, of the wrong sign where a sign is physical
-(ui_s, pulse_dt_s, noise, jitter, tap rise, race times, overdrives), not ascending (race_overdrive_v), or an unknown
+(ui_s, pulse_dt_s, noise, jitter, tap rise, race times, overdrives, cm_tap_scale), not ascending (race_overdrive_v), or an unknown
 schema or corner raises ModelError. Nothing is ever filled in with a default.
 """
 
 import json
 import math
 
-SCHEMA = "igmara-model-params/1"
+SCHEMA = "igmara-model-params/2"
 CORNERS = ("tt", "ss", "ff", "synthetic")
 N_VREF, N_DFE, N_TRIM, N_SAMPLERS, N_DLY = 64, 8, 32, 4, 64
 
 SCALARS = ("ui_s", "low_v", "high_v", "pulse_t0_s", "pulse_dt_s", "noise_vrms", "jitter_rms_s", "aperture_s",
            "tap_rise_s")
-VECTORS = {"vref_v": N_VREF, "dfe_tap_v": N_DFE, "trim_shift_v": N_TRIM, "offset_v": N_SAMPLERS}
+VECTORS = {"vref_v": N_VREF, "dfe_tap_v": N_DFE, "trim_shift_v": N_TRIM, "offset_v": N_SAMPLERS,
+           "cm_tap_scale": N_VREF, "cm_offset_v": N_VREF}
 POSITIVE = ("ui_s", "pulse_dt_s", "tap_rise_s")
 NON_NEGATIVE = ("noise_vrms", "jitter_rms_s")
 NUMERIC = SCALARS + tuple(VECTORS) + ("pulse_v", "race_overdrive_v", "race_t50_s", "strobe_delay_s")
@@ -106,6 +111,8 @@ def validate(obj):
         raise ModelError("high_v must lie above low_v")
     for k, n in VECTORS.items():
         out[k] = _vec(k, obj[k], n)
+    if any(x <= 0 for x in out["cm_tap_scale"]):
+        raise ModelError("cm_tap_scale: every value must be positive")
     out["pulse_v"] = _vec("pulse_v", obj["pulse_v"], min_len=2)
     ui, dt, t0 = out["ui_s"], out["pulse_dt_s"], out["pulse_t0_s"]
     t_end = t0 + dt * (len(out["pulse_v"]) - 1)

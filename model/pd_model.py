@@ -15,9 +15,13 @@ DQS being edge-aligned with DQ, one crossing a bit):
 Sampler k takes bit n, sampler k-1 (mod 4) took bit n-1. The sample and the threshold of bit n are
 
     v_n   = low_v + sum_m b_{n-m} p(s_k + m UI)
-    th_n  = vref_v[vref] + offset_v[k] + trim_shift_v[trim_k] + (d_{n-1} - 1/2) dfe_tap_v[dfe] f_n
+    th_n  = vref_v[vref] + cm_offset_v[vref] + offset_v[k] + trim_shift_v[trim_k]
+            + (d_{n-1} - 1/2) dfe_tap_v[dfe] cm_tap_scale[vref] f_n
 
-and bit n is decided 1 when v_n > th_n. d_{n-1} is the previous sampler's decision and f_n the fraction of its tap
+and bit n is decided 1 when v_n > th_n. cm_tap_scale and cm_offset_v carry the sampler's dependence on its input
+common mode, which is vref: its PMOS pair's gm falls as the common mode rises, so the same DFE current is a larger
+input-referred tap at a higher vref (benches/model_taps.sp). With the input shorted to vref for the offset
+calibration (cal, the DFE off) the threshold is offset_v[k] + trim_shift_v[trim_k], as trim_shift_v was measured. d_{n-1} is the previous sampler's decision and f_n the fraction of its tap
 settled at bit n's instant. Sampler k-1 decided bit n-1 on its clock edge at c_{k-1} - UI (on bit n's time axis);
 its tap reaches 50 % at c_{k-1} - UI + t50(od_{n-1}), with od_{n-1} = |v_{n-1} - th_{n-1}| the overdrive of that
 decision, and rises with tap_rise_s (10-90 %), as a linear ramp:
@@ -96,6 +100,8 @@ class LaneModel:
         self.taps = np.asarray(p["dfe_tap_v"], float)
         self.trim_shift = np.asarray(p["trim_shift_v"], float)
         self.offset = np.asarray(p["offset_v"], float)
+        self.cm_scale = np.asarray(p["cm_tap_scale"], float)
+        self.cm_off = np.asarray(p["cm_offset_v"], float)
         self.ap = p["aperture_s"]
         self.tr = p["tap_rise_s"]
         self.od = np.asarray(p["race_overdrive_v"], float)
@@ -179,8 +185,9 @@ class LaneModel:
         return d + self.ap - j * self.ui, d - j * self.ui
 
     def base(self, vref_codes, k, trims):
-        """Threshold without the DFE: vref + offset_v[k] + trim_shift_v[trim_k] (array over vref codes)."""
-        return self.vref[vref_codes] + self.offset[k] + self.trim_shift[trims[k]]
+        """Threshold in operation without the DFE's tap: vref + cm_offset_v + offset_v[k] + trim_shift_v[trim_k]
+        (array over vref codes)."""
+        return self.vref[vref_codes] + self.cm_off[vref_codes] + self.offset[k] + self.trim_shift[trims[k]]
 
     # ------------------------------------------------------------------------------------------ peak distortion
 
@@ -202,7 +209,7 @@ class LaneModel:
             v = (self.low + self.B[:, col(r + m[0]):col(r + m[-1]) + 1] @ h).astype(dtype)
             prev_b = self.B[:, col(r + 1)].astype(dtype)
             base = self.base(vcodes, kr, trims)[:, None].astype(dtype)
-            sign = (prev_b[None, :] - 0.5) * tapv
+            sign = (prev_b[None, :] - 0.5) * (tapv * self.cm_scale[vcodes])[:, None].astype(dtype)
             new_thr = base + sign
             if self.race and r < R:
                 # f < 1 only where t50(od) > slack - 0.625 tap_rise_s, i.e. below an overdrive found once
@@ -212,7 +219,7 @@ class LaneModel:
                 if late.any():
                     iv, ip = np.nonzero(late)
                     f = self.settled(slack - self.t50(od[iv, ip].astype(np.float64)))
-                    new_thr[iv, ip] = base[iv, 0] + sign[0, ip] * f
+                    new_thr[iv, ip] = base[iv, 0] + sign[iv, ip] * f
             thr = new_thr
             v_r = v
         # tail cursors of bit n (outside the enumerated span, within the pulse's memory over +-1 UI of shift)
@@ -382,8 +389,9 @@ class LaneModel:
         v = self.low + (H * Bm).sum(axis=1)
         if rng is not None:
             v = v + rng.normal(0.0, self.p["noise_vrms"], n)
-        base = np.array([self.vref[vref_code] + self.offset[k] + self.trim_shift[trims[k]] for k in range(4)])
-        tap = float(self.taps[dfe_code])
+        base = np.array([self.vref[vref_code] + self.cm_off[vref_code] + self.offset[k] + self.trim_shift[trims[k]]
+                         for k in range(4)])
+        tap = float(self.taps[dfe_code] * self.cm_scale[vref_code])
         # race slack of bit i: its instant less the previous sampler's clock crossing (one UI earlier)
         slack = inst - (c[(samp - 1) % 4] + jit[(np.arange(n) - 1) % n] - ui)
         dec = np.zeros(n, int)

@@ -62,6 +62,90 @@ def test_no_tap_leaves_h1(p):
     assert m.eye(30, 0, 3, TRIMS, tap=0.0)["height_v"] == pytest.approx(HEIGHT - H1, abs=1e-6)
 
 
+# ------------------------------------------------------------------------------------------ the common mode
+
+def with_cm(p, scale=None, offset=None):
+    q = copy.deepcopy(p)
+    if scale is not None:
+        q["cm_tap_scale"] = list(scale)
+    if offset is not None:
+        q["cm_offset_v"] = list(offset)
+    return q
+
+
+@pytest.mark.parametrize("race", [False, True])
+def test_cm_tap_scale_makes_the_tap_at_that_vref(p, race):
+    # code 3's tap (60 mV) scaled by 2/3 at vref code 30 only is code 2's tap there (40 mV): h1 is 20 mV short
+    scale = [1.0] * 64
+    scale[30] = 2.0 / 3.0
+    m = LaneModel(with_cm(p, scale=scale), race=race)
+    assert m.eye(30, 0, 3, TRIMS)["height_v"] == pytest.approx(HEIGHT - 0.020, abs=1e-6)
+    assert m.eye(29, 0, 3, TRIMS)["height_v"] == pytest.approx(HEIGHT, abs=1e-6)
+    # scaled by 5/3 it is code 5's tap (100 mV): 40 mV too much
+    scale[30] = 5.0 / 3.0
+    assert LaneModel(with_cm(p, scale=scale), race=race).eye(30, 0, 3, TRIMS)["height_v"] == pytest.approx(
+        HEIGHT - 0.040, abs=1e-6)
+
+
+def test_cm_offset_is_a_vref_shift(p):
+    # a threshold shift of +7 mV at every code is the same map as vref 7 mV higher
+    a = LaneModel(with_cm(p, offset=[0.007] * 64), race=True)
+    q = copy.deepcopy(p)
+    q["vref_v"] = [v + 0.007 for v in q["vref_v"]]
+    b = LaneModel(q, race=True)
+    assert (a.margin_map(3, TRIMS) == b.margin_map(3, TRIMS)).all()
+    # the shift moves the passing codes: with +25 mV the highest passing code comes down
+    hi = np.flatnonzero(LaneModel(p, race=True).column(0, 3, TRIMS)).max()
+    hi_shift = np.flatnonzero(LaneModel(with_cm(p, offset=[0.025] * 64), race=True).column(0, 3, TRIMS)).max()
+    lo_shift = np.flatnonzero(LaneModel(with_cm(p, offset=[-0.025] * 64), race=True).column(0, 3, TRIMS)).max()
+    assert hi_shift < hi < lo_shift
+
+
+def test_capture_carries_the_common_mode(p):
+    bits = stimulus.prbs7(0x5A, 127 * 2)
+    # at the lowest passing vref code, code 3's tap scaled down to code 0's (4 mV) leaves h1 uncancelled: errors,
+    # the same decisions as code 0
+    v = int(np.flatnonzero(LaneModel(p, race=False).column(0, 3, TRIMS)).min())
+    scale = [1.0] * 64
+    scale[v] = 0.004 / 0.060
+    a, _ = LaneModel(with_cm(p, scale=scale), race=False).capture(bits, v, 0, 3, TRIMS)
+    b, _ = LaneModel(p, race=False).capture(bits, v, 0, 0, TRIMS)
+    c, _ = LaneModel(p, race=False).capture(bits, v, 0, 3, TRIMS)
+    assert (a == b).all() and (a != c).any() and (c == np.array(bits)).all()
+    off = [0.0] * 64
+    off[30] = 0.1             # beyond half the eye (HEIGHT / 2): errors
+    q = copy.deepcopy(p)
+    q["vref_v"][30] += 0.1
+    a, _ = LaneModel(with_cm(p, offset=off), race=True).capture(bits, 30, 0, 3, TRIMS)
+    b, _ = LaneModel(q, race=True).capture(bits, 30, 0, 3, TRIMS)
+    c, _ = LaneModel(p, race=True).capture(bits, 30, 0, 3, TRIMS)
+    assert (a == b).all() and (a != c).any()
+
+
+@pytest.mark.parametrize("race", [False, True])
+def test_column_over_all_codes_agrees_code_by_code(p, race):
+    # a tap scale and an offset that change with the code, and a late tap (f < 1): the map over all codes at once
+    # must agree with each code alone
+    scale = [0.3 + 0.03 * c for c in range(64)]
+    off = [0.0004 * (c - 30) for c in range(64)]
+    m = LaneModel(with_cm(with_race(p, 510e-12), scale=scale, offset=off), race=race)
+    col = m.column(0, 3, TRIMS)
+    for v in range(64):
+        one = True
+        for k in range(4):
+            mg, b, tlo, thi = m._margins(k, [v], 0, 3, TRIMS)
+            one &= bool(mg[0, b == 1].min() + tlo > 0 and mg[0, b == 0].max() + thi < 0)
+        assert col[v] == one, v
+    assert col.any() and not col.all()
+
+
+def test_cal_threshold_ignores_the_common_mode(p):
+    m = LaneModel(with_cm(p, scale=[3.0] * 64, offset=[0.05] * 64), race=False)
+    n = LaneModel(p, race=False)
+    bits = [0] * 64
+    assert (m.capture(bits, 30, 0, 3, TRIMS, cal=True)[0] == n.capture(bits, 30, 0, 3, TRIMS, cal=True)[0]).all()
+
+
 # ------------------------------------------------------------------------------------------ the race
 
 @pytest.mark.parametrize("late, f", [(0.0, 0.5), (35e-12, 0.1), (-35e-12, 0.9), (-43.75e-12, 1.0),
@@ -269,7 +353,8 @@ def test_synthetic_loads(p):
 
 
 @pytest.mark.parametrize("field", ["pulse_v", "vref_v", "dfe_tap_v", "trim_shift_v", "offset_v", "noise_vrms",
-                                   "aperture_s", "race_t50_s", "strobe_delay_s", "tap_rise_s", "sources"])
+                                   "aperture_s", "race_t50_s", "strobe_delay_s", "tap_rise_s", "sources",
+                                   "cm_tap_scale", "cm_offset_v"])
 def test_missing_field_fails(p, field):
     q = copy.deepcopy(p)
     del q[field]
@@ -280,7 +365,7 @@ def test_missing_field_fails(p, field):
 @pytest.mark.parametrize("field, value", [
     ("vref_v", [0.1] * 63), ("dfe_tap_v", [0.01] * 9), ("trim_shift_v", [0.0] * 31), ("offset_v", [0.0] * 3),
     ("race_t50_s", [3e-10] * 4), ("strobe_delay_s", [[1e-9] * 4] * 63), ("strobe_delay_s", [[1e-9] * 3] * 64),
-    ("pulse_v", [0.1] * 50),
+    ("pulse_v", [0.1] * 50), ("cm_tap_scale", [1.0] * 63), ("cm_offset_v", [0.0] * 65),
 ])
 def test_wrong_length_fails(p, field, value):
     q = copy.deepcopy(p)
@@ -292,8 +377,9 @@ def test_wrong_length_fails(p, field, value):
 @pytest.mark.parametrize("field, value", [
     ("noise_vrms", float("nan")), ("ui_s", float("inf")), ("low_v", "0.02"), ("aperture_s", None),
     ("ui_s", -5e-10), ("tap_rise_s", 0.0), ("jitter_rms_s", -1e-12), ("race_overdrive_v", [0.01, 0.003, 0.1]),
-    ("schema", "igmara-model-params/2"), ("corner", "sf"), ("pulse_t0_s", 0.0), ("high_v", 0.0),
-    ("offset_v", [0.0, 0.0, True, 0.0]),
+    ("schema", "igmara-model-params/1"), ("corner", "sf"), ("pulse_t0_s", 0.0), ("high_v", 0.0),
+    ("offset_v", [0.0, 0.0, True, 0.0]), ("cm_tap_scale", [1.0] * 40 + [0.0] + [1.0] * 23),
+    ("cm_offset_v", [0.0] * 63 + [float("nan")]),
 ])
 def test_garbled_field_fails(p, field, value):
     q = copy.deepcopy(p)

@@ -105,10 +105,15 @@ def test_vref_parsers():
 # ------------------------------------------------------------------------------------------ block decks
 
 def test_taps_trim_race_levels():
-    f = {f"tap{c}_mv": 4.4 + 18 * c for c in range(8)}
+    f = tp_figs()
     assert F.parse_taps(f)[7] == pytest.approx((4.4 + 126) * 1e-3, abs=1e-9)
-    del f["tap3_mv"]
+    assert F.parse_taps(f)[0] == pytest.approx(4.4e-3, abs=1e-9)
+    del f["tp_v28_d3_th0_mv"]
     with pytest.raises(F.FitError):
+        F.parse_taps(f)
+    f = tp_figs()
+    f["tp_v28_d2_th1_mv"], f["tp_v28_d2_th0_mv"] = f["tp_v28_d2_th0_mv"], f["tp_v28_d2_th1_mv"]
+    with pytest.raises(F.FitError, match="no positive tap"):
         F.parse_taps(f)
     f = {f"trim_c{c}_mv": (-2.0 * c if c < 16 else 2.0 * (c - 16)) for c in range(32)}
     t = F.parse_trim(f)
@@ -266,7 +271,6 @@ class FakeRunner:
 
 def known_figs():
     return {
-        "benches/sampler_dfe.sp": {f"tap{c}_mv": 4.4 + 18 * c for c in range(8)},
         "benches/model_strobe.sp": log_of("model_strobe_log.txt"),
         "benches/model_trim.sp": {f"trim_c{c}_mv": (-2.0 * c if c < 16 else 2.0 * (c - 16)) for c in range(32)},
         "benches/model_pulse.sp": {},
@@ -276,7 +280,67 @@ def known_figs():
         "benches/model_aperture.sp": {"aperture_ps": 83.17, "noise_gain": -3.3311, "noise_cint_ff": 19.1039},
         "benches/model_vref.sp": log_of("model_vref_log.txt"),
         "benches/model_levels.sp": {"pad_high_mv": 346.3, "pad_low_mv": 0.0},
+        "benches/model_taps.sp": tp_figs(),
     }
+
+
+def cm_tap_mv(c):
+    return 40.0 * (0.5 + c / 56.0)       # 40 mV at code 28, twice as much at code 84 (beyond the table)
+
+
+def cm_mid_mv(c):
+    return -2.0 + 0.05 * c
+
+
+def tp_figs():
+    """benches/model_taps.sp's figures: at vref code 28, DFE code d's tap 4.4 + 18 d mV (mid-point -1 mV); at DFE
+    code 4, the vref codes of the common-mode table with cm_tap_mv and cm_mid_mv."""
+    out = {}
+
+    def pair(v, d, mid, tap):
+        out[f"tp_v{v}_d{d}_vref_mv"] = 5.2 * (6 + v)
+        out[f"tp_v{v}_d{d}_th1_mv"] = mid + tap / 2
+        out[f"tp_v{v}_d{d}_th0_mv"] = mid - tap / 2
+
+    for d in range(8):
+        if d != 4:
+            pair(28, d, -1.0, 4.4 + 18 * d)
+    for c in F.CM_CODES:
+        pair(c, 4, cm_mid_mv(c), cm_tap_mv(c))
+    return out
+
+
+def cm_figs():
+    return tp_figs()
+
+
+def test_cm_known_answer():
+    scale, off = F.parse_cm(cm_figs(), 0.001)
+    assert len(scale) == len(off) == 64
+    assert scale[28] == pytest.approx(1.0, abs=1e-12)
+    assert scale[4] == pytest.approx(cm_tap_mv(4) / 40.0, abs=1e-9)
+    assert scale[52] == pytest.approx(cm_tap_mv(52) / 40.0, abs=1e-9)
+    # between measured codes: linear; beyond them: the nearest measured value
+    assert scale[8] == pytest.approx(0.5 * (scale[4] + scale[12]), abs=1e-12)
+    assert scale[0] == scale[4] and scale[63] == scale[52]
+    assert off[28] == pytest.approx(cm_mid_mv(28) * 1e-3 - 0.001, abs=1e-12)
+    assert off[46] == pytest.approx(cm_mid_mv(46) * 1e-3 - 0.001, abs=1e-12)
+    assert off[0] == off[4]
+
+
+def test_cm_refuses_a_tap_of_the_wrong_sign_and_garbled_figures():
+    figs = cm_figs()
+    figs["tp_v40_d4_th1_mv"], figs["tp_v40_d4_th0_mv"] = figs["tp_v40_d4_th0_mv"], figs["tp_v40_d4_th1_mv"]
+    with pytest.raises(F.FitError, match="no positive tap"):
+        F.parse_cm(figs, 0.0)
+    figs = cm_figs()
+    figs["tp_v12_d4_th0_mv"] = float("nan")
+    with pytest.raises(F.FitError):
+        F.parse_cm(figs, 0.0)
+    figs = cm_figs()
+    figs["tp_v4_d4_th1_mv"] = 400.0          # beyond the deck's window: not plausible
+    with pytest.raises(F.FitError):
+        F.parse_cm(figs, 0.0)
 
 
 def test_fit_on_known_figures(tmp_path):
@@ -284,24 +348,27 @@ def test_fit_on_known_figures(tmp_path):
     p = F.fit(r, 25.0, "tt")
     assert sorted(r.ran) == sorted(known_figs())
     assert p["corner"] == "tt" and p["dfe_tap_v"][1] == pytest.approx(0.0224, abs=1e-9)
+    assert p["dfe_tap_v"][4] == pytest.approx(cm_tap_mv(28) * 1e-3, abs=1e-9)
     assert p["strobe_delay_s"][2][1] == pytest.approx(1232e-12, abs=1e-16)
     assert p["aperture_s"] == pytest.approx(83.17e-12, abs=1e-16)
     assert p["high_v"] == pytest.approx(0.3463, abs=1e-9) and p["offset_v"] == [0.0] * 4
     assert max(p["pulse_v"]) == pytest.approx(0.2, abs=2e-3)
+    assert p["cm_tap_scale"][28] == pytest.approx(1.0, abs=1e-12) and p["cm_offset_v"][28] == pytest.approx(
+        cm_mid_mv(28) * 1e-3 - p["trim_shift_v"][16], abs=1e-12)
     assert "fit_cpu_s" not in p["figures"]          # the stand-in runner keeps no CPU times
     LaneModel(p)      # a usable parameter set
     r2 = FakeRunner(tmp_path / "cpu", known_figs())
-    r2.cpu = {f"model_fit_{k}": 10.0 for k in ("dfe", "strobe", "trim", "pulse", "race", "aperture", "vref", "levels")}
+    r2.cpu = {f"model_fit_{k}": 10.0 for k in ("taps", "strobe", "trim", "pulse", "race", "aperture", "vref", "levels")}
     assert F.fit(r2, 25.0, "tt")["figures"]["fit_cpu_s"] == pytest.approx(80.0, abs=1e-9)
     r3 = FakeRunner(tmp_path / "cpu3", known_figs())
-    r3.cpu = {"model_fit_dfe": 10.0}                   # a run's time missing: no total rather than a short one
+    r3.cpu = {"model_fit_taps": 10.0}                   # a run's time missing: no total rather than a short one
     assert "fit_cpu_s" not in F.fit(r3, 25.0, "tt")["figures"]
 
 
 
 
 
-@pytest.mark.parametrize("deck", ["benches/sampler_dfe.sp", "benches/model_pulse.sp", "benches/model_trim.sp"])
+@pytest.mark.parametrize("deck", ["benches/model_taps.sp", "benches/model_pulse.sp", "benches/model_trim.sp"])
 def test_fit_failed_run_raises(tmp_path, deck):
     with pytest.raises(RuntimeError):
         F.fit(FakeRunner(tmp_path, known_figs(), fail=deck), 25.0, "tt")
@@ -310,7 +377,8 @@ def test_fit_failed_run_raises(tmp_path, deck):
 @pytest.mark.parametrize("deck, name", [("benches/model_race.sp", "race_od50_ps"),
                                         ("benches/model_aperture.sp", "noise_cint_ff"),
                                         ("benches/model_levels.sp", "pad_low_mv"),
-                                        ("benches/sampler_dfe.sp", "tap7_mv")])
+                                        ("benches/model_taps.sp", "tp_v28_d7_th1_mv"),
+                                        ("benches/model_taps.sp", "tp_v40_d4_th0_mv")])
 def test_fit_missing_figure_raises(tmp_path, deck, name):
     figs = known_figs()
     figs[deck] = {k: v for k, v in figs[deck].items() if k != name}

@@ -1,0 +1,306 @@
+* model_taps: the samplers' DFE tap per code, and tap and threshold against the input common mode (the model's
+* dfe_tap_v, cm_tap_scale and cm_offset_v)
+* Needs cells sampler, clkbuf and srlatch (their xschem netlists), after the kit models, .temp and the corner's
+* vdd/vddq parameters, as a signoff run or the model's fit (model/fit.py through the lane's Runner) prepends them.
+* Why the common mode: the sampler's input pair is PMOS with its tail at the top; as the input common mode (vref, the
+* middle of the eye that the sampler resolves) rises, the pair's source node rises with it, the tail switch has less
+* headroom, the integrating current and the pair's gm fall, and the fixed DFE current refers to a larger input
+* voltage. A margin map over vref needs the tap and the offset at each vref, not only at the lane's operating code.
+* Why steady state: a sampler's first evaluation after the operating point is not the lane's (its nodes start from
+* the operating point, and the previous sampler's first decision is its first too); in the first form of this deck
+* (no lead-in, commit 1c55f10 plus this deck) sampler 1's first evaluation put its threshold after a 1 about 20 mV
+* below the others' at DFE code 4. Four lead-in intervals (one evaluation of every sampler on forced levels) come
+* first, and no threshold is read from a first evaluation.
+* The array as in the receiver (four samplers on dq, sampler k clocked by phase k and phase k+2, its outp/outn
+* setting srlatch k and feeding sampler k+1's DFE inputs; clocks through two kit inverters, 5 fF of wire and the real
+* clkbuf with the receiver's other clock loads; each srlatch's q into a kit inverter), except that each sampler has
+* its own DFE code (dk: its steering pair's current, set by its own code pins) and its own reference at its own vref
+* code (vck), so that four (vref code, DFE code) pairs are measured in one bisection. The reference is the
+* vref_ladder's output at that code as a Thevenin network: the string's tap voltage vddq (6 + code) / 115 behind the
+* string's resistance there (115 units of 129.5 ohm: 129.5 (6 + code) (109 - code) / 115 ohm) plus 2 kohm of tap
+* switches, the ladder's 7.2 pF of decap and 25 fF of route (the vref_ladder cell's comment block gives these
+* figures). Four real ladders cost more than the four samplers (282 MOS and 115 resistors each); at tt, DFE code 4
+* on all four, vref codes 4 12 20 28 and 34 40 46 52, four real ladders and these networks gave the same eight
+* thresholds a set to within one bisection bracket (0.47 mV) in 630 and 233 CPU s.
+* cal low, every trim at code 16 (s = 0, the lane's code without mismatch). Data: dq from a 24 ohm Thevenin source
+* (40 ohm driver || 60 ohm ODT) with 400 fF of pad capacitance and 25 fF of route; 21 intervals of 500 ps from
+* 0.35 ns, each at the level of the sampler that decides it (vref + 150 mV high, vref - 150 mV low, or vref + the
+* trial level): lead-in sampler 0 high, 1 low, 2 high, 3 low; then sampler 0 high, 1 after a 1, 2 low, 3 after a 0,
+* 0 low, 1 after a 0, 2 high, 3 after a 1, 0 high, 1 high, 2 after a 1, 3 low, 0 after a 0, 1 low, 2 after a 0,
+* 3 high, 0 after a 1. A decision is the sampler's outp 0.7 ns after its source clock edge.
+* Method: four sets of four (vref code, DFE code) pairs, sampler 0..3 in order:
+*   set 1: (28, 0) (28, 1) (28, 2) (28, 3)      set 2: (28, 4) (28, 5) (28, 6) (28, 7)
+*   set 3: (4, 4) (8, 4) (12, 4) (20, 4)        set 4: (36, 4) (40, 4) (44, 4) (52, 4)
+* (code 28 is the lane's common mode, 177 mV at tt; codes 4 to 52 are 52 to 303 mV, and the lane's high level is about
+* 300 mV, so the margin edges lie inside). For each set an operating point gives the four vrefs, then the eight
+* thresholds (each sampler after a 1 and after a 0) are bisected at once, 9 steps over vref +- 120 mV (a final
+* bracket of 0.47 mV), each step one 11.15 ns transient; a threshold is the mid-point of its last bracket, less
+* its vref.
+* Prints, for each pair: tp_v{V}_d{D}_vref_mv, tp_v{V}_d{D}_th1_mv (threshold after a 1) and tp_v{V}_d{D}_th0_mv
+* (after a 0). A threshold whose bracket stays at an end of the window cannot be measured: the deck then prints no
+* figure.
+.param vc0 = 28
+.param vc1 = 28
+.param vc2 = 28
+.param vc3 = 28
+.param dc0 = 0
+.param dc1 = 1
+.param dc2 = 2
+.param dc3 = 3
+.param vr0 = 0
+.param vr1 = 0
+.param vr2 = 0
+.param vr3 = 0
+.param y0a1 = 0
+.param y0a0 = 0
+.param y1a1 = 0
+.param y1a0 = 0
+.param y2a1 = 0
+.param y2a0 = 0
+.param y3a1 = 0
+.param y3a0 = 0
+.csparam vh = {vdd/2}
+vsup vdd 0 {vdd}
+vq vddq 0 {vddq}
+.subckt ckdrv in out vdd
+xn1 m in 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+xp1 m in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+xn2 out m 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+xp2 out m vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+.ends
+.subckt ckload ck vdd
+xdn 0 ck 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 m=6 ad=0 as=0 pd=0 ps=0
+xdp vdd ck vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 m=6 ad=0 as=0 pd=0 ps=0
+.ends
+.subckt qload q vdd
+xn1 qo q 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+xp1 qo q vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0
+.ends
+* clock phases
+vc0 s0i 0 pulse(0 {vdd} 0.4n 50p 50p 950p 2n)
+vc90 s90i 0 pulse(0 {vdd} 0.9n 50p 50p 950p 2n)
+vc180 s180i 0 pulse({vdd} 0 0.4n 50p 50p 950p 2n)
+vc270 s270i 0 pulse({vdd} 0 0.9n 50p 50p 950p 2n)
+xd0 s0i p0 vdd ckdrv
+xd90 s90i p90 vdd ckdrv
+xd180 s180i p180 vdd ckdrv
+xd270 s270i p270 vdd ckdrv
+Cw_p0 p0 0 5f
+Cw_p90 p90 0 5f
+Cw_p180 p180 0 5f
+Cw_p270 p270 0 5f
+xcb0 vdd 0 p0 ck0 clkbuf
+xcb1 vdd 0 p90 ck90 clkbuf
+xcb2 vdd 0 p180 ck180 clkbuf
+xcb3 vdd 0 p270 ck270 clkbuf
+xl0 ck0 vdd ckload
+xl90 ck90 vdd ckload
+xl180 ck180 vdd ckload
+xl270 ck270 vdd ckload
+* references: sampler k's at vref code vc{k} (see the header)
+vrs0 vrs0 0 {vddq*(6+vc0)/115}
+vrs1 vrs1 0 {vddq*(6+vc1)/115}
+vrs2 vrs2 0 {vddq*(6+vc2)/115}
+vrs3 vrs3 0 {vddq*(6+vc3)/115}
+rth0 vrs0 vref0 {129.5*(6+vc0)*(109-vc0)/115+2000}
+rth1 vrs1 vref1 {129.5*(6+vc1)*(109-vc1)/115+2000}
+rth2 vrs2 vref2 {129.5*(6+vc2)*(109-vc2)/115+2000}
+rth3 vrs3 vref3 {129.5*(6+vc3)*(109-vc3)/115+2000}
+Cdc_vref0 vref0 0 7.2p
+Cdc_vref1 vref1 0 7.2p
+Cdc_vref2 vref2 0 7.2p
+Cdc_vref3 vref3 0 7.2p
+Cw_vref0 vref0 0 25f
+Cw_vref1 vref1 0 25f
+Cw_vref2 vref2 0 25f
+Cw_vref3 vref3 0 25f
+* data: 21 intervals from 0.35 ns, each at the level of the sampler that decides it (see the header)
+vdq dq0 0 pwl(0 {vr0+0.15} 0.85n {vr0+0.15} 0.9n {vr1-0.15} 1.35n {vr1-0.15} 1.4n {vr2+0.15} 1.85n {vr2+0.15}
++ 1.9n {vr3-0.15} 2.35n {vr3-0.15}
++ 2.4n {vr0+0.15} 2.85n {vr0+0.15} 2.9n {vr1+y1a1} 3.35n {vr1+y1a1} 3.4n {vr2-0.15} 3.85n {vr2-0.15}
++ 3.9n {vr3+y3a0} 4.35n {vr3+y3a0} 4.4n {vr0-0.15} 4.85n {vr0-0.15} 4.9n {vr1+y1a0} 5.35n {vr1+y1a0}
++ 5.4n {vr2+0.15} 5.85n {vr2+0.15} 5.9n {vr3+y3a1} 6.35n {vr3+y3a1} 6.4n {vr0+0.15} 6.85n {vr0+0.15}
++ 6.9n {vr1+0.15} 7.35n {vr1+0.15}
++ 7.4n {vr2+y2a1} 7.85n {vr2+y2a1} 7.9n {vr3-0.15} 8.35n {vr3-0.15} 8.4n {vr0+y0a0} 8.85n {vr0+y0a0}
++ 8.9n {vr1-0.15} 9.35n {vr1-0.15} 9.4n {vr2+y2a0} 9.85n {vr2+y2a0} 9.9n {vr3+0.15} 10.35n {vr3+0.15}
++ 10.4n {vr0+y0a1})
+rdq dq0 dq 24
+cdq dq 0 400f
+Cw_dq dq 0 25f
+* DFE codes (static levels, sampler k's code dc{k}); every trim at code 16 (trim4 high, magnitude 0)
+vd02 d02 0 {vdd*(floor(dc0/4)-2*floor(dc0/8))}
+vd01 d01 0 {vdd*(floor(dc0/2)-2*floor(dc0/4))}
+vd00 d00 0 {vdd*(dc0-2*floor(dc0/2))}
+vd12 d12 0 {vdd*(floor(dc1/4)-2*floor(dc1/8))}
+vd11 d11 0 {vdd*(floor(dc1/2)-2*floor(dc1/4))}
+vd10 d10 0 {vdd*(dc1-2*floor(dc1/2))}
+vd22 d22 0 {vdd*(floor(dc2/4)-2*floor(dc2/8))}
+vd21 d21 0 {vdd*(floor(dc2/2)-2*floor(dc2/4))}
+vd20 d20 0 {vdd*(dc2-2*floor(dc2/2))}
+vd32 d32 0 {vdd*(floor(dc3/4)-2*floor(dc3/8))}
+vd31 d31 0 {vdd*(floor(dc3/2)-2*floor(dc3/4))}
+vd30 d30 0 {vdd*(dc3-2*floor(dc3/2))}
+vt4 t4 0 {vdd}
+* the four samplers, their srlatches and the latches' loads
+xs0 vdd 0 dq vref0 0 ck0 ck180 o3p o3n d02 d01 d00 t4 0 0 0 0 o0p o0n sampler
+xs1 vdd 0 dq vref1 0 ck90 ck270 o0p o0n d12 d11 d10 t4 0 0 0 0 o1p o1n sampler
+xs2 vdd 0 dq vref2 0 ck180 ck0 o1p o1n d22 d21 d20 t4 0 0 0 0 o2p o2n sampler
+xs3 vdd 0 dq vref3 0 ck270 ck90 o2p o2n d32 d31 d30 t4 0 0 0 0 o3p o3n sampler
+xr0 vdd 0 o0p o0n q0 qb0 srlatch
+xr1 vdd 0 o1p o1n q1 qb1 srlatch
+xr2 vdd 0 o2p o2n q2 qb2 srlatch
+xr3 vdd 0 o3p o3n q3 qb3 srlatch
+xq0 q0 vdd qload
+xq1 q1 vdd qload
+xq2 q2 vdd qload
+xq3 q3 vdd qload
+.control
+let bad = 0
+* the sixteen (vref code, DFE code) pairs, four sets of four (sampler 0..3)
+let sv = vector(16)
+let sd = vector(16)
+compose sv values 28 28 28 28 28 28 28 28 4 8 12 20 36 40 44 52
+compose sd values 0 1 2 3 4 5 6 7 4 4 4 4 4 4 4 4
+let vrs = vector(16)
+let th1 = vector(16)
+let th0 = vector(16)
+let ks = 0
+while ks < 4
+  let ix = 4 * ks
+  let q = sv[ix]
+  alterparam vc0 = $&q
+  let q = sd[ix]
+  alterparam dc0 = $&q
+  let ix = 4 * ks + 1
+  let q = sv[ix]
+  alterparam vc1 = $&q
+  let q = sd[ix]
+  alterparam dc1 = $&q
+  let ix = 4 * ks + 2
+  let q = sv[ix]
+  alterparam vc2 = $&q
+  let q = sd[ix]
+  alterparam dc2 = $&q
+  let ix = 4 * ks + 3
+  let q = sv[ix]
+  alterparam vc3 = $&q
+  let q = sd[ix]
+  alterparam dc3 = $&q
+  reset
+  op
+  * the references' levels, kept as strings: the operating point's vectors go with its plot
+  let w0 = v(vref0)
+  let w1 = v(vref1)
+  let w2 = v(vref2)
+  let w3 = v(vref3)
+  set ws0 = "$&w0"
+  set ws1 = "$&w1"
+  set ws2 = "$&w2"
+  set ws3 = "$&w3"
+  destroy all
+  alterparam vr0 = $ws0
+  alterparam vr1 = $ws1
+  alterparam vr2 = $ws2
+  alterparam vr3 = $ws3
+  let ix = 4 * ks
+  let vrs[ix] = 1000 * $ws0
+  let ix = 4 * ks + 1
+  let vrs[ix] = 1000 * $ws1
+  let ix = 4 * ks + 2
+  let vrs[ix] = 1000 * $ws2
+  let ix = 4 * ks + 3
+  let vrs[ix] = 1000 * $ws3
+  let lo = vector(8) * 0 - 0.12
+  let hi = vector(8) * 0 + 0.12
+  let it = 0
+  while it < 9
+    let m = (lo + hi) / 2
+    * m[2k] is sampler k after a 1, m[2k+1] after a 0
+    let q = m[0]
+    alterparam y0a1 = $&q
+    let q = m[1]
+    alterparam y0a0 = $&q
+    let q = m[2]
+    alterparam y1a1 = $&q
+    let q = m[3]
+    alterparam y1a0 = $&q
+    let q = m[4]
+    alterparam y2a1 = $&q
+    let q = m[5]
+    alterparam y2a0 = $&q
+    let q = m[6]
+    alterparam y3a1 = $&q
+    let q = m[7]
+    alterparam y3a0 = $&q
+    reset
+    tran 20p 11.15n
+    meas tran e0 find v(o0p) at=11.1n
+    meas tran e1 find v(o0p) at=9.1n
+    meas tran e2 find v(o1p) at=3.6n
+    meas tran e3 find v(o1p) at=5.6n
+    meas tran e4 find v(o2p) at=8.1n
+    meas tran e5 find v(o2p) at=10.1n
+    meas tran e6 find v(o3p) at=6.6n
+    meas tran e7 find v(o3p) at=4.6n
+    let dd = vector(8)
+    let dd[0] = e0
+    let dd[1] = e1
+    let dd[2] = e2
+    let dd[3] = e3
+    let dd[4] = e4
+    let dd[5] = e5
+    let dd[6] = e6
+    let dd[7] = e7
+    let j = 0
+    while j < 8
+      if dd[j] > vh
+        let hi[j] = m[j]
+      else
+        let lo[j] = m[j]
+      end
+      let j = j + 1
+    end
+    destroy all
+    let it = it + 1
+  end
+  let k = 0
+  while k < 4
+    let j1 = 2 * k
+    let j0 = 2 * k + 1
+    if lo[j1] < -0.1195
+      let bad = 1
+    end
+    if hi[j1] > 0.1195
+      let bad = 1
+    end
+    if lo[j0] < -0.1195
+      let bad = 1
+    end
+    if hi[j0] > 0.1195
+      let bad = 1
+    end
+    let i = 4 * ks + k
+    let th1[i] = 500 * (lo[j1] + hi[j1])
+    let th0[i] = 500 * (lo[j0] + hi[j0])
+    let k = k + 1
+  end
+  let ks = ks + 1
+end
+if bad = 1
+  echo "model_taps: a threshold stayed at an end of its +-120 mV window, no figure"
+else
+  let i = 0
+  while i < 16
+    let c = sv[i]
+    let d = sd[i]
+    let a = vrs[i]
+    let b = th1[i]
+    let z = th0[i]
+    echo "tp_v{$&c}_d{$&d}_vref_mv = $&a"
+    echo "tp_v{$&c}_d{$&d}_th1_mv = $&b"
+    echo "tp_v{$&c}_d{$&d}_th0_mv = $&z"
+    let i = i + 1
+  end
+end
+.endc
+.end
