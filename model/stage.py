@@ -206,8 +206,9 @@ def _stage(runner, rundir, corner, temp_c):
         raise StageError(f"the training ran at DFE code {codes['dfe']}, the budget chose {dfe}")
     out = stage_figures(params, codes)
     out["figures"]["dfe_h1_mv"] = budget.h1_at(params, budget.sampling_code(params)) * 1e3
-    if "fit_cpu_s" in params.get("figures", {}):
-        out["figures"]["fit_cpu_s"] = float(params["figures"]["fit_cpu_s"])
+    for k in ("fit_cpu_s", "fit_reused_runs"):
+        if k in params.get("figures", {}):
+            out["figures"][k] = float(params["figures"][k])
     out.update({"params": params, "params_path": params_path, "codes": codes, "training": rec})
     with open(os.path.join(rundir, "model_stage.json"), "w") as f:
         json.dump({k: out[k] for k in ("codes", "figures", "predicted_edges", "predicted_edges_ideal",
