@@ -11,7 +11,8 @@ them at once (threads, each ngspice run single-threaded in its own folder), and 
     pulse_v                                                             four clocked samplers, routes), a lone 1: dq
                                                                         less dq 10 ns earlier (pulse_from_wave)
     vref_v                        benches/model_vref.sp (op)            vref_c{code}_mv, code 0..63
-    dfe_tap_v                     benches/model_taps.sp (tran)          tp_v28_d{code}_th1_mv less tp_v28_d{code}_th0_mv,
+    dfe_tap_v, dfe_mid_v          benches/model_taps.sp (tran)          tp_v28_d{code}_th1_mv less tp_v28_d{code}_th0_mv,
+                                                                        and their mid-point less trim_shift_v[16],
                                                                         code 0..7, at the lane's common mode
     trim_shift_v                  benches/model_trim.sp (tran)          trim_c{code}_mv at twelve codes, the others
                                                                         composed from the bits' weights (parse_trim)
@@ -236,26 +237,39 @@ def parse_taps(figs):
     return out
 
 
+def parse_mids(figs, trim_zero_v):
+    """dfe_mid_v [8]: the mid-point of the thresholds after a 1 and after a 0 at each DFE code, at the lane's common
+    mode, less trim_zero_v (trim_shift_v[16], the threshold with the DFE off)."""
+    out = []
+    for d in range(8):
+        t1, t0 = _thresholds(figs, CM_REF_CODE, d)
+        out.append(0.5 * (t1 + t0) - trim_zero_v)
+    return out
+
+
 def parse_cm(figs, trim_zero_v):
     """(cm_tap_scale [64], cm_offset_v [64]) from benches/model_taps.sp's thresholds after a 1 and after a 0 at the
     vref codes CM_CODES, DFE code CM_DFE_CODE (trims at code 16):
 
-        tap(c)          = th1(c) - th0(c)
+        tap(c)          = th1(c) - th0(c),             mid(c) = (th1(c) + th0(c)) / 2 - trim_zero_v
         cm_tap_scale[c] = tap(c) / tap(CM_REF_CODE)
-        cm_offset_v[c]  = (th1(c) + th0(c)) / 2 - trim_zero_v
+        cm_offset_v[c]  = mid(c) - mid(CM_REF_CODE) cm_tap_scale[c]
 
     trim_zero_v: trim_shift_v[16], the threshold at trim code 16 with the DFE off at the lane's common mode (what the
-    model's threshold holds already). Codes between the measured ones are interpolated linearly, codes beyond them
+    model's threshold holds already); mid(CM_REF_CODE) is dfe_mid_v[CM_DFE_CODE], which the model scales with
+    cm_tap_scale, so cm_offset_v holds what that scaling leaves. Codes between the measured ones are interpolated linearly, codes beyond them
     take the nearest measured value. FitError when a figure is missing or implausible, or a tap is not positive."""
     tap, mid = [], []
     for c in CM_CODES:
         t1, t0 = _thresholds(figs, c, CM_DFE_CODE)
         tap.append(t1 - t0)
         mid.append(0.5 * (t1 + t0))
-    ref = tap[CM_CODES.index(CM_REF_CODE)]
+    i = CM_CODES.index(CM_REF_CODE)
+    g = np.asarray(tap) / tap[i]
+    rest = np.asarray(mid) - trim_zero_v - (mid[i] - trim_zero_v) * g
     codes = np.arange(64)
-    scale = np.interp(codes, CM_CODES, np.asarray(tap) / ref)
-    off = np.interp(codes, CM_CODES, np.asarray(mid) - trim_zero_v)
+    scale = np.interp(codes, CM_CODES, g)
+    off = np.interp(codes, CM_CODES, rest)
     return [float(x) for x in scale], [float(x) for x in off]
 
 
@@ -348,6 +362,9 @@ def fit(runner, temp_c, corner, parallel=PARALLEL_RUNS):
     p["trim_shift_v"] = parse_trim(figs["trim"])
     src["trim_shift_v"] = ("benches/model_trim.sp (tran bisections at twelve codes): trim_c{code}_mv, the other codes "
                            "composed from the bits' weights (model/fit.py parse_trim)")
+    p["dfe_mid_v"] = parse_mids(figs["taps"], p["trim_shift_v"][16])
+    src["dfe_mid_v"] = ("benches/model_taps.sp (the same bisections): the mid-point of tp_v28_d{code}_th1_mv and "
+                        "tp_v28_d{code}_th0_mv, less trim_shift_v[16] (model/fit.py parse_mids)")
     p["cm_tap_scale"], p["cm_offset_v"] = parse_cm(figs["taps"], p["trim_shift_v"][16])
     src["cm_tap_scale"] = src["cm_offset_v"] = (
         "benches/model_taps.sp (tran bisections, four samplers each on its own vref, DFE code 4, at nine vref "

@@ -15,10 +15,13 @@ A parameter set is one JSON object (schema "igmara-model-params/2"), SI units th
     dfe_tap_v         [8] input-referred threshold shift, feedback 1 less feedback 0, per DFE code
     trim_shift_v      [32] input-referred threshold shift per 5-bit trim code (16 x trim4 + magnitude)
     offset_v          [4] raw threshold offsets of samplers 0..3 at trim s = 0
-    cm_tap_scale      [64] the DFE tap at each vref code (the samplers' input common mode) as a multiple of the
-                      tap at the common mode where dfe_tap_v was measured (positive)
-    cm_offset_v       [64] threshold shift at each vref code in operation (DFE on), against the threshold that
-                      trim_shift_v holds (measured with the DFE off, at the lane's common mode)
+    dfe_mid_v         [8] per DFE code, the shift of the mid-point of the thresholds after a 1 and after a 0 (the
+                      DFE current's common-mode effect), at the common mode where dfe_tap_v was measured, against
+                      the threshold that trim_shift_v holds (measured with the DFE off)
+    cm_tap_scale      [64] the DFE tap (and dfe_mid_v) at each vref code (the samplers' input common mode) as a
+                      multiple of its value at the common mode where dfe_tap_v was measured (positive)
+    cm_offset_v       [64] the rest of the threshold's shift at each vref code in operation: what the DFE's
+                      scaled mid-point shift leaves
     noise_vrms        input-referred rms noise of a sampler
     jitter_rms_s      rms random jitter at the sampling instant
     aperture_s        effective sampling instant after the clock pin's 50 % rising crossing (signed)
@@ -46,7 +49,7 @@ N_VREF, N_DFE, N_TRIM, N_SAMPLERS, N_DLY = 64, 8, 32, 4, 64
 SCALARS = ("ui_s", "low_v", "high_v", "pulse_t0_s", "pulse_dt_s", "noise_vrms", "jitter_rms_s", "aperture_s",
            "tap_rise_s")
 VECTORS = {"vref_v": N_VREF, "dfe_tap_v": N_DFE, "trim_shift_v": N_TRIM, "offset_v": N_SAMPLERS,
-           "cm_tap_scale": N_VREF, "cm_offset_v": N_VREF}
+           "dfe_mid_v": N_DFE, "cm_tap_scale": N_VREF, "cm_offset_v": N_VREF}
 POSITIVE = ("ui_s", "pulse_dt_s", "tap_rise_s")
 NON_NEGATIVE = ("noise_vrms", "jitter_rms_s")
 NUMERIC = SCALARS + tuple(VECTORS) + ("pulse_v", "race_overdrive_v", "race_t50_s", "strobe_delay_s")

@@ -15,12 +15,14 @@ DQS being edge-aligned with DQ, one crossing a bit):
 Sampler k takes bit n, sampler k-1 (mod 4) took bit n-1. The sample and the threshold of bit n are
 
     v_n   = low_v + sum_m b_{n-m} p(s_k + m UI)
-    th_n  = vref_v[vref] + cm_offset_v[vref] + offset_v[k] + trim_shift_v[trim_k]
+    th_n  = vref_v[vref] + cm_offset_v[vref] + offset_v[k] + trim_shift_v[trim_k] + dfe_mid_v[dfe] cm_tap_scale[vref]
             + (d_{n-1} - 1/2) dfe_tap_v[dfe] cm_tap_scale[vref] f_n
 
 and bit n is decided 1 when v_n > th_n. cm_tap_scale and cm_offset_v carry the sampler's dependence on its input
 common mode, which is vref: its PMOS pair's gm falls as the common mode rises, so the same DFE current is a larger
-input-referred tap at a higher vref (benches/model_taps.sp). With the input shorted to vref for the offset
+input-referred tap at a higher vref (benches/model_taps.sp). dfe_mid_v is the DFE current's shift of the mid-point
+of the two thresholds (about a tenth of the tap on this sampler), there whether the tap has settled or not (the DFE
+current flows in both halves while the previous sampler resolves). With the input shorted to vref for the offset
 calibration (cal, the DFE off) the threshold is offset_v[k] + trim_shift_v[trim_k], as trim_shift_v was measured. d_{n-1} is the previous sampler's decision and f_n the fraction of its tap
 settled at bit n's instant. Sampler k-1 decided bit n-1 on its clock edge at c_{k-1} - UI (on bit n's time axis);
 its tap reaches 50 % at c_{k-1} - UI + t50(od_{n-1}), with od_{n-1} = |v_{n-1} - th_{n-1}| the overdrive of that
@@ -102,6 +104,7 @@ class LaneModel:
         self.offset = np.asarray(p["offset_v"], float)
         self.cm_scale = np.asarray(p["cm_tap_scale"], float)
         self.cm_off = np.asarray(p["cm_offset_v"], float)
+        self.dfe_mid = np.asarray(p["dfe_mid_v"], float)
         self.ap = p["aperture_s"]
         self.tr = p["tap_rise_s"]
         self.od = np.asarray(p["race_overdrive_v"], float)
@@ -184,6 +187,14 @@ class LaneModel:
         j = js[int(np.argmax(self.pulse(x - js * self.ui)))]
         return d + self.ap - j * self.ui, d - j * self.ui
 
+    def _tap_mid(self, dfe_code, tap=None):
+        """(tap, mid-point shift) of a DFE code at the reference common mode; with an explicit tap (tap=0.0: the DFE
+        off), the mid-point shift in proportion to it."""
+        t, m = float(self.taps[dfe_code]), float(self.dfe_mid[dfe_code])
+        if tap is None:
+            return t, m
+        return float(tap), (m * float(tap) / t if t > 0 else 0.0)
+
     def base(self, vref_codes, k, trims):
         """Threshold in operation without the DFE's tap: vref + cm_offset_v + offset_v[k] + trim_shift_v[trim_k]
         (array over vref codes)."""
@@ -196,7 +207,7 @@ class LaneModel:
         tail_lo, tail_hi)."""
         s, c = self.instants(dly_code)
         s, c = s + shift, c + shift
-        tapv = self.taps[dfe_code] if tap is None else tap
+        tapv, midv = self._tap_mid(dfe_code, tap)
         ui, pre, post, R = self.ui, self.pre, self.post, self.depth
         m = np.arange(-pre, post + 1)
         col = lambda q: q + pre  # noqa: E731  column of bit n - q
@@ -208,7 +219,7 @@ class LaneModel:
             h = self.pulse(s[kr] + m * ui)
             v = (self.low + self.B[:, col(r + m[0]):col(r + m[-1]) + 1] @ h).astype(dtype)
             prev_b = self.B[:, col(r + 1)].astype(dtype)
-            base = self.base(vcodes, kr, trims)[:, None].astype(dtype)
+            base = (self.base(vcodes, kr, trims) + midv * self.cm_scale[vcodes])[:, None].astype(dtype)
             sign = (prev_b[None, :] - 0.5) * (tapv * self.cm_scale[vcodes])[:, None].astype(dtype)
             new_thr = base + sign
             if self.race and r < R:
@@ -389,9 +400,10 @@ class LaneModel:
         v = self.low + (H * Bm).sum(axis=1)
         if rng is not None:
             v = v + rng.normal(0.0, self.p["noise_vrms"], n)
+        tap0, mid0 = self._tap_mid(dfe_code)
         base = np.array([self.vref[vref_code] + self.cm_off[vref_code] + self.offset[k] + self.trim_shift[trims[k]]
-                         for k in range(4)])
-        tap = float(self.taps[dfe_code] * self.cm_scale[vref_code])
+                         + mid0 * self.cm_scale[vref_code] for k in range(4)])
+        tap = float(tap0 * self.cm_scale[vref_code])
         # race slack of bit i: its instant less the previous sampler's clock crossing (one UI earlier)
         slack = inst - (c[(samp - 1) % 4] + jit[(np.arange(n) - 1) % n] - ui)
         dec = np.zeros(n, int)

@@ -139,6 +139,26 @@ def test_column_over_all_codes_agrees_code_by_code(p, race):
     assert col.any() and not col.all()
 
 
+@pytest.mark.parametrize("race", [False, True])
+def test_dfe_mid_is_a_threshold_shift_scaled_with_the_common_mode(p, race):
+    # a mid-point shift of 4 mV at DFE code 3 with the tap scale 1.5 at every code is a 6 mV threshold shift there,
+    # the same map as cm_offset_v of 6 mV; at DFE code 2 (no shift given) nothing moves
+    mid = [0.0] * 8
+    mid[3] = 0.004
+    q = with_cm(p, scale=[1.5] * 64)
+    a = LaneModel(dict(q, dfe_mid_v=mid), race=race)
+    b = LaneModel(with_cm(q, offset=[0.006] * 64), race=race)
+    c = LaneModel(q, race=race)
+    assert (a.column(0, 3, TRIMS) == b.column(0, 3, TRIMS)).all()
+    assert (a.column(0, 2, TRIMS) == c.column(0, 2, TRIMS)).all()
+    bits = stimulus.prbs7(0x5A, 127 * 2)
+    for v in (int(np.flatnonzero(b.column(0, 3, TRIMS)).min()) - 1, 30):
+        assert (a.capture(bits, v, 0, 3, TRIMS)[0] == b.capture(bits, v, 0, 3, TRIMS)[0]).all()
+    # with the DFE off (tap 0) the shift goes too
+    assert a.eye(30, 0, 3, TRIMS, tap=0.0)["height_v"] == pytest.approx(c.eye(30, 0, 3, TRIMS, tap=0.0)["height_v"],
+                                                                         abs=1e-12)
+
+
 def test_cal_threshold_ignores_the_common_mode(p):
     m = LaneModel(with_cm(p, scale=[3.0] * 64, offset=[0.05] * 64), race=False)
     n = LaneModel(p, race=False)
@@ -354,7 +374,7 @@ def test_synthetic_loads(p):
 
 @pytest.mark.parametrize("field", ["pulse_v", "vref_v", "dfe_tap_v", "trim_shift_v", "offset_v", "noise_vrms",
                                    "aperture_s", "race_t50_s", "strobe_delay_s", "tap_rise_s", "sources",
-                                   "cm_tap_scale", "cm_offset_v"])
+                                   "cm_tap_scale", "cm_offset_v", "dfe_mid_v"])
 def test_missing_field_fails(p, field):
     q = copy.deepcopy(p)
     del q[field]
@@ -365,7 +385,7 @@ def test_missing_field_fails(p, field):
 @pytest.mark.parametrize("field, value", [
     ("vref_v", [0.1] * 63), ("dfe_tap_v", [0.01] * 9), ("trim_shift_v", [0.0] * 31), ("offset_v", [0.0] * 3),
     ("race_t50_s", [3e-10] * 4), ("strobe_delay_s", [[1e-9] * 4] * 63), ("strobe_delay_s", [[1e-9] * 3] * 64),
-    ("pulse_v", [0.1] * 50), ("cm_tap_scale", [1.0] * 63), ("cm_offset_v", [0.0] * 65),
+    ("pulse_v", [0.1] * 50), ("cm_tap_scale", [1.0] * 63), ("cm_offset_v", [0.0] * 65), ("dfe_mid_v", [0.0] * 7),
 ])
 def test_wrong_length_fails(p, field, value):
     q = copy.deepcopy(p)

@@ -323,9 +323,25 @@ def test_cm_known_answer():
     # between measured codes: linear; beyond them: the nearest measured value
     assert scale[8] == pytest.approx(0.5 * (scale[4] + scale[12]), abs=1e-12)
     assert scale[0] == scale[4] and scale[63] == scale[52]
-    assert off[28] == pytest.approx(cm_mid_mv(28) * 1e-3 - 0.001, abs=1e-12)
-    assert off[46] == pytest.approx(cm_mid_mv(46) * 1e-3 - 0.001, abs=1e-12)
+    # the offset left after the DFE's mid-point shift at code 28, scaled by the tap's scale, is taken out
+    def rest(c):
+        return (cm_mid_mv(c) * 1e-3 - 0.001) - (cm_mid_mv(28) * 1e-3 - 0.001) * cm_tap_mv(c) / 40.0
+    assert off[28] == pytest.approx(0.0, abs=1e-12)
+    assert off[44] == pytest.approx(rest(44), abs=1e-12) and off[4] == pytest.approx(rest(4), abs=1e-12)
+    assert abs(rest(4)) > 1e-3            # a case where the rest is not 0
+    assert off[48] == pytest.approx(0.5 * (rest(44) + rest(52)), abs=1e-12)
     assert off[0] == off[4]
+
+
+def test_mids_known_answer():
+    m = F.parse_mids(tp_figs(), 0.0005)
+    assert len(m) == 8
+    assert m[2] == pytest.approx(-1.0e-3 - 0.0005, abs=1e-12)
+    assert m[4] == pytest.approx(cm_mid_mv(28) * 1e-3 - 0.0005, abs=1e-12)
+    f = tp_figs()
+    del f["tp_v28_d6_th1_mv"]
+    with pytest.raises(F.FitError):
+        F.parse_mids(f, 0.0)
 
 
 def test_cm_refuses_a_tap_of_the_wrong_sign_and_garbled_figures():
@@ -353,8 +369,10 @@ def test_fit_on_known_figures(tmp_path):
     assert p["aperture_s"] == pytest.approx(83.17e-12, abs=1e-16)
     assert p["high_v"] == pytest.approx(0.3463, abs=1e-9) and p["offset_v"] == [0.0] * 4
     assert max(p["pulse_v"]) == pytest.approx(0.2, abs=2e-3)
-    assert p["cm_tap_scale"][28] == pytest.approx(1.0, abs=1e-12) and p["cm_offset_v"][28] == pytest.approx(
-        cm_mid_mv(28) * 1e-3 - p["trim_shift_v"][16], abs=1e-12)
+    assert p["cm_tap_scale"][28] == pytest.approx(1.0, abs=1e-12)
+    assert p["cm_offset_v"][28] == pytest.approx(0.0, abs=1e-12)
+    assert p["dfe_mid_v"][4] == pytest.approx(cm_mid_mv(28) * 1e-3 - p["trim_shift_v"][16], abs=1e-12)
+    assert p["dfe_mid_v"][1] == pytest.approx(-1.0e-3 - p["trim_shift_v"][16], abs=1e-12)
     assert "fit_cpu_s" not in p["figures"]          # the stand-in runner keeps no CPU times
     LaneModel(p)      # a usable parameter set
     r2 = FakeRunner(tmp_path / "cpu", known_figs())
