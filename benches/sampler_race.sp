@@ -6,7 +6,7 @@
 * and feeding sampler k+1's DFE inputs (sampler 3 feeds sampler 0). Sampler 0 decides (A), sampler 1 takes the
 * tap (B). All four have the lane's DFE code (.param dfecode: the DFE budget's code at the slow corner, 2 in the
 * last lane run) and the same trim; cal is low.
-* Clocks: four 500 MHz phases 500 ps apart (ph0 rises at 1 ns + 2k ns, ph90 0.5 ns later, ph180 and ph270 their
+* Clocks: four 500 MHz phases 500 ps apart (ph0 rises at 0.4 ns + 2k ns, ph90 0.5 ns later, ph180 and ph270 their
 * complements), each an ideal pulse with 50 ps edges through two kit inverters (N 1/P 2, N 2/P 4: a stand-in for
 * the divider's output stage), 5 fF of top-level wire (Cw_p*, as in the receiver) and the real clkbuf cell, whose
 * output carries its own wire estimate and the two sampler clock pins of that phase, plus the receiver's other
@@ -22,13 +22,17 @@
 * demux12's input); each sampler holds its own 5 fF of output wire.
 * Threshold in force: sampler 0's threshold is found after a previous 1 and after a previous 0 (its DFE input,
 * sampler 3's decision, is forced by a dq level 150 mV above or below vref in sampler 3's intervals), by a
-* bisection on sampler 0's dq level (9 steps over vref +- 90 mV, 0.35 mV): each step a 5.8 ns transient with
-* both thresholds' trial levels, decided by sampler 0's outp 0.7 ns after its source clock edge (3.7 ns: after
-* a 0; 5.7 ns: after a 1); these decision-only transients take a 20 ps print step (the step itself is set by
-* the truncation-error control), the race transient 2 ps.
-* Race: a 6.3 ns transient with sampler 0's levels 20 mV beyond those thresholds: a 1 after a 1 (threshold + 20
-* mV, decided at the 5 ns edge) and a 0 after a 0 (threshold - 20 mV, at the 3 ns edge), the DFE of sampler 0
-* steering against its input in both. The trim of all four samplers is s = -15 and then s = +15 (the ends of its
+* bisection on sampler 0's dq level (9 steps over vref +- 90 mV, 0.35 mV): each step a 5.15 ns transient with
+* both thresholds' trial levels, decided by sampler 0's outp 0.7 ns after its source clock edge (3.1 ns: after
+* a 0; 5.1 ns: after a 1); these decision-only transients take a 20 ps print step, which is also their largest
+* time step (a 50 ps largest step moved the thresholds by up to 3 mV). The control section sets each run's
+* levels by an alter of the dq source's pwl vector and the trim by an alter of its dc value (no reset: the
+* circuit is not parsed again).
+* Race: a 5.7 ns transient with sampler 0's levels 20 mV beyond those thresholds: a 1 after a 1 (threshold + 20
+* mV, decided at the 4.4 ns edge) and a 0 after a 0 (threshold - 20 mV, at the 2.4 ns edge), the DFE of sampler 0
+* steering against its input in both; 2 ps print step, 5 ps largest time step (the truncation-error control
+* sets the step below that at the edges; against a 2 ps largest step the times move by at most 0.5 ps). The
+* trim of all four samplers is s = -15 and then s = +15 (the ends of its
 * range, the trim capacitance largest on one side); the worse is printed.
 * Figure: decide_settle_ps, from the 50 % rising crossing of sampler 0's clk pin to the time when the tap at
 * sampler 1 is within 5 % of its final value: the gate of sampler 1's DFE steering pfet (net gda inside it, the
@@ -63,10 +67,10 @@ xn1 qo q 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1
 xp1 qo q vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0
 .ends
 * clock phases
-vc0 s0i 0 pulse(0 {vdd} 1n 50p 50p 950p 2n)
-vc90 s90i 0 pulse(0 {vdd} 1.5n 50p 50p 950p 2n)
-vc180 s180i 0 pulse({vdd} 0 1n 50p 50p 950p 2n)
-vc270 s270i 0 pulse({vdd} 0 1.5n 50p 50p 950p 2n)
+vc0 s0i 0 pulse(0 {vdd} 0.4n 50p 50p 950p 2n)
+vc90 s90i 0 pulse(0 {vdd} 0.9n 50p 50p 950p 2n)
+vc180 s180i 0 pulse({vdd} 0 0.4n 50p 50p 950p 2n)
+vc270 s270i 0 pulse({vdd} 0 0.9n 50p 50p 950p 2n)
 xd0 s0i p0 vdd ckdrv
 xd90 s90i p90 vdd ckdrv
 xd180 s180i p180 vdd ckdrv
@@ -95,9 +99,11 @@ Cw_vref vref 0 25f
 * data: intervals 0..7 of the 4 ns frame belong to samplers 0,1,2,3,0,1,2,3
 * 0: sampler 0 after a 1 (vref + x1); 1, 2: high; 3: low (sampler 0's previous bit for interval 4);
 * 4: sampler 0 after a 0 (vref + x0); 5, 6: low; 7: high (sampler 0's previous bit for interval 0)
-vdq dq0 0 pwl(0 {vrv+0.15} 0.95n {vrv+0.15} 1n {vrv+x1} 1.45n {vrv+x1} 1.5n {vrv+0.15} 2.45n {vrv+0.15}
-+ 2.5n {vrv-0.15} 2.95n {vrv-0.15} 3n {vrv+x0} 3.45n {vrv+x0} 3.5n {vrv-0.15} 4.45n {vrv-0.15}
-+ 4.5n {vrv+0.15} 4.95n {vrv+0.15}) r=0.95n
+* (the control section sets the levels of every run by an alter of the pwl vector; these are the netlist's
+* start values)
+vdq dq0 0 pwl(0 {vrv+0.15} 0.35n {vrv+0.15} 0.4n {vrv+x1} 0.85n {vrv+x1} 0.9n {vrv+0.15} 1.85n {vrv+0.15}
++ 1.9n {vrv-0.15} 2.35n {vrv-0.15} 2.4n {vrv+x0} 2.85n {vrv+x0} 2.9n {vrv-0.15} 3.85n {vrv-0.15}
++ 3.9n {vrv+0.15} 4.35n {vrv+0.15}) r=0.35n
 rdq dq0 dq 24
 cdq dq 0 400f
 Cw_dq dq 0 25f
@@ -129,7 +135,9 @@ let vrop = v(vref)
 set vrs = "$&vrop"
 destroy all
 echo "vref at code: $vrs V"
-alterparam vrv = $vrs
+let vr = $vrs
+let vhi = vr + 0.15
+let vlo = vr - 0.15
 let worst = 0
 let ok = 1
 let st = 0
@@ -137,9 +145,6 @@ while st < 2
   * st = 0: trim s = -15 (trim4 = 0); st = 1: s = +15 (trim4 = 1)
   let v4 = st * 2 * vh
   alter vt4 dc = $&v4
-  alterparam x1 = 0
-  alterparam x0 = 0
-  reset
   let lo1 = -0.09
   let hi1 = 0.09
   let lo0 = -0.09
@@ -148,13 +153,13 @@ while st < 2
   while it < 9
     let m1 = (lo1 + hi1) / 2
     let m0 = (lo0 + hi0) / 2
-    alterparam x1 = $&m1
-    alterparam x0 = $&m0
-    reset
-    alter vt4 dc = $&v4
-    tran 20p 5.8n
-    meas tran d1 find v(o0p) at=5.7n
-    meas tran d0 find v(o0p) at=3.7n
+    let y1 = vr + m1
+    let y0 = vr + m0
+    alter @vdq[pwl] = [ 0 $&vhi 0.35n $&vhi 0.4n $&y1 0.85n $&y1 0.9n $&vhi 1.85n $&vhi 1.9n $&vlo 2.35n $&vlo
++ 2.4n $&y0 2.85n $&y0 2.9n $&vlo 3.85n $&vlo 3.9n $&vhi 4.35n $&vhi ]
+    tran 20p 5.15n
+    meas tran d1 find v(o0p) at=5.1n
+    meas tran d0 find v(o0p) at=3.1n
     if d1 > vh
       let hi1 = m1
     else
@@ -185,13 +190,11 @@ while st < 2
   let th1m = 1000 * th1
   let th0m = 1000 * th0
   echo "trim end $&st: threshold of sampler 0 after a 1 $&th1m mV, after a 0 $&th0m mV (from vref)"
-  let a1 = th1 + 0.02
-  let a0 = th0 - 0.02
-  alterparam x1 = $&a1
-  alterparam x0 = $&a0
-  reset
-  alter vt4 dc = $&v4
-  tran 2p 6.3n
+  let y1 = vr + th1 + 0.02
+  let y0 = vr + th0 - 0.02
+  alter @vdq[pwl] = [ 0 $&vhi 0.35n $&vhi 0.4n $&y1 0.85n $&y1 0.9n $&vhi 1.85n $&vhi 1.9n $&vlo 2.35n $&vlo
++ 2.4n $&y0 2.85n $&y0 2.9n $&vlo 3.85n $&vlo 3.9n $&vhi 4.35n $&vhi ]
+  tran 2p 5.7n 0 5p
   meas tran tc1 when v(ck0)=vh rise=3
   meas tran tc0 when v(ck0)=vh rise=2
   let tf1 = tc1 + 0.9e-9
@@ -224,7 +227,7 @@ while st < 2
   meas tran rf1 when v(xs1.gdb)=vh rise=1 td=$&cf1
   meas tran c10 when v(ck0)=$&r10 rise=3
   meas tran c90 when v(ck0)=$&r90 rise=3
-  meas tran ia avg i(vsa) from=3.05n to=5.05n
+  meas tran ia avg i(vsa) from=2.45n to=4.45n
   let s1 = 1e12 * (t1 - tc1)
   let s0 = 1e12 * (t0 - tc0)
   let ds = s1
