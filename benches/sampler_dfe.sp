@@ -3,10 +3,12 @@
 * the corner's vdd/vddq parameters, as a signoff run prepends them.
 * The samplers' array as in the receiver (the level above the leaf cells): four samplers on dq and on the
 * vref_ladder's output, sampler k clocked by phase k (clk) and phase k+2 (clkb), its outp/outn setting srlatch k
-* and feeding sampler k+1's DFE inputs (sampler 3 feeds sampler 0); cal low, trims at code 0 (s = 0), the DFE
-* code shared by the four as in the receiver. The tap is measured on sampler 1, whose DFE input is sampler 0's
-* decision.
-* Clocks: four 500 MHz phases 500 ps apart (ph0 rises at 1 ns + 2k ns, ph90 0.5 ns later, ph180 and ph270 their
+* and feeding sampler k+1's DFE inputs (sampler 3 feeds sampler 0); cal low, trims at code 0 (s = 0). The
+* bench gives each sampler its own DFE code (the receiver shares one code; the sampler cell is the same):
+* sampler k has code 4 x b + k, bit 2 (b) shared and set by the control section, bits 1 and 0 static per
+* sampler, so that one bisection measures codes 0..3 (b = 0) and a second one codes 4..7 (b = 1). The tap of
+* code K is measured on sampler K mod 4, whose DFE input is the previous sampler's decision.
+* Clocks: four 500 MHz phases 500 ps apart (ph0 rises at 0.4 ns + 2k ns, ph90 0.5 ns later, ph180 and ph270 their
 * complements), each an ideal pulse with 50 ps edges through two kit inverters (N 1/P 2, N 2/P 4: a stand-in for
 * the divider's output stage), 5 fF of top-level wire (Cw_p*, as in the receiver) and the real clkbuf cell, whose
 * output carries its own wire estimate and the two sampler clock pins of that phase, plus the receiver's other
@@ -19,21 +21,30 @@
 * source clock edge (50 ps edges) and held 450 ps, so that its clock pin's 50 % crossing (190..240 ps later)
 * sits near the middle of its interval. Each srlatch's q drives a
 * kit inverter (N 0.42 / P 0.84, a stand-in for demux12's input); each sampler holds its own 5 fF of output wire.
-* Method: for each code, sampler 1's threshold after a previous 1 and after a previous 0 (sampler 0's decision,
-* forced by a dq level 150 mV above or below vref in its intervals) by a bisection on sampler 1's dq level in its
-* intervals (9 steps over vref +- 110 mV, 0.43 mV). Each step is one 4.3 ns transient (20 ps print step; the
-* step itself is set by the truncation-error control) holding both trial levels: intervals 1.0..4.5 ns carry
-* sampler 0 high, sampler 1 after a 1, sampler 2 high, sampler 3 low, sampler 0 low, sampler 1 after a 0,
-* sampler 2 low, sampler 3 high; sampler 1's decisions are its outp 0.7 ns after its source clock edges (2.2 and
-* 4.2 ns). The threshold is the mid-point of the last bracket, less vref. tapK = threshold after a 1 less
-* threshold after a 0, for code K.
+* Method: for each code, the sampler's threshold after a previous 1 and after a previous 0 (the previous
+* sampler's decision, forced by a dq level 150 mV above or below vref in its interval) by a bisection on the
+* sampler's dq level in its own intervals (9 steps over vref +- 150 mV, 0.59 mV; at tt the threshold after a
+* 1 reaches +92 mV at code 7); the eight thresholds of one bisection (four samplers, each after a 1 and after
+* a 0) are found at once. Each step is one 10.65 ns transient
+* of 20 intervals from 0.4 ns (20 ps print step, which is also the largest time step): sampler 0 low, 1 high,
+* 2 low, 3 high (the first evaluation of each sampler, not measured), 0 after a 1, 1 high, 2 after a 1, 3 low,
+* 0 after a 0, 1 low, 2 after a 0, 3 low, 0 high, 1 after a 1, 2 high, 3 after a 1, 0 low, 1 after a 0, 2 low,
+* 3 after a 0; a decision is the sampler's outp 0.7 ns after its source clock edge. No threshold is taken at
+* a sampler's first evaluation after the operating point: there the threshold after a 1 is lower (at tt,
+* sampler 1 at code 1: 7.5 mV at its first evaluation, 19.0 mV at a later one; likely cause: the DFE node td,
+* which floats while both steering devices are off, starts from its operating-point state), and in the
+* receiver every evaluation follows one 2 ns earlier. Each sampler's threshold
+* after a 1 follows its own decision of a 0 (an L interval), and its threshold after a 0 follows its own trial
+* after a 1. The control section sets each step's levels by an alter of the dq source's pwl vector and the
+* code bit by an alter of its dc value (no reset: the circuit is not parsed again). The threshold is the
+* mid-point of the last bracket, less vref. tapK = threshold after a 1 less threshold after a 0, for code K.
 * Prints tap0_mv .. tap7_mv, tap_range_mv (code 7 less code 0) and least_step_mv (smallest difference of
 * adjacent codes; positive means monotonic). A threshold that stays at an end of the window cannot be
 * measured: the bench then prints no figure and fails.
+* Cost (CPU, user + system, of one ngspice run, the machine shared with other runs): 401 s at tt, 368 s at ss
+* (18 transients); the bench before this form (each code in turn on sampler 1, 72 transients of 4.3 ns, each
+* after a reset) took 641 s at tt and 520 s at ss.
 .param vcode = 28
-.param dfecode = 0
-.param x1 = 0
-.param x0 = 0
 .param vrv = 0.175
 .csparam vh = {vdd/2}
 vsup vdd 0 {vdd}
@@ -53,10 +64,10 @@ xn1 qo q 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1
 xp1 qo q vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0
 .ends
 * clock phases
-vc0 s0i 0 pulse(0 {vdd} 1n 50p 50p 950p 2n)
-vc90 s90i 0 pulse(0 {vdd} 1.5n 50p 50p 950p 2n)
-vc180 s180i 0 pulse({vdd} 0 1n 50p 50p 950p 2n)
-vc270 s270i 0 pulse({vdd} 0 1.5n 50p 50p 950p 2n)
+vc0 s0i 0 pulse(0 {vdd} 0.4n 50p 50p 950p 2n)
+vc90 s90i 0 pulse(0 {vdd} 0.9n 50p 50p 950p 2n)
+vc180 s180i 0 pulse({vdd} 0 0.4n 50p 50p 950p 2n)
+vc270 s270i 0 pulse({vdd} 0 0.9n 50p 50p 950p 2n)
 xd0 s0i p0 vdd ckdrv
 xd90 s90i p90 vdd ckdrv
 xd180 s180i p180 vdd ckdrv
@@ -82,22 +93,21 @@ vg1 g1 0 {vdd*(floor(vcode/2)-2*floor(vcode/4))}
 vg0 g0 0 {vdd*(vcode-2*floor(vcode/2))}
 xvref vdd vddq 0 g5 g4 g3 g2 g1 g0 vref vref_ladder
 Cw_vref vref 0 25f
-* data: sampler 0 high, 1 after a 1, 2 high, 3 low, 0 low, 1 after a 0, 2 low, 3 high (intervals from 0.95 ns)
-vdq dq0 0 pwl(0 {vrv+0.15} 1.45n {vrv+0.15} 1.5n {vrv+x1} 1.95n {vrv+x1} 2n {vrv+0.15} 2.45n {vrv+0.15}
-+ 2.5n {vrv-0.15} 3.45n {vrv-0.15} 3.5n {vrv+x0} 3.95n {vrv+x0} 4n {vrv-0.15} 4.45n {vrv-0.15}
-+ 4.5n {vrv+0.15})
+* data: 20 intervals from 0.35 ns (see the header); H = vref + 150 mV, L = vref - 150 mV; the control section
+* sets the levels of every bisection step (alter of the pwl vector), these are only the netlist's start values
+vdq dq0 0 pwl(0 {vrv+0.15} 0.85n {vrv+0.15} 0.9n {vrv} 1.35n {vrv} 1.4n {vrv-0.15})
 rdq dq0 dq 24
 cdq dq 0 400f
 Cw_dq dq 0 25f
-* DFE code (static levels, shared by the four samplers); trims at code 0
-vdf2 f2 0 {vdd*(floor(dfecode/4)-2*floor(dfecode/8))}
-vdf1 f1 0 {vdd*(floor(dfecode/2)-2*floor(dfecode/4))}
-vdf0 f0 0 {vdd*(dfecode-2*floor(dfecode/2))}
+* DFE codes: bit 2 shared by the four samplers (vdf2, set by the control section: 0 in the first bisection, 1
+* in the second), bits 1 and 0 per sampler (static): sampler k has code 4 x bit2 + k; trims at code 0
+vdf2 f2 0 dc 0
+vdfh fh 0 {vdd}
 * the four samplers, their srlatches and the latches' loads
-xs0 vdd 0 dq vref 0 ck0 ck180 o3p o3n f2 f1 f0 0 0 0 0 0 o0p o0n sampler
-xs1 vdd 0 dq vref 0 ck90 ck270 o0p o0n f2 f1 f0 0 0 0 0 0 o1p o1n sampler
-xs2 vdd 0 dq vref 0 ck180 ck0 o1p o1n f2 f1 f0 0 0 0 0 0 o2p o2n sampler
-xs3 vdd 0 dq vref 0 ck270 ck90 o2p o2n f2 f1 f0 0 0 0 0 0 o3p o3n sampler
+xs0 vdd 0 dq vref 0 ck0 ck180 o3p o3n f2 0 0 0 0 0 0 0 o0p o0n sampler
+xs1 vdd 0 dq vref 0 ck90 ck270 o0p o0n f2 0 fh 0 0 0 0 0 o1p o1n sampler
+xs2 vdd 0 dq vref 0 ck180 ck0 o1p o1n f2 fh 0 0 0 0 0 0 o2p o2n sampler
+xs3 vdd 0 dq vref 0 ck270 ck90 o2p o2n f2 fh fh 0 0 0 0 0 o3p o3n sampler
 xr0 vdd 0 o0p o0n q0 qb0 srlatch
 xr1 vdd 0 o1p o1n q1 qb1 srlatch
 xr2 vdd 0 o2p o2n q2 qb2 srlatch
@@ -112,59 +122,92 @@ let vrop = v(vref)
 set vrs = "$&vrop"
 destroy all
 echo "vref at code: $vrs V"
-alterparam vrv = $vrs
+let vr = $vrs
+let vhi = vr + 0.15
+let vlo = vr - 0.15
 let taps = vector(8)
 let bad = 0
-let code = 0
-while code < 8
-  alterparam dfecode = $&code
-  let lo1 = -0.11
-  let hi1 = 0.11
-  let lo0 = -0.11
-  let hi0 = 0.11
+let pass = 0
+while pass < 2
+  * pass 0: codes 0..3 (sampler k has code k); pass 1: codes 4..7 (code 4 + k)
+  let v2 = pass * 2 * vh
+  alter vdf2 dc = $&v2
+  let lo = vector(8) * 0 - 0.15
+  let hi = vector(8) * 0 + 0.15
   let it = 0
   while it < 9
-    let m1 = (lo1 + hi1) / 2
-    let m0 = (lo0 + hi0) / 2
-    alterparam x1 = $&m1
-    alterparam x0 = $&m0
-    reset
-    tran 20p 4.3n
-    meas tran d1 find v(o1p) at=2.2n
-    meas tran d0 find v(o1p) at=4.2n
-    if d1 > vh
-      let hi1 = m1
-    else
-      let lo1 = m1
-    end
-    if d0 > vh
-      let hi0 = m0
-    else
-      let lo0 = m0
+    * m[2k]: sampler k after a 1, m[2k+1]: after a 0 (from vref)
+    let m = (lo + hi) / 2
+    let y0a1 = vr + m[0]
+    let y0a0 = vr + m[1]
+    let y1a1 = vr + m[2]
+    let y1a0 = vr + m[3]
+    let y2a1 = vr + m[4]
+    let y2a0 = vr + m[5]
+    let y3a1 = vr + m[6]
+    let y3a0 = vr + m[7]
+    alter @vdq[pwl] = [ 0 $&vlo 0.85n $&vlo 0.9n $&vhi 1.35n $&vhi 1.4n $&vlo 1.85n $&vlo 1.9n $&vhi 2.35n $&vhi
++ 2.4n $&y0a1 2.85n $&y0a1 2.9n $&vhi 3.35n $&vhi 3.4n $&y2a1 3.85n $&y2a1 3.9n $&vlo 4.35n $&vlo 4.4n $&y0a0
++ 4.85n $&y0a0 4.9n $&vlo 5.35n $&vlo 5.4n $&y2a0 5.85n $&y2a0 5.9n $&vlo 6.35n $&vlo 6.4n $&vhi 6.85n $&vhi
++ 6.9n $&y1a1 7.35n $&y1a1 7.4n $&vhi 7.85n $&vhi 7.9n $&y3a1 8.35n $&y3a1 8.4n $&vlo 8.85n $&vlo 8.9n $&y1a0
++ 9.35n $&y1a0 9.4n $&vlo 9.85n $&vlo 9.9n $&y3a0 ]
+    tran 20p 10.65n
+    meas tran e0 find v(o0p) at=3.1n
+    meas tran e1 find v(o0p) at=5.1n
+    meas tran e2 find v(o1p) at=7.6n
+    meas tran e3 find v(o1p) at=9.6n
+    meas tran e4 find v(o2p) at=4.1n
+    meas tran e5 find v(o2p) at=6.1n
+    meas tran e6 find v(o3p) at=8.6n
+    meas tran e7 find v(o3p) at=10.6n
+    let dd = vector(8)
+    let dd[0] = e0
+    let dd[1] = e1
+    let dd[2] = e2
+    let dd[3] = e3
+    let dd[4] = e4
+    let dd[5] = e5
+    let dd[6] = e6
+    let dd[7] = e7
+    let j = 0
+    while j < 8
+      if dd[j] > vh
+        let hi[j] = m[j]
+      else
+        let lo[j] = m[j]
+      end
+      let j = j + 1
     end
     destroy all
     let it = it + 1
   end
-  if lo1 < -0.1095
-    let bad = 1
+  let k = 0
+  while k < 4
+    let j1 = 2 * k
+    let j0 = 2 * k + 1
+    if lo[j1] < -0.1495
+      let bad = 1
+    end
+    if hi[j1] > 0.1495
+      let bad = 1
+    end
+    if lo[j0] < -0.1495
+      let bad = 1
+    end
+    if hi[j0] > 0.1495
+      let bad = 1
+    end
+    let th1 = 500 * (lo[j1] + hi[j1])
+    let th0 = 500 * (lo[j0] + hi[j0])
+    let code = 4 * pass + k
+    let taps[code] = th1 - th0
+    echo "code $&code (sampler $&k): threshold $&th1 mV after a 1, $&th0 mV after a 0 (from vref)"
+    let k = k + 1
   end
-  if hi1 > 0.1095
-    let bad = 1
-  end
-  if lo0 < -0.1095
-    let bad = 1
-  end
-  if hi0 > 0.1095
-    let bad = 1
-  end
-  let th1 = 500 * (lo1 + hi1)
-  let th0 = 500 * (lo0 + hi0)
-  let taps[code] = th1 - th0
-  echo "code $&code: threshold $&th1 mV after a 1, $&th0 mV after a 0 (from vref)"
-  let code = code + 1
+  let pass = pass + 1
 end
 if bad = 1
-  echo "sampler_dfe: a threshold left the +-110 mV window, no figure"
+  echo "sampler_dfe: a threshold left the +-150 mV window, no figure"
 else
   let t0 = taps[0]
   echo "tap0_mv = $&t0"
