@@ -25,10 +25,10 @@
 * forced by a dq level 150 mV above or below vref in its interval). The eight thresholds are found at once,
 * each by a bisection on that sampler's dq level in its own intervals (a final bracket of 1.1 mV: 6 steps
 * over vref +- 36 mV untrimmed, 5 steps over +- 18 mV trimmed; the offset is the bracket's mid-point). Each
-* step is one 9.15 ns transient of 17 intervals from 0.4 ns (20 ps print step; the step itself is set by the
-* truncation-error control): sampler 0 high, 1 after a 1, 2 low, 3 after a 0, 0 low,
-* 1 after a 0, 2 high, 3 after a 1, 0 high, 1 high, 2 after a 1, 3 low, 0 after a 0, 1 low, 2 after a 0, 3 high,
-* 0 after a 1; a decision is the sampler's outp 0.7 ns after its source clock edge.
+* step is one 9.15 ns transient of 17 intervals from 0.4 ns (20 ps print step, which is also the largest time
+* step: a 50 ps largest step moved a sampler's thresholds by up to 3 mV): sampler 0 high, 1 after a 1, 2 low,
+* 3 after a 0, 0 low, 1 after a 0, 2 high, 3 after a 1, 0 high, 1 high, 2 after a 1, 3 low, 0 after a 0, 1 low,
+* 2 after a 0, 3 high, 0 after a 1; a decision is the sampler's outp 0.7 ns after its source clock edge.
 * 1. raw_mv: the largest magnitude of the four offsets with every trim at s = 0 (code 16).
 * 2. Trim search, as the offset calibration does it ("Interfaces between Igmara's blocks", section 3): cal high
 *    (each sampler's input on vref, its DFE off inside the sampler); all four samplers' s step together from
@@ -36,29 +36,24 @@
 *    uses 16; the transient has no noise, so repeated decisions at one code are the same); a sampler's s is
 *    the first s at which the majority of its decisions are 0, and it stays there while the others go on. A
 *    sampler that never reaches a majority of 0 by +15, or already has it at -15, has failed calibration; its
-*    trim is left at s = 0. Each step is one 2.65 ns transient; a decision is the sampler's outp 0.7 ns after
-*    its source clock edge (0.4, 0.9, 1.4, 1.9 ns for samplers 0..3, each its first evaluation after reset), the
-*    level that its srlatch takes and holds for the logic.
+*    trim is left at s = 0. The steps run while the clocks run, as in the logic: one transient holds a run of
+*    up to 8 steps (-15..-8, -7..0, 1..8, 9..15), each sampler's trim pins stepped by pwl sources in the middle
+*    of its reset (-0.1 + 0.5k + 2n ns for sampler k's step n, 50 ps edges), so that each step is one
+*    evaluation of each sampler (sampler k's at 0.4 + 0.5k + 2n ns); a decision is the sampler's outp 0.7 ns
+*    after its source clock edge, the level that its srlatch takes and holds for the logic. Within a run a
+*    sampler still searching steps with s; its result is its first step with a 0 (its later steps in that run
+*    can't change it); one found in an earlier run holds its s. The next run starts only while a sampler is
+*    still searching. Each run is a transient of 2.65 + 2 x (steps - 1) ns.
 *    trimK_code = 16 x trim4 + magnitude for sampler K; cal_failed counts the samplers that failed.
 * 3. residual_mv: the largest magnitude of the four offsets with the trims found, cal low.
+* The control section sets the dq levels, the trims and cal by alters of the sources' pwl vectors and dc values
+* (no reset: the circuit is not parsed again, and the sample keeps its mismatch).
 * An offset whose bracket stays at an end of the window cannot be measured: the bench then prints no figure.
 .param vcode = 28
 .param dfecode = 0
-.param cal = 0
-.param ts0 = 0
-.param ts1 = 0
-.param ts2 = 0
-.param ts3 = 0
-.param y0a1 = 0
-.param y0a0 = 0
-.param y1a1 = 0
-.param y1a0 = 0
-.param y2a1 = 0
-.param y2a0 = 0
-.param y3a1 = 0
-.param y3a0 = 0
 .param vrv = 0.175
 .csparam vh = {vdd/2}
+.csparam vsv = {vdd}
 vsup vdd 0 {vdd}
 vq vddq 0 {vddq}
 .subckt ckdrv in out vdd
@@ -105,42 +100,40 @@ vg1 g1 0 {vdd*(floor(vcode/2)-2*floor(vcode/4))}
 vg0 g0 0 {vdd*(vcode-2*floor(vcode/2))}
 xvref vdd vddq 0 g5 g4 g3 g2 g1 g0 vref vref_ladder
 Cw_vref vref 0 25f
-* data: 17 intervals from 0.35 ns (see the header); H = vref + 150 mV, L = vref - 150 mV
-vdq dq0 0 pwl(0 {vrv+0.15} 0.85n {vrv+0.15} 0.9n {vrv+y1a1} 1.35n {vrv+y1a1} 1.4n {vrv-0.15} 1.85n {vrv-0.15}
-+ 1.9n {vrv+y3a0} 2.35n {vrv+y3a0} 2.4n {vrv-0.15} 2.85n {vrv-0.15} 2.9n {vrv+y1a0} 3.35n {vrv+y1a0}
-+ 3.4n {vrv+0.15} 3.85n {vrv+0.15} 3.9n {vrv+y3a1} 4.35n {vrv+y3a1} 4.4n {vrv+0.15} 5.35n {vrv+0.15}
-+ 5.4n {vrv+y2a1} 5.85n {vrv+y2a1} 5.9n {vrv-0.15} 6.35n {vrv-0.15} 6.4n {vrv+y0a0} 6.85n {vrv+y0a0}
-+ 6.9n {vrv-0.15} 7.35n {vrv-0.15} 7.4n {vrv+y2a0} 7.85n {vrv+y2a0} 7.9n {vrv+0.15} 8.35n {vrv+0.15}
-+ 8.4n {vrv+y0a1})
+* data: 17 intervals from 0.35 ns (see the header); H = vref + 150 mV, L = vref - 150 mV; the control section
+* sets the levels of every bisection step (alter of the pwl vector), these are only the netlist's start values
+vdq dq0 0 pwl(0 {vrv+0.15} 0.85n {vrv+0.15} 0.9n {vrv} 1.35n {vrv} 1.4n {vrv-0.15})
 rdq dq0 dq 24
 cdq dq 0 400f
 Cw_dq dq 0 25f
-* calibration and DFE code (static levels, shared by the four samplers)
-vcal cl 0 {vdd*cal}
+* calibration (set by the control section) and DFE code (static levels, shared by the four samplers)
+vcal cl 0 dc 0
 vdf2 f2 0 {vdd*(floor(dfecode/4)-2*floor(dfecode/8))}
 vdf1 f1 0 {vdd*(floor(dfecode/2)-2*floor(dfecode/4))}
 vdf0 f0 0 {vdd*(dfecode-2*floor(dfecode/2))}
-* trims: sampler k's signed value tsk as sign-magnitude (trim4 = 1 for s >= 0, magnitude |s|)
-vta4 a4 0 {vdd*(1-floor((15-ts0)/16))}
-vta3 a3 0 {vdd*(floor(abs(ts0)/8)-2*floor(abs(ts0)/16))}
-vta2 a2 0 {vdd*(floor(abs(ts0)/4)-2*floor(abs(ts0)/8))}
-vta1 a1 0 {vdd*(floor(abs(ts0)/2)-2*floor(abs(ts0)/4))}
-vta0 a0 0 {vdd*(abs(ts0)-2*floor(abs(ts0)/2))}
-vtb4 b4 0 {vdd*(1-floor((15-ts1)/16))}
-vtb3 b3 0 {vdd*(floor(abs(ts1)/8)-2*floor(abs(ts1)/16))}
-vtb2 b2 0 {vdd*(floor(abs(ts1)/4)-2*floor(abs(ts1)/8))}
-vtb1 b1 0 {vdd*(floor(abs(ts1)/2)-2*floor(abs(ts1)/4))}
-vtb0 b0 0 {vdd*(abs(ts1)-2*floor(abs(ts1)/2))}
-vtc4 c4 0 {vdd*(1-floor((15-ts2)/16))}
-vtc3 c3 0 {vdd*(floor(abs(ts2)/8)-2*floor(abs(ts2)/16))}
-vtc2 c2 0 {vdd*(floor(abs(ts2)/4)-2*floor(abs(ts2)/8))}
-vtc1 c1 0 {vdd*(floor(abs(ts2)/2)-2*floor(abs(ts2)/4))}
-vtc0 c0 0 {vdd*(abs(ts2)-2*floor(abs(ts2)/2))}
-vtd4 d4 0 {vdd*(1-floor((15-ts3)/16))}
-vtd3 d3 0 {vdd*(floor(abs(ts3)/8)-2*floor(abs(ts3)/16))}
-vtd2 d2 0 {vdd*(floor(abs(ts3)/4)-2*floor(abs(ts3)/8))}
-vtd1 d1 0 {vdd*(floor(abs(ts3)/2)-2*floor(abs(ts3)/4))}
-vtd0 d0 0 {vdd*(abs(ts3)-2*floor(abs(ts3)/2))}
+* trims: sampler k's signed value s as sign-magnitude (trim4 = 1 for s >= 0, magnitude |s|), one pwl source a
+* pin, set by the control section (static levels in the bisections, a step every 2 ns in the trim search);
+* the netlist's start value is s = 0
+vta4 a4 0 pwl(0 {vdd} 1u {vdd})
+vta3 a3 0 pwl(0 0 1u 0)
+vta2 a2 0 pwl(0 0 1u 0)
+vta1 a1 0 pwl(0 0 1u 0)
+vta0 a0 0 pwl(0 0 1u 0)
+vtb4 b4 0 pwl(0 {vdd} 1u {vdd})
+vtb3 b3 0 pwl(0 0 1u 0)
+vtb2 b2 0 pwl(0 0 1u 0)
+vtb1 b1 0 pwl(0 0 1u 0)
+vtb0 b0 0 pwl(0 0 1u 0)
+vtc4 c4 0 pwl(0 {vdd} 1u {vdd})
+vtc3 c3 0 pwl(0 0 1u 0)
+vtc2 c2 0 pwl(0 0 1u 0)
+vtc1 c1 0 pwl(0 0 1u 0)
+vtc0 c0 0 pwl(0 0 1u 0)
+vtd4 d4 0 pwl(0 {vdd} 1u {vdd})
+vtd3 d3 0 pwl(0 0 1u 0)
+vtd2 d2 0 pwl(0 0 1u 0)
+vtd1 d1 0 pwl(0 0 1u 0)
+vtd0 d0 0 pwl(0 0 1u 0)
 * the four samplers, their srlatches and the latches' loads
 xs0 vdd 0 dq vref cl ck0 ck180 o3p o3n f2 f1 f0 a4 a3 a2 a1 a0 o0p o0n sampler
 xs1 vdd 0 dq vref cl ck90 ck270 o0p o0n f2 f1 f0 b4 b3 b2 b1 b0 o1p o1n sampler
@@ -160,7 +153,9 @@ let vrop = v(vref)
 set vrs = "$&vrop"
 destroy all
 echo "vref at code: $vrs V"
-alterparam vrv = $vrs
+let vr = $vrs
+let vhi = vr + 0.15
+let vlo = vr - 0.15
 let bad = 0
 * vector(n) is 0, 1, ..., n-1 in ngspice: the state vectors start from zeros
 let raw = vector(4) * 0
@@ -170,7 +165,141 @@ let fnd = vector(4) * 0
 let fail = vector(4) * 0
 let pass = 0
 while pass < 2
-  * pass 0: raw offsets (every s = 0); pass 1: residual offsets (the s found)
+  * pass 0: raw offsets (every s = 0); pass 1: residual offsets (the s found); cal low
+  alter vcal dc = 0
+  let ns = 1
+  let sw = sv
+  * write the 20 trim pwl sources from sw (sw[4n + k]: s of sampler k at step n, ns steps): pin r of
+  * sampler k (r = 0 trim4, .., 4 trim0) is pw[(5k + r) x npw ..]; step n's bits from -0.1 + 0.5k + 2n ns
+  * (the middle of sampler k's reset before its evaluation n), 50 ps edges
+  let npw = 2 + 4 * (ns - 1)
+  if ns = 1
+    let npw = 4
+  end
+  let pw = vector(20 * npw) * 0
+  let bv = vector(5)
+  let n = 0
+  while n < ns
+    let k = 0
+    while k < 4
+      let iq = 4 * n + k
+      let q = sw[iq]
+      let qa = abs(q)
+      let bv[0] = 1 - floor((15 - q) / 16)
+      let bv[1] = floor(qa / 8) - 2 * floor(qa / 16)
+      let bv[2] = floor(qa / 4) - 2 * floor(qa / 8)
+      let bv[3] = floor(qa / 2) - 2 * floor(qa / 4)
+      let bv[4] = qa - 2 * floor(qa / 2)
+      let tc = (-0.1 + 0.5 * k + 2 * n) * 1e-9
+      let r = 0
+      while r < 5
+        let ib = (5 * k + r) * npw
+        if n = 0
+          let ia = ib + 1
+          let pw[ia] = vsv * bv[r]
+          if ns = 1
+            let ia = ib + 2
+            let pw[ia] = 1e-6
+            let ia = ib + 3
+            let pw[ia] = vsv * bv[r]
+          end
+        else
+          let ia = ib + 4 * n - 2
+          let pw[ia] = tc - 25e-12
+          let ip = ib + 4 * n - 3
+          let ia = ib + 4 * n - 1
+          let pw[ia] = pw[ip]
+          let ia = ib + 4 * n
+          let pw[ia] = tc + 25e-12
+          let ia = ib + 4 * n + 1
+          let pw[ia] = vsv * bv[r]
+        end
+        let r = r + 1
+      end
+      let k = k + 1
+    end
+    let n = n + 1
+  end
+  let i0 = 0 * npw
+  let i1 = i0 + npw - 1
+  let x = pw[i0,i1]
+  alter @vta4[pwl] = [ $&x ]
+  let i0 = 1 * npw
+  let i1 = i0 + npw - 1
+  let x = pw[i0,i1]
+  alter @vta3[pwl] = [ $&x ]
+  let i0 = 2 * npw
+  let i1 = i0 + npw - 1
+  let x = pw[i0,i1]
+  alter @vta2[pwl] = [ $&x ]
+  let i0 = 3 * npw
+  let i1 = i0 + npw - 1
+  let x = pw[i0,i1]
+  alter @vta1[pwl] = [ $&x ]
+  let i0 = 4 * npw
+  let i1 = i0 + npw - 1
+  let x = pw[i0,i1]
+  alter @vta0[pwl] = [ $&x ]
+  let i0 = 5 * npw
+  let i1 = i0 + npw - 1
+  let x = pw[i0,i1]
+  alter @vtb4[pwl] = [ $&x ]
+  let i0 = 6 * npw
+  let i1 = i0 + npw - 1
+  let x = pw[i0,i1]
+  alter @vtb3[pwl] = [ $&x ]
+  let i0 = 7 * npw
+  let i1 = i0 + npw - 1
+  let x = pw[i0,i1]
+  alter @vtb2[pwl] = [ $&x ]
+  let i0 = 8 * npw
+  let i1 = i0 + npw - 1
+  let x = pw[i0,i1]
+  alter @vtb1[pwl] = [ $&x ]
+  let i0 = 9 * npw
+  let i1 = i0 + npw - 1
+  let x = pw[i0,i1]
+  alter @vtb0[pwl] = [ $&x ]
+  let i0 = 10 * npw
+  let i1 = i0 + npw - 1
+  let x = pw[i0,i1]
+  alter @vtc4[pwl] = [ $&x ]
+  let i0 = 11 * npw
+  let i1 = i0 + npw - 1
+  let x = pw[i0,i1]
+  alter @vtc3[pwl] = [ $&x ]
+  let i0 = 12 * npw
+  let i1 = i0 + npw - 1
+  let x = pw[i0,i1]
+  alter @vtc2[pwl] = [ $&x ]
+  let i0 = 13 * npw
+  let i1 = i0 + npw - 1
+  let x = pw[i0,i1]
+  alter @vtc1[pwl] = [ $&x ]
+  let i0 = 14 * npw
+  let i1 = i0 + npw - 1
+  let x = pw[i0,i1]
+  alter @vtc0[pwl] = [ $&x ]
+  let i0 = 15 * npw
+  let i1 = i0 + npw - 1
+  let x = pw[i0,i1]
+  alter @vtd4[pwl] = [ $&x ]
+  let i0 = 16 * npw
+  let i1 = i0 + npw - 1
+  let x = pw[i0,i1]
+  alter @vtd3[pwl] = [ $&x ]
+  let i0 = 17 * npw
+  let i1 = i0 + npw - 1
+  let x = pw[i0,i1]
+  alter @vtd2[pwl] = [ $&x ]
+  let i0 = 18 * npw
+  let i1 = i0 + npw - 1
+  let x = pw[i0,i1]
+  alter @vtd1[pwl] = [ $&x ]
+  let i0 = 19 * npw
+  let i1 = i0 + npw - 1
+  let x = pw[i0,i1]
+  alter @vtd0[pwl] = [ $&x ]
   * window and steps: raw +-36 mV in 6 steps, residual +-18 mV in 5 steps (a final bracket of 1.1 mV)
   let wnd = 0.036
   let nst = 6
@@ -178,35 +307,25 @@ while pass < 2
     let wnd = 0.018
     let nst = 5
   end
-  let lo = vector(8)
-  let hi = vector(8)
-  let j = 0
-  while j < 8
-    let lo[j] = 0 - wnd
-    let hi[j] = wnd
-    let j = j + 1
-  end
+  let lo = vector(8) * 0 - wnd
+  let hi = vector(8) * 0 + wnd
   let it = 0
   while it < nst
+    * m[2k]: sampler k after a 1, m[2k+1]: after a 0 (from vref)
     let m = (lo + hi) / 2
-    * m[2k] is sampler k after a 1, m[2k+1] after a 0
-    let q = m[0]
-    alterparam y0a1 = $&q
-    let q = m[1]
-    alterparam y0a0 = $&q
-    let q = m[2]
-    alterparam y1a1 = $&q
-    let q = m[3]
-    alterparam y1a0 = $&q
-    let q = m[4]
-    alterparam y2a1 = $&q
-    let q = m[5]
-    alterparam y2a0 = $&q
-    let q = m[6]
-    alterparam y3a1 = $&q
-    let q = m[7]
-    alterparam y3a0 = $&q
-    reset
+    let y0a1 = vr + m[0]
+    let y0a0 = vr + m[1]
+    let y1a1 = vr + m[2]
+    let y1a0 = vr + m[3]
+    let y2a1 = vr + m[4]
+    let y2a0 = vr + m[5]
+    let y3a1 = vr + m[6]
+    let y3a0 = vr + m[7]
+    alter @vdq[pwl] = [ 0 $&vhi 0.85n $&vhi 0.9n $&y1a1 1.35n $&y1a1 1.4n $&vlo 1.85n $&vlo
++ 1.9n $&y3a0 2.35n $&y3a0 2.4n $&vlo 2.85n $&vlo 2.9n $&y1a0 3.35n $&y1a0 3.4n $&vhi 3.85n $&vhi
++ 3.9n $&y3a1 4.35n $&y3a1 4.4n $&vhi 5.35n $&vhi 5.4n $&y2a1 5.85n $&y2a1 5.9n $&vlo 6.35n $&vlo
++ 6.4n $&y0a0 6.85n $&y0a0 6.9n $&vlo 7.35n $&vlo 7.4n $&y2a0 7.85n $&y2a0 7.9n $&vhi 8.35n $&vhi
++ 8.4n $&y0a1 ]
     tran 20p 9.15n
     meas tran e0 find v(o0p) at=9.1n
     meas tran e1 find v(o0p) at=7.1n
@@ -267,54 +386,209 @@ while pass < 2
     let k = k + 1
   end
   if pass = 0
-    * ---- trim search, cal high
-    alterparam cal = 1
-    let s = -15
+    * ---- trim search, cal high: runs of up to 8 steps, each one transient (sampler k evaluates at step n
+    * of a run at 0.4 + 0.5k + 2n ns, its decision read 0.7 ns later); a sampler still searching steps with s,
+    * one found holds its s; a run's result for a sampler is its first step with a 0 (a later step in the run
+    * can't change it); the next run starts where this one ended, until all four are found or s passes +15
+    alter vcal dc = $&vsv
+    let s0 = -15
     let nf = 0
-    while s < 16
+    while s0 < 16
       if nf < 4
-        let k = 0
-        while k < 4
-          if fnd[k] = 0
-            let sv[k] = s
-          end
-          let k = k + 1
+        let ns = 16 - s0
+        if ns > 8
+          let ns = 8
         end
-        let q = sv[0]
-        alterparam ts0 = $&q
-        let q = sv[1]
-        alterparam ts1 = $&q
-        let q = sv[2]
-        alterparam ts2 = $&q
-        let q = sv[3]
-        alterparam ts3 = $&q
-        reset
-        tran 20p 2.65n
-        meas tran e0 find v(o0p) at=1.1n
-        meas tran e1 find v(o1p) at=1.6n
-        meas tran e2 find v(o2p) at=2.1n
-        meas tran e3 find v(o3p) at=2.6n
-        let dd = vector(4)
-        let dd[0] = e0
-        let dd[1] = e1
-        let dd[2] = e2
-        let dd[3] = e3
-        let k = 0
-        while k < 4
-          if fnd[k] = 0
-            if dd[k] < vh
-              let fnd[k] = 1
-              let nf = nf + 1
-              if s = -15
-                let fail[k] = 1
+        let sw = vector(4 * ns) * 0
+        let n = 0
+        while n < ns
+          let k = 0
+          while k < 4
+            let iq = 4 * n + k
+            let sw[iq] = s0 + n
+            if fnd[k] = 1
+              let sw[iq] = sv[k]
+            end
+            let k = k + 1
+          end
+          let n = n + 1
+        end
+        * write the 20 trim pwl sources from sw (sw[4n + k]: s of sampler k at step n, ns steps): pin r of
+        * sampler k (r = 0 trim4, .., 4 trim0) is pw[(5k + r) x npw ..]; step n's bits from -0.1 + 0.5k + 2n ns
+        * (the middle of sampler k's reset before its evaluation n), 50 ps edges
+        let npw = 2 + 4 * (ns - 1)
+        if ns = 1
+          let npw = 4
+        end
+        let pw = vector(20 * npw) * 0
+        let bv = vector(5)
+        let n = 0
+        while n < ns
+          let k = 0
+          while k < 4
+            let iq = 4 * n + k
+            let q = sw[iq]
+            let qa = abs(q)
+            let bv[0] = 1 - floor((15 - q) / 16)
+            let bv[1] = floor(qa / 8) - 2 * floor(qa / 16)
+            let bv[2] = floor(qa / 4) - 2 * floor(qa / 8)
+            let bv[3] = floor(qa / 2) - 2 * floor(qa / 4)
+            let bv[4] = qa - 2 * floor(qa / 2)
+            let tc = (-0.1 + 0.5 * k + 2 * n) * 1e-9
+            let r = 0
+            while r < 5
+              let ib = (5 * k + r) * npw
+              if n = 0
+                let ia = ib + 1
+                let pw[ia] = vsv * bv[r]
+                if ns = 1
+                  let ia = ib + 2
+                  let pw[ia] = 1e-6
+                  let ia = ib + 3
+                  let pw[ia] = vsv * bv[r]
+                end
+              else
+                let ia = ib + 4 * n - 2
+                let pw[ia] = tc - 25e-12
+                let ip = ib + 4 * n - 3
+                let ia = ib + 4 * n - 1
+                let pw[ia] = pw[ip]
+                let ia = ib + 4 * n
+                let pw[ia] = tc + 25e-12
+                let ia = ib + 4 * n + 1
+                let pw[ia] = vsv * bv[r]
+              end
+              let r = r + 1
+            end
+            let k = k + 1
+          end
+          let n = n + 1
+        end
+        let i0 = 0 * npw
+        let i1 = i0 + npw - 1
+        let x = pw[i0,i1]
+        alter @vta4[pwl] = [ $&x ]
+        let i0 = 1 * npw
+        let i1 = i0 + npw - 1
+        let x = pw[i0,i1]
+        alter @vta3[pwl] = [ $&x ]
+        let i0 = 2 * npw
+        let i1 = i0 + npw - 1
+        let x = pw[i0,i1]
+        alter @vta2[pwl] = [ $&x ]
+        let i0 = 3 * npw
+        let i1 = i0 + npw - 1
+        let x = pw[i0,i1]
+        alter @vta1[pwl] = [ $&x ]
+        let i0 = 4 * npw
+        let i1 = i0 + npw - 1
+        let x = pw[i0,i1]
+        alter @vta0[pwl] = [ $&x ]
+        let i0 = 5 * npw
+        let i1 = i0 + npw - 1
+        let x = pw[i0,i1]
+        alter @vtb4[pwl] = [ $&x ]
+        let i0 = 6 * npw
+        let i1 = i0 + npw - 1
+        let x = pw[i0,i1]
+        alter @vtb3[pwl] = [ $&x ]
+        let i0 = 7 * npw
+        let i1 = i0 + npw - 1
+        let x = pw[i0,i1]
+        alter @vtb2[pwl] = [ $&x ]
+        let i0 = 8 * npw
+        let i1 = i0 + npw - 1
+        let x = pw[i0,i1]
+        alter @vtb1[pwl] = [ $&x ]
+        let i0 = 9 * npw
+        let i1 = i0 + npw - 1
+        let x = pw[i0,i1]
+        alter @vtb0[pwl] = [ $&x ]
+        let i0 = 10 * npw
+        let i1 = i0 + npw - 1
+        let x = pw[i0,i1]
+        alter @vtc4[pwl] = [ $&x ]
+        let i0 = 11 * npw
+        let i1 = i0 + npw - 1
+        let x = pw[i0,i1]
+        alter @vtc3[pwl] = [ $&x ]
+        let i0 = 12 * npw
+        let i1 = i0 + npw - 1
+        let x = pw[i0,i1]
+        alter @vtc2[pwl] = [ $&x ]
+        let i0 = 13 * npw
+        let i1 = i0 + npw - 1
+        let x = pw[i0,i1]
+        alter @vtc1[pwl] = [ $&x ]
+        let i0 = 14 * npw
+        let i1 = i0 + npw - 1
+        let x = pw[i0,i1]
+        alter @vtc0[pwl] = [ $&x ]
+        let i0 = 15 * npw
+        let i1 = i0 + npw - 1
+        let x = pw[i0,i1]
+        alter @vtd4[pwl] = [ $&x ]
+        let i0 = 16 * npw
+        let i1 = i0 + npw - 1
+        let x = pw[i0,i1]
+        alter @vtd3[pwl] = [ $&x ]
+        let i0 = 17 * npw
+        let i1 = i0 + npw - 1
+        let x = pw[i0,i1]
+        alter @vtd2[pwl] = [ $&x ]
+        let i0 = 18 * npw
+        let i1 = i0 + npw - 1
+        let x = pw[i0,i1]
+        alter @vtd1[pwl] = [ $&x ]
+        let i0 = 19 * npw
+        let i1 = i0 + npw - 1
+        let x = pw[i0,i1]
+        alter @vtd0[pwl] = [ $&x ]
+        let tl = (2.65 + 2 * (ns - 1)) * 1e-9
+        tran 20p $&tl
+        let dd = vector(4 * ns)
+        let n = 0
+        while n < ns
+          let te = (1.1 + 2 * n) * 1e-9
+          meas tran e0 find v(o0p) at=$&te
+          let te = (1.6 + 2 * n) * 1e-9
+          meas tran e1 find v(o1p) at=$&te
+          let te = (2.1 + 2 * n) * 1e-9
+          meas tran e2 find v(o2p) at=$&te
+          let te = (2.6 + 2 * n) * 1e-9
+          meas tran e3 find v(o3p) at=$&te
+          let iq = 4 * n
+          let dd[iq] = e0
+          let iq = 4 * n + 1
+          let dd[iq] = e1
+          let iq = 4 * n + 2
+          let dd[iq] = e2
+          let iq = 4 * n + 3
+          let dd[iq] = e3
+          let n = n + 1
+        end
+        let n = 0
+        while n < ns
+          let k = 0
+          while k < 4
+            let iq = 4 * n + k
+            if fnd[k] = 0
+              if dd[iq] < vh
+                let fnd[k] = 1
+                let sv[k] = s0 + n
+                let nf = nf + 1
+                if s0 + n = -15
+                  let fail[k] = 1
+                end
               end
             end
+            let k = k + 1
           end
-          let k = k + 1
+          let n = n + 1
         end
         destroy all
       end
-      let s = s + 1
+      let s0 = s0 + 8
     end
     let nfail = 0
     let k = 0
@@ -328,15 +602,6 @@ while pass < 2
       end
       let k = k + 1
     end
-    let q = sv[0]
-    alterparam ts0 = $&q
-    let q = sv[1]
-    alterparam ts1 = $&q
-    let q = sv[2]
-    alterparam ts2 = $&q
-    let q = sv[3]
-    alterparam ts3 = $&q
-    alterparam cal = 0
   end
   let pass = pass + 1
 end

@@ -42,6 +42,10 @@
 * decide1/decide0 (the 50 % crossing of that gate), the 90-10 % fall time of gda for the 1, reset_ps (clk
 * falling 50 % to gdb's rising 50 % at sampler 0's reset), the clk rise time at sampler 0's pin, sampler 0's
 * mean supply current over one clock period, and the thresholds in force.
+* Cost (CPU, user + system, of one ngspice run, the machine shared with other runs): 244 s at tt (18 decision
+* transients of 5.15 ns at a 20 ps step and two race transients of 5.7 ns at a 5 ps step); the bench before
+* this form (a reset before each run, 5.8 ns decision transients, 6.3 ns race transients at a 2 ps step) took
+* 354 s at tt, each race transient about 60 s of it (3248 time points against 1359 now).
 .param vcode = 28
 .param dfecode = 2
 .param x1 = 0
