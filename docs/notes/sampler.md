@@ -107,18 +107,25 @@ with the receiver's other clock loads (demux12's clock gates, the dummies); each
 inverter; dq from 24 ohm with 400 fF, one level a 500 ps interval (sampler k's level reached at its source clock
 edge, held 450 ps: the clock pin's 50 % crossing, 194 ps later at tt and 236 ps at ss, sits mid-interval).
 A sampler's threshold "after a 1" or "after a 0" is found with the previous sampler's interval at vref +- 150 mV.
-- sampler_dfe: tap on sampler 1 (its DFE from sampler 0), each code 0..7 shared by the four, trims 0: 9-step
-  bisections (0.43 mV), both histories in one 4.3 ns transient a step.
+- sampler_dfe: each sampler with its own DFE code in the bench (bit 2 shared, bits 1 and 0 static per sampler:
+  sampler k has code 4 x bit2 + k), so codes 0..3 and then 4..7 are two 9-step bisections (+-150 mV, 0.59 mV)
+  of eight thresholds (four samplers, after a 1 and after a 0), one 10.65 ns transient of 20 intervals a step;
+  the first evaluation of each sampler is not measured (see "Bench cost" below); trims 0. (Before: the tap on
+  sampler 1 alone, each code in turn, 9-step bisections over +-110 mV, one 4.3 ns transient a step.)
 - sampler_race: sampler 0 decides, the tap is the gate of sampler 1's steering pfet (gda for a 1, gdb for a 0,
   falling); all four at DFE code 2 (.param dfecode) and the same trim; sampler 0's thresholds in force found
-  first (after a 1 and after a 0, 9-step bisections), then a 1 after a 1 at threshold + 20 mV and a 0 after a 0
-  at threshold - 20 mV (its own DFE steering against its input); trims at s = -15 and s = +15, the worse printed.
+  first (after a 1 and after a 0, 9-step bisections, 5.15 ns transients), then a 1 after a 1 at threshold +
+  20 mV and a 0 after a 0 at threshold - 20 mV (its own DFE steering against its input; 5.7 ns, 2 ps print
+  step, 5 ps largest step); trims at s = -15 and s = +15, the worse printed.
 - sampler_offset: DFE code 0; raw offsets (trims s = 0) and residual offsets (trims found) as the mean of the
   thresholds after a 1 and after a 0 (bisections of 6 and 5 steps, a final bracket of 1.1 mV, eight thresholds
   in one 9.15 ns transient a step); between them the trim search of "Interfaces between Igmara's blocks",
   section 3, with cal high and M = 1 decision a sampler a step (the transient has no noise: repeated decisions
-  at one code are the same), one 2.65 ns transient a step. Prints raw_mv, residual_mv (largest magnitudes),
+  at one code are the same), the steps run while the clocks run, up to 8 in one transient (each sampler's trim
+  pins stepped by pwl sources in the middle of its reset). Prints raw_mv, residual_mv (largest magnitudes),
   trim0_code..trim3_code, cal_failed and each sampler's signed values.
+- All three set the dq levels, trims, cal and code bits by alters of the sources (pwl vectors, dc values)
+  between transients, without a reset (which parses the netlist and the kit's models again).
 
 ## Figures (this cut)
 
@@ -129,6 +136,8 @@ commits change comments, decks' descriptions and the offset deck only). Commands
 `signoff sim signoff/igmara.toml sampler_race --corner tt` (and ss, ff), deck of 83a8ad9 with the comment
 wording of 2eb1e0b; `signoff sim signoff/igmara.toml sampler_offset --corner tt --samples 20 -j 2`, deck of
 579da00. Not run: the sf/fs corners, an extracted layout (none exists yet), sampler_offset at ss and ff.
+The sampler_dfe figures in this table are the bench's before "Bench cost" below (each threshold after a 1 at
+the sampler's first evaluation); the present bench's, larger, are in that section.
 
 | figure | tt | ss | ff | row |
 |---|---|---|---|---|
@@ -176,6 +185,115 @@ without gating (first cut's steering gates, scratch run), 326.0 ps with the NOR 
 350.7 ps at ss in its own bench (a single sampler on bench drivers and a 3 kohm ladder stand-in, DFE idle in the
 deciding sampler).
 
+
+## Bench cost (the three sampler benches)
+
+CPU time (user + system) of one ngspice run, read from /proc for each run's ngspice process (the machine's 8
+cores shared with the other blocks' runs, load average 3 to 7 while these ran; the same scratch transient took
+15 ms a time point idle and 57 ms at load 14 earlier, so these times depend on the load). Old decks: main at
+1c55f10 in a scratch copy; new decks: this branch at the commits named. Targets were 1.5 min a sample, 3 min and
+2 min a corner.
+
+| bench, corner | old deck, s | new deck, s | new deck's commit |
+|---|---|---|---|
+| sampler_offset tt, samples 1 / 2 / 3 / 4 | 338 / 341 / 341 / 263 | 310 / 329 / 335 / 352 (load 10) | 944dc41 |
+| sampler_dfe tt | 641 | 401 | f309119 (the comment block only changed after) |
+| sampler_dfe ss | 520 | 368 | f309119 |
+| sampler_race tt | 354 | 244 | 9e0bdaf (the same deck as 5d35d5a's comment) |
+
+Where the time goes (scratch runs of the old sampler_race deck at tt, 7 ngspice runs on the 8 cores):
+- a decision transient of 5.8 ns at a 20 ps print step: 425 time points, 1685 Newton iterations, 10.5 s, of
+  which 7.8 s loading the matrix (evaluating the devices: four samplers, the ladder's switches and decoder,
+  the clock buffers and latches, about 800 MOSFETs), 1.1 s factoring, 0.35 s solving; the operating point
+  0.37 s; a reset (the netlist and the kit's model files parsed again) about 1.3 s.
+- ngspice takes the print step as the largest time step: at 20 ps the decision transients take 68 time points a
+  ns, against 48 with a 50 ps largest step; but with 50 ps the thresholds of the same bisection moved from
+  1.23 / -51.15 mV to 0.53 / -47.99 mV (after a 1 / after a 0, trim s = -15). Kept at 20 ps in every decision
+  transient, so their cost is set by the array's simulated time: about 2 s a ns at these loads.
+- the race transient at a 2 ps step: 3248 time points, 58 to 66 s; with a 5 ps largest step 1359 points, 32 s,
+  the figures within 0.4 ps (settle of a 1 266.71 against 266.33 ps, fall 22.49 against 22.09 ps, clk rise
+  45.51 against 45.07 ps); 10 ps: 730 points, settle 267.46 ps, clk rise 46.59 ps; 20 ps: 426 points, clk rise
+  51.66 ps. The race transient now takes 5 ps.
+- `.option bypass=1`: 20 % less time a transient, but the integrating nodes moved by up to 0.5 mV: not used.
+- Replacing `alterparam` + `reset` by alters of the sources (pwl vectors, dc values) gave the same thresholds to
+  the last digit (sampler_race's bisection at s = -15: 1.23047 / -51.1523 mV both ways).
+
+What changed (see "Benches (this form)"): every bench alters its sources in place of a reset; sampler_race's
+frame starts 0.6 ns earlier (the same intervals and evaluations) and its race transient takes a 5 ps largest
+step; sampler_dfe measures four codes at once (two bisections in place of eight); sampler_offset runs its trim
+search in transients of up to 8 steps. Not met: no bench reaches its target. The offset bench's 11 bisection
+transients alone are 100 ns of the array (6 + 5 of 9.15 ns, eight thresholds each, a final bracket of 1.1 mV),
+about 200 s at these loads, and its trim search about 50 ns more (up to 8 steps of 2 ns a run; the old search
+took 2.65 ns a step, about as long in all, and its resets were the only saving). sampler_dfe's 18 transients
+are 192 ns; sampler_race's 18 decision transients 93 ns. Reaching the targets needs fewer bisection steps
+(coarser figures) or fewer bisections, which would change the benches' method; not done.
+
+Finding (sampler_dfe): a sampler's threshold after a 1 at its first evaluation after the operating point is
+lower than at any later evaluation; the threshold after a 0 is not. The old deck took every threshold after a 1
+at sampler 1's first evaluation. At tt, sampler 1 at code 1: 7.52 mV at its first evaluation (old deck, and the
+new deck's first cut, which measured sampler 1 there), 19.04 mV at a later one (this deck); code 5: 44.47 mV
+against 69.43 mV. Likely cause: the DFE node td floats while both steering devices are off (the previous
+sampler in reset) and starts from its operating-point state. In the receiver every evaluation follows one 2 ns
+earlier, so the new deck skips each sampler's first evaluation, and its taps are larger than the old deck's:
+
+| code | tt old: after a 1 / after a 0 / tap, mV | tt new | ss old | ss new |
+|---|---|---|---|---|
+| 0 | -0.21 / -4.94 / 4.73 | 7.32 / -4.98 / 12.30 | -1.93 / -4.94 / 3.01 | 7.91 / -5.57 / 13.48 |
+| 1 | 7.52 / -13.54 / 21.05 | 19.04 / -13.77 / 32.81 | 3.22 / -13.11 / 16.33 | 17.29 / -12.60 / 29.88 |
+| 2 | 16.11 / -22.56 / 38.67 | 31.35 / -23.14 / 54.49 | 9.24 / -19.55 / 28.79 | 27.25 / -20.21 / 47.46 |
+| 3 | 26.86 / -32.01 / 58.87 | 44.24 / -31.93 / 76.17 | 17.40 / -26.86 / 44.26 | 37.79 / -27.25 / 65.04 |
+| 4 | 34.59 / -39.75 / 74.34 | 57.71 / -40.72 / 98.44 | 21.27 / -34.59 / 55.86 | 49.51 / -34.28 / 83.79 |
+| 5 | 44.47 / -47.48 / 91.95 | 69.43 / -48.34 / 117.77 | 29.43 / -40.18 / 69.61 | 60.06 / -41.31 / 101.37 |
+| 6 | 52.21 / -53.07 / 105.27 | 80.57 / -54.20 / 134.77 | 35.88 / -46.19 / 82.07 | 70.61 / -45.41 / 116.02 |
+| 7 | 61.23 / -59.51 / 120.74 | 91.11 / -60.06 / 151.17 | 43.61 / -51.35 / 94.96 | 79.98 / -51.86 / 131.84 |
+| tap_range_mv | 116.02 | 138.87 | 91.95 | 118.36 |
+| least_step_mv | 13.32 | 16.41 | 11.60 | 14.65 |
+
+(new: code K on sampler K mod 4.) The thresholds after a 0 agree within 1.2 mV, those after a 1 move by 7.5 to
+36 mV. Consequences: the model's dfe_tap_v (model/fit.py reads tap{code}_mv from this deck; parse_taps reads the
+new log) grows by 7.6 to 30.4 mV a code at tt and 10.5 to 36.9 mV at ss, and the DFE budget's code may fall
+(not run here). The note "The DFE tap grows
+with the trim capacitance" below compared sampler_race's thresholds (later evaluations) with the old
+sampler_dfe's (first evaluation): at s = 0 and code 2 the tap is 54.5 mV at tt in this deck, against 52.4 mV at
+s = -15 and 60.8 mV at s = +15 (sampler_race), so most of that growth was this effect. sampler_offset's frame
+measures sampler 1's threshold after a 1 at its first evaluation too (DFE code 0, where the effect is 7.6 mV at
+tt on the tap, so about 3.8 mV lower raw and residual offsets of sampler 1: an estimate from sampler_dfe, not
+measured in that deck); that frame is kept, so that its figures compare with the old ones.
+
+sampler_offset, old deck and new at tt (`signoff sim signoff/igmara.toml sampler_offset --corner tt --samples 4
+-j 1`, seeds 1..4; raw_mv | residual_mv | trim codes of samplers 0..3; cal_failed = 0 in all):
+
+| sample | old | new |
+|---|---|---|
+| 1 | 9.00 \| 2.81 \| 21,2,18,4 | 9.00 \| 2.81 \| 21,3,18,4 |
+| 2 | 5.62 \| 3.38 \| 2,3,18,1 | 5.62 \| 3.38 \| 2,4,18,1 |
+| 3 | 7.31 \| 3.38 \| 2,18,17,20 | 7.31 \| 3.38 \| 2,18,17,20 |
+| 4 | 13.50 \| 3.94 \| 16,17,5,16 | 13.50 \| 3.94 \| 1,17,5,16 |
+
+Raw offsets are equal sample for sample, every sampler (the same bisection); raw_mv and residual_mv are equal
+in all four samples. Trim codes: 13 of 16 equal, 3 one step lower (sampler 1 in samples 1 and 2, s = -3 against
+-2 and -4 against -3; sampler 0 in sample 4, s = -1 against 0): the new search takes each decision at a later
+evaluation in a running transient, as the logic does, the old at each sampler's first evaluation after the
+operating point, and a sampler within a fraction of a step of its flip point can turn one step earlier there.
+Those samplers' residuals move by one trim step (-1.12, -0.56 and -1.69 mV); none is the sample's largest.
+
+sampler_race at tt, old deck and new (`signoff sim signoff/igmara.toml sampler_race --corner tt`): thresholds in
+force equal (1.23047 / -51.1523 mV at s = -15, 63.457 / 2.63672 mV at s = +15); decide_settle_ps 272.968 ->
+273.03; settle at s = -15 266.33 -> 266.71 ps; decide1/decide0 251.45 / 245.97 -> 251.39 / 245.89 ps (s = -15),
+258.01 / 247.24 -> 257.96 / 247.19 ps (s = +15); tap fall 22.09 / 22.26 -> 22.49 / 23.01 ps; reset 322.86 /
+309.79 -> 323.02 / 309.92 ps; clk_rise_ps 45.07 -> 45.51; supply_ua 83.74 -> 83.77. The times move by at most
+0.74 ps (the fall time, from the 5 ps largest step).
+
+sampler_dfe at ff with the new deck (`signoff sim signoff/igmara.toml sampler_dfe --corner ff`, f309119's deck):
+tap0..tap7 9.38, 31.64, 54.49, 79.69, 103.71, 124.80, 143.55, 161.72 mV, tap_range_mv 152.34, least_step_mv
+18.16; the highest threshold 98.1 mV (after a 1, code 7), inside the +-150 mV window (the old +-110 mV would
+have left 12 mV); CPU 429 s (load 10). Not run with the old deck at ff here (115.2 / 131.5 mV in the table
+above are the old deck's tt / ff).
+
+Planted fault with the new deck: a copy of this branch at f309119 with tests/faults/sampler_dfe_polarity.patch
+applied and `make build/xschem/sampler.spice`, then `signoff sim signoff/igmara.toml sampler_dfe --corner tt`:
+tap0..tap7 -12.89, -32.23, -53.32, -75.59, -97.85, -116.60, -133.59, -150.00 mV, tap_range_mv -137.11,
+"row dfe_range, missed on the schematic: -137.109 mV (at least 80) at tt" (and dfe_monotonic missed).
 
 ## Notes for the lane and the top level
 - clkb must be the phase 180 degrees away; stage 1 starts when clkb falls and stage 2 when clk rises, so a late
