@@ -197,9 +197,11 @@ cores shared with the other blocks' runs, load average 3 to 7 while these ran; t
 | bench, corner | old deck, s | new deck, s | new deck's commit |
 |---|---|---|---|
 | sampler_offset tt, samples 1 / 2 / 3 / 4 | 338 / 341 / 341 / 263 | 310 / 329 / 335 / 352 (load 10) | 944dc41 |
-| sampler_dfe tt | 641 | 401 | f309119 (the comment block only changed after) |
+| sampler_dfe tt | 641 | 401 | f309119 |
 | sampler_dfe ss | 520 | 368 | f309119 |
-| sampler_race tt | 354 | 244 | 9e0bdaf (the same deck as 5d35d5a's comment) |
+| sampler_race tt | 354 | 244 | 9e0bdaf |
+| sampler_race ss (the row's corner) | 299 | 227 | 9e0bdaf |
+| sampler_offset ss, samples 1 / 2 | not run | 302 / 300 | 944dc41 |
 
 Where the time goes (scratch runs of the old sampler_race deck at tt, 7 ngspice runs on the 8 cores):
 - a decision transient of 5.8 ns at a 20 ps print step: 425 time points, 1685 Newton iterations, 10.5 s, of
@@ -252,8 +254,7 @@ earlier, so the new deck skips each sampler's first evaluation, and its taps are
 (new: code K on sampler K mod 4.) The thresholds after a 0 agree within 1.2 mV, those after a 1 move by 7.5 to
 36 mV. Consequences: the model's dfe_tap_v (model/fit.py reads tap{code}_mv from this deck; parse_taps reads the
 new log) grows by 7.6 to 30.4 mV a code at tt and 10.5 to 36.9 mV at ss, and the DFE budget's code may fall
-(not run here). The note "The DFE tap grows
-with the trim capacitance" below compared sampler_race's thresholds (later evaluations) with the old
+(not run here). The note "The DFE tap grows with the trim capacitance" below compared sampler_race's thresholds (later evaluations) with the old
 sampler_dfe's (first evaluation): at s = 0 and code 2 the tap is 54.5 mV at tt in this deck, against 52.4 mV at
 s = -15 and 60.8 mV at s = +15 (sampler_race), so most of that growth was this effect. sampler_offset's frame
 measures sampler 1's threshold after a 1 at its first evaluation too (DFE code 0, where the effect is 7.6 mV at
@@ -283,6 +284,15 @@ force equal (1.23047 / -51.1523 mV at s = -15, 63.457 / 2.63672 mV at s = +15); 
 258.01 / 247.24 -> 257.96 / 247.19 ps (s = +15); tap fall 22.09 / 22.26 -> 22.49 / 23.01 ps; reset 322.86 /
 309.79 -> 323.02 / 309.92 ps; clk_rise_ps 45.07 -> 45.51; supply_ua 83.74 -> 83.77. The times move by at most
 0.74 ps (the fall time, from the 5 ps largest step).
+At ss (`--corner ss`, the row dfe_race's corner): thresholds equal (-8.26172 / -54.3164 mV at s = -15,
+65.2148 / 10.7227 mV at s = +15); decide_settle_ps 334.901 -> 335.146 (met, max 450); settle at s = -15
+326.23 -> 326.19 ps; tap fall 28.89 / 29.02 -> 29.20 / 29.30 ps; reset 417.34 / 401.17 -> 417.43 / 401.26 ps;
+clk_rise_ps 54.99 -> 55.10; supply_ua 82.32 -> 82.34.
+
+sampler_offset at ss with the new deck (`signoff sim signoff/igmara.toml sampler_offset --corner ss --samples 2
+-j 1`, to see that it runs there; the old deck not run at ss here): sample 2: raw_mv 5.62, residual_mv 4.50,
+trims 1, 2, 18, 1, cal_failed 0; sample 1: raw_mv 9.00, residual_mv 3.38, trims 20, 2, 18, 3, cal_failed 0
+(CPU 300 and 302 s).
 
 sampler_dfe at ff with the new deck (`signoff sim signoff/igmara.toml sampler_dfe --corner ff`, f309119's deck):
 tap0..tap7 9.38, 31.64, 54.49, 79.69, 103.71, 124.80, 143.55, 161.72 mV, tap_range_mv 152.34, least_step_mv
@@ -310,5 +320,6 @@ tap0..tap7 -12.89, -32.23, -53.32, -75.59, -97.85, -116.60, -133.59, -150.00 mV,
 - The DFE tap grows with the trim capacitance: at DFE code 2 and tt the tap (after a 1 less after a 0) is 38.2 mV
   at s = 0 (sampler_dfe), 51.7 mV at s = -15 and 61.2 mV at s = +15 (sampler_race's thresholds in force).
   A model that takes the tap from sampler_dfe alone (trims at 0) underestimates it for a sampler trimmed far
-  from 0.
+  from 0. (Those sampler_dfe figures took the threshold after a 1 at the sampler's first evaluation; the present
+  bench gives 54.5 mV at code 2, s = 0, tt: see "Bench cost", most of that growth was the first evaluation.)
 - Uses nfet_01v8_lvt only for the stage-2 nfets (MI1/MI2, MN1/MN2), for speed at ss.
