@@ -33,7 +33,7 @@ Flow:
     copy before (or the preamble), not by the model's worst signs; the margin row allows 20 % (about 7 vref codes at tt), far more than this (on the model's
     tt pulse those bits weigh under 1 mV: the lane script's design notes, Margin search).
     First round MAX_JOBS (4) runs, the predicted edge and the code just beyond it at each side; later rounds only
-    for an edge not bracketed; at most MARGIN_BOUND (8) runs a corner. Figures: margin_tr_mv, model_error_pct,
+    for an edge not bracketed; at most MARGIN_BOUND (12) runs a corner. Figures: margin_tr_mv, model_error_pct,
     model_error_ideal_pct (the memoryless model), and each tested code as margin_{low|high}_c{code}_pass (1 or 0)
     with its vref.
 
@@ -88,7 +88,7 @@ ALIGN_MISMATCH = 8         # most mismatches in that window for a lock
 T_EDGE = 60e-12            # 0-100 % edge of the stimulus at the pre-driver input
 T0 = 100e-12               # bit k of every stimulus occupies [T0 + k UI, T0 + (k+1) UI)
 R_SRC = 50.0               # source impedance of every stimulus
-MARGIN_BOUND = 8           # most margin runs a corner (both edges together)
+MARGIN_BOUND = 12          # most margin runs a corner (both edges together)
 RUN_STORE = os.path.join(ROOT, "build", "simcache")   # kept fit runs (benches/runcache.py), never committed
 MAX_JOBS = 4               # most ngspice runs at once (each single-threaded, in its own folder), and the runs a round
 MARGIN_BLOCK = 17          # bits of a worst-case pattern kept: its last 17 (1 modulo 4, so the copies start on the
@@ -531,8 +531,8 @@ def next_codes(side, guess, centre, tested, n):
     """Up to n codes to test next for one edge, none tested before. Before any result: the guess (the model's
     predicted edge, a passing code) and the code beyond it. With a bracket (a passing code and, beyond it, a
     failing one): codes spread over the gap between them. With passes only: the codes beyond the furthest pass, one
-    by one outward (with the bound of 8 runs there is one round after the first, and a failure right next to a pass
-    is what it must find). With failures only: codes one by one back from the failure nearest the centre (the trained
+    by one outward (with the bound of 12 runs there are two rounds after the first, and a failure right next to a
+    pass is what it must find). With failures only: codes one by one back from the failure nearest the centre (the trained
     vref code), up to the centre itself."""
     if n <= 0:
         return []

@@ -25,7 +25,10 @@
 * forced by a dq level 150 mV above or below vref in its interval). The eight thresholds are found at once,
 * each by a bisection on that sampler's dq level in its own intervals (a final bracket of 1.1 mV: 6 steps
 * over vref +- 36 mV untrimmed, 5 steps over +- 18 mV trimmed; the offset is the bracket's mid-point). Each
-* step is one 9.15 ns transient of 17 intervals from 0.4 ns (20 ps print step, which is also the largest time
+* step is one 11.15 ns transient: four lead-in intervals from 0.35 ns on forced levels (sampler 0 high, 1 low,
+* 2 high, 3 low), so that no threshold is read at a sampler's first evaluation after the operating point (there a
+* sampler's threshold after a 1 sits low: sampler_dfe.sp, docs/notes/sampler.md; without the lead-in this deck read
+* sampler 1's threshold after a 1 there), then 17 intervals from 2.35 ns (20 ps print step, which is also the largest time
 * step: a 50 ps largest step moved a sampler's thresholds by up to 3 mV): sampler 0 high, 1 after a 1, 2 low,
 * 3 after a 0, 0 low, 1 after a 0, 2 high, 3 after a 1, 0 high, 1 high, 2 after a 1, 3 low, 0 after a 0, 1 low,
 * 2 after a 0, 3 high, 0 after a 1; a decision is the sampler's outp 0.7 ns after its source clock edge.
@@ -43,7 +46,9 @@
 *    after its source clock edge, the level that its srlatch takes and holds for the logic. Within a run a
 *    sampler still searching steps with s; its result is its first step with a 0 (its later steps in that run
 *    can't change it); one found in an earlier run holds its s. The next run starts only while a sampler is
-*    still searching. Each run is a transient of 2.65 + 2 x (steps - 1) ns.
+*    still searching. Each run is a transient of 2.65 + 2 x (steps - 1) ns. (The first step of each run is
+*    the samplers' first evaluation in that transient, with cal high and the DFE off; whether the
+*    first-evaluation effect of the bisections below reaches it there was not checked.)
 *    trimK_code = 16 x trim4 + magnitude for sampler K; cal_failed counts the samplers that failed.
 * 3. residual_mv: the largest magnitude of the four offsets with the trims found, cal low.
 * The control section sets the dq levels, the trims and cal by alters of the sources' pwl vectors and dc values
@@ -51,7 +56,8 @@
 * Cost (CPU, user + system, of one ngspice run at tt, the machine shared with other runs): 310, 329, 335 and
 * 352 s for samples 1..4 (the last at a higher load); the bench before this form (a reset before each
 * transient, one 2.65 ns transient a trim step) took 338, 341, 341 and 263 s. Most of it is the 11 bisection
-* transients (100 ns of the array at a 20 ps step); the trim search's runs add about 50 ns.
+* transients (100 ns of the array at a 20 ps step); the trim search's runs add about 50 ns. The lead-in adds
+* 2 ns to each bisection transient (22 ns a sample).
 * An offset whose bracket stays at an end of the window cannot be measured: the bench then prints no figure.
 .param vcode = 28
 .param dfecode = 0
@@ -325,20 +331,23 @@ while pass < 2
     let y2a0 = vr + m[5]
     let y3a1 = vr + m[6]
     let y3a0 = vr + m[7]
-    alter @vdq[pwl] = [ 0 $&vhi 0.85n $&vhi 0.9n $&y1a1 1.35n $&y1a1 1.4n $&vlo 1.85n $&vlo
-+ 1.9n $&y3a0 2.35n $&y3a0 2.4n $&vlo 2.85n $&vlo 2.9n $&y1a0 3.35n $&y1a0 3.4n $&vhi 3.85n $&vhi
-+ 3.9n $&y3a1 4.35n $&y3a1 4.4n $&vhi 5.35n $&vhi 5.4n $&y2a1 5.85n $&y2a1 5.9n $&vlo 6.35n $&vlo
-+ 6.4n $&y0a0 6.85n $&y0a0 6.9n $&vlo 7.35n $&vlo 7.4n $&y2a0 7.85n $&y2a0 7.9n $&vhi 8.35n $&vhi
-+ 8.4n $&y0a1 ]
-    tran 20p 9.15n
-    meas tran e0 find v(o0p) at=9.1n
-    meas tran e1 find v(o0p) at=7.1n
-    meas tran e2 find v(o1p) at=1.6n
-    meas tran e3 find v(o1p) at=3.6n
-    meas tran e4 find v(o2p) at=6.1n
-    meas tran e5 find v(o2p) at=8.1n
-    meas tran e6 find v(o3p) at=4.6n
-    meas tran e7 find v(o3p) at=2.6n
+    * four lead-in intervals (sampler 0 high, 1 low, 2 high, 3 low: every sampler's first evaluation after the
+    * operating point on a forced level), then the 17 intervals of the header from 2.35 ns
+    alter @vdq[pwl] = [ 0 $&vhi 0.85n $&vhi 0.9n $&vlo 1.35n $&vlo 1.4n $&vhi 1.85n $&vhi 1.9n $&vlo 2.35n $&vlo
++ 2.4n $&vhi 2.85n $&vhi 2.9n $&y1a1 3.35n $&y1a1 3.4n $&vlo 3.85n $&vlo
++ 3.9n $&y3a0 4.35n $&y3a0 4.4n $&vlo 4.85n $&vlo 4.9n $&y1a0 5.35n $&y1a0 5.4n $&vhi 5.85n $&vhi
++ 5.9n $&y3a1 6.35n $&y3a1 6.4n $&vhi 7.35n $&vhi 7.4n $&y2a1 7.85n $&y2a1 7.9n $&vlo 8.35n $&vlo
++ 8.4n $&y0a0 8.85n $&y0a0 8.9n $&vlo 9.35n $&vlo 9.4n $&y2a0 9.85n $&y2a0 9.9n $&vhi 10.35n $&vhi
++ 10.4n $&y0a1 ]
+    tran 20p 11.15n
+    meas tran e0 find v(o0p) at=11.1n
+    meas tran e1 find v(o0p) at=9.1n
+    meas tran e2 find v(o1p) at=3.6n
+    meas tran e3 find v(o1p) at=5.6n
+    meas tran e4 find v(o2p) at=8.1n
+    meas tran e5 find v(o2p) at=10.1n
+    meas tran e6 find v(o3p) at=6.6n
+    meas tran e7 find v(o3p) at=4.6n
     let dd = vector(8)
     let dd[0] = e0
     let dd[1] = e1

@@ -315,24 +315,16 @@ def test_edge_found_bookkeeping():
     assert lane.edge_found("low", {}) is None
 
 
-_MISS = pytest.mark.xfail(strict=True, reason="bound of 8 runs: an edge 3 codes off while the other edge is off too "
-                          "leaves one round of 2 runs a side, which can't reach it")
-
-
-def _edge_case(lo, hi):
-    both_off = lo != 24 and hi != 40
-    return pytest.param(lo, hi, marks=_MISS) if both_off and (abs(lo - 24) == 3 or abs(hi - 40) == 3) else (lo, hi)
-
-
-@pytest.mark.parametrize("lo,hi", [_edge_case(lo, hi) for lo in range(21, 28) for hi in range(37, 44)]
-                         + [(20, 40), (28, 40), (24, 36), (24, 44)])
+@pytest.mark.parametrize("lo,hi", [(lo, hi) for lo in range(20, 29) for hi in range(36, 45)]
+                         + [(19, 40), (29, 40), (24, 35), (24, 45)])
 def test_margin_search_finds_both_edges(lo, hi):
-    """Edges within 2 codes of the predicted ones (24 and 40), either way, are found within the 8 runs, and so is
-    one edge up to 4 codes off when the other is where predicted; the first round is 4 runs at once."""
+    """Edges within 4 codes of the predicted ones (24 and 40), either way, are found within the 12 runs, and so is
+    one edge 5 codes off when the other is where predicted; the first round is 4 runs at once. (With the earlier
+    bound of 8 runs an edge 3 codes off while the other was off too was not found: those cases are in this grid.)"""
     log = []
     edges, tested, runs = lane.margin_search(_fake_lane(lo, hi, log), {"low": 24, "high": 40}, 32, bound=lane.MARGIN_BOUND, jobs=lane.MAX_JOBS)
     assert edges == {"low": lo, "high": hi}
-    assert runs == sum(len(b) for b in log) <= lane.MARGIN_BOUND == 8
+    assert runs == sum(len(b) for b in log) <= lane.MARGIN_BOUND == 12
     assert all(len(b) <= 4 for b in log)
     flat = [k for b in log for k in b]
     assert len(flat) == len(set(flat))          # no code run twice
@@ -343,7 +335,7 @@ def test_margin_search_finds_both_edges(lo, hi):
     assert sorted(log[0]) == sorted([("low", 24), ("low", 23), ("high", 40), ("high", 41)])
 
 
-@pytest.mark.parametrize("lo,hi", [(26, 38), pytest.param(27, 37, marks=_MISS)])
+@pytest.mark.parametrize("lo,hi", [(26, 38), (27, 37), (28, 36)])
 def test_margin_search_predicted_edges_failing_finds_passing_run(lo, hi):
     """The model predicts edges that both fail on transistors (the margin is narrower): the search walks back
     towards the middle until it finds passing codes, then the edges."""
@@ -355,7 +347,7 @@ def test_margin_search_predicted_edges_failing_finds_passing_run(lo, hi):
     assert any(tested["low"].values()) and any(tested["high"].values())
 
 
-@pytest.mark.parametrize("lo,hi", [(5, 60), (28, 33), (17, 46), (19, 40), (24, 45)])
+@pytest.mark.parametrize("lo,hi", [(5, 60), (28, 33), (17, 46), (15, 40), (24, 50)])
 def test_margin_search_bound_reached(lo, hi):
     """Edges far from the predicted ones: the search stops at its bound with an edge not found."""
     log = []

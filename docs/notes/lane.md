@@ -91,7 +91,9 @@ worst-case section right. A margin run is made as short as the receiver allows:
   same divider state; the run fails unless its first counted wclk edge lies a whole number of UI from the PRBS
   run's first one, within 20 ps), and every section bit must be captured, or the run fails.
 
-Bound: at most 8 runs a corner (`MARGIN_BOUND`, both edges together), in rounds of at most 4 (`MAX_JOBS`), each run
+Bound: at most 12 runs a corner (`MARGIN_BOUND`, both edges together; 8 before the CI run at 80cbad6 and the
+development runs of 2026-12-19 afternoon, where the model's low edge lay 2 to 3 or more codes off at every corner and
+the search ran out), in rounds of at most 4 (`MAX_JOBS`), each run
 single-threaded in its own folder, as many at once as the cores that the script may use (at most 4). The rounds
 are the same whatever the core count. Rounds:
 1. at each edge the predicted edge and the code just beyond it (low: 24 and 23 for a prediction of 24): 4 runs;
@@ -99,11 +101,11 @@ are the same whatever the core count. Rounds:
    with a passing code and a failing one beyond it, the codes between, spread; with passes only, outward one code
    at a time; with failures only, inward one code at a time up to the trained vref. The runs of a round are shared
    between the edges not bracketed.
-With 8 runs there is one round after the first (4 runs for one open edge, 2 each for two). On synthetic lanes
-(tests/test_lane.py) every pair of edges within 2 codes of the prediction, either way, is found, and so is one edge
-up to 4 codes off while the other is where predicted; an edge 3 codes off while the other is off too is not (20 of
-the 49 pairs within 3 codes, kept as listed misses), and edges further off end the search at its bound with the
-figure not measured (the bench fails). Outward one code at a time replaced the outward 1, 2, 4, ... steps of the
+With 12 runs there are two rounds after the first (4 runs for one open edge, 2 each for two). On synthetic lanes
+(tests/test_lane.py) every pair of edges within 4 codes of the prediction, either way, is found, and so is one edge
+5 codes off while the other is where predicted; edges further off end the search at its bound with the figure not
+measured (the bench fails). (With 8 runs, an edge 3 codes off while the other was off too was not found: 20 of the
+49 pairs within 3 codes, then listed misses, now found.) Outward one code at a time replaced the outward 1, 2, 4, ... steps of the
 10-run search: with one round left, only a failing code next to a passing one brackets an edge, and on the synthetic
 lanes the consecutive steps find 33 edge pairs of a grid up to 10 codes off either way within 8 runs against 29 with the doubling
 steps (one edge alone up to 4 codes off either way, against 2 codes outward and 4 inward).
