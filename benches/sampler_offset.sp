@@ -56,7 +56,7 @@
 * Cost (CPU, user + system, of one ngspice run at tt, the machine shared with other runs): 310, 329, 335 and
 * 352 s for samples 1..4 (the last at a higher load); the bench before this form (a reset before each
 * transient, one 2.65 ns transient a trim step) took 338, 341, 341 and 263 s. Most of it is the 11 bisection
-* transients (100 ns of the array at a 20 ps step); the trim search's runs add about 50 ns. The lead-in adds
+* transients (100 ns of the array at a 20 ps step before the lead-in); the trim search's runs add about 50 ns. The lead-in adds
 * 2 ns to each bisection transient (22 ns a sample).
 * An offset whose bracket stays at an end of the window cannot be measured: the bench then prints no figure.
 .param vcode = 28

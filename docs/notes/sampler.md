@@ -252,14 +252,15 @@ earlier, so the new deck skips each sampler's first evaluation, and its taps are
 | least_step_mv | 13.32 | 16.41 | 11.60 | 14.65 |
 
 (new: code K on sampler K mod 4.) The thresholds after a 0 agree within 1.2 mV, those after a 1 move by 7.5 to
-36 mV. Consequences: the model's dfe_tap_v (model/fit.py reads tap{code}_mv from this deck; parse_taps reads the
-new log) grows by 7.6 to 30.4 mV a code at tt and 10.5 to 36.9 mV at ss, and the DFE budget's code may fall
-(not run here). The note "The DFE tap grows with the trim capacitance" below compared sampler_race's thresholds (later evaluations) with the old
+36 mV. Consequences: taps in steady state are 7.6 to 30.4 mV a code larger at tt and 10.5 to 36.9 mV at ss than
+the first evaluation's. (The model's fit no longer runs this deck: it takes its taps in steady state from
+benches/model_taps.sp, which agrees with this deck within 0.5 mV a code at tt; docs/notes/model.md, failure 9.) The note "The DFE tap grows with the trim capacitance" below compared sampler_race's thresholds (later evaluations) with the old
 sampler_dfe's (first evaluation): at s = 0 and code 2 the tap is 54.5 mV at tt in this deck, against 52.4 mV at
 s = -15 and 60.8 mV at s = +15 (sampler_race), so most of that growth was this effect. sampler_offset's frame
 measures sampler 1's threshold after a 1 at its first evaluation too (DFE code 0, where the effect is 7.6 mV at
 tt on the tap, so about 3.8 mV lower raw and residual offsets of sampler 1: an estimate from sampler_dfe, not
-measured in that deck); that frame is kept, so that its figures compare with the old ones.
+measured in that deck); that frame was kept here, so that its figures compare with the old ones, and has a lead-in
+since (the section "sampler_offset without first evaluations" below: sampler 1's raw offset moved by 2.8 mV).
 
 sampler_offset, old deck and new at tt (`signoff sim signoff/igmara.toml sampler_offset --corner tt --samples 4
 -j 1`, seeds 1..4; raw_mv | residual_mv | trim codes of samplers 0..3; cal_failed = 0 in all):
@@ -323,3 +324,16 @@ tap0..tap7 -12.89, -32.23, -53.32, -75.59, -97.85, -116.60, -133.59, -150.00 mV,
   from 0. (Those sampler_dfe figures took the threshold after a 1 at the sampler's first evaluation; the present
   bench gives 54.5 mV at code 2, s = 0, tt: see "Bench cost", most of that growth was the first evaluation.)
 - Uses nfet_01v8_lvt only for the stage-2 nfets (MI1/MI2, MN1/MN2), for speed at ss.
+
+### sampler_offset without first evaluations (lead-in)
+
+The bisection frames of benches/sampler_offset.sp now start with four lead-in intervals (sampler 0 high, 1 low,
+2 high, 3 low: every sampler's first evaluation after the operating point on a forced level), so that sampler 1's
+threshold after a 1 is no longer read at its first evaluation (the sampler_dfe finding above). Each bisection
+transient is 2 ns longer (11.15 ns). `signoff sim signoff/igmara.toml sampler_offset --corner tt --samples 2 -j 2`
+at 421d6f2 (the working tree of that commit), sample 1: raw offsets -6.75, +6.75, -1.12, +9.00 mV (samplers 0..3;
+the deck before: -6.75, +3.94, -1.12, +9.00: sampler 1's moved by +2.8 mV, the others equal), trims s = 5, -3, 2,
+-4 (equal), residuals 2.25, 1.69, 2.81, 1.69 mV (sampler 1's was -0.56); raw_mv 9.00 and residual_mv 2.81 (sample
+2: 3.38, as before); about 400 CPU s a sample at a load of 8 to 10 (two at once with -j 2, 7.4 minutes of wall
+time). The first step of each trim-search run (cal high, the DFE off) is still a first evaluation in its transient;
+that the effect reaches it there was not checked.
