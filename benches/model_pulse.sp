@@ -94,7 +94,7 @@ cl2n o2n 0 3.5f
 cl3p o3p 0 3.5f
 cl3n o3n 0 3.5f
 .control
-tran 2p 52n 0 10p
+tran 2p 50n 0 10p
 set wr_singlescale
 set wr_vecnames
 wrdata pulse.txt v(dq) v(dqs_t) v(dqs_c) v(ck0)
