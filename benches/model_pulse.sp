@@ -3,9 +3,7 @@
 * and the bench model fixture/dq_link.sp (the model's fit includes them, through the lane's Runner).
 * Links: three fixture links (fixture/dq_link.sp: DRAM N-over-N LVSTL driver, 200 fF pads at both ends, 6 dB
 * channel), for DQ, DQS_t and DQS_c, each driver's pre-driver input a source with 60 ps edges (0 to 100 %) through
-* 50 ohm. Bit k occupies [0.1 ns + k UI, 0.1 ns + (k+1) UI); DQ is low except for bit 25 (a lone 1 from 12.6 ns)
-* and bits 81 and 82 (a pair of 1s from 40.6 ns: what the pair adds to the two lone 1s that superpose it is the
-* driver's and the link's departure from linear superposition, the model's pair_v).
+* 50 ohm. Bit k occupies [0.1 ns + k UI, 0.1 ns + (k+1) UI); DQ is low except for bit 25 (a lone 1 from 12.6 ns).
 * DQS is edge-aligned (an edge centred on every bit boundary from 0.6 ns on, DQS_t high in odd bits); as in
 * benches/strobe_delay.sp, both DQS inputs sit at vdd/2 until 0.36 ns (no differential at the operating point, the
 * channel starting near its settled mean: started from one line high and one low, the channel's slow skin-loss tail
@@ -23,13 +21,12 @@
 * Output: wrdata pulse.txt with v(dq), v(dqs_t), v(dqs_c) and sampler 0's clock v(ck0). model/fit.py reads it: the
 * DQS pad crossing at bit 25's leading boundary, and the pulse as v(dq)(t) - v(dq)(t - 10 ns) (the same phase of the
 * samplers' clocks five periods earlier, DQ settled low: the clocks' periodic kickback on dq is taken out), from
-* 1 UI before to 17 UI after that crossing; the same for the pair from the DQS crossing at bit 82's leading boundary
-* (the lone 1's tail is 37 UI old and more by then). No figure is printed here.
+* 1 UI before to 17 UI after that crossing. No figure is printed here.
 vvdd vdd 0 {vdd}
 vvddq vddq 0 {vddq}
 vvddq_dram vddq_dram 0 {vddq}
 vvdd2 vdd2 0 {vdd}
-vdin din_dq_s 0 pwl(0 0 12.57n 0 12.63n {vdd} 13.07n {vdd} 13.13n 0 40.57n 0 40.63n {vdd} 41.57n {vdd} 41.63n 0)
+vdin din_dq_s 0 pwl(0 0 12.57n 0 12.63n {vdd} 13.07n {vdd} 13.13n 0)
 rdin din_dq_s din_dq 50
 vdqst0 din_dqst_s dqst1 pwl(0 {vdd/2} 0.36n {vdd/2} 0.4n 0)
 vdqst1 dqst1 0 pulse(0 {vdd} 0.57n 60p 60p 440p 1n)
@@ -94,7 +91,7 @@ cl2n o2n 0 3.5f
 cl3p o3p 0 3.5f
 cl3n o3n 0 3.5f
 .control
-tran 2p 50n 0 10p
+tran 2p 22n 0 10p
 set wr_singlescale
 set wr_vecnames
 wrdata pulse.txt v(dq) v(dqs_t) v(dqs_c) v(ck0)

@@ -8,10 +8,8 @@ them at once (threads, each ngspice run single-threaded in its own folder), and 
     low_v, high_v                 benches/model_levels.sp (op)          pad_low_mv, pad_high_mv: the link into the odt
                                                                         cell, driver held low / high
     pulse_t0_s, pulse_dt_s,       benches/model_pulse.sp (tran)         the links into the receiver's input (odt,
-    pulse_v, pair_v                                                     four clocked samplers, routes), a lone 1: dq
-                                                                        less dq 10 ns earlier (pulse_from_wave);
-                                                                        a pair of 1s less two lone 1s
-                                                                        (pair_from_wave)
+    pulse_v                                                             four clocked samplers, routes), a lone 1: dq
+                                                                        less dq 10 ns earlier (pulse_from_wave)
     vref_v                        benches/model_vref.sp (op)            vref_c{code}_mv, code 0..63
     dfe_tap_v, dfe_mid_v          benches/model_taps.sp (tran)          tp_v28_d{code}_th1_mv less tp_v28_d{code}_th0_mv,
                                                                         and their mid-point less trim_shift_v[16],
@@ -60,7 +58,6 @@ PULSE_BIT_T = 12.6e-9      # leading boundary of the lone 1 in benches/model_pul
 PULSE_BACK = 10e-9         # the baseline: dq five clock periods earlier
 PULSE_DT = 5e-12
 PULSE_SPAN = (-1, 17)      # UI before / after the crossing
-PAIR_BIT_T = 40.6e-9       # leading boundary of the first 1 of the pair in benches/model_pulse.sp
 
 
 class FitError(ModelError):
@@ -135,51 +132,6 @@ def pulse_from_wave(t, dq, dqst, dqsc, ck0, vdd, bit_t=PULSE_BIT_T, back=PULSE_B
     if tail > 0.1 * peak:
         raise FitError(f"pulse run: {tail * 1e3:.1f} mV left at the window's end: the pulse outlasts its window")
     return PULSE_SPAN[0] * ui, dt, [float(v) for v in pv], tx
-
-
-def pair_from_wave(t, dq, dqst, dqsc, vdd, t0, dt, pulse_v, bit_t=PAIR_BIT_T, back=PULSE_BACK, ui=UI):
-    """pair_v of benches/model_pulse.sp: what a pair of 1s (bits from bit_t and bit_t + UI) adds to the two lone 1s
-    that superpose it, on the pulse's grid (t0, dt) from the DQS pad crossing at the second 1's leading boundary:
-
-        pair(tau) = [dq(tx2 + tau) - dq(tx2 + tau - back)] - p(tau) - p(tau + UI)
-
-    p the lone-1 pulse (pulse_v; 0 outside its span). tx2 is the DQS pad crossing nearest (within UI/4) one UI
-    after the rising crossing at the pair's first 1 (found as pulse_from_wave finds its crossing). The model
-    charges it to every two consecutive 1s (model/pd_model.py): a linear link gives 0. FitError on a waveform that
-    does not cover the pair or shows no pair."""
-    p = np.asarray(pulse_v, float)
-    n = p.size
-    grid_rel = t0 + dt * np.arange(n)
-
-    def pulse_at(x):
-        return np.where((x >= grid_rel[0]) & (x <= grid_rel[-1]), np.interp(x, grid_rel, p), 0.0)
-
-    lo, hi = bit_t - 2 * ui, bit_t + 10 * ui
-    if t[0] > lo - back or t[-1] < hi:
-        raise FitError("pulse run: the waveform does not cover the pair of 1s and its baseline")
-    sel = (t >= lo) & (t <= hi)
-    q = dq[sel] - np.interp(t[sel] - back, t, dq)
-    peak = float(q.max())
-    if peak < 0.02:
-        raise FitError(f"pulse run: the pair's peak is {peak * 1e3:.1f} mV at the pad: no pair")
-    half = crossings(t[sel], q, peak / 2, True)
-    if half.size == 0:
-        raise FitError("pulse run: the pair never crosses its half height")
-    d = dqst - dqsc
-    x = crossings(t, d, 0.0, True)
-    x = x[np.abs(x - half[0]) < ui / 2]
-    if x.size != 1:
-        raise FitError(f"pulse run: {x.size} rising DQS pad crossings within half a UI of the pair's rise")
-    both = np.sort(np.concatenate([crossings(t, d, 0.0, True), crossings(t, d, 0.0, False)]))
-    near = both[np.abs(both - (x[0] + ui)) < ui / 4]
-    if near.size != 1:
-        raise FitError(f"pulse run: {near.size} DQS pad crossings one UI after the pair's first")
-    tx2 = float(near[0])
-    grid = tx2 + grid_rel
-    if grid[-1] > t[-1] or grid[0] - back < t[0]:
-        raise FitError("pulse run: the waveform ends before the pair's memory")
-    v = np.interp(grid, t, dq) - np.interp(grid - back, t, dq)
-    return [float(y) for y in v - pulse_at(grid_rel) - pulse_at(grid_rel + ui)]
 
 
 def noise_estimate(gain, cint_ff, temp_c):
@@ -398,10 +350,6 @@ def fit(runner, temp_c, corner, parallel=PARALLEL_RUNS):
                        ["v(dq)", "v(dqs_t)", "v(dqs_c)", "v(ck0)"])
     p["pulse_t0_s"], p["pulse_dt_s"], p["pulse_v"], _ = pulse_from_wave(
         t, w["v(dq)"], w["v(dqs_t)"], w["v(dqs_c)"], w["v(ck0)"], runner.vdd)
-    p["pair_v"] = pair_from_wave(t, w["v(dq)"], w["v(dqs_t)"], w["v(dqs_c)"], runner.vdd, p["pulse_t0_s"],
-                                 p["pulse_dt_s"], p["pulse_v"])
-    src["pair_v"] = ("benches/model_pulse.sp (the same run): a pair of 1s less the two lone-1 pulses that superpose "
-                     "it, from the DQS pad crossing at the second 1 (model/fit.py pair_from_wave)")
     src["pulse_t0_s"] = src["pulse_dt_s"] = src["pulse_v"] = (
         "benches/model_pulse.sp (tran, the links into the receiver's input: odt, four clocked samplers, route): dq "
         "less dq 10 ns earlier, "

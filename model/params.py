@@ -1,8 +1,8 @@
 """Parameters of Igmara's lane model: load, validate.
 
-A parameter set is one JSON object (schema "igmara-model-params/3"), SI units throughout (V, s):
+A parameter set is one JSON object (schema "igmara-model-params/2"), SI units throughout (V, s):
 
-    schema            "igmara-model-params/3"
+    schema            "igmara-model-params/2"
     corner            "tt" | "ss" | "ff" | "synthetic"
     sources           {field: "what made it (bench or deck, analysis)"}, one entry for every numeric field
     ui_s              5e-10
@@ -11,9 +11,6 @@ A parameter set is one JSON object (schema "igmara-model-params/3"), SI units th
     pulse_dt_s        sample spacing of pulse_v
     pulse_v           single-bit pulse response at the samplers' dq input, above low_v (a lone 1 in 0s), covering
                       at least 1 UI before to 8 UI after the bit
-    pair_v            what two consecutive 1s add to the two lone-1 pulses that superpose them, on pulse_v's grid
-                      (from the DQS pad crossing at the second 1's leading boundary): the link's departure from
-                      linear superposition (the DRAM driver's rise and fall differ); 0 for a linear link
     vref_v            [64] vref per code
     dfe_tap_v         [8] input-referred threshold shift, feedback 1 less feedback 0, per DFE code
     trim_shift_v      [32] input-referred threshold shift per 5-bit trim code (16 x trim4 + magnitude)
@@ -45,7 +42,7 @@ schema or corner raises ModelError. Nothing is ever filled in with a default.
 import json
 import math
 
-SCHEMA = "igmara-model-params/3"
+SCHEMA = "igmara-model-params/2"
 CORNERS = ("tt", "ss", "ff", "synthetic")
 N_VREF, N_DFE, N_TRIM, N_SAMPLERS, N_DLY = 64, 8, 32, 4, 64
 
@@ -55,7 +52,7 @@ VECTORS = {"vref_v": N_VREF, "dfe_tap_v": N_DFE, "trim_shift_v": N_TRIM, "offset
            "dfe_mid_v": N_DFE, "cm_tap_scale": N_VREF, "cm_offset_v": N_VREF}
 POSITIVE = ("ui_s", "pulse_dt_s", "tap_rise_s")
 NON_NEGATIVE = ("noise_vrms", "jitter_rms_s")
-NUMERIC = SCALARS + tuple(VECTORS) + ("pulse_v", "pair_v", "race_overdrive_v", "race_t50_s", "strobe_delay_s")
+NUMERIC = SCALARS + tuple(VECTORS) + ("pulse_v", "race_overdrive_v", "race_t50_s", "strobe_delay_s")
 OPTIONAL = ("generated_by", "notes", "figures")
 
 
@@ -120,7 +117,6 @@ def validate(obj):
     if any(x <= 0 for x in out["cm_tap_scale"]):
         raise ModelError("cm_tap_scale: every value must be positive")
     out["pulse_v"] = _vec("pulse_v", obj["pulse_v"], min_len=2)
-    out["pair_v"] = _vec("pair_v", obj["pair_v"], n=len(out["pulse_v"]))
     ui, dt, t0 = out["ui_s"], out["pulse_dt_s"], out["pulse_t0_s"]
     t_end = t0 + dt * (len(out["pulse_v"]) - 1)
     if t0 > -ui + 1e-15:

@@ -14,14 +14,9 @@ DQS being edge-aligned with DQ, one crossing a bit):
 
 Sampler k takes bit n, sampler k-1 (mod 4) took bit n-1. The sample and the threshold of bit n are
 
-    v_n   = low_v + sum_m b_{n-m} p(s_k + m UI) + sum_m b_{n-m} b_{n-m-1} q(s_k + m UI)
+    v_n   = low_v + sum_m b_{n-m} p(s_k + m UI)
     th_n  = vref_v[vref] + cm_offset_v[vref] + offset_v[k] + trim_shift_v[trim_k] + dfe_mid_v[dfe] cm_tap_scale[vref]
             + (d_{n-1} - 1/2) dfe_tap_v[dfe] cm_tap_scale[vref] f_n
-
-q(t) (params pair_v, on p's grid, 0 outside) is what two consecutive 1s add to their two lone-1 pulses: with
-separate rising and falling edge responses R and F (the DRAM driver's rise and fall differ), superposing edges gives
-exactly the pulse p(t) = R(t) - F(t - UI) for each 1 and q(t) = F(t) - R(t) for each pair of 1s; a linear link has
-q = 0. (The first form of the model, pulses alone, put the 0 after a run of 1s 5 to 9 mV low at tt.)
 
 and bit n is decided 1 when v_n > th_n. cm_tap_scale and cm_offset_v carry the sampler's dependence on its input
 common mode, which is vref: its PMOS pair's gm falls as the common mode rises, so the same DFE current is a larger
@@ -100,7 +95,6 @@ class LaneModel:
         self.ui = p["ui_s"]
         self.low = p["low_v"]
         self.pulse_v = np.asarray(p["pulse_v"], float)
-        self.pair_v = np.asarray(p["pair_v"], float)
         self.t0 = p["pulse_t0_s"]
         self.dt = p["pulse_dt_s"]
         self.t_end = self.t0 + self.dt * (self.pulse_v.size - 1)
@@ -140,13 +134,6 @@ class LaneModel:
         t = np.asarray(t, float)
         x = (t - self.t0) / self.dt
         out = np.interp(x, np.arange(self.pulse_v.size), self.pulse_v)
-        return np.where((t >= self.t0) & (t <= self.t_end), out, 0.0)
-
-    def pair(self, t):
-        """q(t): what a pair of 1s adds to their two pulses, at times t from the second 1's leading boundary."""
-        t = np.asarray(t, float)
-        x = (t - self.t0) / self.dt
-        out = np.interp(x, np.arange(self.pair_v.size), self.pair_v)
         return np.where((t >= self.t0) & (t <= self.t_end), out, 0.0)
 
     def t50(self, od):
@@ -230,14 +217,7 @@ class LaneModel:
         for r in range(R, -1, -1):
             kr = (k - r) % 4
             h = self.pulse(s[kr] + m * ui)
-            v = self.low + self.B[:, col(r + m[0]):col(r + m[-1]) + 1] @ h
-            # pairs of 1s (bits n-r-m and n-r-m-1) with both bits enumerated and cursor m enumerated
-            mp = m[r + m + 1 <= post + R]
-            if mp.size and self.pair_v.any():
-                qv = self.pair(s[kr] + mp * ui)
-                Bp = self.B[:, col(r + mp[0]):col(r + mp[-1]) + 1] * self.B[:, col(r + mp[0] + 1):col(r + mp[-1] + 1) + 1]
-                v = v + Bp @ qv
-            v = v.astype(dtype)
+            v = (self.low + self.B[:, col(r + m[0]):col(r + m[-1]) + 1] @ h).astype(dtype)
             prev_b = self.B[:, col(r + 1)].astype(dtype)
             base = (self.base(vcodes, kr, trims) + midv * self.cm_scale[vcodes])[:, None].astype(dtype)
             sign = (prev_b[None, :] - 0.5) * (tapv * self.cm_scale[vcodes])[:, None].astype(dtype)
@@ -257,15 +237,9 @@ class LaneModel:
         mm = np.arange(int(np.floor((self.t0 - s[k]) / ui)) - 1, int(np.ceil((self.t_end - s[k]) / ui)) + 2)
         tail = mm[(mm < -pre) | (mm > post)]
         ht = self.pulse(s[k] + tail * ui)
-        # a far bit's cursor with its pair term (the bit before it free too): 0, p or p + q; the pairs whose older
-        # bit lies beyond the enumerated cursors (m = post) or in the tail: 0 or q
-        qt = self.pair(s[k] + tail * ui)
-        lo_t = np.minimum(0.0, np.minimum(ht, ht + qt))
-        hi_t = np.maximum(0.0, np.maximum(ht, ht + qt))
-        qb = float(self.pair(s[k] + post * ui)) if R == 0 else 0.0     # with the race followed, that pair is enumerated
         thr -= v_r[None, :]
         np.negative(thr, out=thr)
-        return thr, self.B[:, col(0)], float(lo_t.sum() + min(0.0, qb)), float(hi_t.sum() + max(0.0, qb))
+        return thr, self.B[:, col(0)], float(ht[ht < 0].sum()), float(ht[ht > 0].sum())
 
     def _height(self, k, vref_code, dly_code, dfe_code, trims, shift=0.0, tap=None):
         mg, b, tlo, thi = self._margins(k, [vref_code], dly_code, dfe_code, trims, shift, tap)
@@ -400,20 +374,6 @@ class LaneModel:
 
     # ------------------------------------------------------------------------------------------ bit by bit
 
-    def samples(self, bits, inst):
-        """v_n of a periodic bit sequence (0/1 floats), bit i taken at instant inst[i] in its own bit (s): the whole
-        pulse memory, pairs of 1s included."""
-        b = np.asarray(bits, float)
-        n = b.size
-        ui = self.ui
-        inst = np.asarray(inst, float)
-        m = np.arange(int(np.floor((self.t0 - inst.max()) / ui)) - 1, int(np.ceil((self.t_end - inst.min()) / ui)) + 2)
-        H = self.pulse(inst[:, None] + m[None, :] * ui)                      # [n][M]
-        Bm = b[(np.arange(n)[:, None] - m[None, :]) % n]                     # b_{i-m}
-        Bm1 = b[(np.arange(n)[:, None] - m[None, :] - 1) % n]                # b_{i-m-1}
-        Q = self.pair(inst[:, None] + m[None, :] * ui)
-        return self.low + (H * Bm).sum(axis=1) + (Q * Bm * Bm1).sum(axis=1)
-
     def capture(self, bits, vref_code, dly_code, dfe_code, trims, cal=False, rng=None):
         """Decisions on a periodic bit sequence: (dec, samp), numpy int arrays; samp[i] = i % 4."""
         b = np.asarray(bits)
@@ -432,9 +392,12 @@ class LaneModel:
             return (noise > thr).astype(int), samp
         s, c = self.instants(dly_code)
         ui = self.ui
+        m = np.arange(int(np.floor((self.t0 - s.max()) / ui)) - 1, int(np.ceil((self.t_end - s.min()) / ui)) + 2)
         jit = rng.normal(0.0, self.p["jitter_rms_s"], n) if rng is not None else np.zeros(n)
         inst = s[samp] + jit
-        v = self.samples(b, inst)
+        H = self.pulse(inst[:, None] + m[None, :] * ui)                      # [n][M]
+        Bm = b[(np.arange(n)[:, None] - m[None, :]) % n]                     # b_{i-m}
+        v = self.low + (H * Bm).sum(axis=1)
         if rng is not None:
             v = v + rng.normal(0.0, self.p["noise_vrms"], n)
         tap0, mid0 = self._tap_mid(dfe_code)

@@ -128,7 +128,7 @@ def test_column_over_all_codes_agrees_code_by_code(p, race):
     # must agree with each code alone
     scale = [0.3 + 0.03 * c for c in range(64)]
     off = [0.0004 * (c - 30) for c in range(64)]
-    m = LaneModel(with_pair(with_cm(with_race(p, 510e-12), scale=scale, offset=off), -0.004), race=race)
+    m = LaneModel(with_cm(with_race(p, 510e-12), scale=scale, offset=off), race=race)
     col = m.column(0, 3, TRIMS)
     for v in range(64):
         one = True
@@ -157,50 +157,6 @@ def test_dfe_mid_is_a_threshold_shift_scaled_with_the_common_mode(p, race):
     # with the DFE off (tap 0) the shift goes too
     assert a.eye(30, 0, 3, TRIMS, tap=0.0)["height_v"] == pytest.approx(c.eye(30, 0, 3, TRIMS, tap=0.0)["height_v"],
                                                                          abs=1e-12)
-
-
-def with_pair(p, value):
-    q = copy.deepcopy(p)
-    q["pair_v"] = [value] * len(q["pulse_v"])
-    return q
-
-
-def test_pair_of_ones_known_answer(p):
-    # a constant pair term of 7 mV over the pulse's span (-1 .. 9 UI; instants 0.5 UI into each bit): bits 12, 13, 14
-    # of a 32-bit periodic sequence are 1, so the pairs are (13, 12) and (14, 13); bit i takes each pair j at
-    # m = i - j, inside the span for m = -1 .. 8
-    lin = LaneModel(p, race=False)
-    nl = LaneModel(with_pair(p, 0.007), race=False)
-    bits = [0] * 12 + [1, 1, 1] + [0] * 17
-    inst = np.full(len(bits), 250e-12)
-    d = nl.samples(bits, inst) - lin.samples(bits, inst)
-    want = np.zeros(32)
-    for j in (13, 14):
-        for i in range(32):
-            if -1 <= i - j <= 8:
-                want[i] += 0.007
-    assert want[12] == pytest.approx(0.007) and want[13] == pytest.approx(0.014) and want[22] == pytest.approx(0.007)
-    assert np.abs(d - want).max() < 1e-12
-
-
-@pytest.mark.parametrize("race", [False, True])
-def test_map_agrees_with_capture_with_pairs(p, race):
-    # a pair term that lifts a 0 after a run of 1s: the map's edges and capture's decisions agree
-    q = with_pair(p, 0.006)
-    m = LaneModel(q, race=race)
-    col = m.column(0, 3, TRIMS)
-    passing = np.flatnonzero(col)
-    base = np.flatnonzero(LaneModel(p, race=race).column(0, 3, TRIMS))
-    assert passing.size > 10 and (passing.min(), passing.max()) != (base.min(), base.max())
-    # PRBS7 and the model's own worst-case patterns, four copies each (PRBS7's runs reach 7 bits only)
-    wp = m.worst_patterns(int(passing[passing.size // 2]), 0, 3, TRIMS)
-    bits = stimulus.prbs7(0x5A, 127 * 2) + wp["upper"] * 4 + wp["lower"] * 4
-    for v in (passing[0], passing[-1]):
-        dec, _ = m.capture(bits, int(v), 0, 3, TRIMS)
-        assert (dec == np.array(bits)).all()
-    for v in (passing[0] - 1, passing[-1] + 1):
-        dec, _ = m.capture(bits, int(v), 0, 3, TRIMS)
-        assert (dec != np.array(bits)).any()
 
 
 def test_cal_threshold_ignores_the_common_mode(p):
@@ -418,7 +374,7 @@ def test_synthetic_loads(p):
 
 @pytest.mark.parametrize("field", ["pulse_v", "vref_v", "dfe_tap_v", "trim_shift_v", "offset_v", "noise_vrms",
                                    "aperture_s", "race_t50_s", "strobe_delay_s", "tap_rise_s", "sources",
-                                   "cm_tap_scale", "cm_offset_v", "dfe_mid_v", "pair_v"])
+                                   "cm_tap_scale", "cm_offset_v", "dfe_mid_v"])
 def test_missing_field_fails(p, field):
     q = copy.deepcopy(p)
     del q[field]
@@ -429,7 +385,7 @@ def test_missing_field_fails(p, field):
 @pytest.mark.parametrize("field, value", [
     ("vref_v", [0.1] * 63), ("dfe_tap_v", [0.01] * 9), ("trim_shift_v", [0.0] * 31), ("offset_v", [0.0] * 3),
     ("race_t50_s", [3e-10] * 4), ("strobe_delay_s", [[1e-9] * 4] * 63), ("strobe_delay_s", [[1e-9] * 3] * 64),
-    ("pulse_v", [0.1] * 50), ("cm_tap_scale", [1.0] * 63), ("cm_offset_v", [0.0] * 65), ("dfe_mid_v", [0.0] * 7), ("pair_v", [0.0] * 50),
+    ("pulse_v", [0.1] * 50), ("cm_tap_scale", [1.0] * 63), ("cm_offset_v", [0.0] * 65), ("dfe_mid_v", [0.0] * 7),
 ])
 def test_wrong_length_fails(p, field, value):
     q = copy.deepcopy(p)

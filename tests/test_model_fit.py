@@ -190,26 +190,15 @@ def test_read_wrdata():
         F.read_wrdata(os.path.join(CASES, "model_wrdata_ok.txt"), ["v(xx)"])
 
 
-def tri_pulse(x, amp=0.2):
-    """The synthetic pulse at x UI from its bit's crossing: 0 at 0, amp at 0.6 UI, 0 from 3 UI."""
-    return np.where((x > 0) & (x <= 0.6), amp * x / 0.6, 0.0) + np.where((x > 0.6) & (x < 3), amp * (3 - x) / 2.4, 0)
-
-
-def pair_q(x):
-    """The synthetic pair term at x UI from the second 1's crossing: 4 mV at 1 UI, 0 at 0 and from 3 UI."""
-    return np.where((x > 0) & (x <= 1), 0.004 * x, 0.0) + np.where((x > 1) & (x < 3), 0.004 * (3 - x) / 2, 0.0)
-
-
-def synthetic_wave(delay=300e-12, kick=0.003, clocks=True, amp=0.2, pair=True):
+def synthetic_wave(delay=300e-12, kick=0.003, clocks=True, amp=0.2):
     """A pulse run as benches/model_pulse.sp makes it: DQS crossings at 0.6 ns + k UI + delay, a triangular pulse
-    (0 at the crossing, amp at +0.6 UI, 0 at +3 UI) on dq from bit 25's crossing on, a pair of 1s from bit 81's
-    crossing (two such pulses one UI apart plus pair_q from the second's crossing), a 2 ns periodic kickback."""
-    t = np.arange(0, 51e-9, 2e-12)
+    (0 at the crossing, amp at +0.6 UI, 0 at +3 UI) on dq from bit 25's crossing on, a 2 ns periodic kickback."""
+    t = np.arange(0, 22e-9, 2e-12)
     tb = 0.6e-9 + delay
     ph = np.mod(t - tb, 2 * UI)
     dqst = np.where(ph < UI, 0.3, 0.0)
     # linear 60 ps edges centred on the crossings
-    for k in range(int(51e-9 / UI) + 2):
+    for k in range(int(22e-9 / UI) + 2):
         c = tb + k * UI
         m = np.abs(t - c) < 30e-12
         up = (k % 2 == 0)
@@ -217,10 +206,7 @@ def synthetic_wave(delay=300e-12, kick=0.003, clocks=True, amp=0.2, pair=True):
     dqsc = 0.3 - dqst
     tx = 12.6e-9 + delay
     x = (t - tx) / UI
-    pulse = tri_pulse(x, amp)
-    if pair:
-        x2 = (t - (40.6e-9 + delay)) / UI
-        pulse = pulse + tri_pulse(x2, amp) + tri_pulse(x2 - 1, amp) + pair_q(x2 - 1)
+    pulse = np.where((x > 0) & (x <= 0.6), amp * x / 0.6, 0.0) + np.where((x > 0.6) & (x < 3), amp * (3 - x) / 2.4, 0)
     dq = 0.001 + kick * np.sin(2 * np.pi * t / 2e-9) + pulse
     ck = np.where(np.mod(t - 1e-9, 2e-9) < 1e-9, 1.8, 0.0) if clocks else np.zeros_like(t)
     return t, dq, dqst, dqsc, ck, tx
@@ -237,23 +223,6 @@ def test_pulse_from_wave_known():
     assert pv[i(0.6)] == pytest.approx(0.2, abs=1e-3)            # the kickback is taken out
     assert pv[i(1.5)] == pytest.approx(0.2 * 1.5 / 2.4, abs=1e-3)
     assert abs(pv[i(-0.5)]) < 1e-3 and abs(pv[i(5.0)]) < 1e-3
-
-
-def test_pair_from_wave_known():
-    t, dq, a, b, ck, tx = synthetic_wave()
-    t0, dt, pv, _ = F.pulse_from_wave(t, dq, a, b, ck, 1.8)
-    q = np.array(F.pair_from_wave(t, dq, a, b, 1.8, t0, dt, pv))
-    assert q.size == len(pv)
-    x = -1 + dt / UI * np.arange(q.size)
-    assert np.abs(q - pair_q(x)).max() < 0.2e-3          # the kickback and the two pulses taken out
-    assert q.max() == pytest.approx(0.004, abs=0.2e-3)
-    # a linear link: no pair term
-    t, dq, a, b, ck, tx = synthetic_wave(pair=False)
-    with pytest.raises(F.FitError):
-        F.pair_from_wave(t, dq, a, b, 1.8, t0, dt, pv)   # no pair in the run at all
-    t, dq, a, b, ck, tx = synthetic_wave()
-    with pytest.raises(F.FitError):
-        F.pair_from_wave(t[t < 45e-9], dq[t < 45e-9], a[t < 45e-9], b[t < 45e-9], 1.8, t0, dt, pv)
 
 
 def test_pulse_from_wave_refuses():
@@ -400,7 +369,6 @@ def test_fit_on_known_figures(tmp_path):
     assert p["aperture_s"] == pytest.approx(83.17e-12, abs=1e-16)
     assert p["high_v"] == pytest.approx(0.3463, abs=1e-9) and p["offset_v"] == [0.0] * 4
     assert max(p["pulse_v"]) == pytest.approx(0.2, abs=2e-3)
-    assert max(p["pair_v"]) == pytest.approx(0.004, abs=0.2e-3) and len(p["pair_v"]) == len(p["pulse_v"])
     assert p["cm_tap_scale"][28] == pytest.approx(1.0, abs=1e-12)
     assert p["cm_offset_v"][28] == pytest.approx(0.0, abs=1e-12)
     assert p["dfe_mid_v"][4] == pytest.approx(cm_mid_mv(28) * 1e-3 - p["trim_shift_v"][16], abs=1e-12)

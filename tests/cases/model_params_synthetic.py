@@ -6,8 +6,8 @@ linear through knots at (m + 1/2) UI after the bit's leading boundary, m = -1 ..
 code 0: 730 ps strobe delay + 20 ps aperture - 1 UI) the cursors are exactly CURSORS. Every other field is a round
 number near the schematic's figures (docs/notes/sampler.md): DFE taps with code 3 = h1, 2 mV trim steps, unequal
 raw offsets, a race table of t50 against overdrive, a 10 ps-a-code strobe delay, and a sampler whose tap and
-threshold do not move with the common mode or the DFE code (cm_tap_scale 1, cm_offset_v 0, dfe_mid_v 0), and a
-linear link (pair_v 0): the tests vary them.
+threshold do not move with the common mode or the DFE code (cm_tap_scale 1, cm_offset_v 0, dfe_mid_v 0: the tests
+vary them).
 """
 import json
 import os
@@ -32,7 +32,7 @@ def pulse():
 
 def params():
     p = {
-        "schema": "igmara-model-params/3",
+        "schema": "igmara-model-params/2",
         "corner": "synthetic",
         "ui_s": UI,
         "low_v": 0.020,
@@ -40,7 +40,6 @@ def params():
         "pulse_t0_s": -UI,
         "pulse_dt_s": DT,
         "pulse_v": pulse(),
-        "pair_v": [0.0] * len(pulse()),
         "vref_v": [round(0.6 * (0.05 + 0.55 * c / 63), 9) for c in range(64)],
         "dfe_tap_v": [0.004, 0.020, 0.040, 0.060, 0.080, 0.100, 0.115, 0.130],
         "trim_shift_v": [round(-0.002 * c, 6) for c in range(16)] + [round(0.002 * s, 6) for s in range(16)],
