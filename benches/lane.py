@@ -282,9 +282,22 @@ def stimuli(vdd2, data):
     dq = [0] * n_idle() + list(data)
     clk = [1 - (k % 2) for k in range(len(dq))]
     src = [pwl_source("Vdin", "din_dq", stimulus.pwl(dq, UI, T_EDGE, 0.0, vdd2, T0)),
-           pwl_source("Vdqst", "din_dqst", stimulus.pwl(clk, UI, T_EDGE, 0.0, vdd2, T0)),
-           pwl_source("Vdqsc", "din_dqsc", stimulus.pwl([1 - c for c in clk], UI, T_EDGE, 0.0, vdd2, T0))]
+           pwl_source("Vdqst", "din_dqst", balanced_start(stimulus.pwl(clk, UI, T_EDGE, 0.0, vdd2, T0), vdd2)),
+           pwl_source("Vdqsc", "din_dqsc", balanced_start(stimulus.pwl([1 - c for c in clk], UI, T_EDGE, 0.0, vdd2, T0),
+                                                          vdd2))]
     return "\n".join(src), dq
+
+
+def balanced_start(points, vdd2):
+    """A DQS input's PWL points with both lines at vdd2 / 2 until bit 0's leading boundary (T0), its first level
+    reached half an edge after it: no differential at the operating point, so that the channel starts at its
+    settled mean, as in benches/model_strobe.sp, model_phase.sp and strobe_delay.sp. Started from one line high and
+    one low, the channel's slow skin-loss tail held the pads' duty cycle off 50 % for tens of ns: in the lane at
+    tt (delay code 40, signoff sim at ba62e44) ck0 and ck180 crossed 9 ps earlier and ck90 and ck270 9.5 ps later
+    than the model's delays, whose decks start balanced."""
+    first = points[0][1]
+    rest = [(t, v) for t, v in points if t > T0 + T_EDGE / 2]
+    return [(0.0, vdd2 / 2), (T0 - T_EDGE / 2, vdd2 / 2), (T0 + T_EDGE / 2, first)] + rest
 
 
 def links():

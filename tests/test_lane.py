@@ -478,3 +478,31 @@ def test_run_margin_batch_judges_each_run(monkeypatch):
     assert all(m["bits"] == 68 and m["cpu_s"] > 200 for m in r.margin_log.values())
     assert "Vvr5 vr5_s 0 {vdd}" in r.decks["margin_high_40"] and "Vvr4 vr4_s 0 0" in r.decks["margin_high_40"]
     assert "Vvr5 vr5_s 0 0" in r.decks["margin_low_20"] and "Vvr4 vr4_s 0 {vdd}" in r.decks["margin_low_20"]
+
+
+def test_dqs_starts_balanced():
+    """Both DQS inputs sit at vdd2 / 2 until bit 0's boundary, then follow the clock; the data does not."""
+    src, sent = lane.stimuli(1.8, [1, 0, 1, 1])
+    lines = src.split("\n")
+    vals = {}
+    name = None
+    for ln in lines:
+        if ln.startswith("V"):
+            name = ln.split()[0]
+            vals[name] = []
+        if ln.startswith("+"):
+            toks = ln[1:].replace(")", "").split()
+            vals[name] += [float(x) for x in toks]
+    for n in ("Vdqst", "Vdqsc"):
+        t, v = vals[n][0::2], vals[n][1::2]
+        assert t[0] == 0.0 and v[0] == pytest.approx(0.9, abs=1e-9) and v[1] == pytest.approx(0.9, abs=1e-9)
+        assert t[1] == pytest.approx(lane.T0 - lane.T_EDGE / 2, abs=1e-15)
+        assert t[2] == pytest.approx(lane.T0 + lane.T_EDGE / 2, abs=1e-15)
+    # DQS_t high in bit 0, DQS_c low; the first clock edge at the next boundary, as before
+    assert vals["Vdqst"][5] == pytest.approx(1.8) and vals["Vdqsc"][5] == pytest.approx(0.0)
+    tt = vals["Vdqst"][0::2]
+    assert any(abs(x - (lane.T0 + lane.UI - lane.T_EDGE / 2)) < 1e-15 for x in tt)
+    # the data line starts at its idle low level
+    assert vals["Vdin"][1] == 0.0
+    with pytest.raises(IndexError):
+        lane.balanced_start([], 1.8)
