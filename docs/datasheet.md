@@ -72,9 +72,10 @@ docs/notes/ holds its full table, the commands and what was and was not run). Th
 | vref_ladder | largest / smallest step, mV; current from VDDQ, uA | 5.219 / 5.209; 40.3 | 4.973 / 4.940; 33.2 | 5.479 / 5.478; 49.3 | vref_ladder |
 | vref_ladder | kickback of the four clocked samplers, peak to peak / mean shift, mV | 1.12 / -0.11 | 0.95 / -0.26 | 1.35 / -0.05 | vref_ladder |
 | vref_ladder | settling to 1 mV, full scale up / 63 to 0, ns | 235 / 139 | about 370 (estimate, not measured) / 170 | 210 / 103 | vref_ladder |
-| sampler | 20 mV decided and its tap settled at the next sampler, worse trim end, ps | 272.4 | 334.5 | 219.7 | sampler_race (83a8ad9) |
-| sampler | DFE tap at codes 0 .. 7, mV | 4.7 .. 119.9 | 3.0 .. 94.1 | 3.9 .. 135.4 | sampler_dfe (83a8ad9) |
-| sampler | DFE tap range / least step, mV | 115.2 / 13.8 | 91.1 / 11.6 | 131.5 / 15.5 | sampler_dfe |
+| sampler | 20 mV decided and its tap settled at the next sampler, worse trim end, ps | 273.0 | 335.1 | 219.7 (deck of 83a8ad9) | sampler_race (9e0bdaf) |
+| sampler | DFE tap at codes 0 .. 7, mV (no threshold read at a sampler's first evaluation) | 12.3 .. 151.2 | 13.5 .. 131.8 | 9.4 .. 161.7 | sampler_dfe (f309119) |
+| sampler | DFE tap range / least step, mV | 138.9 / 16.4 | 118.4 / 14.7 | 152.3 / 18.2 | sampler_dfe (f309119) |
+| sampler | DFE tap at code 4 against vref code 4 / 28 / 52 (its input common mode), mV; mid-point of the thresholds, mV | 38.9 / 99.4 / 189.4; +3.3 / +9.6 / +19.9 | in the CI run's fit | in the CI run's fit | model_taps (ba62e44) |
 | sampler | raw / residual offset, worst of 4 samplers x 20 mismatch samples, mV | 22.50 / 5.62 | not run | not run | sampler_offset (579da00) |
 | sampler | trim step, mV (s = -15 .. +15) | about 1.8 | - | - | model_trim (this version) |
 | srlatch | s to q / r to q, ps | 44 / 50 | 59 / 63 | 34 / 42 | demux12 (first cut; the cell is the same device for device) |

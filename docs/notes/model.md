@@ -113,10 +113,24 @@ jitter_rms_s, worst sampler.
    cm_offset_v per vref code, the fit takes its taps and those from model_taps.sp, and benches/sampler_dfe.sp leaves
    the fit. On the CI run's tt parameters with these three fields replaced, the model's passing vref codes at the
    trained delay (code 40, DFE code 3) went from 10..41 to 9..36, and the budget's DFE code from 3 to 2 (h1 53.9 mV
-   against taps of 53.9 and 75.9 mV). Still seen and not in the model: at the low edge the transistor dq of a 0
-   after a run of 1s was 5 to 9 mV above the model's sample of the same bit (the 1s' own level agreed within 0.1
-   mV): the DRAM driver's fall after a long high differs from the superposed lone-1 pulses (the driver is not
-   linear). Separate rising and falling edge responses in the model would carry it.
+   against taps of 53.9 and 75.9 mV). Still seen then: at the low edge the transistor dq of a 0 after a run of 1s
+   was 5 to 9 mV above the model's sample of the same bit (the 1s' own level agreed within 0.1 mV); see 11.
+10. The threshold's mid-point: the model took cm_offset_v from DFE code 4 (9.6 mV above the threshold with the DFE
+   off, at vref code 28) and the lane ran code 2 (3.7 mV): its thresholds sat about 6 mV high. dfe_mid_v now holds
+   the mid-point per DFE code (about a tenth of the tap), scaled with the common mode like the tap; cm_offset_v
+   holds the rest (within 0.7 mV of 0 from code 4 to 44 at tt, 1.7 mV at 52).
+11. The 0 after a run of 1s, 5 to 9 mV high on transistors (9 above). A first guess, that the DRAM driver does not
+   superpose (its rise and fall differ), was measured and dropped: a pair of 1s less two lone-1 pulses
+   (benches/model_pulse.sp with a pair at 40.6 ns, at tt) is at most 2.9 mV, at the second 1's own crossing, and
+   0.2 mV where a 0 after a run of 1s is sampled. The cause was the sampling instants: the lane's DQS stimulus
+   started with one line high and one low, and the channel's skin-loss tail held the pads' duty cycle off 50 % for
+   tens of ns (benches/model_strobe.sp, model_pulse.sp and strobe_delay.sp all start balanced, for that reason), so
+   that in the lane ck0 and ck180 crossed 9 ps earlier and ck90 and ck270 9.5 ps later than the model's delays
+   (24 ns runs of the lane's deck at tt, delay code 40, DQS pad crossing to clock pin; the falling edge of the 1
+   before the 0 is about 0.8 mV a ps there). A deck with the whole receiver and its real clock loads (samplers,
+   latches, demux12, dummies) at code 32 agreed with model_strobe.sp within 0.6 ps, so the clock loads were not the
+   cause. Fix: the lane's DQS starts balanced (benches/lane.py balanced_start); the same run then put the four pins
+   within 0.7 ps of the model's delays.
 
 ## Figures
 
