@@ -118,10 +118,12 @@ def split_subckts(lines):
 
 
 def instance_subckt(line):
-    """The subcircuit that an X line instantiates (lower case), or None for any other line."""
+    """The subcircuit that an X line instantiates (lower case), or None for any other line. Quoted and braced
+    parameter expressions (xschem writes nrd='0.29 / W') are taken out before the line is split."""
     if not line[:1] in ("x", "X"):
         return None
-    toks = [t for t in line.split() if "=" not in t and t.lower() != "params:"]
+    bare = re.sub(r"'[^']*'|\{[^}]*\}|\"[^\"]*\"", "", line)
+    toks = [t for t in bare.split() if "=" not in t and t.lower() != "params:"]
     if len(toks) < 2:
         raise CacheKeyError(f"garbled instance line {line!r}")
     return toks[-1].lower()

@@ -76,6 +76,17 @@ def test_header_lines_and_body_count(tmp_path):
     assert _key(tmp_path / "d", body=BODY.replace("V1 a 0 1", "V1 a 0 1.1")) != k0
 
 
+def test_quoted_parameter_expressions_do_not_hide_the_subckt(tmp_path):
+    # xschem writes expressions with spaces in quotes; the subcircuit is still the last bare token, and a change in
+    # an unused cell that carries them leaves the key alone
+    cells = CELLS.replace("R3 a b 3k", "XM1 a b 0 0 sky130_fd_pr__nfet_01v8 w=1 nrd='0.29 / W' ad={1 * 2}")
+    body = BODY.replace("xo a 0 outer", "xo a 0 outer nrs='0.29 / W'")
+    k0 = _key(tmp_path / "a", cells=cells, body=body)
+    assert _key(tmp_path / "b", cells=cells.replace("w=1 ", "w=2 "), body=body) == k0
+    assert _key(tmp_path / "c", cells=cells.replace("R1 a b 1k", "R1 a b 7k"), body=body) != k0
+    assert rc.instance_subckt("XM1 d g s b sky130_fd_pr__nfet_01v8 l=0.15 nrd='0.29 / W' m=1") == "sky130_fd_pr__nfet_01v8"
+
+
 def test_continuation_lines_are_read_whole(tmp_path):
     cells = CELLS.replace(".subckt outer a b\nxi a m inner", ".subckt outer a b\nxi a\n+ m inner")
     k0 = _key(tmp_path / "a", cells=cells)
