@@ -136,3 +136,18 @@ Each entry is written out with its figures in the block's record (docs/notes/); 
   tail beyond 17 UI (about 15 mV in sum at tt), and the trim and aperture decks' DFE inputs held low (with the
   NOR-gated steering that turns the DFE current off, which the running lane never does). Next: those three into the
   model, then a wider search bound.
+- **model_agreement, attempt 2 (development lanes, 2026-12-19 afternoon; met).** Read bit by bit from the margin
+  runs (the transistor dq at each sampler's instant, its decision, the model's sample of the same bit), five causes
+  were found and each measured, then fixed in the model or the bench (docs/notes/model.md, failures 9 to 12): the
+  sampler's tap grows with its input common mode, vref (tt, code 3: 23.6 mV at vref code 10, 58.9 at 28, 91.1 at
+  41); benches/sampler_dfe.sp read each threshold after a 1 at a sampler's first evaluation (taps about 20 %
+  low); the DFE current shifts the thresholds' mid-point by about a tenth of the tap, per code; the lane's DQS
+  started from one line high and one low, and the channel's tail held the pads' duty off 50 % (the lane's clock
+  pins 9 ps off the model's either way); the pulse's tail beyond its 17 UI (15.9 mV at tt). A sixth suspect, the
+  driver's departure from superposition, was measured (a pair of 1s less two lone 1s: at most 2.9 mV) and left
+  out. Three-corner development lanes (`signoff sim signoff/igmara.toml lane --corner C` at 63306cb, each corner
+  in its own worktree, schematic; before the far tail went into the model): model_error_pct 7.21 % at tt
+  (transistors 12..40, 146.00 mV; the model 10..40, 156.52 mV), 7.52 % at ss (12..39, 133.68 mV against 143.74 mV)
+  and 12.00 % at ff (15..40, 136.95 mV against 153.39 mV), 8 margin runs each, PRBS7 0 errors in 264 bits at each
+  corner. With the far tail the model's codes on those runs' parameters are 13..40, 12..39 and 16..40. The CI run
+  that the README names gives the figures of the model as committed.

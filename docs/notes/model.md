@@ -131,6 +131,16 @@ jitter_rms_s, worst sampler.
    latches, demux12, dummies) at code 32 agreed with model_strobe.sp within 0.6 ps, so the clock loads were not the
    cause. Fix: the lane's DQS starts balanced (benches/lane.py balanced_start); the same run then put the four pins
    within 0.7 ps of the model's delays.
+12. With the phases right (development lanes at 63306cb), the high edges fell where the model put them at tt, ss and
+   ff (tt 40, ss 39, ff 40: the predicted code passed and the next failed), the low ones still about 2 codes inside
+   (tt and ss: the model's 10 failed, 12 passed). Read bit by bit, the margin run's first copy of the "lower" pattern
+   agreed with the model within 1 to 2 mV, and the later copies drifted up: the 1s after 1s from 327.5 to 334.9 mV
+   (the model 327.2), the 0s after runs of 1s from 96 to 102 mV (the model 94.9): four copies of a pattern that is
+   mostly 1s charge the channel's skin-effect tail, which outlasts the pulse's 17 UI (the model held none of it).
+   Fix: the far tail as its sum, high_v - low_v less every cursor in the span (15.9 mV at tt, 14.0 at ss, 22.4 at
+   ff), charged by peak distortion like the other far cursors, and to capture's samples times the sequence's
+   density of 1s. On those lanes' parameters the model's passing codes become 13..40 at tt and 12..39 at ss (the
+   transistors' 12..40 and 12..39), and the eye shrinks by the tail (tt 184.9 to 169.0 mV).
 
 ## Figures
 
