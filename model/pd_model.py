@@ -49,9 +49,7 @@ levels of the race are followed back: th_{n} needs f_n from od_{n-1}, th_{n-1} n
 bit n-R's own tap is taken as settled (f = 1). Previous decisions are taken as right (d = b). Cursors outside the
 enumerated span (the far tail and any earlier pre-cursor) are charged by peak distortion to bit n alone: their
 negative sum lowers every 1, their positive sum raises every 0 (they are left out of the earlier bits'
-overdrives). The tail beyond the pulse's span counts too, as its sum: high_v - low_v less every cursor in the span
-(far_tail; about 16 mV at tt on a 346 mV swing: the channel's skin-effect tail outlasts the 17 UI that the pulse is
-measured over). The margin of a pattern is v_n - th_n (1s must be > 0, 0s < 0).
+overdrives). The margin of a pattern is v_n - th_n (1s must be > 0, 0s < 0).
 
     eye height (sampler k)  = min over b_n = 1 of (v_n - th_n)  -  max over b_n = 0 of (v_n - th_n)
                             (the worst 1 less the worst 0 after the DFE, at the given vref: vref enters through the
@@ -96,7 +94,6 @@ class LaneModel:
         self.race = bool(race)
         self.ui = p["ui_s"]
         self.low = p["low_v"]
-        self.high = p["high_v"]
         self.pulse_v = np.asarray(p["pulse_v"], float)
         self.t0 = p["pulse_t0_s"]
         self.dt = p["pulse_dt_s"]
@@ -138,12 +135,6 @@ class LaneModel:
         x = (t - self.t0) / self.dt
         out = np.interp(x, np.arange(self.pulse_v.size), self.pulse_v)
         return np.where((t >= self.t0) & (t <= self.t_end), out, 0.0)
-
-    def far_tail(self, inst):
-        """The pulse's cursors beyond its span at instant inst (s, in its bit), in sum: high_v - low_v less the sum of
-        every cursor p(inst + m UI) inside the span (a run of 1s long enough settles at high_v)."""
-        mm = np.arange(int(np.floor((self.t0 - inst) / self.ui)) - 1, int(np.ceil((self.t_end - inst) / self.ui)) + 2)
-        return float(self.high - self.low - self.pulse(inst + mm * self.ui).sum())
 
     def t50(self, od):
         """Deciding clock's 50 % crossing to the tap's 50 % at the next sampler, at input overdrive od (V)."""
@@ -215,7 +206,6 @@ class LaneModel:
         """v_n - th_n of sampler k for every enumerated pattern, at each vref code: (margins [V][P], b_n [P],
         tail_lo, tail_hi)."""
         s, c = self.instants(dly_code)
-        far = self.far_tail(s[k])      # at the instant that the delay code gives (a shift moves the enumerated cursors)
         s, c = s + shift, c + shift
         tapv, midv = self._tap_mid(dfe_code, tap)
         ui, pre, post, R = self.ui, self.pre, self.post, self.depth
@@ -247,11 +237,9 @@ class LaneModel:
         mm = np.arange(int(np.floor((self.t0 - s[k]) / ui)) - 1, int(np.ceil((self.t_end - s[k]) / ui)) + 2)
         tail = mm[(mm < -pre) | (mm > post)]
         ht = self.pulse(s[k] + tail * ui)
-        # far: the pulse's tail beyond its span, what the DC swing leaves after every cursor in the span (all 1s
-        # settle at high_v), charged to bit n by peak distortion as the other far cursors are (its sign: the tail's)
         thr -= v_r[None, :]
         np.negative(thr, out=thr)
-        return thr, self.B[:, col(0)], float(ht[ht < 0].sum() + min(far, 0.0)), float(ht[ht > 0].sum() + max(far, 0.0))
+        return thr, self.B[:, col(0)], float(ht[ht < 0].sum()), float(ht[ht > 0].sum())
 
     def _height(self, k, vref_code, dly_code, dfe_code, trims, shift=0.0, tap=None):
         mg, b, tlo, thi = self._margins(k, [vref_code], dly_code, dfe_code, trims, shift, tap)
@@ -409,9 +397,7 @@ class LaneModel:
         inst = s[samp] + jit
         H = self.pulse(inst[:, None] + m[None, :] * ui)                      # [n][M]
         Bm = b[(np.arange(n)[:, None] - m[None, :]) % n]                     # b_{i-m}
-        # the pulse's tail beyond its span, on the periodic sequence: its sum times the sequence's density of 1s
-        far = np.array([self.far_tail(x) for x in s])[samp]
-        v = self.low + (H * Bm).sum(axis=1) + far * float(b.mean())
+        v = self.low + (H * Bm).sum(axis=1)
         if rng is not None:
             v = v + rng.normal(0.0, self.p["noise_vrms"], n)
         tap0, mid0 = self._tap_mid(dfe_code)

@@ -159,25 +159,6 @@ def test_dfe_mid_is_a_threshold_shift_scaled_with_the_common_mode(p, race):
                                                                          abs=1e-12)
 
 
-def test_far_tail_known_answer(p):
-    # a DC swing 12 mV above the sum of the cursors: a tail of 12 mV beyond the pulse's span, charged to the 0s by
-    # peak distortion (the eye 12 mV shorter), and to capture's samples as the tail times the sequence's density
-    q = copy.deepcopy(p)
-    q["high_v"] += 0.012
-    a, b = LaneModel(p, race=False), LaneModel(q, race=False)
-    assert b.far_tail(250e-12) == pytest.approx(0.012, abs=1e-12) and a.far_tail(250e-12) == pytest.approx(0.0, abs=1e-12)
-    assert b.eye(30, 0, 3, TRIMS)["height_v"] == pytest.approx(HEIGHT - 0.012, abs=1e-6)
-    # the low edge moves up (the worst 0 is higher), the high edge stays
-    ca, cb = np.flatnonzero(a.column(0, 3, TRIMS)), np.flatnonzero(b.column(0, 3, TRIMS))
-    assert cb.min() > ca.min() and cb.max() == ca.max()
-    # capture: at the lowest vref code that passes without the far tail, PRBS7 (density 1/2 over its period) gains
-    # 6 mV on every sample; a tail of 300 mV (150 mV on every sample) decides everything 1
-    bits = stimulus.prbs7(0x5A, 127 * 2)
-    q["high_v"] = p["high_v"] + 0.300
-    dec, _ = LaneModel(q, race=False).capture(bits, int(ca.min()), 0, 3, TRIMS)
-    assert dec.mean() > 0.9
-
-
 def test_cal_threshold_ignores_the_common_mode(p):
     m = LaneModel(with_cm(p, scale=[3.0] * 64, offset=[0.05] * 64), race=False)
     n = LaneModel(p, race=False)
@@ -249,10 +230,8 @@ def test_unequal_samplers_same_worst_in_both_orders(p, race):
         assert e["height_v"] == min(per)
         assert int(np.argmin(per)) == late
         heights.append(e["height_v"])
-    # the late sampler samples 40 ps (0.08 UI) after the knot: 355 mV a UI lower, and its cursors in the pulse's span
-    # sum to 0.08 x 5 mV less than the DC swing (the pre-cursor's knot has no neighbour a UI before it), which the
-    # model charges to the 0s as the far tail (model.far_tail)
-    assert heights[0] == pytest.approx(HEIGHT - 0.355 * 0.08 - 0.005 * 0.08, abs=1e-6)
+    # the late sampler samples 40 ps (0.08 UI) after the knot: 355 mV a UI lower
+    assert heights[0] == pytest.approx(HEIGHT - 0.355 * 0.08, abs=1e-6)
     assert heights[1] == pytest.approx(heights[0], abs=1e-9)
 
 
@@ -268,7 +247,6 @@ def test_unequal_delays_move_the_race(p, late):
     f_own, f_next = 0.5 + 0.8 * 20 / 70, 0.5 - 0.8 * 20 / 70
     xi = 0.04    # the late sampler's instant, in UI after the knot
     own = (H0 - 0.14 * xi) - (HM1 + 0.195 * xi + H2 - 0.012 * xi + H3 - 0.008 * xi) - abs(H1 - 0.04 * xi - H1 * f_own)
-    own -= 0.005 * xi            # the far tail at that instant (see test_unequal_samplers_same_worst_in_both_orders)
     assert per[late] == pytest.approx(own, abs=1e-6)
     assert per[(late + 1) % 4] == pytest.approx(HEIGHT - H1 * (1 - f_next), abs=1e-6)
     assert e["height_v"] == pytest.approx(HEIGHT - H1 * (1 - f_next), abs=1e-6)

@@ -109,20 +109,6 @@ Each entry is written out with its figures in the block's record (docs/notes/); 
   array), one offset sample several CPU minutes, the lane's PRBS run about 2 CPU seconds a bit. Not yet done: a fit
   deck for the DFE taps with windows predicted from the previous code (about a third fewer transients), the trim
   sweep of benches/sampler_offset.sp as one transient, and fewer margin runs where the model's edges hold.
-- **CI's CPU time, second pass (2026-12-19 afternoon).** Done: the fit's runs are kept by the hash of what decides
-  them (benches/runcache.py) and reused by the other bench at the same corner and by a fault's copy (the ODT fault
-  reruns only the two decks that hold the ODT); the DFE taps come from benches/model_taps.sp (four (vref, DFE code)
-  pairs a bisection on Thevenin copies of the ladder's output, about 490 CPU s at tt) instead of
-  benches/sampler_dfe.sp in the fit; the three sampler benches alter their sources in place of a reset, sampler_dfe
-  measures four codes a bisection (401 against 641 CPU s at tt), sampler_race's race transient takes a 5 ps largest
-  step (244 against 354 s), and the offset calibration runs up to 8 trim steps a transient (about 330 s a sample,
-  about as before: its 11 bisection transients are most of it; about 400 s with the lead-in added since). Measured
-  on this machine: the three-corner `signoff sim signoff/igmara.toml lane` at ba62e44 took 41 minutes of wall time
-  and 209 CPU minutes (8 margin runs a corner, about 290 CPU s each, were more than half of it). The whole CI is
-  well over 90 minutes held to two cores (the sum of its parts is over 300 CPU minutes: the 20 offset samples about
-  130, the lanes' margin runs 60 to 120); see the README for the run's time and CPU time. Not done: margin runs with
-  one copy of the worst-case pattern on the model's worst sampler in place of four (about half a run's length), and
-  fewer offset bisection steps (which would change that bench's method).
 
 ## Attempts at rows not met
 
