@@ -109,6 +109,21 @@ Each entry is written out with its figures in the block's record (docs/notes/); 
   array), one offset sample several CPU minutes, the lane's PRBS run about 2 CPU seconds a bit. Not yet done: a fit
   deck for the DFE taps with windows predicted from the previous code (about a third fewer transients), the trim
   sweep of benches/sampler_offset.sp as one transient, and fewer margin runs where the model's edges hold.
+- **CI's CPU time, second pass (2026-12-19 afternoon).** Done: the fit's runs are kept by the hash of what decides
+  them (benches/runcache.py) and reused by the other bench at the same corner and by a fault's copy (the ODT fault
+  reruns only the two decks that hold the ODT); the DFE taps come from benches/model_taps.sp (four (vref, DFE code)
+  pairs a bisection on Thevenin copies of the ladder's output, about 490 CPU s at tt) instead of
+  benches/sampler_dfe.sp in the fit; the three sampler benches alter their sources in place of a reset, sampler_dfe
+  measures four codes a bisection (401 against 641 CPU s at tt), sampler_race's race transient takes a 5 ps largest
+  step (244 against 354 s), and the offset calibration runs up to 8 trim steps a transient (about 330 s a sample,
+  about as before: its 11 bisection transients are most of it; about 400 s with the lead-in added since). Measured
+  on this machine: the three-corner `signoff sim signoff/igmara.toml lane` at ba62e44 took 41 minutes of wall time
+  and 209 CPU minutes (8 margin runs a corner, about 290 CPU s each, were more than half of it). The whole CI is
+  well over 90 minutes held to two cores (the sum of its parts is over 300 CPU minutes: the 20 offset samples about
+  130, the lanes' margin runs 60 to 120); see the README for the run's time and CPU time. Not done: margin runs with
+  one copy of the worst-case pattern on the model's worst sampler in place of four (about half a run's length), and
+  fewer offset bisection steps (which would change that bench's method).
+
 
 ## Attempts at rows not met
 
@@ -135,5 +150,10 @@ Each entry is written out with its figures in the block's record (docs/notes/); 
   in its own worktree, schematic; before the far tail went into the model): model_error_pct 7.21 % at tt
   (transistors 12..40, 146.00 mV; the model 10..40, 156.52 mV), 7.52 % at ss (12..39, 133.68 mV against 143.74 mV)
   and 12.00 % at ff (15..40, 136.95 mV against 153.39 mV), 8 margin runs each, PRBS7 0 errors in 264 bits at each
-  corner. With the far tail the model's codes on those runs' parameters are 13..40, 12..39 and 16..40. The CI run
-  that the README names gives the figures of the model as committed.
+  corner. The far tail is not in the model as committed: charged by peak distortion (every far bit a 1) it put the
+  model's codes on those runs' parameters at 13..40, 12..39 and 16..40, but the logic bench's nominal training then
+  found its measured map up to 4 codes wider than the model's at the low edge (the training's PRBS7 holds about
+  half the tail; the case's tolerance is 3 codes), so it was taken out again, and the model's low edge stays about
+  2 codes (tt, ss) to 3 (ff) below the transistors'. Next: the far tail charged for the patterns that a map is
+  measured on (PRBS7's density) beside the worst case. The CI run that the README names gives the figures of the
+  model as committed.

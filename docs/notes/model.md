@@ -137,10 +137,14 @@ jitter_rms_s, worst sampler.
    agreed with the model within 1 to 2 mV, and the later copies drifted up: the 1s after 1s from 327.5 to 334.9 mV
    (the model 327.2), the 0s after runs of 1s from 96 to 102 mV (the model 94.9): four copies of a pattern that is
    mostly 1s charge the channel's skin-effect tail, which outlasts the pulse's 17 UI (the model held none of it).
-   Fix: the far tail as its sum, high_v - low_v less every cursor in the span (15.9 mV at tt, 14.0 at ss, 22.4 at
-   ff), charged by peak distortion like the other far cursors, and to capture's samples times the sequence's
-   density of 1s. On those lanes' parameters the model's passing codes become 13..40 at tt and 12..39 at ss (the
-   transistors' 12..40 and 12..39), and the eye shrinks by the tail (tt 184.9 to 169.0 mV).
+   Tried (8f39127) and taken out again (841c2e7): the far tail as its sum, high_v - low_v less every cursor in the
+   span (15.9 mV at tt, 14.0 at ss, 22.4 at ff), charged by peak distortion like the other far cursors, and to
+   capture's samples times the sequence's density of 1s. On those lanes' parameters the model's passing codes became
+   13..40 at tt and 12..39 at ss (the transistors' 12..40 and 12..39) and the eye shrank by the tail (tt 184.9 to
+   169.0 mV), but the logic bench's nominal training (its map from capture on PRBS7, which holds about half the
+   tail) then lay up to 4 codes wider than the peak-distortion map at the low edge, beyond the case's tolerance of
+   3. Not in the model: its low edge stays 2 to 3 codes below the transistors'; next, the tail charged for the
+   pattern class that a map is measured on beside the worst case.
 
 ## Figures
 
