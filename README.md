@@ -30,69 +30,55 @@ corner the lane script fits the Python peak-distortion model (model/) from block
 chooses the DFE code by the budget (docs/dfe-budget.md), runs the logic's own training on the model (Icarus through
 cocotb: offset calibration, the joint Vref and strobe-delay search that writes the margin map, the centre, the word
 alignment), and then runs the whole transistor lane with the codes that the logic found, comparing every captured
-bit with those sent, and measuring the vertical sampling margin on transistors against the model's. Not built yet:
-the drawn sampler (Magic) and the OpenROAD flow on the logic. signoff/pending lists everything that is not met or
-not built, and CI prints it. docs/datasheet.md has the block figures; docs/design-notes.md the failures met and
-their fixes, with each block's record in docs/notes/.
+bit with those sent, and measuring the vertical sampling margin on transistors against the model's. The model
+carries the samplers' DFE tap and threshold against their input common mode (vref) and per DFE code, from
+steady-state block simulations. Not built yet: the drawn sampler (Magic) and the OpenROAD flow on the logic.
+signoff/pending lists everything that is not met or not built, and CI prints it. docs/datasheet.md has the block
+figures; docs/design-notes.md the failures met and their fixes, with each block's record in docs/notes/.
 
 ![Channel loss](docs/plots/channel_loss.png)
 
 ## Results
 
-Run: `bash .ci/run` on a clean clone with an empty HOME at commit 80cbad6, 2026-12-19, beside a copy of the
-locked files, on this 8-core machine (not held to two cores), started 12:48 UTC. It had not finished when this
-table was written (13:50 UTC): the tests passed (269 passed, 21 listed misses as strict xfails), lock PASS, and the
-rows below show each figure that its benches had printed by then; the rows marked "not finished" (the margin
-search's model_agreement, the sampler, strobe and logic rows, and the faults) were still to run. The verdict of that
-run is therefore not recorded here; only SIGNOFF PASS is signed off, and the last full verdict recorded, at commit
-a05f0d0 before this change, was SIGNOFF OPEN. Transistor figures are from the schematic (xschem netlists with kit
-devices and estimated wire loads; nothing is drawn or extracted yet); the eye and margin rows are from the model,
-its parameters fitted at each corner from schematic block simulations; the logic rows from the RTL in Icarus. The
-lane's 264 bits with no error at each corner prove no low error rate, and the 1e-12 margins are estimates with the
-model's stated noise and jitter (docs/datasheet.md). The rows of this change's blocks were met on the schematic in
-the block runs that docs/datasheet.md names (sampler, strobe path, logic), before the CI run.
+Run: `bash .ci/run` on a clean clone with an empty HOME at commit aabe9db, 2026-12-19, beside a copy of the locked
+files, on this 8-core machine (not held to two cores), 17:45 to 19:01 UTC: 75.5 minutes of wall time and 27,498 CPU
+seconds (458 CPU minutes, `/usr/bin/time`). `make test` 359 passed; lock PASS; spec OPEN, 23 of 31 items passed (the
+8 that did not are the flow's rows, on signoff/pending: the flow is not built); faults PASS, 3 of 3 caught
+(sampler_dfe_polarity by dfe_range, logic_trim_sign by logic_failures, circuit_model_odt_legs by eye_height); the
+verdict SIGNOFF OPEN, exit 0. Only SIGNOFF PASS is signed off. Transistor figures are from the schematic (xschem
+netlists with kit devices and estimated wire loads; nothing is drawn or extracted yet, though the dfe_race row's
+text names the extracted sampler); the eye and margin rows are from the model, its parameters fitted at each corner
+from schematic block simulations; the logic rows from the RTL in Icarus. The lane's 264 bits with no error at each
+corner prove no low error rate, and the 1e-12 margins are estimates with the model's stated noise (a kT/C estimate)
+and jitter (an assumed 5 ps rms) (docs/datasheet.md).
 
-Model against transistors: in that run the transistor lane's margin search at ss found the low vref edge at code 10
-(the model's 8) but not the high one within its 8 runs (codes 38 to 41 all fail; the model passes up to 40), so
-model_agreement is not measured there and stays on signoff/pending with that figure (a first attempt); the lane now
-leaves model_error_pct unprinted in that case instead of voiding its other figures (a change made after that run
-started, tested by `make test` only). At tt all 8 margin runs failed (codes 7 to 10 and 41 to 44; the model passes 8
-to 43): there too the transistor edges lie 3 or more codes inside the model's. ff had not printed its figure when
-this was written.
-
-CI time: the earlier CI run at 4cb9117 took 79 minutes held to two cores. This change adds the model's fit at every
-corner in both the model bench and the lane (about 1300 to 1400 CPU seconds a corner each, most of it
-benches/sampler_dfe.sp, now four samplers on the real ladder), the logic's training in each, the lane's margin runs
-and the model fault; two-core CI was not measured and will not fit the 90-minute bound as it stands (see
-docs/design-notes.md, "CI").
-
-| Row | Limit | Figure at each corner run | Unit | Status in this run |
+| Row | Limit | Figure (worst, where; the range over corners or samples) | Unit | Status in this run |
 |---|---|---|---|---|
-| Channel trace insertion loss at 1 GHz, -20 log10 |S21| between 50 ohm ports, pads excluded (channel model) | at least 5.9, at most 6.1 | tt 6.0001 | dB | met |
-| DRAM LVSTL driver pull-up impedance, 40 ohm nominal (bench model, transistors) | at least 36, at most 44 | tt 39.84 | ohm | met |
-| DRAM LVSTL driver pull-down impedance, 40 ohm nominal (bench model, transistors) | at least 36, at most 44 | tt 39.895 | ohm | met |
-| Receiver ODT to ground, 60 ohm nominal, kit resistors and enable switch (transistors) | at least 54, at most 66 | tt 59.94 | ohm | met |
-| PRBS7 bit errors at 2 Gb/s with trained codes, typical corner (transistors) | at most 0 | tt 0 | bits | met |
-| PRBS7 bits compared with those sent, typical corner (transistors) | at least 254 | tt 264 | bits | met |
-| PRBS7 bit errors at 2 Gb/s with trained codes, every corner (transistors) | at most 0 | tt 0; ss 0; ff 0 | bits | met |
-| PRBS7 bits compared with those sent, every corner (transistors) | at least 254 | tt 264; ss 264; ff 264 | bits | met |
-| Pad crossing of a word's last bit to the valid 8-bit word (transistors) | at most 6 | ss 3.3012 | ns | met |
-| Receiver, Vref and the whole strobe path, clock buffers included (transistors) | at most 12 | tt 2.8387 | pJ/bit | met |
-| Model against transistors on the eye or the sampling margin | at most 20 | tt not finished; ss not finished; ff not finished | % | not finished |
-| Worst-case eye height at the sampler input after DFE (model) | at least 60 | tt 185.91; ss 166.15; ff 184.91 | mV | met |
-| Worst-case eye width at the sampler input after DFE (model) | at least 0.4 | tt 0.93252; ss 0.93031; ff 0.92971 | UI | met |
-| Timing margin at a 1e-12 error rate, an estimate with the model's stated noise and jitter (model) | no limit | tt 0.79183; ss 0.78962; ff 0.78902 | UI | stretch (printed) |
-| Voltage margin at a 1e-12 error rate, an estimate with the model's stated noise and jitter (model) | no limit | tt 182.6; ss 162.2; ff 181.6 | mV | stretch (printed) |
-| Residual input offset after trim, magnitude, every fixed-seed mismatch sample (transistors) | at most 12 | tt worst of 20 samples 5.625 | mV | met |
-| 20 mV input decided and its DFE tap settled at the next sampler (extracted sampler, transistors) | at most 450 | ss 334.9 | ps | met |
-| Input-referred DFE tap range over its 8 codes (transistors) | at least 80 | tt not finished; ss not finished; ff not finished | mV | not finished |
-| Smallest DFE tap step between adjacent codes; positive means monotonic (transistors) | at least 1 | tt not finished; ss not finished; ff not finished | mV | not finished |
-| Largest strobe delay step between adjacent codes (transistors) | at most 31 | ss not finished | ps | not finished |
-| Strobe delay range over all codes (transistors) | at least 500 | ff not finished | ps | not finished |
-| Smallest strobe delay step between adjacent codes; positive means monotonic (transistors) | at least 1 | tt not finished; ss not finished; ff not finished | ps | not finished |
-| Failed cases of the self-checking logic bench closed around the model (logic) | at most 0 | tt not finished | cases | not finished |
-| Cases run by the logic bench, one of them a calibration that can't succeed (logic) | at least 2 | tt not finished | cases | not finished |
-| Outputs unknown after reset in the Icarus reset test (logic) | at most 0 | tt not finished | outputs | not finished |
+| Channel trace insertion loss at 1 GHz, -20 log10 \|S21\| between 50 ohm ports, pads excluded (channel model) | at least 5.9, at most 6.1 | 6.0001 (tt) | dB | met |
+| DRAM LVSTL driver pull-up impedance, 40 ohm nominal (bench model, transistors) | at least 36, at most 44 | 39.84 (tt) | ohm | met |
+| DRAM LVSTL driver pull-down impedance, 40 ohm nominal (bench model, transistors) | at least 36, at most 44 | 39.895 (tt) | ohm | met |
+| Receiver ODT to ground, 60 ohm nominal, kit resistors and enable switch (transistors) | at least 54, at most 66 | 59.94 (tt) | ohm | met on the schematic |
+| PRBS7 bit errors at 2 Gb/s with trained codes, typical corner (transistors) | at most 0 | 0 (tt) | bits | met on the schematic |
+| PRBS7 bits compared with those sent, typical corner (transistors) | at least 254 | 264 (tt) | bits | met on the schematic |
+| PRBS7 bit errors at 2 Gb/s with trained codes, every corner (transistors) | at most 0 | 0 (tt) | bits | met on the schematic |
+| PRBS7 bits compared with those sent, every corner (transistors) | at least 254 | 264 (tt) | bits | met on the schematic |
+| Pad crossing of a word's last bit to the valid 8-bit word (transistors) | at most 6 | 3.3166 (ss) | ns | met on the schematic |
+| Receiver, Vref and the whole strobe path, clock buffers included (transistors) | at most 12 | 2.8349 (tt) | pJ/bit | met on the schematic |
+| Model against transistors on the eye or the sampling margin | at most 20 | worst 12 (ff); 7.21 to 12 | % | met on the schematic |
+| Worst-case eye height at the sampler input after DFE (model) | at least 60 | worst 163.45 (ss); 163.45 to 184.86 | mV | met on the schematic |
+| Worst-case eye width at the sampler input after DFE (model) | at least 0.4 | worst 0.92582 (ff); 0.92582 to 0.92978 | UI | met on the schematic |
+| Timing margin at a 1e-12 error rate, an estimate with the model's stated noise and jitter (model) | no limit | worst 0.78909 (tt); 0.78513 to 0.78909 | UI | measured on the schematic (stretch) |
+| Voltage margin at a 1e-12 error rate, an estimate with the model's stated noise and jitter (model) | no limit | worst 181.56 (tt); 159.5 to 181.56 | mV | measured on the schematic (stretch) |
+| Residual input offset after trim, magnitude, every fixed-seed mismatch sample (transistors) | at most 12 | worst 4.5 (tt sample 10); 2.25 to 4.5 | mV | met on the schematic |
+| 20 mV input decided and its DFE tap settled at the next sampler (extracted sampler, transistors) | at most 450 | 335.15 (ss) | ps | met on the schematic |
+| Input-referred DFE tap range over its 8 codes (transistors) | at least 80 | worst 118.36 (ss); 118.36 to 152.34 | mV | met on the schematic |
+| Smallest DFE tap step between adjacent codes; positive means monotonic (transistors) | at least 1 | worst 14.648 (ss); 14.648 to 18.164 | mV | met on the schematic |
+| Largest strobe delay step between adjacent codes (transistors) | at most 31 | 22.4 (ss) | ps | met on the schematic |
+| Strobe delay range over all codes (transistors) | at least 500 | 590.33 (ff) | ps | met on the schematic |
+| Smallest strobe delay step between adjacent codes; positive means monotonic (transistors) | at least 1 | worst 5.86 (ff); 5.86 to 11.57 | ps | met on the schematic |
+| Failed cases of the self-checking logic bench closed around the model (logic) | at most 0 | 0 (tt) | cases | met |
+| Cases run by the logic bench, one of them a calibration that can't succeed (logic) | at least 2 | 26 (tt) | cases | met |
+| Outputs unknown after reset in the Icarus reset test (logic) | at most 0 | 0 (tt) | outputs | met |
 | Clock period that the flow times the logic at, 125 MHz (logic, routed) | at most 8 | the flow is not built (pending) | ns | pending |
 | On-chip variation derate, early and late, in the flow's timing (logic, routed) | at least 5 | the flow is not built (pending) | % | pending |
 | Worst setup slack, slow corner, 5 % derate (logic, routed) | at least 0 | the flow is not built (pending) | ns | pending |
@@ -102,6 +88,20 @@ docs/design-notes.md, "CI").
 | Detailed-route DRC markers of the routed logic (logic, routed) | at most 0 | the flow is not built (pending) | markers | pending |
 | Antenna violations of the routed logic (logic, routed) | at most 0 | the flow is not built (pending) | nets | pending |
 
+Model against transistors (row model_agreement): the vertical sampling margin at the trained delay, highest less
+lowest passing vref code, from the margin runs (8 a corner, bound 12) against the model's margin map: tt 146.00 mV
+on transistors (codes 12..40) against the model's 156.52 mV (10..40), 7.21 %; ss 133.68 against 143.74 mV (12..39
+against 10..39), 7.52 %; ff 136.95 against 153.39 mV (15..40 against 12..40), 12.00 %. The memoryless model's
+errors are the same (the direct tap's race costs nothing at 2 Gb/s here). The high edges fall where the model puts
+them; the low edges lie 2 (tt, ss) to 3 (ff) codes above the model's, the pulse's tail beyond its 17 UI window
+(docs/notes/model.md, failures 9 to 12; docs/design-notes.md, "Attempts at rows not met").
+
+CI time: 75.5 minutes on eight cores, not the 30 aimed at, and 458 CPU minutes: held to two cores it would take at
+least 229 minutes, far over the 90-minute bound; two-core CI was not run (it would not have ended in this session).
+The largest parts: the 20 offset samples (350 to 400 CPU s each in development runs), the lanes' margin runs (2,381
+to 2,671 CPU s a corner), the lanes' PRBS runs (800 to 930 CPU s a corner) and the model's fit (about 1,000 CPU s a corner, once a
+corner: bench `model` and the ODT fault reuse the lane's runs). docs/design-notes.md, "CI", records what was cut and
+what is left.
 
 ## Commands
 

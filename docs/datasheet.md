@@ -76,7 +76,7 @@ docs/notes/ holds its full table, the commands and what was and was not run). Th
 | sampler | DFE tap at codes 0 .. 7, mV (no threshold read at a sampler's first evaluation) | 12.3 .. 151.2 | 13.5 .. 131.8 | 9.4 .. 161.7 | sampler_dfe (f309119) |
 | sampler | DFE tap range / least step, mV | 138.9 / 16.4 | 118.4 / 14.7 | 152.3 / 18.2 | sampler_dfe (f309119) |
 | sampler | DFE tap at code 4 against vref code 4 / 28 / 52 (its input common mode), mV; mid-point of the thresholds, mV | 38.9 / 99.4 / 189.4; +3.3 / +9.6 / +19.9 | in the CI run's fit | in the CI run's fit | model_taps (ba62e44) |
-| sampler | raw / residual offset, worst of 4 samplers x 20 mismatch samples, mV | 22.50 / 5.62 | not run | not run | sampler_offset (579da00) |
+| sampler | raw / residual offset, worst of 4 samplers x 20 mismatch samples, mV; calibration failures | 21.94 / 4.50; 0 | not run | not run | sampler_offset (CI run at aabe9db; no threshold read at a first evaluation) |
 | sampler | trim step, mV (s = -15 .. +15) | about 1.8 | - | - | model_trim (this version) |
 | srlatch | s to q / r to q, ps | 44 / 50 | 59 / 63 | 34 / 42 | demux12 (first cut; the cell is the same device for device) |
 | demux12 | PRBS7 bits wrong / checked; stage-A setup / hold, ns | 0 / 184; 0.650 / 0.847 | 0 / 184; 0.635 / 0.861 | 0 / 184; 0.658 / 0.839 | demux12 (41a9f0d) |
@@ -103,27 +103,31 @@ A peak-distortion model of the lane (docs/notes/model.md gives its equations): t
 sampler's instant from the single-bit pulse at the samplers' input, against vref, the sampler's offset and trim, and
 the direct DFE tap of the previous sampler, whose fraction settled at the instant follows from the previous bit's
 overdrive through the sampler's decision time (the one-UI race and the sampler's latency, charged pattern by pattern
-over every pattern of 13 bits, the pulse's tail to 17 UI by peak distortion). The memoryless (ideal-DFE) model, the
-same with the tap always settled, is printed beside it. Its parameters come from block simulations at the corner,
-made by the model bench and the lane through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (benches/model_*.sp,
-sampler_dfe.sp): the link's pulse into the receiver's input, the DC levels, vref per code, the DFE tap per code, the
-trim shift per code (twelve codes, the others composed), the decision time against overdrive and the tap's rise,
-the aperture, a noise estimate, and the strobe delay of each pin at 20 codes (the others composed).
+over every pattern of 13 bits, the pulse's tail to 17 UI by peak distortion). The sampler's tap and the mid-point of
+its two thresholds scale with its input common mode (vref), and the mid-point moves with the DFE code. The
+memoryless (ideal-DFE) model, the same with the tap always settled, is printed beside it. Its parameters come from
+block simulations at the corner, made by the model bench and the lane through $SIGNOFF_HEADER and $SIGNOFF_NETLIST
+(benches/model_*.sp): the link's pulse into the receiver's input, the DC levels, vref per code, the DFE tap and
+mid-point per code and against the common mode (model_taps.sp, in steady state), the trim shift per code (twelve
+codes, the others composed), the decision time against overdrive and the tap's rise, the aperture, a noise
+estimate, and the strobe delay of each pin at 20 codes (the others composed). A fit run is reused by the other
+bench at the same corner and by a fault's copy when nothing that decides it differs (benches/runcache.py).
 
-Model figures of the clean-clone CI run at commit 80cbad6 (2026-12-19, bench `model` at tt, ss and ff, 12:52 to 13:15 UTC; the parameters fitted at each corner from schematic block simulations, the codes those that the logic trained on the model):
+Model figures of the clean-clone CI run at commit aabe9db (2026-12-19, bench `model` at tt, ss and ff; the
+parameters fitted at each corner from schematic block simulations, the codes those that the logic trained on the
+model):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| trained vref / delay / DFE code / trims 0..3 | 25 / 40 / 3 / 16, 16, 16, 16 | 24 / 23 / 4 / 17, 17, 17, 17 | 26 / 45 / 3 / 17, 17, 17, 17 |
-| eye height after DFE, race-aware, worst sampler, mV (row eye_height, at least 60) | 185.9 | 166.2 | 184.9 |
-| eye width, race-aware, UI (row eye_width, at least 0.4) | 0.933 | 0.930 | 0.930 |
-| memoryless model's eye height, mV / width, UI | 185.9 / 0.933 | 166.2 / 0.930 | 184.9 / 0.930 |
-| predicted vertical margin at the trained delay, vref codes (mV) | 8..43 (182.6) | 8..40 (158.6) | 10..42 (175.3) |
-| voltage margin at 1e-12, estimate, mV (stretch) | 182.6 | 162.2 | 181.6 |
-| timing margin at 1e-12, estimate, UI (stretch) | 0.792 | 0.790 | 0.789 |
+| trained vref / delay / DFE code / trims 0..3 | 25 / 40 / 2 / 16, 16, 16, 16 | 24 / 24 / 2 / 17, 17, 17, 17 | 26 / 45 / 2 / 17, 17, 17, 17 |
+| eye height after DFE, race-aware, worst sampler, mV (row eye_height, at least 60) | 184.9 | 163.5 | 177.1 |
+| eye width, race-aware, UI (row eye_width, at least 0.4) | 0.930 | 0.926 | 0.926 |
+| memoryless model's eye height, mV / width, UI | 184.9 / 0.930 | 163.5 / 0.926 | 177.1 / 0.926 |
+| predicted vertical margin at the trained delay, vref codes (mV) | 10..40 (156.5) | 10..39 (143.7) | 12..40 (153.4) |
+| voltage margin at 1e-12, estimate, mV (stretch) | 181.6 | 159.5 | 173.8 |
+| timing margin at 1e-12, estimate, UI (stretch) | 0.789 | 0.785 | 0.785 |
 | noise assumed, uV rms (kT/C estimate) / jitter assumed, ps rms | 235 / 5 | 281 / 5 | 235 / 5 |
 | h1 at the budget's instant, mV | 49.2 | 50.3 | 56.6 |
-| fit's CPU time (its ngspice runs), s | 1371 | 1283 | 1393 |
 
 The 1e-12 margins are estimates: the noise is a kT/C estimate of the integrating nodes over the stage's gain (no
 noise was simulated; ngspice's devices are silent in transient), the jitter an assumed 5 ps rms (DRAM strobe and
@@ -131,21 +135,26 @@ the strobe path's supply noise together, not simulated).
 
 ## The lane
 
-The clean-clone CI run at commit 80cbad6 (2026-12-19, bench `lane`, schematic, every block transistors; the figures as far as the run had gone at 13:45 UTC, when this was written): at each corner the model stage fitted the model and the logic trained on it; then PRBS7 (seed 0x5A) at 2 Gb/s from the DRAM driver model through the channel and pads with the trained codes (every code, the four trims and the DFE code included), the captured words compared bit by bit with those sent, and the margin runs: short runs of the model's worst-case patterns (each on all four samplers) at vref codes near the model's predicted edges, on the whole receiver.
+The clean-clone CI run at commit aabe9db (2026-12-19, bench `lane`, schematic, every block transistors): at each
+corner the model stage fitted the model and the logic trained on it; then PRBS7 (seed 0x5A) at 2 Gb/s from the
+DRAM driver model through the channel and pads with the trained codes (every code, the four trims and the DFE code
+included; the DQS inputs start balanced, as a strobe that has been running), the captured words compared bit by bit
+with those sent, and the margin runs: short runs of the model's worst-case patterns (each on all four samplers) at
+vref codes near the model's predicted edges, on the whole receiver.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| trained vref / delay / DFE code / trims 0..3 | 25 / 40 / 3 / 16, 16, 16, 16 | 24 / 23 / 4 / 17, 17, 17, 17 | 26 / 45 / 3 / 17, 17, 17, 17 |
+| trained vref / delay / DFE code / trims 0..3 | 25 / 40 / 2 / 16, 16, 16, 16 | 24 / 24 / 2 / 17, 17, 17, 17 | 26 / 45 / 2 / 17, 17, 17, 17 |
 | bits counted / bit errors (PRBS7 at 2 Gb/s, transistors) | 264 / 0 | 264 / 0 | 264 / 0 |
-| latency, pad crossing of a word's last bit to the valid word, ns | 3.153 | 3.301 | 3.019 |
-| energy, receiver, Vref and strobe path, pJ/bit | 2.839 | 2.507 | 3.425 |
-| vertical margin at the trained delay on transistors, vref codes (mV) | not finished | not finished | not finished |
-| the model's, mV; model error, % (row model_agreement, at most 20) | not finished; not finished | not finished; not finished | not finished; not finished |
-| memoryless model's error, % | not finished | not finished | not finished |
-| margin runs (bound 8) | not finished | not finished | not finished |
-| sample_offset_ps: effective sampling instant less the eye centre at the sampler input, worst of four | -36.8 | -38.7 | -78.5 |
-| eye at the sampler input split by the previous bit, worst sampler, mV | 200.9 | 173.1 | 197.9 |
-| PRBS run's CPU seconds a bit | 3.16 | 2.99 | 3.24 |
+| latency, pad crossing of a word's last bit to the valid word, ns | 3.153 | 3.317 | 3.020 |
+| energy, receiver, Vref and strobe path, pJ/bit | 2.835 | 2.509 | 3.420 |
+| vertical margin at the trained delay on transistors, vref codes (mV) | 12..40 (146.0) | 12..39 (133.7) | 15..40 (137.0) |
+| the model's, vref codes (mV); model error, % (row model_agreement, at most 20) | 10..40 (156.5); 7.21 | 10..39 (143.7); 7.52 | 12..40 (153.4); 12.00 |
+| memoryless model's error, % | 7.21 | 7.52 | 12.00 |
+| margin runs (bound 12), CPU s in all | 8, 2549 | 8, 2381 | 8, 2671 |
+| sample_offset_ps: effective sampling instant less the eye centre at the sampler input, worst of four | -34.2 | -24.3 | -76.1 |
+| eye at the sampler input split by the previous bit, worst sampler, mV | 200.1 | 178.7 | 199.7 |
+| PRBS run's CPU seconds a bit | 2.78 | 2.57 | 3.00 |
 
 A few hundred bits with no error prove no low error rate: they show the lane closes at each corner on the trained
 codes.
@@ -171,9 +180,12 @@ level across 60 ohm half the time), which the DRAM's driver supplies from its ow
 - The direct tap's race costs nothing in this design at 2 Gb/s: the model charges it, and the race-aware and
   memoryless eyes are equal at every corner (the tap is settled about 250 ps before the next sampler's instant).
 - The model does not carry the samplers' kickback on vref that depends on the previous decisions (about 1 mV peak to
-  peak on benches/vref_ladder.sp), the pulse's tail beyond 17 UI (about 15 mV in sum at tt), or mismatch between the
-  lane's four samplers (they are the same cell without mismatch). Its trim and aperture decks hold the DFE inputs low
-  (dfep = dfen = 0), which with the NOR-gated steering turns the DFE current off; in operation one half conducts.
+  peak on benches/vref_ladder.sp), the pulse's tail beyond 17 UI (15.9 mV in sum at tt, 14.0 at ss, 22.4 at ff: a
+  long run of 1s raises a following 0 by up to that; its low vref edge lies about 2 codes (tt, ss) to 3 (ff) below
+  the transistors', docs/notes/model.md failure 12), or mismatch between the lane's four samplers (they are the same
+  cell without mismatch). Its trim and aperture decks hold the DFE inputs low (dfep = dfen = 0), which with the
+  NOR-gated steering turns the DFE current off; in operation one half conducts (model_taps.sp's mid-points carry
+  the DFE's own shift). The trims' input-referred steps are taken at the lane's common mode only.
 - phase_error_ps is 14.4 ps at ff, set by dqs_rx's own duty cycle (49.6 % at ss to 51.2 % at ff).
 - The vref ladder's full-scale settling at ss is an estimate (about 370 ns); the logic waits 32 clk cycles (256 ns)
   after a delay change, which also returns vref from 63 to 0 (170 ns at ss), and 16 (128 ns) after a one-code step
