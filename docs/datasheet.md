@@ -205,14 +205,14 @@ on the logic (its eight rows). signoff/pending lists each of them.
 - docs/plots/channel_loss.png: the channel's loss (docs/plots/plot_channel.py).
 - docs/plots/margin_map_tt.png: the margin map (Shmoo) at tt that the logic wrote on the model (its register
   read-out: each delay column's longest passing vref run), the model's worst-case map outlined, the trained centre
-  and the model's predicted edges marked (docs/plots/plot_margin_map.py, from the model bench at tt of the CI run at
-  80cbad6; model and logic). The transistor lane's margin points are not drawn on it yet: the script takes them
-  with --lane from the lane's printed figures.
+  and the model's predicted edges marked, and the transistor lane's margin runs at the trained delay (passing and
+  failing vref codes) drawn on it (docs/plots/plot_margin_map.py, from benches model and lane at tt of the CI run at
+  aabe9db, the training's record taken from the stage's train_raw.json; model, logic and schematic).
 - docs/plots/training_tt.png: the logic's training trace on the model at tt, vref and delay codes against the clk
   cycle (docs/plots/plot_training.py, the same run's training record; logic on the model).
 - docs/plots/bathtub_tt.png: the model's bathtub at the trained codes, an estimate with the stated noise and jitter
   (docs/plots/plot_bathtub.py, the same run; model).
 - docs/plots/eye_tt.png: the eye at the sampler input from the transistor lane at tt with the trained codes (vref
-  25, delay 40, DFE 3, trims 16), folded on each sampler's clock pin edge, with the effective sampling instant
-  (docs/plots/plot_eye.py, the PRBS run of the CI run at 80cbad6; schematic). The samplers now take the bit about
-  40 ps before the eye's horizontal centre (sample_offset_ps), where the first cut took it about 200 ps after it.
+  25, delay 40, DFE 2, trims 16), folded on each sampler's clock pin edge, with the effective sampling instant
+  (docs/plots/plot_eye.py, the PRBS run of the CI run at aabe9db; schematic). The samplers take the bit about 34 ps
+  before the eye's horizontal centre (sample_offset_ps).
