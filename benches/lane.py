@@ -180,7 +180,8 @@ class Runner:
                     log += f.read()
                 return d, log
             d, log = self._run(name, body, minutes)
-            files = [n for n in os.listdir(d) if n not in (".spiceinit", "run.sp") and os.path.isfile(os.path.join(d, n))]
+            files = [n for n in os.listdir(d)
+                     if n not in (".spiceinit", "run.sp") and os.path.isfile(os.path.join(d, n))]
             store.keep(key, d, files, {"name": name, "cpu_s": f"{self.cpu[name]:.2f}"})
             return d, log
         finally:
@@ -291,7 +292,7 @@ def stimuli(vdd2, data):
 def balanced_start(points, vdd2):
     """A DQS input's PWL points with both lines at vdd2 / 2 until bit 0's leading boundary (T0), its first level
     reached half an edge after it: no differential at the operating point, so that the channel starts at its
-    settled mean, as in benches/model_strobe.sp, model_phase.sp and strobe_delay.sp. Started from one line high and
+    settled mean, as in benches/model_strobe.sp, model_pulse.sp and strobe_delay.sp. Started from one line high and
     one low, the channel's slow skin-loss tail held the pads' duty cycle off 50 % for tens of ns: in the lane at
     tt (delay code 40, signoff sim at ba62e44) ck0 and ck180 crossed 9 ps earlier and ck90 and ck270 9.5 ps later
     than the model's delays, whose decks start balanced."""
@@ -545,8 +546,8 @@ def next_codes(side, guess, centre, tested, n):
     predicted edge, a passing code) and the code beyond it. With a bracket (a passing code and, beyond it, a
     failing one): codes spread over the gap between them. With passes only: the codes beyond the furthest pass, one
     by one outward (with the bound of 12 runs there are two rounds after the first, and a failure right next to a
-    pass is what it must find). With failures only: codes one by one back from the failure nearest the centre (the trained
-    vref code), up to the centre itself."""
+    pass is what it must find). With failures only: codes one by one back from the failure nearest the centre (the
+    trained vref code), up to the centre itself."""
     if n <= 0:
         return []
     step = -1 if side == "low" else 1

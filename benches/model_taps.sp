@@ -8,8 +8,8 @@
 * voltage. A margin map over vref needs the tap and the offset at each vref, not only at the lane's operating code.
 * Why steady state: a sampler's first evaluation after the operating point is not the lane's (its nodes start from
 * the operating point, and the previous sampler's first decision is its first too); in the first form of this deck
-* (no lead-in, commit 1c55f10 plus this deck) sampler 1's first evaluation put its threshold after a 1 about 20 mV
-* below the others' at DFE code 4. Four lead-in intervals (one evaluation of every sampler on forced levels) come
+* (no warm-up, commit 1c55f10 plus this deck) sampler 1's first evaluation put its threshold after a 1 about 20 mV
+* below the others' at DFE code 4. Four warm-up intervals (one evaluation of every sampler on forced levels) come
 * first, and no threshold is read from a first evaluation.
 * The array as in the receiver (four samplers on dq, sampler k clocked by phase k and phase k+2, its outp/outn
 * setting srlatch k and feeding sampler k+1's DFE inputs; clocks through two kit inverters, 5 fF of wire and the real
@@ -25,7 +25,7 @@
 * cal low, every trim at code 16 (s = 0, the lane's code without mismatch). Data: dq from a 24 ohm Thevenin source
 * (40 ohm driver || 60 ohm ODT) with 400 fF of pad capacitance and 25 fF of route; 21 intervals of 500 ps from
 * 0.35 ns, each at the level of the sampler that decides it (vref + 150 mV high, vref - 150 mV low, or vref + the
-* trial level): lead-in sampler 0 high, 1 low, 2 high, 3 low; then sampler 0 high, 1 after a 1, 2 low, 3 after a 0,
+* trial level): warm-up sampler 0 high, 1 low, 2 high, 3 low; then sampler 0 high, 1 after a 1, 2 low, 3 after a 0,
 * 0 low, 1 after a 0, 2 high, 3 after a 1, 0 high, 1 high, 2 after a 1, 3 low, 0 after a 0, 1 low, 2 after a 0,
 * 3 high, 0 after a 1. A decision is the sampler's outp 0.7 ns after its source clock edge.
 * Method: four sets of four (vref code, DFE code) pairs, sampler 0..3 in order:

@@ -25,9 +25,9 @@
 * forced by a dq level 150 mV above or below vref in its interval). The eight thresholds are found at once,
 * each by a bisection on that sampler's dq level in its own intervals (a final bracket of 1.1 mV: 6 steps
 * over vref +- 36 mV untrimmed, 5 steps over +- 18 mV trimmed; the offset is the bracket's mid-point). Each
-* step is one 11.15 ns transient: four lead-in intervals from 0.35 ns on forced levels (sampler 0 high, 1 low,
+* step is one 11.15 ns transient: four warm-up intervals from 0.35 ns on forced levels (sampler 0 high, 1 low,
 * 2 high, 3 low), so that no threshold is read at a sampler's first evaluation after the operating point (there a
-* sampler's threshold after a 1 sits low: sampler_dfe.sp, docs/notes/sampler.md; without the lead-in this deck read
+* sampler's threshold after a 1 sits low: sampler_dfe.sp, docs/notes/sampler.md; without the warm-up this deck read
 * sampler 1's threshold after a 1 there), then 17 intervals from 2.35 ns (20 ps print step, which is also the largest time
 * step: a 50 ps largest step moved a sampler's thresholds by up to 3 mV): sampler 0 high, 1 after a 1, 2 low,
 * 3 after a 0, 0 low, 1 after a 0, 2 high, 3 after a 1, 0 high, 1 high, 2 after a 1, 3 low, 0 after a 0, 1 low,
@@ -56,7 +56,7 @@
 * Cost (CPU, user + system, of one ngspice run at tt, the machine shared with other runs): 310, 329, 335 and
 * 352 s for samples 1..4 (the last at a higher load); the bench before this form (a reset before each
 * transient, one 2.65 ns transient a trim step) took 338, 341, 341 and 263 s. Most of it is the 11 bisection
-* transients (100 ns of the array at a 20 ps step before the lead-in); the trim search's runs add about 50 ns. The lead-in adds
+* transients (100 ns of the array at a 20 ps step before the warm-up); the trim search's runs add about 50 ns. The warm-up adds
 * 2 ns to each bisection transient (22 ns a sample).
 * An offset whose bracket stays at an end of the window cannot be measured: the bench then prints no figure.
 .param vcode = 28
@@ -331,7 +331,7 @@ while pass < 2
     let y2a0 = vr + m[5]
     let y3a1 = vr + m[6]
     let y3a0 = vr + m[7]
-    * four lead-in intervals (sampler 0 high, 1 low, 2 high, 3 low: every sampler's first evaluation after the
+    * four warm-up intervals (sampler 0 high, 1 low, 2 high, 3 low: every sampler's first evaluation after the
     * operating point on a forced level), then the 17 intervals of the header from 2.35 ns
     alter @vdq[pwl] = [ 0 $&vhi 0.85n $&vhi 0.9n $&vlo 1.35n $&vlo 1.4n $&vhi 1.85n $&vhi 1.9n $&vlo 2.35n $&vlo
 + 2.4n $&vhi 2.85n $&vhi 2.9n $&y1a1 3.35n $&y1a1 3.4n $&vlo 3.85n $&vlo

@@ -230,21 +230,13 @@ def _thresholds(figs, v, d):
 
 def parse_taps(figs):
     """dfe_tap_v [8]: the threshold after a 1 less the one after a 0 at each DFE code, at the lane's common mode."""
-    out = []
-    for d in range(8):
-        t1, t0 = _thresholds(figs, CM_REF_CODE, d)
-        out.append(t1 - t0)
-    return out
+    return [t1 - t0 for t1, t0 in (_thresholds(figs, CM_REF_CODE, d) for d in range(8))]
 
 
 def parse_mids(figs, trim_zero_v):
     """dfe_mid_v [8]: the mid-point of the thresholds after a 1 and after a 0 at each DFE code, at the lane's common
     mode, less trim_zero_v (trim_shift_v[16], the threshold with the DFE off)."""
-    out = []
-    for d in range(8):
-        t1, t0 = _thresholds(figs, CM_REF_CODE, d)
-        out.append(0.5 * (t1 + t0) - trim_zero_v)
-    return out
+    return [0.5 * (t1 + t0) - trim_zero_v for t1, t0 in (_thresholds(figs, CM_REF_CODE, d) for d in range(8))]
 
 
 def parse_cm(figs, trim_zero_v):
@@ -257,8 +249,8 @@ def parse_cm(figs, trim_zero_v):
 
     trim_zero_v: trim_shift_v[16], the threshold at trim code 16 with the DFE off at the lane's common mode (what the
     model's threshold holds already); mid(CM_REF_CODE) is dfe_mid_v[CM_DFE_CODE], which the model scales with
-    cm_tap_scale, so cm_offset_v holds what that scaling leaves. Codes between the measured ones are interpolated linearly, codes beyond them
-    take the nearest measured value. FitError when a figure is missing or implausible, or a tap is not positive."""
+    cm_tap_scale, so cm_offset_v holds what that scaling leaves. Codes between the measured ones are interpolated
+    linearly, codes beyond them take the nearest measured value. FitError when a figure is missing or implausible, or a tap is not positive."""
     tap, mid = [], []
     for c in CM_CODES:
         t1, t0 = _thresholds(figs, c, CM_DFE_CODE)

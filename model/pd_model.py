@@ -23,7 +23,8 @@ common mode, which is vref: its PMOS pair's gm falls as the common mode rises, s
 input-referred tap at a higher vref (benches/model_taps.sp). dfe_mid_v is the DFE current's shift of the mid-point
 of the two thresholds (about a tenth of the tap on this sampler), there whether the tap has settled or not (the DFE
 current flows in both halves while the previous sampler resolves). With the input shorted to vref for the offset
-calibration (cal, the DFE off) the threshold is offset_v[k] + trim_shift_v[trim_k], as trim_shift_v was measured. d_{n-1} is the previous sampler's decision and f_n the fraction of its tap
+calibration (cal, the DFE off) the threshold is offset_v[k] + trim_shift_v[trim_k], as trim_shift_v was measured.
+d_{n-1} is the previous sampler's decision and f_n the fraction of its tap
 settled at bit n's instant. Sampler k-1 decided bit n-1 on its clock edge at c_{k-1} - UI (on bit n's time axis);
 its tap reaches 50 % at c_{k-1} - UI + t50(od_{n-1}), with od_{n-1} = |v_{n-1} - th_{n-1}| the overdrive of that
 decision, and rises with tap_rise_s (10-90 %), as a linear ramp:
@@ -195,10 +196,11 @@ class LaneModel:
             return t, m
         return float(tap), (m * float(tap) / t if t > 0 else 0.0)
 
-    def base(self, vref_codes, k, trims):
-        """Threshold in operation without the DFE's tap: vref + cm_offset_v + offset_v[k] + trim_shift_v[trim_k]
-        (array over vref codes)."""
-        return self.vref[vref_codes] + self.cm_off[vref_codes] + self.offset[k] + self.trim_shift[trims[k]]
+    def base(self, vref_codes, k, trims, mid=0.0):
+        """Threshold in operation without the DFE's tap: vref + cm_offset_v + offset_v[k] + trim_shift_v[trim_k] +
+        mid cm_tap_scale (array over vref codes; mid: the DFE code's mid-point shift, _tap_mid)."""
+        return (self.vref[vref_codes] + self.cm_off[vref_codes] + self.offset[k] + self.trim_shift[trims[k]]
+                + mid * self.cm_scale[vref_codes])
 
     # ------------------------------------------------------------------------------------------ peak distortion
 
@@ -219,7 +221,7 @@ class LaneModel:
             h = self.pulse(s[kr] + m * ui)
             v = (self.low + self.B[:, col(r + m[0]):col(r + m[-1]) + 1] @ h).astype(dtype)
             prev_b = self.B[:, col(r + 1)].astype(dtype)
-            base = (self.base(vcodes, kr, trims) + midv * self.cm_scale[vcodes])[:, None].astype(dtype)
+            base = self.base(vcodes, kr, trims, midv)[:, None].astype(dtype)
             sign = (prev_b[None, :] - 0.5) * (tapv * self.cm_scale[vcodes])[:, None].astype(dtype)
             new_thr = base + sign
             if self.race and r < R:
@@ -401,8 +403,7 @@ class LaneModel:
         if rng is not None:
             v = v + rng.normal(0.0, self.p["noise_vrms"], n)
         tap0, mid0 = self._tap_mid(dfe_code)
-        base = np.array([self.vref[vref_code] + self.cm_off[vref_code] + self.offset[k] + self.trim_shift[trims[k]]
-                         + mid0 * self.cm_scale[vref_code] for k in range(4)])
+        base = np.array([float(self.base(vref_code, k, trims, mid0)) for k in range(4)])
         tap = float(tap0 * self.cm_scale[vref_code])
         # race slack of bit i: its instant less the previous sampler's clock crossing (one UI earlier)
         slack = inst - (c[(samp - 1) % 4] + jit[(np.arange(n) - 1) % n] - ui)

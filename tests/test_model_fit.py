@@ -310,12 +310,8 @@ def tp_figs():
     return out
 
 
-def cm_figs():
-    return tp_figs()
-
-
 def test_cm_known_answer():
-    scale, off = F.parse_cm(cm_figs(), 0.001)
+    scale, off = F.parse_cm(tp_figs(), 0.001)
     assert len(scale) == len(off) == 64
     assert scale[28] == pytest.approx(1.0, abs=1e-12)
     assert scale[4] == pytest.approx(cm_tap_mv(4) / 40.0, abs=1e-9)
@@ -345,15 +341,15 @@ def test_mids_known_answer():
 
 
 def test_cm_refuses_a_tap_of_the_wrong_sign_and_garbled_figures():
-    figs = cm_figs()
+    figs = tp_figs()
     figs["tp_v40_d4_th1_mv"], figs["tp_v40_d4_th0_mv"] = figs["tp_v40_d4_th0_mv"], figs["tp_v40_d4_th1_mv"]
     with pytest.raises(F.FitError, match="no positive tap"):
         F.parse_cm(figs, 0.0)
-    figs = cm_figs()
+    figs = tp_figs()
     figs["tp_v12_d4_th0_mv"] = float("nan")
     with pytest.raises(F.FitError):
         F.parse_cm(figs, 0.0)
-    figs = cm_figs()
+    figs = tp_figs()
     figs["tp_v4_d4_th1_mv"] = 400.0          # beyond the deck's window: not plausible
     with pytest.raises(F.FitError):
         F.parse_cm(figs, 0.0)

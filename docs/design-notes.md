@@ -116,7 +116,7 @@ Each entry is written out with its figures in the block's record (docs/notes/); 
   benches/sampler_dfe.sp in the fit; the three sampler benches alter their sources in place of a reset, sampler_dfe
   measures four codes a bisection (401 against 641 CPU s at tt), sampler_race's race transient takes a 5 ps largest
   step (244 against 354 s), and the offset calibration runs up to 8 trim steps a transient (about 330 s a sample,
-  about as before: its 11 bisection transients are most of it; about 400 s with the lead-in added since). Measured
+  about as before: its 11 bisection transients are most of it; about 400 s with the warm-up added since). Measured
   on this machine: the three-corner `signoff sim signoff/igmara.toml lane` at ba62e44 took 41 minutes of wall time
   and 209 CPU minutes (8 margin runs a corner, about 290 CPU s each, were more than half of it). The whole CI is
   well over 90 minutes held to two cores (the sum of its parts is over 300 CPU minutes: the 20 offset samples about

@@ -54,7 +54,7 @@ jitter_rms_s, worst sampler.
 | low_v, high_v | benches/model_levels.sp | op: the link into the odt cell, driver low / high (pad_low_mv, pad_high_mv) |
 | pulse_t0_s, pulse_dt_s, pulse_v | benches/model_pulse.sp | tran: the three links into the receiver's input (odt cells, the four samplers' dq inputs with their clocks running, the 25 fF dq route, dqs_rx on the DQS pads); dq(t) - dq(t - 10 ns), 5 ps samples from 1 UI before to 17 UI after the DQS pad crossing |
 | vref_v | benches/model_vref.sp | op at each code, the ladder alone (its DC output; benches/vref_ladder.sp reads the same values with the four samplers on vref, clocks static): vref_c{code}_mv |
-| dfe_tap_v | benches/model_taps.sp | tran bisections, four samplers each with its own DFE code on its own Thevenin copy of the ladder's output at vref code 28, in steady state (four lead-in evaluations first): tp_v28_d{code}_th1_mv less tp_v28_d{code}_th0_mv |
+| dfe_tap_v | benches/model_taps.sp | tran bisections, four samplers each with its own DFE code on its own Thevenin copy of the ladder's output at vref code 28, in steady state (four warm-up evaluations first): tp_v28_d{code}_th1_mv less tp_v28_d{code}_th0_mv |
 | cm_tap_scale, cm_offset_v | benches/model_taps.sp | the same bisections at DFE code 4 and vref codes 4, 8, 12, 20, 28, 36, 40, 44, 52: the tap against the one at code 28, and the mid-point of the two thresholds less trim_shift_v[16]; the other codes interpolated linearly, flat beyond 4 and 52 (fit.py parse_cm) |
 | trim_shift_v | benches/model_trim.sp | tran bisections at twelve codes, trim_c{code}_mv (the cell's own systematic offset included); the others composed from the bits' weights (fit.py parse_trim, within 0.84 mV of all 32 codes at tt) |
 | offset_v | none | 0: the lane's samplers have no mismatch |
@@ -105,7 +105,7 @@ jitter_rms_s, worst sampler.
    input common mode, which is vref (its PMOS pair's gm falls as the common mode rises): at tt, DFE code 3,
    benches/sampler_dfe.sp with its vcode changed gave 23.6 mV at vref code 10, 58.9 at 28 and 91.1 at 41; the model
    held one tap at every vref. (b) benches/sampler_dfe.sp reads each threshold after a 1 on the measured sampler's
-   first evaluation after the operating point; a first form of benches/model_taps.sp without a lead-in showed that
+   first evaluation after the operating point; a first form of benches/model_taps.sp without a warm-up showed that
    evaluation about 20 mV low on sampler 1 at DFE code 4 (the others' thresholds smooth in the common mode). In steady
    state (benches/model_taps.sp, tt) the taps are 12.7, 33.3, 53.9, 75.9, 99.4, 116.7, 134.5, 150.9 mV for codes
    0..7 (sampler_dfe.sp: 4.7 .. 119.9), and at DFE code 4 the tap runs from 38.9 mV at vref code 4 to 189.4 mV at code

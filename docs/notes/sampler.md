@@ -259,7 +259,7 @@ sampler_dfe's (first evaluation): at s = 0 and code 2 the tap is 54.5 mV at tt i
 s = -15 and 60.8 mV at s = +15 (sampler_race), so most of that growth was this effect. sampler_offset's frame
 measures sampler 1's threshold after a 1 at its first evaluation too (DFE code 0, where the effect is 7.6 mV at
 tt on the tap, so about 3.8 mV lower raw and residual offsets of sampler 1: an estimate from sampler_dfe, not
-measured in that deck); that frame was kept here, so that its figures compare with the old ones, and has a lead-in
+measured in that deck); that frame was kept here, so that its figures compare with the old ones, and has a warm-up
 since (the section "sampler_offset without first evaluations" below: sampler 1's raw offset moved by 2.8 mV).
 
 sampler_offset, old deck and new at tt (`signoff sim signoff/igmara.toml sampler_offset --corner tt --samples 4
@@ -325,9 +325,9 @@ tap0..tap7 -12.89, -32.23, -53.32, -75.59, -97.85, -116.60, -133.59, -150.00 mV,
   bench gives 54.5 mV at code 2, s = 0, tt: see "Bench cost", most of that growth was the first evaluation.)
 - Uses nfet_01v8_lvt only for the stage-2 nfets (MI1/MI2, MN1/MN2), for speed at ss.
 
-### sampler_offset without first evaluations (lead-in)
+### sampler_offset without first evaluations (warm-up)
 
-The bisection frames of benches/sampler_offset.sp now start with four lead-in intervals (sampler 0 high, 1 low,
+The bisection frames of benches/sampler_offset.sp now start with four warm-up intervals (sampler 0 high, 1 low,
 2 high, 3 low: every sampler's first evaluation after the operating point on a forced level), so that sampler 1's
 threshold after a 1 is no longer read at its first evaluation (the sampler_dfe finding above). Each bisection
 transient is 2 ns longer (11.15 ns). `signoff sim signoff/igmara.toml sampler_offset --corner tt --samples 2 -j 2`
