@@ -75,7 +75,7 @@ docs/notes/ holds its full table, the commands and what was and was not run). Th
 | sampler | 20 mV decided and its tap settled at the next sampler, worse trim end, ps | 273.0 | 335.1 | 219.7 (deck of 83a8ad9) | sampler_race (9e0bdaf) |
 | sampler | DFE tap at codes 0 .. 7, mV (no threshold read at a sampler's first evaluation) | 12.3 .. 151.2 | 13.5 .. 131.8 | 9.4 .. 161.7 | sampler_dfe (f309119) |
 | sampler | DFE tap range / least step, mV | 138.9 / 16.4 | 118.4 / 14.7 | 152.3 / 18.2 | sampler_dfe (f309119) |
-| sampler | DFE tap at code 4 against vref code 4 / 28 / 52 (its input common mode), mV; mid-point of the thresholds, mV | 38.9 / 99.4 / 189.4; +3.3 / +9.6 / +19.9 | in the CI run's fit | in the CI run's fit | model_taps (ba62e44) |
+| sampler | DFE tap at code 4 against vref code 4 / 28 / 52 (its input common mode), mV; mid-point of the thresholds, mV | 38.9 / 99.4 / 189.4; +3.3 / +9.6 / +19.9 | 35.2 / 84.8 / 160.3; +3.3 / +8.4 / +16.2 | 38.0 / 104.5 / 197.3; +3.3 / +10.3 / +19.2 | model_taps (the lane's fit in the CI run at aabe9db) |
 | sampler | raw / residual offset, worst of 4 samplers x 20 mismatch samples, mV; calibration failures | 21.94 / 4.50; 0 | not run | not run | sampler_offset (CI run at aabe9db; no threshold read at a first evaluation) |
 | sampler | trim step, mV (s = -15 .. +15) | about 1.8 | - | - | model_trim (this version) |
 | srlatch | s to q / r to q, ps | 44 / 50 | 59 / 63 | 34 / 42 | demux12 (first cut; the cell is the same device for device) |

@@ -125,6 +125,13 @@ Each entry is written out with its figures in the block's record (docs/notes/); 
   fewer offset bisection steps (which would change that bench's method).
 
 
+- **The fit's reuse missed the fault's copy.** benches/runcache.py keys a run by the subcircuits that its deck uses;
+  xschem writes parameter expressions with spaces in quotes (nrd='0.29 / W'), whose last word was read as an
+  unknown subcircuit, which put the whole netlist in every key, so that the ODT fault's copy (one cell changed)
+  reused none of the fit's runs (seen in a development copy with the fault's patch at 63306cb). Fix: quoted and
+  braced expressions are taken out before a line is read (2aaac74, with a test); the copy now reruns only
+  model_pulse.sp and model_levels.sp, the decks that hold the ODT.
+
 ## Attempts at rows not met
 
 - **model_agreement, attempt 1 (CI run at 80cbad6, 2026-12-19).** At tt the margin search's 8 runs all failed (vref
