@@ -97,7 +97,11 @@ them; the low edges lie 2 (tt, ss) to 3 (ff) codes above the model's, the pulse'
 (docs/notes/model.md, failures 9 to 12; docs/design-notes.md, "Attempts at rows not met").
 
 CI time: 75.5 minutes on eight cores, not the 30 aimed at, and 458 CPU minutes: held to two cores it would take at
-least 229 minutes, far over the 90-minute bound; two-core CI was not run (it would not have ended in this session).
+least 229 minutes, far over the 90-minute bound. A clean-clone run held to two cores (`taskset -c 0,1`, empty HOME,
+at 4875d4d, which differs from aabe9db in comments and one shared expression of the model, figures unchanged)
+started at 19:08 UTC; at 19:56, 48 minutes in, it was still in the tt and ss lanes' margin runs, with the ff lane,
+the 20 offset samples, the other sampler, strobe, model and logic benches and the faults still to run. It had not
+ended when this was written, and its verdict is not recorded.
 The largest parts: the 20 offset samples (350 to 400 CPU s each in development runs), the lanes' margin runs (2,381
 to 2,671 CPU s a corner), the lanes' PRBS runs (800 to 930 CPU s a corner) and the model's fit (about 1,000 CPU s a corner, once a
 corner: bench `model` and the ODT fault reuse the lane's runs). docs/design-notes.md, "CI", records what was cut and
