@@ -33,7 +33,8 @@ Flow:
     copy before (or the preamble), not by the model's worst signs; the margin row allows 20 % (about 7 vref codes at tt), far more than this (on the model's
     tt pulse those bits weigh under 1 mV: the lane script's design notes, Margin search).
     First round MAX_JOBS (4) runs, the predicted edge and the code just beyond it at each side; later rounds only
-    for an edge not bracketed; at most MARGIN_BOUND (12) runs a corner. Figures: margin_tr_mv, model_error_pct,
+    for an edge not bracketed, at most ROUND_PER_EDGE (2) runs an edge a round; at most MARGIN_BOUND (12) runs a
+    corner. Figures: margin_tr_mv, model_error_pct,
     model_error_ideal_pct (the memoryless model), and each tested code as margin_{low|high}_c{code}_pass (1 or 0)
     with its vref.
 
@@ -89,6 +90,7 @@ T_EDGE = 60e-12            # 0-100 % edge of the stimulus at the pre-driver inpu
 T0 = 100e-12               # bit k of every stimulus occupies [T0 + k UI, T0 + (k+1) UI)
 R_SRC = 50.0               # source impedance of every stimulus
 MARGIN_BOUND = 12          # most margin runs a corner (both edges together)
+ROUND_PER_EDGE = 2         # most runs a round for one edge
 RUN_STORE = os.path.join(ROOT, "build", "simcache")   # kept fit runs (benches/runcache.py), never committed
 MAX_JOBS = 4               # most ngspice runs at once (each single-threaded, in its own folder), and the runs a round
 MARGIN_BLOCK = 17          # bits of a worst-case pattern kept: its last 17 (1 modulo 4, so the copies start on the
@@ -575,11 +577,13 @@ def next_codes(side, guess, centre, tested, n):
     return out
 
 
-def margin_search(run_batch, guesses, centre, bound=MARGIN_BOUND, jobs=MAX_JOBS):
+def margin_search(run_batch, guesses, centre, bound=MARGIN_BOUND, jobs=MAX_JOBS, per_edge=ROUND_PER_EDGE):
     """Find the lowest and highest passing vref codes. guesses: {'low': code, 'high': code}, the model's predicted
     edges; centre: the trained vref code. Each round asks run_batch([(side, code), ...]) for {(side, code): passed}:
     at most `jobs` runs a round (MAX_JOBS: the first round is the predicted edge and the code just beyond it at
-    each side), shared between the edges not bracketed yet (edge_found); at most `bound` runs in all. Returns (edges, tested, runs): edges
+    each side), shared between the edges not bracketed yet (edge_found), at most `per_edge` (ROUND_PER_EDGE, 2) for
+    one edge: where an edge lies one or two codes beyond the last results, the common case, a round of four on one
+    edge costs two runs more than one of two; at most `bound` runs in all. Returns (edges, tested, runs): edges
     {'low': code or None, 'high': code or None} (None: not found within the bound), tested {side: {code:
     passed}}, and the count of runs."""
     tested = {"low": {}, "high": {}}
@@ -589,7 +593,8 @@ def margin_search(run_batch, guesses, centre, bound=MARGIN_BOUND, jobs=MAX_JOBS)
         room = min(jobs, bound - runs)
         if not todo or room <= 0:
             break
-        share = {s: room // len(todo) + (1 if k < room % len(todo) else 0) for k, s in enumerate(todo)}
+        share = {s: min(per_edge, room // len(todo) + (1 if k < room % len(todo) else 0))
+                 for k, s in enumerate(todo)}
         batch = [(s, c) for s in todo for c in next_codes(s, guesses[s], centre, tested[s], share[s])]
         if not batch:
             break

@@ -366,6 +366,25 @@ def test_margin_search_one_at_a_time():
     assert edges == {"low": 22, "high": 41} and all(len(b) == 1 for b in log) and runs <= lane.MARGIN_BOUND
 
 
+def test_margin_search_two_runs_an_edge_a_round():
+    """The model's low edge two codes optimistic (the lane passes 26..40 where 24..40 was predicted), the high one
+    right: round 1 finds the high edge and fails 24 and 23; round 2 takes two codes inward, 25 and 26, not four:
+    6 runs. Allowed four an edge, the same search takes 8."""
+    log = []
+    edges, tested, runs = lane.margin_search(_fake_lane(26, 40, log), {"low": 24, "high": 40}, 32)
+    assert edges == {"low": 26, "high": 40} and runs == 6
+    assert [sorted(b) for b in log] == [sorted([("low", 24), ("low", 23), ("high", 40), ("high", 41)]),
+                                        [("low", 25), ("low", 26)]]
+    log = []
+    _, _, runs = lane.margin_search(_fake_lane(26, 40, log), {"low": 24, "high": 40}, 32, per_edge=4)
+    assert runs == 8 and len(log[1]) == 4
+    # both edges open after round 1: two each in round 2
+    log = []
+    edges, _, runs = lane.margin_search(_fake_lane(26, 38, log), {"low": 24, "high": 40}, 32)
+    assert edges == {"low": 26, "high": 38} and len(log[1]) == 4
+    assert sorted(c for s, c in log[1] if s == "high") == [38, 39]
+
+
 def test_margin_search_missing_result_fails():
     with pytest.raises(lane.LaneError):
         lane.margin_search(lambda batch: {}, {"low": 24, "high": 40}, 32)

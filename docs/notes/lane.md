@@ -100,8 +100,13 @@ are the same whatever the core count. Rounds:
 2. on, only for an edge not bracketed (a passing code with a failing neighbour outward, or code 0 or 63 passing):
    with a passing code and a failing one beyond it, the codes between, spread; with passes only, outward one code
    at a time; with failures only, inward one code at a time up to the trained vref. The runs of a round are shared
-   between the edges not bracketed.
-With 12 runs there are two rounds after the first (4 runs for one open edge, 2 each for two). On synthetic lanes
+   between the edges not bracketed, at most 2 for one edge (`ROUND_PER_EDGE`; 4 before 2026-12-19 evening).
+Why 2 an edge: in the CI run at aabe9db the model's low edge lay 2 codes outside the transistors' at tt and ss and 3
+at ff, and the high edge was bracketed in the first round; the second round then ran 4 codes inward where the edge
+was the second of them (tt, ss) or the third (ff, found by the fourth): 8 runs a corner. Two an edge a round finds
+the same edges in 6 runs at tt and ss and in 8 at ff (a third round), each run about 290 CPU s at tt. The synthetic
+lanes of tests/test_lane.py (edges within 4 codes of the prediction either way, and one edge 5 off) are still all
+found within the bound of 12. On synthetic lanes
 (tests/test_lane.py) every pair of edges within 4 codes of the prediction, either way, is found, and so is one edge
 5 codes off while the other is where predicted; edges further off end the search at its bound with the figure not
 measured (the bench fails). (With 8 runs, an edge 3 codes off while the other was off too was not found: 20 of the
@@ -109,6 +114,20 @@ measured (the bench fails). (With 8 runs, an edge 3 codes off while the other wa
 10-run search: with one round left, only a failing code next to a passing one brackets an edge, and on the synthetic
 lanes the consecutive steps find 33 edge pairs of a grid up to 10 codes off either way within 8 runs against 29 with the doubling
 steps (one edge alone up to 4 codes off either way, against 2 codes outward and 4 inward).
+
+### One copy on the model's worst sampler: tried, not kept (2026-12-19 evening)
+
+A margin run with one copy of the 17-bit block in place of four, its decided bit placed on the sampler that the
+model names as the worst for that pattern (the PRBS run's map of which sampler decides which sent bit, checked on
+every margin run), halves a run: 60 bit times, 135 to 143 CPU s at tt against about 290. On the tt lane
+(`signoff sim signoff/igmara.toml lane --corner tt`, the working tree after c1f2983, fit reused from the model
+bench's run, PRBS7 0 errors in 264 bits, 6 margin runs, 832 CPU s of margin runs) it found the transistors'
+passing codes 11..40 (151.21 mV), where the four copies of the CI run at aabe9db had found 12..40 (146.00 mV) on the
+same codes: code 11 fails on transistors with the worst-case pattern on another sampler than the model's worst. The
+model's samplers differ by about 2 mV in eye height at tt (184.86 to 186.96 mV), so the sampler that it names is
+close to a toss-up, and the transistors' samplers differ by more; one copy measures the named sampler's margin, not
+the lane's. The four copies stay, so that every sampler decides the worst-case bit; the change was reverted (its
+model_error_pct, 3.51 % at tt, is not a figure of the committed bench).
 
 ### Cost of a margin run (schematic, tt)
 
