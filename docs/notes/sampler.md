@@ -305,6 +305,11 @@ Planted fault with the new deck: a copy of this branch at f309119 with tests/fau
 applied and `make build/xschem/sampler.spice`, then `signoff sim signoff/igmara.toml sampler_dfe --corner tt`:
 tap0..tap7 -12.89, -32.23, -53.32, -75.59, -97.85, -116.60, -133.59, -150.00 mV, tap_range_mv -137.11,
 "row dfe_range, missed on the schematic: -137.109 mV (at least 80) at tt" (and dfe_monotonic missed).
+That fault left signoff/igmara.toml on 2026-12-19 (commit 664c1a4): a fault reruns its row at every corner of the
+row, three sampler_dfe runs (about 20 CPU minutes of each CI run), and once the sampler is drawn the benches
+simulate its extraction, which a patch of its schematic does not reach. The circuit fault that does not move a
+model row is now the delay line's code bits 3 and 4 swapped (tests/faults/dly_line_bits_swapped.patch, caught by
+delay_step at ss: 174.9 ps in a patched copy, `signoff sim signoff/igmara.toml strobe_delay --corner ss`).
 
 ## Notes for the lane and the top level
 - clkb must be the phase 180 degrees away; stage 1 starts when clkb falls and stage 2 when clk rises, so a late
