@@ -45,13 +45,15 @@ test: venv netlist
 bench: venv netlist
 	signoff sim signoff/igmara.toml $(BENCH) --corner $(CORNER)
 
-# The model stage at one corner (fit, DFE code, training on the model): make model CORNER=tt
+# The model stage at one corner (fit, DFE code, training on the model): make model CORNER=tt. Its progress lines
+# are shown as each stage starts (benches/follow.sh).
 model: venv netlist
-	signoff sim signoff/igmara.toml model --corner $(CORNER)
+	@bash benches/follow.sh model $(CORNER)
 
-# The model stage, then the transistor lane on its codes, at one corner: make lane CORNER=tt
+# The model stage, then the transistor lane on its codes, at one corner: make lane CORNER=tt. Progress lines as each
+# stage starts; ends with status 0 whenever the lane ran and compared its bits (benches/follow.sh).
 lane: venv netlist
-	signoff sim signoff/igmara.toml lane --corner $(CORNER)
+	@bash benches/follow.sh lane $(CORNER)
 
 # The eye at the sampler input from the tt lane's waveform (after make lane CORNER=tt)
 plots: venv

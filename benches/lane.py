@@ -717,6 +717,12 @@ def check_stage(st):
     return st
 
 
+def progress(msg):
+    """A progress line on stderr as each stage starts ("lane: ..."), so that a run in the background can be
+    followed (make lane shows these lines)."""
+    print(f"lane: {msg}", file=sys.stderr, flush=True)
+
+
 def model_stage(r, rundir):
     """The model stage at this corner (model/stage.py run_stage, one call)."""
     try:
@@ -841,6 +847,7 @@ def main(argv=None):
         print(f"note: development run: codes from the command line, not from the model stage: {stage['codes']}",
               file=sys.stderr)
     else:
+        progress("model stage: the fit (block runs), the DFE code, the logic's training on the model")
         stage = model_stage(r, os.path.join(folder, "model_stage"))
     for k, x in stage["figures"].items():
         print(f"{k} = {x:.6g}")
@@ -868,6 +875,7 @@ def main(argv=None):
     # 2. the PRBS run
     t_end = lane_t_end()
     body, sent = lane_deck(r, codes, prbs_data(t_end), t_end, settings)
+    progress(f"PRBS run: one ngspice run of {t_end / UI:.0f} bit times of the whole lane")
     d, _ = r.run("lane", body, minutes=60)
     t, v = read_lane(d)
     res = analyse_prbs(t, v, sent, vdd, vddq, aperture)
@@ -896,6 +904,8 @@ def main(argv=None):
     pe = stage["predicted_edges"]
 
     def batch(b):
+        progress(f"margin search: a round of {len(b)} runs ({', '.join(f'{s} {c}' for s, c in b)}), at most "
+                 f"{MARGIN_BOUND} runs in all, {min(jobs, len(b))} at once")
         return run_margin_batch(r, codes, stage["worst_patterns"], res["align"], res["edges"][0], b, settings, jobs)
 
     edges, tested, runs = margin_search(batch, {"low": pe["low_code"], "high": pe["high_code"]}, codes["vref"],

@@ -330,8 +330,18 @@ def fit(runner, temp_c, corner, parallel=PARALLEL_RUNS):
         "levels": ("model_fit_levels", "benches/model_levels.sp", 10),
         "vref": ("model_fit_vref", "benches/model_vref.sp", 10),
     }
+    print(f"fit: {len(jobs)} block runs at {corner} ({', '.join(n for n, _, _ in jobs.values())}), at most "
+          f"{parallel} at once; an identical run kept from before is reused", file=sys.stderr, flush=True)
+    done = []
+
+    def one(name, deck, minutes):
+        out = runner.run_bench_deck(name, deck, minutes)
+        done.append(name)
+        print(f"fit: {name} done ({len(done)} of {len(jobs)})", file=sys.stderr, flush=True)
+        return out
+
     with ThreadPoolExecutor(max_workers=parallel) as ex:
-        fut = {k: ex.submit(runner.run_bench_deck, n, d, m) for k, (n, d, m) in jobs.items()}
+        fut = {k: ex.submit(one, n, d, m) for k, (n, d, m) in jobs.items()}
         figs = {k: f.result() for k, f in fut.items()}
     src = {}
     p = {"schema": SCHEMA, "corner": corner, "ui_s": UI}

@@ -32,6 +32,7 @@ import importlib.util
 import json
 import math
 import os
+import sys
 
 import numpy as np
 
@@ -200,6 +201,7 @@ def _stage(runner, rundir, corner, temp_c):
     params_path = os.path.join(rundir, f"model_params_{corner}.json")
     dump_params(params, params_path)
     dfe = budget.dfe_code(params)
+    print(f"stage: the logic's training on the model at {corner} (DFE code {dfe}, Icarus)", file=sys.stderr, flush=True)
     rec = _train(params_path, dfe, rundir)
     codes = _codes_of(rec)
     if codes["dfe"] != dfe:
