@@ -23,8 +23,11 @@
 * Offset (input-referred, signed: positive means dq must exceed vref by that much for a 1) of each sampler, cal
 * low: the mean of its threshold after a previous 1 and after a previous 0 (the previous sampler's decision,
 * forced by a dq level 150 mV above or below vref in its interval). The eight thresholds are found at once,
-* each by a bisection on that sampler's dq level in its own intervals (a final bracket of 1.1 mV: 6 steps
-* over vref +- 36 mV untrimmed, 5 steps over +- 18 mV trimmed; the offset is the bracket's mid-point). Each
+* each by a bisection on that sampler's dq level in its own intervals, each threshold its final bracket's
+* mid-point: untrimmed 4 steps over vref +- 40 mV (a bracket of 5 mV, so each raw offset within +- 2.5 mV: raw_mv
+* is a datasheet figure, no specification row), trimmed 5 steps over vref +- 18 mV (a bracket of 1.1 mV, for
+* the row offset_residual). (Before, the untrimmed bisection took 6 steps over +- 36 mV, a bracket of 1.1 mV; the
+* +- 40 mV window keeps its reach: a threshold is measured up to 35 mV from vref, 34.9 mV before.) Each
 * step is one 11.15 ns transient: four warm-up intervals from 0.35 ns on forced levels (sampler 0 high, 1 low,
 * 2 high, 3 low), so that no threshold is read at a sampler's first evaluation after the operating point (there a
 * sampler's threshold after a 1 sits low: sampler_dfe.sp, docs/notes/sampler.md; without the warm-up this deck read
@@ -46,24 +49,41 @@
 *    after its source clock edge, the level that its srlatch takes and holds for the logic. Within a run a
 *    sampler still searching steps with s; its result is its first step with a 0 (its later steps in that run
 *    can't change it); one found in an earlier run holds its s. The next run starts only while a sampler is
-*    still searching. Each run is a transient of 2.65 + 2 x (steps - 1) ns. (The first step of each run is
+*    still searching. Each run is a transient of up to 2.65 + 2 x (steps - 1) ns: it ends early once every
+*    srlatch holds a 0 after the run's first four decisions (from 2.6 ns; a stop on the latches' q below vdd/2,
+*    then 0.75 ns more, past the read time of the decision whose latch fell last), since every sampler still
+*    searching has then had its first 0 and the run's later steps can't change a result; should a sampler still
+*    searching have no 0 among the decisions read (a latch at odds with its outp), the run is repeated in full.
+*    (The first step of each run is
 *    the samplers' first evaluation in that transient, with cal high and the DFE off; whether the
 *    first-evaluation effect of the bisections below reaches it there was not checked.)
 *    trimK_code = 16 x trim4 + magnitude for sampler K; cal_failed counts the samplers that failed.
 * 3. residual_mv: the largest magnitude of the four offsets with the trims found, cal low.
 * The control section sets the dq levels, the trims and cal by alters of the sources' pwl vectors and dc values
 * (no reset: the circuit is not parsed again, and the sample keeps its mismatch).
-* Cost (CPU, user + system, of one ngspice run at tt, the machine shared with other runs): 310, 329, 335 and
-* 352 s for samples 1..4 (the last at a higher load); the bench before this form (a reset before each
-* transient, one 2.65 ns transient a trim step) took 338, 341, 341 and 263 s. Most of it is the 11 bisection
-* transients (100 ns of the array at a 20 ps step before the warm-up); the trim search's runs add about 50 ns. The warm-up adds
-* 2 ns to each bisection transient (22 ns a sample).
+* Run-time settings: .options vntol=1e-5 abstol=1e-10 (as the lane's transients, docs/notes/lane.md) and only
+* the vectors read saved. On mismatch samples 1..3 at tt the deck before this form with those tolerances gave
+* each of the 48 thresholds (8 a pass, 2 passes), each trim code and each figure of the deck before to the last
+* digit, with the same time points and 2 % fewer Newton iterations. .options bypass=1 (the lane's other setting)
+* was tried and is not used: it moved 4 of the 48 thresholds by one bracket (1.1 mV) and sampler 2's trim in
+* sample 3 by one step (s = 0 against 1, and that sampler's residual with it). The 20 ps largest step is kept.
+* Cost (CPU, user + system, of one ngspice run at tt, three at once on the 8 shared cores, the deck before and
+* this form side by side; 2026-12-19): sample 1 246 s before, 191 s now; sample 3 244 s, 213 s; sample 2 253 s
+* before and 191 s now (in different rounds). The machine's load moves these (sample 1 took 277 s before and
+* 242 s now in an earlier round); the counts do not: 13289 / 13420 / 13261 time points and 54392 / 54929 / 54196
+* Newton iterations before, 11079 / 10837 / 11014 and 44312 / 43246 / 44048 now (samples 1 / 2 / 3), 17 to 21 %
+* fewer. Nearly all of it is the transients (the netlist set-up 5 to 6 s of each run): the 9 bisection
+* transients are 100 ns of the array at a 20 ps largest step (before, 11 transients, 123 ns), the trim search
+* two full runs (33 ns) and a third cut to 5.7..9.7 ns in these samples (before, three full runs, 50 ns). The
+* warm-up adds 2 ns to each bisection transient.
 * An offset whose bracket stays at an end of the window cannot be measured: the bench then prints no figure.
 .param vcode = 28
 .param dfecode = 0
 .param vrv = 0.175
 .csparam vh = {vdd/2}
 .csparam vsv = {vdd}
+* run-time settings (see the header): looser absolute tolerances, as the lane's transients (no bypass)
+.options vntol=1e-5 abstol=1e-10
 vsup vdd 0 {vdd}
 vq vddq 0 {vddq}
 .subckt ckdrv in out vdd
@@ -158,6 +178,8 @@ xq1 q1 vdd qload
 xq2 q2 vdd qload
 xq3 q3 vdd qload
 .control
+* only the vectors read: vref at the operating point, the outputs, the latches (the trim runs' stop)
+save vref o0p o1p o2p o3p q0 q1 q2 q3
 op
 let vrop = v(vref)
 set vrs = "$&vrop"
@@ -310,9 +332,9 @@ while pass < 2
   let i1 = i0 + npw - 1
   let x = pw[i0,i1]
   alter @vtd0[pwl] = [ $&x ]
-  * window and steps: raw +-36 mV in 6 steps, residual +-18 mV in 5 steps (a final bracket of 1.1 mV)
-  let wnd = 0.036
-  let nst = 6
+  * window and steps: raw +-40 mV in 4 steps (a final bracket of 5 mV), residual +-18 mV in 5 steps (1.1 mV)
+  let wnd = 0.040
+  let nst = 4
   if pass = 1
     let wnd = 0.018
     let nst = 5
@@ -558,47 +580,95 @@ while pass < 2
         let x = pw[i0,i1]
         alter @vtd0[pwl] = [ $&x ]
         let tl = (2.65 + 2 * (ns - 1)) * 1e-9
+        * the run ends early once every srlatch holds a 0 (q below vdd/2) after the run's first four decisions
+        * (from 2.6 ns): every sampler still searching has then had its first 0 in this run, and the later
+        * steps can't change any result; the run goes on 0.75 ns past that point, past the read time of the
+        * decision whose latch fell last (its source clock edge + 0.7 ns), then stops. Should a sampler still
+        * searching have no 0 among the decisions read (a latch and its outp at odds), the run is repeated in
+        * full, without a stop.
+        stop when time gt 2.6e-9 when q0 lt $&vh when q1 lt $&vh when q2 lt $&vh when q3 lt $&vh
         tran 20p $&tl
-        let dd = vector(4 * ns)
-        let n = 0
-        while n < ns
-          let te = (1.1 + 2 * n) * 1e-9
-          meas tran e0 find v(o0p) at=$&te
-          let te = (1.6 + 2 * n) * 1e-9
-          meas tran e1 find v(o1p) at=$&te
-          let te = (2.1 + 2 * n) * 1e-9
-          meas tran e2 find v(o2p) at=$&te
-          let te = (2.6 + 2 * n) * 1e-9
-          meas tran e3 find v(o3p) at=$&te
-          let iq = 4 * n
-          let dd[iq] = e0
-          let iq = 4 * n + 1
-          let dd[iq] = e1
-          let iq = 4 * n + 2
-          let dd[iq] = e2
-          let iq = 4 * n + 3
-          let dd[iq] = e3
-          let n = n + 1
+        delete all
+        let tg = time[length(time) - 1]
+        if tg < tl - 1e-12
+          let tx = tg + 0.75e-9
+          if tx < tl
+            stop when time gt $&tx
+          end
+          resume
+          delete all
+          let tg = time[length(time) - 1]
         end
-        let n = 0
-        while n < ns
-          let k = 0
-          while k < 4
-            let iq = 4 * n + k
-            if fnd[k] = 0
-              if dd[iq] < vh
-                let fnd[k] = 1
-                let sv[k] = s0 + n
-                let nf = nf + 1
-                if s0 + n = -15
-                  let fail[k] = 1
+        let rd = 1
+        while rd = 1
+          let rd = 0
+          * dd: each read decision's outp; a step past the transient's end counts as a 1 (not read)
+          let dd = vector(4 * ns) * 0 + vsv
+          let n = 0
+          while n < ns
+            let te = (1.1 + 2 * n) * 1e-9
+            let iq = 4 * n
+            if te < tg + 1e-13
+              meas tran e0 find v(o0p) at=$&te
+              let dd[iq] = e0
+            end
+            let te = (1.6 + 2 * n) * 1e-9
+            let iq = 4 * n + 1
+            if te < tg + 1e-13
+              meas tran e1 find v(o1p) at=$&te
+              let dd[iq] = e1
+            end
+            let te = (2.1 + 2 * n) * 1e-9
+            let iq = 4 * n + 2
+            if te < tg + 1e-13
+              meas tran e2 find v(o2p) at=$&te
+              let dd[iq] = e2
+            end
+            let te = (2.6 + 2 * n) * 1e-9
+            let iq = 4 * n + 3
+            if te < tg + 1e-13
+              meas tran e3 find v(o3p) at=$&te
+              let dd[iq] = e3
+            end
+            let n = n + 1
+          end
+          let fn2 = fnd
+          let sv2 = sv
+          let fl2 = fail
+          let nf2 = nf
+          let n = 0
+          while n < ns
+            let k = 0
+            while k < 4
+              let iq = 4 * n + k
+              if fn2[k] = 0
+                if dd[iq] < vh
+                  let fn2[k] = 1
+                  let sv2[k] = s0 + n
+                  let nf2 = nf2 + 1
+                  if s0 + n = -15
+                    let fl2[k] = 1
+                  end
                 end
               end
+              let k = k + 1
             end
-            let k = k + 1
+            let n = n + 1
           end
-          let n = n + 1
+          if tg < tl - 1e-12
+            if nf2 < 4
+              * cut short with a sampler still searching: the run again in full
+              destroy all
+              tran 20p $&tl
+              let tg = tl
+              let rd = 1
+            end
+          end
         end
+        let fnd = fn2
+        let sv = sv2
+        let fail = fl2
+        let nf = nf2
         destroy all
       end
       let s0 = s0 + 8
@@ -619,7 +689,7 @@ while pass < 2
   let pass = pass + 1
 end
 if bad = 1
-  echo "sampler_offset: a threshold stayed at an end of its window (+-36 mV untrimmed, +-18 mV trimmed), no figure"
+  echo "sampler_offset: a threshold stayed at an end of its window (+-40 mV untrimmed, +-18 mV trimmed), no figure"
 else
   let rawm = abs(raw[0])
   let resm = abs(res[0])
@@ -657,6 +727,8 @@ else
     end
     let k = k + 1
   end
+  echo "raw offsets: each threshold to a 5 mV bracket (4 bisection steps over vref +-40 mV), each raw offset within +-2.5 mV;"
+  echo "residual offsets: each threshold to a 1.1 mV bracket (5 steps over +-18 mV)"
   echo "cal_failed = $&nfail"
   echo "raw_mv = $&rawm"
   echo "residual_mv = $&resm"

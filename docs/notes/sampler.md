@@ -118,12 +118,14 @@ A sampler's threshold "after a 1" or "after a 0" is found with the previous samp
   20 mV and a 0 after a 0 at threshold - 20 mV (its own DFE steering against its input; 5.7 ns, 2 ps print
   step, 5 ps largest step); trims at s = -15 and s = +15, the worse printed.
 - sampler_offset: DFE code 0; raw offsets (trims s = 0) and residual offsets (trims found) as the mean of the
-  thresholds after a 1 and after a 0 (bisections of 6 and 5 steps, a final bracket of 1.1 mV, eight thresholds
-  in one 9.15 ns transient a step); between them the trim search of "Interfaces between Igmara's blocks",
+  thresholds after a 1 and after a 0 (raw: bisections of 4 steps over +-40 mV, a final bracket of 5 mV;
+  residual: 5 steps over +-18 mV, a final bracket of 1.1 mV; eight thresholds in one 11.15 ns transient a step,
+  four warm-up intervals first); between them the trim search of "Interfaces between Igmara's blocks",
   section 3, with cal high and M = 1 decision a sampler a step (the transient has no noise: repeated decisions
   at one code are the same), the steps run while the clocks run, up to 8 in one transient (each sampler's trim
-  pins stepped by pwl sources in the middle of its reset). Prints raw_mv, residual_mv (largest magnitudes),
-  trim0_code..trim3_code, cal_failed and each sampler's signed values.
+  pins stepped by pwl sources in the middle of its reset), a run cut short once every srlatch holds a 0. Prints
+  raw_mv, residual_mv (largest magnitudes), trim0_code..trim3_code, cal_failed and each sampler's signed values
+  (see "sampler_offset: the cost of a sample" below).
 - All three set the dq levels, trims, cal and code bits by alters of the sources (pwl vectors, dc values)
   between transients, without a reset (which parses the netlist and the kit's models again).
 
@@ -337,3 +339,79 @@ the deck before: -6.75, +3.94, -1.12, +9.00: sampler 1's moved by +2.8 mV, the o
 2: 3.38, as before); about 400 CPU s a sample at a load of 8 to 10 (two at once with -j 2, 7.4 minutes of wall
 time). The first step of each trim-search run (cal high, the DFE off) is still a first evaluation in its transient;
 that the effect reaches it there was not checked.
+
+### sampler_offset: the cost of a sample
+
+One mismatch sample of benches/sampler_offset.sp took about 250 to 280 CPU s at tt (11 bisection transients of
+11.15 ns, then up to four trim-search runs of up to 16.65 ns), and signoff runs 20 of them in every CI run. The
+deck now spends less simulated time, with the row's figure (residual_mv) measured as before:
+
+1. Raw offsets to a coarser bracket: raw_mv is a datasheet figure, no specification row. The untrimmed
+   bisection takes 4 steps over vref +-40 mV (a final bracket of 5 mV, each raw offset within +-2.5 mV) in place
+   of 6 steps over +-36 mV (1.1 mV); the window's reach stays (a threshold is measured up to 35 mV from vref, 34.9
+   mV before; a 3-step bisection over +-36 mV would reach only 27 mV, less than the 20-sample run's largest
+   threshold, about 28 mV). The residual's bisection is unchanged (5 steps over +-18 mV, 1.1 mV). Two
+   transients fewer a sample (22.3 ns).
+2. Trim-search runs cut short: a run ends once every srlatch holds a 0 after the run's first four decisions
+   (an ngspice `stop when` on the four q's, then 0.75 ns more past the read time of the last decision; should a
+   sampler still searching have no 0 among the decisions read, the run is repeated in full). Every sampler still
+   searching has then had its first 0, so the run's later steps can't change a result; the search's algorithm,
+   its runs (-15..-8, -7..0, 1..8, 9..15) and the decisions it reads are the same. In samples 1..3 the third run
+   ended at 9.7, 5.7 and 9.2 ns in place of 16.65 ns. The repeat path was run once on purpose (a stop forced at
+   2.6 ns in every run, sample 1): every run was repeated in full and every figure equalled the normal run's.
+3. Run-time settings, each checked on the deck before (6 raw steps, full trim runs) against that deck, samples
+   1..3 at tt (48 thresholds, 12 trim codes):
+
+| setting | thresholds equal (of 48) | trim codes equal (of 12) | time points, sample 3 | iterations, sample 3 | used |
+|---|---|---|---|---|---|
+| none (the deck before) | - | - | 13261 | 54196 | - |
+| `.options vntol=1e-5 abstol=1e-10` | 48 | 12 | 13261 | 53099 | yes |
+| `.options bypass=1` | 42 (4 one bracket, 1.1 mV, off; 2 of the sampler whose trim moved) | 11 (sample 3, sampler 2: s = 0 against 1) | not counted | not counted | no |
+| both | 42 (the same 6) | 11 (the same) | not counted | not counted | no |
+
+   The tolerances save 2 % of the iterations and no time point: kept since they cost nothing in the figures
+   (the lane uses them too, docs/notes/lane.md). The deck saves only the 9 vectors that it reads (vref, the four
+   outp, the four latches' q), which does not touch the solution. bypass moved sample 1's sampler 0 after a 0 (trimmed -3.94 to
+   -2.81 mV), sample 2's sampler 2 after a 1 (untrimmed 5.06 to 6.19 mV) and sampler 3 after a 0 (untrimmed -1.69
+   to -2.81 mV, trimmed -3.94 to -5.06 mV), and sample 3's sampler 2 trim (s = 1 to 0, its residual 3.38 to 1.69
+   mV): not used. The 20 ps largest step was not raised (a 50 ps step moved thresholds by up to 3 mV, above).
+
+Figures (raw offsets of samplers 0..3 | trims s | residuals of samplers 0..3, mV; raw_mv, residual_mv; every
+calibration passed), the deck before (c1f2983) and this form:
+
+| sample | before | this form |
+|---|---|---|
+| 1 | -6.75, +6.75, -1.12, +9.00 \| 5, -3, 2, -4 \| 2.25, 1.69, 2.81, 1.69; 9.00, 2.81 | -7.5, +7.5, 0.0, +10.0 \| 5, -3, 2, -4 \| 2.25, 1.69, 2.81, 1.69; 10.0, 2.81 |
+| 2 | +4.50, +9.00, -0.56, +5.62 \| -2, -4, 2, -1 \| 1.12, 1.69, 3.38, 3.38; 9.00, 3.38 | +5.0, +10.0, 0.0, +5.0 \| -2, -4, 2, -1 \| 1.12, 1.69, 3.38, 3.38; 10.0, 3.38 |
+| 3 | +7.31, -0.56, +1.69, -6.19 \| -2, 2, 1, 4 \| 3.38, 3.94, 3.38, 2.25; 7.31, 3.94 | +7.5, -2.5, 0.0, -7.5 \| -2, 2, 1, 4 \| 3.38, 3.94, 3.38, 2.25; 7.50, 3.94 |
+
+Residual offsets (every threshold), trims and residual_mv are equal to the last digit; every untrimmed
+threshold of this form's 5 mV bracket holds the deck before's 1.1 mV bracket, so each raw offset moves by at most
+2.5 mV (here 0.2 to 1.9 mV).
+
+Cost. CPU s (user + system, /usr/bin/time) of one ngspice run, three at once on the 8 shared cores; time points
+and Newton iterations from ngspice's `rusage all` (the load does not move those):
+
+| sample | before: CPU s, points, iterations | this form: CPU s, points, iterations | same round |
+|---|---|---|---|
+| 1 | 246, 13289, 54392 (277 in an earlier round) | 191, 11079, 44312 (242 in that earlier round) | yes |
+| 2 | 253, 13420, 54929 | 191, 10837, 43246 (238 in an earlier round) | no |
+| 3 | 244, 13261, 54196 | 213, 11014, 44048 | yes |
+
+17 to 19 % fewer time points and 18 to 21 % fewer iterations; CPU 13 to 22 % less in the same rounds. The netlist
+set-up took 5 to 6 s of each run here (ngspice's total elapsed less its analysis time), not the larger share
+expected: nearly all of a sample is its transients, about 18 ms a time point at these loads. What is left: 9
+bisection transients (100 ns) and two full trim runs (33 ns) that every sample needs. Not reached: a much
+larger saving; the only setting tried that would have given more (bypass) moves thresholds. Not tried: fewer
+breakpoints in the stimuli (the trim pwl sources hold a corner at every step whether or not a bit changes; the
+clock pulses' 50 ps edges): they change the time steps, and so, like bypass, possibly the thresholds.
+
+How the runs were made (2026-12-19, worktree at c1f2983 plus this change): the composed decks that `signoff sim
+signoff/igmara.toml sampler_offset --corner tt` writes (build/signoff/igmara.sim.sampler_offset/spec/
+sampler_offset/tt_sample_1..3, seeds 1..3, with cells.spice), their bench part replaced by each variant of
+benches/sampler_offset.sp, each run as `ngspice -b run.sp` in its own folder with signoff's .spiceinit; the
+figures are schematic figures (transistors). Not run: ss and ff, samples 4..20.
+Through signoff itself, this form: `signoff sim signoff/igmara.toml sampler_offset --corner tt --samples 3 -j 3`
+(2026-12-19, worktree at c1f2983 plus this change): trims 21,3,18,4 / 2,4,18,1 / 2,18,17,20, raw_mv 10 / 10 /
+7.5, residual_mv 2.8125 / 3.375 / 3.9375 (samples 1 / 2 / 3), "row offset_residual, met on the schematic:
+3.9375 mV (at most 12) at tt sample 3", the figures of the table above.
