@@ -406,12 +406,12 @@ larger saving; the only setting tried that would have given more (bypass) moves 
 breakpoints in the stimuli (the trim pwl sources hold a corner at every step whether or not a bit changes; the
 clock pulses' 50 ps edges): they change the time steps, and so, like bypass, possibly the thresholds.
 
-How the runs were made (2026-12-19, worktree at c1f2983 plus this change): the composed decks that `signoff sim
+How the runs were made (2026-12-19, c1f2983 plus this change, committed as f964f9b): the composed decks that `signoff sim
 signoff/igmara.toml sampler_offset --corner tt` writes (build/signoff/igmara.sim.sampler_offset/spec/
 sampler_offset/tt_sample_1..3, seeds 1..3, with cells.spice), their bench part replaced by each variant of
 benches/sampler_offset.sp, each run as `ngspice -b run.sp` in its own folder with signoff's .spiceinit; the
 figures are schematic figures (transistors). Not run: ss and ff, samples 4..20.
 Through signoff itself, this form: `signoff sim signoff/igmara.toml sampler_offset --corner tt --samples 3 -j 3`
-(2026-12-19, worktree at c1f2983 plus this change): trims 21,3,18,4 / 2,4,18,1 / 2,18,17,20, raw_mv 10 / 10 /
+(2026-12-19, c1f2983 plus this change, committed as f964f9b): trims 21,3,18,4 / 2,4,18,1 / 2,18,17,20, raw_mv 10 / 10 /
 7.5, residual_mv 2.8125 / 3.375 / 3.9375 (samples 1 / 2 / 3), "row offset_residual, met on the schematic:
 3.9375 mV (at most 12) at tt sample 3", the figures of the table above.
