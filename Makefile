@@ -18,7 +18,7 @@ NETLISTS   := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 # installs the same).
 PY_PKGS    := numpy==2.4.6 scipy==1.17.1 matplotlib==3.11.2 pytest==9.2.0 cocotb==2.1.0
 
-.PHONY: all venv netlist test bench model lane signoff clean plots print-py-pkgs
+.PHONY: all venv netlist test bench model lane signoff clean plots print-py-pkgs long-lane offset-corners
 
 all: netlist
 
@@ -54,6 +54,17 @@ model: venv netlist
 # stage starts; ends with status 0 whenever the lane ran and compared its bits (benches/follow.sh).
 lane: venv netlist
 	@bash benches/follow.sh lane $(CORNER)
+
+# Longer sweeps than CI's, each committing its result file under docs/sweeps/ (failures too):
+# the tt lane with trained codes and at least 2,000 PRBS7 bits (about 2.5 CPU hours, one ngspice run)
+long-lane: venv netlist
+	bash benches/long_lane.sh
+
+# the offset residual with 20 fixed-seed mismatch samples at ss and at ff (signoff runs the samples at tt only);
+# about 200 CPU s a sample, JOBS at once
+JOBS ?= 4
+offset-corners: venv netlist
+	bash benches/offset_corners.sh $(JOBS)
 
 # The eye at the sampler input from the tt lane's waveform (after make lane CORNER=tt)
 plots: venv

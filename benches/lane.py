@@ -44,7 +44,7 @@ measured exits non-zero with a message on stderr; no figure that can't be measur
 Development only (refused when $SIGNOFF_DIR is set): --standin CELL,... (behavioural models of benches/standin/),
 --codes (codes instead of the model stage, with --edges, --margin-mv and --aperture-ps for what the stage would
 give), --header, --netlist, --dir, --jobs, --settings old and --compare-settings (the check of the run-time
-settings, docs/notes/lane.md).
+settings, docs/notes/lane.md), --bits N (a longer PRBS run: `make long-lane`) and --prbs-only (no margin search).
 """
 
 import argparse
@@ -101,7 +101,7 @@ MARGIN_DRAIN = 6.5e-9      # after the last data bit: its word presented (pad de
                            # taken HOLD after its edge, with 0.5 ns to spare
 CELLS = ["odt", "vref_ladder", "sampler", "srlatch", "demux12", "dqs_rx", "dly_line", "div4ph", "clkbuf"]
 DEV_FLAGS = ("standin", "codes", "edges", "margin_mv", "aperture_ps", "header", "netlist", "dir", "jobs",
-             "settings", "compare_settings")
+             "settings", "compare_settings", "bits", "prbs_only")
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -790,7 +790,12 @@ def parse(argv):
     ap.add_argument("--settings", choices=sorted(SETTINGS), help="development only: run-time settings")
     ap.add_argument("--compare-settings", action="store_true",
                     help="development only: the PRBS run with the old and the new settings, compared")
-    return ap.parse_args(argv)
+    ap.add_argument("--bits", type=int, help=f"development only: counted bits of the PRBS run (default {MIN_BITS})")
+    ap.add_argument("--prbs-only", action="store_true", help="development only: the PRBS run alone, no margin search")
+    a = ap.parse_args(argv)
+    if a.bits is not None and a.bits < MIN_BITS:
+        ap.error(f"--bits: at least {MIN_BITS}")
+    return a
 
 
 def supply(name):
@@ -873,10 +878,10 @@ def main(argv=None):
         return compare_settings(r, codes, aperture if aperture is not None else 0.0)
 
     # 2. the PRBS run
-    t_end = lane_t_end()
+    t_end = lane_t_end(a.bits or MIN_BITS)
     body, sent = lane_deck(r, codes, prbs_data(t_end), t_end, settings)
     progress(f"PRBS run: one ngspice run of {t_end / UI:.0f} bit times of the whole lane")
-    d, _ = r.run("lane", body, minutes=60)
+    d, _ = r.run("lane", body, minutes=60 * math.ceil((a.bits or MIN_BITS) / MIN_BITS))
     t, v = read_lane(d)
     res = analyse_prbs(t, v, sent, vdd, vddq, aperture)
     sim_bits = t_end / UI
@@ -899,6 +904,11 @@ def main(argv=None):
             print(f"lane_eye_s{k}_raw_width_ui = {e['width_raw_ui']:.4f}")
     else:
         missing.append("sample_offset_ps (no aperture)")
+    if a.prbs_only:
+        print("note: development run: the PRBS run alone (--prbs-only), no margin search", file=sys.stderr)
+        if missing:
+            raise LaneError("not measured: " + "; ".join(missing))
+        return 0
 
     # 3. the margin search near the model's predicted edges, at the PRBS run's alignment
     pe = stage["predicted_edges"]

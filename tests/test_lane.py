@@ -51,7 +51,7 @@ def test_unknown_bench_refused():
 @pytest.mark.parametrize("flags", [["--standin", "sampler"], ["--codes", "32,26,2,17"], ["--header", "H"],
                                    ["--netlist", "H"], ["--dir", "."], ["--edges", "24,40"], ["--margin-mv", "50"],
                                    ["--aperture-ps", "20"], ["--jobs", "1"], ["--settings", "old"],
-                                   ["--compare-settings"]])
+                                   ["--compare-settings"], ["--bits", "2000"], ["--prbs-only"]])
 @pytest.mark.parametrize("bench", ["model", "lane"])
 def test_development_flags_refused_under_signoff(tmp_path, flags, bench):
     h = _empty(tmp_path)
@@ -73,6 +73,17 @@ def test_missing_or_garbled_supply_fails(tmp_path, missing):
     assert "=" not in p.stdout
     p = run_lane(args, env=dict(env, **{missing: "0.6V"}))
     assert p.returncode != 0 and missing in p.stderr and "=" not in p.stdout
+
+
+def test_longer_prbs_run_counts_its_bits():
+    """--bits N: the PRBS run ends late enough for N counted bits; fewer than the signed lane's 254 are refused."""
+    for n in (254, 2000):
+        t_end = lane.lane_t_end(n)
+        n_words = math.floor((t_end - lane.HOLD - lane.T_SETTLE) / lane.WORD_PERIOD)
+        assert n <= 8 * n_words - 8 <= n + 8
+    assert lane.parse(["lane", "--bits", "2000", "--prbs-only"]).bits == 2000
+    with pytest.raises(SystemExit):
+        lane.parse(["lane", "--bits", "100"])
 
 
 def test_unknown_standin_refused(tmp_path):
