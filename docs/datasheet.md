@@ -48,9 +48,41 @@ dfe_code[2:0], trim0..trim3[4:0], cal, odt_en, and pat_sel[1:0], the pattern req
 the alignment word 0x00FF; the controller's command layer, outside the slice, turns it into the DRAM's commands).
 Modules: rx_gearbox (two 8-bit words at 250 MHz to 16 bits at 125 MHz through an 8-entry asynchronous FIFO with
 Gray pointers, and a bit slip 0..15), prbs7_check (self-synchronising, 16 bits a cycle, lock and error counter),
-reg_block, train_seq, offset_cal, eye_search. The register map, reset values, time-outs and conventions are in
-docs/notes/logic.md. Size (Yosys, logic): 4843 sky130_fd_sc_hd cells, 69 116 um2 before placement, 1612 flip-flops,
+reg_block, train_seq, offset_cal, eye_search. The register map is below; the word and slip conventions and the
+time-outs are in docs/notes/logic.md. Size (Yosys, logic): 4843 sky130_fd_sc_hd cells, 69 116 um2 before placement, 1612 flip-flops,
 no latch; Verilator -Wall lint clean.
+
+### Registers (rtl/reg_block.sv, the APB bus)
+
+Byte addresses, 32-bit registers. pslverr (and no effect) on: an unmapped or unaligned address, a write to a
+read-only register (ERRCNT excepted: its write clears), any write while training runs, a map read while training
+runs (the centre uses the map's read port), a TMO field above 23.
+
+| addr | name | access | fields | reset |
+|---|---|---|---|---|
+| 0x000 | ID | RO | 0x49474D41 | 0x49474D41 |
+| 0x004 | CTRL | RW | [0] start (write 1, reads 0); [7:4] step enables cal, eye, align, check; [8] odt_en; [9] cal; [11:10] pat_sel; [12] PRBS resync (write 1, reads 0) | 0x000001F0 |
+| 0x008 | STATUS | RO | [0] busy, [1] done, [2] fail, [3] timeout, [6:4] timed-out step (1 cal, 2 eye, 3 align, 4 check), [10:8] running step, [15:12] step done, [19:16] step fail (cal, eye = no eye, align, check), [23:20] calibration fail of samplers 0..3, [24] PRBS locked, [25] FIFO overflow (sticky) | 0 |
+| 0x00C | VREF | RW | [5:0] vref_code | 28 (about 0.29 VDDQ, the lane's input common mode) |
+| 0x010 | DLY | RW | [5:0] dly_code | 0 |
+| 0x014 | DFE | RW | [2:0] dfe_code (from the budget; training never changes it) | 0 |
+| 0x018 | TRIM | RW | [4:0] trim0, [12:8] trim1, [20:16] trim2, [28:24] trim3 | 0x10101010 (s = 0) |
+| 0x01C | SLIP | RW | [3:0] | 0 |
+| 0x020 | ERRCNT | RO, write clears | [23:0] PRBS7 wrong bits since the clear, saturating | 0 |
+| 0x024 | WORDCNT | RO | [23:0] 16-bit words compared while locked, saturating | 0 |
+| 0x028 | SETTLE | RW | [7:0] settle_v, [15:8] settle_d, [23:16] settle_p (clk cycles) | 0x00402010 (16, 32, 64) |
+| 0x02C | POINT | RW | [7:0] words a map point, [31:16] words of the final check | 0x04000020 (32, 1024) |
+| 0x030 | TMO | RW | time-outs 2^N cycles: [4:0] cal, [9:5] eye, [14:10] align, [19:15] check | 0x0007326C (12, 19, 12, 14) |
+| 0x034 | RXWORD | RO | [15:0] the latest 16-bit word from the gearbox | 0 |
+| 0x100 + 4d | MAP[d] | RO | delay code d: [5:0] lowest, [13:8] highest vref code of the column's longest passing run; [16] the column has a pass; [17] it has more than one run | 0 |
+
+The margin map is stored as one entry a delay code (64 x 14 flip-flops and a written-since-reset bit each): the full 64 x 64 map (4096 flip-flops)
+would be most of the block. The read-out gives back each column's longest passing run (the lowest on a tie), which is
+what the centre rule uses, and flags a column with more than one run, so a hole or a second island is never read as
+a clean interval. The map is not cleared at a start: a complete eye step rewrites all 64 entries, and one cut short by
+its time-out says so in STATUS.
+
+### Training sequence
 
 Training sequence (train_seq, a time-out of 2^N clk cycles on every step, each reported in STATUS): offset
 calibration (cal high, the four trims swept together from s = -15 up, each sampler frozen at its first majority of
