@@ -115,9 +115,21 @@ the bit errors, the latency, the energy per bit and the model's error against th
 
     make lane CORNER=tt
 
+It prints a line as each stage starts (the fit's block runs as they finish, the training, the PRBS run, each
+round of margin runs), then signoff's summary of the rows, and ends with status 0 whenever the lane ran and compared
+its bits. How long: on this 8-core machine, shared with other jobs, 2026-12-19, the model stage alone with a fresh
+fit took 9.0 minutes (821 CPU s, `signoff sim signoff/igmara.toml model --corner tt`, three block runs at once),
+and the lane with that fit kept took 15.4 minutes more (1,477 CPU s: the PRBS run 603 CPU s, six margin runs,
+four at once, the working tree after c1f2983); so about 25 minutes on four or more free cores. Held to two cores
+it needs at least the CPU time over two, about 20 minutes (an estimate from those CPU times, not a run).
+
 The tests:
 
     make test
+
+Longer sweeps than CI's, each writing its result under docs/sweeps/ (committed, failures too): `make long-lane`
+(the tt lane with the trained codes and at least 2,000 PRBS7 bits, one ngspice run of about 2.5 CPU hours) and
+`make offset-corners JOBS=4` (offset_residual's 20 mismatch samples at ss and at ff; signoff runs them at tt only).
 
 `make bench BENCH=odt CORNER=tt` runs one bench at one corner; `make signoff` runs `signoff run` on each
 configuration in signoff/; `make model CORNER=tt` runs the model bench alone (fit, training, eye); `make
