@@ -117,11 +117,12 @@ the bit errors, the latency, the energy per bit and the model's error against th
 
 It prints a line as each stage starts (the fit's block runs as they finish, the training, the PRBS run, each
 round of margin runs), then signoff's summary of the rows, and ends with status 0 whenever the lane ran and compared
-its bits. How long: on this 8-core machine, shared with other jobs, 2026-12-19, the model stage alone with a fresh
-fit took 9.0 minutes (821 CPU s, `signoff sim signoff/igmara.toml model --corner tt`, three block runs at once),
-and the lane with that fit kept took 15.4 minutes more (1,477 CPU s: the PRBS run 603 CPU s, six margin runs,
-four at once, the working tree after c1f2983); so about 25 minutes on four or more free cores. Held to two cores
-it needs at least the CPU time over two, about 20 minutes (an estimate from those CPU times, not a run).
+its bits. How long, from runs on this 8-core machine shared with other jobs (2026-12-19): the model stage with a
+fresh fit, 9.0 minutes and 821 CPU s (`signoff sim signoff/igmara.toml model --corner tt`, three block runs at
+once); the PRBS run, one ngspice run of 310 bit times, 603 CPU s (about 10 minutes); the margin runs, about 290 CPU
+s each (docs/notes/lane.md), 6 to 8 a corner in rounds of up to four at once. So about 30 minutes on four or more
+free cores; held to two cores at least the CPU time over two, about 35 minutes (an estimate from those CPU times,
+not a run).
 
 The tests:
 
