@@ -124,6 +124,24 @@ Each entry is written out with its figures in the block's record (docs/notes/); 
   one copy of the worst-case pattern on the model's worst sampler in place of four (about half a run's length), and
   fewer offset bisection steps (which would change that bench's method).
 
+- **CI's CPU time, third pass (2026-12-19 evening; the two-core bound still not met).** Measured costs that set
+  the floor, from runs of this evening on this machine: a sample of sampler_offset 190 to 250 CPU s (was 250 to
+  400), the lane's PRBS run 603 CPU s at tt (1.95 CPU s a bit time), a margin run with four copies of the
+  worst-case block about 290 CPU s, the fit 781 CPU s at tt (model_taps 389, model_strobe 179, model_trim 92,
+  model_pulse 78), strobe_delay 318 CPU s at tt. Done: sampler_offset's raw offsets by a 5 mV bracket (4
+  bisection steps over +-40 mV; raw_mv is no row) and its trim-search runs cut once every latch holds a 0 (17 to 19
+  % fewer time points, residuals and trims unchanged on three samples: docs/notes/sampler.md); the margin search
+  at most two codes an edge a round (6 runs where the model's low edge lies 2 codes off, not 8); the circuit fault
+  moved from the sampler's DFE polarity (sampler_dfe at three corners, about 20 CPU minutes) to the delay line's
+  code bits (delay_step at ss alone, one strobe_delay run). Tried and not kept: one copy of the worst-case block on
+  the model's worst sampler (half a margin run; it measured that sampler's margin, not the lane's:
+  docs/notes/lane.md) and device bypass in sampler_offset (moved thresholds by a bracket). Analysis: the rows that
+  the specification holds at every corner on the whole transistor lane (PRBS7, at least 254 bits, and the
+  transistor margin for model_agreement), the 20 mismatch samples of the four-sampler array, the model's fit at
+  three corners and the sampler benches cost about 300 CPU minutes at the present cost of a time point (about 5 to
+  6 ms of BSIM4 evaluation a Newton iteration for the array, about 30 ms a time point for the lane, set by the
+  strobe path's 10 ps step: docs/notes/lane.md, run-time settings), that is at least 150 minutes held to two
+  cores against the 90 of the bound. See the README for the CI run's time.
 
 - **The fit's reuse missed the fault's copy.** benches/runcache.py keys a run by the subcircuits that its deck uses;
   xschem writes parameter expressions with spaces in quotes (nrd='0.29 / W'), whose last word was read as an
