@@ -55,8 +55,8 @@ Sizes (L = 0.15 unless given):
   to 4 mV with W = 1 and differed between cal and normal mode.
  MI1/MI2 W = 2 and MN1/MN2 W = 1.5, nfet_01v8_lvt: speed at ss; the lower Vt starts stage 2 earlier on the rising
   integrating nodes (standard Vt was 50 ps slower at ss). MP1/MP2 W = 1, MPC1/MPC2 W = 0.8 (X reset).
- MOP/MON N 1 / P 2.5: drive one srlatch input (~3.5 fF), the next sampler's NOR inputs (~2 fF), the wire (5 fF)
-  and their own drains.
+ MOP/MON N 1 / P 2.5: drive one srlatch input (~3.5 fF), the next sampler's NOR inputs (~2 fF), the route to
+  them (~5 fF, see below) and their own drains.
  DFE limiters W = 0.42, L = 0.47: ~18 mV of tap a unit at tt (the tap is steep in L: 1 um gave 1 mV a unit,
   0.15 um 90). MSB 5 units, not 4: the tap grows less than linearly with the current, and with 4 units code 3 to 4
   was a 3 mV step. Base limiter MDL9 (always on) W = 0.6, L = 0.5: cancels the steering pair's own load so that
@@ -69,10 +69,13 @@ Sizes (L = 0.15 unless given):
  Trim control inverters MHPk/MHNk N 0.42 x m / P 0.84 x m for the bit weight m: with minimum drivers the MSB's
   control net, bounced through its 8 varactors, made step 7 -> 8 negative (-1.6 mV).
  Logic (cal, dfe and trim decoding): minimum N 0.42 / P 0.84, static.
- CWP/CWN 5 fF: the route from the sampler's outputs to its srlatch and to the next sampler's DFE inputs, about
-  50 um of metal 2 at ~0.1 fF/um (estimate).
+ Output route: the route from the sampler's outputs to its srlatch and to the next sampler's DFE inputs, about
+  50 um of metal 2 at ~0.1 fF/um (5 fF each, an estimate), is no part of this cell, which is drawn
+  (layout/sampler.tcl): the decks and levels that instantiate the sampler carry it; the cell's own wiring
+  comes from its extraction.
 Uses nfet_01v8_lvt only in stage 2 (MI1/MI2, MN1/MN2), for speed at ss.
-Figures (schematic, signoff sim of benches/sampler_*.sp on the samplers' array, cells of commit 83a8ad9; tt / ss / ff):
+Figures (schematic, signoff sim of benches/sampler_*.sp on the samplers' array, cells of commit 83a8ad9, when the
+ 5 fF output route estimates were still inside this cell; tt / ss / ff):
  decide_settle (sampler_race: 20 mV beyond the thresholds in force, DFE code 2, trims at s = -15 and +15, the worse):
   272.4 / 334.5 / 219.7 ps (the specification's limit: 450 ps at ss); the 50 % crossing of the tap 257 / 314 / 207 ps;
   steering-gate fall 90-10 % 22 / 29 / 19 ps; sampler 0's supply 84 / 82 / 90 uA at 500 MHz.
@@ -85,7 +88,7 @@ T {DFE: limiters, steering pair} -200 -360 0 0 0.3 0.3 {}
 T {trim varactors (dq side)} -720 -360 0 0 0.3 0.3 {}
 T {trim varactors (vref side)} 520 -360 0 0 0.3 0.3 {}
 T {stage 2: latch (mirrored), X precharge} 920 -780 0 0 0.4 0.4 {}
-T {output inverters, wire loads} 1780 -780 0 0 0.4 0.4 {}
+T {output inverters} 1780 -780 0 0 0.4 0.4 {}
 T {cal inverter} -1440 140 0 0 0.3 0.3 {}
 T {DFE code decode} -1040 140 0 0 0.3 0.3 {}
 T {steering gates: gda = NOR(dfep, cal), gdb = NOR(dfen, cal)} -560 100 0 0 0.3 0.3 {}
@@ -270,9 +273,6 @@ N 1780 -380 1780 -300 {lab=xn}
 C {lab_pin.sym} 1780 -380 0 0 {name=l_xn3 lab=xn}
 N 1820 -380 1960 -380 {lab=outp}
 N 1960 -380 2080 -380 {lab=outp}
-C {capa.sym} 1960 -300 0 0 {name=CWP m=1 value=5f footprint=1206 device="wire load"}
-N 1960 -380 1960 -330 {lab=outp}
-N 1960 -270 1960 0 {lab=vss}
 C {opin.sym} 2080 -380 0 0 {name=p17 lab=outp}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 -450 0 0 {name=MONp L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 -450 0 1 {name=l_monb1 lab=vdd}
@@ -287,9 +287,6 @@ N 2180 -380 2180 -300 {lab=xp}
 C {lab_pin.sym} 2180 -380 0 0 {name=l_xp3 lab=xp}
 N 2220 -380 2300 -380 {lab=outn}
 N 2300 -380 2400 -380 {lab=outn}
-C {capa.sym} 2300 -300 0 0 {name=CWN m=1 value=5f footprint=1206 device="wire load"}
-N 2300 -380 2300 -330 {lab=outn}
-N 2300 -270 2300 0 {lab=vss}
 C {opin.sym} 2400 -380 0 0 {name=p18 lab=outn}
 C {sky130_fd_pr/pfet_01v8.sym} -1400 300 0 0 {name=MICp L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -1380 300 0 1 {name=l_micpb lab=vdd}

@@ -1,0 +1,512 @@
+# sampler: the Igmara sampler (cells/sampler.sch) drawn in Magic with the kit's device generators.
+# Run from the project's root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+# layout/sampler.tcl (make layout). Writes build/layout/sampler.mag and build/layout/sampler.gds.
+#
+# Floorplan (top to bottom; the cell is mirror-symmetric about x = 0 except for the input switches; the dq
+# side, dip / xp / cp, on the left, the vref side, din_ / xn / cn, on the right):
+#   C0  channel: stage-1 drains (dip, din_, tail), latch and output drains, vdd
+#   R1  pfets: the input pair M1/M2 as two 3 um fingers each, common centroid A B B A with a dummy at each end,
+#       inside its own n-tap guard ring; the tail MT (4 x 2 um) on both sides of the ring; the latch pfets
+#       MP1/MP2, the X precharge MPC1/MPC2 and the output pfets outward
+#   C1  channel: the pair's gates (din, dinr) on top, then a vdd shield, then the clocks
+#   R2  pfets: the DFE limiters in the middle (the 5 / 2 / 1 units of each code bit centred, the base unit and
+#       the LSB at the ends), the steering pair MDA (left, into dip) and MDB (right, into din_)
+#   C2  channel: the DFE gates, vss, the stage-2 drains, din/dinr from the switches, vref, dq
+#   R3  nfets: input switches MS1/MS2/MS3 in the middle, then MR1/MR2, the lvt pair MI1/MI2 under the lvt
+#       latch nfets MN1/MN2, the output nfets outward
+#   C3  channel: cal/calb, clkb between vss shields, xp/xn between vss shields, dip|din_, the trim control nets
+#   R4  nfets: the trim varactor banks, MCP (left, on dip) and MCN (right, on din_), mirror images, each unit
+#       order binary-interleaved (bit 3 on every second unit, bit 2 on every fourth...) so that each bit's
+#       units share the bank's centroid
+#   C4..C8 and R5..R8: the static logic. R5/R6: the inverters in the middle (DFE code, cal, trim sign and
+#       magnitude), the steering-gate NORs and the trim NORs on each side; R7/R8: the trim control drivers,
+#       m units of N 0.42 / P 0.84 for bit weight m. The nfet rows R6 and R8 are flipped so that each pfet and
+#       the nfet under it share one gate channel.
+# Wiring: every device is a kit PCell with one finger (wider devices are drawn as parallel fingers of the same
+# total width: MT 4 x 2, M1/M2 2 x 3, the MSB drivers m x unit, as the schematic's comment sizes them). Source
+# and drain leave on metal1 straight up (down in a flipped row) to a metal2 track of the channel above; the
+# gate leaves through a via stack on metal3 straight down to a metal2 track of the channel below. A net that
+# is in more than one channel is joined by a metal4 vertical placed by hand. Each track below is written by
+# hand; "a|b" is a track shared by a left-side net and its right-side mirror image.
+# Taps: a tap column (p-tap in the nfet rows, n-tap in the nwell rows) at most 3 devices from every device;
+# the pair has a full n-tap ring. Supplies: vdd and vss tracks 0.8 um wide in every channel, joined by 2 um
+# metal4 verticals at both edges (the tail carries about 1 mA at its peak; 0.8 um of met2 holds several).
+
+set root [pwd]
+file mkdir build/layout
+load sampler -force
+select top cell
+snap internal
+
+# ---------------------------------------------------------------- basic painting (microns)
+proc g {v} { return [expr {round($v * 200.0) / 200.0}] }
+proc R {layer x1 y1 x2 y2} {
+    box [g [expr {min($x1,$x2)}]]um [g [expr {min($y1,$y2)}]]um [g [expr {max($x1,$x2)}]]um [g [expr {max($y1,$y2)}]]um
+    paint $layer
+}
+proc C {layer x y wx wy} { R $layer [expr {$x-$wx/2.0}] [expr {$y-$wy/2.0}] [expr {$x+$wx/2.0}] [expr {$y+$wy/2.0}] }
+# via1 (m1-m2) at a point: magic's via1 area 0.26 (cut 0.15 + 0.055), metal 0.085 on two opposite sides
+proc v1 {x y} { C m1 $x $y 0.26 0.32; C m2 $x $y 0.32 0.26; C via1 $x $y 0.26 0.26 }
+# via2 (m2-m3): area 0.28 (cut 0.2 + 0.04), m2 0.085 on two sides, m3 0.065 around
+proc v2 {x y} { C m2 $x $y 0.37 0.28; C m3 $x $y 0.34 0.34; C via2 $x $y 0.28 0.28 }
+# via3 (m3-m4): area 0.32 (cut 0.2 + 0.06), m3 0.09 on two sides
+proc v3 {x y} { C m3 $x $y 0.34 0.38; C m4 $x $y 0.40 0.40; C via3 $x $y 0.32 0.32 }
+# a drop of a metal4 vertical onto its track: via2 and via3 stacked, the metal3 between them 0.34 x 0.72
+# (met3.6: 0.24 um2 at least), narrow across the track so that it clears the gate stubs 0.65 um away
+proc v23 {x y} { v2 $x $y; v3 $x $y; C m3 $x $y 0.34 0.72 }
+# a supply vertical onto a 0.8 um supply track: one wide via2 and via3 area each (magic cuts the arrays)
+proc vsup {x y} { C m2 $x $y 1.8 0.8; C m3 $x $y 1.8 0.8; C m4 $x $y 2.0 0.8; C via2 $x $y 1.6 0.6; C via3 $x $y 1.6 0.6 }
+
+# ---------------------------------------------------------------- devices
+# mos INST MODEL W L FLIP: a one-finger kit PCell (no guard ring of its own; the gate contact on the channel
+# side: bottom, or top in a flipped row). Returns its geometry relative to its diffusion centre.
+set ::npark 0
+proc mos {inst model w l flip} {
+    # (with a PCell selected, gencell would change that one in place of drawing a new one, and magic drops a
+    # PCell drawn exactly over an equal one: each is drawn at its own parking place until the row moves it)
+    select clear
+    incr ::npark
+    box [expr {200 + 5 * $::npark}]um 200um [expr {200 + 5 * $::npark}]um 200um
+    set p [sky130::${model}_defaults]
+    dict set p w $w
+    dict set p l $l
+    dict set p nf 1
+    dict set p guard 0
+    if {$flip} { dict set p topc 1; dict set p botc 0 } else { dict set p topc 0; dict set p botc 1 }
+    magic::gencell sky130::$model $inst {*}$p
+    # the geometry of a PCell is measured once for each set of parameters (a repeat reuses the cell)
+    set key "$model $w $l $flip"
+    if {[info exists ::geom($key)]} { select clear; return [dict replace $::geom($key) inst $inst] }
+    select cell $inst
+    set cd [lindex [lindex [what -list] 2] 0 1]
+    units microns
+    load $cd
+    select top cell
+    set cb [box values]
+    set dc [expr {[string match *pfet* $model] ? "pdc" : "ndc"}]
+    select area $dc
+    set db [select bbox]
+    select clear
+    box values {*}$cb
+    select area pc
+    set pb [select bbox]
+    select clear
+    load sampler
+    lassign $cb bx1 by1 bx2 by2
+    lassign $db dx1 dy1 dx2 dy2
+    lassign $pb px1 py1 px2 py2
+    set cx [expr {($dx1+$dx2)/2.0}]
+    set cy [expr {($dy1+$dy2)/2.0}]
+    set ::geom($key) [dict create inst $inst ll [list [expr {$bx1-$cx}] [expr {$by1-$cy}]] \
+        ws [expr {$dx1+0.085-$cx}] es [expr {$dx2-0.085-$cx}] \
+        dtop [expr {$dy2-$cy}] dbot [expr {$dy1-$cy}] \
+        gx [expr {($px1+$px2)/2.0-$cx}] gy [expr {($py1+$py2)/2.0-$cy}]]
+    return $::geom($key)
+}
+
+# ---------------------------------------------------------------- channels and drops
+# ::trk(CH,NET) = track y; ::pts(CH,NET) = x points on the track; drops are drawn once the tracks are known.
+set ::drops {}
+proc drop {ch net x y0 kind} { lappend ::drops [list $ch $net $x $y0 $kind] }
+
+# channel NAME YTOP {tracks}: tracks top to bottom, pitch 0.5 um; a supply track takes two pitches (0.8 um)
+proc channel {name ytop tracks} {
+    set y [expr {$ytop - 0.25}]
+    foreach t $tracks {
+        set sup [expr {$t in {vdd vss}}]
+        if {$sup} { set y [expr {$y - 0.25}] }
+        foreach net [split $t |] {
+            if {[info exists ::trk($name,$net)]} {
+                # a second supply track in a channel is a shield: its own key, joined at the edges
+                set n 2
+                while {[info exists ::trk($name,$net:$n)]} { incr n }
+                set net $net:$n
+            }
+            set ::trk($name,$net) $y
+            set ::trw($name,$net) [expr {$sup ? 0.8 : 0.3}]
+            lappend ::chnets($name) $net
+        }
+        set ::shared($name,$t) 1
+        set y [expr {$y - ($sup ? 0.75 : 0.5)}]
+    }
+    set ::chbot($name) [expr {$y + 0.25}]
+    return $::chbot($name)
+}
+
+# ---------------------------------------------------------------- rows
+# A slot: {dev INST MODEL W L WEST GATE EAST} or {tap} or {gap WIDTH}. The right half of a mirrored row is
+# written from the middle outward with {inner gate outer}; mirror builds the left half from it.
+array set ::mirror {dip din_ din_ dip din dinr dinr din xp xn xn xp yp yn yn yp outp outn outn outp
+    gda gdb gdb gda mga mgb mgb mga dfep dfen dfen dfep trim4 trim4b trim4b trim4}
+foreach k {0 1 2 3} {
+    foreach {a b} [list cp$k cn$k ep\[$k\] en\[$k\] mgp\[$k\] mgn\[$k\]] { set ::mirror($a) $b; set ::mirror($b) $a }
+}
+proc mn {net} { return [expr {[info exists ::mirror($net)] ? $::mirror($net) : $net}] }
+proc mname {inst} { return L$inst }
+proc half {slots} {
+    set rt {}; set lt {}
+    foreach s $slots {
+        if {[lindex $s 0] eq "dev"} {
+            lassign $s - inst model w len in gt out
+            lappend rt [list dev $inst $model $w $len $in $gt $out]
+            set lt [linsert $lt 0 [list dev [mname $inst] $model $w $len [mn $out] [mn $gt] [mn $in]]]
+        } else {
+            lappend rt $s
+            set lt [linsert $lt 0 $s]
+        }
+    }
+    return [list $lt $rt]
+}
+
+# row NAME YC FLIP TAPNET WMAX UP DOWN SLOTS: places the slots left to right, centred on x = 0, their
+# diffusions centred on y = YC; the source/drain drops go to channel UP (DOWN if flipped), the gate drops
+# to channel DOWN (UP if flipped). Returns the x of every slot's centre (for the hand-placed verticals).
+proc row {name yc flip tapnet wmax up down slots} {
+    set sdch [expr {$flip ? $down : $up}]
+    set gch  [expr {$flip ? $up : $down}]
+    set items {}
+    set x 0.0
+    foreach s $slots {
+        switch [lindex $s 0] {
+            dev {
+                lassign $s - inst model w l west gt east
+                set d [mos $inst $model $w $l $flip]
+                set pitch [expr {[dict get $d es] - [dict get $d ws] + 0.86}]
+                lappend items [list dev $d [expr {$x + $pitch/2.0}] $west $gt $east]
+                set x [expr {$x + $pitch}]
+            }
+            tap { lappend items [list tap [expr {$x + 0.5}]]; set x [expr {$x + 1.0}] }
+            gap { lappend items [list gap]; set x [expr {$x + [lindex $s 1]}] }
+        }
+    }
+    set x0 [expr {-$x / 2.0}]
+    set ::rowx($name) [list $x0 [expr {-$x0}]]
+    set xs {}
+    set h [expr {max($wmax, 0.6)}]
+    foreach it $items {
+        switch [lindex $it 0] {
+            dev {
+                lassign $it - d xc west gt east
+                set xc [expr {$xc + $x0}]
+                lappend xs $xc
+                select cell [dict get $d inst]
+                lassign [dict get $d ll] lx ly
+                move to [g [expr {$xc + $lx}]]um [g [expr {$yc + $ly}]]um
+                select clear
+                set ws [expr {$xc + [dict get $d ws]}]
+                set es [expr {$xc + [dict get $d es]}]
+                set sy [expr {$flip ? $yc + [dict get $d dtop] : $yc + [dict get $d dbot]}]
+                drop $sdch $west $ws $yc sd
+                drop $sdch $east $es $yc sd
+                drop $gch $gt [expr {$xc + [dict get $d gx]}] [expr {$yc + [dict get $d gy]}] [expr {$flip ? "gu" : "gd"}]
+            }
+            tap {
+                set xc [expr {[lindex $it 1] + $x0}]
+                lappend xs $xc
+                tapcol $xc $yc $h [expr {$tapnet eq "vdd" ? "n" : "p"}]
+                drop $sdch $tapnet $xc $yc sd
+            }
+            gap { lappend xs {} }
+        }
+    }
+    return $xs
+}
+
+# a tap column: diffusion 0.41 wide, contact 0.17 inside it by 0.12, li over, mcon and metal1 over that
+proc tapcol {x yc h type} {
+    set hy [expr {$h / 2.0}]
+    R ${type}sd [expr {$x-0.205}] [expr {$yc-$hy}] [expr {$x+0.205}] [expr {$yc+$hy}]
+    R li [expr {$x-0.165}] [expr {$yc-$hy+0.04}] [expr {$x+0.165}] [expr {$yc+$hy-0.04}]
+    R ${type}sc [expr {$x-0.085}] [expr {$yc-$hy+0.12}] [expr {$x+0.085}] [expr {$yc+$hy-0.12}]
+    R mcon [expr {$x-0.085}] [expr {$yc-$hy+0.12}] [expr {$x+0.085}] [expr {$yc+$hy-0.12}]
+    R m1 [expr {$x-0.115}] [expr {$yc-$hy+0.06}] [expr {$x+0.115}] [expr {$yc+$hy-0.06}]
+}
+# a horizontal tap strip (the pair's ring): the same layers turned
+proc tapstrip {x1 x2 y type} {
+    R ${type}sd $x1 [expr {$y-0.205}] $x2 [expr {$y+0.205}]
+    R li [expr {$x1+0.04}] [expr {$y-0.165}] [expr {$x2-0.04}] [expr {$y+0.165}]
+    R ${type}sc [expr {$x1+0.12}] [expr {$y-0.085}] [expr {$x2-0.12}] [expr {$y+0.085}]
+}
+
+# ---------------------------------------------------------------- wiring
+# vert NET X {CHANNELS}: a metal4 vertical at X joining the net's tracks in those channels
+set ::verts {}
+set ::vias {}
+set ::svias {}
+proc vert {net x chs} {
+    set ys {}
+    foreach ch $chs {
+        if {![info exists ::trk($ch,$net)]} { error "vert $net: no track in $ch" }
+        lappend ys $::trk($ch,$net)
+        lappend ::pts($ch,$net) $x
+        lappend ::vias [list $x $::trk($ch,$net)]
+    }
+    set w [expr {$net in {vdd vss} ? 2.0 : 0.4}]
+    R m4 [expr {$x-$w/2}] [expr {[tcl::mathfunc::min {*}$ys]-0.2}] [expr {$x+$w/2}] [expr {[tcl::mathfunc::max {*}$ys]+0.2}]
+    lappend ::verts [list $net $x $chs]
+}
+
+proc wire_all {} {
+    # the drops
+    foreach dr $::drops {
+        lassign $dr ch net x y0 kind
+        if {![info exists ::trk($ch,$net)]} { error "no track for $net in $ch" }
+        set yt $::trk($ch,$net)
+        lappend ::pts($ch,$net) $x
+        if {$kind eq "sd"} {
+            R m1 [expr {$x-0.115}] $y0 [expr {$x+0.115}] $yt
+            v1 $x $yt
+        } else {
+            # gate: via1 + via2 stacked 0.1 um off the poly contact, away from the diffusion, then metal3
+            set yv [expr {$kind eq "gd" ? $y0 - 0.1 : $y0 + 0.1}]
+            R m1 [expr {$x-0.145}] $y0 [expr {$x+0.145}] [expr {$kind eq "gd" ? $yv - 0.16 : $yv + 0.16}]
+            v1 $x $yv
+            C m2 $x $yv 0.37 0.37
+            v2 $x $yv
+            R m3 [expr {$x-0.17}] $yv [expr {$x+0.17}] $yt
+            v2 $x $yt
+        }
+    }
+    # the tracks: each from its leftmost to its rightmost point; a net with points on both sides of the
+    # middle gets a span symmetric about x = 0, so that mirror-image nets have equal lengths
+    foreach key [array names ::pts] {
+        lassign [split $key ,] ch net
+        set xs $::pts($key)
+        set a [tcl::mathfunc::min {*}$xs]
+        set b [tcl::mathfunc::max {*}$xs]
+        if {$a < 0 && $b > 0} { set m [expr {max(-$a, $b)}]; set a [expr {-$m}]; set b $m }
+        set ::span($key) [list $a $b]
+        set y $::trk($key)
+        set hw [expr {$::trw($key) / 2.0}]
+        R m2 [expr {$a-0.25}] [expr {$y-$hw}] [expr {$b+0.25}] [expr {$y+$hw}]
+    }
+    foreach v $::vias { lassign $v x y; v23 $x $y }
+    foreach v $::svias { lassign $v x y; vsup $x $y }
+    # shared tracks: the nets' drawn spans must keep 0.2 um apart
+    foreach key [array names ::shared] {
+        lassign [split $key ,] ch t
+        set nets [split $t |]
+        foreach n1 $nets {
+            foreach n2 $nets {
+                if {$n1 ne $n2 && [info exists ::span($ch,$n1)] && [info exists ::span($ch,$n2)]} {
+                    lassign $::span($ch,$n1) a1 b1
+                    lassign $::span($ch,$n2) a2 b2
+                    if {$b1 + 0.7 > $a2 && $b2 + 0.7 > $a1} { error "track $t in $ch: $n1 and $n2 overlap" }
+                }
+            }
+        }
+    }
+}
+
+# ================================================================ the floorplan
+set N sky130_fd_pr__nfet_01v8
+set P sky130_fd_pr__pfet_01v8
+set LV sky130_fd_pr__nfet_01v8_lvt
+
+# ---- R1: the input pair in its ring, the tail, the latch and output pfets
+set r1mid [list \
+    [list dev XMD1 $P 3 0.3 vdd vdd vdd] \
+    [list dev XM1a $P 3 0.3 tail din dip] \
+    [list dev XM2a $P 3 0.3 din_ dinr tail] \
+    [list dev XM2b $P 3 0.3 tail dinr din_] \
+    [list dev XM1b $P 3 0.3 dip din tail] \
+    [list dev XMD2 $P 3 0.3 vdd vdd vdd]]
+lassign [half [list {gap 1.2} {tap} \
+    [list dev XMTa $P 2 0.15 tail clkb vdd] [list dev XMTb $P 2 0.15 vdd clkb tail] {tap} \
+    [list dev XMP2 $P 1 0.15 xn xp vdd] [list dev XMPC2 $P 0.8 0.15 vdd clk xn] {tap} \
+    [list dev XMOPp $P 2.5 0.15 outp xn vdd] {tap}]] r1l r1r
+# ---- R2: the DFE limiters (b0 b2 b2 b1 b2 b1 b2 b2 base) and the steering pair
+set r2mid {}
+foreach {i g} {7 dfeb0 6 dfeb2 5 dfeb2 4 dfeb1 3 dfeb2 2 dfeb1 1 dfeb2 0 dfeb2} {
+    lappend r2mid [list dev XMDL$i $P 0.42 0.47 td $g tail]
+}
+lappend r2mid [list dev XMDL9 $P 0.6 0.5 td vss tail]
+set r2out [list {tap}]
+foreach i {0 1 2 3} { lappend r2out [list dev XMDB$i $P 0.42 0.15 td gdb din_] }
+lappend r2out {tap}
+lassign [half $r2out] r2l r2r
+# ---- R3: the input switches, reset, stage 2 and the output nfets
+set r3mid [list [list dev XMS2 $N 2 0.15 vref cal din] [list dev XMS1 $N 2 0.15 din calb dq] \
+    [list dev XMS3 $N 2 0.15 vref vdd dinr] {gap 1.3}]
+lassign [half [list {tap} [list dev XMR2 $N 1 0.15 din_ clkb vss] [list dev XMI2 $LV 2 0.15 vss din_ yn] \
+    [list dev XMN2 $LV 1.5 0.15 yn xp xn] {tap} [list dev XMOPn $N 1 0.15 vss xn outp] {tap}]] r3l r3r
+# ---- R4: the varactor banks; unit i carries bit 3 (i odd), 2 (i = 2 mod 4), 1 (i = 4 mod 8) or 0 (i = 8)
+set r4out {}
+for {set i 1} {$i <= 15} {incr i} {
+    set b [expr {$i % 2 ? 3 : ($i % 4 == 2 ? 2 : ($i % 8 == 4 ? 1 : 0))}]
+    lappend r4out [list dev XMCN$i $N 0.6 0.15 cn$b din_ cn$b]
+    if {$i % 5 == 0} { lappend r4out {tap} }
+}
+lassign [half $r4out] r4l r4r
+# ---- R5/R6: the logic; column by column, the pfet over the nfet with the same gate
+set r5mid {}; set r6mid {}
+foreach {inst in out} {MIDp2 dfe2 dfeb2 MIDp1 dfe1 dfeb1 MIDp0 dfe0 dfeb0 MICp cal calb MISp trim4 trim4b \
+        MITp3 trim3 trimb[3] MITp2 trim2 trimb[2] MITp1 trim1 trimb[1] MITp0 trim0 trimb[0]} {
+    lappend r5mid [list dev X$inst $P 0.84 0.15 vdd $in $out]
+    lappend r6mid [list dev X[string map {p n} $inst] $N 0.42 0.15 vss $in $out]
+}
+set r5out [list {tap} [list dev XMGBp2 $P 0.84 0.15 vdd cal mgb] [list dev XMGBp1 $P 0.84 0.15 mgb dfen gdb] {tap}]
+set r6out [list {tap} [list dev XMGBn2 $N 0.42 0.15 vss cal gdb] [list dev XMGBn1 $N 1 0.15 gdb dfen vss] {tap}]
+foreach k {3 2 1 0} {
+    lappend r5out [list dev XMGNpa$k $P 0.84 0.15 vdd trimb\[$k\] mgn\[$k\]] [list dev XMGNpb$k $P 0.84 0.15 mgn\[$k\] trim4b en\[$k\]]
+    lappend r6out [list dev XMGNna$k $N 0.42 0.15 vss trimb\[$k\] en\[$k\]] [list dev XMGNnb$k $N 0.42 0.15 en\[$k\] trim4b vss]
+    if {$k % 2 == 0} { lappend r5out {tap}; lappend r6out {tap} }
+}
+lassign [half $r5out] r5l r5r
+lassign [half $r6out] r6l r6r
+# ---- R7/R8: the trim control drivers, m units for bit weight m
+set r7out {}; set r8out {}
+foreach {k m} {3 8 2 4 1 2 0 1} {
+    for {set u 0} {$u < $m} {incr u} {
+        lappend r7out [list dev XMHN${k}p$u $P 0.84 0.15 vdd en\[$k\] cn$k]
+        lappend r8out [list dev XMHN${k}n$u $N 0.42 0.15 vss en\[$k\] cn$k]
+        if {$u == 3 || ($u == $m - 1 && $k != 1)} { lappend r7out {tap}; lappend r8out {tap} }
+    }
+}
+lassign [half $r7out] r7l r7r
+lassign [half $r8out] r8l r8r
+
+# ---- channels (tracks top to bottom, written by hand) and row heights
+set OUTS {trim4b|trimb[3]|trimb[2]|trimb[1]|trimb[0]}
+set LOCP {mga|mgb|mgp[3]|mgn[3]|mgp[2]|mgn[2]|mgp[1]|mgn[1]|mgp[0]|mgn[0]}
+set EPA {ep[3]|en[3]|ep[0]|en[0]}
+set EPB {ep[2]|en[2]|ep[1]|en[1]}
+set EPEN $EPA|$EPB
+set CPCN {cp3|cn3|cp2|cn2|cp1|cn1|cp0|cn0}
+set y 0.0
+set y [channel C0 $y {vdd dip tail din_ vdd xp|xn outn|outp}]
+set y1 [expr {$y - 1.1 - 1.5}]
+set y [channel C1 [expr {$y1 - 1.5 - 0.65 - 1.2}] {vdd din dinr vdd clkb clk vdd xp xn vdd tail td dip|din_}]
+set y2 [expr {$y - 0.2 - 0.3}]
+set y [channel C2 [expr {$y2 - 0.3 - 0.95}] {gda|gdb dfeb2 dfeb1 dfeb0 vss xp|xn yp|yn dip|din_ outn|outp vss din|dinr vref dq}]
+set y3 [expr {$y - 0.2 - 1.0}]
+set y [channel C3 [expr {$y3 - 1.0 - 0.95}] {calb cal vdd vss clkb vss xp xn vss dip|din_ cp3|cn3 cp2|cn2 cp1|cn1 cp0|cn0 vss}]
+set y4 [expr {$y - 0.2 - 0.3}]
+set y [channel C4 [expr {$y4 - 0.3 - 0.95}] [list dip|din_ vdd dfeb2 dfeb1 dfeb0 calb $OUTS $LOCP gda|gdb $EPEN]]
+set y5 [expr {$y - 0.2 - 0.42}]
+set y [channel C5 [expr {$y5 - 0.42 - 0.95}] {dfe2|dfe1|dfe0|trim3|trim2|trim1|trim0 cal trim4 trim4b trimb[3] trimb[2] trimb[1] trimb[0] dfep|dfen}]
+set y6 [expr {$y - 0.95 - 0.5}]
+set y [channel C6 [expr {$y6 - 0.5 - 0.2}] [list vss dfeb2 dfeb1 dfeb0 calb $OUTS gda|gdb|$EPEN $CPCN vdd]]
+set y7 [expr {$y - 0.2 - 0.42}]
+set y [channel C7 [expr {$y7 - 0.42 - 0.95}] [list $EPA $EPB]]
+set y8 [expr {$y - 0.95 - 0.21}]
+set y [channel C8 [expr {$y8 - 0.21 - 0.2}] [list $CPCN vss]]
+set ybot $y
+
+set x1 [row R1 $y1 0 vdd 3   C0 C1 [concat $r1l $r1mid $r1r]]
+set x2 [row R2 $y2 0 vdd 0.6 C1 C2 [concat $r2l $r2mid $r2r]]
+set x3 [row R3 $y3 0 vss 2   C2 C3 [concat $r3l $r3mid $r3r]]
+set x4 [row R4 $y4 0 vss 0.6 C3 C4 [concat $r4l {{tap}} $r4r]]
+set x5 [row R5 $y5 0 vdd 0.84 C4 C5 [concat $r5l $r5mid $r5r]]
+set x6 [row R6 $y6 1 vss 1.0 C5 C6 [concat $r6l $r6mid $r6r]]
+set x7 [row R7 $y7 0 vdd 0.84 C6 C7 [concat $r7l {{tap}} $r7r]]
+set x8 [row R8 $y8 1 vss 0.42 C7 C8 [concat $r8l {{tap}} $r8r]]
+if {0} {
+foreach r {R1 R2 R3 R4 R5 R6 R7 R8} xs [list $x1 $x2 $x3 $x4 $x5 $x6 $x7 $x8] yc [list $y1 $y2 $y3 $y4 $y5 $y6 $y7 $y8] {
+    puts "ROW $r y=$yc x=$::rowx($r) slots: [lmap v $xs {expr {$v eq {} ? {-} : [format %.3f $v]}}]"
+}
+foreach c {C0 C1 C2 C3 C4 C5 C6 C7 C8} {
+    puts "CHANNEL $c: [lmap n $::chnets($c) {format {%s=%.2f} $n $::trk($c,$n)}]"
+}
+}
+
+# ---- wells and the pair's guard ring
+proc well {x1 y1 x2 y2} { R nwell $x1 $y1 $x2 $y2 }
+lassign $::rowx(R1) a b
+lassign $::rowx(R2) c d
+well [expr {min($a,$c)-0.6}] [expr {$y2-0.3-1.2}] [expr {max($b,$d)+0.6}] [expr {$y1+1.5+1.0}]
+foreach r {R5 R7} yc [list $y5 $y7] {
+    lassign $::rowx($r) a b
+    well [expr {$a-0.6}] [expr {$yc-0.42-1.0}] [expr {$b+0.6}] [expr {$yc+0.42+0.5}]
+}
+# the ring: columns at x = +-4.95 (the 1.2 um gaps beside the dummies), strips 0.55 above the diffusion and
+# below the gate contacts; its columns go up to vdd like the taps
+set rt [expr {$y1 + 1.5 + 0.55}]
+set rb [expr {$y1 - 1.5 - 0.85}]
+foreach x {-4.95 4.95} {
+    tapcol $x [expr {($rt+$rb)/2.0}] [expr {$rt-$rb+0.41}] n
+    drop C0 vdd $x $y1 sd
+}
+tapstrip -5.155 5.155 $rt n
+tapstrip -5.155 5.155 $rb n
+
+# ---- the metal4 verticals, placed by hand (x in um; each joins the net's tracks in the listed channels).
+# Mirror-image nets sit at mirror-image x. Each x keeps 0.65 um from the gate stubs that pass its tracks.
+foreach s {-1 1} {
+    vert tail [expr {$s*4.95}] {C0 C1}
+    vert clkb [expr {$s*7.85}] {C1 C3}
+}
+foreach {net x chs} {
+    dip    -13.85 {C0 C1 C2 C3 C4}   din_   13.85 {C0 C1 C2 C3 C4}
+    xp     -11.45 {C0 C1 C2 C3}      xn     11.45 {C0 C1 C2 C3}
+    outn   -15.2  {C0 C2}            outp   15.2  {C0 C2}
+    din    -1.45  {C1 C2}            dinr   1.45  {C1 C2}
+    gda    -8.955 {C2 C4 C6}         gdb    8.955 {C2 C4 C6}
+    trim4b  0.65  {C4 C5 C6}
+    trimb[3] 1.95 {C4 C5 C6}  trimb[2] 3.25 {C4 C5 C6}  trimb[1] 4.55 {C4 C5 C6}  trimb[0] 5.85 {C4 C5 C6}
+    ep[3] -11.25 {C4 C6 C7}  en[3] 11.25 {C4 C6 C7}   ep[2] -16.15 {C4 C6 C7}  en[2] 16.15 {C4 C6 C7}
+    ep[1] -18.3  {C4 C6 C7}  en[1] 18.3  {C4 C6 C7}   ep[0] -24.0  {C4 C6 C7}  en[0] 24.0  {C4 C6 C7}
+    cp3 -6.7 {C3 C6 C8}   cn3 6.7 {C3 C6 C8}   cp2 -17.45 {C3 C6 C8}  cn2 17.45 {C3 C6 C8}
+    cp1 -19.1 {C3 C6 C8}  cn1 19.1 {C3 C6 C8}  cp0 -22.9 {C3 C6 C8}  cn0 22.9 {C3 C6 C8}
+    dfeb2 -24.9 {C2 C4 C6}  dfeb1 -25.6 {C2 C4 C6}  dfeb0 -26.3 {C2 C4 C6}
+    calb  -27.0 {C3 C4 C6}  cal   -27.7 {C3 C5}
+} { vert $net $x $chs }
+
+# ---- supplies: every vdd / vss track (shields too) runs to 2 um metal4 verticals at both edges
+set XV 30.0
+set XS 33.0
+foreach key [array names ::trk] {
+    lassign [split $key ,] ch net
+    set base [lindex [split $net :] 0]
+    if {$base ni {vdd vss}} continue
+    set xe [expr {$base eq "vdd" ? $XV : $XS}]
+    lappend ::pts($key) [expr {-$xe}] $xe
+    foreach x [list [expr {-$xe}] $xe] { lappend ::svias [list $x $::trk($key)] }
+}
+foreach x [list -$XV $XV] { R m4 [expr {$x-1.0}] [expr {$ybot-0.5}] [expr {$x+1.0}] 0.5 }
+foreach x [list -$XS $XS] { R m4 [expr {$x-1.0}] [expr {$ybot-0.5}] [expr {$x+1.0}] 0.5 }
+
+wire_all
+
+# ---- labels: every net on its first track; the ports in the order of the schematic's .subckt line
+set ports {vdd vss dq vref cal clk clkb dfep dfen dfe2 dfe1 dfe0 trim4 trim3 trim2 trim1 trim0 outp outn}
+set done {}
+foreach c {C0 C1 C2 C3 C4 C5 C6 C7 C8} {
+    foreach net $::chnets($c) {
+        if {[string first : $net] >= 0 || $net in $done || ![info exists ::span($c,$net)]} continue
+        lappend done $net
+        lassign $::span($c,$net) a b
+        set y $::trk($c,$net)
+        box [g [expr {$a-0.1}]]um [g [expr {$y-0.1}]]um [g [expr {$a+0.1}]]um [g [expr {$y+0.1}]]um
+        label $net c metal2
+    }
+}
+set i 1
+foreach p $ports {
+    select clear
+    set found 0
+    foreach c {C0 C1 C2 C3 C4 C5 C6 C7 C8} {
+        if {[info exists ::span($c,$p)]} {
+            lassign $::span($c,$p) a b
+            set y $::trk($c,$p)
+            box [g [expr {$a-0.1}]]um [g [expr {$y-0.1}]]um [g [expr {$a+0.1}]]um [g [expr {$y+0.1}]]um
+            port make $i
+            port use [expr {$p in {vdd vss} ? ($p eq "vdd" ? "power" : "ground") : "signal"}]
+            port class [expr {$p in {outp outn} ? "output" : ($p in {vdd vss} ? "bidirectional" : "input")}]
+            set found 1
+            break
+        }
+    }
+    if {!$found} { error "port $p has no track" }
+    incr i
+}
+
+select top cell
+puts "SAMPLER bbox [box values]"
+# the .mag of the cell and of the kit's PCells beside it, and the GDS with the PCells inside
+cd $root/build/layout
+writeall force
+gds write sampler.gds
+cd $root
+puts "SAMPLER written"
+quit -noprompt
