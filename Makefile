@@ -18,7 +18,7 @@ NETLISTS   := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 # installs the same).
 PY_PKGS    := numpy==2.4.6 scipy==1.17.1 matplotlib==3.11.2 pytest==9.2.0 cocotb==2.1.0
 
-.PHONY: all venv netlist test bench model lane signoff clean plots print-py-pkgs
+.PHONY: all venv netlist test bench model lane signoff clean plots print-py-pkgs layout plot-layout
 
 all: netlist
 
@@ -62,6 +62,21 @@ signoff: venv netlist
 
 clean:
 	rm -rf build
+
+# ---- The drawn sampler (layout/sampler.tcl): build/layout/sampler.mag (with the kit PCells' .mag beside it) and
+# build/layout/sampler.gds, judged by signoff/sampler.toml (signoff extract signoff/sampler.toml sampler, then
+# signoff run signoff/sampler.toml).
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+layout: build/layout/sampler.gds
+build/layout/sampler.gds: layout/sampler.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sampler.tcl >build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@grep -q 'SAMPLER written' build/layout/magic.log || { tail -20 build/layout/magic.log; echo "layout: magic wrote no sampler"; exit 1; }
+
+# The plot of the drawn sampler (KLayout's Python module, in $(PYTHON_EXE))
+plot-layout: build/layout/sampler.gds
+	$(PYTHON_EXE) layout/plot_sampler.py
 
 # The pinned Python packages, for .ci/run
 print-py-pkgs:

@@ -113,6 +113,8 @@ proc drop {ch net x y0 kind} { lappend ::drops [list $ch $net $x $y0 $kind] }
 proc channel {name ytop tracks} {
     set y [expr {$ytop - 0.25}]
     foreach t $tracks {
+        # "-": an empty pitch (space around the integrating and latch nodes, which keeps their coupling low)
+        if {$t eq "-"} { set y [expr {$y - 0.5}]; continue }
         set sup [expr {$t in {vdd vss}}]
         if {$sup} { set y [expr {$y - 0.25}] }
         foreach net [split $t |] {
@@ -244,6 +246,8 @@ proc vert {net x chs} {
     set w [expr {$net in {vdd vss} ? 2.0 : 0.4}]
     R m4 [expr {$x-$w/2}] [expr {[tcl::mathfunc::min {*}$ys]-0.2}] [expr {$x+$w/2}] [expr {[tcl::mathfunc::max {*}$ys]+0.2}]
     lappend ::verts [list $net $x $chs]
+    set l [expr {[tcl::mathfunc::max {*}$ys] - [tcl::mathfunc::min {*}$ys] + 0.4}]
+    set ::len(m4,$net) [expr {[info exists ::len(m4,$net)] ? $::len(m4,$net) + $l : $l}]
 }
 
 proc wire_all {} {
@@ -253,6 +257,7 @@ proc wire_all {} {
         if {![info exists ::trk($ch,$net)]} { error "no track for $net in $ch" }
         set yt $::trk($ch,$net)
         lappend ::pts($ch,$net) $x
+        set ::len(dr,$net) [expr {[info exists ::len(dr,$net)] ? $::len(dr,$net) + abs($yt-$y0) : abs($yt-$y0)}]
         if {$kind eq "sd"} {
             R m1 [expr {$x-0.115}] $y0 [expr {$x+0.115}] $yt
             v1 $x $yt
@@ -279,6 +284,8 @@ proc wire_all {} {
         set y $::trk($key)
         set hw [expr {$::trw($key) / 2.0}]
         R m2 [expr {$a-0.25}] [expr {$y-$hw}] [expr {$b+0.25}] [expr {$y+$hw}]
+        set n0 [lindex [split $net :] 0]
+        set ::len(m2,$n0) [expr {[info exists ::len(m2,$n0)] ? $::len(m2,$n0) + $b - $a + 0.5 : $b - $a + 0.5}]
     }
     foreach v $::vias { lassign $v x y; v23 $x $y }
     foreach v $::svias { lassign $v x y; vsup $x $y }
@@ -374,15 +381,15 @@ set EPB {ep[2]|en[2]|ep[1]|en[1]}
 set EPEN $EPA|$EPB
 set CPCN {cp3|cn3|cp2|cn2|cp1|cn1|cp0|cn0}
 set y 0.0
-set y [channel C0 $y {vdd dip tail din_ vdd xp|xn outn|outp}]
+set y [channel C0 $y {vdd - dip - tail - din_ - vdd xp|xn outn|outp}]
 set y1 [expr {$y - 1.1 - 1.5}]
-set y [channel C1 [expr {$y1 - 1.5 - 0.65 - 1.2}] {vdd din dinr vdd clkb clk vdd xp xn vdd tail td dip|din_}]
+set y [channel C1 [expr {$y1 - 1.5 - 0.65 - 1.2}] {vdd din dinr vdd clkb clk vdd - xp - vdd - xn - vdd tail td - dip|din_}]
 set y2 [expr {$y - 0.2 - 0.3}]
-set y [channel C2 [expr {$y2 - 0.3 - 0.95}] {gda|gdb dfeb2 dfeb1 dfeb0 vss xp|xn yp|yn dip|din_ outn|outp vss din|dinr vref dq}]
+set y [channel C2 [expr {$y2 - 0.3 - 0.95}] {gda|gdb dfeb2 dfeb1 dfeb0 vss - xp|xn - yp|yn - dip|din_ - outn|outp vss din|dinr vref dq}]
 set y3 [expr {$y - 0.2 - 1.0}]
-set y [channel C3 [expr {$y3 - 1.0 - 0.95}] {calb cal vdd vss clkb vss xp xn vss dip|din_ cp3|cn3 cp2|cn2 cp1|cn1 cp0|cn0 vss}]
+set y [channel C3 [expr {$y3 - 1.0 - 0.95}] {calb cal vdd vss clkb vss - xp - vss - xn - vss - dip|din_ - cp3|cn3 cp2|cn2 cp1|cn1 cp0|cn0 vss}]
 set y4 [expr {$y - 0.2 - 0.3}]
-set y [channel C4 [expr {$y4 - 0.3 - 0.95}] [list dip|din_ vdd dfeb2 dfeb1 dfeb0 calb $OUTS $LOCP gda|gdb $EPEN]]
+set y [channel C4 [expr {$y4 - 0.3 - 0.95}] [list dip|din_ - vdd dfeb2 dfeb1 dfeb0 calb $OUTS $LOCP gda|gdb $EPEN]]
 set y5 [expr {$y - 0.2 - 0.42}]
 set y [channel C5 [expr {$y5 - 0.42 - 0.95}] {dfe2|dfe1|dfe0|trim3|trim2|trim1|trim0 cal trim4 trim4b trimb[3] trimb[2] trimb[1] trimb[0] dfep|dfen}]
 set y6 [expr {$y - 0.95 - 0.5}]
@@ -437,7 +444,7 @@ foreach s {-1 1} {
     vert clkb [expr {$s*7.85}] {C1 C3}
 }
 foreach {net x chs} {
-    dip    -13.85 {C0 C1 C2 C3 C4}   din_   13.85 {C0 C1 C2 C3 C4}
+    dip    -3.75  {C0 C1 C2 C3 C4}   din_   3.75  {C0 C1 C2 C3 C4}
     xp     -11.45 {C0 C1 C2 C3}      xn     11.45 {C0 C1 C2 C3}
     outn   -15.2  {C0 C2}            outp   15.2  {C0 C2}
     din    -1.45  {C1 C2}            dinr   1.45  {C1 C2}
@@ -501,6 +508,10 @@ foreach p $ports {
     incr i
 }
 
+foreach n {dip din_ xp xn tail td yp gda outp clk clkb din} {
+    puts [format "LEN %-5s m2 %6.1f  m4 %6.1f  drops %6.1f" $n [expr {[info exists ::len(m2,$n)] ? $::len(m2,$n) : 0}] \
+        [expr {[info exists ::len(m4,$n)] ? $::len(m4,$n) : 0}] [expr {[info exists ::len(dr,$n)] ? $::len(dr,$n) : 0}]]
+}
 select top cell
 puts "SAMPLER bbox [box values]"
 # the .mag of the cell and of the kit's PCells beside it, and the GDS with the PCells inside
