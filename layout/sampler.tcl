@@ -116,6 +116,7 @@ proc channel {name ytop tracks} {
         # "-": an empty pitch (space around the integrating and latch nodes, which keeps their coupling low)
         if {$t eq "-"} { set y [expr {$y - 0.5}]; continue }
         set sup [expr {$t in {vdd vss}}]
+        if {[string index $t end] eq "~"} { set t [string range $t 0 end-1]; set ::split($name,$t) 1 }
         if {$sup} { set y [expr {$y - 0.25}] }
         foreach net [split $t |] {
             if {[info exists ::trk($name,$net)]} {
@@ -138,7 +139,7 @@ proc channel {name ytop tracks} {
 # ---------------------------------------------------------------- rows
 # A slot: {dev INST MODEL W L WEST GATE EAST} or {tap} or {gap WIDTH}. The right half of a mirrored row is
 # written from the middle outward with {inner gate outer}; mirror builds the left half from it.
-array set ::mirror {dip din_ din_ dip din dinr dinr din xp xn xn xp yp yn yn yp outp outn outn outp
+array set ::mirror {dipb din_b din_b dipb dip din_ din_ dip din dinr dinr din xp xn xn xp yp yn yn yp outp outn outn outp
     gda gdb gdb gda mga mgb mgb mga dfep dfen dfen dfep trim4 trim4b trim4b trim4}
 foreach k {0 1 2 3} {
     foreach {a b} [list cp$k cn$k ep\[$k\] en\[$k\] mgp\[$k\] mgn\[$k\]] { set ::mirror($a) $b; set ::mirror($b) $a }
@@ -149,9 +150,9 @@ proc half {slots} {
     set rt {}; set lt {}
     foreach s $slots {
         if {[lindex $s 0] eq "dev"} {
-            lassign $s - inst model w len in gt out
-            lappend rt [list dev $inst $model $w $len $in $gt $out]
-            set lt [linsert $lt 0 [list dev [mname $inst] $model $w $len [mn $out] [mn $gt] [mn $in]]]
+            lassign $s - inst model w len in gt out fl pt
+            lappend rt [list dev $inst $model $w $len $in $gt $out $fl $pt]
+            set lt [linsert $lt 0 [list dev [mname $inst] $model $w $len [mn $out] [mn $gt] [mn $in] $fl $pt]]
         } else {
             lappend rt $s
             set lt [linsert $lt 0 $s]
@@ -161,20 +162,21 @@ proc half {slots} {
 }
 
 # row NAME YC FLIP TAPNET WMAX UP DOWN SLOTS: places the slots left to right, centred on x = 0, their
-# diffusions centred on y = YC; the source/drain drops go to channel UP (DOWN if flipped), the gate drops
-# to channel DOWN (UP if flipped). Returns the x of every slot's centre (for the hand-placed verticals).
+# diffusions centred on y = YC. A device leaves its source and drain to channel UP and its gate to DOWN, or
+# the other way round when flipped (FLIP, or the slot's own ninth field); the taps go with the row's sources.
+# A slot's tenth field sets its pitch (default: the device's width plus 0.86 um, which keeps a metal4 drop
+# 0.65 um from the gate stubs at the slot edges). Returns the x of every slot's centre.
 proc row {name yc flip tapnet wmax up down slots} {
-    set sdch [expr {$flip ? $down : $up}]
-    set gch  [expr {$flip ? $up : $down}]
     set items {}
     set x 0.0
     foreach s $slots {
         switch [lindex $s 0] {
             dev {
-                lassign $s - inst model w l west gt east
-                set d [mos $inst $model $w $l $flip]
-                set pitch [expr {[dict get $d es] - [dict get $d ws] + 0.86}]
-                lappend items [list dev $d [expr {$x + $pitch/2.0}] $west $gt $east]
+                lassign $s - inst model w l west gt east fl pt
+                if {$fl eq ""} { set fl $flip }
+                set d [mos $inst $model $w $l $fl]
+                set pitch [expr {$pt eq "" ? [dict get $d es] - [dict get $d ws] + 0.86 : $pt}]
+                lappend items [list dev $d [expr {$x + $pitch/2.0}] $west $gt $east $fl]
                 set x [expr {$x + $pitch}]
             }
             tap { lappend items [list tap [expr {$x + 0.5}]]; set x [expr {$x + 1.0}] }
@@ -188,25 +190,24 @@ proc row {name yc flip tapnet wmax up down slots} {
     foreach it $items {
         switch [lindex $it 0] {
             dev {
-                lassign $it - d xc west gt east
+                lassign $it - d xc west gt east fl
                 set xc [expr {$xc + $x0}]
                 lappend xs $xc
                 select cell [dict get $d inst]
                 lassign [dict get $d ll] lx ly
                 move to [g [expr {$xc + $lx}]]um [g [expr {$yc + $ly}]]um
                 select clear
-                set ws [expr {$xc + [dict get $d ws]}]
-                set es [expr {$xc + [dict get $d es]}]
-                set sy [expr {$flip ? $yc + [dict get $d dtop] : $yc + [dict get $d dbot]}]
-                drop $sdch $west $ws $yc sd
-                drop $sdch $east $es $yc sd
-                drop $gch $gt [expr {$xc + [dict get $d gx]}] [expr {$yc + [dict get $d gy]}] [expr {$flip ? "gu" : "gd"}]
+                set sdch [expr {$fl ? $down : $up}]
+                set gch  [expr {$fl ? $up : $down}]
+                drop $sdch $west [expr {$xc + [dict get $d ws]}] $yc sd
+                drop $sdch $east [expr {$xc + [dict get $d es]}] $yc sd
+                drop $gch $gt [expr {$xc + [dict get $d gx]}] [expr {$yc + [dict get $d gy]}] [expr {$fl ? "gu" : "gd"}]
             }
             tap {
                 set xc [expr {[lindex $it 1] + $x0}]
                 lappend xs $xc
                 tapcol $xc $yc $h [expr {$tapnet eq "vdd" ? "n" : "p"}]
-                drop $sdch $tapnet $xc $yc sd
+                drop [expr {$flip ? $down : $up}] $tapnet $xc $yc sd
             }
             gap { lappend xs {} }
         }
@@ -235,19 +236,78 @@ proc tapstrip {x1 x2 y type} {
 set ::verts {}
 set ::vias {}
 set ::svias {}
+set ::jumps {}
 proc vert {net x chs} {
     set ys {}
     foreach ch $chs {
         if {![info exists ::trk($ch,$net)]} { error "vert $net: no track in $ch" }
         lappend ys $::trk($ch,$net)
         lappend ::pts($ch,$net) $x
-        lappend ::vias [list $x $::trk($ch,$net)]
+        lappend ::vias [list $x $::trk($ch,$net) $net $ch]
     }
     set w [expr {$net in {vdd vss} ? 2.0 : 0.4}]
     R m4 [expr {$x-$w/2}] [expr {[tcl::mathfunc::min {*}$ys]-0.2}] [expr {$x+$w/2}] [expr {[tcl::mathfunc::max {*}$ys]+0.2}]
-    lappend ::verts [list $net $x $chs]
+    lappend ::verts [list $net $x [expr {[tcl::mathfunc::min {*}$ys]-0.2}] [expr {[tcl::mathfunc::max {*}$ys]+0.2}]]
     set l [expr {[tcl::mathfunc::max {*}$ys] - [tcl::mathfunc::min {*}$ys] + 0.4}]
     set ::len(m4,$net) [expr {[info exists ::len(m4,$net)] ? $::len(m4,$net) + $l : $l}]
+}
+
+# jump CH NET1 NET2 X: a metal3 jumper at X between two tracks of one net in one channel
+proc jump {ch n1 n2 x} {
+    lappend ::pts($ch,$n1) $x
+    lappend ::pts($ch,$n2) $x
+    set ya $::trk($ch,$n1)
+    set yb $::trk($ch,$n2)
+    R m3 [expr {$x-0.17}] $ya [expr {$x+0.17}] $yb
+    lappend ::jumps [list $x $ya] [list $x $yb]
+}
+
+# check: a source/drain drop from above and one from below at the same x (within 0.45 um) must be one net or
+# keep apart in y; a metal3 gate stub and a metal4 drop of another net (or of the same net, not touching)
+# keep 0.65 um apart where the stub passes the drop's track. Prints each clash.
+proc check_drops {} {
+    set n 0
+    foreach a $::drops {
+        lassign $a cha na xa ya ka
+        if {![info exists ::trk($cha,$na)]} continue
+        set ta $::trk($cha,$na)
+        foreach b $::drops {
+            lassign $b chb nb xb yb kb
+            if {$cha ne $chb || $na eq $nb || abs($xa-$xb) > 0.45} continue
+            set tb $::trk($chb,$nb)
+            set lo1 [expr {min($ya,$ta)}]; set hi1 [expr {max($ya,$ta)}]
+            set lo2 [expr {min($yb,$tb)}]; set hi2 [expr {max($yb,$tb)}]
+            set m1a [expr {$ka eq "sd"}]; set m1b [expr {$kb eq "sd"}]
+            if {$m1a != $m1b || ($ya - $ta) * ($yb - $tb) > 0} continue
+            set gap [expr {$m1a ? 0.45 : 0.65}]
+            if {abs($xa-$xb) < $gap && $hi1 + 0.2 > $lo2 && $hi2 + 0.2 > $lo1 && $xa < $xb} {
+                puts "CLASH $cha: $ka $na at $xa and $kb $nb at $xb"; incr n
+            }
+        }
+    }
+    foreach v $::vias {
+        lassign $v x y net ch
+        foreach b $::drops {
+            lassign $b chb nb xb yb kb
+            if {$chb ne $ch || $kb eq "sd"} continue
+            set tb $::trk($chb,$nb)
+            set d [expr {abs($x-$xb)}]
+            if {$d > 0.001 && $d < 0.645 && $y > min($yb,$tb) - 0.5 && $y < max($yb,$tb) + 0.5} {
+                puts "CLASH $ch: drop $net at $x and stub $nb at $xb"; incr n
+            }
+        }
+    }
+    # metal4 verticals of different nets: 0.7 um apart where their spans overlap
+    foreach a $::verts {
+        lassign $a na xa ya1 ya2
+        foreach b $::verts {
+            lassign $b nb xb yb1 yb2
+            if {$na ne $nb && $xa < $xb && $xb - $xa < 0.695 && $ya2 > $yb1 - 0.3 && $yb2 > $ya1 - 0.3} {
+                puts "CLASH m4: $na at $xa and $nb at $xb"; incr n
+            }
+        }
+    }
+    puts "CHECK $n clashes"
 }
 
 proc wire_all {} {
@@ -277,17 +337,28 @@ proc wire_all {} {
     foreach key [array names ::pts] {
         lassign [split $key ,] ch net
         set xs $::pts($key)
+        set y $::trk($key)
+        set hw [expr {$::trw($key) / 2.0}]
+        if {[info exists ::split($key)]} {
+            # a split track: one piece on each side of the middle
+            foreach side {-1 1} {
+                set sx [lmap v $xs {expr {$v * $side > 0 ? $v : [continue]}}]
+                if {$sx eq ""} continue
+                R m2 [expr {[tcl::mathfunc::min {*}$sx]-0.25}] [expr {$y-$hw}] [expr {[tcl::mathfunc::max {*}$sx]+0.25}] [expr {$y+$hw}]
+            }
+            set ::span($key) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+            continue
+        }
         set a [tcl::mathfunc::min {*}$xs]
         set b [tcl::mathfunc::max {*}$xs]
         if {$a < 0 && $b > 0} { set m [expr {max(-$a, $b)}]; set a [expr {-$m}]; set b $m }
         set ::span($key) [list $a $b]
-        set y $::trk($key)
-        set hw [expr {$::trw($key) / 2.0}]
         R m2 [expr {$a-0.25}] [expr {$y-$hw}] [expr {$b+0.25}] [expr {$y+$hw}]
         set n0 [lindex [split $net :] 0]
         set ::len(m2,$n0) [expr {[info exists ::len(m2,$n0)] ? $::len(m2,$n0) + $b - $a + 0.5 : $b - $a + 0.5}]
     }
     foreach v $::vias { lassign $v x y; v23 $x $y }
+    foreach v $::jumps { lassign $v x y; v2 $x $y }
     foreach v $::svias { lassign $v x y; vsup $x $y }
     # shared tracks: the nets' drawn spans must keep 0.2 um apart
     foreach key [array names ::shared] {
@@ -310,41 +381,46 @@ set N sky130_fd_pr__nfet_01v8
 set P sky130_fd_pr__pfet_01v8
 set LV sky130_fd_pr__nfet_01v8_lvt
 
-# ---- R1: the input pair in its ring, the tail, the latch and output pfets
-set r1mid [list \
+# ---- RZ: the input switches (nfets, gates up, drains and sources down into CA beside the pair's gates)
+set rz [list {tap} [list dev XMS2 $N 2 0.15 vref cal din] [list dev XMS1 $N 2 0.15 din calb dq] \
+    [list dev XMS3 $N 2 0.15 vref vdd dinr] {gap 1.3} {tap}]
+# ---- RA: stage 1 (pfets, gates up into CA, drains and sources down into CAB): the pair A B B A with a dummy
+# at each end inside its ring, then on each side the steering units (MDB MDA MDB MDA on the right, their
+# mirror on the left: each net's units on both sides), a gap over MR, the DFE limiters and the tail MT
+set ramid [list \
     [list dev XMD1 $P 3 0.3 vdd vdd vdd] \
     [list dev XM1a $P 3 0.3 tail din dip] \
     [list dev XM2a $P 3 0.3 din_ dinr tail] \
     [list dev XM2b $P 3 0.3 tail dinr din_] \
     [list dev XM1b $P 3 0.3 dip din tail] \
     [list dev XMD2 $P 3 0.3 vdd vdd vdd]]
-lassign [half [list {gap 1.2} {tap} \
-    [list dev XMTa $P 2 0.15 tail clkb vdd] [list dev XMTb $P 2 0.15 vdd clkb tail] {tap} \
-    [list dev XMP2 $P 1 0.15 xn xp vdd] [list dev XMPC2 $P 0.8 0.15 vdd clk xn] {tap} \
-    [list dev XMOPp $P 2.5 0.15 outp xn vdd] {tap}]] r1l r1r
-# ---- R2: the DFE limiters (b0 b2 b2 b1 b2 b1 b2 b2 base) and the steering pair
-set r2mid {}
-foreach {i g} {7 dfeb0 6 dfeb2 5 dfeb2 4 dfeb1 3 dfeb2 2 dfeb1 1 dfeb2 0 dfeb2} {
-    lappend r2mid [list dev XMDL$i $P 0.42 0.47 td $g tail]
-}
-lappend r2mid [list dev XMDL9 $P 0.6 0.5 td vss tail]
-set r2out [list {tap}]
-foreach i {0 1 2 3} { lappend r2out [list dev XMDB$i $P 0.42 0.15 td gdb din_] }
-lappend r2out {tap}
-lassign [half $r2out] r2l r2r
-# ---- R3: the input switches, reset, stage 2 and the output nfets
-set r3mid [list [list dev XMS2 $N 2 0.15 vref cal din] [list dev XMS1 $N 2 0.15 din calb dq] \
-    [list dev XMS3 $N 2 0.15 vref vdd dinr] {gap 1.3}]
-lassign [half [list {tap} [list dev XMR2 $N 1 0.15 din_ clkb vss] [list dev XMI2 $LV 2 0.15 vss din_ yn] \
-    [list dev XMN2 $LV 1.5 0.15 yn xp xn] {tap} [list dev XMOPn $N 1 0.15 vss xn outp] {tap}]] r3l r3r
-# ---- R4: the varactor banks; unit i carries bit 3 (i odd), 2 (i = 2 mod 4), 1 (i = 4 mod 8) or 0 (i = 8)
-set r4out {}
+lassign [half [list {gap 1.2} \
+    [list dev XMDB0 $P 0.42 0.15 din_ gdb td] [list dev XMDA0 $P 0.42 0.15 dip gda td] \
+    [list dev XMDB1 $P 0.42 0.15 din_ gdb td] [list dev XMDA1 $P 0.42 0.15 dip gda td] {gap 1.4}]] ral rar
+# the limiters: right b2 b1 b2 b2 base, left (outward) b2 b1 b2 b0 and a dummy of the base's size
+set limr [list [list dev XMDL0 $P 0.42 0.47 td dfeb2 tail] [list dev XMDL1 $P 0.42 0.47 td dfeb1 tail] \
+    [list dev XMDL2 $P 0.42 0.47 td dfeb2 tail] [list dev XMDL3 $P 0.42 0.47 td dfeb2 tail] \
+    [list dev XMDL9 $P 0.6 0.5 td vss tail]]
+set liml [list [list dev XMDD $P 0.6 0.5 vdd vdd vdd] [list dev XMDL7 $P 0.42 0.47 tail dfeb0 td] \
+    [list dev XMDL6 $P 0.42 0.47 tail dfeb2 td] [list dev XMDL5 $P 0.42 0.47 tail dfeb1 td] \
+    [list dev XMDL4 $P 0.42 0.47 tail dfeb2 td]]
+set mtr [list {tap} [list dev XMTa $P 2 0.15 tail clkb vdd] [list dev XMTb $P 2 0.15 vdd clkb tail] {tap}]
+lassign [half $mtr] mtl -
+# ---- RB: MI (lvt, gate up), the varactor banks (gates up), MR (gate down, under the gap of RA); unit i of
+# a bank carries bit 3 (i odd), 2 (i = 2 mod 4), 1 (i = 4 mod 8) or 0 (i = 8); pitch 1 um
+set rbr [list [list dev XMI2 $LV 2 0.15 yn din_b vss] {tap}]
 for {set i 1} {$i <= 15} {incr i} {
     set b [expr {$i % 2 ? 3 : ($i % 4 == 2 ? 2 : ($i % 8 == 4 ? 1 : 0))}]
-    lappend r4out [list dev XMCN$i $N 0.6 0.15 cn$b din_ cn$b]
-    if {$i % 5 == 0} { lappend r4out {tap} }
+    lappend rbr [list dev XMCN$i $N 0.6 0.15 cn$b din_b cn$b 1 1.0]
+    if {$i == 8} { lappend rbr {gap 0.5} [list dev XMR2 $N 1 0.15 din_b clkb vss 0] {tap} }
 }
-lassign [half $r4out] r4l r4r
+lappend rbr {tap}
+lassign [half $rbr] rbl rbr
+# ---- RC: stage 2's nfets (drains up into CBC, gates down into CCD), each MN under its MI
+lassign [half [list [list dev XMN2 $LV 1.5 0.15 yn xp xn] [list dev XMOPn $N 1 0.15 vss xn outp] {tap}]] rcl rcr
+# ---- RD: the latch and output pfets (gates up into CCD beside the nfets' gates, drains down into C4)
+lassign [half [list [list dev XMP2 $P 1 0.15 xn xp vdd] [list dev XMOPp $P 2.5 0.15 outp xn vdd] \
+    [list dev XMPC2 $P 0.8 0.15 vdd clk xn] {tap}]] rdl rdr
 # ---- R5/R6: the logic; column by column, the pfet over the nfet with the same gate
 set r5mid {}; set r6mid {}
 foreach {inst in out} {MIDp2 dfe2 dfeb2 MIDp1 dfe1 dfeb1 MIDp0 dfe0 dfeb0 MICp cal calb MISp trim4 trim4b \
@@ -373,7 +449,9 @@ foreach {k m} {3 8 2 4 1 2 0 1} {
 lassign [half $r7out] r7l r7r
 lassign [half $r8out] r8l r8r
 
-# ---- channels (tracks top to bottom, written by hand) and row heights
+# ---- channels (tracks top to bottom, written by hand) and rows. "-" is an empty pitch; "net~" a track in
+# two pieces, one on each side (clkb in CA: each side's MT joins MR through its own vertical, so that no
+# clock runs under the pair's gates).
 set OUTS {trim4b|trimb[3]|trimb[2]|trimb[1]|trimb[0]}
 set LOCP {mga|mgb|mgp[3]|mgn[3]|mgp[2]|mgn[2]|mgp[1]|mgn[1]|mgp[0]|mgn[0]}
 set EPA {ep[3]|en[3]|ep[0]|en[0]}
@@ -381,15 +459,17 @@ set EPB {ep[2]|en[2]|ep[1]|en[1]}
 set EPEN $EPA|$EPB
 set CPCN {cp3|cn3|cp2|cn2|cp1|cn1|cp0|cn0}
 set y 0.0
-set y [channel C0 $y {vdd - dip - tail - din_ - vdd xp|xn outn|outp}]
-set y1 [expr {$y - 1.1 - 1.5}]
-set y [channel C1 [expr {$y1 - 1.5 - 0.65 - 1.2}] {vdd din dinr vdd clkb clk vdd - xp - vdd - xn - vdd tail td - dip|din_}]
-set y2 [expr {$y - 0.2 - 0.3}]
-set y [channel C2 [expr {$y2 - 0.3 - 0.95}] {gda|gdb dfeb2 dfeb1 dfeb0 vss - xp|xn - yp|yn - dip|din_ - outn|outp vss din|dinr vref dq}]
-set y3 [expr {$y - 0.2 - 1.0}]
-set y [channel C3 [expr {$y3 - 1.0 - 0.95}] {calb cal vdd vss clkb vss - xp - vss - xn - vss - dip|din_ - cp3|cn3 cp2|cn2 cp1|cn1 cp0|cn0 vss}]
-set y4 [expr {$y - 0.2 - 0.3}]
-set y [channel C4 [expr {$y4 - 0.3 - 0.95}] [list dip|din_ - vdd dfeb2 dfeb1 dfeb0 calb $OUTS $LOCP gda|gdb $EPEN]]
+set y [channel CZ $y {calb cal vdd}]
+set yz [expr {$y - 0.3 - 0.65 - 1.0}]
+set y [channel CA [expr {$yz - 1.0 - 0.3}] {vss vref dq din dinr vdd clkb~ vdd gda gdb dfeb2 dfeb1 dfeb0 vss}]
+set ya [expr {$y - 0.3 - 0.65 - 1.5 - 0.9}]
+set y [channel CAB [expr {$ya - 1.5 - 0.6 - 0.3}] {vdd - tail - td - dip - din_ - vss dipb|din_b}]
+set yb [expr {$y - 0.3 - 0.65 - 1.0}]
+set y [channel CBC [expr {$yb - 1.0 - 0.65 - 0.3}] {clkb cp3|cn3 cp2|cn2 cp1|cn1 cp0|cn0 vss yp|yn xp|xn - outn|outp}]
+set yc [expr {$y - 0.2 - 0.75}]
+set y [channel CCD [expr {$yc - 0.75 - 0.65 - 0.3}] {vss xp vss xn vss clk vdd}]
+set yd [expr {$y - 0.3 - 0.65 - 1.25}]
+set y [channel C4 [expr {$yd - 1.25 - 0.3}] [list xp|xn - outn|outp vdd dfeb2 dfeb1 dfeb0 calb $OUTS $LOCP gda|gdb $EPEN]]
 set y5 [expr {$y - 0.2 - 0.42}]
 set y [channel C5 [expr {$y5 - 0.42 - 0.95}] {dfe2|dfe1|dfe0|trim3|trim2|trim1|trim0 cal trim4 trim4b trimb[3] trimb[2] trimb[1] trimb[0] dfep|dfen}]
 set y6 [expr {$y - 0.95 - 0.5}]
@@ -400,68 +480,62 @@ set y8 [expr {$y - 0.95 - 0.21}]
 set y [channel C8 [expr {$y8 - 0.21 - 0.2}] [list $CPCN vss]]
 set ybot $y
 
-set x1 [row R1 $y1 0 vdd 3   C0 C1 [concat $r1l $r1mid $r1r]]
-set x2 [row R2 $y2 0 vdd 0.6 C1 C2 [concat $r2l $r2mid $r2r]]
-set x3 [row R3 $y3 0 vss 2   C2 C3 [concat $r3l $r3mid $r3r]]
-set x4 [row R4 $y4 0 vss 0.6 C3 C4 [concat $r4l {{tap}} $r4r]]
+set xz [row RZ $yz 1 vss 2    CZ CA  $rz]
+set xa [row RA $ya 1 vdd 3    CA CAB [concat {{tap}} $liml $mtl $ral $ramid $rar $mtr $limr {{tap}}]]
+set xb [row RB $yb 1 vss 2    CAB CBC [concat $rbl $rbr]]
+set xc [row RC $yc 0 vss 1.5  CBC CCD [concat $rcl $rcr]]
+set xd [row RD $yd 1 vdd 2.5  CCD C4  [concat $rdl $rdr]]
 set x5 [row R5 $y5 0 vdd 0.84 C4 C5 [concat $r5l $r5mid $r5r]]
-set x6 [row R6 $y6 1 vss 1.0 C5 C6 [concat $r6l $r6mid $r6r]]
+set x6 [row R6 $y6 1 vss 1.0  C5 C6 [concat $r6l $r6mid $r6r]]
 set x7 [row R7 $y7 0 vdd 0.84 C6 C7 [concat $r7l {{tap}} $r7r]]
 set x8 [row R8 $y8 1 vss 0.42 C7 C8 [concat $r8l {{tap}} $r8r]]
-if {0} {
-foreach r {R1 R2 R3 R4 R5 R6 R7 R8} xs [list $x1 $x2 $x3 $x4 $x5 $x6 $x7 $x8] yc [list $y1 $y2 $y3 $y4 $y5 $y6 $y7 $y8] {
+if {1} {
+foreach r {RZ RA RB RC RD R5 R6 R7 R8} xs [list $xz $xa $xb $xc $xd $x5 $x6 $x7 $x8] yc [list $yz $ya $yb $yc $yd $y5 $y6 $y7 $y8] {
     puts "ROW $r y=$yc x=$::rowx($r) slots: [lmap v $xs {expr {$v eq {} ? {-} : [format %.3f $v]}}]"
-}
-foreach c {C0 C1 C2 C3 C4 C5 C6 C7 C8} {
-    puts "CHANNEL $c: [lmap n $::chnets($c) {format {%s=%.2f} $n $::trk($c,$n)}]"
 }
 }
 
 # ---- wells and the pair's guard ring
 proc well {x1 y1 x2 y2} { R nwell $x1 $y1 $x2 $y2 }
-lassign $::rowx(R1) a b
-lassign $::rowx(R2) c d
-well [expr {min($a,$c)-0.6}] [expr {$y2-0.3-1.2}] [expr {max($b,$d)+0.6}] [expr {$y1+1.5+1.0}]
-foreach r {R5 R7} yc [list $y5 $y7] {
+foreach r {RA RD R5 R7} yc [list $ya $yd $y5 $y7] h {4.2 2.5 0.84 0.84} {
     lassign $::rowx($r) a b
-    well [expr {$a-0.6}] [expr {$yc-0.42-1.0}] [expr {$b+0.6}] [expr {$yc+0.42+0.5}]
+    well [expr {$a-0.6}] [expr {$yc-$h/2-1.0}] [expr {$b+0.6}] [expr {$yc+$h/2+1.0}]
 }
-# the ring: columns at x = +-4.95 (the 1.2 um gaps beside the dummies), strips 0.55 above the diffusion and
-# below the gate contacts; its columns go up to vdd like the taps
-set rt [expr {$y1 + 1.5 + 0.55}]
-set rb [expr {$y1 - 1.5 - 0.85}]
+# the ring: columns at x = +-4.95 (the 1.2 um gaps beside the dummies), strips above the gate contacts and
+# 0.55 um below the diffusion; its columns go down to vdd like the taps
+set rt [expr {$ya + 1.5 + 0.85}]
+set rb [expr {$ya - 1.5 - 0.55}]
 foreach x {-4.95 4.95} {
     tapcol $x [expr {($rt+$rb)/2.0}] [expr {$rt-$rb+0.41}] n
-    drop C0 vdd $x $y1 sd
+    drop CAB vdd $x $ya sd
 }
 tapstrip -5.155 5.155 $rt n
 tapstrip -5.155 5.155 $rb n
 
+# ---- the integrating nodes' two tracks in CAB, joined at one bank unit on each side (mirror images)
+jump CAB dip dipb -2.8
+jump CAB din_ din_b 2.8
+
 # ---- the metal4 verticals, placed by hand (x in um; each joins the net's tracks in the listed channels).
 # Mirror-image nets sit at mirror-image x. Each x keeps 0.65 um from the gate stubs that pass its tracks.
-foreach s {-1 1} {
-    vert tail [expr {$s*4.95}] {C0 C1}
-    vert clkb [expr {$s*7.85}] {C1 C3}
-}
 foreach {net x chs} {
-    dip    -3.75  {C0 C1 C2 C3 C4}   din_   3.75  {C0 C1 C2 C3 C4}
-    xp     -11.45 {C0 C1 C2 C3}      xn     11.45 {C0 C1 C2 C3}
-    outn   -15.2  {C0 C2}            outp   15.2  {C0 C2}
-    din    -1.45  {C1 C2}            dinr   1.45  {C1 C2}
-    gda    -8.955 {C2 C4 C6}         gdb    8.955 {C2 C4 C6}
+    xp     -1.95  {CBC CCD C4}       xn     1.95  {CBC CCD C4}
+    outn   -2.75  {CBC C4}           outp   2.75  {CBC C4}
+    gda    -8.8   {CA C4 C6}         gdb    8.8   {CA C4 C6}
     trim4b  0.65  {C4 C5 C6}
     trimb[3] 1.95 {C4 C5 C6}  trimb[2] 3.25 {C4 C5 C6}  trimb[1] 4.55 {C4 C5 C6}  trimb[0] 5.85 {C4 C5 C6}
     ep[3] -11.25 {C4 C6 C7}  en[3] 11.25 {C4 C6 C7}   ep[2] -16.15 {C4 C6 C7}  en[2] 16.15 {C4 C6 C7}
     ep[1] -18.3  {C4 C6 C7}  en[1] 18.3  {C4 C6 C7}   ep[0] -24.0  {C4 C6 C7}  en[0] 24.0  {C4 C6 C7}
-    cp3 -6.7 {C3 C6 C8}   cn3 6.7 {C3 C6 C8}   cp2 -17.45 {C3 C6 C8}  cn2 17.45 {C3 C6 C8}
-    cp1 -19.1 {C3 C6 C8}  cn1 19.1 {C3 C6 C8}  cp0 -22.9 {C3 C6 C8}  cn0 22.9 {C3 C6 C8}
-    dfeb2 -24.9 {C2 C4 C6}  dfeb1 -25.6 {C2 C4 C6}  dfeb0 -26.3 {C2 C4 C6}
-    calb  -27.0 {C3 C4 C6}  cal   -27.7 {C3 C5}
+    cp3 -7.6 {CBC C6 C8}   cn3 7.6 {CBC C6 C8}   cp2 -17.45 {CBC C6 C8}  cn2 17.45 {CBC C6 C8}
+    cp1 -19.1 {CBC C6 C8}  cn1 19.1 {CBC C6 C8}  cp0 -22.9 {CBC C6 C8}  cn0 22.9 {CBC C6 C8}
+    dfeb2 -26.6 {CA C4 C6}  dfeb1 -27.3 {CA C4 C6}  dfeb0 -28.0 {CA C4 C6}
+    calb  -28.7 {CZ C4 C6}  cal   -29.4 {CZ C5}
 } { vert $net $x $chs }
+foreach s {-1 1} { vert clkb [expr {$s*13.8}] {CA CBC} }
 
 # ---- supplies: every vdd / vss track (shields too) runs to 2 um metal4 verticals at both edges
-set XV 30.0
-set XS 33.0
+set XV 31.5
+set XS 34.5
 foreach key [array names ::trk] {
     lassign [split $key ,] ch net
     set base [lindex [split $net :] 0]
@@ -473,14 +547,15 @@ foreach key [array names ::trk] {
 foreach x [list -$XV $XV] { R m4 [expr {$x-1.0}] [expr {$ybot-0.5}] [expr {$x+1.0}] 0.5 }
 foreach x [list -$XS $XS] { R m4 [expr {$x-1.0}] [expr {$ybot-0.5}] [expr {$x+1.0}] 0.5 }
 
+check_drops
 wire_all
 
 # ---- labels: every net on its first track; the ports in the order of the schematic's .subckt line
 set ports {vdd vss dq vref cal clk clkb dfep dfen dfe2 dfe1 dfe0 trim4 trim3 trim2 trim1 trim0 outp outn}
 set done {}
-foreach c {C0 C1 C2 C3 C4 C5 C6 C7 C8} {
+foreach c {CZ CA CAB CBC CCD C4 C5 C6 C7 C8} {
     foreach net $::chnets($c) {
-        if {[string first : $net] >= 0 || $net in $done || ![info exists ::span($c,$net)]} continue
+        if {[string first : $net] >= 0 || $net in $done || $net in {dipb din_b} || ![info exists ::span($c,$net)]} continue
         lappend done $net
         lassign $::span($c,$net) a b
         set y $::trk($c,$net)
@@ -492,7 +567,7 @@ set i 1
 foreach p $ports {
     select clear
     set found 0
-    foreach c {C0 C1 C2 C3 C4 C5 C6 C7 C8} {
+    foreach c {CZ CA CAB CBC CCD C4 C5 C6 C7 C8} {
         if {[info exists ::span($c,$p)]} {
             lassign $::span($c,$p) a b
             set y $::trk($c,$p)
