@@ -153,6 +153,12 @@ proc half {slots} {
             lassign $s - inst model w len in gt out fl pt
             lappend rt [list dev $inst $model $w $len $in $gt $out $fl $pt]
             set lt [linsert $lt 0 [list dev [mname $inst] $model $w $len [mn $out] [mn $gt] [mn $in] $fl $pt]]
+        } elseif {[lindex $s 0] eq "bank"} {
+            lassign $s - groups gnet prefix
+            set mg {}
+            foreach {net n} $groups { set mg [linsert $mg 0 [mn $net] $n] }
+            lappend rt $s
+            set lt [linsert $lt 0 [list bank $mg [mn $gnet] L$prefix]]
         } else {
             lappend rt $s
             set lt [linsert $lt 0 $s]
@@ -181,6 +187,11 @@ proc row {name yc flip tapnet wmax up down slots} {
             }
             tap { lappend items [list tap [expr {$x + 0.5}]]; set x [expr {$x + 1.0}] }
             gap { lappend items [list gap]; set x [expr {$x + [lindex $s 1]}] }
+            bank {
+                set bw [bankwidth [lindex $s 1]]
+                lappend items [list bank [expr {$x + 0.135}] {*}[lrange $s 1 end]]
+                set x [expr {$x + $bw + 0.27}]
+            }
         }
     }
     set x0 [expr {-$x / 2.0}]
@@ -193,15 +204,19 @@ proc row {name yc flip tapnet wmax up down slots} {
                 lassign $it - d xc west gt east fl
                 set xc [expr {$xc + $x0}]
                 lappend xs $xc
+                # a device narrower than the row sits against the row's source/drain side, so that its drops
+                # stay short (the slack goes to its gate stub, on metal3)
+                set sl [expr {($h - 2.0 * [dict get $d dtop]) / 2.0}]
+                set yd [expr {$fl ? $yc - $sl : $yc + $sl}]
                 select cell [dict get $d inst]
                 lassign [dict get $d ll] lx ly
-                move to [g [expr {$xc + $lx}]]um [g [expr {$yc + $ly}]]um
+                move to [g [expr {$xc + $lx}]]um [g [expr {$yd + $ly}]]um
                 select clear
                 set sdch [expr {$fl ? $down : $up}]
                 set gch  [expr {$fl ? $up : $down}]
-                drop $sdch $west [expr {$xc + [dict get $d ws]}] $yc sd
-                drop $sdch $east [expr {$xc + [dict get $d es]}] $yc sd
-                drop $gch $gt [expr {$xc + [dict get $d gx]}] [expr {$yc + [dict get $d gy]}] [expr {$fl ? "gu" : "gd"}]
+                drop $sdch $west [expr {$xc + [dict get $d ws]}] $yd sd
+                drop $sdch $east [expr {$xc + [dict get $d es]}] $yd sd
+                drop $gch $gt [expr {$xc + [dict get $d gx]}] [expr {$yd + [dict get $d gy]}] [expr {$fl ? "gu" : "gd"}]
             }
             tap {
                 set xc [expr {[lindex $it 1] + $x0}]
@@ -210,9 +225,54 @@ proc row {name yc flip tapnet wmax up down slots} {
                 drop [expr {$flip ? $down : $up}] $tapnet $xc $yc sd
             }
             gap { lappend xs {} }
+            bank {
+                lassign $it - bx groups gnet prefix side
+                lappend xs {}
+                bankdraw [expr {$bx + $x0}] $yc $h $groups $gnet $prefix $side $up $down
+            }
         }
     }
     return $xs
+}
+
+# ---- a varactor bank: groups of one-finger units (W 0.6, L 0.15, gate up, sources and drains down), each
+# group's units abutted (neighbours share a diffusion contact, 0.44 um apart: one control net a group),
+# groups 1.0 um apart; the units' gate contacts joined by one poly, li and metal1 bar, which one stub takes
+# to the integrating node. GROUPS: {net count net count ...}, left to right.
+proc bankwidth {groups} {
+    set w 0.0
+    foreach {net n} $groups { set w [expr {$w + ($n - 1) * 0.44 + 0.73 + 0.27}] }
+    return [expr {$w - 0.27}]
+}
+proc bankdraw {x yc h groups gnet prefix side up down} {
+    set xs {}
+    set xu [expr {$x + 0.365}]
+    set i 0
+    foreach {net n} $groups {
+        for {set u 0} {$u < $n} {incr u} {
+            set d [mos $prefix[incr i] sky130_fd_pr__nfet_01v8 0.6 0.15 1]
+            set sl [expr {($h - 2.0 * [dict get $d dtop]) / 2.0}]
+            set yd [expr {$yc - $sl}]
+            select cell [dict get $d inst]
+            lassign [dict get $d ll] lx ly
+            move to [g [expr {$xu + $lx}]]um [g [expr {$yd + $ly}]]um
+            select clear
+            if {$u == 0} { drop $down $net [expr {$xu + [dict get $d ws]}] $yd sd }
+            drop $down $net [expr {$xu + [dict get $d es]}] $yd sd
+            lappend xs $xu
+            set gy [expr {$yd + [dict get $d gy]}]
+            set xu [expr {$xu + ($u < $n - 1 ? 0.44 : 1.0)}]
+        }
+    }
+    set a [lindex $xs 0]
+    set b [lindex $xs end]
+    R poly [expr {$a-0.165}] [expr {$gy-0.165}] [expr {$b+0.165}] [expr {$gy+0.165}]
+    R li   [expr {$a-0.165}] [expr {$gy-0.085}] [expr {$b+0.165}] [expr {$gy+0.085}]
+    R m1   [expr {$a-0.145}] [expr {$gy-0.115}] [expr {$b+0.145}] [expr {$gy+0.115}]
+    # the stub from the bar's middle unit
+    set xm [lindex $xs [expr {[llength $xs] / 2}]]
+    drop $up $gnet $xm $gy gu
+    set ::bankx($prefix) $xs
 }
 
 # a tap column: diffusion 0.41 wide, contact 0.17 inside it by 0.12, li over, mcon and metal1 over that
@@ -320,7 +380,12 @@ proc wire_all {} {
         set ::len(dr,$net) [expr {[info exists ::len(dr,$net)] ? $::len(dr,$net) + abs($yt-$y0) : abs($yt-$y0)}]
         if {$kind eq "sd"} {
             R m1 [expr {$x-0.115}] $y0 [expr {$x+0.115}] $yt
-            v1 $x $yt
+            # one via where two drops of a net meet the track closer than 0.45 um (their pads are joined below)
+            set near 0
+            if {[info exists ::v1at($ch,$net)]} {
+                foreach xo $::v1at($ch,$net) { if {abs($xo - $x) < 0.45} { set near 1 } }
+            }
+            if {!$near} { v1 $x $yt; lappend ::v1at($ch,$net) $x }
         } else {
             # gate: via1 + via2 stacked 0.1 um off the poly contact, away from the diffusion, then metal3
             set yv [expr {$kind eq "gd" ? $y0 - 0.1 : $y0 + 0.1}]
@@ -330,6 +395,17 @@ proc wire_all {} {
             v2 $x $yv
             R m3 [expr {$x-0.17}] $yv [expr {$x+0.17}] $yt
             v2 $x $yt
+        }
+    }
+    # two drops of one net that meet one track less than 0.45 um apart: their pads joined
+    foreach a $::drops {
+        lassign $a ch na xa ya ka
+        if {$ka ne "sd"} continue
+        foreach b $::drops {
+            lassign $b chb nb xb yb kb
+            if {$kb ne "sd" || $chb ne $ch || $nb ne $na || $xb <= $xa || $xb - $xa >= 0.45} continue
+            set yt $::trk($ch,$na)
+            R m1 $xa [expr {$yt-0.16}] $xb [expr {$yt+0.16}]
         }
     }
     # the tracks: each from its leftmost to its rightmost point; a net with points on both sides of the
@@ -382,8 +458,11 @@ set P sky130_fd_pr__pfet_01v8
 set LV sky130_fd_pr__nfet_01v8_lvt
 
 # ---- RZ: the input switches (nfets, gates up, drains and sources down into CA beside the pair's gates)
-set rz [list {tap} [list dev XMS2 $N 2 0.15 vref cal din] [list dev XMS1 $N 2 0.15 din calb dq] \
-    [list dev XMS3 $N 2 0.15 vref vdd dinr] {gap 1.3} {tap}]
+# and on each side the steering gate's nfets (MGBn*: gdb = NOR(dfen, cal) on the right, MGAn* on the left)
+set rzmid [list [list dev XMS2 $N 2 0.15 vref cal din] [list dev XMS1 $N 2 0.15 din calb dq] \
+    [list dev XMS3 $N 2 0.15 vref vdd dinr] {gap 1.3}]
+lassign [half [list {tap} [list dev XMGBn2 $N 0.42 0.15 vss cal gdb] [list dev XMGBn1 $N 1 0.15 gdb dfen vss] {tap}]] rzl rzr
+set rz [concat $rzl $rzmid $rzr]
 # ---- RA: stage 1 (pfets, gates up into CA, drains and sources down into CAB): the pair A B B A with a dummy
 # at each end inside its ring, then on each side the steering units (MDB MDA MDB MDA on the right, their
 # mirror on the left: each net's units on both sides), a gap over MR, the DFE limiters and the tail MT
@@ -395,8 +474,9 @@ set ramid [list \
     [list dev XM1b $P 3 0.3 dip din tail] \
     [list dev XMD2 $P 3 0.3 vdd vdd vdd]]
 lassign [half [list {gap 1.2} \
-    [list dev XMDB0 $P 0.42 0.15 din_ gdb td] [list dev XMDA0 $P 0.42 0.15 dip gda td] \
-    [list dev XMDB1 $P 0.42 0.15 din_ gdb td] [list dev XMDA1 $P 0.42 0.15 dip gda td] {gap 1.4}]] ral rar
+    [list dev XMDB0 $P 0.42 0.15 din_ gdb td] [list dev XMDB1 $P 0.42 0.15 td gdb din_] \
+    [list dev XMDB2 $P 0.42 0.15 din_ gdb td] [list dev XMDB3 $P 0.42 0.15 td gdb din_] \
+    [list dev XMGBp2 $P 0.84 0.15 vdd cal mgb] [list dev XMGBp1 $P 0.84 0.15 mgb dfen gdb] {gap 1.4}]] ral rar
 # the limiters: right b2 b1 b2 b2 base, left (outward) b2 b1 b2 b0 and a dummy of the base's size
 set limr [list [list dev XMDL0 $P 0.42 0.47 td dfeb2 tail] [list dev XMDL1 $P 0.42 0.47 td dfeb1 tail] \
     [list dev XMDL2 $P 0.42 0.47 td dfeb2 tail] [list dev XMDL3 $P 0.42 0.47 td dfeb2 tail] \
@@ -408,13 +488,12 @@ set mtr [list {tap} [list dev XMTa $P 2 0.15 tail clkb vdd] [list dev XMTb $P 2 
 lassign [half $mtr] mtl -
 # ---- RB: MI (lvt, gate up), the varactor banks (gates up), MR (gate down, under the gap of RA); unit i of
 # a bank carries bit 3 (i odd), 2 (i = 2 mod 4), 1 (i = 4 mod 8) or 0 (i = 8); pitch 1 um
-set rbr [list [list dev XMI2 $LV 2 0.15 yn din_b vss] {tap}]
-for {set i 1} {$i <= 15} {incr i} {
-    set b [expr {$i % 2 ? 3 : ($i % 4 == 2 ? 2 : ($i % 8 == 4 ? 1 : 0))}]
-    lappend rbr [list dev XMCN$i $N 0.6 0.15 cn$b din_b cn$b 1 1.0]
-    if {$i == 8} { lappend rbr {gap 0.5} [list dev XMR2 $N 1 0.15 din_b clkb vss 0] {tap} }
-}
-lappend rbr {tap}
+# (the gap before MR puts it under the gap of RA: RA's gap at 4.35 + 1.2 + 6 x 1.3 + 0.7 um, here after MI,
+# a tap and the bank)
+set bank {cn3 8 cn2 4 cn1 2 cn0 1}
+set gmr [expr {4.35 + 1.2 + 6 * 1.3 + 0.7 - (1.3 + 1.0 + [bankwidth $bank] + 0.27 + 0.65)}]
+set rbr [list [list dev XMI2 $LV 2 0.15 yn din_b vss] {tap} [list bank $bank din_b XMCN] [list gap $gmr] \
+    [list dev XMR2 $N 1 0.15 din_b clkb vss 0] {tap}]
 lassign [half $rbr] rbl rbr
 # ---- RC: stage 2's nfets (drains up into CBC, gates down into CCD), each MN under its MI
 lassign [half [list [list dev XMN2 $LV 1.5 0.15 yn xp xn] [list dev XMOPn $N 1 0.15 vss xn outp] {tap}]] rcl rcr
@@ -428,8 +507,8 @@ foreach {inst in out} {MIDp2 dfe2 dfeb2 MIDp1 dfe1 dfeb1 MIDp0 dfe0 dfeb0 MICp c
     lappend r5mid [list dev X$inst $P 0.84 0.15 vdd $in $out]
     lappend r6mid [list dev X[string map {p n} $inst] $N 0.42 0.15 vss $in $out]
 }
-set r5out [list {tap} [list dev XMGBp2 $P 0.84 0.15 vdd cal mgb] [list dev XMGBp1 $P 0.84 0.15 mgb dfen gdb] {tap}]
-set r6out [list {tap} [list dev XMGBn2 $N 0.42 0.15 vss cal gdb] [list dev XMGBn1 $N 1 0.15 gdb dfen vss] {tap}]
+set r5out [list {tap}]
+set r6out [list {tap}]
 foreach k {3 2 1 0} {
     lappend r5out [list dev XMGNpa$k $P 0.84 0.15 vdd trimb\[$k\] mgn\[$k\]] [list dev XMGNpb$k $P 0.84 0.15 mgn\[$k\] trim4b en\[$k\]]
     lappend r6out [list dev XMGNna$k $N 0.42 0.15 vss trimb\[$k\] en\[$k\]] [list dev XMGNnb$k $N 0.42 0.15 en\[$k\] trim4b vss]
@@ -453,27 +532,27 @@ lassign [half $r8out] r8l r8r
 # two pieces, one on each side (clkb in CA: each side's MT joins MR through its own vertical, so that no
 # clock runs under the pair's gates).
 set OUTS {trim4b|trimb[3]|trimb[2]|trimb[1]|trimb[0]}
-set LOCP {mga|mgb|mgp[3]|mgn[3]|mgp[2]|mgn[2]|mgp[1]|mgn[1]|mgp[0]|mgn[0]}
+set LOCP {mgp[3]|mgn[3]|mgp[2]|mgn[2]|mgp[1]|mgn[1]|mgp[0]|mgn[0]}
 set EPA {ep[3]|en[3]|ep[0]|en[0]}
 set EPB {ep[2]|en[2]|ep[1]|en[1]}
 set EPEN $EPA|$EPB
 set CPCN {cp3|cn3|cp2|cn2|cp1|cn1|cp0|cn0}
 set y 0.0
-set y [channel CZ $y {calb cal vdd}]
+set y [channel CZ $y {calb cal vdd dfep|dfen}]
 set yz [expr {$y - 0.3 - 0.65 - 1.0}]
-set y [channel CA [expr {$yz - 1.0 - 0.3}] {vss vref dq din dinr vdd clkb~ vdd gda gdb dfeb2 dfeb1 dfeb0 vss}]
+set y [channel CA [expr {$yz - 1.0 - 0.3}] {vss vref dq din dinr vdd clkb~ vdd cal dfep|dfen gda|gdb dfeb2 dfeb1 dfeb0 vss}]
 set ya [expr {$y - 0.3 - 0.65 - 1.5 - 0.9}]
-set y [channel CAB [expr {$ya - 1.5 - 0.6 - 0.3}] {vdd - tail - td - dip - din_ - vss dipb|din_b}]
+set y [channel CAB [expr {$ya - 1.5 - 0.6 - 0.3}] {vdd mga|mgb gda|gdb - tail - td - dip - - din_ - vss - dipb|din_b}]
 set yb [expr {$y - 0.3 - 0.65 - 1.0}]
 set y [channel CBC [expr {$yb - 1.0 - 0.65 - 0.3}] {clkb cp3|cn3 cp2|cn2 cp1|cn1 cp0|cn0 vss yp|yn xp|xn - outn|outp}]
 set yc [expr {$y - 0.2 - 0.75}]
 set y [channel CCD [expr {$yc - 0.75 - 0.65 - 0.3}] {vss xp vss xn vss clk vdd}]
 set yd [expr {$y - 0.3 - 0.65 - 1.25}]
-set y [channel C4 [expr {$yd - 1.25 - 0.3}] [list xp|xn - outn|outp vdd dfeb2 dfeb1 dfeb0 calb $OUTS $LOCP gda|gdb $EPEN]]
+set y [channel C4 [expr {$yd - 1.25 - 0.3}] [list xp|xn - outn|outp vdd dfeb2 dfeb1 dfeb0 calb $OUTS $LOCP $EPA $EPB]]
 set y5 [expr {$y - 0.2 - 0.42}]
-set y [channel C5 [expr {$y5 - 0.42 - 0.95}] {dfe2|dfe1|dfe0|trim3|trim2|trim1|trim0 cal trim4 trim4b trimb[3] trimb[2] trimb[1] trimb[0] dfep|dfen}]
+set y [channel C5 [expr {$y5 - 0.42 - 0.95}] {dfe2|dfe1|dfe0|trim3|trim2|trim1|trim0 cal trim4 trim4b trimb[3] trimb[2] trimb[1] trimb[0]}]
 set y6 [expr {$y - 0.95 - 0.5}]
-set y [channel C6 [expr {$y6 - 0.5 - 0.2}] [list vss dfeb2 dfeb1 dfeb0 calb $OUTS gda|gdb|$EPEN $CPCN vdd]]
+set y [channel C6 [expr {$y6 - 0.5 - 0.2}] [list vss dfeb2 dfeb1 dfeb0 calb $OUTS $EPA $EPB $CPCN vdd]]
 set y7 [expr {$y - 0.2 - 0.42}]
 set y [channel C7 [expr {$y7 - 0.42 - 0.95}] [list $EPA $EPB]]
 set y8 [expr {$y - 0.95 - 0.21}]
@@ -512,7 +591,9 @@ foreach x {-4.95 4.95} {
 tapstrip -5.155 5.155 $rt n
 tapstrip -5.155 5.155 $rb n
 
-# ---- the integrating nodes' two tracks in CAB, joined at one bank unit on each side (mirror images)
+
+# ---- the integrating nodes' two tracks in CAB (the pair's and steering units' drains above, the varactors',
+# MI's and MR's below), joined by a metal3 jumper on each side (mirror images)
 jump CAB dip dipb -2.8
 jump CAB din_ din_b 2.8
 
@@ -521,21 +602,22 @@ jump CAB din_ din_b 2.8
 foreach {net x chs} {
     xp     -1.95  {CBC CCD C4}       xn     1.95  {CBC CCD C4}
     outn   -2.75  {CBC C4}           outp   2.75  {CBC C4}
-    gda    -8.8   {CA C4 C6}         gdb    8.8   {CA C4 C6}
+    gda    -12.05 {CA CAB}           gdb    12.05 {CA CAB}
+    dfep   -5.55  {CZ CA}            dfen   5.55  {CZ CA}
     trim4b  0.65  {C4 C5 C6}
     trimb[3] 1.95 {C4 C5 C6}  trimb[2] 3.25 {C4 C5 C6}  trimb[1] 4.55 {C4 C5 C6}  trimb[0] 5.85 {C4 C5 C6}
-    ep[3] -11.25 {C4 C6 C7}  en[3] 11.25 {C4 C6 C7}   ep[2] -16.15 {C4 C6 C7}  en[2] 16.15 {C4 C6 C7}
-    ep[1] -18.3  {C4 C6 C7}  en[1] 18.3  {C4 C6 C7}   ep[0] -24.0  {C4 C6 C7}  en[0] 24.0  {C4 C6 C7}
+    ep[3] -8.65  {C4 C6 C7}  en[3] 8.65  {C4 C6 C7}   ep[2] -12.4  {C4 C6 C7}  en[2] 12.4  {C4 C6 C7}
+    ep[1] -18.6  {C4 C6 C7}  en[1] 18.6  {C4 C6 C7}   ep[0] -22.35 {C4 C6 C7}  en[0] 22.35 {C4 C6 C7}
     cp3 -7.6 {CBC C6 C8}   cn3 7.6 {CBC C6 C8}   cp2 -17.45 {CBC C6 C8}  cn2 17.45 {CBC C6 C8}
-    cp1 -19.1 {CBC C6 C8}  cn1 19.1 {CBC C6 C8}  cp0 -22.9 {CBC C6 C8}  cn0 22.9 {CBC C6 C8}
-    dfeb2 -26.6 {CA C4 C6}  dfeb1 -27.3 {CA C4 C6}  dfeb0 -28.0 {CA C4 C6}
-    calb  -28.7 {CZ C4 C6}  cal   -29.4 {CZ C5}
+    cp1 -20.4 {CBC C6 C8}  cn1 20.4 {CBC C6 C8}  cp0 -23.5 {CBC C6 C8}  cn0 23.5 {CBC C6 C8}
+    dfeb2 -30.0 {CA C4 C6}  dfeb1 -30.7 {CA C4 C6}  dfeb0 -31.4 {CA C4 C6}
+    calb  -32.1 {CZ C4 C6}  cal   -32.8 {CZ CA C5}
 } { vert $net $x $chs }
-foreach s {-1 1} { vert clkb [expr {$s*13.8}] {CA CBC} }
+foreach s {-1 1} { vert clkb [expr {$s*16.4}] {CA CBC} }
 
 # ---- supplies: every vdd / vss track (shields too) runs to 2 um metal4 verticals at both edges
-set XV 31.5
-set XS 34.5
+set XV 35.0
+set XS 38.0
 foreach key [array names ::trk] {
     lassign [split $key ,] ch net
     set base [lindex [split $net :] 0]
