@@ -154,11 +154,11 @@ proc half {slots} {
             lappend rt [list dev $inst $model $w $len $in $gt $out $fl $pt]
             set lt [linsert $lt 0 [list dev [mname $inst] $model $w $len [mn $out] [mn $gt] [mn $in] $fl $pt]]
         } elseif {[lindex $s 0] eq "bank"} {
-            lassign $s - groups gnet prefix
-            set mg {}
-            foreach {net n} $groups { set mg [linsert $mg 0 [mn $net] $n] }
+            lassign $s - runs gnet prefix model w
+            set mr {}
+            foreach r $runs { set mr [linsert $mr 0 [lreverse [lmap n $r {mn $n}]]] }
             lappend rt $s
-            set lt [linsert $lt 0 [list bank $mg [mn $gnet] L$prefix]]
+            set lt [linsert $lt 0 [list bank $mr [mn $gnet] L$prefix $model $w]]
         } else {
             lappend rt $s
             set lt [linsert $lt 0 $s]
@@ -226,39 +226,40 @@ proc row {name yc flip tapnet wmax up down slots} {
             }
             gap { lappend xs {} }
             bank {
-                lassign $it - bx groups gnet prefix side
+                lassign $it - bx runs gnet prefix model w
                 lappend xs {}
-                bankdraw [expr {$bx + $x0}] $yc $h $groups $gnet $prefix $side $up $down
+                bankdraw [expr {$bx + $x0}] $yc $h $runs $gnet $prefix $model $w $up $down
             }
         }
     }
     return $xs
 }
 
-# ---- a varactor bank: groups of one-finger units (W 0.6, L 0.15, gate up, sources and drains down), each
-# group's units abutted (neighbours share a diffusion contact, 0.44 um apart: one control net a group),
-# groups 1.0 um apart; the units' gate contacts joined by one poly, li and metal1 bar, which one stub takes
-# to the integrating node. GROUPS: {net count net count ...}, left to right.
-proc bankwidth {groups} {
+# ---- a bank of abutted units: runs of one-finger kit PCells (L 0.15, gate up, sources and drains down),
+# neighbours in a run sharing a diffusion contact 0.44 um apart, runs 1.0 um apart; all the units' gate
+# contacts joined by one poly, li and metal1 bar, which one stub takes to the gate net. RUNS: a list of runs,
+# each the list of its contacts' nets left to right (n + 1 nets for n units).
+proc bankwidth {runs} {
     set w 0.0
-    foreach {net n} $groups { set w [expr {$w + ($n - 1) * 0.44 + 0.73 + 0.27}] }
+    foreach r $runs { set w [expr {$w + ([llength $r] - 2) * 0.44 + 0.73 + 0.27}] }
     return [expr {$w - 0.27}]
 }
-proc bankdraw {x yc h groups gnet prefix side up down} {
+proc bankdraw {x yc h runs gnet prefix model w up down} {
     set xs {}
     set xu [expr {$x + 0.365}]
     set i 0
-    foreach {net n} $groups {
+    foreach r $runs {
+        set n [expr {[llength $r] - 1}]
         for {set u 0} {$u < $n} {incr u} {
-            set d [mos $prefix[incr i] sky130_fd_pr__nfet_01v8 0.6 0.15 1]
+            set d [mos $prefix[incr i] $model $w 0.15 1]
             set sl [expr {($h - 2.0 * [dict get $d dtop]) / 2.0}]
             set yd [expr {$yc - $sl}]
             select cell [dict get $d inst]
             lassign [dict get $d ll] lx ly
             move to [g [expr {$xu + $lx}]]um [g [expr {$yd + $ly}]]um
             select clear
-            if {$u == 0} { drop $down $net [expr {$xu + [dict get $d ws]}] $yd sd }
-            drop $down $net [expr {$xu + [dict get $d es]}] $yd sd
+            if {$u == 0} { drop $down [lindex $r 0] [expr {$xu + [dict get $d ws]}] $yd sd }
+            drop $down [lindex $r [expr {$u + 1}]] [expr {$xu + [dict get $d es]}] $yd sd
             lappend xs $xu
             set gy [expr {$yd + [dict get $d gy]}]
             set xu [expr {$xu + ($u < $n - 1 ? 0.44 : 1.0)}]
@@ -461,10 +462,10 @@ set LV sky130_fd_pr__nfet_01v8_lvt
 # and on each side the steering gate's nfets (MGBn*: gdb = NOR(dfen, cal) on the right, MGAn* on the left)
 set rzmid [list [list dev XMS2 $N 2 0.15 vref cal din] [list dev XMS1 $N 2 0.15 din calb dq] \
     [list dev XMS3 $N 2 0.15 vref vdd dinr] {gap 1.3}]
-lassign [half [list {tap} [list dev XMGBn2 $N 0.42 0.15 vss cal gdb] [list dev XMGBn1 $N 1 0.15 gdb dfen vss] {tap}]] rzl rzr
+lassign [half [list {tap} {gap 1.3} [list dev XMGBn2 $N 0.42 0.15 vss cal gdb] [list dev XMGBn1 $N 1 0.15 gdb dfen vss] {tap}]] rzl rzr
 set rz [concat $rzl $rzmid $rzr]
-# ---- RA: stage 1 (pfets, gates up into CA, drains and sources down into CAB): the pair A B B A with a dummy
-# at each end inside its ring, then on each side the steering units (MDB MDA MDB MDA on the right, their
+# ---- RA: stage 1 (pfets, gates up into CA, drains and sources down into CAB): the pair as two 3 um fingers
+# each, A B B A (M1 = A, M2 = B, one centroid), with a dummy at each end, inside its ring, then on each side the steering units (MDB MDA MDB MDA on the right, their
 # mirror on the left: each net's units on both sides), a gap over MR, the DFE limiters and the tail MT
 set ramid [list \
     [list dev XMD1 $P 3 0.3 vdd vdd vdd] \
@@ -473,10 +474,9 @@ set ramid [list \
     [list dev XM2b $P 3 0.3 tail dinr din_] \
     [list dev XM1b $P 3 0.3 dip din tail] \
     [list dev XMD2 $P 3 0.3 vdd vdd vdd]]
-lassign [half [list {gap 1.2} \
-    [list dev XMDB0 $P 0.42 0.15 din_ gdb td] [list dev XMDB1 $P 0.42 0.15 td gdb din_] \
-    [list dev XMDB2 $P 0.42 0.15 din_ gdb td] [list dev XMDB3 $P 0.42 0.15 td gdb din_] \
-    [list dev XMGBp2 $P 0.84 0.15 vdd cal mgb] [list dev XMGBp1 $P 0.84 0.15 mgb dfen gdb] {gap 1.4}]] ral rar
+set mdb [list {din_ td din_ td din_}]
+lassign [half [list {gap 1.2} [list bank $mdb gdb XMDB $P 0.42] \
+    [list dev XMGBp2 $P 0.84 0.15 vdd cal mgb] [list dev XMGBp1 $P 0.84 0.15 mgb dfen gdb]]] ral rar
 # the limiters: right b2 b1 b2 b2 base, left (outward) b2 b1 b2 b0 and a dummy of the base's size
 set limr [list [list dev XMDL0 $P 0.42 0.47 td dfeb2 tail] [list dev XMDL1 $P 0.42 0.47 td dfeb1 tail] \
     [list dev XMDL2 $P 0.42 0.47 td dfeb2 tail] [list dev XMDL3 $P 0.42 0.47 td dfeb2 tail] \
@@ -488,11 +488,13 @@ set mtr [list {tap} [list dev XMTa $P 2 0.15 tail clkb vdd] [list dev XMTb $P 2 
 lassign [half $mtr] mtl -
 # ---- RB: MI (lvt, gate up), the varactor banks (gates up), MR (gate down, under the gap of RA); unit i of
 # a bank carries bit 3 (i odd), 2 (i = 2 mod 4), 1 (i = 4 mod 8) or 0 (i = 8); pitch 1 um
-# (the gap before MR puts it under the gap of RA: RA's gap at 4.35 + 1.2 + 6 x 1.3 + 0.7 um, here after MI,
-# a tap and the bank)
-set bank {cn3 8 cn2 4 cn1 2 cn0 1}
-set gmr [expr {4.35 + 1.2 + 6 * 1.3 + 0.7 - (1.3 + 1.0 + [bankwidth $bank] + 0.27 + 0.65)}]
-set rbr [list [list dev XMI2 $LV 2 0.15 yn din_b vss] {tap} [list bank $bank din_b XMCN] [list gap $gmr] \
+# (MR after the bank, its gate under the first MT finger's, so that one clkb vertical serves both; the
+# drops of RA above it end on tracks above MR's)
+set bank {}
+foreach {net n} {cn3 8 cn2 4 cn1 2 cn0 1} { lappend bank [lrepeat [expr {$n + 1}] $net] }
+set xmt [expr {4.35 + 1.2 + [bankwidth $mdb] + 0.27 + 2 * 1.3 + 1.0 + 0.65}]
+set gmr [expr {$xmt - (1.3 + 1.0 + [bankwidth $bank] + 0.27 + 0.65)}]
+set rbr [list [list dev XMI2 $LV 2 0.15 yn din_b vss] {tap} [list bank $bank din_b XMCN $N 0.6] [list gap $gmr] \
     [list dev XMR2 $N 1 0.15 din_b clkb vss 0] {tap}]
 lassign [half $rbr] rbl rbr
 # ---- RC: stage 2's nfets (drains up into CBC, gates down into CCD), each MN under its MI
@@ -540,7 +542,7 @@ set CPCN {cp3|cn3|cp2|cn2|cp1|cn1|cp0|cn0}
 set y 0.0
 set y [channel CZ $y {calb cal vdd dfep|dfen}]
 set yz [expr {$y - 0.3 - 0.65 - 1.0}]
-set y [channel CA [expr {$yz - 1.0 - 0.3}] {vss vref dq din dinr vdd clkb~ vdd cal dfep|dfen gda|gdb dfeb2 dfeb1 dfeb0 vss}]
+set y [channel CA [expr {$yz - 1.0 - 0.3}] {vss vref dq din dinr vdd clkb~ vdd cal dfep|dfen dfeb2 dfeb1 dfeb0 vss gda|gdb}]
 set ya [expr {$y - 0.3 - 0.65 - 1.5 - 0.9}]
 set y [channel CAB [expr {$ya - 1.5 - 0.6 - 0.3}] {vdd mga|mgb gda|gdb - tail - td - dip - - din_ - vss - dipb|din_b}]
 set yb [expr {$y - 0.3 - 0.65 - 1.0}]
@@ -602,8 +604,8 @@ jump CAB din_ din_b 2.8
 foreach {net x chs} {
     xp     -1.95  {CBC CCD C4}       xn     1.95  {CBC CCD C4}
     outn   -2.75  {CBC C4}           outp   2.75  {CBC C4}
-    gda    -12.05 {CA CAB}           gdb    12.05 {CA CAB}
-    dfep   -5.55  {CZ CA}            dfen   5.55  {CZ CA}
+    gda    -9.17  {CA CAB}           gdb    9.17  {CA CAB}
+    dfep   -6.85  {CZ CA}            dfen   6.85  {CZ CA}
     trim4b  0.65  {C4 C5 C6}
     trimb[3] 1.95 {C4 C5 C6}  trimb[2] 3.25 {C4 C5 C6}  trimb[1] 4.55 {C4 C5 C6}  trimb[0] 5.85 {C4 C5 C6}
     ep[3] -8.65  {C4 C6 C7}  en[3] 8.65  {C4 C6 C7}   ep[2] -12.4  {C4 C6 C7}  en[2] 12.4  {C4 C6 C7}
@@ -613,7 +615,7 @@ foreach {net x chs} {
     dfeb2 -30.0 {CA C4 C6}  dfeb1 -30.7 {CA C4 C6}  dfeb0 -31.4 {CA C4 C6}
     calb  -32.1 {CZ C4 C6}  cal   -32.8 {CZ CA C5}
 } { vert $net $x $chs }
-foreach s {-1 1} { vert clkb [expr {$s*16.4}] {CA CBC} }
+foreach s {-1 1} { vert clkb [expr {$s*$xmt}] {CA CBC} }
 
 # ---- supplies: every vdd / vss track (shields too) runs to 2 um metal4 verticals at both edges
 set XV 35.0
