@@ -154,11 +154,14 @@ proc half {slots} {
             lappend rt [list dev $inst $model $w $len $in $gt $out $fl $pt]
             set lt [linsert $lt 0 [list dev [mname $inst] $model $w $len [mn $out] [mn $gt] [mn $in] $fl $pt]]
         } elseif {[lindex $s 0] eq "bank"} {
-            lassign $s - runs gnet prefix model w
+            lassign $s - runs gnet prefix model w ls
             set mr {}
             foreach r $runs { set mr [linsert $mr 0 [lreverse [lmap n $r {mn $n}]]] }
+            set mg [expr {[llength $gnet] > 1 ? [lreverse [lmap n $gnet {mn $n}]] : [mn $gnet]}]
+            set mw [expr {[llength $w] > 1 ? [lreverse $w] : $w}]
+            set ml [expr {[llength $ls] > 1 ? [lreverse $ls] : $ls}]
             lappend rt $s
-            set lt [linsert $lt 0 [list bank $mr [mn $gnet] L$prefix $model $w]]
+            set lt [linsert $lt 0 [list bank $mr $mg L$prefix $model $mw {*}[expr {$ls eq "" ? "" : [list $ml]}]]]
         } else {
             lappend rt $s
             set lt [linsert $lt 0 $s]
@@ -188,7 +191,7 @@ proc row {name yc flip tapnet wmax up down slots} {
             tap { lappend items [list tap [expr {$x + 0.5}]]; set x [expr {$x + 1.0}] }
             gap { lappend items [list gap]; set x [expr {$x + [lindex $s 1]}] }
             bank {
-                set bw [bankwidth [lindex $s 1]]
+                set bw [bankwidth [lindex $s 1] [expr {[llength $s] > 6 ? [lindex $s 6] : 0.15}]]
                 lappend items [list bank [expr {$x + 0.135}] {*}[lrange $s 1 end]]
                 set x [expr {$x + $bw + 0.27}]
             }
@@ -226,9 +229,10 @@ proc row {name yc flip tapnet wmax up down slots} {
             }
             gap { lappend xs {} }
             bank {
-                lassign $it - bx runs gnet prefix model w
+                lassign $it - bx runs gnet prefix model w ls
+                if {$ls eq ""} { set ls 0.15 }
                 lappend xs {}
-                bankdraw [expr {$bx + $x0}] $yc $h $runs $gnet $prefix $model $w $up $down
+                bankdraw [expr {$bx + $x0}] $yc $h $runs $gnet $prefix $model $w $up $down $ls
             }
         }
     }
@@ -239,19 +243,36 @@ proc row {name yc flip tapnet wmax up down slots} {
 # neighbours in a run sharing a diffusion contact 0.44 um apart, runs 1.0 um apart; all the units' gate
 # contacts joined by one poly, li and metal1 bar, which one stub takes to the gate net. RUNS: a list of runs,
 # each the list of its contacts' nets left to right (n + 1 nets for n units).
-proc bankwidth {runs} {
+proc bankwidth {runs {ls 0.15}} {
     set w 0.0
-    foreach r $runs { set w [expr {$w + ([llength $r] - 2) * 0.44 + 0.73 + 0.27}] }
-    return [expr {$w - 0.27}]
-}
-proc bankdraw {x yc h runs gnet prefix model w up down} {
-    set xs {}
-    set xu [expr {$x + 0.365}]
-    set i 0
+    set k 0
     foreach r $runs {
         set n [expr {[llength $r] - 1}]
         for {set u 0} {$u < $n} {incr u} {
-            set d [mos $prefix[incr i] $model $w 0.15 1]
+            set l [lindex $ls [expr {min($k, [llength $ls] - 1)}]]
+            incr k
+            set w [expr {$w + ($u == 0 ? $l / 2.0 + 0.29 : $l / 2.0 + 0.145 + $lp / 2.0 + 0.145)}]
+            set lp $l
+        }
+        set w [expr {$w + $lp / 2.0 + 0.29 + 0.27}]
+    }
+    return [expr {$w - 0.27}]
+}
+# bankdraw: the units' lengths LS (one for all, or one a unit) and widths WS likewise; GNET one net (a bar
+# and one stub) or one net a unit (a stub each, no bar)
+proc bankdraw {x yc h runs gnet prefix model ws up down {ls 0.15}} {
+    set xs {}
+    set xu $x
+    set i 0
+    set k 0
+    foreach r $runs {
+        set n [expr {[llength $r] - 1}]
+        for {set u 0} {$u < $n} {incr u} {
+            set l [lindex $ls [expr {min($k, [llength $ls] - 1)}]]
+            set w [lindex $ws [expr {min($k, [llength $ws] - 1)}]]
+            set xu [expr {$xu + ($u == 0 ? $l / 2.0 + 0.29 : $l / 2.0 + 0.145 + $lp / 2.0 + 0.145)}]
+            set lp $l
+            set d [mos $prefix[incr i] $model $w $l 1]
             set sl [expr {($h - 2.0 * [dict get $d dtop]) / 2.0}]
             set yd [expr {$yc - $sl}]
             select cell [dict get $d inst]
@@ -262,9 +283,12 @@ proc bankdraw {x yc h runs gnet prefix model w up down} {
             drop $down [lindex $r [expr {$u + 1}]] [expr {$xu + [dict get $d es]}] $yd sd
             lappend xs $xu
             set gy [expr {$yd + [dict get $d gy]}]
-            set xu [expr {$xu + ($u < $n - 1 ? 0.44 : 1.0)}]
+            if {[llength $gnet] > 1} { drop $up [lindex $gnet $k] [expr {$xu + [dict get $d gx]}] $gy gu }
+            incr k
         }
+        set xu [expr {$xu + $lp / 2.0 + 0.29 + 0.27}]
     }
+    if {[llength $gnet] > 1} { return }
     set a [lindex $xs 0]
     set b [lindex $xs end]
     R poly [expr {$a-0.165}] [expr {$gy-0.165}] [expr {$b+0.165}] [expr {$gy+0.165}]
@@ -477,13 +501,13 @@ set ramid [list \
 set mdb [list {din_ td din_ td din_}]
 lassign [half [list {gap 1.2} [list bank $mdb gdb XMDB $P 0.42] \
     [list dev XMGBp2 $P 0.84 0.15 vdd cal mgb] [list dev XMGBp1 $P 0.84 0.15 mgb dfen gdb]]] ral rar
-# the limiters: right b2 b1 b2 b2 base, left (outward) b2 b1 b2 b0 and a dummy of the base's size
-set limr [list [list dev XMDL0 $P 0.42 0.47 td dfeb2 tail] [list dev XMDL1 $P 0.42 0.47 td dfeb1 tail] \
-    [list dev XMDL2 $P 0.42 0.47 td dfeb2 tail] [list dev XMDL3 $P 0.42 0.47 td dfeb2 tail] \
+# the limiters: on each side four abutted units sharing their td / tail contacts (right b2 b1 b2 b2 from the
+# middle outward, left b2 b1 b2 b0), then the base limiter MDL9 at the right end and a dummy of its size at
+# the left end
+set limr [list [list bank {{td tail td tail td}} {dfeb2 dfeb1 dfeb2 dfeb2} XMDL $P 0.42 0.47] \
     [list dev XMDL9 $P 0.6 0.5 td vss tail]]
-set liml [list [list dev XMDD $P 0.6 0.5 vdd vdd vdd] [list dev XMDL7 $P 0.42 0.47 tail dfeb0 td] \
-    [list dev XMDL6 $P 0.42 0.47 tail dfeb2 td] [list dev XMDL5 $P 0.42 0.47 tail dfeb1 td] \
-    [list dev XMDL4 $P 0.42 0.47 tail dfeb2 td]]
+set liml [list [list dev XMDD $P 0.6 0.5 vdd vdd vdd] \
+    [list bank {{td tail td tail td}} {dfeb0 dfeb2 dfeb1 dfeb2} LXMDL $P 0.42 0.47]]
 set mtr [list {tap} [list dev XMTa $P 2 0.15 tail clkb vdd] [list dev XMTb $P 2 0.15 vdd clkb tail] {tap}]
 lassign [half $mtr] mtl -
 # ---- RB: MI (lvt, gate up), the varactor banks (gates up), MR (gate down, under the gap of RA); unit i of
