@@ -3,32 +3,44 @@
 # layout/sampler.tcl (make layout). Writes build/layout/sampler.mag and build/layout/sampler.gds.
 #
 # Floorplan (top to bottom; the cell is mirror-symmetric about x = 0 except for the input switches; the dq
-# side, dip / xp / cp, on the left, the vref side, din_ / xn / cn, on the right):
-#   C0  channel: stage-1 drains (dip, din_, tail), latch and output drains, vdd
-#   R1  pfets: the input pair M1/M2 as two 3 um fingers each, common centroid A B B A with a dummy at each end,
-#       inside its own n-tap guard ring; the tail MT (4 x 2 um) on both sides of the ring; the latch pfets
-#       MP1/MP2, the X precharge MPC1/MPC2 and the output pfets outward
-#   C1  channel: the pair's gates (din, dinr) on top, then a vdd shield, then the clocks
-#   R2  pfets: the DFE limiters in the middle (the 5 / 2 / 1 units of each code bit centred, the base unit and
-#       the LSB at the ends), the steering pair MDA (left, into dip) and MDB (right, into din_)
-#   C2  channel: the DFE gates, vss, the stage-2 drains, din/dinr from the switches, vref, dq
-#   R3  nfets: input switches MS1/MS2/MS3 in the middle, then MR1/MR2, the lvt pair MI1/MI2 under the lvt
-#       latch nfets MN1/MN2, the output nfets outward
-#   C3  channel: cal/calb, clkb between vss shields, xp/xn between vss shields, dip|din_, the trim control nets
-#   R4  nfets: the trim varactor banks, MCP (left, on dip) and MCN (right, on din_), mirror images, each unit
-#       order binary-interleaved (bit 3 on every second unit, bit 2 on every fourth...) so that each bit's
-#       units share the bank's centroid
+# side, dip / xp / cp / gda, on the left, the vref side, din_ / xn / cn / gdb, on the right). The integrating
+# nodes dip/din_ live in one channel (CAB), between the pfets that drive them and the nfets that load them;
+# the latch sits at the middle of its own two rows, so that its cross-coupled nodes are a few um long.
+#   CZ  channel: cal, calb, vdd (MS3's gate), dfep|dfen
+#   RZ  nfets, gates up: the input switches MS2 MS1 | MS3 in the middle; on each side the steering gate's
+#       nfets (MGAn1/2 left, MGBn1/2 right)
+#   CA  channel: vref, dq, din, dinr at the top (the switches' drains and the pair's gates), a vdd shield, clkb
+#       in two pieces (one a side: no clock under the pair's gates), a vdd shield, cal, dfep|dfen, the DFE code
+#       (dfeb2..0), vss, and at the bottom gda|gdb beside the steering units' gate stubs
+#   RA  pfets, gates up, drains down: the input pair M1/M2 as two 3 um fingers each, common centroid A B B A
+#       with a dummy at each end, inside its own n-tap guard ring; on each side the steering unit block (MDA
+#       left, MDB right: four units abutted under one gate bar), the steering gate's pfets, a tap, the tail MT
+#       (4 x 2 um, two fingers a side), a tap, four DFE limiters abutted (b2 b1 b2 b2 right, b2 b1 b2 b0
+#       left, from the middle), and the base limiter MDL9 (right) or a dummy of its size (left)
+#   CAB channel: vdd, mga|mgb, gda|gdb, tail, td, dip, din_ (the pair's and steering units' drains, each
+#       track a mirror image of the other, equal length), vss, dipb|din_b (the varactors', MI's and MR's
+#       side of the same nodes, joined to dip/din_ by one metal3 jumper a side)
+#   RB  nfets: MI1/MI2 (lvt, gates up) in the middle, a tap, the varactor bank of each side (MCP left, MCN
+#       right, mirror images: runs of 8 / 4 / 2 / 1 abutted units, bit 3 nearest the middle, all gates on one
+#       bar), MR1/MR2 (gates down, under MT's first finger so that one clkb vertical serves both)
+#   CBC channel: clkb, the trim control nets cp|cn, vss, yp|yn, xp|xn, outn|outp
+#   RC  nfets, gates down: MN1/MN2 (lvt) under MI1/MI2, the output nfets MONn/MOPn
+#   CCD channel: xp and xn between vss shields (each crossing the middle once), clk, vdd
+#   RD  pfets, gates up: the latch pfets MP1/MP2, the output pfets, the X precharge MPC1/MPC2
 #   C4..C8 and R5..R8: the static logic. R5/R6: the inverters in the middle (DFE code, cal, trim sign and
-#       magnitude), the steering-gate NORs and the trim NORs on each side; R7/R8: the trim control drivers,
-#       m units of N 0.42 / P 0.84 for bit weight m. The nfet rows R6 and R8 are flipped so that each pfet and
-#       the nfet under it share one gate channel.
+#       magnitude) and the trim NORs on each side; R7/R8: the trim control drivers, m units of N 0.42 / P 0.84
+#       for bit weight m. The nfet rows R6 and R8 are flipped so that each pfet and the nfet under it share
+#       one gate channel.
 # Wiring: every device is a kit PCell with one finger (wider devices are drawn as parallel fingers of the same
-# total width: MT 4 x 2, M1/M2 2 x 3, the MSB drivers m x unit, as the schematic's comment sizes them). Source
-# and drain leave on metal1 straight up (down in a flipped row) to a metal2 track of the channel above; the
-# gate leaves through a via stack on metal3 straight down to a metal2 track of the channel below. A net that
-# is in more than one channel is joined by a metal4 vertical placed by hand. Each track below is written by
-# hand; "a|b" is a track shared by a left-side net and its right-side mirror image.
-# Taps: a tap column (p-tap in the nfet rows, n-tap in the nwell rows) at most 3 devices from every device;
+# total width: MT 4 x 2, M1/M2 2 x 3, the MSB drivers m x unit, as the schematic's comment sizes them; the
+# varactor units, the steering units and four limiters a side abut, neighbours sharing a diffusion contact).
+# Source and drain leave on metal1 straight to a metal2 track of the channel on their side, the gate through
+# a via stack on metal3 straight to a metal2 track of the channel on the other side (a device narrower than
+# its row sits against the source/drain side, so that the drops stay short). A net that is in more than one
+# channel is joined by a metal4 vertical placed by hand. Each track below is written by hand; "a|b" is a
+# track shared by a left-side net and its right-side mirror image. check_drops reports any drop, stub or
+# vertical that would come too close to another net.
+# Taps: a tap column (p-tap in the nfet rows, n-tap in the nwell rows) at most 4 devices from every device;
 # the pair has a full n-tap ring. Supplies: vdd and vss tracks 0.8 um wide in every channel, joined by 2 um
 # metal4 verticals at both edges (the tail carries about 1 mA at its peak; 0.8 um of met2 holds several).
 
@@ -510,8 +522,7 @@ set liml [list [list dev XMDD $P 0.6 0.5 vdd vdd vdd] \
     [list bank {{td tail td tail td}} {dfeb0 dfeb2 dfeb1 dfeb2} LXMDL $P 0.42 0.47]]
 set mtr [list {tap} [list dev XMTa $P 2 0.15 tail clkb vdd] [list dev XMTb $P 2 0.15 vdd clkb tail] {tap}]
 lassign [half $mtr] mtl -
-# ---- RB: MI (lvt, gate up), the varactor banks (gates up), MR (gate down, under the gap of RA); unit i of
-# a bank carries bit 3 (i odd), 2 (i = 2 mod 4), 1 (i = 4 mod 8) or 0 (i = 8); pitch 1 um
+# ---- RB: MI (lvt, gate up), the varactor banks (gates up), MR (gate down)
 # (MR after the bank, its gate under the first MT finger's, so that one clkb vertical serves both; the
 # drops of RA above it end on tracks above MR's)
 set bank {}
@@ -594,11 +605,6 @@ set x5 [row R5 $y5 0 vdd 0.84 C4 C5 [concat $r5l $r5mid $r5r]]
 set x6 [row R6 $y6 1 vss 1.0  C5 C6 [concat $r6l $r6mid $r6r]]
 set x7 [row R7 $y7 0 vdd 0.84 C6 C7 [concat $r7l {{tap}} $r7r]]
 set x8 [row R8 $y8 1 vss 0.42 C7 C8 [concat $r8l {{tap}} $r8r]]
-if {1} {
-foreach r {RZ RA RB RC RD R5 R6 R7 R8} xs [list $xz $xa $xb $xc $xd $x5 $x6 $x7 $x8] yc [list $yz $ya $yb $yc $yd $y5 $y6 $y7 $y8] {
-    puts "ROW $r y=$yc x=$::rowx($r) slots: [lmap v $xs {expr {$v eq {} ? {-} : [format %.3f $v]}}]"
-}
-}
 
 # ---- wells and the pair's guard ring
 proc well {x1 y1 x2 y2} { R nwell $x1 $y1 $x2 $y2 }
@@ -627,7 +633,7 @@ jump CAB din_ din_b 2.8
 # Mirror-image nets sit at mirror-image x. Each x keeps 0.65 um from the gate stubs that pass its tracks.
 foreach {net x chs} {
     xp     -1.95  {CBC CCD C4}       xn     1.95  {CBC CCD C4}
-    outn   -2.75  {CBC C4}           outp   2.75  {CBC C4}
+    outn   -3.6   {CBC C4}           outp   3.6   {CBC C4}
     gda    -9.17  {CA CAB}           gdb    9.17  {CA CAB}
     dfep   -6.85  {CZ CA}            dfen   6.85  {CZ CA}
     trim4b  0.65  {C4 C5 C6}
