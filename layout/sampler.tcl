@@ -306,8 +306,9 @@ proc bankdraw {x yc h runs gnet prefix model ws up down {ls 0.15}} {
     R poly [expr {$a-0.165}] [expr {$gy-0.165}] [expr {$b+0.165}] [expr {$gy+0.165}]
     R li   [expr {$a-0.165}] [expr {$gy-0.085}] [expr {$b+0.165}] [expr {$gy+0.085}]
     R m1   [expr {$a-0.145}] [expr {$gy-0.115}] [expr {$b+0.145}] [expr {$gy+0.115}]
-    # the stub from the bar's middle unit
-    set xm [lindex $xs [expr {[llength $xs] / 2}]]
+    # the stub from the bar's unit nearest the middle of the cell
+    set xm [lindex $xs 0]
+    foreach v $xs { if {abs($v) < abs($xm)} { set xm $v } }
     drop $up $gnet $xm $gy gu
     set ::bankx($prefix) $xs
 }
@@ -510,7 +511,7 @@ set ramid [list \
     [list dev XM2b $P 3 0.3 tail dinr din_] \
     [list dev XM1b $P 3 0.3 dip din tail] \
     [list dev XMD2 $P 3 0.3 vdd vdd vdd]]
-set mdb [list {din_ td din_ td din_}]
+set mdb [list {td din_ td din_ td}]
 lassign [half [list {gap 1.2} [list bank $mdb gdb XMDB $P 0.42] \
     [list dev XMGBp2 $P 0.84 0.15 vdd cal mgb] [list dev XMGBp1 $P 0.84 0.15 mgb dfen gdb]]] ral rar
 # the limiters: on each side four abutted units sharing their td / tail contacts (right b2 b1 b2 b2 from the
@@ -523,14 +524,13 @@ set liml [list [list dev XMDD $P 0.6 0.5 vdd vdd vdd] \
 set mtr [list {tap} [list dev XMTa $P 2 0.15 tail clkb vdd] [list dev XMTb $P 2 0.15 vdd clkb tail] {tap}]
 lassign [half $mtr] mtl -
 # ---- RB: MI (lvt, gate up), the varactor banks (gates up), MR (gate down)
-# (MR after the bank, its gate under the first MT finger's, so that one clkb vertical serves both; the
-# drops of RA above it end on tracks above MR's)
+# (MR beside MI: the drops of RA above it end on tracks above MR's; the bank's gate bar leaves from its
+# innermost unit, so that the bank side of each integrating node is a few um of track)
 set bank {}
 foreach {net n} {cn3 8 cn2 4 cn1 2 cn0 1} { lappend bank [lrepeat [expr {$n + 1}] $net] }
 set xmt [expr {4.35 + 1.2 + [bankwidth $mdb] + 0.27 + 2 * 1.3 + 1.0 + 0.65}]
-set gmr [expr {$xmt - (1.3 + 1.0 + [bankwidth $bank] + 0.27 + 0.65)}]
-set rbr [list [list dev XMI2 $LV 2 0.15 yn din_b vss] {tap} [list bank $bank din_b XMCN $N 0.6] [list gap $gmr] \
-    [list dev XMR2 $N 1 0.15 din_b clkb vss 0] {tap}]
+set rbr [list [list dev XMI2 $LV 2 0.15 yn din_b vss] [list dev XMR2 $N 1 0.15 din_b clkb vss 0] {tap} \
+    [list bank $bank din_b XMCN $N 0.6] {tap}]
 lassign [half $rbr] rbl rbr
 # ---- RC: stage 2's nfets (drains up into CBC, gates down into CCD), each MN under its MI
 lassign [half [list [list dev XMN2 $LV 1.5 0.15 yn xp xn] [list dev XMOPn $N 1 0.15 vss xn outp] {tap}]] rcl rcr
