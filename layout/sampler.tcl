@@ -346,8 +346,6 @@ proc vert {net x chs} {
     set w [expr {$net in {vdd vss} ? 2.0 : 0.4}]
     R m4 [expr {$x-$w/2}] [expr {[tcl::mathfunc::min {*}$ys]-0.2}] [expr {$x+$w/2}] [expr {[tcl::mathfunc::max {*}$ys]+0.2}]
     lappend ::verts [list $net $x [expr {[tcl::mathfunc::min {*}$ys]-0.2}] [expr {[tcl::mathfunc::max {*}$ys]+0.2}]]
-    set l [expr {[tcl::mathfunc::max {*}$ys] - [tcl::mathfunc::min {*}$ys] + 0.4}]
-    set ::len(m4,$net) [expr {[info exists ::len(m4,$net)] ? $::len(m4,$net) + $l : $l}]
 }
 
 # jump CH NET1 NET2 X: a metal3 jumper at X between two tracks of one net in one channel
@@ -415,7 +413,6 @@ proc wire_all {} {
         if {![info exists ::trk($ch,$net)]} { error "no track for $net in $ch" }
         set yt $::trk($ch,$net)
         lappend ::pts($ch,$net) $x
-        set ::len(dr,$net) [expr {[info exists ::len(dr,$net)] ? $::len(dr,$net) + abs($yt-$y0) : abs($yt-$y0)}]
         if {$kind eq "sd"} {
             R m1 [expr {$x-0.115}] $y0 [expr {$x+0.115}] $yt
             # one via where two drops of a net meet the track closer than 0.45 um (their pads are joined below)
@@ -468,8 +465,6 @@ proc wire_all {} {
         if {$a < 0 && $b > 0} { set m [expr {max(-$a, $b)}]; set a [expr {-$m}]; set b $m }
         set ::span($key) [list $a $b]
         R m2 [expr {$a-0.25}] [expr {$y-$hw}] [expr {$b+0.25}] [expr {$y+$hw}]
-        set n0 [lindex [split $net :] 0]
-        set ::len(m2,$n0) [expr {[info exists ::len(m2,$n0)] ? $::len(m2,$n0) + $b - $a + 0.5 : $b - $a + 0.5}]
     }
     foreach v $::vias { lassign $v x y; v23 $x $y }
     foreach v $::jumps { lassign $v x y; v2 $x $y }
@@ -697,10 +692,6 @@ foreach p $ports {
     incr i
 }
 
-foreach n {dip din_ xp xn tail td yp gda outp clk clkb din} {
-    puts [format "LEN %-5s m2 %6.1f  m4 %6.1f  drops %6.1f" $n [expr {[info exists ::len(m2,$n)] ? $::len(m2,$n) : 0}] \
-        [expr {[info exists ::len(m4,$n)] ? $::len(m4,$n) : 0}] [expr {[info exists ::len(dr,$n)] ? $::len(dr,$n) : 0}]]
-}
 select top cell
 puts "SAMPLER bbox [box values]"
 # the .mag of the cell and of the kit's PCells beside it, and the GDS with the PCells inside

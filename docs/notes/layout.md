@@ -1,0 +1,118 @@
+# Sampler layout: notes
+
+The sampler (cells/sampler.sch) drawn in Magic by one Tcl script, layout/sampler.tcl (`make layout`, which writes
+build/layout/sampler.mag with the kit PCells' .mag beside it, and build/layout/sampler.gds). It is judged by
+signoff/sampler.toml (kind analog): DRC in Magic's full rules and the kit's KLayout deck, LVS by netgen against
+build/xschem/sampler.spice, extraction with capacitance only, and the locked row dfe_race_extracted (bench
+sampler_race on the extracted sampler, at tt, ss and ff). Plot: docs/plots/sampler_layout.png (`make
+plot-layout`, layout/plot_sampler.py on the built GDS).
+
+## Floorplan
+
+Mirror-symmetric about x = 0 (the dq side, dip / xp / cp / gda, on the left; the vref side, din_ / xn / cn /
+gdb, on the right) but for the input switches. Rows of one-finger kit PCells, each row between two channels of
+metal2 tracks; sources and drains leave on metal1 straight to the channel on their side, gates through a via
+stack on metal3 straight to the other; hand-placed metal4 verticals join a net's tracks in different channels.
+Every track and vertical is written by hand in the script; `check_drops` in the script reports any drop, stub or
+vertical that would come closer than the rules allow to another net.
+
+Top to bottom (the script's header gives each row's order and the reason):
+
+| rows / channels | what |
+|---|---|
+| CZ, RZ, CA | the input switches MS2 MS1 / MS3 and the steering gates' nfets (nfets, gates up); CA holds vref, dq, din, dinr beside the pair's gates, then clkb in two pieces between vdd shields (no clock under the pair's gates), cal, dfep/dfen, the DFE code, gda/gdb |
+| RA | pfets: the pair M1/M2 as two 3 um fingers each, A B B A with a dummy at each end, in an n-tap guard ring; each side the steering block (4 abutted units under one gate bar), the steering gate's pfets, the tail MT (2 x 2 um a side), four abutted DFE limiters, and MDL9 (right) or a dummy of its size (left) |
+| CAB | the integrating nodes: tail, td, dip, din_ (the pair's and steering units' drains) and dipb/din_b (the varactors', MI's and MR's side), joined by one metal3 jumper a side |
+| RB | nfets: MI1/MI2 (lvt) and MR1/MR2 in the middle, a tap, the varactor banks (runs of 8 / 4 / 2 / 1 abutted units, one gate bar a bank, mirror images) |
+| CBC, RC, CCD, RD | the latch: MN1/MN2 (lvt) under MI1/MI2, the output nfets; CCD carries xp and xn between vss shields, each crossing the middle once, and clk; RD the latch pfets, the output pfets and the X precharge |
+| C4 .. C8, R5 .. R8 | the static logic: DFE code, cal, trim sign and magnitude inverters in the middle, the trim NORs, the trim control drivers (m units for weight m) |
+
+Supplies: vdd and vss tracks 0.8 um wide in every channel, joined by 2 um metal4 verticals at both edges. Taps:
+a tap column at most four devices from every device, the pair's full ring.
+
+Sizes: every device has the schematic's W and L; wider devices are parallel fingers of the same total width
+(MT 4 x 2 um, M1/M2 2 x 3 um, the MSB trim drivers m x unit), which LVS merges (135 devices match). The
+varactor units, the steering units and four limiters a side abut (neighbours share a diffusion contact), so
+their diffusion areas are smaller than the schematic's ad/as estimates; the extracted netlist carries the
+drawn ones. The schematic's interleaved varactor order (bit 3 on every second unit) became runs of one bit
+each (one control net to a run), so that each run's units can share contacts and one gate bar: the two banks
+stay mirror images of each other, which is what the offset trim needs.
+
+## Figures (drawn cell, commit of this note; signoff 1.4)
+
+`signoff run signoff/sampler.toml --only drc,lvs,pex` and `signoff extract signoff/sampler.toml sampler`:
+
+- DRC: no violation in Magic's full rules (drc(full)) and none in the kit's KLayout deck (sky130A_mr.drc).
+- LVS: 135 devices and 19 ports match (netgen, the schematic without the output wire estimates).
+- Area (sampler.area_um2): 6162 um2 (78 x 79 um, the supply verticals at the edges included).
+- Wiring capacitance (sampler.wiring_fF): 549.5 fF in all. On the nodes that set the speed (each node's
+  total of build/extracted/sampler.spice's capacitors): dip 14.0 / din_ 14.1, xp 9.2 / xn 9.2, yp 2.4 / yn 2.4,
+  tail 18.1, td 16.5, gda 7.0 / gdb 7.0, outp 4.1 / outn 4.1, dfep 4.1 / dfen 4.1, clk 3.8, clkb 15.1, din 6.4,
+  dinr 4.6, vref 2.9, dq 1.2.
+
+The row dfe_race_extracted (whole run, `signoff run signoff/sampler.toml`): see "Result of the whole run" below.
+
+## Failures met (cause, fix)
+
+1. LVS: 6 nfets in the layout against 52 (parallel merged), 32 nets against 66. Cause: magic drops a cell
+   instance drawn exactly over an equal one; the script drew every PCell at the origin before moving it, so
+   every repeat of a parameter set vanished (18 of 192 instances left). Fix: each PCell drawn at its own parking
+   place, then moved.
+2. Placement: the devices of one parameter set after the first got a zero-size geometry (their slots 0.7 um
+   wide). Cause: gencell reuses the cell of an equal parameter set, and the script's read of the new cell's
+   geometry found no cell to load. Fix: the geometry is measured once for each parameter set and kept.
+   (Also: with a PCell still selected, gencell changes that one in place of drawing a new one: the selection is
+   cleared before each.)
+3. The mirrored half-rows lost their devices: the slot unpacking reused the variable that held the half-row
+   (`l` for the length). Fix: renamed.
+4. DRC met3.6 (metal3 area under 0.24 um2) at every metal4 drop, and met3.2 (metal3 spacing) between the
+   supply drops' three vias. Fix: a drop's metal3 is 0.34 x 0.72 um; a supply drop is one wide via2 and via3
+   area (magic cuts the arrays).
+5. DRC met3.2 at a drop beside a gate stub of the same net, 0.17 um apart (spacing holds for one net too), and
+   notches where pads of 0.34 and 0.36 um met. Fix: a drop sits on its net's stub or 0.65 um from any stub that
+   passes its track; every metal3 in a stack is 0.34 um wide.
+6. DRC nwell.2a / diff/tap.10 / licon.1 at the pair's ring: the nwell overlapped the ring's top strip by
+   0.055 um. Fix: the nwell of the pair's row is 0.6 um taller on each side.
+7. LVS: gdb merged with trimb[3] and other nets. Cause: two metal4 verticals 0.35 um apart over the same
+   channels overlapped. Fix: the verticals moved; check_drops now reports metal4 verticals of two nets closer
+   than 0.7 um over overlapping spans.
+8. DRC met1.2 / via.2: a tap's drop and a device's drop of the same net (vdd) met one track 0.28 um apart. Fix:
+   one via where two drops of a net meet a track closer than 0.45 um, their pads joined by metal1.
+9. Function after extraction (the main failure). The first full draw (rows stacked as in the schematic: stage 1,
+   DFE, stage 2, varactors, logic, with dip spanning five channels and the latch spread over two rows 20 um
+   apart) had 31 fF of wiring on dip, 27 fF on xp/xn, 25 fF on tail, 10 fF on gda. `signoff sim
+   signoff/sampler.toml sampler_race --corner ss` then found no threshold (the bisection stayed at its +90 mV
+   end: sampler 0's outp had not risen 0.7 ns after its source clock edge) and no figure; its race run put
+   sampler 0's output 576 ps after its clk pin. The same bench on the schematic (no output wire estimate in
+   the cell) gave 312.3 ps (`signoff sim signoff/sampler.toml sampler_race --corner ss --schematic`, commit
+   c1f2983 + this branch's cell, 2026-12-19). Fixes, in turn: the latch moved to the middle of two rows of its
+   own with one crossing channel (xp 27 -> 9.2 fF); dip/din_ gathered into one channel between the pfets that
+   drive them and the nfets that load them (31 -> 14.0 fF); abutted varactor, steering and limiter units under
+   shared contacts and gate bars; devices narrower than their row placed against the row's source/drain side;
+   the steering gates' NORs moved beside the steering pair (gda 10 -> 7.0 fF). What remains is in the next
+   section.
+
+## Where the time goes (exploratory runs, not sign-off)
+
+Exploratory runs at ss on copies of signoff's own run folder of sampler_race (build/signoff/sampler.sim.
+sampler_race/spec/sampler_race/ss, ngspice by hand), with the extracted sampler's wiring capacitors removed
+for some nets (layout of commit 7268b62, dip 15.5 fF, xp 9.8 fF):
+
+| wiring capacitors kept | decide_settle, trim s = -15 | sampler 0's output 50 % after its clk pin |
+|---|---|---|
+| none | 299.5 ps (307.5 at s = +15) | 257 ps |
+| all but those on dip, din_, xp, xn, yp, yn, tail, td | 409.9 ps | 281 ps |
+| all but tail, td | 545.9 ps (thresholds found) | 412 ps |
+| all | no figure (thresholds not found) | 441 ps |
+
+So the drawn devices alone reproduce the schematic (299.5 / 307.5 ps against its 312.3 ps), and the wiring
+costs about 110 ps on the tap path (gda, dfep, outp) and 150 to 250 ps in the sampler's decision. The single-
+sampler deck layout/sampler_single.sp (bench sampler_single in signoff/sampler.toml, ideal clocks, 20 mV)
+times the cell's own stages; its figures are in the next section. Removing one net's wiring at a time in a
+copy of that deck (by hand) moved the decision by 95 ps for dip/din_ (15.5 fF), 88 ps for xp/xn (9.8 fF),
+40 ps for yp/yn and outp/outn together, 15 ps for tail: about 6 ps a fF on the integrating nodes and 10 ps a
+fF on the latch nodes at ss.
+
+## Result of the whole run
+
+(filled from the whole run below)
