@@ -113,6 +113,58 @@ copy of that deck (by hand) moved the decision by 95 ps for dip/din_ (15.5 fF), 
 40 ps for yp/yn and outp/outn together, 15 ps for tail: about 6 ps a fF on the integrating nodes and 10 ps a
 fF on the latch nodes at ss.
 
+## Single-sampler timing (bench sampler_single)
+
+`signoff sim signoff/sampler.toml sampler_single --corner ss` (extracted) and the same with `--schematic`
+(this branch, 2026-12-19; ideal clocks, 20 mV, 5 fF a output), ps from clk's 50 % rise:
+
+| corner | netlist | decide1_ps | decide0_ps | stage1_ps (dip at vdd/2) | latch_ps (xn at vdd/2) |
+|---|---|---|---|---|---|
+| ss | extracted | 433.5 | 377.9 | 228.4 | 322.7 |
+| ss | schematic | 253.7 | 237.1 | 160.1 | 202.8 |
+| tt | extracted | 348.2 | 307.0 | 201.3 | 259.7 |
+| tt | schematic | 208.9 | 195.2 | 143.1 | 167.8 |
+
+The drawn sampler decides 140 to 180 ps later than its schematic: about 70 ps in stage 1 (dip), 50 ps in the
+latch and 60 ps in the output inverters.
+
 ## Result of the whole run
 
-(filled from the whole run below)
+`taskset -c 6,7 signoff run signoff/sampler.toml` (this branch at the commit of this note, 2026-12-19, 13.4
+minutes, 13.5 CPU minutes): **SIGNOFF FAIL**. lock, lef, rebuilt, goals and faults N/A (no ../shared/lock beside
+the work tree; no LEF, no rebuilt view, no goal, no fault); drc, lvs, pex PASS (figures above); spec FAIL:
+dfe_race_extracted gave no value at tt, ss or ff ("the measure h1, a90, a10, p1 found nothing"). What the
+runs printed (build/signoff/sampler/spec/sampler_race/CORNER/run.log):
+
+| corner | trim s = -15: thresholds after a 1 / after a 0 (mV from vref) | its settle (a 1 / a 0) | trim s = +15: thresholds | result |
+|---|---|---|---|---|
+| tt | +79.6 / -88.1 | 431.1 / 419.9 ps | +89.8 (the search's end) / -46.9 | sampler 0 did not decide the 1 at s = +15: no figure |
+| ss | +89.8 / -89.8 (both at the search's ends) | 527.5 / 581.5 ps | +89.8 / -45.9 | no figure |
+| ff | +68.7 / -80.0 | 346.9 / 337.2 ps | +89.8 / -40.3 | no figure |
+
+The schematic (the same bench, `--schematic`, ss) gave 312.3 ps, its thresholds at s = -15 -9.3 / -54.0 mV.
+Two effects of the wiring show: the decision is later (above), and the threshold after a 1 minus the one after
+a 0 (the DFE tap's effect at code 2) is 149 to 168 mV where the schematic has 45 mV, so that at s = +15 the
+threshold after a 1 lies beyond the bench's +90 mV search. With every wiring capacitor of the sampler removed
+(exploratory run above) the thresholds were -4.7 / -52.9 mV again; with only those of dip, din_, xp, xn, yp,
+yn, tail and td removed, +1.6 / -59.2 mV. So the larger tap, too, comes from the wiring on the integrating,
+tail and latch nodes; which mechanism (the DFE charge against a slower integration, or the tail's and td's
+own charge) was not settled.
+
+An earlier whole run listed vref_ladder, clkbuf and srlatch as [[cell]] entries with layout = "": signoff
+then held the row ("clkbuf, vref_ladder, srlatch has no layout yet; not measured") and simulated the same
+extracted sampler, with the same no-value result. signoff/sampler.toml now takes their schematics' netlists
+as a [spice] include, so that the row is judged on the extracted sampler alone, as the row says.
+
+## What remains
+
+- The row needs less wiring on the fast nodes or a sampler sized for it: at about 6 ps a fF on dip/din_ and
+  10 ps a fF on xp/xn (ss), meeting 450 ps after extraction with these sizes would take the integrating nodes
+  under about 5 fF and the latch nodes under about 3 fF of wiring, which the row-and-channel drawing here does
+  not reach (14 and 9 fF). Either a denser hand layout of the core (multi-finger devices sharing diffusion,
+  the latch's four devices in one diffusion strip a side, no channel between the pair and its loads) or
+  stronger sizes in cells/sampler.sch (tail and pair, MR, the latch, the output inverters; a design change,
+  not made here) is needed, and the DFE tap per code has to be measured again on the extracted cell.
+- The output route estimates (5 fF on outp and on outn) left the cell; the decks and levels that instantiate
+  the sampler carry none yet (see the cell's comment block).
+- No layout fault is written yet (signoff/pending's fault_layout).
