@@ -38,7 +38,7 @@ drawn ones. The schematic's interleaved varactor order (bit 3 on every second un
 each (one control net to a run), so that each run's units can share contacts and one gate bar: the two banks
 stay mirror images of each other, which is what the offset trim needs.
 
-## Figures (drawn cell, commit of this note; signoff 1.4)
+## Figures (drawn cell at commit fd3f40e, 2026-12-19; signoff 1.4)
 
 `signoff run signoff/sampler.toml --only drc,lvs,pex` and `signoff extract signoff/sampler.toml sampler`:
 
@@ -80,12 +80,12 @@ The row dfe_race_extracted (whole run, `signoff run signoff/sampler.toml`): see 
    one via where two drops of a net meet a track closer than 0.45 um, their pads joined by metal1.
 9. Function after extraction (the main failure). The first full draw (rows stacked as in the schematic: stage 1,
    DFE, stage 2, varactors, logic, with dip spanning five channels and the latch spread over two rows 20 um
-   apart) had 31 fF of wiring on dip, 27 fF on xp/xn, 25 fF on tail, 10 fF on gda. `signoff sim
+   apart; commit b0a9fc4) had 31 fF of wiring on dip, 27 fF on xp/xn, 25 fF on tail, 10 fF on gda. `signoff sim
    signoff/sampler.toml sampler_race --corner ss` then found no threshold (the bisection stayed at its +90 mV
    end: sampler 0's outp had not risen 0.7 ns after its source clock edge) and no figure; its race run put
    sampler 0's output 576 ps after its clk pin. The same bench on the schematic (no output wire estimate in
    the cell) gave 312.3 ps (`signoff sim signoff/sampler.toml sampler_race --corner ss --schematic`, commit
-   c1f2983 + this branch's cell, 2026-12-19). Fixes, in turn: the latch moved to the middle of two rows of its
+   b0a9fc4, the first draw's, 2026-12-19). Fixes, in turn: the latch moved to the middle of two rows of its
    own with one crossing channel (xp 27 -> 9.2 fF); dip/din_ gathered into one channel between the pfets that
    drive them and the nfets that load them (31 -> 14.0 fF); abutted varactor, steering and limiter units under
    shared contacts and gate bars; devices narrower than their row placed against the row's source/drain side;
@@ -116,7 +116,7 @@ fF on the latch nodes at ss.
 ## Single-sampler timing (bench sampler_single)
 
 `signoff sim signoff/sampler.toml sampler_single --corner ss` (extracted) and the same with `--schematic`
-(this branch, 2026-12-19; ideal clocks, 20 mV, 5 fF a output), ps from clk's 50 % rise:
+(layout of commit fd3f40e, 2026-12-19; ideal clocks, 20 mV, 5 fF a output), ps from clk's 50 % rise:
 
 | corner | netlist | decide1_ps | decide0_ps | stage1_ps (dip at vdd/2) | latch_ps (xn at vdd/2) |
 |---|---|---|---|---|---|
@@ -130,7 +130,7 @@ latch and 60 ps in the output inverters.
 
 ## Result of the whole run
 
-`taskset -c 6,7 signoff run signoff/sampler.toml` (this branch at the commit of this note, 2026-12-19, 13.4
+`taskset -c 6,7 signoff run signoff/sampler.toml` (commit fd3f40e, 2026-12-19, 13.4
 minutes, 13.5 CPU minutes): **SIGNOFF FAIL**. lock, lef, rebuilt, goals and faults N/A (no ../shared/lock beside
 the work tree; no LEF, no rebuilt view, no goal, no fault); drc, lvs, pex PASS (figures above); spec FAIL:
 dfe_race_extracted gave no value at tt, ss or ff ("the measure h1, a90, a10, p1 found nothing"). What the
