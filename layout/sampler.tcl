@@ -20,9 +20,9 @@
 #   CAB channel: vdd, mga|mgb, gda|gdb, tail, td, dip, din_ (the pair's and steering units' drains, each
 #       track a mirror image of the other, equal length), vss, dipb|din_b (the varactors', MI's and MR's
 #       side of the same nodes, joined to dip/din_ by one metal3 jumper a side)
-#   RB  nfets: MI1/MI2 (lvt, gates up) in the middle, a tap, the varactor bank of each side (MCP left, MCN
-#       right, mirror images: runs of 8 / 4 / 2 / 1 abutted units, bit 3 nearest the middle, all gates on one
-#       bar), MR1/MR2 (gates down, under MT's first finger so that one clkb vertical serves both)
+#   RB  nfets: MI1/MI2 (lvt, gates up) and MR1/MR2 (gates down) in the middle, a tap, the varactor bank of
+#       each side (MCP left, MCN right, mirror images: runs of 8 / 4 / 2 / 1 abutted units, bit 3 nearest the
+#       middle, all gates on one bar leaving at the bank's inner end)
 #   CBC channel: clkb, the trim control nets cp|cn, vss, yp|yn, xp|xn, outn|outp
 #   RC  nfets, gates down: MN1/MN2 (lvt) under MI1/MI2, the output nfets MONn/MOPn
 #   CCD channel: xp and xn between vss shields (each crossing the middle once), clk, vdd
@@ -523,6 +523,7 @@ lassign [half $mtr] mtl -
 # innermost unit, so that the bank side of each integrating node is a few um of track)
 set bank {}
 foreach {net n} {cn3 8 cn2 4 cn1 2 cn0 1} { lappend bank [lrepeat [expr {$n + 1}] $net] }
+# the x of MT's inner finger (ring 4.35, gap 1.2, steering block, two NOR pfets, a tap): the clkb verticals
 set xmt [expr {4.35 + 1.2 + [bankwidth $mdb] + 0.27 + 2 * 1.3 + 1.0 + 0.65}]
 set rbr [list [list dev XMI2 $LV 2 0.15 yn din_b vss] [list dev XMR2 $N 1 0.15 din_b clkb vss 0] {tap} \
     [list bank $bank din_b XMCN $N 0.6] {tap}]
