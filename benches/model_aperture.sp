@@ -5,7 +5,7 @@
 * then N 2/P 4, a clock-buffer output stage), 180 degrees apart, on their own supply. vref is the lane's input common
 * mode, 175 mV at tt (0.2917 x vddq), through 3 kohm with 1.8 pF; dq comes from a 24 ohm Thevenin source (40 ohm
 * driver || 60 ohm ODT) with 400 fF of pad capacitance. cal low, trim code 16 (s = 0), DFE code 3 with dfep = dfen = 0
-* (balanced). Each output carries 3.5 fF and 5 fF (srlatch input, next sampler's DFE gates); the cell holds 5 fF.
+* (balanced). Each output carries 3.5 fF and 5 fF (srlatch input, next sampler's DFE gates) and 5 fF of route (Cw_*).
 * 1. Aperture: dq steps from vref - 30 mV to vref + 30 mV (50 ps edge, the source's) at a time ts swept against the
 *    second clk rising edge (about 2.56 ns); the decision of that cycle (outp at 3.2 ns) is 1 when the step came
 *    early enough. A bisection on ts (11 steps over 2.2 .. 2.9 ns, 0.3 ps) finds the flip; a last run at the flip
@@ -47,6 +47,9 @@ vd1 d1 0 dc {vdd}
 vd0 d0 0 dc {vdd}
 vt4 t4 0 dc {vdd}
 xdut vddd 0 dq vref 0 clk clkb 0 0 0 d1 d0 t4 0 0 0 0 outp outn sampler
+* the sampler's output routes: 5 fF each, the estimate that the sampler cell held before it was drawn
+Cw_outp outp 0 5f
+Cw_outn outn 0 5f
 cl1 outp 0 3.5f
 cl2 outn 0 3.5f
 cl3 outp 0 5f

@@ -15,7 +15,7 @@
 * the previous sampler's outputs (sampler 3 feeds sampler 0, as in the receiver), trims 16 (s = 0), cal low. Their
 * clocks run: four 500 MHz phases 500 ps apart, each a PWL with 50 ps edges through its own kit inverter pair
 * (N 1/P 2 then N 2/P 4, a clock-buffer output stage) loaded by 10 fF more (route); sampler k takes phase k as clk
-* and phase k+2 as clkb. Each sampler output carries 3.5 fF (its srlatch input) besides the next sampler's DFE
+* and phase k+2 as clkb. Each sampler output carries 3.5 fF (its srlatch input) and 5 fF of route besides the next sampler's DFE
 * gate. The strobe path past dqs_rx, the latches and the demux are left out: they do not load the dq pad (the
 * samplers' clocks here are not timed from DQS, which the pulse does not need).
 * Output: wrdata pulse.txt with v(dq), v(dqs_t), v(dqs_c) and sampler 0's clock v(ck0). model/fit.py reads it: the
@@ -82,6 +82,16 @@ xs0 vdd 0 dq vref 0 ck0 ck180 o3p o3n df2 df1 df0 t4 0 0 0 0 o0p o0n sampler
 xs1 vdd 0 dq vref 0 ck90 ck270 o0p o0n df2 df1 df0 t4 0 0 0 0 o1p o1n sampler
 xs2 vdd 0 dq vref 0 ck180 ck0 o1p o1n df2 df1 df0 t4 0 0 0 0 o2p o2n sampler
 xs3 vdd 0 dq vref 0 ck270 ck90 o2p o2n df2 df1 df0 t4 0 0 0 0 o3p o3n sampler
+* the samplers' output routes (outp/outn to the srlatch and to the next sampler's DFE inputs): 5 fF each, the
+* estimate that the sampler cell held before it was drawn (a drawn cell holds only its own wiring)
+Cw_o0p o0p 0 5f
+Cw_o0n o0n 0 5f
+Cw_o1p o1p 0 5f
+Cw_o1n o1n 0 5f
+Cw_o2p o2p 0 5f
+Cw_o2n o2n 0 5f
+Cw_o3p o3p 0 5f
+Cw_o3n o3n 0 5f
 cl0p o0p 0 3.5f
 cl0n o0n 0 3.5f
 cl1p o1p 0 3.5f

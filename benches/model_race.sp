@@ -8,8 +8,8 @@
 * clkb; B takes ph90 and ph270, as samplers 0 and 1. vref is the lane's input common mode, 175 mV at tt (0.2917 x
 * vddq), through 3 kohm with 1.8 pF (the ladder's output resistance and MIM decap); dq, shared by A and B, comes from
 * a 24 ohm Thevenin source (40 ohm driver || 60 ohm ODT) with 400 fF of pad capacitance. A's outp/outn drive B's
-* dfep/dfen and one srlatch input each (3.5 fF); B's outputs carry 3.5 fF and 5 fF; each cell holds its own 5 fF of
-* output wire. A's DFE is idle (dfep = dfen = 0), B's DFE code is 3, both trims are code 16 (s = 0), cal is low.
+* dfep/dfen and one srlatch input each (3.5 fF); B's outputs carry 3.5 fF and 5 fF; each output also carries 5 fF of
+* route (Cw_*, the estimate moved out of the drawn cell). A's DFE is idle (dfep = dfen = 0), B's DFE code is 3, both trims are code 16 (s = 0), cal is low.
 * Decisions: A decides on each ph0 rising edge, at 1 ns (a 20 mV warm-up 1) and then at 3 + 2i ns, i = 0..11, on
 * dq = vref + od for i even (a 1) and vref - od for i odd (a 0), with od = 5, 10, 20, 50, 100, 150 mV, each
 * magnitude once of each sign; dq moves 1 ns after each decision (while A resets), with a 50 ps edge. Overdrives
@@ -62,6 +62,11 @@ vd0 dc0 0 {vdd}
 vta ta4 0 {vdd}
 xa vdda 0 dq vref 0 ph0 ph180 0 0 0 0 0 ta4 0 0 0 0 ap an sampler
 xb vddb 0 dq vref 0 ph90 ph270 ap an 0 dc1 dc0 ta4 0 0 0 0 bp bn sampler
+* the sampler's output routes: 5 fF each, the estimate that the sampler cell held before it was drawn
+Cw_ap ap 0 5f
+Cw_an an 0 5f
+Cw_bp bp 0 5f
+Cw_bn bn 0 5f
 cla1 ap 0 3.5f
 cla2 an 0 3.5f
 clb1 bp 0 3.5f

@@ -146,6 +146,16 @@ xs0 vdd 0 dq vref0 0 ck0 ck180 o3p o3n d02 d01 d00 t4 0 0 0 0 o0p o0n sampler
 xs1 vdd 0 dq vref1 0 ck90 ck270 o0p o0n d12 d11 d10 t4 0 0 0 0 o1p o1n sampler
 xs2 vdd 0 dq vref2 0 ck180 ck0 o1p o1n d22 d21 d20 t4 0 0 0 0 o2p o2n sampler
 xs3 vdd 0 dq vref3 0 ck270 ck90 o2p o2n d32 d31 d30 t4 0 0 0 0 o3p o3n sampler
+* the samplers' output routes (outp/outn to the srlatch and to the next sampler's DFE inputs): 5 fF each, the
+* estimate that the sampler cell held before it was drawn (a drawn cell holds only its own wiring)
+Cw_o0p o0p 0 5f
+Cw_o0n o0n 0 5f
+Cw_o1p o1p 0 5f
+Cw_o1n o1n 0 5f
+Cw_o2p o2p 0 5f
+Cw_o2n o2n 0 5f
+Cw_o3p o3p 0 5f
+Cw_o3n o3n 0 5f
 xr0 vdd 0 o0p o0n q0 qb0 srlatch
 xr1 vdd 0 o1p o1n q1 qb1 srlatch
 xr2 vdd 0 o2p o2n q2 qb2 srlatch

@@ -6,8 +6,8 @@
 * (0.2917 x vddq), through 3 kohm with 1.8 pF (the ladder's output resistance and MIM decap); dq comes from a 24 ohm
 * Thevenin source (40 ohm driver || 60 ohm ODT) with 400 fF of pad capacitance. cal is low; the DFE inputs are
 * dfep = dfen = 0 (the DFE inputs as while the previous sampler resets; see the method),
-* DFE code 3. Each output carries 3.5 fF (one srlatch input) and 5 fF (the next sampler's DFE steering gates); the
-* cell holds its own 5 fF of wire. No mismatch: the threshold at trim s = 0 is the cell's systematic offset, and
+* DFE code 3. Each output carries 3.5 fF (one srlatch input) and 5 fF (the next sampler's DFE steering gates), and 5 fF
+* of route (Cw_*, the estimate moved out of the drawn cell). No mismatch: the threshold at trim s = 0 is the cell's systematic offset, and
 * the model's offset_v is 0 for the lane's samplers.
 * Method: the twelve codes that weigh each magnitude bit on each side of the sign (16 x trim4 + magnitude,
 * interfaces section 3): 0, 1, 2, 4, 8, 15 and 16, 17, 18, 20, 24, 31; the fit composes the other codes from them
@@ -52,6 +52,9 @@ vt2 t2 0 dc 0
 vt1 t1 0 dc 0
 vt0 t0 0 dc 0
 xdut vdd 0 dq vref 0 clk clkb 0 0 0 d1 d0 t4 t3 t2 t1 t0 outp outn sampler
+* the sampler's output routes: 5 fF each, the estimate that the sampler cell held before it was drawn
+Cw_outp outp 0 5f
+Cw_outn outn 0 5f
 cl1 outp 0 3.5f
 cl2 outn 0 3.5f
 cl3 outp 0 5f

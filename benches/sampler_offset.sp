@@ -19,7 +19,7 @@
 * of pad capacitance and Cw_dq (25 fF); one level a 500 ps unit interval, sampler k's level reached at its source
 * clock edge (50 ps edges) and held 450 ps, so that its clock pin's 50 % crossing (190..240 ps later) sits
 * near the middle of its interval. Each srlatch's q drives a kit
-* inverter (N 0.42 / P 0.84, a stand-in for demux12's input); each sampler holds its own 5 fF of output wire.
+* inverter (N 0.42 / P 0.84, a stand-in for demux12's input); each sampler's outp and outn carry 5 fF of output route here (Cw_o*: the estimate moved out of the drawn cell).
 * Offset (input-referred, signed: positive means dq must exceed vref by that much for a 1) of each sampler, cal
 * low: the mean of its threshold after a previous 1 and after a previous 0 (the previous sampler's decision,
 * forced by a dq level 150 mV above or below vref in its interval). The eight thresholds are found at once,
@@ -169,6 +169,16 @@ xs0 vdd 0 dq vref cl ck0 ck180 o3p o3n f2 f1 f0 a4 a3 a2 a1 a0 o0p o0n sampler
 xs1 vdd 0 dq vref cl ck90 ck270 o0p o0n f2 f1 f0 b4 b3 b2 b1 b0 o1p o1n sampler
 xs2 vdd 0 dq vref cl ck180 ck0 o1p o1n f2 f1 f0 c4 c3 c2 c1 c0 o2p o2n sampler
 xs3 vdd 0 dq vref cl ck270 ck90 o2p o2n f2 f1 f0 d4 d3 d2 d1 d0 o3p o3n sampler
+* the samplers' output routes (outp/outn to the srlatch and to the next sampler's DFE inputs): 5 fF each, the
+* estimate that the sampler cell held before it was drawn (a drawn cell holds only its own wiring)
+Cw_o0p o0p 0 5f
+Cw_o0n o0n 0 5f
+Cw_o1p o1p 0 5f
+Cw_o1n o1n 0 5f
+Cw_o2p o2p 0 5f
+Cw_o2n o2n 0 5f
+Cw_o3p o3p 0 5f
+Cw_o3n o3n 0 5f
 xr0 vdd 0 o0p o0n q0 qb0 srlatch
 xr1 vdd 0 o1p o1n q1 qb1 srlatch
 xr2 vdd 0 o2p o2n q2 qb2 srlatch

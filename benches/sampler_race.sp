@@ -19,7 +19,7 @@
 * source clock edge (50 ps edges) and held 450 ps, so that its clock pin's 50 % crossing (190..240 ps later)
 * sits near the middle of its interval, repeating every 4 ns
 * (8 intervals: sampler 0 twice). Each srlatch's q drives a kit inverter (N 0.42 / P 0.84, a stand-in for
-* demux12's input); each sampler holds its own 5 fF of output wire.
+* demux12's input); each sampler's outp and outn carry 5 fF of output route here (Cw_o*: the estimate moved out of the drawn cell).
 * Threshold in force: sampler 0's threshold is found after a previous 1 and after a previous 0 (its DFE input,
 * sampler 3's decision, is forced by a dq level 150 mV above or below vref in sampler 3's intervals), by a
 * bisection on sampler 0's dq level (9 steps over vref +- 90 mV, 0.35 mV): each step a 5.15 ns transient with
@@ -125,6 +125,16 @@ xs0 vdda 0 dq vref 0 ck0 ck180 o3p o3n f2 f1 f0 t4 t3 t2 t1 t0 o0p o0n sampler
 xs1 vdd 0 dq vref 0 ck90 ck270 o0p o0n f2 f1 f0 t4 t3 t2 t1 t0 o1p o1n sampler
 xs2 vdd 0 dq vref 0 ck180 ck0 o1p o1n f2 f1 f0 t4 t3 t2 t1 t0 o2p o2n sampler
 xs3 vdd 0 dq vref 0 ck270 ck90 o2p o2n f2 f1 f0 t4 t3 t2 t1 t0 o3p o3n sampler
+* the samplers' output routes (outp/outn to the srlatch and to the next sampler's DFE inputs): 5 fF each, the
+* estimate that the sampler cell held before it was drawn (a drawn cell holds only its own wiring)
+Cw_o0p o0p 0 5f
+Cw_o0n o0n 0 5f
+Cw_o1p o1p 0 5f
+Cw_o1n o1n 0 5f
+Cw_o2p o2p 0 5f
+Cw_o2n o2n 0 5f
+Cw_o3p o3p 0 5f
+Cw_o3n o3n 0 5f
 xr0 vdd 0 o0p o0n q0 qb0 srlatch
 xr1 vdd 0 o1p o1n q1 qb1 srlatch
 xr2 vdd 0 o2p o2n q2 qb2 srlatch

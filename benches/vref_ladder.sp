@@ -5,7 +5,7 @@
 * phases 0.5 ns apart (ck0, ck90, ck180, ck270), each from a pulse source with 50 ps edges through a kit inverter
 * (N 1 / P 2, the divider's output stage) and a clkbuf cell; sampler k takes ck k as clk and ck k+2 as clkb, and sampler
 * k-1's outputs as its DFE inputs (the slice's ring), with DFE code 4 (mid-range) and trim s = 0 (code 16), cal low.
-* Each sampler output carries 3.5 fF (its srlatch input). ck90 and ck270 carry the slice's dummy gate loads and ck0 and
+* Each sampler output carries 3.5 fF (its srlatch input) and 5 fF of route (Cw_o*). ck90 and ck270 carry the slice's dummy gate loads and ck0 and
 * ck180 the same gates for demux12's clock pins (6 x 1.68 um nfet and pfet each).
 * dq at the lane's levels: a 15-bit PRBS at 2 Gb/s (x^4 + x^3 + 1, repeating every 7.5 ns, so every sampler sees every
 * bit and both decisions) between 0 and the LVSTL high level 0.6 x VDDQ, from a 24 ohm Thevenin source (40 ohm driver
@@ -90,6 +90,16 @@ xs0 vdd 0 dq vref cal ck0 ck180 o3p o3n df2 0 0 t4 0 0 0 0 o0p o0n sampler
 xs1 vdd 0 dq vref cal ck90 ck270 o0p o0n df2 0 0 t4 0 0 0 0 o1p o1n sampler
 xs2 vdd 0 dq vref cal ck180 ck0 o1p o1n df2 0 0 t4 0 0 0 0 o2p o2n sampler
 xs3 vdd 0 dq vref cal ck270 ck90 o2p o2n df2 0 0 t4 0 0 0 0 o3p o3n sampler
+* the samplers' output routes (outp/outn to the srlatch and to the next sampler's DFE inputs): 5 fF each, the
+* estimate that the sampler cell held before it was drawn (a drawn cell holds only its own wiring)
+Cw_o0p o0p 0 5f
+Cw_o0n o0n 0 5f
+Cw_o1p o1p 0 5f
+Cw_o1n o1n 0 5f
+Cw_o2p o2p 0 5f
+Cw_o2n o2n 0 5f
+Cw_o3p o3p 0 5f
+Cw_o3n o3n 0 5f
 cl0p o0p 0 3.5f
 cl0n o0n 0 3.5f
 cl1p o1p 0 3.5f

@@ -12,7 +12,9 @@
 *   Cw_dqs*  pad to odt and dqs_rx: ~50 um each = 8 fF
 *   Cw_ckdly dly_line out to div4ph: ~30 um = 5 fF
 *   Cw_ph*   div4ph phase to its clkbuf: ~30 um = 5 fF each
-*   (clkbuf outputs, sampler outputs and the demux's own nets carry their wire estimates inside their cells.)
+*   Cw_o*    each sampler's outp and outn to its srlatch and the next sampler's DFE inputs: 5 fF (the estimate
+*            moved out of the drawn sampler, which holds only its own wiring)
+*   (clkbuf outputs and the demux's own nets carry their wire estimates inside their cells.)
 *
 * Dummy clock loads: demux12 hangs on ck0 and ck180 only, so ck90 and ck270 get an equal gate load: kit MOS
 * gates with source, drain and body on their rail (Xdn*/Xdp*, nfet and pfet 6 x 1.68 um, L 0.15). Sized on
@@ -44,6 +46,16 @@ xs0 vdd vss dq vref cal ck0 ck180 o3p o3n df2 df1 df0 ta4 ta3 ta2 ta1 ta0 o0p o0
 xs1 vdd vss dq vref cal ck90 ck270 o0p o0n df2 df1 df0 tb4 tb3 tb2 tb1 tb0 o1p o1n sampler
 xs2 vdd vss dq vref cal ck180 ck0 o1p o1n df2 df1 df0 tc4 tc3 tc2 tc1 tc0 o2p o2n sampler
 xs3 vdd vss dq vref cal ck270 ck90 o2p o2n df2 df1 df0 td4 td3 td2 td1 td0 o3p o3n sampler
+* the samplers' output routes (outp/outn to the srlatch and to the next sampler's DFE inputs): 5 fF each, the
+* estimate that the sampler cell held before it was drawn (a drawn cell holds only its own wiring)
+Cw_o0p o0p vss 5f
+Cw_o0n o0n vss 5f
+Cw_o1p o1p vss 5f
+Cw_o1n o1n vss 5f
+Cw_o2p o2p vss 5f
+Cw_o2n o2n vss 5f
+Cw_o3p o3p vss 5f
+Cw_o3n o3n vss 5f
 * hold each decision through its sampler's reset
 xl0 vdd vss o0p o0n q0 qb0 srlatch
 xl1 vdd vss o1p o1n q1 qb1 srlatch
