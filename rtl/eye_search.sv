@@ -12,6 +12,8 @@
 // delay codes whose column has a pass (the first on a tie); v* is the middle, rounded down, of column d*'s longest
 // passing vref run (the lowest on a tie). No passing column at all: noeye, and the codes are left at v = 63,
 // d = 63. abort returns to idle at once.
+// The centre takes three cycles, so that each fits the 125 MHz clock at the slow corner: d* into a register
+// (S_CENTRE), column d*'s run read from the map into registers (S_CMAP), then v* and the codes (S_CSET).
 module eye_search (
     input  logic       clk,
     input  logic       rst_n,
@@ -42,10 +44,10 @@ module eye_search (
     input  logic [5:0] map_rd_hi
 );
     localparam logic [7:0] ACQ_MAX = 8'd8;
-    localparam logic [2:0] S_IDLE = 3'd0, S_SETTLE = 3'd1, S_RSYNC = 3'd2, S_ACQ = 3'd3, S_COUNT = 3'd4,
-                           S_NEXT = 3'd5, S_COLEND = 3'd6, S_CENTRE = 3'd7;
+    localparam logic [3:0] S_IDLE = 4'd0, S_SETTLE = 4'd1, S_RSYNC = 4'd2, S_ACQ = 4'd3, S_COUNT = 4'd4,
+                           S_NEXT = 4'd5, S_COLEND = 4'd6, S_CENTRE = 4'd7, S_CMAP = 4'd8, S_CSET = 4'd9;
 
-    logic [2:0] state;
+    logic [3:0] state;
     logic [7:0] cnt;          // settle cycles left, or words seen at this point
     logic       pt_pass;
     // runs in the current column
@@ -61,6 +63,8 @@ module eye_search (
     logic [6:0] c_run_len;
     logic [5:0] c_best_lo;
     logic [6:0] c_best_len;
+    // the centre's registers: d*, and column d*'s longest passing vref run as the map gives it
+    logic [5:0] dstar_q, rd_lo_q, rd_hi_q;
 
     wire [6:0] run_len_next   = in_run ? run_len + 7'd1 : 7'd1;
     wire [5:0] run_lo_next    = in_run ? run_lo : vref;
@@ -69,7 +73,7 @@ module eye_search (
     wire [5:0] c_run_lo_next  = c_in_run ? c_run_lo : dly;
     // middles, rounded down: a + (len - 1) / 2 of a run of len from a; (lo + hi) / 2 = lo + (hi - lo) / 2
     wire [5:0] d_star         = c_best_lo + 6'((c_best_len - 7'd1) >> 1);
-    wire [5:0] v_star         = map_rd_lo + ((map_rd_hi - map_rd_lo) >> 1);
+    wire [5:0] v_star         = rd_lo_q + ((rd_hi_q - rd_lo_q) >> 1);
 
     assign resync     = (state == S_RSYNC);
     assign map_we     = (state == S_COLEND);
@@ -78,7 +82,7 @@ module eye_search (
     assign map_hi     = col_pass ? best_hi : 6'd0;
     assign map_ok     = col_pass;
     assign map_multi  = nruns[1];
-    assign map_rd_col = d_star;
+    assign map_rd_col = dstar_q;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -101,6 +105,9 @@ module eye_search (
             c_run_len  <= 7'd0;
             c_best_lo  <= 6'd0;
             c_best_len <= 7'd0;
+            dstar_q    <= 6'd0;
+            rd_lo_q    <= 6'd0;
+            rd_hi_q    <= 6'd0;
         end else begin
             done <= 1'b0;
             if (abort) state <= S_IDLE;
@@ -184,13 +191,24 @@ module eye_search (
                         state <= S_SETTLE;
                     end
                 end
-                S_CENTRE: begin
-                    // map_rd_col = d* here; the register block answers in the same cycle
-                    if (c_best_len == 7'd0) noeye <= 1'b1;
-                    else begin
-                        dly  <= d_star;
-                        vref <= v_star;
+                S_CENTRE:
+                    if (c_best_len == 7'd0) begin
+                        noeye <= 1'b1;
+                        done  <= 1'b1;
+                        state <= S_IDLE;
+                    end else begin
+                        dstar_q <= d_star;
+                        state   <= S_CMAP;
                     end
+                S_CMAP: begin
+                    // map_rd_col = d* here; the register block answers in the same cycle
+                    rd_lo_q <= map_rd_lo;
+                    rd_hi_q <= map_rd_hi;
+                    state   <= S_CSET;
+                end
+                S_CSET: begin
+                    dly   <= dstar_q;
+                    vref  <= v_star;
                     done  <= 1'b1;
                     state <= S_IDLE;
                 end

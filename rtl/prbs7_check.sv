@@ -10,6 +10,11 @@
 // lock (the stream has slipped or stopped) and acquisition starts again.
 // Outputs: err_valid strobes for each word compared while locked, with err_word its count of wrong bits; err_cnt
 // (sum of err_word) and word_cnt (words compared) saturate at all 1s; clr zeroes them.
+// Timing (125 MHz at the slow corner): the word's count of wrong bits is split over two cycles. The compare edge
+// registers the four nibbles' counts (0..4 each); err_word is their sum, combinational from those registers, so it
+// is valid in the err_valid cycle as before. The lock decisions need no full count: no wrong bit is diff == 0,
+// and 4 or more is a carry test on the nibbles' counts. err_cnt adds err_word at the edge that ends the err_valid
+// cycle, one cycle after word_cnt counts the word (a word compared in a clr cycle is counted by neither).
 module prbs7_check (
     input  logic        clk,
     input  logic        rst_n,
@@ -53,12 +58,25 @@ module prbs7_check (
     wire [15:0] pred_rx = rx_ext[16:1] ^ rx_ext[15:0];   // pred_rx[i] = b[i-6] xor b[i-7]
 
     wire [15:0] diff = locked ? (din ^ gen) : (din ^ pred_rx);
-    // wrong bits of the word
-    wire [4:0] nerr = {4'd0, diff[0]} + {4'd0, diff[1]} + {4'd0, diff[2]} + {4'd0, diff[3]} + {4'd0, diff[4]} + {4'd0, diff[5]} + {4'd0, diff[6]} + {4'd0, diff[7]}
-                    + {4'd0, diff[8]} + {4'd0, diff[9]} + {4'd0, diff[10]} + {4'd0, diff[11]} + {4'd0, diff[12]} + {4'd0, diff[13]} + {4'd0, diff[14]} + {4'd0, diff[15]};
+    // wrong bits of each nibble (0..4), the word's none and 4-or-more flags
+    function automatic logic [2:0] cnt4(input logic [3:0] b);
+        return {2'd0, b[0]} + {2'd0, b[1]} + {2'd0, b[2]} + {2'd0, b[3]};
+    endfunction
+    wire [2:0] nib0 = cnt4(diff[3:0]),   nib1 = cnt4(diff[7:4]);
+    wire [2:0] nib2 = cnt4(diff[11:8]),  nib3 = cnt4(diff[15:12]);
+    wire [3:0] half_lo = {1'b0, nib0} + {1'b0, nib1};    // 0..8
+    wire [3:0] half_hi = {1'b0, nib2} + {1'b0, nib3};
+    // 4 or more: either half has 4 or more, or else the halves' two low bits add up to 4 or more (their carry)
+    wire       low_carry = (half_lo[1] && half_hi[1]) || ((half_lo[1] || half_hi[1]) && half_lo[0] && half_hi[0]);
+    wire       err_none  = (diff == 16'd0);
+    wire       err_ge4   = (half_lo[3:2] != 2'd0) || (half_hi[3:2] != 2'd0) || low_carry;
 
     wire        rx_tail_nz = (din[15:9] != 7'd0);
-    wire [24:0] err_sum    = {1'b0, err_cnt} + {20'd0, nerr};
+    // the compared word's nibble counts (registered at the compare edge) and their sum
+    logic [2:0] nib_q [0:3];
+    logic       cnt_pend;     // err_word is to be added to err_cnt at the next edge
+    assign err_word = 5'({2'd0, nib_q[0]} + {2'd0, nib_q[1]}) + 5'({2'd0, nib_q[2]} + {2'd0, nib_q[3]});
+    wire [24:0] err_sum    = {1'b0, err_cnt} + {20'd0, err_word};
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -68,7 +86,10 @@ module prbs7_check (
             bad       <= 2'd0;
             locked    <= 1'b0;
             err_valid <= 1'b0;
-            err_word  <= 5'd0;
+            nib_q[0]  <= 3'd0;
+            nib_q[1]  <= 3'd0;
+            nib_q[2]  <= 3'd0;
+            nib_q[3]  <= 3'd0;
         end else begin
             err_valid <= 1'b0;
             if (resync) begin
@@ -80,7 +101,7 @@ module prbs7_check (
                 if (!locked) begin
                     hist    <= din[15:9];
                     hist_ok <= 1'b1;
-                    if (hist_ok && nerr == 5'd0 && rx_tail_nz) begin
+                    if (hist_ok && err_none && rx_tail_nz) begin
                         if (good == 2'd1) begin
                             locked <= 1'b1;
                             good   <= 2'd0;
@@ -89,8 +110,11 @@ module prbs7_check (
                 end else begin
                     hist      <= gen[15:9];
                     err_valid <= 1'b1;
-                    err_word  <= nerr;
-                    if (nerr >= 5'd4) begin
+                    nib_q[0]  <= nib0;
+                    nib_q[1]  <= nib1;
+                    nib_q[2]  <= nib2;
+                    nib_q[3]  <= nib3;
+                    if (err_ge4) begin
                         if (bad == 2'd3) begin
                             locked  <= 1'b0;
                             hist_ok <= 1'b0;
@@ -105,11 +129,15 @@ module prbs7_check (
         if (!rst_n) begin
             err_cnt  <= 24'd0;
             word_cnt <= 24'd0;
-        end else if (clr) begin
-            err_cnt  <= 24'd0;
-            word_cnt <= 24'd0;
-        end else if (vin && locked && !resync) begin
-            err_cnt  <= err_sum[24] ? 24'hFFFFFF : err_sum[23:0];
-            if (word_cnt != 24'hFFFFFF) word_cnt <= word_cnt + 24'd1;
+            cnt_pend <= 1'b0;
+        end else begin
+            cnt_pend <= vin && locked && !resync && !clr;
+            if (clr) begin
+                err_cnt  <= 24'd0;
+                word_cnt <= 24'd0;
+            end else begin
+                if (cnt_pend) err_cnt <= err_sum[24] ? 24'hFFFFFF : err_sum[23:0];
+                if (vin && locked && !resync && word_cnt != 24'hFFFFFF) word_cnt <= word_cnt + 24'd1;
+            end
         end
 endmodule

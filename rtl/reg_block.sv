@@ -105,13 +105,29 @@ module reg_block (
     logic [13:0] map [0:63];
     logic [63:0] map_vld;
 
-    wire [9:0] widx   = paddr[11:2];
-    wire       is_map = (paddr[11:8] == 4'h1);
-    wire       access = psel && penable;
-    wire       wr     = access && pwrite;
-
+    // The access phase decodes flip-flops, not ports: paddr, pwrite and pwdata's time-out check are registered at
+    // every edge, so that in an access phase they hold the setup phase's values (APB holds paddr, pwrite and pwdata
+    // through both phases), and the address decode, the errors, the write enables and the read mux start from
+    // flip-flops (from the ports they took too long at the slow corner with the ports' input budget).
     wire tmo_ok = (pwdata[4:0] <= 5'd23) && (pwdata[9:5] <= 5'd23) && (pwdata[14:10] <= 5'd23)
                && (pwdata[19:15] <= 5'd23);
+    logic [11:0] paddr_q;
+    logic        pwrite_q, tmo_ok_q;
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            paddr_q  <= 12'd0;
+            pwrite_q <= 1'b0;
+            tmo_ok_q <= 1'b0;
+        end else begin
+            paddr_q  <= paddr;
+            pwrite_q <= pwrite;
+            tmo_ok_q <= tmo_ok;
+        end
+
+    wire [9:0] widx   = paddr_q[11:2];
+    wire       is_map = (paddr_q[11:8] == 4'h1);
+    wire       access = psel && penable;
+    wire       wr     = access && pwrite_q;
 
     // address decode: known, writable
     logic known, writable;
@@ -123,22 +139,42 @@ module reg_block (
             A_ID, A_STATUS, A_WORDCNT, A_RXWORD:                   writable = 1'b0;
             A_CTRL, A_VREF, A_DLY, A_DFE, A_TRIM, A_SLIP, A_ERRCNT,
             A_SETTLE, A_POINT:                                     writable = 1'b1;
-            A_TMO:                                                 writable = tmo_ok;
+            A_TMO:                                                 writable = tmo_ok_q;
             default:                                               known = 1'b0;
         endcase
     end
 
-    wire bad = (paddr[1:0] != 2'd0) || !known || (pwrite && (busy || !writable)) || (!pwrite && busy && is_map);
+    wire bad = (paddr_q[1:0] != 2'd0) || !known || (pwrite_q && (busy || !writable)) || (!pwrite_q && busy && is_map);
     wire wok = wr && !bad;
 
     assign pready  = 1'b1;
     assign pslverr = access && bad;
 
-    // one read port on the map: the centre's column while training runs, else the APB's
-    wire [5:0]  map_idx = busy ? map_rd_col : paddr[7:2];
-    wire [13:0] map_q   = map_vld[map_idx] ? map[map_idx] : 14'd0;
-    assign map_rd_lo = map_q[7:2];
-    assign map_rd_hi = map_q[13:8];
+    // Two read ports on the map: the APB's at paddr, the centre's at map_rd_col (read only while training runs,
+    // when the APB's map reads are refused). One shared port put busy's decode ahead of the 64-way mux on the
+    // path to prdata, too slow for the 125 MHz clock at the slow corner.
+    // The APB's port is split over the transfer's two phases (APB holds paddr through both): at the edge that ends
+    // the setup phase the four candidates of paddr[5:2] (one for each value of paddr[7:6]), gated by their
+    // written-since-reset bits, go into grp_q; the access phase picks one by paddr_q[7:6]. The map is written only
+    // while training runs, three cycles or more before busy falls, and a map read while training runs is refused,
+    // so the entry read is the one at the access's end.
+    logic [13:0] grp_q [0:3];
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            grp_q[0] <= 14'd0;
+            grp_q[1] <= 14'd0;
+            grp_q[2] <= 14'd0;
+            grp_q[3] <= 14'd0;
+        end else begin
+            grp_q[0] <= map_vld[{2'd0, paddr[5:2]}] ? map[{2'd0, paddr[5:2]}] : 14'd0;
+            grp_q[1] <= map_vld[{2'd1, paddr[5:2]}] ? map[{2'd1, paddr[5:2]}] : 14'd0;
+            grp_q[2] <= map_vld[{2'd2, paddr[5:2]}] ? map[{2'd2, paddr[5:2]}] : 14'd0;
+            grp_q[3] <= map_vld[{2'd3, paddr[5:2]}] ? map[{2'd3, paddr[5:2]}] : 14'd0;
+        end
+    wire [13:0] map_q = grp_q[paddr_q[7:6]];
+    wire [11:0] ctr_run = {map[map_rd_col][13:8], map[map_rd_col][7:2]};
+    assign map_rd_lo = map_vld[map_rd_col] ? ctr_run[5:0] : 6'd0;
+    assign map_rd_hi = map_vld[map_rd_col] ? ctr_run[11:6] : 6'd0;
     wire [31:0] map_word = {14'd0, map_q[0], map_q[1], 2'd0, map_q[13:8], 2'd0, map_q[7:2]};
 
     // read data
@@ -164,7 +200,7 @@ module reg_block (
             default:   rdata = 32'd0;
         endcase
     end
-    assign prdata = (psel && !pwrite && !bad) ? rdata : 32'd0;
+    assign prdata = (psel && !pwrite_q && !bad) ? rdata : 32'd0;
 
     always_ff @(posedge clk)
         if (map_we) map[map_col] <= {map_hi, map_lo, map_ok, map_multi};

@@ -147,6 +147,20 @@ module train_seq (
     logic [3:1] en_q;
     wire  [3:0] nxt = next_after(step, en_q);
 
+    // the check's last word index, chk_words - 1, and chk_words == 0, registered: the word count's compare then
+    // starts from flip-flops (an incrementer ahead of it was too slow at the slow corner). chk_words changes only by
+    // an APB write, which is refused while training runs, so the one cycle's lag never shows.
+    logic [15:0] chk_last;
+    logic        chk_none;
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            chk_last <= 16'd0;
+            chk_none <= 1'b0;
+        end else begin
+            chk_last <= chk_words - 16'd1;
+            chk_none <= (chk_words == 16'd0);
+        end
+
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             state     <= S_IDLE;
@@ -298,9 +312,11 @@ module train_seq (
                         end else wcnt <= wcnt + 16'd1;
                     end
                 S_CK_CNT:
-                    if (!locked || (err_valid && wcnt + 16'd1 >= chk_words)) begin
+                    // wcnt + 1 >= chk_words (wcnt never passes chk_words - 1)
+                    if (!locked || (err_valid && (chk_none || wcnt >= chk_last))) begin
                         step_done[3] <= 1'b1;
-                        if (!locked || err_cnt != 24'd0) begin
+                        // err_cnt takes a word's count one cycle after its err_valid: the last word's is err_word
+                        if (!locked || err_cnt != 24'd0 || err_word != 5'd0) begin
                             step_fail[3] <= 1'b1;
                             fail         <= 1'b1;
                         end

@@ -1,0 +1,138 @@
+#!/usr/bin/env python3
+"""Bench `flow`: the Igmara logic through the kit's stock OpenROAD flow (sky130hd), then each corner timed alone.
+
+1. flow/run.sh runs the whole flow from an empty work folder ($SIGNOFF_DIR/flow under signoff, else build/flow):
+   synthesis to routed GDS, repairing at the slow and fast corners (CORNERS), with flow/constraint.sdc.
+2. flow/sta_corner.tcl on the flow's 6_final.odb, once with the slow Liberty alone (ss, 100 C, 1.60 V; the kit's max
+   RC rules) and once with the fast one alone (ff, -40 C, 1.95 V; min RC), with the same SDC and its 5 % derate.
+3. Prints, read from those reports and the flow's own (flow/flow_report.py): period_ns (clk's), derate_pct (the
+   flow's final SDC and both corner sessions: the smallest), setup_slack_slow_ns, hold_slack_slow_ns,
+   setup_slack_fast_ns, hold_slack_fast_ns, route_violations (5_2_route.log against 5_route_drc.rpt),
+   antenna_violations (5_2_route.log's last check against drt_antennas.log); and period_wclk_ns beside them.
+A figure whose report is missing or can't be read is not printed, and the bench exits non-zero; so does a flow that
+fails. NUM_CORES (default: the cores this process may use) is what the flow's tools may use.
+"""
+
+import os
+import subprocess
+import sys
+import time
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+
+from flow_report import ReportError, antenna_violations, derate_pct, route_violations, sta_figures  # noqa: E402
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+LIB = os.path.join(PDK_ROOT, "sky130A", "libs.ref", "sky130_fd_sc_hd", "lib")
+RCX = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "openlane")
+# the corners as flow/config.mk gives them to the flow, and the kit's RC rules for each
+CORNERS = {
+    "slow": (os.path.join(LIB, "sky130_fd_sc_hd__ss_100C_1v60.lib"), os.path.join(RCX, "rules.openrcx.sky130A.max.calibre")),
+    "fast": (os.path.join(LIB, "sky130_fd_sc_hd__ff_n40C_1v95.lib"), os.path.join(RCX, "rules.openrcx.sky130A.min.calibre")),
+}
+SDC = os.path.join(ROOT, "flow", "constraint.sdc")
+STAGE = os.path.join("sky130hd", "igmara_logic", "base")
+
+
+def read(path):
+    """The file's text, or None when it does not exist (the reader then fails on it)."""
+    try:
+        with open(path) as f:
+            return f.read()
+    except FileNotFoundError:
+        return None
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    work = os.path.join(folder, "flow") if folder else os.path.join(ROOT, "build", "flow")
+    env = dict(os.environ, TMPDIR="/tmp")
+    env.setdefault("NUM_CORES", str(len(os.sched_getaffinity(0))))
+    t0 = time.time()
+    os.makedirs(work, exist_ok=True)
+    with open(os.path.join(work, "flow_run.log"), "w") as log:
+        flow = subprocess.run([os.path.join(HERE, "run.sh"), work], stdout=log, stderr=subprocess.STDOUT, env=env)
+    print(f"bench flow: flow/run.sh {work} (NUM_CORES {env['NUM_CORES']}) exit {flow.returncode} "
+          f"after {time.time() - t0:.0f} s; log {log.name}")
+    if flow.returncode != 0:
+        print("bench flow: the flow failed; no figure")
+        return 1
+    results = os.path.join(work, "results", STAGE)
+    reports = os.path.join(work, "reports", STAGE)
+    logs = os.path.join(work, "logs", STAGE)
+    odb = os.path.join(results, "6_final.odb")
+    if not os.path.exists(odb):
+        print(f"bench flow: no {odb}; no figure")
+        return 1
+
+    # each corner alone, both at once (one openroad each)
+    runs = {}
+    for name, (lib, rcx) in CORNERS.items():
+        out = os.path.join(work, "sta", name)
+        os.makedirs(out, exist_ok=True)
+        cenv = dict(env, IGMARA_ODB=odb, IGMARA_LIB=lib, IGMARA_RCX=rcx, IGMARA_SDC=SDC, IGMARA_OUT=out)
+        f = open(os.path.join(out, "sta.log"), "w")
+        p = subprocess.Popen(["openroad", "-exit", "-no_init", "-no_splash", os.path.join(HERE, "sta_corner.tcl")],
+                             stdout=f, stderr=subprocess.STDOUT, env=cenv, cwd=out)
+        runs[name] = (p, f, out)
+    sta = {}
+    failed = False
+    for name, (p, f, out) in runs.items():
+        p.wait()
+        f.close()
+        text = read(os.path.join(out, "sta.log"))
+        if p.returncode != 0:
+            print(f"bench flow: the {name} corner's timing exited {p.returncode} (see {out}/sta.log)")
+            failed = True
+            continue
+        try:
+            sta[name] = sta_figures(text)
+            sta[name]["sdc"] = read(os.path.join(out, "constraints_as_read.sdc"))
+        except ReportError as e:
+            print(f"bench flow: {name}: {e}")
+            failed = True
+
+    figures = []
+    try:
+        periods = {p for s in sta.values() for p in [s["periods"].get("clk")]}
+        if len(sta) != len(CORNERS) or None in periods or len(periods) != 1:
+            raise ReportError(f"clk's period is not read from both corners alike: {periods}")
+        figures.append(("period_ns", periods.pop()))
+    except ReportError as e:
+        print(f"bench flow: period: {e}")
+        failed = True
+    try:
+        sdcs = [read(os.path.join(results, "6_final.sdc"))] + [s["sdc"] for s in sta.values()]
+        if len(sdcs) != 1 + len(CORNERS):
+            raise ReportError("a corner's constraints as read are missing")
+        figures.append(("derate_pct", min(derate_pct(t) for t in sdcs)))
+    except ReportError as e:
+        print(f"bench flow: derate: {e}")
+        failed = True
+    for name in CORNERS:
+        if name in sta:
+            figures.append((f"setup_slack_{name}_ns", sta[name]["setup_slack_ns"]))
+            figures.append((f"hold_slack_{name}_ns", sta[name]["hold_slack_ns"]))
+    for label, reader, args in (
+            ("route_violations", route_violations,
+             (read(os.path.join(logs, "5_2_route.log")), read(os.path.join(reports, "5_route_drc.rpt")))),
+            ("antenna_violations", antenna_violations,
+             (read(os.path.join(logs, "5_2_route.log")), read(os.path.join(reports, "drt_antennas.log"))))):
+        try:
+            figures.append((label, reader(*args)))
+        except ReportError as e:
+            print(f"bench flow: {label}: {e}")
+            failed = True
+    if "slow" in sta and "wclk" in sta["slow"]["periods"]:
+        figures.append(("period_wclk_ns", sta["slow"]["periods"]["wclk"]))
+
+    for name, value in figures:
+        print(f"{name} = {value:g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"bench flow: {time.time() - t0:.0f} s in all")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -6,7 +6,8 @@ model, and the Icarus reset test); training on the model for the lane (benches/l
 section 7); pytest in tests/test_logic_rtl.py, tests/test_logic_bench.py and tests/test_logic_train.py; the planted fault
 tests/faults/logic_trim_sign.patch. Every figure below is from a simulation of the RTL (Icarus 13) or from Yosys;
 the analog side in the bench is the peak-distortion model (model/pd_model.py), never transistors. The OpenROAD
-flow (bench `flow`) is not part of this block's work here and has not been run on it.
+flow (bench `flow`) is in docs/notes/flow.md; its timing at the slow corner brought the RTL changes listed under
+design failure 5 below.
 
 ## Ports and clocks
 
@@ -114,7 +115,8 @@ more wrong bits drop the lock.
 ## Size
 
 `yosys -p "read_slang rtl/*.sv --top igmara_logic; synth -top igmara_logic; stat"` (Yosys 0.69, generic gates,
-TMPDIR=/tmp): 5601 generic cells, 1612 flip-flops. Mapped onto the kit's sky130_fd_sc_hd cells (the same script
+TMPDIR=/tmp): 7739 generic cells, 1727 flip-flops after the timing changes of design failure 5 (5601 and 1612
+before them; the counts below are from before). Mapped onto the kit's sky130_fd_sc_hd cells (the same script
 with `dfflibmap` and `abc -D 8000` on sky130_fd_sc_hd__tt_025C_1v80.lib, `stat -liberty`): 4843 cells, 69 116 um2
 before placement (1024 edfxtp, 555 dfrtp, 33 dfstp). No latch. The margin map (64 x 14 enable flip-flops without
 reset, their written-since-reset bits and the read multiplexer) is about half of it; with reset flip-flops and
@@ -203,10 +205,13 @@ and timeout_eye_step's calibration after the abort: every sampler fails calibrat
 
 ## For the OpenROAD flow
 
-Two clocks: clk (8 ns) and wclk (4 ns), asynchronous to each other (`set_clock_groups -asynchronous`): the only paths
-between them are rx_gearbox's Gray pointers into their two-flip-flop synchronisers, its overflow flag into its
-synchroniser, and its FIFO memory (written on wclk) into `cur` (read on clk, only after the write pointer has
-crossed). rst_n is asynchronous, released in each domain by its own synchroniser. No latch, no vendor primitive.
+Two clocks: clk (8 ns) and wclk (4 ns), asynchronous to each other: the only paths between them are rx_gearbox's
+Gray pointers into their two-flip-flop synchronisers, its overflow flag into its synchroniser, and its FIFO memory
+(written on wclk) into `cur` (read on clk, only after the write pointer has crossed). flow/constraint.sdc keeps a
+bound on each (`set_max_delay -ignore_clock_latency`, one wclk period) rather than cutting them. rst_n is
+asynchronous; the gearbox releases it in each of its domains through two flip-flops of its own, while the other
+modules' registers take rst_n directly, so their release must come from the controller synchronously to clk (the
+SDC times it as a clk input). No latch, no vendor primitive.
 
 ## Design failures met (cause and fix)
 
@@ -225,3 +230,24 @@ crossed). rst_n is asynchronous, released in each domain by its own synchroniser
 4. The register reset case first read the live registers (WORDCNT, RXWORD) as nonzero: the checker locks by itself
    on the PRBS7 that the bench sends after reset. Not a design fault; the case now holds DQ low while it reads the
    reset values, so every register is read at rest.
+5. The stock OpenROAD flow (docs/notes/flow.md) at the slow corner (ss, 1.60 V, 100 C, 5 % derate) found paths
+   of 12 to 14 ns in the 8 ns clk cycle. Causes and fixes (rtl/, each checked by the logic bench: failures 0 of 26,
+   unknown_outputs 0, before and after):
+   - prbs7_check: the 16-bit wrong-bit count (a chain of full adders), then the 24-bit error counter and the lock
+     decisions, in one cycle. Fix: the compare edge registers the four nibbles' counts; err_word is their sum from
+     those registers (valid in the err_valid cycle, as before); the lock decisions use diff == 0 and a 4-or-more
+     carry test on the nibbles' counts (the same decisions in the same cycle); err_cnt adds err_word one cycle after
+     the word (a word compared in a clr cycle is still counted by neither counter).
+   - train_seq: the check step's final test reads err_cnt at the last word's err_valid, which no longer holds that
+     word: it tests err_cnt or err_word (the same outcome). `wcnt + 1 >= chk_words` (an incrementer ahead of a
+     compare) became `chk_none || wcnt >= chk_last`, from chk_words - 1 and chk_words == 0 registered (chk_words
+     changes only by an APB write, refused while training runs).
+   - eye_search: the centre (d*, a 64-way map read, v*, the codes) in one cycle. Fix: three states, S_CENTRE (d*
+     into a register), S_CMAP (the column's run from the map into registers), S_CSET (v* and the codes): the
+     nominal training takes 156435 cycles instead of 156433, the codes are the same.
+   - reg_block: prdata came through busy's decode, the shared map read port's select and its 64-way mux, and the
+     write enables from the ports through the address decode. Fix: two read ports on the map (the APB's and the
+     centre's); paddr, pwrite and pwdata's time-out check registered at every edge, so that the access phase decodes
+     flip-flops (APB holds them through both phases); the APB's map read split over the two phases (the four
+     candidates of paddr[5:2] registered at the setup phase's end, paddr_q[7:6] picks one). What an APB master sees
+     at the access phase is unchanged.
