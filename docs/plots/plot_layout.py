@@ -36,7 +36,7 @@ def main():
     view.max_hier()
     view.zoom_fit()
     view.add_missing_layers()
-    view.save_image(str(OUT), 1600, 1600)
+    view.save_image(str(OUT), 1000, 1000)
     print(f"plot_layout: wrote {OUT} from {gds}")
 
 

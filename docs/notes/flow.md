@@ -1,0 +1,198 @@
+# The logic through the kit's stock OpenROAD flow (bench `flow`)
+
+The Igmara logic (rtl/*.sv, top `igmara_logic`) goes from SystemVerilog to a routed GDS through the installed
+OpenROAD-flow-scripts ($FLOW_HOME = /opt/orfs/flow, platform sky130hd), by one short script, and bench `flow` times
+the routed block at the slow and fast corners, each alone, with a 5 % derate. Every figure below comes from the
+routed layout of the logic (OpenROAD's own extraction), never from a model or a schematic.
+
+## The script
+
+| file | what |
+|---|---|
+| flow/run.sh | `flow/run.sh [WORK] [TARGET...]`: runs `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk WORK_HOME=WORK` (default WORK build/flow, never committed), from an empty WORK for the whole flow; TMPDIR=/tmp, NUM_CORES (default 3). Nothing of the flow is copied into the repository, and the flow writes nothing outside WORK. |
+| flow/config.mk | the design's ORFS variables (below) |
+| flow/constraint.sdc | clocks, crossings, derate, port budgets (below) |
+| flow/post_cts.tcl | POST_CTS_TCL: reads the SDC again with the tree built, then the post-CTS repair and legalisation |
+| flow/pad_conb.tcl | PRE_DETAIL_PLACE_TCL, PRE_CTS_TCL, PRE_GLOBAL_ROUTE_TCL: one site of padding each side of conb_1 |
+| flow/sta_corner.tcl | the bench's one-corner timing on the routed block |
+| flow/flow_report.py | the bench's readers of the reports (tests/test_flow.py, cases in tests/cases/flow/) |
+| flow/flow_bench.py | bench `flow` |
+| docs/plots/plot_layout.py | docs/plots/logic_layout.png from the GDS |
+
+config.mk, and why:
+- Verilog input: the SystemVerilog itself, read by Yosys's built-in slang front end (`SYNTH_HDL_FRONTEND = slang`,
+  which ORFS's synth_preamble.tcl turns into `read_slang ... --top igmara_logic` over all of rtl/*.sv). No
+  pre-converted netlist.
+- `SYNTH_ARGS = -noabc` (Yosys's generic abc pass stays out of `synth`; the flow maps with its own abc script after).
+- `CORNERS = slow fast`, `SLOW_LIB_FILES` = sky130_fd_sc_hd__ss_100C_1v60.lib, `FAST_LIB_FILES` =
+  sky130_fd_sc_hd__ff_n40C_1v95.lib, from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib (the platform keeps only
+  the typical Liberty, which synthesis maps to). They bracket the specification's supplies and temperatures (VDD
+  1.8 V +-5 %, 0 to 95 C: slow 1.71 V at 95 C, fast 1.89 V at 0 C): the kit has no Liberty at those points, and
+  these two are the nearest that lie outside them (slower and faster). The flow repairs both.
+- `SETUP_SLACK_MARGIN = HOLD_SLACK_MARGIN = 0.10` ns: the bench re-times with the kit's min/max RC rules, not the
+  flow's typical ones, so the flow keeps some slack in hand.
+- `SKIP_CTS_REPAIR_TIMING = 1` and `POST_CTS_TCL = flow/post_cts.tcl` (with `IGMARA_SDC`, the SDC's path: the flow
+  unsets SDC_FILE at CTS): the clk port budgets count from the tree's mean arrival, which exists only after CTS, so
+  the SDC is read again there before the repair (`signoff help closing`, "Port budgets follow the tree").
+- conb_1 padding hooks (`signoff help closing`: conb_1 beside some cells breaks npc.2).
+- `CORE_UTILIZATION = 40`, `PLACE_DENSITY = 0.60`, `OR_SEED = 1` (the flow's only seed, detailed routing).
+
+## Constraints and their reasons (flow/constraint.sdc)
+
+- clk 8 ns (125 MHz, the controller's clock) and wclk 4 ns (250 MHz, demux12's word clock, the strobe divided).
+  Uncertainty 0.2 ns setup, 0.05 ns hold on both.
+- The clocks are asynchronous, as rx_gearbox's crossing really is: wclk comes from the DRAM's read strobe, whose phase
+  against clk is unknown and drifts (equal rates on the average only). Every path between them is the FIFO's: Gray
+  write and read pointers into two flip-flops each, the sticky overflow flag into two flip-flops, and a FIFO entry
+  read only after its write pointer has crossed. So no edge relation is timed between them, but no path is cut
+  either: `set_max_delay 4.0 -ignore_clock_latency` both ways (one wclk period: the pointers' bits arrive within one
+  write-clock cycle of one another, the memory's data long before its pointer) and `set_false_path -hold` both ways
+  (a synchroniser takes any arrival). rst_n into the wclk reset synchroniser: `set_max_delay 8.0
+  -ignore_clock_latency` (one clk period).
+- `set_timing_derate -early 0.95` and `-late 1.05`: cell and net delays, data and clock paths. The flow reads the
+  SDC at synthesis and writes it on from stage to stage (OpenSTA's write_sdc keeps the derate: it is in the flow's
+  6_final.sdc, from which the bench reads derate_pct), so every timing step of the flow, its repairs included, and
+  both corner sessions of the bench are derated.
+- Ports: every input driven by sky130_fd_sc_hd__buf_4, every output loaded with 20 fF.
+- word[7:0] on wclk, counted from the pin (demux12 launches on wclk as it reaches this block, with no tree of this
+  block's): -max 1.0 ns (demux12's clock-to-q, wire, and skew between its wclk and this pin, with room), -min 0.0 ns
+  (no credit for demux12's clock-to-q: the flow's hold repair covers this block's whole wclk tree).
+- APB inputs (psel, penable, pwrite, paddr, pwdata) and rst_n on clk, counted from the mean clock arrival at the
+  registers (/opt/signoff/sdc.tcl's `at_mean_arrival`: the controller's registers sit on a tree balanced with
+  this one): -max 2.0 ns (a quarter period: the controller's clock-to-q and wire), -min 0.0 ns. rst_n is asserted
+  asynchronously and released by the controller from a flip-flop on clk, so its release is timed as an input
+  (recovery and removal of the clk registers that it clears directly).
+- prdata, pready, pslverr and pat_sel to the controller on clk: -max 2.0 ns (wire and the capturing register's
+  setup), -min 0.0 ns. The codes to the analog slice (vref_code, dly_code, dfe_code, trim0..3, cal, odt_en): -max
+  4.0 ns (half a period: the slice has no clock and uses a code only after the training's settle wait), -min 0.0.
+- No multicycle path, no clock group, no case analysis.
+
+## Bench `flow` (flow/flow_bench.py)
+
+1. flow/run.sh on an empty work folder ($SIGNOFF_DIR/flow under signoff, else build/flow).
+2. flow/sta_corner.tcl on the flow's 6_final.odb, once per corner, each in its own openroad session with that
+   corner's Liberty alone: parasitics extracted afresh by OpenRCX with sky130A's rules (slow: rules.openrcx.sky130A.
+   max.calibre, fast: min.calibre), the committed SDC with `::clock_tree_built` 1 (port budgets from the mean
+   arrival), propagated clocks, the SPEF read again after the SDC's set_load.
+3. Figures, from the reports (flow/flow_report.py): `period_ns` (clk's period, alike at both corners),
+   `derate_pct` (the smaller of the early and late derates, from the flow's 6_final.sdc and from both corner
+   sessions' constraints as read: the smallest), `setup_slack_slow_ns`, `hold_slack_slow_ns`, `setup_slack_fast_ns`,
+   `hold_slack_fast_ns` (OpenSTA's `report_worst_slack -max` and `-min`: setup, recovery and max_delay; hold and
+   removal), `route_violations` (the router's last "Number of violations" in 5_2_route.log, which must equal the
+   markers in 5_route_drc.rpt), `antenna_violations` (the last check_antennas count in 5_2_route.log after detailed
+   routing, checked against drt_antennas.log), and `period_wclk_ns` beside them (no row). A missing report or an
+   unread line fails the bench (non-zero exit, that figure not printed); so does a flow that fails.
+
+The readers' tests (tests/test_flow.py) use typed excerpts in tests/cases/flow/: known answers, garbled lines,
+missing sections, the derate's worst in both orders, the antenna count's last check in both orders. Each test was
+run once on a deliberately broken copy of flow_report.py (27 mutants, one change each: sides swapped, a check
+removed, the first count taken for the last, the derate's larger taken, and so on): every test failed on at least
+one of them.
+
+The [[bench]] entry (its integration into signoff/igmara.toml is done elsewhere):
+
+```toml
+# ---- The logic through the kit's stock OpenROAD flow (sky130hd): flow/run.sh, then each corner timed alone ----
+# flow/flow_bench.py runs the whole flow in $SIGNOFF_DIR/flow (NUM_CORES: the cores it may use), then OpenSTA on the
+# routed block with the slow Liberty alone (max RC) and the fast one alone (min RC). FLOW_MINUTES_NOTE
+[[bench]]
+name = "flow"
+command = ".venv/bin/python flow/flow_bench.py"
+no_corners = "the flow script times its own slow and fast corners (ss_100C_1v60 and ff_n40C_1v95 Liberty, each alone, with max and min RC); routing has no process corner"
+minutes = 45
+```
+
+## Results
+
+Run: `SIGNOFF_DIR=$PWD/build/bench_flow NUM_CORES=3 .venv/bin/python flow/flow_bench.py` from the project's root (the
+environment that signoff gives a command bench: SIGNOFF_DIR set, started in the root), at commit 10164a7, 2026-12-19
+23:02 UTC, on 3 cores of the shared 8-core machine. Routed layout, OpenROAD's extraction (OpenRCX with the kit's
+calibre rules), OpenSTA one corner at a time: no model, no schematic.
+
+| figure | value | row |
+|---|---|---|
+| period_ns | 8 | flow_period, max 8 |
+| derate_pct | 5 | flow_derate, min 5 |
+| setup_slack_slow_ns | 0.1199 | setup_slack_slow, min 0 |
+| hold_slack_slow_ns | 0.2581 | hold_slack_slow, min 0 |
+| setup_slack_fast_ns | 2.1429 | setup_slack_fast, min 0 |
+| hold_slack_fast_ns | 0.0928 | hold_slack_fast, min 0 |
+| route_violations | 0 | route_violations, max 0 |
+| antenna_violations | 0 | antenna_violations, max 0 |
+| period_wclk_ns | 4 | (no row) |
+
+The same figures, to the last digit, came from the development run just before it (same files, build/flow): the
+flow repeats with OR_SEED fixed. Both corner sessions' check_setup found nothing (no unconstrained endpoint, no
+loop, no unclocked register) and report_check_types no slew, capacitance or fanout violation. The slow corner's
+worst setup path is APB's read in the access phase (paddr_q[6], picking one of the four registered map candidates,
+through the read mux to prdata[0] and its 2 ns output budget); the worst hold, 0.093 ns at the fast corner, is
+pwdata[25] into the TRIM register (an APB input with its -min 0 budget, after the flow's hold repair).
+
+Time: the bench took 1024 s wall and 2446 s of CPU (user 2403 s, sys 43 s) on 3 cores; the flow's own stages 981 s,
+of which detailed routing 650 s and global routing with its repair 170 s; the two corner timings about 6 s.
+TWO_CORE_PLACEHOLDER
+
+## The routed block
+
+![igmara_logic routed, sky130hd](../plots/logic_layout.png)
+
+docs/plots/logic_layout.png is drawn by docs/plots/plot_layout.py (`$PYTHON_EXE docs/plots/plot_layout.py
+build/bench_flow/flow/results/sky130hd/igmara_logic/base/6_final.gds`, KLayout's Python module) from the GDS of the
+run above. Die 455.975 x 455.975 um (0.208 mm2). The flow's cell report (6_report.log): 6100 cells besides fill and
+taps (1727 flip-flops, 3287 multi-input gates, 139 inverters, 597 timing-repair buffers, 242 clock buffers, 103
+clock inverters, 5 antenna diodes), 2688 tap cells and 17166 fill cells; cell area 96 909 um2 with the taps, 47 %
+of the core. Synthesis gave 5476 cells and 82 438 um2 before placement (typical Liberty).
+
+## Not done
+
+- `make lvs` and KLayout's DRC of the GDS were not run (the flow's `make lvs` fails as installed; no row asks for
+  them here); route_violations is the detailed router's own DRC.
+- The flow repairs with the platform's typical RC rules (rcx_patterns.rules for its final SPEF, setRC.tcl before);
+  only the bench's corner timing uses the kit's min and max calibre rules.
+- No gate-level simulation of the routed netlist, no equivalence check (EQUIVALENCE_CHECK is off).
+
+## Flow failures met (cause, fix)
+
+Development runs of flow/run.sh on 3 cores (NUM_CORES=3), 2026-12-19, from the RTL at c1f2983 on; each failing run
+was stopped once its cause was clear.
+
+1. First run, port budgets counted from the clk pin (`-clock clk`), RTL as at c1f2983: after CTS the slow corner's
+   worst setup slack was -4.6 ns (74 endpoints): prbs7_check's error counter (a full-adder chain counting 16 wrong
+   bits, then the 24-bit add, 12 ns of logic), the APB read (paddr through the address decode and the map's 64-way
+   mux to prdata, 8.4 ns), eye_search's centre (d*, the map read and v* to vref, -4.1 ns), the PRBS7 checker's lock
+   logic (-3.0 ns) and APB register writes (-1.0 ns). The hold repair had put about 6 ns of delay cells on rst_n
+   and 1 to 3 ns on APB inputs (their -min 0 against the pin, with 2 ns of clk tree), and those delay cells sat in
+   setup paths too. Fixes: the clk port budgets count from the mean clock arrival at the registers (the SDC's
+   at_mean_arrival, read again after CTS by flow/post_cts.tcl, with SKIP_CTS_REPAIR_TIMING = 1), which removed the
+   hold chains; word[7:0] stays counted from the wclk pin (demux12 launches there); RTL pipelining (below).
+2. With prbs7_check and eye_search pipelined (and, for that run only, a multicycle path of 2 from APB's
+   setup-phase inputs to prdata and pslverr): after CTS -1.35 ns on prdata from train_seq's state, through busy's
+   decode and the shared map read port's select into the 64-way mux; -0.18 ns on rst_n into the gearbox's wclk reset
+   synchroniser, which the 4 ns clk-to-wclk bound covered with the input's 2 ns budget in it. Fixes: two map read
+   ports (the APB's, the centre's); rst_n into wclk bounded by one clk period (8 ns) of its own.
+3. Routed (0 DRC markers, 0 antenna nets), bench timing at the slow corner: setup -0.079 ns, from map_vld through
+   three mux4 to prdata (a register-to-output path with the 2 ns output budget), and -0.03 to -0.05 ns on APB
+   register writes (paddr through the address decode to the write enables, with the 2 ns input budget). Fix:
+   reg_block registers paddr, pwrite and pwdata's time-out check at every edge and decodes those in the access phase
+   (APB holds them through both phases), and registers the map entry; the multicycle path was dropped (no path
+   needed it any more).
+4. After global-route repair: -0.09 ns on paddr through three mux4 into the registered map entry, and -0.25 ns on
+   train_seq's check step (`wcnt + 1 >= chk_words`: an incrementer ahead of the compare). Fixes: chk_words - 1 and
+   chk_words == 0 registered; the map entry first as a one-hot AND-OR read, which met timing but took Yosys's
+   generic count to 8251 cells, past tests/test_logic_rtl.py's bound of 8000 (`make test` failed): replaced by the
+   APB read split over the two phases (the four candidates of paddr[5:2] registered at the setup phase's end,
+   paddr_q[7:6] picking one in the access phase), 7739 generic cells.
+5. Met: the run below.
+
+Flow facts seen on the way: ORFS's floorplan repair_timing runs before any buffering and ran 1254 iterations on the
+unbuffered rst_n (about 20 s, harmless); drt_antennas.log lists only violating nets and is empty when there are none,
+so the antenna count is read from the route log's last check_antennas line (after detailed routing: the flow runs
+one more check after repair_antennas); 5_route_drc.rpt is empty at 0 markers. No flow step crashed.
+
+The RTL changes (rtl/, listed in docs/notes/logic.md, design failure 5): prbs7_check (the wrong-bit count over two
+cycles, err_cnt one cycle after the word), train_seq (the check's final test with err_word; the compare from
+registered chk_words - 1), eye_search (the centre over three states; training 2 cycles longer), reg_block (two map
+read ports, the access phase decoded from registers, the APB's map read split over the two phases). The logic bench
+(`.venv/bin/python benches/logic/run.py`, SIGNOFF_DIR set) before (c1f2983) and after: failures 0, cases 26,
+unknown_outputs 0 both; nominal training 156433 cycles before, 156435 after, the same codes (vref 25, dly 40, slip
+4); `make test` 379 passed.
