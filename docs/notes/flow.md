@@ -94,7 +94,8 @@ The [[bench]] entry (its integration into signoff/igmara.toml is done elsewhere)
 ```toml
 # ---- The logic through the kit's stock OpenROAD flow (sky130hd): flow/run.sh, then each corner timed alone ----
 # flow/flow_bench.py runs the whole flow in $SIGNOFF_DIR/flow (NUM_CORES: the cores it may use), then OpenSTA on the
-# routed block with the slow Liberty alone (max RC) and the fast one alone (min RC). FLOW_MINUTES_NOTE
+# routed block with the slow Liberty alone (max RC) and the fast one alone (min RC).
+# At 10164a7: 17 minutes on 3 cores, 23 held to 2 (docs/notes/flow.md).
 [[bench]]
 name = "flow"
 command = ".venv/bin/python flow/flow_bench.py"
@@ -130,7 +131,9 @@ pwdata[25] into the TRIM register (an APB input with its -min 0 budget, after th
 
 Time: the bench took 1024 s wall and 2446 s of CPU (user 2403 s, sys 43 s) on 3 cores; the flow's own stages 981 s,
 of which detailed routing 650 s and global routing with its repair 170 s; the two corner timings about 6 s.
-TWO_CORE_PLACEHOLDER
+Held to two cores (`taskset -c 0,1`, NUM_CORES unset, so the bench gave the flow the 2 cores it may use; SIGNOFF_DIR
+build/bench_flow2, same commit, 23:20 UTC): 1359 s wall, 2452 s CPU (user 2405 s, sys 46 s), the same figures to the
+last digit. `minutes = 45` leaves twice that.
 
 ## The routed block
 
