@@ -59,9 +59,11 @@ set_input_delay -clock wclk -min 0.0 [get_ports {word[*]}]
 # The APB bus (psel penable pwrite paddr pwdata) from the controller's flip-flops on clk: 2.0 ns (a quarter of
 # the period) for their clock-to-q and the wire; -min 0.0 ns: no credit for either.
 set at_clk [at_mean_arrival clk]
-# rst_n: asserted asynchronously, released by the controller from a flip-flop on clk: the release is timed as
-# an input on clk (recovery and removal of the clk registers that it clears directly); the gearbox's wclk
-# reset synchroniser takes it as any asynchronous input (bounded above).
+# rst_n: asserted asynchronously; its release reaches every clk register through a two-flip-flop synchroniser
+# (igmara_logic's rst_clk_n, and the gearbox's own on its clk side), and the wclk ones through the gearbox's wclk
+# synchroniser (bounded above). The release into the clk synchronisers is still timed as an input on clk from the
+# controller's flip-flop (recovery and removal of those synchronisers' flip-flops): a check the synchronisers do
+# not need, kept so that rst_n's path stays timed.
 set apb_in [get_ports {psel penable pwrite paddr[*] pwdata[*] rst_n}]
 set_input_delay {*}$at_clk -max 2.0 $apb_in
 set_input_delay {*}$at_clk -min 0.0 $apb_in

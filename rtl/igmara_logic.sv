@@ -64,19 +64,33 @@ module igmara_logic (
     logic [2:0]  tmo_step, step;
     logic [3:0]  step_done, step_fail, cal_fail;
 
+    // rst_n is asynchronous: it resets every flip-flop at once, and its release reaches the clk domain through two
+    // flip-flops (rst_clk_n; rx_gearbox releases its own wclk and clk sides through synchronisers of its own), so
+    // that no clk flip-flop leaves reset on a release that comes close to a clk edge.
+    logic rst_clk_q, rst_clk_n;
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            rst_clk_q <= 1'b0;
+            rst_clk_n <= 1'b0;
+        end else begin
+            rst_clk_q <= 1'b1;
+            rst_clk_n <= rst_clk_q;
+        end
+    end
+
     rx_gearbox u_gearbox (
         .wclk(wclk), .clk(clk), .rst_n(rst_n), .word_in(word), .slip(slip),
         .data(rx_data), .valid(rx_valid), .overflow(rx_ovf)
     );
 
     prbs7_check u_prbs (
-        .clk(clk), .rst_n(rst_n), .din(rx_data), .vin(rx_valid), .resync(t_resync || r_resync),
+        .clk(clk), .rst_n(rst_clk_n), .din(rx_data), .vin(rx_valid), .resync(t_resync || r_resync),
         .clr(t_clr || r_clr), .locked(locked), .err_valid(err_valid), .err_word(err_word),
         .err_cnt(err_cnt), .word_cnt(word_cnt)
     );
 
     train_seq u_seq (
-        .clk(clk), .rst_n(rst_n), .start(start), .en(en), .settle_v(settle_v), .settle_d(settle_d),
+        .clk(clk), .rst_n(rst_clk_n), .start(start), .en(en), .settle_v(settle_v), .settle_d(settle_d),
         .settle_p(settle_p), .pt_words(pt_words), .chk_words(chk_words), .tmo_cal(tmo_cal), .tmo_eye(tmo_eye),
         .tmo_align(tmo_align), .tmo_check(tmo_check),
         .din(rx_data), .vin(rx_valid), .locked(locked), .err_valid(err_valid), .err_word(err_word),
@@ -94,7 +108,7 @@ module igmara_logic (
                           timeout, fail, done, busy};
 
     reg_block u_regs (
-        .clk(clk), .rst_n(rst_n),
+        .clk(clk), .rst_n(rst_clk_n),
         .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
         .prdata(prdata), .pready(pready), .pslverr(pslverr),
         .busy(busy), .we_trim(we_trim), .we_vd(we_vd), .we_slip(we_slip), .we_pat(we_pat),

@@ -32,8 +32,11 @@ cocotb: offset calibration, the joint Vref and strobe-delay search that writes t
 alignment), and then runs the whole transistor lane with the codes that the logic found, comparing every captured
 bit with those sent, and measuring the vertical sampling margin on transistors against the model's. The model
 carries the samplers' DFE tap and threshold against their input common mode (vref) and per DFE code, from
-steady-state block simulations. Not built yet: the drawn sampler (Magic) and the OpenROAD flow on the logic.
-signoff/pending lists everything that is not met or not built, and CI prints it. docs/datasheet.md has the block
+steady-state block simulations. The logic goes through the kit's stock OpenROAD flow (sky130hd; flow/run.sh, bench
+`flow`). The sampler is drawn in Magic (layout/sampler.tcl, `make layout`), DRC and LVS clean and judged alone by
+signoff/sampler.toml, but its extraction is too slow for the DFE race (its row gives no value), so the lane and
+the sampler benches of signoff/igmara.toml still simulate the schematic. signoff/pending lists everything that is
+not met or not built, and CI prints it. docs/datasheet.md has the block
 figures; docs/design-notes.md the failures met and their fixes, with each block's record in docs/notes/.
 
 ![Channel loss](docs/plots/channel_loss.png)

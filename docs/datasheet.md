@@ -3,10 +3,12 @@
 Igmara is the read DQ slice of an LPDDR4X-style memory controller PHY on SKY130: one DQ bit at 2 Gb/s single-ended
 NRZ, captured from a DRAM's 40 ohm N-over-N LVSTL driver through a 6 dB channel, with the forwarded 1 GHz strobe,
 trained by its own SystemVerilog logic. Every analog block is schematic transistors (kit devices, junction areas
-from the kit symbols, estimated wire loads); nothing is drawn or extracted yet (the drawn sampler and the flow on the
-logic are not built: "Not built yet"). Every figure below names the run that made it and says whether it comes from
+from the kit symbols, estimated wire loads) in every lane and block figure; the sampler is drawn (layout/sampler.tcl)
+and judged alone on its extraction (signoff/sampler.toml: "The drawn sampler"), and the logic is routed by the kit's
+OpenROAD flow ("The logic, routed"). Every figure below names the run that made it and says whether it comes from
 the schematic (transistors), the model (the peak-distortion model, its parameters fitted from schematic block
-simulations at the corner) or the logic (RTL in Icarus, or Yosys). No figure comes from an extracted layout.
+simulations at the corner), the logic (RTL in Icarus, or Yosys), the routed logic (OpenROAD, OpenSTA) or the
+extracted sampler.
 
 ## Operating conditions
 
@@ -229,8 +231,9 @@ level across 60 ohm half the time), which the DRAM's driver supplies from its ow
 
 ## Not built yet
 
-The drawn and extracted sampler (Magic), its kind-analog configuration and its layout fault, and the OpenROAD flow
-on the logic (its eight rows). signoff/pending lists each of them.
+The lane and the sampler benches on the extracted sampler: the drawn sampler (layout/sampler.tcl, DRC and LVS clean,
+signoff/sampler.toml) is too slow on its extraction (docs/notes/layout.md), so signoff/igmara.toml simulates the
+schematic. signoff/pending lists each open item.
 
 ## Plots
 

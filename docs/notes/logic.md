@@ -209,9 +209,11 @@ Two clocks: clk (8 ns) and wclk (4 ns), asynchronous to each other: the only pat
 Gray pointers into their two-flip-flop synchronisers, its overflow flag into its synchroniser, and its FIFO memory
 (written on wclk) into `cur` (read on clk, only after the write pointer has crossed). flow/constraint.sdc keeps a
 bound on each (`set_max_delay -ignore_clock_latency`, one wclk period) rather than cutting them. rst_n is
-asynchronous; the gearbox releases it in each of its domains through two flip-flops of its own, while the other
-modules' registers take rst_n directly, so their release must come from the controller synchronously to clk (the
-SDC times it as a clk input). No latch, no vendor primitive.
+asynchronous; the gearbox releases it in each of its domains through two flip-flops of its own, and
+igmara_logic releases the other modules (prbs7_check, train_seq, reg_block) through its own two-flip-flop
+synchroniser on clk (rst_clk_n). Before 2026-12-19 evening those modules took rst_n directly, against the top's
+comment, which said that every domain had its synchroniser (found when the flow's SDC was written); the SDC still
+times rst_n as a clk input. No latch, no vendor primitive.
 
 ## Design failures met (cause and fix)
 
