@@ -25,7 +25,7 @@ module eye_search (
     input  logic       vin,
     input  logic       locked,
     input  logic       err_valid,
-    input  logic [4:0] err_word,
+    input  logic       err_any,       // the err_valid word had a wrong bit
     output logic [5:0] vref,
     output logic [5:0] dly,
     output logic       resync,
@@ -142,7 +142,7 @@ module eye_search (
                         end else cnt <= cnt + 8'd1;
                     end
                 S_COUNT:
-                    if (!locked || (err_valid && err_word != 5'd0)) begin
+                    if (!locked || (err_valid && err_any)) begin
                         pt_pass <= 1'b0;
                         state   <= S_NEXT;
                     end else if (err_valid) begin

@@ -42,7 +42,7 @@ module igmara_logic (
     logic [3:0]  slip;
 
     logic        locked, err_valid;
-    logic [4:0]  err_word;
+    logic        err_any;
     logic [23:0] err_cnt, word_cnt;
     logic        t_resync, t_clr, r_resync, r_clr;
 
@@ -85,15 +85,15 @@ module igmara_logic (
 
     prbs7_check u_prbs (
         .clk(clk), .rst_n(rst_clk_n), .din(rx_data), .vin(rx_valid), .resync(t_resync || r_resync),
-        .clr(t_clr || r_clr), .locked(locked), .err_valid(err_valid), .err_word(err_word),
-        .err_cnt(err_cnt), .word_cnt(word_cnt)
+        .clr(t_clr || r_clr), .locked(locked), .err_valid(err_valid),
+        .err_any(err_any), .err_cnt(err_cnt), .word_cnt(word_cnt)
     );
 
     train_seq u_seq (
         .clk(clk), .rst_n(rst_clk_n), .start(start), .en(en), .settle_v(settle_v), .settle_d(settle_d),
         .settle_p(settle_p), .pt_words(pt_words), .chk_words(chk_words), .tmo_cal(tmo_cal), .tmo_eye(tmo_eye),
         .tmo_align(tmo_align), .tmo_check(tmo_check),
-        .din(rx_data), .vin(rx_valid), .locked(locked), .err_valid(err_valid), .err_word(err_word),
+        .din(rx_data), .vin(rx_valid), .locked(locked), .err_valid(err_valid), .err_any(err_any),
         .err_cnt(err_cnt), .resync(t_resync), .clr(t_clr),
         .cal(t_cal), .trim0(t_trim0), .trim1(t_trim1), .trim2(t_trim2), .trim3(t_trim3),
         .vref(t_vref), .dly(t_dly), .slip(t_slip), .pat_sel(t_pat),

@@ -8,7 +8,9 @@
 // the history at lock and each received bit is compared with it: every wrong bit counts once (a self-synchronising
 // comparison would count each error three times). Four consecutive words with 4 or more wrong bits each drop the
 // lock (the stream has slipped or stopped) and acquisition starts again.
-// Outputs: err_valid strobes for each word compared while locked, with err_word its count of wrong bits; err_cnt
+// Outputs: err_valid strobes for each word compared while locked, with err_any (registered with the nibbles' counts:
+// some bit of that word was wrong, the training's pass test, which then needs no adder); err_word, that word's
+// count of wrong bits, is internal; err_cnt
 // (sum of err_word) and word_cnt (words compared) saturate at all 1s; clr zeroes them.
 // Timing (125 MHz at the slow corner): the word's count of wrong bits is split over two cycles. The compare edge
 // registers the four nibbles' counts (0..4 each); err_word is their sum, combinational from those registers, so it
@@ -24,7 +26,7 @@ module prbs7_check (
     input  logic        clr,
     output logic        locked,
     output logic        err_valid,
-    output logic [4:0]  err_word,
+    output logic        err_any,
     output logic [23:0] err_cnt,
     output logic [23:0] word_cnt
 );
@@ -75,6 +77,7 @@ module prbs7_check (
     // the compared word's nibble counts (registered at the compare edge) and their sum
     logic [2:0] nib_q [0:3];
     logic       cnt_pend;     // err_word is to be added to err_cnt at the next edge
+    logic [4:0] err_word;     // the compared word's count of wrong bits (into err_cnt)
     assign err_word = 5'({2'd0, nib_q[0]} + {2'd0, nib_q[1]}) + 5'({2'd0, nib_q[2]} + {2'd0, nib_q[3]});
     wire [24:0] err_sum    = {1'b0, err_cnt} + {20'd0, err_word};
 
@@ -90,6 +93,7 @@ module prbs7_check (
             nib_q[1]  <= 3'd0;
             nib_q[2]  <= 3'd0;
             nib_q[3]  <= 3'd0;
+            err_any   <= 1'b0;
         end else begin
             err_valid <= 1'b0;
             if (resync) begin
@@ -114,6 +118,7 @@ module prbs7_check (
                     nib_q[1]  <= nib1;
                     nib_q[2]  <= nib2;
                     nib_q[3]  <= nib3;
+                    err_any   <= !err_none;
                     if (err_ge4) begin
                         if (bad == 2'd3) begin
                             locked  <= 1'b0;

@@ -36,7 +36,7 @@ module train_seq (
     input  logic        vin,
     input  logic        locked,
     input  logic        err_valid,
-    input  logic [4:0]  err_word,
+    input  logic        err_any,      // the err_valid word had a wrong bit (prbs7_check)
     input  logic [23:0] err_cnt,
     output logic        resync,
     output logic        clr,
@@ -112,7 +112,7 @@ module train_seq (
 
     eye_search u_eye (
         .clk(clk), .rst_n(rst_n), .start(eye_start), .abort(tmo_hit), .settle_v(settle_v), .settle_d(settle_d),
-        .pt_words(pt_words), .vin(vin), .locked(locked), .err_valid(err_valid), .err_word(err_word),
+        .pt_words(pt_words), .vin(vin), .locked(locked), .err_valid(err_valid), .err_any(err_any),
         .vref(vref), .dly(dly), .resync(eye_resync), .done(eye_done), .noeye(eye_noeye),
         .map_we(map_we), .map_col(map_col), .map_lo(map_lo), .map_hi(map_hi), .map_ok(map_ok),
         .map_multi(map_multi), .map_rd_col(map_rd_col), .map_rd_lo(map_rd_lo), .map_rd_hi(map_rd_hi)
@@ -315,8 +315,8 @@ module train_seq (
                     // wcnt + 1 >= chk_words (wcnt never passes chk_words - 1)
                     if (!locked || (err_valid && (chk_none || wcnt >= chk_last))) begin
                         step_done[3] <= 1'b1;
-                        // err_cnt takes a word's count one cycle after its err_valid: the last word's is err_word
-                        if (!locked || err_cnt != 24'd0 || err_word != 5'd0) begin
+                        // err_cnt takes a word's count one cycle after its err_valid: the last word's is err_any
+                        if (!locked || err_cnt != 24'd0 || err_any) begin
                             step_fail[3] <= 1'b1;
                             fail         <= 1'b1;
                         end

@@ -235,9 +235,32 @@ The lane and the sampler benches on the extracted sampler: the drawn sampler (la
 signoff/sampler.toml) is too slow on its extraction (docs/notes/layout.md), so signoff/igmara.toml simulates the
 schematic. signoff/pending lists each open item.
 
+## The drawn sampler (signoff/sampler.toml)
+
+layout/sampler.tcl (Magic, the kit's PCells, hand placement and hand-written wiring; `make layout`), judged alone by
+signoff/sampler.toml (kind analog). `signoff run signoff/sampler.toml` at 97426c2 plus the layout fault (2026-12-19
+23:30 UTC): DRC PASS (Magic's full rules and the kit's KLayout deck), LVS PASS (135 devices, 19 ports), pex PASS,
+faults PASS (the layout fault caught by LVS), spec OPEN: dfe_race_extracted gave no value at tt, ss or ff
+(signoff/pending); verdict SIGNOFF OPEN. Area 6162 um2 (78 x 79 um); wiring 549.5 fF in all, 14.0 / 14.1 fF on
+the integrating nodes dip / din_, 9.2 fF on each latch node, 18.1 fF on tail, 16.5 fF on td (extracted). On that
+extraction the sampler decides late (layout/sampler_single.sp at ss: 433.5 ps against 253.7 ps on the schematic)
+and its DFE tap is about three times the schematic's; docs/notes/layout.md has the analysis. Side by side with the
+schematic, sampler figure by figure, this is the only one on the extraction so far: the lane and the other sampler
+benches simulate the schematic.
+
+## The logic, routed (bench flow)
+
+flow/run.sh runs the kit's stock OpenROAD flow scripts on igmara_logic for sky130hd (CORNERS slow and fast,
+set_timing_derate 0.95 / 1.05, hold margin 0.10 ns); flow/flow_bench.py times the routed block with each corner's
+Liberty alone (ss 100 C 1.60 V with max RC, ff -40 C 1.95 V with min RC: the kit's Liberty nearest outside the
+specification's corners). At 10164a7 (docs/notes/flow.md): 6100 logic cells (1727 flip-flops), 96,909 um2 of
+cells in a 455.975 um square block; the CI run's figures are in the README's table.
+
 ## Plots
 
 - docs/plots/channel_loss.png: the channel's loss (docs/plots/plot_channel.py).
+- docs/plots/sampler_layout.png: the drawn sampler from its GDS (layout/plot_sampler.py, `make plot-layout`).
+- docs/plots/logic_layout.png: the routed logic from the flow's GDS (docs/plots/plot_layout.py).
 - docs/plots/margin_map_tt.png: the margin map (Shmoo) at tt that the logic wrote on the model (its register
   read-out: each delay column's longest passing vref run), the model's worst-case map outlined, the trained centre
   and the model's predicted edges marked, and the transistor lane's margin runs at the trained delay (passing and
