@@ -171,6 +171,7 @@ proc half {slots} {
             foreach r $runs { set mr [linsert $mr 0 [lreverse [lmap n $r {mn $n}]]] }
             set mg [expr {[llength $gnet] > 1 ? [lreverse [lmap n $gnet {mn $n}]] : [mn $gnet]}]
             set mw [expr {[llength $w] > 1 ? [lreverse $w] : $w}]
+            set model [expr {[llength $model] > 1 ? [lreverse $model] : $model}]
             set ml [expr {[llength $ls] > 1 ? [lreverse $ls] : $ls}]
             lappend rt $s
             set lt [linsert $lt 0 [list bank $mr $mg L$prefix $model $mw {*}[expr {$ls eq "" ? "" : [list $ml]}]]]
@@ -201,7 +202,7 @@ proc row {name yc flip tapnet wmax up down slots} {
                 set x [expr {$x + $pitch}]
             }
             tap { lappend items [list tap [expr {$x + 0.5}]]; set x [expr {$x + 1.0}] }
-            gap { lappend items [list gap]; set x [expr {$x + [lindex $s 1]}] }
+            gap { lappend items [list gap [expr {$x + [lindex $s 1] / 2.0}]]; set x [expr {$x + [lindex $s 1]}] }
             bank {
                 set bw [bankwidth [lindex $s 1] [expr {[llength $s] > 6 ? [lindex $s 6] : 0.15}]]
                 lappend items [list bank [expr {$x + 0.135}] {*}[lrange $s 1 end]]
@@ -236,15 +237,15 @@ proc row {name yc flip tapnet wmax up down slots} {
             tap {
                 set xc [expr {[lindex $it 1] + $x0}]
                 lappend xs $xc
-                tapcol $xc $yc $h [expr {$tapnet eq "vdd" ? "n" : "p"}]
+                tapcol $xc $yc $h [expr {[string match vdd* $tapnet] ? "n" : "p"}]
                 drop [expr {$flip ? $down : $up}] $tapnet $xc $yc sd
             }
-            gap { lappend xs {} }
+            gap { lappend xs [expr {[lindex $it 1] + $x0}] }
             bank {
                 lassign $it - bx runs gnet prefix model w ls
                 if {$ls eq ""} { set ls 0.15 }
                 lappend xs {}
-                bankdraw [expr {$bx + $x0}] $yc $h $runs $gnet $prefix $model $w $up $down $ls
+                bankdraw [expr {$bx + $x0}] $yc $h $runs $gnet $prefix $model $w $up $down $ls $flip
             }
         }
     }
@@ -270,13 +271,15 @@ proc bankwidth {runs {ls 0.15}} {
     }
     return [expr {$w - 0.27}]
 }
-# bankdraw: the units' lengths LS (one for all, or one a unit) and widths WS likewise; GNET one net (a bar
-# and one stub) or one net a unit (a stub each, no bar)
-proc bankdraw {x yc h runs gnet prefix model ws up down {ls 0.15}} {
-    set xs {}
+# bankdraw: the units' lengths LS (one for all, or one a unit), widths WS and models likewise; GNET one net for all or
+# one a unit: each group of neighbours with one gate net gets one poly, li and metal1 bar and one stub at the
+# group's middle. FLIP 1: gates up, sources and drains down (0: the other way round)
+proc bankdraw {x yc h runs gnet prefix model ws up down {ls 0.15} {flip 1}} {
     set xu $x
     set i 0
     set k 0
+    set gs {}
+    if {$flip} { set sdch $down; set gch $up } else { set sdch $up; set gch $down }
     foreach r $runs {
         set n [expr {[llength $r] - 1}]
         for {set u 0} {$u < $n} {incr u} {
@@ -284,33 +287,46 @@ proc bankdraw {x yc h runs gnet prefix model ws up down {ls 0.15}} {
             set w [lindex $ws [expr {min($k, [llength $ws] - 1)}]]
             set xu [expr {$xu + ($u == 0 ? $l / 2.0 + 0.29 : $l / 2.0 + 0.145 + $lp / 2.0 + 0.145)}]
             set lp $l
-            set d [mos $prefix[incr i] $model $w $l 1]
+            set d [mos $prefix[incr i] [lindex $model [expr {min($k, [llength $model] - 1)}]] $w $l $flip]
             set sl [expr {($h - 2.0 * [dict get $d dtop]) / 2.0}]
-            set yd [expr {$yc - $sl}]
+            # units of one width sit against the source/drain side (short drops); units of several widths
+            # against the gate side, so that one bar at one height joins their gates
+            if {[llength [lsort -unique $ws]] > 1} { set sl [expr {-$sl}] }
+            set yd [expr {$flip ? $yc - $sl : $yc + $sl}]
             select cell [dict get $d inst]
             lassign [dict get $d ll] lx ly
             move to [g [expr {$xu + $lx}]]um [g [expr {$yd + $ly}]]um
             select clear
-            if {$u == 0} { drop $down [lindex $r 0] [expr {$xu + [dict get $d ws]}] $yd sd }
-            drop $down [lindex $r [expr {$u + 1}]] [expr {$xu + [dict get $d es]}] $yd sd
-            lappend xs $xu
+            if {$u == 0} { drop $sdch [lindex $r 0] [expr {$xu + [dict get $d ws]}] $yd sd }
+            drop $sdch [lindex $r [expr {$u + 1}]] [expr {$xu + [dict get $d es]}] $yd sd
+            set gn [lindex $gnet [expr {min($k, [llength $gnet] - 1)}]]
             set gy [expr {$yd + [dict get $d gy]}]
-            if {[llength $gnet] > 1} { drop $up [lindex $gnet $k] [expr {$xu + [dict get $d gx]}] $gy gu }
+            # a new group where the gate net changes or a run begins
+            if {$k == 0 || $gn ne [lindex $gs end 0]} {
+                lappend gs [list $gn $gy 1 $xu]
+            } else {
+                lset gs end end+1 $xu
+                if {$u == 0} { lset gs end 2 0 }
+            }
             incr k
         }
         set xu [expr {$xu + $lp / 2.0 + 0.29 + 0.27}]
     }
-    if {[llength $gnet] > 1} { return }
-    set a [lindex $xs 0]
-    set b [lindex $xs end]
-    R poly [expr {$a-0.165}] [expr {$gy-0.165}] [expr {$b+0.165}] [expr {$gy+0.165}]
-    R li   [expr {$a-0.165}] [expr {$gy-0.085}] [expr {$b+0.165}] [expr {$gy+0.085}]
-    R m1   [expr {$a-0.145}] [expr {$gy-0.115}] [expr {$b+0.145}] [expr {$gy+0.115}]
-    # the stub from the bar's unit nearest the middle of the cell
-    set xm [lindex $xs 0]
-    foreach v $xs { if {abs($v) < abs($xm)} { set xm $v } }
-    drop $up $gnet $xm $gy gu
-    set ::bankx($prefix) $xs
+    foreach grp $gs {
+        set xs [lrange $grp 3 end]
+        lassign $grp gn gy one
+        set a [lindex $xs 0]
+        set b [lindex $xs end]
+        # the stub at the group's middle, or (a group over several runs) at its unit nearest the cell's middle
+        set xm [expr {($a + $b) / 2.0}]
+        if {!$one} { set xm $a; foreach v $xs { if {abs($v) < abs($xm)} { set xm $v } } }
+        if {[llength $xs] > 1} {
+            R poly [expr {$a-0.165}] [expr {$gy-0.165}] [expr {$b+0.165}] [expr {$gy+0.165}]
+            R li   [expr {$a-0.165}] [expr {$gy-0.085}] [expr {$b+0.165}] [expr {$gy+0.085}]
+            R m1   [expr {$a-0.145}] [expr {$gy-0.115}] [expr {$b+0.145}] [expr {$gy+0.115}]
+        }
+        drop $gch $gn $xm $gy [expr {$flip ? "gu" : "gd"}]
+    }
 }
 
 # a tap column: diffusion 0.41 wide, contact 0.17 inside it by 0.12, li over, mcon and metal1 over that
@@ -496,40 +512,35 @@ set rzmid [list [list dev XMS2 $N 2 0.15 vref cal din] [list dev XMS1 $N 2 0.15 
     [list dev XMS3 $N 2 0.15 vref vdd dinr] {gap 1.3}]
 lassign [half [list {tap} {gap 1.3} [list dev XMGBn2 $N 0.42 0.15 vss cal gdb] [list dev XMGBn1 $N 1 0.15 gdb dfen vss] {tap}]] rzl rzr
 set rz [concat $rzl $rzmid $rzr]
-# ---- RA: stage 1 (pfets, gates up into CA, drains and sources down into CAB): the pair as two 3 um fingers
-# each, A B B A (M1 = A, M2 = B, one centroid), with a dummy at each end, inside its ring, then on each side the steering units (MDB MDA MDB MDA on the right, their
-# mirror on the left: each net's units on both sides), a gap over MR, the DFE limiters and the tail MT
-set ramid [list \
-    [list dev XMD1 $P 3 0.3 vdd vdd vdd] \
-    [list dev XM1a $P 3 0.3 tail din dip] \
-    [list dev XM2a $P 3 0.3 din_ dinr tail] \
-    [list dev XM2b $P 3 0.3 tail dinr din_] \
-    [list dev XM1b $P 3 0.3 dip din tail] \
-    [list dev XMD2 $P 3 0.3 vdd vdd vdd]]
-set mdb [list {td din_ td din_ td}]
-lassign [half [list {gap 1.2} [list bank $mdb gdb XMDB $P 0.42] \
-    [list dev XMGBp2 $P 0.84 0.15 vdd cal mgb] [list dev XMGBp1 $P 0.84 0.15 mgb dfen gdb]]] ral rar
-# the limiters: on each side four abutted units sharing their td / tail contacts (right b2 b1 b2 b2 from the
-# middle outward, left b2 b1 b2 b0), then the base limiter MDL9 at the right end and a dummy of its size at
-# the left end
-set limr [list [list bank {{td tail td tail td}} {dfeb2 dfeb1 dfeb2 dfeb2} XMDL $P 0.42 0.47] \
-    [list dev XMDL9 $P 0.6 0.5 td vss tail]]
-set liml [list [list dev XMDD $P 0.6 0.5 vdd vdd vdd] \
-    [list bank {{td tail td tail td}} {dfeb0 dfeb2 dfeb1 dfeb2} LXMDL $P 0.42 0.47]]
-set mtr [list {tap} [list dev XMTa $P 2 0.15 tail clkb vdd] [list dev XMTb $P 2 0.15 vdd clkb tail] {tap}]
-lassign [half $mtr] mtl -
-# ---- RB: MI (lvt, gate up), the varactor banks (gates up), MR (gate down)
-# (MR beside MI: the drops of RA above it end on tracks above MR's; the bank's gate bar leaves from its
-# innermost unit, so that the bank side of each integrating node is a few um of track)
-set bank {}
+# ---- RA: the pair and the tail (pfets, gates up into CA, drains and sources down into CAB): one diffusion
+# strip tail M1 dip M1 tail M2 din_ M2 tail (each side's two fingers share its drain, the sides share the
+# middle source), a dummy of the pair's size at each end, then each side's half of the tail MT (two 2 um
+# fingers sharing their drain contacts with nothing else), all inside the n-tap ring; outside it the steering
+# gate's pfets and a tap
+set ramid [list bank {{vdd vdd} {tail dip tail din_ tail} {vdd vdd}} {vdd din din dinr dinr vdd} XMIN $P 3 0.3]
+lassign [half [list [list bank {{tail vdd tail}} clkb XMT $P 2 0.15] {gap 1.2} \
+    [list dev XMGBp2 $P 0.84 0.15 vdd cal mgb] [list dev XMGBp1 $P 0.84 0.15 mgb dfen gdb] {tap}]] ral rar
+# ---- RT: the DFE (pfets, drains and sources up into CAB, gates down into CAC): in the middle the steering
+# units of each side (MDA left, MDB right: four units under one gate bar, td at both ends, the drains dip /
+# din_ under the pair's), then on each side four abutted limiters (b2 b1 b2 b2 right, b2 b1 b2 b0 left, from
+# the middle), the base limiter MDL9 (right) or a dummy of its size (left) and a tap; td is one track over
+# them all
+set rtl [list {tap} [list dev XMDD $P 0.6 0.5 vdd:2 vdd vdd:2] \
+    [list bank {{td tail td tail td}} {dfeb0 dfeb2 dfeb1 dfeb2} LXMDL $P 0.42 0.47] {gap 0.3} \
+    [list bank {{td dip td dip td}} gda XMDA $P 0.42]]
+set rtr [list [list bank {{td din_ td din_ td}} gdb XMDB $P 0.42] {gap 0.3} \
+    [list bank {{td tail td tail td}} {dfeb2 dfeb1 dfeb2 dfeb2} XMDL $P 0.42 0.47] \
+    [list dev XMDL9 $P 0.6 0.5 td vss tail] {tap}]
+# ---- RB: the loads of the integrating nodes (nfets, gates up into CAC, drains and sources down into CBC):
+# a tap in the middle, then on each side MR (flipped: its drain up into CAC), MI (lvt) and the varactor bank
+# (runs of 8 / 4 / 2 / 1 abutted units, bit 3 nearest the middle) as one strip whose gates, MI's too, share
+# one bar stubbed at MI
+set bank [list {yn vss}]
 foreach {net n} {cn3 8 cn2 4 cn1 2 cn0 1} { lappend bank [lrepeat [expr {$n + 1}] $net] }
-# the x of MT's inner finger (ring 4.35, gap 1.2, steering block, two NOR pfets, a tap): the clkb verticals
-set xmt [expr {4.35 + 1.2 + [bankwidth $mdb] + 0.27 + 2 * 1.3 + 1.0 + 0.65}]
-set rbr [list [list dev XMI2 $LV 2 0.15 yn din_b vss] [list dev XMR2 $N 1 0.15 din_b clkb vss 0] {tap} \
-    [list bank $bank din_b XMCN $N 0.6] {tap}]
-lassign [half $rbr] rbl rbr
+lassign [half [list [list dev XMR2 $N 1 0.15 din_ clkb vss 0] \
+    [list bank $bank din_ XMCN [concat $LV [lrepeat 15 $N]] [concat 2 [lrepeat 15 0.6]]] {tap}]] rbl rbr
 # ---- RC: stage 2's nfets (drains up into CBC, gates down into CCD), each MN under its MI
-lassign [half [list [list dev XMN2 $LV 1.5 0.15 yn xp xn] [list dev XMOPn $N 1 0.15 vss xn outp] {tap}]] rcl rcr
+lassign [half [list [list dev XMN2 $LV 1.5 0.15 xn xp yn] [list dev XMOPn $N 1 0.15 vss xn outp] {tap}]] rcl rcr
 # ---- RD: the latch and output pfets (gates up into CCD beside the nfets' gates, drains down into C4)
 lassign [half [list [list dev XMP2 $P 1 0.15 xn xp vdd] [list dev XMOPp $P 2.5 0.15 outp xn vdd] \
     [list dev XMPC2 $P 0.8 0.15 vdd clk xn] {tap}]] rdl rdr
@@ -573,11 +584,13 @@ set CPCN {cp3|cn3|cp2|cn2|cp1|cn1|cp0|cn0}
 set y 0.0
 set y [channel CZ $y {calb cal vdd dfep|dfen}]
 set yz [expr {$y - 0.3 - 0.65 - 1.0}]
-set y [channel CA [expr {$yz - 1.0 - 0.3}] {vss vref dq din dinr vdd clkb~ vdd cal dfep|dfen dfeb2 dfeb1 dfeb0 vss gda|gdb}]
+set y [channel CA [expr {$yz - 1.0 - 0.3}] {vss vref dq din dinr vdd clkb~ vdd cal dfep|dfen vss gda|gdb}]
 set ya [expr {$y - 0.3 - 0.65 - 1.5 - 0.9}]
-set y [channel CAB [expr {$ya - 1.5 - 0.6 - 0.3}] {vdd mga|mgb gda|gdb - tail - td - dip - - din_ - vss - dipb|din_b}]
+set y [channel CAB [expr {$ya - 1.5 - 0.6 - 0.3}] {vdd mga|mgb gda|gdb - tail - dip|din_ - td - vdd}]
+set yt [expr {$y - 0.3 - 0.3}]
+set y [channel CAC [expr {$yt - 0.3 - 0.65 - 0.3}] {vdd gda|gdb dfeb2 dfeb1 dfeb0 vss - dip|din_}]
 set yb [expr {$y - 0.3 - 0.65 - 1.0}]
-set y [channel CBC [expr {$yb - 1.0 - 0.65 - 0.3}] {clkb cp3|cn3 cp2|cn2 cp1|cn1 cp0|cn0 vss yp|yn xp|xn - outn|outp}]
+set y [channel CBC [expr {$yb - 1.0 - 0.65 - 0.3}] {clkb cp3|cn3 cp2|cn2 cp1|cn1 cp0|cn0 yp|yn vss xp|xn - outn|outp}]
 set yc [expr {$y - 0.2 - 0.75}]
 set y [channel CCD [expr {$yc - 0.75 - 0.65 - 0.3}] {vss xp vss xn vss clk vdd}]
 set yd [expr {$y - 0.3 - 0.65 - 1.25}]
@@ -593,8 +606,10 @@ set y [channel C8 [expr {$y8 - 0.21 - 0.2}] [list $CPCN vss]]
 set ybot $y
 
 set xz [row RZ $yz 1 vss 2    CZ CA  $rz]
-set xa [row RA $ya 1 vdd 3    CA CAB [concat {{tap}} $liml $mtl $ral $ramid $rar $mtr $limr {{tap}}]]
-set xb [row RB $yb 1 vss 2    CAB CBC [concat $rbl $rbr]]
+set xa [row RA $ya 1 vdd 3    CA CAB [concat $ral [list $ramid] $rar]]
+set xt [row RT $yt 0 vdd:2 0.6  CAB CAC [concat $rtl $rtr]]
+set xb [row RB $yb 1 vss 2    CAC CBC [concat $rbl {{tap}} $rbr]]
+puts "XA $xa\nXT $xt\nXB $xb\nYS ya=$ya yt=$yt yb=$yb yc=$yc yd=$yd"
 set xc [row RC $yc 0 vss 1.5  CBC CCD [concat $rcl $rcr]]
 set xd [row RD $yd 1 vdd 2.5  CCD C4  [concat $rdl $rdr]]
 set x5 [row R5 $y5 0 vdd 0.84 C4 C5 [concat $r5l $r5mid $r5r]]
@@ -604,44 +619,48 @@ set x8 [row R8 $y8 1 vss 0.42 C7 C8 [concat $r8l {{tap}} $r8r]]
 
 # ---- wells and the pair's guard ring
 proc well {x1 y1 x2 y2} { R nwell $x1 $y1 $x2 $y2 }
-foreach r {RA RD R5 R7} yc [list $ya $yd $y5 $y7] h {4.2 2.5 0.84 0.84} {
+foreach r {RD R5 R7} yc [list $yd $y5 $y7] h {2.5 0.84 0.84} {
     lassign $::rowx($r) a b
     well [expr {$a-0.6}] [expr {$yc-$h/2-1.0}] [expr {$b+0.6}] [expr {$yc+$h/2+1.0}]
 }
-# the ring: columns at x = +-4.95 (the 1.2 um gaps beside the dummies), strips above the gate contacts and
-# 0.55 um below the diffusion; its columns go down to vdd like the taps
+# stage 1's two rows (RA, RT) in one well
+set wx [expr {max([lindex $::rowx(RA) 1], [lindex $::rowx(RT) 1]) + 0.6}]
+well -$wx [expr {$yt-0.3-1.0}] $wx [expr {$ya+1.5+1.6}]
+# the ring round the pair and MT: columns in the 1.2 um gaps, strips above the gate contacts and 0.55 um
+# below the diffusion; its columns go down to vdd like the taps
 set rt [expr {$ya + 1.5 + 0.85}]
 set rb [expr {$ya - 1.5 - 0.55}]
-foreach x {-4.95 4.95} {
+set xr [expr {abs([lindex $xa 3])}]
+foreach x [list [expr {-$xr}] $xr] {
     tapcol $x [expr {($rt+$rb)/2.0}] [expr {$rt-$rb+0.41}] n
     drop CAB vdd $x $ya sd
 }
-tapstrip -5.155 5.155 $rt n
-tapstrip -5.155 5.155 $rb n
-
-
-# ---- the integrating nodes' two tracks in CAB (the pair's and steering units' drains above, the varactors',
-# MI's and MR's below), joined by a metal3 jumper on each side (mirror images)
-jump CAB dip dipb -2.8
-jump CAB din_ din_b 2.8
+tapstrip [expr {-$xr-0.205}] [expr {$xr+0.205}] $rt n
+tapstrip [expr {-$xr-0.205}] [expr {$xr+0.205}] $rb n
 
 # ---- the metal4 verticals, placed by hand (x in um; each joins the net's tracks in the listed channels).
 # Mirror-image nets sit at mirror-image x. Each x keeps 0.65 um from the gate stubs that pass its tracks.
 foreach {net x chs} {
     xp     -1.95  {CBC CCD C4}       xn     1.95  {CBC CCD C4}
     outn   -3.6   {CBC C4}           outp   3.6   {CBC C4}
-    gda    -9.17  {CA CAB}           gdb    9.17  {CA CAB}
-    dfep   -6.85  {CZ CA}            dfen   6.85  {CZ CA}
+    gda    -9.17  {CA CAB CAC}       gdb    9.17  {CA CAB CAC}
+    dip    -1.6   {CAB CAC}          din_   1.6   {CAB CAC}
+    dfep   -8.0   {CZ CA}            dfen   8.0   {CZ CA}
     trim4b  0.65  {C4 C5 C6}
     trimb[3] 1.95 {C4 C5 C6}  trimb[2] 3.25 {C4 C5 C6}  trimb[1] 4.55 {C4 C5 C6}  trimb[0] 5.85 {C4 C5 C6}
     ep[3] -8.65  {C4 C6 C7}  en[3] 8.65  {C4 C6 C7}   ep[2] -12.4  {C4 C6 C7}  en[2] 12.4  {C4 C6 C7}
     ep[1] -18.6  {C4 C6 C7}  en[1] 18.6  {C4 C6 C7}   ep[0] -22.35 {C4 C6 C7}  en[0] 22.35 {C4 C6 C7}
     cp3 -7.6 {CBC C6 C8}   cn3 7.6 {CBC C6 C8}   cp2 -17.45 {CBC C6 C8}  cn2 17.45 {CBC C6 C8}
     cp1 -20.4 {CBC C6 C8}  cn1 20.4 {CBC C6 C8}  cp0 -23.5 {CBC C6 C8}  cn0 23.5 {CBC C6 C8}
-    dfeb2 -30.0 {CA C4 C6}  dfeb1 -30.7 {CA C4 C6}  dfeb0 -31.4 {CA C4 C6}
+    dfeb2 -30.0 {CAC C4 C6}  dfeb1 -30.7 {CAC C4 C6}  dfeb0 -31.4 {CAC C4 C6}
     calb  -32.1 {CZ C4 C6}  cal   -32.8 {CZ CA C5}
 } { vert $net $x $chs }
-foreach s {-1 1} { vert clkb [expr {$s*$xmt}] {CA CBC} }
+# clkb: each side's vertical on MT's gate stub
+foreach dr $::drops {
+    lassign $dr ch net x
+    if {$ch eq "CA" && $net eq "clkb"} { vert clkb $x {CA CBC} }
+}
+foreach dr $::drops { puts "DROP $dr" }
 
 # ---- supplies: every vdd / vss track (shields too) runs to 2 um metal4 verticals at both edges
 set XV 35.0
@@ -663,7 +682,7 @@ wire_all
 # ---- labels: every net on its first track; the ports in the order of the schematic's .subckt line
 set ports {vdd vss dq vref cal clk clkb dfep dfen dfe2 dfe1 dfe0 trim4 trim3 trim2 trim1 trim0 outp outn}
 set done {}
-foreach c {CZ CA CAB CBC CCD C4 C5 C6 C7 C8} {
+foreach c {CZ CA CAB CAC CBC CCD C4 C5 C6 C7 C8} {
     foreach net $::chnets($c) {
         if {[string first : $net] >= 0 || $net in $done || $net in {dipb din_b} || ![info exists ::span($c,$net)]} continue
         lappend done $net
@@ -677,7 +696,7 @@ set i 1
 foreach p $ports {
     select clear
     set found 0
-    foreach c {CZ CA CAB CBC CCD C4 C5 C6 C7 C8} {
+    foreach c {CZ CA CAB CAC CBC CCD C4 C5 C6 C7 C8} {
         if {[info exists ::span($c,$p)]} {
             lassign $::span($c,$p) a b
             set y $::trk($c,$p)
