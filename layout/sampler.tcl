@@ -459,8 +459,8 @@ proc wire_all {} {
             R m1 $xa [expr {$yt-0.16}] $xb [expr {$yt+0.16}]
         }
     }
-    # the tracks: each from its leftmost to its rightmost point; a net with points on both sides of the
-    # middle gets a span symmetric about x = 0, so that mirror-image nets have equal lengths
+    # the tracks: each from its leftmost to its rightmost point; a net that is its own mirror image with points
+    # on both sides of the middle gets a span symmetric about x = 0 (mirror-image pairs are so by placement)
     foreach key [array names ::pts] {
         lassign [split $key ,] ch net
         set xs $::pts($key)
@@ -478,7 +478,7 @@ proc wire_all {} {
         }
         set a [tcl::mathfunc::min {*}$xs]
         set b [tcl::mathfunc::max {*}$xs]
-        if {$a < 0 && $b > 0} { set m [expr {max(-$a, $b)}]; set a [expr {-$m}]; set b $m }
+        if {$a < 0 && $b > 0 && [mn $net] eq $net} { set m [expr {max(-$a, $b)}]; set a [expr {-$m}]; set b $m }
         set ::span($key) [list $a $b]
         R m2 [expr {$a-0.25}] [expr {$y-$hw}] [expr {$b+0.25}] [expr {$y+$hw}]
     }
@@ -540,10 +540,10 @@ foreach {net n} {cn3 8 cn2 4 cn1 2 cn0 1} { lappend bank [lrepeat [expr {$n + 1}
 lassign [half [list [list dev XMR2 $N 1 0.15 din_ clkb vss 0] \
     [list bank $bank din_ XMCN [concat $LV [lrepeat 15 $N]] [concat 2 [lrepeat 15 0.6]]] {tap}]] rbl rbr
 # ---- RC: stage 2's nfets (drains up into CBC, gates down into CCD), each MN under its MI
-lassign [half [list [list dev XMN2 $LV 1.5 0.15 xn xp yn] [list dev XMOPn $N 1 0.15 vss xn outp] {tap}]] rcl rcr
+lassign [half [list [list dev XMN2 $LV 1.5 0.15 xn xp yn] {gap 0.07} [list dev XMOPn $N 1 0.15 vss xn outp] {tap}]] rcl rcr
 # ---- RD: the latch and output pfets (gates up into CCD beside the nfets' gates, drains down into C4)
-lassign [half [list [list dev XMP2 $P 1 0.15 xn xp vdd] [list dev XMOPp $P 2.5 0.15 outp xn vdd] \
-    [list dev XMPC2 $P 0.8 0.15 vdd clk xn] {tap}]] rdl rdr
+lassign [half [list [list dev XMP2 $P 1 0.15 xn xp vdd] [list bank {{vdd outp vdd}} xn XMOPp $P 1.25] \
+    [list dev XMPC2 $P 0.8 0.15 xn clk vdd] {tap}]] rdl rdr
 # ---- R5/R6: the logic; column by column, the pfet over the nfet with the same gate
 set r5mid {}; set r6mid {}
 foreach {inst in out} {MIDp2 dfe2 dfeb2 MIDp1 dfe1 dfeb1 MIDp0 dfe0 dfeb0 MICp cal calb MISp trim4 trim4b \
@@ -592,9 +592,9 @@ set y [channel CAC [expr {$yt - 0.3 - 0.65 - 0.3}] {vdd gda|gdb dfeb2 dfeb1 dfeb
 set yb [expr {$y - 0.3 - 0.65 - 1.0}]
 set y [channel CBC [expr {$yb - 1.0 - 0.65 - 0.3}] {clkb cp3|cn3 cp2|cn2 cp1|cn1 cp0|cn0 yp|yn vss xp|xn - outn|outp}]
 set yc [expr {$y - 0.2 - 0.75}]
-set y [channel CCD [expr {$yc - 0.75 - 0.65 - 0.3}] {vss xp vss xn vss clk vdd}]
-set yd [expr {$y - 0.3 - 0.65 - 1.25}]
-set y [channel C4 [expr {$yd - 1.25 - 0.3}] [list xp|xn - outn|outp vdd dfeb2 dfeb1 dfeb0 calb $OUTS $LOCP $EPA $EPB]]
+set y [channel CCD [expr {$yc - 0.75 - 0.65 - 0.3}] {xp - xn - clk vdd}]
+set yd [expr {$y - 0.3 - 0.65 - 0.625}]
+set y [channel C4 [expr {$yd - 0.625 - 0.3}] [list xp|xn - outn|outp vdd dfeb2 dfeb1 dfeb0 calb $OUTS $LOCP $EPA $EPB]]
 set y5 [expr {$y - 0.2 - 0.42}]
 set y [channel C5 [expr {$y5 - 0.42 - 0.95}] {dfe2|dfe1|dfe0|trim3|trim2|trim1|trim0 cal trim4 trim4b trimb[3] trimb[2] trimb[1] trimb[0]}]
 set y6 [expr {$y - 0.95 - 0.5}]
@@ -611,7 +611,7 @@ set xt [row RT $yt 0 vdd:2 0.6  CAB CAC [concat $rtl $rtr]]
 set xb [row RB $yb 1 vss 2    CAC CBC [concat $rbl {{tap}} $rbr]]
 puts "XA $xa\nXT $xt\nXB $xb\nYS ya=$ya yt=$yt yb=$yb yc=$yc yd=$yd"
 set xc [row RC $yc 0 vss 1.5  CBC CCD [concat $rcl $rcr]]
-set xd [row RD $yd 1 vdd 2.5  CCD C4  [concat $rdl $rdr]]
+set xd [row RD $yd 1 vdd 1.25 CCD C4  [concat $rdl $rdr]]
 set x5 [row R5 $y5 0 vdd 0.84 C4 C5 [concat $r5l $r5mid $r5r]]
 set x6 [row R6 $y6 1 vss 1.0  C5 C6 [concat $r6l $r6mid $r6r]]
 set x7 [row R7 $y7 0 vdd 0.84 C6 C7 [concat $r7l {{tap}} $r7r]]
@@ -619,7 +619,7 @@ set x8 [row R8 $y8 1 vss 0.42 C7 C8 [concat $r8l {{tap}} $r8r]]
 
 # ---- wells and the pair's guard ring
 proc well {x1 y1 x2 y2} { R nwell $x1 $y1 $x2 $y2 }
-foreach r {RD R5 R7} yc [list $yd $y5 $y7] h {2.5 0.84 0.84} {
+foreach r {RD R5 R7} yc [list $yd $y5 $y7] h {1.25 0.84 0.84} {
     lassign $::rowx($r) a b
     well [expr {$a-0.6}] [expr {$yc-$h/2-1.0}] [expr {$b+0.6}] [expr {$yc+$h/2+1.0}]
 }
@@ -641,7 +641,7 @@ tapstrip [expr {-$xr-0.205}] [expr {$xr+0.205}] $rb n
 # ---- the metal4 verticals, placed by hand (x in um; each joins the net's tracks in the listed channels).
 # Mirror-image nets sit at mirror-image x. Each x keeps 0.65 um from the gate stubs that pass its tracks.
 foreach {net x chs} {
-    xp     -1.95  {CBC CCD C4}       xn     1.95  {CBC CCD C4}
+    xp     -2.02  {CBC CCD C4}       xn     2.02  {CBC CCD C4}
     outn   -3.6   {CBC C4}           outp   3.6   {CBC C4}
     gda    -9.17  {CA CAB CAC}       gdb    9.17  {CA CAB CAC}
     dip    -1.6   {CAB CAC}          din_   1.6   {CAB CAC}
