@@ -459,8 +459,7 @@ proc wire_all {} {
             R m1 $xa [expr {$yt-0.16}] $xb [expr {$yt+0.16}]
         }
     }
-    # the tracks: each from its leftmost to its rightmost point; a net that is its own mirror image with points
-    # on both sides of the middle gets a span symmetric about x = 0 (mirror-image pairs are so by placement)
+    # the tracks: each from its leftmost to its rightmost point (mirror-image nets are mirror images by placement)
     foreach key [array names ::pts] {
         lassign [split $key ,] ch net
         set xs $::pts($key)
@@ -478,7 +477,6 @@ proc wire_all {} {
         }
         set a [tcl::mathfunc::min {*}$xs]
         set b [tcl::mathfunc::max {*}$xs]
-        if {$a < 0 && $b > 0 && [mn $net] eq $net} { set m [expr {max(-$a, $b)}]; set a [expr {-$m}]; set b $m }
         set ::span($key) [list $a $b]
         R m2 [expr {$a-0.25}] [expr {$y-$hw}] [expr {$b+0.25}] [expr {$y+$hw}]
     }
@@ -542,7 +540,7 @@ lassign [half [list [list dev XMR2 $N 1 0.15 din_ clkb vss 0] \
 # ---- RC: stage 2's nfets (drains up into CBC, gates down into CCD), each MN under its MI
 lassign [half [list [list dev XMN2 $LV 1.5 0.15 xn xp yn] {gap 0.07} [list dev XMOPn $N 1 0.15 vss xn outp] {tap}]] rcl rcr
 # ---- RD: the latch and output pfets (gates up into CCD beside the nfets' gates, drains down into C4)
-lassign [half [list [list dev XMP2 $P 1 0.15 xn xp vdd] [list bank {{vdd outp vdd}} xn XMOPp $P 1.25] \
+lassign [half [list [list dev XMP2 $P 1 0.15 vdd xp xn] [list bank {{vdd outp vdd}} xn XMOPp $P 1.25] \
     [list dev XMPC2 $P 0.8 0.15 xn clk vdd] {tap}]] rdl rdr
 # ---- R5/R6: the logic; column by column, the pfet over the nfet with the same gate
 set r5mid {}; set r6mid {}
@@ -592,7 +590,7 @@ set y [channel CAC [expr {$yt - 0.3 - 0.65 - 0.3}] {vdd gda|gdb dfeb2 dfeb1 dfeb
 set yb [expr {$y - 0.3 - 0.65 - 1.0}]
 set y [channel CBC [expr {$yb - 1.0 - 0.65 - 0.3}] {clkb cp3|cn3 cp2|cn2 cp1|cn1 cp0|cn0 yp|yn vss xp|xn - outn|outp}]
 set yc [expr {$y - 0.2 - 0.75}]
-set y [channel CCD [expr {$yc - 0.75 - 0.65 - 0.3}] {xp - xn - clk vdd}]
+set y [channel CCD [expr {$yc - 0.75 - 0.65 - 0.3}] {xp - xn - vss clk}]
 set yd [expr {$y - 0.3 - 0.65 - 0.625}]
 set y [channel C4 [expr {$yd - 0.625 - 0.3}] [list xp|xn - outn|outp vdd dfeb2 dfeb1 dfeb0 calb $OUTS $LOCP $EPA $EPB]]
 set y5 [expr {$y - 0.2 - 0.42}]
@@ -609,7 +607,6 @@ set xz [row RZ $yz 1 vss 2    CZ CA  $rz]
 set xa [row RA $ya 1 vdd 3    CA CAB [concat $ral [list $ramid] $rar]]
 set xt [row RT $yt 0 vdd:2 0.6  CAB CAC [concat $rtl $rtr]]
 set xb [row RB $yb 1 vss 2    CAC CBC [concat $rbl {{tap}} $rbr]]
-puts "XA $xa\nXT $xt\nXB $xb\nYS ya=$ya yt=$yt yb=$yb yc=$yc yd=$yd"
 set xc [row RC $yc 0 vss 1.5  CBC CCD [concat $rcl $rcr]]
 set xd [row RD $yd 1 vdd 1.25 CCD C4  [concat $rdl $rdr]]
 set x5 [row R5 $y5 0 vdd 0.84 C4 C5 [concat $r5l $r5mid $r5r]]
@@ -660,7 +657,6 @@ foreach dr $::drops {
     lassign $dr ch net x
     if {$ch eq "CA" && $net eq "clkb"} { vert clkb $x {CA CBC} }
 }
-foreach dr $::drops { puts "DROP $dr" }
 
 # ---- supplies: every vdd / vss track (shields too) runs to 2 um metal4 verticals at both edges
 set XV 35.0
