@@ -73,7 +73,7 @@ proc vsup {x y} { C m2 $x $y 1.8 0.8; C m3 $x $y 1.8 0.8; C m4 $x $y 2.0 0.8; C 
 # mos INST MODEL W L FLIP: a one-finger kit PCell (no guard ring of its own; the gate contact on the channel
 # side: bottom, or top in a flipped row). Returns its geometry relative to its diffusion centre.
 set ::npark 0
-proc mos {inst model w l flip} {
+proc mos {inst model w l flip {vg 100}} {
     # (with a PCell selected, gencell would change that one in place of drawing a new one, and magic drops a
     # PCell drawn exactly over an equal one: each is drawn at its own parking place until the row moves it)
     select clear
@@ -84,10 +84,11 @@ proc mos {inst model w l flip} {
     dict set p l $l
     dict set p nf 1
     dict set p guard 0
+    dict set p viagate $vg
     if {$flip} { dict set p topc 1; dict set p botc 0 } else { dict set p topc 0; dict set p botc 1 }
     magic::gencell sky130::$model $inst {*}$p
     # the geometry of a PCell is measured once for each set of parameters (a repeat reuses the cell)
-    set key "$model $w $l $flip"
+    set key "$model $w $l $flip $vg"
     if {[info exists ::geom($key)]} { select clear; return [dict replace $::geom($key) inst $inst] }
     select cell $inst
     set cd [lindex [lindex [what -list] 2] 0 1]
@@ -287,7 +288,10 @@ proc bankdraw {x yc h runs gnet prefix model ws up down {ls 0.15} {flip 1}} {
             set w [lindex $ws [expr {min($k, [llength $ws] - 1)}]]
             set xu [expr {$xu + ($u == 0 ? $l / 2.0 + 0.29 : $l / 2.0 + 0.145 + $lp / 2.0 + 0.145)}]
             set lp $l
-            set d [mos $prefix[incr i] [lindex $model [expr {min($k, [llength $model] - 1)}]] $w $l $flip]
+            # the gate contacts of units under 1.5 um carry no metal1 (it would add to the bar's wiring)
+            set vg [expr {$w >= 1.5 ? 100 : 0}]
+            set vgat([format %.3f $xu]) $vg
+            set d [mos $prefix[incr i] [lindex $model [expr {min($k, [llength $model] - 1)}]] $w $l $flip $vg]
             set sl [expr {($h - 2.0 * [dict get $d dtop]) / 2.0}]
             # units of one width sit against the source/drain side (short drops); units of several widths
             # against the gate side, so that one bar at one height joins their gates
@@ -320,11 +324,17 @@ proc bankdraw {x yc h runs gnet prefix model ws up down {ls 0.15} {flip 1}} {
         # the stub at the group's middle, or (a group over several runs) at its unit nearest the cell's middle
         set xm [expr {($a + $b) / 2.0}]
         if {!$one} { set xm $a; foreach v $xs { if {abs($v) < abs($xm)} { set xm $v } } }
+        # units with metal1 on their gate contacts (1.5 um and wider) are joined on metal1 too
+        set all 1
+        foreach v $xs { if {!$vgat([format %.3f $v])} { set all 0 } }
         if {[llength $xs] > 1} {
             R poly [expr {$a-0.165}] [expr {$gy-0.165}] [expr {$b+0.165}] [expr {$gy+0.165}]
             R li   [expr {$a-0.165}] [expr {$gy-0.085}] [expr {$b+0.165}] [expr {$gy+0.085}]
-            R m1   [expr {$a-0.145}] [expr {$gy-0.115}] [expr {$b+0.145}] [expr {$gy+0.115}]
+            if {$all} { R m1 [expr {$a-0.145}] [expr {$gy-0.115}] [expr {$b+0.145}] [expr {$gy+0.115}] }
         }
+        # one mcon under a stub that lands on the bar or on a unit without metal1
+        set kx [format %.3f $xm]
+        if {!$all && (![info exists vgat($kx)] || $vgat($kx) == 0)} { C mcon $xm $gy 0.17 0.17; C m1 $xm $gy 0.29 0.29 }
         drop $gch $gn $xm $gy [expr {$flip ? "gu" : "gd"}]
     }
 }
@@ -535,7 +545,7 @@ set rtr [list [list bank {{td din_ td din_ td}} gdb XMDB $P 0.42] {gap 0.3} \
 # one bar stubbed at MI
 set bank [list {yn vss}]
 foreach {net n} {cn3 8 cn2 4 cn1 2 cn0 1} { lappend bank [lrepeat [expr {$n + 1}] $net] }
-lassign [half [list [list dev XMR2 $N 1 0.15 din_ clkb vss 0] \
+lassign [half [list [list dev XMR2 $N 1 0.15 vss clkb din_ 0] \
     [list bank $bank din_ XMCN [concat $LV [lrepeat 15 $N]] [concat 2 [lrepeat 15 0.6]]] {tap}]] rbl rbr
 # ---- RC: stage 2's nfets (drains up into CBC, gates down into CCD), each MN under its MI
 lassign [half [list [list dev XMN2 $LV 1.5 0.15 xn xp yn] {gap 0.07} [list dev XMOPn $N 1 0.15 vss xn outp] {tap}]] rcl rcr
