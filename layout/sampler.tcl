@@ -2,38 +2,33 @@
 # Run from the project's root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 # layout/sampler.tcl (make layout). Writes build/layout/sampler.mag and build/layout/sampler.gds.
 #
-# Floorplan (top to bottom; the cell is mirror-symmetric about x = 0 except for the input switches; the dq
-# side, dip / xp / cp / gda, on the left, the vref side, din_ / xn / cn / gdb, on the right). The integrating
-# nodes dip/din_ live in one channel (CAB), between the pfets that drive them and the nfets that load them;
-# the latch sits at the middle of its own two rows, so that its cross-coupled nodes are a few um long.
+# Floorplan (top to bottom; mirror-symmetric about x = 0 except for the input switches; the dq side, dip / xp
+# / cp / gda, on the left, the vref side, din_ / xn / cn / gdb, on the right). Stage 1 is two pfet rows round
+# one channel: the pair above it, the DFE below it, so that dip/din_, tail and td are each one short track
+# there; the loads of dip/din_ sit in the row under the DFE, one metal4 drop away.
 #   CZ  channel: cal, calb, vdd (MS3's gate), dfep|dfen
-#   RZ  nfets, gates up: the input switches MS2 MS1 | MS3 in the middle; on each side the steering gate's
-#       nfets (MGAn1/2 left, MGBn1/2 right)
-#   CA  channel: vref, dq, din, dinr at the top (the switches' drains and the pair's gates), a vdd shield, clkb
-#       in two pieces (one a side: no clock under the pair's gates), a vdd shield, cal, dfep|dfen, the DFE code
-#       (dfeb2..0), vss, and at the bottom gda|gdb beside the steering units' gate stubs
-#   RA  pfets, gates up, drains down: the input pair M1/M2 as two 3 um fingers each, common centroid A B B A
-#       with a dummy at each end, inside its own n-tap guard ring; on each side the steering unit block (MDA
-#       left, MDB right: four units abutted under one gate bar), the steering gate's pfets, a tap, the tail MT
-#       (4 x 2 um, two fingers a side), a tap, four DFE limiters abutted (b2 b1 b2 b2 right, b2 b1 b2 b0
-#       left, from the middle), and the base limiter MDL9 (right) or a dummy of its size (left)
-#   CAB channel: vdd, mga|mgb, gda|gdb, tail, td, dip, din_ (the pair's and steering units' drains, each
-#       track a mirror image of the other, equal length), vss, dipb|din_b (the varactors', MI's and MR's
-#       side of the same nodes, joined to dip/din_ by one metal3 jumper a side)
-#   RB  nfets: MI1/MI2 (lvt, gates up) and MR1/MR2 (gates down) in the middle, a tap, the varactor bank of
-#       each side (MCP left, MCN right, mirror images: runs of 8 / 4 / 2 / 1 abutted units, bit 3 nearest the
-#       middle, all gates on one bar leaving at the bank's inner end)
-#   CBC channel: clkb, the trim control nets cp|cn, vss, yp|yn, xp|xn, outn|outp
-#   RC  nfets, gates down: MN1/MN2 (lvt) under MI1/MI2, the output nfets MONn/MOPn
-#   CCD channel: xp and xn between vss shields (each crossing the middle once), clk, vdd
-#   RD  pfets, gates up: the latch pfets MP1/MP2, the output pfets, the X precharge MPC1/MPC2
+#   RZ  nfets, gates up: the input switches MS2 MS1 | MS3 in the middle, the steering gate's nfets each side
+#   CA  channel: vref, dq, din, dinr (the switches' drains, the pair's gates), clkb in two pieces between vdd
+#       shields (no clock under the pair's gates), cal, dfep|dfen, gda|gdb
+#   RA  pfets, gates up: the pair in one strip (tail M1 dip M1 tail M2 din_ M2 tail) with a dummy at each
+#       end, each side's half of MT, inside an n-tap ring; outside it the steering gate's pfets
+#   CAB channel: vdd, mga|mgb, gda|gdb, tail, dip|din_, td, vdd
+#   RT  pfets, gates down: the steering units MDA | MDB in the middle, four limiters each side, MDL9 (right)
+#       or a dummy of its size (left)
+#   CAC channel: vdd, gda|gdb, the DFE code dfeb2..0, vss, dip|din_
+#   RB  nfets, gates up: a tap in the middle, MR each side, then MI and the varactor bank in one strip (runs
+#       of 8 / 4 / 2 / 1 units, bit 3 nearest the middle) under one gate bar stubbed at MI
+#   CBC channel: clkb, the trim control nets cp|cn, yp|yn, vss, xp|xn, outn|outp
+#   RC  nfets, gates down: MN1/MN2 (lvt), the output nfets
+#   CCD channel: xp, xn (each crossing the middle once), a vss shield, clk
+#   RD  pfets, gates up: MP1/MP2 under MN1/MN2, the output pfets (two 1.25 um fingers), the X precharge
 #   C4..C8 and R5..R8: the static logic. R5/R6: the inverters in the middle (DFE code, cal, trim sign and
 #       magnitude) and the trim NORs on each side; R7/R8: the trim control drivers, m units of N 0.42 / P 0.84
 #       for bit weight m. The nfet rows R6 and R8 are flipped so that each pfet and the nfet under it share
 #       one gate channel.
 # Wiring: every device is a kit PCell with one finger (wider devices are drawn as parallel fingers of the same
-# total width: MT 4 x 2, M1/M2 2 x 3, the MSB drivers m x unit, as the schematic's comment sizes them; the
-# varactor units, the steering units and four limiters a side abut, neighbours sharing a diffusion contact).
+# total width: MT 4 x 2, M1/M2 2 x 3, MOPp/MONp 2 x 1.25, the MSB drivers m x unit; strips of abutted units
+# share their diffusion contacts: the pair, MT, the steering units, the limiters, MI with the varactors).
 # Source and drain leave on metal1 straight to a metal2 track of the channel on their side, the gate through
 # a via stack on metal3 straight to a metal2 track of the channel on the other side (a device narrower than
 # its row sits against the source/drain side, so that the drops stay short). A net that is in more than one
@@ -152,7 +147,7 @@ proc channel {name ytop tracks} {
 # ---------------------------------------------------------------- rows
 # A slot: {dev INST MODEL W L WEST GATE EAST} or {tap} or {gap WIDTH}. The right half of a mirrored row is
 # written from the middle outward with {inner gate outer}; mirror builds the left half from it.
-array set ::mirror {dipb din_b din_b dipb dip din_ din_ dip din dinr dinr din xp xn xn xp yp yn yn yp outp outn outn outp
+array set ::mirror {dip din_ din_ dip din dinr dinr din xp xn xn xp yp yn yn yp outp outn outn outp
     gda gdb gdb gda mga mgb mgb mga dfep dfen dfen dfep trim4 trim4b trim4b trim4}
 foreach k {0 1 2 3} {
     foreach {a b} [list cp$k cn$k ep\[$k\] en\[$k\] mgp\[$k\] mgn\[$k\]] { set ::mirror($a) $b; set ::mirror($b) $a }
@@ -360,7 +355,6 @@ proc tapstrip {x1 x2 y type} {
 set ::verts {}
 set ::vias {}
 set ::svias {}
-set ::jumps {}
 proc vert {net x chs} {
     set ys {}
     foreach ch $chs {
@@ -372,16 +366,6 @@ proc vert {net x chs} {
     set w [expr {$net in {vdd vss} ? 2.0 : 0.4}]
     R m4 [expr {$x-$w/2}] [expr {[tcl::mathfunc::min {*}$ys]-0.2}] [expr {$x+$w/2}] [expr {[tcl::mathfunc::max {*}$ys]+0.2}]
     lappend ::verts [list $net $x [expr {[tcl::mathfunc::min {*}$ys]-0.2}] [expr {[tcl::mathfunc::max {*}$ys]+0.2}]]
-}
-
-# jump CH NET1 NET2 X: a metal3 jumper at X between two tracks of one net in one channel
-proc jump {ch n1 n2 x} {
-    lappend ::pts($ch,$n1) $x
-    lappend ::pts($ch,$n2) $x
-    set ya $::trk($ch,$n1)
-    set yb $::trk($ch,$n2)
-    R m3 [expr {$x-0.17}] $ya [expr {$x+0.17}] $yb
-    lappend ::jumps [list $x $ya] [list $x $yb]
 }
 
 # check: a source/drain drop from above and one from below at the same x (within 0.45 um) must be one net or
@@ -491,7 +475,6 @@ proc wire_all {} {
         R m2 [expr {$a-0.25}] [expr {$y-$hw}] [expr {$b+0.25}] [expr {$y+$hw}]
     }
     foreach v $::vias { lassign $v x y; v23 $x $y }
-    foreach v $::jumps { lassign $v x y; v2 $x $y }
     foreach v $::svias { lassign $v x y; vsup $x $y }
     # shared tracks: the nets' drawn spans must keep 0.2 um apart
     foreach key [array names ::shared] {
@@ -520,34 +503,25 @@ set rzmid [list [list dev XMS2 $N 2 0.15 vref cal din] [list dev XMS1 $N 2 0.15 
     [list dev XMS3 $N 2 0.15 vref vdd dinr] {gap 1.3}]
 lassign [half [list {tap} {gap 1.3} [list dev XMGBn2 $N 0.42 0.15 vss cal gdb] [list dev XMGBn1 $N 1 0.15 gdb dfen vss] {tap}]] rzl rzr
 set rz [concat $rzl $rzmid $rzr]
-# ---- RA: the pair and the tail (pfets, gates up into CA, drains and sources down into CAB): one diffusion
-# strip tail M1 dip M1 tail M2 din_ M2 tail (each side's two fingers share its drain, the sides share the
-# middle source), a dummy of the pair's size at each end, then each side's half of the tail MT (two 2 um
-# fingers sharing their drain contacts with nothing else), all inside the n-tap ring; outside it the steering
-# gate's pfets and a tap
+# ---- RA: the pair in one strip (each side's two fingers share its drain, the sides the middle source) with
+# its dummies, each side's half of MT, the ring's gaps, the steering gate's pfets
 set ramid [list bank {{vdd vdd} {tail dip tail din_ tail} {vdd vdd}} {vdd din din dinr dinr vdd} XMIN $P 3 0.3]
 lassign [half [list [list bank {{tail vdd tail}} clkb XMT $P 2 0.15] {gap 1.2} \
     [list dev XMGBp2 $P 0.84 0.15 vdd cal mgb] [list dev XMGBp1 $P 0.84 0.15 mgb dfen gdb] {tap}]] ral rar
-# ---- RT: the DFE (pfets, drains and sources up into CAB, gates down into CAC): in the middle the steering
-# units of each side (MDA left, MDB right: four units under one gate bar, td at both ends, the drains dip /
-# din_ under the pair's), then on each side four abutted limiters (b2 b1 b2 b2 right, b2 b1 b2 b0 left, from
-# the middle), the base limiter MDL9 (right) or a dummy of its size (left) and a tap; td is one track over
-# them all
+# ---- RT: the steering units (four under one bar, td at both ends, dip/din_ under the pair's drains), the
+# limiters (b2 b1 b2 b2 right, b2 b1 b2 b0 left, from the middle), MDL9 or its dummy: td one track over them
 set rtl [list {tap} [list dev XMDD $P 0.6 0.5 vdd:2 vdd vdd:2] \
     [list bank {{td tail td tail td}} {dfeb0 dfeb2 dfeb1 dfeb2} LXMDL $P 0.42 0.47] {gap 0.3} \
     [list bank {{td dip td dip td}} gda XMDA $P 0.42]]
 set rtr [list [list bank {{td din_ td din_ td}} gdb XMDB $P 0.42] {gap 0.3} \
     [list bank {{td tail td tail td}} {dfeb2 dfeb1 dfeb2 dfeb2} XMDL $P 0.42 0.47] \
     [list dev XMDL9 $P 0.6 0.5 td vss tail] {tap}]
-# ---- RB: the loads of the integrating nodes (nfets, gates up into CAC, drains and sources down into CBC):
-# a tap in the middle, then on each side MR (flipped: its drain up into CAC), MI (lvt) and the varactor bank
-# (runs of 8 / 4 / 2 / 1 abutted units, bit 3 nearest the middle) as one strip whose gates, MI's too, share
-# one bar stubbed at MI
+# ---- RB: MR (flipped: its drain up into CAC beside MI's gate), MI and the varactors under one bar
 set bank [list {yn vss}]
 foreach {net n} {cn3 8 cn2 4 cn1 2 cn0 1} { lappend bank [lrepeat [expr {$n + 1}] $net] }
 lassign [half [list [list dev XMR2 $N 1 0.15 vss clkb din_ 0] \
     [list bank $bank din_ XMCN [concat $LV [lrepeat 15 $N]] [concat 2 [lrepeat 15 0.6]]] {tap}]] rbl rbr
-# ---- RC: stage 2's nfets (drains up into CBC, gates down into CCD), each MN under its MI
+# ---- RC: stage 2's nfets (drains up into CBC, gates down into CCD); MOPn 0.07 um out, under MOPp's stub
 lassign [half [list [list dev XMN2 $LV 1.5 0.15 xn xp yn] {gap 0.07} [list dev XMOPn $N 1 0.15 vss xn outp] {tap}]] rcl rcr
 # ---- RD: the latch and output pfets (gates up into CCD beside the nfets' gates, drains down into C4)
 lassign [half [list [list dev XMP2 $P 1 0.15 vdd xp xn] [list bank {{vdd outp vdd}} xn XMOPp $P 1.25] \
@@ -690,7 +664,7 @@ set ports {vdd vss dq vref cal clk clkb dfep dfen dfe2 dfe1 dfe0 trim4 trim3 tri
 set done {}
 foreach c {CZ CA CAB CAC CBC CCD C4 C5 C6 C7 C8} {
     foreach net $::chnets($c) {
-        if {[string first : $net] >= 0 || $net in $done || $net in {dipb din_b} || ![info exists ::span($c,$net)]} continue
+        if {[string first : $net] >= 0 || $net in $done || ![info exists ::span($c,$net)]} continue
         lappend done $net
         lassign $::span($c,$net) a b
         set y $::trk($c,$net)
