@@ -7,6 +7,9 @@ build/xschem/sampler.spice, extraction with capacitance only, and the locked row
 sampler_race on the extracted sampler, at tt, ss and ff). Plot: docs/plots/sampler_layout.png (`make
 plot-layout`, layout/plot_sampler.py on the built GDS).
 
+The sections from "Floorplan" to "What remains" record attempt 1 (the layout of commit fd3f40e, rows with
+routing channels); the script now draws attempt 2, described in "Attempt 2" at the end.
+
 ## Floorplan
 
 Mirror-symmetric about x = 0 (the dq side, dip / xp / cp / gda, on the left; the vref side, din_ / xn / cn /
@@ -168,3 +171,173 @@ as a [spice] include, so that the row is judged on the extracted sampler alone, 
 - The output route estimates (5 fF on outp and on outn) left the cell; the decks and levels that instantiate
   the sampler carry none yet (see the cell's comment block).
 - No layout fault is written yet (signoff/pending's fault_layout).
+
+## Attempt 2: stage 1 round one channel (layout of commit 4bbb202, 2026-12-20)
+
+The core redrawn so that the speed-setting nets are short; the static logic rows (R5 to R8, C4 to C8), the
+input switches and the supplies are attempt 1's. The script stays one script of hand placement and hand-written
+tracks (703 lines against 704).
+
+### Floorplan
+
+Mirror-symmetric about x = 0 as before (the script's header gives every row and channel). Stage 1 is two
+pfet rows in one well round one channel, CAB:
+
+| row / channel | what | why |
+|---|---|---|
+| RA (pfets, gates up into CA) | the pair as one diffusion strip tail M1 dip M1 tail M2 din_ M2 tail (L 0.3, 3 um fingers: each side's two fingers share its drain, the sides share the middle source), a dummy of the pair's size at each end, each side's half of MT (two 2 um fingers round one vdd contact), all inside the n-tap ring; outside it the steering gate's pfets | dip and din_ are one contact each; tail is three contacts of the strip and MT's |
+| CAB | vdd, mga/mgb, gda/gdb, tail, dip/din_, td, vdd (RT's taps) | RA's drops come down, RT's come up, each to the nearest track its net allows |
+| RT (pfets, gates down into CAC) | in the middle the steering units MDA / MDB (four units under one gate bar each, td at both ends, the drains under the pair's drains), then four abutted limiters a side (b2 b1 b2 b2 right, b2 b1 b2 b0 left, from the middle), MDL9 (right) or a dummy of its size (left), a tap | td is one track over the DFE legs and the steering sources; the steering drains sit within 1 um of the pair's |
+| CAC | vdd, gda/gdb, dfeb2..0, vss, dip/din_ | the DFE code and the steering gates come down to RT; dip/din_ at the bottom, beside the loads |
+| RB (nfets, gates up) | a tap in the middle; each side MR (flipped, its drain up beside MI's gate), then MI (lvt, 2 um) and the 15 varactor units as one strip under one gate bar stubbed at MI (units of several widths align on their gate side, so that one bar joins them) | the loads of dip/din_ join by one 1.4 um track and a metal4 drop of about 4 um to CAB |
+| RC / CCD / RD | the latch as in attempt 1 but thinner: MOPp/MONp as two 1.25 um fingers (RD 1.25 um high, was 2.5), the vss shields between xp and xn taken out (a vss shield now sits between xn and clk), the pfets' drains outward | the xp/xn verticals cross two thinner rows |
+
+Other changes in the script: a bank takes a gate net per unit, and each group of neighbours with one gate net
+gets one bar and one stub (the pair's two gate groups, the limiters' own gates); bank units under 1.5 um have
+no metal1 on their gate contacts (the li bar joins them, one mcon under the stub), which took 0.9 fF off each
+integrating node; tracks run only between their own points (attempt 1 widened every net with points on both
+sides to a span symmetric about x = 0; mirror-image nets are mirror images by placement anyway); the dip/dipb
+jumper is gone.
+
+### Figures
+
+`signoff run signoff/sampler.toml --only drc,lvs,pex` and `signoff extract signoff/sampler.toml sampler`
+(commit 4bbb202, 2026-12-20; signoff 1.4):
+
+- DRC: no violation (Magic's full rules and the kit's KLayout deck). LVS: 135 devices and 19 ports match.
+- Area (sampler.area_um2): 6130.8 um2 (78 x 78.6 um; attempt 1 6162). Wiring (sampler.wiring_fF): 501.1 fF
+  in all (attempt 1 549.5).
+- Wiring per net (each net's total of build/extracted/sampler.spice's capacitors, fF):
+
+| net | attempt 1 | attempt 2 | target |
+|---|---|---|---|
+| dip / din_ | 14.0 / 14.1 | 9.1 / 9.0 | <= 5 |
+| xp / xn | 9.2 / 9.2 | 7.1 / 7.2 | <= 3 |
+| td | 16.5 | 8.2 | <= 4 |
+| tail | 18.1 | 14.2 | <= 6 |
+| yp / yn | 2.4 / 2.4 | 2.6 / 2.6 | |
+| gda / gdb | 7.0 / 7.0 | 9.0 / 8.7 | |
+| outp / outn | 4.1 / 4.1 | 3.4 / 3.4 | |
+| clkb / clk | 15.1 / 3.8 | 10.6 / 2.5 | |
+| din / dinr / vref / dq | 6.4 / 4.6 / 2.9 / 1.2 | 4.1 / 3.4 / 2.6 / 1.2 | |
+
+No target is met. Where each of the four still goes (found by extracting copies of the layout with one part
+left out; exploratory, not sign-off):
+
+- dip (9.1): the varactor bank's gate bar with its 15 units' gate contacts 3.0 fF; the CAB part (the pair's
+  drain, the two steering drains, the track) 3.7 fF, of which 1.5 fF is the coupling to tail and 1.3 fF to
+  td across the shared contacts of the pair and the steering units; the metal4 drop from CAB to CAC about
+  1.3 fF; MI's gate, MR's drain and the CAC track about 1.1 fF.
+- xp (7.1): the CCD part (the four gate stubs, the track, the drop across RC) 4.3 fF, the part in C4 with the
+  drop across RD 1.9 fF, CBC 0.9 fF; 2.0 fF of the total is coupling to xn.
+- tail (14.2): MT's strips alone 4.6 fF (taking them out left 9.6 fF; most of it to vdd, the contacts' li
+  and metal1 side by side with MT's vdd contacts and over the well), the dummies beside the pair's outer
+  sources 1.6 fF; the track and drops the rest.
+- td (8.2): 13 contacts (steering units and limiters) with their drops and a 12.6 um track, mostly to vdd
+  (the well), tail (1.98) and dip/din_ (1.32 each, the steering units' shared contacts).
+
+So, with one-finger kit PCells whose contact columns carry li and metal1 the device's whole width, the wiring
+counted on a node includes what its shared contacts couple to their neighbours; the targets would need
+fewer, shorter contact columns on those nodes (a bank whose gates join on poly without a contact a unit, or
+contact columns not fully metalled) as well as shorter tracks.
+
+### Single-sampler timing
+
+`signoff sim signoff/sampler.toml sampler_single --corner ss` (and tt), extracted and with `--schematic`
+(commit 4bbb202, 2026-12-20; 3 to 6 CPU s a run), ps from clk's 50 % rise:
+
+| corner | netlist | decide1_ps | decide0_ps | stage1_ps | latch_ps |
+|---|---|---|---|---|---|
+| ss | extracted, attempt 2 | 371.8 | 347.4 | 210.8 | 287.7 |
+| ss | extracted, attempt 1 | 433.5 | 377.9 | 228.4 | 322.7 |
+| ss | schematic | 253.7 | 237.1 | 160.1 | 202.8 |
+| tt | extracted, attempt 2 | 301.1 | 282.6 | 186.5 | 234.1 |
+| tt | extracted, attempt 1 | 348.2 | 307.0 | 201.3 | 259.7 |
+| tt | schematic | 208.9 | 195.2 | 143.1 | 167.8 |
+
+The drawn sampler at ss now decides 118 ps after its schematic (attempt 1: 180 ps). Exploratory runs (a copy
+of that ss run folder, ngspice by hand, the extracted sampler's wiring capacitors on some nets removed):
+
+| wiring removed | decide1_ps | stage1_ps | latch_ps |
+|---|---|---|---|
+| none | 371.7 | 210.8 | 287.7 |
+| dip, din_ | 319.4 | 161.1 | 233.7 |
+| xp, xn | 313.2 | 211.0 | 259.8 |
+| tail, td | 354.6 | 197.0 | 271.8 |
+| yp, yn, outp, outn | 339.6 | 210.2 | 275.9 |
+| the eight above | 247.4 | 150.9 | 192.2 |
+| all | 238.8 | 150.7 | 192.1 |
+
+That is 5.8 ps a fF on dip/din_ and 8.2 ps a fF on xp/xn, as attempt 1 found; the drawn devices alone decide
+15 ps before the schematic (likely because the schematic's ad/as estimates are larger than the shared
+contacts).
+
+### The race at ss
+
+`signoff sim signoff/sampler.toml sampler_race --corner ss` (commit 4bbb202, 2026-12-20, 3.6 CPU minutes; the
+same figures at 66ca9c3, whose geometry is the same): **no value** ("a threshold or a decision could not be
+measured"). Trim s = -15: thresholds after a 1 / after a 0 +59.9 / -81.0 mV (attempt 1 +89.8 / -89.8, both at
+the search's ends), settle of a 1 / a 0 517.2 / 526.4 ps, sampler 1's 50 % crossing 466.7 / 476.5 ps. Trim s =
++15: +89.8 (the search's end) / -28.3 mV, settle 598.7 / 530.7 ps. The DFE tap at code 2 (the threshold after
+a 1 less the one after a 0) is 141 mV (attempt 1 at ss: both thresholds at the search's ends; the schematic
+45 mV), so at s = +15 the threshold after a 1 still lies past the bench's +90 mV search and no figure comes
+out. The whole run (`signoff run signoff/sampler.toml`) was not made: the brief's condition (ss at or under
+450 ps) is not met.
+
+What sets the tap (exploratory runs on copies of signoff's ss run folder of the layout of commit 05f0b72,
+dip 10.2 fF, xp 7.3 fF, tail 14.4 fF, td 8.3 fF; ngspice by hand, about 4.5 CPU minutes each):
+
+| wiring removed | thresholds at s = -15 (after a 1 / after a 0) | tap | settle_trim_m15_ps | threshold after a 1 at s = +15 |
+|---|---|---|---|---|
+| none (signoff's own run) | +65.2 / -77.9 mV | 143 mV | 539.8 | +89.8 (the search's end) |
+| tail, td | +33.6 / -55.7 mV | 89 mV | 518.2 | +89.8 (the search's end) |
+| dip, din_ | +11.1 / -69.4 mV | 80 mV | 482.0 | +89.8 (the search's end) |
+
+Between 05f0b72 and 4bbb202 dip went from 10.2 to 9.1 fF and the threshold after a 1 from +65.2 to +59.9 mV:
+the threshold after a 1 moves about 5 mV a fF of dip wiring, and 1.4 mV a fF of tail and td wiring together.
+The likely mechanism (not settled by these runs): a slower first stage leaves the direct tap's late current
+longer to act before the decision, and td's charge, which the steering unit passes to its side when it turns
+on, counts for more against a slower integration. At s = +15 the threshold after a 1 is about 53 mV above the one at s = -15
+(as the threshold after a 0 moves), so a figure needs it under about +37 mV at s = -15: by the rates above,
+about 4 fF less on dip/din_ (dip near 5 fF, the target), or tail and td near nothing.
+
+### Failures met (cause, fix)
+
+1. LVS: XM1 W=3 in the layout against W=6. Cause: the pair's bank was prefixed XMP, so its units were named
+   XMP1, XMP2, ..., and the latch pfet XMP2 drawn later replaced one of the pair's fingers.
+   Fix: the pair's prefix XMIN (bank prefixes must not make an existing instance name).
+2. CLASH in CAB and CBC (check_drops): RA's drops meeting RT's drops of other nets at one x (MT's tail over an
+   MDB drain, the steering gate's pfets over RT's dummy and taps going up to the top vdd), MI's yn over RC's
+   vss. Fixes: a 0.3 um gap between the steering units and the limiters; RT's taps and dummy on their own vdd
+   track at the bottom of CAB (vdd:2, joined at the edges); MI at the middle and MR outside it, CBC's yp/yn
+   above its vss, and the latch nfets' drains inward.
+3. DRC met1.2 in CBC: a clash that check_drops had reported (MI's yn drop 0.35 um from MOPn's vss drop) left
+   in a first build. Fix as in 2; every build now checked for "CHECK 0 clashes".
+4. DRC poly.2, met1.6, mcon.2 when the bank bars were li alone: neighbouring units' gate pads are 0.11 um
+   apart (the poly bar fills the gap), the kit's gate-contact metal1 is under the minimum area without the
+   metal1 bar, and a stub's mcon between the pair's own mcons. Fix: the poly and li bars kept; metal1 taken
+   off the gate contacts only of units under 1.5 um (kit parameter viagate 0), one mcon under the stub where
+   there is no metal1; units of 1.5 um and more keep their metal1 and a metal1 bar.
+5. CLASH of the xp vertical with MOPp's stub (0.07 um apart) once MOPp became a two-finger bank: MOPn moved
+   0.07 um out so that both output stubs and the vertical share one x.
+
+### The layout fault
+
+tests/faults/layout_xp_via_missing.patch now removes CCD from xp's vertical in this script (the same slip:
+the via stack from xp's metal4 vertical down to its CCD track left out, so that the gates on that track, the
+cross-coupled devices' and the output inverter's, are cut off from xp's drains). On a patched copy of the
+work tree `signoff extract signoff/sampler.toml sampler` fails LVS (67 nets against 66: xp split into its
+drains and a net of four gates); the clean tree passes (commit 4bbb202, 2026-12-20).
+
+### What remains
+
+- The targets are not met (dip 9.1, xp 7.1, td 8.2, tail 14.2 fF) and the row has no value at ss. The next
+  step on dip is the varactor bank (3.0 fF of its 9.1): its 15 gate contacts and bar; a bar of poly alone
+  joining contactless fingers would take about half off, at about 2 kohm along the bank, which was not tried.
+  On xp, the drop from CBC to C4 across both latch rows and the four gate stubs set the floor of this row
+  and channel drawing; a latch drawn as two columns of one pfet over one nfet with their gates and drains
+  joined in place (no channel between them) would be needed for 3 fF.
+- gda/gdb went up from 7.0 to 9.0 fF (the steering gates now reach RT through a 8 um track in CAC); it sets
+  when the tap arrives, so it counts in the race's figure once thresholds are found.
+- The tail (about 10 fF of MT's and the pair's own contact strips) cannot reach 6 fF with MT as 8 um of
+  one-finger PCells.
