@@ -189,7 +189,7 @@ pfet rows in one well round one channel, CAB:
 | CAB | vdd, mga/mgb, gda/gdb, tail, dip/din_, td, vdd (RT's taps) | RA's drops come down, RT's come up, each to the nearest track its net allows |
 | RT (pfets, gates down into CAC) | in the middle the steering units MDA / MDB (four units under one gate bar each, td at both ends, the drains under the pair's drains), then four abutted limiters a side (b2 b1 b2 b2 right, b2 b1 b2 b0 left, from the middle), MDL9 (right) or a dummy of its size (left), a tap | td is one track over the DFE legs and the steering sources; the steering drains sit within 1 um of the pair's |
 | CAC | vdd, gda/gdb, dfeb2..0, vss, dip/din_ | the DFE code and the steering gates come down to RT; dip/din_ at the bottom, beside the loads |
-| RB (nfets, gates up) | a tap in the middle; each side MR (flipped, its drain up beside MI's gate), then MI (lvt, 2 um) and the 15 varactor units as one strip under one gate bar stubbed at MI (units of several widths align on their gate side, so that one bar joins them) | the loads of dip/din_ join by one 1.4 um track and a metal4 drop of about 4 um to CAB |
+| RB (nfets, gates up) | a tap in the middle; each side MR (flipped, its drain up beside MI's gate), then MI (lvt, 2 um) and the 15 varactor units as one strip under one gate bar stubbed at MI (units of several widths align on their gate side, so that one bar joins them) | the loads of dip/din_ join by a track of about 1 um and one metal4 drop across RT to CAB |
 | RC / CCD / RD | the latch as in attempt 1 but thinner: MOPp/MONp as two 1.25 um fingers (RD 1.25 um high, was 2.5), the vss shields between xp and xn taken out (a vss shield now sits between xn and clk), the pfets' drains outward | the xp/xn verticals cross two thinner rows |
 
 Other changes in the script: a bank takes a gate net per unit, and each group of neighbours with one gate net
@@ -230,8 +230,8 @@ left out; exploratory, not sign-off):
   1.3 fF; MI's gate, MR's drain and the CAC track about 1.1 fF.
 - xp (7.1): the CCD part (the four gate stubs, the track, the drop across RC) 4.3 fF, the part in C4 with the
   drop across RD 1.9 fF, CBC 0.9 fF; 2.0 fF of the total is coupling to xn.
-- tail (14.2): MT's strips alone 4.6 fF (taking them out left 9.6 fF; most of it to vdd, the contacts' li
-  and metal1 side by side with MT's vdd contacts and over the well), the dummies beside the pair's outer
+- tail (14.2): MT's strips alone 4.6 fF (taking them out left 9.6 fF; of the 4.6 fF, 4.3 fF to vdd,
+  presumably the perimeter of the contacts' li and metal1 over the well and beside MT's vdd contacts), the dummies beside the pair's outer
   sources 1.6 fF; the track and drops the rest.
 - td (8.2): 13 contacts (steering units and limiters) with their drops and a 12.6 um track, mostly to vdd
   (the well), tail (1.98) and dip/din_ (1.32 each, the steering units' shared contacts).
