@@ -508,12 +508,12 @@ set rz [concat $rzl $rzmid $rzr]
 set ramid [list bank {{vdd vdd} {tail dip tail din_ tail} {vdd vdd}} {vdd din din dinr dinr vdd} XMIN $P 3 0.3]
 lassign [half [list [list bank {{tail vdd tail}} clkb XMT $P 2 0.15] {gap 1.2} \
     [list dev XMGBp2 $P 0.84 0.15 vdd cal mgb] [list dev XMGBp1 $P 0.84 0.15 mgb dfen gdb] {tap}]] ral rar
-# ---- RT: the steering units (four under one bar, td at both ends, dip/din_ under the pair's drains), the
+# ---- RT: the steering units (four under one bar, td at both ends, dip/din_ under the pair's drains), a tap, the
 # limiters (b2 b1 b2 b2 right, b2 b1 b2 b0 left, from the middle), MDL9 or its dummy: td one track over them
 set rtl [list {tap} [list dev XMDD $P 0.6 0.5 vdd:2 vdd vdd:2] \
-    [list bank {{td tail td tail td}} {dfeb0 dfeb2 dfeb1 dfeb2} LXMDL $P 0.42 0.47] {gap 0.3} \
+    [list bank {{td tail td tail td}} {dfeb0 dfeb2 dfeb1 dfeb2} LXMDL $P 0.42 0.47] {tap} \
     [list bank {{td dip td dip td}} gda XMDA $P 0.42]]
-set rtr [list [list bank {{td din_ td din_ td}} gdb XMDB $P 0.42] {gap 0.3} \
+set rtr [list [list bank {{td din_ td din_ td}} gdb XMDB $P 0.42] {tap} \
     [list bank {{td tail td tail td}} {dfeb2 dfeb1 dfeb2 dfeb2} XMDL $P 0.42 0.47] \
     [list dev XMDL9 $P 0.6 0.5 td vss tail] {tap}]
 # ---- RB: MR (flipped: its drain up into CAC beside MI's gate), MI and the varactors under one bar
