@@ -172,7 +172,7 @@ as a [spice] include, so that the row is judged on the extracted sampler alone, 
   the sampler carry none yet (see the cell's comment block).
 - No layout fault is written yet (signoff/pending's fault_layout).
 
-## Attempt 2: stage 1 round one channel (layout of commit 4bbb202, 2026-12-20)
+## Attempt 2: stage 1 round one channel (layout of commit addbd7c, 2026-12-20)
 
 The core redrawn so that the speed-setting nets are short; the static logic rows (R5 to R8, C4 to C8), the
 input switches and the supplies are attempt 1's. The script stays one script of hand placement and hand-written
@@ -187,7 +187,7 @@ pfet rows in one well round one channel, CAB:
 |---|---|---|
 | RA (pfets, gates up into CA) | the pair as one diffusion strip tail M1 dip M1 tail M2 din_ M2 tail (L 0.3, 3 um fingers: each side's two fingers share its drain, the sides share the middle source), a dummy of the pair's size at each end, each side's half of MT (two 2 um fingers round one vdd contact), all inside the n-tap ring; outside it the steering gate's pfets | dip and din_ are one contact each; tail is three contacts of the strip and MT's |
 | CAB | vdd, mga/mgb, gda/gdb, tail, dip/din_, td, vdd (RT's taps) | RA's drops come down, RT's come up, each to the nearest track its net allows |
-| RT (pfets, gates down into CAC) | in the middle the steering units MDA / MDB (four units under one gate bar each, td at both ends, the drains under the pair's drains), then four abutted limiters a side (b2 b1 b2 b2 right, b2 b1 b2 b0 left, from the middle), MDL9 (right) or a dummy of its size (left), a tap | td is one track over the DFE legs and the steering sources; the steering drains sit within 1 um of the pair's |
+| RT (pfets, gates down into CAC) | in the middle the steering units MDA / MDB (four units under one gate bar each, td at both ends, the drains under the pair's drains), then four abutted limiters a side (b2 b1 b2 b2 right, b2 b1 b2 b0 left, from the middle), MDL9 (right) or a dummy of its size (left), a tap; a tap also between the steering units and the limiters on each side, so that every device is within four of a tap | td is one track over the DFE legs and the steering sources; the steering drains sit within 1 um of the pair's |
 | CAC | vdd, gda/gdb, dfeb2..0, vss, dip/din_ | the DFE code and the steering gates come down to RT; dip/din_ at the bottom, beside the loads |
 | RB (nfets, gates up) | a tap in the middle; each side MR (flipped, its drain up beside MI's gate), then MI (lvt, 2 um) and the 15 varactor units as one strip under one gate bar stubbed at MI (units of several widths align on their gate side, so that one bar joins them) | the loads of dip/din_ join by a track of about 1 um and one metal4 drop across RT to CAB |
 | RC / CCD / RD | the latch as in attempt 1 but thinner: MOPp/MONp as two 1.25 um fingers (RD 1.25 um high, was 2.5), the vss shields between xp and xn taken out (a vss shield now sits between xn and clk), the pfets' drains outward | the xp/xn verticals cross two thinner rows |
@@ -202,10 +202,10 @@ jumper is gone.
 ### Figures
 
 `signoff run signoff/sampler.toml --only drc,lvs,pex` and `signoff extract signoff/sampler.toml sampler`
-(commit 4bbb202, 2026-12-20; signoff 1.4):
+(commit addbd7c, 2026-12-20; signoff 1.4):
 
 - DRC: no violation (Magic's full rules and the kit's KLayout deck). LVS: 135 devices and 19 ports match.
-- Area (sampler.area_um2): 6130.8 um2 (78 x 78.6 um; attempt 1 6162). Wiring (sampler.wiring_fF): 501.1 fF
+- Area (sampler.area_um2): 6130.8 um2 (78 x 78.6 um; attempt 1 6162). Wiring (sampler.wiring_fF): 503.7 fF
   in all (attempt 1 549.5).
 - Wiring per net (each net's total of build/extracted/sampler.spice's capacitors, fF):
 
@@ -213,16 +213,16 @@ jumper is gone.
 |---|---|---|---|
 | dip / din_ | 14.0 / 14.1 | 9.1 / 9.0 | <= 5 |
 | xp / xn | 9.2 / 9.2 | 7.1 / 7.2 | <= 3 |
-| td | 16.5 | 8.2 | <= 4 |
-| tail | 18.1 | 14.2 | <= 6 |
+| td | 16.5 | 8.7 | <= 4 |
+| tail | 18.1 | 14.3 | <= 6 |
 | yp / yn | 2.4 / 2.4 | 2.6 / 2.6 | |
-| gda / gdb | 7.0 / 7.0 | 9.0 / 8.7 | |
+| gda / gdb | 7.0 / 7.0 | 9.0 / 8.8 | |
 | outp / outn | 4.1 / 4.1 | 3.4 / 3.4 | |
-| clkb / clk | 15.1 / 3.8 | 10.6 / 2.5 | |
+| clkb / clk | 15.1 / 3.8 | 10.4 / 2.5 | |
 | din / dinr / vref / dq | 6.4 / 4.6 / 2.9 / 1.2 | 4.1 / 3.4 / 2.6 / 1.2 | |
 
-No target is met. Where each of the four still goes (found by extracting copies of the layout with one part
-left out; exploratory, not sign-off):
+No target is met. Where each of the four still goes (found by extracting copies of the layout of commit
+4bbb202, before the taps in RT, which added 0.5 fF to td, with one part left out; exploratory, not sign-off):
 
 - dip (9.1): the varactor bank's gate bar with its 15 units' gate contacts 3.0 fF; the CAB part (the pair's
   drain, the two steering drains, the track) 3.7 fF, of which 1.5 fF is the coupling to tail and 1.3 fF to
@@ -230,10 +230,10 @@ left out; exploratory, not sign-off):
   1.3 fF; MI's gate, MR's drain and the CAC track about 1.1 fF.
 - xp (7.1): the CCD part (the four gate stubs, the track, the drop across RC) 4.3 fF, the part in C4 with the
   drop across RD 1.9 fF, CBC 0.9 fF; 2.0 fF of the total is coupling to xn.
-- tail (14.2): MT's strips alone 4.6 fF (taking them out left 9.6 fF; of the 4.6 fF, 4.3 fF to vdd,
+- tail (14.2 at 4bbb202): MT's strips alone 4.6 fF (taking them out left 9.6 fF; of the 4.6 fF, 4.3 fF to vdd,
   presumably the perimeter of the contacts' li and metal1 over the well and beside MT's vdd contacts), the dummies beside the pair's outer
   sources 1.6 fF; the track and drops the rest.
-- td (8.2): 13 contacts (steering units and limiters) with their drops and a 12.6 um track, mostly to vdd
+- td (8.2 at 4bbb202): 13 contacts (steering units and limiters) with their drops and a 12.6 um track, mostly to vdd
   (the well), tail (1.98) and dip/din_ (1.32 each, the steering units' shared contacts).
 
 So, with one-finger kit PCells whose contact columns carry li and metal1 the device's whole width, the wiring
@@ -244,42 +244,42 @@ contact columns not fully metalled) as well as shorter tracks.
 ### Single-sampler timing
 
 `signoff sim signoff/sampler.toml sampler_single --corner ss` (and tt), extracted and with `--schematic`
-(commit 4bbb202, 2026-12-20; 3 to 6 CPU s a run), ps from clk's 50 % rise:
+(commit addbd7c, 2026-12-20; 3 to 6 CPU s a run), ps from clk's 50 % rise:
 
 | corner | netlist | decide1_ps | decide0_ps | stage1_ps | latch_ps |
 |---|---|---|---|---|---|
-| ss | extracted, attempt 2 | 371.8 | 347.4 | 210.8 | 287.7 |
+| ss | extracted, attempt 2 | 372.2 | 347.4 | 211.3 | 288.2 |
 | ss | extracted, attempt 1 | 433.5 | 377.9 | 228.4 | 322.7 |
 | ss | schematic | 253.7 | 237.1 | 160.1 | 202.8 |
-| tt | extracted, attempt 2 | 301.1 | 282.6 | 186.5 | 234.1 |
+| tt | extracted, attempt 2 | 301.5 | 282.7 | 186.9 | 234.5 |
 | tt | extracted, attempt 1 | 348.2 | 307.0 | 201.3 | 259.7 |
 | tt | schematic | 208.9 | 195.2 | 143.1 | 167.8 |
 
-The drawn sampler at ss now decides 118 ps after its schematic (attempt 1: 180 ps). Exploratory runs (a copy
+The drawn sampler at ss now decides 119 ps after its schematic (attempt 1: 180 ps). Exploratory runs (a copy
 of that ss run folder, ngspice by hand, the extracted sampler's wiring capacitors on some nets removed):
 
 | wiring removed | decide1_ps | stage1_ps | latch_ps |
 |---|---|---|---|
-| none | 371.7 | 210.8 | 287.7 |
-| dip, din_ | 319.4 | 161.1 | 233.7 |
-| xp, xn | 313.2 | 211.0 | 259.8 |
-| tail, td | 354.6 | 197.0 | 271.8 |
-| yp, yn, outp, outn | 339.6 | 210.2 | 275.9 |
+| none | 372.1 | 211.2 | 288.1 |
+| dip, din_ | 319.6 | 161.3 | 233.9 |
+| xp, xn | 313.6 | 211.4 | 260.2 |
+| tail, td | 354.7 | 197.0 | 271.9 |
+| yp, yn, outp, outn | 340.0 | 210.7 | 276.4 |
 | the eight above | 247.4 | 150.9 | 192.2 |
 | all | 238.8 | 150.7 | 192.1 |
 
-That is 5.8 ps a fF on dip/din_ and 8.2 ps a fF on xp/xn, as attempt 1 found; the drawn devices alone decide
+That is 5.8 ps a fF on dip/din_ and 8.3 ps a fF on xp/xn, as attempt 1 found; the drawn devices alone decide
 15 ps before the schematic (likely because the schematic's ad/as estimates are larger than the shared
 contacts).
 
 ### The race at ss
 
-`signoff sim signoff/sampler.toml sampler_race --corner ss` (commit 4bbb202, 2026-12-20, 3.6 CPU minutes; the
-same figures at 66ca9c3, whose geometry is the same): **no value** ("a threshold or a decision could not be
-measured"). Trim s = -15: thresholds after a 1 / after a 0 +59.9 / -81.0 mV (attempt 1 +89.8 / -89.8, both at
-the search's ends), settle of a 1 / a 0 517.2 / 526.4 ps, sampler 1's 50 % crossing 466.7 / 476.5 ps. Trim s =
-+15: +89.8 (the search's end) / -28.3 mV, settle 598.7 / 530.7 ps. The DFE tap at code 2 (the threshold after
-a 1 less the one after a 0) is 141 mV (attempt 1 at ss: both thresholds at the search's ends; the schematic
+`signoff sim signoff/sampler.toml sampler_race --corner ss` (commit addbd7c, 2026-12-20, 4.3 CPU minutes):
+**no value** ("a threshold or a decision could not be measured"). Trim s = -15: thresholds after a 1 / after
+a 0 +60.3 / -81.0 mV (attempt 1 +89.8 / -89.8, both at the search's ends), settle of a 1 / a 0 517.3 / 527.5
+ps, sampler 1's 50 % crossing 466.7 / 477.4 ps. Trim s = +15: +89.8 (the search's end) / -28.7 mV, settle
+601.4 / 531.1 ps. (At 4bbb202, before the taps in RT: +59.9 / -81.0 mV and +89.8 / -28.3 mV.) The DFE tap at
+code 2 (the threshold after a 1 less the one after a 0) is 141 mV (attempt 1 at ss: both thresholds at the search's ends; the schematic
 45 mV), so at s = +15 the threshold after a 1 still lies past the bench's +90 mV search and no figure comes
 out. The whole run (`signoff run signoff/sampler.toml`) was not made: the brief's condition (ss at or under
 450 ps) is not met.
@@ -320,6 +320,9 @@ about 4 fF less on dip/din_ (dip near 5 fF, the target), or tail and td near not
    there is no metal1; units of 1.5 um and more keep their metal1 and a metal1 bar.
 5. CLASH of the xp vertical with MOPp's stub (0.07 um apart) once MOPp became a two-finger bank: MOPn moved
    0.07 um out so that both output stubs and the vertical share one x.
+6. Taps: RT's steering units, in the middle of the row, were up to nine devices from its taps at the row's ends
+   (the ring's strip of RA above them is the nearest n-tap, about 7 um away). Fix: a tap between the steering
+   units and the limiters on each side (td 8.2 -> 8.7 fF).
 
 ### The layout fault
 
@@ -327,11 +330,11 @@ tests/faults/layout_xp_via_missing.patch now removes CCD from xp's vertical in t
 the via stack from xp's metal4 vertical down to its CCD track left out, so that the gates on that track, the
 cross-coupled devices' and the output inverter's, are cut off from xp's drains). On a patched copy of the
 work tree `signoff extract signoff/sampler.toml sampler` fails LVS (67 nets against 66: xp split into its
-drains and a net of four gates); the clean tree passes (commit 4bbb202, 2026-12-20).
+drains and a net of four gates); the clean tree passes (commit addbd7c, 2026-12-20).
 
 ### What remains
 
-- The targets are not met (dip 9.1, xp 7.1, td 8.2, tail 14.2 fF) and the row has no value at ss. The next
+- The targets are not met (dip 9.1, xp 7.1, td 8.7, tail 14.3 fF) and the row has no value at ss. The next
   step on dip is the varactor bank (3.0 fF of its 9.1): its 15 gate contacts and bar; a bar of poly alone
   joining contactless fingers would take about half off, at about 2 kohm along the bank, which was not tried.
   On xp, the drop from CBC to C4 across both latch rows and the four gate stubs set the floor of this row
