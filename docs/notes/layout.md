@@ -205,6 +205,7 @@ jumper is gone.
 (commit addbd7c, 2026-12-20; signoff 1.4):
 
 - DRC: no violation (Magic's full rules and the kit's KLayout deck). LVS: 135 devices and 19 ports match.
+- Plot: docs/plots/sampler_layout.png (`make plot-layout` on the GDS of this commit).
 - Area (sampler.area_um2): 6130.8 um2 (78 x 78.6 um; attempt 1 6162). Wiring (sampler.wiring_fF): 503.7 fF
   in all (attempt 1 549.5).
 - Wiring per net (each net's total of build/extracted/sampler.spice's capacitors, fF):
