@@ -195,7 +195,9 @@ pfet rows in one well round one channel, CAB:
 Other changes in the script: a bank takes a gate net per unit, and each group of neighbours with one gate net
 gets one bar and one stub (the pair's two gate groups, the limiters' own gates); bank units under 1.5 um have
 no metal1 on their gate contacts (the li bar joins them, one mcon under the stub), which took 0.9 fF off each
-integrating node; tracks run only between their own points (attempt 1 widened every net with points on both
+integrating node (the varactor bar, li over poly, is then about 0.5 kohm from end to end: with the bank's
+11.5 fF of gates about 3 ps, against 150 ps of integration; the extraction, capacitance only, does not see
+it); tracks run only between their own points (attempt 1 widened every net with points on both
 sides to a span symmetric about x = 0; mirror-image nets are mirror images by placement anyway); the dip/dipb
 jumper is gone.
 
