@@ -2,38 +2,33 @@
 # Run from the project's root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 # layout/sampler.tcl (make layout). Writes build/layout/sampler.mag and build/layout/sampler.gds.
 #
-# Floorplan (top to bottom; the cell is mirror-symmetric about x = 0 except for the input switches; the dq
-# side, dip / xp / cp / gda, on the left, the vref side, din_ / xn / cn / gdb, on the right). The integrating
-# nodes dip/din_ live in one channel (CAB), between the pfets that drive them and the nfets that load them;
-# the latch sits at the middle of its own two rows, so that its cross-coupled nodes are a few um long.
+# Floorplan (top to bottom; mirror-symmetric about x = 0 except for the input switches; the dq side, dip / xp
+# / cp / gda, on the left, the vref side, din_ / xn / cn / gdb, on the right). Stage 1 is two pfet rows round
+# one channel: the pair above it, the DFE below it, so that dip/din_, tail and td are each one short track
+# there; the loads of dip/din_ sit in the row under the DFE, one metal4 drop away.
 #   CZ  channel: cal, calb, vdd (MS3's gate), dfep|dfen
-#   RZ  nfets, gates up: the input switches MS2 MS1 | MS3 in the middle; on each side the steering gate's
-#       nfets (MGAn1/2 left, MGBn1/2 right)
-#   CA  channel: vref, dq, din, dinr at the top (the switches' drains and the pair's gates), a vdd shield, clkb
-#       in two pieces (one a side: no clock under the pair's gates), a vdd shield, cal, dfep|dfen, the DFE code
-#       (dfeb2..0), vss, and at the bottom gda|gdb beside the steering units' gate stubs
-#   RA  pfets, gates up, drains down: the input pair M1/M2 as two 3 um fingers each, common centroid A B B A
-#       with a dummy at each end, inside its own n-tap guard ring; on each side the steering unit block (MDA
-#       left, MDB right: four units abutted under one gate bar), the steering gate's pfets, a tap, the tail MT
-#       (4 x 2 um, two fingers a side), a tap, four DFE limiters abutted (b2 b1 b2 b2 right, b2 b1 b2 b0
-#       left, from the middle), and the base limiter MDL9 (right) or a dummy of its size (left)
-#   CAB channel: vdd, mga|mgb, gda|gdb, tail, td, dip, din_ (the pair's and steering units' drains, each
-#       track a mirror image of the other, equal length), vss, dipb|din_b (the varactors', MI's and MR's
-#       side of the same nodes, joined to dip/din_ by one metal3 jumper a side)
-#   RB  nfets: MI1/MI2 (lvt, gates up) and MR1/MR2 (gates down) in the middle, a tap, the varactor bank of
-#       each side (MCP left, MCN right, mirror images: runs of 8 / 4 / 2 / 1 abutted units, bit 3 nearest the
-#       middle, all gates on one bar leaving at the bank's inner end)
-#   CBC channel: clkb, the trim control nets cp|cn, vss, yp|yn, xp|xn, outn|outp
-#   RC  nfets, gates down: MN1/MN2 (lvt) under MI1/MI2, the output nfets MONn/MOPn
-#   CCD channel: xp and xn between vss shields (each crossing the middle once), clk, vdd
-#   RD  pfets, gates up: the latch pfets MP1/MP2, the output pfets, the X precharge MPC1/MPC2
+#   RZ  nfets, gates up: the input switches MS2 MS1 | MS3 in the middle, the steering gate's nfets each side
+#   CA  channel: vref, dq, din, dinr (the switches' drains, the pair's gates), clkb in two pieces between vdd
+#       shields (no clock under the pair's gates), cal, dfep|dfen, gda|gdb
+#   RA  pfets, gates up: the pair in one strip (tail M1 dip M1 tail M2 din_ M2 tail) with a dummy at each
+#       end, each side's half of MT, inside an n-tap ring; outside it the steering gate's pfets
+#   CAB channel: vdd, mga|mgb, gda|gdb, tail, dip|din_, td, vdd
+#   RT  pfets, gates down: the steering units MDA | MDB in the middle, four limiters each side, MDL9 (right)
+#       or a dummy of its size (left)
+#   CAC channel: vdd, gda|gdb, the DFE code dfeb2..0, vss, dip|din_
+#   RB  nfets, gates up: a tap in the middle, MR each side, then MI and the varactor bank in one strip (runs
+#       of 8 / 4 / 2 / 1 units, bit 3 nearest the middle) under one gate bar stubbed at MI
+#   CBC channel: clkb, the trim control nets cp|cn, yp|yn, vss, xp|xn, outn|outp
+#   RC  nfets, gates down: MN1/MN2 (lvt), the output nfets
+#   CCD channel: xp, xn (each crossing the middle once), a vss shield, clk
+#   RD  pfets, gates up: MP1/MP2 under MN1/MN2, the output pfets (two 1.25 um fingers), the X precharge
 #   C4..C8 and R5..R8: the static logic. R5/R6: the inverters in the middle (DFE code, cal, trim sign and
 #       magnitude) and the trim NORs on each side; R7/R8: the trim control drivers, m units of N 0.42 / P 0.84
 #       for bit weight m. The nfet rows R6 and R8 are flipped so that each pfet and the nfet under it share
 #       one gate channel.
 # Wiring: every device is a kit PCell with one finger (wider devices are drawn as parallel fingers of the same
-# total width: MT 4 x 2, M1/M2 2 x 3, the MSB drivers m x unit, as the schematic's comment sizes them; the
-# varactor units, the steering units and four limiters a side abut, neighbours sharing a diffusion contact).
+# total width: MT 4 x 2, M1/M2 2 x 3, MOPp/MONp 2 x 1.25, the MSB drivers m x unit; strips of abutted units
+# share their diffusion contacts: the pair, MT, the steering units, the limiters, MI with the varactors).
 # Source and drain leave on metal1 straight to a metal2 track of the channel on their side, the gate through
 # a via stack on metal3 straight to a metal2 track of the channel on the other side (a device narrower than
 # its row sits against the source/drain side, so that the drops stay short). A net that is in more than one
@@ -73,7 +68,7 @@ proc vsup {x y} { C m2 $x $y 1.8 0.8; C m3 $x $y 1.8 0.8; C m4 $x $y 2.0 0.8; C 
 # mos INST MODEL W L FLIP: a one-finger kit PCell (no guard ring of its own; the gate contact on the channel
 # side: bottom, or top in a flipped row). Returns its geometry relative to its diffusion centre.
 set ::npark 0
-proc mos {inst model w l flip} {
+proc mos {inst model w l flip {vg 100}} {
     # (with a PCell selected, gencell would change that one in place of drawing a new one, and magic drops a
     # PCell drawn exactly over an equal one: each is drawn at its own parking place until the row moves it)
     select clear
@@ -84,10 +79,11 @@ proc mos {inst model w l flip} {
     dict set p l $l
     dict set p nf 1
     dict set p guard 0
+    dict set p viagate $vg
     if {$flip} { dict set p topc 1; dict set p botc 0 } else { dict set p topc 0; dict set p botc 1 }
     magic::gencell sky130::$model $inst {*}$p
     # the geometry of a PCell is measured once for each set of parameters (a repeat reuses the cell)
-    set key "$model $w $l $flip"
+    set key "$model $w $l $flip $vg"
     if {[info exists ::geom($key)]} { select clear; return [dict replace $::geom($key) inst $inst] }
     select cell $inst
     set cd [lindex [lindex [what -list] 2] 0 1]
@@ -151,7 +147,7 @@ proc channel {name ytop tracks} {
 # ---------------------------------------------------------------- rows
 # A slot: {dev INST MODEL W L WEST GATE EAST} or {tap} or {gap WIDTH}. The right half of a mirrored row is
 # written from the middle outward with {inner gate outer}; mirror builds the left half from it.
-array set ::mirror {dipb din_b din_b dipb dip din_ din_ dip din dinr dinr din xp xn xn xp yp yn yn yp outp outn outn outp
+array set ::mirror {dip din_ din_ dip din dinr dinr din xp xn xn xp yp yn yn yp outp outn outn outp
     gda gdb gdb gda mga mgb mgb mga dfep dfen dfen dfep trim4 trim4b trim4b trim4}
 foreach k {0 1 2 3} {
     foreach {a b} [list cp$k cn$k ep\[$k\] en\[$k\] mgp\[$k\] mgn\[$k\]] { set ::mirror($a) $b; set ::mirror($b) $a }
@@ -171,6 +167,7 @@ proc half {slots} {
             foreach r $runs { set mr [linsert $mr 0 [lreverse [lmap n $r {mn $n}]]] }
             set mg [expr {[llength $gnet] > 1 ? [lreverse [lmap n $gnet {mn $n}]] : [mn $gnet]}]
             set mw [expr {[llength $w] > 1 ? [lreverse $w] : $w}]
+            set model [expr {[llength $model] > 1 ? [lreverse $model] : $model}]
             set ml [expr {[llength $ls] > 1 ? [lreverse $ls] : $ls}]
             lappend rt $s
             set lt [linsert $lt 0 [list bank $mr $mg L$prefix $model $mw {*}[expr {$ls eq "" ? "" : [list $ml]}]]]
@@ -201,7 +198,7 @@ proc row {name yc flip tapnet wmax up down slots} {
                 set x [expr {$x + $pitch}]
             }
             tap { lappend items [list tap [expr {$x + 0.5}]]; set x [expr {$x + 1.0}] }
-            gap { lappend items [list gap]; set x [expr {$x + [lindex $s 1]}] }
+            gap { lappend items [list gap [expr {$x + [lindex $s 1] / 2.0}]]; set x [expr {$x + [lindex $s 1]}] }
             bank {
                 set bw [bankwidth [lindex $s 1] [expr {[llength $s] > 6 ? [lindex $s 6] : 0.15}]]
                 lappend items [list bank [expr {$x + 0.135}] {*}[lrange $s 1 end]]
@@ -236,15 +233,15 @@ proc row {name yc flip tapnet wmax up down slots} {
             tap {
                 set xc [expr {[lindex $it 1] + $x0}]
                 lappend xs $xc
-                tapcol $xc $yc $h [expr {$tapnet eq "vdd" ? "n" : "p"}]
+                tapcol $xc $yc $h [expr {[string match vdd* $tapnet] ? "n" : "p"}]
                 drop [expr {$flip ? $down : $up}] $tapnet $xc $yc sd
             }
-            gap { lappend xs {} }
+            gap { lappend xs [expr {[lindex $it 1] + $x0}] }
             bank {
                 lassign $it - bx runs gnet prefix model w ls
                 if {$ls eq ""} { set ls 0.15 }
                 lappend xs {}
-                bankdraw [expr {$bx + $x0}] $yc $h $runs $gnet $prefix $model $w $up $down $ls
+                bankdraw [expr {$bx + $x0}] $yc $h $runs $gnet $prefix $model $w $up $down $ls $flip
             }
         }
     }
@@ -270,13 +267,15 @@ proc bankwidth {runs {ls 0.15}} {
     }
     return [expr {$w - 0.27}]
 }
-# bankdraw: the units' lengths LS (one for all, or one a unit) and widths WS likewise; GNET one net (a bar
-# and one stub) or one net a unit (a stub each, no bar)
-proc bankdraw {x yc h runs gnet prefix model ws up down {ls 0.15}} {
-    set xs {}
+# bankdraw: the units' lengths LS (one for all, or one a unit), widths WS and models likewise; GNET one net for all or
+# one a unit: each group of neighbours with one gate net gets one poly, li and metal1 bar and one stub at the
+# group's middle. FLIP 1: gates up, sources and drains down (0: the other way round)
+proc bankdraw {x yc h runs gnet prefix model ws up down {ls 0.15} {flip 1}} {
     set xu $x
     set i 0
     set k 0
+    set gs {}
+    if {$flip} { set sdch $down; set gch $up } else { set sdch $up; set gch $down }
     foreach r $runs {
         set n [expr {[llength $r] - 1}]
         for {set u 0} {$u < $n} {incr u} {
@@ -284,33 +283,55 @@ proc bankdraw {x yc h runs gnet prefix model ws up down {ls 0.15}} {
             set w [lindex $ws [expr {min($k, [llength $ws] - 1)}]]
             set xu [expr {$xu + ($u == 0 ? $l / 2.0 + 0.29 : $l / 2.0 + 0.145 + $lp / 2.0 + 0.145)}]
             set lp $l
-            set d [mos $prefix[incr i] $model $w $l 1]
+            # the gate contacts of units under 1.5 um carry no metal1 (it would add to the bar's wiring)
+            set vg [expr {$w >= 1.5 ? 100 : 0}]
+            set vgat([format %.3f $xu]) $vg
+            set d [mos $prefix[incr i] [lindex $model [expr {min($k, [llength $model] - 1)}]] $w $l $flip $vg]
             set sl [expr {($h - 2.0 * [dict get $d dtop]) / 2.0}]
-            set yd [expr {$yc - $sl}]
+            # units of one width sit against the source/drain side (short drops); units of several widths
+            # against the gate side, so that one bar at one height joins their gates
+            if {[llength [lsort -unique $ws]] > 1} { set sl [expr {-$sl}] }
+            set yd [expr {$flip ? $yc - $sl : $yc + $sl}]
             select cell [dict get $d inst]
             lassign [dict get $d ll] lx ly
             move to [g [expr {$xu + $lx}]]um [g [expr {$yd + $ly}]]um
             select clear
-            if {$u == 0} { drop $down [lindex $r 0] [expr {$xu + [dict get $d ws]}] $yd sd }
-            drop $down [lindex $r [expr {$u + 1}]] [expr {$xu + [dict get $d es]}] $yd sd
-            lappend xs $xu
+            if {$u == 0} { drop $sdch [lindex $r 0] [expr {$xu + [dict get $d ws]}] $yd sd }
+            drop $sdch [lindex $r [expr {$u + 1}]] [expr {$xu + [dict get $d es]}] $yd sd
+            set gn [lindex $gnet [expr {min($k, [llength $gnet] - 1)}]]
             set gy [expr {$yd + [dict get $d gy]}]
-            if {[llength $gnet] > 1} { drop $up [lindex $gnet $k] [expr {$xu + [dict get $d gx]}] $gy gu }
+            # a new group where the gate net changes or a run begins
+            if {$k == 0 || $gn ne [lindex $gs end 0]} {
+                lappend gs [list $gn $gy 1 $xu]
+            } else {
+                lset gs end end+1 $xu
+                if {$u == 0} { lset gs end 2 0 }
+            }
             incr k
         }
         set xu [expr {$xu + $lp / 2.0 + 0.29 + 0.27}]
     }
-    if {[llength $gnet] > 1} { return }
-    set a [lindex $xs 0]
-    set b [lindex $xs end]
-    R poly [expr {$a-0.165}] [expr {$gy-0.165}] [expr {$b+0.165}] [expr {$gy+0.165}]
-    R li   [expr {$a-0.165}] [expr {$gy-0.085}] [expr {$b+0.165}] [expr {$gy+0.085}]
-    R m1   [expr {$a-0.145}] [expr {$gy-0.115}] [expr {$b+0.145}] [expr {$gy+0.115}]
-    # the stub from the bar's unit nearest the middle of the cell
-    set xm [lindex $xs 0]
-    foreach v $xs { if {abs($v) < abs($xm)} { set xm $v } }
-    drop $up $gnet $xm $gy gu
-    set ::bankx($prefix) $xs
+    foreach grp $gs {
+        set xs [lrange $grp 3 end]
+        lassign $grp gn gy one
+        set a [lindex $xs 0]
+        set b [lindex $xs end]
+        # the stub at the group's middle, or (a group over several runs) at its unit nearest the cell's middle
+        set xm [expr {($a + $b) / 2.0}]
+        if {!$one} { set xm $a; foreach v $xs { if {abs($v) < abs($xm)} { set xm $v } } }
+        # units with metal1 on their gate contacts (1.5 um and wider) are joined on metal1 too
+        set all 1
+        foreach v $xs { if {!$vgat([format %.3f $v])} { set all 0 } }
+        if {[llength $xs] > 1} {
+            R poly [expr {$a-0.165}] [expr {$gy-0.165}] [expr {$b+0.165}] [expr {$gy+0.165}]
+            R li   [expr {$a-0.165}] [expr {$gy-0.085}] [expr {$b+0.165}] [expr {$gy+0.085}]
+            if {$all} { R m1 [expr {$a-0.145}] [expr {$gy-0.115}] [expr {$b+0.145}] [expr {$gy+0.115}] }
+        }
+        # one mcon under a stub that lands on the bar or on a unit without metal1
+        set kx [format %.3f $xm]
+        if {!$all && (![info exists vgat($kx)] || $vgat($kx) == 0)} { C mcon $xm $gy 0.17 0.17; C m1 $xm $gy 0.29 0.29 }
+        drop $gch $gn $xm $gy [expr {$flip ? "gu" : "gd"}]
+    }
 }
 
 # a tap column: diffusion 0.41 wide, contact 0.17 inside it by 0.12, li over, mcon and metal1 over that
@@ -334,7 +355,6 @@ proc tapstrip {x1 x2 y type} {
 set ::verts {}
 set ::vias {}
 set ::svias {}
-set ::jumps {}
 proc vert {net x chs} {
     set ys {}
     foreach ch $chs {
@@ -346,16 +366,6 @@ proc vert {net x chs} {
     set w [expr {$net in {vdd vss} ? 2.0 : 0.4}]
     R m4 [expr {$x-$w/2}] [expr {[tcl::mathfunc::min {*}$ys]-0.2}] [expr {$x+$w/2}] [expr {[tcl::mathfunc::max {*}$ys]+0.2}]
     lappend ::verts [list $net $x [expr {[tcl::mathfunc::min {*}$ys]-0.2}] [expr {[tcl::mathfunc::max {*}$ys]+0.2}]]
-}
-
-# jump CH NET1 NET2 X: a metal3 jumper at X between two tracks of one net in one channel
-proc jump {ch n1 n2 x} {
-    lappend ::pts($ch,$n1) $x
-    lappend ::pts($ch,$n2) $x
-    set ya $::trk($ch,$n1)
-    set yb $::trk($ch,$n2)
-    R m3 [expr {$x-0.17}] $ya [expr {$x+0.17}] $yb
-    lappend ::jumps [list $x $ya] [list $x $yb]
 }
 
 # check: a source/drain drop from above and one from below at the same x (within 0.45 um) must be one net or
@@ -443,8 +453,7 @@ proc wire_all {} {
             R m1 $xa [expr {$yt-0.16}] $xb [expr {$yt+0.16}]
         }
     }
-    # the tracks: each from its leftmost to its rightmost point; a net with points on both sides of the
-    # middle gets a span symmetric about x = 0, so that mirror-image nets have equal lengths
+    # the tracks: each from its leftmost to its rightmost point (mirror-image nets are mirror images by placement)
     foreach key [array names ::pts] {
         lassign [split $key ,] ch net
         set xs $::pts($key)
@@ -462,12 +471,10 @@ proc wire_all {} {
         }
         set a [tcl::mathfunc::min {*}$xs]
         set b [tcl::mathfunc::max {*}$xs]
-        if {$a < 0 && $b > 0} { set m [expr {max(-$a, $b)}]; set a [expr {-$m}]; set b $m }
         set ::span($key) [list $a $b]
         R m2 [expr {$a-0.25}] [expr {$y-$hw}] [expr {$b+0.25}] [expr {$y+$hw}]
     }
     foreach v $::vias { lassign $v x y; v23 $x $y }
-    foreach v $::jumps { lassign $v x y; v2 $x $y }
     foreach v $::svias { lassign $v x y; vsup $x $y }
     # shared tracks: the nets' drawn spans must keep 0.2 um apart
     foreach key [array names ::shared] {
@@ -496,43 +503,29 @@ set rzmid [list [list dev XMS2 $N 2 0.15 vref cal din] [list dev XMS1 $N 2 0.15 
     [list dev XMS3 $N 2 0.15 vref vdd dinr] {gap 1.3}]
 lassign [half [list {tap} {gap 1.3} [list dev XMGBn2 $N 0.42 0.15 vss cal gdb] [list dev XMGBn1 $N 1 0.15 gdb dfen vss] {tap}]] rzl rzr
 set rz [concat $rzl $rzmid $rzr]
-# ---- RA: stage 1 (pfets, gates up into CA, drains and sources down into CAB): the pair as two 3 um fingers
-# each, A B B A (M1 = A, M2 = B, one centroid), with a dummy at each end, inside its ring, then on each side the steering units (MDB MDA MDB MDA on the right, their
-# mirror on the left: each net's units on both sides), a gap over MR, the DFE limiters and the tail MT
-set ramid [list \
-    [list dev XMD1 $P 3 0.3 vdd vdd vdd] \
-    [list dev XM1a $P 3 0.3 tail din dip] \
-    [list dev XM2a $P 3 0.3 din_ dinr tail] \
-    [list dev XM2b $P 3 0.3 tail dinr din_] \
-    [list dev XM1b $P 3 0.3 dip din tail] \
-    [list dev XMD2 $P 3 0.3 vdd vdd vdd]]
-set mdb [list {td din_ td din_ td}]
-lassign [half [list {gap 1.2} [list bank $mdb gdb XMDB $P 0.42] \
-    [list dev XMGBp2 $P 0.84 0.15 vdd cal mgb] [list dev XMGBp1 $P 0.84 0.15 mgb dfen gdb]]] ral rar
-# the limiters: on each side four abutted units sharing their td / tail contacts (right b2 b1 b2 b2 from the
-# middle outward, left b2 b1 b2 b0), then the base limiter MDL9 at the right end and a dummy of its size at
-# the left end
-set limr [list [list bank {{td tail td tail td}} {dfeb2 dfeb1 dfeb2 dfeb2} XMDL $P 0.42 0.47] \
-    [list dev XMDL9 $P 0.6 0.5 td vss tail]]
-set liml [list [list dev XMDD $P 0.6 0.5 vdd vdd vdd] \
-    [list bank {{td tail td tail td}} {dfeb0 dfeb2 dfeb1 dfeb2} LXMDL $P 0.42 0.47]]
-set mtr [list {tap} [list dev XMTa $P 2 0.15 tail clkb vdd] [list dev XMTb $P 2 0.15 vdd clkb tail] {tap}]
-lassign [half $mtr] mtl -
-# ---- RB: MI (lvt, gate up), the varactor banks (gates up), MR (gate down)
-# (MR beside MI: the drops of RA above it end on tracks above MR's; the bank's gate bar leaves from its
-# innermost unit, so that the bank side of each integrating node is a few um of track)
-set bank {}
+# ---- RA: the pair in one strip (each side's two fingers share its drain, the sides the middle source) with
+# its dummies, each side's half of MT, the ring's gaps, the steering gate's pfets
+set ramid [list bank {{vdd vdd} {tail dip tail din_ tail} {vdd vdd}} {vdd din din dinr dinr vdd} XMIN $P 3 0.3]
+lassign [half [list [list bank {{tail vdd tail}} clkb XMT $P 2 0.15] {gap 1.2} \
+    [list dev XMGBp2 $P 0.84 0.15 vdd cal mgb] [list dev XMGBp1 $P 0.84 0.15 mgb dfen gdb] {tap}]] ral rar
+# ---- RT: the steering units (four under one bar, td at both ends, dip/din_ under the pair's drains), a tap, the
+# limiters (b2 b1 b2 b2 right, b2 b1 b2 b0 left, from the middle), MDL9 or its dummy: td one track over them
+set rtl [list {tap} [list dev XMDD $P 0.6 0.5 vdd:2 vdd vdd:2] \
+    [list bank {{td tail td tail td}} {dfeb0 dfeb2 dfeb1 dfeb2} LXMDL $P 0.42 0.47] {tap} \
+    [list bank {{td dip td dip td}} gda XMDA $P 0.42]]
+set rtr [list [list bank {{td din_ td din_ td}} gdb XMDB $P 0.42] {tap} \
+    [list bank {{td tail td tail td}} {dfeb2 dfeb1 dfeb2 dfeb2} XMDL $P 0.42 0.47] \
+    [list dev XMDL9 $P 0.6 0.5 td vss tail] {tap}]
+# ---- RB: MR (flipped: its drain up into CAC beside MI's gate), MI and the varactors under one bar
+set bank [list {yn vss}]
 foreach {net n} {cn3 8 cn2 4 cn1 2 cn0 1} { lappend bank [lrepeat [expr {$n + 1}] $net] }
-# the x of MT's inner finger (ring 4.35, gap 1.2, steering block, two NOR pfets, a tap): the clkb verticals
-set xmt [expr {4.35 + 1.2 + [bankwidth $mdb] + 0.27 + 2 * 1.3 + 1.0 + 0.65}]
-set rbr [list [list dev XMI2 $LV 2 0.15 yn din_b vss] [list dev XMR2 $N 1 0.15 din_b clkb vss 0] {tap} \
-    [list bank $bank din_b XMCN $N 0.6] {tap}]
-lassign [half $rbr] rbl rbr
-# ---- RC: stage 2's nfets (drains up into CBC, gates down into CCD), each MN under its MI
-lassign [half [list [list dev XMN2 $LV 1.5 0.15 yn xp xn] [list dev XMOPn $N 1 0.15 vss xn outp] {tap}]] rcl rcr
+lassign [half [list [list dev XMR2 $N 1 0.15 vss clkb din_ 0] \
+    [list bank $bank din_ XMCN [concat $LV [lrepeat 15 $N]] [concat 2 [lrepeat 15 0.6]]] {tap}]] rbl rbr
+# ---- RC: stage 2's nfets (drains up into CBC, gates down into CCD); MOPn 0.07 um out, under MOPp's stub
+lassign [half [list [list dev XMN2 $LV 1.5 0.15 xn xp yn] {gap 0.07} [list dev XMOPn $N 1 0.15 vss xn outp] {tap}]] rcl rcr
 # ---- RD: the latch and output pfets (gates up into CCD beside the nfets' gates, drains down into C4)
-lassign [half [list [list dev XMP2 $P 1 0.15 xn xp vdd] [list dev XMOPp $P 2.5 0.15 outp xn vdd] \
-    [list dev XMPC2 $P 0.8 0.15 vdd clk xn] {tap}]] rdl rdr
+lassign [half [list [list dev XMP2 $P 1 0.15 vdd xp xn] [list bank {{vdd outp vdd}} xn XMOPp $P 1.25] \
+    [list dev XMPC2 $P 0.8 0.15 xn clk vdd] {tap}]] rdl rdr
 # ---- R5/R6: the logic; column by column, the pfet over the nfet with the same gate
 set r5mid {}; set r6mid {}
 foreach {inst in out} {MIDp2 dfe2 dfeb2 MIDp1 dfe1 dfeb1 MIDp0 dfe0 dfeb0 MICp cal calb MISp trim4 trim4b \
@@ -573,15 +566,17 @@ set CPCN {cp3|cn3|cp2|cn2|cp1|cn1|cp0|cn0}
 set y 0.0
 set y [channel CZ $y {calb cal vdd dfep|dfen}]
 set yz [expr {$y - 0.3 - 0.65 - 1.0}]
-set y [channel CA [expr {$yz - 1.0 - 0.3}] {vss vref dq din dinr vdd clkb~ vdd cal dfep|dfen dfeb2 dfeb1 dfeb0 vss gda|gdb}]
+set y [channel CA [expr {$yz - 1.0 - 0.3}] {vss vref dq din dinr vdd clkb~ vdd cal dfep|dfen vss gda|gdb}]
 set ya [expr {$y - 0.3 - 0.65 - 1.5 - 0.9}]
-set y [channel CAB [expr {$ya - 1.5 - 0.6 - 0.3}] {vdd mga|mgb gda|gdb - tail - td - dip - - din_ - vss - dipb|din_b}]
+set y [channel CAB [expr {$ya - 1.5 - 0.6 - 0.3}] {vdd mga|mgb gda|gdb - tail - dip|din_ - td - vdd}]
+set yt [expr {$y - 0.3 - 0.3}]
+set y [channel CAC [expr {$yt - 0.3 - 0.65 - 0.3}] {vdd gda|gdb dfeb2 dfeb1 dfeb0 vss - dip|din_}]
 set yb [expr {$y - 0.3 - 0.65 - 1.0}]
-set y [channel CBC [expr {$yb - 1.0 - 0.65 - 0.3}] {clkb cp3|cn3 cp2|cn2 cp1|cn1 cp0|cn0 vss yp|yn xp|xn - outn|outp}]
+set y [channel CBC [expr {$yb - 1.0 - 0.65 - 0.3}] {clkb cp3|cn3 cp2|cn2 cp1|cn1 cp0|cn0 yp|yn vss xp|xn - outn|outp}]
 set yc [expr {$y - 0.2 - 0.75}]
-set y [channel CCD [expr {$yc - 0.75 - 0.65 - 0.3}] {vss xp vss xn vss clk vdd}]
-set yd [expr {$y - 0.3 - 0.65 - 1.25}]
-set y [channel C4 [expr {$yd - 1.25 - 0.3}] [list xp|xn - outn|outp vdd dfeb2 dfeb1 dfeb0 calb $OUTS $LOCP $EPA $EPB]]
+set y [channel CCD [expr {$yc - 0.75 - 0.65 - 0.3}] {xp - xn - vss clk}]
+set yd [expr {$y - 0.3 - 0.65 - 0.625}]
+set y [channel C4 [expr {$yd - 0.625 - 0.3}] [list xp|xn - outn|outp vdd dfeb2 dfeb1 dfeb0 calb $OUTS $LOCP $EPA $EPB]]
 set y5 [expr {$y - 0.2 - 0.42}]
 set y [channel C5 [expr {$y5 - 0.42 - 0.95}] {dfe2|dfe1|dfe0|trim3|trim2|trim1|trim0 cal trim4 trim4b trimb[3] trimb[2] trimb[1] trimb[0]}]
 set y6 [expr {$y - 0.95 - 0.5}]
@@ -593,10 +588,11 @@ set y [channel C8 [expr {$y8 - 0.21 - 0.2}] [list $CPCN vss]]
 set ybot $y
 
 set xz [row RZ $yz 1 vss 2    CZ CA  $rz]
-set xa [row RA $ya 1 vdd 3    CA CAB [concat {{tap}} $liml $mtl $ral $ramid $rar $mtr $limr {{tap}}]]
-set xb [row RB $yb 1 vss 2    CAB CBC [concat $rbl $rbr]]
+set xa [row RA $ya 1 vdd 3    CA CAB [concat $ral [list $ramid] $rar]]
+set xt [row RT $yt 0 vdd:2 0.6  CAB CAC [concat $rtl $rtr]]
+set xb [row RB $yb 1 vss 2    CAC CBC [concat $rbl {{tap}} $rbr]]
 set xc [row RC $yc 0 vss 1.5  CBC CCD [concat $rcl $rcr]]
-set xd [row RD $yd 1 vdd 2.5  CCD C4  [concat $rdl $rdr]]
+set xd [row RD $yd 1 vdd 1.25 CCD C4  [concat $rdl $rdr]]
 set x5 [row R5 $y5 0 vdd 0.84 C4 C5 [concat $r5l $r5mid $r5r]]
 set x6 [row R6 $y6 1 vss 1.0  C5 C6 [concat $r6l $r6mid $r6r]]
 set x7 [row R7 $y7 0 vdd 0.84 C6 C7 [concat $r7l {{tap}} $r7r]]
@@ -604,44 +600,47 @@ set x8 [row R8 $y8 1 vss 0.42 C7 C8 [concat $r8l {{tap}} $r8r]]
 
 # ---- wells and the pair's guard ring
 proc well {x1 y1 x2 y2} { R nwell $x1 $y1 $x2 $y2 }
-foreach r {RA RD R5 R7} yc [list $ya $yd $y5 $y7] h {4.2 2.5 0.84 0.84} {
+foreach r {RD R5 R7} yc [list $yd $y5 $y7] h {1.25 0.84 0.84} {
     lassign $::rowx($r) a b
     well [expr {$a-0.6}] [expr {$yc-$h/2-1.0}] [expr {$b+0.6}] [expr {$yc+$h/2+1.0}]
 }
-# the ring: columns at x = +-4.95 (the 1.2 um gaps beside the dummies), strips above the gate contacts and
-# 0.55 um below the diffusion; its columns go down to vdd like the taps
+# stage 1's two rows (RA, RT) in one well
+set wx [expr {max([lindex $::rowx(RA) 1], [lindex $::rowx(RT) 1]) + 0.6}]
+well -$wx [expr {$yt-0.3-1.0}] $wx [expr {$ya+1.5+1.6}]
+# the ring round the pair and MT: columns in the 1.2 um gaps, strips above the gate contacts and 0.55 um
+# below the diffusion; its columns go down to vdd like the taps
 set rt [expr {$ya + 1.5 + 0.85}]
 set rb [expr {$ya - 1.5 - 0.55}]
-foreach x {-4.95 4.95} {
+set xr [expr {abs([lindex $xa 3])}]
+foreach x [list [expr {-$xr}] $xr] {
     tapcol $x [expr {($rt+$rb)/2.0}] [expr {$rt-$rb+0.41}] n
     drop CAB vdd $x $ya sd
 }
-tapstrip -5.155 5.155 $rt n
-tapstrip -5.155 5.155 $rb n
-
-
-# ---- the integrating nodes' two tracks in CAB (the pair's and steering units' drains above, the varactors',
-# MI's and MR's below), joined by a metal3 jumper on each side (mirror images)
-jump CAB dip dipb -2.8
-jump CAB din_ din_b 2.8
+tapstrip [expr {-$xr-0.205}] [expr {$xr+0.205}] $rt n
+tapstrip [expr {-$xr-0.205}] [expr {$xr+0.205}] $rb n
 
 # ---- the metal4 verticals, placed by hand (x in um; each joins the net's tracks in the listed channels).
 # Mirror-image nets sit at mirror-image x. Each x keeps 0.65 um from the gate stubs that pass its tracks.
 foreach {net x chs} {
-    xp     -1.95  {CBC CCD C4}       xn     1.95  {CBC CCD C4}
+    xp     -2.02  {CBC CCD C4}       xn     2.02  {CBC CCD C4}
     outn   -3.6   {CBC C4}           outp   3.6   {CBC C4}
-    gda    -9.17  {CA CAB}           gdb    9.17  {CA CAB}
-    dfep   -6.85  {CZ CA}            dfen   6.85  {CZ CA}
+    gda    -9.17  {CA CAB CAC}       gdb    9.17  {CA CAB CAC}
+    dip    -1.6   {CAB CAC}          din_   1.6   {CAB CAC}
+    dfep   -8.0   {CZ CA}            dfen   8.0   {CZ CA}
     trim4b  0.65  {C4 C5 C6}
     trimb[3] 1.95 {C4 C5 C6}  trimb[2] 3.25 {C4 C5 C6}  trimb[1] 4.55 {C4 C5 C6}  trimb[0] 5.85 {C4 C5 C6}
     ep[3] -8.65  {C4 C6 C7}  en[3] 8.65  {C4 C6 C7}   ep[2] -12.4  {C4 C6 C7}  en[2] 12.4  {C4 C6 C7}
     ep[1] -18.6  {C4 C6 C7}  en[1] 18.6  {C4 C6 C7}   ep[0] -22.35 {C4 C6 C7}  en[0] 22.35 {C4 C6 C7}
     cp3 -7.6 {CBC C6 C8}   cn3 7.6 {CBC C6 C8}   cp2 -17.45 {CBC C6 C8}  cn2 17.45 {CBC C6 C8}
     cp1 -20.4 {CBC C6 C8}  cn1 20.4 {CBC C6 C8}  cp0 -23.5 {CBC C6 C8}  cn0 23.5 {CBC C6 C8}
-    dfeb2 -30.0 {CA C4 C6}  dfeb1 -30.7 {CA C4 C6}  dfeb0 -31.4 {CA C4 C6}
+    dfeb2 -30.0 {CAC C4 C6}  dfeb1 -30.7 {CAC C4 C6}  dfeb0 -31.4 {CAC C4 C6}
     calb  -32.1 {CZ C4 C6}  cal   -32.8 {CZ CA C5}
 } { vert $net $x $chs }
-foreach s {-1 1} { vert clkb [expr {$s*$xmt}] {CA CBC} }
+# clkb: each side's vertical on MT's gate stub
+foreach dr $::drops {
+    lassign $dr ch net x
+    if {$ch eq "CA" && $net eq "clkb"} { vert clkb $x {CA CBC} }
+}
 
 # ---- supplies: every vdd / vss track (shields too) runs to 2 um metal4 verticals at both edges
 set XV 35.0
@@ -663,9 +662,9 @@ wire_all
 # ---- labels: every net on its first track; the ports in the order of the schematic's .subckt line
 set ports {vdd vss dq vref cal clk clkb dfep dfen dfe2 dfe1 dfe0 trim4 trim3 trim2 trim1 trim0 outp outn}
 set done {}
-foreach c {CZ CA CAB CBC CCD C4 C5 C6 C7 C8} {
+foreach c {CZ CA CAB CAC CBC CCD C4 C5 C6 C7 C8} {
     foreach net $::chnets($c) {
-        if {[string first : $net] >= 0 || $net in $done || $net in {dipb din_b} || ![info exists ::span($c,$net)]} continue
+        if {[string first : $net] >= 0 || $net in $done || ![info exists ::span($c,$net)]} continue
         lappend done $net
         lassign $::span($c,$net) a b
         set y $::trk($c,$net)
@@ -677,7 +676,7 @@ set i 1
 foreach p $ports {
     select clear
     set found 0
-    foreach c {CZ CA CAB CBC CCD C4 C5 C6 C7 C8} {
+    foreach c {CZ CA CAB CAC CBC CCD C4 C5 C6 C7 C8} {
         if {[info exists ::span($c,$p)]} {
             lassign $::span($c,$p) a b
             set y $::trk($c,$p)
