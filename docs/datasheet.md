@@ -238,15 +238,17 @@ schematic. signoff/pending lists each open item.
 ## The drawn sampler (signoff/sampler.toml)
 
 layout/sampler.tcl (Magic, the kit's PCells, hand placement and hand-written wiring; `make layout`), judged alone by
-signoff/sampler.toml (kind analog). `signoff run signoff/sampler.toml` at 97426c2 plus the layout fault (2026-12-19
-23:30 UTC): DRC PASS (Magic's full rules and the kit's KLayout deck), LVS PASS (135 devices, 19 ports), pex PASS,
-faults PASS (the layout fault caught by LVS), spec OPEN: dfe_race_extracted gave no value at tt, ss or ff
-(signoff/pending); verdict SIGNOFF OPEN. Area 6162 um2 (78 x 79 um); wiring 549.5 fF in all, 14.0 / 14.1 fF on
-the integrating nodes dip / din_, 9.2 fF on each latch node, 18.1 fF on tail, 16.5 fF on td (extracted). On that
-extraction the sampler decides late (layout/sampler_single.sp at ss: 433.5 ps against 253.7 ps on the schematic)
-and its DFE tap is about three times the schematic's; docs/notes/layout.md has the analysis. Side by side with the
-schematic, sampler figure by figure, this is the only one on the extraction so far: the lane and the other sampler
-benches simulate the schematic.
+signoff/sampler.toml (kind analog). `signoff run signoff/sampler.toml` on attempt 1's layout (97426c2 with the
+layout fault, 2026-12-19 23:30 UTC): DRC PASS (Magic's full rules and the kit's KLayout deck), LVS PASS (135
+devices, 19 ports), pex PASS, faults PASS (the layout fault caught by LVS), spec OPEN: dfe_race_extracted gave no
+value at tt, ss or ff (signoff/pending); verdict SIGNOFF OPEN. The layout now in the repository is attempt 2
+(addbd7c; docs/notes/layout.md, "Attempt 2", `signoff run signoff/sampler.toml --only drc,lvs,pex` and `signoff
+extract`): area 6130.8 um2, wiring 503.7 fF in all, 9.1 / 9.0 fF on the integrating nodes dip / din_, 7.1 / 7.2 fF
+on the latch nodes, 14.3 fF on tail, 8.7 fF on td (attempt 1: 14.0, 9.2, 18.1, 16.5 fF). On that extraction the
+sampler still decides late (layout/sampler_single.sp at ss: 372.2 ps against 253.7 ps on the schematic) and its DFE
+tap at ss, code 2, is 141 mV against the schematic's 45 mV, so the race bench finds no threshold. The CI run in
+the README gives the configuration's verdict on attempt 2. The lane and the other sampler benches simulate the
+schematic.
 
 ## The logic, routed (bench flow)
 
