@@ -43,20 +43,23 @@ figures; docs/design-notes.md the failures met and their fixes, with each block'
 
 ## Results
 
-Run: `bash .ci/run` on a clean clone with an empty HOME at commit aabe9db, 2026-12-19, beside a copy of the locked
-files, on this 8-core machine (not held to two cores), 17:45 to 19:01 UTC: 75.5 minutes of wall time and 27,498 CPU
-seconds (458 CPU minutes, `/usr/bin/time`). `make test` 359 passed; lock PASS; spec OPEN, 23 of 31 items passed (the
-8 that did not are the flow's rows, on signoff/pending: the flow is not built); faults PASS, 3 of 3 caught
-(sampler_dfe_polarity by dfe_range, logic_trim_sign by logic_failures, circuit_model_odt_legs by eye_height); the
-verdict SIGNOFF OPEN, exit 0. Only SIGNOFF PASS is signed off. Transistor figures are from the schematic (xschem
-netlists with kit devices and estimated wire loads; nothing is drawn or extracted yet, though the dfe_race row's
-text names the extracted sampler); the eye and margin rows are from the model, its parameters fitted at each corner
-from schematic block simulations; the logic rows from the RTL in Icarus. The lane's 264 bits with no error at each
-corner prove no low error rate, and the 1e-12 margins are estimates with the model's stated noise (a kT/C estimate)
+Run: `bash .ci/run` on a clean clone with an empty HOME at commit cfdd77c, 2026-12-20, beside a copy of the locked
+files, on this 8-core machine (not held to two cores; nothing else ran on it), 00:28 to 01:24 UTC: 56.4 minutes of
+wall time and 20,682 CPU seconds (345 CPU minutes, `/usr/bin/time`), exit 0. `make test` 385 passed.
+signoff/igmara.toml: lock PASS, spec PASS (31 of 31 items), faults PASS (3 of 3 caught: dly_line_bits_swapped by
+delay_step, logic_trim_sign by logic_failures, circuit_model_odt_legs by eye_height); verdict **SIGNOFF PASS**.
+signoff/sampler.toml (the drawn sampler alone): lock, DRC, LVS and pex PASS, faults PASS (the layout fault caught by
+LVS), spec OPEN (dfe_race_extracted gave no value at any corner, on signoff/pending); verdict SIGNOFF OPEN. Only
+SIGNOFF PASS is signed off. The transistor figures of signoff/igmara.toml are from the schematic (xschem netlists
+with kit devices and estimated wire loads: the sampler is drawn, but the lane and the sampler benches simulate its
+schematic, since its extraction is too slow; docs/notes/layout.md); the eye and margin rows are from the model,
+its parameters fitted at each corner from schematic block simulations; the logic rows from the RTL in Icarus; the
+flow rows from the routed logic (OpenROAD, OpenSTA with one corner's Liberty at a time). The lane's 264 bits with
+no error at each corner prove no low error rate (`make long-lane`: 0 errors in 2008 bits at tt,
+docs/sweeps/long_lane_tt.txt), and the 1e-12 margins are estimates with the model's stated noise (a kT/C estimate)
 and jitter (an assumed 5 ps rms) (docs/datasheet.md).
 
 | Row | Limit | Figure (worst, where; the range over corners or samples) | Unit | Status in this run |
-|---|---|---|---|---|
 | Channel trace insertion loss at 1 GHz, -20 log10 \|S21\| between 50 ohm ports, pads excluded (channel model) | at least 5.9, at most 6.1 | 6.0001 (tt) | dB | met |
 | DRAM LVSTL driver pull-up impedance, 40 ohm nominal (bench model, transistors) | at least 36, at most 44 | 39.84 (tt) | ohm | met |
 | DRAM LVSTL driver pull-down impedance, 40 ohm nominal (bench model, transistors) | at least 36, at most 44 | 39.895 (tt) | ohm | met |
@@ -73,7 +76,7 @@ and jitter (an assumed 5 ps rms) (docs/datasheet.md).
 | Timing margin at a 1e-12 error rate, an estimate with the model's stated noise and jitter (model) | no limit | worst 0.78909 (tt); 0.78513 to 0.78909 | UI | measured on the schematic (stretch) |
 | Voltage margin at a 1e-12 error rate, an estimate with the model's stated noise and jitter (model) | no limit | worst 181.56 (tt); 159.5 to 181.56 | mV | measured on the schematic (stretch) |
 | Residual input offset after trim, magnitude, every fixed-seed mismatch sample (transistors) | at most 12 | worst 4.5 (tt sample 10); 2.25 to 4.5 | mV | met on the schematic |
-| 20 mV input decided and its DFE tap settled at the next sampler (extracted sampler, transistors) | at most 450 | 335.15 (ss) | ps | met on the schematic |
+| 20 mV input decided and its DFE tap settled at the next sampler (extracted sampler, transistors) | at most 450 | 335.15 (ss), on the schematic: signoff/igmara.toml still simulates the schematic sampler | ps | met on the schematic |
 | Input-referred DFE tap range over its 8 codes (transistors) | at least 80 | worst 118.36 (ss); 118.36 to 152.34 | mV | met on the schematic |
 | Smallest DFE tap step between adjacent codes; positive means monotonic (transistors) | at least 1 | worst 14.648 (ss); 14.648 to 18.164 | mV | met on the schematic |
 | Largest strobe delay step between adjacent codes (transistors) | at most 31 | 22.4 (ss) | ps | met on the schematic |
@@ -82,33 +85,31 @@ and jitter (an assumed 5 ps rms) (docs/datasheet.md).
 | Failed cases of the self-checking logic bench closed around the model (logic) | at most 0 | 0 (tt) | cases | met |
 | Cases run by the logic bench, one of them a calibration that can't succeed (logic) | at least 2 | 26 (tt) | cases | met |
 | Outputs unknown after reset in the Icarus reset test (logic) | at most 0 | 0 (tt) | outputs | met |
-| Clock period that the flow times the logic at, 125 MHz (logic, routed) | at most 8 | the flow is not built (pending) | ns | pending |
-| On-chip variation derate, early and late, in the flow's timing (logic, routed) | at least 5 | the flow is not built (pending) | % | pending |
-| Worst setup slack, slow corner, 5 % derate (logic, routed) | at least 0 | the flow is not built (pending) | ns | pending |
-| Worst hold slack, slow corner, 5 % derate (logic, routed) | at least 0 | the flow is not built (pending) | ns | pending |
-| Worst setup slack, fast corner, 5 % derate (logic, routed) | at least 0 | the flow is not built (pending) | ns | pending |
-| Worst hold slack, fast corner, 5 % derate (logic, routed) | at least 0 | the flow is not built (pending) | ns | pending |
-| Detailed-route DRC markers of the routed logic (logic, routed) | at most 0 | the flow is not built (pending) | markers | pending |
-| Antenna violations of the routed logic (logic, routed) | at most 0 | the flow is not built (pending) | nets | pending |
+| Clock period that the flow times the logic at, 125 MHz (logic, routed) | at most 8 | 8 | ns | met |
+| On-chip variation derate, early and late, in the flow's timing (logic, routed) | at least 5 | 5 | % | met |
+| Worst setup slack, slow corner, 5 % derate (logic, routed) | at least 0 | 0.1144 | ns | met |
+| Worst hold slack, slow corner, 5 % derate (logic, routed) | at least 0 | 0.2537 | ns | met |
+| Worst setup slack, fast corner, 5 % derate (logic, routed) | at least 0 | 2.1966 | ns | met |
+| Worst hold slack, fast corner, 5 % derate (logic, routed) | at least 0 | 0.0956 | ns | met |
+| Detailed-route DRC markers of the routed logic (logic, routed) | at most 0 | 0 | markers | met |
+| Antenna violations of the routed logic (logic, routed) | at most 0 | 0 | nets | met |
+| (signoff/sampler.toml) 20 mV input decided and its DFE tap settled at the next sampler, extracted sampler alone | at most 450 | no value at tt, ss or ff (the extraction's tap lies past the bench's search) | ps | open (signoff/pending) |
 
 Model against transistors (row model_agreement): the vertical sampling margin at the trained delay, highest less
-lowest passing vref code, from the margin runs (8 a corner, bound 12) against the model's margin map: tt 146.00 mV
-on transistors (codes 12..40) against the model's 156.52 mV (10..40), 7.21 %; ss 133.68 against 143.74 mV (12..39
-against 10..39), 7.52 %; ff 136.95 against 153.39 mV (15..40 against 12..40), 12.00 %. The memoryless model's
-errors are the same (the direct tap's race costs nothing at 2 Gb/s here). The high edges fall where the model puts
-them; the low edges lie 2 (tt, ss) to 3 (ff) codes above the model's, the pulse's tail beyond its 17 UI window
-(docs/notes/model.md, failures 9 to 12; docs/design-notes.md, "Attempts at rows not met").
+lowest passing vref code, from the margin runs (6, 6 and 8 at tt, ss and ff, bound 12) against the model's margin
+map: tt 146.00 mV on transistors (codes 12..40) against the model's 156.52 mV (10..40), 7.21 %; ss 133.68 against
+143.74 mV (12..39 against 10..39), 7.52 %; ff 136.95 against 153.39 mV (15..40 against 12..40), 12.00 %. The
+memoryless model's errors are the same (the direct tap's race costs nothing at 2 Gb/s here). The high edges fall
+where the model puts them; the low edges lie 2 (tt, ss) to 3 (ff) codes above the model's, the pulse's tail beyond
+its 17 UI window (docs/notes/model.md, failures 9 to 12; docs/design-notes.md, "Attempts at rows not met").
 
-CI time: 75.5 minutes on eight cores, not the 30 aimed at, and 458 CPU minutes: held to two cores it would take at
-least 229 minutes, far over the 90-minute bound. A clean-clone run held to two cores (`taskset -c 0,1`, empty HOME,
-at 4875d4d, which differs from aabe9db in comments and one shared expression of the model, figures unchanged)
-started at 19:08 UTC; at 19:56, 48 minutes in, it was still in the tt and ss lanes' margin runs, with the ff lane,
-the 20 offset samples, the other sampler, strobe, model and logic benches and the faults still to run. It had not
-ended when this was written, and its verdict is not recorded.
-The largest parts: the 20 offset samples (350 to 400 CPU s each in development runs), the lanes' margin runs (2,381
-to 2,671 CPU s a corner), the lanes' PRBS runs (800 to 930 CPU s a corner) and the model's fit (about 1,000 CPU s a corner, once a
-corner: bench `model` and the ODT fault reuse the lane's runs). docs/design-notes.md, "CI", records what was cut and
-what is left.
+CI time: 56.4 minutes on eight cores, not the 30 aimed at, and 345 CPU minutes (458 at the run before, aabe9db,
+without the flow and the drawn sampler's configuration): held to two cores it would take at least 172 minutes,
+far over the 90-minute bound (an estimate from the CPU time: no two-core run was made at this commit). The largest
+parts, from this run's logs: the 20 offset samples, the lanes' margin runs (1,436, 1,340 and 2,119 CPU s at tt, ss
+and ff), the lanes' PRBS runs (583, 573 and 652 CPU s), the model's fit at each corner, the flow (about 2,450 CPU
+s, docs/notes/flow.md) and the sampler benches. docs/design-notes.md, "CI", records what was cut, what was tried
+and not kept, and the analysis of what is left.
 
 ## Commands
 

@@ -141,7 +141,13 @@ Each entry is written out with its figures in the block's record (docs/notes/); 
   three corners and the sampler benches cost about 300 CPU minutes at the present cost of a time point (about 5 to
   6 ms of BSIM4 evaluation a Newton iteration for the array, about 30 ms a time point for the lane, set by the
   strobe path's 10 ps step: docs/notes/lane.md, run-time settings), that is at least 150 minutes held to two
-  cores against the 90 of the bound. See the README for the CI run's time.
+  cores against the 90 of the bound. The clean-clone CI run at cfdd77c (2026-12-20 00:28 to 01:24 UTC, eight cores,
+  nothing else running) took 56.4 minutes and 345 CPU minutes, with the flow (about 41 CPU minutes) and the drawn
+  sampler's configuration (its race at three corners) added since aabe9db's 458: held to two cores at least 172
+  minutes (an estimate from the CPU time; no two-core run was made). Meeting the bound needs about half of what is
+  left: for example margin runs judged at the samplers' latches (no demux drain or tail, about a fifth of a run), a
+  model whose low edge is right (4 margin runs a corner), fewer bisection steps in the sampler benches, and the
+  flow's detailed routing (about 650 s of its 1,024 on three cores) on fewer iterations.
 
 - **The fit's reuse missed the fault's copy.** benches/runcache.py keys a run by the subcircuits that its deck uses;
   xschem writes parameter expressions with spaces in quotes (nrd='0.29 / W'), whose last word was read as an
