@@ -145,8 +145,9 @@ numpy 2.4.6, scipy 1.17.1, matplotlib 3.11.2, pytest 9.2.0, cocotb 2.1.0) if it 
 ## Tools the project needs
 
 ngspice, xschem and the SKY130 kit under $PDK_ROOT, Icarus Verilog (the logic bench, through cocotb), Verilator and
-Yosys (the logic's lint and synthesis tests), Python 3 with venv, `patch` (signoff's fault check), and `signoff`, the
-sign-off command of this machine. `signoff run signoff/igmara.toml` judges every row of the specification; its last line is the verdict, and
+Yosys (the logic's lint and synthesis tests), Magic (the drawn sampler, `make layout`), OpenROAD, OpenSTA and the
+OpenROAD flow scripts in $FLOW_HOME (bench `flow`), KLayout's Python module in $PYTHON_EXE (the layout plots), Python
+3 with venv, `patch` (signoff's fault check), and `signoff`, the sign-off command of this machine. `signoff run signoff/igmara.toml` judges every row of the specification; its last line is the verdict, and
 only SIGNOFF PASS is signed off (SIGNOFF OPEN means that everything that failed is on signoff/pending, which CI
 prints).
 
@@ -162,6 +163,9 @@ prints).
 - `fixture/` bench models (DRAM driver, channel, pads), not IP.
 - `benches/` ngspice decks (block benches, and the model's characterization decks model_*.sp) and the lane script;
   `benches/standin/` the behavioural models that the lane was first closed on (development only).
-- `signoff/` the sign-off configuration, the locked limits (a copy, never edited) and the pending list.
+- `layout/` the drawn sampler's Magic script, its plot script and a single-sampler bench; `flow/` the OpenROAD flow
+  script, its configuration and constraints, and bench `flow` with its report readers.
+- `signoff/` the sign-off configurations (igmara.toml, every row; sampler.toml, the drawn sampler alone), the locked
+  limits (copies, never edited) and the pending list.
 - `docs/` datasheet, design notes, DFE budget and plots; `tests/` the project's tests, with `cases/` (inputs
   written here) and `fixtures/` (files from elsewhere).

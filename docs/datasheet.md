@@ -129,7 +129,8 @@ README's table and in "Sign-off rows".
 ## Sign-off rows
 
 The README's table of results holds every row of the specification with its figure, from the CI run that it
-names (`signoff run signoff/igmara.toml`: schematic, model and logic).
+names (`signoff run signoff/igmara.toml`: schematic, model, logic and the routed logic; `signoff run
+signoff/sampler.toml`: the drawn sampler alone).
 
 ## The model (model/)
 
