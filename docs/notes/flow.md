@@ -199,3 +199,13 @@ read ports, the access phase decoded from registers, the APB's map read split ov
 (`.venv/bin/python benches/logic/run.py`, SIGNOFF_DIR set) before (c1f2983) and after: failures 0, cases 26,
 unknown_outputs 0 both; nominal training 156433 cycles before, 156435 after, the same codes (vref 25, dly 40, slip
 4); `make test` 379 passed.
+
+## Later runs
+
+- After 10164a7, igmara_logic got its clk-domain reset synchroniser (rst_clk_n; docs/notes/logic.md): `signoff sim
+  signoff/igmara.toml flow` (2026-12-19 23:50 UTC, 5 cores) then missed setup at the slow corner by 0.151 ns on
+  prbs7_check's nibble counts through their sum (a half adder and two full adders) into eye_search's counter. Fix:
+  the training's pass test takes prbs7_check's registered err_any (a wrong bit in the word) in place of the sum's
+  test against 0 (commit 089214c). The same command then: setup 0.1144 / 2.1966 ns, hold 0.2537 / 0.0956 ns (slow
+  / fast), 0 route and 0 antenna violations, 923 s of flow on 5 cores.
+- The CI run at cfdd77c (the README's table) gave the same eight figures.
