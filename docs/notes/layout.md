@@ -284,8 +284,8 @@ ps, sampler 1's 50 % crossing 466.7 / 477.4 ps. Trim s = +15: +89.8 (the search'
 601.4 / 531.1 ps. (At 4bbb202, before the taps in RT: +59.9 / -81.0 mV and +89.8 / -28.3 mV.) The DFE tap at
 code 2 (the threshold after a 1 less the one after a 0) is 141 mV (attempt 1 at ss: both thresholds at the search's ends; the schematic
 45 mV), so at s = +15 the threshold after a 1 still lies past the bench's +90 mV search and no figure comes
-out. The whole run (`signoff run signoff/sampler.toml`) was not made: the brief's condition (ss at or under
-450 ps) is not met.
+out. The whole run (`signoff run signoff/sampler.toml`) was not made on its own, since ss gave no figure; the
+clean-clone CI run at cfdd77c ran it on this layout: no value at tt, ss or ff, SIGNOFF OPEN (README).
 
 What sets the tap (exploratory runs on copies of signoff's ss run folder of the layout of commit 05f0b72,
 dip 10.2 fF, xp 7.3 fF, tail 14.4 fF, td 8.3 fF; ngspice by hand, about 4.5 CPU minutes each):
