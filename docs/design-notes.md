@@ -89,6 +89,25 @@ Each entry is written out with its figures in the block's record (docs/notes/); 
   stdout line, so the fit found no vref_c26_mv and stopped (as it must; ff, whose output differs in length, passed).
   Fix: stdout and stderr to files of their own (run.log, run.err), both read and both scanned for errors.
 
+## The drawn sampler and the routed logic
+
+- **The extracted sampler too slow for its race row (open).** layout/sampler.tcl's first floorplan (rows with
+  routing channels) put 14 fF of wiring on each integrating node, 9 fF on each latch node and 16.5 fF on td: the
+  extraction decides 433.5 ps after the clock at ss (253.7 ps on the schematic) and its DFE tap is about three
+  times the schematic's, so bench sampler_race finds no threshold. Attempt 2 (one diffusion strip for the input
+  pair, td one track over the steering pair): 9.1, 7.1 and 8.7 fF, 372.2 ps, still no value. About 5 mV of tap a
+  fF on dip/din_; the row needs about 5 fF there and 3 fF on the latch nodes. docs/notes/layout.md, with each DRC
+  and LVS failure met on the way (cause, fix).
+- **Ideal capacitors in a drawn cell's schematic.** LVS refuses ideal elements: the sampler's output-route
+  estimates (CWP, CWN) moved out of cells/sampler.sch into every deck and spice/igmara_rx.sp (Cw_o*); the CI run
+  at cfdd77c gave the same figures as before to the last digit.
+- **The logic 4.6 ns short at 125 MHz at the slow corner (first flow run).** Fixed by pipelining in
+  prbs7_check, eye_search, train_seq and reg_block (docs/notes/flow.md, failures 1 to 5; docs/notes/logic.md).
+- **A reset synchroniser that the top's comment promised and the code lacked.** prbs7_check, train_seq and
+  reg_block took rst_n directly; igmara_logic now releases them through two flip-flops on clk. The new placement
+  left 0.151 ns of setup missing on the PRBS checker's count sum into eye_search's counter; fixed by a registered
+  err_any (docs/notes/flow.md, "Later runs").
+
 ## CI
 
 - **strobe_delay timed out on the CI machine.** The CI machine has 2 cores; there the first strobe_delay deck (64
