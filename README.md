@@ -105,7 +105,11 @@ its 17 UI window (docs/notes/model.md, failures 9 to 12; docs/design-notes.md, "
 
 CI time: 56.4 minutes on eight cores, not the 30 aimed at, and 345 CPU minutes (458 at the run before, aabe9db,
 without the flow and the drawn sampler's configuration): held to two cores it would take at least 172 minutes,
-far over the 90-minute bound (an estimate from the CPU time: no two-core run was made at this commit). The largest
+far over the 90-minute bound (an estimate from the CPU time). A clean-clone run held to two cores (`taskset -c
+0,1`, empty HOME, beside a copy of shared/) at 61f81ff (cfdd77c with two notes commits) started at 01:28 UTC; at
+01:57, 29 minutes in, `make test` had passed and the tt and ss lanes were in their first margin rounds, with the
+ff lane, the 20 offset samples, the sampler benches, the flow, the faults and signoff/sampler.toml still to run;
+its verdict and time are not known (it was not left to finish). The largest
 parts, from this run's logs: the 20 offset samples, the lanes' margin runs (1,436, 1,340 and 2,119 CPU s at tt, ss
 and ff), the lanes' PRBS runs (583, 573 and 652 CPU s), the model's fit at each corner, the flow (about 2,450 CPU
 s, docs/notes/flow.md) and the sampler benches. docs/design-notes.md, "CI", records what was cut, what was tried
