@@ -47,7 +47,7 @@
 * this form (a reset before each run, 5.8 ns decision transients, 6.3 ns race transients at a 2 ps step) took
 * 354 s at tt, each race transient about 60 s of it (3248 time points against 1359 now).
 .param vcode = 28
-.param dfecode = 2
+.param dfecode = 3
 .param x1 = 0
 .param x0 = 0
 .param vrv = 0.175
@@ -213,8 +213,8 @@ while st < 2
   meas tran tc0 when v(ck0)=vh rise=2
   let tf1 = tc1 + 0.9e-9
   let tf0 = tc0 + 0.9e-9
-  meas tran vf1 find v(xs1.gda) at=$&tf1
-  meas tran vf0 find v(xs1.gdb) at=$&tf0
+  meas tran vf1 find v(xs1.ga1) at=$&tf1
+  meas tran vf0 find v(xs1.gb1) at=$&tf0
   meas tran e1 find v(o0p) at=$&tf1
   meas tran e0 find v(o0n) at=$&tf0
   if e1 < vh
@@ -227,18 +227,18 @@ while st < 2
   end
   let l1 = vf1 + 0.05 * (vsv - vf1)
   let l0 = vf0 + 0.05 * (vsv - vf0)
-  meas tran t1 when v(xs1.gda)=$&l1 fall=1 td=$&tc1
-  meas tran t0 when v(xs1.gdb)=$&l0 fall=1 td=$&tc0
-  meas tran h1 when v(xs1.gda)=vh fall=1 td=$&tc1
-  meas tran h0 when v(xs1.gdb)=vh fall=1 td=$&tc0
+  meas tran t1 when v(xs1.ga1)=$&l1 fall=1 td=$&tc1
+  meas tran t0 when v(xs1.gb1)=$&l0 fall=1 td=$&tc0
+  meas tran h1 when v(xs1.ga1)=vh fall=1 td=$&tc1
+  meas tran h0 when v(xs1.gb1)=vh fall=1 td=$&tc0
   let r10 = 0.1 * vsv
   let r90 = 0.9 * vsv
-  meas tran a90 when v(xs1.gda)=$&r90 fall=1 td=$&tc1
-  meas tran a10 when v(xs1.gda)=$&r10 fall=1 td=$&tc1
+  meas tran a90 when v(xs1.ga1)=$&r90 fall=1 td=$&tc1
+  meas tran a10 when v(xs1.ga1)=$&r10 fall=1 td=$&tc1
   meas tran p1 when v(o0p)=vh rise=1 td=$&tc1
   meas tran p0 when v(o0n)=vh rise=1 td=$&tc0
   meas tran cf1 when v(ck0)=vh fall=2
-  meas tran rf1 when v(xs1.gdb)=vh rise=1 td=$&cf1
+  meas tran rf1 when v(xs1.gb1)=vh rise=1 td=$&cf1
   meas tran c10 when v(ck0)=$&r10 rise=3
   meas tran c90 when v(ck0)=$&r90 rise=3
   meas tran ia avg i(vsa) from=2.45n to=4.45n

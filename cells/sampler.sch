@@ -6,8 +6,8 @@ S {}
 E {}
 T {sampler: PMOS-input double-tail sampler with a direct 1-tap DFE and a capacitive offset trim. Evaluates while clk
 is high (clkb low), resets while clk is low: outp and outn both low in reset; outp high when dq > vref + threshold.
-Topology (drawn left to right: input switches, stage 1 with the DFE and the trim varactors, stage 2, outputs; the
-static logic in the row below):
+Topology (drawn left to right: input switches, stage 1 with the DFE units and the trim varactors, stage 2, outputs;
+the static logic in the row below):
  - Input switches (nfet pass devices; the signal is 0..0.35 V, where an nfet passes and a pfet would not): MS1
   (gate calb) dq -> din while cal is low, MS2 (gate cal) vref -> din while cal is high (offset calibration), MS3
   (gate vdd, always on) vref -> dinr, so that both pair gates see the same series switch and junctions.
@@ -18,80 +18,79 @@ static logic in the row below):
   xp/xn, which MPC1/MPC2 (gate clk) precharge high while clk is low (MI1/MI2 are off then, dip/din_ being at vss:
   no static current). The faster integrating node pulls its X node low first; outp = not xn, outn = not xp
   (MOP/MON inverters).
- - DFE: limiters MDL[7:0] (pfet units, gates dfeb2 on five, dfeb1 on two, dfeb0 on one; dfeb_k = not dfe_k from
-  MID[2:0]) and an always-on base limiter MDL9 feed node td from the stage-1 tail (so they carry current only
-  while it evaluates); one steering pair from td: MDA (gate gda) into dip, MDB (gate gdb) into din_, with
-  gda = NOR(dfep, cal) and gdb = NOR(dfen, cal) (MGA*, MGB*). dfep high (previous bit 1): gda low, the current
-  goes into the dq side, which then needs a higher dq to win: the threshold rises by half the tap, and falls by
-  half after a 0. dfep and dfen both low (the previous sampler in reset, which it never is while this one
-  decides): both steering devices off. cal high: gda = gdb = 0 whatever the previous sampler decides, both
-  steering devices on and the DFE current split equally: the DFE is off inside the sampler during the offset
-  calibration, in the balanced state, so the trim search sees no previous decision.
-  Why the NOR gates: with dfep/dfen straight on the steering gates (the first cut) the previous sampler's
-  decision still steered the tap with cal high, and each trim absorbed plus or minus half a tap. A transmission
-  gate (gates cal/calb) in series with each steering gate and a pull-down in cal cost 50 to 64 ps of
-  decide_settle at ss (the gate settles through the switch: N 0.84 / P 1.68 and N 0.42 / P 0.84 tried); a cal
-  switch in series with the steering pair's source, with a second always-balanced pair taking over in cal, kept
-  the race but cut the tap at code 2 from 28 to 8 mV at ss (the switch's capacitance on td delays the DFE
-  current). The NOR's tap edge is one nfet pull-down (MGAn1/MGBn1), and the previous sampler's output now drives
-  one NOR input in place of the steering gates: decide_settle at ss with both trims at s = -15 is 326 ps
-  (the NOR output within 5 % of its swing) against 346 ps for the first cut's steering gates in the same bench
-  (its output within 5 %); the 50 % crossing of the tap moves from 274 to 306 ps.
- - Trim: nfet varactors MCP[14:0] on dip and MCN[14:0] on din_ (gate on the integrating node, source and drain on
-  a control net: eight units on cp3/cn3, four on cp2/cn2, two on cp1/cn1, one on cp0/cn0). A control net low turns
-  its varactor on (capacitance on that node above Vt). trim4 = 0: magnitude trim3..0 on the dq side (slows dip:
-  threshold lowered); trim4 = 1: on the vref side (threshold raised). Each control net is driven by an inverter
-  (MHPk/MHNk) from ep[k] = NOR(trimb[k], trim4) or en[k] = NOR(trimb[k], trim4b) (MGP*/MGN*; trimb = not trim
-  from MIT[3:0], trim4b from MIS): the same driver in every state, so that the off-state varactors load both
-  sides alike.
-Sizes (L = 0.15 unless given):
- MT W = 8: a strong tail; the stage is charge-limited (each node charges its own capacitance once a cycle), so a
-  wide tail costs little current and brings the integrating nodes to the stage-2 threshold (~0.85 V) sooner.
- M1/M2 W = 6 (nf = 2), L = 0.3: Vt mismatch sigma ~4.4 mV each at the kit's pfet coefficient; L = 0.3
-  raises the pair's gm/I for the same current.
+ - DFE: seven equal pfet units a side straight from the stage-1 tail into the integrating node, MDA[6:0] into dip
+  and MDB[6:0] into din_, in parallel with the pair, so that the tap is the ratio of the units' current to the
+  pair's (the same tail, the same integration time) and no node of its own holds charge between evaluations. The
+  units are binary-weighted by their gates: four on ga2, two on ga1, one on ga0 (gb2/gb1/gb0 on the din_ side).
+  Each gate net is an OAI21 of its code bit and the feedback: ga_k = not(dfe_k and (dfep or cal)), gb_k = not(dfe_k
+  and (dfen or cal)) (MGA*/MGB*: pull-down nd (feedback) || nc (cal), then nk (dfe_k) to vss; pull-up pk (dfe_k)
+  || pd (feedback) in series with pc (cal)). dfep high (previous bit 1): ga_k low for every bit of the code, the
+  code's units push current into the dq side, which then needs a higher dq to win: the threshold rises by half
+  the tap, and falls by half after a 0. dfep and dfen both low (the previous sampler in reset, which it never is
+  while this one decides): no unit on. cal high: the code's units on both sides at once, the DFE balanced: off
+  inside the sampler during the offset calibration, so the trim search sees no previous decision. Code 0: no unit
+  on, the DFE off (no tap). The tap edge is the OAI's pull-down, the feedback nfet nd next to the output above
+  the static code nfet nk (whose source sits at vss), so the previous sampler's decision reaches the units
+  through one gate. Why this form: the DFE of the earlier cut (limiters from the tail into a node td, one
+  steering pair from td into dip/din_) set its tap by charge on td: the steering devices ran near threshold
+  (td about 0.9 V at ss, their gates at 0 V), td held its charge from the last evaluation while both steering
+  devices were off, and the tap moved by about 5 mV a fF of wiring on dip/din_ and on td. Two other forms were
+  simulated on the samplers' array and not kept (sampler_dfe at ss, pair 9 um, units 0.6 um long): a static code
+  switch at the tail in series with each bit's units, the units' gates on one NOR(dfep, cal) a side: taps 6 to
+  33 mV over codes 1..7, and +33 % at code 2 with 5 fF more on dip and on din_ (the node between switch and
+  units carries charge into dip); units 1.0 um long: taps of a few mV or of the wrong sign (below).} -1700 720 0 0 0.3 0.3 {}
+T {Sizes (L = 0.15 unless given):
+ MT W = 18 (nf = 6, three 3 um fingers each side of the pair's strip): a strong tail; the stage is charge-limited
+  (each node charges its own capacitance once a cycle), so a wide tail costs little current and brings the
+  integrating nodes to the stage-2 threshold (~0.85 V) sooner (W = 12: 8 ps later at ss).
+ M1/M2 W = 12 (nf = 4, 3 um fingers), L = 0.3: the pair's gm sets the tap of one DFE unit (tap ~ unit current
+  over the pair's gm): with W = 6 a unit of 0.42 x 0.6 gave 25 mV at ss, too coarse against h1 (~50 mV); W = 12
+  with 0.42 x 0.5 units gives ~18 mV a unit at ss. Vt mismatch sigma ~3.1 mV each at the kit's pfet coefficient.
+ DFE units W = 0.42, L = 0.5: the shortest unit for a step under ~20 mV at ss. A longer unit carries less
+  current but more channel charge, which the unit draws from the integrating node while the tail rises at the
+  start of an evaluation, against its own current: with the pair at 6 um, 0.6 um units gave 24.6 mV a unit at ss,
+  0.8 um units 10.5 mV and 1.0 um units 1.8 mV, although the current falls only 0.72x and 0.55x; with 0.5 um
+  units the code-2 tap moves +5 % with 5 fF more on dip and on din_ (0.6 um with a 9 um pair: +9.6 %; 0.45 um:
+  +1.3 %, but 22 mV a unit).
+ OAI pull-downs 0.75 um a DFE unit (nd and nk, 3 / 1.5 / 0.75 um for bits 2 / 1 / 0): the same RC on every bit's
+  gate net (its units' gates, ~2.4 fF a unit with the overlaps); 0.5 um a unit was 10 ps later at ss. The cal
+  nfet and the pull-up pfets 0.42 (static, or the rising edge at the previous sampler's reset, which has ~1 ns):
+  the previous sampler's output sees 5.25 um of nfet and 1.26 um of pfet gate.
  MR1/MR2 W = 1: reset the integrating nodes (~20 fF with trim and DFE devices) within ~250 ps, so that the latch
   nfets stop fighting the X precharge; 0.42 left the outputs high 570 ps into the low half at ss.
  MS1..MS3 W = 2: ~600 ohm; the pair's kickback through a switch of mismatched resistance shifted the offset by up
   to 4 mV with W = 1 and differed between cal and normal mode.
  MI1/MI2 W = 2 and MN1/MN2 W = 1.5, nfet_01v8_lvt: speed at ss; the lower Vt starts stage 2 earlier on the rising
   integrating nodes (standard Vt was 50 ps slower at ss). MP1/MP2 W = 1, MPC1/MPC2 W = 0.8 (X reset).
- MOP/MON N 1 / P 2.5: drive one srlatch input (~3.5 fF), the next sampler's NOR inputs (~2 fF), the route to
+ MOP/MON N 1 / P 2.5: drive one srlatch input (~3.5 fF), the next sampler's OAI inputs (~7 fF), the route to
   them (~5 fF, see below) and their own drains.
- DFE limiters W = 0.42, L = 0.47: ~18 mV of tap a unit at tt (the tap is steep in L: 1 um gave 1 mV a unit,
-  0.15 um 90). MSB 5 units, not 4: the tap grows less than linearly with the current, and with 4 units code 3 to 4
-  was a 3 mV step. Base limiter MDL9 (always on) W = 0.6, L = 0.5: cancels the steering pair's own load so that
-  code 0 keeps a small positive tap (W = 0.42, the first cut's, left tap0 at -0.4 mV at ss with the NOR gates). Steering pair 4 x 0.42 (one pair for all codes).
- Steering-gate NORs: pull-down on dfep/dfen W = 1 (the tap edge, ~30 ps 90-10 % at ss into the 4 x 0.42 steering
-  gates), pull-down on cal W = 0.42 and the series pfets W = 0.84 (static, or the rising edge at the previous
-  sampler's reset, which has ~1 ns): the previous sampler's output sees ~1.8 um of gate.
- Trim varactors 0.6 x 0.15 a unit: ~2 mV a step at tt (+-15 steps: about +-29 mV at tt, +-34 mV at ss), against a
-  raw offset of sigma ~6 mV.
+ Trim varactors 0.6 x 0.15 a unit: ~2 mV a step at tt (+-15 steps), against a raw offset of sigma ~5 mV.
  Trim control inverters MHPk/MHNk N 0.42 x m / P 0.84 x m for the bit weight m: with minimum drivers the MSB's
   control net, bounced through its 8 varactors, made step 7 -> 8 negative (-1.6 mV).
- Logic (cal, dfe and trim decoding): minimum N 0.42 / P 0.84, static.
+ Logic (cal and trim decoding): minimum N 0.42 / P 0.84, static.
  Output route: the route from the sampler's outputs to its srlatch and to the next sampler's DFE inputs, about
   50 um of metal 2 at ~0.1 fF/um (5 fF each, an estimate), is no part of this cell, which is drawn
   (layout/sampler.tcl): the decks and levels that instantiate the sampler carry it; the cell's own wiring
   comes from its extraction.
 Uses nfet_01v8_lvt only in stage 2 (MI1/MI2, MN1/MN2), for speed at ss.
-Figures (schematic, signoff sim of benches/sampler_*.sp on the samplers' array, cells of commit 83a8ad9, when the
- 5 fF output route estimates were still inside this cell; tt / ss / ff):
- decide_settle (sampler_race: 20 mV beyond the thresholds in force, DFE code 2, trims at s = -15 and +15, the worse):
-  272.4 / 334.5 / 219.7 ps (the specification's limit: 450 ps at ss); the 50 % crossing of the tap 257 / 314 / 207 ps;
-  steering-gate fall 90-10 % 22 / 29 / 19 ps; sampler 0's supply 84 / 82 / 90 uA at 500 MHz.
- DFE tap, code 0 / 7 (sampler_dfe, trims at 0): 4.7 / 119.9, 3.0 / 94.1, 3.9 / 135.4 mV; range 115.2 / 91.1 / 131.5 mV,
-  least step 13.8 / 11.6 / 15.5 mV.
- Offset: see the sampler's design notes (sampler_offset, fixed-seed mismatch samples at tt).} -1700 -2200 0 0 0.3 0.3 {}
+Figures (schematic, the samplers' array of benches/sampler_race.sp and benches/sampler_dfe.sp with this netlist,
+ ngspice by hand at the commit that drew this DFE; tt / ss / ff):
+ decide_settle (20 mV beyond the thresholds in force, DFE code 3, trims at s = -15 and +15, the worse; the tap at the
+  next sampler is its ga1/gb1 gate within 5 % of its swing): 258.9 / 326.1 / 209.4 ps (the specification's limit: 450 ps at ss); sampler 0's
+  outputs at 50 % 208 / 254 / 170 ps, the ga1 gate's 90-10 % fall 31 / 42 / 25 ps; sampler 0's supply 114 / 114 / 119 uA at 500 MHz.
+ DFE tap, codes 1 / 7 (sampler_dfe, trims at 0): 20.5 / 137.7, 17.6 / 124.8, 21.7 / 150.6 mV; range 138.9 / 126.0 / 151.2 mV,
+  least step 18.8 / 16.4 / 21.1 mV; code 0 -1.2 / -1.2 / -0.6 mV (no unit on: zero within the bisection's 0.6 mV).
+ tap_wire_sens (code 2, 5 fF more on dip and on din_, ss): 35.16 -> 36.91 mV, +5.0 %.
+ Offset: see the sampler's design notes (sampler_offset, fixed-seed mismatch samples at tt).} 1100 720 0 0 0.3 0.3 {}
 T {input switches} -1320 -720 0 0 0.4 0.4 {}
 T {stage 1: tail, PMOS pair, integrating nodes dip / din_ (mirrored)} -560 -780 0 0 0.4 0.4 {}
-T {DFE: limiters, steering pair} -200 -360 0 0 0.3 0.3 {}
+T {DFE units (tail to dip / din_)} -260 -360 0 0 0.3 0.3 {}
 T {trim varactors (dq side)} -720 -360 0 0 0.3 0.3 {}
 T {trim varactors (vref side)} 520 -360 0 0 0.3 0.3 {}
 T {stage 2: latch (mirrored), X precharge} 920 -780 0 0 0.4 0.4 {}
 T {output inverters} 1780 -780 0 0 0.4 0.4 {}
 T {cal inverter} -1440 140 0 0 0.3 0.3 {}
-T {DFE code decode} -1040 140 0 0 0.3 0.3 {}
-T {steering gates: gda = NOR(dfep, cal), gdb = NOR(dfen, cal)} -560 100 0 0 0.3 0.3 {}
+T {DFE steering gates (OAI21, one a bit and side): ga_k = not(dfe_k and (dfep or cal)), gb_k = not(dfe_k and (dfen or cal))} -1040 120 0 0 0.3 0.3 {}
 T {trim decode: trim4b, trimb = not trim, ep = NOR(trimb, trim4), en = NOR(trimb, trim4b)} 360 100 0 0 0.3 0.3 {}
 T {trim control drivers, scaled with the bit weight: cpk = not epk, cnk = not enk} 2260 100 0 0 0.3 0.3 {}
 N -1500 -800 2400 -800 {lab=vdd}
@@ -141,7 +140,7 @@ C {lab_pin.sym} -980 -480 3 0 {name=l_vref1 lab=vref}
 N -880 -590 -880 -660 {lab=dinr}
 N -880 -660 -760 -660 {lab=dinr}
 C {lab_pin.sym} -760 -660 0 1 {name=l_dinr1 lab=dinr}
-C {sky130_fd_pr/pfet_01v8.sym} -20 -700 0 0 {name=MT L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -20 -700 0 0 {name=MT L=0.15 W=18 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -40 -700 0 0 {name=l_mtg lab=clkb}
 C {lab_pin.sym} 0 -700 0 1 {name=l_mtb lab=vdd}
 N 0 -800 0 -730 {lab=vdd}
@@ -151,36 +150,17 @@ N -500 -640 -100 -640 {lab=tail}
 N -100 -640 0 -640 {lab=tail}
 N 0 -640 100 -640 {lab=tail}
 N 100 -640 500 -640 {lab=tail}
-C {sky130_fd_pr/pfet_01v8.sym} -520 -560 0 0 {name=M1 L=0.3 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -520 -560 0 0 {name=M1 L=0.3 W=12 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -540 -560 0 0 {name=l_m1g lab=din}
 C {lab_pin.sym} -500 -560 0 1 {name=l_m1b lab=vdd}
 N -500 -640 -500 -590 {lab=tail}
-C {sky130_fd_pr/pfet_01v8.sym} 520 -560 0 1 {name=M2 L=0.3 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 520 -560 0 1 {name=M2 L=0.3 W=12 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 -560 0 1 {name=l_m2g lab=dinr}
 C {lab_pin.sym} 500 -560 0 0 {name=l_m2b lab=vdd}
 N 500 -640 500 -590 {lab=tail}
-C {sky130_fd_pr/pfet_01v8.sym} -120 -560 0 0 {name=MDL[7:0] L=0.47 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -140 -560 0 0 {name=l_mdlg lab=dfeb2*5,dfeb1*2,dfeb0}
-C {lab_pin.sym} -100 -560 0 1 {name=l_mdlb lab=vdd}
 N -100 -640 -100 -590 {lab=tail}
-N -100 -530 -100 -500 {lab=td}
-C {sky130_fd_pr/pfet_01v8.sym} 120 -560 0 1 {name=MDL9 L=0.5 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 140 -560 0 1 {name=l_mdl9g lab=vss}
-C {lab_pin.sym} 100 -560 0 0 {name=l_mdl9b lab=vdd}
 N 100 -640 100 -590 {lab=tail}
-N 100 -530 100 -500 {lab=td}
-N -100 -500 0 -500 {lab=td}
-N 0 -500 100 -500 {lab=td}
-C {lab_pin.sym} 0 -500 3 1 {name=l_td lab=td}
-C {sky130_fd_pr/pfet_01v8.sym} -120 -420 0 0 {name=MDA L=0.15 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -140 -420 0 0 {name=l_mdag lab=gda}
-C {lab_pin.sym} -100 -420 0 1 {name=l_mdab lab=vdd}
-N -100 -500 -100 -450 {lab=td}
 N -100 -390 -500 -390 {lab=dip}
-C {sky130_fd_pr/pfet_01v8.sym} 120 -420 0 1 {name=MDB L=0.15 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 140 -420 0 1 {name=l_mdbg lab=gdb}
-C {lab_pin.sym} 100 -420 0 0 {name=l_mdbb lab=vdd}
-N 100 -500 100 -450 {lab=td}
 N 100 -390 500 -390 {lab=din_}
 N -500 -530 -500 -390 {lab=dip}
 N -500 -390 -500 -300 {lab=dip}
@@ -288,6 +268,82 @@ C {lab_pin.sym} 2180 -380 0 0 {name=l_xp3 lab=xp}
 N 2220 -380 2300 -380 {lab=outn}
 N 2300 -380 2400 -380 {lab=outn}
 C {opin.sym} 2400 -380 0 0 {name=p18 lab=outn}
+C {sky130_fd_pr/pfet_01v8.sym} -120 -560 0 0 {name=MDA[6:0] L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -140 -560 0 0 {name=l_mdag lab=ga2*4,ga1*2,ga0}
+C {lab_pin.sym} -100 -560 0 1 {name=l_mdab lab=vdd}
+N -100 -530 -100 -390 {lab=dip}
+C {sky130_fd_pr/pfet_01v8.sym} 120 -560 0 1 {name=MDB[6:0] L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 140 -560 0 1 {name=l_mdbg lab=gb2*4,gb1*2,gb0}
+C {lab_pin.sym} 100 -560 0 0 {name=l_mdbb lab=vdd}
+N 100 -530 100 -390 {lab=din_}
+C {sky130_fd_pr/pfet_01v8.sym} -1000 330 0 0 {name=MGApk[2:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1020 330 0 0 {name=l_mgapkg lab=dfe2,dfe1,dfe0}
+C {lab_pin.sym} -980 330 0 1 {name=l_mgapkb lab=vdd}
+N -980 200 -980 300 {lab=vdd}
+N -980 360 -980 380 {lab=ga2,ga1,ga0}
+C {sky130_fd_pr/pfet_01v8.sym} -800 240 0 0 {name=MGApc[2:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -820 240 0 0 {name=l_mgapcg lab=cal}
+C {lab_pin.sym} -780 240 0 1 {name=l_mgapcb lab=vdd}
+N -780 200 -780 210 {lab=vdd}
+N -780 270 -780 300 {lab=qa2,qa1,qa0}
+C {lab_pin.sym} -780 285 0 1 {name=l_qa lab=qa2,qa1,qa0}
+C {sky130_fd_pr/pfet_01v8.sym} -800 330 0 0 {name=MGApd[2:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -820 330 0 0 {name=l_mgapdg lab=dfep}
+C {lab_pin.sym} -780 330 0 1 {name=l_mgapdb lab=vdd}
+N -780 360 -780 380 {lab=ga2,ga1,ga0}
+N -980 380 -780 380 {lab=ga2,ga1,ga0}
+N -780 380 -560 380 {lab=ga2,ga1,ga0}
+N -620 380 -560 380 {lab=ga2,ga1,ga0}
+C {lab_pin.sym} -560 380 0 1 {name=l_ga1 lab=ga2,ga1,ga0}
+C {sky130_fd_pr/nfet_01v8.sym} -800 420 0 0 {name=MGAnd[6:0] L=0.15 W=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -820 420 0 0 {name=l_mgandg lab=dfep}
+C {lab_pin.sym} -780 420 0 1 {name=l_mgandb lab=vss}
+C {lab_pin.sym} -780 390 0 1 {name=l_mgandd lab=ga2*4,ga1*2,ga0}
+N -780 450 -780 480 {lab=ma2*4,ma1*2,ma0}
+C {sky130_fd_pr/nfet_01v8.sym} -800 510 0 0 {name=MGAnk[6:0] L=0.15 W=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -820 510 0 0 {name=l_mgankg lab=dfe2*4,dfe1*2,dfe0}
+C {lab_pin.sym} -780 510 0 1 {name=l_mgankb lab=vss}
+N -780 540 -780 600 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -540 420 0 1 {name=MGAnc[2:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -520 420 0 1 {name=l_mgancg lab=cal}
+C {lab_pin.sym} -560 420 0 0 {name=l_mgancb lab=vss}
+N -560 380 -560 390 {lab=ga2,ga1,ga0}
+C {lab_pin.sym} -560 450 0 0 {name=l_mgancs lab=ma2,ma1,ma0}
+C {lab_pin.sym} -780 465 0 0 {name=l_ma lab=ma2*4,ma1*2,ma0}
+C {sky130_fd_pr/pfet_01v8.sym} -520 330 0 0 {name=MGBpk[2:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -540 330 0 0 {name=l_mgbpkg lab=dfe2,dfe1,dfe0}
+C {lab_pin.sym} -500 330 0 1 {name=l_mgbpkb lab=vdd}
+N -500 200 -500 300 {lab=vdd}
+N -500 360 -500 380 {lab=gb2,gb1,gb0}
+C {sky130_fd_pr/pfet_01v8.sym} -320 240 0 0 {name=MGBpc[2:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -340 240 0 0 {name=l_mgbpcg lab=cal}
+C {lab_pin.sym} -300 240 0 1 {name=l_mgbpcb lab=vdd}
+N -300 200 -300 210 {lab=vdd}
+N -300 270 -300 300 {lab=qb2,qb1,qb0}
+C {lab_pin.sym} -300 285 0 1 {name=l_qb lab=qb2,qb1,qb0}
+C {sky130_fd_pr/pfet_01v8.sym} -320 330 0 0 {name=MGBpd[2:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -340 330 0 0 {name=l_mgbpdg lab=dfen}
+C {lab_pin.sym} -300 330 0 1 {name=l_mgbpdb lab=vdd}
+N -300 360 -300 380 {lab=gb2,gb1,gb0}
+N -500 380 -300 380 {lab=gb2,gb1,gb0}
+N -300 380 -80 380 {lab=gb2,gb1,gb0}
+N -140 380 -80 380 {lab=gb2,gb1,gb0}
+C {lab_pin.sym} -80 380 0 1 {name=l_gb1 lab=gb2,gb1,gb0}
+C {sky130_fd_pr/nfet_01v8.sym} -320 420 0 0 {name=MGBnd[6:0] L=0.15 W=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -340 420 0 0 {name=l_mgbndg lab=dfen}
+C {lab_pin.sym} -300 420 0 1 {name=l_mgbndb lab=vss}
+C {lab_pin.sym} -300 390 0 1 {name=l_mgbndd lab=gb2*4,gb1*2,gb0}
+N -300 450 -300 480 {lab=mb2*4,mb1*2,mb0}
+C {sky130_fd_pr/nfet_01v8.sym} -320 510 0 0 {name=MGBnk[6:0] L=0.15 W=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -340 510 0 0 {name=l_mgbnkg lab=dfe2*4,dfe1*2,dfe0}
+C {lab_pin.sym} -300 510 0 1 {name=l_mgbnkb lab=vss}
+N -300 540 -300 600 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -60 420 0 1 {name=MGBnc[2:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -40 420 0 1 {name=l_mgbncg lab=cal}
+C {lab_pin.sym} -80 420 0 0 {name=l_mgbncb lab=vss}
+N -80 380 -80 390 {lab=gb2,gb1,gb0}
+C {lab_pin.sym} -80 450 0 0 {name=l_mgbncs lab=mb2,mb1,mb0}
+C {lab_pin.sym} -300 465 0 0 {name=l_mb lab=mb2*4,mb1*2,mb0}
 C {sky130_fd_pr/pfet_01v8.sym} -1400 300 0 0 {name=MICp L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -1380 300 0 1 {name=l_micpb lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -1400 500 0 0 {name=MICn L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -301,67 +357,6 @@ C {lab_pin.sym} -1320 400 0 1 {name=l_calb1 lab=calb}
 N -1420 300 -1420 400 {lab=cal}
 N -1420 400 -1420 500 {lab=cal}
 C {lab_pin.sym} -1420 400 0 0 {name=l_cal1 lab=cal}
-C {sky130_fd_pr/pfet_01v8.sym} -1000 300 0 0 {name=MIDp[2:0] L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -980 300 0 1 {name=l_midpb lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} -1000 500 0 0 {name=MIDn[2:0] L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -980 500 0 1 {name=l_midnb lab=vss}
-N -980 200 -980 270 {lab=vdd}
-N -980 530 -980 600 {lab=vss}
-N -980 330 -980 400 {lab=dfeb2,dfeb1,dfeb0}
-N -980 400 -980 470 {lab=dfeb2,dfeb1,dfeb0}
-N -980 400 -900 400 {lab=dfeb2,dfeb1,dfeb0}
-C {lab_pin.sym} -900 400 0 1 {name=l_dfeb1 lab=dfeb2,dfeb1,dfeb0}
-N -1020 300 -1020 400 {lab=dfe2,dfe1,dfe0}
-N -1020 400 -1020 500 {lab=dfe2,dfe1,dfe0}
-C {lab_pin.sym} -1020 400 0 0 {name=l_dfe1 lab=dfe2,dfe1,dfe0}
-C {sky130_fd_pr/pfet_01v8.sym} -500 300 0 0 {name=MGAp2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -520 300 0 0 {name=l_mgap2g lab=cal}
-C {lab_pin.sym} -480 300 0 1 {name=l_mgap2b lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} -500 400 0 0 {name=MGAp1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -520 400 0 0 {name=l_mgap1g lab=dfep}
-C {lab_pin.sym} -480 400 0 1 {name=l_mgap1b lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} -500 520 0 0 {name=MGAn1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -520 520 0 0 {name=l_mgan1g lab=dfep}
-C {lab_pin.sym} -480 520 0 1 {name=l_mgan1b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -320 520 0 1 {name=MGAn2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -300 520 0 1 {name=l_mgan2g lab=cal}
-C {lab_pin.sym} -340 520 0 0 {name=l_mgan2b lab=vss}
-N -480 200 -480 270 {lab=vdd}
-N -480 330 -480 350 {lab=mga}
-N -480 350 -480 370 {lab=mga}
-C {lab_pin.sym} -480 350 0 1 {name=l_mga lab=mga}
-N -480 430 -480 460 {lab=gda}
-N -480 460 -480 490 {lab=gda}
-N -480 460 -340 460 {lab=gda}
-N -340 460 -340 490 {lab=gda}
-N -340 460 -260 460 {lab=gda}
-C {lab_pin.sym} -260 460 0 1 {name=l_gda1 lab=gda}
-N -480 550 -480 600 {lab=vss}
-N -340 550 -340 600 {lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 100 300 0 1 {name=MGBp2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 300 0 1 {name=l_mgbp2g lab=cal}
-C {lab_pin.sym} 80 300 0 0 {name=l_mgbp2b lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 100 400 0 1 {name=MGBp1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 400 0 1 {name=l_mgbp1g lab=dfen}
-C {lab_pin.sym} 80 400 0 0 {name=l_mgbp1b lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 100 520 0 1 {name=MGBn1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 520 0 1 {name=l_mgbn1g lab=dfen}
-C {lab_pin.sym} 80 520 0 0 {name=l_mgbn1b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -80 520 0 0 {name=MGBn2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -100 520 0 0 {name=l_mgbn2g lab=cal}
-C {lab_pin.sym} -60 520 0 1 {name=l_mgbn2b lab=vss}
-N 80 200 80 270 {lab=vdd}
-N 80 330 80 350 {lab=mgb}
-N 80 350 80 370 {lab=mgb}
-C {lab_pin.sym} 80 350 0 0 {name=l_mgb lab=mgb}
-N 80 430 80 460 {lab=gdb}
-N 80 460 80 490 {lab=gdb}
-N 80 460 -60 460 {lab=gdb}
-N -60 460 -60 490 {lab=gdb}
-N -60 460 -140 460 {lab=gdb}
-C {lab_pin.sym} -140 460 0 0 {name=l_gdb1 lab=gdb}
-N 80 550 80 600 {lab=vss}
-N -60 550 -60 600 {lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=MISp L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 300 0 1 {name=l_mispb lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 400 500 0 0 {name=MISn L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
