@@ -14,12 +14,13 @@ estimated wire loads), not from an extracted layout.
   vss by nfets on clkb. Evaluates while clk is high (clkb low).
 - Stage 2: nfets MI1/MI2 driven by dip/din_ under a cross-coupled latch (MN1/MN2, MP1/MP2), X nodes precharged
   high by pfets on clk; output inverters (outp = not xn, outn = not xp): both outputs low in reset.
-- DFE: binary-weighted pfet current limiters from the stage-1 tail (MDL[7:0], units on dfeb2 x5, dfeb1 x2,
-  dfeb0 x1, static), plus an always-on base limiter MDL9, into one node td; one pfet steering pair from td
-  (MDA to dip, gate gda; MDB to din_, gate gdb), with gda = NOR(dfep, cal), gdb = NOR(dfen, cal). dfep high
-  (previous 1): gda low, current into the dq side, the threshold rises. cal high: gda = gdb = 0, both steering
-  devices on, the current split equally: the DFE is off inside the sampler while it calibrates. dfep = dfen = 0
-  (the previous sampler in reset): both steering devices off, no DFE current (the first cut had both on).
+- DFE (since commit 313683e; the earlier form, limiters into a node td and one steering pair, is failure 14
+  below): seven equal pfet units a side from the stage-1 tail straight into the integrating node (MDA[6:0] into
+  dip, MDB[6:0] into din_, W 0.42 L 0.5), binary-weighted by their gates (four on ga2, two on ga1, one on ga0;
+  gb2..gb0 likewise), each gate an OAI21: ga_k = not(dfe_k and (dfep or cal)), gb_k = not(dfe_k and (dfen or
+  cal)). dfep high (previous 1): the code's units push current into dip, the threshold rises. cal high: the
+  code's units on both sides, the DFE balanced. Code 0: no unit on (the DFE off, no tap). The tap is the units'
+  current against the pair's gm; the tap edge is the OAI's pull-down (the feedback nfet above the code nfet).
 - Trim: nfet varactors (gate on dip or din_, source/drain on a control net), binary 1/2/4/8 per side (vector
   instances MCP[14:0], MCN[14:0]). A control net low turns its varactor on (capacitance on that integrating
   node); each control net is driven by an inverter from NOR2(trimb_k, sign), so that every control net has the
@@ -86,6 +87,40 @@ estimated wire loads), not from an extracted layout.
 13. With the NOR gates, tap0 at ss was -0.43 mV (tt +2.15 mV): code 0 with a negative tap (the model's budget
    rejects any tap that is not positive). Fix: base limiter MDL9 W 0.42 -> 0.6 (L 0.5): tap0 3.0 mV at ss,
    4.7 mV at tt.
+
+14. The DFE of failures 5..13 (limiters from the tail into a node td, one steering pair from td into dip/din_)
+   set its tap by charge on td, not by a current: at ss td sat at about 0.9 V at the clock edge, the steering
+   devices (gates at 0 V) ran near threshold at a few uA against about 100 uA in each input device, td held
+   its charge from the last evaluation while both steering devices were off, and once dip passed td the on
+   steering device conducted backwards. The tap therefore moved by about 5 mV a fF of wiring on dip/din_ and
+   on td, which is why the drawn cell's extraction tripled it (docs/notes/layout.md). Fix (commit 313683e):
+   the units straight from the tail into dip/din_, each bit's units gated by an OAI21 of its code bit and the
+   feedback (Topology above), no node of the DFE's own.
+15. The units' length sets the tap less through their current than through their channel charge. With the
+   pair at 6 um, units 0.42 um wide (OAI pull-downs 2 / 1 / 0.5 um), sampler_dfe at ss (ngspice by hand on the
+   bench's deck, a draft netlist): L 0.4: about 50 mV a unit (a threshold past the +-150 mV window at code 6);
+   L 0.6: 24.6 mV; L 0.8: 10.5 mV; L 1.0 (pull-downs doubled): 1.8 mV; while the unit's current (DC, Vsg 1.6 V,
+   Vsd 1.1 V, ss) falls only from 11.4 to 8.2 and 6.3 uA between L 0.6, 0.8 and 1.0. Likely cause: while the
+   tail rises at the start of an evaluation the on unit's channel charge grows, and the part that its drain
+   supplies is drawn from the integrating node against the unit's own current; it grows with W L while the
+   current falls with L. A tap set by that charge depends on the integration time, as failure 14's did.
+   Fix: short units (0.5 um) and a stronger pair, so that one unit's current is a small part of the pair's gm
+   (failure 17).
+16. Tried and not kept: a static code switch (pfet, L 0.15, gate dfeb_k) at the tail in series with each
+   bit's units (L 0.6), every unit of a side on one NOR(dfep, cal), so that the feedback drives one gate a
+   side: sampler_dfe at ss (pair 9 um) 6.4, 12.3, 18.2, 19.3, 25.2, 29.9, 33.4 mV for codes 1..7, and +33 %
+   at code 2 with 5 fF more on dip and on din_; with 1.0 um units the tap came out of the wrong sign. The node
+   between switch and units carries charge into the integrating node, as td did. decide_settle at ss was
+   308 ps against 345 ps for the OAI form at the same sizes, but the tap is not a current.
+17. Sizes of the new DFE, sampler_dfe and sampler_race at ss on draft netlists (OAI form, units 0.42 wide;
+   the race at DFE code 3 with the tap on ga1/gb1): pair 9 um, tail 12 um, units L 0.6: 15.2 mV a unit,
+   range 102.5 mV, +9.6 % at code 2 with 5 fF on dip and din_, decide_settle 345.2 ps (OAI pull-downs 0.5 um
+   a unit), 335.8 ps (0.75 um a unit); pair 12 um, tail 16 um, L 0.6: 11.1 mV a unit, range 76 mV (under the
+   specification's 80); pair 12, tail 16, L 0.5: 17.6 mV a unit, range 126 mV, +5.0 %, 321.3 ps; L 0.45:
+   21.7 mV a unit, +1.3 %; pair 12, tail 12, L 0.5: 325.0 ps at s = -15 (8 ps later). Kept: pair 12 um
+   (nf 4), tail 18 um (nf 6, 3 um fingers as the pair's, for a shared strip), units L 0.5, OAI pull-downs
+   0.75 um a unit. Code 0 now has no unit on, so its tap is zero within the bisection's resolution (-1.2 mV at
+   ss): the budget's check, which required every tap positive, has to take code 0 as the DFE off.
 
 Bench failures met while rewriting the benches (not design failures): a trim source named vc0 clashed with
 the clock source vc0 (ngspice stops: device already exists); a measure named vf1 clashed with a source vf1
