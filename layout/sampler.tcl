@@ -1,700 +1,949 @@
-# sampler: the Igmara sampler (cells/sampler.sch) drawn in Magic with the kit's device generators.
-# Run from the project's root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
-# layout/sampler.tcl (make layout). Writes build/layout/sampler.mag and build/layout/sampler.gds.
-#
-# Floorplan (top to bottom; mirror-symmetric about x = 0 except for the input switches; the dq side, dip / xp
-# / cp / gda, on the left, the vref side, din_ / xn / cn / gdb, on the right). Stage 1 is two pfet rows round
-# one channel: the pair above it, the DFE below it, so that dip/din_, tail and td are each one short track
-# there; the loads of dip/din_ sit in the row under the DFE, one metal4 drop away.
-#   CZ  channel: cal, calb, vdd (MS3's gate), dfep|dfen
-#   RZ  nfets, gates up: the input switches MS2 MS1 | MS3 in the middle, the steering gate's nfets each side
-#   CA  channel: vref, dq, din, dinr (the switches' drains, the pair's gates), clkb in two pieces between vdd
-#       shields (no clock under the pair's gates), cal, dfep|dfen, gda|gdb
-#   RA  pfets, gates up: the pair in one strip (tail M1 dip M1 tail M2 din_ M2 tail) with a dummy at each
-#       end, each side's half of MT, inside an n-tap ring; outside it the steering gate's pfets
-#   CAB channel: vdd, mga|mgb, gda|gdb, tail, dip|din_, td, vdd
-#   RT  pfets, gates down: the steering units MDA | MDB in the middle, four limiters each side, MDL9 (right)
-#       or a dummy of its size (left)
-#   CAC channel: vdd, gda|gdb, the DFE code dfeb2..0, vss, dip|din_
-#   RB  nfets, gates up: a tap in the middle, MR each side, then MI and the varactor bank in one strip (runs
-#       of 8 / 4 / 2 / 1 units, bit 3 nearest the middle) under one gate bar stubbed at MI
-#   CBC channel: clkb, the trim control nets cp|cn, yp|yn, vss, xp|xn, outn|outp
-#   RC  nfets, gates down: MN1/MN2 (lvt), the output nfets
-#   CCD channel: xp, xn (each crossing the middle once), a vss shield, clk
-#   RD  pfets, gates up: MP1/MP2 under MN1/MN2, the output pfets (two 1.25 um fingers), the X precharge
-#   C4..C8 and R5..R8: the static logic. R5/R6: the inverters in the middle (DFE code, cal, trim sign and
-#       magnitude) and the trim NORs on each side; R7/R8: the trim control drivers, m units of N 0.42 / P 0.84
-#       for bit weight m. The nfet rows R6 and R8 are flipped so that each pfet and the nfet under it share
-#       one gate channel.
-# Wiring: every device is a kit PCell with one finger (wider devices are drawn as parallel fingers of the same
-# total width: MT 4 x 2, M1/M2 2 x 3, MOPp/MONp 2 x 1.25, the MSB drivers m x unit; strips of abutted units
-# share their diffusion contacts: the pair, MT, the steering units, the limiters, MI with the varactors).
-# Source and drain leave on metal1 straight to a metal2 track of the channel on their side, the gate through
-# a via stack on metal3 straight to a metal2 track of the channel on the other side (a device narrower than
-# its row sits against the source/drain side, so that the drops stay short). A net that is in more than one
-# channel is joined by a metal4 vertical placed by hand. Each track below is written by hand; "a|b" is a
-# track shared by a left-side net and its right-side mirror image. check_drops reports any drop, stub or
-# vertical that would come too close to another net.
-# Taps: a tap column (p-tap in the nfet rows, n-tap in the nwell rows) at most 4 devices from every device;
-# the pair has a full n-tap ring. Supplies: vdd and vss tracks 0.8 um wide in every channel, joined by 2 um
-# metal4 verticals at both edges (the tail carries about 1 mA at its peak; 0.8 um of met2 holds several).
-
+# sampler: layout attempt 3 (compact)
 set root [pwd]
 file mkdir build/layout
 load sampler -force
 select top cell
 snap internal
+tech unlock *
 
-# ---------------------------------------------------------------- basic painting (microns)
+# ---------------------------------------------------------------- painting (um, on the 5 nm grid)
 proc g {v} { return [expr {round($v * 200.0) / 200.0}] }
 proc R {layer x1 y1 x2 y2} {
     box [g [expr {min($x1,$x2)}]]um [g [expr {min($y1,$y2)}]]um [g [expr {max($x1,$x2)}]]um [g [expr {max($y1,$y2)}]]um
     paint $layer
 }
 proc C {layer x y wx wy} { R $layer [expr {$x-$wx/2.0}] [expr {$y-$wy/2.0}] [expr {$x+$wx/2.0}] [expr {$y+$wy/2.0}] }
-# via1 (m1-m2) at a point: magic's via1 area 0.26 (cut 0.15 + 0.055), metal 0.085 on two opposite sides
+# vias: magic's via areas (cut and enclosure), the lower metal 0.085 past the cut on two sides
 proc v1 {x y} { C m1 $x $y 0.26 0.32; C m2 $x $y 0.32 0.26; C via1 $x $y 0.26 0.26 }
-# via2 (m2-m3): area 0.28 (cut 0.2 + 0.04), m2 0.085 on two sides, m3 0.065 around
 proc v2 {x y} { C m2 $x $y 0.37 0.28; C m3 $x $y 0.34 0.34; C via2 $x $y 0.28 0.28 }
-# via3 (m3-m4): area 0.32 (cut 0.2 + 0.06), m3 0.09 on two sides
 proc v3 {x y} { C m3 $x $y 0.34 0.38; C m4 $x $y 0.40 0.40; C via3 $x $y 0.32 0.32 }
-# a drop of a metal4 vertical onto its track: via2 and via3 stacked, the metal3 between them 0.34 x 0.72
-# (met3.6: 0.24 um2 at least), narrow across the track so that it clears the gate stubs 0.65 um away
-proc v23 {x y} { v2 $x $y; v3 $x $y; C m3 $x $y 0.34 0.72 }
-# a supply vertical onto a 0.8 um supply track: one wide via2 and via3 area each (magic cuts the arrays)
-proc vsup {x y} { C m2 $x $y 1.8 0.8; C m3 $x $y 1.8 0.8; C m4 $x $y 2.0 0.8; C via2 $x $y 1.6 0.6; C via3 $x $y 1.6 0.6 }
-
-# ---------------------------------------------------------------- devices
-# mos INST MODEL W L FLIP: a one-finger kit PCell (no guard ring of its own; the gate contact on the channel
-# side: bottom, or top in a flipped row). Returns its geometry relative to its diffusion centre.
-set ::npark 0
-proc mos {inst model w l flip {vg 100}} {
-    # (with a PCell selected, gencell would change that one in place of drawing a new one, and magic drops a
-    # PCell drawn exactly over an equal one: each is drawn at its own parking place until the row moves it)
-    select clear
-    incr ::npark
-    box [expr {200 + 5 * $::npark}]um 200um [expr {200 + 5 * $::npark}]um 200um
-    set p [sky130::${model}_defaults]
-    dict set p w $w
-    dict set p l $l
-    dict set p nf 1
-    dict set p guard 0
-    dict set p viagate $vg
-    if {$flip} { dict set p topc 1; dict set p botc 0 } else { dict set p topc 0; dict set p botc 1 }
-    magic::gencell sky130::$model $inst {*}$p
-    # the geometry of a PCell is measured once for each set of parameters (a repeat reuses the cell)
-    set key "$model $w $l $flip $vg"
-    if {[info exists ::geom($key)]} { select clear; return [dict replace $::geom($key) inst $inst] }
-    select cell $inst
-    set cd [lindex [lindex [what -list] 2] 0 1]
-    units microns
-    load $cd
-    select top cell
-    set cb [box values]
-    set dc [expr {[string match *pfet* $model] ? "pdc" : "ndc"}]
-    select area $dc
-    set db [select bbox]
-    select clear
-    box values {*}$cb
-    select area pc
-    set pb [select bbox]
-    select clear
-    load sampler
-    lassign $cb bx1 by1 bx2 by2
-    lassign $db dx1 dy1 dx2 dy2
-    lassign $pb px1 py1 px2 py2
-    set cx [expr {($dx1+$dx2)/2.0}]
-    set cy [expr {($dy1+$dy2)/2.0}]
-    set ::geom($key) [dict create inst $inst ll [list [expr {$bx1-$cx}] [expr {$by1-$cy}]] \
-        ws [expr {$dx1+0.085-$cx}] es [expr {$dx2-0.085-$cx}] \
-        dtop [expr {$dy2-$cy}] dbot [expr {$dy1-$cy}] \
-        gx [expr {($px1+$px2)/2.0-$cx}] gy [expr {($py1+$py2)/2.0-$cy}]]
-    return $::geom($key)
-}
-
-# ---------------------------------------------------------------- channels and drops
-# ::trk(CH,NET) = track y; ::pts(CH,NET) = x points on the track; drops are drawn once the tracks are known.
-set ::drops {}
-proc drop {ch net x y0 kind} { lappend ::drops [list $ch $net $x $y0 $kind] }
-
-# channel NAME YTOP {tracks}: tracks top to bottom, pitch 0.5 um; a supply track takes two pitches (0.8 um)
-proc channel {name ytop tracks} {
-    set y [expr {$ytop - 0.25}]
-    foreach t $tracks {
-        # "-": an empty pitch (space around the integrating and latch nodes, which keeps their coupling low)
-        if {$t eq "-"} { set y [expr {$y - 0.5}]; continue }
-        set sup [expr {$t in {vdd vss}}]
-        if {[string index $t end] eq "~"} { set t [string range $t 0 end-1]; set ::split($name,$t) 1 }
-        if {$sup} { set y [expr {$y - 0.25}] }
-        foreach net [split $t |] {
-            if {[info exists ::trk($name,$net)]} {
-                # a second supply track in a channel is a shield: its own key, joined at the edges
-                set n 2
-                while {[info exists ::trk($name,$net:$n)]} { incr n }
-                set net $net:$n
-            }
-            set ::trk($name,$net) $y
-            set ::trw($name,$net) [expr {$sup ? 0.8 : 0.3}]
-            lappend ::chnets($name) $net
-        }
-        set ::shared($name,$t) 1
-        set y [expr {$y - ($sup ? 0.75 : 0.5)}]
+# a path of width W on LAYER through the points x1 y1 x2 y2 ... (Manhattan; each leg extended by W/2)
+proc wire {layer w pts} {
+    set h [expr {$w / 2.0}]
+    foreach {xa ya} [lrange $pts 0 end-2] {xb yb} [lrange $pts 2 end] {
+        if {$xb eq ""} break
+        R $layer [expr {min($xa,$xb) - $h}] [expr {min($ya,$yb) - $h}] [expr {max($xa,$xb) + $h}] [expr {max($ya,$yb) + $h}]
     }
-    set ::chbot($name) [expr {$y + 0.25}]
-    return $::chbot($name)
+}
+proc m1w {pts} { wire m1 0.23 $pts }
+proc m2w {pts} { wire m2 0.14 $pts }
+proc m3w {pts} { wire m3 0.3 $pts }
+# a via stack at x y from metal A to metal B (1..4)
+proc stack {x y a b} {
+    for {set m $a} {$m < $b} {incr m} { v$m $x $y }
+    # metal3 passed through: 0.34 x 0.72 (met3.6 area)
+    if {$a < 3 && $b > 3} { C m3 $x $y 0.34 0.72 }
+}
+proc m1p {pts} { wire m1 0.29 $pts }
+# mcon with its metal1 (0.29 square: met1.6 area)
+proc mc {x y} { C mcon $x $y 0.17 0.17; C m1 $x $y 0.29 0.29 }
+# a diffusion contact column at x over the diffusion from y1 to y2: the contact 0.06 inside the diffusion's
+# ends, li 0.08 past the contact's ends, mcon and a 0.23 um metal1 column over the diffusion (m1 0: li only)
+proc dcon {type x y1 y2 {m1 1}} {
+    set c [dict get {p pdc n ndc ps psc ns nsc} $type]
+    R $c [expr {$x-0.085}] [expr {$y1+0.06}] [expr {$x+0.085}] [expr {$y2-0.06}]
+    R li [expr {$x-0.085}] [expr {$y1-0.02}] [expr {$x+0.085}] [expr {$y2+0.02}]
+    if {$m1} {
+        R mcon [expr {$x-0.085}] [expr {$y1+0.06}] [expr {$x+0.085}] [expr {$y2-0.06}]
+        R m1 [expr {$x-0.115}] $y1 [expr {$x+0.115}] $y2
+    }
+}
+# a horizontal diffusion contact row (devices drawn with horizontal gates): the same turned
+proc hcon {type y x1 x2 {m1 1}} {
+    set c [dict get {p pdc n ndc ps psc ns nsc} $type]
+    R $c [expr {$x1+0.06}] [expr {$y-0.085}] [expr {$x2-0.06}] [expr {$y+0.085}]
+    R li [expr {$x1-0.02}] [expr {$y-0.085}] [expr {$x2+0.02}] [expr {$y+0.085}]
+    if {$m1} {
+        R mcon [expr {$x1+0.06}] [expr {$y-0.085}] [expr {$x2-0.06}] [expr {$y+0.085}]
+        R m1 $x1 [expr {$y-0.115}] $x2 [expr {$y+0.115}]
+    }
+}
+# a poly contact at x y: poly pad 0.33, contact 0.17, li 0.33 along DIR (h or v), mcon and metal1 unless M1 is 0
+proc pcon {x y {dir h} {m1 1}} {
+    C poly $x $y 0.33 0.33
+    C pc $x $y 0.17 0.17
+    if {$dir eq "h"} { C li $x $y 0.33 0.17 } else { C li $x $y 0.17 0.33 }
+    if {$m1} { mc $x $y }
 }
 
-# ---------------------------------------------------------------- rows
-# A slot: {dev INST MODEL W L WEST GATE EAST} or {tap} or {gap WIDTH}. The right half of a mirrored row is
-# written from the middle outward with {inner gate outer}; mirror builds the left half from it.
-array set ::mirror {dip din_ din_ dip din dinr dinr din xp xn xn xp yp yn yn yp outp outn outn outp
-    gda gdb gdb gda mga mgb mgb mga dfep dfen dfen dfep trim4 trim4b trim4b trim4}
-foreach k {0 1 2 3} {
-    foreach {a b} [list cp$k cn$k ep\[$k\] en\[$k\] mgp\[$k\] mgn\[$k\]] { set ::mirror($a) $b; set ::mirror($b) $a }
-}
-proc mn {net} { return [expr {[info exists ::mirror($net)] ? $::mirror($net) : $net}] }
-proc mname {inst} { return L$inst }
-proc half {slots} {
-    set rt {}; set lt {}
-    foreach s $slots {
-        if {[lindex $s 0] eq "dev"} {
-            lassign $s - inst model w len in gt out fl pt
-            lappend rt [list dev $inst $model $w $len $in $gt $out $fl $pt]
-            set lt [linsert $lt 0 [list dev [mname $inst] $model $w $len [mn $out] [mn $gt] [mn $in] $fl $pt]]
-        } elseif {[lindex $s 0] eq "bank"} {
-            lassign $s - runs gnet prefix model w ls
-            set mr {}
-            foreach r $runs { set mr [linsert $mr 0 [lreverse [lmap n $r {mn $n}]]] }
-            set mg [expr {[llength $gnet] > 1 ? [lreverse [lmap n $gnet {mn $n}]] : [mn $gnet]}]
-            set mw [expr {[llength $w] > 1 ? [lreverse $w] : $w}]
-            set model [expr {[llength $model] > 1 ? [lreverse $model] : $model}]
-            set ml [expr {[llength $ls] > 1 ? [lreverse $ls] : $ls}]
-            lappend rt $s
-            set lt [linsert $lt 0 [list bank $mr $mg L$prefix $model $mw {*}[expr {$ls eq "" ? "" : [list $ml]}]]]
-        } else {
-            lappend rt $s
-            set lt [linsert $lt 0 $s]
+# ---------------------------------------------------------------- strips of fingers
+# strip NAME TYPE XL YB ITEMS: fingers on one diffusion, left to right from XL, their bottoms on YB. ITEMS
+# alternate contacts and gates, first and last a contact. A contact is {NET ?REGION? ?M1?} (REGION the
+# diffusion's length there, 0.29 by default, 0.35 where the widths of the two gates beside it differ; M1 0: li
+# only); a gate is {NET L W}. TYPE p, n or nlvt. Records, for contact k: ::sx(NAME,k) its x, ::sn(NAME,k) its
+# net, ::st(NAME,k) the top of the diffusion there; for gate k: ::gx ::gn ::gl ::gw; ::sy(NAME) = YB.
+proc strip {name type xl yb items {align b}} {
+    set dt [expr {$type eq "p" ? "pdiff" : "ndiff"}]
+    set ft [dict get {p pfet n nfet nlvt nfetlvt} $type]
+    set ct [expr {$type eq "p" ? "p" : "n"}]
+    set n [expr {([llength $items] + 1) / 2}]
+    set x $xl
+    set ::sy($name) $yb
+    for {set k 0} {$k < $n} {incr k} {
+        set c [lindex $items [expr {2 * $k}]]
+        set wl [expr {$k > 0 ? [lindex $items [expr {2 * $k - 1}] 2] : 0}]
+        set wr [expr {$k < $n - 1 ? [lindex $items [expr {2 * $k + 1}] 2] : 0}]
+        set wmax [expr {max($wl, $wr)}]
+        set wmin [expr {($wl == 0) ? $wr : (($wr == 0) ? $wl : min($wl, $wr))}]
+        set r [lindex $c 1]
+        if {$r eq ""} { set r [expr {abs($wl - $wr) > 0.001 && $wl > 0 && $wr > 0 ? 0.35 : 0.29}] }
+        set m1 [lindex $c 2]
+        if {$m1 eq ""} { set m1 1 }
+        set offs [lindex $c 3]
+        # the diffusion: the narrower gate's height over the whole region, the wider one's from 0.08 past
+        # the narrower gate (poly.4: the narrower gate's end cap keeps 0.075 from the wider diffusion); the
+        # contact of such a region 0.14 from the wider gate (licon.5a in the narrow corner)
+        set sg [expr {$align eq "t" ? -1 : 1}]
+        R $dt $x $yb [expr {$x + $r}] [expr {$yb + $sg * $wmin}]
+        set xc [expr {$x + $r / 2.0}]
+        if {$wmax > $wmin + 0.001} {
+            set ww [expr {min($r - 0.08, 0.35)}]
+            if {$wl > $wr} { R $dt $x $yb [expr {$x + $ww}] [expr {$yb + $sg * $wmax}]; set xc [expr {$x + 0.14}] } \
+            else { R $dt [expr {$x + $r - $ww}] $yb [expr {$x + $r}] [expr {$yb + $sg * $wmax}]; set xc [expr {$x + $r - 0.14}] }
+        }
+        set ya [expr {min($yb, $yb + $sg * $wmax)}]; set yz [expr {max($yb, $yb + $sg * $wmax)}]
+        if {$offs ne ""} {
+            set ya [expr {min($yb, $yb + $sg * $wmin)}]; set yz [expr {max($yb, $yb + $sg * $wmin)}]
+            foreach o $offs { dcon $ct [expr {$x + $r / 2.0 + $o}] $ya $yz $m1 }
+        } elseif {[lindex $c 0] ne "-"} { dcon $ct $xc $ya $yz $m1 }
+        set ::sx($name,$k) $xc
+        set ::sn($name,$k) [lindex $c 0]
+        set ::st($name,$k) [expr {$yb + $sg * $wmax}]
+        set x [expr {$x + $r}]
+        if {$k < $n - 1} {
+            lassign [lindex $items [expr {2 * $k + 1}]] gnet gl gw gt
+            R [expr {$gt eq "" ? $ft : $gt}] $x $yb [expr {$x + $gl}] [expr {$yb + $sg * $gw}]
+            R poly $x [expr {$yb - $sg * 0.13}] [expr {$x + $gl}] $yb
+            R poly $x [expr {$yb + $sg * $gw}] [expr {$x + $gl}] [expr {$yb + $sg * ($gw + 0.13)}]
+            set ::gx($name,$k) [expr {$x + $gl / 2.0}]
+            set ::gn($name,$k) $gnet
+            set ::gl($name,$k) $gl
+            set ::gw($name,$k) $gw
+            set x [expr {$x + $gl}]
         }
     }
-    return [list $lt $rt]
+    set ::sxr($name) $x
+    set ::sk($name) $n
+    set ::sal($name) $sg
 }
-
-# row NAME YC FLIP TAPNET WMAX UP DOWN SLOTS: places the slots left to right, centred on x = 0, their
-# diffusions centred on y = YC. A device leaves its source and drain to channel UP and its gate to DOWN, or
-# the other way round when flipped (FLIP, or the slot's own ninth field); the taps go with the row's sources.
-# A slot's tenth field sets its pitch (default: the device's width plus 0.86 um, which keeps a metal4 drop
-# 0.65 um from the gate stubs at the slot edges). Returns the x of every slot's centre.
-proc row {name yc flip tapnet wmax up down slots} {
-    set items {}
-    set x 0.0
-    foreach s $slots {
-        switch [lindex $s 0] {
-            dev {
-                lassign $s - inst model w l west gt east fl pt
-                if {$fl eq ""} { set fl $flip }
-                set d [mos $inst $model $w $l $fl]
-                set pitch [expr {$pt eq "" ? [dict get $d es] - [dict get $d ws] + 0.86 : $pt}]
-                lappend items [list dev $d [expr {$x + $pitch/2.0}] $west $gt $east $fl]
-                set x [expr {$x + $pitch}]
-            }
-            tap { lappend items [list tap [expr {$x + 0.5}]]; set x [expr {$x + 1.0}] }
-            gap { lappend items [list gap [expr {$x + [lindex $s 1] / 2.0}]]; set x [expr {$x + [lindex $s 1]}] }
-            bank {
-                set bw [bankwidth [lindex $s 1] [expr {[llength $s] > 6 ? [lindex $s 6] : 0.15}]]
-                lappend items [list bank [expr {$x + 0.135}] {*}[lrange $s 1 end]]
-                set x [expr {$x + $bw + 0.27}]
-            }
-        }
-    }
-    set x0 [expr {-$x / 2.0}]
-    set ::rowx($name) [list $x0 [expr {-$x0}]]
-    set xs {}
-    set h [expr {max($wmax, 0.6)}]
-    foreach it $items {
-        switch [lindex $it 0] {
-            dev {
-                lassign $it - d xc west gt east fl
-                set xc [expr {$xc + $x0}]
-                lappend xs $xc
-                # a device narrower than the row sits against the row's source/drain side, so that its drops
-                # stay short (the slack goes to its gate stub, on metal3)
-                set sl [expr {($h - 2.0 * [dict get $d dtop]) / 2.0}]
-                set yd [expr {$fl ? $yc - $sl : $yc + $sl}]
-                select cell [dict get $d inst]
-                lassign [dict get $d ll] lx ly
-                move to [g [expr {$xc + $lx}]]um [g [expr {$yd + $ly}]]um
-                select clear
-                set sdch [expr {$fl ? $down : $up}]
-                set gch  [expr {$fl ? $up : $down}]
-                drop $sdch $west [expr {$xc + [dict get $d ws]}] $yd sd
-                drop $sdch $east [expr {$xc + [dict get $d es]}] $yd sd
-                drop $gch $gt [expr {$xc + [dict get $d gx]}] [expr {$yd + [dict get $d gy]}] [expr {$fl ? "gu" : "gd"}]
-            }
-            tap {
-                set xc [expr {[lindex $it 1] + $x0}]
-                lappend xs $xc
-                tapcol $xc $yc $h [expr {[string match vdd* $tapnet] ? "n" : "p"}]
-                drop [expr {$flip ? $down : $up}] $tapnet $xc $yc sd
-            }
-            gap { lappend xs [expr {[lindex $it 1] + $x0}] }
-            bank {
-                lassign $it - bx runs gnet prefix model w ls
-                if {$ls eq ""} { set ls 0.15 }
-                lappend xs {}
-                bankdraw [expr {$bx + $x0}] $yc $h $runs $gnet $prefix $model $w $up $down $ls $flip
-            }
-        }
-    }
-    return $xs
-}
-
-# ---- a bank of abutted units: runs of one-finger kit PCells (L 0.15, gate up, sources and drains down),
-# neighbours in a run sharing a diffusion contact 0.44 um apart, runs 1.0 um apart; all the units' gate
-# contacts joined by one poly, li and metal1 bar, which one stub takes to the gate net. RUNS: a list of runs,
-# each the list of its contacts' nets left to right (n + 1 nets for n units).
-proc bankwidth {runs {ls 0.15}} {
+# the length of a strip of ITEMS (regions default 0.29, or 0.35 at a jog)
+proc slen {items} {
+    set n [expr {([llength $items] + 1) / 2}]
     set w 0.0
+    for {set k 0} {$k < $n} {incr k} {
+        set r [lindex $items [expr {2 * $k}] 1]
+        set wl [expr {$k > 0 ? [lindex $items [expr {2 * $k - 1}] 2] : 0}]
+        set wr [expr {$k < $n - 1 ? [lindex $items [expr {2 * $k + 1}] 2] : 0}]
+        if {$r eq ""} { set r [expr {abs($wl - $wr) > 0.001 && $wl > 0 && $wr > 0 ? 0.35 : 0.29}] }
+        set w [expr {$w + $r}]
+        if {$k < $n - 1} { set w [expr {$w + [lindex $items [expr {2 * $k + 1}] 1]}] }
+    }
+    return $w
+}
+# a strip drawn on side S (-1: as written, from XL; +1: its mirror image about x = 0); the index maps
+# ci / gi give the mirrored strip's contact / gate index for the index k of the written one
+proc mstrip {name type s xl yb items {align b}} {
+    if {$s < 0} { strip $name $type $xl $yb $items $align } \
+    else { strip $name $type [expr {-$xl - [slen $items]}] $yb [lreverse $items] $align }
+    set ::smir($name) $s
+}
+proc ci {name k} { return [expr {$::smir($name) < 0 ? $k : $::sk($name) - 1 - $k}] }
+proc gi {name k} { return [expr {$::smir($name) < 0 ? $k : $::sk($name) - 2 - $k}] }
+proc cx {name k} { return $::sx($name,[ci $name $k]) }
+proc gxx {name k} { return $::gx($name,[gi $name $k]) }
+# a poly contact for logic gates: poly 0.27 x 0.33, li 0.17 x 0.33, mcon, metal1 0.23 x 0.37
+proc vpad {x y {m1 1}} {
+    C poly $x $y 0.27 0.33
+    C pc $x $y 0.17 0.17
+    C li $x $y 0.17 0.33
+    if {$m1} { C mcon $x $y 0.17 0.17; C m1 $x $y 0.23 0.37 }
+}
+proc sx {name k} { return $::sx($name,$k) }
+proc gx {name k} { return $::gx($name,$k) }
+# mirror: the list of a half's items turned round, nets swapped by map
+proc mirror_items {items map} {
+    set out {}
+    foreach it [lreverse $items] {
+        set net [lindex $it 0]
+        if {[dict exists $map $net]} { set net [dict get $map $net] }
+        lappend out [lreplace $it 0 0 $net]
+    }
+    return $out
+}
+# poly from a gate's end (top if UP) to height Y, the gate's own width
+proc gext {name k y} {
+    set x $::gx($name,$k); set l $::gl($name,$k)
+    set y1 $::sy($name); set y2 [expr {$y1 + $::sal($name) * $::gw($name,$k)}]
+    set y0 [expr {abs($y - $y1) < abs($y - $y2) ? $y1 : $y2}]
+    R poly [expr {$x - $l/2.0}] $y0 [expr {$x + $l/2.0}] $y
+}
+
+# ================================================================ stage 1: the pair strip
+# tail MT dummy A A B B B B A A dummy MT tail: x = 0 in the middle, its contacts 0.59 apart (L 0.3) and
+# 0.44 apart at MT (L 0.15)
+set yPt -4.0
+set yPb -7.0
+# the top band: the rails from yRl to the cell's top (0); the cell from x = -XE to XE
+set yRl -2.0
+set XE 16.7
+# the bottom band: the rails from yBb to yBt
+set yBt -22.35
+set yBb [expr {$yBt - 3.3}]
+set half [list {vdd 0.32} {clkb 0.15 3} {tail} {clkb 0.15 3} {vdd} {clkb 0.15 3} {tail} {vdd 0.3 3} {tail} \
+    {din 0.3 3} {dip} {din 0.3 3} {tail} {dinr 0.3 3} {din_} {dinr 0.3 3}]
+set pair [concat $half {{tail}} [mirror_items $half {dip din_ din_ dip}]]
+strip P p -4.445 $yPb $pair
+puts "pair from -4.415 to $::sxr(P)"
+
+
+# ---- the pair's gate bars (all on top, 0.33 um of poly 0.155 above the diffusion): MT's on clkb reaching a
+# contact past each end, the dummies' pads (vdd), the A pairs' bars (din), the B bar (dinr)
+set yG [expr {$yPt + 0.32}]
+proc bar {x1 x2 y} { R poly $x1 [expr {$y - 0.165}] $x2 [expr {$y + 0.165}] }
+for {set k 0} {$k < 16} {incr k} { gext P $k [expr {$yPt + 0.16}] }
+foreach s {-1 1} {
+    bar [expr {$s * 5.115}] [expr {$s * 3.095}] $yG
+    pcon [expr {$s * 4.95}] $yG
+    bar [expr {$s * 2.215}] [expr {$s * 1.325}] $yG
+    pcon [expr {$s * 1.77}] $yG
+    # the end tap of the well, butted to MT's outer vdd contact
+    R nsd [expr {$s * 4.445}] $yPb [expr {$s * 4.875}] $yPt
+    dcon ns [expr {$s * 4.67}] $yPb $yPt
+    R li [expr {$s * 4.285}] [expr {$yPb + 0.04}] [expr {$s * 4.67}] [expr {$yPt - 0.04}]
+    R m1 [expr {$s * 4.285}] $yPb [expr {$s * 4.67}] $yPt
+}
+bar -1.035 1.035 $yG
+pcon 0 $yG
+
+# ---- the tail bar under the strip (metal1), tail columns down to it; dip/din_ links inside the strip
+set yTb [expr {$yPb - 0.3}]
+R m1 -4.255 [expr {$yTb - 0.15}] 4.255 [expr {$yTb + 0.15}]
+# the dummies' gates on tail (all their terminals on one net): a contact over each, joined to the tail
+# contact beside it
+foreach k {3 12} {
+    pcon [gx P $k] $yG
+    R m1 [expr {[sx P $k] - 0.115}] $yPt [expr {[sx P [expr {$k + 1}]] + 0.115}] [expr {$yG + 0.145}]
+}
+for {set k 0} {$k < 17} {incr k} {
+    if {$::sn(P,$k) eq "tail"} { R m1 [expr {[sx P $k] - 0.115}] $yTb [expr {[sx P $k] + 0.115}] $yPb }
+}
+set yDl [expr {$yPb + 0.95}]
+set yNl [expr {$yPb + 0.45}]
+foreach s {-1 1} { v1 [expr {$s * 1.77}] $yDl; v1 [expr {$s * 0.59}] $yNl }
+R m2 -1.77 [expr {$yDl - 0.07}] 1.77 [expr {$yDl + 0.07}]
+R m2 -0.59 [expr {$yNl - 0.07}] 0.59 [expr {$yNl + 0.07}]
+
+# ================================================================ the DFE units: two rows a side under the pair
+# row 1 (4 units, ga2): tail dip tail dip tail from x = -4.14 to -0.98; row 2 (3 units, ga1 ga1 ga0): dip tail
+# dip tail from -3.35; the dip contacts of both rows on two columns (-3.35, -1.77)
+set yR1t [expr {$yPb - 0.85}]
+set yR1b [expr {$yR1t - 0.42}]
+set yR2t [expr {$yR1b - 0.83}]
+set yR2b [expr {$yR2t - 0.42}]
+foreach s {-1 1} side {L R} {
+    set d [expr {$s < 0 ? "dip" : "din_"}]
+    set a [expr {$s < 0 ? "ga" : "gb"}]
+    set r1 [list {tail} [list ${a}2 0.5 0.42] [list $d] [list ${a}2 0.5 0.42] {tail} [list ${a}2 0.5 0.42] \
+        [list $d] [list ${a}2 0.5 0.42] {tail}]
+    set r2 [list [list $d] [list ${a}1 0.5 0.42] {tail} [list ${a}1 0.5 0.42] [list $d] [list ${a}0 0.5 0.42] {tail}]
+    if {$s < 0} {
+        strip D1$side p -4.285 $yR1b $r1
+        strip D2$side p -3.495 $yR2b $r2
+    } else {
+        strip D1$side p 0.835 $yR1b [mirror_items $r1 {}]
+        strip D2$side p 0.835 $yR2b [mirror_items $r2 {}]
+    }
+}
+foreach s {-1 1} side {L R} {
+    # row 1: the ga2 bar on top, its contact past the outer end
+    for {set k 0} {$k < 4} {incr k} { gext D1$side $k [expr {$yR1t + 0.16}] }
+    bar [expr {$s * 4.765}] [expr {$s * 1.125}] [expr {$yR1t + 0.32}]
+    pcon [expr {$s * 4.6}] [expr {$yR1t + 0.32}]
+    # row 2: ga1 (the outer two) on a bar below, ga0 (the inner one) on a bar between the rows
+    set ki [expr {$s < 0 ? 2 : 0}]
+    set ko [expr {$s < 0 ? {0 1} : {1 2}}]
+    foreach k $ko { gext D2$side $k [expr {$yR2b - 0.16}] }
+    bar [expr {$s * 4.165}] [expr {$s * 1.915}] [expr {$yR2b - 0.32}]
+    pcon [expr {$s * 4.0}] [expr {$yR2b - 0.32}]
+    gext D2$side $ki [expr {$yR2t + 0.49}]
+    R poly [expr {$s * 1.625}] [expr {$yR2t + 0.34}] [expr {$s * 4.815}] [expr {$yR2t + 0.49}]
+    pcon [expr {$s * 4.65}] [expr {$yR2t + 0.415}]
+    # tail columns up to the tail bar, dip columns joining the rows
+    foreach x {4.14 2.56 0.98} { R m1 [expr {$s * $x - 0.115}] $yR1t [expr {$s * $x + 0.115}] [expr {$yTb}] }
+    foreach x {2.56 0.98 3.35 1.77} { R m1 [expr {$s * $x - 0.115}] $yR2t [expr {$s * $x + 0.115}] $yR1b }
+    v1 [expr {$s * 3.35}] [expr {$yR1b + 0.21}]
+    v1 [expr {$s * 1.77}] [expr {$yR1b + 0.21}]
+    R m2 [expr {$s * 3.35}] [expr {$yR1b + 0.14}] [expr {$s * 1.77}] [expr {$yR1b + 0.28}]
+}
+# dip down from its link to the DFE rows (m2 over its own column); din_ down its right column, then across
+R m2 -1.84 [expr {$yR1b + 0.21}] -1.70 $yDl
+R m2 0.52 [expr {$yTb - 0.35}] 0.66 $yNl
+R m2 0.52 [expr {$yTb - 0.42}] 1.84 [expr {$yTb - 0.28}]
+R m2 1.70 [expr {$yR1b + 0.21}] 1.84 [expr {$yTb - 0.35}]
+
+# ================================================================ the reset devices and the trim banks
+# MR (W 1, gate clkb) as a column of horizontal rows under the dip column: dip contact, gate, vss contact
+# and a butted tap; below it the bank's two poly lines (the varactors' gates, dip), joined at both ends, with
+# their contact on the dip column
+set yMt [expr {$yR2b - 0.64}]
+set yL1 [expr {$yMt - 1.24}]
+set yL2 [expr {$yMt - 1.68}]
+# bank columns from the middle outward: bit of each (3 2 3 1 0 3 2 3)
+set bits {3 2 3 1 0 3 2 3}
+foreach s {-1 1} {
+    set d [expr {$s < 0 ? "dip" : "din_"}]
+    set x1 [expr {$s * 2.27}]; set x2 [expr {$s * 1.27}]
+    R ndiff $x1 [expr {$yMt - 0.75}] $x2 $yMt
+    R nfet $x1 [expr {$yMt - 0.44}] $x2 [expr {$yMt - 0.29}]
+    R poly [expr {$s * 2.915}] [expr {$yMt - 0.44}] [expr {$s * 1.14}] [expr {$yMt - 0.29}]
+    pcon [expr {$s * 2.75}] [expr {$yMt - 0.365}]
+    hcon n [expr {$yMt - 0.145}] [expr {min($x1,$x2)}] [expr {max($x1,$x2)}]
+    hcon n [expr {$yMt - 0.595}] [expr {min($x1,$x2)}] [expr {max($x1,$x2)}]
+    R psd $x1 [expr {$yMt - 1.09}] $x2 [expr {$yMt - 0.75}]
+    R psc [expr {$s * 2.15}] [expr {$yMt - 1.03}] [expr {$s * 1.39}] [expr {$yMt - 0.86}]
+    R li [expr {$s * 2.23}] [expr {$yMt - 1.05}] [expr {$s * 1.31}] [expr {$yMt - 0.51}]
+    # dip: metal1 from the DFE's row 2 down to MR's drain, metal2 on to the bank's contact
+    R m1 [expr {$s * 1.77 - 0.115}] [expr {$yMt - 0.145}] [expr {$s * 1.77 + 0.115}] $yR2b
+    v1 [expr {$s * 1.77}] [expr {$yMt - 0.145}]
+    R m2 [expr {$s * 1.77 - 0.07}] [expr {($yL1 + $yL2) / 2.0}] [expr {$s * 1.77 + 0.07}] [expr {$yMt - 0.145}]
+    # the bank
     set k 0
-    foreach r $runs {
-        set n [expr {[llength $r] - 1}]
-        for {set u 0} {$u < $n} {incr u} {
-            set l [lindex $ls [expr {min($k, [llength $ls] - 1)}]]
-            incr k
-            set w [expr {$w + ($u == 0 ? $l / 2.0 + 0.29 : $l / 2.0 + 0.145 + $lp / 2.0 + 0.145)}]
-            set lp $l
-        }
-        set w [expr {$w + $lp / 2.0 + 0.29 + 0.27}]
+    foreach b $bits {
+        set xc [expr {$s * (3.25 + 0.87 * $k)}]
+        set yb [expr {$b == 0 ? $yL2 + 0.075 : $yL2 - 0.365}]
+        R ndiff [expr {$xc - 0.3}] $yb [expr {$xc + 0.3}] [expr {$yL1 + 0.365}]
+        hcon n [expr {$yL1 + 0.22}] [expr {$xc - 0.3}] [expr {$xc + 0.3}] 0
+        hcon n [expr {($yL1 + $yL2) / 2.0}] [expr {$xc - 0.3}] [expr {$xc + 0.3}] 0
+        if {$b != 0} { hcon n [expr {$yL2 - 0.22}] [expr {$xc - 0.3}] [expr {$xc + 0.3}] } \
+        else { hcon n [expr {($yL1 + $yL2) / 2.0}] [expr {$xc - 0.3}] [expr {$xc + 0.3}] }
+        R li [expr {$xc - 0.085}] [expr {$b == 0 ? ($yL1 + $yL2) / 2.0 : $yL2 - 0.22}] [expr {$xc + 0.085}] [expr {$yL1 + 0.22}]
+        set ::bankx($s,$k) $xc
+        incr k
     }
-    return [expr {$w - 0.27}]
+    # the lines (poly over the columns makes the units' gates), joined at the ends, L2 broken at bit 0
+    set xo [expr {$s * (3.25 + 0.87 * 7 + 0.3 + 0.075)}]
+    set xb0 $::bankx($s,4)
+    R poly $xo [expr {$yL1 - 0.075}] [expr {$s * 1.605}] [expr {$yL1 + 0.075}]
+    R poly $xo [expr {$yL2 - 0.075}] [expr {$xb0 + $s * 0.375}] [expr {$yL2 + 0.075}]
+    R poly [expr {$xb0 - $s * 0.375}] [expr {$yL2 - 0.075}] [expr {$s * 1.605}] [expr {$yL2 + 0.075}]
+    R poly $xo [expr {$yL2 - 0.075}] [expr {$xo + $s * 0.15}] [expr {$yL1 + 0.075}]
+    R poly [expr {$s * 1.605}] [expr {$yL2 - 0.075}] [expr {$s * 1.935}] [expr {$yL1 + 0.075}]
+    pcon [expr {$s * 1.77}] [expr {($yL1 + $yL2) / 2.0}] v
+    v1 [expr {$s * 1.77}] [expr {($yL1 + $yL2) / 2.0}]
 }
-# bankdraw: the units' lengths LS (one for all, or one a unit), widths WS and models likewise; GNET one net for all or
-# one a unit: each group of neighbours with one gate net gets one poly, li and metal1 bar and one stub at the
-# group's middle. FLIP 1: gates up, sources and drains down (0: the other way round)
-proc bankdraw {x yc h runs gnet prefix model ws up down {ls 0.15} {flip 1}} {
-    set xu $x
-    set i 0
-    set k 0
-    set gs {}
-    if {$flip} { set sdch $down; set gch $up } else { set sdch $up; set gch $down }
-    foreach r $runs {
-        set n [expr {[llength $r] - 1}]
-        for {set u 0} {$u < $n} {incr u} {
-            set l [lindex $ls [expr {min($k, [llength $ls] - 1)}]]
-            set w [lindex $ws [expr {min($k, [llength $ws] - 1)}]]
-            set xu [expr {$xu + ($u == 0 ? $l / 2.0 + 0.29 : $l / 2.0 + 0.145 + $lp / 2.0 + 0.145)}]
-            set lp $l
-            # the gate contacts of units under 1.5 um carry no metal1 (it would add to the bar's wiring)
-            set vg [expr {$w >= 1.5 ? 100 : 0}]
-            set vgat([format %.3f $xu]) $vg
-            set d [mos $prefix[incr i] [lindex $model [expr {min($k, [llength $model] - 1)}]] $w $l $flip $vg]
-            set sl [expr {($h - 2.0 * [dict get $d dtop]) / 2.0}]
-            # units of one width sit against the source/drain side (short drops); units of several widths
-            # against the gate side, so that one bar at one height joins their gates
-            if {[llength [lsort -unique $ws]] > 1} { set sl [expr {-$sl}] }
-            set yd [expr {$flip ? $yc - $sl : $yc + $sl}]
-            select cell [dict get $d inst]
-            lassign [dict get $d ll] lx ly
-            move to [g [expr {$xu + $lx}]]um [g [expr {$yd + $ly}]]um
-            select clear
-            if {$u == 0} { drop $sdch [lindex $r 0] [expr {$xu + [dict get $d ws]}] $yd sd }
-            drop $sdch [lindex $r [expr {$u + 1}]] [expr {$xu + [dict get $d es]}] $yd sd
-            set gn [lindex $gnet [expr {min($k, [llength $gnet] - 1)}]]
-            set gy [expr {$yd + [dict get $d gy]}]
-            # a new group where the gate net changes or a run begins
-            if {$k == 0 || $gn ne [lindex $gs end 0]} {
-                lappend gs [list $gn $gy 1 $xu]
-            } else {
-                lset gs end end+1 $xu
-                if {$u == 0} { lset gs end 2 0 }
-            }
-            incr k
-        }
-        set xu [expr {$xu + $lp / 2.0 + 0.29 + 0.27}]
+# ================================================================ stage 2: the latch
+# n strip (the output nfets, MI (lvt, gate dip/din_) and MN (lvt)), bottoms aligned on yNb; p strip (the
+# output pfets, MPC and MP), tops aligned on yQt, 0.65 under it. MN and MP of a side share their gate poly,
+# and so do the output nfet and pfet; xp's drains at x = -1.05, xn's at +1.05
+set yNb [expr {$yL2 - 0.39 - 2.32}]
+set yQt [expr {$yNb - 0.65}]
+set nl [list {outn} {xp 0.15 1.0} {vss 0.6} {dip 0.15 2.0 nfetlvt} {yp} {xn 0.15 1.5 nfetlvt} {xp}]
+strip NL n -2.885 $yNb $nl
+strip NR n 0.905 $yNb [mirror_items $nl {outn outp xp xn xn xp dip din_ yp yn}]
+set ph [list {outn} {xp 0.15 2.5} {vdd 1.1} {xn 0.15 1.0} {xp} {clk 0.15 0.8}]
+strip Q p -2.885 $yQt [concat $ph {{vdd 1.39 1 {-0.45 0.45}}} [mirror_items $ph {outn outp xp xn xn xp}]] t
+
+# ---- the latch's wiring
+set kMI 1
+# MI's gate poly runs up into the bank's lines (one poly: MI's gate and the varactors' gates)
+set yXl [expr {$yNb + 2.32}]
+foreach stp {NL NR} s {-1 1} { gext $stp $kMI [expr {$yL2 - 0.07}] }
+# xp's link above the n strip: xp's drain column (-1.05) to MN2's gate (+1.27)
+gext NR 0 [expr {$yXl + 0.165}]
+pcon [gx NR 0] $yXl
+R m1 [expr {[sx NL 3] - 0.115}] $yNb [expr {[sx NL 3] + 0.115}] [expr {$yXl + 0.115}]
+R m1 [sx NL 3] [expr {$yXl - 0.115}] [gx NR 0] [expr {$yXl + 0.115}]
+# the gap: the shared polys (output inverters, MN/MP), the output inverters' gate contacts joined to the
+# drains of their side's latch node; MPC's gates on one li bar with a contact in the middle (clk)
+set yGp [expr {$yNb - 0.3}]
+foreach stp {NL NR} kO {0 2} kN {2 0} kc {3 0} s {-1 1} {
+    foreach kk [list $kO $kN] {
+        set x [gx $stp $kk]
+        R poly [expr {$x - 0.075}] $yQt [expr {$x + 0.075}] $yNb
     }
-    foreach grp $gs {
-        set xs [lrange $grp 3 end]
-        lassign $grp gn gy one
-        set a [lindex $xs 0]
-        set b [lindex $xs end]
-        # the stub at the group's middle, or (a group over several runs) at its unit nearest the cell's middle
-        set xm [expr {($a + $b) / 2.0}]
-        if {!$one} { set xm $a; foreach v $xs { if {abs($v) < abs($xm)} { set xm $v } } }
-        # units with metal1 on their gate contacts (1.5 um and wider) are joined on metal1 too
-        set all 1
-        foreach v $xs { if {!$vgat([format %.3f $v])} { set all 0 } }
-        if {[llength $xs] > 1} {
-            R poly [expr {$a-0.165}] [expr {$gy-0.165}] [expr {$b+0.165}] [expr {$gy+0.165}]
-            R li   [expr {$a-0.165}] [expr {$gy-0.085}] [expr {$b+0.165}] [expr {$gy+0.085}]
-            if {$all} { R m1 [expr {$a-0.145}] [expr {$gy-0.115}] [expr {$b+0.145}] [expr {$gy+0.115}] }
-        }
-        # one mcon under a stub that lands on the bar or on a unit without metal1
-        set kx [format %.3f $xm]
-        if {!$all && (![info exists vgat($kx)] || $vgat($kx) == 0)} { C mcon $xm $gy 0.17 0.17; C m1 $xm $gy 0.29 0.29 }
-        drop $gch $gn $xm $gy [expr {$flip ? "gu" : "gd"}]
+    pcon [gx $stp $kO] $yGp
+    set xd [sx $stp $kc]
+    set xq [sx Q [expr {$s < 0 ? 2 : 4}]]
+    R m1 [expr {$xd - 0.115}] [expr {$yGp - 0.115}] [expr {$xd + 0.115}] $yNb
+    R m1 [expr {$xq - 0.115}] $yQt [expr {$xq + 0.115}] [expr {$yGp + 0.115}]
+    R m1 [gx $stp $kO] [expr {$yGp - 0.115}] $xd [expr {$yGp + 0.115}]
+    # the outputs: n and p drains joined on metal2 across the gap
+    set xo [sx $stp [expr {$s < 0 ? 0 : 3}]]
+    v1 $xo [expr {$yNb + 0.2}]
+    v1 $xo [expr {$yQt - 0.2}]
+    R m2 [expr {$xo - 0.07}] [expr {$yQt - 0.2}] [expr {$xo + 0.07}] [expr {$yNb + 0.2}]
+}
+foreach k {2 3} { gext Q $k $yGp; pcon [gx Q $k] $yGp h 0 }
+R li [gx Q 2] [expr {$yGp - 0.085}] [gx Q 3] [expr {$yGp + 0.085}]
+mc 0 $yGp
+# xn's link under the p strip: MP1's gate (-1.27) to xn's drain column (+1.05)
+set yXn [expr {$yQt - 1.32}]
+gext Q 1 [expr {$yXn - 0.165}]
+pcon [gx Q 1] $yXn
+R m1 [expr {[sx Q 4] - 0.115}] [expr {$yXn - 0.115}] [expr {[sx Q 4] + 0.115}] [expr {$yQt - 1.0}]
+R m1 [gx Q 1] [expr {$yXn - 0.115}] [sx Q 4] [expr {$yXn + 0.115}]
+R nwell -3.3 $yBt 3.3 [expr {$yNb - 0.34}]
+
+# ================================================================ the inputs: switches, din / dinr / vref, clkb
+# MS1 (dq -> din, calb) and MS2 (vref -> din, cal) on the left, MS3 (vref -> dinr, vdd) on the right
+strip S n -6.91 [expr {$yPt - 2.5}] {{dq} {calb 0.15 2} {din} {cal 0.15 2} {vref}}
+strip S3 n 5.74 [expr {$yPt - 2.5}] {{vref} {vdd 0.15 2} {dinr}}
+set ySt [expr {$yPt - 0.5}]
+# the lines above the pair: dinr (its B bar), din (its A bars), vref (the switches)
+set yDr [expr {$yPt + 0.32}]
+set yDn [expr {$yPt + 0.82}]
+set yVr [expr {$yPt + 1.32}]
+R m2 0 [expr {$yDr - 0.07}] [sx S3 1] [expr {$yDr + 0.07}]
+R m2 [sx S 1] [expr {$yDn - 0.07}] 1.77 [expr {$yDn + 0.07}]
+R m2 [sx S 2] [expr {$yVr - 0.07}] [sx S3 0] [expr {$yVr + 0.07}]
+v1 0 $yDr
+foreach s {-1 1} { m1w [list [expr {$s * 1.77}] $yG [expr {$s * 1.77}] $yDn]; v1 [expr {$s * 1.77}] $yDn }
+m1w [list [sx S 1] $ySt [sx S 1] $yDn]; v1 [sx S 1] $yDn
+m1w [list [sx S 2] $ySt [sx S 2] $yVr]; v1 [sx S 2] $yVr
+m1w [list [sx S3 0] $ySt [sx S3 0] $yVr]; v1 [sx S3 0] $yVr
+m1w [list [sx S3 1] $ySt [sx S3 1] $yDr]; v1 [sx S3 1] $yDr
+m1w [list [sx S 0] $ySt [sx S 0] [expr {$yVr + 0.2}]]
+# MS3's gate on vdd: a contact under the strip, metal2 to MT's outer vdd contact
+gext S3 0 [expr {$yPt - 2.7}]
+pcon [gx S3 0] [expr {$yPt - 2.82}]
+v1 [gx S3 0] [expr {$yPt - 2.82}]
+m2w [list [gx S3 0] [expr {$yPt - 2.82}] 4.5 [expr {$yPt - 2.82}]]
+v1 4.5 [expr {$yPt - 2.82}]
+# MS1's and MS2's gate contacts under the strip, staggered
+gext S 0 [expr {$yPt - 2.7}]
+pcon [expr {[gx S 0] - 0.045}] [expr {$yPt - 2.82}]
+gext S 1 [expr {$yPt - 3.2}]
+pcon [gx S 1] [expr {$yPt - 3.32}]
+# vdd from MT's outer contacts and the dummies' gates straight up to the rail
+foreach k {0 2 14 16} { R m1 [expr {[sx P $k] - 0.115}] $yPt [expr {[sx P $k] + 0.115}] $yRl }
+# clkb: MT's contacts at the ends, down each side (metal1, x = +-5.25) to MR's gate contact; the two sides
+# joined by metal4 across the pair
+set xCk 5.25
+set yCk4 [expr {$yPb + 2.2}]
+foreach s {-1 1} {
+    m1p [list [expr {$s * 4.95}] $yG [expr {$s * $xCk}] $yG [expr {$s * $xCk}] [expr {$yMt - 0.365}] [expr {$s * 2.75}] [expr {$yMt - 0.365}]]
+    stack [expr {$s * $xCk}] $yCk4 1 4
+}
+R m4 [expr {-$xCk - 0.2}] [expr {$yCk4 - 0.15}] [expr {$xCk + 0.2}] [expr {$yCk4 + 0.15}]
+# ================================================================ the DFE code gates (OAI21), one block a side
+# ga_k = not(dfe_k and (dfep or cal)). Cells with shared gate polys, pfets over nfets: pfet row vdd [cal] qa
+# [dfep] ga [dfe_k] vdd, nfet row ma [cal] ga [dfep] ma [dfe_k] vss (bit 2's nfets as two 1.5 um fingers
+# each, its two extra polys rising past the pfet row's end); bits 0 and 1 mirrored about a shared vdd /
+# vss. All gate contacts in one row above the pfets (pitch 0.5), the inputs on metal2 up to metal3
+# tracks; in the gap the ga links (li) and the ga lines (metal1) out to the right, the pfets' vdd on
+# metal2; under the nfets the ma links (li) and vss.
+set yOp -7.5
+set yOn [expr {$yOp - 1.5}]
+set yOpad [expr {$yOp + 0.42 + 0.4}]
+set p2 {{vdd 0.35} {cal 0.15 0.42} {qa2 0.35} {dfep 0.15 0.42} {ga2 0.35} {dfe2 0.15 0.42} {vdd 0.35}}
+set n2 {{ma2 0.35} {cal 0.15 0.42} {ga2 0.35} {dfep 0.15 1.5} {ma2 0.35} {dfe2 0.15 1.5} {vss 0.5} {dfe2 0.15 1.5} {ma2 0.35} {dfep 0.15 1.5} {ga2 0.35}}
+set p01 {{vdd 0.35} {cal 0.15 0.42} {qa0 0.35} {dfep 0.15 0.42} {ga0 0.35} {dfe0 0.15 0.42} {vdd 0.35} {dfe1 0.15 0.42} {ga1 0.35} {dfep 0.15 0.42} {qa1 0.35} {cal 0.15 0.42} {vdd 0.35}}
+set n01 {{ma0 0.35} {cal 0.15 0.42} {ga0 0.35} {dfep 0.15 0.75} {ma0 0.35} {dfe0 0.15 0.75} {vss 0.35} {dfe1 0.15 1.5} {ma1 0.35} {dfep 0.15 1.5} {ga1 0.35} {cal 0.15 0.42} {ma1 0.35}}
+set xO2 -16.0
+set xO01 [expr {$xO2 + 3.3}]
+foreach s {-1 1} side {L R} {
+    set map [expr {$s < 0 ? {} : {ga2 gb2 ga1 gb1 ga0 gb0 qa2 qb2 qa1 qb1 qa0 qb0 ma2 mb2 ma1 mb1 ma0 mb0 dfep dfen}}]
+    set mp2 [lmap it $p2 {lreplace $it 0 0 [expr {[dict exists $map [lindex $it 0]] ? [dict get $map [lindex $it 0]] : [lindex $it 0]}]}]
+    set mn2 [lmap it $n2 {lreplace $it 0 0 [expr {[dict exists $map [lindex $it 0]] ? [dict get $map [lindex $it 0]] : [lindex $it 0]}]}]
+    set mp01 [lmap it $p01 {lreplace $it 0 0 [expr {[dict exists $map [lindex $it 0]] ? [dict get $map [lindex $it 0]] : [lindex $it 0]}]}]
+    set mn01 [lmap it $n01 {lreplace $it 0 0 [expr {[dict exists $map [lindex $it 0]] ? [dict get $map [lindex $it 0]] : [lindex $it 0]}]}]
+    mstrip OP2$side p $s $xO2 $yOp $mp2
+    mstrip ON2$side n $s $xO2 $yOn $mn2 t
+    # on the left, the cal inverter (MIC, calb) after bit 1: its pfet on the last vdd, its nfet a strip of its own
+    if {$s < 0} { set mp01 [lreplace $mp01 end end {vdd 0.97} {cal 0.15 0.42} {calb 0.35} {cal 0.15 0.42} {vdd 0.35}] }
+    mstrip OP1$side p $s $xO01 $yOp $mp01
+    mstrip ON1$side n $s $xO01 $yOn $mn01 t
+    if {$s < 0} {
+        mstrip MICN n -1 [expr {$xO01 + [slen $n01] + 0.27}] $yOn {{vss 0.35} {cal 0.15 0.42} {calb 0.35}} t
+        set x [gx MICN 0]
+        R poly [expr {$x - 0.075}] $yOn [expr {$x + 0.075}] $yOp
+        foreach k {6 7} { gext OP1$side $k [expr {$yOpad + 0.1}]; vpad [gx OP1$side $k] $yOpad }
+        R m1 [gx OP1$side 6] [expr {$yOpad - 0.185}] [gx OP1$side 7] [expr {$yOpad + 0.185}]
     }
+    # shared polys through the gap; every gate's contact in the row above the pfets
+    foreach {pn nn ng} [list OP2$side ON2$side 3 OP1$side ON1$side 6] {
+        for {set k 0} {$k < $ng} {incr k} {
+            set x [gxx $pn $k]
+            R poly [expr {$x - 0.075}] $yOn [expr {$x + 0.075}] $yOp
+            gext $pn [gi $pn $k] [expr {$yOpad + 0.1}]
+            vpad $x $yOpad
+        }
+    }
+    foreach k {3 4} {
+        set x [gxx ON2$side $k]
+        R poly [expr {$x - 0.075}] $yOn [expr {$x + 0.075}] [expr {$yOpad + 0.1}]
+        vpad $x $yOpad
+    }
+    # well and its tap (butted at the outer vdd contact, joined to the edge's vdd)
+    R nwell [expr {$s * $XE}] [expr {$yOp - 0.3}] [expr {$s * 7.37}] [expr {$yOpad + 0.3}]
+    set xt [expr {-$s * ($xO2 - 0.215)}]
+    R nsd [expr {-$s * $xO2}] $yOp [expr {-$s * ($xO2 - 0.43)}] [expr {$yOp + 0.42}]
+    dcon ns $xt $yOp [expr {$yOp + 0.42}]
+    R li [cx OP2$side 0] [expr {$yOp + 0.04}] $xt [expr {$yOp + 0.38}]
+    R m1 [cx OP2$side 0] $yOp [expr {$s * ($XE - 0.3)}] [expr {$yOp + 0.42}]
+    # pfets' vdd: metal2 along the pfet row, from the edge's vdd (via1 on its metal1)
+    foreach {pn k} [concat [list OP2$side 0 OP2$side 3 OP1$side 0 OP1$side 3 OP1$side 6] [expr {$s < 0 ? {OP1L 8} : {}}]] { v1 [cx $pn $k] [expr {$yOp + 0.21}] }
+    R m2 [cx OP2$side 0] [expr {$yOp + 0.14}] [cx OP1$side [expr {$s < 0 ? 8 : 6}]] [expr {$yOp + 0.28}]
+    # the ga links (li) across the gap, then metal1 lines to the block's end
+    set ya [expr {$yOp - 0.3}]; set yb [expr {$yOp - 0.76}]; set yc [expr {$yOp - 1.22}]
+    foreach {pn pk nn nk yt xe} [list OP2$side 2 ON2$side 1 $ya 7.1 OP1$side 2 ON1$side 1 $yb 6.8 OP1$side 4 ON1$side 5 $yc 6.3] {
+        set xp [cx $pn $pk]; set xn [cx $nn $nk]; set xe [expr {$s * $xe}]
+        wire li 0.17 [list $xp $yOp $xp $yt $xn $yt $xn $yOn]
+        C mcon $xp $yt 0.17 0.17
+        R m1 [expr {min($xp, $xe) - 0.145}] [expr {$yt - 0.115}] [expr {max($xp, $xe) + 0.145}] [expr {$yt + 0.115}]
+        v1 $xe $yt
+    }
+    # bit 2's second ga2 contact up to its line
+    set xg [cx ON2$side 5]
+    wire li 0.17 [list $xg $yOn $xg $ya]
+    C mcon $xg $ya 0.17 0.17
+    # the ma links (li) under the nfets, vss down to metal2 from the edge
+    set yd [expr {$yOn - 1.5 - 0.3}]
+    foreach {nn ks yl} [list ON2$side {0 2 4} $yd ON1$side {0 2} [expr {$yOn - 0.75 - 0.3}] ON1$side {4 6} $yd] {
+        set xs [lmap k $ks {cx $nn $k}]
+        foreach x $xs { R li [expr {$x - 0.085}] $yl [expr {$x + 0.085}] [expr {$yOn - 0.3}] }
+        R li [expr {[tcl::mathfunc::min {*}$xs] - 0.085}] [expr {$yl - 0.085}] [expr {[tcl::mathfunc::max {*}$xs] + 0.085}] [expr {$yl + 0.085}]
+    }
+    set yv [expr {$yd - 0.4}]
+    foreach {nn k} [list ON2$side 3 ON1$side 3] {
+        set x [cx $nn $k]
+        R m1 [expr {$x - 0.115}] [expr {$yv - 0.16}] [expr {$x + 0.115}] [expr {$yOn - 1.0}]
+        v1 $x $yv
+    }
+    R m2 [expr {$s * ($XE - 0.3)}] [expr {$yv - 0.13}] [cx ON1$side 3] [expr {$yv + 0.13}]
+    # ga lines (metal2) to the DFE's gate contacts
+    set g [expr {$s < 0 ? "ga" : "gb"}]
+    m2w [list [expr {$s * 7.1}] $ya [expr {$s * 5.0}] $ya [expr {$s * 5.0}] [expr {$yR1t + 0.32}] [expr {$s * 4.6}] [expr {$yR1t + 0.32}]]
+    v1 [expr {$s * 4.6}] [expr {$yR1t + 0.32}]
+    m2w [list [expr {$s * 6.8}] $yb [expr {$s * 5.6}] $yb [expr {$s * 5.6}] [expr {$yR2t + 0.415}] [expr {$s * 4.65}] [expr {$yR2t + 0.415}]]
+    v1 [expr {$s * 4.65}] [expr {$yR2t + 0.415}]
+    m2w [list [expr {$s * 6.3}] $yc [expr {$s * 6.3}] [expr {$yR2b - 0.32}] [expr {$s * 4.0}] [expr {$yR2b - 0.32}]]
+    v1 [expr {$s * 4.0}] [expr {$yR2b - 0.32}]
 }
 
-# a tap column: diffusion 0.41 wide, contact 0.17 inside it by 0.12, li over, mcon and metal1 over that
-proc tapcol {x yc h type} {
-    set hy [expr {$h / 2.0}]
-    R ${type}sd [expr {$x-0.205}] [expr {$yc-$hy}] [expr {$x+0.205}] [expr {$yc+$hy}]
-    R li [expr {$x-0.165}] [expr {$yc-$hy+0.04}] [expr {$x+0.165}] [expr {$yc+$hy-0.04}]
-    R ${type}sc [expr {$x-0.085}] [expr {$yc-$hy+0.12}] [expr {$x+0.085}] [expr {$yc+$hy-0.12}]
-    R mcon [expr {$x-0.085}] [expr {$yc-$hy+0.12}] [expr {$x+0.085}] [expr {$yc+$hy-0.12}]
-    R m1 [expr {$x-0.115}] [expr {$yc-$hy+0.06}] [expr {$x+0.115}] [expr {$yc+$hy-0.06}]
-}
-# a horizontal tap strip (the pair's ring): the same layers turned
-proc tapstrip {x1 x2 y type} {
-    R ${type}sd $x1 [expr {$y-0.205}] $x2 [expr {$y+0.205}]
-    R li [expr {$x1+0.04}] [expr {$y-0.165}] [expr {$x2-0.04}] [expr {$y+0.165}]
-    R ${type}sc [expr {$x1+0.12}] [expr {$y-0.085}] [expr {$x2-0.12}] [expr {$y+0.085}]
-}
-
-# ---------------------------------------------------------------- wiring
-# vert NET X {CHANNELS}: a metal4 vertical at X joining the net's tracks in those channels
-set ::verts {}
-set ::vias {}
-set ::svias {}
-proc vert {net x chs} {
-    set ys {}
-    foreach ch $chs {
-        if {![info exists ::trk($ch,$net)]} { error "vert $net: no track in $ch" }
-        lappend ys $::trk($ch,$net)
-        lappend ::pts($ch,$net) $x
-        lappend ::vias [list $x $::trk($ch,$net) $net $ch]
+# ================================================================ the trim drivers (row 1 under the banks)
+# cp_k = not ep_k, m units of N 0.42 / P 0.84 for weight m: as fingers of 0.84 / 1.68 (bit 0 one of 0.42 /
+# 0.84), nfets over pfets with shared polys, the gate contacts under the pfets; the outputs' n and p
+# contacts joined by li across the gap, the n contacts up to four metal2 tracks under the bank, and from
+# them to the bank's columns. vss (nfets) and vdd (pfets) on metal2 along the rows from the edges.
+set yDn -14.1
+set yDp [expr {$yDn - 0.84 - 0.55}]
+set yDpad [expr {$yDp - 1.68 - 0.4}]
+set dn {{cp1 0.35} {ep1 0.15 0.84} {vss 0.35} {ep3 0.15 0.84} {cp3 0.35} {ep3 0.15 0.84} {vss 0.35} {ep3 0.15 0.84} {cp3 0.35} {ep3 0.15 0.84} {vss 0.35} {ep2 0.15 0.84} {cp2 0.35} {ep2 0.15 0.84} {vss 0.35} {ep0 0.15 0.42} {cp0 0.35}}
+set ycp {cp1 -12.5 cp3 -12.92 cp2 -13.34 cp0 -13.76}
+foreach s {-1 1} side {L R} {
+    set map [expr {$s < 0 ? {} : {cp0 cn0 cp1 cn1 cp2 cn2 cp3 cn3 ep0 en[0] ep1 en[1] ep2 en[2] ep3 en[3]}}]
+    set mn [lmap it $dn {lreplace $it 0 0 [expr {[dict exists $map [lindex $it 0]] ? [dict get $map [lindex $it 0]] : [lindex $it 0]}]}]
+    set mp {}
+    foreach it $mn {
+        if {[llength $it] > 2} { lappend mp [list [lindex $it 0] [lindex $it 1] [expr {2 * [lindex $it 2]}]] } \
+        else { lappend mp [list [string map {vss vdd} [lindex $it 0]] [lindex $it 1]] }
     }
-    set w [expr {$net in {vdd vss} ? 2.0 : 0.4}]
-    R m4 [expr {$x-$w/2}] [expr {[tcl::mathfunc::min {*}$ys]-0.2}] [expr {$x+$w/2}] [expr {[tcl::mathfunc::max {*}$ys]+0.2}]
-    lappend ::verts [list $net $x [expr {[tcl::mathfunc::min {*}$ys]-0.2}] [expr {[tcl::mathfunc::max {*}$ys]+0.2}]]
-}
-
-# check: a source/drain drop from above and one from below at the same x (within 0.45 um) must be one net or
-# keep apart in y; a metal3 gate stub and a metal4 drop of another net (or of the same net, not touching)
-# keep 0.65 um apart where the stub passes the drop's track. Prints each clash.
-proc check_drops {} {
-    set n 0
-    foreach a $::drops {
-        lassign $a cha na xa ya ka
-        if {![info exists ::trk($cha,$na)]} continue
-        set ta $::trk($cha,$na)
-        foreach b $::drops {
-            lassign $b chb nb xb yb kb
-            if {$cha ne $chb || $na eq $nb || abs($xa-$xb) > 0.45} continue
-            set tb $::trk($chb,$nb)
-            set lo1 [expr {min($ya,$ta)}]; set hi1 [expr {max($ya,$ta)}]
-            set lo2 [expr {min($yb,$tb)}]; set hi2 [expr {max($yb,$tb)}]
-            set m1a [expr {$ka eq "sd"}]; set m1b [expr {$kb eq "sd"}]
-            if {$m1a != $m1b || ($ya - $ta) * ($yb - $tb) > 0} continue
-            set gap [expr {$m1a ? 0.45 : 0.65}]
-            if {abs($xa-$xb) < $gap && $hi1 + 0.2 > $lo2 && $hi2 + 0.2 > $lo1 && $xa < $xb} {
-                puts "CLASH $cha: $ka $na at $xa and $kb $nb at $xb"; incr n
-            }
-        }
+    set xl -8.05
+    mstrip DN$side n $s $xl $yDn $mn t
+    mstrip DP$side p $s $xl $yDp $mp t
+    for {set k 0} {$k < 8} {incr k} {
+        set x [gxx DN$side $k]
+        gext DN$side [gi DN$side $k] $yDp
+        gext DP$side [gi DP$side $k] [expr {$yDpad + 0.1}]
+        vpad $x $yDpad
     }
-    foreach v $::vias {
-        lassign $v x y net ch
-        foreach b $::drops {
-            lassign $b chb nb xb yb kb
-            if {$chb ne $ch || $kb eq "sd"} continue
-            set tb $::trk($chb,$nb)
-            set d [expr {abs($x-$xb)}]
-            if {$d > 0.001 && $d < 0.645 && $y > min($yb,$tb) - 0.5 && $y < max($yb,$tb) + 0.5} {
-                puts "CLASH $ch: drop $net at $x and stub $nb at $xb"; incr n
-            }
-        }
-    }
-    # metal4 verticals of different nets: 0.7 um apart where their spans overlap
-    foreach a $::verts {
-        lassign $a na xa ya1 ya2
-        foreach b $::verts {
-            lassign $b nb xb yb1 yb2
-            if {$na ne $nb && $xa < $xb && $xb - $xa < 0.695 && $ya2 > $yb1 - 0.3 && $yb2 > $ya1 - 0.3} {
-                puts "CLASH m4: $na at $xa and $nb at $xb"; incr n
-            }
-        }
-    }
-    puts "CHECK $n clashes"
-}
-
-proc wire_all {} {
-    # the drops
-    foreach dr $::drops {
-        lassign $dr ch net x y0 kind
-        if {![info exists ::trk($ch,$net)]} { error "no track for $net in $ch" }
-        set yt $::trk($ch,$net)
-        lappend ::pts($ch,$net) $x
-        if {$kind eq "sd"} {
-            R m1 [expr {$x-0.115}] $y0 [expr {$x+0.115}] $yt
-            # one via where two drops of a net meet the track closer than 0.45 um (their pads are joined below)
-            set near 0
-            if {[info exists ::v1at($ch,$net)]} {
-                foreach xo $::v1at($ch,$net) { if {abs($xo - $x) < 0.45} { set near 1 } }
-            }
-            if {!$near} { v1 $x $yt; lappend ::v1at($ch,$net) $x }
+    # outputs: n and p contacts joined by li; supplies on metal2 along the rows
+    for {set k 0} {$k < 9} {incr k} {
+        set net $::sn(DN$side,[ci DN$side $k])
+        set x [cx DN$side $k]
+        if {$net eq "vss"} {
+            v1 $x [expr {$yDn - 0.7}]
+            v1 [cx DP$side $k] [expr {$yDp - 0.84}]
         } else {
-            # gate: via1 + via2 stacked 0.1 um off the poly contact, away from the diffusion, then metal3
-            set yv [expr {$kind eq "gd" ? $y0 - 0.1 : $y0 + 0.1}]
-            R m1 [expr {$x-0.145}] $y0 [expr {$x+0.145}] [expr {$kind eq "gd" ? $yv - 0.16 : $yv + 0.16}]
-            v1 $x $yv
-            C m2 $x $yv 0.37 0.37
-            v2 $x $yv
-            R m3 [expr {$x-0.17}] $yv [expr {$x+0.17}] $yt
-            v2 $x $yt
+            R li [expr {$x - 0.085}] [expr {$yDp - 0.1}] [expr {$x + 0.085}] [expr {$yDn - 0.4}]
         }
     }
-    # two drops of one net that meet one track less than 0.45 um apart: their pads joined
-    foreach a $::drops {
-        lassign $a ch na xa ya ka
-        if {$ka ne "sd"} continue
-        foreach b $::drops {
-            lassign $b chb nb xb yb kb
-            if {$kb ne "sd" || $chb ne $ch || $nb ne $na || $xb <= $xa || $xb - $xa >= 0.45} continue
-            set yt $::trk($ch,$na)
-            R m1 $xa [expr {$yt-0.16}] $xb [expr {$yt+0.16}]
-        }
+    R m2 [expr {$s * ($XE - 0.3)}] [expr {$yDn - 0.77}] [cx DN$side 7] [expr {$yDn - 0.63}]
+    R m2 [expr {$s * 13.9}] [expr {$yDp - 0.91}] [cx DP$side 7] [expr {$yDp - 0.77}]
+    R m1 [expr {$s * 13.9}] [expr {$yDp - 1.2}] [expr {$s * ($XE - 0.3)}] [expr {$yDp - 0.5}]
+}
+# the drivers' pfets in the latch's well, tapped at each row's outer end
+R nwell -$XE [expr {$yDp - 1.68 - 0.3}] -3.25 [expr {$yDp + 0.2}]
+R nwell 3.25 [expr {$yDp - 1.68 - 0.3}] $XE [expr {$yDp + 0.2}]
+foreach s {-1 1} {
+    set x [expr {$s * 13.9}]
+    R nsd [expr {$x - 0.205}] [expr {$yDp - 1.2}] [expr {$x + 0.205}] [expr {$yDp - 0.5}]
+    dcon ns $x [expr {$yDp - 1.2}] [expr {$yDp - 0.5}]
+    v1 $x [expr {$yDp - 0.84}]
+}
+
+# ================================================================ row 2: the trim decode
+# Left, one cell a bit k (1 3 2 0 from the outside in, under the drivers' gate contacts of ep1, ep3, ep2,
+# ep0): MIT_k (trimb_k = not trim_k) and MGP_k (ep_k = NOR(trimb_k, trim4)) on shared polys, nfets over
+# pfets: n trimb [trim_k] vss [trimb] ep [trim4] vss, p trimb [trim_k] vdd [trimb] m [trim4] ep. Right:
+# MGN_k (en_k = NOR(trimb_k, trim4b)) cells n en [trimb_k] vss [trim4b] en, p vdd [trimb_k] m [trim4b] en,
+# and MIS (trim4b = not trim4). trim_k and trim4 / trim4b contacts above the nfets (trim4 / trim4b on one
+# metal1 line), trimb_k's contact in the gap; trimb_k and trim4 cross on metal4 lines over the bottom rail.
+set yEn -19.95
+set yEp [expr {$yEn - 0.42 - 0.75}]
+set yEg [expr {$yEn - 0.42 - 0.34}]
+set yE4 [expr {$yEn + 0.35}]
+set yEt [expr {$yEn + 1.0}]
+set ybus {}
+for {set k 0} {$k < 5} {incr k} { lappend ybus [expr {$yBt - 0.45 - 0.65 * $k}] }
+# bus lines: trimb3 trimb2 trimb1 trimb0 trim4
+foreach y $ybus { R m4 [expr {-$XE + 0.4}] [expr {$y - 0.15}] [expr {$XE - 0.4}] [expr {$y + 0.15}] }
+proc busy {net} { return [lindex $::ybus [dict get {trimb[3] 0 trimb[2] 1 trimb[1] 2 trimb[0] 3 trim4 4} $net]] }
+set kx {1 -15.15 3 -12.2 2 -9.25 0 -6.3}
+foreach {k x0} $kx {
+    set n [list [list trimb\[$k\] 0.55] [list trim$k 0.15 0.42] {vss 0.55} [list trimb\[$k\] 0.15 0.42] [list ep$k 0.55] {trim4 0.15 0.42} {vss 0.55}]
+    set p [list [list trimb\[$k\] 0.55] [list trim$k 0.15 0.84] {vdd 0.55} [list trimb\[$k\] 0.15 0.84] [list m$k 0.55] {trim4 0.15 0.84} [list ep$k 0.55]]
+    strip EN$k n $x0 $yEn $n t
+    strip EP$k p $x0 $yEp $p t
+    for {set g 0} {$g < 3} {incr g} { R poly [expr {[gx EN$k $g] - 0.075}] $yEp [expr {[gx EN$k $g] + 0.075}] [expr {$yEn - 0.42}] }
+    # trim_k above (its port), trim4 above on its line, trimb_k's gate in the gap joined to its drains
+    gext EN$k 0 [expr {$yEt + 0.1}]; vpad [gx EN$k 0] $yEt
+    gext EN$k 2 [expr {$yE4 + 0.1}]; vpad [gx EN$k 2] $yE4
+    vpad [gx EN$k 1] $yEg
+    wire li 0.17 [list [sx EN$k 0] [expr {$yEn - 0.42}] [sx EN$k 0] $yEg [gx EN$k 1] $yEg]
+    R li [expr {[sx EN$k 0] - 0.085}] $yEp [expr {[sx EN$k 0] + 0.085}] $yEg
+    # ep: n drain to p drain across the gap (li), out on metal2 upward
+    wire li 0.17 [list [sx EN$k 2] [expr {$yEn - 0.42}] [sx EN$k 2] $yEg [sx EP$k 3] $yEg [sx EP$k 3] $yEp]
+    v1 [sx EN$k 2] [expr {$yEn - 0.21}]
+    # supplies: vss on metal2 from the n sources down to the bottom rail, vdd on metal1 to the rail
+    foreach c {1 3} {
+        v1 [sx EN$k $c] [expr {$yEn - 0.21}]
+        R m2 [expr {[sx EN$k $c] - 0.07}] $yBt [expr {[sx EN$k $c] + 0.07}] [expr {$yEn - 0.21}]
     }
-    # the tracks: each from its leftmost to its rightmost point (mirror-image nets are mirror images by placement)
-    foreach key [array names ::pts] {
-        lassign [split $key ,] ch net
-        set xs $::pts($key)
-        set y $::trk($key)
-        set hw [expr {$::trw($key) / 2.0}]
-        if {[info exists ::split($key)]} {
-            # a split track: one piece on each side of the middle
-            foreach side {-1 1} {
-                set sx [lmap v $xs {expr {$v * $side > 0 ? $v : [continue]}}]
-                if {$sx eq ""} continue
-                R m2 [expr {[tcl::mathfunc::min {*}$sx]-0.25}] [expr {$y-$hw}] [expr {[tcl::mathfunc::max {*}$sx]+0.25}] [expr {$y+$hw}]
-            }
-            set ::span($key) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
-            continue
-        }
-        set a [tcl::mathfunc::min {*}$xs]
-        set b [tcl::mathfunc::max {*}$xs]
-        set ::span($key) [list $a $b]
-        R m2 [expr {$a-0.25}] [expr {$y-$hw}] [expr {$b+0.25}] [expr {$y+$hw}]
+    R m1 [expr {[sx EP$k 1] - 0.115}] $yBt [expr {[sx EP$k 1] + 0.115}] $yEp
+    # trimb_k down to its bus line (metal3 from the p drain, metal4 over the rail)
+    set xb [sx EP$k 0]
+    stack $xb [expr {$yEp - 0.55}] 1 3
+    R m3 [expr {$xb - 0.15}] [expr {[busy trimb\[$k\]] - 0.2}] [expr {$xb + 0.15}] [expr {$yEp - 0.55}]
+    v3 $xb [busy trimb\[$k\]]
+}
+R m1 [gx EN1 2] [expr {$yE4 - 0.185}] [gx EN0 2] [expr {$yE4 + 0.185}]
+# right: MGN_k cells (en0 nearest the middle, then en2 en3 en1) and MIS outermost
+set kxr {0 3.65 2 5.9 3 8.15 1 10.4}
+foreach {k x0} $kxr {
+    set n [list {vss 0.55} [list trimb\[$k\] 0.15 0.42] [list en\[$k\] 0.55] {trim4b 0.15 0.42} {vss 0.55}]
+    set p [list {vdd 0.55} [list trimb\[$k\] 0.15 0.84] [list mgn\[$k\] 0.55] {trim4b 0.15 0.84} [list en\[$k\] 0.55]]
+    strip FN$k n $x0 $yEn $n t
+    strip FP$k p $x0 $yEp $p t
+    for {set g 0} {$g < 2} {incr g} {
+        R poly [expr {[gx FN$k $g] - 0.075}] $yEp [expr {[gx FN$k $g] + 0.075}] [expr {$yEn - 0.42}]
     }
-    foreach v $::vias { lassign $v x y; v23 $x $y }
-    foreach v $::svias { lassign $v x y; vsup $x $y }
-    # shared tracks: the nets' drawn spans must keep 0.2 um apart
-    foreach key [array names ::shared] {
-        lassign [split $key ,] ch t
-        set nets [split $t |]
-        foreach n1 $nets {
-            foreach n2 $nets {
-                if {$n1 ne $n2 && [info exists ::span($ch,$n1)] && [info exists ::span($ch,$n2)]} {
-                    lassign $::span($ch,$n1) a1 b1
-                    lassign $::span($ch,$n2) a2 b2
-                    if {$b1 + 0.7 > $a2 && $b2 + 0.7 > $a1} { error "track $t in $ch: $n1 and $n2 overlap" }
-                }
-            }
-        }
+    gext FN$k 0 [expr {$yEt + 0.1}]; vpad [expr {[gx FN$k 0] - 0.1}] $yEt
+    gext FN$k 1 [expr {$yE4 + 0.1}]; vpad [gx FN$k 1] $yE4
+    wire li 0.17 [list [sx FN$k 1] [expr {$yEn - 0.42}] [sx FN$k 1] $yEg [sx FP$k 2] $yEg [sx FP$k 2] $yEp]
+    v1 [sx FN$k 1] [expr {$yEn - 0.21}]
+    foreach c {0 2} {
+        v1 [sx FN$k $c] [expr {$yEn - 0.21}]
+        R m2 [expr {[sx FN$k $c] - 0.07}] $yBt [expr {[sx FN$k $c] + 0.07}] [expr {$yEn - 0.21}]
     }
+    R m1 [expr {[sx FP$k 0] - 0.115}] $yBt [expr {[sx FP$k 0] + 0.115}] $yEp
+    # trimb_k up from its bus line (metal4) to its contact above the nfets
+    set xb [expr {[gx FN$k 0] - 0.1}]
+    stack $xb $yEt 1 3
+    R m3 [expr {$xb - 0.17}] [expr {[busy trimb\[$k\]] - 0.2}] [expr {$xb + 0.17}] $yEt
+    v3 $xb [busy trimb\[$k\]]
 }
+strip FNS n 12.65 $yEn {{vss 0.55} {trim4 0.15 0.42} {trim4b 0.55}} t
+strip FPS p 12.65 $yEp {{vdd 0.55} {trim4 0.15 0.84} {trim4b 0.55}} t
+R poly [expr {[gx FNS 0] - 0.075}] $yEp [expr {[gx FNS 0] + 0.075}] [expr {$yEn - 0.42}]
+gext FNS 0 [expr {$yEt + 0.1}]; vpad [gx FNS 0] $yEt
+stack [gx FNS 0] $yEt 1 3
+R m3 [expr {[gx FNS 0] - 0.17}] [expr {[busy trim4] - 0.2}] [expr {[gx FNS 0] + 0.17}] $yEt
+v3 [gx FNS 0] [busy trim4]
+R li [expr {[sx FNS 1] - 0.085}] $yEp [expr {[sx FNS 1] + 0.085}] [expr {$yEn - 0.42}]
+R m1 [expr {[sx FNS 1] - 0.115}] [expr {$yEn - 0.1}] [expr {[sx FNS 1] + 0.115}] [expr {$yE4 + 0.185}]
+v1 [sx FNS 0] [expr {$yEn - 0.21}]
+R m2 [expr {[sx FNS 0] - 0.07}] $yBt [expr {[sx FNS 0] + 0.07}] [expr {$yEn - 0.21}]
+R m1 [expr {[sx FPS 0] - 0.115}] $yBt [expr {[sx FPS 0] + 0.115}] $yEp
+R m1 [gx FN0 1] [expr {$yE4 - 0.185}] [sx FNS 1] [expr {$yE4 + 0.185}]
+foreach s {-1 1} {
+    set x [expr {$s * 15.7}]
+    R nsd [expr {$x - 0.205}] [expr {$yEp - 0.84}] [expr {$x + 0.205}] $yEp
+    dcon ns $x [expr {$yEp - 0.84}] $yEp
+    R m1 $x [expr {$yEp - 0.6}] [expr {$s * ($XE - 0.3)}] [expr {$yEp - 0.24}]
+}
+R nwell 3.25 [expr {$yBt + 0.2}] $XE [expr {$yEp + 0.2}]
+R nwell -$XE [expr {$yBt + 0.2}] -3.25 [expr {$yEp + 0.2}]
 
-# ================================================================ the floorplan
-set N sky130_fd_pr__nfet_01v8
-set P sky130_fd_pr__pfet_01v8
-set LV sky130_fd_pr__nfet_01v8_lvt
-
-# ---- RZ: the input switches (nfets, gates up, drains and sources down into CA beside the pair's gates)
-# and on each side the steering gate's nfets (MGBn*: gdb = NOR(dfen, cal) on the right, MGAn* on the left)
-set rzmid [list [list dev XMS2 $N 2 0.15 vref cal din] [list dev XMS1 $N 2 0.15 din calb dq] \
-    [list dev XMS3 $N 2 0.15 vref vdd dinr] {gap 1.3}]
-lassign [half [list {tap} {gap 1.3} [list dev XMGBn2 $N 0.42 0.15 vss cal gdb] [list dev XMGBn1 $N 1 0.15 gdb dfen vss] {tap}]] rzl rzr
-set rz [concat $rzl $rzmid $rzr]
-# ---- RA: the pair in one strip (each side's two fingers share its drain, the sides the middle source) with
-# its dummies, each side's half of MT, the ring's gaps, the steering gate's pfets
-set ramid [list bank {{vdd vdd} {tail dip tail din_ tail} {vdd vdd}} {vdd din din dinr dinr vdd} XMIN $P 3 0.3]
-lassign [half [list [list bank {{tail vdd tail}} clkb XMT $P 2 0.15] {gap 1.2} \
-    [list dev XMGBp2 $P 0.84 0.15 vdd cal mgb] [list dev XMGBp1 $P 0.84 0.15 mgb dfen gdb] {tap}]] ral rar
-# ---- RT: the steering units (four under one bar, td at both ends, dip/din_ under the pair's drains), a tap, the
-# limiters (b2 b1 b2 b2 right, b2 b1 b2 b0 left, from the middle), MDL9 or its dummy: td one track over them
-set rtl [list {tap} [list dev XMDD $P 0.6 0.5 vdd:2 vdd vdd:2] \
-    [list bank {{td tail td tail td}} {dfeb0 dfeb2 dfeb1 dfeb2} LXMDL $P 0.42 0.47] {tap} \
-    [list bank {{td dip td dip td}} gda XMDA $P 0.42]]
-set rtr [list [list bank {{td din_ td din_ td}} gdb XMDB $P 0.42] {tap} \
-    [list bank {{td tail td tail td}} {dfeb2 dfeb1 dfeb2 dfeb2} XMDL $P 0.42 0.47] \
-    [list dev XMDL9 $P 0.6 0.5 td vss tail] {tap}]
-# ---- RB: MR (flipped: its drain up into CAC beside MI's gate), MI and the varactors under one bar
-set bank [list {yn vss}]
-foreach {net n} {cn3 8 cn2 4 cn1 2 cn0 1} { lappend bank [lrepeat [expr {$n + 1}] $net] }
-lassign [half [list [list dev XMR2 $N 1 0.15 vss clkb din_ 0] \
-    [list bank $bank din_ XMCN [concat $LV [lrepeat 15 $N]] [concat 2 [lrepeat 15 0.6]]] {tap}]] rbl rbr
-# ---- RC: stage 2's nfets (drains up into CBC, gates down into CCD); MOPn 0.07 um out, under MOPp's stub
-lassign [half [list [list dev XMN2 $LV 1.5 0.15 xn xp yn] {gap 0.07} [list dev XMOPn $N 1 0.15 vss xn outp] {tap}]] rcl rcr
-# ---- RD: the latch and output pfets (gates up into CCD beside the nfets' gates, drains down into C4)
-lassign [half [list [list dev XMP2 $P 1 0.15 vdd xp xn] [list bank {{vdd outp vdd}} xn XMOPp $P 1.25] \
-    [list dev XMPC2 $P 0.8 0.15 xn clk vdd] {tap}]] rdl rdr
-# ---- R5/R6: the logic; column by column, the pfet over the nfet with the same gate
-set r5mid {}; set r6mid {}
-foreach {inst in out} {MIDp2 dfe2 dfeb2 MIDp1 dfe1 dfeb1 MIDp0 dfe0 dfeb0 MICp cal calb MISp trim4 trim4b \
-        MITp3 trim3 trimb[3] MITp2 trim2 trimb[2] MITp1 trim1 trimb[1] MITp0 trim0 trimb[0]} {
-    lappend r5mid [list dev X$inst $P 0.84 0.15 vdd $in $out]
-    lappend r6mid [list dev X[string map {p n} $inst] $N 0.42 0.15 vss $in $out]
-}
-set r5out [list {tap}]
-set r6out [list {tap}]
-foreach k {3 2 1 0} {
-    lappend r5out [list dev XMGNpa$k $P 0.84 0.15 vdd trimb\[$k\] mgn\[$k\]] [list dev XMGNpb$k $P 0.84 0.15 mgn\[$k\] trim4b en\[$k\]]
-    lappend r6out [list dev XMGNna$k $N 0.42 0.15 vss trimb\[$k\] en\[$k\]] [list dev XMGNnb$k $N 0.42 0.15 en\[$k\] trim4b vss]
-    if {$k % 2 == 0} { lappend r5out {tap}; lappend r6out {tap} }
-}
-lassign [half $r5out] r5l r5r
-lassign [half $r6out] r6l r6r
-# ---- R7/R8: the trim control drivers, m units for bit weight m
-set r7out {}; set r8out {}
-foreach {k m} {3 8 2 4 1 2 0 1} {
-    for {set u 0} {$u < $m} {incr u} {
-        lappend r7out [list dev XMHN${k}p$u $P 0.84 0.15 vdd en\[$k\] cn$k]
-        lappend r8out [list dev XMHN${k}n$u $N 0.42 0.15 vss en\[$k\] cn$k]
-        if {$u == 3 || ($u == $m - 1 && $k != 1)} { lappend r7out {tap}; lappend r8out {tap} }
+# ---- the drivers' outputs to the banks: four metal2 tracks (top to bottom cp1 cp3 cp2 cp0, an order in
+# which no bank column's drop meets a driver's rise at one x); metal1 drops from the columns' bottom
+# contacts and rises from the drivers' n contacts
+foreach s {-1 1} side {L R} {
+    set tr {}
+    foreach {net y} $ycp { dict set tr [expr {$s < 0 ? $net : [string map {cp cn} $net]}] $y }
+    set xs {}
+    set k 0
+    foreach b $bits {
+        set net [expr {$s < 0 ? "cp$b" : "cn$b"}]
+        set x $::bankx($s,$k)
+        set y [dict get $tr $net]
+        R m1 [expr {$x - 0.115}] [expr {$y - 0.16}] [expr {$x + 0.115}] [expr {$b == 0 ? ($yL1 + $yL2) / 2.0 : $yL2 - 0.22}]
+        v1 $x $y
+        dict lappend xs $net $x
+        incr k
     }
-}
-lassign [half $r7out] r7l r7r
-lassign [half $r8out] r8l r8r
-
-# ---- channels (tracks top to bottom, written by hand) and rows. "-" is an empty pitch; "net~" a track in
-# two pieces, one on each side (clkb in CA: each side's MT joins MR through its own vertical, so that no
-# clock runs under the pair's gates).
-set OUTS {trim4b|trimb[3]|trimb[2]|trimb[1]|trimb[0]}
-set LOCP {mgp[3]|mgn[3]|mgp[2]|mgn[2]|mgp[1]|mgn[1]|mgp[0]|mgn[0]}
-set EPA {ep[3]|en[3]|ep[0]|en[0]}
-set EPB {ep[2]|en[2]|ep[1]|en[1]}
-set EPEN $EPA|$EPB
-set CPCN {cp3|cn3|cp2|cn2|cp1|cn1|cp0|cn0}
-set y 0.0
-set y [channel CZ $y {calb cal vdd dfep|dfen}]
-set yz [expr {$y - 0.3 - 0.65 - 1.0}]
-set y [channel CA [expr {$yz - 1.0 - 0.3}] {vss vref dq din dinr vdd clkb~ vdd cal dfep|dfen vss gda|gdb}]
-set ya [expr {$y - 0.3 - 0.65 - 1.5 - 0.9}]
-set y [channel CAB [expr {$ya - 1.5 - 0.6 - 0.3}] {vdd mga|mgb gda|gdb - tail - dip|din_ - td - vdd}]
-set yt [expr {$y - 0.3 - 0.3}]
-set y [channel CAC [expr {$yt - 0.3 - 0.65 - 0.3}] {vdd gda|gdb dfeb2 dfeb1 dfeb0 vss - dip|din_}]
-set yb [expr {$y - 0.3 - 0.65 - 1.0}]
-set y [channel CBC [expr {$yb - 1.0 - 0.65 - 0.3}] {clkb cp3|cn3 cp2|cn2 cp1|cn1 cp0|cn0 yp|yn vss xp|xn - outn|outp}]
-set yc [expr {$y - 0.2 - 0.75}]
-set y [channel CCD [expr {$yc - 0.75 - 0.65 - 0.3}] {xp - xn - vss clk}]
-set yd [expr {$y - 0.3 - 0.65 - 0.625}]
-set y [channel C4 [expr {$yd - 0.625 - 0.3}] [list xp|xn - outn|outp vdd dfeb2 dfeb1 dfeb0 calb $OUTS $LOCP $EPA $EPB]]
-set y5 [expr {$y - 0.2 - 0.42}]
-set y [channel C5 [expr {$y5 - 0.42 - 0.95}] {dfe2|dfe1|dfe0|trim3|trim2|trim1|trim0 cal trim4 trim4b trimb[3] trimb[2] trimb[1] trimb[0]}]
-set y6 [expr {$y - 0.95 - 0.5}]
-set y [channel C6 [expr {$y6 - 0.5 - 0.2}] [list vss dfeb2 dfeb1 dfeb0 calb $OUTS $EPA $EPB $CPCN vdd]]
-set y7 [expr {$y - 0.2 - 0.42}]
-set y [channel C7 [expr {$y7 - 0.42 - 0.95}] [list $EPA $EPB]]
-set y8 [expr {$y - 0.95 - 0.21}]
-set y [channel C8 [expr {$y8 - 0.21 - 0.2}] [list $CPCN vss]]
-set ybot $y
-
-set xz [row RZ $yz 1 vss 2    CZ CA  $rz]
-set xa [row RA $ya 1 vdd 3    CA CAB [concat $ral [list $ramid] $rar]]
-set xt [row RT $yt 0 vdd:2 0.6  CAB CAC [concat $rtl $rtr]]
-set xb [row RB $yb 1 vss 2    CAC CBC [concat $rbl {{tap}} $rbr]]
-set xc [row RC $yc 0 vss 1.5  CBC CCD [concat $rcl $rcr]]
-set xd [row RD $yd 1 vdd 1.25 CCD C4  [concat $rdl $rdr]]
-set x5 [row R5 $y5 0 vdd 0.84 C4 C5 [concat $r5l $r5mid $r5r]]
-set x6 [row R6 $y6 1 vss 1.0  C5 C6 [concat $r6l $r6mid $r6r]]
-set x7 [row R7 $y7 0 vdd 0.84 C6 C7 [concat $r7l {{tap}} $r7r]]
-set x8 [row R8 $y8 1 vss 0.42 C7 C8 [concat $r8l {{tap}} $r8r]]
-
-# ---- wells and the pair's guard ring
-proc well {x1 y1 x2 y2} { R nwell $x1 $y1 $x2 $y2 }
-foreach r {RD R5 R7} yc [list $yd $y5 $y7] h {1.25 0.84 0.84} {
-    lassign $::rowx($r) a b
-    well [expr {$a-0.6}] [expr {$yc-$h/2-1.0}] [expr {$b+0.6}] [expr {$yc+$h/2+1.0}]
-}
-# stage 1's two rows (RA, RT) in one well
-set wx [expr {max([lindex $::rowx(RA) 1], [lindex $::rowx(RT) 1]) + 0.6}]
-well -$wx [expr {$yt-0.3-1.0}] $wx [expr {$ya+1.5+1.6}]
-# the ring round the pair and MT: columns in the 1.2 um gaps, strips above the gate contacts and 0.55 um
-# below the diffusion; its columns go down to vdd like the taps
-set rt [expr {$ya + 1.5 + 0.85}]
-set rb [expr {$ya - 1.5 - 0.55}]
-set xr [expr {abs([lindex $xa 3])}]
-foreach x [list [expr {-$xr}] $xr] {
-    tapcol $x [expr {($rt+$rb)/2.0}] [expr {$rt-$rb+0.41}] n
-    drop CAB vdd $x $ya sd
-}
-tapstrip [expr {-$xr-0.205}] [expr {$xr+0.205}] $rt n
-tapstrip [expr {-$xr-0.205}] [expr {$xr+0.205}] $rb n
-
-# ---- the metal4 verticals, placed by hand (x in um; each joins the net's tracks in the listed channels).
-# Mirror-image nets sit at mirror-image x. Each x keeps 0.65 um from the gate stubs that pass its tracks.
-foreach {net x chs} {
-    xp     -2.02  {CBC CCD C4}       xn     2.02  {CBC CCD C4}
-    outn   -3.6   {CBC C4}           outp   3.6   {CBC C4}
-    gda    -9.17  {CA CAB CAC}       gdb    9.17  {CA CAB CAC}
-    dip    -1.6   {CAB CAC}          din_   1.6   {CAB CAC}
-    dfep   -8.0   {CZ CA}            dfen   8.0   {CZ CA}
-    trim4b  0.65  {C4 C5 C6}
-    trimb[3] 1.95 {C4 C5 C6}  trimb[2] 3.25 {C4 C5 C6}  trimb[1] 4.55 {C4 C5 C6}  trimb[0] 5.85 {C4 C5 C6}
-    ep[3] -8.65  {C4 C6 C7}  en[3] 8.65  {C4 C6 C7}   ep[2] -12.4  {C4 C6 C7}  en[2] 12.4  {C4 C6 C7}
-    ep[1] -18.6  {C4 C6 C7}  en[1] 18.6  {C4 C6 C7}   ep[0] -22.35 {C4 C6 C7}  en[0] 22.35 {C4 C6 C7}
-    cp3 -7.6 {CBC C6 C8}   cn3 7.6 {CBC C6 C8}   cp2 -17.45 {CBC C6 C8}  cn2 17.45 {CBC C6 C8}
-    cp1 -20.4 {CBC C6 C8}  cn1 20.4 {CBC C6 C8}  cp0 -23.5 {CBC C6 C8}  cn0 23.5 {CBC C6 C8}
-    dfeb2 -30.0 {CAC C4 C6}  dfeb1 -30.7 {CAC C4 C6}  dfeb0 -31.4 {CAC C4 C6}
-    calb  -32.1 {CZ C4 C6}  cal   -32.8 {CZ CA C5}
-} { vert $net $x $chs }
-# clkb: each side's vertical on MT's gate stub
-foreach dr $::drops {
-    lassign $dr ch net x
-    if {$ch eq "CA" && $net eq "clkb"} { vert clkb $x {CA CBC} }
-}
-
-# ---- supplies: every vdd / vss track (shields too) runs to 2 um metal4 verticals at both edges
-set XV 35.0
-set XS 38.0
-foreach key [array names ::trk] {
-    lassign [split $key ,] ch net
-    set base [lindex [split $net :] 0]
-    if {$base ni {vdd vss}} continue
-    set xe [expr {$base eq "vdd" ? $XV : $XS}]
-    lappend ::pts($key) [expr {-$xe}] $xe
-    foreach x [list [expr {-$xe}] $xe] { lappend ::svias [list $x $::trk($key)] }
-}
-foreach x [list -$XV $XV] { R m4 [expr {$x-1.0}] [expr {$ybot-0.5}] [expr {$x+1.0}] 0.5 }
-foreach x [list -$XS $XS] { R m4 [expr {$x-1.0}] [expr {$ybot-0.5}] [expr {$x+1.0}] 0.5 }
-
-check_drops
-wire_all
-
-# ---- labels: every net on its first track; the ports in the order of the schematic's .subckt line
-set ports {vdd vss dq vref cal clk clkb dfep dfen dfe2 dfe1 dfe0 trim4 trim3 trim2 trim1 trim0 outp outn}
-set done {}
-foreach c {CZ CA CAB CAC CBC CCD C4 C5 C6 C7 C8} {
-    foreach net $::chnets($c) {
-        if {[string first : $net] >= 0 || $net in $done || ![info exists ::span($c,$net)]} continue
-        lappend done $net
-        lassign $::span($c,$net) a b
-        set y $::trk($c,$net)
-        box [g [expr {$a-0.1}]]um [g [expr {$y-0.1}]]um [g [expr {$a+0.1}]]um [g [expr {$y+0.1}]]um
-        label $net c metal2
+    for {set c 0} {$c < 9} {incr c 2} {
+        set net $::sn(DN$side,[ci DN$side $c])
+        set x [cx DN$side $c]
+        set y [dict get $tr $net]
+        # the driver's rise on metal3 (the bank's drops are metal1)
+        stack $x [expr {$yDn - 0.25}] 1 3
+        R m3 [expr {$x - 0.17}] [expr {$yDn - 0.25}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+        v2 $x $y
+        dict lappend xs $net $x
+    }
+    dict for {net xx} $xs {
+        set y [dict get $tr $net]
+        R m2 [expr {[tcl::mathfunc::min {*}$xx] - 0.185}] [expr {$y - 0.14}] [expr {[tcl::mathfunc::max {*}$xx] + 0.185}] [expr {$y + 0.14}]
     }
 }
-set i 1
-foreach p $ports {
+# ---- ep / en: the decode's outputs up to the drivers' gate contacts, metal2 on three levels
+set yLv {-18.0 -18.28 -18.56}
+foreach s {-1 1} side {L R} {
+    set pre [expr {$s < 0 ? "ep" : "en"}]
+    # the drivers' gate contacts of one net joined on metal1
+    foreach {a b} {1 4 5 6} {
+        R m1 [gxx DP$side $a] [expr {$yDpad - 0.185}] [gxx DP$side $b] [expr {$yDpad + 0.185}]
+    }
+    # source x (the decode cell's output), target gate index, level
+    if {$s < 0} {
+        set routes [list [expr {[sx EN1 2]}] 0 0  [expr {[sx EN3 2]}] 1 1  [expr {[sx EN2 2]}] 5 2  [expr {[sx EN0 2]}] 7 2]
+    } else {
+        set routes [list [expr {[sx FN1 1]}] 0 0  [expr {[sx FN3 1]}] 2 1  [expr {[sx FN2 1]}] 5 2  [expr {[sx FN0 1]}] 7 2]
+    }
+    foreach {xs kg lv} $routes {
+        set xt [gxx DP$side $kg]
+        set yl [lindex $yLv $lv]
+        m2w [list $xs [expr {$yEn - 0.21}] $xs $yl $xt $yl $xt $yDpad]
+        v1 $xt $yDpad
+    }
+}
+
+# ---- the OAI blocks' inputs: each gate contact up on metal2 to a metal3 track of its net over the block;
+# cal and the code bits come down (metal4) from their lines over the top rail, dfep / dfen from the edge
+set ytr [dict create cal [expr {$yOpad + 0.7}] dfep [expr {$yOpad + 1.4}] dfe2 [expr {$yOpad + 2.1}] \
+    dfe1 [expr {$yOpad + 2.8}] dfe0 [expr {$yOpad + 3.5}]]
+set ytop [dict create cal -0.3 dfe2 -0.95 dfe1 -1.6 dfe0 -2.25]
+foreach {net y} $ytop { R m3 [expr {-$XE + 0.1}] [expr {$y - 0.15}] [expr {$XE - 0.1}] [expr {$y + 0.15}] }
+foreach s {-1 1} side {L R} {
+    set fb [expr {$s < 0 ? "dfep" : "dfen"}]
+    set pads {}
+    foreach k {0 1 2} { lappend pads [gxx OP2$side $k] $::gn(OP2$side,[gi OP2$side $k]) }
+    foreach k {3 4} { lappend pads [gxx ON2$side $k] $::gn(ON2$side,[gi ON2$side $k]) }
+    foreach k {0 1 2 3 4 5} { lappend pads [gxx OP1$side $k] $::gn(OP1$side,[gi OP1$side $k]) }
+    if {$s < 0} { lappend pads [gx OP1L 6] cal }
+    set span {}
+    foreach {x net} $pads {
+        set key [expr {$net eq $fb ? "dfep" : $net}]
+        set y [dict get $ytr $key]
+        v1 $x $yOpad
+        R m2 [expr {$x - 0.07}] $yOpad [expr {$x + 0.07}] $y
+        v2 $x $y
+        dict lappend span $key $x
+    }
+    # drops from the lines over the top rail, x from the edge inward
+    set xd [expr {$s * ($XE - 1.1)}]
+    foreach net {cal dfe2 dfe1 dfe0} {
+        dict lappend span $net $xd
+        v3 $xd [dict get $ytr $net]
+        v3 $xd [dict get $ytop $net]
+        R m4 [expr {$xd - 0.2}] [dict get $ytr $net] [expr {$xd + 0.2}] [dict get $ytop $net]
+        set xd [expr {$xd - $s * 0.7}]
+    }
+    dict lappend span dfep [expr {$s * ($XE - 0.1)}]
+    if {$s < 0} { dict lappend span cal [gx S 1] }
+    dict for {net xs} $span {
+        set y [dict get $ytr $net]
+        R m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + 0.15}]
+    }
+}
+# MS2's gate (cal) from the cal track; calb from the cal inverter's nfet drain to MS1's gate
+set xm2 [gx S 1]
+v2 $xm2 [dict get $ytr cal]
+R m2 [expr {$xm2 - 0.07}] [expr {$yPt - 3.32}] [expr {$xm2 + 0.07}] [dict get $ytr cal]
+v1 $xm2 [expr {$yPt - 3.32}]
+R li [expr {[sx MICN 1] - 0.085}] $yOn [expr {[sx MICN 1] + 0.085}] $yOp
+R m1 [expr {[sx MICN 0] - 0.115}] [expr {$yOn - 2.2}] [expr {[sx MICN 0] + 0.115}] [expr {$yOn - 0.42}]
+v1 [sx MICN 0] [expr {$yOn - 2.2}]
+R m2 [cx ON1L 3] [expr {$yOn - 2.33}] [sx MICN 0] [expr {$yOn - 2.07}]
+v1 [sx MICN 1] [expr {$yOn - 0.21}]
+m2w [list [sx MICN 1] [expr {$yOn - 0.21}] -7.5 [expr {$yOn - 0.21}] -7.5 [expr {$yPt - 2.82}] [expr {[gx S 0] - 0.045}] [expr {$yPt - 2.82}]]
+v1 [expr {[gx S 0] - 0.045}] [expr {$yPt - 2.82}]
+# trim4 from its metal1 line down to its metal4 bus line
+set x4 [expr {[gx EN0 2] + 0.45}]
+R m1 [gx EN0 2] [expr {$yE4 - 0.185}] [expr {$x4 + 0.2}] [expr {$yE4 + 0.185}]
+stack $x4 $yE4 1 3
+R m3 [expr {$x4 - 0.17}] [expr {[busy trim4] - 0.2}] [expr {$x4 + 0.17}] $yE4
+v3 $x4 [busy trim4]
+# clk: from MPC's gate contact down the middle (metal2) to its port above the bottom rail
+v1 0 $yGp
+R m2 -0.07 [expr {$yBt + 0.6}] 0.07 $yGp
+# ---- p-taps (vss): under the OAI blocks, beside the drivers, at the ends of the decode rows
+proc ptap {x1 y1 x2 y2} {
+    set xa [expr {min($x1,$x2)}]; set xb [expr {max($x1,$x2)}]; set ya [expr {min($y1,$y2)}]; set yb [expr {max($y1,$y2)}]
+    R psd $xa $ya $xb $yb
+    set xc [expr {($xa + $xb) / 2.0}]; set yc [expr {($ya + $yb) / 2.0}]
+    if {$xb - $xa > $yb - $ya} {
+        R psc [expr {$xa + 0.12}] [expr {$yc - 0.085}] [expr {$xb - 0.12}] [expr {$yc + 0.085}]
+        R li [expr {$xa + 0.04}] [expr {$yc - 0.085}] [expr {$xb - 0.04}] [expr {$yc + 0.085}]
+        R mcon [expr {$xa + 0.12}] [expr {$yc - 0.085}] [expr {$xb - 0.12}] [expr {$yc + 0.085}]
+        R m1 [expr {$xa + 0.06}] [expr {$yc - 0.115}] [expr {$xb - 0.06}] [expr {$yc + 0.115}]
+    } else {
+        R psc [expr {$xc - 0.085}] [expr {$ya + 0.12}] [expr {$xc + 0.085}] [expr {$yb - 0.12}]
+        R li [expr {$xc - 0.085}] [expr {$ya + 0.04}] [expr {$xc + 0.085}] [expr {$yb - 0.04}]
+        R mcon [expr {$xc - 0.085}] [expr {$ya + 0.12}] [expr {$xc + 0.085}] [expr {$yb - 0.12}]
+        R m1 [expr {$xc - 0.115}] [expr {$ya + 0.06}] [expr {$xc + 0.115}] [expr {$yb - 0.06}]
+    }
+}
+foreach s {-1 1} {
+    # under the OAI block, up to its vss line
+    set yt [expr {$yOn - 2.2 - 0.6}]
+    ptap [expr {$s * 15.6}] [expr {$yt - 0.2}] [expr {$s * 10.75}] [expr {$yt + 0.2}]
+    R m1 [expr {$s * 12.9 - 0.115}] [expr {$yt}] [expr {$s * 12.9 + 0.115}] [expr {$yOn - 2.2}]
+    v1 [expr {$s * 12.9}] [expr {$yOn - 2.2}]
+    # beside the drivers' nfets, on their vss line
+    ptap [expr {$s * 9.2}] [expr {$yDn - 0.84}] [expr {$s * 8.79}] $yDn
+    v1 [expr {$s * 8.995}] [expr {$yDn - 0.7}]
+    R m2 [expr {$s * 9.2}] [expr {$yDn - 0.77}] [expr {$s * 8.05}] [expr {$yDn - 0.63}]
+    # at the outer end of the decode row, to the edge's vss
+    ptap [expr {$s * 15.93}] [expr {$yEn - 0.42}] [expr {$s * 15.52}] $yEn
+    v1 [expr {$s * 15.725}] [expr {$yEn - 0.21}]
+    R m2 [expr {$s * 15.725}] [expr {$yEn - 0.28}] [expr {$s * ($XE - 0.3)}] [expr {$yEn - 0.14}]
+}
+
+# ================================================================ supplies: rails on the top and bottom edges
+# Each edge carries vdd on metal1 and vss on metal2 over it (2 um), with an n+ diffusion under the vdd rail
+# on the substrate (a junction capacitor vdd to vss, about 1 fF/um2; a MOS capacitor would be a device that
+# the schematic does not have); the side edges carry the same pair of verticals. Metal3 (top) and metal4
+# (bottom) lines over the rails carry the digital inputs across the cell, shielded by the rails.
+proc jdecap {y1 y2 {xg 0}} {
+    # xg: a gap in the middle (the strip within 15 um of a p-tap, LU.2)
+    set xx [expr {$xg > 0 ? [list [expr {-$::XE + 1.0}] -$xg $xg [expr {$::XE - 1.0}]] : [list [expr {-$::XE + 1.0}] [expr {$::XE - 1.0}]]}]
+    foreach {a b} $xx {
+        R ndiff $a $y1 $b $y2
+        hcon n [expr {($y1 + $y2) / 2.0}] $a $b
+    }
+}
+# top: m2 vss from yRt to 0, m1 vdd from yRl up, the junction capacitor under it
+set yRt -2.4
+R m2 -$XE $yRt $XE 0
+R m1 -$XE $yRl $XE -0.4
+jdecap -1.8 -0.6
+# bottom: m2 vss over the whole band, m1 vdd over most of it, the junction capacitor under it
+R m2 -$XE $yBb $XE $yBt
+R m1 -$XE [expr {$yBb + 0.4}] $XE $yBt
+jdecap [expr {$yBb + 0.6}] [expr {$yBb + 1.8}] 3.6
+# the side edges
+foreach s {-1 1} {
+    R m1 [expr {$s * $XE}] $yBb [expr {$s * ($XE - 0.6)}] 0
+    R m2 [expr {$s * $XE}] $yBb [expr {$s * ($XE - 0.3)}] 0
+}
+# vss straps (metal3, x = +-2.15) from the bottom rail up to MR's source: the latch's nfets on the way
+foreach s {-1 1} {
+    set x [expr {$s * 2.15}]
+    R m3 [expr {$x - 0.2}] $yBb [expr {$x + 0.2}] [expr {$yMt - 0.595 + 0.2}]
+    foreach yy [list [expr {$yBb + 0.6}] [expr {$yBt - 0.4}]] { v2 $x $yy }
+    stack [expr {$s * 2.2}] [expr {$yMt - 0.595}] 1 3
+    # the latch's shared nfet source (MI / output nfet) to the strap
+    set xs [sx [expr {$s < 0 ? "NL" : "NR"}] [expr {$s < 0 ? 1 : 2}]]
+    R m1 [expr {min($x, $xs) - 0.115}] [expr {$yNb + 0.6}] [expr {max($x, $xs) + 0.115}] [expr {$yNb + 0.9}]
+    stack $x [expr {$yNb + 0.75}] 1 3
+}
+# the latch pfets' sources down to the bottom rail (metal1; the middle ones on metal2 past xn's link)
+foreach k {1 5} { R m1 [expr {[sx Q $k] - 0.115}] $yBt [expr {[sx Q $k] + 0.115}] [expr {$yQt - 1.0}] }
+foreach o {-0.45 0.45} {
+    v1 $o [expr {$yQt - 0.85}]
+    R m2 [expr {$o - 0.07}] [expr {$yBt + 0.7}] [expr {$o + 0.07}] [expr {$yQt - 0.85}]
+    v1 $o [expr {$yBt + 0.7}]
+    R m1 [expr {$o - 0.115}] $yBt [expr {$o + 0.115}] [expr {$yBt + 0.7}]
+}
+
+# the well of stage 1
+R nwell -5.4 [expr {$yR2b - 0.3}] 5.4 [expr {$yPt + 0.6}]
+
+# ---- names of the inner nets (labels on their metal, for the extraction's netlist)
+proc nl {name x y layer} {
     select clear
-    set found 0
-    foreach c {CZ CA CAB CAC CBC CCD C4 C5 C6 C7 C8} {
-        if {[info exists ::span($c,$p)]} {
-            lassign $::span($c,$p) a b
-            set y $::trk($c,$p)
-            box [g [expr {$a-0.1}]]um [g [expr {$y-0.1}]]um [g [expr {$a+0.1}]]um [g [expr {$y+0.1}]]um
-            port make $i
-            port use [expr {$p in {vdd vss} ? ($p eq "vdd" ? "power" : "ground") : "signal"}]
-            port class [expr {$p in {outp outn} ? "output" : ($p in {vdd vss} ? "bidirectional" : "input")}]
-            set found 1
-            break
-        }
+    box [g [expr {$x - 0.02}]]um [g [expr {$y - 0.02}]]um [g [expr {$x + 0.02}]]um [g [expr {$y + 0.02}]]um
+    label $name c $layer
+}
+nl tail 0 $yTb metal1
+nl dip [sx P 5] [expr {$yPb + 1.5}] metal1
+nl din_ [sx P 7] [expr {$yPb + 1.5}] metal1
+nl din 0.6 $yDn metal2
+nl dinr 3.0 $yDr metal2
+nl xp [sx NL 3] [expr {$yNb + 0.75}] metal1
+nl xn [sx NR 0] [expr {$yNb + 0.75}] metal1
+nl yp [sx NL 2] [expr {$yNb + 0.75}] metal1
+nl yn [sx NR 1] [expr {$yNb + 0.75}] metal1
+foreach s {-1 1} side {L R} a {ga gb} {
+    nl ${a}2 [expr {$s * 6.0}] [expr {$yR1t + 0.32}] metal2
+    nl ${a}0 [expr {$s * 5.6}] [expr {$yR2t + 0.2}] metal2
+    nl ${a}1 [expr {$s * 6.3}] [expr {$yR2b - 0.6}] metal2
+}
+foreach s {-1 1} c {cp cn} {
+    foreach {net y} $ycp {
+        set nm [string map [list cp $c] $net]
+        set xs {}
+        set k 0
+        foreach b $bits { if {"cp$b" eq $net} { lappend xs $::bankx($s,$k) }; incr k }
+        nl $nm [lindex $xs 0] $y metal2
     }
-    if {!$found} { error "port $p has no track" }
+}
+foreach k {0 1 2 3} {
+    nl trimb\[$k\] [sx EP$k 0] [expr {$yEp - 0.3}] metal1
+    nl ep\[$k\] [sx EN$k 2] [expr {$yEn - 0.21}] metal2
+    nl en\[$k\] [sx FN$k 1] [expr {$yEn - 0.21}] metal2
+}
+nl trim4b [sx FNS 1] $yE4 metal1
+nl calb -7.5 [expr {$yOn - 0.21}] metal2
+
+# ================================================================ ports: every port of the .subckt line, labelled on its metal
+proc port_at {name x y layer} {
+    select clear
+    box [g [expr {$x - 0.05}]]um [g [expr {$y - 0.05}]]um [g [expr {$x + 0.05}]]um [g [expr {$y + 0.05}]]um
+    label $name c $layer
+}
+set plist [list \
+    vdd   -10.0 -1.0 metal1 \
+    vss   -10.0 [expr {$yBb + 1.0}] metal2 \
+    dq    [sx S 0] $yVr metal1 \
+    vref  0 $yVr metal2 \
+    cal   [expr {-$XE + 0.3}] [dict get $ytop cal] metal3 \
+    clk   0 [expr {$yBt + 0.8}] metal2 \
+    clkb  0 $yCk4 metal4 \
+    dfep  [expr {-$XE + 0.3}] [dict get $ytr dfep] metal3 \
+    dfen  [expr {$XE - 0.3}] [dict get $ytr dfep] metal3 \
+    dfe2  [expr {-$XE + 0.3}] [dict get $ytop dfe2] metal3 \
+    dfe1  [expr {-$XE + 0.3}] [dict get $ytop dfe1] metal3 \
+    dfe0  [expr {-$XE + 0.3}] [dict get $ytop dfe0] metal3 \
+    trim4 [expr {[gx EN0 2] + 0.3}] $yE4 metal1 \
+    trim3 [gx EN3 0] $yEt metal1 \
+    trim2 [gx EN2 0] $yEt metal1 \
+    trim1 [gx EN1 0] $yEt metal1 \
+    trim0 [gx EN0 0] $yEt metal1 \
+    outp  [sx NR 3] [expr {($yNb + $yQt) / 2.0}] metal2 \
+    outn  [sx NL 0] [expr {($yNb + $yQt) / 2.0}] metal2]
+set i 1
+foreach {p x y layer} $plist {
+    port_at $p $x $y $layer
+    port make $i
+    port use [expr {$p eq "vdd" ? "power" : ($p eq "vss" ? "ground" : "signal")}]
+    port class [expr {$p in {outp outn} ? "output" : ($p in {vdd vss} ? "bidirectional" : "input")}]
     incr i
 }
 
+# ---------------------------------------------------------------- check (SAMPLER_DRC=1 in the environment)
 select top cell
 puts "SAMPLER bbox [box values]"
-# the .mag of the cell and of the kit's PCells beside it, and the GDS with the PCells inside
+if {[info exists ::env(SAMPLER_DRC)]} {
+    drc style drc(full)
+    drc check
+    drc catchup
+    puts "DRC count [drc list count total]"
+    foreach {why boxes} [drc listall why] { puts "DRC: $why ([llength $boxes]) [lrange $boxes 0 2]" }
+}
 cd $root/build/layout
 writeall force
 gds write sampler.gds
