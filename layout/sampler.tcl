@@ -102,6 +102,10 @@ proc strip {name type xl yb items {align b}} {
             else { R $dt [expr {$x + $r - $ww}] $yb [expr {$x + $r}] [expr {$yb + $sg * $wmax}]; set xc [expr {$x + $r - 0.14}] }
         }
         set ya [expr {min($yb, $yb + $sg * $wmax)}]; set yz [expr {max($yb, $yb + $sg * $wmax)}]
+        # a contact over part of the diffusion only: {lo hi} from the strip's edge YB
+        set part [lindex $c 4]
+        if {$part ne ""} { lassign $part lo hi; set ya [expr {$yb + $sg * $lo}]; set yz [expr {$yb + $sg * $hi}]
+            if {$ya > $yz} { lassign [list $ya $yz] yz ya } }
         if {$offs ne ""} {
             set ya [expr {min($yb, $yb + $sg * $wmin)}]; set yz [expr {max($yb, $yb + $sg * $wmin)}]
             foreach o $offs { dcon $ct [expr {$x + $r / 2.0 + $o}] $ya $yz $m1 }
@@ -190,7 +194,7 @@ set XE 16.7
 set yBt -22.35
 set yBb [expr {$yBt - 3.3}]
 set half [list {vdd 0.32} {clkb 0.15 3} {tail} {clkb 0.15 3} {vdd} {clkb 0.15 3} {tail} {vdd 0.3 3} {tail} \
-    {din 0.3 3} {dip} {din 0.3 3} {tail} {dinr 0.3 3} {din_} {dinr 0.3 3}]
+    {din 0.3 3} {dip 0.29 0 {} {0.35 2.35}} {din 0.3 3} {tail} {dinr 0.3 3} {din_ 0.29 0 {} {0.35 2.35}} {dinr 0.3 3}]
 set pair [concat $half {{tail}} [mirror_items $half {dip din_ din_ dip}]]
 strip P p -4.445 $yPb $pair
 puts "pair from -4.415 to $::sxr(P)"
@@ -205,7 +209,7 @@ foreach s {-1 1} {
     bar [expr {$s * 5.115}] [expr {$s * 3.095}] $yG
     pcon [expr {$s * 4.95}] $yG
     bar [expr {$s * 2.215}] [expr {$s * 1.325}] $yG
-    pcon [expr {$s * 1.77}] $yG
+    pcon [expr {$s * 2.05}] $yG
     # the end tap of the well, butted to MT's outer vdd contact
     R nsd [expr {$s * 4.445}] $yPb [expr {$s * 4.875}] $yPt
     dcon ns [expr {$s * 4.67}] $yPb $yPt
@@ -220,16 +224,20 @@ set yTb [expr {$yPb - 0.3}]
 R m1 -4.255 [expr {$yTb - 0.15}] 4.255 [expr {$yTb + 0.15}]
 # the dummies' gates on tail (all their terminals on one net): a contact over each, joined to the tail
 # contact beside it
-foreach k {3 12} {
+foreach k {3 12} c {3 13} {
     pcon [gx P $k] $yG
-    R m1 [expr {[sx P $k] - 0.115}] $yPt [expr {[sx P [expr {$k + 1}]] + 0.115}] [expr {$yG + 0.145}]
+    R m1 [expr {min([gx P $k], [sx P $c]) - 0.145}] [expr {$yG - 0.145}] [expr {max([gx P $k], [sx P $c]) + 0.145}] [expr {$yG + 0.145}]
+    R m1 [expr {[sx P $c] - 0.115}] $yPt [expr {[sx P $c] + 0.115}] $yG
 }
 for {set k 0} {$k < 17} {incr k} {
     if {$::sn(P,$k) eq "tail"} { R m1 [expr {[sx P $k] - 0.115}] $yTb [expr {[sx P $k] + 0.115}] $yPb }
 }
 set yDl [expr {$yPb + 0.95}]
 set yNl [expr {$yPb + 0.45}]
-foreach s {-1 1} { v1 [expr {$s * 1.77}] $yDl; v1 [expr {$s * 0.59}] $yNl }
+# the drains carry li only (less coupling to the tail columns beside them); an mcon where each link lands
+foreach s {-1 1} {
+    foreach {x y} [list [expr {$s * 1.77}] $yDl [expr {$s * 0.59}] $yNl] { mc $x $y; v1 $x $y }
+}
 R m2 -1.77 [expr {$yDl - 0.07}] 1.77 [expr {$yDl + 0.07}]
 R m2 -0.59 [expr {$yNl - 0.07}] 0.59 [expr {$yNl + 0.07}]
 
@@ -240,12 +248,13 @@ set yR1t [expr {$yPb - 0.85}]
 set yR1b [expr {$yR1t - 0.42}]
 set yR2t [expr {$yR1b - 0.83}]
 set yR2b [expr {$yR2t - 0.42}]
+set yMt [expr {$yR2b - 0.64}]
 foreach s {-1 1} side {L R} {
     set d [expr {$s < 0 ? "dip" : "din_"}]
     set a [expr {$s < 0 ? "ga" : "gb"}]
-    set r1 [list {tail} [list ${a}2 0.5 0.42] [list $d] [list ${a}2 0.5 0.42] {tail} [list ${a}2 0.5 0.42] \
-        [list $d] [list ${a}2 0.5 0.42] {tail}]
-    set r2 [list [list $d] [list ${a}1 0.5 0.42] {tail} [list ${a}1 0.5 0.42] [list $d] [list ${a}0 0.5 0.42] {tail}]
+    set r1 [list {tail} [list ${a}2 0.5 0.42] [list $d 0.29 0] [list ${a}2 0.5 0.42] {tail} [list ${a}2 0.5 0.42] \
+        [list $d 0.29 0] [list ${a}2 0.5 0.42] {tail}]
+    set r2 [list [list $d 0.29 0] [list ${a}1 0.5 0.42] {tail} [list ${a}1 0.5 0.42] [list $d 0.29 0] [list ${a}0 0.5 0.42] {tail}]
     if {$s < 0} {
         strip D1$side p -4.285 $yR1b $r1
         strip D2$side p -3.495 $yR2b $r2
@@ -270,26 +279,29 @@ foreach s {-1 1} side {L R} {
     pcon [expr {$s * 4.65}] [expr {$yR2t + 0.415}]
     # tail columns up to the tail bar, dip columns joining the rows
     foreach x {4.14 2.56 0.98} { R m1 [expr {$s * $x - 0.115}] $yR1t [expr {$s * $x + 0.115}] [expr {$yTb}] }
-    foreach x {2.56 0.98 3.35 1.77} { R m1 [expr {$s * $x - 0.115}] $yR2t [expr {$s * $x + 0.115}] $yR1b }
-    v1 [expr {$s * 3.35}] [expr {$yR1b + 0.21}]
-    v1 [expr {$s * 1.77}] [expr {$yR1b + 0.21}]
+    foreach x {2.56 0.98} { R m1 [expr {$s * $x - 0.115}] $yR2t [expr {$s * $x + 0.115}] $yR1b }
+    foreach x {3.35 1.77} { R li [expr {$s * $x - 0.085}] $yR2t [expr {$s * $x + 0.085}] $yR1b }
+    foreach x {3.35 1.77} { mc [expr {$s * $x}] [expr {$yR1b + 0.21}]; v1 [expr {$s * $x}] [expr {$yR1b + 0.21}] }
     R m2 [expr {$s * 3.35}] [expr {$yR1b + 0.14}] [expr {$s * 1.77}] [expr {$yR1b + 0.28}]
 }
 # dip down from its link to the DFE rows (m2 over its own column); din_ down its right column, then across
-R m2 -1.84 [expr {$yR1b + 0.21}] -1.70 $yDl
+R m2 -1.84 [expr {$yMt - 0.145}] -1.70 $yDl
 R m2 0.52 [expr {$yTb - 0.35}] 0.66 $yNl
 R m2 0.52 [expr {$yTb - 0.42}] 1.84 [expr {$yTb - 0.28}]
-R m2 1.70 [expr {$yR1b + 0.21}] 1.84 [expr {$yTb - 0.35}]
+R m2 1.70 [expr {$yMt - 0.145}] 1.84 [expr {$yTb - 0.35}]
 
 # ================================================================ the reset devices and the trim banks
 # MR (W 1, gate clkb) as a column of horizontal rows under the dip column: dip contact, gate, vss contact
 # and a butted tap; below it the bank's two poly lines (the varactors' gates, dip), joined at both ends, with
 # their contact on the dip column
 set yMt [expr {$yR2b - 0.64}]
-set yL1 [expr {$yMt - 1.24}]
-set yL2 [expr {$yMt - 1.68}]
+set yL1 [expr {$yMt - 1.39}]
+set yL2 [expr {$yMt - 1.83}]
 # bank columns from the middle outward: bit of each (3 2 3 1 0 3 2 3)
-set bits {3 2 3 1 0 3 2 3}
+# bank columns from the middle outward: {bit width}; a column crosses both lines (two units a 0.6 um of
+# its width) but bit 0's, which crosses L1 only
+set cols {{3 1.2} {2 1.2} {3 1.2} {1 0.6} {0 0.6}}
+set bits [lmap c $cols {lindex $c 0}]
 foreach s {-1 1} {
     set d [expr {$s < 0 ? "dip" : "din_"}]
     set x1 [expr {$s * 2.27}]; set x2 [expr {$s * 1.27}]
@@ -297,36 +309,39 @@ foreach s {-1 1} {
     R nfet $x1 [expr {$yMt - 0.44}] $x2 [expr {$yMt - 0.29}]
     R poly [expr {$s * 2.915}] [expr {$yMt - 0.44}] [expr {$s * 1.14}] [expr {$yMt - 0.29}]
     pcon [expr {$s * 2.75}] [expr {$yMt - 0.365}]
-    hcon n [expr {$yMt - 0.145}] [expr {min($x1,$x2)}] [expr {max($x1,$x2)}]
+    hcon n [expr {$yMt - 0.145}] [expr {min($x1,$x2)}] [expr {max($x1,$x2)}] 0
+    mc [expr {$s * 1.77}] [expr {$yMt - 0.145}]
     hcon n [expr {$yMt - 0.595}] [expr {min($x1,$x2)}] [expr {max($x1,$x2)}]
-    R psd $x1 [expr {$yMt - 1.09}] $x2 [expr {$yMt - 0.75}]
-    R psc [expr {$s * 2.15}] [expr {$yMt - 1.03}] [expr {$s * 1.39}] [expr {$yMt - 0.86}]
-    R li [expr {$s * 2.23}] [expr {$yMt - 1.05}] [expr {$s * 1.31}] [expr {$yMt - 0.51}]
-    # dip: metal1 from the DFE's row 2 down to MR's drain, metal2 on to the bank's contact
-    R m1 [expr {$s * 1.77 - 0.115}] [expr {$yMt - 0.145}] [expr {$s * 1.77 + 0.115}] $yR2b
+    # dip: the metal2 column from the pair down over the DFE rows reaches MR's drain, then the bank's contact
     v1 [expr {$s * 1.77}] [expr {$yMt - 0.145}]
     R m2 [expr {$s * 1.77 - 0.07}] [expr {($yL1 + $yL2) / 2.0}] [expr {$s * 1.77 + 0.07}] [expr {$yMt - 0.145}]
     # the bank
     set k 0
-    foreach b $bits {
-        set xc [expr {$s * (3.25 + 0.87 * $k)}]
+    set xe 2.05
+    foreach c $cols {
+        lassign $c b wc
+        set xc [expr {$s * ($xe + $wc / 2.0)}]
+        set h [expr {$wc / 2.0}]
         set yb [expr {$b == 0 ? $yL2 + 0.075 : $yL2 - 0.365}]
-        R ndiff [expr {$xc - 0.3}] $yb [expr {$xc + 0.3}] [expr {$yL1 + 0.365}]
-        hcon n [expr {$yL1 + 0.22}] [expr {$xc - 0.3}] [expr {$xc + 0.3}] 0
-        hcon n [expr {($yL1 + $yL2) / 2.0}] [expr {$xc - 0.3}] [expr {$xc + 0.3}] 0
-        if {$b != 0} { hcon n [expr {$yL2 - 0.22}] [expr {$xc - 0.3}] [expr {$xc + 0.3}] } \
-        else { hcon n [expr {($yL1 + $yL2) / 2.0}] [expr {$xc - 0.3}] [expr {$xc + 0.3}] }
-        R li [expr {$xc - 0.085}] [expr {$b == 0 ? ($yL1 + $yL2) / 2.0 : $yL2 - 0.22}] [expr {$xc + 0.085}] [expr {$yL1 + 0.22}]
+        R ndiff [expr {$xc - $h}] $yb [expr {$xc + $h}] [expr {$yL1 + 0.365}]
+        # one contact a row in the column's middle, joined by a li column (a varactor needs no wide contact;
+        # short contacts keep the control nets' li away from the gate lines)
+        set ybot [expr {$b == 0 ? ($yL1 + $yL2) / 2.0 : $yL2 - 0.22}]
+        foreach yr [list [expr {$yL1 + 0.22}] [expr {($yL1 + $yL2) / 2.0}] [expr {$yL2 - 0.22}]] {
+            if {$yr >= $ybot - 0.001} { C ndc $xc $yr 0.17 0.17 }
+        }
+        R li [expr {$xc - 0.085}] [expr {$ybot - 0.165}] [expr {$xc + 0.085}] [expr {$yL1 + 0.385}]
+        mc $xc $ybot
         set ::bankx($s,$k) $xc
+        set xe [expr {$xe + $wc + 0.27}]
         incr k
     }
-    # the lines (poly over the columns makes the units' gates), joined at the ends, L2 broken at bit 0
-    set xo [expr {$s * (3.25 + 0.87 * 7 + 0.3 + 0.075)}]
-    set xb0 $::bankx($s,4)
+    # the lines (poly over the columns makes the units' gates), joined at the inner end; L2 ends before
+    # bit 0's column (the outermost), L1 past it
+    set xo [expr {$s * ($xe - 0.27 + 0.13)}]
+    set x0 [expr {$s * ($xe - 0.27 - 0.6 - 0.075)}]
     R poly $xo [expr {$yL1 - 0.075}] [expr {$s * 1.605}] [expr {$yL1 + 0.075}]
-    R poly $xo [expr {$yL2 - 0.075}] [expr {$xb0 + $s * 0.375}] [expr {$yL2 + 0.075}]
-    R poly [expr {$xb0 - $s * 0.375}] [expr {$yL2 - 0.075}] [expr {$s * 1.605}] [expr {$yL2 + 0.075}]
-    R poly $xo [expr {$yL2 - 0.075}] [expr {$xo + $s * 0.15}] [expr {$yL1 + 0.075}]
+    R poly $x0 [expr {$yL2 - 0.075}] [expr {$s * 1.605}] [expr {$yL2 + 0.075}]
     R poly [expr {$s * 1.605}] [expr {$yL2 - 0.075}] [expr {$s * 1.935}] [expr {$yL1 + 0.075}]
     pcon [expr {$s * 1.77}] [expr {($yL1 + $yL2) / 2.0}] v
     v1 [expr {$s * 1.77}] [expr {($yL1 + $yL2) / 2.0}]
@@ -394,10 +409,10 @@ set yDr [expr {$yPt + 0.32}]
 set yDn [expr {$yPt + 0.82}]
 set yVr [expr {$yPt + 1.32}]
 R m2 0 [expr {$yDr - 0.07}] [sx S3 1] [expr {$yDr + 0.07}]
-R m2 [sx S 1] [expr {$yDn - 0.07}] 1.77 [expr {$yDn + 0.07}]
+R m2 [sx S 1] [expr {$yDn - 0.07}] 2.05 [expr {$yDn + 0.07}]
 R m2 [sx S 2] [expr {$yVr - 0.07}] [sx S3 0] [expr {$yVr + 0.07}]
 v1 0 $yDr
-foreach s {-1 1} { m1w [list [expr {$s * 1.77}] $yG [expr {$s * 1.77}] $yDn]; v1 [expr {$s * 1.77}] $yDn }
+foreach s {-1 1} { m1w [list [expr {$s * 2.05}] $yG [expr {$s * 2.05}] $yDn]; v1 [expr {$s * 2.05}] $yDn }
 m1w [list [sx S 1] $ySt [sx S 1] $yDn]; v1 [sx S 1] $yDn
 m1w [list [sx S 2] $ySt [sx S 2] $yVr]; v1 [sx S 2] $yVr
 m1w [list [sx S3 0] $ySt [sx S3 0] $yVr]; v1 [sx S3 0] $yVr
@@ -526,11 +541,11 @@ foreach s {-1 1} side {L R} {
 # 0.84), nfets over pfets with shared polys, the gate contacts under the pfets; the outputs' n and p
 # contacts joined by li across the gap, the n contacts up to four metal2 tracks under the bank, and from
 # them to the bank's columns. vss (nfets) and vdd (pfets) on metal2 along the rows from the edges.
-set yDn -14.1
+set yDn -14.2
 set yDp [expr {$yDn - 0.84 - 0.55}]
 set yDpad [expr {$yDp - 1.68 - 0.4}]
 set dn {{cp1 0.35} {ep1 0.15 0.84} {vss 0.35} {ep3 0.15 0.84} {cp3 0.35} {ep3 0.15 0.84} {vss 0.35} {ep3 0.15 0.84} {cp3 0.35} {ep3 0.15 0.84} {vss 0.35} {ep2 0.15 0.84} {cp2 0.35} {ep2 0.15 0.84} {vss 0.35} {ep0 0.15 0.42} {cp0 0.35}}
-set ycp {cp1 -12.5 cp3 -12.92 cp2 -13.34 cp0 -13.76}
+set ycp {cp1 -12.63 cp3 -13.05 cp2 -13.47 cp0 -13.89}
 foreach s {-1 1} side {L R} {
     set map [expr {$s < 0 ? {} : {cp0 cn0 cp1 cn1 cp2 cn2 cp3 cn3 ep0 en[0] ep1 en[1] ep2 en[2] ep3 en[3]}}]
     set mn [lmap it $dn {lreplace $it 0 0 [expr {[dict exists $map [lindex $it 0]] ? [dict get $map [lindex $it 0]] : [lindex $it 0]}]}]
@@ -580,7 +595,7 @@ foreach s {-1 1} {
 # MGN_k (en_k = NOR(trimb_k, trim4b)) cells n en [trimb_k] vss [trim4b] en, p vdd [trimb_k] m [trim4b] en,
 # and MIS (trim4b = not trim4). trim_k and trim4 / trim4b contacts above the nfets (trim4 / trim4b on one
 # metal1 line), trimb_k's contact in the gap; trimb_k and trim4 cross on metal4 lines over the bottom rail.
-set yEn -19.95
+set yEn -20.05
 set yEp [expr {$yEn - 0.42 - 0.75}]
 set yEg [expr {$yEn - 0.42 - 0.34}]
 set yE4 [expr {$yEn + 0.35}]
@@ -663,8 +678,8 @@ foreach s {-1 1} {
     dcon ns $x [expr {$yEp - 0.84}] $yEp
     R m1 $x [expr {$yEp - 0.6}] [expr {$s * ($XE - 0.3)}] [expr {$yEp - 0.24}]
 }
-R nwell 3.25 [expr {$yBt + 0.2}] $XE [expr {$yEp + 0.2}]
-R nwell -$XE [expr {$yBt + 0.2}] -3.25 [expr {$yEp + 0.2}]
+R nwell 3.25 [expr {$yEp - 1.04}] $XE [expr {$yEp + 0.2}]
+R nwell -$XE [expr {$yEp - 1.04}] -3.25 [expr {$yEp + 0.2}]
 
 # ---- the drivers' outputs to the banks: four metal2 tracks (top to bottom cp1 cp3 cp2 cp0, an order in
 # which no bank column's drop meets a driver's rise at one x); metal1 drops from the columns' bottom
@@ -678,7 +693,7 @@ foreach s {-1 1} side {L R} {
         set net [expr {$s < 0 ? "cp$b" : "cn$b"}]
         set x $::bankx($s,$k)
         set y [dict get $tr $net]
-        R m1 [expr {$x - 0.115}] [expr {$y - 0.16}] [expr {$x + 0.115}] [expr {$b == 0 ? ($yL1 + $yL2) / 2.0 : $yL2 - 0.22}]
+        R m1 [expr {$x - 0.145}] [expr {$y - 0.16}] [expr {$x + 0.145}] [expr {$b == 0 ? ($yL1 + $yL2) / 2.0 : $yL2 - 0.22}]
         v1 $x $y
         dict lappend xs $net $x
         incr k
@@ -699,7 +714,7 @@ foreach s {-1 1} side {L R} {
     }
 }
 # ---- ep / en: the decode's outputs up to the drivers' gate contacts, metal2 on three levels
-set yLv {-18.0 -18.28 -18.56}
+set yLv {-18.05 -18.33 -18.61}
 foreach s {-1 1} side {L R} {
     set pre [expr {$s < 0 ? "ep" : "en"}]
     # the drivers' gate contacts of one net joined on metal1
@@ -799,7 +814,7 @@ proc ptap {x1 y1 x2 y2} {
 foreach s {-1 1} {
     # under the OAI block, up to its vss line
     set yt [expr {$yOn - 2.2 - 0.6}]
-    ptap [expr {$s * 15.6}] [expr {$yt - 0.2}] [expr {$s * 10.75}] [expr {$yt + 0.2}]
+    ptap [expr {$s * 15.6}] [expr {$yt - 0.2}] [expr {$s * 10.4}] [expr {$yt + 0.2}]
     R m1 [expr {$s * 12.9 - 0.115}] [expr {$yt}] [expr {$s * 12.9 + 0.115}] [expr {$yOn - 2.2}]
     v1 [expr {$s * 12.9}] [expr {$yOn - 2.2}]
     # beside the drivers' nfets, on their vss line
@@ -869,8 +884,8 @@ proc nl {name x y layer} {
     label $name c $layer
 }
 nl tail 0 $yTb metal1
-nl dip [sx P 5] [expr {$yPb + 1.5}] metal1
-nl din_ [sx P 7] [expr {$yPb + 1.5}] metal1
+nl dip 0 $yDl metal2
+nl din_ 0 $yNl metal2
 nl din 0.6 $yDn metal2
 nl dinr 3.0 $yDr metal2
 nl xp [sx NL 3] [expr {$yNb + 0.75}] metal1
