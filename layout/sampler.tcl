@@ -391,6 +391,17 @@ foreach stp {NL NR} kO {0 2} kN {2 0} kc {3 0} s {-1 1} {
 foreach k {2 3} { gext Q $k $yGp; pcon [gx Q $k] $yGp h 0 }
 R li [gx Q 2] [expr {$yGp - 0.085}] [gx Q 3] [expr {$yGp + 0.085}]
 mc 0 $yGp
+# dummy poly beyond the n strips' inner ends (MN's drain side), 0.075 um from the diffusion, over the
+# strips' height: a dummy transistor there would hang its gate on xp or xn. The two lines are joined low
+# between the strips, and their contact goes up a via stack to a metal3 bar across the vss straps (a grounded
+# line between xp and xn, away from xp's link above)
+set xdo [expr {-$::sxr(NL) - 0.075}]
+set yDb [expr {$yNb + 0.3}]
+foreach s {-1 1} { R poly [expr {$s * $xdo}] [expr {$yNb + 0.08}] [expr {$s * ($xdo - 0.15)}] [expr {$yNb + 1.5}] }
+R poly [expr {-$xdo}] [expr {$yDb - 0.075}] $xdo [expr {$yDb + 0.075}]
+pcon 0 $yDb
+stack 0 $yDb 1 3
+R m3 -2.35 [expr {$yDb - 0.15}] 2.35 [expr {$yDb + 0.15}]
 # xn's link under the p strip: MP1's gate (-1.27) to xn's drain column (+1.05)
 set yXn [expr {$yQt - 1.32}]
 gext Q 1 [expr {$yXn - 0.165}]
@@ -406,14 +417,14 @@ strip S3 n 5.74 [expr {$yPt - 2.5}] {{vref} {vdd 0.15 2} {dinr}}
 set ySt [expr {$yPt - 0.5}]
 # the lines above the pair: dinr (its B bar), din (its A bars), vref (the switches)
 set yDr [expr {$yPt + 0.32}]
-set yDn [expr {$yPt + 0.82}]
+set yDin [expr {$yPt + 0.82}]
 set yVr [expr {$yPt + 1.32}]
 R m2 0 [expr {$yDr - 0.07}] [sx S3 1] [expr {$yDr + 0.07}]
-R m2 [sx S 1] [expr {$yDn - 0.07}] 2.05 [expr {$yDn + 0.07}]
+R m2 [sx S 1] [expr {$yDin - 0.07}] 2.05 [expr {$yDin + 0.07}]
 R m2 [sx S 2] [expr {$yVr - 0.07}] [sx S3 0] [expr {$yVr + 0.07}]
 v1 0 $yDr
-foreach s {-1 1} { m1w [list [expr {$s * 2.05}] $yG [expr {$s * 2.05}] $yDn]; v1 [expr {$s * 2.05}] $yDn }
-m1w [list [sx S 1] $ySt [sx S 1] $yDn]; v1 [sx S 1] $yDn
+foreach s {-1 1} { m1w [list [expr {$s * 2.05}] $yG [expr {$s * 2.05}] $yDin]; v1 [expr {$s * 2.05}] $yDin }
+m1w [list [sx S 1] $ySt [sx S 1] $yDin]; v1 [sx S 1] $yDin
 m1w [list [sx S 2] $ySt [sx S 2] $yVr]; v1 [sx S 2] $yVr
 m1w [list [sx S3 0] $ySt [sx S3 0] $yVr]; v1 [sx S3 0] $yVr
 m1w [list [sx S3 1] $ySt [sx S3 1] $yDr]; v1 [sx S3 1] $yDr
@@ -886,7 +897,7 @@ proc nl {name x y layer} {
 nl tail 0 $yTb metal1
 nl dip 0 $yDl metal2
 nl din_ 0 $yNl metal2
-nl din 0.6 $yDn metal2
+nl din 0.6 $yDin metal2
 nl dinr 3.0 $yDr metal2
 nl xp [sx NL 3] [expr {$yNb + 0.75}] metal1
 nl xn [sx NR 0] [expr {$yNb + 0.75}] metal1
