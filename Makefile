@@ -76,9 +76,8 @@ signoff: venv netlist
 clean:
 	rm -rf build
 
-# ---- The drawn sampler (layout/sampler.tcl): build/layout/sampler.mag (with the kit PCells' .mag beside it) and
-# build/layout/sampler.gds, judged by signoff/sampler.toml (signoff extract signoff/sampler.toml sampler, then
-# signoff run signoff/sampler.toml).
+# ---- The drawn sampler (layout/sampler.tcl): build/layout/sampler.mag and build/layout/sampler.gds, judged by
+# signoff/sampler.toml (signoff extract signoff/sampler.toml sampler, then signoff run signoff/sampler.toml).
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 layout: build/layout/sampler.gds
@@ -90,6 +89,13 @@ build/layout/sampler.gds: layout/sampler.tcl
 # The plot of the drawn sampler (KLayout's Python module, in $(PYTHON_EXE))
 plot-layout: build/layout/sampler.gds
 	$(PYTHON_EXE) layout/plot_sampler.py
+
+# The extracted wiring capacitance of the drawn sampler, per net (a markdown table of the nets that set its
+# speed, against the layout's goals), from signoff's extraction build/extracted/sampler.spice
+.PHONY: wiring-caps
+wiring-caps: build/layout/sampler.gds
+	signoff extract signoff/sampler.toml sampler
+	$(PYTHON_EXE) layout/wiring_caps.py build/extracted/sampler.spice
 
 # The pinned Python packages, for .ci/run
 print-py-pkgs:
