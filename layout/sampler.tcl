@@ -1,4 +1,28 @@
-# sampler: layout attempt 3 (compact)
+# The drawn Igmara sampler (cells/sampler.sch), attempt 3: a compact, hand-placed cell of 33.4 x 25.65 um,
+# painted in Magic (no kit PCells: every finger, contact and wire is a rectangle of this script, so that
+# devices share diffusion and gate poly freely). make layout runs it and writes build/layout/sampler.mag and
+# build/layout/sampler.gds. Mirror image about x = 0: the dq side (dip, xp, cp, ga) on the left, the vref side
+# (din_, xn, cn, gb) on the right. Floorplan, top to bottom:
+#   y 0 .. -2.4    top edge: vdd (metal1) under vss (metal2), an n+ junction capacitor under them; the digital
+#                  inputs (cal, dfe2..0) cross on metal3 over the rails
+#   y -2.4 .. -4   dinr / din / vref (metal2) over the pair's gate bars; the input switches MS1 MS2 (left) and
+#                  MS3 (right) beside the pair
+#   y -4 .. -7     stage 1 in one strip: MT (3 fingers) dummy A A B B B B A A dummy MT, the pair M1 (A) / M2 (B)
+#                  common-centroid with its sources on the tail diffusion that MT's drains share; dip / din_
+#                  joined by short metal2 links inside the strip
+#   y -7.8 .. -9.5 the DFE units MDA / MDB (two rows a side, on the tail and dip / din_ columns of the pair)
+#   y -10 .. -12.4 MR (reset) over the trim banks: 15 varactor units a side on two poly lines (dip / din_),
+#                  columns of bits 3 2 3 1 0 from the middle outward
+#   y -12.7 .. -18 stage 2, the latch, in the middle (|x| < 3.3): an n strip (outputs' nfets, MI, MN) over a
+#                  p strip (outputs' pfets, MP, MPC) with shared gate polys across the gap between them
+#   sides          the DFE code gates (OAI21, y -6.7 .. -10.5, |x| > 7.4), the trim drivers (row 1, y -14.2 ..
+#                  -17.3) and the trim decode (row 2, y -19 .. -22)
+#   y -22.35 ..    bottom edge: vss (metal2) over vdd (metal1), an n+ junction capacitor; the trim inputs on a
+#                  metal4 bus over the rails
+# Supplies only on the edges (top, bottom, sides) and on two metal3 vss straps down the middle (x = +-2.15).
+# Why: every wire of dip, din_, xp and xn is short and runs beside its own devices (dip / din_ 9 fF of wiring
+# in attempt 2, here under 4 fF; xp / xn 7 fF there, here under 2.5 fF), and the cell is a seventh of attempt
+# 2's area.
 set root [pwd]
 file mkdir build/layout
 load sampler -force
@@ -297,7 +321,6 @@ R m2 1.70 [expr {$yMt - 0.145}] 1.84 [expr {$yTb - 0.35}]
 set yMt [expr {$yR2b - 0.64}]
 set yL1 [expr {$yMt - 1.39}]
 set yL2 [expr {$yMt - 1.83}]
-# bank columns from the middle outward: bit of each (3 2 3 1 0 3 2 3)
 # bank columns from the middle outward: {bit width}; a column crosses both lines (two units a 0.6 um of
 # its width) but bit 0's, which crosses L1 only
 set cols {{3 1.2} {2 1.2} {3 1.2} {1 0.6} {0 0.6}}
