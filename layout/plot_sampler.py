@@ -28,7 +28,7 @@ def main(gds=GDS, out=OUT):
     if top.name != "sampler":
         sys.exit(f"plot_sampler: top cell is {top.name}, not sampler")
     os.makedirs(os.path.dirname(out), exist_ok=True)
-    # 40 pixels a micron (the cell is 33.4 x 25.65 um): the fingers and contacts stay apart in the picture
+    # 40 pixels a micron (the cell is 33.6 x 25.65 um): the fingers and contacts stay apart in the picture
     box = top.dbbox()
     width = int(round(box.width() * PX_PER_UM))
     height = int(round(box.height() * PX_PER_UM))

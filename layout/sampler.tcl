@@ -1,4 +1,4 @@
-# The drawn Igmara sampler (cells/sampler.sch), attempt 3: a compact, hand-placed cell of 33.4 x 25.65 um,
+# The drawn Igmara sampler (cells/sampler.sch), attempt 3: a compact, hand-placed cell of 33.6 x 25.65 um,
 # painted in Magic (no kit PCells: every finger, contact and wire is a rectangle of this script, so that
 # devices share diffusion and gate poly freely). make layout runs it and writes build/layout/sampler.mag and
 # build/layout/sampler.gds. Mirror image about x = 0: the dq side (dip, xp, cp, ga) on the left, the vref side
@@ -316,8 +316,10 @@ R m2 1.70 [expr {$yMt - 0.145}] 1.84 [expr {$yTb - 0.35}]
 
 # ================================================================ the reset devices and the trim banks
 # MR (W 1, gate clkb) as a column of horizontal rows under the dip column: dip contact, gate, vss contact
-# and a butted tap; below it the bank's two poly lines (the varactors' gates, dip), joined at both ends, with
-# their contact on the dip column
+# (no tap of its own: the substrate's taps are those under the OAI blocks, beside the drivers and at the
+# decode rows' ends);
+# below it the bank's two poly lines (the varactors' gates, dip), joined at both ends, with their contact on
+# the dip column
 set yMt [expr {$yR2b - 0.64}]
 set yL1 [expr {$yMt - 1.39}]
 set yL2 [expr {$yMt - 1.83}]
