@@ -23,27 +23,44 @@
 * kit inverter (N 0.42 / P 0.84, a stand-in for demux12's input); each sampler's outp and outn carry 5 fF of output route here (Cw_o*: the estimate moved out of the drawn cell).
 * Method: for each code, the sampler's threshold after a previous 1 and after a previous 0 (the previous
 * sampler's decision, forced by a dq level 150 mV above or below vref in its interval) by a bisection on the
-* sampler's dq level in its own intervals (9 steps over vref +- 150 mV, 0.59 mV; at tt the threshold after a
-* 1 reaches +92 mV at code 7); the eight thresholds of one bisection (four samplers, each after a 1 and after
-* a 0) are found at once. Each step is one 10.65 ns transient
+* sampler's dq level in its own intervals over vref +- 150 mV (the schematic's thresholds reach +85.8 mV after a
+* 1 and -64.7 mV after a 0 at code 7, ff); the eight thresholds of one bisection (four samplers, each after a 1 and
+* after a 0) are found at once. The first bisection (codes 0..3) takes 12 steps (73 uV), the second (codes 4..7)
+* 9 steps (0.59 mV). Each step is one 10.65 ns transient
 * of 20 intervals from 0.4 ns (20 ps print step, which is also the largest time step): sampler 0 low, 1 high,
 * 2 low, 3 high (the first evaluation of each sampler, not measured), 0 after a 1, 1 high, 2 after a 1, 3 low,
 * 0 after a 0, 1 low, 2 after a 0, 3 low, 0 high, 1 after a 1, 2 high, 3 after a 1, 0 low, 1 after a 0, 2 low,
 * 3 after a 0; a decision is the sampler's outp 0.7 ns after its source clock edge. No threshold is taken at
-* a sampler's first evaluation after the operating point: there the threshold after a 1 is lower (at tt,
-* sampler 1 at code 1: 7.5 mV at its first evaluation, 19.0 mV at a later one; likely cause: the DFE node td,
-* which floats while both steering devices are off, starts from its operating-point state), and in the
-* receiver every evaluation follows one 2 ns earlier. Each sampler's threshold
+* a sampler's first evaluation after the operating point: with the earlier DFE cut the threshold after a 1 was
+* lower there (at tt, sampler 1 at code 1: 7.5 mV at its first evaluation, 19.0 mV at a later one, its DFE node
+* td floating while both steering devices were off), and in the receiver every evaluation follows one 2 ns
+* earlier. Each sampler's threshold
 * after a 1 follows its own decision of a 0 (an L interval), and its threshold after a 0 follows its own trial
 * after a 1. The control section sets each step's levels by an alter of the dq source's pwl vector and the
 * code bit by an alter of its dc value (no reset: the circuit is not parsed again). The threshold is the
-* mid-point of the last bracket, less vref. tapK = threshold after a 1 less threshold after a 0, for code K.
-* Prints tap0_mv .. tap7_mv, tap_range_mv (code 7 less code 0) and least_step_mv (smallest difference of
-* adjacent codes; positive means monotonic). A threshold that stays at an end of the window cannot be
-* measured: the bench then prints no figure and fails.
-* Cost (CPU, user + system, of one ngspice run, the machine shared with other runs): 401 s at tt, 368 s at ss
-* (18 transients); the bench before this form (each code in turn on sampler 1, 72 transients of 4.3 ns, each
-* after a reset) took 641 s at tt and 520 s at ss.
+* mid-point of the last bracket, less vref. tapK = threshold after a 1 less threshold after a 0, for code K; a
+* tap is known to within one bracket (each threshold to within half of it).
+* Wiring sensitivity: a third bisection measures code 2 again (sampler 2, bit 2 low) with 5 fF on each of its
+* integrating nodes (Cws_p on xs2.dip, Cws_n on xs2.din_: top-level capacitors on the sampler's inner nets, 0 in
+* the first two bisections); it bisects sampler 2's two thresholds alone, the other samplers' trial levels held at
+* their first-bisection thresholds, each transient ending at 6.15 ns after sampler 2's second measured decision
+* (the same 20 ps step: the same time points as the first bisection's up to there), 7 steps over +-4 mV about the
+* first bisection's thresholds (62.5 uV), or, if a bracket stays at an end of that window, 10 steps over +-32 mV.
+* tap_wire_sens_pct = 100 (tap2_wire_mv - tap2_mv) / tap2_mv, a project figure (goal: at most 10 %), known to
+* about +-0.4 % (the two taps' brackets over a 40 mV tap).
+* Prints tap0_mv .. tap7_mv, tap_range_mv (code 7 less code 0: code 0 is the DFE off, no unit on, its tap zero
+* within a mV), least_step_mv (smallest difference of adjacent codes; positive means monotonic), tap2_wire_mv and
+* tap_wire_sens_pct. A threshold that stays at an end of its window cannot be measured: the bench then prints no
+* figure and fails.
+* Figures (schematic, signoff sim of this bench at tt / ss / ff, cells/sampler.sch at 313683e): tap0 -0.66 /
+* -0.95 / -0.51 mV, tap1 20.2 / 17.1 / 21.8, tap2 40.2 / 35.3 / 43.2, tap3 59.5 / 53.2 / 64.8, tap7 137.7 /
+* 124.8 / 150.6 mV; range 138.4 / 125.8 / 151.1, least step 19.3 / 16.4 / 21.1 mV; tap2 with 5 fF more 41.3 /
+* 36.9 / 45.8 mV: tap_wire_sens_pct +2.8 / +4.4 / +5.9 %. The thresholds' extremes, code 7 at ff,
+* +85.8 and -64.7 mV, lie well inside the +-150 mV window; at tt and ss they are smaller.
+* Cost (CPU, user + system, of one ngspice run, the machine shared with other runs): COSTTT s at tt, 605 s at ss,
+* 695 s at ff (21 transients of 10.65 ns and 7 of 6.15 ns); before the wiring bisection and the 12-step first
+* bisection (18 transients) 401 s at tt and 368 s at ss; the bench before that form (each code in turn on
+* sampler 1, 72 transients of 4.3 ns, each after a reset) 641 s at tt and 520 s at ss.
 .param vcode = 28
 .param vrv = 0.175
 .csparam vh = {vdd/2}
@@ -126,6 +143,10 @@ xq0 q0 vdd qload
 xq1 q1 vdd qload
 xq2 q2 vdd qload
 xq3 q3 vdd qload
+* the wiring-sensitivity probe: two top-level capacitors on sampler 2's integrating nodes (xs2.dip, xs2.din_), 0
+* in the first two bisections, 5 fF in the third (tap_wire_sens_pct)
+Cws_p xs2.dip 0 0
+Cws_n xs2.din_ 0 0
 .control
 op
 let vrop = v(vref)
@@ -136,16 +157,20 @@ let vr = $vrs
 let vhi = vr + 0.15
 let vlo = vr - 0.15
 let taps = vector(8)
+* the thresholds of the first bisection (codes 0..3), kept for the third: m0[2k] sampler k after a 1, m0[2k+1] after a 0
+let m0 = vector(8)
+let tw2 = 0
 let bad = 0
 let pass = 0
 while pass < 2
-  * pass 0: codes 0..3 (sampler k has code k); pass 1: codes 4..7 (code 4 + k)
+  * pass 0: codes 0..3 (sampler k has code k), 12 steps; pass 1: codes 4..7 (code 4 + k), 9 steps
   let v2 = pass * 2 * vh
   alter vdf2 dc = $&v2
   let lo = vector(8) * 0 - 0.15
   let hi = vector(8) * 0 + 0.15
+  let nit = 12 - 3 * pass
   let it = 0
-  while it < 9
+  while it < nit
     * m[2k]: sampler k after a 1, m[2k+1]: after a 0 (from vref)
     let m = (lo + hi) / 2
     let y0a1 = vr + m[0]
@@ -211,13 +236,101 @@ while pass < 2
     let th0 = 500 * (lo[j0] + hi[j0])
     let code = 4 * pass + k
     let taps[code] = th1 - th0
+    if pass = 0
+      let m0[j1] = (lo[j1] + hi[j1]) / 2
+      let m0[j0] = (lo[j0] + hi[j0]) / 2
+    end
     echo "code $&code (sampler $&k): threshold $&th1 mV after a 1, $&th0 mV after a 0 (from vref)"
     let k = k + 1
   end
   let pass = pass + 1
 end
+* third bisection: code 2 again (sampler 2, DFE bit 2 low) with 5 fF on its dip and on its din_; only sampler 2's
+* two thresholds are bisected, the other samplers' trial levels held at their first-bisection thresholds, and each
+* transient ends after sampler 2's second measured decision (6.15 ns: the same 20 ps step, so the same time points
+* as the first bisection's up to there); 7 steps over +-4 mV about the first bisection's thresholds (62.5 uV), or,
+* if a bracket stays at an end, 10 steps over +-32 mV (62.5 uV)
+alter vdf2 dc = 0
+alter cws_p capacitance = 5e-15
+alter cws_n capacitance = 5e-15
+let y0a1 = vr + m0[0]
+let y0a0 = vr + m0[1]
+let y1a1 = vr + m0[2]
+let y1a0 = vr + m0[3]
+let y3a1 = vr + m0[6]
+let y3a0 = vr + m0[7]
+let w = 0.004
+let nit = 7
+let wp = 0
 if bad = 1
-  echo "sampler_dfe: a threshold left the +-150 mV window, no figure"
+  let wp = 2
+end
+while wp < 2
+  let lo2 = m0[4] - w
+  let hi2 = m0[4] + w
+  let lo0 = m0[5] - w
+  let hi0 = m0[5] + w
+  let it = 0
+  while it < nit
+    let c1 = (lo2 + hi2) / 2
+    let c0 = (lo0 + hi0) / 2
+    let y2a1 = vr + c1
+    let y2a0 = vr + c0
+    alter @vdq[pwl] = [ 0 $&vlo 0.85n $&vlo 0.9n $&vhi 1.35n $&vhi 1.4n $&vlo 1.85n $&vlo 1.9n $&vhi 2.35n $&vhi
++ 2.4n $&y0a1 2.85n $&y0a1 2.9n $&vhi 3.35n $&vhi 3.4n $&y2a1 3.85n $&y2a1 3.9n $&vlo 4.35n $&vlo 4.4n $&y0a0
++ 4.85n $&y0a0 4.9n $&vlo 5.35n $&vlo 5.4n $&y2a0 5.85n $&y2a0 5.9n $&vlo 6.35n $&vlo 6.4n $&vhi 6.85n $&vhi
++ 6.9n $&y1a1 7.35n $&y1a1 7.4n $&vhi 7.85n $&vhi 7.9n $&y3a1 8.35n $&y3a1 8.4n $&vlo 8.85n $&vlo 8.9n $&y1a0
++ 9.35n $&y1a0 9.4n $&vlo 9.85n $&vlo 9.9n $&y3a0 ]
+    tran 20p 6.15n
+    meas tran e4 find v(o2p) at=4.1n
+    meas tran e5 find v(o2p) at=6.1n
+    if e4 > vh
+      let hi2 = c1
+    else
+      let lo2 = c1
+    end
+    if e5 > vh
+      let hi0 = c0
+    else
+      let lo0 = c0
+    end
+    destroy all
+    let it = it + 1
+  end
+  let edge = 0
+  if lo2 < m0[4] - 0.999 * w
+    let edge = 1
+  end
+  if hi2 > m0[4] + 0.999 * w
+    let edge = 1
+  end
+  if lo0 < m0[5] - 0.999 * w
+    let edge = 1
+  end
+  if hi0 > m0[5] + 0.999 * w
+    let edge = 1
+  end
+  if edge = 0
+    let wp = 2
+  else
+    if wp = 0
+      echo "code 2 with 5 fF more: a threshold at an end of the +-4 mV window, which widens to +-32 mV"
+      let w = 0.032
+      let nit = 10
+      let wp = 1
+    else
+      echo "sampler_dfe: code 2 with 5 fF more: a threshold at an end of the +-32 mV window"
+      let bad = 1
+      let wp = 2
+    end
+  end
+end
+let th1 = 500 * (lo2 + hi2)
+let th0 = 500 * (lo0 + hi0)
+let tw2 = th1 - th0
+echo "code 2 (sampler 2) with 5 fF more on dip and on din_: threshold $&th1 mV after a 1, $&th0 mV after a 0"
+if bad = 1
+  echo "sampler_dfe: a threshold left its window, no figure"
 else
   let t0 = taps[0]
   echo "tap0_mv = $&t0"
@@ -247,6 +360,13 @@ else
   end
   echo "tap_range_mv = $&rng"
   echo "least_step_mv = $&least"
+  echo "tap2_wire_mv = $&tw2"
+  if taps[2] > 0
+    let sens = 100 * (tw2 - taps[2]) / taps[2]
+    echo "tap_wire_sens_pct = $&sens"
+  else
+    echo "sampler_dfe: code 2's tap is not positive, no tap_wire_sens_pct"
+  end
 end
 .endc
 .end
