@@ -13,7 +13,8 @@ them at once (threads, each ngspice run single-threaded in its own folder), and 
     vref_v                        benches/model_vref.sp (op)            vref_c{code}_mv, code 0..63
     dfe_tap_v, dfe_mid_v          benches/model_taps.sp (tran)          tp_v28_d{code}_th1_mv less tp_v28_d{code}_th0_mv,
                                                                         and their mid-point less trim_shift_v[16],
-                                                                        code 0..7, at the lane's common mode
+                                                                        code 0..7, at the lane's common mode (code 0,
+                                                                        the DFE off: a tap within +-TAP0_BOUND_V)
     trim_shift_v                  benches/model_trim.sp (tran)          trim_c{code}_mv at twelve codes, the others
                                                                         composed from the bits' weights (parse_trim)
     offset_v                      (none)                                0: the lane's samplers have no mismatch (the
@@ -25,8 +26,10 @@ them at once (threads, each ngspice run single-threaded in its own folder), and 
     noise_vrms                    benches/model_aperture.sp (tran)      noise_gain, noise_cint_ff: an estimate,
                                                                         sqrt(4 kT / C) / gain (noise_estimate)
     jitter_rms_s                  (none)                                JITTER_RMS_S, a stated assumption
-    race_overdrive_v, race_t50_s, benches/model_race.sp (tran)          race_od{mV}_ps, tap_rise_ps
-    tap_rise_s
+    race_overdrive_v, race_t50_s, benches/sampler_race.sp (tran)        dt_od{0p1,1,5,20,50}_ps (the decision time
+    tap_rise_s                                                          at 0.1 .. 50 mV of overdrive from the threshold
+                                                                        in force), tap_fall_ps (the tap gates' 90-10 %
+                                                                        fall); parse_race
     strobe_delay_s                benches/model_strobe.sp (tran)        dly_c{code}_p{k}_ps at codes 0..4, 8, 12, ..,
                                                                         60, 63; the others composed group by group
                                                                         (strobe_from_groups)
@@ -42,6 +45,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+from model.budget import TAP0_BOUND_V
 from model.params import ModelError, SCHEMA, validate
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
@@ -53,7 +57,9 @@ K_BOLTZMANN = 1.380649e-23
 JITTER_RMS_S = 5e-12
 JITTER_SOURCE = ("assumption, not simulated: 5 ps rms random jitter at the sampling instant (1 % of the UI), for the "
                  "DRAM's DQS and the strobe path's supply noise together")
-RACE_OD_MV = (5, 10, 20, 50, 100, 150)
+RACE_OD_MV = (0.1, 1.0, 5.0, 20.0, 50.0)     # the overdrives of benches/sampler_race.sp's table (mV)
+RACE_OD_NAMES = ("0p1", "1", "5", "20", "50")  # their part of the figures' names, dt_od{name}_ps
+RACE_DECK = "benches/sampler_race.sp"
 PULSE_BIT_T = 12.6e-9      # leading boundary of the lone 1 in benches/model_pulse.sp
 PULSE_BACK = 10e-9         # the baseline: dq five clock periods earlier
 PULSE_DT = 5e-12
@@ -217,19 +223,32 @@ CM_REF_CODE = 28     # the vref code of the lane's common mode, where model_taps
 CM_DFE_CODE = 4      # the DFE code at which model_taps.sp measures against the common mode
 
 
-def _thresholds(figs, v, d):
+def _pair(figs, v, d):
     """(after a 1, after a 0) of benches/model_taps.sp's pair (vref code v, DFE code d), in V; FitError when missing
-    or implausible, or when the threshold after a 1 is not above the one after a 0 (no positive tap)."""
+    or implausible (outside the deck's +-120 mV window)."""
     t1 = need(figs, f"tp_v{v}_d{d}_th1_mv", -120.0, 120.0, "benches/model_taps.sp") * 1e-3
     t0 = need(figs, f"tp_v{v}_d{d}_th0_mv", -120.0, 120.0, "benches/model_taps.sp") * 1e-3
-    if not t1 > t0:
+    return t1, t0
+
+
+def _thresholds(figs, v, d):
+    """_pair, and the tap that it makes checked: DFE code 0 is the DFE off (no unit on), so its tap (the threshold
+    after a 1 less the one after a 0) must be zero within TAP0_BOUND_V (model/budget.py, where the bound is
+    justified); every other code's tap must be positive. FitError otherwise."""
+    t1, t0 = _pair(figs, v, d)
+    if d == 0:
+        if abs(t1 - t0) > TAP0_BOUND_V:
+            raise FitError(f"benches/model_taps.sp: at vref code {v}, DFE code 0 (the DFE off) has a tap of "
+                           f"{(t1 - t0) * 1e3:.2f} mV, beyond +-{TAP0_BOUND_V * 1e3:.1f} mV")
+    elif not t1 > t0:
         raise FitError(f"benches/model_taps.sp: at vref code {v}, DFE code {d}, the threshold after a 1 "
                        f"({t1 * 1e3:.2f} mV) is not above the one after a 0 ({t0 * 1e3:.2f} mV): no positive tap")
     return t1, t0
 
 
 def parse_taps(figs):
-    """dfe_tap_v [8]: the threshold after a 1 less the one after a 0 at each DFE code, at the lane's common mode."""
+    """dfe_tap_v [8]: the threshold after a 1 less the one after a 0 at each DFE code, at the lane's common mode
+    (code 0, the DFE off: zero within TAP0_BOUND_V; codes 1..7 positive)."""
     return [t1 - t0 for t1, t0 in (_thresholds(figs, CM_REF_CODE, d) for d in range(8))]
 
 
@@ -293,8 +312,18 @@ def parse_trim(figs):
 
 
 def parse_race(figs):
-    t50 = [need(figs, f"race_od{m}_ps", 20.0, 2000.0, "benches/model_race.sp") * 1e-12 for m in RACE_OD_MV]
-    rise = need(figs, "tap_rise_ps", 5.0, 1000.0, "benches/model_race.sp") * 1e-12
+    """(race_overdrive_v, race_t50_s, tap_rise_s) from benches/sampler_race.sp's figures: dt_od{name}_ps at the
+    overdrives RACE_OD_MV (the deciding sampler's clk pin at 50 % to the latest of the next sampler's enabled tap
+    gates at 50 %, the larger of the two signs and of the two trim ends), and tap_fall_ps (the largest 90-10 % fall
+    of those gates at 20 mV), which the model takes as its tap's 10-90 % rise. FitError when a figure is missing,
+    not finite or implausible, or when the decision time grows with the overdrive (a larger overdrive must decide no
+    later: a table that rises is a stale or swapped figure)."""
+    t50 = [need(figs, f"dt_od{n}_ps", 20.0, 2000.0, RACE_DECK) * 1e-12 for n in RACE_OD_NAMES]
+    for (ma, ta), (mb, tb) in zip(zip(RACE_OD_MV, t50), zip(RACE_OD_MV[1:], t50[1:])):
+        if tb > ta:
+            raise FitError(f"{RACE_DECK}: the decision time at {mb:g} mV ({tb * 1e12:.1f} ps) is later than at "
+                           f"{ma:g} mV ({ta * 1e12:.1f} ps): it must not grow with the overdrive")
+    rise = need(figs, "tap_fall_ps", 5.0, 1000.0, RACE_DECK) * 1e-12
     return [m * 1e-3 for m in RACE_OD_MV], t50, rise
 
 
@@ -320,12 +349,13 @@ def fit(runner, temp_c, corner, parallel=PARALLEL_RUNS):
     parameter dict. temp_c: the corner's temperature (the noise estimate's kT)."""
     if corner not in ("tt", "ss", "ff"):
         raise FitError(f"fit: corner {corner!r}")
-    jobs = {      # longest first (the strobe path's stepped transient)
+    jobs = {      # longest first (the race's bisections at its timing runs' step, then the strobe path's stepped
+                  # transient)
+        "race": ("model_fit_race", RACE_DECK, 30),
         "strobe": ("model_fit_strobe", "benches/model_strobe.sp", 20),
         "taps": ("model_fit_taps", "benches/model_taps.sp", 30),
         "trim": ("model_fit_trim", "benches/model_trim.sp", 30),
         "pulse": ("model_fit_pulse", "benches/model_pulse.sp", 30),
-        "race": ("model_fit_race", "benches/model_race.sp", 20),
         "aperture": ("model_fit_aperture", "benches/model_aperture.sp", 20),
         "levels": ("model_fit_levels", "benches/model_levels.sp", 10),
         "vref": ("model_fit_vref", "benches/model_vref.sp", 10),
@@ -381,7 +411,9 @@ def fit(runner, temp_c, corner, parallel=PARALLEL_RUNS):
     src["jitter_rms_s"] = JITTER_SOURCE
     p["race_overdrive_v"], p["race_t50_s"], p["tap_rise_s"] = parse_race(figs["race"])
     src["race_overdrive_v"] = src["race_t50_s"] = src["tap_rise_s"] = (
-        "benches/model_race.sp (tran, two samplers on real phases): race_od{mV}_ps, tap_rise_ps")
+        f"{RACE_DECK} (tran, the samplers' array on real phases at the deck's DFE code, the table at the worse trim "
+        "end, each overdrive from the threshold in force): dt_od{0p1,1,5,20,50}_ps, tap_fall_ps (model/fit.py "
+        "parse_race)")
     p["strobe_delay_s"] = strobe_from_groups(figs["strobe"])
     src["strobe_delay_s"] = ("benches/model_strobe.sp (tran, 20 of the 64 codes stepped in one transient): "
                              "dly_c{code}_p{k}_ps, the other codes composed (model/fit.py strobe_from_groups)")

@@ -25,18 +25,20 @@ A parameter set is one JSON object (schema "igmara-model-params/2"), SI units th
     noise_vrms        input-referred rms noise of a sampler
     jitter_rms_s      rms random jitter at the sampling instant
     aperture_s        effective sampling instant after the clock pin's 50 % rising crossing (signed)
-    race_overdrive_v  [n] ascending input overdrives (n >= 2)
-    race_t50_s        [n] deciding sampler's clock 50 % crossing to its tap at the next sampler reaching 50 % of
-                      its final value, at each overdrive
-    tap_rise_s        10-90 % rise of the tap at the next sampler
+    race_overdrive_v  [n] ascending input overdrives (n >= 2), from the threshold in force
+    race_t50_s        [n] the deciding sampler's clock pin at 50 % (rising) to its tap at the next sampler at 50 %,
+                      at each overdrive: the latest of the next sampler's enabled DFE gates (ga_k, gb_k) at 50 % of
+                      their swing; it does not grow with the overdrive
+    tap_rise_s        10-90 % rise of the tap at the next sampler (the gates' 90-10 % fall)
     strobe_delay_s    [64][4] per delay code, per sampler k, the DQS pad crossing to sampler k's clock pin (whole)
 
 Optional fields (kept, checked when present): generated_by (string), notes (string), figures (object).
 
 load_params(path) reads and validates a file; validate(obj) checks a dict and returns a normalised copy (lists of
 floats). Anything missing, of the wrong length or shape, non-finite, of the wrong sign where a sign is physical
-(ui_s, pulse_dt_s, noise, jitter, tap rise, race times, overdrives, cm_tap_scale), not ascending (race_overdrive_v), or an unknown
-schema or corner raises ModelError. Nothing is ever filled in with a default.
+(ui_s, pulse_dt_s, noise, jitter, tap rise, race times, overdrives, cm_tap_scale), not ascending (race_overdrive_v),
+rising (race_t50_s against the overdrive: a larger overdrive decides no later), or an unknown schema or corner
+raises ModelError. Nothing is ever filled in with a default.
 """
 
 import json
@@ -129,6 +131,8 @@ def validate(obj):
         raise ModelError("race_overdrive_v: must be positive and strictly ascending")
     if any(t <= 0 for t in t50):
         raise ModelError("race_t50_s: must be positive")
+    if any(b > a for a, b in zip(t50, t50[1:])):
+        raise ModelError("race_t50_s: must not grow with the overdrive (a larger overdrive decides no later)")
     out["race_overdrive_v"], out["race_t50_s"] = od, t50
     sd = obj["strobe_delay_s"]
     if not isinstance(sd, list) or len(sd) != N_DLY:

@@ -15,31 +15,36 @@ DQS being edge-aligned with DQ, one crossing a bit):
 Sampler k takes bit n, sampler k-1 (mod 4) took bit n-1. The sample and the threshold of bit n are
 
     v_n   = low_v + sum_m b_{n-m} p(s_k + m UI)
-    th_n  = vref_v[vref] + cm_offset_v[vref] + offset_v[k] + trim_shift_v[trim_k] + dfe_mid_v[dfe] cm_tap_scale[vref]
-            + (d_{n-1} - 1/2) dfe_tap_v[dfe] cm_tap_scale[vref] f_n
+    th_n  = vref_v[vref] + cm_offset_v[vref] + offset_v[k] + trim_shift_v[trim_k]
+            + (dfe_mid_v[dfe] + (d_{n-1} - 1/2) dfe_tap_v[dfe]) cm_tap_scale[vref] f_n
 
 and bit n is decided 1 when v_n > th_n. cm_tap_scale and cm_offset_v carry the sampler's dependence on its input
 common mode, which is vref: its PMOS pair's gm falls as the common mode rises, so the same DFE current is a larger
-input-referred tap at a higher vref (benches/model_taps.sp). dfe_mid_v is the DFE current's shift of the mid-point
-of the two thresholds (about a tenth of the tap on this sampler), there whether the tap has settled or not (the DFE
-current flows in both halves while the previous sampler resolves). With the input shorted to vref for the offset
-calibration (cal, the DFE off) the threshold is offset_v[k] + trim_shift_v[trim_k], as trim_shift_v was measured.
-d_{n-1} is the previous sampler's decision and f_n the fraction of its tap
-settled at bit n's instant. Sampler k-1 decided bit n-1 on its clock edge at c_{k-1} - UI (on bit n's time axis);
-its tap reaches 50 % at c_{k-1} - UI + t50(od_{n-1}), with od_{n-1} = |v_{n-1} - th_{n-1}| the overdrive of that
-decision, and rises with tap_rise_s (10-90 %), as a linear ramp:
+input-referred tap at a higher vref (benches/model_taps.sp). dfe_mid_v is the DFE's shift of the mid-point of the
+two thresholds (the units of one side on against those of the other; a few mV on this sampler). With the input
+shorted to vref for the offset calibration (cal, the DFE balanced inside the sampler) the threshold is offset_v[k] +
+trim_shift_v[trim_k], as trim_shift_v was measured. d_{n-1} is the previous sampler's decision and f_n the fraction
+of its tap settled at bit n's instant. Sampler k-1 decided bit n-1 on its clock edge at c_{k-1} - UI (on bit n's
+time axis); its tap reaches 50 % at c_{k-1} - UI + t50(od_{n-1}), with od_{n-1} = |v_{n-1} - th_{n-1}| the
+overdrive of that decision, and rises with tap_rise_s (10-90 %), as a linear ramp:
 
     f_n   = clip(1/2 + 0.8 (s_k - c_{k-1} + UI - t50(od_{n-1})) / tap_rise_s, 0, 1)
-    t50(od) = race_t50_s interpolated linearly in ln(od) within the table, its last value above it, and below the
-            table's smallest overdrive the regenerative log law t50(od_0) + tau ln(od_0 / od), tau from the table's
-            first two points (t50 grows without bound as od -> 0: a metastable decision leaves f_n = 0).
+    t50(od) = race_t50_s interpolated linearly in ln(od) within the table (benches/sampler_race.sp: 0.1, 1, 5, 20
+            and 50 mV from the threshold in force); above the table's largest overdrive its last value (a larger
+            overdrive decides no later, so this is a bound); below its smallest the regenerative log law
+            t50(od_0) + tau ln(od_0 / od), tau from the table's first two points (0.1 and 1 mV, both far into the
+            latch's regeneration), so that t50 grows without bound as od -> 0: a metastable decision leaves f_n = 0.
 
-f_n = 0 is the balanced state: before the deciding sampler resolves, both its outputs are low (its output
-inverters sit on X nodes precharged high, so outp = outn = 0 through its reset), both pfets of the next sampler's
-DFE steering pair are on, and the tap current splits evenly (docs/notes/sampler.md, pins: dfep = dfen = 0 moves the
-threshold 0.1 mV at code 7). The tap therefore rises from the middle (no shift) to +-tap/2 as the decision
-resolves: the model's (d - 1/2) f form. The previous decision of sampler k-1 (four bits earlier) is reset
-330 ps or less after its clock falls, two UIs before bit n's instant, and leaves no tap.
+t50 is the table's time to the next sampler's DFE gates at 50 % of their swing (the latest of the code's enabled
+gates, ga_k for a 1 and gb_k for a 0: cells/sampler.sch), and tap_rise_s their 90-10 % fall: each gate is one
+OAI21 of the previous sampler's output, and its units' current follows it. f_n = 0 is the state before the
+deciding sampler resolves: both its outputs are low (its output inverters sit on X nodes precharged high, so outp
+= outn = 0 through its reset), every gate of the next sampler's DFE is high and no unit is on: no tap and no
+mid-point shift, the threshold with the DFE off. The DFE's part of the threshold therefore grows from 0 to
+dfe_mid_v +- tap/2 as the decision resolves: the model's f (mid + (d - 1/2) tap) form. The previous decision of
+sampler k-1 (four bits earlier) is reset when its clock falls: its gates are back at 50 % 390..690 ps later
+(benches/sampler_race.sp, reset_trim_*_ps, ff..ss), about 0.8 ns before sampler k's clock edge, and leave no tap
+(the fit's taps are measured in that steady state, benches/model_taps.sp).
 
 The race makes the overdrive of bit n-1 a function of the pattern, so the latency is charged pattern by pattern.
 race=False is the memoryless (ideal-DFE) model: f_n = 1 always.
@@ -221,9 +226,12 @@ class LaneModel:
             h = self.pulse(s[kr] + m * ui)
             v = (self.low + self.B[:, col(r + m[0]):col(r + m[-1]) + 1] @ h).astype(dtype)
             prev_b = self.B[:, col(r + 1)].astype(dtype)
-            base = self.base(vcodes, kr, trims, midv)[:, None].astype(dtype)
-            sign = (prev_b[None, :] - 0.5) * (tapv * self.cm_scale[vcodes])[:, None].astype(dtype)
-            new_thr = base + sign
+            base = self.base(vcodes, kr, trims)[:, None].astype(dtype)
+            # the DFE's part of the threshold: its mid-point shift and the signed half tap, both carried by the
+            # units that the previous decision switches on (scaled by f while the tap is late)
+            dfe = ((midv * self.cm_scale[vcodes])[:, None] + (prev_b[None, :] - 0.5)
+                   * (tapv * self.cm_scale[vcodes])[:, None]).astype(dtype)
+            new_thr = base + dfe
             if self.race and r < R:
                 # f < 1 only where t50(od) > slack - 0.625 tap_rise_s, i.e. below an overdrive found once
                 slack = s[kr] - (c[(kr - 1) % 4] - ui)
@@ -232,7 +240,7 @@ class LaneModel:
                 if late.any():
                     iv, ip = np.nonzero(late)
                     f = self.settled(slack - self.t50(od[iv, ip].astype(np.float64)))
-                    new_thr[iv, ip] = base[iv, 0] + sign[iv, ip] * f
+                    new_thr[iv, ip] = base[iv, 0] + dfe[iv, ip] * f
             thr = new_thr
             v_r = v
         # tail cursors of bit n (outside the enumerated span, within the pulse's memory over +-1 UI of shift)
@@ -403,8 +411,9 @@ class LaneModel:
         if rng is not None:
             v = v + rng.normal(0.0, self.p["noise_vrms"], n)
         tap0, mid0 = self._tap_mid(dfe_code)
-        base = np.array([float(self.base(vref_code, k, trims, mid0)) for k in range(4)])
+        base = np.array([float(self.base(vref_code, k, trims)) for k in range(4)])
         tap = float(tap0 * self.cm_scale[vref_code])
+        mid = float(mid0 * self.cm_scale[vref_code])
         # race slack of bit i: its instant less the previous sampler's clock crossing (one UI earlier)
         slack = inst - (c[(samp - 1) % 4] + jit[(np.arange(n) - 1) % n] - ui)
         dec = np.zeros(n, int)
@@ -419,7 +428,7 @@ class LaneModel:
                     f = 0.0 if f < 0.0 else (1.0 if f > 1.0 else f)
                 else:
                     f = 1.0
-                th = bl[i] + (d_prev - 0.5) * tap * f
+                th = bl[i] + (mid + (d_prev - 0.5) * tap) * f
                 d = 1 if vl[i] > th else 0
                 dec[i] = d
                 d_prev, v_prev, th_prev = d, vl[i], th

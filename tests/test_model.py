@@ -103,11 +103,11 @@ def test_cm_offset_is_a_vref_shift(p):
 
 def test_capture_carries_the_common_mode(p):
     bits = stimulus.prbs7(0x5A, 127 * 2)
-    # at the lowest passing vref code, code 3's tap scaled down to code 0's (4 mV) leaves h1 uncancelled: errors,
-    # the same decisions as code 0
+    # at the lowest passing vref code, code 3's tap scaled down to 60 nV (code 0, the DFE off, has none) leaves h1
+    # uncancelled: errors, the same decisions as code 0
     v = int(np.flatnonzero(LaneModel(p, race=False).column(0, 3, TRIMS)).min())
     scale = [1.0] * 64
-    scale[v] = 0.004 / 0.060
+    scale[v] = 1e-6
     a, _ = LaneModel(with_cm(p, scale=scale), race=False).capture(bits, v, 0, 3, TRIMS)
     b, _ = LaneModel(p, race=False).capture(bits, v, 0, 0, TRIMS)
     c, _ = LaneModel(p, race=False).capture(bits, v, 0, 3, TRIMS)
@@ -179,6 +179,39 @@ def test_late_tap_known_loss(p, late, f):
     assert LaneModel(q, race=False).eye(30, 0, 3, TRIMS)["height_v"] == pytest.approx(HEIGHT, abs=1e-6)
 
 
+@pytest.mark.parametrize("late, f", [(0.0, 0.5), (35e-12, 0.1), (-43.75e-12, 1.0), (100e-12, 0.0)])
+def test_late_tap_takes_the_mid_point_shift_with_it(p, late, f):
+    # before the previous sampler resolves no DFE unit is on: the mid-point shift (dfe_mid_v) comes with the tap, in
+    # the fraction f; the height does not see a common shift, the worst 1 and the worst 0 move by -f mid
+    q = with_race(p, 520e-12 + late)
+    r = copy.deepcopy(q)
+    r["dfe_mid_v"] = [0.0, 0.0, 0.0, 0.008, 0.0, 0.0, 0.0, 0.0]
+    a = LaneModel(q, race=True).eye(30, 0, 3, TRIMS)["per_sampler"][0]
+    b = LaneModel(r, race=True).eye(30, 0, 3, TRIMS)["per_sampler"][0]
+    assert b["worst_one_v"] - a["worst_one_v"] == pytest.approx(-0.008 * f, abs=1e-9)
+    assert b["worst_zero_v"] - a["worst_zero_v"] == pytest.approx(-0.008 * f, abs=1e-9)
+    assert b["height_v"] == pytest.approx(a["height_v"], abs=1e-9)
+
+
+def test_late_tap_capture_takes_the_mid_point_shift_with_it(p):
+    # f = 0.5 on every bit (t50 = the slack): capture's threshold is base + 0.5 (mid + (d - 1/2) tap), the same as
+    # the memoryless model's with half the tap and half the mid-point shift: the same vref codes pass (error-free)
+    q = with_race(p, 520e-12)
+    q["dfe_mid_v"] = [0.0, 0.0, 0.0, 0.020, 0.0, 0.0, 0.0, 0.0]
+    h = copy.deepcopy(p)
+    h["dfe_tap_v"][3] = 0.5 * p["dfe_tap_v"][3]
+    h["dfe_mid_v"] = [0.0, 0.0, 0.0, 0.010, 0.0, 0.0, 0.0, 0.0]
+    full = copy.deepcopy(h)
+    full["dfe_mid_v"][3] = 0.020
+    bits = np.array(stimulus.prbs7(0x5A, 127))
+    ok = lambda m, v: bool((m.capture(bits, v, 0, 3, TRIMS)[0] == bits).all())  # noqa: E731
+    a, b, c = LaneModel(q, race=True), LaneModel(h, race=False), LaneModel(full, race=False)
+    pa = [ok(a, v) for v in range(64)]
+    assert pa == [ok(b, v) for v in range(64)]
+    assert 10 < sum(pa) < 60
+    assert pa != [ok(c, v) for v in range(64)]      # the whole mid-point shift passes other codes
+
+
 def test_late_tap_capture_agrees(p):
     # with the tap at half its value at the instant (f = 0.5), the decision of a 0 after 1 1 sees h1 + h2 ...
     q = with_race(p, 520e-12)
@@ -191,13 +224,37 @@ def test_late_tap_capture_agrees(p):
 
 
 def test_regenerative_law_below_table(p):
+    # the table: 400, 330, 280, 250, 235 ps at 0.1, 1, 5, 20, 50 mV (benches/sampler_race.sp's overdrives)
     m = LaneModel(p, race=True)
-    tau = 50e-12 / math.log(3)
-    assert float(m.t50(0.001)) == pytest.approx(350e-12, abs=1e-15)
-    assert float(m.t50(0.0001)) == pytest.approx(350e-12 + tau * math.log(10), abs=1e-15)
-    assert float(m.t50(0.3)) == pytest.approx(200e-12, abs=1e-15)
-    assert float(m.t50(math.sqrt(0.001 * 0.003))) == pytest.approx(325e-12, abs=1e-15)
+    tau = 70e-12 / math.log(10)
+    assert float(m.t50(0.0001)) == pytest.approx(400e-12, abs=1e-15)
+    # below the table: the log law from its first two points, without bound as od -> 0
+    assert float(m.t50(0.00001)) == pytest.approx(470e-12, abs=1e-15)
+    assert float(m.t50(1e-8)) == pytest.approx(400e-12 + tau * math.log(1e4), abs=1e-15)
     assert math.isinf(float(m.t50(0.0)))
+    # within: linear in ln(od) between the points
+    assert float(m.t50(math.sqrt(0.0001 * 0.001))) == pytest.approx(365e-12, abs=1e-15)
+    assert float(m.t50(math.sqrt(0.02 * 0.05))) == pytest.approx(242.5e-12, abs=1e-15)
+    assert float(m.t50(0.005)) == pytest.approx(280e-12, abs=1e-15)
+    # above: the last value held (a larger overdrive decides no later)
+    assert float(m.t50(0.05)) == pytest.approx(235e-12, abs=1e-15)
+    assert float(m.t50(0.3)) == pytest.approx(235e-12, abs=1e-15)
+    # the scalar form that capture() uses agrees
+    for od in (1e-8, 0.00001, 0.0003, 0.012, 0.05, 0.3):
+        assert m._t50_scalar(od) == pytest.approx(float(m.t50(od)), abs=1e-18)
+
+
+def test_table_of_sampler_race_in_both_orders(p):
+    # a steeper low end (tau from 0.1 and 1 mV) makes a small overdrive later, not earlier; a table whose first two
+    # points rise with the overdrive is refused
+    q = copy.deepcopy(p)
+    q["race_t50_s"] = [500e-12, 330e-12, 280e-12, 250e-12, 235e-12]
+    a, b = LaneModel(p, race=True), LaneModel(q, race=True)
+    assert float(b.t50(0.00001)) - float(a.t50(0.00001)) == pytest.approx(
+        100e-12 + (100e-12 / math.log(10)) * math.log(10), abs=1e-15)
+    q["race_t50_s"] = [330e-12, 400e-12, 280e-12, 250e-12, 235e-12]
+    with pytest.raises(ModelError):
+        LaneModel(q, race=True)
 
 
 def test_small_overdrive_delays_the_tap(p):
@@ -397,6 +454,8 @@ def test_wrong_length_fails(p, field, value):
 @pytest.mark.parametrize("field, value", [
     ("noise_vrms", float("nan")), ("ui_s", float("inf")), ("low_v", "0.02"), ("aperture_s", None),
     ("ui_s", -5e-10), ("tap_rise_s", 0.0), ("jitter_rms_s", -1e-12), ("race_overdrive_v", [0.01, 0.003, 0.1]),
+    ("race_overdrive_v", [0.0001, 0.001, 0.005, 0.05, 0.02]), ("race_t50_s", [400e-12, 330e-12, 280e-12, 251e-12, 252e-12]),
+    ("race_t50_s", [330e-12, 400e-12, 280e-12, 250e-12, 235e-12]), ("race_t50_s", [400e-12, 330e-12, 0.0, 250e-12, 235e-12]),
     ("schema", "igmara-model-params/1"), ("corner", "sf"), ("pulse_t0_s", 0.0), ("high_v", 0.0),
     ("offset_v", [0.0, 0.0, True, 0.0]), ("cm_tap_scale", [1.0] * 40 + [0.0] + [1.0] * 23),
     ("cm_offset_v", [0.0] * 63 + [float("nan")]),
@@ -433,20 +492,39 @@ def test_budget_known_code(p):
     assert budget.dfe_code(p, 0) == 3
     assert budget.dfe_code(p) == 3
     q = copy.deepcopy(p)
-    q["dfe_tap_v"] = [0.004, 0.010, 0.030, 0.050, 0.070, 0.090, 0.110, 0.130]   # 50 and 70 tie at h1 = 60: lower
+    q["dfe_tap_v"] = [-0.0012, 0.010, 0.030, 0.050, 0.070, 0.090, 0.110, 0.130]  # 50 and 70 tie at h1 = 60: lower
     assert budget.dfe_code(q, 0) == 3
-    q["dfe_tap_v"] = [0.004, 0.010, 0.030, 0.049, 0.069, 0.090, 0.110, 0.130]
+    q["dfe_tap_v"] = [0.0006, 0.010, 0.030, 0.049, 0.069, 0.090, 0.110, 0.130]
     assert budget.dfe_code(q, 0) == 4
+    # an h1 below half of code 1's tap takes code 0, the DFE off
+    q["dfe_tap_v"] = [0.0, 0.130, 0.140, 0.150, 0.160, 0.170, 0.180, 0.190]
+    assert budget.dfe_code(q, 0) == 0
+
+
+@pytest.mark.parametrize("tap0", [0.0, 0.0019, -0.0019, -0.0012, 0.0006])
+def test_budget_takes_code_0_within_its_bound(p, tap0):
+    taps = [tap0, 0.020, 0.040, 0.060, 0.080, 0.100, 0.115, 0.130]
+    assert list(budget.check_taps(taps)) == pytest.approx(taps, abs=1e-15)
 
 
 @pytest.mark.parametrize("taps", [
-    [-0.004, -0.020, -0.040, -0.060, -0.080, -0.100, -0.115, -0.130],   # swapped polarity
+    [0.0021, 0.020, 0.040, 0.060, 0.080, 0.100, 0.115, 0.130],          # code 0 with a tap: a unit left on
+    [-0.0021, 0.020, 0.040, 0.060, 0.080, 0.100, 0.115, 0.130],         # the same, of the other sign
+    [0.004, 0.020, 0.040, 0.060, 0.080, 0.100, 0.115, 0.130],           # the old sampler's code 0 (a tap)
+    [0.0, -0.020, -0.040, -0.060, -0.080, -0.100, -0.115, -0.130],      # swapped polarity
     [-0.130, -0.115, -0.100, -0.080, -0.060, -0.040, -0.020, -0.004],   # wrong sign, rising
-    [0.004, 0.020, 0.040, 0.030, 0.080, 0.100, 0.115, 0.130],           # not monotonic
-    [0.004, 0.020, 0.040, 0.040, 0.080, 0.100, 0.115, 0.130],           # flat step
+    [0.0, -0.001, 0.040, 0.060, 0.080, 0.100, 0.115, 0.130],            # code 1 of the wrong sign
+    [0.0, 0.0, 0.040, 0.060, 0.080, 0.100, 0.115, 0.130],               # code 1 no tap
+    [0.0, 0.020, 0.040, 0.030, 0.080, 0.100, 0.115, 0.130],             # not monotonic
+    [0.0, 0.020, 0.040, 0.040, 0.080, 0.100, 0.115, 0.130],             # flat step
+    [0.0, 0.020, 0.040, 0.060, 0.080, 0.100, 0.130, 0.115],             # the top two swapped
+    [0.0, 0.020, 0.040, 0.060, 0.080, 0.100, 0.115, float("nan")],      # garbled
 ])
 def test_budget_refuses_bad_taps(p, taps):
     q = copy.deepcopy(p)
     q["dfe_tap_v"] = taps
     with pytest.raises(ModelError):
-        budget.dfe_code(q, 0)
+        budget.check_taps(taps)
+    if all(math.isfinite(t) for t in taps):
+        with pytest.raises(ModelError):
+            budget.dfe_code(q, 0)

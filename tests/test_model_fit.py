@@ -104,10 +104,11 @@ def test_vref_parsers():
 
 # ------------------------------------------------------------------------------------------ block decks
 
-def test_taps_trim_race_levels():
+def test_taps_trim_levels():
     f = tp_figs()
     assert F.parse_taps(f)[7] == pytest.approx((4.4 + 126) * 1e-3, abs=1e-9)
-    assert F.parse_taps(f)[0] == pytest.approx(4.4e-3, abs=1e-9)
+    assert F.parse_taps(f)[1] == pytest.approx(22.4e-3, abs=1e-9)
+    assert F.parse_taps(f)[0] == pytest.approx(-0.6e-3, abs=1e-9)
     del f["tp_v28_d3_th0_mv"]
     with pytest.raises(F.FitError):
         F.parse_taps(f)
@@ -140,24 +141,56 @@ def test_taps_trim_race_levels():
     del g2["trim_c24_mv"]
     with pytest.raises(F.FitError):
         F.parse_trim(g2)
-    f = {"race_od5_ps": 258.6, "race_od10_ps": 246.2, "race_od20_ps": 231.9, "race_od50_ps": 221.0,
-         "race_od100_ps": 217.6, "race_od150_ps": 215.4, "tap_rise_ps": 72.6}
-    od, t50, rise = F.parse_race(f)
-    assert od == pytest.approx([0.005, 0.010, 0.020, 0.050, 0.100, 0.150], abs=1e-12)
-    assert t50[0] == pytest.approx(258.6e-12, abs=1e-16) and rise == pytest.approx(72.6e-12, abs=1e-16)
-    g = dict(f)
-    g["race_od20_ps"] = 1.0          # a meas that kept a stale small value
-    with pytest.raises(F.FitError):
-        F.parse_race(g)
-    g = dict(f)
-    del g["tap_rise_ps"]
-    with pytest.raises(F.FitError):
-        F.parse_race(g)
     assert F.parse_levels({"pad_high_mv": 346.3, "pad_low_mv": 0.0}) == pytest.approx((0.0, 0.3463), abs=1e-9)
     with pytest.raises(F.FitError):
         F.parse_levels({"pad_high_mv": 346.3})
     with pytest.raises(F.FitError):
         F.parse_levels({"pad_high_mv": 0.0, "pad_low_mv": 10.0})
+
+
+RACE_FIGS = {"dt_od0p1_ps": 402.5, "dt_od1_ps": 341.0, "dt_od5_ps": 298.4, "dt_od20_ps": 268.9, "dt_od50_ps": 251.3,
+             "tap_fall_ps": 41.7, "decide_settle_ps": 326.1, "kickback_mv": -0.8}
+
+
+def test_race_known():
+    od, t50, rise = F.parse_race(RACE_FIGS)
+    assert od == pytest.approx([0.0001, 0.001, 0.005, 0.020, 0.050], abs=1e-15)
+    assert t50 == pytest.approx([402.5e-12, 341.0e-12, 298.4e-12, 268.9e-12, 251.3e-12], abs=1e-16)
+    assert rise == pytest.approx(41.7e-12, abs=1e-16)
+    # the table as the model takes it: 0.1 mV first, its regenerative law from the first two points
+    m = LaneModel(dict(load_params(os.path.join(CASES, "model_params_synthetic.json")),
+                       race_overdrive_v=od, race_t50_s=t50, tap_rise_s=rise))
+    assert float(m.t50(0.00001)) == pytest.approx(402.5e-12 + 61.5e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("name, value", [
+    ("dt_od20_ps", 1.0),          # a meas that kept a stale small value
+    ("dt_od1_ps", float("nan")),
+    ("dt_od50_ps", 290.0),         # later at 50 mV than at 20 mV: rises with the overdrive
+    ("dt_od0p1_ps", 330.0),        # 0.1 and 1 mV swapped: earlier at 0.1 mV than at 1 mV
+    ("tap_fall_ps", 0.0),
+    ("tap_fall_ps", 4000.0),
+])
+def test_race_refuses_garbled(name, value):
+    g = dict(RACE_FIGS)
+    g[name] = value
+    with pytest.raises(F.FitError):
+        F.parse_race(g)
+
+
+@pytest.mark.parametrize("name", ["dt_od0p1_ps", "dt_od5_ps", "dt_od50_ps", "tap_fall_ps"])
+def test_race_refuses_missing(name):
+    g = {k: v for k, v in RACE_FIGS.items() if k != name}
+    with pytest.raises(F.FitError):
+        F.parse_race(g)
+
+
+def test_race_reads_only_the_table():
+    # the old deck's names (benches/model_race.sp) are not read
+    old = {"race_od5_ps": 258.6, "race_od10_ps": 246.2, "race_od20_ps": 231.9, "race_od50_ps": 221.0,
+           "race_od100_ps": 217.6, "race_od150_ps": 215.4, "tap_rise_ps": 72.6}
+    with pytest.raises(F.FitError):
+        F.parse_race(old)
 
 
 def test_noise_estimate_known():
@@ -274,9 +307,7 @@ def known_figs():
         "benches/model_strobe.sp": log_of("model_strobe_log.txt"),
         "benches/model_trim.sp": {f"trim_c{c}_mv": (-2.0 * c if c < 16 else 2.0 * (c - 16)) for c in range(32)},
         "benches/model_pulse.sp": {},
-        "benches/model_race.sp": {"race_od5_ps": 258.6, "race_od10_ps": 246.2, "race_od20_ps": 231.9,
-                                  "race_od50_ps": 221.0, "race_od100_ps": 217.6, "race_od150_ps": 215.4,
-                                  "tap_rise_ps": 72.6},
+        "benches/sampler_race.sp": dict(RACE_FIGS),
         "benches/model_aperture.sp": {"aperture_ps": 83.17, "noise_gain": -3.3311, "noise_cint_ff": 19.1039},
         "benches/model_vref.sp": log_of("model_vref_log.txt"),
         "benches/model_levels.sp": {"pad_high_mv": 346.3, "pad_low_mv": 0.0},
@@ -293,8 +324,9 @@ def cm_mid_mv(c):
 
 
 def tp_figs():
-    """benches/model_taps.sp's figures: at vref code 28, DFE code d's tap 4.4 + 18 d mV (mid-point -1 mV); at DFE
-    code 4, the vref codes of the common-mode table with cm_tap_mv and cm_mid_mv."""
+    """benches/model_taps.sp's figures: at vref code 28, DFE code d's tap 4.4 + 18 d mV for d = 1..7 and -0.6 mV at
+    code 0 (the DFE off: zero within the bisection), mid-point -1 mV; at DFE code 4, the vref codes of the
+    common-mode table with cm_tap_mv and cm_mid_mv."""
     out = {}
 
     def pair(v, d, mid, tap):
@@ -304,10 +336,31 @@ def tp_figs():
 
     for d in range(8):
         if d != 4:
-            pair(28, d, -1.0, 4.4 + 18 * d)
+            pair(28, d, -1.0, 4.4 + 18 * d if d else -0.6)
     for c in F.CM_CODES:
         pair(c, 4, cm_mid_mv(c), cm_tap_mv(c))
     return out
+
+
+@pytest.mark.parametrize("tap0_mv, ok", [(-0.6, True), (1.9, True), (-1.9, True), (2.1, False), (-2.1, False),
+                                         (4.4, False)])
+def test_taps_code_0_is_the_dfe_off(tap0_mv, ok):
+    # code 0 has no unit on: its tap must be zero within model/budget.py's TAP0_BOUND_V (2 mV), of either sign
+    f = tp_figs()
+    f["tp_v28_d0_th1_mv"], f["tp_v28_d0_th0_mv"] = -1.0 + tap0_mv / 2, -1.0 - tap0_mv / 2
+    if ok:
+        assert F.parse_taps(f)[0] == pytest.approx(tap0_mv * 1e-3, abs=1e-9)
+        assert F.parse_mids(f, 0.0)[0] == pytest.approx(-1.0e-3, abs=1e-12)
+    else:
+        with pytest.raises(F.FitError, match="DFE off"):
+            F.parse_taps(f)
+
+
+def test_taps_code_1_must_be_positive():
+    f = tp_figs()
+    f["tp_v28_d1_th1_mv"], f["tp_v28_d1_th0_mv"] = -1.1, -0.9          # -0.2 mV: code 1 has no tap
+    with pytest.raises(F.FitError, match="no positive tap"):
+        F.parse_taps(f)
 
 
 def test_cm_known_answer():
@@ -360,6 +413,11 @@ def test_fit_on_known_figures(tmp_path):
     p = F.fit(r, 25.0, "tt")
     assert sorted(r.ran) == sorted(known_figs())
     assert p["corner"] == "tt" and p["dfe_tap_v"][1] == pytest.approx(0.0224, abs=1e-9)
+    assert p["dfe_tap_v"][0] == pytest.approx(-0.0006, abs=1e-9)
+    assert p["race_overdrive_v"][0] == pytest.approx(0.0001, abs=1e-15)
+    assert p["race_t50_s"][0] == pytest.approx(402.5e-12, abs=1e-16) and p["tap_rise_s"] == pytest.approx(41.7e-12,
+                                                                                                          abs=1e-16)
+    assert "benches/sampler_race.sp" in p["sources"]["race_t50_s"]
     assert p["dfe_tap_v"][4] == pytest.approx(cm_tap_mv(28) * 1e-3, abs=1e-9)
     assert p["strobe_delay_s"][2][1] == pytest.approx(1232e-12, abs=1e-16)
     assert p["aperture_s"] == pytest.approx(83.17e-12, abs=1e-16)
@@ -382,13 +440,15 @@ def test_fit_on_known_figures(tmp_path):
 
 
 
-@pytest.mark.parametrize("deck", ["benches/model_taps.sp", "benches/model_pulse.sp", "benches/model_trim.sp"])
+@pytest.mark.parametrize("deck", ["benches/model_taps.sp", "benches/model_pulse.sp", "benches/model_trim.sp",
+                                  "benches/sampler_race.sp"])
 def test_fit_failed_run_raises(tmp_path, deck):
     with pytest.raises(RuntimeError):
         F.fit(FakeRunner(tmp_path, known_figs(), fail=deck), 25.0, "tt")
 
 
-@pytest.mark.parametrize("deck, name", [("benches/model_race.sp", "race_od50_ps"),
+@pytest.mark.parametrize("deck, name", [("benches/sampler_race.sp", "dt_od0p1_ps"),
+                                        ("benches/sampler_race.sp", "tap_fall_ps"),
                                         ("benches/model_aperture.sp", "noise_cint_ff"),
                                         ("benches/model_levels.sp", "pad_low_mv"),
                                         ("benches/model_taps.sp", "tp_v28_d7_th1_mv"),

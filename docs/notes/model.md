@@ -1,7 +1,7 @@
 # Model: design notes
 
 The peak-distortion model of the read lane (model/pd_model.py), its parameters (model/params.py, schema
-"igmara-model-params/1"), the DFE budget on it (model/budget.py), the fit of its parameters from block simulations
+"igmara-model-params/2"), the DFE budget on it (model/budget.py), the fit of its parameters from block simulations
 (model/fit.py, decks benches/model_*.sp) and the model stage of benches `model` and `lane` (model/stage.py). Every
 figure here is a model figure on parameters fitted from schematic simulations (transistors, estimated wire loads),
 unless it says otherwise.
@@ -17,22 +17,28 @@ largest); s_k = D_k + aperture - j UI the sampling instant; c_k = D_k - j UI the
 Sampler k decides bit n, sampler k-1 decided bit n-1:
 
     v_n  = low_v + sum_m b_{n-m} p(s_k + m UI)
-    th_n = vref_v[vref] + offset_v[k] + trim_shift_v[trim_k] + (d_{n-1} - 1/2) dfe_tap_v[dfe] f_n
+    th_n = vref_v[vref] + cm_offset_v[vref] + offset_v[k] + trim_shift_v[trim_k]
+           + (dfe_mid_v[dfe] + (d_{n-1} - 1/2) dfe_tap_v[dfe]) cm_tap_scale[vref] f_n
     f_n  = clip(1/2 + 0.8 (s_k - (c_{k-1} - UI) - t50(|v_{n-1} - th_{n-1}|)) / tap_rise_s, 0, 1)
 
 The direct DFE (the reference design's quarter-rate receiver, "A Single-Ended NRZ Transceiver in 28-nm CMOS Process
 with Power-Isolated LVSTL Driver and 3-Stage Sampler for Low-Power Memory Interfaces", Section III.A-B) feeds each
-sampler's decision straight into the next sampler's steering pair, with no latch or loop unrolling between: the
+sampler's decision straight into the next sampler's DFE (here the gates of its DFE units, one OAI21 a code bit and
+side), with no latch or loop unrolling between: the
 decision must resolve and its tap settle within the UI before the next sampler's instant, and a small overdrive
 (slow regeneration) makes it late. That is the race that f_n charges.
 
-t50(od) is race_t50_s interpolated in ln(od), held at its last value above the table, and below the table's first
-overdrive the regenerative log law t50(od_0) + tau ln(od_0/od), tau from the table's first two points. f_n = 0 is
-the balanced state: the sampler's outputs are both low through its reset (the output inverters sit on X nodes that
-the clk-low pfets precharge high: cells/sampler.sch, docs/notes/sampler.md), so both pfets of the next sampler's
-steering pair are on and the tap current splits evenly (0.1 mV of threshold at code 7 with dfep = dfen = 0,
-docs/notes/sampler.md). The previous decision of sampler k-1, four bits earlier, is reset 210..335 ps after its
-clock falls, two UIs before bit n's instant: it leaves no tap. race=False (the memoryless model) sets f_n = 1.
+t50(od) is race_t50_s interpolated in ln(od) (the table of benches/sampler_race.sp at 0.1, 1, 5, 20 and 50 mV
+from the threshold in force), held at its last value above the table (a larger overdrive decides no later, so this
+is a bound), and below the table's first overdrive the regenerative log law t50(od_0) + tau ln(od_0/od), tau from
+the table's first two points (0.1 and 1 mV, both in the latch's regeneration: regen_tau1_ps and regen_tau0_ps of
+the bench). t50 is the time to the next sampler's enabled DFE gates at 50 % (the latest), tap_rise_s their 90-10 %
+fall. f_n = 0 is the state before the deciding sampler resolves: both its outputs are low through its reset (the
+output inverters sit on X nodes that the clk-low pfets precharge high: cells/sampler.sch), so every DFE gate of the
+next sampler is high and no unit is on: no tap and no mid-point shift. The DFE's part of the threshold (dfe_mid_v
+and the signed half tap) therefore comes with f_n. The previous decision of sampler k-1, four bits earlier, is
+reset when its clock falls: its gates are back at 50 % 390..690 ps later (reset_trim_*_ps of
+benches/sampler_race.sp, ff..ss), about 0.8 ns before sampler k's clock edge: it leaves no tap. race=False (the memoryless model) sets f_n = 1.
 
 Peak distortion: every pattern of 13 enumerated bits is evaluated for each sampler: the race-aware model enumerates
 the pre-cursor, the main cursor and 9 post-cursors, and follows the race back two levels (f_n from od_{n-1},
@@ -54,14 +60,14 @@ jitter_rms_s, worst sampler.
 | low_v, high_v | benches/model_levels.sp | op: the link into the odt cell, driver low / high (pad_low_mv, pad_high_mv) |
 | pulse_t0_s, pulse_dt_s, pulse_v | benches/model_pulse.sp | tran: the three links into the receiver's input (odt cells, the four samplers' dq inputs with their clocks running, the 25 fF dq route, dqs_rx on the DQS pads); dq(t) - dq(t - 10 ns), 5 ps samples from 1 UI before to 17 UI after the DQS pad crossing |
 | vref_v | benches/model_vref.sp | op at each code, the ladder alone (its DC output; benches/vref_ladder.sp reads the same values with the four samplers on vref, clocks static): vref_c{code}_mv |
-| dfe_tap_v | benches/model_taps.sp | tran bisections, four samplers each with its own DFE code on its own Thevenin copy of the ladder's output at vref code 28, in steady state (four warm-up evaluations first): tp_v28_d{code}_th1_mv less tp_v28_d{code}_th0_mv |
+| dfe_tap_v | benches/model_taps.sp | tran bisections, four samplers each with its own DFE code on its own Thevenin copy of the ladder's output at vref code 28, in steady state (four warm-up evaluations first): tp_v28_d{code}_th1_mv less tp_v28_d{code}_th0_mv; code 0 (the DFE off) within +-2 mV, codes 1..7 positive (fit.py _thresholds, model/budget.py TAP0_BOUND_V) |
 | cm_tap_scale, cm_offset_v | benches/model_taps.sp | the same bisections at DFE code 4 and vref codes 4, 8, 12, 20, 28, 36, 40, 44, 52: the tap against the one at code 28, and the mid-point of the two thresholds less trim_shift_v[16]; the other codes interpolated linearly, flat beyond 4 and 52 (fit.py parse_cm) |
 | trim_shift_v | benches/model_trim.sp | tran bisections at twelve codes, trim_c{code}_mv (the cell's own systematic offset included); the others composed from the bits' weights (fit.py parse_trim, within 0.84 mV of all 32 codes at tt) |
 | offset_v | none | 0: the lane's samplers have no mismatch |
 | aperture_s | benches/model_aperture.sp | a +-30 mV data step swept against the clock (bisection): aperture_ps |
 | noise_vrms | benches/model_aperture.sp | estimate: sqrt(4 kT / C) / gain from the integrating gain (noise_gain) and the integrating-node capacitance (noise_cint_ff, charge over voltage: an overstatement, so the noise is if anything underestimated) |
 | jitter_rms_s | none | assumption: 5 ps rms (DRAM DQS and strobe-path supply noise together), not simulated |
-| race_overdrive_v, race_t50_s, tap_rise_s | benches/model_race.sp | tran, two samplers on real phases: race_od{5,10,20,50,100,150}_ps (larger of the two signs), tap_rise_ps |
+| race_overdrive_v, race_t50_s, tap_rise_s | benches/sampler_race.sp | tran, the samplers' array on real phases (the row's bench, run by the fit at its corner): dt_od{0p1,1,5,20,50}_ps (clk pin at 50 % to the latest enabled DFE gate at 50 %, from the threshold in force, the larger of the two signs, at the worse trim end), tap_fall_ps (the gates' largest 90-10 % fall) |
 | strobe_delay_s | benches/model_strobe.sp | tran stepping 20 of the 64 codes (0..4, every fourth code, 63): dly_c{code}_p{k}_ps; the others composed group by group (fit.py strobe_from_groups, within 3.0 ps of benches/strobe_delay.sp's 64 codes at ss) |
 
 ## Design failures and fixes (in order)
@@ -145,6 +151,21 @@ jitter_rms_s, worst sampler.
    tail) then lay up to 4 codes wider than the peak-distortion map at the low edge, beyond the case's tolerance of
    3. Not in the model: its low edge stays 2 to 3 codes below the transistors'; next, the tail charged for the
    pattern class that a map is measured on beside the worst case.
+13. The race table for the sampler with seven DFE units a side (cells/sampler.sch at 313683e: no steering pair, no
+   td node; each unit's gate an OAI21 of its code bit and the feedback). benches/model_race.sp measured the tap as
+   the deciding sampler's output net and the overdrive from vref (its threshold a few mV away: failure 1), at 5 to
+   150 mV. Retired: the fit now runs benches/sampler_race.sp at its corner through the Runner (its own run) and
+   takes dt_od{0p1,1,5,20,50}_ps, the time to the next sampler's enabled DFE gates at 50 % at 0.1 to 50 mV from the
+   threshold in force (found at the timing runs' own step, each sign in its own runs: the bench's header, failures
+   met), and tap_fall_ps, the gates' 90-10 % fall, as tap_rise_s. The regenerative law below 0.1 mV now takes its
+   tau from 0.1 and 1 mV, where both signs agree within 0.5 ps (regen_tau1_ps, regen_tau0_ps); above 50 mV the
+   50 mV value is held.
+14. With no unit on before the deciding sampler resolves (both its outputs low), the DFE's mid-point shift
+   (dfe_mid_v) is not there either: the model now scales it with f_n together with the signed half tap (it was
+   applied whatever f_n; the two agree wherever the tap has settled, which is every pattern at the trained codes).
+15. Code 0 is now the DFE off: its tap is a residual of -0.5 to -1 mV (benches/sampler_dfe.sp at 73 uV, tt / ss /
+   ff), so "every tap positive" refused the new sampler's fit. The fit and the budget take code 0 within +-2 mV
+   (model/budget.py TAP0_BOUND_V, justified there) and codes 1..7 positive and strictly rising.
 
 ## Figures
 
