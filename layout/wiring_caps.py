@@ -3,8 +3,8 @@
 extracted netlist that touch it (a coupling capacitor counts for both of its nets, a capacitor to a supply
 or to ground for its net). Prints a markdown table of the nets that set the sampler's speed and the total of
 all the netlist's capacitors (each counted once). Run: python3 layout/wiring_caps.py [NETLIST] (make
-wiring-caps). A missing, empty, cut-off or garbled netlist, or one without a net of the table, is an error, never a table
-of zeros."""
+wiring-caps). A missing, empty, cut-off or garbled netlist, or one without a net of the table, is an error,
+never a table of zeros."""
 import re
 import sys
 

@@ -1,14 +1,15 @@
 # Sampler layout: notes
 
 The sampler (cells/sampler.sch) drawn in Magic by one Tcl script, layout/sampler.tcl (`make layout`, which writes
-build/layout/sampler.mag with the kit PCells' .mag beside it, and build/layout/sampler.gds). It is judged by
+build/layout/sampler.mag and build/layout/sampler.gds; attempts 1 and 2 also wrote the kit PCells' .mag beside it). It is judged by
 signoff/sampler.toml (kind analog): DRC in Magic's full rules and the kit's KLayout deck, LVS by netgen against
 build/xschem/sampler.spice, extraction with capacitance only, and the locked row dfe_race_extracted (bench
 sampler_race on the extracted sampler, at tt, ss and ff). Plot: docs/plots/sampler_layout.png (`make
 plot-layout`, layout/plot_sampler.py on the built GDS).
 
 The sections from "Floorplan" to "What remains" record attempt 1 (the layout of commit fd3f40e, rows with
-routing channels); the script now draws attempt 2, described in "Attempt 2" at the end.
+routing channels); "Attempt 2" records the second (commit addbd7c); the script now draws attempt 3, a compact
+hand-painted cell of the DFE-as-units circuit, described in "Attempt 3" at the end.
 
 ## Floorplan
 
@@ -347,3 +348,188 @@ drains and a net of four gates); the clean tree passes (commit addbd7c, 2026-12-
   when the tap arrives, so it counts in the race's figure once thresholds are found.
 - The tail (about 10 fF of MT's and the pair's own contact strips) cannot reach 6 fF with MT as 8 um of
   one-finger PCells.
+
+## Attempt 3: a compact hand-painted cell (layout of commit 6e2deee, 2026-12-20)
+
+The circuit is the one of commit 313683e: the DFE as seven pfet units a side straight from the tail into
+dip / din_ (MDA[6:0], MDB[6:0], W 0.42 L 0.5, gates ga2 ga1 ga0 / gb2 gb1 gb0 from OAI21 gates), no td node,
+limiters or steering pair; the pair M1/M2 W 12 (4 fingers of 3 um) L 0.3, the tail MT W 18 (6 fingers of
+3 um). The script was written again from scratch (layout/sampler.tcl, about 980 lines, still one script of
+hand placement and hand-written wires). It uses no kit PCell: every finger, contact, via and wire is a
+rectangle painted by the script, through a few helpers (`strip` draws a row of fingers on one diffusion from
+a list of contacts and gates, with the jog rules where two gate widths meet; `mstrip` its mirror image;
+`gext`, `pcon`, `stack` and the wires). The PCells' helpers of attempts 1 and 2 (parking places, geometry
+measured once a parameter set) are gone with them. Painting lets different devices share a diffusion (MT's
+drains are the pair's sources), lets a contact carry li only or
+cover part of the finger (the pair's drains), and lets gates of several devices be one poly (MN and MP, the
+output inverters, MI and the varactors' lines).
+
+### Floorplan
+
+33.6 x 25.65 um, mirror image about x = 0 (the dq side on the left, the vref side on the right) but for the
+input switches, the cal inverter (left) and the cross-links of the latch. The script's header gives the bands;
+in short, top to bottom:
+
+| band (y, um) | what | why |
+|---|---|---|
+| 0 .. -2.4 | vdd (metal1) under vss (metal2), an n+ strip under them; cal, dfe2..0 cross on metal3 over the rails | supplies on the edges only, with their capacitance under them; the digital inputs away from the analog nodes |
+| -2.4 .. -4 | dinr, din, vref (metal2 lines over the pair's gate bars); MS1 MS2 (left) and MS3 (right) beside the pair | the inputs enter the pair's gate bars from above |
+| -4 .. -7 | one p strip: MT (3 fingers) dummy A A B B B B A A dummy MT (3 fingers); A = M1 (gate din), B = M2 (dinr); n-taps butted at both ends | ABBA common centroid; the tail is the strip's shared sources (MT's drains are the pair's sources); each A pair and each B pair shares its drain contact (li only, over part of the finger), so that dip is two contacts joined by a 3.5 um metal2 link inside the strip and din_ one of 1.2 um |
+| -7.8 .. -9.5 | the DFE units, two rows a side (4 units on ga2 / gb2, then 2 on ga1 / gb1 and 1 on ga0 / gb0) on the tail and dip / din_ columns | the units' drains under the pair's drains; their tail contacts on the tail bar's columns |
+| -10.2 .. -12.4 | MR (a column with a horizontal gate under the dip column), then the bank: two poly lines (dip) over five diffusion columns a side | the dip column runs down on metal2 from the pair over the DFE rows to MR's drain and the bank's single gate contact |
+| -12.7 .. -18 | the latch in the middle (abs x < 3.3): an n strip a side (outn MONn vss MI1 yp MN1 xp, mirrored for the right), one p strip (outn MONp vdd MP1 xp MPC1 vdd MPC2 xn MP2 vdd MOPp outp) | MN and MP of a side, and the output nfet and pfet, share their gate poly across the 0.65 um gap; MI's gate poly rises straight into the bank's line L2 |
+| sides | OAI21 code gates (abs x > 7.4, y -6.7 .. -10.5), the trim drivers (row 1, y -14.2 .. -17.7), the trim decode (row 2, y -19 .. -22) | the static logic round the analog core, its outputs on short tracks: ga / gb on metal2 to the DFE rows' gate bars, cp / cn on four metal2 tracks under the bank |
+| -22.35 .. -25.65 | vss (metal2) over vdd (metal1), an n+ strip under them; the trim bus (metal4, five lines) over the rails | as the top |
+
+Choices the goals asked for, and how far they go:
+
+- The pair: ABBA with a dummy at each end (L 0.3, W 3, its gate on tail and both sides on tail, so that all
+  its terminals are one net and signoff's LVS drops it); MT multi-finger (3 + 3 fingers of 3 um) on the same
+  diffusion as the pair.
+- The latch: MI1 sits between the output nfet's gate and MN1's; MP1 between the output pfet's and MPC1's; at
+  the inner end of each n strip, beyond MN's drain, a dummy poly line on vss 0.075 um from the diffusion, the
+  two joined in the middle to a metal3 bar between the vss straps (a grounded line between xp and xn). A dummy
+  transistor there (with its own terminals) would hang its gate or a diffusion on xp or yp; see failure 9 for
+  the try with MI and MN split round xp.
+- The banks: each column is two units a line for bits 3 and 2 (1.2 um wide: 4 units), one a line for bit 1
+  (0.6 um: 2 units), bit 0 on the upper line only (1 unit); from the middle outward the columns are bits 3 2 3
+  1 0, so that bit 3 lies in two columns on either side of bit 2 (their centroids coincide) and no bit is one
+  run; bits 1 and 0 sit at the outer end (eight narrower columns spread them better and cost dip more than
+  its goal allows: failure 6). The two banks are mirror images. The lines carry one contact a bank
+  (on the dip column); a column carries one contact a row and a li column.
+- Supplies: the top and bottom edges and the two sides (metal1 vdd, metal2 vss) and, inside, two metal3 vss
+  straps (x = +-2.15) from the bottom rail to MR's sources and the latch's. Decoupling: the rails' metal1 under
+  metal2 (the extraction counts 72 fF between vdd and vss) and 67 um2 of n+ strip on the substrate under the
+  vdd rails, tied to vdd (an n+ / p junction of about 50 fF at 1.8 V by the kit's diode model; Magic's
+  extraction leaves diffusion area capacitance out, so it is not in the figures). MOS or MIM capacitors would
+  be devices that the schematic does not have, and LVS would fail on them.
+- Every port of the .subckt line is labelled on its metal in the top cell; the inner nets that the benches
+  probe or that the table lists (dip, din_, xp, xn, yp, yn, tail, ga, gb, cp, cn, ...) are labelled too.
+
+### Figures
+
+`signoff run signoff/sampler.toml --only drc,lvs,pex` and `make wiring-caps` (signoff extract, then
+layout/wiring_caps.py on build/extracted/sampler.spice), commit 6e2deee, 2026-12-20, signoff 1.4:
+
+- DRC: no violation in Magic's full rules and none in the kit's KLayout deck. LVS: match.
+- Area (sampler.area_um2): 861.8 um2 (33.6 x 25.65 um; attempt 2 6130.8, the goal 1,500).
+- Wiring (sampler.wiring_fF): 238.7 fF in all (attempt 2 503.7), of which 72 fF between vdd and vss.
+- Wiring per net (fF):
+
+| net | attempt 1 | attempt 2 | attempt 3 | goal |
+|---|---|---|---|---|
+| dip / din_ | 14.0 / 14.1 | 9.1 / 9.0 | 3.84 / 3.70 | <= 4 |
+| xp / xn | 9.2 / 9.2 | 7.1 / 7.2 | 2.18 / 2.16 | <= 3, xp shielded from xn |
+| yp / yn | 2.4 / 2.4 | 2.6 / 2.6 | 0.76 / 0.74 | |
+| tail | 18.1 | 14.3 | 9.56 | |
+| outp / outn | 4.1 / 4.1 | 3.4 / 3.4 | 1.19 / 1.19 | |
+| ga2 ga1 ga0 / gb2 gb1 gb0 | (gda / gdb 7.0 / 7.0) | (gda / gdb 9.0 / 8.8) | 4.75 2.93 3.22 / 4.57 2.78 3.13 | |
+| clkb / clk | 15.1 / 3.8 | 10.4 / 2.5 | 6.53 / 1.88 | |
+| din / dinr / vref / dq | 6.4 / 4.6 / 2.9 / 1.2 | 4.1 / 3.4 / 2.6 / 1.2 | 4.06 / 3.03 / 4.46 / 0.96 | |
+
+(Attempts 1 and 2 drew the earlier circuit, with td and the steering gates gda / gdb.) xp and xn couple
+0.24 fF to each other (attempt 2: 2.0 fF). They cross nowhere and run on opposite sides of the middle (xp's
+link over the n strips, xn's under the p strip, the vss dummy lines and clk between them); the 0.24 fF is
+between MN1's and MP1's gate poly (xn) and their own drain contacts and column (xp), and the mirror, inside
+the devices: drawing the gap's joins and the crossing of the inverter's gate link on metal2 in a copy left it
+at 0.25 fF, and taking xn's link away in another removed 0.11 fF (the left gate poly's share).
+
+### Single-sampler timing
+
+`signoff sim signoff/sampler.toml sampler_single --corner ss` (and tt), extracted and with `--schematic`
+(layout of commit 6e2deee; 2026-12-20; a few CPU seconds a run), ps from clk's 50 % rise. The schematic's
+figures are those of the circuit of 313683e (the attempt 2 table above timed the earlier circuit):
+
+| corner | netlist | decide1_ps | decide0_ps | stage1_ps | latch_ps |
+|---|---|---|---|---|---|
+| ss | extracted, attempt 3 | 237.95 | 223.66 | 128.74 | 177.26 |
+| ss | extracted, first compact draw (b76c8a1) | 240.12 | 228.53 | 131.86 | 180.07 |
+| ss | schematic | 213.14 | 200.95 | 116.39 | 159.72 |
+| tt | extracted, attempt 3 | 190.60 | 179.94 | 111.06 | 142.55 |
+| tt | schematic | 172.34 | 163.41 | 101.73 | 129.69 |
+
+The drawn cell decides 25 ps after its schematic at ss (attempt 2 on its circuit: 119 ps), 18 ps at tt.
+
+### The race at ss
+
+`signoff sim signoff/sampler.toml sampler_race --corner ss` (layout of commit 6e2deee, 2026-12-20, about 20
+CPU minutes) and the same with `--schematic`. benches/sampler_race.sp was being rewritten in the work tree at
+the time (code 3, and the decision time against the input overdrive), not yet committed; the two runs took it
+as it stood when each started (07:10 and 07:32 UTC), so they may not have run exactly the same deck:
+
+| netlist | decide_settle_ps (limit 450) | s = -15: thresholds after a 1 / a 0, settle | s = +15: thresholds, settle | tap_fall_ps |
+|---|---|---|---|---|
+| extracted | 420.1 (met) | +2.4 / -50.9 mV, 416.6 ps | +54.4 / -2.0 mV, 420.1 ps | 81.2 |
+| schematic | 338.6 | -0.9 / -53.0 mV, 335.1 ps | +58.0 / +2.4 mV, 338.6 ps | 49.6 |
+
+The row is met on the extracted cell at ss, 30 ps inside its limit; the drawn cell settles 82 ps after its
+schematic: sampler 0 decides 57 ps later (decide1 352.1 against 295.1 ps at s = -15), and the tap's gates at
+sampler 1 (ga / gb, 2.8 to 4.7 fF of wiring each) fall in 81 ps against 50 ps. The DFE tap (the threshold after
+a 1 less the one after a 0) is 53.4 mV, the schematic's 52.2 mV. The first compact draw (commit b76c8a1) gave
+376.3 ps on the deck as it stood at 06:43 UTC (thresholds at s = -15 +2.6 / -50.8 mV); the two figures are not
+comparable, the deck having changed between them.
+
+### Failures met (cause, fix)
+
+1. DRC poly.4 and licon.5a where two gates of different widths share a contact region (MI's 2 um beside MN's
+   1.5 um, MONp's 2.5 um beside MP's 1 um). Fix, in `strip`: such a region is 0.35 um long, the narrower
+   gate's height over it all and the wider one's from 0.08 um past the narrower gate, and its contact 0.14 um
+   from the wider gate.
+2. LVS: the dummies. A dummy with its gate on vdd and its diffusion on tail (as a pfet is usually tied off)
+   is a device that the schematic does not have. signoff's LVS drops only devices whose drain, gate and source
+   are one net. Fix: the pair's dummies have their gate on tail (a contact over each, joined to the tail
+   contact beside it), the latch's dummies are poly lines off the diffusion.
+3. Decoupling: MOS or MIM capacitors under the rails fail LVS for the same reason. Fix: n+ strips under the
+   vdd rails (a junction to the substrate, no device); the bottom strip has a 7.2 um gap in its middle, so
+   that all of it lies within 15 um of a p-tap (the kit's LU.2).
+4. LVS: vdd shorted to vss. The latch pfets' sources in the middle went down on metal2, which is the bottom
+   band's vss. Fix: metal2 ends 0.7 um above the band, a via down to metal1, metal1 into the vdd rail.
+5. LVS: bit 0's varactor open. Bit 0's column crosses L1 only, and its drop ended at the row contact under
+   L2 that its column does not have. Fix: bit 0's drop ends at its column's own lowest contact, between the
+   lines.
+6. dip and din_ over 4 fF in the first compact draw (commit b76c8a1: 5.82 / 5.63 fF, its script extracted
+   again in a copy). Fixes (commit a773b4c: 3.83 / 3.70 fF): the pair's drains on li only over part of the
+   finger (0.35 to 2.35 um of 3 um), joined by metal2 links inside the strip; the DFE rows' dip contacts on
+   li, the rows joined by li; dip down on metal2 over its own column from the pair to MR's drain (it was
+   metal1 from the DFE rows); MR without its butted p-tap; the bank as five columns (bits 3 2 3 1 0, 1.2 um
+   wide for bits 3 and 2) with one contact a row, in place of eight 0.6 um columns (bits 3 2 3 1 0 3 2 3).
+   The eight columns spread the bits better; put back into the present script in a copy they give dip at
+   least 4.11 fF (an under-estimate: that copy's L2 line stops at bit 0's column in the middle).
+7. LVS passed but the extracted netlist named the pair's gate net din_ and M2's drain din. Cause: the label
+   din was placed with a variable (yDn) that the drivers' section had taken over, so it sat on no wire of din;
+   signoff names nets after the schematic by the match, and a loose label misled it. Fix: the pair's line
+   has its own variable (yDin); the extracted netlist now names every net as the schematic does.
+8. DRC lvtn.3b: a regular gate within 0.415 um of the lvt implant in the source/drain direction (the output
+   nfet beside MI). Fix: the vss region between them is 0.6 um.
+9. The latch with dummy transistors (tried in a copy, not kept): MI and MN as two fingers each round xp (MI
+   1.0 um, MN 0.75 um), a dummy on vss in the middle of one n strip across both halves, a dummy on vdd outside
+   each MP. It passed no DRC at first (lvtn.3b as in 8, the n strip's outer end under the bank's column drops,
+   licon to diffusion at the p dummies' ties) and, on the way, gave dip 4.13 and din_ 3.98 fF: MI's second
+   finger sits near the middle and needs dip's poly drawn 1.2 um into the middle and 0.7 um up (poly is dip's
+   most expensive wiring, about 0.13 fF a um by Magic's sky130 rules). Kept instead: the dummy poly lines of
+   the previous section (xp and xn 2.11 -> 2.18 / 2.10 -> 2.16 fF).
+
+### The layout fault
+
+tests/faults/layout_xp_via_missing.patch is redone for this script: the poly contact (licon and mcon) at the
+right-hand end of xp's metal1 link over the n strips is left out, so the link ends over MN2's gate poly
+without touching it, and MN2 and MP2, which share that poly, are cut off from xp. On a patched copy of the
+work tree (`cp -r`, `patch -p1`, `make layout`) `signoff extract signoff/sampler.toml sampler` fails LVS (77
+nets against 76: xp's drains and the output inverter's gate apart from MN2's and MP2's gates), and `signoff
+run --only drc,lvs` there passes DRC and fails LVS; the clean tree passes (commit 6e2deee). `signoff run
+signoff/sampler.toml --only faults` (the same commit): PASS, the fault caught by lvs. The fault's
+comment in signoff/sampler.toml still describes attempt 2's slip (a via stack to channel CCD); that file is
+not the layout's to edit.
+
+### What remains
+
+- The goals met: area, dip / din_ and xp / xn wiring, ABBA pair with dummies, MT sharing the pair's
+  diffusion, mirror-image banks, supplies on the edges with capacitance under them, ports labelled. Partly:
+  the latch's dummies are poly lines, not transistors (failure 9); the banks spread bit 3 round bit 2 but
+  bits 1 and 0 sit at the outer end; the decoupling is a junction and metal overlap, not a MOS or MIM
+  capacitor (failure 3: it needs a decoupling device in cells/sampler.sch); two metal3 vss straps run inside
+  the cell. The two halves are mirror images but for the input switches, the cal inverter, and the latch's
+  cross-links (xp's over the n strips, xn's under the p strip), whose wiring is equal to 0.02 fF.
+- The tail carries 9.6 fF, 4.2 fF of it to vdd (MT's vdd contacts beside its tail contacts, in the well) and
+  1.2 fF to each of dip and din_; ga2 / gb2 4.7 / 4.6 fF, 0.9 fF of it to ga0 / gb0. Neither has a goal;
+  neither was worked on further.
