@@ -12,7 +12,7 @@
 #                  joined by short metal2 links inside the strip
 #   y -7.8 .. -9.5 the DFE units MDA / MDB (two rows a side, on the tail and dip / din_ columns of the pair)
 #   y -10 .. -12.4 MR (reset) over the trim banks: 15 varactor units a side on two poly lines (dip / din_),
-#                  columns of bits 3 2 3 1 0 from the middle outward
+#                  columns of bits 3 2 1 2 3 0 from the middle outward (3, 2, 1 about one centroid)
 #   y -12.7 .. -18 stage 2, the latch, in the middle (|x| < 3.3): an n strip (outputs' nfets, MI, MN) over a
 #                  p strip (outputs' pfets, MP, MPC) with shared gate polys across the gap between them
 #   sides          the DFE code gates (OAI21, y -6.7 .. -10.5, |x| > 7.4), the trim drivers (row 1, y -14.2 ..
@@ -324,8 +324,9 @@ set yMt [expr {$yR2b - 0.64}]
 set yL1 [expr {$yMt - 1.39}]
 set yL2 [expr {$yMt - 1.83}]
 # bank columns from the middle outward: {bit width}; a column crosses both lines (two units a 0.6 um of
-# its width) but bit 0's, which crosses L1 only
-set cols {{3 1.2} {2 1.2} {3 1.2} {1 0.6} {0 0.6}}
+# its width) but bit 0's, which crosses L1 only. Bits 3 2 1 2 3: the units of bits 3, 2 and 1 share one
+# centroid (bit 1's column); bit 0, one unit, at the outer end
+set cols {{3 1.2} {2 0.6} {1 0.6} {2 0.6} {3 1.2} {0 0.6}}
 set bits [lmap c $cols {lindex $c 0}]
 foreach s {-1 1} {
     set d [expr {$s < 0 ? "dip" : "din_"}]
