@@ -14,8 +14,8 @@
 * The array as in the receiver (four samplers on dq, sampler k clocked by phase k and phase k+2, its outp/outn
 * setting srlatch k and feeding sampler k+1's DFE inputs; clocks through two kit inverters, 5 fF of wire and the real
 * clkbuf with the receiver's other clock loads; each srlatch's q into a kit inverter), except that each sampler has
-* its own DFE code (dk: its steering pair's current, set by its own code pins) and its own reference at its own vref
-* code (vck), so that four (vref code, DFE code) pairs are measured in one bisection. The reference is the
+* its own DFE code (dk: which of its DFE units the feedback switches on, set by its own code pins) and its own
+* reference at its own vref code (vck), so that four (vref code, DFE code) pairs are measured in one bisection. The reference is the
 * vref_ladder's output at that code as a Thevenin network: the string's tap voltage vddq (6 + code) / 115 behind the
 * string's resistance there (115 units of 129.5 ohm: 129.5 (6 + code) (109 - code) / 115 ohm) plus 2 kohm of tap
 * switches, the ladder's 7.2 pF of decap and 25 fF of route (the vref_ladder cell's comment block gives these
@@ -38,7 +38,10 @@
 * its vref.
 * Prints, for each pair: tp_v{V}_d{D}_vref_mv, tp_v{V}_d{D}_th1_mv (threshold after a 1) and tp_v{V}_d{D}_th0_mv
 * (after a 0). A threshold whose bracket stays at an end of the window cannot be measured: the deck then prints no
-* figure.
+* figure. The window against the sampler with seven DFE units a side (cells/sampler.sch at 313683e; this deck run by
+* ngspice at ff on the corner header of a signoff run, outside signoff): the thresholds reach +83.2 mV after a 1 and
+* -67.3 mV after a 0 at DFE code 7, vref code 28 (taps -0.9 mV at code 0, 21.6 at code 1, 150.5 at code 7), and
+* +70.5 / -59.3 mV at DFE code 4, vref code 52: inside +-120 mV with 37 mV to spare; 691 CPU s (three runs at once).
 .param vc0 = 28
 .param vc1 = 28
 .param vc2 = 28

@@ -6,21 +6,25 @@
 * (0.2917 x vddq), through 3 kohm with 1.8 pF (the ladder's output resistance and MIM decap); dq comes from a 24 ohm
 * Thevenin source (40 ohm driver || 60 ohm ODT) with 400 fF of pad capacitance. cal is low; the DFE inputs are
 * dfep = dfen = 0 (the DFE inputs as while the previous sampler resets; see the method),
-* DFE code 3. Each output carries 3.5 fF (one srlatch input) and 5 fF (the next sampler's DFE steering gates), and 5 fF
-* of route (Cw_*, the estimate moved out of the drawn cell). No mismatch: the threshold at trim s = 0 is the cell's systematic offset, and
+* DFE code 3. Each output carries 3.5 fF (one srlatch input) and 7 fF (the next sampler's OAI inputs, 5.25 um of nfet
+* and 1.26 um of pfet gate, cells/sampler.sch), and 5 fF of route (Cw_*, the estimate moved out of the drawn cell). No mismatch: the threshold at trim s = 0 is the cell's systematic offset, and
 * the model's offset_v is 0 for the lane's samplers.
 * Method: the twelve codes that weigh each magnitude bit on each side of the sign (16 x trim4 + magnitude,
 * interfaces section 3): 0, 1, 2, 4, 8, 15 and 16, 17, 18, 20, 24, 31; the fit composes the other codes from them
-* (model/fit.py trim_from_bits). At each, a bisection on the dc level of dq: at codes 0 and 16 (s = 0) 10 steps over
+* (model/fit.py parse_trim). At each, a bisection on the dc level of dq: at codes 0 and 16 (s = 0) 10 steps over
 * vref +- 45 mV (0.09 mV resolution); at the others 7 steps over +- 3 mV (0.05 mV) about the threshold that the
 * code before it in the list predicts (the first magnitude 2.2 mV from s = 0, each next one in proportion to its
 * magnitude). Each step is an operating point and a 3.3 ns transient of two clock cycles, whose second decision
 * (outp at 3.2 ns, 0.7 ns into its clk-high half) tells whether dq is above the threshold; the threshold is the
 * mid-point of the last bracket, less vref. (The first cycle's decision is not used: at tt it put the thresholds
 * 1.0 mV higher at s = 0 and 2.6 mV higher at s = -15 than the second cycle's, the vref node's 5 ns time constant
-* still settling from the operating point.) With dfep = dfen = 0 the NOR-gated steering pair is off (no DFE current
-* on either side: the threshold carries no tap); in operation the previous sampler has always decided when a sampler
-* takes its bit, so one half conducts.
+* still settling from the operating point.) With dfep = dfen = 0 (and cal low) every DFE gate of the sampler (ga_k,
+* gb_k: the OAI21 not(dfe_k and (dfep or cal))) is high and no DFE unit is on, whatever the code: the threshold
+* carries no tap, as with code 0; in operation the previous sampler has always decided when a sampler takes its bit,
+* so the code's units of one side are on.
+* With the sampler of cells/sampler.sch at 313683e, at ff (this deck run by ngspice on the corner header of a signoff
+* run, outside signoff): -1.54 mV at s = 0, -24.6 at code 15, +21.5 at code 31, every bit's weight of its side's
+* sign; 174 CPU s.
 * Prints trim_c{code}_mv = threshold for those twelve codes (input-referred: positive means dq must exceed vref by that
 * much for a 1). A threshold at an end of its window cannot be measured: the deck then prints no figure.
 .param vcm={0.175*vddq/0.6}
@@ -57,8 +61,8 @@ Cw_outp outp 0 5f
 Cw_outn outn 0 5f
 cl1 outp 0 3.5f
 cl2 outn 0 3.5f
-cl3 outp 0 5f
-cl4 outn 0 5f
+cl3 outp 0 7f
+cl4 outn 0 7f
 .control
 let th = vector(32)
 let bad = 0

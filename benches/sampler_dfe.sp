@@ -57,7 +57,7 @@
 * 124.8 / 150.6 mV; range 138.4 / 125.8 / 151.1, least step 19.3 / 16.4 / 21.1 mV; tap2 with 5 fF more 41.3 /
 * 36.9 / 45.8 mV: tap_wire_sens_pct +2.8 / +4.4 / +5.9 %. The thresholds' extremes, code 7 at ff,
 * +85.8 and -64.7 mV, lie well inside the +-150 mV window; at tt and ss they are smaller.
-* Cost (CPU, user + system, of one ngspice run, the machine shared with other runs): COSTTT s at tt, 605 s at ss,
+* Cost (CPU, user + system, of one ngspice run, the machine shared with other runs): 633 s at tt, 605 s at ss,
 * 695 s at ff (21 transients of 10.65 ns and 7 of 6.15 ns); before the wiring bisection and the 12-step first
 * bisection (18 transients) 401 s at tt and 368 s at ss; the bench before that form (each code in turn on
 * sampler 1, 72 transients of 4.3 ns, each after a reset) 641 s at tt and 520 s at ss.
