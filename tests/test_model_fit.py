@@ -163,6 +163,20 @@ def test_race_known():
     assert float(m.t50(0.00001)) == pytest.approx(402.5e-12 + 61.5e-12, abs=1e-15)
 
 
+def test_race_from_the_decks_log():
+    # the deck's log as lane.figures reads it: ngspice's own meas lines and the per-trim figures are not the table
+    f = figs_of("model_race_log.txt")
+    od, t50, rise = F.parse_race(f)
+    assert t50 == pytest.approx([402.5e-12, 341.0e-12, 298.4e-12, 268.9e-12, 251.3e-12], abs=1e-16)
+    assert rise == pytest.approx(41.7e-12, abs=1e-16) and od[0] == pytest.approx(1e-4, abs=1e-15)
+    # a log cut before its table (the deck stopped, or printed "no figure") fails
+    text = log_of("model_race_log.txt")
+    import lane
+    cut = lane.figures(text[:text.index("dt_od5_ps")])
+    with pytest.raises(F.FitError):
+        F.parse_race(cut)
+
+
 @pytest.mark.parametrize("name, value", [
     ("dt_od20_ps", 1.0),          # a meas that kept a stale small value
     ("dt_od1_ps", float("nan")),
@@ -307,7 +321,7 @@ def known_figs():
         "benches/model_strobe.sp": log_of("model_strobe_log.txt"),
         "benches/model_trim.sp": {f"trim_c{c}_mv": (-2.0 * c if c < 16 else 2.0 * (c - 16)) for c in range(32)},
         "benches/model_pulse.sp": {},
-        "benches/sampler_race.sp": dict(RACE_FIGS),
+        "benches/sampler_race.sp": log_of("model_race_log.txt"),
         "benches/model_aperture.sp": {"aperture_ps": 83.17, "noise_gain": -3.3311, "noise_cint_ff": 19.1039},
         "benches/model_vref.sp": log_of("model_vref_log.txt"),
         "benches/model_levels.sp": {"pad_high_mv": 346.3, "pad_low_mv": 0.0},
@@ -454,8 +468,11 @@ def test_fit_failed_run_raises(tmp_path, deck):
                                         ("benches/model_taps.sp", "tp_v28_d7_th1_mv"),
                                         ("benches/model_taps.sp", "tp_v40_d4_th0_mv")])
 def test_fit_missing_figure_raises(tmp_path, deck, name):
+    import lane
     figs = known_figs()
-    figs[deck] = {k: v for k, v in figs[deck].items() if k != name}
+    got = figs[deck] if isinstance(figs[deck], dict) else lane.figures(figs[deck])
+    assert name in got
+    figs[deck] = {k: v for k, v in got.items() if k != name}
     with pytest.raises(F.FitError):
         F.fit(FakeRunner(tmp_path, figs), 25.0, "tt")
 

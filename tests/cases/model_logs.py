@@ -1,6 +1,8 @@
-"""Writes the deck-log excerpts of the fit's tests (run: python3 tests/cases/model_logs.py): model_strobe_log.txt and
-model_vref_log.txt, in the formats that benches/strobe_delay.sp (and, at its eight codes, benches/model_strobe.sp) and
-benches/model_vref.sp print (interfaces sections 1 and 2), with numbers chosen here."""
+"""Writes the deck-log excerpts of the fit's tests (run: python3 tests/cases/model_logs.py): model_strobe_log.txt,
+model_vref_log.txt and model_race_log.txt, in the formats that benches/strobe_delay.sp (and, at its eight codes,
+benches/model_strobe.sp), benches/model_vref.sp (interfaces sections 1 and 2) and benches/sampler_race.sp print, with
+numbers chosen here. The race excerpt holds ngspice's own meas lines ("name = value" too, as every meas prints them)
+and the deck's echo lines around its figures, as its log holds them."""
 import os
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -27,6 +29,25 @@ def main():
         lines.append(f"vref_c{c}_mv = {v:.4f}")
     lines += ["vref_min_mv = 30.0", "vref_max_mv = 360.0"]
     write("model_vref_log.txt", lines)
+    # benches/sampler_race.sp: the table 402.5, 341.0, 298.4, 268.9, 251.3 ps at 0.1, 1, 5, 20, 50 mV (the larger
+    # sign), the gates' fall 41.7 ps; meas lines of its last run and per-trim figures with other values around them
+    lines = ["* model_race_log.txt (written by tests/cases/model_logs.py): benches/sampler_race.sp's log, an excerpt",
+             "vref at code: 0.168521 V",
+             "trim end 1, sign 1: threshold in force 58.0124 mV from vref",
+             "d                   =  1.800757e+00",
+             "tc                  =  2.640300e-09",
+             "ha                  =  3.083000e-09",
+             "run 4 (trim end 1, sign 1, overdrive 0.1 mV): the decided side's tap gates at 50 % 402.5 ps after the clk "
+             "pin's 50 % crossing",
+             "settle_trim_m15_ps = 335.1", "decide1_trim_m15_ps = 295.1", "decide0_trim_m15_ps = 290.2",
+             "tap_fall_trim_m15_ps = 40.2", "settle_trim_p15_ps = 338.6", "tap_fall_trim_p15_ps = 41.7",
+             "clk_rise_ps = 60.9", "supply_ua = 112.1",
+             "table, overdrive 0.1 mV: the 1 402.5 ps, the 0 399.8 ps",
+             "dt_od0p1_ps = 402.5", "dt_od1_ps = 341.0", "dt_od5_ps = 298.4", "dt_od20_ps = 268.9",
+             "dt_od50_ps = 251.3", "table_trim = 15", "regen_tau1_ps = 26.7", "regen_tau0_ps = 26.9",
+             "tap_fall_ps = 41.7", "kickback_mv = -0.3371", "kickback_peak_mv = 0.5866", "decide_settle_ps = 338.6",
+             "Note: Simulation executed from .control section"]
+    write("model_race_log.txt", lines)
 
 
 if __name__ == "__main__":
