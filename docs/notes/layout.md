@@ -349,7 +349,7 @@ drains and a net of four gates); the clean tree passes (commit addbd7c, 2026-12-
 - The tail (about 10 fF of MT's and the pair's own contact strips) cannot reach 6 fF with MT as 8 um of
   one-finger PCells.
 
-## Attempt 3: a compact hand-painted cell (layout of commit 6e2deee, 2026-12-20)
+## Attempt 3: a compact hand-painted cell (layout of commit 4c96ecb, 2026-12-20)
 
 The circuit is the one of commit 313683e: the DFE as seven pfet units a side straight from the tail into
 dip / din_ (MDA[6:0], MDB[6:0], W 0.42 L 0.5, gates ga2 ga1 ga0 / gb2 gb1 gb0 from OAI21 gates), no td node,
@@ -376,7 +376,7 @@ in short, top to bottom:
 | -2.4 .. -4 | dinr, din, vref (metal2 lines over the pair's gate bars); MS1 MS2 (left) and MS3 (right) beside the pair | the inputs enter the pair's gate bars from above |
 | -4 .. -7 | one p strip: MT (3 fingers) dummy A A B B B B A A dummy MT (3 fingers); A = M1 (gate din), B = M2 (dinr); n-taps butted at both ends | ABBA common centroid; the tail is the strip's shared sources (MT's drains are the pair's sources); each A pair and each B pair shares its drain contact (li only, over part of the finger), so that dip is two contacts joined by a 3.5 um metal2 link inside the strip and din_ one of 1.2 um |
 | -7.8 .. -9.5 | the DFE units, two rows a side (4 units on ga2 / gb2, then 2 on ga1 / gb1 and 1 on ga0 / gb0) on the tail and dip / din_ columns | the units' drains under the pair's drains; their tail contacts on the tail bar's columns |
-| -10.2 .. -12.4 | MR (a column with a horizontal gate under the dip column), then the bank: two poly lines (dip) over five diffusion columns a side | the dip column runs down on metal2 from the pair over the DFE rows to MR's drain and the bank's single gate contact |
+| -10.2 .. -12.4 | MR (a column with a horizontal gate under the dip column), then the bank: two poly lines (dip) over six diffusion columns a side | the dip column runs down on metal2 from the pair over the DFE rows to MR's drain and the bank's single gate contact |
 | -12.7 .. -18 | the latch in the middle (abs x < 3.3): an n strip a side (outn MONn vss MI1 yp MN1 xp, mirrored for the right), one p strip (outn MONp vdd MP1 xp MPC1 vdd MPC2 xn MP2 vdd MOPp outp) | MN and MP of a side, and the output nfet and pfet, share their gate poly across the 0.65 um gap; MI's gate poly rises straight into the bank's line L2 |
 | sides | OAI21 code gates (abs x > 7.4, y -6.7 .. -10.5), the trim drivers (row 1, y -14.2 .. -17.7), the trim decode (row 2, y -19 .. -22) | the static logic round the analog core, its outputs on short tracks: ga / gb on metal2 to the DFE rows' gate bars, cp / cn on four metal2 tracks under the bank |
 | -22.35 .. -25.65 | vss (metal2) over vdd (metal1), an n+ strip under them; the trim bus (metal4, five lines) over the rails | as the top |
@@ -391,11 +391,12 @@ Choices the goals asked for, and how far they go:
   two joined in the middle to a metal3 bar between the vss straps (a grounded line between xp and xn). A dummy
   transistor there (with its own terminals) would hang its gate or a diffusion on xp or yp; see failure 9 for
   the try with MI and MN split round xp.
-- The banks: each column is two units a line for bits 3 and 2 (1.2 um wide: 4 units), one a line for bit 1
-  (0.6 um: 2 units), bit 0 on the upper line only (1 unit); from the middle outward the columns are bits 3 2 3
-  1 0, so that bit 3 lies in two columns on either side of bit 2 (their centroids coincide) and no bit is one
-  run; bits 1 and 0 sit at the outer end (eight narrower columns spread them better and cost dip more than
-  its goal allows: failure 6). The two banks are mirror images. The lines carry one contact a bank
+- The banks: two poly lines over six diffusion columns a side; a column is two units a line for bit 3 (1.2
+  um wide: 4 units), one a line for bits 2 and 1 (0.6 um: 2 units), and bit 0's crosses the upper line only
+  (1 unit). From the middle outward the columns are bits 3 2 1 2 3 0: the units of bits 3, 2 and 1 share one
+  centroid (bit 1's column), no bit is one run, and bit 0 sits at the outer end (the lines' contact and the
+  drivers' tracks come from the middle and below). The two banks are mirror images. (Failure 6 gives the
+  earlier orders and their cost on dip.) The lines carry one contact a bank
   (on the dip column); a column carries one contact a row and a li column.
 - Supplies: the top and bottom edges and the two sides (metal1 vdd, metal2 vss) and, inside, two metal3 vss
   straps (x = +-2.15) from the bottom rail to MR's sources and the latch's. Decoupling: the rails' metal1 under
@@ -409,23 +410,23 @@ Choices the goals asked for, and how far they go:
 ### Figures
 
 `signoff run signoff/sampler.toml --only drc,lvs,pex` and `make wiring-caps` (signoff extract, then
-layout/wiring_caps.py on build/extracted/sampler.spice), commit 6e2deee, 2026-12-20, signoff 1.4:
+layout/wiring_caps.py on build/extracted/sampler.spice), commit 4c96ecb, 2026-12-20, signoff 1.4:
 
 - DRC: no violation in Magic's full rules and none in the kit's KLayout deck. LVS: match.
 - Area (sampler.area_um2): 861.8 um2 (33.6 x 25.65 um; attempt 2 6130.8, the goal 1,500).
-- Wiring (sampler.wiring_fF): 238.7 fF in all (attempt 2 503.7), of which 72 fF between vdd and vss.
+- Wiring (sampler.wiring_fF): 240.5 fF in all (attempt 2 503.7), of which 72 fF between vdd and vss.
 - Wiring per net (fF):
 
 | net | attempt 1 | attempt 2 | attempt 3 | goal |
 |---|---|---|---|---|
-| dip / din_ | 14.0 / 14.1 | 9.1 / 9.0 | 3.84 / 3.70 | <= 4 |
+| dip / din_ | 14.0 / 14.1 | 9.1 / 9.0 | 3.91 / 3.77 | <= 4 |
 | xp / xn | 9.2 / 9.2 | 7.1 / 7.2 | 2.18 / 2.16 | <= 3, xp shielded from xn |
 | yp / yn | 2.4 / 2.4 | 2.6 / 2.6 | 0.76 / 0.74 | |
 | tail | 18.1 | 14.3 | 9.56 | |
 | outp / outn | 4.1 / 4.1 | 3.4 / 3.4 | 1.19 / 1.19 | |
 | ga2 ga1 ga0 / gb2 gb1 gb0 | (gda / gdb 7.0 / 7.0) | (gda / gdb 9.0 / 8.8) | 4.75 2.93 3.22 / 4.57 2.78 3.13 | |
 | clkb / clk | 15.1 / 3.8 | 10.4 / 2.5 | 6.53 / 1.88 | |
-| din / dinr / vref / dq | 6.4 / 4.6 / 2.9 / 1.2 | 4.1 / 3.4 / 2.6 / 1.2 | 4.06 / 3.03 / 4.46 / 0.96 | |
+| din / dinr / vref / dq | 6.4 / 4.6 / 2.9 / 1.2 | 4.1 / 3.4 / 2.6 / 1.2 | 4.06 / 3.02 / 4.46 / 0.96 | |
 
 (Attempts 1 and 2 drew the earlier circuit, with td and the steering gates gda / gdb.) xp and xn couple
 0.24 fF to each other (attempt 2: 2.0 fF). They cross nowhere and run on opposite sides of the middle (xp's
@@ -437,37 +438,41 @@ at 0.25 fF, and taking xn's link away in another removed 0.11 fF (the left gate 
 ### Single-sampler timing
 
 `signoff sim signoff/sampler.toml sampler_single --corner ss` (and tt), extracted and with `--schematic`
-(layout of commit 6e2deee; 2026-12-20; a few CPU seconds a run), ps from clk's 50 % rise. The schematic's
+(layout of commit 4c96ecb; 2026-12-20; a few CPU seconds a run), ps from clk's 50 % rise. The schematic's
 figures are those of the circuit of 313683e (the attempt 2 table above timed the earlier circuit):
 
 | corner | netlist | decide1_ps | decide0_ps | stage1_ps | latch_ps |
 |---|---|---|---|---|---|
-| ss | extracted, attempt 3 | 237.95 | 223.66 | 128.74 | 177.26 |
+| ss | extracted, attempt 3 | 238.07 | 223.81 | 128.89 | 177.40 |
 | ss | extracted, first compact draw (b76c8a1) | 240.12 | 228.53 | 131.86 | 180.07 |
 | ss | schematic | 213.14 | 200.95 | 116.39 | 159.72 |
-| tt | extracted, attempt 3 | 190.60 | 179.94 | 111.06 | 142.55 |
+| tt | extracted, attempt 3 | 190.77 | 180.13 | 111.25 | 142.74 |
 | tt | schematic | 172.34 | 163.41 | 101.73 | 129.69 |
 
 The drawn cell decides 25 ps after its schematic at ss (attempt 2 on its circuit: 119 ps), 18 ps at tt.
 
 ### The race at ss
 
-`signoff sim signoff/sampler.toml sampler_race --corner ss` (layout of commit 6e2deee, 2026-12-20, about 20
-CPU minutes) and the same with `--schematic`. benches/sampler_race.sp was being rewritten in the work tree at
-the time (code 3, and the decision time against the input overdrive), not yet committed; the two runs took it
-as it stood when each started (07:10 and 07:32 UTC), so they may not have run exactly the same deck:
+`signoff sim signoff/sampler.toml sampler_race --corner ss` and the same with `--schematic` (about 20 CPU
+minutes a run). benches/sampler_race.sp was being rewritten in the work tree at the time (code 3, and the
+decision time against the input overdrive) and was not yet committed; each run took it as it stood when it
+started. The last pair of runs (layout of commit 4c96ecb, 2026-12-20) had one and the same version of it
+(sha1 0c52c0c7); the first pair (layout of 6e2deee, whose cell differs only in the banks' column order) took
+the versions of 07:10 and 07:32 UTC, and its schematic run gave the same figure as the last one:
 
-| netlist | decide_settle_ps (limit 450) | s = -15: thresholds after a 1 / a 0, settle | s = +15: thresholds, settle | tap_fall_ps |
-|---|---|---|---|---|
-| extracted | 420.1 (met) | +2.4 / -50.9 mV, 416.6 ps | +54.4 / -2.0 mV, 420.1 ps | 81.2 |
-| schematic | 338.6 | -0.9 / -53.0 mV, 335.1 ps | +58.0 / +2.4 mV, 338.6 ps | 49.6 |
+| layout | netlist | decide_settle_ps (limit 450) | s = -15: thresholds after a 1 / a 0, settle, decide1 | s = +15: thresholds, settle | tap_fall_ps |
+|---|---|---|---|---|---|
+| 4c96ecb | extracted | 420.4 (met) | (not printed), 416.3 ps, 351.9 ps | (not printed), 420.4 ps | 81.1 |
+| 6e2deee | extracted | 420.1 (met) | +2.4 / -50.9 mV, 416.6 ps, 352.1 ps | +54.4 / -2.0 mV, 420.1 ps | 81.2 |
+| | schematic | 338.6 | -0.9 / -53.0 mV, 335.1 ps, 295.1 ps | +58.0 / +2.4 mV, 338.6 ps | 49.6 |
 
-The row is met on the extracted cell at ss, 30 ps inside its limit; the drawn cell settles 82 ps after its
-schematic: sampler 0 decides 57 ps later (decide1 352.1 against 295.1 ps at s = -15), and the tap's gates at
-sampler 1 (ga / gb, 2.8 to 4.7 fF of wiring each) fall in 81 ps against 50 ps. The DFE tap (the threshold after
-a 1 less the one after a 0) is 53.4 mV, the schematic's 52.2 mV. The first compact draw (commit b76c8a1) gave
-376.3 ps on the deck as it stood at 06:43 UTC (thresholds at s = -15 +2.6 / -50.8 mV); the two figures are not
-comparable, the deck having changed between them.
+(signoff sim prints the first fields of a run and keeps only the last run's log, so the thresholds of the
+4c96ecb extracted run were not kept.) The row is met on the extracted cell at ss, 30 ps inside its limit; the
+drawn cell settles 82 ps after its schematic: sampler 0 decides 57 ps later (decide1 at s = -15), and the
+tap's gates at sampler 1 (ga / gb, 2.8 to 4.7 fF of wiring each) fall in 81 ps against 50 ps. The DFE tap
+(the threshold after a 1 less the one after a 0, 6e2deee) is 53.4 mV, the schematic's 52.2 mV. The first
+compact draw (commit b76c8a1) gave 376.3 ps on the deck as it stood at 06:43 UTC (thresholds at s = -15
++2.6 / -50.8 mV); that figure is not comparable with these, the deck having changed in between.
 
 ### Failures met (cause, fix)
 
@@ -493,8 +498,11 @@ comparable, the deck having changed between them.
    li, the rows joined by li; dip down on metal2 over its own column from the pair to MR's drain (it was
    metal1 from the DFE rows); MR without its butted p-tap; the bank as five columns (bits 3 2 3 1 0, 1.2 um
    wide for bits 3 and 2) with one contact a row, in place of eight 0.6 um columns (bits 3 2 3 1 0 3 2 3).
-   The eight columns spread the bits better; put back into the present script in a copy they give dip at
-   least 4.11 fF (an under-estimate: that copy's L2 line stops at bit 0's column in the middle).
+   Eight columns put back into the later script in a copy gave dip at least 4.11 fF (an under-estimate:
+   that copy's L2 line stops at bit 0's column in the middle). The last order, six columns 3 2 1 2 3 0
+   (commit 4c96ecb), puts bits 3, 2 and 1 about one centroid for 0.07 fF more (dip 3.84 -> 3.91 fF); the
+   same six columns with bit 2 innermost (2 3 1 3 2 0) broke met1.2 at x = +-2.15 (the inner column's drop
+   to its track beside the latch's vss column and its via stack to the strap).
 7. LVS passed but the extracted netlist named the pair's gate net din_ and M2's drain din. Cause: the label
    din was placed with a variable (yDn) that the drivers' section had taken over, so it sat on no wire of din;
    signoff names nets after the schematic by the match, and a loose label misled it. Fix: the pair's line
@@ -516,7 +524,7 @@ right-hand end of xp's metal1 link over the n strips is left out, so the link en
 without touching it, and MN2 and MP2, which share that poly, are cut off from xp. On a patched copy of the
 work tree (`cp -r`, `patch -p1`, `make layout`) `signoff extract signoff/sampler.toml sampler` fails LVS (77
 nets against 76: xp's drains and the output inverter's gate apart from MN2's and MP2's gates), and `signoff
-run --only drc,lvs` there passes DRC and fails LVS; the clean tree passes (commit 6e2deee). `signoff run
+run --only drc,lvs` there passes DRC and fails LVS; the clean tree passes (commit 4c96ecb). `signoff run
 signoff/sampler.toml --only faults` (the same commit): PASS, the fault caught by lvs. The fault's
 comment in signoff/sampler.toml still describes attempt 2's slip (a via stack to channel CCD); that file is
 not the layout's to edit.
@@ -525,11 +533,13 @@ not the layout's to edit.
 
 - The goals met: area, dip / din_ and xp / xn wiring, ABBA pair with dummies, MT sharing the pair's
   diffusion, mirror-image banks, supplies on the edges with capacitance under them, ports labelled. Partly:
-  the latch's dummies are poly lines, not transistors (failure 9); the banks spread bit 3 round bit 2 but
-  bits 1 and 0 sit at the outer end; the decoupling is a junction and metal overlap, not a MOS or MIM
+  the latch's dummies are poly lines, not transistors (failure 9); in the banks bits 3, 2 and 1 share a
+  centroid but bit 0 (one unit) sits at the outer end; the decoupling is a junction and metal overlap, not a MOS or MIM
   capacitor (failure 3: it needs a decoupling device in cells/sampler.sch); two metal3 vss straps run inside
   the cell. The two halves are mirror images but for the input switches, the cal inverter, and the latch's
   cross-links (xp's over the n strips, xn's under the p strip), whose wiring is equal to 0.02 fF.
 - The tail carries 9.6 fF, 4.2 fF of it to vdd (MT's vdd contacts beside its tail contacts, in the well) and
   1.2 fF to each of dip and din_; ga2 / gb2 4.7 / 4.6 fF, 0.9 fF of it to ga0 / gb0. Neither has a goal;
   neither was worked on further.
+- signoff/pending's entries drawn_sampler and sampler:spec:dfe_race_extracted, docs/datasheet.md's layout
+  paragraph and the fault's comment in signoff/sampler.toml still describe attempt 2.
