@@ -90,6 +90,7 @@ def test_analog_side_decisions_tiling_and_cache():
     assert [int(d) ^ s for d, s in zip(dec, sent)][:8] == [0, 0, 1, 0, 0, 0, 1, 0]
     assert side.decisions(codes, 0, 3) is dec and side.model.calls == 1
     assert not side.reference_pass(codes, 3)                  # sampler 2 is wrong
+    assert not side.checker_pass(codes, 3)                    # ... and no PRBS7 stream at any phase
     # calibration: only the trims matter (sampler k's bits k and k + 4 of each word)
     cal = side.decisions(dict(codes, cal=1, trims=[16, 15, 16, 15]), 0, 0)
     w = dram.pack_words([int(x) for x in cal[:16]])
@@ -98,6 +99,36 @@ def test_analog_side_decisions_tiling_and_cache():
     al = side.decisions(codes, 1, 0)
     assert [int(a) ^ (1 if i % 4 == 2 else 0) for i, a in enumerate(al[:16])] == dram.align_bits()
     assert set(side.decisions(codes, 0, 0, silent=True).tolist()) <= {0, 1}
+
+
+class ShiftModel:
+    """capture(): the bits sent, taken one bit late (the previous bit), or with one bit wrong."""
+
+    def __init__(self, wrong_bit=None):
+        self.wrong_bit = wrong_bit
+
+    def capture(self, bits, vref_code, dly_code, dfe_code, trims, cal=False):
+        dec = [bits[i - 1] for i in range(len(bits))]
+        if self.wrong_bit is not None:
+            dec[self.wrong_bit] ^= 1
+        return dec, [i % 4 for i in range(len(bits))]
+
+
+def test_checker_pass_takes_a_shifted_prbs7_and_refuses_an_error():
+    codes = {"vref": 10, "dly": 60, "dfe": 3, "trims": [16] * 4}
+    side = dram.AnalogSide(ShiftModel())
+    assert side.checker_pass(codes, 3)                        # one bit late: still PRBS7, the check passes
+    assert not side.reference_pass(codes, 3)                  # but not bit for bit
+    for k in (0, 5, 300):                                     # one wrong decision anywhere in the period: fails
+        assert not dram.AnalogSide(ShiftModel(wrong_bit=k)).checker_pass(codes, 3)
+    p = dram.prbs7(508)
+    assert dram.is_prbs7_stream(p) and dram.is_prbs7_stream(dram.rotate(p, 11))
+    assert not dram.is_prbs7_stream([0] * 508)                # all 0 obeys the recurrence but never locks
+    assert not dram.is_prbs7_stream([1 - b for b in p])       # the inverted stream does not obey it
+    with pytest.raises(BenchError):
+        dram.is_prbs7_stream(p[:100])                         # not a whole number of periods
+    with pytest.raises(BenchError):
+        dram.is_prbs7_stream([2] * 127)                       # not bits
 
 
 def test_analog_side_rejects_a_wrong_sampler_order():

@@ -154,7 +154,27 @@ class AnalogSide:
         return v
 
     def reference_pass(self, codes, phase=0):
-        """True when the model decides every PRBS7 bit right at these codes: what the logic's PRBS7 check sees."""
+        """True when the model decides every PRBS7 bit right at these codes, bit for bit against the bits sent."""
         dec = self.decisions(dict(codes, cal=0), 0, phase)
         sent = np.tile(np.asarray(self.sent(0, phase), np.uint8), STREAM_BITS // (4 * PRBS_PERIOD))
         return bool(np.array_equal(dec, sent))
+
+    def checker_pass(self, codes, phase=0):
+        """True when the decisions at these codes are a PRBS7 stream at some phase: what the logic's self-synchronising
+        PRBS7 check passes (rtl/prbs7_check.sv). A stream of decisions that obeys b[n] = b[n-6] xor b[n-7] at every
+        bit of its period and is not all 0 is PRBS7 shifted by some bits; the check locks on it and counts no error.
+        At a delay code whose instant lies near a bit boundary the samplers can take each bit one UI late, and the
+        check passes, while reference_pass (bit for bit against the bits sent) does not."""
+        dec = self.decisions(dict(codes, cal=0), 0, phase)
+        return is_prbs7_stream(dec)
+
+
+def is_prbs7_stream(bits):
+    """True when the periodic stream bits (its length a multiple of the PRBS7 period) obeys b[n] = b[n-6] xor b[n-7]
+    at every n (cyclically) and is not all 0."""
+    b = np.asarray(bits, np.uint8)
+    if b.ndim != 1 or len(b) == 0 or len(b) % PRBS_PERIOD or not np.isin(b, (0, 1)).all():
+        raise BenchError("is_prbs7_stream: a stream of 0/1 bits, a whole number of PRBS7 periods long")
+    if not b.any():
+        return False
+    return bool(np.array_equal(b, np.roll(b, 6) ^ np.roll(b, 7)))

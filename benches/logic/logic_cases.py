@@ -248,12 +248,13 @@ def check_nominal(out, params, dfe, side):
         reasons.append(f"the model's own calibration fails on samplers {exp_fail}: nominal case not nominal")
     if out["trims"] != exp_trims:
         reasons.append(f"trims {out['trims']} against the model's expected_trims {exp_trims} (exact)")
-    # the exact PRBS7 map that the logic should see: the bench's own decisions at every point
+    # the exact map that the logic should see: at every point, whether the bench's own decisions are a PRBS7 stream
+    # (the logic's check is self-synchronising: it also passes the bits taken one UI late near a bit boundary)
     ref = [[0] * 64 for _ in range(64)]
     for v in range(64):
         for d in range(64):
-            ref[v][d] = int(side.reference_pass({"vref": v, "dly": d, "dfe": out["dfe_code"], "trims": out["trims"]},
-                                                PRBS_PHASE))
+            ref[v][d] = int(side.checker_pass({"vref": v, "dly": d, "dfe": out["dfe_code"], "trims": out["trims"]},
+                                              PRBS_PHASE))
     want = measure.column_entries(ref)
     bad_cols = [d for d in range(64) if want[d] != out["map_words"][d]]
     if bad_cols:

@@ -253,3 +253,13 @@ times rst_n as a clk input. No latch, no vendor primitive.
      flip-flops (APB holds them through both phases); the APB's map read split over the two phases (the four
      candidates of paddr[5:2] registered at the setup phase's end, paddr_q[7:6] picks one). What an APB master sees
      at the access phase is unchanged.
+6. Bench, not logic: on the model fitted to the sampler with seven DFE units a side (model/params/tt.json of
+   a9e3911), the nominal training case failed on one map point ("map columns [60] differ from the model's PRBS7
+   decisions"): at vref 26 and delay code 60 the samplers' instants sit on the bit boundary and each takes the bit
+   one UI late, so the decisions are PRBS7 shifted by one bit. The logic's check is self-synchronising and passes
+   there (as it should: it locks on any phase of the sequence), while the bench's reference compared the decisions
+   bit for bit with the bits sent. Fix (benches/logic/dram.py): the map's reference is checker_pass, whether the
+   decisions obey b[n] = b[n-6] xor b[n-7] over the period and are not all 0 (tests in tests/test_logic_bench.py:
+   a stream one bit late passes, one wrong bit anywhere fails, all 0 and the inverted stream fail); reference_pass
+   (bit for bit) stays the precondition of the planted-error case at the model's centre. `signoff sim
+   signoff/igmara.toml logic` then: failures 0 of 26 cases, unknown outputs 0.
