@@ -68,6 +68,12 @@ T {Sizes (L = 0.15 unless given):
  Trim control inverters MHPk/MHNk N 0.42 x m / P 0.84 x m for the bit weight m: with minimum drivers the MSB's
   control net, bounced through its 8 varactors, made step 7 -> 8 negative (-1.6 mV).
  Logic (cal and trim decoding): minimum N 0.42 / P 0.84, static.
+ MDEC1 / MDEC2 (decoupling, nfet_01v8: gate vdd, drain, source and body vss) W = 15.6 / 27.6 (nf = 12, fingers of
+  1.3 / 2.3 um), L = 2.2: what fits under the drawn cell's top / bottom supply rails (12 fingers across each, p-taps
+  at the ends and in the middle), 274 / 486 fF, 760 fF in all (ngspice AC at 1.8 V, tt; 753 fF at ss). They hold
+  the cell's own supply against its clocked current, about 1 mA at the peak of an evaluation (1.1 mA, 133 fC an
+  evaluation at ss); the benches' supplies are ideal, so they move no figure. L = 2.2: a finger's channel (R_on
+  over 12, fed from both sides) charges its gate in about 12 ps at tt, 18 ps at ss, well inside an evaluation.
  Output route: the route from the sampler's outputs to its srlatch and to the next sampler's DFE inputs, about
   50 um of metal 2 at ~0.1 fF/um (5 fF each, an estimate), is no part of this cell, which is drawn
   (layout/sampler.tcl): the decks and levels that instantiate the sampler carry it; the cell's own wiring
@@ -93,6 +99,7 @@ T {cal inverter} -1440 140 0 0 0.3 0.3 {}
 T {DFE steering gates (OAI21, one a bit and side): ga_k = not(dfe_k and (dfep or cal)), gb_k = not(dfe_k and (dfen or cal))} -1040 120 0 0 0.3 0.3 {}
 T {trim decode: trim4b, trimb = not trim, ep = NOR(trimb, trim4), en = NOR(trimb, trim4b)} 360 100 0 0 0.3 0.3 {}
 T {trim control drivers, scaled with the bit weight: cpk = not epk, cnk = not enk} 2260 100 0 0 0.3 0.3 {}
+T {decoupling under the supply rails} 2640 -780 0 0 0.4 0.4 {}
 N -1500 -800 2400 -800 {lab=vdd}
 N -1500 0 2400 0 {lab=vss}
 N -1500 200 3800 200 {lab=vdd}
@@ -535,3 +542,23 @@ C {lab_pin.sym} 3780 400 0 1 {name=l_cn3 lab=cn3}
 N 3680 300 3680 400 {lab=en[3]}
 N 3680 400 3680 500 {lab=en[3]}
 C {lab_pin.sym} 3680 400 0 0 {name=l_en3 lab=en[3]}
+N 2640 -700 3380 -700 {lab=vdd}
+C {lab_pin.sym} 2640 -700 0 0 {name=l_dec_vdd lab=vdd}
+N 2640 -200 3380 -200 {lab=vss}
+C {lab_pin.sym} 2640 -200 0 0 {name=l_dec_vss lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -450 0 0 {name=MDEC1 L=2.2 W=15.6 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 2780 -450 2740 -450 {lab=vdd}
+N 2740 -450 2740 -700 {lab=vdd}
+N 2820 -420 2820 -200 {lab=vss}
+C {lab_pin.sym} 2820 -450 0 1 {name=l_dec1b lab=vss}
+N 2820 -480 2820 -520 {lab=vss}
+N 2820 -520 2980 -520 {lab=vss}
+N 2980 -520 2980 -200 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3120 -450 0 0 {name=MDEC2 L=2.2 W=27.6 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 3100 -450 3060 -450 {lab=vdd}
+N 3060 -450 3060 -700 {lab=vdd}
+N 3140 -420 3140 -200 {lab=vss}
+C {lab_pin.sym} 3140 -450 0 1 {name=l_dec2b lab=vss}
+N 3140 -480 3140 -520 {lab=vss}
+N 3140 -520 3300 -520 {lab=vss}
+N 3300 -520 3300 -200 {lab=vss}

@@ -3,7 +3,8 @@
 # devices share diffusion and gate poly freely). make layout runs it and writes build/layout/sampler.mag and
 # build/layout/sampler.gds. Mirror image about x = 0: the dq side (dip, xp, cp, ga) on the left, the vref side
 # (din_, xn, cn, gb) on the right. Floorplan, top to bottom:
-#   y 0 .. -2.4    top edge: vdd (metal1) under vss (metal2), an n+ junction capacitor under them; the digital
+#   y 0 .. -2.4    top edge: vdd (metal1) under vss (metal2), the decoupling nfets MDEC1 under them (12 fingers
+#                  W 1.3 L 2.2, gate vdd, drain / source / body vss, with p-taps; about 270 fF); the digital
 #                  inputs (cal, dfe2..0) cross on metal3 over the rails
 #   y -2.4 .. -4   dinr / din / vref (metal2) over the pair's gate bars; the input switches MS1 MS2 (left) and
 #                  MS3 (right) beside the pair
@@ -17,8 +18,8 @@
 #                  p strip (outputs' pfets, MP, MPC) with shared gate polys across the gap between them
 #   sides          the DFE code gates (OAI21, y -6.7 .. -10.5, |x| > 7.4), the trim drivers (row 1, y -14.2 ..
 #                  -17.3) and the trim decode (row 2, y -19 .. -22)
-#   y -22.35 ..    bottom edge: vss (metal2) over vdd (metal1), an n+ junction capacitor; the trim inputs on a
-#                  metal4 bus over the rails
+#   y -22.35 ..    bottom edge: vss (metal2) over vdd (metal1), the decoupling nfets MDEC2 under them (12
+#   -25.65         fingers W 2.3 L 2.2, with p-taps; about 490 fF); the trim inputs on a metal4 bus over the rails
 # Supplies only on the edges (top, bottom, sides) and on two metal3 vss straps down the middle (x = +-2.15).
 # Why: every wire of dip, din_, xp and xn is short and runs beside its own devices (dip / din_ 9 fF of wiring
 # in attempt 2, here under 4 fF; xp / xn 7 fF there, here under 2.5 fF), and the cell is a seventh of attempt
@@ -212,7 +213,7 @@ proc gext {name k y} {
 set yPt -4.0
 set yPb -7.0
 # the top band: the rails from yRl to the cell's top (0); the cell from x = -XE to XE
-set yRl -2.0
+set yRl -2.2
 set XE 16.7
 # the bottom band: the rails from yBb to yBt
 set yBt -22.35
@@ -865,27 +866,68 @@ foreach s {-1 1} {
 }
 
 # ================================================================ supplies: rails on the top and bottom edges
-# Each edge carries vdd on metal1 and vss on metal2 over it (2 um), with an n+ diffusion under the vdd rail
-# on the substrate (a junction capacitor vdd to vss, about 1 fF/um2; a MOS capacitor would be a device that
-# the schematic does not have); the side edges carry the same pair of verticals. Metal3 (top) and metal4
-# (bottom) lines over the rails carry the digital inputs across the cell, shielded by the rails.
-proc jdecap {y1 y2 {xg 0}} {
-    # xg: a gap in the middle (the strip within 15 um of a p-tap, LU.2)
-    set xx [expr {$xg > 0 ? [list [expr {-$::XE + 1.0}] -$xg $xg [expr {$::XE - 1.0}]] : [list [expr {-$::XE + 1.0}] [expr {$::XE - 1.0}]]}]
-    foreach {a b} $xx {
-        R ndiff $a $y1 $b $y2
-        hcon n [expr {($y1 + $y2) / 2.0}] $a $b
+# Each edge carries vdd on metal1 and vss on metal2 over it, and under them the decoupling capacitors of the
+# schematic, MDEC1 (top) and MDEC2 (bottom): nfets with their gate on vdd and drain, source and body on vss,
+# dcN fingers of L dcL a half-band (W 1.3 under the top rails, 2.3 under the bottom ones), the two halves
+# mirror images. Each finger's gate poly leaves the diffusion on the rail's inner side for three poly
+# contacts under the vdd rail; the drain / source columns (li only) leave it on the cell's edge side for a li
+# bar, and from it through an mcon and a via1 each to a metal1 vss bar (in the strip of the edge that the vdd
+# rail leaves free) and the vss rail above. A p-tap butted at each end of each half (the one in the middle
+# shared) ties the body and keeps all of the bands' diffusion within reach of a tap (LU.2). The side edges
+# carry the same pair of verticals. Metal3 (top) and metal4 (bottom) lines over the rails carry the digital
+# inputs across the cell, shielded by the rails.
+set dcL 2.2
+set dcN 6
+# decap NAME YB W YPC YBAR: the band's two halves, their diffusion from YB up by W, the gates' poly contacts
+# at YPC, the li / metal1 vss bars at YBAR
+proc decap {name yb w ypc ybar} {
+    # the written half (left), from its outer tap to the middle one: vss [vdd] vss ... [vdd] vss, the end
+    # regions 0.31 long (n diffusion of at least 0.3 between a butted p-tap and a gate, poly.6)
+    set items [list {vss 0.31 0}]
+    for {set k 0} {$k < $::dcN} {incr k} { lappend items [list vdd $::dcL $w] [list vss [expr {$k < $::dcN - 1 ? 0.29 : 0.31}] 0] }
+    set xl [expr {-0.205 - [slen $items]}]
+    set yt [expr {$yb + $w}]
+    set yd [expr {$ybar > $yb ? $yt : $yb}]
+    set ye [expr {$ypc > $yb ? $ypc + 0.165 : $ypc - 0.165}]
+    foreach s {-1 1} side {L R} {
+        mstrip $name$side n $s $xl $yb $items
+        for {set k 0} {$k < $::dcN} {incr k} {
+            set x [gx $name$side $k]
+            gext $name$side $k $ye
+            foreach o {-0.6 0 0.6} { pcon [expr {$x + $o}] $ypc }
+        }
+        for {set k 0} {$k <= $::dcN} {incr k} {
+            set x [sx $name$side $k]
+            R li [expr {$x - 0.085}] $yd [expr {$x + 0.085}] $ybar
+            mc $x $ybar
+            v1 $x $ybar
+        }
+        # the outer tap, butted to the end contact region
+        set xo [expr {$s * (-$xl + 0.205)}]
+        R psd [expr {$xo - 0.205}] $yb [expr {$xo + 0.205}] $yt
+        dcon ps $xo $yb $yt 0
+        R li [expr {$xo - 0.085}] $yd [expr {$xo + 0.085}] $ybar
     }
+    # the middle tap, shared by the halves
+    R psd -0.205 $yb 0.205 $yt
+    dcon ps 0 $yb $yt 0
+    R li -0.085 $yd 0.085 $ybar
+    # the li bar and the metal1 vss bar over it
+    set xb [expr {-$xl + 0.29}]
+    R li -$xb [expr {$ybar - 0.1}] $xb [expr {$ybar + 0.1}]
+    R m1 [expr {-$xb + 0.2}] [expr {$ybar - 0.16}] [expr {$xb - 0.2}] [expr {$ybar + 0.16}]
 }
-# top: m2 vss from yRt to 0, m1 vdd from yRl up, the junction capacitor under it
+# top: m2 vss from yRt to 0, m1 vdd from yRl up to 0.52 under the edge (the metal1 vss bar above it), MDEC1
+# under them
 set yRt -2.4
 R m2 -$XE $yRt $XE 0
-R m1 -$XE $yRl $XE -0.4
-jdecap -1.8 -0.6
-# bottom: m2 vss over the whole band, m1 vdd over most of it, the junction capacitor under it
+R m1 -$XE $yRl $XE -0.52
+decap DCT -1.78 1.3 -2.055 -0.22
+# bottom: m2 vss over the whole band, m1 vdd from 0.53 above the edge (the metal1 vss bar under it), MDEC2
+# under them
 R m2 -$XE $yBb $XE $yBt
-R m1 -$XE [expr {$yBb + 0.4}] $XE $yBt
-jdecap [expr {$yBb + 0.6}] [expr {$yBb + 1.8}] 3.6
+R m1 -$XE [expr {$yBb + 0.53}] $XE $yBt
+decap DCB [expr {$yBb + 0.45}] 2.3 [expr {$yBb + 0.45 + 2.3 + 0.275}] [expr {$yBb + 0.22}]
 # the side edges
 foreach s {-1 1} {
     R m1 [expr {$s * $XE}] $yBb [expr {$s * ($XE - 0.6)}] 0
