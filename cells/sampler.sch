@@ -70,7 +70,7 @@ T {Sizes (L = 0.15 unless given):
  Logic (cal and trim decoding): minimum N 0.42 / P 0.84, static.
  MDEC1 / MDEC2 (decoupling, nfet_01v8: gate vdd, drain, source and body vss) W = 15.6 / 27.6 (nf = 12, fingers of
   1.3 / 2.3 um), L = 2.2: what fits under the drawn cell's top / bottom supply rails (12 fingers across each, p-taps
-  at the ends and in the middle), 274 / 486 fF, 760 fF in all (ngspice AC at 1.8 V, tt; 753 fF at ss). They hold
+  at the ends and in the middle), 274 / 485 fF, 760 fF in all (ngspice AC at 1.8 V, tt; 753 fF at ss). They hold
   the cell's own supply against its clocked current, about 1 mA at the peak of an evaluation (1.1 mA, 133 fC an
   evaluation at ss); the benches' supplies are ideal, so they move no figure. L = 2.2: a finger's channel (R_on
   over 12, fed from both sides) charges its gate in about 12 ps at tt, 18 ps at ss, well inside an evaluation.

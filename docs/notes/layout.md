@@ -372,14 +372,14 @@ in short, top to bottom:
 
 | band (y, um) | what | why |
 |---|---|---|
-| 0 .. -2.4 | vdd (metal1) under vss (metal2), an n+ strip under them; cal, dfe2..0 cross on metal3 over the rails | supplies on the edges only, with their capacitance under them; the digital inputs away from the analog nodes |
+| 0 .. -2.4 | vdd (metal1) under vss (metal2), the decoupling nfets MDEC1 under them (12 fingers W 1.3 L 2.2, p-taps at the ends and in the middle); cal, dfe2..0 cross on metal3 over the rails | supplies on the edges only, with their capacitance under them; the digital inputs away from the analog nodes |
 | -2.4 .. -4 | dinr, din, vref (metal2 lines over the pair's gate bars); MS1 MS2 (left) and MS3 (right) beside the pair | the inputs enter the pair's gate bars from above |
 | -4 .. -7 | one p strip: MT (3 fingers) dummy A A B B B B A A dummy MT (3 fingers); A = M1 (gate din), B = M2 (dinr); n-taps butted at both ends | ABBA common centroid; the tail is the strip's shared sources (MT's drains are the pair's sources); each A pair and each B pair shares its drain contact (li only, over part of the finger), so that dip is two contacts joined by a 3.5 um metal2 link inside the strip and din_ one of 1.2 um |
 | -7.8 .. -9.5 | the DFE units, two rows a side (4 units on ga2 / gb2, then 2 on ga1 / gb1 and 1 on ga0 / gb0) on the tail and dip / din_ columns | the units' drains under the pair's drains; their tail contacts on the tail bar's columns |
 | -10.2 .. -12.4 | MR (a column with a horizontal gate under the dip column), then the bank: two poly lines (dip) over six diffusion columns a side | the dip column runs down on metal2 from the pair over the DFE rows to MR's drain and the bank's single gate contact |
 | -12.7 .. -18 | the latch in the middle (abs x < 3.3): an n strip a side (outn MONn vss MI1 yp MN1 xp, mirrored for the right), one p strip (outn MONp vdd MP1 xp MPC1 vdd MPC2 xn MP2 vdd MOPp outp) | MN and MP of a side, and the output nfet and pfet, share their gate poly across the 0.65 um gap; MI's gate poly rises straight into the bank's line L2 |
 | sides | OAI21 code gates (abs x > 7.4, y -6.7 .. -10.5), the trim drivers (row 1, y -14.2 .. -17.7), the trim decode (row 2, y -19 .. -22) | the static logic round the analog core, its outputs on short tracks: ga / gb on metal2 to the DFE rows' gate bars, cp / cn on four metal2 tracks under the bank |
-| -22.35 .. -25.65 | vss (metal2) over vdd (metal1), an n+ strip under them; the trim bus (metal4, five lines) over the rails | as the top |
+| -22.35 .. -25.65 | vss (metal2) over vdd (metal1), the decoupling nfets MDEC2 under them (12 fingers W 2.3 L 2.2, p-taps as at the top); the trim bus (metal4, five lines) over the rails | as the top |
 
 Choices the goals asked for, and how far they go:
 
@@ -399,11 +399,19 @@ Choices the goals asked for, and how far they go:
   earlier orders and their cost on dip.) The lines carry one contact a bank
   (on the dip column); a column carries one contact a row and a li column.
 - Supplies: the top and bottom edges and the two sides (metal1 vdd, metal2 vss) and, inside, two metal3 vss
-  straps (x = +-2.15) from the bottom rail to MR's sources and the latch's. Decoupling: the rails' metal1 under
-  metal2 (the extraction counts 72 fF between vdd and vss) and 67 um2 of n+ strip on the substrate under the
-  vdd rails, tied to vdd (an n+ / p junction of about 50 fF at 1.8 V by the kit's diode model; Magic's
-  extraction leaves diffusion area capacitance out, so it is not in the figures). MOS or MIM capacitors would
-  be devices that the schematic does not have, and LVS would fail on them.
+  straps (x = +-2.15) from the bottom rail to MR's sources and the latch's. Decoupling (since commit ded5e0b):
+  MOS capacitors of the schematic under the rails, MDEC1 under the top ones and MDEC2 under the bottom ones,
+  nfet_01v8 with the gate on vdd and drain, source and body on vss, each band two mirror-image halves of 6
+  fingers of L 2.2 um (W 1.3 um at the top, 2.3 um at the bottom: what the band leaves between the edge and the
+  cell's own devices). Each finger's gate poly leaves the diffusion on the rail's inner side for three poly
+  contacts under the metal1 vdd rail; the drain / source columns (li only) leave it on the edge side for a li
+  bar, and through an mcon and a via1 a column reach a metal1 vss bar in the strip of the edge that the vdd
+  rail, narrowed to make room (0.52 um from the top edge, 0.53 um from the bottom one), leaves free, and the
+  metal2 vss rail over it. A p-tap is butted at each end of each half (the one in the middle shared), so that
+  the bands' diffusion is within reach of a tap of its own (LU.2). Capacitance: 274 fF (MDEC1) and 485 fF
+  (MDEC2), 760 fF in all at tt and 753 fF at ss (ngspice AC on the two devices at the supply, 100 MHz to 1
+  GHz, the kit's combined models). Beside them the rails' metal overlap and the bands' poly and li over the
+  substrate: the extraction counts 91.6 fF between vdd and vss (72 fF with the n+ strips of before).
 - Every port of the .subckt line is labelled on its metal in the top cell; the inner nets that the benches
   probe or that the table lists (dip, din_, xp, xn, yp, yn, tail, ga, gb, cp, cn, ...) are labelled too.
 
@@ -474,6 +482,35 @@ tap's gates at sampler 1 (ga / gb, 2.8 to 4.7 fF of wiring each) fall in 81 ps a
 compact draw (commit b76c8a1) gave 376.3 ps on the deck as it stood at 06:43 UTC (thresholds at s = -15
 +2.6 / -50.8 mV); that figure is not comparable with these, the deck having changed in between.
 
+### Decoupling under the rails (layout of commit ded5e0b, 2026-12-20)
+
+The cell of 4c96ecb with MDEC1 / MDEC2 in cells/sampler.sch and under its rails (the "Supplies" choice above);
+nothing else drawn differently but the metal1 vdd rails, narrowed by 0.12 um at the top edge and 0.13 um at
+the bottom one and reaching 0.2 um lower at the top (y -2.2). What was run at that commit, signoff 1.4:
+
+- `make netlist layout`, then `signoff run signoff/sampler.toml --only drc,lvs,pex`: DRC no violation in
+  Magic's full rules (with LU.2) and in the kit's KLayout deck; LVS match, 150 devices and 76 nets a side;
+  pex PASS. Area (sampler.area_um2) 861.84 um2, as before. Wiring (sampler.wiring_fF) 260.9 fF in all (240.5
+  before), the 20 fF more all between vdd and vss (91.6 fF, was 72).
+- `make wiring-caps`: dip 3.91, din_ 3.77, xp 2.18, xn 2.16 fF, as before (goals 4 / 4 / 3 / 3 fF); of the
+  other nets only clkb (6.53 -> 6.52), din (4.06 -> 4.07), dinr (3.02 -> 3.03), vref (4.46 -> 4.49) and dq
+  (0.96 -> 0.97) moved, by the top vdd rail's new lower edge beside their lines.
+- `signoff sim signoff/sampler.toml sampler_single --corner ss`: decide1_ps 238.06 (238.07 before),
+  decide0_ps 223.82, stage1_ps 128.89, latch_ps 177.40. The bench's supply is ideal, so the capacitors change
+  no figure; the few-hundredths shifts are the wiring's.
+- The capacitance (exploratory, ngspice by hand): the two devices alone, as cells/sampler.sch has them,
+  between an AC source at the supply and ground: 274 + 485 = 760 fF at tt (1.8 V, 27 C), 753 fF at ss (1.71
+  V, 95 C), flat from 100 MHz to 1 GHz. One finger's on-resistance (W 1.3, L 2.2, 10 mV across it): 6.5
+  kohm at tt, 9.6 kohm at ss, so a finger's channel, fed from both sides (R_on / 12), charges its gate in
+  about 12 ps at tt and 18 ps at ss.
+- The supply current it holds (exploratory: signoff's ss run folder of sampler_single copied, meas lines
+  added, ngspice by hand): the cell's vdd current peaks at 1.10 mA at the first evaluation's clock edge (1.19
+  mA at the second) and carries 133 fC over the first evaluation.
+
+Not run at this commit: the whole `signoff run signoff/sampler.toml` (the race at tt, ss and ff) and
+sampler_single at tt (the capacitors sit across the benches' ideal supplies, and no signal net's wiring moved
+by more than 0.03 fF).
+
 ### Failures met (cause, fix)
 
 1. DRC poly.4 and licon.5a where two gates of different widths share a contact region (MI's 2 um beside MN's
@@ -484,9 +521,11 @@ compact draw (commit b76c8a1) gave 376.3 ps on the deck as it stood at 06:43 UTC
    is a device that the schematic does not have. signoff's LVS drops only devices whose drain, gate and source
    are one net. Fix: the pair's dummies have their gate on tail (a contact over each, joined to the tail
    contact beside it), the latch's dummies are poly lines off the diffusion.
-3. Decoupling: MOS or MIM capacitors under the rails fail LVS for the same reason. Fix: n+ strips under the
-   vdd rails (a junction to the substrate, no device); the bottom strip has a 7.2 um gap in its middle, so
-   that all of it lies within 15 um of a p-tap (the kit's LU.2).
+3. Decoupling: a MOS or MIM capacitor that the schematic does not have fails LVS for the same reason, so the
+   first draws had n+ junction strips under the vdd rails instead (no device; the bottom one with a gap in
+   its middle for LU.2). Fix (commit ded5e0b): the capacitors are devices of the schematic, MDEC1 / MDEC2
+   (cells/sampler.sch), drawn under the rails in place of the strips (760 fF at tt, see the "Supplies"
+   choice); LVS compares them (150 devices a side, the 24 fingers merged into one, against 149 before).
 4. LVS: vdd shorted to vss. The latch pfets' sources in the middle went down on metal2, which is the bottom
    band's vss. Fix: metal2 ends 0.7 um above the band, a via down to metal1, metal1 into the vdd rail.
 5. LVS: bit 0's varactor open. Bit 0's column crosses L1 only, and its drop ended at the row contact under
@@ -517,6 +556,12 @@ compact draw (commit b76c8a1) gave 376.3 ps on the deck as it stood at 06:43 UTC
    most expensive wiring, about 0.13 fF a um by Magic's sky130 rules). Kept instead: the dummy poly lines of
    the previous section (xp and xn 2.11 -> 2.18 / 2.10 -> 2.16 fF).
 
+10. DRC poly.6 at the decoupling bands' p-taps (the first build of the layout of ded5e0b): a butted p-tap
+   needs 0.3 um of n diffusion to the next gate, and the strip's end contact regions were 0.29 um. Fix: the
+   regions next to a tap are 0.31 um (the others stay 0.29).
+11. DRC li.1 / li.c1 at the outer ends of the bands' li bars (the same build): the bar ended at the outer tap's
+   contact centre, leaving a li notch beside the tap's column. Fix: the bar runs to the column's outer edge.
+
 ### The layout fault
 
 tests/faults/layout_xp_via_missing.patch is redone for this script: the poly contact (licon and mcon) at the
@@ -529,13 +574,19 @@ signoff/sampler.toml --only faults` (the same commit): PASS, the fault caught by
 comment in signoff/sampler.toml still describes attempt 2's slip (a via stack to channel CCD); that file is
 not the layout's to edit.
 
+At commit ded5e0b (the decoupling) the patch's hunk starts one line lower (392, the script's header one line
+longer), leaving out the same poly contact. On a patched copy (`cp -r`, `patch -p1`, no offset or fuzz,
+`make layout`) `signoff extract signoff/sampler.toml sampler` fails LVS as before (77 nets in the layout, 76
+in the schematic; xp's drains and the output inverter's gate apart from MN2's and MP2's gates), and `signoff
+run signoff/sampler.toml --only faults` passes (the fault caught).
+
 ### What remains
 
 - The goals met: area, dip / din_ and xp / xn wiring, ABBA pair with dummies, MT sharing the pair's
-  diffusion, mirror-image banks, supplies on the edges with capacitance under them, ports labelled. Partly:
+  diffusion, mirror-image banks, supplies on the edges with MOS decoupling under them (MDEC1 / MDEC2, 760 fF
+  at tt), ports labelled. Partly:
   the latch's dummies are poly lines, not transistors (failure 9); in the banks bits 3, 2 and 1 share a
-  centroid but bit 0 (one unit) sits at the outer end; the decoupling is a junction and metal overlap, not a MOS or MIM
-  capacitor (failure 3: it needs a decoupling device in cells/sampler.sch); two metal3 vss straps run inside
+  centroid but bit 0 (one unit) sits at the outer end; two metal3 vss straps run inside
   the cell. The two halves are mirror images but for the input switches, the cal inverter, and the latch's
   cross-links (xp's over the n strips, xn's under the p strip), whose wiring is equal to 0.02 fF.
 - The tail carries 9.6 fF, 4.2 fF of it to vdd (MT's vdd contacts beside its tail contacts, in the well) and
