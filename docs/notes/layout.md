@@ -571,8 +571,7 @@ work tree (`cp -r`, `patch -p1`, `make layout`) `signoff extract signoff/sampler
 nets against 76: xp's drains and the output inverter's gate apart from MN2's and MP2's gates), and `signoff
 run --only drc,lvs` there passes DRC and fails LVS; the clean tree passes (commit 4c96ecb). `signoff run
 signoff/sampler.toml --only faults` (the same commit): PASS, the fault caught by lvs. The fault's
-comment in signoff/sampler.toml still describes attempt 2's slip (a via stack to channel CCD); that file is
-not the layout's to edit.
+comment in signoff/sampler.toml describes this slip since commit 3b64e0f.
 
 At commit ded5e0b (the decoupling) the patch's hunk starts one line lower (392, the script's header one line
 longer), leaving out the same poly contact. On a patched copy (`cp -r`, `patch -p1`, no offset or fuzz,
@@ -592,5 +591,6 @@ run signoff/sampler.toml --only faults` passes (the fault caught).
 - The tail carries 9.6 fF, 4.2 fF of it to vdd (MT's vdd contacts beside its tail contacts, in the well) and
   1.2 fF to each of dip and din_; ga2 / gb2 4.7 / 4.6 fF, 0.9 fF of it to ga0 / gb0. Neither has a goal;
   neither was worked on further.
-- signoff/pending's entries drawn_sampler and sampler:spec:dfe_race_extracted, docs/datasheet.md's layout
-  paragraph and the fault's comment in signoff/sampler.toml still describe attempt 2.
+- Since commit 3b64e0f signoff/igmara.toml simulates this extraction in the lane, the model's fit and the
+  sampler benches (the sampler's [[cell]] has its layout key); the README and the datasheet give its figures
+  from the CI run that they name.
