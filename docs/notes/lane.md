@@ -349,3 +349,25 @@ growing with the distance already covered were tried on the synthetic lanes (eve
 off either way, 2 and 4 runs at once): they found no more edge pairs within the bound (323 and 381 of 441 missed,
 against 329 and 360) and lost some within 3 codes, so they were not kept: the bound limits how far the search
 reaches, and it is meant for a model within its 20 %.
+
+## The lane on the extracted sampler: what it costs
+
+Since commit 3b64e0f the sampler's [[cell]] in signoff/igmara.toml has its layout key, so bench lane (and the
+model's fit inside it) simulates the drawn sampler's extraction (capacitance only). Two runs of the whole bench at
+tt on one version of the cells (the sampler of 313683e, its layout of 4c96ecb; 2026-12-20, the machine shared with
+two sampler_race runs), `signoff sim signoff/igmara.toml lane --corner tt` and the same with `--schematic`; CPU
+seconds as the lane prints them (each ngspice run's user + system time):
+
+| run | schematic | extracted | ratio |
+|---|---|---|---|
+| PRBS run, 310 bit times | 892 CPU s, 2.88 CPU s a bit time | 963 CPU s, 3.11 CPU s a bit time | 1.08 |
+| one margin run, 68 bit times | 302 .. 314 CPU s, 4.5 CPU s a bit time | 336 .. 362 CPU s, 5.2 CPU s a bit time | 1.15 |
+| margin runs of the search | 6 runs, 1848 CPU s | 10 runs, 3574 CPU s | 1.93 |
+| the fit | reused from an earlier run (fit_cpu_s 0) | 2100 CPU s | - |
+
+The extraction adds about 8 % to a bit time of the PRBS run and 15 % to one of a margin run (the margin runs carry
+the four samplers' worst-case copies, so more of their time is the samplers'). The search took ten runs on the
+extraction against six on the schematic: the extracted lane's low edge lies further above the model's (codes 14
+and 13 against the model's 10), so the search stepped out two more rounds. Figures of the two runs: 0 bit errors in
+264 bits each; latency 3.1566 / 3.1587 ns; energy 2.971 / 3.073 pJ/bit; model_error_pct 7.05 / 14.06 % (schematic /
+extracted); the trained codes vref 25 / 26, delay 40 / 40, DFE 3 / 2 (the budget on each fit's taps).
