@@ -367,7 +367,8 @@ seconds as the lane prints them (each ngspice run's user + system time):
 
 The extraction adds about 8 % to a bit time of the PRBS run and 15 % to one of a margin run (the margin runs carry
 the four samplers' worst-case copies, so more of their time is the samplers'). The search took ten runs on the
-extraction against six on the schematic: the extracted lane's low edge lies further above the model's (codes 14
-and 13 against the model's 10), so the search stepped out two more rounds. Figures of the two runs: 0 bit errors in
+extraction against six on the schematic: the extracted lane's lowest passing vref code is 13 against its model's
+10 (the schematic's 12 against 10), and its highest 42 against its model's 43 (the schematic's 41 against 41), so
+the search took more rounds. Figures of the two runs: 0 bit errors in
 264 bits each; latency 3.1566 / 3.1587 ns; energy 2.971 / 3.073 pJ/bit; model_error_pct 7.05 / 14.06 % (schematic /
 extracted); the trained codes vref 25 / 26, delay 40 / 40, DFE 3 / 2 (the budget on each fit's taps).
