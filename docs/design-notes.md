@@ -91,13 +91,19 @@ Each entry is written out with its figures in the block's record (docs/notes/); 
 
 ## The drawn sampler and the routed logic
 
-- **The extracted sampler too slow for its race row (open).** layout/sampler.tcl's first floorplan (rows with
-  routing channels) put 14 fF of wiring on each integrating node, 9 fF on each latch node and 16.5 fF on td: the
-  extraction decides 433.5 ps after the clock at ss (253.7 ps on the schematic) and its DFE tap is about three
-  times the schematic's, so bench sampler_race finds no threshold. Attempt 2 (one diffusion strip for the input
-  pair, td one track over the steering pair): 9.1, 7.1 and 8.7 fF, 372.2 ps, still no value. About 5 mV of tap a
-  fF on dip/din_; the row needs about 5 fF there and 3 fF on the latch nodes. docs/notes/layout.md, with each DRC
-  and LVS failure met on the way (cause, fix).
+- **The extracted sampler too slow for its race row, and its DFE tap a charge (fixed).** layout/sampler.tcl's
+  first two floorplans (rows with routing channels) put 14 then 9 fF of wiring on each integrating node, 9 then
+  7 fF on each latch node and 16.5 then 8.7 fF on td: the extraction decided 433.5 then 372.2 ps after the clock
+  at ss (253.7 ps on the schematic) and its DFE tap was about three times the schematic's, so bench sampler_race
+  found no threshold. Two causes: the DFE's tap was charge on td, not a current (the steering devices near
+  threshold, td holding its charge between evaluations: about 5 mV of tap a fF of wiring on dip/din_ and td),
+  and the sparse layout. Fixes: the DFE as seven pfet units a side straight from the tail into dip/din_, each
+  bit's gate an OAI21 of its code bit and the feedback, with a pair of 12 um so that one short unit (L 0.5) is a
+  step of about 18 mV (docs/notes/sampler.md, failures 14 to 17: long units' channel charge works against their
+  current, and a series code switch brings td's charge back); the layout drawn again as one compact hand-painted
+  cell of 861.8 um2 (ABBA pair on MT's diffusion, 3.9 fF on dip, 2.2 fF on xp, MOS decoupling under the rails;
+  docs/notes/layout.md, "Attempt 3", with each DRC and LVS failure met). The extraction now meets the row at tt,
+  ss and ff (328.7 / 420.4 / 264.0 ps), and signoff/igmara.toml simulates it in the lane and every sampler bench.
 - **Ideal capacitors in a drawn cell's schematic.** LVS refuses ideal elements: the sampler's output-route
   estimates (CWP, CWN) moved out of cells/sampler.sch into every deck and spice/igmara_rx.sp (Cw_o*); the CI run
   at cfdd77c gave the same figures as before to the last digit.
