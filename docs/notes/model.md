@@ -232,13 +232,17 @@ benches/model_aperture.sp 16 s, benches/model_levels.sp 1 s; benches/strobe_dela
 two benches that the fit takes from other blocks (strobe_delay, sampler_dfe) are about 70 % of it. The fit now records
 each run's CPU seconds (the Runner's cpu) as fit_cpu_s, printed by the model bench.
 
-Planted fault circuit_model_odt_legs (tests/faults/circuit_model_odt_legs.patch): the ODT's leg vector R[60:1] for
+Planted fault circuit_model_odt_legs (now odt_leg_count, tests/faults/odt_leg_count.patch, held on odt_resistance
+since the fit simulates the extracted sampler; see the end of this paragraph): the ODT's leg vector R[60:1] for
 R[6:1]. In a development run at tt (benches/model_levels.sp and benches/model_pulse.sp rerun on a netlist with the same
 sixty legs, the other decks' outputs of the tt run above, the logic trained on the model): pad high level 114.9 mV,
 DFE code 0 (h1 6.5 mV), trained vref 4 / dly 45, eye_height_mv 52.8 (limit 60), eye_width_ui 0.882. At ss, the same
 two decks rerun and the eye taken at the model's own centre (model/stage.py model_centre_codes, not the logic's
 training): pad high 105.9 mV, eye_height_mv 54.8. Not run under signoff (the model bench does not run end to end
-there yet).
+there yet). Later it was held on eye_height under signoff (caught, CI at cfdd77c). Once the fit simulated the
+extracted sampler (about 2,100 CPU s a corner), holding it on eye_height cost three more fits in every CI run, and a
+CI at f30d4e0 did not end within its time. The fault is now odt_leg_count, held on bench odt's resistance at tt:
+10.478 ohm on the slipped netlist (signoff sim on a patched copy), the row's 54 to 66 ohm.
 
 Plots (from model/params/tt.json, the development path above, and the stage's record of that run):
 docs/plots/bathtub_tt.png (docs/plots/plot_bathtub.py) and docs/plots/margin_map_tt.png
