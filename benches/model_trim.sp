@@ -14,7 +14,10 @@
 * (model/fit.py parse_trim). At each, a bisection on the dc level of dq: at codes 0 and 16 (s = 0) 10 steps over
 * vref +- 45 mV (0.09 mV resolution); at the others 7 steps over +- 3 mV (0.05 mV) about the threshold that the
 * code before it in the list predicts (the first magnitude 2.2 mV from s = 0, each next one in proportion to its
-* magnitude). Each step is an operating point and a 3.3 ns transient of two clock cycles, whose second decision
+* magnitude), at codes 15 and 31 8 steps over +- 6 mV (0.047 mV). (Failure met: with +- 3 mV at code 15 too, the
+* extracted sampler at ss put code 15 at -23.43 mV against the -26.40 mV predicted from code 8, at the window's
+* end: the deck printed no figure and the fit stopped, signoff sim of bench model at ss, f30d4e0. The trim's
+* weights are not exactly binary, and the full magnitude departs most from the line.) Each step is an operating point and a 3.3 ns transient of two clock cycles, whose second decision
 * (outp at 3.2 ns, 0.7 ns into its clk-high half) tells whether dq is above the threshold; the threshold is the
 * mid-point of the last bracket, less vref. (The first cycle's decision is not used: at tt it put the thresholds
 * 1.0 mV higher at s = 0 and 2.6 mV higher at s = -15 than the second cycle's, the vref node's 5 ns time constant
@@ -87,7 +90,7 @@ while idx < 12
   alter vt1 dc = $&v1
   alter vt0 dc = $&v0
   * window: +-45 mV and 10 steps at codes 0 and 16 (s = 0); elsewhere +-3 mV about the threshold that the code before
-  * it in the list predicts, 7 steps
+  * it in the list predicts, 7 steps, and +-6 mV, 8 steps, at codes 15 and 31
   let half = floor(code / 16)
   let mag = code - 16 * half
   if mag = 0
@@ -108,6 +111,12 @@ while idx < 12
     let c0 = vcm + pred / 1000
     let w = 0.003
     let nit = 7
+    if mag = 15
+      * the full magnitude departs most from the line through the bit before it (the trim's weights are not
+      * exactly binary): +-6 mV, 8 steps (0.047 mV)
+      let w = 0.006
+      let nit = 8
+    end
   end
   let lo = c0 - w
   let hi = c0 + w
