@@ -24,8 +24,8 @@ Sampler k takes phase k as its clock and phase k+2 as its complement; its decisi
 
 ## Status
 
-Every block of the data and strobe paths is schematic transistors on the SKY130 kit (xschem leaf cells in cells/,
-drawn by hand; the receiver top in spice/igmara_rx.sp). The SystemVerilog logic (rtl/) trains the lane: at each
+Every block of the data and strobe paths is transistors on the SKY130 kit (xschem leaf cells in cells/, drawn by
+hand; the receiver top in spice/igmara_rx.sp); the sampler is also drawn as a layout. The SystemVerilog logic (rtl/) trains the lane: at each
 corner the lane script fits the Python peak-distortion model (model/) from block simulations at that corner,
 chooses the DFE code by the budget (docs/dfe-budget.md), runs the logic's own training on the model (Icarus through
 cocotb: offset calibration, the joint Vref and strobe-delay search that writes the margin map, the centre, the word
@@ -33,10 +33,11 @@ alignment), and then runs the whole transistor lane with the codes that the logi
 bit with those sent, and measuring the vertical sampling margin on transistors against the model's. The model
 carries the samplers' DFE tap and threshold against their input common mode (vref) and per DFE code, from
 steady-state block simulations. The logic goes through the kit's stock OpenROAD flow (sky130hd; flow/run.sh, bench
-`flow`). The sampler is drawn in Magic (layout/sampler.tcl, `make layout`), DRC and LVS clean and judged alone by
-signoff/sampler.toml, but its extraction is too slow for the DFE race (its row gives no value), so the lane and
-the sampler benches of signoff/igmara.toml still simulate the schematic. signoff/pending lists everything that is
-not met or not built, and CI prints it. docs/datasheet.md has the block
+`flow`). The sampler is drawn in Magic (layout/sampler.tcl, `make layout`: one compact hand-painted cell of
+861.8 um2, DRC and LVS clean), judged alone by signoff/sampler.toml, and its extraction (capacitance only) is
+what the lane, the model's fit and every sampler bench of signoff/igmara.toml simulate; the other cells are
+schematics with estimated wire loads, so signoff calls those rows "met on the schematic". signoff/pending lists
+everything that is not met or not built, and CI prints it. docs/datasheet.md has the block
 figures; docs/design-notes.md the failures met and their fixes, with each block's record in docs/notes/.
 
 ![Channel loss](docs/plots/channel_loss.png)
