@@ -32,7 +32,7 @@ Flow:
     that the last word is presented. The far tail, the bits 16 UI and more before a decided bit, is then set by the
     copy before (or the preamble), not by the model's worst signs; the margin row allows 20 % (about 7 vref codes at tt), far more than this (on the model's
     tt pulse those bits weigh under 1 mV: the lane script's design notes, Margin search).
-    First round MAX_JOBS (4) runs, the predicted edge and the code just beyond it at each side; later rounds only
+    First round MAX_JOBS (4) runs, the codes one inside and one beyond the predicted edge at each side; later rounds only
     for an edge not bracketed, at most ROUND_PER_EDGE (2) runs an edge a round; at most MARGIN_BOUND (12) runs a
     corner. Figures: margin_tr_mv, model_error_pct,
     model_error_ideal_pct (the memoryless model), and each tested code as margin_{low|high}_c{code}_pass (1 or 0)
@@ -544,8 +544,12 @@ def _spread(gap, n):
 
 
 def next_codes(side, guess, centre, tested, n):
-    """Up to n codes to test next for one edge, none tested before. Before any result: the guess (the model's
-    predicted edge, a passing code) and the code beyond it. With a bracket (a passing code and, beyond it, a
+    """Up to n codes to test next for one edge, none tested before. Before any result: the codes one inside and one
+    beyond the guess (the model's predicted edge, a passing code on the model), so that an edge at the guess or one
+    code inside it is bracketed by the first round and found by one more run (the guess itself). The model's edges
+    have lain 0 to 3 codes outside the transistors' (its pulse is cut at 17 UI and the far tail beyond is not
+    charged; docs/notes/lane.md); the guess and the code beyond it, the first round before, took 4 runs more for
+    an edge 3 codes inside. With a bracket (a passing code and, beyond it, a
     failing one): codes spread over the gap between them. With passes only: the codes beyond the furthest pass, one
     by one outward (with the bound of 12 runs there are two rounds after the first, and a failure right next to a
     pass is what it must find). With failures only: codes one by one back from the failure nearest the centre (the
@@ -556,7 +560,7 @@ def next_codes(side, guess, centre, tested, n):
     passing = sorted(c for c, ok in tested.items() if ok)
     failing = sorted(c for c, ok in tested.items() if not ok)
     if not tested:
-        cand = [guess, guess + step]
+        cand = [guess - step, guess + step]
     elif passing:
         outer = passing[0] if side == "low" else passing[-1]
         beyond = [c for c in failing if (c - outer) * step > 0]
@@ -580,8 +584,8 @@ def next_codes(side, guess, centre, tested, n):
 def margin_search(run_batch, guesses, centre, bound=MARGIN_BOUND, jobs=MAX_JOBS, per_edge=ROUND_PER_EDGE):
     """Find the lowest and highest passing vref codes. guesses: {'low': code, 'high': code}, the model's predicted
     edges; centre: the trained vref code. Each round asks run_batch([(side, code), ...]) for {(side, code): passed}:
-    at most `jobs` runs a round (MAX_JOBS: the first round is the predicted edge and the code just beyond it at
-    each side), shared between the edges not bracketed yet (edge_found), at most `per_edge` (ROUND_PER_EDGE, 2) for
+    at most `jobs` runs a round (MAX_JOBS: the first round is the codes one inside and one beyond the predicted
+    edge at each side), shared between the edges not bracketed yet (edge_found), at most `per_edge` (ROUND_PER_EDGE, 2) for
     one edge: where an edge lies one or two codes beyond the last results, the common case, a round of four on one
     edge costs two runs more than one of two; at most `bound` runs in all. Returns (edges, tested, runs): edges
     {'low': code or None, 'high': code or None} (None: not found within the bound), tested {side: {code:

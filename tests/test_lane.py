@@ -342,8 +342,8 @@ def test_margin_search_finds_both_edges(lo, hi):
     for side in tested:
         for c, ok in tested[side].items():
             assert ok == (lo <= c <= hi)
-    # the first round: the predicted edges and the code beyond each
-    assert sorted(log[0]) == sorted([("low", 24), ("low", 23), ("high", 40), ("high", 41)])
+    # the first round: one code inside and one beyond each predicted edge
+    assert sorted(log[0]) == sorted([("low", 25), ("low", 23), ("high", 39), ("high", 41)])
 
 
 @pytest.mark.parametrize("lo,hi", [(26, 38), (27, 37), (28, 36)])
@@ -378,22 +378,32 @@ def test_margin_search_one_at_a_time():
 
 
 def test_margin_search_two_runs_an_edge_a_round():
-    """The model's low edge two codes optimistic (the lane passes 26..40 where 24..40 was predicted), the high one
-    right: round 1 finds the high edge and fails 24 and 23; round 2 takes two codes inward, 25 and 26, not four:
-    6 runs. Allowed four an edge, the same search takes 8."""
+    """The model's low edge three codes optimistic (the lane passes 27..39 where 24..40 was predicted, as on the
+    extracted tt lane, docs/notes/lane.md), the high one one code: round 1 (25, 23, 39, 41) brackets the high edge
+    and fails 25 and 23; round 2 takes the guess 40 for the high edge and two codes inward, 26 and 27, for the low
+    one: 7 runs in two rounds (the first round of the predicted edge and the code beyond it took 10 in three)."""
     log = []
-    edges, tested, runs = lane.margin_search(_fake_lane(26, 40, log), {"low": 24, "high": 40}, 32)
-    assert edges == {"low": 26, "high": 40} and runs == 6
-    assert [sorted(b) for b in log] == [sorted([("low", 24), ("low", 23), ("high", 40), ("high", 41)]),
-                                        [("low", 25), ("low", 26)]]
+    edges, tested, runs = lane.margin_search(_fake_lane(27, 39, log), {"low": 24, "high": 40}, 32)
+    assert edges == {"low": 27, "high": 39} and runs == 7
+    assert [sorted(b) for b in log] == [sorted([("low", 25), ("low", 23), ("high", 39), ("high", 41)]),
+                                        sorted([("low", 26), ("low", 27), ("high", 40)])]
+    # the low edge six codes inside: after round 2 only it is open; four an edge allowed, round 3 runs four
+    # inward (28..31), two an edge two (28, 29)
     log = []
-    _, _, runs = lane.margin_search(_fake_lane(26, 40, log), {"low": 24, "high": 40}, 32, per_edge=4)
-    assert runs == 8 and len(log[1]) == 4
-    # both edges open after round 1: two each in round 2
+    _, _, runs = lane.margin_search(_fake_lane(30, 39, log), {"low": 24, "high": 40}, 32, per_edge=4)
+    assert [c for s, c in log[2]] == [28, 29, 30, 31] and runs == 11
     log = []
-    edges, _, runs = lane.margin_search(_fake_lane(26, 38, log), {"low": 24, "high": 40}, 32)
-    assert edges == {"low": 26, "high": 38} and len(log[1]) == 4
-    assert sorted(c for s, c in log[1] if s == "high") == [38, 39]
+    _, _, runs = lane.margin_search(_fake_lane(30, 39, log), {"low": 24, "high": 40}, 32)
+    assert [c for s, c in log[2]] == [28, 29] and runs == 11
+    # the edges where predicted: round 1 brackets both, round 2 runs the two guesses: 6 runs
+    log = []
+    edges, _, runs = lane.margin_search(_fake_lane(24, 40, log), {"low": 24, "high": 40}, 32)
+    assert edges == {"low": 24, "high": 40} and runs == 6 and len(log) == 2
+    # both edges open after round 1 (both first codes fail inside): two each in round 2
+    log = []
+    edges, _, runs = lane.margin_search(_fake_lane(27, 37, log), {"low": 24, "high": 40}, 32)
+    assert edges == {"low": 27, "high": 37} and len(log[1]) == 4
+    assert sorted(c for s, c in log[1] if s == "high") == [37, 38]
 
 
 def test_margin_search_missing_result_fails():

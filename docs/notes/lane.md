@@ -372,3 +372,27 @@ extraction against six on the schematic: the extracted lane's lowest passing vre
 the search took more rounds. Figures of the two runs: 0 bit errors in
 264 bits each; latency 3.1566 / 3.1587 ns; energy 2.971 / 3.073 pJ/bit; model_error_pct 7.05 / 14.06 % (schematic /
 extracted); the trained codes vref 25 / 26, delay 40 / 40, DFE 3 / 2 (the budget on each fit's taps).
+
+## The margin search's first round: one code inside and one beyond the predicted edge
+
+The model's edges have lain at or outside the transistors' at every corner: the schematic's lowest passing codes
+12 / 12 / 15 against the model's 10 / 10 / 12 at tt / ss / ff and the highest equal (CI at cfdd77c); the extracted
+tt lane 13 against 10 and 42 against 43 (the run above). The model's pulse is cut at 17 UI and the far tail beyond
+is not charged, so its eye is optimistic by a few codes. The first round was the predicted edge and the code beyond
+it: an edge 1 or 2 codes inside then took two more runs, one 3 codes inside four more, and the extracted tt lane's
+search took 10 runs in three rounds. The first round is now the codes one inside and one beyond the prediction: an
+edge at the guess or one code inside it is bracketed by that round and found by one more run (the guess itself),
+and one further inside is walked to from the inside code.
+
+Runs of margin_search on the synthetic lane of tests/test_lane.py (each code passes when it lies in the transistor
+edges; predicted edges 24 and 40; offsets inward positive):
+
+| low edge offset, high edge offset | runs, first round beyond | runs, first round straddling |
+|---|---|---|
+| 0, 0 | 4 | 6 |
+| 2, 0 (the schematic's tt and ss) | 6 | 7 |
+| 3, 0 (the schematic's ff) | 8 | 7 |
+| 3, 1 (the extracted tt lane) | 10 | 7 |
+| edge pairs within -5..+5 codes of both predictions not found within 12 runs | 20 of 121 | 9 of 121 |
+
+Not yet run on a transistor lane with this search (the next signoff run of bench lane is the first).
