@@ -33,15 +33,45 @@
 *   set 3: (4, 4) (8, 4) (12, 4) (20, 4)        set 4: (36, 4) (40, 4) (44, 4) (52, 4)
 * (code 28 is the lane's common mode, 177 mV at tt; codes 4 to 52 are 52 to 303 mV, and the lane's high level is about
 * 300 mV, so the margin edges lie inside). For each set an operating point gives the four vrefs, then the eight
-* thresholds (each sampler after a 1 and after a 0) are bisected at once, 9 steps over vref +- 120 mV (a final
-* bracket of 0.47 mV), each step one 11.15 ns transient; a threshold is the mid-point of its last bracket, less
-* its vref.
+* thresholds (each sampler after a 1 and after a 0) are bisected at once, each step one 11.15 ns transient; a
+* threshold is the mid-point of its last bracket, less its vref. The measure is the bisection of 9 steps over vref
+* +- 120 mV (the wide window: a final bracket of 240 / 512 = 0.47 mV); each threshold is bisected over a narrower
+* window about a predicted centre instead, a window of 2^n of those brackets that starts on the wide window's grid
+* (-120 mV + a multiple of 0.47 mV), so that n steps end on the bracket that the wide bisection ends on:
+*   set 1: 60 mV (7 steps) about +10 mV a DFE code after a 1 and -10 mV a code after a 0 (half a unit's tap: code
+*          1's tap 15.9 mV at ss on the extraction, 20.2 at tt in model/params/tt.json, 21.6 at ff above);
+*   set 2: 30 mV (6 steps) about sampler k's own mid-point at code k, +- half of its own tap at code k plus four
+*          times set 1's slope of the tap over the code (least squares over codes 0..3);
+*   set 3: 30 mV (6 steps) about set 2's code 4 (vref code 28), its tap scaled by 1 - 0.016 (28 - c) at vref code c
+*          (the tap's fall with the common mode below code 28: scale 0.62 at code 4 and 0.86 to 0.90 at code 20 in
+*          model/params/tt.json and in the extracted sampler's fit at ss);
+*   set 4: 30 mV (6 steps) about set 2's code 4's mid-point, +- half the tap on the least-squares line over vref
+*          codes 4, 8, 12, 20 (set 3) and 28 (set 2's code 4).
+* A bracket that stays at an end of its narrow window (the threshold may lie beyond it) is bisected again over the
+* wide window, 9 more steps for that set, and its figure is then the wide bisection's; the deck echoes
+* "model_taps: set N, a bracket at an end of its window" when it does. 25 transients in place of 36 when every
+* prediction holds.
 * Prints, for each pair: tp_v{V}_d{D}_vref_mv, tp_v{V}_d{D}_th1_mv (threshold after a 1) and tp_v{V}_d{D}_th0_mv
-* (after a 0). A threshold whose bracket stays at an end of the window cannot be measured: the deck then prints no
-* figure. The window against the sampler with seven DFE units a side (cells/sampler.sch at 313683e; this deck run by
-* ngspice at ff on the corner header of a signoff run, outside signoff): the thresholds reach +83.2 mV after a 1 and
-* -67.3 mV after a 0 at DFE code 7, vref code 28 (taps -0.9 mV at code 0, 21.6 at code 1, 150.5 at code 7), and
-* +70.5 / -59.3 mV at DFE code 4, vref code 52: inside +-120 mV with 37 mV to spare; 691 CPU s (three runs at once).
+* (after a 0). A threshold whose bracket stays at an end of the wide window cannot be measured: the deck then prints
+* no figure. The wide window against the sampler with seven DFE units a side (cells/sampler.sch at 313683e; this
+* deck run by ngspice at ff on the corner header of a signoff run, outside signoff): the thresholds reach +83.2 mV
+* after a 1 and -67.3 mV after a 0 at DFE code 7, vref code 28 (taps -0.9 mV at code 0, 21.6 at code 1, 150.5 at
+* code 7), and +70.5 / -59.3 mV at DFE code 4, vref code 52: inside +-120 mV with 37 mV to spare; 691 CPU s (three
+* runs at once), with the wide window in every set.
+* Against the deck of e9d8b7e (the wide window in every set), on the drawn sampler's extraction and the same inputs:
+* at tt (signoff sim signoff/igmara.toml model_taps --corner tt -j 1, both forms) and at ss (this deck by the same
+* command at ss, the former one as the model bench's fit ran it at e9d8b7e), the 16 vrefs and the 16 thresholds that
+* each sampler meets first in a transient (sampler 0 after a 0, 1 and 2 after a 1, 3 after a 0) are the same figures.
+* The other 16, each sampler's second trial, which comes 2 ns (four intervals) after its first, differ in 10 at tt by
+* 1 to 3 brackets (0.47 to 1.41 mV) and in 12 at ss by 1 to 7 brackets (up to 3.28 mV, tp_v28_d7_th1_mv 67.27 against
+* 70.55, tp_v4_d4_th1_mv 22.27 against 25.55): a sampler's threshold depends on its own previous decision (higher
+* after its own 1; in the runs' reconstructed paths at ss a threshold after its own 1 above 25.31 mV and after its
+* own 0 below 22.50 mV, tp_v4_d4 at ss), and the first trial's decisions along a bisection follow that bisection's
+* path, which the windows change. The second trials' figures carry this memory in both forms, by up to 1.4 mV at tt
+* and 3.3 mV at ss; the first trials have none (their own previous decision is a forced one).
+* Cost (user + system CPU s, /usr/bin/time -v of signoff sim -j 1, on a machine at a load of 8 to 10): at tt 595
+* against 867 for the former deck; at ss 594 (25 transients, no wide fallback) against 828 for the former deck's run
+* in the model bench's fit (the Runner's rusage, three runs at once).
 .param vc0 = 28
 .param vc1 = 28
 .param vc2 = 28
@@ -174,9 +204,34 @@ let sv = vector(16)
 let sd = vector(16)
 compose sv values 28 28 28 28 28 28 28 28 4 8 12 20 36 40 44 52
 compose sd values 0 1 2 3 4 5 6 7 4 4 4 4 4 4 4 4
+* each set's window in brackets of dl (the wide window's 240 mV / 512 = 0.46875 mV) and its bisection steps: set 1
+* 60 mV (7 steps), sets 2, 3 and 4 30 mV (6); every window starts on the wide window's grid (-120 mV + a dl), so its
+* last bracket is the wide bisection's
+compose nw values 128 64 64 64
+compose nst values 7 6 6 6
+let dl = 0.24 / 512
 let vrs = vector(16)
 let th1 = vector(16)
 let th0 = vector(16)
+* thresholds in V (after a 1, after a 0), for the next sets' predictions
+let t1v = vector(16)
+let t0v = vector(16)
+* the set's predicted centres, windows and bisection state; index 2k is sampler k after a 1, 2k+1 after a 0
+let pc = vector(8)
+let wa = vector(8)
+let lo = vector(8)
+let hi = vector(8)
+let lo0 = vector(8)
+let hi0 = vector(8)
+let act = vector(8)
+let m = vector(8)
+let ns = 0
+let np = 0
+let pass = 0
+let again = 0
+let sl = 0
+let tq = 0
+let mq = 0
 let ks = 0
 while ks < 4
   let ix = 4 * ks
@@ -223,58 +278,182 @@ while ks < 4
   let vrs[ix] = 1000 * $ws2
   let ix = 4 * ks + 3
   let vrs[ix] = 1000 * $ws3
-  let lo = vector(8) * 0 - 0.12
-  let hi = vector(8) * 0 + 0.12
-  let it = 0
-  while it < 9
-    let m = (lo + hi) / 2
-    * m[2k] is sampler k after a 1, m[2k+1] after a 0
-    let q = m[0]
-    alterparam y0a1 = $&q
-    let q = m[1]
-    alterparam y0a0 = $&q
-    let q = m[2]
-    alterparam y1a1 = $&q
-    let q = m[3]
-    alterparam y1a0 = $&q
-    let q = m[4]
-    alterparam y2a1 = $&q
-    let q = m[5]
-    alterparam y2a0 = $&q
-    let q = m[6]
-    alterparam y3a1 = $&q
-    let q = m[7]
-    alterparam y3a0 = $&q
-    reset
-    tran 20p 11.15n
-    meas tran e0 find v(o0p) at=11.1n
-    meas tran e1 find v(o0p) at=9.1n
-    meas tran e2 find v(o1p) at=3.6n
-    meas tran e3 find v(o1p) at=5.6n
-    meas tran e4 find v(o2p) at=8.1n
-    meas tran e5 find v(o2p) at=10.1n
-    meas tran e6 find v(o3p) at=6.6n
-    meas tran e7 find v(o3p) at=4.6n
-    let dd = vector(8)
-    let dd[0] = e0
-    let dd[1] = e1
-    let dd[2] = e2
-    let dd[3] = e3
-    let dd[4] = e4
-    let dd[5] = e5
-    let dd[6] = e6
-    let dd[7] = e7
+  * predicted centres (see the header)
+  if ks = 0
+    * set 1, sampler k at DFE code k: 10 mV a code after a 1, -10 mV a code after a 0 (half a DFE unit's tap)
+    let k = 0
+    while k < 4
+      let j1 = 2 * k
+      let j0 = 2 * k + 1
+      let pc[j1] = 0.01 * k
+      let pc[j0] = -0.01 * k
+      let k = k + 1
+    end
+  end
+  if ks = 1
+    * set 2, sampler k at DFE code k + 4: its own tap at code k plus four times set 1's slope of the tap over the code
+    * (least squares over codes 0..3), about its own mid-point at code k
+    let sl = 0
+    let k = 0
+    while k < 4
+      let sl = sl + (k - 1.5) * (t1v[k] - t0v[k]) / 5
+      let k = k + 1
+    end
+    let k = 0
+    while k < 4
+      let tq = t1v[k] - t0v[k] + 4 * sl
+      let mq = (t1v[k] + t0v[k]) / 2
+      let j1 = 2 * k
+      let j0 = 2 * k + 1
+      let pc[j1] = mq + tq / 2
+      let pc[j0] = mq - tq / 2
+      let k = k + 1
+    end
+  end
+  if ks = 2
+    * set 3, DFE code 4 at vref codes c = 4 .. 20: set 2's code 4 (sampler 0, vref code 28), its tap scaled by
+    * 1 - 0.016 (28 - c), about its mid-point
+    let k = 0
+    while k < 4
+      let j1 = 2 * k
+      let j0 = 2 * k + 1
+      let i = 8 + k
+      let tq = (1 - 0.016 * (28 - sv[i])) * (t1v[4] - t0v[4])
+      let pc[j1] = (t1v[4] + t0v[4]) / 2 + tq / 2
+      let pc[j0] = (t1v[4] + t0v[4]) / 2 - tq / 2
+      let k = k + 1
+    end
+  end
+  if ks = 3
+    * set 4, DFE code 4 at vref codes 36 .. 52: the tap on the least-squares line over vref codes 4, 8, 12, 20 (set 3)
+    * and 28 (set 2's code 4), about the mid-point of set 2's code 4
+    let sv5 = vector(5)
+    let tp5 = vector(5)
+    compose sv5 values 4 8 12 20 28
+    let k = 0
+    while k < 4
+      let i = 8 + k
+      let tp5[k] = t1v[i] - t0v[i]
+      let k = k + 1
+    end
+    let tp5[4] = t1v[4] - t0v[4]
+    let mq = mean(sv5)
+    let tq = mean(tp5)
+    let sl = mean((sv5 - mq) * (tp5 - tq)) / mean((sv5 - mq) * (sv5 - mq))
+    let k = 0
+    while k < 4
+      let i = 12 + k
+      let j1 = 2 * k
+      let j0 = 2 * k + 1
+      let q = tq + sl * (sv[i] - mq)
+      let pc[j1] = (t1v[4] + t0v[4]) / 2 + q / 2
+      let pc[j0] = (t1v[4] + t0v[4]) / 2 - q / 2
+      let k = k + 1
+    end
+  end
+  * the windows: nw[ks] brackets about each centre, on the grid, inside the wide window
+  let np = nw[ks]
+  let wa = floor((pc - np * dl / 2 + 0.12) / dl + 0.5)
+  let j = 0
+  while j < 8
+    if wa[j] < 0
+      let wa[j] = 0
+    end
+    if wa[j] > 512 - np
+      let wa[j] = 512 - np
+    end
+    let j = j + 1
+  end
+  let lo = -0.12 + wa * dl
+  let hi = lo + np * dl
+  let lo0 = lo
+  let hi0 = hi
+  let act = vector(8) * 0 + 1
+  let ns = nst[ks]
+  let pass = 0
+  while pass < 2
+    let it = 0
+    while it < ns
+      let m = (lo + hi) / 2
+      * m[2k] is sampler k after a 1, m[2k+1] after a 0
+      let q = m[0]
+      alterparam y0a1 = $&q
+      let q = m[1]
+      alterparam y0a0 = $&q
+      let q = m[2]
+      alterparam y1a1 = $&q
+      let q = m[3]
+      alterparam y1a0 = $&q
+      let q = m[4]
+      alterparam y2a1 = $&q
+      let q = m[5]
+      alterparam y2a0 = $&q
+      let q = m[6]
+      alterparam y3a1 = $&q
+      let q = m[7]
+      alterparam y3a0 = $&q
+      reset
+      tran 20p 11.15n
+      meas tran e0 find v(o0p) at=11.1n
+      meas tran e1 find v(o0p) at=9.1n
+      meas tran e2 find v(o1p) at=3.6n
+      meas tran e3 find v(o1p) at=5.6n
+      meas tran e4 find v(o2p) at=8.1n
+      meas tran e5 find v(o2p) at=10.1n
+      meas tran e6 find v(o3p) at=6.6n
+      meas tran e7 find v(o3p) at=4.6n
+      let dd = vector(8)
+      let dd[0] = e0
+      let dd[1] = e1
+      let dd[2] = e2
+      let dd[3] = e3
+      let dd[4] = e4
+      let dd[5] = e5
+      let dd[6] = e6
+      let dd[7] = e7
+      let j = 0
+      while j < 8
+        if act[j] > 0.5
+          if dd[j] > vh
+            let hi[j] = m[j]
+          else
+            let lo[j] = m[j]
+          end
+        end
+        let j = j + 1
+      end
+      destroy all
+      let it = it + 1
+    end
+    * a bracket left at an end of a narrow window: that threshold again over the wide window (9 steps)
+    let again = 0
     let j = 0
     while j < 8
-      if dd[j] > vh
-        let hi[j] = m[j]
-      else
-        let lo[j] = m[j]
+      let act[j] = 0
+      if pass = 0
+        if np < 512
+          if lo[j] < lo0[j] + dl / 2
+            let act[j] = 1
+          end
+          if hi[j] > hi0[j] - dl / 2
+            let act[j] = 1
+          end
+        end
+      end
+      if act[j] > 0.5
+        let lo[j] = -0.12
+        let hi[j] = 0.12
+        let again = 1
       end
       let j = j + 1
     end
-    destroy all
-    let it = it + 1
+    if again = 1
+      echo "model_taps: set $&ks, a bracket at an end of its window: those thresholds over the wide window"
+      let ns = 9
+      let pass = 1
+    else
+      let pass = 2
+    end
   end
   let k = 0
   while k < 4
@@ -295,6 +474,8 @@ while ks < 4
     let i = 4 * ks + k
     let th1[i] = 500 * (lo[j1] + hi[j1])
     let th0[i] = 500 * (lo[j0] + hi[j0])
+    let t1v[i] = (lo[j1] + hi[j1]) / 2
+    let t0v[i] = (lo[j0] + hi[j0]) / 2
     let k = k + 1
   end
   let ks = ks + 1

@@ -532,3 +532,84 @@ def test_stage_needs_signoff_environment(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
     with pytest.raises(ModelError):
         S.run_stage(FakeRunner(tmp_path, known_figs()), str(tmp_path / "stage"))
+
+
+# ------------------------------------------------------------------------------------------ model_taps.sp's search
+
+TAPS_PAIRS = [(28, d) for d in range(8)] + [(v, 4) for v in (4, 8, 12, 20, 36, 40, 44, 52)]
+TAPS_GRID_MV = 240.0 / 512      # the wide window's bracket: every window's last bracket lies on this grid
+
+
+def _taps_stand_in(tmp_path, tap_mv, mid_mv):
+    """benches/model_taps.sp's own .control section run by ngspice on a stand-in circuit: sampler k's decision
+    (o{k}p at the deck's instants) is 1 when its trial level (y{k}a1 or y{k}a0) is above a known threshold,
+    mid + tap / 2 after a 1 and mid - tap / 2 after a 0, tap and mid given as parameter expressions of the sampler's
+    vref code vc and DFE code dc (mV). Returns (the printed figures, the number of transients, the log)."""
+    import shutil
+    import subprocess
+    import lane
+    if shutil.which("ngspice") is None:
+        raise RuntimeError("ngspice not found on PATH")
+    with open(os.path.join(os.path.dirname(HERE), "benches", "model_taps.sp")) as f:
+        deck = f.read()
+    ctl = deck[deck.index("\n.control\n") + 1:]
+    lines = ["* model_taps.sp's search on a stand-in", ".param vdd = 1.8 vddq = 0.6", ".csparam vh = {vdd/2}"]
+    for k in range(4):
+        lines += [f".param vc{k} = 28 dc{k} = 0 vr{k} = 0 y{k}a1 = 0 y{k}a0 = 0"]
+        t = tap_mv.replace("vc", f"vc{k}").replace("dc", f"dc{k}")
+        m = mid_mv.replace("vc", f"vc{k}").replace("dc", f"dc{k}")
+        lines += [f".param t{k}a1 = {{1e-3 * (({m}) + ({t}) / 2)}} t{k}a0 = {{1e-3 * (({m}) - ({t}) / 2)}}",
+                  f"vrs{k} vrs{k} 0 {{vddq * (6 + vc{k}) / 115}}", f"rth{k} vrs{k} vref{k} 1k", f"cv{k} vref{k} 0 1p"]
+    # the deck reads o0p at 9.1 ns (after a 0) and 11.1 ns (after a 1), o1p at 3.6 (1) and 5.6 (0), o2p at 8.1 (1)
+    # and 10.1 (0), o3p at 4.6 (0) and 6.6 (1)
+    for k, (first, then, t_sw) in enumerate((("a0", "a1", "10n"), ("a1", "a0", "4.6n"), ("a1", "a0", "9.1n"),
+                                             ("a0", "a1", "5.6n"))):
+        lines += [f"bo{k} o{k}p 0 v = time < {t_sw} ? ({{y{k}{first}}} > {{t{k}{first}}} ? {{vdd}} : 0) : "
+                  f"({{y{k}{then}}} > {{t{k}{then}}} ? {{vdd}} : 0)", f"ro{k} o{k}p 0 1k"]
+    (tmp_path / "taps.sp").write_text("\n".join(lines) + "\n" + ctl)
+    res = subprocess.run(["ngspice", "-b", "taps.sp"], cwd=tmp_path, capture_output=True, text=True)
+    log = res.stdout + res.stderr
+    if res.returncode != 0:
+        raise RuntimeError(f"ngspice exited with {res.returncode}: {log[-2000:]}")
+    return lane.figures(log), log.count("Initial Transient Solution"), log
+
+
+def _grid_cell_mv(th_mv):
+    k = math.floor((th_mv + 120.0) / TAPS_GRID_MV)
+    return -120.0 + (k + 0.5) * TAPS_GRID_MV
+
+
+@pytest.mark.parametrize("tap, mid, tap_py, mid_py, transients, wide_sets", [
+    # about the extracted sampler at ss: 19.5 mV a code, the tap falling at low vref, the mid-point up with bit 2
+    ("19.5 * dc * (0.62 + 0.016 * (vc - 4) + 0.0002 * (vc - 4) * (vc - 4))",
+     "(dc > 3.5 ? 2.3 : -0.9 * dc) + 0.3 * sin(vc)",
+     lambda v, d: 19.5 * d * (0.62 + 0.016 * (v - 4) + 0.0002 * (v - 4) ** 2),
+     lambda v, d: (2.3 if d > 3.5 else -0.9 * d) + 0.3 * math.sin(v), 7 + 6 + 6 + 6, ()),
+    # the mid-point 20 mV up from code 4: set 2's prediction misses and its thresholds go over the wide window
+    ("19.5 * dc * (0.62 + 0.016 * (vc - 4))", "(dc > 3.5 ? 20.1 : -0.9 * dc)",
+     lambda v, d: 19.5 * d * (0.62 + 0.016 * (v - 4)), lambda v, d: 20.1 if d > 3.5 else -0.9 * d,
+     7 + 6 + 9 + 6 + 6, (1,)),
+    # a tap three times as steep over vref: set 3 (ks 2) over the wide window
+    ("19.5 * dc * (0.3 + 0.04 * (vc - 4))", "1.1", lambda v, d: 19.5 * d * (0.3 + 0.04 * (v - 4)), lambda v, d: 1.1,
+     7 + 6 + 6 + 9 + 6, (2,)),
+])
+def test_taps_search_known(tmp_path, tap, mid, tap_py, mid_py, transients, wide_sets):
+    """Every printed threshold is the 0.47 mV grid cell that holds the known threshold (what the wide bisection of
+    9 steps over +-120 mV gives), the vrefs are the ladder's, and the count of transients is the windows' steps plus
+    9 for each set whose prediction missed."""
+    figs, n, log = _taps_stand_in(tmp_path, tap, mid)
+    assert n == transients
+    for ks in range(4):
+        assert (f"model_taps: set {ks}, a bracket" in log) == (ks in wide_sets)
+    for v, d in TAPS_PAIRS:
+        t, m = tap_py(v, d), mid_py(v, d)
+        assert figs[f"tp_v{v}_d{d}_vref_mv"] == pytest.approx(600.0 * (6 + v) / 115, abs=1e-3)
+        assert figs[f"tp_v{v}_d{d}_th1_mv"] == pytest.approx(_grid_cell_mv(m + t / 2), abs=1e-3)
+        assert figs[f"tp_v{v}_d{d}_th0_mv"] == pytest.approx(_grid_cell_mv(m - t / 2), abs=1e-3)
+
+
+def test_taps_search_beyond_the_wide_window(tmp_path):
+    """A threshold beyond +-120 mV (after a 1 at DFE code 7: 3.3 + 120.75 mV) is not measured: no figure at all."""
+    figs, _, log = _taps_stand_in(tmp_path, "34.5 * dc", "3.3")
+    assert not any(k.startswith("tp_") for k in figs)
+    assert "stayed at an end of its +-120 mV window, no figure" in log
