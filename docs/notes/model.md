@@ -283,3 +283,76 @@ docs/plots/bathtub_tt.png (docs/plots/plot_bathtub.py) and docs/plots/margin_map
 - The skin-effect tail of the pulse past 17 UI (about 15 mV in sum at tt) is not in the model.
 - The kickback of the samplers on vref (through the ladder's output resistance), which depends on the previous
   decisions, is not in the model; the clocks' periodic kickback on dq is taken out of the pulse.
+
+## The fit on the extracted sampler at ss and ff; benches/model_taps.sp's windows
+
+Runs (a fresh clone at e9d8b7e, no run kept before, fit_reused_runs 0; user + system CPU s from the Runner's rusage,
+three ngspice runs at once on a machine at a load of 8 to 12):
+
+- ss, `signoff sim signoff/igmara.toml model --corner ss -j 3 --out build/signoff/model_ss`, every deck as at
+  e9d8b7e: the fit and the stage ran to the end (17.9 minutes wall). model_trim's codes 15 and 31 stayed inside their
+  +-6 mV windows (trim_c15_mv -23.43, trim_c31_mv 20.99; a09eaef). The fit's runs: race 954.8, taps 827.8, trim 229.4,
+  strobe 190.9, pulse 126.9, aperture 45.1, vref 11.5, levels 0.5; fit_cpu_s 2386.8.
+- ff, the same command at ff (`--out build/signoff/model_ff`), with benches/model_taps.sp of b9c65f3 (below) and the
+  other decks as at e9d8b7e: the fit and the stage ran to the end (20.6 minutes wall); trim_c15_mv -23.71,
+  trim_c31_mv 19.06. The fit's runs: race 960.0, taps 692.0 (25 transients, no wide fallback), trim 271.7, strobe
+  257.0, pulse 159.7, aperture 30.6, vref 6.4, levels 0.45; fit_cpu_s 2377.9. The e9d8b7e form of model_taps was not
+  run at ff.
+- ss again with benches/model_taps.sp of b9c65f3 (`--out build/signoff/model_ss_newtaps`): the other seven runs
+  reused from the first ss run (fit_reused_runs 7), the taps simulated (500.9 CPU s; its figures the same as those of
+  signoff sim model_taps at ss with that deck).
+
+| figure (extracted sampler, bench model) | ss (e9d8b7e) | ss (taps of b9c65f3) | ff (taps of b9c65f3) |
+|---|---|---|---|
+| eye_height_mv | 165.57 | 165.38 | 173.66 |
+| eye_width_ui | 0.92897 | 0.92891 | 0.92373 |
+| margin_mv_1e12 (estimate) | 162.38 | 162.20 | 171.17 |
+| margin_ui_1e12 (estimate) | 0.78827 | 0.78822 | 0.78304 |
+| vmargin_mv at the trained delay (vref codes) | 143.74 (10..39) | 143.74 (10..39) | 169.83 (12..43) |
+| trained vref / dly / DFE code / trims | 24 / 22 / 3 / 18 x 4 | 24 / 22 / 3 / 18 x 4 | 27 / 45 / 2 / 18 x 4 |
+| dfe_h1_mv; noise_uv_rms (estimate) | 49.16; 226.6 | 49.16; 226.6 | 55.71; 177.0 |
+| fit_cpu_s (runs simulated) | 2386.8 (8) | 500.9 (1, taps) | 2377.9 (8) |
+| the bench's wall time (user CPU s of signoff sim) | 17.9 min (2457) | 9.6 min (568) | 20.6 min (2445) |
+
+No failure was met at either corner, so nothing in fit.py or the decks was changed for the fit.
+
+benches/model_taps.sp (b9c65f3) bisects each threshold over a narrower window about a predicted centre (the deck's
+header has the predictions): a window of 2^n brackets that starts on the wide window's grid (-120 mV + a multiple of
+0.47 mV), so that its n steps end on the bracket of the 9-step bisection over +-120 mV; a bracket left at an end of
+its window is bisected again over the wide window. 25 transients in place of 36 (7 + 6 + 6 + 6; none fell back at tt,
+ss or ff). Cost, user + system CPU s: tt 595 against 867 (signoff sim signoff/igmara.toml model_taps --corner tt -j 1,
+the new and the e9d8b7e deck, /usr/bin/time -v), ss 594 (the same command at ss) and 501 (its run in the fit, ss again
+above) against 828 (the e9d8b7e deck's run in the first ss fit), ff 692 (the fit's run; the machine at a load of 11 to
+12). On the model's figures at ss the new deck's taps moved the eye height by -0.19 mV (165.38 against 165.57) and the
+width by -0.00006 UI; the codes and the vertical margin are the same. The aim of about 400 CPU s at ss was not
+reached: a threshold with no prediction needs the wide window's 9 steps, and the predictions' errors (up to 10.5 mV in
+set 2 at ff, where the window's edge was 4.45 mV away) leave 6 steps as the fewest that hold at the three corners; 400 s
+would need about 17 transients. Set 2's centres sit low at every corner (its thresholds after a 0 3.0 to 10.5 mV
+above them at tt, ss and ff: the mid-point's rise from DFE code 3 to 4, 3.3 to 6 mV, is not in the prediction); a
+centre raised by about 4 mV would keep the window's edge further away. Not changed here: it changes the second trials'
+paths, and so their figures (above), again.
+
+Design failure met (16.): the thresholds of model_taps are not a function of the trial level alone. Compared figure by
+figure (old and new deck, same inputs, tt and ss), the 16 vrefs and the 16 thresholds that each sampler meets first in
+a transient were the same; of the 16 second trials (each 2 ns after the same sampler's first trial), 10 differed at tt
+by 1 to 3 brackets (0.47 to 1.41 mV) and 12 at ss by 1 to 7 (up to 3.28 mV): tt v28_d2_th0 -21.80 / -22.73 (old / new,
+mV), v28_d4_th1 42.89 / 44.30, v28_d6_th0 -56.48 / -57.42, v8_d4_th0 -27.89 / -26.48, v12_d4_th0 -32.11 / -30.70,
+v20_d4_th1 35.86 / 35.39, v36_d4_th1 50.86 / 49.92, v40_d4_th0 -46.64 / -47.11, v44_d4_th0 -50.39 / -50.86, v52_d4_th1
+64.92 / 65.86; ss v28_d1_th0 -8.20 / -9.61, v28_d2_th0 -21.80 / -19.92, v28_d5_th0 -44.30 / -41.48, v28_d6_th0 -53.20
+/ -50.86, v28_d7_th1 67.27 / 70.55, v4_d4_th1 22.27 / 25.55, v8_d4_th0 -25.08 / -26.48, v12_d4_th0 -27.42 / -29.77,
+v20_d4_th1 30.23 / 29.77, v36_d4_th1 44.30 / 43.83, v40_d4_th0 -41.02 / -41.48, v44_d4_th0 -47.11 / -46.17. Cause: a
+sampler's threshold moves with its own previous decision. Reconstructing each bisection's probes and decisions from
+its final bracket (the first trials' decisions follow from their figures), the second trials' decisions are not
+monotone in the level alone: at ss, tp_v4_d4_th1 decided 0 at 25.31 mV after its own 1 and 1 at 22.50 mV after its own
+0; at tt, tp_v28_d4_th1 decided 0 at 44.06 mV after its own 1 and 1 at 43.12 after its own 0. Taken as two thresholds,
+one after the sampler's own 1 and one after its own 0, the decisions of both forms agree with such a pair in all 16
+second trials at tt and in 14 at ss; wherever the bounds order the pair (9 at tt, 9 at ss) the threshold after the
+sampler's own 1 is the higher, and the largest gap that they prove is 0.94 mV at tt and 2.81 mV at ss (tp_v4_d4_th1).
+Two at ss (v28_d5_th0, v28_d7_th1) fit no such pair: more of the history than the own previous decision enters there.
+The second trial follows the first trial's decision, and that decision follows the bisection's path, so both forms of
+the deck carry the memory in those 16 figures (up to about 1.4 mV at tt and 3.3 mV at ss); the first trials follow a
+forced decision of their own and are the same in both forms. The mechanism (the srlatch's held state on outp/outn,
+charge left on the integrating nodes, the next sampler's DFE gates) was not isolated. Not fixed here: a form of the
+pattern in which every trial follows a forced decision of its own sampler (a longer transient), and a choice of which
+own previous decision the model's thresholds stand for (the model has no term for it: in the lane it is the bit four
+UI earlier).
