@@ -209,3 +209,17 @@ unknown_outputs 0 both; nominal training 156433 cycles before, 156435 after, the
   test against 0 (commit 089214c). The same command then: setup 0.1144 / 2.1966 ns, hold 0.2537 / 0.0956 ns (slow
   / fast), 0 route and 0 antenna violations, 923 s of flow on 5 cores.
 - The CI run at cfdd77c (the README's table) gave the same eight figures.
+
+## The flow on a loaded machine
+
+`signoff sim signoff/igmara.toml flow -j 3` (rtl/ and flow/ as at 10164a7; 2026-12-20, 12:44 to 13:25 UTC, on 3
+cores of the 8-core machine while 9 to 13 other simulations ran): the same figures to the last digit (setup slack
+0.1144 / 2.1966 ns, hold 0.2537 / 0.0956 ns at slow / fast, 0 route and 0 antenna violations), but 40.8 minutes of
+wall time and 5,128 CPU s (`/usr/bin/time -v`), against 17 minutes and 2,446 CPU s on an idle machine. From the
+flow's own logs: global placement 445 CPU s (3:50), global route 749 CPU s (6:01, of which pin access 563 CPU s,
+9:23 of CPU in 4:15), detailed route 3,570 CPU s (26:29: pin access again 10:12 of CPU, then iterations 0 to 4 at
+10:11, 8:59, 8:15, 6:17 and 2:02 of CPU with 4,094, 1,621, 1,481, 326 and 60 violations, the guides iteration
+to 0; after the antenna repair a second pass of 3 and then 0 violations). The same work takes about twice the CPU
+on the loaded machine. Bench flow's `minutes` went from 45 to 90 (the one wall-clock bound, with room for a machine
+at half the speed). Not tried: a lower placement density or utilisation for a lighter detailed route (it would move
+every slack and needs a whole run to check).
