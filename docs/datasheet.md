@@ -221,6 +221,11 @@ level across 60 ohm half the time), which the DRAM's driver supplies from its ow
   cell without mismatch). Its trim and aperture decks hold the DFE inputs low (dfep = dfen = 0), which with the
   NOR-gated steering turns the DFE current off; in operation one half conducts (model_taps.sp's mid-points carry
   the DFE's own shift). The trims' input-referred steps are taken at the lane's common mode only.
+- A sampler's threshold moves with its own previous decision (found in benches/model_taps.sp on the extracted
+  sampler: a trial that follows the same sampler's own 1 sits up to 0.94 mV higher at tt and 2.81 mV at ss than one
+  that follows its own 0, docs/notes/model.md failure 16). The model has no term for it (in the lane it is the bit
+  four UI earlier), and 16 of model_taps' 32 thresholds carry it through the bisection's path (up to about 1.4 mV
+  at tt and 3.3 mV at ss). The mechanism was not isolated.
 - phase_error_ps is 14.4 ps at ff, set by dqs_rx's own duty cycle (49.6 % at ss to 51.2 % at ff).
 - The vref ladder's full-scale settling at ss is an estimate (about 370 ns); the logic waits 32 clk cycles (256 ns)
   after a delay change, which also returns vref from 63 to 0 (170 ns at ss), and 16 (128 ns) after a one-code step
@@ -230,26 +235,38 @@ level across 60 ohm half the time), which the DRAM's driver supplies from its ow
   parameters of the model's development runs).
 - CI on two cores: see the README (its measured time and CPU time).
 
-## Not built yet
-
-The lane and the sampler benches on the extracted sampler: the drawn sampler (layout/sampler.tcl, DRC and LVS clean,
-signoff/sampler.toml) is too slow on its extraction (docs/notes/layout.md), so signoff/igmara.toml simulates the
-schematic. signoff/pending lists each open item.
-
 ## The drawn sampler (signoff/sampler.toml)
 
-layout/sampler.tcl (Magic, the kit's PCells, hand placement and hand-written wiring; `make layout`), judged alone by
-signoff/sampler.toml (kind analog). `signoff run signoff/sampler.toml` on attempt 1's layout (97426c2 with the
-layout fault, 2026-12-19 23:30 UTC): DRC PASS (Magic's full rules and the kit's KLayout deck), LVS PASS (135
-devices, 19 ports), pex PASS, faults PASS (the layout fault caught by LVS), spec OPEN: dfe_race_extracted gave no
-value at tt, ss or ff (signoff/pending); verdict SIGNOFF OPEN. The layout now in the repository is attempt 2
-(addbd7c; docs/notes/layout.md, "Attempt 2", `signoff run signoff/sampler.toml --only drc,lvs,pex` and `signoff
-extract`): area 6130.8 um2, wiring 503.7 fF in all, 9.1 / 9.0 fF on the integrating nodes dip / din_, 7.1 / 7.2 fF
-on the latch nodes, 14.3 fF on tail, 8.7 fF on td (attempt 1: 14.0, 9.2, 18.1, 16.5 fF). On that extraction the
-sampler still decides late (layout/sampler_single.sp at ss: 372.2 ps against 253.7 ps on the schematic) and its DFE
-tap at ss, code 2, is 141 mV against the schematic's 45 mV, so the race bench finds no threshold. The CI run in
-the README gives the configuration's verdict on attempt 2. The lane and the other sampler benches simulate the
-schematic.
+layout/sampler.tcl (Magic; every finger, contact and wire painted by the script, hand placement and hand-written
+wiring; `make layout`) draws the sampler of cells/sampler.sch: the DFE as seven pfet units a side from the tail into
+the integrating nodes, the input pair ABBA between dummies on one diffusion with the multi-finger tail, the latch
+between dummy poly lines, the trim varactor units interleaved, the supplies on the cell's edges with the MOS
+decoupling (760 fF at tt) under them. Attempt 3 of the layout (docs/notes/layout.md, "Attempt 3"): 33.6 x 25.65 um,
+861.8 um2 (the goal at most 1,500; attempt 2 was 6,130.8), DRC clean (Magic's full rules and the kit's KLayout deck)
+and LVS clean (`signoff run signoff/sampler.toml --only drc,lvs,pex`, layout of commit ded5e0b). signoff/igmara.toml's
+[[cell]] for the sampler has the layout key (parasitics = "c"): the lane, the model's fit and every sampler bench
+simulate this extraction; signoff/sampler.toml judges the drawn cell alone (DRC, LVS, extraction, the layout fault,
+the row dfe_race_extracted at tt, ss and ff).
+
+Extracted wiring capacitance per net (`make wiring-caps`: signoff extract, then layout/wiring_caps.py on the
+extracted netlist; the layout of this version, 2026-12-20), each capacitor of the extraction counted once on each
+net it touches:
+
+| net | wiring, fF | goal, fF |
+|---|---|---|
+| dip / din_ (the first stage's integrating nodes) | 3.91 / 3.77 | at most 4 |
+| xp / xn (the latch's nodes; 0.24 fF from xp to xn) | 2.18 / 2.16 | at most 3, xp shielded from xn |
+| yp / yn | 0.76 / 0.74 | |
+| tail | 9.56 | |
+| outp / outn | 1.19 / 1.19 | |
+| ga2 ga1 ga0 / gb2 gb1 gb0 (the DFE units' gates) | 4.75 2.93 3.22 / 4.57 2.78 3.13 | |
+| clk / clkb | 1.88 / 6.52 | |
+| din / dinr / vref / dq | 4.07 / 3.03 / 4.49 / 0.97 | |
+| every capacitor of the extraction once | 260.9 | |
+
+Single sampler with ideal clocks, 20 mV (layout/sampler_single.sp, `signoff sim signoff/sampler.toml
+sampler_single`, layout of 4c96ecb; ps from clk's 50 % rise to the decided output at 50 %): ss 238.1 extracted
+against 213.1 on the schematic, tt 190.8 against 172.3.
 
 ## The logic, routed (bench flow)
 
