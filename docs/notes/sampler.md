@@ -455,3 +455,102 @@ Through signoff itself, this form: `signoff sim signoff/igmara.toml sampler_offs
 (2026-12-19, c1f2983 plus this change, committed as f964f9b): trims 21,3,18,4 / 2,4,18,1 / 2,18,17,20, raw_mv 10 / 10 /
 7.5, residual_mv 2.8125 / 3.375 / 3.9375 (samples 1 / 2 / 3), "row offset_residual, met on the schematic:
 3.9375 mV (at most 12) at tt sample 3", the figures of the table above.
+
+### sampler_offset: a sample at under half the CPU (raw offsets on request, the trim runs in need, the residual from +-4.5 mV)
+
+The row offset_residual runs 20 mismatch samples of benches/sampler_offset.sp at tt in every CI run; on the
+drawn sampler's extraction one sample took about 412 CPU s (443 s in the round below), the largest share of a
+CI run. Three changes, each keeping every trimmed threshold, trim code, cal_failed and residual_mv of the deck
+before on the same mismatch draws; a fourth was tried and not kept:
+
+1. Raw offsets only on request (`.param rawoff`, `signoff sim ... --at rawoff=1`): raw_mv is a datasheet figure
+   that no row uses, and its 4 bisection transients (44.6 ns) were a third of a sample. Neither the trim search
+   nor the residual used the raw figures; all the raw pass left behind was dq's waveform during the trim runs
+   (its last frame), now the bisection frame with each measured interval at vref (dq is away from the
+   samplers' inputs while cal is high). With rawoff = 1 the raw pass runs first, as before. One behaviour moves:
+   a raw threshold beyond +-35 mV no longer withholds the residual figure in the default run.
+2. The residual from +-4.5 mV: 3 steps over +-4.5 mV to the same 1.125 mV bracket; a threshold whose bracket
+   stays at a window edge has that edge tested (+-4.5, then +-9 mV), then is bisected between the edges it lies
+   between, out to the +-18 mV of before (the same reach, 16.9 mV). Every level tested is one of the 5-step
+   bisection's; with every threshold inside +-4.5 mV the 3 transients are its steps 1, 4 and 5 with the same dq
+   levels (the same time points: 753, 753, 753 in tt sample 1; 774, 780, 773 in tt sample 2; 789, 777, 775 in
+   ff sample 1). A widening transient ends 0.05 ns after the last decision it reads: ff samples 1 and 2
+   (thresholds at 3.94 mV) took one each, of 9.15 and 11.15 ns.
+3. The trim run -7..0 first. Each run is its own transient from the operating point, so the run -7..0 with
+   every sampler searching is exactly the run that follows a run -15..-8 that found no 0. The run -15..-8 is
+   simulated only when a sampler's first 0 in the run -7..0 is at -7 or -6: a sampler that would decide 0
+   anywhere in -15..-8 decides 0 at -6 too on its second evaluation of the run -7..0 (clear of the run's first
+   evaluation, whatever that does), as long as a step up in s never turns a 0 back into a 1 (the trim's least
+   step, 7 -> 8, was made +2.0 mV at tt in the schematic, failure 10 above). If the run -15..-8 finds a 0, the
+   run -7..0 is simulated again with that sampler holding, the logic's order; `--at trimfull=1` runs every run
+   in that order. The run -15..-8 ran in 3 of the 6 samples below (tt 2: a first 0 at -6; ss 2 and ff 2: at
+   -7) and found no 0 in any, as in the deck before; in the other 3 it was not simulated (16.65 ns saved).
+4. Tried, not kept: the reference as the vref_ladder's Thevenin network at code 28, as in benches/model_taps.sp
+   (tap voltage vddq x 34/115, 3.10 kohm of string and 2 kohm of switches, the ladder's 7.2 pF decap and 20 fF
+   wire estimate, then Cw_vref; the cell list without vref_ladder). Every offset is referred to v(vref) at the
+   operating point, so the ladder's tap error never enters a figure (vref 177.004 and 177.587 mV in tt samples
+   1 and 2 with the ladder, 177.391 mV from the network). But its output impedance does: on equal draws the
+   network gave every figure of the real ladder at tt and not at ss and ff (table below), where the ladder's
+   switches are not the 2 kohm of tt (a few kohm each at ss, the vref_ladder cell's comment). A second effect
+   came with it: ngspice draws each device's mismatch (the kit's AGAUSS) in netlist order, and the ladder's
+   devices draw ahead of the samplers, so without them seed k gives every later device other values (an
+   operating point of the composed tt sample-1 deck: sampler 0's device X6 delvto -1.98 mV with the ladder,
+   -3.42 mV without; the clock drivers ahead of the ladder unchanged). To compare on equal draws, this form
+   with the real ladder moved after every other instance (A) was run against the network (B). The network cut
+   a sample's CPU by about a quarter (226 against 167 s at tt in that round: 13 s of set-up, the rest per time
+   point); a network per corner (the switches' resistance at ss and ff) was not tried.
+
+Figures (trim codes of samplers 0..3 | residual offsets of samplers 0..3, mV | residual_mv; cal_failed 0 in
+every run). The deck before (e9d8b7e) and this deck on the same draws, `signoff sim signoff/igmara.toml
+sampler_offset --corner tt --samples 2 -j 2` and the same with `--corner ss,ff`, extracted sampler; each of
+the 48 trimmed thresholds, each trim code and each residual_mv is the same in both:
+
+| sample | the deck before and this deck |
+|---|---|
+| tt 1 | 18, 18, 21, 2 \| 2.25, 2.25, 0.5625, 0 \| 2.25 |
+| tt 2 | 16, 4, 6, 16 \| 2.25, 0, 1.125, 1.125 \| 2.25 |
+| ss 1 | 16, 18, 21, 3 \| 0, 2.25, 0.5625, -0.5625 \| 2.25 |
+| ss 2 | 16, 4, 7, 1 \| 2.25, -0.5625, 0, 0 \| 2.25 |
+| ff 1 | 18, 18, 22, 1 \| 3.375, 3.375, 2.25, 2.25 \| 3.375 |
+| ff 2 | 16, 4, 7, 16 \| 3.375, 0, 0, 1.6875 \| 3.375 |
+
+The network against the real ladder on equal draws (A: this deck with the ladder's instance after every other;
+B: the network; the same commands, so the draws are not the deck before's); the thresholds that moved are
+named (sampler, after a 1 / after a 0, mV, A -> B):
+
+| sample | A (the real ladder) | B (the network) | moved |
+|---|---|---|---|
+| tt 1 | 18, 23, 18, 5 \| 1.125, 0, 0.5625, 0 \| 1.125 | the same | none |
+| tt 2 | 2, 18, 16, 26 \| 0, 2.25, 0, 2.25 \| 2.25 | the same | none |
+| ss 1 | 18, 21, 17, 5 \| 1.125, -1.6875, 0, 0 \| 1.6875 | 18, 21, 17, 5 \| 1.125, -2.25, 0, 0 \| 2.25 | 1 after a 0: -0.56 -> -1.69 |
+| ss 2 | 2, 17, 16, 23 \| -1.6875, 0, 0, -2.8125 \| 2.8125 | 2, 17, 16, 24 \| -1.6875, 0, 0, -2.25 \| 2.25 | sampler 3's trim s = 7 -> 8; its after a 0: -3.94 -> -2.81 |
+| ff 1 | 18, 23, 18, 5 \| 2.25, 1.125, 1.125, 1.6875 \| 2.25 | the same figures | 0 after a 1: 1.69 -> 2.81, after a 0: 2.81 -> 1.69 |
+| ff 2 | 2, 17, 17, 26 \| 0, 1.125, 2.25, 0.5625 \| 2.25 | 2, 17, 17, 26 \| 0, 1.125, 2.25, 2.25 \| 2.25 | 3 after a 1: 1.69 -> 2.81, after a 0: -0.56 -> 1.69 |
+
+Cost (CPU s a sample: user + system of the whole signoff job by /usr/bin/time over its samples, two ngspice
+runs at once on the 8 shared cores, extracted sampler, 2026-12-20; the machine's load moves these by some 20 %):
+
+| form | tt (samples 1, 2) | ss and ff (samples 1, 2 of each) |
+|---|---|---|
+| the deck before (e9d8b7e) | 443 | 454 |
+| this deck | 200 | 240 |
+| A: this deck, the ladder after every other instance (other draws) | 226 | 193 |
+| B: the network (other draws, not kept) | 167 | 167 |
+
+Time points (ngspice's rusage, now printed at the end of the deck): this deck 4468 / 4804 at ss, 5626 / 6090
+at ff (samples 1 / 2); the deck before, ss sample 1, 9309 in its printed transients plus its cut third trim
+run (934 in this deck): 2.3 times as many. A sample's netlist set-up (the kit's subcircuits expanded for each
+device) is about 43 s, 13 s of it the ladder's (one scratch operating point of the composed tt sample-1 deck,
+run by hand): that share, which no change of the transients touches, is why the CPU falls by 2.2 times (443
+to 200 s at tt) while the time points fall by 2.3. What is left of a sample: the set-up, the trim run -7..0
+(16.65 ns), the run from 1 cut at the last latch, the run from -15 in the samples that need it, and 3
+bisection transients. The aim of about 150 CPU s a sample at tt is not reached with the real ladder.
+
+A datasheet run with the raw offsets, `signoff sim signoff/igmara.toml sampler_offset --corner tt --samples 2
+-j 2 --at rawoff=1`: every untrimmed and trimmed threshold, trim code, raw_mv (7.5 and 10)
+and residual_mv (2.25 and 2.25) the same as the deck before's on samples 1 and 2 (signoff took the deck's
+parameter); 301 CPU s a sample, 7811 and 8374 time points.
+
+Not run: samples 3..20, the sf/fs corners, `--at trimfull=1`. Not checked: that the trim stays monotonic on the
+extraction under mismatch (the reason the run -15..-8 may be left out; the schematic's least step is +2.0 mV),
+and the first-evaluation effect at the start of a trim run.
