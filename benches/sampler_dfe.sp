@@ -1,6 +1,6 @@
 * sampler_dfe bench: input-referred DFE tap of the sampler for each code 0..7
-* Needs cells sampler, vref_ladder, clkbuf and srlatch (their xschem netlists), after the kit models, .temp and
-* the corner's vdd/vddq parameters, as a signoff run prepends them.
+* Needs cells sampler, clkbuf and srlatch (their xschem netlists), after the kit models, .temp and the corner's
+* vdd/vddq parameters, as a signoff run prepends them.
 * The samplers' array as in the receiver (the level above the leaf cells): four samplers on dq and on the
 * vref_ladder's output, sampler k clocked by phase k (clk) and phase k+2 (clkb), its outp/outn setting srlatch k
 * and feeding sampler k+1's DFE inputs (sampler 3 feeds sampler 0); cal low, trims at code 0 (s = 0). The
@@ -14,9 +14,13 @@
 * output carries its own wire estimate and the two sampler clock pins of that phase, plus the receiver's other
 * clock load: demux12's clock inputs on ck0/ck180 and the equal dummy gates on ck90/ck270 (kit nfet and pfet
 * gates, 6 x 1.68 um each, as in the receiver; demux12 itself is not in this deck).
-* Reference: the real vref_ladder at .param vcode (the ladder code nearest the lane's input common mode,
-* 175 mV at tt: code 28, 177.4 mV, of the ladder's 31.3..360 mV), code bits static levels, plus Cw_vref (25 fF, the route to the
-* four samplers, as in the receiver). Data: dq from a 24 ohm Thevenin source (40 ohm driver || 60 ohm ODT) with
+* Reference: the vref_ladder's output at .param vcode (the ladder code nearest the lane's input common mode, 175 mV
+* at tt: code 28, 177.4 mV, of the ladder's 31.3..360 mV) as its Thevenin network, as in benches/model_taps.sp: the
+* string's tap voltage vddq (6 + code) / 115 behind 129.5 (6 + code) (109 - code) / 115 ohm of string plus 2 kohm
+* of tap switches; then the ladder's own output load, its decap (the four kit MIM capacitors of 30 x 30 um, 7.27 pF
+* at the nominal kit) and its 20 fF of wire; plus Cw_vref (25 fF, the route to the four samplers, as in the
+* receiver). It leaves out the real ladder's 282 MOS and 115 resistors (about a quarter of each transient's CPU
+* time); against the real ladder see Figures. Data: dq from a 24 ohm Thevenin source (40 ohm driver || 60 ohm ODT) with
 * 400 fF of pad capacitance and Cw_dq (25 fF); one level a 500 ps unit interval, sampler k's level reached at its
 * source clock edge (50 ps edges) and held 450 ps, so that its clock pin's 50 % crossing (190..240 ps later)
 * sits near the middle of its interval. Each srlatch's q drives a
@@ -57,7 +61,15 @@
 * 124.8 / 150.6 mV; range 138.4 / 125.8 / 151.1, least step 19.3 / 16.4 / 21.1 mV; tap2 with 5 fF more 41.3 /
 * 36.9 / 45.8 mV: tap_wire_sens_pct +2.8 / +4.4 / +5.9 %. The thresholds' extremes, code 7 at ff,
 * +85.8 and -64.7 mV, lie well inside the +-150 mV window; at tt and ss they are smaller.
-* Cost (CPU, user + system, of one ngspice run, the machine shared with other runs): 633 s at tt, 605 s at ss,
+* Figures (extracted: the drawn sampler's extraction, layout and cells of e9d8b7e; signoff sim signoff/igmara.toml
+* sampler_dfe --corner tt): tap0 -0.81, tap1 20.00, tap2 40.36, tap3 62.18, tap4 82.62, tap5 102.54, tap6 123.63,
+* tap7 141.80 mV; tap_range_mv 142.60, least_step_mv 18.16, tap2_wire_mv 42.17, tap_wire_sens_pct +4.49 %. The
+* previous form of this deck (the real vref_ladder, at e9d8b7e, the same command) gave the same sixteen thresholds
+* and every figure to the last digit printed, and so did the network with an ideal 7.2 pF decap. Not run in this
+* form: ss, ff, the schematic.
+* Cost (CPU, user + system, the machine shared with other runs), extracted at tt: 567 s (/usr/bin/time of the
+* signoff sim command); the previous form (the real ladder) 845 s (ngspice's own CPU time); 28 transients each.
+* The form before (schematic, the real ladder): 633 s at tt, 605 s at ss,
 * 695 s at ff (21 transients of 10.65 ns and 7 of 6.15 ns); before the wiring bisection and the 12-step first
 * bisection (18 transients) 401 s at tt and 368 s at ss; the bench before that form (each code in turn on
 * sampler 1, 72 transients of 4.3 ns, each after a reset) 641 s at tt and 520 s at ss.
@@ -101,14 +113,16 @@ xl0 ck0 vdd ckload
 xl90 ck90 vdd ckload
 xl180 ck180 vdd ckload
 xl270 ck270 vdd ckload
-* reference: the ladder at code vcode
-vg5 g5 0 {vdd*(floor(vcode/32)-2*floor(vcode/64))}
-vg4 g4 0 {vdd*(floor(vcode/16)-2*floor(vcode/32))}
-vg3 g3 0 {vdd*(floor(vcode/8)-2*floor(vcode/16))}
-vg2 g2 0 {vdd*(floor(vcode/4)-2*floor(vcode/8))}
-vg1 g1 0 {vdd*(floor(vcode/2)-2*floor(vcode/4))}
-vg0 g0 0 {vdd*(vcode-2*floor(vcode/2))}
-xvref vdd vddq 0 g5 g4 g3 g2 g1 g0 vref vref_ladder
+* reference: the ladder's output at code vcode as its Thevenin network (see the header): the string's tap behind
+* its resistance there and the tap switches', the ladder's own decap (its four kit MIM capacitors, as in
+* cells/vref_ladder.sch) and its own 20 fF of wire, then the route to the samplers
+vth vth 0 {vddq*(6+vcode)/115}
+rth vth vref {129.5*(6+vcode)*(109-vcode)/115+2000}
+xdc0 vref 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
+xdc1 vref 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
+xdc2 vref 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
+xdc3 vref 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
+Cwl_vref vref 0 20f
 Cw_vref vref 0 25f
 * data: 20 intervals from 0.35 ns (see the header); H = vref + 150 mV, L = vref - 150 mV; the control section
 * sets the levels of every bisection step (alter of the pwl vector), these are only the netlist's start values
