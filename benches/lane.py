@@ -225,15 +225,31 @@ class Runner:
             raise LaneError(f"ngspice run {name} failed (exit {p.returncode}): {'; '.join(bad[:3]) or 'see ' + d}")
         return d, log
 
-    def run_bench_deck(self, name, deck_path, minutes=30):
+    def run_bench_deck(self, name, deck_path, minutes=30, params=None):
         """Run one of the project's bench decks at this corner, as signoff runs it: its title dropped, the corner
-        header and the cells included ahead of it; an identical run kept before is reused (run). Returns its
-        printed figures."""
+        header and the cells included ahead of it; an identical run kept before is reused (run). params: deck
+        parameters to set, {name: value}, each on the deck's own `.param name = value` line (set_deck_params).
+        Returns its printed figures."""
         with open(os.path.join(ROOT, deck_path)) as f:
             lines = f.read().splitlines()
         body = "\n".join(ln for ln in lines[1:] if ln.strip().lower() != ".end")
+        if params:
+            body = set_deck_params(body, params)
         _, log = self.run(name, body, minutes, reuse=True)
         return figures(log)
+
+
+def set_deck_params(body, params):
+    """The deck text with each parameter of params ({name: value}) set on its `.param name = value` line; a name
+    that has no such line, or more than one, raises LaneError (a parameter set nowhere must not pass silently)."""
+    lines = body.split("\n")
+    for name, value in params.items():
+        pat = re.compile(r"\s*\.param\s+" + re.escape(name) + r"\s*=\s*\S+\s*$", re.IGNORECASE)
+        hits = [k for k, ln in enumerate(lines) if pat.match(ln)]
+        if len(hits) != 1:
+            raise LaneError(f"deck parameter {name}: {len(hits)} lines '.param {name} = ...' in the deck, not one")
+        lines[hits[0]] = f".param {name} = {value}"
+    return "\n".join(lines)
 
 
 def figures(log):

@@ -1,7 +1,8 @@
 * sampler_race bench: the direct DFE race and the sampler's decision time against its input overdrive
-* Needs cells sampler, vref_ladder, clkbuf and srlatch (their xschem netlists), after the kit models, .temp and
-* the corner's vdd/vddq parameters, as a signoff run or the model's fit (model/fit.py through the lane's Runner)
-* prepends them. The row is held at the slow corner; the fit runs the deck at each corner for the model's race table.
+* Needs cells sampler, clkbuf and srlatch (their xschem netlists), after the kit models, .temp and the corner's
+* vdd/vddq parameters, as a signoff run or the model's fit (model/fit.py through the lane's Runner) prepends them.
+* The row is held at the slow corner; the fit runs the deck's fit form (.param racefit = 1, below) at each corner
+* for the model's race table.
 * The samplers' array as in the receiver (the level above the leaf cells): four samplers on dq and on the
 * vref_ladder's output, sampler k clocked by phase k (clk) and phase k+2 (clkb), its outp/outn setting srlatch k
 * and feeding sampler k+1's DFE inputs (sampler 3 feeds sampler 0). Sampler 0 decides, sampler 1 takes the tap.
@@ -18,14 +19,20 @@
 * output carries its own wire estimate and the two sampler clock pins of that phase, plus the receiver's other
 * clock load: demux12's clock inputs on ck0/ck180 and the equal dummy gates on ck90/ck270 (kit nfet and pfet
 * gates, 6 x 1.68 um each, as in the receiver; demux12 itself is not in this deck).
-* Reference: the real vref_ladder at .param vcode (the ladder code nearest the lane's input common mode,
-* 175 mV at tt: code 28, 177.4 mV, of the ladder's 31.3..360 mV), code bits static levels, plus Cw_vref (25 fF,
-* the route to the four samplers, as in the receiver). Data: dq from a 24 ohm Thevenin source (40 ohm driver ||
-* 60 ohm ODT) with 400 fF of pad capacitance and Cw_dq (25 fF); one level a 500 ps interval from 0.35 ns, sampler
-* k's level reached at its source clock edge (50 ps edges) and held 450 ps, so that its clock pin's 50 % crossing
-* (190..240 ps later) sits near the middle of its interval. Each srlatch's q drives a kit inverter (N 0.42 / P
-* 0.84, a stand-in for demux12's input); each sampler's outp and outn carry 5 fF of output route (Cw_o*: the
-* estimate moved out of the drawn cell).
+* Reference: the vref_ladder's output at .param vcode (the ladder code nearest the lane's input common mode, 175 mV
+* at tt: code 28, 177.4 mV, of the ladder's 31.3..360 mV) as its Thevenin network, as in benches/model_taps.sp: the
+* string's tap voltage vddq (6 + code) / 115 behind the string's resistance there (115 units of 129.5 ohm: 129.5
+* (6 + code) (109 - code) / 115 ohm) plus 2 kohm of tap switches; then the ladder's own output load, its decap
+* (the four kit MIM capacitors of 30 x 30 um, 7.27 pF at the nominal kit, 7.2 pF by the cell's notes) and its 20 fF
+* of wire; plus Cw_vref (25 fF, the route to the four samplers, as in the receiver). At the samplers' clock edges
+* vref moves by the kickback on that decap (a time constant of 37 ns behind the resistance at code 28), so the
+* network keeps the ladder's kickback; it leaves out the real ladder's 282 MOS and 115 resistors (about a quarter
+* of each transient's CPU time). Against the real ladder see Figures. Data: dq from a 24 ohm Thevenin source
+* (40 ohm driver || 60 ohm ODT) with 400 fF of pad capacitance and Cw_dq (25 fF); one level a 500 ps interval from
+* 0.35 ns, sampler k's level reached at its source clock edge (50 ps edges) and held 450 ps, so that its clock
+* pin's 50 % crossing (190..240 ps later) sits near the middle of its interval. Each srlatch's q drives a kit
+* inverter (N 0.42 / P 0.84, a stand-in for demux12's input); each sampler's outp and outn carry 5 fF of output
+* route (Cw_o*: the estimate moved out of the drawn cell).
 * One decision a run: sampler 0 decides at its second clock edge (2.4 ns) on the trial level y (interval 4), after
 * its first evaluation (0.4 ns, interval 0; no threshold is read there, the first after the operating point). A 1
 * after a 1: intervals 0..3 low, low, low, high (sampler 3's forced 1 is sampler 0's previous bit), then y, then
@@ -36,23 +43,46 @@
 * 0's trial going either way, put the 1's threshold 0.4 mV high (tt, s = +15, 10 ps step: 58.55 against 58.15 mV)
 * and its "0.1 mV" run at about 0.5 mV; in runs where the 0 before it was always decided 0, the 1's threshold did not
 * move with that 0's overdrive (0.1 against 50 mV at ss: the same to 7.8 uV).
-* Threshold in force, for each trim end and sign: a bisection on y on the timing runs' own step control (2 ps print
-* step, 10 ps largest step), each run to 3.35 ns (the same time points as the timing runs' up to there: the same
-* tran settings, and y enters only at 2.35 ns), the decision read on sampler 0's outp at 3.3 ns (0.7 ns after its
-* clk pin's crossing, before its reset): 9 steps over vref +- 150 mV (0.59 mV), or, when the bracket stays at an
-* end, 10 steps over +- 300 mV (the drawn cell's thresholds may lie beyond 150 mV); at the table's trim end 6 more
-* steps (9.2 uV). The threshold is the mid-point of the last bracket; one that stays at an end of the +- 300 mV
-* window prints no figure. The step control moves a threshold by up to 2.8 mV (20 against 10 ps largest step, the
-* 0 after a 0 at ff), far more than the table's smallest overdrive: each threshold is found at the step of the
-* runs that use it.
+* Threshold in force, for each trim end and sign (s = +15 first, the 1 then the 0; then s = -15): a bisection on y
+* on the timing runs' own step control (2 ps print step, 10 ps largest step), each run to 3.35 ns (the same time
+* points as the timing runs' up to there: the same tran settings, and y enters only at 2.35 ns), the decision read
+* on sampler 0's outp at 3.3 ns (0.7 ns after its clk pin's crossing, before its reset): 9 steps over vref +- 150 mV
+* (0.59 mV), or, when the bracket stays at an end, 10 steps over +- 300 mV (the drawn cell's thresholds may lie
+* beyond 150 mV); at the table's trim end 6 more steps (9.2 uV). The threshold is the mid-point of the last bracket;
+* one that stays at an end of the +- 300 mV window prints no figure. The step control moves a threshold by up to
+* 2.8 mV (20 against 10 ps largest step, the 0 after a 0 at ff), far more than the table's smallest overdrive: each
+* threshold is found at the step of the runs that use it. A bisection run keeps only sampler 0's outp (save v(o0p);
+* the timing runs keep every vector): ngspice's solution is the same (the fit's form at tt gave every figure to the
+* last digit with and without it), at about a tenth less CPU time a run.
+* Predicted windows (fewer transients, the same brackets): each search has a prediction pc +- pu, and a bisection
+* step whose trial lies outside it takes the predicted outcome (a 1 above, a 0 below) without a run. The steps are
+* those of the plain bisection over +- 150 mV, so when the threshold lies in the window the last bracket is the
+* plain bisection's own (the bracket of that width that holds the threshold). A bracket end taken without a run is
+* checked by one run at it (a 0 at the low end, a 1 at the high end); a failed check repeats the search without the
+* prediction, and so does the widening to +- 300 mV. The predictions: the 1 at s = +15, thr1guess (56 mV) +- 8 mV;
+* the 0 at s = +15, that 1's threshold less tapguess (58 mV, the DFE tap at code 3) +- 16 mV; the 1 at s = -15, the
+* 1 at s = +15 less trimguess (54 mV, the trim's span from s = +15 to -15) +- 16 mV; the 0 at s = -15, the 1 at
+* s = -15 less the tap found at s = +15, +- 8 mV. On record (mV; the 1 at s = +15, the tap there, the span, the
+* tap's change between the ends): schematic tt / ss / ff 58.1, 61.7, 51.9, 2.5 / 58.0, 55.6, 58.9, 3.5 / 60.6,
+* 67.0, 50.9, 1.9 (313683e); extracted ss 54.4, 56.4, 52.0, 3.1 (layout 6e2deee, docs/notes/layout.md); extracted
+* tt / ss 55.96, 62.70, 47.46, 2.34 / 54.20, 56.25, 51.56, 2.34 (e9d8b7e, the 0.59 mV brackets, see Figures). A cell
+* far from these costs only the repeated search (and a check run or two).
+* Fit form (.param racefit = 1, set by model/fit.py through the Runner's deck parameters): only s = +15, the table's
+* trim end at every corner on record (schematic and extracted): its two thresholds, its two 20 mV runs (the row's
+* runs 2 and 3), its 9.2 uV refinement and the table at s = +15; s = -15 is not run, and the row's figures that
+* need it (decide_settle_ps, kickback_mv, kickback_peak_mv) are not printed; tap_fall_ps is then the larger of the
+* two 20 mV runs at s = +15, and clk_rise_ps is read on its first 20 mV run (s = +15). Every other figure it
+* prints is the row's form's when the row's table end is s = +15 (the same runs on the same thresholds; see
+* Figures).
 * Timing runs (2 ps print step, 10 ps largest step): the row, 20 mV beyond the threshold (a 1 at threshold + 20 mV,
 * a 0 at threshold - 20 mV; 20 mV to within 0.3 mV), at trim s = -15 and s = +15 (the ends of its range, the trim
 * capacitance largest on one side), to 4.5 ns; then, at the trim end whose settle is the larger (the first on a
-* tie), the table: 0.1, 1, 5 and 50 mV beyond the threshold, each sign, to 3.55 ns (its 20 mV entry is the row's run
-* at that end). At a 5 ps largest step (an earlier form, ss) the times moved by at most 0.6 ps against 10 ps. At a
-* 20 ps step (the same deck with its thresholds found at 20 ps too) the row moved by up to 1.6 ps and the table by
-* up to 4.7 ps (tt, ss), but at ff, where the latch regenerates with a time constant of 11.5 ps, the 0's 0.1 mV
-* decision came only 5.6 ps after its 1 mV one (the 1's 23 ps): the step did not resolve it (the check below).
+* tie; the fit's form: s = +15), the table: 0.1, 1, 5 and 50 mV beyond the threshold, each sign, to 3.55 ns (its
+* 20 mV entry is the row's run at that end). At a 5 ps largest step (an earlier form, ss) the times moved by at
+* most 0.6 ps against 10 ps. At a 20 ps step (the same deck with its thresholds found at 20 ps too) the row moved
+* by up to 1.6 ps and the table by up to 4.7 ps (tt, ss), but at ff, where the latch regenerates with a time
+* constant of 11.5 ps, the 0's 0.1 mV decision came only 5.6 ps after its 1 mV one (the 1's 23 ps): the step did
+* not resolve it (the check below).
 * Checks (any failing one prints no figure and the bench fails): sampler 0 decided its bit (its outp for a 1, outn
 * for a 0, above vdd/2 0.9 ns after its clk pin's 50 % crossing); sampler 3 held the forced previous bit at that
 * crossing; the other side's gate of each enabled bit and both gates of a bit that is not set stayed above vdd/2;
@@ -68,7 +98,8 @@
 *     two signs, at the table's trim end (table_trim, -15 or 15): what the model charges the race with
 *     (model/fit.py parse_race). regen_tau1_ps, regen_tau0_ps: (t(0.1 mV) - t(1 mV)) / ln 10 for the 1 and for the
 *     0, the latch's regeneration time constant.
-*   tap_fall_ps: the largest 90-10 % fall of an enabled gate in the row's runs (the model's tap_rise_s).
+*   tap_fall_ps: the largest 90-10 % fall of an enabled gate in the row's runs (the fit's form: its two at
+*     s = +15; the model's tap_rise_s).
 *   kickback_mv: vref at sampler 1's decision (its deciding output, outp after the 1, outn after the 0, at 50 %)
 *     less vref at the start of its clock edge (its clk pin at 10 %, its first edge after sampler 0's), in the row's
 *     runs, the larger magnitude with its sign; kickback_peak_mv: the largest deviation of vref from that start
@@ -78,7 +109,8 @@
 *   kickback_peak, thr1/thr0 (the thresholds in force, mV from vref); clk_rise_ps (10-90 % of sampler 0's clk pin);
 *   supply_ua (sampler 0's mean supply current over one clock period, 2.45 .. 4.45 ns, the mean of the two signs at
 *   s = +15).
-* Figures (schematic, signoff sim of this bench at each corner, cells/sampler.sch at 313683e; tt / ss / ff):
+* Figures (schematic, the form of this deck before the network and the predicted windows, signoff sim of this bench
+*   at each corner, cells/sampler.sch at 313683e; tt / ss / ff):
 *   decide_settle_ps 269.2 / 338.6 / 217.3 (the worse trim end s = +15 at each; s = -15: 265.9 / 335.1 / 215.9);
 *   dt_od0p1 / 1 / 5 / 20 / 50: tt 341.3 / 295.7 / 264.3 / 240.6 / 229.2, ss 442.8 / 376.7 / 331.6 / 297.9 / 282.6,
 *   ff 257.9 / 231.6 / 211.2 / 194.7 / 186.3 ps (table_trim 15; the 1 is the later sign, by 2.7 .. 10.3 ps);
@@ -86,9 +118,50 @@
 *   -0.34 / -0.80 (peak 0.67 / 0.59 / 0.89 mV); reset 504 / 692 / 397 ps (s = -15); thresholds after a 1 / after
 *   a 0 at s = -15: +6.2 / -53.0, -0.9 / -53.0, +9.7 / -55.4 mV, at s = +15: +58.1 / -3.6, +58.0 / +2.4, +60.6 /
 *   -6.4 mV; clk_rise 49.9 / 60.9 / 44.4 ps; supply_ua 111.3 / 112.1 / 117.3.
-* Cost (CPU, user + system, of one ngspice run, three at once on the machine shared with other runs): 748 / 737 /
-*   748 s at tt / ss / ff: 48 bisection runs of 3.35 ns (about 390 time points each, 70 % of the time), 4 row
-*   runs of 4.5 ns and 8 table runs of 3.55 ns. The earlier form (18 bisection transients of 5.15 ns at a 20 ps
+* Figures (extracted: the drawn sampler's extraction, layout and cells of e9d8b7e; tt: signoff sim signoff/sampler.toml
+*   sampler_race --corner tt; ss: signoff sim signoff/igmara.toml sampler_race --corner ss; tt / ss): decide_settle_ps
+*   328.73 / 420.38 (s = +15; s = -15: 324.73 / 416.32); dt_od0p1 / 1 / 5 / 20 / 50: tt 404.8 / 349.2 / 312.0 /
+*   283.8 / 269.4, ss 526.0 / 449.4 / 395.8 / 355.9 / 336.0 ps (table_trim 15, the 1 the later sign); regen_tau1 /
+*   tau0 24.15 / 24.25, 33.28 / 33.35 ps; tap_fall_ps 58.73 / 81.14; kickback_mv -0.501 / -0.219 (peak 0.576 /
+*   0.551 mV); thresholds after a 1 / after a 0 at s = -15: +8.50 / -51.86, +2.64 / -51.27 mV, at s = +15: +56.18 /
+*   -6.94, +54.37 / -2.01 mV (the table's 9.2 uV brackets); clk_rise 54.1 / 65.0 ps; supply_ua 137.1 / 136.4.
+*   The fit's form (the same commands with --at racefit=1) printed at tt and at ss every figure of s = +15 as the
+*   row's form did, to the last digit (the same runs on the same thresholds), but for tap_fall_ps 58.53 / 80.67 ps
+*   (s = +15 alone; the row's form's is s = -15's at both) and clk_rise_ps at ss 64.976 against 64.968 ps (read on
+*   the first timing run: s = +15 there, s = -15 in the row's form). At ff (--corner ff --at racefit=1, before the
+*   bisection runs' save): dt_od0p1 / 1 / 5 / 20 / 50 306.7 / 272.9 / 248.4 / 228.7 / 218.4 ps, regen_tau1 / tau0
+*   14.65 / 14.85 ps, tap_fall_ps 47.54, thresholds at s = +15 +60.11 / -8.47 mV (the predictions held: no search
+*   repeated); the row's form not run at ff.
+* Against the previous form (the real ladder, no predicted windows: this deck at e9d8b7e, extracted, signoff sim
+*   signoff/igmara.toml sampler_race at tt and at ss): the four thresholds of 0.59 mV brackets the same to the last
+*   digit at both corners (the same brackets, as the predicted windows must give); of the table's refined ones,
+*   after a 1 the same at both (56.1813, 54.3686 mV), after a 0 -6.9443 against -6.9901 mV at tt (5 brackets of
+*   9.2 uV) and -2.0096 against -2.1469 mV at ss (15 brackets). decide_settle_ps within 0.01 ps at both; dt_od1..50
+*   within 0.16 ps; dt_od0p1 404.82 against 403.27 ps at tt, 525.99 against 526.36 at ss, so regen_tau1 / tau0
+*   24.15 / 24.25 against 23.54 / 23.40 ps at tt and 33.28 / 33.35 against 33.43 / 33.93 at ss; the 0's 20 mV
+*   decision (decide0) 0.04 ps earlier at tt, 0.18 / 0.24 ps (s = +15 / -15) at ss; supply_ua the same at tt,
+*   136.42 against 137.22 uA at ss (sampler 0's current in the 0's runs 139.9 / 139.5 against 141.5 / 141.1 uA,
+*   the 1's the same); kickback_mv -0.5008 / -0.2187 against -0.4991 / -0.2180 mV (peak 0.5760 / 0.5511 against
+*   0.5747 / 0.5506); tap_fall, reset, clk_rise within 0.01 ps. vref itself at the kickback's two instants agreed
+*   within 3 uV in every row run at both corners, so the 0's shifts (its refined threshold, its decision and its
+*   supply current at ss) are not a reference that moved: most likely the step control (the ladder's nodes take part
+*   in ngspice's step choice; the step moves a threshold by mV, above), not checked further. The 1's 0.1 mV run at
+*   tt had the same threshold and level in both forms, and its 1.55 ps is within the table's own resolution (a
+*   9.2 uV bracket is +-4.6 uV about its mid-point: +-1.1 ps at 0.1 mV and a tau of 24 ps). The previous form was
+*   not run through signoff/sampler.toml: its netlist there differs from signoff/igmara.toml's only in how the
+*   clkbuf, srlatch and ladder netlists are written (the same devices), and at tt the new deck's s = +15 figures
+*   were the same through both (the fit's form through signoff/igmara.toml, the row's through signoff/sampler.toml).
+* Cost (CPU, user + system; the machine's 8 cores shared with other runs; extracted; /usr/bin/time of the signoff
+*   sim command, its extraction a few seconds of it): the row's form 558 s at tt (signoff/sampler.toml; 643 s
+*   without the bisection runs' save), 582 s at ss (signoff/igmara.toml, without that save; not run with it): 35 /
+*   36 bisection transients of 3.35 ns, 4 row runs of 4.5 ns, 8 table runs of 3.55 ns; the fit's form 408 s at tt
+*   (450 s without the save), 349 s at ss (440 s without), 372 s at ff (without the save; not run with it):
+*   23 / 24 / 23 bisection transients, 2 row runs, 8 table runs. The previous form (48 bisection transients, the
+*   real ladder), signoff/igmara.toml: 985 s at tt (ngspice's own CPU time), 951 s at ss; in the model's fit at ss
+*   it took 835 s. The network in place of the real ladder: 11.6 against about 15 s
+*   a bisection transient at tt. The schematic runs above (the form before these): 748 / 737 / 748 s at tt / ss /
+*   ff: 48 bisection runs of 3.35 ns (about 390 time points each, 70 % of the time), 4 row runs of 4.5 ns and 8
+*   table runs of 3.55 ns. The earlier form (18 bisection transients of 5.15 ns at a 20 ps
 *   step, two race transients of 5.7 ns at a 5 ps step, no table) cost 244 s at tt and about 300 s at ss.
 * Failures met (cause, fix):
 * - The earlier form measured the 1 and the 0 in one transient and bisected both at once: the 1's threshold
@@ -102,9 +175,22 @@
 * - A grid of pwl breakpoints every 2 ps over each decision (to hold the step there): ngspice cut its step after
 *   every breakpoint, 4117 time points a run against 211. Not used.
 * - ngspice's vector(n) holds 0 .. n-1, not zeros: running maxima started at 1 s. Fix: vector(n) * 0.
+* - The ladder as a Thevenin network with an ideal 7.2 pF for its decap (tt, extracted, signoff sim signoff/
+*   igmara.toml): kickback_mv -0.5071 against the real ladder's -0.4991 mV (1.6 % more: the kit's four MIM
+*   capacitors hold 7.27 pF at the nominal kit, and the ladder has 20 fF of wire of its own), the 1's refined
+*   threshold two brackets higher (56.1996 against 56.1813 mV). Fix: the ladder's own decap devices and wire in the
+*   network (kickback within 0.3 %, that threshold the same).
 .param vcode = 28
 .param dfecode = 3
+.param racefit = 0
+.param thr1guess = 56
+.param tapguess = 58
+.param trimguess = 54
 .csparam dfc = {dfecode}
+.csparam rfit = {racefit}
+.csparam thg = {thr1guess/1000}
+.csparam tapg = {tapguess/1000}
+.csparam trmg = {trimguess/1000}
 .param vrv = 0.175
 .csparam vh = {vdd/2}
 .csparam vsv = {vdd}
@@ -146,14 +232,16 @@ xl0 ck0 vdd ckload
 xl90 ck90 vdd ckload
 xl180 ck180 vdd ckload
 xl270 ck270 vdd ckload
-* reference: the ladder at code vcode
-vg5 g5 0 {vdd*(floor(vcode/32)-2*floor(vcode/64))}
-vg4 g4 0 {vdd*(floor(vcode/16)-2*floor(vcode/32))}
-vg3 g3 0 {vdd*(floor(vcode/8)-2*floor(vcode/16))}
-vg2 g2 0 {vdd*(floor(vcode/4)-2*floor(vcode/8))}
-vg1 g1 0 {vdd*(floor(vcode/2)-2*floor(vcode/4))}
-vg0 g0 0 {vdd*(vcode-2*floor(vcode/2))}
-xvref vdd vddq 0 g5 g4 g3 g2 g1 g0 vref vref_ladder
+* reference: the ladder's output at code vcode as its Thevenin network (see the header): the string's tap behind
+* its resistance there and the tap switches', the ladder's own decap (its four kit MIM capacitors, as in
+* cells/vref_ladder.sch) and its own 20 fF of wire, then the route to the samplers
+vth vth 0 {vddq*(6+vcode)/115}
+rth vth vref {129.5*(6+vcode)*(109-vcode)/115+2000}
+xdc0 vref 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
+xdc1 vref 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
+xdc2 vref 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
+xdc3 vref 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
+Cwl_vref vref 0 20f
 Cw_vref vref 0 25f
 * data: one level an interval of 500 ps from 0.35 ns, intervals 0..4 for samplers 0, 1, 2, 3, 0 (see the header);
 * the control section sets the levels of every run by an alter of the pwl vector (these are the netlist's start
@@ -236,26 +324,97 @@ if nen = 0
   echo "sampler_race: DFE code $&dfc enables no unit (no tap), no figure"
   let ok = 0
 end
-* ---- 1, 2: the thresholds in force at each trim end, each sign in its own runs
-let st = 0
-while st < 2
+* the bisection runs keep only sampler 0's outp (save: the same solution, less CPU time), the timing runs every
+* vector (delete all: no save list)
+save v(o0p)
+* ---- 1, 2: the thresholds in force, each sign in its own runs: the trim end s = +15 first, then (the row's form,
+*      racefit = 0) s = -15; the fit's form (racefit = 1) only s = +15
+let nbr = 0
+let stlo = 0
+if rfit = 1
+  let stlo = 1
+end
+let st = 1
+while st > stlo - 1
   let v4 = st * 2 * vh
   alter vt4 dc = $&v4
   let sg = 1
   while sg > -1
     let j = 2 * st + sg
+    * the prediction (centre pc, half-width pu, V from vref; see the header): the first search's from thr1guess,
+    * the others' from the thresholds found before
+    let pr = 1
+    let pc = 0
+    let pu = 0.016
+    if st = 1
+      if sg = 1
+        let pc = thg
+        let pu = 0.008
+      else
+        let pc = (blo[3] + bhi[3]) / 2 - tapg
+      end
+    else
+      if sg = 1
+        let pc = (blo[3] + bhi[3]) / 2 - trmg
+      else
+        let pc = (blo[1] + bhi[1]) / 2 - (blo[3] + bhi[3]) / 2 + (blo[2] + bhi[2]) / 2
+        let pu = 0.008
+      end
+    end
     * the bisection on y, on the timing runs' own step control (2 ps print step, 10 ps largest step), each run to
     * 3.35 ns (the same time points as the timing runs' up to there), sampler 0's outp read at 3.3 ns: 9 steps over
-    * vref +- 150 mV (0.59 mV), or, when the bracket stays at an end, 10 steps over +- 300 mV
+    * vref +- 150 mV (0.59 mV), or, when the bracket stays at an end, 10 steps over +- 300 mV. With a prediction, a
+    * step whose trial lies beyond pc +- pu takes the predicted outcome without a run, and a bracket end so taken
+    * is checked by one run at it; a check that fails repeats the search without the prediction
     let w = 0.15
     let nit = 9
     let pass = 0
     while pass < 2
       let lo = -w
       let hi = w
+      let los = 1
+      let his = 1
       let it = 0
       while it < nit
-        let y = vr + (lo + hi) / 2
+        let ym = (lo + hi) / 2
+        let sim = 1
+        if pr = 1
+          if ym > pc + pu
+            let hi = ym
+            let his = 0
+            let sim = 0
+          end
+          if ym < pc - pu
+            let lo = ym
+            let los = 0
+            let sim = 0
+          end
+        end
+        if sim = 1
+          let y = vr + ym
+          if sg = 1
+            alter @vdq[pwl] = [ 0 $&vlo 1.85n $&vlo 1.9n $&vhi 2.35n $&vhi 2.4n $&y 2.85n $&y 2.9n $&vhi 4.5n $&vhi ]
+          else
+            alter @vdq[pwl] = [ 0 $&vhi 1.85n $&vhi 1.9n $&vlo 2.35n $&vlo 2.4n $&y 2.85n $&y 2.9n $&vlo 4.5n $&vlo ]
+          end
+          tran 2p 3.35n 0 10p
+          meas tran d find v(o0p) at=3.3n
+          if d > vh
+            let hi = ym
+            let his = 1
+          else
+            let lo = ym
+            let los = 1
+          end
+          destroy all
+          let nbr = nbr + 1
+        end
+        let it = it + 1
+      end
+      * the check of a bracket end taken from the prediction: a 0 at lo, a 1 at hi
+      let miss = 0
+      if los = 0
+        let y = vr + lo
         if sg = 1
           alter @vdq[pwl] = [ 0 $&vlo 1.85n $&vlo 1.9n $&vhi 2.35n $&vhi 2.4n $&y 2.85n $&y 2.9n $&vhi 4.5n $&vhi ]
         else
@@ -264,28 +423,51 @@ while st < 2
         tran 2p 3.35n 0 10p
         meas tran d find v(o0p) at=3.3n
         if d > vh
-          let hi = (lo + hi) / 2
-        else
-          let lo = (lo + hi) / 2
+          let miss = 1
         end
         destroy all
-        let it = it + 1
+        let nbr = nbr + 1
       end
-      if lo > -0.999 * w
-        if hi < 0.999 * w
-          let pass = 2
+      if his = 0
+        if miss = 0
+          let y = vr + hi
+          if sg = 1
+            alter @vdq[pwl] = [ 0 $&vlo 1.85n $&vlo 1.9n $&vhi 2.35n $&vhi 2.4n $&y 2.85n $&y 2.9n $&vhi 4.5n $&vhi ]
+          else
+            alter @vdq[pwl] = [ 0 $&vhi 1.85n $&vhi 1.9n $&vlo 2.35n $&vlo 2.4n $&y 2.85n $&y 2.9n $&vlo 4.5n $&vlo ]
+          end
+          tran 2p 3.35n 0 10p
+          meas tran d find v(o0p) at=3.3n
+          if d < vh
+            let miss = 1
+          end
+          destroy all
+          let nbr = nbr + 1
         end
       end
-      if pass < 2
-        if pass = 0
-          echo "trim end $&st, sign $&sg: the threshold at an end of the +-150 mV window, which widens to +-300 mV"
-          let w = 0.3
-          let nit = 10
-          let pass = 1
-        else
-          echo "sampler_race: trim end $&st, sign $&sg: the threshold at an end of the +-300 mV window"
-          let ok = 0
-          let pass = 2
+      if miss = 1
+        let a = 1000 * pc
+        let b = 1000 * pu
+        echo "trim end $&st, sign $&sg: the threshold outside its prediction ($&a +- $&b mV), searched again without it"
+        let pr = 0
+      else
+        if lo > -0.999 * w
+          if hi < 0.999 * w
+            let pass = 2
+          end
+        end
+        if pass < 2
+          if pass = 0
+            echo "trim end $&st, sign $&sg: the threshold at an end of the +-150 mV window, which widens to +-300 mV"
+            let w = 0.3
+            let nit = 10
+            let pr = 0
+            let pass = 1
+          else
+            echo "sampler_race: trim end $&st, sign $&sg: the threshold at an end of the +-300 mV window"
+            let ok = 0
+            let pass = 2
+          end
         end
       end
     end
@@ -295,7 +477,7 @@ while st < 2
     echo "trim end $&st, sign $&sg: threshold in force $&tm mV from vref"
     let sg = sg - 1
   end
-  let st = st + 1
+  let st = st - 1
 end
 * ---- 3: timing runs. Runs 0..3: the row, 20 mV at each trim end and sign, to 4.5 ns; then the table's end (the
 *      worse by the row's settle, the first on a tie), its thresholds refined by 6 more steps (9.2 uV); runs 4..11:
@@ -304,12 +486,15 @@ compose rrt values 0 0 1 1 0 0 0 0 0 0 0 0
 compose rsg values 1 0 1 0 1 0 1 0 1 0 1 0
 compose rio values 3 3 3 3 0 0 1 1 2 2 4 4
 let nrun = 12
-let ir = 0
+* the fit's form: the row's runs at s = +15 only (runs 2, 3), the table at s = +15
+let ir0 = 2 * rfit
+let ir = ir0
 if ok = 0
   let ir = nrun
 end
 while ir < nrun
   if ir = 4
+    save v(o0p)
     let s0 = rst[0]
     if rst[1] > s0
       let s0 = rst[1]
@@ -320,6 +505,9 @@ while ir < nrun
     end
     let wst = 0
     if s1 > s0
+      let wst = 1
+    end
+    if rfit = 1
       let wst = 1
     end
     let v4 = wst * 2 * vh
@@ -345,6 +533,7 @@ while ir < nrun
           let lo = (lo + hi) / 2
         end
         destroy all
+        let nbr = nbr + 1
         let it = it + 1
       end
       let blo[j] = lo
@@ -373,6 +562,7 @@ while ir < nrun
     let y = vr + (blo[j] + bhi[j]) / 2 - od
     alter @vdq[pwl] = [ 0 $&vhi 1.85n $&vhi 1.9n $&vlo 2.35n $&vlo 2.4n $&y 2.85n $&y 2.9n $&vlo 4.5n $&vlo ]
   end
+  delete all
   if ir < 4
     tran 2p 4.5n 0 10p
   else
@@ -568,7 +758,7 @@ while ir < nrun
     end
     meas tran ia avg i(vsa) from=2.45n to=4.45n
     let ria[j] = -1e6 * ia
-    if ir = 0
+    if ir = ir0
       let c10 = -1
       let c90 = -1
       meas tran c10 when v(ck0)=$&r10 rise=2
@@ -619,8 +809,9 @@ if ok = 1
     echo "sampler_race: the 1's and the 0's time from 1 to 0.1 mV differ by over 20 % ($&g1 / $&g0 ps): the table is not usable"
   end
 end
+echo "bisection transients (3.35 ns): $&nbr"
 if ok = 1
-  let st = 0
+  let st = stlo
   while st < 2
     let j1 = 2 * st + 1
     let j0 = 2 * st
@@ -707,8 +898,9 @@ if ok = 1
   echo "regen_tau1_ps = $&a"
   let a = (dtb[0] - dtb[1]) / ln(10)
   echo "regen_tau0_ps = $&a"
-  let a = rfl[0]
-  let k = 1
+  * tap_fall_ps over the runs made (the fit's form: the row's runs at s = +15)
+  let a = rfl[3]
+  let k = 2 * stlo
   while k < 4
     if rfl[k] > a
       let a = rfl[k]
@@ -716,33 +908,37 @@ if ok = 1
     let k = k + 1
   end
   echo "tap_fall_ps = $&a"
-  let a = rkb[0]
-  let k = 1
-  while k < 4
-    if abs(rkb[k]) > abs(a)
-      let a = rkb[k]
+  if rfit = 1
+    echo "the fit's form (racefit 1): s = +15 alone; the row's decide_settle_ps, kickback_mv and kickback_peak_mv not printed"
+  else
+    let a = rkb[0]
+    let k = 1
+    while k < 4
+      if abs(rkb[k]) > abs(a)
+        let a = rkb[k]
+      end
+      let k = k + 1
     end
-    let k = k + 1
-  end
-  echo "kickback_mv = $&a"
-  let a = rkp[0]
-  let k = 1
-  while k < 4
-    if rkp[k] > a
-      let a = rkp[k]
+    echo "kickback_mv = $&a"
+    let a = rkp[0]
+    let k = 1
+    while k < 4
+      if rkp[k] > a
+        let a = rkp[k]
+      end
+      let k = k + 1
     end
-    let k = k + 1
-  end
-  echo "kickback_peak_mv = $&a"
-  let a = rst[0]
-  let k = 1
-  while k < 4
-    if rst[k] > a
-      let a = rst[k]
+    echo "kickback_peak_mv = $&a"
+    let a = rst[0]
+    let k = 1
+    while k < 4
+      if rst[k] > a
+        let a = rst[k]
+      end
+      let k = k + 1
     end
-    let k = k + 1
+    echo "decide_settle_ps = $&a"
   end
-  echo "decide_settle_ps = $&a"
 else
   echo "sampler_race: a threshold, a decision or a crossing could not be measured, no figure"
 end

@@ -60,6 +60,8 @@ JITTER_SOURCE = ("assumption, not simulated: 5 ps rms random jitter at the sampl
 RACE_OD_MV = (0.1, 1.0, 5.0, 20.0, 50.0)     # the overdrives of benches/sampler_race.sp's table (mV)
 RACE_OD_NAMES = ("0p1", "1", "5", "20", "50")  # their part of the figures' names, dt_od{name}_ps
 RACE_DECK = "benches/sampler_race.sp"
+RACE_FIT_PARAMS = {"racefit": 1}  # the deck's fit form: the table's trim end (s = +15) alone, without the row's other end
+RACE_FIT_TRIM = 15                # the trim end of that form's table (its table_trim figure)
 PULSE_BIT_T = 12.6e-9      # leading boundary of the lone 1 in benches/model_pulse.sp
 PULSE_BACK = 10e-9         # the baseline: dq five clock periods earlier
 PULSE_DT = 5e-12
@@ -312,12 +314,17 @@ def parse_trim(figs):
 
 
 def parse_race(figs):
-    """(race_overdrive_v, race_t50_s, tap_rise_s) from benches/sampler_race.sp's figures: dt_od{name}_ps at the
-    overdrives RACE_OD_MV (the deciding sampler's clk pin at 50 % to the latest of the next sampler's enabled tap
-    gates at 50 %, the larger of the two signs and of the two trim ends), and tap_fall_ps (the largest 90-10 % fall
-    of those gates at 20 mV), which the model takes as its tap's 10-90 % rise. FitError when a figure is missing,
-    not finite or implausible, or when the decision time grows with the overdrive (a larger overdrive must decide no
-    later: a table that rises is a stale or swapped figure)."""
+    """(race_overdrive_v, race_t50_s, tap_rise_s) from benches/sampler_race.sp's figures in its fit form (deck
+    parameter racefit = 1, RACE_FIT_PARAMS: trim s = +15 alone): dt_od{name}_ps at the overdrives RACE_OD_MV (the
+    deciding sampler's clk pin at 50 % to the latest of the next sampler's enabled tap gates at 50 %, the larger of
+    the two signs, at trim s = +15: table_trim must be RACE_FIT_TRIM), and tap_fall_ps (the largest 90-10 % fall of
+    those gates in the two 20 mV runs at s = +15), which the model takes as its tap's 10-90 % rise. FitError when a
+    figure is missing, not finite or implausible, when the table is at another trim end, or when the decision time
+    grows with the overdrive (a larger overdrive must decide no later: a table that rises is a stale or swapped
+    figure)."""
+    trim = need(figs, "table_trim", -15.0, 15.0, RACE_DECK)
+    if trim != RACE_FIT_TRIM:
+        raise FitError(f"{RACE_DECK}: the table at trim {trim:g}, not at the fit form's {RACE_FIT_TRIM}")
     t50 = [need(figs, f"dt_od{n}_ps", 20.0, 2000.0, RACE_DECK) * 1e-12 for n in RACE_OD_NAMES]
     for (ma, ta), (mb, tb) in zip(zip(RACE_OD_MV, t50), zip(RACE_OD_MV[1:], t50[1:])):
         if tb > ta:
@@ -365,7 +372,10 @@ def fit(runner, temp_c, corner, parallel=PARALLEL_RUNS):
     done = []
 
     def one(name, deck, minutes):
-        out = runner.run_bench_deck(name, deck, minutes)
+        if deck == RACE_DECK:
+            out = runner.run_bench_deck(name, deck, minutes, params=RACE_FIT_PARAMS)
+        else:
+            out = runner.run_bench_deck(name, deck, minutes)
         done.append(name)
         print(f"fit: {name} done ({len(done)} of {len(jobs)})", file=sys.stderr, flush=True)
         return out
@@ -411,9 +421,9 @@ def fit(runner, temp_c, corner, parallel=PARALLEL_RUNS):
     src["jitter_rms_s"] = JITTER_SOURCE
     p["race_overdrive_v"], p["race_t50_s"], p["tap_rise_s"] = parse_race(figs["race"])
     src["race_overdrive_v"] = src["race_t50_s"] = src["tap_rise_s"] = (
-        f"{RACE_DECK} (tran, the samplers' array on real phases at the deck's DFE code, the table at the worse trim "
-        "end, each overdrive from the threshold in force): dt_od{0p1,1,5,20,50}_ps, tap_fall_ps (model/fit.py "
-        "parse_race)")
+        f"{RACE_DECK} (tran, its fit form racefit = 1: the samplers' array on real phases at the deck's DFE code, the "
+        "table at trim s = +15, each overdrive from the threshold in force): dt_od{0p1,1,5,20,50}_ps, tap_fall_ps "
+        "(model/fit.py parse_race)")
     p["strobe_delay_s"] = strobe_from_groups(figs["strobe"])
     src["strobe_delay_s"] = ("benches/model_strobe.sp (tran, 20 of the 64 codes stepped in one transient): "
                              "dly_c{code}_p{k}_ps, the other codes composed (model/fit.py strobe_from_groups)")

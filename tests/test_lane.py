@@ -536,3 +536,33 @@ def test_dqs_starts_balanced():
     assert vals["Vdin"][1] == 0.0
     with pytest.raises(IndexError):
         lane.balanced_start([], 1.8)
+
+
+def test_set_deck_params_known():
+    body = "* deck\n.param vcode = 28\n.param racefit = 0\n.PARAM other=3\nvx a 0 {racefit}\n"
+    out = lane.set_deck_params(body, {"racefit": 1, "other": 7})
+    assert out.split("\n") == ["* deck", ".param vcode = 28", ".param racefit = 1", ".param other = 7",
+                               "vx a 0 {racefit}", ""]
+    assert lane.set_deck_params(body, {}) == body
+
+
+def test_set_deck_params_refuses_missing_or_twice():
+    with pytest.raises(lane.LaneError):
+        lane.set_deck_params(".param vcode = 28\n", {"racefit": 1})          # no such line: not set silently
+    with pytest.raises(lane.LaneError):
+        lane.set_deck_params(".param racefit = 0\n.param racefit = 0\n", {"racefit": 1})
+    with pytest.raises(lane.LaneError):
+        lane.set_deck_params(".param racefitx = 0\n", {"racefit": 1})        # another name is not it
+
+
+def test_run_bench_deck_sets_the_race_deck_parameter(tmp_path):
+    # the race deck's fit form: run_bench_deck writes racefit = 1 on the deck's own line, once
+    h = _empty(tmp_path)
+    r = lane.Runner(str(tmp_path / "runs"), h, h, [], 1.8, 0.6, 1.8)
+    sent = {}
+    r.run = lambda name, body, minutes=30, reuse=False: (sent.update(body=body), ("", "x_ps = 1.5\n"))[1]
+    assert r.run_bench_deck("race", "benches/sampler_race.sp", params={"racefit": 1}) == {"x_ps": 1.5}
+    lines = sent["body"].splitlines()
+    assert lines.count(".param racefit = 1") == 1 and not any(ln.startswith(".param racefit = 0") for ln in lines)
+    r.run_bench_deck("race", "benches/sampler_race.sp")
+    assert sent["body"].splitlines().count(".param racefit = 0") == 1

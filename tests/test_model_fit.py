@@ -149,7 +149,7 @@ def test_taps_trim_levels():
 
 
 RACE_FIGS = {"dt_od0p1_ps": 402.5, "dt_od1_ps": 341.0, "dt_od5_ps": 298.4, "dt_od20_ps": 268.9, "dt_od50_ps": 251.3,
-             "tap_fall_ps": 41.7, "decide_settle_ps": 326.1, "kickback_mv": -0.8}
+             "tap_fall_ps": 41.7, "table_trim": 15.0}
 
 
 def test_race_known():
@@ -184,6 +184,8 @@ def test_race_from_the_decks_log():
     ("dt_od0p1_ps", 330.0),        # 0.1 and 1 mV swapped: earlier at 0.1 mV than at 1 mV
     ("tap_fall_ps", 0.0),
     ("tap_fall_ps", 4000.0),
+    ("table_trim", -15.0),         # the row's form with its table at the other trim end: not the fit's form
+    ("table_trim", float("nan")),
 ])
 def test_race_refuses_garbled(name, value):
     g = dict(RACE_FIGS)
@@ -192,7 +194,7 @@ def test_race_refuses_garbled(name, value):
         F.parse_race(g)
 
 
-@pytest.mark.parametrize("name", ["dt_od0p1_ps", "dt_od5_ps", "dt_od50_ps", "tap_fall_ps"])
+@pytest.mark.parametrize("name", ["dt_od0p1_ps", "dt_od5_ps", "dt_od50_ps", "tap_fall_ps", "table_trim"])
 def test_race_refuses_missing(name):
     g = {k: v for k, v in RACE_FIGS.items() if k != name}
     with pytest.raises(F.FitError):
@@ -294,9 +296,12 @@ class FakeRunner:
     def __init__(self, folder, figs, fail=None):
         self.folder, self.figs, self.fail, self.vdd = str(folder), figs, fail, 1.8
         self.ran = []
+        self.params = {}
 
-    def run_bench_deck(self, name, deck, minutes=30):
+    def run_bench_deck(self, name, deck, minutes=30, params=None):
         self.ran.append(deck)
+        if params is not None:
+            self.params[deck] = dict(params)
         if deck == self.fail:
             raise RuntimeError(f"ngspice run {name} failed")
         d = os.path.join(self.folder, name)
@@ -426,6 +431,8 @@ def test_fit_on_known_figures(tmp_path):
     r = FakeRunner(tmp_path, known_figs())
     p = F.fit(r, 25.0, "tt")
     assert sorted(r.ran) == sorted(known_figs())
+    # the race deck in its fit form (racefit = 1), every other deck as it stands
+    assert r.params == {"benches/sampler_race.sp": {"racefit": 1}}
     assert p["corner"] == "tt" and p["dfe_tap_v"][1] == pytest.approx(0.0224, abs=1e-9)
     assert p["dfe_tap_v"][0] == pytest.approx(-0.0006, abs=1e-9)
     assert p["race_overdrive_v"][0] == pytest.approx(0.0001, abs=1e-15)
