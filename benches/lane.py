@@ -54,7 +54,6 @@ import os
 import re
 import subprocess
 import sys
-import threading
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -154,17 +153,18 @@ class Runner:
                   (["common.sp"] + [f"{c}.sp" for c in self.standins] if self.standins else [])]
         return files + [os.path.join(ROOT, "fixture", "dq_link.sp"), os.path.join(ROOT, "spice", "igmara_rx.sp")]
 
-    def run(self, name, body, minutes=30, reuse=False):
-        """Run one deck in its own folder; returns (folder, its stdout and stderr). reuse: take the files of an
+    def run(self, name, body, reuse=False):
+        """Run one deck in its own folder to its end; returns (folder, its stdout and stderr). No run is stopped
+        after a time: the bench's `minutes` in signoff/igmara.toml is the one wall-clock bound. reuse: take the files of an
         identical run kept in RUN_STORE (benches/runcache.py) when there is one, and keep this run's otherwise; a
         reused run counts 0 CPU seconds and is listed in self.reused."""
         if not reuse:
-            return self._run(name, body, minutes)
+            return self._run(name, body)
         try:
             key = runcache.run_key(SPICEINIT.format(root=ROOT), body, self.include_files(), ROOT)
         except runcache.CacheKeyError as e:
             print(f"note: run {name} is not reused: {e}", file=sys.stderr)
-            return self._run(name, body, minutes)
+            return self._run(name, body)
         store = runcache.Store(RUN_STORE)
         lock = store.lock(key)
         try:
@@ -181,7 +181,7 @@ class Runner:
                 with open(os.path.join(d, "run.err")) as f:
                     log += f.read()
                 return d, log
-            d, log = self._run(name, body, minutes)
+            d, log = self._run(name, body)
             files = [n for n in os.listdir(d)
                      if n not in (".spiceinit", "run.sp") and os.path.isfile(os.path.join(d, n))]
             store.keep(key, d, files, {"name": name, "cpu_s": f"{self.cpu[name]:.2f}"})
@@ -189,7 +189,7 @@ class Runner:
         finally:
             lock.close()
 
-    def _run(self, name, body, minutes=30):
+    def _run(self, name, body):
         d = os.path.join(self.folder, name)
         os.makedirs(d, exist_ok=True)
         with open(os.path.join(d, ".spiceinit"), "w") as f:
@@ -203,21 +203,13 @@ class Runner:
         # the middle of its buffered stdout lines (seen: "vref_c26_mvNote: vcb2: dc value used for op ...")
         with open(logpath, "w") as out, open(errpath, "w") as err:
             p = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=d, stdout=out, stderr=err)
-            killed = []
-            timer = threading.Timer(minutes * 60, lambda: (killed.append(1), p.kill()))
-            timer.start()
-            try:
-                _, status, ru = os.wait4(p.pid, 0)
-            finally:
-                timer.cancel()
+            _, status, ru = os.wait4(p.pid, 0)
             p.returncode = os.waitstatus_to_exitcode(status)
         self.cpu[name] = ru.ru_utime + ru.ru_stime
         with open(logpath) as f:
             log = f.read()
         with open(errpath) as f:
             log += f.read()
-        if killed:
-            raise LaneError(f"ngspice run {name} did not finish in {minutes} minutes")
         bad = [ln for ln in log.splitlines()
                if re.match(r"\s*(error|Error|ERROR)\b", ln) or "fatal" in ln.lower()
                or "simulation(s) aborted" in ln or "doAnalyses" in ln or "Timestep too small" in ln]
@@ -225,7 +217,7 @@ class Runner:
             raise LaneError(f"ngspice run {name} failed (exit {p.returncode}): {'; '.join(bad[:3]) or 'see ' + d}")
         return d, log
 
-    def run_bench_deck(self, name, deck_path, minutes=30, params=None):
+    def run_bench_deck(self, name, deck_path, params=None):
         """Run one of the project's bench decks at this corner, as signoff runs it: its title dropped, the corner
         header and the cells included ahead of it; an identical run kept before is reused (run). params: deck
         parameters to set, {name: value}, each on the deck's own `.param name = value` line (set_deck_params).
@@ -235,7 +227,7 @@ class Runner:
         body = "\n".join(ln for ln in lines[1:] if ln.strip().lower() != ".end")
         if params:
             body = set_deck_params(body, params)
-        _, log = self.run(name, body, minutes, reuse=True)
+        _, log = self.run(name, body, reuse=True)
         return figures(log)
 
 
@@ -673,7 +665,7 @@ def run_margin_batch(r, codes, patterns, align, first_edge, batch, settings, job
         side, code = key
         body, sent, _, lo, hi = margin_deck(r, codes, patterns, side, code, settings)
         name = f"margin_{side}_{code}"
-        d, _ = r.run(name, body, minutes=30)
+        d, _ = r.run(name, body)
         t, v = read_lane(d)
         errs, bits, vref_v = judge_margin_run(t, v, r.vdd / 2, sent, lo, hi, align, first_edge)
         r.margin_log[key] = dict(errors=errs, bits=bits, vref_v=vref_v, cpu_s=r.cpu.get(name, float("nan")))
@@ -901,7 +893,7 @@ def main(argv=None):
     t_end = lane_t_end(a.bits or MIN_BITS)
     body, sent = lane_deck(r, codes, prbs_data(t_end), t_end, settings)
     progress(f"PRBS run: one ngspice run of {t_end / UI:.0f} bit times of the whole lane")
-    d, _ = r.run("lane", body, minutes=60 * math.ceil((a.bits or MIN_BITS) / MIN_BITS))
+    d, _ = r.run("lane", body)
     t, v = read_lane(d)
     res = analyse_prbs(t, v, sent, vdd, vddq, aperture)
     sim_bits = t_end / UI
@@ -987,7 +979,7 @@ def compare_settings(r, codes, aperture):
 
     def one(name):
         body, sent = lane_deck(r, codes, data, t_end, name)
-        d, _ = r.run(f"lane_{name}", body, minutes=90)
+        d, _ = r.run(f"lane_{name}", body)
         t, v = read_lane(d)
         return name, analyse_prbs(t, v, sent, r.vdd, r.vddq, aperture)
 

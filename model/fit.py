@@ -358,30 +358,30 @@ def fit(runner, temp_c, corner, parallel=PARALLEL_RUNS):
         raise FitError(f"fit: corner {corner!r}")
     jobs = {      # longest first (the race's bisections at its timing runs' step, then the strobe path's stepped
                   # transient)
-        "race": ("model_fit_race", RACE_DECK, 30),
-        "strobe": ("model_fit_strobe", "benches/model_strobe.sp", 20),
-        "taps": ("model_fit_taps", "benches/model_taps.sp", 30),
-        "trim": ("model_fit_trim", "benches/model_trim.sp", 30),
-        "pulse": ("model_fit_pulse", "benches/model_pulse.sp", 30),
-        "aperture": ("model_fit_aperture", "benches/model_aperture.sp", 20),
-        "levels": ("model_fit_levels", "benches/model_levels.sp", 10),
-        "vref": ("model_fit_vref", "benches/model_vref.sp", 10),
+        "race": ("model_fit_race", RACE_DECK),
+        "strobe": ("model_fit_strobe", "benches/model_strobe.sp"),
+        "taps": ("model_fit_taps", "benches/model_taps.sp"),
+        "trim": ("model_fit_trim", "benches/model_trim.sp"),
+        "pulse": ("model_fit_pulse", "benches/model_pulse.sp"),
+        "aperture": ("model_fit_aperture", "benches/model_aperture.sp"),
+        "levels": ("model_fit_levels", "benches/model_levels.sp"),
+        "vref": ("model_fit_vref", "benches/model_vref.sp"),
     }
-    print(f"fit: {len(jobs)} block runs at {corner} ({', '.join(n for n, _, _ in jobs.values())}), at most "
+    print(f"fit: {len(jobs)} block runs at {corner} ({', '.join(n for n, _ in jobs.values())}), at most "
           f"{parallel} at once; an identical run kept from before is reused", file=sys.stderr, flush=True)
     done = []
 
-    def one(name, deck, minutes):
+    def one(name, deck):
         if deck == RACE_DECK:
-            out = runner.run_bench_deck(name, deck, minutes, params=RACE_FIT_PARAMS)
+            out = runner.run_bench_deck(name, deck, params=RACE_FIT_PARAMS)
         else:
-            out = runner.run_bench_deck(name, deck, minutes)
+            out = runner.run_bench_deck(name, deck)
         done.append(name)
         print(f"fit: {name} done ({len(done)} of {len(jobs)})", file=sys.stderr, flush=True)
         return out
 
     with ThreadPoolExecutor(max_workers=parallel) as ex:
-        fut = {k: ex.submit(one, n, d, m) for k, (n, d, m) in jobs.items()}
+        fut = {k: ex.submit(one, n, d) for k, (n, d) in jobs.items()}
         figs = {k: f.result() for k, f in fut.items()}
     src = {}
     p = {"schema": SCHEMA, "corner": corner, "ui_s": UI}
@@ -432,9 +432,9 @@ def fit(runner, temp_c, corner, parallel=PARALLEL_RUNS):
     # fit_cpu_s: the CPU seconds of this fit's runs; a run that reused an identical earlier run's files (benches/lane.py
     # Runner.run, benches/runcache.py) counts 0, and the reused runs are listed as fit_reused_runs
     cpu = getattr(runner, "cpu", None)
-    if isinstance(cpu, dict) and all(n in cpu for n, _, _ in jobs.values()):
-        p["figures"]["fit_cpu_s"] = float(sum(cpu[n] for n, _, _ in jobs.values()))
+    if isinstance(cpu, dict) and all(n in cpu for n, _ in jobs.values()):
+        p["figures"]["fit_cpu_s"] = float(sum(cpu[n] for n, _ in jobs.values()))
     reused = getattr(runner, "reused", None)
     if isinstance(reused, dict):
-        p["figures"]["fit_reused_runs"] = float(sum(1 for n, _, _ in jobs.values() if n in reused))
+        p["figures"]["fit_reused_runs"] = float(sum(1 for n, _ in jobs.values() if n in reused))
     return validate(p)

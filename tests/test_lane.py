@@ -100,12 +100,12 @@ def test_failed_simulation_raises(tmp_path):
     assert r.cpu["bad"] >= 0
 
 
-def test_simulation_time_out_raises(tmp_path):
-    h = _empty(tmp_path)
-    r = lane.Runner(str(tmp_path / "runs"), h, h, [], 1.8, 0.6, 1.8)
-    r.includes = lambda: ""
-    with pytest.raises(lane.LaneError, match="did not finish"):
-        r.run("slow", "V1 a 0 sin(0 1 1e9)\nR1 a 0 1k\n.control\ntran 1e-14 1e-3\n.endc", minutes=0.02)
+def test_run_has_no_time_limit():
+    """No run is stopped after a time (the bench's `minutes` in signoff is the one wall-clock bound): the Runner's
+    calls take no minutes."""
+    import inspect
+    for f in (lane.Runner.run, lane.Runner._run, lane.Runner.run_bench_deck):
+        assert "minutes" not in inspect.signature(f).parameters
 
 
 def test_figures_parse_and_ignore_other_lines():
@@ -500,7 +500,7 @@ def test_run_margin_batch_judges_each_run(monkeypatch):
         vdd, vddq, vdd2 = 1.8, 0.6, 1.8
         cpu, margin_log, decks = {}, {}, {}
 
-        def run(self, name, body, minutes):
+        def run(self, name, body):
             self.decks[name] = body
             self.cpu[name] = 200.0 + len(self.decks)
             return name, ""
@@ -570,7 +570,7 @@ def test_run_bench_deck_sets_the_race_deck_parameter(tmp_path):
     h = _empty(tmp_path)
     r = lane.Runner(str(tmp_path / "runs"), h, h, [], 1.8, 0.6, 1.8)
     sent = {}
-    r.run = lambda name, body, minutes=30, reuse=False: (sent.update(body=body), ("", "x_ps = 1.5\n"))[1]
+    r.run = lambda name, body, reuse=False: (sent.update(body=body), ("", "x_ps = 1.5\n"))[1]
     assert r.run_bench_deck("race", "benches/sampler_race.sp", params={"racefit": 1}) == {"x_ps": 1.5}
     lines = sent["body"].splitlines()
     assert lines.count(".param racefit = 1") == 1 and not any(ln.startswith(".param racefit = 0") for ln in lines)

@@ -298,7 +298,7 @@ class FakeRunner:
         self.ran = []
         self.params = {}
 
-    def run_bench_deck(self, name, deck, minutes=30, params=None):
+    def run_bench_deck(self, name, deck, params=None):
         self.ran.append(deck)
         if params is not None:
             self.params[deck] = dict(params)
