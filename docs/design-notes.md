@@ -181,6 +181,26 @@ Each entry is written out with its figures in the block's record (docs/notes/); 
   braced expressions are taken out before a line is read (2aaac74, with a test); the copy now reruns only
   model_pulse.sp and model_levels.sp, the decks that hold the ODT.
 
+- **CI did not end within its time once the lane simulated the extracted sampler (clean-clone CI at f30d4e0,
+  2026-12-20).** It was cut off at its 7,200 s while signoff/sampler.toml ran; signoff/igmara.toml had ended
+  SIGNOFF FAIL (spec, and the ODT fault, whose row eye_height failed without the fault too). Causes, each measured
+  afterwards on this machine: (1) the fit stopped at ss on the extraction (model_trim's code 15 at its window's
+  end: fixed in a09eaef, `signoff sim ... model --corner ss` then ran to its end, eye height 165.6 mV); (2) each
+  ngspice run of the fit and the lane had a time limit of its own (10 to 30 minutes), which a loaded machine can
+  pass (the flow took 40.8 minutes and twice its idle CPU on 3 cores beside 9 to 13 other runs); (3) the CPU: the
+  drawn sampler's extraction made the fit about 2,000 to 2,400 CPU s a corner (the race deck 835 to 960 s, the
+  taps deck 700 to 830 s), an offset sample 443 s, a race row 950 to 985 s, and the ODT fault reran the fit at
+  three corners. Fixes: no run of the lane or the fit has a time limit of its own (the bench's `minutes` is the one
+  wall-clock bound); the ODT fault held on bench odt's resistance (10.478 ohm on the slipped netlist); the race
+  deck with the ladder's Thevenin network, predicted bisection windows and a fit form of the table's trim end
+  alone (fit form 349 CPU s at ss, the row's form 558 s at tt); the taps deck's windows about predicted centres (25
+  transients, not 36: about 500 to 600 CPU s); sampler_dfe on the same network (567 against 845 CPU s at tt, the
+  same figures to the last digit); sampler_offset's raw offsets on request, its trim run from -15 only when some
+  sampler needs it, its residual from +-4.5 mV (200 CPU s a sample at tt, 443 before, every figure the same on
+  six samples); the margin search's first round straddling each predicted edge (7 runs, not 10, for the
+  extracted tt lane's edges); the two signoff configurations side by side in .ci/run; bench flow's bound 90
+  minutes. Not done here: the fit's runs still shared between benches model and lane through benches/runcache.py.
+
 ## Attempts at rows not met
 
 - **model_agreement, attempt 1 (CI run at 80cbad6, 2026-12-19).** At tt the margin search's 8 runs all failed (vref
