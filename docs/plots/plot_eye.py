@@ -84,7 +84,7 @@ def main(wave=DEFAULT_WAVE, log=DEFAULT_LOG, out=os.path.join(HERE, "eye_tt.png"
     ax.set_xlim(-UI * 1e12, UI * 1e12)
     ax.set_xlabel("time from the sampler's clock pin edge (ps)")
     ax.set_ylabel("dq at the sampler input (mV)")
-    ax.set_title("Eye at the sampler input, transistor lane, tt (schematic)" + (f"\n{codes}" if codes else ""),
+    ax.set_title("Eye at the sampler input, transistor lane, tt (extracted sampler, schematic cells)" + (f"\n{codes}" if codes else ""),
                  fontsize=10)
     ax.legend(loc="upper right", fontsize=7)
     ax.grid(alpha=0.3)

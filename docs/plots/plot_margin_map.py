@@ -67,6 +67,7 @@ def main(argv):
     if "--logic" in opts:
         with open(opts["--logic"]) as f:
             rec = json.load(f)
+        rec = rec.get("out", rec)    # the model stage's train_raw.json holds the training's record under "out"
         m = np.array(rec["map"], dtype=int)
         if m.shape != (64, 64):
             raise SystemExit(f"{opts['--logic']}: the logic's map is {m.shape}, not 64 x 64")

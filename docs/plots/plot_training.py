@@ -30,6 +30,8 @@ class PlotError(Exception):
 def load(path):
     with open(path) as f:
         rec = json.load(f)
+    if isinstance(rec.get("out"), dict):   # the model stage's train_raw.json: the train.py record under "out"
+        rec = rec["out"]
     for k in ("trace", "vref_code", "dly_code", "trims", "cycles", "status"):
         if k not in rec:
             raise PlotError(f"{path}: no '{k}' (not a train.py record)")

@@ -94,10 +94,12 @@ each delay column's longest passing vref run), the centre (the middle of the lon
 then the middle of that column's passing run), the word alignment on the alignment word, and a final PRBS7 check.
 The DFE code is written from the budget before the training and never changed by it.
 
-## Block figures (schematic)
+## Block figures
 
-Runs: `signoff sim signoff/igmara.toml BENCH --corner C` on 2026-12-19, on the commits named (each block's record in
-docs/notes/ holds its full table, the commands and what was and was not run). The cells are those of this version.
+Runs: `signoff sim signoff/igmara.toml BENCH --corner C` on 2026-12-19 and 2026-12-20, on the commits named, and the
+CI run that the README names (each block's record in docs/notes/ holds its full table, the commands and what was and
+was not run). The sampler's figures are given twice, on its schematic and on its extraction; the other cells are
+schematics.
 
 | block | figure | tt | ss | ff | bench (commit of the cells) |
 |---|---|---|---|---|---|
@@ -106,12 +108,18 @@ docs/notes/ holds its full table, the commands and what was and was not run). Th
 | vref_ladder | largest / smallest step, mV; current from VDDQ, uA | 5.219 / 5.209; 40.3 | 4.973 / 4.940; 33.2 | 5.479 / 5.478; 49.3 | vref_ladder |
 | vref_ladder | kickback of the four clocked samplers, peak to peak / mean shift, mV | 1.12 / -0.11 | 0.95 / -0.26 | 1.35 / -0.05 | vref_ladder |
 | vref_ladder | settling to 1 mV, full scale up / 63 to 0, ns | 235 / 139 | about 370 (estimate, not measured) / 170 | 210 / 103 | vref_ladder |
-| sampler | 20 mV decided and its tap settled at the next sampler, worse trim end, ps | 273.0 | 335.1 | 219.7 (deck of 83a8ad9) | sampler_race (9e0bdaf) |
-| sampler | DFE tap at codes 0 .. 7, mV (no threshold read at a sampler's first evaluation) | 12.3 .. 151.2 | 13.5 .. 131.8 | 9.4 .. 161.7 | sampler_dfe (f309119) |
-| sampler | DFE tap range / least step, mV | 138.9 / 16.4 | 118.4 / 14.7 | 152.3 / 18.2 | sampler_dfe (f309119) |
-| sampler | DFE tap at code 4 against vref code 4 / 28 / 52 (its input common mode), mV; mid-point of the thresholds, mV | 38.9 / 99.4 / 189.4; +3.3 / +9.6 / +19.9 | 35.2 / 84.8 / 160.3; +3.3 / +8.4 / +16.2 | 38.0 / 104.5 / 197.3; +3.3 / +10.3 / +19.2 | model_taps (the lane's fit in the CI run at aabe9db) |
-| sampler | raw / residual offset, worst of 4 samplers x 20 mismatch samples, mV; calibration failures | 21.94 / 4.50; 0 | not run | not run | sampler_offset (CI run at aabe9db; no threshold read at a first evaluation) |
-| sampler | trim step, mV (s = -15 .. +15) | about 1.8 | - | - | model_trim (this version) |
+| sampler | 20 mV decided and its tap settled at the next sampler, worse trim end, ps: schematic | 269.2 | 338.6 | 217.3 | sampler_race --schematic (cells of 313683e, the deck before its cheaper form) |
+| sampler | the same, extracted | 328.7 | 420.4 | 264.0 | sampler_race (CI run at 391ffd7; tt and ff through signoff/sampler.toml) |
+| sampler | decision time at 0.1 / 1 / 5 / 20 / 50 mV of overdrive, ps: schematic | 341.3 / 295.7 / 264.3 / 240.6 / 229.2 | 442.8 / 376.7 / 331.6 / 297.9 / 282.6 | 257.9 / 231.6 / 211.2 / 194.7 / 186.3 | sampler_race --schematic (313683e) |
+| sampler | the same, extracted | 404.8 / 349.2 / 312.0 / 283.8 / 269.4 | 526.0 / 449.4 / 395.8 / 355.9 / 336.0 | 306.7 / 272.9 / 248.4 / 228.7 / 218.4 | sampler_race (CI run at 391ffd7) |
+| sampler | kickback on vref at the next sampler's decision, mV: schematic / extracted | -0.62 / -0.50 | -0.34 / -0.22 | -0.80 / -0.65 | sampler_race (313683e schematic; CI run extracted, the ladder as its Thevenin network) |
+| sampler | DFE tap at codes 0 .. 7, mV: schematic | -0.7 .. 137.7 | -1.0 .. 124.8 | -0.5 .. 150.6 | sampler_dfe --schematic (313683e) |
+| sampler | the same, extracted | -0.8 .. 141.8 | -2.6 .. 127.1 | 0.1 .. 156.4 | sampler_dfe (CI run at 391ffd7) |
+| sampler | DFE tap range / least step, mV; tap_wire_sens_pct (code 2, 5 fF more on dip and din_): schematic | 138.4 / 19.3; +2.8 | 125.8 / 16.4; +4.4 | 151.1 / 21.1; +5.9 | sampler_dfe --schematic (313683e) |
+| sampler | the same, extracted | 142.6 / 18.2; +4.5 | 129.8 / 16.4; +6.0 | 156.4 / 21.7; +4.6 | sampler_dfe (CI run at 391ffd7) |
+| sampler | residual offset, worst of 4 samplers x 20 mismatch samples, mV; calibration failures: extracted | 5.625; 0 | not run on this version (make offset-corners) | not run on this version (make offset-corners) | sampler_offset (CI run at 391ffd7; raw offsets not measured in that run) |
+| sampler | supply current, one sampler, mean over a clock period, uA: schematic / extracted | 111.3 / 137.1 | 112.1 / 136.4 | 117.3 / 144.2 | sampler_race (313683e schematic; CI run extracted) |
+| sampler | trim step, mV: extracted | - | about 1.5 (-23.4 at code 15 .. +21.0 at code 31, -2.3 at s = 0) | - | model_trim at ss (a09eaef) |
 | srlatch | s to q / r to q, ps | 44 / 50 | 59 / 63 | 34 / 42 | demux12 (first cut; the cell is the same device for device) |
 | demux12 | PRBS7 bits wrong / checked; stage-A setup / hold, ns | 0 / 184; 0.650 / 0.847 | 0 / 184; 0.635 / 0.861 | 0 / 184; 0.658 / 0.839 | demux12 (41a9f0d) |
 | dqs_rx + dly_line | duty cycle at the line's output, code 0 | 50.52 % | 49.16 % | 51.17 % | strobe_delay (0231471) |
@@ -129,7 +137,8 @@ README's table and in "Sign-off rows".
 ## Sign-off rows
 
 The README's table of results holds every row of the specification with its figure, from the CI run that it
-names (`signoff run signoff/igmara.toml`: schematic, model, logic and the routed logic; `signoff run
+names (`signoff run signoff/igmara.toml`: the extracted sampler among schematic cells, the model, the logic and the
+routed logic; `signoff run
 signoff/sampler.toml`: the drawn sampler alone).
 
 ## The model (model/)
@@ -145,24 +154,25 @@ block simulations at the corner, made by the model bench and the lane through $S
 (benches/model_*.sp): the link's pulse into the receiver's input, the DC levels, vref per code, the DFE tap and
 mid-point per code and against the common mode (model_taps.sp, in steady state), the trim shift per code (twelve
 codes, the others composed), the decision time against overdrive and the tap's rise, the aperture, a noise
-estimate, and the strobe delay of each pin at 20 codes (the others composed). A fit run is reused by the other
-bench at the same corner and by a fault's copy when nothing that decides it differs (benches/runcache.py).
+estimate, and the strobe delay of each pin at 20 codes (the others composed). A fit run is reused by the other bench at the same corner when nothing that decides it differs
+(benches/runcache.py): the project's rule is that benches share no runs, and the store is not removed yet.
 
-Model figures of the clean-clone CI run at commit aabe9db (2026-12-19, bench `model` at tt, ss and ff; the
-parameters fitted at each corner from schematic block simulations, the codes those that the logic trained on the
-model):
+Model figures of the clean-clone CI run at commit 391ffd7 (2026-12-20, bench `model` at tt, ss and ff; the
+parameters fitted at each corner from block simulations of the extracted sampler, the other cells schematics; the
+codes those that the logic trained on the model; bench `model` took 8, 6 and 4 of its 8 fit runs from bench `lane`'s
+identical runs at the same corner, benches/runcache.py):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| trained vref / delay / DFE code / trims 0..3 | 25 / 40 / 2 / 16, 16, 16, 16 | 24 / 24 / 2 / 17, 17, 17, 17 | 26 / 45 / 2 / 17, 17, 17, 17 |
-| eye height after DFE, race-aware, worst sampler, mV (row eye_height, at least 60) | 184.9 | 163.5 | 177.1 |
-| eye width, race-aware, UI (row eye_width, at least 0.4) | 0.930 | 0.926 | 0.926 |
-| memoryless model's eye height, mV / width, UI | 184.9 / 0.930 | 163.5 / 0.926 | 177.1 / 0.926 |
-| predicted vertical margin at the trained delay, vref codes (mV) | 10..40 (156.5) | 10..39 (143.7) | 12..40 (153.4) |
-| voltage margin at 1e-12, estimate, mV (stretch) | 181.6 | 159.5 | 173.8 |
-| timing margin at 1e-12, estimate, UI (stretch) | 0.789 | 0.785 | 0.785 |
-| noise assumed, uV rms (kT/C estimate) / jitter assumed, ps rms | 235 / 5 | 281 / 5 | 235 / 5 |
-| h1 at the budget's instant, mV | 49.2 | 50.3 | 56.6 |
+| trained vref / delay / DFE code / trims 0..3 | 26 / 40 / 2 / 18, 18, 18, 18 | 24 / 22 / 3 / 18, 18, 18, 18 | 27 / 45 / 2 / 18, 18, 18, 18 |
+| eye height after DFE, race-aware, worst sampler, mV (row eye_height, at least 60) | 179.7 | 165.4 | 173.7 |
+| eye width, race-aware, UI (row eye_width, at least 0.4) | 0.928 | 0.929 | 0.924 |
+| memoryless model's eye height, mV / width, UI | 179.7 / 0.928 | 165.4 / 0.929 | 173.7 / 0.924 |
+| predicted vertical margin at the trained delay, vref codes (mV) | 10..43 (172.2) | 10..39 (143.7) | 12..43 (169.8) |
+| voltage margin at 1e-12, estimate, mV (stretch) | 177.2 | 162.2 | 171.2 |
+| timing margin at 1e-12, estimate, UI (stretch) | 0.787 | 0.788 | 0.783 |
+| noise assumed, uV rms (kT/C estimate) / jitter assumed, ps rms | 181 / 5 | 227 / 5 | 177 / 5 |
+| h1 at the budget's instant, mV | 50.6 | 49.2 | 55.7 |
 
 The 1e-12 margins are estimates: the noise is a kT/C estimate of the integrating nodes over the stage's gain (no
 noise was simulated; ngspice's devices are silent in transient), the jitter an assumed 5 ps rms (DRAM strobe and
@@ -170,26 +180,26 @@ the strobe path's supply noise together, not simulated).
 
 ## The lane
 
-The clean-clone CI run at commit aabe9db (2026-12-19, bench `lane`, schematic, every block transistors): at each
-corner the model stage fitted the model and the logic trained on it; then PRBS7 (seed 0x5A) at 2 Gb/s from the
-DRAM driver model through the channel and pads with the trained codes (every code, the four trims and the DFE code
-included; the DQS inputs start balanced, as a strobe that has been running), the captured words compared bit by bit
-with those sent, and the margin runs: short runs of the model's worst-case patterns (each on all four samplers) at
-vref codes near the model's predicted edges, on the whole receiver.
+The clean-clone CI run at commit 391ffd7 (2026-12-20, bench `lane`, every block transistors, the sampler its
+extraction): at each corner the model stage fitted the model and the logic trained on it; then PRBS7 (seed 0x5A) at 2
+Gb/s from the DRAM driver model through the channel and pads with the trained codes (every code, the four trims and
+the DFE code included; the DQS inputs start balanced, as a strobe that has been running), the captured words
+compared bit by bit with those sent, and the margin runs: short runs of the model's worst-case patterns (each on all
+four samplers) at vref codes near the model's predicted edges, on the whole receiver.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| trained vref / delay / DFE code / trims 0..3 | 25 / 40 / 2 / 16, 16, 16, 16 | 24 / 24 / 2 / 17, 17, 17, 17 | 26 / 45 / 2 / 17, 17, 17, 17 |
+| trained vref / delay / DFE code / trims 0..3 | 26 / 40 / 2 / 18, 18, 18, 18 | 24 / 22 / 3 / 18, 18, 18, 18 | 27 / 45 / 2 / 18, 18, 18, 18 |
 | bits counted / bit errors (PRBS7 at 2 Gb/s, transistors) | 264 / 0 | 264 / 0 | 264 / 0 |
-| latency, pad crossing of a word's last bit to the valid word, ns | 3.153 | 3.317 | 3.020 |
-| energy, receiver, Vref and strobe path, pJ/bit | 2.835 | 2.509 | 3.420 |
-| vertical margin at the trained delay on transistors, vref codes (mV) | 12..40 (146.0) | 12..39 (133.7) | 15..40 (137.0) |
-| the model's, vref codes (mV); model error, % (row model_agreement, at most 20) | 10..40 (156.5); 7.21 | 10..39 (143.7); 7.52 | 12..40 (153.4); 12.00 |
-| memoryless model's error, % | 7.21 | 7.52 | 12.00 |
-| margin runs (bound 12), CPU s in all | 8, 2549 | 8, 2381 | 8, 2671 |
-| sample_offset_ps: effective sampling instant less the eye centre at the sampler input, worst of four | -34.2 | -24.3 | -76.1 |
-| eye at the sampler input split by the previous bit, worst sampler, mV | 200.1 | 178.7 | 199.7 |
-| PRBS run's CPU seconds a bit | 2.78 | 2.57 | 3.00 |
+| latency, pad crossing of a word's last bit to the valid word, ns | 3.159 | 3.290 | 3.024 |
+| energy, receiver, Vref and strobe path, pJ/bit | 3.073 | 2.736 | 3.679 |
+| vertical margin at the trained delay on transistors, vref codes (mV) | 13..42 (150.9) | 13..39 (128.5) | 15..41 (142.1) |
+| the model's, vref codes (mV); model error, % (row model_agreement, at most 20) | 10..43 (172.2); 14.07 | 10..39 (143.7); 11.86 | 12..43 (169.8); 19.55 |
+| memoryless model's error, % | 14.07 | 11.86 | 19.55 |
+| margin runs (bound 12), CPU s in all | 7, 2548 | 7, 2355 | 8, 3134 |
+| sample_offset_ps: effective sampling instant less the eye centre at the sampler input, worst of four | -22.7 | -40.6 | -67.2 |
+| eye at the sampler input split by the previous bit, worst sampler, mV | 202.2 | 173.6 | 202.0 |
+| PRBS run's CPU seconds a bit | 3.33 | 3.09 | 3.43 |
 
 A few hundred bits with no error prove no low error rate: they show the lane closes at each corner on the trained
 codes.
@@ -198,7 +208,7 @@ codes.
 
 | part | current | note |
 |---|---|---|
-| four samplers | 4 x 84 uA from VDD | benches/sampler_race.sp, sampler 0 (83a8ad9) |
+| four samplers | 4 x 137 uA from VDD (extracted; 4 x 111 uA on the schematic) | benches/sampler_race.sp, sampler 0 (CI run at 391ffd7; schematic 313683e) |
 | dqs_rx | 0.84 mA | strobe notes, clocked (first cut; the cell is the same device for device plus wire loads) |
 | dly_line | 0.59 mA (code 0) .. 1.13 mA (code 63) | strobe_delay (0231471) |
 | div4ph | 0.41 mA | div4ph (c62d511) |
@@ -207,19 +217,22 @@ codes.
 | vref_ladder | 40.3 uA from VDDQ | vref_ladder (da7d040) |
 
 The lane's energy per bit (the README's table) is the charge drawn from VDD and VDDQ by the whole receiver during the
-counted bits, over the bits counted. It does not include the ODT's dissipation (about 1 pJ/bit at tt: the DQ high
+counted bits, over the bits counted. It does not include the ODT's dissipation (0.346^2 / 60 x 1/2 x 500 ps = 0.50 pJ/bit at tt: the DQ high
 level across 60 ohm half the time), which the DRAM's driver supplies from its own VDDQ.
 
 ## Known limitations
 
-- The direct tap's race costs nothing in this design at 2 Gb/s: the model charges it, and the race-aware and
-  memoryless eyes are equal at every corner (the tap is settled about 250 ps before the next sampler's instant).
+- The direct tap's race cost nothing in the CI run at 2 Gb/s: the model charges it, and the race-aware and
+  memoryless eyes are equal at every corner. On the extracted sampler the 20 mV decision's tap is settled 420 ps
+  after the clock at ss, about 80 ps before the next sampler's instant; a 0.1 mV decision's gates cross half
+  their swing at 526 ps there (sampler_race's table), so only decisions that close to the threshold are late.
 - The model does not carry the samplers' kickback on vref that depends on the previous decisions (about 1 mV peak to
   peak on benches/vref_ladder.sp), the pulse's tail beyond 17 UI (15.9 mV in sum at tt, 14.0 at ss, 22.4 at ff: a
-  long run of 1s raises a following 0 by up to that; its low vref edge lies about 2 codes (tt, ss) to 3 (ff) below
-  the transistors', docs/notes/model.md failure 12), or mismatch between the lane's four samplers (they are the same
+  long run of 1s raises a following 0 by up to that; on the extracted sampler (CI run at 391ffd7) the model's lowest passing
+  vref code lies 3 codes below the transistors' at tt, ss and ff and its highest 1, 0 and 2 codes above,
+  docs/notes/model.md failure 12), or mismatch between the lane's four samplers (they are the same
   cell without mismatch). Its trim and aperture decks hold the DFE inputs low (dfep = dfen = 0), which with the
-  NOR-gated steering turns the DFE current off; in operation one half conducts (model_taps.sp's mid-points carry
+  OAI21-gated DFE units turns every unit off; in operation one side's units conduct (model_taps.sp's mid-points carry
   the DFE's own shift). The trims' input-referred steps are taken at the lane's common mode only.
 - A sampler's threshold moves with its own previous decision (found in benches/model_taps.sp on the extracted
   sampler: a trial that follows the same sampler's own 1 sits up to 0.94 mV higher at tt and 2.81 mV at ss than one
@@ -284,13 +297,14 @@ cells in a 455.975 um square block; the CI run's figures are in the README's tab
 - docs/plots/margin_map_tt.png: the margin map (Shmoo) at tt that the logic wrote on the model (its register
   read-out: each delay column's longest passing vref run), the model's worst-case map outlined, the trained centre
   and the model's predicted edges marked, and the transistor lane's margin runs at the trained delay (passing and
-  failing vref codes) drawn on it (docs/plots/plot_margin_map.py, from benches model and lane at tt of the CI run at
-  aabe9db, the training's record taken from the stage's train_raw.json; model, logic and schematic).
+  failing vref codes) drawn on it (docs/plots/plot_margin_map.py, from bench lane at tt of the CI run at 391ffd7,
+  the training's record taken from the stage's train_raw.json; model of the extracted sampler, logic, and the lane
+  on the extracted sampler).
 - docs/plots/training_tt.png: the logic's training trace on the model at tt, vref and delay codes against the clk
   cycle (docs/plots/plot_training.py, the same run's training record; logic on the model).
 - docs/plots/bathtub_tt.png: the model's bathtub at the trained codes, an estimate with the stated noise and jitter
   (docs/plots/plot_bathtub.py, the same run; model).
 - docs/plots/eye_tt.png: the eye at the sampler input from the transistor lane at tt with the trained codes (vref
-  25, delay 40, DFE 2, trims 16), folded on each sampler's clock pin edge, with the effective sampling instant
-  (docs/plots/plot_eye.py, the PRBS run of the CI run at aabe9db; schematic). The samplers take the bit about 34 ps
-  before the eye's horizontal centre (sample_offset_ps).
+  26, delay 40, DFE 2, trims 18), folded on each sampler's clock pin edge, with the effective sampling instant
+  (docs/plots/plot_eye.py, the PRBS run of the CI run at 391ffd7; the extracted sampler among schematic cells). The
+  samplers take the bit about 23 ps before the eye's horizontal centre (sample_offset_ps).
