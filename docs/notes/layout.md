@@ -594,3 +594,10 @@ run signoff/sampler.toml --only faults` passes (the fault caught).
 - Since commit 3b64e0f signoff/igmara.toml simulates this extraction in the lane, the model's fit and the
   sampler benches (the sampler's [[cell]] has its layout key); the README and the datasheet give its figures
   from the CI run that they name.
+
+### The whole configuration in CI (layout of ded5e0b, decks of 391ffd7)
+
+The clean-clone CI run at 391ffd7 (2026-12-20, README "Results") ran `signoff run signoff/sampler.toml` whole:
+lock, DRC, LVS, pex PASS; spec PASS, dfe_race_extracted 328.73 / 420.38 / 264.02 ps at tt / ss / ff (at most 450;
+benches/sampler_race.sp in its form with the ladder's Thevenin network and predicted bisection windows); faults
+PASS (layout_xp_via_missing caught by LVS); SIGNOFF PASS. Area 861.84 um2, wiring 260.9 fF in all.
