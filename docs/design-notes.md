@@ -124,7 +124,8 @@ Each entry is written out with its figures in the block's record (docs/notes/); 
   transient, 4 ns a code (same figures within 0.53 ps a code at tt; docs/notes/strobe.md), about 3 minutes a
   corner, and about 1.5 with the sampler clock loads as their measured pin charge (the steps and range within
   0.1 ps at tt); the lane's delay search steps its codes in two full-receiver transients (25 and 21 ns); and every
-  simulation uses ngspice's KLU solver (about 30 % faster, same answers). The lane now takes about 12 minutes a
+  simulation uses ngspice's KLU solver (50 s against 71 s for a 16 ns transient of the full receiver, same answers;
+  docs/notes/strobe.md). The lane now takes about 12 minutes a
   corner. The CI check is run with `taskset -c 0,1` (signoff takes its job count from the cores it may use).
 - **CI over its bound on two cores (open).** With the model's fit at every corner in benches `model` and `lane`
   and in the model fault, the 20 offset samples of four samplers on the real ladder, and the lane's margin runs, CI
