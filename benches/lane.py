@@ -64,7 +64,6 @@ sys.path.insert(0, HERE)
 sys.path.insert(0, ROOT)
 
 import capture as cap  # noqa: E402
-import runcache  # noqa: E402
 import stimulus  # noqa: E402
 
 UI = 500e-12
@@ -90,7 +89,6 @@ T0 = 100e-12               # bit k of every stimulus occupies [T0 + k UI, T0 + (
 R_SRC = 50.0               # source impedance of every stimulus
 MARGIN_BOUND = 12          # most margin runs a corner (both edges together)
 ROUND_PER_EDGE = 2         # most runs a round for one edge
-RUN_STORE = os.path.join(ROOT, "build", "simcache")   # kept fit runs (benches/runcache.py), never committed
 MAX_JOBS = 4               # most ngspice runs at once (each single-threaded, in its own folder), and the runs a round
 MARGIN_BLOCK = 17          # bits of a worst-case pattern kept: its last 17 (1 modulo 4, so the copies start on the
                            # four samplers in turn)
@@ -140,7 +138,6 @@ class Runner:
         self.standins = standins
         self.vdd, self.vddq, self.vdd2 = vdd, vddq, vdd2
         self.cpu = {}
-        self.reused = {}
         os.makedirs(folder, exist_ok=True)
 
     def includes(self):
@@ -153,41 +150,11 @@ class Runner:
                   (["common.sp"] + [f"{c}.sp" for c in self.standins] if self.standins else [])]
         return files + [os.path.join(ROOT, "fixture", "dq_link.sp"), os.path.join(ROOT, "spice", "igmara_rx.sp")]
 
-    def run(self, name, body, reuse=False):
-        """Run one deck in its own folder to its end; returns (folder, its stdout and stderr). No run is stopped
-        after a time: the bench's `minutes` in signoff/igmara.toml is the one wall-clock bound. reuse: take the files of an
-        identical run kept in RUN_STORE (benches/runcache.py) when there is one, and keep this run's otherwise; a
-        reused run counts 0 CPU seconds and is listed in self.reused."""
-        if not reuse:
-            return self._run(name, body)
-        try:
-            key = runcache.run_key(SPICEINIT.format(root=ROOT), body, self.include_files(), ROOT)
-        except runcache.CacheKeyError as e:
-            print(f"note: run {name} is not reused: {e}", file=sys.stderr)
-            return self._run(name, body)
-        store = runcache.Store(RUN_STORE)
-        lock = store.lock(key)
-        try:
-            d = os.path.join(self.folder, name)
-            rec = store.fetch(key, d)
-            if rec is not None:
-                self.cpu[name] = 0.0
-                self.reused[name] = key
-                with open(os.path.join(d, "reused.txt"), "w") as f:
-                    f.write(f"files of an identical run (key {key}, {rec.get('cpu_s', '?')} CPU s when it ran) "
-                            f"from {RUN_STORE}\n")
-                with open(os.path.join(d, "run.log")) as f:
-                    log = f.read()
-                with open(os.path.join(d, "run.err")) as f:
-                    log += f.read()
-                return d, log
-            d, log = self._run(name, body)
-            files = [n for n in os.listdir(d)
-                     if n not in (".spiceinit", "run.sp") and os.path.isfile(os.path.join(d, n))]
-            store.keep(key, d, files, {"name": name, "cpu_s": f"{self.cpu[name]:.2f}"})
-            return d, log
-        finally:
-            lock.close()
+    def run(self, name, body):
+        """Run one deck in its own folder to its end; returns (folder, its stdout and stderr). Every run is
+        simulated: no bench takes another's results, and nothing is kept for reuse. No run is stopped after a time:
+        the bench's `minutes` in signoff/igmara.toml is the one wall-clock bound."""
+        return self._run(name, body)
 
     def _run(self, name, body):
         d = os.path.join(self.folder, name)
@@ -219,7 +186,7 @@ class Runner:
 
     def run_bench_deck(self, name, deck_path, params=None):
         """Run one of the project's bench decks at this corner, as signoff runs it: its title dropped, the corner
-        header and the cells included ahead of it; an identical run kept before is reused (run). params: deck
+        header and the cells included ahead of it, simulated here (run). params: deck
         parameters to set, {name: value}, each on the deck's own `.param name = value` line (set_deck_params).
         Returns its printed figures."""
         with open(os.path.join(ROOT, deck_path)) as f:
@@ -227,7 +194,7 @@ class Runner:
         body = "\n".join(ln for ln in lines[1:] if ln.strip().lower() != ".end")
         if params:
             body = set_deck_params(body, params)
-        _, log = self.run(name, body, reuse=True)
+        _, log = self.run(name, body)
         return figures(log)
 
 

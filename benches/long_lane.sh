@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # make long-lane: the transistor lane at tt with the codes that the logic trains on the model, carrying a PRBS run of
 # at least BITS counted bits (default 2000) and no margin search; a longer sweep than CI's 264 bits.
-#  1. `signoff sim signoff/igmara.toml model --corner tt`: the model stage (its fit reused where kept before), which
+#  1. `signoff sim signoff/igmara.toml model --corner tt`: the model stage (its own fit), which
 #     leaves the corner header, the cells' netlist and model_stage.json (the trained codes, the model's parameters);
 #  2. benches/lane.py lane (development flags: --codes from that record, --aperture-ps from its parameters, --bits,
 #     --prbs-only) on copies of that header and netlist in build/long_lane, one ngspice run.

@@ -368,7 +368,7 @@ def fit(runner, temp_c, corner, parallel=PARALLEL_RUNS):
         "vref": ("model_fit_vref", "benches/model_vref.sp"),
     }
     print(f"fit: {len(jobs)} block runs at {corner} ({', '.join(n for n, _ in jobs.values())}), at most "
-          f"{parallel} at once; an identical run kept from before is reused", file=sys.stderr, flush=True)
+          f"{parallel} at once, each simulated here", file=sys.stderr, flush=True)
     done = []
 
     def one(name, deck):
@@ -429,12 +429,8 @@ def fit(runner, temp_c, corner, parallel=PARALLEL_RUNS):
                              "dly_c{code}_p{k}_ps, the other codes composed (model/fit.py strobe_from_groups)")
     p["sources"] = src
     p["figures"] = {"noise_gain": gain, "noise_cint_ff": cint, "temp_c": temp_c}
-    # fit_cpu_s: the CPU seconds of this fit's runs; a run that reused an identical earlier run's files (benches/lane.py
-    # Runner.run, benches/runcache.py) counts 0, and the reused runs are listed as fit_reused_runs
+    # fit_cpu_s: the CPU seconds of this fit's runs (each simulated by this fit)
     cpu = getattr(runner, "cpu", None)
     if isinstance(cpu, dict) and all(n in cpu for n, _ in jobs.values()):
         p["figures"]["fit_cpu_s"] = float(sum(cpu[n] for n, _ in jobs.values()))
-    reused = getattr(runner, "reused", None)
-    if isinstance(reused, dict):
-        p["figures"]["fit_reused_runs"] = float(sum(1 for n, _ in jobs.values() if n in reused))
     return validate(p)

@@ -208,7 +208,7 @@ def _stage(runner, rundir, corner, temp_c):
         raise StageError(f"the training ran at DFE code {codes['dfe']}, the budget chose {dfe}")
     out = stage_figures(params, codes)
     out["figures"]["dfe_h1_mv"] = budget.h1_at(params, budget.sampling_code(params)) * 1e3
-    for k in ("fit_cpu_s", "fit_reused_runs"):
+    for k in ("fit_cpu_s",):
         if k in params.get("figures", {}):
             out["figures"][k] = float(params["figures"][k])
     out.update({"params": params, "params_path": params_path, "codes": codes, "training": rec})

@@ -570,7 +570,7 @@ def test_run_bench_deck_sets_the_race_deck_parameter(tmp_path):
     h = _empty(tmp_path)
     r = lane.Runner(str(tmp_path / "runs"), h, h, [], 1.8, 0.6, 1.8)
     sent = {}
-    r.run = lambda name, body, reuse=False: (sent.update(body=body), ("", "x_ps = 1.5\n"))[1]
+    r.run = lambda name, body: (sent.update(body=body), ("", "x_ps = 1.5\n"))[1]
     assert r.run_bench_deck("race", "benches/sampler_race.sp", params={"racefit": 1}) == {"x_ps": 1.5}
     lines = sent["body"].splitlines()
     assert lines.count(".param racefit = 1") == 1 and not any(ln.startswith(".param racefit = 0") for ln in lines)

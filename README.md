@@ -60,8 +60,12 @@ sampler with schematic clock buffers and latches. The eye and margin rows are fr
 at each corner from block simulations of the extracted sampler; the logic rows from the RTL in Icarus; the flow rows
 from the routed logic (OpenROAD, OpenSTA with one corner's Liberty at a time). In this run bench `model` took 8, 6
 and 4 of its 8 fit runs at tt, ss and ff from the identical runs of bench `lane` at the same corner, and the lane 2
-and 4 at ss and ff from the model's (benches/runcache.py): those rows' figures are the same simulations, not two;
-the project's rule is that benches share no runs, and removing the store is not done yet. The lane's 264 bits with
+and 4 at ss and ff from the model's, through a store of kept runs (benches/runcache.py): those rows' figures are the
+same simulations, not two. The project's rule is that benches share no runs; the store was removed after this run
+(benches/runcache.py is gone: every bench and fault copy now simulates all that it reports), which adds
+about 75 CPU minutes to a CI run (the runs that were reused) and no CI run was made since; the decks are the same,
+so the figures of a run without the store are expected to equal these (ngspice is deterministic on one input), not
+yet shown. The lane's 264 bits with
 no error at each corner prove no low error rate (`make long-lane`: 0 errors in 2008 bits at tt, on the schematic
 sampler, docs/sweeps/long_lane_tt.txt), and the 1e-12 margins are estimates with the model's stated noise (a kT/C
 estimate) and jitter (an assumed 5 ps rms) (docs/datasheet.md).

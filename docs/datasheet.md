@@ -154,13 +154,13 @@ block simulations at the corner, made by the model bench and the lane through $S
 (benches/model_*.sp): the link's pulse into the receiver's input, the DC levels, vref per code, the DFE tap and
 mid-point per code and against the common mode (model_taps.sp, in steady state), the trim shift per code (twelve
 codes, the others composed), the decision time against overdrive and the tap's rise, the aperture, a noise
-estimate, and the strobe delay of each pin at 20 codes (the others composed). A fit run is reused by the other bench at the same corner when nothing that decides it differs
-(benches/runcache.py): the project's rule is that benches share no runs, and the store is not removed yet.
+estimate, and the strobe delay of each pin at 20 codes (the others composed). Every fit run is simulated by the bench that reports it (the store of kept runs that let benches `model` and `lane`
+share identical runs, benches/runcache.py, was removed after the CI run below).
 
 Model figures of the clean-clone CI run at commit 391ffd7 (2026-12-20, bench `model` at tt, ss and ff; the
 parameters fitted at each corner from block simulations of the extracted sampler, the other cells schematics; the
 codes those that the logic trained on the model; bench `model` took 8, 6 and 4 of its 8 fit runs from bench `lane`'s
-identical runs at the same corner, benches/runcache.py):
+identical runs at the same corner, through the store of kept runs since removed):
 
 | figure | tt | ss | ff |
 |---|---|---|---|

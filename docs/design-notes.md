@@ -200,7 +200,9 @@ Each entry is written out with its figures in the block's record (docs/notes/); 
   sampler needs it, its residual from +-4.5 mV (200 CPU s a sample at tt, 443 before, every figure the same on
   six samples); the margin search's first round straddling each predicted edge (7 runs, not 10, for the
   extracted tt lane's edges); the two signoff configurations side by side in .ci/run; bench flow's bound 90
-  minutes. Not done here: the fit's runs still shared between benches model and lane through benches/runcache.py.
+  minutes. Afterwards (after the CI run at 391ffd7) the store of kept runs, benches/runcache.py, was removed: in
+  that run bench model had taken 8, 6 and 4 of its 8 fit runs from bench lane's at tt, ss and ff, against the rule
+  that benches share no runs; every bench now simulates its own fit (about 75 CPU minutes more a CI run).
 
 ## Attempts at rows not met
 
