@@ -56,7 +56,7 @@ lane: venv netlist
 	@bash lane/follow.sh lane $(CORNER)
 
 # Longer sweeps than CI's, each committing its result file under docs/sweeps/ (failures too):
-# the tt lane with trained codes and at least 2,000 PRBS7 bits (about 2.5 CPU hours, one ngspice run)
+# the tt lane with trained codes and at least 2,000 PRBS7 bits (3,988 CPU s measured for 2,054 bit times at c703260, one ngspice run: docs/sweeps/long_lane_tt.txt)
 long-lane: venv netlist
 	bash sweeps/long_lane.sh
 

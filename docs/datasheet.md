@@ -117,10 +117,10 @@ schematics.
 | sampler | the same, extracted | -0.8 .. 141.8 | -2.6 .. 127.1 | 0.1 .. 156.4 | sampler_dfe (CI run at 391ffd7) |
 | sampler | DFE tap range / least step, mV; tap_wire_sens_pct (code 2, 5 fF more on dip and din_): schematic | 138.4 / 19.3; +2.8 | 125.8 / 16.4; +4.4 | 151.1 / 21.1; +5.9 | sampler_dfe --schematic (313683e) |
 | sampler | the same, extracted | 142.6 / 18.2; +4.5 | 129.8 / 16.4; +6.0 | 156.4 / 21.7; +4.6 | sampler_dfe (CI run at 391ffd7) |
-| sampler | residual offset, worst of 4 samplers x 20 mismatch samples, mV; calibration failures: extracted | 5.625; 0 | not run on this version (make offset-corners) | not run on this version (make offset-corners) | sampler_offset (CI run at 391ffd7; raw offsets not measured in that run) |
+| sampler | residual offset, worst of 4 samplers x 20 mismatch samples, mV; calibration failures: extracted | 5.625; 0 | not run on the extraction (make offset-corners ran on the schematic sampler at c703260: docs/sweeps/offset_ss_ff.txt) | not run on the extraction (the same) | sampler_offset (CI run at 391ffd7; raw offsets not measured in that run) |
 | sampler | supply current, one sampler, mean over a clock period, uA: schematic / extracted | 111.3 / 137.1 | 112.1 / 136.4 | 117.3 / 144.2 | sampler_race (313683e schematic; CI run extracted) |
 | sampler | trim step, mV: extracted | - | about 1.5 (-23.4 at code 15 .. +21.0 at code 31, -2.3 at s = 0) | - | model_trim at ss (a09eaef) |
-| srlatch | s to q / r to q, ps | 44 / 50 | 59 / 63 | 34 / 42 | demux12 (first cut; the cell is the same device for device) |
+| srlatch | s to q / r to q, ps | 44 / 50 | 59 / 63 | 34 / 42 | demux12 (837defe, first cut; the cell is the same device for device) |
 | demux12 | PRBS7 bits wrong / checked; stage-A setup / hold, ns | 0 / 184; 0.650 / 0.847 | 0 / 184; 0.635 / 0.861 | 0 / 184; 0.658 / 0.839 | demux12 (41a9f0d) |
 | dqs_rx + dly_line | duty cycle at the line's output, code 0 | 50.52 % | 49.16 % | 51.17 % | strobe_delay (0231471) |
 | strobe path | delay pad to sampler clock pin, code 0 / 63, ps | 2165 / 2984 | 2806 / 3889 | 1708 / 2301 | strobe_delay (0231471) |
@@ -130,7 +130,7 @@ schematics.
 | div4ph | strobe cycles until the four phases are in order after a code change / from any start state | 3 / 2 | 4 / 2 | 2 / 2 | div4ph_codestep (e0f0b52) |
 | clkbuf | edge at the sampler pin 20-80 %, rise / fall, ps | 39.9 / 33.9 | 47.8 / 42.9 | 34.0 / 28.9 | div4ph (c62d511) |
 
-The CI run that the README's table names gives the locked rows of these benches again on this version
+The CI run that the README's table names gives the locked rows of these benches again on the commit that it names
 (sampler_offset with its 20 samples at tt, sampler_dfe, sampler_race at ss, strobe_delay); its figures are in the
 README's table and in "Sign-off rows".
 
@@ -209,11 +209,11 @@ codes.
 | part | current | note |
 |---|---|---|
 | four samplers | 4 x 137 uA from VDD (extracted; 4 x 111 uA on the schematic) | benches/sampler_race.sp, sampler 0 (CI run at 391ffd7; schematic 313683e) |
-| dqs_rx | 0.84 mA | strobe notes, clocked (first cut; the cell is the same device for device plus wire loads) |
+| dqs_rx | 0.84 mA | strobe notes, clocked (b2330a6, first cut; the cell is the same device for device plus wire loads) |
 | dly_line | 0.59 mA (code 0) .. 1.13 mA (code 63) | strobe_delay (0231471) |
 | div4ph | 0.41 mA | div4ph (c62d511) |
 | four clkbufs | about 0.5 mA | strobe_delay |
-| demux12 and four srlatch | 0.10 mA and 0.03 mA | demux12 bench (first cut) |
+| demux12 and four srlatch | 0.10 mA and 0.03 mA | demux12 bench (837defe, first cut) |
 | vref_ladder | 40.3 uA from VDDQ | vref_ladder (da7d040) |
 
 The lane's energy per bit (the README's table) is the charge drawn from VDD and VDDQ by the whole receiver during the
@@ -262,7 +262,7 @@ simulate this extraction; signoff/sampler.toml judges the drawn cell alone (DRC,
 the row dfe_race_extracted at tt, ss and ff).
 
 Extracted wiring capacitance per net (`make wiring-caps`: signoff extract, then layout/wiring_caps.py on the
-extracted netlist; the layout of this version, 2026-12-20), each capacitor of the extraction counted once on each
+extracted netlist; layout/sampler.tcl at ded5e0b, 2026-12-20), each capacitor of the extraction counted once on each
 net it touches:
 
 | net | wiring, fF | goal, fF |

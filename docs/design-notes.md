@@ -124,8 +124,8 @@ Each entry is written out with its figures in the block's record (docs/notes/); 
   transient, 4 ns a code (same figures within 0.53 ps a code at tt; docs/notes/strobe.md), about 3 minutes a
   corner, and about 1.5 with the sampler clock loads as their measured pin charge (the steps and range within
   0.1 ps at tt); the lane's delay search steps its codes in two full-receiver transients (25 and 21 ns); and every
-  simulation uses ngspice's KLU solver (50 s against 71 s for a 16 ns transient of the full receiver, same answers;
-  docs/notes/strobe.md). The lane now takes about 12 minutes a
+  simulation uses ngspice's KLU solver (50 s against 71 s for a 16 ns transient of the full receiver at 7bf84ef, 2026-12-19,
+  same answers; docs/notes/strobe.md). The lane now takes about 12 minutes a
   corner. The CI check is run with `taskset -c 0,1` (signoff takes its job count from the cores it may use).
 - **CI over its bound on two cores (open).** With the model's fit at every corner in benches `model` and `lane`
   and in the model fault, the 20 offset samples of four samplers on the real ladder, and the lane's margin runs, CI
@@ -151,7 +151,7 @@ Each entry is written out with its figures in the block's record (docs/notes/); 
   fewer offset bisection steps (which would change that bench's method).
 
 - **CI's CPU time, third pass (2026-12-19 evening; the two-core bound still not met).** Measured costs that set
-  the floor, from runs of this evening on this machine: a sample of sampler_offset 190 to 250 CPU s (was 250 to
+  the floor, from runs on this machine on the evening of 2026-12-19 (commits up to 21b0f91): a sample of sampler_offset 190 to 250 CPU s (was 250 to
   400), the lane's PRBS run 603 CPU s at tt (1.95 CPU s a bit time), a margin run with four copies of the
   worst-case block about 290 CPU s, the fit 781 CPU s at tt (model_taps 389, model_strobe 179, model_trim 92,
   model_pulse 78), strobe_delay 318 CPU s at tt. Done: sampler_offset's raw offsets by a 5 mV bracket (4

@@ -15,7 +15,7 @@ from the schematics (transistors, estimated wire loads), not from a layout.
   same loads. A local clock path (NAND gate with the enable, then separate 3-stage ck and ckb drivers,
   cross-coupled) and an enable latch that opens the clock gate only while clk is low after rstb rises. Reset state:
   ph0 = 0, ph90 = 0, ph180 = 1, ph270 = 1.
-- Self-correction (this version): each flip-flop's data is its ring predecessor corrected by the other rail,
+- Self-correction (c62d511 on): each flip-flop's data is its ring predecessor corrected by the other rail,
   A0.d = NAND(mc_B1, m_B0), A1.d = NOR(mc_B0, m_B1), B0.d = NAND(mc_A0, m_A1), B1.d = NOR(mc_A1, m_A0), where m is a
   flip-flop's master node and mc = INV(m) (a small inverter inside div4ph_ff). While the two rails disagree (the
   legal ring) each d equals its predecessor exactly; when they agree (0000, 1111 or any pattern with q1 = q3 or
@@ -46,7 +46,7 @@ divider, same bench: +0.1 / +1.8 ps), and adding only the ck, ckb and y loads to
 spacing error from 1.3 to 3.4 ps at tt (failure 10 below). The clock NAND's pull-up (MG1p/MG2p) went from 1.95 to
 2.05 um to bring it back.
 
-## Figures (benches/div4ph.sp), this version
+## Figures (benches/div4ph.sp), the self-correcting divider (c62d511)
 
 `signoff sim signoff/igmara.toml div4ph --corner C` at commit c62d511 (schematic), against the same bench on the
 previous divider (commit b346f67, run the same day with the same bench; the first version's table further down was
@@ -163,7 +163,7 @@ outside the drawing's extent: the supply pins sit above each comment block so th
    but 129 / 131 ps of delay (its first stage at a fan-out of 6). Fix: first stage N 4 / P 8 (15 fF input), final
    N 12 / P 27 (P/N 2.25 equalises rising and falling delay: 103.5 / 103.1 ps), div4ph's driver N 1.8 / P 2.8.
 
-## Failures and fixes of this version (in order)
+## Failures and fixes of the self-correcting divider (c62d511, in order)
 
 7. Correction gates on the q outputs (A0.d = NAND(o3, q1) with o = the output buffer's first inverter, and so on):
    spacing error 7.8 ps at tt (ph270 late). Cause, found with the gates kept as loads only (data from the old

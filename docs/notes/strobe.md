@@ -126,7 +126,8 @@ passes the low level fully), the measured edge left the line 0.1 ns or more befo
 edge (ck0 or ck180, both sampler clock pins with the same loads) follows within 0.8 ns, and the same pin rises at
 every code. The [spice] option klu (ngspice's KLU solver) is set for every simulation of the project: on the
 lane's full receiver it gave the same edge times to the last printed digit as the default solver, in 50 s
-against 71 s for a 16 ns transient (two runs at once here).
+against 71 s for a 16 ns transient (two runs at once, at 7bf84ef on 2026-12-19; the saving, about 30 %, is that
+one run's).
 
 First try: a 263 ns transient; at tt, code 63's ck0 edge (the pin that did not rise from the measured edge)
 came after the end, its measure failed and kept the value of code 62 (ngspice keeps a vector when its measure
