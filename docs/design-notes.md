@@ -266,3 +266,17 @@ Each entry is written out with its figures in the block's record (docs/notes/); 
   2 codes (tt, ss) to 3 (ff) below the transistors'. Next: the far tail charged for the patterns that a map is
   measured on (PRBS7's density) beside the worst case. The CI run that the README names gives the figures of the
   model as committed.
+- **sample_offset_ps, attempt 1 (analysis of the saved lane runs, 2026-12-21; not met, no change landed).** The
+  figure is -22.66 / -40.57 / -67.21 ps at tt / ss / ff (signoff sim runs of bench lane saved in the main checkout,
+  2026-12-20). Each corner's figure was split into four parts (docs/notes/lane.md, "The sampling instant at each
+  corner"): the training's choice of code against the model's own eye (-16.8 / -15.4 / -63.7 ps, sampler 0), the
+  eye after the DFE against the crossings' eye that the figure takes (-11.5 / -20.1 / -12.8), the strobe path in
+  the lane against its fit (+6.0 / +0.5 / +7.4, measured on each run's deck rerun to 50 ns with the DQS pads
+  saved) and the eye's time frame (+1.6 / +0.4 / +2.7); they add up to the figures within 2 ps. The aperture
+  cancels (the lane adds the model's). At ff the centre rule's run of delay codes is cut at code 63: the 64 codes
+  span 592 ps there (1.18 UI), and the map holds no whole eye. Estimated for other rules (the figure moved by the
+  strobe fit's steps): columns at least half the tallest's height, +13.2 / -25.1 / -27.1 ps on the logic's maps
+  (codes 42 / 23 / 49) and +13.2 / -8.7 / -19.0 on the model's (42 / 24 / 50); the closed band's middle plus half
+  a UI on the model's delays, -7.1 / -25.1 / -6.7 (41 / 23 / 51). The codes within 20 ps are 41..42, 24..25 and
+  50..52. Next: a delay range of at least 2 UI at ff, or a centre rule with a time scale from outside the map; and
+  one definition of the eye's centre for the training and the figure (the DFE's part alone is -20 ps at ss).

@@ -446,6 +446,12 @@ Design failures met: the strobe), ss and ff, and the user's channel (its model i
   (the first strobe edge that the old run did not have), and the vref median (10 ns to the end) 99.4299 mV against
   99.4389 mV: the printed margin_low_c13_vref_mv moves from 99.44 to 99.43 (the samplers' kickback on the ladder goes
   on through the drain). margin_tr_mv and model_error_pct can move by as much; no bit decision does.
+- **Trained delay early at ff.** sample_offset_ps -67.2 at ff (-22.7 tt, -40.6 ss) on the saved lane runs. Cause:
+  the training's centre rule takes the middle of the longest run of delay codes with a pass, and at ff the 64 codes
+  span only 1.18 UI, so the run right of the closed band (28..63) is cut by the code range's end and its middle lies
+  0.13 UI before the eye's; besides, the training centres the eye after the DFE, whose centre sits 11.5 to 20.1 ps
+  before the crossings' centre that the figure takes. Fix: not made (the rule is the logic's; a map-only rule can't
+  place the ff eye). The parts and the estimates for other rules: "The sampling instant at each corner" below.
 
 ## Development run at tt (schematic)
 
@@ -536,3 +542,81 @@ edges; predicted edges 24 and 40; offsets inward positive):
 | edge pairs within -5..+5 codes of both predictions not found within 12 runs | 20 of 121 | 9 of 121 |
 
 Not yet run on a transistor lane with this search (the next signoff run of bench lane is the first).
+
+## The sampling instant at each corner (sample_offset_ps, 2026-12-21)
+
+The specification has no locked row for sample_offset_ps; the project holds it to within 20 ps at every corner
+(signoff/pending row `sample_offset_ps` while it is not). Figures of the signoff sim runs of bench lane that are
+saved in the main checkout (build/signoff/lane_tt_nostore, lane_ss, lane_ff, started on 2026-12-20 at 16:01, 13:32
+and 13:47 UTC; the extracted sampler among schematic cells; each its own fit and training): no run of
+the lane was made for this section, and no change that moves the trained delay has landed, so these stay the
+figures at each corner:
+
+| corner | trained delay code | sample_offset_ps, samplers 0..3 (transistors) | worst |
+|---|---|---|---|
+| tt | 40 | -20.42, -16.77, -22.66, -15.68 | -22.66 |
+| ss | 22 | -36.44, -40.57, -35.41, -39.54 | -40.57 |
+| ff | 45 | -65.89, -56.06, -67.21, -56.98 | -67.21 |
+
+### Where the offset comes from
+
+Each figure splits into four parts, worked out apart: A and B on the model, C and D on the lane's own deck
+(transistors). Sampler 0 (the others alike):
+
+| corner | A: model's instant less its eye centre (after DFE) | B: model's eye centre after DFE less without it | C: lane's clock pin less the model's D_k | D: model's dq crossing less the lane's | A + B + C + D | lane |
+|---|---|---|---|---|---|---|
+| tt | -16.8 | -11.5 | +6.0 | +1.6 | -20.7 | -20.42 |
+| ss | -15.4 | -20.1 | +0.5 | +0.4 | -34.6 | -36.44 |
+| ff | -63.7 | -12.8 | +7.4 | +2.7 | -66.4 | -65.89 |
+
+- A, the training: the model's s_k at the trained code (model/pd_model.py instants) less the middle of the model's
+  eye-width edges at the trained codes (LaneModel.eye, left_s and right_s, race on), on each run's own
+  model_params. At ff the centre rule (the middle of the longest run of delay codes with a pass) takes a run that
+  the code range cuts: the 64 codes span 592 ps at ff (1708 to 2300 ps, 1.18 UI; 820 ps at tt, 1083 ps at ss), the
+  logic's map passes at codes 0..22 and 28..63 and is closed at 23..27, and the eye right of the closed band runs
+  past code 63 (its middle lies at about code 51 on the model), so the run's middle, 45, is 0.13 UI early. At tt
+  the run is whole (23..57, closed at 21..22 and 58..59) and its middle lies about one code before the model's eye
+  centre.
+- B, the reference: the training centres the eye after the DFE, in which both edges come earlier (after a 0 the
+  threshold is lower, so a rising edge crosses it sooner; after a 1 higher, so a falling edge does), while the
+  figure takes the eye's centre from the data's crossings of vref, without the DFE. The model's centres with the
+  DFE off (LaneModel.eye with tap=0.0): 268.2 / 270.5 / 266.5 ps from the DQS pad crossing at tt / ss / ff,
+  against 256.7 / 250.4 / 253.7 with the trained DFE code (tap 42.7 / 55.8 / 45.5 mV). This part stays whatever the
+  rule: a training that centres the DFE eye exactly gives about -20 ps at ss.
+- C, the strobe in place: each saved run's deck rerun to 50 ns with v(dqs_t) and v(dqs_c) saved as well (dev runs
+  of ngspice on the run's own run.sp, header and cells, 387 / 433 / 428 s wall at ss / ff / tt): the lane's DQS
+  pad crossing to each clock pin's rising crossing, 15 edges a pin (spread 0.07 to 0.23 ps), less the model's
+  strobe_delay_s at the trained code: +6.0, +6.6, +6.0, +6.6 ps at tt, +0.5, +0.8, +0.5, +0.9 at ss, +7.4, +8.1,
+  +7.1, +8.8 at ff (samplers 0..3). The fit composes these codes within 1 ps of benches/strobe_delay.sp (signoff sim runs of bench strobe_delay of
+  2026-12-20 19:05 UTC, after the shared fixture of 9c49a4c: 2651.6,
+  3132.2, 2117.3 ps at tt code 40, ss code 22, ff code 45, against 2651.7, 3131.9, 2117.2), so the strobe path
+  in the lane is 6 to 9 ps slower than in its bench fixture at tt and ff and not at ss; the cause is not found.
+  Each phase's spacing error is in the model: samplers 1 and 3 sit 4.5 / -3.6 / 9.4 ps after 0 and 2 on the model,
+  5.2 / -3.4 / 10.1 on the lane, half of which the worst of four takes.
+- D, the eye's time frame: the lane's dq crossings of vref lie 16.6 / 20.1 / 13.8 ps after its DQS pad crossings
+  (the same runs), the model's 18.2 / 20.5 / 16.5 (its centre without the DFE less half a UI).
+- The aperture is not a part: the lane adds the model's aperture_s to its clock crossings, so the aperture moves
+  the model's instants and the figure's alike (it places the true instant, which this figure does not test).
+
+### Rules for the delay code against the figure (estimates)
+
+The figure at another delay code c, estimated as the figure at the trained code plus the model's s_k(c) less
+s_k(trained) (the strobe fit's steps; the eye at the sampler input does not depend on the code), worst of four:
+
+| rule, map | tt | ss | ff |
+|---|---|---|---|
+| longest run with a pass, its middle rounded down (the present rule), logic's map | 40: -22.7 (run) | 22: -40.6 (run) | 45: -67.2 (run) |
+| columns at least half the tallest's height, longest run, middle rounded down, logic's map | 42: +13.2 | 23: -25.1 | 49: -27.1 |
+| the same on the model's worst-case map | 42: +13.2 | 24: -8.7 | 50: -19.0 |
+| the closed band's middle plus half a UI (the model's delays as the scale) | 41: -7.1 | 23: -25.1 | 51: -6.7 |
+| codes within 20 ps | 41, 42 | 24, 25 | 50, 51, 52 |
+
+One code is 8 to 17 ps, so the window is two or three codes wide at each corner. A rule on the map alone can't
+place the ff eye: the map holds no whole eye there (the run right of the closed band is cut at code 63 and the one
+left of it at code 0), and no code of the map gives the width of a UI in codes at that corner. Two ways out, neither
+made: a delay range of at least 2 UI at ff (a whole eye with both edges in the map wherever the closed band falls),
+or a rule anchored on the closed band with a time scale from outside the map. Part B needs the figure and the
+training to agree on which eye's centre is meant (B alone is -20 ps at ss).
+
+Parts A to D were worked out in Python on the saved waveforms and each run's model_params (the lane's capture
+functions and the model), outside the tree: no bench prints them.
