@@ -550,7 +550,8 @@ The specification has no locked row for sample_offset_ps; the project holds it t
 saved in the main checkout (build/signoff/lane_tt_nostore, lane_ss, lane_ff, started on 2026-12-20 at 16:01, 13:32
 and 13:47 UTC; the extracted sampler among schematic cells; each its own fit and training): no run of
 the lane was made for this section, and no change that moves the trained delay has landed, so these stay the
-figures at each corner:
+figures at each corner (the bench prints the worst as sample_offset_ps and each sampler's as sample_offset_s0_ps to
+sample_offset_s3_ps):
 
 | corner | trained delay code | sample_offset_ps, samplers 0..3 (transistors) | worst |
 |---|---|---|---|
@@ -587,10 +588,10 @@ Each figure splits into four parts, worked out apart: A and B on the model, C an
   of ngspice on the run's own run.sp, header and cells, 387 / 433 / 428 s wall at ss / ff / tt): the lane's DQS
   pad crossing to each clock pin's rising crossing, 15 edges a pin (spread 0.07 to 0.23 ps), less the model's
   strobe_delay_s at the trained code: +6.0, +6.6, +6.0, +6.6 ps at tt, +0.5, +0.8, +0.5, +0.9 at ss, +7.4, +8.1,
-  +7.1, +8.8 at ff (samplers 0..3). The fit composes these codes within 1 ps of benches/strobe_delay.sp (signoff sim runs of bench strobe_delay of
-  2026-12-20 19:05 UTC, after the shared fixture of 9c49a4c: 2651.6,
-  3132.2, 2117.3 ps at tt code 40, ss code 22, ff code 45, against 2651.7, 3131.9, 2117.2), so the strobe path
-  in the lane is 6 to 9 ps slower than in its bench fixture at tt and ff and not at ss; the cause is not found.
+  +7.1, +8.8 at ff (samplers 0..3). The fit composes these codes within 1 ps of benches/strobe_delay.sp (signoff
+  sim runs of bench strobe_delay of 2026-12-20 19:05 UTC, after the shared fixture of 9c49a4c: 2651.6, 3132.2,
+  2117.3 ps at tt code 40, ss code 22, ff code 45, against 2651.7, 3131.9, 2117.2), so the strobe path in the lane
+  is 6 to 9 ps slower than in its bench fixture at tt and ff and not at ss; the cause is not found.
   Each phase's spacing error is in the model: samplers 1 and 3 sit 4.5 / -3.6 / 9.4 ps after 0 and 2 on the model,
   5.2 / -3.4 / 10.1 on the lane, half of which the worst of four takes.
 - D, the eye's time frame: the lane's dq crossings of vref lie 16.6 / 20.1 / 13.8 ps after its DQS pad crossings
