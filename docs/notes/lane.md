@@ -619,5 +619,11 @@ made: a delay range of at least 2 UI at ff (a whole eye with both edges in the m
 or a rule anchored on the closed band with a time scale from outside the map. Part B needs the figure and the
 training to agree on which eye's centre is meant (B alone is -20 ps at ss).
 
+On the present tree (the code of 2bba058), the fit's strobe and aperture decks at ff (the first runs of
+`signoff sim signoff/igmara.toml lane --corner ff -j 1 --out build/signoff/lane_ff`, 2026-12-21 02:05 UTC, stopped
+after them: the fit ran two of its decks at once under -j 1, PARALLEL_RUNS = 3 in model/fit.py) give strobe delays
+within 3.0 ps of the saved ff run's fit at every code (within 1.5 ps at codes 45 to 51) and the same aperture,
+72.861 ps, so parts A, C and the estimates above hold for it; its pulse, map and training were not run.
+
 Parts A to D were worked out in Python on the saved waveforms and each run's model_params (the lane's capture
 functions and the model), outside the tree: no bench prints them.
