@@ -623,7 +623,13 @@ On the present tree (the code of 2bba058), the fit's strobe and aperture decks a
 `signoff sim signoff/igmara.toml lane --corner ff -j 1 --out build/signoff/lane_ff`, 2026-12-21 02:05 UTC, stopped
 after them: the fit ran two of its decks at once under -j 1, PARALLEL_RUNS = 3 in model/fit.py) give strobe delays
 within 3.0 ps of the saved ff run's fit at every code (within 1.5 ps at codes 45 to 51) and the same aperture,
-72.861 ps, so parts A, C and the estimates above hold for it; its pulse, map and training were not run.
+72.861 ps, so part C and the code steps of the estimates hold for it. The model stage at ff on the present tree,
+run outside signoff with the fit's decks one at a time (model/stage.py run_stage with model/fit.py fit(...,
+parallel=1), that run's ff header and cells, 2026-12-21 02:05 to 02:49 UTC, fit 1,762.7 CPU s; model), gives the
+same codes (vref 27, delay 45, DFE 2, trims 18), the same map (passing at delay codes 0..22 and 28..63, closed at
+23..27), eye height 173.62 mV and width 0.924 UI, and part A at code 45 -63.4, -54.6, -63.7, -53.8 ps (samplers
+0..3; B -12.8): with the saved run's C and D the figure at ff would be -66.6 ps (-67.21 on the saved run). On
+this model the half-height rule's code 49 gives an estimated -26.2 ps, codes 50 / 51 / 52 -17.5 / +6.2 / +16.1.
 
 Parts A to D were worked out in Python on the saved waveforms and each run's model_params (the lane's capture
 functions and the model), outside the tree: no bench prints them.
