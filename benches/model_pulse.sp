@@ -19,13 +19,16 @@
 * gate. The strobe path past dqs_rx, the latches and the demux are left out: they do not load the dq pad (the
 * samplers' clocks here are not timed from DQS, which the pulse does not need).
 * Output: wrdata pulse.txt with v(dq), v(dqs_t), v(dqs_c) and sampler 0's clock v(ck0). model/fit.py reads it: the
-* DQS pad crossing at bit 25's leading boundary, and the pulse as v(dq)(t) - v(dq)(t - 10 ns) (the same phase of the
-* samplers' clocks five periods earlier, DQ settled low: the clocks' periodic kickback on dq is taken out), from
-* 1 UI before to 17 UI after that crossing. No figure is printed here.
-* End: 25.2 ns, model/fit.py's pulse_t_end(): the 17 UI window after the latest DQS crossing that the fit takes
+* DQS pad crossing at bit 25's leading boundary, and the pulse as v(dq)(t) less v(dq) at the same phase of the
+* samplers' clocks before the lone 1's launch (10 ns earlier, or a whole number of 2 ns clock periods more where
+* that falls after the launch: DQ settled low, the clocks' periodic kickback on dq taken out), from 1 UI before to
+* 240 UI after that crossing (the channel's skin-effect tail runs for tens of ns: at tt its cursors beyond 60 UI sum
+* to about 7 mV, beyond 200 UI to under 1 mV). No figure is printed here.
+* End: 136.7 ns, model/fit.py's pulse_t_end(): the 240 UI window after the latest DQS crossing that the fit takes
 * (PULSE_MAX_DELAY, 4 ns after the lone 1's launch), plus 0.1 ns, so that the record holds the whole pulse for any
 * link delay the fit accepts (the window itself starts at the crossing measured in this run). The deck ended at
 * 22 ns, enough for a delay of about 0.9 ns (the project's channel: 0.58 ns); a channel with 1.73 ns stopped the fit.
+* It ended at 25.2 ns while the window was 17 UI, which left the far tail (15.9 mV in sum at tt) out of the model.
 vvdd vdd 0 {vdd}
 vvddq vddq 0 {vddq}
 vvddq_dram vddq_dram 0 {vddq}
@@ -105,7 +108,7 @@ cl2n o2n 0 3.5f
 cl3p o3p 0 3.5f
 cl3n o3n 0 3.5f
 .control
-tran 2p 25.2n 0 10p
+tran 2p 136.7n 0 10p
 set wr_singlescale
 set wr_vecnames
 wrdata pulse.txt v(dq) v(dqs_t) v(dqs_c) v(ck0)

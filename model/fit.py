@@ -9,7 +9,10 @@ them at once (threads, each ngspice run single-threaded in its own folder), and 
                                                                         cell, driver held low / high
     pulse_t0_s, pulse_dt_s,       benches/model_pulse.sp (tran)         the links into the receiver's input (odt,
     pulse_v                                                             four clocked samplers, routes), a lone 1: dq
-                                                                        less dq 10 ns earlier (pulse_from_wave)
+                                                                        less dq before the launch at the clocks'
+                                                                        phase, 240 UI (pulse_from_wave); its far
+                                                                        tail beyond them within +-1 mV
+                                                                        (check_far_tail)
     vref_v                        benches/model_vref.sp (op)            vref_c{code}_mv, code 0..63
     dfe_tap_v, dfe_mid_v          benches/model_taps.sp (tran)          tp_v28_d{code}_th1_mv less tp_v28_d{code}_th0_mv,
                                                                         and their mid-point less trim_shift_v[16],
@@ -50,6 +53,7 @@ import numpy as np
 
 from model.budget import TAP0_BOUND_V
 from model.params import ModelError, SCHEMA, validate
+from model.pd_model import far_tail_v, window_sum_v
 
 from model import waveform
 from model.inputs import inputs_digest
@@ -68,9 +72,15 @@ RACE_FIT_TRIM = 15                # the trim end of that form's table (its table
 PULSE_BIT_T = 12.6e-9      # leading boundary of the lone 1 in benches/model_pulse.sp
 PULSE_BACK = 10e-9         # the baseline: dq five clock periods earlier
 PULSE_DT = 5e-12
-PULSE_SPAN = (-1, 17)      # UI before / after the crossing
+PULSE_SPAN = (-1, 240)     # UI before / after the crossing: the channel's skin-effect tail runs for tens of ns (at
+                           # tt its cursors from 16 UI on sum to 18.1 mV, 6.8 mV beyond 60 UI, 0.6 mV beyond 200)
+PULSE_CK_PERIOD = 2e-9     # the samplers' clock period in benches/model_pulse.sp: the baseline repeats with it
 PULSE_MAX_DELAY = 4e-9     # latest DQS pad crossing after the lone 1's launch that the fit takes (the link's delay)
 PULSE_END_SPARE = 100e-12  # the deck's end past the latest window's end (its last time points)
+FAR_TAIL_MAX_V = 1e-3      # the largest far tail (the cursors beyond the window, pd_model.far_tail_v) the fit takes
+PULSE_DC_TOL = 0.03        # the largest DC imbalance (the swing less every cursor and the far tail), of the swing: at
+                           # tt a lone 1's cursors add up to 0.4 mV less to 4.6 mV more than the 346 mV swing, with the
+                           # instant in the UI (the driver's rise and fall differ: superposition is not exact)
 
 
 def pulse_t_end(bit_t=PULSE_BIT_T, ui=UI):
@@ -117,21 +127,27 @@ crossings = waveform.crossings      # times where v crosses level, linearly inte
 
 
 def pulse_from_wave(t, dq, dqst, dqsc, ck0, vdd, bit_t=PULSE_BIT_T, back=PULSE_BACK, dt=PULSE_DT, ui=UI,
-                    max_delay=PULSE_MAX_DELAY):
+                    max_delay=PULSE_MAX_DELAY, ck_period=PULSE_CK_PERIOD):
     """The pulse of benches/model_pulse.sp: (pulse_t0_s, pulse_dt_s, pulse_v, t_cross). The DQS pad crossing at the
     lone 1's leading boundary is the rising crossing of dqs_t - dqs_c nearest (within UI/2) the pulse's half-rise at
     the pad, and must come within max_delay of the bit's launch (the link's delay: the pulse's peak is looked for up
-    to 2 UI after that); the pulse is sampled every dt from 1 UI before to 17 UI after it, as
-    dq(t) - dq(t - back). The window follows the measured crossing; a record that ends before it fails, naming the
-    end needed."""
+    to 2 UI after that); the pulse is sampled every dt from 1 UI before to PULSE_SPAN[1] UI after it, as
+    dq(t) - dq(t - back(t)), back(t) = back + ck_period ceil((t - back - bit_t) / ck_period) when t - back is past
+    bit_t (back otherwise): the baseline is dq before the lone 1's launch, settled low, at the same phase of the
+    samplers' clocks (their periodic kickback on dq is taken out over the whole window, which outlasts back). The
+    window follows the measured crossing; a record that ends before it fails, naming the end needed."""
     def at(x):
         return np.interp(x, t, dq)
+
+    def baseline(x):
+        k = np.ceil(np.maximum(x - back - bit_t, 0.0) / ck_period)
+        return at(x - back - k * ck_period)
     lo, hi = bit_t - 2 * ui, bit_t + max_delay + 2 * ui
     if t[0] > lo - back or t[-1] < hi:
         raise FitError(f"pulse run: the waveform ({t[0] * 1e9:.2f} to {t[-1] * 1e9:.2f} ns) does not cover the pulse "
                        f"and its baseline ({(lo - back) * 1e9:.2f} to {hi * 1e9:.2f} ns)")
     sel = (t >= lo) & (t <= hi)
-    p = dq[sel] - at(t[sel] - back)
+    p = dq[sel] - baseline(t[sel])
     peak = float(p.max())
     if peak < 0.02:
         raise FitError(f"pulse run: the pulse's peak is {peak * 1e3:.1f} mV at the pad: no pulse")
@@ -157,11 +173,43 @@ def pulse_from_wave(t, dq, dqst, dqsc, ck0, vdd, bit_t=PULSE_BIT_T, back=PULSE_B
     ck = ck[(ck > grid[0] - back) & (ck < grid[-1])]
     if ck.size < int((grid[-1] - grid[0] + back) / 2e-9) - 1 or np.any(np.diff(ck) > 2.2e-9):
         raise FitError("pulse run: sampler 0's clock does not run over the pulse and its baseline")
-    pv = at(grid) - at(grid - back)
+    pv = at(grid) - baseline(grid)
     tail = float(np.abs(pv[-int(ui / dt):]).max())
     if tail > 0.1 * peak:
         raise FitError(f"pulse run: {tail * 1e3:.1f} mV left at the window's end: the pulse outlasts its window")
     return PULSE_SPAN[0] * ui, dt, [float(v) for v in pv], tx
+
+
+def check_far_tail(pulse_t0_s, pulse_dt_s, pulse_v, low_v, high_v, ui=UI, limit=FAR_TAIL_MAX_V,
+                   dc_tol=PULSE_DC_TOL):
+    """The pulse's far tail (the sum of its cursors beyond the window, extrapolated from the window's last 40 UI as
+    an exponential: model/pd_model.py far_tail_v, which the model charges as a lump) and the DC balance of the pulse
+    (high_v - low_v less every cursor in the window and the far tail: what linear superposition misses of a long run
+    of 1s), at instants 0 .. 1 UI in the bit on a 5 ps grid. Returns {"far_min", "far_max", "dc_min", "dc_max"} in V.
+    FitError when the far tail exceeds limit (1 mV) in size anywhere (the window is too short for the channel's tail)
+    or cannot be extrapolated (a tail that does not decay), or when the DC balance is off by more than dc_tol times
+    the swing (a pulse or levels that do not belong together)."""
+    inst = np.arange(0.0, ui, 5e-12)
+    pv = np.asarray(pulse_v, float)
+    if not np.all(np.isfinite(pv)):
+        raise FitError("pulse run: the pulse is not finite")
+    try:
+        far = far_tail_v(pv, pulse_t0_s, pulse_dt_s, ui, inst)
+    except ModelError as e:
+        raise FitError(f"pulse run: {e}") from e
+    swing = high_v - low_v
+    dc = swing - window_sum_v(pv, pulse_t0_s, pulse_dt_s, ui, inst) - far
+    out = {"far_min": float(far.min()), "far_max": float(far.max()), "dc_min": float(dc.min()),
+           "dc_max": float(dc.max())}
+    if max(abs(out["far_min"]), abs(out["far_max"])) > limit:
+        raise FitError(f"pulse run: the far tail beyond the pulse's {PULSE_SPAN[1]} UI window is "
+                       f"{out['far_min'] * 1e3:.3f} .. {out['far_max'] * 1e3:.3f} mV over the UI, beyond "
+                       f"+-{limit * 1e3:.1f} mV: the window does not hold the pulse's memory")
+    if max(abs(out["dc_min"]), abs(out["dc_max"])) > dc_tol * swing:
+        raise FitError(f"pulse run: the DC swing ({swing * 1e3:.2f} mV) less the pulse's cursors and far tail is "
+                       f"{out['dc_min'] * 1e3:.2f} .. {out['dc_max'] * 1e3:.2f} mV over the UI, beyond "
+                       f"{dc_tol * 100:.0f} % of the swing")
+    return out
 
 
 def noise_estimate(gain, cint_ff, temp_c):
@@ -460,10 +508,12 @@ def fit(runner, temp_c, corner, parallel=PARALLEL_RUNS):
                        ["v(dq)", "v(dqs_t)", "v(dqs_c)", "v(ck0)"])
     p["pulse_t0_s"], p["pulse_dt_s"], p["pulse_v"], _ = pulse_from_wave(
         t, w["v(dq)"], w["v(dqs_t)"], w["v(dqs_c)"], w["v(ck0)"], runner.vdd)
+    tail = check_far_tail(p["pulse_t0_s"], p["pulse_dt_s"], p["pulse_v"], p["low_v"], p["high_v"])
     src["pulse_t0_s"] = src["pulse_dt_s"] = src["pulse_v"] = (
         "benches/model_pulse.sp (tran, the links into the receiver's input: odt, four clocked samplers, route): dq "
-        "less dq 10 ns earlier, "
-        "from the DQS pad crossing at the bit's leading boundary")
+        "less dq before the lone 1's launch at the same phase of the samplers' clocks, 1 UI before to 240 UI after the "
+        "DQS pad crossing at the bit's leading boundary; its far tail beyond the window (extrapolated) within +-1 mV "
+        "(model/fit.py check_far_tail)")
     p["vref_v"] = parse_vref(figs["vref"])
     src["vref_v"] = "benches/model_vref.sp (op at each code, the ladder alone): vref_c{code}_mv"
     p["dfe_tap_v"] = parse_taps(figs["taps"])
@@ -499,7 +549,9 @@ def fit(runner, temp_c, corner, parallel=PARALLEL_RUNS):
                              "the bits' weights and their junctions (model/fit.py strobe_from_taps)")
     p["sources"] = src
     p["inputs"] = inputs
-    p["figures"] = {"noise_gain": gain, "noise_cint_ff": cint, "temp_c": temp_c}
+    p["figures"] = {"noise_gain": gain, "noise_cint_ff": cint, "temp_c": temp_c,
+                    "far_tail_min_mv": tail["far_min"] * 1e3, "far_tail_max_mv": tail["far_max"] * 1e3,
+                    "pulse_dc_error_min_mv": tail["dc_min"] * 1e3, "pulse_dc_error_max_mv": tail["dc_max"] * 1e3}
     # fit_cpu_s: the CPU seconds of this fit's runs (each simulated by this fit)
     cpu = getattr(runner, "cpu", None)
     if isinstance(cpu, dict) and all(n in cpu for n, _ in jobs.values()):

@@ -55,7 +55,11 @@ levels of the race are followed back: th_{n} needs f_n from od_{n-1}, th_{n-1} n
 bit n-R's own tap is taken as settled (f = 1). Previous decisions are taken as right (d = b). Cursors outside the
 enumerated span (the far tail and any earlier pre-cursor) are charged by peak distortion to bit n alone: their
 negative sum lowers every 1, their positive sum raises every 0 (they are left out of the earlier bits'
-overdrives). The margin of a pattern is v_n - th_n (1s must be > 0, 0s < 0).
+overdrives). The tail beyond the pulse's window counts too, as its sum, the far tail (far_tail: the window's last
+40 UI extrapolated as an exponential; the fit takes the window long enough, 240 UI, that it is at most 1 mV, and
+checks the DC swing high_v - low_v against the window's cursors and the far tail). It is charged by peak distortion
+like the other far cursors, at the delay code's own instant of each sampler (an instant shift of the eye width moves
+the enumerated cursors). The margin of a pattern is v_n - th_n (1s must be > 0, 0s < 0).
 
     eye height (sampler k)  = min over b_n = 1 of (v_n - th_n)  -  max over b_n = 0 of (v_n - th_n)
                             (the worst 1 less the worst 0 after the DFE, at the given vref: vref enters through the
@@ -66,8 +70,9 @@ overdrives). The margin of a pattern is v_n - th_n (1s must be > 0, 0s < 0).
                             +-1 UI and refined by bisection to 0.01 ps.
     margin_map(dfe, trims)  [64 vref][64 dly]: True when every pattern of every sampler is decided right.
 
-capture() runs the same equations bit by bit on a periodic sequence (the whole pulse memory, the race followed
-without truncation, the sequence run twice and the second pass returned).
+capture() runs the same equations bit by bit on a periodic sequence (every cursor of the pulse's window, the
+sequence repeated as often as the window needs, the far tail beyond the window as its sum times the sequence's
+density of 1s, the race followed without truncation, the sequence run twice and the second pass returned).
 """
 
 import math
@@ -81,8 +86,55 @@ N_ENUM = 13        # enumerated bits of a pattern (2^13 patterns a sampler)
 RACE_DEPTH = 2     # levels of the race followed back from bit n (bit n-R's own tap taken as settled)
 PRE = 1            # enumerated pre-cursors
 GRID_S = 5e-12     # eye-width grid (edges refined by bisection)
-PATTERN_LEN = 33   # bits of a worst-case sequence: 13 enumerated + 20 of far tail (1 modulo 4)
+PATTERN_LEN = 33   # bits of a worst-case sequence by default: 13 enumerated + 20 of far tail (1 modulo 4)
 N_CODES = 64
+
+
+FAR_FIT_UI = 20    # UIs of each of the two blocks at the window's end that the far tail is extrapolated from
+
+
+def window_sum_v(pulse_v, t0, dt, ui, inst):
+    """The sum of every cursor p(inst + m UI) inside the pulse's window (t0 .. t0 + dt (len - 1), linear
+    interpolation), at each instant of inst (s, in its bit)."""
+    pv = np.asarray(pulse_v, float)
+    t_end = t0 + dt * (pv.size - 1)
+    inst = np.atleast_1d(np.asarray(inst, float))
+    mm = np.arange(int(np.floor((t0 - inst.max()) / ui)) - 1, int(np.ceil((t_end - inst.min()) / ui)) + 2)
+    t = inst[:, None] + mm[None, :] * ui
+    h = np.interp((t - t0) / dt, np.arange(pv.size), pv)
+    return np.where((t >= t0) & (t <= t_end), h, 0.0).sum(axis=1)
+
+
+def far_tail_v(pulse_v, t0, dt, ui, inst, block_ui=FAR_FIT_UI):
+    """The pulse's far tail at each instant of inst (s, in its bit): the sum of its cursors beyond the window's end,
+    extrapolated from the window's last 2 block_ui UIs as an exponential (blocks of a quarter of the window when it
+    is shorter than 4 block_ui). With A1, A2 the means of the pulse over the
+    two blocks (A2 the last), r = (A2 / A1)^(1 / block_ui) the tail's ratio a UI, and v_c = A2 x / sinh(x), x =
+    (block_ui / 2) ln(1 / r), its value at the last block's centre t_c (a block's mean is its centre's value times
+    sinh(x) / x on an exponential), the cursors beyond the end at instant s are v_c r^((t_1 - t_c) / UI) / (1 - r), t_1
+    the first of them (s + m UI past the end). Exact for an exponential tail. 0.0 where the last block is 0 throughout
+    (a pulse that has ended); ModelError when the tail does not decay over the blocks (the means of two signs, or the
+    last not smaller in size): the window does not hold the pulse's memory."""
+    pv = np.asarray(pulse_v, float)
+    inst = np.atleast_1d(np.asarray(inst, float))
+    nb = int(round(block_ui * ui / dt))
+    if pv.size < 4 * nb + 1:           # a window shorter than 80 UI: blocks of a quarter of it each
+        nb = (pv.size - 1) // 4
+        block_ui = nb * dt / ui
+    a1, a2 = float(pv[-2 * nb - 1:-nb - 1].mean()), float(pv[-nb - 1:-1].mean())
+    if a2 == 0.0 and not np.any(pv[-nb - 1:]):
+        return np.zeros(inst.size)           # the pulse has ended within the window
+    if not (a1 * a2 > 0 and abs(a2) < abs(a1)):
+        raise ModelError(f"far tail: the pulse's last {2 * block_ui} UI do not decay (block means "
+                         f"{a1 * 1e3:.4f} then {a2 * 1e3:.4f} mV): the window does not hold its memory")
+    r = (a2 / a1) ** (1.0 / block_ui)
+    x = 0.5 * block_ui * math.log(1.0 / r)
+    vc = a2 * x / math.sinh(x)
+    t_end = t0 + dt * (pv.size - 1)
+    tc = t_end - 0.5 * (nb + 1) * dt         # the last block's centre (its nb points end one sample before t_end)
+    m1 = np.floor((t_end - inst) / ui) + 1
+    t1 = inst + m1 * ui
+    return vc * r ** ((t1 - tc) / ui) / (1.0 - r)
 
 
 def trim_code(s):
@@ -142,6 +194,11 @@ class LaneModel:
         x = (t - self.t0) / self.dt
         out = np.interp(x, np.arange(self.pulse_v.size), self.pulse_v)
         return np.where((t >= self.t0) & (t <= self.t_end), out, 0.0)
+
+    def far_tail(self, inst):
+        """The pulse's cursors beyond its window at instant inst (s, in its bit), in sum: far_tail_v, the window's
+        tail extrapolated as an exponential."""
+        return float(far_tail_v(self.pulse_v, self.t0, self.dt, self.ui, inst)[0])
 
     def t50(self, od):
         """Deciding clock's 50 % crossing to the tap's 50 % at the next sampler, at input overdrive od (V)."""
@@ -214,6 +271,7 @@ class LaneModel:
         """v_n - th_n of sampler k for every enumerated pattern, at each vref code: (margins [V][P], b_n [P],
         tail_lo, tail_hi)."""
         s, c = self.instants(dly_code)
+        far = self.far_tail(s[k])      # at the delay code's instant (a shift moves the enumerated cursors)
         s, c = s + shift, c + shift
         tapv, midv = self._tap_mid(dfe_code, tap)
         ui, pre, post, R = self.ui, self.pre, self.post, self.depth
@@ -248,9 +306,12 @@ class LaneModel:
         mm = np.arange(int(np.floor((self.t0 - s[k]) / ui)) - 1, int(np.ceil((self.t_end - s[k]) / ui)) + 2)
         tail = mm[(mm < -pre) | (mm > post)]
         ht = self.pulse(s[k] + tail * ui)
+        # far: the pulse's tail beyond its window (extrapolated), charged to bit n by peak distortion as the other
+        # far cursors are (by its sign)
         thr -= v_r[None, :]
         np.negative(thr, out=thr)
-        return thr, self.B[:, col(0)], float(ht[ht < 0].sum()), float(ht[ht > 0].sum())
+        return (thr, self.B[:, col(0)], float(ht[ht < 0].sum() + min(far, 0.0)),
+                float(ht[ht > 0].sum() + max(far, 0.0)))
 
     def _height(self, k, vref_code, dly_code, dfe_code, trims, shift=0.0, tap=None):
         mg, b, tlo, thi = self._margins(k, [vref_code], dly_code, dfe_code, trims, shift, tap)
@@ -348,13 +409,18 @@ class LaneModel:
         v_run = longest_run(P[:, d])
         return (v_run[0] + v_run[1]) // 2, d
 
-    def worst_patterns(self, vref_code, dly_code, dfe_code, trims):
+    def worst_patterns(self, vref_code, dly_code, dfe_code, trims, length=PATTERN_LEN):
         """Short sequences holding the patterns that set the highest and the lowest passing vref at this delay:
         {"upper": bits, "lower": bits, "upper_at": [i], "lower_at": [i]}. Each is the critical pattern of the worst
-        sampler (the enumerated bits, oldest first) preceded by PATTERN_LEN - 13 bits that make the pulse's far tail
-        worst too (0s before the critical 1 of "upper", 1s before the critical 0 of "lower"), so that the critical
-        bit's whole memory (17 UI) is in the sequence; PATTERN_LEN is 1 modulo 4, so that repeated copies start on
-        the four samplers in turn. *_at: the index of the critical bit."""
+        sampler (the enumerated bits, oldest first) preceded by length - 13 bits that make the pulse's far tail
+        worst too (0s before the critical 1 of "upper", 1s before the critical 0 of "lower"): with the default
+        PATTERN_LEN (33) 20 UI of it, not the whole memory (the pulse's window is 240 UI, and the far tail beyond it
+        keeps the tail's sign); a caller that needs the whole memory in the sequence asks for a longer length.
+        length is 1 modulo 4 (repeated copies start on the four samplers in turn) and at least 13. *_at: the index
+        of the critical bit."""
+        if (isinstance(length, bool) or not isinstance(length, (int, np.integer)) or length < self.nbits
+                or length % 4 != 1):
+            raise ModelError(f"worst_patterns: length {length!r} must be 1 modulo 4 and at least {self.nbits}")
         vref_code = self._code("vref code", vref_code, N_CODES)
         dly_code = self._code("delay code", dly_code, N_CODES)
         dfe_code = self._code("DFE code", dfe_code, len(self.taps))
@@ -378,15 +444,16 @@ class LaneModel:
             pat = self.B[best[1]]
             # column q + pre is bit n - q: oldest first is the reversed column order
             seq = [int(x) for x in pat[::-1]]
-            pad = PATTERN_LEN - len(seq)
+            pad = int(length) - len(seq)
             out[name] = [0 if ones else 1] * pad + seq
             out[name + "_at"] = [pad + self.nbits - 1 - self.pre]
         return out
 
     # ------------------------------------------------------------------------------------------ bit by bit
 
-    def capture(self, bits, vref_code, dly_code, dfe_code, trims, cal=False, rng=None):
-        """Decisions on a periodic bit sequence: (dec, samp), numpy int arrays; samp[i] = i % 4."""
+    def capture(self, bits, vref_code, dly_code, dfe_code, trims, cal=False, rng=None, margins=False):
+        """Decisions on a periodic bit sequence: (dec, samp), numpy int arrays; samp[i] = i % 4. margins=True: (dec,
+        samp, v - th), each bit's sample less its threshold in force (V; not with cal)."""
         b = np.asarray(bits)
         if b.ndim != 1 or b.size == 0 or not np.isin(b, (0, 1)).all():
             raise ModelError("capture: bits must be a non-empty sequence of 0s and 1s")
@@ -398,6 +465,8 @@ class LaneModel:
         n = b.size
         samp = np.arange(n) % 4
         if cal:
+            if margins:
+                raise ModelError("capture: no margins in calibration")
             thr = np.array([self.offset[k] + self.trim_shift[trims[k]] for k in range(4)])[samp]
             noise = rng.normal(0.0, self.p["noise_vrms"], n) if rng is not None else np.zeros(n)
             return (noise > thr).astype(int), samp
@@ -408,7 +477,9 @@ class LaneModel:
         inst = s[samp] + jit
         H = self.pulse(inst[:, None] + m[None, :] * ui)                      # [n][M]
         Bm = b[(np.arange(n)[:, None] - m[None, :]) % n]                     # b_{i-m}
-        v = self.low + (H * Bm).sum(axis=1)
+        # the pulse's tail beyond its window, on the periodic sequence: its sum times the sequence's density of 1s
+        far = np.array([self.far_tail(x) for x in s])[samp]
+        v = self.low + (H * Bm).sum(axis=1) + far * float(b.mean())
         if rng is not None:
             v = v + rng.normal(0.0, self.p["noise_vrms"], n)
         tap0, mid0 = self._tap_mid(dfe_code)
@@ -418,6 +489,7 @@ class LaneModel:
         # race slack of bit i: its instant less the previous sampler's clock crossing (one UI earlier)
         slack = inst - (c[(samp - 1) % 4] + jit[(np.arange(n) - 1) % n] - ui)
         dec = np.zeros(n, int)
+        mg = np.zeros(n)
         d_prev, v_prev, th_prev = 0, None, None
         vl, bl, sl = v.tolist(), base[samp].tolist(), slack.tolist()
         t50 = self._t50_scalar
@@ -432,5 +504,6 @@ class LaneModel:
                 th = bl[i] + (mid + (d_prev - 0.5) * tap) * f
                 d = 1 if vl[i] > th else 0
                 dec[i] = d
+                mg[i] = vl[i] - th
                 d_prev, v_prev, th_prev = d, vl[i], th
-        return dec, samp
+        return (dec, samp, mg) if margins else (dec, samp)

@@ -528,3 +528,83 @@ def test_budget_refuses_bad_taps(p, taps):
     if all(math.isfinite(t) for t in taps):
         with pytest.raises(ModelError):
             budget.dfe_code(q, 0)
+
+
+# ------------------------------------------------------------------------------------------ a long known tail
+
+def long_tail_params(p, b=0.005, tau_ui=10.0, window_ui=100):
+    """The synthetic pulse (cursors 5, 200, 60, 20, 8 mV at the knots, 0 from 2.25 ns) with a tail b exp(-(t - 2.25
+    ns) / tau) from 2.25 ns (cursor 4 at the knots) to the window's end (window_ui after the bit), and high_v set to
+    the DC swing of the whole, tail to infinity: 293 mV + b / (1 - r), r = exp(-1 / tau_ui)."""
+    q = copy.deepcopy(p)
+    dt, t0 = q["pulse_dt_s"], q["pulse_t0_s"]
+    n = int(round((window_ui * 500e-12 - t0) / dt)) + 1
+    t = t0 + dt * np.arange(n)
+    pv = np.zeros(n)
+    pv[:len(q["pulse_v"])] = q["pulse_v"]
+    ta = 2.25e-9
+    k = t >= ta - 1e-15
+    pv[k] = b * np.exp(-(t[k] - ta) / (tau_ui * 500e-12))
+    q["pulse_v"] = [float(x) for x in pv]
+    r = math.exp(-1 / tau_ui)
+    q["high_v"] = q["low_v"] + 0.293 + b / (1 - r)
+    return q, r
+
+
+@pytest.mark.parametrize("race", [False, True])
+@pytest.mark.parametrize("window", [100, 30])
+def test_long_known_tail_eye_closed_form(p, race, window):
+    # peak distortion: the worst 0 holds every cursor of the tail (b / (1 - r) = 52.5 mV at b = 5 mV, tau = 10 UI),
+    # in the enumerated span, beyond it within the window, and beyond the window (the far tail, extrapolated: 3.5 uV
+    # beyond 100 UI, 3.9 mV beyond 30 UI); the worst 1 none
+    q, r = long_tail_params(p, window_ui=window)
+    tail = 0.005 / (1 - r)
+    m = LaneModel(q, race=race)
+    assert m.far_tail(250e-12) == pytest.approx(0.005 * r ** (window - 4) / (1 - r), rel=1e-6)
+    e = m.eye(30, 0, 3, TRIMS)
+    assert e["height_v"] == pytest.approx(HEIGHT - tail, abs=1e-6)
+    # a run of 1s settles at high_v, every cursor and the far tail held (and a run of 0s at low_v)
+    code = 30
+    for bit, level in ((1, q["high_v"]), (0, q["low_v"])):
+        dec, samp, mg = m.capture([bit] * 64, code, 0, 0, TRIMS, margins=True)
+        base = np.array([float(m.base(code, k, TRIMS)) for k in range(4)])[samp]
+        assert mg + base == pytest.approx(np.full(64, level), abs=1e-9)
+
+
+def test_long_known_tail_capture_closed_form(p):
+    # a period of 64 bits: 40 1s then 24 0s (DFE off, race off, no noise): the sample of bit n is low + the sum over
+    # the periodic sequence of every cursor, tail to infinity, in closed form by the geometric series
+    q, r = long_tail_params(p)
+    m = LaneModel(q, race=False)
+    bits = [1] * 40 + [0] * 24
+    code = 30
+    dec, samp, mg = m.capture(bits, code, 0, 0, TRIMS, margins=True)
+    base = np.array([float(m.base(code, k, TRIMS)) for k in range(4)])[samp]
+    v = mg + base
+    P = len(bits)
+    head = {-1: 0.005, 0: 0.200, 1: 0.060, 2: 0.020, 3: 0.008}
+    b = 0.005
+    for n in range(P):
+        want = q["low_v"]
+        for mm, h in head.items():
+            want += bits[(n - mm) % P] * h
+        # tail: cursor m >= 4 is b r^(m - 4); the 1s of the periodic sequence at lags m: sum over the periods
+        for mm in range(4, 4 + P):
+            if bits[(n - mm) % P]:
+                want += b * r ** (mm - 4) / (1 - r ** P)
+        assert v[n] == pytest.approx(want, abs=5e-6), n     # the far tail (3.5 uV) as its sum times the density
+    # the 0 after 40 1s sits the tail's 40 cursors above low_v + h1 + h2 + h3 + ...
+    assert v[40] - q["low_v"] > 0.088 + 0.005 * (1 - r ** 37) / (1 - r) - 1e-6
+
+
+def test_worst_patterns_length(p):
+    m = LaneModel(p, race=True)
+    short = m.worst_patterns(30, 0, 3, TRIMS)
+    long = m.worst_patterns(30, 0, 3, TRIMS, length=81)     # 68 bits of the far tail's worst before the 13
+    for name, lead in (("upper", 0), ("lower", 1)):
+        assert len(short[name]) == 33 and len(long[name]) == 81
+        assert long[name][-13:] == short[name][-13:] and long[name][:68] == [lead] * 68
+        assert long[name + "_at"] == [short[name + "_at"][0] + 48]
+    for bad in (80, 9, True, 33.0):
+        with pytest.raises(ModelError):
+            m.worst_patterns(30, 0, 3, TRIMS, length=bad)

@@ -311,10 +311,13 @@ def test_read_wrdata():
         F.read_wrdata(os.path.join(CASES, "model_wrdata_ok.txt"), ["v(xx)"])
 
 
-def synthetic_wave(delay=300e-12, kick=0.003, clocks=True, amp=0.2, t_end=22e-9):
+def synthetic_wave(delay=300e-12, kick=0.003, clocks=True, amp=0.2, t_end=None, tail=0.0, tail_ui=40.0, knots=None):
     """A pulse run as benches/model_pulse.sp makes it: DQS crossings at 0.6 ns + k UI + delay, a triangular pulse
-    (0 at the crossing, amp at +0.6 UI, 0 at +3 UI) on dq from bit 25's crossing on, a 2 ns periodic kickback; the
-    record ends at t_end."""
+    (0 at the crossing, amp at +0.6 UI, 0 at +3 UI) on dq from bit 25's crossing on, and from 3 UI on a tail
+    tail exp(-(x - 3) / tail_ui) (x in UI after the crossing), a 2 ns periodic kickback; the record ends at t_end
+    (default: pulse_t_end()). knots: [(x, v), ...] in place of the triangle and the tail, a piecewise-linear pulse
+    (0 outside the knots)."""
+    t_end = F.pulse_t_end() if t_end is None else t_end
     t = np.arange(0, t_end, 2e-12)
     tb = 0.6e-9 + delay
     ph = np.mod(t - tb, 2 * UI)
@@ -329,6 +332,9 @@ def synthetic_wave(delay=300e-12, kick=0.003, clocks=True, amp=0.2, t_end=22e-9)
     tx = 12.6e-9 + delay
     x = (t - tx) / UI
     pulse = np.where((x > 0) & (x <= 0.6), amp * x / 0.6, 0.0) + np.where((x > 0.6) & (x < 3), amp * (3 - x) / 2.4, 0)
+    pulse = pulse + np.where(x >= 3, tail * np.exp(-(np.maximum(x, 3) - 3) / tail_ui), 0.0)
+    if knots is not None:
+        pulse = np.interp(x, [k[0] for k in knots], [k[1] for k in knots], left=0.0, right=0.0)
     dq = 0.001 + kick * np.sin(2 * np.pi * t / 2e-9) + pulse
     ck = np.where(np.mod(t - 1e-9, 2e-9) < 1e-9, 1.8, 0.0) if clocks else np.zeros_like(t)
     return t, dq, dqst, dqsc, ck, tx
@@ -339,12 +345,25 @@ def test_pulse_from_wave_known():
     t0, dt, pv, tcross = F.pulse_from_wave(t, dq, a, b, ck, 1.8)
     assert tcross == pytest.approx(tx, abs=0.2e-12)
     assert t0 == pytest.approx(-UI, abs=1e-18) and dt == pytest.approx(5e-12, abs=1e-18)
-    assert len(pv) == 18 * 100 + 1
+    assert len(pv) == 241 * 100 + 1
     pv = np.array(pv)
     i = lambda ui: int(round((ui + 1) * UI / dt))  # noqa: E731
     assert pv[i(0.6)] == pytest.approx(0.2, abs=1e-3)            # the kickback is taken out
     assert pv[i(1.5)] == pytest.approx(0.2 * 1.5 / 2.4, abs=1e-3)
     assert abs(pv[i(-0.5)]) < 1e-3 and abs(pv[i(5.0)]) < 1e-3
+    # past 10 ns (PULSE_BACK) after the crossing the baseline is taken whole clock periods further back, before the
+    # lone 1's launch: the kickback (3 mV at 2 ns) is still taken out to the window's end
+    assert np.abs(pv[i(20.0):]).max() < 1e-6
+
+
+def test_pulse_from_wave_long_tail_known():
+    """A tail of 10 mV decaying over 40 UI: the window (240 UI) holds it to its end, each point at its known value
+    (the baseline taken before the launch, where dq has not moved), past PULSE_BACK too."""
+    t, dq, a, b, ck, tx = synthetic_wave(tail=0.010, tail_ui=40.0)
+    t0, dt, pv, _ = F.pulse_from_wave(t, dq, a, b, ck, 1.8)
+    pv = np.array(pv)
+    for x in (5.0, 19.0, 21.0, 60.0, 150.0, 239.0):
+        assert pv[int(round((x + 1) * UI / dt))] == pytest.approx(0.010 * math.exp(-(x - 3) / 40.0), abs=2e-6)
 
 
 def test_pulse_from_wave_refuses():
@@ -357,12 +376,14 @@ def test_pulse_from_wave_refuses():
     t, dq, a, b, ck, tx = synthetic_wave()
     with pytest.raises(F.FitError):
         F.pulse_from_wave(t[t < 20e-9], dq[t < 20e-9], a[t < 20e-9], b[t < 20e-9], ck[t < 20e-9], 1.8)
+    with pytest.raises(F.FitError, match="before the pulse's memory"):   # the old 17 UI deck's end: too short
+        F.pulse_from_wave(t[t < 25.2e-9], dq[t < 25.2e-9], a[t < 25.2e-9], b[t < 25.2e-9], ck[t < 25.2e-9], 1.8)
     with pytest.raises(F.FitError):
         F.pulse_from_wave(t, dq, b, a, ck, 1.8)              # DQS swapped: the crossing at the bit falls
 
 
 def test_pulse_deck_covers_every_delay_the_fit_takes():
-    """benches/model_pulse.sp runs to pulse_t_end() (25.2 ns: the 17 UI window after a DQS crossing 4 ns after the
+    """benches/model_pulse.sp runs to pulse_t_end() (136.7 ns: the 240 UI window after a DQS crossing 4 ns after the
     lone 1's launch, and 0.1 ns), and no further than a UI beyond; its lone 1 is launched at PULSE_BIT_T."""
     import re
     with open(os.path.join(HERE, "..", "benches", "model_pulse.sp")) as f:
@@ -373,7 +394,7 @@ def test_pulse_deck_covers_every_delay_the_fit_takes():
     def si(x):
         return float(x[:-1]) * {"n": 1e-9, "p": 1e-12}[x[-1]] if x[-1] in "np" else float(x)
     stop = si(tran[0][1])
-    assert F.pulse_t_end() == pytest.approx(25.2e-9, abs=1e-15)
+    assert F.pulse_t_end() == pytest.approx(136.7e-9, abs=1e-15)
     assert F.pulse_t_end() <= stop + 1e-15 < F.pulse_t_end() + UI
     bit = re.search(r"^vdin din_dq_s 0 pwl\(0 0 (\S+) 0 (\S+) \{vdd\}", deck, re.M)
     assert 0.5 * (si(bit.group(1)) + si(bit.group(2))) == pytest.approx(F.PULSE_BIT_T, abs=1e-15)
@@ -401,9 +422,9 @@ def test_pulse_from_wave_window_follows_the_delay_allowed():
 
 
 def test_pulse_from_wave_record_short_or_delay_too_long():
-    # the old deck's end: a 1.731 ns link needs 22.83 ns, the error names it
-    t, dq, a, b, ck, tx = synthetic_wave(delay=1.731e-9, t_end=22e-9)
-    with pytest.raises(F.FitError, match=r"before the pulse's memory \(22\.83 ns"):
+    # a record that ends early: a 1.731 ns link needs 134.33 ns, the error names it
+    t, dq, a, b, ck, tx = synthetic_wave(delay=1.731e-9, t_end=130e-9)
+    with pytest.raises(F.FitError, match=r"before the pulse's memory \(134\.33 ns"):
         F.pulse_from_wave(t, dq, a, b, ck, 1.8)
     # a crossing beyond the window that the fit takes (4 ns after the launch) fails, record long enough or not
     t, dq, a, b, ck, tx = synthetic_wave(delay=4.05e-9, t_end=F.pulse_t_end() + 2e-9)
@@ -412,6 +433,12 @@ def test_pulse_from_wave_record_short_or_delay_too_long():
 
 
 # ------------------------------------------------------------------------------------------ the whole fit
+
+# the fake pulse run's pulse: knots a whole number of UIs apart (so its cursors add up to the same at every
+# instant), a peak of 200 mV 0.4 UI after the crossing and a tail falling linearly from 1.456 mV at 1.4 UI to 0 at
+# 201.4 UI: 0.2 + 0.001456 x 201 / 2 = 346.3 mV in all, the fake levels' swing
+FAKE_PULSE_KNOTS = [(-0.6, 0.0), (0.4, 0.2), (1.4, 0.001456), (201.4, 0.0)]
+
 
 class FakeRunner:
     """Stands in for the lane's Runner: known figures per deck, and the pulse run's wrdata file."""
@@ -430,7 +457,7 @@ class FakeRunner:
         d = os.path.join(self.folder, name)
         os.makedirs(d, exist_ok=True)
         if deck == "benches/model_pulse.sp":
-            t, dq, a, b, ck, _ = synthetic_wave()
+            t, dq, a, b, ck, _ = synthetic_wave(knots=FAKE_PULSE_KNOTS)
             with open(os.path.join(d, "pulse.txt"), "w") as f:
                 f.write(" time v(dq) v(dqs_t) v(dqs_c) v(ck0)\n")
                 for row in zip(t, dq, a, b, ck):
@@ -572,6 +599,7 @@ def test_fit_on_known_figures(tmp_path):
     assert p["dfe_mid_v"][4] == pytest.approx(cm_mid_mv(28) * 1e-3 - p["trim_shift_v"][16], abs=1e-12)
     assert p["dfe_mid_v"][1] == pytest.approx(-1.0e-3 - p["trim_shift_v"][16], abs=1e-12)
     assert "fit_cpu_s" not in p["figures"]          # the stand-in runner keeps no CPU times
+    assert abs(p["figures"]["far_tail_min_mv"]) < 0.01 and abs(p["figures"]["far_tail_max_mv"]) < 0.01
     LaneModel(p)      # a usable parameter set
     r2 = FakeRunner(tmp_path / "cpu", known_figs())
     r2.cpu = {f"model_fit_{k}": 10.0 for k in ("taps", "strobe", "trim", "pulse", "race", "aperture", "vref", "levels")}
@@ -743,3 +771,52 @@ def test_taps_search_beyond_the_wide_window(tmp_path):
     figs, _, log = _taps_stand_in(tmp_path, "34.5 * dc", "3.3")
     assert not any(k.startswith("tp_") for k in figs)
     assert "stayed at an end of its +-120 mV window, no figure" in log
+
+
+# ------------------------------------------------------------------------------------------ the far tail
+
+def rc_pulse(amp, tau_ui, dt=5e-12):
+    """A linear channel's pulse on the fit's window (1 UI before to 240 UI after the bit): the step
+    amp (1 - exp(-t / tau)) less the same step a UI later. Its cursors sum to amp at every instant; the part beyond
+    the window at instant s (0 < s < UI) is amp exp(-(s + 239 UI) / tau), the step's shortfall 239 UI after s."""
+    t = F.PULSE_SPAN[0] * UI + dt * np.arange(int(round((F.PULSE_SPAN[1] - F.PULSE_SPAN[0]) * UI / dt)) + 1)
+    step = lambda x: np.where(x > 0, amp * (1 - np.exp(-np.maximum(x, 0) / (tau_ui * UI))), 0.0)  # noqa: E731
+    return F.PULSE_SPAN[0] * UI, dt, list(step(t) - step(t - UI))
+
+
+def test_far_tail_known_answer():
+    t0, dt, pv = rc_pulse(0.3, 37.36)
+    out = F.check_far_tail(t0, dt, pv, 0.01, 0.31)
+    lo, hi = out["far_min"], out["far_max"]
+    # the exponential tail extrapolated from the window's last 40 UI: the largest at the UI's start (0 .. 5 ps: 239 UI
+    # of the step left, within 0.15 uV), the smallest at its end
+    assert hi == pytest.approx(0.3 * math.exp(-239 / 37.36), abs=2e-7)
+    assert lo == pytest.approx(0.3 * math.exp(-(495e-12 / UI + 239) / 37.36), abs=1e-8)   # 0.49 mV at 495 ps
+    assert 0.45e-3 < lo < hi < 0.55e-3
+    # the window's cursors and the far tail add up to the swing
+    assert abs(out["dc_min"]) < 1e-7 and abs(out["dc_max"]) < 1e-7
+
+
+def test_far_tail_refused():
+    t0, dt, pv = rc_pulse(0.3, 47.7)         # 2 mV beyond the window: the window too short for this channel
+    with pytest.raises(F.FitError, match="far tail"):
+        F.check_far_tail(t0, dt, pv, 0.01, 0.31)
+    t0, dt, pv = rc_pulse(0.3, 20.0)         # no tail left (1.9 uV); the swing 5 mV off the pulse's sum, either way,
+    out = F.check_far_tail(t0, dt, pv, 0.01, 0.31)     # is within 3 % of it; 12 mV is not
+    assert 0 < out["far_max"] < 3e-6
+    for hi, ok in ((0.315, True), (0.305, True), (0.322, False), (0.298, False)):
+        if ok:
+            assert F.check_far_tail(t0, dt, pv, 0.01, hi)["dc_min"] == pytest.approx(hi - 0.31, abs=1e-5)
+        else:
+            with pytest.raises(F.FitError, match="DC swing"):
+                F.check_far_tail(t0, dt, pv, 0.01, hi)
+    # a tail that does not decay over the window's last 40 UI (a step left in the record), or of two signs
+    bad = list(np.array(pv) + np.where(np.arange(len(pv)) > len(pv) - 3000, 1e-4, 0.0))
+    with pytest.raises(F.FitError, match="do not decay"):
+        F.check_far_tail(t0, dt, bad, 0.01, 0.31)
+    bad = list(np.array(pv) + np.where(np.arange(len(pv)) > len(pv) - 4001, -1e-4, 2e-4))
+    with pytest.raises(F.FitError, match="do not decay"):
+        F.check_far_tail(t0, dt, bad, 0.01, 0.31)
+    pv[100] = float("nan")
+    with pytest.raises(F.FitError):
+        F.check_far_tail(t0, dt, pv, 0.01, 0.31)

@@ -147,7 +147,8 @@ A peak-distortion model of the lane (docs/notes/model.md gives its equations): t
 sampler's instant from the single-bit pulse at the samplers' input, against vref, the sampler's offset and trim, and
 the direct DFE tap of the previous sampler, whose fraction settled at the instant follows from the previous bit's
 overdrive through the sampler's decision time (the one-UI race and the sampler's latency, charged pattern by pattern
-over every pattern of 13 bits, the pulse's tail to 17 UI by peak distortion). The sampler's tap and the mid-point of
+over every pattern of 13 bits, the pulse's tail to 240 UI by peak distortion, and the far tail beyond it as its sum,
+extrapolated, which the fit bounds to 1 mV). The sampler's tap and the mid-point of
 its two thresholds scale with its input common mode (vref), and the mid-point moves with the DFE code. The
 memoryless (ideal-DFE) model, the same with the tap always settled, is printed beside it. Its parameters come from
 block simulations at the corner, made by the model bench and the lane through $SIGNOFF_HEADER and $SIGNOFF_NETLIST
@@ -222,15 +223,17 @@ level across 60 ohm half the time), which the DRAM's driver supplies from its ow
 
 ## Known limitations
 
+- Before the far tail (the CI run at 391ffd7, the model's pulse cut at 17 UI) the pulse's tail beyond 17 UI (15.9 mV
+  in sum at tt, 14.0 at ss, 22.4 at ff) was not in the model: a long run of 1s raises a following 0 by up to that,
+  and on the extracted sampler the model's lowest passing vref code lay 3 codes below the transistors' at tt, ss
+  and ff and its highest 1, 0 and 2 codes above (docs/notes/model.md failure 12). The pulse now runs to 240 UI and
+  the rest is charged as its sum; the model's figures of this datasheet are from before that change.
 - The direct tap's race cost nothing in the CI run at 2 Gb/s: the model charges it, and the race-aware and
   memoryless eyes are equal at every corner. On the extracted sampler the 20 mV decision's tap is settled 420 ps
   after the clock at ss, about 80 ps before the next sampler's instant; a 0.1 mV decision's gates cross half
   their swing at 526 ps there (sampler_race's table), so only decisions that close to the threshold are late.
 - The model does not carry the samplers' kickback on vref that depends on the previous decisions (about 1 mV peak to
-  peak on benches/vref_ladder.sp), the pulse's tail beyond 17 UI (15.9 mV in sum at tt, 14.0 at ss, 22.4 at ff: a
-  long run of 1s raises a following 0 by up to that; on the extracted sampler (CI run at 391ffd7) the model's lowest passing
-  vref code lies 3 codes below the transistors' at tt, ss and ff and its highest 1, 0 and 2 codes above,
-  docs/notes/model.md failure 12), or mismatch between the lane's four samplers (they are the same
+  peak on benches/vref_ladder.sp), or mismatch between the lane's four samplers (they are the same
   cell without mismatch). Its trim and aperture decks hold the DFE inputs low (dfep = dfen = 0), which with the
   OAI21-gated DFE units turns every unit off; in operation one side's units conduct (model_taps.sp's mid-points carry
   the DFE's own shift). The trims' input-referred steps are taken at the lane's common mode only.

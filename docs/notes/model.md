@@ -43,8 +43,12 @@ benches/sampler_race.sp, ff..ss), about 0.8 ns before sampler k's clock edge: it
 Peak distortion: every pattern of 13 enumerated bits is evaluated for each sampler: the race-aware model enumerates
 the pre-cursor, the main cursor and 9 post-cursors, and follows the race back two levels (f_n from od_{n-1},
 f_{n-1} from od_{n-2}, bit n-2's own tap settled); the memoryless model enumerates 11 post-cursors. Cursors outside
-the enumerated span, to the end of the pulse's window (17 UI), are charged to bit n by peak distortion (their
-positive sum raises every 0, their negative sum lowers every 1). Previous decisions are taken as right. Eye height =
+the enumerated span, to the end of the pulse's window (240 UI), are charged to bit n by peak distortion (their
+positive sum raises every 0, their negative sum lowers every 1), and so is the far tail beyond the window, as its
+sum (far_tail: the window's last 40 UI extrapolated as an exponential, exact for an exponential tail), at the delay
+code's own instant. The fit fails when it exceeds +-1 mV anywhere in the UI (model/fit.py check_far_tail), and when
+the DC swing high_v - low_v differs from the window's cursors and the far tail by more than 3 % of the swing. capture() holds every cursor of the window on the periodic sequence (repeated as often
+as the window needs) and the far tail times the sequence's density of 1s. Previous decisions are taken as right. Eye height =
 worst 1 less worst 0 of v_n - th_n, worst of the four samplers; eye width = the run of instant shifts (all four clocks
 moved together, as a delay code moves them) around the trained instant with a positive height, edges by bisection
 to 0.01 ps. The margin map (64 vref x 64 delay codes) passes where every pattern of every sampler is decided right.
@@ -58,7 +62,7 @@ jitter_rms_s, worst sampler.
 | field | deck | analysis and figure |
 |---|---|---|
 | low_v, high_v | benches/model_levels.sp | op: the link into the odt cell, driver low / high (pad_low_mv, pad_high_mv) |
-| pulse_t0_s, pulse_dt_s, pulse_v | benches/model_pulse.sp | tran: the three links into the receiver's input (odt cells, the four samplers' dq inputs with their clocks running, the 25 fF dq route, dqs_rx on the DQS pads); dq(t) - dq(t - 10 ns), 5 ps samples from 1 UI before to 17 UI after the DQS pad crossing |
+| pulse_t0_s, pulse_dt_s, pulse_v | benches/model_pulse.sp | tran: the three links into the receiver's input (odt cells, the four samplers' dq inputs with their clocks running, the 25 fF dq route, dqs_rx on the DQS pads); dq(t) less dq at the same phase of the samplers' 2 ns clocks before the lone 1's launch (10 ns earlier, or whole clock periods more), 5 ps samples from 1 UI before to 240 UI after the DQS pad crossing; the far tail beyond the window (extrapolated from its last 40 UI) within +-1 mV, the DC balance within 3 % of the swing (fit.py check_far_tail) |
 | vref_v | benches/model_vref.sp | op at each code, the ladder alone (its DC output; benches/vref_ladder.sp reads the same values with the four samplers on vref, clocks static): vref_c{code}_mv |
 | dfe_tap_v | benches/model_taps.sp | tran bisections, four samplers each with its own DFE code on its own Thevenin copy of the ladder's output at vref code 28, in steady state (four warm-up evaluations first): tp_v28_d{code}_th1_mv less tp_v28_d{code}_th0_mv; code 0 (the DFE off) within +-2 mV, codes 1..7 positive (fit.py _thresholds, model/budget.py TAP0_BOUND_V) |
 | cm_tap_scale, cm_offset_v | benches/model_taps.sp | the same bisections at DFE code 4 and vref codes 4, 8, 12, 20, 28, 36, 40, 44, 52: the tap against the one at code 28, and the mid-point of the two thresholds less trim_shift_v[16]; the other codes interpolated linearly, flat beyond 4 and 52 (fit.py parse_cm) |
@@ -87,7 +91,7 @@ jitter_rms_s, worst sampler.
    (peak 255.4 against 255.6 mV at the same instant, h1 38.59 against 38.57 mV at tt).
 5. The pulse's memory: at tt the cursors from -1 to 8 UI summed to 323 mV against a 346 mV DC swing, so the
    skin-effect tail past 9 UI still held 23 mV. The window was widened to 17 UI (15 mV left beyond it, not in the
-   model: the model's pulse ends there).
+   model: the model's pulse ends there), and later to 240 UI (failure 12).
 6. Bit association: "the instant within half a UI of the pulse's peak" took the wrong bit when the instant sat on
    the pulse's fast rising edge (the peak is 0.25 UI before the pulse's centre of area). Fix: the bit whose main
    cursor is largest.
@@ -149,8 +153,23 @@ jitter_rms_s, worst sampler.
    13..40 at tt and 12..39 at ss (the transistors' 12..40 and 12..39) and the eye shrank by the tail (tt 184.9 to
    169.0 mV), but the logic bench's nominal training (its map from capture on PRBS7, which holds about half the
    tail) then lay up to 4 codes wider than the peak-distortion map at the low edge, beyond the case's tolerance of
-   3. Not in the model: its low edge stays 2 to 3 codes below the transistors'; next, the tail charged for the
-   pattern class that a map is measured on beside the worst case.
+   3. Fix (the far tail): the pulse's window taken to 240 UI (at tt the cursors from 16 UI on sum to 18.1 mV, 6.8 mV
+   of it beyond 60 UI, 0.6 mV beyond 200 UI: a channel-only run of fixture/dq_link.sp with the odt cell to 420 ns),
+   the pulse's baseline taken before the lone 1's launch at the clocks' phase (dq 10 ns earlier lies inside the pulse
+   past 20 UI), and the rest beyond the window charged as its sum, extrapolated from the window's last 40 UI as an
+   exponential, which the fit bounds to +-1 mV. The sum as "high_v - low_v less the window's cursors" (8f39127) was
+   tried on the 240 UI pulse and not used: a lone 1's cursors add up to 0.1 mV less to 5.6 mV more than the DC swing
+   depending on the instant in the UI (-1.9 mV at the pulse's peak), with the window long enough that only 0.45 mV
+   of tail is left beyond it. That is not tail but the lone 1's superposition error (the driver's rising and
+   falling edges differ, and the samplers' kickback differs while they decide 1s); charged as a lump it would have
+   been -5.6 .. +0.1 mV, beyond the 1 mV that the fit takes. The fit records it (pulse_dc_error_min_mv,
+   pulse_dc_error_max_mv) and fails beyond 3 % of the swing. The pulse run: benches/model_pulse.sp at tt through
+   the fit's runner on the tree at 2bba058 (the extracted sampler's netlist of a signoff run on the same cells),
+   2026-12-21, 900 CPU s (25.2 ns at 17 UI before); the far tail 0.443 .. 0.449 mV over the UI, the DC balance
+   -5.65 .. +0.12 mV. On tt.json's other parameters (the model, at the trained codes vref 26, dly 40, DFE 2, trims 18)
+   the eye becomes 161.67 mV (180.05 in tt.json), each sampler's width 0.8876 UI (0.9276 in tt.json; their common
+   window 0.8785 UI) and the passing vref codes at the trained delay 14..43 (the transistors' 13..42 in the CI run
+   at 6ff6c79; tt.json's 10..43).
 13. The race table for the sampler with seven DFE units a side (cells/sampler.sch at 313683e: no steering pair, no
    td node; each unit's gate an OAI21 of its code bit and the feedback). benches/model_race.sp measured the tap as
    the deciding sampler's output net and the overdrive from vref (its threshold a few mV away: failure 1), at 5 to
@@ -288,7 +307,8 @@ docs/plots/bathtub_tt.png (docs/plots/plot_bathtub.py) and docs/plots/margin_map
 
 - The 2 x 7.03 sigma margins are estimates: noise from a kT/C estimate, jitter an assumption; no noise or jitter was
   simulated (ngspice's devices are silent in transient).
-- The skin-effect tail of the pulse past 17 UI (about 15 mV in sum at tt) is not in the model.
+- The skin-effect tail of the pulse beyond its 240 UI window is in the model only as its sum (the DC swing less the
+  window's cursors, at most 1 mV: the fit fails beyond it).
 - The kickback of the samplers on vref (through the ladder's output resistance), which depends on the previous
   decisions, is not in the model; the clocks' periodic kickback on dq is taken out of the pulse.
 
