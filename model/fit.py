@@ -205,7 +205,7 @@ def check_far_tail(pulse_t0_s, pulse_dt_s, pulse_v, low_v, high_v, ui=UI, limit=
         raise FitError(f"pulse run: the far tail beyond the pulse's {PULSE_SPAN[1]} UI window is "
                        f"{out['far_min'] * 1e3:.3f} .. {out['far_max'] * 1e3:.3f} mV over the UI, beyond "
                        f"+-{limit * 1e3:.1f} mV: the window does not hold the pulse's memory")
-    if max(abs(out["dc_min"]), abs(out["dc_max"])) > dc_tol * swing:
+    if max(abs(out["dc_min"]), abs(out["dc_max"])) > dc_tol * abs(swing):
         raise FitError(f"pulse run: the DC swing ({swing * 1e3:.2f} mV) less the pulse's cursors and far tail is "
                        f"{out['dc_min'] * 1e3:.2f} .. {out['dc_max'] * 1e3:.2f} mV over the UI, beyond "
                        f"{dc_tol * 100:.0f} % of the swing")

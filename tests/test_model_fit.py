@@ -799,8 +799,13 @@ def test_far_tail_known_answer():
 
 def test_far_tail_refused():
     t0, dt, pv = rc_pulse(0.3, 47.7)         # 2 mV beyond the window: the window too short for this channel
-    with pytest.raises(F.FitError, match="far tail"):
+    with pytest.raises(F.FitError, match="far tail beyond"):
         F.check_far_tail(t0, dt, pv, 0.01, 0.31)
+    t0, dt, pv = rc_pulse(-0.3, 47.7)        # the same with the other sign (a pulse below low_v)
+    with pytest.raises(F.FitError, match="far tail beyond"):
+        F.check_far_tail(t0, dt, pv, 0.31, 0.01)
+    t0, dt, pv = rc_pulse(-0.3, 20.0)
+    assert -3e-6 < F.check_far_tail(t0, dt, pv, 0.31, 0.01)["far_min"] < 0
     t0, dt, pv = rc_pulse(0.3, 20.0)         # no tail left (1.9 uV); the swing 5 mV off the pulse's sum, either way,
     out = F.check_far_tail(t0, dt, pv, 0.01, 0.31)     # is within 3 % of it; 12 mV is not
     assert 0 < out["far_max"] < 3e-6
