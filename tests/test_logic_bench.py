@@ -213,13 +213,30 @@ def test_compare_to_worst_case():
     assert len(r) == 4 and all("vref run" in x for x in r)
     r = measure.compare_to_worst_case(rect(12, 20, 3, 9), worst, 0, 2)
     assert r == ["delay run (3, 9) against (6, 9) (tolerance 2)"]
+    # without a bound the PRBS7 map may reach beyond the worst case by any amount, never fall inside it
+    assert measure.compare_to_worst_case(rect(2, 40, 0, 20), worst) == []
     r = measure.compare_to_worst_case(rect(12, 19, 6, 9), worst, 3, 3)
-    assert len(r) == 1 and r[0].startswith("4 worst-case passes fail")
+    assert r[0].startswith("4 worst-case passes fail") and len(r) == 5
+    assert all(x.endswith("vref run (12, 19) inside (12, 20)") for x in r[1:])
+    r = measure.compare_to_worst_case(rect(13, 20, 6, 9), worst)          # the low edge inside, by one code
+    assert r[0].startswith("4 worst-case passes fail") and r[1] == "column 6: vref run (13, 20) inside (12, 20)"
     assert measure.compare_to_worst_case([[0] * 64 for _ in range(64)], worst, 3, 3)[-1] == \
         "delay run None against (6, 9)"
     # in both orders: a smaller map is refused, the larger accepted
     assert measure.compare_to_worst_case(worst, rect(12, 21, 6, 9), 3, 3) != []
+    assert measure.compare_to_worst_case(worst, rect(12, 21, 6, 9)) != []
     assert measure.compare_to_worst_case(rect(12, 21, 6, 9), worst, 3, 3) == []
+
+
+def test_worst_case_excess():
+    worst = rect(12, 20, 6, 9)
+    assert measure.worst_case_excess(rect(8, 21, 5, 9), worst) == {"vref_low": 4, "vref_high": 1, "dly_low": 1,
+                                                                    "dly_high": 0}
+    assert measure.worst_case_excess(rect(13, 19, 6, 10), worst) == {"vref_low": -1, "vref_high": -1,
+                                                                     "dly_low": 0, "dly_high": 1}
+    assert measure.worst_case_excess([[0] * 64 for _ in range(64)], worst) is None
+    with pytest.raises(MeasureError):
+        measure.worst_case_excess([[2] * 64 for _ in range(64)], worst)
 
 
 def test_covers_and_delay_run():

@@ -38,10 +38,11 @@ STEP_NAMES = {0: "idle", 1: "cal", 2: "eye", 3: "align", 4: "check"}
 CLK_NS = 8
 TRAIN_LIMIT_NS = 8_000_000     # bench watchdog: the eye step's own time-out is 2^19 cycles (4.2 ms)
 PRBS_PHASE = 37                # the DRAM's PRBS7 starts 37 bits into its period
-MAP_TOL = 3                    # codes: the logic's PRBS7 map against the model's worst-case margin_map (its vref
-                               # run edges in each column, the ends of its delay run); PRBS7 holds every 7-bit
-                               # pattern but not every pattern of the pulse's longer memory, so its eye may be a
-                               # little larger than the worst case, never smaller
+# The logic's map is compared exactly with the model's map for the pattern it measures on (capture() on PRBS7, the
+# bench's own decisions), and separately with the model's worst-case margin_map, one-sided: PRBS7 holds every 7-bit
+# pattern but not every pattern of the pulse's longer memory, nor its far tail's worst (about half of it), so its
+# eye may be larger than the worst case by any amount (recorded, worst_case_excess), never smaller.
+MAP_TOL = None                 # codes: the most the PRBS7 map may reach beyond the worst case (None: no bound)
 CENTRE_TOL = 3                 # codes: trained centre against the model's centre of its margin_map
 AFTER_WORDS = 2048             # words counted by the live checker after training (32768 bits)
 
@@ -259,10 +260,11 @@ def check_nominal(out, params, dfe, side):
     bad_cols = [d for d in range(64) if want[d] != out["map_words"][d]]
     if bad_cols:
         reasons.append(f"map columns {bad_cols[:8]} differ from the model's PRBS7 decisions (exact)")
-    # against the model's worst-case map
+    # against the model's worst-case map, separately: it must lie inside the PRBS7 map
     mm = margin_map(model, dfe, exp_trims)
     W = [[int(mm[v][d]) for d in range(64)] for v in range(64)]
     cmp = measure.compare_to_worst_case(out["map"], W, MAP_TOL, MAP_TOL)
+    out["worst_case_excess"] = measure.worst_case_excess(out["map"], W)
     if cmp:
         reasons.append(f"map against the model's margin_map: {'; '.join(cmp[:4])}"
                        + (f" (+{len(cmp) - 4} more)" if len(cmp) > 4 else ""))
@@ -353,8 +355,9 @@ async def case_nominal(dut):
         return
     info = {} if b_out is None else {k: b_out[k] for k in ("vref_code", "dly_code", "trims", "slip", "cycles",
                                                             "prbs_errors_after", "prbs_bits_after", "map_passes",
-                                                            "ref_map_passes", "margin_map_passes", "model_centre",
-                                                            "model_captures", "model_seconds") if k in b_out}
+                                                            "ref_map_passes", "margin_map_passes", "worst_case_excess",
+                                                            "model_centre", "model_captures", "model_seconds")
+                                 if k in b_out}
     record("nominal_training", reasons, info)
 
 

@@ -100,28 +100,59 @@ def compare_columns(got, ref, tol):
     return out
 
 
-def compare_to_worst_case(got, worst, vtol, dtol):
+def compare_to_worst_case(got, worst, vtol=None, dtol=None):
     """A PRBS7 map against a worst-case map of the same lane (which passes a point only when every pattern of the
     pulse's memory is decided right, so it can be smaller, never larger): every worst-case pass must pass in `got`;
-    the longest runs of passing delay codes must agree within dtol codes at each end; in every column where both have
-    a pass, the longest vref runs' edges must agree within vtol codes. Returns a list of reasons (empty: agree)."""
+    the longest run of passing delay codes of `got` must hold the worst case's, and in every column where both have
+    a pass, the longest vref run of `got` must hold the worst case's (one-sided: an edge of `got` inside the worst
+    case's is refused at any distance). vtol, dtol: when given, the most that `got`'s vref runs (dtol: its delay run)
+    may reach beyond the worst case's at each end; None: no bound (the PRBS7 map is compared exactly with the model's
+    PRBS7 decisions elsewhere, and a pattern that PRBS7 lacks can widen it by any amount). Returns a list of reasons
+    (empty: agree)."""
     out = []
     miss = covers(got, worst)
     if miss:
         out.append(f"{len(miss)} worst-case passes fail in the map, e.g. {miss[:4]}")
+
+    def one(what, a, b, tol):
+        if a[0] > b[0] or a[1] < b[1]:
+            return f"{what} {a} inside {b}"
+        if tol is not None and (b[0] - a[0] > tol or a[1] - b[1] > tol):
+            return f"{what} {a} against {b} (tolerance {tol})"
+        return None
     a, b = delay_run(got), delay_run(worst)
     if a is None or b is None:
-        if a != b:
+        if a != b and b is not None:
             out.append(f"delay run {a} against {b}")
         return out
-    if abs(a[0] - b[0]) > dtol or abs(a[1] - b[1]) > dtol:
-        out.append(f"delay run {a} against {b} (tolerance {dtol})")
+    r = one("delay run", a, b, dtol)
+    if r:
+        out.append(r)
     for d in range(N):
         ra = longest_run([got[v][d] for v in range(N)])
         rb = longest_run([worst[v][d] for v in range(N)])
-        if ra is not None and rb is not None and (abs(ra[0] - rb[0]) > vtol or abs(ra[1] - rb[1]) > vtol):
-            out.append(f"column {d}: vref run {ra} against {rb} (tolerance {vtol})")
+        if ra is not None and rb is not None:
+            r = one(f"column {d}: vref run", ra, rb, vtol)
+            if r:
+                out.append(r)
     return out
+
+
+def worst_case_excess(got, worst):
+    """How far a PRBS7 map reaches beyond a worst-case map, in codes: {"vref_low", "vref_high"} the largest over the
+    columns where both pass (the worst case's low edge less the map's, the map's high edge less the worst case's),
+    {"dly_low", "dly_high"} the same for the longest delay runs; None where either map has no pass."""
+    a, b = delay_run(got), delay_run(worst)
+    if a is None or b is None:
+        return None
+    lo = hi = None
+    for d in range(N):
+        ra = longest_run([got[v][d] for v in range(N)])
+        rb = longest_run([worst[v][d] for v in range(N)])
+        if ra is not None and rb is not None:
+            lo = rb[0] - ra[0] if lo is None else max(lo, rb[0] - ra[0])
+            hi = ra[1] - rb[1] if hi is None else max(hi, ra[1] - rb[1])
+    return {"vref_low": lo, "vref_high": hi, "dly_low": b[0] - a[0], "dly_high": a[1] - b[1]}
 
 
 def delay_run(P):

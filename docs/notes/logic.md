@@ -147,7 +147,7 @@ Cases (26) and what each holds the logic to:
 |---|---|---|
 | register_reset | every register and all 64 map entries after reset, DQ held low | the documented reset values |
 | register_readback | each RW register written and read; refused accesses | read-back = written (masked); code outputs follow; pslverr on unmapped, unaligned, read-only, TMO field 24 |
-| nominal_training | the whole training (cal, eye, centre, align, check) with the budget's DFE code | status done, no fail; trims = the model's expected_trims exactly; every MAP entry = the one computed from the bench's own model decisions at every point (exact); every point that the model's worst-case margin_map passes also passes in the logic's map (PRBS7 holds every 7-bit pattern but not every pattern of the pulse's longer memory, so its eye may be larger, never smaller), the ends of the two maps' delay runs within 3 codes and, in each column where both pass, the vref run edges within 3 codes; centre = the centre rule on its own map, and within 3 codes of the model's centre of margin_map; 0 PRBS7 errors in the 2048 words after |
+| nominal_training | the whole training (cal, eye, centre, align, check) with the budget's DFE code | status done, no fail; trims = the model's expected_trims exactly; every MAP entry = the one computed from the bench's own model decisions at every point (exact); every point that the model's worst-case margin_map passes also passes in the logic's map (PRBS7 holds every 7-bit pattern but not every pattern of the pulse's longer memory, nor the far tail's worst, so its eye may be larger by any amount, never smaller: rtl/bench/measure.py compare_to_worst_case, one-sided), its longest delay run holding the worst case's and, in each column where both pass, its vref run holding the worst case's (how far it reaches beyond is recorded, worst_case_excess); centre = the centre rule on its own map, and within 3 codes of the model's centre of margin_map; 0 PRBS7 errors in the 2048 words after |
 | calibration_offsets | calibration alone with raw offsets +0.35, -0.2, +0.05, -0.8 of the trim range's half-span | trims = expected_trims of the model with those offsets; no fail bit |
 | calibration_cannot_succeed | sampler 1's offset a whole trim span below, sampler 2's above | fail bits 0b0110, their trims at s = 0 (code 16), the others found; status fail, no time-out, no hang |
 | no_eye | DQ held low (the DRAM sends nothing), whole training | status fail with the eye step's failure (no eye), no time-out; no point passes |

@@ -170,6 +170,16 @@ jitter_rms_s, worst sampler.
    the eye becomes 161.67 mV (180.05 in tt.json), each sampler's width 0.8876 UI (0.9276 in tt.json; their common
    window 0.8785 UI) and the passing vref codes at the trained delay 14..43 (the transistors' 13..42 in the CI run
    at 6ff6c79; tt.json's 10..43).
+   The logic bench's map is compared exactly with the model's map for the pattern it measures on (capture() on PRBS7,
+   the bench's own decisions, as before) and, separately, with the worst-case map one-sided: every worst-case pass
+   passes in it, and its delay run and each column's vref run hold the worst case's (rtl/bench/measure.py
+   compare_to_worst_case, MAP_TOL None: no bound on how far PRBS7 reaches beyond; worst_case_excess records it). The
+   two-sided tolerance of 3 codes had compared a PRBS7 map with a worst case that PRBS7 does not hold. Bench logic
+   (`.venv/bin/python rtl/bench/run.py --params P`, P = tt.json with the 240 UI pulse above, 2026-12-21, 224 s a run):
+   with the two-sided comparison (the tree at 0c8309c) nominal_training failed (column 16: vref run 15..38 against
+   19..35, tolerance 3; 11 columns); with the one-sided one every case passed (trained vref 28, delay 40, trims 18;
+   the map 1634 points, equal to the model's PRBS7 decisions, the worst case's 1321 inside it, the PRBS7 map 4 codes
+   wider at each vref edge and 1 at each delay end).
 13. The race table for the sampler with seven DFE units a side (cells/sampler.sch at 313683e: no steering pair, no
    td node; each unit's gate an OAI21 of its code bit and the feedback). benches/model_race.sp measured the tap as
    the deciding sampler's output net and the overdrive from vref (its threshold a few mV away: failure 1), at 5 to
