@@ -67,7 +67,9 @@ the enumerated cursors). The margin of a pattern is v_n - th_n (1s must be > 0, 
     eye width (sampler k)   = the span, in UI, of the run of instant shifts x (all four clocks moved by x together,
                             as a delay code moves them; vref, trims and DFE fixed) around x = 0 over which the height
                             stays positive; 0 if the height at x = 0 is not. Edges found on a 5 ps grid over
-                            +-1 UI and refined by bisection to 0.01 ps.
+                            +-1 UI and refined by bisection to 0.01 ps. The lane's width is the window common to
+                            the four samplers: the earliest right edge less the latest left edge (in x; 0 when a
+                            sampler is closed or the windows do not overlap), not the smallest of the four widths.
     margin_map(dfe, trims)  [64 vref][64 dly]: True when every pattern of every sampler is decided right.
 
 capture() runs the same equations bit by bit on a periodic sequence (every cursor of the pulse's window, the
@@ -345,7 +347,8 @@ class LaneModel:
         return (edges[1] - edges[0]) / self.ui, edges[0], edges[1]
 
     def eye(self, vref_code, dly_code, dfe_code, trims, tap=None):
-        """Worst-case eye after DFE: {"height_v", "width_ui", "per_sampler": [4 dicts]} (see the docstring)."""
+        """Worst-case eye after DFE: {"height_v", "width_ui", "left_s", "right_s", "per_sampler": [4 dicts]} (see the
+        docstring): left_s, right_s the common window's edges, as instant shifts of the four clocks together."""
         vref_code = self._code("vref code", vref_code, N_CODES)
         dly_code = self._code("delay code", dly_code, N_CODES)
         dfe_code = self._code("DFE code", dfe_code, len(self.taps))
@@ -357,7 +360,14 @@ class LaneModel:
             wid, xl, xr = self._width(k, vref_code, dly_code, dfe_code, trims, tap)
             per.append({"sampler": k, "height_v": hgt, "width_ui": wid, "worst_one_v": w1, "worst_zero_v": w0,
                         "left_s": xl, "right_s": xr, "instant_s": float(s[k])})
-        return {"height_v": min(d["height_v"] for d in per), "width_ui": min(d["width_ui"] for d in per),
+        # the lane's window: the four clocks move together, so the shifts that every sampler passes, from the
+        # latest left edge to the earliest right edge (0 when they do not overlap or a sampler is closed)
+        xl = max(d["left_s"] for d in per)
+        xr = min(d["right_s"] for d in per)
+        closed = any(d["width_ui"] <= 0 for d in per) or xr <= xl
+        return {"height_v": min(d["height_v"] for d in per),
+                "width_ui": 0.0 if closed else (xr - xl) / self.ui,
+                "left_s": 0.0 if closed else xl, "right_s": 0.0 if closed else xr,
                 "per_sampler": per}
 
     def margin_map(self, dfe_code, trims, tap=None):

@@ -11,14 +11,16 @@ nothing of the lane or of the logic bench.
     5. the figures at the trained codes (stage_figures).
 
 Figures (all numbers; names with their units):
-    eye_height_mv, eye_width_ui          worst-case eye after DFE at the samplers' input, worst of the four
-                                         samplers, direct tap's race and the sampler's latency charged
-                                         (LaneModel(race=True).eye at the trained codes)
+    eye_height_mv, eye_width_ui          worst-case eye after DFE at the samplers' input, direct tap's race and the
+                                         sampler's latency charged (LaneModel(race=True).eye at the trained codes):
+                                         the height the worst of the four samplers, the width the window common to
+                                         the four (the earliest right edge less the latest left edge)
     eye_height_ideal_mv, eye_width_ideal_ui   the same from the memoryless (ideal-DFE) model (race=False)
     margin_mv_1e12                       eye height less 2 Q sigma_v, Q = 7.03 (1e-12), sigma_v = noise_vrms (an
                                          estimate, see model/fit.py)
-    margin_ui_1e12                       the span of instants over which the bathtub (bathtub()) stays at or below
-                                         1e-12, jitter_rms_s (a stated assumption, see model/fit.py), worst sampler
+    margin_ui_1e12                       the span of instants over which the bathtub (bathtub()) of the common
+                                         window stays at or below 1e-12, jitter_rms_s (a stated assumption, see
+                                         model/fit.py)
     vmargin_mv, vmargin_ideal_mv         predicted vertical margin at the trained delay: highest less lowest
                                          passing vref (mV) of the margin map's column (run holding the trained
                                          vref), race-aware and memoryless
@@ -56,8 +58,9 @@ def _q(x):
 
 
 def bathtub(eye_k, jitter_s, ui, n=2001):
-    """Bathtub of one sampler's eye: BER(x) = Q((x - left) / sigma) + Q((right - x) / sigma) over instant shifts x
-    (s), left and right the eye's edges (the eye() per-sampler dict), sigma the rms jitter. Returns (x, ber)."""
+    """Bathtub of an eye: BER(x) = Q((x - left) / sigma) + Q((right - x) / sigma) over instant shifts x (s), left and
+    right the eye's edges (eye()'s common window, or one of its per-sampler dicts), sigma the rms jitter. Returns
+    (x, ber)."""
     xl, xr = eye_k["left_s"], eye_k["right_s"]
     x = np.linspace(xl - 0.25 * ui, xr + 0.25 * ui, n)
     if jitter_s <= 0:
@@ -112,7 +115,7 @@ def stage_figures(params, codes):
     lo, hi, mv = passing_edges(pmap[:, d], params["vref_v"], v)
     ilo, ihi, imv = passing_edges(imap[:, d], params["vref_v"], v)
     sig_v, sig_t = params["noise_vrms"], params["jitter_rms_s"]
-    t_margin = min(timing_margin_ui(k, sig_t, ui) for k in e["per_sampler"])
+    t_margin = timing_margin_ui(e, sig_t, ui)       # the common window's edges (LaneModel.eye)
     figs = {
         "eye_height_mv": e["height_v"] * 1e3,
         "eye_width_ui": e["width_ui"],

@@ -293,6 +293,39 @@ def test_unequal_samplers_same_worst_in_both_orders(p, race):
 
 
 @pytest.mark.parametrize("late", [1, 3])
+def test_eye_width_is_the_common_window(p, late):
+    # sampler `late` clocks 40 ps (0.08 UI) late: its window, in shifts of the four clocks together, is the others'
+    # moved 40 ps earlier (the pulse is piecewise linear about the knot). The lane's width is the common window:
+    # from the others' left edge to its right edge, 0.08 UI less than each sampler's own width
+    q = copy.deepcopy(p)
+    for row in q["strobe_delay_s"]:
+        row[late] += 40e-12
+    e = LaneModel(q, race=False).eye(30, 0, 3, TRIMS)
+    per = e["per_sampler"]
+    h_late = HEIGHT
+    assert per[late]["right_s"] == pytest.approx(h_late / 0.355 * 500e-12 - 40e-12, abs=0.05e-12)
+    assert per[late]["left_s"] == pytest.approx(-h_late / 0.385 * 500e-12 - 40e-12, abs=0.05e-12)
+    assert e["left_s"] == pytest.approx(-HEIGHT / 0.385 * 500e-12, abs=0.05e-12)
+    assert e["right_s"] == pytest.approx(per[late]["right_s"], abs=1e-15)
+    assert e["width_ui"] == pytest.approx(HEIGHT / 0.385 + h_late / 0.355 - 0.08, abs=2e-4)
+    assert min(d["width_ui"] for d in per) > e["width_ui"] + 0.07
+    # a sampler 40 ps early: the common window loses its left part instead
+    q = copy.deepcopy(p)
+    for row in q["strobe_delay_s"]:
+        row[late] -= 40e-12
+    e = LaneModel(q, race=False).eye(30, 0, 3, TRIMS)
+    assert e["right_s"] == pytest.approx(HEIGHT / 0.355 * 500e-12, abs=0.05e-12)
+    assert e["left_s"] == pytest.approx(e["per_sampler"][late]["left_s"], abs=1e-15)
+    assert e["left_s"] > -HEIGHT / 0.385 * 500e-12 + 39e-12
+    # a sampler 450 ps late, closed at the trained instant: no common window
+    q = copy.deepcopy(p)
+    for row in q["strobe_delay_s"]:
+        row[late] += 450e-12
+    e = LaneModel(q, race=False).eye(30, 0, 3, TRIMS)
+    assert e["width_ui"] == 0.0
+
+
+@pytest.mark.parametrize("late", [1, 3])
 def test_unequal_delays_move_the_race(p, late):
     # t50 = 520 ps: f = 0.5 at the nominal slack (1 UI + 20 ps aperture). Sampler `late` clocks 20 ps late: its own
     # slack grows by 20 ps (f = 0.5 + 0.8 x 20 / 70), the next sampler's shrinks by 20 ps (f = 0.5 - 0.8 x 20 / 70)

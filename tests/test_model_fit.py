@@ -654,6 +654,19 @@ def test_timing_margin_known():
         assert float(np.interp(xe, x, ber)) == pytest.approx(1.35e-3, rel=0.05, abs=1e-5)
 
 
+def test_stage_timing_margin_on_the_common_window():
+    # sampler 2 clocks 40 ps late: the eye width and the 1e-12 timing margin are the four samplers' common window,
+    # 0.08 UI narrower than any sampler's own
+    p = load_params(SYNTH)
+    for row in p["strobe_delay_s"]:
+        row[2] += 40e-12
+    codes = {"vref": 30, "dly": 0, "dfe": 3, "trim": [16, 16, 16, 16]}
+    f = S.stage_figures(p, codes)["figures"]
+    own = min(f[f"eye_width_s{k}_ui"] for k in range(4))
+    assert f["eye_width_ui"] < own - 0.07
+    assert f["margin_ui_1e12"] == pytest.approx(f["eye_width_ui"] - 2 * 7.0345 * 5e-12 / UI, abs=2e-3)
+
+
 def test_stage_figures_on_synthetic():
     p = load_params(SYNTH)
     codes = S.model_centre_codes(p, 3)

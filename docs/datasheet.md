@@ -158,7 +158,8 @@ codes, the others composed), the decision time against overdrive and the tap's r
 estimate, and the strobe delay of each pin at 8 codes, with four taps of the line timed (the others composed from the bits' weights and their junctions). Every fit run is simulated by the bench that reports it (the store of kept runs that let benches `model` and `lane`
 share identical runs, benches/runcache.py, was removed after the CI run below).
 
-Model figures of the clean-clone CI run at commit 391ffd7 (2026-12-20, bench `model` at tt, ss and ff; the
+Model figures of the clean-clone CI run at commit 391ffd7 (before the far tail and the common-window eye width, see
+"Known limitations"; 2026-12-20, bench `model` at tt, ss and ff; the
 parameters fitted at each corner from block simulations of the extracted sampler, the other cells schematics; the
 codes those that the logic trained on the model; bench `model` took 8, 6 and 4 of its 8 fit runs from bench `lane`'s
 identical runs at the same corner, through the store of kept runs since removed):

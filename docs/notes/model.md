@@ -49,13 +49,15 @@ sum (far_tail: the window's last 40 UI extrapolated as an exponential, exact for
 code's own instant. The fit fails when it exceeds +-1 mV anywhere in the UI (model/fit.py check_far_tail), and when
 the DC swing high_v - low_v differs from the window's cursors and the far tail by more than 3 % of the swing. capture() holds every cursor of the window on the periodic sequence (repeated as often
 as the window needs) and the far tail times the sequence's density of 1s. Previous decisions are taken as right. Eye height =
-worst 1 less worst 0 of v_n - th_n, worst of the four samplers; eye width = the run of instant shifts (all four clocks
-moved together, as a delay code moves them) around the trained instant with a positive height, edges by bisection
-to 0.01 ps. The margin map (64 vref x 64 delay codes) passes where every pattern of every sampler is decided right.
+worst 1 less worst 0 of v_n - th_n, worst of the four samplers; a sampler's eye width = the run of instant shifts (all
+four clocks moved together, as a delay code moves them) around the trained instant with a positive height, edges by
+bisection to 0.01 ps; the lane's eye width = the window common to the four samplers, the earliest right edge less
+the latest left edge (in those shifts; it was the smallest of the four widths, which overstates the window when the
+samplers' instants differ: at tt on the 240 UI pulse 0.8785 UI against each sampler's 0.8876 UI). The margin map (64 vref x 64 delay codes) passes where every pattern of every sampler is decided right.
 
 Margins at 1e-12 (stretch rows, estimates): margin_mv_1e12 = eye height - 2 x 7.03 x noise_vrms; margin_ui_1e12 =
 the span where the bathtub BER(x) = Q((x - left)/sigma_t) + Q((right - x)/sigma_t) is at most 1e-12, sigma_t =
-jitter_rms_s, worst sampler.
+jitter_rms_s, left and right the common window's edges (it was the worst sampler's own window).
 
 ## Parameters and where each comes from (model/fit.py)
 
