@@ -52,8 +52,9 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from model.budget import TAP0_BOUND_V
+from model.budget import dfe_code as budget_dfe_code
 from model.params import ModelError, SCHEMA, validate
-from model.pd_model import far_tail_v, window_sum_v
+from model.pd_model import LaneModel, far_tail_v, window_sum_v
 
 from model import waveform
 from model.inputs import inputs_digest
@@ -466,34 +467,61 @@ def parse_levels(figs):
 
 # ------------------------------------------------------------------------------------------ the fit
 
+RACE_PLACEHOLDER = {"race_overdrive_v": [m * 1e-3 for m in RACE_OD_MV], "race_t50_s": [1e-12] * len(RACE_OD_MV),
+                    "tap_rise_s": 1e-12}   # for the memoryless model alone (race=False never reads them)
+
+
+def predict_trained_vref(p, src=None):
+    """The vref code that the logic's training will find, predicted before the race table is measured: section 6's
+    centre rule on the memoryless model's margin map (LaneModel(race=False), which never reads the race table; a
+    placeholder table stands in for validation) at the budget's DFE code (model/budget.py, itself on the memoryless
+    model) and the trims that calibration finds on the model. Returns (vref code, DFE code). The training's centre
+    is the race-aware model's on PRBS7, which the race moves only where taps are late; the stage records both codes
+    (race_vref_code, vref_code). FitError when the partial parameters do not make a model, a sampler fails
+    calibration or the map has no pass."""
+    srcs = dict(p.get("sources", {}) if src is None else src, **{k: "placeholder" for k in RACE_PLACEHOLDER})
+    q = dict(p, sources=srcs, **RACE_PLACEHOLDER)
+    try:
+        q = validate(q)
+        dfe = budget_dfe_code(q)
+        m = LaneModel(q, race=False)
+        tr = m.expected_trims()
+        if any(t is None for t in tr):
+            raise FitError(f"race table's vref: a sampler fails calibration on the model ({tr})")
+        v, _ = m.centre(m.margin_map(dfe, tr))
+    except ModelError as e:
+        raise FitError(f"race table's vref: {e}") from e
+    return int(v), int(dfe)
+
+
 def fit(runner, temp_c, corner, parallel=PARALLEL_RUNS):
     """Every parameter of interfaces section 4 at this corner (see the module's docstring); returns the validated
     parameter dict. temp_c: the corner's temperature (the noise estimate's kT)."""
     if corner not in ("tt", "ss", "ff"):
         raise FitError(f"fit: corner {corner!r}")
     inputs = inputs_digest()      # the tree as the fit starts (model/inputs.py), recorded with the parameters
-    jobs = {      # longest first (the race's bisections at its timing runs' step, then the strobe path's stepped
-                  # transient)
-        "race": ("model_fit_race", RACE_DECK),
-        "strobe": ("model_fit_strobe", "benches/model_strobe.sp"),
-        "taps": ("model_fit_taps", "benches/model_taps.sp"),
-        "trim": ("model_fit_trim", "benches/model_trim.sp"),
+    jobs = {      # longest first (the pulse's 137 ns transient, the taps' bisections, the strobe path's stepped
+                  # transient); the race deck after them (below)
         "pulse": ("model_fit_pulse", "benches/model_pulse.sp"),
+        "taps": ("model_fit_taps", "benches/model_taps.sp"),
+        "strobe": ("model_fit_strobe", "benches/model_strobe.sp"),
+        "trim": ("model_fit_trim", "benches/model_trim.sp"),
         "aperture": ("model_fit_aperture", "benches/model_aperture.sp"),
         "levels": ("model_fit_levels", "benches/model_levels.sp"),
         "vref": ("model_fit_vref", "benches/model_vref.sp"),
     }
-    print(f"fit: {len(jobs)} block runs at {corner} ({', '.join(n for n, _ in jobs.values())}), at most "
-          f"{parallel} at once, each simulated here", file=sys.stderr, flush=True)
+    race_job = ("model_fit_race", RACE_DECK)
+    n_runs = len(jobs) + 1
+    print(f"fit: {n_runs} block runs at {corner} ({', '.join(n for n, _ in jobs.values())}, at most {parallel} at "
+          f"once; then {race_job[0]} at the vref code that the others predict for the training), each simulated "
+          "here", file=sys.stderr, flush=True)
     done = []
 
-    def one(name, deck):
-        if deck == RACE_DECK:
-            out = runner.run_bench_deck(name, deck, params=RACE_FIT_PARAMS)
-        else:
-            out = runner.run_bench_deck(name, deck)
+    def one(name, deck, params=None):
+        out = runner.run_bench_deck(name, deck) if params is None else runner.run_bench_deck(name, deck,
+                                                                                           params=params)
         done.append(name)
-        print(f"fit: {name} done ({len(done)} of {len(jobs)})", file=sys.stderr, flush=True)
+        print(f"fit: {name} done ({len(done)} of {n_runs})", file=sys.stderr, flush=True)
         return out
 
     with ThreadPoolExecutor(max_workers=parallel) as ex:
@@ -537,23 +565,30 @@ def fit(runner, temp_c, corner, parallel=PARALLEL_RUNS):
                          f"gain {gain:.3f}, integrating-node capacitance {cint:.2f} fF (model/fit.py noise_estimate)")
     p["jitter_rms_s"] = JITTER_RMS_S
     src["jitter_rms_s"] = JITTER_SOURCE
-    p["race_overdrive_v"], p["race_t50_s"], p["tap_rise_s"] = parse_race(figs["race"])
-    src["race_overdrive_v"] = src["race_t50_s"] = src["tap_rise_s"] = (
-        f"{RACE_DECK} (tran, its fit form racefit = 1: the samplers' array on real phases at the deck's DFE code, the "
-        "table at trim s = +15, each overdrive from the threshold in force): dt_od{0p1,1,5,20,50}_ps, tap_fall_ps "
-        "(model/fit.py parse_race)")
     p["strobe_delay_s"] = strobe_from_taps(figs["strobe"])
     src["strobe_delay_s"] = ("benches/model_strobe.sp (tran, 8 of the 64 codes stepped in one transient, a rising and a "
                              "falling edge each, timed at the pins and at four taps of the line): dly_c0_p{k}_ps, "
                              "dly_c{code}_{r,f}_ps, tap_c{code}_{r,f}_d{8,12,14,15}_ps; all 64 codes composed from "
                              "the bits' weights and their junctions (model/fit.py strobe_from_taps)")
+    # the race table at the vref that the training will find (its common mode sets the sampler's decision time):
+    # predicted from the memoryless model, which needs no race table, so there is no loop
+    race_vcode, race_dfe = predict_trained_vref(p, src)
+    figs["race"] = one(*race_job, params=dict(RACE_FIT_PARAMS, vcode=race_vcode))
+    p["race_overdrive_v"], p["race_t50_s"], p["tap_rise_s"] = parse_race(figs["race"])
+    src["race_overdrive_v"] = src["race_t50_s"] = src["tap_rise_s"] = (
+        f"{RACE_DECK} (tran, its fit form racefit = 1: the samplers' array on real phases at the deck's DFE code, the "
+        f"table at trim s = +15, each overdrive from the threshold in force, vref at code {race_vcode}: the centre "
+        "that the memoryless model predicts for the training, model/fit.py predict_trained_vref): "
+        "dt_od{0p1,1,5,20,50}_ps, tap_fall_ps (model/fit.py parse_race)")
     p["sources"] = src
     p["inputs"] = inputs
     p["figures"] = {"noise_gain": gain, "noise_cint_ff": cint, "temp_c": temp_c,
+                    "race_vref_code": float(race_vcode), "race_predicted_dfe_code": float(race_dfe),
                     "far_tail_min_mv": tail["far_min"] * 1e3, "far_tail_max_mv": tail["far_max"] * 1e3,
                     "pulse_dc_error_min_mv": tail["dc_min"] * 1e3, "pulse_dc_error_max_mv": tail["dc_max"] * 1e3}
     # fit_cpu_s: the CPU seconds of this fit's runs (each simulated by this fit)
     cpu = getattr(runner, "cpu", None)
-    if isinstance(cpu, dict) and all(n in cpu for n, _ in jobs.values()):
-        p["figures"]["fit_cpu_s"] = float(sum(cpu[n] for n, _ in jobs.values()))
+    names = [n for n, _ in jobs.values()] + [race_job[0]]
+    if isinstance(cpu, dict) and all(n in cpu for n in names):
+        p["figures"]["fit_cpu_s"] = float(sum(cpu[n] for n in names))
     return validate(p)

@@ -205,7 +205,7 @@ class LaneModel:
     def t50(self, od):
         """Deciding clock's 50 % crossing to the tap's 50 % at the next sampler, at input overdrive od (V)."""
         od = np.asarray(od, float)
-        odc = np.maximum(od, 1e-12)
+        odc = np.maximum(od, 1e-300)      # no floor of its own: the log law holds down to any overdrive above 0
         lo = self.t50_tab[0] + self.tau * np.log(self.od[0] / odc)
         mid = np.interp(np.log(odc), np.log(self.od), self.t50_tab)
         out = np.where(odc < self.od[0], lo, mid)
@@ -219,16 +219,25 @@ class LaneModel:
         return float(np.interp(math.log(od), self._lod, self.t50_tab))
 
     def _od_settled(self, slack):
-        """An overdrive above which the tap is fully settled (f = 1) at this race slack: the tap's 50 % point
-        t50(od) is then at most slack - 0.625 tap_rise_s. t50 is linear in ln(od) between the table's points and
-        follows the log law below them, so it is checked on a grid that holds the table's points."""
+        """The overdrive od* at and above which the tap is fully settled (f = 1) at this race slack: the tap's 50 %
+        point t50(od*) = slack - 0.625 tap_rise_s (the limit). t50 does not rise with the overdrive (model/fit.py
+        refuses a table that does), so od* is found by inverting it: on the table's segment that holds the limit,
+        ln(od*) linear in t50 between its points; below the table, the log law inverted, od* = od_0 exp(-(limit -
+        t50(od_0)) / tau), however small (no floor: a decision of 1 pV overdrive is late when its t50 is). 0.0 when
+        no overdrive is late (tau = 0 and the limit at or past t50(od_0)); inf when every overdrive is (the limit
+        before the table's last, smallest t50)."""
         limit = slack - 0.625 * self.tr
-        grid = np.unique(np.concatenate([np.geomspace(1e-9, self.od[-1], 600), self.od]))
-        late = self.t50(grid) > limit
-        if not late.any():
-            return 0.0
-        i = int(np.flatnonzero(late)[-1])
-        return np.inf if i + 1 >= grid.size else float(grid[i + 1])
+        t = self.t50_tab
+        if limit < t[-1]:
+            return math.inf
+        if limit >= t[0]:
+            if self.tau <= 0:
+                return 0.0
+            return self._od0 * math.exp(-(limit - self._t500) / self.tau)
+        # t[i] > limit >= t[i + 1] for the first such i (t50 non-increasing)
+        i = int(np.flatnonzero((t[:-1] > limit) & (t[1:] <= limit))[0])
+        a = (t[i] - limit) / (t[i] - t[i + 1])
+        return float(math.exp(self._lod[i] + a * (self._lod[i + 1] - self._lod[i])))
 
     def settled(self, x):
         """Fraction of the tap settled x seconds after its 50 % point (linear ramp, 10-90 % in tap_rise_s)."""

@@ -27,6 +27,10 @@ Figures (all numbers; names with their units):
     vref_low_code, vref_high_code        its lowest and highest passing vref codes (race-aware)
     noise_uv_rms, jitter_ps_rms          the noise and jitter that the 1e-12 margins assume
     dfe_h1_mv                            h1 at the budget's sampling instant
+    race_vref_code, far_tail_max_mv      the vref code of the fit's race table (predicted for the training before
+                                         it, model/fit.py predict_trained_vref; vref_code is the training's), and the
+                                         pulse's far tail beyond its window (largest over the UI), when the fit has
+                                         them
 Returned: {"params", "params_path", "codes": {"vref", "dly", "dfe", "trim": [4]}, "figures", "predicted_edges":
 {"low_code", "high_code", "margin_mv"}, "predicted_edges_ideal" (the same, memoryless), "worst_patterns", "map"
 (the race-aware margin map, [64 vref][64 dly] of 0/1), "training" (train()'s record)}.
@@ -198,7 +202,7 @@ def _stage(runner, rundir, corner, temp_c, train):
         raise StageError(f"the training ran at DFE code {codes['dfe']}, the budget chose {dfe}")
     out = stage_figures(params, codes)
     out["figures"]["dfe_h1_mv"] = budget.h1_at(params, budget.sampling_code(params)) * 1e3
-    for k in ("fit_cpu_s",):
+    for k in ("fit_cpu_s", "race_vref_code", "far_tail_max_mv"):
         if k in params.get("figures", {}):
             out["figures"][k] = float(params["figures"][k])
     out.update({"params": params, "params_path": params_path, "codes": codes, "training": rec})

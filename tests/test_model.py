@@ -563,6 +563,89 @@ def test_budget_refuses_bad_taps(p, taps):
             budget.dfe_code(q, 0)
 
 
+# ------------------------------------------------------------------------------------------ the race, analytically
+
+def test_od_settled_inverts_the_log_law(p):
+    # synthetic table: 0.1, 1, 5, 20, 50 mV -> 400, 330, 280, 250, 235 ps; tap_rise 70 ps; tau = 70 ps / ln 10
+    m = LaneModel(p, race=True)
+    tau = 70e-12 / math.log(10)
+    assert m.tau == pytest.approx(tau, rel=1e-12)
+    for slack in (520e-12, 700e-12, 1.2e-9):
+        limit = slack - 0.625 * 70e-12
+        od = m._od_settled(slack)
+        assert od == pytest.approx(1e-4 * math.exp(-(limit - 400e-12) / tau), rel=1e-9)
+        assert float(m.t50(od)) == pytest.approx(limit, abs=1e-18)
+    # far below 1 nV (the grid that searched from 1 nV found no late overdrive there): 1.2 ns of slack puts it at
+    # about 1.6e-15 V, still an overdrive that is charged
+    assert 1e-15 < m._od_settled(1.2e-9) < 3e-15
+    # within the table: between 1 mV (330 ps) and 5 mV (280 ps), ln(od) linear in t50
+    limit = 300e-12
+    od = m._od_settled(limit + 0.625 * 70e-12)
+    assert od == pytest.approx(1e-3 * 5 ** 0.6, rel=1e-9)
+    # the limit before the table's last point (235 ps): every overdrive late
+    assert m._od_settled(235e-12 + 0.625 * 70e-12 - 1e-12) == math.inf
+    assert m._od_settled(235e-12 + 0.625 * 70e-12) == pytest.approx(0.05, rel=1e-12)
+
+
+def slow_race(p):
+    """A decision time that leaves the tap late up to about 10 mV of overdrive (f = 0 below it) and settled from
+    50 mV: 0.1, 1, 5, 20, 50 mV -> 800, 700, 600, 500, 400 ps (slack 520 ps, tap_rise 70 ps)."""
+    q = copy.deepcopy(p)
+    q["race_t50_s"] = [800e-12, 700e-12, 600e-12, 500e-12, 400e-12]
+    return q
+
+
+def test_capture_late_tap_changes_a_decision(p):
+    # two codes below the lowest passing vref the threshold sits among the 0s: decisions there are close to it, and
+    # with a decision time that leaves such a decision's tap late (slow_race) the next bit is decided on a threshold
+    # without most of its tap, which changes decisions against the same lane with its taps settled
+    bits = stimulus.prbs7(0x5A, 127 * 4)
+    ideal = LaneModel(p, race=False)          # every tap settled: f = 1
+    v = int(np.flatnonzero(ideal.column(0, 3, TRIMS)).min()) - 2
+    d_id, _, mg_id = ideal.capture(bits, v, 0, 3, TRIMS, margins=True)
+    slow = LaneModel(slow_race(p), race=True)
+    d_slow, _, mg_slow = slow.capture(bits, v, 0, 3, TRIMS, margins=True)
+    changed = np.flatnonzero(d_slow != d_id)
+    assert changed.size > 0
+    # each bit's threshold against the closed form: the tap's fraction f from the previous bit's overdrive (its
+    # |v - th|), f = clip(0.5 + 0.8 (slack - t50(od)) / tap_rise, 0, 1), slack = 1 UI + aperture = 520 ps. The sample
+    # is the ideal run's (the same pulse, no noise): v - base = mg_id + (d_id_prev - 1/2) tap, so
+    # mg_slow = mg_id + (d_id_prev - 1/2) tap - (d_slow_prev - 1/2) tap f (mid-point shift 0, the tap 60 mV)
+    tap = 0.060
+    n = len(bits)
+    prev = (np.arange(n) - 1) % n
+    od = np.abs(mg_slow[prev])
+    f = np.clip(0.5 + 0.8 * (520e-12 - slow.t50(od)) / 70e-12, 0.0, 1.0)
+    want = mg_id + (d_id[prev] - 0.5) * tap - (d_slow[prev] - 0.5) * tap * f
+    assert mg_slow == pytest.approx(want, abs=1e-12)
+    assert ((f > 0) & (f < 1)).any() and (f == 0).any() and (f == 1).any()
+    # a changed bit that follows the same previous decision in both runs: only its tap's lateness changed it
+    same_prev = [i for i in changed if d_slow[prev[i]] == d_id[prev[i]]]
+    assert same_prev and all(f[i] < 1 and od[i] < 0.02 for i in same_prev)
+
+
+def test_capture_noise_against_its_closed_form(p):
+    # noise of 6 mV rms (jitter off, the DFE off so that an error does not move the next threshold) one code above
+    # the lowest vref without an error (its closest bits 6.3 mV from the threshold): the expected count of errors is
+    # the sum over the bits of Q(|v - th| / sigma) from the noiseless margins, about 184 in 200 passes of PRBS7; the
+    # count agrees with it within 15 % (at 3 mV rms it would be about 15), and without the noise there is no error
+    q = copy.deepcopy(p)
+    q["noise_vrms"] = 0.006
+    q["jitter_rms_s"] = 0.0
+    m = LaneModel(q, race=False)
+    bits = np.array(stimulus.prbs7(0x5A, 127 * 4))
+    clean = [c for c in range(64) if (m.capture(bits, c, 0, 0, TRIMS)[0] == bits).all()]
+    v = clean[1]
+    d0, _, mg = m.capture(bits, v, 0, 0, TRIMS, margins=True)
+    assert (d0 == bits).all()
+    sigma = 0.006
+    expect = 200 * sum(0.5 * math.erfc(abs(x) / sigma / math.sqrt(2)) for x in mg)
+    rng = np.random.default_rng(7)
+    got = sum(int((m.capture(bits, v, 0, 0, TRIMS, rng=rng)[0] != bits).sum()) for _ in range(200))
+    assert 150 < expect < 220, expect
+    assert got == pytest.approx(expect, rel=0.15)
+
+
 # ------------------------------------------------------------------------------------------ a long known tail
 
 def long_tail_params(p, b=0.005, tau_ui=10.0, window_ui=100):

@@ -485,7 +485,9 @@ def known_figs():
 
 
 def cm_tap_mv(c):
-    return 40.0 * (0.5 + c / 56.0)       # 40 mV at code 28, twice as much at code 84 (beyond the table)
+    # 76.4 mV at code 28 (DFE code 4's tap there: the taps rise with the code, as the budget requires), twice as much
+    # at code 84 (beyond the table)
+    return 76.4 * (0.5 + c / 56.0)
 
 
 def cm_mid_mv(c):
@@ -536,14 +538,14 @@ def test_cm_known_answer():
     scale, off = F.parse_cm(tp_figs(), 0.001)
     assert len(scale) == len(off) == 64
     assert scale[28] == pytest.approx(1.0, abs=1e-12)
-    assert scale[4] == pytest.approx(cm_tap_mv(4) / 40.0, abs=1e-9)
-    assert scale[52] == pytest.approx(cm_tap_mv(52) / 40.0, abs=1e-9)
+    assert scale[4] == pytest.approx(cm_tap_mv(4) / cm_tap_mv(28), abs=1e-9)
+    assert scale[52] == pytest.approx(cm_tap_mv(52) / cm_tap_mv(28), abs=1e-9)
     # between measured codes: linear; beyond them: the nearest measured value
     assert scale[8] == pytest.approx(0.5 * (scale[4] + scale[12]), abs=1e-12)
     assert scale[0] == scale[4] and scale[63] == scale[52]
     # the offset left after the DFE's mid-point shift at code 28, scaled by the tap's scale, is taken out
     def rest(c):
-        return (cm_mid_mv(c) * 1e-3 - 0.001) - (cm_mid_mv(28) * 1e-3 - 0.001) * cm_tap_mv(c) / 40.0
+        return (cm_mid_mv(c) * 1e-3 - 0.001) - (cm_mid_mv(28) * 1e-3 - 0.001) * cm_tap_mv(c) / cm_tap_mv(28)
     assert off[28] == pytest.approx(0.0, abs=1e-12)
     assert off[44] == pytest.approx(rest(44), abs=1e-12) and off[4] == pytest.approx(rest(4), abs=1e-12)
     assert abs(rest(4)) > 1e-3            # a case where the rest is not 0
@@ -581,8 +583,17 @@ def test_fit_on_known_figures(tmp_path):
     r = FakeRunner(tmp_path, known_figs())
     p = F.fit(r, 25.0, "tt")
     assert sorted(r.ran) == sorted(known_figs())
-    # the race deck in its fit form (racefit = 1), every other deck as it stands
-    assert r.params == {"benches/sampler_race.sp": {"racefit": 1}}
+    # the race deck in its fit form (racefit = 1) at the vref code that the memoryless model predicts for the
+    # training (its centre rule at the budget's DFE code), every other deck as it stands
+    want_v, want_dfe = F.predict_trained_vref(p)
+    assert r.params == {"benches/sampler_race.sp": {"racefit": 1, "vcode": want_v}}
+    assert p["figures"]["race_vref_code"] == want_v and p["figures"]["race_predicted_dfe_code"] == want_dfe
+    q = dict(p, **F.RACE_PLACEHOLDER)
+    m = LaneModel(q, race=False)
+    assert want_v == m.centre(m.margin_map(want_dfe, m.expected_trims()))[0]
+    assert "vref at code %d" % want_v in p["sources"]["race_t50_s"]
+    # the race deck runs last, after the others (its vref comes from them)
+    assert r.ran[-1] == "benches/sampler_race.sp"
     assert p["corner"] == "tt" and p["dfe_tap_v"][1] == pytest.approx(0.0224, abs=1e-9)
     assert p["dfe_tap_v"][0] == pytest.approx(-0.0006, abs=1e-9)
     assert p["race_overdrive_v"][0] == pytest.approx(0.0001, abs=1e-15)

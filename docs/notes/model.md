@@ -73,7 +73,7 @@ jitter_rms_s, left and right the common window's edges (it was the worst sampler
 | aperture_s | benches/model_aperture.sp | a +-30 mV data step swept against the clock (bisection): aperture_ps |
 | noise_vrms | benches/model_aperture.sp | estimate: sqrt(4 kT / C) / gain from the integrating gain (noise_gain) and the integrating-node capacitance (noise_cint_ff, charge over voltage: an overstatement, so the noise is if anything underestimated) |
 | jitter_rms_s | none | assumption: 5 ps rms (DRAM DQS and strobe-path supply noise together), not simulated |
-| race_overdrive_v, race_t50_s, tap_rise_s | benches/sampler_race.sp | tran, the samplers' array on real phases (the row's bench, run by the fit at its corner): dt_od{0p1,1,5,20,50}_ps (clk pin at 50 % to the latest enabled DFE gate at 50 %, from the threshold in force, the larger of the two signs, at the worse trim end), tap_fall_ps (the gates' largest 90-10 % fall) |
+| race_overdrive_v, race_t50_s, tap_rise_s | benches/sampler_race.sp | tran, the samplers' array on real phases (the row's bench, run by the fit at its corner in its fit form, after the other decks, at the vref code that they predict for the training: fit.py predict_trained_vref): dt_od{0p1,1,5,20,50}_ps (clk pin at 50 % to the latest enabled DFE gate at 50 %, from the threshold in force, the larger of the two signs, at the worse trim end), tap_fall_ps (the gates' largest 90-10 % fall) |
 | strobe_delay_s | benches/model_strobe.sp | tran stepping 8 of the 64 codes (0, 10, 21, 31, 32, 42, 53, 63), a rising and a falling edge each, timed at the pins and at four taps of the line: the others composed from the bits' weights and their runs' junctions (fit.py strobe_from_taps, within 1.41 / 1.35 / 2.05 ps of benches/strobe_delay.sp's 64 codes at tt / ss / ff, docs/notes/strobe.md); it was 20 codes composed group by group (strobe_from_groups) before |
 
 ## Design failures and fixes (in order)
@@ -197,6 +197,23 @@ jitter_rms_s, left and right the common window's edges (it was the worst sampler
 15. Code 0 is now the DFE off: its tap is a residual of -0.5 to -1 mV (benches/sampler_dfe.sp at 73 uV, tt / ss /
    ff), so "every tap positive" refused the new sampler's fit. The fit and the budget take code 0 within +-2 mV
    (model/budget.py TAP0_BOUND_V, justified there) and codes 1..7 positive and strictly rising.
+16. The race's settled bound (_od_settled, the overdrive above which a tap is settled at a given slack) was found on
+   a grid of 600 overdrives from 1 nV: a bound below 1 nV (a long slack) read as no late overdrive at all, and
+   above it the bound was the next grid point (2 % steps). Fix: the law inverted analytically (on the table's
+   segment that holds the limit, ln(od) linear in t50; below the table od_0 exp(-(limit - t50(od_0)) / tau)), and
+   t50 has no floor of its own (it was held at 1 pV). At tt on tt.json with the 240 UI pulse (trained delay 40) the
+   bound is 0.19 to 0.28 uV of overdrive (slack 584 to 593 ps, tau 24.1 ps): only decisions that close to their
+   threshold leave the next tap late, so the race still costs nothing there.
+17. The race table was measured at vref code 28 (the ladder code nearest the lane's input common mode) whatever vref
+   the lane trained to (tt 26, ss 24, ff 27 in the CI run at 391ffd7); the sampler's decision time depends on its
+   input common mode, which is vref. The training needs the model, and the model's race needs the table: to take
+   the table at the trained vref without a loop, the fit now runs its other decks first, predicts the training's
+   vref code from the memoryless model (which never reads the race table: section 6's centre rule on its margin map,
+   at the budget's DFE code and the trims that calibration finds on the model; model/fit.py predict_trained_vref)
+   and then runs benches/sampler_race.sp's fit form at that code (deck parameter vcode). The stage records that code
+   (race_vref_code) beside the trained one (vref_code). On tt.json with the 240 UI pulse the prediction is 28 and
+   the logic bench trained to 28; on tt.json as it stands 27 (trained 26 in the CI run). The race deck then runs
+   after the others: the fit's wall time is the longest of the others plus the race deck.
 
 ## Figures
 
