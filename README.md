@@ -121,7 +121,8 @@ lowest passing vref code, from the margin runs (7, 7 and 8 at tt, ss and ff, bou
 map (the CI run at 6ff6c79): tt 150.94 mV on transistors (codes 13..42) against the model's 172.17 mV (10..43),
 14.07 %; ss 128.51 against 143.74 mV (13..39 against 10..39), 11.85 %; ff 142.06 mV (15..41), 19.54 %, within
 0.46 % of its limit. The memoryless model's errors are the same. The model is optimistic at every edge (its pulse cut
-at 17 UI, the far tail not charged; docs/datasheet.md, "Known limitations").
+at 17 UI, the far tail not charged; docs/datasheet.md, "Known limitations"): these are figures from before the far
+tail went into the model (docs/notes/model.md failure 12), not rerun since.
 
 CI time: 115.9 minutes on eight cores and 653 CPU minutes (the run at 6ff6c79; 534 CPU minutes at 391ffd7, when
 bench `model` took most of its fit runs from bench `lane`'s). Held to two cores it would take at least 326 minutes

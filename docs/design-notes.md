@@ -265,4 +265,5 @@ Each entry is written out with its figures in the block's record (docs/notes/); 
   half the tail; the case's tolerance is 3 codes), so it was taken out again, and the model's low edge stays about
   2 codes (tt, ss) to 3 (ff) below the transistors'. Next: the far tail charged for the patterns that a map is
   measured on (PRBS7's density) beside the worst case. The CI run that the README names gives the figures of the
-  model as committed.
+  model as committed. (Since then the far tail is in the model, the pulse's window 240 UI and the rest extrapolated,
+  and the logic bench compares its map with the worst case one-sided: docs/notes/model.md failure 12.)
