@@ -3,7 +3,9 @@ committed set (model/params/tt.json) can be checked against the tree (tests/test
 
 The inputs are every file whose text reaches the fit's simulations or its arithmetic: the fit's decks, the bench
 fixtures and the level above the cells that the decks include, the cells' schematics and symbols (their netlists),
-the drawn sampler's script (its extraction), the runner that writes and runs each deck, the fit itself, and the
+the drawn sampler's script (its extraction), the runner that writes and runs each deck, the fit itself and the
+model's modules that its arithmetic uses (the pulse's reading and its far tail, the parameters' validation, and the
+memoryless model with the DFE budget that choose the race deck's vref code: model/fit.py predict_trained_vref), and the
 sign-off configuration's parts that reach a simulation: the corners (the locked limits file, whole) and, of
 signoff/igmara.toml, its [spice] options, its [[cell]] entries (which cells, extracted or not) and its include. The
 digest is SHA-256 over each file's path (relative to the repository's root, sorted) and the SHA-256 of its text; of
@@ -20,6 +22,7 @@ import tomllib
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FIT_INPUTS = ("benches/model_*.sp", "benches/sampler_race.sp", "fixture/*.sp", "spice/igmara_rx.sp",
               "cells/*.sch", "cells/*.sym", "layout/sampler.tcl", "lane/runner.py", "model/fit.py",
+              "model/pd_model.py", "model/budget.py", "model/runs.py", "model/params.py", "model/waveform.py",
               "signoff/igmara.toml", "signoff/igmara.limits.toml")
 
 

@@ -86,3 +86,13 @@ def test_committed_typical_parameters_match_the_tree():
     now = inputs_digest(ROOT, FIT_INPUTS)
     assert p["inputs"] == now, (f"model/params/tt.json was fitted on other inputs ({p['inputs']}) than the tree's "
                                 f"({now}): make model-params")
+
+
+def test_the_fit_s_own_arithmetic_is_an_input():
+    # the fit reads the pulse (model/waveform.py), extrapolates its far tail (model/pd_model.py) and chooses the race
+    # deck's vref code on the memoryless model with the DFE budget (model/pd_model.py, model/budget.py,
+    # model/runs.py), validating on model/params.py: each is an input of the digest
+    files = input_files(ROOT, FIT_INPUTS)
+    for rel in ("model/fit.py", "model/pd_model.py", "model/budget.py", "model/runs.py", "model/params.py",
+                "model/waveform.py", "benches/model_pulse.sp", "benches/sampler_race.sp"):
+        assert rel in files, rel
