@@ -154,7 +154,8 @@ memoryless (ideal-DFE) model, the same with the tap always settled, is printed b
 block simulations at the corner, made by the model bench and the lane through $SIGNOFF_HEADER and $SIGNOFF_NETLIST
 (benches/model_*.sp): the link's pulse into the receiver's input, the DC levels, vref per code, the DFE tap and
 mid-point per code and against the common mode (model_taps.sp, in steady state), the trim shift per code (twelve
-codes, the others composed), the decision time against overdrive and the tap's rise, the aperture, a noise
+codes, the others composed), the decision time against overdrive and the tap's rise (at the vref code that the
+memoryless model predicts for the training, measured after the other decks), the aperture, a noise
 estimate, and the strobe delay of each pin at 8 codes, with four taps of the line timed (the others composed from the bits' weights and their junctions). Every fit run is simulated by the bench that reports it (the store of kept runs that let benches `model` and `lane`
 share identical runs, benches/runcache.py, was removed after the CI run below).
 
