@@ -217,6 +217,18 @@ jitter_rms_s, left and right the common window's edges (it was the worst sampler
 
 ## Figures
 
+Bench `model` at tt with the far tail, the common-window eye width and the race table at the predicted vref
+(`signoff sim signoff/igmara.toml model --corner tt --out build/signoff/h6_model_tt`, the tree at f4696b6,
+2026-12-21; the model fitted on the extracted sampler, the other cells schematics; about 21 minutes of wall time on
+a shared machine, fit_cpu_s 2386, of which the pulse deck about 900 s): eye_height_mv 163.01 (race-aware and
+memoryless alike; 180.05 in model/params/tt.json, before the far tail), eye_width_ui 0.8792 (the four samplers'
+common window; each sampler's own 0.8883 UI), margin_ui_1e12 0.7385, margin_mv_1e12 160.47, vmargin_mv 151.30
+(vref codes 14..43 at the trained delay), trained codes vref 28 / dly 40 / DFE 2 / trims 18 x 4, race_vref_code 28
+(the race table's vref: the prediction equals the trained code), far tail 0.443 .. 0.449 mV over the UI, DC balance
+of the pulse -5.65 .. +0.12 mV, dfe_h1_mv 50.61. Not run at ss and ff: the far tail there is not known (at 17 UI it
+was 14.0 and 22.4 mV against tt's 15.9: if ff's tail beyond 240 UI scales alike, about 0.6 mV, within the fit's
+1 mV, but that is an estimate).
+
 The model bench at tt on the sampler with seven DFE units a side (cells/sampler.sch at 313683e, the fit's decks as
 committed at dfcbd15), `make model-params` (signoff sim signoff/igmara.toml model --corner tt; every fit run
 simulated, none reused): eye_height_mv 187.43, eye_width_ui 0.9316, race-aware and memoryless alike;
