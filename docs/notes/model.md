@@ -213,7 +213,11 @@ jitter_rms_s, left and right the common window's edges (it was the worst sampler
    and then runs benches/sampler_race.sp's fit form at that code (deck parameter vcode). The stage records that code
    (race_vref_code) beside the trained one (vref_code). On tt.json with the 240 UI pulse the prediction is 28 and
    the logic bench trained to 28; on tt.json as it stands 27 (trained 26 in the CI run). The race deck then runs
-   after the others: the fit's wall time is the longest of the others plus the race deck.
+   after the others: the fit's wall time is the longest of the others plus the race deck. How much the table moves
+   with vref: its fit form at tt on the extracted sampler (through the fit's runner, the netlist of a signoff run
+   on the same cells, 2026-12-21, 433 CPU s) at vcode 26 read dt_od 402.2, 348.0, 310.8, 282.2, 268.2 ps and
+   tap_fall 58.42 ps, against 404.8, 349.2, 312.0, 283.8, 269.4 and 58.53 at code 28 (bench model above): 1.2 to
+   2.7 ps earlier two codes lower.
 
 ## Figures
 
@@ -227,7 +231,10 @@ common window; each sampler's own 0.8883 UI), margin_ui_1e12 0.7385, margin_mv_1
 (the race table's vref: the prediction equals the trained code), far tail 0.443 .. 0.449 mV over the UI, DC balance
 of the pulse -5.65 .. +0.12 mV, dfe_h1_mv 50.61. Not run at ss and ff: the far tail there is not known (at 17 UI it
 was 14.0 and 22.4 mV against tt's 15.9: if ff's tail beyond 240 UI scales alike, about 0.6 mV, within the fit's
-1 mV, but that is an estimate).
+1 mV, but that is an estimate). Bench logic on that run's parameters (`.venv/bin/python rtl/bench/run.py --params
+build/signoff/h6_model_tt/spec/model/tt/model_stage/model_params_tt.json`, 195 s): 26 cases, no failure; the
+nominal training's map 1634 points, equal to the model's PRBS7 decisions, the worst case's 1321 inside it, 4 codes
+wider at each vref edge and 1 at each delay end.
 
 The model bench at tt on the sampler with seven DFE units a side (cells/sampler.sch at 313683e, the fit's decks as
 committed at dfcbd15), `make model-params` (signoff sim signoff/igmara.toml model --corner tt; every fit run
