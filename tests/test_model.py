@@ -293,6 +293,39 @@ def test_unequal_samplers_same_worst_in_both_orders(p, race):
 
 
 @pytest.mark.parametrize("late", [1, 3])
+def test_eye_width_is_the_common_window(p, late):
+    # sampler `late` clocks 40 ps (0.08 UI) late: its window, in shifts of the four clocks together, is the others'
+    # moved 40 ps earlier (the pulse is piecewise linear about the knot). The lane's width is the common window:
+    # from the others' left edge to its right edge, 0.08 UI less than each sampler's own width
+    q = copy.deepcopy(p)
+    for row in q["strobe_delay_s"]:
+        row[late] += 40e-12
+    e = LaneModel(q, race=False).eye(30, 0, 3, TRIMS)
+    per = e["per_sampler"]
+    h_late = HEIGHT
+    assert per[late]["right_s"] == pytest.approx(h_late / 0.355 * 500e-12 - 40e-12, abs=0.05e-12)
+    assert per[late]["left_s"] == pytest.approx(-h_late / 0.385 * 500e-12 - 40e-12, abs=0.05e-12)
+    assert e["left_s"] == pytest.approx(-HEIGHT / 0.385 * 500e-12, abs=0.05e-12)
+    assert e["right_s"] == pytest.approx(per[late]["right_s"], abs=1e-15)
+    assert e["width_ui"] == pytest.approx(HEIGHT / 0.385 + h_late / 0.355 - 0.08, abs=2e-4)
+    assert min(d["width_ui"] for d in per) > e["width_ui"] + 0.07
+    # a sampler 40 ps early: the common window loses its left part instead
+    q = copy.deepcopy(p)
+    for row in q["strobe_delay_s"]:
+        row[late] -= 40e-12
+    e = LaneModel(q, race=False).eye(30, 0, 3, TRIMS)
+    assert e["right_s"] == pytest.approx(HEIGHT / 0.355 * 500e-12, abs=0.05e-12)
+    assert e["left_s"] == pytest.approx(e["per_sampler"][late]["left_s"], abs=1e-15)
+    assert e["left_s"] > -HEIGHT / 0.385 * 500e-12 + 39e-12
+    # a sampler 450 ps late, closed at the trained instant: no common window
+    q = copy.deepcopy(p)
+    for row in q["strobe_delay_s"]:
+        row[late] += 450e-12
+    e = LaneModel(q, race=False).eye(30, 0, 3, TRIMS)
+    assert e["width_ui"] == 0.0
+
+
+@pytest.mark.parametrize("late", [1, 3])
 def test_unequal_delays_move_the_race(p, late):
     # t50 = 520 ps: f = 0.5 at the nominal slack (1 UI + 20 ps aperture). Sampler `late` clocks 20 ps late: its own
     # slack grows by 20 ps (f = 0.5 + 0.8 x 20 / 70), the next sampler's shrinks by 20 ps (f = 0.5 - 0.8 x 20 / 70)
@@ -528,3 +561,166 @@ def test_budget_refuses_bad_taps(p, taps):
     if all(math.isfinite(t) for t in taps):
         with pytest.raises(ModelError):
             budget.dfe_code(q, 0)
+
+
+# ------------------------------------------------------------------------------------------ the race, analytically
+
+def test_od_settled_inverts_the_log_law(p):
+    # synthetic table: 0.1, 1, 5, 20, 50 mV -> 400, 330, 280, 250, 235 ps; tap_rise 70 ps; tau = 70 ps / ln 10
+    m = LaneModel(p, race=True)
+    tau = 70e-12 / math.log(10)
+    assert m.tau == pytest.approx(tau, rel=1e-12)
+    for slack in (520e-12, 700e-12, 1.2e-9):
+        limit = slack - 0.625 * 70e-12
+        od = m._od_settled(slack)
+        assert od == pytest.approx(1e-4 * math.exp(-(limit - 400e-12) / tau), rel=1e-9)
+        assert float(m.t50(od)) == pytest.approx(limit, abs=1e-18)
+    # far below 1 nV (the grid that searched from 1 nV found no late overdrive there): 1.2 ns of slack puts it at
+    # about 1.6e-15 V, still an overdrive that is charged
+    assert 1e-15 < m._od_settled(1.2e-9) < 3e-15
+    # within the table: between 1 mV (330 ps) and 5 mV (280 ps), ln(od) linear in t50
+    limit = 300e-12
+    od = m._od_settled(limit + 0.625 * 70e-12)
+    assert od == pytest.approx(1e-3 * 5 ** 0.6, rel=1e-9)
+    # the limit before the table's last point (235 ps): every overdrive late
+    assert m._od_settled(235e-12 + 0.625 * 70e-12 - 1e-12) == math.inf
+    assert m._od_settled(235e-12 + 0.625 * 70e-12) == pytest.approx(0.05, rel=1e-12)
+
+
+def slow_race(p):
+    """A decision time that leaves the tap late up to about 10 mV of overdrive (f = 0 below it) and settled from
+    50 mV: 0.1, 1, 5, 20, 50 mV -> 800, 700, 600, 500, 400 ps (slack 520 ps, tap_rise 70 ps)."""
+    q = copy.deepcopy(p)
+    q["race_t50_s"] = [800e-12, 700e-12, 600e-12, 500e-12, 400e-12]
+    return q
+
+
+def test_capture_late_tap_changes_a_decision(p):
+    # two codes below the lowest passing vref the threshold sits among the 0s: decisions there are close to it, and
+    # with a decision time that leaves such a decision's tap late (slow_race) the next bit is decided on a threshold
+    # without most of its tap, which changes decisions against the same lane with its taps settled
+    bits = stimulus.prbs7(0x5A, 127 * 4)
+    ideal = LaneModel(p, race=False)          # every tap settled: f = 1
+    v = int(np.flatnonzero(ideal.column(0, 3, TRIMS)).min()) - 2
+    d_id, _, mg_id = ideal.capture(bits, v, 0, 3, TRIMS, margins=True)
+    slow = LaneModel(slow_race(p), race=True)
+    d_slow, _, mg_slow = slow.capture(bits, v, 0, 3, TRIMS, margins=True)
+    changed = np.flatnonzero(d_slow != d_id)
+    assert changed.size > 0
+    # each bit's threshold against the closed form: the tap's fraction f from the previous bit's overdrive (its
+    # |v - th|), f = clip(0.5 + 0.8 (slack - t50(od)) / tap_rise, 0, 1), slack = 1 UI + aperture = 520 ps. The sample
+    # is the ideal run's (the same pulse, no noise): v - base = mg_id + (d_id_prev - 1/2) tap, so
+    # mg_slow = mg_id + (d_id_prev - 1/2) tap - (d_slow_prev - 1/2) tap f (mid-point shift 0, the tap 60 mV)
+    tap = 0.060
+    n = len(bits)
+    prev = (np.arange(n) - 1) % n
+    od = np.abs(mg_slow[prev])
+    f = np.clip(0.5 + 0.8 * (520e-12 - slow.t50(od)) / 70e-12, 0.0, 1.0)
+    want = mg_id + (d_id[prev] - 0.5) * tap - (d_slow[prev] - 0.5) * tap * f
+    assert mg_slow == pytest.approx(want, abs=1e-12)
+    assert ((f > 0) & (f < 1)).any() and (f == 0).any() and (f == 1).any()
+    # a changed bit that follows the same previous decision in both runs: only its tap's lateness changed it
+    same_prev = [i for i in changed if d_slow[prev[i]] == d_id[prev[i]]]
+    assert same_prev and all(f[i] < 1 and od[i] < 0.02 for i in same_prev)
+
+
+def test_capture_noise_against_its_closed_form(p):
+    # noise of 6 mV rms (jitter off, the DFE off so that an error does not move the next threshold) one code above
+    # the lowest vref without an error (its closest bits 6.3 mV from the threshold): the expected count of errors is
+    # the sum over the bits of Q(|v - th| / sigma) from the noiseless margins, about 184 in 200 passes of PRBS7; the
+    # count agrees with it within 15 % (at 3 mV rms it would be about 15), and without the noise there is no error
+    q = copy.deepcopy(p)
+    q["noise_vrms"] = 0.006
+    q["jitter_rms_s"] = 0.0
+    m = LaneModel(q, race=False)
+    bits = np.array(stimulus.prbs7(0x5A, 127 * 4))
+    clean = [c for c in range(64) if (m.capture(bits, c, 0, 0, TRIMS)[0] == bits).all()]
+    v = clean[1]
+    d0, _, mg = m.capture(bits, v, 0, 0, TRIMS, margins=True)
+    assert (d0 == bits).all()
+    sigma = 0.006
+    expect = 200 * sum(0.5 * math.erfc(abs(x) / sigma / math.sqrt(2)) for x in mg)
+    rng = np.random.default_rng(7)
+    got = sum(int((m.capture(bits, v, 0, 0, TRIMS, rng=rng)[0] != bits).sum()) for _ in range(200))
+    assert 150 < expect < 220, expect
+    assert got == pytest.approx(expect, rel=0.15)
+
+
+# ------------------------------------------------------------------------------------------ a long known tail
+
+def long_tail_params(p, b=0.005, tau_ui=10.0, window_ui=100):
+    """The synthetic pulse (cursors 5, 200, 60, 20, 8 mV at the knots, 0 from 2.25 ns) with a tail b exp(-(t - 2.25
+    ns) / tau) from 2.25 ns (cursor 4 at the knots) to the window's end (window_ui after the bit), and high_v set to
+    the DC swing of the whole, tail to infinity: 293 mV + b / (1 - r), r = exp(-1 / tau_ui)."""
+    q = copy.deepcopy(p)
+    dt, t0 = q["pulse_dt_s"], q["pulse_t0_s"]
+    n = int(round((window_ui * 500e-12 - t0) / dt)) + 1
+    t = t0 + dt * np.arange(n)
+    pv = np.zeros(n)
+    pv[:len(q["pulse_v"])] = q["pulse_v"]
+    ta = 2.25e-9
+    k = t >= ta - 1e-15
+    pv[k] = b * np.exp(-(t[k] - ta) / (tau_ui * 500e-12))
+    q["pulse_v"] = [float(x) for x in pv]
+    r = math.exp(-1 / tau_ui)
+    q["high_v"] = q["low_v"] + 0.293 + b / (1 - r)
+    return q, r
+
+
+@pytest.mark.parametrize("race", [False, True])
+@pytest.mark.parametrize("window", [100, 30])
+def test_long_known_tail_eye_closed_form(p, race, window):
+    # peak distortion: the worst 0 holds every cursor of the tail (b / (1 - r) = 52.5 mV at b = 5 mV, tau = 10 UI),
+    # in the enumerated span, beyond it within the window, and beyond the window (the far tail, extrapolated: 3.5 uV
+    # beyond 100 UI, 3.9 mV beyond 30 UI); the worst 1 none
+    q, r = long_tail_params(p, window_ui=window)
+    tail = 0.005 / (1 - r)
+    m = LaneModel(q, race=race)
+    assert m.far_tail(250e-12) == pytest.approx(0.005 * r ** (window - 4) / (1 - r), rel=1e-6)
+    e = m.eye(30, 0, 3, TRIMS)
+    assert e["height_v"] == pytest.approx(HEIGHT - tail, abs=1e-6)
+    # a run of 1s settles at high_v, every cursor and the far tail held (and a run of 0s at low_v)
+    code = 30
+    for bit, level in ((1, q["high_v"]), (0, q["low_v"])):
+        dec, samp, mg = m.capture([bit] * 64, code, 0, 0, TRIMS, margins=True)
+        base = np.array([float(m.base(code, k, TRIMS)) for k in range(4)])[samp]
+        assert mg + base == pytest.approx(np.full(64, level), abs=1e-9)
+
+
+def test_long_known_tail_capture_closed_form(p):
+    # a period of 64 bits: 40 1s then 24 0s (DFE off, race off, no noise): the sample of bit n is low + the sum over
+    # the periodic sequence of every cursor, tail to infinity, in closed form by the geometric series
+    q, r = long_tail_params(p)
+    m = LaneModel(q, race=False)
+    bits = [1] * 40 + [0] * 24
+    code = 30
+    dec, samp, mg = m.capture(bits, code, 0, 0, TRIMS, margins=True)
+    base = np.array([float(m.base(code, k, TRIMS)) for k in range(4)])[samp]
+    v = mg + base
+    P = len(bits)
+    head = {-1: 0.005, 0: 0.200, 1: 0.060, 2: 0.020, 3: 0.008}
+    b = 0.005
+    for n in range(P):
+        want = q["low_v"]
+        for mm, h in head.items():
+            want += bits[(n - mm) % P] * h
+        # tail: cursor m >= 4 is b r^(m - 4); the 1s of the periodic sequence at lags m: sum over the periods
+        for mm in range(4, 4 + P):
+            if bits[(n - mm) % P]:
+                want += b * r ** (mm - 4) / (1 - r ** P)
+        assert v[n] == pytest.approx(want, abs=5e-6), n     # the far tail (3.5 uV) as its sum times the density
+    # the 0 after 40 1s sits the tail's 40 cursors above low_v + h1 + h2 + h3 + ...
+    assert v[40] - q["low_v"] > 0.088 + 0.005 * (1 - r ** 37) / (1 - r) - 1e-6
+
+
+def test_worst_patterns_length(p):
+    m = LaneModel(p, race=True)
+    short = m.worst_patterns(30, 0, 3, TRIMS)
+    long = m.worst_patterns(30, 0, 3, TRIMS, length=81)     # 68 bits of the far tail's worst before the 13
+    for name, lead in (("upper", 0), ("lower", 1)):
+        assert len(short[name]) == 33 and len(long[name]) == 81
+        assert long[name][-13:] == short[name][-13:] and long[name][:68] == [lead] * 68
+        assert long[name + "_at"] == [short[name + "_at"][0] + 48]
+    for bad in (80, 9, True, 33.0):
+        with pytest.raises(ModelError):
+            m.worst_patterns(30, 0, 3, TRIMS, length=bad)

@@ -43,22 +43,28 @@ benches/sampler_race.sp, ff..ss), about 0.8 ns before sampler k's clock edge: it
 Peak distortion: every pattern of 13 enumerated bits is evaluated for each sampler: the race-aware model enumerates
 the pre-cursor, the main cursor and 9 post-cursors, and follows the race back two levels (f_n from od_{n-1},
 f_{n-1} from od_{n-2}, bit n-2's own tap settled); the memoryless model enumerates 11 post-cursors. Cursors outside
-the enumerated span, to the end of the pulse's window (17 UI), are charged to bit n by peak distortion (their
-positive sum raises every 0, their negative sum lowers every 1). Previous decisions are taken as right. Eye height =
-worst 1 less worst 0 of v_n - th_n, worst of the four samplers; eye width = the run of instant shifts (all four clocks
-moved together, as a delay code moves them) around the trained instant with a positive height, edges by bisection
-to 0.01 ps. The margin map (64 vref x 64 delay codes) passes where every pattern of every sampler is decided right.
+the enumerated span, to the end of the pulse's window (240 UI), are charged to bit n by peak distortion (their
+positive sum raises every 0, their negative sum lowers every 1), and so is the far tail beyond the window, as its
+sum (far_tail: the window's last 40 UI extrapolated as an exponential, exact for an exponential tail), at the delay
+code's own instant. The fit fails when it exceeds +-1 mV anywhere in the UI (model/fit.py check_far_tail), and when
+the DC swing high_v - low_v differs from the window's cursors and the far tail by more than 3 % of the swing. capture() holds every cursor of the window on the periodic sequence (repeated as often
+as the window needs) and the far tail times the sequence's density of 1s. Previous decisions are taken as right. Eye height =
+worst 1 less worst 0 of v_n - th_n, worst of the four samplers; a sampler's eye width = the run of instant shifts (all
+four clocks moved together, as a delay code moves them) around the trained instant with a positive height, edges by
+bisection to 0.01 ps; the lane's eye width = the window common to the four samplers, the earliest right edge less
+the latest left edge (in those shifts; it was the smallest of the four widths, which overstates the window when the
+samplers' instants differ: at tt on the 240 UI pulse 0.8785 UI against each sampler's 0.8876 UI). The margin map (64 vref x 64 delay codes) passes where every pattern of every sampler is decided right.
 
 Margins at 1e-12 (stretch rows, estimates): margin_mv_1e12 = eye height - 2 x 7.03 x noise_vrms; margin_ui_1e12 =
 the span where the bathtub BER(x) = Q((x - left)/sigma_t) + Q((right - x)/sigma_t) is at most 1e-12, sigma_t =
-jitter_rms_s, worst sampler.
+jitter_rms_s, left and right the common window's edges (it was the worst sampler's own window).
 
 ## Parameters and where each comes from (model/fit.py)
 
 | field | deck | analysis and figure |
 |---|---|---|
 | low_v, high_v | benches/model_levels.sp | op: the link into the odt cell, driver low / high (pad_low_mv, pad_high_mv) |
-| pulse_t0_s, pulse_dt_s, pulse_v | benches/model_pulse.sp | tran: the three links into the receiver's input (odt cells, the four samplers' dq inputs with their clocks running, the 25 fF dq route, dqs_rx on the DQS pads); dq(t) - dq(t - 10 ns), 5 ps samples from 1 UI before to 17 UI after the DQS pad crossing |
+| pulse_t0_s, pulse_dt_s, pulse_v | benches/model_pulse.sp | tran: the three links into the receiver's input (odt cells, the four samplers' dq inputs with their clocks running, the 25 fF dq route, dqs_rx on the DQS pads); dq(t) less dq at the same phase of the samplers' 2 ns clocks before the lone 1's launch (10 ns earlier, or whole clock periods more), 5 ps samples from 1 UI before to 240 UI after the DQS pad crossing; the far tail beyond the window (extrapolated from its last 40 UI) within +-1 mV, the DC balance within 3 % of the swing (fit.py check_far_tail) |
 | vref_v | benches/model_vref.sp | op at each code, the ladder alone (its DC output; benches/vref_ladder.sp reads the same values with the four samplers on vref, clocks static): vref_c{code}_mv |
 | dfe_tap_v | benches/model_taps.sp | tran bisections, four samplers each with its own DFE code on its own Thevenin copy of the ladder's output at vref code 28, in steady state (four warm-up evaluations first): tp_v28_d{code}_th1_mv less tp_v28_d{code}_th0_mv; code 0 (the DFE off) within +-2 mV, codes 1..7 positive (fit.py _thresholds, model/budget.py TAP0_BOUND_V) |
 | cm_tap_scale, cm_offset_v | benches/model_taps.sp | the same bisections at DFE code 4 and vref codes 4, 8, 12, 20, 28, 36, 40, 44, 52: the tap against the one at code 28, and the mid-point of the two thresholds less trim_shift_v[16]; the other codes interpolated linearly, flat beyond 4 and 52 (fit.py parse_cm) |
@@ -67,7 +73,7 @@ jitter_rms_s, worst sampler.
 | aperture_s | benches/model_aperture.sp | a +-30 mV data step swept against the clock (bisection): aperture_ps |
 | noise_vrms | benches/model_aperture.sp | estimate: sqrt(4 kT / C) / gain from the integrating gain (noise_gain) and the integrating-node capacitance (noise_cint_ff, charge over voltage: an overstatement, so the noise is if anything underestimated) |
 | jitter_rms_s | none | assumption: 5 ps rms (DRAM DQS and strobe-path supply noise together), not simulated |
-| race_overdrive_v, race_t50_s, tap_rise_s | benches/sampler_race.sp | tran, the samplers' array on real phases (the row's bench, run by the fit at its corner): dt_od{0p1,1,5,20,50}_ps (clk pin at 50 % to the latest enabled DFE gate at 50 %, from the threshold in force, the larger of the two signs, at the worse trim end), tap_fall_ps (the gates' largest 90-10 % fall) |
+| race_overdrive_v, race_t50_s, tap_rise_s | benches/sampler_race.sp | tran, the samplers' array on real phases (the row's bench, run by the fit at its corner in its fit form, after the other decks, at the vref code that they predict for the training: fit.py predict_trained_vref): dt_od{0p1,1,5,20,50}_ps (clk pin at 50 % to the latest enabled DFE gate at 50 %, from the threshold in force, the larger of the two signs, at the worse trim end), tap_fall_ps (the gates' largest 90-10 % fall) |
 | strobe_delay_s | benches/model_strobe.sp | tran stepping 8 of the 64 codes (0, 10, 21, 31, 32, 42, 53, 63), a rising and a falling edge each, timed at the pins and at four taps of the line: the others composed from the bits' weights and their runs' junctions (fit.py strobe_from_taps, within 1.41 / 1.35 / 2.05 ps of benches/strobe_delay.sp's 64 codes at tt / ss / ff, docs/notes/strobe.md); it was 20 codes composed group by group (strobe_from_groups) before |
 
 ## Design failures and fixes (in order)
@@ -87,7 +93,7 @@ jitter_rms_s, worst sampler.
    (peak 255.4 against 255.6 mV at the same instant, h1 38.59 against 38.57 mV at tt).
 5. The pulse's memory: at tt the cursors from -1 to 8 UI summed to 323 mV against a 346 mV DC swing, so the
    skin-effect tail past 9 UI still held 23 mV. The window was widened to 17 UI (15 mV left beyond it, not in the
-   model: the model's pulse ends there).
+   model: the model's pulse ends there), and later to 240 UI (failure 12).
 6. Bit association: "the instant within half a UI of the pulse's peak" took the wrong bit when the instant sat on
    the pulse's fast rising edge (the peak is 0.25 UI before the pulse's centre of area). Fix: the bit whose main
    cursor is largest.
@@ -149,8 +155,33 @@ jitter_rms_s, worst sampler.
    13..40 at tt and 12..39 at ss (the transistors' 12..40 and 12..39) and the eye shrank by the tail (tt 184.9 to
    169.0 mV), but the logic bench's nominal training (its map from capture on PRBS7, which holds about half the
    tail) then lay up to 4 codes wider than the peak-distortion map at the low edge, beyond the case's tolerance of
-   3. Not in the model: its low edge stays 2 to 3 codes below the transistors'; next, the tail charged for the
-   pattern class that a map is measured on beside the worst case.
+   3. Fix (the far tail): the pulse's window taken to 240 UI (at tt the cursors from 16 UI on sum to 18.1 mV, 6.8 mV
+   of it beyond 60 UI, 0.6 mV beyond 200 UI: a channel-only run of fixture/dq_link.sp with the odt cell to 420 ns),
+   the pulse's baseline taken before the lone 1's launch at the clocks' phase (dq 10 ns earlier lies inside the pulse
+   past 20 UI), and the rest beyond the window charged as its sum, extrapolated from the window's last 40 UI as an
+   exponential, which the fit bounds to +-1 mV. The sum as "high_v - low_v less the window's cursors" (8f39127) was
+   tried on the 240 UI pulse and not used: a lone 1's cursors add up to 0.1 mV less to 5.6 mV more than the DC swing
+   depending on the instant in the UI (-1.9 mV at the pulse's peak), with the window long enough that only 0.45 mV
+   of tail is left beyond it. That is not tail but the lone 1's superposition error (the driver's rising and
+   falling edges differ, and the samplers' kickback differs while they decide 1s); charged as a lump it would have
+   been -5.6 .. +0.1 mV, beyond the 1 mV that the fit takes. The fit records it (pulse_dc_error_min_mv,
+   pulse_dc_error_max_mv) and fails beyond 3 % of the swing. The pulse run: benches/model_pulse.sp at tt through
+   the fit's runner on the tree at 2bba058 (the extracted sampler's netlist of a signoff run on the same cells),
+   2026-12-21, 900 CPU s (25.2 ns at 17 UI before); the far tail 0.443 .. 0.449 mV over the UI, the DC balance
+   -5.65 .. +0.12 mV. On tt.json's other parameters (the model, at the trained codes vref 26, dly 40, DFE 2, trims 18)
+   the eye becomes 161.67 mV (180.05 in tt.json), each sampler's width 0.8876 UI (0.9276 in tt.json; their common
+   window 0.8785 UI) and the passing vref codes at the trained delay 14..43 (the transistors' 13..42 in the CI run
+   at 6ff6c79; tt.json's 10..43).
+   The logic bench's map is compared exactly with the model's map for the pattern it measures on (capture() on PRBS7,
+   the bench's own decisions, as before) and, separately, with the worst-case map one-sided: every worst-case pass
+   passes in it, and its delay run and each column's vref run hold the worst case's (rtl/bench/measure.py
+   compare_to_worst_case, MAP_TOL None: no bound on how far PRBS7 reaches beyond; worst_case_excess records it). The
+   two-sided tolerance of 3 codes had compared a PRBS7 map with a worst case that PRBS7 does not hold. Bench logic
+   (`.venv/bin/python rtl/bench/run.py --params P`, P = tt.json with the 240 UI pulse above, 2026-12-21, 224 s a run):
+   with the two-sided comparison (the tree at 0c8309c) nominal_training failed (column 16: vref run 15..38 against
+   19..35, tolerance 3; 11 columns); with the one-sided one every case passed (trained vref 28, delay 40, trims 18;
+   the map 1634 points, equal to the model's PRBS7 decisions, the worst case's 1321 inside it, the PRBS7 map 4 codes
+   wider at each vref edge and 1 at each delay end).
 13. The race table for the sampler with seven DFE units a side (cells/sampler.sch at 313683e: no steering pair, no
    td node; each unit's gate an OAI21 of its code bit and the feedback). benches/model_race.sp measured the tap as
    the deciding sampler's output net and the overdrive from vref (its threshold a few mV away: failure 1), at 5 to
@@ -166,8 +197,44 @@ jitter_rms_s, worst sampler.
 15. Code 0 is now the DFE off: its tap is a residual of -0.5 to -1 mV (benches/sampler_dfe.sp at 73 uV, tt / ss /
    ff), so "every tap positive" refused the new sampler's fit. The fit and the budget take code 0 within +-2 mV
    (model/budget.py TAP0_BOUND_V, justified there) and codes 1..7 positive and strictly rising.
+16. The race's settled bound (_od_settled, the overdrive above which a tap is settled at a given slack) was found on
+   a grid of 600 overdrives from 1 nV: a bound below 1 nV (a long slack) read as no late overdrive at all, and
+   above it the bound was the next grid point (2 % steps). Fix: the law inverted analytically (on the table's
+   segment that holds the limit, ln(od) linear in t50; below the table od_0 exp(-(limit - t50(od_0)) / tau)), and
+   t50 has no floor of its own (it was held at 1 pV). At tt on tt.json with the 240 UI pulse (trained delay 40) the
+   bound is 0.19 to 0.28 uV of overdrive (slack 584 to 593 ps, tau 24.1 ps): only decisions that close to their
+   threshold leave the next tap late, so the race still costs nothing there.
+17. The race table was measured at vref code 28 (the ladder code nearest the lane's input common mode) whatever vref
+   the lane trained to (tt 26, ss 24, ff 27 in the CI run at 391ffd7); the sampler's decision time depends on its
+   input common mode, which is vref. The training needs the model, and the model's race needs the table: to take
+   the table at the trained vref without a loop, the fit now runs its other decks first, predicts the training's
+   vref code from the memoryless model (which never reads the race table: section 6's centre rule on its margin map,
+   at the budget's DFE code and the trims that calibration finds on the model; model/fit.py predict_trained_vref)
+   and then runs benches/sampler_race.sp's fit form at that code (deck parameter vcode). The stage records that code
+   (race_vref_code) beside the trained one (vref_code). On tt.json with the 240 UI pulse the prediction is 28 and
+   the logic bench trained to 28; on tt.json as it stands 27 (trained 26 in the CI run). The race deck then runs
+   after the others: the fit's wall time is the longest of the others plus the race deck. How much the table moves
+   with vref: its fit form at tt on the extracted sampler (through the fit's runner, the netlist of a signoff run
+   on the same cells, 2026-12-21, 433 CPU s) at vcode 26 read dt_od 402.2, 348.0, 310.8, 282.2, 268.2 ps and
+   tap_fall 58.42 ps, against 404.8, 349.2, 312.0, 283.8, 269.4 and 58.53 at code 28 (bench model above): 1.2 to
+   2.7 ps earlier two codes lower.
 
 ## Figures
+
+Bench `model` at tt with the far tail, the common-window eye width and the race table at the predicted vref
+(`signoff sim signoff/igmara.toml model --corner tt --out build/signoff/h6_model_tt`, the tree at f4696b6,
+2026-12-21; the model fitted on the extracted sampler, the other cells schematics; about 21 minutes of wall time on
+a shared machine, fit_cpu_s 2386, of which the pulse deck about 900 s): eye_height_mv 163.01 (race-aware and
+memoryless alike; 180.05 in model/params/tt.json, before the far tail), eye_width_ui 0.8792 (the four samplers'
+common window; each sampler's own 0.8883 UI), margin_ui_1e12 0.7385, margin_mv_1e12 160.47, vmargin_mv 151.30
+(vref codes 14..43 at the trained delay), trained codes vref 28 / dly 40 / DFE 2 / trims 18 x 4, race_vref_code 28
+(the race table's vref: the prediction equals the trained code), far tail 0.443 .. 0.449 mV over the UI, DC balance
+of the pulse -5.65 .. +0.12 mV, dfe_h1_mv 50.61. Not run at ss and ff: the far tail there is not known (at 17 UI it
+was 14.0 and 22.4 mV against tt's 15.9: if ff's tail beyond 240 UI scales alike, about 0.6 mV, within the fit's
+1 mV, but that is an estimate). Bench logic on that run's parameters (`.venv/bin/python rtl/bench/run.py --params
+build/signoff/h6_model_tt/spec/model/tt/model_stage/model_params_tt.json`, 195 s): 26 cases, no failure; the
+nominal training's map 1634 points, equal to the model's PRBS7 decisions, the worst case's 1321 inside it, 4 codes
+wider at each vref edge and 1 at each delay end.
 
 The model bench at tt on the sampler with seven DFE units a side (cells/sampler.sch at 313683e, the fit's decks as
 committed at dfcbd15), `make model-params` (signoff sim signoff/igmara.toml model --corner tt; every fit run
@@ -288,7 +355,8 @@ docs/plots/bathtub_tt.png (docs/plots/plot_bathtub.py) and docs/plots/margin_map
 
 - The 2 x 7.03 sigma margins are estimates: noise from a kT/C estimate, jitter an assumption; no noise or jitter was
   simulated (ngspice's devices are silent in transient).
-- The skin-effect tail of the pulse past 17 UI (about 15 mV in sum at tt) is not in the model.
+- The skin-effect tail of the pulse beyond its 240 UI window is in the model only as its sum (the DC swing less the
+  window's cursors, at most 1 mV: the fit fails beyond it).
 - The kickback of the samplers on vref (through the ladder's output resistance), which depends on the previous
   decisions, is not in the model; the clocks' periodic kickback on dq is taken out of the pulse.
 
