@@ -37,7 +37,7 @@ module igmara_logic (
     // pattern request to the DRAM side
     output logic [1:0]  pat_sel
 );
-    logic [15:0] rx_data;
+    logic [15:0] rx_data, rx_raw;
     logic        rx_valid, rx_ovf;
     logic [3:0]  slip;
 
@@ -80,7 +80,7 @@ module igmara_logic (
 
     rx_gearbox u_gearbox (
         .wclk(wclk), .clk(clk), .rst_n(rst_n), .word_in(word), .slip(slip),
-        .data(rx_data), .valid(rx_valid), .overflow(rx_ovf)
+        .data(rx_data), .data_raw(rx_raw), .valid(rx_valid), .overflow(rx_ovf)
     );
 
     prbs7_check u_prbs (
@@ -93,7 +93,7 @@ module igmara_logic (
         .clk(clk), .rst_n(rst_clk_n), .start(start), .en(en), .settle_v(settle_v), .settle_d(settle_d),
         .settle_p(settle_p), .pt_words(pt_words), .chk_words(chk_words), .tmo_cal(tmo_cal), .tmo_eye(tmo_eye),
         .tmo_align(tmo_align), .tmo_check(tmo_check),
-        .din(rx_data), .vin(rx_valid), .locked(locked), .err_valid(err_valid), .err_any(err_any),
+        .din(rx_data), .din_raw(rx_raw), .vin(rx_valid), .locked(locked), .err_valid(err_valid), .err_any(err_any),
         .err_cnt(err_cnt), .resync(t_resync), .clr(t_clr),
         .cal(t_cal), .trim0(t_trim0), .trim1(t_trim1), .trim2(t_trim2), .trim3(t_trim3),
         .vref(t_vref), .dly(t_dly), .slip(t_slip), .pat_sel(t_pat),

@@ -3,7 +3,9 @@
 // With cal high every sampler's input sits on vref and its DFE is off. The signed trim value s of all four
 // samplers steps together from -15 up to +15; at each step, after `settle` clk cycles (the trim's and the word
 // path's settling), every sampler still searching counts its next M = 16 decisions: sampler k's decisions are bits
-// k and k + 4 of each 8-bit word, i.e. bits k, k+4, k+8, k+12 of the 16-bit word (4 a word, 4 words). A sampler's
+// k and k + 4 of each 8-bit word, i.e. bits k, k+4, k+8, k+12 of the 16-bit word (4 a word, 4 words). din is the
+// gearbox's unslipped word (data_raw): in the slipped one a slip that is not a multiple of 4 moves every sampler's
+// decisions to another sampler's bits. A sampler's
 // s is the first s at which the majority of its decisions are 0 (9 or more of 16), and it stays there while the
 // others go on. A sampler that has that majority already at -15, or never reaches it by +15, has failed: its
 // trim is left at s = 0 and its bit is set in fail_mask.

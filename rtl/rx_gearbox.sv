@@ -14,7 +14,8 @@
 // are exact).
 // clk domain: a word is read whenever the FIFO is not empty; the slip stage keeps the previous word and presents
 // out[i] = {cur, prev}[i + slip], i.e. slip bits later than the FIFO's own boundary. A slip change acts on the next
-// word. Each domain has its reset asserted asynchronously by rst_n and released through two flip-flops of its own
+// word. data_raw is the same word unslipped (the FIFO's own boundary, slip 0), valid with data: its bits k, k+4,
+// k+8 and k+12 are always sampler k's decisions, whatever the slip (offset calibration reads it). Each domain has its reset asserted asynchronously by rst_n and released through two flip-flops of its own
 // clock.
 module rx_gearbox (
     input  logic        wclk,
@@ -23,6 +24,7 @@ module rx_gearbox (
     input  logic [7:0]  word_in,
     input  logic [3:0]  slip,
     output logic [15:0] data,
+    output logic [15:0] data_raw,
     output logic        valid,
     output logic        overflow
 );
@@ -125,11 +127,15 @@ module rx_gearbox (
 
     always_ff @(posedge clk or negedge rrst_n)
         if (!rrst_n) begin
-            data  <= 16'd0;
-            valid <= 1'b0;
+            data     <= 16'd0;
+            data_raw <= 16'd0;
+            valid    <= 1'b0;
         end else begin
             valid <= cur_v;
-            if (cur_v) data <= window[{1'b0, slip} +: 16];
+            if (cur_v) begin
+                data     <= window[{1'b0, slip} +: 16];
+                data_raw <= prev;
+            end
         end
 
     assign overflow = ovf_r2;

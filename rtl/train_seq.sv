@@ -33,6 +33,7 @@ module train_seq (
     input  logic [4:0]  tmo_check,
     // word path and checker
     input  logic [15:0] din,
+    input  logic [15:0] din_raw,      // the same word unslipped: sampler k's decisions at bits k, k+4, k+8, k+12
     input  logic        vin,
     input  logic        locked,
     input  logic        err_valid,
@@ -105,7 +106,7 @@ module train_seq (
     // accepts only 0..23)
 
     offset_cal u_cal (
-        .clk(clk), .rst_n(rst_n), .start(cal_start), .abort(tmo_hit), .din(din), .vin(vin), .settle(settle_v),
+        .clk(clk), .rst_n(rst_n), .start(cal_start), .abort(tmo_hit), .din(din_raw), .vin(vin), .settle(settle_v),
         .cal(cal), .trim0(trim0), .trim1(trim1), .trim2(trim2), .trim3(trim3),
         .done(cal_done), .fail_mask(cal_fmask)
     );

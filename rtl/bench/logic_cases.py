@@ -587,3 +587,85 @@ async def case_alignment(dut):
     if len(set(sums.values())) != 1:
         reasons.append(f"slip + phase mod 16 not constant: {sums}")
     record("alignment_slip_follows_phase", reasons, {"slip_plus_phase": sorted(set(sums.values()))})
+
+
+# ------------------------------------------------------------------------------------------------ later cases
+# The cases below hold the logic to the word boundary's independence of its calibration (a slip that is not a
+# multiple of 4), to its codes after every way a training can end, and to the bench's own harder stimuli.
+
+def expected_cal(model):
+    exp_trims, exp_fail = trims_of(model)
+    return exp_trims, sum(1 << k for k in range(4) if exp_fail[k])
+
+
+@cocotb.test()
+async def case_calibration_after_slip(dut):
+    """Calibration alone with SLIP = 1 written before it (the offsets of calibration_offsets): the trims must be the
+    model's expected ones, sampler for sampler; a slip that is not a multiple of 4 is a normal power-up outcome."""
+    if os.environ.get("IGMARA_MODE") != "bench":
+        return
+    params, _ = setup()
+    ts = params["trim_shift_v"]
+    span = max(ts) - min(ts)
+    offsets = [0.35 * span / 2, -0.2 * span / 2, 0.05 * span / 2, -0.8 * span / 2]
+    model = lane_model(params, offsets)
+    b = Bench(dut, model)
+    await b.reset()
+    b.start_analog()
+    reasons = []
+    exp_trims, exp_mask = expected_cal(model)
+    info = {"expected": exp_trims}
+    for slip in (1, 2, 3):
+        if await b.write(A_SLIP, slip):
+            reasons.append(f"SLIP write {slip} refused")
+        st, cycles = await b.run_training(0x110, limit_ns=1_000_000)
+        if st is None:
+            reasons.append(f"slip {slip}: calibration did not finish (hang)")
+            continue
+        c = b.codes()
+        info[f"trims_slip_{slip}"] = c["trims"]
+        if c["trims"] != exp_trims:
+            reasons.append(f"slip {slip}: trims {c['trims']} against the model's {exp_trims}")
+        if st["cal_fail"] != exp_mask or st["fail"]:
+            reasons.append(f"slip {slip}: calibration fail bits 0x{st['cal_fail']:x}, status fail {st['fail']}")
+    record("calibration_after_slip", reasons, info)
+
+
+@cocotb.test()
+async def case_training_twice(dut):
+    """Two whole trainings one after the other, the alignment word sent one bit into its period so that the first
+    training's slip is not a multiple of 4: the second calibration runs with that slip in place. The samplers' raw
+    offsets are calibration_offsets' (unequal trims, so that trims read from the wrong sampler's bits show). Both
+    trainings must end done without a failure, with the model's trims and the same codes."""
+    if os.environ.get("IGMARA_MODE") != "bench":
+        return
+    params, dfe = setup()
+    ts = params["trim_shift_v"]
+    span = max(ts) - min(ts)
+    model = lane_model(params, [0.35 * span / 2, -0.2 * span / 2, 0.05 * span / 2, -0.8 * span / 2])
+    b = Bench(dut, model)
+    b.align_phase = 1
+    await b.reset()
+    b.start_analog()
+    reasons = []
+    exp_trims, _ = expected_cal(model)
+    await b.write(A_DFE, dfe)
+    runs = []
+    for k in range(2):
+        st, cycles = await b.run_training(0x1F0)
+        if st is None:
+            reasons.append(f"training {k + 1} did not finish (hang)")
+            break
+        c = b.codes()
+        slip = await b.read_ok(A_SLIP)
+        runs.append({"trims": c["trims"], "vref": c["vref"], "dly": c["dly"], "slip": slip, "cycles": cycles})
+        if st["fail"] or st["timeout"] or not st["done"] or st["step_done"] != 15:
+            reasons.append(f"training {k + 1}: status {st}")
+        if c["trims"] != exp_trims:
+            reasons.append(f"training {k + 1}: trims {c['trims']} against the model's {exp_trims}")
+    if len(runs) == 2:
+        if runs[0]["slip"] % 4 == 0:
+            reasons.append(f"the first training's slip {runs[0]['slip']} is a multiple of 4: the case tests nothing")
+        if (runs[0]["vref"], runs[0]["dly"], runs[0]["slip"]) != (runs[1]["vref"], runs[1]["dly"], runs[1]["slip"]):
+            reasons.append(f"the two trainings differ: {runs[0]} and {runs[1]}")
+    record("training_twice", reasons, {"runs": runs})

@@ -32,7 +32,8 @@ sys.path.insert(0, ROOT)
 CASES = (["register_reset", "register_readback", "nominal_training", "calibration_offsets",
           "calibration_cannot_succeed", "no_eye", "timeout_no_wclk", "timeout_eye_step",
           "prbs_errors_planted"]
-         + [f"alignment_phase_{k}" for k in range(16)] + ["alignment_slip_follows_phase"])
+         + [f"alignment_phase_{k}" for k in range(16)] + ["alignment_slip_follows_phase"]
+         + ["calibration_after_slip", "training_twice"])
 
 
 class BenchError(Exception):

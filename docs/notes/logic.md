@@ -263,3 +263,11 @@ times rst_n as a clk input. No latch, no vendor primitive.
    a stream one bit late passes, one wrong bit anywhere fails, all 0 and the inverted stream fail); reference_pass
    (bit for bit) stays the precondition of the planted-error case at the model's centre. `signoff sim
    signoff/igmara.toml logic` then: failures 0 of 26 cases, unknown outputs 0.
+7. Calibration read the slipped word: offset_cal took sampler k from bits k, k+4, k+8 and k+12 of the gearbox's
+   output after the slip, so any slip that is not a multiple of 4 (a normal outcome of alignment, and of power-up)
+   gave each sampler another sampler's decisions. With calibration_offsets' raw offsets and SLIP = 1 written before
+   calibration the old RTL gave trims 16, 17, 16, 3 (fail bits 0x5) for the model's 3, 21, 17, 30; a second whole
+   training after one that aligned at slip 7 failed its calibration the same way. Fix: rx_gearbox gives the
+   unslipped word beside the slipped one (data_raw, the FIFO's own boundary, valid with data) and offset_cal reads
+   it. Cases calibration_after_slip (slips 1, 2, 3) and training_twice (the alignment word one bit into its period,
+   so that the first training ends at slip 7) fail on the old RTL and pass on the new.
