@@ -57,7 +57,7 @@ module igmara_logic (
     logic [5:0]  t_vref, t_dly;
     logic [3:0]  t_slip;
     logic [1:0]  t_pat;
-    logic        we_trim, we_vd, we_slip, we_pat;
+    logic        we_trim, we_vd, we_slip, we_pat, restore;
     logic        map_we, map_ok, map_multi;
     logic [5:0]  map_col, map_lo, map_hi, map_rd_col, map_rd_lo, map_rd_hi;
     logic        busy, done, fail, timeout;
@@ -97,7 +97,7 @@ module igmara_logic (
         .err_cnt(err_cnt), .resync(t_resync), .clr(t_clr),
         .cal(t_cal), .trim0(t_trim0), .trim1(t_trim1), .trim2(t_trim2), .trim3(t_trim3),
         .vref(t_vref), .dly(t_dly), .slip(t_slip), .pat_sel(t_pat),
-        .we_trim(we_trim), .we_vd(we_vd), .we_slip(we_slip), .we_pat(we_pat),
+        .we_trim(we_trim), .we_vd(we_vd), .we_slip(we_slip), .we_pat(we_pat), .restore(restore),
         .map_we(map_we), .map_col(map_col), .map_lo(map_lo), .map_hi(map_hi), .map_ok(map_ok),
         .map_multi(map_multi), .map_rd_col(map_rd_col), .map_rd_lo(map_rd_lo), .map_rd_hi(map_rd_hi),
         .busy(busy), .done(done), .fail(fail), .timeout(timeout), .tmo_step(tmo_step), .step(step),
@@ -111,7 +111,7 @@ module igmara_logic (
         .clk(clk), .rst_n(rst_clk_n),
         .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
         .prdata(prdata), .pready(pready), .pslverr(pslverr),
-        .busy(busy), .we_trim(we_trim), .we_vd(we_vd), .we_slip(we_slip), .we_pat(we_pat),
+        .busy(busy), .we_trim(we_trim), .we_vd(we_vd), .we_slip(we_slip), .we_pat(we_pat), .restore(restore),
         .t_cal(t_cal), .t_trim0(t_trim0), .t_trim1(t_trim1), .t_trim2(t_trim2), .t_trim3(t_trim3),
         .t_vref(t_vref), .t_dly(t_dly), .t_slip(t_slip), .t_pat(t_pat),
         .status(status), .err_cnt(err_cnt), .word_cnt(word_cnt), .rx_word(rx_data),

@@ -27,7 +27,9 @@
 // register (ERRCNT excepted, whose write clears); any write while training runs; a map read while training runs
 // (the centre uses the map's read port); a TMO field above 23.
 // While training runs, the sequencer's we_* copy its codes into VREF/DLY, TRIM and CTRL's cal, SLIP, and CTRL's
-// pat_sel: the code outputs always come straight from these flip-flops.
+// pat_sel, and so does the cycle after each we_* falls (a step's last values, written on the edge that leaves it):
+// the code outputs always come straight from these flip-flops. At the start of a training VREF, DLY, TRIM and SLIP
+// are saved; restore (a training ended by a failure or a time-out) puts them back and drops cal and pat_sel to 0.
 module reg_block (
     input  logic        clk,
     input  logic        rst_n,
@@ -46,6 +48,7 @@ module reg_block (
     input  logic        we_vd,
     input  logic        we_slip,
     input  logic        we_pat,
+    input  logic        restore,
     input  logic        t_cal,
     input  logic [4:0]  t_trim0,
     input  logic [4:0]  t_trim1,
@@ -208,6 +211,40 @@ module reg_block (
         if (!rst_n) map_vld <= 64'd0;
         else if (map_we) map_vld[map_col] <= 1'b1;
 
+    // the codes as they were at the start of a training (start while idle), and each we_* one cycle late
+    logic [5:0] sv_vref, sv_dly;
+    logic [4:0] sv_trim0, sv_trim1, sv_trim2, sv_trim3;
+    logic [3:0] sv_slip;
+    logic       we_trim_q, we_vd_q, we_slip_q, we_pat_q;
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            sv_vref   <= 6'd28;
+            sv_dly    <= 6'd0;
+            sv_trim0  <= 5'd16;
+            sv_trim1  <= 5'd16;
+            sv_trim2  <= 5'd16;
+            sv_trim3  <= 5'd16;
+            sv_slip   <= 4'd0;
+            we_trim_q <= 1'b0;
+            we_vd_q   <= 1'b0;
+            we_slip_q <= 1'b0;
+            we_pat_q  <= 1'b0;
+        end else begin
+            we_trim_q <= we_trim;
+            we_vd_q   <= we_vd;
+            we_slip_q <= we_slip;
+            we_pat_q  <= we_pat;
+            if (start && !busy) begin
+                sv_vref  <= vref_code;
+                sv_dly   <= dly_code;
+                sv_trim0 <= trim0;
+                sv_trim1 <= trim1;
+                sv_trim2 <= trim2;
+                sv_trim3 <= trim3;
+                sv_slip  <= slip;
+            end
+        end
+
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             vref_code   <= 6'd28;
@@ -238,20 +275,32 @@ module reg_block (
             start       <= 1'b0;
             prbs_resync <= 1'b0;
             prbs_clr    <= 1'b0;
-            // the sequencer's codes
-            if (we_trim) begin
+            // the sequencer's codes, on the cycle after each write enable too
+            if (we_trim || we_trim_q) begin
                 trim0 <= t_trim0;
                 trim1 <= t_trim1;
                 trim2 <= t_trim2;
                 trim3 <= t_trim3;
                 cal   <= t_cal;
             end
-            if (we_vd) begin
+            if (we_vd || we_vd_q) begin
                 vref_code <= t_vref;
                 dly_code  <= t_dly;
             end
-            if (we_slip) slip <= t_slip;
-            if (we_pat) pat_sel <= t_pat;
+            if (we_slip || we_slip_q) slip <= t_slip;
+            if (we_pat || we_pat_q) pat_sel <= t_pat;
+            // a training ended by a failure or a time-out: the codes from before it, cal and pat_sel dropped
+            if (restore) begin
+                vref_code <= sv_vref;
+                dly_code  <= sv_dly;
+                trim0     <= sv_trim0;
+                trim1     <= sv_trim1;
+                trim2     <= sv_trim2;
+                trim3     <= sv_trim3;
+                slip      <= sv_slip;
+                cal       <= 1'b0;
+                pat_sel   <= 2'd0;
+            end
             // APB writes (never while training runs)
             if (wok) case (widx)
                 A_CTRL: begin

@@ -16,7 +16,10 @@
 // timeout and tmo_step (the step's number above) and ends the training with fail. A step waits for words only
 // through the word path, so a missing wclk ends in a time-out, never a hang.
 // Codes: while a step runs its codes are copied into the register block every cycle (we_*): trims and cal during
-// cal, vref and dly during eye, slip during align, pat_sel during the whole training. They keep their last values.
+// cal, vref and dly during eye, slip during align, pat_sel during the whole training; the register block copies
+// them on the cycle after each we_* falls too (the step's last values, written on the edge that leaves it). Every
+// training that ends in a failure or a time-out pulses restore one cycle after busy falls: the register block then
+// puts back vref, dly, the trims and the slip as they were at the start, and drops cal and pat_sel to 0.
 module train_seq (
     input  logic        clk,
     input  logic        rst_n,
@@ -55,6 +58,7 @@ module train_seq (
     output logic        we_vd,
     output logic        we_slip,
     output logic        we_pat,
+    output logic        restore,
     // map
     output logic        map_we,
     output logic [5:0]  map_col,
@@ -181,15 +185,18 @@ module train_seq (
             tmo_step  <= 3'd0;
             step_done <= 4'd0;
             step_fail <= 4'd0;
+            restore   <= 1'b0;
         end else begin
             cal_start <= 1'b0;
             eye_start <= 1'b0;
+            restore   <= 1'b0;
             if (busy) tmr <= tmr + 24'd1;
             if (tmo_hit) begin
                 timeout  <= 1'b1;
                 tmo_step <= step;
                 fail     <= 1'b1;
                 done     <= 1'b1;
+                restore  <= 1'b1;
                 pat_sel  <= 2'd0;
                 state    <= S_IDLE;
                 step     <= 3'd0;
@@ -223,6 +230,7 @@ module train_seq (
                         step_fail[0] <= 1'b1;
                         fail         <= 1'b1;
                         done         <= 1'b1;
+                        restore      <= 1'b1;
                         state        <= S_IDLE;
                         step         <= 3'd0;
                     end else begin
@@ -240,6 +248,7 @@ module train_seq (
                         step_fail[1] <= 1'b1;
                         fail         <= 1'b1;
                         done         <= 1'b1;
+                        restore      <= 1'b1;
                         state        <= S_IDLE;
                         step         <= 3'd0;
                     end else begin
@@ -281,6 +290,7 @@ module train_seq (
                         pat_sel      <= 2'd0;
                         fail         <= 1'b1;
                         done         <= 1'b1;
+                        restore      <= 1'b1;
                         state        <= S_IDLE;
                         step         <= 3'd0;
                     end else begin
@@ -308,6 +318,7 @@ module train_seq (
                             step_fail[3] <= 1'b1;
                             fail         <= 1'b1;
                             done         <= 1'b1;
+                            restore      <= 1'b1;
                             state        <= S_IDLE;
                             step         <= 3'd0;
                         end else wcnt <= wcnt + 16'd1;
@@ -320,6 +331,7 @@ module train_seq (
                         if (!locked || err_cnt != 24'd0 || err_any) begin
                             step_fail[3] <= 1'b1;
                             fail         <= 1'b1;
+                            restore      <= 1'b1;
                         end
                         done  <= 1'b1;
                         state <= S_IDLE;

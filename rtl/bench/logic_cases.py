@@ -213,6 +213,35 @@ def lane_model(params, offsets=None):
     return _models[key]
 
 
+# codes written before a training that must fail: distinct from every reset value and from what the training sets
+CODES_BEFORE = {"vref": 20, "dly": 5, "trims": [0x11, 0x0C, 0x13, 0x0A], "slip": 3}
+
+
+async def write_codes_before(b):
+    c = CODES_BEFORE
+    t = c["trims"]
+    for a, val in ((A_VREF, c["vref"]), (A_DLY, c["dly"]), (A_SLIP, c["slip"]),
+                   (A_TRIM, t[0] | t[1] << 8 | t[2] << 16 | t[3] << 24)):
+        if await b.write(a, val):
+            raise measure.MeasureError(f"write 0x{a:03x} answered pslverr")
+
+
+async def restored_reasons(b, what):
+    """After a training that failed or timed out: the pins (vref, dly, trims, slip) as before it, cal and pat_sel 0."""
+    c = b.codes()
+    slip = await b.read_ok(A_SLIP)
+    want = CODES_BEFORE
+    out = []
+    got = {"vref": c["vref"], "dly": c["dly"], "trims": c["trims"], "slip": slip}
+    if got != want:
+        out.append(f"{what}: codes {got}, the codes from before the training {want} expected")
+    if c["cal"]:
+        out.append(f"{what}: the cal pin stays 1")
+    if c["pat"]:
+        out.append(f"{what}: pat_sel stays {c['pat']}")
+    return out
+
+
 # ------------------------------------------------------------------------------------------------ training
 async def nominal_training(dut, params, dfe):
     """The nominal training; returns (record for train.py, reasons)."""
@@ -368,12 +397,16 @@ async def cal_case(dut, params, name, offsets, exp_fail_mask):
     mask = sum(1 << k for k in range(4) if exp_fail[k])
     if mask != exp_fail_mask:
         reasons.append(f"the model's calibration fails 0x{mask:x}, the case is built for 0x{exp_fail_mask:x}")
+    if exp_fail_mask:
+        await write_codes_before(b)      # a calibration that fails puts these back
     st, cycles = await b.run_training(0x110, limit_ns=1_000_000)     # calibration alone
     if st is None:
         reasons.append("calibration did not finish (hang)")
     else:
         c = b.codes()
-        if c["trims"] != exp_trims:
+        if exp_fail_mask:
+            reasons += await restored_reasons(b, "after the failed calibration")
+        elif c["trims"] != exp_trims:
             reasons.append(f"trims {c['trims']} against the model's {exp_trims}")
         if st["cal_fail"] != exp_fail_mask:
             reasons.append(f"calibration fail bits 0x{st['cal_fail']:x}, 0x{exp_fail_mask:x} expected")
@@ -411,6 +444,7 @@ async def case_no_eye(dut):
     await b.reset()
     b.start_analog()
     await b.write(A_DFE, dfe)
+    await write_codes_before(b)
     reasons = []
     st, cycles = await b.run_training(0x1F0)
     if st is None:
@@ -418,6 +452,7 @@ async def case_no_eye(dut):
     else:
         if not (st["done"] and st["fail"] and st["step_fail"] == 0b0010 and not st["timeout"]):
             reasons.append(f"status {st}: the eye step's failure expected")
+        reasons += await restored_reasons(b, "after no eye")
         (P, cols), _ = await b.read_map()
         if sum(map(sum, P)):
             reasons.append(f"{sum(map(sum, P))} points pass with no data sent")
@@ -433,6 +468,7 @@ async def case_timeout(dut):
     b = Bench(dut, lane_model(params))
     await b.reset()
     b.start_analog()
+    await write_codes_before(b)
     dut.wclk_en.value = 0
     reasons = []
     st, cycles = await b.run_training(0x1F0, limit_ns=1_000_000)
@@ -442,6 +478,8 @@ async def case_timeout(dut):
         reasons.append(f"status {st}: a time-out of step 1 expected")
     elif cycles > (1 << 12) + 64:
         reasons.append(f"time-out after {cycles} cycles, the limit is 4096")
+    if st is not None:
+        reasons += await restored_reasons(b, "after the calibration's time-out")
     dut.wclk_en.value = 1
     record("timeout_no_wclk", reasons, {"cycles": cycles})
 
@@ -460,6 +498,7 @@ async def case_eye_timeout(dut):
     await b.write(A_DFE, dfe)
     if await b.write(A_TMO, (12 << 15) | (12 << 10) | (10 << 5) | 12):
         reasons.append("TMO write refused")
+    await write_codes_before(b)
     await b.write(A_CTRL, 0x1E1)                         # eye, align, check
     await Timer(100, "ns")
     busy = st_fields(await b.read_ok(A_STATUS))["busy"]
@@ -477,6 +516,7 @@ async def case_eye_timeout(dut):
         reasons.append(f"status {st}: a time-out of step 2 expected")
     if int(dut.vref_code.value) == 0x3F and v_before != 0x3F:
         reasons.append("the refused VREF write took effect")
+    reasons += await restored_reasons(b, "after the eye step's time-out")
     await b.write(A_TMO, RESET_VALUES[A_TMO])
     st2, _ = await b.run_training(0x110, limit_ns=1_000_000)     # calibration alone, after the abort
     if st2 is None or st2["fail"] or st2["timeout"] or st2["step_done"] != 1:
@@ -669,3 +709,26 @@ async def case_training_twice(dut):
         if (runs[0]["vref"], runs[0]["dly"], runs[0]["slip"]) != (runs[1]["vref"], runs[1]["dly"], runs[1]["slip"]):
             reasons.append(f"the two trainings differ: {runs[0]} and {runs[1]}")
     record("training_twice", reasons, {"runs": runs})
+
+
+@cocotb.test()
+async def case_alignment_failure(dut):
+    """Alignment and check with DQ held low (no alignment word ever arrives): the align step fails, and the pins go
+    back to the codes from before the training with pat_sel 0."""
+    if os.environ.get("IGMARA_MODE") != "bench":
+        return
+    params, dfe = setup()
+    b = Bench(dut, lane_model(params))
+    b.silent = True
+    await b.reset()
+    b.start_analog()
+    reasons = []
+    await write_codes_before(b)
+    st, cycles = await b.run_training(0x1C0, limit_ns=1_000_000)   # align and check
+    if st is None:
+        reasons.append("alignment did not finish (hang)")
+    else:
+        if not (st["done"] and st["fail"] and st["step_fail"] == 0b0100 and not st["timeout"]):
+            reasons.append(f"status {st}: the align step's failure expected")
+        reasons += await restored_reasons(b, "after the alignment failure")
+    record("alignment_failure", reasons, {"cycles": cycles})

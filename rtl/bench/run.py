@@ -33,7 +33,7 @@ CASES = (["register_reset", "register_readback", "nominal_training", "calibratio
           "calibration_cannot_succeed", "no_eye", "timeout_no_wclk", "timeout_eye_step",
           "prbs_errors_planted"]
          + [f"alignment_phase_{k}" for k in range(16)] + ["alignment_slip_follows_phase"]
-         + ["calibration_after_slip", "training_twice"])
+         + ["calibration_after_slip", "training_twice", "alignment_failure"])
 
 
 class BenchError(Exception):

@@ -271,3 +271,15 @@ times rst_n as a clk input. No latch, no vendor primitive.
    unslipped word beside the slipped one (data_raw, the FIFO's own boundary, valid with data) and offset_cal reads
    it. Cases calibration_after_slip (slips 1, 2, 3) and training_twice (the alignment word one bit into its period,
    so that the first training ends at slip 7) fail on the old RTL and pass on the new.
+8. Codes were lost on a step that ends straight in idle: reg_block copied the sequencer's codes with write enables
+   decoded from train_seq's current state, so the values written on the edge that leaves the step never reached
+   the register. The old RTL, measured by the bench with VREF 20, DLY 5, TRIM 17/12/19/10 and SLIP 3 written
+   before each training: after the calibration's time-out the cal pin stayed 1 and the trims at s = -15 (code
+   15); after an alignment failure pat_sel stayed 1 (slip 15); after no eye vref and dly stayed at 63/63; after
+   the eye step's time-out at the raster's point (24/0); after a failed calibration the trims were the search's.
+   Fix: reg_block also copies on the cycle after each write enable falls; train_seq pulses restore after every
+   failure and time-out, and reg_block then puts back VREF, DLY, TRIM and SLIP as saved at the start and drops
+   cal and pat_sel. Every failure case of the bench now checks these pins (calibration_cannot_succeed, no_eye,
+   timeout_no_wclk, timeout_eye_step, and the new alignment_failure): all five failed on the old RTL and pass on
+   the new. A failed calibration no longer leaves its found trims on the pins (STATUS still names the failing
+   samplers).
