@@ -266,3 +266,46 @@ def test_plot_training_reads_only_a_training_record(tmp_path):
         p.write_text(json.dumps(bad))
         with pytest.raises(mod.PlotError):
             mod.load(str(p))
+
+
+class NoiseModel:
+    """capture() with rng: the sent bits, each flipped when its draw from rng exceeds 1 (about 16 % of them);
+    calibration: a decision of 1 when its draw exceeds 0 (half of them)."""
+
+    def __init__(self):
+        self.lengths = []
+
+    def capture(self, bits, vref_code, dly_code, dfe_code, trims, cal=False, rng=None):
+        n = len(bits)
+        self.lengths.append(n)
+        x = rng.normal(0.0, 1.0, n)
+        if cal:
+            return [int(v > 0) for v in x], [i % 4 for i in range(n)]
+        return [b ^ int(v > 1) for b, v in zip(bits, x)], [i % 4 for i in range(n)]
+
+
+def test_analog_side_noise_draws_fixed_seed_and_calibration_length():
+    codes = {"vref": 10, "dly": 5, "dfe": 0, "trims": [16] * 4, "cal": 0}
+    a = dram.AnalogSide(NoiseModel(), noise_seed=5)
+    b = dram.AnalogSide(NoiseModel(), noise_seed=5)
+    c = dram.AnalogSide(NoiseModel(), noise_seed=6)
+    da, db, dc = (s.decisions(codes, 0, 0) for s in (a, b, c))
+    assert (da == db).all() and not (da == dc).all()            # the seed fixes the draws, another seed moves them
+    sent = dram.tile(dram.prbs7(508), dram.STREAM_BITS)
+    flips = sum(int(x) ^ y for x, y in zip(da[:508], sent))
+    assert 40 < flips < 130                                     # about 16 % of 508 (81), not 0 nor half
+    cal = a.decisions(dict(codes, cal=1), 0, 0)
+    assert a.model.lengths[-1] == dram.STREAM_BITS              # one draw a decision in calibration, not 4
+    assert 800 < int(cal.sum()) < 1230                          # about half of 2032
+    assert a.decisions(dict(codes, cal=1), 0, 0) is cal         # cached: a code set keeps its draws
+
+
+def test_analog_side_closed_eye_random_decisions():
+    codes = {"vref": 10, "dly": 5, "dfe": 0, "trims": [16] * 4, "cal": 0}
+    s = dram.AnalogSide(FakeModel(), closed_seed=7)
+    d = s.decisions(codes, 0, 0)
+    assert len(d) == dram.STREAM_BITS and 800 < int(d.sum()) < 1230
+    assert not dram.is_prbs7_stream(d)
+    assert not (d[:508] == d[508:1016]).all()                   # not one period tiled: random over the whole stream
+    cal = s.decisions(dict(codes, cal=1, trims=[16, 15, 16, 15]), 0, 0)
+    assert dram.pack_words([int(x) for x in cal[:16]]) == [0x55, 0x55]   # calibration is not garbled

@@ -69,6 +69,7 @@ def test_reset_test_in_icarus(tmp_path):
     m = re.findall(r"^unknown_outputs = (\d+)$", p.stdout, re.M)
     assert m == ["0"], p.stdout
     assert "outputs_checked = 13" in p.stdout
+    assert "reads_checked = 162" in p.stdout
 
 
 def test_yosys_maps_to_sky130hd():

@@ -102,11 +102,17 @@ class AnalogSide:
     """The samplers' decisions from the model for the codes that the logic drives, cached per code set.
 
     model: a LaneModel; offsets (optional): raw offsets that replace the model's offset_v are given to the model
-    by the caller, not here. decisions(...) returns STREAM_BITS decisions in time order (sampler i % 4 takes bit i)."""
+    by the caller, not here. decisions(...) returns STREAM_BITS decisions in time order (sampler i % 4 takes bit i).
+    noise_seed: the model's noise and jitter (its noise_vrms and jitter_rms_s) drawn from a numpy generator with this
+    seed, one draw a decision (calibration then takes STREAM_BITS decisions, not one period of 4); None: noiseless.
+    The draws of a code set are made once, at its first use (cached), so a run repeats exactly. closed_seed: a closed
+    eye: outside calibration every decision is a random bit (numpy generator with this seed), whatever is sent."""
 
-    def __init__(self, model, prbs_seed=0x7F):
+    def __init__(self, model, prbs_seed=0x7F, noise_seed=None, closed_seed=None):
         self.model = model
         self.prbs_base = prbs7(4 * PRBS_PERIOD, prbs_seed)     # 508 bits: every sampler takes every PRBS7 bit
+        self.rng = None if noise_seed is None else np.random.default_rng(noise_seed)
+        self.closed = None if closed_seed is None else np.random.default_rng(closed_seed)
         self.cache = {}
         self.streams = {}
         self.calls = 0
@@ -130,17 +136,24 @@ class AnalogSide:
         hit = self.cache.get(key)
         if hit is not None:
             return hit
-        bits = self.sent(pat_sel, phase, silent) if not codes["cal"] else [0, 0, 0, 0]
+        if codes["cal"]:
+            bits = [0] * (STREAM_BITS if self.rng is not None else 4)
+        else:
+            bits = self.sent(pat_sel, phase, silent)
         t0 = time.time()
+        kw = {} if self.rng is None else {"rng": self.rng}
         dec, samp = self.model.capture(bits, codes["vref"], codes["dly"], codes["dfe"], list(trims),
-                                       cal=bool(codes["cal"]))
+                                       cal=bool(codes["cal"]), **kw)
         self.calls += 1
         self.seconds += time.time() - t0
         dec, samp = np.asarray(dec), np.asarray(samp)
         if dec.shape != (len(bits),) or samp.shape != dec.shape or not np.array_equal(samp, np.arange(len(bits)) % 4) \
                 or not np.isin(dec, (0, 1)).all():
             raise BenchError("capture: decisions or sampler order not as the interface gives them")
-        out = np.tile(dec.astype(np.uint8), STREAM_BITS // len(bits))
+        if self.closed is not None and not codes["cal"]:
+            out = self.closed.integers(0, 2, STREAM_BITS).astype(np.uint8)
+        else:
+            out = np.tile(dec.astype(np.uint8), STREAM_BITS // len(bits))
         self.cache[key] = out
         return out
 

@@ -44,6 +44,8 @@ MAP_TOL = 3                    # codes: the logic's PRBS7 map against the model'
                                # little larger than the worst case, never smaller
 CENTRE_TOL = 3                 # codes: trained centre against the model's centre of its margin_map
 AFTER_WORDS = 2048             # words counted by the live checker after training (32768 bits)
+APB_WAIT = 4                   # clk cycles an access phase may last (wait states) before the bench gives up
+NOISE_SEED = 2026              # the model's noise and jitter in the nominal and calibration cases (numpy generator)
 
 
 def st_fields(s):
@@ -62,10 +64,10 @@ def record(name, reasons, info=None):
 
 
 class Bench:
-    def __init__(self, dut, model, seed=1):
+    def __init__(self, dut, model, seed=1, noise_seed=None, closed_seed=None):
         self.dut = dut
         self.model = model
-        self.side = dram.AnalogSide(model)
+        self.side = dram.AnalogSide(model, noise_seed=noise_seed, closed_seed=closed_seed)
         self.phase = PRBS_PHASE
         self.align_phase = 0
         self.silent = False
@@ -75,32 +77,43 @@ class Bench:
         self.task = None
 
     # ---- APB ----
-    async def write(self, addr, data):
+    async def transfer(self, addr, data=None, idle=True):
+        """One APB transfer (a write when data is given), from its setup phase on the next clk edge; the access
+        phase lasts until pready (at most APB_WAIT cycles). Returns (prdata or None, pslverr). idle: psel falls
+        after it; otherwise the bus is left in the access phase's last cycle, for a transfer straight after."""
         d = self.dut
         await RisingEdge(d.clk)
-        d.psel.value, d.penable.value, d.pwrite.value = 1, 0, 1
-        d.paddr.value, d.pwdata.value = addr, data
+        d.psel.value, d.penable.value, d.pwrite.value = 1, 0, 0 if data is None else 1
+        d.paddr.value = addr
+        if data is not None:
+            d.pwdata.value = data
         await RisingEdge(d.clk)
         d.penable.value = 1
-        await FallingEdge(d.clk)
+        for _ in range(APB_WAIT):
+            await FallingEdge(d.clk)
+            if not d.pready.value.is_resolvable:
+                raise measure.MeasureError(f"transfer 0x{addr:03x}: pready {d.pready.value} is unknown")
+            if int(d.pready.value):
+                break
+            await RisingEdge(d.clk)
+        else:
+            raise measure.MeasureError(f"transfer 0x{addr:03x}: no pready within {APB_WAIT} cycles")
+        val = None
+        if data is None:
+            if not d.prdata.value.is_resolvable:
+                raise measure.MeasureError(f"read 0x{addr:03x}: prdata {d.prdata.value} is unknown")
+            val = int(d.prdata.value)
         err = int(d.pslverr.value)
-        await RisingEdge(d.clk)
-        d.psel.value, d.penable.value, d.pwrite.value = 0, 0, 0
-        return err
+        if idle:
+            await RisingEdge(d.clk)
+            d.psel.value, d.penable.value, d.pwrite.value = 0, 0, 0
+        return val, err
+
+    async def write(self, addr, data):
+        return (await self.transfer(addr, data))[1]
 
     async def read(self, addr):
-        d = self.dut
-        await RisingEdge(d.clk)
-        d.psel.value, d.penable.value, d.pwrite.value, d.paddr.value = 1, 0, 0, addr
-        await RisingEdge(d.clk)
-        d.penable.value = 1
-        await FallingEdge(d.clk)
-        if not d.prdata.value.is_resolvable:
-            raise measure.MeasureError(f"read 0x{addr:03x}: prdata {d.prdata.value} is unknown")
-        val, err = int(d.prdata.value), int(d.pslverr.value)
-        await RisingEdge(d.clk)
-        d.psel.value, d.penable.value = 0, 0
-        return val, err
+        return await self.transfer(addr)
 
     async def read_ok(self, addr):
         v, e = await self.read(addr)
@@ -203,12 +216,14 @@ def margin_map(model, dfe, trims):
     return _maps[key]
 
 
-def lane_model(params, offsets=None):
-    key = None if offsets is None else tuple(offsets)
+def lane_model(params, offsets=None, noise_vrms=None):
+    key = (None if offsets is None else tuple(offsets), noise_vrms)
     if key not in _models:
         p = dict(params)
         if offsets is not None:
             p["offset_v"] = list(offsets)
+        if noise_vrms is not None:
+            p["noise_vrms"] = float(noise_vrms)
         _models[key] = LaneModel(p, race=True)
     return _models[key]
 
@@ -246,7 +261,7 @@ async def restored_reasons(b, what):
 async def nominal_training(dut, params, dfe):
     """The nominal training; returns (record for train.py, reasons)."""
     model = lane_model(params)
-    b = Bench(dut, model)
+    b = Bench(dut, model, noise_seed=NOISE_SEED)
     await b.reset()
     b.start_analog()
     reasons = []
@@ -389,7 +404,7 @@ async def case_nominal(dut):
 
 async def cal_case(dut, params, name, offsets, exp_fail_mask):
     model = lane_model(params, offsets)
-    b = Bench(dut, model)
+    b = Bench(dut, model, noise_seed=NOISE_SEED)
     await b.reset()
     b.start_analog()
     reasons = []
@@ -732,3 +747,168 @@ async def case_alignment_failure(dut):
             reasons.append(f"status {st}: the align step's failure expected")
         reasons += await restored_reasons(b, "after the alignment failure")
     record("alignment_failure", reasons, {"cycles": cycles})
+
+
+@cocotb.test()
+async def case_calibration_noise(dut):
+    """Calibration with the model's noise above one trim step (1.5 steps rms, fixed-seed draws) and
+    calibration_offsets' raw offsets: no sampler fails, and every sampler's remaining offset (raw offset plus its
+    trim's shift) is within 2 sigma of 0, where a sampler read from another's bits would be tens of mV off."""
+    if os.environ.get("IGMARA_MODE") != "bench":
+        return
+    params, _ = setup()
+    ts = params["trim_shift_v"]
+    span = max(ts) - min(ts)
+    step = span / 30
+    sigma = 1.5 * step
+    offsets = [0.35 * span / 2, -0.2 * span / 2, 0.05 * span / 2, -0.8 * span / 2]
+    model = lane_model(params, offsets, noise_vrms=sigma)
+    b = Bench(dut, model, noise_seed=NOISE_SEED + 1)
+    await b.reset()
+    b.start_analog()
+    reasons = []
+    st, cycles = await b.run_training(0x110, limit_ns=1_000_000)
+    info = {"sigma_mv": round(1e3 * sigma, 3), "step_mv": round(1e3 * step, 3), "expected": trims_of(model)[0]}
+    if st is None:
+        reasons.append("calibration did not finish (hang)")
+    else:
+        c = b.codes()
+        resid = [offsets[k] + ts[c["trims"][k]] for k in range(4)]
+        info.update(trims=c["trims"], residual_mv=[round(1e3 * r, 3) for r in resid])
+        if st["fail"] or st["cal_fail"] or st["timeout"] or st["step_done"] != 1:
+            reasons.append(f"status {st}")
+        bad = [k for k in range(4) if abs(resid[k]) > 2 * sigma]
+        if bad:
+            reasons.append(f"samplers {bad}: remaining offsets {info['residual_mv']} mV, the bound is "
+                           f"{2e3 * sigma:.2f} mV (2 sigma)")
+        if c["cal"]:
+            reasons.append("cal left high")
+    record("calibration_noise_above_step", reasons, info)
+
+
+@cocotb.test()
+async def case_reset_mid_training(dut):
+    """rst_n asserted while the eye step runs: every register and pin back at its reset value, no training left
+    running, and a calibration afterwards runs normally."""
+    if os.environ.get("IGMARA_MODE") != "bench":
+        return
+    params, dfe = setup()
+    b = Bench(dut, lane_model(params))
+    await b.reset()
+    b.start_analog()
+    reasons = []
+    await b.write(A_DFE, dfe)
+    await write_codes_before(b)
+    await b.write(A_CTRL, 0x1F1)
+    await Timer(30_000, "ns")                    # past the calibration, inside the eye step
+    st = st_fields(await b.read_ok(A_STATUS))
+    if not (st["busy"] and st["step"] == 2):
+        reasons.append(f"status {st} before the reset: the eye step running expected")
+    b.silent = True                              # DQ low while the registers are read at rest
+    b.refresh()
+    await b.reset()
+    for a, want in RESET_VALUES.items():
+        v, e = await b.read(a)
+        if e or v != want:
+            reasons.append(f"after the reset 0x{a:03x} reads 0x{v:08x} (pslverr {e}), 0x{want:08x} expected")
+    for k in range(64):
+        v, e = await b.read(A_MAP + 4 * k)
+        if e or v:
+            reasons.append(f"after the reset map column {k} reads 0x{v:08x} (pslverr {e})")
+            break
+    c = b.codes()
+    want = {"vref": 28, "dly": 0, "dfe": 0, "trims": [16] * 4, "cal": 0, "pat": 0}
+    if c != want:
+        reasons.append(f"pins after the reset {c}, {want} expected")
+    b.silent = False
+    b.refresh()
+    st2, _ = await b.run_training(0x110, limit_ns=1_000_000)
+    if st2 is None or st2["fail"] or st2["timeout"] or st2["step_done"] != 1:
+        reasons.append(f"calibration after the reset: status {st2}")
+    record("reset_mid_training", reasons)
+
+
+@cocotb.test()
+async def case_apb_back_to_back(dut):
+    """APB transfers with no idle cycle between them (psel stays high, each setup phase straight after the previous
+    access phase): writes and reads alternating, a read straight after the write of the same register, a refused
+    transfer between two good ones, and reads of different registers in a row."""
+    if os.environ.get("IGMARA_MODE") != "bench":
+        return
+    params, _ = setup()
+    b = Bench(dut, lane_model(params))
+    b.silent = True
+    await b.reset()
+    b.start_analog()
+    reasons = []
+    seq = [(A_VREF, 0x11, 0, None), (A_VREF, None, 0, 0x11), (A_DLY, 0x22, 0, None), (A_TRIM, 0x01020304, 0, None),
+           (A_DLY, None, 0, 0x22), (A_TRIM, None, 0, 0x01020304), (0x3FC, 0x5, 1, None), (A_VREF, None, 0, 0x11),
+           (A_ID, None, 0, 0x49474D41), (A_SETTLE, None, 0, 0x00402010), (A_SLIP, 0x7, 0, None),
+           (A_SLIP, None, 0, 0x7), (0x00D, None, 1, None), (A_POINT, None, 0, 0x04000020), (A_VREF, 0x3A, 0, None),
+           (A_DLY, 0x05, 0, None), (A_VREF, None, 0, 0x3A), (A_DLY, None, 0, 0x05)]
+    got = []
+    for i, (a, data, want_err, want_val) in enumerate(seq):
+        val, err = await b.transfer(a, data, idle=(i == len(seq) - 1))
+        got.append((a, val, err))
+        if err != want_err:
+            reasons.append(f"transfer {i} (0x{a:03x}): pslverr {err}, {want_err} expected")
+        if want_val is not None and val != want_val:
+            reasons.append(f"transfer {i}: read 0x{a:03x} gave {val!r}, 0x{want_val:08x} expected")
+    c = b.codes()
+    if (c["vref"], c["dly"], c["trims"]) != (0x3A, 0x05, [4, 3, 2, 1]):
+        reasons.append(f"pins {c} after the transfers")
+    record("apb_back_to_back", reasons, {"transfers": len(seq)})
+
+
+@cocotb.test()
+async def case_training_calibration_fails(dut):
+    """A whole training (every step enabled) whose calibration can't succeed (calibration_cannot_succeed's
+    offsets): it stops after the calibration with that step's failure, no other step runs, no time-out, and the
+    pins go back to the codes from before it."""
+    if os.environ.get("IGMARA_MODE") != "bench":
+        return
+    params, dfe = setup()
+    ts = params["trim_shift_v"]
+    span = max(ts) - min(ts)
+    b = Bench(dut, lane_model(params, [0.0, -span, span, 0.0]), noise_seed=NOISE_SEED)
+    await b.reset()
+    b.start_analog()
+    reasons = []
+    await b.write(A_DFE, dfe)
+    await write_codes_before(b)
+    st, cycles = await b.run_training(0x1F0, limit_ns=1_000_000)
+    if st is None:
+        reasons.append("training did not finish (hang)")
+    else:
+        if not (st["done"] and st["fail"] and not st["timeout"] and st["step_done"] == 1 and st["step_fail"] == 1
+                and st["cal_fail"] == 0b0110):
+            reasons.append(f"status {st}: the calibration's failure (samplers 1 and 2) alone expected")
+        reasons += await restored_reasons(b, "after the failed calibration")
+    record("training_calibration_fails", reasons, {"cycles": cycles})
+
+
+@cocotb.test()
+async def case_no_eye_random_data(dut):
+    """A closed eye: the DRAM sends PRBS7 but every decision outside calibration is a random bit (fixed seed), so
+    the checker sees data, not a quiet line. The whole training must end with the eye step's failure (no eye), no
+    time-out, no passing point, and the pins back at the codes from before it."""
+    if os.environ.get("IGMARA_MODE") != "bench":
+        return
+    params, dfe = setup()
+    b = Bench(dut, lane_model(params), closed_seed=7)
+    await b.reset()
+    b.start_analog()
+    reasons = []
+    await b.write(A_DFE, dfe)
+    await write_codes_before(b)
+    st, cycles = await b.run_training(0x1F0)
+    if st is None:
+        reasons.append("training did not finish (hang)")
+    else:
+        if not (st["done"] and st["fail"] and st["step_fail"] == 0b0010 and not st["timeout"]):
+            reasons.append(f"status {st}: the eye step's failure expected")
+        (P, _), _ = await b.read_map()
+        if sum(map(sum, P)):
+            reasons.append(f"{sum(map(sum, P))} points pass on random decisions")
+        reasons += await restored_reasons(b, "after no eye")
+    record("no_eye_random_data", reasons, {"cycles": cycles})

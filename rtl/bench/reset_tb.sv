@@ -1,13 +1,21 @@
 `timescale 1ps/1ps
-// reset_tb: the Icarus reset test of igmara_logic (plain Icarus, no cocotb). Clocks run (clk 125 MHz, wclk 250 MHz),
-// the word input carries pseudo-random data throughout (demux12's word is arbitrary after power-up), the APB is
-// idle. rst_n is held low for 10 clk cycles from time 0, then released. Every output is checked for any X or Z bit
-// at three instants: after 3 cycles in reset, on the last cycle of reset, and 50 cycles after the release (the
-// logic idle, nothing written). Prints each unknown output and `unknown_outputs = N`, the count of output ports
-// with an unknown bit at any instant.
+// reset_tb: the Icarus reset test of igmara_logic (plain Icarus, no cocotb). clk (125 MHz) runs from time 0; the
+// word input is unknown (X) and wclk stopped until WCLK_START clk cycles after the release (demux12 has no word
+// before the strobe arrives), then wclk runs at 250 MHz and the word carries pseudo-random data. rst_n is unknown at
+// time 0, low from 1 ps for 10 clk cycles, then released. Every output is checked for any X or Z bit at three instants (after
+// 3 cycles in reset, on the last cycle of reset, 50 cycles after the release) and then on every cycle of two rounds
+// of APB reads (one before wclk starts, one after it has run 100 cycles): each register of the map (0x000 to
+// 0x040) and the 64 margin-map entries, each a read transfer waiting for pready, prdata and pslverr checked at the
+// transfer's last cycle. Prints each unknown output, `reads_checked = N` and `unknown_outputs = N`, the count of
+// output ports with an unknown bit at any instant.
 module reset_tb;
-    reg clk = 1'b0, wclk = 1'b0, rst_n = 1'b0;
-    reg [7:0] word = 8'h5A;
+    reg clk = 1'b0, wclk = 1'b0, rst_n = 1'bx;
+    initial #1 rst_n = 1'b0;     // unknown at power-up, then low (a falling edge that every reset input sees)
+    localparam int WCLK_START = 500;
+    integer cyc = 0;
+    always @(posedge clk) if (rst_n) cyc <= cyc + 1;
+    reg [7:0] word = 8'hxx;
+    reg wclk_on = 1'b0;
     reg psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
     reg [11:0] paddr = 12'd0;
     reg [31:0] pwdata = 32'd0;
@@ -30,7 +38,9 @@ module reset_tb;
 
     always #4000 clk = ~clk;
     initial begin
+        wait (wclk_on);
         #1300;
+        word = 8'h5A;
         forever #2000 wclk = ~wclk;
     end
     always @(posedge wclk) word <= #100 {word[6:0], word[7] ^ word[5] ^ word[4] ^ word[3]};
@@ -54,6 +64,42 @@ module reset_tb;
         end
     endtask
 
+    // one APB read: setup phase, access phase until pready (at most 8 cycles), outputs checked on every cycle
+    integer reads = 0;
+    task apb_read(input [11:0] a);
+        integer w;
+        begin
+            @(posedge clk);
+            #100 psel = 1'b1; penable = 1'b0; pwrite = 1'b0; paddr = a;
+            #1000 check;
+            @(posedge clk);
+            #100 penable = 1'b1;
+            w = 0;
+            #1000 check;
+            while (pready !== 1'b1 && w < 8) begin
+                @(posedge clk);
+                #1100 check;
+                w = w + 1;
+            end
+            if (pready !== 1'b1) bad[1] = 1'b1;
+            if ((^prdata) === 1'bx) begin
+                bad[0] = 1'b1;
+                $display("unknown read: 0x%03h reads %h", a, prdata);
+            end
+            if ((^pslverr) === 1'bx) bad[2] = 1'b1;
+            reads = reads + 1;
+            @(posedge clk);
+            #100 psel = 1'b0; penable = 1'b0;
+        end
+    endtask
+    task read_all;
+        integer k;
+        begin
+            for (k = 0; k <= 16; k = k + 1) apb_read(k * 4);
+            for (k = 0; k < 64; k = k + 1) apb_read(12'h100 + k * 4);
+        end
+    endtask
+
     integer n, i;
     initial begin
         repeat (3) @(posedge clk);
@@ -64,6 +110,13 @@ module reset_tb;
         #100 rst_n = 1'b1;
         repeat (50) @(posedge clk);
         #1000 check;
+        read_all;
+        wait (cyc >= WCLK_START);
+        if (reads != 81) $display("the first round of reads ran past WCLK_START");
+        wclk_on = 1'b1;
+        repeat (100) @(posedge clk);
+        #1000 check;
+        read_all;
         n = 0;
         for (i = 0; i < 13; i = i + 1) if (bad[i]) n = n + 1;
         if (bad[0])  $display("unknown output: prdata");
@@ -80,6 +133,7 @@ module reset_tb;
         if (bad[11]) $display("unknown output: odt_en");
         if (bad[12]) $display("unknown output: pat_sel");
         $display("outputs_checked = 13");
+        $display("reads_checked = %0d", reads);
         $display("unknown_outputs = %0d", n);
         $finish;
     end

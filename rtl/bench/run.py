@@ -5,8 +5,12 @@
    bits from the codes that the logic drives; cases: register reset values and read-back, the nominal training
    (trims, map and centre against the model), calibration with offsets inside the trim range and one that can't
    succeed, no eye, a time-out (no wclk), the eye step's time-out with accesses refused while training runs, planted
-   PRBS7 errors, alignment at each of 16 phases.
-2. the reset test: plain Icarus on rtl/bench/reset_tb.sv.
+   PRBS7 errors, alignment at each of 16 phases; calibration after a slip that is not a multiple of 4, two trainings
+   in a row, an alignment failure, calibration with noise above one trim step, reset mid-training, back-to-back APB
+   transfers, a whole training whose calibration can't succeed, a closed eye on random decisions.
+   The nominal and calibration cases draw the model's noise and jitter from a fixed-seed generator.
+2. the reset test: plain Icarus on rtl/bench/reset_tb.sv (every output at three instants in and after reset, and
+   through two rounds of APB reads of every register and map entry, the word unknown until wclk starts).
 Prints each failing case with its reason, then `failures = N`, `cases = N` and `unknown_outputs = N`. Exits non-zero
 only when it cannot run (a tool or file missing, the simulation crashed, a case that never reported, no reset-test
 figure).
@@ -33,7 +37,11 @@ CASES = (["register_reset", "register_readback", "nominal_training", "calibratio
           "calibration_cannot_succeed", "no_eye", "timeout_no_wclk", "timeout_eye_step",
           "prbs_errors_planted"]
          + [f"alignment_phase_{k}" for k in range(16)] + ["alignment_slip_follows_phase"]
-         + ["calibration_after_slip", "training_twice", "alignment_failure"])
+         + ["calibration_after_slip", "training_twice", "alignment_failure", "calibration_noise_above_step",
+            "reset_mid_training", "apb_back_to_back", "training_calibration_fails", "no_eye_random_data"])
+
+
+RESET_READS = 2 * (17 + 64)    # the reset test's APB reads: registers 0x000..0x040 and the 64 map entries, twice
 
 
 class BenchError(Exception):
@@ -92,6 +100,9 @@ def reset_test(workdir):
     m = re.findall(r"^unknown_outputs = (\d+)$", p.stdout, re.M)
     if p.returncode or len(m) != 1:
         raise BenchError(f"reset test gave no unknown_outputs figure (exit {p.returncode}): {p.stdout[-500:]}")
+    r = re.findall(r"^reads_checked = (\d+)$", p.stdout, re.M)
+    if r != [str(RESET_READS)]:
+        raise BenchError(f"reset test made {r or 'no'} APB reads, {RESET_READS} expected: {p.stdout[-500:]}")
     return int(m[0]), p.stdout
 
 
