@@ -63,6 +63,9 @@ module igmara_logic (
     logic        busy, done, fail, timeout;
     logic [2:0]  tmo_step, step;
     logic [3:0]  step_done, step_fail, cal_fail;
+    logic        map_rd_ok, eye_small, aborted, t_abort;
+    logic [6:0]  min_w, min_h;
+    logic        flush_en, t_flush, r_flush, fifo_busy;
 
     // rst_n is asynchronous: it resets every flip-flop at once, and its release reaches the clk domain through two
     // flip-flops (rst_clk_n; rx_gearbox releases its own wclk and clk sides through synchronisers of its own), so
@@ -79,7 +82,7 @@ module igmara_logic (
     end
 
     rx_gearbox u_gearbox (
-        .wclk(wclk), .clk(clk), .rst_n(rst_n), .word_in(word), .slip(slip),
+        .wclk(wclk), .clk(clk), .rst_n(rst_n), .word_in(word), .slip(slip), .flush(t_flush || r_flush), .flushing(fifo_busy),
         .data(rx_data), .data_raw(rx_raw), .valid(rx_valid), .overflow(rx_ovf)
     );
 
@@ -92,19 +95,21 @@ module igmara_logic (
     train_seq u_seq (
         .clk(clk), .rst_n(rst_clk_n), .start(start), .en(en), .settle_v(settle_v), .settle_d(settle_d),
         .settle_p(settle_p), .pt_words(pt_words), .chk_words(chk_words), .tmo_cal(tmo_cal), .tmo_eye(tmo_eye),
-        .tmo_align(tmo_align), .tmo_check(tmo_check),
+        .tmo_align(tmo_align), .tmo_check(tmo_check), .abort(t_abort), .min_w(min_w), .min_h(min_h),
+        .flush_en(flush_en), .flushing(fifo_busy), .flush(t_flush),
         .din(rx_data), .din_raw(rx_raw), .vin(rx_valid), .locked(locked), .err_valid(err_valid), .err_any(err_any),
         .err_cnt(err_cnt), .resync(t_resync), .clr(t_clr),
         .cal(t_cal), .trim0(t_trim0), .trim1(t_trim1), .trim2(t_trim2), .trim3(t_trim3),
         .vref(t_vref), .dly(t_dly), .slip(t_slip), .pat_sel(t_pat),
         .we_trim(we_trim), .we_vd(we_vd), .we_slip(we_slip), .we_pat(we_pat), .restore(restore),
         .map_we(map_we), .map_col(map_col), .map_lo(map_lo), .map_hi(map_hi), .map_ok(map_ok),
-        .map_multi(map_multi), .map_rd_col(map_rd_col), .map_rd_lo(map_rd_lo), .map_rd_hi(map_rd_hi),
+        .map_multi(map_multi), .map_rd_col(map_rd_col), .map_rd_lo(map_rd_lo), .map_rd_hi(map_rd_hi), .map_rd_ok(map_rd_ok),
         .busy(busy), .done(done), .fail(fail), .timeout(timeout), .tmo_step(tmo_step), .step(step),
-        .step_done(step_done), .step_fail(step_fail), .cal_fail(cal_fail)
+        .step_done(step_done), .step_fail(step_fail), .cal_fail(cal_fail),
+        .eye_small(eye_small), .aborted(aborted)
     );
 
-    wire [25:0] status = {rx_ovf, locked, cal_fail, step_fail, step_done, 1'b0, step, 1'b0, tmo_step,
+    wire [27:0] status = {aborted, eye_small, rx_ovf, locked, cal_fail, step_fail, step_done, 1'b0, step, 1'b0, tmo_step,
                           timeout, fail, done, busy};
 
     reg_block u_regs (
@@ -117,12 +122,13 @@ module igmara_logic (
         .status(status), .err_cnt(err_cnt), .word_cnt(word_cnt), .rx_word(rx_data),
         .map_we(map_we), .map_col(map_col), .map_lo(map_lo), .map_hi(map_hi),
         .map_ok(map_ok), .map_multi(map_multi), .map_rd_col(map_rd_col), .map_rd_lo(map_rd_lo),
-        .map_rd_hi(map_rd_hi),
+        .map_rd_hi(map_rd_hi), .map_rd_ok(map_rd_ok),
         .vref_code(vref_code), .dly_code(dly_code), .dfe_code(dfe_code),
         .trim0(trim0), .trim1(trim1), .trim2(trim2), .trim3(trim3), .cal(cal), .odt_en(odt_en),
         .slip(slip), .pat_sel(pat_sel), .start(start), .en(en), .prbs_resync(r_resync), .prbs_clr(r_clr),
         .settle_v(settle_v), .settle_d(settle_d), .settle_p(settle_p), .pt_words(pt_words),
         .chk_words(chk_words), .tmo_cal(tmo_cal), .tmo_eye(tmo_eye), .tmo_align(tmo_align),
-        .tmo_check(tmo_check)
+        .tmo_check(tmo_check), .min_w(min_w), .min_h(min_h), .flush_en(flush_en), .fifo_flush(r_flush),
+        .abort(t_abort)
     );
 endmodule

@@ -14,7 +14,11 @@
 // are exact).
 // clk domain: a word is read whenever the FIFO is not empty; the slip stage keeps the previous word and presents
 // out[i] = {cur, prev}[i + slip], i.e. slip bits later than the FIFO's own boundary. A slip change acts on the next
-// word. data_raw is the same word unslipped (the FIFO's own boundary, slip 0), valid with data: its bits k, k+4,
+// word. Flush (a clk pulse; flushing is high from it until the flush is over): the request crosses into wclk
+// through two flip-flops; there the write side stops writing and restarts its pairing, and acknowledges back into
+// clk through two flip-flops; the clk side then reads the FIFO empty (the write pointer no longer moves), drops the
+// request, and waits for the acknowledgement to fall before the next word is valid. No word is valid from the
+// pulse until then, and the FIFO restarts empty, whatever a runt wclk edge did to its level. data_raw is the same word unslipped (the FIFO's own boundary, slip 0), valid with data: its bits k, k+4,
 // k+8 and k+12 are always sampler k's decisions, whatever the slip (offset calibration reads it). Each domain has its reset asserted asynchronously by rst_n and released through two flip-flops of its own
 // clock.
 module rx_gearbox (
@@ -23,6 +27,8 @@ module rx_gearbox (
     input  logic        rst_n,
     input  logic [7:0]  word_in,
     input  logic [3:0]  slip,
+    input  logic        flush,
+    output logic        flushing,
     output logic [15:0] data,
     output logic [15:0] data_raw,
     output logic        valid,
@@ -47,6 +53,9 @@ module rx_gearbox (
     logic [3:0]  rgray_w1, rgray_w2;
     logic        w_ovf;
     logic [3:0]  rbin, rgray_r;   // read pointer (clk domain), binary and Gray
+    logic        f_req;           // flush request (clk domain)
+    logic        freq_w1, freq_w2, fack_w;   // the request in wclk, and the acknowledgement
+    logic        fack_r1, fack_r2;           // the acknowledgement in clk
 
     wire [3:0] wbin_next  = wbin + 4'd1;
     wire [3:0] wgray_next = wbin_next ^ (wbin_next >> 1);
@@ -57,9 +66,15 @@ module rx_gearbox (
         if (!wrst_n) begin
             rgray_w1 <= 4'd0;
             rgray_w2 <= 4'd0;
+            freq_w1  <= 1'b0;
+            freq_w2  <= 1'b0;
+            fack_w   <= 1'b0;
         end else begin
             rgray_w1 <= rgray_r;
             rgray_w2 <= rgray_w1;
+            freq_w1  <= f_req;
+            freq_w2  <= freq_w1;
+            fack_w   <= freq_w2;
         end
 
     always_ff @(posedge wclk or negedge wrst_n)
@@ -69,6 +84,8 @@ module rx_gearbox (
             wbin    <= 4'd0;
             wgray   <= 4'd0;
             w_ovf   <= 1'b0;
+        end else if (freq_w2) begin
+            w_half <= 1'b0;                       // flushing: no write; the pairing restarts after it
         end else begin
             w_half <= ~w_half;
             if (!w_half) w_first <= word_in;
@@ -81,7 +98,7 @@ module rx_gearbox (
 
     // the memory has no reset: an entry is read only after it has been written
     always_ff @(posedge wclk)
-        if (w_half && !w_full) mem[wbin[2:0]] <= {word_in, w_first};
+        if (w_half && !w_full && !freq_w2) mem[wbin[2:0]] <= {word_in, w_first};
 
     // ---- clk domain: read, slip ----
     logic [3:0]  wgray_r1, wgray_r2;
@@ -99,12 +116,37 @@ module rx_gearbox (
             wgray_r2 <= 4'd0;
             ovf_r1   <= 1'b0;
             ovf_r2   <= 1'b0;
+            fack_r1  <= 1'b0;
+            fack_r2  <= 1'b0;
         end else begin
             wgray_r1 <= wgray;
             wgray_r2 <= wgray_r1;
             ovf_r1   <= w_ovf;
             ovf_r2   <= ovf_r1;
+            fack_r1  <= fack_w;
+            fack_r2  <= fack_r1;
         end
+
+    // flush sequence (clk): request until acknowledged and read empty, then until the acknowledgement falls
+    localparam logic [1:0] F_IDLE = 2'd0, F_REQ = 2'd1, F_DRAIN = 2'd2, F_REL = 2'd3;
+    logic [1:0] fstate;
+    always_ff @(posedge clk or negedge rrst_n)
+        if (!rrst_n) begin
+            fstate <= F_IDLE;
+            f_req  <= 1'b0;
+        end else case (fstate)
+            F_IDLE:  if (flush) begin
+                f_req  <= 1'b1;
+                fstate <= F_REQ;
+            end
+            F_REQ:   if (fack_r2) fstate <= F_DRAIN;
+            F_DRAIN: if (r_empty) begin
+                f_req  <= 1'b0;
+                fstate <= F_REL;
+            end
+            default: if (!fack_r2) fstate <= F_IDLE;
+        endcase
+    assign flushing = flush || (fstate != F_IDLE);
 
     always_ff @(posedge clk or negedge rrst_n)
         if (!rrst_n) begin
@@ -114,7 +156,7 @@ module rx_gearbox (
             prev    <= 16'd0;
             cur_v   <= 1'b0;
         end else begin
-            cur_v <= !r_empty;
+            cur_v <= !r_empty && !flushing;
             if (!r_empty) begin
                 rbin    <= rbin_next;
                 rgray_r <= rgray_next;

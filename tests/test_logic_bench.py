@@ -186,6 +186,37 @@ def test_centre_rule_rounds_down():
         measure.centre([[0] * 64 for _ in range(63)])
 
 
+def test_centre_from_columns_at_least_half_the_tallest():
+    # an eye of height 20 over delay codes 20..29, edge columns of 2 and 1 passing codes at 14..19 and 30..40
+    P = rect(20, 39, 20, 29)
+    for d in list(range(14, 20)) + list(range(30, 41)):
+        for v in range(29, 31 if d % 2 else 30):
+            P[v][d] = 1
+    assert measure.column_heights(P)[14:16] == [1, 2] and measure.column_heights(P)[25] == 20
+    assert measure.delay_run(P) == (14, 40)                   # the run of columns with any pass
+    assert measure.tall_run(P) == (20, 29)                    # the columns at least 10 tall
+    assert measure.centre(P) == (29, 24)                      # not the middle of 14..40 (27)
+    assert measure.eye_size(P) == (10, 20)
+    # exactly half the tallest counts, one below does not (both orders of the two blocks)
+    Q = rect(0, 9, 0, 4)
+    for d in range(5, 9):
+        for v in range(0, 5):
+            Q[v][d] = 1
+    assert measure.tall_run(Q) == (0, 8) and measure.centre(Q) == (4, 4)
+    Q[4][8] = 0                                               # column 8: 4 of 10
+    assert measure.tall_run(Q) == (0, 7)
+    R = rect(0, 4, 0, 3)
+    for d in range(4, 10):
+        for v in range(0, 10):
+            R[v][d] = 1
+    assert measure.tall_run(R) == (0, 9)
+    R[4][3] = 0
+    assert measure.tall_run(R) == (4, 9) and measure.eye_size(R) == (6, 10)
+    assert measure.eye_size([[0] * 64 for _ in range(64)]) is None
+    with pytest.raises(MeasureError):
+        measure.tall_run([[0] * 64 for _ in range(63)])
+
+
 def test_column_entries_known_words():
     P = rect(10, 13, 5, 5)
     P[20][5] = 1

@@ -47,7 +47,9 @@ def test_yosys_synthesises():
     flops = sum(int(n) for n, _ in re.findall(r"^\s+(\d+)\s+\$_(S?DFFE?_\w+)$", stat, re.M))
     print(f"yosys flip-flops = {flops}")
     assert "DLATCH" not in stat and "$_SR_" not in stat, "the logic must have no latch"
-    assert 1000 < cells < 8000, f"{cells} cells: a few thousand expected"
+    # 7739 before the minimum-eye, abort and FIFO-flush registers, the code restore, the alignment's scoring, the
+    # centre's map scan and the registered APB outputs; 9099 with them (docs/notes/logic.md, Size)
+    assert 1000 < cells < 10000, f"{cells} cells: a few thousand expected"
     assert flops > 900, f"{flops} flip-flops: the margin map alone has 896"
 
 
@@ -91,4 +93,4 @@ def test_yosys_maps_to_sky130hd():
     cells, area = int(m.group(1)), float(a.group(1))
     print(f"yosys sky130hd cells = {cells}, area = {area:.0f} um2")
     assert not re.search(r"\$_\w+", stat), "generic cells left unmapped"
-    assert 1000 < cells < 6000
+    assert 1000 < cells < 7500           # 6582 at the registered APB outputs (80 880 um2), 6135 before (83 192 um2)

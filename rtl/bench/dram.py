@@ -38,9 +38,11 @@ def prbs7(n, seed=0x7F):
     return b[:n]
 
 
-def align_bits():
-    """The alignment word, bit 0 (first in time) first."""
-    return [(ALIGN_WORD >> i) & 1 for i in range(16)]
+def align_bits(word=ALIGN_WORD):
+    """The alignment word (16 bits), bit 0 (first in time) first."""
+    if not 0 <= word < (1 << 16):
+        raise BenchError(f"align_bits: {word!r} is not a 16-bit word")
+    return [(word >> i) & 1 for i in range(16)]
 
 
 def rotate(bits, k):

@@ -31,9 +31,10 @@ from model.pd_model import LaneModel  # noqa: E402
 # register addresses (rtl/reg_block.sv)
 A_ID, A_CTRL, A_STATUS, A_VREF, A_DLY, A_DFE, A_TRIM, A_SLIP = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x14, 0x18, 0x1C
 A_ERRCNT, A_WORDCNT, A_SETTLE, A_POINT, A_TMO, A_RXWORD, A_MAP = 0x20, 0x24, 0x28, 0x2C, 0x30, 0x34, 0x100
+A_EYEMIN, A_FIFO, A_ABORT = 0x38, 0x3C, 0x40
 RESET_VALUES = {A_ID: 0x49474D41, A_CTRL: 0x000001F0, A_STATUS: 0, A_VREF: 28, A_DLY: 0, A_DFE: 0,
-                A_TRIM: 0x10101010, A_SLIP: 0, A_ERRCNT: 0, A_WORDCNT: 0, A_SETTLE: 0x00402010,
-                A_POINT: 0x04000020, A_TMO: 0x0007326C, A_RXWORD: 0}
+                A_TRIM: 0x10101010, A_SLIP: 0, A_ERRCNT: 0, A_WORDCNT: 0, A_SETTLE: 0x00403410,
+                A_POINT: 0x04000020, A_TMO: 0x0007326C, A_RXWORD: 0, A_EYEMIN: 0x00000101, A_FIFO: 1, A_ABORT: 0}
 STEP_NAMES = {0: "idle", 1: "cal", 2: "eye", 3: "align", 4: "check"}
 CLK_NS = 8
 TRAIN_LIMIT_NS = 8_000_000     # bench watchdog: the eye step's own time-out is 2^19 cycles (4.2 ms)
@@ -51,7 +52,8 @@ NOISE_SEED = 2026              # the model's noise and jitter in the nominal and
 def st_fields(s):
     return {"busy": s & 1, "done": s >> 1 & 1, "fail": s >> 2 & 1, "timeout": s >> 3 & 1,
             "tmo_step": s >> 4 & 7, "step": s >> 8 & 7, "step_done": s >> 12 & 15, "step_fail": s >> 16 & 15,
-            "cal_fail": s >> 20 & 15, "locked": s >> 24 & 1, "overflow": s >> 25 & 1}
+            "cal_fail": s >> 20 & 15, "locked": s >> 24 & 1, "overflow": s >> 25 & 1, "eye_small": s >> 26 & 1,
+            "aborted": s >> 27 & 1}
 
 
 def record(name, reasons, info=None):
@@ -354,7 +356,8 @@ async def case_registers(dut):
     reasons = []
     rw = [(A_VREF, 0x2A, 0x3F), (A_DLY, 0x15, 0x3F), (A_DFE, 0x5, 0x7), (A_TRIM, 0x1F0A1303, 0x1F1F1F1F),
           (A_SLIP, 0x9, 0xF), (A_SETTLE, 0x00112233, 0xFFFFFF), (A_POINT, 0x12340056, 0xFFFF00FF),
-          (A_TMO, (3 << 15) | (7 << 10) | (23 << 5) | 1, 0xFFFFF), (A_CTRL, 0x00000A50, 0x1FF0)]
+          (A_TMO, (3 << 15) | (7 << 10) | (23 << 5) | 1, 0xFFFFF), (A_EYEMIN, 0x00002A15, 0x7F7F),
+          (A_FIFO, 0x00000002, 0x1), (A_FIFO, 0x00000001, 0x1), (A_ABORT, 1, 0), (A_CTRL, 0x00000A50, 0x1FF0)]
     for a, val, mask in rw:
         e = await b.write(a, val)
         v = await b.read_ok(a)
@@ -843,7 +846,7 @@ async def case_apb_back_to_back(dut):
     reasons = []
     seq = [(A_VREF, 0x11, 0, None), (A_VREF, None, 0, 0x11), (A_DLY, 0x22, 0, None), (A_TRIM, 0x01020304, 0, None),
            (A_DLY, None, 0, 0x22), (A_TRIM, None, 0, 0x01020304), (0x3FC, 0x5, 1, None), (A_VREF, None, 0, 0x11),
-           (A_ID, None, 0, 0x49474D41), (A_SETTLE, None, 0, 0x00402010), (A_SLIP, 0x7, 0, None),
+           (A_ID, None, 0, 0x49474D41), (A_SETTLE, None, 0, 0x00403410), (A_SLIP, 0x7, 0, None),
            (A_SLIP, None, 0, 0x7), (0x00D, None, 1, None), (A_POINT, None, 0, 0x04000020), (A_VREF, 0x3A, 0, None),
            (A_DLY, 0x05, 0, None), (A_VREF, None, 0, 0x3A), (A_DLY, None, 0, 0x05)]
     got = []
@@ -912,3 +915,201 @@ async def case_no_eye_random_data(dut):
             reasons.append(f"{sum(map(sum, P))} points pass on random decisions")
         reasons += await restored_reasons(b, "after no eye")
     record("no_eye_random_data", reasons, {"cycles": cycles})
+
+
+# ------------------------------------------------------------------------------------------------ sequencer items
+@cocotb.test()
+async def case_eye_minimum(dut):
+    """EYEMIN above the eye that the model gives (width 64 delay codes): the eye step fails with STATUS's eye-small
+    bit and no time-out, the map is complete, and the pins go back to the codes from before the training. Then
+    EYEMIN at the eye's own size (from the logic's map) passes the step."""
+    if os.environ.get("IGMARA_MODE") != "bench":
+        return
+    params, dfe = setup()
+    model = lane_model(params)
+    b = Bench(dut, model)
+    await b.reset()
+    b.start_analog()
+    reasons = []
+    info = {}
+    exp_trims, _ = trims_of(model)
+    await b.write(A_DFE, dfe)
+    await b.write(A_TRIM, exp_trims[0] | exp_trims[1] << 8 | exp_trims[2] << 16 | exp_trims[3] << 24)
+    await write_codes_before(b)
+    await b.write(A_TRIM, exp_trims[0] | exp_trims[1] << 8 | exp_trims[2] << 16 | exp_trims[3] << 24)
+    before = dict(CODES_BEFORE, trims=list(exp_trims))
+    if await b.write(A_EYEMIN, 64 | 1 << 8):
+        reasons.append("EYEMIN write refused")
+    st, cycles = await b.run_training(0x120)                        # the eye step alone
+    if st is None:
+        reasons.append("eye step did not finish (hang)")
+    else:
+        if not (st["done"] and st["fail"] and st["step_fail"] == 0b0010 and st["eye_small"] and not st["timeout"]):
+            reasons.append(f"status {st}: the eye step's failure on EYEMIN expected")
+        c = b.codes()
+        slip = await b.read_ok(A_SLIP)
+        got = {"vref": c["vref"], "dly": c["dly"], "trims": c["trims"], "slip": slip}
+        if got != before or c["cal"] or c["pat"]:
+            reasons.append(f"pins after the small eye {got} (cal {c['cal']}, pat_sel {c['pat']}), {before} expected")
+        (P, _), _ = await b.read_map()
+        size = measure.eye_size(P)
+        info["eye_size"] = size
+        if size is None:
+            reasons.append("no eye in the map")
+        else:
+            await b.write(A_EYEMIN, size[0] | size[1] << 8)
+            st2, _ = await b.run_training(0x120)
+            if st2 is None or st2["fail"] or st2["eye_small"] or st2["step_done"] != 0b0010:
+                reasons.append(f"EYEMIN at the eye's own size {size}: status {st2}")
+            await b.write(A_DLY, CODES_BEFORE["dly"])
+            await b.write(A_EYEMIN, (size[0] + 1) | size[1] << 8)
+            st3, _ = await b.run_training(0x120)
+            if st3 is None or not st3["eye_small"]:
+                reasons.append(f"EYEMIN one delay code above the eye's width: status {st3}")
+            await b.write(A_EYEMIN, size[0] | (size[1] + 1) << 8)
+            st4, _ = await b.run_training(0x120)
+            if st4 is None or not st4["eye_small"]:
+                reasons.append(f"EYEMIN one vref code above the eye's height: status {st4}")
+    await b.write(A_EYEMIN, RESET_VALUES[A_EYEMIN])
+    record("eye_minimum", reasons, info)
+
+
+@cocotb.test()
+async def case_abort(dut):
+    """ABORT written while the eye step runs: the training stops at once with aborted and fail, no time-out; the pins
+    go back to the codes from before it; ABORT is the one write accepted while training runs; a calibration
+    afterwards runs normally."""
+    if os.environ.get("IGMARA_MODE") != "bench":
+        return
+    params, dfe = setup()
+    b = Bench(dut, lane_model(params))
+    await b.reset()
+    b.start_analog()
+    reasons = []
+    await b.write(A_DFE, dfe)
+    await write_codes_before(b)
+    await b.write(A_CTRL, 0x1F1)
+    await Timer(30_000, "ns")
+    st = st_fields(await b.read_ok(A_STATUS))
+    if not (st["busy"] and st["step"] == 2):
+        reasons.append(f"status {st} before the abort: the eye step running expected")
+    if await b.write(A_ABORT, 1):
+        reasons.append("ABORT refused while training runs")
+    await Timer(100, "ns")
+    st = st_fields(await b.read_ok(A_STATUS))
+    if not (st["done"] and st["fail"] and st["aborted"] and not st["busy"] and not st["timeout"]):
+        reasons.append(f"status {st} after the abort")
+    reasons += await restored_reasons(b, "after the abort")
+    st2, _ = await b.run_training(0x110, limit_ns=1_000_000)
+    if st2 is None or st2["fail"] or st2["aborted"] or st2["step_done"] != 1:
+        reasons.append(f"calibration after the abort: status {st2}")
+    record("abort", reasons)
+
+
+@cocotb.test()
+async def case_alignment_not_unique(dut):
+    """Two winning slips: alignment alone at the model's centre finds slip w with the alignment word at phase 0; the
+    word is then sent at phase p0 = w - 4 (mod 16), so that slip 4 wins, and once slip 4 has been scored it moves to
+    phase p0 - 4, so that slip 8 matches every word too (slip + phase is constant). The align step must fail (no
+    unique winner: the sequencer counts two) and the pins go back to the codes from before it."""
+    if os.environ.get("IGMARA_MODE") != "bench":
+        return
+    params, dfe = setup()
+    b = Bench(dut, lane_model(params))
+    await b.reset()
+    b.start_analog()
+    reasons = []
+    info = {}
+    try:
+        v, d, trims = await manual_codes(b, params, dfe)
+        b.align_phase = 0
+        b.refresh()
+        st, _ = await b.run_training(0x140, limit_ns=1_000_000)   # align alone
+        if st is None or st["fail"]:
+            raise measure.MeasureError(f"alignment at phase 0: status {st}")
+        w = await b.read_ok(A_SLIP)
+        info["slip_phase_0"] = w
+        p0 = (w - 4) % 16
+        b.align_phase = p0
+        b.refresh()
+        await b.write(A_SLIP, CODES_BEFORE["slip"])
+        before = {"vref": v, "dly": d, "trims": list(trims), "slip": CODES_BEFORE["slip"]}
+        if await b.write(A_CTRL, 0x140 | 1):
+            raise measure.MeasureError("CTRL write to start the alignment answered pslverr")
+        seq = dut.u_logic.u_seq
+        for _ in range(20_000):
+            await RisingEdge(dut.clk)
+            if int(seq.slip.value) == 5:
+                break
+        else:
+            raise measure.MeasureError("the alignment never reached slip 5")
+        b.align_phase = (p0 - 4) % 16
+        b.refresh()
+        await First(RisingEdge(seq.done), Timer(1_000_000, "ns"))
+        info["winners"] = int(seq.nwin.value)      # slips with every word matched (the sequencer's count, at 2 max)
+        if info["winners"] != 2:
+            reasons.append(f"{info['winners']} winning slips counted, 2 expected (the case did not make two)")
+        st = st_fields(await b.read_ok(A_STATUS))
+        if not (st["done"] and st["fail"] and st["step_fail"] == 0b0100 and not st["timeout"]):
+            reasons.append(f"status {st}: the align step's failure (two winners) expected")
+        c = b.codes()
+        slip = await b.read_ok(A_SLIP)
+        got = {"vref": c["vref"], "dly": c["dly"], "trims": c["trims"], "slip": slip}
+        if got != before or c["pat"]:
+            reasons.append(f"pins {got} (pat_sel {c['pat']}) after the failure, {before} expected")
+    except measure.MeasureError as e:
+        reasons.append(str(e))
+    b.align_phase = 0
+    record("alignment_not_unique", reasons, info)
+
+
+@cocotb.test()
+async def case_fifo_flush(dut):
+    """FIFO's flush-now bit at the model's centre, the checker locked: the words stop for the flush and come back,
+    the FIFO never overflows, and the checker locks again after a resync with no error; a training with the flush
+    after each delay change turned off (FIFO 0) still ends done."""
+    if os.environ.get("IGMARA_MODE") != "bench":
+        return
+    params, dfe = setup()
+    b = Bench(dut, lane_model(params))
+    await b.reset()
+    b.start_analog()
+    reasons = []
+    try:
+        await manual_codes(b, params, dfe)
+        await Timer(2000, "ns")
+        await b.write(A_CTRL, 0x1000 | 0x1F0)
+        await Timer(1000, "ns")
+        flushes = 0
+        for _ in range(8):
+            await b.write(A_FIFO, 0x3)                        # flush now, keep the flush after each delay change
+            await RisingEdge(dut.clk)
+            seen = 0
+            for _ in range(64):
+                await RisingEdge(dut.clk)
+                if int(dut.u_logic.u_gearbox.flushing.value):
+                    seen += 1
+                elif seen:
+                    break
+            flushes += seen > 0
+            await Timer(200, "ns")
+        if flushes != 8:
+            reasons.append(f"{flushes} of 8 flushes seen")
+        await b.write(A_CTRL, 0x1000 | 0x1F0)
+        await Timer(1000, "ns")
+        await b.write(A_ERRCNT, 0)
+        await Timer(2000, "ns")
+        st = st_fields(await b.read_ok(A_STATUS))
+        e = await b.read_ok(A_ERRCNT)
+        w = await b.read_ok(A_WORDCNT)
+        if not st["locked"] or e or w < 200 or st["overflow"]:
+            reasons.append(f"after the flushes: locked {st['locked']}, {e} errors in {w} words, overflow "
+                           f"{st['overflow']}")
+        await b.write(A_FIFO, 0)
+        st2, _ = await b.run_training(0x1F0)
+        if st2 is None or st2["fail"] or st2["step_done"] != 15:
+            reasons.append(f"training without the flush: status {st2}")
+        await b.write(A_FIFO, 1)
+    except measure.MeasureError as e:
+        reasons.append(str(e))
+    record("fifo_flush", reasons)

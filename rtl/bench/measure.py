@@ -72,15 +72,46 @@ def column_entries(P):
     return out
 
 
-def centre(P):
-    """The centre rule on a pass map: (v, d); None when nothing passes."""
+def column_heights(P):
+    """Each delay column's height: the length of its longest passing vref run (0 without a pass)."""
     _check_map(P)
-    dr = longest_run([any(P[v][d] for v in range(N)) for d in range(N)])
+    out = []
+    for d in range(N):
+        r = longest_run([P[v][d] for v in range(N)])
+        out.append(0 if r is None else r[1] - r[0] + 1)
+    return out
+
+
+def tall_run(P):
+    """(first, last) of the longest run of delay columns at least half as tall as the tallest (2 h >= H, the first
+    on a tie); None when nothing passes."""
+    h = column_heights(P)
+    top = max(h)
+    if top == 0:
+        return None
+    return longest_run([x > 0 and 2 * x >= top for x in h])
+
+
+def centre(P):
+    """The logic's centre rule on a pass map (rtl/eye_search.sv): d the middle, rounded down, of the longest run of
+    columns at least half as tall as the tallest; v the middle, rounded down, of column d's longest passing run.
+    (v, d); None when nothing passes."""
+    dr = tall_run(P)
     if dr is None:
         return None
     d = (dr[0] + dr[1]) // 2
     vr = longest_run([P[v][d] for v in range(N)])
     return (vr[0] + vr[1]) // 2, d
+
+
+def eye_size(P):
+    """The eye's (width, height) as the logic's minimum check takes them: the length of the centre's run of columns
+    in delay codes, and the centre column's height in vref codes; None when nothing passes."""
+    dr = tall_run(P)
+    if dr is None:
+        return None
+    d = (dr[0] + dr[1]) // 2
+    return dr[1] - dr[0] + 1, column_heights(P)[d]
 
 
 def compare_columns(got, ref, tol):

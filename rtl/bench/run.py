@@ -38,7 +38,8 @@ CASES = (["register_reset", "register_readback", "nominal_training", "calibratio
           "prbs_errors_planted"]
          + [f"alignment_phase_{k}" for k in range(16)] + ["alignment_slip_follows_phase"]
          + ["calibration_after_slip", "training_twice", "alignment_failure", "calibration_noise_above_step",
-            "reset_mid_training", "apb_back_to_back", "training_calibration_fails", "no_eye_random_data"])
+            "reset_mid_training", "apb_back_to_back", "training_calibration_fails", "no_eye_random_data",
+            "eye_minimum", "abort", "alignment_not_unique", "fifo_flush"])
 
 
 RESET_READS = 2 * (17 + 64)    # the reset test's APB reads: registers 0x000..0x040 and the 64 map entries, twice

@@ -45,26 +45,30 @@ No compliance with a standard is claimed; the channel and the DRAM driver are th
 ## The logic (rtl/, igmara_logic)
 
 Ports: clk (125 MHz), rst_n (asynchronous, active low), word[7:0] and wclk from demux12, an APB register bus (psel,
-penable, pwrite, paddr[11:0], pwdata[31:0], prdata[31:0], pready, pslverr), the codes vref_code[5:0], dly_code[5:0],
+penable, pwrite, paddr[11:0], pwdata[31:0], prdata[31:0], pready, pslverr; one wait state on every transfer, and
+prdata, pready and pslverr straight from flip-flops), the codes vref_code[5:0], dly_code[5:0],
 dfe_code[2:0], trim0..trim3[4:0], cal, odt_en, and pat_sel[1:0], the pattern request to the DRAM side (0 PRBS7, 1
 the alignment word 0x00FF; the controller's command layer, outside the slice, turns it into the DRAM's commands).
 Modules: rx_gearbox (two 8-bit words at 250 MHz to 16 bits at 125 MHz through an 8-entry asynchronous FIFO with
-Gray pointers, and a bit slip 0..15), prbs7_check (self-synchronising, 16 bits a cycle, lock and error counter),
+Gray pointers, a bit slip 0..15, the unslipped word for calibration, and a FIFO flush through both clock domains'
+synchronisers), prbs7_check (self-synchronising, 16 bits a cycle, lock and error counter),
 reg_block, train_seq, offset_cal, eye_search. The register map is below; the word and slip conventions and the
-time-outs are in docs/notes/logic.md. Size (Yosys, logic): 4843 sky130_fd_sc_hd cells, 69 116 um2 before placement, 1612 flip-flops,
-no latch; Verilator -Wall lint clean.
+time-outs are in docs/notes/logic.md. Size (Yosys 0.69 on rtl/ as committed with the EYEMIN, FIFO and ABORT
+registers, tests/test_logic_rtl.py): 9099 generic cells, 1811 flip-flops; 6582 sky130_fd_sc_hd cells, 80 880 um2
+before placement; no latch; Verilator -Wall lint clean.
 
 ### Registers (rtl/reg_block.sv, the APB bus)
 
 Byte addresses, 32-bit registers. pslverr (and no effect) on: an unmapped or unaligned address, a write to a
-read-only register (ERRCNT excepted: its write clears), any write while training runs, a map read while training
-runs (the centre uses the map's read port), a TMO field above 23.
+read-only register (ERRCNT excepted: its write clears), any write while training runs (ABORT excepted), a map read
+while training runs (the centre uses the map's read port), a TMO field above 23. Every transfer has one wait state
+(pready low in the access phase's first cycle); a write takes effect at the end of that cycle.
 
 | addr | name | access | fields | reset |
 |---|---|---|---|---|
 | 0x000 | ID | RO | 0x49474D41 | 0x49474D41 |
 | 0x004 | CTRL | RW | [0] start (write 1, reads 0); [7:4] step enables cal, eye, align, check; [8] odt_en; [9] cal; [11:10] pat_sel; [12] PRBS resync (write 1, reads 0) | 0x000001F0 |
-| 0x008 | STATUS | RO | [0] busy, [1] done, [2] fail, [3] timeout, [6:4] timed-out step (1 cal, 2 eye, 3 align, 4 check), [10:8] running step, [15:12] step done, [19:16] step fail (cal, eye = no eye, align, check), [23:20] calibration fail of samplers 0..3, [24] PRBS locked, [25] FIFO overflow (sticky) | 0 |
+| 0x008 | STATUS | RO | [0] busy, [1] done, [2] fail, [3] timeout, [6:4] timed-out step (1 cal, 2 eye, 3 align, 4 check), [10:8] running step, [15:12] step done, [19:16] step fail (cal, eye = no eye, align, check), [23:20] calibration fail of samplers 0..3, [24] PRBS locked, [25] FIFO overflow (sticky), [26] the eye step failed on EYEMIN, [27] the training was aborted | 0 |
 | 0x00C | VREF | RW | [5:0] vref_code | 28 (about 0.29 VDDQ, the lane's input common mode) |
 | 0x010 | DLY | RW | [5:0] dly_code | 0 |
 | 0x014 | DFE | RW | [2:0] dfe_code (from the budget; training never changes it) | 0 |
@@ -72,10 +76,13 @@ runs (the centre uses the map's read port), a TMO field above 23.
 | 0x01C | SLIP | RW | [3:0] | 0 |
 | 0x020 | ERRCNT | RO, write clears | [23:0] PRBS7 wrong bits since the clear, saturating | 0 |
 | 0x024 | WORDCNT | RO | [23:0] 16-bit words compared while locked, saturating | 0 |
-| 0x028 | SETTLE | RW | [7:0] settle_v, [15:8] settle_d, [23:16] settle_p (clk cycles) | 0x00402010 (16, 32, 64) |
+| 0x028 | SETTLE | RW | [7:0] settle_v, [15:8] settle_d, [23:16] settle_p (clk cycles) | 0x00403410 (16, 52, 64) |
 | 0x02C | POINT | RW | [7:0] words a map point, [31:16] words of the final check | 0x04000020 (32, 1024) |
 | 0x030 | TMO | RW | time-outs 2^N cycles: [4:0] cal, [9:5] eye, [14:10] align, [19:15] check | 0x0007326C (12, 19, 12, 14) |
 | 0x034 | RXWORD | RO | [15:0] the latest 16-bit word from the gearbox | 0 |
+| 0x038 | EYEMIN | RW | [6:0] minimum eye width (delay codes of the centre's run of columns), [14:8] minimum eye height (vref codes of the centre column's run); a smaller eye fails the eye step | 0x00000101 (1, 1: any eye) |
+| 0x03C | FIFO | RW | [0] flush the gearbox's FIFO after each delay-code change of the training; [1] flush now (write 1, reads 0) | 0x00000001 |
+| 0x040 | ABORT | W | [0] write 1: abort the running training (reads 0; accepted while training runs) | 0 |
 | 0x100 + 4d | MAP[d] | RO | delay code d: [5:0] lowest, [13:8] highest vref code of the column's longest passing run; [16] the column has a pass; [17] it has more than one run | 0 |
 
 The margin map is stored as one entry a delay code (64 x 14 flip-flops and a written-since-reset bit each): the full 64 x 64 map (4096 flip-flops)
@@ -88,11 +95,14 @@ its time-out says so in STATUS.
 
 Training sequence (train_seq, a time-out of 2^N clk cycles on every step, each reported in STATUS): offset
 calibration (cal high, the four trims swept together from s = -15 up, each sampler frozen at its first majority of
-0 in 16 decisions; a sampler that never flips is reported and left at s = 0), the eye search (every delay code,
-vref codes swept with a settling wait after each change, 32 words a point, pass = no PRBS7 error; the map keeps
-each delay column's longest passing vref run), the centre (the middle of the longest run of delay codes with a pass,
-then the middle of that column's passing run), the word alignment on the alignment word, and a final PRBS7 check.
-The DFE code is written from the budget before the training and never changed by it.
+0 in 16 decisions, read from the gearbox's unslipped word; a sampler that never flips is reported), the eye search
+(every delay code, vref codes swept with a settling wait after each change, 32 words a point, pass = no PRBS7 error;
+the map keeps each delay column's longest passing vref run; the FIFO flushed after each delay change), the centre
+(the middle of the longest run of delay codes whose column is at least half as tall as the tallest, then the middle
+of that column's passing run; an eye below EYEMIN fails), the word alignment (all 16 slips scored over 8 words of
+the alignment word; the one slip whose every word matched wins, none or two fail), and a final PRBS7 check. A
+failure, a time-out or ABORT ends the training with VREF, DLY, TRIM and SLIP as they were at its start, and cal and
+pat_sel 0. The DFE code is written from the budget before the training and never changed by it.
 
 ## Block figures
 

@@ -12,8 +12,9 @@ design failure 5 below.
 ## Ports and clocks
 
 `igmara_logic`: `clk` (125 MHz, from the controller), `rst_n` (asynchronous, active low), `word[7:0]` and `wclk`
-(250 MHz) from demux12, the APB bus (`psel penable pwrite paddr[11:0] pwdata[31:0] prdata[31:0] pready pslverr`, no
-wait states: pready is 1), the codes `vref_code[5:0] dly_code[5:0] dfe_code[2:0] trim0..trim3[4:0] cal odt_en`, and
+(250 MHz) from demux12, the APB bus (`psel penable pwrite paddr[11:0] pwdata[31:0] prdata[31:0] pready pslverr`, one
+wait state on every transfer: pready, pslverr and the whole read word prdata come from flip-flops loaded at the end
+of the access phase's first cycle, so no path runs from psel or any other APB input to them), the codes `vref_code[5:0] dly_code[5:0] dfe_code[2:0] trim0..trim3[4:0] cal odt_en`, and
 `pat_sel[1:0]`, the pattern request to the DRAM side (below). Every code output comes straight from a flip-flop of
 the register block.
 
@@ -47,14 +48,14 @@ has a reset, is set); every other flip-flop has one. No latch (Yosys's statistic
 ## Registers (rtl/reg_block.sv)
 
 Byte addresses, 32-bit registers. pslverr (and no effect) on: an unmapped or unaligned address, a write to a
-read-only register (ERRCNT excepted: its write clears), any write while training runs, a map read while training
-runs (the centre uses the map's read port), a TMO field above 23.
+read-only register (ERRCNT excepted: its write clears), any write while training runs (ABORT excepted), a map read
+while training runs (the centre uses the map's read port), a TMO field above 23.
 
 | addr | name | access | fields | reset |
 |---|---|---|---|---|
 | 0x000 | ID | RO | 0x49474D41 | 0x49474D41 |
 | 0x004 | CTRL | RW | [0] start (write 1, reads 0); [7:4] step enables cal, eye, align, check; [8] odt_en; [9] cal; [11:10] pat_sel; [12] PRBS resync (write 1, reads 0) | 0x000001F0 |
-| 0x008 | STATUS | RO | [0] busy, [1] done, [2] fail, [3] timeout, [6:4] timed-out step (1 cal, 2 eye, 3 align, 4 check), [10:8] running step, [15:12] step done, [19:16] step fail (cal, eye = no eye, align, check), [23:20] calibration fail of samplers 0..3, [24] PRBS locked, [25] FIFO overflow (sticky) | 0 |
+| 0x008 | STATUS | RO | [0] busy, [1] done, [2] fail, [3] timeout, [6:4] timed-out step (1 cal, 2 eye, 3 align, 4 check), [10:8] running step, [15:12] step done, [19:16] step fail (cal, eye = no eye, align, check), [23:20] calibration fail of samplers 0..3, [24] PRBS locked, [25] FIFO overflow (sticky), [26] the eye step failed on EYEMIN, [27] the training was aborted | 0 |
 | 0x00C | VREF | RW | [5:0] vref_code | 28 (about 0.29 VDDQ, the lane's input common mode) |
 | 0x010 | DLY | RW | [5:0] dly_code | 0 |
 | 0x014 | DFE | RW | [2:0] dfe_code (from the budget; training never changes it) | 0 |
@@ -62,10 +63,13 @@ runs (the centre uses the map's read port), a TMO field above 23.
 | 0x01C | SLIP | RW | [3:0] | 0 |
 | 0x020 | ERRCNT | RO, write clears | [23:0] PRBS7 wrong bits since the clear, saturating | 0 |
 | 0x024 | WORDCNT | RO | [23:0] 16-bit words compared while locked, saturating | 0 |
-| 0x028 | SETTLE | RW | [7:0] settle_v, [15:8] settle_d, [23:16] settle_p (clk cycles) | 0x00402010 (16, 32, 64) |
+| 0x028 | SETTLE | RW | [7:0] settle_v, [15:8] settle_d, [23:16] settle_p (clk cycles) | 0x00403410 (16, 52, 64) |
 | 0x02C | POINT | RW | [7:0] words a map point, [31:16] words of the final check | 0x04000020 (32, 1024) |
 | 0x030 | TMO | RW | time-outs 2^N cycles: [4:0] cal, [9:5] eye, [14:10] align, [19:15] check | 0x0007326C (12, 19, 12, 14) |
 | 0x034 | RXWORD | RO | [15:0] the latest 16-bit word from the gearbox | 0 |
+| 0x038 | EYEMIN | RW | [6:0] minimum eye width (delay codes of the centre's run of columns), [14:8] minimum eye height (vref codes of the centre column's run); a smaller eye fails the eye step | 0x00000101 (1, 1: any eye) |
+| 0x03C | FIFO | RW | [0] flush the gearbox's FIFO after each delay-code change of the training; [1] flush now (write 1, reads 0) | 0x00000001 |
+| 0x040 | ABORT | W | [0] write 1: abort the running training (reads 0; accepted while training runs) | 0 |
 | 0x100 + 4d | MAP[d] | RO | delay code d: [5:0] lowest, [13:8] highest vref code of the column's longest passing run; [16] the column has a pass; [17] it has more than one run | 0 |
 
 The margin map is stored as one entry a delay code (64 x 14 flip-flops and a written-since-reset bit each): the full 64 x 64 map (4096 flip-flops)
@@ -77,24 +81,35 @@ its time-out says so in STATUS.
 ## Training sequence (rtl/train_seq.sv)
 
 CTRL's start runs the enabled steps in this order; each has its own time-out of 2^TMO cycles from its start, which
-aborts the step and ends the training with timeout, the step's number and fail. A step waits for words only through
+aborts the step and ends the training with timeout, the step's number and fail. ABORT's write ends it the same way
+with STATUS's aborted bit. Every failure, time-out and abort ends the training with VREF, DLY, TRIM and SLIP put
+back as they were at its start, and cal and pat_sel 0 (reg_block saves them at the start; train_seq pulses
+restore); a step that succeeds leaves its codes, which reg_block also copies on the cycle after the step's write
+enable falls (the values written on the edge that leaves the step). A step waits for words only through
 the word path, so a missing wclk ends in a time-out, never a hang.
 
 1. cal (offset_cal): cal high, the four trims step together from s = -15 to +15 exactly as the interface's offset
    calibration gives it; M = 16 decisions a sampler a step (4 words), counted after settle_v cycles; a sampler's s
    is the first with 9 or more 0s of 16, and it stays there; a sampler with that majority at -15, or never by +15,
-   fails (trim left at s = 0, code 16). Any failure stops the training. About 630 cycles.
+   fails. Any failure stops the training (and restores the trims). The decisions come from the gearbox's unslipped
+   word (data_raw), so the slip in place does not matter. About 630 cycles.
 2. eye (eye_search): the raster over delay codes 0..63 and, in each, vref codes 0..63 upward. settle_d cycles after
    a new delay code (which also returns vref from 63 to 0, the ladder's largest step), settle_v after a one-code
    vref step; both include the word path's own latency of about 5 cycles. A point resynchronises the PRBS7 checker,
    which must lock within 8 words, then passes when the next 32 words (512 bits: every PRBS7 bit on every sampler,
    508, at least once) are compared with no wrong bit and no lost lock; the first error fails the point at once.
-   At each column's end the longest run is written to MAP. Then the centre (the interface's section 6): d* the
-   middle, rounded down, of the longest run of delay codes whose column has a pass (the first on a tie), v* the
-   middle, rounded down, of column d*'s stored run. No passing column: no eye, the training stops. About 176 700
-   cycles (1.41 ms) on model/params/tt.json, 142 200 on the synthetic parameters (the passing points take longer).
-3. align: pat_sel = 1; after settle_p cycles the slip steps 0..15 (4 cycles each to act), and the first slip at
-   which 4 consecutive words all read 0x00FF is kept; none fails the step. The alignment comes after the centre: the
+   At each column's end the longest run is written to MAP, and the tallest column's height H is kept. After each
+   delay change the FIFO is flushed (FIFO[0]) and the settling wait lasts until the flush is over. Then the centre:
+   the map is read back column by column (two cycles each); d* is the middle, rounded down, of the longest run of
+   delay codes whose column is at least half as tall as the tallest (2 h >= H, the first on a tie), v* the middle,
+   rounded down, of column d*'s stored run. The run of columns with any pass (the rule before) ended on columns of
+   2 and 1 passing codes at the eye's edges; the half-height rule leaves them out. The eye's width (that run's length)
+   below EYEMIN[6:0] or its height (column d*'s run) below EYEMIN[14:8] fails the step (STATUS[26]). No passing
+   column: no eye, the training stops. The model's own centre (model/pd_model.py's centre, the interface's section 6)
+   still takes the run of columns with any pass; the bench compares the two within CENTRE_TOL.
+3. align: pat_sel = 1; after settle_p cycles (and the flush after the centre's delay change) every slip 0..15 is
+   scored over 8 consecutive words (4 cycles each to act): the winner is the one slip at which all 8 words read
+   0x00FF; none, or more than one (a pairing that moved during the scan, say), fails the step. About 290 cycles. The alignment comes after the centre: the
    checker needs no boundary, the alignment word needs a clean eye, and no delay change follows it.
 4. check: pat_sel = 0; after settle_p cycles the checker is resynchronised and ERRCNT/WORDCNT cleared; it must lock
    within 16 words, then 1024 words (16 384 bits) are compared; any wrong bit or a lost lock fails the check. The
@@ -102,8 +117,12 @@ the word path, so a missing wclk ends in a time-out, never a hang.
 
 Settling: the ladder's one-code step settles to 1 mV in 20 ns (tt) to 28 ns (ss), its 63 -> 0 return in 50 to
 70 ns and 0 -> 63 in 97 to 172 ns (design notes of the ODT, Vref ladder, SR latch and demux, section Figures); the
-divider recovers within a few 1 ns strobe cycles of a delay change. settle_v = 16 cycles is 128 ns, settle_d = 32
-cycles 256 ns: each covers its settling plus the 5-cycle word path. Time-outs by default: cal 2^12 = 4096 cycles
+divider recovers within a few 1 ns strobe cycles of a delay change. settle_v = 16 cycles is 128 ns. settle_d is 52
+cycles (416 ns): the Vref ladder's full-scale step settles to 1 mV in about 370 ns at ss (docs/notes/odt_vref_demux.md,
+"Not done / open": a time constant of about 64 ns at ss and 95 C from the exponential tail of the vref_ladder run at
+8ecc1f6, ln(312 mV / 1 mV) x 64 ns = 367 ns; an estimate, the full-scale step was not measured to the end at ss),
+47 cycles, plus the 5-cycle word path. The earlier 32 cycles (256 ns) covered the tt figures only. Each delay
+column now waits 20 cycles more: about 1 300 cycles in the whole raster. Time-outs by default: cal 2^12 = 4096 cycles
 (about 630 needed), eye 2^19 = 524 288 (about 230 000 at the worst, every point passing), align 2^12 (about
 1 300), check 2^14 (about 1 200). Larger settle or count registers need a larger TMO.
 
@@ -115,7 +134,12 @@ more wrong bits drop the lock.
 ## Size
 
 `yosys -p "read_slang rtl/*.sv --top igmara_logic; synth -top igmara_logic; stat"` (Yosys 0.69, generic gates,
-TMPDIR=/tmp): 7739 generic cells, 1727 flip-flops after the timing changes of design failure 5 (5601 and 1612
+TMPDIR=/tmp): 9099 generic cells, 1811 flip-flops with the EYEMIN, FIFO and ABORT registers, the code restore,
+the alignment's scoring, the centre's map scan, the FIFO flush and the registered APB outputs (8130 generic cells
+and 6135 sky130_fd_sc_hd cells, 83 192 um2, with all of these but the registered APB outputs; then 6582
+sky130_fd_sc_hd cells, 80 880 um2: the APB map read from registered addresses in the wait state replaced the four
+candidates' 56 flip-flops, fewer and smaller cells by area, more by count; tests/test_logic_rtl.py's plausibility
+bounds are 10 000 generic and 7 500 mapped cells since). Before them: 7739 generic cells, 1727 flip-flops after the timing changes of design failure 5 (5601 and 1612
 before them; the counts below are from before). Mapped onto the kit's sky130_fd_sc_hd cells (the same script
 with `dfflibmap` and `abc -D 8000` on sky130_fd_sc_hd__tt_025C_1v80.lib, `stat -liberty`): 4843 cells, 69 116 um2
 before placement (1024 edfxtp, 555 dfrtp, 33 dfstp). No latch. The margin map (64 x 14 enable flip-flops without
@@ -141,7 +165,7 @@ bits k and k + 4. The bench's own analog settling: decisions garbled (xor a pseu
 (48 ns) after a vref, trim, cal or DFE change, 20 (80 ns) after a delay change, 16 after a pattern change; and on
 half the delay changes (seeded) demux12's nibble pairing moves by 4 bits. The PRBS7 starts 37 bits into its period.
 
-Cases (26) and what each holds the logic to:
+Cases (38; 26 before the cases at the table's end) and what each holds the logic to:
 
 | case | what | pass when |
 |---|---|---|
@@ -156,6 +180,28 @@ Cases (26) and what each holds the logic to:
 | prbs_errors_planted | at the model's centre, 16 wrong bits planted in 7 words (1, 1, 1, 2, 8, 1, 2) | ERRCNT = 16 exactly; still locked; 0 after a clear |
 | alignment_phase_0..15 | alignment and check alone at the model's centre, the alignment word started 0..15 bits into its period | align and check done, no fail; the gearbox's word reads 0x00FF with the found slip |
 | alignment_slip_follows_phase | the 16 slips together | (slip + phase) mod 16 is the same for all 16: every slip 0..15 is found once |
+| calibration_after_slip | calibration_offsets' offsets, SLIP 1, 2, 3 written before each calibration | the model's expected_trims each time, no fail bit |
+| training_twice | two whole trainings, calibration_offsets' offsets, the alignment word one bit into its period (the first ends at slip 7) | both done without a failure, the model's trims both times, the same codes |
+| alignment_failure | align and check with DQ held low | the align step's failure; pins back at the codes from before (VREF 20, DLY 5, TRIM 17/12/19/10, SLIP 3), cal and pat_sel 0 |
+| calibration_noise_above_step | calibration with the model's noise at 1.5 trim steps rms (fixed seed), calibration_offsets' offsets | no fail bit; each sampler's remaining offset within 2 sigma of 0 |
+| reset_mid_training | rst_n asserted in the eye step | every register and map entry at its reset value, the pins too; a calibration afterwards runs normally |
+| apb_back_to_back | 18 transfers with no idle cycle (writes, reads of the register just written, refused ones between) | every read-back and pslverr as expected, the pins follow |
+| training_calibration_fails | a whole training with calibration_cannot_succeed's offsets | the calibration's failure alone (samplers 1 and 2), no other step, no time-out; pins restored |
+| no_eye_random_data | a whole training, every decision outside calibration a random bit (closed eye, fixed seed) | the eye step's failure, no passing point, pins restored |
+| eye_minimum | the eye step alone with EYEMIN 64 x 1, then at the eye's own size, then one code above in width and in height | fails with STATUS[26] and pins restored; passes at its own size; fails one above in either |
+| abort | ABORT written in the eye step | aborted and fail at once, no time-out, ABORT accepted while busy, pins restored; a calibration afterwards runs |
+| alignment_not_unique | the alignment word moved 4 bits once slip 4 has been scored (slip 8 then matches too) | the sequencer counts two winners and the align step fails; pins restored |
+| fifo_flush | 8 flushes by FIFO[1] at the model's centre, then a whole training with FIFO[0] off | each flush seen; the checker relocks with no error and no overflow; the training ends done |
+
+Every failure case (calibration_cannot_succeed, no_eye, timeout_no_wclk, timeout_eye_step and the new ones) writes
+VREF 20, DLY 5, TRIM 17/12/19/10 and SLIP 3 before the training and checks that the pins (vref_code, dly_code,
+trim0..3, the SLIP register) read them again afterwards, with cal and pat_sel 0. The nominal and calibration cases
+draw the model's noise (noise_vrms) and jitter (jitter_rms_s) from numpy's generator with seed 2026 (one draw a
+decision, once a code set). The reset test (rtl/bench/reset_tb.sv) holds the word unknown and wclk stopped until
+500 clk cycles after the release, and reads every register (0x000 to 0x040) and every map entry over APB twice
+(before wclk starts and 100 cycles after): `reads_checked = 162`; with tmo_cal's reset removed from a copy of
+reg_block it reports prdata unknown, which the earlier test (outputs only, all straight from reset flip-flops) did
+not. rst_n starts unknown and falls at 1 ps, so every asynchronous reset sees its edge without a clock.
 
 Results, `.venv/bin/python benches/logic/run.py` at commit f8293f3 (model/params/tt.json as committed there: the
 model stage's development path at tt, see its `generated_by`), DFE code 2 (the budget on those parameters), one core,
