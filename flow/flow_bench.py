@@ -9,6 +9,8 @@
    flow's final SDC and both corner sessions: the smallest), setup_slack_slow_ns, hold_slack_slow_ns,
    setup_slack_fast_ns, hold_slack_fast_ns, route_violations (5_2_route.log against 5_route_drc.rpt),
    antenna_violations (5_2_route.log's last check against drt_antennas.log); and period_wclk_ns beside them.
+   Each corner's check_setup -verbose must find nothing: an unconstrained endpoint (or a port without its delay, an
+   unclocked register, a loop) fails the bench, its names printed.
 A figure whose report is missing or can't be read is not printed, and the bench exits non-zero; so does a flow that
 fails. NUM_CORES (default: the cores this process may use) is what the flow's tools may use.
 """
@@ -22,7 +24,8 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 
-from flow_report import ReportError, antenna_violations, derate_pct, route_violations, sta_figures  # noqa: E402
+from flow_report import (ReportError, antenna_violations, check_setup_findings, derate_pct,  # noqa: E402
+                         route_violations, sta_figures)
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 LIB = os.path.join(PDK_ROOT, "sky130A", "libs.ref", "sky130_fd_sc_hd", "lib")
@@ -93,6 +96,21 @@ def main():
         except ReportError as e:
             print(f"bench flow: {name}: {e}")
             failed = True
+        # check_setup: any finding (an unconstrained endpoint, a port without its delay, an unclocked register, a
+        # loop) fails the bench; a section that can't be read fails it too
+        try:
+            found = check_setup_findings(text)
+        except ReportError as e:
+            print(f"bench flow: {name}: {e}")
+            failed = True
+        else:
+            for what, names in found.items():
+                print(f"bench flow: {name}: check_setup: {len(names)} {what}: {', '.join(names[:10])}"
+                      + (" ..." if len(names) > 10 else ""))
+            if found:
+                failed = True
+            else:
+                print(f"bench flow: {name}: check_setup: no unconstrained endpoint, no other finding")
 
     figures = []
     try:

@@ -13,6 +13,9 @@ fails. None of them guesses a value.
   after the last detailed_route; and its DRC report (5_route_drc.rpt), whose markers must be as many.
 - antenna_violations: the route log's last check_antennas count ("Found N net violations") after detailed routing,
   against check_antennas's report (drt_antennas.log), which lists the violating nets.
+- check_setup_findings: the section of flow/sta_corner.tcl's log between "check_setup:" and "check_setup end"
+  (OpenSTA's check_setup -verbose): each finding ("Warning: There are N unconstrained endpoints." and the like)
+  with the N names listed under it. The bench fails on any finding, an unconstrained endpoint above all.
 """
 
 import re
@@ -131,3 +134,37 @@ def antenna_violations(log_text, report_text):
     if nets == 0 and "VIOLATED" in report_text:
         raise ReportError("antenna: the log counts no net but the report lists violations")
     return nets
+
+
+def check_setup_findings(text):
+    """{finding: [names]} from check_setup -verbose's section of a corner's STA log; {} when it found nothing.
+    Each finding reads "Warning: There is 1 X." or "Warning: There are N X.", followed by N indented names; a count
+    that the list does not match, a line of another form, or a section without its end marker raises."""
+    _need(text, "sta log")
+    lines = text.splitlines()
+    starts = [i for i, l in enumerate(lines) if l.strip() == "check_setup:"]
+    ends = [i for i, l in enumerate(lines) if l.strip() == "check_setup end"]
+    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+        raise ReportError(f"sta log: {len(starts)} 'check_setup:' and {len(ends)} 'check_setup end' lines, "
+                          "one of each in order expected")
+    out = {}
+    cur = None
+    want = 0
+    for line in lines[starts[0] + 1:ends[0]]:
+        if not line.strip():
+            continue
+        m = re.fullmatch(r"\s*(?:\[WARNING STA-\d+\]|Warning:)\s+There (?:is|are) (\d+) (.+?)\.\s*", line)
+        if m:
+            if cur is not None and len(out[cur]) != want:
+                raise ReportError(f"check_setup: {want} {cur} counted, {len(out[cur])} listed")
+            cur, want = m.group(2), int(m.group(1))
+            if cur in out:
+                raise ReportError(f"check_setup: {cur!r} reported twice")
+            out[cur] = []
+        elif cur is not None and re.fullmatch(r"\s+\S.*", line):
+            out[cur].append(line.strip())
+        else:
+            raise ReportError(f"check_setup: unreadable line {line!r}")
+    if cur is not None and len(out[cur]) != want:
+        raise ReportError(f"check_setup: {want} {cur} counted, {len(out[cur])} listed")
+    return out

@@ -7,7 +7,9 @@
 #   clock NAME period P          each clock's period (ns)
 #   worst slack max S            worst setup-type slack: setup, recovery, max_delay (ns)
 #   worst slack min S            worst hold-type slack: hold, removal (ns)
-# and check_setup's and report_check_types' findings for the log.
+#   check_setup: ... check_setup end   check_setup -verbose's findings (unconstrained endpoints, missing port delays,
+#                                     unclocked registers, loops), each with its names; the bench fails on any
+# and report_check_types' findings for the log.
 foreach var {IGMARA_ODB IGMARA_LIB IGMARA_RCX IGMARA_SDC IGMARA_OUT} {
   if {![info exists ::env($var)] || $::env($var) eq ""} { error "sta_corner.tcl: $var is not set" }
 }
@@ -39,6 +41,7 @@ report_worst_slack -min -digits 4
 report_tns -digits 4
 puts "check_setup:"
 check_setup -verbose
+puts "check_setup end"
 report_check_types -max_slew -max_capacitance -max_fanout -violators
 report_checks -path_delay max -format full_clock_expanded -fields {slew cap fanout} -digits 3
 report_checks -path_delay min -format full_clock_expanded -fields {slew cap fanout} -digits 3

@@ -9,7 +9,8 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "flow"))
 
-from flow_report import ReportError, antenna_violations, derate_pct, route_violations, sta_figures  # noqa: E402
+from flow_report import (ReportError, antenna_violations, check_setup_findings, derate_pct,  # noqa: E402
+                         route_violations, sta_figures)
 
 CASES = os.path.join(ROOT, "tests", "cases", "flow")
 
@@ -168,3 +169,38 @@ def test_antenna_garbled_and_missing_fail():
 def test_antenna_log_and_report_must_agree():
     with pytest.raises(ReportError, match="lists violations"):
         antenna_violations(case("antenna_route_ok.log"), case("antenna_report_three.log"))
+
+
+# ---- check_setup -verbose ----
+
+def test_check_setup_clean_section_finds_nothing():
+    text = case("sta_slow.log").replace("check_setup:\n", "check_setup:\ncheck_setup end\n", 1)
+    assert check_setup_findings(text) == {}
+
+
+def test_check_setup_known_findings():
+    got = check_setup_findings(case("check_setup_findings.log"))
+    assert got["unconstrained endpoints"] == ["z", "r2/D", "r3/D"]
+    assert got["input port missing set_input_delay"] == ["b"]
+    assert got["unclocked register/latch pin"] == ["r3/CLK"]
+    assert len(got) == 4
+
+
+def test_check_setup_count_against_list_and_garbled_fail():
+    text = case("check_setup_findings.log")
+    with pytest.raises(ReportError, match="3 unconstrained endpoints counted, 2 listed"):
+        check_setup_findings(text.replace("  r3/D\n", ""))
+    with pytest.raises(ReportError, match="counted"):
+        check_setup_findings(text.replace("There is 1 unclocked", "There are 2 unclocked"))
+    with pytest.raises(ReportError, match="unreadable"):
+        check_setup_findings(text.replace("Warning: There are 3 unconstrained endpoints.", "Warning: 3 endpoints"))
+
+
+def test_check_setup_missing_section_or_end_fails():
+    text = case("check_setup_findings.log")
+    with pytest.raises(ReportError, match="one of each"):
+        check_setup_findings(text.replace("check_setup end\n", ""))
+    with pytest.raises(ReportError, match="one of each"):
+        check_setup_findings(text.replace("check_setup:\n", ""))
+    with pytest.raises(ReportError, match="missing"):
+        check_setup_findings(None)

@@ -15,7 +15,9 @@ Prints each failing case with its reason, then `failures = N`, `cases = N` and `
 only when it cannot run (a tool or file missing, the simulation crashed, a case that never reported, no reset-test
 figure).
 
-Options: --params P.json (default model/params/tt.json), --dfe CODE (default: the budget's code on the model).
+Development only (refused when $SIGNOFF_DIR is set, i.e. under signoff, which runs the bench as committed):
+--params P.json (default model/params/tt.json), --dfe CODE (default: the budget's code on the model), and the
+environment's IGMARA_WCLK_PHASE (ps: another phase of wclk to clk than the bench's 1300).
 Work files go to $SIGNOFF_DIR, else a temporary folder: the simulator's log is cocotb_bench.log there.
 """
 
@@ -71,7 +73,10 @@ def run_cocotb(workdir, params_path, dfe, mode, extra=None, testcase=None):
     runner = get_runner("icarus")
     build = os.path.join(workdir, "sim_build")
     # IGMARA_WCLK_PHASE (ps, development only): another phase of wclk to clk than the bench's 1300 ps
-    params = {"WCLK_PHASE": int(os.environ["IGMARA_WCLK_PHASE"])} if os.environ.get("IGMARA_WCLK_PHASE") else {}
+    phase = os.environ.get("IGMARA_WCLK_PHASE")
+    if phase and os.environ.get("SIGNOFF_DIR"):
+        raise BenchError("IGMARA_WCLK_PHASE is a development switch, refused under signoff ($SIGNOFF_DIR is set)")
+    params = {"WCLK_PHASE": int(phase)} if phase else {}
     runner.build(sources=rtl_sources() + [os.path.join(HERE, "tb_igmara.sv")], hdl_toplevel="tb_igmara",
                  build_args=["-g2012"], build_dir=build, always=True, parameters=params,
                  log_file=os.path.join(workdir, f"build_{mode}.log"))
@@ -122,9 +127,17 @@ def read_results(path):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--params", default=os.path.join(ROOT, "model", "params", "tt.json"))
-    ap.add_argument("--dfe", type=int, default=None)
+    ap.add_argument("--params", default=None, help="development only: model parameters (default model/params/tt.json)")
+    ap.add_argument("--dfe", type=int, default=None, help="development only: the DFE code (default: the budget's)")
     a = ap.parse_args(argv)
+    dev = [n for n, used in (("--params", a.params is not None), ("--dfe", a.dfe is not None),
+                             ("IGMARA_WCLK_PHASE", bool(os.environ.get("IGMARA_WCLK_PHASE")))) if used]
+    if os.environ.get("SIGNOFF_DIR") and dev:
+        print(f"bench logic cannot run: development switches refused under signoff ($SIGNOFF_DIR is set): "
+              f"{', '.join(dev)}", file=sys.stderr)
+        return 2
+    if a.params is None:
+        a.params = os.path.join(ROOT, "model", "params", "tt.json")
     t0 = time.time()
     workdir = os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="igmara_logic_")
     os.makedirs(workdir, exist_ok=True)

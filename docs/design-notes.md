@@ -266,3 +266,14 @@ Each entry is written out with its figures in the block's record (docs/notes/); 
   2 codes (tt, ss) to 3 (ff) below the transistors'. Next: the far tail charged for the patterns that a map is
   measured on (PRBS7's density) beside the worst case. The CI run that the README names gives the figures of the
   model as committed.
+- **logic_failures, attempt 1 (`signoff sim signoff/igmara.toml logic --corner tt -j 2`, rtl/ as at c38f9f6,
+  2026-12-21; best figure 1 case of 38).** The nominal training now draws the model's noise (noise_vrms 0.18 mV) and
+  jitter (jitter_rms_s 5 ps) from a fixed-seed generator, as the logic's bench asks. The training ends done with the
+  model's trims (18 x 4), codes 26 / 42, slip 8 and 0 PRBS7 errors in 52 400 bits after it; the logic's map equals
+  the bench's own noisy decisions at every point (exact). The one miss is the map against the model's noiseless
+  worst-case margin_map: 18 of its 1510 passing points, all at the eye's edges (e.g. vref 11 at delay 53, 12 at
+  15, 15 at 16 and 54), fail in the logic's map (1559 passes), where the comparison asks that every worst-case pass
+  also pass. A point on the worst case's edge has next to no margin, so the model's own noise fails it on some of
+  its 512 bits. Not eased here: the comparison (MAP_TOL and compare_to_worst_case) is being reworked with the
+  model's far tail; the case stays in as the bench's listed miss. Next: that comparison with a noise allowance
+  taken from the model's stated noise and jitter (or the worst case computed with them), then this case again.
