@@ -82,6 +82,11 @@ config.mk, and why:
    markers in 5_route_drc.rpt), `antenna_violations` (the last check_antennas count in 5_2_route.log after detailed
    routing, checked against drt_antennas.log), and `period_wclk_ns` beside them (no row). A missing report or an
    unread line fails the bench (non-zero exit, that figure not printed); so does a flow that fails.
+4. Each corner's `check_setup -verbose` (between the log's `check_setup:` and `check_setup end` lines) is read by
+   flow_report.check_setup_findings: every finding ("Warning: There are N unconstrained endpoints." and the others:
+   ports without their delay, unclocked register pins, loops) with its N names, the count checked against the list.
+   Any finding fails the bench (non-zero exit), its names printed; a clean section prints "check_setup: no
+   unconstrained endpoint, no other finding" for each corner. Before, the findings went to the log unread.
 
 The readers' tests (tests/test_flow.py) use typed excerpts in tests/cases/flow/: known answers, garbled lines,
 missing sections, the derate's worst in both orders, the antenna count's last check in both orders. Each test was

@@ -1,8 +1,8 @@
 # Logic: design notes
 
 SystemVerilog in rtl/ (one module a file): `igmara_logic` (top), `rx_gearbox`, `prbs7_check`, `reg_block`,
-`train_seq`, `offset_cal`, `eye_search`. Bench `logic` (benches/logic/run.py: cocotb on Icarus closed around the
-model, and the Icarus reset test); training on the model for the lane (benches/logic/train.py, the interface's
+`train_seq`, `offset_cal`, `eye_search`. Bench `logic` (rtl/bench/run.py: cocotb on Icarus closed around the
+model, and the Icarus reset test); training on the model for the lane (rtl/bench/train.py, the interface's
 section 7); pytest in tests/test_logic_rtl.py, tests/test_logic_bench.py and tests/test_logic_train.py; the planted fault
 tests/faults/logic_trim_sign.patch. Every figure below is from a simulation of the RTL (Icarus 13) or from Yosys;
 the analog side in the bench is the peak-distortion model (model/pd_model.py), never transistors. The OpenROAD
@@ -149,10 +149,10 @@ their enable multiplexers it was 6429 cells. Both counts are printed by tests/te
 
 ## Bench `logic` and its results
 
-Command: `.venv/bin/python benches/logic/run.py` (signoff bench `logic`, no corners; default parameters
+Command: `.venv/bin/python rtl/bench/run.py` (signoff bench `logic`, no corners; default parameters
 model/params/tt.json, DFE code by model/budget.py's `dfe_code` on them). It builds rtl/*.sv with
-benches/logic/tb_igmara.sv in Icarus (`-g2012`) through cocotb_tools.runner, runs benches/logic/logic_cases.py, then
-the reset test (benches/logic/reset_tb.sv, plain Icarus), and prints each case, `failures`, `cases` and
+rtl/bench/tb_igmara.sv in Icarus (`-g2012`) through cocotb_tools.runner, runs rtl/bench/logic_cases.py, then
+the reset test (rtl/bench/reset_tb.sv, plain Icarus), and prints each case, `failures`, `cases` and
 `unknown_outputs`. It exits non-zero only when it cannot run (a tool or file missing, a crash, a case that never
 reported).
 
@@ -203,7 +203,18 @@ decision, once a code set). The reset test (rtl/bench/reset_tb.sv) holds the wor
 reg_block it reports prdata unknown, which the earlier test (outputs only, all straight from reset flip-flops) did
 not. rst_n starts unknown and falls at 1 ps, so every asynchronous reset sees its edge without a clock.
 
-Results, `.venv/bin/python benches/logic/run.py` at commit f8293f3 (model/params/tt.json as committed there: the
+Results with the cases above, `signoff sim signoff/igmara.toml logic --corner tt -j 2 --out build/signoff/logic_tt2`
+on rtl/ and rtl/bench/ as committed at c38f9f6 (model/params/tt.json as at 2bba058), 2026-12-21 01:57 to 02:04 UTC,
+one core: `failures = 1`, `cases = 38`, `unknown_outputs = 0`, 558 s for the whole bench. The one listed miss is
+nominal_training: with the model's noise and jitter drawn, 18 points that the noiseless worst-case margin_map passes
+(of its 1510) fail in the logic's map (1559 passes; the map equals the bench's own decisions at every point, exact);
+the training itself ends done at vref 26, delay 42, trims 18 x 4, slip 8, 159 168 cycles, 0 PRBS7 errors in 52 400
+bits after it (docs/design-notes.md, "Attempts at rows not met"; signoff/pending). Every other case passes, among
+them calibration_noise_above_step (sigma 2.08 mV against a 1.39 mV step: trims 4, 21, 18, 30 for the noiseless
+3, 21, 17, 30, remaining offsets -0.24, 0.75, 1.74, 1.11 mV) and eye_minimum (the eye as the logic measures it: 24
+delay codes by 37 vref codes). From the RTL in Icarus on the model: no transistor ran.
+
+Earlier results, `.venv/bin/python benches/logic/run.py` at commit f8293f3 (model/params/tt.json as committed there: the
 model stage's development path at tt, see its `generated_by`), DFE code 2 (the budget on those parameters), one core,
 2026-12-19: `failures = 0`, `cases = 26`, `unknown_outputs = 0` (13 outputs checked); 108 s for the whole bench
 (of which about 38 s in the model's capture, 4116 calls). The figures below are the logic's on the model; no
@@ -329,3 +340,15 @@ times rst_n as a clk input. No latch, no vendor primitive.
    timeout_no_wclk, timeout_eye_step, and the new alignment_failure): all five failed on the old RTL and pass on
    the new. A failed calibration no longer leaves its found trims on the pins (STATUS still names the failing
    samplers).
+9. The centre's delay run ended on columns of 2 and 1 passing codes: d* was the middle of the longest run of columns
+   with any pass, so thin columns at the eye's edges stretched the run and moved d* toward the longer tail. Fix:
+   the run of columns at least half as tall as the tallest (rtl/eye_search.sv reads the map back after the raster);
+   on model/params/tt.json the trained delay code went from 40 to 42 (vref 26, trims 18 x 4), the model's own centre
+   (the run of any pass) stays at 40. The lane and the model stage train with the logic, so their codes follow.
+10. The new reset test (rtl/bench/reset_tb.sv) first reported STATUS unknown with wclk stopped: rst_n was declared
+   `= 1'b0`, and Icarus saw no falling edge at time 0, so the wclk domain's asynchronous resets never fired without
+   a wclk edge (the earlier test ran wclk from 1.3 ns, whose edges sampled rst_n low). Not a design fault: rst_n now
+   starts unknown and falls at 1 ps, as at a power-up; the logic then reads no unknown bit anywhere.
+11. Alignment kept the first slip with 4 matching words: a slip that matched by chance, or a pairing that moved
+   during the scan, was taken without looking at the others. Fix: every slip scored over 8 words, and exactly one
+   winner required (alignment_not_unique makes two: the sequencer counts both and fails).
