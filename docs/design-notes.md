@@ -277,3 +277,10 @@ Each entry is written out with its figures in the block's record (docs/notes/); 
   its 512 bits. Not eased here: the comparison (MAP_TOL and compare_to_worst_case) is being reworked with the
   model's far tail; the case stays in as the bench's listed miss. Next: that comparison with a noise allowance
   taken from the model's stated noise and jitter (or the worst case computed with them), then this case again.
+- **setup_slack_slow, attempt 1 (`signoff sim signoff/igmara.toml flow --corner tt -j 2`, rtl/ at c38f9f6, flow/
+  at 591ba61, 2026-12-21; best figure -0.0461 ns, met at 0.1144 ns before the registered APB read word).** With
+  prdata, pready and pslverr from flip-flops (one wait state), the read word's flip-flops take the address decode
+  of the error test and its 32-bit select in the same cycle: paddr_q[4] to prdata[15], 7.6 ns of path, -0.046 ns
+  (the one violating endpoint). Every other figure met (hold 0.3309 / 0.1066 ns, fast setup 2.2135 ns, 0 route and
+  0 antenna violations, check_setup clean at both corners). Next: the error test's address part registered at the
+  setup phase's end (docs/notes/flow.md, "Run after the registered APB read word").

@@ -228,3 +228,34 @@ to 0; after the antenna repair a second pass of 3 and then 0 violations). The sa
 on the loaded machine. Bench flow's `minutes` went from 45 to 90 (the one wall-clock bound, with room for a machine
 at half the speed). Not tried: a lower placement density or utilisation for a lighter detailed route (it would move
 every slack and needs a whole run to check).
+
+## Run after the registered APB read word (rtl/ at c38f9f6)
+
+`signoff sim signoff/igmara.toml flow --corner tt -j 2 --out build/signoff/flow_tt`, rtl/ as committed at c38f9f6
+and flow/ as at 591ba61 (check_setup read), 2026-12-21 02:04 to 02:55 UTC. Routed layout, OpenRCX, OpenSTA one
+corner at a time: no model, no schematic. The bench gave the flow NUM_CORES 8 (its default: the cores the process
+may use; signoff's -j 2 does not narrow them), so the flow ran with up to 8 threads until its detailed route's third
+iteration, then held to two cores (taskset on its process tree) for the rest: 2804 s wall, 5870 CPU s of user time
+(the stages' own `time` lines), on a machine loaded with about 9 other runs.
+
+| figure | value | row |
+|---|---|---|
+| period_ns | 8 | met |
+| derate_pct | 5 | met |
+| setup_slack_slow_ns | -0.0461 | setup_slack_slow, **missed** |
+| hold_slack_slow_ns | 0.3309 | met |
+| setup_slack_fast_ns | 2.2135 | met |
+| hold_slack_fast_ns | 0.1066 | met |
+| route_violations | 0 | met |
+| antenna_violations | 0 | met |
+| period_wclk_ns | 4 | (no row) |
+
+Both corners' check_setup: no unconstrained endpoint, no other finding (read by the bench now). No path runs from an
+APB input to prdata, pready or pslverr (each is a flip-flop's output). The one violating endpoint at the slow corner
+(TNS -0.0461 ns) is prdata's flip-flop itself: paddr_q[4] (1.48 ns clock-to-q at a fanout of 16) through the
+address decode of the error test (`bad`: known, aligned, writable, busy and is_map) into the select that gates the
+whole read word (acc1 && !pwrite_q && !bad, buffered to 32 bits), then prdata[15]'s D: 7.6 ns of data path in the
+8 ns cycle. Not fixed here (no second flow run fitted in the session). Next: the address part of that test (aligned
+and known address, map or not, writable) registered at the setup phase's end from paddr, as tmo_ok_q already is,
+so that the access phase's select starts from flip-flops; or the read word left ungated by the error test (APB
+gives prdata no meaning with pslverr).
