@@ -128,23 +128,22 @@ module reg_block (
     logic [13:0] map [0:63];
     logic [63:0] map_vld;
 
-    // The access phase decodes flip-flops, not ports: paddr, pwrite and pwdata's time-out check are registered at
-    // every edge, so that in an access phase they hold the setup phase's values (APB holds paddr, pwrite and pwdata
-    // through both phases), and the address decode, the errors, the write enables and the read mux start from
-    // flip-flops (from the ports they took too long at the slow corner with the ports' input budget).
+    // The access phase decodes flip-flops, not ports: paddr's word index, pwrite and the address decode below
+    // (with pwdata's time-out check) are registered at every edge, so that in an access phase they hold the setup
+    // phase's values (APB holds paddr, pwrite and pwdata through both phases), and the errors, the write enables
+    // and the read mux start from flip-flops (from the ports they took too long at the slow corner with the ports'
+    // input budget).
     wire tmo_ok = (pwdata[4:0] <= 5'd23) && (pwdata[9:5] <= 5'd23) && (pwdata[14:10] <= 5'd23)
                && (pwdata[19:15] <= 5'd23);
-    logic [11:0] paddr_q;
-    logic        pwrite_q, tmo_ok_q;
+    logic [11:2] paddr_q;
+    logic        pwrite_q;
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            paddr_q  <= 12'd0;
+            paddr_q  <= 10'd0;
             pwrite_q <= 1'b0;
-            tmo_ok_q <= 1'b0;
         end else begin
-            paddr_q  <= paddr;
+            paddr_q  <= paddr[11:2];
             pwrite_q <= pwrite;
-            tmo_ok_q <= tmo_ok;
         end
 
     wire [9:0] widx   = paddr_q[11:2];
@@ -154,24 +153,37 @@ module reg_block (
     wire       acc1   = psel && penable && !pready_q;   // the access phase's first cycle (the wait state)
     wire       wr     = acc1 && pwrite_q;
 
-    // address decode: known, writable
+    // address decode (known, writable, map, ABORT) from the ports, registered at every edge like paddr_q: in the
+    // access phase the error test starts from flip-flops (decoded from paddr_q it came too late at the slow corner
+    // on the way to the read word's select)
     logic known, writable;
+    wire [9:0] widx_in   = paddr[11:2];
+    wire       is_map_in = (paddr[11:8] == 4'h1);
     always_comb begin
         known    = 1'b1;
         writable = 1'b0;
-        if (is_map) known = 1'b1;
-        else case (widx)
+        if (is_map_in) known = 1'b1;
+        else case (widx_in)
             A_ID, A_STATUS, A_WORDCNT, A_RXWORD:                   writable = 1'b0;
             A_CTRL, A_VREF, A_DLY, A_DFE, A_TRIM, A_SLIP, A_ERRCNT,
             A_SETTLE, A_POINT, A_EYEMIN, A_FIFO, A_ABORT:          writable = 1'b1;
-            A_TMO:                                                 writable = tmo_ok_q;
+            A_TMO:                                                 writable = tmo_ok;
             default:                                               known = 1'b0;
         endcase
     end
+    logic addr_bad_q, writable_q, is_abort_q;
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            addr_bad_q <= 1'b0;
+            writable_q <= 1'b0;
+            is_abort_q <= 1'b0;
+        end else begin
+            addr_bad_q <= (paddr[1:0] != 2'd0) || !known;
+            writable_q <= writable;
+            is_abort_q <= !is_map_in && (widx_in == A_ABORT);
+        end
 
-    wire is_abort = !is_map && (widx == A_ABORT);
-    wire bad = (paddr_q[1:0] != 2'd0) || !known || (pwrite_q && ((busy && !is_abort) || !writable))
-            || (!pwrite_q && busy && is_map);
+    wire bad = addr_bad_q || (pwrite_q && ((busy && !is_abort_q) || !writable_q)) || (!pwrite_q && busy && is_map);
     wire wok = wr && !bad;
 
     assign pready  = pready_q;

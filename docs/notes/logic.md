@@ -352,3 +352,9 @@ times rst_n as a clk input. No latch, no vendor primitive.
 11. Alignment kept the first slip with 4 matching words: a slip that matched by chance, or a pairing that moved
    during the scan, was taken without looking at the others. Fix: every slip scored over 8 words, and exactly one
    winner required (alignment_not_unique makes two: the sequencer counts both and fails).
+12. With the whole APB read word in flip-flops (one wait state), bench flow at the slow corner (rtl/ at c38f9f6)
+   missed setup by 0.046 ns on prdata's flip-flops: paddr_q through the error test's address decode (known,
+   aligned, writable, busy, map) into the select that gates all 32 bits. Fix: that address decode (and the TMO
+   field check) taken from the ports and registered at every edge, as paddr_q is, so that the access phase's error
+   test starts from flip-flops; paddr_q keeps only the word index. Checked by the logic bench (failures and cases
+   below the fix's commit message); not yet run through the flow.
