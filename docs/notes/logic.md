@@ -357,4 +357,5 @@ times rst_n as a clk input. No latch, no vendor primitive.
    aligned, writable, busy, map) into the select that gates all 32 bits. Fix: that address decode (and the TMO
    field check) taken from the ports and registered at every edge, as paddr_q is, so that the access phase's error
    test starts from flip-flops; paddr_q keeps only the word index. Checked by the logic bench (failures and cases
-   below the fix's commit message); not yet run through the flow.
+   below the fix's commit message); not yet run through the flow. Yosys on it: 9356 generic cells, 1811
+   flip-flops; 6760 sky130_fd_sc_hd cells, 81 615 um2 (the Size figures above are from c38f9f6).
