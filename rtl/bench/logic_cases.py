@@ -31,9 +31,10 @@ from model.pd_model import LaneModel  # noqa: E402
 # register addresses (rtl/reg_block.sv)
 A_ID, A_CTRL, A_STATUS, A_VREF, A_DLY, A_DFE, A_TRIM, A_SLIP = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x14, 0x18, 0x1C
 A_ERRCNT, A_WORDCNT, A_SETTLE, A_POINT, A_TMO, A_RXWORD, A_MAP = 0x20, 0x24, 0x28, 0x2C, 0x30, 0x34, 0x100
+A_EYEMIN, A_FIFO, A_ABORT = 0x38, 0x3C, 0x40
 RESET_VALUES = {A_ID: 0x49474D41, A_CTRL: 0x000001F0, A_STATUS: 0, A_VREF: 28, A_DLY: 0, A_DFE: 0,
-                A_TRIM: 0x10101010, A_SLIP: 0, A_ERRCNT: 0, A_WORDCNT: 0, A_SETTLE: 0x00402010,
-                A_POINT: 0x04000020, A_TMO: 0x0007326C, A_RXWORD: 0}
+                A_TRIM: 0x10101010, A_SLIP: 0, A_ERRCNT: 0, A_WORDCNT: 0, A_SETTLE: 0x00403410,
+                A_POINT: 0x04000020, A_TMO: 0x0007326C, A_RXWORD: 0, A_EYEMIN: 0x00000101, A_FIFO: 1, A_ABORT: 0}
 STEP_NAMES = {0: "idle", 1: "cal", 2: "eye", 3: "align", 4: "check"}
 CLK_NS = 8
 TRAIN_LIMIT_NS = 8_000_000     # bench watchdog: the eye step's own time-out is 2^19 cycles (4.2 ms)
@@ -45,12 +46,15 @@ PRBS_PHASE = 37                # the DRAM's PRBS7 starts 37 bits into its period
 MAP_TOL = None                 # codes: the most the PRBS7 map may reach beyond the worst case (None: no bound)
 CENTRE_TOL = 3                 # codes: trained centre against the model's centre of its margin_map
 AFTER_WORDS = 2048             # words counted by the live checker after training (32768 bits)
+APB_WAIT = 4                   # clk cycles an access phase may last (wait states) before the bench gives up
+NOISE_SEED = 2026              # the model's noise and jitter in the nominal and calibration cases (numpy generator)
 
 
 def st_fields(s):
     return {"busy": s & 1, "done": s >> 1 & 1, "fail": s >> 2 & 1, "timeout": s >> 3 & 1,
             "tmo_step": s >> 4 & 7, "step": s >> 8 & 7, "step_done": s >> 12 & 15, "step_fail": s >> 16 & 15,
-            "cal_fail": s >> 20 & 15, "locked": s >> 24 & 1, "overflow": s >> 25 & 1}
+            "cal_fail": s >> 20 & 15, "locked": s >> 24 & 1, "overflow": s >> 25 & 1, "eye_small": s >> 26 & 1,
+            "aborted": s >> 27 & 1}
 
 
 def record(name, reasons, info=None):
@@ -63,10 +67,10 @@ def record(name, reasons, info=None):
 
 
 class Bench:
-    def __init__(self, dut, model, seed=1):
+    def __init__(self, dut, model, seed=1, noise_seed=None, closed_seed=None):
         self.dut = dut
         self.model = model
-        self.side = dram.AnalogSide(model)
+        self.side = dram.AnalogSide(model, noise_seed=noise_seed, closed_seed=closed_seed)
         self.phase = PRBS_PHASE
         self.align_phase = 0
         self.silent = False
@@ -76,32 +80,43 @@ class Bench:
         self.task = None
 
     # ---- APB ----
-    async def write(self, addr, data):
+    async def transfer(self, addr, data=None, idle=True):
+        """One APB transfer (a write when data is given), from its setup phase on the next clk edge; the access
+        phase lasts until pready (at most APB_WAIT cycles). Returns (prdata or None, pslverr). idle: psel falls
+        after it; otherwise the bus is left in the access phase's last cycle, for a transfer straight after."""
         d = self.dut
         await RisingEdge(d.clk)
-        d.psel.value, d.penable.value, d.pwrite.value = 1, 0, 1
-        d.paddr.value, d.pwdata.value = addr, data
+        d.psel.value, d.penable.value, d.pwrite.value = 1, 0, 0 if data is None else 1
+        d.paddr.value = addr
+        if data is not None:
+            d.pwdata.value = data
         await RisingEdge(d.clk)
         d.penable.value = 1
-        await FallingEdge(d.clk)
+        for _ in range(APB_WAIT):
+            await FallingEdge(d.clk)
+            if not d.pready.value.is_resolvable:
+                raise measure.MeasureError(f"transfer 0x{addr:03x}: pready {d.pready.value} is unknown")
+            if int(d.pready.value):
+                break
+            await RisingEdge(d.clk)
+        else:
+            raise measure.MeasureError(f"transfer 0x{addr:03x}: no pready within {APB_WAIT} cycles")
+        val = None
+        if data is None:
+            if not d.prdata.value.is_resolvable:
+                raise measure.MeasureError(f"read 0x{addr:03x}: prdata {d.prdata.value} is unknown")
+            val = int(d.prdata.value)
         err = int(d.pslverr.value)
-        await RisingEdge(d.clk)
-        d.psel.value, d.penable.value, d.pwrite.value = 0, 0, 0
-        return err
+        if idle:
+            await RisingEdge(d.clk)
+            d.psel.value, d.penable.value, d.pwrite.value = 0, 0, 0
+        return val, err
+
+    async def write(self, addr, data):
+        return (await self.transfer(addr, data))[1]
 
     async def read(self, addr):
-        d = self.dut
-        await RisingEdge(d.clk)
-        d.psel.value, d.penable.value, d.pwrite.value, d.paddr.value = 1, 0, 0, addr
-        await RisingEdge(d.clk)
-        d.penable.value = 1
-        await FallingEdge(d.clk)
-        if not d.prdata.value.is_resolvable:
-            raise measure.MeasureError(f"read 0x{addr:03x}: prdata {d.prdata.value} is unknown")
-        val, err = int(d.prdata.value), int(d.pslverr.value)
-        await RisingEdge(d.clk)
-        d.psel.value, d.penable.value = 0, 0
-        return val, err
+        return await self.transfer(addr)
 
     async def read_ok(self, addr):
         v, e = await self.read(addr)
@@ -204,21 +219,52 @@ def margin_map(model, dfe, trims):
     return _maps[key]
 
 
-def lane_model(params, offsets=None):
-    key = None if offsets is None else tuple(offsets)
+def lane_model(params, offsets=None, noise_vrms=None):
+    key = (None if offsets is None else tuple(offsets), noise_vrms)
     if key not in _models:
         p = dict(params)
         if offsets is not None:
             p["offset_v"] = list(offsets)
+        if noise_vrms is not None:
+            p["noise_vrms"] = float(noise_vrms)
         _models[key] = LaneModel(p, race=True)
     return _models[key]
+
+
+# codes written before a training that must fail: distinct from every reset value and from what the training sets
+CODES_BEFORE = {"vref": 20, "dly": 5, "trims": [0x11, 0x0C, 0x13, 0x0A], "slip": 3}
+
+
+async def write_codes_before(b):
+    c = CODES_BEFORE
+    t = c["trims"]
+    for a, val in ((A_VREF, c["vref"]), (A_DLY, c["dly"]), (A_SLIP, c["slip"]),
+                   (A_TRIM, t[0] | t[1] << 8 | t[2] << 16 | t[3] << 24)):
+        if await b.write(a, val):
+            raise measure.MeasureError(f"write 0x{a:03x} answered pslverr")
+
+
+async def restored_reasons(b, what):
+    """After a training that failed or timed out: the pins (vref, dly, trims, slip) as before it, cal and pat_sel 0."""
+    c = b.codes()
+    slip = await b.read_ok(A_SLIP)
+    want = CODES_BEFORE
+    out = []
+    got = {"vref": c["vref"], "dly": c["dly"], "trims": c["trims"], "slip": slip}
+    if got != want:
+        out.append(f"{what}: codes {got}, the codes from before the training {want} expected")
+    if c["cal"]:
+        out.append(f"{what}: the cal pin stays 1")
+    if c["pat"]:
+        out.append(f"{what}: pat_sel stays {c['pat']}")
+    return out
 
 
 # ------------------------------------------------------------------------------------------------ training
 async def nominal_training(dut, params, dfe):
     """The nominal training; returns (record for train.py, reasons)."""
     model = lane_model(params)
-    b = Bench(dut, model)
+    b = Bench(dut, model, noise_seed=NOISE_SEED)
     await b.reset()
     b.start_analog()
     reasons = []
@@ -312,7 +358,8 @@ async def case_registers(dut):
     reasons = []
     rw = [(A_VREF, 0x2A, 0x3F), (A_DLY, 0x15, 0x3F), (A_DFE, 0x5, 0x7), (A_TRIM, 0x1F0A1303, 0x1F1F1F1F),
           (A_SLIP, 0x9, 0xF), (A_SETTLE, 0x00112233, 0xFFFFFF), (A_POINT, 0x12340056, 0xFFFF00FF),
-          (A_TMO, (3 << 15) | (7 << 10) | (23 << 5) | 1, 0xFFFFF), (A_CTRL, 0x00000A50, 0x1FF0)]
+          (A_TMO, (3 << 15) | (7 << 10) | (23 << 5) | 1, 0xFFFFF), (A_EYEMIN, 0x00002A15, 0x7F7F),
+          (A_FIFO, 0x00000002, 0x1), (A_FIFO, 0x00000001, 0x1), (A_ABORT, 1, 0), (A_CTRL, 0x00000A50, 0x1FF0)]
     for a, val, mask in rw:
         e = await b.write(a, val)
         v = await b.read_ok(a)
@@ -363,7 +410,7 @@ async def case_nominal(dut):
 
 async def cal_case(dut, params, name, offsets, exp_fail_mask):
     model = lane_model(params, offsets)
-    b = Bench(dut, model)
+    b = Bench(dut, model, noise_seed=NOISE_SEED)
     await b.reset()
     b.start_analog()
     reasons = []
@@ -371,12 +418,16 @@ async def cal_case(dut, params, name, offsets, exp_fail_mask):
     mask = sum(1 << k for k in range(4) if exp_fail[k])
     if mask != exp_fail_mask:
         reasons.append(f"the model's calibration fails 0x{mask:x}, the case is built for 0x{exp_fail_mask:x}")
+    if exp_fail_mask:
+        await write_codes_before(b)      # a calibration that fails puts these back
     st, cycles = await b.run_training(0x110, limit_ns=1_000_000)     # calibration alone
     if st is None:
         reasons.append("calibration did not finish (hang)")
     else:
         c = b.codes()
-        if c["trims"] != exp_trims:
+        if exp_fail_mask:
+            reasons += await restored_reasons(b, "after the failed calibration")
+        elif c["trims"] != exp_trims:
             reasons.append(f"trims {c['trims']} against the model's {exp_trims}")
         if st["cal_fail"] != exp_fail_mask:
             reasons.append(f"calibration fail bits 0x{st['cal_fail']:x}, 0x{exp_fail_mask:x} expected")
@@ -414,6 +465,7 @@ async def case_no_eye(dut):
     await b.reset()
     b.start_analog()
     await b.write(A_DFE, dfe)
+    await write_codes_before(b)
     reasons = []
     st, cycles = await b.run_training(0x1F0)
     if st is None:
@@ -421,6 +473,7 @@ async def case_no_eye(dut):
     else:
         if not (st["done"] and st["fail"] and st["step_fail"] == 0b0010 and not st["timeout"]):
             reasons.append(f"status {st}: the eye step's failure expected")
+        reasons += await restored_reasons(b, "after no eye")
         (P, cols), _ = await b.read_map()
         if sum(map(sum, P)):
             reasons.append(f"{sum(map(sum, P))} points pass with no data sent")
@@ -436,6 +489,7 @@ async def case_timeout(dut):
     b = Bench(dut, lane_model(params))
     await b.reset()
     b.start_analog()
+    await write_codes_before(b)
     dut.wclk_en.value = 0
     reasons = []
     st, cycles = await b.run_training(0x1F0, limit_ns=1_000_000)
@@ -445,6 +499,8 @@ async def case_timeout(dut):
         reasons.append(f"status {st}: a time-out of step 1 expected")
     elif cycles > (1 << 12) + 64:
         reasons.append(f"time-out after {cycles} cycles, the limit is 4096")
+    if st is not None:
+        reasons += await restored_reasons(b, "after the calibration's time-out")
     dut.wclk_en.value = 1
     record("timeout_no_wclk", reasons, {"cycles": cycles})
 
@@ -463,6 +519,7 @@ async def case_eye_timeout(dut):
     await b.write(A_DFE, dfe)
     if await b.write(A_TMO, (12 << 15) | (12 << 10) | (10 << 5) | 12):
         reasons.append("TMO write refused")
+    await write_codes_before(b)
     await b.write(A_CTRL, 0x1E1)                         # eye, align, check
     await Timer(100, "ns")
     busy = st_fields(await b.read_ok(A_STATUS))["busy"]
@@ -480,6 +537,7 @@ async def case_eye_timeout(dut):
         reasons.append(f"status {st}: a time-out of step 2 expected")
     if int(dut.vref_code.value) == 0x3F and v_before != 0x3F:
         reasons.append("the refused VREF write took effect")
+    reasons += await restored_reasons(b, "after the eye step's time-out")
     await b.write(A_TMO, RESET_VALUES[A_TMO])
     st2, _ = await b.run_training(0x110, limit_ns=1_000_000)     # calibration alone, after the abort
     if st2 is None or st2["fail"] or st2["timeout"] or st2["step_done"] != 1:
@@ -590,3 +648,471 @@ async def case_alignment(dut):
     if len(set(sums.values())) != 1:
         reasons.append(f"slip + phase mod 16 not constant: {sums}")
     record("alignment_slip_follows_phase", reasons, {"slip_plus_phase": sorted(set(sums.values()))})
+
+
+# ------------------------------------------------------------------------------------------------ later cases
+# The cases below hold the logic to the word boundary's independence of its calibration (a slip that is not a
+# multiple of 4), to its codes after every way a training can end, and to the bench's own harder stimuli.
+
+def expected_cal(model):
+    exp_trims, exp_fail = trims_of(model)
+    return exp_trims, sum(1 << k for k in range(4) if exp_fail[k])
+
+
+@cocotb.test()
+async def case_calibration_after_slip(dut):
+    """Calibration alone with SLIP = 1 written before it (the offsets of calibration_offsets): the trims must be the
+    model's expected ones, sampler for sampler; a slip that is not a multiple of 4 is a normal power-up outcome."""
+    if os.environ.get("IGMARA_MODE") != "bench":
+        return
+    params, _ = setup()
+    ts = params["trim_shift_v"]
+    span = max(ts) - min(ts)
+    offsets = [0.35 * span / 2, -0.2 * span / 2, 0.05 * span / 2, -0.8 * span / 2]
+    model = lane_model(params, offsets)
+    b = Bench(dut, model)
+    await b.reset()
+    b.start_analog()
+    reasons = []
+    exp_trims, exp_mask = expected_cal(model)
+    info = {"expected": exp_trims}
+    for slip in (1, 2, 3):
+        if await b.write(A_SLIP, slip):
+            reasons.append(f"SLIP write {slip} refused")
+        st, cycles = await b.run_training(0x110, limit_ns=1_000_000)
+        if st is None:
+            reasons.append(f"slip {slip}: calibration did not finish (hang)")
+            continue
+        c = b.codes()
+        info[f"trims_slip_{slip}"] = c["trims"]
+        if c["trims"] != exp_trims:
+            reasons.append(f"slip {slip}: trims {c['trims']} against the model's {exp_trims}")
+        if st["cal_fail"] != exp_mask or st["fail"]:
+            reasons.append(f"slip {slip}: calibration fail bits 0x{st['cal_fail']:x}, status fail {st['fail']}")
+    record("calibration_after_slip", reasons, info)
+
+
+@cocotb.test()
+async def case_training_twice(dut):
+    """Two whole trainings one after the other, the alignment word sent one bit into its period so that the first
+    training's slip is not a multiple of 4: the second calibration runs with that slip in place. The samplers' raw
+    offsets are calibration_offsets' (unequal trims, so that trims read from the wrong sampler's bits show). Both
+    trainings must end done without a failure, with the model's trims and the same codes."""
+    if os.environ.get("IGMARA_MODE") != "bench":
+        return
+    params, dfe = setup()
+    ts = params["trim_shift_v"]
+    span = max(ts) - min(ts)
+    model = lane_model(params, [0.35 * span / 2, -0.2 * span / 2, 0.05 * span / 2, -0.8 * span / 2])
+    b = Bench(dut, model)
+    b.align_phase = 1
+    await b.reset()
+    b.start_analog()
+    reasons = []
+    exp_trims, _ = expected_cal(model)
+    await b.write(A_DFE, dfe)
+    runs = []
+    for k in range(2):
+        st, cycles = await b.run_training(0x1F0)
+        if st is None:
+            reasons.append(f"training {k + 1} did not finish (hang)")
+            break
+        c = b.codes()
+        slip = await b.read_ok(A_SLIP)
+        runs.append({"trims": c["trims"], "vref": c["vref"], "dly": c["dly"], "slip": slip, "cycles": cycles})
+        if st["fail"] or st["timeout"] or not st["done"] or st["step_done"] != 15:
+            reasons.append(f"training {k + 1}: status {st}")
+        if c["trims"] != exp_trims:
+            reasons.append(f"training {k + 1}: trims {c['trims']} against the model's {exp_trims}")
+    if len(runs) == 2:
+        if runs[0]["slip"] % 4 == 0:
+            reasons.append(f"the first training's slip {runs[0]['slip']} is a multiple of 4: the case tests nothing")
+        if (runs[0]["vref"], runs[0]["dly"], runs[0]["slip"]) != (runs[1]["vref"], runs[1]["dly"], runs[1]["slip"]):
+            reasons.append(f"the two trainings differ: {runs[0]} and {runs[1]}")
+    record("training_twice", reasons, {"runs": runs})
+
+
+@cocotb.test()
+async def case_alignment_failure(dut):
+    """Alignment and check with DQ held low (no alignment word ever arrives): the align step fails, and the pins go
+    back to the codes from before the training with pat_sel 0."""
+    if os.environ.get("IGMARA_MODE") != "bench":
+        return
+    params, dfe = setup()
+    b = Bench(dut, lane_model(params))
+    b.silent = True
+    await b.reset()
+    b.start_analog()
+    reasons = []
+    await write_codes_before(b)
+    st, cycles = await b.run_training(0x1C0, limit_ns=1_000_000)   # align and check
+    if st is None:
+        reasons.append("alignment did not finish (hang)")
+    else:
+        if not (st["done"] and st["fail"] and st["step_fail"] == 0b0100 and not st["timeout"]):
+            reasons.append(f"status {st}: the align step's failure expected")
+        reasons += await restored_reasons(b, "after the alignment failure")
+    record("alignment_failure", reasons, {"cycles": cycles})
+
+
+@cocotb.test()
+async def case_calibration_noise(dut):
+    """Calibration with the model's noise above one trim step (1.5 steps rms, fixed-seed draws) and
+    calibration_offsets' raw offsets: no sampler fails, and every sampler's remaining offset (raw offset plus its
+    trim's shift) is within 2 sigma of 0, where a sampler read from another's bits would be tens of mV off."""
+    if os.environ.get("IGMARA_MODE") != "bench":
+        return
+    params, _ = setup()
+    ts = params["trim_shift_v"]
+    span = max(ts) - min(ts)
+    step = span / 30
+    sigma = 1.5 * step
+    offsets = [0.35 * span / 2, -0.2 * span / 2, 0.05 * span / 2, -0.8 * span / 2]
+    model = lane_model(params, offsets, noise_vrms=sigma)
+    b = Bench(dut, model, noise_seed=NOISE_SEED + 1)
+    await b.reset()
+    b.start_analog()
+    reasons = []
+    st, cycles = await b.run_training(0x110, limit_ns=1_000_000)
+    info = {"sigma_mv": round(1e3 * sigma, 3), "step_mv": round(1e3 * step, 3), "expected": trims_of(model)[0]}
+    if st is None:
+        reasons.append("calibration did not finish (hang)")
+    else:
+        c = b.codes()
+        resid = [offsets[k] + ts[c["trims"][k]] for k in range(4)]
+        info.update(trims=c["trims"], residual_mv=[round(1e3 * r, 3) for r in resid])
+        if st["fail"] or st["cal_fail"] or st["timeout"] or st["step_done"] != 1:
+            reasons.append(f"status {st}")
+        bad = [k for k in range(4) if abs(resid[k]) > 2 * sigma]
+        if bad:
+            reasons.append(f"samplers {bad}: remaining offsets {info['residual_mv']} mV, the bound is "
+                           f"{2e3 * sigma:.2f} mV (2 sigma)")
+        if c["cal"]:
+            reasons.append("cal left high")
+    record("calibration_noise_above_step", reasons, info)
+
+
+@cocotb.test()
+async def case_reset_mid_training(dut):
+    """rst_n asserted while the eye step runs: every register and pin back at its reset value, no training left
+    running, and a calibration afterwards runs normally."""
+    if os.environ.get("IGMARA_MODE") != "bench":
+        return
+    params, dfe = setup()
+    b = Bench(dut, lane_model(params))
+    await b.reset()
+    b.start_analog()
+    reasons = []
+    await b.write(A_DFE, dfe)
+    await write_codes_before(b)
+    await b.write(A_CTRL, 0x1F1)
+    await Timer(30_000, "ns")                    # past the calibration, inside the eye step
+    st = st_fields(await b.read_ok(A_STATUS))
+    if not (st["busy"] and st["step"] == 2):
+        reasons.append(f"status {st} before the reset: the eye step running expected")
+    b.silent = True                              # DQ low while the registers are read at rest
+    b.refresh()
+    await b.reset()
+    for a, want in RESET_VALUES.items():
+        v, e = await b.read(a)
+        if e or v != want:
+            reasons.append(f"after the reset 0x{a:03x} reads 0x{v:08x} (pslverr {e}), 0x{want:08x} expected")
+    for k in range(64):
+        v, e = await b.read(A_MAP + 4 * k)
+        if e or v:
+            reasons.append(f"after the reset map column {k} reads 0x{v:08x} (pslverr {e})")
+            break
+    c = b.codes()
+    want = {"vref": 28, "dly": 0, "dfe": 0, "trims": [16] * 4, "cal": 0, "pat": 0}
+    if c != want:
+        reasons.append(f"pins after the reset {c}, {want} expected")
+    b.silent = False
+    b.refresh()
+    st2, _ = await b.run_training(0x110, limit_ns=1_000_000)
+    if st2 is None or st2["fail"] or st2["timeout"] or st2["step_done"] != 1:
+        reasons.append(f"calibration after the reset: status {st2}")
+    record("reset_mid_training", reasons)
+
+
+@cocotb.test()
+async def case_apb_back_to_back(dut):
+    """APB transfers with no idle cycle between them (psel stays high, each setup phase straight after the previous
+    access phase): writes and reads alternating, a read straight after the write of the same register, a refused
+    transfer between two good ones, and reads of different registers in a row."""
+    if os.environ.get("IGMARA_MODE") != "bench":
+        return
+    params, _ = setup()
+    b = Bench(dut, lane_model(params))
+    b.silent = True
+    await b.reset()
+    b.start_analog()
+    reasons = []
+    seq = [(A_VREF, 0x11, 0, None), (A_VREF, None, 0, 0x11), (A_DLY, 0x22, 0, None), (A_TRIM, 0x01020304, 0, None),
+           (A_DLY, None, 0, 0x22), (A_TRIM, None, 0, 0x01020304), (0x3FC, 0x5, 1, None), (A_VREF, None, 0, 0x11),
+           (A_ID, None, 0, 0x49474D41), (A_SETTLE, None, 0, 0x00403410), (A_SLIP, 0x7, 0, None),
+           (A_SLIP, None, 0, 0x7), (0x00D, None, 1, None), (A_POINT, None, 0, 0x04000020), (A_VREF, 0x3A, 0, None),
+           (A_DLY, 0x05, 0, None), (A_VREF, None, 0, 0x3A), (A_DLY, None, 0, 0x05)]
+    got = []
+    for i, (a, data, want_err, want_val) in enumerate(seq):
+        val, err = await b.transfer(a, data, idle=(i == len(seq) - 1))
+        got.append((a, val, err))
+        if err != want_err:
+            reasons.append(f"transfer {i} (0x{a:03x}): pslverr {err}, {want_err} expected")
+        if want_val is not None and val != want_val:
+            reasons.append(f"transfer {i}: read 0x{a:03x} gave {val!r}, 0x{want_val:08x} expected")
+    c = b.codes()
+    if (c["vref"], c["dly"], c["trims"]) != (0x3A, 0x05, [4, 3, 2, 1]):
+        reasons.append(f"pins {c} after the transfers")
+    record("apb_back_to_back", reasons, {"transfers": len(seq)})
+
+
+@cocotb.test()
+async def case_training_calibration_fails(dut):
+    """A whole training (every step enabled) whose calibration can't succeed (calibration_cannot_succeed's
+    offsets): it stops after the calibration with that step's failure, no other step runs, no time-out, and the
+    pins go back to the codes from before it."""
+    if os.environ.get("IGMARA_MODE") != "bench":
+        return
+    params, dfe = setup()
+    ts = params["trim_shift_v"]
+    span = max(ts) - min(ts)
+    b = Bench(dut, lane_model(params, [0.0, -span, span, 0.0]), noise_seed=NOISE_SEED)
+    await b.reset()
+    b.start_analog()
+    reasons = []
+    await b.write(A_DFE, dfe)
+    await write_codes_before(b)
+    st, cycles = await b.run_training(0x1F0, limit_ns=1_000_000)
+    if st is None:
+        reasons.append("training did not finish (hang)")
+    else:
+        if not (st["done"] and st["fail"] and not st["timeout"] and st["step_done"] == 1 and st["step_fail"] == 1
+                and st["cal_fail"] == 0b0110):
+            reasons.append(f"status {st}: the calibration's failure (samplers 1 and 2) alone expected")
+        reasons += await restored_reasons(b, "after the failed calibration")
+    record("training_calibration_fails", reasons, {"cycles": cycles})
+
+
+@cocotb.test()
+async def case_no_eye_random_data(dut):
+    """A closed eye: the DRAM sends PRBS7 but every decision outside calibration is a random bit (fixed seed), so
+    the checker sees data, not a quiet line. The whole training must end with the eye step's failure (no eye), no
+    time-out, no passing point, and the pins back at the codes from before it."""
+    if os.environ.get("IGMARA_MODE") != "bench":
+        return
+    params, dfe = setup()
+    b = Bench(dut, lane_model(params), closed_seed=7)
+    await b.reset()
+    b.start_analog()
+    reasons = []
+    await b.write(A_DFE, dfe)
+    await write_codes_before(b)
+    st, cycles = await b.run_training(0x1F0)
+    if st is None:
+        reasons.append("training did not finish (hang)")
+    else:
+        if not (st["done"] and st["fail"] and st["step_fail"] == 0b0010 and not st["timeout"]):
+            reasons.append(f"status {st}: the eye step's failure expected")
+        (P, _), _ = await b.read_map()
+        if sum(map(sum, P)):
+            reasons.append(f"{sum(map(sum, P))} points pass on random decisions")
+        reasons += await restored_reasons(b, "after no eye")
+    record("no_eye_random_data", reasons, {"cycles": cycles})
+
+
+# ------------------------------------------------------------------------------------------------ sequencer items
+@cocotb.test()
+async def case_eye_minimum(dut):
+    """EYEMIN above the eye that the model gives (width 64 delay codes): the eye step fails with STATUS's eye-small
+    bit and no time-out, the map is complete, and the pins go back to the codes from before the training. Then
+    EYEMIN at the eye's own size (from the logic's map) passes the step."""
+    if os.environ.get("IGMARA_MODE") != "bench":
+        return
+    params, dfe = setup()
+    model = lane_model(params)
+    b = Bench(dut, model)
+    await b.reset()
+    b.start_analog()
+    reasons = []
+    info = {}
+    exp_trims, _ = trims_of(model)
+    await b.write(A_DFE, dfe)
+    await b.write(A_TRIM, exp_trims[0] | exp_trims[1] << 8 | exp_trims[2] << 16 | exp_trims[3] << 24)
+    await write_codes_before(b)
+    await b.write(A_TRIM, exp_trims[0] | exp_trims[1] << 8 | exp_trims[2] << 16 | exp_trims[3] << 24)
+    before = dict(CODES_BEFORE, trims=list(exp_trims))
+    if await b.write(A_EYEMIN, 64 | 1 << 8):
+        reasons.append("EYEMIN write refused")
+    st, cycles = await b.run_training(0x120)                        # the eye step alone
+    if st is None:
+        reasons.append("eye step did not finish (hang)")
+    else:
+        if not (st["done"] and st["fail"] and st["step_fail"] == 0b0010 and st["eye_small"] and not st["timeout"]):
+            reasons.append(f"status {st}: the eye step's failure on EYEMIN expected")
+        c = b.codes()
+        slip = await b.read_ok(A_SLIP)
+        got = {"vref": c["vref"], "dly": c["dly"], "trims": c["trims"], "slip": slip}
+        if got != before or c["cal"] or c["pat"]:
+            reasons.append(f"pins after the small eye {got} (cal {c['cal']}, pat_sel {c['pat']}), {before} expected")
+        (P, _), _ = await b.read_map()
+        size = measure.eye_size(P)
+        info["eye_size"] = size
+        if size is None:
+            reasons.append("no eye in the map")
+        else:
+            await b.write(A_EYEMIN, size[0] | size[1] << 8)
+            st2, _ = await b.run_training(0x120)
+            if st2 is None or st2["fail"] or st2["eye_small"] or st2["step_done"] != 0b0010:
+                reasons.append(f"EYEMIN at the eye's own size {size}: status {st2}")
+            await b.write(A_DLY, CODES_BEFORE["dly"])
+            await b.write(A_EYEMIN, (size[0] + 1) | size[1] << 8)
+            st3, _ = await b.run_training(0x120)
+            if st3 is None or not st3["eye_small"]:
+                reasons.append(f"EYEMIN one delay code above the eye's width: status {st3}")
+            await b.write(A_EYEMIN, size[0] | (size[1] + 1) << 8)
+            st4, _ = await b.run_training(0x120)
+            if st4 is None or not st4["eye_small"]:
+                reasons.append(f"EYEMIN one vref code above the eye's height: status {st4}")
+    await b.write(A_EYEMIN, RESET_VALUES[A_EYEMIN])
+    record("eye_minimum", reasons, info)
+
+
+@cocotb.test()
+async def case_abort(dut):
+    """ABORT written while the eye step runs: the training stops at once with aborted and fail, no time-out; the pins
+    go back to the codes from before it; ABORT is the one write accepted while training runs; a calibration
+    afterwards runs normally."""
+    if os.environ.get("IGMARA_MODE") != "bench":
+        return
+    params, dfe = setup()
+    b = Bench(dut, lane_model(params))
+    await b.reset()
+    b.start_analog()
+    reasons = []
+    await b.write(A_DFE, dfe)
+    await write_codes_before(b)
+    await b.write(A_CTRL, 0x1F1)
+    await Timer(30_000, "ns")
+    st = st_fields(await b.read_ok(A_STATUS))
+    if not (st["busy"] and st["step"] == 2):
+        reasons.append(f"status {st} before the abort: the eye step running expected")
+    if await b.write(A_ABORT, 1):
+        reasons.append("ABORT refused while training runs")
+    await Timer(100, "ns")
+    st = st_fields(await b.read_ok(A_STATUS))
+    if not (st["done"] and st["fail"] and st["aborted"] and not st["busy"] and not st["timeout"]):
+        reasons.append(f"status {st} after the abort")
+    reasons += await restored_reasons(b, "after the abort")
+    st2, _ = await b.run_training(0x110, limit_ns=1_000_000)
+    if st2 is None or st2["fail"] or st2["aborted"] or st2["step_done"] != 1:
+        reasons.append(f"calibration after the abort: status {st2}")
+    record("abort", reasons)
+
+
+@cocotb.test()
+async def case_alignment_not_unique(dut):
+    """Two winning slips: alignment alone at the model's centre finds slip w with the alignment word at phase 0; the
+    word is then sent at phase p0 = w - 4 (mod 16), so that slip 4 wins, and once slip 4 has been scored it moves to
+    phase p0 - 4, so that slip 8 matches every word too (slip + phase is constant). The align step must fail (no
+    unique winner: the sequencer counts two) and the pins go back to the codes from before it."""
+    if os.environ.get("IGMARA_MODE") != "bench":
+        return
+    params, dfe = setup()
+    b = Bench(dut, lane_model(params))
+    await b.reset()
+    b.start_analog()
+    reasons = []
+    info = {}
+    try:
+        v, d, trims = await manual_codes(b, params, dfe)
+        b.align_phase = 0
+        b.refresh()
+        st, _ = await b.run_training(0x140, limit_ns=1_000_000)   # align alone
+        if st is None or st["fail"]:
+            raise measure.MeasureError(f"alignment at phase 0: status {st}")
+        w = await b.read_ok(A_SLIP)
+        info["slip_phase_0"] = w
+        p0 = (w - 4) % 16
+        b.align_phase = p0
+        b.refresh()
+        await b.write(A_SLIP, CODES_BEFORE["slip"])
+        before = {"vref": v, "dly": d, "trims": list(trims), "slip": CODES_BEFORE["slip"]}
+        if await b.write(A_CTRL, 0x140 | 1):
+            raise measure.MeasureError("CTRL write to start the alignment answered pslverr")
+        seq = dut.u_logic.u_seq
+        for _ in range(20_000):
+            await RisingEdge(dut.clk)
+            if int(seq.slip.value) == 5:
+                break
+        else:
+            raise measure.MeasureError("the alignment never reached slip 5")
+        b.align_phase = (p0 - 4) % 16
+        b.refresh()
+        await First(RisingEdge(seq.done), Timer(1_000_000, "ns"))
+        info["winners"] = int(seq.nwin.value)      # slips with every word matched (the sequencer's count, at 2 max)
+        if info["winners"] != 2:
+            reasons.append(f"{info['winners']} winning slips counted, 2 expected (the case did not make two)")
+        st = st_fields(await b.read_ok(A_STATUS))
+        if not (st["done"] and st["fail"] and st["step_fail"] == 0b0100 and not st["timeout"]):
+            reasons.append(f"status {st}: the align step's failure (two winners) expected")
+        c = b.codes()
+        slip = await b.read_ok(A_SLIP)
+        got = {"vref": c["vref"], "dly": c["dly"], "trims": c["trims"], "slip": slip}
+        if got != before or c["pat"]:
+            reasons.append(f"pins {got} (pat_sel {c['pat']}) after the failure, {before} expected")
+    except measure.MeasureError as e:
+        reasons.append(str(e))
+    b.align_phase = 0
+    record("alignment_not_unique", reasons, info)
+
+
+@cocotb.test()
+async def case_fifo_flush(dut):
+    """FIFO's flush-now bit at the model's centre, the checker locked: the words stop for the flush and come back,
+    the FIFO never overflows, and the checker locks again after a resync with no error; a training with the flush
+    after each delay change turned off (FIFO 0) still ends done."""
+    if os.environ.get("IGMARA_MODE") != "bench":
+        return
+    params, dfe = setup()
+    b = Bench(dut, lane_model(params))
+    await b.reset()
+    b.start_analog()
+    reasons = []
+    try:
+        await manual_codes(b, params, dfe)
+        await Timer(2000, "ns")
+        await b.write(A_CTRL, 0x1000 | 0x1F0)
+        await Timer(1000, "ns")
+        flushes = 0
+        for _ in range(8):
+            await b.write(A_FIFO, 0x3)                        # flush now, keep the flush after each delay change
+            await RisingEdge(dut.clk)
+            seen = 0
+            for _ in range(64):
+                await RisingEdge(dut.clk)
+                if int(dut.u_logic.u_gearbox.flushing.value):
+                    seen += 1
+                elif seen:
+                    break
+            flushes += seen > 0
+            await Timer(200, "ns")
+        if flushes != 8:
+            reasons.append(f"{flushes} of 8 flushes seen")
+        await b.write(A_CTRL, 0x1000 | 0x1F0)
+        await Timer(1000, "ns")
+        await b.write(A_ERRCNT, 0)
+        await Timer(2000, "ns")
+        st = st_fields(await b.read_ok(A_STATUS))
+        e = await b.read_ok(A_ERRCNT)
+        w = await b.read_ok(A_WORDCNT)
+        if not st["locked"] or e or w < 200 or st["overflow"]:
+            reasons.append(f"after the flushes: locked {st['locked']}, {e} errors in {w} words, overflow "
+                           f"{st['overflow']}")
+        await b.write(A_FIFO, 0)
+        st2, _ = await b.run_training(0x1F0)
+        if st2 is None or st2["fail"] or st2["step_done"] != 15:
+            reasons.append(f"training without the flush: status {st2}")
+        await b.write(A_FIFO, 1)
+    except measure.MeasureError as e:
+        reasons.append(str(e))
+    record("fifo_flush", reasons)

@@ -5,13 +5,19 @@
    bits from the codes that the logic drives; cases: register reset values and read-back, the nominal training
    (trims, map and centre against the model), calibration with offsets inside the trim range and one that can't
    succeed, no eye, a time-out (no wclk), the eye step's time-out with accesses refused while training runs, planted
-   PRBS7 errors, alignment at each of 16 phases.
-2. the reset test: plain Icarus on rtl/bench/reset_tb.sv.
+   PRBS7 errors, alignment at each of 16 phases; calibration after a slip that is not a multiple of 4, two trainings
+   in a row, an alignment failure, calibration with noise above one trim step, reset mid-training, back-to-back APB
+   transfers, a whole training whose calibration can't succeed, a closed eye on random decisions.
+   The nominal and calibration cases draw the model's noise and jitter from a fixed-seed generator.
+2. the reset test: plain Icarus on rtl/bench/reset_tb.sv (every output at three instants in and after reset, and
+   through two rounds of APB reads of every register and map entry, the word unknown until wclk starts).
 Prints each failing case with its reason, then `failures = N`, `cases = N` and `unknown_outputs = N`. Exits non-zero
 only when it cannot run (a tool or file missing, the simulation crashed, a case that never reported, no reset-test
 figure).
 
-Options: --params P.json (default model/params/tt.json), --dfe CODE (default: the budget's code on the model).
+Development only (refused when $SIGNOFF_DIR is set, i.e. under signoff, which runs the bench as committed):
+--params P.json (default model/params/tt.json), --dfe CODE (default: the budget's code on the model), and the
+environment's IGMARA_WCLK_PHASE (ps: another phase of wclk to clk than the bench's 1300).
 Work files go to $SIGNOFF_DIR, else a temporary folder: the simulator's log is cocotb_bench.log there.
 """
 
@@ -32,7 +38,13 @@ sys.path.insert(0, ROOT)
 CASES = (["register_reset", "register_readback", "nominal_training", "calibration_offsets",
           "calibration_cannot_succeed", "no_eye", "timeout_no_wclk", "timeout_eye_step",
           "prbs_errors_planted"]
-         + [f"alignment_phase_{k}" for k in range(16)] + ["alignment_slip_follows_phase"])
+         + [f"alignment_phase_{k}" for k in range(16)] + ["alignment_slip_follows_phase"]
+         + ["calibration_after_slip", "training_twice", "alignment_failure", "calibration_noise_above_step",
+            "reset_mid_training", "apb_back_to_back", "training_calibration_fails", "no_eye_random_data",
+            "eye_minimum", "abort", "alignment_not_unique", "fifo_flush"])
+
+
+RESET_READS = 2 * (17 + 64)    # the reset test's APB reads: registers 0x000..0x040 and the 64 map entries, twice
 
 
 class BenchError(Exception):
@@ -61,7 +73,10 @@ def run_cocotb(workdir, params_path, dfe, mode, extra=None, testcase=None):
     runner = get_runner("icarus")
     build = os.path.join(workdir, "sim_build")
     # IGMARA_WCLK_PHASE (ps, development only): another phase of wclk to clk than the bench's 1300 ps
-    params = {"WCLK_PHASE": int(os.environ["IGMARA_WCLK_PHASE"])} if os.environ.get("IGMARA_WCLK_PHASE") else {}
+    phase = os.environ.get("IGMARA_WCLK_PHASE")
+    if phase and os.environ.get("SIGNOFF_DIR"):
+        raise BenchError("IGMARA_WCLK_PHASE is a development switch, refused under signoff ($SIGNOFF_DIR is set)")
+    params = {"WCLK_PHASE": int(phase)} if phase else {}
     runner.build(sources=rtl_sources() + [os.path.join(HERE, "tb_igmara.sv")], hdl_toplevel="tb_igmara",
                  build_args=["-g2012"], build_dir=build, always=True, parameters=params,
                  log_file=os.path.join(workdir, f"build_{mode}.log"))
@@ -91,6 +106,9 @@ def reset_test(workdir):
     m = re.findall(r"^unknown_outputs = (\d+)$", p.stdout, re.M)
     if p.returncode or len(m) != 1:
         raise BenchError(f"reset test gave no unknown_outputs figure (exit {p.returncode}): {p.stdout[-500:]}")
+    r = re.findall(r"^reads_checked = (\d+)$", p.stdout, re.M)
+    if r != [str(RESET_READS)]:
+        raise BenchError(f"reset test made {r or 'no'} APB reads, {RESET_READS} expected: {p.stdout[-500:]}")
     return int(m[0]), p.stdout
 
 
@@ -109,9 +127,17 @@ def read_results(path):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--params", default=os.path.join(ROOT, "model", "params", "tt.json"))
-    ap.add_argument("--dfe", type=int, default=None)
+    ap.add_argument("--params", default=None, help="development only: model parameters (default model/params/tt.json)")
+    ap.add_argument("--dfe", type=int, default=None, help="development only: the DFE code (default: the budget's)")
     a = ap.parse_args(argv)
+    dev = [n for n, used in (("--params", a.params is not None), ("--dfe", a.dfe is not None),
+                             ("IGMARA_WCLK_PHASE", bool(os.environ.get("IGMARA_WCLK_PHASE")))) if used]
+    if os.environ.get("SIGNOFF_DIR") and dev:
+        print(f"bench logic cannot run: development switches refused under signoff ($SIGNOFF_DIR is set): "
+              f"{', '.join(dev)}", file=sys.stderr)
+        return 2
+    if a.params is None:
+        a.params = os.path.join(ROOT, "model", "params", "tt.json")
     t0 = time.time()
     workdir = os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="igmara_logic_")
     os.makedirs(workdir, exist_ok=True)

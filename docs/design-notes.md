@@ -281,3 +281,22 @@ Each entry is written out with its figures in the block's record (docs/notes/); 
   a UI on the model's delays, -7.1 / -25.1 / -6.7 (41 / 23 / 51). The codes within 20 ps are 41..42, 24..25 and
   50..52. Next: a delay range of at least 2 UI at ff, or a centre rule with a time scale from outside the map; and
   one definition of the eye's centre for the training and the figure (the DFE's part alone is -20 ps at ss).
+  model as committed.
+- **logic_failures, attempt 1 (`signoff sim signoff/igmara.toml logic --corner tt -j 2`, rtl/ as at c38f9f6,
+  2026-12-21; best figure 1 case of 38).** The nominal training now draws the model's noise (noise_vrms 0.18 mV) and
+  jitter (jitter_rms_s 5 ps) from a fixed-seed generator, as the logic's bench asks. The training ends done with the
+  model's trims (18 x 4), codes 26 / 42, slip 8 and 0 PRBS7 errors in 52 400 bits after it; the logic's map equals
+  the bench's own noisy decisions at every point (exact). The one miss is the map against the model's noiseless
+  worst-case margin_map: 18 of its 1510 passing points, all at the eye's edges (e.g. vref 11 at delay 53, 12 at
+  15, 15 at 16 and 54), fail in the logic's map (1559 passes), where the comparison asks that every worst-case pass
+  also pass. A point on the worst case's edge has next to no margin, so the model's own noise fails it on some of
+  its 512 bits. Not eased here: the comparison (MAP_TOL and compare_to_worst_case) is being reworked with the
+  model's far tail; the case stays in as the bench's listed miss. Next: that comparison with a noise allowance
+  taken from the model's stated noise and jitter (or the worst case computed with them), then this case again.
+- **setup_slack_slow, attempt 1 (`signoff sim signoff/igmara.toml flow --corner tt -j 2`, rtl/ at c38f9f6, flow/
+  at 591ba61, 2026-12-21; best figure -0.0461 ns, met at 0.1144 ns before the registered APB read word).** With
+  prdata, pready and pslverr from flip-flops (one wait state), the read word's flip-flops take the address decode
+  of the error test and its 32-bit select in the same cycle: paddr_q[4] to prdata[15], 7.6 ns of path, -0.046 ns
+  (the one violating endpoint). Every other figure met (hold 0.3309 / 0.1066 ns, fast setup 2.2135 ns, 0 route and
+  0 antenna violations, check_setup clean at both corners). Next: the error test's address part registered at the
+  setup phase's end (docs/notes/flow.md, "Run after the registered APB read word").
