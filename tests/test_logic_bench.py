@@ -259,6 +259,34 @@ def test_compare_to_worst_case():
     assert measure.compare_to_worst_case(rect(12, 21, 6, 9), worst, 3, 3) == []
 
 
+def test_erode_by_the_reach_of_noise_and_jitter():
+    worst = rect(12, 20, 6, 19)                       # vref 12..20, delay 6..19
+    t = [10e-12 * d for d in range(64)]               # 10 ps a delay code
+    v = [0.005 * c for c in range(64)]                # 5 mV a vref code
+    # 25 ps of jitter reach takes 2 codes off each delay edge, 6 mV of noise reach 1 code off each vref edge
+    assert measure.erode(worst, t, 25e-12, v, 6e-3) == rect(13, 19, 8, 17)
+    # delay and vref apart: each reach acts on its own axis only
+    assert measure.erode(worst, t, 25e-12, v, 0.0) == rect(12, 20, 8, 17)
+    assert measure.erode(worst, t, 0.0, v, 11e-3) == rect(14, 18, 6, 19)
+    # the reach goes by the delay table's times, not by codes: codes 17 and 18 moved to 155 and 156 ps keep code 18
+    # (its neighbours within 35 ps are 13..19) while 19 (190 ps) reaches 20..22; at the low edge 35 ps is 3 codes
+    t2 = list(t)
+    t2[17], t2[18] = 155e-12, 156e-12
+    assert measure.erode(worst, t2, 35e-12, v, 0.0) == rect(12, 20, 9, 18)
+    assert measure.erode(worst, t2, 0.0, None, 0.0) == worst
+    # an eroded map must still be covered by the map it came from, never the reverse
+    assert measure.compare_to_worst_case(worst, measure.erode(worst, t, 25e-12, v, 6e-3)) == []
+    assert measure.compare_to_worst_case(measure.erode(worst, t, 25e-12, v, 6e-3), worst) != []
+    for bad in (dict(dly_t=t[:63]), dict(dly_t=t[:63] + [float("nan")]), dict(t_reach=-1e-12),
+                dict(vref_v=v[:10]), dict(v_reach=-1.0)):
+        kw = dict(dly_t=t, t_reach=25e-12, vref_v=v, v_reach=6e-3)
+        kw.update(bad)
+        with pytest.raises(MeasureError):
+            measure.erode(worst, **kw)
+    with pytest.raises(MeasureError):
+        measure.erode([[0] * 64], t, 0.0)
+
+
 def test_worst_case_excess():
     worst = rect(12, 20, 6, 9)
     assert measure.worst_case_excess(rect(8, 21, 5, 9), worst) == {"vref_low": 4, "vref_high": 1, "dly_low": 1,

@@ -48,6 +48,9 @@ CENTRE_TOL = 3                 # codes: trained centre against the model's centr
 AFTER_WORDS = 2048             # words counted by the live checker after training (32768 bits)
 APB_WAIT = 4                   # clk cycles an access phase may last (wait states) before the bench gives up
 NOISE_SEED = 2026              # the model's noise and jitter in the nominal and calibration cases (numpy generator)
+NOISE_REACH = 6                # sigma of the drawn jitter and noise by which the noiseless worst-case map is eroded
+                               # before a noisy map must cover it (measure.erode): a 6-sigma excursion has a chance of
+                               # 2e-9 a bit, far below one over the bits that the raster takes at all its points
 
 
 def st_fields(s):
@@ -309,8 +312,12 @@ def check_nominal(out, params, dfe, side):
     # against the model's worst-case map, separately: it must lie inside the PRBS7 map
     mm = margin_map(model, dfe, exp_trims)
     W = [[int(mm[v][d]) for d in range(64)] for v in range(64)]
-    cmp = measure.compare_to_worst_case(out["map"], W, MAP_TOL, MAP_TOL)
     out["worst_case_excess"] = measure.worst_case_excess(out["map"], W)
+    if side.rng is not None:
+        # the bench drew the model's noise and jitter: a worst-case pass must survive NOISE_REACH sigma of them
+        W = measure.erode(W, model.delay.mean(axis=1), NOISE_REACH * model.p["jitter_rms_s"], model.vref,
+                          NOISE_REACH * model.p["noise_vrms"])
+    cmp = measure.compare_to_worst_case(out["map"], W, MAP_TOL, MAP_TOL)
     if cmp:
         reasons.append(f"map against the model's margin_map: {'; '.join(cmp[:4])}"
                        + (f" (+{len(cmp) - 4} more)" if len(cmp) > 4 else ""))

@@ -169,6 +169,24 @@ def compare_to_worst_case(got, worst, vtol=None, dtol=None):
     return out
 
 
+def erode(P, dly_t, t_reach, vref_v=None, v_reach=0.0):
+    """A pass map narrowed by the reach of the noise and jitter that a bench draws: a point stays a pass only when
+    every point whose delay (dly_t[d], s, the strobe delay of each code) lies within t_reach of its own, at every
+    vref whose level (vref_v[v], V) lies within v_reach of its own, passes too. A noiseless worst-case map eroded
+    by a few sigma of the drawn jitter and noise is what a map measured with that noise must still cover. dly_t
+    and vref_v must hold 64 finite values; a negative reach is refused. Returns a new 64 x 64 map of 0/1."""
+    _check_map(P)
+    t = [float(x) for x in dly_t]
+    v = [float(x) for x in (range(N) if vref_v is None else vref_v)]
+    if len(t) != N or len(v) != N or any(x != x or abs(x) == float("inf") for x in t + v):
+        raise MeasureError("erode: 64 finite delays and 64 finite vref levels are needed")
+    if not (t_reach >= 0 and v_reach >= 0):
+        raise MeasureError(f"erode: reach {t_reach!r} s / {v_reach!r} V is not a non-negative number")
+    nd = [[e for e in range(N) if abs(t[e] - t[d]) <= t_reach] for d in range(N)]
+    nv = [[w for w in range(N) if abs(v[w] - v[u]) <= v_reach] for u in range(N)]
+    return [[int(all(P[w][e] for w in nv[u] for e in nd[d])) for d in range(N)] for u in range(N)]
+
+
 def worst_case_excess(got, worst):
     """How far a PRBS7 map reaches beyond a worst-case map, in codes: {"vref_low", "vref_high"} the largest over the
     columns where both pass (the worst case's low edge less the map's, the map's high edge less the worst case's),

@@ -293,6 +293,11 @@ Each entry is written out with its figures in the block's record (docs/notes/); 
   its 512 bits. Not eased here: the comparison (MAP_TOL and compare_to_worst_case) is being reworked with the
   model's far tail; the case stays in as the bench's listed miss. Next: that comparison with a noise allowance
   taken from the model's stated noise and jitter (or the worst case computed with them), then this case again.
+  Met since: the noiseless worst case is eroded by 6 sigma of the drawn jitter and noise (rtl/bench/measure.py
+  erode: a point stays a pass only when every delay code within 30 ps and every vref within 1.1 mV passes too;
+  a 6-sigma excursion has a chance of 2e-9 a bit against the raster's 2.1 million bits) before the noisy map must
+  cover it. `signoff sim signoff/igmara.toml logic --corner tt -j 1` on the merged tree (model/params/tt.json as
+  at 2bba058), 2026-12-21: failures 0, cases 38, unknown_outputs 0.
 - **setup_slack_slow, attempt 1 (`signoff sim signoff/igmara.toml flow --corner tt -j 2`, rtl/ at c38f9f6, flow/
   at 591ba61, 2026-12-21; best figure -0.0461 ns, met at 0.1144 ns before the registered APB read word).** With
   prdata, pready and pslverr from flip-flops (one wait state), the read word's flip-flops take the address decode
