@@ -60,8 +60,9 @@ def prbs_bits(n):
     return stimulus.prbs7(PRBS_SEED, n)
 
 
-def stimuli(vdd2, data, t_end=None):
-    """PWL sources: DQ data (idle low before T_START, then `data`, then its last level held), DQS_t/DQS_c (a 1 GHz
+def stimuli(vdd2, data, t_end=None, idle=0):
+    """PWL sources: DQ data (idle at `idle`, low by default, before T_START and from the operating point on, then
+    `data`, then its last level held), DQS_t/DQS_c (a 1 GHz
     clock from t = 0, an edge at every bit boundary of the data: edge-aligned, running on to t_end when given, past
     the data), all at the pre-drivers' inputs through R_SRC. Returns the sources and the whole sent sequence (idle
     bits first: sent bit n launches at T0 + n UI).
@@ -71,7 +72,9 @@ def stimuli(vdd2, data, t_end=None):
     after its section; behind a channel with 2 ns more delay (a development lane on stand-ins) demux12's word
     boundary fell 4 bits later, the word holding the section's last bits needed the strobe after its end, and the
     run failed its coverage check (the project's channel had passed by its word boundary)."""
-    dq = [0] * n_idle() + list(data)
+    if idle not in (0, 1) or isinstance(idle, bool):
+        raise LaneError(f"idle level {idle!r}: 0 or 1")
+    dq = [idle] * n_idle() + list(data)
     n_clk = len(dq) if t_end is None else max(len(dq), int(math.ceil((t_end - T0) / UI)))
     clk = [1 - (k % 2) for k in range(n_clk)]
     src = [pwl_source("Vdin", "din_dq", stimulus.pwl(dq, UI, T_EDGE, 0.0, vdd2, T0)),
@@ -156,11 +159,12 @@ RX_PORTS = ("vdd vddq 0 dq dqs_t dqs_c odt_en rstb cal vr5 vr4 vr3 vr2 vr1 vr0 d
 LOGIC_LOAD = "\n".join([f"Cl_w{k} w{k} 0 5f" for k in range(8)] + ["Cl_wclk wclk 0 10f"])
 
 
-def lane_deck(r, codes, data, t_end):
+def lane_deck(r, codes, data, t_end, idle=0):
     """The whole-lane deck: links, receiver, codes, the transient with the lane's run-time settings (RUN_SETTINGS),
-    and the waveform file lane.txt (LANE_VECTORS). Returns (body, sent bits)."""
+    and the waveform file lane.txt (LANE_VECTORS); the DQ driver at `idle` through the operating point and the idle
+    bits (stimuli). Returns (body, sent bits)."""
     s = RUN_SETTINGS
-    src, dq = stimuli(r.vdd2, data, t_end)
+    src, dq = stimuli(r.vdd2, data, t_end, idle)
     save = f"save {' '.join(SAVE_VECTORS)}\n"
     body = f"""{supplies(r)}
 .param vdd2={r.vdd2}

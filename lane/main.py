@@ -9,10 +9,13 @@ import sys
 import lane
 from lane import LaneError, capture as cap
 from lane.decks import CELLS, MIN_BITS, UI, lane_deck, lane_t_end, prbs_data
-from lane.margin import MARGIN_BOUND, MAX_JOBS, margin_drain, margin_search, model_error_pct, run_margin_batch
+from concurrent.futures import ThreadPoolExecutor
+
+from lane.margin import (H_BOUND, H_TOL, MARGIN_BOUND, MAX_JOBS, Slots, delay_shift, edge_errors, horizontal_pattern,
+                         margin_drain, margin_search, model_error_pct, row_edges, run_margin_batch)
 from lane.prbs import analyse_prbs, read_lane
 from lane.runner import Runner, strip_cells
-from lane.stage import _field, dev_stage, ideal_margin_mv, model_stage
+from lane.stage import _field, dev_stage, ideal_edges, model_stage
 
 DEV_FLAGS = ("standin", "codes", "edges", "margin_mv", "aperture_ps", "header", "netlist", "dir", "jobs", "bits",
              "prbs_only")
@@ -58,10 +61,22 @@ def supply(name):
 
 
 def default_jobs():
+    """Most ngspice runs at once: the cores this process may use, at most MAX_JOBS, and at most $LANE_JOBS when it
+    is set (a machine shared with other work; the rounds and their codes do not depend on it). A $LANE_JOBS that is
+    not a whole number of at least 1 fails."""
     try:
         n = len(os.sched_getaffinity(0))
     except AttributeError:
         n = os.cpu_count() or 1
+    cap = os.environ.get("LANE_JOBS")
+    if cap is not None and cap.strip() != "":
+        try:
+            c = int(cap)
+        except ValueError as e:
+            raise LaneError(f"$LANE_JOBS = {cap!r} is not a whole number") from e
+        if c < 1:
+            raise LaneError(f"$LANE_JOBS = {cap!r}: at least 1")
+        n = min(n, c)
     return max(1, min(MAX_JOBS, n))
 
 
@@ -158,12 +173,16 @@ def main(argv=None):
             raise LaneError("not measured: " + "; ".join(missing))
         return 0
 
-    # 3. the margin search near the model's predicted edges, at the PRBS run's alignment; each run as long as the
+    # 3. the margin search near the model's predicted edges and the horizontal check at the trained vref, side by
+    # side (at most `jobs` ngspice runs at once between them), at the PRBS run's alignment; each run as long as the
     # PRBS run's measured pad delay and latency need (margin_drain)
     pe = stage["predicted_edges"]
     drain = margin_drain(res["pad_delay"], res["latency"])
     print(f"note: margin runs end {drain * 1e9:.1f} ns after their last data bit (pad delay and latency of the PRBS "
           "run, the logic's hold, 0.5 ns spare, to a whole UI)")
+    slots = Slots(jobs)
+    r.hmargin_log = {}
+    params = stage.get("params")
 
     def report(key):
         # each run's result printed as soon as it is judged
@@ -173,14 +192,57 @@ def main(argv=None):
         print(f"margin_{side}_c{c}_vref_mv = {m['vref_v'] * 1e3:.2f}", flush=True)
         print(f"margin_{side}_c{c}_errors = {m['errors']}", flush=True)
 
+    def hreport(key):
+        side, c = key
+        m = r.hmargin_log[key]
+        print(f"hmargin_{side}_d{c}_pass = {int(m['errors'] == 0)}", flush=True)
+        print(f"hmargin_{side}_d{c}_errors = {m['errors']}", flush=True)
+        print(f"note: horizontal run {side} delay code {c}: the model's \"{m['pattern']}\" pattern at that delay, "
+              f"{m['bits']} bits, {m['cpu_s']:.0f} CPU s", flush=True)
+
     def batch(b):
         progress(f"margin search: a round of {len(b)} runs ({', '.join(f'{s} {c}' for s, c in b)}), at most "
-                 f"{MARGIN_BOUND} runs in all, {min(jobs, len(b))} at once")
+                 f"{MARGIN_BOUND} runs in all, {slots.n} at once with the horizontal check")
         return run_margin_batch(r, codes, stage["worst_patterns"], res["align"], res["edges"][0], b, jobs, drain,
-                                report)
+                                report, slots=slots)
 
-    edges, tested, runs = margin_search(batch, {"low": pe["low_code"], "high": pe["high_code"]}, codes["vref"],
-                                        MARGIN_BOUND, MAX_JOBS)
+    def vertical():
+        return margin_search(batch, {"low": pe["low_code"], "high": pe["high_code"]}, codes["vref"],
+                             MARGIN_BOUND, MAX_JOBS)
+
+    hm = None
+    if params is not None:
+        from model.pd_model import LaneModel
+        hm = LaneModel(params, race=True)
+        h_lo, h_hi = row_edges(stage["map"], codes["vref"], codes["dly"])
+        delays = _field(params, "strobe_delay_s")
+
+        def plan(key):
+            side, c = key
+            pat = horizontal_pattern(hm, codes["vref"], c, codes["dfe"], codes["trim"], codes["dly"])
+            return f"hmargin_{side}_{c}", "dly", pat, delay_shift(delays, c, codes["dly"]), H_TOL
+
+        def hbatch(b):
+            progress(f"horizontal check: a round of {len(b)} runs ({', '.join(f'{s} {c}' for s, c in b)}) at vref "
+                     f"code {codes['vref']}, at most {H_BOUND} runs in all")
+            return run_margin_batch(r, codes, stage["worst_patterns"], res["align"], res["edges"][0], b, jobs, drain,
+                                    hreport, plan=plan, slots=slots)
+
+        def horizontal():
+            return margin_search(hbatch, {"low": h_lo, "high": h_hi}, codes["dly"], H_BOUND, MAX_JOBS)
+
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        fv = ex.submit(vertical)
+        fh = ex.submit(horizontal) if hm is not None else None
+        hres, herr = None, None
+        if fh is not None:
+            try:
+                hres = fh.result()
+            except (LaneError, cap.CaptureError) as e:
+                # no row reads the horizontal check: a run of it that fails is named, and the rows stand
+                herr = e
+        edges, tested, runs = fv.result()
+
     print(f"note: margin search {runs} runs (bound {MARGIN_BOUND}), rounds of up to {MAX_JOBS}, {jobs} at once; "
           "bits and CPU s a run "
           + ", ".join(f"{s} {c}: {m['bits']}, {m['cpu_s']:.0f}" for (s, c), m in sorted(r.margin_log.items())))
@@ -192,22 +254,70 @@ def main(argv=None):
         print(f"lane: model_error_pct not measured: margin edges not found within {MARGIN_BOUND} runs: {edges}",
               file=sys.stderr)
     else:
-        tr_mv = (r.margin_log[("high", edges["high"])]["vref_v"] - r.margin_log[("low", edges["low"])]["vref_v"]) * 1e3
+        tr_lo = r.margin_log[("low", edges["low"])]["vref_v"] * 1e3
+        tr_hi = r.margin_log[("high", edges["high"])]["vref_v"] * 1e3
+        tr_mv = tr_hi - tr_lo
         print(f"margin_low_code = {edges['low']}")
         print(f"margin_high_code = {edges['high']}")
+        print(f"margin_tr_low_mv = {tr_lo:.2f}")
+        print(f"margin_tr_high_mv = {tr_hi:.2f}")
         print(f"margin_tr_mv = {tr_mv:.2f}")
         mv = pe["margin_mv"]
         if math.isfinite(mv):
             print(f"margin_model_mv = {mv:.2f}")
-            print(f"model_error_pct = {model_error_pct(mv, tr_mv):.2f}")
+            print(f"model_error_span_pct = {model_error_pct(mv, tr_mv):.2f}")
+        if params is not None:
+            vref_v = _field(params, "vref_v")
+            m_lo, m_hi = vref_v[pe["low_code"]] * 1e3, vref_v[pe["high_code"]] * 1e3
+            e_lo, e_hi, pct = edge_errors(m_lo, m_hi, tr_lo, tr_hi)
+            print(f"margin_model_low_code = {pe['low_code']}")
+            print(f"margin_model_high_code = {pe['high_code']}")
+            print(f"margin_model_low_mv = {m_lo:.2f}")
+            print(f"margin_model_high_mv = {m_hi:.2f}")
+            print(f"model_error_low_mv = {e_lo:.2f}")
+            print(f"model_error_high_mv = {e_hi:.2f}")
+            print(f"model_error_pct = {pct:.2f}")
+            i_lo, i_hi, i_lo_mv, i_hi_mv = ideal_edges(stage)
+            ie_lo, ie_hi, ipct = edge_errors(i_lo_mv, i_hi_mv, tr_lo, tr_hi)
+            print(f"margin_model_ideal_low_code = {i_lo}")
+            print(f"margin_model_ideal_high_code = {i_hi}")
+            print(f"margin_model_ideal_mv = {i_hi_mv - i_lo_mv:.2f}")
+            print(f"model_error_ideal_low_mv = {ie_lo:.2f}")
+            print(f"model_error_ideal_high_mv = {ie_hi:.2f}")
+            print(f"model_error_ideal_pct = {ipct:.2f}")
         else:
-            missing.append("model_error_pct (development run: no model margin)")
-        if stage.get("params") is not None:
-            ideal = ideal_margin_mv(stage)
-            print(f"margin_model_ideal_mv = {ideal:.2f}")
-            print(f"model_error_ideal_pct = {model_error_pct(ideal, tr_mv):.2f}")
+            missing.append("model_error_pct and model_error_ideal_pct (development run: no model's edges in mV)")
+    if herr is not None:
+        print(f"lane: the horizontal check not measured: {herr}", file=sys.stderr)
+    elif hres is None:
+        missing.append("the horizontal check (development run: no model)")
+    else:
+        hedges, _, hruns = hres
+        print(f"note: horizontal check {hruns} runs (bound {H_BOUND}) at vref code {codes['vref']}; bits and CPU s a "
+              "run " + ", ".join(f"{s} {c}: {m['bits']}, {m['cpu_s']:.0f}" for (s, c), m in
+                                 sorted(r.hmargin_log.items())))
+        print(f"hmargin_runs = {hruns}")
+        print(f"hmargin_cpu_s = {sum(m['cpu_s'] for m in r.hmargin_log.values()):.0f}")
+        print(f"hmargin_model_low_dly_code = {h_lo}")
+        print(f"hmargin_model_high_dly_code = {h_hi}")
+        print(f"hmargin_model_ps = {delay_shift(delays, h_hi, h_lo) * 1e12:.1f}")
+        if hedges["low"] is None or hedges["high"] is None:
+            # no row reads it: named on stderr, the lane's rows stand
+            print(f"lane: the horizontal check not measured: delay edges not found within {H_BOUND} runs: {hedges}",
+                  file=sys.stderr)
         else:
-            missing.append("model_error_ideal_pct (development run: no model)")
+            print(f"hmargin_tr_low_dly_code = {hedges['low']}")
+            print(f"hmargin_tr_high_dly_code = {hedges['high']}")
+            tr_ps = delay_shift(delays, hedges["high"], hedges["low"]) * 1e12
+            print(f"hmargin_tr_ps = {tr_ps:.1f}")
+            el = delay_shift(delays, h_lo, hedges["low"]) * 1e12
+            eh = delay_shift(delays, h_hi, hedges["high"]) * 1e12
+            print(f"hmargin_error_low_codes = {h_lo - hedges['low']}")
+            print(f"hmargin_error_high_codes = {h_hi - hedges['high']}")
+            print(f"hmargin_error_low_ps = {el:.1f}")
+            print(f"hmargin_error_high_ps = {eh:.1f}")
+            if tr_ps > 0:
+                print(f"hmargin_error_pct = {max(abs(el), abs(eh)) / tr_ps * 100:.2f}")
     if missing:
         raise LaneError("not measured: " + "; ".join(missing))
     return 0

@@ -10,7 +10,7 @@ import numpy as np
 
 from lane import LaneError
 from lane.decks import PRBS_PERIOD, check_codes, prbs_bits
-from lane.margin import MARGIN_BLOCK, margin_block, passing_run
+from lane.margin import margin_block, passing_run
 from lane.runner import ROOT
 
 TRAIN = os.path.join(ROOT, "rtl", "bench", "train.py")
@@ -60,12 +60,17 @@ def model_stage(r, rundir):
     return check_stage(run_stage(r, rundir, training()))
 
 
+DEV_PATTERN_LEN = 33     # the development patterns' length, the model's (13 enumerated bits after 20 of far tail)
+DEV_ENUM = 13
+
+
 def dev_stage(a):
     """Development only: the codes given on the command line in place of the model stage, with the predicted
     edges (--edges) as the margin search's starting points (default: vref code -8 and +8) and, as worst-case
-    patterns laid out as the model's (the decided bit second last, one pre-cursor after it), 17 bits of PRBS7: its
-    run of seven 1s and the lone 0 after it (the high 0 that sets the lowest passing vref), and its run of six 0s and
-    the 1 after it (the low 1 that sets the highest)."""
+    patterns laid out as the model's (33 bits: 20 of the far tail's bit, then 13 enumerated bits with the decided
+    bit second last, one pre-cursor after it), 13 bits of PRBS7: its run of seven 1s and the lone 0 after it (the
+    high 0 that sets the lowest passing vref) after 1s, and its run of six 0s and the 1 after it (the low 1 that
+    sets the highest) after 0s."""
     x = [int(s) for s in a.codes.split(",")]
     if len(x) == 4:
         codes = dict(vref=x[0], dly=x[1], dfe=x[2], trim=[x[3]] * 4)
@@ -82,20 +87,29 @@ def dev_stage(a):
     s = "".join(map(str, p))
     i1, i0 = s.index("1111111", 16), s.index("1000000", 16) + 1
     lo0, hi1 = i1 + 7, i0 + 6          # the decided bits: the 0 after the seven 1s, the 1 after the six 0s
-    b = MARGIN_BLOCK - 2
+    b = DEV_ENUM - 2
+    pad = DEV_PATTERN_LEN - DEV_ENUM
     return dict(codes=codes, figures={}, params=None,
                 predicted_edges=dict(low_code=lo, high_code=hi,
                                      margin_mv=a.margin_mv if a.margin_mv is not None else float("nan")),
-                worst_patterns=dict(lower=p[lo0 - b:lo0 + 2], upper=p[hi1 - b:hi1 + 2], lower_at=[b], upper_at=[b]))
+                worst_patterns=dict(lower=[1] * pad + p[lo0 - b:lo0 + 2], upper=[0] * pad + p[hi1 - b:hi1 + 2],
+                                    lower_at=[pad + b], upper_at=[pad + b]))
 
 
-def ideal_margin_mv(stage):
+def ideal_edges(stage):
     """The memoryless (ideal-DFE) model's vertical margin at the trained delay: the run of passing vref codes of
-    its margin map's column that holds the trained vref code, highest less lowest vref (mV)."""
+    its margin map's column that holds the trained vref code: (lowest code, highest code, its lowest and highest
+    vref in mV)."""
     from model.pd_model import LaneModel
     c = stage["codes"]
     m = LaneModel(stage["params"], race=False)
     col = np.asarray(m.margin_map(c["dfe"], c["trim"]))[:, c["dly"]]
     lo, hi = passing_run(col, c["vref"])
     vref = _field(stage["params"], "vref_v")
-    return (vref[hi] - vref[lo]) * 1e3
+    return lo, hi, vref[lo] * 1e3, vref[hi] * 1e3
+
+
+def ideal_margin_mv(stage):
+    """The memoryless model's vertical margin at the trained delay (ideal_edges): highest less lowest vref (mV)."""
+    _, _, lo_mv, hi_mv = ideal_edges(stage)
+    return hi_mv - lo_mv

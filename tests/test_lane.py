@@ -153,12 +153,14 @@ def test_development_codes_four_or_seven():
     assert st["codes"]["trim"] == [17, 16, 18, 15]
     assert (st["predicted_edges"]["low_code"], st["predicted_edges"]["high_code"]) == (24, 40)
     wp = st["worst_patterns"]
-    # laid out as the model's: 17 bits, the decided bit second last; lower: seven 1s then the decided 0
-    assert wp["lower_at"] == wp["upper_at"] == [15] and len(wp["lower"]) == len(wp["upper"]) == 17
-    assert wp["lower"][8:16] == [1] * 7 + [0] and wp["lower"][7] == 0
-    assert wp["upper"][9:16] == [0] * 6 + [1] and wp["upper"][8] == 1
-    for k in ("lower", "upper"):
-        assert margin.margin_block(wp[k], wp[k + "_at"]) == (wp[k], 15)
+    # laid out as the model's: 33 bits, 20 of the far tail's bit, then 13 with the decided bit second last; lower:
+    # 1s, then seven 1s and the decided 0; upper: 0s, then six 0s and the decided 1
+    assert wp["lower_at"] == wp["upper_at"] == [31] and len(wp["lower"]) == len(wp["upper"]) == 33
+    assert wp["lower"][:20] == [1] * 20 and wp["upper"][:20] == [0] * 20
+    assert wp["lower"][24:32] == [1] * 7 + [0] and wp["lower"][23] == 0
+    assert wp["upper"][25:32] == [0] * 6 + [1] and wp["upper"][24] == 1
+    for k, fill in (("lower", 1), ("upper", 0)):
+        assert margin.margin_block(wp[k], wp[k + "_at"]) == ([fill] * 72 + wp[k][20:], 83)
     A.codes = "32,26,2"
     with pytest.raises(LaneError):
         stage.dev_stage(A)
@@ -195,40 +197,72 @@ def _pattern(n, seed=3):
     return [int(x) for x in np.random.default_rng(seed).integers(0, 2, n)]
 
 
-@pytest.mark.parametrize("n", [17, 24, 33])
-def test_margin_data_keeps_the_last_17_bits_on_every_sampler(n):
-    pattern = _pattern(n)
-    at = n - 2                                   # laid out as the model's: one pre-cursor after the decided bit
+def _model_pattern(name, seed=3, n=33, core=13):
+    """A worst-case pattern laid out as the model's: n - core bits of the far tail's bit (1s before the critical 0
+    of "lower", 0s before the critical 1 of "upper"), then `core` bits whose first differs from that bit and whose
+    second last is the decided bit. Returns (bits, at)."""
+    fill = 1 if name == "lower" else 0
+    c = _pattern(core, seed)
+    c[0], c[-2] = 1 - fill, 1 - fill
+    return [fill] * (n - core) + c, n - 2
+
+
+def _model_pats(s1=1, s2=2):
+    up, ua = _model_pattern("upper", s1)
+    lo, la = _model_pattern("lower", s2)
+    return dict(upper=up, lower=lo, upper_at=[ua], lower_at=[la])
+
+
+@pytest.mark.parametrize("name,n", [("lower", 33), ("upper", 33), ("lower", 14), ("upper", 60)])
+def test_margin_data_holds_the_far_tail_on_every_sampler(name, n):
+    """Every decided bit of a margin run has the model's worst case over 80 UI before it: the pattern's 11 bits,
+    then the far tail's bit; the first copy from the operating point on (the preamble all that bit), the others
+    85 bits apart (1 modulo 4: on the four samplers)."""
+    pattern, at = _model_pattern(name, 5, n)
+    fill = pattern[0]
+    core = pattern[n - 13:]
     data, first, last = margin.margin_data(pattern, 12, [at])
-    assert data[:12] == decks.prbs_bits(12)
-    assert last - first == 4 * 17 == 68
-    block = pattern[-17:]
-    assert data[first:last] == block * 4
-    assert len(data) == last + margin.MARGIN_TAIL == last + 8
-    assert data[last:] == decks.prbs_bits(12 + 8)[12:]
-    section, decided = margin.margin_section(pattern, [at])
-    assert decided == [15, 32, 49, 66]
-    assert all(section[i] == pattern[at] for i in decided)
-    # the decided bit of the four copies on four different samplers, wherever the section starts
+    assert first == 12 and data[:12] == [fill] * 12
+    assert last - first == 13 + 3 * 85 == 268
+    section, decided, f = margin.margin_section(pattern, [at])
+    assert f == fill and data[first:last] == section
+    assert section == core + ([fill] * 72 + core) * 3
+    assert decided == [11, 96, 181, 266]
+    assert all(section[i] == 1 - fill for i in decided)
     for start in range(4):
         assert sorted((start + i) % 4 for i in decided) == [0, 1, 2, 3]
-    # the bits before the decided bit in each copy: the pattern's 15, then the copy before's last bits
-    for k in range(1, 4):
-        i = decided[k]
-        assert section[i - 15:i + 2] == pattern[-17:]
-        assert section[i - 17:i - 15] == pattern[-2:]
+    seq = [fill] * 500 + data[:last]              # the operating point's endless run of the fill before the data
+    for i in decided:
+        j = 500 + first + i
+        assert seq[j - 11:j + 2] == core[:13]
+        assert seq[j - 80:j - 11] == [fill] * 69      # the far tail: 80 UI before the decided bit, the fill
+    assert len(data) == last + margin.MARGIN_TAIL == last + 8 and data[last:] == decks.prbs_bits(8)
+    # the run's idle bits and operating point at the fill too
+    r = runner.Runner.__new__(runner.Runner)
+    r.vdd, r.vddq, r.vdd2 = 1.8, 0.6, 1.8
+    pats = {name: pattern, name + "_at": [at]}
+    body, sent, _, lo, hi = margin.margin_deck(r, dict(vref=32, dly=26, dfe=2, trim=[17] * 4), pats,
+                                               "low" if name == "lower" else "high", 30, 6.5e-9)
+    assert sent[:lo] == [fill] * 20 and sent[lo:hi] == section
+    t, v = _pwl_points(body)["Vdin"]
+    assert t[0] == 0.0 and v[0] == pytest.approx(1.8 * fill) and v[1] == pytest.approx(1.8 * fill)
 
 
-def test_margin_block_refuses_a_short_or_garbled_pattern():
-    assert margin.margin_block([0, 1] * 9, None) == ([1] + [0, 1] * 8, None)
-    assert margin.margin_block([0] * 33, 31)[1] == 15
-    assert margin.margin_block([0] * 33, [16])[1] == 0
-    for bad in ([1] * 16, [1, 2] + [0] * 20, [0] * 10):
+def test_margin_block_length_and_refusals():
+    core = [0, 1, 1, 0, 1, 1, 1, 0, 0, 1, 1, 0, 1]          # decided 0 second last: lower
+    assert margin.margin_block_len(core, 11) == 85             # 80 before, the decided bit, one after: 82, to 85
+    assert margin.margin_block_len(core[:12], 11) == 81        # no pre-cursor: 81 (1 modulo 4 already)
+    assert margin.margin_block_len(core + [1], 11) == 85       # two after: 83, to 85
+    assert margin.margin_block([1] * 20 + core, [31]) == ([1] * 72 + core, 83)
+    assert margin.margin_block([1] * 3 + core, 14) == ([1] * 72 + core, 83)
+    assert margin.margin_block([1] * 20 + core, None) == ([1] * 72 + core, 83)   # the model's layout by default
+    assert margin.margin_fill([0] * 20 + [1, 0, 1, 1, 0], [23]) == 0
+    for bad in ([1, 2] + [1] * 20, [0], [0] * 20 + core):       # a bit 2, too short, not starting with the fill
         with pytest.raises(LaneError):
-            margin.margin_block(bad, None)
-    for at in ([15], 15, [33], [31, 32], True):
+            margin.margin_block(bad, [len(bad) - 2])
+    for at in ([33], [31, 32], True, [2.5], [26]):              # outside, not one index, 6 bits after it
         with pytest.raises(LaneError):
-            margin.margin_block([0] * 33, at)      # the decided bit outside the last 17, or not one index
+            margin.margin_block([1] * 20 + core, at)
 
 
 def test_margin_run_preamble_and_tail():
@@ -266,7 +300,8 @@ def test_margin_run_presents_its_last_word_at_a_long_delay():
     word holding the section's last bit (its last bit the last data bit at most) is taken HOLD after it is valid,
     inside the run's end; with the project's fixed 6.5 ns it would not be."""
     delay, lat = 2583.66e-12, 3.1587e-9
-    n_data = margin.margin_lead() + margin.MARGIN_BLOCK * margin.MARGIN_COPIES + margin.MARGIN_TAIL
+    n_data = len(margin.margin_data(_model_pattern("lower")[0], margin.margin_lead())[0])
+    assert n_data == 12 + 268 + 8
     last_launch = decks.T0 + (decks.n_idle() + n_data - 1) * decks.UI
     taken = last_launch + delay + lat + decks.HOLD
     assert margin.margin_t_end(n_data, margin.margin_drain(delay, lat)) >= taken + margin.MARGIN_SPARE
@@ -304,26 +339,28 @@ def test_judge_margin_run_counts_the_section_at_the_carried_alignment():
     r = runner.Runner.__new__(runner.Runner)
     r.vdd, r.vddq, r.vdd2 = 1.8, 0.6, 1.8
     codes = dict(vref=32, dly=26, dfe=2, trim=[17] * 4)
-    pats = dict(upper=_pattern(33, 1), lower=_pattern(33, 2), upper_at=[31], lower_at=[31])
+    pats = _model_pats()
     body, sent, t_end, lo, hi = margin.margin_deck(r, codes, pats, "high", 40, 6.5e-9)
-    assert (lo, hi) == (20, 88) and sent[lo:hi] == pats["upper"][-17:] * 4
+    assert (lo, hi) == (20, 288) and sent[lo:hi] == margin.margin_section(pats["upper"], [31])[0]
     assert margin.margin_deck(r, codes, pats, "high", 40, 8.5e-9)[2] == pytest.approx(t_end + 2e-9, abs=1e-15)
     assert "Vvr5 vr5_s 0 {vdd}" in body and "Vvr3 vr3_s 0 {vdd}" in body and "Vvr4 vr4_s 0 0" in body
     # the PRBS run's first counted word at 21.9 ns held sent bits from 33 on; this run's first edge after 10 ns is
     # at 9.9 + 4 = 13.9 ns (2 words of 4 ns earlier: 16 bits earlier)
-    t, v = _margin_waveform(sent, 1, 5.9e-9, 11)
+    t, v = _margin_waveform(sent, 1, 5.9e-9, 36)
     errs, bits, vref_v = margin.judge_margin_run(t, v, 0.9, sent, lo, hi, 33, 21.9e-9)
-    assert (errs, bits) == (0, 68) and vref_v == pytest.approx(0.18, abs=1e-9)
+    assert (errs, bits) == (0, 268) and vref_v == pytest.approx(0.18, abs=1e-9)
     # errors inside the section are counted, those just outside it are not
-    t, v = _margin_waveform(sent, 1, 5.9e-9, 11, flip={lo - 1, lo, hi - 1, hi})
-    assert margin.judge_margin_run(t, v, 0.9, sent, lo, hi, 33, 21.9e-9)[:2] == (2, 68)
+    t, v = _margin_waveform(sent, 1, 5.9e-9, 36, flip={lo - 1, lo, hi - 1, hi})
+    assert margin.judge_margin_run(t, v, 0.9, sent, lo, hi, 33, 21.9e-9)[:2] == (2, 268)
     # a run too short to present the section's last word fails
-    t, v = _margin_waveform(sent, 1, 5.9e-9, 8)
+    t, v = _margin_waveform(sent, 1, 5.9e-9, 34)
     with pytest.raises(cap.CaptureError):
         margin.judge_margin_run(t, v, 0.9, sent, lo, hi, 33, 21.9e-9)
-    # the low edge's run holds the "lower" pattern; a decided bit outside the last 17 bits is refused
+    # the low edge's run holds the "lower" pattern after 1s (the high edge's after 0s); a decided bit that is not
+    # opposite to the far tail's bit is refused
     _, sent_lo, _, lo2, hi2 = margin.margin_deck(r, codes, pats, "low", 20, 6.5e-9)
-    assert sent_lo[lo2:hi2] == pats["lower"][-17:] * 4 and sent_lo[:lo2] == sent[:lo]
+    assert sent_lo[lo2:hi2] == margin.margin_section(pats["lower"], [31])[0] and (lo2, hi2) == (lo, hi)
+    assert sent_lo[:lo2] == [1] * 20 and sent[:lo] == [0] * 20
     with pytest.raises(LaneError):
         margin.margin_deck(r, codes, dict(pats, lower_at=[12]), "low", 20, 6.5e-9)
 
@@ -566,7 +603,7 @@ def test_bit_errors_printed_before_a_later_figure_fails(tmp_path, monkeypatch, c
 def test_run_margin_batch_reports_each_run_before_a_failure(monkeypatch):
     """A round of two margin runs where the first fails to run: the second is still judged and reported, then the
     round raises the first one's error."""
-    pats = dict(upper=_pattern(33, 1), lower=_pattern(33, 2), upper_at=[31], lower_at=[31])
+    pats = _model_pats()
     codes = dict(vref=32, dly=26, dfe=2, trim=[17] * 4)
 
     class R:
@@ -581,7 +618,7 @@ def test_run_margin_batch_reports_each_run_before_a_failure(monkeypatch):
 
     r = R()
     _, sent, _, _, _ = margin.margin_deck(r, codes, pats, "high", 40, 6.5e-9)
-    monkeypatch.setattr(margin, "read_lane", lambda d: _margin_waveform(sent, 5, 7.9e-9, 11))
+    monkeypatch.setattr(margin, "read_lane", lambda d: _margin_waveform(sent, 5, 7.9e-9, 36))
     seen = []
     with pytest.raises(LaneError, match="margin_low_20"):
         margin.run_margin_batch(r, codes, pats, 33, 21.9e-9, [("low", 20), ("high", 40)], 2, 6.5e-9, seen.append)
@@ -604,7 +641,7 @@ def test_preamble_checked_against_the_measured_delay(delay, align, ok):
 def test_run_margin_batch_judges_each_run(monkeypatch):
     """A round of two margin runs on a fake runner: each run's deck at its own code and pattern, judged on its
     capture (one with an error in its section), recorded with its bits, vref and CPU seconds."""
-    pats = dict(upper=_pattern(33, 1), lower=_pattern(33, 2), upper_at=[31], lower_at=[31])
+    pats = _model_pats()
     codes = dict(vref=32, dly=26, dfe=2, trim=[17] * 4)
 
     class R:
@@ -620,15 +657,15 @@ def test_run_margin_batch_judges_each_run(monkeypatch):
     sent = {}
     for side, code in (("low", 20), ("high", 40)):
         _, sent[f"margin_{side}_{code}"], _, _, _ = margin.margin_deck(r, codes, pats, side, code, 6.5e-9)
-    waves = {"margin_low_20": _margin_waveform(sent["margin_low_20"], 1, 5.9e-9, 11),
-             "margin_high_40": _margin_waveform(sent["margin_high_40"], 5, 7.9e-9, 11, flip={50})}
+    waves = {"margin_low_20": _margin_waveform(sent["margin_low_20"], 1, 5.9e-9, 36),
+             "margin_high_40": _margin_waveform(sent["margin_high_40"], 5, 7.9e-9, 36, flip={50})}
     monkeypatch.setattr(margin, "read_lane", lambda d: waves[d])
     seen = []
     got = margin.run_margin_batch(r, codes, pats, 33, 21.9e-9, [("low", 20), ("high", 40)], 2, 6.5e-9, seen.append)
     assert got == {("low", 20): True, ("high", 40): False}
     assert seen == [("low", 20), ("high", 40)]          # each run reported as judged, in the round's order
     assert r.margin_log[("low", 20)]["errors"] == 0 and r.margin_log[("high", 40)]["errors"] == 1
-    assert all(m["bits"] == 68 and m["cpu_s"] > 200 for m in r.margin_log.values())
+    assert all(m["bits"] == 268 and m["cpu_s"] > 200 for m in r.margin_log.values())
     assert "Vvr5 vr5_s 0 {vdd}" in r.decks["margin_high_40"] and "Vvr4 vr4_s 0 0" in r.decks["margin_high_40"]
     assert "Vvr5 vr5_s 0 0" in r.decks["margin_low_20"] and "Vvr4 vr4_s 0 {vdd}" in r.decks["margin_low_20"]
 
@@ -680,7 +717,7 @@ def test_strobe_runs_to_the_run_end():
     r = runner.Runner.__new__(runner.Runner)
     r.vdd, r.vddq, r.vdd2 = 1.8, 0.6, 1.8
     codes = dict(vref=32, dly=26, dfe=2, trim=[17] * 4)
-    pats = dict(upper=_pattern(33, 1), lower=_pattern(33, 2), upper_at=[31], lower_at=[31])
+    pats = _model_pats()
     for drain in (6.5e-9, 8.5e-9):
         body, sent, t_end, _, _ = margin.margin_deck(r, codes, pats, "high", 40, drain)
         pts = _pwl_points(body)
@@ -726,3 +763,191 @@ def test_run_bench_deck_sets_the_race_deck_parameter(tmp_path):
     assert lines.count(".param racefit = 1") == 1 and not any(ln.startswith(".param racefit = 0") for ln in lines)
     r.run_bench_deck("race", "benches/sampler_race.sp")
     assert sent["body"].splitlines().count(".param racefit = 0") == 1
+
+
+# ---- the model's error each edge apart, and the horizontal check ---------------------------------------------------
+
+def test_edge_errors_each_edge_apart():
+    # transistors 100..250 mV (150 mV); the model 110..245: the low edge 10 mV high, the high one 5 mV low
+    assert margin.edge_errors(110.0, 245.0, 100.0, 250.0) == pytest.approx((10.0, -5.0, 10.0 / 150 * 100), abs=1e-9)
+    # the worse edge either way round
+    assert margin.edge_errors(96.0, 262.0, 100.0, 250.0) == pytest.approx((-4.0, 12.0, 8.0), abs=1e-9)
+    # both edges 30 mV higher: the span's error is 0, each edge's is 30 mV (20 %)
+    lo, hi, pct = margin.edge_errors(130.0, 280.0, 100.0, 250.0)
+    assert (lo, hi) == pytest.approx((30.0, 30.0)) and pct == pytest.approx(20.0, abs=1e-9)
+    assert margin.model_error_pct(280.0 - 130.0, 150.0) == 0.0
+    for bad in ((110.0, 245.0, 250.0, 250.0), (110.0, 245.0, 250.0, 100.0), (float("nan"), 245.0, 100.0, 250.0),
+                (110.0, 245.0, 100.0, float("inf"))):
+        with pytest.raises(LaneError):
+            margin.edge_errors(*bad)
+
+
+def test_run_alignment_with_the_strobe_delay_moved():
+    ui = decks.UI
+    # a horizontal run 120 ps later in its strobe path: its words move with it, the alignment does not
+    assert margin.run_alignment(33, 21.9e-9, 21.9e-9 + 120e-12, 100e-12, 120e-12) == 33
+    assert margin.run_alignment(33, 21.9e-9, 21.9e-9 - 2 * ui - 80e-12, 100e-12, -80e-12) == 31
+    # the shift not taken into account, or with its sign turned, fails at the horizontal tolerance
+    with pytest.raises(LaneError):
+        margin.run_alignment(33, 21.9e-9, 21.9e-9 + 230e-12, 100e-12, 0.0)
+    with pytest.raises(LaneError):
+        margin.run_alignment(33, 21.9e-9, 21.9e-9 + 120e-12, 100e-12, -120e-12)
+
+
+def test_row_edges_delay_shift_and_binding_side():
+    pmap = np.zeros((64, 64), int)
+    pmap[30, 20:41] = 1
+    pmap[30, 45:50] = 1
+    pmap[31, 10:60] = 1
+    assert margin.row_edges(pmap, 30, 33) == (20, 40)
+    assert margin.row_edges(pmap, 30, 47) == (45, 49)
+    assert margin.row_edges(pmap, 31, 33) == (10, 59)
+    with pytest.raises(LaneError):
+        margin.row_edges(pmap, 5, 33)
+    delays = [[1e-9 + c * 10e-12 + k * 500e-12 for k in range(4)] for c in range(64)]
+    assert margin.delay_shift(delays, 45, 40) == pytest.approx(50e-12, abs=1e-18)
+    assert margin.delay_shift(delays, 35, 40) == pytest.approx(-50e-12, abs=1e-18)
+    for bad in (delays[:63], [[float("nan")] * 4] * 64):
+        with pytest.raises(LaneError):
+            margin.delay_shift(bad, 45, 40)
+    col = [0] * 10 + [1] * 21 + [0] * 33                       # passes 10..30
+    assert margin.binding_side(col, 18) == "lower" and margin.binding_side(col, 24) == "upper"
+    assert margin.binding_side(col, 20) == "lower"             # a tie
+    assert margin.binding_side(col, 40) == "upper" and margin.binding_side(col, 5) == "lower"   # outside it
+    assert margin.binding_side([0] * 64, 20) is None
+
+
+class _FakeModel:
+    """A model whose column at delay code d passes vref codes 30 - w(d) .. 40 + u(d); worst_patterns names its
+    delay code in the pattern (the bits of d after the fill)."""
+
+    def __init__(self, lo_of, hi_of):
+        self.lo_of, self.hi_of, self.asked = lo_of, hi_of, []
+
+    def column(self, d, dfe, trims):
+        lo, hi = self.lo_of(d), self.hi_of(d)
+        return [lo <= v <= hi for v in range(64)]
+
+    def worst_patterns(self, v, d, dfe, trims):
+        self.asked.append(d)
+        tag = [int(x) for x in format(d, "06b")]
+        return dict(lower=[1] * 20 + tag + [0] * 5 + [1, 0, 1], upper=[0] * 20 + tag + [1] * 5 + [0, 1, 0],
+                    lower_at=[31], upper_at=[31])
+
+
+def test_horizontal_pattern_the_one_that_binds_at_the_trained_vref():
+    # early delay codes close the low side (the 0s' edge rises towards vref 32), late ones the high side
+    m = _FakeModel(lambda d: 30 if d < 36 else 20, lambda d: 50 if d < 36 else 33)
+    name, bits, at = margin.horizontal_pattern(m, 32, 30, 2, [17] * 4, 40)
+    assert name == "lower" and bits[20:26] == [0, 1, 1, 1, 1, 0] and at == [31]
+    name, bits, at = margin.horizontal_pattern(m, 32, 45, 2, [17] * 4, 40)
+    assert name == "upper" and bits[20:26] == [1, 0, 1, 1, 0, 1]
+    # a delay code where nothing passes takes the nearest code towards the trained delay that passes something
+    m = _FakeModel(lambda d: 30 if d >= 25 else 64, lambda d: 34 if d >= 25 else -1)
+    name, bits, _ = margin.horizontal_pattern(m, 33, 22, 2, [17] * 4, 40)
+    assert m.asked == [25] and name == "upper"
+    m = _FakeModel(lambda d: 64, lambda d: -1)
+    with pytest.raises(LaneError):
+        margin.horizontal_pattern(m, 33, 22, 2, [17] * 4, 24)
+
+
+def test_horizontal_round_on_a_fake_runner(monkeypatch):
+    """A round of two horizontal runs: each deck at its delay code (vref as trained), its own pattern, judged at
+    the PRBS run's alignment moved by its shift, logged in hmargin_log (not margin_log)."""
+    pats = _model_pats()
+    codes = dict(vref=32, dly=26, dfe=2, trim=[17] * 4)
+
+    class R:
+        vdd, vddq, vdd2 = 1.8, 0.6, 1.8
+        cpu, margin_log, hmargin_log, decks = {}, {}, {}, {}
+
+        def run(self, name, body):
+            self.decks[name] = body
+            self.cpu[name] = 300.0
+            return name, ""
+
+    r = R()
+    plans = {("low", 20): ("hmargin_low_20", "dly", ("lower", pats["lower"], pats["lower_at"]), -60e-12, 100e-12),
+             ("high", 33): ("hmargin_high_33", "dly", ("upper", pats["upper"], pats["upper_at"]), 70e-12, 100e-12)}
+    sent = {}
+    for key, (name, knob, pat, _, _) in plans.items():
+        _, sent[name], _, _, _ = margin.margin_deck(r, codes, pats, key[0], key[1], 6.5e-9, knob, pat)
+    # the low run's words 60 ps earlier than the PRBS run's grid, the high run's 70 ps later and a word later
+    waves = {"hmargin_low_20": _margin_waveform(sent["hmargin_low_20"], 1, 5.9e-9 - 60e-12, 36),
+             "hmargin_high_33": _margin_waveform(sent["hmargin_high_33"], 5, 7.9e-9 + 70e-12, 36, flip={100})}
+    monkeypatch.setattr(margin, "read_lane", lambda d: waves[d])
+    got = margin.run_margin_batch(r, codes, pats, 33, 21.9e-9, list(plans), 2, 6.5e-9, plan=plans.__getitem__)
+    assert got == {("low", 20): True, ("high", 33): False}
+    assert r.margin_log == {} and r.hmargin_log[("high", 33)]["errors"] == 1
+    assert r.hmargin_log[("low", 20)]["pattern"] == "lower" and r.hmargin_log[("high", 33)]["pattern"] == "upper"
+    # the delay code set (20 = 010100, 33 = 100001), vref as trained (32 = 100000)
+    d20, d33 = r.decks["hmargin_low_20"], r.decks["hmargin_high_33"]
+    assert "Vdl4 dl4_s 0 {vdd}" in d20 and "Vdl2 dl2_s 0 {vdd}" in d20 and "Vdl5 dl5_s 0 0" in d20
+    assert "Vdl5 dl5_s 0 {vdd}" in d33 and "Vdl0 dl0_s 0 {vdd}" in d33 and "Vdl4 dl4_s 0 0" in d33
+    assert all("Vvr5 vr5_s 0 {vdd}" in d and "Vvr4 vr4_s 0 0" in d for d in (d20, d33))
+    # without the shift the same waveforms are not read
+    plans0 = {k: (n, kn, p, 0.0, 20e-12) for k, (n, kn, p, _, _) in plans.items()}
+    with pytest.raises(LaneError):
+        margin.run_margin_batch(r, codes, pats, 33, 21.9e-9, list(plans0), 2, 6.5e-9, plan=plans0.__getitem__)
+
+
+def test_slots_bound_the_runs_of_two_searches_at_once():
+    """The vertical search and the horizontal check side by side: never more ngspice runs at once than the slots."""
+    import threading
+    import time
+    pats = _model_pats()
+    codes = dict(vref=32, dly=26, dfe=2, trim=[17] * 4)
+    lock = threading.Lock()
+    state = dict(now=0, most=0)
+
+    class R:
+        vdd, vddq, vdd2 = 1.8, 0.6, 1.8
+        cpu, margin_log, hmargin_log = {}, {}, {}
+
+        def run(self, name, body):
+            with lock:
+                state["now"] += 1
+                state["most"] = max(state["most"], state["now"])
+            time.sleep(0.05)
+            with lock:
+                state["now"] -= 1
+            self.cpu[name] = 1.0
+            return name, ""
+
+    r = R()
+    monkeypatch_wave = {}
+
+    def judge(*a, **k):
+        return 0, 268, 0.18
+    orig = margin.judge_margin_run, margin.read_lane
+    margin.judge_margin_run, margin.read_lane = judge, lambda d: (None, None)
+    try:
+        for n in (1, 3):
+            state.update(now=0, most=0)
+            slots = margin.Slots(n)
+            plan = lambda key: (f"h_{key[0]}_{key[1]}", "dly", ("lower", pats["lower"], [31]), 0.0, 1e-10)  # noqa
+            with __import__("concurrent.futures").futures.ThreadPoolExecutor(2) as ex:
+                a = ex.submit(margin.run_margin_batch, r, codes, pats, 33, 21.9e-9,
+                              [("low", c) for c in (20, 21, 22, 23)], 4, 6.5e-9, None, None, slots)
+                b = ex.submit(margin.run_margin_batch, r, codes, pats, 33, 21.9e-9,
+                              [("high", c) for c in (30, 31, 32, 33)], 4, 6.5e-9, None, plan, slots)
+                assert all(a.result().values()) and all(b.result().values())
+            assert state["most"] == n
+    finally:
+        margin.judge_margin_run, margin.read_lane = orig
+
+
+def test_lane_jobs_knob(monkeypatch):
+    monkeypatch.setattr(main.os, "sched_getaffinity", lambda pid: set(range(8)))
+    monkeypatch.delenv("LANE_JOBS", raising=False)
+    assert main.default_jobs() == margin.MAX_JOBS == 4
+    monkeypatch.setenv("LANE_JOBS", "3")
+    assert main.default_jobs() == 3
+    monkeypatch.setenv("LANE_JOBS", "9")
+    assert main.default_jobs() == 4
+    monkeypatch.setattr(main.os, "sched_getaffinity", lambda pid: {0, 1})
+    assert main.default_jobs() == 2
+    for bad in ("0", "x", "-2", "2.5"):
+        monkeypatch.setenv("LANE_JOBS", bad)
+        with pytest.raises(LaneError):
+            main.default_jobs()
