@@ -24,18 +24,25 @@ Flow:
     highest passing vref codes on transistors at the trained delay (a code passes with no error in its counted
     bits). A margin run starts from the operating point with vref settled at its code; the divider, released at
     T_RSTB, is self-correcting, and words are counted from T_MARGIN_COUNT (10 ns; the first counted word is checked
-    to come DIV_CYCLES strobe cycles after the reset). The run holds, from the bit launched then, the last 17 bits of
-    the model's worst-case pattern for its edge (the decided bit, its pre-cursor and the 15 bits before it: the
-    13 bits that the model enumerates and the nearest of the far tail that it charges by peak distortion), four
-    times (17 is 1 modulo 4: the copies put the decided bit on the four samplers), then MARGIN_TAIL (8) bits so
-    that the last word is presented. The far tail, the bits 16 UI and more before a decided bit, is then set by the
-    copy before (or the preamble), not by the model's worst signs; the margin row allows 20 % (about 7 vref codes at tt), far more than this (on the model's
-    tt pulse those bits weigh under 1 mV: the lane script's design notes, Margin search).
+    to come DIV_CYCLES strobe cycles after the reset). The run holds the model's worst case for its edge over its
+    whole memory, far tail included: the DQ driver sits at the far tail's bit (1 before the critical 0 of the low
+    edge, 0 before the critical 1 of the high one) through the operating point, the idle bits and the preamble (the
+    line's DC state: an endless run of it), then the pattern's enumerated bits ending in the decided bit and its
+    pre-cursor, then three more copies, each with at least MARGIN_MEMORY (80) UI of the model's worst case before its
+    decided bit (85 bits a copy: 1 modulo 4, so the four decided bits fall on the four samplers), then MARGIN_TAIL (8)
+    bits so that the last word is presented.
     First round MAX_JOBS (4) runs, the codes one inside and one beyond the predicted edge at each side; later rounds only
     for an edge not bracketed, at most ROUND_PER_EDGE (2) runs an edge a round; at most MARGIN_BOUND (12) runs a
-    corner. Figures: margin_tr_mv, model_error_pct,
-    model_error_ideal_pct (the memoryless model), and each tested code as margin_{low|high}_c{code}_pass (1 or 0)
+    corner. Figures: model_error_pct, the larger of the two edges' errors (model less transistors at the lowest and
+    at the highest passing vref, mV: model_error_low_mv, model_error_high_mv) over the transistors' margin
+    (margin_tr_mv); the same for the memoryless model (model_error_ideal_*); the span's error beside them
+    (model_error_span_pct); margin_runs, margin_cpu_s; each tested code as margin_{low|high}_c{code}_pass (1 or 0)
     with its vref.
+ 4. (lane) The horizontal check, side by side with the margin search (at most the same runs at once between them):
+    the passing delay codes at the trained vref, transistors against the model's race-aware map (the project's own
+    figures, no row reads them): runs like the margin runs at the trained vref and a delay code each, holding the
+    model's worst-case pattern at that delay that binds nearer the trained vref, the same search (at most H_BOUND
+    (8) runs), the alignment carried over with the model's delay difference. Figures hmargin_*.
 
 A failed simulation, a missing or garbled waveform file, a capture that never locks, or a figure that can't be
 measured exits non-zero with a message on stderr; no figure that can't be measured is printed.

@@ -56,11 +56,42 @@ their `cell` list). The script reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`, `$SI
    highest passing vref codes, near the model's predicted edges (below).
    - `margin_tr_mv`: the vref (measured in each run, the median of the ladder's output after settling) of the
      highest passing code less that of the lowest;
-   - `model_error_pct` = |model - transistors| / transistors x 100 with the model's margin from run_stage's
-     `predicted_edges`; `model_error_ideal_pct` the same for the memoryless (ideal-DFE) model, whose margin is the
-     run of passing codes that holds the trained vref in its margin map's column at the trained delay;
+   - `model_error_pct`, each edge apart: the larger of |model - transistors| at the lowest and at the highest
+     passing vref (mV; the model's edges are run_stage's `predicted_edges` codes on the fitted ladder `vref_v`, the
+     transistors' the measured vref of the runs at their edge codes), over `margin_tr_mv`, x 100. Printed with it:
+     `margin_tr_low_mv`, `margin_tr_high_mv`, `margin_model_low_code` / `_high_code`, `margin_model_low_mv` /
+     `_high_mv`, `model_error_low_mv` and `model_error_high_mv` (signed, model less transistors: positive where the
+     model's edge lies higher), and `model_error_span_pct`, the old span measure |model margin - transistors'| /
+     transistors' x 100 (two edges that move together cancel in it: not the row's figure);
+   - `model_error_ideal_pct` the same, each edge apart, for the memoryless (ideal-DFE) model, whose edges are the run
+     of passing codes that holds the trained vref in its margin map's column at the trained delay
+     (`margin_model_ideal_low_code` / `_high_code`, `margin_model_ideal_mv`, `model_error_ideal_low_mv` / `_high_mv`);
    - every tested code as `margin_{low|high}_c{code}_pass` (1 or 0), `_vref_mv` and `_errors`, for the plots;
      `margin_runs` and `margin_cpu_s` (the runs made and their CPU seconds together).
+4. **Horizontal check** (`lane`, side by side with the margin search, the runs at once shared between them; the
+   project's own figure: no locked row reads it): the passing delay codes at the trained vref on transistors against
+   the model's. The model's are the run of passing delay codes of its race-aware margin map's row at the trained
+   vref that holds the trained delay (`hmargin_model_low_dly_code`, `_high_dly_code`; `hmargin_model_ps`, their span
+   on the model's delay table `strobe_delay_s`, mean of the four samplers). The transistors' are found by the margin
+   search's own rounds over delay codes (first round one code inside and one beyond each of the model's edges, at
+   most `H_BOUND` = 8 runs), each run a margin run at the trained vref and that delay code
+   (`hmargin_{low|high}_d{code}_pass`, `_errors`), holding the model's worst-case pattern at that delay
+   (`worst_patterns`) for the vertical edge that lies nearer the trained vref in that delay's column (the one that
+   closes first as the delay moves; a column that passes nothing takes the nearest delay code towards the trained one
+   that passes something). A run at another delay code has its strobe path, and with it its words, moved by the
+   delay difference: its alignment is carried over from the PRBS run's with the model's delay difference between the
+   two codes taken off, within 100 ps (`H_TOL`) of a whole number of UI. Figures `hmargin_tr_low_dly_code`,
+   `_high_dly_code`, `hmargin_tr_ps` (on the model's delay table: the transistor runs measure no delay),
+   `hmargin_error_low_codes` / `_high_codes` (model less transistors), `hmargin_error_low_ps` / `_high_ps` and
+   `hmargin_error_pct` (the larger edge error over the transistors' span, on the delay table), `hmargin_runs`,
+   `hmargin_cpu_s`. The pattern that a horizontal run holds is the model's guess of which one binds; the other one
+   is not run, so a transistor edge where the other pattern fails first reads wide. A horizontal check that can't
+   be measured (an edge not found within its bound, or a run of it that fails) is named on stderr and its figures are
+   not printed; the bench's rows stand.
+
+The number of ngspice runs at once is the cores that the script may use, at most `MAX_JOBS` (4), and at most
+`$LANE_JOBS` when that is set (a machine shared with other work; under signoff the command bench is not bound to
+signoff's `-j`). The rounds and their codes do not depend on it.
 
 A figure that can't be measured is not printed. With no aperture or no model margin the script names it on stderr
 and exits non-zero after printing all that it did measure; with an edge not found within the bound it prints
@@ -80,8 +111,10 @@ Development only, refused whenever `$SIGNOFF_DIR` is set: `--codes vref,dly,dfe,
 the model stage, with `--edges low,high` (where the margin search starts; default vref -8 and +8), `--margin-mv`
 (a model margin to compare with) and `--aperture-ps`; `--standin`, `--header`, `--netlist`, `--dir`, `--jobs`,
 `--bits` and `--prbs-only`. With `--codes` the worst-case patterns
-are two 17-bit pieces of PRBS7 laid out as the model's (the decided bit second last): its run of seven 1s and the 0
-after it ("lower"), its run of six 0s and the 1 after it ("upper").
+are laid out as the model's (33 bits: 20 of the far tail's bit, then 13 with the decided bit second last), their 13
+bits two pieces of PRBS7: its run of seven 1s and the 0 after it after 1s ("lower"), its run of six 0s and the 1
+after it after 0s ("upper"). A development run has no model: no per-edge error and no horizontal check (the script
+names them and exits non-zero).
 
 ## Margin search
 
@@ -95,24 +128,35 @@ worst-case section right. A margin run is made as short as the receiver allows:
   every run that this word comes at least three strobe cycles (`DIV_CYCLES`, 3 ns) after rstb's edge ends (6.1 ns),
   or the run fails. The PRBS run keeps its 20 ns preamble (`T_SETTLE`). The vref of a margin run is the ladder's
   median output from 10 ns to the run's end.
-- **Worst-case section.** From the bit launched at 10 ns on (12 PRBS7 bits after the 8 idle ones), the last 17 bits
-  of the model's worst-case pattern for that edge ("lower" for the lowest passing code, "upper" for the highest),
-  four times (68 bits), then 8 more PRBS7 bits (`MARGIN_TAIL`), enough for the word that holds the section's last
-  bit to be presented; the run ends `margin_drain` after the last data bit's slot: the PRBS run's measured pad delay
-  and worst latency, the 2 ns (HOLD) before the logic takes the word and 0.5 ns spare (`MARGIN_SPARE`), rounded up
-  to a whole UI: 6.5 ns on the project's channel at tt, ss and ff (584 + 3159, 618 + 3290, 554 + 3024 ps of delay
-  and latency in the signoff sim runs of bench lane), the constant `MARGIN_DRAIN` that it replaced, which held only
-  for that channel's delay (8.5 ns behind a channel with 2 ns more). The model's pattern is 33
-  bits, its decided bit second last (one pre-cursor after it, `*_at`); the 17 bits kept are the 13 that the model
-  enumerates (the pre-cursor, the decided bit, 11 bits before it) and the 4 nearest bits of the far tail that it
-  charges by peak distortion (the worst signs). A pattern shorter than 17 bits, or whose decided bit is not in its
-  last 17, is refused. 17 is 1 modulo 4, so the four copies put the decided bit (and every other bit) on four
-  different samplers. The bits 16 UI and more before each decided bit are then set by the copy before (for the
-  first copy, by the preamble), not by the model's worst signs. How much that can move: on the model's tt
-  parameters of its development path (model/params/tt.json on the model branch, pulse recorded to 17 UI), the
-  pulse's samples 16 UI and more after its peak add up to 0.62 mV in magnitude (1.31 mV from 15 UI on), under a
-  sixth of a 4 mV code; the margin row allows 20 % of the margin (about 7 vref codes at tt), far more than this. That
-  figure is the model's pulse at its peak instant, not a transistor run of the far tail.
+- **Worst-case section: the model's whole memory.** The model's pattern for the edge ("lower" for the lowest
+  passing code, "upper" for the highest) is 33 bits, its decided bit second last (one pre-cursor after it, `*_at`):
+  the 13 bits that the model enumerates after 20 of the far tail's one sign, the bit opposite to the decided one
+  (1s before the critical 0, 0s before the critical 1: the worst for a positive, monotone tail). The run holds that
+  worst case over at least `MARGIN_MEMORY` (80) UI before every decided bit, far tail included:
+  - the DQ driver is held at the far tail's bit from the operating point on (the PWL source starts there), through
+    the 8 idle bits and the 12 bits of preamble up to 10 ns: the line's DC state is an endless run of that bit, so
+    the first copy costs no bits of memory; the strobe path still runs its cycles from t = 0 and the divider from
+    rstb (6 ns) before the first counted word;
+  - the first copy is the pattern's core (its bits from the first that differs from the far tail's bit: 13 for
+    "lower" at tt, 3 for "upper", whose enumerated bits before the critical 1 are all 0s);
+  - three more copies follow, each the core after enough of the far tail's bit that its decided bit lies 85 bits
+    after the copy before's (`margin_block_len`: 80 before the decided bit, the decided bit and its pre-cursor, up
+    to 1 modulo 4), so the four decided bits fall on the four samplers and every one has the model's worst case
+    over the 80 UI before it (the copy before's pre-cursor is 84 UI back);
+  - then 8 PRBS7 bits (`MARGIN_TAIL`), enough for the word that holds the section's last bit to be presented; the
+    run ends `margin_drain` after the last data bit's slot: the PRBS run's measured pad delay and worst latency, the
+    2 ns (HOLD) before the logic takes the word and 0.5 ns spare (`MARGIN_SPARE`), rounded up to a whole UI: 6.5 ns
+    on the project's channel at tt, ss and ff (584 + 3159, 618 + 3290, 554 + 3024 ps of delay and latency in the
+    signoff sim runs of bench lane), the constant `MARGIN_DRAIN` that it replaced, which held only for that
+    channel's delay (8.5 ns behind a channel with 2 ns more).
+  A pattern that does not start with its far tail's bit (a far tail of mixed signs), with a bit other than 0 and 1,
+  or with more than 4 bits after its decided bit is refused. A "lower" run at tt is 8 idle + 12 preamble + 268
+  section + 8 tail bits and the 13 UI of drain: 309 bit times, against 109 for the 17-bit copies before (so about 2.8
+  times the CPU of one, 290 CPU s then at tt); an "upper" run 10 bits shorter.
+  What the 17-bit copies missed: the bits 16 UI and more before each decided bit were set by the copy before, so the
+  transistors' worst case lacked most of the far tail (the channel's cursors from 16 UI on add up to 18.1 mV at tt,
+  6.8 mV of it beyond 60 UI: the model's notes), while the model, its pulse cut at 17 UI, did not charge it either:
+  both sides optimistic, their agreement not a check of the far tail.
 - **Alignment.** A run is judged at the PRBS run's word alignment (the same strobe, reset and delay code give the
   same divider state; the run fails unless its first counted wclk edge lies a whole number of UI from the PRBS
   run's first one, within 20 ps), and every section bit must be captured, or the run fails.
@@ -297,6 +341,36 @@ list or from outside the last 17 bits, a short pattern let through, the stage ch
 the doubling outward steps, a bound of 10, the development patterns' decided bit off by one or misplaced, the
 errors dropped, the alignment not carried; in a round on a fake runner, the vref code not set, a run with errors
 passed, its CPU seconds not logged): each made a test fail.
+
+### Tests of the far-tail margin runs, the per-edge error and the horizontal check (2026-12-21)
+
+tests/test_lane.py:
+- the margin run's bits (`test_margin_data_holds_the_far_tail_on_every_sampler`, "lower" and "upper", with 20, 1
+  and 47 bits of far tail before a 13-bit core): the preamble all the far tail's bit, the section the core and
+  three copies of 72 fill bits and the core (268 bits), the decided bits at 11, 96, 181 and 266 (on four samplers
+  wherever the section starts), the 80 UI before each the core's 11 bits and then the fill, the tail 8 PRBS7 bits,
+  the sent idle bits and the DQ source's operating point at the fill;
+- `margin_block_len` (85 for one pre-cursor, 81 for none, 85 for two), the block of a pattern with 20 or 3 fill
+  bits, the default decided bit; refused: a bit 2, a pattern too short, one not starting with its fill, a decided
+  bit outside it, not one index, or with six bits after it;
+- `edge_errors`: known answers with the low edge worse and with the high edge worse, signed; both edges 30 mV
+  higher (span error 0, per-edge 20 %); a zero or negative transistor margin and values that are not finite refused;
+- `run_alignment` with a strobe shift (carried with the shift; without it, or with its sign turned, refused);
+- `row_edges` (the run holding the trained delay, another run, a row with no pass), `delay_shift` (known answer
+  both ways, a short or garbled table refused), `binding_side` (each side, a tie, vref outside the run, no pass);
+- `horizontal_pattern` on a fake model (the binding pattern at an early and a late delay; a delay with no pass
+  takes the nearest code towards the trained one; none anywhere fails);
+- a horizontal round on a fake runner (each deck at its delay code with vref as trained, judged at the alignment
+  moved by its shift, one run with an error failing, logged in hmargin_log; without the shifts the same waveforms
+  are refused); two searches side by side never run more at once than the slots (1 and 3); `$LANE_JOBS` (caps at
+  3, never above 4, below the affinity; 0, -2, 2.5 and x refused).
+Each was tried once on a scratch copy of the tree with one deliberate break (21 breaks, one at a time: a memory of
+40 UI, the block not rounded to 1 modulo 4, PRBS preamble bits, the idle bits low, four whole blocks, the smaller
+edge error, the span's error, the error's sign turned, the shift's sign turned, the shift not taken off in the
+check, the binding side swapped, the fallback stepping away from the trained delay, the knob ignored (vref set), the
+horizontal runs logged with the vertical ones, the slots ignored, `$LANE_JOBS` ignored, a pattern not starting with
+its fill let through, the map's column for its row, the delay shift reversed, the decided bit off by one in the
+core, the development "upper" pattern after 1s): each made a test fail. The broken copies were not kept.
 
 ### Tests of the repair for other channels (2026-12-20)
 
