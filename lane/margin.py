@@ -297,20 +297,47 @@ def judge_margin_run(t, v, vth, sent, lo, hi, align, first_edge, shift=0.0, tol=
 
 class Slots:
     """The ngspice runs allowed at once, shared by searches that run side by side (the vertical margin search and
-    the horizontal check): a run waits for a free slot. The rounds and their codes do not depend on it."""
+    the horizontal check): a run waits for a free slot, and a run of a higher rank (a lower number: the vertical
+    search's 0, the row's figure) waiting takes a slot that frees before any of a lower rank (the horizontal check's
+    1), in the order they came within a rank. The rounds and their codes do not depend on it."""
 
     def __init__(self, n):
+        import itertools
         import threading
         self.n = max(1, int(n))
-        self.sem = threading.Semaphore(self.n)
+        self.free = self.n
+        self.cond = threading.Condition()
+        self.waiting = []                 # (rank, arrival) of the runs waiting
+        self.count = itertools.count()
         self.lock = threading.Lock()      # one report at a time
+
+    def take(self, rank=0):
+        """A context manager holding one slot, taken by rank (see the class)."""
+        import contextlib
+
+        @contextlib.contextmanager
+        def held():
+            with self.cond:
+                me = (rank, next(self.count))
+                self.waiting.append(me)
+                self.cond.wait_for(lambda: self.free > 0 and min(self.waiting) == me)
+                self.waiting.remove(me)
+                self.free -= 1
+                self.cond.notify_all()
+            try:
+                yield
+            finally:
+                with self.cond:
+                    self.free += 1
+                    self.cond.notify_all()
+        return held()
 
 
 def run_margin_batch(r, codes, patterns, align, first_edge, batch, jobs, drain, report=None, plan=None, slots=None):
     """Run one margin round: one short lane run a (side, code), at most `jobs` at once (or `slots`, shared with
     another search), each `drain` long after its last data bit (margin_drain). Each run is judged at the PRBS run's
     word alignment carried over by run_alignment (the same strobe, reset and delay code give the same sampling
-    phases). plan(key), when given, returns the run's (name, knob, pattern, shift, tol) for a run other than the
+    phases); with `slots`, a vertical run (no plan) takes a slot before a horizontal one. plan(key), when given, returns the run's (name, knob, pattern, shift, tol) for a run other than the
     vertical margin's (the horizontal check); by default a key (side, code) is vref `code` with its side's pattern.
     Returns {(side, code): passed} and records each run's errors, bits, vref and CPU seconds in r.margin_log (with
     a plan, r.hmargin_log) under its key; report(key), when given, is called for each run judged, in the
@@ -325,7 +352,7 @@ def run_margin_batch(r, codes, patterns, align, first_edge, batch, jobs, drain, 
         if slots is None:
             d, _ = r.run(name, body)
         else:
-            with slots.sem:
+            with slots.take(0 if plan is None else 1):
                 d, _ = r.run(name, body)
         t, v = read_lane(d)
         errs, bits, vref_v = judge_margin_run(t, v, r.vdd / 2, sent, lo, hi, align, first_edge, shift, tol)
@@ -334,7 +361,8 @@ def run_margin_batch(r, codes, patterns, align, first_edge, batch, jobs, drain, 
                                      pattern=None if pattern is None else pattern[0])
         return errs == 0
 
-    workers = max(1, min(jobs, len(batch)))
+    # with shared slots every run of the round waits at the slots (by rank), not in this round's queue
+    workers = max(1, len(batch) if slots is not None else min(jobs, len(batch)))
     out, failed = {}, None
     with ThreadPoolExecutor(max_workers=workers) as ex:
         futs = [(key, ex.submit(one, key)) for key in batch]

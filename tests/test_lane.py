@@ -951,3 +951,29 @@ def test_lane_jobs_knob(monkeypatch):
         monkeypatch.setenv("LANE_JOBS", bad)
         with pytest.raises(LaneError):
             main.default_jobs()
+
+
+def test_slots_serve_the_vertical_search_first():
+    """One slot held; two horizontal runs wait, then two vertical ones: as the slot frees, the vertical runs take it
+    first (in the order they came), then the horizontal ones."""
+    import threading
+    import time
+    slots = margin.Slots(1)
+    order = []
+    hold = slots.take(0)
+    hold.__enter__()
+
+    def run(tag, rank):
+        with slots.take(rank):
+            order.append(tag)
+            time.sleep(0.01)
+    ts = []
+    for tag, rank in (("h1", 1), ("h2", 1), ("v1", 0), ("v2", 0)):
+        t = threading.Thread(target=run, args=(tag, rank))
+        t.start()
+        ts.append(t)
+        time.sleep(0.05)
+    hold.__exit__(None, None, None)
+    for t in ts:
+        t.join(5)
+    assert order == ["v1", "v2", "h1", "h2"]

@@ -89,7 +89,8 @@ their `cell` list). The script reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`, `$SI
    be measured (an edge not found within its bound, or a run of it that fails) is named on stderr and its figures are
    not printed; the bench's rows stand.
 
-The number of ngspice runs at once is the cores that the script may use, at most `MAX_JOBS` (4), and at most
+The vertical search's runs take a free slot before the horizontal check's (`Slots`, by rank, then in the order
+they came), so that the row's figure comes first. The number of ngspice runs at once is the cores that the script may use, at most `MAX_JOBS` (4), and at most
 `$LANE_JOBS` when that is set (a machine shared with other work; under signoff the command bench is not bound to
 signoff's `-j`). The rounds and their codes do not depend on it.
 
@@ -449,6 +450,14 @@ Design failures met: the strobe), ss and ff, and the user's channel (its model i
 
 ## Design failures met
 
+- **The horizontal check held the cores that the vertical round needed.** In the first tt run of the two searches
+  side by side (`LANE_JOBS=3`, 2026-12-21 from 02:12 UTC, tree at ce57a5e) the vertical round's executor had 3
+  workers for its 4 runs, so its fourth run (high 44) waited in the round's own queue while the horizontal check's
+  three runs waited at the shared slots and took each slot that freed first: the vertical round, and every round
+  after it, would have ended about 20 minutes later (one run is about 1,200 CPU s on that loaded machine). Fix: every
+  run of a round waits at the slots, and a vertical run takes a slot before a horizontal one (`Slots.take`, by rank).
+  In that run the horizontal check's low side (delay codes 25 and 23) was stopped by hand to let the vertical round
+  go on, so its horizontal figures are not measured (below).
 - **Tolerance loosened, bits lost.** reltol 2e-3 with a 50 ps step limit (candidate B above) gave 7 wrong bits of
   72 at tt on codes that pass with the default: reltol also sets the Newton convergence of each node to about
   3.6 mV on the 1.8 V rail, the size of the samplers' small inputs. Fix: reltol stays at its default.
