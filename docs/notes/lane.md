@@ -448,6 +448,53 @@ model-params at 0deb8ee, the pulse deck to 25.2 ns): every parameter of model/pa
 179.71 mV, codes vref 26, delay 40, DFE 2, trims 18). Not rerun: the transistor lane (one of its margin runs at tt,
 Design failures met: the strobe), ss and ff, and the user's channel (its model is not in the tree).
 
+## The far-tail margin runs at tt (extracted sampler, 2026-12-21)
+
+Run: `LANE_JOBS=3 signoff sim signoff/igmara.toml lane --corner tt -j 3 --out build/signoff/lane_tt`, the lane of
+commit 4121284 (the model as at 2bba058: pulse cut at 17 UI, far tail not charged), 2026-12-21 01:38 UTC (still running its last round, low codes 14 and 15, when this was written at 03:25)
+on this shared 8-core machine (other workers' ngspice runs beside it). The fit and training as the CI's (codes vref
+26, delay 40, DFE 2, trims 18; the model's passing vref 10..43 at delay 40, race-aware and memoryless alike), PRBS7
+0 errors in 264 bits, latency 3.1587 ns, energy 3.0730 pJ/bit, PRBS run 1202 CPU s (3.88 CPU s a bit time).
+
+| vertical run (vref code, mV) | errors of 268 ("lower") / 258 ("upper") bits | CPU s |
+|---|---|---|
+| low 9 (78.09) | 8 | 1346 |
+| low 11 (88.50) | 8 | 1339 |
+| low 12 (93.71) | 8 | 1151 |
+| low 13 (98.91) | 8 | 1170 |
+| high 42 (250.11) | 0 | 1284 |
+| high 43 (255.32) | 4 | 1102 |
+| high 44 (260.54) | 4 | 1071 |
+
+The high edge: code 42 (250.11 mV) passes, 43 and 44 fail, so the transistors' highest passing code is 42 against the
+model's 43 (255.65 mV on the fitted ladder: the model 5.54 mV high). The low edge: codes 9 and 11 to 13 fail (8
+wrong bits each, two at each of the four critical 0s), so the transistors' lowest passing code is 14 or above
+against the model's 10 (83.48 mV): the model at least 20.6 mV low there (code 14 about 104.1 mV at the ladder's 5.2
+mV a code), an error each edge apart of at least 14 % of a margin of at most 146 mV; the span error would read about
+10 %. With the 17-bit copies the transistors' lowest passing code was 12 or 13 in earlier tt runs (docs/notes and
+the CI run at 6ff6c79): holding the far tail at its worst moves the transistors' low edge up by one or two codes,
+and the model that does not charge it is now 4 or more codes optimistic there. The model with the far tail charged
+(the 240 UI window) predicts 14..43 at these codes on its own development run (docs/notes/model.md): its low edge
+where these runs put the transistors' lowest candidate, its high edge still one code above.
+
+Horizontal check of this run (not measured): at vref code 26 the model passes delay codes 24..56 (on its delay
+table 438 ps); the transistors passed delay codes 55 and 57 (the model's "upper" pattern, 0 errors each, 1097 and
+1127 CPU s; the alignment carried with the model's delay difference, 214 and 243 ps): the late edge lies at 57 or
+beyond, at least one code (about 14 ps) later than the model's 56. The low side's runs (delay codes 25 and 23) were
+stopped by hand after about a minute so that the vertical round could go on (the failure below), so the check
+ended not measured; it is the project's own figure, no locked row reads it.
+
+What a run costs now: 309 bit times ("lower") or 299 ("upper") against 109 for the 17-bit copies, 1070 to 1346 CPU s
+a run on this loaded machine (3.5 to 4.4 CPU s a bit time; the PRBS run beside them 3.88), against about 290 then.
+The search's runs a corner do not fall to four with this search: its first round is the codes one inside and one
+beyond each predicted edge, so even edges exactly where predicted take 6 runs in 2 rounds (margin_search on the
+synthetic lane of tests/test_lane.py, both edges the same number of codes inside the predicted ones: 0 or 1 inside 6
+runs, 2 or 3 inside 8, 4 or 5 inside 12; a first round of the predicted edge and the code beyond, as before
+2026-12-20, takes 4 runs in one round with both edges where predicted, 8 with both 1 or 2 inside, 12 with 3 or 4
+inside, and misses them 5 inside). Not changed here. With the model's far tail charged and
+its edges where the transistors' lie, a corner is 6 runs of about 1,100 to 1,300 CPU s (about 2 CPU hours, against
+6 to 10 runs of 290 CPU s, 0.5 to 0.8 CPU hours, before), plus the horizontal check's 4 to 8.
+
 ## Design failures met
 
 - **The horizontal check held the cores that the vertical round needed.** In the first tt run of the two searches
