@@ -468,12 +468,12 @@ on this shared 8-core machine (other workers' ngspice runs beside it). The fit a
 
 The high edge: code 42 (250.11 mV) passes, 43 and 44 fail, so the transistors' highest passing code is 42 against the
 model's 43 (255.65 mV on the fitted ladder: the model 5.54 mV high). The low edge: codes 9 and 11 to 13 fail (8
-wrong bits each, two at each of the four critical 0s), so the transistors' lowest passing code is 14 or above
+wrong bits each), so the transistors' lowest passing code is 14 or above
 against the model's 10 (83.48 mV): the model at least 20.6 mV low there (code 14 about 104.1 mV at the ladder's 5.2
 mV a code), an error each edge apart of at least 14 % of a margin of at most 146 mV; the span error would read about
-10 %. With the 17-bit copies the transistors' lowest passing code was 12 or 13 in earlier tt runs (docs/notes and
-the CI run at 6ff6c79): holding the far tail at its worst moves the transistors' low edge up by one or two codes,
-and the model that does not charge it is now 4 or more codes optimistic there. The model with the far tail charged
+10 %. With the 17-bit copies the extracted tt lane passed 13..42 (the CI run at 6ff6c79): holding the far tail at its
+worst moves the transistors' low edge up by one code or more, and the model that does not charge it is now 4 or
+more codes optimistic there. The model with the far tail charged
 (the 240 UI window) predicts 14..43 at these codes on its own development run (docs/notes/model.md): its low edge
 where these runs put the transistors' lowest candidate, its high edge still one code above.
 
