@@ -31,9 +31,9 @@ Flow:
     pre-cursor, then three more copies, each with at least MARGIN_MEMORY (80) UI of the model's worst case before its
     decided bit (85 bits a copy: 1 modulo 4, so the four decided bits fall on the four samplers), then MARGIN_TAIL (8)
     bits so that the last word is presented.
-    First round MAX_JOBS (4) runs, the codes one inside and one beyond the predicted edge at each side; later rounds only
-    for an edge not bracketed, at most ROUND_PER_EDGE (2) runs an edge a round; at most MARGIN_BOUND (12) runs a
-    corner. Figures: model_error_pct, the larger of the two edges' errors (model less transistors at the lowest and
+    First round MAX_JOBS (4) runs, the predicted edge and the code one inside it at each side; later rounds only for
+    an edge not bracketed, at most ROUND_PER_EDGE (2) runs an edge a round; at most MARGIN_BOUND (14) runs a corner.
+    The horizontal check (hmargin_*) runs at the corners H_CORNERS (tt) only. Figures: model_error_pct, the larger of the two edges' errors (model less transistors at the lowest and
     at the highest passing vref, mV: model_error_low_mv, model_error_high_mv) over the transistors' margin
     (margin_tr_mv); the same for the memoryless model (model_error_ideal_*); the span's error beside them
     (model_error_span_pct); margin_runs, margin_cpu_s; each tested code as margin_{low|high}_c{code}_pass (1 or 0)

@@ -11,8 +11,8 @@ from lane import LaneError, capture as cap
 from lane.decks import CELLS, MIN_BITS, UI, lane_deck, lane_t_end, prbs_data
 from concurrent.futures import ThreadPoolExecutor
 
-from lane.margin import (H_BOUND, H_TOL, MARGIN_BOUND, MAX_JOBS, Slots, delay_shift, edge_errors, horizontal_pattern,
-                         margin_drain, margin_search, model_error_pct, row_edges, run_margin_batch)
+from lane.margin import (H_BOUND, H_CORNERS, H_TOL, MARGIN_BOUND, MAX_JOBS, Slots, delay_shift, edge_errors,
+                         horizontal_pattern, margin_drain, margin_search, model_error_pct, row_edges, run_margin_batch)
 from lane.prbs import analyse_prbs, read_lane
 from lane.runner import Runner, strip_cells
 from lane.stage import _field, dev_stage, ideal_edges, model_stage
@@ -211,7 +211,12 @@ def main(argv=None):
                              MARGIN_BOUND, MAX_JOBS)
 
     hm = None
-    if params is not None:
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if params is not None and corner is not None and corner not in H_CORNERS:
+        # each horizontal run costs what a vertical one does (about 1,100 CPU s at tt): CI runs the check at H_CORNERS
+        # only, and signoff/pending says so
+        print(f"note: the horizontal check is not run at corner {corner} (it runs at {', '.join(H_CORNERS)})")
+    elif params is not None:
         from model.pd_model import LaneModel
         hm = LaneModel(params, race=True)
         h_lo, h_hi = row_edges(stage["map"], codes["vref"], codes["dly"])
@@ -290,7 +295,8 @@ def main(argv=None):
     if herr is not None:
         print(f"lane: the horizontal check not measured: {herr}", file=sys.stderr)
     elif hres is None:
-        missing.append("the horizontal check (development run: no model)")
+        if params is None:
+            missing.append("the horizontal check (development run: no model)")
     else:
         hedges, _, hruns = hres
         print(f"note: horizontal check {hruns} runs (bound {H_BOUND}) at vref code {codes['vref']}; bits and CPU s a "

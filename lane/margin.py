@@ -17,7 +17,8 @@ T_MARGIN_COUNT = 10e-9     # a margin run counts the words presented from here o
                            # strobe cycles)
 DIV_CYCLES = 3             # strobe cycles that the divider must have run after rstb's edge before a margin run's
                            # first counted word is presented (checked on every run)
-MARGIN_BOUND = 12          # most margin runs a corner (both edges together)
+MARGIN_BOUND = 14          # most margin runs a corner (both edges together): edges within 4 codes of the model's,
+                           # either way, are found within it (tests/test_lane.py)
 ROUND_PER_EDGE = 2         # most runs a round for one edge
 MAX_JOBS = 4               # most ngspice runs at once (each single-threaded, in its own folder), and the runs a round
 MARGIN_MEMORY = 80         # UI before each decided bit that a margin run holds at the model's worst: its enumerated
@@ -181,12 +182,12 @@ def _spread(gap, n):
 
 
 def next_codes(side, guess, centre, tested, n):
-    """Up to n codes to test next for one edge, none tested before. Before any result: the codes one inside and one
-    beyond the guess (the model's predicted edge, a passing code on the model), so that an edge at the guess or one
-    code inside it is bracketed by the first round and found by one more run (the guess itself). The model's edges
-    have lain 0 to 3 codes outside the transistors' (its pulse is cut at 17 UI and the far tail beyond is not
-    charged; docs/notes/lane.md); the guess and the code beyond it, the first round before, took 4 runs more for
-    an edge 3 codes inside. With a bracket (a passing code and, beyond it, a
+    """Up to n codes to test next for one edge, none tested before. Before any result: the guess (the model's
+    predicted edge, a passing code on the model) and the code one inside it, so that an edge one code inside the
+    guess, where the model with its far tail has put it (one code optimistic at each edge at tt on 80-UI margin
+    runs, docs/notes/lane.md), is found by the first round alone, and an edge at the guess by one more run (the code
+    beyond). Earlier first rounds: the codes one inside and one beyond the guess (6 runs for edges at the guess or
+    one code inside), and before that the guess and the code beyond it. With a bracket (a passing code and, beyond it, a
     failing one): codes spread over the gap between them. With passes only: the codes beyond the furthest pass, one
     by one outward (with the bound of 12 runs there are two rounds after the first, and a failure right next to a
     pass is what it must find). With failures only: codes one by one back from the failure nearest the centre (the
@@ -197,7 +198,7 @@ def next_codes(side, guess, centre, tested, n):
     passing = sorted(c for c, ok in tested.items() if ok)
     failing = sorted(c for c, ok in tested.items() if not ok)
     if not tested:
-        cand = [guess - step, guess + step]
+        cand = [guess, guess - step]
     elif passing:
         outer = passing[0] if side == "low" else passing[-1]
         beyond = [c for c in failing if (c - outer) * step > 0]
@@ -221,8 +222,8 @@ def next_codes(side, guess, centre, tested, n):
 def margin_search(run_batch, guesses, centre, bound=MARGIN_BOUND, jobs=MAX_JOBS, per_edge=ROUND_PER_EDGE):
     """Find the lowest and highest passing vref codes. guesses: {'low': code, 'high': code}, the model's predicted
     edges; centre: the trained vref code. Each round asks run_batch([(side, code), ...]) for {(side, code): passed}:
-    at most `jobs` runs a round (MAX_JOBS: the first round is the codes one inside and one beyond the predicted
-    edge at each side), shared between the edges not bracketed yet (edge_found), at most `per_edge` (ROUND_PER_EDGE, 2) for
+    at most `jobs` runs a round (MAX_JOBS: the first round is the predicted edge and the code one inside it at each
+    side), shared between the edges not bracketed yet (edge_found), at most `per_edge` (ROUND_PER_EDGE, 2) for
     one edge: where an edge lies one or two codes beyond the last results, the common case, a round of four on one
     edge costs two runs more than one of two; at most `bound` runs in all. Returns (edges, tested, runs): edges
     {'low': code or None, 'high': code or None} (None: not found within the bound), tested {side: {code:
@@ -417,6 +418,8 @@ def edge_errors(model_low_mv, model_high_mv, tr_low_mv, tr_high_mv):
 # ---- the horizontal check: the passing delay codes at the trained vref, transistors against the model ------------
 
 H_BOUND = 8                # most horizontal-check runs a corner (both edges together)
+H_CORNERS = ("tt",)        # the corners at which the signoff bench runs the horizontal check (its runs cost as much as
+                           # the vertical ones'; signoff/pending)
 H_TOL = 100e-12            # a horizontal run's first counted wclk edge: within this of the PRBS run's, moved by the
                            # model's delay difference between the two codes and a whole number of UI
 

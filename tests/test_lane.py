@@ -399,19 +399,21 @@ def test_edge_found_bookkeeping():
 def test_margin_search_finds_both_edges(lo, hi):
     """Edges within 4 codes of the predicted ones (24 and 40), either way, are found within the 12 runs, and so is
     one edge 5 codes off when the other is where predicted; the first round is 4 runs at once. (With the earlier
-    bound of 8 runs an edge 3 codes off while the other was off too was not found: those cases are in this grid.)"""
+    bound of 8 runs an edge 3 codes off while the other was off too was not found, and with 12 runs and the first
+    round of the guess and the code inside it, an edge 4 codes beyond while the other was off: those cases are in
+    this grid.)"""
     log = []
     edges, tested, runs = margin.margin_search(_fake_lane(lo, hi, log), {"low": 24, "high": 40}, 32, bound=margin.MARGIN_BOUND, jobs=margin.MAX_JOBS)
     assert edges == {"low": lo, "high": hi}
-    assert runs == sum(len(b) for b in log) <= margin.MARGIN_BOUND == 12
+    assert runs == sum(len(b) for b in log) <= margin.MARGIN_BOUND == 14
     assert all(len(b) <= 4 for b in log)
     flat = [k for b in log for k in b]
     assert len(flat) == len(set(flat))          # no code run twice
     for side in tested:
         for c, ok in tested[side].items():
             assert ok == (lo <= c <= hi)
-    # the first round: one code inside and one beyond each predicted edge
-    assert sorted(log[0]) == sorted([("low", 25), ("low", 23), ("high", 39), ("high", 41)])
+    # the first round: each predicted edge and the code one inside it
+    assert sorted(log[0]) == sorted([("low", 24), ("low", 25), ("high", 40), ("high", 39)])
 
 
 @pytest.mark.parametrize("lo,hi", [(26, 38), (27, 37), (28, 36)])
@@ -426,7 +428,7 @@ def test_margin_search_predicted_edges_failing_finds_passing_run(lo, hi):
     assert any(tested["low"].values()) and any(tested["high"].values())
 
 
-@pytest.mark.parametrize("lo,hi", [(5, 60), (28, 33), (17, 46), (15, 40), (24, 50)])
+@pytest.mark.parametrize("lo,hi", [(5, 60), (29, 32), (17, 46), (15, 40), (24, 50)])
 def test_margin_search_bound_reached(lo, hi):
     """Edges far from the predicted ones: the search stops at its bound with an edge not found."""
     log = []
@@ -439,6 +441,14 @@ def test_margin_search_bound_reached(lo, hi):
     assert runs == 3 and all(len(b) <= 2 for b in log)
 
 
+def test_margin_search_narrow_margin_found_at_the_bound():
+    """Edges 4 and 7 codes inside the predicted ones (28..33 for 24..40): found with the bound's last run (with the
+    bound of 12 runs this case stopped at the bound; the far-off cases above still do)."""
+    log = []
+    edges, _, runs = margin.margin_search(_fake_lane(28, 33, log), {"low": 24, "high": 40}, 32)
+    assert edges == {"low": 28, "high": 33} and runs == margin.MARGIN_BOUND == 14
+
+
 def test_margin_search_one_at_a_time():
     log = []
     edges, _, runs = margin.margin_search(_fake_lane(22, 41, log), {"low": 24, "high": 40}, 32, bound=margin.MARGIN_BOUND, jobs=1)
@@ -446,28 +456,32 @@ def test_margin_search_one_at_a_time():
 
 
 def test_margin_search_two_runs_an_edge_a_round():
-    """The model's low edge three codes optimistic (the lane passes 27..39 where 24..40 was predicted, as on the
-    extracted tt lane, docs/notes/lane.md), the high one one code: round 1 (25, 23, 39, 41) brackets the high edge
-    and fails 25 and 23; round 2 takes the guess 40 for the high edge and two codes inward, 26 and 27, for the low
-    one: 7 runs in two rounds (the first round of the predicted edge and the code beyond it took 10 in three)."""
+    """The model's edges one code optimistic at each side (the lane passes 25..39 where 24..40 was predicted, as on
+    the extracted tt lane with 80-UI margin runs, docs/notes/lane.md): round 1 (24, 25, 40, 39) finds both, 4 runs.
+    The low edge three codes inside, the high one one code: round 1 finds the high edge and fails 24 and 25; round 2
+    takes two codes inward, 26 and 27: 6 runs in two rounds."""
+    log = []
+    edges, tested, runs = margin.margin_search(_fake_lane(25, 39, log), {"low": 24, "high": 40}, 32)
+    assert edges == {"low": 25, "high": 39} and runs == 4 and len(log) == 1
     log = []
     edges, tested, runs = margin.margin_search(_fake_lane(27, 39, log), {"low": 24, "high": 40}, 32)
-    assert edges == {"low": 27, "high": 39} and runs == 7
-    assert [sorted(b) for b in log] == [sorted([("low", 25), ("low", 23), ("high", 39), ("high", 41)]),
-                                        sorted([("low", 26), ("low", 27), ("high", 40)])]
-    # the low edge six codes inside: after round 2 only it is open; four an edge allowed, round 3 runs four
-    # inward (28..31), two an edge two (28, 29)
+    assert edges == {"low": 27, "high": 39} and runs == 6
+    assert [sorted(b) for b in log] == [sorted([("low", 24), ("low", 25), ("high", 40), ("high", 39)]),
+                                        sorted([("low", 26), ("low", 27)])]
+    # the low edge six codes inside: after round 1 only it is open; four an edge allowed, round 3 runs the three
+    # codes left up to the centre's side (30..32), two an edge two (28, 29)
     log = []
     _, _, runs = margin.margin_search(_fake_lane(30, 39, log), {"low": 24, "high": 40}, 32, per_edge=4)
-    assert [c for s, c in log[2]] == [28, 29, 30, 31] and runs == 11
+    assert [c for s, c in log[2]] == [30, 31, 32] and runs == 11
     log = []
     _, _, runs = margin.margin_search(_fake_lane(30, 39, log), {"low": 24, "high": 40}, 32)
-    assert [c for s, c in log[2]] == [28, 29] and runs == 11
-    # the edges where predicted: round 1 brackets both, round 2 runs the two guesses: 6 runs
+    assert [c for s, c in log[2]] == [28, 29] and runs == 10
+    # the edges where predicted: round 1 passes all four, round 2 runs two codes beyond each: 8 runs
     log = []
     edges, _, runs = margin.margin_search(_fake_lane(24, 40, log), {"low": 24, "high": 40}, 32)
-    assert edges == {"low": 24, "high": 40} and runs == 6 and len(log) == 2
-    # both edges open after round 1 (both first codes fail inside): two each in round 2
+    assert edges == {"low": 24, "high": 40} and runs == 8 and len(log) == 2
+    assert sorted(log[1]) == sorted([("low", 23), ("low", 22), ("high", 41), ("high", 42)])
+    # both edges open after round 1 (all four codes fail inside): two each in round 2
     log = []
     edges, _, runs = margin.margin_search(_fake_lane(27, 37, log), {"low": 24, "high": 40}, 32)
     assert edges == {"low": 27, "high": 37} and len(log[1]) == 4

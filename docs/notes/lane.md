@@ -162,12 +162,17 @@ worst-case section right. A margin run is made as short as the receiver allows:
   same divider state; the run fails unless its first counted wclk edge lies a whole number of UI from the PRBS
   run's first one, within 20 ps), and every section bit must be captured, or the run fails.
 
-Bound: at most 12 runs a corner (`MARGIN_BOUND`, both edges together; 8 before the CI run at 80cbad6 and the
+Bound: at most 14 runs a corner (`MARGIN_BOUND`, both edges together; 12 before the far tail went into the model, 8 before the CI run at 80cbad6 and the
 development runs of 2026-12-19 afternoon, where the model's low edge lay 2 to 3 or more codes off at every corner and
 the search ran out), in rounds of at most 4 (`MAX_JOBS`), each run
 single-threaded in its own folder, as many at once as the cores that the script may use (at most 4). The rounds
 are the same whatever the core count. Rounds:
-1. at each edge the predicted edge and the code just beyond it (low: 24 and 23 for a prediction of 24): 4 runs;
+1. at each edge the predicted edge and the code just inside it (low: 24 and 25 for a prediction of 24): 4 runs,
+   which find both edges when each lies one code inside the model's, as on the 80-UI margin runs at tt against the
+   far-tail model (transistors 15..42 in the tt run of the lane at 4121284, the model 14..43 on the fit of f4696b6: two
+   runs of 2026-12-21, not one lane run; earlier first rounds, the codes one inside and one beyond, took 6 runs there,
+   and before them the predicted edge and the code beyond). With this first round, 12 runs missed 7 of the 81
+   synthetic pairs within 4 codes (an edge 4 codes beyond while the other was off too); 14 find them all;
 2. on, only for an edge not bracketed (a passing code with a failing neighbour outward, or code 0 or 63 passing):
    with a passing code and a failing one beyond it, the codes between, spread; with passes only, outward one code
    at a time; with failures only, inward one code at a time up to the trained vref. The runs of a round are shared
