@@ -59,8 +59,12 @@ module rx_gearbox (
 
     wire [3:0] wbin_next  = wbin + 4'd1;
     wire [3:0] wgray_next = wbin_next ^ (wbin_next >> 1);
-    // full: the next write pointer would equal the read pointer with the top two Gray bits inverted
+    // full: the next write pointer would equal the read pointer with the top two Gray bits inverted. It is taken
+    // into w_full_q in the cycle before a pair's write (wgray moves only at a write, so it is the write's own
+    // pointer; a read pointer that moves in between only makes the flag conservative): the write enable is then
+    // flip-flops and one gate, off the wclk path through the pointer compare (routed setup slack at the slow corner)
     wire       w_full     = (wgray == {~rgray_w2[3:2], rgray_w2[1:0]});
+    logic      w_full_q;
 
     always_ff @(posedge wclk or negedge wrst_n)
         if (!wrst_n) begin
@@ -84,21 +88,24 @@ module rx_gearbox (
             wbin    <= 4'd0;
             wgray   <= 4'd0;
             w_ovf   <= 1'b0;
-        end else if (freq_w2) begin
-            w_half <= 1'b0;                       // flushing: no write; the pairing restarts after it
+            w_full_q <= 1'b0;
         end else begin
-            w_half <= ~w_half;
-            if (!w_half) w_first <= word_in;
-            else if (w_full) w_ovf <= 1'b1;
+            if (!w_half) w_full_q <= w_full;
+            if (freq_w2) w_half <= 1'b0;          // flushing: no write; the pairing restarts after it
             else begin
-                wbin  <= wbin_next;
-                wgray <= wgray_next;
+                w_half <= ~w_half;
+                if (!w_half) w_first <= word_in;
+                else if (w_full_q) w_ovf <= 1'b1;
+                else begin
+                    wbin  <= wbin_next;
+                    wgray <= wgray_next;
+                end
             end
         end
 
     // the memory has no reset: an entry is read only after it has been written
     always_ff @(posedge wclk)
-        if (w_half && !w_full && !freq_w2) mem[wbin[2:0]] <= {word_in, w_first};
+        if (w_half && !w_full_q && !freq_w2) mem[wbin[2:0]] <= {word_in, w_first};
 
     // ---- clk domain: read, slip ----
     logic [3:0]  wgray_r1, wgray_r2;

@@ -305,3 +305,9 @@ Each entry is written out with its figures in the block's record (docs/notes/); 
   (the one violating endpoint). Every other figure met (hold 0.3309 / 0.1066 ns, fast setup 2.2135 ns, 0 route and
   0 antenna violations, check_setup clean at both corners). Next: the error test's address part registered at the
   setup phase's end (docs/notes/flow.md, "Run after the registered APB read word").
+  Met since (attempt 2): with that decode registered (rtl/ at 53b40fe), `signoff sim signoff/igmara.toml flow
+  --corner tt -j 3` on three cores, 2026-12-21: setup slack slow 0.0022 ns, hold 0.3497 / 0.1016 ns, fast setup
+  2.1542 ns, 0 route and 0 antenna violations. The worst path is then in wclk (4 ns): the read pointer's Gray
+  compare (the FIFO's full flag) through the pair's write enable to the memory's 16 enables. For margin, the full
+  flag is taken into a flip-flop in the cycle before each pair's write (rx_gearbox w_full_q, conservative when the
+  read pointer moves meanwhile); that version is run through the flow by the next CI, not before.

@@ -358,4 +358,10 @@ times rst_n as a clk input. No latch, no vendor primitive.
    field check) taken from the ports and registered at every edge, as paddr_q is, so that the access phase's error
    test starts from flip-flops; paddr_q keeps only the word index. Checked by the logic bench (failures and cases
    below the fix's commit message); not yet run through the flow. Yosys on it: 9356 generic cells, 1811
-   flip-flops; 6760 sky130_fd_sc_hd cells, 81 615 um2 (the Size figures above are from c38f9f6).
+   flip-flops; 6760 sky130_fd_sc_hd cells, 81 615 um2 (the Size figures above are from c38f9f6). Run through the
+   flow afterwards (three cores, 2026-12-21): setup slack slow 0.0022 ns, met.
+13. That run's worst path was in wclk (4 ns): rx_gearbox's full flag (the read pointer's Gray compare) through
+   the pair's write enable, to which the flush had added a term, into the memory's 16 enables: 2 ps of slack
+   (0.114 ns before the flush). Fix: the full flag taken into a flip-flop (w_full_q) in the cycle before each pair's
+   write; wgray moves only at a write, so the flag is the write's own, and a read pointer that moves meanwhile only
+   makes it conservative.
