@@ -456,7 +456,7 @@ Design failures met: the strobe), ss and ff, and the user's channel (its model i
 ## The far-tail margin runs at tt (extracted sampler, 2026-12-21)
 
 Run: `LANE_JOBS=3 signoff sim signoff/igmara.toml lane --corner tt -j 3 --out build/signoff/lane_tt`, the lane of
-commit 4121284 (the model as at 2bba058: pulse cut at 17 UI, far tail not charged), 2026-12-21 01:38 UTC (still running its last round, low codes 14 and 15, when this was written at 03:25)
+commit 4121284 (the model as at 2bba058: pulse cut at 17 UI, far tail not charged), 2026-12-21 01:38 to about 03:36 UTC
 on this shared 8-core machine (other workers' ngspice runs beside it). The fit and training as the CI's (codes vref
 26, delay 40, DFE 2, trims 18; the model's passing vref 10..43 at delay 40, race-aware and memoryless alike), PRBS7
 0 errors in 264 bits, latency 3.1587 ns, energy 3.0730 pJ/bit, PRBS run 1202 CPU s (3.88 CPU s a bit time).
@@ -470,13 +470,14 @@ on this shared 8-core machine (other workers' ngspice runs beside it). The fit a
 | high 42 (250.11) | 0 | 1284 |
 | high 43 (255.32) | 4 | 1102 |
 | high 44 (260.54) | 4 | 1071 |
+| low 14, low 15 (the last round) | low 14 fails, 15 (109.33 mV) passes | 9 runs 10,139 CPU s in all |
 
 The high edge: code 42 (250.11 mV) passes, 43 and 44 fail, so the transistors' highest passing code is 42 against the
 model's 43 (255.65 mV on the fitted ladder: the model 5.54 mV high). The low edge: codes 9 and 11 to 13 fail (8
-wrong bits each), so the transistors' lowest passing code is 14 or above
-against the model's 10 (83.48 mV): the model at least 20.6 mV low there (code 14 about 104.1 mV at the ladder's 5.2
-mV a code), an error each edge apart of at least 14 % of a margin of at most 146 mV; the span error would read about
-10 %. With the 17-bit copies the extracted tt lane passed 13..42 (the CI run at 6ff6c79): holding the far tail at its
+wrong bits each), and the last round failed 14 and passed 15 (109.33 mV): the transistors' lowest passing code is 15
+against the model's 10 (83.48 mV), the model 25.85 mV low there. Transistors 15..42, 140.78 mV against the model's
+172.17 mV: model_error_pct 18.36 % each edge apart (the low edge's 25.85 mV over 140.78 mV; row model_agreement met,
+at most 20), the memoryless model's the same; the span error (model_error_span_pct) 22.30 %. With the 17-bit copies the extracted tt lane passed 13..42 (the CI run at 6ff6c79): holding the far tail at its
 worst moves the transistors' low edge up by one code or more, and the model that does not charge it is now 4 or
 more codes optimistic there. The model with the far tail charged
 (the 240 UI window) predicts 14..43 at these codes on its own development run (docs/notes/model.md): its low edge
@@ -496,7 +497,9 @@ beyond each predicted edge, so even edges exactly where predicted take 6 runs in
 synthetic lane of tests/test_lane.py, both edges the same number of codes inside the predicted ones: 0 or 1 inside 6
 runs, 2 or 3 inside 8, 4 or 5 inside 12; a first round of the predicted edge and the code beyond, as before
 2026-12-20, takes 4 runs in one round with both edges where predicted, 8 with both 1 or 2 inside, 12 with 3 or 4
-inside, and misses them 5 inside). Not changed here. With the model's far tail charged and
+inside, and misses them 5 inside). Changed afterwards (6a23039): the first round is the predicted edge and the code
+one inside it, 4 runs in one round with each edge one code inside (as 15..42 against the far-tail model's 14..43
+here), and the bound 14 runs. With the model's far tail charged and
 its edges where the transistors' lie, a corner is 6 runs of about 1,100 to 1,300 CPU s (about 2 CPU hours, against
 6 to 10 runs of 290 CPU s, 0.5 to 0.8 CPU hours, before), plus the horizontal check's 4 to 8.
 
