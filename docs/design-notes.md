@@ -233,6 +233,16 @@ Each entry is written out with its figures in the block's record (docs/notes/); 
   a third of a core. Every other row was met (the lanes 0 errors in 264 bits at each corner, model_agreement 19.54 %
   at ff). Fix: each deck bench's `minutes` about six times its loaded CPU time (strobe_delay and sampler_dfe 75,
   sampler_race 90, logic 30; signoff/igmara.toml); not yet run in a CI.
+- **CI's CPU time, fifth pass (2026-12-21; the far tail's costs).** Charging the channel's far tail made the fit and
+  the margin runs dearer: the pulse deck runs 136.7 ns for its 240 UI window (about 900 CPU s at tt against 78),
+  the race deck runs after the others at the vref code predicted for the training (the fit 2,096 CPU s at tt, make
+  model-params at a6dd095), and a margin run holds 80 UI of the model's worst case before each of its four decided
+  bits (299 or 309 bit times, 1,054 to 1,346 CPU s at tt against about 290; lane at 4121284). Cut against that: the
+  margin search's first round is the predicted edge and the code inside it, 4 runs where each transistor edge lies
+  one code inside the model's (6 with the round before; bound 14 runs), and the horizontal check (up to 8 runs of the
+  same cost) runs at tt only (signoff/pending `hmargin_ss_ff`). The bench bounds follow: lane 360 minutes, model
+  180. Not tried yet: the pulse's far part from a run with the samplers' clocks held (the kickback that the clocked
+  run takes out is a near-cursor effect), which would let the transient take long steps over the tail.
 
 ## Attempts at rows not met
 
