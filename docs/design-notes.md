@@ -241,8 +241,9 @@ Each entry is written out with its figures in the block's record (docs/notes/); 
   margin search's first round is the predicted edge and the code inside it, 4 runs where each transistor edge lies
   one code inside the model's (6 with the round before; bound 14 runs), and the horizontal check (up to 8 runs of the
   same cost) runs at tt only (signoff/pending `hmargin_ss_ff`). The bench bounds follow: lane 360 minutes, model
-  180. Not tried yet: the pulse's far part from a run with the samplers' clocks held (the kickback that the clocked
-  run takes out is a near-cursor effect), which would let the transient take long steps over the tail.
+  180. Not tried yet: the pulse's far part from a run with the samplers' clocks held (the clocks' kickback is
+  periodic and taken out by the baseline; the far tail is the channel's slow response), which would let the
+  transient take long steps over the tail; whether the held samplers load dq as the clocked ones do is not known.
 
 ## Attempts at rows not met
 
