@@ -292,6 +292,13 @@ Each entry is written out with its figures in the block's record (docs/notes/); 
   a UI on the model's delays, -7.1 / -25.1 / -6.7 (41 / 23 / 51). The codes within 20 ps are 41..42, 24..25 and
   50..52. Next: a delay range of at least 2 UI at ff, or a centre rule with a time scale from outside the map; and
   one definition of the eye's centre for the training and the figure (the DFE's part alone is -20 ps at ss).
+- **sample_offset_ps, attempt 2 (the training's centre from the columns at least half the tallest column's
+  height, rtl/eye_search.sv; the lanes of the clean-clone CI at 65ebc31, 2026-12-21; not met at ff).** Trained
+  delay codes 42 / 24 / 49 at tt / ss / ff (40 / 23 / 45 before); the figure +13.88 / -7.43 / -28.34 ps (samplers
+  +7.12 .. +13.88, -7.43 .. -0.96, -28.34 .. -16.29), against the estimates of attempt 1 for this rule on the
+  logic's maps, +13.2 / -25.1 / -27.1. tt and ss are within 20 ps; ff is 8 ps out, as attempt 1 expected: its
+  map holds no whole eye within the 64 codes. Next: a delay range of at least 2 UI at ff, or a centre rule with a
+  time scale from outside the map (the UI in delay codes, from the strobe path's characterisation).
   model as committed.
 - **logic_failures, attempt 1 (`signoff sim signoff/igmara.toml logic --corner tt -j 2`, rtl/ as at c38f9f6,
   2026-12-21; best figure 1 case of 38).** The nominal training now draws the model's noise (noise_vrms 0.18 mV) and
