@@ -294,7 +294,7 @@ Each entry is written out with its figures in the block's record (docs/notes/); 
   one definition of the eye's centre for the training and the figure (the DFE's part alone is -20 ps at ss).
 - **sample_offset_ps, attempt 2 (the training's centre from the columns at least half the tallest column's
   height, rtl/eye_search.sv; the lanes of the clean-clone CI at 65ebc31, 2026-12-21; not met at ff).** Trained
-  delay codes 42 / 24 / 49 at tt / ss / ff (40 / 23 / 45 before); the figure +13.88 / -7.43 / -28.34 ps (samplers
+  delay codes 42 / 24 / 49 at tt / ss / ff (40 / 22 / 45 before); the figure +13.88 / -7.43 / -28.34 ps (samplers
   +7.12 .. +13.88, -7.43 .. -0.96, -28.34 .. -16.29), against the estimates of attempt 1 for this rule on the
   logic's maps, +13.2 / -25.1 / -27.1. tt and ss are within 20 ps; ff is 8 ps out, as attempt 1 expected: its
   map holds no whole eye within the 64 codes. Next: a delay range of at least 2 UI at ff, or a centre rule with a
