@@ -697,6 +697,15 @@ sample_offset_s3_ps):
 | ss | 22 | -36.44, -40.57, -35.41, -39.54 | -40.57 |
 | ff | 45 | -65.89, -56.06, -67.21, -56.98 | -67.21 |
 
+With the training's centre from the columns at least half the tallest (rtl/eye_search.sv), in the lanes of the
+clean-clone CI at 65ebc31 (2026-12-21, model with the far tail):
+
+| corner | trained delay code | sample_offset_ps, samplers 0..3 (transistors) | worst |
+|---|---|---|---|
+| tt | 42 | +7.12, +10.33, +6.06, +13.88 | +13.88 |
+| ss | 24 | -3.38, -7.43, -0.96, -7.10 | -7.43 |
+| ff | 49 | -24.75, -16.44, -28.34, -16.29 | -28.34 |
+
 ### Where the offset comes from
 
 Each figure splits into four parts, worked out apart: A and B on the model, C and D on the lane's own deck
