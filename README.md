@@ -44,6 +44,17 @@ figures; docs/design-notes.md the failures met and their fixes, with each block'
 
 ## Results
 
+The latest clean-clone CI, `bash .ci/run` at 65ebc31 (2026-12-21, from 04:10 UTC, eight cores, empty HOME), had not
+ended when this was written: its lanes' margin runs and the horizontal check were still running. What it had
+measured by 05:35 UTC: `make test` 528 passed; lock PASS; bench `model` (the far tail charged: the pulse's window 240
+UI) eye height 174.78 / 158.02 / 172.93 mV and eye width 0.8789 / 0.8833 / 0.8609 UI (the window common to the four
+samplers) at tt / ss / ff; the lanes 0 errors in 264 bits at each corner, latency 3.1860 / 3.3247 / 3.0631 ns,
+energy 3.0882 / 2.7515 / 3.7044 pJ/bit, trained codes (vref / delay / DFE / trims) 28 / 42 / 2 / 18, 25 / 24 / 3 /
+18, 29 / 49 / 2 / 18, sample_offset_ps +13.88 / -7.43 / -28.34; offset residual worst 5.0625 mV over the 20 samples
+at tt. Its verdict, model_agreement each edge apart, the logic and the flow rows were not in by then. That run had
+the bench bounds from before c7ee8b0 (lane 180 minutes, model 100, logic 30). The table below is from the last CI
+that ended.
+
 Run: `bash .ci/run` on a clean clone with an empty HOME at commit 6ff6c79, 2026-12-20, beside a copy of shared/, on
 this 8-core machine (not held to two cores; a flow experiment of another checkout ran beside it for part of the
 time), 20:48 to 22:44 UTC: 115.9 minutes of wall time and 39,153 CPU seconds (653 CPU minutes, `/usr/bin/time -v`),
