@@ -46,7 +46,7 @@ figures; docs/design-notes.md the failures met and their fixes, with each block'
 
 The latest clean-clone CI, `bash .ci/run` at 65ebc31 (2026-12-21, from 04:10 UTC, eight cores, empty HOME), had not
 ended when this was written: its lanes' margin runs and the horizontal check were still running. What it had
-measured by 05:35 UTC: `make test` 528 passed; lock PASS; bench `model` (the far tail charged: the pulse's window 240
+measured by 05:56 UTC: `make test` 528 passed; lock PASS; bench `model` (the far tail charged: the pulse's window 240
 UI) eye height 174.78 / 158.02 / 172.93 mV and eye width 0.8789 / 0.8833 / 0.8609 UI (the window common to the four
 samplers) at tt / ss / ff; the lanes 0 errors in 264 bits at each corner, latency 3.1860 / 3.3247 / 3.0631 ns,
 energy 3.0882 / 2.7515 / 3.7044 pJ/bit, trained codes (vref / delay / DFE / trims) 28 / 42 / 2 / 18, 25 / 24 / 3 /
