@@ -45,8 +45,8 @@ figures; docs/design-notes.md the failures met and their fixes, with each block'
 ## Results
 
 The latest clean-clone CI, `bash .ci/run` at 65ebc31 (2026-12-21, from 04:10 UTC, eight cores, empty HOME), had not
-ended when this was written: its lanes' margin runs and the horizontal check were still running. What it had
-measured by 05:56 UTC: `make test` 528 passed; lock PASS; bench `model` (the far tail charged: the pulse's window 240
+ended when it was stopped at 06:08 UTC: its lanes' margin runs, the horizontal check and the flow were still running. What it had
+measured by 06:08 UTC: `make test` 528 passed; lock PASS; bench `model` (the far tail charged: the pulse's window 240
 UI) eye height 174.78 / 158.02 / 172.93 mV and eye width 0.8789 / 0.8833 / 0.8609 UI (the window common to the four
 samplers) at tt / ss / ff; the lanes 0 errors in 264 bits at each corner, latency 3.1860 / 3.3247 / 3.0631 ns,
 energy 3.0882 / 2.7515 / 3.7044 pJ/bit, trained codes (vref / delay / DFE / trims) 28 / 42 / 2 / 18, 25 / 24 / 3 /
@@ -55,9 +55,11 @@ at tt; bench logic 0 failures in 38 cases, 0 unknown outputs (1,792.9 s, inside 
 The tt lane's first margin round (4 runs) found both edges: vref codes 13..43 pass on transistors (98.94 to 255.22
 mV, 156.28 mV), against the model's 12..44 (93.91 and 260.87 mV on that lane's fitted ladder): each model edge one
 code out, the larger edge error 5.65 mV, 3.6 % of the margin (worked out from the run's printed levels; the lane
-prints its model_error_pct once its horizontal check ends, which it had not). At ss the high edge is 39 (the model's
-40) and the low one still open after 11 and 12 failed. Its verdict, the other corners' model_agreement and the flow
-rows were not in by 05:56 UTC. That run had the bench bounds from before c7ee8b0 (lane 180 minutes, model 100,
+prints its model_error_pct once its horizontal check ends, which it had not). At ff the first round found both
+too: 15..43 (114.83 to 267.98 mV, 153.15 mV) against the model's 14..44, the larger edge error 5.93 mV, 3.9 % (worked
+out the same way). At ss the high edge is 39 (the model's 40) and the low one still open after 11 and 12 failed.
+Its verdict, ss's model_agreement and the flow rows were not in by 06:08 UTC, when the run was stopped (the session
+ended). That run had the bench bounds from before c7ee8b0 (lane 180 minutes, model 100,
 logic 30). The table below is from the last CI that ended.
 
 Run: `bash .ci/run` on a clean clone with an empty HOME at commit 6ff6c79, 2026-12-20, beside a copy of shared/, on
