@@ -46,9 +46,9 @@ figures; docs/design-notes.md the failures met and their fixes, with each block'
 
 The latest clean-clone CI, `bash .ci/run` at 65ebc31 (2026-12-21, from 04:10 UTC, eight cores, empty HOME), had not
 ended when it was stopped at 06:08 UTC: its lanes' margin runs, the horizontal check and the flow were still running. What it had
-measured by 06:08 UTC: `make test` 528 passed; lock PASS; bench `model` (the far tail charged: the pulse's window 240
+measured by 06:08 UTC: `make test` 528 passed; lock PASS; bench `model` (model of the extracted sampler; the far tail charged: the pulse's window 240
 UI) eye height 174.78 / 158.02 / 172.93 mV and eye width 0.8789 / 0.8833 / 0.8609 UI (the window common to the four
-samplers) at tt / ss / ff; the lanes 0 errors in 264 bits at each corner, latency 3.1860 / 3.3247 / 3.0631 ns,
+samplers) at tt / ss / ff; the lanes (transistors, extracted sampler) 0 errors in 264 bits at each corner, latency 3.1860 / 3.3247 / 3.0631 ns,
 energy 3.0882 / 2.7515 / 3.7044 pJ/bit, trained codes (vref / delay / DFE / trims) 28 / 42 / 2 / 18, 25 / 24 / 3 /
 18, 29 / 49 / 2 / 18, sample_offset_ps +13.88 / -7.43 / -28.34; offset residual worst 5.0625 mV over the 20 samples
 at tt; bench logic 0 failures in 38 cases, 0 unknown outputs (1,792.9 s, inside the 30 minutes that run allowed).
