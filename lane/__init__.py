@@ -21,28 +21,29 @@ Flow:
     worst of the four samplers), and the eye at the sampler input (lane_eye_*: the height split by the bit before,
     as the 1-tap DFE sees it, and the raw height and width).
  3. (lane) The margin search (lane/margin.py): short runs at vref codes near the model's predicted edges, to find the lowest and
-    highest passing vref codes on transistors at the trained delay (a code passes with no error in its counted
-    bits). A margin run starts from the operating point with vref settled at its code; the divider, released at
-    T_RSTB, is self-correcting, and words are counted from T_MARGIN_COUNT (10 ns; the first counted word is checked
-    to come DIV_CYCLES strobe cycles after the reset). The run holds the model's worst case for its edge over its
-    whole memory, far tail included: the DQ driver sits at the far tail's bit (1 before the critical 0 of the low
-    edge, 0 before the critical 1 of the high one) through the operating point, the idle bits and the preamble (the
-    line's DC state: an endless run of it), then the pattern's enumerated bits ending in the decided bit and its
-    pre-cursor, then three more copies, each with at least MARGIN_MEMORY (80) UI of the model's worst case before its
-    decided bit (85 bits a copy: 1 modulo 4, so the four decided bits fall on the four samplers), then MARGIN_TAIL (8)
-    bits so that the last word is presented.
-    First round MAX_JOBS (4) runs, the predicted edge and the code one inside it at each side; later rounds only for
-    an edge not bracketed, at most ROUND_PER_EDGE (2) runs an edge a round; at most MARGIN_BOUND (14) runs a corner.
-    The horizontal check (hmargin_*) runs at the corners H_CORNERS (tt) only. Figures: model_error_pct, the larger of the two edges' errors (model less transistors at the lowest and
-    at the highest passing vref, mV: model_error_low_mv, model_error_high_mv) over the transistors' margin
-    (margin_tr_mv); the same for the memoryless model (model_error_ideal_*); the span's error beside them
-    (model_error_span_pct); margin_runs, margin_cpu_s; each tested code as margin_{low|high}_c{code}_pass (1 or 0)
-    with its vref.
+    highest passing vref codes on transistors at the trained delay (a code passes with no error in its judged
+    bits). A code's test is MARGIN_RUNS (4) runs, each from the operating point with vref settled at its code and
+    the DQ driver held at the far tail's bit (1 before the critical 0 of the low edge, 0 before the critical 1 of
+    the high one) through the operating point and every bit before the pattern's enumerated core: the line's DC
+    state, an endless run of it, so every decided bit has the model's worst case over its whole memory, far tail
+    included. The core ends in the decided bit and its pre-cursor; the four runs put the decided bit on the four
+    samplers in turn (sent bits first_decided .. + 3). The divider, released at T_RSTB, is self-correcting; the
+    decided bit and the bit before it (its DFE tap's source) must be sampled DIV_CYCLES strobe cycles after the
+    reset. A run is judged at the samplers' latches (srlatch q, read READ_AFTER after each sampling instant), each
+    decision mapped to its sent bit by the PRBS run's pad delay and checked at the PRBS run's sampling phases; the
+    PRBS run first checks that reading against its captured words on every bit (latch_checked_bits).
+    First round MAX_JOBS (4) tests, the predicted edge and the code one inside it at each side; later rounds only for
+    an edge not bracketed, at most ROUND_PER_EDGE (2) tests an edge a round; at most MARGIN_BOUND (14) tests a
+    corner. The horizontal check (hmargin_*) runs at the corners H_CORNERS (tt) only. Figures: model_error_pct, the
+    larger of the two edges' errors (model less transistors at the lowest and at the highest passing vref, mV:
+    model_error_low_mv, model_error_high_mv) over the transistors' margin (margin_tr_mv); the same for the
+    memoryless model (model_error_ideal_*); the span's error beside them (model_error_span_pct); margin_tests,
+    margin_runs, margin_cpu_s; each tested code as margin_{low|high}_c{code}_pass (1 or 0) with its vref.
  4. (lane) The horizontal check, side by side with the margin search (at most the same runs at once between them):
     the passing delay codes at the trained vref, transistors against the model's race-aware map (the project's own
     figures, no row reads them): runs like the margin runs at the trained vref and a delay code each, holding the
     model's worst-case pattern at that delay that binds nearer the trained vref, the same search (at most H_BOUND
-    (8) runs), the alignment carried over with the model's delay difference. Figures hmargin_*.
+    (8) tests), the PRBS run's sampling phases moved by the model's delay difference. Figures hmargin_*.
 
 A failed simulation, a missing or garbled waveform file, a capture that never locks, or a figure that can't be
 measured exits non-zero with a message on stderr; no figure that can't be measured is printed.

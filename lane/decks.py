@@ -27,8 +27,9 @@ CELLS = ["odt", "vref_ladder", "sampler", "srlatch", "demux12", "dqs_rx", "dly_l
 # tolerances recorded in docs/notes/lane.md, "Run-time settings".
 RUN_SETTINGS = dict(step=2e-12, maxstep=10e-12, options=".options bypass=1 vntol=1e-5 abstol=1e-10")
 
+# the samplers' latch outputs q0..q3 (srlatch, sampler k's decision) are what the margin runs judge
 LANE_VECTORS = ["v(dq)", "v(xrx.vref)", "v(xrx.ck0)", "v(xrx.ck90)", "v(xrx.ck180)", "v(xrx.ck270)", "v(wclk)"] + \
-               [f"v(w{k})" for k in range(8)] + ["i(vvdd)", "i(vvddq)"]
+               [f"v(w{k})" for k in range(8)] + [f"v(xrx.q{k})" for k in range(4)] + ["i(vvdd)", "i(vvddq)"]
 SAVE_VECTORS = [v if not v.startswith("i(") else v[2:-1] + "#branch" for v in LANE_VECTORS]
 
 
@@ -60,7 +61,7 @@ def prbs_bits(n):
     return stimulus.prbs7(PRBS_SEED, n)
 
 
-def stimuli(vdd2, data, t_end=None, idle=0):
+def stimuli(vdd2, data, t_end=None, idle=0, n_lead=None):
     """PWL sources: DQ data (idle at `idle`, low by default, before T_START and from the operating point on, then
     `data`, then its last level held), DQS_t/DQS_c (a 1 GHz
     clock from t = 0, an edge at every bit boundary of the data: edge-aligned, running on to t_end when given, past
@@ -68,13 +69,13 @@ def stimuli(vdd2, data, t_end=None, idle=0):
     bits first: sent bit n launches at T0 + n UI).
 
     The strobe runs to the run's end because the receiver presents a word only on the strobe's edges: a word whose
-    last bit came a latency before the strobe stopped was never presented. A margin run's data stop MARGIN_TAIL bits
-    after its section; behind a channel with 2 ns more delay (a development lane on stand-ins) demux12's word
-    boundary fell 4 bits later, the word holding the section's last bits needed the strobe after its end, and the
-    run failed its coverage check (the project's channel had passed by its word boundary)."""
+    last bit came a latency before the strobe stopped was never presented (seen when margin runs were judged on the
+    words and their data stopped 8 bits after their section: behind a channel with 2 ns more delay demux12's word
+    boundary fell 4 bits later, and the word holding the section's last bits needed the strobe after its end); a
+    margin run's latches, which it is judged on now, also decide only on the strobe's edges."""
     if idle not in (0, 1) or isinstance(idle, bool):
         raise LaneError(f"idle level {idle!r}: 0 or 1")
-    dq = [idle] * n_idle() + list(data)
+    dq = [idle] * (n_idle() if n_lead is None else n_lead) + list(data)
     n_clk = len(dq) if t_end is None else max(len(dq), int(math.ceil((t_end - T0) / UI)))
     clk = [1 - (k % 2) for k in range(n_clk)]
     src = [pwl_source("Vdin", "din_dq", stimulus.pwl(dq, UI, T_EDGE, 0.0, vdd2, T0)),
@@ -159,18 +160,19 @@ RX_PORTS = ("vdd vddq 0 dq dqs_t dqs_c odt_en rstb cal vr5 vr4 vr3 vr2 vr1 vr0 d
 LOGIC_LOAD = "\n".join([f"Cl_w{k} w{k} 0 5f" for k in range(8)] + ["Cl_wclk wclk 0 10f"])
 
 
-def lane_deck(r, codes, data, t_end, idle=0):
-    """The whole-lane deck: links, receiver, codes, the transient with the lane's run-time settings (RUN_SETTINGS),
-    and the waveform file lane.txt (LANE_VECTORS); the DQ driver at `idle` through the operating point and the idle
-    bits (stimuli). Returns (body, sent bits)."""
+def lane_deck(r, codes, data, t_end, idle=0, n_lead=None, rstb_time=T_RSTB):
+    """The whole-lane deck: links, receiver, codes (rstb released at rstb_time), the transient with the lane's
+    run-time settings (RUN_SETTINGS), and the waveform file lane.txt (LANE_VECTORS); the DQ driver at `idle`
+    through the operating point and the idle bits (stimuli: n_lead of them, n_idle() by default). Returns (body,
+    sent bits)."""
     s = RUN_SETTINGS
-    src, dq = stimuli(r.vdd2, data, t_end, idle)
+    src, dq = stimuli(r.vdd2, data, t_end, idle, n_lead)
     save = f"save {' '.join(SAVE_VECTORS)}\n"
     body = f"""{supplies(r)}
 .param vdd2={r.vdd2}
 {src}
 {links()}
-{code_sources(codes)}
+{code_sources(codes, rstb_time=rstb_time)}
 xrx {RX_PORTS} igmara_rx
 {LOGIC_LOAD}
 {s["options"]}

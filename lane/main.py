@@ -8,11 +8,12 @@ import sys
 
 import lane
 from lane import LaneError, capture as cap
-from lane.decks import CELLS, MIN_BITS, UI, lane_deck, lane_t_end, prbs_data
+from lane.decks import CELLS, MIN_BITS, T_SETTLE, UI, WORD_PERIOD, lane_deck, lane_t_end, prbs_data
 from concurrent.futures import ThreadPoolExecutor
 
-from lane.margin import (H_BOUND, H_CORNERS, H_TOL, MARGIN_BOUND, MAX_JOBS, Slots, delay_shift, edge_errors,
-                         horizontal_pattern, margin_drain, margin_search, model_error_pct, row_edges, run_margin_batch)
+from lane.margin import (H_BOUND, H_CORNERS, H_TOL, MARGIN_BOUND, MARGIN_RUNS, MAX_JOBS, READ_AFTER, Slots,
+                         check_latches, delay_shift, edge_errors, horizontal_pattern, margin_search, model_error_pct,
+                         row_edges, run_margin_batch, sampler_phases)
 from lane.prbs import analyse_prbs, read_lane
 from lane.runner import Runner, strip_cells
 from lane.stage import _field, dev_stage, ideal_edges, model_stage
@@ -174,18 +175,25 @@ def main(argv=None):
         return 0
 
     # 3. the margin search near the model's predicted edges and the horizontal check at the trained vref, side by
-    # side (at most `jobs` ngspice runs at once between them), at the PRBS run's alignment; each run as long as the
-    # PRBS run's measured pad delay and latency need (margin_drain)
+    # side (at most `jobs` ngspice runs at once between them); each test MARGIN_RUNS short runs from the operating
+    # point, judged at the samplers' latches by the PRBS run's pad delay and sampling phases, a reading that the PRBS
+    # run checks first against its captured words
+    if aperture is None:
+        raise LaneError("no aperture: the margin runs' decisions can't be timed")
     pe = stage["predicted_edges"]
-    drain = margin_drain(res["pad_delay"], res["latency"])
-    print(f"note: margin runs end {drain * 1e9:.1f} ns after their last data bit (pad delay and latency of the PRBS "
-          "run, the logic's hold, 0.5 ns spare, to a whole UI)")
+    phases = sampler_phases(res["instants"])
+    n_latch = check_latches(t, v, vdd / 2, aperture, res["stream"], res["align"], res["pad_delay"], phases,
+                            T_SETTLE - WORD_PERIOD, t[-1] - READ_AFTER, min_bits=len(res["stream"]) - 8)
+    print(f"latch_checked_bits = {n_latch}")
+    print(f"note: the samplers' latches, read {READ_AFTER * 1e9:.1f} ns after each sampling instant, agree with the "
+          f"captured words on all {n_latch} bits of the PRBS run that both hold; each margin test is {MARGIN_RUNS} "
+          "runs from the operating point, its decided bit on each sampler in turn, judged at the latches")
     slots = Slots(jobs)
     r.hmargin_log = {}
     params = stage.get("params")
 
     def report(key):
-        # each run's result printed as soon as it is judged
+        # each test's result printed as soon as its runs are judged
         side, c = key
         m = r.margin_log[key]
         print(f"margin_{side}_c{c}_pass = {int(m['errors'] == 0)}", flush=True)
@@ -197,13 +205,14 @@ def main(argv=None):
         m = r.hmargin_log[key]
         print(f"hmargin_{side}_d{c}_pass = {int(m['errors'] == 0)}", flush=True)
         print(f"hmargin_{side}_d{c}_errors = {m['errors']}", flush=True)
-        print(f"note: horizontal run {side} delay code {c}: the model's \"{m['pattern']}\" pattern at that delay, "
-              f"{m['bits']} bits, {m['cpu_s']:.0f} CPU s", flush=True)
+        print(f"note: horizontal test {side} delay code {c}: the model's \"{m['pattern']}\" pattern at that delay, "
+              f"{m['bits']} bits judged, {m['cpu_s']:.0f} CPU s", flush=True)
 
     def batch(b):
-        progress(f"margin search: a round of {len(b)} runs ({', '.join(f'{s} {c}' for s, c in b)}), at most "
-                 f"{MARGIN_BOUND} runs in all, {slots.n} at once with the horizontal check")
-        return run_margin_batch(r, codes, stage["worst_patterns"], res["align"], res["edges"][0], b, jobs, drain,
+        progress(f"margin search: a round of {len(b)} tests ({', '.join(f'{s} {c}' for s, c in b)}), "
+                 f"{MARGIN_RUNS} runs each, at most {MARGIN_BOUND} tests in all, {slots.n} runs at once with the "
+                 "horizontal check")
+        return run_margin_batch(r, codes, stage["worst_patterns"], res["pad_delay"], aperture, phases, b, jobs,
                                 report, slots=slots)
 
     def vertical():
@@ -213,8 +222,8 @@ def main(argv=None):
     hm = None
     corner = os.environ.get("SIGNOFF_CORNER")
     if params is not None and corner is not None and corner not in H_CORNERS:
-        # each horizontal run costs what a vertical one does (about 1,100 CPU s at tt): CI runs the check at H_CORNERS
-        # only, and signoff/pending says so
+        # each horizontal test costs what a vertical one does: CI runs the check at H_CORNERS only, and
+        # signoff/pending says so
         print(f"note: the horizontal check is not run at corner {corner} (it runs at {', '.join(H_CORNERS)})")
     elif params is not None:
         from model.pd_model import LaneModel
@@ -228,9 +237,9 @@ def main(argv=None):
             return f"hmargin_{side}_{c}", "dly", pat, delay_shift(delays, c, codes["dly"]), H_TOL
 
         def hbatch(b):
-            progress(f"horizontal check: a round of {len(b)} runs ({', '.join(f'{s} {c}' for s, c in b)}) at vref "
-                     f"code {codes['vref']}, at most {H_BOUND} runs in all")
-            return run_margin_batch(r, codes, stage["worst_patterns"], res["align"], res["edges"][0], b, jobs, drain,
+            progress(f"horizontal check: a round of {len(b)} tests ({', '.join(f'{s} {c}' for s, c in b)}) at vref "
+                     f"code {codes['vref']}, {MARGIN_RUNS} runs each, at most {H_BOUND} tests in all")
+            return run_margin_batch(r, codes, stage["worst_patterns"], res["pad_delay"], aperture, phases, b, jobs,
                                     hreport, plan=plan, slots=slots)
 
         def horizontal():
@@ -248,15 +257,16 @@ def main(argv=None):
                 herr = e
         edges, tested, runs = fv.result()
 
-    print(f"note: margin search {runs} runs (bound {MARGIN_BOUND}), rounds of up to {MAX_JOBS}, {jobs} at once; "
-          "bits and CPU s a run "
+    print(f"note: margin search {runs} tests of {MARGIN_RUNS} runs (bound {MARGIN_BOUND} tests), rounds of up to "
+          f"{MAX_JOBS} tests, {jobs} runs at once; bits judged and CPU s a test "
           + ", ".join(f"{s} {c}: {m['bits']}, {m['cpu_s']:.0f}" for (s, c), m in sorted(r.margin_log.items())))
-    print(f"margin_runs = {runs}")
+    print(f"margin_tests = {runs}")
+    print(f"margin_runs = {runs * MARGIN_RUNS}")
     print(f"margin_cpu_s = {sum(m['cpu_s'] for m in r.margin_log.values()):.0f}")
     if edges["low"] is None or edges["high"] is None:
         # the transistor margin was not bracketed within the bound: model_error_pct is not printed (never a made-up
         # value), so the row model_agreement shows it as not measured; the lane's other figures stand
-        print(f"lane: model_error_pct not measured: margin edges not found within {MARGIN_BOUND} runs: {edges}",
+        print(f"lane: model_error_pct not measured: margin edges not found within {MARGIN_BOUND} tests: {edges}",
               file=sys.stderr)
     else:
         tr_lo = r.margin_log[("low", edges["low"])]["vref_v"] * 1e3
@@ -299,17 +309,18 @@ def main(argv=None):
             missing.append("the horizontal check (development run: no model)")
     else:
         hedges, _, hruns = hres
-        print(f"note: horizontal check {hruns} runs (bound {H_BOUND}) at vref code {codes['vref']}; bits and CPU s a "
-              "run " + ", ".join(f"{s} {c}: {m['bits']}, {m['cpu_s']:.0f}" for (s, c), m in
-                                 sorted(r.hmargin_log.items())))
-        print(f"hmargin_runs = {hruns}")
+        print(f"note: horizontal check {hruns} tests of {MARGIN_RUNS} runs (bound {H_BOUND} tests) at vref code "
+              f"{codes['vref']}; bits judged and CPU s a test " + ", ".join(
+                  f"{s} {c}: {m['bits']}, {m['cpu_s']:.0f}" for (s, c), m in sorted(r.hmargin_log.items())))
+        print(f"hmargin_tests = {hruns}")
+        print(f"hmargin_runs = {hruns * MARGIN_RUNS}")
         print(f"hmargin_cpu_s = {sum(m['cpu_s'] for m in r.hmargin_log.values()):.0f}")
         print(f"hmargin_model_low_dly_code = {h_lo}")
         print(f"hmargin_model_high_dly_code = {h_hi}")
         print(f"hmargin_model_ps = {delay_shift(delays, h_hi, h_lo) * 1e12:.1f}")
         if hedges["low"] is None or hedges["high"] is None:
             # no row reads it: named on stderr, the lane's rows stand
-            print(f"lane: the horizontal check not measured: delay edges not found within {H_BOUND} runs: {hedges}",
+            print(f"lane: the horizontal check not measured: delay edges not found within {H_BOUND} tests: {hedges}",
                   file=sys.stderr)
         else:
             print(f"hmargin_tr_low_dly_code = {hedges['low']}")

@@ -8,24 +8,23 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from lane import LaneError, capture as cap
-from lane.decks import HOLD, T0, T_DQS, T_RSTB, UI, lane_deck, n_idle, prbs_bits
-from lane.prbs import captured_stream, read_lane
+from lane.decks import T0, T_DQS, T_RSTB, UI, lane_deck
+from lane.prbs import RSTB_DQS_CYCLES, read_lane
 from model import runs
 
-T_MARGIN_COUNT = 10e-9     # a margin run counts the words presented from here on (vref is settled at its code from
-                           # the operating point; the divider, released at T_RSTB, reaches its legal ring within two
-                           # strobe cycles)
 DIV_CYCLES = 3             # strobe cycles that the divider must have run after rstb's edge before a margin run's
-                           # first counted word is presented (checked on every run)
-MARGIN_BOUND = 14          # most margin runs a corner (both edges together): edges within 4 codes of the model's,
+                           # first judged decision (and the decision before it, whose latch feeds its DFE tap)
+MARGIN_BOUND = 14          # most margin tests a corner (both edges together): edges within 4 codes of the model's,
                            # either way, are found within it (tests/test_lane.py)
-ROUND_PER_EDGE = 2         # most runs a round for one edge
-MAX_JOBS = 4               # most ngspice runs at once (each single-threaded, in its own folder), and the runs a round
-MARGIN_MEMORY = 80         # UI before each decided bit that a margin run holds at the model's worst: its enumerated
-                           # bits, then the far tail's one sign (1s before a critical 0, 0s before a critical 1)
-MARGIN_COPIES = 4          # copies of that block in a margin run, one for each sampler
-MARGIN_TAIL = 8            # PRBS bits after a margin run's patterns: the rest of the word that holds the last one
-MARGIN_SPARE = 0.5e-9      # added to a margin run's drain (margin_drain) for the latency's spread between runs
+ROUND_PER_EDGE = 2         # most tests a round for one edge
+MAX_JOBS = 4               # most ngspice runs at once (each single-threaded, in its own folder), and the tests a round
+MARGIN_RUNS = 4            # runs a test: one a sampler, its decided bit on each of the four samplers in turn, each
+                           # started from the operating point (the far tail's bit held from there: an endless run)
+MARGIN_IDLE = 0            # a margin run's idle bits before its data: none (its bits before the core are the far
+                           # tail's bit, as the operating point is)
+READ_AFTER = 1.0e-9        # a decision is read at its sampler's latch output (srlatch q) this long after the sampling
+                           # instant: the decision and the latch take at most about 0.5 ns (dfe_race 420 ps at ss), and
+                           # the latch holds it until the same sampler decides again, 2 ns after the instant
 
 
 def _decided(at):
@@ -82,82 +81,52 @@ def margin_core(pattern, at=None):
     return pattern[k:], at - k, fill
 
 
-def margin_block_len(core, a):
-    """Bits from one copy's decided bit to the next's: at least MARGIN_MEMORY (80) before the decided bit, the
-    decided bit and the bits after it, up to 1 modulo 4 (the copies' decided bits on the four samplers in turn), and
-    never shorter than the core: 85 for the model's layout (13 bits, one pre-cursor)."""
-    n = max(MARGIN_MEMORY + len(core) - a, len(core))
-    return n + (1 - n) % 4
+def margin_rstb(delay):
+    """A margin run's rstb release: the PRBS run's T_RSTB less as many whole strobe periods as leave it after the
+    strobe has run RSTB_DQS_CYCLES (2) cycles at the pads (its first edge reaches them at T0 + delay; a runt first
+    pulse can leave div4ph's ring in a wrong state, prbs.check_preamble): 3 ns on the project's channel (delay
+    0.55 to 0.62 ns at tt, ss and ff), 5 ns behind 2 ns more. Whole periods keep the release at the PRBS run's phase
+    of the strobe. Fails on a delay that is not positive and finite."""
+    if not (math.isfinite(delay) and delay > 0):
+        raise LaneError(f"margin run: pad delay {delay!r} s is not positive")
+    return T_RSTB - T_DQS * math.floor((T_RSTB - (T0 + delay + RSTB_DQS_CYCLES * T_DQS)) / T_DQS + 1e-9)
 
 
-def margin_block(pattern, at=None):
-    """One copy of a worst-case pattern as a margin run holds it between copies: the pattern's core (margin_core:
-    the model's enumerated bits) after enough of the far tail's bit that the MARGIN_MEMORY (80) bits before the
-    decided bit are the model's worst case: its enumerated signs, then the far tail's one sign. Length
-    margin_block_len, 1 modulo 4. Returns (block, index of the decided bit in the block). Fails on a pattern with a
-    bit other than 0 and 1, one that does not start with its far tail's bit, or a decided bit that is not one index
-    inside it."""
+def t_div_ok(delay):
+    """The earliest sampling instant that a margin run judges: DIV_CYCLES strobe cycles after the end of its rstb's
+    100 ps edge (margin_rstb), by which the divider has reached its legal ring (it does within two): 6.1 ns on the
+    project's channel."""
+    return margin_rstb(delay) + 100e-12 + DIV_CYCLES * T_DQS
+
+
+def first_decided(n_before, delay):
+    """The sent index of the decided bit in a test's first run: the earliest that lets the bit before it (the
+    decision whose latch feeds its DFE tap) be sampled after t_div_ok (a bit is on the pad from its launch plus the
+    pad delay, so its instant lies no earlier), and leaves room for the core's n_before bits after the idle bits."""
+    by_divider = int(math.ceil((t_div_ok(delay) - T0 - delay) / UI - 1e-9)) + 1
+    return max(MARGIN_IDLE + n_before, by_divider)
+
+
+def margin_data(pattern, decided, at=None):
+    """One margin run's data bits (after its idle bits): the far tail's bit (margin_fill) up to the pattern's core
+    (margin_core: the model's enumerated bits), placed so that the decided bit is sent bit `decided`. The idle bits
+    and the operating point are the far tail's bit too (margin_deck): every bit before the core is that bit, an
+    endless run of it. Returns (data, lo, hi): the core is sent bits lo..hi-1. Fails where the core does not fit
+    after the idle bits."""
     core, a, fill = margin_core(pattern, at)
-    n = margin_block_len(core, a)
-    return [fill] * (n - len(core)) + core, n - len(core) + a
+    lead = decided - MARGIN_IDLE - a
+    if lead < 0:
+        raise LaneError(f"margin run: decided bit {decided} leaves no room for the core's {a} bits before it after "
+                        f"the {MARGIN_IDLE} idle bits")
+    lo = MARGIN_IDLE + lead
+    return [fill] * lead + core, lo, lo + len(core)
 
 
-def margin_section(pattern, at=None):
-    """A margin run's worst-case section: the pattern's core, then MARGIN_COPIES - 1 (3) more copies of margin_block.
-    The first copy's memory is the run's preamble, every bit of it the far tail's bit, from the operating point on
-    (the line's DC state with the driver held at that bit: an endless run of it, no bits spent); each later copy
-    carries its own MARGIN_MEMORY bits. The copies' decided bits lie margin_block_len apart, 1 modulo 4: on four
-    different samplers. Returns (section, [index of the decided bit in each copy], fill)."""
-    core, a, fill = margin_core(pattern, at)
-    block, b = margin_block(pattern, at)
-    section = core + block * (MARGIN_COPIES - 1)
-    return section, [a + k * len(block) for k in range(MARGIN_COPIES)], fill
-
-
-def margin_data(pattern, n_lead, at=None):
-    """A margin run's data bits: n_lead bits of the far tail's bit (margin_fill: the run's idle bits and its
-    operating point are that bit too, margin_deck), the worst-case section (margin_section), then MARGIN_TAIL
-    PRBS7 bits. Returns (data, first, last): the section is data bits first..last-1."""
-    section, _, fill = margin_section(pattern, at)
-    data = [fill] * n_lead
-    first = len(data)
-    data += section
-    last = len(data)
-    data += prbs_bits(MARGIN_TAIL)
-    return data, first, last
-
-
-def margin_lead():
-    """PRBS bits of a margin run before its section: up to the bit launched at T_MARGIN_COUNT (every section bit
-    then lands in a counted word, since a word is presented after its bits)."""
-    return int(math.ceil((T_MARGIN_COUNT - T0) / UI)) - n_idle()
-
-
-def margin_drain(delay, latency):
-    """A margin run's time after its last data bit's slot, from the PRBS run's measured pad delay and worst latency:
-    the word that holds the last bit is valid `delay + latency` after that bit's launch and is taken HOLD after its
-    wclk edge (no later than valid), plus MARGIN_SPARE, rounded up to a whole UI (counted from the slot's end, this
-    leaves one UI more). On the project's channel it is 6.5 ns at tt, ss and ff (signoff sim runs of bench lane:
-    584 + 3159, 618 + 3290 and 554 + 3024 ps of delay and latency), the constant MARGIN_DRAIN that it replaces,
-    which held only for that channel's delay. Fails on a delay or latency that is not positive and finite."""
-    if not (math.isfinite(delay) and math.isfinite(latency) and delay > 0 and latency > 0):
-        raise LaneError(f"margin drain: pad delay {delay!r} s and latency {latency!r} s are not both positive")
-    return math.ceil((delay + latency + HOLD + MARGIN_SPARE) / UI - 1e-9) * UI
-
-
-def margin_t_end(n_data, drain):
-    """End of a margin run of n_data data bits: `drain` (margin_drain) after the last one's launch slot."""
-    return T0 + (n_idle() + n_data) * UI + drain
-
-
-def check_divider_ran(first_edge, t_rstb=T_RSTB):
-    """A margin run's first counted word must be presented after the divider has run DIV_CYCLES strobe cycles
-    from the end of rstb's 100 ps edge; fails otherwise."""
-    t_ok = t_rstb + 100e-12 + DIV_CYCLES * T_DQS
-    if not first_edge >= t_ok:
-        raise LaneError(f"a margin run's first counted word ({first_edge * 1e9:.3f} ns) comes before the divider has "
-                        f"run {DIV_CYCLES} strobe cycles after reset ({t_ok * 1e9:.3f} ns)")
-    return first_edge
+def margin_t_end(hi, delay):
+    """End of a margin run whose last core bit is sent bit hi - 1: that bit's slot at the pad ends at
+    T0 + hi UI + delay, its sampling instant no later; its decision is read READ_AFTER after the instant; one UI
+    more to spare."""
+    return T0 + hi * UI + delay + READ_AFTER + UI
 
 
 def edge_found(side, tested):
@@ -249,51 +218,123 @@ def margin_search(run_batch, guesses, centre, bound=MARGIN_BOUND, jobs=MAX_JOBS,
     return {s: edge_found(s, tested[s]) for s in tested}, tested, runs
 
 
-def run_alignment(align, first_edge_prbs, first_edge_run, tol=20e-12, shift=0.0):
-    """A margin run's word alignment from the PRBS run's: words follow the sent bits at one bit a UI, so a run whose
-    first counted wclk edge lies k UI after the PRBS run's holds sent bits from align + k on (demux12's word
-    boundary is arbitrary after power-up and may differ by half a word between runs). shift: the strobe path's delay
-    moved from the PRBS run's (a horizontal run at another delay code: its words move with its sampling clocks, and
-    the bits that its samplers should take are those of the PRBS run's instants moved by the shift). Fails unless
-    the edge lies a whole number of UI off, after the shift, within tol."""
-    k = round((first_edge_run - first_edge_prbs - shift) / UI)
-    if abs(first_edge_run - first_edge_prbs - shift - k * UI) > tol:
-        raise LaneError(f"a margin run's first counted wclk edge ({first_edge_run * 1e9:.3f} ns) is not a whole "
-                        f"number of UI from the PRBS run's ({first_edge_prbs * 1e9:.3f} ns): its strobe timing "
-                        "differs, and the PRBS run's alignment can't be reused")
-    return align + k
+def sampler_phases(instants):
+    """Each sampler's sampling phase in the UI, (instant - T0) modulo UI, from its instants in the PRBS run (the
+    circular mean: a phase near 0 and one near UI average across the wrap). instants: four arrays, sampler 0
+    first. Fails on a sampler with no instant."""
+    out = []
+    for k, x in enumerate(instants):
+        x = np.asarray(x, float)
+        if x.size == 0 or not np.all(np.isfinite(x)):
+            raise LaneError(f"sampler {k}: no sampling instant to take its phase from")
+        ang = 2 * np.pi * ((x - T0) % UI) / UI
+        out.append(float((np.angle(np.mean(np.exp(1j * ang))) / (2 * np.pi)) % 1.0 * UI))
+    return out
 
 
-def margin_deck(r, codes, patterns, side, code, drain, knob="vref", pattern=None):
-    """One margin run's deck: the trained codes with `knob` (vref for the vertical margin, dly for the horizontal
-    check) at `code`, the worst-case pattern of its side ("lower" for the low edge, "upper" for the high one, with
-    the model's *_at when given; or `pattern`, a (name, bits, at) chosen by the caller), `drain` after the last data
-    bit's slot (margin_drain). The DQ driver is held at the pattern's far-tail bit from the operating point through
-    the idle bits and the preamble. Returns (body, sent bits, t_end, section's first and last sent bit,
-    lo..hi-1)."""
+def latch_decisions(t, v, vth, aperture, t_from, t_to):
+    """The samplers' decisions as their latches hold them: for every sampling instant in [t_from, t_to] (each
+    sampler's clock-pin 50 % rising crossing plus the aperture, as capture.sampling_instants takes it), the latch
+    output q of that sampler READ_AFTER later, against vth. Returns [(sampler, instant, bit)] in time order. Fails
+    where a read falls outside the record."""
+    out = []
+    for k, p in enumerate((0, 90, 180, 270)):
+        x = cap.crossings(t, v[f"v(xrx.ck{p})"], vth, True) + aperture
+        x = x[(x >= t_from) & (x <= t_to)]
+        if x.size and x[-1] + READ_AFTER > t[-1]:
+            raise LaneError(f"sampler {k}: its latch read at {(x[-1] + READ_AFTER) * 1e9:.3f} ns lies past the "
+                            f"record's end ({t[-1] * 1e9:.3f} ns)")
+        q = cap.value_at(t, v[f"v(xrx.q{k})"], x + READ_AFTER)
+        out += [(k, float(xi), int(qi > vth)) for xi, qi in zip(x, q)]
+    return sorted(out, key=lambda d: d[1])
+
+
+def bits_decided(decisions, delay, phases, shift=0.0, tol=20e-12):
+    """The sent bit that each decision stands for: the bit on the pad at its instant less `shift` (the strobe
+    path's delay moved from the PRBS run's: a horizontal run at another delay code samples the bits that the PRBS
+    run's instants, moved by the shift, fall in), bit n being on the pad over [T0 + delay + n UI, T0 + delay +
+    (n + 1) UI). Each instant less the shift must lie at its sampler's phase in the PRBS run (sampler_phases), within
+    tol: the same strobe, reset and delay code give the same sampling phases, so a run whose phases differ can't be
+    judged by the PRBS run's timing, and fails. Returns [(sampler, bit index, decided bit)]."""
+    out = []
+    for k, x, b in decisions:
+        off = ((x - shift - T0 - phases[k]) + 0.5 * UI) % UI - 0.5 * UI
+        if abs(off) > tol:
+            raise LaneError(f"sampler {k}: a margin run's sampling instant at {x * 1e9:.4f} ns lies {off * 1e12:+.1f} "
+                            f"ps off its phase in the PRBS run (shift {shift * 1e12:+.1f} ps, tolerance "
+                            f"{tol * 1e12:.0f} ps): its strobe timing differs")
+        out.append((k, int(math.floor((x - shift - T0 - delay) / UI)), b))
+    return out
+
+
+def margin_deck(r, codes, patterns, side, code, delay, run, knob="vref", pattern=None):
+    """Run `run` (0 .. MARGIN_RUNS - 1) of one margin test: the trained codes with `knob` (vref for the vertical
+    margin, dly for the horizontal check) at `code`, the worst-case pattern of its side ("lower" for the low edge,
+    "upper" for the high one, with the model's *_at when given; or `pattern`, a (name, bits, at) chosen by the
+    caller) with its decided bit sent as bit first_decided + run (consecutive bits fall on consecutive samplers:
+    the four runs put it on the four), the DQ driver held at the far tail's bit from the operating point up to the
+    core, and the run's end from the PRBS run's pad delay (margin_t_end). Returns (body, sent bits, t_end, lo, hi,
+    decided): the core is sent bits lo..hi-1, the decided bit sent bit `decided`."""
     if pattern is None:
         name = "lower" if side == "low" else "upper"
         bits, at = patterns[name], patterns.get(name + "_at")
     else:
         _, bits, at = pattern
-    data, first, last = margin_data(bits, margin_lead(), at)
-    t_end = margin_t_end(len(data), drain)
-    body, sent = lane_deck(r, dict(codes, **{knob: code}), data, t_end, idle=margin_fill(bits, at))
-    return body, sent, t_end, n_idle() + first, n_idle() + last
+    if not (isinstance(run, int) and 0 <= run < MARGIN_RUNS):
+        raise LaneError(f"margin run {run!r}: 0 .. {MARGIN_RUNS - 1}")
+    _, a, fill = margin_core(bits, at)
+    decided = first_decided(a, delay) + run
+    data, lo, hi = margin_data(bits, decided, at)
+    t_end = margin_t_end(hi, delay)
+    body, sent = lane_deck(r, dict(codes, **{knob: code}), data, t_end, idle=fill, n_lead=MARGIN_IDLE,
+                           rstb_time=margin_rstb(delay))
+    return body, sent, t_end, lo, hi, decided
 
 
-def judge_margin_run(t, v, vth, sent, lo, hi, align, first_edge, shift=0.0, tol=20e-12):
-    """A margin run's result from its waveforms: the words from T_MARGIN_COUNT on (the first one presented after
-    the divider has run, check_divider_ran), read at the PRBS run's alignment carried over by run_alignment (shift:
-    the strobe path's delay moved from the PRBS run's, 0 at the trained delay code); the errors over the section's
-    sent bits lo..hi-1, every one of which must be captured. Returns (errors, bits, vref_v: the ladder's median
-    output over the counted part)."""
-    edges, _, stream = captured_stream(t, v, vth, T_MARGIN_COUNT)
-    check_divider_ran(edges[0])
-    d_run = run_alignment(align, first_edge, edges[0], tol, shift)
-    errs, bits = cap.count_errors_span(stream, sent, d_run, lo, hi)
-    vref_v = float(np.median(v["v(xrx.vref)"][t > T_MARGIN_COUNT]))
-    return errs, bits, vref_v
+def judge_margin_run(t, v, vth, sent, lo, hi, decided, delay, aperture, phases, shift=0.0, tol=20e-12):
+    """One margin run's result from its waveforms: the decisions of the four samplers' latches (latch_decisions)
+    from t_div_ok (the divider has run DIV_CYCLES cycles after reset) to READ_AFTER before the record's end, each
+    standing for the sent bit that bits_decided gives; the errors over those of the core's bits lo..hi-1. The
+    decided bit and the bit before it (whose decision sets its DFE tap) must both be judged. Returns (errors, bits
+    judged, vref_v: the ladder's median output from t_div_ok on, the sampler that decided the decided bit)."""
+    sent = np.asarray(sent, int)
+    t_ok = t_div_ok(delay)
+    got = bits_decided(latch_decisions(t, v, vth, aperture, t_ok, t[-1] - READ_AFTER), delay, phases, shift, tol)
+    seen = {}
+    for k, n, b in got:
+        if lo <= n < hi:
+            if n in seen:
+                raise LaneError(f"a margin run: sent bit {n} decided twice (samplers {seen[n][0]} and {k})")
+            seen[n] = (k, b)
+    for n in (decided - 1, decided):
+        if n not in seen:
+            raise LaneError(f"a margin run: sent bit {n} (the decided bit {decided} or the one before it) was not "
+                            f"decided between {t_ok * 1e9:.1f} ns and the run's end")
+    errs = sum(int(b != sent[n]) for n, (_, b) in seen.items())
+    vref_v = float(np.median(v["v(xrx.vref)"][t > t_ok]))
+    return errs, len(seen), vref_v, seen[decided][0]
+
+
+def check_latches(t, v, vth, aperture, stream, align, delay, phases, t_from, t_to, min_bits):
+    """The PRBS run's check of the margin runs' reading: every latch decision (latch_decisions over [t_from,
+    t_to], bits_decided at the PRBS run's own phases) that stands for a captured bit (captured bit j is sent bit
+    align + j) must equal it, and at least min_bits must be compared. Returns the count compared; fails on any
+    difference (a wrong read time, polarity or bit mapping)."""
+    stream = np.asarray(stream, int)
+    got = bits_decided(latch_decisions(t, v, vth, aperture, t_from, t_to), delay, phases)
+    n, bad = 0, []
+    for k, m, b in got:
+        j = m - align
+        if 0 <= j < stream.size:
+            n += 1
+            if b != stream[j]:
+                bad.append((k, m))
+    if bad:
+        raise LaneError(f"the samplers' latches disagree with the captured words on {len(bad)} of {n} bits (first: "
+                        f"sampler {bad[0][0]}, sent bit {bad[0][1]}): the margin runs' reading can't be used")
+    if n < min_bits:
+        raise LaneError(f"only {n} latch decisions matched captured bits (at least {min_bits})")
+    return n
 
 
 class Slots:
@@ -334,42 +375,60 @@ class Slots:
         return held()
 
 
-def run_margin_batch(r, codes, patterns, align, first_edge, batch, jobs, drain, report=None, plan=None, slots=None):
-    """Run one margin round: one short lane run a (side, code), at most `jobs` at once (or `slots`, shared with
-    another search), each `drain` long after its last data bit (margin_drain). Each run is judged at the PRBS run's
-    word alignment carried over by run_alignment (the same strobe, reset and delay code give the same sampling
-    phases); with `slots`, a vertical run (no plan) takes a slot before a horizontal one. plan(key), when given, returns the run's (name, knob, pattern, shift, tol) for a run other than the
-    vertical margin's (the horizontal check); by default a key (side, code) is vref `code` with its side's pattern.
-    Returns {(side, code): passed} and records each run's errors, bits, vref and CPU seconds in r.margin_log (with
-    a plan, r.hmargin_log) under its key; report(key), when given, is called for each run judged, in the
-    round's order, before a failed run of the round raises (the bench prints each run's errors there)."""
-    def one(key):
+def run_margin_batch(r, codes, patterns, delay, aperture, phases, batch, jobs, report=None, plan=None, slots=None):
+    """Run one margin round: each test (side, code) of the batch as MARGIN_RUNS short lane runs (margin_deck: its
+    decided bit on each sampler in turn), at most `jobs` at once (or `slots`, shared with another search), each
+    judged by its samplers' latches at the PRBS run's pad delay and phases (judge_margin_run); with `slots`, a
+    vertical run (no plan) takes a slot before a horizontal one. plan(key), when given, returns the test's (name,
+    knob, pattern, shift, tol) for a test other than the vertical margin's (the horizontal check); by default a key
+    (side, code) is vref `code` with its side's pattern. A test passes when none of its runs has an error, and its
+    runs must have put the decided bit on four different samplers. Returns {(side, code): passed} and records each
+    test's errors, bits, vref, CPU seconds and samplers in r.margin_log (with a plan, r.hmargin_log) under its key;
+    report(key), when given, is called for each test judged, in the round's order, before a failed run of the round
+    raises (the bench prints each test's errors there)."""
+    def spec(key):
         side, code = key
         if plan is None:
-            name, knob, pattern, shift, tol = f"margin_{side}_{code}", "vref", None, 0.0, 20e-12
-        else:
-            name, knob, pattern, shift, tol = plan(key)
-        body, sent, _, lo, hi = margin_deck(r, codes, patterns, side, code, drain, knob, pattern)
+            return f"margin_{side}_{code}", "vref", None, 0.0, 20e-12
+        return plan(key)
+
+    def one(key, run):
+        side, code = key
+        name, knob, pattern, shift, tol = spec(key)
+        body, sent, _, lo, hi, decided = margin_deck(r, codes, patterns, side, code, delay, run, knob, pattern)
+        rname = f"{name}_r{run}"
         if slots is None:
-            d, _ = r.run(name, body)
+            d, _ = r.run(rname, body)
         else:
             with slots.take(0 if plan is None else 1):
-                d, _ = r.run(name, body)
+                d, _ = r.run(rname, body)
         t, v = read_lane(d)
-        errs, bits, vref_v = judge_margin_run(t, v, r.vdd / 2, sent, lo, hi, align, first_edge, shift, tol)
+        errs, bits, vref_v, k = judge_margin_run(t, v, r.vdd / 2, sent, lo, hi, decided, delay, aperture, phases,
+                                                 shift, tol)
+        return dict(errors=errs, bits=bits, vref_v=vref_v, sampler=k, cpu_s=r.cpu.get(rname, float("nan")))
+
+    def test(key, results):
+        _, _, pattern, _, _ = spec(key)
+        samplers = [m["sampler"] for m in results]
+        if sorted(samplers) != list(range(MARGIN_RUNS)):
+            raise LaneError(f"margin test {key}: its runs' decided bits fell on samplers {samplers}, not on four "
+                            "different ones")
         log = r.margin_log if plan is None else r.hmargin_log
-        log[key] = dict(errors=errs, bits=bits, vref_v=vref_v, cpu_s=r.cpu.get(name, float("nan")),
-                                     pattern=None if pattern is None else pattern[0])
-        return errs == 0
+        log[key] = dict(errors=sum(m["errors"] for m in results), bits=sum(m["bits"] for m in results),
+                        vref_v=float(np.median([m["vref_v"] for m in results])),
+                        cpu_s=sum(m["cpu_s"] for m in results), samplers=samplers,
+                        pattern=None if pattern is None else pattern[0])
+        return log[key]["errors"] == 0
 
     # with shared slots every run of the round waits at the slots (by rank), not in this round's queue
-    workers = max(1, len(batch) if slots is not None else min(jobs, len(batch)))
+    n_runs = len(batch) * MARGIN_RUNS
+    workers = max(1, n_runs if slots is not None else min(jobs, n_runs))
     out, failed = {}, None
     with ThreadPoolExecutor(max_workers=workers) as ex:
-        futs = [(key, ex.submit(one, key)) for key in batch]
-        for key, f in futs:
+        futs = [(key, [ex.submit(one, key, j) for j in range(MARGIN_RUNS)]) for key in batch]
+        for key, fs in futs:
             try:
-                out[key] = f.result()
+                out[key] = test(key, [f.result() for f in fs])
             except Exception as e:      # the others of the round are still judged and reported
                 failed = failed or e
                 continue

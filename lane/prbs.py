@@ -59,9 +59,9 @@ def measure_prbs(t, v, sent, vdd, vddq, aperture, res):
     """The PRBS run's other figures, from its waveforms (LANE_VECTORS), the sent bits (sent bit n launched at
     T0 + n UI), the samplers' aperture and count_prbs's result `res` (updated and returned): latency (s) and its
     word, energy (J a bit), pad_delay and pad (capture.pad_alignment's dict), vref_v, sample_offset (s) and per
-    sampler, eye (per sampler, see capture.eye_at_sampler). The sampling instants are kept EYE_SCAN_UI inside the
-    record (sampling_instants' reach), so that the eye scan and sample_offset's crossings stay in it whatever the
-    delay."""
+    sampler, eye (per sampler, see capture.eye_at_sampler), instants (the samplers' sampling instants, which the
+    margin runs' judging takes its phases from). The sampling instants are kept EYE_SCAN_UI inside the record
+    (sampling_instants' reach), so that the eye scan and sample_offset's crossings stay in it whatever the delay."""
     vth = vdd / 2
     sent = np.asarray(sent, int)
     d_al, edges = res["align"], res["edges"]
@@ -79,6 +79,7 @@ def measure_prbs(t, v, sent, vdd, vddq, aperture, res):
     if aperture is not None:
         clocks = [v[f"v(xrx.ck{p})"] for p in (0, 90, 180, 270)]
         inst = cap.sampling_instants(t, clocks, vth, aperture, T_SETTLE, t[-1] - UI, reach=cap.EYE_SCAN_UI * UI)
+        res["instants"] = inst
         res["sample_offset"], res["sample_offset_per"] = cap.sample_offset(t, v["v(dq)"], vref_v, inst, UI)
         res["eye"] = cap.eye_at_sampler(t, v["v(dq)"], inst, sent, T0, delay, UI)
     return res

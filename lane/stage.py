@@ -10,7 +10,7 @@ import numpy as np
 
 from lane import LaneError
 from lane.decks import PRBS_PERIOD, check_codes, prbs_bits
-from lane.margin import margin_block, passing_run
+from lane.margin import margin_core, passing_run
 from lane.runner import ROOT
 
 TRAIN = os.path.join(ROOT, "rtl", "bench", "train.py")
@@ -30,7 +30,7 @@ def check_stage(st):
         for k in ("upper", "lower"):
             if any(b not in (0, 1) for b in wp[k]):
                 raise LaneError(f"model stage: worst_patterns[{k!r}] is not a bit sequence")
-            margin_block(wp[k], wp.get(k + "_at"))
+            margin_core(wp[k], wp.get(k + "_at"))
         if not (0 <= lo <= hi <= 63) or not math.isfinite(mv) or mv <= 0:
             raise LaneError(f"model stage: predicted edges {pe!r} out of range")
         if not isinstance(st["figures"], dict):

@@ -160,7 +160,8 @@ def test_development_codes_four_or_seven():
     assert wp["lower"][24:32] == [1] * 7 + [0] and wp["lower"][23] == 0
     assert wp["upper"][25:32] == [0] * 6 + [1] and wp["upper"][24] == 1
     for k, fill in (("lower", 1), ("upper", 0)):
-        assert margin.margin_block(wp[k], wp[k + "_at"]) == ([fill] * 72 + wp[k][20:], 83)
+        i = next(j for j, b in enumerate(wp[k]) if b != fill)     # the core: from the first bit that differs
+        assert i >= 20 and margin.margin_core(wp[k], wp[k + "_at"]) == (wp[k][i:], 31 - i, fill)
     A.codes = "32,26,2"
     with pytest.raises(LaneError):
         stage.dev_stage(A)
@@ -213,167 +214,199 @@ def _model_pats(s1=1, s2=2):
     return dict(upper=up, lower=lo, upper_at=[ua], lower_at=[la])
 
 
-@pytest.mark.parametrize("name,n", [("lower", 33), ("upper", 33), ("lower", 14), ("upper", 60)])
-def test_margin_data_holds_the_far_tail_on_every_sampler(name, n):
-    """Every decided bit of a margin run has the model's worst case over 80 UI before it: the pattern's 11 bits,
-    then the far tail's bit; the first copy from the operating point on (the preamble all that bit), the others
-    85 bits apart (1 modulo 4: on the four samplers)."""
-    pattern, at = _model_pattern(name, 5, n)
-    fill = pattern[0]
-    core = pattern[n - 13:]
-    data, first, last = margin.margin_data(pattern, 12, [at])
-    assert first == 12 and data[:12] == [fill] * 12
-    assert last - first == 13 + 3 * 85 == 268
-    section, decided, f = margin.margin_section(pattern, [at])
-    assert f == fill and data[first:last] == section
-    assert section == core + ([fill] * 72 + core) * 3
-    assert decided == [11, 96, 181, 266]
-    assert all(section[i] == 1 - fill for i in decided)
-    for start in range(4):
-        assert sorted((start + i) % 4 for i in decided) == [0, 1, 2, 3]
-    seq = [fill] * 500 + data[:last]              # the operating point's endless run of the fill before the data
-    for i in decided:
-        j = 500 + first + i
-        assert seq[j - 11:j + 2] == core[:13]
-        assert seq[j - 80:j - 11] == [fill] * 69      # the far tail: 80 UI before the decided bit, the fill
-    assert len(data) == last + margin.MARGIN_TAIL == last + 8 and data[last:] == decks.prbs_bits(8)
-    # the run's idle bits and operating point at the fill too
+def _rx():
     r = runner.Runner.__new__(runner.Runner)
     r.vdd, r.vddq, r.vdd2 = 1.8, 0.6, 1.8
+    return r
+
+
+CODES = dict(vref=32, dly=26, dfe=2, trim=[17] * 4)
+DELAY = 583.66e-12          # the project's channel at tt (a signoff sim of bench lane)
+
+
+@pytest.mark.parametrize("name,n", [("lower", 33), ("upper", 33), ("lower", 14), ("upper", 60)])
+def test_margin_runs_hold_the_far_tail_on_every_sampler(name, n):
+    """A margin test's four runs: each holds the far tail's bit from the operating point up to the pattern's core
+    (an endless run of it: every bit before the core, the idle bits and the operating point at that level), then
+    the core (the model's enumerated bits) with the decided bit at sent bit first_decided + run: four consecutive
+    bits, on the four samplers. Each run ends a read and a UI after its last core bit's slot at the pad."""
+    pattern, at = _model_pattern(name, 5, n)
+    fill = pattern[0]
+    core, a, f = margin.margin_core(pattern, [at])
+    assert f == fill and core == pattern[n - 13:] and a == 11
+    side = "low" if name == "lower" else "high"
     pats = {name: pattern, name + "_at": [at]}
-    body, sent, _, lo, hi = margin.margin_deck(r, dict(vref=32, dly=26, dfe=2, trim=[17] * 4), pats,
-                                               "low" if name == "lower" else "high", 30, 6.5e-9)
-    assert sent[:lo] == [fill] * 20 and sent[lo:hi] == section
-    t, v = _pwl_points(body)["Vdin"]
-    assert t[0] == 0.0 and v[0] == pytest.approx(1.8 * fill) and v[1] == pytest.approx(1.8 * fill)
-
-
-def test_margin_block_length_and_refusals():
-    core = [0, 1, 1, 0, 1, 1, 1, 0, 0, 1, 1, 0, 1]          # decided 0 second last: lower
-    assert margin.margin_block_len(core, 11) == 85             # 80 before, the decided bit, one after: 82, to 85
-    assert margin.margin_block_len(core[:12], 11) == 81        # no pre-cursor: 81 (1 modulo 4 already)
-    assert margin.margin_block_len(core + [1], 11) == 85       # two after: 83, to 85
-    assert margin.margin_block([1] * 20 + core, [31]) == ([1] * 72 + core, 83)
-    assert margin.margin_block([1] * 3 + core, 14) == ([1] * 72 + core, 83)
-    assert margin.margin_block([1] * 20 + core, None) == ([1] * 72 + core, 83)   # the model's layout by default
-    assert margin.margin_fill([0] * 20 + [1, 0, 1, 1, 0], [23]) == 0
-    for bad in ([1, 2] + [1] * 20, [0], [0] * 20 + core):       # a bit 2, too short, not starting with the fill
-        with pytest.raises(LaneError):
-            margin.margin_block(bad, [len(bad) - 2])
-    for at in ([33], [31, 32], True, [2.5], [26]):              # outside, not one index, 6 bits after it
-        with pytest.raises(LaneError):
-            margin.margin_block([1] * 20 + core, at)
-
-
-def test_margin_run_preamble_and_tail():
-    # the section starts with the bit launched at T_MARGIN_COUNT (10 ns), after 8 idle and 12 PRBS bits
-    assert margin.margin_lead() == 12
-    assert decks.T0 + (decks.n_idle() + margin.margin_lead()) * decks.UI >= margin.T_MARGIN_COUNT
-    assert decks.T0 + (decks.n_idle() + margin.margin_lead() - 1) * decks.UI < margin.T_MARGIN_COUNT
-    assert 10e-9 <= margin.T_MARGIN_COUNT <= 12e-9 and decks.T_SETTLE == 20e-9
-    # a run of 88 data bits with a 6.5 ns drain ends 6.5 ns after the last one's slot: 109 bit times
-    assert margin.margin_t_end(88, 6.5e-9) == pytest.approx(decks.T0 + 96 * decks.UI + 6.5e-9, abs=1e-15)
-    assert margin.margin_t_end(88, 6.5e-9) / decks.UI == pytest.approx(109.2, abs=1e-9)
-    assert margin.margin_t_end(88, 8.5e-9) / decks.UI == pytest.approx(113.2, abs=1e-9)
-
-
-@pytest.mark.parametrize("delay,latency,drain", [
-    (583.66e-12, 3.1587e-9, 6.5e-9),     # the project's channel at tt (signoff sim of bench lane): 6.24 ns, to 6.5
-    (618e-12, 3.2903e-9, 6.5e-9),        # ss: 6.41 ns
-    (554e-12, 3.0238e-9, 6.5e-9),        # ff: 6.08 ns
-    (1731e-12, 3.1587e-9, 7.5e-9),       # 1.15 ns more delay: 7.39 ns, to 7.5
-    (2583.66e-12, 3.1587e-9, 8.5e-9),    # 2 ns more: 8.24 ns, to 8.5
-    (1.0e-9, 3.0e-9, 6.5e-9)])           # 6.5 ns exactly: not rounded up a UI
-def test_margin_drain_follows_the_measured_delay(delay, latency, drain):
-    """The margin run's drain: the PRBS run's pad delay + latency + HOLD (2 ns) + 0.5 ns, up to a whole UI."""
-    assert margin.margin_drain(delay, latency) == pytest.approx(drain, abs=1e-15)
-
-
-def test_margin_drain_refuses_what_was_not_measured():
-    for d, lat in ((float("nan"), 3e-9), (0.5e-9, 0.0), (-1e-9, 3e-9), (0.5e-9, float("inf"))):
-        with pytest.raises(LaneError):
-            margin.margin_drain(d, lat)
-
-
-def test_margin_run_presents_its_last_word_at_a_long_delay():
-    """A margin run at a pad delay of 2.58 ns (the project's channel and 2 ns more) and a latency of 3.16 ns: the
-    word holding the section's last bit (its last bit the last data bit at most) is taken HOLD after it is valid,
-    inside the run's end; with the project's fixed 6.5 ns it would not be."""
-    delay, lat = 2583.66e-12, 3.1587e-9
-    n_data = len(margin.margin_data(_model_pattern("lower")[0], margin.margin_lead())[0])
-    assert n_data == 12 + 268 + 8
-    last_launch = decks.T0 + (decks.n_idle() + n_data - 1) * decks.UI
-    taken = last_launch + delay + lat + decks.HOLD
-    assert margin.margin_t_end(n_data, margin.margin_drain(delay, lat)) >= taken + margin.MARGIN_SPARE
-    assert margin.margin_t_end(n_data, 6.5e-9) < taken
-
-
-def test_divider_must_have_run_before_the_first_counted_word():
-    # rstb released at 6 ns (100 ps edge): three strobe cycles of 1 ns later is 9.1 ns
-    assert margin.check_divider_ran(9.2e-9) == 9.2e-9
-    assert margin.check_divider_ran(10.3e-9) == 10.3e-9
-    for t in (9.0e-9, 7.0e-9, float("nan")):
-        with pytest.raises(LaneError):
-            margin.check_divider_ran(t)
+    decided = []
+    for run in range(4):
+        body, sent, t_end, lo, hi, dec = margin.margin_deck(_rx(), CODES, pats, side, 30, DELAY, run)
+        # the divider's bound at this delay: 12 (the core's 11 bits before the decided one fit after no idle bits)
+        assert dec == 12 + run and (lo, hi) == (dec - 11, dec + 2)
+        assert sent[:lo] == [fill] * lo and sent[lo:hi] == core and sent[dec] == 1 - fill and len(sent) == hi
+        assert t_end == pytest.approx(decks.T0 + hi * decks.UI + DELAY + margin.READ_AFTER + decks.UI, abs=1e-15)
+        t, v = _pwl_points(body)["Vdin"]
+        assert t[0] == 0.0 and v[0] == pytest.approx(1.8 * fill) and v[1] == pytest.approx(1.8 * fill)
+        assert "Vrstb rstb_s 0 PWL(0 0 3.0000e-09 0 3.1000e-09 {vdd})" in body      # margin_rstb: 3 ns here
+        decided.append(dec)
+    assert sorted(d % 4 for d in decided) == [0, 1, 2, 3]
     with pytest.raises(LaneError):
-        margin.check_divider_ran(10.3e-9, t_rstb=8e-9)
+        margin.margin_deck(_rx(), CODES, pats, side, 30, DELAY, 4)
+    with pytest.raises(LaneError):
+        margin.margin_deck(_rx(), CODES, pats, side, 30, DELAY, -1)
 
 
-def _margin_waveform(sent, align_bits, first_edge, n_words, flip=()):
-    """wclk (rising every 4 ns from first_edge) and w0..w7 holding sent bits align_bits + 8 j .. + 7 from edge j
-    on, with the bits in `flip` inverted, and vref at 0.18 V."""
-    t = 25e-12 + np.arange(0, first_edge + 4e-9 * n_words + 3e-9, 50e-12)   # edges between samples
-    wclk = np.where(((t - first_edge) % 4e-9 < 2e-9) & (t >= first_edge - 1e-12), 1.8, 0.0)
-    v = {"v(wclk)": wclk, "v(xrx.vref)": np.full(t.size, 0.18)}
-    for k in range(8):
-        w = np.zeros(t.size)
-        for j in range(n_words):
-            n = align_bits + 8 * j + k
-            b = sent[n] ^ (1 if n in flip else 0)
-            w[t >= first_edge + 4e-9 * j + 100e-12] = 1.8 * b
-        v[f"v(w{k})"] = w
+def test_margin_rstb_and_first_decided_and_refusals():
+    # rstb: the PRBS run's 6 ns less whole strobe periods, no earlier than two strobe cycles at the pads
+    # (T0 + delay + 2 ns)
+    assert margin.margin_rstb(DELAY) == pytest.approx(3e-9, abs=1e-15)          # 2.68 ns: 3
+    assert margin.margin_rstb(554e-12) == pytest.approx(3e-9, abs=1e-15)        # ff
+    assert margin.margin_rstb(1.0e-9) == pytest.approx(4e-9, abs=1e-15)         # 3.1 ns: 4
+    assert margin.margin_rstb(0.9e-9) == pytest.approx(3e-9, abs=1e-15)         # 3.0 exactly: 3
+    assert margin.margin_rstb(2.58366e-9) == pytest.approx(5e-9, abs=1e-15)     # 2 ns more delay: 4.68 ns: 5
+    assert margin.margin_rstb(3.8e-9) == pytest.approx(6e-9, abs=1e-15)         # the PRBS run's own
+    # the bit before the decided one on the pad no earlier than t_div_ok (rstb + 0.1 ns + 3 ns): (t_div_ok - 0.1 ns
+    # - delay) / 0.5 ns up, plus one; and no earlier than the core's bits before it allow
+    assert margin.t_div_ok(DELAY) == pytest.approx(6.1e-9, abs=1e-15)
+    assert margin.first_decided(11, DELAY) == 12                  # the divider: 10.83 up, 11, plus 1
+    assert margin.first_decided(13, DELAY) == 13                  # the core: 13 bits before the decided one
+    assert margin.first_decided(1, 100e-12) == 13                 # 11.8 up, 12, plus 1
+    assert margin.first_decided(1, 2.58366e-9) == 12              # rstb at 5 ns: 10.83 up, 11, plus 1
+    assert margin.first_decided(1, 1.0e-9) == 13                  # rstb at 4 ns: 12 exactly, not rounded up, plus 1
+    for bad in (float("nan"), 0.0, -1e-9, float("inf")):
+        with pytest.raises(LaneError):
+            margin.first_decided(1, bad)
+        with pytest.raises(LaneError):
+            margin.margin_rstb(bad)
+    for bad in ([1, 2] + [1] * 20, [0], [0] * 20 + [1, 0, 1, 1, 0, 1, 1, 1, 0, 0, 1, 1, 0, 1]):
+        with pytest.raises(LaneError):                            # a bit 2, too short, not starting with the fill
+            margin.margin_data(bad, 30, [len(bad) - 2])
+    with pytest.raises(LaneError):                                # no room for the core's 11 bits before bit 10
+        margin.margin_data([1] * 20 + [0] * 12 + [1], 10, [31])
+    assert margin.margin_data([1] * 20 + [0] * 12 + [1], 11, [31]) == ([0] * 12 + [1], 0, 13)
+
+
+def _latch_waveform(sent, t_end, delay=DELAY, m0=0, offs=(30e-12, 35e-12, 25e-12, 40e-12), flip=(), shift=0.0,
+                    aperture=88e-12, t_start=3.5e-9):
+    """Clock pins and latch outputs of the four samplers: sent bit n sampled at T0 + delay + (n + 0.5) UI + offs[k]
+    + shift by sampler k = (n + m0) mod 4 (its clock pin rising `aperture` earlier, high for 1 ns), the latch q_k
+    holding the decision (the sent bit, inverted for bits in `flip`) from 0.4 ns after the instant until 0.4 ns
+    after that sampler's next one; clocks from t_start on; vref at 0.18 V."""
+    ui = decks.UI
+    t = np.arange(0.0, t_end + 1e-15, 5e-12)
+    v = {"v(xrx.vref)": np.full(t.size, 0.18)}
+    ck = [np.zeros(t.size) for _ in range(4)]
+    q = [np.zeros(t.size) for _ in range(4)]
+    for n in range(len(sent) + 8):
+        k = (n + m0) % 4
+        x = decks.T0 + delay + (n + 0.5) * ui + offs[k] + shift
+        if x - aperture < t_start or x - aperture > t_end:
+            continue
+        ck[k][(t >= x - aperture) & (t < x - aperture + 1e-9)] = 1.8
+        b = (sent[n] if n < len(sent) else sent[-1]) ^ (1 if n in flip else 0)
+        q[k][t >= x + 0.4e-9] = 1.8 * b
+    for k, p in enumerate((0, 90, 180, 270)):
+        v[f"v(xrx.ck{p})"] = ck[k]
+        v[f"v(xrx.q{k})"] = q[k]
     return t, v
 
 
-def test_judge_margin_run_counts_the_section_at_the_carried_alignment():
-    r = runner.Runner.__new__(runner.Runner)
-    r.vdd, r.vddq, r.vdd2 = 1.8, 0.6, 1.8
-    codes = dict(vref=32, dly=26, dfe=2, trim=[17] * 4)
+def _phases(delay=DELAY, offs=(30e-12, 35e-12, 25e-12, 40e-12), m0=0):
+    """The sampling phases that _latch_waveform's instants have, by sampler: (delay + UI / 2 + offs[k]) mod UI."""
+    return [(delay + 0.5 * decks.UI + offs[k]) % decks.UI for k in range(4)]
+
+
+def test_sampler_phases_circular_and_refusals():
+    ui = decks.UI
+    x = decks.T0 + np.arange(10) * 2e-9
+    ph = margin.sampler_phases([x + 30e-12, x + 240e-12, x + ui - 2e-12, x + 3e-12])
+    assert ph[0] == pytest.approx(30e-12, abs=1e-15) and ph[1] == pytest.approx(240e-12, abs=1e-15)
+    # instants on both sides of the UI's wrap average across it, not to the middle of the UI
+    mixed = np.concatenate([x[:5] + ui - 4e-12, x[5:] + 4e-12])
+    assert min(margin.sampler_phases([mixed] * 4)[0], ui - margin.sampler_phases([mixed] * 4)[0]) < 1e-15
+    assert ph[2] == pytest.approx(ui - 2e-12, abs=1e-15)
+    for bad in ([x, x, x, np.array([])], [x, x, x, np.array([float("nan")])]):
+        with pytest.raises(LaneError):
+            margin.sampler_phases(bad)
+
+
+@pytest.mark.parametrize("m0", [0, 1, 3])
+def test_latch_decisions_stand_for_their_bits(m0):
+    """Each latch decision is read READ_AFTER after its instant and stands for the bit on the pad then, whichever
+    sampler took it; an inverted decision shows; the instants must lie at their samplers' phases."""
+    sent = decks.prbs_bits(60)
+    t, v = _latch_waveform(sent, 30e-9, m0=m0, flip={40})
+    dec = margin.latch_decisions(t, v, 0.9, 88e-12, 9.1e-9, 28e-9)
+    got = margin.bits_decided(dec, DELAY, _phases())
+    assert len(got) >= 36 and [n for _, n, _ in got] == list(range(got[0][1], got[0][1] + len(got)))
+    assert all(k == (n + m0) % 4 for k, n, _ in got)
+    assert [n for _, n, b in got if b != sent[n]] == [40]
+    # read with the aperture's sign turned, the instants fail the phase check; at a pad delay a UI longer, every
+    # decision stands for the bit before
+    with pytest.raises(LaneError):
+        margin.bits_decided(margin.latch_decisions(t, v, 0.9, -88e-12, 9.1e-9, 28e-9), DELAY, _phases())
+    assert [n for _, n, _ in margin.bits_decided(dec, DELAY + decks.UI, _phases())] == [n - 1 for _, n, _ in got]
+    # a read past the record's end fails
+    with pytest.raises(LaneError):
+        margin.latch_decisions(t, v, 0.9, 88e-12, 9.1e-9, t[-1])
+
+
+def test_bits_decided_with_the_strobe_delay_moved():
+    """A horizontal run 120 ps later in its strobe path samples the same bits as the PRBS run, its instants moved by
+    the shift; the shift not taken into account, or with its sign turned, fails the phase check."""
+    sent = decks.prbs_bits(60)
+    t, v = _latch_waveform(sent, 30e-9, shift=120e-12)
+    dec = margin.latch_decisions(t, v, 0.9, 88e-12, 9.1e-9, 28e-9)
+    got = margin.bits_decided(dec, DELAY, _phases(), 120e-12, 100e-12)
+    assert all(b == sent[n] for _, n, b in got)
+    for shift in (0.0, -120e-12):
+        with pytest.raises(LaneError):
+            margin.bits_decided(dec, DELAY, _phases(), shift, 100e-12)
+    # a shift of a whole UI moves the mapping by one bit, which the phase check can't see: the shift is the model's
+    # delay difference, well inside a UI
+    moved = margin.bits_decided(dec, DELAY, _phases(), 120e-12 + decks.UI, 100e-12)
+    assert [n for _, n, _ in moved] == [n - 1 for _, n, _ in got]
+
+
+def test_judge_margin_run_counts_its_core():
     pats = _model_pats()
-    body, sent, t_end, lo, hi = margin.margin_deck(r, codes, pats, "high", 40, 6.5e-9)
-    assert (lo, hi) == (20, 288) and sent[lo:hi] == margin.margin_section(pats["upper"], [31])[0]
-    assert margin.margin_deck(r, codes, pats, "high", 40, 8.5e-9)[2] == pytest.approx(t_end + 2e-9, abs=1e-15)
-    assert "Vvr5 vr5_s 0 {vdd}" in body and "Vvr3 vr3_s 0 {vdd}" in body and "Vvr4 vr4_s 0 0" in body
-    # the PRBS run's first counted word at 21.9 ns held sent bits from 33 on; this run's first edge after 10 ns is
-    # at 9.9 + 4 = 13.9 ns (2 words of 4 ns earlier: 16 bits earlier)
-    t, v = _margin_waveform(sent, 1, 5.9e-9, 36)
-    errs, bits, vref_v = margin.judge_margin_run(t, v, 0.9, sent, lo, hi, 33, 21.9e-9)
-    assert (errs, bits) == (0, 268) and vref_v == pytest.approx(0.18, abs=1e-9)
-    # errors inside the section are counted, those just outside it are not
-    t, v = _margin_waveform(sent, 1, 5.9e-9, 36, flip={lo - 1, lo, hi - 1, hi})
-    assert margin.judge_margin_run(t, v, 0.9, sent, lo, hi, 33, 21.9e-9)[:2] == (2, 268)
-    # a run too short to present the section's last word fails
-    t, v = _margin_waveform(sent, 1, 5.9e-9, 34)
-    with pytest.raises(cap.CaptureError):
-        margin.judge_margin_run(t, v, 0.9, sent, lo, hi, 33, 21.9e-9)
-    # the low edge's run holds the "lower" pattern after 1s (the high edge's after 0s); a decided bit that is not
-    # opposite to the far tail's bit is refused
-    _, sent_lo, _, lo2, hi2 = margin.margin_deck(r, codes, pats, "low", 20, 6.5e-9)
-    assert sent_lo[lo2:hi2] == margin.margin_section(pats["lower"], [31])[0] and (lo2, hi2) == (lo, hi)
-    assert sent_lo[:lo2] == [1] * 20 and sent[:lo] == [0] * 20
+    body, sent, t_end, lo, hi, dec = margin.margin_deck(_rx(), CODES, pats, "high", 40, DELAY, 2)
+    t, v = _latch_waveform(sent, t_end)
+    errs, bits, vref_v, k = margin.judge_margin_run(t, v, 0.9, sent, lo, hi, dec, DELAY, 88e-12, _phases())
+    # judged: the core's bits sampled from 6.1 ns on, to the run's end: sent bits 11 (sampled at 6.47 ns) to 15 of
+    # the core's 3 .. 15 (decided bit 14, one pre-cursor after it)
+    assert (lo, hi, dec) == (3, 16, 14)
+    assert errs == 0 and bits == 5 and vref_v == pytest.approx(0.18, abs=1e-9)
+    assert k == dec % 4
+    # errors inside the core are counted, those before it are not
+    t, v = _latch_waveform(sent, t_end, flip={dec, lo - 1})
+    assert margin.judge_margin_run(t, v, 0.9, sent, lo, hi, dec, DELAY, 88e-12, _phases())[:2] == (1, bits)
+    # a run too short to decide the decided bit fails
+    t, v = _latch_waveform(sent, t_end - 1.5e-9)
     with pytest.raises(LaneError):
-        margin.margin_deck(r, codes, dict(pats, lower_at=[12]), "low", 20, 6.5e-9)
+        margin.judge_margin_run(t, v, 0.9, sent, lo, hi, dec, DELAY, 88e-12, _phases())
+    # a decided bit sampled before the divider has run three cycles (bit 10 at 5.97 ns) fails, and so does one
+    # judged (bit 11 at 6.47 ns) whose DFE source, the bit before it, was sampled before then
+    t, v = _latch_waveform(sent, t_end)
+    for early in (10, 11):
+        with pytest.raises(LaneError):
+            margin.judge_margin_run(t, v, 0.9, sent, lo, hi, early, DELAY, 88e-12, _phases())
+    assert margin.judge_margin_run(t, v, 0.9, sent, lo, hi, 12, DELAY, 88e-12, _phases())[0] == 0
 
 
-def test_judge_margin_run_checks_the_divider(monkeypatch):
-    """Counting moved to before the divider has run three strobe cycles (9.1 ns): the run fails."""
-    sent = decks.prbs_bits(100)
-    t, v = _margin_waveform(sent, 1, 5.9e-9, 11)
-    monkeypatch.setattr(margin, "T_MARGIN_COUNT", 5.5e-9)
-    with pytest.raises(LaneError):
-        margin.judge_margin_run(t, v, 0.9, sent, 20, 88, 33, 21.9e-9)
-    monkeypatch.setattr(margin, "T_MARGIN_COUNT", 9.5e-9)
-    assert margin.judge_margin_run(t, v, 0.9, sent, 20, 88, 33, 21.9e-9)[:2] == (0, 68)
+def test_check_latches_against_the_words():
+    sent = decks.prbs_bits(80)
+    t, v = _latch_waveform(sent, 40e-9)
+    align = 20
+    stream = np.array(sent[align:align + 40])
+    n = margin.check_latches(t, v, 0.9, 88e-12, stream, align, DELAY, _phases(), 9.1e-9, 38e-9, 30)
+    assert n >= 30
+    with pytest.raises(LaneError):                     # fewer compared than asked for
+        margin.check_latches(t, v, 0.9, 88e-12, stream, align, DELAY, _phases(), 9.1e-9, 38e-9, n + 1)
+    bad = stream.copy()
+    bad[7] ^= 1
+    with pytest.raises(LaneError):                     # a latch that disagrees with a word's bit
+        margin.check_latches(t, v, 0.9, 88e-12, bad, align, DELAY, _phases(), 9.1e-9, 38e-9, 30)
+    with pytest.raises(LaneError):                     # the alignment a bit off
+        margin.check_latches(t, v, 0.9, 88e-12, stream, align + 1, DELAY, _phases(), 9.1e-9, 38e-9, 30)
 
 
 def _fake_lane(lo, hi, log):
@@ -531,16 +564,6 @@ def test_check_stage_refuses_a_malformed_result(breakage):
         stage.check_stage(s)
 
 
-def test_run_alignment_carries_the_prbs_alignment():
-    ui = decks.UI
-    assert margin.run_alignment(33, 21.9e-9, 21.9e-9 + 3e-12) == 33
-    assert margin.run_alignment(33, 21.9e-9, 19.9e-9) == 29          # the word boundary half a word earlier
-    assert margin.run_alignment(29, 19.9e-9, 21.9e-9 - 5e-12) == 33
-    assert margin.run_alignment(10, 20.0e-9, 20.0e-9 + 3 * ui) == 13
-    with pytest.raises(LaneError):
-        margin.run_alignment(33, 21.9e-9, 21.9e-9 + 0.3 * ui)      # strobe timing moved: not reusable
-
-
 def test_model_bench_is_one_call_to_the_stage(tmp_path, monkeypatch, capsys):
     """Under signoff the bench `model` makes one call, run_stage(runner, rundir, train), and prints its figures and
     codes; a malformed result fails with nothing measured printed."""
@@ -571,6 +594,22 @@ def test_model_bench_is_one_call_to_the_stage(tmp_path, monkeypatch, capsys):
     with pytest.raises(LaneError):
         main.main(["model"])
     assert "eye_height_mv" not in capsys.readouterr().out
+
+
+def _margin_waveform(sent, align_bits, first_edge, n_words, flip=()):
+    """wclk (rising every 4 ns from first_edge) and w0..w7 holding sent bits align_bits + 8 j .. + 7 from edge j
+    on, with the bits in `flip` inverted, and vref at 0.18 V."""
+    t = 25e-12 + np.arange(0, first_edge + 4e-9 * n_words + 3e-9, 50e-12)   # edges between samples
+    wclk = np.where(((t - first_edge) % 4e-9 < 2e-9) & (t >= first_edge - 1e-12), 1.8, 0.0)
+    v = {"v(wclk)": wclk, "v(xrx.vref)": np.full(t.size, 0.18)}
+    for k in range(8):
+        w = np.zeros(t.size)
+        for j in range(n_words):
+            n = align_bits + 8 * j + k
+            b = sent[n] ^ (1 if n in flip else 0)
+            w[t >= first_edge + 4e-9 * j + 100e-12] = 1.8 * b
+        v[f"v(w{k})"] = w
+    return t, v
 
 
 def _prbs_lane(monkeypatch, tmp_path, flip, dq):
@@ -614,28 +653,47 @@ def test_bit_errors_printed_before_a_later_figure_fails(tmp_path, monkeypatch, c
     assert "latency_ns" not in out and "sample_offset_ps" not in out and "pad delay" not in out
 
 
-def test_run_margin_batch_reports_each_run_before_a_failure(monkeypatch):
-    """A round of two margin runs where the first fails to run: the second is still judged and reported, then the
-    round raises the first one's error."""
+def _latch_runs(codes, pats, keys, flips=None, shifts=None, m0=None, plan=None):
+    """The waveforms of each run of the tests `keys` ((side, code), or plan(key)'s name and pattern): {run name:
+    (t, v)}, each from _latch_waveform on the run's own sent bits, with flips[name] inverted, the instants moved by
+    shifts[key] and the samplers' rotation m0[name] (default 0)."""
+    waves = {}
+    for key in keys:
+        name, knob, pat = (f"margin_{key[0]}_{key[1]}", "vref", None) if plan is None else plan(key)[:3]
+        for j in range(margin.MARGIN_RUNS):
+            rn = f"{name}_r{j}"
+            _, sent, t_end, _, _, _ = margin.margin_deck(_rx(), codes, pats, key[0], key[1], DELAY, j, knob, pat)
+            waves[rn] = _latch_waveform(sent, t_end, flip=(flips or {}).get(rn, ()),
+                                        shift=(shifts or {}).get(key, 0.0), m0=(m0 or {}).get(rn, 0))
+    return waves
+
+
+class _FakeRx:
+    """A fake runner: records each run's deck and gives it CPU seconds; runs named in `fail` raise."""
+
+    def __init__(self, fail=()):
+        self.vdd, self.vddq, self.vdd2 = 1.8, 0.6, 1.8
+        self.cpu, self.margin_log, self.hmargin_log, self.decks, self.fail = {}, {}, {}, {}, set(fail)
+
+    def run(self, name, body):
+        if name in self.fail:
+            raise LaneError(f"ngspice run {name} failed")
+        self.decks[name] = body
+        self.cpu[name] = 50.0 + len(self.decks)
+        return name, ""
+
+
+def test_run_margin_batch_reports_each_test_before_a_failure(monkeypatch):
+    """A round of two margin tests where one run of the first fails to run: the second test is still judged and
+    reported, then the round raises the first one's error."""
     pats = _model_pats()
-    codes = dict(vref=32, dly=26, dfe=2, trim=[17] * 4)
-
-    class R:
-        vdd, vddq, vdd2 = 1.8, 0.6, 1.8
-        cpu, margin_log = {}, {}
-
-        def run(self, name, body):
-            if name == "margin_low_20":
-                raise LaneError("ngspice run margin_low_20 failed")
-            self.cpu[name] = 200.0
-            return name, ""
-
-    r = R()
-    _, sent, _, _, _ = margin.margin_deck(r, codes, pats, "high", 40, 6.5e-9)
-    monkeypatch.setattr(margin, "read_lane", lambda d: _margin_waveform(sent, 5, 7.9e-9, 36))
+    waves = _latch_runs(CODES, pats, [("low", 20), ("high", 40)])
+    monkeypatch.setattr(margin, "read_lane", lambda d: waves[d])
+    r = _FakeRx(fail={"margin_low_20_r2"})
     seen = []
-    with pytest.raises(LaneError, match="margin_low_20"):
-        margin.run_margin_batch(r, codes, pats, 33, 21.9e-9, [("low", 20), ("high", 40)], 2, 6.5e-9, seen.append)
+    with pytest.raises(LaneError, match="margin_low_20_r2"):
+        margin.run_margin_batch(r, CODES, pats, DELAY, 88e-12, _phases(), [("low", 20), ("high", 40)], 2,
+                                seen.append)
     assert seen == [("high", 40)] and r.margin_log[("high", 40)]["errors"] == 0
 
 
@@ -652,36 +710,34 @@ def test_preamble_checked_against_the_measured_delay(delay, align, ok):
             prbs.check_preamble(delay, align)
 
 
-def test_run_margin_batch_judges_each_run(monkeypatch):
-    """A round of two margin runs on a fake runner: each run's deck at its own code and pattern, judged on its
-    capture (one with an error in its section), recorded with its bits, vref and CPU seconds."""
+def test_run_margin_batch_judges_each_test(monkeypatch):
+    """A round of two margin tests on a fake runner: each test four runs at its own code and pattern, its decided
+    bit on the four samplers, judged at the latches (one run of the second with an error in its core), recorded
+    with its bits, vref, CPU seconds and samplers; a test whose runs put the decided bit twice on one sampler
+    fails."""
     pats = _model_pats()
-    codes = dict(vref=32, dly=26, dfe=2, trim=[17] * 4)
-
-    class R:
-        vdd, vddq, vdd2 = 1.8, 0.6, 1.8
-        cpu, margin_log, decks = {}, {}, {}
-
-        def run(self, name, body):
-            self.decks[name] = body
-            self.cpu[name] = 200.0 + len(self.decks)
-            return name, ""
-
-    r = R()
-    sent = {}
-    for side, code in (("low", 20), ("high", 40)):
-        _, sent[f"margin_{side}_{code}"], _, _, _ = margin.margin_deck(r, codes, pats, side, code, 6.5e-9)
-    waves = {"margin_low_20": _margin_waveform(sent["margin_low_20"], 1, 5.9e-9, 36),
-             "margin_high_40": _margin_waveform(sent["margin_high_40"], 5, 7.9e-9, 36, flip={50})}
+    keys = [("low", 20), ("high", 40)]
+    _, _, _, _, _, dec = margin.margin_deck(_rx(), CODES, pats, "high", 40, DELAY, 1)
+    waves = _latch_runs(CODES, pats, keys, flips={"margin_high_40_r1": {dec}})
     monkeypatch.setattr(margin, "read_lane", lambda d: waves[d])
+    r = _FakeRx()
     seen = []
-    got = margin.run_margin_batch(r, codes, pats, 33, 21.9e-9, [("low", 20), ("high", 40)], 2, 6.5e-9, seen.append)
+    got = margin.run_margin_batch(r, CODES, pats, DELAY, 88e-12, _phases(), keys, 2, seen.append)
     assert got == {("low", 20): True, ("high", 40): False}
-    assert seen == [("low", 20), ("high", 40)]          # each run reported as judged, in the round's order
+    assert seen == keys                                  # each test reported as judged, in the round's order
     assert r.margin_log[("low", 20)]["errors"] == 0 and r.margin_log[("high", 40)]["errors"] == 1
-    assert all(m["bits"] == 268 and m["cpu_s"] > 200 for m in r.margin_log.values())
-    assert "Vvr5 vr5_s 0 {vdd}" in r.decks["margin_high_40"] and "Vvr4 vr4_s 0 0" in r.decks["margin_high_40"]
-    assert "Vvr5 vr5_s 0 0" in r.decks["margin_low_20"] and "Vvr4 vr4_s 0 {vdd}" in r.decks["margin_low_20"]
+    assert all(sorted(m["samplers"]) == [0, 1, 2, 3] and m["cpu_s"] > 200 and m["bits"] >= 4 * 4
+               for m in r.margin_log.values())
+    assert len(r.decks) == 8 and all(f"margin_{s}_{c}_r{j}" in r.decks for s, c in keys for j in range(4))
+    d = r.decks["margin_high_40_r3"]
+    assert "Vvr5 vr5_s 0 {vdd}" in d and "Vvr4 vr4_s 0 0" in d
+    d = r.decks["margin_low_20_r0"]
+    assert "Vvr5 vr5_s 0 0" in d and "Vvr4 vr4_s 0 {vdd}" in d
+    # the samplers rotated in one run (its decided bit on the sampler of another run's): the test can't be judged
+    waves = _latch_runs(CODES, pats, keys[:1], m0={"margin_low_20_r2": 3})
+    monkeypatch.setattr(margin, "read_lane", lambda d: waves[d])
+    with pytest.raises(LaneError, match="samplers"):
+        margin.run_margin_batch(_FakeRx(), CODES, pats, DELAY, 88e-12, _phases(), keys[:1], 2)
 
 
 def test_dqs_starts_balanced():
@@ -725,15 +781,14 @@ def _pwl_points(src):
 
 
 def test_strobe_runs_to_the_run_end():
-    """A margin run's strobe toggles to its end, past its data (whose last level is held): the receiver presents a
-    word only on strobe edges. The data line stops at the last data bit. The PRBS run's data reach past its end, so
-    its strobe is the same with or without t_end."""
-    r = runner.Runner.__new__(runner.Runner)
-    r.vdd, r.vddq, r.vdd2 = 1.8, 0.6, 1.8
+    """A margin run's strobe toggles to its end, past its data (whose last level is held): the samplers decide and
+    the receiver presents a word only on strobe edges. The data line stops at the last data bit. The PRBS run's
+    data reach past its end, so its strobe is the same with or without t_end."""
+    r = _rx()
     codes = dict(vref=32, dly=26, dfe=2, trim=[17] * 4)
     pats = _model_pats()
-    for drain in (6.5e-9, 8.5e-9):
-        body, sent, t_end, _, _ = margin.margin_deck(r, codes, pats, "high", 40, drain)
+    for delay, run in ((DELAY, 0), (DELAY + 2e-9, 3)):
+        body, sent, t_end, _, _, _ = margin.margin_deck(r, codes, pats, "high", 40, delay, run)
         pts = _pwl_points(body)
         last_data = decks.T0 + len(sent) * decks.UI
         assert pts["Vdin"][0][-1] == pytest.approx(last_data, abs=1e-15)
@@ -796,18 +851,6 @@ def test_edge_errors_each_edge_apart():
             margin.edge_errors(*bad)
 
 
-def test_run_alignment_with_the_strobe_delay_moved():
-    ui = decks.UI
-    # a horizontal run 120 ps later in its strobe path: its words move with it, the alignment does not
-    assert margin.run_alignment(33, 21.9e-9, 21.9e-9 + 120e-12, 100e-12, 120e-12) == 33
-    assert margin.run_alignment(33, 21.9e-9, 21.9e-9 - 2 * ui - 80e-12, 100e-12, -80e-12) == 31
-    # the shift not taken into account, or with its sign turned, fails at the horizontal tolerance
-    with pytest.raises(LaneError):
-        margin.run_alignment(33, 21.9e-9, 21.9e-9 + 230e-12, 100e-12, 0.0)
-    with pytest.raises(LaneError):
-        margin.run_alignment(33, 21.9e-9, 21.9e-9 + 120e-12, 100e-12, -120e-12)
-
-
 def test_row_edges_delay_shift_and_binding_side():
     pmap = np.zeros((64, 64), int)
     pmap[30, 20:41] = 1
@@ -866,43 +909,31 @@ def test_horizontal_pattern_the_one_that_binds_at_the_trained_vref():
 
 
 def test_horizontal_round_on_a_fake_runner(monkeypatch):
-    """A round of two horizontal runs: each deck at its delay code (vref as trained), its own pattern, judged at
-    the PRBS run's alignment moved by its shift, logged in hmargin_log (not margin_log)."""
+    """A round of two horizontal tests: each test's decks at its delay code (vref as trained), its own pattern, judged
+    at the PRBS run's phases moved by its shift, logged in hmargin_log (not margin_log)."""
     pats = _model_pats()
-    codes = dict(vref=32, dly=26, dfe=2, trim=[17] * 4)
-
-    class R:
-        vdd, vddq, vdd2 = 1.8, 0.6, 1.8
-        cpu, margin_log, hmargin_log, decks = {}, {}, {}, {}
-
-        def run(self, name, body):
-            self.decks[name] = body
-            self.cpu[name] = 300.0
-            return name, ""
-
-    r = R()
     plans = {("low", 20): ("hmargin_low_20", "dly", ("lower", pats["lower"], pats["lower_at"]), -60e-12, 100e-12),
              ("high", 33): ("hmargin_high_33", "dly", ("upper", pats["upper"], pats["upper_at"]), 70e-12, 100e-12)}
-    sent = {}
-    for key, (name, knob, pat, _, _) in plans.items():
-        _, sent[name], _, _, _ = margin.margin_deck(r, codes, pats, key[0], key[1], 6.5e-9, knob, pat)
-    # the low run's words 60 ps earlier than the PRBS run's grid, the high run's 70 ps later and a word later
-    waves = {"hmargin_low_20": _margin_waveform(sent["hmargin_low_20"], 1, 5.9e-9 - 60e-12, 36),
-             "hmargin_high_33": _margin_waveform(sent["hmargin_high_33"], 5, 7.9e-9 + 70e-12, 36, flip={100})}
+    _, _, _, _, _, dec = margin.margin_deck(_rx(), CODES, pats, "high", 33, DELAY, 0, "dly", plans[("high", 33)][2])
+    # the low test's instants 60 ps earlier than the PRBS run's phases, the high test's 70 ps later
+    waves = _latch_runs(CODES, pats, list(plans), flips={"hmargin_high_33_r0": {dec}},
+                        shifts={k: p[3] for k, p in plans.items()}, plan=plans.__getitem__)
     monkeypatch.setattr(margin, "read_lane", lambda d: waves[d])
-    got = margin.run_margin_batch(r, codes, pats, 33, 21.9e-9, list(plans), 2, 6.5e-9, plan=plans.__getitem__)
+    r = _FakeRx()
+    got = margin.run_margin_batch(r, CODES, pats, DELAY, 88e-12, _phases(), list(plans), 2, plan=plans.__getitem__)
     assert got == {("low", 20): True, ("high", 33): False}
     assert r.margin_log == {} and r.hmargin_log[("high", 33)]["errors"] == 1
     assert r.hmargin_log[("low", 20)]["pattern"] == "lower" and r.hmargin_log[("high", 33)]["pattern"] == "upper"
     # the delay code set (20 = 010100, 33 = 100001), vref as trained (32 = 100000)
-    d20, d33 = r.decks["hmargin_low_20"], r.decks["hmargin_high_33"]
+    d20, d33 = r.decks["hmargin_low_20_r1"], r.decks["hmargin_high_33_r2"]
     assert "Vdl4 dl4_s 0 {vdd}" in d20 and "Vdl2 dl2_s 0 {vdd}" in d20 and "Vdl5 dl5_s 0 0" in d20
     assert "Vdl5 dl5_s 0 {vdd}" in d33 and "Vdl0 dl0_s 0 {vdd}" in d33 and "Vdl4 dl4_s 0 0" in d33
     assert all("Vvr5 vr5_s 0 {vdd}" in d and "Vvr4 vr4_s 0 0" in d for d in (d20, d33))
     # without the shift the same waveforms are not read
     plans0 = {k: (n, kn, p, 0.0, 20e-12) for k, (n, kn, p, _, _) in plans.items()}
     with pytest.raises(LaneError):
-        margin.run_margin_batch(r, codes, pats, 33, 21.9e-9, list(plans0), 2, 6.5e-9, plan=plans0.__getitem__)
+        margin.run_margin_batch(_FakeRx(), CODES, pats, DELAY, 88e-12, _phases(), list(plans0), 2,
+                                plan=plans0.__getitem__)
 
 
 def test_slots_bound_the_runs_of_two_searches_at_once():
@@ -931,8 +962,10 @@ def test_slots_bound_the_runs_of_two_searches_at_once():
     r = R()
     monkeypatch_wave = {}
 
+    count = iter(range(10 ** 6))
+
     def judge(*a, **k):
-        return 0, 268, 0.18
+        return 0, 6, 0.18, next(count) % 4
     orig = margin.judge_margin_run, margin.read_lane
     margin.judge_margin_run, margin.read_lane = judge, lambda d: (None, None)
     try:
@@ -941,10 +974,10 @@ def test_slots_bound_the_runs_of_two_searches_at_once():
             slots = margin.Slots(n)
             plan = lambda key: (f"h_{key[0]}_{key[1]}", "dly", ("lower", pats["lower"], [31]), 0.0, 1e-10)  # noqa
             with __import__("concurrent.futures").futures.ThreadPoolExecutor(2) as ex:
-                a = ex.submit(margin.run_margin_batch, r, codes, pats, 33, 21.9e-9,
-                              [("low", c) for c in (20, 21, 22, 23)], 4, 6.5e-9, None, None, slots)
-                b = ex.submit(margin.run_margin_batch, r, codes, pats, 33, 21.9e-9,
-                              [("high", c) for c in (30, 31, 32, 33)], 4, 6.5e-9, None, plan, slots)
+                a = ex.submit(margin.run_margin_batch, r, codes, pats, DELAY, 88e-12, _phases(),
+                              [("low", c) for c in (20, 21, 22, 23)], 4, None, None, slots)
+                b = ex.submit(margin.run_margin_batch, r, codes, pats, DELAY, 88e-12, _phases(),
+                              [("high", c) for c in (30, 31, 32, 33)], 4, None, plan, slots)
                 assert all(a.result().values()) and all(b.result().values())
             assert state["most"] == n
     finally:
