@@ -119,50 +119,61 @@ names them and exits non-zero).
 
 ## Margin search
 
-A code passes when a short run at that vref code, every other code as trained, captures every bit of its
-worst-case section right. A margin run is made as short as the receiver allows:
+A code passes when its test, four short runs at that vref code with every other code as trained, decides every
+judged bit of its worst-case core right. A test is made as short as the receiver allows (lane/margin.py, since
+28d7ca0):
 
-- **Preamble.** The run starts from the operating point with every code a static level, so vref is settled at its
-  code from t = 0; DQS runs from t = 0 to the run's end (past the data), data from 4 ns, rstb is released at 6 ns
-  (`T_RSTB`), and div4ph, now self-correcting, reaches its legal ring within two strobe cycles (the div4ph notes).
-  Words are counted from the first one presented at or after 10 ns (`T_MARGIN_COUNT`), and the script checks on
-  every run that this word comes at least three strobe cycles (`DIV_CYCLES`, 3 ns) after rstb's edge ends (6.1 ns),
-  or the run fails. The PRBS run keeps its 20 ns preamble (`T_SETTLE`). The vref of a margin run is the ladder's
-  median output from 10 ns to the run's end.
-- **Worst-case section: the model's whole memory.** The model's pattern for the edge ("lower" for the lowest
-  passing code, "upper" for the highest) is 33 bits, its decided bit second last (one pre-cursor after it, `*_at`):
-  the 13 bits that the model enumerates after 20 of the far tail's one sign, the bit opposite to the decided one
-  (1s before the critical 0, 0s before the critical 1: the worst for a positive, monotone tail). The run holds that
-  worst case over at least `MARGIN_MEMORY` (80) UI before every decided bit, far tail included:
-  - the DQ driver is held at the far tail's bit from the operating point on (the PWL source starts there), through
-    the 8 idle bits and the 12 bits of preamble up to 10 ns: the line's DC state is an endless run of that bit, so
-    the first copy costs no bits of memory; the strobe path still runs its cycles from t = 0 and the divider from
-    rstb (6 ns) before the first counted word;
-  - the first copy is the pattern's core (its bits from the first that differs from the far tail's bit: 13 for
-    "lower" at tt, 3 for "upper", whose enumerated bits before the critical 1 are all 0s);
-  - three more copies follow, each the core after enough of the far tail's bit that its decided bit lies 85 bits
-    after the copy before's (`margin_block_len`: 80 before the decided bit, the decided bit and its pre-cursor, up
-    to 1 modulo 4), so the four decided bits fall on the four samplers and every one has the model's worst case
-    over the 80 UI before it (the copy before's pre-cursor is 84 UI back);
-  - then 8 PRBS7 bits (`MARGIN_TAIL`), enough for the word that holds the section's last bit to be presented; the
-    run ends `margin_drain` after the last data bit's slot: the PRBS run's measured pad delay and worst latency, the
-    2 ns (HOLD) before the logic takes the word and 0.5 ns spare (`MARGIN_SPARE`), rounded up to a whole UI: 6.5 ns
-    on the project's channel at tt, ss and ff (584 + 3159, 618 + 3290, 554 + 3024 ps of delay and latency in the
-    signoff sim runs of bench lane), the constant `MARGIN_DRAIN` that it replaced, which held only for that
-    channel's delay (8.5 ns behind a channel with 2 ns more).
-  A pattern that does not start with its far tail's bit (a far tail of mixed signs), with a bit other than 0 and 1,
-  or with more than 4 bits after its decided bit is refused. A "lower" run at tt is 8 idle + 12 preamble + 268
-  section + 8 tail bits and the 13 UI of drain: 309 bit times, against 109 for the 17-bit copies before (so about 2.8
-  times the CPU of one, 290 CPU s then at tt); an "upper" run 10 bits shorter.
-  What the 17-bit copies missed: the bits 16 UI and more before each decided bit were set by the copy before, so the
-  transistors' worst case lacked most of the far tail (the channel's cursors from 16 UI on add up to 18.1 mV at tt,
-  6.8 mV of it beyond 60 UI: the model's notes), while the model, its pulse cut at 17 UI, did not charge it either:
-  both sides optimistic, their agreement not a check of the far tail.
-- **Alignment.** A run is judged at the PRBS run's word alignment (the same strobe, reset and delay code give the
-  same divider state; the run fails unless its first counted wclk edge lies a whole number of UI from the PRBS
-  run's first one, within 20 ps), and every section bit must be captured, or the run fails.
+- **Four runs from the operating point.** Each run starts from the operating point with every code a static level,
+  so vref is settled at its code from t = 0, and with the DQ driver held at the far tail's bit (1 before the
+  critical 0 of the low edge, 0 before the critical 1 of the high one) through the operating point and every bit
+  before the pattern's enumerated core: the line's DC state, an endless run of that bit. So every decided bit has
+  the model's worst case over its whole memory, far tail included, at no cost in bits. The core (the model's
+  enumerated bits from the first that differs from the far tail's bit: 13 for "lower" at tt, ending in the decided
+  bit and its pre-cursor) is placed so that the decided bit is sent bit `first_decided` + k in run k = 0..3:
+  consecutive bits fall on consecutive samplers, so the four runs put it on the four samplers, and the test fails
+  unless they did. There are no idle bits (`MARGIN_IDLE` 0).
+- **Reset and the divider.** DQS runs from t = 0 to the run's end; rstb is released at the PRBS run's 6 ns
+  (`T_RSTB`) less as many whole strobe periods as leave it after two strobe cycles at the pads (`margin_rstb`: 3 ns
+  on the project's channel, 5 ns behind 2 ns more delay; whole periods keep the release at the PRBS run's phase of
+  the strobe). div4ph, self-correcting, reaches its legal ring within two strobe cycles (the div4ph notes); the
+  decided bit and the bit before it (whose latch sets its DFE tap) must be sampled three strobe cycles
+  (`DIV_CYCLES`) after rstb's edge ends (`t_div_ok`: 6.1 ns here), or the run fails. The first decided bit is the
+  earliest that allows it: sent bit 12 on the project's channel.
+- **Judged at the latches.** A run is judged at the four samplers' latch outputs (srlatch q0..q3, saved with the
+  lane's vectors), each read `READ_AFTER` (1 ns) after its sampler's sampling instant (clock-pin crossing plus the
+  aperture, as the eye measurements take it): the decision and the latch take about 0.5 ns at most (dfe_race
+  420 ps at ss), and the latch holds it until the same sampler decides again 2 ns after the instant. Each decision
+  stands for the bit on the pad at its instant, by the PRBS run's measured pad delay; every instant must lie at its
+  sampler's sampling phase in the PRBS run within 20 ps (100 ps for the horizontal check, after the model's delay
+  shift), or the run fails: the same strobe and delay code give the same phases, and a run whose phases differ
+  can't be judged by the PRBS run's timing. The errors are counted over the core's bits judged. The run ends a read
+  and a UI after its last core bit's slot at the pad (`margin_t_end`): 18 to 21 bit times on the project's
+  channel, against 309 for the one run of four 85-bit copies that it replaced and 109 for the 17-bit copies before
+  that. The PRBS run checks this reading first: every latch decision that stands for a captured bit must equal it
+  (`check_latches`, printed as `latch_checked_bits`), or the bench fails before any margin run.
+- **What the words no longer need.** Judged at the words, a run needed 20 bit times of preamble before its first
+  counted word, 8 tail bits to complete the last word and 13 bit times of drain for the pad delay, the latency and
+  the logic's hold; the latches decide 3.2 ns sooner than the word that holds the bit is valid.
 
-Bound: at most 14 runs a corner (`MARGIN_BOUND`, both edges together; 12 before the far tail went into the model, 8 before the CI run at 80cbad6 and the
+Development check of the layout (2026-12-21, the working tree before 28d7ca0, a throwaway driver script calling
+`margin_deck`, `run_margin_batch` and `check_latches`; tt header and extracted cells' netlist of the CI run at
+65ebc31, trained codes 28/42/2/18, worst-case patterns of model/params/tt.json at a6dd095, three runs at once on
+this 8-core machine at a load of about 9): a 64-bit PRBS run (397 CPU s) whose latches agreed with its words on 72
+of 72 bits; then the codes that the CI run at 65ebc31 had judged with its 309-bit runs:
+
+| test | 309-bit run (CI at 65ebc31) | 4 runs, rstb 6 ns, 8 idle bits | 4 runs, rstb 3 ns, no idle bits |
+|---|---|---|---|
+| low 12 | fail (8 errors) | fail (2 errors of 22), 384 CPU s | fail (4 of 18), 322 CPU s |
+| low 13 | pass | pass (0 of 22), 391 CPU s | pass (0 of 18), 315 CPU s |
+| high 44 | fail (4 errors) | fail (4 of 12), 407 CPU s | fail (4 of 12), 313 CPU s |
+| high 43 | pass | pass (0 of 12), 442 CPU s | pass (0 of 12), 303 CPU s |
+
+The passing vref of a test is the ladder's median output from t_div_ok to the run's end (0.7 to 0.8 mV above the
+309-bit runs' median over 150 ns at these codes: 99.74 against 98.94 mV at code 13, 255.91 against 255.22 at 43).
+The first 4-run layout took 1,054 to 1,346 CPU s a test at tt in the CI's load.
+
+Bound: at most 14 tests a corner (`MARGIN_BOUND`, both edges together; "runs" below, before 28d7ca0, were one
+run a test; 12 before the far tail went into the model, 8 before the CI run at 80cbad6 and the
 development runs of 2026-12-19 afternoon, where the model's low edge lay 2 to 3 or more codes off at every corner and
 the search ran out), in rounds of at most 4 (`MAX_JOBS`), each run
 single-threaded in its own folder, as many at once as the cores that the script may use (at most 4). The rounds
