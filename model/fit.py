@@ -471,6 +471,17 @@ RACE_PLACEHOLDER = {"race_overdrive_v": [m * 1e-3 for m in RACE_OD_MV], "race_t5
                     "tap_rise_s": 1e-12}   # for the memoryless model alone (race=False never reads them)
 
 
+def run_cpu_text(runner, name):
+    """The CPU seconds of one fit run for its progress line ("871 CPU s"), from the runner's `cpu` (the Runner's
+    user + system seconds of that ngspice run); "CPU s not recorded" when the runner keeps none for it (a stand-in
+    runner), never a zero."""
+    cpu = getattr(runner, "cpu", None)
+    c = cpu.get(name) if isinstance(cpu, dict) else None
+    if not isinstance(c, (int, float)) or not math.isfinite(c):
+        return "CPU s not recorded"
+    return f"{c:.0f} CPU s"
+
+
 def predict_trained_vref(p, src=None):
     """The vref code that the logic's training will find, predicted before the race table is measured: section 6's
     centre rule on the memoryless model's margin map (LaneModel(race=False), which never reads the race table; a
@@ -521,7 +532,8 @@ def fit(runner, temp_c, corner, parallel=PARALLEL_RUNS):
         out = runner.run_bench_deck(name, deck) if params is None else runner.run_bench_deck(name, deck,
                                                                                            params=params)
         done.append(name)
-        print(f"fit: {name} done ({len(done)} of {n_runs})", file=sys.stderr, flush=True)
+        print(f"fit: {name} done ({len(done)} of {n_runs}), {run_cpu_text(runner, name)}", file=sys.stderr,
+              flush=True)
         return out
 
     with ThreadPoolExecutor(max_workers=parallel) as ex:

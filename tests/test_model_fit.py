@@ -849,3 +849,35 @@ def test_far_tail_refused():
     pv[100] = float("nan")
     with pytest.raises(F.FitError):
         F.check_far_tail(t0, dt, pv, 0.01, 0.31)
+
+
+class CpuRunner(FakeRunner):
+    """The stand-in runner with the Runner's per-run CPU seconds: a run's time is set as it ends."""
+
+    def __init__(self, folder, figs, times):
+        super().__init__(folder, figs)
+        self.cpu, self.times = {}, times
+
+    def run_bench_deck(self, name, deck, params=None):
+        out = super().run_bench_deck(name, deck, params)
+        if name in self.times:
+            self.cpu[name] = self.times[name]
+        return out
+
+
+def test_fit_progress_lines_carry_each_runs_cpu(tmp_path, capsys):
+    # unequal times, so that a line that printed another run's time (or the total) would show
+    times = {"model_fit_pulse": 871.4, "model_fit_taps": 702.6, "model_fit_race": 199.5, "model_fit_levels": 0.4}
+    F.fit(CpuRunner(tmp_path, known_figs(), times), 25.0, "tt")
+    lines = [ln for ln in capsys.readouterr().err.splitlines() if " done (" in ln]
+    assert len(lines) == 8
+    by_name = {ln.split()[1]: ln for ln in lines}
+    assert by_name["model_fit_pulse"].endswith("), 871 CPU s")
+    assert by_name["model_fit_taps"].endswith("), 703 CPU s")
+    assert by_name["model_fit_race"] == "fit: model_fit_race done (8 of 8), 200 CPU s"
+    assert by_name["model_fit_levels"].endswith("), 0 CPU s")
+    # a run whose time the runner did not keep says so: no zero in its place
+    assert by_name["model_fit_strobe"].endswith("), CPU s not recorded")
+    assert F.run_cpu_text(object(), "model_fit_pulse") == "CPU s not recorded"
+    assert F.run_cpu_text(CpuRunner(tmp_path, {}, {}), "model_fit_pulse") == "CPU s not recorded"
+
