@@ -1,4 +1,5 @@
-* model_pulse: the link's single-bit pulse response at the samplers' dq input (the model's pulse_v, pulse_t0_s)
+* model_pulse: the link's single-bit pulse response at the samplers' dq input, its near part (the model's pulse_v,
+* pulse_t0_s, with benches/model_pulse_far.sp)
 * Needs cells odt, vref_ladder, sampler and dqs_rx after the kit models, .temp and the corner's vdd/vddq parameters,
 * and the bench model fixture/dq_link.sp (the model's fit includes them, through the lane's Runner).
 * Links: three fixture links (fixture/dq_link.sp: DRAM N-over-N LVSTL driver, 200 fF pads at both ends, 6 dB
@@ -22,13 +23,22 @@
 * DQS pad crossing at bit 25's leading boundary, and the pulse as v(dq)(t) less v(dq) at the same phase of the
 * samplers' clocks before the lone 1's launch (10 ns earlier, or a whole number of 2 ns clock periods more where
 * that falls after the launch: DQ settled low, the clocks' periodic kickback on dq taken out), from 1 UI before to
-* 240 UI after that crossing (the channel's skin-effect tail runs for tens of ns: at tt its cursors beyond 60 UI sum
-* to about 7 mV, beyond 200 UI to under 1 mV). No figure is printed here.
-* End: 136.7 ns, model/fit.py's pulse_t_end(): the 240 UI window after the latest DQS crossing that the fit takes
-* (PULSE_MAX_DELAY, 4 ns after the lone 1's launch), plus 0.1 ns, so that the record holds the whole pulse for any
-* link delay the fit accepts (the window itself starts at the crossing measured in this run). The deck ended at
-* 22 ns, enough for a delay of about 0.9 ns (the project's channel: 0.58 ns); a channel with 1.73 ns stopped the fit.
-* It ended at 25.2 ns while the window was 17 UI, which left the far tail (15.9 mV in sum at tt) out of the model.
+* 20 UI after that crossing. No figure is printed here.
+* Near and far: the pulse's window runs to 240 UI after the crossing (the channel's skin-effect tail: at tt its
+* cursors beyond 60 UI sum to about 7 mV, beyond 200 UI to under 1 mV). The clocked samplers' input load and
+* kickback shape the pulse's main part only: benches/model_pulse_far.sp (the DQ link, its ODT and its route alone,
+* no samplers and no DQS, 50 ps steps) gives the rest. model/fit.py (pulse_from_runs) takes this record to 15 UI after
+* the crossing (PULSE_SPLIT_UI) and the far record from there, and fails when the two differ by more than 0.1 mV
+* (PULSE_STITCH_TOL_V) anywhere from 15 to 20 UI (PULSE_OVERLAP_UI). Against this circuit run to the whole window's
+* end (136.7 ns, the clean-clone CI at 65ebc31, 2026-12-21, the extracted sampler), the far deck's pulse is within
+* 78 uV from 4 UI after the crossing at tt, and within 8 / 6 / 33 uV at tt / ss / ff from 15 to 20 UI; before 4 UI
+* the two differ by up to 7.5 mV at tt (the samplers' load and kickback). That whole-window run cost about 900 CPU s
+* at tt (17,548 time points at the 10 ps step).
+* End: 26.7 ns, model/fit.py's pulse_near_t_end(): 20 UI (the split and the overlap) after the latest DQS crossing
+* that the fit takes (PULSE_MAX_DELAY, 4 ns after the lone 1's launch), plus 0.1 ns, so that the record holds the
+* near part for any link delay that the fit accepts (the window itself starts at the crossing measured in this run).
+* The deck ended at 136.7 ns while it carried the whole 240 UI window, at 25.2 ns while the window was 17 UI, and at
+* 22 ns before that (enough for a delay of about 0.9 ns; the project's channel: 0.58 ns).
 vvdd vdd 0 {vdd}
 vvddq vddq 0 {vddq}
 vvddq_dram vddq_dram 0 {vddq}
@@ -108,7 +118,7 @@ cl2n o2n 0 3.5f
 cl3p o3p 0 3.5f
 cl3n o3n 0 3.5f
 .control
-tran 2p 136.7n 0 10p
+tran 2p 26.7n 0 10p
 set wr_singlescale
 set wr_vecnames
 wrdata pulse.txt v(dq) v(dqs_t) v(dqs_c) v(ck0)

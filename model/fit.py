@@ -10,8 +10,11 @@ them at once (threads, each ngspice run single-threaded in its own folder), and 
     pulse_t0_s, pulse_dt_s,       benches/model_pulse.sp (tran)         the links into the receiver's input (odt,
     pulse_v                                                             four clocked samplers, routes), a lone 1: dq
                                                                         less dq before the launch at the clocks'
-                                                                        phase, 240 UI (pulse_from_wave); its far
-                                                                        tail beyond them within +-1 mV
+                                                                        phase, to 15 UI (pulse_from_wave);
+                                  benches/model_pulse_far.sp (tran)     the DQ link, its odt and route alone, from
+                                                                        15 to 240 UI, within 0.1 mV of the near
+                                                                        record from 15 to 20 UI (pulse_from_runs);
+                                                                        the far tail beyond 240 UI within +-1 mV
                                                                         (check_far_tail)
     vref_v                        benches/model_vref.sp (op)            vref_c{code}_mv, code 0..63
     dfe_tap_v, dfe_mid_v          benches/model_taps.sp (tran)          tp_v28_d{code}_th1_mv less tp_v28_d{code}_th0_mv,
@@ -78,6 +81,16 @@ PULSE_SPAN = (-1, 240)     # UI before / after the crossing: the channel's skin-
 PULSE_CK_PERIOD = 2e-9     # the samplers' clock period in benches/model_pulse.sp: the baseline repeats with it
 PULSE_MAX_DELAY = 4e-9     # latest DQS pad crossing after the lone 1's launch that the fit takes (the link's delay)
 PULSE_END_SPARE = 100e-12  # the deck's end past the latest window's end (its last time points)
+PULSE_SPLIT_UI = 15        # the stitch (pulse_from_runs): benches/model_pulse.sp's record before this many UI after the
+                           # crossing, benches/model_pulse_far.sp's from here on. The far deck (the DQ link, its ODT
+                           # and route; no samplers, no DQS) was within 78 uV of the whole circuit's 136.7 ns record
+                           # from 4 UI on at tt, and within 8 / 6 / 33 uV from 15 to 20 UI at tt / ss / ff (the
+                           # extracted sampler, the CI at 65ebc31); before 4 UI the two differ by up to 7.5 mV
+PULSE_OVERLAP_UI = 5       # the two records are compared from the split to this many UI after it
+PULSE_STITCH_TOL_V = 0.1e-3   # the largest difference of the two over the overlap that the fit takes: three times
+                           # the largest measured (33 uV at ff; the near record's residual kickback is about 10 to 30
+                           # uV): a far deck at another corner (tt against ss: about 0.25 mV at 15 UI), with another
+                           # ODT or pulse height is refused
 FAR_TAIL_MAX_V = 1e-3      # the largest far tail (the cursors beyond the window, pd_model.far_tail_v) the fit takes
 PULSE_DC_TOL = 0.03        # the largest DC imbalance (the swing less every cursor and the far tail), of the swing: at
                            # tt a lone 1's cursors add up to 0.4 mV less to 4.6 mV more than the 346 mV swing, with the
@@ -91,6 +104,13 @@ def pulse_t_end(bit_t=PULSE_BIT_T, ui=UI):
     delay of about 0.9 ns; a channel with 1.73 ns needed 22.83 ns); tests/test_model_fit.py checks the deck
     against it."""
     return bit_t + PULSE_MAX_DELAY + PULSE_SPAN[1] * ui + PULSE_END_SPARE
+
+
+def pulse_near_t_end(bit_t=PULSE_BIT_T, ui=UI):
+    """The end that benches/model_pulse.sp's transient (the near record) must reach: the split and the overlap
+    (PULSE_SPLIT_UI + PULSE_OVERLAP_UI) after the latest DQS crossing that the fit takes, plus PULSE_END_SPARE.
+    benches/model_pulse_far.sp runs to pulse_t_end(). tests/test_model_fit.py checks both decks against them."""
+    return bit_t + PULSE_MAX_DELAY + (PULSE_SPLIT_UI + PULSE_OVERLAP_UI) * ui + PULSE_END_SPARE
 
 
 class FitError(ModelError):
@@ -128,7 +148,7 @@ crossings = waveform.crossings      # times where v crosses level, linearly inte
 
 
 def pulse_from_wave(t, dq, dqst, dqsc, ck0, vdd, bit_t=PULSE_BIT_T, back=PULSE_BACK, dt=PULSE_DT, ui=UI,
-                    max_delay=PULSE_MAX_DELAY, ck_period=PULSE_CK_PERIOD):
+                    max_delay=PULSE_MAX_DELAY, ck_period=PULSE_CK_PERIOD, upto=PULSE_SPAN[1]):
     """The pulse of benches/model_pulse.sp: (pulse_t0_s, pulse_dt_s, pulse_v, t_cross). The DQS pad crossing at the
     lone 1's leading boundary is the rising crossing of dqs_t - dqs_c nearest (within UI/2) the pulse's half-rise at
     the pad, and must come within max_delay of the bit's launch (the link's delay: the pulse's peak is looked for up
@@ -136,7 +156,9 @@ def pulse_from_wave(t, dq, dqst, dqsc, ck0, vdd, bit_t=PULSE_BIT_T, back=PULSE_B
     dq(t) - dq(t - back(t)), back(t) = back + ck_period ceil((t - back - bit_t) / ck_period) when t - back is past
     bit_t (back otherwise): the baseline is dq before the lone 1's launch, settled low, at the same phase of the
     samplers' clocks (their periodic kickback on dq is taken out over the whole window, which outlasts back). The
-    window follows the measured crossing; a record that ends before it fails, naming the end needed."""
+    window follows the measured crossing; a record that ends before it fails, naming the end needed. upto: the
+    window's end read here, in UI after the crossing (PULSE_SPAN[1], the whole window; the near record of
+    pulse_from_runs: PULSE_SPLIT_UI + PULSE_OVERLAP_UI), the pulse returned on 1 UI before to upto UI after it."""
     def at(x):
         return np.interp(x, t, dq)
 
@@ -163,11 +185,13 @@ def pulse_from_wave(t, dq, dqst, dqsc, ck0, vdd, bit_t=PULSE_BIT_T, back=PULSE_B
     if not 0 < tx - bit_t < max_delay:
         raise FitError(f"pulse run: DQS crossing {(tx - bit_t) * 1e12:.0f} ps after the bit's launch (at most "
                        f"{max_delay * 1e12:.0f} ps taken)")
-    n = int(round((PULSE_SPAN[1] - PULSE_SPAN[0]) * ui / dt)) + 1
+    if not PULSE_SPAN[0] < upto <= PULSE_SPAN[1]:
+        raise FitError(f"pulse run: the window read to {upto} UI, outside {PULSE_SPAN[0]} .. {PULSE_SPAN[1]} UI")
+    n = int(round((upto - PULSE_SPAN[0]) * ui / dt)) + 1
     grid = tx + PULSE_SPAN[0] * ui + dt * np.arange(n)
     if grid[-1] > t[-1] or grid[0] - back < t[0]:
         raise FitError(f"pulse run: the waveform ends at {t[-1] * 1e9:.2f} ns, before the pulse's memory "
-                       f"({grid[-1] * 1e9:.2f} ns: {PULSE_SPAN[1]} UI after the DQS crossing at "
+                       f"({grid[-1] * 1e9:.2f} ns: {upto} UI after the DQS crossing at "
                        f"{tx * 1e9:.2f} ns)")
     # the samplers' clocks must run over the baseline and the pulse
     ck = crossings(t, ck0, vdd / 2, True)
@@ -175,10 +199,71 @@ def pulse_from_wave(t, dq, dqst, dqsc, ck0, vdd, bit_t=PULSE_BIT_T, back=PULSE_B
     if ck.size < int((grid[-1] - grid[0] + back) / 2e-9) - 1 or np.any(np.diff(ck) > 2.2e-9):
         raise FitError("pulse run: sampler 0's clock does not run over the pulse and its baseline")
     pv = at(grid) - baseline(grid)
-    tail = float(np.abs(pv[-int(ui / dt):]).max())
+    if upto == PULSE_SPAN[1]:
+        _check_window_end(pv, peak, dt, ui)
+    return PULSE_SPAN[0] * ui, dt, [float(v) for v in pv], tx
+
+
+def _check_window_end(pv, peak, dt=PULSE_DT, ui=UI):
+    tail = float(np.abs(np.asarray(pv)[-int(ui / dt):]).max())
     if tail > 0.1 * peak:
         raise FitError(f"pulse run: {tail * 1e3:.1f} mV left at the window's end: the pulse outlasts its window")
-    return PULSE_SPAN[0] * ui, dt, [float(v) for v in pv], tx
+
+
+def far_pulse_from_wave(t, dq, t_cross, bit_t=PULSE_BIT_T, back=PULSE_BACK, dt=PULSE_DT, ui=UI,
+                        ck_period=PULSE_CK_PERIOD):
+    """The pulse of benches/model_pulse_far.sp on the whole window's grid (1 UI before to PULSE_SPAN[1] UI after
+    t_cross, the DQS pad crossing of benches/model_pulse.sp: the two decks share the time axis), less its own
+    baseline taken as pulse_from_wave takes it (dq at t - back(t), before the lone 1's launch; the far deck has no
+    clocks, so it is dq settled low). FitError when the record does not cover the window and its baseline."""
+    n = int(round((PULSE_SPAN[1] - PULSE_SPAN[0]) * ui / dt)) + 1
+    grid = t_cross + PULSE_SPAN[0] * ui + dt * np.arange(n)
+    if t.size < 2 or grid[-1] > t[-1] or grid[0] - back < t[0]:
+        end = t[-1] * 1e9 if t.size else float("nan")
+        raise FitError(f"far pulse run: the waveform ({end:.2f} ns at its end) does not cover the pulse's window "
+                       f"and its baseline ({(grid[0] - back) * 1e9:.2f} to {grid[-1] * 1e9:.2f} ns)")
+    k = np.ceil(np.maximum(grid - back - bit_t, 0.0) / ck_period)
+    return np.interp(grid, t, dq) - np.interp(grid - back - k * ck_period, t, dq)
+
+
+def stitch_pulse(near_v, far_v, dt=PULSE_DT, ui=UI, split_ui=PULSE_SPLIT_UI, overlap_ui=PULSE_OVERLAP_UI,
+                 tol=PULSE_STITCH_TOL_V):
+    """The pulse on the whole window (1 UI before to PULSE_SPAN[1] UI after the crossing, dt apart): near_v (from
+    1 UI before the crossing, at least to split_ui + overlap_ui after it) before split_ui, far_v (the whole window)
+    from split_ui on. Returns (pulse, the largest |near - far| over split_ui .. split_ui + overlap_ui). FitError when
+    that exceeds tol (the two records do not describe the same link), or a record is too short."""
+    near_v, far_v = np.asarray(near_v, float), np.asarray(far_v, float)
+    n = int(round((PULSE_SPAN[1] - PULSE_SPAN[0]) * ui / dt)) + 1
+    i0 = int(round((split_ui - PULSE_SPAN[0]) * ui / dt))
+    i1 = int(round((split_ui + overlap_ui - PULSE_SPAN[0]) * ui / dt)) + 1
+    if overlap_ui < 5:
+        raise FitError(f"pulse stitch: an overlap of {overlap_ui} UI (at least 5 UI are compared)")
+    if far_v.size != n:
+        raise FitError(f"pulse stitch: the far record holds {far_v.size} points of the window's {n}")
+    if near_v.size < i1:
+        raise FitError(f"pulse stitch: the near record ends {(near_v.size - 1) * dt / ui + PULSE_SPAN[0]:.2f} UI "
+                       f"after the crossing, before the overlap's end ({split_ui + overlap_ui} UI)")
+    if not (np.all(np.isfinite(near_v[:i1])) and np.all(np.isfinite(far_v))):
+        raise FitError("pulse stitch: a record is not finite")
+    mismatch = float(np.abs(near_v[i0:i1] - far_v[i0:i1]).max())
+    if mismatch > tol:
+        raise FitError(f"pulse stitch: the near and far records differ by {mismatch * 1e3:.3f} mV from {split_ui} "
+                       f"to {split_ui + overlap_ui} UI after the crossing, beyond {tol * 1e3:.3f} mV: the far deck "
+                       "does not continue the near one")
+    return np.concatenate([near_v[:i0], far_v[i0:]]), mismatch
+
+
+def pulse_from_runs(near, far, vdd, **kw):
+    """The pulse from benches/model_pulse.sp (near: t, dq, dqs_t, dqs_c, ck0) and benches/model_pulse_far.sp (far:
+    t, dq): (pulse_t0_s, pulse_dt_s, pulse_v, t_cross, mismatch). The crossing and the pulse to
+    PULSE_SPLIT_UI + PULSE_OVERLAP_UI come from the near record (pulse_from_wave), the rest from the far one
+    (far_pulse_from_wave) on the same time axis, stitched at PULSE_SPLIT_UI (stitch_pulse, which fails when the
+    two differ over the overlap); the window's end is checked on the result as pulse_from_wave checks it."""
+    t0, dt, near_v, tx = pulse_from_wave(*near, vdd, upto=PULSE_SPLIT_UI + PULSE_OVERLAP_UI, **kw)
+    far_v = far_pulse_from_wave(*far, tx, **{k: v for k, v in kw.items() if k in ("bit_t", "back", "ck_period")})
+    pv, mismatch = stitch_pulse(near_v, far_v, dt)
+    _check_window_end(pv, max(near_v), dt)
+    return t0, dt, [float(v) for v in pv], tx, mismatch
 
 
 def check_far_tail(pulse_t0_s, pulse_dt_s, pulse_v, low_v, high_v, ui=UI, limit=FAR_TAIL_MAX_V,
@@ -511,13 +596,14 @@ def fit(runner, temp_c, corner, parallel=PARALLEL_RUNS):
     if corner not in ("tt", "ss", "ff"):
         raise FitError(f"fit: corner {corner!r}")
     inputs = inputs_digest()      # the tree as the fit starts (model/inputs.py), recorded with the parameters
-    jobs = {      # longest first (the pulse's 137 ns transient, the taps' bisections, the strobe path's stepped
-                  # transient); the race deck after them (below)
-        "pulse": ("model_fit_pulse", "benches/model_pulse.sp"),
+    jobs = {      # longest first (the taps' bisections, the trim's, the strobe path's stepped transient, the pulse's
+                  # near part); the race deck after them (below)
         "taps": ("model_fit_taps", "benches/model_taps.sp"),
-        "strobe": ("model_fit_strobe", "benches/model_strobe.sp"),
         "trim": ("model_fit_trim", "benches/model_trim.sp"),
+        "strobe": ("model_fit_strobe", "benches/model_strobe.sp"),
+        "pulse": ("model_fit_pulse", "benches/model_pulse.sp"),
         "aperture": ("model_fit_aperture", "benches/model_aperture.sp"),
+        "pulse_far": ("model_fit_pulse_far", "benches/model_pulse_far.sp"),
         "levels": ("model_fit_levels", "benches/model_levels.sp"),
         "vref": ("model_fit_vref", "benches/model_vref.sp"),
     }
@@ -546,14 +632,18 @@ def fit(runner, temp_c, corner, parallel=PARALLEL_RUNS):
     src["low_v"] = src["high_v"] = "benches/model_levels.sp (op): pad_low_mv, pad_high_mv"
     t, w = read_wrdata(os.path.join(runner.folder, jobs["pulse"][0], "pulse.txt"),
                        ["v(dq)", "v(dqs_t)", "v(dqs_c)", "v(ck0)"])
-    p["pulse_t0_s"], p["pulse_dt_s"], p["pulse_v"], _ = pulse_from_wave(
-        t, w["v(dq)"], w["v(dqs_t)"], w["v(dqs_c)"], w["v(ck0)"], runner.vdd)
+    tf, wf = read_wrdata(os.path.join(runner.folder, jobs["pulse_far"][0], "pulse.txt"), ["v(dq)"])
+    p["pulse_t0_s"], p["pulse_dt_s"], p["pulse_v"], _, stitch = pulse_from_runs(
+        (t, w["v(dq)"], w["v(dqs_t)"], w["v(dqs_c)"], w["v(ck0)"]), (tf, wf["v(dq)"]), runner.vdd)
     tail = check_far_tail(p["pulse_t0_s"], p["pulse_dt_s"], p["pulse_v"], p["low_v"], p["high_v"])
     src["pulse_t0_s"] = src["pulse_dt_s"] = src["pulse_v"] = (
         "benches/model_pulse.sp (tran, the links into the receiver's input: odt, four clocked samplers, route): dq "
-        "less dq before the lone 1's launch at the same phase of the samplers' clocks, 1 UI before to 240 UI after the "
-        "DQS pad crossing at the bit's leading boundary; its far tail beyond the window (extrapolated) within +-1 mV "
-        "(model/fit.py check_far_tail)")
+        "less dq before the lone 1's launch at the same phase of the samplers' clocks, 1 UI before to "
+        f"{PULSE_SPLIT_UI} UI after the DQS pad crossing at the bit's leading boundary; benches/model_pulse_far.sp "
+        f"(tran, the DQ link with its odt and route alone) from there to 240 UI, within "
+        f"{PULSE_STITCH_TOL_V * 1e3:g} mV of the near record from {PULSE_SPLIT_UI} to "
+        f"{PULSE_SPLIT_UI + PULSE_OVERLAP_UI} UI (model/fit.py pulse_from_runs); its far tail beyond the window "
+        "(extrapolated) within +-1 mV (model/fit.py check_far_tail)")
     p["vref_v"] = parse_vref(figs["vref"])
     src["vref_v"] = "benches/model_vref.sp (op at each code, the ladder alone): vref_c{code}_mv"
     p["dfe_tap_v"] = parse_taps(figs["taps"])
@@ -596,6 +686,7 @@ def fit(runner, temp_c, corner, parallel=PARALLEL_RUNS):
     p["inputs"] = inputs
     p["figures"] = {"noise_gain": gain, "noise_cint_ff": cint, "temp_c": temp_c,
                     "race_vref_code": float(race_vcode), "race_predicted_dfe_code": float(race_dfe),
+                    "pulse_stitch_mismatch_mv": stitch * 1e3,
                     "far_tail_min_mv": tail["far_min"] * 1e3, "far_tail_max_mv": tail["far_max"] * 1e3,
                     "pulse_dc_error_min_mv": tail["dc_min"] * 1e3, "pulse_dc_error_max_mv": tail["dc_max"] * 1e3}
     # fit_cpu_s: the CPU seconds of this fit's runs (each simulated by this fit)

@@ -382,11 +382,15 @@ def test_pulse_from_wave_refuses():
         F.pulse_from_wave(t, dq, b, a, ck, 1.8)              # DQS swapped: the crossing at the bit falls
 
 
-def test_pulse_deck_covers_every_delay_the_fit_takes():
-    """benches/model_pulse.sp runs to pulse_t_end() (136.7 ns: the 240 UI window after a DQS crossing 4 ns after the
-    lone 1's launch, and 0.1 ns), and no further than a UI beyond; its lone 1 is launched at PULSE_BIT_T."""
+@pytest.mark.parametrize("name, end, want", [("model_pulse.sp", F.pulse_near_t_end, 26.7e-9),
+                                              ("model_pulse_far.sp", F.pulse_t_end, 136.7e-9)])
+def test_pulse_deck_covers_every_delay_the_fit_takes(name, end, want):
+    """benches/model_pulse.sp (the near record) runs to pulse_near_t_end() (26.7 ns: the split and the overlap, 20 UI,
+    after a DQS crossing 4 ns after the lone 1's launch, and 0.1 ns), benches/model_pulse_far.sp to pulse_t_end()
+    (136.7 ns: the whole 240 UI window after that crossing, and 0.1 ns), each no further than a UI beyond; both launch
+    the lone 1 at PULSE_BIT_T (the two share the time axis)."""
     import re
-    with open(os.path.join(HERE, "..", "benches", "model_pulse.sp")) as f:
+    with open(os.path.join(HERE, "..", "benches", name)) as f:
         deck = f.read()
     tran = re.findall(r"^tran\s+(\S+)\s+(\S+)", deck, re.M)
     assert len(tran) == 1
@@ -394,8 +398,8 @@ def test_pulse_deck_covers_every_delay_the_fit_takes():
     def si(x):
         return float(x[:-1]) * {"n": 1e-9, "p": 1e-12}[x[-1]] if x[-1] in "np" else float(x)
     stop = si(tran[0][1])
-    assert F.pulse_t_end() == pytest.approx(136.7e-9, abs=1e-15)
-    assert F.pulse_t_end() <= stop + 1e-15 < F.pulse_t_end() + UI
+    assert end() == pytest.approx(want, abs=1e-15)
+    assert end() <= stop + 1e-15 < end() + UI
     bit = re.search(r"^vdin din_dq_s 0 pwl\(0 0 (\S+) 0 (\S+) \{vdd\}", deck, re.M)
     assert 0.5 * (si(bit.group(1)) + si(bit.group(2))) == pytest.approx(F.PULSE_BIT_T, abs=1e-15)
 
@@ -443,8 +447,9 @@ FAKE_PULSE_KNOTS = [(-0.6, 0.0), (0.4, 0.2), (1.4, 0.001456), (201.4, 0.0)]
 class FakeRunner:
     """Stands in for the lane's Runner: known figures per deck, and the pulse run's wrdata file."""
 
-    def __init__(self, folder, figs, fail=None):
+    def __init__(self, folder, figs, fail=None, far_end=None):
         self.folder, self.figs, self.fail, self.vdd = str(folder), figs, fail, 1.8
+        self.far_end = far_end      # the far record's end (None: pulse_t_end()), or "missing": no record
         self.ran = []
         self.params = {}
 
@@ -457,10 +462,17 @@ class FakeRunner:
         d = os.path.join(self.folder, name)
         os.makedirs(d, exist_ok=True)
         if deck == "benches/model_pulse.sp":
-            t, dq, a, b, ck, _ = synthetic_wave(knots=FAKE_PULSE_KNOTS)
+            t, dq, a, b, ck, _ = synthetic_wave(knots=FAKE_PULSE_KNOTS, t_end=F.pulse_near_t_end())
             with open(os.path.join(d, "pulse.txt"), "w") as f:
                 f.write(" time v(dq) v(dqs_t) v(dqs_c) v(ck0)\n")
                 for row in zip(t, dq, a, b, ck):
+                    f.write(" ".join(f"{x:.9e}" for x in row) + "\n")
+        if deck == "benches/model_pulse_far.sp" and self.far_end != "missing":
+            # the far deck: the same pulse on the same time axis, no clocks (no kickback)
+            t, dq, _, _, _, _ = synthetic_wave(knots=FAKE_PULSE_KNOTS, kick=0.0, t_end=self.far_end)
+            with open(os.path.join(d, "pulse.txt"), "w") as f:
+                f.write(" time v(dq)\n")
+                for row in zip(t, dq):
                     f.write(" ".join(f"{x:.9e}" for x in row) + "\n")
         log = self.figs.get(deck, {})
         with open(os.path.join(d, "run.log"), "w") as f:
@@ -476,6 +488,7 @@ def known_figs():
         "benches/model_strobe.sp": log_of("model_strobe_taps_log.txt"),
         "benches/model_trim.sp": {f"trim_c{c}_mv": (-2.0 * c if c < 16 else 2.0 * (c - 16)) for c in range(32)},
         "benches/model_pulse.sp": {},
+        "benches/model_pulse_far.sp": {},
         "benches/sampler_race.sp": log_of("model_race_log.txt"),
         "benches/model_aperture.sp": {"aperture_ps": 83.17, "noise_gain": -3.3311, "noise_cint_ff": 19.1039},
         "benches/model_vref.sp": log_of("model_vref_log.txt"),
@@ -613,8 +626,9 @@ def test_fit_on_known_figures(tmp_path):
     assert abs(p["figures"]["far_tail_min_mv"]) < 0.01 and abs(p["figures"]["far_tail_max_mv"]) < 0.01
     LaneModel(p)      # a usable parameter set
     r2 = FakeRunner(tmp_path / "cpu", known_figs())
-    r2.cpu = {f"model_fit_{k}": 10.0 for k in ("taps", "strobe", "trim", "pulse", "race", "aperture", "vref", "levels")}
-    assert F.fit(r2, 25.0, "tt")["figures"]["fit_cpu_s"] == pytest.approx(80.0, abs=1e-9)
+    r2.cpu = {f"model_fit_{k}": 10.0 for k in ("taps", "strobe", "trim", "pulse", "pulse_far", "race", "aperture",
+                                               "vref", "levels")}
+    assert F.fit(r2, 25.0, "tt")["figures"]["fit_cpu_s"] == pytest.approx(90.0, abs=1e-9)
     r3 = FakeRunner(tmp_path / "cpu3", known_figs())
     r3.cpu = {"model_fit_taps": 10.0}                   # a run's time missing: no total rather than a short one
     assert "fit_cpu_s" not in F.fit(r3, 25.0, "tt")["figures"]
@@ -870,14 +884,116 @@ def test_fit_progress_lines_carry_each_runs_cpu(tmp_path, capsys):
     times = {"model_fit_pulse": 871.4, "model_fit_taps": 702.6, "model_fit_race": 199.5, "model_fit_levels": 0.4}
     F.fit(CpuRunner(tmp_path, known_figs(), times), 25.0, "tt")
     lines = [ln for ln in capsys.readouterr().err.splitlines() if " done (" in ln]
-    assert len(lines) == 8
+    assert len(lines) == 9
     by_name = {ln.split()[1]: ln for ln in lines}
     assert by_name["model_fit_pulse"].endswith("), 871 CPU s")
     assert by_name["model_fit_taps"].endswith("), 703 CPU s")
-    assert by_name["model_fit_race"] == "fit: model_fit_race done (8 of 8), 200 CPU s"
+    assert by_name["model_fit_race"] == "fit: model_fit_race done (9 of 9), 200 CPU s"
     assert by_name["model_fit_levels"].endswith("), 0 CPU s")
     # a run whose time the runner did not keep says so: no zero in its place
     assert by_name["model_fit_strobe"].endswith("), CPU s not recorded")
     assert F.run_cpu_text(object(), "model_fit_pulse") == "CPU s not recorded"
     assert F.run_cpu_text(CpuRunner(tmp_path, {}, {}), "model_fit_pulse") == "CPU s not recorded"
 
+
+# ------------------------------------------------------------------------------------------ the pulse's two records
+
+def test_pulse_decks_share_the_stimulus():
+    # the far deck's DQ source is the near deck's, to the character (the two records share the time axis)
+    import re
+    lines = {}
+    for name in ("model_pulse.sp", "model_pulse_far.sp"):
+        with open(os.path.join(HERE, "..", "benches", name)) as f:
+            deck = f.read()
+        lines[name] = re.findall(r"^(?:vdin|rdin|xl_dq|xodt_dq|rodt|cw_dq) .*$", deck, re.M)
+        assert len(lines[name]) == 6
+    assert lines["model_pulse.sp"] == lines["model_pulse_far.sp"]
+
+
+def two_records(near_extra=None, far_extra=None, far_shift=0.0, far_end=None, near_end=None, tail=0.010):
+    """A near record (kickback, the clocks) and a far one (no clocks) of the same pulse with a 10 mV tail decaying over
+    40 UI (x in UI after the crossing); near_extra / far_extra: functions of x added to one record alone; far_shift:
+    the far record's time axis moved (s)."""
+    near = synthetic_wave(tail=tail, t_end=F.pulse_near_t_end() if near_end is None else near_end)
+    t, dq, a, b, ck, tx = near
+    if near_extra is not None:
+        dq = dq + near_extra((t - tx) / UI)
+    tf, dqf, _, _, _, _ = synthetic_wave(tail=tail, kick=0.0, t_end=F.pulse_t_end() if far_end is None else far_end)
+    if far_extra is not None:
+        dqf = dqf + far_extra((tf - tx) / UI)
+    return (t, dq, a, b, ck), (tf + far_shift, dqf), tx
+
+
+def tail_v(x):
+    return 0.010 * math.exp(-(x - 3) / 40.0)
+
+
+def test_pulse_from_runs_known():
+    """Before the split (15 UI) the pulse is the near record's, from it the far record's: the near record carries a
+    bump of 5 mV at 1 UI that the far one lacks (the samplers' load), the far one 60 uV more than the near one from
+    12 UI on (within the 0.1 mV bound over 15..20 UI). Known values at both sides of the split and to the window's
+    end, where only the far record reaches."""
+    def bump(x):
+        return np.where(np.abs(x - 1.0) < 0.25, 0.005, 0.0)
+
+    def step(x):
+        return np.where(x >= 12.0, 60e-6, 0.0)
+    near, far, tx = two_records(near_extra=bump, far_extra=step)
+    t0, dt, pv, tcross, mismatch = F.pulse_from_runs(near, far, 1.8)
+    assert tcross == pytest.approx(tx, abs=0.2e-12) and t0 == pytest.approx(-UI, abs=1e-18)
+    assert len(pv) == 241 * 100 + 1
+    pv = np.array(pv)
+    i = lambda x: int(round((x + 1) * UI / dt))  # noqa: E731
+    assert pv[i(0.6)] == pytest.approx(0.2, abs=1e-3)                     # the near record's peak
+    assert pv[i(1.0)] == pytest.approx(0.2 * 2.0 / 2.4 + 0.005, abs=1e-4)  # its bump: the near record before 15 UI
+    assert pv[i(14.99)] == pytest.approx(tail_v(14.99), abs=2e-6)          # the near record (no step)
+    assert pv[i(15.0)] == pytest.approx(tail_v(15.0) + 60e-6, abs=2e-6)    # the far one from the split on
+    for x in (60.0, 150.0, 239.0):
+        assert pv[i(x)] == pytest.approx(tail_v(x) + 60e-6, abs=2e-6)
+    assert mismatch == pytest.approx(60e-6, abs=2e-6)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_pulse_stitch_overlap_mismatch_fails(sign):
+    # 0.15 mV between the two over the overlap, either above or below: refused; 0.05 mV: taken
+    near, far, _ = two_records(far_extra=lambda x: np.where((x > 16) & (x < 17), sign * 150e-6, 0.0))
+    with pytest.raises(F.FitError, match="differ by 0.150 mV from 15 to 20 UI"):
+        F.pulse_from_runs(near, far, 1.8)
+    near, far, _ = two_records(near_extra=lambda x: np.where((x > 19) & (x < 19.5), sign * 150e-6, 0.0))
+    with pytest.raises(F.FitError, match="differ by 0.150 mV"):
+        F.pulse_from_runs(near, far, 1.8)
+    near, far, _ = two_records(far_extra=lambda x: np.where((x > 16) & (x < 17), sign * 50e-6, 0.0))
+    assert F.pulse_from_runs(near, far, 1.8)[4] == pytest.approx(50e-6, abs=2e-6)
+
+
+def test_pulse_stitch_refuses_another_link():
+    # a far record of another pulse (its tail 20 % lower: another corner), one whose time axis is 1 UI off, one
+    # without the lone 1
+    near, far, _ = two_records()
+    t, dq = far
+    for bad in ((t, 0.001 + 0.8 * (dq - 0.001)), (t + UI, dq), (t, np.full_like(dq, 0.001))):
+        with pytest.raises(F.FitError, match="pulse stitch: the near and far records differ"):
+            F.pulse_from_runs(near, bad, 1.8)
+
+
+def test_pulse_stitch_short_or_missing_records_fail(tmp_path):
+    near, far, _ = two_records(far_end=130e-9)                 # the far record ends before the window's end
+    with pytest.raises(F.FitError, match="far pulse run"):
+        F.pulse_from_runs(near, far, 1.8)
+    near, far, _ = two_records(near_end=20e-9)                 # the near record ends before the overlap's end
+    with pytest.raises(F.FitError, match="before the pulse's memory"):
+        F.pulse_from_runs(near, far, 1.8)
+    near, far, _ = two_records()
+    with pytest.raises(F.FitError, match="far pulse run"):     # an empty far record
+        F.pulse_from_runs(near, (far[0][:0], far[1][:0]), 1.8)
+    with pytest.raises(F.FitError, match="overlap of 4"):
+        F.stitch_pulse(np.zeros(2102), np.zeros(24101), overlap_ui=4)
+    with pytest.raises(F.FitError, match="far record holds"):
+        F.stitch_pulse(np.zeros(2102), np.zeros(24000))
+    with pytest.raises(F.FitError, match="near record ends"):
+        F.stitch_pulse(np.zeros(2000), np.zeros(24101))
+    # through the whole fit: the far deck's record missing, or short
+    with pytest.raises(F.FitError):
+        F.fit(FakeRunner(tmp_path / "missing", known_figs(), far_end="missing"), 25.0, "tt")
+    with pytest.raises(F.FitError, match="far pulse run"):
+        F.fit(FakeRunner(tmp_path / "short", known_figs(), far_end=100e-9), 25.0, "tt")
