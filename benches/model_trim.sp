@@ -11,10 +11,16 @@
 * the model's offset_v is 0 for the lane's samplers.
 * Method: the twelve codes that weigh each magnitude bit on each side of the sign (16 x trim4 + magnitude,
 * interfaces section 3): 0, 1, 2, 4, 8, 15 and 16, 17, 18, 20, 24, 31; the fit composes the other codes from them
-* (model/fit.py parse_trim). At each, a bisection on the dc level of dq: at codes 0 and 16 (s = 0) 10 steps over
-* vref +- 45 mV (0.09 mV resolution); at the others 7 steps over +- 3 mV (0.05 mV) about the threshold that the
-* code before it in the list predicts (the first magnitude 2.2 mV from s = 0, each next one in proportion to its
-* magnitude), at codes 15 and 31 8 steps over +- 6 mV (0.047 mV). (Failure met: with +- 3 mV at code 15 too, the
+* (model/fit.py parse_trim). At each, a bisection on the dc level of dq: at codes 0 and 16 (s = 0) 9 steps over
+* vref +- 45 mV (a final bracket of 0.18 mV); at the others 5 steps over +- 3 mV (0.19 mV) about the threshold that
+* the code before it in the list predicts (the first magnitude 2.2 mV from s = 0, each next one in proportion to its
+* magnitude), at codes 15 and 31 6 steps over +- 6 mV (0.19 mV). These were 10, 7 and 8 steps (0.09, 0.047 and
+* 0.047 mV): 92 transients against 70. At tt (through the fit's runner on the netlists of the clean-clone CI at
+* 65ebc31, the extracted sampler, 2026-12-21) the twelve figures moved by at most 0.073 mV (trim_c1_mv -3.554
+* against -3.627), the composed trim_shift_v by at most 0.17 mV, dfe_mid_v and cm_offset_v by at most 0.044 mV, and
+* the model's eye height, width, margins and trained codes not at all (on that CI's tt parameters with the trims'
+* fields replaced); 218.5 against 261.1 CPU s, the two decks run side by side. A vref code is about 5 mV and a trim
+* code about 1.5 mV. (Failure met: with +- 3 mV at code 15 too, the
 * extracted sampler at ss put code 15 at -23.43 mV against the -26.40 mV predicted from code 8, at the window's
 * end: the deck printed no figure and the fit stopped, signoff sim of bench model at ss, f30d4e0. The trim's
 * weights are not exactly binary, and the full magnitude departs most from the line.) Each step is an operating point and a 3.3 ns transient of two clock cycles, whose second decision
@@ -89,13 +95,13 @@ while idx < 12
   alter vt2 dc = $&v2
   alter vt1 dc = $&v1
   alter vt0 dc = $&v0
-  * window: +-45 mV and 10 steps at codes 0 and 16 (s = 0); elsewhere +-3 mV about the threshold that the code before
-  * it in the list predicts, 7 steps, and +-6 mV, 8 steps, at codes 15 and 31
+  * window: +-45 mV and 9 steps at codes 0 and 16 (s = 0); elsewhere +-3 mV about the threshold that the code before
+  * it in the list predicts, 5 steps, and +-6 mV, 6 steps, at codes 15 and 31
   let half = floor(code / 16)
   let mag = code - 16 * half
   if mag = 0
     let w = 0.045
-    let nit = 10
+    let nit = 9
     let c0 = vcm
   else
     let dir = 2 * half - 1
@@ -110,12 +116,12 @@ while idx < 12
     end
     let c0 = vcm + pred / 1000
     let w = 0.003
-    let nit = 7
+    let nit = 5
     if mag = 15
       * the full magnitude departs most from the line through the bit before it (the trim's weights are not
-      * exactly binary): +-6 mV, 8 steps (0.047 mV)
+      * exactly binary): +-6 mV, 6 steps (0.19 mV)
       let w = 0.006
-      let nit = 8
+      let nit = 6
     end
   end
   let lo = c0 - w
