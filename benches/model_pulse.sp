@@ -33,7 +33,8 @@
 * end (136.7 ns, the clean-clone CI at 65ebc31, 2026-12-21, the extracted sampler), the far deck's pulse is within
 * 78 uV from 4 UI after the crossing at tt, and within 8 / 6 / 33 uV at tt / ss / ff from 15 to 20 UI; before 4 UI
 * the two differ by up to 7.5 mV at tt (the samplers' load and kickback). That whole-window run cost about 900 CPU s
-* at tt (17,548 time points at the 10 ps step).
+* at tt (17,548 time points at the 10 ps step); this deck 163 / 141 / 178 CPU s at tt / ss / ff (through the fit's
+* runner on that CI's netlists, three runs at once) and 157 CPU s at tt in make model-params at e6c6d96.
 * End: 26.7 ns, model/fit.py's pulse_near_t_end(): 20 UI (the split and the overlap) after the latest DQS crossing
 * that the fit takes (PULSE_MAX_DELAY, 4 ns after the lone 1's launch), plus 0.1 ns, so that the record holds the
 * near part for any link delay that the fit accepts (the window itself starts at the crossing measured in this run).

@@ -89,8 +89,8 @@ PULSE_SPLIT_UI = 15        # the stitch (pulse_from_runs): benches/model_pulse.s
 PULSE_OVERLAP_UI = 5       # the two records are compared from the split to this many UI after it
 PULSE_STITCH_TOL_V = 0.1e-3   # the largest difference of the two over the overlap that the fit takes: three times
                            # the largest measured (33 uV at ff; the near record's residual kickback is about 10 to 30
-                           # uV): a far deck at another corner (tt against ss: about 0.25 mV at 15 UI), with another
-                           # ODT or pulse height is refused
+                           # uV); the far deck at ss or ff against tt's differs by up to 0.17 / 0.20 mV there, so a
+                           # far record of another link, ODT or pulse height is refused
 FAR_TAIL_MAX_V = 1e-3      # the largest far tail (the cursors beyond the window, pd_model.far_tail_v) the fit takes
 PULSE_DC_TOL = 0.03        # the largest DC imbalance (the swing less every cursor and the far tail), of the swing: at
                            # tt a lone 1's cursors add up to 0.4 mV less to 4.6 mV more than the 346 mV swing, with the
