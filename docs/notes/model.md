@@ -64,11 +64,11 @@ jitter_rms_s, left and right the common window's edges (it was the worst sampler
 | field | deck | analysis and figure |
 |---|---|---|
 | low_v, high_v | benches/model_levels.sp | op: the link into the odt cell, driver low / high (pad_low_mv, pad_high_mv) |
-| pulse_t0_s, pulse_dt_s, pulse_v | benches/model_pulse.sp | tran: the three links into the receiver's input (odt cells, the four samplers' dq inputs with their clocks running, the 25 fF dq route, dqs_rx on the DQS pads); dq(t) less dq at the same phase of the samplers' 2 ns clocks before the lone 1's launch (10 ns earlier, or whole clock periods more), 5 ps samples from 1 UI before to 240 UI after the DQS pad crossing; the far tail beyond the window (extrapolated from its last 40 UI) within +-1 mV, the DC balance within 3 % of the swing (fit.py check_far_tail) |
+| pulse_t0_s, pulse_dt_s, pulse_v | benches/model_pulse.sp, benches/model_pulse_far.sp | tran: the near deck, the three links into the receiver's input (odt cells, the four samplers' dq inputs with their clocks running, the 25 fF dq route, dqs_rx on the DQS pads), to 26.7 ns; dq(t) less dq at the same phase of the samplers' 2 ns clocks before the lone 1's launch (10 ns earlier, or whole clock periods more), 5 ps samples from 1 UI before to 15 UI after the DQS pad crossing; the far deck, the DQ link with its odt and route alone (no samplers, no DQS, 50 ps largest step), the same stimulus to 136.7 ns, less its own baseline, from 15 to 240 UI; the two within 0.1 mV of each other from 15 to 20 UI (fit.py pulse_from_runs); the far tail beyond the window (extrapolated from its last 40 UI) within +-1 mV, the DC balance within 3 % of the swing (fit.py check_far_tail) |
 | vref_v | benches/model_vref.sp | op at each code, the ladder alone (its DC output; benches/vref_ladder.sp reads the same values with the four samplers on vref, clocks static): vref_c{code}_mv |
 | dfe_tap_v | benches/model_taps.sp | tran bisections, four samplers each with its own DFE code on its own Thevenin copy of the ladder's output at vref code 28, in steady state (four warm-up evaluations first): tp_v28_d{code}_th1_mv less tp_v28_d{code}_th0_mv; code 0 (the DFE off) within +-2 mV, codes 1..7 positive (fit.py _thresholds, model/budget.py TAP0_BOUND_V) |
 | cm_tap_scale, cm_offset_v | benches/model_taps.sp | the same bisections at DFE code 4 and vref codes 4, 8, 12, 20, 28, 36, 40, 44, 52: the tap against the one at code 28, and the mid-point of the two thresholds less trim_shift_v[16]; the other codes interpolated linearly, flat beyond 4 and 52 (fit.py parse_cm) |
-| trim_shift_v | benches/model_trim.sp | tran bisections at twelve codes, trim_c{code}_mv (the cell's own systematic offset included); the others composed from the bits' weights (fit.py parse_trim, within 0.84 mV of all 32 codes at tt) |
+| trim_shift_v | benches/model_trim.sp | tran bisections at twelve codes (final brackets 0.18 to 0.19 mV), trim_c{code}_mv (the cell's own systematic offset included); the others composed from the bits' weights (fit.py parse_trim, within 0.84 mV of all 32 codes at tt) |
 | offset_v | none | 0: the lane's samplers have no mismatch |
 | aperture_s | benches/model_aperture.sp | a +-30 mV data step swept against the clock (bisection): aperture_ps |
 | noise_vrms | benches/model_aperture.sp | estimate: sqrt(4 kT / C) / gain from the integrating gain (noise_gain) and the integrating-node capacitance (noise_cint_ff, charge over voltage: an overstatement, so the noise is if anything underestimated) |
@@ -218,6 +218,14 @@ jitter_rms_s, left and right the common window's edges (it was the worst sampler
    on the same cells, 2026-12-21, 433 CPU s) at vcode 26 read dt_od 402.2, 348.0, 310.8, 282.2, 268.2 ps and
    tap_fall 58.42 ps, against 404.8, 349.2, 312.0, 283.8, 269.4 and 58.53 at code 28 (bench model above): 1.2 to
    2.7 ps earlier two codes lower.
+18. The 240 UI pulse read from the clocked circuit (benches/model_pulse.sp to 136.7 ns) carried about +1 uV a point
+   from 15 UI to the window's end that is not the lone 1's: the samplers' clocks start at 1 ns, and their average
+   kickback on dq settles into the channel's slow tail over tens of ns, so dq at the clocks' phase still rose after
+   the baseline was taken (dq's mean over a clock period -8.8, -3.5, -2.2, -1.5, -1.3 uV from 2.6 to 12.6 ns; the
+   same circuit with DQ held low to 70 ns, read as the pulse is read, +0.4 to +1.0 uV on average from 15 UI on, tt).
+   Summed over 225 cursors it is about 0.2 mV of the tail (the far tail beyond the window 0.443..0.449 mV at tt with
+   it, 0.322..0.328 without). Fix (with the cost below): the pulse from 15 UI on comes from a deck without clocks
+   (benches/model_pulse_far.sp), whose baseline is settled.
 
 ## Figures
 
@@ -520,3 +528,84 @@ sampler_race's fit form, model_trim, model_strobe, model_pulse, model_aperture, 
 every figure as in tt.json's run; model_taps' 48 figures were those of its own run at tt with the include
 (benches/model_taps.sp's header). model/params/tt.json was not regenerated (its cm fields differ from this fit's
 by the amounts above; the logic bench was not rerun). Not run: the model bench at ss and ff, bench lane.
+
+## The fit's cost: the pulse in two decks, model_trim's steps, each run's CPU on its progress line
+
+Why: the fit runs six times in every CI (benches `model` and `lane`, each its own runs, at tt, ss and ff), about
+2,100 to 2,270 CPU s a time at tt (make model-params at a6dd095: fit_cpu_s 2,096), and the clean-clone CI at
+65ebc31 had not ended after two hours on 8 cores. The pulse deck (benches/model_pulse.sp to 136.7 ns, 17,548 time
+points at its 10 ps largest step) was about 900 CPU s of it.
+
+The split. The clocked samplers' load and kickback shape the pulse's main part; its slow far tail is the channel's.
+benches/model_pulse.sp (the near deck, the circuit as before) now ends at 26.7 ns (20 UI after the latest DQS
+crossing that the fit takes, model/fit.py pulse_near_t_end), and benches/model_pulse_far.sp (the DQ link, the DQ
+pad's odt cell and its 25 fF route; no samplers, no DQS links; the same stimulus; 50 ps largest step) runs to
+136.7 ns. model/fit.py pulse_from_runs takes the near record (less its baseline at the clocks' phase) to 15 UI after
+the DQS crossing (PULSE_SPLIT_UI) and the far record (less its own baseline) from there, on the same time axis, and
+fails when the two differ by more than 0.1 mV (PULSE_STITCH_TOL_V) anywhere from 15 to 20 UI (PULSE_OVERLAP_UI), or
+when a record is missing or ends short.
+
+Runs that chose it (2026-12-21, the tree at b8d0f43 plus these decks, through the fit's runner, lane/runner.py, on the
+header and cells netlists of the clean-clone CI at 65ebc31: the extracted sampler, the other cells schematics;
+compared with that CI's own 136.7 ns pulse records at tt, ss and ff, whose circuit is the near deck's; scratch
+decks in a work folder, not kept):
+
+| far deck variant (to 136.7 ns), tt | CPU s | largest difference from the 136.7 ns record |
+|---|---|---|
+| DQ link, odt, route; 50 ps largest step (taken) | 1.7 | 7.54 mV before 4 UI, 78 uV from 4 UI on, 7.9 uV from 15 to 20 UI, 19 uV from 15 UI on |
+| the same with the four samplers on their vref ladder (code 28), clocks static (clk low, clkb high), 50 ps | 73.4 | within 0.11 uV of the taken deck from 15 UI on |
+| the taken deck at 10 ps / 2 ps largest step | 5.5 / 21.0 | 50 ps against 2 ps: 1.2 uV from 15 UI on (10 ps: 0.3 uV) |
+| the taken deck at 200 ps | 3.7 | unstable (volts of error past 30 UI: the channel's lossless T line holds 100 ps) |
+
+At ss and ff the taken far deck was within 6.0 and 32.6 uV of the 136.7 ns record from 15 to 20 UI (78.7 and 88.4 uV
+from 4 UI on). The records differ by about 1 uV on average from 15 UI to the window's end, the old record above:
+failure 18 (its baseline drift; a run of the near circuit with DQ held low to 70 ns, 392 CPU s, read +0.4 to
++1.0 uV on average from 15 UI on).
+
+The stitched pulse against the 136.7 ns one (the same runs; the near deck 163 / 141 / 178 CPU s at tt / ss / ff,
+three at once, the far deck 1.5 / 1.3 / 1.6 s), and the model's figures on that CI's parameters of each corner with
+the pulse replaced (model/stage.py stage_figures at the CI's trained codes; the budget's DFE code, the predicted
+race vref and the model's own centre codes recomputed, all unchanged):
+
+| | tt | ss | ff |
+|---|---|---|---|
+| stitch mismatch over 15..20 UI, uV | 7.9 | 6.0 | 32.6 |
+| largest cursor difference over the window, uV (mean, uV) | 19.0 (-1.0) | 6.0 (-0.8) | 33.8 (-0.5) |
+| far tail beyond 240 UI, mV: old, new | 0.443..0.449, 0.322..0.328 | 0.306..0.311, 0.230..0.234 | 0.489..0.497, 0.437..0.444 |
+| the cursors beyond 15 UI (mean over the instants), mV: old, new | 18.85, 18.61 | 14.10, 13.89 | 24.20, 24.07 |
+| eye_height_mv at the CI's trained codes: old, new | 174.78, 175.16 | 158.02, 158.38 | 172.93, 172.90 |
+| eye_width_ui: old, new | 0.8789, 0.8794 | 0.8833, 0.8839 | 0.8609, 0.8610 |
+| vref codes passing at the trained delay: old, new | 12..44, 12..44 | 11..40, 11..40 | 14..44, 14..44 |
+| DFE code, predicted race vref, the model's centre (vref / dly): old = new | 2, 28, 28 / 40 | 3, 25, 25 / 23 | 2, 29, 29 / 46 |
+
+At the model's own centre (not the trained codes) tt's low vref edge moved from 14 to 13 (eye height 163.01 to
+163.78 mV at vref 28, delay 40): an edge that the 0.2 mV of drift had held one code inside. The tolerance taken:
+every trained code, DFE code and predicted race vref the same, the passing vref codes at the trained delay the same,
+the eye height within 0.5 mV (a tenth of a vref code) and its width within 0.001 UI at the trained codes; all three
+corners are inside it.
+
+model_trim's steps (benches/model_trim.sp's header): 9 / 5 / 6 bisection steps (final brackets 0.18 / 0.19 / 0.19 mV
+at s = 0, the other codes, codes 15 and 31) in place of 10 / 7 / 8 (0.09 / 0.047 / 0.047 mV); a vref code is about
+5 mV, a trim code about 1.5 mV. At tt (the same runner and netlists) the twelve figures moved by at most 0.073 mV,
+the composed trim_shift_v by at most 0.17 mV (code 14), dfe_mid_v and cm_offset_v by at most 0.044 mV; the model's
+eye height, width, margins and trained codes on the CI's tt parameters with those fields replaced did not move
+(174.78 mV, 0.8789 UI, 12..44); 218.5 against 261.1 CPU s (the two decks side by side). Not changed, and why:
+benches/model_taps.sp bisects to 0.47 mV (about a tenth of a vref code; one step less would make it 0.94 mV on every
+threshold, 1.3 mV on a tap) and benches/sampler_race.sp's fit form refines its threshold to 9.2 uV because its table
+starts at 0.1 mV of overdrive (a coarser threshold moves that point's decision time by tau ln(1 + error / 0.1 mV)).
+
+The fit's progress lines now carry each run's CPU seconds (model/fit.py run_cpu_text: the Runner's user + system
+time of that ngspice run, "CPU s not recorded" when a runner keeps none), so that a CI log shows where the time goes.
+
+The fit with both changes: `make model-params` (signoff sim signoff/igmara.toml model --corner tt, pinned to three
+cores with taskset) at 8937640, 2026-12-21, the model fitted on the extracted sampler (the other cells
+schematics), every run simulated: fit_cpu_s 1,361 (against 2,096 at a6dd095), by run taps 569, race 355, pulse 161,
+trim 153, strobe 73, aperture 39, vref 8, pulse_far 1, levels 0 CPU s; the bench 17.8 minutes of wall time (about
+27 before). A first run at e6c6d96 (the same fit inputs but for two comments) gave the same parameters and
+figures, fit_cpu_s 1,402. Against model/params/tt.json of a6dd095: the same trained codes (vref 28, delay 42, DFE 2,
+trims 18 x 4) and race_vref_code 28; eye_height_mv 175.16 (174.78), eye_width_ui 0.8794 (0.8789), margin_mv_1e12
+172.61 (172.24), margin_ui_1e12 0.7387 (0.7382), vmargin_mv 166.96 at vref codes 12..44 (the same), dfe_h1_mv
+50.606 (the same); pulse_v within 19 uV of the file before, trim_shift_v within 0.17 mV, dfe_mid_v 0.044 mV,
+cm_offset_v 0.022 mV; far tail 0.322..0.328 mV (0.443..0.449), DC balance -4.55..-0.17 mV (-5.65..+0.12), the
+stitch's mismatch 7.9 uV. Not run: the whole fit at ss and ff with these decks (the pulse's effect there is the
+table above, on that CI's parameters).
