@@ -294,15 +294,20 @@ def margin_deck(r, codes, patterns, side, code, delay, run, knob="vref", pattern
 def judge_margin_run(t, v, vth, sent, lo, hi, decided, delay, aperture, phases, shift=0.0, tol=20e-12):
     """One margin run's result from its waveforms: the decisions of the four samplers' latches (latch_decisions)
     from t_div_ok (the divider has run DIV_CYCLES cycles after reset) to READ_AFTER before the record's end, each
-    standing for the sent bit that bits_decided gives; the errors over those of the core's bits lo..hi-1. The
-    decided bit and the bit before it (whose decision sets its DFE tap) must both be judged. Returns (errors, bits
-    judged, vref_v: the ladder's median output from t_div_ok on, the sampler that decided the decided bit)."""
+    standing for the sent bit that bits_decided gives; the errors over the sent bits up to the core's last (hi - 1)
+    that were decided then: the core's (lo..hi-1) and the far tail's bits before it, which the pattern holds too
+    (a core may start at its decided bit, as the model's "upper" pattern does where its enumerated bits before the
+    critical 1 are all 0s). The decided bit and the bit before it (whose decision sets its DFE tap) must both be
+    judged. Returns (errors, bits judged, vref_v: the ladder's median output from t_div_ok on, the sampler that
+    decided the decided bit)."""
     sent = np.asarray(sent, int)
     t_ok = t_div_ok(delay)
     got = bits_decided(latch_decisions(t, v, vth, aperture, t_ok, t[-1] - READ_AFTER), delay, phases, shift, tol)
     seen = {}
+    if not 0 <= lo <= decided < hi <= sent.size:
+        raise LaneError(f"a margin run: decided bit {decided} outside its core {lo}..{hi - 1} or the sent bits")
     for k, n, b in got:
-        if lo <= n < hi:
+        if 0 <= n < hi:
             if n in seen:
                 raise LaneError(f"a margin run: sent bit {n} decided twice (samplers {seen[n][0]} and {k})")
             seen[n] = (k, b)

@@ -390,6 +390,18 @@ def test_judge_margin_run_counts_its_core():
         with pytest.raises(LaneError):
             margin.judge_margin_run(t, v, 0.9, sent, lo, hi, early, DELAY, 88e-12, _phases())
     assert margin.judge_margin_run(t, v, 0.9, sent, lo, hi, 12, DELAY, 88e-12, _phases())[0] == 0
+    # a core that starts at its decided bit (the model's "upper" pattern where its enumerated bits before the critical
+    # 1 are all 0s): the far tail's bits before it that are sampled from 6.1 ns on are judged too, the bit before the
+    # decided one among them
+    up = {"upper": [0] * 31 + [1, 1], "upper_at": [31]}
+    body, sent, t_end, lo, hi, dec = margin.margin_deck(_rx(), CODES, up, "high", 40, DELAY, 1)
+    assert (lo, hi, dec) == (13, 15, 13) and sent == [0] * 13 + [1, 1]
+    t, v = _latch_waveform(sent, t_end)
+    assert margin.judge_margin_run(t, v, 0.9, sent, lo, hi, dec, DELAY, 88e-12, _phases())[:2] == (0, 4)
+    t, v = _latch_waveform(sent, t_end, flip={12})
+    assert margin.judge_margin_run(t, v, 0.9, sent, lo, hi, dec, DELAY, 88e-12, _phases())[:2] == (1, 4)
+    with pytest.raises(LaneError):                          # a decided bit outside its core
+        margin.judge_margin_run(t, v, 0.9, sent, lo, hi, hi, DELAY, 88e-12, _phases())
 
 
 def test_check_latches_against_the_words():

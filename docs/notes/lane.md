@@ -146,7 +146,8 @@ judged bit of its worst-case core right. A test is made as short as the receiver
   stands for the bit on the pad at its instant, by the PRBS run's measured pad delay; every instant must lie at its
   sampler's sampling phase in the PRBS run within 20 ps (100 ps for the horizontal check, after the model's delay
   shift), or the run fails: the same strobe and delay code give the same phases, and a run whose phases differ
-  can't be judged by the PRBS run's timing. The errors are counted over the core's bits judged. The run ends a read
+  can't be judged by the PRBS run's timing. The errors are counted over every sent bit up to the core's last that
+  was decided from t_div_ok on: the core's and the far tail's bits before it, which the pattern holds too. The run ends a read
   and a UI after its last core bit's slot at the pad (`margin_t_end`): 18 to 21 bit times on the project's
   channel, against 309 for the one run of four 85-bit copies that it replaced and 109 for the 17-bit copies before
   that. The PRBS run checks this reading first: every latch decision that stands for a captured bit must equal it
@@ -515,6 +516,17 @@ its edges where the transistors' lie, a corner is 6 runs of about 1,100 to 1,300
 6 to 10 runs of 290 CPU s, 0.5 to 0.8 CPU hours, before), plus the horizontal check's 4 to 8.
 
 ## Design failures met
+
+- **A horizontal test judged on its core alone could not see its decided bit's DFE source** (signoff sim of the
+  lane at tt at 28d7ca0, 2026-12-21). At delay codes 25 and 26 (early sampling) the model's binding pattern is
+  "upper" with its enumerated bits before the critical 1 all 0s, so its core starts at the decided bit itself; the
+  judge took only the core's bits and required the bit before the decided one among them, and every run failed
+  with "sent bit 11 ... was not decided", a run that can't be judged, though the latches had decided it. Fix
+  (lane/margin.py judge_margin_run): every sent bit up to the core's last that is decided after t_div_ok is judged,
+  the far tail's bits before the core included (they are the pattern's too); a test of a core that starts at its
+  decided bit. On the saved runs the four runs of each of the two tests then had one error each (the lone 1 after
+  the 0s, sampled about 225 ps early, read as 0 on every sampler): both codes fail on transistors where the model
+  passes them.
 
 - **The horizontal check held the cores that the vertical round needed.** In the first tt run of the two searches
   side by side (`LANE_JOBS=3`, 2026-12-21 from 02:12 UTC, tree at ce57a5e) the vertical round's executor had 3
