@@ -90,6 +90,14 @@ build/layout/sampler.gds: layout/sampler.tcl
 plot-layout: build/layout/sampler.gds
 	$(PYTHON_EXE) layout/plot_sampler.py
 
+# The plot of the routed logic, docs/plots/logic_layout.png, after flow/run.sh (or from LOGIC_GDS, a flow run's
+# 6_final.gds): KLayout renders it ($(PYTHON_EXE)), matplotlib adds the scale, the layers' legend and the pins
+LOGIC_GDS ?= build/flow/results/sky130hd/igmara_logic/base/6_final.gds
+.PHONY: plot-logic-layout
+plot-logic-layout: venv
+	$(PYTHON_EXE) docs/plots/plot_layout.py $(LOGIC_GDS)
+	$(PY) docs/plots/plot_layout_annotate.py
+
 # The extracted wiring capacitance of the drawn sampler, per net (a markdown table of the nets that set its
 # speed, against the layout's goals), from signoff's extraction build/extracted/sampler.spice
 .PHONY: wiring-caps

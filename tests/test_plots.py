@@ -28,3 +28,21 @@ def test_lane_points_missing_or_garbled():
         pm.lane_points("bit_errors = 0\n")
     with pytest.raises(SystemExit):
         pm.lane_points("margin_low_c7_pass = yes\n")
+
+
+def _annotate_module():
+    spec = importlib.util.spec_from_file_location("plot_layout_annotate",
+                                                  os.path.join(ROOT, "docs", "plots", "plot_layout_annotate.py"))
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def test_layout_pins_grouped_by_bus():
+    pa = _annotate_module()
+    pins = [dict(name="dly_code[1]", x=1.0, y=0.0), dict(name="clk", x=0.0, y=5.0), dict(name="dly_code[0]", x=2.0, y=0.0),
+            dict(name="trim0[10]", x=9.0, y=3.0), dict(name="trim0", x=8.0, y=3.0)]
+    g = pa.groups(pins)
+    assert list(g) == ["clk", "dly_code", "trim0"]
+    assert g["dly_code"] == [(1.0, 0.0), (2.0, 0.0)] and g["clk"] == [(0.0, 5.0)]
+    assert sorted(g["trim0"]) == [(8.0, 3.0), (9.0, 3.0)]      # a bus bit and a pin of the bus's name: one group

@@ -308,7 +308,11 @@ cells in a 455.975 um square block; the CI run's figures are in the README's tab
 
 - docs/plots/channel_loss.png: the channel's loss (docs/plots/plot_channel.py).
 - docs/plots/sampler_layout.png: the drawn sampler from its GDS (layout/plot_sampler.py, `make plot-layout`).
-- docs/plots/logic_layout.png: the routed logic from the flow's GDS (docs/plots/plot_layout.py).
+- docs/plots/logic_layout.png: the routed logic from the flow's GDS, on axes in um with a 100 um scale bar, the
+  legend of the drawn layers (the platform's colours) and the 133 pins in their 24 buses and single pins, each
+  named at the edge it lies on (`make plot-logic-layout`: docs/plots/plot_layout.py renders the GDS with KLayout,
+  docs/plots/plot_layout_annotate.py draws the rest). The committed PNG is from a flow/run.sh run of the rtl/ and
+  flow/ of b8d0f43 (2026-12-21 09:04 UTC, a development clone on two cores; the routed logic).
 - docs/plots/margin_map_tt.png: the margin map (Shmoo) at tt that the logic wrote on the model (its register
   read-out: each delay column's longest passing vref run), the model's worst-case map outlined, the trained centre
   and the model's predicted edges marked, and the transistor lane's margin runs at the trained delay (passing and
