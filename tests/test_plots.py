@@ -1,4 +1,5 @@
-"""The margin-map plot's reading of the lane's margin points (docs/plots/plot_margin_map.py lane_points)."""
+"""The plots' own readings: the margin-map plot's of the lane's margin points (docs/plots/plot_margin_map.py
+lane_points) and the logic layout plot's grouping of the pins (docs/plots/plot_layout_annotate.py groups)."""
 import importlib.util
 import os
 
@@ -7,12 +8,16 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
-def _plot_module():
-    spec = importlib.util.spec_from_file_location("plot_margin_map",
-                                                  os.path.join(ROOT, "docs", "plots", "plot_margin_map.py"))
+def _load(name):
+    """A plot script of docs/plots/ as a module (they are scripts, not a package)."""
+    spec = importlib.util.spec_from_file_location(name, os.path.join(ROOT, "docs", "plots", f"{name}.py"))
     mod = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(mod)
     return mod
+
+
+def _plot_module():
+    return _load("plot_margin_map")
 
 
 def test_lane_points_known_answer():
@@ -30,16 +35,8 @@ def test_lane_points_missing_or_garbled():
         pm.lane_points("margin_low_c7_pass = yes\n")
 
 
-def _annotate_module():
-    spec = importlib.util.spec_from_file_location("plot_layout_annotate",
-                                                  os.path.join(ROOT, "docs", "plots", "plot_layout_annotate.py"))
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
-
-
 def test_layout_pins_grouped_by_bus():
-    pa = _annotate_module()
+    pa = _load("plot_layout_annotate")
     pins = [dict(name="dly_code[1]", x=1.0, y=0.0), dict(name="clk", x=0.0, y=5.0), dict(name="dly_code[0]", x=2.0, y=0.0),
             dict(name="trim0[10]", x=9.0, y=3.0), dict(name="trim0", x=8.0, y=3.0)]
     g = pa.groups(pins)
