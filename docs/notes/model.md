@@ -607,5 +607,24 @@ trims 18 x 4) and race_vref_code 28; eye_height_mv 175.16 (174.78), eye_width_ui
 172.61 (172.24), margin_ui_1e12 0.7387 (0.7382), vmargin_mv 166.96 at vref codes 12..44 (the same), dfe_h1_mv
 50.606 (the same); pulse_v within 19 uV of the file before, trim_shift_v within 0.17 mV, dfe_mid_v 0.044 mV,
 cm_offset_v 0.022 mV; far tail 0.322..0.328 mV (0.443..0.449), DC balance -4.55..-0.17 mV (-5.65..+0.12), the
-stitch's mismatch 7.9 uV. Not run: the whole fit at ss and ff with these decks (the pulse's effect there is the
-table above, on that CI's parameters).
+stitch's mismatch 7.9 uV.
+
+Bench `model` at ss and ff on the tree at eb6c967 (`signoff sim signoff/igmara.toml model --corner ff -j 3 --out
+build/signoff/h10_model_ff`, then the same at ss, pinned to three cores, 2026-12-21; the extracted sampler, the
+other cells schematics; every run simulated), against the clean-clone CI at 65ebc31 at the same corner:
+
+| | ss: this run (CI) | ff: this run (CI) |
+|---|---|---|
+| trained vref / delay / DFE / trims | 25 / 24 / 3 / 18 x 4 (the same) | 29 / 49 / 2 / 18 x 4 (the same) |
+| eye_height_mv | 158.38 (158.02) | 172.90 (172.93) |
+| eye_width_ui | 0.88387 (0.8833) | 0.86102 (0.8609) |
+| margin_mv_1e12, margin_ui_1e12 | 155.19, 0.74318 (154.83, 0.7426) | 170.41, 0.72033 (170.44, 0.7202) |
+| vref codes at the trained delay (vmargin_mv) | 11..40, 143.74 (the same) | 14..44, 164.35 (the same) |
+| race_vref_code, dfe_h1_mv | 25, 49.166 (the same) | 29, 53.754 (the same) |
+| stitch mismatch, uV; far tail, mV | 6.0; 0.230..0.234 (0.306..0.311) | 32.6; 0.437..0.444 (0.489..0.497) |
+| fit_cpu_s | 1,330 (2,139) | 1,595 (2,322) |
+| by run, CPU s | taps 503, race 434, trim 156, pulse 130, strobe 69, aperture 29, vref 8, pulse_far 1, levels 0 | taps 651, race 422, trim 196, pulse 189, strobe 87, aperture 38, vref 10, pulse_far 1, levels 1 |
+| the bench's wall time | about 19 minutes | about 21 minutes |
+
+Every corner inside the tolerance stated above. The largest parts of the fit are now benches/model_taps.sp and
+benches/sampler_race.sp's fit form (about 70 % of it).
