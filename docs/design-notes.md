@@ -245,6 +245,20 @@ Each entry is written out with its figures in the block's record (docs/notes/); 
   periodic and taken out by the baseline; the far tail is the channel's slow response), which would let the
   transient take long steps over the tail; whether the held samplers load dq as the clocked ones do is not known.
 
+- **CI did not end within the landing machine's 7,200 s (the landing CI of b8d0f43, 2026-12-21).** It was cut off
+  in signoff/igmara.toml's spec step, after `make test` and the lock check. Cause: the fifth pass's costs (the fit's
+  136.7 ns pulse deck at every corner in benches `model` and `lane`, margin runs of 309 bit times, the horizontal
+  check's runs of the same cost at tt); the clean-clone CI at 65ebc31 on this 8-core machine had not ended after two
+  hours either. Fixes (the sixth pass, below).
+- **CI's CPU time, sixth pass (2026-12-21).** Done: each margin test (a vref code, or a delay code of the horizontal
+  check) is four short runs from the operating point in place of one run of four 85-bit copies, judged at the
+  samplers' latches in place of the words, rstb as early as two strobe cycles at the pads allow and no idle bits:
+  18 to 21 bit times a run, 303 to 322 CPU s a test at tt against 1,054 to 1,346 (docs/notes/lane.md, "Margin
+  search"); the fit's pulse from two decks, the whole receiver input to 20 UI (26.7 ns) and the DQ link alone with
+  the samplers' clocks held to 240 UI, stitched at 15 UI with a bound on their difference over the overlap, and
+  model_trim's bisections one to two steps shorter (0.18 to 0.19 mV brackets): the fit 1,361 CPU s at tt against
+  2,096 (make model-params at 8937640; docs/notes/model.md).
+
 ## Attempts at rows not met
 
 - **model_agreement, attempt 1 (CI run at 80cbad6, 2026-12-19).** At tt the margin search's 8 runs all failed (vref
