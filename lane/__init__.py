@@ -32,7 +32,7 @@ Flow:
     reset. A run is judged at the samplers' latches (srlatch q, read READ_AFTER after each sampling instant), each
     decision mapped to its sent bit by the PRBS run's pad delay and checked at the PRBS run's sampling phases; the
     PRBS run first checks that reading against its captured words on every bit (latch_checked_bits).
-    First round MAX_JOBS (4) tests, the predicted edge and the code one inside it at each side; later rounds only for
+    First round ROUND_TESTS (4) tests, the predicted edge and the code one inside it at each side; later rounds only for
     an edge not bracketed, at most ROUND_PER_EDGE (2) tests an edge a round; at most MARGIN_BOUND (14) tests a
     corner. The horizontal check (hmargin_*) runs at the corners H_CORNERS (tt) only. Figures: model_error_pct, the
     larger of the two edges' errors (model less transistors at the lowest and at the highest passing vref, mV:

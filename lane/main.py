@@ -11,8 +11,8 @@ from lane import LaneError, capture as cap
 from lane.decks import CELLS, MIN_BITS, T_SETTLE, UI, WORD_PERIOD, lane_deck, lane_t_end, prbs_data
 from concurrent.futures import ThreadPoolExecutor
 
-from lane.margin import (H_BOUND, H_CORNERS, H_TOL, MARGIN_BOUND, MARGIN_RUNS, MAX_JOBS, READ_AFTER, Slots,
-                         check_latches, delay_shift, edge_errors, horizontal_pattern, margin_search, model_error_pct,
+from lane.margin import (H_BOUND, H_CORNERS, H_TOL, MARGIN_BOUND, MARGIN_RUNS, MAX_JOBS, READ_AFTER, ROUND_TESTS,
+                         Slots, check_latches, delay_shift, edge_errors, horizontal_pattern, margin_search, model_error_pct,
                          row_edges, run_margin_batch, sampler_phases)
 from lane.prbs import analyse_prbs, read_lane
 from lane.runner import Runner, strip_cells
@@ -217,7 +217,7 @@ def main(argv=None):
 
     def vertical():
         return margin_search(batch, {"low": pe["low_code"], "high": pe["high_code"]}, codes["vref"],
-                             MARGIN_BOUND, MAX_JOBS)
+                             MARGIN_BOUND, ROUND_TESTS)
 
     hm = None
     corner = os.environ.get("SIGNOFF_CORNER")
@@ -243,7 +243,7 @@ def main(argv=None):
                                     hreport, plan=plan, slots=slots)
 
         def horizontal():
-            return margin_search(hbatch, {"low": h_lo, "high": h_hi}, codes["dly"], H_BOUND, MAX_JOBS)
+            return margin_search(hbatch, {"low": h_lo, "high": h_hi}, codes["dly"], H_BOUND, ROUND_TESTS)
 
     with ThreadPoolExecutor(max_workers=2) as ex:
         fv = ex.submit(vertical)
@@ -258,7 +258,7 @@ def main(argv=None):
         edges, tested, runs = fv.result()
 
     print(f"note: margin search {runs} tests of {MARGIN_RUNS} runs (bound {MARGIN_BOUND} tests), rounds of up to "
-          f"{MAX_JOBS} tests, {jobs} runs at once; bits judged and CPU s a test "
+          f"{ROUND_TESTS} tests, {jobs} runs at once; bits judged and CPU s a test "
           + ", ".join(f"{s} {c}: {m['bits']}, {m['cpu_s']:.0f}" for (s, c), m in sorted(r.margin_log.items())))
     print(f"margin_tests = {runs}")
     print(f"margin_runs = {runs * MARGIN_RUNS}")

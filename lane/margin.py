@@ -17,7 +17,9 @@ DIV_CYCLES = 3             # strobe cycles that the divider must have run after 
 MARGIN_BOUND = 14          # most margin tests a corner (both edges together): edges within 4 codes of the model's,
                            # either way, are found within it (tests/test_lane.py)
 ROUND_PER_EDGE = 2         # most tests a round for one edge
-MAX_JOBS = 4               # most ngspice runs at once (each single-threaded, in its own folder), and the tests a round
+ROUND_TESTS = 4            # tests a round (the first: the predicted edge and the code one inside it at each side)
+MAX_JOBS = 4               # most ngspice runs at once (each single-threaded, in its own folder), shared by the vertical
+                           # search and the horizontal check (a round of 4 tests is 16 runs)
 MARGIN_RUNS = 4            # runs a test: one a sampler, its decided bit on each of the four samplers in turn, each
                            # started from the operating point (the far tail's bit held from there: an endless run)
 MARGIN_IDLE = 0            # a margin run's idle bits before its data: none (its bits before the core are the far
@@ -188,10 +190,10 @@ def next_codes(side, guess, centre, tested, n):
     return out
 
 
-def margin_search(run_batch, guesses, centre, bound=MARGIN_BOUND, jobs=MAX_JOBS, per_edge=ROUND_PER_EDGE):
+def margin_search(run_batch, guesses, centre, bound=MARGIN_BOUND, jobs=ROUND_TESTS, per_edge=ROUND_PER_EDGE):
     """Find the lowest and highest passing vref codes. guesses: {'low': code, 'high': code}, the model's predicted
     edges; centre: the trained vref code. Each round asks run_batch([(side, code), ...]) for {(side, code): passed}:
-    at most `jobs` runs a round (MAX_JOBS: the first round is the predicted edge and the code one inside it at each
+    at most `jobs` tests a round (ROUND_TESTS: the first round is the predicted edge and the code one inside it at each
     side), shared between the edges not bracketed yet (edge_found), at most `per_edge` (ROUND_PER_EDGE, 2) for
     one edge: where an edge lies one or two codes beyond the last results, the common case, a round of four on one
     edge costs two runs more than one of two; at most `bound` runs in all. Returns (edges, tested, runs): edges

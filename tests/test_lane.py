@@ -448,7 +448,7 @@ def test_margin_search_finds_both_edges(lo, hi):
     round of the guess and the code inside it, an edge 4 codes beyond while the other was off: those cases are in
     this grid.)"""
     log = []
-    edges, tested, runs = margin.margin_search(_fake_lane(lo, hi, log), {"low": 24, "high": 40}, 32, bound=margin.MARGIN_BOUND, jobs=margin.MAX_JOBS)
+    edges, tested, runs = margin.margin_search(_fake_lane(lo, hi, log), {"low": 24, "high": 40}, 32, bound=margin.MARGIN_BOUND, jobs=margin.ROUND_TESTS)
     assert edges == {"low": lo, "high": hi}
     assert runs == sum(len(b) for b in log) <= margin.MARGIN_BOUND == 14
     assert all(len(b) <= 4 for b in log)
@@ -467,7 +467,7 @@ def test_margin_search_predicted_edges_failing_finds_passing_run(lo, hi):
     towards the middle until it finds passing codes, then the edges."""
     log = []
     edges, tested, runs = margin.margin_search(_fake_lane(lo, hi, log), {"low": 24, "high": 40}, 32,
-                                             bound=margin.MARGIN_BOUND, jobs=margin.MAX_JOBS)
+                                             bound=margin.MARGIN_BOUND, jobs=margin.ROUND_TESTS)
     assert edges == {"low": lo, "high": hi}
     assert runs <= margin.MARGIN_BOUND
     assert any(tested["low"].values()) and any(tested["high"].values())
@@ -477,7 +477,7 @@ def test_margin_search_predicted_edges_failing_finds_passing_run(lo, hi):
 def test_margin_search_bound_reached(lo, hi):
     """Edges far from the predicted ones: the search stops at its bound with an edge not found."""
     log = []
-    edges, tested, runs = margin.margin_search(_fake_lane(lo, hi, log), {"low": 24, "high": 40}, 32, bound=margin.MARGIN_BOUND, jobs=margin.MAX_JOBS)
+    edges, tested, runs = margin.margin_search(_fake_lane(lo, hi, log), {"low": 24, "high": 40}, 32, bound=margin.MARGIN_BOUND, jobs=margin.ROUND_TESTS)
     assert runs == margin.MARGIN_BOUND == len(tested["low"]) + len(tested["high"])
     assert edges["low"] is None or edges["high"] is None
     assert all(lo <= c <= hi for c in (edges["low"], edges["high"]) if c is not None)
@@ -974,10 +974,8 @@ def test_slots_bound_the_runs_of_two_searches_at_once():
     r = R()
     monkeypatch_wave = {}
 
-    count = iter(range(10 ** 6))
-
-    def judge(*a, **k):
-        return 0, 6, 0.18, next(count) % 4
+    def judge(t, v, vth, sent, lo, hi, decided, *a, **k):
+        return 0, 6, 0.18, decided % 4               # consecutive decided bits on consecutive samplers
     orig = margin.judge_margin_run, margin.read_lane
     margin.judge_margin_run, margin.read_lane = judge, lambda d: (None, None)
     try:
