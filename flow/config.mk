@@ -50,3 +50,25 @@ export IGMARA_SDC             = $(SDC_FILE)
 
 # The only seed of the flow (detailed routing); fixed so that a run repeats.
 export OR_SEED = 1
+
+# ---- CPU time (bench flow; docs/notes/flow.md, "The flow's CPU time": 5,388 CPU s before these, 3,998 after) ----
+# No report_metrics at the end of each step (timing, power, area and skew reports in reports/, read by neither the
+# bench nor the flow): every stage's ODB up to CTS came out the same to the checksum without them.
+export SKIP_REPORT_METRICS = 1
+# Pin access once: global routing's pin_access leaves its access points in the database (ORFS runs it before
+# global_route, and the repairs after it keep them up to date), and the first detailed route takes them
+# (-no_pin_access) instead of computing them all again (513 CPU s on 2 threads). From the same 5_1_grt.odb its
+# iterations gave the same violation counts as with its own pin access, 4897 down to 0.
+# DETAILED_ROUTE_ARGS replaces ORFS's own arguments, so it repeats them: -or_seed, -droute_end_iter 64
+# (DETAILED_ROUTE_END_ITERATION's default), -verbose 1, -drc_report_iter_step 5. The antenna repair after detailed
+# routing is flow/post_drt.tcl's: ORFS's loop would route again with -no_pin_access, and a diode added then has no
+# access point; each route after a repair computes them all again (about 500 CPU s).
+export DETAILED_ROUTE_ARGS          = -or_seed $(OR_SEED) -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+export POST_DETAIL_ROUTE_TCL        = $(IGMARA_ROOT)/flow/post_drt.tcl
+# Antennas repaired once more at global routing with a 20 % margin on the ratios (flow/post_grt.tcl): 9 more nets
+# repaired there (5 jumpers, 4 diodes). Detailed routing then left 5 nets to repair, one route again, where it had
+# left 7 and then 1 more, two routes again (about 740 CPU s each). One run each way: that the margin is why is not
+# shown; the kit's rule and every check after detailed routing are unchanged.
+export POST_GLOBAL_ROUTE_TCL        = $(IGMARA_ROOT)/flow/post_grt.tcl
+export IGMARA_GRT_ANTENNA_MARGIN    = 20

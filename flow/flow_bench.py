@@ -1,12 +1,17 @@
 #!/usr/bin/env python3
 """Bench `flow`: the Igmara logic through the kit's stock OpenROAD flow (sky130hd), then each corner timed alone.
 
-1. flow/run.sh runs the whole flow from an empty work folder ($SIGNOFF_DIR/flow under signoff, else build/flow):
-   synthesis to routed GDS, repairing at the slow and fast corners (CORNERS), with flow/constraint.sdc.
-2. flow/sta_corner.tcl on the flow's 6_final.odb, once with the slow Liberty alone (ss, 100 C, 1.60 V; the kit's max
-   RC rules) and once with the fast one alone (ff, -40 C, 1.95 V; min RC), with the same SDC and its 5 % derate.
+1. flow/run.sh WORK route runs the flow from an empty work folder ($SIGNOFF_DIR/flow under signoff, else build/flow;
+   its logs, objects, reports and results are removed first) to the routed block (ORFS's `route` target: synthesis
+   to detailed routing and filler cells, 5_route.odb and 5_route.sdc), repairing at the slow and fast corners
+   (CORNERS), with flow/constraint.sdc. ORFS's `finish` (the final report's extraction, IR drop and images, the GDS)
+   is not run: no figure reads it, and its 6_final.odb and 6_final.sdc are 5_route's with the power pins connected
+   and a copy (both corners' reports came out the same line for line on either, docs/notes/flow.md). flow/run.sh
+   with no target still runs the whole flow to the GDS (docs/plots/plot_layout.py draws it).
+2. flow/sta_corner.tcl on 5_route.odb, once with the slow Liberty alone (ss, 100 C, 1.60 V; the kit's max RC rules)
+   and once with the fast one alone (ff, -40 C, 1.95 V; min RC), with the same SDC and its 5 % derate.
 3. Prints, read from those reports and the flow's own (flow/flow_report.py): period_ns (clk's), derate_pct (the
-   flow's final SDC and both corner sessions: the smallest), setup_slack_slow_ns, hold_slack_slow_ns,
+   flow's routed SDC, 5_route.sdc, and both corner sessions: the smallest), setup_slack_slow_ns, hold_slack_slow_ns,
    setup_slack_fast_ns, hold_slack_fast_ns, route_violations (5_2_route.log against 5_route_drc.rpt),
    antenna_violations (5_2_route.log's last check against drt_antennas.log); and period_wclk_ns beside them.
    Each corner's check_setup -verbose must find nothing: an unconstrained endpoint (or a port without its delay, an
@@ -16,6 +21,7 @@ fails. NUM_CORES (default: the cores this process may use) is what the flow's to
 """
 
 import os
+import shutil
 import subprocess
 import sys
 import time
@@ -55,9 +61,13 @@ def main():
     env.setdefault("NUM_CORES", str(len(os.sched_getaffinity(0))))
     t0 = time.time()
     os.makedirs(work, exist_ok=True)
+    # run.sh empties WORK only for the whole flow; with a target it goes on from what WORK holds
+    for sub in ("logs", "objects", "reports", "results"):
+        shutil.rmtree(os.path.join(work, sub), ignore_errors=True)
     with open(os.path.join(work, "flow_run.log"), "w") as log:
-        flow = subprocess.run([os.path.join(HERE, "run.sh"), work], stdout=log, stderr=subprocess.STDOUT, env=env)
-    print(f"bench flow: flow/run.sh {work} (NUM_CORES {env['NUM_CORES']}) exit {flow.returncode} "
+        flow = subprocess.run([os.path.join(HERE, "run.sh"), work, "route"], stdout=log, stderr=subprocess.STDOUT,
+                              env=env)
+    print(f"bench flow: flow/run.sh {work} route (NUM_CORES {env['NUM_CORES']}) exit {flow.returncode} "
           f"after {time.time() - t0:.0f} s; log {log.name}")
     if flow.returncode != 0:
         print("bench flow: the flow failed; no figure")
@@ -65,7 +75,7 @@ def main():
     results = os.path.join(work, "results", STAGE)
     reports = os.path.join(work, "reports", STAGE)
     logs = os.path.join(work, "logs", STAGE)
-    odb = os.path.join(results, "6_final.odb")
+    odb = os.path.join(results, "5_route.odb")
     if not os.path.exists(odb):
         print(f"bench flow: no {odb}; no figure")
         return 1
@@ -122,7 +132,7 @@ def main():
         print(f"bench flow: period: {e}")
         failed = True
     try:
-        sdcs = [read(os.path.join(results, "6_final.sdc"))] + [s["sdc"] for s in sta.values()]
+        sdcs = [read(os.path.join(results, "5_route.sdc"))] + [s["sdc"] for s in sta.values()]
         if len(sdcs) != 1 + len(CORNERS):
             raise ReportError("a corner's constraints as read are missing")
         figures.append(("derate_pct", min(derate_pct(t) for t in sdcs)))

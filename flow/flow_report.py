@@ -6,7 +6,7 @@ fails. None of them guesses a value.
 
 - sta_figures: flow/sta_corner.tcl's log for one corner (OpenSTA): each clock's period, the worst max-type slack
   (setup, recovery, max_delay) and the worst min-type slack (hold, removal).
-- derate_pct: an SDC written by OpenSTA (the flow's 6_final.sdc, or a corner session's constraints as read): the
+- derate_pct: an SDC written by OpenSTA (the flow's routed 5_route.sdc, or a corner session's constraints as read): the
   smaller of the early and late derates, as a percentage of 1, from set_timing_derate lines that cover both cell and
   net delays of data and clock paths.
 - route_violations: the detailed router's log (5_2_route.log): the count of its last "Number of violations" line
