@@ -36,6 +36,11 @@ config.mk, and why:
   the SDC is read again there before the repair (`signoff help closing`, "Port budgets follow the tree").
 - conb_1 padding hooks (`signoff help closing`: conb_1 beside some cells breaks npc.2).
 - `CORE_UTILIZATION = 40`, `PLACE_DENSITY = 0.60`, `OR_SEED = 1` (the flow's only seed, detailed routing).
+- CPU time ("The flow's CPU time" below): `SKIP_REPORT_METRICS = 1`; `DETAILED_ROUTE_ARGS` with `-no_pin_access`
+  (the first detailed route takes global routing's access points), `SKIP_ANTENNA_REPAIR_POST_DRT = 1` and
+  `POST_DETAIL_ROUTE_TCL = flow/post_drt.tcl` (ORFS's antenna loop after detailed routing, each route after a
+  repair with its own pin access); `POST_GLOBAL_ROUTE_TCL = flow/post_grt.tcl` with `IGMARA_GRT_ANTENNA_MARGIN = 20`
+  (the antenna repair once more at global routing with a 20 % margin on the ratios).
 
 ## Constraints and their reasons (flow/constraint.sdc)
 
@@ -69,13 +74,16 @@ config.mk, and why:
 
 ## Bench `flow` (flow/flow_bench.py)
 
-1. flow/run.sh on an empty work folder ($SIGNOFF_DIR/flow under signoff, else build/flow).
-2. flow/sta_corner.tcl on the flow's 6_final.odb, once per corner, each in its own openroad session with that
+1. `flow/run.sh WORK route` on an emptied work folder ($SIGNOFF_DIR/flow under signoff, else build/flow): ORFS's
+   `route` target, synthesis to detailed routing and filler cells (5_route.odb, 5_route.sdc). ORFS's `finish`
+   (6_1_fill, the GDS merge, the final report's extraction, IR drop and images) is not run; `flow/run.sh` with no
+   target still runs it (the GDS for docs/plots/plot_layout.py).
+2. flow/sta_corner.tcl on the flow's 5_route.odb, once per corner, each in its own openroad session with that
    corner's Liberty alone: parasitics extracted afresh by OpenRCX with sky130A's rules (slow: rules.openrcx.sky130A.
    max.calibre, fast: min.calibre), the committed SDC with `::clock_tree_built` 1 (port budgets from the mean
    arrival), propagated clocks, the SPEF read again after the SDC's set_load.
 3. Figures, from the reports (flow/flow_report.py): `period_ns` (clk's period, alike at both corners),
-   `derate_pct` (the smaller of the early and late derates, from the flow's 6_final.sdc and from both corner
+   `derate_pct` (the smaller of the early and late derates, from the flow's 5_route.sdc and from both corner
    sessions' constraints as read: the smallest), `setup_slack_slow_ns`, `hold_slack_slow_ns`, `setup_slack_fast_ns`,
    `hold_slack_fast_ns` (OpenSTA's `report_worst_slack -max` and `-min`: setup, recovery and max_delay; hold and
    removal), `route_violations` (the router's last "Number of violations" in 5_2_route.log, which must equal the
@@ -259,3 +267,67 @@ whole read word (acc1 && !pwrite_q && !bad, buffered to 32 bits), then prdata[15
 and known address, map or not, writable) registered at the setup phase's end from paddr, as tmo_ok_q already is,
 so that the access phase's select starts from flip-flops; or the read word left ungated by the error test (APB
 gives prdata no meaning with pslverr).
+
+## The flow's CPU time
+
+Bench `flow` run by hand as signoff runs it (SIGNOFF_DIR set, started in the root), held to two cores:
+`SIGNOFF_DIR=$PWD/build/NAME NUM_CORES=2 taskset -c 3,4 /usr/bin/time -v .venv/bin/python flow/flow_bench.py`,
+2026-12-21 (load average 0.4 as the first started; not recorded later). Before: commit b8d0f43 (rtl/ as at
+a6dd095, flow/ as at 591ba61), 08:16 to 09:05 UTC. After: the tree committed as 14a5b31 (the same rtl/; only
+comments in flow/config.mk and flow/post_grt.tcl were reworded after the run), 09:30 to 10:07 UTC. Routed layout,
+OpenRCX, OpenSTA one corner at a time: no model, no schematic.
+
+| | before (b8d0f43) | after (14a5b31) |
+|---|---:|---:|
+| CPU s (user + sys, /usr/bin/time) | 5,388 (5,330.5 + 57.7) | 3,998 (3,962.8 + 35.4) |
+| wall | 49:54 | 36:18 |
+| synthesis (1_*) | 31 CPU s | 32 |
+| floorplan (2_*) | 25 | 14 |
+| placement (3_*) | 177 | 122 |
+| CTS | 52 | 32 |
+| global route (5_1_grt) | 613 (pin access 443) | 706 (pin access 492, the margin's repair 35 s wall) |
+| detailed route (5_2_route) | 4,380 | 3,041 |
+| fill (5_3_fillcell) | 3 | 4 |
+| finish (6_1_fill, 6_1_merge, 6_report) | 55 | not run |
+| the two corner timings | 9 s wall | 12 s wall |
+| die | 472.305 x 472.305 um (0.2231 mm2) | the same |
+| period_ns | 8 | 8 |
+| derate_pct | 5 | 5 |
+| setup_slack_slow_ns | 0.2218 | 0.2026 |
+| hold_slack_slow_ns | 0.2693 | 0.2583 |
+| setup_slack_fast_ns | 2.1984 | 2.1957 |
+| hold_slack_fast_ns | 0.1047 | 0.0992 |
+| route_violations | 0 | 0 |
+| antenna_violations | 0 | 0 |
+
+Both runs: check_setup clean at both corners. The stages' CPU s are the flow's own `Elapsed time ... CPU time` lines.
+The detailed route, before: pin access 513 CPU s, then iterations 0 to 9 with 4897, 2045, 1649, 357, 100, 24, 13, 1,
+1 and 0 violations (2,251 CPU s with the pin access, 25:16 wall); then check_antennas found 7 nets, repair_antennas
+added 7 diodes and the block was routed again (pin access 485 CPU s, iterations 172, 29, 17, 0); then 1 net, 1
+diode, routed again (pin access 522 CPU s, iterations 46, 8, 5, 0). After: no pin access, iterations 0 to 6 with
+4791, 2015, 1926, 293, 102, 5 and 0 violations (1,125 s wall); 5 nets, 5 diodes, routed again (pin access 589 CPU s,
+iterations 67, 42, 28, 0); then no antenna violation. Pin access was 1,963 of the 5,388 CPU s before (four times
+the whole block: global routing's and each detailed route's), 1,081 after (twice).
+
+What each change does:
+- `SKIP_REPORT_METRICS = 1`: every stage's ODB from synthesis to CTS had the same sha1 as before (the flow prints
+  them); floorplan, placement and CTS about 86 CPU s less.
+- `-no_pin_access` on the first detailed route: a development run of `flow/run.sh WORK do-5_2_route` on a copy of
+  the before run's work folder (its 5_1_grt.odb) gave the first route's violation counts exactly as before (4897
+  to 0), without its 513 CPU s of pin access (that run was stopped in its second route). In that run `pin_access`
+  called again after repair_antennas, in the same session, took 563 CPU s: it recomputes every instance, so it
+  saves nothing over a route with its own pin access, and flow/post_drt.tcl routes so.
+- flow/post_grt.tcl: repair_antennas -ratio_margin 20 after the flow's own repair at global routing found 9 nets
+  within 20 % of the rule, and put 5 jumpers and 4 diodes on them. Detailed routing then left 5 nets to repair
+  (one route again) where it had left 7 and then 1 (two routes again, about 740 CPU s each). That is one run each
+  way; the margin is the likely cause, not a proven one. It changes the routed block (the slacks moved by 3 to 19
+  ps, all rows met); the antenna rule and every check after detailed routing are the kit's and the flow's.
+- The bench's flow to ORFS's `route` target: on the before run's own work folder, flow/sta_corner.tcl on
+  5_route.odb gave both corners' sta.log the same line for line as on 6_final.odb, and 5_route.sdc is 6_final.sdc
+  byte for byte; 55 CPU s and about 50 s of wall less.
+
+Not tried: a lower utilisation or placement density (it would move every slack, and each try is a whole run of
+about 40 minutes on two cores), placement padding (CELL_PAD_IN_SITES_DETAIL_PLACEMENT, which would halve pin
+access), a larger antenna margin, and fewer threads than the cores under CI (global placement took 445 CPU s in the
+loaded run above against 108 here on 2 threads; NUM_CORES still defaults to the cores the process may use).
+
