@@ -10,6 +10,7 @@ Environment: IGMARA_PARAMS (model parameters JSON), IGMARA_DFE (the DFE code, fr
 IGMARA_MODE ("bench": every case; "train": the nominal training only, its record written to IGMARA_TRAIN_OUT).
 """
 
+import functools
 import json
 import os
 import random
@@ -205,6 +206,12 @@ def trims_of(model):
     return [16 if x is None else int(x) for x in t], [x is None for x in t]
 
 
+def expected_cal(model):
+    """The model's trims and the mask of the samplers whose calibration it fails."""
+    exp_trims, exp_fail = trims_of(model)
+    return exp_trims, sum(1 << k for k in range(4) if exp_fail[k])
+
+
 def setup():
     params = load_params(os.environ["IGMARA_PARAMS"])
     dfe = int(os.environ["IGMARA_DFE"])
@@ -236,24 +243,131 @@ def lane_model(params, offsets=None, noise_vrms=None):
 
 # codes written before a training that must fail: distinct from every reset value and from what the training sets
 CODES_BEFORE = {"vref": 20, "dly": 5, "trims": [0x11, 0x0C, 0x13, 0x0A], "slip": 3}
+CAL_LIMIT_NS = 1_000_000       # bench watchdog of a training that ends in its calibration or its alignment
+
+
+def trim_word(t):
+    """The TRIM register's word for the four trims t."""
+    return t[0] | t[1] << 8 | t[2] << 16 | t[3] << 24
+
+
+def trim_span(params):
+    ts = params["trim_shift_v"]
+    return max(ts) - min(ts)
+
+
+def offsets_in_range(params):
+    """calibration_offsets' raw offsets: inside the trim range (fractions of its half-span), unequal, both signs."""
+    span = trim_span(params)
+    return [0.35 * span / 2, -0.2 * span / 2, 0.05 * span / 2, -0.8 * span / 2]
+
+
+def offsets_out_of_range(params):
+    """calibration_cannot_succeed's raw offsets: sampler 1 far below the trim range (never a majority of 0), sampler
+    2 far above (already 0 at -15)."""
+    span = trim_span(params)
+    return [0.0, -span, span, 0.0]
+
+
+def bench_case(case):
+    """A cocotb case of the bench only (IGMARA_MODE "bench"; in train mode it does nothing), called as
+    case(dut, params, dfe) with the model parameters and the DFE code of setup()."""
+    @functools.wraps(case)
+    async def run(dut):
+        if os.environ.get("IGMARA_MODE") != "bench":
+            return
+        params, dfe = setup()
+        await case(dut, params, dfe)
+    return cocotb.test()(run)
+
+
+async def started_bench(dut, model, silent=False, align_phase=0, dfe=None, codes_before=False, **seeds):
+    """A Bench on `model` (seeds: Bench's noise_seed, closed_seed) out of reset with its analog side running, then in
+    this order the DFE write of `dfe` (its pslverr not looked at) and, with codes_before, write_codes_before."""
+    b = Bench(dut, model, **seeds)
+    b.silent = silent
+    b.align_phase = align_phase
+    await b.reset()
+    b.start_analog()
+    if dfe is not None:
+        await b.write(A_DFE, dfe)
+    if codes_before:
+        await write_codes_before(b)
+    return b
 
 
 async def write_codes_before(b):
     c = CODES_BEFORE
-    t = c["trims"]
-    for a, val in ((A_VREF, c["vref"]), (A_DLY, c["dly"]), (A_SLIP, c["slip"]),
-                   (A_TRIM, t[0] | t[1] << 8 | t[2] << 16 | t[3] << 24)):
+    for a, val in ((A_VREF, c["vref"]), (A_DLY, c["dly"]), (A_SLIP, c["slip"]), (A_TRIM, trim_word(c["trims"]))):
         if await b.write(a, val):
             raise measure.MeasureError(f"write 0x{a:03x} answered pslverr")
 
 
-async def restored_reasons(b, what):
-    """After a training that failed or timed out: the pins (vref, dly, trims, slip) as before it, cal and pat_sel 0."""
+def status_is(st, **want):
+    """Whether the status fields st hold every field of want (st None, a training that hung: never)."""
+    return st is not None and all(st[k] == v for k, v in want.items())
+
+
+# the status of a training whose eye step (align step) failed, with no time-out
+EYE_FAILED = {"done": 1, "fail": 1, "step_fail": 0b0010, "timeout": 0}
+ALIGN_FAILED = {"done": 1, "fail": 1, "step_fail": 0b0100, "timeout": 0}
+
+
+async def failed_training(b, reasons, ctrl, name, want, expected, limit_ns=TRAIN_LIMIT_NS):
+    """Run a training (CTRL = ctrl) that must end in a failure: a hang (`name` did not finish) or a status without
+    every field of want (`expected`: what it should show, in words) is a reason. Returns (status fields, cycles)."""
+    st, cycles = await b.run_training(ctrl, limit_ns=limit_ns)
+    if st is None:
+        reasons.append(f"{name} did not finish (hang)")
+    elif not status_is(st, **want):
+        reasons.append(f"status {st}: {expected} expected")
+    return st, cycles
+
+
+async def calibration_after(b, reasons, what, **want):
+    """A calibration alone after `what` (the abort, the reset) must end with every field of want."""
+    st, _ = await b.run_training(0x110, limit_ns=CAL_LIMIT_NS)
+    if not status_is(st, **want):
+        reasons.append(f"calibration after {what}: status {st}")
+
+
+async def eye_step_running(b, reasons, what):
+    """Start a whole training (every step) and let it run 30 us, past the calibration, inside the eye step, which
+    STATUS must show running (`what`: the event that comes next, for the reason)."""
+    await b.write(A_CTRL, 0x1F1)
+    await Timer(30_000, "ns")                    # past the calibration, inside the eye step
+    st = st_fields(await b.read_ok(A_STATUS))
+    if not (st["busy"] and st["step"] == 2):
+        reasons.append(f"status {st} before the {what}: the eye step running expected")
+
+
+async def reset_value_reasons(b, what):
+    """Every register and map column at its reset value (`what` begins each reason)."""
+    out = []
+    for a, want in RESET_VALUES.items():
+        v, e = await b.read(a)
+        if e or v != want:
+            out.append(f"{what} 0x{a:03x}: 0x{v:08x} (pslverr {e}), 0x{want:08x} expected")
+    for k in range(64):
+        v, e = await b.read(A_MAP + 4 * k)
+        if e or v:
+            out.append(f"{what} map column {k}: 0x{v:08x} (pslverr {e})")
+            break
+    return out
+
+
+async def pins_now(b):
+    """The codes at the pins with SLIP, as CODES_BEFORE gives them (vref, dly, trims, slip), and all the pins."""
     c = b.codes()
     slip = await b.read_ok(A_SLIP)
+    return {"vref": c["vref"], "dly": c["dly"], "trims": c["trims"], "slip": slip}, c
+
+
+async def restored_reasons(b, what):
+    """After a training that failed or timed out: the pins (vref, dly, trims, slip) as before it, cal and pat_sel 0."""
+    got, c = await pins_now(b)
     want = CODES_BEFORE
     out = []
-    got = {"vref": c["vref"], "dly": c["dly"], "trims": c["trims"], "slip": slip}
     if got != want:
         out.append(f"{what}: codes {got}, the codes from before the training {want} expected")
     if c["cal"]:
@@ -263,13 +377,16 @@ async def restored_reasons(b, what):
     return out
 
 
+async def resync(b):
+    """Resync the PRBS7 checker (CTRL[12], every step enabled as at reset) and give it 1 us."""
+    await b.write(A_CTRL, 0x1000 | 0x1F0)
+    await Timer(1000, "ns")
+
+
 # ------------------------------------------------------------------------------------------------ training
 async def nominal_training(dut, params, dfe):
     """The nominal training; returns (record for train.py, reasons)."""
-    model = lane_model(params)
-    b = Bench(dut, model, noise_seed=NOISE_SEED)
-    await b.reset()
-    b.start_analog()
+    b = await started_bench(dut, lane_model(params), noise_seed=NOISE_SEED)
     reasons = []
     if await b.write(A_DFE, dfe):
         reasons.append("DFE write answered pslverr")
@@ -284,7 +401,7 @@ async def nominal_training(dut, params, dfe):
            "slip": slip, "status": st, "map": P, "map_words": words, "trace": b.trace, "prbs_errors_after": err_after,
            "prbs_bits_after": 16 * words_after, "cycles": cycles, "model_captures": b.side.calls,
            "model_seconds": round(b.side.seconds, 1)}
-    if st["fail"] or st["timeout"] or not st["done"] or st["step_done"] != 15:
+    if not status_is(st, fail=0, timeout=0, done=1, step_done=15):
         reasons.append(f"training status {st}")
     return out, reasons, b
 
@@ -341,27 +458,12 @@ def check_nominal(out, params, dfe, side):
     return reasons
 
 
-@cocotb.test()
-async def case_registers(dut):
+@bench_case
+async def case_registers(dut, params, dfe):
     """Register reset values, read-back, and refused accesses."""
-    if os.environ.get("IGMARA_MODE") != "bench":
-        return
-    params, dfe = setup()
-    b = Bench(dut, lane_model(params))
-    b.silent = True            # DQ held low: the live registers (ERRCNT, WORDCNT, RXWORD, lock) stay at rest
-    await b.reset()
-    b.start_analog()
-    reasons = []
-    for a, want in RESET_VALUES.items():
-        v, e = await b.read(a)
-        if e or v != want:
-            reasons.append(f"reset value of 0x{a:03x}: 0x{v:08x} (pslverr {e}), 0x{want:08x} expected")
-    for k in range(64):
-        v, e = await b.read(A_MAP + 4 * k)
-        if e or v:
-            reasons.append(f"reset value of map column {k}: 0x{v:08x} (pslverr {e})")
-            break
-    record("register_reset", reasons)
+    # DQ held low: the live registers (ERRCNT, WORDCNT, RXWORD, lock) stay at rest
+    b = await started_bench(dut, lane_model(params), silent=True)
+    record("register_reset", await reset_value_reasons(b, "reset value of"))
     reasons = []
     rw = [(A_VREF, 0x2A, 0x3F), (A_DLY, 0x15, 0x3F), (A_DFE, 0x5, 0x7), (A_TRIM, 0x1F0A1303, 0x1F1F1F1F),
           (A_SLIP, 0x9, 0xF), (A_SETTLE, 0x00112233, 0xFFFFFF), (A_POINT, 0x12340056, 0xFFFF00FF),
@@ -417,17 +519,14 @@ async def case_nominal(dut):
 
 async def cal_case(dut, params, name, offsets, exp_fail_mask):
     model = lane_model(params, offsets)
-    b = Bench(dut, model, noise_seed=NOISE_SEED)
-    await b.reset()
-    b.start_analog()
+    b = await started_bench(dut, model, noise_seed=NOISE_SEED)
     reasons = []
-    exp_trims, exp_fail = trims_of(model)
-    mask = sum(1 << k for k in range(4) if exp_fail[k])
+    exp_trims, mask = expected_cal(model)
     if mask != exp_fail_mask:
         reasons.append(f"the model's calibration fails 0x{mask:x}, the case is built for 0x{exp_fail_mask:x}")
     if exp_fail_mask:
         await write_codes_before(b)      # a calibration that fails puts these back
-    st, cycles = await b.run_training(0x110, limit_ns=1_000_000)     # calibration alone
+    st, cycles = await b.run_training(0x110, limit_ns=CAL_LIMIT_NS)     # calibration alone
     if st is None:
         reasons.append("calibration did not finish (hang)")
     else:
@@ -446,40 +545,20 @@ async def cal_case(dut, params, name, offsets, exp_fail_mask):
                            "cycles": cycles})
 
 
-@cocotb.test()
-async def case_calibration(dut):
+@bench_case
+async def case_calibration(dut, params, dfe):
     """Calibration with raw offsets across the trim range (exact trims), and one that can't succeed."""
-    if os.environ.get("IGMARA_MODE") != "bench":
-        return
-    params, _ = setup()
-    ts = params["trim_shift_v"]
-    span = max(ts) - min(ts)
-    # offsets inside the trim range (fractions of its half-span), unequal and of both signs
-    await cal_case(dut, params, "calibration_offsets", [0.35 * span / 2, -0.2 * span / 2, 0.05 * span / 2,
-                                                         -0.8 * span / 2], 0)
-    # sampler 1 far below the range (never a majority of 0), sampler 2 far above (already 0 at -15)
-    await cal_case(dut, params, "calibration_cannot_succeed", [0.0, -span, span, 0.0], 0b0110)
+    await cal_case(dut, params, "calibration_offsets", offsets_in_range(params), 0)
+    await cal_case(dut, params, "calibration_cannot_succeed", offsets_out_of_range(params), 0b0110)
 
 
-@cocotb.test()
-async def case_no_eye(dut):
+@bench_case
+async def case_no_eye(dut, params, dfe):
     """The DRAM sends nothing (DQ held low): no eye anywhere, reported as the eye step's failure."""
-    if os.environ.get("IGMARA_MODE") != "bench":
-        return
-    params, dfe = setup()
-    b = Bench(dut, lane_model(params))
-    b.silent = True
-    await b.reset()
-    b.start_analog()
-    await b.write(A_DFE, dfe)
-    await write_codes_before(b)
+    b = await started_bench(dut, lane_model(params), silent=True, dfe=dfe, codes_before=True)
     reasons = []
-    st, cycles = await b.run_training(0x1F0)
-    if st is None:
-        reasons.append("training did not finish (hang)")
-    else:
-        if not (st["done"] and st["fail"] and st["step_fail"] == 0b0010 and not st["timeout"]):
-            reasons.append(f"status {st}: the eye step's failure expected")
+    st, cycles = await failed_training(b, reasons, 0x1F0, "training", EYE_FAILED, "the eye step's failure")
+    if st is not None:
         reasons += await restored_reasons(b, "after no eye")
         (P, cols), _ = await b.read_map()
         if sum(map(sum, P)):
@@ -487,24 +566,16 @@ async def case_no_eye(dut):
     record("no_eye", reasons, {"cycles": cycles})
 
 
-@cocotb.test()
-async def case_timeout(dut):
+@bench_case
+async def case_timeout(dut, params, dfe):
     """No strobe (wclk stopped): no word ever arrives; the calibration step must time out."""
-    if os.environ.get("IGMARA_MODE") != "bench":
-        return
-    params, _ = setup()
-    b = Bench(dut, lane_model(params))
-    await b.reset()
-    b.start_analog()
-    await write_codes_before(b)
+    b = await started_bench(dut, lane_model(params), codes_before=True)
     dut.wclk_en.value = 0
     reasons = []
-    st, cycles = await b.run_training(0x1F0, limit_ns=1_000_000)
-    if st is None:
-        reasons.append("training did not finish (hang)")
-    elif not (st["done"] and st["fail"] and st["timeout"] and st["tmo_step"] == 1):
-        reasons.append(f"status {st}: a time-out of step 1 expected")
-    elif cycles > (1 << 12) + 64:
+    want = {"done": 1, "fail": 1, "timeout": 1, "tmo_step": 1}
+    st, cycles = await failed_training(b, reasons, 0x1F0, "training", want, "a time-out of step 1",
+                                       limit_ns=CAL_LIMIT_NS)
+    if status_is(st, **want) and cycles > (1 << 12) + 64:
         reasons.append(f"time-out after {cycles} cycles, the limit is 4096")
     if st is not None:
         reasons += await restored_reasons(b, "after the calibration's time-out")
@@ -512,18 +583,12 @@ async def case_timeout(dut):
     record("timeout_no_wclk", reasons, {"cycles": cycles})
 
 
-@cocotb.test()
-async def case_eye_timeout(dut):
+@bench_case
+async def case_eye_timeout(dut, params, dfe):
     """The eye step cut short by its own time-out (TMO eye 2^10 cycles); accesses refused while training runs; a
     training after the abort runs normally."""
-    if os.environ.get("IGMARA_MODE") != "bench":
-        return
-    params, dfe = setup()
-    b = Bench(dut, lane_model(params))
-    await b.reset()
-    b.start_analog()
+    b = await started_bench(dut, lane_model(params), dfe=dfe)
     reasons = []
-    await b.write(A_DFE, dfe)
     if await b.write(A_TMO, (12 << 15) | (12 << 10) | (10 << 5) | 12):
         reasons.append("TMO write refused")
     await write_codes_before(b)
@@ -540,15 +605,13 @@ async def case_eye_timeout(dut):
         reasons.append(f"accesses during training not refused (VREF write {e_w}, MAP read {e_m}, CTRL write {e_c})")
     await First(RisingEdge(dut.u_logic.u_seq.done), Timer(100_000, "ns"))
     st = st_fields(await b.read_ok(A_STATUS))
-    if not (st["done"] and st["fail"] and st["timeout"] and st["tmo_step"] == 2):
+    if not status_is(st, done=1, fail=1, timeout=1, tmo_step=2):
         reasons.append(f"status {st}: a time-out of step 2 expected")
     if int(dut.vref_code.value) == 0x3F and v_before != 0x3F:
         reasons.append("the refused VREF write took effect")
     reasons += await restored_reasons(b, "after the eye step's time-out")
     await b.write(A_TMO, RESET_VALUES[A_TMO])
-    st2, _ = await b.run_training(0x110, limit_ns=1_000_000)     # calibration alone, after the abort
-    if st2 is None or st2["fail"] or st2["timeout"] or st2["step_done"] != 1:
-        reasons.append(f"calibration after the abort: status {st2}")
+    await calibration_after(b, reasons, "the abort", fail=0, timeout=0, step_done=1)
     record("timeout_eye_step", reasons, {"cycles_limit": 1 << 10})
 
 
@@ -561,29 +624,23 @@ async def manual_codes(b, params, dfe):
         raise measure.MeasureError("the model's margin_map has no pass")
     v, d = model.centre(mm)
     for a, val in ((A_VREF, int(v)), (A_DLY, int(d)), (A_DFE, dfe),
-                   (A_TRIM, exp_trims[0] | exp_trims[1] << 8 | exp_trims[2] << 16 | exp_trims[3] << 24)):
+                   (A_TRIM, trim_word(exp_trims))):
         if await b.write(a, val):
             raise measure.MeasureError(f"write 0x{a:03x} answered pslverr")
     return int(v), int(d), exp_trims
 
 
-@cocotb.test()
-async def case_prbs_errors(dut):
+@bench_case
+async def case_prbs_errors(dut, params, dfe):
     """Planted PRBS7 errors at the model's centre are counted exactly."""
-    if os.environ.get("IGMARA_MODE") != "bench":
-        return
-    params, dfe = setup()
-    b = Bench(dut, lane_model(params))
-    await b.reset()
-    b.start_analog()
+    b = await started_bench(dut, lane_model(params))
     reasons = []
     try:
         v, d, trims = await manual_codes(b, params, dfe)
         if not b.side.reference_pass({"vref": v, "dly": d, "dfe": dfe, "trims": trims}, PRBS_PHASE):
             raise measure.MeasureError("the model decides some PRBS7 bit wrong at its own centre")
         await Timer(2000, "ns")
-        await b.write(A_CTRL, 0x1000 | 0x1F0)            # resync the checker
-        await Timer(1000, "ns")
+        await resync(b)
         await b.write(A_ERRCNT, 0)                       # clear
         await Timer(1000, "ns")
         st = st_fields(await b.read_ok(A_STATUS))
@@ -613,16 +670,11 @@ async def case_prbs_errors(dut):
     record("prbs_errors_planted", reasons, info)
 
 
-@cocotb.test()
-async def case_alignment(dut):
+@bench_case
+async def case_alignment(dut, params, dfe):
     """Word alignment at every slip: the alignment word sent at 16 phases; each must be found, at 16 different
     slips that follow the phase (slip + phase constant modulo 16), and the aligned word must read 0x00FF."""
-    if os.environ.get("IGMARA_MODE") != "bench":
-        return
-    params, dfe = setup()
-    b = Bench(dut, lane_model(params))
-    await b.reset()
-    b.start_analog()
+    b = await started_bench(dut, lane_model(params))
     try:
         await manual_codes(b, params, dfe)
     except measure.MeasureError as e:
@@ -634,7 +686,7 @@ async def case_alignment(dut):
         b.align_phase = ph
         b.refresh()
         reasons = []
-        st, cycles = await b.run_training(0x1C0, limit_ns=1_000_000)   # align and check
+        st, cycles = await b.run_training(0x1C0, limit_ns=CAL_LIMIT_NS)   # align and check
         slip = word = None
         if st is None:
             reasons.append("alignment did not finish (hang)")
@@ -661,32 +713,20 @@ async def case_alignment(dut):
 # The cases below hold the logic to the word boundary's independence of its calibration (a slip that is not a
 # multiple of 4), to its codes after every way a training can end, and to the bench's own harder stimuli.
 
-def expected_cal(model):
-    exp_trims, exp_fail = trims_of(model)
-    return exp_trims, sum(1 << k for k in range(4) if exp_fail[k])
 
-
-@cocotb.test()
-async def case_calibration_after_slip(dut):
+@bench_case
+async def case_calibration_after_slip(dut, params, dfe):
     """Calibration alone with SLIP = 1 written before it (the offsets of calibration_offsets): the trims must be the
     model's expected ones, sampler for sampler; a slip that is not a multiple of 4 is a normal power-up outcome."""
-    if os.environ.get("IGMARA_MODE") != "bench":
-        return
-    params, _ = setup()
-    ts = params["trim_shift_v"]
-    span = max(ts) - min(ts)
-    offsets = [0.35 * span / 2, -0.2 * span / 2, 0.05 * span / 2, -0.8 * span / 2]
-    model = lane_model(params, offsets)
-    b = Bench(dut, model)
-    await b.reset()
-    b.start_analog()
+    model = lane_model(params, offsets_in_range(params))
+    b = await started_bench(dut, model)
     reasons = []
     exp_trims, exp_mask = expected_cal(model)
     info = {"expected": exp_trims}
     for slip in (1, 2, 3):
         if await b.write(A_SLIP, slip):
             reasons.append(f"SLIP write {slip} refused")
-        st, cycles = await b.run_training(0x110, limit_ns=1_000_000)
+        st, cycles = await b.run_training(0x110, limit_ns=CAL_LIMIT_NS)
         if st is None:
             reasons.append(f"slip {slip}: calibration did not finish (hang)")
             continue
@@ -699,25 +739,16 @@ async def case_calibration_after_slip(dut):
     record("calibration_after_slip", reasons, info)
 
 
-@cocotb.test()
-async def case_training_twice(dut):
+@bench_case
+async def case_training_twice(dut, params, dfe):
     """Two whole trainings one after the other, the alignment word sent one bit into its period so that the first
     training's slip is not a multiple of 4: the second calibration runs with that slip in place. The samplers' raw
     offsets are calibration_offsets' (unequal trims, so that trims read from the wrong sampler's bits show). Both
     trainings must end done without a failure, with the model's trims and the same codes."""
-    if os.environ.get("IGMARA_MODE") != "bench":
-        return
-    params, dfe = setup()
-    ts = params["trim_shift_v"]
-    span = max(ts) - min(ts)
-    model = lane_model(params, [0.35 * span / 2, -0.2 * span / 2, 0.05 * span / 2, -0.8 * span / 2])
-    b = Bench(dut, model)
-    b.align_phase = 1
-    await b.reset()
-    b.start_analog()
+    model = lane_model(params, offsets_in_range(params))
+    b = await started_bench(dut, model, align_phase=1, dfe=dfe)
     reasons = []
     exp_trims, _ = expected_cal(model)
-    await b.write(A_DFE, dfe)
     runs = []
     for k in range(2):
         st, cycles = await b.run_training(0x1F0)
@@ -727,7 +758,7 @@ async def case_training_twice(dut):
         c = b.codes()
         slip = await b.read_ok(A_SLIP)
         runs.append({"trims": c["trims"], "vref": c["vref"], "dly": c["dly"], "slip": slip, "cycles": cycles})
-        if st["fail"] or st["timeout"] or not st["done"] or st["step_done"] != 15:
+        if not status_is(st, fail=0, timeout=0, done=1, step_done=15):
             reasons.append(f"training {k + 1}: status {st}")
         if c["trims"] != exp_trims:
             reasons.append(f"training {k + 1}: trims {c['trims']} against the model's {exp_trims}")
@@ -739,48 +770,32 @@ async def case_training_twice(dut):
     record("training_twice", reasons, {"runs": runs})
 
 
-@cocotb.test()
-async def case_alignment_failure(dut):
+@bench_case
+async def case_alignment_failure(dut, params, dfe):
     """Alignment and check with DQ held low (no alignment word ever arrives): the align step fails, and the pins go
     back to the codes from before the training with pat_sel 0."""
-    if os.environ.get("IGMARA_MODE") != "bench":
-        return
-    params, dfe = setup()
-    b = Bench(dut, lane_model(params))
-    b.silent = True
-    await b.reset()
-    b.start_analog()
+    b = await started_bench(dut, lane_model(params), silent=True, codes_before=True)
     reasons = []
-    await write_codes_before(b)
-    st, cycles = await b.run_training(0x1C0, limit_ns=1_000_000)   # align and check
-    if st is None:
-        reasons.append("alignment did not finish (hang)")
-    else:
-        if not (st["done"] and st["fail"] and st["step_fail"] == 0b0100 and not st["timeout"]):
-            reasons.append(f"status {st}: the align step's failure expected")
+    st, cycles = await failed_training(b, reasons, 0x1C0, "alignment", ALIGN_FAILED, "the align step's failure",
+                                       limit_ns=CAL_LIMIT_NS)   # align and check
+    if st is not None:
         reasons += await restored_reasons(b, "after the alignment failure")
     record("alignment_failure", reasons, {"cycles": cycles})
 
 
-@cocotb.test()
-async def case_calibration_noise(dut):
+@bench_case
+async def case_calibration_noise(dut, params, dfe):
     """Calibration with the model's noise above one trim step (1.5 steps rms, fixed-seed draws) and
     calibration_offsets' raw offsets: no sampler fails, and every sampler's remaining offset (raw offset plus its
     trim's shift) is within 2 sigma of 0, where a sampler read from another's bits would be tens of mV off."""
-    if os.environ.get("IGMARA_MODE") != "bench":
-        return
-    params, _ = setup()
     ts = params["trim_shift_v"]
-    span = max(ts) - min(ts)
-    step = span / 30
+    step = trim_span(params) / 30
     sigma = 1.5 * step
-    offsets = [0.35 * span / 2, -0.2 * span / 2, 0.05 * span / 2, -0.8 * span / 2]
+    offsets = offsets_in_range(params)
     model = lane_model(params, offsets, noise_vrms=sigma)
-    b = Bench(dut, model, noise_seed=NOISE_SEED + 1)
-    await b.reset()
-    b.start_analog()
+    b = await started_bench(dut, model, noise_seed=NOISE_SEED + 1)
     reasons = []
-    st, cycles = await b.run_training(0x110, limit_ns=1_000_000)
+    st, cycles = await b.run_training(0x110, limit_ns=CAL_LIMIT_NS)
     info = {"sigma_mv": round(1e3 * sigma, 3), "step_mv": round(1e3 * step, 3), "expected": trims_of(model)[0]}
     if st is None:
         reasons.append("calibration did not finish (hang)")
@@ -788,7 +803,7 @@ async def case_calibration_noise(dut):
         c = b.codes()
         resid = [offsets[k] + ts[c["trims"][k]] for k in range(4)]
         info.update(trims=c["trims"], residual_mv=[round(1e3 * r, 3) for r in resid])
-        if st["fail"] or st["cal_fail"] or st["timeout"] or st["step_done"] != 1:
+        if not status_is(st, fail=0, cal_fail=0, timeout=0, step_done=1):
             reasons.append(f"status {st}")
         bad = [k for k in range(4) if abs(resid[k]) > 2 * sigma]
         if bad:
@@ -799,60 +814,33 @@ async def case_calibration_noise(dut):
     record("calibration_noise_above_step", reasons, info)
 
 
-@cocotb.test()
-async def case_reset_mid_training(dut):
+@bench_case
+async def case_reset_mid_training(dut, params, dfe):
     """rst_n asserted while the eye step runs: every register and pin back at its reset value, no training left
     running, and a calibration afterwards runs normally."""
-    if os.environ.get("IGMARA_MODE") != "bench":
-        return
-    params, dfe = setup()
-    b = Bench(dut, lane_model(params))
-    await b.reset()
-    b.start_analog()
+    b = await started_bench(dut, lane_model(params), dfe=dfe, codes_before=True)
     reasons = []
-    await b.write(A_DFE, dfe)
-    await write_codes_before(b)
-    await b.write(A_CTRL, 0x1F1)
-    await Timer(30_000, "ns")                    # past the calibration, inside the eye step
-    st = st_fields(await b.read_ok(A_STATUS))
-    if not (st["busy"] and st["step"] == 2):
-        reasons.append(f"status {st} before the reset: the eye step running expected")
+    await eye_step_running(b, reasons, "reset")
     b.silent = True                              # DQ low while the registers are read at rest
     b.refresh()
     await b.reset()
-    for a, want in RESET_VALUES.items():
-        v, e = await b.read(a)
-        if e or v != want:
-            reasons.append(f"after the reset 0x{a:03x} reads 0x{v:08x} (pslverr {e}), 0x{want:08x} expected")
-    for k in range(64):
-        v, e = await b.read(A_MAP + 4 * k)
-        if e or v:
-            reasons.append(f"after the reset map column {k} reads 0x{v:08x} (pslverr {e})")
-            break
+    reasons += await reset_value_reasons(b, "after the reset")
     c = b.codes()
     want = {"vref": 28, "dly": 0, "dfe": 0, "trims": [16] * 4, "cal": 0, "pat": 0}
     if c != want:
         reasons.append(f"pins after the reset {c}, {want} expected")
     b.silent = False
     b.refresh()
-    st2, _ = await b.run_training(0x110, limit_ns=1_000_000)
-    if st2 is None or st2["fail"] or st2["timeout"] or st2["step_done"] != 1:
-        reasons.append(f"calibration after the reset: status {st2}")
+    await calibration_after(b, reasons, "the reset", fail=0, timeout=0, step_done=1)
     record("reset_mid_training", reasons)
 
 
-@cocotb.test()
-async def case_apb_back_to_back(dut):
+@bench_case
+async def case_apb_back_to_back(dut, params, dfe):
     """APB transfers with no idle cycle between them (psel stays high, each setup phase straight after the previous
     access phase): writes and reads alternating, a read straight after the write of the same register, a refused
     transfer between two good ones, and reads of different registers in a row."""
-    if os.environ.get("IGMARA_MODE") != "bench":
-        return
-    params, _ = setup()
-    b = Bench(dut, lane_model(params))
-    b.silent = True
-    await b.reset()
-    b.start_analog()
+    b = await started_bench(dut, lane_model(params), silent=True)
     reasons = []
     seq = [(A_VREF, 0x11, 0, None), (A_VREF, None, 0, 0x11), (A_DLY, 0x22, 0, None), (A_TRIM, 0x01020304, 0, None),
            (A_DLY, None, 0, 0x22), (A_TRIM, None, 0, 0x01020304), (0x3FC, 0x5, 1, None), (A_VREF, None, 0, 0x11),
@@ -873,53 +861,31 @@ async def case_apb_back_to_back(dut):
     record("apb_back_to_back", reasons, {"transfers": len(seq)})
 
 
-@cocotb.test()
-async def case_training_calibration_fails(dut):
+@bench_case
+async def case_training_calibration_fails(dut, params, dfe):
     """A whole training (every step enabled) whose calibration can't succeed (calibration_cannot_succeed's
     offsets): it stops after the calibration with that step's failure, no other step runs, no time-out, and the
     pins go back to the codes from before it."""
-    if os.environ.get("IGMARA_MODE") != "bench":
-        return
-    params, dfe = setup()
-    ts = params["trim_shift_v"]
-    span = max(ts) - min(ts)
-    b = Bench(dut, lane_model(params, [0.0, -span, span, 0.0]), noise_seed=NOISE_SEED)
-    await b.reset()
-    b.start_analog()
+    b = await started_bench(dut, lane_model(params, offsets_out_of_range(params)), dfe=dfe, codes_before=True,
+                            noise_seed=NOISE_SEED)
     reasons = []
-    await b.write(A_DFE, dfe)
-    await write_codes_before(b)
-    st, cycles = await b.run_training(0x1F0, limit_ns=1_000_000)
-    if st is None:
-        reasons.append("training did not finish (hang)")
-    else:
-        if not (st["done"] and st["fail"] and not st["timeout"] and st["step_done"] == 1 and st["step_fail"] == 1
-                and st["cal_fail"] == 0b0110):
-            reasons.append(f"status {st}: the calibration's failure (samplers 1 and 2) alone expected")
+    want = {"done": 1, "fail": 1, "timeout": 0, "step_done": 1, "step_fail": 1, "cal_fail": 0b0110}
+    st, cycles = await failed_training(b, reasons, 0x1F0, "training", want,
+                                       "the calibration's failure (samplers 1 and 2) alone", limit_ns=CAL_LIMIT_NS)
+    if st is not None:
         reasons += await restored_reasons(b, "after the failed calibration")
     record("training_calibration_fails", reasons, {"cycles": cycles})
 
 
-@cocotb.test()
-async def case_no_eye_random_data(dut):
+@bench_case
+async def case_no_eye_random_data(dut, params, dfe):
     """A closed eye: the DRAM sends PRBS7 but every decision outside calibration is a random bit (fixed seed), so
     the checker sees data, not a quiet line. The whole training must end with the eye step's failure (no eye), no
     time-out, no passing point, and the pins back at the codes from before it."""
-    if os.environ.get("IGMARA_MODE") != "bench":
-        return
-    params, dfe = setup()
-    b = Bench(dut, lane_model(params), closed_seed=7)
-    await b.reset()
-    b.start_analog()
+    b = await started_bench(dut, lane_model(params), dfe=dfe, codes_before=True, closed_seed=7)
     reasons = []
-    await b.write(A_DFE, dfe)
-    await write_codes_before(b)
-    st, cycles = await b.run_training(0x1F0)
-    if st is None:
-        reasons.append("training did not finish (hang)")
-    else:
-        if not (st["done"] and st["fail"] and st["step_fail"] == 0b0010 and not st["timeout"]):
-            reasons.append(f"status {st}: the eye step's failure expected")
+    st, cycles = await failed_training(b, reasons, 0x1F0, "training", EYE_FAILED, "the eye step's failure")
+    if st is not None:
         (P, _), _ = await b.read_map()
         if sum(map(sum, P)):
             reasons.append(f"{sum(map(sum, P))} points pass on random decisions")
@@ -928,25 +894,19 @@ async def case_no_eye_random_data(dut):
 
 
 # ------------------------------------------------------------------------------------------------ sequencer items
-@cocotb.test()
-async def case_eye_minimum(dut):
+@bench_case
+async def case_eye_minimum(dut, params, dfe):
     """EYEMIN above the eye that the model gives (width 64 delay codes): the eye step fails with STATUS's eye-small
     bit and no time-out, the map is complete, and the pins go back to the codes from before the training. Then
     EYEMIN at the eye's own size (from the logic's map) passes the step."""
-    if os.environ.get("IGMARA_MODE") != "bench":
-        return
-    params, dfe = setup()
     model = lane_model(params)
-    b = Bench(dut, model)
-    await b.reset()
-    b.start_analog()
+    b = await started_bench(dut, model, dfe=dfe)
     reasons = []
     info = {}
     exp_trims, _ = trims_of(model)
-    await b.write(A_DFE, dfe)
-    await b.write(A_TRIM, exp_trims[0] | exp_trims[1] << 8 | exp_trims[2] << 16 | exp_trims[3] << 24)
+    await b.write(A_TRIM, trim_word(exp_trims))
     await write_codes_before(b)
-    await b.write(A_TRIM, exp_trims[0] | exp_trims[1] << 8 | exp_trims[2] << 16 | exp_trims[3] << 24)
+    await b.write(A_TRIM, trim_word(exp_trims))
     before = dict(CODES_BEFORE, trims=list(exp_trims))
     if await b.write(A_EYEMIN, 64 | 1 << 8):
         reasons.append("EYEMIN write refused")
@@ -954,11 +914,9 @@ async def case_eye_minimum(dut):
     if st is None:
         reasons.append("eye step did not finish (hang)")
     else:
-        if not (st["done"] and st["fail"] and st["step_fail"] == 0b0010 and st["eye_small"] and not st["timeout"]):
+        if not status_is(st, eye_small=1, **EYE_FAILED):
             reasons.append(f"status {st}: the eye step's failure on EYEMIN expected")
-        c = b.codes()
-        slip = await b.read_ok(A_SLIP)
-        got = {"vref": c["vref"], "dly": c["dly"], "trims": c["trims"], "slip": slip}
+        got, c = await pins_now(b)
         if got != before or c["cal"] or c["pat"]:
             reasons.append(f"pins after the small eye {got} (cal {c['cal']}, pat_sel {c['pat']}), {before} expected")
         (P, _), _ = await b.read_map()
@@ -984,57 +942,39 @@ async def case_eye_minimum(dut):
     record("eye_minimum", reasons, info)
 
 
-@cocotb.test()
-async def case_abort(dut):
+@bench_case
+async def case_abort(dut, params, dfe):
     """ABORT written while the eye step runs: the training stops at once with aborted and fail, no time-out; the pins
     go back to the codes from before it; ABORT is the one write accepted while training runs; a calibration
     afterwards runs normally."""
-    if os.environ.get("IGMARA_MODE") != "bench":
-        return
-    params, dfe = setup()
-    b = Bench(dut, lane_model(params))
-    await b.reset()
-    b.start_analog()
+    b = await started_bench(dut, lane_model(params), dfe=dfe, codes_before=True)
     reasons = []
-    await b.write(A_DFE, dfe)
-    await write_codes_before(b)
-    await b.write(A_CTRL, 0x1F1)
-    await Timer(30_000, "ns")
-    st = st_fields(await b.read_ok(A_STATUS))
-    if not (st["busy"] and st["step"] == 2):
-        reasons.append(f"status {st} before the abort: the eye step running expected")
+    await eye_step_running(b, reasons, "abort")
     if await b.write(A_ABORT, 1):
         reasons.append("ABORT refused while training runs")
     await Timer(100, "ns")
     st = st_fields(await b.read_ok(A_STATUS))
-    if not (st["done"] and st["fail"] and st["aborted"] and not st["busy"] and not st["timeout"]):
+    if not status_is(st, done=1, fail=1, aborted=1, busy=0, timeout=0):
         reasons.append(f"status {st} after the abort")
     reasons += await restored_reasons(b, "after the abort")
-    st2, _ = await b.run_training(0x110, limit_ns=1_000_000)
-    if st2 is None or st2["fail"] or st2["aborted"] or st2["step_done"] != 1:
-        reasons.append(f"calibration after the abort: status {st2}")
+    await calibration_after(b, reasons, "the abort", fail=0, aborted=0, step_done=1)
     record("abort", reasons)
 
 
-@cocotb.test()
-async def case_alignment_not_unique(dut):
+@bench_case
+async def case_alignment_not_unique(dut, params, dfe):
     """Two winning slips: alignment alone at the model's centre finds slip w with the alignment word at phase 0; the
     word is then sent at phase p0 = w - 4 (mod 16), so that slip 4 wins, and once slip 4 has been scored it moves to
     phase p0 - 4, so that slip 8 matches every word too (slip + phase is constant). The align step must fail (no
     unique winner: the sequencer counts two) and the pins go back to the codes from before it."""
-    if os.environ.get("IGMARA_MODE") != "bench":
-        return
-    params, dfe = setup()
-    b = Bench(dut, lane_model(params))
-    await b.reset()
-    b.start_analog()
+    b = await started_bench(dut, lane_model(params))
     reasons = []
     info = {}
     try:
         v, d, trims = await manual_codes(b, params, dfe)
         b.align_phase = 0
         b.refresh()
-        st, _ = await b.run_training(0x140, limit_ns=1_000_000)   # align alone
+        st, _ = await b.run_training(0x140, limit_ns=CAL_LIMIT_NS)   # align alone
         if st is None or st["fail"]:
             raise measure.MeasureError(f"alignment at phase 0: status {st}")
         w = await b.read_ok(A_SLIP)
@@ -1055,16 +995,14 @@ async def case_alignment_not_unique(dut):
             raise measure.MeasureError("the alignment never reached slip 5")
         b.align_phase = (p0 - 4) % 16
         b.refresh()
-        await First(RisingEdge(seq.done), Timer(1_000_000, "ns"))
+        await First(RisingEdge(seq.done), Timer(CAL_LIMIT_NS, "ns"))
         info["winners"] = int(seq.nwin.value)      # slips with every word matched (the sequencer's count, at 2 max)
         if info["winners"] != 2:
             reasons.append(f"{info['winners']} winning slips counted, 2 expected (the case did not make two)")
         st = st_fields(await b.read_ok(A_STATUS))
-        if not (st["done"] and st["fail"] and st["step_fail"] == 0b0100 and not st["timeout"]):
+        if not status_is(st, **ALIGN_FAILED):
             reasons.append(f"status {st}: the align step's failure (two winners) expected")
-        c = b.codes()
-        slip = await b.read_ok(A_SLIP)
-        got = {"vref": c["vref"], "dly": c["dly"], "trims": c["trims"], "slip": slip}
+        got, c = await pins_now(b)
         if got != before or c["pat"]:
             reasons.append(f"pins {got} (pat_sel {c['pat']}) after the failure, {before} expected")
     except measure.MeasureError as e:
@@ -1073,23 +1011,17 @@ async def case_alignment_not_unique(dut):
     record("alignment_not_unique", reasons, info)
 
 
-@cocotb.test()
-async def case_fifo_flush(dut):
+@bench_case
+async def case_fifo_flush(dut, params, dfe):
     """FIFO's flush-now bit at the model's centre, the checker locked: the words stop for the flush and come back,
     the FIFO never overflows, and the checker locks again after a resync with no error; a training with the flush
     after each delay change turned off (FIFO 0) still ends done."""
-    if os.environ.get("IGMARA_MODE") != "bench":
-        return
-    params, dfe = setup()
-    b = Bench(dut, lane_model(params))
-    await b.reset()
-    b.start_analog()
+    b = await started_bench(dut, lane_model(params))
     reasons = []
     try:
         await manual_codes(b, params, dfe)
         await Timer(2000, "ns")
-        await b.write(A_CTRL, 0x1000 | 0x1F0)
-        await Timer(1000, "ns")
+        await resync(b)
         flushes = 0
         for _ in range(8):
             await b.write(A_FIFO, 0x3)                        # flush now, keep the flush after each delay change
@@ -1105,8 +1037,7 @@ async def case_fifo_flush(dut):
             await Timer(200, "ns")
         if flushes != 8:
             reasons.append(f"{flushes} of 8 flushes seen")
-        await b.write(A_CTRL, 0x1000 | 0x1F0)
-        await Timer(1000, "ns")
+        await resync(b)
         await b.write(A_ERRCNT, 0)
         await Timer(2000, "ns")
         st = st_fields(await b.read_ok(A_STATUS))
@@ -1117,7 +1048,7 @@ async def case_fifo_flush(dut):
                            f"{st['overflow']}")
         await b.write(A_FIFO, 0)
         st2, _ = await b.run_training(0x1F0)
-        if st2 is None or st2["fail"] or st2["step_done"] != 15:
+        if not status_is(st2, fail=0, step_done=15):
             reasons.append(f"training without the flush: status {st2}")
         await b.write(A_FIFO, 1)
     except measure.MeasureError as e:
