@@ -385,3 +385,57 @@ def test_analog_side_closed_eye_random_decisions():
     assert not (d[:508] == d[508:1016]).all()                   # not one period tiled: random over the whole stream
     cal = s.decisions(dict(codes, cal=1, trims=[16, 15, 16, 15]), 0, 0)
     assert dram.pack_words([int(x) for x in cal[:16]]) == [0x55, 0x55]   # calibration is not garbled
+
+
+# ---------------------------------------------------------------------------------------------- the runs' shares
+def _run_module():
+    import importlib
+    return importlib.import_module("run")
+
+
+def test_parts_longest_first_to_the_least_loaded():
+    run = _run_module()
+    sec = {"a": 5, "b": 4, "c": 3, "d": 3, "e": 1}
+    # a to 0 (5); b to 1 (4); c to 1 (7); d to 0 (8); e to 1 (8)
+    assert run.parts(2, sec) == [["a", "d"], ["b", "c", "e"]]
+    assert run.parts(1, sec) == [["a", "b", "c", "d", "e"]]
+    assert run.parts(9, sec) == [["a"], ["b"], ["c"], ["d"], ["e"]]      # no empty share
+    # given in another order, the same shares
+    assert run.parts(2, dict(reversed(list(sec.items())))) == [["a", "d"], ["b", "c", "e"]]
+    shares = run.parts(4)
+    names = [t for s in shares for t in s]
+    assert sorted(names) == sorted(run.TEST_SECONDS) and len(names) == len(set(names))
+    assert max(sum(run.TEST_SECONDS[t] for t in s) for s in shares) < 0.35 * sum(run.TEST_SECONDS.values())
+
+
+def test_every_cocotb_test_has_a_share():
+    """TEST_SECONDS names exactly the cocotb tests that logic_cases.py defines: a test left out would run nowhere."""
+    import re
+    run = _run_module()
+    with open(os.path.join(ROOT, "rtl", "bench", "logic_cases.py")) as f:
+        src = f.read()
+    defined = set(re.findall(r"^@(?:bench_case|cocotb\.test\(\))\s*\nasync def (\w+)", src, re.M))
+    assert defined and defined == set(run.TEST_SECONDS)
+
+
+def test_run_cases_merges_and_refuses_a_case_reported_twice(tmp_path, monkeypatch):
+    import json
+    run = _run_module()
+
+    def fake(workdir, params, dfe, mode, extra=None, testcase=None):
+        path = os.path.join(workdir, "results_bench.jsonl")
+        with open(path, "w") as f:
+            for t in testcase:
+                f.write(json.dumps({"case": t.replace("case_", ""), "ok": True, "reasons": [], "info": {}}) + "\n")
+            if dup and "case_eye_minimum" in testcase:
+                f.write(json.dumps({"case": "nominal", "ok": True, "reasons": [], "info": {}}) + "\n")
+        return path
+
+    monkeypatch.setattr(run, "run_cocotb", fake)
+    dup = False
+    recs = run.run_cases(str(tmp_path), "p.json", 2, 4)
+    assert set(recs) == {t.replace("case_", "") for t in run.TEST_SECONDS}
+    assert all(os.path.isdir(tmp_path / f"part{k}") for k in range(4))
+    dup = True
+    with pytest.raises(run.BenchError, match="reported twice"):
+        run.run_cases(str(tmp_path / "b"), "p.json", 2, 4)

@@ -18,7 +18,9 @@ figure).
 Development only (refused when $SIGNOFF_DIR is set, i.e. under signoff, which runs the bench as committed):
 --params P.json (default model/params/tt.json), --dfe CODE (default: the budget's code on the model), and the
 environment's IGMARA_WCLK_PHASE (ps: another phase of wclk to clk than the bench's 1300).
-Work files go to $SIGNOFF_DIR, else a temporary folder: the simulator's log is cocotb_bench.log there.
+The cocotb tests run in up to MAX_PARTS (4) runs at once (as many as the cores this process may use), each on its
+share of the tests (parts: longest first, by the seconds in TEST_SECONDS) in its own folder, part0 .. part3. Work files go to $SIGNOFF_DIR, else a temporary
+folder: each run's simulator log is partK/cocotb_bench.log there.
 """
 
 import argparse
@@ -95,6 +97,60 @@ def run_cocotb(workdir, params_path, dfe, mode, extra=None, testcase=None):
     return results
 
 
+MAX_PARTS = 4                  # most cocotb runs at once, each on its own share of the cases
+
+# The cocotb tests of logic_cases.py in bench mode (a test may record several cases: case_alignment the 16 phases
+# and the slip, case_registers the reset values and the read-back, case_calibration both calibrations), with their
+# seconds in one run of all of them (results_bench.xml of `signoff sim signoff/igmara.toml logic` at a60466b on one
+# core, 2026-12-21; the others under 3 s), by which parts() shares them out. A test missing here runs nowhere, and
+# its cases fail as never reported.
+TEST_SECONDS = {"case_eye_minimum": 217, "case_nominal": 151, "case_training_twice": 137, "case_fifo_flush": 132,
+                "case_no_eye_random_data": 114, "case_no_eye": 22, "case_abort": 3, "case_alignment": 2,
+                "case_reset_mid_training": 2, "case_eye_timeout": 1, "case_calibration": 1, "case_prbs_errors": 1,
+                "case_calibration_after_slip": 1, "case_training_calibration_fails": 1, "case_registers": 1,
+                "case_timeout": 1, "case_calibration_noise": 1, "case_alignment_not_unique": 1,
+                "case_alignment_failure": 1, "case_apb_back_to_back": 1}
+
+
+def parts(n, seconds=None):
+    """The cocotb tests in at most n shares, each test in exactly one: longest first, each to the share with the
+    least time so far (ties to the lower share). Returns the shares that hold a test, each in that order."""
+    seconds = TEST_SECONDS if seconds is None else seconds
+    shares = [[] for _ in range(max(1, n))]
+    load = [0.0] * len(shares)
+    for name in sorted(seconds, key=lambda k: (-seconds[k], k)):
+        k = min(range(len(shares)), key=lambda j: (load[j], j))
+        shares[k].append(name)
+        load[k] += seconds[name]
+    return [s for s in shares if s]
+
+
+def run_cases(workdir, params_path, dfe, n):
+    """The cocotb tests in n runs at once, each in its own folder (part0 ..) with its own build, on its share
+    (parts, the same shares every run, so a run repeats). Every case starts from its own reset and draws its noise
+    from its own fixed-seed generators, but what it meets still depends on the simulated time at which it starts:
+    the word boundary that the gearbox powers up with (the slip that alignment finds) and so the decisions that
+    consume the noise generator. Against one run of all the tests (a60466b, 2026-12-21) the 4 shares gave every
+    case the same verdict, the alignment cases other slips (their slip plus phase constant, 8 against 0), and
+    calibration_noise_above_step other trims inside its bound. Returns the records of all the runs (read_results),
+    a case reported twice failing."""
+    from concurrent.futures import ThreadPoolExecutor
+    shares = parts(n)
+    dirs = [os.path.join(workdir, f"part{k}") for k in range(len(shares))]
+    for d in dirs:
+        os.makedirs(d, exist_ok=True)
+    with ThreadPoolExecutor(max_workers=len(shares)) as ex:
+        futs = [ex.submit(run_cocotb, d, params_path, dfe, "bench", testcase=share) for d, share in zip(dirs, shares)]
+        paths = [f.result() for f in futs]
+    recs = {}
+    for path in paths:
+        for name, r in read_results(path).items():
+            if name in recs:
+                raise BenchError(f"case {name} reported twice")
+            recs[name] = r
+    return recs
+
+
 def reset_test(workdir):
     """The Icarus reset test; returns (unknown_outputs, log)."""
     vvp = os.path.join(workdir, "reset_tb.vvp")
@@ -147,8 +203,9 @@ def main(argv=None):
         dfe = budget_dfe(a.params) if a.dfe is None else a.dfe
         print(f"bench logic: params {os.path.relpath(a.params, ROOT)}, DFE code {dfe}"
               f"{' (the budget on the model)' if a.dfe is None else ''}")
-        results = run_cocotb(workdir, a.params, dfe, "bench")
-        recs = read_results(results)
+        n = max(1, min(MAX_PARTS, len(os.sched_getaffinity(0))))
+        print(f"bench logic: the {len(CASES)} cases ({len(TEST_SECONDS)} cocotb tests) in {n} cocotb runs at once")
+        recs = run_cases(workdir, a.params, dfe, n)
         unknown, _ = reset_test(workdir)
     except BenchError as e:
         print(f"bench logic cannot run: {e}", file=sys.stderr)

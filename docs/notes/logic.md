@@ -154,7 +154,15 @@ model/params/tt.json, DFE code by model/budget.py's `dfe_code` on them). It buil
 rtl/bench/tb_igmara.sv in Icarus (`-g2012`) through cocotb_tools.runner, runs rtl/bench/logic_cases.py, then
 the reset test (rtl/bench/reset_tb.sv, plain Icarus), and prints each case, `failures`, `cases` and
 `unknown_outputs`. It exits non-zero only when it cannot run (a tool or file missing, a crash, a case that never
-reported).
+reported). The 20 cocotb tests (38 cases) run in up to 4 simulations at once, each on a fixed share of the tests
+(run.py `parts`: longest first, to the share with the least time, by the seconds of one whole run; the shares are
+the same every run). `signoff sim signoff/igmara.toml logic` on four cores of the machine with the CI run beside it
+(2026-12-21): 471.6 s against 790.8 s for one simulation of all the tests (a60466b, one core). A case's details
+depend on the simulated time at which it starts (the word boundary the gearbox powers up with, so the slip that
+alignment finds, and the decisions that then draw the noise): against the one simulation every case gave the same
+verdict, the alignment cases other slips (slip plus phase 8 in every case against 0), training_twice slip 15
+against 7, calibration_noise_above_step trims 3 / 21 / 17 / 29 against 3 / 20 / 17 / 30 (residuals inside its
+bound), alignment_not_unique slip_phase_0 0 against 12.
 
 How the bench closes the loop: it stands for the DRAM and the analog side. Whenever a code output changes (vref,
 delay, DFE, trims, cal, pat_sel), the model's `LaneModel.capture` decides the samplers' bits on one period of what
