@@ -193,26 +193,34 @@ the strobe path's supply noise together, not simulated).
 
 ## The lane
 
-The clean-clone CI run at commit 391ffd7 (2026-12-20, bench `lane`, every block transistors, the sampler its
-extraction): at each corner the model stage fitted the model and the logic trained on it; then PRBS7 (seed 0x5A) at 2
-Gb/s from the DRAM driver model through the channel and pads with the trained codes (every code, the four trims and
-the DFE code included; the DQS inputs start balanced, as a strobe that has been running), the captured words
-compared bit by bit with those sent, and the margin runs: short runs of the model's worst-case patterns (each on all
-four samplers) at vref codes near the model's predicted edges, on the whole receiver.
+The clean-clone CI run at commit 4b9eeb7 (2026-12-21, bench `lane`, every block transistors, the sampler its
+extraction): at each corner the model stage fitted the model (the channel's far tail charged) and the logic trained
+on it; then PRBS7 (seed 0x5A) at 2 Gb/s from the DRAM driver model through the channel and pads with the trained
+codes (every code, the four trims and the DFE code included; the DQS inputs start balanced, as a strobe that has
+been running), the captured words compared bit by bit with those sent, and the margin tests at vref codes near the
+model's predicted edges: each test four short runs from the operating point, the DQ driver held at the far tail's
+bit up to the model's worst-case pattern, its decided bit on each of the four samplers in turn, judged at the
+samplers' latches (docs/notes/lane.md, "Margin search").
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| trained vref / delay / DFE code / trims 0..3 | 26 / 40 / 2 / 18, 18, 18, 18 | 24 / 22 / 3 / 18, 18, 18, 18 | 27 / 45 / 2 / 18, 18, 18, 18 |
+| trained vref / delay / DFE code / trims 0..3 | 28 / 42 / 2 / 18, 18, 18, 18 | 25 / 24 / 3 / 18, 18, 18, 18 | 29 / 49 / 2 / 18, 18, 18, 18 |
 | bits counted / bit errors (PRBS7 at 2 Gb/s, transistors) | 264 / 0 | 264 / 0 | 264 / 0 |
-| latency, pad crossing of a word's last bit to the valid word, ns | 3.159 | 3.290 | 3.024 |
-| energy, receiver, Vref and strobe path, pJ/bit | 3.073 | 2.736 | 3.679 |
-| vertical margin at the trained delay on transistors, vref codes (mV) | 13..42 (150.9) | 13..39 (128.5) | 15..41 (142.1) |
-| the model's, vref codes (mV); model error, % (row model_agreement, at most 20) | 10..43 (172.2); 14.07 | 10..39 (143.7); 11.86 | 12..43 (169.8); 19.55 |
-| memoryless model's error, % | 14.07 | 11.86 | 19.55 |
-| margin runs (bound 12), CPU s in all | 7, 2548 | 7, 2355 | 8, 3134 |
-| sample_offset_ps: effective sampling instant less the eye centre at the sampler input, worst of four | -22.7 | -40.6 | -67.2 |
-| eye at the sampler input split by the previous bit, worst sampler, mV | 202.2 | 173.6 | 202.0 |
-| PRBS run's CPU seconds a bit | 3.33 | 3.09 | 3.43 |
+| latency, pad crossing of a word's last bit to the valid word, ns | 3.186 | 3.325 | 3.063 |
+| energy, receiver, Vref and strobe path, pJ/bit | 3.088 | 2.752 | 3.704 |
+| vertical margin at the trained delay on transistors, vref codes (mV) | 13..43 (99.74 to 255.91: 156.17) | 12..39 (89.87 to 223.36: 133.49) | 15..43 (115.65 to 268.67: 153.03) |
+| the model's, vref codes (mV) | 12..44 (93.91 to 260.87) | 11..40 (84.26 to 228.00) | 14..44 (109.56 to 273.91) |
+| model less transistors at the low / high edge, mV; model error, % (row model_agreement, at most 20) | -5.83 / +4.95; 3.73 | -5.61 / +4.64; 4.20 | -6.08 / +5.24; 3.97 |
+| memoryless model's error, % | 3.73 | 4.20 | 3.97 |
+| margin tests (bound 14; 4 runs each), CPU s in all | 4, 1,441 | 4, 1,317 | 4, 1,423 |
+| the PRBS run's bits that the samplers' latches and the words both hold, all equal | 264 | 263 | 261 |
+| sample_offset_ps: effective sampling instant less the eye centre at the sampler input, worst of four | +13.88 | -7.43 | -28.34 |
+| eye at the sampler input split by the previous bit, worst sampler, mV | 209.06 | 181.95 | 213.61 |
+| PRBS run's CPU seconds a bit | 3.47 | 3.41 | 3.91 |
+
+The horizontal check at tt (passing delay codes at the trained vref, 8 tests, 2,774 CPU s) bracketed neither edge:
+codes 25 to 28 fail where the model passes from 25, and 55 to 58 pass where its run ends at 56 (signoff/pending
+`hmargin`). It is not run at ss and ff.
 
 A few hundred bits with no error prove no low error rate: they show the lane closes at each corner on the trained
 codes.
@@ -316,14 +324,14 @@ cells in a 455.975 um square block; the CI run's figures are in the README's tab
 - docs/plots/margin_map_tt.png: the margin map (Shmoo) at tt that the logic wrote on the model (its register
   read-out: each delay column's longest passing vref run), the model's worst-case map outlined, the trained centre
   and the model's predicted edges marked, and the transistor lane's margin runs at the trained delay (passing and
-  failing vref codes) drawn on it (docs/plots/plot_margin_map.py, from bench lane at tt of the CI run at 391ffd7,
-  the training's record taken from the stage's train_raw.json; model of the extracted sampler, logic, and the lane
-  on the extracted sampler).
+  failing vref codes of its margin tests) drawn on it (docs/plots/plot_margin_map.py, from bench lane at tt of the
+  CI run at 4b9eeb7, the training's record taken from the stage's train_raw.json; model of the extracted sampler,
+  logic, and the lane on the extracted sampler).
 - docs/plots/training_tt.png: the logic's training trace on the model at tt, vref and delay codes against the clk
   cycle (docs/plots/plot_training.py, the same run's training record; logic on the model).
 - docs/plots/bathtub_tt.png: the model's bathtub at the trained codes, an estimate with the stated noise and jitter
   (docs/plots/plot_bathtub.py, the same run; model).
 - docs/plots/eye_tt.png: the eye at the sampler input from the transistor lane at tt with the trained codes (vref
-  26, delay 40, DFE 2, trims 18), folded on each sampler's clock pin edge, with the effective sampling instant
-  (docs/plots/plot_eye.py, the PRBS run of the CI run at 391ffd7; the extracted sampler among schematic cells). The
-  samplers take the bit about 23 ps before the eye's horizontal centre (sample_offset_ps).
+  28, delay 42, DFE 2, trims 18), folded on each sampler's clock pin edge, with the effective sampling instant
+  (docs/plots/plot_eye.py, the PRBS run of the CI run at 4b9eeb7; the extracted sampler among schematic cells). The
+  samplers take the bit up to 13.9 ps after the eye's horizontal centre (sample_offset_ps).

@@ -173,6 +173,19 @@ The passing vref of a test is the ladder's median output from t_div_ok to the ru
 309-bit runs' median over 150 ns at these codes: 99.74 against 98.94 mV at code 13, 255.91 against 255.22 at 43).
 The first 4-run layout took 1,054 to 1,346 CPU s a test at tt in the CI's load.
 
+In the clean-clone CI at 4b9eeb7 (2026-12-21, from 09:44 UTC, eight cores; the lanes simulate the extracted
+sampler) the first round of 4 tests found both edges at every corner:
+
+| corner | transistors pass (mV) | model's edges | model less transistors, low / high (mV) | model_error_pct | margin CPU s (4 tests) | latch_checked_bits |
+|---|---|---|---|---|---|---|
+| tt | 13..43 (99.74 to 255.91, 156.17) | 12..44 | -5.83 / +4.95 | 3.73 | 1,441 | 264 |
+| ss | 12..39 (133.49 in all) | 11..40 | -5.61 / +4.64 | 4.20 | 1,317 | 263 |
+| ff | 15..43 (153.03 in all) | 14..44 | -6.08 / +5.24 | 3.97 | 1,423 | 261 |
+
+Each model edge lies one code outside the transistors' (the memoryless model's errors are the same). The horizontal
+check at tt (8 tests, 2,774 CPU s) bracketed neither edge: delay codes 25 to 28 fail where the model passes from
+25, and 55 to 58 pass where the model's run ends at 56 (signoff/pending `hmargin`).
+
 Bound: at most 14 tests a corner (`MARGIN_BOUND`, both edges together; "runs" below, before 28d7ca0, were one
 run a test; 12 before the far tail went into the model, 8 before the CI run at 80cbad6 and the
 development runs of 2026-12-19 afternoon, where the model's low edge lay 2 to 3 or more codes off at every corner and
