@@ -43,7 +43,7 @@ Flow:
     the passing delay codes at the trained vref, transistors against the model's race-aware map (the project's own
     figures, no row reads them): runs like the margin runs at the trained vref and a delay code each, holding the
     model's worst-case pattern at that delay that binds nearer the trained vref, the same search (at most H_BOUND
-    (8) tests), the PRBS run's sampling phases moved by the model's delay difference. Figures hmargin_*.
+    (4) tests: its first round), the PRBS run's sampling phases moved by the model's delay difference. Figures hmargin_*.
 
 A failed simulation, a missing or garbled waveform file, a capture that never locks, or a figure that can't be
 measured exits non-zero with a message on stderr; no figure that can't be measured is printed.

@@ -483,7 +483,11 @@ def edge_errors(model_low_mv, model_high_mv, tr_low_mv, tr_high_mv):
 
 # ---- the horizontal check: the passing delay codes at the trained vref, transistors against the model ------------
 
-H_BOUND = 8                # most horizontal-check runs a corner (both edges together)
+H_BOUND = 4                # most horizontal-check tests a corner (both edges together): the first round alone, the
+                           # model's edge and the code one inside it at each side. In the CI at 4b9eeb7 a second
+                           # round (8 tests) bracketed neither edge either (the transistors' eye lies several codes
+                           # off the model's: signoff/pending `hmargin`) and held the tt lane, the CI's longest
+                           # chain, about 10 minutes more
 H_CORNERS = ("tt",)        # the corners at which the signoff bench runs the horizontal check (its runs cost as much as
                            # the vertical ones'; signoff/pending)
 H_TOL = 100e-12            # a horizontal run's first counted wclk edge: within this of the PRBS run's, moved by the

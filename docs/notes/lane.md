@@ -73,8 +73,9 @@ their `cell` list). The script reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`, `$SI
    the model's. The model's are the run of passing delay codes of its race-aware margin map's row at the trained
    vref that holds the trained delay (`hmargin_model_low_dly_code`, `_high_dly_code`; `hmargin_model_ps`, their span
    on the model's delay table `strobe_delay_s`, mean of the four samplers). The transistors' are found by the margin
-   search's own rounds over delay codes (first round one code inside and one beyond each of the model's edges, at
-   most `H_BOUND` = 8 runs), each run a margin run at the trained vref and that delay code
+   search's own rounds over delay codes (first round the model's edge and the code one inside it at each side, at
+   most `H_BOUND` = 4 tests: that round alone, since 28d7ca0's layout of four runs a test; 8 before, which in the CI
+   at 4b9eeb7 bracketed neither edge either), each test four margin runs at the trained vref and that delay code
    (`hmargin_{low|high}_d{code}_pass`, `_errors`), holding the model's worst-case pattern at that delay
    (`worst_patterns`) for the vertical edge that lies nearer the trained vref in that delay's column (the one that
    closes first as the delay moves; a column that passes nothing takes the nearest delay code towards the trained one
