@@ -44,88 +44,87 @@ figures; docs/design-notes.md the failures met and their fixes, with each block'
 
 ## Results
 
-The latest clean-clone CI, `bash .ci/run` at 65ebc31 (2026-12-21, from 04:10 UTC, eight cores, empty HOME), had not
-ended when it was stopped at 06:08 UTC: its lanes' margin runs, the horizontal check and the flow were still running. What it had
-measured by 06:08 UTC: `make test` 528 passed; lock PASS; bench `model` (model of the extracted sampler; the far tail charged: the pulse's window 240
-UI) eye height 174.78 / 158.02 / 172.93 mV and eye width 0.8789 / 0.8833 / 0.8609 UI (the window common to the four
-samplers) at tt / ss / ff; the lanes (transistors, extracted sampler) 0 errors in 264 bits at each corner, latency 3.1860 / 3.3247 / 3.0631 ns,
-energy 3.0882 / 2.7515 / 3.7044 pJ/bit, trained codes (vref / delay / DFE / trims) 28 / 42 / 2 / 18, 25 / 24 / 3 /
-18, 29 / 49 / 2 / 18, sample_offset_ps +13.88 / -7.43 / -28.34; offset residual worst 5.0625 mV over the 20 samples
-at tt; bench logic 0 failures in 38 cases, 0 unknown outputs (1,792.9 s, inside the 30 minutes that run allowed).
-The tt lane's first margin round (4 runs) found both edges: vref codes 13..43 pass on transistors (98.94 to 255.22
-mV, 156.28 mV), against the model's 12..44 (93.91 and 260.87 mV on that lane's fitted ladder): each model edge one
-code out, the larger edge error 5.65 mV, 3.6 % of the margin (worked out from the run's printed levels; the lane
-prints its model_error_pct once its horizontal check ends, which it had not). At ff the first round found both
-too: 15..43 (114.83 to 267.98 mV, 153.15 mV) against the model's 14..44, the larger edge error 5.93 mV, 3.9 % (worked
-out the same way). At ss the high edge is 39 (the model's 40) and the low one still open after 11 and 12 failed.
-Its verdict, ss's model_agreement and the flow rows were not in by 06:08 UTC, when the run was stopped (the session
-ended). That run had the bench bounds from before c7ee8b0 (lane 180 minutes, model 100,
-logic 30). The table below is from the last CI that ended.
-
-Run: `bash .ci/run` on a clean clone with an empty HOME at commit 6ff6c79, 2026-12-20, beside a copy of shared/, on
-this 8-core machine (not held to two cores; a flow experiment of another checkout ran beside it for part of the
-time), 20:48 to 22:44 UTC: 115.9 minutes of wall time and 39,153 CPU seconds (653 CPU minutes, `/usr/bin/time -v`),
-exit 1: **not green**. `make test` 489 passed. signoff/igmara.toml: lock PASS, spec **ERROR** (29 of 31 items:
-delay_monotonic at tt and delay_range at ff gave no value, benches/strobe_delay.sp "had not finished after 25
-minutes" on the loaded machine; every other row met), faults PASS (3 of 3); verdict **SIGNOFF FAIL**. The bench
-bounds were raised after this run (strobe_delay 75 minutes, about six times its loaded CPU time; docs/design-notes.md,
-"CI"), and no CI has run since. signoff/sampler.toml: lock, DRC, LVS, pex PASS, spec PASS (dfe_race_extracted at
-tt, ss, ff), faults PASS; verdict **SIGNOFF PASS**. Only SIGNOFF PASS is signed off. The rows' figures below are
-this run's where it measured them; the strobe rows that it did not measure at tt and ff are from the run at 391ffd7.
+Run: `bash .ci/run` on a clean clone with an empty HOME at commit 4b9eeb7, 2026-12-21, beside a copy of shared/, on
+this 8-core machine, from 09:44 UTC: 114.7 minutes of wall time and 41,390 CPU seconds (`/usr/bin/time -v`), exit 0.
+For its first hour three development jobs of other checkouts shared the machine (a flow run on two cores, two runs
+of the logic bench on one, a four-core run of the logic bench). `make test` 529 passed. signoff/igmara.toml: lock
+PASS, spec PASS (31 of 31 items, 6,162 s), faults PASS (3 of 3, 473 s); verdict **SIGNOFF PASS**. signoff/sampler.toml: lock, DRC,
+LVS, pex PASS, spec PASS (dfe_race_extracted at tt, ss, ff), faults PASS; verdict **SIGNOFF PASS**. Only SIGNOFF PASS
+is signed off. Commits after 4b9eeb7, not run in a CI: the flow's cheaper routing (14a5b31: bench flow run alone held
+to two cores, every row met), the logic bench's cases factored (a60466b) and run in four simulations at once
+(9d068e6: bench logic run alone, 0 failures in 38 cases), a test's fake judge made independent of the runs' order,
+the horizontal check cut to its first round (c13f457: H_BOUND 4 tests; its tests' code unchanged), the logic
+layout plot, and documents.
 
 Where the figures come from: the sampler is drawn, and every bench of signoff/igmara.toml that holds it (the lane,
 the model's fit, sampler_offset, sampler_dfe, sampler_race) simulates its extraction (capacitance only); the other
 cells are xschem schematics with kit devices and estimated wire loads, so signoff calls those rows "met on the
 schematic" (a mix: the extracted sampler among schematic cells). signoff/sampler.toml's row is on the extracted
 sampler with schematic clock buffers and latches. The eye and margin rows are from the model, its parameters fitted
-at each corner from block simulations of the extracted sampler; the logic rows from the RTL in Icarus; the flow rows
-from the routed logic (OpenROAD, OpenSTA with one corner's Liberty at a time). Every bench and fault copy simulated
-all that it reports: there is no store of kept runs (benches `model` and `lane` each ran their own fit at each
-corner, 1,623 to 1,804 CPU s a fit on the loaded machine; 1,032 CPU s at tt on a quieter one, `make model-params`).
-The lane's 264 bits with
-no error at each corner prove no low error rate (`make long-lane`: 0 errors in 2008 bits at tt, on the schematic
-sampler, docs/sweeps/long_lane_tt.txt), and the 1e-12 margins are estimates with the model's stated noise (a kT/C
-estimate) and jitter (an assumed 5 ps rms) (docs/datasheet.md).
+at each corner from block simulations of the extracted sampler, the channel's far tail charged (the pulse's window
+240 UI); the logic rows from the RTL in Icarus; the flow rows from the routed logic (OpenROAD, OpenSTA with one
+corner's Liberty at a time). Every bench and fault copy simulated all that it reports: benches `model` and `lane`
+each ran their own fit at each corner (1,624 to 1,762 CPU s a fit on the loaded machine; 1,361 at tt on a quieter
+one, `make model-params` at 8937640). The lane's 264 bits with no error at each corner prove no low error rate
+(`make long-lane`: 0 errors in 2008 bits at tt, on the schematic sampler, docs/sweeps/long_lane_tt.txt), and the
+1e-12 margins are estimates with the model's stated noise (a kT/C estimate) and jitter (an assumed 5 ps rms)
+(docs/datasheet.md).
 
-| Row | Limit | Figure (worst, where; the range over corners or samples) | Unit | Status in this run |
+| Row | Limit | Figure in this run (signoff's text: the value at the named corner; the range over corners or samples) | Unit | Status |
 |---|---|---|---|---|
-| Channel trace insertion loss at 1 GHz, -20 log10 \|S21\| between 50 ohm ports, pads excluded (channel model) | at least 5.9, at most 6.1 | 6.0001 (tt) | dB | met |
-| DRAM LVSTL driver pull-up impedance, 40 ohm nominal (bench model, transistors) | at least 36, at most 44 | 39.84 (tt) | ohm | met |
-| DRAM LVSTL driver pull-down impedance, 40 ohm nominal (bench model, transistors) | at least 36, at most 44 | 39.896 (tt) | ohm | met |
-| Receiver ODT to ground, 60 ohm nominal, kit resistors and enable switch (transistors) | at least 54, at most 66 | 59.94 (tt) | ohm | met on the schematic |
-| PRBS7 bit errors at 2 Gb/s with trained codes, typical corner (transistors) | at most 0 | 0 (tt) | bits | met (extracted sampler) |
-| PRBS7 bits compared with those sent, typical corner (transistors) | at least 254 | 264 (tt) | bits | met (extracted sampler) |
-| PRBS7 bit errors at 2 Gb/s with trained codes, every corner (transistors) | at most 0 | 0 at tt, ss, ff | bits | met (extracted sampler) |
-| PRBS7 bits compared with those sent, every corner (transistors) | at least 254 | 264 at tt, ss, ff | bits | met (extracted sampler) |
-| Pad crossing of a word's last bit to the valid 8-bit word (transistors) | at most 6 | 3.2903 (ss) | ns | met (extracted sampler) |
-| Receiver, Vref and the whole strobe path, clock buffers included (transistors) | at most 12 | 3.073 (tt) | pJ/bit | met (extracted sampler) |
-| Model against transistors on the eye or the sampling margin | at most 20 | worst 19.54 (ff); 11.85 to 19.54 | % | met (extracted sampler) |
-| Worst-case eye height at the sampler input after DFE (model) | at least 60 | worst 165.05 (ss); 165.05 to 180.05 | mV | met (model of the extracted sampler) |
-| Worst-case eye width at the sampler input after DFE (model) | at least 0.4 | worst 0.92371 (ff); 0.92371 to 0.92891 | UI | met (model of the extracted sampler) |
-| Timing margin at a 1e-12 error rate, an estimate with the model's stated noise and jitter (model) | no limit | worst 0.78302 (ff); 0.78302 to 0.78822 | UI | measured (stretch) |
-| Voltage margin at a 1e-12 error rate, an estimate with the model's stated noise and jitter (model) | no limit | worst 161.86 (ss); 161.86 to 177.50 | mV | measured (stretch) |
-| Residual input offset after trim, magnitude, every fixed-seed mismatch sample (transistors) | at most 12 | worst 5.0625 (tt sample 9) | mV | met (extracted sampler) |
-| 20 mV input decided and its DFE tap settled at the next sampler (extracted sampler, transistors) | at most 450 | 420.38 (ss) | ps | met (extracted sampler) |
-| Input-referred DFE tap range over its 8 codes (transistors) | at least 80 | worst 129.79 (ss); 129.79 to 156.37 | mV | met (extracted sampler) |
-| Smallest DFE tap step between adjacent codes; positive means monotonic (transistors) | at least 1 | worst 16.41 (ss); 16.41 to 21.68 | mV | met (extracted sampler) |
-| Largest strobe delay step between adjacent codes (transistors) | at most 31 | 22.4 (ss) | ps | met on the schematic (ss; tt not measured, time-out) |
-| Strobe delay range over all codes (transistors) | at least 500 | 590.33 (ff, run at 391ffd7) | ps | **not measured** in this run (ff time-out) |
-| Smallest strobe delay step between adjacent codes; positive means monotonic (transistors) | at least 1 | 11.57 (ss) in this run; 5.86 (ff, run at 391ffd7) | ps | **not measured** at tt in this run (time-out) |
-| Failed cases of the self-checking logic bench closed around the model (logic) | at most 0 | 0 (tt) | cases | met |
-| Cases run by the logic bench, one of them a calibration that can't succeed (logic) | at least 2 | 26 (tt) | cases | met |
-| Outputs unknown after reset in the Icarus reset test (logic) | at most 0 | 0 (tt) | outputs | met |
-| Clock period that the flow times the logic at, 125 MHz (logic, routed) | at most 8 | 8 | ns | met |
-| On-chip variation derate, early and late, in the flow's timing (logic, routed) | at least 5 | 5 | % | met |
-| Worst setup slack, slow corner, 5 % derate (logic, routed) | at least 0 | 0.1144 | ns | met |
-| Worst hold slack, slow corner, 5 % derate (logic, routed) | at least 0 | 0.2537 | ns | met |
-| Worst setup slack, fast corner, 5 % derate (logic, routed) | at least 0 | 2.1966 | ns | met |
-| Worst hold slack, fast corner, 5 % derate (logic, routed) | at least 0 | 0.0956 | ns | met |
-| Detailed-route DRC markers of the routed logic (logic, routed) | at most 0 | 0 | markers | met |
-| Antenna violations of the routed logic (logic, routed) | at most 0 | 0 | nets | met |
-| (signoff/sampler.toml) 20 mV input decided and its DFE tap settled at the next sampler, extracted sampler alone | at most 450 | worst 420.38 (ss); 264.02 (ff), 328.73 (tt) | ps | met (extracted sampler) |
+| Channel trace insertion loss at 1 GHz, -20 log10 \|S21\| between 50 ohm ports, pads excluded (channel model) | at least 5.9, at most 6.1 | 6.000133 dB (at least 5.9, at most 6.1) at tt; 2 values from 6.0001 to 6.0001 | dB | pass |
+| DRAM LVSTL driver pull-up impedance, 40 ohm nominal (bench model, transistors) | at least 36, at most 44 | 39.8396 ohm (at least 36, at most 44) at tt | ohm | pass |
+| DRAM LVSTL driver pull-down impedance, 40 ohm nominal (bench model, transistors) | at least 36, at most 44 | 39.8955 ohm (at least 36, at most 44) at tt | ohm | pass |
+| Receiver ODT to ground, 60 ohm nominal, kit resistors and enable switch (transistors) | at least 54, at most 66 | 59.9397 ohm (at least 54, at most 66) at tt | ohm | pass |
+| PRBS7 bit errors at 2 Gb/s with trained codes, typical corner (transistors) | at most 0 | 0 bits (at most 0) at tt | bits | pass |
+| PRBS7 bits compared with those sent, typical corner (transistors) | at least 254 | 264 bits (at least 254) at tt | bits | pass |
+| PRBS7 bit errors at 2 Gb/s with trained codes, every corner (transistors) | at most 0 | 0 bits (at most 0) at tt; 3 values from 0 to 0 | bits | pass |
+| PRBS7 bits compared with those sent, every corner (transistors) | at least 254 | 264 bits (at least 254) at tt; 3 values from 264 to 264 | bits | pass |
+| Pad crossing of a word's last bit to the valid 8-bit word (transistors) | at most 6 | 3.3247 ns (at most 6) at ss | ns | pass |
+| Receiver, Vref and the whole strobe path, clock buffers included (transistors) | at most 12 | 3.0882 pJ/bit (at most 12) at tt | pJ/bit | pass |
+| Model against transistors on the eye or the sampling margin | at most 20 | 4.2 % (at most 20) at ss; 3 values from 3.73 to 4.2 | % | pass |
+| Worst-case eye height at the sampler input after DFE (model) | at least 60 | 158.381 mV (at least 60) at ss; 3 values from 158.38 to 175.16 | mV | pass |
+| Worst-case eye width at the sampler input after DFE (model) | at least 0.4 | 0.861016 UI (at least 0.4) at ff; 3 values from 0.86102 to 0.88387 | UI | pass |
+| Timing margin at a 1e-12 error rate, an estimate with the model's stated noise and jitter (model) | no limit (stretch) | 0.738705 UI at tt; 3 values from 0.72033 to 0.74318 (signoff's note) | UI | measured (stretch) |
+| Voltage margin at a 1e-12 error rate, an estimate with the model's stated noise and jitter (model) | no limit (stretch) | 172.613 mV at tt; 3 values from 155.19 to 172.61 (signoff's note) | mV | measured (stretch) |
+| Residual input offset after trim, magnitude, every fixed-seed mismatch sample (transistors) | at most 12 | 5.0625 mV (at most 12) at tt sample 9; 20 values from 0.5625 to 5.0625 | mV | pass |
+| 20 mV input decided and its DFE tap settled at the next sampler (extracted sampler, transistors) | at most 450 | 420.383 ps (at most 450) at ss | ps | pass |
+| Input-referred DFE tap range over its 8 codes (transistors) | at least 80 | 129.785 mV (at least 80) at ss; 3 values from 129.78 to 156.37 | mV | pass |
+| Smallest DFE tap step between adjacent codes; positive means monotonic (transistors) | at least 1 | 16.4063 mV (at least 1) at ss; 3 values from 16.406 to 21.68 | mV | pass |
+| Largest strobe delay step between adjacent codes (transistors) | at most 31 | 22.4 ps (at most 31) at ss | ps | pass |
+| Strobe delay range over all codes (transistors) | at least 500 | 590.327 ps (at least 500) at ff | ps | pass |
+| Smallest strobe delay step between adjacent codes; positive means monotonic (transistors) | at least 1 | 5.86 ps (at least 1) at ff; 3 values from 5.86 to 11.57 | ps | pass |
+| Failed cases of the self-checking logic bench closed around the model (logic) | at most 0 | 0 cases (at most 0) at tt | cases | pass |
+| Cases run by the logic bench, one of them a calibration that can't succeed (logic) | at least 2 | 38 cases (at least 2) at tt | cases | pass |
+| Outputs unknown after reset in the Icarus reset test (logic) | at most 0 | 0 outputs (at most 0) at tt | outputs | pass |
+| Clock period that the flow times the logic at, 125 MHz (logic, routed) | at most 8 | 8 ns (at most 8) at tt | ns | pass |
+| On-chip variation derate, early and late, in the flow's timing (logic, routed) | at least 5 | 5 % (at least 5) at tt | % | pass |
+| Worst setup slack, slow corner, 5 % derate (logic, routed) | at least 0 | 0.2218 ns (at least 0) at tt | ns | pass |
+| Worst hold slack, slow corner, 5 % derate (logic, routed) | at least 0 | 0.2693 ns (at least 0) at tt | ns | pass |
+| Worst setup slack, fast corner, 5 % derate (logic, routed) | at least 0 | 2.1984 ns (at least 0) at tt | ns | pass |
+| Worst hold slack, fast corner, 5 % derate (logic, routed) | at least 0 | 0.1047 ns (at least 0) at tt | ns | pass |
+| Detailed-route DRC markers of the routed logic (logic, routed) | at most 0 | 0 markers (at most 0) at tt | markers | pass |
+| Antenna violations of the routed logic (logic, routed) | at most 0 | 0 nets (at most 0) at tt | nets | pass |
+| (signoff/sampler.toml) 20 mV input decided and its DFE tap settled at the next sampler, extracted sampler alone (transistors, layout) | at most 450 | 420.383 ps (at most 450) at ss; 3 values from 264.02 to 420.38 | ps | pass |
 
-"Met (extracted sampler)" is signoff's "met on the schematic" for a bench that holds the extracted sampler with
-schematic cells beside it.
+"pass" is signoff's: for a bench that holds the extracted sampler with schematic cells beside it, signoff says "met
+on the schematic".
+
+Model against transistors (row model_agreement): the vertical sampling margin at the trained delay, each edge apart
+(the larger of model less transistors at the lowest and at the highest passing vref, over the transistors' margin),
+from one round of 4 margin tests a corner, each test four runs from the operating point judged at the samplers'
+latches (docs/notes/lane.md, "Margin search"): tt 13..43 on transistors (99.74 to 255.91 mV, 156.17 mV) against the
+model's 12..44, edge errors -5.83 / +4.95 mV, 3.73 %; ss 12..39 (133.49 mV) against 11..40, -5.61 / +4.64 mV, 4.20 %;
+ff 15..43 (153.03 mV) against 14..44, -6.08 / +5.24 mV, 3.97 %. The memoryless model's errors are the same. The
+horizontal check at tt did not bracket either edge within its 8 tests (signoff/pending `hmargin`).
+
+CI time: 114.7 minutes on eight cores and 41,390 CPU seconds (this run, with the development jobs beside it for its first
+hour). Held to two cores it would take at least 345 minutes (the CPU time over two, an estimate; no two-core run was
+made), over the 90-minute bound of about 170 CPU minutes: that bound is not met (signoff/pending,
+`ci_two_core_bound`). The largest parts, from this run's logs: the six fits (1,624 to 1,762 CPU s each), the margin
+tests (1,317 to 1,441 CPU s a corner, 4 tests) and the horizontal check at tt (2,774 CPU s, 8 tests), the three PRBS
+runs (3.41 to 3.91 CPU s a bit time, 310 bit times each), the 20 offset samples at tt, the flow and the sampler
+benches. docs/design-notes.md, "CI", records what was cut and what is left.
 
 The sampler's figures on its schematic, for comparison (cells/sampler.sch of 313683e, `signoff sim
 signoff/igmara.toml BENCH --corner C --schematic`, 2026-12-20, the bench decks before this run's cheaper forms,
@@ -133,23 +132,6 @@ their headers): dfe_race 269.2 / 338.6 / 217.3 ps at tt / ss / ff (extracted, th
 DFE tap range 138.4 / 125.8 / 151.1 mV and least step 19.3 / 16.4 / 21.1 mV (extracted: 142.6 / 129.8 / 156.4 and
 18.2 / 16.4 / 21.7); tap_wire_sens_pct +2.8 / +4.4 / +5.9 % (extracted: +4.5 / +6.0 / +4.6). The residual offset was
 not run on the schematic of this circuit over 20 samples.
-
-Model against transistors (row model_agreement): the vertical sampling margin at the trained delay, highest less
-lowest passing vref code, from the margin runs (7, 7 and 8 at tt, ss and ff, bound 12) against the model's margin
-map (the CI run at 6ff6c79): tt 150.94 mV on transistors (codes 13..42) against the model's 172.17 mV (10..43),
-14.07 %; ss 128.51 against 143.74 mV (13..39 against 10..39), 11.85 %; ff 142.06 mV (15..41), 19.54 %, within
-0.46 % of its limit. The memoryless model's errors are the same. The model is optimistic at every edge (its pulse cut
-at 17 UI, the far tail not charged; docs/datasheet.md, "Known limitations"): these are figures from before the far
-tail went into the model (docs/notes/model.md failure 12), not rerun since.
-
-CI time: 115.9 minutes on eight cores and 653 CPU minutes (the run at 6ff6c79; 534 CPU minutes at 391ffd7, when
-bench `model` took most of its fit runs from bench `lane`'s). Held to two cores it would take at least 326 minutes
-(the CPU time over two, an estimate; no two-core run was made), far over the 90-minute bound of about 170 CPU
-minutes: that bound is not met (signoff/pending, `ci_two_core_bound`). The largest parts, from this run's logs: the
-six fits (1,623 to 1,804 CPU s each on the loaded machine, 1,032 at tt on a quieter one), the three lanes' margin
-runs (7, 7 and 8: 2,715, 2,588 and 3,456 CPU s) and PRBS runs (3.35 to 3.64 CPU s a bit time, 310 bit times each),
-the 20 offset samples at tt (about 150 CPU s each), the flow and the sampler benches. CPU time per unit of work
-runs higher on a loaded machine. docs/design-notes.md, "CI", records what was cut and what is left.
 
 ## Commands
 
@@ -159,15 +141,15 @@ the bit errors, the latency, the energy per bit and the model's error against th
 
     make lane CORNER=tt
 
-It prints a line as each stage starts (the fit's block runs as they finish, the training, the PRBS run, each
-round of margin runs), then signoff's summary of the rows, and ends with status 0 whenever the lane ran and compared
-its bits. How long, from runs on this 8-core machine shared with other jobs (2026-12-20, the drawn sampler's
-extraction): the whole bench at ss, 38.4 minutes and 4,876 CPU s (`signoff sim signoff/igmara.toml lane --corner ss`
-at 866ce6b: the fit 1,925 CPU s, the PRBS run of 310 bit times 801 CPU s, seven margin runs 2,076 CPU s), and at ff
-40.5 minutes and 5,278 CPU s (at 6a4f7a0: the fit 1,731, eight margin runs 2,564); the fit alone at tt 1,238 CPU s
-(`make model-params` at be809c4). No run has a time limit of its own; the bench's bound in signoff/igmara.toml is
-180 minutes. Held to two cores it needs at least the CPU time over two, about 45 minutes (an estimate from those CPU
-times, not a run).
+It prints a line as each stage starts (the fit's block runs as they finish, with their CPU seconds, the training,
+the PRBS run, each round of margin tests), then signoff's summary of the rows, and ends with status 0 whenever the
+lane ran and compared its bits. How long: in the clean-clone CI at 4b9eeb7 (eight cores shared with the whole CI,
+load up to about 25, 2026-12-21) bench lane at tt took 93 minutes of wall time: its fit 1,703 CPU s, the PRBS run
+1,074 CPU s for 310 bit times, 4 margin tests 1,441 CPU s and 8 horizontal-check tests 2,774 CPU s (4 since c13f457);
+`signoff sim signoff/igmara.toml lane --corner tt -j 3` at 28d7ca0 on three cores of a machine with two other jobs
+(2026-12-21) took 66 minutes, with the fit before its cheaper pulse (1,990 CPU s), the PRBS run 974 CPU s and 4
+margin tests 1,358 CPU s. No run has a time limit of its own; the bench's bound in signoff/igmara.toml is 360
+minutes. Held to two cores it needs at least its CPU time over two, about 50 minutes (an estimate, not a run).
 
 The tests:
 
