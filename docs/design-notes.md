@@ -257,7 +257,14 @@ Each entry is written out with its figures in the block's record (docs/notes/); 
   search"); the fit's pulse from two decks, the whole receiver input to 20 UI (26.7 ns) and the DQ link alone with
   the samplers' clocks held to 240 UI, stitched at 15 UI with a bound on their difference over the overlap, and
   model_trim's bisections one to two steps shorter (0.18 to 0.19 mV brackets): the fit 1,361 CPU s at tt against
-  2,096 (make model-params at 8937640; docs/notes/model.md).
+  2,096 (make model-params at 8937640; docs/notes/model.md). The clean-clone CI at 4b9eeb7 with both (2026-12-21,
+  eight cores, development jobs beside it for its first hour): SIGNOFF PASS on both configurations, 114.7 minutes and
+  41,390 CPU s; the tt lane, the longest chain, 93 minutes of it (its fit 47 minutes of wall time on the machine
+  loaded to about 25, then the PRBS run, the margin tests and 8 horizontal-check tests), then the faults' 473 s.
+  After it: the flow's pin access once and no report_metrics (3,998 against 5,388 CPU s held to two cores;
+  docs/notes/flow.md), the logic bench in four simulations at once (471.6 against 790.8 s; docs/notes/logic.md),
+  and the horizontal check's first round alone (H_BOUND 4: its second round bracketed neither edge and held the tt
+  lane about 10 minutes). Not run in a CI together.
 
 ## Attempts at rows not met
 
