@@ -51,7 +51,7 @@ of the logic bench on one, a four-core run of the logic bench). `make test` 529 
 PASS, spec PASS (31 of 31 items, 6,162 s), faults PASS (3 of 3, 473 s); verdict **SIGNOFF PASS**. signoff/sampler.toml: lock, DRC,
 LVS, pex PASS, spec PASS (dfe_race_extracted at tt, ss, ff), faults PASS; verdict **SIGNOFF PASS**. Only SIGNOFF PASS
 is signed off. Commits after 4b9eeb7, not run in a CI: the flow's cheaper routing (14a5b31: bench flow run alone held
-to two cores, and on eight in a clean clone at 6b2afcb, 15.6 minutes and 4,005 CPU s, every row met with the same
+to two cores, and on eight in a clean clone at 1d62113, 15.6 minutes and 4,005 CPU s, every row met with the same
 figures both times), the logic bench's cases factored (a60466b) and run in four simulations at once
 (9d068e6: bench logic run alone, 0 failures in 38 cases), a test's fake judge made independent of the runs' order,
 the horizontal check cut to its first round (c13f457: H_BOUND 4 tests; its tests' code unchanged), the logic

@@ -331,7 +331,7 @@ about 40 minutes on two cores), placement padding (CELL_PAD_IN_SITES_DETAIL_PLAC
 access), a larger antenna margin, and fewer threads than the cores under CI (global placement took 445 CPU s in the
 loaded run above against 108 here on 2 threads; NUM_CORES still defaults to the cores the process may use).
 
-The same bench on eight cores (`signoff sim signoff/igmara.toml flow` in a clean clone at 6b2afcb, 2026-12-21,
+The same bench on eight cores (`signoff sim signoff/igmara.toml flow` in a clean clone at 1d62113, 2026-12-21,
 nothing else running): 15.6 minutes of wall time and 4,005 CPU s (user), every row met with the same figures as the
 two-core run (setup / hold slack 0.2026 / 0.2583 ns slow, 2.1957 / 0.0992 ns fast, 0 route and 0 antenna
 violations).
