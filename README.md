@@ -57,6 +57,11 @@ figures both times), the logic bench's cases factored (a60466b) and run in four 
 the horizontal check cut to its first round (c13f457: H_BOUND 4 tests; its tests' code unchanged), the logic
 layout plot, and documents.
 
+Release run: `signoff run signoff/sampler.toml --release` in a clean clone at 202ccd8 (2026-12-21, 12:16 to 12:25
+UTC, after `make netlist layout`): **SIGNOFF PASS** (lock, DRC, LVS, pex, spec with dfe_race_extracted at tt, ss and
+ff, faults). The release run of signoff/igmara.toml was not made (it costs about what a CI run does, two hours on this
+machine).
+
 Where the figures come from: the sampler is drawn, and every bench of signoff/igmara.toml that holds it (the lane,
 the model's fit, sampler_offset, sampler_dfe, sampler_race) simulates its extraction (capacitance only); the other
 cells are xschem schematics with kit devices and estimated wire loads, so signoff calls those rows "met on the
