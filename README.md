@@ -57,7 +57,7 @@ figures both times), the logic bench's cases factored (a60466b) and run in four 
 the horizontal check cut to its first round (c13f457: H_BOUND 4 tests; its tests' code unchanged), the logic
 layout plot, and documents.
 
-Release run: `signoff run signoff/sampler.toml --release` in a clean clone at 202ccd8 (2026-12-21, 12:16 to 12:25
+Release run: `signoff run signoff/sampler.toml --release` in a clean clone at 202ccd8 (2026-12-21, 12:16 to 12:23
 UTC, after `make netlist layout`): **SIGNOFF PASS** (lock, DRC, LVS, pex, spec with dfe_race_extracted at tt, ss and
 ff, faults). The release run of signoff/igmara.toml was not made (it costs about what a CI run does, two hours on this
 machine).
