@@ -531,6 +531,13 @@ its edges where the transistors' lie, a corner is 6 runs of about 1,100 to 1,300
 
 ## Design failures met
 
+- **A test that passed or failed by the order its threads ended** (tests/test_lane.py
+  test_slots_bound_the_runs_of_two_searches_at_once, 2026-12-21, once in five runs of make test on a loaded machine).
+  Its fake judge named each run's sampler from a counter shared by the threads, so two runs of one test could take
+  the same sampler when they ended in another order, and run_margin_batch's four-sampler check then raised. It had
+  passed in the CI at 4b9eeb7. Fix (95a16a2): the fake judge names the sampler by the run's decided bit, as the
+  real latches do; five runs in a row passed.
+
 - **A horizontal test judged on its core alone could not see its decided bit's DFE source** (signoff sim of the
   lane at tt at 28d7ca0, 2026-12-21). At delay codes 25 and 26 (early sampling) the model's binding pattern is
   "upper" with its enumerated bits before the critical 1 all 0s, so its core starts at the decided bit itself; the
