@@ -246,19 +246,20 @@ def count_errors_span(captured, sent, d, lo, hi):
     return int(np.count_nonzero(captured[j0:j1] != sent[lo:hi])), hi - lo
 
 
-def sampling_instants(t, clocks, vth, aperture, t_from, t_to, reach=0.0):
+def sampling_instants(t, clocks, vth, aperture, t_from, t_to, reach=0.0, least=2):
     """Each sampler's effective sampling instants: its clock pin's 50 % rising crossings (vth) in [t_from, t_to],
     plus the aperture (signed), keeping only the instants that lie `reach` or more inside the record at both ends
     (reach: how far the measurements move or look from an instant, EYE_SCAN_UI of a UI for the eye scan and for
     sample_offset's crossings, so that they stay inside the record by construction). clocks: the four clock-pin
-    waveforms, sampler 0 first. Fails if a sampler keeps fewer than two."""
+    waveforms, sampler 0 first. Fails if a sampler keeps fewer than `least` (two; a margin run's short window may
+    hold none of a sampler's)."""
     out = []
     for k, ck in enumerate(clocks):
         x = crossings(t, ck, vth, True)
         x = x[(x >= t_from) & (x <= t_to)] + aperture
         x = x[(x - reach >= t[0]) & (x + reach <= t[-1])]
-        if x.size < 2:
-            raise CaptureError(f"sampler {k}: fewer than two clock edges in the window")
+        if x.size < least:
+            raise CaptureError(f"sampler {k}: fewer than {least} clock edges in the window")
         out.append(x)
     return out
 

@@ -9,7 +9,7 @@ import numpy as np
 
 from lane import LaneError, capture as cap
 from lane.decks import T0, T_DQS, T_RSTB, UI, lane_deck
-from lane.prbs import RSTB_DQS_CYCLES, read_lane
+from lane.prbs import read_lane, strobe_ready
 from model import runs
 
 DIV_CYCLES = 3             # strobe cycles that the divider must have run after rstb's edge before a margin run's
@@ -91,7 +91,7 @@ def margin_rstb(delay):
     of the strobe. Fails on a delay that is not positive and finite."""
     if not (math.isfinite(delay) and delay > 0):
         raise LaneError(f"margin run: pad delay {delay!r} s is not positive")
-    return T_RSTB - T_DQS * math.floor((T_RSTB - (T0 + delay + RSTB_DQS_CYCLES * T_DQS)) / T_DQS + 1e-9)
+    return T_RSTB - T_DQS * math.floor((T_RSTB - strobe_ready(delay)) / T_DQS + 1e-9)
 
 
 def t_div_ok(delay):
@@ -240,9 +240,8 @@ def latch_decisions(t, v, vth, aperture, t_from, t_to):
     output q of that sampler READ_AFTER later, against vth. Returns [(sampler, instant, bit)] in time order. Fails
     where a read falls outside the record."""
     out = []
-    for k, p in enumerate((0, 90, 180, 270)):
-        x = cap.crossings(t, v[f"v(xrx.ck{p})"], vth, True) + aperture
-        x = x[(x >= t_from) & (x <= t_to)]
+    clocks = [v[f"v(xrx.ck{p})"] for p in (0, 90, 180, 270)]
+    for k, x in enumerate(cap.sampling_instants(t, clocks, vth, aperture, t_from, t_to, least=0)):
         if x.size and x[-1] + READ_AFTER > t[-1]:
             raise LaneError(f"sampler {k}: its latch read at {(x[-1] + READ_AFTER) * 1e9:.3f} ns lies past the "
                             f"record's end ({t[-1] * 1e9:.3f} ns)")

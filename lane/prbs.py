@@ -38,13 +38,19 @@ def count_prbs(t, v, sent, vdd):
     return dict(errors=errors, counted=counted, align=d_al, stream=stream, edges=edges)
 
 
+def strobe_ready(delay):
+    """When the strobe has run RSTB_DQS_CYCLES cycles at the pads (the DQS link is the DQ link's twin: its first
+    edge reaches the pad at T0 + delay), the earliest rstb release that a run may take."""
+    return T0 + delay + RSTB_DQS_CYCLES * T_DQS
+
+
 def check_preamble(delay, align):
     """The PRBS run's fixed times against the link's measured pad delay: rstb (T_RSTB) must come after the strobe
     has run RSTB_DQS_CYCLES cycles at the pads (the DQS link is the DQ link's twin: its first edge reaches the pad
     at T0 + delay; a runt first pulse can leave div4ph's ring in a wrong state), and the first counted bit must be
     a data bit, not one of the idle bits before T_START (the preamble T_SETTLE long enough for the delay). Fails
     otherwise; these times are the decks' constants, and a channel that they do not suit must not pass."""
-    t_ok = T0 + delay + RSTB_DQS_CYCLES * T_DQS
+    t_ok = strobe_ready(delay)
     if not T_RSTB >= t_ok:
         raise cap.CaptureError(f"rstb is released at {T_RSTB * 1e9:.2f} ns, before the strobe has run "
                                f"{RSTB_DQS_CYCLES} cycles at the pads ({t_ok * 1e9:.2f} ns for a pad delay of "
