@@ -18,7 +18,7 @@ NETLISTS   := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 # installs the same).
 PY_PKGS    := numpy==2.4.6 scipy==1.17.1 matplotlib==3.11.2 pytest==9.2.0 cocotb==2.1.0
 
-.PHONY: all venv netlist test bench model lane signoff clean plots print-py-pkgs long-lane offset-corners layout plot-layout
+.PHONY: all venv netlist test bench model lane signoff clean plots print-py-pkgs long-lane offset-corners strobe-corners layout plot-layout
 
 all: netlist
 
@@ -65,6 +65,13 @@ long-lane: venv netlist
 JOBS ?= 4
 offset-corners: venv netlist
 	bash sweeps/offset_corners.sh $(JOBS)
+
+# the strobe path (bench strobe_delay) and the model's eye (bench model, its own fit) at tt 95 C, sf 25 C and fs
+# 25 C, on sweeps/strobe_corners.toml (signoff/igmara.toml and two corners more; kept out of signoff/ so that no
+# signoff run takes it): docs/sweeps/strobe_corners.txt. Up to four ngspice runs at once (a strobe_delay run beside
+# a model fit's three): on a shared machine hold it to two cores with taskset -c (about 8,000 CPU s in all, an estimate)
+strobe-corners: venv netlist layout
+	bash sweeps/strobe_corners.sh
 
 # The eye at the sampler input from the tt lane's waveform (after make lane CORNER=tt)
 plots: venv

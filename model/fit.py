@@ -64,6 +64,9 @@ from model.inputs import inputs_digest
 
 UI = 500e-12
 PARALLEL_RUNS = 3
+# the corners that a fit runs at: the signed ones (signoff/igmara.limits.toml) and the kit's skewed sections sf and fs
+# (sweeps/strobe_corners.toml, make strobe-corners); the corner's temperature is its own ($SIGNOFF_TEMP)
+FIT_CORNERS = ("tt", "ss", "ff", "sf", "fs")
 K_BOLTZMANN = 1.380649e-23
 JITTER_RMS_S = 5e-12
 JITTER_SOURCE = ("assumption, not simulated: 5 ps rms random jitter at the sampling instant (1 % of the UI), for the "
@@ -593,8 +596,8 @@ def predict_trained_vref(p, src=None):
 def fit(runner, temp_c, corner, parallel=PARALLEL_RUNS):
     """Every parameter of interfaces section 4 at this corner (see the module's docstring); returns the validated
     parameter dict. temp_c: the corner's temperature (the noise estimate's kT)."""
-    if corner not in ("tt", "ss", "ff"):
-        raise FitError(f"fit: corner {corner!r}")
+    if corner not in FIT_CORNERS:
+        raise FitError(f"fit: corner {corner!r}, expected one of {FIT_CORNERS}")
     inputs = inputs_digest()      # the tree as the fit starts (model/inputs.py), recorded with the parameters
     jobs = {      # longest first (the taps' bisections, the trim's, the strobe path's stepped transient, the pulse's
                   # near part); the race deck after them (below)

@@ -3,7 +3,8 @@
 A parameter set is one JSON object (schema "igmara-model-params/2"), SI units throughout (V, s):
 
     schema            "igmara-model-params/2"
-    corner            "tt" | "ss" | "ff" | "synthetic"
+    corner            "tt" | "ss" | "ff" (the signed corners) | "sf" | "fs" (the kit's skewed sections, make
+                      strobe-corners) | "synthetic"
     sources           {field: "what made it (bench or deck, analysis)"}, one entry for every numeric field
     ui_s              5e-10
     low_v, high_v     DC levels at the samplers' dq input (driver low / high)
@@ -46,7 +47,7 @@ import json
 import math
 
 SCHEMA = "igmara-model-params/2"
-CORNERS = ("tt", "ss", "ff", "synthetic")
+CORNERS = ("tt", "ss", "ff", "sf", "fs", "synthetic")
 N_VREF, N_DFE, N_TRIM, N_SAMPLERS, N_DLY = 64, 8, 32, 4, 64
 
 SCALARS = ("ui_s", "low_v", "high_v", "pulse_t0_s", "pulse_dt_s", "noise_vrms", "jitter_rms_s", "aperture_s",

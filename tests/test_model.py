@@ -489,7 +489,7 @@ def test_wrong_length_fails(p, field, value):
     ("ui_s", -5e-10), ("tap_rise_s", 0.0), ("jitter_rms_s", -1e-12), ("race_overdrive_v", [0.01, 0.003, 0.1]),
     ("race_overdrive_v", [0.0001, 0.001, 0.005, 0.05, 0.02]), ("race_t50_s", [400e-12, 330e-12, 280e-12, 251e-12, 252e-12]),
     ("race_t50_s", [330e-12, 400e-12, 280e-12, 250e-12, 235e-12]), ("race_t50_s", [400e-12, 330e-12, 0.0, 250e-12, 235e-12]),
-    ("schema", "igmara-model-params/1"), ("corner", "sf"), ("pulse_t0_s", 0.0), ("high_v", 0.0),
+    ("schema", "igmara-model-params/1"), ("corner", "sff"), ("corner", "SF"), ("pulse_t0_s", 0.0), ("high_v", 0.0),
     ("offset_v", [0.0, 0.0, True, 0.0]), ("cm_tap_scale", [1.0] * 40 + [0.0] + [1.0] * 23),
     ("cm_offset_v", [0.0] * 63 + [float("nan")]),
 ])

@@ -637,6 +637,18 @@ def test_fit_on_known_figures(tmp_path):
 
 
 
+def test_fit_corner_names(tmp_path):
+    # the kit's skewed sections sf and fs (make strobe-corners) fit as the signed corners do, and the name is kept;
+    # a corner that is none of them fails before any run
+    p = F.fit(FakeRunner(tmp_path / "sf", known_figs()), 25.0, "sf")
+    assert p["corner"] == "sf" and p["dfe_tap_v"][1] == pytest.approx(0.0224, abs=1e-9)
+    for bad in ("xx", "SF", "", None):
+        r = FakeRunner(tmp_path / f"bad{bad}", known_figs())
+        with pytest.raises(F.FitError, match="corner"):
+            F.fit(r, 25.0, bad)
+        assert r.ran == []
+
+
 @pytest.mark.parametrize("deck", ["benches/model_taps.sp", "benches/model_pulse.sp", "benches/model_trim.sp",
                                   "benches/sampler_race.sp"])
 def test_fit_failed_run_raises(tmp_path, deck):
