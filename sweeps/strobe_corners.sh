@@ -6,13 +6,16 @@
 # Each is `signoff sim sweeps/strobe_corners.toml BENCH --corner C` (tt at 95 C: --corner tt --at temp=95) into
 # its own folder under build/strobe_corners/, timed by /usr/bin/time; the three strobe_delay runs one after another
 # beside the three model runs one after another. The output of each, with its command, start and end times and
-# status, then the commit, goes to docs/sweeps/strobe_corners.txt (committed, whatever the result); the status is 1
-# if any run's is not 0.
+# status, the commit, and the figures that each bench printed (from its log in build/strobe_corners/; all but
+# strobe_delay's 256 dly_c*_p*_ps, which its line a code and its steps and range sum up) go to
+# docs/sweeps/strobe_corners.txt (committed, whatever the result); the status is 1 if any run's is not 0.
+# `bash sweeps/strobe_corners.sh --run BENCH LABEL` runs one of the six alone (into the same folder and record), and
+# `bash sweeps/strobe_corners.sh --assemble` writes that file again from the runs in build/strobe_corners/.
 set -uo pipefail
 conf=sweeps/strobe_corners.toml
 out=docs/sweeps/strobe_corners.txt
 dir=build/strobe_corners
-rm -rf "$dir" && mkdir -p "$dir"
+case "${1:-}" in --assemble|--run) ;; *) rm -rf "$dir" && mkdir -p "$dir" ;; esac
 
 # run BENCH LABEL ARGS..: one signoff sim into $dir/BENCH.LABEL, its record in $dir/BENCH.LABEL.txt
 run() {
@@ -26,19 +29,57 @@ run() {
   rc=$?
   echo "# ended $(date -u '+%Y-%m-%d %H:%M:%S UTC'), status $rc" >> "$rec"
   # the bench's own lines: strobe_delay's line a code, the model's progress lines (each fit run's CPU s)
-  find "$dir/$bench.$label/spec" \( -name run.log -o -name command.log \) -exec \
+  find "$dir/$bench.$label/spec" -maxdepth 3 \( -name run.log -o -name command.log \) -exec \
     grep -hE '^(code [0-9]+:|fit: |stage: |lane: )' {} + >> "$rec" 2>/dev/null
   return "$rc"
 }
 
+# the conditions: tt at 95 C (the locked tt corner with --at temp=95), sf and fs (sweeps/strobe_corners.toml)
+where() {
+  case "$1" in tt95) echo --corner tt --at temp=95 ;; sf|fs) echo --corner "$1" ;; *) return 1 ;; esac
+}
+
 # part BENCH: the three conditions, one after another
 part() {
-  local s=0
-  run "$1" tt95 --corner tt --at temp=95 || s=1
-  run "$1" sf --corner sf || s=1
-  run "$1" fs --corner fs || s=1
+  local s=0 c
+  for c in tt95 sf fs; do
+    run "$1" "$c" $(where "$c") || s=1
+  done
   return "$s"
 }
+
+# assemble: each run's record, then the figures that its bench printed ("name = value"; the model's codes)
+assemble() {
+  local b c f
+  for b in strobe_delay model; do
+    for c in tt95 sf fs; do
+      f=$dir/$b.$c.txt
+      [ -f "$f" ] && cat "$f" || echo "## $b at $c: not run"
+      echo "# figures printed by the bench (its log under $dir/$b.$c/spec):"
+      find "$dir/$b.$c/spec" -maxdepth 3 \( -name run.log -o -name command.log \) -exec \
+        grep -hE '^(code: |[a-z][a-z0-9_]* = )' {} + 2>/dev/null | grep -vE '^dly_c[0-9]+_p[0-9]_ps = '
+    done
+  done
+}
+
+# --run BENCH LABEL: one run alone (BENCH strobe_delay or model, LABEL tt95, sf or fs), its record in $dir; then
+# --assemble writes the file from the records
+if [ "${1:-}" = --run ]; then
+  [ "$#" = 3 ] && where "$3" >/dev/null || { echo "usage: $0 --run strobe_delay|model tt95|sf|fs"; exit 2; }
+  mkdir -p "$dir"
+  run "$2" "$3" $(where "$3")
+  exit
+fi
+
+if [ "${1:-}" = --assemble ]; then
+  head -4 "$out" > "$out.new"
+  assemble >> "$out.new"
+  grep '^# ended' "$out" | tail -1 >> "$out.new"
+  echo "# assembled again from the runs' records and logs by bash sweeps/strobe_corners.sh --assemble, $(date -u '+%Y-%m-%d %H:%M:%S UTC'), commit $(git rev-parse --short HEAD)" >> "$out.new"
+  mv "$out.new" "$out"
+  cat "$out"
+  exit 0
+fi
 
 {
   echo "# make strobe-corners (sweeps/strobe_corners.sh): benches strobe_delay and model at tt 95 C, sf 25 C, fs 25 C"
@@ -51,9 +92,7 @@ part model & p2=$!
 status=0
 wait "$p1" || status=1
 wait "$p2" || status=1
-for b in strobe_delay model; do
-  for c in tt95 sf fs; do cat "$dir/$b.$c.txt" >> "$out"; done
-done
+assemble >> "$out"
 echo "# ended $(date -u '+%Y-%m-%d %H:%M:%S UTC'), status $status" >> "$out"
 cat "$out"
 exit "$status"
