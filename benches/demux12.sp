@@ -16,7 +16,8 @@
 * is word[3:0]) is searched over 8 offsets and the offset with the fewest wrong bits is kept, since the
 * divider has no reset. Prints wrong_bits, bits_checked, the offset, setup and hold margins at stage A
 * (time from each d[k] change to its capturing edge, and from that edge to the next change), the latency
-* from the d[3] change of the word's last bit to the presenting wclk edge, and the demux's supply current.
+* from the d[3] change of the word's last bit to the presenting wclk edge, the demux's supply current, and srlatch
+* 0's own delays (s and r to q and to qb, 50 % to 50 %; q loaded by demux12's d0 input, as in the receiver).
 .param ts=0.23n tckd=0.1n
 vsup vdd 0 {vdd}
 vdmx vddm 0 {vdd}
@@ -178,7 +179,7 @@ xwclkln wclk_l wclk 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 as=
 xwclklp wclk_l wclk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.0 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 .control
 tran 10p 104n
-linearize v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) v(wclk) v(d0) v(d1) v(d2) v(d3) v(ph0) v(ph180) v(vdd) i(vdmx) i(vlat) i(vckd)
+linearize v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) v(wclk) v(d0) v(d1) v(d2) v(d3) v(ph0) v(ph180) v(vdd) i(vdmx) i(vlat) i(vckd) v(s0) v(r0) v(qb0)
 let vh = 0.5 * v(vdd)[0]
 * demux current over whole 4 ns periods in the steady part (10 ns .. 10 ns + 80 ns)
 meas tran idmx avg i(vdmx) from=10n to=90n
@@ -363,5 +364,28 @@ echo "i_demux_ua = $&idmx_ua"
 echo "p_demux_uw = $&pdmx_uw"
 echo "i_srlatch4_ua = $&ilat_ua"
 echo "i_clock_drivers_ua = $&ickd_ua"
+* srlatch 0's own delays, each input's 50 % crossing to the output's: the first rise and the first fall of q (d0)
+* and of qb (qb0) after 20 ns, each from the input edge that caused it (the one within 0.3 ns before it; s and r
+* pulses are 2 ns apart at the least)
+meas tran tqr when v(d0)=$&vh rise=1 from=20n
+let tlo = tqr - 0.3n
+meas tran tsr when v(s0)=$&vh rise=1 from=$&tlo
+meas tran tqf when v(d0)=$&vh fall=1 from=20n
+let tlo = tqf - 0.3n
+meas tran trr when v(r0)=$&vh rise=1 from=$&tlo
+meas tran tbf when v(qb0)=$&vh fall=1 from=20n
+let tlo = tbf - 0.3n
+meas tran tsb when v(s0)=$&vh rise=1 from=$&tlo
+meas tran tbr when v(qb0)=$&vh rise=1 from=20n
+let tlo = tbr - 0.3n
+meas tran trb when v(r0)=$&vh rise=1 from=$&tlo
+let s_to_q_ps = 1e12 * (tqr - tsr)
+let r_to_q_ps = 1e12 * (tqf - trr)
+let s_to_qb_ps = 1e12 * (tbf - tsb)
+let r_to_qb_ps = 1e12 * (tbr - trb)
+echo "srlatch_s_to_q_ps = $&s_to_q_ps"
+echo "srlatch_r_to_q_ps = $&r_to_q_ps"
+echo "srlatch_s_to_qb_ps = $&s_to_qb_ps"
+echo "srlatch_r_to_qb_ps = $&r_to_qb_ps"
 .endc
 .end
