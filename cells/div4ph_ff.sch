@@ -18,127 +18,137 @@ Reset: Rmn/Rmp pull m to vss/vdd, Rsn/Rsp pull s to vss/vdd, their gates are pin
 Sizes (L = 0.15, standard Vt): TG1 0.64/0.64; I1 0.42/0.84; TG2 N 0.64 / P 1.28 (the wider PMOS slows the falling
  s edge against the rising one: phase duty cycle 50.0 % instead of 51.3 %); I2 0.64/1.28; keepers 0.42 (weak, hold
  only); reset NMOS 0.42, reset PMOS 1.26 (a 0.42 PMOS lost against the keeper's two stacked 0.42 NMOS); Cn/Cp
- 0.42/0.84 (drives one correction-gate input, 2.1 um of gate).} -400 -1000 0 0 0.3 0.3 {}
-C {iopin.sym} -400 -1080 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -400 -1050 0 0 {name=p2 lab=vss}
-C {ipin.sym} -300 -420 0 0 {name=p3 lab=c}
-C {ipin.sym} -300 -390 0 0 {name=p4 lab=cb}
-C {ipin.sym} -120 80 0 0 {name=p5 lab=d}
-C {opin.sym} 760 -80 0 0 {name=p6 lab=q}
-C {opin.sym} 30 -130 0 0 {name=p7 lab=m}
-C {opin.sym} 180 -190 0 0 {name=p8 lab=mc}
-C {ipin.sym} -20 320 0 0 {name=p9 lab=gmn}
-C {ipin.sym} -20 200 0 0 {name=p10 lab=gmp}
-C {ipin.sym} 820 320 0 1 {name=p11 lab=gsn}
-C {ipin.sym} 820 200 0 1 {name=p12 lab=gsp}
-C {sky130_fd_pr/nfet3_01v8.sym} 0 0 0 0 {name=MT1n W=0.64 L=0.15 body=vss}
-C {sky130_fd_pr/pfet3_01v8.sym} 60 0 2 0 {name=MT1p W=0.64 L=0.15 body=vdd}
-C {lab_pin.sym} -20 0 0 0 {name=l1 lab=cb}
-C {lab_pin.sym} 80 0 0 1 {name=l2 lab=c}
-N 20 -30 30 -30 {lab=m}
-N 30 -30 40 -30 {lab=m}
-N 20 30 30 30 {lab=d}
-N 30 30 40 30 {lab=d}
-N 30 30 30 80 {lab=d}
-N -120 80 30 80 {lab=d}
-N 30 -30 30 -80 {lab=m}
-N 30 -80 30 -130 {lab=m}
-N 30 -80 100 -80 {lab=m}
-N 100 -80 120 -80 {lab=m}
-N 120 -80 180 -80 {lab=m}
-C {sky130_fd_pr/pfet3_01v8.sym} 120 -230 0 0 {name=MCp W=0.84 L=0.15 body=vdd}
-C {sky130_fd_pr/nfet3_01v8.sym} 120 -150 0 0 {name=MCn W=0.42 L=0.15 body=vss}
-C {lab_pin.sym} 140 -260 0 1 {name=l3 lab=vdd}
-C {lab_pin.sym} 140 -120 0 1 {name=l4 lab=vss}
-N 100 -230 100 -150 {lab=m}
-N 100 -150 100 -80 {lab=m}
-N 140 -200 140 -190 {lab=mc}
-N 140 -190 140 -180 {lab=mc}
-N 140 -190 180 -190 {lab=mc}
-C {sky130_fd_pr/pfet3_01v8.sym} 200 -130 0 0 {name=MI1p W=0.84 L=0.15 body=vdd}
-C {sky130_fd_pr/nfet3_01v8.sym} 200 -30 0 0 {name=MI1n W=0.42 L=0.15 body=vss}
-C {lab_pin.sym} 220 -160 0 1 {name=l5 lab=vdd}
-C {lab_pin.sym} 220 0 0 1 {name=l6 lab=vss}
-N 180 -130 180 -80 {lab=m}
-N 180 -80 180 -30 {lab=m}
-N 220 -100 220 -80 {lab=mb}
-N 220 -80 220 -60 {lab=mb}
-N 220 -80 300 -80 {lab=mb}
-N 300 -80 300 80 {lab=mb}
-N 300 80 300 140 {lab=mb}
-N 300 80 430 80 {lab=mb}
-N 430 80 430 30 {lab=mb}
-C {sky130_fd_pr/pfet3_01v8.sym} 200 140 0 1 {name=MF1p1 W=0.42 L=0.15 body=vdd}
-C {sky130_fd_pr/pfet3_01v8.sym} 200 220 0 1 {name=MF1p2 W=0.42 L=0.15 body=vdd}
-C {sky130_fd_pr/nfet3_01v8.sym} 200 300 0 1 {name=MF1n2 W=0.42 L=0.15 body=vss}
-C {sky130_fd_pr/nfet3_01v8.sym} 200 380 0 1 {name=MF1n1 W=0.42 L=0.15 body=vss}
-C {lab_pin.sym} 180 110 0 0 {name=l7 lab=vdd}
-C {lab_pin.sym} 180 410 0 0 {name=l8 lab=vss}
-C {lab_pin.sym} 220 220 0 1 {name=l9 lab=cb}
-C {lab_pin.sym} 220 300 0 1 {name=l10 lab=c}
-N 180 170 180 190 {lab=k1}
-N 180 250 180 260 {lab=m}
-N 180 260 180 270 {lab=m}
-N 180 330 180 350 {lab=k2}
-N 180 260 120 260 {lab=m}
-N 120 260 120 -80 {lab=m}
-N 220 140 260 140 {lab=mb}
-N 260 140 300 140 {lab=mb}
-N 260 140 260 380 {lab=mb}
-N 220 380 260 380 {lab=mb}
-C {sky130_fd_pr/pfet3_01v8.sym} 0 200 0 0 {name=MRmp W=1.26 L=0.15 body=vdd}
-C {sky130_fd_pr/nfet3_01v8.sym} 0 320 0 0 {name=MRmn W=0.42 L=0.15 body=vss}
-C {lab_pin.sym} 20 170 0 1 {name=l11 lab=vdd}
-C {lab_pin.sym} 20 350 0 1 {name=l12 lab=vss}
-N 20 230 20 260 {lab=m}
-N 20 260 20 290 {lab=m}
-N 20 260 120 260 {lab=m}
-C {sky130_fd_pr/nfet3_01v8.sym} 400 0 0 0 {name=MT2n W=0.64 L=0.15 body=vss}
-C {sky130_fd_pr/pfet3_01v8.sym} 460 0 2 0 {name=MT2p W=1.28 L=0.15 body=vdd}
-C {lab_pin.sym} 380 0 0 0 {name=l13 lab=c}
-C {lab_pin.sym} 480 0 0 1 {name=l14 lab=cb}
-N 420 -30 430 -30 {lab=s}
-N 430 -30 440 -30 {lab=s}
-N 420 30 430 30 {lab=mb}
-N 430 30 440 30 {lab=mb}
-N 430 -30 430 -80 {lab=s}
-N 430 -80 520 -80 {lab=s}
-N 520 -80 580 -80 {lab=s}
-C {sky130_fd_pr/pfet3_01v8.sym} 600 -130 0 0 {name=MI2p W=1.28 L=0.15 body=vdd}
-C {sky130_fd_pr/nfet3_01v8.sym} 600 -30 0 0 {name=MI2n W=0.64 L=0.15 body=vss}
-C {lab_pin.sym} 620 -160 0 1 {name=l15 lab=vdd}
-C {lab_pin.sym} 620 0 0 1 {name=l16 lab=vss}
-N 580 -130 580 -80 {lab=s}
-N 580 -80 580 -30 {lab=s}
-N 620 -100 620 -80 {lab=q}
-N 620 -80 620 -60 {lab=q}
-N 620 -80 700 -80 {lab=q}
-N 700 -80 760 -80 {lab=q}
-C {sky130_fd_pr/pfet3_01v8.sym} 600 140 0 1 {name=MF2p1 W=0.42 L=0.15 body=vdd}
-C {sky130_fd_pr/pfet3_01v8.sym} 600 220 0 1 {name=MF2p2 W=0.42 L=0.15 body=vdd}
-C {sky130_fd_pr/nfet3_01v8.sym} 600 300 0 1 {name=MF2n2 W=0.42 L=0.15 body=vss}
-C {sky130_fd_pr/nfet3_01v8.sym} 600 380 0 1 {name=MF2n1 W=0.42 L=0.15 body=vss}
-C {lab_pin.sym} 580 110 0 0 {name=l17 lab=vdd}
-C {lab_pin.sym} 580 410 0 0 {name=l18 lab=vss}
-C {lab_pin.sym} 620 220 0 1 {name=l19 lab=c}
-C {lab_pin.sym} 620 300 0 1 {name=l20 lab=cb}
-N 580 170 580 190 {lab=k3}
-N 580 250 580 260 {lab=s}
-N 580 260 580 270 {lab=s}
-N 580 330 580 350 {lab=k4}
-N 580 260 520 260 {lab=s}
-N 520 260 520 -80 {lab=s}
-N 620 140 660 140 {lab=q}
-N 660 140 700 140 {lab=q}
-N 660 140 660 380 {lab=q}
-N 620 380 660 380 {lab=q}
-N 700 140 700 -80 {lab=q}
-C {sky130_fd_pr/pfet3_01v8.sym} 800 200 0 1 {name=MRsp W=1.26 L=0.15 body=vdd}
-C {sky130_fd_pr/nfet3_01v8.sym} 800 320 0 1 {name=MRsn W=0.42 L=0.15 body=vss}
-C {lab_pin.sym} 780 170 0 0 {name=l21 lab=vdd}
-C {lab_pin.sym} 780 350 0 0 {name=l22 lab=vss}
-N 780 230 780 260 {lab=s}
-N 780 260 780 290 {lab=s}
-C {lab_pin.sym} 780 260 0 0 {name=l23 lab=s}
-C {lab_pin.sym} 430 -80 0 0 {name=l24 lab=s}
-C {lab_pin.sym} 300 -80 0 1 {name=l25 lab=mb}
+ 0.42/0.84 (drives one correction-gate input, 2.1 um of gate).} -400 -640 0 0 0.3 0.3 {}
+L 4 -420 -660 660 -660 {}
+L 4 660 -660 660 -340 {}
+L 4 660 -340 -420 -340 {}
+L 4 -420 -340 -420 -660 {}
+T {master: TG1, I1 (m to mb)} -260 -280 0 0 0.25 0.25 {}
+T {slave: TG2, I2 (s to q)} 160 -280 0 0 0.25 0.25 {}
+T {reset of m, keeper FB1 (mb to m), mc = INV(m)} -320 340 0 0 0.25 0.25 {}
+T {keeper FB2 (q to s), reset of s} 260 340 0 0 0.25 0.25 {}
+N -400 -300 600 -300 {lab=vdd}
+N -400 300 600 300 {lab=vss}
+N -400 400 640 400 {lab=vdd}
+N -400 900 640 900 {lab=vss}
+C {iopin.sym} -400 -300 0 1 {name=p1 lab=vdd}
+C {iopin.sym} -400 300 0 1 {name=p2 lab=vss}
+C {ipin.sym} -400 -240 0 0 {name=p3 lab=c}
+C {ipin.sym} -400 -210 0 0 {name=p4 lab=cb}
+C {ipin.sym} -400 0 0 0 {name=p5 lab=d}
+C {opin.sym} 600 0 0 0 {name=p6 lab=q}
+C {opin.sym} -100 -200 0 0 {name=p7 lab=m}
+C {opin.sym} 200 650 0 0 {name=p8 lab=mc}
+C {ipin.sym} -320 800 0 0 {name=p9 lab=gmn}
+C {ipin.sym} -320 500 0 0 {name=p10 lab=gmp}
+C {ipin.sym} 540 800 0 0 {name=p11 lab=gsn}
+C {ipin.sym} 540 500 0 0 {name=p12 lab=gsp}
+C {lab_pin.sym} -400 400 0 0 {name=l30 lab=vdd}
+C {lab_pin.sym} -400 900 0 0 {name=l31 lab=vss}
+C {sky130_fd_pr/nfet3_01v8.sym} -200 -120 1 0 {name=MT1n W=0.64 L=0.15 body=vss}
+C {sky130_fd_pr/pfet3_01v8.sym} -200 120 3 0 {name=MT1p W=0.64 L=0.15 body=vdd}
+N -200 -140 -200 -180 {lab=cb}
+C {lab_pin.sym} -200 -180 0 1 {name=l1 lab=cb}
+N -200 140 -200 180 {lab=c}
+C {lab_pin.sym} -200 180 0 1 {name=l2 lab=c}
+N -400 0 -230 0 {lab=d}
+N -230 -100 -230 0 {lab=d}
+N -230 0 -230 100 {lab=d}
+N -170 -100 -170 0 {lab=m}
+N -170 0 -170 100 {lab=m}
+N -170 0 -100 0 {lab=m}
+N -100 0 -20 0 {lab=m}
+N -100 0 -100 -200 {lab=m}
+C {sky130_fd_pr/pfet3_01v8.sym} 100 500 0 0 {name=MCp W=0.84 L=0.15 body=vdd}
+C {sky130_fd_pr/nfet3_01v8.sym} 100 800 0 0 {name=MCn W=0.42 L=0.15 body=vss}
+N 120 400 120 470 {lab=vdd}
+N 120 830 120 900 {lab=vss}
+N 80 500 80 650 {lab=m}
+N 80 650 80 800 {lab=m}
+C {lab_pin.sym} 80 650 0 0 {name=l3 lab=m}
+N 120 530 120 650 {lab=mc}
+N 120 650 120 770 {lab=mc}
+N 120 650 200 650 {lab=mc}
+C {sky130_fd_pr/pfet3_01v8.sym} 0 -100 0 0 {name=MI1p W=0.84 L=0.15 body=vdd}
+C {sky130_fd_pr/nfet3_01v8.sym} 0 100 0 0 {name=MI1n W=0.42 L=0.15 body=vss}
+N 20 -300 20 -130 {lab=vdd}
+N 20 130 20 300 {lab=vss}
+N -20 -100 -20 0 {lab=m}
+N -20 0 -20 100 {lab=m}
+N 20 -70 20 0 {lab=mb}
+N 20 0 20 70 {lab=mb}
+N 20 0 100 0 {lab=mb}
+N 100 0 170 0 {lab=mb}
+C {lab_pin.sym} 100 0 0 1 {name=l4 lab=mb}
+C {sky130_fd_pr/pfet3_01v8.sym} -100 480 0 0 {name=MF1p1 W=0.42 L=0.15 body=vdd}
+C {sky130_fd_pr/pfet3_01v8.sym} -100 560 0 0 {name=MF1p2 W=0.42 L=0.15 body=vdd}
+C {sky130_fd_pr/nfet3_01v8.sym} -100 710 0 0 {name=MF1n2 W=0.42 L=0.15 body=vss}
+C {sky130_fd_pr/nfet3_01v8.sym} -100 790 0 0 {name=MF1n1 W=0.42 L=0.15 body=vss}
+N -80 400 -80 450 {lab=vdd}
+N -80 510 -80 530 {lab=k1}
+N -80 590 -80 650 {lab=m}
+N -80 650 -80 680 {lab=m}
+N -80 740 -80 760 {lab=k2}
+N -80 820 -80 900 {lab=vss}
+N -120 480 -140 480 {lab=mb}
+N -140 480 -140 790 {lab=mb}
+N -140 790 -120 790 {lab=mb}
+C {lab_pin.sym} -140 480 0 0 {name=l5 lab=mb}
+C {lab_pin.sym} -120 560 0 0 {name=l6 lab=cb}
+C {lab_pin.sym} -120 710 0 0 {name=l7 lab=c}
+C {sky130_fd_pr/pfet3_01v8.sym} -300 500 0 0 {name=MRmp W=1.26 L=0.15 body=vdd}
+C {sky130_fd_pr/nfet3_01v8.sym} -300 800 0 0 {name=MRmn W=0.42 L=0.15 body=vss}
+N -280 400 -280 470 {lab=vdd}
+N -280 830 -280 900 {lab=vss}
+N -280 530 -280 650 {lab=m}
+N -280 650 -280 770 {lab=m}
+N -280 650 -180 650 {lab=m}
+N -180 650 -80 650 {lab=m}
+C {lab_pin.sym} -180 650 0 1 {name=l15 lab=m}
+C {sky130_fd_pr/nfet3_01v8.sym} 200 -120 1 0 {name=MT2n W=0.64 L=0.15 body=vss}
+C {sky130_fd_pr/pfet3_01v8.sym} 200 120 3 0 {name=MT2p W=1.28 L=0.15 body=vdd}
+N 200 -140 200 -180 {lab=c}
+C {lab_pin.sym} 200 -180 0 1 {name=l8 lab=c}
+N 200 140 200 180 {lab=cb}
+C {lab_pin.sym} 200 180 0 1 {name=l9 lab=cb}
+N 170 -100 170 0 {lab=mb}
+N 170 0 170 100 {lab=mb}
+N 230 -100 230 0 {lab=s}
+N 230 0 230 100 {lab=s}
+N 230 0 300 0 {lab=s}
+N 300 0 380 0 {lab=s}
+C {lab_pin.sym} 300 0 0 1 {name=l10 lab=s}
+C {sky130_fd_pr/pfet3_01v8.sym} 400 -100 0 0 {name=MI2p W=1.28 L=0.15 body=vdd}
+C {sky130_fd_pr/nfet3_01v8.sym} 400 100 0 0 {name=MI2n W=0.64 L=0.15 body=vss}
+N 420 -300 420 -130 {lab=vdd}
+N 420 130 420 300 {lab=vss}
+N 380 -100 380 0 {lab=s}
+N 380 0 380 100 {lab=s}
+N 420 -70 420 0 {lab=q}
+N 420 0 420 70 {lab=q}
+N 420 0 600 0 {lab=q}
+C {sky130_fd_pr/pfet3_01v8.sym} 300 480 0 0 {name=MF2p1 W=0.42 L=0.15 body=vdd}
+C {sky130_fd_pr/pfet3_01v8.sym} 300 560 0 0 {name=MF2p2 W=0.42 L=0.15 body=vdd}
+C {sky130_fd_pr/nfet3_01v8.sym} 300 710 0 0 {name=MF2n2 W=0.42 L=0.15 body=vss}
+C {sky130_fd_pr/nfet3_01v8.sym} 300 790 0 0 {name=MF2n1 W=0.42 L=0.15 body=vss}
+N 320 400 320 450 {lab=vdd}
+N 320 510 320 530 {lab=k3}
+N 320 590 320 650 {lab=s}
+N 320 650 320 680 {lab=s}
+N 320 740 320 760 {lab=k4}
+N 320 820 320 900 {lab=vss}
+N 280 480 260 480 {lab=q}
+N 260 480 260 790 {lab=q}
+N 260 790 280 790 {lab=q}
+C {lab_pin.sym} 260 480 0 0 {name=l11 lab=q}
+C {lab_pin.sym} 280 560 0 0 {name=l12 lab=c}
+C {lab_pin.sym} 280 710 0 0 {name=l13 lab=cb}
+C {sky130_fd_pr/pfet3_01v8.sym} 560 500 0 0 {name=MRsp W=1.26 L=0.15 body=vdd}
+C {sky130_fd_pr/nfet3_01v8.sym} 560 800 0 0 {name=MRsn W=0.42 L=0.15 body=vss}
+N 580 400 580 470 {lab=vdd}
+N 580 830 580 900 {lab=vss}
+N 580 530 580 650 {lab=s}
+N 580 650 580 770 {lab=s}
+N 320 650 460 650 {lab=s}
+N 460 650 580 650 {lab=s}
+C {lab_pin.sym} 460 650 0 1 {name=l14 lab=s}

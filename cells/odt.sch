@@ -21,7 +21,11 @@ R[6:1] are six separate kit instances (XR[6]..XR[1] in the netlist): the kit's r
 multiplier m, so the parallel units are never written as one instance with m = 6.
 Body of the resistors on vss (the substrate under the poly). No wire load is drawn: the pad node belongs to the
 pad/ESD capacitance of the bench, and node mid is a few um of metal next to M1.
-Figures (benches/odt.sp): r_ohm 59.9 tt, 70.9 ss, 50.5 ff; pad capacitance 13.5 fF tt.} -400 -1400 0 0 0.3 0.3 {}
+Figures (benches/odt.sp): r_ohm 59.9 tt, 70.9 ss, 50.5 ff; pad capacitance 13.5 fF tt.} -400 -830 0 0 0.3 0.3 {}
+L 4 -420 -850 720 -850 {}
+L 4 720 -850 720 -470 {}
+L 4 720 -470 -420 -470 {}
+L 4 -420 -470 -420 -850 {}
 T {enabled termination} -200 -220 0 0 0.25 0.25 {}
 N -200 -120 0 -120 {lab=pad}
 N 0 -120 0 -30 {lab=pad}
@@ -29,15 +33,13 @@ N 0 30 0 110 {lab=mid}
 N -60 0 -20 0 {lab=vss}
 N 0 170 0 240 {lab=vss}
 N -100 140 -20 140 {lab=en}
-N 20 140 140 140 {lab=vss}
 N 0 110 20 110 {lab=mid}
 N 20 170 0 170 {lab=vss}
 C {sky130_fd_pr/res_high_po_5p73.sym} 0 0 0 0 {name=R[6:1] L=4.59 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} -60 0 0 0 {name=l1 lab=vss}
 C {lab_pin.sym} 0 70 0 1 {name=l2 lab=mid}
-C {sky130_fd_pr/nfet_01v8.sym} 0 140 0 0 {name=M1 L=0.15 W=200 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 0 140 0 0 {name=M1 body=vss L=0.15 W=200 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -100 140 0 0 {name=l3 lab=en}
-C {lab_pin.sym} 140 140 0 1 {name=l4 lab=vss}
 C {lab_pin.sym} 0 240 0 0 {name=l5 lab=vss}
 C {lab_pin.sym} -200 -120 0 0 {name=l6 lab=pad}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=pad}
