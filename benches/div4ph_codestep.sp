@@ -4,8 +4,8 @@
 *
 * Chain, stimulus and loads as benches/strobe_delay.sp (see there): the DQS pads driven by two fixture links
 * (fixture/dq_link.sp) from 1 GHz CMOS clocks through 50 ohm, 60 ohm terminations and the 8 fF pad routes, then
-* dqs_rx -> dly_line (code bits from the logic's drivers, 1 kohm each, 50 ps edges) -> 5 fF -> div4ph -> 5 fF a
-* phase -> one clkbuf a phase; each clock pin carries 13.4 fF (one sampler clk pin and one clkb pin, their measured
+* dqs_rx -> 5 fF (spice/igmara_rx.sp's Cw_dqsck) -> dly_line (code bits from the logic's drivers, 1 kohm each, 50 ps
+* edges) -> 5 fF -> div4ph -> 5 fF a phase -> one clkbuf a phase; each clock pin carries 13.4 fF (one sampler clk pin and one clkb pin, their measured
 * charge), ck0 and ck180 also demux12's clock input (35 fF).
 *
 * Run 1 (icrun = 0, 60 ns): toggling start (the pads start from their settled mean), rstb held low until 5 ns, code 63.
@@ -62,6 +62,7 @@ cw_dqst dqs_t 0 8f
 cw_dqsc dqs_c 0 8f
 * the strobe path
 xrx vddr 0 dqs_t dqs_c dqs_ck dqs_rx
+cw_dqsck dqs_ck 0 5f
 xdly vddl 0 dqs_ck ck_dly dl5 dl4 dl3 dl2 dl1 dl0 dly_line
 cw_ckdly ck_dly 0 5f
 xdiv vddv 0 ck_dly rstb p0 p90 p180 p270 div4ph

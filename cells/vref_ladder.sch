@@ -40,14 +40,19 @@ Decoupling: C1[3:0], four cap_mim_m3_1 of 30 x 30 um in parallel = 7.2 pF (2 fF/
  after a code change: about (3.7 + 2) kohm x 7.2 pF = 41 ns at mid-string at tt; a single step settles to 1 mV in well
  under 0.1 us, a full-scale step in ~0.25 us (bench: 210 ns at ff; at ss the time constant is about 64 ns, the hot, slow
  tap switches having a few kohm each, so ~0.37 us), against the training logic's pace (many 8 ns logic cycles a code).
-Wire load: Cw_vref = 20 fF: the vref route from the ladder along the four samplers, ~200 um of metal 2 at 0.1 fF/um
- (estimate); the samplers' own inputs are the bench's load.
+Wire load: none in the cell. The vref route from the ladder along the four samplers is the level above's (Cw_vref in
+ spice/igmara_rx.sp, 25 fF, the one estimate of that route; each bench that holds this cell adds it); the ladder's own
+ nodes are a few um each beside the 7.2 pF decap, and the samplers' own inputs are the bench's load.
 Figures (benches/vref_ladder.sp, four samplers clocking on vref): in the cell's notes (ODT, Vref ladder, SR latch and demux:
- design notes, Figures).} -400 -1300 0 0 0.3 0.3 {}
+ design notes, Figures).} -400 -1200 0 0 0.3 0.3 {}
+L 4 -420 -1220 880 -1220 {}
+L 4 880 -1220 880 -460 {}
+L 4 880 -460 -420 -460 {}
+L 4 -420 -460 -420 -1220 {}
 T {resistor string, 115 units} -120 -220 0 0 0.25 0.25 {}
 T {tap switches (8 x 8)} 320 -220 0 0 0.25 0.25 {}
 T {group switches} 620 -220 0 0 0.25 0.25 {}
-T {decap and route} 860 -220 0 0 0.25 0.25 {}
+T {decap} 860 -220 0 0 0.25 0.25 {}
 T {decoders} 320 180 0 0 0.25 0.25 {}
 N 0 -120 0 -30 {lab=vddq,n[114:1]}
 N 0 30 0 120 {lab=n[114:1],vss}
@@ -59,26 +64,20 @@ C {lab_pin.sym} -60 0 0 0 {name=l3 lab=vss}
 N 420 -120 420 -30 {lab=g[7:0]*8}
 N 420 30 420 120 {lab=n[69:6]}
 N 320 0 380 0 {lab=8*sl[7:0]}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MT[63:0] L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 400 0 0 0 {name=MT[63:0] body=vss L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -120 0 1 {name=l4 lab=g[7:0]*8}
 C {lab_pin.sym} 420 120 0 1 {name=l5 lab=n[69:6]}
 C {lab_pin.sym} 320 0 0 0 {name=l6 lab=8*sl[7:0]}
-C {lab_pin.sym} 420 0 0 1 {name=l7 lab=vss}
 N 720 -120 720 -30 {lab=vref}
 N 720 30 720 120 {lab=g[7:0]}
 N 620 0 680 0 {lab=sm[7:0]}
-C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=MG[7:0] L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 700 0 0 0 {name=MG[7:0] body=vss L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 120 0 1 {name=l8 lab=g[7:0]}
 C {lab_pin.sym} 620 0 0 0 {name=l9 lab=sm[7:0]}
-C {lab_pin.sym} 720 0 0 1 {name=l10 lab=vss}
 N 720 -120 1100 -120 {lab=vref}
 N 900 -120 900 -30 {lab=vref}
-N 1000 -120 1000 -30 {lab=vref}
 N 900 30 900 80 {lab=vss}
-N 1000 30 1000 80 {lab=vss}
-N 900 80 1000 80 {lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=C1[3:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {capa.sym} 1000 0 0 0 {name=Cw_vref m=1 value=20f footprint=1206 device="wire load"}
 C {lab_pin.sym} 900 80 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 1100 -120 0 1 {name=l12 lab=vref}
 N 400 200 400 230 {lab=vdd}

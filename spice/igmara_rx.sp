@@ -8,8 +8,14 @@
 *
 * Estimated wire loads (plain capacitors, the only ones at this level; each is a route, not a device):
 *   Cw_dq    DQ from the pad to four samplers and the odt: ~150 um of metal2 at ~0.15 fF/um = 25 fF
-*   Cw_vref  vref from the ladder to four samplers: ~150 um at ~0.15 fF/um = 25 fF
+*   Cw_vref  vref from the ladder to four samplers: ~150 um at ~0.15 fF/um = 25 fF (the route's one estimate:
+*            cells/vref_ladder.sch holds no wire load of its own)
 *   Cw_dqs*  pad to odt and dqs_rx: ~50 um each = 8 fF
+*   Cw_dqsck dqs_rx out to dly_line in: ~30 um = 5 fF. The floorplan that these estimates assume puts the strobe
+*            path in one column from the DQS pads: odt, dqs_rx (about 40 x 25 um), dly_line (its input inverter at
+*            the end next to dqs_rx), div4ph, the clkbufs. dqs_rx's output stage is on its side away from the pads,
+*            so the route crosses about half of dqs_rx's 40 um and the spacing to the line's input, as Cw_ckdly
+*            crosses from the line's output to div4ph (the first 5 um inside dqs_rx are its own Cw_out)
 *   Cw_ckdly dly_line out to div4ph: ~30 um = 5 fF
 *   Cw_ph*   div4ph phase to its clkbuf: ~30 um = 5 fF each
 *   Cw_o*    each sampler's outp and outn to its srlatch and the next sampler's DFE inputs: 5 fF (the estimate
@@ -73,6 +79,7 @@ Cw_dq dq vss 25f
 Cw_vref vref vss 25f
 Cw_dqst dqs_t vss 8f
 Cw_dqsc dqs_c vss 8f
+Cw_dqsck dqs_ck vss 5f
 Cw_ckdly ck_dly vss 5f
 Cw_p0 p0 vss 5f
 Cw_p90 p90 vss 5f
