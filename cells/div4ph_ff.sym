@@ -12,7 +12,7 @@ L 4 -80 100 80 100 {}
 L 4 -80 -100 -80 100 {}
 L 4 80 -100 80 100 {}
 T {@symname} -70 -95 0 0 0.2 0.2 {}
-T {@name} 20 -95 0 0 0.2 0.2 {}
+T {@name} -70 -80 0 0 0.2 0.2 {}
 B 5 -2.5 -122.5 2.5 -117.5 {name=vdd dir=inout}
 L 4 0 -120 0 -100 {}
 T {vdd} 5 -95 0 0 0.15 0.15 {}
