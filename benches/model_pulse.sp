@@ -11,7 +11,8 @@
 * holds the pad duty cycle off 50 % for tens of ns).
 * Receiver input, as spice/igmara_rx.sp connects it: the DQ pad carries the odt cell (enabled), the four samplers'
 * dq inputs and the 25 fF dq route (Cw_dq); each DQS pad its odt cell, the 8 fF route (Cw_dqst, Cw_dqsc) and
-* dqs_rx (its output loaded by 5 fF, the delay line's input and its route, an estimate). The samplers take vref from
+* dqs_rx (its output loaded by 9 fF: the 5 fF route to the delay line, Cw_dqsck, and about 4 fF for the line's input
+* inverter, MN0/MP0 0.84 / 1.68 um, which is left out with the rest of the strobe path). The samplers take vref from
 * the vref_ladder cell at code 28 (code bits from the logic through 1 kohm; 25 fF route Cw_vref), DFE code 3 from
 * the previous sampler's outputs (sampler 3 feeds sampler 0, as in the receiver), trims 16 (s = 0), cal low. Their
 * clocks run: four 500 MHz phases 500 ps apart, each a PWL with 50 ps edges through its own kit inverter pair
@@ -65,7 +66,7 @@ cw_dq dq 0 25f
 cw_dqst dqs_t 0 8f
 cw_dqsc dqs_c 0 8f
 xdqsrx vdd 0 dqs_t dqs_c dqs_ck dqs_rx
-cl_dqsck dqs_ck 0 5f
+cl_dqsck dqs_ck 0 9f
 * reference: vref_ladder at code 28 = 011100
 rvr5 vr5 0 1k
 rvr4 vr4 hi 1k

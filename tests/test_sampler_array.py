@@ -68,8 +68,8 @@ def test_vref_network_known(tmp_path, code, vddq):
     # the string's tap vddq (6 + code) / 115 behind 129.5 (6 + code) (109 - code) / 115 ohm and 2 kohm of switches
     assert v * 1e3 == pytest.approx(vddq * (6 + code) / 115 * 1e3, abs=1e-4)
     assert r == pytest.approx(129.5 * (6 + code) * (109 - code) / 115 + 2000, abs=0.5)
-    # four decap devices (1 pF each here), the ladder's 20 fF of wire and the 25 fF route
-    assert c * 1e15 == pytest.approx(4045.0, abs=0.5)
+    # four decap devices (1 pF each here) and the 25 fF route (the ladder holds no wire load of its own)
+    assert c * 1e15 == pytest.approx(4025.0, abs=0.5)
 
 
 def test_vref_network_missing_fixture_fails(tmp_path):
