@@ -9,27 +9,37 @@ Topology: the cross-coupled NOR2 pair q = NOR(r, qb), qb = NOR(s, q) holds the s
 both low), with direct drivers that take the set and reset edges out of the slow series-PMOS path of a plain NOR latch:
  - r high pulls q low through MN1 (one NMOS, the NOR's own r input), and s high pulls qb low through MN3;
  - s high pulls q high through MP5, gated by sb = INV(s) (MI1), and r high pulls qb high through MP6, gated by rb = INV(r).
- So q falls one gate after r and rises two gates after s (about 40 and 70 ps at tt), where a plain NOR latch needed three
+ So q falls one gate after r and rises two gates after s (53 and 90 ps at tt, see Figures), where a plain NOR latch needed three
  gates including a two-PMOS stack (about 230 ps measured on the first version). The feedback devices of the NORs (MN2, MN4
  and the stacks MP1/MP2, MP3/MP4) are small: they only hold the state while s and r are both low, and the driver that
  switches overpowers the one feedback device that is still on for the ~20 ps until the other side has flipped.
- q drives demux12's d input and its wire directly (no output buffer: one stage less in the latency path); qb has no
- consumer in the slice but is built the same, so both nodes carry equal loads and edges.
-Sizes (L = 0.15 everywhere, nfet_01v8/pfet_01v8, standard Vt: the latch is ~70 ps of a 1 UI budget, lvt is not needed):
+ q drives demux12's d input and its wire directly (no output buffer: one stage less in the latency path). qb has no
+ consumer in the slice but is built the same and carries the same route estimate (Cw_qb = Cw_q), so the two halves are
+ mirror images in load as in devices, and their edges match: qb rises 82 ps after r and falls 47 ps after s, as q rises
+ 90 ps after s and falls 53 ps after r (tt). Why balanced: every transition is a race in which the driven side
+ overpowers the other side's feedback device while that side flips; with equal loads a set and a reset race alike, so
+ the latch takes, holds and recovers a 1 as it does a 0, and the layout draws the halves mirrored, which gives qb a
+ stub like q's anyway. The cost: 1.35 uA a latch at tt and 2 ps on s to q. Left unloaded, qb fell 26 ps after s and
+ rose 60 ps after r while q took 88 and 53 ps (benches/demux12.sp at tt, the same run form).
+Sizes (L = 0.15 everywhere, nfet_01v8/pfet_01v8, standard Vt: the latch is ~90 ps of a 1 UI budget, lvt is not needed):
  MN1, MN3 (reset/set pull-downs on q/qb) W = 0.84: ~14 fF on q (Cw_q 6 fF, the demux flip-flop input ~3 fF, own drains
-  ~5 fF) falls in ~35 ps.  MP5, MP6 (direct pull-ups) W = 1.68: the same edge rising, 2x width for the hole mobility.
+  ~5 fF), ~11 fF on qb (Cw_qb 6 fF, own drains).  MP5, MP6 (direct pull-ups) W = 1.68: 2x width for the hole mobility;
+  the rise is the slower edge (one inverter more, and the pull-up fights the other side's feedback NMOS until it flips).
  MI1n/MI1p, MI2n/MI2p (sb, rb inverters) N 0.42 / P 0.84: each drives one 1.68 um PMOS gate (~2.5 fF), ~20 ps.
  MN2, MN4 (feedback pull-downs) W = 0.42 and MP1..MP4 (feedback stacks) W = 0.42: minimum, weak against the 0.84/1.68
   drivers (ratio > 2 in the fight at the start of a transition), enough to hold a static node.
  Load on each of s and r: the inverter (1.26 um) plus one NMOS driver (0.84) and one stack PMOS (0.42): ~3.5 fF, a light
   load on the sampler output that also drives the next sampler's DFE.
-Cw_q = 6 fF: the route from the sampler/latch row to demux12, about 60 um of metal 2 at 0.1 fF/um (estimate).
-Figures (driven by a sampler-sized inverter, loaded by Cw_q and 3 fF of flip-flop input): s to q 44 ps, r to q 50 ps
- at tt; 59 / 63 ps at ss; 34 / 42 ps at ff. In benches/demux12.sp the four latches draw 26.9 uA at tt.} -900 -1000 0 0 0.3 0.3 {}
-L 4 -920 -1020 300 -1020 {}
-L 4 300 -1020 300 -500 {}
-L 4 300 -500 -920 -500 {}
-L 4 -920 -500 -920 -1020 {}
+Cw_q = 6 fF: q's route from the sampler/latch row to demux12, about 60 um of metal 2 at 0.1 fF/um (estimate); Cw_qb = 6 fF
+ the same length on qb, its mirrored stub.
+Figures (benches/demux12.sp, srlatch 0: s and r from a sampler-sized inverter with 3 fF each, q into demux12's d0 input;
+ 50 % to 50 %), s to q / r to q / s to qb / r to qb: 89.8 / 52.8 / 47.3 / 81.8 ps at tt, 117.0 / 70.9 / 63.6 / 108.0
+ ps at ss, 72.5 / 41.7 / 37.0 / 65.5 ps at ff. The four latches draw 32.3 uA at tt (31.5 ss, 33.6 ff). The runs:
+ docs/notes/sampler.md.} -900 -1110 0 0 0.3 0.3 {}
+L 4 -920 -1130 300 -1130 {}
+L 4 300 -1130 300 -520 {}
+L 4 300 -520 -920 -520 {}
+L 4 -920 -520 -920 -1130 {}
 T {set half: q = NOR(r, qb), set driver MP5 on sb} -880 -470 0 0 0.3 0.3 {}
 T {reset half: qb = NOR(s, q), reset driver MP6 on rb (mirrored)} 120 -470 0 0 0.3 0.3 {}
 N -900 -400 900 -400 {lab=vdd}

@@ -130,10 +130,10 @@ schematics.
 | sampler | residual offset, worst of 4 samplers x 20 mismatch samples, mV; calibration failures: extracted | 5.625; 0 | not run on the extraction (make offset-corners ran on the schematic sampler at c703260: docs/sweeps/offset_ss_ff.txt) | not run on the extraction (the same) | sampler_offset (CI run at 391ffd7; raw offsets not measured in that run) |
 | sampler | supply current, one sampler, mean over a clock period, uA: schematic / extracted | 111.3 / 137.1 | 112.1 / 136.4 | 117.3 / 144.2 | sampler_race (313683e schematic; CI run extracted) |
 | sampler | trim step, mV: extracted | - | about 1.5 (-23.4 at code 15 .. +21.0 at code 31, -2.3 at s = 0) | - | model_trim at ss (a09eaef) |
-| srlatch | s to q / r to q, ps | 44 / 50 | 59 / 63 | 34 / 42 | demux12 (837defe, first cut; the cell is the same device for device) |
+| srlatch | s to q / r to q (s to qb / r to qb), ps, q and qb loaded alike | 89.8 / 52.8 (47.3 / 81.8) | 117.0 / 70.9 (63.6 / 108.0) | 72.5 / 41.7 (37.0 / 65.5) | demux12 (cells of 7339e9a, 2026-12-21: docs/notes/sampler.md) |
 | demux12 | PRBS7 bits wrong / checked; stage-A setup / hold, ns | 0 / 184; 0.650 / 0.847 | 0 / 184; 0.635 / 0.861 | 0 / 184; 0.658 / 0.839 | demux12 (41a9f0d) |
 | dqs_rx + dly_line | duty cycle at the line's output, code 0 | 50.52 % | 49.16 % | 51.17 % | strobe_delay (0231471) |
-| strobe path | delay pad to sampler clock pin, code 0 / 63, ps | 2165 / 2984 | 2806 / 3889 | 1708 / 2301 | strobe_delay (0231471) |
+| strobe path | delay pad to sampler clock pin, code 0 / 63, ps | 2165 / 2984 (2171 / 2990 with the dqs_ck route, 7339e9a) | 2806 / 3889 | 1708 / 2301 | strobe_delay (0231471; tt again at 7339e9a, docs/notes/strobe.md) |
 | strobe path | largest / smallest step, ps; range, ps | 16.5 / 9.22; 819.3 | 22.6 / 11.44; 1082.4 | 11.9 / 5.99; 590.2 | strobe_delay (0231471) |
 | strobe path | worst departure of the four pins' spacings from one UI (phase_error_ps), ps | 7.6 | 9.97 (12.07 with this divider) | 14.4 | strobe_delay |
 | div4ph + clkbuf | largest phase-spacing error at the sampler pins, ps | 0.40 | 1.99 | 0.58 | div4ph (c62d511) |

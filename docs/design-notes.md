@@ -41,6 +41,14 @@ bench) and lane.md (the lane script).
   never (found on the strobe_delay bench with rstb released at 1 ns; docs/notes/strobe.md). Fix for this cut: the
   lane and the bench release rstb after the first pulses (6 ns and 5 ns). Later fixed in the divider itself: div4ph is now
   self-correcting (next section); the reset is still released after the first pulses.
+- **A route counted twice, a route not counted.** The vref route was estimated both inside vref_ladder (20 fF) and
+  at the level above (25 fF); the dqs_rx-to-dly_line route had no estimate anywhere. Cause: cell estimates written
+  before the level above existed, and routes between cells never listed in one place. Fix: every route between
+  cells lives in spice/igmara_rx.sp's list (Cw_vref once, Cw_dqsck 5 fF added; docs/notes/odt_vref_demux.md,
+  docs/notes/strobe.md).
+- **A cell comment out of step with its circuit.** srlatch's comment claimed equal q/qb loads (the route estimate sat
+  on q only) and quoted delays of the first cut. Fix: qb balanced with Cw_qb, the latch's delays printed by
+  benches/demux12.sp and quoted from that run (docs/notes/sampler.md, "srlatch balanced").
 
 ## Repairs of the first lane's review, the model and the logic
 

@@ -140,6 +140,21 @@ da1, db1); added the four correction gates (16 devices), the four mc inverters (
 schematic was rendered (xschem --svg, rsvg-convert) and looked at. The renderer leaves out a text whose box lies
 outside the drawing's extent: the supply pins sit above each comment block so that it is drawn.
 
+## Redrawn so that the ring can be followed (netlists unchanged)
+
+div4ph: the ring and its correction feedback are wires, not labels: each A master's m and mc run to the next pair's
+correction gates (mcA0 to xCB0, mA1 up to xCB0, mA0 down to xCB1, mcA1 to xCB1), and the B masters' back to the A
+gates on tracks above rail 0 (mB0, mcB1 to xCA0) and below rail 1 (mcB0, mB1 to xCA1), each net named once on its
+wire (the names are what the wire-load row connects by); q0..q3 are wired to their buffers. The clock path is drawn
+in two bands with their own rails (the clock gate and the ck chain; the ckb chain with its always-on transmission
+gate as an nfet above and a pfet below the line, and MIX1/MIX2 beside it), the reset inverter and enable latch in a
+third, the devices spaced so that no label sits on a device's text. div4ph_ff: each transmission gate is its nfet
+above and its pfet below the signal line, joined at both ends by wires (they were two overlapping symbols), the
+master and slave left to right between the rails, the keepers, the reset devices and the mc inverter in a row below;
+the symbol's instance name no longer sits on its vdd pin text. Each comment block is framed by four lines, so that
+`xschem -x --svg` (which sizes the picture from the drawing and not from the texts) exports it whole. `make netlist`
+writes the same div4ph.spice and div4ph_ff.spice as before the redraw, line for line apart from the header comments.
+
 ## Failures and fixes of the first version (in order)
 
 1. Reset state wrong for the two flip-flops forced high (ph0 and ph270 came out inverted): the 0.42 um reset PMOS
@@ -211,7 +226,14 @@ outside the drawing's extent: the supply pins sit above each comment block so th
 - The recovery after a code change is counted at the sampler pins and includes the change of the delay itself; the
   lane's own recovery (the samplers and demux12 behind the phases) is not simulated here.
 - rstb is still needed once, to start the phases in a known order relative to the first strobe edge; a wrong ring
-  state no longer needs it.
+  state no longer needs it. The order is known only for a release at least about 0.3 ns before a clk rising edge
+  (or while clk is high). Released within about 0.3 ns before a rising edge, MPE1/MPE2 are cut off by clk with en
+  part-way between the rails, held by the weak keeper until the latch resolves, and the clock gate passes a late or
+  runt ck/ckb edge. The next clk low half sets en fully and the ring's correction puts any state that the runt left
+  into the legal ring within one clk period, so only the start can be off: ph0 may first rise one clk period late
+  (ph180 first). The receiver's word alignment does not depend on it; the cell's comment says so. Not simulated
+  here (the release-timing checks of the first version, below, hit the window's edges: 0.4 ns before gave ph0 on that
+  edge, 0.15 and 0.23 ns before gave ph0 one period later with a clean first cycle).
 - The ph90/ph270 dummy load is a top-level item.
 - div4ph_codestep takes 6 min 42 s to 7 min 53 s a corner here (load average about 10): most of it is the 16 .ic
   transients with the channel fixture in front (224 ns), not the edge counting. Fewer start states (the 14 illegal

@@ -686,3 +686,45 @@ raw_mv 7.5 and 12.5, the deck before's 7.5 and 10 above; trims as the default ru
 four, against the deck before's 2.25, 2.25, 3.375, 3.375 in the table above; 88 CPU s a sample). Not run: samples
 10..20, ss and ff beyond samples 1 and 2, sf/fs; the ramp's two assumptions (a monotonic trim, a memory of one own
 decision) were not checked apart from the trimfull comparison.
+
+## srlatch balanced (Cw_qb)
+
+srlatch's comment said that q and qb carry equal loads, but Cw_q (6 fF, q's route to demux12) was on q only, and its "about 40 and 70 ps" disagreed with its own 44 / 50 ps (figures of the first cut, 837defe, measured in
+another form). Choice: balance the latch. Every transition is a race in which the driven side overpowers the other
+side's feedback device while that side flips; with equal loads a set and a reset race alike, so the latch takes,
+holds and recovers a 1 as it does a 0; and the layout draws the halves mirrored, which gives qb a stub like q's
+anyway. cells/srlatch.sch gets Cw_qb = 6 fF on qb. benches/demux12.sp now prints srlatch 0's own delays (s and r to
+q and to qb, 50 % to 50 %, from the input edge that caused each output edge; s and r from a sampler-sized inverter
+with 3 fF each, q into demux12's d0 input).
+
+`signoff sim signoff/igmara.toml demux12 --corner tt -j 1` (schematic, 2026-12-21, the machine at a load average of
+13 to 17): before, the cells of fe0635c with the bench of d37e667 (12:39 to 12:42 UTC, 147 CPU s); after, the
+cells of 7339e9a (12:44 to 12:48 UTC, 167 CPU s; later commits change srlatch's drawing and comment only, the same
+netlist):
+
+| figure (tt) | before (qb unloaded) | after (Cw_qb 6 fF) |
+|---|---|---|
+| s to q / r to q, ps | 87.6 / 53.2 | 89.8 / 52.8 |
+| s to qb / r to qb, ps | 26.4 / 60.3 | 47.3 / 81.8 |
+| four srlatch cells, uA | 26.88 | 32.29 |
+| wrong bits / bits checked | 0 / 184 | 0 / 184 |
+| stage-A setup / hold, least of 4 lanes, ns | 0.650 / 0.847 | 0.650 / 0.846 |
+| d change after its phase edge, lanes 0..3, ns | 0.350 0.347 0.350 0.379 | 0.349 0.347 0.349 0.381 |
+| d3 change -> presenting wclk edge, ns | 2.490 | 2.488 |
+| demux12 supply current, uA | 98.87 | 98.86 |
+
+The same bench after, at ss and ff (the cells of 7339e9a, 13:21 to 13:26 and 13:28 to 13:33 UTC, 148 and 158 CPU s):
+s to q / r to q / s to qb / r to qb 117.0 / 70.9 / 63.6 / 108.0 ps at ss and 72.5 / 41.7 / 37.0 / 65.5 ps at ff; four
+latches 31.55 / 33.59 uA; 0 of 184 bits wrong, stage-A setup / hold 0.635 / 0.860 ns (ss) and 0.658 / 0.839 ns (ff).
+ss and ff were not run before the change.
+
+After: qb rises 82 ps after r and falls 47 ps after s, as q rises 90 ps after s and falls 53 ps after r; before,
+qb's edges (26 / 60 ps) matched neither of q's. The cost is 1.35 uA a latch (2.4 uW at 1.8 V) and 2 ps on s to q;
+demux12's margins do not move. The first cut's 44 / 50 ps (s to q / r to q) are not this circuit's figures in this
+measurement: q's rise is the slower edge (one inverter more, and MP5 fights MN2 until qb has fallen).
+
+Failure met (cause, fix): srlatch's comment described loads and delays that the circuit did not have: "equal
+loads" with the 6 fF route estimate on q only, and delays from the first cut's measurement (44 / 50 ps, and "about 40 and 70 ps" beside them).
+Cause: the route estimate was added on q's side only, and no bench printed the latch's own delays, so the figures
+were never read again. Fix: Cw_qb = Cw_q (the halves balanced), benches/demux12.sp prints the four delays, the
+comment quotes them.

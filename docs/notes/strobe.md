@@ -229,8 +229,8 @@ diode node to the two mirror gates across the cell), Cw_nc and Cw_ncb 1.2 fF (8 
 (1.5 fF, 10 um a node), Cw_d0 0.75 fF (5 um), the code lines and their complements along the inverters that they
 reach at about 6.3 um an inverter (bit 5 200 um, 30 fF; bit 4 15 fF; bit 3 7.5 fF; bit 2 3.75 fF; bit 1 1.9 fF;
 bit 0 1 fF). With these loads dqs_rx's output duty cycle moved from 49.77 to 49.75 % at ss and from 51.08 to 51.13 %
-at ff (dev runs). The route from dqs_rx's out to dly_line's in is the level above's and has no estimate in
-spice/igmara_rx.sp (the bench mirrors the top level).
+at ff (dev runs). The route from dqs_rx's out to dly_line's in is the level above's: it had no estimate in
+spice/igmara_rx.sp until Cw_dqsck (next section).
 
 ## Redrawn by hand
 dqs_rx: mirror-image halves mirrored about the input pair (inp, MP1, MN3 and the o1 branch on the left; inn, MP2,
@@ -345,3 +345,38 @@ the ff run, nothing at ss (two of the four runs), with a corner-dependent schedu
 by 2 to 4 ps, above).
 
 No design failures met in this work.
+
+## The route from dqs_rx to dly_line (Cw_dqsck)
+
+spice/igmara_rx.sp now carries Cw_dqsck = 5 fF on dqs_ck, as it carries Cw_ckdly on the line's output: the floorplan
+that the estimates assume puts the strobe path in one column from the DQS pads (odt, dqs_rx of about 40 x 25 um,
+dly_line with its input inverter at the end next to dqs_rx, div4ph, the clkbufs), and dqs_rx's output stage sits on
+its side away from the pads, so the route crosses about half of dqs_rx and the spacing to the line's input, about
+30 um at 0.15 fF/um (the first 5 um inside dqs_rx are its own Cw_out). fixture/strobe_path.sp and
+benches/div4ph_codestep.sp carry the same 5 fF; benches/model_pulse.sp, which ends the strobe path at dqs_rx, loads
+dqs_ck with 9 fF (the route and about 4 fF for the line's input inverter).
+
+`signoff sim signoff/igmara.toml strobe_delay --corner tt -j 1` (schematic, ngspice with KLU, on the machine at a load
+average of 13 to 17 from other work, 2026-12-21): before, at commit fe0635c (12:36 to 12:55 UTC, 769 CPU s, 19.2
+minutes); after, the cells and fixture of 7339e9a (12:58 to 13:21 UTC, 826 CPU s, 22.7 minutes; the later commits
+of this revision change drawings, comments and the bench bounds only, and write the same netlists):
+
+| figure (tt) | before (no route) | after (Cw_dqsck 5 fF) |
+|---|---|---|
+| step_ps / least_step_ps | 16.3 / 9.30 | 16.0 / 9.18 |
+| range_ps | 819.60 | 819.35 |
+| phase_error_ps (code) | 6.7 (22) | 5.1 (20) |
+| spacings at code 0, ps | 503.2 496.8 502.8 497.1 | 501.8 498.1 501.5 498.5 |
+| spacings at code 63, ps | 503.6 496.1 503.8 496.5 | 502.8 496.9 503.0 497.3 |
+| dqs_rx delay, code 0 / 63, ps | 351.7 / 351.2 | 358.1 / 357.8 |
+| dly_line delay, code 0 / 63, ps | 1302.4 / 2120.7 | 1303.9 / 2121.9 |
+| pad to clock pin, code 0 / 63, ps | 2163.0 / 2982.6 | 2171.0 / 2990.3 |
+| duty dqs_rx / dly_line out, code 0 | 50.66 / 50.51 % | 50.62 / 50.35 % |
+| duty dqs_rx / dly_line out, code 63 | 50.87 / 50.66 % | 50.81 / 50.55 % |
+| dqs_rx current, uA | 853.2 | 862.3 |
+| dly_line current code 0 / 63, uA | 589.6 / 1129.8 | 589.6 / 1129.6 |
+| div4ph / four clkbufs, uA | 282.9 / 253.2 | 281.2 / 253.1 |
+
+The route slows dqs_rx's output by 6.4 ps and the whole path by 8 ps at every code; the steps, range and
+monotonicity hardly move (the load is ahead of the line and the same at every code), and the duty cycle at the
+line's output moves by about -0.1 %. ss and ff were not run with the route.
