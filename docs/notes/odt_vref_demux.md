@@ -49,14 +49,14 @@ vref at tt in mV (`signoff sim ... vref_ladder --corner tt` at da7d040, op with 
 | mean shift of vref while clocking, mV | -0.11 (code 28) | -0.26 (code 31) | -0.05 (code 31) |
 | vref settling to 1 mV: up / down, ns | 235 (28->63) / 139 (63->0) | not settled in 300 ns (0->63, see failure 10) / 170 (32->0) | 210 (0->63) / 103 (32->0) |
 | vref settling to 1 mV: 31->32, ns (step, mV) | not valid (see failure 9) | 84 (4.710) | 67 (5.457) |
-| srlatch s->q / r->q, ps | 44 / 50 ** | 59 / 63 ** | 34 / 42 ** |
+| srlatch s->q / r->q, ps (Cw_qb added) | 89.8 / 52.8 *** | 117.0 / 70.9 *** | 72.5 / 41.7 *** |
 | demux12 wrong bits / bits checked (PRBS7) | 0 / 184 | 0 / 184 | 0 / 184 |
 | demux12 stage-A setup / hold, least of 4 lanes, ns | 0.650 / 0.847 | 0.635 / 0.861 | 0.658 / 0.839 |
 | d3 change -> presenting wclk edge, ns | 2.490 | 2.580 | 2.458 |
 | phase-3 clock edge -> presenting wclk edge, ns | 2.869 | 2.982 | 2.796 |
 | demux12 supply current, uA (power, uW) | 98.87 (178.0) | 95.18 (162.8) | 105.76 (199.9) |
 | bench clock drivers for ph0/ph180 with demux12 load, uA | 66.13 | 62.85 | 69.70 |
-| four srlatch cells, uA | 26.88 | 26.38 | 27.93 |
+| four srlatch cells, uA | 32.29 *** | 31.55 *** | 33.59 *** |
 
 Runs: odt tt at 16c4113 (same as before the redraw). vref_ladder tt at da7d040 (bench sequence 28, 63, 0, 31, 32:
 kick and mean shift at code 28, up = 28->63, down = 63->0); vref_ladder ss at 8ecc1f6 (sequence 31, 32, 0, 63 with
@@ -64,7 +64,10 @@ kick and mean shift at code 28, up = 28->63, down = 63->0); vref_ladder ss at 8e
 the full-scale 0->63). demux12: its cells as at 16c4113 (unchanged since), run at tt, ss and ff; the redrawn demux12
 is device for device the first cut, and its tt and ss figures are those of the first cut to the last printed digit
 (ff: 105.76 against 105.8 uA, the rest within the first cut's rounding). * odt at ss and ff and ** srlatch: from the first-cut runs (837defe), not run again here (the odt
-netlist is unchanged; the srlatch belongs to the sampler block).
+netlist is unchanged; the srlatch belongs to the sampler block). *** srlatch with Cw_qb (7339e9a), benches/demux12.sp of
+d37e667 (its own delays printed), 2026-12-21: docs/notes/sampler.md, "srlatch balanced"; the table's other demux12
+figures are those of 16c4113 (the balanced latch moved them by at most 2 ps and 0.01 uA at tt; at ss the same run gave
+setup / hold 0.635 / 0.860 ns, at ff 0.658 / 0.839 ns, 0 of 184 bits wrong at each).
 
 The odt row is held at tt only; ss and ff move the total with the kit's resistor corners (body +-14 %,
 heads +-12.5 %) as intended, the switch being 4.5 ohm of the 60 (7.5 %). The vref code-to-ratio map is the same at
@@ -89,13 +92,40 @@ row itself). 184 bits a corner prove no error rate; they check the demux's align
   instead of 64; every group node always sits on its own tap), and 7.2 pF of MIM (four 30 x 30 um cap_mim_m3_1)
   on vref. 40 uA from VDDQ (24 uW, 0.012 pJ a bit), settling time constant about 41 ns at mid-string.
 - srlatch: NOR-type (cross-coupled NOR2 state) with direct set/reset drivers, so each output edge is one
-  or two gates after its input.
+  or two gates after its input. The two halves are mirror images in load as in devices: qb, which has no consumer,
+  carries the same 6 fF route estimate as q (Cw_qb = Cw_q; docs/notes/sampler.md, "srlatch balanced").
 - demux12: static transmission-gate master-slave flip-flops (sub-cell demux12_ff) clocked directly by the
   complementary ph0/ph180 pair (no local clock inverters). Stage A captures each d[k] on the phase edge nearest the
   middle of its window (d0 on ph180, d1 and d2 on ph0, d3 on ph180), stage C moves d0..d2 to ph180, so
   the nibble is in the ph180 domain; wclk is ph0 divided by 2 (its edges 1 ns from every nibble change),
   L captures the nibble on wclk falling and W the word on wclk rising. 20 flip-flops in all, drawn as the
   vector instances XA[3:0], XC[2:0], XL[3:0], XW[7:0] and XDIV.
+
+## The vref route counted once
+
+(The srlatch's balance, Cw_qb, with its before and after figures on benches/demux12.sp: docs/notes/sampler.md,
+"srlatch balanced".)
+
+**Vref route.** The route from the ladder along the four samplers was counted twice: 20 fF inside
+cells/vref_ladder.sch (Cw_vref, "~200 um at 0.1 fF/um") and 25 fF at the level above (spice/igmara_rx.sp's Cw_vref,
+"~150 um at 0.15 fF/um"), 45 fF in every bench that holds the cell with the top's route beside it, and in
+fixture/sampler_array.sp's network (Cwl 20 fF and Cw 25 fF). Kept in one place, the level above, where the other
+routes between cells are (Cw_dq, Cw_dqs*, Cw_ckdly): the cell's Cw_vref and the fixture's Cwl are gone, and
+spice/igmara_rx.sp's Cw_vref (25 fF) is the route's one estimate; benches/vref_ladder.sp, model_vref.sp,
+sampler_offset.sp and model_pulse.sp add it beside the cell, as before. Against the 7.2 pF decap this is 0.3 % of the
+node's capacitance.
+
+`signoff sim signoff/igmara.toml vref_ladder --corner tt -j 1` (schematic, 2026-12-21, the machine at a load average
+of 13 to 17): before, the cells of fe0635c (12:36 UTC; it did not finish within the bench's 30 minutes, 1,186 CPU s,
+but printed its DC part first); after, the cells of 7339e9a (12:49 UTC, stopped at 13:10 to run again under the
+longer bound). Their DC parts (the code loop, the four samplers on vref, clocks stopped) are the same to the last
+printed digit: vref code 0 / 28 / 63 31.3043 / 177.391 / 360.003 mV, steps 5.21206 .. 5.22258 mV (mean 5.21744),
+largest deviation from VDDQ x (6 + code) / 115 0.0048 mV, 40.342 uA from VDDQ; a capacitor moves no DC level.
+Run again under the 90-minute bound from 13:10 UTC, both at once (the before run with fe0635c's vref_ladder netlist),
+each had printed its DC part (the same figures again) and was still in its 1100 ns transient after 41 minutes, when
+both were stopped at 13:52 to leave the cores to the model's fit: the kickback and settling figures were not obtained
+before or after this change (at 0.3 % of vref's capacitance they are not expected to move beyond their last digits;
+not checked).
 
 ## Design failures met
 
@@ -104,6 +134,8 @@ row itself). 184 bits a corner prove no error rate; they check the demux's align
    demux12 0.49 ns after their phase edge, most of the 0.6 ns window. Cause: the series-PMOS rise sits
    in the path of every q fall. Fix: direct drivers (r pulls q down through one NMOS, s pulls q up
    through one PMOS gated by an inverted s) with weak NOR feedback devices holding the state: 44/50 ps.
+   (Those 44 / 50 ps were measured in the first cut's own form; benches/demux12.sp, 50 % of s or r to 50 % of q,
+   gives 87.6 / 53.2 ps for the same circuit: docs/notes/sampler.md, "srlatch balanced".)
 2. odt: a resistor instance with the multiplier m = 6 on the kit's resistor subcircuit came out at
    348 ohm in ngspice, the value of one unit: the multiplier was not applied to that subcircuit. Fix:
    each parallel unit is its own instance (now the vector instance R[6:1]; the same holds for the ladder's
@@ -148,6 +180,10 @@ row itself). 184 bits a corner prove no error rate; they check the demux's align
    have a few kohm each, as much as the string's 4 kohm. Fix in the bench (41a9f0d): 500 ns for the full-scale step,
    and each window's final mean must lie within 2 mV of its code's static value, or the bench fails. Not fixed in the
    design: wider tap switches (W 4 instead of 1.0) would bring the ss time constant near 40 ns (see Not done).
+
+11. The vref route was counted twice (20 fF in the cell, 25 fF at the level above, 45 fF in every bench with both).
+   Cause: the cell's estimate was written before the level above existed, and the top added its own. Fix: the route
+   lives at the level above only (spice/igmara_rx.sp's Cw_vref); the cell and the array fixture hold none.
 
 ## Not done / open
 
