@@ -164,7 +164,10 @@ The tests:
 Longer sweeps than CI's, each writing its result under docs/sweeps/ (committed, failures too): `make long-lane`
 (the tt lane with the trained codes and at least 2,000 PRBS7 bits, one ngspice run: 3,988 CPU s for 2,054 bit times at
 c703260, on the schematic sampler, docs/sweeps/long_lane_tt.txt) and
-`make offset-corners JOBS=4` (offset_residual's 20 mismatch samples at ss and at ff; signoff runs them at tt only).
+`make offset-corners JOBS=4` (offset_residual's 20 mismatch samples at ss and at ff; signoff runs them at tt only)
+and `make strobe-corners` (benches strobe_delay and model at tt 95 C, sf and fs, on sweeps/strobe_corners.toml, which
+no signoff run takes: docs/sweeps/strobe_corners.txt, docs/notes/strobe.md "Beyond the signed corners"; on a shared
+machine hold it to two cores with taskset -c).
 
 `make bench BENCH=odt CORNER=tt` runs one bench at one corner; `make signoff` runs `signoff run` on each
 configuration in signoff/; `make model CORNER=tt` runs the model bench alone (fit, training, eye); `make
@@ -198,7 +201,8 @@ prints).
 - `fixture/` bench models (DRAM driver, channel, pads) and the circuits that several decks share (the strobe path
   loaded as in the receiver; the samplers' surroundings: clocks, the vref ladder's Thevenin network, latches), not IP.
 - `benches/` ngspice decks, one a bench (block benches, and the model's characterization decks model_*.sp).
-- `sweeps/` the longer sweeps' scripts (`make long-lane`, `make offset-corners`); their results in `docs/sweeps/`.
+- `sweeps/` the longer sweeps' scripts (`make long-lane`, `make offset-corners`, `make strobe-corners` with its
+  configuration strobe_corners.toml); their results in `docs/sweeps/`.
 - `layout/` the drawn sampler's Magic script, its plot script and a single-sampler bench; `flow/` the OpenROAD flow
   script, its configuration and constraints, and bench `flow` with its report readers.
 - `signoff/` the sign-off configurations (igmara.toml, every row; sampler.toml, the drawn sampler alone), the locked

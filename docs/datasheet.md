@@ -140,6 +140,11 @@ schematics.
 | div4ph | strobe cycles until the four phases are in order after a code change / from any start state | 3 / 2 | 4 / 2 | 2 / 2 | div4ph_codestep (e0f0b52) |
 | clkbuf | edge at the sampler pin 20-80 %, rise / fall, ps | 39.9 / 33.9 | 47.8 / 42.9 | 34.0 / 28.9 | div4ph (c62d511) |
 
+Beyond the three signed corners, `make strobe-corners` at 039e249 (2026-12-21; schematic strobe cells, the model's fit
+on the extracted sampler; docs/sweeps/strobe_corners.txt) ran strobe_delay and the model at tt and 95 C, at sf and at
+fs (25 C): phase_error_ps is 14.9 ps at tt and 95 C (dqs_rx at 51.7 to 51.9 %), 12.2 ps at sf and 2.4 ps at fs;
+docs/notes/strobe.md, "Beyond the signed corners", has the table. These are not signed corners and give no row.
+
 The CI run that the README's table names gives the locked rows of these benches again on the commit that it names
 (sampler_offset with its 20 samples at tt, sampler_dfe, sampler_race at ss, strobe_delay); its figures are in the
 README's table and in "Sign-off rows".
@@ -262,7 +267,8 @@ level across 60 ohm half the time), which the DRAM's driver supplies from its ow
   that follows its own 0, docs/notes/model.md failure 16). The model has no term for it (in the lane it is the bit
   four UI earlier), and 16 of model_taps' 32 thresholds carry it through the bisection's path (up to about 1.4 mV
   at tt and 3.3 mV at ss). The mechanism was not isolated.
-- phase_error_ps is 14.4 ps at ff, set by dqs_rx's own duty cycle (49.6 % at ss to 51.2 % at ff).
+- phase_error_ps is 14.4 ps at ff, set by dqs_rx's own duty cycle (49.6 % at ss to 51.2 % at ff); beyond the signed
+  corners it is 14.9 ps at tt and 95 C, dqs_rx at 51.9 % (make strobe-corners, docs/notes/strobe.md).
 - The vref ladder's full-scale settling at ss is an estimate (about 370 ns); the logic waits 32 clk cycles (256 ns)
   after a delay change, which also returns vref from 63 to 0 (170 ns at ss), and 16 (128 ns) after a one-code step
   (84 ns at ss).

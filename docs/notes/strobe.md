@@ -345,3 +345,67 @@ the ff run, nothing at ss (two of the four runs), with a corner-dependent schedu
 by 2 to 4 ps, above).
 
 No design failures met in this work.
+
+## Beyond the signed corners: tt at 95 C, sf and fs (make strobe-corners)
+The phase spacing error of the strobe path (phase_error_ps) is set by the duty cycle of dqs_rx and the line, which
+moves with temperature and with the skew of nfet against pfet: conditions that the three signed corners (tt 25 C,
+ss 95 C, ff 0 C) do not reach. `make strobe-corners` (sweeps/strobe_corners.sh) runs bench strobe_delay and bench
+model (`python -m lane model`: its own fit from block simulations, the logic's training on it, the eye) at tt and
+95 C, at sf (the kit's slow-nfet, fast-pfet section) and at fs (fast nfet, slow pfet), each at VDD 1.8 V and VDDQ
+0.6 V, through `signoff sim` on sweeps/strobe_corners.toml: signoff/igmara.toml with the two corners sf and fs
+added (it is kept out of signoff/, so that no `signoff run` and no CI run takes it; the locked corners are not
+changed). tt at 95 C is the locked tt corner with `--at temp=95`. sf and fs are at 25 C, so that each of the three
+differs from the signed tt corner in one thing only: the temperature, or the skew (the kit's sf and fs sections
+carry typical resistors and capacitors). The model's fit takes the corners sf and fs by name (model/fit.py
+FIT_CORNERS, model/params.py CORNERS).
+
+Run: `make strobe-corners` at commit 039e249, 2026-12-21, from 12:39 UTC, held to two cores (`taskset -c 6,7`) of
+this 8-core machine, shared with other runs (load 13 to 17), beside `make model-params` on the same two cores. The
+strobe cells (dqs_rx, dly_line, div4ph, clkbuf) are their xschem schematics with estimated wire loads; the
+model's fit simulates the extracted sampler (capacitance only) among schematic cells. Record, with each run's
+command, times, status and printed figures: docs/sweeps/strobe_corners.txt. The three strobe_delay runs ran one
+after another beside the model runs; the model part of the make run was stopped after its tt run (run one after
+another, sf and fs would have ended after the time available), and its sf and fs runs were made beside each other by
+`bash sweeps/strobe_corners.sh --run model sf` and `... --run model fs` (the same command, folder and record), on
+the same commit and cores, from 13:38 UTC; `bash sweeps/strobe_corners.sh --assemble` then wrote the record.
+
+Bench strobe_delay (schematic; all 64 codes, four edges each):
+| condition | step_ps | least_step_ps | range_ps | phase_error_ps (code) | spacings ck0 -> ck90 -> ck180 -> ck270 -> ck0, code 0 / code 63, ps | duty dqs_rx / dly_line out, code 0 and 63 | pin duty (code 0) | delay pad to pin, code 0 / 63, ps | CPU s (wall) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 95 C | 16.5 | 9.2 | 829.3 | **14.9** (62) | 510.8 489.3 510.5 489.5 / 512.8 487.0 513.0 487.2 | 51.70 / 51.35 %, 51.92 / 51.65 % | 50.12 % | 2196.9 / 3026.2 | 803 (1757 s) |
+| sf, 25 C | 16.9 | 9.67 | 868.8 | 12.2 (60) | 507.3 492.7 506.8 493.3 / 509.6 490.2 509.4 490.8 | 50.97 / 50.93 %, 51.15 / 51.24 % | 50.01 % | 2179.4 / 3048.2 | 775 (1207 s) |
+| fs, 25 C | 15.9 | 8.46 | 789.6 | 2.4 (33) | 498.5 501.6 498.5 501.4 / 498.4 501.3 498.8 501.5 | 50.51 / 50.00 %, 50.65 / 50.04 % | 50.21 % | 2179.0 / 2969.3 | 782 (2206 s) |
+
+For the signed corners (docs/datasheet.md, "Block figures"; strobe_delay on the cells of 0231471 and, at ss, with
+the present divider of c62d511): phase_error_ps 7.6 at tt and 14.4 at ff (the divider before c62d511's), 12.07 at ss;
+dqs_rx's duty cycle 50.66 % at tt, 49.61 % at ss, 51.03 % at ff (code 0). So tt at 95 C gives the largest
+phase error of the six conditions on record, 14.9 ps (ff 14.4 ps): the hot receiver's duty cycle is 51.7 to 51.9 %,
+the highest on record, and the line keeps it (51.35 to 51.65 %); the spacings alternate long and short by about 26
+ps at code 63 (ph0 -> ph90 is the line output's high time). sf moves both the same way, less (dqs_rx 51.0 to
+51.2 %, 12.2 ps); fs leaves both within 0.7 % of 50 % (2.4 ps). The error follows dqs_rx's own duty cycle, as at
+the signed corners (the line adds -0.6..+0.1 % to it here). The steps and the range stay near the signed tt
+figures (16.5 / 9.22 / 819.3 ps), within the limits by wide margins: the largest step 16.9 ps (at most 31), the
+least 8.46 ps (monotonic), the smallest range 789.6 ps (at least 500). Supply currents (average over 2 ns): dqs_rx
+1.10 mA at tt 95 C, 0.77 mA at sf, 0.95 mA at fs (0.85 mA at tt 25 C); the line 0.58 to 0.61 mA at code 0 and 1.11
+to 1.16 mA at code 63.
+
+Bench model (its own fit at the condition, the extracted sampler among schematic cells; the eye after DFE at the
+trained codes, worst of the four samplers):
+| condition | eye height, mV | eye width, UI | margin at 1e-12, UI / mV | vertical margin, mV (vref codes) | noise, uV rms | trained codes vref / dly / dfe / trims | DFE h1, mV | fit CPU s | bench CPU s (wall) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 25 C (make model-params at 039e249, the signed corner) | 175.16 | 0.8794 | 0.7387 / 172.61 | 166.96 (12..44) | 181 | 28 / 42 / 2 / 18,18,18,18 | 50.61 | 1791 | 1967 (3473 s) |
+| tt, 95 C | 168.42 | 0.8699 | 0.7293 / 165.13 | 156.52 (12..42) | 234 | 27 / 39 / 2 / 18,18,18,18 | 49.87 | 1719 | 1899 (3538 s) |
+| sf, 25 C | not finished | | | | | | | | |
+| fs, 25 C | not finished | | | | | | | | |
+
+At tt and 95 C the model's eye is 6.7 mV lower and 0.010 UI narrower than at tt and 25 C, its noise estimate (the
+kT/C estimate, at the corner's temperature) 234 against 181 uV rms, and the logic trained vref 27 and delay code 39
+(28 and 42 at 25 C; strobe_delay's code 0 is 2196.9 ps at 95 C against 2165 ps at tt and 25 C in the
+datasheet). The model bench at sf and at fs had not
+finished when this was written (their records in docs/sweeps/strobe_corners.txt show them started, with no end).
+
+Limits of the specification: the delay step (at most 31 ps, held at ss), the range (at least 500 ps, held at ff),
+monotonic steps, the eye height (at least 60 mV) and width (at least 0.4 UI) hold at every condition that finished here; no figure of this sweep breaks a limit of the specification. These are not signed
+corners and give no row: the record stands beside the signed figures, it does not replace them. Not run: strobe_delay
+at tt 25 C on this commit (the datasheet's tt figures are from the cells of 0231471, with the divider before c62d511's),
+sf and fs at 0 C or 95 C, the supplies' +-5 %, the lane (transistors, PRBS) at these conditions.
