@@ -142,8 +142,10 @@ schematics.
 
 Beyond the three signed corners, `make strobe-corners` at 039e249 (2026-12-21; schematic strobe cells, the model's fit
 on the extracted sampler; docs/sweeps/strobe_corners.txt) ran strobe_delay and the model at tt and 95 C, at sf and at
-fs (25 C): phase_error_ps is 14.9 ps at tt and 95 C (dqs_rx at 51.7 to 51.9 %), 12.2 ps at sf and 2.4 ps at fs;
-docs/notes/strobe.md, "Beyond the signed corners", has the table. These are not signed corners and give no row.
+fs (25 C): phase_error_ps is 14.9 ps at tt and 95 C (dqs_rx at 51.7 to 51.9 %), 12.2 ps at sf and 2.4 ps at fs,
+steps and range within their limits at all three; the model's eye at tt and 95 C is 168.4 mV and 0.870 UI, and at sf
+and fs the model's fit failed (the pulse against the DC levels beyond its 3 %), so the eye there was not measured.
+docs/notes/strobe.md, "Beyond the signed corners", has the tables. These are not signed corners and give no row.
 
 The CI run that the README's table names gives the locked rows of these benches again on the commit that it names
 (sampler_offset with its 20 samples at tt, sampler_dfe, sampler_race at ss, strobe_delay); its figures are in the

@@ -360,14 +360,16 @@ carry typical resistors and capacitors). The model's fit takes the corners sf an
 FIT_CORNERS, model/params.py CORNERS).
 
 Run: `make strobe-corners` at commit 039e249, 2026-12-21, from 12:39 UTC, held to two cores (`taskset -c 6,7`) of
-this 8-core machine, shared with other runs (load 13 to 17), beside `make model-params` on the same two cores. The
+this 8-core machine, shared with other runs (load 13 to 21), beside `make model-params` on the same two cores. The
 strobe cells (dqs_rx, dly_line, div4ph, clkbuf) are their xschem schematics with estimated wire loads; the
 model's fit simulates the extracted sampler (capacitance only) among schematic cells. Record, with each run's
 command, times, status and printed figures: docs/sweeps/strobe_corners.txt. The three strobe_delay runs ran one
 after another beside the model runs; the model part of the make run was stopped after its tt run (run one after
 another, sf and fs would have ended after the time available), and its sf and fs runs were made beside each other by
 `bash sweeps/strobe_corners.sh --run model sf` and `... --run model fs` (the same command, folder and record), on
-the same commit and cores, from 13:38 UTC; `bash sweeps/strobe_corners.sh --assemble` then wrote the record.
+the same cores from 13:38 UTC, on the tree of 039e249 with the script's --run and --assemble modes added (committed
+in 68de5a7, which changes nothing else that these runs use); `bash sweeps/strobe_corners.sh --assemble` then wrote
+the record again from the six runs (its last "ended ..., status 1" is the make run's, whose model part was stopped).
 
 Bench strobe_delay (schematic; all 64 codes, four edges each):
 | condition | step_ps | least_step_ps | range_ps | phase_error_ps (code) | spacings ck0 -> ck90 -> ck180 -> ck270 -> ck0, code 0 / code 63, ps | duty dqs_rx / dly_line out, code 0 and 63 | pin duty (code 0) | delay pad to pin, code 0 / 63, ps | CPU s (wall) |
@@ -395,17 +397,31 @@ trained codes, worst of the four samplers):
 |---|---|---|---|---|---|---|---|---|---|
 | tt, 25 C (make model-params at 039e249, the signed corner) | 175.16 | 0.8794 | 0.7387 / 172.61 | 166.96 (12..44) | 181 | 28 / 42 / 2 / 18,18,18,18 | 50.61 | 1791 | 1967 (3473 s) |
 | tt, 95 C | 168.42 | 0.8699 | 0.7293 / 165.13 | 156.52 (12..42) | 234 | 27 / 39 / 2 / 18,18,18,18 | 49.87 | 1719 | 1899 (3538 s) |
-| sf, 25 C | not finished | | | | | | | | |
-| fs, 25 C | not finished | | | | | | | | |
+| sf, 25 C | not measured: the fit failed (below) | | | | | | | | 1277 (1959 s) |
+| fs, 25 C | not measured: the fit failed (below) | | | | | | | | 1294 (1995 s) |
 
 At tt and 95 C the model's eye is 6.7 mV lower and 0.010 UI narrower than at tt and 25 C, its noise estimate (the
 kT/C estimate, at the corner's temperature) 234 against 181 uV rms, and the logic trained vref 27 and delay code 39
 (28 and 42 at 25 C; strobe_delay's code 0 is 2196.9 ps at 95 C against 2165 ps at tt and 25 C in the
-datasheet). The model bench at sf and at fs had not
-finished when this was written (their records in docs/sweeps/strobe_corners.txt show them started, with no end).
+datasheet).
+
+**Failure: the model's fit stops at sf and at fs.** Both runs ended with status 1 after every block run but the race
+deck (model_fit_race was not run, nor the training or the eye): model/fit.py check_far_tail found the pulse out of
+balance with the DC levels, the swing high_v - low_v less every cursor of the single-bit pulse and its far tail
+-14.71 .. -4.18 mV over the UI at sf (swing 350.95 mV, 4.2 %) and -0.31 .. +10.49 mV at fs (swing 341.13 mV,
+3.1 %), beyond the fit's 3 % (PULSE_DC_TOL); at tt and 25 C the same figures are -4.55 .. -0.17 mV
+(model/params/tt.json, pulse_dc_error_min_mv / max_mv). So at the skewed corners the lone 1's response does not add
+up to a long run of 1s: the linear superposition that the peak-distortion model rests on misses the DC level by 3 to
+4 % of the swing, of opposite sign at sf and fs. Likely cause, not isolated: the bench's DRAM driver
+(fixture/dram_drv.sp, N-over-N nfets with pre-drivers of kit devices, simulated at the corner like the receiver)
+is itself skewed, so its rising and falling edges differ and a lone bit's pulse is not the difference of two
+steps. Not run: the model's eye at sf and fs; a fit at these corners needs that cause found first (the tolerance was
+not widened). CPU up to the failure: 1,277 s at sf and 1,294 s at fs.
 
 Limits of the specification: the delay step (at most 31 ps, held at ss), the range (at least 500 ps, held at ff),
-monotonic steps, the eye height (at least 60 mV) and width (at least 0.4 UI) hold at every condition that finished here; no figure of this sweep breaks a limit of the specification. These are not signed
+monotonic steps, the eye height (at least 60 mV) and width (at least 0.4 UI) hold at every condition that gave the figure: strobe_delay at all three, the eye at tt and 95 C (168.4 mV, 0.870
+UI); at sf and fs the eye was not measured (the fit's failure above), so whether it holds there is not known. No
+figure of this sweep breaks a limit of the specification. These are not signed
 corners and give no row: the record stands beside the signed figures, it does not replace them. Not run: strobe_delay
 at tt 25 C on this commit (the datasheet's tt figures are from the cells of 0231471, with the divider before c62d511's),
 sf and fs at 0 C or 95 C, the supplies' +-5 %, the lane (transistors, PRBS) at these conditions.
