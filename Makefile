@@ -69,7 +69,9 @@ offset-corners: venv netlist
 # the strobe path (bench strobe_delay) and the model's eye (bench model, its own fit) at tt 95 C, sf 25 C and fs
 # 25 C, on sweeps/strobe_corners.toml (signoff/igmara.toml and two corners more; kept out of signoff/ so that no
 # signoff run takes it): docs/sweeps/strobe_corners.txt. Up to four ngspice runs at once (a strobe_delay run beside
-# a model fit's three): on a shared machine hold it to two cores with taskset -c (about 8,000 CPU s in all, an estimate)
+# a model fit's three): on a shared machine hold it to two cores with taskset -c. At 039e249: 2,360 CPU s for the
+# three strobe_delay runs, 1,899 for the model at tt 95 C, 1,277 and 1,294 at sf and fs (their fits failed before the
+# race deck, docs/notes/strobe.md); about 8,000 with three whole fits, an estimate
 strobe-corners: venv netlist layout
 	bash sweeps/strobe_corners.sh
 
