@@ -18,7 +18,7 @@ NETLISTS   := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 # installs the same).
 PY_PKGS    := numpy==2.4.6 scipy==1.17.1 matplotlib==3.11.2 pytest==9.2.0 cocotb==2.1.0
 
-.PHONY: all venv netlist test bench model lane signoff clean plots print-py-pkgs long-lane offset-corners layout plot-layout
+.PHONY: all venv netlist test bench model lane signoff clean plots print-py-pkgs long-lane offset-corners layout plot-layout div4ph-codestep
 
 all: netlist
 
@@ -65,6 +65,13 @@ long-lane: venv netlist
 JOBS ?= 4
 offset-corners: venv netlist
 	bash sweeps/offset_corners.sh $(JOBS)
+
+# div4ph_codestep's code change swept over one strobe period (16 or 8 instants) for six code pairs at ss and at ff,
+# then the bench in its usual form at ss and ff (docs/sweeps/div4ph_codestep.txt; about 54 CPU s a point at ss,
+# 160 points), CODESTEP_JOBS ngspice runs at once
+CODESTEP_JOBS ?= 2
+div4ph-codestep: venv netlist
+	bash sweeps/div4ph_codestep.sh $(CODESTEP_JOBS)
 
 # The eye at the sampler input from the tt lane's waveform (after make lane CORNER=tt)
 plots: venv
