@@ -186,14 +186,14 @@ def in_order(pins):
     return all((pins[j] - pins[0]) % 4 == j for j in range(4))
 
 
-def identity(w, tev):
+def identity(w, tev, before=IDENT_BEFORE, after=IDENT_AFTER):
     """The slip after the change at tev in degrees (0, 90, 180, 270; -1 when the phases after it are not in
     order), and the divider-to-pin delays seen before it (s). Raises CaptureError if the phases before the change
     are not four pins in order, or an edge is missing."""
-    ta, pa, da = edge_set(w, tev - IDENT_BEFORE)
+    ta, pa, da = edge_set(w, tev - before)
     if not in_order(pa):
         raise CaptureError(f"before the change at {tev} s the four strobe edges made pins {pa}, not four in order")
-    tb, pb, _ = edge_set(w, tev + IDENT_AFTER)
+    tb, pb, _ = edge_set(w, tev + after)
     n = (tb - ta) / T_STROBE
     if abs(n - round(n)) > 0.1:
         raise CaptureError(f"the strobe edges at {ta} s and {tb} s are not whole strobe cycles apart")

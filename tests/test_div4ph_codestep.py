@@ -135,6 +135,25 @@ def test_planted_180_slip_fails_with_pins_in_order():
     assert any("slipped by 180 degrees" in f for f in fails)
 
 
+@pytest.mark.parametrize("after, cycles", [(6e-9, 12), (7e-9, 13)])
+def test_identity_counts_the_strobe_cycles_between_the_edge_sets(after, cycles):
+    # the edge set after the change 12 or 13 strobe cycles after the one before it (from 10 ns, then 22 or 23 ns):
+    # an odd count moves each phase by 180 degrees, which the phase number takes out
+    w = waves()
+    assert cs.edge_set(w, 15.3 * NS + after)[0] - cs.edge_set(w, 15.3 * NS - 6e-9)[0] == pytest.approx(cycles * NS)
+    assert cs.identity(w, 15.3 * NS, after=after)[0] == 0
+    assert cs.identity(waves(swallow=(22, 23)), 15.3 * NS, after=after)[0] == 180
+    assert cs.identity(waves(swallow=(22,)), 15.3 * NS, after=after)[0] == 270
+
+
+def test_phases_out_of_order_before_the_change_fail():
+    # ck90 and ck270 exchanged throughout: the four strobe edges make pins 0, 3, 2, 1 (or 2, 1, 0, 3)
+    t, v = synth()
+    v["v(ck90)"], v["v(ck270)"] = v["v(ck270)"], v["v(ck90)"]
+    fails = cs.measure_changes(cs.Waves(t, v), {})
+    assert any("identity: before the change" in f and "not four in order" in f for f in fails)
+
+
 def test_planted_90_slip_fails():
     out = {}
     fails = cs.measure_changes(waves(swallow=(22,)), out)
