@@ -66,9 +66,8 @@ JOBS ?= 4
 offset-corners: venv netlist
 	bash sweeps/offset_corners.sh $(JOBS)
 
-# div4ph_codestep's code change swept over one strobe period (16 or 8 instants) for six code pairs at ss and at ff,
-# then the bench in its usual form at ss and ff (docs/sweeps/div4ph_codestep.txt; about 54 CPU s a point at ss,
-# 160 points), CODESTEP_JOBS ngspice runs at once
+# div4ph_codestep's code change swept over one divider period (2 ns: 16 or 8 instants) for six code pairs at ss and
+# at ff (docs/sweeps/div4ph_codestep.txt; 54 CPU s for a point at ss, 160 points), CODESTEP_JOBS ngspice runs at once
 CODESTEP_JOBS ?= 2
 div4ph-codestep: venv netlist
 	bash sweeps/div4ph_codestep.sh $(CODESTEP_JOBS)
