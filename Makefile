@@ -67,7 +67,8 @@ offset-corners: venv netlist
 	bash sweeps/offset_corners.sh $(JOBS)
 
 # div4ph_codestep's code change swept over one divider period (2 ns: 16 or 8 instants) for six code pairs at ss and
-# at ff (docs/sweeps/div4ph_codestep.txt; 54 CPU s for a point at ss, 160 points), CODESTEP_JOBS ngspice runs at once
+# four at ff (docs/sweeps/div4ph_codestep.txt; 128 points, two points about 72 s of wall time at ss on two cores),
+# CODESTEP_JOBS ngspice runs at once; RESUME=1 keeps the commands that finished (sweeps/div4ph_codestep.sh)
 CODESTEP_JOBS ?= 2
 div4ph-codestep: venv netlist
 	bash sweeps/div4ph_codestep.sh $(CODESTEP_JOBS)
