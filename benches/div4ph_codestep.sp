@@ -24,8 +24,8 @@
 *   6 ns, and the long line swallowed the shorter pulses; code 0 passes them.) Written to codestep_ic_sBBBB
 *   (BBBB = q0 q1 q2 q3).
 * sweep = 1 (one point of make div4ph-codestep, parameters set with signoff sim --at): one run as run 1 with a single
-*   code change, codea -> codeb at tchg (default 14 ns; 14..15 ns spans one strobe period), to tchg + 12.5 ns.
-*   Written to codestep_change.txt.
+*   code change, codea -> codeb at tchg (default 14 ns; make div4ph-codestep takes 14..16 ns, one period of the
+*   divider, two of the strobe), to tchg + 12.5 ns. Written to codestep_change.txt.
 * Each file holds the time, v(vdd), the dqs_rx output dqs_ck, the delay line's taps xdly.d4, xdly.d8, xdly.d12, its
 * output ck_dly, div4ph's own clock xdiv.ck, the four clock pins ck0..ck270 (a 5 ps grid), and as constant columns
 * the change instants and codes (tc1..tc3, code0..code3: code0 until tc1, code1 until tc2, and so on; an instant

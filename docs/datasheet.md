@@ -137,7 +137,8 @@ schematics.
 | strobe path | largest / smallest step, ps; range, ps | 16.5 / 9.22; 819.3 | 22.6 / 11.44; 1082.4 | 11.9 / 5.99; 590.2 | strobe_delay (0231471) |
 | strobe path | worst departure of the four pins' spacings from one UI (phase_error_ps), ps | 7.6 | 9.97 (12.07 with this divider) | 14.4 | strobe_delay |
 | div4ph + clkbuf | largest phase-spacing error at the sampler pins, ps | 0.40 | 1.99 | 0.58 | div4ph (c62d511) |
-| div4ph | strobe cycles until the four phases are in order after a code change / from any start state | 3 / 2 | 4 / 2 | 2 / 2 | div4ph_codestep (e0f0b52) |
+| div4ph | strobe cycles until the four phases are in order after a code change / from any start state | 3 / 2 (earlier deck, e0f0b52) | 5 / 3 | 3 / 2 | div4ph_codestep (6caa669; ss, ff: the usual form and make div4ph-codestep, docs/notes/div4ph_clkbuf.md) |
+| div4ph | code changes that leave the phases slipped (180 degrees) | not run | 63 -> 0 at 9 of 16 instants (design failure, open); none after 0 -> 63, 31 -> 32, 32 -> 31, 7 -> 8, 40 -> 41 | none (63 -> 0 and 0 -> 63 at 16 instants, 31 -> 32 and 32 -> 31 at 8) | make div4ph-codestep (cd558d7, 6bf3e85) |
 | clkbuf | edge at the sampler pin 20-80 %, rise / fall, ps | 39.9 / 33.9 | 47.8 / 42.9 | 34.0 / 28.9 | div4ph (c62d511) |
 
 The CI run that the README's table names gives the locked rows of these benches again on the commit that it names

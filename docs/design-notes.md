@@ -50,9 +50,11 @@ Each entry is written out with its figures in the block's record (docs/notes/); 
   dual-rail Johnson ring in 0000 or 1111, which it never left. Fix: each flip-flop's data input is its predecessor
   corrected by the other rail (a NAND into A0/B0, a NOR into A1/B1), so any state reaches the legal ring within two
   clock edges; the gates read each master node and a clean inverted copy of it (reading q cost 7.8 ps of spacing
-  error, reading the master's own complement 48.8 ps). benches/div4ph_codestep.sp shows the code changed 63 to 0, 0 to
-  63 and 63 to 31 while the strobe runs, and every one of the 16 start states, back in order within 4 strobe cycles
-  (div4ph_clkbuf.md).
+  error, reading the master's own complement 48.8 ps). benches/div4ph_codestep.sp shows every one of the 16 start
+  states back in order within 3 strobe cycles, and a code change back in order within 5 (ss); but it now also checks
+  each phase's identity, and the sweep over the instant of the change (make div4ph-codestep) finds that a fall of the
+  code from 63 to 0 at ss leaves the phases slipped by 180 degrees at 9 of 16 instants: the pulses in the line come
+  out compressed to about 290 ps, which the divider does not follow at ss. Open (div4ph_clkbuf.md).
 - **Duty error reached ph90 and ph270 unseen.** dly_line's nfet-only switched loads loaded rising and falling edges
   differently (46.1 % duty at ss, code 63; 29.6 ps of phase error). Fix: transmission-gate switched MIM units, 32
   inverters with at most two units a node; benches/strobe_delay.sp now measures all four clock pins and prints

@@ -80,39 +80,120 @@ with the spacings within 3 ps of a quarter period, 35 % for division alone (the 
 
 ## Self-correction and code changes (benches/div4ph_codestep.sp)
 
-`signoff sim signoff/igmara.toml div4ph_codestep --corner C --out DIR` with the deck as committed together with this section (schematic: the cells of
-c62d511 with the real dqs_rx, dly_line and clkbuf cells, the pads driven by the fixture links). What the deck does and
-how it counts is in its header; in short: the rising edges of the four sampler clock pins in time order, each in order
-when it is the next phase 400..600 ps after the previous one; the recovery is the time until the first edge of the run
-of in-order edges that lasts to the end of the window, in strobe cycles (1 ns) rounded up. A code change counts from
-the change of the code bits; a start from a state (.ic, no reset, code 0, static strobe start) counts from the first
-rising edge of the divider's own clock ck (`ic_recover_cycles_*`) or from the first crossing at its clk pin
-(`ic_recover_pin_cycles_*`). Both include the divider's and clkbuf's delay to the pins (0.4..0.7 ns).
+What the bench does is in the deck's header, and how it counts in benches/div4ph_codestep.py (the bench's post; its
+docstring gives each rule; tests/test_div4ph_codestep.py). The deck writes the waveforms of each run (the dqs_rx
+output, the delay line's taps d4, d8, d12 and output ck_dly, the divider's own clock ck, the four sampler clock pins)
+and the reader prints the figures. In short:
+- Order (as before): the rising edges of the four pins in time order, each in order when it is the next phase
+  400..600 ps after the previous one; the recovery is the time until the first edge of the run of in-order edges
+  that lasts to the end of the window, in strobe cycles (1 ns) rounded up, counted from the change of the code bits
+  (it includes the change of the delay itself and the divider's and clkbuf's delay to the pins, 0.4..0.7 ns);
+  order_breaks counts the edges after the change that came out of turn.
+- Identity (new): four strobe edges at the dqs_rx output 6 ns before the change and four 6 ns after it are each
+  followed through the delay line's taps to the pin edge that they make. Before the change they make ck0, ck90,
+  ck180, ck270 in turn; after it each must make the same pin as the edge a whole number of divider periods earlier
+  made (an odd number of strobe cycles swaps ck0 with ck180 and ck90 with ck270). slip_A_B_deg is 0 when every phase
+  is back at its place, 180 when ck0 now runs where ck180 ran (90 or 270 for a quarter turn), and the bench fails on
+  any slip. The order count cannot see a slip: the phases can be in order, at their spacing, and two steps off.
+- The shortest pulse (high or low) at ck_dly and at the divider's clock ck in the 4.5 ns about the change, and the
+  pulses that do not reach 90 % / 10 % of vdd (none did anywhere below; the short pulses are full swing).
+- A start from a state (.ic, no reset, code 0, static strobe start) counts from the first rising edge of the
+  divider's own clock ck (`ic_recover_cycles_*`) or from the first crossing at its clk pin (`ic_recover_pin_cycles_*`).
 
-| figure | tt | ss | ff |
-|---|---|---|---|
-| recover_63_0_cycles (ns) | 2 (1.59) | 4 (3.71) | 2 (1.15) |
-| recover_0_63_cycles (ns) | 3 (2.28) | 4 (3.06) | 2 (1.68) |
-| recover_63_31_cycles (ns) | 2 (1.56) | 3 (2.69) | 2 (1.13) |
-| order_breaks after 63->0 / 0->63 / 63->31 | 0 / 0 / 0 | 0 / 0 / 1 | 0 / 0 / 0 |
-| recover_cycles_max | 3 | 4 | 2 |
-| ic_recover_cycles_* (16 states), max over the 14 illegal | 2 for every state; max 2 | 2 for every state; max 2 | 1 or 2; max 2 |
-| ic_recover_pin_cycles_*, max over the 14 illegal | 2 for every state; max 2 | 2 or 3; max 3 | 1 or 2; max 2 |
-| run time (load average about 10 on the 8 cores) | 6 min 42 s | 7 min 18 s | 7 min 53 s |
+The earlier table of this section (ss: 4 / 4 / 3 cycles after 63 -> 0 / 0 -> 63 / 63 -> 31, one order break after
+63 -> 31, start states at most 2 cycles) was made before 0231471 (dqs_rx and dly_line drawn by hand, the delay line's
+loads switched for both edges alike) and had no identity check; it no longer matched a run of the present circuit,
+and it is replaced by the two tables below.
 
-Every start state, the 14 illegal ones included, was in the legal ring with correct spacings within two cycles of the
-first clock edge that the ring saw, at all three corners, and the legal starts (0011, 1100) took as long: the figure
-is the measurement's floor (two edges plus the delay to the pins), not the ring's correction. Counted from the first
-crossing at the clk pin, ss needs up to three cycles: the first pulses after the static start are runts that the
-NAND and the clock drivers do not pass as full edges. After a code change the phases were back in order and at their
-spacing within 4 cycles at ss (2 at ff); the time is mostly the change of the delay itself (up to 1.18 ns at ss), which
-compresses or stretches the edges that are in the line at the change. At ss the change 63 -> 31 made one phase come
-out of turn (order_breaks 1: a runt at the divider's clk), and the ring was back in order 2.7 ns after the change,
-without rstb. Recovery after any code change within 4 strobe cycles (at the sampler pins) is the figure to state.
+### The bench's usual form at ss and ff
 
-Negative check: the same deck with the previous divider (the plain ring, netlist of b346f67, its node names in the
-.ic line) started from 0000 and 1111 at tt (a scratch copy of the tt run, ngspice -b, 53 s): no phase edge at all in
-14 ns, and the deck failed ("the phases did not come back in order in every window", quit 1).
+`signoff sim signoff/igmara.toml div4ph_codestep --corner ss,ff -j 2 --out build/div4ph_codestep/usual` at 6caa669
+(the deck and bench entry of this section; schematic: the xschem netlists of dqs_rx, dly_line, div4ph and clkbuf),
+2026-12-21, 12:47:54 to 12:59:53 UTC, both corners at once on the shared machine (load 14 to 18): status 0. Its
+output and both post logs: docs/sweeps/div4ph_codestep_usual.txt. tt was not run.
+
+| figure | ss | ff |
+|---|---|---|
+| recover_63_0_cycles (ns), change at 15.0 ns | 3 (2.93) | 2 (1.36) |
+| recover_0_63_cycles (ns), change at 30.25 ns | 4 (3.70) | 3 (2.09) |
+| recover_63_31_cycles (ns), change at 45.5 ns | 3 (2.88) | 2 (1.59) |
+| order_breaks after 63->0 / 0->63 / 63->31 | 0 / 0 / 0 | 0 / 0 / 0 |
+| slip after 63->0 / 0->63 / 63->31, degrees | 0 / 0 / 0 | 0 / 0 / 0 |
+| shortest pulse at ck_dly after 63->0 / 0->63 / 63->31, ps | 277.4 / 493.7 / 363.8 | 304.7 / 489.5 / 391.0 |
+| recover_cycles_max | 4 | 3 |
+| ic_recover_cycles_* (16 states); max over the 14 illegal | 2 (0100, 0110, 1100, 1110) or 3; max 3 | 1, or 2 (0101, 0111, 1101, 1111); max 2 |
+| ic_recover_pin_cycles_*; max over the 14 illegal | 3 for every state; max 3 | as ic_recover_cycles_*; max 2 |
+| divider-to-pin delay seen by the identity check (ck_dly edge to its pin edge), ps | 660 | 405 |
+| run time | 12 min for the command, both corners at once | |
+
+These three instants pass at both corners, but they are three instants: the sweep below finds that 63 -> 0 at ss
+slips at most instants.
+
+### The code change swept over one divider period (make div4ph-codestep)
+
+`make div4ph-codestep` (sweeps/div4ph_codestep.sh; each point `signoff sim signoff/igmara.toml div4ph_codestep
+--corner C --at sweep=1 --at codea=A --at codeb=B --at tchg=T`, the deck's sweep form: one change A -> B at T, the
+run to T + 12.5 ns, otherwise as the usual form; two ngspice runs at once), 2026-12-21, schematic; the ss commands
+and ff's first two at cd558d7 (13:01:38 to 14:05:29 UTC; that invocation's grid had 160 points and was stopped as it
+began ff 31 -> 32), the rest resumed at 6bf3e85 with RESUME=1 (14:05:35 to 14:15:00 UTC; the same deck, reader and
+bench entry, the grid cut to 128 points so that the sweep ended before 14:30). Output, every point's figures and the
+summary: docs/sweeps/div4ph_codestep.txt. The instants span 2 ns from 14 ns, one period of the divider, because the
+ring's two halves are not alike (NAND corrections on one rail, NOR on the other): a change at 14.0 ns and one at
+15.0 ns meet the same strobe phase and the same pulses in the line, but the ring a half cycle apart, and at ss the
+first slips and the second does not. 16 instants 125 ps apart (63 -> 0, 0 -> 63, 31 -> 32, 32 -> 31), 8 instants 250
+ps apart (7 -> 8 and 40 -> 41 at ss; 31 -> 32 and 32 -> 31 at ff); 7 -> 8 and 40 -> 41 were not run at ff. 128
+points, 9 failed.
+
+
+| corner | change | points | failed | slipped | with order breaks | with ck_dly runts | ck_dly shortest pulse (ps) | most cycles to recover, all points | most cycles, points not slipped | worst point (ns) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ff | 0 -> 63 | 16 | 0 | 0 | 0 | 0 | 489.1 | 3 | 3 | 14.0000 |
+| ff | 31 -> 32 | 8 | 0 | 0 | 0 | 0 | 445.6 | 0 | 0 | 14.0000 |
+| ff | 32 -> 31 | 8 | 0 | 0 | 0 | 0 | 463.6 | 0 | 0 | 14.0000 |
+| ff | 63 -> 0 | 16 | 0 | 0 | 0 | 0 | 304.7 | 2 | 2 | 14.0000 |
+| ss | 0 -> 63 | 16 | 0 | 0 | 0 | 0 | 470.3 | 5 | 5 | 14.5000 |
+| ss | 7 -> 8 | 8 | 0 | 0 | 0 | 0 | 390.7 | 2 | 2 | 14.7500 |
+| ss | 31 -> 32 | 16 | 0 | 0 | 0 | 0 | 414.1 | 4 | 4 | 14.6250 |
+| ss | 32 -> 31 | 16 | 0 | 0 | 0 | 0 | 434.8 | 0 | 0 | 14.0000 |
+| ss | 40 -> 41 | 8 | 0 | 0 | 0 | 0 | 491.6 | 0 | 0 | 14.0000 |
+| ss | 63 -> 0 | 16 | 9 | 9 | 9 | 0 | 277.2 | 4 | 4 | 14.3750 |
+
+"Cycles" is the most strobe cycles to recover the order over the points of that change; the shortest pulse is the
+least over its points (500 ps when nothing in the line is disturbed).
+
+**Failure (design): after 63 -> 0 at ss the phases stay slipped by 180 degrees at 9 of the 16 instants** (14.0,
+14.125, 14.25, 14.375, 15.25, 15.5, 15.625, 15.75 and 15.875 ns). They are back in order within 3 or 4 cycles every
+time, and at 15.25 ns with no order break at all: the order count alone (the earlier deck) would have passed all 16.
+At ff no change slipped or broke the order: after 63 -> 0 the pulses are 305 ps and longer, which the faster divider
+follows, and the phases are back in order within 2 cycles (3 after 0 -> 63).
+Cause (found in the waveforms of the ss points): the code change applies at once to the whole line, so the edges
+that are in it when the code drops from 63 (line delay 2.78 ns at ss, d12 to ck_dly 0.74 ns of it) to 0 (1.69 ns)
+leave it sooner by an amount that grows with how far back they are: the 2.8 ns of strobe in the line come out in
+about 1.7 ns, five or six half periods of 277..296 ps at ck_dly (500 ps x 1.69 / 2.78 = 304 ps) and 281..295 ps at
+the divider's clock ck. At ss the divider's half-period loop does not settle in that time (at ss it divides at 1.35
+GHz, 370 ps half periods, with its spacings 11.5 ps off, and the first version failed at 1.45 GHz, 345 ps: "Figures"
+above and the first version's "Further checks" below), so some flip-flops miss some of those edges; the correction
+gates put the state back into the legal ring, and the ring comes out either where it was or two steps off. Which of
+the two depends on where in its 2 ns cycle the ring is when the short pulses arrive: the slips are the changes at
+15.5..16.375 ns modulo 2 ns (eight instants in a row) and the one at 15.25 ns. A rise of the code stretches the
+pulses (0 -> 63: at least 470 ps at ss) and never slipped; a small fall compresses them little (32 -> 31 at ss: 435
+ps) and did not; 63 -> 31 compresses to 364 ps at ss (the usual form's one instant: no slip). The changes of many
+bits by one code (31 -> 32, 7 -> 8) shorten a pulse by up to 86 / 109 ps at ss (414 / 391 ps; not looked into
+further, the charge of the switched units being the likely cause), with no slip.
+The circuit was not changed here. What would remove it (not done): a divider that follows half periods of 280 ps at
+ss (about a third faster than now), or a rule for the logic that no single code step lowers the delay by more than
+a fifth of the line's delay (the pulses stay above 400 ps), or a new word alignment (or rstb) after every large fall
+of the code. The logic now steps the code by one during its search (rtl/eye_search.sv), but writes larger steps:
+code 0 at the start of a search, the centre d* after code 63 at its end (63 -> d*, a fall of up to 63 codes,
+followed by the word alignment, which takes a 180-degree slip of the phases as another alignment), a restore of
+the saved code after a failed or timed-out training (rtl/reg_block.sv: the saved SLIP is restored too, so a slip
+there is not corrected), and any code written to the DLY register.
+
+Negative check (the earlier deck, which counted in its .control block): the same deck with the previous divider (the
+plain ring, netlist of b346f67, its node names in the .ic line) started from 0000 and 1111 at tt (a scratch copy of
+the tt run, ngspice -b, 53 s): no phase edge at all in 14 ns, and the deck failed ("the phases did not come back in
+order in every window", quit 1).
+
 
 ## The strobe path's rows with this divider (benches/strobe_delay.sp)
 
@@ -195,7 +276,9 @@ outside the drawing's extent: the supply pins sit above each comment block so th
 ## How the figures were made
 
 - benches/div4ph.sp: `signoff sim signoff/igmara.toml div4ph --corner C --out DIR` (C = tt, ss, ff), at c62d511.
-- benches/div4ph_codestep.sp: `signoff sim signoff/igmara.toml div4ph_codestep --corner C --out DIR`.
+- benches/div4ph_codestep.sp: its usual form by `signoff sim signoff/igmara.toml div4ph_codestep --corner ss,ff -j 2
+  --out build/div4ph_codestep/usual` at 6caa669 (docs/sweeps/div4ph_codestep_usual.txt), its sweep by `make
+  div4ph-codestep` at cd558d7 and 6bf3e85 (docs/sweeps/div4ph_codestep.txt); both on 2026-12-21, schematic.
 - benches/strobe_delay.sp: `signoff sim signoff/igmara.toml strobe_delay --corner C --out DIR` (C = ss, ff).
 - The prototype variants (gate placement, sizes, wire loads) were the div4ph bench deck of a signoff run with the
   div4ph subcircuit replaced in its cells file, run with ngspice -b in a scratch folder (not committed).
@@ -213,9 +296,13 @@ outside the drawing's extent: the supply pins sit above each comment block so th
 - rstb is still needed once, to start the phases in a known order relative to the first strobe edge; a wrong ring
   state no longer needs it.
 - The ph90/ph270 dummy load is a top-level item.
-- div4ph_codestep takes 6 min 42 s to 7 min 53 s a corner here (load average about 10): most of it is the 16 .ic
-  transients with the channel fixture in front (224 ns), not the edge counting. Fewer start states (the 14 illegal
-  ones, or one of each class) or shorter .ic windows would shorten it; not done.
+- **The 180-degree slip of the phases after a large fall of the code at ss** (63 -> 0 at 9 of 16 instants:
+  "Self-correction and code changes" above) is a design failure, open: the cell is unchanged, and neither a faster
+  divider nor a rule for the logic's code steps exists yet. signoff/pending lists it (div4ph_codestep_slip).
+- div4ph_codestep in its usual form took 12 minutes for ss and ff at once here (load 14 to 18): most of it is the 16
+  .ic transients with the channel fixture in front (224 ns). A point of the sweep (26 to 28 ns of transient) takes
+  54 CPU s at ss alone, and two at once about 72 s of wall time.
+- tt was not run with the identity check, nor the sweep at tt; 7 -> 8 and 40 -> 41 were not swept at ff.
 
 ## First version (plain ring, no wire loads inside div4ph): figures of benches/div4ph.sp
 
