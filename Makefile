@@ -18,7 +18,7 @@ NETLISTS   := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 # installs the same).
 PY_PKGS    := numpy==2.4.6 scipy==1.17.1 matplotlib==3.11.2 pytest==9.2.0 cocotb==2.1.0
 
-.PHONY: all venv netlist test bench model lane signoff clean plots print-py-pkgs long-lane offset-corners strobe-corners layout plot-layout
+.PHONY: all venv netlist test bench model lane signoff clean plots print-py-pkgs long-lane offset-corners strobe-corners layout plot-layout div4ph-codestep
 
 all: netlist
 
@@ -74,6 +74,13 @@ offset-corners: venv netlist
 # race deck, docs/notes/strobe.md); about 8,000 with three whole fits, an estimate
 strobe-corners: venv netlist layout
 	bash sweeps/strobe_corners.sh
+
+# div4ph_codestep's code change swept over one divider period (2 ns: 16 or 8 instants) for six code pairs at ss and
+# four at ff (docs/sweeps/div4ph_codestep.txt; 128 points, two points about 72 s of wall time at ss on two cores),
+# CODESTEP_JOBS ngspice runs at once; RESUME=1 keeps the commands that finished (sweeps/div4ph_codestep.sh)
+CODESTEP_JOBS ?= 2
+div4ph-codestep: venv netlist
+	bash sweeps/div4ph_codestep.sh $(CODESTEP_JOBS)
 
 # The eye at the sampler input from the tt lane's waveform (after make lane CORNER=tt)
 plots: venv
