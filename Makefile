@@ -38,32 +38,32 @@ $(VENV)/bin/python:
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q --disable-pip-version-check $(PY_PKGS)
 
-test: venv netlist
+test: venv netlist layout
 	$(PY) -m pytest -q tests
 
 # One bench at one corner, while designing: make bench BENCH=odt CORNER=tt
-bench: venv netlist
+bench: venv netlist layout
 	signoff sim signoff/igmara.toml $(BENCH) --corner $(CORNER)
 
 # The model stage at one corner (fit, DFE code, training on the model): make model CORNER=tt. Its progress lines
 # are shown as each stage starts (lane/follow.sh).
-model: venv netlist
+model: venv netlist layout
 	@bash lane/follow.sh model $(CORNER)
 
 # The model stage, then the transistor lane on its codes, at one corner: make lane CORNER=tt. Progress lines as each
 # stage starts; ends with status 0 whenever the lane ran and compared its bits (lane/follow.sh).
-lane: venv netlist
+lane: venv netlist layout
 	@bash lane/follow.sh lane $(CORNER)
 
 # Longer sweeps than CI's, each committing its result file under docs/sweeps/ (failures too):
 # the tt lane with trained codes and at least 2,000 PRBS7 bits (3,988 CPU s measured for 2,054 bit times at c703260, one ngspice run: docs/sweeps/long_lane_tt.txt)
-long-lane: venv netlist
+long-lane: venv netlist layout
 	bash sweeps/long_lane.sh
 
 # the offset residual with 20 fixed-seed mismatch samples at ss and at ff (signoff runs the samples at tt only);
 # about 150 CPU s a sample at tt with the raw offsets (benches/sampler_offset.sp's header), JOBS at once
 JOBS ?= 4
-offset-corners: venv netlist
+offset-corners: venv netlist layout
 	bash sweeps/offset_corners.sh $(JOBS)
 
 # the strobe path (bench strobe_delay) and the model's eye (bench model, its own fit) at tt 95 C, sf 25 C and fs
@@ -86,7 +86,7 @@ div4ph-codestep: venv netlist
 plots: venv
 	$(PY) docs/plots/plot_eye.py
 
-signoff: venv netlist
+signoff: venv netlist layout
 	@for c in $(CONFIGS); do signoff run $$c || exit 1; done
 
 clean:
@@ -130,7 +130,7 @@ print-py-pkgs:
 # the stage finished: its model_stage.json is written last), copied with its generated_by field (command and commit).
 MODEL_RUN := build/signoff/igmara.sim.model
 .PHONY: model-params
-model-params: venv netlist
+model-params: venv netlist layout
 	rm -rf $(MODEL_RUN)
 	signoff sim signoff/igmara.toml model --corner tt
 	@st=$$(find $(MODEL_RUN) -name model_stage.json | head -1); \
