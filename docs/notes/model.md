@@ -628,3 +628,14 @@ other cells schematics; every run simulated), against the clean-clone CI at 65eb
 
 Every corner inside the tolerance stated above. The largest parts of the fit are now benches/model_taps.sp and
 benches/sampler_race.sp's fit form (about 70 % of it).
+
+## model/params/tt.json after the redrawn cells and the route changes
+
+`make model-params` at 515f53b (2026-12-21, 13:52 to 14:19 UTC, three cores of the machine at a load average of about
+16; the cells redrawn with unchanged netlists except srlatch's Cw_qb and vref_ladder's Cw_vref gone, and the dqs_ck
+route in fixture/strobe_path.sp and benches/model_pulse.sp): trained codes vref 28, dly 41, dfe 2, trims 18 18 18 18
+(at 8937640: 28, 42, 2, 18); eye height 173.22 mV at tt (175.16), eye width 0.886 UI, vertical margin 156.52 mV
+(predicted edges 13 .. 43); the fit 1,770 CPU s (taps 693, race 457, trim 260, pulse 177, strobe 104, aperture 59,
+vref 17, pulse_far 2, levels 1) against 1,361 on a quieter machine, the bench 27.1 minutes of wall time and 1,925
+CPU s. The one-code move of the delay is consistent with the route's 8 ps more on the strobe path at tt (half of a
+16 ps step; docs/notes/strobe.md); what lowered the eye by 1.9 mV was not isolated.
