@@ -18,7 +18,7 @@ NETLISTS   := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 # installs the same).
 PY_PKGS    := numpy==2.4.6 scipy==1.17.1 matplotlib==3.11.2 pytest==9.2.0 cocotb==2.1.0
 
-.PHONY: all venv netlist test bench model lane signoff clean plots print-py-pkgs long-lane offset-corners layout plot-layout
+.PHONY: all venv netlist test bench model lane signoff clean plots print-py-pkgs long-lane offset-corners layout plot-layout margin-map
 
 all: netlist
 
@@ -59,6 +59,13 @@ lane: venv netlist
 # the tt lane with trained codes and at least 2,000 PRBS7 bits (3,988 CPU s measured for 2,054 bit times at c703260, one ngspice run: docs/sweeps/long_lane_tt.txt)
 long-lane: venv netlist
 	bash sweeps/long_lane.sh
+
+# the transistor margin map at tt: the model stage, one PRBS run at its trained codes, then the lane's vertical margin
+# search at every fourth delay code across the model's eye at the trained vref and one code beyond each end (centre
+# outwards; MAP_CODES=d,d,... for fewer, KEEP_STAGE=1 to take an earlier `make model CORNER=tt`), 4 runs at once;
+# docs/sweeps/margin_map_tt.txt and .json, docs/plots/margin_map_tt.png (each test 4 runs of 75 to 80 CPU s at tt)
+margin-map: venv netlist layout
+	bash sweeps/margin_map.sh
 
 # the offset residual with 20 fixed-seed mismatch samples at ss and at ff (signoff runs the samples at tt only);
 # about 150 CPU s a sample at tt with the raw offsets (benches/sampler_offset.sp's header), JOBS at once

@@ -16,10 +16,10 @@ from lane.margin import (H_BOUND, H_CORNERS, H_TOL, MARGIN_BOUND, MARGIN_RUNS, M
                          row_edges, run_margin_batch, sampler_phases)
 from lane.prbs import analyse_prbs, read_lane
 from lane.runner import Runner, strip_cells
-from lane.stage import _field, dev_stage, ideal_edges, model_stage
+from lane.stage import _field, dev_stage, ideal_edges, model_stage, record_stage
 
 DEV_FLAGS = ("standin", "codes", "edges", "margin_mv", "aperture_ps", "header", "netlist", "dir", "jobs", "bits",
-             "prbs_only")
+             "prbs_only", "stage_record", "map_codes", "map_bound", "map_out")
 
 
 def progress(msg):
@@ -42,9 +42,24 @@ def parse(argv):
     ap.add_argument("--jobs", type=int, help="development only: most ngspice runs at once")
     ap.add_argument("--bits", type=int, help=f"development only: counted bits of the PRBS run (default {MIN_BITS})")
     ap.add_argument("--prbs-only", action="store_true", help="development only: the PRBS run alone, no margin search")
+    ap.add_argument("--stage-record", help="development only: a model stage's record (model_stage.json) instead of "
+                    "running the stage")
+    ap.add_argument("--map-codes", help="development only: the transistor margin map at these delay codes (d,d,..., "
+                    "run in this order) after the PRBS run, instead of the margin search and the horizontal check")
+    ap.add_argument("--map-bound", type=int, help="development only: most tests a column of the map (default "
+                    "lane.margin_map.MAP_BOUND)")
+    ap.add_argument("--map-out", help="development only: the map's JSON record (default DIR/margin_map.json)")
     a = ap.parse_args(argv)
     if a.bits is not None and a.bits < MIN_BITS:
         ap.error(f"--bits: at least {MIN_BITS}")
+    if a.codes and a.stage_record:
+        ap.error("--codes and --stage-record: one source of codes")
+    if a.map_bound is not None and a.map_bound < 1:
+        ap.error("--map-bound: at least 1")
+    if (a.map_bound is not None or a.map_out) and not a.map_codes:
+        ap.error("--map-bound and --map-out go with --map-codes")
+    if a.map_codes and a.prbs_only:
+        ap.error("--map-codes and --prbs-only: the map needs its margin runs")
     return a
 
 
@@ -107,8 +122,16 @@ def main(argv=None):
                vdd, vddq, vdd2)
     r.margin_log = {}
 
-    # 1. the model stage (or, in a development run, the codes given)
-    if a.codes:
+    # 1. the model stage (or, in a development run, the codes given, or a stage's record)
+    map_codes, map_source = None, None
+    if a.map_codes:
+        from lane.margin_map import parse_codes
+        map_codes = parse_codes(a.map_codes)
+    if a.stage_record:
+        stage, map_source = record_stage(a.stage_record)
+        print(f"note: development run: codes, patterns and map from a model stage's record, not a stage run here: "
+              f"{a.stage_record}; map from {map_source}", file=sys.stderr)
+    elif a.codes:
         stage = dev_stage(a)
         print(f"note: development run: codes from the command line, not from the model stage: {stage['codes']}",
               file=sys.stderr)
@@ -185,6 +208,23 @@ def main(argv=None):
     n_latch = check_latches(t, v, vdd / 2, aperture, res["stream"], res["align"], res["pad_delay"], phases,
                             T_SETTLE - WORD_PERIOD, t[-1] - READ_AFTER, min_bits=len(res["stream"]) - 8)
     print(f"latch_checked_bits = {n_latch}")
+    if map_codes is not None:
+        # development only: the transistor margin map in place of the margin search and the horizontal check
+        from lane.margin_map import MAP_BOUND, run_map
+        if stage.get("params") is None:
+            raise LaneError("--map-codes: the map needs the model's parameters (--stage-record or the model stage)")
+        out = a.map_out or os.path.join(folder, "margin_map.json")
+        rec = run_map(r, stage, res["pad_delay"], aperture, phases, map_codes, jobs, out,
+                      bound=a.map_bound or MAP_BOUND, progress=progress,
+                      map_source=map_source or "the model stage run here")
+        bad = [c["dly"] for c in rec["columns"] if c["error"]]
+        print(f"map_columns = {len(rec['columns'])}")
+        print(f"map_tests = {sum(len(c['tests_log']) for c in rec['columns'])}")
+        print(f"map_cpu_s = {sum(c['cpu_s'] for c in rec['columns']):.0f}")
+        print(f"note: development run: the margin map's record in {out}", file=sys.stderr)
+        if bad:
+            raise LaneError(f"margin map: the runs of delay codes {bad} could not be judged (the record names why)")
+        return 0
     print(f"note: the samplers' latches, read {READ_AFTER * 1e9:.1f} ns after each sampling instant, agree with the "
           f"captured words on all {n_latch} bits of the PRBS run that both hold; each margin test is {MARGIN_RUNS} "
           "runs from the operating point, its decided bit on each sampler in turn, judged at the latches")

@@ -113,3 +113,31 @@ def ideal_margin_mv(stage):
     """The memoryless model's vertical margin at the trained delay (ideal_edges): highest less lowest vref (mV)."""
     _, _, lo_mv, hi_mv = ideal_edges(stage)
     return hi_mv - lo_mv
+
+
+def record_stage(path):
+    """Development only (the margin map, make margin-map): a model stage's record, model_stage.json, in place of
+    running the stage: its codes, edges, worst-case patterns and map, and the model's parameters from the file that
+    its params_path names. Where the record holds no map, the map is the model's race-aware margin map at the
+    trained DFE code and trims from those parameters. Returns (stage, where its map came from). Fails on a missing
+    or malformed record."""
+    import json
+    from model.params import ModelError, load_params
+    try:
+        with open(path) as f:
+            st = json.load(f)
+        params = load_params(st["params_path"])
+    except (OSError, ValueError, KeyError, TypeError, ModelError) as e:
+        raise LaneError(f"model stage record {path}: can't be read ({e!r})") from e
+    st = check_stage(dict(st, params=params))
+    if st.get("map") is not None:
+        source = f"the model stage's record {path}"
+    else:
+        from model.pd_model import LaneModel
+        c = st["codes"]
+        st["map"] = LaneModel(params, race=True).margin_map(c["dfe"], c["trim"]).astype(int).tolist()
+        source = f"the model's parameters {st['params_path']} (the record {path} holds no map)"
+    m = np.asarray(st["map"])
+    if m.shape != (64, 64) or not np.isin(m, (0, 1)).all():
+        raise LaneError(f"model stage record {path}: its map is not 64 x 64 of 0 and 1")
+    return st, source

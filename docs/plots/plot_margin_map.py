@@ -8,11 +8,14 @@ made it.
 With --logic TRAIN.json (the record of the logic's training in the same run folder, train_raw.json) the map drawn is
 the logic's own, as read from its register block (each delay column's longest passing vref run), the model's
 worst-case map outlined over it; with --lane LOG (the lane bench's printed figures of the same run) the transistor
-lane's margin runs are marked at the trained delay (circles pass, crosses fail).
+lane's margin runs are marked at the trained delay (circles pass, crosses fail); with --map MAP.json (the record of
+the transistor margin map, make margin-map: `python -m lane lane --map-codes`) each of its delay columns is drawn
+on the model's map: the transistors' passing vref codes between their two edges as a bar, every tested code (dots
+pass, crosses fail), a closed column's failing codes in red; --run TEXT names the run in the title.
 
 This script generated the committed PNG. Regenerate it after `make lane CORNER=tt` (or a model bench run at tt) with
     .venv/bin/python docs/plots/plot_margin_map.py PARAMS.json MODEL_STAGE.json [out.png] [--logic TRAIN.json]
-        [--lane LOG]
+        [--lane LOG] [--map MAP.json --run TEXT]
 where MODEL_STAGE.json is the stage's model_stage.json in the same run folder as PARAMS.json.
 """
 import json
@@ -44,9 +47,32 @@ def lane_points(log_text):
     return pts
 
 
+def map_columns(rec):
+    """The transistor map's columns from its record: [(delay code, low or None, high or None, closed, [(vref code,
+    passed)])], each tested code once (low and high side tests of one code: it passes only if both did). Fails on a
+    record with no column or a column without its codes."""
+    cols = rec.get("columns") if isinstance(rec, dict) else None
+    if not cols:
+        raise SystemExit("the map's record holds no column")
+    out = []
+    for c in cols:
+        try:
+            d, lo, hi, closed = int(c["dly"]), c["low"], c["high"], bool(c["closed"])
+            pts = {}
+            for side in ("low", "high"):
+                for code, ok in c["tested"].get(side, {}).items() if c.get("tested") else []:
+                    if not isinstance(ok, bool):
+                        raise SystemExit(f"delay code {d}: result {ok!r} of vref code {code} is not a pass or a fail")
+                    pts[int(code)] = pts.get(int(code), True) and ok
+        except (KeyError, TypeError, ValueError) as e:
+            raise SystemExit(f"the map's record: a column without its codes ({e!r})") from e
+        out.append((d, lo, hi, closed, sorted(pts.items())))
+    return sorted(out)
+
+
 def main(argv):
     opts = {}
-    for flag in ("--logic", "--lane"):
+    for flag in ("--logic", "--lane", "--map", "--run"):
         if flag in argv:
             i = argv.index(flag)
             opts[flag] = argv[i + 1]
@@ -89,12 +115,35 @@ def main(argv):
         bad = [v for v, passed in pts.items() if not passed]
         ax.plot([c["dly"] + 1.5] * len(ok), ok, "o", mfc="none", mec="b", ms=6, label="transistor lane: pass")
         ax.plot([c["dly"] + 1.5] * len(bad), bad, "bx", ms=6, label="transistor lane: fail")
+    if "--map" in opts:
+        with open(opts["--map"]) as f:
+            cols = map_columns(json.load(f))
+        first = {"bar": True, "ok": True, "bad": True, "closed": True}
+
+        def lab(k, text):
+            if first[k]:
+                first[k] = False
+                return text
+            return None
+        for d, lo, hi, closed, pts in cols:
+            if lo is not None and hi is not None:
+                ax.plot([d, d], [lo, hi], "-", color="tab:blue", lw=2.5, solid_capstyle="butt",
+                        label=lab("bar", "transistors: passing vref, edge to edge"))
+            for v, ok in pts:
+                if ok:
+                    ax.plot([d], [v], "o", ms=3, color="tab:blue", label=lab("ok", "transistors: tested, pass"))
+                else:
+                    ax.plot([d], [v], "x", ms=4, mew=1.2, color="red" if closed else "tab:orange",
+                            label=lab("closed" if closed else "bad", "transistors: closed column (all fail)" if closed
+                                      else "transistors: tested, fail"))
+        what = "the model's worst-case map (green passes) and the transistor map's columns"
     ax.set_xlabel("strobe delay code")
     ax.set_ylabel("vref code")
     sec = ax.secondary_yaxis("right", functions=(lambda v: np.interp(v, np.arange(64), vref_mv),
                                                  lambda mv: np.interp(mv, vref_mv, np.arange(64))))
     sec.set_ylabel("vref (mV)")
-    ax.set_title(f"Margin map at {p['corner']} (DFE code {c['dfe']}, trims {c['trim']}):\n{what}", fontsize=8)
+    run = f"\n{opts['--run']}" if "--run" in opts else ""
+    ax.set_title(f"Margin map at {p['corner']} (DFE code {c['dfe']}, trims {c['trim']}):\n{what}{run}", fontsize=8)
     ax.legend(fontsize=7, loc="upper right")
     fig.tight_layout()
     fig.savefig(out, dpi=120)
