@@ -43,3 +43,25 @@ def test_layout_pins_grouped_by_bus():
     assert list(g) == ["clk", "dly_code", "trim0"]
     assert g["dly_code"] == [(1.0, 0.0), (2.0, 0.0)] and g["clk"] == [(0.0, 5.0)]
     assert sorted(g["trim0"]) == [(8.0, 3.0), (9.0, 3.0)]      # a bus bit and a pin of the bus's name: one group
+
+
+def test_map_columns_known_answer():
+    """The transistor map's record read for the plot: each column's edges, closed flag and tested codes, a code
+    tested on both sides passing only if both passed, the columns in delay order."""
+    pm = _plot_module()
+    rec = {"columns": [
+        {"dly": 46, "low": 14, "high": 42, "closed": False,
+         "tested": {"low": {"13": False, "14": True}, "high": {"42": True, "43": False}}},
+        {"dly": 26, "low": None, "high": None, "closed": True,
+         "tested": {"low": {"20": False, "28": False}, "high": {"28": True, "36": False}}}]}
+    assert pm.map_columns(rec) == [(26, None, None, True, [(20, False), (28, False), (36, False)]),
+                                   (46, 14, 42, False, [(13, False), (14, True), (42, True), (43, False)])]
+
+
+@pytest.mark.parametrize("rec", [{}, {"columns": []}, [], {"columns": [{"dly": 30}]},
+                                 {"columns": [{"dly": 30, "low": 1, "high": 2, "closed": False,
+                                               "tested": {"low": {"1": "yes"}}}]}])
+def test_map_columns_missing_or_garbled(rec):
+    pm = _plot_module()
+    with pytest.raises(SystemExit):
+        pm.map_columns(rec)
