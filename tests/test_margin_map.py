@@ -182,11 +182,11 @@ def test_run_map_columns_carry_their_delay_code_and_shift(tmp_path, monkeypatch)
 
     monkeypatch.setattr(margin, "run_margin_batch", fake_batch)
     out = str(tmp_path / "map.json")
-    rec = mm.run_map(R(), st, 583e-12, 20e-12, [1e-12] * 4, [42, 46, 38], 4, out)
+    rec = mm.run_map(R(), st, 583e-12, 20e-12, [1e-12] * 4, [42, 34, 38], 4, out)
     assert json.load(open(out)) == json.loads(json.dumps(rec))
     cols = {c["dly"]: c for c in rec["columns"]}
-    assert rec["not_run"] == [] and list(cols) == [42, 46, 38]
-    for d in (42, 46):
+    assert rec["not_run"] == [] and list(cols) == [42, 34, 38]
+    for d in (42, 34):
         c = cols[d]
         lo, hi = margin.passing_run(pmap[:, d], 28)
         assert (c["low"], c["high"]) == (lo + 1, hi - 1) and c["error"] is None and not c["closed"]
@@ -195,9 +195,9 @@ def test_run_map_columns_carry_their_delay_code_and_shift(tmp_path, monkeypatch)
         assert (c["model_low"], c["model_high"]) == (lo, hi)
         assert c["model_low_mv"] == pytest.approx(p["vref_v"][lo] * 1e3)
         assert c["cpu_s"] == 300.0 * len(c["tests_log"])
-    assert {d for d, _ in seen} == {42, 46}
-    # column 46 starts from the model's edges moved by column 42's error (one code inward each): 2 tests an edge
-    assert cols[46]["error_from_dly"] == 42 and len(cols[46]["tests_log"]) == 4
+    assert {d for d, _ in seen} == {42, 34}
+    # column 34 starts from the model's edges moved by column 42's error (one code inward each): 2 tests an edge
+    assert cols[34]["error_from_dly"] == 42 and len(cols[34]["tests_log"]) == 4
     assert cols[38]["error"] and cols[38]["low"] is None and not cols[38]["closed"]
 
 
