@@ -62,7 +62,7 @@ long-lane: venv netlist
 
 # the transistor margin map at tt: the model stage, one PRBS run at its trained codes, then the lane's vertical margin
 # search at every fourth delay code across the model's eye at the trained vref and one code beyond each end (centre
-# outwards; MAP_CODES=d,d,... for fewer, KEEP_STAGE=1 to take an earlier `make model CORNER=tt`), 4 runs at once;
+# outwards; MAP_CODES=d,d,... for fewer, MAP_TESTS=n most tests in all, KEEP_STAGE=1 to take an earlier `make model CORNER=tt`), 4 runs at once;
 # docs/sweeps/margin_map_tt.txt and .json, docs/plots/margin_map_tt.png (each test 4 runs of 75 to 80 CPU s at tt)
 margin-map: venv netlist layout
 	bash sweeps/margin_map.sh

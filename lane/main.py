@@ -19,7 +19,8 @@ from lane.runner import Runner, strip_cells
 from lane.stage import _field, dev_stage, ideal_edges, model_stage, record_stage
 
 DEV_FLAGS = ("standin", "codes", "edges", "margin_mv", "aperture_ps", "header", "netlist", "dir", "jobs", "bits",
-             "prbs_only", "stage_record", "map_codes", "map_bound", "map_out")
+             "prbs_only", "stage_record", "map_codes", "map_bound", "map_out",
+             "map_tests")
 
 
 def progress(msg):
@@ -49,6 +50,8 @@ def parse(argv):
     ap.add_argument("--map-bound", type=int, help="development only: most tests a column of the map (default "
                     "lane.margin_map.MAP_BOUND)")
     ap.add_argument("--map-out", help="development only: the map's JSON record (default DIR/margin_map.json)")
+    ap.add_argument("--map-tests", type=int, help="development only: most tests of the whole map (a column is started "
+                    "only while its bound fits)")
     a = ap.parse_args(argv)
     if a.bits is not None and a.bits < MIN_BITS:
         ap.error(f"--bits: at least {MIN_BITS}")
@@ -56,8 +59,10 @@ def parse(argv):
         ap.error("--codes and --stage-record: one source of codes")
     if a.map_bound is not None and a.map_bound < 1:
         ap.error("--map-bound: at least 1")
-    if (a.map_bound is not None or a.map_out) and not a.map_codes:
-        ap.error("--map-bound and --map-out go with --map-codes")
+    if a.map_tests is not None and a.map_tests < 1:
+        ap.error("--map-tests: at least 1")
+    if (a.map_bound is not None or a.map_out or a.map_tests is not None) and not a.map_codes:
+        ap.error("--map-bound, --map-out and --map-tests go with --map-codes")
     if a.map_codes and a.prbs_only:
         ap.error("--map-codes and --prbs-only: the map needs its margin runs")
     return a
@@ -216,9 +221,10 @@ def main(argv=None):
         out = a.map_out or os.path.join(folder, "margin_map.json")
         rec = run_map(r, stage, res["pad_delay"], aperture, phases, map_codes, jobs, out,
                       bound=a.map_bound or MAP_BOUND, progress=progress,
-                      map_source=map_source or "the model stage run here")
+                      map_source=map_source or "the model stage run here", total=a.map_tests)
         bad = [c["dly"] for c in rec["columns"] if c["error"]]
         print(f"map_columns = {len(rec['columns'])}")
+        print(f"map_columns_not_run = {len(rec['not_run'])}")
         print(f"map_tests = {sum(len(c['tests_log']) for c in rec['columns'])}")
         print(f"map_cpu_s = {sum(c['cpu_s'] for c in rec['columns']):.0f}")
         print(f"note: development run: the margin map's record in {out}", file=sys.stderr)

@@ -167,14 +167,16 @@ def _write(path, record):
 
 
 def run_map(r, stage, delay, aperture, phases, dly_codes, jobs, out_path, bound=MAP_BOUND, progress=None,
-            map_source="the model stage's record"):
+            map_source="the model stage's record", total=None):
     """The transistor map at the delay codes dly_codes, in their order, after the PRBS run (its pad delay `delay`
     and sampling phases `phases`, its samplers' aperture): each column searched by search_column, its tests made by
     run_margin_batch with the column's delay code, its model's worst-case patterns and its strobe timing moved by
     delay_shift (judged within H_TOL). Each test's result is printed as it is judged, each column's as it ends,
     and the record (JSON) is rewritten at out_path after every column, with the columns not run yet listed. A
     column whose runs fail to be judged (a LaneError or a reading error) is recorded with its error and the map
-    goes on. Returns the record."""
+    goes on. total, when given, is the most tests of the whole map (a count): a column is started only while the
+    tests spent leave room for its bound, and the columns not started stay in the record's not_run. Returns the
+    record."""
     from lane import capture as cap
     from lane.margin import H_TOL, MARGIN_RUNS, delay_shift, run_margin_batch
     from lane.stage import _field
@@ -191,9 +193,15 @@ def run_map(r, stage, delay, aperture, phases, dly_codes, jobs, out_path, bound=
                   codes=codes, map_source=map_source, params_path=stage.get("params_path"), bound=bound,
                   runs_a_test=MARGIN_RUNS, jobs=jobs, pad_delay_ps=delay * 1e12,
                   phases_ps=[x * 1e12 for x in phases], aperture_ps=aperture * 1e12, order=list(dly_codes),
-                  columns=[], not_run=list(dly_codes))
+                  total_tests=total, columns=[], not_run=list(dly_codes), stopped=None)
     _write(out_path, record)
+    spent = 0
     for d in dly_codes:
+        if total is not None and spent + bound > total:
+            record["stopped"] = (f"{spent} tests spent of the map's {total}: delay codes {record['not_run']} not run "
+                                 f"(each column may take {bound})")
+            print(f"note: margin map: {record['stopped']}", flush=True)
+            break
         mguess, _, mrun, g_d = column_guesses(pmap, codes["vref"], d, codes["dly"])
         guesses, centre, err_d = informed_guesses(mguess, record["columns"], d, codes["dly"], codes["vref"])
         wp, wp_d = column_patterns(model, codes["vref"], d, codes["dfe"], codes["trim"], codes["dly"])
@@ -235,6 +243,7 @@ def run_map(r, stage, delay, aperture, phases, dly_codes, jobs, out_path, bound=
                                  vref_mv=m["vref_v"] * 1e3, cpu_s=m["cpu_s"], samplers=m["samplers"])
                             for (s, c), m in sorted(log.items())]
         col["cpu_s"] = sum(m["cpu_s"] for m in log.values())
+        spent += len(log)
         for side in ("low", "high"):
             c = col.get(side)
             col[f"{side}_mv"] = log[(side, c)]["vref_v"] * 1e3 if c is not None else None

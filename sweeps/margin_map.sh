@@ -10,7 +10,8 @@
 #  3. python -m lane lane --stage-record (development flags) on copies of that header and netlist in build/margin_map:
 #     one PRBS run at the trained codes (the pad delay and sampling phases), then at each delay code of the grid the
 #     lane's vertical margin search (lane/margin.py margin_search, run_margin_batch) at that delay code, each test 4
-#     runs, at most MAP_BOUND tests a column (default lane.margin_map.MAP_BOUND), 4 ngspice runs at once;
+#     runs, at most MAP_BOUND tests a column (default lane.margin_map.MAP_BOUND), 4 ngspice runs at once; MAP_TESTS,
+#     when set, the most tests of the whole map (a count: a column starts only while its bound fits);
 #  4. docs/plots/plot_margin_map.py draws the columns on the model's map: docs/plots/margin_map_tt.png.
 # The output, with the command, the commit and the start and end times, goes to docs/sweeps/margin_map_tt.txt and the
 # map's record to docs/sweeps/margin_map_tt.json (both committed, whatever the result); the status is the lane's.
@@ -46,6 +47,7 @@ P
 )
 bound=()
 [ -n "${MAP_BOUND:-}" ] && bound=(--map-bound "$MAP_BOUND")
+[ -n "${MAP_TESTS:-}" ] && bound+=(--map-tests "$MAP_TESTS")
 cmd=(.venv/bin/python -m lane lane --stage-record "$dir/model_stage.json" --map-codes "$grid" "${bound[@]}"
      --map-out "$dir/margin_map.json" --jobs "$jobs" --header "$dir/header.spice" --netlist "$dir/cells.spice"
      --dir "$dir")

@@ -199,6 +199,11 @@ def test_run_map_columns_carry_their_delay_code_and_shift(tmp_path, monkeypatch)
     # column 34 starts from the model's edges moved by column 42's error (one code inward each): 2 tests an edge
     assert cols[34]["error_from_dly"] == 42 and len(cols[34]["tests_log"]) == 4
     assert cols[38]["error"] and cols[38]["low"] is None and not cols[38]["closed"]
+    # a budget of tests for the whole map (a count): a column starts only while its bound fits
+    seen.clear()
+    rec = mm.run_map(R(), st, 583e-12, 20e-12, [1e-12] * 4, [42, 34, 38], 4, out, bound=8, total=11)
+    assert [c["dly"] for c in rec["columns"]] == [42] and rec["not_run"] == [34, 38] and rec["stopped"]
+    assert json.load(open(out))["not_run"] == [34, 38]
 
 
 def test_stage_record_read_and_checked(tmp_path):
@@ -222,7 +227,8 @@ def test_stage_record_read_and_checked(tmp_path):
 
 @pytest.mark.parametrize("flags", [["--stage-record", "x.json"], ["--map-codes", "42"], ["--map-codes", "42",
                                                                                            "--map-bound", "8"],
-                                   ["--map-codes", "42", "--map-out", "m.json"]])
+                                   ["--map-codes", "42", "--map-out", "m.json"],
+                                   ["--map-codes", "42", "--map-tests", "40"]])
 def test_map_flags_refused_under_signoff(tmp_path, flags):
     h = tmp_path / "h.spice"
     h.write_text("* empty\n")
