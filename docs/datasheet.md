@@ -321,12 +321,12 @@ cells in a 455.975 um square block; the CI run's figures are in the README's tab
   named at the edge it lies on (`make plot-logic-layout`: docs/plots/plot_layout.py renders the GDS with KLayout,
   docs/plots/plot_layout_annotate.py draws the rest). The committed PNG is from a flow/run.sh run of the rtl/ and
   flow/ of b8d0f43 (2026-12-21 09:04 UTC, a development clone on two cores; the routed logic).
-- docs/plots/margin_map_tt.png: the margin map (Shmoo) at tt that the logic wrote on the model (its register
-  read-out: each delay column's longest passing vref run), the model's worst-case map outlined, the trained centre
-  and the model's predicted edges marked, and the transistor lane's margin runs at the trained delay (passing and
-  failing vref codes of its margin tests) drawn on it (docs/plots/plot_margin_map.py, from bench lane at tt of the
-  CI run at 4b9eeb7, the training's record taken from the stage's train_raw.json; model of the extracted sampler,
-  logic, and the lane on the extracted sampler).
+- docs/plots/margin_map_tt.png: the transistor margin map at tt (`make margin-map`, sweeps/margin_map.sh; its
+  table and run in docs/notes/lane.md, "Transistor margin map"): the model's worst-case map (race-aware, at the
+  trained DFE code and trims, from the model stage's record of that run) with the trained centre and the model's
+  predicted edges marked, and at each delay column of the coarse grid that was run the transistors' passing vref
+  codes between their two edges, every tested code (pass, fail) and the closed columns (docs/plots/plot_margin_map.py
+  --map; the lane on the extracted sampler, the other cells schematics).
 - docs/plots/training_tt.png: the logic's training trace on the model at tt, vref and delay codes against the clk
   cycle (docs/plots/plot_training.py, the same run's training record; logic on the model).
 - docs/plots/bathtub_tt.png: the model's bathtub at the trained codes, an estimate with the stated noise and jitter

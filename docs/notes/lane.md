@@ -529,6 +529,77 @@ here), and the bound 14 runs. With the model's far tail charged and
 its edges where the transistors' lie, a corner is 6 runs of about 1,100 to 1,300 CPU s (about 2 CPU hours, against
 6 to 10 runs of 290 CPU s, 0.5 to 0.8 CPU hours, before), plus the horizontal check's 4 to 8.
 
+## Transistor margin map
+
+`make margin-map` (sweeps/margin_map.sh, lane/margin_map.py) maps the transistors' vertical eye at tt on a coarse
+grid of delay codes: at each code of the grid, the lane's own vertical margin search (margin_search, its tests made
+by run_margin_batch, four runs from the operating point judged at the samplers' latches) finds the lowest and the
+highest passing vref code with the strobe delay at that code. A column's runs carry the column's delay code; each
+decision is judged by the PRBS run's pad delay and sampling phases moved by the model's delay difference between the
+column's code and the trained one (delay_shift on the fitted strobe_delay_s, within H_TOL 100 ps, as the horizontal
+check's runs are judged), and each edge holds the model's worst-case pattern at that delay ("lower" for the low
+edge, "upper" for the high one, LaneModel.worst_patterns at the trained vref; a column that passes nothing on the
+model takes those of the nearest code towards the trained delay that passes). The grid is every fourth code from
+the trained delay code across the model's passing delay codes at the trained vref (its map's row), and one code
+beyond each end, run from the trained code outwards (`map_grid`). A column's search starts at the model's edges at
+its delay code moved by the transistors' error (transistor less model code) at the nearest column already measured
+on the same side of the trained delay (`informed_guesses`); its rounds are one test an edge (`MAP_ROUND_TESTS` 2:
+a test is four runs, as many as run at once, so no round waits on a test that the edge's last result makes
+needless), at most `MAP_BOUND` 8 tests a column, and a column whose tests all fail is a closed column.
+`MAP_TESTS`, when set, is the most tests of the whole map (a count: a column starts only while its bound fits).
+The entry point is a development one (`python -m lane lane --stage-record ... --map-codes ...`, with `--map-bound`,
+`--map-tests`, `--map-out`), refused under signoff like the other development flags; the signed lane bench runs
+none of it (its vertical search at the trained delay and its horizontal check are as before).
+
+Run: `KEEP_STAGE=1 MAP_TESTS=40 make margin-map` at commit 976445d, 2026-12-21, from 13:00:57 UTC, in a development
+clone on this 8-core machine shared with other jobs (load average 14 to 21 throughout), 4 ngspice runs at once. The
+model stage is that of `bash lane/follow.sh model tt` in the same clone just before (12:36 to 13:00 UTC, the tree of
+fe0635c, whose model stage code the commit does not change: its own fit, 1,598 CPU s); the codes and the
+model's map come from that stage's record (model_stage.json, the race-aware map at the trained DFE code and trims;
+not model/params/tt.json), the model's millivolts from its fitted ladder (vref_v). Transistors: the lane with the
+extracted sampler (Magic, capacitance only) among schematic other cells (estimated wire loads). Trained codes vref
+28, delay 42, DFE 2, trims 18 x 4; the model passes delay codes 25..56 at vref code 28, so the grid is 42, 38, 46,
+34, 50, 30, 54, 57, 26, 24 in that order. The PRBS run: 0 errors in 264 bits (a short run: no low error rate
+proved), 264 latch decisions equal to the words, pad delay 584 ps, 1,146 CPU s (3.70 CPU s a bit time). Output:
+docs/sweeps/margin_map_tt.txt, the record docs/sweeps/margin_map_tt.json, the plot docs/plots/margin_map_tt.png.
+
+| delay code (strobe shift) | transistors low .. high (codes) | transistors low / high (mV) | model low .. high (codes) | model low / high (mV) | model less transistors, low / high (mV) | tests (CPU s) | codes tested (+ pass, - fail) |
+|---|---|---|---|---|---|---|---|
+| 34 (-114.1 ps) | 19 .. 36 | 131.02 / 219.39 | 18 .. 39 | 125.22 / 234.78 | -5.80 / +15.39 | 4 (1,462) | low: 18- 19+; high: 36+ 37- |
+| 38 (-56.4 ps) | 16 .. 40 | 115.39 / 240.25 | 15 .. 43 | 109.56 / 255.65 | -5.82 / +15.40 | 5 (1,786) | low: 15- 16+; high: 40+ 41- 42- |
+| 42 (+0.0 ps) | 13 .. 43 | 99.74 / 255.91 | 12 .. 44 | 93.91 / 260.87 | -5.83 / +4.95 | 4 (1,436) | low: 12- 13+; high: 43+ 44- |
+| 46 (+58.5 ps) | 11 .. 43 | 89.30 / 255.90 | 10 .. 44 | 83.48 / 260.87 | -5.83 / +4.96 | 4 (1,510) | low: 10- 11+; high: 43+ 44- |
+| 50 (+114.0 ps) | 9 .. 43 | 78.87 / 255.89 | 10 .. 43 | 83.48 / 255.65 | +4.61 / -0.24 | 7 (2,512) | low: 8- 9+ 10+ 11+; high: 42+ 43+ 44- |
+| 30, 54, 57, 26, 24 | not run | | 21 .. 35 at 30, 19 .. 35 at 54; 57 and 24 pass nothing, 26 .. 29 at 26 | | | | |
+
+Each test judged 18 bits (the core's and the far tail's bits before it, 4 runs); a test is 342 to 397 CPU s (86 to
+99 CPU s a run at this load), and with each run at about 40 % of a core beside the other jobs about 3.5 minutes of
+wall time, twice the 75 to 80 s a run of a quiet machine. 24 tests in 5 columns, 8,706 CPU s of margin runs
+(9,860 CPU s in all with the PRBS run, 5,416 s of wall time). At that rate the whole grid (about 60 tests) could not
+end by 14:40 UTC: the columns ran from the trained code outwards, and the lane was stopped by hand at 14:31 UTC at
+the column boundary after delay code 50 (the 4 runs of delay code 30's first round killed). **Not run: delay codes
+30, 54, 57, 26 and 24**, the grid's outer columns and the two beyond the model's eye; MAP_TESTS=40 did not bind.
+
+What it shows against the model (five columns, 34 to 50, of the ten):
+
+- At the trained delay (42) the map gives what the signed lane's vertical search gave in the clean-clone CI at
+  4b9eeb7: 13..43 (99.74 to 255.91 mV) against the model's 12..44, each model edge one code outside.
+- The low edge lies one code inside the model's at 34, 38, 42 and 46 (the model 5.8 mV low at each), and one code
+  outside it at 50 (code 9 passes where the model's lowest is 10; the model 4.61 mV high there).
+- The high edge lies one code inside the model's at 42 and 46 (the model 5 mV high), at the model's at 50, and
+  three codes inside it at 38 and 34 (40 against 43, 36 against 39: the model 15.4 mV high). On the early side of
+  the trained delay the transistors' eye closes from the top faster than the model's: 124.86 mV at 38 and 88.38 mV at
+  34 against the model's 146.09 and 109.57 mV, while on the late side each edge stays within one code of the
+  model's (166.60 mV at 46 and 177.02 mV at 50, against 177.39 and 172.17 mV).
+- This is the same lean as the horizontal check's at tt in that CI run (at vref code 28 delay codes 25 to 28 fail
+  on transistors where the model passes from 25, and 55 to 58 pass where the model's run ends at 56): the
+  transistors' eye sits later in delay than the model's. The columns that would show where it closes (26 and 30 on
+  the early side, 54 and 57 on the late side, 24 beyond) were not run, so the map does not yet say how many codes
+  late, nor whether the early-side closure is the high edge alone; what is read here past 34 and 50 is not a
+  measurement. Each edge is a 4-run test of 18 judged bits: it proves no low error rate.
+- A next run that must reach the ends can take them first (MAP_CODES=26,30,54,57,24 ...), at about 8 tests a column
+  (an edge several codes off the model's walks one code a test).
+
 ## Design failures met
 
 - **A test that passed or failed by the order its threads ended** (tests/test_lane.py
