@@ -1,7 +1,7 @@
 * div4ph_codestep bench: the strobe path with the delay code changed while the strobe runs, and the divider started from every state
 * Needs cells dqs_rx, dly_line, div4ph and clkbuf (the netlists xschem writes), after the kit models, .temp and the
 * corner's vdd and vddq parameters, as a signoff run prepends them. The figures are printed by
-* benches/div4ph_codestep.py (the bench's post), from the waveforms that this deck writes.
+* posts/div4ph_codestep.py (the bench's post), from the waveforms that this deck writes.
 *
 * Chain, stimulus and loads as benches/strobe_delay.sp (see there): the DQS pads driven by two fixture links
 * (fixture/dq_link.sp) from 1 GHz CMOS clocks through 50 ohm, 60 ohm terminations and the 8 fF pad routes, then
@@ -31,7 +31,7 @@
 * the change instants and codes (tc1..tc3, code0..code3: code0 until tc1, code1 until tc2, and so on; an instant
 * after the end is no change) and icrun.
 *
-* Measurement (benches/div4ph_codestep.py; its docstring gives each rule): after each code change, the order walk of
+* Measurement (posts/div4ph_codestep.py; its docstring gives each rule): after each code change, the order walk of
 * the four pins' rising edges (recovery in strobe cycles, order breaks), the identity of each phase against the
 * phases before the change (each strobe edge followed through the delay line's taps to the pin edge it makes: a
 * phase slipped by 90, 180 or 270 degrees fails), and the shortest pulse at the divider's input; after each start

@@ -13,7 +13,7 @@
 #       (7 -> 8 and 40 -> 41 are not run at ff).
 # Each command's output (signoff's, with the command, the commit and the start and end times and status) goes to
 # build/div4ph_codestep/C_A_B.log; docs/sweeps/div4ph_codestep.txt (committed, whatever the result) gets them all in
-# order, then the summary of every point (benches/div4ph_codestep.py --summary: cycles to recover, order breaks,
+# order, then the summary of every point (posts/div4ph_codestep.py --summary: cycles to recover, order breaks,
 # slip, the shortest pulse at the divider's input, the worst). The status is 1 if any point failed.
 # RESUME=1 keeps the commands whose log ends with its "# ended" line (and their folders) and runs the others.
 set -uo pipefail
@@ -54,8 +54,8 @@ done
     cat "$top/${c}_${a}_${b}.log" 2>/dev/null || echo "# ${c} ${a} -> ${b}: not run"
   done
   echo
-  echo "# summary of the sweep's points (.venv/bin/python benches/div4ph_codestep.py --summary over the point folders)"
-  .venv/bin/python benches/div4ph_codestep.py --summary $(ls -d "$top"/*_*_*/spec/div4ph_codestep/*/ 2>/dev/null)
+  echo "# summary of the sweep's points (.venv/bin/python posts/div4ph_codestep.py --summary over the point folders)"
+  .venv/bin/python posts/div4ph_codestep.py --summary $(ls -d "$top"/*_*_*/spec/div4ph_codestep/*/ 2>/dev/null)
   rc=$?
   echo "# summary status $rc"
   [ "$rc" = 0 ] || status=1

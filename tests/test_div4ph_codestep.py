@@ -1,4 +1,4 @@
-"""Tests of bench div4ph_codestep's reader (benches/div4ph_codestep.py) on synthetic waveforms with known answers.
+"""Tests of bench div4ph_codestep's reader (posts/div4ph_codestep.py) on synthetic waveforms with known answers.
 
 The synthetic strobe path: dqs_ck rises at whole ns from 1 ns (falls half a ns later); each of its edges reaches the
 taps d4, d8, d12 (inverted) and ck_dly after a quarter, half, three quarters and the whole of the line's delay (the
@@ -14,7 +14,7 @@ import numpy as np
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-_spec = importlib.util.spec_from_file_location("div4ph_codestep", os.path.join(ROOT, "benches", "div4ph_codestep.py"))
+_spec = importlib.util.spec_from_file_location("div4ph_codestep", os.path.join(ROOT, "posts", "div4ph_codestep.py"))
 cs = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(cs)
 

@@ -1,9 +1,9 @@
 """The figures of bench div4ph_codestep, from the waveforms that benches/div4ph_codestep.sp writes.
 
 Run as the bench's post (signoff runs it in the project's root with SIGNOFF_DIR set to the run's folder), or by hand:
-`python benches/div4ph_codestep.py FOLDER`. It prints "name = number" lines and exits 1 after printing what it
+`python posts/div4ph_codestep.py FOLDER`. It prints "name = number" lines and exits 1 after printing what it
 could if any window fails (the phases not back in order at the end, a phase slipped, an edge not found). The
-sweep's summary (make div4ph-codestep) is `python benches/div4ph_codestep.py --summary FOLDER...`.
+sweep's summary (make div4ph-codestep) is `python posts/div4ph_codestep.py --summary FOLDER...`.
 
 Files (ngspice wrdata, one header line): codestep_change.txt (the run with the code changes) and, for the bench's
 usual form, codestep_ic_sBBBB for the 16 starts from a state (BBBB = q0 q1 q2 q3). Columns: time, v(vdd),

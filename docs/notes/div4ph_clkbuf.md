@@ -80,8 +80,9 @@ with the spacings within 3 ps of a quarter period, 35 % for division alone (the 
 
 ## Self-correction and code changes (benches/div4ph_codestep.sp)
 
-What the bench does is in the deck's header, and how it counts in benches/div4ph_codestep.py (the bench's post; its
-docstring gives each rule; tests/test_div4ph_codestep.py). The deck writes the waveforms of each run (the dqs_rx
+What the bench does is in the deck's header, and how it counts in posts/div4ph_codestep.py (the bench's post; its
+docstring gives each rule; tests/test_div4ph_codestep.py; it was benches/div4ph_codestep.py when the sweep's records in
+docs/sweeps/ were made, and moved to posts/ unchanged, since benches/ holds decks only). The deck writes the waveforms of each run (the dqs_rx
 output, the delay line's taps d4, d8, d12 and output ck_dly, the divider's own clock ck, the four sampler clock pins)
 and the reader prints the figures. In short:
 - Order (as before): the rising edges of the four pins in time order, each in order when it is the next phase
