@@ -18,7 +18,7 @@ NETLISTS   := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 # installs the same).
 PY_PKGS    := numpy==2.4.6 scipy==1.17.1 matplotlib==3.11.2 pytest==9.2.0 cocotb==2.1.0
 
-.PHONY: all venv netlist test bench model lane signoff clean plots print-py-pkgs long-lane offset-corners strobe-corners layout plot-layout
+.PHONY: all venv netlist test bench model lane signoff clean plots print-py-pkgs long-lane offset-corners strobe-corners layout plot-layout div4ph-codestep margin-map
 
 all: netlist
 
@@ -38,46 +38,62 @@ $(VENV)/bin/python:
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q --disable-pip-version-check $(PY_PKGS)
 
-test: venv netlist
+test: venv netlist layout
 	$(PY) -m pytest -q tests
 
 # One bench at one corner, while designing: make bench BENCH=odt CORNER=tt
-bench: venv netlist
+bench: venv netlist layout
 	signoff sim signoff/igmara.toml $(BENCH) --corner $(CORNER)
 
 # The model stage at one corner (fit, DFE code, training on the model): make model CORNER=tt. Its progress lines
 # are shown as each stage starts (lane/follow.sh).
-model: venv netlist
+model: venv netlist layout
 	@bash lane/follow.sh model $(CORNER)
 
 # The model stage, then the transistor lane on its codes, at one corner: make lane CORNER=tt. Progress lines as each
 # stage starts; ends with status 0 whenever the lane ran and compared its bits (lane/follow.sh).
-lane: venv netlist
+lane: venv netlist layout
 	@bash lane/follow.sh lane $(CORNER)
 
 # Longer sweeps than CI's, each committing its result file under docs/sweeps/ (failures too):
 # the tt lane with trained codes and at least 2,000 PRBS7 bits (3,988 CPU s measured for 2,054 bit times at c703260, one ngspice run: docs/sweeps/long_lane_tt.txt)
-long-lane: venv netlist
+long-lane: venv netlist layout
 	bash sweeps/long_lane.sh
+
+# the transistor margin map at tt: the model stage, one PRBS run at its trained codes, then the lane's vertical margin
+# search at every fourth delay code across the model's eye at the trained vref and one code beyond each end (centre
+# outwards; MAP_CODES=d,d,... for fewer, MAP_TESTS=n most tests in all, KEEP_STAGE=1 to take an earlier `make model CORNER=tt`), 4 runs at once;
+# docs/sweeps/margin_map_tt.txt and .json, docs/plots/margin_map_tt.png (each test 4 runs of 75 to 80 CPU s at tt)
+margin-map: venv netlist layout
+	bash sweeps/margin_map.sh
 
 # the offset residual with 20 fixed-seed mismatch samples at ss and at ff (signoff runs the samples at tt only);
 # about 150 CPU s a sample at tt with the raw offsets (benches/sampler_offset.sp's header), JOBS at once
 JOBS ?= 4
-offset-corners: venv netlist
+offset-corners: venv netlist layout
 	bash sweeps/offset_corners.sh $(JOBS)
 
 # the strobe path (bench strobe_delay) and the model's eye (bench model, its own fit) at tt 95 C, sf 25 C and fs
 # 25 C, on sweeps/strobe_corners.toml (signoff/igmara.toml and two corners more; kept out of signoff/ so that no
 # signoff run takes it): docs/sweeps/strobe_corners.txt. Up to four ngspice runs at once (a strobe_delay run beside
-# a model fit's three): on a shared machine hold it to two cores with taskset -c (about 8,000 CPU s in all, an estimate)
+# a model fit's three): on a shared machine hold it to two cores with taskset -c. At 039e249: 2,360 CPU s for the
+# three strobe_delay runs, 1,899 for the model at tt 95 C, 1,277 and 1,294 at sf and fs (their fits failed before the
+# race deck, docs/notes/strobe.md); about 8,000 with three whole fits, an estimate
 strobe-corners: venv netlist layout
 	bash sweeps/strobe_corners.sh
+
+# div4ph_codestep's code change swept over one divider period (2 ns: 16 or 8 instants) for six code pairs at ss and
+# four at ff (docs/sweeps/div4ph_codestep.txt; 128 points, two points about 72 s of wall time at ss on two cores),
+# CODESTEP_JOBS ngspice runs at once; RESUME=1 keeps the commands that finished (sweeps/div4ph_codestep.sh)
+CODESTEP_JOBS ?= 2
+div4ph-codestep: venv netlist
+	bash sweeps/div4ph_codestep.sh $(CODESTEP_JOBS)
 
 # The eye at the sampler input from the tt lane's waveform (after make lane CORNER=tt)
 plots: venv
 	$(PY) docs/plots/plot_eye.py
 
-signoff: venv netlist
+signoff: venv netlist layout
 	@for c in $(CONFIGS); do signoff run $$c || exit 1; done
 
 clean:
@@ -121,7 +137,7 @@ print-py-pkgs:
 # the stage finished: its model_stage.json is written last), copied with its generated_by field (command and commit).
 MODEL_RUN := build/signoff/igmara.sim.model
 .PHONY: model-params
-model-params: venv netlist
+model-params: venv netlist layout
 	rm -rf $(MODEL_RUN)
 	signoff sim signoff/igmara.toml model --corner tt
 	@st=$$(find $(MODEL_RUN) -name model_stage.json | head -1); \

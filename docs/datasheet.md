@@ -137,8 +137,16 @@ schematics.
 | strobe path | largest / smallest step, ps; range, ps | 16.5 / 9.22; 819.3 | 22.6 / 11.44; 1082.4 | 11.9 / 5.99; 590.2 | strobe_delay (0231471) |
 | strobe path | worst departure of the four pins' spacings from one UI (phase_error_ps), ps | 7.6 | 9.97 (12.07 with this divider) | 14.4 | strobe_delay |
 | div4ph + clkbuf | largest phase-spacing error at the sampler pins, ps | 0.40 | 1.99 | 0.58 | div4ph (c62d511) |
-| div4ph | strobe cycles until the four phases are in order after a code change / from any start state | 3 / 2 | 4 / 2 | 2 / 2 | div4ph_codestep (e0f0b52) |
+| div4ph | strobe cycles until the four phases are in order after a code change / from any start state | 3 / 2 (earlier deck, e0f0b52) | 5 / 3 | 3 / 2 | div4ph_codestep (6caa669; ss, ff: the usual form and make div4ph-codestep, docs/notes/div4ph_clkbuf.md) |
+| div4ph | code changes that leave the phases slipped (180 degrees) | not run | 63 -> 0 at 9 of 16 instants (design failure, open); none after 0 -> 63, 31 -> 32, 32 -> 31, 7 -> 8, 40 -> 41 | none (63 -> 0 and 0 -> 63 at 16 instants, 31 -> 32 and 32 -> 31 at 8) | make div4ph-codestep (cd558d7, 6bf3e85) |
 | clkbuf | edge at the sampler pin 20-80 %, rise / fall, ps | 39.9 / 33.9 | 47.8 / 42.9 | 34.0 / 28.9 | div4ph (c62d511) |
+
+Beyond the three signed corners, `make strobe-corners` at 039e249 (2026-12-21; schematic strobe cells, the model's fit
+on the extracted sampler; docs/sweeps/strobe_corners.txt) ran strobe_delay and the model at tt and 95 C, at sf and at
+fs (25 C): phase_error_ps is 14.9 ps at tt and 95 C (dqs_rx at 51.7 to 51.9 %), 12.2 ps at sf and 2.4 ps at fs,
+steps and range within their limits at all three; the model's eye at tt and 95 C is 168.4 mV and 0.870 UI, and at sf
+and fs the model's fit failed (the pulse against the DC levels beyond its 3 %), so the eye there was not measured.
+docs/notes/strobe.md, "Beyond the signed corners", has the tables. These are not signed corners and give no row.
 
 The CI run that the README's table names gives the locked rows of these benches again on the commit that it names
 (sampler_offset with its 20 samples at tt, sampler_dfe, sampler_race at ss, strobe_delay); its figures are in the
@@ -262,7 +270,8 @@ level across 60 ohm half the time), which the DRAM's driver supplies from its ow
   that follows its own 0, docs/notes/model.md failure 16). The model has no term for it (in the lane it is the bit
   four UI earlier), and 16 of model_taps' 32 thresholds carry it through the bisection's path (up to about 1.4 mV
   at tt and 3.3 mV at ss). The mechanism was not isolated.
-- phase_error_ps is 14.4 ps at ff, set by dqs_rx's own duty cycle (49.6 % at ss to 51.2 % at ff).
+- phase_error_ps is 14.4 ps at ff, set by dqs_rx's own duty cycle (49.6 % at ss to 51.2 % at ff); beyond the signed
+  corners it is 14.9 ps at tt and 95 C, dqs_rx at 51.9 % (make strobe-corners, docs/notes/strobe.md).
 - The vref ladder's full-scale settling at ss is an estimate (about 370 ns); the logic waits 32 clk cycles (256 ns)
   after a delay change, which also returns vref from 63 to 0 (170 ns at ss), and 16 (128 ns) after a one-code step
   (84 ns at ss).
@@ -321,12 +330,12 @@ cells in a 455.975 um square block; the CI run's figures are in the README's tab
   named at the edge it lies on (`make plot-logic-layout`: docs/plots/plot_layout.py renders the GDS with KLayout,
   docs/plots/plot_layout_annotate.py draws the rest). The committed PNG is from a flow/run.sh run of the rtl/ and
   flow/ of b8d0f43 (2026-12-21 09:04 UTC, a development clone on two cores; the routed logic).
-- docs/plots/margin_map_tt.png: the margin map (Shmoo) at tt that the logic wrote on the model (its register
-  read-out: each delay column's longest passing vref run), the model's worst-case map outlined, the trained centre
-  and the model's predicted edges marked, and the transistor lane's margin runs at the trained delay (passing and
-  failing vref codes of its margin tests) drawn on it (docs/plots/plot_margin_map.py, from bench lane at tt of the
-  CI run at 4b9eeb7, the training's record taken from the stage's train_raw.json; model of the extracted sampler,
-  logic, and the lane on the extracted sampler).
+- docs/plots/margin_map_tt.png: the transistor margin map at tt (`make margin-map`, sweeps/margin_map.sh; its
+  table and run in docs/notes/lane.md, "Transistor margin map"): the model's worst-case map (race-aware, at the
+  trained DFE code and trims, from the model stage's record of that run) with the trained centre and the model's
+  predicted edges marked, and at each delay column of the coarse grid that was run the transistors' passing vref
+  codes between their two edges, every tested code (pass, fail) and the closed columns (docs/plots/plot_margin_map.py
+  --map; the lane on the extracted sampler, the other cells schematics).
 - docs/plots/training_tt.png: the logic's training trace on the model at tt, vref and delay codes against the clk
   cycle (docs/plots/plot_training.py, the same run's training record; logic on the model).
 - docs/plots/bathtub_tt.png: the model's bathtub at the trained codes, an estimate with the stated noise and jitter
