@@ -164,7 +164,14 @@ The tests:
 Longer sweeps than CI's, each writing its result under docs/sweeps/ (committed, failures too): `make long-lane`
 (the tt lane with the trained codes and at least 2,000 PRBS7 bits, one ngspice run: 3,988 CPU s for 2,054 bit times at
 c703260, on the schematic sampler, docs/sweeps/long_lane_tt.txt) and
-`make offset-corners JOBS=4` (offset_residual's 20 mismatch samples at ss and at ff; signoff runs them at tt only)
+`make offset-corners JOBS=4` (offset_residual's 20 mismatch samples at ss and at ff; signoff runs them at tt only;
+on the extracted sampler at fe0635c, 2026-12-21: worst 3.9375 mV at ss and 2.8125 at ff, no calibration failure,
+docs/sweeps/offset_ss_ff.txt), `make div4ph-codestep` (the delay code changed at 16 or 8 instants over a divider
+period for several code pairs at ss and ff, each phase's identity checked: a fall from 63 to 0 at ss leaves the
+phases slipped by 180 degrees at 9 of 16 instants, signoff/pending `div4ph_codestep_slip`,
+docs/sweeps/div4ph_codestep.txt), `make margin-map` (the transistor margin map at tt at every fourth delay code,
+drawn on the model's map: docs/sweeps/margin_map_tt.txt, docs/notes/lane.md "Transistor margin map"; 5 of its 10
+columns run at 976445d)
 and `make strobe-corners` (benches strobe_delay and model at tt 95 C, sf and fs, on sweeps/strobe_corners.toml, which
 no signoff run takes: docs/sweeps/strobe_corners.txt, docs/notes/strobe.md "Beyond the signed corners"; on a shared
 machine hold it to two cores with taskset -c).

@@ -127,7 +127,7 @@ schematics.
 | sampler | the same, extracted | -0.8 .. 141.8 | -2.6 .. 127.1 | 0.1 .. 156.4 | sampler_dfe (CI run at 391ffd7) |
 | sampler | DFE tap range / least step, mV; tap_wire_sens_pct (code 2, 5 fF more on dip and din_): schematic | 138.4 / 19.3; +2.8 | 125.8 / 16.4; +4.4 | 151.1 / 21.1; +5.9 | sampler_dfe --schematic (313683e) |
 | sampler | the same, extracted | 142.6 / 18.2; +4.5 | 129.8 / 16.4; +6.0 | 156.4 / 21.7; +4.6 | sampler_dfe (CI run at 391ffd7) |
-| sampler | residual offset, worst of 4 samplers x 20 mismatch samples, mV; calibration failures: extracted | 5.625; 0 | not run on the extraction (make offset-corners ran on the schematic sampler at c703260: docs/sweeps/offset_ss_ff.txt) | not run on the extraction (the same) | sampler_offset (CI run at 391ffd7; raw offsets not measured in that run) |
+| sampler | residual offset, worst of 4 samplers x 20 mismatch samples, mV; calibration failures: extracted | 5.625; 0 | 3.9375; 0 | 2.8125; 0 | tt: sampler_offset (CI run at 391ffd7; raw offsets not measured in that run); ss, ff: make offset-corners at fe0635c (2026-12-21, docs/sweeps/offset_ss_ff.txt; the cells before the srlatch's Cw_qb and the vref route counted once) |
 | sampler | supply current, one sampler, mean over a clock period, uA: schematic / extracted | 111.3 / 137.1 | 112.1 / 136.4 | 117.3 / 144.2 | sampler_race (313683e schematic; CI run extracted) |
 | sampler | trim step, mV: extracted | - | about 1.5 (-23.4 at code 15 .. +21.0 at code 31, -2.3 at s = 0) | - | model_trim at ss (a09eaef) |
 | srlatch | s to q / r to q (s to qb / r to qb), ps, q and qb loaded alike | 89.8 / 52.8 (47.3 / 81.8) | 117.0 / 70.9 (63.6 / 108.0) | 72.5 / 41.7 (37.0 / 65.5) | demux12 (cells of 7339e9a, 2026-12-21: docs/notes/sampler.md) |
