@@ -56,7 +56,7 @@ lane: venv netlist layout
 	@bash lane/follow.sh lane $(CORNER)
 
 # Longer sweeps than CI's, each committing its result file under docs/sweeps/ (failures too):
-# the tt lane with trained codes and at least 2,000 PRBS7 bits (3,988 CPU s measured for 2,054 bit times at c703260, one ngspice run: docs/sweeps/long_lane_tt.txt)
+# the tt lane with trained codes and at least 2,000 PRBS7 bits (one ngspice run: 7,268 CPU s for 2,054 bit times on the extracted sampler at fe0635c, docs/sweeps/long_lane_tt.txt)
 long-lane: venv netlist layout
 	bash sweeps/long_lane.sh
 

@@ -72,7 +72,7 @@ at each corner from block simulations of the extracted sampler, the channel's fa
 corner's Liberty at a time). Every bench and fault copy simulated all that it reports: benches `model` and `lane`
 each ran their own fit at each corner (1,624 to 1,762 CPU s a fit on the loaded machine; 1,361 at tt on a quieter
 one, `make model-params` at 8937640). The lane's 264 bits with no error at each corner prove no low error rate
-(`make long-lane`: 0 errors in 2008 bits at tt, on the schematic sampler, docs/sweeps/long_lane_tt.txt), and the
+(`make long-lane`: 0 errors in 2,008 bits at tt, on the extracted sampler at fe0635c, docs/sweeps/long_lane_tt.txt), and the
 1e-12 margins are estimates with the model's stated noise (a kT/C estimate) and jitter (an assumed 5 ps rms)
 (docs/datasheet.md).
 
@@ -162,8 +162,9 @@ The tests:
     make test
 
 Longer sweeps than CI's, each writing its result under docs/sweeps/ (committed, failures too): `make long-lane`
-(the tt lane with the trained codes and at least 2,000 PRBS7 bits, one ngspice run: 3,988 CPU s for 2,054 bit times at
-c703260, on the schematic sampler, docs/sweeps/long_lane_tt.txt) and
+(the tt lane with the trained codes and at least 2,000 PRBS7 bits, one ngspice run: on the extracted sampler at
+fe0635c, 2026-12-21, 0 errors in 2,008 bits, 7,268 CPU s for 2,054 bit times, docs/sweeps/long_lane_tt.txt; the
+cells before the srlatch's Cw_qb, the dqs_ck route and the vref route counted once) and
 `make offset-corners JOBS=4` (offset_residual's 20 mismatch samples at ss and at ff; signoff runs them at tt only;
 on the extracted sampler at fe0635c, 2026-12-21: worst 3.9375 mV at ss and 2.8125 at ff, no calibration failure,
 docs/sweeps/offset_ss_ff.txt), `make div4ph-codestep` (the delay code changed at 16 or 8 instants over a divider
