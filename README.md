@@ -44,18 +44,13 @@ figures; docs/design-notes.md the failures met and their fixes, with each block'
 
 ## Results
 
-Run: `bash .ci/run` on a clean clone with an empty HOME at commit 4b9eeb7, 2026-12-21, beside a copy of shared/, on
-this 8-core machine, from 09:44 UTC: 114.7 minutes of wall time and 41,390 CPU seconds (`/usr/bin/time -v`), exit 0.
-For its first hour three development jobs of other checkouts shared the machine (a flow run on two cores, two runs
-of the logic bench on one, a four-core run of the logic bench). `make test` 529 passed. signoff/igmara.toml: lock
-PASS, spec PASS (31 of 31 items, 6,162 s), faults PASS (3 of 3, 473 s); verdict **SIGNOFF PASS**. signoff/sampler.toml: lock, DRC,
-LVS, pex PASS, spec PASS (dfe_race_extracted at tt, ss, ff), faults PASS; verdict **SIGNOFF PASS**. Only SIGNOFF PASS
-is signed off. Commits after 4b9eeb7, not run in a CI: the flow's cheaper routing (14a5b31: bench flow run alone held
-to two cores, and on eight in a clean clone at 1d62113, 15.6 minutes and 4,005 CPU s, every row met with the same
-figures both times), the logic bench's cases factored (a60466b) and run in four simulations at once
-(9d068e6: bench logic run alone, 0 failures in 38 cases), a test's fake judge made independent of the runs' order,
-the horizontal check cut to its first round (c13f457: H_BOUND 4 tests; its tests' code unchanged), the logic
-layout plot, and documents.
+Run: `bash .ci/run` on a clean clone with an empty HOME at commit b02e846, 2026-12-21, beside a copy of shared/, on
+this 8-core machine, from 14:47 to 16:37 UTC: 109.9 minutes of wall time and 40,938 CPU seconds (`/usr/bin/time -v`),
+exit 0. For its first 61 minutes one development job ran beside it (make long-lane's single ngspice run, one core).
+`make test` 596 passed. signoff/igmara.toml: lock PASS, spec PASS (31 of 31 items, 5,840 s), faults PASS (3 of 3,
+415 s); verdict **SIGNOFF PASS**. signoff/sampler.toml: lock, DRC, LVS, pex PASS, spec PASS (dfe_race_extracted at
+tt, ss, ff), faults PASS; verdict **SIGNOFF PASS**. Only SIGNOFF PASS is signed off. Commits after b02e846, not run
+in a CI: documents, the long-lane record (docs/sweeps/long_lane_tt.txt) and signoff/pending's text.
 
 Release run: `signoff run signoff/sampler.toml --release` in a clean clone at 202ccd8 (2026-12-21, 12:16 to 12:23
 UTC, after `make netlist layout`): **SIGNOFF PASS** (lock, DRC, LVS, pex, spec with dfe_race_extracted at tt, ss and
@@ -70,15 +65,14 @@ sampler with schematic clock buffers and latches. The eye and margin rows are fr
 at each corner from block simulations of the extracted sampler, the channel's far tail charged (the pulse's window
 240 UI); the logic rows from the RTL in Icarus; the flow rows from the routed logic (OpenROAD, OpenSTA with one
 corner's Liberty at a time). Every bench and fault copy simulated all that it reports: benches `model` and `lane`
-each ran their own fit at each corner (1,624 to 1,762 CPU s a fit on the loaded machine; 1,361 at tt on a quieter
-one, `make model-params` at 8937640). The lane's 264 bits with no error at each corner prove no low error rate
+each ran their own fit at each corner (1,657 to 1,821 CPU s a fit in this run). The lane's 264 bits with no error at each corner prove no low error rate
 (`make long-lane`: 0 errors in 2,008 bits at tt, on the extracted sampler at fe0635c, docs/sweeps/long_lane_tt.txt), and the
 1e-12 margins are estimates with the model's stated noise (a kT/C estimate) and jitter (an assumed 5 ps rms)
 (docs/datasheet.md).
 
 | Row | Limit | Figure in this run (signoff's text: the value at the named corner; the range over corners or samples) | Unit | Status |
 |---|---|---|---|---|
-| Channel trace insertion loss at 1 GHz, -20 log10 \|S21\| between 50 ohm ports, pads excluded (channel model) | at least 5.9, at most 6.1 | 6.000133 dB (at least 5.9, at most 6.1) at tt; 2 values from 6.0001 to 6.0001 | dB | pass |
+| Channel trace insertion loss at 1 GHz, -20 log10 |S21| between 50 ohm ports, pads excluded (channel model) | at least 5.9, at most 6.1 | 6.000133 dB (at least 5.9, at most 6.1) at tt; 2 values from 6.0001 to 6.0001 | dB | pass |
 | DRAM LVSTL driver pull-up impedance, 40 ohm nominal (bench model, transistors) | at least 36, at most 44 | 39.8396 ohm (at least 36, at most 44) at tt | ohm | pass |
 | DRAM LVSTL driver pull-down impedance, 40 ohm nominal (bench model, transistors) | at least 36, at most 44 | 39.8955 ohm (at least 36, at most 44) at tt | ohm | pass |
 | Receiver ODT to ground, 60 ohm nominal, kit resistors and enable switch (transistors) | at least 54, at most 66 | 59.9397 ohm (at least 54, at most 66) at tt | ohm | pass |
@@ -86,55 +80,57 @@ one, `make model-params` at 8937640). The lane's 264 bits with no error at each 
 | PRBS7 bits compared with those sent, typical corner (transistors) | at least 254 | 264 bits (at least 254) at tt | bits | pass |
 | PRBS7 bit errors at 2 Gb/s with trained codes, every corner (transistors) | at most 0 | 0 bits (at most 0) at tt; 3 values from 0 to 0 | bits | pass |
 | PRBS7 bits compared with those sent, every corner (transistors) | at least 254 | 264 bits (at least 254) at tt; 3 values from 264 to 264 | bits | pass |
-| Pad crossing of a word's last bit to the valid 8-bit word (transistors) | at most 6 | 3.3247 ns (at most 6) at ss | ns | pass |
-| Receiver, Vref and the whole strobe path, clock buffers included (transistors) | at most 12 | 3.0882 pJ/bit (at most 12) at tt | pJ/bit | pass |
-| Model against transistors on the eye or the sampling margin | at most 20 | 4.2 % (at most 20) at ss; 3 values from 3.73 to 4.2 | % | pass |
-| Worst-case eye height at the sampler input after DFE (model) | at least 60 | 158.381 mV (at least 60) at ss; 3 values from 158.38 to 175.16 | mV | pass |
-| Worst-case eye width at the sampler input after DFE (model) | at least 0.4 | 0.861016 UI (at least 0.4) at ff; 3 values from 0.86102 to 0.88387 | UI | pass |
-| Timing margin at a 1e-12 error rate, an estimate with the model's stated noise and jitter (model) | no limit (stretch) | 0.738705 UI at tt; 3 values from 0.72033 to 0.74318 (signoff's note) | UI | measured (stretch) |
-| Voltage margin at a 1e-12 error rate, an estimate with the model's stated noise and jitter (model) | no limit (stretch) | 172.613 mV at tt; 3 values from 155.19 to 172.61 (signoff's note) | mV | measured (stretch) |
+| Pad crossing of a word's last bit to the valid 8-bit word (transistors) | at most 6 | 3.3195 ns (at most 6) at ss | ns | pass |
+| Receiver, Vref and the whole strobe path, clock buffers included (transistors) | at most 12 | 3.0923 pJ/bit (at most 12) at tt | pJ/bit | pass |
+| Model against transistors on the eye or the sampling margin | at most 20 | 8.54 % (at most 20) at ss; 3 values from 3.28 to 8.54 | % | pass |
+| Worst-case eye height at the sampler input after DFE (model) | at least 60 | 157.402 mV (at least 60) at ss; 3 values from 157.4 to 175.78 | mV | pass |
+| Worst-case eye width at the sampler input after DFE (model) | at least 0.4 | 0.86123 UI (at least 0.4) at ff; 3 values from 0.86123 to 0.88566 | UI | pass |
+| Timing margin at a 1e-12 error rate, an estimate with the model's stated noise and jitter (model) | no limit (stretch) | 0.744974 UI at tt; 3 values from 0.72054 to 0.74497 (signoff's note) | UI | measured (stretch) |
+| Voltage margin at a 1e-12 error rate, an estimate with the model's stated noise and jitter (model) | no limit (stretch) | 170.677 mV at tt; 3 values from 154.22 to 173.29 (signoff's note) | mV | measured (stretch) |
 | Residual input offset after trim, magnitude, every fixed-seed mismatch sample (transistors) | at most 12 | 5.0625 mV (at most 12) at tt sample 9; 20 values from 0.5625 to 5.0625 | mV | pass |
-| 20 mV input decided and its DFE tap settled at the next sampler (extracted sampler, transistors) | at most 450 | 420.383 ps (at most 450) at ss | ps | pass |
+| 20 mV input decided and its DFE tap settled at the next sampler (extracted sampler, transistors) | at most 450 | 419.863 ps (at most 450) at ss | ps | pass |
 | Input-referred DFE tap range over its 8 codes (transistors) | at least 80 | 129.785 mV (at least 80) at ss; 3 values from 129.78 to 156.37 | mV | pass |
 | Smallest DFE tap step between adjacent codes; positive means monotonic (transistors) | at least 1 | 16.4063 mV (at least 1) at ss; 3 values from 16.406 to 21.68 | mV | pass |
 | Largest strobe delay step between adjacent codes (transistors) | at most 31 | 22.4 ps (at most 31) at ss | ps | pass |
-| Strobe delay range over all codes (transistors) | at least 500 | 590.327 ps (at least 500) at ff | ps | pass |
-| Smallest strobe delay step between adjacent codes; positive means monotonic (transistors) | at least 1 | 5.86 ps (at least 1) at ff; 3 values from 5.86 to 11.57 | ps | pass |
+| Strobe delay range over all codes (transistors) | at least 500 | 590.883 ps (at least 500) at ff | ps | pass |
+| Smallest strobe delay step between adjacent codes; positive means monotonic (transistors) | at least 1 | 6.2 ps (at least 1) at ff; 3 values from 6.2 to 11.26 | ps | pass |
 | Failed cases of the self-checking logic bench closed around the model (logic) | at most 0 | 0 cases (at most 0) at tt | cases | pass |
 | Cases run by the logic bench, one of them a calibration that can't succeed (logic) | at least 2 | 38 cases (at least 2) at tt | cases | pass |
 | Outputs unknown after reset in the Icarus reset test (logic) | at most 0 | 0 outputs (at most 0) at tt | outputs | pass |
 | Clock period that the flow times the logic at, 125 MHz (logic, routed) | at most 8 | 8 ns (at most 8) at tt | ns | pass |
 | On-chip variation derate, early and late, in the flow's timing (logic, routed) | at least 5 | 5 % (at least 5) at tt | % | pass |
-| Worst setup slack, slow corner, 5 % derate (logic, routed) | at least 0 | 0.2218 ns (at least 0) at tt | ns | pass |
-| Worst hold slack, slow corner, 5 % derate (logic, routed) | at least 0 | 0.2693 ns (at least 0) at tt | ns | pass |
-| Worst setup slack, fast corner, 5 % derate (logic, routed) | at least 0 | 2.1984 ns (at least 0) at tt | ns | pass |
-| Worst hold slack, fast corner, 5 % derate (logic, routed) | at least 0 | 0.1047 ns (at least 0) at tt | ns | pass |
+| Worst setup slack, slow corner, 5 % derate (logic, routed) | at least 0 | 0.2026 ns (at least 0) at tt | ns | pass |
+| Worst hold slack, slow corner, 5 % derate (logic, routed) | at least 0 | 0.2583 ns (at least 0) at tt | ns | pass |
+| Worst setup slack, fast corner, 5 % derate (logic, routed) | at least 0 | 2.1957 ns (at least 0) at tt | ns | pass |
+| Worst hold slack, fast corner, 5 % derate (logic, routed) | at least 0 | 0.0992 ns (at least 0) at tt | ns | pass |
 | Detailed-route DRC markers of the routed logic (logic, routed) | at most 0 | 0 markers (at most 0) at tt | markers | pass |
 | Antenna violations of the routed logic (logic, routed) | at most 0 | 0 nets (at most 0) at tt | nets | pass |
-| (signoff/sampler.toml) 20 mV input decided and its DFE tap settled at the next sampler, extracted sampler alone (transistors, layout) | at most 450 | 420.383 ps (at most 450) at ss; 3 values from 264.02 to 420.38 | ps | pass |
+| (signoff/sampler.toml) 20 mV input decided and its DFE tap settled at the next sampler, extracted sampler alone (transistors, layout) | at most 450 | 419.863 ps (at most 450) at ss; 3 values from 263.63 to 419.86 | ps | pass |
 
 "pass" is signoff's: for a bench that holds the extracted sampler with schematic cells beside it, signoff says "met
 on the schematic".
 
 Model against transistors (row model_agreement): the vertical sampling margin at the trained delay, each edge apart
 (the larger of model less transistors at the lowest and at the highest passing vref, over the transistors' margin),
-from one round of 4 margin tests a corner, each test four runs from the operating point judged at the samplers'
-latches (docs/notes/lane.md, "Margin search"): tt 13..43 on transistors (99.74 to 255.91 mV, 156.17 mV) against the
-model's 12..44, edge errors -5.83 / +4.95 mV, 3.73 %; ss 12..39 (133.49 mV) against 11..40, -5.61 / +4.64 mV, 4.20 %;
-ff 15..43 (153.03 mV) against 14..44, -6.08 / +5.24 mV, 3.97 %. The memoryless model's errors are the same. The
-horizontal check at tt did not bracket either edge within its 8 tests (signoff/pending `hmargin`).
+from 6 margin tests a corner (bound 14), each test four runs from the operating point judged at the samplers'
+latches (docs/notes/lane.md, "Margin search"): tt 13..42 on transistors (150.96 mV) against the model's 13..43, edge
+errors -0.61 / +4.95 mV, 3.28 %; ss 13..38 (123.61 mV) against 11..39, -10.56 / +4.62 mV, 8.54 %; ff 14..43
+(158.51 mV) against 14..44, -0.60 / +5.24 mV, 3.31 %. The memoryless model's errors are the same. The horizontal check
+at tt passed its high side at delay codes 54 and 55 and was not measured: its low-side runs (25, 26) stopped on a
+latch read past their record's end, a fault of the check's reading, not fixed yet (signoff/pending `hmargin`;
+docs/notes/lane.md, "Design failures met").
 
-CI time: 114.7 minutes on eight cores and 41,390 CPU seconds (this run, with the development jobs beside it for its first
-hour). Held to two cores it would take at least 345 minutes (the CPU time over two, an estimate; no two-core run was
-made), over the 90-minute bound of about 170 CPU minutes: that bound is not met (signoff/pending,
-`ci_two_core_bound`). The largest parts, from this run's logs: the six fits (1,624 to 1,762 CPU s each), the margin
-tests (1,317 to 1,441 CPU s a corner, 4 tests) and the horizontal check at tt (2,774 CPU s, 8 tests), the three PRBS
-runs (3.41 to 3.91 CPU s a bit time, 310 bit times each), the 20 offset samples at tt, the flow and the sampler
-benches. docs/design-notes.md, "CI", records what was cut and what is left.
+CI time: 109.9 minutes on eight cores and 40,938 CPU seconds (this run). Held to two cores it would take at least
+341 minutes (the CPU time over two, an estimate; no two-core run was made), over the 90-minute bound of about 170 CPU
+minutes: that bound is not met (signoff/pending, `ci_two_core_bound`). The largest parts, from this run's logs: the
+six fits (1,657 to 1,821 CPU s each), the margin tests (2,035 to 2,230 CPU s a corner, 6 tests) and the horizontal
+check at tt (its two high-side tests 618 CPU s, and its low side's runs until they stopped), the three PRBS runs (3.37
+to 3.78 CPU s a bit time, 310 bit times each), the 20 offset samples at tt, the flow and the sampler benches.
+docs/design-notes.md, "CI", records what was cut and what is left.
 
 The sampler's figures on its schematic, for comparison (cells/sampler.sch of 313683e, `signoff sim
 signoff/igmara.toml BENCH --corner C --schematic`, 2026-12-20, the bench decks before this run's cheaper forms,
-their headers): dfe_race 269.2 / 338.6 / 217.3 ps at tt / ss / ff (extracted, this run: 328.7 / 420.4 / 264.0);
+their headers): dfe_race 269.2 / 338.6 / 217.3 ps at tt / ss / ff (extracted, this run: 328.2 / 419.9 / 263.6);
 DFE tap range 138.4 / 125.8 / 151.1 mV and least step 19.3 / 16.4 / 21.1 mV (extracted: 142.6 / 129.8 / 156.4 and
 18.2 / 16.4 / 21.7); tap_wire_sens_pct +2.8 / +4.4 / +5.9 % (extracted: +4.5 / +6.0 / +4.6). The residual offset was
 not run on the schematic of this circuit over 20 samples.

@@ -201,7 +201,7 @@ the strobe path's supply noise together, not simulated).
 
 ## The lane
 
-The clean-clone CI run at commit 4b9eeb7 (2026-12-21, bench `lane`, every block transistors, the sampler its
+The clean-clone CI run at commit b02e846 (2026-12-21, bench `lane`, every block transistors, the sampler its
 extraction): at each corner the model stage fitted the model (the channel's far tail charged) and the logic trained
 on it; then PRBS7 (seed 0x5A) at 2 Gb/s from the DRAM driver model through the channel and pads with the trained
 codes (every code, the four trims and the DFE code included; the DQS inputs start balanced, as a strobe that has
@@ -212,23 +212,25 @@ samplers' latches (docs/notes/lane.md, "Margin search").
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| trained vref / delay / DFE code / trims 0..3 | 28 / 42 / 2 / 18, 18, 18, 18 | 25 / 24 / 3 / 18, 18, 18, 18 | 29 / 49 / 2 / 18, 18, 18, 18 |
+| trained vref / delay / DFE code / trims 0..3 | 28 / 41 / 2 / 18, 18, 18, 18 | 25 / 23 / 3 / 18, 18, 18, 18 | 29 / 49 / 2 / 18, 18, 18, 18 |
 | bits counted / bit errors (PRBS7 at 2 Gb/s, transistors) | 264 / 0 | 264 / 0 | 264 / 0 |
-| latency, pad crossing of a word's last bit to the valid word, ns | 3.186 | 3.325 | 3.063 |
-| energy, receiver, Vref and strobe path, pJ/bit | 3.088 | 2.752 | 3.704 |
-| vertical margin at the trained delay on transistors, vref codes (mV) | 13..43 (99.74 to 255.91: 156.17) | 12..39 (89.87 to 223.36: 133.49) | 15..43 (115.65 to 268.67: 153.03) |
-| the model's, vref codes (mV) | 12..44 (93.91 to 260.87) | 11..40 (84.26 to 228.00) | 14..44 (109.56 to 273.91) |
-| model less transistors at the low / high edge, mV; model error, % (row model_agreement, at most 20) | -5.83 / +4.95; 3.73 | -5.61 / +4.64; 4.20 | -6.08 / +5.24; 3.97 |
-| memoryless model's error, % | 3.73 | 4.20 | 3.97 |
-| margin tests (bound 14; 4 runs each), CPU s in all | 4, 1,441 | 4, 1,317 | 4, 1,423 |
-| the PRBS run's bits that the samplers' latches and the words both hold, all equal | 264 | 263 | 261 |
-| sample_offset_ps: effective sampling instant less the eye centre at the sampler input, worst of four | +13.88 | -7.43 | -28.34 |
-| eye at the sampler input split by the previous bit, worst sampler, mV | 209.06 | 181.95 | 213.61 |
-| PRBS run's CPU seconds a bit | 3.47 | 3.41 | 3.91 |
+| latency, pad crossing of a word's last bit to the valid word, ns | 3.181 | 3.320 | 3.070 |
+| energy, receiver, Vref and strobe path, pJ/bit | 3.092 | 2.755 | 3.718 |
+| vertical margin at the trained delay on transistors, vref codes (mV) | 13..42 (99.74 to 250.70: 150.96) | 13..38 (94.82 to 218.42: 123.61) | 14..43 (110.16 to 268.67: 158.51) |
+| the model's, vref codes (mV) | 13..43 (99.13 to 255.65) | 11..39 (84.26 to 223.04) | 14..44 (109.56 to 273.91) |
+| model less transistors at the low / high edge, mV; model error, % (row model_agreement, at most 20) | -0.61 / +4.95; 3.28 | -10.56 / +4.62; 8.54 | -0.60 / +5.24; 3.31 |
+| memoryless model's error, % | 3.28 | 8.54 | 3.31 |
+| margin tests (bound 14; 4 runs each), CPU s in all | 6, 2,190 | 6, 2,035 | 6, 2,230 |
+| the PRBS run's bits that the samplers' latches and the words both hold, all equal | 262 | 263 | 261 |
+| sample_offset_ps: effective sampling instant less the eye centre at the sampler input, worst of four | +6.00 | -16.53 | -21.71 |
+| eye at the sampler input split by the previous bit, worst sampler, mV | 207.21 | 180.68 | 215.47 |
+| PRBS run's CPU seconds a bit | 3.63 | 3.37 | 3.78 |
 
-The horizontal check at tt (passing delay codes at the trained vref, 8 tests, 2,774 CPU s) bracketed neither edge:
-codes 25 to 28 fail where the model passes from 25, and 55 to 58 pass where its run ends at 56 (signoff/pending
-`hmargin`). It is not run at ss and ff.
+The horizontal check at tt (passing delay codes at the trained vref, at most 4 tests) passed at delay codes 54 and 55
+(618 CPU s) and was not measured: its runs at 25 and 26 stopped on a latch read past their record's end, a fault of
+the check's reading, not fixed yet (signoff/pending `hmargin`; docs/notes/lane.md, "Design failures met"). It is not
+run at ss and ff. The transistor margin map at tt (make margin-map at 976445d, five of its ten columns, delay codes 34
+to 50): docs/notes/lane.md, "Transistor margin map".
 
 A few hundred bits with no error prove no low error rate: they show the lane closes at each corner on the trained
 codes.

@@ -706,6 +706,16 @@ What it shows against the model (five columns, 34 to 50, of the ten):
   before the crossings' centre that the figure takes. Fix: not made (the rule is the logic's; a map-only rule can't
   place the ff eye). The parts and the estimates for other rules: "The sampling instant at each corner" below.
 
+- **The horizontal check's low-side runs read a latch past the record's end.** In the clean-clone CI at b02e846
+  (2026-12-21, tt) the horizontal check's tests at delay codes 25 and 26 stopped with "sampler 0: its latch read at
+  9.223 ns lies past the record's end (9.184 ns)", so the check was not measured (its high side, 54 and 55, passed);
+  the rows stand, as the lane names the check's failure and goes on. Cause: latch_decisions takes its instants from
+  capture.sampling_instants (eeeab57), which bounds the clock pins' crossings by [t_from, t_to] and then adds the
+  aperture, so with t_to at the record's end less READ_AFTER an edge within the aperture (88 ps) of t_to gives an
+  instant whose read lies past the end; at the trained delay no edge fell there, at codes 25 and 26 one did. Fix,
+  not made in this revision (it moves a CI path, and no CI could run on it here): bound the crossings by t_to less
+  the aperture, so that [t_from, t_to] bounds the instants as latch_decisions's docstring says.
+
 ## Development run at tt (schematic)
 
 Run (2026-12-19, 09:54 to 10:54 UTC, lane.py as of commit a8da44d, the cells of the branch's base b346f67, on this
