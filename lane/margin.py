@@ -523,21 +523,26 @@ def binding_side(column, vref_code):
     return "lower" if vref_code - lo <= hi - vref_code else "upper"
 
 
+def open_delay(model, dly_code, toward, dfe_code, trims):
+    """The delay code whose worst-case patterns stand for dly_code: dly_code itself where the model passes some vref
+    code there, or else the nearest code towards `toward` (the trained delay) that does. Fails when none does up to
+    `toward`."""
+    step = 1 if toward >= dly_code else -1
+    d = dly_code
+    while not np.asarray(model.column(d, dfe_code, trims)).any():
+        if d == toward:
+            raise LaneError(f"the model passes no vref code at delay code {d}")
+        d += step
+    return d
+
+
 def horizontal_pattern(model, vref_code, dly_code, dfe_code, trims, centre):
     """The worst-case pattern that a horizontal run at delay code dly_code holds: of the model's two patterns at
     that delay (worst_patterns), the one whose vertical edge lies nearer the trained vref (binding_side), the one
     that fails first there as the delay moves. A delay code whose column passes nothing on the model takes the
-    patterns of the nearest code towards `centre` (the trained delay) that passes something. Returns (name, bits,
-    at)."""
-    step = 1 if centre >= dly_code else -1
-    d = dly_code
-    while True:
-        col = model.column(d, dfe_code, trims)
-        side = binding_side(col, vref_code)
-        if side is not None:
-            break
-        if d == centre:
-            raise LaneError(f"the model passes no vref code at delay code {d}")
-        d += step
+    patterns of the nearest code towards `centre` (the trained delay) that passes something (open_delay). Returns
+    (name, bits, at)."""
+    d = open_delay(model, dly_code, centre, dfe_code, trims)
+    side = binding_side(model.column(d, dfe_code, trims), vref_code)
     wp = model.worst_patterns(vref_code, d, dfe_code, trims)
     return side, [int(b) for b in wp[side]], wp.get(side + "_at")

@@ -11,7 +11,7 @@ import math
 import numpy as np
 
 from lane import LaneError
-from lane.margin import margin_search
+from lane.margin import margin_search, open_delay
 from model import runs
 
 MAP_STEP = 4               # the grid: every fourth delay code across the model's eye at the trained vref
@@ -102,13 +102,9 @@ def informed_guesses(guesses, done, dly_code, trained_dly, vref_code):
 def column_patterns(model, vref_code, dly_code, dfe_code, trims, trained_dly):
     """The model's worst-case patterns for a column's two edges ("lower" for the low edge, "upper" for the high
     one, model.worst_patterns at vref_code): at dly_code, or, where the model passes no vref code there, at the
-    nearest delay code towards the trained one that passes one. Returns (patterns, the delay code they are from)."""
-    step = 1 if trained_dly >= dly_code else -1
-    d = dly_code
-    while not np.asarray(model.column(d, dfe_code, trims)).any():
-        if d == trained_dly:
-            raise LaneError(f"the model passes no vref code at delay code {d}")
-        d += step
+    nearest delay code towards the trained one that passes one (margin.open_delay). Returns (patterns, the delay
+    code they are from)."""
+    d = open_delay(model, dly_code, trained_dly, dfe_code, trims)
     return model.worst_patterns(vref_code, d, dfe_code, trims), d
 
 
