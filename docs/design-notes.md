@@ -276,6 +276,19 @@ Each entry is written out with its figures in the block's record (docs/notes/); 
   and the horizontal check's first round alone (H_BOUND 4: its second round bracketed neither edge and held the tt
   lane about 10 minutes). Not run in a CI together.
 
+## The long sweeps' scripts (2026-12-21)
+
+- **make long-lane could not start.** sweeps/long_lane.sh named the interpreter twice (`.venv/bin/python python -m
+  lane`), so the lane's command was a file named python. Cause: the command was edited when the lane became a
+  package, and the sweep had not run since. Fix: `.venv/bin/python -m lane lane` (fe0635c); the sweep then ran
+  (docs/sweeps/long_lane_tt.txt).
+- **make model-params stopped on a fresh checkout** ("layout of sampler: there is no file
+  build/layout/sampler.gds"). Cause: the targets that simulate the drawn sampler depended on the netlists only,
+  while signoff/igmara.toml names the sampler's layout. Fix: bench, model, lane, long-lane, offset-corners,
+  strobe-corners, margin-map, signoff, model-params and test build the layout first.
+- **The horizontal check's latch read past its record's end** (the clean-clone CI at b02e846): docs/notes/lane.md,
+  "Design failures met"; the fix is written there and not made yet.
+
 ## Attempts at rows not met
 
 - **model_agreement, attempt 1 (CI run at 80cbad6, 2026-12-19).** At tt the margin search's 8 runs all failed (vref
