@@ -439,3 +439,24 @@ def test_run_cases_merges_and_refuses_a_case_reported_twice(tmp_path, monkeypatc
     dup = True
     with pytest.raises(run.BenchError, match="reported twice"):
         run.run_cases(str(tmp_path / "b"), "p.json", 2, 4)
+
+
+def test_run_cases_gives_every_machine_the_same_shares(tmp_path, monkeypatch):
+    """The shares (which tests run together in one simulation, and so the simulated time at which each case starts)
+    do not depend on the cores: one core, two or eight give the same four shares, in the same folders."""
+    run = _run_module()
+    seen = {}
+
+    def fake(workdir, params, dfe, mode, extra=None, testcase=None):
+        seen.setdefault(n, {})[os.path.basename(workdir)] = tuple(testcase)
+        path = os.path.join(workdir, "results_bench.jsonl")
+        with open(path, "w") as f:
+            pass
+        return path
+
+    monkeypatch.setattr(run, "run_cocotb", fake)
+    for n in (1, 2, 8):
+        run.run_cases(str(tmp_path / f"n{n}"), "p.json", 2, n)
+    assert len(seen[1]) == run.MAX_PARTS == 4
+    assert seen[1] == seen[2] == seen[8]
+    assert seen[1] == {f"part{k}": tuple(s) for k, s in enumerate(run.parts(run.MAX_PARTS))}

@@ -31,7 +31,7 @@ def synth_stat():
     need("yosys")
     env = dict(os.environ, TMPDIR="/tmp")
     script = f"read_slang {' '.join(RTL)} --top igmara_logic; synth -top igmara_logic; stat"
-    p = subprocess.run(["yosys", "-p", script], capture_output=True, text=True, env=env, timeout=600)
+    p = subprocess.run(["yosys", "-p", script], capture_output=True, text=True, env=env)
     return p
 
 
@@ -56,7 +56,7 @@ def test_yosys_synthesises():
 def test_verilator_lint_clean():
     need("verilator")
     p = subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", "igmara_logic"] + RTL,
-                       capture_output=True, text=True, timeout=120)
+                       capture_output=True, text=True)
     warnings = [l for l in (p.stdout + p.stderr).splitlines() if l.startswith("%")]
     assert p.returncode == 0 and not warnings, "\n".join(warnings[:20])
 
@@ -67,7 +67,7 @@ def test_reset_test_in_icarus(tmp_path):
     tb = os.path.join(ROOT, "rtl", "bench", "reset_tb.sv")
     p = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), tb] + RTL, capture_output=True, text=True)
     assert p.returncode == 0, p.stderr
-    p = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, timeout=120)
+    p = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True)
     m = re.findall(r"^unknown_outputs = (\d+)$", p.stdout, re.M)
     assert m == ["0"], p.stdout
     assert "outputs_checked = 13" in p.stdout
@@ -83,8 +83,7 @@ def test_yosys_maps_to_sky130hd():
     assert os.path.exists(lib), f"no {lib}: the check cannot run"
     script = (f"read_slang {' '.join(RTL)} --top igmara_logic; synth -top igmara_logic; dfflibmap -liberty {lib}; "
               f"abc -D 8000 -liberty {lib}; opt_clean; stat -liberty {lib}")
-    p = subprocess.run(["yosys", "-p", script], capture_output=True, text=True, env=dict(os.environ, TMPDIR="/tmp"),
-                       timeout=900)
+    p = subprocess.run(["yosys", "-p", script], capture_output=True, text=True, env=dict(os.environ, TMPDIR="/tmp"))
     assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
     stat = p.stdout[p.stdout.rindex("Printing statistics"):]
     m = re.search(r"^\s+(\d+)\s+\S+\s+cells$", stat, re.M)

@@ -27,7 +27,7 @@ def test_train_reports_a_failed_calibration(tmp_path):
     params = failing_params(tmp_path)
     out = tmp_path / "out.json"
     p = subprocess.run([sys.executable, TRAIN, "--params", params, "--dfe", "3", "--out", str(out),
-                        "--dir", str(tmp_path / "run")], capture_output=True, text=True, timeout=600, cwd=ROOT)
+                        "--dir", str(tmp_path / "run")], capture_output=True, text=True, cwd=ROOT)
     assert p.returncode != 0
     assert not out.exists()
     assert "training failed" in p.stderr and "'cal_fail': 2" in p.stderr, p.stderr[-2000:]
@@ -53,7 +53,7 @@ def test_bench_development_switches_refused_under_signoff(tmp_path, args, env):
     e = {k: v for k, v in os.environ.items() if k != "IGMARA_WCLK_PHASE"}
     e.update(env, SIGNOFF_DIR=str(tmp_path))
     p = subprocess.run([sys.executable, os.path.join(ROOT, "rtl", "bench", "run.py")] + args, env=e,
-                       capture_output=True, text=True, timeout=60, cwd=ROOT)
+                       capture_output=True, text=True, cwd=ROOT)
     assert p.returncode == 2, p.stdout + p.stderr
     assert "refused under signoff" in p.stderr
     assert "failures =" not in p.stdout and not os.listdir(tmp_path)

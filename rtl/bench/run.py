@@ -18,9 +18,11 @@ figure).
 Development only (refused when $SIGNOFF_DIR is set, i.e. under signoff, which runs the bench as committed):
 --params P.json (default model/params/tt.json), --dfe CODE (default: the budget's code on the model), and the
 environment's IGMARA_WCLK_PHASE (ps: another phase of wclk to clk than the bench's 1300).
-The cocotb tests run in up to MAX_PARTS (4) runs at once (as many as the cores this process may use), each on its
-share of the tests (parts: longest first, by the seconds in TEST_SECONDS) in its own folder, part0 .. part3. Work files go to $SIGNOFF_DIR, else a temporary
-folder: each run's simulator log is partK/cocotb_bench.log there.
+The cocotb tests are always split into the same MAX_PARTS (4) shares (parts: longest first, by the seconds in
+TEST_SECONDS), each run in its own folder, part0 .. part3, so that every machine gives every case the same stimulus;
+as many of the four run at once as the cores this process may use (at most four). Work files go to $SIGNOFF_DIR,
+else a temporary folder: each run's simulator log is partK/cocotb_bench.log there. No run has a time limit of its
+own: the bench's `minutes` in signoff/igmara.toml is the one wall-clock bound.
 """
 
 import argparse
@@ -97,7 +99,7 @@ def run_cocotb(workdir, params_path, dfe, mode, extra=None, testcase=None):
     return results
 
 
-MAX_PARTS = 4                  # most cocotb runs at once, each on its own share of the cases
+MAX_PARTS = 4                  # the cocotb tests' shares, each one cocotb run: the same four on every machine
 
 # The cocotb tests of logic_cases.py in bench mode (a test may record several cases: case_alignment the 16 phases
 # and the slip, case_registers the reset values and the read-back, case_calibration both calibrations), with their
@@ -126,8 +128,9 @@ def parts(n, seconds=None):
 
 
 def run_cases(workdir, params_path, dfe, n):
-    """The cocotb tests in n runs at once, each in its own folder (part0 ..) with its own build, on its share
-    (parts, the same shares every run, so a run repeats). Every case starts from its own reset and draws its noise
+    """The cocotb tests in their MAX_PARTS shares (parts(MAX_PARTS): the same shares on every machine and every run,
+    so a run repeats whatever the cores), at most n runs at once, each in its own folder (part0 ..) with its own
+    build. Every case starts from its own reset and draws its noise
     from its own fixed-seed generators, but what it meets still depends on the simulated time at which it starts:
     the word boundary that the gearbox powers up with (the slip that alignment finds) and so the decisions that
     consume the noise generator. Against one run of all the tests (a60466b, 2026-12-21) the 4 shares gave every
@@ -135,11 +138,11 @@ def run_cases(workdir, params_path, dfe, n):
     calibration_noise_above_step other trims inside its bound. Returns the records of all the runs (read_results),
     a case reported twice failing."""
     from concurrent.futures import ThreadPoolExecutor
-    shares = parts(n)
+    shares = parts(MAX_PARTS)
     dirs = [os.path.join(workdir, f"part{k}") for k in range(len(shares))]
     for d in dirs:
         os.makedirs(d, exist_ok=True)
-    with ThreadPoolExecutor(max_workers=len(shares)) as ex:
+    with ThreadPoolExecutor(max_workers=max(1, min(n, len(shares)))) as ex:
         futs = [ex.submit(run_cocotb, d, params_path, dfe, "bench", testcase=share) for d, share in zip(dirs, shares)]
         paths = [f.result() for f in futs]
     recs = {}
@@ -158,7 +161,9 @@ def reset_test(workdir):
                        capture_output=True, text=True)
     if p.returncode:
         raise BenchError(f"iverilog failed on the reset test: {p.stderr.strip()[:500]}")
-    p = subprocess.run(["vvp", "-n", vvp], capture_output=True, text=True, timeout=120)
+    # no time limit of its own: reset_tb.sv ends by $finish after a fixed count of cycles, and the bench's
+    # `minutes` is the one wall-clock bound
+    p = subprocess.run(["vvp", "-n", vvp], capture_output=True, text=True)
     m = re.findall(r"^unknown_outputs = (\d+)$", p.stdout, re.M)
     if p.returncode or len(m) != 1:
         raise BenchError(f"reset test gave no unknown_outputs figure (exit {p.returncode}): {p.stdout[-500:]}")
@@ -204,7 +209,8 @@ def main(argv=None):
         print(f"bench logic: params {os.path.relpath(a.params, ROOT)}, DFE code {dfe}"
               f"{' (the budget on the model)' if a.dfe is None else ''}")
         n = max(1, min(MAX_PARTS, len(os.sched_getaffinity(0))))
-        print(f"bench logic: the {len(CASES)} cases ({len(TEST_SECONDS)} cocotb tests) in {n} cocotb runs at once")
+        print(f"bench logic: the {len(CASES)} cases ({len(TEST_SECONDS)} cocotb tests) in {MAX_PARTS} cocotb runs, "
+              f"{n} at once")
         recs = run_cases(workdir, a.params, dfe, n)
         unknown, _ = reset_test(workdir)
     except BenchError as e:
