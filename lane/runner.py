@@ -7,6 +7,7 @@ import re
 import subprocess
 
 from lane import LaneError
+from lane.slots import slot
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SPICEINIT = """set num_threads=1
@@ -19,8 +20,9 @@ setcs sourcepath = ( $sourcepath '{root}' )
 
 
 class Runner:
-    """Writes and runs ngspice decks in their own folders under the lane's run folder. `cpu` holds the CPU seconds
-    (user and system) of each run by name."""
+    """Writes and runs ngspice decks in their own folders under the lane's run folder, each while it holds a slot of
+    the machine's pool of ngspice runs (lane/slots.py). `cpu` holds the CPU seconds (user and system) of each run by
+    name."""
 
     def __init__(self, folder, header, netlist, standins, vdd, vddq, vdd2):
         self.folder = folder
@@ -59,7 +61,9 @@ class Runner:
         errpath = os.path.join(d, "run.err")
         # stdout and stderr to files of their own: written to one file, ngspice's unbuffered notes on stderr land in
         # the middle of its buffered stdout lines (seen: "vref_c26_mvNote: vcb2: dc value used for op ...")
-        with open(logpath, "w") as out, open(errpath, "w") as err:
+        # each run holds one slot of the machine's pool (lane/slots.py) while ngspice runs: benches `model` and `lane`
+        # at every corner start their runs side by side, and the pool holds them to the cores
+        with slot(), open(logpath, "w") as out, open(errpath, "w") as err:
             p = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=d, stdout=out, stderr=err)
             _, status, ru = os.wait4(p.pid, 0)
             p.returncode = os.waitstatus_to_exitcode(status)

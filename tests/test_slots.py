@@ -64,3 +64,32 @@ def test_slot_count():
     for bad in ("0", "-2", "two", "1.5"):
         with pytest.raises(LaneError):
             slot_count({"IGMARA_NGSPICE_SLOTS": bad})
+
+
+def test_the_lane_s_runner_holds_a_slot_while_ngspice_runs(tmp_path, monkeypatch):
+    """Every ngspice run of the Runner (the fit's decks and the lane's runs) holds one slot of the pool while it runs:
+    with one slot, two runs started together run one after the other."""
+    import contextlib
+    import os
+    from lane import runner, slots
+    h = tmp_path / "empty.sp"
+    h.write_text("* nothing\n")
+    folder = str(tmp_path / "slots")
+    monkeypatch.setattr(runner, "slot", lambda: slots.slot(folder, 1, poll_s=0.02))
+    spans = {}
+
+    def one(name):
+        r = runner.Runner(str(tmp_path / "runs" / name), str(h), str(h), [], 1.8, 0.6, 1.8)
+        r.includes = lambda: ""
+        t0 = time.monotonic()
+        r.run(name, "R1 a 0 1k\nV1 a 0 1\n.control\nshell sleep 1\nop\n.endc")
+        spans[name] = (t0, time.monotonic())
+
+    ts = [threading.Thread(target=one, args=(n,)) for n in ("a", "b")]
+    for t in ts:
+        t.start()
+    for t in ts:
+        t.join()
+    (a0, a1), (b0, b1) = spans.values()
+    assert max(a1, b1) - min(a0, b0) > 1.6     # one after the other: each at least 1 s (side by side: about 1.1 s)
+    assert os.path.isfile(os.path.join(folder, "slot0.lock"))
