@@ -18,7 +18,7 @@ NETLISTS   := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 # installs the same).
 PY_PKGS    := numpy==2.4.6 scipy==1.17.1 matplotlib==3.11.2 pytest==9.2.0 cocotb==2.1.0
 
-.PHONY: all venv netlist test bench model lane signoff clean plots print-py-pkgs long-lane offset-corners strobe-corners layout plot-layout div4ph-codestep margin-map
+.PHONY: all venv netlist test bench model lane signoff clean plots print-py-pkgs long-lane offset-corners strobe-corners layout plot-layout div4ph-codestep margin-map hmargin
 
 all: netlist
 
@@ -60,12 +60,18 @@ lane: venv netlist layout
 long-lane: venv netlist layout
 	bash sweeps/long_lane.sh
 
-# the transistor margin map at tt: the model stage, one PRBS run at its trained codes, then the lane's vertical margin
+# the transistor margin map at tt: the model stage, the PRBS runs at its trained codes, then the lane's vertical margin
 # search at every fourth delay code across the model's eye at the trained vref and one code beyond each end (centre
 # outwards; MAP_CODES=d,d,... for fewer, MAP_TESTS=n most tests in all, KEEP_STAGE=1 to take an earlier `make model CORNER=tt`), 4 runs at once;
 # docs/sweeps/margin_map_tt.txt and .json, docs/plots/margin_map_tt.png (each test 4 runs of 75 to 80 CPU s at tt)
 margin-map: venv netlist layout
 	bash sweeps/margin_map.sh
+
+# the horizontal check at tt (no longer in the signed bench lane): the model stage, the PRBS runs at its trained
+# codes, then the passing delay codes at the trained vref on transistors against the model's map's row, at most
+# H_BOUND tests (default 12; KEEP_STAGE=1 as above); docs/sweeps/hmargin_tt.txt
+hmargin: venv netlist layout
+	HMARGIN=1 bash sweeps/margin_map.sh
 
 # the offset residual with 20 fixed-seed mismatch samples at ss and at ff (signoff runs the samples at tt only);
 # about 150 CPU s a sample at tt with the raw offsets (benches/sampler_offset.sp's header), JOBS at once

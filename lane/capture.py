@@ -100,7 +100,8 @@ def pad_alignment(t, vpad, level, launch_times, sent, min_match=PAD_MIN_MATCH, p
     transitions are matched or fewer than min_match of the crossings match one, or if another shift (not a whole
     period away) matches as well.
     Returns a dict: delay, k, phase, matched (transitions matched), expected (transitions in the record),
-    crossings, paired (crossings matched), runner_up (the best fraction at another shift)."""
+    crossings, paired (crossings matched), runner_up (the best fraction at another shift), delays (each matched
+    crossing less the launch of its transition: the median of several runs' together is their common delay)."""
     sent = np.asarray(sent, int)
     launch_times = np.asarray(launch_times, float)
     if sent.size < 2 or launch_times.size != sent.size:
@@ -150,9 +151,10 @@ def pad_alignment(t, vpad, level, launch_times, sent, min_match=PAD_MIN_MATCH, p
         raise CaptureError(f"pad delay: ambiguous: shifts of {k} UI and another match {frac:.0%} and "
                            f"{runner_up:.0%} of the transitions")
     n = slot[ok] - k
-    delay = float(np.median(tc[ok] - launch_times[n]))
+    each = tc[ok] - launch_times[n]
+    delay = float(np.median(each))
     return dict(delay=delay, k=k, phase=phase, matched=matched, expected=expected, crossings=int(tc.size),
-                paired=paired, runner_up=float(runner_up))
+                paired=paired, runner_up=float(runner_up), delays=each)
 
 
 def pad_delay(t, vpad, level, launch_times, sent, min_match=PAD_MIN_MATCH, period=127):
@@ -200,8 +202,8 @@ def latency(valid, d, ui, launch_times, delay, first_word=0):
     return worst, first_word + k
 
 
-def energy_per_bit(t, supplies, t_from, t_to, ui):
-    """Energy per bit in joules: the supplies' delivered energy over [t_from, t_to] divided by the bits in it.
+def window_energy(t, supplies, t_from, t_to, ui):
+    """The supplies' delivered energy over [t_from, t_to] in joules and the bits in that window, (J, bits).
 
     supplies: a list of (volts, current) with current as ngspice gives a source's current (negative while the
     source delivers). Fails on an empty or reversed window."""
@@ -212,8 +214,24 @@ def energy_per_bit(t, supplies, t_from, t_to, ui):
     for volts, cur in supplies:
         p = -volts * np.interp(grid, t, cur)
         total += np.trapezoid(p, grid)
-    bits = (t_to - t_from) / ui
+    return total, (t_to - t_from) / ui
+
+
+def energy_per_bit(t, supplies, t_from, t_to, ui):
+    """Energy per bit in joules: the supplies' delivered energy over [t_from, t_to] divided by the bits in it
+    (window_energy). Fails on an empty or reversed window."""
+    total, bits = window_energy(t, supplies, t_from, t_to, ui)
     return total / bits
+
+
+def energy_of_runs(parts):
+    """Energy per bit of several runs' windows together: their energies summed over their bits summed (the energy
+    of the counted bits, not the mean of the runs' per-bit figures). parts: [(J, bits)] from window_energy. Fails
+    on no part or a part with no bits."""
+    parts = list(parts)
+    if not parts or any(not (b > 0) or not math.isfinite(e) for e, b in parts):
+        raise CaptureError(f"energy of runs: no usable window in {parts!r}")
+    return sum(e for e, _ in parts) / sum(b for _, b in parts)
 
 
 def energy_window(edges):
@@ -272,20 +290,33 @@ def sample_offset(t, dq, level, instants, ui):
     centre lies midway between the crossings, so the instant sits (L - T) / 2 after it (positive: late). Returns
     (worst, per sampler), the worst being the one of largest magnitude, with its sign. Fails where a sampler has
     no crossing on one side."""
-    cross = np.sort(np.concatenate([crossings(t, dq, level, True), crossings(t, dq, level, False)]))
+    return sample_offset_runs([(t, dq, instants)], level, ui)
+
+
+def sample_offset_runs(runs, level, ui):
+    """sample_offset over several runs together: runs [(t, dq, instants)], each sampler's means L and T taken over
+    its instants of every run (each run's instants against its own crossings). Returns (worst, per sampler)."""
+    if not runs:
+        raise CaptureError("sample offset: no run")
+    n_s = len(runs[0][2])
+    lead, trail = [[] for _ in range(n_s)], [[] for _ in range(n_s)]
+    for t, dq, instants in runs:
+        if len(instants) != n_s:
+            raise CaptureError(f"sample offset: runs with {n_s} and {len(instants)} samplers")
+        cross = np.sort(np.concatenate([crossings(t, dq, level, True), crossings(t, dq, level, False)]))
+        for k, ts in enumerate(instants):
+            for x in ts:
+                b = cross[(cross > x - ui) & (cross <= x)]
+                a = cross[(cross > x) & (cross < x + ui)]
+                if b.size:
+                    lead[k].append(x - b[-1])
+                if a.size:
+                    trail[k].append(a[0] - x)
     per = []
-    for k, ts in enumerate(instants):
-        lead, trail = [], []
-        for x in ts:
-            b = cross[(cross > x - ui) & (cross <= x)]
-            a = cross[(cross > x) & (cross < x + ui)]
-            if b.size:
-                lead.append(x - b[-1])
-            if a.size:
-                trail.append(a[0] - x)
-        if not lead or not trail:
+    for k in range(n_s):
+        if not lead[k] or not trail[k]:
             raise CaptureError(f"sampler {k}: no data crossing on one side of its sampling instants")
-        per.append(0.5 * (float(np.mean(lead)) - float(np.mean(trail))))
+        per.append(0.5 * (float(np.mean(lead[k])) - float(np.mean(trail[k]))))
     worst = max(per, key=abs)
     return worst, per
 
@@ -300,7 +331,12 @@ def eye_opening(t, dq, instants, labels, prev):
     """Vertical opening of the samples of dq at the instants: the lowest sample of a 1 less the highest of a 0,
     over all of them (raw) and apart for each value of the bit before (the eye that a 1-tap DFE sees, the worse
     of the two). labels: the bit at each instant, prev: the bit before it. Returns (raw, dfe)."""
-    v = value_at(t, dq, instants)
+    return _opening(value_at(t, dq, instants), labels, prev)
+
+
+def _opening(v, labels, prev):
+    """eye_opening on the samples v themselves."""
+    v = np.asarray(v, float)
     labels = np.asarray(labels, int)
     prev = np.asarray(prev, int)
 
@@ -324,21 +360,38 @@ def eye_at_sampler(t, dq, instants, sent, t_first, delay, ui, step=2e-12, scan_u
     of a UI (the eye split by the bit before can be wider than a UI). Fails if a shifted instant would lie outside
     the record (sampling_instants with reach = scan_ui UI keeps them inside). Returns a list of dicts
     (height_raw_v, height_dfe_v, width_raw_ui, width_dfe_ui), sampler 0 first."""
-    sent = np.asarray(sent, int)
+    return eye_at_sampler_runs([(t, dq, instants, sent)], t_first, delay, ui, step, scan_ui)
+
+
+def eye_at_sampler_runs(runs, t_first, delay, ui, step=2e-12, scan_ui=EYE_SCAN_UI):
+    """eye_at_sampler over several runs together: runs [(t, dq, instants, sent)], each run's instants labelled by its
+    own sent bits (bit n launched at t_first + n ui, on the pad `delay` later), every sampler's samples of all the
+    runs pooled: the opening at each shift is the lowest 1 less the highest 0 over all of them."""
+    if not runs:
+        raise CaptureError("eye: no run")
     span = scan_ui * ui
+    shifts = np.arange(-int(round(span / step)), int(round(span / step)) + 1) * step
+    n_s = len(runs[0][2])
     out = []
-    for k, ts in enumerate(instants):
-        ts = np.asarray(ts, float)
-        if ts.size == 0 or ts.min() - span < t[0] or ts.max() + span > t[-1]:
-            raise CaptureError(f"eye: sampler {k}'s instants, shifted by up to {scan_ui:g} UI, leave the record "
-                               f"({t[0] * 1e9:.3f} to {t[-1] * 1e9:.3f} ns)")
-        n = bit_at(ts, t_first, delay, ui)
-        ok = (n >= 1) & (n < sent.size)
-        ts, n = ts[ok], n[ok]
-        lab, prev = sent[n], sent[n - 1]
-        h_raw, h_dfe = eye_opening(t, dq, ts, lab, prev)
-        shifts = np.arange(-int(round(span / step)), int(round(span / step)) + 1) * step
-        op = np.array([eye_opening(t, dq, ts + s, lab, prev) for s in shifts])
+    for k in range(n_s):
+        per = []
+        for t, dq, instants, sent in runs:
+            sent = np.asarray(sent, int)
+            ts = np.asarray(instants[k], float)
+            if ts.size == 0 or ts.min() - span < t[0] or ts.max() + span > t[-1]:
+                raise CaptureError(f"eye: sampler {k}'s instants, shifted by up to {scan_ui:g} UI, leave the record "
+                                   f"({t[0] * 1e9:.3f} to {t[-1] * 1e9:.3f} ns)")
+            n = bit_at(ts, t_first, delay, ui)
+            ok = (n >= 1) & (n < sent.size)
+            ts, n = ts[ok], n[ok]
+            per.append((t, dq, ts, sent[n], sent[n - 1]))
+        lab = np.concatenate([p[3] for p in per])
+        prev = np.concatenate([p[4] for p in per])
+
+        def opening(s):
+            return _opening(np.concatenate([value_at(t, dq, ts + s) for t, dq, ts, _, _ in per]), lab, prev)
+        h_raw, h_dfe = opening(0.0)
+        op = np.array([opening(s) for s in shifts])
         widths = []
         for col in (0, 1):
             zero = len(shifts) // 2

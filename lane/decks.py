@@ -16,7 +16,9 @@ T_RSTB = 6e-9              # the divider's reset released after the first DQS pu
                            # from a static start, and a runt pulse can leave div4ph's ring in a wrong state)
 T_SETTLE = 20e-9           # words of the PRBS run presented before this are its preamble and are not counted
 T_DQS = 2 * UI             # strobe period (1 GHz)
-MIN_BITS = 254
+MIN_BITS = 254             # bits counted over the PRBS runs together (rows prbs_bits and prbs_bits_tt)
+PRBS_RUNS = 3              # PRBS runs side by side, each of one stretch of the same PRBS7 stream (prbs_starts)
+RUN_BITS = 88              # the fewest bits that each PRBS run counts
 T_EDGE = 60e-12            # 0-100 % edge of the stimulus at the pre-driver input
 T0 = 100e-12               # bit k of every stimulus occupies [T0 + k UI, T0 + (k+1) UI)
 R_SRC = 50.0               # source impedance of every stimulus
@@ -193,6 +195,32 @@ def lane_t_end(n_counted=MIN_BITS):
     return T_SETTLE + WORD_PERIOD * (math.ceil(n_counted / 8) + 1) + HOLD + 1e-9
 
 
-def prbs_data(t_end):
+def prbs_data(t_end, start=0):
+    """The data bits of a PRBS run ending at t_end: the PRBS7 stream (PRBS_SEED) from its bit `start` on, as many
+    bits as reach from T_START past t_end."""
+    if isinstance(start, bool) or not isinstance(start, int) or start < 0:
+        raise LaneError(f"PRBS stream start {start!r}: a whole number from 0")
     n = int(math.ceil((t_end - T_START) / UI)) + 2
-    return prbs_bits(n)
+    return prbs_bits(start + n)[start:]
+
+
+def run_bits(total=MIN_BITS, runs=PRBS_RUNS):
+    """The bits that each of `runs` PRBS runs must count for `total` over them all, and no fewer than RUN_BITS."""
+    if runs < 1 or total < 1:
+        raise LaneError(f"PRBS runs: {runs} runs for {total} bits")
+    return max(RUN_BITS, int(math.ceil(total / runs)))
+
+
+def words_at_most(t_end):
+    """The most words that a PRBS run ending at t_end can count: its words are presented every WORD_PERIOD from the
+    first wclk edge at or after T_SETTLE (which demux12's word boundary puts anywhere in [T_SETTLE, T_SETTLE +
+    WORD_PERIOD)), and each is taken HOLD after its edge, inside the run."""
+    return int(math.floor((t_end - HOLD - T_SETTLE) / WORD_PERIOD + 1e-9)) + 1
+
+
+def prbs_starts(t_end, runs=PRBS_RUNS):
+    """Where in the PRBS7 stream each run's data start: run k at stream bit k * 8 * words_at_most(t_end), so that
+    the stream bits that the runs count follow one another and none is counted twice, whatever word boundary each
+    run's divider takes. Each run's data start T_SETTLE - T_START (16 ns, 32 bits) before its first counted word can
+    be presented, as the one run's did: its settling preamble is the stream's own bits before its counted ones."""
+    return [k * 8 * words_at_most(t_end) for k in range(runs)]

@@ -8,19 +8,20 @@ import sys
 
 import lane
 from lane import LaneError, capture as cap
-from lane.decks import CELLS, MIN_BITS, T_SETTLE, UI, WORD_PERIOD, lane_deck, lane_t_end, prbs_data
+from lane.decks import (CELLS, MIN_BITS, PRBS_RUNS, T_SETTLE, UI, WORD_PERIOD, lane_deck, lane_t_end, prbs_data,
+                        prbs_starts, run_bits)
 from concurrent.futures import ThreadPoolExecutor
 
-from lane.margin import (H_BOUND, H_CORNERS, H_TOL, MARGIN_BOUND, MARGIN_RUNS, MAX_JOBS, READ_AFTER, ROUND_TESTS,
-                         Slots, check_latches, delay_shift, edge_errors, horizontal_pattern, margin_search, model_error_pct,
-                         row_edges, run_margin_batch, sampler_phases)
-from lane.prbs import analyse_prbs, read_lane
+from lane.margin import (H_BOUND, H_TOL, MARGIN_BOUND, MARGIN_RUNS, MAX_JOBS, READ_AFTER, ROUND_TESTS,
+                         check_latches, delay_shift, edge_errors, horizontal_pattern, margin_search, model_error_pct,
+                         row_edges, run_chunks, run_margin_batch, sampler_phases)
+from lane.prbs import analyse_prbs_runs, read_lane
 from lane.runner import Runner, strip_cells
 from lane.stage import _field, dev_stage, ideal_edges, model_stage, record_stage
 
 DEV_FLAGS = ("standin", "codes", "edges", "margin_mv", "aperture_ps", "header", "netlist", "dir", "jobs", "bits",
              "prbs_only", "stage_record", "map_codes", "map_bound", "map_out",
-             "map_tests")
+             "map_tests", "prbs_runs", "hmargin", "h_bound")
 
 
 def progress(msg):
@@ -43,6 +44,12 @@ def parse(argv):
     ap.add_argument("--jobs", type=int, help="development only: most ngspice runs at once")
     ap.add_argument("--bits", type=int, help=f"development only: counted bits of the PRBS run (default {MIN_BITS})")
     ap.add_argument("--prbs-only", action="store_true", help="development only: the PRBS run alone, no margin search")
+    ap.add_argument("--prbs-runs", type=int, help=f"development only: PRBS runs side by side (default {PRBS_RUNS}), "
+                    "the counted bits shared between them")
+    ap.add_argument("--hmargin", action="store_true", help="development only (make hmargin): the horizontal check "
+                    "at the trained vref after the PRBS run, instead of the vertical margin search")
+    ap.add_argument("--h-bound", type=int, help=f"development only: most tests of the horizontal check (default "
+                    f"{H_BOUND})")
     ap.add_argument("--stage-record", help="development only: a model stage's record (model_stage.json) instead of "
                     "running the stage")
     ap.add_argument("--map-codes", help="development only: the transistor margin map at these delay codes (d,d,..., "
@@ -65,6 +72,12 @@ def parse(argv):
         ap.error("--map-bound, --map-out and --map-tests go with --map-codes")
     if a.map_codes and a.prbs_only:
         ap.error("--map-codes and --prbs-only: the map needs its margin runs")
+    if a.prbs_runs is not None and a.prbs_runs < 1:
+        ap.error("--prbs-runs: at least 1")
+    if a.h_bound is not None and (a.h_bound < 1 or not a.hmargin):
+        ap.error("--h-bound: at least 1, with --hmargin")
+    if a.hmargin and (a.map_codes or a.prbs_only):
+        ap.error("--hmargin goes without --map-codes and --prbs-only")
     return a
 
 
@@ -163,28 +176,47 @@ def main(argv=None):
         aperture = a.aperture_ps * 1e-12
     if aperture is not None:
         print(f"aperture_ps = {aperture * 1e12:.2f}")
-    # 2. the PRBS run
-    t_end = lane_t_end(a.bits or MIN_BITS)
-    body, sent = lane_deck(r, codes, prbs_data(t_end), t_end)
-    progress(f"PRBS run: one ngspice run of {t_end / UI:.0f} bit times of the whole lane")
-    d, _ = r.run("lane", body)
-    t, v = read_lane(d)
-    sim_bits = t_end / UI
+    # 2. the PRBS runs: PRBS_RUNS runs side by side, each from the operating point, each of its own stretch of the
+    # one PRBS7 stream (prbs_starts), each counting at least RUN_BITS after its own settling preamble; every counted
+    # bit compared with the bit sent, the figures over the runs together (prbs.measure_prbs_runs)
+    n_runs = a.prbs_runs or PRBS_RUNS
+    t_end = lane_t_end(run_bits(a.bits or MIN_BITS, n_runs))
+    starts = prbs_starts(t_end, n_runs)
+    runs_in = []
+    for k, s0 in enumerate(starts):
+        body, sent = lane_deck(r, codes, prbs_data(t_end, s0), t_end)
+        runs_in.append((f"lane_p{k}", body, sent))
+    progress(f"PRBS runs: {n_runs} ngspice runs of {t_end / UI:.0f} bit times of the whole lane, PRBS7 from stream "
+             f"bits {', '.join(map(str, starts))}, {min(jobs, n_runs)} at once")
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs, n_runs))) as ex:
+        folders = list(ex.map(lambda x: r.run(x[0], x[1])[0], runs_in))
+    waves = []
+    for d, (_, _, sent) in zip(folders, runs_in):
+        t, v = read_lane(d)
+        waves.append((t, v, sent))
+    sim_bits = n_runs * t_end / UI
+    prbs_cpu = sum(r.cpu[name] for name, _, _ in runs_in)
 
     def counted(c):
         # printed as soon as the bits are compared: a figure that fails later does not hide them
         print(f"bit_errors = {c['errors']}", flush=True)
         print(f"bits_counted = {c['counted']}", flush=True)
 
-    res = analyse_prbs(t, v, sent, vdd, vddq, aperture, on_counted=counted)
+    res = analyse_prbs_runs(waves, vdd, vddq, aperture, on_counted=counted)
     pad = res["pad"]
-    print(f"note: alignment {res['align']} bits, pad delay {res['pad_delay'] * 1e12:.0f} ps ({pad['k']} UI and "
-          f"{pad['phase'] * 1e12:.0f} ps; {pad['matched']} of {pad['expected']} transitions matched), vref "
-          f"{res['vref_v'] * 1e3:.1f} mV, PRBS run {r.cpu['lane']:.0f} CPU s for {sim_bits:.0f} bits "
-          f"({r.cpu['lane'] / sim_bits:.2f} CPU s a bit), runs in {r.folder}")
+    print(f"note: {n_runs} PRBS runs from stream bits {', '.join(map(str, starts))}: alignments "
+          f"{', '.join(str(c['align']) for c in res['runs'])} bits, bits counted "
+          f"{', '.join(str(c['counted']) for c in res['runs'])}, errors {', '.join(str(c['errors']) for c in res['runs'])}, "
+          f"CPU s {', '.join(f'{r.cpu[n]:.0f}' for n, _, _ in runs_in)}; pad delay {res['pad_delay'] * 1e12:.0f} ps "
+          f"({pad['k']} UI and {pad['phase'] * 1e12:.0f} ps; {pad['matched']} of {pad['expected']} transitions "
+          f"matched), vref {res['vref_v'] * 1e3:.1f} mV, {prbs_cpu:.0f} CPU s for {sim_bits:.0f} bit times "
+          f"({prbs_cpu / sim_bits:.2f} CPU s a bit time); the worst latency in run {res['latency_run']}, word "
+          f"{res['latency_word']}; runs in {r.folder}")
     print(f"latency_ns = {res['latency'] * 1e9:.4f}")
     print(f"energy_pj_per_bit = {res['energy'] * 1e12:.4f}")
-    print(f"lane_cpu_s_per_bit = {r.cpu['lane'] / sim_bits:.3f}")
+    print(f"lane_cpu_s_per_bit = {prbs_cpu / sim_bits:.3f}")
+    print(f"prbs_runs = {n_runs}")
+    print(f"prbs_cpu_s = {prbs_cpu:.0f}")
     missing = []
     if "sample_offset" in res:
         print(f"sample_offset_ps = {res['sample_offset'] * 1e12:.2f}")
@@ -202,19 +234,21 @@ def main(argv=None):
             raise LaneError("not measured: " + "; ".join(missing))
         return 0
 
-    # 3. the margin search near the model's predicted edges and the horizontal check at the trained vref, side by
-    # side (at most `jobs` ngspice runs at once between them); each test MARGIN_RUNS short runs from the operating
-    # point, judged at the samplers' latches by the PRBS run's pad delay and sampling phases, a reading that the PRBS
-    # run checks first against its captured words
+    # 3. the margin search near the model's predicted edges (or, in a development run with --hmargin, the horizontal
+    # check at the trained vref in its place); each test MARGIN_RUNS short runs from the operating point, judged at
+    # the samplers' latches by the PRBS runs' pad delay and sampling phases, a reading that every PRBS run checks
+    # first against its captured words
     if aperture is None:
         raise LaneError("no aperture: the margin runs' decisions can't be timed")
     pe = stage["predicted_edges"]
     phases = sampler_phases(res["instants"])
-    n_latch = check_latches(t, v, vdd / 2, aperture, res["stream"], res["align"], res["pad_delay"], phases,
-                            T_SETTLE - WORD_PERIOD, t[-1] - READ_AFTER, min_bits=len(res["stream"]) - 8)
+    n_latch = 0
+    for (t, v, _), c in zip(waves, res["runs"]):
+        n_latch += check_latches(t, v, vdd / 2, aperture, c["stream"], c["align"], res["pad_delay"], phases,
+                                 T_SETTLE - WORD_PERIOD, t[-1] - READ_AFTER, min_bits=len(c["stream"]) - 8)
     print(f"latch_checked_bits = {n_latch}")
     if map_codes is not None:
-        # development only: the transistor margin map in place of the margin search and the horizontal check
+        # development only: the transistor margin map in place of the margin search
         from lane.margin_map import MAP_BOUND, run_map
         if stage.get("params") is None:
             raise LaneError("--map-codes: the map needs the model's parameters (--stage-record or the model stage)")
@@ -232,11 +266,12 @@ def main(argv=None):
             raise LaneError(f"margin map: the runs of delay codes {bad} could not be judged (the record names why)")
         return 0
     print(f"note: the samplers' latches, read {READ_AFTER * 1e9:.1f} ns after each sampling instant, agree with the "
-          f"captured words on all {n_latch} bits of the PRBS run that both hold; each margin test is {MARGIN_RUNS} "
+          f"captured words on all {n_latch} bits of the PRBS runs that both hold; each margin test is {MARGIN_RUNS} "
           "runs from the operating point, its decided bit on each sampler in turn, judged at the latches")
-    slots = Slots(jobs)
-    r.hmargin_log = {}
     params = stage.get("params")
+    if a.hmargin:
+        horizontal_check(r, stage, codes, res["pad_delay"], aperture, phases, jobs, a.h_bound or H_BOUND)
+        return 0
 
     def report(key):
         # each test's result printed as soon as its runs are judged
@@ -246,66 +281,19 @@ def main(argv=None):
         print(f"margin_{side}_c{c}_vref_mv = {m['vref_v'] * 1e3:.2f}", flush=True)
         print(f"margin_{side}_c{c}_errors = {m['errors']}", flush=True)
 
-    def hreport(key):
-        side, c = key
-        m = r.hmargin_log[key]
-        print(f"hmargin_{side}_d{c}_pass = {int(m['errors'] == 0)}", flush=True)
-        print(f"hmargin_{side}_d{c}_errors = {m['errors']}", flush=True)
-        print(f"note: horizontal test {side} delay code {c}: the model's \"{m['pattern']}\" pattern at that delay, "
-              f"{m['bits']} bits judged, {m['cpu_s']:.0f} CPU s", flush=True)
-
     def batch(b):
         progress(f"margin search: a round of {len(b)} tests ({', '.join(f'{s} {c}' for s, c in b)}), "
-                 f"{MARGIN_RUNS} runs each, at most {MARGIN_BOUND} tests in all, {slots.n} runs at once with the "
-                 "horizontal check")
+                 f"{MARGIN_RUNS} runs each in {sum(len(x) for x in run_chunks(len(b), jobs))} ngspice processes, "
+                 f"at most {jobs} at once, at most {MARGIN_BOUND} tests in all")
         return run_margin_batch(r, codes, stage["worst_patterns"], res["pad_delay"], aperture, phases, b, jobs,
-                                report, slots=slots)
+                                report)
 
-    def vertical():
-        return margin_search(batch, {"low": pe["low_code"], "high": pe["high_code"]}, codes["vref"],
-                             MARGIN_BOUND, ROUND_TESTS)
-
-    hm = None
-    corner = os.environ.get("SIGNOFF_CORNER")
-    if params is not None and corner is not None and corner not in H_CORNERS:
-        # each horizontal test costs what a vertical one does: CI runs the check at H_CORNERS only, and
-        # signoff/pending says so
-        print(f"note: the horizontal check is not run at corner {corner} (it runs at {', '.join(H_CORNERS)})")
-    elif params is not None:
-        from model.pd_model import LaneModel
-        hm = LaneModel(params, race=True)
-        h_lo, h_hi = row_edges(stage["map"], codes["vref"], codes["dly"])
-        delays = _field(params, "strobe_delay_s")
-
-        def plan(key):
-            side, c = key
-            pat = horizontal_pattern(hm, codes["vref"], c, codes["dfe"], codes["trim"], codes["dly"])
-            return f"hmargin_{side}_{c}", "dly", pat, delay_shift(delays, c, codes["dly"]), H_TOL
-
-        def hbatch(b):
-            progress(f"horizontal check: a round of {len(b)} tests ({', '.join(f'{s} {c}' for s, c in b)}) at vref "
-                     f"code {codes['vref']}, {MARGIN_RUNS} runs each, at most {H_BOUND} tests in all")
-            return run_margin_batch(r, codes, stage["worst_patterns"], res["pad_delay"], aperture, phases, b, jobs,
-                                    hreport, plan=plan, slots=slots)
-
-        def horizontal():
-            return margin_search(hbatch, {"low": h_lo, "high": h_hi}, codes["dly"], H_BOUND, ROUND_TESTS)
-
-    with ThreadPoolExecutor(max_workers=2) as ex:
-        fv = ex.submit(vertical)
-        fh = ex.submit(horizontal) if hm is not None else None
-        hres, herr = None, None
-        if fh is not None:
-            try:
-                hres = fh.result()
-            except (LaneError, cap.CaptureError) as e:
-                # no row reads the horizontal check: a run of it that fails is named, and the rows stand
-                herr = e
-        edges, tested, runs = fv.result()
-
+    edges, tested, runs = margin_search(batch, {"low": pe["low_code"], "high": pe["high_code"]}, codes["vref"],
+                                        MARGIN_BOUND, ROUND_TESTS)
     print(f"note: margin search {runs} tests of {MARGIN_RUNS} runs (bound {MARGIN_BOUND} tests), rounds of up to "
-          f"{ROUND_TESTS} tests, {jobs} runs at once; bits judged and CPU s a test "
-          + ", ".join(f"{s} {c}: {m['bits']}, {m['cpu_s']:.0f}" for (s, c), m in sorted(r.margin_log.items())))
+          f"{ROUND_TESTS} tests, {jobs} ngspice processes at once; bits judged, processes and CPU s a test "
+          + ", ".join(f"{s} {c}: {m['bits']}, {m['processes']}, {m['cpu_s']:.0f}"
+                      for (s, c), m in sorted(r.margin_log.items())))
     print(f"margin_tests = {runs}")
     print(f"margin_runs = {runs * MARGIN_RUNS}")
     print(f"margin_cpu_s = {sum(m['cpu_s'] for m in r.margin_log.values()):.0f}")
@@ -348,42 +336,69 @@ def main(argv=None):
             print(f"model_error_ideal_pct = {ipct:.2f}")
         else:
             missing.append("model_error_pct and model_error_ideal_pct (development run: no model's edges in mV)")
-    if herr is not None:
-        print(f"lane: the horizontal check not measured: {herr}", file=sys.stderr)
-    elif hres is None:
-        if params is None:
-            missing.append("the horizontal check (development run: no model)")
-    else:
-        hedges, _, hruns = hres
-        print(f"note: horizontal check {hruns} tests of {MARGIN_RUNS} runs (bound {H_BOUND} tests) at vref code "
-              f"{codes['vref']}; bits judged and CPU s a test " + ", ".join(
-                  f"{s} {c}: {m['bits']}, {m['cpu_s']:.0f}" for (s, c), m in sorted(r.hmargin_log.items())))
-        print(f"hmargin_tests = {hruns}")
-        print(f"hmargin_runs = {hruns * MARGIN_RUNS}")
-        print(f"hmargin_cpu_s = {sum(m['cpu_s'] for m in r.hmargin_log.values()):.0f}")
-        print(f"hmargin_model_low_dly_code = {h_lo}")
-        print(f"hmargin_model_high_dly_code = {h_hi}")
-        print(f"hmargin_model_ps = {delay_shift(delays, h_hi, h_lo) * 1e12:.1f}")
-        if hedges["low"] is None or hedges["high"] is None:
-            # no row reads it: named on stderr, the lane's rows stand
-            print(f"lane: the horizontal check not measured: delay edges not found within {H_BOUND} tests: {hedges}",
-                  file=sys.stderr)
-        else:
-            print(f"hmargin_tr_low_dly_code = {hedges['low']}")
-            print(f"hmargin_tr_high_dly_code = {hedges['high']}")
-            tr_ps = delay_shift(delays, hedges["high"], hedges["low"]) * 1e12
-            print(f"hmargin_tr_ps = {tr_ps:.1f}")
-            el = delay_shift(delays, h_lo, hedges["low"]) * 1e12
-            eh = delay_shift(delays, h_hi, hedges["high"]) * 1e12
-            print(f"hmargin_error_low_codes = {h_lo - hedges['low']}")
-            print(f"hmargin_error_high_codes = {h_hi - hedges['high']}")
-            print(f"hmargin_error_low_ps = {el:.1f}")
-            print(f"hmargin_error_high_ps = {eh:.1f}")
-            if tr_ps > 0:
-                print(f"hmargin_error_pct = {max(abs(el), abs(eh)) / tr_ps * 100:.2f}")
     if missing:
         raise LaneError("not measured: " + "; ".join(missing))
     return 0
+
+
+def horizontal_check(r, stage, codes, delay, aperture, phases, jobs, bound):
+    """Development only (`--hmargin`, make hmargin; the signed bench runs none of it): the passing delay codes at the
+    trained vref on transistors against the model's race-aware map's row (lane/margin.py: row_edges,
+    horizontal_pattern, delay_shift), by the margin search's rounds over delay codes, at most `bound` tests. Prints
+    the hmargin_* figures; fails (after printing what it measured) on a run that can't be judged or an edge not
+    found within the bound."""
+    from model.pd_model import LaneModel
+    params = stage.get("params")
+    if params is None:
+        raise LaneError("--hmargin: the horizontal check needs the model's parameters (--stage-record)")
+    r.hmargin_log = {}
+    hm = LaneModel(params, race=True)
+    h_lo, h_hi = row_edges(stage["map"], codes["vref"], codes["dly"])
+    delays = _field(params, "strobe_delay_s")
+    print(f"hmargin_model_low_dly_code = {h_lo}")
+    print(f"hmargin_model_high_dly_code = {h_hi}")
+    print(f"hmargin_model_ps = {delay_shift(delays, h_hi, h_lo) * 1e12:.1f}")
+
+    def plan(key):
+        side, c = key
+        pat = horizontal_pattern(hm, codes["vref"], c, codes["dfe"], codes["trim"], codes["dly"])
+        return f"hmargin_{side}_{c}", "dly", pat, delay_shift(delays, c, codes["dly"]), H_TOL
+
+    def hreport(key):
+        side, c = key
+        m = r.hmargin_log[key]
+        print(f"hmargin_{side}_d{c}_pass = {int(m['errors'] == 0)}", flush=True)
+        print(f"hmargin_{side}_d{c}_errors = {m['errors']}", flush=True)
+        print(f"note: horizontal test {side} delay code {c}: the model's \"{m['pattern']}\" pattern at that delay, "
+              f"{m['bits']} bits judged, {m['cpu_s']:.0f} CPU s", flush=True)
+
+    def hbatch(b):
+        progress(f"horizontal check: a round of {len(b)} tests ({', '.join(f'{s} {c}' for s, c in b)}) at vref "
+                 f"code {codes['vref']}, {MARGIN_RUNS} runs each, at most {bound} tests in all")
+        return run_margin_batch(r, codes, stage["worst_patterns"], delay, aperture, phases, b, jobs, hreport,
+                                plan=plan)
+
+    hedges, _, hruns = margin_search(hbatch, {"low": h_lo, "high": h_hi}, codes["dly"], bound, ROUND_TESTS)
+    print(f"note: horizontal check {hruns} tests of {MARGIN_RUNS} runs (bound {bound} tests) at vref code "
+          f"{codes['vref']}; bits judged and CPU s a test " + ", ".join(
+              f"{s} {c}: {m['bits']}, {m['cpu_s']:.0f}" for (s, c), m in sorted(r.hmargin_log.items())))
+    print(f"hmargin_tests = {hruns}")
+    print(f"hmargin_runs = {hruns * MARGIN_RUNS}")
+    print(f"hmargin_cpu_s = {sum(m['cpu_s'] for m in r.hmargin_log.values()):.0f}")
+    if hedges["low"] is None or hedges["high"] is None:
+        raise LaneError(f"the horizontal check not measured: delay edges not found within {bound} tests: {hedges}")
+    print(f"hmargin_tr_low_dly_code = {hedges['low']}")
+    print(f"hmargin_tr_high_dly_code = {hedges['high']}")
+    tr_ps = delay_shift(delays, hedges["high"], hedges["low"]) * 1e12
+    print(f"hmargin_tr_ps = {tr_ps:.1f}")
+    el = delay_shift(delays, h_lo, hedges["low"]) * 1e12
+    eh = delay_shift(delays, h_hi, hedges["high"]) * 1e12
+    print(f"hmargin_error_low_codes = {h_lo - hedges['low']}")
+    print(f"hmargin_error_high_codes = {h_hi - hedges['high']}")
+    print(f"hmargin_error_low_ps = {el:.1f}")
+    print(f"hmargin_error_high_ps = {eh:.1f}")
+    if tr_ps > 0:
+        print(f"hmargin_error_pct = {max(abs(el), abs(eh)) / tr_ps * 100:.2f}")
 
 
 def run(argv=None):

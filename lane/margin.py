@@ -16,7 +16,10 @@ DIV_CYCLES = 3             # strobe cycles that the divider must have run after 
                            # first judged decision (and the decision before it, whose latch feeds its DFE tap)
 MARGIN_BOUND = 14          # most margin tests a corner (both edges together): edges within 4 codes of the model's,
                            # either way, are found within it (tests/test_lane.py)
-ROUND_PER_EDGE = 2         # most tests a round for one edge
+FIRST_PER_EDGE = 2         # tests of the first round for one edge: the predicted edge and the code one inside it
+ROUND_PER_EDGE = 1         # most tests a later round for one edge: the edge's last results decide its next code, so
+                           # a second code in the same round is needless whenever the first one brackets the edge (in
+                           # the CI at b02e846 ROUND_PER_EDGE 2 ran 749 CPU s of such tests over the three corners)
 ROUND_TESTS = 4            # tests a round (the first: the predicted edge and the code one inside it at each side)
 MAX_JOBS = 4               # most ngspice runs at once (each single-threaded, in its own folder), shared by the vertical
                            # search and the horizontal check (a round of 4 tests is 16 runs)
@@ -190,13 +193,15 @@ def next_codes(side, guess, centre, tested, n):
     return out
 
 
-def margin_search(run_batch, guesses, centre, bound=MARGIN_BOUND, jobs=ROUND_TESTS, per_edge=ROUND_PER_EDGE):
+def margin_search(run_batch, guesses, centre, bound=MARGIN_BOUND, jobs=ROUND_TESTS, per_edge=ROUND_PER_EDGE,
+                  first_per_edge=FIRST_PER_EDGE):
     """Find the lowest and highest passing vref codes. guesses: {'low': code, 'high': code}, the model's predicted
     edges; centre: the trained vref code. Each round asks run_batch([(side, code), ...]) for {(side, code): passed}:
     at most `jobs` tests a round (ROUND_TESTS: the first round is the predicted edge and the code one inside it at each
-    side), shared between the edges not bracketed yet (edge_found), at most `per_edge` (ROUND_PER_EDGE, 2) for
-    one edge: where an edge lies one or two codes beyond the last results, the common case, a round of four on one
-    edge costs two runs more than one of two; at most `bound` runs in all. Returns (edges, tested, runs): edges
+    side, `first_per_edge` (FIRST_PER_EDGE, 2) an edge), shared between the edges not bracketed yet (edge_found), at
+    most `per_edge` (ROUND_PER_EDGE, 1) for one edge in a later round: its next code follows from its last results,
+    and a second code of the same round is run for nothing whenever the first brackets the edge; at most `bound`
+    runs in all. Returns (edges, tested, runs): edges
     {'low': code or None, 'high': code or None} (None: not found within the bound), tested {side: {code:
     passed}}, and the count of runs."""
     tested = {"low": {}, "high": {}}
@@ -206,7 +211,8 @@ def margin_search(run_batch, guesses, centre, bound=MARGIN_BOUND, jobs=ROUND_TES
         room = min(jobs, bound - runs)
         if not todo or room <= 0:
             break
-        share = {s: min(per_edge, room // len(todo) + (1 if k < room % len(todo) else 0))
+        share = {s: min(first_per_edge if not tested[s] else per_edge,
+                        room // len(todo) + (1 if k < room % len(todo) else 0))
                  for k, s in enumerate(todo)}
         batch = [(s, c) for s in todo for c in next_codes(s, guesses[s], centre, tested[s], share[s])]
         if not batch:
@@ -235,13 +241,16 @@ def sampler_phases(instants):
 
 
 def latch_decisions(t, v, vth, aperture, t_from, t_to):
-    """The samplers' decisions as their latches hold them: for every sampling instant in [t_from, t_to] (each
-    sampler's clock-pin 50 % rising crossing plus the aperture, as capture.sampling_instants takes it), the latch
-    output q of that sampler READ_AFTER later, against vth. Returns [(sampler, instant, bit)] in time order. Fails
-    where a read falls outside the record."""
+    """The samplers' decisions as their latches hold them: for every sampling instant (each sampler's clock-pin 50 %
+    rising crossing plus the aperture, as capture.sampling_instants takes it) whose clock crossing lies at t_from or
+    later and which itself lies at t_to or earlier, the latch output q of that sampler READ_AFTER later, against
+    vth. The crossings are bounded by t_to less the aperture: bounded by t_to itself, a crossing within the aperture
+    before t_to gave an instant past t_to, and with t_to at the record's end less READ_AFTER a read past the end (the
+    horizontal check's runs at delay codes 25 and 26 in the CI at b02e846). Returns [(sampler, instant, bit)] in
+    time order. Fails where a read falls outside the record (a t_to later than the record's end less READ_AFTER)."""
     out = []
     clocks = [v[f"v(xrx.ck{p})"] for p in (0, 90, 180, 270)]
-    for k, x in enumerate(cap.sampling_instants(t, clocks, vth, aperture, t_from, t_to, least=0)):
+    for k, x in enumerate(cap.sampling_instants(t, clocks, vth, aperture, t_from, t_to - aperture, least=0)):
         if x.size and x[-1] + READ_AFTER > t[-1]:
             raise LaneError(f"sampler {k}: its latch read at {(x[-1] + READ_AFTER) * 1e9:.3f} ns lies past the "
                             f"record's end ({t[-1] * 1e9:.3f} ns)")
@@ -381,40 +390,127 @@ class Slots:
         return held()
 
 
+# ---- several runs of one test in one ngspice process --------------------------------------------------------------
+# A margin run spends about 14 to 17 CPU s of its 60 to 100 (2026-12-21, tt, this 8-core machine at a load of 6 to
+# 10) reading and expanding the kit's models and the cells before its operating point; the four runs of a test differ
+# only in their stimuli (the decided bit one sent bit later each run) and their end, so one ngspice process can run
+# them one after another: the deck of the first run, then for each next one its three stimulus sources set by
+# `alter` to that run's own points, its own transient (its own operating point first) and its own waveform file.
+
+STIMULUS_SOURCES = ("Vdin", "Vdqst", "Vdqsc")     # the sources that differ between the runs of one test (decks.stimuli)
+
+
+def _pwl_blocks(body):
+    """The body with each stimulus source's PWL points taken out: (the body with a placeholder for each, {source:
+    [t, v, t, v, ...] as text}), and the transient line. Fails on a body without the three sources or one transient."""
+    import re
+    pts, rest = {}, body
+    for name in STIMULUS_SOURCES:
+        m = re.search(rf"(?ms)^{name} \S+ 0 PWL\((.*?)\)$", rest)
+        if m is None:
+            raise LaneError(f"margin deck: no PWL source {name}")
+        pts[name] = m.group(1).replace("\n+", " ").split()
+        rest = rest[:m.start(1)] + f"<{name}>" + rest[m.end(1):]
+    trans = re.findall(r"(?m)^tran \S+ \S+ 0 \S+$", rest)
+    if len(trans) != 1:
+        raise LaneError(f"margin deck: {len(trans)} transient lines, one expected")
+    return rest.replace(trans[0], "<tran>"), pts, trans[0]
+
+
+def multi_run_body(bodies, files):
+    """One deck that runs several margin runs of one test one after another in one ngspice process: bodies[0] with
+    its waveform written to files[0], then for each further run its stimulus sources (STIMULUS_SOURCES) set by
+    `alter` to its own PWL points, its own transient and its waveform file. The runs' bodies must differ in nothing
+    else (the codes, the circuit and the saved vectors are one test's): fails otherwise."""
+    if not bodies or len(bodies) != len(files):
+        raise LaneError("multi-run deck: one waveform file a run")
+    parts = [_pwl_blocks(b) for b in bodies]
+    frame = parts[0][0]
+    for k, (f, _, _) in enumerate(parts[1:], 1):
+        if f != frame:
+            raise LaneError(f"multi-run deck: run {k}'s deck differs from run 0's in more than its stimuli and end")
+    wr = [ln for ln in bodies[0].splitlines() if ln.startswith("wrdata lane.txt ")]
+    if len(wr) != 1:
+        raise LaneError("multi-run deck: no single 'wrdata lane.txt' line")
+    vectors = wr[0][len("wrdata lane.txt "):]
+    out = bodies[0].replace(wr[0], f"wrdata {files[0]} {vectors}")
+    more = []
+    for (_, pts, tran), fname in zip(parts[1:], files[1:]):
+        for name in STIMULUS_SOURCES:
+            more.append(f"alter @{name.lower()}[pwl] = [ {' '.join(pts[name])} ]")
+        more += [tran, f"wrdata {fname} {vectors}"]
+    if more:
+        out = out.replace(f"wrdata {files[0]} {vectors}", f"wrdata {files[0]} {vectors}\n" + "\n".join(more))
+    return out
+
+
+def run_chunks(n_tests, jobs, runs=MARGIN_RUNS):
+    """How a round's tests are split into ngspice processes: for each test, lists of its run indices, each list one
+    process that runs them one after another. With at least as many tests as `jobs`, one process a test (its set-up
+    once, not four times); with fewer, the jobs are shared between the tests as evenly as they go and each test's runs
+    are split evenly over its share, so that all the jobs start at once and the round ends after as few runs in a
+    row as the jobs allow (one test on four jobs: four processes of one run each)."""
+    if n_tests < 1 or jobs < 1:
+        raise LaneError(f"run_chunks: {n_tests} tests, {jobs} jobs")
+    if n_tests >= jobs:
+        return [[list(range(runs))] for _ in range(n_tests)]
+    procs = min(jobs, n_tests * runs)
+    out = []
+    for k in range(n_tests):
+        share = max(1, procs // n_tests + (1 if k < procs % n_tests else 0))
+        share = min(share, runs)
+        base, extra = divmod(runs, share)
+        chunks, j = [], 0
+        for c in range(share):
+            n = base + (1 if c < extra else 0)
+            chunks.append(list(range(j, j + n)))
+            j += n
+        out.append(chunks)
+    return out
+
+
 def run_margin_batch(r, codes, patterns, delay, aperture, phases, batch, jobs, report=None, plan=None, slots=None):
     """Run one margin round: each test (side, code) of the batch as MARGIN_RUNS short lane runs (margin_deck: its
-    decided bit on each sampler in turn), at most `jobs` at once (or `slots`, shared with another search), each
-    judged by its samplers' latches at the PRBS run's pad delay and phases (judge_margin_run); with `slots`, a
-    vertical run (no plan) takes a slot before a horizontal one. plan(key), when given, returns the test's (name,
-    knob, pattern, shift, tol) for a test other than the vertical margin's (the horizontal check); by default a key
-    (side, code) is vref `code` with its side's pattern. A test passes when none of its runs has an error, and its
-    runs must have put the decided bit on four different samplers. Returns {(side, code): passed} and records each
-    test's errors, bits, vref, CPU seconds and samplers in r.margin_log (with a plan, r.hmargin_log) under its key;
-    report(key), when given, is called for each test judged, in the round's order, before a failed run of the round
-    raises (the bench prints each test's errors there)."""
+    decided bit on each sampler in turn), grouped into ngspice processes by run_chunks (a test's runs one after
+    another in one process, its set-up paid once: multi_run_body), all of the round's processes started together,
+    at most `jobs` at once (or `slots`, shared with another search), each run judged by its samplers' latches at the
+    PRBS run's pad delay and phases (judge_margin_run); with `slots`, a vertical process (no plan) takes a slot
+    before a horizontal one. plan(key), when given, returns the test's (name, knob, pattern, shift, tol) for a test
+    other than the vertical margin's (the horizontal check); by default a key (side, code) is vref `code` with its
+    side's pattern. A test passes when none of its runs has an error, and its runs must have put the decided bit on
+    four different samplers. Returns {(side, code): passed} and records each test's errors, bits, vref, CPU seconds
+    (its processes' together) and samplers in r.margin_log (with a plan, r.hmargin_log) under its key; report(key),
+    when given, is called for each test judged, in the round's order, before a failed run of the round raises (the
+    bench prints each test's errors there)."""
     def spec(key):
         side, code = key
         if plan is None:
             return f"margin_{side}_{code}", "vref", None, 0.0, 20e-12
         return plan(key)
 
-    def one(key, run):
+    def chunk(key, run_ids):
         side, code = key
         name, knob, pattern, shift, tol = spec(key)
-        body, sent, _, lo, hi, decided = margin_deck(r, codes, patterns, side, code, delay, run, knob, pattern)
-        rname = f"{name}_r{run}"
+        decks = [margin_deck(r, codes, patterns, side, code, delay, j, knob, pattern) for j in run_ids]
+        files = [f"lane_r{j}.txt" for j in run_ids]
+        body = multi_run_body([d[0] for d in decks], files)
+        pname = f"{name}_r{run_ids[0]}" if len(run_ids) == 1 else f"{name}_r{run_ids[0]}-{run_ids[-1]}"
         if slots is None:
-            d, _ = r.run(rname, body)
+            d, _ = r.run(pname, body)
         else:
             with slots.take(0 if plan is None else 1):
-                d, _ = r.run(rname, body)
-        t, v = read_lane(d)
-        errs, bits, vref_v, k = judge_margin_run(t, v, r.vdd / 2, sent, lo, hi, decided, delay, aperture, phases,
-                                                 shift, tol)
-        return dict(errors=errs, bits=bits, vref_v=vref_v, sampler=k, cpu_s=r.cpu.get(rname, float("nan")))
+                d, _ = r.run(pname, body)
+        res = []
+        for (_, sent, _, lo, hi, decided), fname in zip(decks, files):
+            t, v = read_lane(d, fname)
+            errs, bits, vref_v, k = judge_margin_run(t, v, r.vdd / 2, sent, lo, hi, decided, delay, aperture,
+                                                     phases, shift, tol)
+            res.append(dict(errors=errs, bits=bits, vref_v=vref_v, sampler=k))
+        return res, r.cpu.get(pname, float("nan"))
 
-    def test(key, results):
+    def test(key, chunks):
         _, _, pattern, _, _ = spec(key)
+        results = [m for res, _ in chunks for m in res]
         samplers = [m["sampler"] for m in results]
         if sorted(samplers) != list(range(MARGIN_RUNS)):
             raise LaneError(f"margin test {key}: its runs' decided bits fell on samplers {samplers}, not on four "
@@ -422,16 +518,17 @@ def run_margin_batch(r, codes, patterns, delay, aperture, phases, batch, jobs, r
         log = r.margin_log if plan is None else r.hmargin_log
         log[key] = dict(errors=sum(m["errors"] for m in results), bits=sum(m["bits"] for m in results),
                         vref_v=float(np.median([m["vref_v"] for m in results])),
-                        cpu_s=sum(m["cpu_s"] for m in results), samplers=samplers,
+                        cpu_s=sum(c for _, c in chunks), samplers=samplers, processes=len(chunks),
                         pattern=None if pattern is None else pattern[0])
         return log[key]["errors"] == 0
 
-    # with shared slots every run of the round waits at the slots (by rank), not in this round's queue
-    n_runs = len(batch) * MARGIN_RUNS
-    workers = max(1, n_runs if slots is not None else min(jobs, n_runs))
+    plan_runs = run_chunks(len(batch), jobs)
+    n_procs = sum(len(c) for c in plan_runs)
+    # with shared slots every process of the round waits at the slots (by rank), not in this round's queue
+    workers = max(1, n_procs if slots is not None else min(jobs, n_procs))
     out, failed = {}, None
     with ThreadPoolExecutor(max_workers=workers) as ex:
-        futs = [(key, [ex.submit(one, key, j) for j in range(MARGIN_RUNS)]) for key in batch]
+        futs = [(key, [ex.submit(chunk, key, ids) for ids in chunks]) for key, chunks in zip(batch, plan_runs)]
         for key, fs in futs:
             try:
                 out[key] = test(key, [f.result() for f in fs])
@@ -482,13 +579,11 @@ def edge_errors(model_low_mv, model_high_mv, tr_low_mv, tr_high_mv):
 
 # ---- the horizontal check: the passing delay codes at the trained vref, transistors against the model ------------
 
-H_BOUND = 4                # most horizontal-check tests a corner (both edges together): the first round alone, the
-                           # model's edge and the code one inside it at each side. In the CI at 4b9eeb7 a second
-                           # round (8 tests) bracketed neither edge either (the transistors' eye lies several codes
-                           # off the model's: signoff/pending `hmargin`) and held the tt lane, the CI's longest
-                           # chain, about 10 minutes more
-H_CORNERS = ("tt",)        # the corners at which the signoff bench runs the horizontal check (its runs cost as much as
-                           # the vertical ones'; signoff/pending)
+H_BOUND = 4                # most horizontal-check tests by default (make hmargin; both edges together): the first round
+                           # alone, the model's edge and the code one inside it at each side. No CI run has bracketed
+                           # its edges within it, nor within 8 (the CI at 4b9eeb7): the transistors' eye lies several
+                           # codes off the model's (signoff/pending `hmargin`), so the signed bench runs no
+                           # horizontal check and `make hmargin` runs it with a bound of its own
 H_TOL = 100e-12            # a horizontal run's first counted wclk edge: within this of the PRBS run's, moved by the
                            # model's delay difference between the two codes and a whole number of UI
 

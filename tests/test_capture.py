@@ -667,3 +667,57 @@ def test_idle_bits_counted_fail_after_the_errors_are_out(two_links):
     with pytest.raises(cap.CaptureError, match="idle bits"):
         analyse_prbs(tl, v, sent, VDD, 0.6, LONG_APERTURE, on_counted=seen.append)
     assert len(seen) == 1 and seen[0]["align"] == 0 and seen[0]["errors"] == 1
+
+
+def test_prbs_runs_figures_together(two_links):
+    """Two PRBS runs read together (lane/prbs.py analyse_prbs_runs), each a receiver synthesised behind the long
+    channel: the errors and the bits counted summed (1 and 2 planted), the worst latency of the two (the second run's
+    words 300 ps later: that run's, in either order), the energy of the counted bits (the second run draws twice the
+    current over a shorter record: the sum of the runs' energies over the sum of their bits, not the mean of their
+    per-bit figures), the pad delay the median over both runs' crossings, the eye over both runs' samples together
+    (the second run's pad 20 mV lower: the pooled opening is the first run's ones against the second run's zeros,
+    20 mV less than either run's alone), and a run whose pad lies a UI later fails."""
+    from lane.decks import T0, T_SETTLE
+    from lane.prbs import analyse_prbs, analyse_prbs_runs
+    t, pada, padb, sent = two_links
+    launch = T0 + np.arange(sent.size) * UI
+    delay = cap.pad_delay(t, pada, 0.171, launch, sent) + LONG_EXTRA
+    t1, v1 = _synthetic_lane(t, padb, sent, delay, (94,))
+    t2, v2 = _synthetic_lane(t, padb, sent, delay, (90, 94), latency=LONG_LATENCY + 300e-12)
+    keep = t2 <= t2[-1] - 8e-9
+    t2, v2 = t2[keep], {k: x[keep] for k, x in v2.items()}
+    v2["i(vvdd)"], v2["i(vvddq)"] = 2 * v2["i(vvdd)"], 2 * v2["i(vvddq)"]
+    v2["v(dq)"] = v2["v(dq)"] - 0.020
+    one = analyse_prbs(t1, dict(v1), sent, VDD, 0.6, LONG_APERTURE)
+    two = analyse_prbs(t2, dict(v2), sent, VDD, 0.6, LONG_APERTURE)
+    seen = []
+    res = analyse_prbs_runs([(t1, v1, sent), (t2, v2, sent)], VDD, 0.6, LONG_APERTURE, on_counted=seen.append)
+    assert seen == [dict(errors=3, counted=one["counted"] + two["counted"])] and res["errors"] == 3
+    assert two["counted"] < one["counted"]
+    assert res["latency"] * 1e12 == pytest.approx((LONG_LATENCY + 300e-12 + delay - res["pad_delay"]) * 1e12, abs=0.2)
+    assert res["latency_run"] == 1
+    rev = analyse_prbs_runs([(t2, v2, sent), (t1, v1, sent)], VDD, 0.6, LONG_APERTURE)
+    assert rev["latency"] == res["latency"] and rev["latency_run"] == 0
+    b1 = (res["runs"][0]["edges"][-1] - res["runs"][0]["edges"][0]) / UI
+    b2 = (res["runs"][1]["edges"][-1] - res["runs"][1]["edges"][0]) / UI
+    assert b2 < b1
+    assert res["energy"] * 1e12 == pytest.approx((0.93 * b1 + 1.86 * b2) / (b1 + b2), abs=1e-3)
+    assert one["energy"] * 1e12 == pytest.approx(0.93, abs=1e-3) and two["energy"] * 1e12 == pytest.approx(1.86, abs=2e-3)
+    each = np.concatenate([one["pad"]["delays"], two["pad"]["delays"]])
+    assert res["pad_delay"] == pytest.approx(float(np.median(each)), abs=1e-15)
+    assert res["pad"]["matched"] == one["pad"]["matched"] + two["pad"]["matched"]
+    for e, e1, e2 in zip(res["eye"], one["eye"], two["eye"]):
+        assert e["height_raw_v"] * 1e3 == pytest.approx(min(e1["height_raw_v"], e2["height_raw_v"]) * 1e3 - 20, abs=2)
+    assert len(res["instants"][0]) == len(res["runs"][0]["instants"][0]) + len(res["runs"][1]["instants"][0])
+    # one run alone reads as analyse_prbs reads it
+    alone = analyse_prbs_runs([(t1, v1, sent)], VDD, 0.6, LONG_APERTURE)
+    for k in ("errors", "counted", "pad_delay", "latency", "energy", "sample_offset", "vref_v"):
+        assert alone[k] == one[k]
+    v3 = dict(v1)
+    v3["v(dq)"] = np.interp(t1 - UI, t1, v1["v(dq)"])
+    with pytest.raises(cap.CaptureError, match="pad delay"):
+        analyse_prbs_runs([(t1, v1, sent), (t1, v3, sent)], VDD, 0.6, LONG_APERTURE)
+    with pytest.raises(cap.CaptureError):
+        cap.energy_of_runs([])
+    with pytest.raises(cap.CaptureError):
+        cap.energy_of_runs([(1e-12, 0.0)])

@@ -51,7 +51,8 @@ def test_unknown_bench_refused():
 @pytest.mark.parametrize("flags", [["--standin", "sampler"], ["--codes", "32,26,2,17"], ["--header", "H"],
                                    ["--netlist", "H"], ["--dir", "."], ["--edges", "24,40"], ["--margin-mv", "50"],
                                    ["--aperture-ps", "20"], ["--jobs", "1"], ["--bits", "2000"],
-                                   ["--prbs-only"]])
+                                   ["--prbs-only"], ["--prbs-runs", "1"], ["--hmargin"],
+                                   ["--hmargin", "--h-bound", "8"]])
 @pytest.mark.parametrize("bench", ["model", "lane"])
 def test_development_flags_refused_under_signoff(tmp_path, flags, bench):
     h = _empty(tmp_path)
@@ -349,6 +350,31 @@ def test_latch_decisions_stand_for_their_bits(m0):
         margin.latch_decisions(t, v, 0.9, 88e-12, 9.1e-9, t[-1])
 
 
+@pytest.mark.parametrize("after", [10e-12, 40e-12, 80e-12])
+def test_latch_decisions_keep_their_instants_up_to_t_to(after):
+    """The instants, not their clock crossings, are bounded by t_to: a record that ends READ_AFTER and `after` (less
+    than the 88 ps aperture) after a clock crossing, read up to its end less READ_AFTER, leaves that crossing's
+    decision out (its instant lies past t_to, its read past the end) and keeps every other, each read inside the
+    record; bounded by the crossings, as in the CI at b02e846 (the horizontal check's runs at delay codes 25 and 26),
+    the read fell past the record's end and the run stopped."""
+    sent = decks.prbs_bits(60)
+    n = 40
+    x = decks.T0 + DELAY + (n + 0.5) * decks.UI + (30e-12, 35e-12, 25e-12, 40e-12)[n % 4]   # bit 40's instant
+    c = x - 88e-12                                                                           # its clock crossing
+    t, v = _latch_waveform(sent, c + margin.READ_AFTER + after)
+    t_to = t[-1] - margin.READ_AFTER
+    assert c <= t_to < c + 88e-12 - 5e-12 or after >= 88e-12
+    dec = margin.latch_decisions(t, v, 0.9, 88e-12, 9.1e-9, t_to)
+    assert all(xi <= t_to and xi + margin.READ_AFTER <= t[-1] for _, xi, _ in dec)
+    got = margin.bits_decided(dec, DELAY, _phases())
+    assert got[-1][1] == n - 1 and [m for _, m, _ in got] == list(range(got[0][1], n))
+    assert all(b == sent[m] for _, m, b in got)
+    # the aperture's own sign: with a negative one the instants lie before their crossings, and one whose crossing
+    # lies up to 88 ps after t_to is kept
+    dec = margin.latch_decisions(t, v, 0.9, -88e-12, 9.1e-9, t_to - 100e-12)
+    assert dec and all(xi <= t_to - 100e-12 for _, xi, _ in dec)
+
+
 def test_bits_decided_with_the_strobe_delay_moved():
     """A horizontal run 120 ps later in its strobe path samples the same bits as the PRBS run, its instants moved by
     the shift; the shift not taken into account, or with its sign turned, fails the phase check."""
@@ -487,11 +513,12 @@ def test_margin_search_bound_reached(lo, hi):
 
 
 def test_margin_search_narrow_margin_found_at_the_bound():
-    """Edges 4 and 7 codes inside the predicted ones (28..33 for 24..40): found with the bound's last run (with the
-    bound of 12 runs this case stopped at the bound; the far-off cases above still do)."""
+    """Edges 4 and 7 codes inside the predicted ones (28..33 for 24..40): found within the bound, with 13 tests
+    since a later round takes one code an edge (with two an edge, the bound's last, 14; with the bound of 12 runs
+    this case stopped at the bound; the far-off cases above still do)."""
     log = []
     edges, _, runs = margin.margin_search(_fake_lane(28, 33, log), {"low": 24, "high": 40}, 32)
-    assert edges == {"low": 28, "high": 33} and runs == margin.MARGIN_BOUND == 14
+    assert edges == {"low": 28, "high": 33} and runs == 13 and margin.MARGIN_BOUND == 14
 
 
 def test_margin_search_one_at_a_time():
@@ -500,37 +527,48 @@ def test_margin_search_one_at_a_time():
     assert edges == {"low": 22, "high": 41} and all(len(b) == 1 for b in log) and runs <= margin.MARGIN_BOUND
 
 
-def test_margin_search_two_runs_an_edge_a_round():
-    """The model's edges one code optimistic at each side (the lane passes 25..39 where 24..40 was predicted, as on
-    the extracted tt lane with 80-UI margin runs, docs/notes/lane.md): round 1 (24, 25, 40, 39) finds both, 4 runs.
-    The low edge three codes inside, the high one one code: round 1 finds the high edge and fails 24 and 25; round 2
-    takes two codes inward, 26 and 27: 6 runs in two rounds."""
+def test_margin_search_one_code_an_edge_after_the_first_round():
+    """The first round is two codes an edge (the predicted edge and the code one inside it), every later round one
+    code an edge: the edge's last results decide its next code. The model's edges one code optimistic at each side
+    (the lane passes 25..39 where 24..40 was predicted): round 1 (24, 25, 40, 39) finds both, 4 tests. As in the tt
+    lane of the CI at b02e846 (transistors 13..42, the model 13..43: here 24..39 against 24..40): round 1 finds the
+    high edge and passes 24 and 25; round 2 runs 23 alone (with two an edge it ran 22 too, needless once 23 fails):
+    5 tests. The low edge three codes inside: 26, then 27, one a round: 6 tests in three rounds."""
     log = []
     edges, tested, runs = margin.margin_search(_fake_lane(25, 39, log), {"low": 24, "high": 40}, 32)
     assert edges == {"low": 25, "high": 39} and runs == 4 and len(log) == 1
     log = []
+    edges, tested, runs = margin.margin_search(_fake_lane(24, 39, log), {"low": 24, "high": 40}, 32)
+    assert edges == {"low": 24, "high": 39} and runs == 5
+    assert [sorted(b) for b in log] == [sorted([("low", 24), ("low", 25), ("high", 40), ("high", 39)]), [("low", 23)]]
+    log = []
+    edges, _, runs = margin.margin_search(_fake_lane(24, 39, log), {"low": 24, "high": 40}, 32, per_edge=2)
+    assert runs == 6 and sorted(log[1]) == [("low", 22), ("low", 23)]        # the old rule: 22 run for nothing
+    log = []
     edges, tested, runs = margin.margin_search(_fake_lane(27, 39, log), {"low": 24, "high": 40}, 32)
     assert edges == {"low": 27, "high": 39} and runs == 6
-    assert [sorted(b) for b in log] == [sorted([("low", 24), ("low", 25), ("high", 40), ("high", 39)]),
-                                        sorted([("low", 26), ("low", 27)])]
+    assert log[1:] == [[("low", 26)], [("low", 27)]]
     # the low edge six codes inside: after round 1 only it is open; four an edge allowed, round 3 runs the three
-    # codes left up to the centre's side (30..32), two an edge two (28, 29)
+    # codes left up to the centre's side (30..32); one an edge: 26, 27, 28, 29, 30, one a round
     log = []
     _, _, runs = margin.margin_search(_fake_lane(30, 39, log), {"low": 24, "high": 40}, 32, per_edge=4)
     assert [c for s, c in log[2]] == [30, 31, 32] and runs == 11
     log = []
-    _, _, runs = margin.margin_search(_fake_lane(30, 39, log), {"low": 24, "high": 40}, 32)
-    assert [c for s, c in log[2]] == [28, 29] and runs == 10
-    # the edges where predicted: round 1 passes all four, round 2 runs two codes beyond each: 8 runs
+    edges, _, runs = margin.margin_search(_fake_lane(30, 39, log), {"low": 24, "high": 40}, 32)
+    assert edges["low"] == 30 and [b for b in log[1:]] == [[("low", c)] for c in (26, 27, 28, 29, 30)] and runs == 9
+    # the edges where predicted: round 1 passes all four, round 2 runs one code beyond each: 6 tests
     log = []
     edges, _, runs = margin.margin_search(_fake_lane(24, 40, log), {"low": 24, "high": 40}, 32)
-    assert edges == {"low": 24, "high": 40} and runs == 8 and len(log) == 2
-    assert sorted(log[1]) == sorted([("low", 23), ("low", 22), ("high", 41), ("high", 42)])
-    # both edges open after round 1 (all four codes fail inside): two each in round 2
+    assert edges == {"low": 24, "high": 40} and runs == 6 and len(log) == 2
+    assert sorted(log[1]) == sorted([("low", 23), ("high", 41)])
+    # both edges open after round 1 (all four codes fail inside): one each in round 2
     log = []
     edges, _, runs = margin.margin_search(_fake_lane(27, 37, log), {"low": 24, "high": 40}, 32)
-    assert edges == {"low": 27, "high": 37} and len(log[1]) == 4
-    assert sorted(c for s, c in log[1] if s == "high") == [37, 38]
+    assert edges == {"low": 27, "high": 37} and sorted(log[1]) == [("high", 38), ("low", 26)]
+    # the first round's two an edge are the rule's own, not the later rounds'
+    log = []
+    margin.margin_search(_fake_lane(25, 39, log), {"low": 24, "high": 40}, 32, first_per_edge=1)
+    assert sorted(log[0]) == [("high", 40), ("low", 24)]
 
 
 def test_margin_search_missing_result_fails():
@@ -624,27 +662,30 @@ def _margin_waveform(sent, align_bits, first_edge, n_words, flip=()):
     return t, v
 
 
-def _prbs_lane(monkeypatch, tmp_path, flip, dq):
-    """The lane bench in a development run (--codes, --prbs-only) on a fake PRBS run: the words (sent bits from 1 on,
-    those in `flip` inverted, presented every 4 ns from 5.9 ns) and the DQ pad `dq` (a function of t). Returns the
-    arguments for main.main."""
-    t_end = decks.lane_t_end(decks.MIN_BITS)
-    _, sent = decks.stimuli(1.8, decks.prbs_data(t_end))
-    t, v = _margin_waveform(sent, 1, 5.9e-9, 14, flip=flip)
-    keep = t < 5.9e-9 + 13 * 4e-9 + 2.5e-9      # to just after the last word is taken (wclk runs on past it)
-    t, v = t[keep], {k: x[keep] for k, x in v.items()}
-    v["v(dq)"] = dq(t)
-    for p in (0, 90, 180, 270):
-        v[f"v(xrx.ck{p})"] = np.zeros(t.size)
-    v["i(vvdd)"] = np.full(t.size, -1e-3)
-    v["i(vvddq)"] = np.full(t.size, -1e-4)
+def _prbs_lane(monkeypatch, tmp_path, flips, dq):
+    """The lane bench in a development run (--codes, --prbs-only) on fake PRBS runs: each run's words (its own sent
+    bits from 1 on, those in flips[k] inverted in run k, presented every 4 ns from 5.9 ns) and the DQ pad `dq` (a
+    function of t). Returns the arguments for main.main."""
+    t_end = decks.lane_t_end(decks.run_bits())
+    waves = {}
+    for k, s0 in enumerate(decks.prbs_starts(t_end)):
+        _, sent = decks.stimuli(1.8, decks.prbs_data(t_end, s0))
+        t, v = _margin_waveform(sent, 1, 5.9e-9, 14, flip=flips.get(k, ()))
+        keep = t < 5.9e-9 + 13 * 4e-9 + 2.5e-9      # to just after the last word is taken (wclk runs on past it)
+        t, v = t[keep], {n: x[keep] for n, x in v.items()}
+        v["v(dq)"] = dq(t)
+        for p in (0, 90, 180, 270):
+            v[f"v(xrx.ck{p})"] = np.zeros(t.size)
+        v["i(vvdd)"] = np.full(t.size, -1e-3)
+        v["i(vvddq)"] = np.full(t.size, -1e-4)
+        waves[f"lane_p{k}"] = (t, v)
 
     def run(self, name, body):
         self.cpu[name] = 1.0
-        return str(tmp_path), ""
+        return name, ""
 
     monkeypatch.setattr(runner.Runner, "run", run)
-    monkeypatch.setattr(main, "read_lane", lambda d: (t, v))
+    monkeypatch.setattr(main, "read_lane", lambda d: waves[d])
     for k, x in SUPPLIES.items():
         monkeypatch.setenv(k, x)
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
@@ -654,15 +695,39 @@ def _prbs_lane(monkeypatch, tmp_path, flip, dq):
 
 
 def test_bit_errors_printed_before_a_later_figure_fails(tmp_path, monkeypatch, capsys):
-    """The PRBS run's errors are printed as soon as they are counted: a pad delay that can't be measured (the DQ
-    pad never crosses vref) fails the bench after bit_errors and bits_counted are out, and nothing later is printed.
-    Words from 21.9 ns counted (10 words, sent bits 33 on), two of their bits wrong (sent bits 50 and 100)."""
-    args = _prbs_lane(monkeypatch, tmp_path, {50, 100}, lambda t: np.zeros(t.size))
+    """The PRBS runs' errors are printed as soon as they are counted, summed over the runs: a pad delay that can't be
+    measured (the DQ pad never crosses vref) fails the bench after bit_errors and bits_counted are out, and nothing
+    later is printed. In each of the three runs words from 21.9 ns counted (10 words, sent bits 33 on), two of their
+    bits wrong in the first run (sent bits 50 and 100), one in the third (sent bit 60)."""
+    args = _prbs_lane(monkeypatch, tmp_path, {0: {50, 100}, 2: {60}}, lambda t: np.zeros(t.size))
     with pytest.raises(cap.CaptureError, match="never crosses"):
         main.main(args)
     out = capsys.readouterr().out
-    assert "bit_errors = 2\n" in out and "bits_counted = 80\n" in out
+    assert "bit_errors = 3\n" in out and "bits_counted = 240\n" in out
     assert "latency_ns" not in out and "sample_offset_ps" not in out and "pad delay" not in out
+
+
+def test_prbs_runs_follow_one_another_in_the_stream():
+    """Three PRBS runs of one PRBS7 stream: each at least 88 counted bits (264 in all, at least the rows' 254), each
+    run's data the stream from its start (k times the most bits a run can count, 13 words of 8), so the stretches
+    that they count follow one another and none is counted twice, each after its own 32 bits of the stream."""
+    t_end = decks.lane_t_end(decks.run_bits())
+    assert decks.run_bits() == 88 and decks.run_bits(300) == 100 and decks.run_bits(254, 2) == 127
+    assert t_end == pytest.approx(71e-9, abs=1e-15)       # 142 bit times a run
+    assert decks.words_at_most(t_end) == 13 and decks.prbs_starts(t_end) == [0, 104, 208]
+    stream = decks.prbs_bits(600)
+    for s0 in decks.prbs_starts(t_end):
+        data = decks.prbs_data(t_end, s0)
+        assert data == stream[s0:s0 + len(data)] and len(data) * decks.UI >= t_end - decks.T_START
+    # the first word counted from T_SETTLE on at the latest a word period later: 12 words at least, 13 at most
+    for first in (decks.T_SETTLE, decks.T_SETTLE + decks.WORD_PERIOD - 1e-12):
+        n = math.floor((t_end - decks.HOLD - first) / decks.WORD_PERIOD + 1e-9) + 1
+        assert 88 <= 8 * n <= 8 * decks.words_at_most(t_end)
+    for bad in (-1, 2.0, True):
+        with pytest.raises(LaneError):
+            decks.prbs_data(t_end, bad)
+    with pytest.raises(LaneError):
+        decks.run_bits(254, 0)
 
 
 def _latch_runs(codes, pats, keys, flips=None, shifts=None, m0=None, plan=None):
@@ -680,8 +745,20 @@ def _latch_runs(codes, pats, keys, flips=None, shifts=None, m0=None, plan=None):
     return waves
 
 
+def _read_runs(waves):
+    """A fake read_lane(folder, file) over {run name: (t, v)}: a process folder margin_low_20_r0-3 (or _r2) and its
+    file lane_r2.txt are run margin_low_20_r2."""
+    import re
+
+    def read(d, f="lane.txt"):
+        j = re.fullmatch(r"lane_r(\d+)\.txt", f)
+        assert j is not None, f
+        return waves[re.sub(r"_r\d+(-\d+)?$", "", d) + f"_r{j.group(1)}"]
+    return read
+
+
 class _FakeRx:
-    """A fake runner: records each run's deck and gives it CPU seconds; runs named in `fail` raise."""
+    """A fake runner: records each process's deck and gives it CPU seconds; processes named in `fail` raise."""
 
     def __init__(self, fail=()):
         self.vdd, self.vddq, self.vdd2 = 1.8, 0.6, 1.8
@@ -696,14 +773,14 @@ class _FakeRx:
 
 
 def test_run_margin_batch_reports_each_test_before_a_failure(monkeypatch):
-    """A round of two margin tests where one run of the first fails to run: the second test is still judged and
+    """A round of two margin tests where the process of the first fails to run: the second test is still judged and
     reported, then the round raises the first one's error."""
     pats = _model_pats()
     waves = _latch_runs(CODES, pats, [("low", 20), ("high", 40)])
-    monkeypatch.setattr(margin, "read_lane", lambda d: waves[d])
-    r = _FakeRx(fail={"margin_low_20_r2"})
+    monkeypatch.setattr(margin, "read_lane", _read_runs(waves))
+    r = _FakeRx(fail={"margin_low_20_r0-3"})
     seen = []
-    with pytest.raises(LaneError, match="margin_low_20_r2"):
+    with pytest.raises(LaneError, match="margin_low_20_r0-3"):
         margin.run_margin_batch(r, CODES, pats, DELAY, 88e-12, _phases(), [("low", 20), ("high", 40)], 2,
                                 seen.append)
     assert seen == [("high", 40)] and r.margin_log[("high", 40)]["errors"] == 0
@@ -722,6 +799,112 @@ def test_preamble_checked_against_the_measured_delay(delay, align, ok):
             prbs.check_preamble(delay, align)
 
 
+def _pwl_points_of(body, name):
+    """A source's PWL points as text tokens, from a single run's deck."""
+    import re
+    m = re.search(rf"(?ms)^{name} \S+ 0 PWL\((.*?)\)$", body)
+    return m.group(1).replace("\n+", " ").split()
+
+
+def test_multi_run_body_runs_each_run_with_its_own_stimuli_and_end():
+    """A test's four runs in one deck: run 0's deck, its waveform to lane_r0.txt, then each further run's three
+    stimulus sources set by alter to that run's own points, its own transient (its own end) and its own file; decks
+    that differ in more than their stimuli and end (another vref code) are refused, and so is a deck without its
+    wrdata line."""
+    pats = _model_pats()
+    decks_ = [margin.margin_deck(_rx(), CODES, pats, "low", 20, DELAY, j) for j in range(4)]
+    bodies = [d[0] for d in decks_]
+    files = [f"lane_r{j}.txt" for j in range(4)]
+    body = margin.multi_run_body(bodies, files)
+    lines = body.splitlines()
+    assert body.startswith(bodies[0][:bodies[0].index("wrdata lane.txt")])
+    wr = [k for k, ln in enumerate(lines) if ln.startswith("wrdata ")]
+    assert [lines[k].split()[1] for k in wr] == files
+    assert len({" ".join(lines[k].split()[2:]) for k in wr}) == 1 and lines[wr[0]].split()[2:] == decks.LANE_VECTORS
+    trans = [ln for ln in lines if ln.startswith("tran ")]
+    assert len(trans) == 4
+    for j in range(4):
+        assert trans[j] == f"tran {2e-12:.4e} {decks_[j][2]:.4e} 0 {10e-12:.4e}"          # its own end
+        assert lines.index(trans[j]) < wr[j] and (j == 0 or lines.index(trans[j]) > wr[j - 1])
+    for j in range(1, 4):
+        block = lines[wr[j - 1] + 1:lines.index(trans[j])]
+        assert len(block) == 3
+        for ln, name in zip(block, margin.STIMULUS_SOURCES):
+            assert ln == f"alter @{name.lower()}[pwl] = [ {' '.join(_pwl_points_of(bodies[j], name))} ]"
+    assert _pwl_points_of(bodies[1], "Vdin") != _pwl_points_of(bodies[2], "Vdin")
+    assert margin.multi_run_body(bodies[:1], files[:1]) == bodies[0].replace("wrdata lane.txt", "wrdata lane_r0.txt")
+    other = margin.margin_deck(_rx(), CODES, pats, "low", 21, DELAY, 1)[0]
+    with pytest.raises(LaneError, match="differs"):
+        margin.multi_run_body([bodies[0], other], files[:2])
+    with pytest.raises(LaneError):
+        margin.multi_run_body([b.replace("wrdata lane.txt", "wrdata x.txt") for b in bodies[:2]], files[:2])
+    with pytest.raises(LaneError):
+        margin.multi_run_body(bodies[:2], files[:1])
+
+
+def test_multi_run_body_in_ngspice_equals_separate_runs(tmp_path):
+    """ngspice itself: three runs of a small deck with the lane's stimulus sources (decks.stimuli: other data and
+    other ends each run) in one process write the same waveform files, to the last digit, as three processes of one
+    run each (the lane's own check at tt: a margin test's four runs, 305 CPU s in one process against 366 in four,
+    the same files: docs/notes/lane.md)."""
+    import shutil
+    exe = shutil.which("ngspice")
+    assert exe is not None, "ngspice not found on PATH"
+    datas = [[0, 1, 1, 0, 1], [1, 0, 0, 1, 0, 0, 1], [0, 0, 1, 1, 1, 0]]
+    bodies = []
+    for j, data in enumerate(datas):
+        t_end = decks.T0 + (len(data) + 1.5) * decks.UI
+        src, _ = decks.stimuli(1.8, data, t_end, idle=data[0], n_lead=2)
+        bodies.append(f"""{src}
+Cl1 din_dq 0 0.5p
+Dl1 din_dq 0 dl
+Cl2 din_dqst din_dqsc 0.3p
+Rl2 din_dqst 0 1k
+Rl3 din_dqsc 0 2k
+.model dl d is=1e-15
+.control
+tran 2.0000e-12 {t_end:.4e} 0 1.0000e-11
+set wr_singlescale
+set wr_vecnames
+wrdata lane.txt v(din_dq) v(din_dqst) v(din_dqsc)
+.endc
+""")
+    files = [f"lane_r{j}.txt" for j in range(3)]
+
+    def ngspice(d, body):
+        d.mkdir()
+        (d / "run.sp").write_text(f"* multi-run test\n{body}\n.end\n")
+        res = subprocess.run([exe, "-b", "run.sp"], cwd=d, capture_output=True, text=True)
+        assert res.returncode == 0, res.stdout + res.stderr
+    ngspice(tmp_path / "multi", margin.multi_run_body(bodies, files))
+    for j, b in enumerate(bodies):
+        ngspice(tmp_path / f"single{j}", b)
+        one = (tmp_path / f"single{j}" / "lane.txt").read_text()
+        assert (tmp_path / "multi" / files[j]).read_text() == one
+        assert len(one.splitlines()) > 50
+    # the runs differ: each file is its own run's
+    assert (tmp_path / "multi" / files[0]).read_text() != (tmp_path / "multi" / files[1]).read_text()
+
+
+def test_run_chunks_share_the_jobs():
+    assert margin.run_chunks(4, 4) == [[[0, 1, 2, 3]]] * 4
+    assert margin.run_chunks(6, 4) == [[[0, 1, 2, 3]]] * 6
+    assert margin.run_chunks(1, 4) == [[[0], [1], [2], [3]]]
+    assert margin.run_chunks(2, 4) == [[[0, 1], [2, 3]]] * 2
+    assert margin.run_chunks(1, 3) == [[[0, 1], [2], [3]]]
+    assert margin.run_chunks(2, 3) == [[[0, 1], [2, 3]], [[0, 1, 2, 3]]]
+    assert margin.run_chunks(3, 4) == [[[0, 1], [2, 3]], [[0, 1, 2, 3]], [[0, 1, 2, 3]]]
+    assert margin.run_chunks(1, 1) == [[[0, 1, 2, 3]]]
+    assert margin.run_chunks(1, 8) == [[[0], [1], [2], [3]]]
+    for n, j in ((1, 2), (2, 5), (3, 7), (5, 2)):
+        ch = margin.run_chunks(n, j)
+        assert len(ch) == n and all(sorted(r for c in t for r in c) == [0, 1, 2, 3] for t in ch)
+        assert sum(len(t) for t in ch) <= max(j, n)
+    for bad in ((0, 4), (2, 0)):
+        with pytest.raises(LaneError):
+            margin.run_chunks(*bad)
+
+
 def test_run_margin_batch_judges_each_test(monkeypatch):
     """A round of two margin tests on a fake runner: each test four runs at its own code and pattern, its decided
     bit on the four samplers, judged at the latches (one run of the second with an error in its core), recorded
@@ -731,23 +914,35 @@ def test_run_margin_batch_judges_each_test(monkeypatch):
     keys = [("low", 20), ("high", 40)]
     _, _, _, _, _, dec = margin.margin_deck(_rx(), CODES, pats, "high", 40, DELAY, 1)
     waves = _latch_runs(CODES, pats, keys, flips={"margin_high_40_r1": {dec}})
-    monkeypatch.setattr(margin, "read_lane", lambda d: waves[d])
+    monkeypatch.setattr(margin, "read_lane", _read_runs(waves))
     r = _FakeRx()
     seen = []
     got = margin.run_margin_batch(r, CODES, pats, DELAY, 88e-12, _phases(), keys, 2, seen.append)
     assert got == {("low", 20): True, ("high", 40): False}
     assert seen == keys                                  # each test reported as judged, in the round's order
     assert r.margin_log[("low", 20)]["errors"] == 0 and r.margin_log[("high", 40)]["errors"] == 1
-    assert all(sorted(m["samplers"]) == [0, 1, 2, 3] and m["cpu_s"] > 200 and m["bits"] >= 4 * 4
-               for m in r.margin_log.values())
-    assert len(r.decks) == 8 and all(f"margin_{s}_{c}_r{j}" in r.decks for s, c in keys for j in range(4))
-    d = r.decks["margin_high_40_r3"]
+    # two tests on two jobs: one ngspice process a test, its four runs one after another, its CPU seconds the test's
+    assert sorted(r.decks) == ["margin_high_40_r0-3", "margin_low_20_r0-3"]
+    for (s, c), m in r.margin_log.items():
+        assert sorted(m["samplers"]) == [0, 1, 2, 3] and m["bits"] >= 4 * 4 and m["processes"] == 1
+        assert m["cpu_s"] == r.cpu[f"margin_{s}_{c}_r0-3"]
+    d = r.decks["margin_high_40_r0-3"]
     assert "Vvr5 vr5_s 0 {vdd}" in d and "Vvr4 vr4_s 0 0" in d
-    d = r.decks["margin_low_20_r0"]
+    assert [ln.split()[1] for ln in d.splitlines() if ln.startswith("wrdata")] == [f"lane_r{j}.txt" for j in range(4)]
+    d = r.decks["margin_low_20_r0-3"]
     assert "Vvr5 vr5_s 0 0" in d and "Vvr4 vr4_s 0 {vdd}" in d
+    # one test on four jobs: four processes of one run each, started together; two tests on four: two of two runs
+    r = _FakeRx()
+    margin.run_margin_batch(r, CODES, pats, DELAY, 88e-12, _phases(), keys[1:], 4)
+    assert sorted(r.decks) == [f"margin_high_40_r{j}" for j in range(4)]
+    assert r.margin_log[("high", 40)]["processes"] == 4 and r.margin_log[("high", 40)]["errors"] == 1
+    assert r.margin_log[("high", 40)]["cpu_s"] == sum(r.cpu.values())
+    r = _FakeRx()
+    margin.run_margin_batch(r, CODES, pats, DELAY, 88e-12, _phases(), keys, 4)
+    assert sorted(r.decks) == sorted(f"margin_{s}_{c}_r{a}-{b}" for s, c in keys for a, b in ((0, 1), (2, 3)))
     # the samplers rotated in one run (its decided bit on the sampler of another run's): the test can't be judged
     waves = _latch_runs(CODES, pats, keys[:1], m0={"margin_low_20_r2": 3})
-    monkeypatch.setattr(margin, "read_lane", lambda d: waves[d])
+    monkeypatch.setattr(margin, "read_lane", _read_runs(waves))
     with pytest.raises(LaneError, match="samplers"):
         margin.run_margin_batch(_FakeRx(), CODES, pats, DELAY, 88e-12, _phases(), keys[:1], 2)
 
@@ -930,14 +1125,14 @@ def test_horizontal_round_on_a_fake_runner(monkeypatch):
     # the low test's instants 60 ps earlier than the PRBS run's phases, the high test's 70 ps later
     waves = _latch_runs(CODES, pats, list(plans), flips={"hmargin_high_33_r0": {dec}},
                         shifts={k: p[3] for k, p in plans.items()}, plan=plans.__getitem__)
-    monkeypatch.setattr(margin, "read_lane", lambda d: waves[d])
+    monkeypatch.setattr(margin, "read_lane", _read_runs(waves))
     r = _FakeRx()
     got = margin.run_margin_batch(r, CODES, pats, DELAY, 88e-12, _phases(), list(plans), 2, plan=plans.__getitem__)
     assert got == {("low", 20): True, ("high", 33): False}
     assert r.margin_log == {} and r.hmargin_log[("high", 33)]["errors"] == 1
     assert r.hmargin_log[("low", 20)]["pattern"] == "lower" and r.hmargin_log[("high", 33)]["pattern"] == "upper"
     # the delay code set (20 = 010100, 33 = 100001), vref as trained (32 = 100000)
-    d20, d33 = r.decks["hmargin_low_20_r1"], r.decks["hmargin_high_33_r2"]
+    d20, d33 = r.decks["hmargin_low_20_r0-3"], r.decks["hmargin_high_33_r0-3"]
     assert "Vdl4 dl4_s 0 {vdd}" in d20 and "Vdl2 dl2_s 0 {vdd}" in d20 and "Vdl5 dl5_s 0 0" in d20
     assert "Vdl5 dl5_s 0 {vdd}" in d33 and "Vdl0 dl0_s 0 {vdd}" in d33 and "Vdl4 dl4_s 0 0" in d33
     assert all("Vvr5 vr5_s 0 {vdd}" in d and "Vvr4 vr4_s 0 0" in d for d in (d20, d33))
@@ -977,7 +1172,7 @@ def test_slots_bound_the_runs_of_two_searches_at_once():
     def judge(t, v, vth, sent, lo, hi, decided, *a, **k):
         return 0, 6, 0.18, decided % 4               # consecutive decided bits on consecutive samplers
     orig = margin.judge_margin_run, margin.read_lane
-    margin.judge_margin_run, margin.read_lane = judge, lambda d: (None, None)
+    margin.judge_margin_run, margin.read_lane = judge, lambda d, f="lane.txt": (None, None)
     try:
         for n in (1, 3):
             state.update(now=0, most=0)
