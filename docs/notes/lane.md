@@ -22,13 +22,20 @@ their `cell` list). The script reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`, `$SI
    figures, the model's predicted margin edges at the trained delay and the worst-case patterns. `check_stage`
    refuses a malformed result. Both benches print the stage's figures and the codes (`vref_code`, `dly_code`,
    `dfe_code`, `trim0_code` .. `trim3_code`); `model` stops there.
-2. **PRBS run** (`lane`): the whole receiver (spice/igmara_rx.sp on the transistor cells) behind the three
-   fixture links, PRBS7 (seed 0x5A) at 2 Gb/s, DQS edge-aligned from t = 0 to the run's end, data from 4 ns, rstb
-   released at 6 ns, every code as a static level through 1 kohm. Words presented from 20 ns on (`T_SETTLE`) are
-   counted: 155 ns in all (310 bit times), at least 33 words, 264 bits. The word alignment is found once over the
-   first 64 counted bits (at most 8 wrong; a tie between offsets that are not whole PRBS7 periods apart fails),
-   then every counted bit is compared. Figures:
-   - `bit_errors`, `bits_counted`;
+2. **PRBS runs** (`lane`): three runs side by side (`PRBS_RUNS`), each the whole receiver (spice/igmara_rx.sp on
+   the transistor cells) behind the three fixture links from the operating point, PRBS7 (seed 0x5A) at 2 Gb/s,
+   DQS edge-aligned from t = 0 to the run's end, data from 4 ns, rstb released at 6 ns, every code as a static
+   level through 1 kohm. Each run carries its own stretch of the one PRBS7 stream: run k's data are the stream from
+   its bit 104 k on (`prbs_starts`: 104 is the most bits a run can count, 13 words), so the stretches that the runs
+   count follow one another and none is counted twice. Words presented from 20 ns on (`T_SETTLE`) are counted: 71
+   ns a run (142 bit times), at least 12 words (96 bits, at least `RUN_BITS` 88) a run, at least 288 in all (the
+   rows' 254). Until 2026-12-21 this was one run of 155 ns (310 bit times, 264 bits): "Three PRBS runs" below has
+   the two side by side. Each run's word alignment is found once over its first 64 counted bits (at most 8 wrong;
+   a tie between offsets that are not whole PRBS7 periods apart fails), then every counted bit is compared with the
+   bit sent. The figures are the runs' together (prbs.measure_prbs_runs), at one pad delay, the median over every
+   run's matched crossings (each run's own must have the same whole UIs and lie within 20 ps of it, or the bench
+   fails):
+   - `bit_errors`, `bits_counted` (summed over the runs);
    - `latency_ns`: for each counted word, the instant it is valid at demux12's outputs, the later of the wclk edge
      that presents it and the last 50 % crossing of its eight bits in the two nanoseconds around that edge, less
      the DQ pad crossing that starts the word's last bit (its launch plus the pad delay); the worst word. The pad
@@ -36,20 +43,24 @@ their `cell` list). The script reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`, `$SI
      in the UI, the whole UIs as the shift at which the most sent transitions have a crossing of their direction
      (at least 90 % of the transitions in the record, and 90 % of the crossings matching one, or the run fails; a
      second shift as good fails as ambiguous), then the median of each matched crossing less its transition's
-     launch;
+     launch; the worst word of every run;
    - `energy_pj_per_bit`: the charge drawn from VDD and VDDQ by the receiver (its two supply sources feed nothing
-     else) from the wclk edge of the first counted word to that of the last, over the bits in that time;
+     else) from the wclk edge of the first counted word to that of the last, over the bits in that time: the
+     runs' energies in their windows summed, over the bits of those windows summed (the energy of the counted
+     bits, not the mean of the runs' per-bit figures);
    - `sample_offset_ps`: for each sampler, its effective sampling instant (its clock pin's 50 % rising crossing
      plus the model's `aperture_s`) less the centre of the eye at the sampler input, the middle between the mean
      data crossing of vref before the instant (within one UI) and the mean one after it; the worst of the four
-     (largest magnitude, with its sign; positive is late). The run writes ck0, ck90, ck180 and ck270 for it. The
+     (largest magnitude, with its sign; positive is late), each sampler's means over the instants of every run.
+     The run writes ck0, ck90, ck180 and ck270 for it. The
      instants kept are those whose clock edge lies from T_SETTLE to a UI before the record's end and that lie a UI
      (`EYE_SCAN_UI`) or more inside the record, so that the eye-width scan below and the crossings looked for
      around each instant stay in the record whatever the link's delay;
    - `lane_eye_sK_height_mv`: the eye at the sampler input from the dq waveform at each sampler's effective
      instants, each sample labelled with the sent bit on the pad then, split by the bit before (the eye that the
      1-tap DFE sees; the worse of the two groups); `lane_eye_sK_raw_height_mv` and `lane_eye_sK_raw_width_ui` the
-     same without the split, the width over shifts of all the sampler's instants together (the split eye's width
+     same without the split, the width over shifts of all the sampler's instants together, every run's samples
+     pooled (the lowest 1 of any run against the highest 0 of any run; the split eye's width
      can pass one UI, since its labels switch at the data boundary and not at the sampler's decision, so it is not
      printed).
 3. **Margin search** (`lane`): the vertical sampling margin at the trained delay on transistors, the lowest and
@@ -68,8 +79,9 @@ their `cell` list). The script reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`, `$SI
      (`margin_model_ideal_low_code` / `_high_code`, `margin_model_ideal_mv`, `model_error_ideal_low_mv` / `_high_mv`);
    - every tested code as `margin_{low|high}_c{code}_pass` (1 or 0), `_vref_mv` and `_errors`, for the plots;
      `margin_runs` and `margin_cpu_s` (the runs made and their CPU seconds together).
-4. **Horizontal check** (`lane`, side by side with the margin search, the runs at once shared between them; the
-   project's own figure: no locked row reads it): the passing delay codes at the trained vref on transistors against
+4. **Horizontal check** (development only since 2026-12-21: `--hmargin`, `make hmargin`; before, bench `lane` at
+   tt ran it side by side with the margin search; the project's own figure: no locked row reads it, and no CI run
+   bracketed its edges within its bound: "Three PRBS runs" below): the passing delay codes at the trained vref on transistors against
    the model's. The model's are the run of passing delay codes of its race-aware margin map's row at the trained
    vref that holds the trained delay (`hmargin_model_low_dly_code`, `_high_dly_code`; `hmargin_model_ps`, their span
    on the model's delay table `strobe_delay_s`, mean of the four samplers). The transistors' are found by the margin
@@ -87,13 +99,16 @@ their `cell` list). The script reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`, `$SI
    `hmargin_error_pct` (the larger edge error over the transistors' span, on the delay table), `hmargin_runs`,
    `hmargin_cpu_s`. The pattern that a horizontal run holds is the model's guess of which one binds; the other one
    is not run, so a transistor edge where the other pattern fails first reads wide. A horizontal check that can't
-   be measured (an edge not found within its bound, or a run of it that fails) is named on stderr and its figures are
-   not printed; the bench's rows stand.
+   be measured (an edge not found within its bound, or a run of it that fails) prints what it measured and exits
+   non-zero (`make hmargin` records its output whatever the result); `--h-bound` sets its bound (H_BOUND 4 by
+   default, 12 in `make hmargin`).
 
-The vertical search's runs take a free slot before the horizontal check's (`Slots`, by rank, then in the order
-they came), so that the row's figure comes first. The number of ngspice runs at once is the cores that the script may use, at most `MAX_JOBS` (4), and at most
+The number of ngspice processes at once is the cores that the script may use, at most `MAX_JOBS` (4), and at most
 `$LANE_JOBS` when that is set (a machine shared with other work; under signoff the command bench is not bound to
-signoff's `-j`). The rounds and their codes do not depend on it.
+signoff's `-j`). The rounds and their codes do not depend on it; how a round's tests are split into processes
+does (margin.run_chunks: with at least as many tests as jobs, one process a test; with fewer, each test's runs split
+over its share of the jobs). `Slots` (the vertical runs first, by rank) stays for two searches side by side; no
+path of the bench runs two now.
 
 A figure that can't be measured is not printed. With no aperture or no model margin the script names it on stderr
 and exits non-zero after printing all that it did measure; with an edge not found within the bound it prints
@@ -153,6 +168,20 @@ judged bit of its worst-case core right. A test is made as short as the receiver
   channel, against 309 for the one run of four 85-bit copies that it replaced and 109 for the 17-bit copies before
   that. The PRBS run checks this reading first: every latch decision that stands for a captured bit must equal it
   (`check_latches`, printed as `latch_checked_bits`), or the bench fails before any margin run.
+- **A test's runs in one ngspice process** (since 2026-12-21 evening). The four runs of a test differ only in their
+  three stimulus sources (the decided bit one sent bit later each run) and their end; a run spends about 14 to 17
+  CPU s (of 60 to 100 on this loaded machine) reading and expanding the kit's models and the cells before its
+  operating point (a run to 2 ps: 16.4 CPU s, 13.8 s of it "Subckt and Param expansion", its operating point about
+  1.5 s; 2026-12-21 21:15 UTC, tt, load average about 6). So one process runs them one after another
+  (margin.multi_run_body): the first run's deck, then for each further run `alter @vdin[pwl]`, `@vdqst[pwl]` and
+  `@vdqsc[pwl]` to that run's own points, its own `tran` (its own operating point first) and its own waveform file
+  lane_r{k}.txt. Each run's file is byte for byte the file of the same run in a process of its own: the four runs
+  of the test low 13 at the trained tt codes 28/41/2/18 (model/params/tt.json's patterns, pad delay 583.66 ps), run
+  both ways at once on two cores of this machine (2026-12-21 21:16 to 21:23 UTC, load average 10 to 16): the same
+  four files (cmp), 305 CPU s in one process against 93 + 81 + 91 + 101 = 366 CPU s in four (-17 %), 337 s of wall
+  time against 393 s for the four in a row. A round's processes all start together (margin.run_chunks): with at
+  least as many tests as jobs one process a test, with fewer each test's runs split over its share of the jobs (one
+  test on four jobs: four processes of one run; two tests: two processes of two runs each).
 - **What the words no longer need.** Judged at the words, a run needed 20 bit times of preamble before its first
   counted word, 8 tail bits to complete the last word and 13 bit times of drain for the pad delay, the latency and
   the logic's hold; the latches decide 3.2 ns sooner than the word that holds the bit is valid.
@@ -202,8 +231,13 @@ are the same whatever the core count. Rounds:
 2. on, only for an edge not bracketed (a passing code with a failing neighbour outward, or code 0 or 63 passing):
    with a passing code and a failing one beyond it, the codes between, spread; with passes only, outward one code
    at a time; with failures only, inward one code at a time up to the trained vref. The runs of a round are shared
-   between the edges not bracketed, at most 2 for one edge (`ROUND_PER_EDGE`; 4 before 2026-12-19 evening).
-Why 2 an edge: in the CI run at aabe9db the model's low edge lay 2 codes outside the transistors' at tt and ss and 3
+   between the edges not bracketed, one for one edge (`ROUND_PER_EDGE` 1 since 2026-12-21 evening; 2 before, and 4
+   before 2026-12-19 evening). The first round keeps its two an edge (`FIRST_PER_EDGE`).
+Why 1 an edge after the first round: a round's second code for an edge was needless whenever the first one bracketed
+it, and that was the common case: in the CI at b02e846 the low edge at tt lay at the model's (13, passing with 14 in
+the first round) and round 2 ran 12 and 11 where 12 alone, failing, decided it; over the three corners 749 CPU s of
+such tests. Since a test's four runs fill four jobs when it is a round's only test (margin.run_chunks), a round of
+one test ends as soon as a round of two did. Why 2 an edge (before): in the CI run at aabe9db the model's low edge lay 2 codes outside the transistors' at tt and ss and 3
 at ff, and the high edge was bracketed in the first round; the second round then ran 4 codes inward where the edge
 was the second of them (tt, ss) or the third (ff, found by the fourth): 8 runs a corner. Two an edge a round finds
 the same edges in 6 runs at tt and ss and in 8 at ff (a third round), each run about 290 CPU s at tt. The synthetic
@@ -403,6 +437,45 @@ check, the binding side swapped, the fallback stepping away from the trained del
 horizontal runs logged with the vertical ones, the slots ignored, `$LANE_JOBS` ignored, a pattern not starting with
 its fill let through, the map's column for its row, the delay shift reversed, the decided bit off by one in the
 core, the development "upper" pattern after 1s): each made a test fail. The broken copies were not kept.
+
+### Tests of the three PRBS runs, the multi-run processes and the rounds (2026-12-21 evening)
+
+tests/test_lane.py:
+- `test_prbs_runs_follow_one_another_in_the_stream`: 88 bits a run at least (`run_bits`: 100 for 300 over three,
+  127 for 254 over two), 71 ns a run, at most 13 words, run k's data the stream from bit 104 k, each run counting
+  12 or 13 words whatever its first counted edge; a start that is not a whole number from 0 and no runs refused;
+- `test_bit_errors_printed_before_a_later_figure_fails` on three fake runs (2 errors planted in the first, 1 in the
+  third): `bit_errors = 3`, `bits_counted = 240`, printed before the pad that never crosses fails the bench;
+- `test_multi_run_body_runs_each_run_with_its_own_stimuli_and_end` (the combined deck's waveform files, each
+  further run's three alter lines equal to its own deck's points, its own transient and end, in order; decks that
+  differ in more than that, a missing wrdata line and a file list of the wrong length refused) and
+  `test_multi_run_body_in_ngspice_equals_separate_runs` (ngspice itself: three runs of a small deck with the lane's
+  stimulus sources, other data and ends, in one process write the same files as three processes);
+- `test_run_chunks_share_the_jobs` (known answers for 1 to 6 tests on 1 to 8 jobs, every run once a test, never more
+  processes than the jobs or the tests), and run_margin_batch on a fake runner: two tests on two jobs one process
+  each (its four wrdata files in order, its CPU seconds the test's), one test on four jobs four processes, two
+  tests on four two processes each;
+- `test_margin_search_one_code_an_edge_after_the_first_round` (the b02e846 tt case, 5 tests where two an edge took
+  6; edges 3 and 6 codes inside walked one code a round; both edges open after the first round, one each; the
+  first round's two an edge its own parameter), and the grid of edges within 4 codes (all found within 14), the
+  narrow margin now 13 tests;
+- `test_latch_decisions_keep_their_instants_up_to_t_to` (above, "Design failures met"); the development flags
+  `--prbs-runs`, `--hmargin` and `--h-bound` refused under signoff.
+tests/test_capture.py `test_prbs_runs_figures_together`: two synthetic receivers behind the long channel read
+together: errors and bits summed (1 and 2 planted), the worst latency (the second run's words 300 ps later: that
+run's, in either order), the energy of the counted bits (the second run at twice the current over a shorter
+record: the sum over the sum, 0.93 and 1.86 pJ weighted by their windows' bits, not their mean 1.395), the pad
+delay the median over both runs' crossings, the eye over both runs' samples (the second run's pad 20 mV lower:
+the pooled height 20 mV under either run's own, within 2 mV), one run alone as analyse_prbs reads it, and a run
+whose pad lies a UI later refused.
+Each was tried once on a scratch copy of the tree with one deliberate break (20 breaks, one at a time: the latch
+read bounded by the crossings again; every further run altered to the first run's points, or given the first run's
+transient; the strobe sources not altered; the decks' other text not compared; one process a test whatever the
+jobs, or in run_margin_batch; a test's CPU seconds its first process's; two codes an edge in later rounds; one in
+the first round; the runs' stretches 96 bits apart (overlapping); no floor of 88 bits a run; the errors of the first
+run alone; the energy as the mean of the runs' per-bit figures; the first run's latency or the last run's; the
+first run's pad delay; the runs' whole UIs not compared; the eye as the least of the runs' own openings; an energy
+window of no bits let through): each made its test fail. The broken copies were not kept.
 
 ### Tests of the repair for other channels (2026-12-20)
 
@@ -712,9 +785,12 @@ What it shows against the model (five columns, 34 to 50, of the ten):
   the rows stand, as the lane names the check's failure and goes on. Cause: latch_decisions takes its instants from
   capture.sampling_instants (eeeab57), which bounds the clock pins' crossings by [t_from, t_to] and then adds the
   aperture, so with t_to at the record's end less READ_AFTER an edge within the aperture (88 ps) of t_to gives an
-  instant whose read lies past the end; at the trained delay no edge fell there, at codes 25 and 26 one did. Fix,
-  not made in this revision (it moves a CI path, and no CI could run on it here): bound the crossings by t_to less
-  the aperture, so that [t_from, t_to] bounds the instants as latch_decisions's docstring says.
+  instant whose read lies past the end; at the trained delay no edge fell there, at codes 25 and 26 one did. Fix
+  (2026-12-21 evening, lane/margin.py latch_decisions): the crossings are bounded by t_to less the aperture, so that
+  t_to bounds the instants themselves, as the docstring says (the lower bound stays on the crossings, so a vertical
+  run judges the same bits as before); tests/test_lane.py test_latch_decisions_keep_their_instants_up_to_t_to (a
+  record that ends READ_AFTER and 10, 40 or 80 ps after a clock crossing: that decision left out, every read inside
+  the record; the old bound fails it). Its result on transistors: "Three PRBS runs" below.
 
 ## Development run at tt (schematic)
 
@@ -905,3 +981,72 @@ this model the half-height rule's code 49 gives an estimated -26.2 ps, codes 50 
 
 Parts A to D were worked out in Python on the saved waveforms and each run's model_params (the lane's capture
 functions and the model), outside the tree: no bench prints them.
+
+## Three PRBS runs, one process a test, one code an edge (2026-12-21 evening)
+
+Bench lane at tt was CI's longest chain (62.9 minutes in the clean-clone CI at b02e846): after its fit, the one
+PRBS run of 310 bit times (16.2 minutes), the margin tests (16.5 minutes) and the horizontal check (3.2 minutes,
+nothing measured). Changed in lane/ at 8df649e:
+- **PRBS**: three runs side by side in place of one ("Flow" above), each 142 bit times (71 ns), each of its own
+  stretch of the one PRBS7 stream (stream bits 0, 104 and 208 on), each counting at least 88 bits after its own
+  settling preamble (data from 4 ns, counted from 20 ns: the first counted bit has 21 bits of the stream before
+  it and the idle level before them, as the one run's first counted bit had). Every counted bit is compared with
+  the bit sent; the figures are the runs' together: bit_errors and bits_counted summed, latency the worst word of
+  every run, energy the runs' energies over their counted windows summed over those windows' bits summed, the
+  latch check run on each run (latch_checked_bits summed), sample_offset and the eye over every run's instants.
+- **Margin search**: after the first round one code an edge (ROUND_PER_EDGE 1; the first round keeps its two); a
+  test's four runs in one ngspice process (its set-up once); a round's tests started together over the jobs
+  (run_chunks). The rules, the bound (14 tests) and model_agreement's definition are as before.
+- **Horizontal check**: the latch read fixed ("Design failures met"); taken out of the signed bench and left to
+  `make hmargin` (below).
+
+What the link's memory is, against the settling: the fit's pulse at tt (model/params/tt.json, the 240-UI window of
+PULSE_SPAN) has every cursor after the main one positive (the channel's skin-effect tail); the cursors beyond 21 UI
+sum to 14.7 mV, beyond 32 to 11.2, 60 to 6.4, 120 to 2.1, 200 to 0.3 mV. The runs start from the operating point
+with the driver low, so the far tail beyond a bit's stream history holds the idle level: for the first counted bits
+of each run as for the one run's first counted bits (21 bits of history, up to 14.7 mV from the tail left at the
+idle level), while the one run's last counted words had up to 285 bits of history and the three runs' have up to
+about 125 (up to 2.1 mV left). Holding the whole 240-UI memory would take about 200 more bit times a run. The
+settling of each run is the one run's; the eye and offset figures, worst cases over the samples, move with the
+samples taken (below).
+
+Runs (development path, `python -m lane lane --stage-record` on a stage record made from model/params/tt.json at
+the trained tt codes 28/41/2/18, the model's edges 13..43 at delay 41: model.stage.stage_figures, no fit run; the
+tt header and cells' netlist of a `signoff sim signoff/igmara.toml lane --corner tt` of this tree stopped after its
+folder held them; the extracted sampler, schematic other cells; this 8-core machine shared with three other
+workers' runs, load average 7 to 16 from 21:12 to 21:50 UTC):
+- old: today's form, the tree of 1f5820c, `--prbs-only`, one core (`taskset -c 3`), 21:12:25 to 21:29:03 UTC;
+- new: 8df649e, the whole lane bench (PRBS runs and margin search), `--jobs 3` on three cores (`taskset -c 3,4,5`),
+  21:29:29 to 21:47:38 UTC (18:09 of wall time, 2,687 CPU s by /usr/bin/time).
+
+| figure (transistors, tt) | old: one run of 310 bit times | new: three runs of 142 bit times |
+|---|---|---|
+| bit_errors / bits_counted | 0 / 264 | 0 / 288 (96 + 96 + 96) |
+| latency_ns | 3.1807 | 3.1803 |
+| energy_pj_per_bit | 3.0923 | 3.0908 (-0.05 %) |
+| pad delay | 584 ps, 1 UI and 84 ps, 158 of 158 transitions | 584 ps, 1 UI and 85 ps, 204 of 204 |
+| sample_offset_ps (samplers 0..3) | +6.00 (+1.60, +2.42, +0.61, +6.00) | +4.48 (+0.28, +2.34, +0.42, +4.48) |
+| lane_eye heights split by the bit before, mV | 213.61, 207.21, 209.32, 212.55 | 208.56, 209.17, 210.09, 213.43 |
+| raw heights, mV / raw widths, UI | 161.05, 162.85, 166.05, 164.39 / 0.896, 0.896, 0.896, 0.888 | 161.35, 162.85, 165.27, 162.33 / 0.896, 0.892, 0.892, 0.884 |
+| latch_checked_bits | (not run: --prbs-only; 264 in the CI at b02e846) | 282 |
+| ngspice CPU s (user + system) | 954 (18,120 time points) | 1,402: 458, 480, 464 (3 x 8,350 time points) |
+| wall time of the PRBS part | 16:37 | 8:05 |
+
+The row figures (errors, bits, latency, energy) agree within 0.4 ps and 0.05 %. The eye heights and the sampling
+offsets are worst cases over the samples that each form takes (other stream bits, other histories, three times as
+many short-history words): they move by up to 5.1 mV (sampler 0's DFE eye) and 1.5 ps, none of them a row; the
+figure of record for them stays the bench's, with its samples. The three runs cost 47 % more CPU (426 bit times
+against 310, at the same cost a time point: 56 against 53 ms) for half the wall time.
+
+Margin search of the new run (the same codes, the PRBS runs' pad delay and phases): round 1 low 13, 14, high 43, 42
+(4 processes of 4 runs, 3 at once: 21:37:35 to 21:45:40), round 2 low 12 alone (one code an edge; 3 processes of
+2, 1 and 1 runs: to 21:47:36): transistors 13..42 (99.74 to 250.70 mV, 150.96 mV) against the model's 13..43,
+edge errors -0.61 / +4.95 mV, model_error_pct 3.28 %, the memoryless model's the same: the clean-clone CI at
+b02e846 gave exactly these at tt (with 6 tests, the sixth, low 11, run for nothing). 5 tests, 1,281 CPU s (233 to
+266 CPU s a test), 10:01 of wall time on 3 jobs. Not run here: the old search whole; its tests are the same runs
+(the one-process files are byte for byte the four-process ones, "Margin search" above), 6 tests at the 366 CPU s a
+test that the four processes of low 13 took at this load, about 2,200 CPU s, and on 3 jobs 6 plus 3 waves of runs.
+With 4 jobs (CI's) round 1 is 4 processes at once (4 runs in a row) and round 2 4 processes of one run.
+
+Not run here: ss and ff, the model stage (the fit is another part's), a signoff sim of the bench on this tree (the
+development path runs the same code after the stage), and a whole CI.
