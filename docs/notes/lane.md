@@ -622,7 +622,7 @@ needless), at most `MAP_BOUND` 8 tests a column, and a column whose tests all fa
 `MAP_TESTS`, when set, is the most tests of the whole map (a count: a column starts only while its bound fits).
 The entry point is a development one (`python -m lane lane --stage-record ... --map-codes ...`, with `--map-bound`,
 `--map-tests`, `--map-out`), refused under signoff like the other development flags; the signed lane bench runs
-none of it (its vertical search at the trained delay and its horizontal check are as before).
+none of it (its vertical search at the trained delay is as before; since 2026-12-21 evening it runs no horizontal check).
 
 Run: `KEEP_STAGE=1 MAP_TESTS=40 make margin-map` at commit 976445d, 2026-12-21, from 13:00:57 UTC, in a development
 clone on this 8-core machine shared with other jobs (load average 14 to 21 throughout), 4 ngspice runs at once. The
@@ -1050,3 +1050,21 @@ With 4 jobs (CI's) round 1 is 4 processes at once (4 runs in a row) and round 2 
 
 Not run here: ss and ff, the model stage (the fit is another part's), a signoff sim of the bench on this tree (the
 development path runs the same code after the stage), and a whole CI.
+
+### The horizontal check with the latch read fixed, and why it left the signed bench
+
+Its first round (H_BOUND 4, the bound that CI ran) at tt on the same codes, judged by the three PRBS runs of the new
+run above (their waveforms read again, not simulated again: a throwaway driver calling lane.main.horizontal_check;
+8df649e, 2026-12-21 21:49:30 to 21:57:47 UTC, `taskset -c 3,4,5`, 3 processes at once, load average about 8): the
+model's row at vref code 28 passes delay codes 25..55 (411.6 ps on its delay table); transistors: delay codes 25 and
+26 fail (4 errors each, of 18 bits judged: the lone 1 of the model's "upper" pattern), 55 and 54 pass (0 errors); 4
+tests, 1,045 CPU s, 8:17 of wall time. The low side's runs, which stopped on the latch read past the record's end
+in the CI at b02e846, are judged now. Neither edge is bracketed within the 4 tests (the low side fails at both, the
+high side passes at both), as in every CI run (at 4b9eeb7 with 8 tests: 25 to 28 fail, 55 to 58 pass): the
+transistors' horizontal eye lies at least 2 codes later than the model's at its early edge and reaches at least past
+55. Since the check's rule steps one code a round from the model's edges, its bound in a CI-sized run can't reach
+them, so the signed bench lane runs no horizontal check now (at tt it held the chain 3.2 minutes and 1,045 to 1,300
+CPU s for nothing measured), and `make hmargin` runs it at tt with a bound of 12 tests (HMARGIN=1 of
+sweeps/margin_map.sh: the model stage, the PRBS runs, then `python -m lane lane --stage-record ... --hmargin
+--h-bound 12`; output docs/sweeps/hmargin_tt.txt, committed whatever the result). Not run yet: `make hmargin` itself
+(about 12 tests of 220 to 280 CPU s here, besides its model stage and PRBS runs).
