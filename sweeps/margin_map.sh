@@ -75,7 +75,11 @@ sampler=$(grep -m1 -E '^\* sampler' "$dir/cells.spice" || true)
   echo "# model stage: $stage_note"
   echo "# codes from the model stage's training at tt: vref,dly,dfe,trim0..3 = $codes; the model's passing delay codes at the trained vref: $row"
   echo "# the model's map: the map of the model stage's record (model_stage.json, race-aware, at the trained DFE code and trims)"
-  echo "# delay codes, in the order run: $grid"
+  if [ "$hmargin" = 1 ]; then
+    echo "# horizontal check: at most ${H_BOUND:-12} tests, from the model's edges $row at the trained vref"
+  else
+    echo "# delay codes, in the order run: $grid"
+  fi
   echo "# cells' netlist: the model stage's cells.spice (sampler line: ${sampler:-none found})"
   echo "# command: SIGNOFF_VDD=1.8 SIGNOFF_VDDQ=0.6 ${cmd[*]}"
   echo "# started $(date -u '+%Y-%m-%d %H:%M:%S UTC')"
