@@ -3,7 +3,8 @@
 #  1. `bash lane/follow.sh model tt` (signoff sim of the model bench: the model stage, its own fit), which leaves the
 #     corner header, the cells' netlist and model_stage.json (the trained codes, the model's worst-case patterns and
 #     its race-aware margin map, and the path of its parameters). KEEP_STAGE=1 takes the stage of an earlier
-#     `make model CORNER=tt` in this clone instead (the output says so, with that run's times);
+#     `make model CORNER=tt` in this clone instead (the output says so, with that run's times), or with
+#     STAGE_DIR=build/signoff/.../tt the stage of another signoff sim's run folder (bench model or lane at tt);
 #  2. the grid (lane/margin_map.py map_grid): every fourth delay code from the trained one across the model's passing
 #     delay codes at the trained vref (its map's row), and one code beyond each end, run from the trained code
 #     outwards; MAP_CODES=d,d,... runs those codes instead (a count: the first ones of the grid);
@@ -31,11 +32,14 @@ if [ "$hmargin" = 1 ]; then
   dir=build/hmargin
 fi
 jobs=${JOBS:-4}
-st=build/signoff/igmara.sim.model/spec/model/tt
+st=${STAGE_DIR:-build/signoff/igmara.sim.model/spec/model/tt}
 rm -rf "$dir" && mkdir -p "$dir"
 if [ "${KEEP_STAGE:-0}" = 1 ]; then
   test -f "$st/command.log" || { echo "margin-map: KEEP_STAGE=1 but no model stage in $st"; exit 1; }
   stage_note="the model stage of an earlier 'bash lane/follow.sh model tt' in this clone ($st, command.log of $(date -u -r "$st/command.log" '+%Y-%m-%d %H:%M:%S UTC'))"
+  if [ -n "${STAGE_DIR:-}" ]; then
+    stage_note="the model stage of an earlier signoff sim's run folder in this clone, given as STAGE_DIR ($st, command.log of $(date -u -r "$st/command.log" '+%Y-%m-%d %H:%M:%S UTC'))"
+  fi
 else
   bash lane/follow.sh model tt
   stage_note="the model stage run just before by this script ('bash lane/follow.sh model tt', $st)"
