@@ -1048,8 +1048,23 @@ b02e846 gave exactly these at tt (with 6 tests, the sixth, low 11, run for nothi
 test that the four processes of low 13 took at this load, about 2,200 CPU s, and on 3 jobs 6 plus 3 waves of runs.
 With 4 jobs (CI's) round 1 is 4 processes at once (4 runs in a row) and round 2 4 processes of one run.
 
-Not run here: ss and ff, the model stage (the fit is another part's), a signoff sim of the bench on this tree (the
-development path runs the same code after the stage), and a whole CI.
+The whole bench under signoff on this lane code: `taskset -c 3,4,5 signoff sim signoff/igmara.toml lane --corner tt
+--out build/signoff/lane_tt_new` at a5fd91d (lane/ as at 8df649e), 2026-12-21 21:57:46 to 22:31:18 UTC, three cores
+(3 ngspice processes at once), load average 8 to 9: exit 0, 33:32 of wall time, 4,050 CPU s (/usr/bin/time). Its own
+fit (1,147 CPU s) and training gave the codes 28/41/2/18 and the model's edges 13..43; then
+
+| part | wall time | CPU s | figures |
+|---|---|---|---|
+| fit and training | 21:57:46 to 22:12:01, 14:15 | fit 1,147 | the stage's own |
+| PRBS runs, 3 x 142 bit times | 22:12:01 to 22:19:40, 7:39 | 1,351 (442, 456, 454) | 0 errors of 288 bits, latency 3.1803 ns, energy 3.0908 pJ/bit, sample_offset +4.48 ps, latch_checked_bits 282 |
+| margin search, 5 tests | 22:19:41 to 22:31:16, 11:35 | 1,433 (272 to 322 a test) | 13..42 against 13..43, -0.61 / +4.95 mV, model_error_pct 3.28 % |
+
+against, in the clean-clone CI at b02e846 (eight cores, the whole CI beside it, load up to about 25): the PRBS run
+16.2 minutes, the margin tests 16.5 minutes (6 tests), the horizontal check 3.2 minutes, the same row figures at
+tt except bits_counted (264) and energy 3.0923 pJ/bit. With CI's 4 jobs the margin search's first round is 4
+processes at once (here 3, so two waves of processes: 22:19:41 to 22:28:48).
+
+Not run here: ss and ff, a whole CI.
 
 ### The horizontal check with the latch read fixed, and why it left the signed bench
 
