@@ -1081,5 +1081,16 @@ transistors' horizontal eye lies at least 2 codes later than the model's at its 
 them, so the signed bench lane runs no horizontal check now (at tt it held the chain 3.2 minutes and 1,045 to 1,300
 CPU s for nothing measured), and `make hmargin` runs it at tt with a bound of 12 tests (HMARGIN=1 of
 sweeps/margin_map.sh: the model stage, the PRBS runs, then `python -m lane lane --stage-record ... --hmargin
---h-bound 12`; output docs/sweeps/hmargin_tt.txt, committed whatever the result). Not run yet: `make hmargin` itself
-(about 12 tests of 220 to 280 CPU s here, besides its model stage and PRBS runs).
+--h-bound 12`; output docs/sweeps/hmargin_tt.txt, committed whatever the result).
+
+`make hmargin`'s commands at a69b152 (`HMARGIN=1 KEEP_STAGE=1 STAGE_DIR=build/signoff/lane_tt_new/spec/lane/tt JOBS=3
+taskset -c 3,4,5 bash sweeps/margin_map.sh`: the model stage of the signoff sim of bench lane above, its own fit, in
+place of a stage run of its own; 2026-12-21 22:33:10 to 23:00:46 UTC, load average about 8; docs/sweeps/hmargin_tt.txt):
+the first measured horizontal check. At vref code 28 the transistors pass delay codes 28..58 (418.6 ps on the
+model's delay table) against the model's 25..55 (411.6 ps): 25, 26 and 27 fail (4 errors each), 28 passes; 54 to 58
+pass, 59 fails (4 errors). Both edges lie 3 codes later on transistors (model less transistors -35.6 ps at the low
+edge, -42.6 ps at the high one), hmargin_error_pct 10.17 %; the eye is as wide, placed about 40 ps later than the
+model places it (the lean that the margin map's columns and the checks of 4b9eeb7 showed). 10 tests of the bound's
+12, 2,541 CPU s of horizontal runs (227 to 276 a test), the whole command 3,899 CPU s and 27:37 of wall time (its PRBS
+runs included). One code a round from the model's edges, 3 codes off at each side took 4 rounds a side after the
+first: no CI-sized bound of 4 tests reaches them. Each test judged 18 or 22 bits: no low error rate is proved.
