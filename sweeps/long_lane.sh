@@ -24,7 +24,7 @@ p = json.load(open(d["params_path"]))
 print(",".join(str(x) for x in [c["vref"], c["dly"], c["dfe"]] + c["trim"]), f'{p["aperture_s"] * 1e12:.3f}')
 P
 )
-cmd=(.venv/bin/python -m lane lane --codes "$codes" --aperture-ps "$ap" --bits "$bits" --prbs-only
+cmd=(.venv/bin/python -m lane lane --codes "$codes" --aperture-ps "$ap" --bits "$bits" --prbs-runs 1 --prbs-only
      --header "$dir/header.spice" --netlist "$dir/cells.spice" --dir "$dir")
 {
   echo "# make long-lane (sweeps/long_lane.sh): the transistor lane at tt, PRBS7, at least $bits counted bits"

@@ -28,7 +28,7 @@ from lane import capture as cap  # noqa: E402
 UI = 500e-12
 VDD = 1.8
 RUN = os.path.join(ROOT, "build/signoff/igmara.sim.lane/spec/lane/tt")
-DEFAULT_WAVE = os.path.join(RUN, "lane_runs/lane/lane.txt")
+DEFAULT_WAVE = os.path.join(RUN, "lane_runs/lane_p0/lane.txt")   # the first of the lane's PRBS runs
 DEFAULT_LOG = os.path.join(RUN, "run.log")
 T_SETTLE = 20e-9
 
