@@ -36,7 +36,16 @@
 * sign; 174 CPU s.
 * Prints trim_c{code}_mv = threshold for those twelve codes (input-referred: positive means dq must exceed vref by that
 * much for a 1). A threshold at an end of its window cannot be measured: the deck then prints no figure.
+* Sides (.param trimside): the two sides of the sign share nothing (each side's first code, 0 or 16, is bisected over
+* the wide window, and each next code's window comes from the codes before it on its own side), so the fit runs
+* them as two runs side by side: trimside = 1 the negative side alone (codes 0, 1, 2, 4, 8, 15), trimside = 2 the
+* positive side alone (16, 17, 18, 20, 24, 31), trimside = 0 (the default, signoff sim's bench model_trim) both in
+* one run, the negative side first. Each code's bisection visits the same levels in each form, and every step is
+* its own operating point and transient, so the figures are the same in each form; the fit's parser takes the two
+* runs' figures together (model/fit.py parse_trim).
 .param vcm={0.175*vddq/0.6}
+.param trimside = 0
+.csparam tside = {trimside}
 .csparam vh={vdd/2}
 .csparam vcm={0.175*vddq/0.6}
 vsup vdd 0 {vdd}
@@ -77,8 +86,32 @@ let th = vector(32)
 let bad = 0
 let vhi = 2 * vh
 compose clist values 0 1 2 4 8 15 16 17 18 20 24 31
-let idx = 0
-while idx < 12
+* the codes of the side(s) run: list indices i0 .. i1 - 1 (trimside 1: the negative side, 2: the positive side)
+let i0 = 0
+let i1 = 12
+if tside = 1
+  let i1 = 6
+end
+if tside = 2
+  let i0 = 6
+end
+let okside = 0
+if tside = 0
+  let okside = 1
+end
+if tside = 1
+  let okside = 1
+end
+if tside = 2
+  let okside = 1
+end
+if okside = 0
+  echo "model_trim: trimside $&tside is not 0, 1 or 2, no figure"
+  let bad = 1
+  let i1 = 0
+end
+let idx = i0
+while idx < i1
   let code = clist[idx]
   let b4 = floor(code / 16)
   let b3 = floor(code / 8) - 2 * b4
@@ -154,8 +187,8 @@ end
 if bad = 1
   echo "model_trim: a threshold left its window, no figure"
 else
-  let idx = 0
-  while idx < 12
+  let idx = i0
+  while idx < i1
     let code = clist[idx]
     let tc = th[code]
     echo "trim_c{$&code}_mv = $&tc"

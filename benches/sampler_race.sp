@@ -66,6 +66,20 @@
 * two 20 mV runs at s = +15, and clk_rise_ps is read on its first 20 mV run (s = +15). Every other figure it
 * prints is the row's form's when the row's table end is s = +15 (the same runs on the same thresholds; see
 * Figures).
+* The fit form's two signs (.param racesign, with racefit = 1): the 1 after a 1 and the 0 after a 0 share no run (each
+* its own threshold search, its 20 mV run, its refinement and its table runs), so the fit runs them as two runs side
+* by side: racesign = 1 the 1 alone, racesign = 0 the 0 alone; racesign = 2 (the default) both in one run, as
+* before. Every run starts from its own operating point, and the searches' steps are those of the plain bisection
+* (the predictions only skip runs, above), so each sign's runs and figures are the same in each form. Alone, the 0's
+* search has no threshold of the 1 to predict from: its prediction is then thr1guess less tapguess, +- 24 mV (the
+* 1's own +- 8 mV and the 0's +- 16 mV). A run of one sign prints that sign's figures with the sign in the name
+* (race_sign; dt1_od{0p1,1,5,20,50}_ps or dt0_..., tap_fall1_ps or tap_fall0_ps, thr1_trim_p15_mv or thr0_...,
+* decide1/decide0, settle1/settle0, reset1/reset0, kickback1/kickback0, kickback_peak1/kickback_peak0 _trim_p15,
+* regen_tau1_ps or regen_tau0_ps, supply1_ua or supply0_ua; clk_rise_ps in the 1's run alone, on its first timing run
+* as before) and table_trim; model/fit.py (merge_race_signs) takes the larger of the two signs' times and falls
+* as the combined run does, and holds the two signs' regeneration from 1 to 0.1 mV within 20 % of each other. The
+* row's form (racefit = 0) runs both signs only: racesign other than 2 there, or other than 0, 1 or 2, prints no
+* figure.
 * Timing runs (2 ps print step, 10 ps largest step): the row, 20 mV beyond the threshold (a 1 at threshold + 20 mV,
 * a 0 at threshold - 20 mV; 20 mV to within 0.3 mV), at trim s = -15 and s = +15 (the ends of its range, the trim
 * capacitance largest on one side), to 4.5 ns; then, at the trim end whose settle is the larger (the first on a
@@ -180,11 +194,13 @@
 .param vcode = 28
 .param dfecode = 3
 .param racefit = 0
+.param racesign = 2
 .param thr1guess = 56
 .param tapguess = 58
 .param trimguess = 54
 .csparam dfc = {dfecode}
 .csparam rfit = {racefit}
+.csparam rsgn = {racesign}
 .csparam thg = {thr1guess/1000}
 .csparam tapg = {tapguess/1000}
 .csparam trmg = {trimguess/1000}
@@ -264,6 +280,29 @@ if nen = 0
   echo "sampler_race: DFE code $&dfc enables no unit (no tap), no figure"
   let ok = 0
 end
+* the signs run (racesign 1: the 1 alone, 0: the 0 alone, 2: both), sgh down to sgl
+let sgh = 1
+let sgl = 0
+let oksg = 0
+if rsgn = 2
+  let oksg = 1
+end
+if rfit = 1
+  if rsgn = 1
+    let sgl = 1
+    let oksg = 1
+  end
+  if rsgn = 0
+    let sgh = 0
+    let oksg = 1
+  end
+end
+if oksg = 0
+  echo "sampler_race: racesign $&rsgn with racefit $&rfit (one sign alone is the fit's form only; 0, 1 or 2), no figure"
+  let ok = 0
+  let sgh = -1
+  let sgl = 0
+end
 * the bisection runs keep only sampler 0's outp (save: the same solution, less CPU time), the timing runs every
 * vector (delete all: no save list)
 save v(o0p)
@@ -278,8 +317,8 @@ let st = 1
 while st > stlo - 1
   let v4 = st * 2 * vh
   alter vt4 dc = $&v4
-  let sg = 1
-  while sg > -1
+  let sg = sgh
+  while sg > sgl - 1
     let j = 2 * st + sg
     * the prediction (centre pc, half-width pu, V from vref; see the header): the first search's from thr1guess,
     * the others' from the thresholds found before
@@ -292,6 +331,11 @@ while st > stlo - 1
         let pu = 0.008
       else
         let pc = (blo[3] + bhi[3]) / 2 - tapg
+        if rsgn = 0
+          * the 0 alone: no threshold of the 1 in this run
+          let pc = thg - tapg
+          let pu = 0.024
+        end
       end
     else
       if sg = 1
@@ -428,6 +472,11 @@ compose rio values 3 3 3 3 0 0 1 1 2 2 4 4
 let nrun = 12
 * the fit's form: the row's runs at s = +15 only (runs 2, 3), the table at s = +15
 let ir0 = 2 * rfit
+* the run on which clk_rise_ps is read: the first timing run (the 0 alone: none)
+let irk = ir0
+if sgh = 0
+  let irk = -1
+end
 let ir = ir0
 if ok = 0
   let ir = nrun
@@ -452,8 +501,8 @@ while ir < nrun
     end
     let v4 = wst * 2 * vh
     alter vt4 dc = $&v4
-    let sg = 1
-    while sg > -1
+    let sg = sgh
+    while sg > sgl - 1
       let j = 2 * wst + sg
       let lo = blo[j]
       let hi = bhi[j]
@@ -492,6 +541,18 @@ while ir < nrun
   let sg = rsg[ir]
   let io = rio[ir]
   let j = 2 * st + sg
+  * a run of a sign not run here is skipped (racesign 0 or 1)
+  let skip = 0
+  if sg > sgh
+    let skip = 1
+  end
+  if sg < sgl
+    let skip = 1
+  end
+  if skip = 1
+    let ir = ir + 1
+    continue
+  end
   let v4 = st * 2 * vh
   alter vt4 dc = $&v4
   let od = ods[io] / 1000
@@ -698,7 +759,7 @@ while ir < nrun
     end
     meas tran ia avg i(vsa) from=2.45n to=4.45n
     let ria[j] = -1e6 * ia
-    if ir = ir0
+    if ir = irk
       let c10 = -1
       let c90 = -1
       meas tran c10 when v(ck0)=$&r10 rise=2
@@ -718,6 +779,82 @@ end
 * the table's 20 mV entry: the row's run at the table's end
 let dta[3] = rdh[2 * wst + 1]
 let dtb[3] = rdh[2 * wst]
+if rsgn < 2
+* ---- one sign alone (the fit's form, racesign 0 or 1): that sign's figures, the sign in their names
+let sn = sgh
+let j = 2 * wst + sn
+let dts = dta
+if sn = 0
+  let dts = dtb
+end
+if ok = 1
+  * the table's sanity: a smaller overdrive decides later (the two signs' regeneration is compared by the fit)
+  let io = 0
+  while io < 4
+    if dts[io] <= dts[io + 1]
+      let ok = 0
+    end
+    let io = io + 1
+  end
+  if ok = 0
+    echo "sampler_race: the decision time does not fall with the overdrive (sign $&sn): the table is not usable"
+  end
+end
+echo "bisection transients (3.35 ns): $&nbr"
+if ok = 1
+  echo "race_sign = $&sn"
+  let a = rst[j]
+  echo "settle{$&sn}_trim_p15_ps = $&a"
+  let a = rdh[j]
+  echo "decide{$&sn}_trim_p15_ps = $&a"
+  let a = rfl[j]
+  echo "tap_fall{$&sn}_trim_p15_ps = $&a"
+  echo "tap_fall{$&sn}_ps = $&a"
+  let a = rrs[j]
+  echo "reset{$&sn}_trim_p15_ps = $&a"
+  let a = rkb[j]
+  echo "kickback{$&sn}_trim_p15_mv = $&a"
+  let a = rkp[j]
+  echo "kickback_peak{$&sn}_trim_p15_mv = $&a"
+  let a = 500 * (blo[j] + bhi[j])
+  echo "thr{$&sn}_trim_p15_mv = $&a"
+  if sn = 1
+    echo "clk_rise_ps = $&tck"
+  end
+  let a = ria[j]
+  echo "supply{$&sn}_ua = $&a"
+  let io = 0
+  while io < 5
+    let a = dts[io]
+    let odm = ods[io]
+    echo "table, overdrive $&odm mV: sign $&sn $&a ps"
+    if io = 0
+      echo "dt{$&sn}_od0p1_ps = $&a"
+    end
+    if io = 1
+      echo "dt{$&sn}_od1_ps = $&a"
+    end
+    if io = 2
+      echo "dt{$&sn}_od5_ps = $&a"
+    end
+    if io = 3
+      echo "dt{$&sn}_od20_ps = $&a"
+    end
+    if io = 4
+      echo "dt{$&sn}_od50_ps = $&a"
+    end
+    let io = io + 1
+  end
+  let a = 30 * wst - 15
+  echo "table_trim = $&a"
+  let a = (dts[0] - dts[1]) / ln(10)
+  echo "regen_tau{$&sn}_ps = $&a"
+  echo "the fit's form (racefit 1), sign $&sn alone: s = +15; the other sign's figures are in its own run"
+else
+  echo "sampler_race: a threshold, a decision or a crossing could not be measured, no figure"
+end
+else
+* ---- both signs in one run (racesign 2)
 if ok = 1
   * the table's sanity: in each sign a smaller overdrive decides later
   let io = 0
@@ -881,6 +1018,7 @@ if ok = 1
   end
 else
   echo "sampler_race: a threshold, a decision or a crossing could not be measured, no figure"
+end
 end
 .endc
 .end

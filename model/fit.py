@@ -2,7 +2,11 @@
 
 fit(runner, temp_c, corner) runs these decks through a runner (the lane's, lane/runner.py: it includes
 $SIGNOFF_HEADER, $SIGNOFF_NETLIST, fixture/dq_link.sp and spice/igmara_rx.sp ahead of each deck), at most PARALLEL_RUNS of
-them at once (threads, each ngspice run single-threaded in its own folder), and reads their figures:
+them at once (threads, each ngspice run single-threaded in its own folder), and reads their figures. Three decks run
+as two runs side by side, each run a part that shares no run with the other (a deck parameter): benches/model_taps.sp
+(tapsets 1: sets 1 and 2, tapsets 2: sets 3 and 4; taps_figures), benches/model_trim.sp (trimside 1 and 2: each side
+of the sign; trim_figures) and benches/sampler_race.sp's fit form (racesign 1 and 0: the 1 after a 1, the 0 after a
+0; merge_race_signs, which takes the larger of the two as the deck's combined run does):
 
     field                         deck (analysis)                       what is read
     low_v, high_v                 benches/model_levels.sp (op)          pad_low_mv, pad_high_mv: the link into the odt
@@ -32,10 +36,11 @@ them at once (threads, each ngspice run single-threaded in its own folder), and 
     noise_vrms                    benches/model_aperture.sp (tran)      noise_gain, noise_cint_ff: an estimate,
                                                                         sqrt(4 kT / C) / gain (noise_estimate)
     jitter_rms_s                  (none)                                JITTER_RMS_S, a stated assumption
-    race_overdrive_v, race_t50_s, benches/sampler_race.sp (tran)        dt_od{0p1,1,5,20,50}_ps (the decision time
-    tap_rise_s                                                          at 0.1 .. 50 mV of overdrive from the threshold
-                                                                        in force), tap_fall_ps (the tap gates' 90-10 %
-                                                                        fall); parse_race
+    race_overdrive_v, race_t50_s, benches/sampler_race.sp (tran)        dt{1,0}_od{0p1,1,5,20,50}_ps (the decision
+    tap_rise_s                                                          time at 0.1 .. 50 mV of overdrive from the
+                                                                        threshold in force, each sign; the larger of
+                                                                        the two), tap_fall{1,0}_ps (the tap gates'
+                                                                        90-10 % fall); merge_race_signs, parse_race
     strobe_delay_s                benches/model_strobe.sp (tran)        dly_c0_p{k}_ps; at codes 0, 10, 21, 31, 32,
                                                                         42, 53, 63, for a rising and a falling edge:
                                                                         pin_c{code}_{r,f}, dly_c{code}_{r,f}_ps and the
@@ -76,6 +81,16 @@ RACE_OD_NAMES = ("0p1", "1", "5", "20", "50")  # their part of the figures' name
 RACE_DECK = "benches/sampler_race.sp"
 RACE_FIT_PARAMS = {"racefit": 1}  # the deck's fit form: the table's trim end (s = +15) alone, without the row's other end
 RACE_FIT_TRIM = 15                # the trim end of that form's table (its table_trim figure)
+RACE_SIGNS = (1, 0)               # the fit form's two runs side by side (deck parameter racesign): the 1 after a 1, the
+                                  # 0 after a 0; each its own threshold search, 20 mV run, refinement and table runs
+RACE_REGEN_TOL = 0.2              # the two signs' regeneration (their time from 1 to 0.1 mV) agree within this fraction
+TAPS_DECK = "benches/model_taps.sp"
+# benches/model_taps.sp's two runs side by side (deck parameter tapsets) and the (vref code, DFE code) pairs of each:
+# sets 1 and 2 at the lane's common mode, every DFE code; sets 3 and 4 at DFE code 4, the other vref codes
+TAPS_PARTS = {1: tuple((28, d) for d in range(8)), 2: tuple((v, 4) for v in (4, 8, 12, 20, 36, 40, 44, 52))}
+TRIM_DECK = "benches/model_trim.sp"
+# benches/model_trim.sp's two runs side by side (deck parameter trimside): the negative side's codes, the positive's
+TRIM_SIDES = {1: (0, 1, 2, 4, 8, 15), 2: (16, 17, 18, 20, 24, 31)}
 PULSE_BIT_T = 12.6e-9      # leading boundary of the lone 1 in benches/model_pulse.sp
 PULSE_BACK = 10e-9         # the baseline: dq five clock periods earlier
 PULSE_DT = 5e-12
@@ -493,6 +508,72 @@ def parse_cm(figs, trim_zero_v):
 TRIM_BIT_CODES = (0, 1, 2, 4, 8, 15, 16, 17, 18, 20, 24, 31)
 
 
+def _part_figures(runs, names_of, deck, what):
+    """The figures of a deck run in parts side by side: runs {part: figures}, names_of(part) the names that part
+    prints. Each name is taken from its own part's run alone; a part missing, or a part's run that prints a name of
+    another part (a deck that did not take its part's parameter), raises FitError. A name that its own run lacks is
+    left out (the parsers' need() then names it)."""
+    if sorted(runs) != sorted(names_of):
+        raise FitError(f"{deck}: runs of {what} {sorted(runs)}, expected {sorted(names_of)}")
+    out = {}
+    for part, figs in runs.items():
+        others = {n for q, names in names_of.items() if q != part for n in names}
+        stray = sorted(n for n in figs if n in others)
+        if stray:
+            raise FitError(f"{deck}: the run of {what} {part} printed {stray[0]} (of another run): the deck did not "
+                           f"take its {what} parameter")
+        out.update({n: figs[n] for n in names_of[part] if n in figs})
+    return out
+
+
+def taps_figures(runs):
+    """benches/model_taps.sp's figures from its two runs ({tapsets: figures}, TAPS_PARTS): tp_v{V}_d{D}_{vref,th1,
+    th0}_mv of each pair from its own run (_part_figures)."""
+    names = {k: [f"tp_v{v}_d{d}_{q}_mv" for v, d in pairs for q in ("vref", "th1", "th0")]
+             for k, pairs in TAPS_PARTS.items()}
+    return _part_figures(runs, names, TAPS_DECK, "tapsets")
+
+
+def trim_figures(runs):
+    """benches/model_trim.sp's figures from its two runs ({trimside: figures}, TRIM_SIDES): trim_c{code}_mv of each
+    side's codes from its own run (_part_figures)."""
+    names = {k: [f"trim_c{c}_mv" for c in codes] for k, codes in TRIM_SIDES.items()}
+    return _part_figures(runs, names, TRIM_DECK, "trimside")
+
+
+def merge_race_signs(runs):
+    """benches/sampler_race.sp's fit form from its two runs side by side ({racesign: figures}, RACE_SIGNS: the 1
+    after a 1, the 0 after a 0), as the deck's combined run prints it: dt_od{name}_ps the larger of the two signs'
+    dt{sign}_od{name}_ps, tap_fall_ps the larger of tap_fall1_ps and tap_fall0_ps, table_trim (both runs' the same).
+    FitError when a run is missing or is not of its sign (race_sign), a figure is missing, not finite or implausible,
+    the two runs' table_trim differ, or the two signs' regeneration (the time from 1 mV to 0.1 mV) differs by more
+    than RACE_REGEN_TOL of either (the latch is the same for both: a 0.1 mV decision that the step control did not
+    resolve), as the combined run checks it."""
+    if sorted(runs) != sorted(RACE_SIGNS):
+        raise FitError(f"{RACE_DECK}: runs of signs {sorted(runs)}, expected {sorted(RACE_SIGNS)}")
+    t, fall, trim = {}, {}, {}
+    for sg, figs in runs.items():
+        got = need(figs, "race_sign", 0.0, 1.0, RACE_DECK)
+        if got != sg:
+            raise FitError(f"{RACE_DECK}: the run of sign {sg} printed race_sign = {got:g}")
+        t[sg] = [need(figs, f"dt{sg}_od{n}_ps", 20.0, 2000.0, RACE_DECK) for n in RACE_OD_NAMES]
+        if any(b >= a for a, b in zip(t[sg], t[sg][1:])):
+            raise FitError(f"{RACE_DECK}: the decision times of sign {sg} ({t[sg]} ps at {RACE_OD_MV} mV) do not fall "
+                           "with the overdrive")
+        fall[sg] = need(figs, f"tap_fall{sg}_ps", 5.0, 1000.0, RACE_DECK)
+        trim[sg] = need(figs, "table_trim", -15.0, 15.0, RACE_DECK)
+    if trim[1] != trim[0]:
+        raise FitError(f"{RACE_DECK}: the two signs' tables at trim {trim[1]:g} and {trim[0]:g}")
+    g1, g0 = t[1][0] - t[1][1], t[0][0] - t[0][1]
+    if abs(g1 - g0) > RACE_REGEN_TOL * g1 or abs(g1 - g0) > RACE_REGEN_TOL * g0:
+        raise FitError(f"{RACE_DECK}: the 1's and the 0's time from 1 to 0.1 mV differ by over "
+                       f"{RACE_REGEN_TOL * 100:.0f} % ({g1:.2f} / {g0:.2f} ps): the table is not usable")
+    out = {f"dt_od{n}_ps": max(t[1][i], t[0][i]) for i, n in enumerate(RACE_OD_NAMES)}
+    out["tap_fall_ps"] = max(fall[1], fall[0])
+    out["table_trim"] = trim[1]
+    return out
+
+
 def parse_trim(figs):
     """[32] thresholds (V) composed from benches/model_trim.sp's twelve codes (trim_c{code}_mv at 0, 1, 2, 4, 8, 15
     and 16, 17, 18, 20, 24, 31). On each side of the sign (base code b = 0 or 16) each magnitude bit adds its own
@@ -599,22 +680,24 @@ def fit(runner, temp_c, corner, parallel=PARALLEL_RUNS):
     if corner not in FIT_CORNERS:
         raise FitError(f"fit: corner {corner!r}, expected one of {FIT_CORNERS}")
     inputs = inputs_digest()      # the tree as the fit starts (model/inputs.py), recorded with the parameters
-    jobs = {      # longest first (the taps' bisections, the trim's, the strobe path's stepped transient, the pulse's
-                  # near part); the race deck after them (below)
-        "taps": ("model_fit_taps", "benches/model_taps.sp"),
-        "trim": ("model_fit_trim", "benches/model_trim.sp"),
-        "strobe": ("model_fit_strobe", "benches/model_strobe.sp"),
-        "pulse": ("model_fit_pulse", "benches/model_pulse.sp"),
-        "aperture": ("model_fit_aperture", "benches/model_aperture.sp"),
-        "pulse_far": ("model_fit_pulse_far", "benches/model_pulse_far.sp"),
-        "levels": ("model_fit_levels", "benches/model_levels.sp"),
-        "vref": ("model_fit_vref", "benches/model_vref.sp"),
+    jobs = {      # longest first (the taps' two halves of bisections, the pulse's near part, the trim's two sides,
+                  # the strobe path's stepped transient); the race deck's two signs after them (below)
+        "taps_b": ("model_fit_taps_b", TAPS_DECK, {"tapsets": 2}),
+        "taps_a": ("model_fit_taps_a", TAPS_DECK, {"tapsets": 1}),
+        "pulse": ("model_fit_pulse", "benches/model_pulse.sp", None),
+        "trim_n": ("model_fit_trim_n", TRIM_DECK, {"trimside": 1}),
+        "trim_p": ("model_fit_trim_p", TRIM_DECK, {"trimside": 2}),
+        "strobe": ("model_fit_strobe", "benches/model_strobe.sp", None),
+        "aperture": ("model_fit_aperture", "benches/model_aperture.sp", None),
+        "vref": ("model_fit_vref", "benches/model_vref.sp", None),
+        "pulse_far": ("model_fit_pulse_far", "benches/model_pulse_far.sp", None),
+        "levels": ("model_fit_levels", "benches/model_levels.sp", None),
     }
-    race_job = ("model_fit_race", RACE_DECK)
-    n_runs = len(jobs) + 1
-    print(f"fit: {n_runs} block runs at {corner} ({', '.join(n for n, _ in jobs.values())}, at most {parallel} at "
-          f"once; then {race_job[0]} at the vref code that the others predict for the training), each simulated "
-          "here", file=sys.stderr, flush=True)
+    race_jobs = {sg: (f"model_fit_race_s{sg}", RACE_DECK) for sg in RACE_SIGNS}
+    n_runs = len(jobs) + len(race_jobs)
+    print(f"fit: {n_runs} block runs at {corner} ({', '.join(j[0] for j in jobs.values())}, at most {parallel} at "
+          f"once; then {' and '.join(n for n, _ in race_jobs.values())} side by side at the vref code that the "
+          "others predict for the training), each simulated here", file=sys.stderr, flush=True)
     done = []
 
     def one(name, deck, params=None):
@@ -626,8 +709,10 @@ def fit(runner, temp_c, corner, parallel=PARALLEL_RUNS):
         return out
 
     with ThreadPoolExecutor(max_workers=parallel) as ex:
-        fut = {k: ex.submit(one, n, d) for k, (n, d) in jobs.items()}
+        fut = {k: ex.submit(one, *j) for k, j in jobs.items()}
         figs = {k: f.result() for k, f in fut.items()}
+    figs["taps"] = taps_figures({1: figs.pop("taps_a"), 2: figs.pop("taps_b")})
+    figs["trim"] = trim_figures({1: figs.pop("trim_n"), 2: figs.pop("trim_p")})
     src = {}
     p = {"schema": SCHEMA, "corner": corner, "ui_s": UI}
     src["ui_s"] = "specification: 2 Gb/s"
@@ -651,17 +736,19 @@ def fit(runner, temp_c, corner, parallel=PARALLEL_RUNS):
     src["vref_v"] = "benches/model_vref.sp (op at each code, the ladder alone): vref_c{code}_mv"
     p["dfe_tap_v"] = parse_taps(figs["taps"])
     src["dfe_tap_v"] = ("benches/model_taps.sp (tran bisections, four samplers, each its own DFE code, at vref code "
-                        "28): tp_v28_d{code}_th1_mv less tp_v28_d{code}_th0_mv")
+                        "28; its run of sets 1 and 2, tapsets = 1): tp_v28_d{code}_th1_mv less tp_v28_d{code}_th0_mv")
     p["trim_shift_v"] = parse_trim(figs["trim"])
-    src["trim_shift_v"] = ("benches/model_trim.sp (tran bisections at twelve codes): trim_c{code}_mv, the other codes "
-                           "composed from the bits' weights (model/fit.py parse_trim)")
+    src["trim_shift_v"] = ("benches/model_trim.sp (tran bisections at twelve codes, each side of the sign its own run, "
+                           "trimside = 1 and 2): trim_c{code}_mv, the other codes composed from the bits' weights "
+                           "(model/fit.py parse_trim)")
     p["dfe_mid_v"] = parse_mids(figs["taps"], p["trim_shift_v"][16])
     src["dfe_mid_v"] = ("benches/model_taps.sp (the same bisections): the mid-point of tp_v28_d{code}_th1_mv and "
                         "tp_v28_d{code}_th0_mv, less trim_shift_v[16] (model/fit.py parse_mids)")
     p["cm_tap_scale"], p["cm_offset_v"] = parse_cm(figs["taps"], p["trim_shift_v"][16])
     src["cm_tap_scale"] = src["cm_offset_v"] = (
         "benches/model_taps.sp (tran bisections, four samplers each on its own vref, DFE code 4, at nine vref "
-        "codes): tp_v{code}_d4_th1_mv, tp_v{code}_d4_th0_mv, the other codes interpolated (model/fit.py parse_cm)")
+        "codes: code 28 from its run of sets 1 and 2, tapsets = 1, the others from its run of sets 3 and 4, tapsets = "
+        "2): tp_v{code}_d4_th1_mv, tp_v{code}_d4_th0_mv, the other codes interpolated (model/fit.py parse_cm)")
     p["offset_v"] = [0.0] * 4
     src["offset_v"] = "0: the lane's four samplers are the same cell without mismatch (systematic offset in trim_shift_v)"
     p["aperture_s"], p["noise_vrms"], gain, cint = parse_aperture(figs["aperture"], temp_c)
@@ -678,13 +765,18 @@ def fit(runner, temp_c, corner, parallel=PARALLEL_RUNS):
     # the race table at the vref that the training will find (its common mode sets the sampler's decision time):
     # predicted from the memoryless model, which needs no race table, so there is no loop
     race_vcode, race_dfe = predict_trained_vref(p, src)
-    figs["race"] = one(*race_job, params=dict(RACE_FIT_PARAMS, vcode=race_vcode))
+    with ThreadPoolExecutor(max_workers=max(1, min(parallel, len(race_jobs)))) as ex:
+        fut = {sg: ex.submit(one, n, d, dict(RACE_FIT_PARAMS, vcode=race_vcode, racesign=sg))
+               for sg, (n, d) in race_jobs.items()}
+        race_runs = {sg: f.result() for sg, f in fut.items()}
+    figs["race"] = merge_race_signs(race_runs)
     p["race_overdrive_v"], p["race_t50_s"], p["tap_rise_s"] = parse_race(figs["race"])
     src["race_overdrive_v"] = src["race_t50_s"] = src["tap_rise_s"] = (
         f"{RACE_DECK} (tran, its fit form racefit = 1: the samplers' array on real phases at the deck's DFE code, the "
         f"table at trim s = +15, each overdrive from the threshold in force, vref at code {race_vcode}: the centre "
-        "that the memoryless model predicts for the training, model/fit.py predict_trained_vref): "
-        "dt_od{0p1,1,5,20,50}_ps, tap_fall_ps (model/fit.py parse_race)")
+        "that the memoryless model predicts for the training, model/fit.py predict_trained_vref; the 1 and the 0 "
+        "each its own run, racesign = 1 and 0): dt{1,0}_od{0p1,1,5,20,50}_ps, tap_fall{1,0}_ps, the larger of the "
+        "two signs (model/fit.py merge_race_signs, parse_race)")
     p["sources"] = src
     p["inputs"] = inputs
     p["figures"] = {"noise_gain": gain, "noise_cint_ff": cint, "temp_c": temp_c,
@@ -694,7 +786,7 @@ def fit(runner, temp_c, corner, parallel=PARALLEL_RUNS):
                     "pulse_dc_error_min_mv": tail["dc_min"] * 1e3, "pulse_dc_error_max_mv": tail["dc_max"] * 1e3}
     # fit_cpu_s: the CPU seconds of this fit's runs (each simulated by this fit)
     cpu = getattr(runner, "cpu", None)
-    names = [n for n, _ in jobs.values()] + [race_job[0]]
+    names = [j[0] for j in jobs.values()] + [n for n, _ in race_jobs.values()]
     if isinstance(cpu, dict) and all(n in cpu for n in names):
         p["figures"]["fit_cpu_s"] = float(sum(cpu[n] for n in names))
     return validate(p)

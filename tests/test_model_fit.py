@@ -5,6 +5,7 @@ stage's figures (1e-12 margins, predicted edges) on the synthetic parameter set.
 import copy
 import math
 import os
+import re
 
 import numpy as np
 import pytest
@@ -273,6 +274,122 @@ def test_race_refuses_missing(name):
         F.parse_race(g)
 
 
+def race_sign_figs():
+    return {1: figs_of("model_race_sign1_log.txt"), 0: figs_of("model_race_sign0_log.txt")}
+
+
+def test_race_signs_known():
+    # the larger of the two signs at each overdrive: the 1 at 0.1, 1 and 50 mV, the 0 at 5 and 20 mV; the larger fall
+    # (the 0's); the same whichever run is given first
+    for order in ((1, 0), (0, 1)):
+        runs = race_sign_figs()
+        m = F.merge_race_signs({k: runs[k] for k in order})
+        assert m == pytest.approx({"dt_od0p1_ps": 402.5, "dt_od1_ps": 341.0, "dt_od5_ps": 298.4, "dt_od20_ps": 268.9,
+                                   "dt_od50_ps": 251.3, "tap_fall_ps": 44.9, "table_trim": 15.0}, abs=1e-9)
+        assert F.parse_race(m)[1] == pytest.approx(F.parse_race(RACE_FIGS)[1], abs=1e-16)
+    # the other sign the later one everywhere, and the other the slower fall: the picks follow
+    runs = race_sign_figs()
+    for n in F.RACE_OD_NAMES:
+        runs[1][f"dt1_od{n}_ps"] += 30.0
+    runs[1]["tap_fall1_ps"] = 50.2
+    m = F.merge_race_signs(runs)
+    assert m["dt_od5_ps"] == pytest.approx(327.1, abs=1e-9) and m["dt_od20_ps"] == pytest.approx(292.0, abs=1e-9)
+    assert m["dt_od0p1_ps"] == pytest.approx(432.5, abs=1e-9) and m["tap_fall_ps"] == pytest.approx(50.2, abs=1e-9)
+
+
+@pytest.mark.parametrize("sg, name, value, match", [
+    (1, "race_sign", 0.0, "printed race_sign"),          # the two runs swapped (or a run of the other sign)
+    (0, "race_sign", 1.0, "printed race_sign"),
+    (0, "table_trim", -15.0, "tables at trim"),           # the two signs at other trim ends
+    (0, "dt0_od0p1_ps", 420.0, "from 1 to 0.1 mV"),      # the 0's regeneration 82 against 61.5 ps: over 20 %
+    (1, "dt1_od0p1_ps", 352.0, "from 1 to 0.1 mV"),      # the 1's 11 against 61.7 ps
+    (1, "dt1_od5_ps", 350.0, "do not fall"),             # later at 5 mV than at 1 mV
+    (0, "dt0_od50_ps", float("nan"), "not a finite"),
+    (0, "tap_fall0_ps", 0.0, "plausible"),
+])
+def test_race_signs_refuse_garbled(sg, name, value, match):
+    runs = race_sign_figs()
+    runs[sg][name] = value
+    with pytest.raises(F.FitError, match=match):
+        F.merge_race_signs(runs)
+
+
+def test_race_signs_refuse_missing():
+    with pytest.raises(F.FitError, match="runs of signs"):
+        F.merge_race_signs({1: race_sign_figs()[1]})
+    for sg in (1, 0):
+        for name in [f"dt{sg}_od{n}_ps" for n in F.RACE_OD_NAMES] + [f"tap_fall{sg}_ps", "race_sign", "table_trim"]:
+            runs = race_sign_figs()
+            del runs[sg][name]
+            with pytest.raises(F.FitError, match=f"printed no {name}"):
+                F.merge_race_signs(runs)
+    # the combined run's figures are not a sign's run
+    with pytest.raises(F.FitError):
+        F.merge_race_signs({1: figs_of("model_race_log.txt"), 0: figs_of("model_race_log.txt")})
+
+
+def test_taps_and_trim_from_their_two_runs():
+    whole = tp_figs()
+    runs = {k: {n: v for n, v in whole.items() if re.match(r"tp_v(\d+)_d(\d+)_", n) and
+                tuple(int(x) for x in re.match(r"tp_v(\d+)_d(\d+)_", n).groups()) in F.TAPS_PARTS[k]}
+            for k in (1, 2)}
+    assert len(runs[1]) == len(runs[2]) == 24
+    runs[1]["e0"], runs[2]["e0"] = 1.8, 0.0            # ngspice's meas lines: not figures of the deck
+    assert F.taps_figures(runs) == whole
+    assert F.parse_cm(F.taps_figures(runs), 0.001) == F.parse_cm(whole, 0.001)
+    # a run that prints the other run's pairs (the deck did not take tapsets) fails, either run
+    for k, other in ((1, 2), (2, 1)):
+        bad = copy.deepcopy(runs)
+        bad[k].update(runs[other])
+        with pytest.raises(F.FitError, match=f"run of tapsets {k} printed"):
+            F.taps_figures(bad)
+    with pytest.raises(F.FitError, match="runs of tapsets"):
+        F.taps_figures({1: runs[1]})
+    # a pair missing from its own run is missing (parse_cm names it)
+    bad = copy.deepcopy(runs)
+    del bad[2]["tp_v44_d4_th1_mv"]
+    with pytest.raises(F.FitError, match="printed no tp_v44_d4_th1_mv"):
+        F.parse_cm(F.taps_figures(bad), 0.0)
+    trim = {f"trim_c{c}_mv": (-2.0 * c if c < 16 else 2.0 * (c - 16)) for c in F.TRIM_BIT_CODES}
+    tr = {1: {n: v for n, v in trim.items() if int(n[6:-3]) < 16}, 2: {n: v for n, v in trim.items()
+                                                                      if int(n[6:-3]) >= 16}}
+    assert len(tr[1]) == len(tr[2]) == 6
+    assert F.trim_figures(tr) == trim and F.parse_trim(F.trim_figures(tr)) == F.parse_trim(trim)
+    bad = copy.deepcopy(tr)
+    bad[1]["trim_c24_mv"] = 0.0
+    with pytest.raises(F.FitError, match="run of trimside 1 printed trim_c24_mv"):
+        F.trim_figures(bad)
+    bad = copy.deepcopy(tr)
+    del bad[2]["trim_c20_mv"]
+    with pytest.raises(F.FitError, match="printed no trim_c20_mv"):
+        F.parse_trim(F.trim_figures(bad))
+
+
+def test_parts_match_their_decks():
+    """The fit's parts name the decks' own pairs and codes: benches/model_taps.sp's sixteen (vref code, DFE code)
+    pairs, sets 1 and 2 the first eight (tapsets 1 runs ks 0 and 1), sets 3 and 4 the last eight; benches/
+    model_trim.sp's twelve codes, the first six the negative side (trimside 1 ends the list at 6); the race deck's
+    racesign parameter, which the fit sets."""
+    def deck(name):
+        with open(os.path.join(HERE, "..", name)) as f:
+            return f.read()
+    taps = deck(F.TAPS_DECK)
+    sv = [int(x) for x in re.search(r"^compose sv values (.*)$", taps, re.M).group(1).split()]
+    sd = [int(x) for x in re.search(r"^compose sd values (.*)$", taps, re.M).group(1).split()]
+    pairs = list(zip(sv, sd))
+    assert tuple(pairs[:8]) == F.TAPS_PARTS[1] and tuple(pairs[8:]) == F.TAPS_PARTS[2]
+    assert "if tsets = 1\n  let ks1 = 2\n" in taps and "if tsets = 2\n  let ks = 2\n" in taps
+    assert re.search(r"^\.param tapsets = 0$", taps, re.M)
+    trim = deck(F.TRIM_DECK)
+    clist = [int(x) for x in re.search(r"^compose clist values (.*)$", trim, re.M).group(1).split()]
+    assert tuple(clist) == F.TRIM_BIT_CODES and tuple(clist[:6]) == F.TRIM_SIDES[1] and \
+        tuple(clist[6:]) == F.TRIM_SIDES[2]
+    assert "if tside = 1\n  let i1 = 6\n" in trim and "if tside = 2\n  let i0 = 6\n" in trim
+    assert re.search(r"^\.param trimside = 0$", trim, re.M)
+    race = deck(F.RACE_DECK)
+    assert re.search(r"^\.param racesign = 2$", race, re.M) and re.search(r"^\.param racefit = 0$", race, re.M)
+
+
 def test_race_reads_only_the_table():
     # the old deck's names (benches/model_race.sp) are not read
     old = {"race_od5_ps": 258.6, "race_od10_ps": 246.2, "race_od20_ps": 231.9, "race_od50_ps": 221.0,
@@ -456,7 +573,7 @@ class FakeRunner:
     def run_bench_deck(self, name, deck, params=None):
         self.ran.append(deck)
         if params is not None:
-            self.params[deck] = dict(params)
+            self.params[name] = dict(params)
         if deck == self.fail:
             raise RuntimeError(f"ngspice run {name} failed")
         d = os.path.join(self.folder, name)
@@ -475,12 +592,25 @@ class FakeRunner:
                 for row in zip(t, dq):
                     f.write(" ".join(f"{x:.9e}" for x in row) + "\n")
         log = self.figs.get(deck, {})
+        # the decks that the fit runs in parts print their part's figures alone, as the decks do
+        if deck == F.RACE_DECK and isinstance(log, dict) and "sign1" in log:
+            log = log[f"sign{(params or {}).get('racesign', 2)}"]
         with open(os.path.join(d, "run.log"), "w") as f:
             f.write(log if isinstance(log, str) else "")
         if isinstance(log, str):
             from lane.runner import figures
-            return figures(log)
-        return dict(log)
+            out = figures(log)
+        else:
+            out = dict(log)
+        part = (params or {}).get({F.TAPS_DECK: "tapsets", F.TRIM_DECK: "trimside"}.get(deck, ""), 0)
+        if deck == F.TAPS_DECK and part:
+            keep = {f"tp_v{v}_d{c}_" for v, c in F.TAPS_PARTS[part]}
+            out = {k: v for k, v in out.items()
+                   if not k.startswith("tp_") or re.match(r"tp_v\d+_d\d+_", k).group(0) in keep}
+        if deck == F.TRIM_DECK and part:
+            keep = {f"trim_c{c}_mv" for c in F.TRIM_SIDES[part]}
+            out = {k: v for k, v in out.items() if not k.startswith("trim_c") or k in keep}
+        return out
 
 
 def known_figs():
@@ -489,7 +619,8 @@ def known_figs():
         "benches/model_trim.sp": {f"trim_c{c}_mv": (-2.0 * c if c < 16 else 2.0 * (c - 16)) for c in range(32)},
         "benches/model_pulse.sp": {},
         "benches/model_pulse_far.sp": {},
-        "benches/sampler_race.sp": log_of("model_race_log.txt"),
+        "benches/sampler_race.sp": {"sign1": log_of("model_race_sign1_log.txt"),
+                                    "sign0": log_of("model_race_sign0_log.txt")},
         "benches/model_aperture.sp": {"aperture_ps": 83.17, "noise_gain": -3.3311, "noise_cint_ff": 19.1039},
         "benches/model_vref.sp": log_of("model_vref_log.txt"),
         "benches/model_levels.sp": {"pad_high_mv": 346.3, "pad_low_mv": 0.0},
@@ -595,23 +726,30 @@ def test_cm_refuses_a_tap_of_the_wrong_sign_and_garbled_figures():
 def test_fit_on_known_figures(tmp_path):
     r = FakeRunner(tmp_path, known_figs())
     p = F.fit(r, 25.0, "tt")
-    assert sorted(r.ran) == sorted(known_figs())
-    # the race deck in its fit form (racefit = 1) at the vref code that the memoryless model predicts for the
-    # training (its centre rule at the budget's DFE code), every other deck as it stands
+    # the taps, the trim and the race each in two runs, every other deck once
+    twice = (F.TAPS_DECK, F.TRIM_DECK, F.RACE_DECK)
+    assert sorted(r.ran) == sorted(list(known_figs()) + list(twice))
+    # the race deck in its fit form (racefit = 1), each sign its own run, at the vref code that the memoryless model
+    # predicts for the training (its centre rule at the budget's DFE code); the taps' two halves and the trim's two
+    # sides; every other deck as it stands
     want_v, want_dfe = F.predict_trained_vref(p)
-    assert r.params == {"benches/sampler_race.sp": {"racefit": 1, "vcode": want_v}}
+    assert r.params == {"model_fit_race_s1": {"racefit": 1, "vcode": want_v, "racesign": 1},
+                        "model_fit_race_s0": {"racefit": 1, "vcode": want_v, "racesign": 0},
+                        "model_fit_taps_a": {"tapsets": 1}, "model_fit_taps_b": {"tapsets": 2},
+                        "model_fit_trim_n": {"trimside": 1}, "model_fit_trim_p": {"trimside": 2}}
     assert p["figures"]["race_vref_code"] == want_v and p["figures"]["race_predicted_dfe_code"] == want_dfe
     q = dict(p, **F.RACE_PLACEHOLDER)
     m = LaneModel(q, race=False)
     assert want_v == m.centre(m.margin_map(want_dfe, m.expected_trims()))[0]
     assert "vref at code %d" % want_v in p["sources"]["race_t50_s"]
-    # the race deck runs last, after the others (its vref comes from them)
-    assert r.ran[-1] == "benches/sampler_race.sp"
+    # the race deck's two runs come last, after the others (their vref comes from them)
+    assert r.ran[-2:] == [F.RACE_DECK] * 2 and F.RACE_DECK not in r.ran[:-2]
     assert p["corner"] == "tt" and p["dfe_tap_v"][1] == pytest.approx(0.0224, abs=1e-9)
     assert p["dfe_tap_v"][0] == pytest.approx(-0.0006, abs=1e-9)
     assert p["race_overdrive_v"][0] == pytest.approx(0.0001, abs=1e-15)
-    assert p["race_t50_s"][0] == pytest.approx(402.5e-12, abs=1e-16) and p["tap_rise_s"] == pytest.approx(41.7e-12,
-                                                                                                          abs=1e-16)
+    # the larger of the two signs' runs: 402.5 ps of the 1 at 0.1 mV, 298.4 ps of the 0 at 5 mV, the 0's 44.9 ps fall
+    assert p["race_t50_s"] == pytest.approx([402.5e-12, 341.0e-12, 298.4e-12, 268.9e-12, 251.3e-12], abs=1e-16)
+    assert p["tap_rise_s"] == pytest.approx(44.9e-12, abs=1e-16)
     assert "benches/sampler_race.sp" in p["sources"]["race_t50_s"]
     assert p["dfe_tap_v"][4] == pytest.approx(cm_tap_mv(28) * 1e-3, abs=1e-9)
     assert p["strobe_delay_s"][2][1] == pytest.approx(1232e-12, abs=1e-16)
@@ -626,11 +764,13 @@ def test_fit_on_known_figures(tmp_path):
     assert abs(p["figures"]["far_tail_min_mv"]) < 0.01 and abs(p["figures"]["far_tail_max_mv"]) < 0.01
     LaneModel(p)      # a usable parameter set
     r2 = FakeRunner(tmp_path / "cpu", known_figs())
-    r2.cpu = {f"model_fit_{k}": 10.0 for k in ("taps", "strobe", "trim", "pulse", "pulse_far", "race", "aperture",
-                                               "vref", "levels")}
-    assert F.fit(r2, 25.0, "tt")["figures"]["fit_cpu_s"] == pytest.approx(90.0, abs=1e-9)
+    r2.cpu = {f"model_fit_{k}": 10.0 + i for i, k in enumerate(
+        ("taps_a", "taps_b", "strobe", "trim_n", "trim_p", "pulse", "pulse_far", "race_s1", "race_s0", "aperture",
+         "vref", "levels"))}
+    assert F.fit(r2, 25.0, "tt")["figures"]["fit_cpu_s"] == pytest.approx(120.0 + 66.0, abs=1e-9)
     r3 = FakeRunner(tmp_path / "cpu3", known_figs())
-    r3.cpu = {"model_fit_taps": 10.0}                   # a run's time missing: no total rather than a short one
+    r3.cpu = dict(r2.cpu)
+    del r3.cpu["model_fit_race_s0"]                     # a run's time missing: no total rather than a short one
     assert "fit_cpu_s" not in F.fit(r3, 25.0, "tt")["figures"]
 
 
@@ -656,18 +796,28 @@ def test_fit_failed_run_raises(tmp_path, deck):
         F.fit(FakeRunner(tmp_path, known_figs(), fail=deck), 25.0, "tt")
 
 
-@pytest.mark.parametrize("deck, name", [("benches/sampler_race.sp", "dt_od0p1_ps"),
-                                        ("benches/sampler_race.sp", "tap_fall_ps"),
-                                        ("benches/model_aperture.sp", "noise_cint_ff"),
-                                        ("benches/model_levels.sp", "pad_low_mv"),
-                                        ("benches/model_taps.sp", "tp_v28_d7_th1_mv"),
-                                        ("benches/model_taps.sp", "tp_v40_d4_th0_mv")])
-def test_fit_missing_figure_raises(tmp_path, deck, name):
+@pytest.mark.parametrize("deck, name, sg", [("benches/sampler_race.sp", "dt1_od0p1_ps", "sign1"),
+                                            ("benches/sampler_race.sp", "dt0_od50_ps", "sign0"),
+                                            ("benches/sampler_race.sp", "tap_fall0_ps", "sign0"),
+                                            ("benches/sampler_race.sp", "race_sign", "sign0"),
+                                            ("benches/sampler_race.sp", "table_trim", "sign1"),
+                                            ("benches/model_aperture.sp", "noise_cint_ff", None),
+                                            ("benches/model_levels.sp", "pad_low_mv", None),
+                                            ("benches/model_taps.sp", "tp_v28_d7_th1_mv", None),
+                                            ("benches/model_taps.sp", "tp_v40_d4_th0_mv", None),
+                                            ("benches/model_trim.sp", "trim_c15_mv", None),
+                                            ("benches/model_trim.sp", "trim_c17_mv", None)])
+def test_fit_missing_figure_raises(tmp_path, deck, name, sg):
     from lane.runner import figures
     figs = known_figs()
-    got = figs[deck] if isinstance(figs[deck], dict) else figures(figs[deck])
-    assert name in got
-    figs[deck] = {k: v for k, v in got.items() if k != name}
+    if sg is not None:
+        got = figures(figs[deck][sg])
+        assert name in got
+        figs[deck][sg] = "\n".join(f"{k} = {v}" for k, v in got.items() if k != name)
+    else:
+        got = figs[deck] if isinstance(figs[deck], dict) else figures(figs[deck])
+        assert name in got
+        figs[deck] = {k: v for k, v in got.items() if k != name}
     with pytest.raises(F.FitError):
         F.fit(FakeRunner(tmp_path, figs), 25.0, "tt")
 
@@ -748,11 +898,13 @@ TAPS_PAIRS = [(28, d) for d in range(8)] + [(v, 4) for v in (4, 8, 12, 20, 36, 4
 TAPS_GRID_MV = 240.0 / 512      # the wide window's bracket: every window's last bracket lies on this grid
 
 
-def _taps_stand_in(tmp_path, tap_mv, mid_mv):
+def _taps_stand_in(tmp_path, tap_mv, mid_mv, tapsets=0):
     """benches/model_taps.sp's own .control section run by ngspice on a stand-in circuit: sampler k's decision
     (o{k}p at the deck's instants) is 1 when its trial level (y{k}a1 or y{k}a0) is above a known threshold,
     mid + tap / 2 after a 1 and mid - tap / 2 after a 0, tap and mid given as parameter expressions of the sampler's
-    vref code vc and DFE code dc (mV). Returns (the printed figures, the number of transients, the log)."""
+    vref code vc and DFE code dc (mV); tapsets: the deck's parameter of that name (which sets the run makes), its
+    other parameters (tap4guess, mid4guess) at the deck's own values. Returns (the printed figures, the number of
+    transients, the log)."""
     import shutil
     import subprocess
     from lane.runner import figures
@@ -761,7 +913,11 @@ def _taps_stand_in(tmp_path, tap_mv, mid_mv):
     with open(os.path.join(os.path.dirname(HERE), "benches", "model_taps.sp")) as f:
         deck = f.read()
     ctl = deck[deck.index("\n.control\n") + 1:]
-    lines = ["* model_taps.sp's search on a stand-in", ".param vdd = 1.8 vddq = 0.6", ".csparam vh = {vdd/2}"]
+    import re
+    guess = {k: re.search(rf"^\.param {k} = (\S+)$", deck, re.M).group(1) for k in ("tap4guess", "mid4guess")}
+    lines = ["* model_taps.sp's search on a stand-in", ".param vdd = 1.8 vddq = 0.6", ".csparam vh = {vdd/2}",
+             f".csparam tsets = {tapsets}", f".csparam tap4g = {{{guess['tap4guess']}/1000}}",
+             f".csparam mid4g = {{{guess['mid4guess']}/1000}}"]
     for k in range(4):
         lines += [f".param vc{k} = 28 dc{k} = 0 vr{k} = 0 y{k}a1 = 0 y{k}a0 = 0"]
         t = tap_mv.replace("vc", f"vc{k}").replace("dc", f"dc{k}")
@@ -792,14 +948,20 @@ def _grid_cell_mv(th_mv):
     ("19.5 * dc * (0.62 + 0.016 * (vc - 4) + 0.0002 * (vc - 4) * (vc - 4))",
      "(dc > 3.5 ? 2.3 : -0.9 * dc) + 0.3 * sin(vc)",
      lambda v, d: 19.5 * d * (0.62 + 0.016 * (v - 4) + 0.0002 * (v - 4) ** 2),
-     lambda v, d: (2.3 if d > 3.5 else -0.9 * d) + 0.3 * math.sin(v), 7 + 6 + 6 + 6, ()),
-    # the mid-point 20 mV up from code 4: set 2's prediction misses and its thresholds go over the wide window
+     lambda v, d: (2.3 if d > 3.5 else -0.9 * d) + 0.3 * math.sin(v), 7 + 6 + 7 + 7, ()),
+    # the mid-point 20 mV up from code 4: set 2's prediction misses and its thresholds go over the wide window; sets
+    # 3 and 4 (their own guesses, then set 3's line) hold
     ("19.5 * dc * (0.62 + 0.016 * (vc - 4))", "(dc > 3.5 ? 20.1 : -0.9 * dc)",
      lambda v, d: 19.5 * d * (0.62 + 0.016 * (v - 4)), lambda v, d: 20.1 if d > 3.5 else -0.9 * d,
-     7 + 6 + 9 + 6 + 6, (1,)),
-    # a tap three times as steep over vref: set 3 (ks 2) over the wide window
-    ("19.5 * dc * (0.3 + 0.04 * (vc - 4))", "1.1", lambda v, d: 19.5 * d * (0.3 + 0.04 * (v - 4)), lambda v, d: 1.1,
-     7 + 6 + 6 + 9 + 6, (2,)),
+     7 + 6 + 9 + 7 + 7, (1,)),
+    # a tap three times as steep over vref, the mid-point 40 mV up below vref code 24: set 3 (ks 2) misses its
+    # guesses, and set 4 (ks 3), about set 3's mid-points, misses too
+    ("19.5 * dc * (0.3 + 0.04 * (vc - 4))", "(vc < 24 ? 40 : 1.1)", lambda v, d: 19.5 * d * (0.3 + 0.04 * (v - 4)),
+     lambda v, d: 40.0 if v < 24 else 1.1, 7 + 6 + 7 + 9 + 7 + 9, (2, 3)),
+    # the tap bending up above vref code 30: set 3's line misses set 4 (ks 3) alone
+    ("19.5 * dc * (0.62 + 0.016 * (vc - 4) + (vc > 30 ? 0.05 * (vc - 30) : 0))", "1.1",
+     lambda v, d: 19.5 * d * (0.62 + 0.016 * (v - 4) + (0.05 * (v - 30) if v > 30 else 0.0)), lambda v, d: 1.1,
+     7 + 6 + 7 + 7 + 9, (3,)),
 ])
 def test_taps_search_known(tmp_path, tap, mid, tap_py, mid_py, transients, wide_sets):
     """Every printed threshold is the 0.47 mV grid cell that holds the known threshold (what the wide bisection of
@@ -814,6 +976,30 @@ def test_taps_search_known(tmp_path, tap, mid, tap_py, mid_py, transients, wide_
         assert figs[f"tp_v{v}_d{d}_vref_mv"] == pytest.approx(600.0 * (6 + v) / 115, abs=1e-3)
         assert figs[f"tp_v{v}_d{d}_th1_mv"] == pytest.approx(_grid_cell_mv(m + t / 2), abs=1e-3)
         assert figs[f"tp_v{v}_d{d}_th0_mv"] == pytest.approx(_grid_cell_mv(m - t / 2), abs=1e-3)
+
+
+@pytest.mark.parametrize("tapsets, sets, transients", [(1, (0, 1), 7 + 6), (2, (2, 3), 7 + 7)])
+def test_taps_search_halves(tmp_path, tapsets, sets, transients):
+    """The fit's two runs of the deck (tapsets 1: sets 1 and 2; 2: sets 3 and 4): each prints its own sets' figures
+    alone, the same as the whole deck's (tapsets 0), in its own count of transients."""
+    tap, mid = "19.5 * dc * (0.62 + 0.016 * (vc - 4) + 0.0002 * (vc - 4) * (vc - 4))", "(dc > 3.5 ? 2.3 : -0.9 * dc)"
+    (tmp_path / "whole").mkdir()
+    (tmp_path / "part").mkdir()
+    whole, n_whole, _ = _taps_stand_in(tmp_path / "whole", tap, mid)
+    part, n, _ = _taps_stand_in(tmp_path / "part", tap, mid, tapsets)
+    assert n_whole == 7 + 6 + 7 + 7 and n == transients
+    mine = {f"tp_v{v}_d{d}_{q}_mv" for i, (v, d) in enumerate(TAPS_PAIRS) if i // 4 in sets
+            for q in ("vref", "th1", "th0")}
+    assert {k for k in part if k.startswith("tp_")} == mine and len(mine) == 24
+    assert all(part[k] == whole[k] for k in mine)
+
+
+@pytest.mark.parametrize("tapsets", [3, -1, 1.5])
+def test_taps_search_refuses_another_tapsets(tmp_path, tapsets):
+    # no set is run and no figure printed: ngspice, with no analysis made, exits with an error (the Runner raises)
+    with pytest.raises(RuntimeError, match=f"tapsets {tapsets:g} is not 0, 1 or 2, no figure") as e:
+        _taps_stand_in(tmp_path, "19.5 * dc", "1.1", tapsets)
+    assert "tp_v" not in str(e.value) and "+-120 mV window" not in str(e.value)
 
 
 def test_taps_search_beyond_the_wide_window(tmp_path):
@@ -893,14 +1079,22 @@ class CpuRunner(FakeRunner):
 
 def test_fit_progress_lines_carry_each_runs_cpu(tmp_path, capsys):
     # unequal times, so that a line that printed another run's time (or the total) would show
-    times = {"model_fit_pulse": 871.4, "model_fit_taps": 702.6, "model_fit_race": 199.5, "model_fit_levels": 0.4}
+    times = {"model_fit_pulse": 871.4, "model_fit_taps_a": 702.6, "model_fit_taps_b": 650.2,
+             "model_fit_race_s1": 199.5, "model_fit_race_s0": 180.6, "model_fit_levels": 0.4}
     F.fit(CpuRunner(tmp_path, known_figs(), times), 25.0, "tt")
     lines = [ln for ln in capsys.readouterr().err.splitlines() if " done (" in ln]
-    assert len(lines) == 9
+    assert len(lines) == 12
     by_name = {ln.split()[1]: ln for ln in lines}
     assert by_name["model_fit_pulse"].endswith("), 871 CPU s")
-    assert by_name["model_fit_taps"].endswith("), 703 CPU s")
-    assert by_name["model_fit_race"] == "fit: model_fit_race done (9 of 9), 200 CPU s"
+    assert by_name["model_fit_taps_a"].endswith("), 703 CPU s")
+    assert by_name["model_fit_taps_b"].endswith("), 650 CPU s")
+    # the race's two runs are the last two, each with its own time
+    assert {by_name["model_fit_race_s1"][:-len(" (11 of 12), 200 CPU s")] + "*",
+            by_name["model_fit_race_s0"][:-len(" (11 of 12), 181 CPU s")] + "*"} == {
+        "fit: model_fit_race_s1 done*", "fit: model_fit_race_s0 done*"}
+    assert by_name["model_fit_race_s1"].endswith(" of 12), 200 CPU s")
+    assert by_name["model_fit_race_s0"].endswith(" of 12), 181 CPU s")
+    assert {ln.split("(")[1].split(")")[0] for ln in lines if "race_s" in ln} == {"11 of 12", "12 of 12"}
     assert by_name["model_fit_levels"].endswith("), 0 CPU s")
     # a run whose time the runner did not keep says so: no zero in its place
     assert by_name["model_fit_strobe"].endswith("), CPU s not recorded")

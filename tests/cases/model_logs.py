@@ -1,5 +1,6 @@
 """Writes the deck-log excerpts of the fit's tests (run: python3 tests/cases/model_logs.py): model_strobe_log.txt,
-model_strobe_taps_log.txt, model_vref_log.txt and model_race_log.txt, in the formats that benches/strobe_delay.sp,
+model_strobe_taps_log.txt, model_vref_log.txt, model_race_log.txt and model_race_sign1_log.txt /
+model_race_sign0_log.txt (the race deck's fit form, one sign a run), in the formats that benches/strobe_delay.sp,
 benches/model_strobe.sp, benches/model_vref.sp (interfaces sections 1 and 2) and benches/sampler_race.sp print, with
 numbers chosen here. The race excerpt holds ngspice's own meas lines ("name = value" too, as every meas prints them)
 and the deck's echo lines around its figures, as its log holds them; so does the model_strobe excerpt."""
@@ -69,6 +70,35 @@ def main():
              "tap_fall_ps = 41.7", "kickback_mv = -0.3371", "kickback_peak_mv = 0.5866", "decide_settle_ps = 338.6",
              "Note: Simulation executed from .control section"]
     write("model_race_log.txt", lines)
+    # benches/sampler_race.sp's fit form, one sign a run (racesign 1, racesign 0): each sign's table, unequal so that
+    # the larger of the two comes from the 1 at 0.1, 1 and 50 mV and from the 0 at 5 and 20 mV (the combined table
+    # above: 402.5, 341.0, 298.4, 268.9, 251.3 ps), the gates' fall 41.7 ps (the 1) and 44.9 ps (the 0)
+    for sg, table, fall in ((1, (402.5, 341.0, 297.1, 262.0, 251.3), 41.7), (0, (399.8, 338.1, 298.4, 268.9, 245.0),
+                                                                            44.9)):
+        lines = [f"* model_race_sign{sg}_log.txt (written by tests/cases/model_logs.py): benches/sampler_race.sp's log "
+                 f"in its fit form with racesign = {sg}, an excerpt",
+                 "vref at code: 0.168521 V",
+                 f"trim end 1, sign {sg}: threshold in force {58.0124 if sg else -3.4472} mV from vref",
+                 "d                   =  1.800757e+00",
+                 "tc                  =  2.640300e-09",
+                 "ha                  =  3.083000e-09",
+                 f"run {4 + (1 - sg)} (trim end 1, sign {sg}, overdrive 0.1 mV): the decided side's tap gates at 50 % "
+                 f"{table[0]} ps after the clk pin's 50 % crossing",
+                 "bisection transients (3.35 ns): 11",
+                 f"race_sign = {sg}",
+                 f"settle{sg}_trim_p15_ps = {336.2 if sg else 338.6}", f"decide{sg}_trim_p15_ps = {table[3]}",
+                 f"tap_fall{sg}_trim_p15_ps = {fall}", f"tap_fall{sg}_ps = {fall}",
+                 f"reset{sg}_trim_p15_ps = 690.1", f"kickback{sg}_trim_p15_mv = -0.3371",
+                 f"kickback_peak{sg}_trim_p15_mv = 0.5866", f"thr{sg}_trim_p15_mv = {58.0124 if sg else -3.4472}"]
+        if sg == 1:
+            lines.append("clk_rise_ps = 60.9")
+        lines.append(f"supply{sg}_ua = 112.1")
+        for od, name, v in zip((0.1, 1, 5, 20, 50), ("0p1", "1", "5", "20", "50"), table):
+            lines += [f"table, overdrive {od} mV: sign {sg} {v} ps", f"dt{sg}_od{name}_ps = {v}"]
+        lines += ["table_trim = 15", f"regen_tau{sg}_ps = {(table[0] - table[1]) / 2.302585:.4f}",
+                  f"the fit's form (racefit 1), sign {sg} alone: s = +15; the other sign's figures are in its own run",
+                  "Note: Simulation executed from .control section"]
+        write(f"model_race_sign{sg}_log.txt", lines)
 
 
 if __name__ == "__main__":
