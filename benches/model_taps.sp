@@ -60,6 +60,15 @@
 * wide window, 9 more steps for that set, and its figure is then the wide bisection's; the deck echoes
 * "model_taps: set N, a bracket at an end of its window" when it does. 27 transients (13 and 14 in the fit's two
 * runs) in place of 36 when every prediction holds.
+* Each step sets the data's levels by an alter of vdq's pwl vector (the set's vrefs, read from its operating point,
+* and the step's eight trial levels, as numbers of the .control section) and runs its transient, which starts from
+* its own operating point; a set's vref and DFE codes are .param values, taken by one reset before the set's
+* operating point. (Until this form every step was an alterparam of the trial levels and a reset, which re-reads the
+* whole netlist with the kit's models: 1.9 CPU s a reset at ss, 10 resets of this circuit in 22.8 CPU s against
+* 3.5 s for none, `lane/runner.py` on the ss header of a model bench run at 1f5820c, 2026-12-21.) The same steps'
+* figures (set 1, ss, the same header): the same to the last digit in both forms; 144 against 155 CPU s for its 7
+* transients (the machine at a load of about 12). Only the decisions' and the references' nodes are kept (save):
+* the same figures, 155 against 160 CPU s for the same 7 transients.
 * Prints, for each pair: tp_v{V}_d{D}_vref_mv, tp_v{V}_d{D}_th1_mv (threshold after a 1) and tp_v{V}_d{D}_th0_mv
 * (after a 0). A threshold whose bracket stays at an end of the wide window cannot be measured: the deck then prints
 * no figure. The wide window against the sampler with seven DFE units a side (cells/sampler.sch at 313683e; this
@@ -261,6 +270,10 @@ while ks < ks1
   alterparam vr1 = $ws1
   alterparam vr2 = $ws2
   alterparam vr3 = $ws3
+  let u0 = $ws0
+  let u1 = $ws1
+  let u2 = $ws2
+  let u3 = $ws3
   let ix = 4 * ks
   let vrs[ix] = 1000 * $ws0
   let ix = 4 * ks + 1
@@ -369,23 +382,30 @@ while ks < ks1
     while it < ns
       let m = (lo + hi) / 2
       * m[2k] is sampler k after a 1, m[2k+1] after a 0
-      let q = m[0]
-      alterparam y0a1 = $&q
-      let q = m[1]
-      alterparam y0a0 = $&q
-      let q = m[2]
-      alterparam y1a1 = $&q
-      let q = m[3]
-      alterparam y1a0 = $&q
-      let q = m[4]
-      alterparam y2a1 = $&q
-      let q = m[5]
-      alterparam y2a0 = $&q
-      let q = m[6]
-      alterparam y3a1 = $&q
-      let q = m[7]
-      alterparam y3a0 = $&q
-      reset
+      * the data's levels: each interval's, from this set's vrefs and this step's trial levels (an alter of the
+      * pwl vector, no reset: see the header)
+      let l0 = u0 + 0.15
+      let l1 = u1 - 0.15
+      let l2 = u2 + 0.15
+      let l3 = u3 - 0.15
+      let l4 = u0 + 0.15
+      let l5 = u1 + m[2]
+      let l6 = u2 - 0.15
+      let l7 = u3 + m[7]
+      let l8 = u0 - 0.15
+      let l9 = u1 + m[3]
+      let l10 = u2 + 0.15
+      let l11 = u3 + m[6]
+      let l12 = u0 + 0.15
+      let l13 = u1 + 0.15
+      let l14 = u2 + m[4]
+      let l15 = u3 - 0.15
+      let l16 = u0 + m[1]
+      let l17 = u1 - 0.15
+      let l18 = u2 + m[5]
+      let l19 = u3 + 0.15
+      let l20 = u0 + m[0]
+      alter @vdq[pwl] = [ 0 $&l0 0.85n $&l0 0.9n $&l1 1.35n $&l1 1.4n $&l2 1.85n $&l2 1.9n $&l3 2.35n $&l3 2.4n $&l4 2.85n $&l4 2.9n $&l5 3.35n $&l5 3.4n $&l6 3.85n $&l6 3.9n $&l7 4.35n $&l7 4.4n $&l8 4.85n $&l8 4.9n $&l9 5.35n $&l9 5.4n $&l10 5.85n $&l10 5.9n $&l11 6.35n $&l11 6.4n $&l12 6.85n $&l12 6.9n $&l13 7.35n $&l13 7.4n $&l14 7.85n $&l14 7.9n $&l15 8.35n $&l15 8.4n $&l16 8.85n $&l16 8.9n $&l17 9.35n $&l17 9.4n $&l18 9.85n $&l18 9.9n $&l19 10.35n $&l19 10.4n $&l20 ]
       tran 20p 11.15n
       meas tran e0 find v(o0p) at=11.1n
       meas tran e1 find v(o0p) at=9.1n

@@ -899,8 +899,9 @@ TAPS_GRID_MV = 240.0 / 512      # the wide window's bracket: every window's last
 
 
 def _taps_stand_in(tmp_path, tap_mv, mid_mv, tapsets=0):
-    """benches/model_taps.sp's own .control section run by ngspice on a stand-in circuit: sampler k's decision
-    (o{k}p at the deck's instants) is 1 when its trial level (y{k}a1 or y{k}a0) is above a known threshold,
+    """benches/model_taps.sp's own .control section and data source run by ngspice on a stand-in circuit: sampler k's
+    decision (o{k}p at the deck's instants) is 1 when its trial level (dq in its trial's interval, less its vref) is
+    above a known threshold,
     mid + tap / 2 after a 1 and mid - tap / 2 after a 0, tap and mid given as parameter expressions of the sampler's
     vref code vc and DFE code dc (mV); tapsets: the deck's parameter of that name (which sets the run makes), its
     other parameters (tap4guess, mid4guess) at the deck's own values. Returns (the printed figures, the number of
@@ -924,12 +925,22 @@ def _taps_stand_in(tmp_path, tap_mv, mid_mv, tapsets=0):
         m = mid_mv.replace("vc", f"vc{k}").replace("dc", f"dc{k}")
         lines += [f".param t{k}a1 = {{1e-3 * (({m}) + ({t}) / 2)}} t{k}a0 = {{1e-3 * (({m}) - ({t}) / 2)}}",
                   f"vrs{k} vrs{k} 0 {{vddq * (6 + vc{k}) / 115}}", f"rth{k} vrs{k} vref{k} 1k", f"cv{k} vref{k} 0 1p"]
-    # the deck reads o0p at 9.1 ns (after a 0) and 11.1 ns (after a 1), o1p at 3.6 (1) and 5.6 (0), o2p at 8.1 (1)
-    # and 10.1 (0), o3p at 4.6 (0) and 6.6 (1)
-    for k, (first, then, t_sw) in enumerate((("a0", "a1", "10n"), ("a1", "a0", "4.6n"), ("a1", "a0", "9.1n"),
-                                             ("a0", "a1", "5.6n"))):
-        lines += [f"bo{k} o{k}p 0 v = time < {t_sw} ? ({{y{k}{first}}} > {{t{k}{first}}} ? {{vdd}} : 0) : "
-                  f"({{y{k}{then}}} > {{t{k}{then}}} ? {{vdd}} : 0)", f"ro{k} o{k}p 0 1k"]
+    # the deck's own data source (its trial levels are set by an alter of its pwl vector, each step), and for each
+    # sampler and trial a hold node that takes dq's mean over the trial's interval (a B current source into 1 F);
+    # the deck reads o0p at 9.1 ns (after a 0; its trial 8.4 .. 8.85 ns) and 11.1 ns (after a 1; from 10.4 ns), o1p at
+    # 3.6 (1; 2.9 ns) and 5.6 (0; 4.9 ns), o2p at 8.1 (1; 7.4 ns) and 10.1 (0; 9.4 ns), o3p at 4.6 (0; 3.9 ns) and
+    # 6.6 (1; 5.9 ns)
+    src = re.search(r"^vdq dq0 0 pwl\(.*?\)\n", deck, re.M | re.S).group(0)
+    lines += [src.rstrip("\n"), "rdq dq0 dq 24"]
+    for k, (first, then, t_sw, t_first, t_then) in enumerate((("a0", "a1", "10n", 8.4, 10.4),
+                                                              ("a1", "a0", "4.6n", 2.9, 4.9),
+                                                              ("a1", "a0", "9.1n", 7.4, 9.4),
+                                                              ("a0", "a1", "5.6n", 3.9, 5.9))):
+        for which, t0 in (("f", t_first), ("t", t_then)):
+            lines += [f"bh{which}{k} 0 h{which}{k} i = (time > {t0 + 0.1:.2f}n && time < {t0 + 0.4:.2f}n) ? "
+                      f"v(dq) / 0.3n : 0", f"ch{which}{k} h{which}{k} 0 1", f"rh{which}{k} h{which}{k} 0 1e15"]
+        lines += [f"bo{k} o{k}p 0 v = time < {t_sw} ? (v(hf{k}) - v(vref{k}) > {{t{k}{first}}} ? {{vdd}} : 0) : "
+                  f"(v(ht{k}) - v(vref{k}) > {{t{k}{then}}} ? {{vdd}} : 0)", f"ro{k} o{k}p 0 1k"]
     (tmp_path / "taps.sp").write_text("\n".join(lines) + "\n" + ctl)
     res = subprocess.run(["ngspice", "-b", "taps.sp"], cwd=tmp_path, capture_output=True, text=True)
     log = res.stdout + res.stderr
