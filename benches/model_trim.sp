@@ -42,7 +42,10 @@
 * positive side alone (16, 17, 18, 20, 24, 31), trimside = 0 (the default, signoff sim's bench model_trim) both in
 * one run, the negative side first. Each code's bisection visits the same levels in each form, and every step is
 * its own operating point and transient, so the figures are the same in each form; the fit's parser takes the two
-* runs' figures together (model/fit.py parse_trim).
+* runs' figures together (model/fit.py parse_trim). At ss (the two sides' runs at once through lane/runner.py on the
+* header and cells of a model bench run at 1f5820c, extracted sampler, 2026-12-21), against that bench's own run of
+* the whole deck: the twelve figures the same to the last digit (trim_c0 -2.37305 .. trim_c31 21.0059 mV); 72 and 71
+* CPU s (user + system, the machine at a load of about 10) against 140 s for the whole deck, 93 and 92 s of wall time.
 .param vcm={0.175*vddq/0.6}
 .param trimside = 0
 .csparam tside = {trimside}

@@ -79,7 +79,14 @@
 * as before) and table_trim; model/fit.py (merge_race_signs) takes the larger of the two signs' times and falls
 * as the combined run does, and holds the two signs' regeneration from 1 to 0.1 mV within 20 % of each other. The
 * row's form (racefit = 0) runs both signs only: racesign other than 2 there, or other than 0, 1 or 2, prints no
-* figure.
+* figure. At ss at vcode 25 (the two runs through lane/runner.py on the header and cells of a model bench run at
+* 1f5820c, extracted sampler, 2026-12-21), against that bench's own run of the combined fit form: thr1 / thr0
+* 53.0136 / -0.343323 mV, dt_od0p1 .. 50 525.818 / 447.815 / 393.956 / 353.455 / 333.779 ps (the 1's; the 0's
+* 521.888 / 444.022 / 389.77 / 347.489 / 323.231), tap_fall 80.577 ps (the 1's; the 0's 78.167), settle, decide,
+* reset, kickback and clk_rise the same to the last digit, supply_ua 136.32 the mean of the two runs' 132.248 and
+* 140.391; 11 and 13 bisection transients (24 in the combined run); 196 and 216 CPU s (user + system, the two at
+* once, the machine at a load of 11 to 15) against 361 for the combined run (a load of 10 to 13). The rows' form
+* (racefit = 0) and signoff/sampler.toml's row are not changed: with racesign 2 they run as before.
 * Timing runs (2 ps print step, 10 ps largest step): the row, 20 mV beyond the threshold (a 1 at threshold + 20 mV,
 * a 0 at threshold - 20 mV; 20 mV to within 0.3 mV), at trim s = -15 and s = +15 (the ends of its range, the trim
 * capacitance largest on one side), to 4.5 ns; then, at the trim end whose settle is the larger (the first on a

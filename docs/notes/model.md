@@ -66,14 +66,14 @@ jitter_rms_s, left and right the common window's edges (it was the worst sampler
 | low_v, high_v | benches/model_levels.sp | op: the link into the odt cell, driver low / high (pad_low_mv, pad_high_mv) |
 | pulse_t0_s, pulse_dt_s, pulse_v | benches/model_pulse.sp, benches/model_pulse_far.sp | tran: the near deck, the three links into the receiver's input (odt cells, the four samplers' dq inputs with their clocks running, the 25 fF dq route, dqs_rx on the DQS pads), to 26.7 ns; dq(t) less dq at the same phase of the samplers' 2 ns clocks before the lone 1's launch (10 ns earlier, or whole clock periods more), 5 ps samples from 1 UI before to 15 UI after the DQS pad crossing; the far deck, the DQ link with its odt and route alone (no samplers, no DQS, 50 ps largest step), the same stimulus to 136.7 ns, less its own baseline, from 15 to 240 UI; the two within 0.1 mV of each other from 15 to 20 UI (fit.py pulse_from_runs); the far tail beyond the window (extrapolated from its last 40 UI) within +-1 mV, the DC balance within 3 % of the swing (fit.py check_far_tail) |
 | vref_v | benches/model_vref.sp | op at each code, the ladder alone (its DC output; benches/vref_ladder.sp reads the same values with the four samplers on vref, clocks static): vref_c{code}_mv |
-| dfe_tap_v | benches/model_taps.sp | tran bisections, four samplers each with its own DFE code on its own Thevenin copy of the ladder's output at vref code 28, in steady state (four warm-up evaluations first): tp_v28_d{code}_th1_mv less tp_v28_d{code}_th0_mv; code 0 (the DFE off) within +-2 mV, codes 1..7 positive (fit.py _thresholds, model/budget.py TAP0_BOUND_V) |
-| cm_tap_scale, cm_offset_v | benches/model_taps.sp | the same bisections at DFE code 4 and vref codes 4, 8, 12, 20, 28, 36, 40, 44, 52: the tap against the one at code 28, and the mid-point of the two thresholds less trim_shift_v[16]; the other codes interpolated linearly, flat beyond 4 and 52 (fit.py parse_cm) |
-| trim_shift_v | benches/model_trim.sp | tran bisections at twelve codes (final brackets 0.18 to 0.19 mV), trim_c{code}_mv (the cell's own systematic offset included); the others composed from the bits' weights (fit.py parse_trim, within 0.84 mV of all 32 codes at tt) |
+| dfe_tap_v | benches/model_taps.sp | tran bisections, four samplers each with its own DFE code on its own Thevenin copy of the ladder's output at vref code 28, in steady state (four warm-up evaluations first): tp_v28_d{code}_th1_mv less tp_v28_d{code}_th0_mv; code 0 (the DFE off) within +-2 mV, codes 1..7 positive (fit.py _thresholds, model/budget.py TAP0_BOUND_V); the deck's run of sets 1 and 2 (tapsets = 1, fit.py taps_figures) |
+| cm_tap_scale, cm_offset_v | benches/model_taps.sp | the same bisections at DFE code 4 and vref codes 4, 8, 12, 20, 28, 36, 40, 44, 52: the tap against the one at code 28, and the mid-point of the two thresholds less trim_shift_v[16]; the other codes interpolated linearly, flat beyond 4 and 52 (fit.py parse_cm); code 28 from the run of sets 1 and 2, the others from the deck's run of sets 3 and 4 (tapsets = 2), side by side |
+| trim_shift_v | benches/model_trim.sp | tran bisections at twelve codes (final brackets 0.18 to 0.19 mV), trim_c{code}_mv (the cell's own systematic offset included), each side of the sign its own run (trimside = 1, 2; fit.py trim_figures); the others composed from the bits' weights (fit.py parse_trim, within 0.84 mV of all 32 codes at tt) |
 | offset_v | none | 0: the lane's samplers have no mismatch |
 | aperture_s | benches/model_aperture.sp | a +-30 mV data step swept against the clock (bisection): aperture_ps |
 | noise_vrms | benches/model_aperture.sp | estimate: sqrt(4 kT / C) / gain from the integrating gain (noise_gain) and the integrating-node capacitance (noise_cint_ff, charge over voltage: an overstatement, so the noise is if anything underestimated) |
 | jitter_rms_s | none | assumption: 5 ps rms (DRAM DQS and strobe-path supply noise together), not simulated |
-| race_overdrive_v, race_t50_s, tap_rise_s | benches/sampler_race.sp | tran, the samplers' array on real phases (the row's bench, run by the fit at its corner in its fit form, after the other decks, at the vref code that they predict for the training: fit.py predict_trained_vref): dt_od{0p1,1,5,20,50}_ps (clk pin at 50 % to the latest enabled DFE gate at 50 %, from the threshold in force, the larger of the two signs, at the worse trim end), tap_fall_ps (the gates' largest 90-10 % fall) |
+| race_overdrive_v, race_t50_s, tap_rise_s | benches/sampler_race.sp | tran, the samplers' array on real phases (the row's bench, run by the fit at its corner in its fit form, after the other decks, at the vref code that they predict for the training: fit.py predict_trained_vref): dt{1,0}_od{0p1,1,5,20,50}_ps (clk pin at 50 % to the latest enabled DFE gate at 50 %, from the threshold in force, each sign its own run, racesign = 1 and 0, side by side; the larger of the two signs, fit.py merge_race_signs), tap_fall{1,0}_ps (the gates' largest 90-10 % fall) |
 | strobe_delay_s | benches/model_strobe.sp | tran stepping 8 of the 64 codes (0, 10, 21, 31, 32, 42, 53, 63), a rising and a falling edge each, timed at the pins and at four taps of the line: the others composed from the bits' weights and their runs' junctions (fit.py strobe_from_taps, within 1.41 / 1.35 / 2.05 ps of benches/strobe_delay.sp's 64 codes at tt / ss / ff, docs/notes/strobe.md); it was 20 codes composed group by group (strobe_from_groups) before |
 
 ## Design failures and fixes (in order)
@@ -639,3 +639,54 @@ route in fixture/strobe_path.sp and benches/model_pulse.sp): trained codes vref 
 vref 17, pulse_far 2, levels 1) against 1,361 on a quieter machine, the bench 27.1 minutes of wall time and 1,925
 CPU s. The one-code move of the delay is consistent with the route's 8 ps more on the strobe path at tt (half of a
 16 ps step; docs/notes/strobe.md); what lowered the eye by 1.9 mV was not isolated.
+
+## The fit's decks in runs side by side; model_taps without a reset a step
+
+Why: benches `model` and `lane` each run their own fit at tt, ss and ff, and the fit was one chain: benches/model_taps.sp
+(one ngspice run of 25 transients, its four sets each predicting its windows from the sets before) and then, at the
+vref code that the other decks predict, benches/sampler_race.sp's fit form (one run, both signs). At 1f5820c the fit
+took 1,180 CPU s at ss and 1,464 s at ff (the bench's runs below), taps 458 / 607 and race 361 / 304 of it, and the
+taps deck alone set most of the wall time.
+
+What changed (each deck's header has the details):
+- benches/model_taps.sp: two runs side by side (deck parameter tapsets): sets 1 and 2 (the lane's common mode, every
+  DFE code; 13 transients) and sets 3 and 4 (DFE code 4 at the other eight vref codes; 14 transients). Set 3's
+  windows come from two guesses in the deck (tap4guess 78 mV, mid4guess 3 mV) in place of set 2's figures, set 4's from
+  set 3's alone; both 60 mV (7 steps) in place of 30 mV (6 steps). tapsets = 0 (signoff sim's bench model_taps) runs
+  all four sets in one run with the same windows. Each step now sets the data's levels by an alter of the source's
+  pwl vector instead of an alterparam and a reset (a reset re-reads the netlist with the kit's models: 10 resets of
+  this circuit cost 22.8 CPU s against 3.5 s for none, at ss); only the read nodes are saved.
+- benches/model_trim.sp: two runs side by side (trimside): each side of the sign, whose codes share nothing.
+- benches/sampler_race.sp's fit form: two runs side by side (racesign, with racefit = 1): the 1 after a 1 and the 0
+  after a 0, each with its own search, 20 mV run, refinement and table runs; model/fit.py merge_race_signs takes the
+  larger of the two as the combined run did and holds their regeneration within 20 % of each other. The rows' form
+  (racefit = 0, racesign 2) is not changed.
+- model/fit.py runs these twelve runs, three at once, the race's two after the others.
+
+What moves, and why. Every step of the three decks is its own operating point and transient, so a run in parts
+gives each part's figures as the whole run did, except where a window changes: benches/model_taps.sp's second
+trials (each sampler's second threshold in a transient, which follows its first trial's decision 2 ns before) depend
+on the bisection's path (the deck's header, "the memory"), and sets 3 and 4 now bisect over other windows. Their
+first trials end on the same brackets (the final bracket is the grid cell of the threshold, whatever the window);
+four of their eight second trials moved at ss.
+
+Runs: `taskset -c 0,1,2 signoff sim signoff/igmara.toml model --corner C --out /tmp/fitold_C` in a worktree at
+1f5820c and `... --out /tmp/fitnew_C` at af515bd (this section's decks, their headers' notes on these runs not yet
+in), on this 8-core machine shared with three other workers' runs, 2026-12-21; the extracted sampler, the other cells
+schematics; every run simulated. CPU is user + system (the fit's progress lines for each run; /usr/bin/time -v for
+the bench). The table of parameters and figures side by side: docs/notes/fit_compare.md (written by
+docs/notes/fit_compare.py from those run folders).
+
+| | ss: 1f5820c | ss: af515bd |
+|---|---|---|
+| when, load average (1 min) at start / end | 21:09 to 21:29 UTC, 1.5 / 10.4 | 21:48 to 21:58 UTC, 6.6 / 8.0 |
+| the bench's wall time; its CPU s | 19.7 min; 1,303 | 9.5 min; 1,298 |
+| the fit's CPU s by run | taps 458, race 361, trim 140, pulse 109, strobe 67, aperture 33, vref 10, pulse_far 1, levels 0: 1,179 | taps 231 + 246, race 148 + 161, trim 82 + 91, pulse 113, strobe 73, aperture 40, vref 10, pulse_far 1, levels 0: 1,196 |
+| dfe_tap_v, dfe_mid_v, trim_shift_v, race_t50_s, tap_rise_s, strobe_delay_s, pulse_v, vref_v, aperture_s, noise_vrms, levels | | the same to the last digit |
+| benches/model_taps.sp's 48 figures | | 44 the same; tp_v4_d4_th1 24.1406 / 22.7344, tp_v20_d4_th1 30.2344 / 29.2969, tp_v36_d4_th1 43.8281 / 44.2969, tp_v40_d4_th0 -43.3594 / -41.9531 mV (3, 2, 1, 3 brackets of 0.47 mV; all second trials) |
+| cm_tap_scale, cm_offset_v | | within 0.0196 and 0.79 mV (vref code 40) |
+| trained vref / delay / DFE / trims; race_vref_code | 25 / 23 / 3 / 18 x 4; 25 | the same |
+| eye_height_mv, eye_width_ui | 157.402, 0.874414 | 157.675, 0.874297 |
+| margin_mv_1e12, margin_ui_1e12 | 154.215, 0.733724 | 154.489, 0.733607 |
+| vmargin_mv (vref codes at the trained delay) | 138.78 (11..39) | the same |
+| margin map cells that differ (of 4,096) | | 6, all at the passing region's edge |
