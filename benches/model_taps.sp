@@ -43,23 +43,28 @@
 *          1's tap 15.9 mV at ss on the extraction, 20.2 at tt in model/params/tt.json, 21.6 at ff above);
 *   set 2: 30 mV (6 steps) about sampler k's own mid-point at code k, +- half of its own tap at code k plus four
 *          times set 1's slope of the tap over the code (least squares over codes 0..3);
+*   set 3: 30 mV (6 steps) about set 2's code 4 (vref code 28), its tap scaled by 1 - 0.016 (28 - c) at vref code c
+*          (the tap's fall with the common mode below code 28: scale 0.62 at code 4 and 0.86 to 0.90 at code 20 in
+*          model/params/tt.json and in the extracted sampler's fit at ss);
+*   set 4: 30 mV (6 steps) about set 2's code 4's mid-point, +- half the tap on the least-squares line over vref
+*          codes 4, 8, 12, 20 (set 3) and 28 (set 2's code 4).
+* Parts (.param tapsets): 0 (the default; the model's fit, model/fit.py TAPS_SPLIT off, and signoff sim's bench
+* model_taps) all four sets in one run, the chain above; 1 sets 1 and 2 alone (the same windows, the same figures);
+* 2 sets 3 and 4 alone, which then take no figure of sets 1 and 2:
 *   set 3: 60 mV (7 steps) about mid4guess (3 mV), +- half of tap4guess (78 mV, DFE code 4's tap at vref code 28:
-*          four times code 1's 19.5 mV) scaled by 1 - 0.016 (28 - c) at vref code c (the tap's fall with the common
-*          mode below code 28: scale 0.62 at code 4 and 0.86 to 0.90 at code 20 in model/params/tt.json and in the
-*          extracted sampler's fit at ss);
+*          four times code 1's 19.5 mV) scaled by 1 - 0.016 (28 - c);
 *   set 4: 60 mV (7 steps) about the mean of set 3's four mid-points, +- half the tap on the least-squares line over
 *          vref codes 4, 8, 12, 20 (set 3).
-* Sets 1 and 2 and sets 3 and 4 share nothing (sets 3 and 4 take no figure of sets 1 and 2), so the fit runs them as
-* two runs side by side (.param tapsets: 1 sets 1 and 2, 2 sets 3 and 4; 0, the default and signoff sim's bench
-* model_taps, all four in one run). Every step is its own operating point and transient, and each set's windows
-* come from its own run's figures, so the figures are the same in each form. (Until this form, set 3 was bisected
-* over 30 mV, 6 steps, about set 2's code 4 scaled as above, and set 4 over 30 mV about set 2's code 4's mid-point
-* with the line over set 3 and set 2's code 4: one chain of 25 transients. The first trials' figures are the same in
-* both; the second trials of sets 3 and 4 follow their bisection's path, see below.)
+* With tapsets 1 and 2 side by side (model/fit.py TAPS_SPLIT on) the fit's taps take 13 and 14 transients of wall time
+* in place of 25. Their first trials end on the same brackets as the chain's (a bracket is the grid cell of the
+* threshold, whatever the window), but their second trials follow the bisection's path (below), and sets 3 and 4's
+* paths are other ones: at ss 4 of those 16 figures moved by 1 to 3 brackets (up to 1.41 mV), at ff 6 by 1 or 2
+* brackets (up to 0.94 mV), so cm_tap_scale moved by up to 0.020 and cm_offset_v by up to 0.79 mV, the eye height by
+* up to 0.27 mV (the model's design notes, "The fit's decks in runs side by side"). The fit runs the deck whole.
 * A bracket that stays at an end of its narrow window (the threshold may lie beyond it) is bisected again over the
 * wide window, 9 more steps for that set, and its figure is then the wide bisection's; the deck echoes
-* "model_taps: set N, a bracket at an end of its window" when it does. 27 transients (13 and 14 in the fit's two
-* runs) in place of 36 when every prediction holds.
+* "model_taps: set N, a bracket at an end of its window" when it does. 25 transients in place of 36 when every
+* prediction holds (13 and 14 in the two parts).
 * Each step sets the data's levels by an alter of vdq's pwl vector (the set's vrefs, read from its operating point,
 * and the step's eight trial levels, as numbers of the .control section) and runs its transient, which starts from
 * its own operating point; a set's vref and DFE codes are .param values, taken by one reset before the set's
@@ -185,8 +190,15 @@ compose sd values 0 1 2 3 4 5 6 7 4 4 4 4 4 4 4 4
 * each set's window in brackets of dl (the wide window's 240 mV / 512 = 0.46875 mV) and its bisection steps: sets 1,
 * 3 and 4 60 mV (7 steps), set 2 30 mV (6); every window starts on the wide window's grid (-120 mV + a dl), so its
 * last bracket is the wide bisection's
-compose nw values 128 64 128 128
-compose nst values 7 6 7 7
+compose nw values 128 64 64 64
+compose nst values 7 6 6 6
+* sets 3 and 4 in a run of their own (tapsets 2): 60 mV, 7 steps about their own guesses (see the header)
+if tsets = 2
+  let nw[2] = 128
+  let nw[3] = 128
+  let nst[2] = 7
+  let nst[3] = 7
+end
 let dl = 0.24 / 512
 let vrs = vector(16)
 let th1 = vector(16)
@@ -315,46 +327,89 @@ while ks < ks1
     end
   end
   if ks = 2
-    * set 3, DFE code 4 at vref codes c = 4 .. 20: tap4guess scaled by 1 - 0.016 (28 - c), about mid4guess (no
-    * figure of sets 1 and 2: the two halves of the deck run side by side)
-    let k = 0
-    while k < 4
-      let j1 = 2 * k
-      let j0 = 2 * k + 1
-      let i = 8 + k
-      let tq = (1 - 0.016 * (28 - sv[i])) * tap4g
-      let pc[j1] = mid4g + tq / 2
-      let pc[j0] = mid4g - tq / 2
-      let k = k + 1
+    if tsets = 0
+      * set 3, DFE code 4 at vref codes c = 4 .. 20: set 2's code 4 (sampler 0, vref code 28), its tap scaled by
+      * 1 - 0.016 (28 - c), about its mid-point
+      let k = 0
+      while k < 4
+        let j1 = 2 * k
+        let j0 = 2 * k + 1
+        let i = 8 + k
+        let tq = (1 - 0.016 * (28 - sv[i])) * (t1v[4] - t0v[4])
+        let pc[j1] = (t1v[4] + t0v[4]) / 2 + tq / 2
+        let pc[j0] = (t1v[4] + t0v[4]) / 2 - tq / 2
+        let k = k + 1
+      end
+    else
+      * set 3, DFE code 4 at vref codes c = 4 .. 20: tap4guess scaled by 1 - 0.016 (28 - c), about mid4guess (no
+      * figure of sets 1 and 2: the two halves of the deck run side by side)
+      let k = 0
+      while k < 4
+        let j1 = 2 * k
+        let j0 = 2 * k + 1
+        let i = 8 + k
+        let tq = (1 - 0.016 * (28 - sv[i])) * tap4g
+        let pc[j1] = mid4g + tq / 2
+        let pc[j0] = mid4g - tq / 2
+        let k = k + 1
+      end
     end
   end
   if ks = 3
-    * set 4, DFE code 4 at vref codes 36 .. 52: the tap on the least-squares line over vref codes 4, 8, 12, 20 (set 3),
-    * about the mean of set 3's mid-points
-    let sv4 = vector(4)
-    let tp4 = vector(4)
-    let md4 = vector(4)
-    compose sv4 values 4 8 12 20
-    let k = 0
-    while k < 4
-      let i = 8 + k
-      let tp4[k] = t1v[i] - t0v[i]
-      let md4[k] = (t1v[i] + t0v[i]) / 2
-      let k = k + 1
-    end
-    let mq = mean(sv4)
-    let tq = mean(tp4)
-    let mm = mean(md4)
-    let sl = mean((sv4 - mq) * (tp4 - tq)) / mean((sv4 - mq) * (sv4 - mq))
-    let k = 0
-    while k < 4
-      let i = 12 + k
-      let j1 = 2 * k
-      let j0 = 2 * k + 1
-      let q = tq + sl * (sv[i] - mq)
-      let pc[j1] = mm + q / 2
-      let pc[j0] = mm - q / 2
-      let k = k + 1
+    if tsets = 0
+      * set 4, DFE code 4 at vref codes 36 .. 52: the tap on the least-squares line over vref codes 4, 8, 12, 20 (set 3)
+      * and 28 (set 2's code 4), about the mid-point of set 2's code 4
+      let sv5 = vector(5)
+      let tp5 = vector(5)
+      compose sv5 values 4 8 12 20 28
+      let k = 0
+      while k < 4
+        let i = 8 + k
+        let tp5[k] = t1v[i] - t0v[i]
+        let k = k + 1
+      end
+      let tp5[4] = t1v[4] - t0v[4]
+      let mq = mean(sv5)
+      let tq = mean(tp5)
+      let sl = mean((sv5 - mq) * (tp5 - tq)) / mean((sv5 - mq) * (sv5 - mq))
+      let k = 0
+      while k < 4
+        let i = 12 + k
+        let j1 = 2 * k
+        let j0 = 2 * k + 1
+        let q = tq + sl * (sv[i] - mq)
+        let pc[j1] = (t1v[4] + t0v[4]) / 2 + q / 2
+        let pc[j0] = (t1v[4] + t0v[4]) / 2 - q / 2
+        let k = k + 1
+      end
+    else
+      * set 4, DFE code 4 at vref codes 36 .. 52: the tap on the least-squares line over vref codes 4, 8, 12, 20 (set 3),
+      * about the mean of set 3's mid-points
+      let sv4 = vector(4)
+      let tp4 = vector(4)
+      let md4 = vector(4)
+      compose sv4 values 4 8 12 20
+      let k = 0
+      while k < 4
+        let i = 8 + k
+        let tp4[k] = t1v[i] - t0v[i]
+        let md4[k] = (t1v[i] + t0v[i]) / 2
+        let k = k + 1
+      end
+      let mq = mean(sv4)
+      let tq = mean(tp4)
+      let mm = mean(md4)
+      let sl = mean((sv4 - mq) * (tp4 - tq)) / mean((sv4 - mq) * (sv4 - mq))
+      let k = 0
+      while k < 4
+        let i = 12 + k
+        let j1 = 2 * k
+        let j0 = 2 * k + 1
+        let q = tq + sl * (sv[i] - mq)
+        let pc[j1] = mm + q / 2
+        let pc[j0] = mm - q / 2
+        let k = k + 1
+      end
     end
   end
   * the windows: nw[ks] brackets about each centre, on the grid, inside the wide window

@@ -2,11 +2,12 @@
 
 fit(runner, temp_c, corner) runs these decks through a runner (the lane's, lane/runner.py: it includes
 $SIGNOFF_HEADER, $SIGNOFF_NETLIST, fixture/dq_link.sp and spice/igmara_rx.sp ahead of each deck), at most PARALLEL_RUNS of
-them at once (threads, each ngspice run single-threaded in its own folder), and reads their figures. Three decks run
-as two runs side by side, each run a part that shares no run with the other (a deck parameter): benches/model_taps.sp
-(tapsets 1: sets 1 and 2, tapsets 2: sets 3 and 4; taps_figures), benches/model_trim.sp (trimside 1 and 2: each side
-of the sign; trim_figures) and benches/sampler_race.sp's fit form (racesign 1 and 0: the 1 after a 1, the 0 after a
-0; merge_race_signs, which takes the larger of the two as the deck's combined run does):
+them at once (threads, each ngspice run single-threaded in its own folder), and reads their figures. Two decks run
+as two runs side by side, each run a part that shares no run with the other (a deck parameter): benches/model_trim.sp
+(trimside 1 and 2: each side of the sign; trim_figures) and benches/sampler_race.sp's fit form (racesign 1 and 0: the
+1 after a 1, the 0 after a 0; merge_race_signs, which takes the larger of the two as the deck's combined run does).
+benches/model_taps.sp runs whole (tapsets 0), or with TAPS_SPLIT as two runs (tapsets 1: sets 1 and 2, tapsets 2:
+sets 3 and 4 about windows of their own; taps_figures):
 
     field                         deck (analysis)                       what is read
     low_v, high_v                 benches/model_levels.sp (op)          pad_low_mv, pad_high_mv: the link into the odt
@@ -88,6 +89,11 @@ TAPS_DECK = "benches/model_taps.sp"
 # benches/model_taps.sp's two runs side by side (deck parameter tapsets) and the (vref code, DFE code) pairs of each:
 # sets 1 and 2 at the lane's common mode, every DFE code; sets 3 and 4 at DFE code 4, the other vref codes
 TAPS_PARTS = {1: tuple((28, d) for d in range(8)), 2: tuple((v, 4) for v in (4, 8, 12, 20, 36, 40, 44, 52))}
+# the fit runs benches/model_taps.sp as those two runs (True) or whole (False: tapsets 0, one run, one chain of sets:
+# the figures of the deck before its split, to the last digit). Split, sets 3 and 4 bisect over their own windows, and
+# their second trials, which follow the bisection's path, move by a few 0.47 mV brackets (the model's design notes,
+# "The fit's decks in runs side by side")
+TAPS_SPLIT = False
 TRIM_DECK = "benches/model_trim.sp"
 # benches/model_trim.sp's two runs side by side (deck parameter trimside): the negative side's codes, the positive's
 TRIM_SIDES = {1: (0, 1, 2, 4, 8, 15), 2: (16, 17, 18, 20, 24, 31)}
@@ -680,10 +686,11 @@ def fit(runner, temp_c, corner, parallel=PARALLEL_RUNS):
     if corner not in FIT_CORNERS:
         raise FitError(f"fit: corner {corner!r}, expected one of {FIT_CORNERS}")
     inputs = inputs_digest()      # the tree as the fit starts (model/inputs.py), recorded with the parameters
-    jobs = {      # longest first (the taps' two halves of bisections, the pulse's near part, the trim's two sides,
-                  # the strobe path's stepped transient); the race deck's two signs after them (below)
-        "taps_b": ("model_fit_taps_b", TAPS_DECK, {"tapsets": 2}),
-        "taps_a": ("model_fit_taps_a", TAPS_DECK, {"tapsets": 1}),
+    taps = ({"taps_b": ("model_fit_taps_b", TAPS_DECK, {"tapsets": 2}),
+             "taps_a": ("model_fit_taps_a", TAPS_DECK, {"tapsets": 1})} if TAPS_SPLIT else
+            {"taps": ("model_fit_taps", TAPS_DECK, None)})
+    jobs = dict(taps, **{  # longest first (the taps' bisections, the pulse's near part, the trim's two sides, the
+                           # strobe path's stepped transient); the race deck's two signs after them (below)
         "pulse": ("model_fit_pulse", "benches/model_pulse.sp", None),
         "trim_n": ("model_fit_trim_n", TRIM_DECK, {"trimside": 1}),
         "trim_p": ("model_fit_trim_p", TRIM_DECK, {"trimside": 2}),
@@ -692,7 +699,7 @@ def fit(runner, temp_c, corner, parallel=PARALLEL_RUNS):
         "vref": ("model_fit_vref", "benches/model_vref.sp", None),
         "pulse_far": ("model_fit_pulse_far", "benches/model_pulse_far.sp", None),
         "levels": ("model_fit_levels", "benches/model_levels.sp", None),
-    }
+    })
     race_jobs = {sg: (f"model_fit_race_s{sg}", RACE_DECK) for sg in RACE_SIGNS}
     n_runs = len(jobs) + len(race_jobs)
     print(f"fit: {n_runs} block runs at {corner} ({', '.join(j[0] for j in jobs.values())}, at most {parallel} at "
@@ -711,7 +718,8 @@ def fit(runner, temp_c, corner, parallel=PARALLEL_RUNS):
     with ThreadPoolExecutor(max_workers=parallel) as ex:
         fut = {k: ex.submit(one, *j) for k, j in jobs.items()}
         figs = {k: f.result() for k, f in fut.items()}
-    figs["taps"] = taps_figures({1: figs.pop("taps_a"), 2: figs.pop("taps_b")})
+    if TAPS_SPLIT:
+        figs["taps"] = taps_figures({1: figs.pop("taps_a"), 2: figs.pop("taps_b")})
     figs["trim"] = trim_figures({1: figs.pop("trim_n"), 2: figs.pop("trim_p")})
     src = {}
     p = {"schema": SCHEMA, "corner": corner, "ui_s": UI}
@@ -736,7 +744,8 @@ def fit(runner, temp_c, corner, parallel=PARALLEL_RUNS):
     src["vref_v"] = "benches/model_vref.sp (op at each code, the ladder alone): vref_c{code}_mv"
     p["dfe_tap_v"] = parse_taps(figs["taps"])
     src["dfe_tap_v"] = ("benches/model_taps.sp (tran bisections, four samplers, each its own DFE code, at vref code "
-                        "28; its run of sets 1 and 2, tapsets = 1): tp_v28_d{code}_th1_mv less tp_v28_d{code}_th0_mv")
+                        "28" + ("; its run of sets 1 and 2, tapsets = 1" if TAPS_SPLIT else "") +
+                        "): tp_v28_d{code}_th1_mv less tp_v28_d{code}_th0_mv")
     p["trim_shift_v"] = parse_trim(figs["trim"])
     src["trim_shift_v"] = ("benches/model_trim.sp (tran bisections at twelve codes, each side of the sign its own run, "
                            "trimside = 1 and 2): trim_c{code}_mv, the other codes composed from the bits' weights "
@@ -747,8 +756,9 @@ def fit(runner, temp_c, corner, parallel=PARALLEL_RUNS):
     p["cm_tap_scale"], p["cm_offset_v"] = parse_cm(figs["taps"], p["trim_shift_v"][16])
     src["cm_tap_scale"] = src["cm_offset_v"] = (
         "benches/model_taps.sp (tran bisections, four samplers each on its own vref, DFE code 4, at nine vref "
-        "codes: code 28 from its run of sets 1 and 2, tapsets = 1, the others from its run of sets 3 and 4, tapsets = "
-        "2): tp_v{code}_d4_th1_mv, tp_v{code}_d4_th0_mv, the other codes interpolated (model/fit.py parse_cm)")
+        "codes" + (": code 28 from its run of sets 1 and 2, tapsets = 1, the others from its run of sets 3 and 4, "
+                   "tapsets = 2" if TAPS_SPLIT else "") +
+        "): tp_v{code}_d4_th1_mv, tp_v{code}_d4_th0_mv, the other codes interpolated (model/fit.py parse_cm)")
     p["offset_v"] = [0.0] * 4
     src["offset_v"] = "0: the lane's four samplers are the same cell without mismatch (systematic offset in trim_shift_v)"
     p["aperture_s"], p["noise_vrms"], gain, cint = parse_aperture(figs["aperture"], temp_c)

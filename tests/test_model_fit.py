@@ -723,11 +723,16 @@ def test_cm_refuses_a_tap_of_the_wrong_sign_and_garbled_figures():
         F.parse_cm(figs, 0.0)
 
 
-def test_fit_on_known_figures(tmp_path):
+TAPS_RUNS = {True: {"model_fit_taps_a": {"tapsets": 1}, "model_fit_taps_b": {"tapsets": 2}}, False: {}}
+
+
+@pytest.mark.parametrize("split", [False, True])
+def test_fit_on_known_figures(tmp_path, monkeypatch, split):
+    monkeypatch.setattr(F, "TAPS_SPLIT", split)
     r = FakeRunner(tmp_path, known_figs())
     p = F.fit(r, 25.0, "tt")
-    # the taps, the trim and the race each in two runs, every other deck once
-    twice = (F.TAPS_DECK, F.TRIM_DECK, F.RACE_DECK)
+    # the trim and the race each in two runs, the taps in two (split) or one, every other deck once
+    twice = (F.TAPS_DECK, F.TRIM_DECK, F.RACE_DECK) if split else (F.TRIM_DECK, F.RACE_DECK)
     assert sorted(r.ran) == sorted(list(known_figs()) + list(twice))
     # the race deck in its fit form (racefit = 1), each sign its own run, at the vref code that the memoryless model
     # predicts for the training (its centre rule at the budget's DFE code); the taps' two halves and the trim's two
@@ -735,8 +740,7 @@ def test_fit_on_known_figures(tmp_path):
     want_v, want_dfe = F.predict_trained_vref(p)
     assert r.params == {"model_fit_race_s1": {"racefit": 1, "vcode": want_v, "racesign": 1},
                         "model_fit_race_s0": {"racefit": 1, "vcode": want_v, "racesign": 0},
-                        "model_fit_taps_a": {"tapsets": 1}, "model_fit_taps_b": {"tapsets": 2},
-                        "model_fit_trim_n": {"trimside": 1}, "model_fit_trim_p": {"trimside": 2}}
+                        "model_fit_trim_n": {"trimside": 1}, "model_fit_trim_p": {"trimside": 2}, **TAPS_RUNS[split]}
     assert p["figures"]["race_vref_code"] == want_v and p["figures"]["race_predicted_dfe_code"] == want_dfe
     q = dict(p, **F.RACE_PLACEHOLDER)
     m = LaneModel(q, race=False)
@@ -764,10 +768,11 @@ def test_fit_on_known_figures(tmp_path):
     assert abs(p["figures"]["far_tail_min_mv"]) < 0.01 and abs(p["figures"]["far_tail_max_mv"]) < 0.01
     LaneModel(p)      # a usable parameter set
     r2 = FakeRunner(tmp_path / "cpu", known_figs())
-    r2.cpu = {f"model_fit_{k}": 10.0 + i for i, k in enumerate(
-        ("taps_a", "taps_b", "strobe", "trim_n", "trim_p", "pulse", "pulse_far", "race_s1", "race_s0", "aperture",
-         "vref", "levels"))}
-    assert F.fit(r2, 25.0, "tt")["figures"]["fit_cpu_s"] == pytest.approx(120.0 + 66.0, abs=1e-9)
+    runs = ("taps_a", "taps_b") if split else ("taps",)
+    runs += ("strobe", "trim_n", "trim_p", "pulse", "pulse_far", "race_s1", "race_s0", "aperture", "vref", "levels")
+    r2.cpu = {f"model_fit_{k}": 10.0 + i for i, k in enumerate(runs)}
+    n = len(runs)
+    assert F.fit(r2, 25.0, "tt")["figures"]["fit_cpu_s"] == pytest.approx(10.0 * n + n * (n - 1) / 2, abs=1e-9)
     r3 = FakeRunner(tmp_path / "cpu3", known_figs())
     r3.cpu = dict(r2.cpu)
     del r3.cpu["model_fit_race_s0"]                     # a run's time missing: no total rather than a short one
@@ -954,35 +959,57 @@ def _grid_cell_mv(th_mv):
     return -120.0 + (k + 0.5) * TAPS_GRID_MV
 
 
-@pytest.mark.parametrize("tap, mid, tap_py, mid_py, transients, wide_sets", [
+TAPS_CASES = {
     # about the extracted sampler at ss: 19.5 mV a code, the tap falling at low vref, the mid-point up with bit 2
-    ("19.5 * dc * (0.62 + 0.016 * (vc - 4) + 0.0002 * (vc - 4) * (vc - 4))",
-     "(dc > 3.5 ? 2.3 : -0.9 * dc) + 0.3 * sin(vc)",
-     lambda v, d: 19.5 * d * (0.62 + 0.016 * (v - 4) + 0.0002 * (v - 4) ** 2),
-     lambda v, d: (2.3 if d > 3.5 else -0.9 * d) + 0.3 * math.sin(v), 7 + 6 + 7 + 7, ()),
-    # the mid-point 20 mV up from code 4: set 2's prediction misses and its thresholds go over the wide window; sets
-    # 3 and 4 (their own guesses, then set 3's line) hold
-    ("19.5 * dc * (0.62 + 0.016 * (vc - 4))", "(dc > 3.5 ? 20.1 : -0.9 * dc)",
-     lambda v, d: 19.5 * d * (0.62 + 0.016 * (v - 4)), lambda v, d: 20.1 if d > 3.5 else -0.9 * d,
-     7 + 6 + 9 + 7 + 7, (1,)),
-    # a tap three times as steep over vref, the mid-point 40 mV up below vref code 24: set 3 (ks 2) misses its
-    # guesses, and set 4 (ks 3), about set 3's mid-points, misses too
-    ("19.5 * dc * (0.3 + 0.04 * (vc - 4))", "(vc < 24 ? 40 : 1.1)", lambda v, d: 19.5 * d * (0.3 + 0.04 * (v - 4)),
-     lambda v, d: 40.0 if v < 24 else 1.1, 7 + 6 + 7 + 9 + 7 + 9, (2, 3)),
-    # the tap bending up above vref code 30: set 3's line misses set 4 (ks 3) alone
-    ("19.5 * dc * (0.62 + 0.016 * (vc - 4) + (vc > 30 ? 0.05 * (vc - 30) : 0))", "1.1",
-     lambda v, d: 19.5 * d * (0.62 + 0.016 * (v - 4) + (0.05 * (v - 30) if v > 30 else 0.0)), lambda v, d: 1.1,
-     7 + 6 + 7 + 7 + 9, (3,)),
+    "ss-like": ("19.5 * dc * (0.62 + 0.016 * (vc - 4) + 0.0002 * (vc - 4) * (vc - 4))",
+                "(dc > 3.5 ? 2.3 : -0.9 * dc) + 0.3 * sin(vc)",
+                lambda v, d: 19.5 * d * (0.62 + 0.016 * (v - 4) + 0.0002 * (v - 4) ** 2),
+                lambda v, d: (2.3 if d > 3.5 else -0.9 * d) + 0.3 * math.sin(v)),
+    # the mid-point 20 mV up from code 4
+    "mid-up": ("19.5 * dc * (0.62 + 0.016 * (vc - 4))", "(dc > 3.5 ? 20.1 : -0.9 * dc)",
+               lambda v, d: 19.5 * d * (0.62 + 0.016 * (v - 4)), lambda v, d: 20.1 if d > 3.5 else -0.9 * d),
+    # a tap three times as steep over vref
+    "steep": ("19.5 * dc * (0.3 + 0.04 * (vc - 4))", "1.1", lambda v, d: 19.5 * d * (0.3 + 0.04 * (v - 4)),
+              lambda v, d: 1.1),
+    # as steep, and the mid-point 40 mV up below vref code 24
+    "steep-low-up": ("19.5 * dc * (0.3 + 0.04 * (vc - 4))", "(vc < 24 ? 40 : 1.1)",
+                     lambda v, d: 19.5 * d * (0.3 + 0.04 * (v - 4)), lambda v, d: 40.0 if v < 24 else 1.1),
+    # the tap bending up above vref code 30
+    "bend": ("19.5 * dc * (0.62 + 0.016 * (vc - 4) + (vc > 30 ? 0.05 * (vc - 30) : 0))", "1.1",
+             lambda v, d: 19.5 * d * (0.62 + 0.016 * (v - 4) + (0.05 * (v - 30) if v > 30 else 0.0)),
+             lambda v, d: 1.1),
+}
+
+
+@pytest.mark.parametrize("case, tapsets, transients, wide_sets", [
+    # the whole deck (tapsets 0, one chain: set 3 about set 2's code 4, set 4 about the line over set 3 and it)
+    ("ss-like", 0, 7 + 6 + 6 + 6, ()),
+    ("mid-up", 0, 7 + 6 + 9 + 6 + 6, (1,)),          # set 2's prediction misses: its thresholds over the wide window
+    ("steep", 0, 7 + 6 + 6 + 9 + 6, (2,)),           # set 3 (ks 2) misses
+    # the fit's run of sets 3 and 4 (tapsets 2: set 3 about its own guesses, set 4 about set 3's line and mid-points)
+    ("ss-like", 2, 7 + 7, ()),
+    ("mid-up", 2, 7 + 7, ()),                        # 20 mV within set 3's 60 mV windows
+    ("steep", 2, 7 + 7, ()),
+    ("steep-low-up", 2, 7 + 9 + 7 + 9, (2, 3)),      # set 3 misses its guesses, set 4 its mid-points
+    ("bend", 2, 7 + 7 + 9, (3,)),                    # set 3's line misses set 4 alone
+    # the fit's run of sets 1 and 2 (tapsets 1)
+    ("ss-like", 1, 7 + 6, ()),
+    ("mid-up", 1, 7 + 6 + 9, (1,)),
 ])
-def test_taps_search_known(tmp_path, tap, mid, tap_py, mid_py, transients, wide_sets):
+def test_taps_search_known(tmp_path, case, tapsets, transients, wide_sets):
     """Every printed threshold is the 0.47 mV grid cell that holds the known threshold (what the wide bisection of
     9 steps over +-120 mV gives), the vrefs are the ladder's, and the count of transients is the windows' steps plus
-    9 for each set whose prediction missed."""
-    figs, n, log = _taps_stand_in(tmp_path, tap, mid)
+    9 for each set whose prediction missed; a run of part of the deck prints its own sets' pairs alone."""
+    tap, mid, tap_py, mid_py = TAPS_CASES[case]
+    figs, n, log = _taps_stand_in(tmp_path, tap, mid, tapsets)
     assert n == transients
+    sets = {0: range(4), 1: (0, 1), 2: (2, 3)}[tapsets]
     for ks in range(4):
         assert (f"model_taps: set {ks}, a bracket" in log) == (ks in wide_sets)
-    for v, d in TAPS_PAIRS:
+    for i, (v, d) in enumerate(TAPS_PAIRS):
+        if i // 4 not in sets:
+            assert not any(k.startswith(f"tp_v{v}_d{d}_") for k in figs)
+            continue
         t, m = tap_py(v, d), mid_py(v, d)
         assert figs[f"tp_v{v}_d{d}_vref_mv"] == pytest.approx(600.0 * (6 + v) / 115, abs=1e-3)
         assert figs[f"tp_v{v}_d{d}_th1_mv"] == pytest.approx(_grid_cell_mv(m + t / 2), abs=1e-3)
@@ -998,7 +1025,7 @@ def test_taps_search_halves(tmp_path, tapsets, sets, transients):
     (tmp_path / "part").mkdir()
     whole, n_whole, _ = _taps_stand_in(tmp_path / "whole", tap, mid)
     part, n, _ = _taps_stand_in(tmp_path / "part", tap, mid, tapsets)
-    assert n_whole == 7 + 6 + 7 + 7 and n == transients
+    assert n_whole == 7 + 6 + 6 + 6 and n == transients
     mine = {f"tp_v{v}_d{d}_{q}_mv" for i, (v, d) in enumerate(TAPS_PAIRS) if i // 4 in sets
             for q in ("vref", "th1", "th0")}
     assert {k for k in part if k.startswith("tp_")} == mine and len(mine) == 24
@@ -1088,8 +1115,9 @@ class CpuRunner(FakeRunner):
         return out
 
 
-def test_fit_progress_lines_carry_each_runs_cpu(tmp_path, capsys):
+def test_fit_progress_lines_carry_each_runs_cpu(tmp_path, capsys, monkeypatch):
     # unequal times, so that a line that printed another run's time (or the total) would show
+    monkeypatch.setattr(F, "TAPS_SPLIT", True)
     times = {"model_fit_pulse": 871.4, "model_fit_taps_a": 702.6, "model_fit_taps_b": 650.2,
              "model_fit_race_s1": 199.5, "model_fit_race_s0": 180.6, "model_fit_levels": 0.4}
     F.fit(CpuRunner(tmp_path, known_figs(), times), 25.0, "tt")
@@ -1106,6 +1134,12 @@ def test_fit_progress_lines_carry_each_runs_cpu(tmp_path, capsys):
     assert by_name["model_fit_race_s1"].endswith(" of 12), 200 CPU s")
     assert by_name["model_fit_race_s0"].endswith(" of 12), 181 CPU s")
     assert {ln.split("(")[1].split(")")[0] for ln in lines if "race_s" in ln} == {"11 of 12", "12 of 12"}
+    # the taps whole: one run
+    monkeypatch.setattr(F, "TAPS_SPLIT", False)
+    F.fit(CpuRunner(tmp_path / "whole", known_figs(), {"model_fit_taps": 1352.8}), 25.0, "tt")
+    lines = [ln for ln in capsys.readouterr().err.splitlines() if " done (" in ln]
+    assert len(lines) == 11 and any(ln.startswith("fit: model_fit_taps done (") and ln.endswith("), 1353 CPU s")
+                                    for ln in lines)
     assert by_name["model_fit_levels"].endswith("), 0 CPU s")
     # a run whose time the runner did not keep says so: no zero in its place
     assert by_name["model_fit_strobe"].endswith("), CPU s not recorded")
