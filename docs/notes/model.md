@@ -642,51 +642,93 @@ CPU s. The one-code move of the delay is consistent with the route's 8 ps more o
 
 ## The fit's decks in runs side by side; model_taps without a reset a step
 
-Why: benches `model` and `lane` each run their own fit at tt, ss and ff, and the fit was one chain: benches/model_taps.sp
-(one ngspice run of 25 transients, its four sets each predicting its windows from the sets before) and then, at the
-vref code that the other decks predict, benches/sampler_race.sp's fit form (one run, both signs). At 1f5820c the fit
-took 1,180 CPU s at ss and 1,464 s at ff (the bench's runs below), taps 458 / 607 and race 361 / 304 of it, and the
-taps deck alone set most of the wall time.
+Why: benches `model` and `lane` each run their own fit at tt, ss and ff, and the fit was one chain:
+benches/model_taps.sp (one ngspice run of 25 transients, its four sets each predicting its windows from the sets
+before), the other decks beside it, and then, at the vref code that they predict, benches/sampler_race.sp's fit form
+(one run, both signs). At 1f5820c the fit took 1,179 CPU s at ss and 1,464 s at ff (the runs below), taps 458 / 607
+and race 361 / 304 of it, and 1,051 / 966 s of wall time, of which the taps run set 605 / 658 s and the race run
+after it the rest.
 
 What changed (each deck's header has the details):
-- benches/model_taps.sp: two runs side by side (deck parameter tapsets): sets 1 and 2 (the lane's common mode, every
-  DFE code; 13 transients) and sets 3 and 4 (DFE code 4 at the other eight vref codes; 14 transients). Set 3's
-  windows come from two guesses in the deck (tap4guess 78 mV, mid4guess 3 mV) in place of set 2's figures, set 4's from
-  set 3's alone; both 60 mV (7 steps) in place of 30 mV (6 steps). tapsets = 0 (signoff sim's bench model_taps) runs
-  all four sets in one run with the same windows. Each step now sets the data's levels by an alter of the source's
-  pwl vector instead of an alterparam and a reset (a reset re-reads the netlist with the kit's models: 10 resets of
-  this circuit cost 22.8 CPU s against 3.5 s for none, at ss); only the read nodes are saved.
-- benches/model_trim.sp: two runs side by side (trimside): each side of the sign, whose codes share nothing.
-- benches/sampler_race.sp's fit form: two runs side by side (racesign, with racefit = 1): the 1 after a 1 and the 0
-  after a 0, each with its own search, 20 mV run, refinement and table runs; model/fit.py merge_race_signs takes the
-  larger of the two as the combined run did and holds their regeneration within 20 % of each other. The rows' form
-  (racefit = 0, racesign 2) is not changed.
-- model/fit.py runs these twelve runs, three at once, the race's two after the others.
+- benches/sampler_race.sp's fit form: two runs side by side (deck parameter racesign, with racefit = 1), the 1 after a
+  1 and the 0 after a 0, each with its own threshold search, 20 mV run, refinement and table runs; model/fit.py
+  merge_race_signs takes the larger of the two signs as the combined run did, and holds their regeneration (the time
+  from 1 to 0.1 mV) within 20 % of each other as the combined run did. The rows' form (racefit = 0, racesign 2) is
+  not changed.
+- benches/model_trim.sp: two runs side by side (trimside), each side of the sign, whose codes share nothing.
+- benches/model_taps.sp: each step sets the data's levels by an alter of the source's pwl vector in place of an
+  alterparam and a reset (a reset re-reads the netlist with the kit's models: 10 resets of this circuit cost 22.8 CPU s
+  against 3.5 s for none, at ss), and only the read nodes are saved. The deck can also run as two parts (tapsets 1:
+  sets 1 and 2; tapsets 2: sets 3 and 4 about guesses of their own in place of set 2's figures); the fit does not use
+  them (model/fit.py TAPS_SPLIT off), for the reason below.
+- model/fit.py runs these runs three at once, the race's two side by side after the others.
 
-What moves, and why. Every step of the three decks is its own operating point and transient, so a run in parts
-gives each part's figures as the whole run did, except where a window changes: benches/model_taps.sp's second
-trials (each sampler's second threshold in a transient, which follows its first trial's decision 2 ns before) depend
-on the bisection's path (the deck's header, "the memory"), and sets 3 and 4 now bisect over other windows. Their
-first trials end on the same brackets (the final bracket is the grid cell of the threshold, whatever the window);
-four of their eight second trials moved at ss.
+Why the taps deck is not split in the fit. Every step of these decks is its own operating point and transient, so a
+part gives the figures that the whole run gives, except where a window changes: model_taps' second trials (each
+sampler's second threshold in a transient, 2 ns after its first trial, whose decision it follows) depend on the
+bisection's path (the deck's header), and split, sets 3 and 4 bisect over other windows. Their first trials ended on
+the same brackets; of their second trials 4 moved at ss (tp_v4_d4_th1 24.1406 to 22.7344, tp_v20_d4_th1 30.2344 to
+29.2969, tp_v36_d4_th1 43.8281 to 44.2969, tp_v40_d4_th0 -43.3594 to -41.9531 mV: 3, 2, 1, 3 brackets of 0.47 mV)
+and 6 at ff (1 or 2 brackets, up to 0.94 mV), which moved cm_tap_scale by up to 0.020 / 0.011 and cm_offset_v by up
+to 0.79 / 0.54 mV, the eye height by +0.27 / +0.03 mV and 6 / 3 cells of the 4,096 of the margin map (the trained
+codes the same). That is more than the deck's 0.47 mV bracket on a parameter, so the fit keeps the chain (tapsets 0):
+with the alter in place of the reset its 48 figures are those of the deck before, and the split stays a measured
+option (13 and 14 transients of wall time in place of 25).
 
-Runs: `taskset -c 0,1,2 signoff sim signoff/igmara.toml model --corner C --out /tmp/fitold_C` in a worktree at
-1f5820c and `... --out /tmp/fitnew_C` at af515bd (this section's decks, their headers' notes on these runs not yet
-in), on this 8-core machine shared with three other workers' runs, 2026-12-21; the extracted sampler, the other cells
-schematics; every run simulated. CPU is user + system (the fit's progress lines for each run; /usr/bin/time -v for
-the bench). The table of parameters and figures side by side: docs/notes/fit_compare.md (written by
-docs/notes/fit_compare.py from those run folders).
+Runs: `taskset -c 0,1,2 signoff sim signoff/igmara.toml model --corner C --out FOLDER`, in a worktree at 1f5820c
+(today's fit), at af515bd (the taps split, the trim and the race in two runs each, the taps' alter: this section's
+decks with TAPS_SPLIT in effect) and at de301a9 (the fit as committed: the taps whole); 2026-12-21, this 8-core
+machine shared with other jobs (the load averages below); the extracted sampler, the other cells schematics; every
+run simulated. CPU is user + system: the fit's progress lines for each run, /usr/bin/time -v for the bench; the
+fit's wall time from its first run's start to its last run's end (the runs' files). The parameters and figures side
+by side: docs/notes/fit_compare.md (written by docs/notes/fit_compare.py from those run folders, not kept).
 
-| | ss: 1f5820c | ss: af515bd |
-|---|---|---|
-| when, load average (1 min) at start / end | 21:09 to 21:29 UTC, 1.5 / 10.4 | 21:48 to 21:58 UTC, 6.6 / 8.0 |
-| the bench's wall time; its CPU s | 19.7 min; 1,303 | 9.5 min; 1,298 |
-| the fit's CPU s by run | taps 458, race 361, trim 140, pulse 109, strobe 67, aperture 33, vref 10, pulse_far 1, levels 0: 1,179 | taps 231 + 246, race 148 + 161, trim 82 + 91, pulse 113, strobe 73, aperture 40, vref 10, pulse_far 1, levels 0: 1,196 |
-| dfe_tap_v, dfe_mid_v, trim_shift_v, race_t50_s, tap_rise_s, strobe_delay_s, pulse_v, vref_v, aperture_s, noise_vrms, levels | | the same to the last digit |
-| benches/model_taps.sp's 48 figures | | 44 the same; tp_v4_d4_th1 24.1406 / 22.7344, tp_v20_d4_th1 30.2344 / 29.2969, tp_v36_d4_th1 43.8281 / 44.2969, tp_v40_d4_th0 -43.3594 / -41.9531 mV (3, 2, 1, 3 brackets of 0.47 mV; all second trials) |
-| cm_tap_scale, cm_offset_v | | within 0.0196 and 0.79 mV (vref code 40) |
-| trained vref / delay / DFE / trims; race_vref_code | 25 / 23 / 3 / 18 x 4; 25 | the same |
-| eye_height_mv, eye_width_ui | 157.402, 0.874414 | 157.675, 0.874297 |
-| margin_mv_1e12, margin_ui_1e12 | 154.215, 0.733724 | 154.489, 0.733607 |
-| vmargin_mv (vref codes at the trained delay) | 138.78 (11..39) | the same |
-| margin map cells that differ (of 4,096) | | 6, all at the passing region's edge |
+| | ss | ff | tt |
+|---|---|---|---|
+| 1f5820c: when (UTC), load average at start / end | 21:09 to 21:29, 1.5 / 10.4 | 21:29 to 21:47, 8.7 / 8.3 | OLDTT_WHEN |
+| 1f5820c: the bench's wall time, CPU s | 19.7 min, 1,303 | 17.9 min, 1,579 | OLDTT_BENCH |
+| 1f5820c: the fit's wall time, CPU s | 1,051 s, 1,179 | 966 s, 1,464 | OLDTT_FIT |
+| 1f5820c: by run, CPU s | taps 458, race 361, trim 140, pulse 109, strobe 67, aperture 33, vref 10, pulse_far 1, levels 0 | taps 607, race 304, trim 212, pulse 190, strobe 79, aperture 56, vref 13, pulse_far 2, levels 1 | OLDTT_RUNS |
+| af515bd (taps split): when, load | 21:48 to 21:58, 6.6 / 8.0 | 21:59 to 22:09, 8.8 / 6.2 | 22:10 to 22:22, 5.5 / 10.1 |
+| af515bd: the bench's wall time, CPU s | 9.5 min, 1,298 | 9.8 min, 1,369 | 11.4 min, 1,513 |
+| af515bd: the fit's wall time, CPU s | 470 s, 1,196 | 485 s, 1,261 | 568 s, 1,391 |
+| af515bd: by run, CPU s | taps 231 + 246, race 148 + 161, trim 82 + 91, pulse 113, strobe 73, aperture 40, vref 10, pulse_far 1, levels 0 | taps 255 + 283, race 146 + 161, trim 78 + 75, pulse 158, strobe 65, aperture 33, vref 6, pulse_far 1, levels 0 | taps 272 + 285, race 170 + 193, trim 89 + 97, pulse 137, strobe 81, aperture 54, vref 12, pulse_far 1, levels 1 |
+| de301a9 (as committed): when, load | EXACT_WHEN | not run | not run |
+| de301a9: the bench's wall time, CPU s | EXACT_BENCH | | |
+| de301a9: the fit's wall time, CPU s | EXACT_FIT | | |
+| de301a9: by run, CPU s | EXACT_RUNS | | |
+
+What each form gave against 1f5820c at the same corner:
+- the race's two runs: every figure of the combined run to the last digit at ss, ff and tt (thresholds, table,
+  tap_fall, settle, decide, reset, kickback, clk_rise; supply_ua the mean of the two runs'); race_t50_s and
+  tap_rise_s the same.
+- the trim's two runs: the twelve figures to the last digit at every corner; trim_shift_v the same.
+- model_taps with the alter (no reset): at ss in the split form, sets 1 and 2's 24 figures and sets 3 and 4's first
+  trials the same to the last digit; de301a9 (whole) at ss: EXACT_TAPS.
+- every other deck is unchanged, and its parameters were the same to the last digit (pulse_v, strobe_delay_s, vref_v,
+  aperture_s, noise_vrms, levels).
+- af515bd (taps split): dfe_tap_v, dfe_mid_v the same; cm_tap_scale / cm_offset_v within 0.0196 / 0.79 mV at ss, 0.0105
+  / 0.54 mV at ff and, against model/params/tt.json (made by the same command at 442b5bd on the same fit inputs),
+  0.0114 / 0.53 mV at tt; trained vref / delay / DFE / trims the same at ss (25 / 23 / 3 / 18 x 4) and ff (29 / 49 /
+  2 / 18 x 4), at tt 28 / 42 / 2 / 18 x 4 (OLDTT_CODES); eye height 157.402 to 157.675 mV at ss, 175.78 to 175.81 at
+  ff, OLDTT_EYE at tt; eye width 0.874414 to 0.874297 UI at ss, 0.86123 both at ff; the vref codes passing at the
+  trained delay the same (11..39, 14..44).
+- sampler_race's rows' form (racefit = 0): `signoff sim signoff/igmara.toml sampler_race --corner ss` at 1f5820c
+  and at de301a9 (2026-12-21, 22:19 to 22:36 UTC, beside other runs): the whole log the same, 16,107 lines
+  (decide_settle_ps 419.863); 508 and 487 user CPU s.
+
+Where the time goes now (the fit as committed, three runs at once): the taps' one run of 25 transients is still the
+longest, and the race's two runs after the others are its serial tail (about 150 to 190 CPU s each, side by side).
+The aim (at most 300 CPU s and 5 minutes of wall time a fit) is not met: the CPU stayed about what it was (the splits
+move work side by side; the taps' alter saves about 2 CPU s a step), and what is left is the transients themselves.
+
+Tried and not kept:
+- save of the four written vectors in benches/model_pulse.sp: the same record (cmp), 108 against 109 CPU s at ss.
+- save of outp in benches/model_trim.sp: the two sides' runs 72 + 71 against 140 CPU s for the whole deck without it.
+- benches/model_aperture.sp by an alter of its pulse source in place of alterparam and reset: the same figures, 48.8
+  against 49.1 CPU s, the two side by side at ss (a reset of that one-sampler circuit costs little).
+
+Not done: a bisection steered inside one transient (each step would start from the previous step's state, not from
+an operating point and the warm-up, which moves the second trials and the references' drift: the figures would not
+stay what they are); the race's tail is still serial (each sign's table needs its refined threshold); the fit at tt
+and ff in the committed form (taps whole) and bench lane were not run; model/params/tt.json was not regenerated.
