@@ -87,7 +87,7 @@
 * 140.391; 11 and 13 bisection transients (24 in the combined run); 196 and 216 CPU s (user + system, the two at
 * once, the machine at a load of 11 to 15) against 361 for the combined run (a load of 10 to 13). The rows' form
 * (racefit = 0) and signoff/sampler.toml's row are not changed: with racesign 2 they run as before (signoff sim
-* signoff/igmara.toml sampler_race --corner ss at 1f5820c and at de301a9, 2026-12-21: the two logs the same, all
+* signoff/igmara.toml sampler_race --corner ss at 1f5820c and at 3acc2a7, 2026-12-21: the two logs the same, all
 * 16,107 lines, decide_settle_ps 419.863; 508 and 487 user CPU s). In the model bench at ss, ff and tt (1f5820c against
 * af515bd, 2026-12-21) the two runs printed every figure of the combined run to the last digit (the 1's table the
 * later at every overdrive at each corner), supply_ua the mean of the two runs'.

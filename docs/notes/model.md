@@ -671,7 +671,9 @@ the same brackets; of their second trials 4 moved at ss (tp_v4_d4_th1 24.1406 to
 29.2969, tp_v36_d4_th1 43.8281 to 44.2969, tp_v40_d4_th0 -43.3594 to -41.9531 mV: 3, 2, 1, 3 brackets of 0.47 mV)
 and 6 at ff (1 or 2 brackets, up to 0.94 mV), which moved cm_tap_scale by up to 0.020 / 0.011 and cm_offset_v by up
 to 0.79 / 0.54 mV, the eye height by +0.27 / +0.03 mV and 6 / 3 cells of the 4,096 of the margin map (the trained
-codes the same). That is more than the deck's 0.47 mV bracket on a parameter, so the fit keeps the chain (tapsets 0):
+codes the same); at tt (cm_tap_scale within 0.0114, cm_offset_v 0.53 mV) the training's delay moved from 41 to 42
+and the eye height from 173.22 to 178.19 mV. That is more than the deck's 0.47 mV bracket, and a trained code, so the
+fit keeps the chain (tapsets 0):
 with the alter in place of the reset its 48 figures are those of the deck before, and the split stays a measured
 option (13 and 14 transients of wall time in place of 25).
 
@@ -685,18 +687,18 @@ by side: docs/notes/fit_compare.md (written by docs/notes/fit_compare.py from th
 
 | | ss | ff | tt |
 |---|---|---|---|
-| 1f5820c: when (UTC), load average at start / end | 21:09 to 21:29, 1.5 / 10.4 | 21:29 to 21:47, 8.7 / 8.3 | OLDTT_WHEN |
-| 1f5820c: the bench's wall time, CPU s | 19.7 min, 1,303 | 17.9 min, 1,579 | OLDTT_BENCH |
-| 1f5820c: the fit's wall time, CPU s | 1,051 s, 1,179 | 966 s, 1,464 | OLDTT_FIT |
-| 1f5820c: by run, CPU s | taps 458, race 361, trim 140, pulse 109, strobe 67, aperture 33, vref 10, pulse_far 1, levels 0 | taps 607, race 304, trim 212, pulse 190, strobe 79, aperture 56, vref 13, pulse_far 2, levels 1 | OLDTT_RUNS |
+| 1f5820c: when (UTC), load average at start / end | 21:09 to 21:29, 1.5 / 10.4 (one to five single-run deck trials beside it on the same three cores from 21:11 on) | 21:29 to 21:47, 8.7 / 8.3 (one or two deck trials beside it for about 6 minutes) | 22:22 to 22:44, 9.5 / 9.4 (two sampler_race runs beside it for its first 14 minutes) |
+| 1f5820c: the bench's wall time, CPU s | 19.7 min, 1,303 | 17.9 min, 1,579 | 21.9 min, 1,534 |
+| 1f5820c: the fit's wall time, CPU s | 1,051 s, 1,179 | 966 s, 1,464 | 1,186 s, 1,404 |
+| 1f5820c: by run, CPU s | taps 458, race 361, trim 140, pulse 109, strobe 67, aperture 33, vref 10, pulse_far 1, levels 0 | taps 607, race 304, trim 212, pulse 190, strobe 79, aperture 56, vref 13, pulse_far 2, levels 1 | taps 540, race 365, trim 197, pulse 153, strobe 90, aperture 46, vref 10, pulse_far 1, levels 0 |
 | af515bd (taps split): when, load | 21:48 to 21:58, 6.6 / 8.0 | 21:59 to 22:09, 8.8 / 6.2 | 22:10 to 22:22, 5.5 / 10.1 |
 | af515bd: the bench's wall time, CPU s | 9.5 min, 1,298 | 9.8 min, 1,369 | 11.4 min, 1,513 |
 | af515bd: the fit's wall time, CPU s | 470 s, 1,196 | 485 s, 1,261 | 568 s, 1,391 |
 | af515bd: by run, CPU s | taps 231 + 246, race 148 + 161, trim 82 + 91, pulse 113, strobe 73, aperture 40, vref 10, pulse_far 1, levels 0 | taps 255 + 283, race 146 + 161, trim 78 + 75, pulse 158, strobe 65, aperture 33, vref 6, pulse_far 1, levels 0 | taps 272 + 285, race 170 + 193, trim 89 + 97, pulse 137, strobe 81, aperture 54, vref 12, pulse_far 1, levels 1 |
-| de301a9 (as committed): when, load | EXACT_WHEN | not run | not run |
-| de301a9: the bench's wall time, CPU s | EXACT_BENCH | | |
-| de301a9: the fit's wall time, CPU s | EXACT_FIT | | |
-| de301a9: by run, CPU s | EXACT_RUNS | | |
+| de301a9 (as committed): when, load | 22:36 to 22:50, 8.0 / 7.7 (the 1f5820c run at tt beside it for its first 8 minutes) | not run | 22:50 to 23:03, 7.6 / 6.0 |
+| de301a9: the bench's wall time, CPU s | 13.9 min, 1,297 | | 12.8 min, 1,336 |
+| de301a9: the fit's wall time, CPU s | 720 s, 1,181 | | 659 s, 1,223 |
+| de301a9: by run, CPU s | taps 450, race 143 + 159, trim 92 + 76, pulse 127, strobe 69, aperture 45, vref 19, pulse_far 1, levels 1 | | taps 483, race 155 + 172, trim 85 + 73, pulse 134, strobe 73, aperture 39, vref 8, pulse_far 1, levels 0 |
 
 What each form gave against 1f5820c at the same corner:
 - the race's two runs: every figure of the combined run to the last digit at ss, ff and tt (thresholds, table,
@@ -704,23 +706,34 @@ What each form gave against 1f5820c at the same corner:
   tap_rise_s the same.
 - the trim's two runs: the twelve figures to the last digit at every corner; trim_shift_v the same.
 - model_taps with the alter (no reset): at ss in the split form, sets 1 and 2's 24 figures and sets 3 and 4's first
-  trials the same to the last digit; de301a9 (whole) at ss: EXACT_TAPS.
+  trials the same to the last digit; de301a9 (whole) at ss and at tt: its 48 figures the same to the last digit,
+  and with them every parameter, the trained codes (25 / 23 / 3 / 18 x 4 at ss, 28 / 41 / 2 / 18 x 4 at tt), every
+  figure of the stage (eye height 157.402 / 173.221 mV, width 0.874414 / 0.885664 UI) and the whole margin map.
 - every other deck is unchanged, and its parameters were the same to the last digit (pulse_v, strobe_delay_s, vref_v,
   aperture_s, noise_vrms, levels).
 - af515bd (taps split): dfe_tap_v, dfe_mid_v the same; cm_tap_scale / cm_offset_v within 0.0196 / 0.79 mV at ss, 0.0105
-  / 0.54 mV at ff and, against model/params/tt.json (made by the same command at 442b5bd on the same fit inputs),
-  0.0114 / 0.53 mV at tt; trained vref / delay / DFE / trims the same at ss (25 / 23 / 3 / 18 x 4) and ff (29 / 49 /
-  2 / 18 x 4), at tt 28 / 42 / 2 / 18 x 4 (OLDTT_CODES); eye height 157.402 to 157.675 mV at ss, 175.78 to 175.81 at
-  ff, OLDTT_EYE at tt; eye width 0.874414 to 0.874297 UI at ss, 0.86123 both at ff; the vref codes passing at the
+  / 0.54 mV at ff and 0.0114 / 0.53 mV at tt (the 1f5820c run at tt gave model/params/tt.json's parameters, every
+  field); trained vref / delay / DFE / trims the same at ss (25 / 23 / 3 / 18 x 4) and ff (29 / 49 /
+  2 / 18 x 4), at tt 28 / 42 / 2 / 18 x 4 (1f5820c: 28 / 41 / 2 / 18 x 4: the split moved the trained delay by one
+  code, with 6 cells of the margin map); eye height 157.402 to 157.675 mV at ss, 175.78 to 175.81 at
+  ff, 173.221 to 178.185 mV (the delay moved; the vref codes passing there 13..43 to 12..44, vmargin 156.52 to 166.96 mV) at tt; eye width 0.874414 to 0.874297 UI at ss, 0.86123 both at ff; the vref codes passing at the
   trained delay the same (11..39, 14..44).
 - sampler_race's rows' form (racefit = 0): `signoff sim signoff/igmara.toml sampler_race --corner ss` at 1f5820c
-  and at de301a9 (2026-12-21, 22:19 to 22:36 UTC, beside other runs): the whole log the same, 16,107 lines
+  and at 3acc2a7 (the deck as committed but for its header's comments; 2026-12-21, 22:19 to 22:36 UTC, beside other
+  runs): the whole log the same, 16,107 lines
   (decide_settle_ps 419.863); 508 and 487 user CPU s.
 
-Where the time goes now (the fit as committed, three runs at once): the taps' one run of 25 transients is still the
-longest, and the race's two runs after the others are its serial tail (about 150 to 190 CPU s each, side by side).
-The aim (at most 300 CPU s and 5 minutes of wall time a fit) is not met: the CPU stayed about what it was (the splits
-move work side by side; the taps' alter saves about 2 CPU s a step), and what is left is the transients themselves.
+Where the time goes now (the fit as committed, three runs at once): the taps' one run of 25 transients (450 to 483
+CPU s, about as many seconds of wall time) sets the first part, the other runs fitting beside it, and the race's two
+runs after it are the serial tail (143 to 172 CPU s each, side by side). The fit's wall time fell from 1,051 to 720 s
+at ss and from 1,186 to 659 s at tt (each old run with other runs of these on the same three cores for part of it,
+the new ss run too: the loads in the table), bench model's from 19.7 to 13.9 and from 21.9 to 12.8 minutes
+(the old runs' wall times are high by what ran beside them: at tt the taps' and the race's runs alone, 540 and 365
+CPU s, would take about 905 s one after the other on an idle core; at ff, the cleanest pair, the split form took 485
+against 966 s). The aim (at most 300 CPU s and 5 minutes of wall time a fit) is not met: the CPU stayed about what it was (1,181 against
+1,179 at ss; 1,223 against 1,404 at tt, on a less loaded machine); the splits move work side by side, the taps' alter
+saves about 2 CPU s a step, and what is left is the transients themselves. With the taps split as well the fit took
+470 to 568 s, at the cost above.
 
 Tried and not kept:
 - save of the four written vectors in benches/model_pulse.sp: the same record (cmp), 108 against 109 CPU s at ss.
@@ -730,5 +743,7 @@ Tried and not kept:
 
 Not done: a bisection steered inside one transient (each step would start from the previous step's state, not from
 an operating point and the warm-up, which moves the second trials and the references' drift: the figures would not
-stay what they are); the race's tail is still serial (each sign's table needs its refined threshold); the fit at tt
-and ff in the committed form (taps whole) and bench lane were not run; model/params/tt.json was not regenerated.
+stay what they are); the race's tail is still serial (each sign's table needs its refined threshold); the fit at ff
+in the committed form (taps whole) and bench lane were not run (at ff the trim's and the race's runs and the taps'
+sets 1 and 2 were run in the split form, the same figures as 1f5820c's); model/params/tt.json was not regenerated (its
+inputs' digest changes with the decks; the 1f5820c and de301a9 runs at tt gave its parameters, every field).
