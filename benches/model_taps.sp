@@ -48,10 +48,32 @@
 *          model/params/tt.json and in the extracted sampler's fit at ss);
 *   set 4: 30 mV (6 steps) about set 2's code 4's mid-point, +- half the tap on the least-squares line over vref
 *          codes 4, 8, 12, 20 (set 3) and 28 (set 2's code 4).
+* Parts (.param tapsets): 0 (the default; the model's fit, model/fit.py TAPS_SPLIT off, and signoff sim's bench
+* model_taps) all four sets in one run, the chain above; 1 sets 1 and 2 alone (the same windows, the same figures);
+* 2 sets 3 and 4 alone, which then take no figure of sets 1 and 2:
+*   set 3: 60 mV (7 steps) about mid4guess (3 mV), +- half of tap4guess (78 mV, DFE code 4's tap at vref code 28:
+*          four times code 1's 19.5 mV) scaled by 1 - 0.016 (28 - c);
+*   set 4: 60 mV (7 steps) about the mean of set 3's four mid-points, +- half the tap on the least-squares line over
+*          vref codes 4, 8, 12, 20 (set 3).
+* With tapsets 1 and 2 side by side (model/fit.py TAPS_SPLIT on) the fit's taps take 13 and 14 transients of wall time
+* in place of 25. Their first trials end on the same brackets as the chain's (a bracket is the grid cell of the
+* threshold, whatever the window), but their second trials follow the bisection's path (below), and sets 3 and 4's
+* paths are other ones: at ss 4 of those 16 figures moved by 1 to 3 brackets (up to 1.41 mV), at ff 6 by 1 or 2
+* brackets (up to 0.94 mV), so cm_tap_scale moved by up to 0.020 and cm_offset_v by up to 0.79 mV, the eye height by
+* up to 0.27 mV (the model's design notes, "The fit's decks in runs side by side"). The fit runs the deck whole.
 * A bracket that stays at an end of its narrow window (the threshold may lie beyond it) is bisected again over the
 * wide window, 9 more steps for that set, and its figure is then the wide bisection's; the deck echoes
 * "model_taps: set N, a bracket at an end of its window" when it does. 25 transients in place of 36 when every
-* prediction holds.
+* prediction holds (13 and 14 in the two parts).
+* Each step sets the data's levels by an alter of vdq's pwl vector (the set's vrefs, read from its operating point,
+* and the step's eight trial levels, as numbers of the .control section) and runs its transient, which starts from
+* its own operating point; a set's vref and DFE codes are .param values, taken by one reset before the set's
+* operating point. (Until this form every step was an alterparam of the trial levels and a reset, which re-reads the
+* whole netlist with the kit's models: 1.9 CPU s a reset at ss, 10 resets of this circuit in 22.8 CPU s against
+* 3.5 s for none, `lane/runner.py` on the ss header of a model bench run at 1f5820c, 2026-12-21.) The same steps'
+* figures (set 1, ss, the same header): the same to the last digit in both forms; 144 against 155 CPU s for its 7
+* transients (the machine at a load of about 12). Only the decisions' and the references' nodes are kept (save):
+* the same figures, 155 against 160 CPU s for the same 7 transients.
 * Prints, for each pair: tp_v{V}_d{D}_vref_mv, tp_v{V}_d{D}_th1_mv (threshold after a 1) and tp_v{V}_d{D}_th0_mv
 * (after a 0). A threshold whose bracket stays at an end of the wide window cannot be measured: the deck then prints
 * no figure. The wide window against the sampler with seven DFE units a side (cells/sampler.sch at 313683e; this
@@ -105,6 +127,12 @@
 .param y2a0 = 0
 .param y3a1 = 0
 .param y3a0 = 0
+.param tapsets = 0
+.param tap4guess = 78
+.param mid4guess = 3
+.csparam tsets = {tapsets}
+.csparam tap4g = {tap4guess/1000}
+.csparam mid4g = {mid4guess/1000}
 .csparam vh = {vdd/2}
 vsup vdd 0 {vdd}
 vq vddq 0 {vddq}
@@ -159,11 +187,18 @@ let sv = vector(16)
 let sd = vector(16)
 compose sv values 28 28 28 28 28 28 28 28 4 8 12 20 36 40 44 52
 compose sd values 0 1 2 3 4 5 6 7 4 4 4 4 4 4 4 4
-* each set's window in brackets of dl (the wide window's 240 mV / 512 = 0.46875 mV) and its bisection steps: set 1
-* 60 mV (7 steps), sets 2, 3 and 4 30 mV (6); every window starts on the wide window's grid (-120 mV + a dl), so its
+* each set's window in brackets of dl (the wide window's 240 mV / 512 = 0.46875 mV) and its bisection steps: sets 1,
+* 3 and 4 60 mV (7 steps), set 2 30 mV (6); every window starts on the wide window's grid (-120 mV + a dl), so its
 * last bracket is the wide bisection's
 compose nw values 128 64 64 64
 compose nst values 7 6 6 6
+* sets 3 and 4 in a run of their own (tapsets 2): 60 mV, 7 steps about their own guesses (see the header)
+if tsets = 2
+  let nw[2] = 128
+  let nw[3] = 128
+  let nst[2] = 7
+  let nst[3] = 7
+end
 let dl = 0.24 / 512
 let vrs = vector(16)
 let th1 = vector(16)
@@ -187,8 +222,30 @@ let again = 0
 let sl = 0
 let tq = 0
 let mq = 0
+* the sets run (tapsets 1: sets 1 and 2, ks 0 and 1; 2: sets 3 and 4, ks 2 and 3; 0: all four)
 let ks = 0
-while ks < 4
+let ks1 = 4
+let oksets = 0
+if tsets = 0
+  let oksets = 1
+end
+if tsets = 1
+  let ks1 = 2
+  let oksets = 1
+end
+if tsets = 2
+  let ks = 2
+  let oksets = 1
+end
+if oksets = 0
+  echo "model_taps: tapsets $&tsets is not 0, 1 or 2, no figure"
+  let bad = 2
+  let ks1 = 0
+end
+let ks0 = ks
+* only the decisions' and the references' nodes are kept: the same solution, less CPU time
+save v(o0p) v(o1p) v(o2p) v(o3p) v(vref0) v(vref1) v(vref2) v(vref3)
+while ks < ks1
   let ix = 4 * ks
   let q = sv[ix]
   alterparam vc0 = $&q
@@ -225,6 +282,10 @@ while ks < 4
   alterparam vr1 = $ws1
   alterparam vr2 = $ws2
   alterparam vr3 = $ws3
+  let u0 = $ws0
+  let u1 = $ws1
+  let u2 = $ws2
+  let u3 = $ws3
   let ix = 4 * ks
   let vrs[ix] = 1000 * $ws0
   let ix = 4 * ks + 1
@@ -266,44 +327,89 @@ while ks < 4
     end
   end
   if ks = 2
-    * set 3, DFE code 4 at vref codes c = 4 .. 20: set 2's code 4 (sampler 0, vref code 28), its tap scaled by
-    * 1 - 0.016 (28 - c), about its mid-point
-    let k = 0
-    while k < 4
-      let j1 = 2 * k
-      let j0 = 2 * k + 1
-      let i = 8 + k
-      let tq = (1 - 0.016 * (28 - sv[i])) * (t1v[4] - t0v[4])
-      let pc[j1] = (t1v[4] + t0v[4]) / 2 + tq / 2
-      let pc[j0] = (t1v[4] + t0v[4]) / 2 - tq / 2
-      let k = k + 1
+    if tsets = 0
+      * set 3, DFE code 4 at vref codes c = 4 .. 20: set 2's code 4 (sampler 0, vref code 28), its tap scaled by
+      * 1 - 0.016 (28 - c), about its mid-point
+      let k = 0
+      while k < 4
+        let j1 = 2 * k
+        let j0 = 2 * k + 1
+        let i = 8 + k
+        let tq = (1 - 0.016 * (28 - sv[i])) * (t1v[4] - t0v[4])
+        let pc[j1] = (t1v[4] + t0v[4]) / 2 + tq / 2
+        let pc[j0] = (t1v[4] + t0v[4]) / 2 - tq / 2
+        let k = k + 1
+      end
+    else
+      * set 3, DFE code 4 at vref codes c = 4 .. 20: tap4guess scaled by 1 - 0.016 (28 - c), about mid4guess (no
+      * figure of sets 1 and 2: the two halves of the deck run side by side)
+      let k = 0
+      while k < 4
+        let j1 = 2 * k
+        let j0 = 2 * k + 1
+        let i = 8 + k
+        let tq = (1 - 0.016 * (28 - sv[i])) * tap4g
+        let pc[j1] = mid4g + tq / 2
+        let pc[j0] = mid4g - tq / 2
+        let k = k + 1
+      end
     end
   end
   if ks = 3
-    * set 4, DFE code 4 at vref codes 36 .. 52: the tap on the least-squares line over vref codes 4, 8, 12, 20 (set 3)
-    * and 28 (set 2's code 4), about the mid-point of set 2's code 4
-    let sv5 = vector(5)
-    let tp5 = vector(5)
-    compose sv5 values 4 8 12 20 28
-    let k = 0
-    while k < 4
-      let i = 8 + k
-      let tp5[k] = t1v[i] - t0v[i]
-      let k = k + 1
-    end
-    let tp5[4] = t1v[4] - t0v[4]
-    let mq = mean(sv5)
-    let tq = mean(tp5)
-    let sl = mean((sv5 - mq) * (tp5 - tq)) / mean((sv5 - mq) * (sv5 - mq))
-    let k = 0
-    while k < 4
-      let i = 12 + k
-      let j1 = 2 * k
-      let j0 = 2 * k + 1
-      let q = tq + sl * (sv[i] - mq)
-      let pc[j1] = (t1v[4] + t0v[4]) / 2 + q / 2
-      let pc[j0] = (t1v[4] + t0v[4]) / 2 - q / 2
-      let k = k + 1
+    if tsets = 0
+      * set 4, DFE code 4 at vref codes 36 .. 52: the tap on the least-squares line over vref codes 4, 8, 12, 20 (set 3)
+      * and 28 (set 2's code 4), about the mid-point of set 2's code 4
+      let sv5 = vector(5)
+      let tp5 = vector(5)
+      compose sv5 values 4 8 12 20 28
+      let k = 0
+      while k < 4
+        let i = 8 + k
+        let tp5[k] = t1v[i] - t0v[i]
+        let k = k + 1
+      end
+      let tp5[4] = t1v[4] - t0v[4]
+      let mq = mean(sv5)
+      let tq = mean(tp5)
+      let sl = mean((sv5 - mq) * (tp5 - tq)) / mean((sv5 - mq) * (sv5 - mq))
+      let k = 0
+      while k < 4
+        let i = 12 + k
+        let j1 = 2 * k
+        let j0 = 2 * k + 1
+        let q = tq + sl * (sv[i] - mq)
+        let pc[j1] = (t1v[4] + t0v[4]) / 2 + q / 2
+        let pc[j0] = (t1v[4] + t0v[4]) / 2 - q / 2
+        let k = k + 1
+      end
+    else
+      * set 4, DFE code 4 at vref codes 36 .. 52: the tap on the least-squares line over vref codes 4, 8, 12, 20 (set 3),
+      * about the mean of set 3's mid-points
+      let sv4 = vector(4)
+      let tp4 = vector(4)
+      let md4 = vector(4)
+      compose sv4 values 4 8 12 20
+      let k = 0
+      while k < 4
+        let i = 8 + k
+        let tp4[k] = t1v[i] - t0v[i]
+        let md4[k] = (t1v[i] + t0v[i]) / 2
+        let k = k + 1
+      end
+      let mq = mean(sv4)
+      let tq = mean(tp4)
+      let mm = mean(md4)
+      let sl = mean((sv4 - mq) * (tp4 - tq)) / mean((sv4 - mq) * (sv4 - mq))
+      let k = 0
+      while k < 4
+        let i = 12 + k
+        let j1 = 2 * k
+        let j0 = 2 * k + 1
+        let q = tq + sl * (sv[i] - mq)
+        let pc[j1] = mm + q / 2
+        let pc[j0] = mm - q / 2
+        let k = k + 1
+      end
     end
   end
   * the windows: nw[ks] brackets about each centre, on the grid, inside the wide window
@@ -331,23 +437,30 @@ while ks < 4
     while it < ns
       let m = (lo + hi) / 2
       * m[2k] is sampler k after a 1, m[2k+1] after a 0
-      let q = m[0]
-      alterparam y0a1 = $&q
-      let q = m[1]
-      alterparam y0a0 = $&q
-      let q = m[2]
-      alterparam y1a1 = $&q
-      let q = m[3]
-      alterparam y1a0 = $&q
-      let q = m[4]
-      alterparam y2a1 = $&q
-      let q = m[5]
-      alterparam y2a0 = $&q
-      let q = m[6]
-      alterparam y3a1 = $&q
-      let q = m[7]
-      alterparam y3a0 = $&q
-      reset
+      * the data's levels: each interval's, from this set's vrefs and this step's trial levels (an alter of the
+      * pwl vector, no reset: see the header)
+      let l0 = u0 + 0.15
+      let l1 = u1 - 0.15
+      let l2 = u2 + 0.15
+      let l3 = u3 - 0.15
+      let l4 = u0 + 0.15
+      let l5 = u1 + m[2]
+      let l6 = u2 - 0.15
+      let l7 = u3 + m[7]
+      let l8 = u0 - 0.15
+      let l9 = u1 + m[3]
+      let l10 = u2 + 0.15
+      let l11 = u3 + m[6]
+      let l12 = u0 + 0.15
+      let l13 = u1 + 0.15
+      let l14 = u2 + m[4]
+      let l15 = u3 - 0.15
+      let l16 = u0 + m[1]
+      let l17 = u1 - 0.15
+      let l18 = u2 + m[5]
+      let l19 = u3 + 0.15
+      let l20 = u0 + m[0]
+      alter @vdq[pwl] = [ 0 $&l0 0.85n $&l0 0.9n $&l1 1.35n $&l1 1.4n $&l2 1.85n $&l2 1.9n $&l3 2.35n $&l3 2.4n $&l4 2.85n $&l4 2.9n $&l5 3.35n $&l5 3.4n $&l6 3.85n $&l6 3.9n $&l7 4.35n $&l7 4.4n $&l8 4.85n $&l8 4.9n $&l9 5.35n $&l9 5.4n $&l10 5.85n $&l10 5.9n $&l11 6.35n $&l11 6.4n $&l12 6.85n $&l12 6.9n $&l13 7.35n $&l13 7.4n $&l14 7.85n $&l14 7.9n $&l15 8.35n $&l15 8.4n $&l16 8.85n $&l16 8.9n $&l17 9.35n $&l17 9.4n $&l18 9.85n $&l18 9.9n $&l19 10.35n $&l19 10.4n $&l20 ]
       tran 20p 11.15n
       meas tran e0 find v(o0p) at=11.1n
       meas tran e1 find v(o0p) at=9.1n
@@ -437,9 +550,10 @@ while ks < 4
 end
 if bad = 1
   echo "model_taps: a threshold stayed at an end of its +-120 mV window, no figure"
-else
-  let i = 0
-  while i < 16
+end
+if bad = 0
+  let i = 4 * ks0
+  while i < 4 * ks1
     let c = sv[i]
     let d = sd[i]
     let a = vrs[i]

@@ -66,14 +66,14 @@ jitter_rms_s, left and right the common window's edges (it was the worst sampler
 | low_v, high_v | benches/model_levels.sp | op: the link into the odt cell, driver low / high (pad_low_mv, pad_high_mv) |
 | pulse_t0_s, pulse_dt_s, pulse_v | benches/model_pulse.sp, benches/model_pulse_far.sp | tran: the near deck, the three links into the receiver's input (odt cells, the four samplers' dq inputs with their clocks running, the 25 fF dq route, dqs_rx on the DQS pads), to 26.7 ns; dq(t) less dq at the same phase of the samplers' 2 ns clocks before the lone 1's launch (10 ns earlier, or whole clock periods more), 5 ps samples from 1 UI before to 15 UI after the DQS pad crossing; the far deck, the DQ link with its odt and route alone (no samplers, no DQS, 50 ps largest step), the same stimulus to 136.7 ns, less its own baseline, from 15 to 240 UI; the two within 0.1 mV of each other from 15 to 20 UI (fit.py pulse_from_runs); the far tail beyond the window (extrapolated from its last 40 UI) within +-1 mV, the DC balance within 3 % of the swing (fit.py check_far_tail) |
 | vref_v | benches/model_vref.sp | op at each code, the ladder alone (its DC output; benches/vref_ladder.sp reads the same values with the four samplers on vref, clocks static): vref_c{code}_mv |
-| dfe_tap_v | benches/model_taps.sp | tran bisections, four samplers each with its own DFE code on its own Thevenin copy of the ladder's output at vref code 28, in steady state (four warm-up evaluations first): tp_v28_d{code}_th1_mv less tp_v28_d{code}_th0_mv; code 0 (the DFE off) within +-2 mV, codes 1..7 positive (fit.py _thresholds, model/budget.py TAP0_BOUND_V) |
-| cm_tap_scale, cm_offset_v | benches/model_taps.sp | the same bisections at DFE code 4 and vref codes 4, 8, 12, 20, 28, 36, 40, 44, 52: the tap against the one at code 28, and the mid-point of the two thresholds less trim_shift_v[16]; the other codes interpolated linearly, flat beyond 4 and 52 (fit.py parse_cm) |
-| trim_shift_v | benches/model_trim.sp | tran bisections at twelve codes (final brackets 0.18 to 0.19 mV), trim_c{code}_mv (the cell's own systematic offset included); the others composed from the bits' weights (fit.py parse_trim, within 0.84 mV of all 32 codes at tt) |
+| dfe_tap_v | benches/model_taps.sp | tran bisections, four samplers each with its own DFE code on its own Thevenin copy of the ladder's output at vref code 28, in steady state (four warm-up evaluations first): tp_v28_d{code}_th1_mv less tp_v28_d{code}_th0_mv; code 0 (the DFE off) within +-2 mV, codes 1..7 positive (fit.py _thresholds, model/budget.py TAP0_BOUND_V); the deck's run of sets 1 and 2 (tapsets = 1, fit.py taps_figures) |
+| cm_tap_scale, cm_offset_v | benches/model_taps.sp | the same bisections at DFE code 4 and vref codes 4, 8, 12, 20, 28, 36, 40, 44, 52: the tap against the one at code 28, and the mid-point of the two thresholds less trim_shift_v[16]; the other codes interpolated linearly, flat beyond 4 and 52 (fit.py parse_cm); code 28 from the run of sets 1 and 2, the others from the deck's run of sets 3 and 4 (tapsets = 2), side by side |
+| trim_shift_v | benches/model_trim.sp | tran bisections at twelve codes (final brackets 0.18 to 0.19 mV), trim_c{code}_mv (the cell's own systematic offset included), each side of the sign its own run (trimside = 1, 2; fit.py trim_figures); the others composed from the bits' weights (fit.py parse_trim, within 0.84 mV of all 32 codes at tt) |
 | offset_v | none | 0: the lane's samplers have no mismatch |
 | aperture_s | benches/model_aperture.sp | a +-30 mV data step swept against the clock (bisection): aperture_ps |
 | noise_vrms | benches/model_aperture.sp | estimate: sqrt(4 kT / C) / gain from the integrating gain (noise_gain) and the integrating-node capacitance (noise_cint_ff, charge over voltage: an overstatement, so the noise is if anything underestimated) |
 | jitter_rms_s | none | assumption: 5 ps rms (DRAM DQS and strobe-path supply noise together), not simulated |
-| race_overdrive_v, race_t50_s, tap_rise_s | benches/sampler_race.sp | tran, the samplers' array on real phases (the row's bench, run by the fit at its corner in its fit form, after the other decks, at the vref code that they predict for the training: fit.py predict_trained_vref): dt_od{0p1,1,5,20,50}_ps (clk pin at 50 % to the latest enabled DFE gate at 50 %, from the threshold in force, the larger of the two signs, at the worse trim end), tap_fall_ps (the gates' largest 90-10 % fall) |
+| race_overdrive_v, race_t50_s, tap_rise_s | benches/sampler_race.sp | tran, the samplers' array on real phases (the row's bench, run by the fit at its corner in its fit form, after the other decks, at the vref code that they predict for the training: fit.py predict_trained_vref): dt{1,0}_od{0p1,1,5,20,50}_ps (clk pin at 50 % to the latest enabled DFE gate at 50 %, from the threshold in force, each sign its own run, racesign = 1 and 0, side by side; the larger of the two signs, fit.py merge_race_signs), tap_fall{1,0}_ps (the gates' largest 90-10 % fall) |
 | strobe_delay_s | benches/model_strobe.sp | tran stepping 8 of the 64 codes (0, 10, 21, 31, 32, 42, 53, 63), a rising and a falling edge each, timed at the pins and at four taps of the line: the others composed from the bits' weights and their runs' junctions (fit.py strobe_from_taps, within 1.41 / 1.35 / 2.05 ps of benches/strobe_delay.sp's 64 codes at tt / ss / ff, docs/notes/strobe.md); it was 20 codes composed group by group (strobe_from_groups) before |
 
 ## Design failures and fixes (in order)
@@ -639,3 +639,111 @@ route in fixture/strobe_path.sp and benches/model_pulse.sp): trained codes vref 
 vref 17, pulse_far 2, levels 1) against 1,361 on a quieter machine, the bench 27.1 minutes of wall time and 1,925
 CPU s. The one-code move of the delay is consistent with the route's 8 ps more on the strobe path at tt (half of a
 16 ps step; docs/notes/strobe.md); what lowered the eye by 1.9 mV was not isolated.
+
+## The fit's decks in runs side by side; model_taps without a reset a step
+
+Why: benches `model` and `lane` each run their own fit at tt, ss and ff, and the fit was one chain:
+benches/model_taps.sp (one ngspice run of 25 transients, its four sets each predicting its windows from the sets
+before), the other decks beside it, and then, at the vref code that they predict, benches/sampler_race.sp's fit form
+(one run, both signs). At 1f5820c the fit took 1,179 CPU s at ss and 1,464 s at ff (the runs below), taps 458 / 607
+and race 361 / 304 of it, and 1,051 / 966 s of wall time, of which the taps run set 605 / 658 s and the race run
+after it the rest.
+
+What changed (each deck's header has the details):
+- benches/sampler_race.sp's fit form: two runs side by side (deck parameter racesign, with racefit = 1), the 1 after a
+  1 and the 0 after a 0, each with its own threshold search, 20 mV run, refinement and table runs; model/fit.py
+  merge_race_signs takes the larger of the two signs as the combined run did, and holds their regeneration (the time
+  from 1 to 0.1 mV) within 20 % of each other as the combined run did. The rows' form (racefit = 0, racesign 2) is
+  not changed.
+- benches/model_trim.sp: two runs side by side (trimside), each side of the sign, whose codes share nothing.
+- benches/model_taps.sp: each step sets the data's levels by an alter of the source's pwl vector in place of an
+  alterparam and a reset (a reset re-reads the netlist with the kit's models: 10 resets of this circuit cost 22.8 CPU s
+  against 3.5 s for none, at ss), and only the read nodes are saved. The deck can also run as two parts (tapsets 1:
+  sets 1 and 2; tapsets 2: sets 3 and 4 about guesses of their own in place of set 2's figures); the fit does not use
+  them (model/fit.py TAPS_SPLIT off), for the reason below.
+- model/fit.py runs these runs three at once, the race's two side by side after the others.
+
+Why the taps deck is not split in the fit. Every step of these decks is its own operating point and transient, so a
+part gives the figures that the whole run gives, except where a window changes: model_taps' second trials (each
+sampler's second threshold in a transient, 2 ns after its first trial, whose decision it follows) depend on the
+bisection's path (the deck's header), and split, sets 3 and 4 bisect over other windows. Their first trials ended on
+the same brackets; of their second trials 4 moved at ss (tp_v4_d4_th1 24.1406 to 22.7344, tp_v20_d4_th1 30.2344 to
+29.2969, tp_v36_d4_th1 43.8281 to 44.2969, tp_v40_d4_th0 -43.3594 to -41.9531 mV: 3, 2, 1, 3 brackets of 0.47 mV)
+and 6 at ff (1 or 2 brackets, up to 0.94 mV), which moved cm_tap_scale by up to 0.020 / 0.011 and cm_offset_v by up
+to 0.79 / 0.54 mV, the eye height by +0.27 / +0.03 mV and 6 / 3 cells of the 4,096 of the margin map (the trained
+codes the same); at tt (cm_tap_scale within 0.0114, cm_offset_v 0.53 mV) the training's delay moved from 41 to 42
+and the eye height from 173.22 to 178.19 mV. That is more than the deck's 0.47 mV bracket, and a trained code, so the
+fit keeps the chain (tapsets 0):
+with the alter in place of the reset its 48 figures are those of the deck before, and the split stays a measured
+option (13 and 14 transients of wall time in place of 25).
+
+Runs: `taskset -c 0,1,2 signoff sim signoff/igmara.toml model --corner C --out FOLDER`, in a worktree at 1f5820c
+(today's fit), at af515bd (the taps split, the trim and the race in two runs each, the taps' alter: this section's
+decks with TAPS_SPLIT in effect) and at de301a9 (the fit as committed: the taps whole); 2026-12-21, this 8-core
+machine shared with other jobs (the load averages below); the extracted sampler, the other cells schematics; every
+run simulated. CPU is user + system: the fit's progress lines for each run, /usr/bin/time -v for the bench; the
+fit's wall time from its first run's start to its last run's end (the runs' files). The parameters and figures side
+by side: docs/notes/fit_compare.md (written by docs/notes/fit_compare.py from those run folders, not kept).
+
+| | ss | ff | tt |
+|---|---|---|---|
+| 1f5820c: when (UTC), load average at start / end | 21:09 to 21:29, 1.5 / 10.4 (one to five single-run deck trials beside it on the same three cores from 21:11 on) | 21:29 to 21:47, 8.7 / 8.3 (one or two deck trials beside it for about 6 minutes) | 22:22 to 22:44, 9.5 / 9.4 (two sampler_race runs beside it for its first 14 minutes) |
+| 1f5820c: the bench's wall time, CPU s | 19.7 min, 1,303 | 17.9 min, 1,579 | 21.9 min, 1,534 |
+| 1f5820c: the fit's wall time, CPU s | 1,051 s, 1,179 | 966 s, 1,464 | 1,186 s, 1,404 |
+| 1f5820c: by run, CPU s | taps 458, race 361, trim 140, pulse 109, strobe 67, aperture 33, vref 10, pulse_far 1, levels 0 | taps 607, race 304, trim 212, pulse 190, strobe 79, aperture 56, vref 13, pulse_far 2, levels 1 | taps 540, race 365, trim 197, pulse 153, strobe 90, aperture 46, vref 10, pulse_far 1, levels 0 |
+| af515bd (taps split): when, load | 21:48 to 21:58, 6.6 / 8.0 | 21:59 to 22:09, 8.8 / 6.2 | 22:10 to 22:22, 5.5 / 10.1 |
+| af515bd: the bench's wall time, CPU s | 9.5 min, 1,298 | 9.8 min, 1,369 | 11.4 min, 1,513 |
+| af515bd: the fit's wall time, CPU s | 470 s, 1,196 | 485 s, 1,261 | 568 s, 1,391 |
+| af515bd: by run, CPU s | taps 231 + 246, race 148 + 161, trim 82 + 91, pulse 113, strobe 73, aperture 40, vref 10, pulse_far 1, levels 0 | taps 255 + 283, race 146 + 161, trim 78 + 75, pulse 158, strobe 65, aperture 33, vref 6, pulse_far 1, levels 0 | taps 272 + 285, race 170 + 193, trim 89 + 97, pulse 137, strobe 81, aperture 54, vref 12, pulse_far 1, levels 1 |
+| de301a9 (as committed): when, load | 22:36 to 22:50, 8.0 / 7.7 (the 1f5820c run at tt beside it for its first 8 minutes) | not run | 22:50 to 23:03, 7.6 / 6.0 |
+| de301a9: the bench's wall time, CPU s | 13.9 min, 1,297 | | 12.8 min, 1,336 |
+| de301a9: the fit's wall time, CPU s | 720 s, 1,181 | | 659 s, 1,223 |
+| de301a9: by run, CPU s | taps 450, race 143 + 159, trim 92 + 76, pulse 127, strobe 69, aperture 45, vref 19, pulse_far 1, levels 1 | | taps 483, race 155 + 172, trim 85 + 73, pulse 134, strobe 73, aperture 39, vref 8, pulse_far 1, levels 0 |
+
+What each form gave against 1f5820c at the same corner:
+- the race's two runs: every figure of the combined run to the last digit at ss, ff and tt (thresholds, table,
+  tap_fall, settle, decide, reset, kickback, clk_rise; supply_ua the mean of the two runs'); race_t50_s and
+  tap_rise_s the same.
+- the trim's two runs: the twelve figures to the last digit at every corner; trim_shift_v the same.
+- model_taps with the alter (no reset): at ss in the split form, sets 1 and 2's 24 figures and sets 3 and 4's first
+  trials the same to the last digit; de301a9 (whole) at ss and at tt: its 48 figures the same to the last digit,
+  and with them every parameter, the trained codes (25 / 23 / 3 / 18 x 4 at ss, 28 / 41 / 2 / 18 x 4 at tt), every
+  figure of the stage (eye height 157.402 / 173.221 mV, width 0.874414 / 0.885664 UI) and the whole margin map.
+- every other deck is unchanged, and its parameters were the same to the last digit (pulse_v, strobe_delay_s, vref_v,
+  aperture_s, noise_vrms, levels).
+- af515bd (taps split): dfe_tap_v, dfe_mid_v the same; cm_tap_scale / cm_offset_v within 0.0196 / 0.79 mV at ss, 0.0105
+  / 0.54 mV at ff and 0.0114 / 0.53 mV at tt (the 1f5820c run at tt gave model/params/tt.json's parameters, every
+  field); trained vref / delay / DFE / trims the same at ss (25 / 23 / 3 / 18 x 4) and ff (29 / 49 /
+  2 / 18 x 4), at tt 28 / 42 / 2 / 18 x 4 (1f5820c: 28 / 41 / 2 / 18 x 4: the split moved the trained delay by one
+  code, with 6 cells of the margin map); eye height 157.402 to 157.675 mV at ss, 175.78 to 175.81 at
+  ff, 173.221 to 178.185 mV (the delay moved; the vref codes passing there 13..43 to 12..44, vmargin 156.52 to 166.96 mV) at tt; eye width 0.874414 to 0.874297 UI at ss, 0.86123 both at ff; the vref codes passing at the
+  trained delay the same (11..39, 14..44).
+- sampler_race's rows' form (racefit = 0): `signoff sim signoff/igmara.toml sampler_race --corner ss` at 1f5820c
+  and at 3acc2a7 (the deck as committed but for its header's comments; 2026-12-21, 22:19 to 22:36 UTC, beside other
+  runs): the whole log the same, 16,107 lines
+  (decide_settle_ps 419.863); 508 and 487 user CPU s.
+
+Where the time goes now (the fit as committed, three runs at once): the taps' one run of 25 transients (450 to 483
+CPU s, about as many seconds of wall time) sets the first part, the other runs fitting beside it, and the race's two
+runs after it are the serial tail (143 to 172 CPU s each, side by side). The fit's wall time fell from 1,051 to 720 s
+at ss and from 1,186 to 659 s at tt (each old run with other runs of these on the same three cores for part of it,
+the new ss run too: the loads in the table), bench model's from 19.7 to 13.9 and from 21.9 to 12.8 minutes
+(the old runs' wall times are high by what ran beside them: at tt the taps' and the race's runs alone, 540 and 365
+CPU s, would take about 905 s one after the other on an idle core; at ff, the cleanest pair, the split form took 485
+against 966 s). The aim (at most 300 CPU s and 5 minutes of wall time a fit) is not met: the CPU stayed about what it was (1,181 against
+1,179 at ss; 1,223 against 1,404 at tt, on a less loaded machine); the splits move work side by side, the taps' alter
+saves about 2 CPU s a step, and what is left is the transients themselves. With the taps split as well the fit took
+470 to 568 s, at the cost above.
+
+Tried and not kept:
+- save of the four written vectors in benches/model_pulse.sp: the same record (cmp), 108 against 109 CPU s at ss.
+- save of outp in benches/model_trim.sp: the two sides' runs 72 + 71 against 140 CPU s for the whole deck without it.
+- benches/model_aperture.sp by an alter of its pulse source in place of alterparam and reset: the same figures, 48.8
+  against 49.1 CPU s, the two side by side at ss (a reset of that one-sampler circuit costs little).
+
+Not done: a bisection steered inside one transient (each step would start from the previous step's state, not from
+an operating point and the warm-up, which moves the second trials and the references' drift: the figures would not
+stay what they are); the race's tail is still serial (each sign's table needs its refined threshold); the fit at ff
+in the committed form (taps whole) and bench lane were not run (at ff the trim's and the race's runs and the taps'
+sets 1 and 2 were run in the split form, the same figures as 1f5820c's); model/params/tt.json was not regenerated (its
+inputs' digest changes with the decks; the 1f5820c and de301a9 runs at tt gave its parameters, every field).
