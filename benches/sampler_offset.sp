@@ -288,6 +288,13 @@ let sres = vector(4) * 0
 let fnd = vector(4) * 0
 let fail = vector(4) * 0
 let nta = vector(4) * 0
+let bl = vector(4) * 0
+let bh = vector(4) * 0
+let ng = vector(4) * 0
+let pq = vector(4) * 0 - 99
+* the search's start code from the raw offset r (mV; rawoff = 1 only): s = 1 - r / 1.7, rounded, within -15..+15
+* (a start only: under the header's two assumptions the code found does not depend on it)
+let pon = 0
 * ---- phases: 0 raw offsets (rawoff = 1 only), 1 trim search (cal high), 2 residual offsets, 3 finished; jp: the
 * first interval of the phase whose threshold may be tested; ja: the first of the trim search
 let phz = 1
@@ -356,8 +363,8 @@ while go = 1
       let snt[j] = snt[j] + 1
       let m = tm[j]
       let kd = tk[j]
-      if smo[j] = 0
-        * bisection (the deck before's rule within +-win)
+      if smo[j] <> 1
+        * bisection (the deck before's rule within +-win) or the raw threshold's gallop: a 1 sets the upper end
         if d = 1
           let hi[j] = m
           let ht[j] = 1
@@ -404,20 +411,64 @@ while go = 1
         end
       end
       if a0 = 2
+        * the logic's rule searched directly (see the header): bounds blo..bhi on A, the index (s + 15) of the
+        * first code whose decision after the sampler's own 0 at that code is 0 (A = 31: none by +15); a 1 at code
+        * c gives A > c, a 0 after its own 0 at c gives A <= c; a 0 after its own 1, or after a decision at another
+        * code, gives nothing on A and the next decision is at the same code; the search stops once blo = bhi
         let ti = q + 15
+        let inf = 1
         if d = 1
           let blo[k] = ti + 1
+          let bl[k] = 1
         else
-          let bhi[k] = ti
+          if p < 0.5
+            if abs(pq[k] - q) < 0.5
+              let bhi[k] = ti
+              let bh[k] = 1
+            else
+              let inf = 0
+            end
+          else
+            let inf = 0
+          end
         end
-        if blo[k] < bhi[k]
-          let cd[k] = floor((blo[k] + bhi[k]) / 2) - 15
-        else
-          * b found: a 1 at s* - 1 (b - 16) and a 0 at s* (b - 15) among its decisions; b = 31, a 1 at +15: failed
-          let ast[k] = 3
-          let cd[k] = blo[k] - 15
+        if blo[k] > bhi[k] - 0.5
+          * A found: a 0 after its own 0 at A and a 1 at A - 1 among its decisions; A = 31 (a 1 at +15) or A = 0
+          * (a 0 after its own 0 at -15): failed
+          let qf = blo[k] - 15
+          let fin = 1
           if blo[k] > 30.5
             let fin = 2
+          end
+          if blo[k] < 0.5
+            let fin = 2
+          end
+        else
+          if inf = 1
+            * the next code: a gallop from the predicted code while only one bound is a decision's (steps 1, 1,
+            * 2, 4, ... from that bound), else the bisection of blo..bhi
+            let tn = floor((blo[k] + bhi[k]) / 2)
+            if bl[k] + bh[k] = 1
+              if pon = 1
+                let gs = 1
+                if ng[k] > 1.5
+                  let gs = 2 ^ (ng[k] - 1)
+                end
+                let ng[k] = ng[k] + 1
+                if bh[k] = 1
+                  let tn = bhi[k] - gs
+                  if tn < blo[k]
+                    let tn = blo[k]
+                  end
+                else
+                  let tn = blo[k] - 1 + gs
+                  if tn > bhi[k] - 1
+                    let tn = bhi[k] - 1
+                  end
+                end
+              end
+            end
+            let cd[k] = tn - 15
           end
         end
       end
@@ -442,10 +493,13 @@ while go = 1
         end
       end
       if fin = 1
+        if a0 = 3
+          let qf = q
+        end
         let fnd[k] = 1
-        let sres[k] = q
+        let sres[k] = qf
         let ast[k] = 5
-        let cd[k] = q
+        let cd[k] = qf
       end
       if fin = 2
         let fail[k] = 1
@@ -454,6 +508,7 @@ while go = 1
         let cd[k] = 0
       end
       let pd[k] = d
+      let pq[k] = q
       echo "trim search: sampler $&k at s = $&q decides $&d"
       if nta[k] > 80
         * a bound by count: no figure
@@ -469,6 +524,31 @@ while go = 1
     let nx = -1
     let tst = 0
     let tk[j] = 0
+    if smo[j] = 2
+      * the raw threshold's gallop (see the header): from the end found by a test outward, at twice its distance
+      * from vref (one bracket from 0), until a test falls on the other side; then the bisection between
+      if lt[j] + ht[j] > 1.5
+        let smo[j] = 0
+      else
+        if lt[j] = 1
+          let xg = 2 * lo[j]
+          if xg < wb / 2
+            let xg = wb
+          end
+        else
+          let xg = 2 * hi[j]
+          if xg > 0 - wb / 2
+            let xg = 0 - wb
+          end
+        end
+        if abs(xg) > win - wb / 2
+          let smo[j] = 0
+        else
+          let tm[j] = xg
+          let tst = 1
+        end
+      end
+    end
     if smo[j] = 0
       if hi[j] - lo[j] > 1.5 * wb
         let tm[j] = (lo[j] + hi[j]) / 2
@@ -594,6 +674,16 @@ while go = 1
           let cd[kk] = 0
           if trimon = 1
             let cd[kk] = -15
+          else
+            * the warm-up and the first decision at the start code from the raw offset (see above)
+            let pon = 1
+            let cd[kk] = floor(1 - raw[kk] / 1.7 + 0.5)
+            if cd[kk] > 15
+              let cd[kk] = 15
+            end
+            if cd[kk] < -15
+              let cd[kk] = -15
+            end
           end
           let kk = kk + 1
         end
@@ -671,19 +761,23 @@ while go = 1
           let lt[nk] = 0
           let ht[nk] = 0
           if prd = 1
+            * the residual: a ramp from the bracket that holds the mean of the thresholds found so far, or from
+            * 0 .. one bracket while none is found
+            let pc = 0
             if nf > 0.5
               let pc = wb * floor(sm / nf / wb)
-              let lo[nk] = pc
-              let hi[nk] = pc + wb
-              let smo[nk] = 1
-              let tm[nk] = hi[nk]
-              let tk[nk] = 1
             end
+            let lo[nk] = pc
+            let hi[nk] = pc + wb
+            let smo[nk] = 1
+            let tm[nk] = hi[nk]
+            let tk[nk] = 1
           end
           if smo[nk] = -1
+            * the raw phase: the gallop from 0 (its first level the bisection's over +-win)
             let lo[nk] = 0 - win
             let hi[nk] = win
-            let smo[nk] = 0
+            let smo[nk] = 2
             let tm[nk] = 0
             let tk[nk] = 0
           end
