@@ -37,9 +37,14 @@
 * is re-run from the operating point: the only first evaluation after it is each sampler's first interval, forced
 * in the raw phase and a warm-up in the trim search. Phases, in this order:
 * 1. Raw offsets (.param rawoff = 1, the default: the bench's definition asks for raw_mv beside the residual;
-*    `--at rawoff=0` leaves them out of a development run, about 55 CPU s a sample less at tt): cal low, every trim at s = 0 (code 16), the thresholds as in 3. with brackets of 5 mV over vref +- 40
-*    mV (a 4-step bisection, each raw offset within +-2.5 mV; reach 35 mV, as the deck before; no prediction).
-*    raw_mv: the largest magnitude of the four offsets.
+*    `--at rawoff=0` leaves them out of a development run): cal low, every trim at s = 0 (code 16), the thresholds
+*    as in 3. with brackets of 5 mV on the grid of a bisection over vref +- 40 mV (each raw offset within +-2.5
+*    mV; reach 35 mV, as the deck before). A sampler's threshold after a 1 by a gallop from 0: 0, then +-5, +-10,
+*    +-20 mV outward while the decisions stay on one side, then the bisection between the last two levels (a
+*    threshold within 5 mV of vref in 2 tests, within 10 mV in 3, against the 4-step bisection's 4 everywhere;
+*    beyond 10 mV 5 or 6); every level tested is one of the 4-step bisection's, so with the same decisions the
+*    bracket is the same. Its threshold after a 0 by a ramp from that bracket, as in 3. raw_mv: the largest
+*    magnitude of the four offsets.
 * 2. Trim search, as the offset calibration does it ("Interfaces between Igmara's blocks", section 3, and
 *    rtl/offset_cal.sv): cal high (each sampler's input on vref, its DFE off inside the sampler), all four
 *    samplers' s stepping together from -15 up; at each step, after `settle` clock cycles (16 at 125 MHz by
@@ -49,30 +54,39 @@
 *    sampler's offset there (cal high, input common mode vref), but the transistors add one thing: the decision
 *    also depends on the sampler's own previous one, its threshold after its own 1 being the higher (about 1 mV
 *    at tt; docs/notes/model.md, failure 16). With that memory the logic's majority at a code is 0 exactly when
-*    the sampler decides 0 after its own 0 (a 0 after its own 1 and a 1 after its own 0 alternate, 8 of 16, and
-*    the logic goes on; a 1 after its own 1 means a 1 after its own 0 too); so any 1 at a code, after either,
-*    means the logic passes it. This deck finds each sampler's code, all four at once, one evaluation a sampler
-*    every 2 ns:
-*    a. A warm-up evaluation at s = 0 (the first in the transient, whose decision only sets the sampler's state:
-*       a first evaluation differs, e.g. tt sample 9 sampler 1 decided 1 there and 0 at its next evaluation of
-*       the same code, whose 0 after its own 0 later ended its search at that code).
-*    b. A bisection on b, the number of codes from -15 at which the sampler decides 1 (b in 0..31): 5 decisions
-*       (codes 0, then +-8, ...), s* = b - 15. b = 31 (a 1 at +15) has failed. Otherwise its decisions include a 1
-*       at s* - 1 (so the logic passes s* - 1 and, the trim being monotonic, every code below) and a 0 at s*.
-*    c. The logic's own sequence from s*: at each code a 1 passes it (on to the next code; a 1 at +15 has failed),
-*       a 0 after its own 1 calls for one more decision at the same code, a 0 after its own 0 ends the search at
-*       that code (at -15: failed). The first decision at s* follows the bisection's last one.
+*    the sampler decides 0 after its own 0 at that code (a 0 after its own 1 and a 1 after its own 0 alternate, 8
+*    of 16, and the logic goes on; a 1 after its own 1 means a 1 after its own 0 too); so any 1 at a code, after
+*    either, means the logic passes it. So the logic's code is A - 15, where A (0..31) is the index s + 15 of the
+*    first code at which the sampler decides 0 after its own 0 at that code (A = 31: none by +15, failed; A = 0:
+*    a majority of 0 at -15, failed). This deck searches A directly, all four samplers at once, one evaluation a
+*    sampler every 2 ns, and a sampler's search stops as soon as A is known:
+*    a. A warm-up evaluation at the start code (the first in cal high, whose decision only sets the sampler's
+*       state: a first evaluation differs, e.g. tt sample 9 sampler 1 decided 1 there and 0 at its next
+*       evaluation of the same code, whose 0 after its own 0 later ended its search at that code). The start
+*       code: with the raw offsets (rawoff = 1) s = 1 - raw / 1.7 mV, rounded, within -15..+15 (the raw offsets
+*       against the trims of tt samples 1 and 2 of the deck before: about 1.7 mV a code); else s = 0.
+*    b. Bounds blo..bhi on A (0..31 at first). A decision at code c: a 1 gives A > c (blo = c + 16); a 0 after
+*       the sampler's own 0 at the same code gives A <= c (bhi = c + 15); a 0 after its own 1, or after its
+*       decision at another code, gives nothing on A, and the next decision is at the same code (then after its
+*       own 0 there). The next code after a decision that gave a bound: while only one bound is a decision's, a
+*       gallop from the start code away from that bound (1, 1, 2, 4, ... codes from it); once both are, the
+*       bisection of blo..bhi. The search stops when blo = bhi = A; a failed one is caught as A = 31 (a 1 at
+*       +15) or A = 0 (a 0 after its own 0 at -15).
 *    So the deck's code is the logic's under two assumptions, stated: the trim monotonic (a step up in s never
-*    turns a 0 into a 1; the deck before assumed it too, for its run from -15; the schematic's least step is
-*    +2.0 mV at tt, docs/notes/sampler.md failure 10; not checked on the extraction under mismatch, where tt
-*    sample 3's sampler 2 moved by less than a bracket from s = 7 to 8) and a memory of one own decision (the form
-*    that fitted 16 of 16 such cases at tt and 14 of 16 at ss in model.md; a longer one is not modelled).
-*    With .param trimfull = 1 (`--at trimfull=1`) there is no bisection: after its warm-up at -15 each sampler
-*    runs c. from -15, the logic's whole sequence. trimK_code = 16 x trim4 + |s| for sampler K (the logic's
-*    code); cal_failed counts the samplers that failed.
-*    The deck before took the first 0 after a 1 (M = 1: "repeated decisions at one code are the same"), and each
-*    of its runs of 8 steps started from the operating point, its first step a first evaluation; on the same draws
-*    its codes are often one step lower (a 0 after its own 1 followed by a 1 after its own 0 at that code).
+*    turns a 0 into a 1; the decks before assumed it too; the schematic's least step is +2.0 mV at tt,
+*    docs/notes/sampler.md failure 10; not checked on the extraction under mismatch) and a memory of one own
+*    decision at the same code (the form that fitted 16 of 16 such cases at tt and 14 of 16 at ss in model.md; a
+*    longer one is not modelled). The start code and the gallop change only the order of the decisions, not A,
+*    under those assumptions.
+*    With .param trimfull = 1 (`--at trimfull=1`) there is no search: after its warm-up at -15 each sampler runs
+*    the logic's whole sequence from -15 (at each code a 1 passes it, on to the next code, a 1 at +15 has failed;
+*    a 0 after its own 1 calls for one more decision at the same code; a 0 after its own 0 ends the search at
+*    that code, at -15: failed). trimK_code = 16 x trim4 + |s| for sampler K (the logic's code); cal_failed
+*    counts the samplers that failed.
+*    The deck before (1f5820c) bisected on the code of the first 1 (5 decisions) and then ran the logic's
+*    sequence from there; it took a 0 after its own 0 at another code (the bisection's last one) as the end, so
+*    where the sampler's memory reaches further back than its last decision its code could differ from this
+*    deck's (docs/notes/sampler.md, "sampler_offset: the trim search stopped once the rule decides").
 * 3. Residual offsets (the row offset_residual), cal low at the trims found; cal falls at a breakpoint after the
 *    search's last decision and every sampler first has one forced evaluation in cal low. Offset (input-referred,
 *    signed: positive means dq must exceed vref by that much for a 1) of each sampler: the mean of its threshold
@@ -81,13 +95,14 @@
 *    interval whose previous one is forced (at most every second interval; each forced level is chosen for the
 *    next sampler's pending threshold), so two samplers are tested a cycle, and each sampler's tests follow one
 *    another as its decisions come in. Each threshold to a 1.125 mV bracket on the grid of the deck before (the
-*    bisection over +-18 mV from vref): a sampler's threshold after a 1 by 3 bisection steps over +-4.5 mV, then,
-*    if its bracket stays at a window edge, a ramp outward one bracket at a time (the edge tested, then the next
-*    bracket's end, ...); its threshold after a 0 by a ramp from that bracket (its upper end, then its lower end,
-*    moving one bracket each time the threshold lies beyond). A sampler whose first test comes after some
-*    threshold of the pass is found starts its threshold after a 1 by the ramp too, from the bracket that holds
-*    the mean of the thresholds found so far (the four samplers' residuals share a part: in tt sample 9 all four
-*    lie near -3 mV). A ramp reaches 16.875 mV from vref (the deck before's reach, 16.9 mV); a
+*    bisection over +-18 mV from vref), each by a ramp, one bracket at a time: it tests the bracket's upper end,
+*    then its lower end, and moves one bracket each time the threshold lies beyond. A sampler's threshold after
+*    a 1 starts from the bracket that holds the mean of the thresholds found so far in the pass (the four
+*    samplers' residuals share a part: in tt sample 9 of 2026-12-20 all four lay near -3 mV), or from 0 .. 1.125
+*    mV while none is found (a threshold within -0..+2.25 mV in 2 tests, where the 3-step bisection over +-4.5
+*    mV of the deck before took 3); its threshold after a 0 from the bracket of its threshold after a 1. The
+*    thresholds of the trimmed samplers lie within a few mV of vref (0.5625..5.0625 mV in the 20 samples of the
+*    clean-clone CI at b02e846). A ramp reaches 16.875 mV from vref (the deck before's reach, 16.9 mV); a
 *    threshold beyond it cannot be measured, and the bench then prints no figure. The threshold is its final
 *    bracket's mid-point. residual_mv: the largest magnitude of the four offsets with the trims found.
 *    A threshold's bracket is the one the deck before would find with the same decisions; the decisions follow
@@ -97,8 +112,7 @@
 * Why not a slow ramp on dq: with cal high a sampler's two inputs are both on vref, so no dq ramp reaches the
 * trim search's decisions; and a threshold with a forced history is tested at most every second interval, so a
 * ramp over +-4.5 mV in 1.125 mV steps takes 8 tests a threshold against the bisection's 3. Ramps are used where
-* they are the shorter path: the trim codes next to the flip (the logic's own sequence) and thresholds next to a
-* known one.
+* they are the shorter path: thresholds next to a known one, or next to vref after the trim.
 * Bounds, all by count: at most 100 cycles of the four samplers in the transient (its end, 201.4 ns, is only that
 * bound: it stops at the residual's last decision), 80 trim decisions a sampler, 30 tests a threshold; any bound
 * met: no figure.
@@ -129,11 +143,14 @@
 .csparam vh = {vdd/2}
 .csparam vsv = {vdd}
 * rawoff = 1 (default): the raw offsets too (raw_mv); trimfull = 1: the trim
-* search as the logic's own sequence from -15, no bisection (see the header)
+* search as the logic's own sequence from -15, no bisection; trimfast = 1: the
+* trim search stopped once the logic's rule decides, not used by signoff (see the header)
 .param rawoff = 1
 .param trimfull = 0
+.param trimfast = 0
 .csparam rawon = {rawoff}
 .csparam trimon = {trimfull}
+.csparam fston = {trimfast}
 * run-time settings (see the header): looser absolute tolerances, as the lane's transients (no bypass)
 .options vntol=1e-5 abstol=1e-10
 vsup vdd 0 {vdd}
@@ -411,64 +428,85 @@ while go = 1
         end
       end
       if a0 = 2
-        * the logic's rule searched directly (see the header): bounds blo..bhi on A, the index (s + 15) of the
-        * first code whose decision after the sampler's own 0 at that code is 0 (A = 31: none by +15); a 1 at code
-        * c gives A > c, a 0 after its own 0 at c gives A <= c; a 0 after its own 1, or after a decision at another
-        * code, gives nothing on A and the next decision is at the same code; the search stops once blo = bhi
-        let ti = q + 15
-        let inf = 1
-        if d = 1
-          let blo[k] = ti + 1
-          let bl[k] = 1
-        else
-          if p < 0.5
-            if abs(pq[k] - q) < 0.5
-              let bhi[k] = ti
-              let bh[k] = 1
+        if fston = 1
+          * the logic's rule searched directly (see the header): bounds blo..bhi on A, the index (s + 15) of the
+          * first code whose decision after the sampler's own 0 at that code is 0 (A = 31: none by +15); a 1 at code
+          * c gives A > c, a 0 after its own 0 at c gives A <= c; a 0 after its own 1, or after a decision at another
+          * code, gives nothing on A and the next decision is at the same code; the search stops once blo = bhi
+          let ti = q + 15
+          let inf = 1
+          if d = 1
+            let blo[k] = ti + 1
+            let bl[k] = 1
+          else
+            if p < 0.5
+              if abs(pq[k] - q) < 0.5
+                let bhi[k] = ti
+                let bh[k] = 1
+              else
+                let inf = 0
+              end
             else
               let inf = 0
             end
+          end
+          if blo[k] > bhi[k] - 0.5
+            * A found: a 0 after its own 0 at A and a 1 at A - 1 among its decisions; A = 31 (a 1 at +15) or A = 0
+            * (a 0 after its own 0 at -15): failed
+            let qf = blo[k] - 15
+            let fin = 1
+            if blo[k] > 30.5
+              let fin = 2
+            end
+            if blo[k] < 0.5
+              let fin = 2
+            end
           else
-            let inf = 0
-          end
-        end
-        if blo[k] > bhi[k] - 0.5
-          * A found: a 0 after its own 0 at A and a 1 at A - 1 among its decisions; A = 31 (a 1 at +15) or A = 0
-          * (a 0 after its own 0 at -15): failed
-          let qf = blo[k] - 15
-          let fin = 1
-          if blo[k] > 30.5
-            let fin = 2
-          end
-          if blo[k] < 0.5
-            let fin = 2
-          end
-        else
-          if inf = 1
-            * the next code: a gallop from the predicted code while only one bound is a decision's (steps 1, 1,
-            * 2, 4, ... from that bound), else the bisection of blo..bhi
-            let tn = floor((blo[k] + bhi[k]) / 2)
-            if bl[k] + bh[k] = 1
-              if pon = 1
-                let gs = 1
-                if ng[k] > 1.5
-                  let gs = 2 ^ (ng[k] - 1)
-                end
-                let ng[k] = ng[k] + 1
-                if bh[k] = 1
-                  let tn = bhi[k] - gs
-                  if tn < blo[k]
-                    let tn = blo[k]
+            if inf = 1
+              * the next code: a gallop from the predicted code while only one bound is a decision's (steps 1, 1,
+              * 2, 4, ... from that bound), else the bisection of blo..bhi
+              let tn = floor((blo[k] + bhi[k]) / 2)
+              if bl[k] + bh[k] = 1
+                if pon = 1
+                  let gs = 1
+                  if ng[k] > 1.5
+                    let gs = 2 ^ (ng[k] - 1)
                   end
-                else
-                  let tn = blo[k] - 1 + gs
-                  if tn > bhi[k] - 1
-                    let tn = bhi[k] - 1
+                  let ng[k] = ng[k] + 1
+                  if bh[k] = 1
+                    let tn = bhi[k] - gs
+                    if tn < blo[k]
+                      let tn = blo[k]
+                    end
+                  else
+                    let tn = blo[k] - 1 + gs
+                    if tn > bhi[k] - 1
+                      let tn = bhi[k] - 1
+                    end
                   end
                 end
               end
+              let cd[k] = tn - 15
             end
-            let cd[k] = tn - 15
+          end
+        else
+          * the deck before's bisection on b, the number of codes from -15 at which the sampler decides 1 (see the
+          * header), then the logic's sequence from s* = b - 15
+          let ti = q + 15
+          if d = 1
+            let blo[k] = ti + 1
+          else
+            let bhi[k] = ti
+          end
+          if blo[k] < bhi[k]
+            let cd[k] = floor((blo[k] + bhi[k]) / 2) - 15
+          else
+            * b found: a 1 at s* - 1 (b - 16) and a 0 at s* (b - 15) among its decisions; b = 31, a 1 at +15: failed
+            let ast[k] = 3
+            let cd[k] = blo[k] - 15
+            if blo[k] > 30.5
+              let fin = 2
+            end
           end
         end
       end
@@ -674,7 +712,8 @@ while go = 1
           let cd[kk] = 0
           if trimon = 1
             let cd[kk] = -15
-          else
+          end
+          if fston - trimon = 1
             * the warm-up and the first decision at the start code from the raw offset (see above)
             let pon = 1
             let cd[kk] = floor(1 - raw[kk] / 1.7 + 0.5)
@@ -761,23 +800,23 @@ while go = 1
           let lt[nk] = 0
           let ht[nk] = 0
           if prd = 1
-            * the residual: a ramp from the bracket that holds the mean of the thresholds found so far, or from
-            * 0 .. one bracket while none is found
-            let pc = 0
             if nf > 0.5
               let pc = wb * floor(sm / nf / wb)
+              let lo[nk] = pc
+              let hi[nk] = pc + wb
+              let smo[nk] = 1
+              let tm[nk] = hi[nk]
+              let tk[nk] = 1
             end
-            let lo[nk] = pc
-            let hi[nk] = pc + wb
-            let smo[nk] = 1
-            let tm[nk] = hi[nk]
-            let tk[nk] = 1
           end
           if smo[nk] = -1
-            * the raw phase: the gallop from 0 (its first level the bisection's over +-win)
+            * the bisection over +-win in the residual, the gallop from 0 in the raw phase (the same first level)
             let lo[nk] = 0 - win
             let hi[nk] = win
-            let smo[nk] = 2
+            let smo[nk] = 0
+            if prd = 0
+              let smo[nk] = 2
+            end
             let tm[nk] = 0
             let tk[nk] = 0
           end

@@ -77,7 +77,7 @@ def expected(case):
             "cal_failed": sum(1 for s in s_found if s is None)}
 
 
-def _deck(case, rawoff=1, deck_path=DECK):
+def _deck(case, rawoff=1, deck_path=DECK, trimfast=0):
     text = open(deck_path).read()
     n = 0
 
@@ -94,17 +94,21 @@ def _deck(case, rawoff=1, deck_path=DECK):
         text, k = re.subn(r"^\.param rawoff = 1$", f".param rawoff = {rawoff}", text, flags=re.M)
         if k != 1:
             raise AssertionError("no '.param rawoff = 1' line in the deck")
+    if trimfast != 0:
+        text, k = re.subn(r"^\.param trimfast = 0$", f".param trimfast = {trimfast}", text, flags=re.M)
+        if k != 1:
+            raise AssertionError("no '.param trimfast = 0' line in the deck")
     head = f"* stand-in run of benches/sampler_offset.sp\n.param vdd=1.8\n.param vddq=0.6\n.temp 25\n.include {STANDIN}\n"
     return head + text
 
 
-def run(tmp_path, case, rawoff=1, deck_path=DECK):
+def run(tmp_path, case, rawoff=1, deck_path=DECK, trimfast=0):
     """ngspice on the stand-in deck; returns its log (stdout and stderr)."""
     if shutil.which("ngspice") is None:
         raise RuntimeError("ngspice not found on PATH")
-    d = tmp_path / f"{case}_{rawoff}"
+    d = tmp_path / f"{case}_{rawoff}_{trimfast}"
     d.mkdir()
-    (d / "run.sp").write_text(_deck(case, rawoff, deck_path))
+    (d / "run.sp").write_text(_deck(case, rawoff, deck_path, trimfast))
     # the settings that signoff's runs have (one thread, its compatibility mode and printing)
     (d / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
                                   "set ngbehavior=hsa\n")
@@ -136,12 +140,15 @@ def logs(tmp_path_factory):
     base = tmp_path_factory.mktemp("sampler_offset")
     out = {c: run(base, c) for c in ("a", "b", "c", "d", "e")}
     out["a_rawoff0"] = run(base, "a", rawoff=0)
+    for c in ("a", "b", "c"):
+        out[c + "_fast"] = run(base, c, trimfast=1)
     return out
 
 
-@pytest.mark.parametrize("case", ["a", "b", "c"])
+@pytest.mark.parametrize("case", ["a", "b", "c", "a_fast", "b_fast", "c_fast"])
 def test_known_answers(logs, case):
-    exp = expected(case)
+    # the default trim search and the one stopped once the rule decides (trimfast = 1): the same answers
+    exp = expected(case.split("_")[0])
     figs, per, th = figures(logs[case])
     assert sorted(per) == [0, 1, 2, 3]
     for k in range(4):
