@@ -39,7 +39,7 @@
 * 1. Raw offsets (.param rawoff = 1, the default: the bench's definition asks for raw_mv beside the residual;
 *    `--at rawoff=0` leaves them out of a development run): cal low, every trim at s = 0 (code 16), the thresholds
 *    as in 3. with brackets of 5 mV on the grid of a bisection over vref +- 40 mV (each raw offset within +-2.5
-*    mV; reach 35 mV, as the deck before). A sampler's threshold after a 1 by a gallop from 0: 0, then +-5, +-10,
+*    mV; reach 35 mV, as 1f5820c's). A sampler's threshold after a 1 by a gallop from 0: 0, then +-5, +-10,
 *    +-20 mV outward while the decisions stay on one side, then the bisection between the last two levels (a
 *    threshold within 5 mV of vref in 2 tests, within 10 mV in 3, against the 4-step bisection's 4 everywhere;
 *    beyond 10 mV 5 or 6); every level tested is one of the 4-step bisection's, so with the same decisions the
@@ -54,39 +54,47 @@
 *    sampler's offset there (cal high, input common mode vref), but the transistors add one thing: the decision
 *    also depends on the sampler's own previous one, its threshold after its own 1 being the higher (about 1 mV
 *    at tt; docs/notes/model.md, failure 16). With that memory the logic's majority at a code is 0 exactly when
-*    the sampler decides 0 after its own 0 at that code (a 0 after its own 1 and a 1 after its own 0 alternate, 8
-*    of 16, and the logic goes on; a 1 after its own 1 means a 1 after its own 0 too); so any 1 at a code, after
-*    either, means the logic passes it. So the logic's code is A - 15, where A (0..31) is the index s + 15 of the
-*    first code at which the sampler decides 0 after its own 0 at that code (A = 31: none by +15, failed; A = 0:
-*    a majority of 0 at -15, failed). This deck searches A directly, all four samplers at once, one evaluation a
-*    sampler every 2 ns, and a sampler's search stops as soon as A is known:
-*    a. A warm-up evaluation at the start code (the first in cal high, whose decision only sets the sampler's
-*       state: a first evaluation differs, e.g. tt sample 9 sampler 1 decided 1 there and 0 at its next
-*       evaluation of the same code, whose 0 after its own 0 later ended its search at that code). The start
-*       code: with the raw offsets (rawoff = 1) s = 1 - raw / 1.7 mV, rounded, within -15..+15 (the raw offsets
-*       against the trims of tt samples 1 and 2 of the deck before: about 1.7 mV a code); else s = 0.
-*    b. Bounds blo..bhi on A (0..31 at first). A decision at code c: a 1 gives A > c (blo = c + 16); a 0 after
-*       the sampler's own 0 at the same code gives A <= c (bhi = c + 15); a 0 after its own 1, or after its
-*       decision at another code, gives nothing on A, and the next decision is at the same code (then after its
-*       own 0 there). The next code after a decision that gave a bound: while only one bound is a decision's, a
-*       gallop from the start code away from that bound (1, 1, 2, 4, ... codes from it); once both are, the
-*       bisection of blo..bhi. The search stops when blo = bhi = A; a failed one is caught as A = 31 (a 1 at
-*       +15) or A = 0 (a 0 after its own 0 at -15).
+*    the sampler decides 0 after its own 0 (a 0 after its own 1 and a 1 after its own 0 alternate, 8 of 16, and
+*    the logic goes on; a 1 after its own 1 means a 1 after its own 0 too); so any 1 at a code, after either,
+*    means the logic passes it. This deck finds each sampler's code, all four at once, one evaluation a sampler
+*    every 2 ns:
+*    a. A warm-up evaluation at s = 0 (the first in the transient, whose decision only sets the sampler's state:
+*       a first evaluation differs, e.g. tt sample 9 sampler 1 decided 1 there and 0 at its next evaluation of
+*       the same code, whose 0 after its own 0 later ended its search at that code).
+*    b. A bisection on b, the number of codes from -15 at which the sampler decides 1 (b in 0..31): 5 decisions
+*       (codes 0, then +-8, ...), s* = b - 15. b = 31 (a 1 at +15) has failed. Otherwise its decisions include a 1
+*       at s* - 1 (so the logic passes s* - 1 and, the trim being monotonic, every code below) and a 0 at s*.
+*    c. The logic's own sequence from s*: at each code a 1 passes it (on to the next code; a 1 at +15 has failed),
+*       a 0 after its own 1 calls for one more decision at the same code, a 0 after its own 0 ends the search at
+*       that code (at -15: failed). The first decision at s* follows the bisection's last one.
 *    So the deck's code is the logic's under two assumptions, stated: the trim monotonic (a step up in s never
-*    turns a 0 into a 1; the decks before assumed it too; the schematic's least step is +2.0 mV at tt,
-*    docs/notes/sampler.md failure 10; not checked on the extraction under mismatch) and a memory of one own
-*    decision at the same code (the form that fitted 16 of 16 such cases at tt and 14 of 16 at ss in model.md; a
-*    longer one is not modelled). The start code and the gallop change only the order of the decisions, not A,
-*    under those assumptions.
-*    With .param trimfull = 1 (`--at trimfull=1`) there is no search: after its warm-up at -15 each sampler runs
-*    the logic's whole sequence from -15 (at each code a 1 passes it, on to the next code, a 1 at +15 has failed;
-*    a 0 after its own 1 calls for one more decision at the same code; a 0 after its own 0 ends the search at
-*    that code, at -15: failed). trimK_code = 16 x trim4 + |s| for sampler K (the logic's code); cal_failed
-*    counts the samplers that failed.
-*    The deck before (1f5820c) bisected on the code of the first 1 (5 decisions) and then ran the logic's
-*    sequence from there; it took a 0 after its own 0 at another code (the bisection's last one) as the end, so
-*    where the sampler's memory reaches further back than its last decision its code could differ from this
-*    deck's (docs/notes/sampler.md, "sampler_offset: the trim search stopped once the rule decides").
+*    turns a 0 into a 1; the deck of cc64212 assumed it too, for its run from -15; the schematic's least step is
+*    +2.0 mV at tt, docs/notes/sampler.md failure 10; not checked on the extraction under mismatch, where tt
+*    sample 3's sampler 2 moved by less than a bracket from s = 7 to 8) and a memory of one own decision (the form
+*    that fitted 16 of 16 such cases at tt and 14 of 16 at ss in model.md; a longer one is not modelled).
+*    With .param trimfull = 1 (`--at trimfull=1`) there is no bisection: after its warm-up at -15 each sampler
+*    runs c. from -15, the logic's whole sequence. trimK_code = 16 x trim4 + |s| for sampler K (the logic's
+*    code); cal_failed counts the samplers that failed.
+*    With .param trimfast = 1 (`--at trimfast=1`; not used by signoff) the search stops as soon as the logic's
+*    rule decides: bounds blo..bhi on A, the index s + 15 of the first code at which the sampler decides 0 after
+*    its own 0 at that code (0..31 at first; A = 31: none by +15, failed; A = 0: a majority of 0 at -15,
+*    failed). A 1 at code c gives A > c; a 0 after its own 0 at the same code gives A <= c; a 0 after its own 1,
+*    or after its decision at another code, gives nothing and the next decision is at the same code. The warm-up
+*    and the first decision at a start code from the raw offset r (rawoff = 1: s = 1 - r / 1.7 mV, rounded,
+*    within -15..+15; about 1.7 mV a code in tt samples 1 and 2 at 1f5820c; else s = 0), then a gallop
+*    away from the one bound found (1, 1, 2, 4, ... codes) until both are, then the bisection; the search ends at
+*    blo = bhi. Under the two assumptions above its code is the logic's too. Measured at b29306d (this search
+*    with the residual's first thresholds by ramps from 0 .. 1.125 mV, against 1f5820c; docs/notes/
+*    sampler.md, "sampler_offset: the trim search stopped once the rule decides"): the trim phase 21 to 39
+*    events against 39 to 42 and 115 CPU s against 152 for tt sample 1, the same trims in 2 of tt samples 1..4
+*    and one step apart in 3 samplers, but the residuals moved, by -0.56 to +2.25 mV where the trim was the same
+*    (residual_mv +2.25, +1.69, -1.13, -0.56 mV): vref, referred to its operating point, sat at -0.6 to -1.7 mV
+*    in 1f5820c's residual phase (tt sample 1) and at +0.3 to +1.5 mV after the shorter search (the
+*    ladder's output settles in tens of ns, and its level in cal high followed the search's path: -0.6 to -0.9
+*    mV at 1f5820c, +1.7 to +2.3 mV in this one). So the default stays the bisection above, 1f5820c's search.
+*    The deck of cc64212 took the first 0 after a 1 (M = 1: "repeated decisions at one code are the same"), and each
+*    of its runs of 8 steps started from the operating point, its first step a first evaluation; on the same draws
+*    its codes are often one step lower (a 0 after its own 1 followed by a 1 after its own 0 at that code).
 * 3. Residual offsets (the row offset_residual), cal low at the trims found; cal falls at a breakpoint after the
 *    search's last decision and every sampler first has one forced evaluation in cal low. Offset (input-referred,
 *    signed: positive means dq must exceed vref by that much for a 1) of each sampler: the mean of its threshold
@@ -94,25 +102,25 @@
 *    or below vref in its interval, vref being v(vref) at the operating point. A threshold is tested only in an
 *    interval whose previous one is forced (at most every second interval; each forced level is chosen for the
 *    next sampler's pending threshold), so two samplers are tested a cycle, and each sampler's tests follow one
-*    another as its decisions come in. Each threshold to a 1.125 mV bracket on the grid of the deck before (the
-*    bisection over +-18 mV from vref), each by a ramp, one bracket at a time: it tests the bracket's upper end,
-*    then its lower end, and moves one bracket each time the threshold lies beyond. A sampler's threshold after
-*    a 1 starts from the bracket that holds the mean of the thresholds found so far in the pass (the four
-*    samplers' residuals share a part: in tt sample 9 of 2026-12-20 all four lay near -3 mV), or from 0 .. 1.125
-*    mV while none is found (a threshold within -0..+2.25 mV in 2 tests, where the 3-step bisection over +-4.5
-*    mV of the deck before took 3); its threshold after a 0 from the bracket of its threshold after a 1. The
-*    thresholds of the trimmed samplers lie within a few mV of vref (0.5625..5.0625 mV in the 20 samples of the
-*    clean-clone CI at b02e846). A ramp reaches 16.875 mV from vref (the deck before's reach, 16.9 mV); a
+*    another as its decisions come in. Each threshold to a 1.125 mV bracket on the grid of the deck of cc64212 (the
+*    bisection over +-18 mV from vref): a sampler's threshold after a 1 by 3 bisection steps over +-4.5 mV, then,
+*    if its bracket stays at a window edge, a ramp outward one bracket at a time (the edge tested, then the next
+*    bracket's end, ...); its threshold after a 0 by a ramp from that bracket (its upper end, then its lower end,
+*    moving one bracket each time the threshold lies beyond). A sampler whose first test comes after some
+*    threshold of the pass is found starts its threshold after a 1 by the ramp too, from the bracket that holds
+*    the mean of the thresholds found so far (the four samplers' residuals share a part: in tt sample 9 all four
+*    lie near -3 mV). A ramp reaches 16.875 mV from vref (cc64212's reach, 16.9 mV); a
 *    threshold beyond it cannot be measured, and the bench then prints no figure. The threshold is its final
 *    bracket's mid-point. residual_mv: the largest magnitude of the four offsets with the trims found.
-*    A threshold's bracket is the one the deck before would find with the same decisions; the decisions follow
-*    another path (each test after the sampler's own previous test, not after the deck before's frames), so a
+*    A threshold's bracket is the one cc64212's deck would find with the same decisions; the decisions follow
+*    another path (each test after the sampler's own previous test, not after cc64212's frames), so a
 *    threshold within one bracket of the sampler's memory of its own decision (about 1 mV at tt) may move by a
 *    bracket.
 * Why not a slow ramp on dq: with cal high a sampler's two inputs are both on vref, so no dq ramp reaches the
 * trim search's decisions; and a threshold with a forced history is tested at most every second interval, so a
 * ramp over +-4.5 mV in 1.125 mV steps takes 8 tests a threshold against the bisection's 3. Ramps are used where
-* they are the shorter path: thresholds next to a known one, or next to vref after the trim.
+* they are the shorter path: the trim codes next to the flip (the logic's own sequence) and thresholds next to a
+* known one.
 * Bounds, all by count: at most 100 cycles of the four samplers in the transient (its end, 201.4 ns, is only that
 * bound: it stops at the residual's last decision), 80 trim decisions a sampler, 30 tests a threshold; any bound
 * met: no figure.
@@ -121,7 +129,7 @@
 * mV), no bypass (it moved thresholds); only the vectors read saved. A pwl vector altered while the transient runs
 * registers no breakpoint of its own (ngspice takes a pwl's next corner as a breakpoint only on reaching a corner),
 * so every change sits on a time the stops or the clocks make a breakpoint anyway. In samples whose initial
-* operating point needs gmin stepping (tt 2, 3 and 9; the deck before's too) ngspice prints "Too many iterations
+* operating point needs gmin stepping (tt 2, 3 and 9; cc64212's deck too) ngspice prints "Too many iterations
 * without convergence" at the first stop: the operating point's first try, not the transient.
 * Figures and cost (2026-12-20, extracted sampler, tt, mismatch samples 1..9; `signoff sim signoff/igmara.toml
 * sampler_offset --corner tt --samples 9 -j 2`, the whole job under /usr/bin/time, two runs at once on the 8
@@ -381,7 +389,7 @@ while go = 1
       let m = tm[j]
       let kd = tk[j]
       if smo[j] <> 1
-        * bisection (the deck before's rule within +-win) or the raw threshold's gallop: a 1 sets the upper end
+        * bisection (the decks before's rule within +-win) or the raw threshold's gallop: a 1 sets the upper end
         if d = 1
           let hi[j] = m
           let ht[j] = 1
@@ -490,7 +498,7 @@ while go = 1
             end
           end
         else
-          * the deck before's bisection on b, the number of codes from -15 at which the sampler decides 1 (see the
+          * the bisection on b (as at 1f5820c), the number of codes from -15 at which the sampler decides 1 (see the
           * header), then the logic's sequence from s* = b - 15
           let ti = q + 15
           if d = 1
