@@ -151,13 +151,16 @@
 .csparam vh = {vdd/2}
 .csparam vsv = {vdd}
 * rawoff = 1 (default): the raw offsets too (raw_mv); trimfull = 1: the trim
-* search as the logic's own sequence from -15, no bisection; trimfast = 1: the
-* trim search stopped once the logic's rule decides, not used by signoff (see the header)
+* search as the logic's own sequence from -15, no bisection; rawfast = 1: the raw
+* thresholds by a gallop from 0; trimfast = 1: the trim search stopped once the
+* logic's rule decides; the last two not used by signoff (see the header)
 .param rawoff = 1
 .param trimfull = 0
+.param rawfast = 0
 .param trimfast = 0
 .csparam rawon = {rawoff}
 .csparam trimon = {trimfull}
+.csparam rawfst = {rawfast}
 .csparam fston = {trimfast}
 * run-time settings (see the header): looser absolute tolerances, as the lane's transients (no bypass)
 .options vntol=1e-5 abstol=1e-10
@@ -818,12 +821,14 @@ while go = 1
             end
           end
           if smo[nk] = -1
-            * the bisection over +-win in the residual, the gallop from 0 in the raw phase (the same first level)
+            * the bisection over +-win; with rawfast = 1 the gallop from 0 in the raw phase (the same first level)
             let lo[nk] = 0 - win
             let hi[nk] = win
             let smo[nk] = 0
             if prd = 0
-              let smo[nk] = 2
+              if rawfst = 1
+                let smo[nk] = 2
+              end
             end
             let tm[nk] = 0
             let tk[nk] = 0

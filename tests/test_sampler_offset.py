@@ -3,8 +3,8 @@ ngspice on the deck itself, with its cells replaced by the ideal stand-ins of te
 samplers whose thresholds, trim gain, history term (after the previous sampler's 1 or 0) and memory of their own
 last decision are set per instance, so that every code and offset that the deck prints has an answer worked out here.
 
-The deck is taken as it is; only its four sampler instance lines get the stand-in's parameters (and, for the
-rawoff = 0 case, its .param rawoff line is set to 0)."""
+The deck is taken as it is; only its four sampler instance lines get the stand-in's parameters (and, for some
+cases, its .param rawoff, rawfast or trimfast line is set)."""
 import math
 import os
 import re
@@ -77,7 +77,9 @@ def expected(case):
             "cal_failed": sum(1 for s in s_found if s is None)}
 
 
-def _deck(case, rawoff=1, deck_path=DECK, trimfast=0):
+def _deck(case, params=None, deck_path=DECK):
+    """The deck with the stand-ins' parameters on its sampler instances and its .param switches (rawoff, rawfast,
+    trimfast, trimfull; 0 or 1) set as given."""
     text = open(deck_path).read()
     n = 0
 
@@ -90,25 +92,21 @@ def _deck(case, rawoff=1, deck_path=DECK, trimfast=0):
     text = re.sub(r"^xs([0-3]) .* sampler$", sub, text, flags=re.M)
     if n != 4:
         raise AssertionError(f"the deck's sampler instances: {n} found, 4 expected")
-    if rawoff != 1:
-        text, k = re.subn(r"^\.param rawoff = 1$", f".param rawoff = {rawoff}", text, flags=re.M)
+    for name, value in (params or {}).items():
+        text, k = re.subn(r"^\.param " + name + r" = [01]$", f".param {name} = {value}", text, flags=re.M)
         if k != 1:
-            raise AssertionError("no '.param rawoff = 1' line in the deck")
-    if trimfast != 0:
-        text, k = re.subn(r"^\.param trimfast = 0$", f".param trimfast = {trimfast}", text, flags=re.M)
-        if k != 1:
-            raise AssertionError("no '.param trimfast = 0' line in the deck")
+            raise AssertionError(f"no '.param {name} = 0/1' line in the deck")
     head = f"* stand-in run of benches/sampler_offset.sp\n.param vdd=1.8\n.param vddq=0.6\n.temp 25\n.include {STANDIN}\n"
     return head + text
 
 
-def run(tmp_path, case, rawoff=1, deck_path=DECK, trimfast=0):
+def run(tmp_path, case, params=None, deck_path=DECK):
     """ngspice on the stand-in deck; returns its log (stdout and stderr)."""
     if shutil.which("ngspice") is None:
         raise RuntimeError("ngspice not found on PATH")
-    d = tmp_path / f"{case}_{rawoff}_{trimfast}"
+    d = tmp_path / (case + "".join(f"_{k}{v}" for k, v in sorted((params or {}).items())))
     d.mkdir()
-    (d / "run.sp").write_text(_deck(case, rawoff, deck_path, trimfast))
+    (d / "run.sp").write_text(_deck(case, params, deck_path))
     # the settings that signoff's runs have (one thread, its compatibility mode and printing)
     (d / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
                                   "set ngbehavior=hsa\n")
@@ -139,15 +137,16 @@ def figures(log):
 def logs(tmp_path_factory):
     base = tmp_path_factory.mktemp("sampler_offset")
     out = {c: run(base, c) for c in ("a", "b", "c", "d", "e")}
-    out["a_rawoff0"] = run(base, "a", rawoff=0)
+    out["a_rawoff0"] = run(base, "a", {"rawoff": 0})
     for c in ("a", "b", "c"):
-        out[c + "_fast"] = run(base, c, trimfast=1)
+        out[c + "_fast"] = run(base, c, {"rawfast": 1, "trimfast": 1})
     return out
 
 
 @pytest.mark.parametrize("case", ["a", "b", "c", "a_fast", "b_fast", "c_fast"])
 def test_known_answers(logs, case):
-    # the default trim search and the one stopped once the rule decides (trimfast = 1): the same answers
+    # the default searches, and the raw gallop with the trim search stopped once the rule decides (rawfast = 1,
+    # trimfast = 1, not used by signoff): the same answers
     exp = expected(case.split("_")[0])
     figs, per, th = figures(logs[case])
     assert sorted(per) == [0, 1, 2, 3]
