@@ -2,8 +2,9 @@
 # make offset-corners: the row offset_residual's 20 fixed-seed mismatch samples at ss and at ff (signoff runs a row's
 # samples at the typical corner only): `signoff sim signoff/igmara.toml sampler_offset --corner C --samples 20 -j
 # JOBS` for C = ss, ff, each into its own folder under build/. signoff's summary of each, with the command, the
-# commit and the start and end times, goes to docs/sweeps/offset_ss_ff.txt (committed, whatever the result); the
-# status is 1 if either run's status is not 0.
+# commit and the start and end times, and each sample's own lines from its ngspice log (its trims, raw and residual
+# offsets, the transient's length, time points and phases; "no figure" or a missing log is written as such), go to
+# docs/sweeps/offset_ss_ff.txt (committed, whatever the result); the status is 1 if either run's status is not 0.
 set -uo pipefail
 jobs=${1:-4}
 out=docs/sweeps/offset_ss_ff.txt
@@ -20,6 +21,16 @@ for c in ss ff; do
   rc=$?
   echo "# ended $(date -u '+%Y-%m-%d %H:%M:%S UTC'), status $rc" >> "$out"
   [ "$rc" = 0 ] || status=1
+  # each sample's record, from the deck's own printing (seed N is sample N)
+  for n in $(seq 1 20); do
+    log="build/offset_$c/spec/sampler_offset/${c}_sample_$n/run.log"
+    if [ ! -f "$log" ]; then
+      echo "# $c sample $n: no log ($log)" >> "$out"
+      continue
+    fi
+    line=$(grep -E '^(sampler [0-3]: s = |trim[0-3]_code = |cal_failed = |raw_mv = |residual_mv = |one transient to |Transient timepoints = |sampler_offset: .*no figure)' "$log" | tr '\n' ';')
+    echo "# $c sample $n: ${line:-no figure lines in $log}" >> "$out"
+  done
 done
 cat "$out"
 exit "$status"
