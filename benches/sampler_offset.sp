@@ -37,14 +37,16 @@
 * is re-run from the operating point: the only first evaluation after it is each sampler's first interval, forced
 * in the raw phase and a warm-up in the trim search. Phases, in this order:
 * 1. Raw offsets (.param rawoff = 1, the default: the bench's definition asks for raw_mv beside the residual;
-*    `--at rawoff=0` leaves them out of a development run): cal low, every trim at s = 0 (code 16), the thresholds
-*    as in 3. with brackets of 5 mV on the grid of a bisection over vref +- 40 mV (each raw offset within +-2.5
-*    mV; reach 35 mV, as 1f5820c's). A sampler's threshold after a 1 by a gallop from 0: 0, then +-5, +-10,
-*    +-20 mV outward while the decisions stay on one side, then the bisection between the last two levels (a
-*    threshold within 5 mV of vref in 2 tests, within 10 mV in 3, against the 4-step bisection's 4 everywhere;
-*    beyond 10 mV 5 or 6); every level tested is one of the 4-step bisection's, so with the same decisions the
-*    bracket is the same. Its threshold after a 0 by a ramp from that bracket, as in 3. raw_mv: the largest
-*    magnitude of the four offsets.
+*    `--at rawoff=0` leaves them out of a development run, about 55 CPU s a sample less at tt): cal low, every trim at s = 0 (code 16), the thresholds as in 3. with brackets of 5 mV over vref +- 40
+*    mV (a 4-step bisection, each raw offset within +-2.5 mV; reach 35 mV, as the deck before; no prediction).
+*    raw_mv: the largest magnitude of the four offsets.
+*    With .param rawfast = 1 (`--at rawfast=1`; not used by signoff) a sampler's threshold after a 1 is found by
+*    a gallop from 0 on the same grid: 0, then +-5, +-10, +-20 mV outward while the decisions stay on one side,
+*    then the bisection between the last two levels (a threshold within 5 mV of vref in 2 tests, within 10 mV in
+*    3, beyond 5 or 6, against the bisection's 4); every level it tests is one of the bisection's, so with the
+*    same decisions the bracket is the same. Measured at c711925 (docs/notes/sampler.md, "sampler_offset: the
+*    trim search stopped once the rule decides"): tt sample 1's raw phase 38 events against 51, its raw offsets
+*    and trims the same, but every residual 1.125 mV higher (vref's state after the shorter phase).
 * 2. Trim search, as the offset calibration does it ("Interfaces between Igmara's blocks", section 3, and
 *    rtl/offset_cal.sv): cal high (each sampler's input on vref, its DFE off inside the sampler), all four
 *    samplers' s stepping together from -15 up; at each step, after `settle` clock cycles (16 at 125 MHz by
@@ -84,8 +86,9 @@
 *    within -15..+15; about 1.7 mV a code in tt samples 1 and 2 at 1f5820c; else s = 0), then a gallop
 *    away from the one bound found (1, 1, 2, 4, ... codes) until both are, then the bisection; the search ends at
 *    blo = bhi. Under the two assumptions above its code is the logic's too. Measured at b29306d (this search
-*    with the residual's first thresholds by ramps from 0 .. 1.125 mV, against 1f5820c; docs/notes/
-*    sampler.md, "sampler_offset: the trim search stopped once the rule decides"): the trim phase 21 to 39
+*    with the raw gallop of rawfast = 1 and the residual's first thresholds by ramps from 0 .. 1.125 mV, against
+*    1f5820c; docs/notes/sampler.md, "sampler_offset: the trim search stopped once the rule decides"): the trim
+*    phase 21 to 39
 *    events against 39 to 42 and 115 CPU s against 152 for tt sample 1, the same trims in 2 of tt samples 1..4
 *    and one step apart in 3 samplers, but the residuals moved, by -0.56 to +2.25 mV where the trim was the same
 *    (residual_mv +2.25, +1.69, -1.13, -0.56 mV): vref, referred to its operating point, sat at -0.6 to -1.7 mV
@@ -131,20 +134,17 @@
 * so every change sits on a time the stops or the clocks make a breakpoint anyway. In samples whose initial
 * operating point needs gmin stepping (tt 2, 3 and 9; cc64212's deck too) ngspice prints "Too many iterations
 * without convergence" at the first stop: the operating point's first try, not the transient.
-* Figures and cost (2026-12-20, extracted sampler, tt, mismatch samples 1..9; `signoff sim signoff/igmara.toml
-* sampler_offset --corner tt --samples 9 -j 2`, the whole job under /usr/bin/time, two runs at once on the 8
-* shared cores; docs/notes/sampler.md has every code and offset): the deck before (cc64212) 2215 CPU s, 246 s a
-* sample (152..371 s of analysis, 4184..8165 time points), residual_mv 2.25, 2.25, 4.5, 1.125, 1.125, 3.9375,
-* 2.25, 2.25, 5.625 (its worst sample 9); this deck 91 and 96 s a sample in two rounds (819 and 861 s; 80..96 s of
-* analysis, the same 2727..3092 time points in both, 38..45 ns of transient), residual_mv 1.6875, 1.6875, 4.5, 1.6875, 1.6875, 3.375, 2.25, 3.9375, 3.9375 (worst
-* sample 3; sample 9 3.9375): each within 1.6875 mV of the deck before's, less than one trim step. Its signed
-* trims are the deck before's or one step higher in most samplers (the deck before's first 0 after a 1 against
-* the logic's majority; two higher by 2, one lower by 1); with --at trimfull=1 (the logic's whole sequence, 164 s a
-* sample) 32 of the 36 codes are this deck's and 4 one step apart (two each way), residual_mv 1.6875..3.9375 (its
-* worst sample 9, 3.9375; sample 3 2.25). --at rawoff=1, samples 1 and 2: raw_mv
-* 7.5 and 12.5 (the deck before's 7.5 and 10 in docs/notes/sampler.md), 146 s a sample. --corner ss,ff --samples 2:
-* residual_mv 1.6875 in all four, 88 s a sample (the deck before about 240 s). Not run: samples 10..20, ss and ff
-* beyond samples 1 and 2, sf/fs.
+* Figures and cost (2026-12-21, extracted sampler, schematic ladder, clock buffers and latches, tt, mismatch
+* samples 1..20; `signoff sim signoff/igmara.toml sampler_offset --corner tt --samples 20`, pinned to one core of
+* this 8-core machine shared with other jobs, the deck of 1f5820c, whose simulation this deck's default repeats:
+* its samples 1 and 2 at 89a66b3 gave the same decisions, figures and time points; docs/notes/sampler.md,
+* "sampler_offset: the trim search stopped once the rule decides", has every code and offset): residual_mv
+* 0.5625..5.0625 mV (worst sample 9), raw_mv 2.5..17.5 mV, cal_failed 0, 65.85..74.35 ns of transient and
+* 4529..5288 time points a sample; the whole job 3,290 CPU s (165 a sample), 21:10 to 23:15 UTC, load average 5
+* at its start, 7 to 16 while it ran, 4 at its end, its core shared with one to three other runs of this work; the clean-clone CI at b02e846 took 2,583 CPU s for its
+* 20 samples. --corner ss,ff --samples 3 at 89a66b3: ss residual_mv 1.6875, 1.6875, 3.9375, ff 1.6875 in all
+* three, no failure; 939 CPU s for the six (156 a sample), the core shared with one other run of this work.
+* The earlier figures of this form: docs/notes/sampler.md, "sampler_offset: one transient a sample".
 .param vcode = 28
 .param dfecode = 0
 .param vrv = 0.175

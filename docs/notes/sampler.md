@@ -687,6 +687,141 @@ four, against the deck before's 2.25, 2.25, 3.375, 3.375 in the table above; 88 
 10..20, ss and ff beyond samples 1 and 2, sf/fs; the ramp's two assumptions (a monotonic trim, a memory of one own
 decision) were not checked apart from the trimfull comparison.
 
+### sampler_offset: the trim search stopped once the rule decides (measured, not kept) and the figures of the current cells
+
+The row offset_residual runs 20 mismatch samples of benches/sampler_offset.sp at tt in every CI run: 2,583 CPU s in
+the clean-clone CI at b02e846, about 130 s a sample. Two levers were built and measured against the deck of
+1f5820c on the same draws, and a third with them: (1) the raw thresholds after a 1 by a gallop from 0 on the raw
+grid (0, +-5, +-10, +-20 mV, then the bisection between the last two levels; `--at rawfast=1`); (2) the trim search
+stopped as soon as the logic's rule decides (bounds on the first code whose decision after the sampler's own 0 at
+that code is 0, a start code from the raw offset, a gallop, then a bisection; `--at trimfast=1`); (3) the residual's
+first thresholds by ramps from 0 .. 1.125 mV in place of the 3-step bisection over +-4.5 mV (tried with (1) and (2)
+at b29306d only, then removed). The deck's header has the methods. Each shortened the transient, and each moved the
+residual figure by more than the deck's bracket on equal trims, so the default deck (89a66b3 and later) simulates
+what the deck of 1f5820c simulates, decision for decision, and (1) and (2) stay as development options that signoff
+does not use.
+
+Runs (all pinned to one core, `taskset -c 6`, on this 8-core machine shared with three other development jobs, load
+average 7 to 16; extracted sampler, schematic ladder, clock buffers and latches; CPU s are user + system from
+/usr/bin/time for whole jobs, so they carry the load):
+- A: 1f5820c (the deck before), `signoff sim signoff/igmara.toml sampler_offset --corner tt --samples 20 --out
+  /tmp/off_old` in a checkout of 1f5820c, 2026-12-21 from 21:10 UTC (load 5 at its start).
+- B: b29306d, (1) + (2) + (3), the same command from 21:43 UTC, stopped after samples 1..4 (the figures below).
+- C: c711925, (1) alone (its trim search and residual as at 1f5820c), from 22:12 UTC, stopped after samples 1 and 2.
+- D: 89a66b3 (the default, (1) and (2) off), `--samples 2`, from 22:29 UTC: A's samples 1 and 2 to the last digit
+  (every trim, threshold and figure, the same phases and 4680 and 4939 time points); 347 CPU s for the two.
+- Diagnostic copies of A's and B's composed tt sample-1 decks with the mean of v(vref) over every 2.5 ns printed at
+  the end (`meas tran ... avg v(vref)`), run together on the same core, 21:56 to 22:05 UTC: A 152.1 CPU s, B 114.9
+  CPU s for the same sample (-24 %), the same phases and figures as in their signoff runs.
+
+Phase lengths (events, one a 0.5 ns interval: raw, trim search, residual), time points and figures:
+
+| tt sample | A (1f5820c) | B (b29306d: 1 + 2 + 3) | C (c711925: 1) |
+|---|---|---|---|
+| 1 | 51, 40, 42; 4680 points; s 1, 2, 6, -1; raw 2.5, -2.5, -7.5, 2.5; residual 0.5625 x 4 | 38, 21, 38; 3480; s 1, 2, 6, -1; raw the same; residual 1.6875, 2.8125, 2.25, 1.6875 | 38, 41, 42; 4263; s and raw the same; residual 1.6875 x 4 |
+| 2 | 51, 40, 46; 4939; s 0, -4, -6, 1; raw 2.5, 7.5, 12.5, 2.5; residual 1.6875, -0.5625, -1.125, 0.5625 | 42, 21, 40; 3766; s 0, -3, -5, 1; raw 2.5, 7.5, 10, 2.5; residual 2.25, 2.8125, 3.375, 2.8125 | 42, 47, 42; 4692; s 0, -3, -6, 1; raw 2.5, 7.5, 10, 2.5; residual 1.6875, 1.6875, 0.5625, 1.6875 |
+| 3 | 51, 39, 48; 4878; s 3, 2, 8, 3; raw -2.5, -2.5, -7.5, -2.5; residual 1.6875, 1.125, 4.5, 0.5625 | 38, 21, 40; 3547; s 3, 2, 7, 3; raw the same; residual 2.25, 2.8125, 3.375, 2.8125 | not run |
+| 4 | 51, 42, 48; 4953; s 5, -1, 5, 2; raw -5, 2.5, -5, -2.5; residual 0.5625, -0.5625, 1.6875, 0.5625 | 35, 39, 42; 4096; s 5, -1, 5, 2; raw -2.5, 2.5, -2.5, -2.5; residual 1.125, -0.5625, 1.125, 0 | not run |
+
+What each lever gave:
+- (1) The raw phase: 51 events at 1f5820c in every sample of A, 35 to 42 with the gallop (-18 to -31 %). The raw
+  offsets: the same in samples 1 and 3, one threshold a bracket (5 mV) apart in sample 2 (sampler 2, 12.5 -> 10 mV)
+  and two in sample 4 (samplers 0 and 2, -5 -> -2.5 mV): within the bracket's +-2.5 mV of each other's mid-point,
+  but not the same brackets, so the decisions near those thresholds were not the same as A's (the tests come at other
+  times). Alone (C) it moved every residual of sample 1 by +1.125 mV at the same trims, and in sample 2 one trim by a
+  step (sampler 1, -4 -> -3) and the residuals by 0 to +2.25 mV (residual_mv 1.6875 in both).
+- (2) The trim search: 39 to 42 events at 1f5820c, 21 to 39 stopped once the rule decides (B). Its codes: the same
+  in samples 1 and 4, one step higher in samplers 1 and 2 of sample 2 and sampler 2 of sample 3 (both searches are
+  the logic's rule under the deck's assumptions of a monotonic trim and a one-decision memory; they took their
+  decisions in another order, and where they differ the sampler's state reached further back than its last
+  decision). Residuals moved by -0.56 to +2.25 mV where the trim was the same, by up to +4.5 mV where it was not;
+  residual_mv 2.8125, 3.375, 3.375, 1.125 against A's 0.5625, 1.6875, 4.5, 1.6875.
+- (3) Not measured apart from (1) and (2); B's residual phase took 38 to 42 events against A's 42 to 48.
+
+Cause of the moved residuals (diagnostic copies, tt sample 1): every offset is referred to vref at the operating
+point, and vref's mean sat at +0.1 to +0.5 mV from it in the raw phase of both decks, then at -0.6 to -0.9 mV in A's
+trim search against +1.7 to +2.3 mV in B's, and at -1.2 to -1.7 mV in A's residual phase against +0.3 to +1.5 mV in
+B's (falling through it). The ladder's output settles in tens of ns (its 7.2 pF of decoupling behind about 5 kohm),
+so its level in the residual phase depends on how long each phase before it lasted and on which codes the search
+visited; a threshold measured against vref at the operating point moves with it. The residual figure thus carries a
+dependence on the deck's own timeline of about 2 mV, which the deck's stated accuracy (a 1.125 mV bracket a
+threshold) does not include. That affects the deck of 1f5820c as much as these forms: its figures are those of its
+own timeline. A shorter deck that keeps today's figures needs a residual that does not depend on the timeline, for
+example thresholds measured once vref has settled in cal low at the trims found (several tens of ns more), or
+referred to vref's own mean during each test (a change of what the figure includes: the ladder's output impedance
+would then enter only through that mean). Neither was built here.
+
+Failures met (cause, fix):
+- A composed deck run by hand drew other mismatch values than signoff's run of the same seed (tt sample 1: raw
+  offsets 2.5, -7.5, 7.5, 5 mV against 2.5, -2.5, -7.5, 2.5). Cause: signoff's runs read its .spiceinit
+  (SPICE_USERINIT_DIR: `set ngbehavior=hsa`, numdgt, norefvalue), which the hand run did not, and the compatibility
+  mode changes how the kit's mismatch expressions are drawn. Fix: hand runs with signoff's .spiceinit; the test
+  below writes the same settings and checks that ngspice reports the hsa mode.
+- B's residuals moved although its trims were A's (above). Cause: vref's state. Fix: (1) and (2) off by default.
+
+tests/test_sampler_offset.py runs the deck itself (its control section unchanged; only its four sampler instances
+get parameters) on the ideal stand-in cells of tests/cases/sampler_offset_standin.sp: samplers with a known
+threshold in cal low and in cal high, a trim gain of 2 mV a code, a history term of +-0.3 mV (the previous sampler's
+1 or 0) and a memory of +-0.15 mV of their own last decision. Worked answers: every raw and trimmed threshold, the
+four trims (one sampler alternates at s = 3, so the logic's majority gives s = 4 where a first 0 after a 1 gives 3),
+raw_mv and residual_mv with the worst positive on one sampler and negative on another, two failed calibrations (a 0
+at -15, a 1 at +15: cal_failed = 2, trims 16), rawoff = 0, and no figure for a residual beyond the reach or a sampler
+that never decides 1; the default and `rawfast = 1, trimfast = 1` must give the same answers. 11 passed (about 15 CPU
+s). Each part failed on a deliberately broken copy of the deck: the majority rule as a first 0 after a 1 (1 failed),
+the bisection's ends swapped (3), the worst as the least (4), the forced histories swapped (4), the failures not
+caught (1). The first stand-in clock came 30 ps after the source edge, before dq had settled from the forced level,
+which made every threshold after a 1 read low and after a 0 high; the stand-in clock buffer now has 150 ps of delay,
+as the real cells' 190..240 ps.
+
+The current cells' figures at tt (run A, 1f5820c; the default deck of 89a66b3 simulates the same, run D):
+Run A, tt samples 1..20 (cal_failed 0 in every sample; s the signed trims of samplers 0..3, their codes in brackets; the whole job 3,290 CPU s, 165 a sample, 21:10 to 23:15 UTC, load average 5 at its start, 7 to 16 while it ran and 4 at its end, its core shared with one to three other runs of this work for most of it):
+
+| sample | s (trim codes) | raw offsets, mV | residual offsets, mV | raw_mv | residual_mv | ns of transient; time points |
+|---|---|---|---|---|---|---|
+| 1 | 1, 2, 6, -1 (17, 18, 22, 1) | 2.5, -2.5, -7.5, 2.5 | 0.5625, 0.5625, 0.5625, 0.5625 | 7.5 | 0.5625 | 67.85; 4680 |
+| 2 | 0, -4, -6, 1 (16, 4, 6, 17) | 2.5, 7.5, 12.5, 2.5 | 1.6875, -0.5625, -1.125, 0.5625 | 12.5 | 1.6875 | 69.85; 4939 |
+| 3 | 3, 2, 8, 3 (19, 18, 24, 19) | -2.5, -2.5, -7.5, -2.5 | 1.6875, 1.125, 4.5, 0.5625 | 7.5 | 4.5 | 70.35; 4878 |
+| 4 | 5, -1, 5, 2 (21, 1, 21, 18) | -5, 2.5, -5, -2.5 | 0.5625, -0.5625, 1.6875, 0.5625 | 5 | 1.6875 | 71.85; 4953 |
+| 5 | -2, 2, 2, 3 (2, 18, 18, 19) | 2.5, -2.5, 2.5, -2.5 | -0.5625, 0.5625, 0.5625, 0.5625 | 2.5 | 0.5625 | 67.35; 4836 |
+| 6 | 12, 1, 4, 1 (28, 17, 20, 17) | -17.5, 2.5, -2.5, 2.5 | -1.125, 2.25, 1.6875, 3.375 | 17.5 | 3.375 | 70.85; 4797 |
+| 7 | 2, 1, 0, 1 (18, 17, 16, 17) | 0, -2.5, 2.5, 2.5 | 1.125, -0.5625, -1.125, 2.25 | 2.5 | 2.25 | 73.35; 5129 |
+| 8 | 3, -3, 1, 5 (19, 3, 17, 21) | 0, 7.5, 2.5, -5 | 1.6875, 1.6875, 0.5625, 1.6875 | 7.5 | 1.6875 | 68.85; 4698 |
+| 9 | 7, 0, 4, -3 (23, 16, 20, 3) | -12.5, -2.5, -12.5, 2.5 | -2.8125, -3.9375, -5.0625, -2.8125 | 12.5 | 5.0625 | 74.35; 5288 |
+| 10 | 0, 2, 10, -6 (16, 18, 26, 6) | 2.5, -2.5, -12.5, 12.5 | 1.6875, -1.125, -0.5625, 1.125 | 12.5 | 1.6875 | 68.35; 4690 |
+| 11 | 6, 7, 7, 2 (22, 23, 23, 18) | -7.5, -7.5, -7.5, -2.5 | 1.125, 0.5625, 1.6875, 1.6875 | 7.5 | 1.6875 | 71.35; 4946 |
+| 12 | -5, -7, 1, 6 (5, 7, 17, 22) | 12.5, 12.5, -2.5, -7.5 | 1.6875, -0.5625, -1.125, 0.5625 | 12.5 | 1.6875 | 65.85; 4614 |
+| 13 | 3, 9, 0, 3 (19, 25, 16, 19) | -2.5, -12.5, 2.5, -2.5 | 0.5625, 1.125, -1.125, 1.125 | 12.5 | 1.125 | 68.85; 4639 |
+| 14 | -2, 4, 0, 8 (2, 20, 16, 24) | 7.5, -7.5, 2.5, -7.5 | 0.5625, -1.6875, 2.25, 1.6875 | 7.5 | 2.25 | 72.35; 4938 |
+| 15 | -7, 1, -2, 3 (7, 17, 2, 19) | 12.5, -2.5, 7.5, -2.5 | 1.6875, 1.125, 0.5625, 1.6875 | 12.5 | 1.6875 | 69.85; 4880 |
+| 16 | -3, -1, -1, 7 (3, 1, 1, 23) | 7.5, 2.5, 2.5, -7.5 | 0.5625, 0.5625, 0.5625, 0.5625 | 7.5 | 0.5625 | 69.35; 4816 |
+| 17 | 5, 6, 5, 3 (21, 22, 21, 19) | -7.5, -5, -7.5, -2.5 | -1.6875, 1.125, 0.5625, 2.25 | 7.5 | 2.25 | 66.85; 4694 |
+| 18 | 1, -2, 2, -6 (17, 2, 18, 6) | 2.5, 7.5, 2.5, 7.5 | 0.5625, 1.125, 1.125, -1.6875 | 7.5 | 1.6875 | 66.35; 4529 |
+| 19 | -1, 6, 0, 0 (1, 22, 16, 16) | 2.5, -7.5, 2.5, 2.5 | 0.5625, 1.6875, 1.6875, 1.125 | 7.5 | 1.6875 | 71.35; 4896 |
+| 20 | -1, -3, -1, 2 (1, 3, 1, 18) | 7.5, 7.5, 2.5, -2.5 | 2.25, 1.6875, 0.5625, -2.25 | 7.5 | 2.25 | 70.85; 5062 |
+
+residual_mv 0.5625..5.0625 mV (worst sample 9, as in the clean-clone CI at b02e846: 5.0625 mV at sample 9, 20 values from 0.5625), raw_mv 2.5..17.5 mV, 65.85..74.35 ns of transient, 4529..5288 time points.
+
+sweeps/offset_corners.sh now writes each sample's own lines (trims, raw and residual offsets, the transient's length,
+time points and phases) beside signoff's summary, so that a later run can be compared seed by seed; the record of
+fe0635c (docs/sweeps/offset_ss_ff.txt) holds only the ranges, of the cells before the srlatch's Cw_qb and the vref
+route counted once.
+
+The default deck at ss and ff (89a66b3, `signoff sim signoff/igmara.toml sampler_offset --corner ss,ff --samples 3 --out /tmp/off_ssff`, the same core, 2026-12-21 from 22:37 UTC, load 9 to 12; the whole job 939 CPU s, 156 a sample, its core shared with one other run of this work):
+
+| sample | s (trim codes) | raw offsets, mV | residual offsets, mV | raw_mv | residual_mv | ns of transient; time points |
+|---|---|---|---|---|---|---|
+| ss 1 | 2, 2, 7, -1 (18, 18, 23, 1) | 2.5, -2.5, -7.5, 5 | 2.8125, 1.6875, 1.6875, 1.6875 | 7.5 | 2.8125 | 69.35; 4510 |
+| ss 2 | 1, -3, -5, 1 (17, 3, 5, 17) | 2.5, 7.5, 12.5, 2.5 | 1.6875, 1.6875, 1.6875, 1.6875 | 12.5 | 1.6875 | 70.85; 4601 |
+| ss 3 | 3, 3, 8, 3 (19, 19, 24, 19) | -2.5, -2.5, -7.5, -5 | 1.6875, 1.6875, 3.9375, 1.125 | 7.5 | 3.9375 | 74.35; 4819 |
+| ff 1 | 1, 2, 6, -1 (17, 18, 22, 1) | 0, -2.5, -7.5, 2.5 | 0, 1.6875, 0.5625, 0.5625 | 7.5 | 1.6875 | 71.35; 5170 |
+| ff 2 | 0, -4, -6, 1 (16, 4, 6, 17) | 2.5, 7.5, 12.5, 2.5 | 1.6875, -0.5625, -1.125, 0.5625 | 12.5 | 1.6875 | 69.85; 5039 |
+| ff 3 | 3, 2, 7, 3 (19, 18, 23, 19) | -2.5, -2.5, -7.5, -2.5 | 0.5625, 1.6875, 1.6875, 0.5625 | 7.5 | 1.6875 | 66.85; 4811 |
+
+ss: residual_mv 1.6875..3.9375 (worst sample 3), raw_mv 7.5..12.5; ff: residual_mv 1.6875 in all three, raw_mv 7.5..12.5; no calibration failed. Against the record of fe0635c (the 20 samples at each corner, older cells): its ss worst, 3.9375 mV at ss sample 3, is this run's ss sample 3 too; its ranges were ss residual 1.6875..3.9375 and raw 2.5..17.5, ff residual 0.5625..2.8125 (worst ff sample 6, not run here) and raw 2.5..17.5. No other seed of that record can be matched (it holds ranges only).
+
+Not run: all 20 samples in B or C (stopped to leave the core to A and D), (1) or (2) at ss and ff, the logic's whole
+sequence (trimfull = 1) on these samples, sf/fs.
+
 ## srlatch balanced (Cw_qb)
 
 srlatch's comment said that q and qb carry equal loads, but Cw_q (6 fF, q's route to demux12) was on q only, and its "about 40 and 70 ps" disagreed with its own 44 / 50 ps (figures of the first cut, 837defe, measured in
