@@ -696,8 +696,8 @@ grid (0, +-5, +-10, +-20 mV, then the bisection between the last two levels; `--
 stopped as soon as the logic's rule decides (bounds on the first code whose decision after the sampler's own 0 at
 that code is 0, a start code from the raw offset, a gallop, then a bisection; `--at trimfast=1`); (3) the residual's
 first thresholds by ramps from 0 .. 1.125 mV in place of the 3-step bisection over +-4.5 mV (tried with (1) and (2)
-at b29306d only, then removed). The deck's header has the methods. Each shortened the transient, and each moved the
-residual figure by more than the deck's bracket on equal trims, so the default deck (89a66b3 and later) simulates
+at b29306d only, then removed). The deck's header has the methods. (1) alone and (1) + (2) + (3) each shortened the
+transient, and each moved the residual figure by more than the deck's bracket on equal trims, so the default deck (89a66b3 and later) simulates
 what the deck of 1f5820c simulates, decision for decision, and (1) and (2) stay as development options that signoff
 does not use.
 
