@@ -40,6 +40,13 @@
 *    `--at rawoff=0` leaves them out of a development run, about 55 CPU s a sample less at tt): cal low, every trim at s = 0 (code 16), the thresholds as in 3. with brackets of 5 mV over vref +- 40
 *    mV (a 4-step bisection, each raw offset within +-2.5 mV; reach 35 mV, as the deck before; no prediction).
 *    raw_mv: the largest magnitude of the four offsets.
+*    With .param rawfast = 1 (`--at rawfast=1`; not used by signoff) a sampler's threshold after a 1 is found by
+*    a gallop from 0 on the same grid: 0, then +-5, +-10, +-20 mV outward while the decisions stay on one side,
+*    then the bisection between the last two levels (a threshold within 5 mV of vref in 2 tests, within 10 mV in
+*    3, beyond 5 or 6, against the bisection's 4); every level it tests is one of the bisection's, so with the
+*    same decisions the bracket is the same. Measured at c711925 (docs/notes/sampler.md, "sampler_offset: the
+*    trim search stopped once the rule decides"): tt sample 1's raw phase 38 events against 51, its raw offsets
+*    and trims the same, but every residual 1.125 mV higher (vref's state after the shorter phase).
 * 2. Trim search, as the offset calibration does it ("Interfaces between Igmara's blocks", section 3, and
 *    rtl/offset_cal.sv): cal high (each sampler's input on vref, its DFE off inside the sampler), all four
 *    samplers' s stepping together from -15 up; at each step, after `settle` clock cycles (16 at 125 MHz by
@@ -63,14 +70,32 @@
 *       a 0 after its own 1 calls for one more decision at the same code, a 0 after its own 0 ends the search at
 *       that code (at -15: failed). The first decision at s* follows the bisection's last one.
 *    So the deck's code is the logic's under two assumptions, stated: the trim monotonic (a step up in s never
-*    turns a 0 into a 1; the deck before assumed it too, for its run from -15; the schematic's least step is
+*    turns a 0 into a 1; the deck of cc64212 assumed it too, for its run from -15; the schematic's least step is
 *    +2.0 mV at tt, docs/notes/sampler.md failure 10; not checked on the extraction under mismatch, where tt
 *    sample 3's sampler 2 moved by less than a bracket from s = 7 to 8) and a memory of one own decision (the form
 *    that fitted 16 of 16 such cases at tt and 14 of 16 at ss in model.md; a longer one is not modelled).
 *    With .param trimfull = 1 (`--at trimfull=1`) there is no bisection: after its warm-up at -15 each sampler
 *    runs c. from -15, the logic's whole sequence. trimK_code = 16 x trim4 + |s| for sampler K (the logic's
 *    code); cal_failed counts the samplers that failed.
-*    The deck before took the first 0 after a 1 (M = 1: "repeated decisions at one code are the same"), and each
+*    With .param trimfast = 1 (`--at trimfast=1`; not used by signoff) the search stops as soon as the logic's
+*    rule decides: bounds blo..bhi on A, the index s + 15 of the first code at which the sampler decides 0 after
+*    its own 0 at that code (0..31 at first; A = 31: none by +15, failed; A = 0: a majority of 0 at -15,
+*    failed). A 1 at code c gives A > c; a 0 after its own 0 at the same code gives A <= c; a 0 after its own 1,
+*    or after its decision at another code, gives nothing and the next decision is at the same code. The warm-up
+*    and the first decision at a start code from the raw offset r (rawoff = 1: s = 1 - r / 1.7 mV, rounded,
+*    within -15..+15; about 1.7 mV a code in tt samples 1 and 2 at 1f5820c; else s = 0), then a gallop
+*    away from the one bound found (1, 1, 2, 4, ... codes) until both are, then the bisection; the search ends at
+*    blo = bhi. Under the two assumptions above its code is the logic's too. Measured at b29306d (this search
+*    with the raw gallop of rawfast = 1 and the residual's first thresholds by ramps from 0 .. 1.125 mV, against
+*    1f5820c; docs/notes/sampler.md, "sampler_offset: the trim search stopped once the rule decides"): the trim
+*    phase 21 to 39
+*    events against 39 to 42 and 115 CPU s against 152 for tt sample 1, the same trims in 2 of tt samples 1..4
+*    and one step apart in 3 samplers, but the residuals moved, by -0.56 to +2.25 mV where the trim was the same
+*    (residual_mv +2.25, +1.69, -1.13, -0.56 mV): vref, referred to its operating point, sat at -0.6 to -1.7 mV
+*    in 1f5820c's residual phase (tt sample 1) and at +0.3 to +1.5 mV after the shorter search (the
+*    ladder's output settles in tens of ns, and its level in cal high followed the search's path: -0.6 to -0.9
+*    mV at 1f5820c, +1.7 to +2.3 mV in this one). So the default stays the bisection above, 1f5820c's search.
+*    The deck of cc64212 took the first 0 after a 1 (M = 1: "repeated decisions at one code are the same"), and each
 *    of its runs of 8 steps started from the operating point, its first step a first evaluation; on the same draws
 *    its codes are often one step lower (a 0 after its own 1 followed by a 1 after its own 0 at that code).
 * 3. Residual offsets (the row offset_residual), cal low at the trims found; cal falls at a breakpoint after the
@@ -80,18 +105,18 @@
 *    or below vref in its interval, vref being v(vref) at the operating point. A threshold is tested only in an
 *    interval whose previous one is forced (at most every second interval; each forced level is chosen for the
 *    next sampler's pending threshold), so two samplers are tested a cycle, and each sampler's tests follow one
-*    another as its decisions come in. Each threshold to a 1.125 mV bracket on the grid of the deck before (the
+*    another as its decisions come in. Each threshold to a 1.125 mV bracket on the grid of the deck of cc64212 (the
 *    bisection over +-18 mV from vref): a sampler's threshold after a 1 by 3 bisection steps over +-4.5 mV, then,
 *    if its bracket stays at a window edge, a ramp outward one bracket at a time (the edge tested, then the next
 *    bracket's end, ...); its threshold after a 0 by a ramp from that bracket (its upper end, then its lower end,
 *    moving one bracket each time the threshold lies beyond). A sampler whose first test comes after some
 *    threshold of the pass is found starts its threshold after a 1 by the ramp too, from the bracket that holds
 *    the mean of the thresholds found so far (the four samplers' residuals share a part: in tt sample 9 all four
-*    lie near -3 mV). A ramp reaches 16.875 mV from vref (the deck before's reach, 16.9 mV); a
+*    lie near -3 mV). A ramp reaches 16.875 mV from vref (cc64212's reach, 16.9 mV); a
 *    threshold beyond it cannot be measured, and the bench then prints no figure. The threshold is its final
 *    bracket's mid-point. residual_mv: the largest magnitude of the four offsets with the trims found.
-*    A threshold's bracket is the one the deck before would find with the same decisions; the decisions follow
-*    another path (each test after the sampler's own previous test, not after the deck before's frames), so a
+*    A threshold's bracket is the one cc64212's deck would find with the same decisions; the decisions follow
+*    another path (each test after the sampler's own previous test, not after cc64212's frames), so a
 *    threshold within one bracket of the sampler's memory of its own decision (about 1 mV at tt) may move by a
 *    bracket.
 * Why not a slow ramp on dq: with cal high a sampler's two inputs are both on vref, so no dq ramp reaches the
@@ -107,33 +132,36 @@
 * mV), no bypass (it moved thresholds); only the vectors read saved. A pwl vector altered while the transient runs
 * registers no breakpoint of its own (ngspice takes a pwl's next corner as a breakpoint only on reaching a corner),
 * so every change sits on a time the stops or the clocks make a breakpoint anyway. In samples whose initial
-* operating point needs gmin stepping (tt 2, 3 and 9; the deck before's too) ngspice prints "Too many iterations
+* operating point needs gmin stepping (tt 2, 3 and 9; cc64212's deck too) ngspice prints "Too many iterations
 * without convergence" at the first stop: the operating point's first try, not the transient.
-* Figures and cost (2026-12-20, extracted sampler, tt, mismatch samples 1..9; `signoff sim signoff/igmara.toml
-* sampler_offset --corner tt --samples 9 -j 2`, the whole job under /usr/bin/time, two runs at once on the 8
-* shared cores; docs/notes/sampler.md has every code and offset): the deck before (cc64212) 2215 CPU s, 246 s a
-* sample (152..371 s of analysis, 4184..8165 time points), residual_mv 2.25, 2.25, 4.5, 1.125, 1.125, 3.9375,
-* 2.25, 2.25, 5.625 (its worst sample 9); this deck 91 and 96 s a sample in two rounds (819 and 861 s; 80..96 s of
-* analysis, the same 2727..3092 time points in both, 38..45 ns of transient), residual_mv 1.6875, 1.6875, 4.5, 1.6875, 1.6875, 3.375, 2.25, 3.9375, 3.9375 (worst
-* sample 3; sample 9 3.9375): each within 1.6875 mV of the deck before's, less than one trim step. Its signed
-* trims are the deck before's or one step higher in most samplers (the deck before's first 0 after a 1 against
-* the logic's majority; two higher by 2, one lower by 1); with --at trimfull=1 (the logic's whole sequence, 164 s a
-* sample) 32 of the 36 codes are this deck's and 4 one step apart (two each way), residual_mv 1.6875..3.9375 (its
-* worst sample 9, 3.9375; sample 3 2.25). --at rawoff=1, samples 1 and 2: raw_mv
-* 7.5 and 12.5 (the deck before's 7.5 and 10 in docs/notes/sampler.md), 146 s a sample. --corner ss,ff --samples 2:
-* residual_mv 1.6875 in all four, 88 s a sample (the deck before about 240 s). Not run: samples 10..20, ss and ff
-* beyond samples 1 and 2, sf/fs.
+* Figures and cost (2026-12-21, extracted sampler, schematic ladder, clock buffers and latches, tt, mismatch
+* samples 1..20; `signoff sim signoff/igmara.toml sampler_offset --corner tt --samples 20`, pinned to one core of
+* this 8-core machine shared with other jobs, the deck of 1f5820c, whose simulation this deck's default repeats:
+* its samples 1 and 2 at 89a66b3 gave the same decisions, figures and time points; docs/notes/sampler.md,
+* "sampler_offset: the trim search stopped once the rule decides", has every code and offset): residual_mv
+* 0.5625..5.0625 mV (worst sample 9), raw_mv 2.5..17.5 mV, cal_failed 0, 65.85..74.35 ns of transient and
+* 4529..5288 time points a sample; the whole job 3,290 CPU s (165 a sample), 21:10 to 23:15 UTC, load average 5
+* at its start, 7 to 16 while it ran, 4 at its end, its core shared with one to three other runs of this work; the clean-clone CI at b02e846 took 2,583 CPU s for its
+* 20 samples. --corner ss,ff --samples 3 at 89a66b3: ss residual_mv 1.6875, 1.6875, 3.9375, ff 1.6875 in all
+* three, no failure; 939 CPU s for the six (156 a sample), the core shared with one other run of this work.
+* The earlier figures of this form: docs/notes/sampler.md, "sampler_offset: one transient a sample".
 .param vcode = 28
 .param dfecode = 0
 .param vrv = 0.175
 .csparam vh = {vdd/2}
 .csparam vsv = {vdd}
 * rawoff = 1 (default): the raw offsets too (raw_mv); trimfull = 1: the trim
-* search as the logic's own sequence from -15, no bisection (see the header)
+* search as the logic's own sequence from -15, no bisection; rawfast = 1: the raw
+* thresholds by a gallop from 0; trimfast = 1: the trim search stopped once the
+* logic's rule decides; the last two not used by signoff (see the header)
 .param rawoff = 1
 .param trimfull = 0
+.param rawfast = 0
+.param trimfast = 0
 .csparam rawon = {rawoff}
 .csparam trimon = {trimfull}
+.csparam rawfst = {rawfast}
+.csparam fston = {trimfast}
 * run-time settings (see the header): looser absolute tolerances, as the lane's transients (no bypass)
 .options vntol=1e-5 abstol=1e-10
 vsup vdd 0 {vdd}
@@ -288,6 +316,13 @@ let sres = vector(4) * 0
 let fnd = vector(4) * 0
 let fail = vector(4) * 0
 let nta = vector(4) * 0
+let bl = vector(4) * 0
+let bh = vector(4) * 0
+let ng = vector(4) * 0
+let pq = vector(4) * 0 - 99
+* the search's start code from the raw offset r (mV; rawoff = 1 only): s = 1 - r / 1.7, rounded, within -15..+15
+* (a start only: under the header's two assumptions the code found does not depend on it)
+let pon = 0
 * ---- phases: 0 raw offsets (rawoff = 1 only), 1 trim search (cal high), 2 residual offsets, 3 finished; jp: the
 * first interval of the phase whose threshold may be tested; ja: the first of the trim search
 let phz = 1
@@ -356,8 +391,8 @@ while go = 1
       let snt[j] = snt[j] + 1
       let m = tm[j]
       let kd = tk[j]
-      if smo[j] = 0
-        * bisection (the deck before's rule within +-win)
+      if smo[j] <> 1
+        * bisection (the decks before's rule within +-win) or the raw threshold's gallop: a 1 sets the upper end
         if d = 1
           let hi[j] = m
           let ht[j] = 1
@@ -404,20 +439,85 @@ while go = 1
         end
       end
       if a0 = 2
-        let ti = q + 15
-        if d = 1
-          let blo[k] = ti + 1
+        if fston = 1
+          * the logic's rule searched directly (see the header): bounds blo..bhi on A, the index (s + 15) of the
+          * first code whose decision after the sampler's own 0 at that code is 0 (A = 31: none by +15); a 1 at code
+          * c gives A > c, a 0 after its own 0 at c gives A <= c; a 0 after its own 1, or after a decision at another
+          * code, gives nothing on A and the next decision is at the same code; the search stops once blo = bhi
+          let ti = q + 15
+          let inf = 1
+          if d = 1
+            let blo[k] = ti + 1
+            let bl[k] = 1
+          else
+            if p < 0.5
+              if abs(pq[k] - q) < 0.5
+                let bhi[k] = ti
+                let bh[k] = 1
+              else
+                let inf = 0
+              end
+            else
+              let inf = 0
+            end
+          end
+          if blo[k] > bhi[k] - 0.5
+            * A found: a 0 after its own 0 at A and a 1 at A - 1 among its decisions; A = 31 (a 1 at +15) or A = 0
+            * (a 0 after its own 0 at -15): failed
+            let qf = blo[k] - 15
+            let fin = 1
+            if blo[k] > 30.5
+              let fin = 2
+            end
+            if blo[k] < 0.5
+              let fin = 2
+            end
+          else
+            if inf = 1
+              * the next code: a gallop from the predicted code while only one bound is a decision's (steps 1, 1,
+              * 2, 4, ... from that bound), else the bisection of blo..bhi
+              let tn = floor((blo[k] + bhi[k]) / 2)
+              if bl[k] + bh[k] = 1
+                if pon = 1
+                  let gs = 1
+                  if ng[k] > 1.5
+                    let gs = 2 ^ (ng[k] - 1)
+                  end
+                  let ng[k] = ng[k] + 1
+                  if bh[k] = 1
+                    let tn = bhi[k] - gs
+                    if tn < blo[k]
+                      let tn = blo[k]
+                    end
+                  else
+                    let tn = blo[k] - 1 + gs
+                    if tn > bhi[k] - 1
+                      let tn = bhi[k] - 1
+                    end
+                  end
+                end
+              end
+              let cd[k] = tn - 15
+            end
+          end
         else
-          let bhi[k] = ti
-        end
-        if blo[k] < bhi[k]
-          let cd[k] = floor((blo[k] + bhi[k]) / 2) - 15
-        else
-          * b found: a 1 at s* - 1 (b - 16) and a 0 at s* (b - 15) among its decisions; b = 31, a 1 at +15: failed
-          let ast[k] = 3
-          let cd[k] = blo[k] - 15
-          if blo[k] > 30.5
-            let fin = 2
+          * the bisection on b (as at 1f5820c), the number of codes from -15 at which the sampler decides 1 (see the
+          * header), then the logic's sequence from s* = b - 15
+          let ti = q + 15
+          if d = 1
+            let blo[k] = ti + 1
+          else
+            let bhi[k] = ti
+          end
+          if blo[k] < bhi[k]
+            let cd[k] = floor((blo[k] + bhi[k]) / 2) - 15
+          else
+            * b found: a 1 at s* - 1 (b - 16) and a 0 at s* (b - 15) among its decisions; b = 31, a 1 at +15: failed
+            let ast[k] = 3
+            let cd[k] = blo[k] - 15
+            if blo[k] > 30.5
+              let fin = 2
+            end
           end
         end
       end
@@ -442,10 +542,13 @@ while go = 1
         end
       end
       if fin = 1
+        if a0 = 3
+          let qf = q
+        end
         let fnd[k] = 1
-        let sres[k] = q
+        let sres[k] = qf
         let ast[k] = 5
-        let cd[k] = q
+        let cd[k] = qf
       end
       if fin = 2
         let fail[k] = 1
@@ -454,6 +557,7 @@ while go = 1
         let cd[k] = 0
       end
       let pd[k] = d
+      let pq[k] = q
       echo "trim search: sampler $&k at s = $&q decides $&d"
       if nta[k] > 80
         * a bound by count: no figure
@@ -469,6 +573,31 @@ while go = 1
     let nx = -1
     let tst = 0
     let tk[j] = 0
+    if smo[j] = 2
+      * the raw threshold's gallop (see the header): from the end found by a test outward, at twice its distance
+      * from vref (one bracket from 0), until a test falls on the other side; then the bisection between
+      if lt[j] + ht[j] > 1.5
+        let smo[j] = 0
+      else
+        if lt[j] = 1
+          let xg = 2 * lo[j]
+          if xg < wb / 2
+            let xg = wb
+          end
+        else
+          let xg = 2 * hi[j]
+          if xg > 0 - wb / 2
+            let xg = 0 - wb
+          end
+        end
+        if abs(xg) > win - wb / 2
+          let smo[j] = 0
+        else
+          let tm[j] = xg
+          let tst = 1
+        end
+      end
+    end
     if smo[j] = 0
       if hi[j] - lo[j] > 1.5 * wb
         let tm[j] = (lo[j] + hi[j]) / 2
@@ -595,6 +724,17 @@ while go = 1
           if trimon = 1
             let cd[kk] = -15
           end
+          if fston - trimon = 1
+            * the warm-up and the first decision at the start code from the raw offset (see above)
+            let pon = 1
+            let cd[kk] = floor(1 - raw[kk] / 1.7 + 0.5)
+            if cd[kk] > 15
+              let cd[kk] = 15
+            end
+            if cd[kk] < -15
+              let cd[kk] = -15
+            end
+          end
           let kk = kk + 1
         end
       end
@@ -681,9 +821,15 @@ while go = 1
             end
           end
           if smo[nk] = -1
+            * the bisection over +-win; with rawfast = 1 the gallop from 0 in the raw phase (the same first level)
             let lo[nk] = 0 - win
             let hi[nk] = win
             let smo[nk] = 0
+            if prd = 0
+              if rawfst = 1
+                let smo[nk] = 2
+              end
+            end
             let tm[nk] = 0
             let tk[nk] = 0
           end
