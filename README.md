@@ -34,7 +34,7 @@ bit with those sent, and measuring the vertical sampling margin on transistors a
 carries the samplers' DFE tap and threshold against their input common mode (vref) and per DFE code, from
 steady-state block simulations. The logic goes through the kit's stock OpenROAD flow (sky130hd; flow/run.sh, bench
 `flow`). The sampler is drawn in Magic (layout/sampler.tcl, `make layout`: one compact hand-painted cell of
-861.8 um2, DRC and LVS clean), judged alone by signoff/sampler.toml, and its extraction (capacitance only) is
+861.8 um2, DRC clean on the kit's rules that signoff's drc check runs, which leave out antennas and, for a cell not marked a finished tile, density: neither was checked on it; LVS clean), judged alone by signoff/sampler.toml, and its extraction (capacitance only) is
 what the lane, the model's fit and every sampler bench of signoff/igmara.toml simulate; the other cells are
 schematics with estimated wire loads, so signoff calls those rows "met on the schematic". signoff/pending lists
 everything that is not met or not built, and CI prints it. docs/datasheet.md has the block

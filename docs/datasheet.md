@@ -289,7 +289,7 @@ wiring; `make layout`) draws the sampler of cells/sampler.sch: the DFE as seven 
 the integrating nodes, the input pair ABBA between dummies on one diffusion with the multi-finger tail, the latch
 between dummy poly lines, the trim varactor units interleaved, the supplies on the cell's edges with the MOS
 decoupling (760 fF at tt) under them. Attempt 3 of the layout (docs/notes/layout.md, "Attempt 3"): 33.6 x 25.65 um,
-861.8 um2 (the goal at most 1,500; attempt 2 was 6,130.8), DRC clean (Magic's full rules and the kit's KLayout deck)
+861.8 um2 (the goal at most 1,500; attempt 2 was 6,130.8), DRC clean (Magic's full rules and the kit's KLayout deck as signoff's drc check runs them: antennas and density are not checked on the cell)
 and LVS clean (`signoff run signoff/sampler.toml --only drc,lvs,pex`, layout of commit ded5e0b). signoff/igmara.toml's
 [[cell]] for the sampler has the layout key (parasitics = "c"): the lane, the model's fit and every sampler bench
 simulate this extraction; signoff/sampler.toml judges the drawn cell alone (DRC, LVS, extraction, the layout fault,
