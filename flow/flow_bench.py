@@ -17,7 +17,8 @@
    Each corner's check_setup -verbose must find nothing: an unconstrained endpoint (or a port without its delay, an
    unclocked register, a loop) fails the bench, its names printed.
 A figure whose report is missing or can't be read is not printed, and the bench exits non-zero; so does a flow that
-fails. NUM_CORES (default: the cores this process may use) is what the flow's tools may use.
+fails. NUM_CORES is what the flow's tools may use: when it is not set, flow_threads() gives the cores this process may
+use, at most FLOW_THREADS.
 """
 
 import os
@@ -43,6 +44,23 @@ CORNERS = {
 }
 SDC = os.path.join(ROOT, "flow", "constraint.sdc")
 STAGE = os.path.join("sky130hd", "igmara_logic", "base")
+# The flow's threads when NUM_CORES is not set: at most this many, fewer where this process may use fewer cores.
+# More threads cost CPU time for little wall time (docs/notes/flow.md, "Threads"): global placement took 1,056 CPU s
+# on 8 threads of a loaded machine against 108 CPU s on 2.
+FLOW_THREADS = 2
+
+
+def flow_threads(env, cores):
+    """NUM_CORES for the flow: env's own when it is set (a positive whole number, else ValueError), else the
+    number of cores that this process may use (cores), at most FLOW_THREADS."""
+    given = env.get("NUM_CORES")
+    if given is None:
+        if cores < 1:
+            raise ValueError(f"no core to run on ({cores})")
+        return min(FLOW_THREADS, cores)
+    if not given.strip().isdigit() or int(given) < 1:
+        raise ValueError(f"NUM_CORES is not a positive whole number: {given!r}")
+    return int(given)
 
 
 def read(path):
@@ -58,7 +76,11 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR")
     work = os.path.join(folder, "flow") if folder else os.path.join(ROOT, "build", "flow")
     env = dict(os.environ, TMPDIR="/tmp")
-    env.setdefault("NUM_CORES", str(len(os.sched_getaffinity(0))))
+    try:
+        env["NUM_CORES"] = str(flow_threads(os.environ, len(os.sched_getaffinity(0))))
+    except ValueError as e:
+        print(f"bench flow: {e}; no figure")
+        return 1
     t0 = time.time()
     os.makedirs(work, exist_ok=True)
     # run.sh empties WORK only for the whole flow; with a target it goes on from what WORK holds

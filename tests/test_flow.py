@@ -204,3 +204,36 @@ def test_check_setup_missing_section_or_end_fails():
         check_setup_findings(text.replace("check_setup:\n", ""))
     with pytest.raises(ReportError, match="missing"):
         check_setup_findings(None)
+
+
+# ---- the flow's threads (flow/flow_bench.py) ----
+
+def test_flow_threads_capped():
+    from flow_bench import FLOW_THREADS, flow_threads
+    assert FLOW_THREADS == 2
+    assert flow_threads({}, 8) == 2
+    assert flow_threads({}, 3) == 2
+
+
+def test_flow_threads_fewer_cores_than_the_cap():
+    from flow_bench import flow_threads
+    assert flow_threads({}, 1) == 1
+
+
+def test_flow_threads_num_cores_given():
+    from flow_bench import flow_threads
+    assert flow_threads({"NUM_CORES": "5"}, 2) == 5
+    assert flow_threads({"NUM_CORES": "1"}, 8) == 1
+
+
+@pytest.mark.parametrize("bad", ["", "two", "0", "-2", "2.5"])
+def test_flow_threads_garbled_num_cores_fails(bad):
+    from flow_bench import flow_threads
+    with pytest.raises(ValueError):
+        flow_threads({"NUM_CORES": bad}, 8)
+
+
+def test_flow_threads_no_core_fails():
+    from flow_bench import flow_threads
+    with pytest.raises(ValueError):
+        flow_threads({}, 0)
