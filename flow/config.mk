@@ -66,9 +66,10 @@ export SKIP_REPORT_METRICS = 1
 export DETAILED_ROUTE_ARGS          = -or_seed $(OR_SEED) -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
 export SKIP_ANTENNA_REPAIR_POST_DRT = 1
 export POST_DETAIL_ROUTE_TCL        = $(IGMARA_ROOT)/flow/post_drt.tcl
-# Antennas repaired once more at global routing with a 20 % margin on the ratios (flow/post_grt.tcl): 9 more nets
-# repaired there (5 jumpers, 4 diodes). Detailed routing then left 5 nets to repair, one route again, where it had
-# left 7 and then 1 more, two routes again (about 740 CPU s each). One run each way: that the margin is why is not
-# shown; the kit's rule and every check after detailed routing are unchanged.
+# Antennas repaired once more at global routing with a margin on the ratios (flow/post_grt.tcl). At 20 %: 9 more
+# nets repaired there (5 jumpers, 4 diodes); detailed routing then left 5 nets to repair, one route again with pin
+# access computed afresh (about 840 CPU s on 2 threads), where it had left 7 and then 1 more without the margin, two
+# routes again. At 50 % (docs/notes/flow.md, "Runs of 2026-12-21 evening"), to leave detailed routing no net to
+# repair and so no route again. The kit's rule and every check after detailed routing are unchanged.
 export POST_GLOBAL_ROUTE_TCL        = $(IGMARA_ROOT)/flow/post_grt.tcl
-export IGMARA_GRT_ANTENNA_MARGIN    = 20
+export IGMARA_GRT_ANTENNA_MARGIN    = 50
