@@ -76,6 +76,10 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR")
     work = os.path.join(folder, "flow") if folder else os.path.join(ROOT, "build", "flow")
     env = dict(os.environ, TMPDIR="/tmp")
+    # OpenMP's threads sleep at a barrier instead of spinning there (libgomp spins by default): on a machine shared
+    # with other runs a spinning thread burns CPU time while the one that it waits for is not running. The results
+    # do not depend on it (the same threads do the same work in the same order).
+    env.setdefault("OMP_WAIT_POLICY", "PASSIVE")
     try:
         env["NUM_CORES"] = str(flow_threads(os.environ, len(os.sched_getaffinity(0))))
     except ValueError as e:
@@ -89,7 +93,8 @@ def main():
     with open(os.path.join(work, "flow_run.log"), "w") as log:
         flow = subprocess.run([os.path.join(HERE, "run.sh"), work, "route"], stdout=log, stderr=subprocess.STDOUT,
                               env=env)
-    print(f"bench flow: flow/run.sh {work} route (NUM_CORES {env['NUM_CORES']}) exit {flow.returncode} "
+    print(f"bench flow: flow/run.sh {work} route (NUM_CORES {env['NUM_CORES']}, OMP_WAIT_POLICY "
+          f"{env['OMP_WAIT_POLICY']}) exit {flow.returncode} "
           f"after {time.time() - t0:.0f} s; log {log.name}")
     if flow.returncode != 0:
         print("bench flow: the flow failed; no figure")
