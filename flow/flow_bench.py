@@ -45,8 +45,9 @@ CORNERS = {
 SDC = os.path.join(ROOT, "flow", "constraint.sdc")
 STAGE = os.path.join("sky130hd", "igmara_logic", "base")
 # The flow's threads when NUM_CORES is not set: at most this many, fewer where this process may use fewer cores.
-# More threads cost CPU time for little wall time (docs/notes/flow.md, "Threads"): global placement took 1,056 CPU s
-# on 8 threads of a loaded machine against 108 CPU s on 2.
+# The logic's flow notes, "Threads" and "Threads, OpenMP's wait and the antenna margin": on an idle machine the flow's
+# CPU time hardly depends on its threads; on a loaded one, threads spinning at OpenMP's barriers cost CPU time
+# (global placement 120.7 CPU s with libgomp's spinning, 46.9 without, 2 threads, the same ODB, 2026-12-21).
 FLOW_THREADS = 2
 
 

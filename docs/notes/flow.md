@@ -335,3 +335,110 @@ The same bench on eight cores (`signoff sim signoff/igmara.toml flow` in a clean
 nothing else running): 15.6 minutes of wall time and 4,005 CPU s (user), every row met with the same figures as the
 two-core run (setup / hold slack 0.2026 / 0.2583 ns slow, 2.1957 / 0.0992 ns fast, 0 route and 0 antenna
 violations).
+
+## Threads, OpenMP's wait and the antenna margin (runs of 2026-12-21 evening)
+
+Changes (flow/flow_bench.py, flow/config.mk):
+- `FLOW_THREADS = 2`: with NUM_CORES unset, the bench gives the flow the cores that it may use, at most 2
+  (flow_bench.flow_threads; NUM_CORES set by hand still wins). Before, it took every core that it might use (8 in CI).
+- `OMP_WAIT_POLICY=PASSIVE` in the flow's environment (unless already set): libgomp's threads sleep at a barrier
+  instead of spinning there. On a machine shared with other runs, a spinning thread burns CPU time while the thread
+  it waits for is not running. The layout does not depend on it: in the runs below every stage's ODB up to CTS had
+  the same sha1 with and without it (the flow prints them), and global placement's the same on 2, 4 and 8 threads.
+- `IGMARA_GRT_ANTENNA_MARGIN` 20 -> 50 (flow/post_grt.tcl's repair at global routing), meant to leave detailed
+  routing no net to repair. It did not (one net was left, below), and the route changed.
+
+The runs: `/usr/bin/time -v taskset -c 6,7 signoff sim signoff/igmara.toml flow --out /tmp/flow_N`, 2026-12-21, on
+cores 6 and 7 of the shared 8-core machine (AMD EPYC), which other runs shared too: load average 5 to 16 (`uptime`),
+with two to three other single-threaded simulations pinned to cores 6 and 7, so that each flow stage got about one
+core's time in all (the stages' own `CPU time ... (99%)` on 2 threads). Routed layout, OpenRCX, OpenSTA one corner
+at a time: no model, no schematic. CPU s by stage are the flow's own `Elapsed time ... CPU time` lines (user).
+
+- Run 1, commit ea5b36a (threads capped; the flow as at 14a5b31, so the same layout), 21:10 UTC, load 4.9 at the
+  start and 9 to 16 after: stopped by hand after 41 minutes, in detailed routing's second iteration. It repeated
+  14a5b31 where it got to (the antenna margin's repair at global routing: 9 nets, 5 jumpers, 4 diodes; detailed
+  routing's iteration 0: 4,791 violations), so the rest would have repeated 14a5b31's; it was stopped to leave the
+  session's time to run 2. Iteration 0's violations: met1 shorts 2,246, met1 spacing 940, met1 recheck 668, met2
+  839 (short, spacing, recheck), the rest 98; global routing had left met1 at 36 % of its capacity and met3 at 19 %.
+- Run 2, commit 07daf50 (threads capped, OMP_WAIT_POLICY PASSIVE, antenna margin 50), 21:52 to 22:54 UTC, load 9.5
+  at the start, 7 to 12 during: every row met.
+
+| | 14a5b31 (before; 09:30 UTC, load 0.4 at start) | run 1, ea5b36a (stopped) | run 2, 07daf50 |
+|---|---:|---:|---:|
+| CPU s, whole bench (user + sys, /usr/bin/time) | 3,998 | (not finished) | 3,722 (3,704.9 + 16.8) |
+| wall | 36:18 | (41:12 when stopped) | 61:35 (about one core's time, above) |
+| synthesis (1_*) | 32 | 28.8 | 30.3 |
+| floorplan (2_*) | 14 | 9.9 | 11.9 |
+| placement (3_*) | 122 | 163.0 (global placement 3_3: 120.7, 3:45 wall) | 64.1 (3_3: 46.9, 0:48 wall) |
+| CTS | 32 | 22.3 | 14.2 |
+| global route (5_1_grt) | 706 (pin access 492) | 737 (pin access 502) | 621 (pin access 422) |
+| detailed route (5_2_route) | 3,041 | (iteration 0: 498) | 2,922 (first route 2,171; the route after the repair 682, of it pin access 497) |
+| fill (5_3_fillcell) | 4 | (not reached) | 2 |
+| antenna repair at global routing (the margin's) | 9 nets: 5 jumpers, 4 diodes | the same | 75 nets: 66 jumpers, 50 diodes |
+| detailed route's iterations | 4791, 2015, 1926, 293, 102, 5, 0 | 4791, ... | 5016, 2113, 1894, 427, 75, 7, 7, 0 |
+| nets left to repair after it | 5 (5 diodes), iterations 67, 42, 28, 0 | | 1 (1 diode), iterations 7, 0 |
+| period_ns | 8 | | 8 |
+| derate_pct | 5 | | 5 |
+| setup_slack_slow_ns | 0.2026 | | 0.2105 |
+| hold_slack_slow_ns | 0.2583 | | 0.2714 |
+| setup_slack_fast_ns | 2.1957 | | 2.2006 |
+| hold_slack_fast_ns | 0.0992 | | 0.1053 |
+| route_violations | 0 | | 0 |
+| antenna_violations | 0 | | 0 |
+
+Both corners' check_setup: no unconstrained endpoint, no other finding (run 2). The bench printed `NUM_CORES 2,
+OMP_WAIT_POLICY PASSIVE`.
+
+What the runs show, and what they do not:
+- The wait policy: runs 1 and 2 built the same ODB up to CTS (same sha1s), at about the same load; global placement
+  took 120.7 CPU s and 3:45 of wall time with libgomp's spinning, 46.9 CPU s and 0:48 without; the first global
+  placement (3_1) 26.5 against 4.7, CTS 22.3 against 14.2, global routing 737 against 621 (its repairs are partly
+  different work after the margin, its pin access 502 against 422 is the same work). Global placement alone from run
+  1's 3_2_place_iop.odb (`NUM_CORES=N taskset -c 6,7 flow/run.sh WORK do-3_3_place_gp`, 22:57 to 23:04 UTC, load 5
+  to 9; the same sha1, 27596410f14c7285f7ed, at every thread count): see the table below. With more threads than the
+  cores that the process may use, libgomp spins little of its own accord; with as many (2 threads on 2 cores, as
+  under signoff now, or 8 on 8 in CI), it spins: 172.4 CPU s on 2 threads against 39.9 with PASSIVE. A CI run's
+  1,056 CPU s of global placement on 8 threads of a loaded machine (against 108 CPU s on 2 threads of an idle one,
+  "The flow's CPU time") is most likely that; that CI run's commit and load are not in these notes.
+- The margin at 50 %: it did not leave detailed routing without a net to repair (1 net against 5), so the second
+  route, with its pin access (497 CPU s), still ran. The first route took one iteration more (the eighth, 4:26 of
+  CPU, to go from 7 violations to 0). Whether the margin saved CPU time or cost some is not shown: one run, confounded
+  with the wait policy and the load. It changed the layout (the slacks above moved by 5 to 13 ps, all rows met);
+  the kit's antenna rule and every check after detailed routing are as before.
+- Wall time: neither 61:35 nor run 1's pace says what the flow takes on two free cores: each stage had about one
+  core here. Run 2's 3,700 CPU s on 2 threads take at least 31 minutes of wall time even with both cores free (and
+  pin access used little more than one thread in it: 422 CPU s in 423 s of wall time), so on 2 threads the flow
+  cannot end inside 25 minutes; see "Threads" below.
+
+Global placement alone (3_3_place_gp, taskset -c 6,7):
+
+| threads | OMP_WAIT_POLICY | CPU s (user + sys) | wall |
+|---:|---|---:|---:|
+| 8 | unset (libgomp's spin) | 52.4 | 0:52 |
+| 8 | PASSIVE | 44.2 | 0:44 |
+| 4 | PASSIVE | 49.4 | 0:49 |
+| 2 | unset (libgomp's spin) | 172.4 | 2:53 |
+| 2 | PASSIVE | 39.9 | 0:40 |
+
+(One run each, in that order from 22:57 to 23:04 UTC, load average 5.4 to 8.7; the same ODB from every run.)
+
+## Threads
+
+On an idle machine the flow's CPU time hardly depends on its threads ("The flow's CPU time": 3,998 CPU s on 2
+cores at 14a5b31, 4,005 on 8 at 1d62113, the same figures), and its wall time does (36.3 against 15.6 minutes). On a
+loaded machine the extra threads' cost was libgomp's spinning, which OMP_WAIT_POLICY=PASSIVE now stops. The bench
+keeps 2 threads (FLOW_THREADS) when NUM_CORES is unset. To end inside 25 minutes of wall time, run 2's 3,700 CPU s
+need at least 2.5 busy cores throughout, and pin access keeps about one busy: 4 threads with PASSIVE (FLOW_THREADS =
+4) is the likely setting, not measured here on a whole run.
+
+## Not done (this session)
+
+- A whole run with the margin back at 20 % and PASSIVE (the layout of 14a5b31 with the new wait policy): it would
+  show the wait policy's saving in detailed routing alone. Not run (no time left in the session).
+- A whole run on 3 or 4 threads with PASSIVE, and one on two free cores (the load above gave each stage about one).
+- Fewer initial detailed-route violations (met1 shorts are most of them): met1's routing-layer adjustment (the
+  platform's fastroute.tcl sets 0.2 on every layer), placement padding, density. Each changes the layout and needs a
+  whole run.
+- The route after the antenna repair without its full pin access: OpenROAD's router keeps access points up to date
+  for new instances only where pin access ran in the same session (its dirty-instance update); the detailed-route
+  session starts from 5_1_grt.odb without it, and no Tcl command updates a few instances alone.
