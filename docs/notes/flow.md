@@ -39,8 +39,10 @@ config.mk, and why:
 - CPU time ("The flow's CPU time" below): `SKIP_REPORT_METRICS = 1`; `DETAILED_ROUTE_ARGS` with `-no_pin_access`
   (the first detailed route takes global routing's access points), `SKIP_ANTENNA_REPAIR_POST_DRT = 1` and
   `POST_DETAIL_ROUTE_TCL = flow/post_drt.tcl` (ORFS's antenna loop after detailed routing, each route after a
-  repair with its own pin access); `POST_GLOBAL_ROUTE_TCL = flow/post_grt.tcl` with `IGMARA_GRT_ANTENNA_MARGIN = 20`
-  (the antenna repair once more at global routing with a 20 % margin on the ratios).
+  repair with its own pin access); `POST_GLOBAL_ROUTE_TCL = flow/post_grt.tcl` with `IGMARA_GRT_ANTENNA_MARGIN = 50`
+  (the antenna repair once more at global routing with a 50 % margin on the ratios; 20 % until 3b5c6ce).
+- The bench (flow/flow_bench.py) gives the flow NUM_CORES = the cores that it may use, at most 2 (FLOW_THREADS), and
+  OMP_WAIT_POLICY=PASSIVE ("Threads, OpenMP's wait and the antenna margin").
 
 ## Constraints and their reasons (flow/constraint.sdc)
 
