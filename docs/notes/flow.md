@@ -395,7 +395,7 @@ What the runs show, and what they do not:
 - The wait policy: runs 1 and 2 built the same ODB up to CTS (same sha1s), at about the same load; global placement
   took 120.7 CPU s and 3:45 of wall time with libgomp's spinning, 46.9 CPU s and 0:48 without; the first global
   placement (3_1) 26.5 against 4.7, CTS 22.3 against 14.2, global routing 737 against 621 (its repairs are partly
-  different work after the margin, its pin access 502 against 422 is the same work). Global placement alone from run
+  different work after the margin, its pin access 502 against 422 is the same work, at about the same load). Global placement alone from run
   1's 3_2_place_iop.odb (`NUM_CORES=N taskset -c 6,7 flow/run.sh WORK do-3_3_place_gp`, 22:57 to 23:04 UTC, load 5
   to 9; the same sha1, 27596410f14c7285f7ed, at every thread count): see the table below. With more threads than the
   cores that the process may use, libgomp spins little of its own accord; with as many (2 threads on 2 cores, as
@@ -423,6 +423,23 @@ Global placement alone (3_3_place_gp, taskset -c 6,7):
 | 2 | PASSIVE | 39.9 | 0:40 |
 
 (One run each, in that order from 22:57 to 23:04 UTC, load average 5.4 to 8.7; the same ODB from every run.)
+
+Global routing alone with the margin at 20 % (the work of 14a5b31 and run 1), from run 1's 4_cts.odb:
+`NUM_CORES=2 taskset -c 6,7 flow/run.sh WORK do-5_1_grt IGMARA_GRT_ANTENNA_MARGIN=20`, tree at 3e42381.
+
+| OMP_WAIT_POLICY | when (UTC), load at start | CPU s (user) | of it pin access | wall |
+|---|---|---:|---:|---:|
+| unset (run 1, inside the whole flow) | 21:20, about 12 | 737.0 | 502 | 18:54 |
+| PASSIVE | 23:04 to 23:14, 4.7 | 587.3 | 408 | 9:41 |
+| unset | 23:15 to 23:20, 3.7 (0.3 at its end: the other runs had ended) | 548.8 | 382 | 5:04 |
+
+The same repairs in all three (9 nets at the margin: 5 jumpers, 4 diodes). The two runs of global routing alone, with
+and without PASSIVE, wrote the same 5_1_grt.odb (sha1 fa3d0d4dce8dd300a0de both): the wait policy does not change
+it. Run 1's 5_1_grt.odb (d4d2cfac9e4e7a06cc16, made inside the whole flow) has the same size and the same DEF
+(written from each by OpenROAD: placement, netlist, diodes; compared with diff), but differs from them in 350 bytes of
+10.6 MB; what those bytes hold was not found. The CPU s of the three are not comparable as a measure of the wait
+policy: the machine went from loaded to idle between them (on the idle machine libgomp's spinning cost little: 382
+CPU s of pin access in 3:19 on 2 threads).
 
 ## Threads
 
