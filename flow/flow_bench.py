@@ -17,7 +17,8 @@
    Each corner's check_setup -verbose must find nothing: an unconstrained endpoint (or a port without its delay, an
    unclocked register, a loop) fails the bench, its names printed.
 A figure whose report is missing or can't be read is not printed, and the bench exits non-zero; so does a flow that
-fails. NUM_CORES (default: the cores this process may use) is what the flow's tools may use.
+fails. NUM_CORES is what the flow's tools may use: when it is not set, flow_threads() gives the cores this process may
+use, at most FLOW_THREADS.
 """
 
 import os
@@ -43,6 +44,24 @@ CORNERS = {
 }
 SDC = os.path.join(ROOT, "flow", "constraint.sdc")
 STAGE = os.path.join("sky130hd", "igmara_logic", "base")
+# The flow's threads when NUM_CORES is not set: at most this many, fewer where this process may use fewer cores.
+# The logic's flow notes, "Threads" and "Threads, OpenMP's wait and the antenna margin": on an idle machine the flow's
+# CPU time hardly depends on its threads; on a loaded one, threads spinning at OpenMP's barriers cost CPU time
+# (global placement 120.7 CPU s with libgomp's spinning, 46.9 without, 2 threads, the same ODB, 2026-12-21).
+FLOW_THREADS = 2
+
+
+def flow_threads(env, cores):
+    """NUM_CORES for the flow: env's own when it is set (a positive whole number, else ValueError), else the
+    number of cores that this process may use (cores), at most FLOW_THREADS."""
+    given = env.get("NUM_CORES")
+    if given is None:
+        if cores < 1:
+            raise ValueError(f"no core to run on ({cores})")
+        return min(FLOW_THREADS, cores)
+    if not given.strip().isdigit() or int(given) < 1:
+        raise ValueError(f"NUM_CORES is not a positive whole number: {given!r}")
+    return int(given)
 
 
 def read(path):
@@ -58,7 +77,15 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR")
     work = os.path.join(folder, "flow") if folder else os.path.join(ROOT, "build", "flow")
     env = dict(os.environ, TMPDIR="/tmp")
-    env.setdefault("NUM_CORES", str(len(os.sched_getaffinity(0))))
+    # OpenMP's threads sleep at a barrier instead of spinning there (libgomp spins by default): on a machine shared
+    # with other runs a spinning thread burns CPU time while the one that it waits for is not running. The results
+    # do not depend on it (the same threads do the same work in the same order).
+    env.setdefault("OMP_WAIT_POLICY", "PASSIVE")
+    try:
+        env["NUM_CORES"] = str(flow_threads(os.environ, len(os.sched_getaffinity(0))))
+    except ValueError as e:
+        print(f"bench flow: {e}; no figure")
+        return 1
     t0 = time.time()
     os.makedirs(work, exist_ok=True)
     # run.sh empties WORK only for the whole flow; with a target it goes on from what WORK holds
@@ -67,7 +94,8 @@ def main():
     with open(os.path.join(work, "flow_run.log"), "w") as log:
         flow = subprocess.run([os.path.join(HERE, "run.sh"), work, "route"], stdout=log, stderr=subprocess.STDOUT,
                               env=env)
-    print(f"bench flow: flow/run.sh {work} route (NUM_CORES {env['NUM_CORES']}) exit {flow.returncode} "
+    print(f"bench flow: flow/run.sh {work} route (NUM_CORES {env['NUM_CORES']}, OMP_WAIT_POLICY "
+          f"{env['OMP_WAIT_POLICY']}) exit {flow.returncode} "
           f"after {time.time() - t0:.0f} s; log {log.name}")
     if flow.returncode != 0:
         print("bench flow: the flow failed; no figure")
