@@ -69,8 +69,9 @@ export POST_DETAIL_ROUTE_TCL        = $(IGMARA_ROOT)/flow/post_drt.tcl
 # Antennas repaired once more at global routing with a margin on the ratios (flow/post_grt.tcl). At 20 %: 9 more
 # nets repaired there (5 jumpers, 4 diodes); detailed routing then left 5 nets to repair, one route again with pin
 # access computed afresh (about 840 CPU s on 2 threads), where it had left 7 and then 1 more without the margin, two
-# routes again. At 50 % (the logic's flow notes, "Threads, OpenMP's wait and the antenna margin"): 75 nets repaired
-# there (66 jumpers, 50 diodes), and detailed routing left 1 net to repair, so one route again still. The kit's rule
-# and every check after detailed routing are unchanged.
+# routes again. At 50 % (the logic's flow notes, "Threads, OpenMP's wait and the antenna margin", one run at 07daf50):
+# 75 nets repaired there (66 jumpers, 50 diodes), and detailed routing still left 1 net to repair, so one route again
+# still, and the first route took one more iteration: no gain shown, so the margin stays at 20 %. The kit's rule and
+# every check after detailed routing are unchanged.
 export POST_GLOBAL_ROUTE_TCL        = $(IGMARA_ROOT)/flow/post_grt.tcl
-export IGMARA_GRT_ANTENNA_MARGIN    = 50
+export IGMARA_GRT_ANTENNA_MARGIN    = 20

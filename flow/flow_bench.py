@@ -47,8 +47,11 @@ STAGE = os.path.join("sky130hd", "igmara_logic", "base")
 # The flow's threads when NUM_CORES is not set: at most this many, fewer where this process may use fewer cores.
 # The logic's flow notes, "Threads" and "Threads, OpenMP's wait and the antenna margin": on an idle machine the flow's
 # CPU time hardly depends on its threads; on a loaded one, threads spinning at OpenMP's barriers cost CPU time
-# (global placement 120.7 CPU s with libgomp's spinning, 46.9 without, 2 threads, the same ODB, 2026-12-21).
-FLOW_THREADS = 2
+# (global placement 120.7 CPU s with libgomp's spinning, 46.9 without, 2 threads, the same ODB, 2026-12-21), which
+# OMP_WAIT_POLICY=PASSIVE (below) removes. Held to 2 threads the flow took 61.6 minutes on two shared cores (07daf50)
+# and needs at least 31 on two free ones, past what CI can give the bench that signoff starts last; with the threads
+# asleep at their barriers, threads on cores that other runs hold cost no CPU time, so the cap is the machine's eight.
+FLOW_THREADS = 8
 
 
 def flow_threads(env, cores):

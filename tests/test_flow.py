@@ -210,9 +210,10 @@ def test_check_setup_missing_section_or_end_fails():
 
 def test_flow_threads_capped():
     from flow_bench import FLOW_THREADS, flow_threads
-    assert FLOW_THREADS == 2
-    assert flow_threads({}, 8) == 2
-    assert flow_threads({}, 3) == 2
+    assert FLOW_THREADS == 8
+    assert flow_threads({}, 16) == 8
+    assert flow_threads({}, 8) == 8
+    assert flow_threads({}, 3) == 3
 
 
 def test_flow_threads_fewer_cores_than_the_cap():
