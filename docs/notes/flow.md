@@ -461,3 +461,17 @@ need at least 2.5 busy cores throughout, and pin access keeps about one busy: 4 
 - The route after the antenna repair without its full pin access: OpenROAD's router keeps access points up to date
   for new instances only where pin access ran in the same session (its dirty-instance update); the detailed-route
   session starts from 5_1_grt.odb without it, and no Tcl command updates a few instances alone.
+
+### The settings taken into the product (3c90136)
+
+- `FLOW_THREADS = 8` (not 2): with OpenMP's threads asleep at their barriers, threads on cores that other runs hold
+  cost no CPU time, while a flow held to 2 threads needs at least 31 minutes of wall time on two free cores (run 2's
+  3,722 CPU s) and took 61.6 on two shared ones; bench flow is the last bench that signoff starts in a CI run, so its
+  wall time ends CI's spec step. The thread count does not change the layout (global placement's ODB the same on 2,
+  4 and 8 threads above; the clean-clone CI at b02e846 on 8 threads gave 14a5b31's figures on 2).
+- `OMP_WAIT_POLICY=PASSIVE` kept.
+- `IGMARA_GRT_ANTENNA_MARGIN` back at 20: at 50 the repair at global routing touched 75 nets (66 jumpers, 50
+  diodes) and detailed routing still left one net to repair, so the second route with its pin access still ran;
+  no saving was shown.
+- This combination (8 threads, PASSIVE, margin 20) was first run whole in the clean-clone CI at 3c90136; its
+  figures and CPU seconds are in the README's CI table.
