@@ -226,11 +226,12 @@ samplers' latches (docs/notes/lane.md, "Margin search").
 | eye at the sampler input split by the previous bit, worst sampler, mV | 207.21 | 180.68 | 215.47 |
 | PRBS run's CPU seconds a bit | 3.63 | 3.37 | 3.78 |
 
-The horizontal check at tt (passing delay codes at the trained vref, at most 4 tests) passed at delay codes 54 and 55
-(618 CPU s) and was not measured: its runs at 25 and 26 stopped on a latch read past their record's end, a fault of
-the check's reading, not fixed yet (signoff/pending `hmargin`; docs/notes/lane.md, "Design failures met"). It is not
-run at ss and ff. The transistor margin map at tt (make margin-map at 976445d, five of its ten columns, delay codes 34
-to 50): docs/notes/lane.md, "Transistor margin map".
+The horizontal check (passing delay codes at the trained vref) is no longer part of bench lane: within CI's bound it
+never bracketed its edges. `make hmargin` at tt (a69b152, 2026-12-21, 12-test bound, the latch read fixed; extracted
+sampler, schematic other cells): transistors pass delay codes 28..58 at vref code 28 against the model's 25..55, both
+edges 3 codes later (-35.6 / -42.6 ps), 10 tests (docs/sweeps/hmargin_tt.txt). Not run at ss and ff
+(signoff/pending `hmargin`). The transistor margin map at tt (make margin-map at 976445d, five of its ten columns,
+delay codes 34 to 50): docs/notes/lane.md, "Transistor margin map".
 
 A few hundred bits with no error prove no low error rate: they show the lane closes at each corner on the trained
 codes.

@@ -276,6 +276,46 @@ Each entry is written out with its figures in the block's record (docs/notes/); 
   and the horizontal check's first round alone (H_BOUND 4: its second round bracketed neither edge and held the tt
   lane about 10 minutes). Not run in a CI together.
 
+- **CI's CPU time, seventh pass (2026-12-21 evening).** Aims: a clean-clone CI within 30 minutes on eight cores and
+  200 CPU minutes, its memory at most 16 GB, with no check weakened; and a circuit fault on a row of the model. Each
+  lever measured on its own (the runs named in each block's notes), then the whole CI at 3c90136 (the README's CI
+  table). Done:
+  - the fit's decks in runs side by side: model_trim's two signs and the race deck's fit form's two signs, and
+    model_taps with an alter in place of a reset a step; every parameter the same to the last digit at ss and tt
+    (the race deck's two signs against its one run at tt, ss and ff), the fit's wall time 659 against 1,186 s at tt
+    and 720 against 1,051 s at ss, its CPU the same (1,223 against 1,404 and 1,181 against 1,179 CPU s; other runs
+    beside each) (docs/notes/model.md, "The fit's decks in runs side by side"). The taps deck split in two as well
+    (470 to 568 s of wall time a fit) moved second trials of its sets 3 and 4 by 1 to 3 brackets and tt's trained
+    delay from 41 to 42: built, switched off;
+  - the lane's PRBS run as three runs side by side of one PRBS7 stream (0 errors in 288 bits at tt, latency and
+    energy within 0.05 %): 8:05 against 16:37 of wall time, 1,402 against 954 CPU s (each run's 20 ns preamble);
+    the margin search one code an edge after its first round and a test's four runs in one ngspice process (its
+    set-up once: 305 against 366 CPU s a test, the same waveform files): 5 tests, 1,281 CPU s at tt against 6 tests
+    and about 2,200; the horizontal check's latch read fixed and the check moved out of bench lane to `make
+    hmargin`, where it measured its edges (docs/notes/lane.md, "Three PRBS runs, one process a test, one code an
+    edge");
+  - one pool of ngspice slots for every run of benches `model` and `lane` on the machine (lane/slots.py, as many
+    as the cores): six such benches had started up to 23 ngspice runs on eight cores, which cost memory and the CPU
+    time that runs lose to each other in the caches (the same fit 927 to 1,030 CPU s on a machine at a moderate
+    load, 1,657 to 1,821 under CI's full load);
+  - bench flow with OMP_WAIT_POLICY=PASSIVE (global placement 46.9 against 120.7 CPU s on a loaded machine, the
+    same ODB) on up to eight threads: held to two it took 61.6 minutes of wall time on two shared cores
+    (docs/notes/flow.md, "Threads, OpenMP's wait and the antenna margin");
+  - the logic bench's four shares of its cocotb tests the same on every machine (at most the cores at once), and
+    no time limit of its own on the reset test;
+  - .ci/run prints its wall time, bash's CPU time of what it waited for, the CPU seconds by bench and corner sampled
+    from its processes (.ci/cpu_by_bench.py) and the machine's memory peak.
+  Tried and not kept: sampler_offset's trim search stopped once the logic's rule decides and a galloping raw-offset
+  search (115 against 152 CPU s a sample) moved residuals by up to 2.25 mV at equal trims, through vref's state,
+  which the phases' lengths set: built, switched off (signoff/pending `sampler_offset_timeline`); the flow's
+  antenna margin at 50 % (one net still left to repair, 66 jumpers and 50 diodes more). Added: the ODT fault held on
+  eye_height again (its copy reruns bench model, three fits). CI_SEVENTH_PASS_RESULT
+- **The ODT fault held on odt_resistance, which no model row reads (open since f30d4e0, closed 2026-12-21).** The
+  specification wants one of the two circuit faults to move a row of the model; odt_leg_count had been moved from
+  eye_height to bench odt's resistance to save three fits a CI run, and signoff/pending did not say so. Fix: held on
+  eye_height again; on a patched copy of 1f5820c bench model at tt gave 39.66 mV against the row's 60 (the fit ran
+  to its end on the slipped circuit: pad high level lower, DFE code 0, vref code 5).
+
 ## The long sweeps' scripts (2026-12-21)
 
 - **make long-lane could not start.** sweeps/long_lane.sh named the interpreter twice (`.venv/bin/python python -m
