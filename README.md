@@ -44,13 +44,17 @@ figures; docs/design-notes.md the failures met and their fixes, with each block'
 
 ## Results
 
-Run: `bash .ci/run` on a clean clone with an empty HOME at commit b02e846, 2026-12-21, beside a copy of shared/, on
-this 8-core machine, from 14:47 to 16:37 UTC: 109.9 minutes of wall time and 40,938 CPU seconds (`/usr/bin/time -v`),
-exit 0. For its first 61 minutes one development job ran beside it (make long-lane's single ngspice run, one core).
-`make test` 596 passed. signoff/igmara.toml: lock PASS, spec PASS (31 of 31 items, 5,840 s), faults PASS (3 of 3,
-415 s); verdict **SIGNOFF PASS**. signoff/sampler.toml: lock, DRC, LVS, pex PASS, spec PASS (dfe_race_extracted at
-tt, ss, ff), faults PASS; verdict **SIGNOFF PASS**. Only SIGNOFF PASS is signed off. Commits after b02e846, not run
-in a CI: documents, the long-lane record (docs/sweeps/long_lane_tt.txt) and signoff/pending's text.
+Run: `/usr/bin/time -v bash .ci/run` on a clean clone with an empty HOME at commit 3c90136, 2026-12-21, beside a copy
+of shared/, on this 8-core machine with nothing else running, from 23:26 to 01:06 UTC: 99.5 minutes of wall time and
+38,557 CPU seconds (user 38,092.6, system 464.6), exit 1. `make test` 670 passed. signoff/igmara.toml: lock PASS,
+spec PASS (31 of 31 items, 4,410 s), faults FAIL (2 of 3, 1,338 s): the ODT fault was then held on eye_height, and at
+ss the fit stopped on the slipped circuit's pulse, so the row had no value there and signoff counted no catch (a
+crash is no catch); verdict **SIGNOFF FAIL**. signoff/sampler.toml: lock, DRC, LVS, pex, spec (dfe_race_extracted at
+tt, ss and ff) and faults PASS; verdict **SIGNOFF PASS**. Only SIGNOFF PASS is signed off. After the run the ODT
+fault went back to odt_resistance, as in the clean-clone CI at b02e846 that ended SIGNOFF PASS on both
+configurations (bench odt on a patched copy: 10.4778 ohm, the row's 54 to 66); the model row's fault is open
+(signoff/pending `fault_model_row`). No CI has run on the commits after 3c90136: the fault's entry, documents and
+signoff/pending.
 
 Release run: `signoff run signoff/sampler.toml --release` in a clean clone at 202ccd8 (2026-12-21, 12:16 to 12:23
 UTC, after `make netlist layout`): **SIGNOFF PASS** (lock, DRC, LVS, pex, spec with dfe_race_extracted at tt, ss and
@@ -65,7 +69,7 @@ sampler with schematic clock buffers and latches. The eye and margin rows are fr
 at each corner from block simulations of the extracted sampler, the channel's far tail charged (the pulse's window
 240 UI); the logic rows from the RTL in Icarus; the flow rows from the routed logic (OpenROAD, OpenSTA with one
 corner's Liberty at a time). Every bench and fault copy simulated all that it reports: benches `model` and `lane`
-each ran their own fit at each corner (1,657 to 1,821 CPU s a fit in this run). The lane's 264 bits with no error at each corner prove no low error rate
+each ran their own fit at each corner (1,439 to 1,622 CPU s a fit in this run). The lane's 288 bits with no error at each corner prove no low error rate
 (`make long-lane`: 0 errors in 2,008 bits at tt, on the extracted sampler at fe0635c, docs/sweeps/long_lane_tt.txt), and the
 1e-12 margins are estimates with the model's stated noise (a kT/C estimate) and jitter (an assumed 5 ps rms)
 (docs/datasheet.md).
@@ -77,11 +81,11 @@ each ran their own fit at each corner (1,657 to 1,821 CPU s a fit in this run). 
 | DRAM LVSTL driver pull-down impedance, 40 ohm nominal (bench model, transistors) | at least 36, at most 44 | 39.8955 ohm (at least 36, at most 44) at tt | ohm | pass |
 | Receiver ODT to ground, 60 ohm nominal, kit resistors and enable switch (transistors) | at least 54, at most 66 | 59.9397 ohm (at least 54, at most 66) at tt | ohm | pass |
 | PRBS7 bit errors at 2 Gb/s with trained codes, typical corner (transistors) | at most 0 | 0 bits (at most 0) at tt | bits | pass |
-| PRBS7 bits compared with those sent, typical corner (transistors) | at least 254 | 264 bits (at least 254) at tt | bits | pass |
+| PRBS7 bits compared with those sent, typical corner (transistors) | at least 254 | 288 bits (at least 254) at tt | bits | pass |
 | PRBS7 bit errors at 2 Gb/s with trained codes, every corner (transistors) | at most 0 | 0 bits (at most 0) at tt; 3 values from 0 to 0 | bits | pass |
-| PRBS7 bits compared with those sent, every corner (transistors) | at least 254 | 264 bits (at least 254) at tt; 3 values from 264 to 264 | bits | pass |
-| Pad crossing of a word's last bit to the valid 8-bit word (transistors) | at most 6 | 3.3195 ns (at most 6) at ss | ns | pass |
-| Receiver, Vref and the whole strobe path, clock buffers included (transistors) | at most 12 | 3.0923 pJ/bit (at most 12) at tt | pJ/bit | pass |
+| PRBS7 bits compared with those sent, every corner (transistors) | at least 254 | 288 bits (at least 254) at tt; 3 values from 288 to 288 | bits | pass |
+| Pad crossing of a word's last bit to the valid 8-bit word (transistors) | at most 6 | 3.3152 ns (at most 6) at ss | ns | pass |
+| Receiver, Vref and the whole strobe path, clock buffers included (transistors) | at most 12 | 3.0908 pJ/bit (at most 12) at tt | pJ/bit | pass |
 | Model against transistors on the eye or the sampling margin | at most 20 | 8.54 % (at most 20) at ss; 3 values from 3.28 to 8.54 | % | pass |
 | Worst-case eye height at the sampler input after DFE (model) | at least 60 | 157.402 mV (at least 60) at ss; 3 values from 157.4 to 175.78 | mV | pass |
 | Worst-case eye width at the sampler input after DFE (model) | at least 0.4 | 0.86123 UI (at least 0.4) at ff; 3 values from 0.86123 to 0.88566 | UI | pass |
@@ -112,21 +116,36 @@ on the schematic".
 
 Model against transistors (row model_agreement): the vertical sampling margin at the trained delay, each edge apart
 (the larger of model less transistors at the lowest and at the highest passing vref, over the transistors' margin),
-from 6 margin tests a corner (bound 14), each test four runs from the operating point judged at the samplers'
-latches (docs/notes/lane.md, "Margin search"): tt 13..42 on transistors (150.96 mV) against the model's 13..43, edge
-errors -0.61 / +4.95 mV, 3.28 %; ss 13..38 (123.61 mV) against 11..39, -10.56 / +4.62 mV, 8.54 %; ff 14..43
-(158.51 mV) against 14..44, -0.60 / +5.24 mV, 3.31 %. The memoryless model's errors are the same. The horizontal check
-at tt passed its high side at delay codes 54 and 55 and was not measured: its low-side runs (25, 26) stopped on a
-latch read past their record's end, a fault of the check's reading, not fixed yet (signoff/pending `hmargin`;
-docs/notes/lane.md, "Design failures met").
+from 5 margin tests a corner (bound 14), each test four runs from the operating point in one ngspice process, judged
+at the samplers' latches (docs/notes/lane.md, "Margin search"): tt 13..42 on transistors (150.96 mV) against the
+model's 13..43, edge errors -0.61 / +4.95 mV, 3.28 %; ss 13..38 (123.61 mV) against 11..39, -10.56 / +4.62 mV, 8.54 %;
+ff 14..43 (158.50 mV) against 14..44, -0.60 / +5.24 mV, 3.31 %: the same edges and errors as in the CI at b02e846,
+with one test fewer a corner. The memoryless model's errors are the same. The horizontal check is no longer part of
+bench lane: `make hmargin` at tt (a69b152) found transistors passing delay codes 28..58 at vref code 28 against the
+model's 25..55 (10.17 %; signoff/pending `hmargin`).
 
-CI time: 109.9 minutes on eight cores and 40,938 CPU seconds (this run). Held to two cores it would take at least
-341 minutes (the CPU time over two, an estimate; no two-core run was made), over the 90-minute bound of about 170 CPU
-minutes: that bound is not met (signoff/pending, `ci_two_core_bound`). The largest parts, from this run's logs: the
-six fits (1,657 to 1,821 CPU s each), the margin tests (2,035 to 2,230 CPU s a corner, 6 tests) and the horizontal
-check at tt (its two high-side tests 618 CPU s, and its low side's runs until they stopped), the three PRBS runs (3.37
-to 3.78 CPU s a bit time, 310 bit times each), the 20 offset samples at tt, the flow and the sampler benches.
-docs/design-notes.md, "CI", records what was cut and what is left.
+CI's costs in this run (.ci/run prints them: its wall time, bash's `times`, the CPU seconds by bench and corner sampled
+every 5 s from its processes by .ci/cpu_by_bench.py, and the memory in use): 99.5 minutes, 38,557 CPU s (643 CPU
+minutes), memory peak 16.87 GB (MemTotal less MemAvailable). The goals (30 minutes, 200 CPU minutes, 16 GB) are not
+met: signoff/pending `ci_time`. On two cores it would take at least its CPU time over two, 321 minutes (an estimate;
+no two-core run was made). CPU s by part, sampled (38,010 of the 38,557):
+
+| part | tt | ss | ff | all |
+|---|---|---|---|---|
+| bench lane (its own fit 1,540 / 1,439 / 1,622, three PRBS runs 1,475 / 1,491 / 1,584, 5 margin tests 1,563 / 1,385 / 1,650) | 4,682 | 4,413 | 4,963 | 14,058 |
+| bench model (its own fit 1,551 / 1,451 / 1,601) | 1,661 | 1,568 | 1,722 | 4,951 |
+| sampler_offset, 20 samples (181 to 212 each) | 3,916 | | | 3,916 |
+| flow (8 threads, 13.8 minutes of its 827 s run alone at the end of the spec step) | 3,136 | | | 3,136 |
+| sampler_race (igmara.toml's row at ss and sampler.toml's three corners) | 568 | 1,128 | 567 | 2,263 |
+| sampler_dfe | 616 | 599 | 668 | 1,883 |
+| strobe_delay | 540 | 696 | 565 | 1,801 |
+| logic bench | 700 | | | 700 |
+| faults: odt_leg_count on eye_height (bench model at three corners), dly_line_bits_swapped (strobe_delay at ss), logic_trim_sign | 1,636 + 282 | 867 + 646 | 1,621 | 5,052 |
+| build, make test, signoff's own work (sampled) | | | | about 250 |
+
+The spec step took 73.5 minutes and the faults 22.3 (the ODT fault's three fits, two at a time on its share of
+signoff's jobs). With the ODT fault back on bench odt (seconds), the faults step is about strobe_delay's one run at
+ss. docs/design-notes.md, "CI", records what was cut, what each cut gave and what is left.
 
 The sampler's figures on its schematic, for comparison (cells/sampler.sch of 313683e, `signoff sim
 signoff/igmara.toml BENCH --corner C --schematic`, 2026-12-20, the bench decks before this run's cheaper forms,

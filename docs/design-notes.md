@@ -308,13 +308,29 @@ Each entry is written out with its figures in the block's record (docs/notes/); 
   Tried and not kept: sampler_offset's trim search stopped once the logic's rule decides and a galloping raw-offset
   search (115 against 152 CPU s a sample) moved residuals by up to 2.25 mV at equal trims, through vref's state,
   which the phases' lengths set: built, switched off (signoff/pending `sampler_offset_timeline`); the flow's
-  antenna margin at 50 % (one net still left to repair, 66 jumpers and 50 diodes more). Added: the ODT fault held on
-  eye_height again (its copy reruns bench model, three fits). CI_SEVENTH_PASS_RESULT
-- **The ODT fault held on odt_resistance, which no model row reads (open since f30d4e0, closed 2026-12-21).** The
-  specification wants one of the two circuit faults to move a row of the model; odt_leg_count had been moved from
-  eye_height to bench odt's resistance to save three fits a CI run, and signoff/pending did not say so. Fix: held on
-  eye_height again; on a patched copy of 1f5820c bench model at tt gave 39.66 mV against the row's 60 (the fit ran
-  to its end on the slipped circuit: pad high level lower, DFE code 0, vref code 5).
+  antenna margin at 50 % (one net still left to repair, 66 jumpers and 50 diodes more). The clean-clone CI at 3c90136
+  (2026-12-21, this machine with nothing else running): 99.5 minutes and 38,557 CPU s, memory peak 16.87 GB; spec
+  PASS with every row's figure as at b02e846 but the lane's bits (288 a corner), latency (3.3152 ns at ss) and energy
+  (3.0908 pJ/bit at tt), which the three PRBS runs move; the goals not met (signoff/pending `ci_time`, with the run's
+  parts). What it shows: under CI's full load a fit costs 1,439 to 1,622 CPU s (1,068 on three quiet cores), nine fits
+  with the ODT fault on eye_height; the three PRBS runs 1,475 to 1,584 CPU s a corner; the flow, last in signoff's
+  queue behind the deck benches, ran alone for its last 13.8 minutes; the ODT fault's three model benches ran two and
+  then one on its share of signoff's jobs (8 // 3 faults = 2), 22.3 minutes. Left for the next pass: the fit's CPU
+  (its taps deck about 500 to 600 CPU s, its race deck's two signs about 350), the order in which the flow starts,
+  the PRBS runs' preamble (three runs cost 47 % more CPU than one), and the slots pool's order (a first-come order,
+  not a queue: bench model at tt waited about 15 minutes for its first run).
+- **The ODT fault on eye_height was not caught (the clean-clone CI at 3c90136, 2026-12-21).** Cause: on the slipped
+  circuit (about 10 ohm of termination) the fit at ss stopped on its pulse's DC balance, the swing less the pulse's
+  cursors and far tail 1.37 to 4.96 mV of a 105.93 mV swing, beyond its 3 % (model/fit.py PULSE_DC_TOL); so bench
+  model gave no eye at ss, the row eye_height had no value there, and signoff counted no catch ("a crash is no
+  catch"), although the eye was 39.66 mV at tt and 26.77 mV at ff. The development run before it had been at tt
+  alone. Fix: the fault back on odt_resistance (bench odt on a patched copy: 10.4778 ohm), as it stood at b02e846;
+  the model row's fault stays open (signoff/pending `fault_model_row`). The fit's 3 % is not loosened for it.
+- **The ODT fault held on odt_resistance, which no model row reads (open since f30d4e0).** The specification wants
+  one of the two circuit faults to move a row of the model; odt_leg_count had been moved from eye_height to bench
+  odt's resistance to save three fits a CI run, and signoff/pending did not say so. Tried: held on eye_height again
+  (on a patched copy of 1f5820c bench model at tt gave 39.66 mV against the row's 60), which failed at ss (the item
+  above). Now in signoff/pending as `fault_model_row`.
 
 ## The long sweeps' scripts (2026-12-21)
 
