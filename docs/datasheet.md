@@ -201,7 +201,7 @@ the strobe path's supply noise together, not simulated).
 
 ## The lane
 
-The clean-clone CI run at commit b02e846 (2026-12-21, bench `lane`, every block transistors, the sampler its
+The clean-clone CI run at commit 3c90136 (2026-12-21, bench `lane`, every block transistors, the sampler its
 extraction): at each corner the model stage fitted the model (the channel's far tail charged) and the logic trained
 on it; then PRBS7 (seed 0x5A) at 2 Gb/s from the DRAM driver model through the channel and pads with the trained
 codes (every code, the four trims and the DFE code included; the DQS inputs start balanced, as a strobe that has
@@ -213,18 +213,18 @@ samplers' latches (docs/notes/lane.md, "Margin search").
 | figure | tt | ss | ff |
 |---|---|---|---|
 | trained vref / delay / DFE code / trims 0..3 | 28 / 41 / 2 / 18, 18, 18, 18 | 25 / 23 / 3 / 18, 18, 18, 18 | 29 / 49 / 2 / 18, 18, 18, 18 |
-| bits counted / bit errors (PRBS7 at 2 Gb/s, transistors) | 264 / 0 | 264 / 0 | 264 / 0 |
-| latency, pad crossing of a word's last bit to the valid word, ns | 3.181 | 3.320 | 3.070 |
-| energy, receiver, Vref and strobe path, pJ/bit | 3.092 | 2.755 | 3.718 |
-| vertical margin at the trained delay on transistors, vref codes (mV) | 13..42 (99.74 to 250.70: 150.96) | 13..38 (94.82 to 218.42: 123.61) | 14..43 (110.16 to 268.67: 158.51) |
+| bits counted / bit errors (PRBS7 at 2 Gb/s, transistors; three runs side by side of one stream) | 288 / 0 | 288 / 0 | 288 / 0 |
+| latency, pad crossing of a word's last bit to the valid word, ns | 3.180 | 3.315 | 3.070 |
+| energy, receiver, Vref and strobe path, pJ/bit | 3.091 | 2.754 | 3.716 |
+| vertical margin at the trained delay on transistors, vref codes (mV) | 13..42 (99.74 to 250.70: 150.96) | 13..38 (94.82 to 218.42: 123.61) | 14..43 (110.16 to 268.67: 158.50) |
 | the model's, vref codes (mV) | 13..43 (99.13 to 255.65) | 11..39 (84.26 to 223.04) | 14..44 (109.56 to 273.91) |
 | model less transistors at the low / high edge, mV; model error, % (row model_agreement, at most 20) | -0.61 / +4.95; 3.28 | -10.56 / +4.62; 8.54 | -0.60 / +5.24; 3.31 |
 | memoryless model's error, % | 3.28 | 8.54 | 3.31 |
-| margin tests (bound 14; 4 runs each), CPU s in all | 6, 2,190 | 6, 2,035 | 6, 2,230 |
-| the PRBS run's bits that the samplers' latches and the words both hold, all equal | 262 | 263 | 261 |
-| sample_offset_ps: effective sampling instant less the eye centre at the sampler input, worst of four | +6.00 | -16.53 | -21.71 |
-| eye at the sampler input split by the previous bit, worst sampler, mV | 207.21 | 180.68 | 215.47 |
-| PRBS run's CPU seconds a bit | 3.63 | 3.37 | 3.78 |
+| margin tests (bound 14; 4 runs each, in one process), CPU s in all | 5, 1,563 | 5, 1,385 | 5, 1,650 |
+| the PRBS runs' bits that the samplers' latches and the words both hold, all equal | 282 | 285 | 279 |
+| sample_offset_ps: effective sampling instant less the eye centre at the sampler input, worst of four | +4.48 | -17.24 | -21.88 |
+| eye at the sampler input split by the previous bit, worst sampler, mV | 208.56 | 179.74 | 218.03 |
+| PRBS runs' CPU seconds a bit time | 3.46 | 3.50 | 3.72 |
 
 The horizontal check (passing delay codes at the trained vref) is no longer part of bench lane: within CI's bound it
 never bracketed its edges. `make hmargin` at tt (a69b152, 2026-12-21, 12-test bound, the latch read fixed; extracted

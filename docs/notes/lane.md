@@ -1094,3 +1094,30 @@ model places it (the lean that the margin map's columns and the checks of 4b9eeb
 12, 2,541 CPU s of horizontal runs (227 to 276 a test), the whole command 3,899 CPU s and 27:37 of wall time (its PRBS
 runs included). One code a round from the model's edges, 3 codes off at each side took 4 rounds a side after the
 first: no CI-sized bound of 4 tests reaches them. Each test judged 18 or 22 bits: no low error rate is proved.
+
+### The three corners against the form before (the clean-clone CI at 3c90136 against b02e846)
+
+Bench lane at tt, ss and ff in the clean-clone CI at 3c90136 (2026-12-21, 23:26 to 01:06 UTC, this 8-core machine
+with nothing else running; the extracted sampler, the other cells schematics; each bench its own fit), this form
+(three PRBS runs side by side, the margin search one code an edge after its first round, a test's runs in one
+process, no horizontal check), against the clean-clone CI at b02e846 (one PRBS run, the search before; one
+single-core job beside it for its first hour):
+
+| figure | tt 3c90136 / b02e846 | ss 3c90136 / b02e846 | ff 3c90136 / b02e846 |
+|---|---|---|---|
+| trained vref / delay / DFE code | 28 / 41 / 2, the same | 25 / 23 / 3, the same | 29 / 49 / 2, the same |
+| bits counted / errors | 288 / 0; 264 / 0 | 288 / 0; 264 / 0 | 288 / 0; 264 / 0 |
+| latency, ns | 3.1803; 3.181 | 3.3152; 3.3195 | 3.0701; 3.070 |
+| energy, pJ/bit | 3.0908; 3.0923 | 2.7538; 2.755 | 3.7159; 3.718 |
+| transistor margin, vref codes | 13..42, the same | 13..38, the same | 14..43, the same |
+| model_error_pct (edge errors, mV) | 3.28 (-0.61 / +4.95), the same | 8.54 (-10.56 / +4.62), the same | 3.31 (-0.60 / +5.24), the same |
+| margin tests | 5; 6 | 5; 6 | 5; 6 |
+| latch-checked bits | 282; 262 | 285; 263 | 279; 261 |
+| sample_offset_ps | +4.48; +6.00 | -17.24; -16.53 | -21.88; -21.71 |
+| PRBS CPU s (CPU s a bit time) | 1,475 for 426 bit times (3.46); 1,126 for 310 (3.63) | 1,491 (3.50); 1,045 (3.37) | 1,584 (3.72); 1,172 (3.78) |
+| margin CPU s | 1,563; 2,190 | 1,385; 2,035 | 1,650; 2,230 |
+
+The PRBS runs' figures move where they take other bits: 288 bits in three stretches of the stream against 264 in one,
+so the worst latency word, the energy's window and the instants that sample_offset_ps and the eye take differ; the
+margin search's edges and errors are the same at every corner, from one test fewer. b02e846's PRBS CPU s are its
+310 bit times at its CPU s a bit time (the datasheet of that run).

@@ -747,3 +747,17 @@ stay what they are); the race's tail is still serial (each sign's table needs it
 in the committed form (taps whole) and bench lane were not run (at ff the trim's and the race's runs and the taps'
 sets 1 and 2 were run in the split form, the same figures as 1f5820c's); model/params/tt.json was not regenerated (its
 inputs' digest changes with the decks; the 1f5820c and de301a9 runs at tt gave its parameters, every field).
+
+### The fit in runs side by side at ff, and at all three corners in CI
+
+The form of de301a9 (model_trim's and the race deck's fit form's two runs side by side, model_taps without a reset a
+step) was not run at ff by bench model on its own. The clean-clone CI at 3c90136 (2026-12-21, this 8-core machine
+with nothing else running) ran it at every corner, in bench model and in bench lane (each its own fit): the trained
+codes, the eye and the margins are those of the clean-clone CI at b02e846 (the form before) at each corner: tt 28 /
+41 / 2, 173.221 mV, 0.885664 UI; ss 25 / 23 / 3, 157.402 mV, 0.874414 UI; ff 29 / 49 / 2, 175.78 mV, 0.86123 UI;
+ber_margin_time 0.72054 to 0.74497 UI and ber_margin_voltage 154.22 to 173.29 mV over the corners in both runs.
+fit_cpu_s under CI's load: bench model 1,551 / 1,451 / 1,601 and bench lane 1,540 / 1,439 / 1,622 at tt / ss / ff (the
+slots pool held the machine's ngspice runs of these benches to eight at once, with signoff's deck benches beside
+them), against 1,068 for make model-params at tt on three quieter cores (2026-12-21, 23:10 to 23:21 UTC). The fit's
+parameters themselves were compared field by field at tt (make model-params: model/params/tt.json unchanged but its
+digest and CPU figure) and at ss (docs/notes/fit_compare.md); at ff only through these figures.
