@@ -17,6 +17,7 @@ from lane.margin import (H_BOUND, H_TOL, MARGIN_BOUND, MARGIN_RUNS, MAX_JOBS, RE
                          row_edges, run_chunks, run_margin_batch, sampler_phases)
 from lane.prbs import analyse_prbs_runs, read_lane
 from lane.runner import Runner, strip_cells
+from lane.slots import count_from_env, usable_cores
 from lane.stage import _field, dev_stage, ideal_edges, model_stage, record_stage
 
 DEV_FLAGS = ("standin", "codes", "edges", "margin_mv", "aperture_ps", "header", "netlist", "dir", "jobs", "bits",
@@ -98,19 +99,10 @@ def default_jobs():
     """Most ngspice runs at once: the cores this process may use, at most MAX_JOBS, and at most $LANE_JOBS when it
     is set (a machine shared with other work; the rounds and their codes do not depend on it). A $LANE_JOBS that is
     not a whole number of at least 1 fails."""
-    try:
-        n = len(os.sched_getaffinity(0))
-    except AttributeError:
-        n = os.cpu_count() or 1
-    cap = os.environ.get("LANE_JOBS")
-    if cap is not None and cap.strip() != "":
-        try:
-            c = int(cap)
-        except ValueError as e:
-            raise LaneError(f"$LANE_JOBS = {cap!r} is not a whole number") from e
-        if c < 1:
-            raise LaneError(f"$LANE_JOBS = {cap!r}: at least 1")
-        n = min(n, c)
+    n = usable_cores()
+    cap = count_from_env("LANE_JOBS")
+    if cap is not None:
+        n = min(n, cap)
     return max(1, min(MAX_JOBS, n))
 
 

@@ -29,23 +29,34 @@ SLOTS_DIR = os.path.join(ROOT, "build", "ngspice-slots")
 POLL_S = 0.25        # the wait before a run that found every slot taken tries again (a poll, not a limit)
 
 
-def slot_count(env=None):
-    """The pool's size: $IGMARA_NGSPICE_SLOTS, else the cores that this process may use. A value that is not a
-    whole number of at least 1 fails."""
-    env = os.environ if env is None else env
-    v = env.get("IGMARA_NGSPICE_SLOTS")
-    if v is not None and v.strip() != "":
-        try:
-            n = int(v)
-        except ValueError as e:
-            raise LaneError(f"$IGMARA_NGSPICE_SLOTS = {v!r} is not a whole number") from e
-        if n < 1:
-            raise LaneError(f"$IGMARA_NGSPICE_SLOTS = {v!r}: at least 1")
-        return n
+def usable_cores():
+    """The cores that this process may use (at least 1)."""
     try:
         return max(1, len(os.sched_getaffinity(0)))
     except AttributeError:
         return max(1, os.cpu_count() or 1)
+
+
+def count_from_env(name, env=None):
+    """The whole number of at least 1 in ${name}, or None when it is unset or empty; any other value fails."""
+    env = os.environ if env is None else env
+    v = env.get(name)
+    if v is None or v.strip() == "":
+        return None
+    try:
+        n = int(v)
+    except ValueError as e:
+        raise LaneError(f"${name} = {v!r} is not a whole number") from e
+    if n < 1:
+        raise LaneError(f"${name} = {v!r}: at least 1")
+    return n
+
+
+def slot_count(env=None):
+    """The pool's size: $IGMARA_NGSPICE_SLOTS, else the cores that this process may use. A value that is not a
+    whole number of at least 1 fails."""
+    n = count_from_env("IGMARA_NGSPICE_SLOTS", env)
+    return usable_cores() if n is None else n
 
 
 def _try(path):
