@@ -318,7 +318,7 @@ Each entry is written out with its figures in the block's record (docs/notes/); 
   then one on its share of signoff's jobs (8 // 3 faults = 2), 22.3 minutes. Left for the next pass: the fit's CPU
   (its taps deck about 500 to 600 CPU s, its race deck's two signs about 350), the order in which the flow starts,
   the PRBS runs' preamble (three runs cost 47 % more CPU than one), and the slots pool's order (a first-come order,
-  not a queue: bench model at tt waited about 15 minutes for its first run).
+  not a queue: bench model at tt waited about 15 minutes for its first run). A read of the change found two forms built and switched off that the product still carries: model/fit.py's TAPS_SPLIT (False; with taps_figures, TAPS_PARTS and their stand-in tests) and sampler_offset.sp's --at trimfast=1 / rawfast=1; the fit's switch is a candidate to remove with its tests (a fit input: make model-params after it), not done in this pass.
 - **The ODT fault on eye_height was not caught (the clean-clone CI at 3c90136, 2026-12-21).** Cause: on the slipped
   circuit (about 10 ohm of termination) the fit at ss stopped on its pulse's DC balance, the swing less the pulse's
   cursors and far tail 1.37 to 4.96 mV of a 105.93 mV swing, beyond its 3 % (model/fit.py PULSE_DC_TOL); so bench
