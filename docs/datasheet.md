@@ -104,6 +104,9 @@ the alignment word; the one slip whose every word matched wins, none or two fail
 failure, a time-out or ABORT ends the training with VREF, DLY, TRIM and SLIP as they were at its start, and cal and
 pat_sel 0. The DFE code is written from the budget before the training and never changed by it.
 
+The trained codes hold at the supply at which the training ran. The strobe path's delay moves with VDD and DQ's
+does not: codes trained at tt and held while VDD and VDDQ fall 5 % fail (bit errors). Retrain after VDD moves.
+
 ## Block figures
 
 Runs: `signoff sim signoff/igmara.toml BENCH --corner C` on 2026-12-19 and 2026-12-20, on the commits named, and the

@@ -345,6 +345,22 @@ Each entry is written out with its figures in the block's record (docs/notes/); 
 - **The horizontal check's latch read past its record's end** (the clean-clone CI at b02e846): docs/notes/lane.md,
   "Design failures met"; the fix is written there and not made yet.
 
+## Documents (2026-12-22)
+
+- **The logic notes' Vref settling figures were the first-cut ladder's.** The logic notes' "Settling:" sentence gave
+  the one-code step, the 63 -> 0 return and the 0 -> 63 step of the first-cut ladder (837defe). When the ladder was
+  widened (9122f36) its design notes and the datasheet took the new figures, and the logic notes kept the old ones.
+  The logic's default waits (settle_v 128 ns, settle_d 416 ns) cover the new figures, but SETTLE is writable, and a
+  wait cut to the old figures would read the margin map on a Vref that has not settled. Fix: the sentence gives the
+  datasheet's figures.
+- **Nothing said that the trained codes depend on the supply.** The strobe path (dqs_rx, dly_line, div4ph, clkbuf) is
+  CMOS delay that moves with VDD, and DQ reaches the samplers through no matching delay, so the trained sampling
+  instant moves against the data when VDD moves after the training. Bench lane trains and runs at one corner and
+  never holds codes across a supply move, and the logic trains only when started. A run of the whole receiver with
+  codes trained at tt and then held with VDD and VDDQ 5 % low gave bit errors; that run is not one of the project's
+  benches and no record of it is committed. Fix: the datasheet's "Training sequence" says that the codes hold at the
+  supply of the training and asks for a retrain after VDD moves. The circuit and the logic are unchanged.
+
 ## Attempts at rows not met
 
 - **model_agreement, attempt 1 (CI run at 80cbad6, 2026-12-19).** At tt the margin search's 8 runs all failed (vref

@@ -115,8 +115,9 @@ the word path, so a missing wclk ends in a time-out, never a hang.
    within 16 words, then 1024 words (16 384 bits) are compared; any wrong bit or a lost lock fails the check. The
    checker goes on counting afterwards (the live ERRCNT).
 
-Settling: the ladder's one-code step settles to 1 mV in 20 ns (tt) to 28 ns (ss), its 63 -> 0 return in 50 to
-70 ns and 0 -> 63 in 97 to 172 ns (design notes of the ODT, Vref ladder, SR latch and demux, section Figures); the
+Settling: the ladder's one-code step settles to 1 mV in 84 ns at ss and 67 ns at ff, its 63 -> 0 return in 103 to
+170 ns and 0 -> 63 in 210 to about 370 ns (datasheet, Block figures and Known limitations; design notes of the ODT,
+Vref ladder, SR latch and demux, section Figures); the
 divider recovers within a few 1 ns strobe cycles of a delay change. settle_v = 16 cycles is 128 ns. settle_d is 52
 cycles (416 ns): the Vref ladder's full-scale step settles to 1 mV in about 370 ns at ss (docs/notes/odt_vref_demux.md,
 "Not done / open": a time constant of about 64 ns at ss and 95 C from the exponential tail of the vref_ladder run at
