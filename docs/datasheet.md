@@ -105,7 +105,9 @@ failure, a time-out or ABORT ends the training with VREF, DLY, TRIM and SLIP as 
 pat_sel 0. The DFE code is written from the budget before the training and never changed by it.
 
 The trained codes hold at the supply at which the training ran. The strobe path's delay moves with VDD and DQ's
-does not: codes trained at tt and held while VDD and VDDQ fall 5 % fail (bit errors). Retrain after VDD moves.
+does not: codes trained at tt and held while VDD and VDDQ fall 5 % fail (bit errors; a PRBS7 run of the whole
+receiver on transistors, the sampler extracted and the other cells schematic, which is not one of the project's
+benches). Retrain after VDD moves.
 
 ## Block figures
 
